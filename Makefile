@@ -1,0 +1,32 @@
+# jetrelock: build, tests and sign-off.
+#   make lock-tt   the main job: the closed loop on transistors at the typical corner
+#   make test      the whole test: build, pytest, then signoff run on each configuration
+#   make pytest    the measurement code's tests alone
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: deps build pytest signoff test lock-tt pending
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+build:
+	$(MAKE) -C model build
+
+pytest: deps
+	$(PYTHON) -m pytest
+
+signoff: build
+	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
+	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	@$(MAKE) --no-print-directory pending
+
+pending:
+	@echo "== signoff/pending (open items; each is still run and printed above)"
+	@cat signoff/pending
+
+test: pytest signoff
+
+lock-tt: deps build
+	signoff sim signoff/jetrelock.toml loop --corner tt

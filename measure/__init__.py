@@ -1,0 +1,1 @@
+"""jetrelock measurement code: reads ngspice output and computes the figures the benches print."""

@@ -1,0 +1,61 @@
+# jetrelock: architecture and interface conventions
+
+The living record of how the blocks meet. The block partition and first port lists come from the
+project's block plan; where a port list here differs from a circuit file's header, the header wins
+and gives its reason.
+
+## Supplies and levels
+- `vdd` 1.2 V CMOS (benches: `{vdd}`), `vcc` 2.5 V for the HBT and sg13_hv blocks (benches: `{vcc}`),
+  `vss` 0 V. Corners move vdd and vcc by 5% and temperature from -40 to 125 C.
+- Every logic-level control input of an analog block (band, fine and LSB codes, `en`, `s0`, `s1`,
+  `rstb`) is a 1.2 V CMOS level driven by a kit cell (`sg13g2_buf_1` at transistor level) from vdd.
+
+## Signal conventions
+- `ref`: 100 MHz, 1.2 V CMOS, from a real source impedance with real edges.
+- `fb`: the counter's output, 1.2 V CMOS, 100 MHz when locked. Its rising edge is the one compared.
+- Phase error: `t(fb rise) - t(ref rise)` at the detector inputs, less the centre offset of the TDC
+  at that corner. Positive phase error means the feedback is late, i.e. the DCO is slow.
+- TDC code `q0 .. q6`: a thermometer whose count of ones rises with `t(fb) - t(ref)`.
+  The centre is the input at which the count goes from 3 to 4; the step is the mean spacing of the
+  seven transitions. Outputs are levels, valid from about 1 ns after the later edge until the next
+  reference rising edge.
+- BB-PFD `up`, `dn`: levels with the same validity. `up` = 1 when the reference edge came first
+  (feedback late: speed the DCO up), `dn` = 1 when the feedback edge came first.
+- The logic samples `q` and `up`/`dn` on the falling edge of `ref` (5 ns after the compared edge)
+  and updates its codes right after that edge, so the loop delay is half a reference cycle plus
+  the DAC and DCO settling.
+- DCO codes: band `b2 b1 b0` (binary, 8 bands), fine thermometer `t0 .. t14` (16 LSB units each),
+  LSB cells `l3 .. l0` (8, 4, 2, 1 units). The fine code is the 8-bit number
+  `16 * (number of t set) + l`, 0 to 255. Higher band and higher fine code mean higher frequency.
+  The thermometer fills from t0 upward.
+- The delta-sigma modulator dithers the fine code's LSB: its output is the integer fine code plus a
+  first-order carry from the loop filter's fractional bits.
+
+## Bias
+- `bgr` ports `vcc vss ib_dac ib_div`. `ib_dac` is a current that the bandgap sinks (it pulls
+  current out of the DAC's reference node, nominal 50 uA). `ib_div` is a current that the bandgap
+  sources (into the dividers' npn reference diodes, nominal 150 uA, shared by the two `cml_div2`
+  and the `cml2cmos`, each with the same reference diode, so each gets a third).
+
+
+## CML interface
+Every CML pair that leaves a block (`divp divn` of the DCO, `outp outn` of each `cml_div2`) is an
+emitter-follower output biased inside the sending block: high level about vcc - 0.85 V,
+single-ended swing 300 to 450 mV at every corner, able to drive the next block's input pair
+(the clock pair of a series-gated latch, or a level shifter's input pair) and about 20 fF of wire.
+Receivers present npn bases (high impedance) and work over that whole range.
+
+## Divider chain
+DCO `divp divn` (CML, 2.0 GHz) -> `cml_div2` -> `cml_div2` -> `cml2cmos` (500 MHz, 1.2 V CMOS) ->
+`div456` (s1 s0 = 00 /4, 01 /5, 10 /6) -> `fb`.
+
+## Files
+One block a file in `circuits/`, each `.subckt NAME ports` with a header giving topology, the
+reasons for its sizes, its junction-area and wire-load assumptions, and its measured figures with
+the run that made them. Transistors carry junction areas (`as ad ps pd`). Designed resistors and
+capacitors are the kit's (`rppd`, `rsil`, `rhigh`, `cap_cmim`). Estimated wire loads are plain `C`
+elements named `Cw...`, one on each wired internal net, each value stated in the header as an
+estimate: they model wires, not design elements, and go once the block is drawn and extracted.
+
+Benches in `benches/`: plain ngspice decks that instantiate cells by name, feed them from `{vdd}`
+and `{vcc}`, and print `name = number`; signoff supplies models, corner, temperature and seed.
