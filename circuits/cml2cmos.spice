@@ -1,0 +1,67 @@
+* cml2cmos: CML to 1.2 V CMOS level shift (IHP SG13G2, vcc in, vdd out)
+*
+* Ports: vcc vdd vss ib en inp inn out (as planned)
+*   ib   shared bias line from bgr ib_div; this block's reference diode XQR (same as each
+*        cml_div2's) takes a third of it
+*   en   1.2 V CMOS, high = run; low opens the preamp's tail switch (out then rests at whatever
+*        level the self-biased first inverter settles to: wake the counter with a reset)
+*   inp/inn  500 MHz CML pair from the second cml_div2 (emitter-follower levels)
+*   out  1.2 V rail-to-rail clock on vdd for the counter (rises with inp - inn)
+*
+* Topology: an npn13G2 differential preamp on vcc (switched tail of about 210 uA mirrored from ib,
+* with 0.1 V emitter drops as in cml_div2, to keep the tail out of saturation at the crossing,
+* through a local RC-filtered base line, 2 kohm rppd and 10x10 um cap_cmim, as in cml_div2,
+* rppd loads of 3 kohm under a shared 2 kohm common-mode resistor), AC-coupled through cap_cmim
+* (10x10 um, about 150 fF) into a kit inverter sg13g2_inv_1 biased at its own threshold by a
+* 200 kohm rhigh feedback resistor, then two kit inverters (inv_1, inv_2) on vdd. The inn side
+* has an equal coupling cap and biased inverter as a dummy, so the preamp is loaded evenly.
+* Why AC coupling: the CML inputs sit 1.3 to 1.7 V above vss, so a DC-coupled npn stage has its
+* emitters near 0.8 V and can't put its collectors in the 0 to 1.2 V range without saturating,
+* and a thin-oxide device can't take the vcc-referred levels. The capacitor carries only the
+* edges; every thin-oxide device sees at most vdd.
+* Sizes: preamp swing 0.6 V per side (0.2 mA x 3 kohm), large enough to swing the biased
+* inverter hard; the common-mode resistor drops 0.4 V so the off transistor's Vce stays under
+* 1.6 V at the fast corner (vcc 2.625 V, emitters at about 0.73 V). The bias corner frequency
+* (200 kohm / (1 + inverter gain) with 150 fF) is about 30 MHz, far under 500 MHz, and it settles
+* in tens of ns after a wake.
+* selft=0 on every npn13G2 (the kit's advice for large circuits; under 0.2 mW per device).
+* Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um); kit cells as in the kit's netlist.
+* Wire loads (estimates): Cw 2 to 3 fF on each internal node and on out.
+* Devices: 4 npn13G2, 6 rppd, 1 sg13_lv_nmos, 3 cap_cmim, 2 rhigh, 4 kit cells (8 MOSFETs).
+* Figures (schematic, signoff bench `dividers`, 400 MHz to 1 GHz inputs from the second
+* cml_div2; tt / slow / fast): every input edge gives one out rising edge at every swept point
+* (DCO side 1.6 to 4.0 GHz) at all three corners; power 0.49 / 0.37 / 0.61 mW (vcc and vdd).
+* en low and wake-up settling are not simulated yet.
+.subckt cml2cmos vcc vdd vss ib en inp inn out
+* reference diode (identical to each cml_div2's)
+XQR   ib ib er vss npn13G2 Nx=1 selft=0
+XRR   er vss vss rppd w=1u l=7.4u
+* local bias line: RC filter keeps the tails' switching kicks off the shared ib line
+XRF   ib nb vss rppd w=1u l=7.5u
+XCF   nb vss cap_cmim w=10u l=10u
+* preamp: npn pair, switched tail (about 200 uA), shared common-mode resistor
+XQT   t nb et vss npn13G2 Nx=2 selft=0
+XRT   et st vss rppd w=2u l=1.9u
+XMS   st en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XQA   ca inp t vss npn13G2 Nx=1 selft=0
+XQB   cb inn t vss npn13G2 Nx=1 selft=0
+XRCM  vcc cm vss rppd w=1u l=7.4u
+XRLA  cm ca vss rppd w=1u l=11.3u
+XRLB  cm cb vss rppd w=1u l=11.3u
+* AC coupling into self-biased kit inverters on vdd (cb side is an equal dummy)
+XCA   ca ga cap_cmim w=10u l=10u
+XCB   cb gb cap_cmim w=10u l=10u
+XRFA  ga ya vss rhigh w=0.5u l=73u
+XRFB  gb yb vss rhigh w=0.5u l=73u
+XIA   ya ga vdd vss sg13g2_inv_1
+XIB   yb gb vdd vss sg13g2_inv_1
+XI2   y2 ya vdd vss sg13g2_inv_1
+XI3   out y2 vdd vss sg13g2_inv_2
+* estimated wire loads
+Cw1 ca vss 3f
+Cw2 cb vss 3f
+Cw3 t vss 2f
+Cw4 ya vss 2f
+Cw5 y2 vss 2f
+Cw6 out vss 3f
+.ends cml2cmos

@@ -1,0 +1,322 @@
+"""Edge counting for the feedback divider chain (the `dividers` bench).
+
+The bench (benches/dividers.sp) runs one transient for each DCO-side input frequency of the plan
+FREQS_GHZ and writes each to div_<k>.txt (ngspice wrdata with names and one time scale). In each
+run the counter's select lines s1 s0 step 00 (/4), 01 (/5), 10 (/6) after a reset. This module
+decides, from the waveforms alone, whether the chain divides correctly at each ratio:
+
+  * every output period of the first cml_div2 holds exactly 2 input rising edges, of the second
+    exactly 2 of the first's, of the level shift exactly 1 of the second's;
+  * every fb period holds exactly N rising edges of the counter clock and 4 N input edges, with
+    at least MIN_PERIODS whole fb periods judged in each ratio's window;
+  * fb is high for the number of counter clock edges its state sequence gives (2 of 4, 2 of 5,
+    3 of 6): an inverted or wrongly sequenced output fails.
+
+It prints fmax_ghz (the highest frequency of the unbroken run of passing points from the lowest),
+and from the 2.0 GHz point the delay from a DCO-side edge to the fb rising edge, the CML outputs'
+single-ended swing and high level, and each block's power. Any file that is missing, garbled, or that lacks a vector, or a run whose measured input
+frequency is not the planned one, raises: the script then exits non-zero.
+
+Run as `python3 -m measure.dividers [DIR]` (DIR defaults to $SIGNOFF_DIR, else the current folder).
+"""
+import os
+import sys
+
+import numpy as np
+
+from measure.wave import WaveError, column, read_wrdata
+
+# The plan: DCO-side input frequencies (GHz) swept upward in 0.4 GHz steps; benches/dividers.sp
+# runs the same list in the same order (div_0.txt is 1.6 GHz).
+FREQS_GHZ = (1.6, 2.0, 2.4, 2.8, 3.2, 3.6, 4.0)
+# Counter ratio for each select code (s1, s0) and fb's high time in counter clock periods.
+RATIOS = {(0, 0): 4, (0, 1): 5, (1, 0): 6}
+HIGH_CLOCKS = {4: 2, 5: 2, 6: 3}
+# Whole fb periods judged in each ratio's window (from the first fb rise after it opens).
+MIN_PERIODS = 2
+LOGIC_THRESHOLD = 0.5  # fraction of vdd for the CMOS nodes
+# A select code held for less than this is the skew of two lines changing together, not a window.
+MIN_WINDOW = 0.3e-9
+# Each run's length, as benches/dividers.sp sets it: RUN_START + RUN_CYCLES input periods.
+RUN_START = 2e-9
+RUN_CYCLES = 198
+
+
+class DividerError(ValueError):
+    """Waveforms that can't be judged as written."""
+
+
+def crossings(t, v, level=0.0, direction=+1):
+    """Times where v crosses `level` upward (direction=+1), downward (-1) or either way (0).
+
+    Linear interpolation between samples. The time scale must increase and the arrays must have
+    the same length; anything else raises DividerError.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.shape != t.shape or t.size < 2:
+        raise DividerError(f"time and signal must be 1-D of one length >= 2, got {t.shape} {v.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise DividerError("NaN or infinite sample")
+    if np.any(np.diff(t) < 0):
+        raise DividerError("time scale goes backwards")
+    if direction not in (-1, 0, 1):
+        raise DividerError(f"direction must be -1, 0 or +1, got {direction}")
+    a = v[:-1] - level
+    b = v[1:] - level
+    up = (a < 0) & (b >= 0)
+    down = (a >= 0) & (b < 0)
+    sel = up if direction > 0 else down if direction < 0 else (up | down)
+    i = np.nonzero(sel)[0]
+    dt = t[i + 1] - t[i]
+    frac = np.where(b[i] != a[i], -a[i] / np.where(b[i] != a[i], b[i] - a[i], 1.0), 0.0)
+    return t[i] + frac * dt
+
+
+def counts_per_period(out_edges, in_edges, t_from=-np.inf, t_to=np.inf):
+    """Number of input edges in each whole output period [e_k, e_k+1) inside [t_from, t_to]."""
+    out_edges = np.asarray(out_edges, dtype=float)
+    in_edges = np.asarray(in_edges, dtype=float)
+    e = out_edges[(out_edges >= t_from) & (out_edges <= t_to)]
+    if e.size < 2:
+        return np.array([], dtype=int)
+    lo = np.searchsorted(in_edges, e[:-1], side="left")
+    hi = np.searchsorted(in_edges, e[1:], side="left")
+    return hi - lo
+
+
+def divides(out_edges, in_edges, ratio, t_from=-np.inf, t_to=np.inf, min_periods=MIN_PERIODS):
+    """True where every whole output period in the window holds exactly `ratio` input edges.
+
+    Fewer than `min_periods` whole periods in the window is a failure (a stalled output).
+    """
+    if ratio < 1:
+        raise DividerError(f"ratio must be >= 1, got {ratio}")
+    c = counts_per_period(out_edges, in_edges, t_from, t_to)
+    return bool(c.size >= min_periods and np.all(c == ratio))
+
+
+def high_counts(out_rise, out_fall, clk_rise, t_from=-np.inf, t_to=np.inf):
+    """Clock rising edges during the high part of each whole output period in the window."""
+    out_rise = np.asarray(out_rise, dtype=float)
+    out_fall = np.asarray(out_fall, dtype=float)
+    clk_rise = np.asarray(clk_rise, dtype=float)
+    r = out_rise[(out_rise >= t_from) & (out_rise <= t_to)]
+    res = []
+    for a, b in zip(r[:-1], r[1:]):
+        f = out_fall[(out_fall > a) & (out_fall < b)]
+        if f.size != 1:
+            res.append(-1)  # not one clean high pulse in the period
+            continue
+        res.append(int(np.count_nonzero((clk_rise > a) & (clk_rise < f[0]))))
+    return np.array(res, dtype=int)
+
+
+def mode_windows(t, s0, s1, vdd):
+    """[(ratio, t_start, t_end)] for each stretch of constant select code, in time order."""
+    t = np.asarray(t, dtype=float)
+    th = LOGIC_THRESHOLD * vdd
+    b0 = np.asarray(s0) > th
+    b1 = np.asarray(s1) > th
+    code = b1.astype(int) * 2 + b0.astype(int)
+    change = np.nonzero(np.diff(code) != 0)[0]
+    starts = np.concatenate(([0], change + 1))
+    ends = np.concatenate((change, [t.size - 1]))
+    wins = []
+    for s, e in zip(starts, ends):
+        if t[e] - t[s] < MIN_WINDOW and 0 < s and e < t.size - 1:
+            continue  # both lines in flight: neither the old code nor the new one
+        key = (int(b1[s]), int(b0[s]))
+        if key not in RATIOS:
+            raise DividerError(f"select code s1 s0 = {key} has no ratio")
+        if wins and wins[-1][0] == RATIOS[key]:
+            wins[-1] = (wins[-1][0], wins[-1][1], t[e])  # the same code again after a skew glitch
+        else:
+            wins.append((RATIOS[key], t[s], t[e]))
+    return wins
+
+
+def judge_run(table, vdd):
+    """Judge one run's table. Returns (fin_hz, {ratio: bool}, detail lines)."""
+    t = column(table, "time")
+    din = column(table, "v(inp)") - column(table, "v(inn)")
+    d1 = column(table, "v(o1p)") - column(table, "v(o1n)")
+    d2 = column(table, "v(o2p)") - column(table, "v(o2n)")
+    c500 = column(table, "v(c500)")
+    fb = column(table, "v(fb)")
+    rstb = column(table, "v(rstb)")
+    th = LOGIC_THRESHOLD * vdd
+    e_in = crossings(t, din, 0.0, +1)
+    if e_in.size < 8:
+        raise DividerError(f"only {e_in.size} input edges: the stimulus is missing")
+    fin = 1.0 / float(np.median(np.diff(e_in)))
+    e1 = crossings(t, d1, 0.0, +1)
+    e2 = crossings(t, d2, 0.0, +1)
+    ec = crossings(t, c500, th, +1)
+    fr = crossings(t, fb, th, +1)
+    ff = crossings(t, fb, th, -1)
+    rel = crossings(t, rstb, th, +1)
+    if rel.size != 1:
+        raise DividerError(f"expected one reset release, found {rel.size}")
+    wins = mode_windows(t, column(table, "v(s0)"), column(table, "v(s1)"), vdd)
+    if sorted(w[0] for w in wins) != sorted(RATIOS.values()):
+        raise DividerError(f"select windows {[w[0] for w in wins]} do not cover /4, /5 and /6 once each")
+    ok = {}
+    lines = []
+    tin = 1.0 / fin
+    for n, a, b in wins:
+        a = max(a, rel[0])
+        # periods are judged from the first fb rise after the window opens: the period that
+        # spans a change of the select code is not judged
+        start = a
+        cml_ok = (divides(e1, e_in, 2, a, b, min_periods=4 * n)
+                  and divides(e2, e1, 2, a, b, min_periods=2 * n)
+                  and divides(ec, e2, 1, a + 2 * tin, b, min_periods=2 * n))
+        fb_ok = divides(fr, ec, n, start, b) and divides(fr, e_in, 4 * n, start, b)
+        hc = high_counts(fr, ff, ec, start, b)
+        duty_ok = hc.size >= MIN_PERIODS and bool(np.all(hc == HIGH_CLOCKS[n]))
+        ok[n] = bool(cml_ok and fb_ok and duty_ok)
+        lines.append(f"fin {fin / 1e9:.3f} GHz /{n}: cml {cml_ok} fb {fb_ok} "
+                     f"counts {counts_per_period(fr, ec, start, b).tolist()} high {hc.tolist()}")
+    return fin, ok, lines
+
+
+def chain_delay(table, vdd, ratio=4):
+    """Delay from the DCO-side edge to the fb rising edge it causes, traced stage by stage.
+
+    For the second fb rising edge of the given ratio's window: the last counter clock rise before
+    it, the last crossing of the second divider's pair before that, of the first's before that,
+    and of the input pair before that. Each stage is taken to respond within half of its input's
+    period; a trace that finds no earlier edge raises.
+    """
+    t = column(table, "time")
+    th = LOGIC_THRESHOLD * vdd
+    e_in = crossings(t, column(table, "v(inp)") - column(table, "v(inn)"), 0.0, 0)
+    e1 = crossings(t, column(table, "v(o1p)") - column(table, "v(o1n)"), 0.0, 0)
+    e2 = crossings(t, column(table, "v(o2p)") - column(table, "v(o2n)"), 0.0, 0)
+    ec = crossings(t, column(table, "v(c500)"), th, +1)
+    fr = crossings(t, column(table, "v(fb)"), th, +1)
+    wins = [w for w in mode_windows(t, column(table, "v(s0)"), column(table, "v(s1)"), vdd)
+            if w[0] == ratio]
+    if len(wins) != 1:
+        raise DividerError(f"no single /{ratio} window")
+    _, a, b = wins[0]
+    f = fr[(fr > a) & (fr <= b)]
+    if f.size < 2:
+        raise DividerError(f"fewer than two fb edges in the /{ratio} window")
+    x = f[1]
+    for edges in (ec, e2, e1, e_in):
+        prev = edges[edges < x]
+        if prev.size == 0:
+            raise DividerError("delay trace found no earlier edge")
+        x = prev[-1]
+    return f[1] - x
+
+
+def block_powers(table, t_from, t_to):
+    """Mean power (W) of each metered block over [t_from, t_to]."""
+    t = column(table, "time")
+    m = (t >= t_from) & (t <= t_to)
+    if np.count_nonzero(m) < 10:
+        raise DividerError("power window holds too few samples")
+    vcc = float(np.mean(column(table, "v(vcc)")[m]))
+    vdd = float(np.mean(column(table, "v(vdd)")[m]))
+
+    def mean(name, v):
+        i = column(table, name)[m]
+        return v * float(np.trapezoid(i, t[m]) / (t[m][-1] - t[m][0]))
+
+    p = {
+        "bgr": mean("i(vmbg)", vcc),
+        "cml_div2_1": mean("i(vmd1)", vcc),
+        "cml_div2_2": mean("i(vmd2)", vcc),
+        "cml2cmos": mean("i(vmls)", vcc) + mean("i(vmlv)", vdd),
+        "div456": mean("i(vmdc)", vdd),
+    }
+    for k, v in p.items():
+        if not v > 0:
+            raise DividerError(f"{k} draws no power ({v} W): a meter is wired wrong")
+    return p
+
+
+def check_length(table, fin, path="table"):
+    """Raise where a run stopped before its planned end (a transient that aborted)."""
+    t = column(table, "time")
+    want = RUN_START + RUN_CYCLES / fin
+    if t[-1] < want * (1 - 1e-3):
+        raise DividerError(f"{path}: run ends at {t[-1]:.4g} s, planned {want:.4g} s: it stopped")
+
+
+def cml_levels(table, t_from):
+    """Least and largest single-ended swing (V) of the two dividers' outputs after t_from, and
+    the largest distance of their high level below vcc (V)."""
+    t = column(table, "time")
+    m = t >= t_from
+    if np.count_nonzero(m) < 10:
+        raise DividerError("level window holds too few samples")
+    vcc = column(table, "v(vcc)")[m]
+    swings = []
+    below = []
+    for name in ("v(o1p)", "v(o1n)", "v(o2p)", "v(o2n)"):
+        v = column(table, name)[m]
+        swings.append(float(v.max() - v.min()))
+        below.append(float(np.max(vcc) - v.max()))
+    return min(swings), max(swings), max(below)
+
+
+def fmax_of(passes):
+    """Highest frequency of the unbroken run of passes from the lowest planned point (0 if none)."""
+    best = 0.0
+    for f, ok in passes:
+        if not ok:
+            break
+        best = f
+    return best
+
+
+def main(argv):
+    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    vdd_env = os.environ.get("SIGNOFF_VDD")
+    passes = []
+    delay = None
+    powers = None
+    for k, f_plan in enumerate(FREQS_GHZ):
+        path = os.path.join(folder, f"div_{k}.txt")
+        table = read_wrdata(path)
+        vdd = float(np.mean(column(table, "v(vdd)")))
+        if vdd_env is not None and abs(vdd - float(vdd_env)) > 0.01:
+            raise DividerError(f"{path}: vdd {vdd} differs from the corner's {vdd_env}")
+        check_length(table, f_plan * 1e9, path)
+        fin, ok, lines = judge_run(table, vdd)
+        if abs(fin / 1e9 - f_plan) > 0.01 * f_plan:
+            raise DividerError(f"{path}: input runs at {fin / 1e9:.3f} GHz, the plan says {f_plan}")
+        for ln in lines:
+            print("# " + ln)
+        passes.append((f_plan, all(ok.values())))
+        if abs(f_plan - 2.0) < 1e-9:
+            delay = chain_delay(table, vdd, 4)
+            t = column(table, "time")
+            powers = block_powers(table, 2e-9, float(t[-1]))
+            levels = cml_levels(table, 5e-9)
+    if delay is None or powers is None:
+        raise DividerError("the plan has no 2.0 GHz point")
+    fmax = fmax_of(passes)
+    print(f"# points {' '.join(f'{f}:{int(ok)}' for f, ok in passes)}")
+    if fmax == FREQS_GHZ[-1]:
+        print("# every planned point passed: fmax_ghz is the top of the sweep, a lower bound")
+    print(f"fmax_ghz = {fmax:.2f}")
+    print(f"delay_ps = {delay * 1e12:.1f}")
+    print(f"cml_swing_min_mv = {levels[0] * 1e3:.1f}")
+    print(f"cml_swing_max_mv = {levels[1] * 1e3:.1f}")
+    print(f"cml_high_below_vcc_mv = {levels[2] * 1e3:.1f}")
+    for k, v in powers.items():
+        print(f"power_{k}_mw = {v * 1e3:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (WaveError, DividerError, OSError) as exc:
+        print(f"dividers: {exc}", file=sys.stderr)
+        sys.exit(1)

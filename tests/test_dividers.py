@@ -1,0 +1,242 @@
+"""Edge counting of the divider chain on synthetic waveforms whose answers are known."""
+import numpy as np
+import pytest
+
+from measure import dividers as d
+from measure.wave import WaveError
+
+FIN = 2.0e9
+TIN = 1.0 / FIN
+VDD = 1.2
+
+
+def test_crossings_of_a_sine():
+    t = np.linspace(0, 10e-9, 20001)
+    v = np.sin(2 * np.pi * 1e9 * t - 0.3)
+    up = d.crossings(t, v, 0.0, +1)
+    down = d.crossings(t, v, 0.0, -1)
+    both = d.crossings(t, v, 0.0, 0)
+    assert up.size == 10 and down.size == 10 and both.size == 20
+    # first upward crossing where 2 pi f t = 0.3
+    assert up[0] == pytest.approx(0.3 / (2 * np.pi * 1e9), abs=1e-13)
+    assert np.diff(up) == pytest.approx(np.full(9, 1e-9), abs=1e-13)
+    # a falling edge is half a period after a rising one, never the same
+    assert down[0] - up[0] == pytest.approx(0.5e-9, abs=1e-13)
+
+
+@pytest.mark.parametrize("t, v", [
+    (np.array([0.0, 1.0, 0.5]), np.array([0.0, 1.0, 0.0])),   # time goes back
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 0.0])),  # NaN
+    (np.array([0.0, 1.0]), np.array([0.0, 1.0, 2.0])),        # lengths differ
+    (np.array([0.0]), np.array([0.0])),                       # too short
+])
+def test_crossings_garbled_raise(t, v):
+    with pytest.raises(d.DividerError):
+        d.crossings(t, v)
+
+
+def _train(n_in, ratio, offset=0.3):
+    e_in = np.arange(n_in) * TIN
+    e_out = e_in[::ratio] + offset * TIN
+    return e_in, e_out
+
+
+@pytest.mark.parametrize("ratio", [2, 4, 5, 6, 16, 24])
+def test_right_ratio_passes(ratio):
+    e_in, e_out = _train(200, ratio)
+    assert d.divides(e_out, e_in, ratio)
+    # a factor of 2 either way fails
+    assert not d.divides(e_out, e_in, 2 * ratio)
+    if ratio % 2 == 0:
+        assert not d.divides(e_out, e_in, ratio // 2)
+
+
+def test_skipped_and_extra_edges_fail():
+    e_in, e_out = _train(200, 5)
+    assert not d.divides(e_out, np.delete(e_in, 57), 5)          # a skipped input edge
+    assert not d.divides(np.delete(e_out, 6), e_in, 5)            # a skipped output edge
+    extra = np.sort(np.append(e_out, e_out[4] + 2.1 * TIN))
+    assert not d.divides(extra, e_in, 5)                          # an extra output edge
+    assert not d.divides(e_out, np.sort(np.append(e_in, 40.6 * TIN)), 5)  # an extra input edge
+
+
+def test_too_few_periods_fail():
+    e_in, e_out = _train(200, 6)
+    assert not d.divides(e_out[:2], e_in, 6)          # one period is not enough
+    assert not d.divides(np.array([]), e_in, 6)       # a stalled output
+
+
+def test_high_counts_and_polarity():
+    clk = np.arange(60) * 1e-9
+    rise = clk[::5] + 0.1e-9
+    fall = clk[2::5] + 0.1e-9
+    assert d.high_counts(rise, fall, clk).tolist() == [2] * 11
+    # swapped polarity: the falls are taken as rises
+    assert d.high_counts(fall, rise, clk).tolist() == [3] * 11
+
+
+def test_fmax_takes_the_unbroken_run():
+    assert d.fmax_of([(1.6, True), (2.0, True), (2.4, False), (2.8, True)]) == 2.0
+    assert d.fmax_of([(1.6, True), (2.0, False), (2.4, True), (2.8, True)]) == 1.6
+    assert d.fmax_of([(1.6, False), (2.0, True)]) == 0.0
+    assert d.fmax_of([(1.6, True), (2.0, True), (2.4, True)]) == 2.4
+
+
+# ---- a synthetic chain table, built like the bench's ----
+
+D1, D2, D3, D4 = 40e-12, 45e-12, 150e-12, 200e-12   # stage delays
+TRST = 2e-9
+SEG = {4: 44 * TIN, 5: 70 * TIN, 6: 84 * TIN}
+
+
+def _level(t, edges, start_high=False):
+    """0/1 waveform that toggles at each edge time."""
+    n = np.searchsorted(np.sort(edges), t, side="right")
+    return ((n + int(start_high)) % 2).astype(float)
+
+
+def _chain(invert_fb=False, drop_fb=None, order=(4, 5, 6)):
+    t = np.arange(0, TRST + sum(SEG.values()), TIN / 40)
+    inp = 1.5 + 0.15 * np.sin(2 * np.pi * FIN * t)
+    inn = 1.5 - 0.15 * np.sin(2 * np.pi * FIN * t)
+    in_fall = (np.arange(int(t[-1] / TIN) + 1) + 0.5) * TIN
+    o1_edges = in_fall + D1                          # first /2 toggles on input falls
+    o1 = _level(t, o1_edges)
+    o1_fall = o1_edges[1::2]
+    o2_edges = o1_fall + D2                          # second /2 toggles on its input's falls
+    o2 = _level(t, o2_edges)
+    o2_rise = o2_edges[0::2]
+    c_edges = o2_edges + D3
+    c500 = _level(t, c_edges)
+    clk_rise = c_edges[0::2]
+    # counter: fb rises every n clocks in each window, high for HIGH_CLOCKS[n] clocks
+    fb_edges = []
+    first = {4: (0, 0), 5: (0, 1), 6: (1, 0)}[order[0]]
+    s1 = np.full_like(t, first[0] * VDD)     # the first code holds from the start, as in the bench
+    s0 = np.full_like(t, first[1] * VDD)
+    a = TRST
+    for n in order:
+        b = a + SEG[n]
+        code = {4: (0, 0), 5: (0, 1), 6: (1, 0)}[n]
+        m = (t >= a) & (t < b)
+        s1[m] = code[0] * VDD
+        s0[m] = code[1] * VDD
+        ck = clk_rise[(clk_rise > a) & (clk_rise < b)]
+        for k in range(0, ck.size - d.HIGH_CLOCKS[n], n):
+            fb_edges += [ck[k] + D4, ck[k + d.HIGH_CLOCKS[n]] + D4]
+        a = b
+    s1[t >= a] = s1[t < a][-1]
+    s0[t >= a] = s0[t < a][-1]
+    fb_edges = np.array(fb_edges)
+    if drop_fb is not None:
+        fb_edges = np.delete(fb_edges, [drop_fb, drop_fb + 1])
+    fb = _level(t, fb_edges, start_high=False)
+    if invert_fb:
+        fb = 1.0 - fb
+    rstb = np.where(t > TRST - 0.5e-9, VDD, 0.0)
+    cml = lambda x: 1.5 + 0.15 * (2 * x - 1)
+    return {
+        "time": t, "v(vcc)": np.full_like(t, 2.5), "v(vdd)": np.full_like(t, VDD),
+        "v(inp)": inp, "v(inn)": inn, "v(o1p)": cml(o1), "v(o1n)": cml(1 - o1),
+        "v(o2p)": cml(o2), "v(o2n)": cml(1 - o2), "v(c500)": c500 * VDD, "v(fb)": fb * VDD,
+        "v(s0)": s0, "v(s1)": s1, "v(rstb)": rstb,
+        "i(vmbg)": np.full_like(t, 3e-4), "i(vmd1)": np.full_like(t, 7e-4),
+        "i(vmd2)": np.full_like(t, 7.2e-4), "i(vmls)": np.full_like(t, 2e-4),
+        "i(vmlv)": np.full_like(t, 5e-5), "i(vmdc)": np.full_like(t, 4e-5),
+    }
+
+
+def test_chain_passes_and_measures():
+    fin, ok, _ = d.judge_run(_chain(), VDD)
+    assert fin == pytest.approx(FIN, rel=1e-3)
+    assert ok == {4: True, 5: True, 6: True}
+    # delay: DCO edge -> o1 -> o2 -> c500 -> fb, the sum of the stage delays
+    assert d.chain_delay(_chain(), VDD, 4) == pytest.approx(D1 + D2 + D3 + D4, abs=15e-12)  # steps sampled at 12.5 ps
+
+
+def test_chain_order_of_ratios_does_not_matter():
+    _, ok, _ = d.judge_run(_chain(order=(6, 4, 5)), VDD)
+    assert ok == {4: True, 5: True, 6: True}
+
+
+def test_chain_with_a_missing_fb_pulse_fails():
+    # the /5 window's second pulse is dropped (pulses of /4 come first: 3 of them, 2 edges each)
+    _, ok, _ = d.judge_run(_chain(drop_fb=2 * 4), VDD)
+    assert ok[5] is False and ok[4] is True and ok[6] is True
+
+
+def test_chain_with_inverted_fb_fails():
+    _, ok, _ = d.judge_run(_chain(invert_fb=True), VDD)
+    assert ok[5] is False
+
+
+def test_block_powers():
+    p = d.block_powers(_chain(), 2e-9, 30e-9)
+    assert p["cml_div2_1"] == pytest.approx(2.5 * 7e-4)
+    assert p["cml2cmos"] == pytest.approx(2.5 * 2e-4 + VDD * 5e-5)
+    assert p["div456"] == pytest.approx(VDD * 4e-5)
+    tab = _chain()
+    tab["i(vmdc)"] = -tab["i(vmdc)"]      # a meter wired backwards
+    with pytest.raises(d.DividerError):
+        d.block_powers(tab, 2e-9, 30e-9)
+
+
+def test_chain_garbled_raises():
+    tab = _chain()
+    del tab["v(fb)"]
+    with pytest.raises(WaveError):
+        d.judge_run(tab, VDD)
+    tab = _chain()
+    tab["v(inp)"] = np.full_like(tab["time"], 1.5)   # no stimulus
+    tab["v(inn)"] = np.full_like(tab["time"], 1.5)
+    with pytest.raises(d.DividerError):
+        d.judge_run(tab, VDD)
+    tab = _chain()
+    tab["v(s1)"] = np.full_like(tab["time"], VDD)    # select stuck: /6 and an illegal code
+    tab["v(s0)"] = np.full_like(tab["time"], VDD)
+    with pytest.raises(d.DividerError):
+        d.judge_run(tab, VDD)
+
+
+def test_main_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        d.main(["dividers", str(tmp_path)])
+
+
+def test_main_fails_on_a_garbled_file(tmp_path):
+    (tmp_path / "div_0.txt").write_text(" time v(inp)\n 0.0 x\n")
+    with pytest.raises(WaveError):
+        d.main(["dividers", str(tmp_path)])
+
+
+def test_a_run_that_stopped_raises():
+    tab = _chain()
+    d.check_length(tab, FIN)                      # the synthetic run has the planned length
+    cut = tab["time"] < 40e-9
+    short = {k: v[cut] for k, v in tab.items()}
+    with pytest.raises(d.DividerError):
+        d.check_length(short, FIN)
+
+
+def test_cml_levels():
+    lo, hi, below = d.cml_levels(_chain(), 5e-9)
+    assert lo == pytest.approx(0.30) and hi == pytest.approx(0.30)
+    assert below == pytest.approx(2.5 - 1.65)
+    tab = _chain()
+    tab["v(o2n)"] = 1.5 + 0.5 * (tab["v(o2n)"] - 1.5)   # one output at half swing
+    lo, hi, _ = d.cml_levels(tab, 5e-9)
+    assert lo == pytest.approx(0.15) and hi == pytest.approx(0.30)
+
+
+def test_select_skew_glitch_is_not_a_window():
+    t = np.linspace(0, 30e-9, 3001)
+    s0 = np.where((t > 10e-9) & (t < 20.05e-9), VDD, 0.0)   # s0 falls 50 ps after s1 rises
+    s1 = np.where(t > 20e-9, VDD, 0.0)
+    wins = d.mode_windows(t, s0, s1, VDD)
+    assert [w[0] for w in wins] == [4, 5, 6]
+    s0 = np.where((t > 10e-9) & (t < 19.95e-9), VDD, 0.0)   # s0 falls 50 ps before s1 rises
+    wins = d.mode_windows(t, s0, s1, VDD)
+    assert [w[0] for w in wins] == [4, 5, 6]
+    s0 = np.where((t > 10e-9) & (t < 15e-9), VDD, 0.0)      # a real /4 stretch of 5 ns
+    wins = d.mode_windows(t, s0, s1, VDD)
+    assert [w[0] for w in wins] == [4, 5, 4, 6]
