@@ -1,0 +1,200 @@
+tuning: DCO band and fine-code frequencies through dco_dac (schematic)
+*
+* What it measures
+*   The ring's frequency at chosen (band, fine code) points, from the differential zero crossings
+*   of the DCO's CML output divp - divn after start-up. For each point the deck writes
+*   tune_b<band>_c<code>.dat (wrdata: time, vd = v(divp) - v(divn)) in its run folder; the post
+*   step `python3 -m measure.tuning` reads them and prints fmin_ghz (band 0, code 0), fmax_ghz
+*   (band 7, code 255), band_overlap_pct (least overlap of adjacent bands as a share of the
+*   narrower band's fine range) and kdco_mhz (MHz per LSB at 2.0 GHz, from the local slope of the
+*   band that best centres 2.0 GHz).
+*
+* Set-up
+*   dco_dac's reference is the bandgap block's ib_dac (about 50 uA); ib_div feeds the divider's
+*   reference diode and two replicas of it that stand for the second divider and the level
+*   shifter on the same line.
+*   Every digital input of dco_dac and dco's en is driven by a kit sg13g2_buf_1 on vdd, from a
+*   bench source that follows the code parameters (band, code, en).
+*   dco load: each clkN 20 fF (estimate of the next stage); divp/divn drive the first cml_div2,
+*   whose outputs carry 20 fF each (estimate of the second divider's clock pair and wire).
+*   Start-up: a 40 mV imbalance on the first stage (.ic) around its balanced level (vcc - 0.21 V),
+*   which keeps the operating point easy (a larger one, off that level, made it fail at the slow
+*   and fast corners); the first 2 ns are skipped.
+*
+* Use by other decks (the closed-loop bench's band and code search)
+*   Copy this deck and edit the two lines `set bands = ...` and `set codes = ...` in its control
+*   block: every listed band is measured at every listed fine code (0 to 255, the 8-bit number
+*   16 x thermometer count + LSB code). Then `python3 -m measure.tuning --pick 2.0 DIR` prints
+*   `band = B` and `code = C` (the band whose fine range best centres 2.0 GHz and the interpolated
+*   fine code, a real number) from the files in DIR; in Python, measure.tuning.pick_code(points,
+*   f_ghz) does the same from (band, code, f) triples. A reduced search measures codes 0, 128, 255
+*   of one or two bands in 2 to 3 minutes (about 25 s a point).
+*
+* Run cost (schematic, one thread): see the dco header (about 7 to 10 minutes a corner).
+*
+.param band=0 code=0 en=1
+.param tb2 = {floor(band/4)}
+.param tb1 = {floor(band/2) - 2*floor(band/4)}
+.param tb0 = {band - 2*floor(band/2)}
+.param nt = {floor(code/16)}
+.param lc = {code - 16*floor(code/16)}
+
+Vvdd vdd 0 {vdd}
+Vvcc vcc 0 {vcc}
+* bias: the bandgap block, ib_dac into the DAC's reference, ib_div into the divider's reference
+* diode and two replicas of it (npn13G2 Nx=1 with its rppd w=1u l=18.9u, as in cml_div2) standing for the second
+* divider and the level shifter that share the line in the chain
+XBG vcc 0 ib ibd bgr
+XQr2 ibd ibd er2 0 npn13G2 Nx=1 selft=0
+XRr2 er2 0 0 rppd w=1u l=18.9u
+XQr3 ibd ibd er3 0 npn13G2 Nx=1 selft=0
+XRr3 er3 0 0 rppd w=1u l=18.9u
+.nodeset v(xbg.x)=0.76 v(xbg.p)=0.75 v(xbg.z)=1.54 v(xbg.q)=1.6 v(xbg.y)=1.52
+.nodeset v(xbg.s1)=0.02 v(xbg.s2)=0.01 v(ibd)=1.02 v(ib)=1.72 v(itune)=1.0 v(ineg)=0.8
+
+* code sources (bench stimulus) into kit buffers
+Ven en_i 0 {en*vdd}
+Vb0 b0_i 0 {tb0*vdd}
+Vb1 b1_i 0 {tb1*vdd}
+Vb2 b2_i 0 {tb2*vdd}
+Vt0 t0_i 0 {(nt > 0.5) ? vdd : 0}
+Vt1 t1_i 0 {(nt > 1.5) ? vdd : 0}
+Vt2 t2_i 0 {(nt > 2.5) ? vdd : 0}
+Vt3 t3_i 0 {(nt > 3.5) ? vdd : 0}
+Vt4 t4_i 0 {(nt > 4.5) ? vdd : 0}
+Vt5 t5_i 0 {(nt > 5.5) ? vdd : 0}
+Vt6 t6_i 0 {(nt > 6.5) ? vdd : 0}
+Vt7 t7_i 0 {(nt > 7.5) ? vdd : 0}
+Vt8 t8_i 0 {(nt > 8.5) ? vdd : 0}
+Vt9 t9_i 0 {(nt > 9.5) ? vdd : 0}
+Vt10 t10_i 0 {(nt > 10.5) ? vdd : 0}
+Vt11 t11_i 0 {(nt > 11.5) ? vdd : 0}
+Vt12 t12_i 0 {(nt > 12.5) ? vdd : 0}
+Vt13 t13_i 0 {(nt > 13.5) ? vdd : 0}
+Vt14 t14_i 0 {(nt > 14.5) ? vdd : 0}
+Vl0 l0_i 0 {(floor(lc/1) - 2*floor(lc/2))*vdd}
+Vl1 l1_i 0 {(floor(lc/2) - 2*floor(lc/4))*vdd}
+Vl2 l2_i 0 {(floor(lc/4) - 2*floor(lc/8))*vdd}
+Vl3 l3_i 0 {(floor(lc/8) - 2*floor(lc/16))*vdd}
+Xbuf_en en en_i vdd 0 sg13g2_buf_1
+Xbuf_b0 b0 b0_i vdd 0 sg13g2_buf_1
+Xbuf_b1 b1 b1_i vdd 0 sg13g2_buf_1
+Xbuf_b2 b2 b2_i vdd 0 sg13g2_buf_1
+Xbuf_t0 t0 t0_i vdd 0 sg13g2_buf_1
+Xbuf_t1 t1 t1_i vdd 0 sg13g2_buf_1
+Xbuf_t2 t2 t2_i vdd 0 sg13g2_buf_1
+Xbuf_t3 t3 t3_i vdd 0 sg13g2_buf_1
+Xbuf_t4 t4 t4_i vdd 0 sg13g2_buf_1
+Xbuf_t5 t5 t5_i vdd 0 sg13g2_buf_1
+Xbuf_t6 t6 t6_i vdd 0 sg13g2_buf_1
+Xbuf_t7 t7 t7_i vdd 0 sg13g2_buf_1
+Xbuf_t8 t8 t8_i vdd 0 sg13g2_buf_1
+Xbuf_t9 t9 t9_i vdd 0 sg13g2_buf_1
+Xbuf_t10 t10 t10_i vdd 0 sg13g2_buf_1
+Xbuf_t11 t11 t11_i vdd 0 sg13g2_buf_1
+Xbuf_t12 t12 t12_i vdd 0 sg13g2_buf_1
+Xbuf_t13 t13 t13_i vdd 0 sg13g2_buf_1
+Xbuf_t14 t14 t14_i vdd 0 sg13g2_buf_1
+Xbuf_l0 l0 l0_i vdd 0 sg13g2_buf_1
+Xbuf_l1 l1 l1_i vdd 0 sg13g2_buf_1
+Xbuf_l2 l2 l2_i vdd 0 sg13g2_buf_1
+Xbuf_l3 l3 l3_i vdd 0 sg13g2_buf_1
+
+Xdac vcc vdd 0 ib en b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 l0 l1 l2 l3 itune ineg dco_dac
+Xdco vcc vdd 0 itune ineg en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
+* loads: next stages' inputs (estimates, see the header)
+Cl0 clk0 0 20f
+Cl1 clk1 0 20f
+Cl2 clk2 0 20f
+Cl3 clk3 0 20f
+Cl4 clk4 0 20f
+Cl5 clk5 0 20f
+Cl6 clk6 0 20f
+Cl7 clk7 0 20f
+* the DCO's next stage: the first divide-by-2, its outputs loaded by an estimate of the second
+* divider's clock pair and wire (20 fF each)
+XD1 vcc 0 ibd en divp divn d1p d1n cml_div2
+Cld1p d1p 0 20f
+Cld1n d1n 0 20f
+.ic v(xdco.p1)={vcc-0.23} v(xdco.n1)={vcc-0.19}
+
+.options method=trap
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+* ---- points: every band in `bands` at every fine code in `codes` (edit these two lines) ----
+set bands = ( 0 1 2 3 4 5 6 7 )
+set codes = ( 0 255 )
+* ---- then two more points 16 codes apart around ftarget in the band that centres it best ----
+set ftarget = 2.0e9
+set tstop = 6n
+set tskip = 2n
+set tmax = 10p
+set kband = -1
+set kscore = -1
+foreach b $bands
+  set ci = 0
+  foreach c $codes
+    alterparam band = $b
+    alterparam code = $c
+    reset
+    tran $tmax $tstop 0 $tmax
+    let vd = v(divp) - v(divn)
+    wrdata tune_b{$b}_c{$c}.dat vd
+    meas tran ta when v(divp)=v(divn) rise=1 td=$tskip
+    meas tran tb when v(divp)=v(divn) rise=4 td=$tskip
+    let fpt = 3/(tb - ta)
+    echo point band $b code $c f_hz $&fpt
+    if $ci = 0
+      set flo = "$&fpt"
+      set clo = $c
+    end
+    set fhi = "$&fpt"
+    set chi = $c
+    set ci = 1
+    destroy all
+  end
+  let lo = $flo
+  let hi = $fhi
+  let ft = $ftarget
+  if lo <= ft
+    if ft <= hi
+      let sc = (ft - lo)/(hi - lo)
+      if sc > 0.5
+        let sc = 1 - sc
+      end
+      if sc > $kscore
+        set kscore = "$&sc"
+        set kband = $b
+        let ce = $clo + (ft - lo)/(hi - lo)*($chi - $clo)
+        let c1 = floor(ce + 0.5) - 8
+        if c1 < 0
+          let c1 = 0
+        end
+        if c1 > 239
+          let c1 = 239
+        end
+        let c2 = c1 + 16
+        set kc1 = "$&c1"
+        set kc2 = "$&c2"
+      end
+    end
+  end
+end
+if $kband < 0
+  echo error: no band holds ftarget, no kdco points
+else
+  foreach c $kc1 $kc2
+    alterparam band = $kband
+    alterparam code = $c
+    reset
+    tran $tmax $tstop 0 $tmax
+    let vd = v(divp) - v(divn)
+    wrdata tune_b{$kband}_c{$c}.dat vd
+    echo point band $kband code $c written for kdco
+    destroy all
+  end
+end
+.endc
+.end

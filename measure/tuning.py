@@ -1,0 +1,279 @@
+"""DCO tuning measurements: frequency from a differential waveform, band tables, band overlap,
+the oscillator gain, and the band and fine code for a target frequency.
+
+The tuning bench writes one wrdata table a point, tune_b<band>_c<code>.dat, holding `time` and
+`vd` (the differential CML output). Frequencies are taken from the rising zero crossings of vd
+after the start-up time is skipped; a waveform with too few crossings or with periods that still
+drift is an error, never a figure.
+
+    python3 -m measure.tuning [DIR]            prints fmin_ghz, fmax_ghz, band_overlap_pct, kdco_mhz
+    python3 -m measure.tuning --pick 2.0 DIR   prints band and code for 2.0 GHz
+
+DIR defaults to $SIGNOFF_DIR. Every failure exits non-zero.
+"""
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+from measure.wave import WaveError, column, read_wrdata
+
+FINE_MAX = 255          # highest fine code: 16 x 15 thermometer units + 15 LSB units
+TSKIP_S = 2.0e-9        # start-up skipped before the crossings are used
+MIN_CYCLES = 3          # complete periods needed after the skip
+MAX_DRIFT = 0.005       # largest change of the mean period from the first to the second half
+MAX_SPREAD = 0.05       # largest spread of single periods (time-step jitter), share of the mean
+
+POINT_RE = re.compile(r"^tune_b(\d+)_c(\d+)\.dat$")
+
+
+class TuningError(ValueError):
+    """A tuning measurement that can't be made from what was given."""
+
+
+def rising_crossings(t, v):
+    """Times where v crosses zero going up, by linear interpolation."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or len(t) < 2:
+        raise TuningError("time and value vectors must be one-dimensional, equal and not empty")
+    if np.any(np.diff(t) <= 0):
+        raise TuningError("time is not strictly rising")
+    k = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def frequency(t, v, tskip=TSKIP_S, min_cycles=MIN_CYCLES, max_drift=MAX_DRIFT):
+    """Frequency in Hz of a settled oscillation v(t), from its rising zero crossings after tskip.
+
+    Settled means: the mean period of the first half of the crossings and that of the second
+    half differ by at most max_drift, and no single period is off the mean by more than
+    MAX_SPREAD (the simulator's time step makes single periods jitter a little)."""
+    tc = rising_crossings(t, v)
+    tc = tc[tc >= tskip]
+    if len(tc) < min_cycles + 1:
+        raise TuningError(f"{len(tc)} rising crossings after {tskip * 1e9:.2f} ns, "
+                          f"need {min_cycles + 1}")
+    per = np.diff(tc)
+    half = len(per) // 2
+    first, second = per[:half].mean() if half else per[0], per[-half:].mean() if half else per[-1]
+    drift = abs(second - first) / per.mean()
+    if drift > max_drift:
+        raise TuningError(f"mean period still drifts by {drift * 100:.2f}% (not settled)")
+    if np.max(np.abs(per - per.mean())) > MAX_SPREAD * per.mean():
+        raise TuningError("single periods spread by more than "
+                          f"{MAX_SPREAD * 100:.0f}% (not a steady oscillation)")
+    return (len(tc) - 1) / (tc[-1] - tc[0])
+
+
+def read_points(folder, tskip=TSKIP_S):
+    """(band, code, f_ghz) for every tune_b*_c*.dat in folder, sorted by band and code."""
+    if not os.path.isdir(folder):
+        raise TuningError(f"{folder}: no such folder")
+    points = []
+    for name in sorted(os.listdir(folder)):
+        m = POINT_RE.match(name)
+        if not m:
+            continue
+        table = read_wrdata(os.path.join(folder, name))
+        f = frequency(column(table, "time"), column(table, "vd"), tskip=tskip)
+        points.append((int(m.group(1)), int(m.group(2)), f / 1e9))
+    if not points:
+        raise TuningError(f"{folder}: no tune_b<band>_c<code>.dat tables")
+    return sorted(points)
+
+
+def band_table(points):
+    """{band: [(code, f), ...]} with codes rising; frequencies must rise with the code."""
+    bands = {}
+    for item in points:
+        try:
+            band, code, f = item
+            band, code, f = int(band), int(code), float(f)
+        except (TypeError, ValueError):
+            raise TuningError(f"not a (band, code, frequency) triple: {item!r}") from None
+        if not (0 <= code <= FINE_MAX) or band < 0 or not math.isfinite(f) or f <= 0:
+            raise TuningError(f"out of range: band {band}, code {code}, frequency {f}")
+        bands.setdefault(band, []).append((code, f))
+    if not bands:
+        raise TuningError("empty band table")
+    for band, rows in bands.items():
+        rows.sort()
+        codes = [c for c, _ in rows]
+        if len(set(codes)) != len(codes):
+            raise TuningError(f"band {band}: a code measured twice")
+        if len(rows) < 2:
+            raise TuningError(f"band {band}: needs at least two codes")
+        fs = [f for _, f in rows]
+        if any(b <= a for a, b in zip(fs, fs[1:])):
+            raise TuningError(f"band {band}: frequency does not rise with the code: {rows}")
+    return bands
+
+
+def band_overlaps(points):
+    """[(band, band + 1, overlap_pct)] for adjacent bands; overlap as a share of the narrower
+    band's fine range (negative: a gap). Each band's fine range runs from its lowest to its
+    highest measured code."""
+    bands = band_table(points)
+    keys = sorted(bands)
+    if len(keys) < 2:
+        raise TuningError("overlap needs at least two bands")
+    if keys != list(range(keys[0], keys[-1] + 1)):
+        raise TuningError(f"bands are not consecutive: {keys}")
+    out = []
+    for lo, hi in zip(keys, keys[1:]):
+        a0, a1 = bands[lo][0][1], bands[lo][-1][1]
+        b0, b1 = bands[hi][0][1], bands[hi][-1][1]
+        narrower = min(a1 - a0, b1 - b0)
+        out.append((lo, hi, 100.0 * (min(a1, b1) - max(a0, b0)) / narrower))
+    return out
+
+
+def least_overlap(points):
+    """The smallest adjacent-band overlap in percent."""
+    return min(pct for _, _, pct in band_overlaps(points))
+
+
+def pick_code(bands, f_target):
+    """(band, code) for f_target: the band whose fine range best centres f_target and the fine
+    code, a float, interpolated piecewise-linearly between the measured codes of that band.
+
+    `bands` is an iterable of (band, fine code, frequency) measurements, in any order, frequency
+    in the same unit as f_target. A band centres f_target best when the smaller distance from
+    f_target to either end of its fine range, as a share of that range, is largest. A target
+    outside every band is an error."""
+    table = band_table(bands)
+    f_target = float(f_target)
+    best = None
+    for band in sorted(table):
+        rows = table[band]
+        f0, f1 = rows[0][1], rows[-1][1]
+        if not (f0 <= f_target <= f1):
+            continue
+        score = min(f_target - f0, f1 - f_target) / (f1 - f0)
+        if best is None or score > best[0]:
+            best = (score, band)
+    if best is None:
+        raise TuningError(f"{f_target} lies in no band's fine range")
+    band = best[1]
+    codes = np.array([c for c, _ in table[band]], dtype=float)
+    fs = np.array([f for _, f in table[band]], dtype=float)
+    return band, float(np.interp(f_target, fs, codes))
+
+
+def kdco(points, f_target):
+    """Oscillator gain at f_target, in frequency units per fine LSB: the slope of the measured
+    segment of the picked band that holds f_target."""
+    band, code = pick_code(points, f_target)
+    rows = band_table(points)[band]
+    for (c0, f0), (c1, f1) in zip(rows, rows[1:]):
+        if c0 <= code <= c1:
+            return (f1 - f0) / (c1 - c0)
+    raise TuningError(f"code {code} outside band {band}'s measured codes")  # not reached
+
+
+def figures(points, f_target=2.0):
+    """The tuning bench's figures from (band, code, f_ghz) points."""
+    table = band_table(points)
+    lowest, highest = min(table), max(table)
+    if table[lowest][0][0] != 0:
+        raise TuningError(f"band {lowest} has no code 0 point")
+    if table[highest][-1][0] != FINE_MAX:
+        raise TuningError(f"band {highest} has no code {FINE_MAX} point")
+    return {
+        "fmin_ghz": table[lowest][0][1],
+        "fmax_ghz": table[highest][-1][1],
+        "band_overlap_pct": least_overlap(points),
+        "kdco_mhz": 1000.0 * kdco(points, f_target),
+    }
+
+
+def settling(t, v, vstep, nwin=3, tol=0.1):
+    """Frequency settling after each code step: [(edge_s, step_hz, settle_s)].
+
+    The steps are the crossings of vstep (a code bit at a buffer output) through its mid level.
+    Each period of v (rising zero crossings) gives a frequency at its end; the final value is the
+    mean of the last `nwin` periods before the next step (or the end), the old value that of the
+    last `nwin` periods before this step. Settled: every later period within tol x |step| of the
+    final value; settle_s runs from the edge to the end of the last period outside that."""
+    t = np.asarray(t, dtype=float)
+    vstep = np.asarray(vstep, dtype=float)
+    if vstep.shape != t.shape:
+        raise TuningError("step vector and time differ in length")
+    mid = 0.5 * (vstep.max() + vstep.min())
+    if vstep.max() - vstep.min() < 0.1:
+        raise TuningError("the step signal does not switch")
+    s = vstep - mid
+    k = np.nonzero(np.sign(s[:-1]) != np.sign(s[1:]))[0]
+    edges = t[k] - s[k] * (t[k + 1] - t[k]) / (s[k + 1] - s[k])
+    if len(edges) == 0:
+        raise TuningError("no step edge")
+    tc = rising_crossings(t, v)
+    if len(tc) < 4:
+        raise TuningError("too few periods")
+    tend, freq = tc[1:], 1.0 / np.diff(tc)
+    out = []
+    bounds = list(edges) + [t[-1]]
+    for i, edge in enumerate(edges):
+        before = np.nonzero(tend < edge)[0][-nwin:]
+        seg = np.nonzero((tend > edge) & (tend <= bounds[i + 1]))[0]
+        after = seg[-nwin:]
+        if len(before) < nwin or len(seg) < 2 * nwin:
+            raise TuningError(f"step at {edge * 1e9:.2f} ns: too few periods before or after")
+        f_old, f_new = freq[before].mean(), freq[after].mean()
+        step = f_new - f_old
+        noise = max(freq[before].std(), freq[after].std())
+        if abs(step) < 5 * noise:
+            raise TuningError(f"step at {edge * 1e9:.2f} ns: {step / 1e6:.2f} MHz is lost in "
+                              f"{noise / 1e6:.2f} MHz of period jitter")
+        off = seg[np.abs(freq[seg] - f_new) > tol * abs(step)]
+        last_off = tend[off[-1]] if len(off) else tend[seg[0]]
+        out.append((edge, step, last_off - edge))
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(prog="python3 -m measure.tuning", description=__doc__.split("\n")[0])
+    ap.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
+    ap.add_argument("--pick", type=float, metavar="F_GHZ", help="print band and code for F_GHZ")
+    ap.add_argument("--target", type=float, default=2.0, help="frequency of kdco_mhz, GHz")
+    ap.add_argument("--tskip-ns", type=float, default=TSKIP_S * 1e9)
+    ap.add_argument("--settle", metavar="TABLE", help="settling after the code steps in TABLE "
+                    "(wrdata: time, vd, vstep)")
+    args = ap.parse_args(argv)
+    if args.settle:
+        try:
+            table = read_wrdata(args.settle)
+            res = settling(column(table, "time"), column(table, "vd"), column(table, "vstep"))
+        except (TuningError, WaveError, OSError) as exc:
+            print(f"error: {exc}", file=sys.stderr)
+            return 1
+        for k, (edge, step, settle) in enumerate(res):
+            print(f"# step {k}: edge {edge * 1e9:.3f} ns, {step / 1e6:+.1f} MHz")
+            print(f"settle{k}_ns = {settle * 1e9:.4g}")
+        return 0
+    if not args.folder:
+        print("error: no folder given and SIGNOFF_DIR not set", file=sys.stderr)
+        return 2
+    try:
+        points = read_points(args.folder, tskip=args.tskip_ns * 1e-9)
+        for band, code, f in points:
+            print(f"# point band {band} code {code} f_ghz {f:.5f}")
+        if args.pick is not None:
+            band, code = pick_code(points, args.pick)
+            print(f"band = {band}")
+            print(f"code = {code:.3f}")
+        else:
+            for name, value in figures(points, args.target).items():
+                print(f"{name} = {value:.6g}")
+    except (TuningError, WaveError, OSError) as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,243 @@
+"""Tests of measure.tuning on synthetic waveforms and band tables with known answers."""
+import os
+
+import numpy as np
+import pytest
+
+from measure import tuning
+from measure.tuning import TuningError
+
+
+def linear_band(band, f0, f255, codes=(0, 128, 255)):
+    return [(band, c, f0 + (f255 - f0) * c / 255.0) for c in codes]
+
+
+def write_point(folder, band, code, t, v):
+    path = os.path.join(folder, f"tune_b{band}_c{code}.dat")
+    with open(path, "w", encoding="ascii") as fh:
+        fh.write(" time vd\n")
+        for a, b in zip(t, v):
+            fh.write(f" {a:.12e} {b:.12e}\n")
+    return path
+
+
+def ring_wave(f_hz, tstop=6e-9, step=5e-12, startup_f=None):
+    t = np.arange(0.0, tstop, step)
+    phase = 2 * np.pi * f_hz * t
+    if startup_f is not None:  # a different frequency during the first nanosecond
+        phase = np.where(t < 1e-9, 2 * np.pi * startup_f * t,
+                         2 * np.pi * startup_f * 1e-9 + 2 * np.pi * f_hz * (t - 1e-9))
+    return t, 0.4 * np.sin(phase + 0.3)
+
+
+# ---- frequency from zero crossings ----
+
+def test_frequency_of_a_sine():
+    t, v = ring_wave(2.0e9)
+    assert tuning.frequency(t, v) == pytest.approx(2.0e9, rel=1e-4)
+
+
+def test_frequency_inverted_wave_is_the_same():
+    t, v = ring_wave(1.7e9)
+    assert tuning.frequency(t, -v) == pytest.approx(1.7e9, rel=1e-4)
+
+
+def test_frequency_skips_startup():
+    t, v = ring_wave(2.4e9, startup_f=1.0e9)
+    assert tuning.frequency(t, v, tskip=1.5e-9) == pytest.approx(2.4e9, rel=1e-4)
+    with pytest.raises(TuningError):  # the start-up inside the window is not a settled wave
+        tuning.frequency(t, v, tskip=0.0)
+
+
+def test_frequency_rejects_a_drifting_wave():
+    t = np.arange(0.0, 6e-9, 5e-12)
+    v = np.sin(2 * np.pi * (1.5e9 * t + 0.5 * 1.0e17 * t ** 2))  # chirp: 1.5 GHz to 2.1 GHz
+    with pytest.raises(TuningError):
+        tuning.frequency(t, v)
+
+
+def test_frequency_needs_enough_cycles():
+    t, v = ring_wave(0.5e9, tstop=6e-9)
+    with pytest.raises(TuningError):
+        tuning.frequency(t, v, tskip=2e-9)
+
+
+def test_frequency_rejects_bad_vectors():
+    with pytest.raises(TuningError):
+        tuning.frequency([0.0, 1.0, 0.5], [0.0, 1.0, -1.0])
+    with pytest.raises(TuningError):
+        tuning.frequency([0.0], [0.0])
+
+
+# ---- band tables and overlap ----
+
+def test_overlap_known_value():
+    # band 0: 1.0..1.4, band 1: 1.3..1.7 (both 0.4 wide, overlap 0.1 -> 25 %)
+    pts = linear_band(0, 1.0, 1.4) + linear_band(1, 1.3, 1.7)
+    assert tuning.least_overlap(pts) == pytest.approx(25.0)
+
+
+def test_overlap_uses_the_narrower_band_both_ways_round():
+    # lower band narrow (0.2 wide), upper wide (0.8): overlap 0.1 -> 50 % of the narrower
+    a = linear_band(0, 1.0, 1.2) + linear_band(1, 1.1, 1.9)
+    # lower band wide, upper narrow: overlap 0.1 of the 0.2-wide band -> 50 %
+    b = linear_band(0, 1.0, 1.8) + linear_band(1, 1.7, 1.9)
+    assert tuning.least_overlap(a) == pytest.approx(50.0)
+    assert tuning.least_overlap(b) == pytest.approx(50.0)
+    # not the share of the wider band (12.5 %)
+    assert tuning.least_overlap(a) != pytest.approx(12.5)
+
+
+def test_least_overlap_picks_the_worst_pair_in_either_order():
+    good = linear_band(0, 1.0, 1.4) + linear_band(1, 1.2, 1.6)    # 50 %
+    bad = linear_band(2, 1.52, 1.92)                                # 1 with 2: 20 %
+    assert tuning.least_overlap(good + bad) == pytest.approx(20.0)
+    bad_first = linear_band(0, 1.0, 1.4) + linear_band(1, 1.32, 1.72) + linear_band(2, 1.52, 1.92)
+    assert tuning.least_overlap(bad_first) == pytest.approx(20.0)   # 0 with 1: 20 %, 1 with 2: 50 %
+    assert tuning.least_overlap(list(reversed(good + bad))) == pytest.approx(20.0)
+
+
+def test_a_gap_is_negative():
+    pts = linear_band(0, 1.0, 1.4) + linear_band(1, 1.5, 1.9)
+    assert tuning.least_overlap(pts) == pytest.approx(-25.0)
+
+
+def test_band_not_rising_with_code_fails():
+    pts = [(0, 0, 1.0), (0, 128, 1.3), (0, 255, 1.2)] + linear_band(1, 1.1, 1.5)
+    with pytest.raises(TuningError):
+        tuning.least_overlap(pts)
+
+
+def test_missing_band_or_garbled_rows_fail():
+    with pytest.raises(TuningError):
+        tuning.least_overlap(linear_band(0, 1.0, 1.4) + linear_band(2, 1.3, 1.7))
+    with pytest.raises(TuningError):
+        tuning.band_table([(0, 0, 1.0), (0, 255)])
+    with pytest.raises(TuningError):
+        tuning.band_table([(0, 0, 1.0), (0, 300, 1.2)])
+    with pytest.raises(TuningError):
+        tuning.band_table([(0, 0, 1.0), (0, 0, 1.1)])
+    with pytest.raises(TuningError):
+        tuning.band_table([(0, "x", 1.0), (0, 255, 1.1)])
+    with pytest.raises(TuningError):
+        tuning.band_table([])
+
+
+# ---- pick_code ----
+
+def test_pick_code_known_answer():
+    pts = linear_band(0, 1.6, 2.1) + linear_band(1, 1.8, 2.3)
+    # 2.0 GHz: band 0 at 80 % of its range, band 1 at 40 %: band 1 centres it better
+    band, code = tuning.pick_code(pts, 2.0)
+    assert band == 1
+    assert code == pytest.approx(0.4 * 255, abs=1e-6)
+
+
+def test_pick_code_other_way_round():
+    pts = linear_band(0, 1.85, 2.35) + linear_band(1, 1.95, 2.45)
+    # 2.0 GHz: band 0 at 30 %, band 1 at 10 %: band 0
+    band, code = tuning.pick_code(list(reversed(pts)), 2.0)
+    assert band == 0
+    assert code == pytest.approx(0.3 * 255, abs=1e-6)
+
+
+def test_pick_code_interpolates_piecewise():
+    pts = [(3, 0, 1.0), (3, 128, 2.0), (3, 255, 2.2)]
+    band, code = tuning.pick_code(pts, 2.1)
+    assert band == 3
+    assert code == pytest.approx(128 + 0.5 * 127)
+
+
+def test_pick_code_outside_every_band_fails():
+    pts = linear_band(0, 1.6, 2.1) + linear_band(1, 1.8, 2.3)
+    with pytest.raises(TuningError):
+        tuning.pick_code(pts, 2.5)
+    with pytest.raises(TuningError):
+        tuning.pick_code(pts, 1.5)
+
+
+def test_kdco_is_the_local_slope():
+    pts = [(0, 0, 1.8), (0, 128, 2.056), (0, 255, 2.2)]   # 2 MHz/LSB below 128, ~1.13 above
+    assert tuning.kdco(pts, 2.0) == pytest.approx(0.002)
+    assert tuning.kdco(pts, 2.1) == pytest.approx(0.144 / 127)
+
+
+# ---- files and figures ----
+
+def test_figures_from_files(tmp_path):
+    for band in range(2):
+        for code in (0, 255):
+            f = (1.0 + 0.3 * band + 0.4 * code / 255) * 1e9
+            t, v = ring_wave(f)
+            write_point(str(tmp_path), band, code, t, v)
+    pts = tuning.read_points(str(tmp_path))
+    fig = tuning.figures(pts, f_target=1.5)
+    assert fig["fmin_ghz"] == pytest.approx(1.0, rel=1e-4)
+    assert fig["fmax_ghz"] == pytest.approx(1.7, rel=1e-4)
+    assert fig["band_overlap_pct"] == pytest.approx(25.0, abs=0.05)
+    # 1.5 GHz: band 0 at 125 % (outside), band 1 at 50 %: slope 0.4 GHz / 255
+    assert fig["kdco_mhz"] == pytest.approx(400.0 / 255, rel=1e-3)
+
+
+def test_figures_need_the_end_codes():
+    pts = linear_band(0, 1.0, 1.4, codes=(16, 255)) + linear_band(1, 1.3, 1.7)
+    with pytest.raises(TuningError):
+        tuning.figures(pts, f_target=1.35)
+
+
+def test_main_fails_on_missing_or_garbled_input(tmp_path, capsys):
+    assert tuning.main([str(tmp_path / "nothing")]) != 0
+    assert tuning.main([str(tmp_path)]) != 0            # empty folder
+    bad = tmp_path / "tune_b0_c0.dat"
+    bad.write_text(" time vd\n 0.0 abc\n")
+    assert tuning.main([str(tmp_path)]) != 0
+    bad.write_text(" time other\n 0.0 1.0\n 1e-12 2.0\n")
+    assert tuning.main([str(tmp_path)]) != 0
+
+
+def test_main_prints_figures_and_pick(tmp_path, capsys):
+    for band in range(2):
+        for code in (0, 255):
+            t, v = ring_wave((1.0 + 0.3 * band + 0.4 * code / 255) * 1e9)
+            write_point(str(tmp_path), band, code, t, v)
+    assert tuning.main(["--target", "1.5", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "fmin_ghz = 1" in out and "band_overlap_pct = 25" in out
+    assert tuning.main(["--pick", "1.5", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert "band = 1" in out and "code = 127.5" in out
+
+
+# ---- settling after a code step ----
+
+def stepped_wave(f0, f1, t_edge, tau, tstop=8e-9, step=2e-12):
+    t = np.arange(0.0, tstop, step)
+    f = np.where(t < t_edge, f0, f1 + (f0 - f1) * np.exp(-(t - t_edge) / tau))
+    phase = 2 * np.pi * np.cumsum(f) * step
+    vstep = np.where(t < t_edge, 0.0, 1.2)
+    return t, np.sin(phase), vstep
+
+
+def test_settling_known_time_constant():
+    # exponential settling: within 10 % after tau * ln(10) = 2.3 tau, plus up to one period
+    tau = 0.4e-9
+    t, v, vs = stepped_wave(2.0e9, 2.2e9, 3e-9, tau)
+    (edge, step, settle), = tuning.settling(t, v, vs)
+    assert edge == pytest.approx(3e-9, abs=3e-12)
+    assert step == pytest.approx(0.2e9, rel=0.02)
+    assert 2.3 * tau - 0.1e-9 < settle < 2.3 * tau + 0.6e-9
+
+
+def test_settling_falling_step_and_fast_step():
+    t, v, vs = stepped_wave(2.2e9, 2.0e9, 3e-9, 0.05e-9)
+    (edge, step, settle), = tuning.settling(t, v, vs)
+    assert step == pytest.approx(-0.2e9, rel=0.02)
+    assert settle < 0.8e-9
+
+
+def test_settling_fails_without_a_step():
+    t, v, vs = stepped_wave(2.0e9, 2.0e9, 3e-9, 0.1e-9)
+    with pytest.raises(TuningError):
+        tuning.settling(t, v, vs)
+    with pytest.raises(TuningError):
+        tuning.settling(t, v, np.zeros_like(t))
