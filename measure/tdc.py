@@ -1,0 +1,301 @@
+"""Figures of the Vernier TDC and the bang-bang PFD from the tdc bench's wrdata table.
+
+The bench (benches/tdc.sp) runs one transient of many reference cycles, the feedback edge moving
+against the reference edge from cycle to cycle, and writes `tdc.txt` with the vectors
+`v(vdd) v(ref) v(fb) v(q0) .. v(q6)` and, where the BB-PFD is on the same inputs, `v(up) v(dn)`.
+
+Each cycle:
+  - the offset is t(fb rise) - t(ref rise) at the detector inputs, both taken at vdd/2 by linear
+    interpolation between the simulator's time points;
+  - the outputs are read where the logic reads them, `sample_ns` (5 ns) after the reference rising
+    edge; a level is 1 above 0.8 vdd, 0 below 0.2 vdd, and anything between is an unclean level;
+  - the settling time is the last output crossing of vdd/2 after the later of the two input edges
+    and before the sample; `held` checks that no output crosses between the sample and the next
+    reference rising edge.
+
+TDC figures: the transition k (k = 1 .. 7) is the offset at which the count of ones reaches k,
+taken midway between the last sample below and the first sample at or above it. `step_ps` is
+(transition 7 - transition 1) / 6, `centre_ps` is transition 4 (the 3 -> 4 step), `monotonic` is 1
+only when every code is a clean thermometer (q0 .. q(n-1) set, the rest clear), the count never
+falls as the offset rises, and every count 0 .. 7 appears. A code that falls with the offset
+gives monotonic 0 and a negative step. A sweep that does not reach the counts 0 and 7 raises.
+
+BB-PFD figures: `bb_zero_ps` is the offset where the decision turns from dn to up (midway between
+the largest offset read as dn and the smallest read as up), and `bb_clean` is 1 when every cycle
+has exactly one of up, dn set at a clean level and every dn lies below every up.
+
+`--bbpfd` reads the bbpfd bench's table instead (bbpfd.txt): `slow_right_pct` and
+`fast_right_pct` are the shares of reference cycles whose decision points the right way when fb
+runs slow (up expected) or fast (dn expected), and `fine_zero_ps`, `fine_clean` come from its
+fine sweep near zero offset.
+
+Run as `python3 -m measure.tdc [--bbpfd] [TABLE]`; TABLE defaults to $SIGNOFF_DIR/tdc.txt
+(or bbpfd.txt). Any unreadable,
+short or garbled input raises and the command exits non-zero.
+"""
+import os
+import sys
+
+import numpy as np
+
+from measure.wave import WaveError, column, read_wrdata
+
+NBITS = 7
+SAMPLE_NS = 5.0
+PAIR_NS = 2.5  # an fb edge is paired with the ref edge within this distance
+
+
+class TdcError(ValueError):
+    """A table from which the TDC figures can't be measured."""
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level (upward if rising, else downward), linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or len(t) < 2:
+        raise TdcError("crossings: time and value must be equal 1-D vectors of 2 or more points")
+    a, b = v[:-1] - level, v[1:] - level
+    if rising:
+        idx = np.nonzero((a < 0) & (b >= 0))[0]
+    else:
+        idx = np.nonzero((a > 0) & (b <= 0))[0]
+    frac = a[idx] / (a[idx] - b[idx])
+    return t[idx] + frac * (t[idx + 1] - t[idx])
+
+
+def _level(t, v, at, vdd):
+    """1, 0 or None (unclean) for v at time `at`."""
+    x = float(np.interp(at, t, v))
+    if x > 0.8 * vdd:
+        return 1
+    if x < 0.2 * vdd:
+        return 0
+    return None
+
+
+def read_cycles(table, outputs, skip=2, sample_ns=SAMPLE_NS, ref="ref", fb="fb"):
+    """Per-cycle records from a wrdata table.
+
+    Returns a list of dicts: offset (s), levels {name: 1/0/None}, settle (s, or None when no
+    output moved), held (bool). The first `skip` reference edges are start-up and are dropped.
+    """
+    t = column(table, "time")
+    if np.any(np.diff(t) <= 0):
+        raise TdcError("time is not strictly rising")
+    vdd = float(np.mean(column(table, "v(vdd)")))
+    if not 0.5 < vdd < 2.0:
+        raise TdcError(f"v(vdd) = {vdd:.3f} V is no CMOS supply")
+    half = vdd / 2
+    ref_r = crossings(t, column(table, f"v({ref})"), half)
+    fb_r = crossings(t, column(table, f"v({fb})"), half)
+    waves = {name: column(table, f"v({name})") for name in outputs}
+    edges = {name: np.concatenate([crossings(t, w, half, True), crossings(t, w, half, False)])
+             for name, w in waves.items()}
+    allx = np.sort(np.concatenate(list(edges.values()))) if edges else np.array([])
+    recs = []
+    for k, tr in enumerate(ref_r):
+        if k < skip:
+            continue
+        ts = tr + sample_ns * 1e-9
+        if ts >= t[-1]:
+            break
+        if len(fb_r) == 0:
+            raise TdcError("no feedback edge in the table")
+        j = int(np.argmin(np.abs(fb_r - tr)))
+        if abs(fb_r[j] - tr) > PAIR_NS * 1e-9:
+            raise TdcError(f"reference edge at {tr * 1e9:.3f} ns has no feedback edge within "
+                           f"{PAIR_NS} ns")
+        later = max(tr, fb_r[j])
+        nxt = ref_r[k + 1] if k + 1 < len(ref_r) else t[-1]
+        moved = allx[(allx > later) & (allx <= ts)]
+        after = allx[(allx > ts) & (allx < nxt)]
+        recs.append({
+            "offset": fb_r[j] - tr,
+            "levels": {name: _level(t, waves[name], ts, vdd) for name in outputs},
+            "settle": (moved[-1] - later) if len(moved) else None,
+            "held": len(after) == 0,
+        })
+    if len(recs) < 10:
+        raise TdcError(f"only {len(recs)} usable cycles in the table")
+    return recs
+
+
+def tdc_figures(offsets, codes):
+    """step, centre (in the offsets' unit) and monotonic from offsets and 7-bit codes.
+
+    codes: a sequence of 7-tuples of 1, 0 or None (an unclean level), q0 first.
+    """
+    off = np.asarray(offsets, dtype=float)
+    if len(off) != len(codes) or len(off) < 10:
+        raise TdcError("need ten or more offsets, each with its code")
+    clean = True
+    counts = []
+    for c in codes:
+        if len(c) != NBITS:
+            raise TdcError(f"a code of {len(c)} bits, not {NBITS}")
+        if any(b is None for b in c):
+            clean = False
+            counts.append(sum(1 for b in c if b))
+            continue
+        n = sum(c)
+        if list(c) != [1] * n + [0] * (NBITS - n):
+            clean = False
+        counts.append(n)
+    counts = np.asarray(counts)
+    order = np.argsort(off, kind="stable")
+    so, sc = off[order], counts[order]
+    if sc.min() > 0 or sc.max() < NBITS:
+        raise TdcError(f"the sweep reads counts {sc.min()} to {sc.max()}, not 0 to {NBITS}: "
+                       "widen it")
+    hi = so[sc >= 4].mean()
+    lo = so[sc < 4].mean()
+    rising = hi > lo
+    trans = []
+    for k in range(1, NBITS + 1):
+        below, above = so[sc < k], so[sc >= k]
+        if rising:
+            trans.append(0.5 * (below.max() + above.min()))
+        else:
+            trans.append(0.5 * (below.min() + above.max()))
+    step = (trans[-1] - trans[0]) / (NBITS - 1)
+    mono = (clean and rising and bool(np.all(np.diff(sc) >= 0))
+            and set(range(NBITS + 1)) <= set(sc.tolist()))
+    steps = np.diff(trans)
+    return {
+        "step": step,
+        "centre": trans[3],
+        "monotonic": 1 if mono else 0,
+        "min_step": float(steps.min()),
+        "max_step": float(steps.max()),
+        "transitions": trans,
+    }
+
+
+def bb_figures(offsets, ups, dns):
+    """Zero crossing and cleanliness of the BB-PFD decision (up for fb late, dn for fb early)."""
+    off = np.asarray(offsets, dtype=float)
+    if not len(off) == len(ups) == len(dns) or len(off) < 10:
+        raise TdcError("need ten or more offsets, each with up and dn")
+    clean = all(u is not None and d is not None and u + d == 1 for u, d in zip(ups, dns))
+    up_off = off[[u == 1 for u in ups]]
+    dn_off = off[[d == 1 and u != 1 for u, d in zip(ups, dns)]]
+    if len(up_off) == 0 or len(dn_off) == 0:
+        raise TdcError("the sweep never reads both up and dn: widen it or check the polarity")
+    zero = 0.5 * (dn_off.max() + up_off.min())
+    if dn_off.max() >= up_off.min():
+        clean = False
+    # the sign must be right at both ends of the sweep
+    if np.mean(up_off) < np.mean(dn_off):
+        clean = False
+    return {"zero": zero, "clean": 1 if clean else 0}
+
+
+def sample_levels(table, names, skip=1, sample_ns=SAMPLE_NS, ref="ref"):
+    """Levels of `names` at each sample point (ref rising edge + sample_ns), start-up dropped."""
+    t = column(table, "time")
+    if np.any(np.diff(t) <= 0):
+        raise TdcError("time is not strictly rising")
+    vdd = float(np.mean(column(table, "v(vdd)")))
+    if not 0.5 < vdd < 2.0:
+        raise TdcError(f"v(vdd) = {vdd:.3f} V is no CMOS supply")
+    ref_r = crossings(t, column(table, f"v({ref})"), vdd / 2)
+    waves = {n: column(table, f"v({n})") for n in names}
+    out = []
+    for tr in ref_r[skip:]:
+        ts = tr + sample_ns * 1e-9
+        if ts >= t[-1]:
+            break
+        out.append({n: _level(t, w, ts, vdd) for n, w in waves.items()})
+    if len(out) < 10:
+        raise TdcError(f"only {len(out)} sample points in the table")
+    return out
+
+
+def right_share(samples, right, wrong):
+    """Per cent of samples where `right` is 1 and `wrong` is 0 (clean levels only count)."""
+    if not samples:
+        raise TdcError("no samples")
+    good = sum(1 for s in samples if s[right] == 1 and s[wrong] == 0)
+    return 100.0 * good / len(samples)
+
+
+def measure_bbpfd(path):
+    """Figures of the bbpfd design bench: frequency error both ways and a fine sweep near zero."""
+    table = read_wrdata(path)
+    slow = sample_levels(table, ["up_s", "dn_s"], ref="ref_s")
+    fast = sample_levels(table, ["up_f", "dn_f"], ref="ref_f")
+    recs = read_cycles(table, ["up_z", "dn_z"], skip=1, ref="ref_z", fb="fb_z")
+    offs = [r["offset"] * 1e12 for r in recs]
+    bb = bb_figures(offs, [r["levels"]["up_z"] for r in recs],
+                    [r["levels"]["dn_z"] for r in recs])
+    settle = [r["settle"] for r in recs if r["settle"] is not None]
+    if not settle:
+        raise TdcError("the BB-PFD outputs never moved in the fine sweep")
+    return {
+        "slow_right_pct": right_share(slow, "up_s", "dn_s"),
+        "fast_right_pct": right_share(fast, "dn_f", "up_f"),
+        "fine_zero_ps": bb["zero"],
+        "fine_clean": bb["clean"],
+        "fine_valid_ns": max(settle) * 1e9,
+        "fine_held": 1 if all(r["held"] for r in recs) else 0,
+    }
+
+
+def measure(path):
+    table = read_wrdata(path)
+    has_bb = "v(up)" in table or "v(dn)" in table
+    qs = [f"q{i}" for i in range(NBITS)]
+    outs = qs + (["up", "dn"] if has_bb else [])
+    recs = read_cycles(table, outs)
+    offs = [r["offset"] * 1e12 for r in recs]
+    codes = [tuple(r["levels"][q] for q in qs) for r in recs]
+    fig = tdc_figures(offs, codes)
+    settle = [r["settle"] for r in recs if r["settle"] is not None]
+    if not settle:
+        raise TdcError("no output moved in any cycle")
+    res = {
+        "step_ps": fig["step"],
+        "monotonic": fig["monotonic"],
+        "centre_ps": fig["centre"],
+        "min_step_ps": fig["min_step"],
+        "max_step_ps": fig["max_step"],
+        "valid_ns": max(settle) * 1e9,
+        "held": 1 if all(r["held"] for r in recs) else 0,
+        "cycles": len(recs),
+    }
+    for k, tk in enumerate(fig["transitions"], start=1):
+        res[f"t{k}_ps"] = tk
+    if has_bb:
+        bb = bb_figures(offs, [r["levels"]["up"] for r in recs],
+                        [r["levels"]["dn"] for r in recs])
+        res["bb_zero_ps"] = bb["zero"]
+        res["bb_clean"] = bb["clean"]
+    return res
+
+
+def main(argv):
+    args = list(argv[1:])
+    bbpfd = "--bbpfd" in args
+    args = [a for a in args if a != "--bbpfd"]
+    if len(args) > 1:
+        raise TdcError("usage: python3 -m measure.tdc [--bbpfd] [TABLE]")
+    if args:
+        path = args[0]
+    else:
+        d = os.environ.get("SIGNOFF_DIR")
+        if not d:
+            raise TdcError("no table given and SIGNOFF_DIR is not set")
+        path = os.path.join(d, "bbpfd.txt" if bbpfd else "tdc.txt")
+    res = measure_bbpfd(path) if bbpfd else measure(path)
+    for name, val in res.items():
+        print(f"{name} = {val:.6g}" if isinstance(val, float) else f"{name} = {val}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (TdcError, WaveError, OSError) as exc:
+        print(f"measure.tdc: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,237 @@
+"""Tests of measure.tdc on synthetic wrdata tables whose answers are known.
+
+Each table is a sweep of reference cycles (100 MHz, 20 ps edges) with the feedback edge moved
+by a known offset each cycle; the outputs switch a known time after the later edge to the code
+that a TDC with a known step and centre would give.
+"""
+import numpy as np
+import pytest
+
+from measure import tdc
+from measure.wave import WaveError
+
+VDD = 1.2
+EDGE = 20e-12
+PERIOD = 10e-9
+T0 = 1e-9
+
+
+def _pwl(transitions, times, start=0.0):
+    """Values at `times` of a signal that ramps (EDGE long) to each (t, level) in transitions."""
+    v = np.full(len(times), start)
+    level = start
+    for t, new in sorted(transitions):
+        if new == level:
+            continue
+        frac = np.clip((times - t) / EDGE, 0.0, 1.0)
+        v = np.where(times >= t, level + (new - level) * frac, v)
+        level = new
+    return v
+
+
+def make_table(path, offsets_ps, code_of, bb_of=None, settle_of=None, skip=2, late_move=None):
+    """Write a wrdata table: code_of(offset_ps) -> 7 levels (1, 0 or 0.5 for mid-rail)."""
+    offs = [offsets_ps[0]] * skip + list(offsets_ps)
+    names = [f"q{i}" for i in range(7)] + (["up", "dn"] if bb_of else [])
+    trans = {n: [] for n in names}
+    ref, fb, key = [], [], []
+    for k, o in enumerate(offs):
+        tr = T0 + k * PERIOD
+        tf = tr + o * 1e-12
+        ref += [(tr, VDD), (tr + 4.5e-9, 0.0)]
+        fb += [(tf, VDD), (tf + 4.5e-9, 0.0)]
+        later = max(tr, tf)
+        settle = settle_of(k) if settle_of else 0.4e-9
+        code = list(code_of(o))
+        if bb_of:
+            up = bb_of(o)
+            code += [up, 1 - up]
+        for n, lv in zip(names, code):
+            trans[n].append((later + settle, lv * VDD))
+        key += [tr, tr + 4.5e-9, tf, tf + 4.5e-9, later + settle]
+    if late_move is not None:
+        k, name = late_move
+        tr = T0 + (k + skip) * PERIOD
+        trans[name].append((tr + 6e-9, VDD - trans[name][k + skip][1]))
+        key.append(tr + 6e-9)
+    tend = T0 + len(offs) * PERIOD
+    pts = set([0.0, tend])
+    for t in key + [t for n in names for t, _ in trans[n]]:
+        pts.update([t - 1e-12, t, t + EDGE / 2, t + EDGE, t + EDGE + 1e-12])
+    times = np.array(sorted(set(round(p, 15) for p in pts if 0.0 <= p <= tend)))
+    cols = {"time": times, "v(vdd)": np.full(len(times), VDD),
+            "v(ref)": _pwl(ref, times), "v(fb)": _pwl(fb, times)}
+    for n in names:
+        cols[f"v({n})"] = _pwl(trans[n], times)
+    with open(path, "w", encoding="ascii") as fh:
+        fh.write(" ".join(cols) + "\n")
+        for row in zip(*cols.values()):
+            fh.write(" ".join(f"{x:.12e}" for x in row) + "\n")
+    return path
+
+
+def thermo(step, centre):
+    """Code of an ideal TDC: q_i is set when offset > centre + (i - 3) * step."""
+    def code(o):
+        n = sum(1 for i in range(7) if o > centre + (i - 3) * step)
+        return [1] * n + [0] * (7 - n)
+    return code
+
+
+SWEEP = list(range(-120, 121, 2))
+
+
+def test_known_step_and_centre(tmp_path):
+    p = make_table(tmp_path / "t.txt", SWEEP, thermo(15.0, -10.0), bb_of=lambda o: int(o > 3))
+    r = tdc.measure(p)
+    # transitions at -10 + (k - 4) * 15 on a 2 ps grid: each read within 1 ps
+    assert r["step_ps"] == pytest.approx(15.0, abs=0.4)
+    assert r["centre_ps"] == pytest.approx(-10.0, abs=1.01)
+    assert r["monotonic"] == 1
+    assert r["held"] == 1
+    assert r["valid_ns"] == pytest.approx(0.41, abs=0.02)
+    assert r["bb_zero_ps"] == pytest.approx(3.0, abs=1.01)
+    assert r["bb_clean"] == 1
+    assert r["cycles"] == len(SWEEP)
+
+
+def test_double_step_is_read_as_double(tmp_path):
+    p = make_table(tmp_path / "t.txt", list(range(-150, 151, 2)), thermo(30.0, 20.0))
+    r = tdc.measure(p)
+    assert r["step_ps"] == pytest.approx(30.0, abs=0.4)
+    assert r["centre_ps"] == pytest.approx(20.0, abs=1.01)
+    assert r["monotonic"] == 1
+
+
+def test_centre_is_the_three_to_four_transition(tmp_path):
+    p = make_table(tmp_path / "t.txt", SWEEP, thermo(12.0, 25.0))
+    r = tdc.measure(p)
+    assert r["t4_ps"] == r["centre_ps"]
+    assert r["centre_ps"] == pytest.approx(25.0, abs=1.01)
+    assert r["t1_ps"] == pytest.approx(25.0 - 3 * 12.0, abs=1.01)
+    assert r["t7_ps"] == pytest.approx(25.0 + 3 * 12.0, abs=1.01)
+
+
+def test_bubble_gives_not_monotonic(tmp_path):
+    base = thermo(15.0, 0.0)
+
+    def code(o):
+        return [1, 1, 0, 1, 0, 0, 0] if o == 10 else base(o)
+    r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP, code))
+    assert r["monotonic"] == 0
+
+
+def test_falling_count_gives_not_monotonic(tmp_path):
+    base = thermo(15.0, 0.0)
+
+    def code(o):
+        return base(o - 30) if o == 40 else base(o)   # one cycle reads a lower count
+    r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP, code))
+    assert r["monotonic"] == 0
+
+
+def test_swapped_sign_is_caught(tmp_path):
+    """A code whose count falls as fb moves late: not monotonic, negative step."""
+    base = thermo(15.0, 0.0)
+    r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP, lambda o: base(-o)))
+    assert r["monotonic"] == 0
+    assert r["step_ps"] == pytest.approx(-15.0, abs=0.4)
+
+
+def test_mid_rail_level_gives_not_monotonic(tmp_path):
+    base = thermo(15.0, 0.0)
+
+    def code(o):
+        c = base(o)
+        return [0.5 if (o == 0 and i == 3) else b for i, b in enumerate(c)]
+    r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP, code))
+    assert r["monotonic"] == 0
+
+
+def test_missing_code_gives_not_monotonic(tmp_path):
+    def code(o):   # the count jumps from 2 to 4: no offset reads 3
+        n = 0 if o < -40 else 1 if o < -25 else 2 if o < -10 else 4 if o < 5 else \
+            5 if o < 20 else 6 if o < 35 else 7
+        return [1] * n + [0] * (7 - n)
+    r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP, code))
+    assert r["monotonic"] == 0
+
+
+def test_worst_settle_either_order(tmp_path):
+    n = len(SWEEP) + 2
+    for first, second in ((0.3e-9, 0.9e-9), (0.9e-9, 0.3e-9)):
+        def settle(k, a=first, b=second):
+            return a if k < n // 2 else b
+        r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP, thermo(15.0, 0.0),
+                                   settle_of=settle))
+        assert r["valid_ns"] == pytest.approx(0.91, abs=0.02)
+
+
+def test_narrow_and_wide_step_either_order(tmp_path):
+    for a, b in ((6.0, 24.0), (24.0, 6.0)):
+        edges = [-45.0, -30.0, -15.0, 0.0, 0.0 + a, 0.0 + a + b, 0.0 + a + b + 15.0]
+
+        def code(o, e=edges):
+            n = sum(1 for x in e if o > x)
+            return [1] * n + [0] * (7 - n)
+        r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP, code))
+        assert r["min_step_ps"] == pytest.approx(6.0, abs=2.01)
+        assert r["max_step_ps"] == pytest.approx(24.0, abs=2.01)
+
+
+def test_output_moving_before_next_edge_is_not_held(tmp_path):
+    r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP, thermo(15.0, 0.0),
+                               late_move=(30, "q2")))
+    assert r["held"] == 0
+
+
+def test_bb_swapped_sign_is_not_clean(tmp_path):
+    p = make_table(tmp_path / "t.txt", SWEEP, thermo(15.0, 0.0), bb_of=lambda o: int(o < 0))
+    assert tdc.measure(p)["bb_clean"] == 0
+
+
+def test_short_sweep_raises(tmp_path):
+    p = make_table(tmp_path / "t.txt", list(range(-30, 31, 2)), thermo(15.0, 0.0))
+    with pytest.raises(tdc.TdcError):
+        tdc.measure(p)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(OSError):
+        tdc.measure(tmp_path / "none.txt")
+
+
+def test_missing_vector_raises(tmp_path):
+    p = make_table(tmp_path / "t.txt", SWEEP, thermo(15.0, 0.0))
+    lines = p.read_text().splitlines()
+    lines[0] = lines[0].replace("v(q3)", "v(qx)")
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveError):
+        tdc.measure(p)
+
+
+def test_garbled_row_raises(tmp_path):
+    p = make_table(tmp_path / "t.txt", SWEEP, thermo(15.0, 0.0))
+    lines = p.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveError):
+        tdc.measure(p)
+
+
+def test_main_exits_nonzero_on_bad_input(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(tdc.TdcError):
+        tdc.main(["measure.tdc"])
+    (tmp_path / "tdc.txt").write_text("time v(vdd)\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(WaveError):
+        tdc.main(["measure.tdc"])
+
+
+def test_frequency_share():
+    samples = [{"up": 1, "dn": 0}] * 9 + [{"up": 0, "dn": 1}]
+    assert tdc.right_share(samples, "up", "dn") == pytest.approx(90.0)
+    assert tdc.right_share(samples, "dn", "up") == pytest.approx(10.0)
+    with pytest.raises(tdc.TdcError):
+        tdc.right_share([], "up", "dn")
