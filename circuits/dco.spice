@@ -40,6 +40,11 @@
 *   2.6 GHz (scratch buffer deck).
 *   Enable: en (1.2 V logic, high = run) through an lv inverter; en low pulls both tail-mirror
 *   gates to vss, the ring stops with its collectors at vcc (the buffers stay self-biased).
+*   Start-up: while disabled, a weak sg13_hv_nmos (0.3/2 um, gate on the enable inverter's
+*   output) pulls p1 a few tens of mV below n1 through its load, so the ring leaves its
+*   balanced point as soon as it is enabled, with no help from the bench (in a simulator a
+*   symmetric ring enabled from rest can sit at its balanced point for ever). Seven dummies of
+*   the same device, gates at vss, load the other ring nodes equally.
 *
 * Sizes and reasons
 *   Loads rppd w=1u l=9u (about 2.4 kOhm) with 0.172 mA per stage: single-ended swing at divp
@@ -61,7 +66,8 @@
 *
 * Device count: ring 16 npn + 8 rppd, tails 4 npn + 4 rppd + 4 hv nmos, mirror diodes 1 npn +
 *   1 rppd + 1 hv nmos, followers 8 npn + 8 rhigh, 6 cap_cmim dummies, buffers 8 x (1 cap_cmim +
-*   1 rhigh + 6 MOS), enable 4 MOS: 129 devices (limit 150), plus 8 Cw wire estimates.
+*   1 rhigh + 6 MOS), enable 4 MOS, start-up pull-down and its 7 dummies 8 hv nmos: 137 devices
+*   (limit 150), plus 8 Cw wire estimates.
 *
 * Measured (schematic; `signoff sim signoff/jetrelock.toml tuning` at each corner: dco_dac biased
 *   by the bandgap block, divp/divn loading the first cml_div2, codes through kit buffers):
@@ -165,6 +171,17 @@ XNi enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.6
 XPi enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XNk1 itune enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XNk2 ineg enb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* start-up: while disabled, a weak hv pull-down holds p1 below n1, so the ring leaves its
+* balanced point the moment it is enabled; dummies of the same device on the other seven ring
+* nodes, gates at vss, keep every node equally loaded
+XMku p1 enb vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd2 p2 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd3 p3 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd4 p4 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd5 n1 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd6 n2 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd7 n3 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
+XMd8 n4 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 * wire load estimates
 Cwp1 p1 vss 4f
 Cwp2 p2 vss 4f

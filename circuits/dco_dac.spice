@@ -27,10 +27,14 @@
 *   inverter XNi/XPi on vdd making bitb. The conducting switch has its gate at 0 V and its source
 *   near the dco's mirror diode (about 1.0 V), the other one a gate at vdd and a negative Vsg: fully
 *   off at every corner, and the common node hardly moves when the cell switches.
-*   Enable: en high = run. XNe1 (gate en) pulls x low against an rhigh pull-up; XNe2 (gate x) and
-*   its pull-up make y; XPe (gate y) pulls the source gate line to vcc when en is low, so every
-*   cell turns off (the bandgap's 50 uA then flows through XPe). One pull-up always conducts
-*   (about 4 uA).
+*   Enable: en high = run. XNe1 (gate en) pulls x low against an rhigh pull-up, so x is at vcc
+*   when en is low; then XNs1 and XNs2 (hv NMOS, gate x) shunt itune and ineg to vss and the ring
+*   gets no tail current. The source gate line stays biased by the reference while disabled: a
+*   first cut that pulled that line to vcc instead had to recharge about 50 pF of mirror gates
+*   with the bandgap's 50 uA on every enable, about a microsecond before the ring could start
+*   (docs/failures/dco-dac-enable.md). The price is the DAC's 0.69 mA flowing into the shunts
+*   while disabled, to be revisited with the standby controller. The pull-up conducts (about
+*   4 uA) only while en is high.
 *
 * Sizes and reasons
 *   Unit current: the LSB should move 2.0 GHz by about 1.5 MHz or less; the ring moves about
@@ -46,7 +50,7 @@
 *   settling with the dco's mirror is measured (benches/dco_settle.sp).
 *
 * Device count: 1 reference, 2 fixed sources, 22 cells x 5 (source, two switches, inverter),
-*   enable 3 MOS + 2 rhigh: 118 devices.
+*   enable 1 MOS + 1 rhigh, output shunts 2 MOS: 117 devices.
 *
 * Measured (schematic): see the dco header (figures of dco with dco_dac).
 
@@ -92,7 +96,6 @@ Xl3 vcc vdd vss ib l3 itune ineg dco_dac_cell mu=8 wsw=1u
 * enable
 XNe1 x en vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XRe1 vcc x vss rhigh w=0.5u l=200u
-XNe2 y x vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XRe2 vcc y vss rhigh w=0.5u l=200u
-XPe ib y vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNs1 itune x vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XNs2 ineg x vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends dco_dac

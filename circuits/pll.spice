@@ -1,0 +1,58 @@
+* pll: the top netlist of jetrelock, wiring every analog block of the block plan.
+*
+* Never a signoff cell: the closed-loop deck .includes it after the cells. Its ports are the
+* supplies, the reference, the eight phases, and the logic's nets: the codes and enables that the
+* logic drives (each reaches its analog input through a kit buffer cell, sg13g2_buf_1 at
+* transistor level, so every analog input sees a real driver), and the detector and feedback
+* outputs that the logic reads.
+*
+* Signal path (docs/architecture.md):
+*   bgr --ib_dac--> dco_dac --itune, ineg--> dco --divp/divn--> cml_div2 --> cml_div2 --> cml2cmos
+*       --ib_div--> (both cml_div2, cml2cmos)                          --> div456 --> fb
+*   ref, fb --> tdc (q0..q6) and bbpfd (up, dn) --> logic
+* The counter's asynchronous reset is the logic's en_div: the counter restarts when the dividers
+* are enabled.
+.subckt pll vdd vcc vss ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7
++ b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 l0 l1 l2 l3 en_dco en_div s0 s1
++ q0 q1 q2 q3 q4 q5 q6 up dn fb
+* kit buffers between the logic and the analog inputs
+Xbuf_b0 b0_a b0 vdd vss sg13g2_buf_1
+Xbuf_b1 b1_a b1 vdd vss sg13g2_buf_1
+Xbuf_b2 b2_a b2 vdd vss sg13g2_buf_1
+Xbuf_t0 t0_a t0 vdd vss sg13g2_buf_1
+Xbuf_t1 t1_a t1 vdd vss sg13g2_buf_1
+Xbuf_t2 t2_a t2 vdd vss sg13g2_buf_1
+Xbuf_t3 t3_a t3 vdd vss sg13g2_buf_1
+Xbuf_t4 t4_a t4 vdd vss sg13g2_buf_1
+Xbuf_t5 t5_a t5 vdd vss sg13g2_buf_1
+Xbuf_t6 t6_a t6 vdd vss sg13g2_buf_1
+Xbuf_t7 t7_a t7 vdd vss sg13g2_buf_1
+Xbuf_t8 t8_a t8 vdd vss sg13g2_buf_1
+Xbuf_t9 t9_a t9 vdd vss sg13g2_buf_1
+Xbuf_t10 t10_a t10 vdd vss sg13g2_buf_1
+Xbuf_t11 t11_a t11 vdd vss sg13g2_buf_1
+Xbuf_t12 t12_a t12 vdd vss sg13g2_buf_1
+Xbuf_t13 t13_a t13 vdd vss sg13g2_buf_1
+Xbuf_t14 t14_a t14 vdd vss sg13g2_buf_1
+Xbuf_l0 l0_a l0 vdd vss sg13g2_buf_1
+Xbuf_l1 l1_a l1 vdd vss sg13g2_buf_1
+Xbuf_l2 l2_a l2 vdd vss sg13g2_buf_1
+Xbuf_l3 l3_a l3 vdd vss sg13g2_buf_1
+Xbuf_en_dco en_dco_a en_dco vdd vss sg13g2_buf_1
+Xbuf_en_div en_div_a en_div vdd vss sg13g2_buf_1
+Xbuf_s0 s0_a s0 vdd vss sg13g2_buf_1
+Xbuf_s1 s1_a s1 vdd vss sg13g2_buf_1
+* bias
+Xbgr vcc vss ib_dac ib_div bgr
+* DCO and its tail-current DAC
+Xdac vcc vdd vss ib_dac en_dco_a b0_a b1_a b2_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a t8_a t9_a t10_a t11_a t12_a t13_a t14_a l0_a l1_a l2_a l3_a itune ineg dco_dac
+Xdco vcc vdd vss itune ineg en_dco_a clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
+* feedback divider: CML /2, /2, level shift, /4 /5 /6 counter
+Xdiv1 vcc vss ib_div en_div_a divp divn d1p d1n cml_div2
+Xdiv2 vcc vss ib_div en_div_a d1p d1n d2p d2n cml_div2
+Xls vcc vdd vss ib_div en_div_a d2p d2n c500 cml2cmos
+Xcnt vdd vss c500 en_div_a s0_a s1_a fb div456
+* phase detector: Vernier TDC beside the bang-bang PFD, on the same ref and fb
+Xtdc vdd vss ref fb q0 q1 q2 q3 q4 q5 q6 tdc
+Xbb vdd vss ref fb up dn bbpfd
+.ends pll
