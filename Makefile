@@ -11,8 +11,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
+# Everything that is built from source before sign-off: the logic for d_cosim (Verilator), the
+# behavioural DCO (OpenVAF), the logic's synthesis check (Yosys) and one run of the model.
 build:
-	$(MAKE) -C model build
+	tclsh model/cosim.tcl -out build/logic
+	mkdir -p build/model && openvaf model/dco_phase.va -o build/model/dco_phase.osdi
+	tclsh model/synth_logic.tcl -out build/synth
+	tclsh model/run_model.tcl -out build/model
 
 pytest: deps
 	$(PYTHON) -m pytest

@@ -12,6 +12,8 @@
 * Vgs below vcc (a diode-connected sg13_hv_pmos W=10u L=1u standing in for the DAC's reference).
 * Both are metered by 0 V sources. The DC points use the supply's DC value; the start-up transient
 * ramps vcc from 0 in 1 us.
+* Operating point: found without hints (ngspice's gmin stepping) at tt, slow and fast, at each
+* temperature (see the design-failure note on the bandgap's operating point).
 * Prints: idiv and idac (A) at -40, 27 and 125 C, and from the ramp t_half (s, ib_div reaching
 * half its final value), idiv_end and idac_end (A), the largest Vce of the core HBTs (V).
 .lib cornerMOSlv.lib mos_tt
@@ -34,7 +36,7 @@ XQb ibm ibm eb 0 npn13G2 Nx=1 selft=0
 XRb eb 0 0 rppd w=1u l=18.9u
 XQc ibm ibm ec 0 npn13G2 Nx=1 selft=0
 XRc ec 0 0 rppd w=1u l=18.9u
-.nodeset v(xbg.x)=0.76 v(xbg.p)=0.75 v(xbg.z)=1.54 v(xbg.q)=1.6 v(xbg.y)=1.52
+* no .nodeset hints: the operating point converges unaided at every corner and temperature
 
 .control
 set num_threads=1

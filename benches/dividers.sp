@@ -11,36 +11,56 @@
 * passing points from 1.6 GHz, plus, at 2.0 GHz, the chain delay, the CML swing and the block
 * powers.
 *
+* Recovery from a wrong state: two more div456 instances (XR1, XR2), never reset, start each run
+* from a state that the bench sets with .ic on their state nodes (a, nb, c: the counter's A, not B
+* and C) and run at a ratio of the run's own; together the 14 (ratio, state) cases cover every
+* state outside the /4, /5 and /6 cycles (/4: 000 010 101 111, /5: 010 101 111, /6: 010 101),
+* the /6 pair twice more. They are clocked at a quarter of the input frequency (the counter's
+* clock rate at that point) by a pulse with 50 ps edges through 100 ohm into a kit buffer. The
+* plan (RECOVERY in measure.dividers, the same order) gives for run k and each instance s1, s0
+* and the state A B C; measure.dividers reads the state before the first clock edge (it must be
+* the planned one) and requires every whole fb period after the first RECOVER_CLOCKS clocks to
+* hold N clocks with fb high for the cycle's count.
+*
 * Source: a differential sine at the CML interface levels (high vcc - 0.85 V, 0.30 V peak to
 * peak single-ended, the least swing the interface allows), each side through 100 ohm, the
 * source impedance of an emitter follower output, into 20 fF of wire. Loads: each block drives
 * its real next stage plus 20 fF of wire on every CML output; fb drives 30 fF plus four kit
-* inverter inputs (an estimate of the TDC and BB-PFD inputs). Every control input (en, rstb,
-* s0, s1) comes from a kit buffer cell on vdd. Each block has its own supply meter (a 0 V
-* source) so its power is measured.
+* inverter inputs (an estimate of the TDC and BB-PFD inputs), as does each recovery instance's
+* output. Every control input (en, rstb, s0, s1) comes from a kit buffer cell on vdd. Each block
+* of the chain has its own supply meter (a 0 V source) so its power is measured.
 *
 * Time step: at most 1/25 of an input period (tran step and maximum step 1/(25 fin)); the steps
 * sit at that cap, so it sets the run time. A cap of 1/16 ran 40% faster but stalled at the slow
-* corner as the first divider switched (see the design-failure note named below).
+* corner as the first divider switched (see the design-failure note named below). Each run ends
+* half a step after its last whole input period: with every step at the cap the accumulated time
+* fell 8e-21 s short of a stop time on the step grid, and ngspice's last step, that remainder,
+* could not converge (design-failure note "dividers bench: last step of a run shrinks to a
+* rounding remainder").
 * Solver: ngspice's default Sparse with gmin raised from 1e-12 to 1e-10 S (0.1 nA per volt across
 * each junction, under 1e-5 of any bias current here). With the defaults, or with KLU, some runs
 * stopped with "timestep too small" as the first divider switched; see the design-failure note
 * "dividers bench: timestep too small while the first divider switches".
+* Operating point: no .nodeset hints (see the design-failure note on the bandgap's operating point).
 *
 * Figures (schematic, `signoff sim signoff/jetrelock.toml dividers`; tt / slow / fast):
-*   fmax_ghz 4.0 / (4.0 by hand) / 4.0 - every point up to the top of the sweep passes, so 4.0 is
-*   a lower bound; at slow the 2.0 GHz run stalled at its last step and signoff voids the corner,
-*   while measure.dividers run on its tables finds every point correct.
-*   delay_ps 735 / 1027 / 536; CML swing 386-397 / 332-333 / 423-430 mV.
-*   Power (mW): bgr 0.78 / 0.66 / 0.92, each cml_div2 1.98 / 1.52 / 2.48, cml2cmos 0.49 / 0.37 /
-*   0.61, div456 0.095 / 0.085 / 0.109.
-*   Wall time: about 9 / 7.5 / 10 minutes (two runs in parallel) for 556 ns simulated, about
-*   1 s per ns of the chain.
+*   fmax_ghz 4.0 / 4.0 / 4.0 - every point up to the top of the sweep passes at every corner, so
+*   4.0 is a lower bound; all seven runs finish at all three corners.
+*   delay_ps 601.7 / 842.4 / 438.2 (first pass 735 / 1027 / 536); CML swing 385-397 / 332-333 /
+*   424-430 mV, high level vcc - 0.80 / 0.70 / 0.86 V.
+*   Power (mW): bgr 0.781 / 0.663 / 0.919, cml_div2 1.981 and 1.979 / 1.522 and 1.519 / 2.476 and
+*   2.475, cml2cmos 0.494 / 0.374 / 0.612, div456 0.027 / 0.023 / 0.030.
+*   recovery_cases 14, recovery_failures 0 at each corner.
+*   Wall time: 16.2 / 12.1 / 14.8 minutes (tt and slow run side by side, fast alone) for 556 ns
+*   simulated; the first pass, without the recovery counters, took about 9 / 7.5 / 10.
 .param fin=2.0e9
 .param tin={1/fin}
 .param tseg4={44*tin} tseg5={70*tin} tseg6={84*tin}
 .param trst=2n
 .param t45={trst+tseg4} t56={trst+tseg4+tseg5} tend={trst+tseg4+tseg5+tseg6}
+* recovery instances: select code and starting state, set for each run by alterparam
+.param r1s1=1 r1s0=0 r1a=0 r1b=1 r1c=0
+.param r2s1=1 r2s0=0 r2a=1 r2b=0 r2c=1
 
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
@@ -93,23 +113,91 @@ XL2 l2 fb vdd 0 sg13g2_inv_1
 XL3 l3 fb vdd 0 sg13g2_inv_1
 XL4 l4 fb vdd 0 sg13g2_inv_1
 
+* recovery instances: clock at fin/4 (first rise at 1 ns) through 100 ohm into a kit buffer
+Vck ckp 0 pulse(0 {vdd} 1n 50p 50p {2*tin-50p} {4*tin})
+Rck ckp ckr 100
+XBck ckx ckr vdd 0 sg13g2_buf_2
+Cwck ckx 0 10f
+Vrh rhx 0 {vdd}
+Vr1s0 r1s0x 0 {r1s0*vdd}
+Vr1s1 r1s1x 0 {r1s1*vdd}
+Vr2s0 r2s0x 0 {r2s0*vdd}
+Vr2s1 r2s1x 0 {r2s1*vdd}
+XBrh rrstb rhx vdd 0 sg13g2_buf_1
+XBr10 r1s0 r1s0x vdd 0 sg13g2_buf_1
+XBr11 r1s1 r1s1x vdd 0 sg13g2_buf_1
+XBr20 r2s0 r2s0x vdd 0 sg13g2_buf_1
+XBr21 r2s1 r2s1x vdd 0 sg13g2_buf_1
+XR1 vdd 0 ckx rrstb r1s0 r1s1 fbr1 div456
+XR2 vdd 0 ckx rrstb r2s0 r2s1 fbr2 div456
+Cwr1 fbr1 0 30f
+XL5 l5 fbr1 vdd 0 sg13g2_inv_1
+XL6 l6 fbr1 vdd 0 sg13g2_inv_1
+XL7 l7 fbr1 vdd 0 sg13g2_inv_1
+XL8 l8 fbr1 vdd 0 sg13g2_inv_1
+Cwr2 fbr2 0 30f
+XL9 l9 fbr2 vdd 0 sg13g2_inv_1
+XL10 l10 fbr2 vdd 0 sg13g2_inv_1
+XL11 l11 fbr2 vdd 0 sg13g2_inv_1
+XL12 l12 fbr2 vdd 0 sg13g2_inv_1
+* starting states (A, not B, C on the counter's state nodes)
+.ic v(xr1.a)={r1a*vdd} v(xr1.nb)={(1-r1b)*vdd} v(xr1.c)={r1c*vdd}
+.ic v(xr2.a)={r2a*vdd} v(xr2.nb)={(1-r2b)*vdd} v(xr2.c)={r2c*vdd}
+
 .options method=trap gmin=1e-10
-* operating-point hints for the bandgap's two loops (each also has a zero-current solution,
-* from which the start-up circuit would pull it only in a transient)
-.nodeset v(xbg.x)=0.76 v(xbg.p)=0.75 v(xbg.z)=1.54 v(xbg.q)=1.6 v(xbg.y)=1.52
-.nodeset v(xbg.s1)=0.02 v(xbg.s2)=0.01 v(ib)=0.88
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+* recovery plan, run k = 0..6 (RECOVERY in measure.dividers): s1 s0 and state A B C of XR1, XR2
+let p1s1 = vector(7)
+let p1s0 = vector(7)
+let p1a = vector(7)
+let p1b = vector(7)
+let p1c = vector(7)
+let p2s1 = vector(7)
+let p2s0 = vector(7)
+let p2a = vector(7)
+let p2b = vector(7)
+let p2c = vector(7)
+compose p1s1 values 1 0 0 0 0 1 1
+compose p1s0 values 0 1 1 0 0 0 0
+compose p1a values 0 0 1 0 1 1 0
+compose p1b values 1 1 1 1 1 0 1
+compose p1c values 0 0 1 0 1 1 0
+compose p2s1 values 1 0 0 0 1 0 1
+compose p2s0 values 0 1 0 0 0 1 0
+compose p2a values 1 1 0 1 0 1 1
+compose p2b values 0 0 0 0 1 1 0
+compose p2c values 1 1 0 1 0 1 1
 let k = 0
 foreach f 1.6e9 2.0e9 2.4e9 2.8e9 3.2e9 3.6e9 4.0e9
   alterparam fin=$f
+  let v = p1s1[k]
+  alterparam r1s1=$&v
+  let v = p1s0[k]
+  alterparam r1s0=$&v
+  let v = p1a[k]
+  alterparam r1a=$&v
+  let v = p1b[k]
+  alterparam r1b=$&v
+  let v = p1c[k]
+  alterparam r1c=$&v
+  let v = p2s1[k]
+  alterparam r2s1=$&v
+  let v = p2s0[k]
+  alterparam r2s0=$&v
+  let v = p2a[k]
+  alterparam r2a=$&v
+  let v = p2b[k]
+  alterparam r2b=$&v
+  let v = p2c[k]
+  alterparam r2c=$&v
   reset
   let tstep = 1/(25*$f)
-  let tstop = 2e-9 + 198/$f
+  let tstop = 2e-9 + 198/$f + 0.5*tstep
   tran $&tstep $&tstop 0 $&tstep
-  wrdata div_{$&k}.txt v(vcc) v(vdd) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(c500) v(fb) v(s0) v(s1) v(rstb) i(vmbg) i(vmd1) i(vmd2) i(vmls) i(vmlv) i(vmdc)
+  wrdata div_{$&k}.txt v(vcc) v(vdd) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(c500) v(fb) v(s0) v(s1) v(rstb) i(vmbg) i(vmd1) i(vmd2) i(vmls) i(vmlv) i(vmdc) v(ckx) v(fbr1) v(fbr2) v(r1s0) v(r1s1) v(r2s0) v(r2s1) v(xr1.a) v(xr1.nb) v(xr1.c) v(xr2.a) v(xr2.nb) v(xr2.c)
   echo "dividers run $&k fin $f done"
   let k = k + 1
 end

@@ -10,8 +10,10 @@
 #               fine code for 2.0 GHz, the code 0.3% above it, and the oscillator gain here.
 #   3. logic    the logic built for d_cosim (model/cosim.tcl) with those presets and with the
 #               loop gains that the gain formula (measure/loopsim.py) gives for that gain and step.
-#   4. pre      the whole transistor deck with the logic held in reset (codes at the presets) up
-#               to the alignment edge: the time of the feedback edge there.
+#   4. pre      the whole transistor deck with the logic held in reset (codes at the presets) for
+#               70 ns: the DCO's frequency at the preset in this deck (the preset is corrected by
+#               the oscillator gain, and the pre-run repeated, where it misses the target offset
+#               by more than a quarter LSB), and the feedback edge to align to.
 #   5. run      the same deck with the reference phased so that the first compared edge has a
 #               phase error of about +100 ps, the logic released just before it, and 45 reference
 #               cycles after it.
@@ -177,19 +179,23 @@ foreach line [split $g \n] {
 }
 if {[llength $gen] != 4} { fail "gain formula gave '$g'" }
 set nsel [dict get {16 0 20 1 24 2} [expr {int($opt(-ndiv))}]]
-lappend gen BAND_PRESET=$D(band) FINE_PRESET=$D(preset) NSEL_PRESET=$nsel
-set ldir [file join $dir logic]
-if {[catch {exec tclsh [file join $root model cosim.tcl] -out $ldir -vdd $vdd {*}$gen 2>@1} msg]} {
-    fail "logic build: $msg"
+lappend gen BAND_PRESET=$D(band) NSEL_PRESET=$nsel
+proc build_logic {tag preset} {
+    global root dir vdd gen
+    set ldir [file join $dir logic_$tag]
+    if {[catch {exec tclsh [file join $root model cosim.tcl] -out $ldir -vdd $vdd {*}$gen \
+            FINE_PRESET=$preset 2>@1} msg]} {
+        fail "logic build: $msg"
+    }
+    note "logic $tag: $gen FINE_PRESET=$preset"
+    return [file join $ldir jetrelock_logic.inc]
 }
-set inc [file join $ldir jetrelock_logic.inc]
-note "logic: $gen"
 
 # ---- the transistor deck ----
 # ref: a 100 MHz pulse with 50 ps edges through 50 ohm into a kit buffer on a bench supply
 # (its power is the bench's, not the IP's); each phase output loaded by 20 fF (its next stage).
-proc loop_body {tdel trel tstop} {
-    global root inc vdd
+proc loop_body {inc tdel trel tstop} {
+    global root vdd
     set clks {}
     set loads {}
     for {set i 0} {$i < 8} {incr i} {
@@ -238,17 +244,39 @@ wrdata loop.txt v(ref) v(fb) i(vvdd) i(vvcc) fine
 "
 }
 
-# ---- 4. pre-run: the feedback edge that the first compared reference edge is aligned to ----
-# The first 50 ns let the ring, the level shifter's AC-coupled bias and the counter settle.
-set tpre 70e-9
-set d [deck pre [loop_body 0 1 $tpre]]
-ngspice $d
-set out [python -m measure.loopbench edge [file join $d loop.txt] --vector v(fb) --after-ns 50]
-array set E {}
-figures $out E
-if {![info exists E(edge_s)]} { fail "pre-run: no feedback edge: $out" }
-set fbe $E(edge_s)
-if {![string is double -strict $fbe]} { fail "pre-run: $fbe" }
+# ---- 4. pre-run: the DCO's frequency at the preset, and the feedback edge to align to ----
+# The logic is held in reset (codes at the presets). The first 50 ns let the ring, the level
+# shifter's AC-coupled bias and the counter settle. The frequency at the preset is measured
+# here, in the loop's own deck: where it is more than a quarter of an LSB away from the target
+# offset (the tuning deck's interpolation, and the loop's loads, move it a little), the preset
+# is corrected by the oscillator gain and the pre-run repeated once with the new preset.
+proc pre_run {tag inc} {
+    global opt
+    set d [deck pre_$tag [loop_body $inc 0 1 70e-9]]
+    ngspice $d
+    set out [python -m measure.loopbench edge [file join $d loop.txt] --vector v(fb) --after-ns 50]
+    array set E {}
+    figures $out E
+    foreach k {edge_s period_s} {
+        if {![info exists E($k)]} { fail "pre-run $tag: no $k: $out" }
+    }
+    return [list $E(edge_s) [expr {$opt(-ndiv) / $E(period_s)}]]
+}
+set ftgt [expr {$opt(-ftarget) * (1.0 + $opt(-foff))}]
+set preset $D(preset)
+set inc [build_logic 1 $preset]
+lassign [pre_run 1 $inc] fbe fpre
+set dcode [expr {($ftgt - $fpre) / ($D(kdco_mhz) * 1e6)}]
+note "pre-run 1: preset $preset gives [format %.6g [expr {$fpre / 1e9}]] GHz\
+ ([format %+.3f [expr {100.0 * ($fpre / $opt(-ftarget) - 1)}]]%), [format %+.2f $dcode] LSB to the target"
+if {abs($dcode) > 0.25} {
+    set preset [expr {int(round($preset + $dcode))}]
+    if {$preset < 0 || $preset > 255} { fail "corrected preset $preset is outside the fine range" }
+    set inc [build_logic 2 $preset]
+    lassign [pre_run 2 $inc] fbe fpre
+    note "pre-run 2: preset $preset gives [format %.6g [expr {$fpre / 1e9}]] GHz"
+}
+set foff_pct [expr {100.0 * ($fpre / $opt(-ftarget) - 1)}]
 # the compared reference edge: phase error t_fb - t_ref - centre = perr0
 set tcmp [expr {$fbe - $T(centre_ps) * 1e-12 - $opt(-perr0)}]
 set tdel [expr {fmod($tcmp, $opt(-tref))}]
@@ -257,7 +285,7 @@ set tstop [expr {$tcmp + ($opt(-cycles) + 0.6) * $opt(-tref)}]
 note "alignment: fb edge [format %.4g $fbe] s, compared ref edge [format %.4g $tcmp] s"
 
 # ---- 5. the closed-loop run ----
-set d [deck run [loop_body $tdel $trel $tstop]]
+set d [deck run [loop_body $inc $tdel $trel $tstop]]
 ngspice $d
 set tab [file join $d loop.txt]
 set out [python -m measure.loop $tab --centre-ps $T(centre_ps) --step-ps $T(step_ps) \
@@ -272,15 +300,21 @@ set pw [python -m measure.power $tab --supply $vdd=i(vvdd) --supply $vcc=i(vvcc)
 array set P {}
 figures $pw P
 if {![info exists P(power_mw)]} { fail "measure.power printed no power_mw: $pw" }
-catch {exec $py -m measure.plot_lock $tab [file join $dir lock.png] --centre-ps $T(centre_ps) \
-           --step-ps $T(step_ps) --t-start-ns [expr {($tcmp - 1e-9) * 1e9}]}
+# the lock transient's picture (not a figure: a failure to draw it is reported, not judged)
+if {[catch {exec $py -m measure.plot_lock $tab [file join $dir lock.png] --centre-ps $T(centre_ps) \
+           --step-ps $T(step_ps) --t-start-ns [expr {($tcmp - 1e-9) * 1e9}] 2>@1} msg]} {
+    note "lock plot not written: $msg"
+}
 
 puts "lock_cycles = $L(lock_cycles)"
 puts "hold_err_steps = $L(hold_err_steps)"
 puts "start_error_ps = $L(start_error_ps)"
 puts "power_mw = $P(power_mw)"
+puts "preset_offset_pct = [format %.4f $foff_pct]"
+puts "fine_preset = $preset"
 puts "tdc_step_ps = $T(step_ps)"
 puts "tdc_centre_ps = $T(centre_ps)"
 puts "kdco_mhz = $D(kdco_mhz)"
 puts "band = $D(band)"
 puts "wall_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"
+note "wall time [expr {([clock milliseconds] - $t0) / 60000.0}] min on one ngspice thread"

@@ -26,8 +26,10 @@
 *   the closed-loop deck); the core devices dissipate under 60 uW each.
 * Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um). Wire loads (estimates): Cw 2 fF on each
 *   internal core node.
-* DC operating point: each loop also has a zero-current solution; a deck that holds this block
-*   gives .nodeset hints on x, p, z, q, y (see the divider bench).
+* DC operating point: found without hints at tt, slow and fast and at -40, 27 and 125 C: in the
+*   zero-current state each start-up device conducts, so that state is no DC solution. No
+*   .nodeset is needed (node names x, p, z, q, y, s1, s2 unchanged; decks that still give the
+*   first pass's hints get the same point).
 * Devices: 4 npn13G2, 8 sg13_hv_pmos, 6 sg13_hv_nmos, 4 rppd, 2 rhigh, 4 cap_cmim (28).
 * Figures (schematic, benches/bgr.sp, three reference-diode loads, DAC node emulated):
 *   ib_div (uA) at -40/27/125 C: tt 152.3/151.2/147.5 (spread -2.4 to +0.7 % of 27 C), slow

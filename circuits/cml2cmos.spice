@@ -11,10 +11,16 @@
 * Topology: an npn13G2 differential preamp on vcc (switched tail of about 210 uA mirrored from ib,
 * with 0.1 V emitter drops as in cml_div2, to keep the tail out of saturation at the crossing,
 * through a local RC-filtered base line, 2 kohm rppd and 10x10 um cap_cmim, as in cml_div2,
-* rppd loads of 3 kohm under a shared 2 kohm common-mode resistor), AC-coupled through cap_cmim
-* (10x10 um, about 150 fF) into a kit inverter sg13g2_inv_1 biased at its own threshold by a
-* 200 kohm rhigh feedback resistor, then two kit inverters (inv_1, inv_2) on vdd. The inn side
-* has an equal coupling cap and biased inverter as a dummy, so the preamp is loaded evenly.
+* rppd loads of 3 kohm under a shared 2 kohm common-mode resistor), AC-coupled from the inn
+* side's collector (it rises with inp - inn) through cap_cmim (10x10 um, about 150 fF) into a kit
+* inverter sg13g2_inv_1 biased at its own threshold by a 200 kohm rhigh feedback resistor, then
+* one kit inverter sg13g2_inv_2 on vdd that drives the counter's clock (about 10 um of gate).
+* The inp side's collector carries a 1.8x1.8 um cap_cmim (about 5 fF) that stands for the load
+* the coupled inverter puts on the inn side, so the pair is loaded about evenly.
+* Fewer cells than the first pass (inv_1 dummy, inv_1, inv_2 after the biased inverter): taking
+* the signal from the other collector gives the right polarity with one inverter after the biased
+* one, and the dummy inverter (with its rhigh) was a load only, which a capacitor gives; it also
+* drew the crowbar current of an inverter held at its threshold.
 * Why AC coupling: the CML inputs sit 1.3 to 1.7 V above vss, so a DC-coupled npn stage has its
 * emitters near 0.8 V and can't put its collectors in the 0 to 1.2 V range without saturating,
 * and a thin-oxide device can't take the vcc-referred levels. The capacitor carries only the
@@ -27,10 +33,14 @@
 * selft=0 on every npn13G2 (the kit's advice for large circuits; under 0.2 mW per device).
 * Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um); kit cells as in the kit's netlist.
 * Wire loads (estimates): Cw 2 to 3 fF on each internal node and on out.
-* Devices: 4 npn13G2, 6 rppd, 1 sg13_lv_nmos, 3 cap_cmim, 2 rhigh, 4 kit cells (8 MOSFETs).
+* Devices: 4 npn13G2, 6 rppd, 1 sg13_lv_nmos, 3 cap_cmim, 1 rhigh, 2 kit cells (4 MOSFETs): 5
+* MOSFETs (first pass: 9, in 4 kit cells and the tail switch).
 * Figures (schematic, signoff bench `dividers`, 400 MHz to 1 GHz inputs from the second
-* cml_div2; tt / slow / fast): every input edge gives one out rising edge at every swept point
-* (DCO side 1.6 to 4.0 GHz) at all three corners; power 0.49 / 0.37 / 0.61 mW (vcc and vdd).
+* cml_div2, out driving the TSPC counter's clock; tt / slow / fast): every input edge gives one out
+* rising edge at every swept point (DCO side 1.6 to 4.0 GHz) at all three corners; out rises
+* (20 to 80 %) in 104 / 151 / 76 ps; power 0.494 / 0.374 / 0.612 mW (vcc and vdd; the first pass's
+* 0.49 / 0.37 / 0.61 drove a kit-cell counter's single buffer input: the saved dummy inverter's
+* current went into charging the larger clock load).
 * en low and wake-up settling are not simulated yet.
 .subckt cml2cmos vcc vdd vss ib en inp inn out
 * reference diode (identical to each cml_div2's)
@@ -48,20 +58,19 @@ XQB   cb inn t vss npn13G2 Nx=1 selft=0
 XRCM  vcc cm vss rppd w=1u l=7.4u
 XRLA  cm ca vss rppd w=1u l=11.3u
 XRLB  cm cb vss rppd w=1u l=11.3u
-* AC coupling into self-biased kit inverters on vdd (cb side is an equal dummy)
-XCA   ca ga cap_cmim w=10u l=10u
-XCB   cb gb cap_cmim w=10u l=10u
-XRFA  ga ya vss rhigh w=0.5u l=73u
-XRFB  gb yb vss rhigh w=0.5u l=73u
-XIA   ya ga vdd vss sg13g2_inv_1
-XIB   yb gb vdd vss sg13g2_inv_1
-XI2   y2 ya vdd vss sg13g2_inv_1
-XI3   out y2 vdd vss sg13g2_inv_2
+* AC coupling from the inn side's collector (it rises with inp - inn) into one self-biased kit
+* inverter on vdd, then one kit inverter (inv_2) that drives the counter; the inp side's collector
+* carries a small cap_cmim that stands for the coupled inverter's load, so the pair is loaded evenly
+XCB   cb g cap_cmim w=10u l=10u
+XRFB  g y vss rhigh w=0.5u l=73u
+XIA   y g vdd vss sg13g2_inv_1
+XI2   out y vdd vss sg13g2_inv_2
+XCA   ca vss cap_cmim w=1.8u l=1.8u
 * estimated wire loads
 Cw1 ca vss 3f
 Cw2 cb vss 3f
 Cw3 t vss 2f
-Cw4 ya vss 2f
-Cw5 y2 vss 2f
+Cw4 y vss 2f
+Cw5 g vss 1f
 Cw6 out vss 3f
 .ends cml2cmos

@@ -12,10 +12,16 @@ decides, from the waveforms alone, whether the chain divides correctly at each r
   * fb is high for the number of counter clock edges its state sequence gives (2 of 4, 2 of 5,
     3 of 6): an inverted or wrongly sequenced output fails.
 
+Each run also holds two counters that are never reset and start from a state the bench sets
+(the plan RECOVERY): every whole fb period after their first RECOVER_CLOCKS clocks must hold N
+clocks with fb high for the cycle's count, so a counter that is stuck off its cycle (a lock-up
+pair) fails. The state read before the first clock edge must be the planned one.
+
 It prints fmax_ghz (the highest frequency of the unbroken run of passing points from the lowest),
 and from the 2.0 GHz point the delay from a DCO-side edge to the fb rising edge, the CML outputs'
 single-ended swing and high level, and each block's power. Any file that is missing, garbled, or that lacks a vector, or a run whose measured input
-frequency is not the planned one, raises: the script then exits non-zero.
+frequency is not the planned one, raises: the script then exits non-zero. It also exits non-zero
+(after printing every figure) when any recovery case fails.
 
 Run as `python3 -m measure.dividers [DIR]` (DIR defaults to $SIGNOFF_DIR, else the current folder).
 """
@@ -40,6 +46,25 @@ MIN_WINDOW = 0.3e-9
 # Each run's length, as benches/dividers.sp sets it: RUN_START + RUN_CYCLES input periods.
 RUN_START = 2e-9
 RUN_CYCLES = 198
+
+
+# Recovery plan, one row a run (div_<k>.txt), one entry for each of the bench's instances XR1, XR2:
+# (s1, s0, A, B, C), the select code and the state the run starts from. Together the rows cover
+# every state outside the /4, /5 and /6 cycles (see off_cycle_states); benches/dividers.sp holds
+# the same plan in the same order.
+RECOVERY = (
+    ((1, 0, 0, 1, 0), (1, 0, 1, 0, 1)),
+    ((0, 1, 0, 1, 0), (0, 1, 1, 0, 1)),
+    ((0, 1, 1, 1, 1), (0, 0, 0, 0, 0)),
+    ((0, 0, 0, 1, 0), (0, 0, 1, 0, 1)),
+    ((0, 0, 1, 1, 1), (1, 0, 0, 1, 0)),
+    ((1, 0, 1, 0, 1), (0, 1, 1, 1, 1)),
+    ((1, 0, 0, 1, 0), (1, 0, 1, 0, 1)),
+)
+# Counter clocks allowed for reaching the cycle (the longest path from any state is 2 clocks),
+# and the least number of whole fb periods judged after them.
+RECOVER_CLOCKS = 6
+RECOVER_MIN_PERIODS = 3
 
 
 class DividerError(ValueError):
@@ -264,6 +289,75 @@ def cml_levels(table, t_from):
     return min(swings), max(swings), max(below)
 
 
+def next_state(state, s1, s0):
+    """The counter's next state (A, B, C) as circuits/div456.spice's logic gives it.
+
+    B' = A, C' = B, A' = not(B (not A or not s1) or C (s0 or s1)): /4 A' = not B, /5 A' = not(B or
+    C), /6 A' = not C and (A or not B), the /6 Johnson ring with its lock-up pair 010, 101 broken.
+    """
+    a, b, c = (int(bool(x)) for x in state)
+    g = (b and ((not a) or (not s1))) or (c and (s0 or s1))
+    return (int(not g), a, b)
+
+
+def cycle_of(s1, s0, start=(0, 0, 1)):
+    """The states of the cycle that `start` runs into, in order from its first state on it."""
+    seen = []
+    x = tuple(start)
+    while x not in seen:
+        seen.append(x)
+        x = next_state(x, s1, s0)
+    return seen[seen.index(x):]
+
+
+def off_cycle_states(s1, s0):
+    """Every state (A, B, C) not on the counter's cycle for this select code."""
+    cyc = set(cycle_of(s1, s0))
+    return [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1) if (a, b, c) not in cyc]
+
+
+def judge_recovery(table, vdd, plan):
+    """Judge the recovery instances of one run against its plan row.
+
+    Returns ([bool for each instance], detail lines). A select level or starting state that is
+    not the planned one raises DividerError: the bench and the plan disagree.
+    """
+    t = column(table, "time")
+    th = LOGIC_THRESHOLD * vdd
+    ck = crossings(t, column(table, "v(ckx)"), th, +1)
+    if ck.size < RECOVER_CLOCKS + 2:
+        raise DividerError(f"recovery clock has only {ck.size} rising edges")
+    i0 = int(np.searchsorted(t, ck[0] - 0.1 * (ck[1] - ck[0]))) - 1
+    if i0 < 0:
+        raise DividerError("no sample before the recovery clock's first edge")
+    res = []
+    lines = []
+    for k, (s1, s0, a, b, c) in enumerate(plan, start=1):
+        got_s1 = int(np.median(column(table, f"v(r{k}s1)")) > th)
+        got_s0 = int(np.median(column(table, f"v(r{k}s0)")) > th)
+        if (got_s1, got_s0) != (s1, s0):
+            raise DividerError(f"recovery instance {k}: select {got_s1}{got_s0}, the plan says {s1}{s0}")
+        if (s1, s0) not in RATIOS:
+            raise DividerError(f"recovery instance {k}: select {s1}{s0} has no ratio")
+        n = RATIOS[(s1, s0)]
+        st = (int(column(table, f"v(xr{k}.a)")[i0] > th),
+              int(not column(table, f"v(xr{k}.nb)")[i0] > th),
+              int(column(table, f"v(xr{k}.c)")[i0] > th))
+        if st != (a, b, c):
+            raise DividerError(f"recovery instance {k}: starts from {st}, the plan says {(a, b, c)}")
+        fb = column(table, f"v(fbr{k})")
+        fr = crossings(t, fb, th, +1)
+        ff = crossings(t, fb, th, -1)
+        start = ck[RECOVER_CLOCKS - 1]
+        cnt = counts_per_period(fr, ck, start)
+        hc = high_counts(fr, ff, ck, start)
+        ok = bool(cnt.size >= RECOVER_MIN_PERIODS and np.all(cnt == n)
+                  and hc.size >= RECOVER_MIN_PERIODS and np.all(hc == HIGH_CLOCKS[n]))
+        res.append(ok)
+        lines.append(f"recovery /{n} from {a}{b}{c}: {ok} counts {cnt.tolist()} high {hc.tolist()}")
+    return res, lines
+
+
 def fmax_of(passes):
     """Highest frequency of the unbroken run of passes from the lowest planned point (0 if none)."""
     best = 0.0
@@ -277,7 +371,10 @@ def fmax_of(passes):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     vdd_env = os.environ.get("SIGNOFF_VDD")
+    if len(RECOVERY) != len(FREQS_GHZ):
+        raise DividerError("the recovery plan needs one row for each run")
     passes = []
+    rec = []
     delay = None
     powers = None
     for k, f_plan in enumerate(FREQS_GHZ):
@@ -293,6 +390,10 @@ def main(argv):
         for ln in lines:
             print("# " + ln)
         passes.append((f_plan, all(ok.values())))
+        rok, rlines = judge_recovery(table, vdd, RECOVERY[k])
+        for ln in rlines:
+            print(f"# fin {f_plan} GHz " + ln)
+        rec += rok
         if abs(f_plan - 2.0) < 1e-9:
             delay = chain_delay(table, vdd, 4)
             t = column(table, "time")
@@ -311,6 +412,12 @@ def main(argv):
     print(f"cml_high_below_vcc_mv = {levels[2] * 1e3:.1f}")
     for k, v in powers.items():
         print(f"power_{k}_mw = {v * 1e3:.3f}")
+    nfail = len(rec) - sum(rec)
+    print(f"recovery_cases = {len(rec)}")
+    print(f"recovery_failures = {nfail}")
+    if nfail:
+        print(f"dividers: {nfail} of {len(rec)} recovery cases failed", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -6,7 +6,8 @@ presets: from the tuning deck's points at the bench's corner, the band and fine 
     oscillator gain there. The preset is interpolated between the measured codes of that band,
     or extrapolated from the nearest segment's slope.
 edge: the first rising edge of a vector after a given time, at half its swing, with 10% of the
-    swing as hysteresis; it is the feedback edge that the reference is phased against.
+    swing as hysteresis (the feedback edge that the reference is phased against), and the mean
+    period of the edges from that time on (the DCO's frequency at the preset is N over it).
 
 Command line (each prints `name = number` lines and exits 1 on any failure):
     python3 -m measure.loopbench presets DIR --target-ghz 2.0 --foff 0.003
@@ -56,6 +57,16 @@ def first_edge(t, v, after):
     return float(e[0])
 
 
+def mean_period(t, v, after):
+    """Mean period of the rising edges of v after `after` (at least two edges)."""
+    mid, swing = clock_level(v, "edge vector")
+    e = crossings(t, v, mid, hysteresis=0.1 * swing)
+    e = e[e > after]
+    if e.size < 2:
+        raise BenchError(f"{e.size} rising edges after {after:.4g} s; a period needs two")
+    return float((e[-1] - e[0]) / (e.size - 1))
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m measure.loopbench")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -78,8 +89,9 @@ def main(argv=None):
             print(f"f_preset_ghz = {r['f_preset']:.6g}")
         else:
             tab = read_wrdata(a.table)
-            t = first_edge(column(tab, "time"), column(tab, a.vector), a.after_ns * 1e-9)
-            print(f"edge_s = {t:.12e}")
+            t, v = column(tab, "time"), column(tab, a.vector)
+            print(f"edge_s = {first_edge(t, v, a.after_ns * 1e-9):.12e}")
+            print(f"period_s = {mean_period(t, v, a.after_ns * 1e-9):.12e}")
     except (OSError, ValueError) as exc:
         print(f"measure.loopbench: {exc}", file=sys.stderr)
         return 1

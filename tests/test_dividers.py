@@ -240,3 +240,98 @@ def test_select_skew_glitch_is_not_a_window():
     s0 = np.where((t > 10e-9) & (t < 15e-9), VDD, 0.0)      # a real /4 stretch of 5 ns
     wins = d.mode_windows(t, s0, s1, VDD)
     assert [w[0] for w in wins] == [4, 5, 4, 6]
+
+
+# ---- recovery of the counter from states off its cycle ----
+
+def test_counter_cycles_and_off_cycle_states():
+    # /4: 001 100 110 011, /5 adds 000, /6 adds 000 and 111 (A B C)
+    assert set(d.cycle_of(0, 0)) == {(0, 0, 1), (1, 0, 0), (1, 1, 0), (0, 1, 1)}
+    assert set(d.cycle_of(0, 1)) == {(0, 0, 0), (0, 0, 1), (1, 0, 0), (1, 1, 0), (0, 1, 1)}
+    assert len(d.cycle_of(1, 0)) == 6
+    assert set(d.off_cycle_states(1, 0)) == {(0, 1, 0), (1, 0, 1)}
+    # every state of every ratio reaches its cycle within two clocks (RECOVER_CLOCKS is ample)
+    for s1, s0 in d.RATIOS:
+        cyc = set(d.cycle_of(s1, s0))
+        assert len(cyc) == d.RATIOS[(s1, s0)]
+        for x in [(a, b, c) for a in (0, 1) for b in (0, 1) for c in (0, 1)]:
+            y = d.next_state(d.next_state(x, s1, s0), s1, s0)
+            assert y in cyc, (s1, s0, x)
+
+
+def test_plain_johnson_ring_would_lock_up():
+    # the first pass's /6 logic, A' = not C: 010 and 101 swap for ever (the fault that was fixed)
+    nxt = lambda x: (1 - x[2], x[0], x[1])
+    assert nxt((0, 1, 0)) == (1, 0, 1) and nxt((1, 0, 1)) == (0, 1, 0)
+    # the counter's logic leaves the pair
+    assert d.next_state((0, 1, 0), 1, 0) == (0, 0, 1)
+
+
+def test_recovery_plan_covers_every_off_cycle_state():
+    planned = {((s1, s0), (a, b, c)) for row in d.RECOVERY for (s1, s0, a, b, c) in row}
+    need = {((s1, s0), x) for (s1, s0) in d.RATIOS for x in d.off_cycle_states(s1, s0)}
+    assert need <= planned
+    assert len(d.RECOVERY) == len(d.FREQS_GHZ)
+
+
+TCK = 2e-9
+
+
+def _recovery_table(row, states=None, dly=200e-12):
+    """A table of the two recovery instances; `states` overrides an instance's state sequence."""
+    t = np.arange(0, 60e-9, 10e-12)
+    ck_rise = 1e-9 + np.arange(29) * TCK
+    ckx = ((t >= 1e-9) & (((t - 1e-9) % TCK) < TCK / 2)).astype(float) * VDD
+    tab = {"time": t, "v(ckx)": ckx}
+    for k, (s1, s0, a, b, c) in enumerate(row, start=1):
+        if states is not None and states[k - 1] is not None:
+            seq = states[k - 1]
+        else:
+            seq = [(a, b, c)]
+            for _ in range(ck_rise.size):
+                seq.append(d.next_state(seq[-1], s1, s0))
+        # the state after clock edge j holds from ck_rise[j] + dly
+        idx = np.searchsorted(ck_rise + dly, t, side="right")
+        st = np.array([seq[min(i, len(seq) - 1)] for i in idx])
+        tab[f"v(fbr{k})"] = st[:, 0] * VDD
+        tab[f"v(xr{k}.a)"] = st[:, 0] * VDD
+        tab[f"v(xr{k}.nb)"] = (1 - st[:, 1]) * VDD
+        tab[f"v(xr{k}.c)"] = st[:, 2] * VDD
+        tab[f"v(r{k}s1)"] = np.full_like(t, s1 * VDD)
+        tab[f"v(r{k}s0)"] = np.full_like(t, s0 * VDD)
+    return tab
+
+
+def test_recovery_passes_from_planned_states():
+    for row in d.RECOVERY:
+        ok, lines = d.judge_recovery(_recovery_table(row), VDD, row)
+        assert ok == [True, True], lines
+
+
+def test_recovery_catches_a_lock_up():
+    row = ((1, 0, 0, 1, 0), (1, 0, 1, 0, 1))
+    stuck = [(0, 1, 0), (1, 0, 1)] * 20         # the lock-up pair: fb toggles every clock
+    ok, _ = d.judge_recovery(_recovery_table(row, states=[stuck, None]), VDD, row)
+    assert ok == [False, True]
+    # a counter that settles into the wrong ratio (/5 where /6 is asked) fails too
+    wrong = [(1, 0, 1)] + d.cycle_of(0, 1) * 8
+    ok, _ = d.judge_recovery(_recovery_table(row, states=[None, wrong]), VDD, row)
+    assert ok == [True, False]
+
+
+def test_recovery_garbled_raises():
+    row = ((1, 0, 0, 1, 0), (0, 1, 1, 1, 1))
+    tab = _recovery_table(row)
+    other = ((1, 0, 1, 0, 1), (0, 1, 1, 1, 1))         # plan says 101, the run started at 010
+    with pytest.raises(d.DividerError):
+        d.judge_recovery(tab, VDD, other)
+    other = ((0, 1, 0, 1, 0), (0, 1, 1, 1, 1))         # plan says /5, the run was /6
+    with pytest.raises(d.DividerError):
+        d.judge_recovery(tab, VDD, other)
+    del tab["v(fbr2)"]
+    with pytest.raises(WaveError):
+        d.judge_recovery(tab, VDD, row)
+    tab = _recovery_table(row)
+    tab["v(ckx)"] = np.zeros_like(tab["time"])          # no clock
+    with pytest.raises(d.DividerError):
+        d.judge_recovery(tab, VDD, row)

@@ -2,7 +2,7 @@
 import numpy as np
 import pytest
 
-from measure.loopbench import BenchError, first_edge, main, presets
+from measure.loopbench import BenchError, first_edge, main, mean_period, presets
 
 # two bands, 1.5 MHz per code in band 1 around 2.0 GHz (GHz units)
 POINTS = [(0, 0, 1.70), (0, 255, 2.02),
@@ -55,3 +55,21 @@ def test_cli_garbled_table_fails(tmp_path, capsys):
     p.write_text(" time v(fb)\n 0.0 abc\n")
     assert main(["edge", str(p), "--vector", "v(fb)", "--after-ns", "1"]) == 1
     assert main(["presets", str(tmp_path / "none"), "--target-ghz", "2", "--foff", "0.003"]) == 1
+
+
+def test_mean_period_known_and_short():
+    t = np.linspace(0, 60e-9, 60001)
+    v = _clock(t, 3e-9, 10.1e-9)
+    assert mean_period(t, v, 10e-9) == pytest.approx(10.1e-9, rel=1e-4)
+    with pytest.raises(BenchError):
+        mean_period(t, v, 50e-9)          # one edge left: no period
+
+
+def test_cli_edge_prints_edge_and_period(tmp_path, capsys):
+    t = np.linspace(0, 60e-9, 6001)
+    v = _clock(t, 3e-9, 10e-9)
+    p = tmp_path / "t.txt"
+    p.write_text(" time v(fb)\n" + "\n".join(f" {a:.12e} {b:.6e}" for a, b in zip(t, v)) + "\n")
+    assert main(["edge", str(p), "--vector", "v(fb)", "--after-ns", "25"]) == 0
+    out = capsys.readouterr().out
+    assert "edge_s = 3.30" in out and "period_s = 1.0000" in out

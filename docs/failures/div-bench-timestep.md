@@ -29,12 +29,11 @@ capped at 1/25 of an input period. The cost is run time, about 12 minutes a corn
 holding these blocks (the closed loop too) needs the same care; a divider with less forward
 base-collector bias, or a bandgap loop with less gain at y, would be the lasting fix.
 
-**Still open.** The slow corner still stalls in one of seven runs (the last step of the 2.0 GHz
-run), so signoff voids that corner although the tables, judged by hand with measure.dividers,
-divide correctly at every point up to 4.0 GHz. Next things to try: end each run off the latches'
-switching instants (tstop half an input period later), and less forward base-collector bias in
-the latches' upper pairs (a smaller swing at tt, which the interface's 300 mV floor at slow
-limits).
+**Still open at the first pass, now closed.** The slow corner still stalled in one of seven runs
+(the last step of the 2.0 GHz run). That stall had another cause, the run's last step shrinking
+to a rounding remainder of the stop time; see "dividers bench: last step of a run shrinks to a
+rounding remainder". With each run stopping half a step after its last period, all seven runs
+finish at all three corners.
 
 **Run.** `signoff sim signoff/jetrelock.toml dividers` at tt and slow, and copies of its run deck
 at 1.6, 2.0 and 2.8 GHz to 8 to 16 ns with one setting changed at a time; the slow 1.6 GHz copy
