@@ -13,7 +13,8 @@
 * measure.tdc --bbpfd reads bbpfd.txt and prints slow_right_pct, fast_right_pct (per cent of
 * sampled cycles with the right sign), fine_zero_ps (offset of the dn -> up turn), fine_clean,
 * fine_valid_ns (latest settling after the later edge) and fine_held (see its module text).
-* Cost: about 7 min of ngspice wall time on one core at tt (three detectors, 32 cycles).
+* Cost: about 2 min of ngspice on one core at each of tt, slow and fast (three 52-transistor
+* detectors, 32 cycles); with the earlier 124-transistor detector it took 5.5 min at tt.
 .options method=trap reltol=1e-4 trtol=3
 vdd vdd 0 {vdd}
 vrs_s rsrc_s 0 pulse(0 {vdd} 1n 60p 60p 4.94n 10n)

@@ -10,10 +10,10 @@
 #               fine code for 2.0 GHz, the code 0.3% above it, and the oscillator gain here.
 #   3. logic    the logic built for d_cosim (model/cosim.tcl) with those presets and with the
 #               loop gains that the gain formula (measure/loopsim.py) gives for that gain and step.
-#   4. pre      the whole transistor deck with the logic held in reset (codes at the presets) for
-#               70 ns: the DCO's frequency at the preset in this deck (the preset is corrected by
-#               the oscillator gain, and the pre-run repeated, where it misses the target offset
-#               by more than a quarter LSB), and the feedback edge to align to.
+#   4. pre      the whole transistor deck with the logic held in reset (codes at the presets):
+#               12 ns for the DCO's frequency at the preset in this deck (the preset is corrected
+#               by the oscillator gain where it misses the target offset by more than a quarter
+#               LSB), then 52 ns for the feedback edge to align to.
 #   5. run      the same deck with the reference phased so that the first compared edge has a
 #               phase error of about +100 ps, the logic released just before it, and 45 reference
 #               cycles after it.
@@ -144,11 +144,12 @@ proc tdc_figures {} {
     return [list step_ps $A(step_ps) centre_ps $A(centre_ps)]
 }
 
-# Band, code and preset: the tuning bench's deck as it is (every band at its lowest and highest
-# fine code, then two codes 16 apart around the target in the band that centres it best).
+# Band, code and preset: the tuning bench's deck (every band at its lowest and highest fine code,
+# then two codes 16 apart around the target in the band that centres it best), each point 4 ns
+# long instead of 6 (the frequency is read after 2 ns and had settled there within 0.02% at tt).
 proc dco_figures {f_target foff} {
     global py root
-    set d [deck tune [bench_text tuning.sp {}]]
+    set d [deck tune [bench_text tuning.sp {{^set tstop = 6n$} {set tstop = 4n}}]]
     ngspice $d
     set out [python -m measure.loopbench presets $d --target-ghz [expr {$f_target / 1e9}] \
                 --foff $foff]
@@ -194,7 +195,7 @@ proc build_logic {tag preset} {
 # ---- the transistor deck ----
 # ref: a 100 MHz pulse with 50 ps edges through 50 ohm into a kit buffer on a bench supply
 # (its power is the bench's, not the IP's); each phase output loaded by 20 fF (its next stage).
-proc loop_body {inc tdel trel tstop} {
+proc loop_body {inc tdel trel tstop {vectors {v(ref) v(fb) i(vvdd) i(vvcc) fine}}} {
     global root vdd
     set clks {}
     set loads {}
@@ -239,50 +240,62 @@ set wr_vecnames
 set wr_singlescale
 tran 5p $tstop 0 10p
 let fine = $fine
-wrdata loop.txt v(ref) v(fb) i(vvdd) i(vvcc) fine
+let vd = v(xpll.divp) - v(xpll.divn)
+wrdata loop.txt [join $vectors]
 .endc
 "
 }
 
-# ---- 4. pre-run: the DCO's frequency at the preset, and the feedback edge to align to ----
-# The logic is held in reset (codes at the presets). The first 50 ns let the ring, the level
-# shifter's AC-coupled bias and the counter settle. The frequency at the preset is measured
-# here, in the loop's own deck: where it is more than a quarter of an LSB away from the target
-# offset (the tuning deck's interpolation, and the loop's loads, move it a little), the preset
-# is corrected by the oscillator gain and the pre-run repeated once with the new preset.
-proc pre_run {tag inc} {
-    global opt
-    set d [deck pre_$tag [loop_body $inc 0 1 70e-9]]
-    ngspice $d
-    set out [python -m measure.loopbench edge [file join $d loop.txt] --vector v(fb) --after-ns 50]
-    array set E {}
-    figures $out E
-    foreach k {edge_s period_s} {
-        if {![info exists E($k)]} { fail "pre-run $tag: no $k: $out" }
-    }
-    return [list $E(edge_s) [expr {$opt(-ndiv) / $E(period_s)}]]
-}
+# ---- 4. pre-runs: the DCO's frequency at the preset, and the feedback edge to align to ----
+# The logic is held in reset (codes at the presets) in both. First 12 ns: the DCO's frequency at
+# the tuning deck's preset, in this deck, from the divider output pair after 4 ns. Where it
+# misses the target offset by more than a quarter LSB (the tuning deck's interpolation and the
+# loop's own loads move it a little), the preset is corrected by the oscillator gain. Then 52 ns
+# with the preset that the run uses: the first 30 ns let the level shifter's AC-coupled bias
+# and the counter settle, and the feedback edge after 30 ns is the one the reference is phased
+# against; the feedback period there gives the frequency at the preset once more.
 set ftgt [expr {$opt(-ftarget) * (1.0 + $opt(-foff))}]
 set preset $D(preset)
 set inc [build_logic 1 $preset]
-lassign [pre_run 1 $inc] fbe fpre
-set dcode [expr {($ftgt - $fpre) / ($D(kdco_mhz) * 1e6)}]
-note "pre-run 1: preset $preset gives [format %.6g [expr {$fpre / 1e9}]] GHz\
- ([format %+.3f [expr {100.0 * ($fpre / $opt(-ftarget) - 1)}]]%), [format %+.2f $dcode] LSB to the target"
+set d [deck freq [loop_body $inc 0 1 12e-9 {vd}]]
+ngspice $d
+set out [python -m measure.loopbench freq [file join $d loop.txt] --vector vd --after-ns 4]
+array set F {}
+figures $out F
+if {![info exists F(f_hz)]} { fail "frequency run: no f_hz: $out" }
+set dcode [expr {($ftgt - $F(f_hz)) / ($D(kdco_mhz) * 1e6)}]
+note "frequency run: preset $preset gives [format %.6g [expr {$F(f_hz) / 1e9}]] GHz,\
+ [format %+.2f $dcode] LSB to the target"
 if {abs($dcode) > 0.25} {
     set preset [expr {int(round($preset + $dcode))}]
     if {$preset < 0 || $preset > 255} { fail "corrected preset $preset is outside the fine range" }
     set inc [build_logic 2 $preset]
-    lassign [pre_run 2 $inc] fbe fpre
-    note "pre-run 2: preset $preset gives [format %.6g [expr {$fpre / 1e9}]] GHz"
 }
+set d [deck pre [loop_body $inc 0 1 52e-9 {v(ref) v(fb)}]]
+ngspice $d
+set out [python -m measure.loopbench edge [file join $d loop.txt] --vector v(fb) --after-ns 30]
+array set E {}
+figures $out E
+foreach k {edge_s period_s} {
+    if {![info exists E($k)]} { fail "pre-run: no $k: $out" }
+}
+set fbe $E(edge_s)
+# the reference's delay from its source to the detector input (source edges at 0, 10, 20 ns ...)
+set out [python -m measure.loopbench edge [file join $d loop.txt] --vector v(ref) --after-ns 30]
+array set R {}
+figures $out R
+if {![info exists R(edge_s)]} { fail "pre-run: no reference edge: $out" }
+set tref_delay [expr {fmod($R(edge_s), $opt(-tref))}]
+set fpre [expr {$opt(-ndiv) / $E(period_s)}]
+note "pre-run: preset $preset gives [format %.6g [expr {$fpre / 1e9}]] GHz"
 set foff_pct [expr {100.0 * ($fpre / $opt(-ftarget) - 1)}]
 # the compared reference edge: phase error t_fb - t_ref - centre = perr0
 set tcmp [expr {$fbe - $T(centre_ps) * 1e-12 - $opt(-perr0)}]
-set tdel [expr {fmod($tcmp, $opt(-tref))}]
+set tdel [expr {fmod($tcmp - $tref_delay, $opt(-tref))}]
 set trel [expr {$tcmp - 2e-9}]
 set tstop [expr {$tcmp + ($opt(-cycles) + 0.6) * $opt(-tref)}]
-note "alignment: fb edge [format %.4g $fbe] s, compared ref edge [format %.4g $tcmp] s"
+note "alignment: fb edge [format %.4g $fbe] s, compared ref edge [format %.4g $tcmp] s,\
+ reference path delay [format %.3g [expr {$tref_delay * 1e12}]] ps"
 
 # ---- 5. the closed-loop run ----
 set d [deck run [loop_body $inc $tdel $trel $tstop]]

@@ -3,54 +3,104 @@
 * Ports: vdd vss ref fb up dn (as planned in the block plan; unchanged)
 *
 * Topology
-*   PFD: two kit flops (sg13g2_dfrbpq_1, D tied to vdd) clocked by ref and fb give upp and dnp;
-*   a kit NAND2 of upp and dnp, delayed by a kit delay cell (sg13g2_dlygate4sd1_1), resets both.
-*   The reset delay (about 0.2 ns at tt) lets both flops reach full level before the reset, as
-*   a kit-flop PFD needs, and gives the arbiter below time to resolve.
-*   Arbiter: two cross-coupled kit NAND2 on upp and dnp (a mutual-exclusion latch): whichever of
-*   upp, dnp rises first pulls its side low; a tie resolves by regeneration, so there is no dead
-*   zone. Both sides are buffered by equal kit inverters so that they carry equal loads.
-*   Hold: a kit flop (sg13g2_dfrbp_1) takes the arbiter's decision on the rising edge of the
-*   inverted reset, i.e. when the reset starts, before the reset clears the PFD flops and with
-*   them the arbiter. Q is `up` (reference edge first: feedback late), Q_N is `dn` (feedback edge
-*   first). The decision is held as levels until the next comparison, which is after the next
-*   rising edges; the logic samples it on the ref falling edge.
-*   For a frequency error the PFD's state carries over cycles: when fb is slow the ref edge
-*   always sets upp first, when fb is fast the fb edge sets dnp first, so the sign is right.
+*   PFD: two true-single-phase-clock flops with D tied high, one on ref (node names ending in u) and
+*   one on fb (ending in d), each of six kit transistors in two stages:
+*     arm node ar: a PMOS on the clock in series with a PMOS on rst pulls ar high while the clock
+*                  is low and no reset is on; an NMOS on rst pulls ar low (ar = 1: armed);
+*     edge node b: an NMOS on the clock over an NMOS on ar pulls b low on the clock's rising edge
+*                  when armed; a PMOS on ar pulls b high while disarmed. b low = "this edge came".
+*   After a reset during the clock's high half, ar stays low (its pull-up waits for the clock to
+*   fall), so a clock still high can't set the flop again: each flop changes only on a rising
+*   edge, and its state is clean after every reset. While ref (fb) is slow to come, the flop's
+*   b node simply stays low over the cycles, so a frequency error gives the right sign.
+*   Delayed reset: a kit NOR2 of bu and bd (both edges in) through a kit delay cell
+*   (sg13g2_dlygate4sd2_1) drives rst. The delay gives the arbiter time to resolve and the catch
+*   latch time to take its decision before the reset clears the flops, and makes the reset long
+*   enough to discharge both arm nodes fully, as a PFD of flops needs.
+*   Arbiter: two cross-coupled kit NAND2 on upp = not bu and dnp = not bd (kit inverters): a
+*   mutual-exclusion latch; xa low = the ref edge came first, ya low = the fb edge came first;
+*   a tie resolves by regeneration, so there is no dead zone.
+*   Catch: s = NOR(xa, bd) (ref first and the fb edge in), r = NOR(ya, bu) (fb first and the
+*   ref edge in) set or clear a cross-coupled kit NOR2 latch: up = NOR(r, dn), dn = NOR(s, up).
+*   The latch changes only after the later edge and holds its state, static, until the next
+*   comparison's later edge: up and dn are always complementary levels. Q = up (reference edge
+*   first: feedback late), dn (feedback edge first).
 *
-* Sizing reasons: kit cells throughout; the two PFD flops, the two arbiter NANDs and their two
-* inverters are the same cells wired symmetrically, so the decision's offset is that of the
-* cells' wiring (the reset NAND's A and B pins) and of mismatch.
+* Sizing reasons: the flops' clocked devices are 0.42 um PMOS and 0.74 um NMOS, so ref and fb
+* each see 1.16 um of gate, less than the 1.86 um of a kit flop's clock pin. The ar nodes have
+* half a period to charge and a reset of a quarter nanosecond or more to discharge: 0.42 um
+* devices. The b pull-downs (0.74 um in series) set how fast the decision starts; the b pull-up
+* (0.84 um) ends the reset. The NMOS on the clock sits at b, so ar never shares charge with b
+* when the clock is low. Both halves, the arbiter NANDs and the catch NORs are the same devices
+* wired symmetrically, so the decision's offset is that of the reset NOR's A and B pins and of
+* mismatch. The delay cell sd2 (longer than sd1) was chosen on the bbpfd bench (see the
+* design-failure note "bbpfd: decisions lost near zero offset").
 *
+* Dynamic nodes: ar floats (high when armed, or low after a reset) while its clock is high, and
+* b floats while its clock is low (high when armed, low when set): at most one half period
+* (about 6 ns with fb's 40% duty). The fine-sweep detector alone (scratch deck with its internal
+* nodes written), slow corner (125 C): b at least 1.17 V before each edge, ar at most 24 mV
+* while floating low.
+*
+* Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um) (kit cells carry their own).
 * Estimated wire loads (estimates, not design elements): 1 fF on each internal net.
 *
-* Device count: 2 x 32 (PFD flops) + 34 (hold flop) + 3 x 4 (NAND2) + 8 (delay cell)
-* + 3 x 2 (inverters) = 124 transistors, all inside kit cells.
+* Device count: 2 x 6 (flops) + 2 x 2 (inverters) + 4 (reset NOR2) + 8 (delay cell)
+* + 2 x 4 (arbiter NAND2) + 4 x 4 (catch NOR2) = 52 transistors (the kit-flop version of this
+* block had 124).
 *
-* Figures (schematic; bbpfd bench, tt): with fb 2% slow the decision is up in 100% of the
-* sampled cycles, with fb 2% fast dn in 100%; the fine sweep (0.4 ps a cycle) turns from dn to
-* up at +3.0 ps with every cycle clean (exactly one of up, dn), outputs settled 0.72 ns after the
-* later edge and held to the next ref edge. Beside the TDC on the same inputs (an earlier tdc
-* bench with both blocks, 2 ps steps, tt) the turn was at +2.9 ps. Not run at slow and fast.
+* Figures (schematic; bbpfd bench; tt / slow / fast):
+*   fb 2% slow: up in 100 / 100 / 100 % of the sampled cycles; fb 2% fast: dn in 100 / 100 / 100 %.
+*   Fine sweep (0.4 ps a cycle, dn to up): turns at +1.77 / +2.70 / +1.42 ps, every cycle clean
+*   (exactly one of up, dn), outputs settled 0.49 / 0.70 / 0.35 ns after the later edge and held
+*   to the next ref rising edge. The same sweep run the other way (scratch copy, up to dn)
+*   turns at +0.6 / +0.2 / +0.6 ps: cycles within about 1.2 / 2.5 / 0.8 ps of the balance point
+*   keep the previous decision (the arbiter has not resolved before the reset clears it); near
+*   the balance point an output can make a short runt before it settles, all before the sample.
+*   Later edge to reset 320 / 452 / 234 ps, reset width 325 / 456 / 233 ps.
+*   Alternating-offset scratch deck (each cycle +X then -X, X = 10, 50, 150 ps): the right sign
+*   in every cycle at all three corners.
+*   Bench cost: about 2 min of ngspice on one core (three detectors, 320 ns).
+*   The kit-flop version on the same bench at tt: turn at +3.02 ps, settled 0.72 ns, 5.5 min.
 
 .subckt bbpfd vdd vss ref fb up dn
-xfu upp ref vdd rb vdd vss sg13g2_dfrbpq_1
-xfd dnp fb vdd rb vdd vss sg13g2_dfrbpq_1
-xna bothn upp dnp vdd vss sg13g2_nand2_1
-xdl rb bothn vdd vss sg13g2_dlygate4sd1_1
+* ref flop: arm node aru, edge node bu
+XMU1 spu ref vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMU2 aru rst spu vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMU3 aru rst vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMU4 bu aru vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1 as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
+XMU5 bu ref snu vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMU6 snu aru vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+* fb flop: arm node ard, edge node bd
+XMD1 spd fb vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMD2 ard rst spd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMD3 ard rst vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1 m=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
+XMD4 bd ard vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1 as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
+XMD5 bd fb snd vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+XMD6 snd ard vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p ps=2.16u pd=2.16u
+* flop outputs, delayed reset
+xiu upp bu vdd vss sg13g2_inv_1
+xid dnp bd vdd vss sg13g2_inv_1
+xrn both bu bd vdd vss sg13g2_nor2_1
+xdl rst both vdd vss sg13g2_dlygate4sd2_1
+* arbiter
 xa1 xa upp ya vdd vss sg13g2_nand2_1
 xa2 ya dnp xa vdd vss sg13g2_nand2_1
-xi1 xab xa vdd vss sg13g2_inv_1
-xi2 yab ya vdd vss sg13g2_inv_1
-xi3 cap rb vdd vss sg13g2_inv_1
-xc up dn cap xab vdd vdd vss sg13g2_dfrbp_1
-Cwu upp vss 1f
-Cwd dnp vss 1f
-Cwb bothn vss 1f
-Cwr rb vss 1f
+* catch latch
+xs s xa bd vdd vss sg13g2_nor2_1
+xr r ya bu vdd vss sg13g2_nor2_1
+xq1 up r dn vdd vss sg13g2_nor2_1
+xq2 dn s up vdd vss sg13g2_nor2_1
+Cwaru aru vss 1f
+Cward ard vss 1f
+Cwbu bu vss 1f
+Cwbd bd vss 1f
+Cwup upp vss 1f
+Cwdp dnp vss 1f
+Cwbo both vss 1f
+Cwr rst vss 1f
 Cwxa xa vss 1f
 Cwya ya vss 1f
-Cwxb xab vss 1f
-Cwyb yab vss 1f
-Cwc cap vss 1f
+Cws s vss 1f
+Cwrr r vss 1f
 .ends bbpfd

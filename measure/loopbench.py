@@ -9,9 +9,14 @@ edge: the first rising edge of a vector after a given time, at half its swing, w
     swing as hysteresis (the feedback edge that the reference is phased against), and the mean
     period of the edges from that time on (the DCO's frequency at the preset is N over it).
 
+freq: the settled frequency of a differential vector after a given time, from its rising zero
+    crossings (measure/tuning.py's frequency(): settled means no drift of the mean period); the
+    DCO's frequency at the preset, read from its divider output pair.
+
 Command line (each prints `name = number` lines and exits 1 on any failure):
     python3 -m measure.loopbench presets DIR --target-ghz 2.0 --foff 0.003
     python3 -m measure.loopbench edge TABLE --vector 'v(fb)' --after-ns 25
+    python3 -m measure.loopbench freq TABLE --vector vd --after-ns 4
 """
 import argparse
 import sys
@@ -19,7 +24,7 @@ import sys
 import numpy as np
 
 from measure.edges import clock_level, crossings
-from measure.tuning import band_table, kdco, pick_code, read_points
+from measure.tuning import band_table, frequency, kdco, pick_code, read_points
 from measure.wave import column, read_wrdata
 
 
@@ -78,6 +83,10 @@ def main(argv=None):
     e.add_argument("table")
     e.add_argument("--vector", required=True)
     e.add_argument("--after-ns", type=float, required=True)
+    f = sub.add_parser("freq")
+    f.add_argument("table")
+    f.add_argument("--vector", required=True)
+    f.add_argument("--after-ns", type=float, required=True)
     a = ap.parse_args(argv)
     try:
         if a.cmd == "presets":
@@ -87,6 +96,10 @@ def main(argv=None):
             print(f"preset = {r['preset']}")
             print(f"kdco_mhz = {1000.0 * r['kdco']:.6g}")
             print(f"f_preset_ghz = {r['f_preset']:.6g}")
+        elif a.cmd == "freq":
+            tab = read_wrdata(a.table)
+            f_hz = frequency(column(tab, "time"), column(tab, a.vector), tskip=a.after_ns * 1e-9)
+            print(f"f_hz = {f_hz:.9e}")
         else:
             tab = read_wrdata(a.table)
             t, v = column(tab, "time"), column(tab, a.vector)

@@ -73,3 +73,16 @@ def test_cli_edge_prints_edge_and_period(tmp_path, capsys):
     assert main(["edge", str(p), "--vector", "v(fb)", "--after-ns", "25"]) == 0
     out = capsys.readouterr().out
     assert "edge_s = 3.30" in out and "period_s = 1.0000" in out
+
+
+def test_cli_freq_known_and_unsettled(tmp_path, capsys):
+    t = np.linspace(0, 12e-9, 12001)
+    p = tmp_path / "t.txt"
+    vd = np.sin(2 * np.pi * 1.995e9 * t)
+    p.write_text(" time vd\n" + "\n".join(f" {a:.12e} {b:.6e}" for a, b in zip(t, vd)) + "\n")
+    assert main(["freq", str(p), "--vector", "vd", "--after-ns", "4"]) == 0
+    f = float(capsys.readouterr().out.split("=")[1])
+    assert f == pytest.approx(1.995e9, rel=2e-4)
+    chirp = np.sin(2 * np.pi * (1.5e9 + 1e17 * t) * t)      # sweeping: not settled
+    p.write_text(" time vd\n" + "\n".join(f" {a:.12e} {b:.6e}" for a, b in zip(t, chirp)) + "\n")
+    assert main(["freq", str(p), "--vector", "vd", "--after-ns", "4"]) == 1
