@@ -144,12 +144,11 @@ proc tdc_figures {} {
     return [list step_ps $A(step_ps) centre_ps $A(centre_ps)]
 }
 
-# Band, code and preset: the tuning bench's deck (every band at its lowest and highest fine code,
-# then two codes 16 apart around the target in the band that centres it best), each point 4 ns
-# long instead of 6 (the frequency is read after 2 ns and had settled there within 0.02% at tt).
+# Band, code and preset: the tuning bench's deck as it is (every band at its lowest and highest
+# fine code, then two codes 16 apart around the target in the band that centres it best).
 proc dco_figures {f_target foff} {
     global py root
-    set d [deck tune [bench_text tuning.sp {{^set tstop = 6n$} {set tstop = 4n}}]]
+    set d [deck tune [bench_text tuning.sp {}]]
     ngspice $d
     set out [python -m measure.loopbench presets $d --target-ghz [expr {$f_target / 1e9}] \
                 --foff $foff]
