@@ -11,7 +11,7 @@
 #   3. logic    the logic built for d_cosim (model/cosim.tcl) with those presets and with the
 #               loop gains that the gain formula (measure/loopsim.py) gives for that gain and step.
 #   4. pre      the whole transistor deck with the logic held in reset (codes at the presets):
-#               12 ns for the DCO's frequency at the preset in this deck (the preset is corrected
+#               32 ns for the DCO's frequency at the preset in this deck (the preset is corrected
 #               by the oscillator gain where it misses the target offset by more than a quarter
 #               LSB), then 52 ns for the feedback edge to align to.
 #   5. run      the same deck with the reference phased so that the first compared edge has a
@@ -172,12 +172,13 @@ note "tdc step $T(step_ps) ps, centre $T(centre_ps) ps; band $D(band), code $D(c
 # ---- 3. the logic with these presets and gains ----
 set fref [expr {1.0 / $opt(-tref)}]
 set g [python -m measure.loopsim gains --kdco [expr {$D(kdco_mhz) * 1e6}] \
-          --step [expr {$T(step_ps) * 1e-12}] --ndiv $opt(-ndiv) --fref $fref]
+          --step [expr {$T(step_ps) * 1e-12}] --ndiv $opt(-ndiv) --fref $fref --clamp-acq]
 set gen {}
 foreach line [split $g \n] {
     if {[regexp {^(K[PI]_(ACQ|TRK))=([0-9]+)$} $line -> k - v]} { lappend gen $k=$v }
 }
 if {[llength $gen] != 4} { fail "gain formula gave '$g'" }
+foreach line [split $g \n] { if {[string match "# clamped*" $line]} { note "gain [string range $line 2 end]" } }
 set nsel [dict get {16 0 20 1 24 2} [expr {int($opt(-ndiv))}]]
 lappend gen BAND_PRESET=$D(band) NSEL_PRESET=$nsel
 proc build_logic {tag preset} {
@@ -246,8 +247,9 @@ wrdata loop.txt [join $vectors]
 }
 
 # ---- 4. pre-runs: the DCO's frequency at the preset, and the feedback edge to align to ----
-# The logic is held in reset (codes at the presets) in both. First 12 ns: the DCO's frequency at
-# the tuning deck's preset, in this deck, from the divider output pair after 4 ns. Where it
+# The logic is held in reset (codes at the presets) in both. First 32 ns: the DCO's frequency at
+# the tuning deck's preset, in this deck, from the divider output pair after 16 ns (the DAC and
+# the ring settle for about 10 ns after the logic's reset enables them). Where it
 # misses the target offset by more than a quarter LSB (the tuning deck's interpolation and the
 # loop's own loads move it a little), the preset is corrected by the oscillator gain. Then 52 ns
 # with the preset that the run uses: the first 30 ns let the level shifter's AC-coupled bias
@@ -256,9 +258,9 @@ wrdata loop.txt [join $vectors]
 set ftgt [expr {$opt(-ftarget) * (1.0 + $opt(-foff))}]
 set preset $D(preset)
 set inc [build_logic 1 $preset]
-set d [deck freq [loop_body $inc 0 1 12e-9 {vd}]]
+set d [deck freq [loop_body $inc 0 1 32e-9 {vd}]]
 ngspice $d
-set out [python -m measure.loopbench freq [file join $d loop.txt] --vector vd --after-ns 4]
+set out [python -m measure.loopbench freq [file join $d loop.txt] --vector vd --after-ns 16]
 array set F {}
 figures $out F
 if {![info exists F(f_hz)]} { fail "frequency run: no f_hz: $out" }

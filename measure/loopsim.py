@@ -55,8 +55,13 @@ def lsb_gain(kdco, step, ndiv, fref):
 
 
 def gains(kdco, step, ndiv, fref, alpha_acq=ALPHA_ACQ, beta_acq=BETA_ACQ,
-          alpha_trk=ALPHA_TRK, beta_trk=BETA_TRK):
-    """Register values KP_ACQ, KI_ACQ, KP_TRK, KI_TRK for the measured KDCO and step."""
+          alpha_trk=ALPHA_TRK, beta_trk=BETA_TRK, clamp_acq=False):
+    """Register values KP_ACQ, KI_ACQ, KP_TRK, KI_TRK for the measured KDCO and step.
+
+    With clamp_acq, an acquisition gain above the 8-bit register's top is set to 255 (the most
+    the register holds: a lower acquisition gain than the formula asks), and the clamped names
+    are returned in regs["clamped"]; the tracking gains, which the bandwidth rows judge, are
+    never clamped. Any other value outside 1 .. 255 fails."""
     g = lsb_gain(kdco, step, ndiv, fref)
     regs = {
         "KP_ACQ": round(KP_SCALE * alpha_acq / g),
@@ -64,9 +69,15 @@ def gains(kdco, step, ndiv, fref, alpha_acq=ALPHA_ACQ, beta_acq=BETA_ACQ,
         "KP_TRK": round(KP_SCALE * alpha_trk / g),
         "KI_TRK": round(KI_SCALE * beta_trk / g),
     }
-    for k, v in regs.items():
-        if not 1 <= v <= 255:
+    clamped = []
+    for k, v in list(regs.items()):
+        if clamp_acq and k.endswith("_ACQ") and v > 255:
+            regs[k] = 255
+            clamped.append(f"{k} {v}")
+        elif not 1 <= v <= 255:
             raise LoopError(f"{k} = {v} is outside the 8-bit register (G = {g:.4g})")
+    if clamp_acq:
+        regs["clamped"] = clamped
     return regs
 
 
@@ -169,9 +180,11 @@ def _cmd_sweep(a):
 
 
 def _cmd_gains(a):
-    regs = gains(a.kdco, a.step, a.ndiv, a.fref)
-    for k, v in regs.items():
-        print(f"{k}={v}")
+    regs = gains(a.kdco, a.step, a.ndiv, a.fref, clamp_acq=a.clamp_acq)
+    for k in ("KP_ACQ", "KI_ACQ", "KP_TRK", "KI_TRK"):
+        print(f"{k}={regs[k]}")
+    for c in regs.get("clamped", []):
+        print(f"# clamped to 255: {c}")
 
 
 def _cmd_figures(a):
@@ -197,6 +210,9 @@ def main(argv=None):
         s.add_argument("--step", type=float, required=True, help="TDC step, s")
         s.add_argument("--ndiv", type=float, required=True)
         s.add_argument("--fref", type=float, required=True, help="Hz")
+        if name == "gains":
+            s.add_argument("--clamp-acq", action="store_true",
+                           help="set an acquisition gain past the register's top to 255")
         if name == "sweep":
             s.add_argument("--foff", type=float, default=0.003, help="relative, DCO fast")
             s.add_argument("--perr0", type=float, default=100e-12, help="s")

@@ -128,3 +128,15 @@ def test_acquire_chosen_gains_lock_and_sign():
     # the loop with its gain sign flipped runs away
     flipped = loopsim.acquire(*args[:4], 0.5, -0.5, f_err=2.0, e0=100 / 15)
     assert loopsim.lock_figures(flipped)[0] == 45
+
+
+def test_gains_clamp_acquisition_only():
+    # 0.7 MHz/LSB at 15 ps: KI_ACQ would be 265; clamped to the register's top, tracking kept
+    g = loopsim.gains(0.7e6, 15e-12, 20, 100e6, clamp_acq=True)
+    assert g["KI_ACQ"] == 255
+    assert len(g["clamped"]) == 1 and g["clamped"][0].startswith("KI_ACQ ")
+    assert g["KP_TRK"] == round(128 * 0.16 / (0.7e6 / (20 * 1e16 * 15e-12)))
+    with pytest.raises(loopsim.LoopError):
+        loopsim.gains(0.7e6, 15e-12, 20, 100e6)             # without the clamp: fails
+    with pytest.raises(loopsim.LoopError):
+        loopsim.gains(0.05e6, 15e-12, 20, 100e6, clamp_acq=True)   # tracking too: never clamped
