@@ -118,10 +118,7 @@ Cld1p d1p 0 20f
 Cld1n d1n 0 20f
 .ic v(xdco.p1)={vcc-0.23} v(xdco.n1)={vcc-0.19}
 
-* Operating point: with the DAC's output shunts and the ring's start-up pull-down, some points at
-* the fast corner failed gmin and source stepping; 1 GOhm from every node to ground (2.5 nA at
-* vcc), raised gmin, more DC iterations and source steps let them converge, as in the loop deck.
-.options method=trap gmin=1e-10 rshunt=1e9 itl1=400 srcsteps=40
+.options method=trap
 .control
 set num_threads=1
 set wr_vecnames
