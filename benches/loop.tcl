@@ -6,7 +6,7 @@
 # (this run's folder). Everything below is simulated at that corner; nothing is read from an
 # earlier run or a cache:
 #   1. tdc      the TDC deck of the tdc bench (benches/tdc.sp): mean step and centre here.
-#   2. tuning   the DCO and DAC deck in its band mode (benches/tuning_band.sp): the band and
+#   2. tuning   the DCO and DAC deck of the tuning bench (benches/tuning.sp): the band and
 #               fine code for 2.0 GHz, the code 0.3% above it, and the oscillator gain here.
 #   3. logic    the logic built for d_cosim (model/cosim.tcl) with those presets and with the
 #               loop gains that the gain formula (measure/loopsim.py) gives for that gain and step.
@@ -248,8 +248,9 @@ wrdata loop.txt [join $vectors]
 
 # ---- 4. pre-runs: the DCO's frequency at the preset, and the feedback edge to align to ----
 # The logic is held in reset (codes at the presets) in both. First 32 ns: the DCO's frequency at
-# the tuning deck's preset, in this deck, from the divider output pair after 16 ns (the DAC and
-# the ring settle for about 10 ns after the logic's reset enables them). Where it
+# the tuning deck's preset, in this deck, from the divider output pair after 16 ns. This window
+# is too early: the frequency at a code still creeps up by about 1.5% over the next tens of ns
+# (docs/failures/loop-preset-settling.md), so the corrected preset overshoots. Where it
 # misses the target offset by more than a quarter LSB (the tuning deck's interpolation and the
 # loop's own loads move it a little), the preset is corrected by the oscillator gain. Then 52 ns
 # with the preset that the run uses: the first 30 ns let the level shifter's AC-coupled bias
@@ -306,7 +307,7 @@ set out [python -m measure.loop $tab --centre-ps $T(centre_ps) --step-ps $T(step
             --t-start-ns [expr {($tcmp - 1e-9) * 1e9}] --cycles [expr {int($opt(-cycles))}]]
 array set L {}
 figures $out L
-foreach k {lock_cycles hold_err_steps start_error_ps} {
+foreach k {lock_cycles locked hold_err_steps start_error_ps} {
     if {![info exists L($k)]} { fail "measure.loop printed no $k: $out" }
 }
 # power from both supplies over the last 15 reference cycles of the record
@@ -323,7 +324,12 @@ if {[catch {exec $py -m measure.plot_lock $tab [file join $dir lock.png] --centr
 puts "lock_cycles = $L(lock_cycles)"
 puts "hold_err_steps = $L(hold_err_steps)"
 puts "start_error_ps = $L(start_error_ps)"
-puts "power_mw = $P(power_mw)"
+# the power row is the power of the locked loop: printed only where the run locked
+if {[info exists L(locked)] && $L(locked) == 1} {
+    puts "power_mw = $P(power_mw)"
+} else {
+    note "not locked: power_mw is not printed (the last 15 cycles drew $P(power_mw) mW unlocked)"
+}
 puts "preset_offset_pct = [format %.4f $foff_pct]"
 puts "fine_preset = $preset"
 puts "tdc_step_ps = $T(step_ps)"

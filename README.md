@@ -27,7 +27,38 @@ modulator on the fine LSBs.
 
 ## Results
 
-RESULTS-TABLE
+Figures from the CI script's run on a clean clone, 2026-12-19 (`bash .ci/run`, which runs
+`signoff run signoff/jetrelock.toml`); the source of each is tagged.
+
+| row (the specification's) | limit | tt | slow | fast | source |
+|---|---|---|---|---|---|
+| lock at 2.0 GHz from preset codes, reference cycles | <= 30 | not locked (46: never within +-2 steps) | not locked (46) | not run (tuning step lost its operating point) | transistors (closed loop) |
+| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 308.7 | 286.9 | not run | transistors (closed loop) |
+| power locked at 2.0 GHz, both supplies, mW | <= 30 | not locked (13.45 drawn unlocked) | | | transistors (closed loop) |
+| lowest DCO frequency, GHz | <= 1.6 | 1.205 | 0.991 | not measured (operating point) | schematic (not yet extracted) |
+| highest DCO frequency, GHz | >= 2.4 | 3.213 | 2.458 | not measured (operating point) | schematic (not yet extracted) |
+| least adjacent band overlap, % | >= 15 | 20.8 | 21.1 | not measured (operating point) | schematic (not yet extracted) |
+| mean TDC step, ps | 10 to 25 | 15.37 | 15.08 | 16.05 | schematic |
+| TDC code monotonic | 1 | 1 | 1 | 1 | schematic |
+| TDC step under mismatch (10 samples at tt), ps | 10 to 25 | 14.43 to 17.78, monotonic in every sample | | | schematic |
+| divider chain's highest input, GHz | >= 2.4 | >= 4.0 | >= 4.0 | >= 4.0 | schematic (sweep top 4.0) |
+| logic outputs unknown after reset | 0 | 0 of 63 | | | Icarus |
+
+Not yet built, and so not measured (each is in `signoff/pending`): the model bench (bandwidth,
+peaking, relock, cold start, random jitter, spur), the model's agreement with the transistors,
+the eight phases' spacing, the drawn DCO, the logic's self-checking bench and its OpenROAD flow.
+The loop bench takes 44 minutes of ngspice at tt on one thread (printed in its log as
+`wall_s`), more than the 20 minutes aimed for.
+
+![lock transient at tt](docs/lock_tt.png)
+
+The transient above is drawn by `measure/plot_lock.py` from the closed-loop run at tt of that CI
+run (transistors). The loop does not lock yet: its preset started 1.13% fast instead of 0.3%
+(the bench read the DCO's frequency at the preset too early, while it was still creeping up:
+docs/failures/loop-preset-settling.md), and from there the acquisition gear, designed for the
+0.3% start, pulls the code down too slowly while the TDC is saturated. The behavioural model
+with the same logic locks from a 0.3% start in 15 cycles (placeholder block figures). The row
+`lock_typical` stands in `signoff/pending` with this best figure.
 
 Every figure names the run that made it and whether it comes from the transistors (the closed
 loop or a block bench on the kit's devices), the schematic (a block's netlist with junction areas

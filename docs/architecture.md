@@ -31,6 +31,14 @@ and gives its reason.
 - The delta-sigma modulator dithers the fine code's LSB: its output is the integer fine code plus a
   first-order carry from the loop filter's fractional bits.
 
+## Port changes from the block plan
+- `dco`: `vcc vdd vss itune ineg en clk0 .. clk7 divp divn`. `ineg` is added: the ring is tuned by
+  steering a constant tail sum between a main pair (`itune`) and a cross-coupled pair (`ineg`)
+  in every stage, so the DAC delivers both currents.
+- `dco_dac`: `vcc vdd vss ib en b0 b1 b2 t0 .. t14 l0 .. l3 itune ineg`. `ineg` as above, and
+  `vdd` for the per-cell inverters that give both steering switches a full 0-to-vdd swing.
+- The counter's `rstb` is the logic's `en_div` (circuits/pll.spice).
+
 ## Bias
 - `bgr` ports `vcc vss ib_dac ib_div`. `ib_dac` is a current that the bandgap sinks (it pulls
   current out of the DAC's reference node, nominal 50 uA). `ib_div` is a current that the bandgap
