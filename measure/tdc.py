@@ -49,6 +49,17 @@ class TdcError(ValueError):
     """A table from which the TDC figures can't be measured."""
 
 
+def _time_and_vdd(table):
+    """The table's time (strictly rising) and its mean v(vdd) (a CMOS supply), or an error."""
+    t = column(table, "time")
+    if np.any(np.diff(t) <= 0):
+        raise TdcError("time is not strictly rising")
+    vdd = float(np.mean(column(table, "v(vdd)")))
+    if not 0.5 < vdd < 2.0:
+        raise TdcError(f"v(vdd) = {vdd:.3f} V is no CMOS supply")
+    return t, vdd
+
+
 def crossings(t, v, level, rising=True):
     """Times where v crosses level (upward if rising, else downward), linearly interpolated."""
     t = np.asarray(t, dtype=float)
@@ -80,12 +91,7 @@ def read_cycles(table, outputs, skip=2, sample_ns=SAMPLE_NS, ref="ref", fb="fb")
     Returns a list of dicts: offset (s), levels {name: 1/0/None}, settle (s, or None when no
     output moved), held (bool). The first `skip` reference edges are start-up and are dropped.
     """
-    t = column(table, "time")
-    if np.any(np.diff(t) <= 0):
-        raise TdcError("time is not strictly rising")
-    vdd = float(np.mean(column(table, "v(vdd)")))
-    if not 0.5 < vdd < 2.0:
-        raise TdcError(f"v(vdd) = {vdd:.3f} V is no CMOS supply")
+    t, vdd = _time_and_vdd(table)
     half = vdd / 2
     ref_r = crossings(t, column(table, f"v({ref})"), half)
     fb_r = crossings(t, column(table, f"v({fb})"), half)
@@ -193,12 +199,7 @@ def bb_figures(offsets, ups, dns):
 
 def sample_levels(table, names, skip=1, sample_ns=SAMPLE_NS, ref="ref"):
     """Levels of `names` at each sample point (ref rising edge + sample_ns), start-up dropped."""
-    t = column(table, "time")
-    if np.any(np.diff(t) <= 0):
-        raise TdcError("time is not strictly rising")
-    vdd = float(np.mean(column(table, "v(vdd)")))
-    if not 0.5 < vdd < 2.0:
-        raise TdcError(f"v(vdd) = {vdd:.3f} V is no CMOS supply")
+    t, vdd = _time_and_vdd(table)
     ref_r = crossings(t, column(table, f"v({ref})"), vdd / 2)
     waves = {n: column(table, f"v({n})") for n in names}
     out = []
