@@ -206,19 +206,39 @@ def judge_run(table, vdd):
     return fin, ok, lines
 
 
-def chain_delay(table, vdd, ratio=4):
-    """Delay from the DCO-side edge to the fb rising edge it causes, traced stage by stage.
+# The edge of each stage's input that makes the edge traced at its output, as the circuits give
+# them (names as in chain_stage_delays):
+#   counter   fb rises a fixed delay after a rising edge of its clock c500 (circuits/div456.spice);
+#   shift     c500 rises with the second divider's pair o2p - o2n (circuits/cml2cmos.spice);
+#   div2_2    the second divider's slave latch tracks while its clock's inn side is high, so its
+#             output toggles, rising or falling, after a falling crossing of o1p - o1n;
+#   div2_1    the same for the first divider and the input pair inp - inn
+#             (circuits/cml_div2.spice).
+# The trace goes back from an fb rising edge to the last edge of that polarity before it, stage
+# by stage. Edges of one polarity are one whole input period apart, so a stage's delay is found
+# rightly up to one period of its input (a master-slave divider that divides correctly has its
+# output changed within one input period; the counter's flop is the same). Taking crossings of
+# either polarity instead would lose half a period wherever a stage is slower than half its
+# input period.
+CHAIN_STAGES = ("counter", "shift", "div2_2", "div2_1")
 
-    For the second fb rising edge of the given ratio's window: the last counter clock rise before
-    it, the last crossing of the second divider's pair before that, of the first's before that,
-    and of the input pair before that. Each stage is taken to respond within half of its input's
-    period; a trace that finds no earlier edge raises.
+
+def chain_stage_delays(table, vdd, ratio=4):
+    """{stage: delay (s)} along the trace of chain_delay, in CHAIN_STAGES order (fb end first).
+
+    The second fb rising edge of the given ratio's window is traced back: the last c500 rise
+    before it, the last rising crossing of o2p - o2n before that, the last falling crossing of
+    o1p - o1n before that, the last falling crossing of inp - inn before that. Raises
+    DividerError where a stage finds no earlier edge of its polarity.
     """
     t = column(table, "time")
     th = LOGIC_THRESHOLD * vdd
-    e_in = crossings(t, column(table, "v(inp)") - column(table, "v(inn)"), 0.0, 0)
-    e1 = crossings(t, column(table, "v(o1p)") - column(table, "v(o1n)"), 0.0, 0)
-    e2 = crossings(t, column(table, "v(o2p)") - column(table, "v(o2n)"), 0.0, 0)
+    din = column(table, "v(inp)") - column(table, "v(inn)")
+    d1 = column(table, "v(o1p)") - column(table, "v(o1n)")
+    d2 = column(table, "v(o2p)") - column(table, "v(o2n)")
+    in_fall = crossings(t, din, 0.0, -1)
+    o1_fall = crossings(t, d1, 0.0, -1)
+    o2_rise = crossings(t, d2, 0.0, +1)
     ec = crossings(t, column(table, "v(c500)"), th, +1)
     fr = crossings(t, column(table, "v(fb)"), th, +1)
     wins = [w for w in mode_windows(t, column(table, "v(s0)"), column(table, "v(s1)"), vdd)
@@ -230,12 +250,28 @@ def chain_delay(table, vdd, ratio=4):
     if f.size < 2:
         raise DividerError(f"fewer than two fb edges in the /{ratio} window")
     x = f[1]
-    for edges in (ec, e2, e1, e_in):
+    out = {}
+    for stage, edges, what in (("counter", ec, "c500 rise"), ("shift", o2_rise, "o2 rise"),
+                               ("div2_2", o1_fall, "o1 fall"), ("div2_1", in_fall, "input fall")):
         prev = edges[edges < x]
         if prev.size == 0:
-            raise DividerError("delay trace found no earlier edge")
+            raise DividerError(f"delay trace: no {what} before the {stage} stage's output edge "
+                               f"at {x * 1e9:.4f} ns")
+        out[stage] = x - prev[-1]
         x = prev[-1]
-    return f[1] - x
+    return out
+
+
+def chain_delay(table, vdd, ratio=4):
+    """Delay from the DCO-side edge to the fb rising edge it causes, traced stage by stage.
+
+    The sum of chain_stage_delays: from the input pair's falling crossing that starts it,
+    through the first divider's output, the second's rising crossing and the counter clock's
+    rise, to the second fb rising edge of the given ratio's window. Each stage's delay is right
+    up to one period of its own input (see CHAIN_STAGES); a trace that finds no earlier edge
+    raises.
+    """
+    return float(sum(chain_stage_delays(table, vdd, ratio).values()))
 
 
 def block_powers(table, t_from, t_to):

@@ -16,8 +16,19 @@ Conventions (see the architecture notes, "Signal conventions"):
   a number that fails the row, never a pass.
 * hold_err_steps is the largest |phase error| over the last 15 cycles of the judged run.
 
-The judged run is the first `cycles` compared cycles (45 by default, the specification's run);
-a record with fewer compared cycles fails.
+The judged run is the first `cycles` compared cycles (45 by default, the specification's run;
+at least 1); a record with fewer compared cycles fails.
+
+Window times (so that the power can be taken over the cycles that are judged):
+* t_last_ns is the time of the last judged reference edge (that of cycle `cycles`), at the
+  detector input, as its rising edge is measured here (mid-swing).
+* hold_start_ns is the time of the first reference edge of the hold window, cycle
+  cycles - hold_last + 1 (cycle 31 of 45). The hold window's 15 cycles run from hold_start_ns to
+  t_last_ns plus one reference period.
+
+Command line: python3 -m measure.loop TABLE --centre-ps C --step-ps S [--t-start-ns T]
+[--cycles 45] prints lock_cycles, locked, hold_err_steps, start_error_ps, cycles, t_last_ns and
+hold_start_ns as `name = number` lines; every failure exits 1 and prints no figure.
 """
 import argparse
 import sys
@@ -176,29 +187,56 @@ def figures(ref_edges, fb_edges, centre_s, step_s, period_s=10e-9, t_start=None,
       hold_err_steps  largest |phase error| in TDC steps over the last hold_last judged cycles
       start_error_ps  phase error of cycle 1 in ps
       cycles          number of cycles judged
+      t_last_s        time of the last judged reference edge (cycle `cycles`)
+      hold_start_s    time of the first reference edge of the hold window
+                      (cycle cycles - hold_last + 1)
+    cycles must be None or a whole number >= 1.
     """
     step = _positive(step_s, "step_s")
+    if cycles is not None:
+        if isinstance(cycles, bool) or int(cycles) != cycles:
+            raise LoopError(f"cycles must be a whole number >= 1, got {cycles!r}")
+        cycles = int(cycles)
+        if cycles < 1:
+            raise LoopError(f"cycles must be >= 1, got {cycles}")
     err = phase_errors(ref_edges, fb_edges, centre_s, period_s, t_start=t_start, t_end=t_end)
     if cycles is not None:
-        cycles = int(cycles)
         if err.size < cycles:
             raise LoopError(f"{err.size} compared cycles: the run needs {cycles}")
         err = err[:cycles]
     steps = err / step
     lc = lock_cycle(steps, limit_steps)
+    hold = hold_error(steps, hold_last)
+    ref = compared_reference_edges(ref_edges, t_start)[:err.size]
     return {
         "lock_cycles": err.size + 1 if lc is None else lc,
         "locked": 0 if lc is None else 1,
-        "hold_err_steps": hold_error(steps, hold_last),
+        "hold_err_steps": hold,
         "start_error_ps": start_error(err) * 1e12,
         "cycles": int(err.size),
+        "t_last_s": float(ref[-1]),
+        "hold_start_s": float(ref[err.size - int(hold_last)]),
     }
 
 
+def compared_reference_edges(ref_edges, t_start=None):
+    """The reference edges that phase_errors compares, in cycle order: cycle k's edge is
+    element k - 1 (the edges at or after t_start, when given)."""
+    ref = _edges(ref_edges, "reference")
+    if t_start is not None:
+        ref = ref[ref >= float(t_start)]
+    return ref
+
+
 def report_lines(figs):
-    """`name = number` lines, one a figure, in a fixed order."""
-    return [f"{name} = {figs[name]:.6g}" for name in
-            ("lock_cycles", "locked", "hold_err_steps", "start_error_ps", "cycles")]
+    """`name = number` lines, one a figure, in a fixed order; then t_last_ns and hold_start_ns
+    (in ns, to the femtosecond) where figs holds t_last_s and hold_start_s."""
+    lines = [f"{name} = {figs[name]:.6g}" for name in
+             ("lock_cycles", "locked", "hold_err_steps", "start_error_ps", "cycles")]
+    for name in ("t_last", "hold_start"):
+        if f"{name}_s" in figs:
+            lines.append(f"{name}_ns = {figs[name + '_s'] * 1e9:.6f}")
+    return lines
 
 
 def table_edges(table, ref="v(ref)", fb="v(fb)", hysteresis_frac=0.1):
@@ -229,11 +267,14 @@ def main(argv=None):
     ap.add_argument("--step-ps", type=float, required=True, help="mean TDC step, ps")
     ap.add_argument("--t-start-ns", type=float, default=None,
                     help="the loop starts here; earlier reference edges are not compared")
-    ap.add_argument("--cycles", type=int, default=45)
+    ap.add_argument("--cycles", type=int, default=45,
+                    help="compared cycles judged, from cycle 1 (at least 1; 45 by default)")
     ap.add_argument("--ref", default="v(ref)")
     ap.add_argument("--fb", default="v(fb)")
     a = ap.parse_args(argv)
     try:
+        if a.cycles < 1:
+            raise LoopError(f"--cycles {a.cycles}: at least 1 cycle is judged")
         ref, fb, t_end = table_edges(read_wrdata(a.table), a.ref, a.fb)
         figs = figures(ref, fb, a.centre_ps * 1e-12, a.step_ps * 1e-12,
                        t_start=None if a.t_start_ns is None else a.t_start_ns * 1e-9,

@@ -7,7 +7,19 @@ result is the time average of the summed delivered power over [t0, t1], by the t
 on the samples inside the window and linear interpolation at its two ends.
 
 A supply whose mean delivered power comes out negative raises: in this IP every supply delivers,
-so a negative mean means a current taken with the wrong sign or from the wrong source.
+so a negative mean means a current taken with the wrong sign or from the wrong source. A supply
+voltage must be a finite number above 0 (a 0 V supply delivers nothing and is a slip), and no
+current vector may serve two supplies (its power would count twice): on the command line no
+vector name is given twice, in mean_power no array is passed twice.
+
+    python3 -m measure.power TABLE --supply 1.2=i(vvdd) --supply 2.5=i(vvcc) [WINDOW]
+
+WINDOW is either `--last-cycles N` (the last N reference periods of `--period-ns`, 10 by
+default, before the record's end; 15 cycles when no window is given) or `--t-start-ns A
+--t-stop-ns B` (both or neither): the span [A, B] ns, which must lie inside the record, e.g.
+the cycles whose phase error measure.loop judges (from its hold_start_ns to its t_last_ns
+plus one reference period for the 15 cycles of the hold window). It prints
+`power_mw = P`; every failure exits 1.
 """
 import argparse
 import sys
@@ -32,7 +44,9 @@ def _interp_trapz(t, p, t0, t1):
 def mean_power(t, supplies, t0, t1):
     """Mean delivered power in watts over [t0, t1]; see the module text for the sign convention.
 
-    Raises PowerError on: no supplies, a current of another length than t, NaN or infinite values,
+    Raises PowerError on: no supplies, a supply voltage that is not above 0 V, one current
+    vector (the same object) given for two supplies, a current of another length than t, NaN or
+    infinite values,
     time not strictly increasing, a window not inside the record, an empty window (t1 <= t0),
     or a supply whose mean delivered power is negative.
     """
@@ -48,6 +62,12 @@ def mean_power(t, supplies, t0, t1):
         raise PowerError(f"window [{t0!r}, {t1!r}] is not finite")
     if t1 <= t0:
         raise PowerError(f"empty window [{t0:.6g}, {t1:.6g}] s")
+    # An end that misses the record's by rounding alone (under a thousandth of the end sample's
+    # step, e.g. a time printed in ns) is the record's end.
+    if t[0] - 1e-3 * (t[1] - t[0]) <= t0 < t[0]:
+        t0 = float(t[0])
+    if t[-1] < t1 <= t[-1] + 1e-3 * (t[-1] - t[-2]):
+        t1 = float(t[-1])
     if t0 < t[0] or t1 > t[-1]:
         raise PowerError(f"window [{t0:.6g}, {t1:.6g}] s is outside the record "
                          f"[{t[0]:.6g}, {t[-1]:.6g}] s")
@@ -55,15 +75,22 @@ def mean_power(t, supplies, t0, t1):
     if not supplies:
         raise PowerError("no supplies")
     total = 0.0
+    given = []
     for k, item in enumerate(supplies):
         try:
             volts, cur = item
         except (TypeError, ValueError):
             raise PowerError(f"supply {k + 1}: expected (volts, current vector)") from None
+        for j, other in enumerate(given):
+            if cur is other:
+                raise PowerError(f"supply {k + 1}: the same current vector as supply {j + 1} "
+                                 f"(its power would count twice)")
+        given.append(cur)
         volts = float(volts)
         cur = np.asarray(cur, dtype=float)
-        if not np.isfinite(volts):
-            raise PowerError(f"supply {k + 1}: voltage {volts!r} is not finite")
+        if not np.isfinite(volts) or volts <= 0:
+            raise PowerError(f"supply {k + 1}: voltage {volts!r} V is not a finite number "
+                             f"above 0")
         if cur.shape != t.shape:
             raise PowerError(f"supply {k + 1}: current has shape {cur.shape}, time {t.shape}")
         if not np.all(np.isfinite(cur)):
@@ -76,27 +103,64 @@ def mean_power(t, supplies, t0, t1):
     return total
 
 
+DEFAULT_LAST_CYCLES = 15
+
+
+def window(t_end, last_cycles=None, period_ns=10.0, t_start_ns=None, t_stop_ns=None):
+    """(t0, t1) in seconds: [t_start_ns, t_stop_ns] when both are given, else the last
+    `last_cycles` periods (15 when None) before t_end. Giving one of t_start_ns and t_stop_ns
+    alone, or them together with last_cycles, raises PowerError; so does a count below 1 or a
+    period that is not a finite number above 0. Whether the window lies inside the record is
+    mean_power's check."""
+    if (t_start_ns is None) != (t_stop_ns is None):
+        raise PowerError("--t-start-ns and --t-stop-ns go together: give both or neither")
+    if t_start_ns is not None:
+        if last_cycles is not None:
+            raise PowerError("give either --last-cycles or --t-start-ns/--t-stop-ns, not both")
+        return float(t_start_ns) * 1e-9, float(t_stop_ns) * 1e-9
+    n = DEFAULT_LAST_CYCLES if last_cycles is None else int(last_cycles)
+    if n < 1:
+        raise PowerError(f"--last-cycles {n}: at least 1 cycle is needed")
+    period_ns = float(period_ns)
+    if not np.isfinite(period_ns) or period_ns <= 0:
+        raise PowerError(f"--period-ns {period_ns!r} must be a finite number above 0")
+    t1 = float(t_end)
+    return t1 - n * period_ns * 1e-9, t1
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(
         prog="python3 -m measure.power",
-        description="Print power_mw, the mean delivered power over the last cycles of a run.")
+        description="Print power_mw, the mean delivered power over the last cycles of a run "
+                    "or over a given time window.")
     ap.add_argument("table")
     ap.add_argument("--supply", action="append", required=True, metavar="VOLTS=VECTOR",
                     help="a supply's voltage and its source's current vector, e.g. 1.2=i(vvdd)")
-    ap.add_argument("--last-cycles", type=int, default=15)
+    ap.add_argument("--last-cycles", type=int, default=None,
+                    help=f"average over the last N reference periods of the record "
+                         f"({DEFAULT_LAST_CYCLES} when no window is given)")
     ap.add_argument("--period-ns", type=float, default=10.0)
+    ap.add_argument("--t-start-ns", type=float, default=None,
+                    help="start of the window, ns (with --t-stop-ns)")
+    ap.add_argument("--t-stop-ns", type=float, default=None,
+                    help="end of the window, ns (with --t-start-ns); inside the record")
     a = ap.parse_args(argv)
     try:
         table = read_wrdata(a.table)
         t = column(table, "time")
         sup = []
+        seen = {}
         for s in a.supply:
             volts, sep, name = s.partition("=")
+            name = name.strip()
             if not sep or not name:
                 raise PowerError(f"--supply {s!r}: expected VOLTS=VECTOR")
+            if name.lower() in seen:
+                raise PowerError(f"--supply {s!r}: vector {name} is given twice "
+                                 f"(first as {seen[name.lower()]!r})")
+            seen[name.lower()] = s
             sup.append((float(volts), column(table, name)))
-        t1 = float(t[-1])
-        t0 = t1 - a.last_cycles * a.period_ns * 1e-9
+        t0, t1 = window(t[-1], a.last_cycles, a.period_ns, a.t_start_ns, a.t_stop_ns)
         p = mean_power(t, sup, t0, t1)
     except (OSError, ValueError) as exc:
         print(f"measure.power: {exc}", file=sys.stderr)

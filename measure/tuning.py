@@ -3,8 +3,11 @@ the oscillator gain, and the band and fine code for a target frequency.
 
 The tuning bench writes one wrdata table a point, tune_b<band>_c<code>.dat, holding `time` and
 `vd` (the differential CML output). Frequencies are taken from the rising zero crossings of vd
-after the start-up time is skipped; a waveform with too few crossings or with periods that still
-drift is an error, never a figure.
+after the start-up time is skipped; a waveform with too few crossings, with periods that still
+drift, with too small a swing or with a decaying swing is an error, never a figure.
+
+The figures (fmin_ghz, fmax_ghz, band_overlap_pct, kdco_mhz) need the whole table: codes 0 and
+255 of each of the 8 bands; a table that lacks any of them fails, naming what is missing.
 
     python3 -m measure.tuning [DIR]            prints fmin_ghz, fmax_ghz, band_overlap_pct, kdco_mhz
     python3 -m measure.tuning --pick 2.0 DIR   prints band and code for 2.0 GHz
@@ -19,6 +22,7 @@ import sys
 
 import numpy as np
 
+from measure.edges import EdgeError, crossings
 from measure.wave import WaveError, column, read_wrdata
 
 FINE_MAX = 255          # highest fine code: 16 x 15 thermometer units + 15 LSB units
@@ -26,6 +30,19 @@ TSKIP_S = 2.0e-9        # start-up skipped before the crossings are used
 MIN_CYCLES = 3          # complete periods needed after the skip
 MAX_DRIFT = 0.005       # largest change of the mean period from the first to the second half
 MAX_SPREAD = 0.05       # largest spread of single periods (time-step jitter), share of the mean
+# Least peak-to-peak swing of the differential vd in every judged period, volts. The DCO's CML
+# outputs swing 0.3 to 0.45 V single-ended (the CML interface), so their difference swings at
+# least about 0.6 V peak-to-peak; 0.5 V leaves room for the sampled peaks and the weakest point
+# (0.28 V single-ended, 0.56 V differential, at the fast corner's band 7 code 255). A record
+# below it is a ring that did not start or has died, or a vector that is not the DCO's output;
+# its zero crossings are noise or ringing, not a frequency.
+MIN_SWING_VPP = 0.5
+# Largest fall of the mean per-period swing from the first half of the judged periods to the
+# second, as a share of the first: a steady oscillation holds its swing (the sampled peaks move
+# by well under 1% at 25 samples a period), a ringing-down one loses it.
+MAX_DECAY = 0.02
+NBANDS = 8              # coarse bands 0 .. 7
+STEP_HYSTERESIS = 0.1   # settling(): hysteresis of the step signal's edges, share of its swing
 
 POINT_RE = re.compile(r"^tune_b(\d+)_c(\d+)\.dat$")
 
@@ -46,12 +63,28 @@ def rising_crossings(t, v):
     return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def frequency(t, v, tskip=TSKIP_S, min_cycles=MIN_CYCLES, max_drift=MAX_DRIFT):
+def period_swings(t, v, tc):
+    """Peak-to-peak swing of the samples of v in each period [tc[k], tc[k + 1]]."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    idx = np.searchsorted(t, tc, side="left")
+    out = []
+    for a, b in zip(idx[:-1], idx[1:]):
+        seg = v[a:b]
+        out.append(float(seg.max() - seg.min()) if seg.size else 0.0)
+    return np.array(out)
+
+
+def frequency(t, v, tskip=TSKIP_S, min_cycles=MIN_CYCLES, max_drift=MAX_DRIFT,
+              min_swing=MIN_SWING_VPP, max_decay=MAX_DECAY):
     """Frequency in Hz of a settled oscillation v(t), from its rising zero crossings after tskip.
 
     Settled means: the mean period of the first half of the crossings and that of the second
     half differ by at most max_drift, and no single period is off the mean by more than
-    MAX_SPREAD (the simulator's time step makes single periods jitter a little)."""
+    MAX_SPREAD (the simulator's time step makes single periods jitter a little). The oscillation
+    must also be real and lasting: every judged period swings by at least min_swing volts peak
+    to peak (see MIN_SWING_VPP), and the mean swing of the second half of the periods is at most
+    max_decay below that of the first half (a ringing-down record is not a frequency)."""
     tc = rising_crossings(t, v)
     tc = tc[tc >= tskip]
     if len(tc) < min_cycles + 1:
@@ -66,6 +99,18 @@ def frequency(t, v, tskip=TSKIP_S, min_cycles=MIN_CYCLES, max_drift=MAX_DRIFT):
     if np.max(np.abs(per - per.mean())) > MAX_SPREAD * per.mean():
         raise TuningError("single periods spread by more than "
                           f"{MAX_SPREAD * 100:.0f}% (not a steady oscillation)")
+    sw = period_swings(t, v, tc)
+    if sw.min() < min_swing:
+        k = int(np.argmin(sw))
+        raise TuningError(f"swing {sw[k]:.3g} V peak-to-peak in the period from "
+                          f"{tc[k] * 1e9:.3f} ns is below {min_swing} V: not a running "
+                          f"oscillation of the CML output")
+    s_first = sw[:half].mean() if half else sw[0]
+    s_second = sw[-half:].mean() if half else sw[-1]
+    decay = (s_first - s_second) / s_first
+    if decay > max_decay:
+        raise TuningError(f"swing decays by {decay * 100:.2f}% from the first half of the "
+                          f"periods to the second (ringing down, not a steady oscillation)")
     return (len(tc) - 1) / (tc[-1] - tc[0])
 
 
@@ -113,16 +158,35 @@ def band_table(points):
     return bands
 
 
-def band_overlaps(points):
-    """[(band, band + 1, overlap_pct)] for adjacent bands; overlap as a share of the narrower
-    band's fine range (negative: a gap). Each band's fine range runs from its lowest to its
-    highest measured code."""
+def full_table(points):
+    """band_table(points), failing unless it holds codes 0 and FINE_MAX of each of the NBANDS
+    bands (and no other band); the message names every missing band or end code."""
     bands = band_table(points)
+    extra = sorted(b for b in bands if b >= NBANDS)
+    if extra:
+        raise TuningError(f"band {', '.join(map(str, extra))} is not one of the {NBANDS} bands "
+                          f"0 .. {NBANDS - 1}")
+    missing = []
+    for band in range(NBANDS):
+        if band not in bands:
+            missing.append(f"band {band} (codes 0 and {FINE_MAX})")
+            continue
+        codes = {c for c, _ in bands[band]}
+        for end in (0, FINE_MAX):
+            if end not in codes:
+                missing.append(f"band {band} code {end}")
+    if missing:
+        raise TuningError("the tuning table lacks " + ", ".join(missing)
+                          + f": codes 0 and {FINE_MAX} of each of the {NBANDS} bands are needed")
+    return bands
+
+
+def band_overlaps(points):
+    """[(band, band + 1, overlap_pct)] for the adjacent bands 0 .. 7; overlap as a share of the
+    narrower band's fine range (negative: a gap). Each band's fine range runs from code 0 to
+    code 255; a table without both end codes of every band fails (full_table)."""
+    bands = full_table(points)
     keys = sorted(bands)
-    if len(keys) < 2:
-        raise TuningError("overlap needs at least two bands")
-    if keys != list(range(keys[0], keys[-1] + 1)):
-        raise TuningError(f"bands are not consecutive: {keys}")
     out = []
     for lo, hi in zip(keys, keys[1:]):
         a0, a1 = bands[lo][0][1], bands[lo][-1][1]
@@ -176,13 +240,10 @@ def kdco(points, f_target):
 
 
 def figures(points, f_target=2.0):
-    """The tuning bench's figures from (band, code, f_ghz) points."""
-    table = band_table(points)
-    lowest, highest = min(table), max(table)
-    if table[lowest][0][0] != 0:
-        raise TuningError(f"band {lowest} has no code 0 point")
-    if table[highest][-1][0] != FINE_MAX:
-        raise TuningError(f"band {highest} has no code {FINE_MAX} point")
+    """The tuning bench's figures from (band, code, f_ghz) points; codes 0 and 255 of each of
+    the 8 bands are needed (full_table): fmin is band 0 code 0, fmax band 7 code 255."""
+    table = full_table(points)
+    lowest, highest = 0, NBANDS - 1
     return {
         "fmin_ghz": table[lowest][0][1],
         "fmax_ghz": table[highest][-1][1],
@@ -194,7 +255,9 @@ def figures(points, f_target=2.0):
 def settling(t, v, vstep, nwin=3, tol=0.1):
     """Frequency settling after each code step: [(edge_s, step_hz, settle_s)].
 
-    The steps are the crossings of vstep (a code bit at a buffer output) through its mid level.
+    The steps are the crossings of vstep (a code bit at a buffer output) through its mid level,
+    rising and falling, with 10% of its swing as hysteresis (measure.edges): a crossing is one
+    edge however the samples fall on it, also where a sample lies exactly at the mid level.
     Each period of v (rising zero crossings) gives a frequency at its end; the final value is the
     mean of the last `nwin` periods before the next step (or the end), the old value that of the
     last `nwin` periods before this step. Settled: every later period within tol x |step| of the
@@ -206,9 +269,12 @@ def settling(t, v, vstep, nwin=3, tol=0.1):
     mid = 0.5 * (vstep.max() + vstep.min())
     if vstep.max() - vstep.min() < 0.1:
         raise TuningError("the step signal does not switch")
-    s = vstep - mid
-    k = np.nonzero(np.sign(s[:-1]) != np.sign(s[1:]))[0]
-    edges = t[k] - s[k] * (t[k + 1] - t[k]) / (s[k + 1] - s[k])
+    h = STEP_HYSTERESIS * (vstep.max() - vstep.min())
+    try:
+        edges = np.sort(np.concatenate((crossings(t, vstep, mid, rising=True, hysteresis=h),
+                                        crossings(t, vstep, mid, rising=False, hysteresis=h))))
+    except EdgeError as exc:
+        raise TuningError(f"step vector: {exc}") from None
     if len(edges) == 0:
         raise TuningError("no step edge")
     tc = rising_crossings(t, v)

@@ -95,7 +95,8 @@ def _level(t, edges, start_high=False):
     return ((n + int(start_high)) % 2).astype(float)
 
 
-def _chain(invert_fb=False, drop_fb=None, order=(4, 5, 6)):
+def _chain(invert_fb=False, drop_fb=None, order=(4, 5, 6), delays=(D1, D2, D3, D4)):
+    D1, D2, D3, D4 = delays
     t = np.arange(0, TRST + sum(SEG.values()), TIN / 40)
     inp = 1.5 + 0.15 * np.sin(2 * np.pi * FIN * t)
     inn = 1.5 - 0.15 * np.sin(2 * np.pi * FIN * t)
@@ -152,6 +153,40 @@ def test_chain_passes_and_measures():
     assert ok == {4: True, 5: True, 6: True}
     # delay: DCO edge -> o1 -> o2 -> c500 -> fb, the sum of the stage delays
     assert d.chain_delay(_chain(), VDD, 4) == pytest.approx(D1 + D2 + D3 + D4, abs=15e-12)  # steps sampled at 12.5 ps
+
+
+@pytest.mark.parametrize("delays", [
+    (300e-12, D2, D3, D4),          # first /2 slower than half its 500 ps input period
+    (D1, 600e-12, D3, D4),          # second /2 slower than half its 1 ns input period
+    (D1, D2, 1.2e-9, D4),           # level shift slower than half its 2 ns input period
+    (D1, D2, D3, 1.2e-9),           # counter slower than half its clock period
+    (300e-12, 600e-12, 1.2e-9, 1.2e-9),
+    (200e-12, 40e-12, 150e-12, 45e-12),   # unequal stages the other way round
+])
+def test_chain_delay_of_slow_stages(delays):
+    tab = _chain(delays=delays)
+    st = d.chain_stage_delays(tab, VDD, 4)
+    assert list(st) == ["counter", "shift", "div2_2", "div2_1"]
+    want = dict(zip(["div2_1", "div2_2", "shift", "counter"], delays))
+    for k in st:   # each edge is a 0/1 step between samples 12.5 ps apart
+        assert st[k] == pytest.approx(want[k], abs=15e-12), k
+    assert d.chain_delay(tab, VDD, 4) == pytest.approx(sum(delays), abs=15e-12)
+
+
+def test_chain_delay_fails_without_the_edges_it_traces():
+    tab = _chain()
+    tab["v(inp)"] = np.full_like(tab["time"], 1.5)     # no input edge to trace back to
+    tab["v(inn)"] = np.full_like(tab["time"], 1.5)
+    with pytest.raises(d.DividerError):
+        d.chain_delay(tab, VDD, 4)
+    tab = _chain()
+    tab["v(fb)"] = np.zeros_like(tab["time"])          # no fb edge
+    with pytest.raises(d.DividerError):
+        d.chain_delay(tab, VDD, 4)
+    tab = _chain()
+    del tab["v(o2n)"]
+    with pytest.raises(WaveError):
+        d.chain_delay(tab, VDD, 4)
 
 
 def test_chain_order_of_ratios_does_not_matter():

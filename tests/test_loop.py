@@ -241,3 +241,64 @@ def test_main_fails_without_fb_or_with_a_short_run(tmp_path, capsys):
     assert main([str(p), "--centre-ps", "40", "--step-ps", "15"]) == 1
     assert main([str(tmp_path / "absent.txt"), "--centre-ps", "40", "--step-ps", "15"]) == 1
     assert capsys.readouterr().out == ""
+
+
+# ---- the judged run's length and the window times ----
+
+@pytest.mark.parametrize("cycles", [0, -1, -45, 45.5])
+def test_cycles_below_one_or_not_whole_raise(cycles):
+    ref, fb = trains(settle(60))
+    with pytest.raises(LoopError, match="cycles"):
+        figures(ref, fb, CENTRE, STEP, cycles=cycles)
+
+
+@pytest.mark.parametrize("cycles", ["0", "-1", "-30"])
+def test_main_fails_on_cycles_below_one(tmp_path, capsys, cycles):
+    p = tmp_path / "loop.txt"
+    write_table(p)
+    assert main([str(p), "--centre-ps", "40", "--step-ps", "15", "--cycles", cycles]) == 1
+    out = capsys.readouterr()
+    assert out.out == "" and "cycles" in out.err
+
+
+def test_window_times_of_the_judged_cycles():
+    # reference edges at T0 + k P (k = 0, 1, ...): cycle 45 at T0 + 44 P, cycle 31 at T0 + 30 P
+    ref, fb = trains(settle(50))
+    f = figures(ref, fb, CENTRE, STEP)
+    assert f["t_last_s"] == pytest.approx(T0 + 44 * P, abs=1e-15)
+    assert f["hold_start_s"] == pytest.approx(T0 + 30 * P, abs=1e-15)
+    # from a later start: cycle 1 is the edge at T0 + 5 P
+    f = figures(ref, fb, CENTRE, STEP, t_start=ref[5] - 1e-9)
+    assert f["t_last_s"] == pytest.approx(T0 + 49 * P, abs=1e-15)
+    assert f["hold_start_s"] == pytest.approx(T0 + 35 * P, abs=1e-15)
+    # a shorter judged run: 30 cycles, the hold window is cycles 16 .. 30
+    f = figures(ref, fb, CENTRE, STEP, cycles=30)
+    assert f["t_last_s"] == pytest.approx(T0 + 29 * P, abs=1e-15)
+    assert f["hold_start_s"] == pytest.approx(T0 + 15 * P, abs=1e-15)
+    # the window times are the reference's edges, not the feedback's (late by centre + error)
+    f = figures(fb, ref, -CENTRE, STEP)
+    assert f["t_last_s"] == pytest.approx(fb[44], abs=1e-15)
+    assert f["hold_start_s"] == pytest.approx(fb[30], abs=1e-15)
+
+
+def test_main_prints_the_window_times_beside_the_figures(tmp_path, capsys):
+    p = tmp_path / "loop.txt"
+    write_table(p, n=48)
+    assert main([str(p), "--centre-ps", "40", "--step-ps", "15"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    names = [ln.split(" = ")[0] for ln in lines]
+    assert names == ["lock_cycles", "locked", "hold_err_steps", "start_error_ps", "cycles",
+                     "t_last_ns", "hold_start_ns"]
+    out = dict(ln.split(" = ") for ln in lines)
+    assert int(out["lock_cycles"]) == LOCK_15PS and int(out["locked"]) == 1
+    assert int(out["cycles"]) == 45
+    assert float(out["start_error_ps"]) == pytest.approx(100.0, abs=1e-3)
+    assert float(out["hold_err_steps"]) == pytest.approx(100 * 0.8 ** 30 / 15.0, rel=1e-3)
+    assert float(out["t_last_ns"]) == pytest.approx((T0 + 44 * P) * 1e9, abs=1e-4)
+    assert float(out["hold_start_ns"]) == pytest.approx((T0 + 30 * P) * 1e9, abs=1e-4)
+    # --t-start-ns after the first edges moves both; --cycles 20 judges cycles 1 .. 20
+    assert main([str(p), "--centre-ps", "40", "--step-ps", "15", "--t-start-ns", "12",
+                 "--cycles", "20"]) == 0
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines())
+    assert float(out["t_last_ns"]) == pytest.approx((T0 + 20 * P) * 1e9, abs=1e-4)
+    assert float(out["hold_start_ns"]) == pytest.approx((T0 + 6 * P) * 1e9, abs=1e-4)

@@ -12,6 +12,21 @@ def linear_band(band, f0, f255, codes=(0, 128, 255)):
     return [(band, c, f0 + (f255 - f0) * c / 255.0) for c in codes]
 
 
+def ladder(*first):
+    """Eight bands (codes 0, 128, 255, linear): the given (f0, f255) pairs for bands 0, 1, ...,
+    then bands of the last one's width, each starting a quarter width above the one before
+    (75 % overlap), so that a test's pair of interest holds the least overlap."""
+    ends = list(first)
+    while len(ends) < 8:
+        f0, f1 = ends[-1]
+        w = f1 - f0
+        ends.append((f0 + 0.25 * w, f1 + 0.25 * w))
+    pts = []
+    for band, (f0, f1) in enumerate(ends):
+        pts += linear_band(band, f0, f1)
+    return pts
+
+
 def write_point(folder, band, code, t, v):
     path = os.path.join(folder, f"tune_b{band}_c{code}.dat")
     with open(path, "w", encoding="ascii") as fh:
@@ -69,19 +84,58 @@ def test_frequency_rejects_bad_vectors():
         tuning.frequency([0.0], [0.0])
 
 
+def test_frequency_needs_a_real_swing():
+    # The CML pair swings 0.3 to 0.45 V a side: at least about 0.6 V peak-to-peak differential;
+    # the threshold is 0.5 V peak-to-peak in every judged period.
+    t, v = ring_wave(2.0e9)                          # 0.8 V peak-to-peak
+    assert tuning.frequency(t, 0.65 * v) == pytest.approx(2.0e9, rel=1e-4)    # 0.52 V passes
+    for scale in (0.6, 0.5, 1e-6):                   # 0.48 V, 0.4 V (a factor 2 down), 0.8 uV
+        with pytest.raises(TuningError, match="swing"):
+            tuning.frequency(t, scale * v)
+
+
+def test_frequency_rejects_a_wave_that_dies_within_the_window():
+    t, v = ring_wave(2.0e9)
+    v = np.where(t < 4.5e-9, v, 1e-6 * v)            # full swing, then microvolts
+    with pytest.raises(TuningError, match="swing"):
+        tuning.frequency(t, v)
+
+
+def test_frequency_rejects_a_ringing_down_wave():
+    t, v = ring_wave(2.0e9)
+    # 0.9 V peak-to-peak decaying with 20 ns: still 0.67 V at 6 ns, but 9 % less swing in the
+    # second half of the judged periods than in the first
+    with pytest.raises(TuningError, match="decays"):
+        tuning.frequency(t, 1.125 * v * np.exp(-t / 20e-9))
+    # the same in the other direction (a swing that grows) is no decay; a 0.5 % fall is within
+    # the 2 % tolerance
+    assert tuning.frequency(t, v * np.exp(t / 20e-9)) == pytest.approx(2.0e9, rel=1e-4)
+    assert tuning.frequency(t, v * np.exp(-t / 400e-9)) == pytest.approx(2.0e9, rel=1e-4)
+
+
+def test_loopbench_freq_rejects_a_small_or_dying_record(tmp_path, capsys):
+    from measure import loopbench
+    t, v = ring_wave(2.0e9, tstop=12e-9)
+    p = tmp_path / "t.txt"
+    for vd, rc in ((v, 0), (1e-6 * v, 1), (1.125 * v * np.exp(-t / 20e-9), 1)):
+        p.write_text(" time vd\n" + "\n".join(f" {a:.12e} {b:.9e}" for a, b in zip(t, vd)) + "\n")
+        assert loopbench.main(["freq", str(p), "--vector", "vd", "--after-ns", "4"]) == rc
+    capsys.readouterr()
+
+
 # ---- band tables and overlap ----
 
 def test_overlap_known_value():
     # band 0: 1.0..1.4, band 1: 1.3..1.7 (both 0.4 wide, overlap 0.1 -> 25 %)
-    pts = linear_band(0, 1.0, 1.4) + linear_band(1, 1.3, 1.7)
+    pts = ladder((1.0, 1.4), (1.3, 1.7))
     assert tuning.least_overlap(pts) == pytest.approx(25.0)
 
 
 def test_overlap_uses_the_narrower_band_both_ways_round():
     # lower band narrow (0.2 wide), upper wide (0.8): overlap 0.1 -> 50 % of the narrower
-    a = linear_band(0, 1.0, 1.2) + linear_band(1, 1.1, 1.9)
+    a = ladder((1.0, 1.2), (1.1, 1.9))
     # lower band wide, upper narrow: overlap 0.1 of the 0.2-wide band -> 50 %
-    b = linear_band(0, 1.0, 1.8) + linear_band(1, 1.7, 1.9)
+    b = ladder((1.0, 1.8), (1.7, 1.9))
     assert tuning.least_overlap(a) == pytest.approx(50.0)
     assert tuning.least_overlap(b) == pytest.approx(50.0)
     # not the share of the wider band (12.5 %)
@@ -89,21 +143,21 @@ def test_overlap_uses_the_narrower_band_both_ways_round():
 
 
 def test_least_overlap_picks_the_worst_pair_in_either_order():
-    good = linear_band(0, 1.0, 1.4) + linear_band(1, 1.2, 1.6)    # 50 %
-    bad = linear_band(2, 1.52, 1.92)                                # 1 with 2: 20 %
-    assert tuning.least_overlap(good + bad) == pytest.approx(20.0)
-    bad_first = linear_band(0, 1.0, 1.4) + linear_band(1, 1.32, 1.72) + linear_band(2, 1.52, 1.92)
+    # 0 with 1: 50 %, 1 with 2: 20 %, the rest 75 %
+    bad_last = ladder((1.0, 1.4), (1.2, 1.6), (1.52, 1.92))
+    assert tuning.least_overlap(bad_last) == pytest.approx(20.0)
+    bad_first = ladder((1.0, 1.4), (1.32, 1.72), (1.52, 1.92))
     assert tuning.least_overlap(bad_first) == pytest.approx(20.0)   # 0 with 1: 20 %, 1 with 2: 50 %
-    assert tuning.least_overlap(list(reversed(good + bad))) == pytest.approx(20.0)
+    assert tuning.least_overlap(list(reversed(bad_last))) == pytest.approx(20.0)
 
 
 def test_a_gap_is_negative():
-    pts = linear_band(0, 1.0, 1.4) + linear_band(1, 1.5, 1.9)
+    pts = ladder((1.0, 1.4), (1.5, 1.9))
     assert tuning.least_overlap(pts) == pytest.approx(-25.0)
 
 
 def test_band_not_rising_with_code_fails():
-    pts = [(0, 0, 1.0), (0, 128, 1.3), (0, 255, 1.2)] + linear_band(1, 1.1, 1.5)
+    pts = [(0, 0, 1.0), (0, 128, 1.3), (0, 255, 1.2)] + ladder((1.0, 1.4), (1.1, 1.5))[3:]
     with pytest.raises(TuningError):
         tuning.least_overlap(pts)
 
@@ -165,7 +219,7 @@ def test_kdco_is_the_local_slope():
 # ---- files and figures ----
 
 def test_figures_from_files(tmp_path):
-    for band in range(2):
+    for band in range(8):
         for code in (0, 255):
             f = (1.0 + 0.3 * band + 0.4 * code / 255) * 1e9
             t, v = ring_wave(f)
@@ -173,15 +227,65 @@ def test_figures_from_files(tmp_path):
     pts = tuning.read_points(str(tmp_path))
     fig = tuning.figures(pts, f_target=1.5)
     assert fig["fmin_ghz"] == pytest.approx(1.0, rel=1e-4)
-    assert fig["fmax_ghz"] == pytest.approx(1.7, rel=1e-4)
+    assert fig["fmax_ghz"] == pytest.approx(3.5, rel=1e-4)        # band 7 code 255
     assert fig["band_overlap_pct"] == pytest.approx(25.0, abs=0.05)
     # 1.5 GHz: band 0 at 125 % (outside), band 1 at 50 %: slope 0.4 GHz / 255
     assert fig["kdco_mhz"] == pytest.approx(400.0 / 255, rel=1e-3)
 
 
+def eight_bands():
+    """Bands 0..7 at codes 0, 128, 255: band b from 1.2 + 0.25 b GHz, 0.4 GHz wide (37.5 %
+    overlap), except band 5, 0.1 GHz higher: 12.5 % with band 4, 62.5 % with band 6."""
+    pts = []
+    for b in range(8):
+        f0 = 1.2 + 0.25 * b + (0.1 if b == 5 else 0.0)
+        pts += linear_band(b, f0, f0 + 0.4)
+    return pts
+
+
+def test_figures_of_the_whole_table():
+    fig = tuning.figures(eight_bands(), f_target=2.0)
+    assert fig["fmin_ghz"] == pytest.approx(1.2)
+    assert fig["fmax_ghz"] == pytest.approx(1.2 + 7 * 0.25 + 0.4)
+    assert fig["band_overlap_pct"] == pytest.approx(12.5)
+    # 2.0 GHz: band 2 (1.7 .. 2.1) at 75 %, band 3 (1.95 .. 2.35) at 12.5 %: band 2
+    assert fig["kdco_mhz"] == pytest.approx(400.0 / 255)
+    assert [round(p, 6) for _, _, p in tuning.band_overlaps(eight_bands())] == \
+        [37.5, 37.5, 37.5, 37.5, 12.5, 62.5, 37.5]
+
+
+@pytest.mark.parametrize("drop, named", [
+    (lambda b, c: b == 3, "band 3"),                      # a middle band
+    (lambda b, c: b == 0, "band 0"),                      # the lowest band (fmin's)
+    (lambda b, c: b == 7, "band 7"),                      # the highest band (fmax's)
+    (lambda b, c: (b, c) == (7, 255), "band 7 code 255"),
+    (lambda b, c: (b, c) == (0, 0), "band 0 code 0"),
+    (lambda b, c: (b, c) == (4, 0), "band 4 code 0"),     # 128 and 255 are left
+    (lambda b, c: (b, c) == (5, 255), "band 5 code 255"),
+])
+def test_a_missing_band_or_end_code_fails_and_is_named(drop, named):
+    pts = [p for p in eight_bands() if not drop(p[0], p[1])]
+    with pytest.raises(TuningError, match=named):
+        tuning.figures(pts, f_target=2.0)
+    with pytest.raises(TuningError, match=named):
+        tuning.band_overlaps(pts)
+    with pytest.raises(TuningError, match=named):
+        tuning.least_overlap(pts)
+
+
+def test_every_missing_point_is_named_and_a_ninth_band_fails():
+    pts = [p for p in eight_bands() if p[0] != 2 and (p[0], p[1]) != (6, 255)]
+    with pytest.raises(TuningError) as exc:
+        tuning.figures(pts)
+    assert "band 2" in str(exc.value) and "band 6 code 255" in str(exc.value)
+    with pytest.raises(TuningError, match="band 8"):
+        tuning.figures(eight_bands() + linear_band(8, 3.4, 3.8))
+
+
 def test_figures_need_the_end_codes():
-    pts = linear_band(0, 1.0, 1.4, codes=(16, 255)) + linear_band(1, 1.3, 1.7)
-    with pytest.raises(TuningError):
+    pts = ladder((1.0, 1.4), (1.3, 1.7))
+    pts = [p for p in pts if p[:2] != (0, 0)] + [(0, 16, 1.0 + 0.4 * 16 / 255)]
+    with pytest.raises(TuningError, match="band 0 code 0"):
         tuning.figures(pts, f_target=1.35)
 
 
@@ -196,13 +300,16 @@ def test_main_fails_on_missing_or_garbled_input(tmp_path, capsys):
 
 
 def test_main_prints_figures_and_pick(tmp_path, capsys):
-    for band in range(2):
+    for band in range(8):
         for code in (0, 255):
             t, v = ring_wave((1.0 + 0.3 * band + 0.4 * code / 255) * 1e9)
             write_point(str(tmp_path), band, code, t, v)
     assert tuning.main(["--target", "1.5", str(tmp_path)]) == 0
     out = capsys.readouterr().out
-    assert "fmin_ghz = 1" in out and "band_overlap_pct = 25" in out
+    figs = dict(ln.split(" = ") for ln in out.splitlines() if not ln.startswith("#"))
+    assert float(figs["fmin_ghz"]) == pytest.approx(1.0, rel=1e-4)
+    assert float(figs["fmax_ghz"]) == pytest.approx(3.5, rel=1e-4)
+    assert float(figs["band_overlap_pct"]) == pytest.approx(25.0, abs=0.05)
     assert tuning.main(["--pick", "1.5", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "band = 1" in out and "code = 127.5" in out
@@ -241,3 +348,36 @@ def test_settling_fails_without_a_step():
         tuning.settling(t, v, vs)
     with pytest.raises(TuningError):
         tuning.settling(t, v, np.zeros_like(t))
+
+
+def test_settling_a_sample_exactly_at_mid_level_is_one_edge():
+    # the step buffer's output passes its mid level on a sample (0.6 V of 0 .. 1.2 V)
+    tau = 0.4e-9
+    t, v, vs = stepped_wave(2.0e9, 2.2e9, 3e-9, tau)
+    k = int(np.searchsorted(t, 3e-9))
+    vs[k] = 0.6
+    (edge, step, settle), = tuning.settling(t, v, vs)
+    assert edge == pytest.approx(t[k], abs=1e-15)
+    assert step == pytest.approx(0.2e9, rel=0.02)
+    assert 2.3 * tau - 0.1e-9 < settle < 2.3 * tau + 0.6e-9
+    # falling, with the mid sample too
+    t, v, vs = stepped_wave(2.2e9, 2.0e9, 3e-9, 0.05e-9)
+    vs[k] = 0.6
+    (edge, step, settle), = tuning.settling(t, v, vs)
+    assert edge == pytest.approx(t[k], abs=1e-15)
+    assert step == pytest.approx(-0.2e9, rel=0.02)
+
+
+def test_settling_up_and_down_steps_with_mid_samples():
+    step_t = 2e-12
+    t = np.arange(0.0, 12e-9, step_t)
+    f = np.where(t < 4e-9, 2.0e9, np.where(t < 8e-9, 2.2e9, 2.0e9))
+    v = np.sin(2 * np.pi * np.cumsum(f) * step_t)
+    vs = np.where((t >= 4e-9) & (t < 8e-9), 1.2, 0.0)
+    k1, k2 = int(np.searchsorted(t, 4e-9)), int(np.searchsorted(t, 8e-9))
+    vs[k1] = vs[k2] = 0.6
+    res = tuning.settling(t, v, vs)
+    assert [e for e, _, _ in res] == pytest.approx([t[k1], t[k2]], abs=1e-15)
+    assert [s for _, s, _ in res] == pytest.approx([0.2e9, -0.2e9], rel=0.02)
+    for _, _, settle in res:            # an ideal step: within 10 % after its first period
+        assert 0 < settle < 0.6e-9
