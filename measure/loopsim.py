@@ -1,5 +1,5 @@
-"""Behavioural loop: loop-gain choice, discrete-time closed-loop analysis, and the lock
-figures of a model run.
+"""Behavioural loop: loop-gain choice, discrete-time closed-loop analysis, a large-signal
+model of the logic as written, and the lock figures of a model run.
 
 Units. The phase error e is t(fb) - t(ref) less the TDC centre, in TDC steps (positive: the
 feedback is late, the DCO slow). One fine LSB held for one reference cycle moves the
@@ -7,35 +7,55 @@ feedback edge by
 
     G = KDCO / (N * fref**2 * step)        [TDC steps per LSB per cycle]
 
-(1.5 MHz/LSB, N = 20, fref = 100 MHz, step = 15 ps give G = 0.5). The loop filter output is
-c = Kp * e + I, I += Ki * e, with Kp in LSB per step and Ki in LSB per step per cycle. The
-loop is set by normalised gains alpha = Kp * G and beta = Ki * G, so the register values
-scale with the measured KDCO and step:
+(1.5 MHz/LSB, N = 20, fref = 100 MHz, step = 15 ps give G = 0.5). The loop filter is
+c = DSM(I + Kp * e), I += Ki * e, with Kp in LSB per step and Ki in LSB per step per cycle.
+The loop is set by normalised gains alpha = Kp * G and beta = Ki * G, so the register values
+scale with the measured KDCO and step. Each 12-bit gain register has its own scale (RTL,
+jetrelock_lf):
 
-    KP register = round(128 * alpha / G),   KI register = round(2048 * beta / G).
+    KP_ACQ = round(2**9 alpha_acq / G),   KI_ACQ = round(2**12 beta_acq / G)
+    KP_TRK = round(2**10 alpha_trk / G),  KI_TRK = round(2**16 beta_trk / G)
 
-Acquisition alpha = 0.30, beta = 0.030 until the lock detector's tracking count, then
-tracking alpha = 0.16, beta = 0.004.
+which holds every G from 0.05 to 1.875 (KDCO 0.3 to 3 MHz/LSB, steps 10 to 25 ps, N = 16, 20,
+24) in 1 .. 4095 without clamping.
 
-Loop delay: the logic samples the detector at a fraction d of the cycle after the compared
-edge (0.5: the falling edge of ref) and the DCO frequency follows after a further delay
-(logic output delay plus DAC settling); a code computed from e[k] thus acts for the last
-(1 - d) of cycle k and the first d of cycle k + 1:
-    e[k+1] = e[k] + f_err - G * ((1 - d) * c[k] + d * c[k-1]).
-The closed-loop transfer from reference phase to DCO phase of that linear loop gives the
--3 dB bandwidth and the peaking (bw_mhz, peaking_db) as estimates from the discrete-time
-loop, not from a simulated sweep.
+Loop delay: the logic samples the detector half a cycle after the compared edge and registers
+the codes on the next rising edge of the reference, one cycle after the compared edge
+(PIPE_DELAY); the DCO follows a little later (the logic's output delay, the DAC's settling,
+the bridge edge: MODEL_TAIL in the behavioural model). With the delay D = n + d cycles, the
+code computed from e[k] acts over [k + D, k + 1 + D], so
+    e[k+1] = e[k] - f_err - G * ((1 - d) * c[k - n] + d * c[k - n - 1]).
+closed_loop() gives the -3 dB bandwidth and the peaking of that linear loop (estimates from
+the discrete-time loop, not a simulated response); acquire() runs the loop through a model of
+the logic as written: decoder with the saturation rule, the gear shift and the lock
+detector's counting, the integer filter, the modulator and the clamps.
 """
 import argparse
+import math
 import sys
 
 import numpy as np
 
 from measure.wave import WaveError, column, read_wrdata
 
-ALPHA_ACQ, BETA_ACQ = 0.30, 0.030
-ALPHA_TRK, BETA_TRK = 0.16, 0.004
-KP_SCALE, KI_SCALE = 128.0, 2048.0
+# normalised gains of the two gears
+ALPHA_ACQ, BETA_ACQ = 0.30, 0.040
+ALPHA_TRK, BETA_TRK = 0.12, 0.0020
+# gain registers: 12 bits, each with its own scale (LSB per step = register / scale)
+REG_BITS = 12
+REG_MAX = (1 << REG_BITS) - 1
+SCALE = {"KP_ACQ": 2.0 ** 9, "KI_ACQ": 2.0 ** 12, "KP_TRK": 2.0 ** 10, "KI_TRK": 2.0 ** 16}
+GAIN_NAMES = ("KP_ACQ", "KI_ACQ", "KP_TRK", "KI_TRK")
+# the logic's fixed point (jetrelock_lf): FI fractional bits; table units 2^-FI LSB per half
+# step: Kc = KP << SP + KI << SI, Ki = KI << SI
+FI = 17
+SHIFTS = {"acq": (7, 4), "trk": (6, 0)}
+# the logic's other parameters (jetrelock_ctrl defaults)
+SAT_STEPS, TRK_N, LOCK_N, LOL_N = 8, 16, 16, 2
+FINE_PRESET = 136
+# loop delay
+PIPE_DELAY = 1.0                        # cycles, compared edge to the code registers
+MODEL_TAIL = 150e-12 + 100e-12 + 40e-12  # s: model's logic delay + DAC settling + bridge edge
 
 
 class LoopError(ValueError):
@@ -54,46 +74,72 @@ def lsb_gain(kdco, step, ndiv, fref):
     return kdco / (ndiv * fref ** 2 * step)
 
 
+def loop_delay(fref, tail=MODEL_TAIL):
+    """Loop delay in reference cycles: the pipeline's cycle plus the analog tail."""
+    _positive(fref=fref)
+    if not (np.isfinite(tail) and tail >= 0):
+        raise LoopError(f"tail must be >= 0 s, got {tail!r}")
+    return PIPE_DELAY + tail * fref
+
+
 def gains(kdco, step, ndiv, fref, alpha_acq=ALPHA_ACQ, beta_acq=BETA_ACQ,
           alpha_trk=ALPHA_TRK, beta_trk=BETA_TRK, clamp_acq=False):
     """Register values KP_ACQ, KI_ACQ, KP_TRK, KI_TRK for the measured KDCO and step.
 
-    With clamp_acq, an acquisition gain above the 8-bit register's top is set to 255 (the most
-    the register holds: a lower acquisition gain than the formula asks), and the clamped names
-    are returned in regs["clamped"]; the tracking gains, which the bandwidth rows judge, are
-    never clamped. Any other value outside 1 .. 255 fails."""
+    Any value outside 1 .. 4095 fails. clamp_acq (kept for the loop bench) sets an acquisition
+    value above 4095 to 4095 and names it in regs["clamped"]; over the range the registers
+    were sized for (G 0.05 .. 1.875) nothing clamps."""
     g = lsb_gain(kdco, step, ndiv, fref)
-    regs = {
-        "KP_ACQ": round(KP_SCALE * alpha_acq / g),
-        "KI_ACQ": round(KI_SCALE * beta_acq / g),
-        "KP_TRK": round(KP_SCALE * alpha_trk / g),
-        "KI_TRK": round(KI_SCALE * beta_trk / g),
-    }
+    norm = {"KP_ACQ": alpha_acq, "KI_ACQ": beta_acq, "KP_TRK": alpha_trk, "KI_TRK": beta_trk}
+    regs = {k: round(SCALE[k] * norm[k] / g) for k in GAIN_NAMES}
     clamped = []
     for k, v in list(regs.items()):
-        if clamp_acq and k.endswith("_ACQ") and v > 255:
-            regs[k] = 255
+        if clamp_acq and k.endswith("_ACQ") and v > REG_MAX:
+            regs[k] = REG_MAX
             clamped.append(f"{k} {v}")
-        elif not 1 <= v <= 255:
-            raise LoopError(f"{k} = {v} is outside the 8-bit register (G = {g:.4g})")
+        elif not 1 <= v <= REG_MAX:
+            raise LoopError(f"{k} = {v} is outside the {REG_BITS}-bit register (G = {g:.4g})")
     if clamp_acq:
         regs["clamped"] = clamped
     return regs
 
 
-def closed_loop(kp_reg, ki_reg, kdco, step, ndiv, fref, delay_frac=0.5, npts=20000):
-    """(-3 dB bandwidth in Hz, peaking in dB) of the linear discrete-time loop."""
+def _delay_split(delay):
+    if not (np.isfinite(delay) and 0.0 <= delay <= 4.0):
+        raise LoopError(f"loop delay {delay} outside 0 .. 4 cycles")
+    n = int(math.floor(delay))
+    return n, delay - n
+
+
+def closed_loop(kp_reg, ki_reg, kdco, step, ndiv, fref, delay=None, gear="trk", npts=20000):
+    """(-3 dB bandwidth in Hz, peaking in dB) of the linear discrete-time loop of one gear."""
     g = lsb_gain(kdco, step, ndiv, fref)
-    if not 0.0 <= delay_frac <= 1.0:
-        raise LoopError(f"delay fraction {delay_frac} outside 0 .. 1")
-    alpha = kp_reg / KP_SCALE * g
-    beta = ki_reg / KI_SCALE * g
+    if gear not in SHIFTS:
+        raise LoopError(f"gear must be acq or trk, got {gear!r}")
+    n, d = _delay_split(loop_delay(fref) if delay is None else delay)
+    gu = gear.upper()
+    alpha = kp_reg / SCALE[f"KP_{gu}"] * g
+    beta = ki_reg / SCALE[f"KI_{gu}"] * g
     f = np.linspace(fref * 1e-4, fref / 2, npts)
     z = np.exp(2j * np.pi * f / fref)
     ctrl = alpha + beta * z / (z - 1)
-    dly = (1 - delay_frac) + delay_frac / z
+    dly = (1 - d) * z ** (-n) + d * z ** (-(n + 1))
     loop = ctrl * dly / (z - 1)
-    mag = 20 * np.log10(np.abs(loop / (1 + loop)))
+    closed = loop / (1 + loop)
+    # a loop unstable in closed loop has no bandwidth: the roots of the characteristic
+    # polynomial (z - 1)^2 z^(n+1) + (alpha (z - 1) + beta z)((1 - d) z + d) must lie inside
+    # the unit circle
+    # (with beta = 0 the factor z - 1 cancels: (z - 1) z^(n+1) + alpha ((1 - d) z + d))
+    p_dly = np.array([1 - d, d])
+    z_n = [1.0] + [0.0] * (n + 1)
+    if beta == 0:
+        char = np.polyadd(np.polymul([1.0, -1.0], z_n), alpha * p_dly)
+    else:
+        char = np.polyadd(np.polymul(np.polymul([1.0, -1.0], [1.0, -1.0]), z_n),
+                          np.polymul([alpha + beta, -alpha], p_dly))
+    if np.max(np.abs(np.roots(char))) >= 1.0:
+        raise LoopError("the closed loop is unstable at these gains and delay")
+    mag = 20 * np.log10(np.abs(closed))
     below = np.nonzero(mag < -3.0)[0]
     if below.size == 0 or below[0] == 0:
         raise LoopError("no -3 dB point in 0 .. fref/2")
@@ -132,73 +178,161 @@ def lock_figures(ek, window=2.0, hold_cycles=15):
     return lock, float(np.max(np.abs(ek[-hold_cycles:])))
 
 
-def acquire(alpha_acq, beta_acq, alpha_trk, beta_trk, g_design, g_true, f_err, e0,
-            cycles=45, sat=6.0, trk_n=8, delay_frac=0.5):
-    """Per-cycle phase errors (TDC steps) of the large-signal discrete-time loop.
+# ---- the logic, as written (rtl/) ----
 
-    The decoder of the logic: count = clip(floor(e) + 4, 0, 7), measured error count - 3.5,
-    +-sat where the TDC saturates (the bang-bang sign agrees by construction); gains shift
-    from acquisition to tracking after trk_n consecutive measured errors within +-2 steps.
-    g_design sets the register gains, g_true moves the phase; f_err is the drift of the
-    feedback edge per cycle at the preset codes (steps; DCO fast: positive f_err makes the
-    feedback early), e0 the initial error."""
-    e, integ, c_prev, run, trk = float(e0), 0.0, 0.0, 0, False
+def decode(count, up, dn, sat=SAT_STEPS):
+    """jetrelock_perr: perr2 (half steps) of a TDC count 0 .. 7 and the bang-bang outputs.
+    At count 0 or 7 the bang-bang sign decides at +-2 sat, whatever the count; with no
+    bang-bang sign (up == dn) the count's side."""
+    if not 0 <= count <= 7:
+        raise LoopError(f"TDC count {count} outside 0 .. 7")
+    if count in (0, 7):
+        late = bool(up) if bool(up) != bool(dn) else count == 7
+        return 2 * sat if late else -2 * sat
+    return 2 * count - 7
+
+
+def tdc(e, fold=None):
+    """(count, up, dn) of the ideal 7-cell TDC (transitions at -3 .. +3 steps) and bang-bang
+    detector for a phase error e in steps. fold: the error beyond which a late edge reads as
+    count 0 (the TDC's fold past about half a reference period), None for no fold."""
+    count = sum(1 for i in range(7) if e > i - 3)
+    if fold is not None and e > fold:
+        count = 0
+    up = e > 0
+    return count, up, not up
+
+
+class Logic:
+    """Integer model of jetrelock_ctrl's loop path, one rising edge of clk per step()."""
+
+    def __init__(self, regs, preset=FINE_PRESET, sat=SAT_STEPS, trk_n=TRK_N, lock_n=LOCK_N,
+                 lol_n=LOL_N, gear_en=True):
+        for k in GAIN_NAMES:
+            if k not in regs:
+                raise LoopError(f"no value for {k}")
+            v = regs[k]
+            if not (isinstance(v, (int, np.integer)) and 0 <= v <= REG_MAX):
+                raise LoopError(f"{k} = {v!r} is not a {REG_BITS}-bit register value")
+        if not 0 <= preset <= 255:
+            raise LoopError(f"preset {preset} outside 0 .. 255")
+        self.regs, self.sat, self.gear_en = dict(regs), sat, gear_en
+        self.trk_n, self.lock_n, self.lol_n = trk_n, lock_n, lol_n
+        self.integ, self.acc, self.code = preset << FI, 0, preset
+        self.in_cnt = self.out_cnt = 0
+        self.trk = self.lock = self.lol = False
+        self.table_gear = "acq" if gear_en else "trk"   # table registered from the gear before
+        self.imax = (1 << (8 + FI)) - 1
+
+    def _kc_ki(self, gear):
+        sp, si = SHIFTS[gear]
+        kp, ki = self.regs[f"KP_{gear.upper()}"], self.regs[f"KI_{gear.upper()}"]
+        return (kp << sp) + (ki << si), ki << si
+
+    def step(self, perr2):
+        """One rising edge with the decoded sample perr2; returns the new fine code."""
+        kc, ki = self._kc_ki(self.table_gear)
+        t = self.integ + self.acc + kc * perr2
+        self.code = 0 if t < 0 else min(t >> FI, 255)
+        self.acc = t & ((1 << FI) - 1)
+        self.integ = min(max(self.integ + ki * perr2, 0), self.imax)
+        # the table for the next edge, from trk before this edge
+        self.table_gear = "trk" if (self.trk or not self.gear_en) else "acq"
+        # lock detector
+        if abs(perr2) <= 4:
+            self.out_cnt = 0
+            self.in_cnt = min(self.in_cnt + 1, max(self.lock_n, self.trk_n))
+            self.lock = self.lock or self.in_cnt >= self.lock_n
+            self.trk = self.trk or self.in_cnt >= self.trk_n
+        else:
+            self.in_cnt = 0
+            if self.out_cnt + 1 >= self.lol_n:
+                self.out_cnt = 0
+                self.lol = self.lol or self.lock
+                self.trk = self.lock = False
+            else:
+                self.out_cnt += 1
+        return self.code
+
+
+def acquire(regs, g_true, f_err, e0, cycles=45, delay=None, fref=1e8, preset=FINE_PRESET,
+            sat=SAT_STEPS, trk_n=TRK_N, lock_n=LOCK_N, lol_n=LOL_N, fold=None, trace=None):
+    """Per-cycle phase errors (TDC steps) of the large-signal loop around the logic model.
+
+    regs: the four gain registers; g_true: G of the DCO (steps per LSB per cycle); f_err: the
+    drift of the feedback edge per cycle at the preset codes (steps; DCO fast: positive f_err
+    makes the feedback early); e0: the error at the first compared edge, whose sample the
+    logic answers (released as in the loop bench). delay: loop delay in cycles (default the
+    model's). trace: a list to which (e, perr2, code, trk, lock) is appended per cycle."""
+    n, d = _delay_split(loop_delay(fref) if delay is None else delay)
+    lg = Logic(regs, preset, sat, trk_n, lock_n, lol_n)
+    hist = [preset] * (n + 2)
+    e = float(e0)
     out = []
     for _ in range(cycles):
         out.append(e)
-        cnt = min(max(int(np.floor(e)) + 4, 0), 7)
-        m = cnt - 3.5
-        if cnt == 0 and e < 0:
-            m = -sat
-        elif cnt == 7 and e > 0:
-            m = sat
-        run = run + 1 if abs(m) <= 2 else 0
-        trk = trk or run >= trk_n
-        a, b = (alpha_trk, beta_trk) if trk else (alpha_acq, beta_acq)
-        integ += b / g_design * m
-        c = a / g_design * m + integ
-        e = e - f_err - g_true * ((1 - delay_frac) * c + delay_frac * c_prev)
-        c_prev = c
+        perr2 = decode(*tdc(e, fold), sat=sat)
+        code = lg.step(perr2)
+        hist.append(code)
+        if trace is not None:
+            trace.append((e, perr2, code, lg.trk, lg.lock))
+        # codes acting over the next cycle [k, k+1]: c[k-n] for 1 - d, c[k-n-1] for d
+        c_a, c_b = hist[-1 - n], hist[-2 - n]
+        e = e - f_err - g_true * ((1 - d) * (c_a - preset) + d * (c_b - preset))
     return np.array(out)
 
 
+def sweep(kdco, step, ndiv, fref, foff=0.003, perr0=100e-12, delay=None,
+          ratios=(0.7, 0.85, 1.0, 1.2, 1.4), regs=None):
+    """[(ratio, e0_s, lock_cycles, hold_err_steps)] of the gains from the formula (or regs)
+    over DCO-gain errors and initial phase errors, the DCO foff fast at the presets."""
+    g = lsb_gain(kdco, step, ndiv, fref)
+    regs = gains(kdco, step, ndiv, fref) if regs is None else regs
+    f_err = foff / fref / step                       # steps per cycle at the presets
+    rows = []
+    for ratio in ratios:
+        for e0 in (perr0, -perr0, perr0 / 2, -perr0 / 2, 0.0):
+            ek = acquire(regs, g * ratio, f_err, e0 / step, delay=delay, fref=fref)
+            rows.append((ratio, e0) + lock_figures(ek))
+    return rows
+
+
 def _cmd_sweep(a):
-    """Worst lock figures of the chosen gains over DCO-gain error and initial phase."""
-    g = lsb_gain(a.kdco, a.step, a.ndiv, a.fref)
-    f_err = a.foff / a.fref / a.step                 # steps per cycle at the presets
-    worst_lock, worst_hold = 0, 0.0
-    for ratio in (0.7, 0.85, 1.0, 1.2, 1.4):
-        for e0 in (a.perr0, -a.perr0, a.perr0 / 2, -a.perr0 / 2, 0.0):
-            ek = acquire(ALPHA_ACQ, BETA_ACQ, ALPHA_TRK, BETA_TRK, g, g * ratio, f_err,
-                         e0 / a.step)
-            lock, hold = lock_figures(ek)
-            print(f"gain_ratio {ratio:4.2f} perr0_ps {e0 * 1e12:+7.1f} "
-                  f"lock_cycles {lock:2d} hold_err_steps {hold:.3f}")
-            worst_lock, worst_hold = max(worst_lock, lock), max(worst_hold, hold)
-    print(f"worst_lock_cycles = {worst_lock}")
-    print(f"worst_hold_err_steps = {worst_hold:.3f}")
+    rows = sweep(a.kdco, a.step, a.ndiv, a.fref, a.foff, a.perr0, a.delay)
+    for ratio, e0, lock, hold in rows:
+        print(f"gain_ratio {ratio:4.2f} perr0_ps {e0 * 1e12:+7.1f} "
+              f"lock_cycles {lock:2d} hold_err_steps {hold:.3f}")
+    print(f"delay_cycles = {loop_delay(a.fref) if a.delay is None else a.delay:.3f}")
+    print(f"worst_lock_cycles = {max(r[2] for r in rows)}")
+    print(f"worst_hold_err_steps = {max(r[3] for r in rows):.3f}")
 
 
 def _cmd_gains(a):
     regs = gains(a.kdco, a.step, a.ndiv, a.fref, clamp_acq=a.clamp_acq)
-    for k in ("KP_ACQ", "KI_ACQ", "KP_TRK", "KI_TRK"):
+    for k in GAIN_NAMES:
         print(f"{k}={regs[k]}")
+    g = lsb_gain(a.kdco, a.step, a.ndiv, a.fref)
+    print(f"# G = {g:.4g} steps per LSB per cycle; Kp_acq {regs['KP_ACQ'] / SCALE['KP_ACQ']:.4g},"
+          f" Ki_acq {regs['KI_ACQ'] / SCALE['KI_ACQ']:.4g}, Kp_trk {regs['KP_TRK'] / SCALE['KP_TRK']:.4g},"
+          f" Ki_trk {regs['KI_TRK'] / SCALE['KI_TRK']:.4g} (LSB per step, per step per cycle)")
     for c in regs.get("clamped", []):
-        print(f"# clamped to 255: {c}")
+        print(f"# clamped to {REG_MAX}: {c}")
 
 
 def _cmd_figures(a):
     table = read_wrdata(a.table)
     ek = sample_at_edges(column(table, "time"), column(table, a.vector), a.t0, a.tref, a.cycles)
     lock, hold = lock_figures(ek)
-    bw, pk = closed_loop(a.kp, a.ki, a.kdco, a.step, a.ndiv, a.fref, a.delay_frac)
+    bw, pk = closed_loop(a.kp, a.ki, a.kdco, a.step, a.ndiv, a.fref, a.delay)
     if a.trace:
         for k, e in enumerate(ek):
             print(f"cycle {k:2d} perr_steps {e:+.3f}")
     print(f"lock_cycles = {lock}")
     print(f"hold_err_steps = {hold:.3f}")
-    print(f"bw_mhz = {bw / 1e6:.3f}")
-    print(f"peaking_db = {pk:.3f}")
+    print(f"start_error_steps = {ek[0]:.3f}")
+    # estimates from the linear discrete-time loop of the tracking gear, not from the run
+    print(f"bw_est_mhz = {bw / 1e6:.3f}")
+    print(f"peaking_est_db = {pk:.3f}")
 
 
 def main(argv=None):
@@ -212,7 +346,11 @@ def main(argv=None):
         s.add_argument("--fref", type=float, required=True, help="Hz")
         if name == "gains":
             s.add_argument("--clamp-acq", action="store_true",
-                           help="set an acquisition gain past the register's top to 255")
+                           help="set an acquisition gain past the register's top to its top"
+                                " (nothing clamps over the registers' design range)")
+        if name in ("sweep", "figures"):
+            s.add_argument("--delay", type=float, default=None,
+                           help="loop delay, reference cycles (default: the model's)")
         if name == "sweep":
             s.add_argument("--foff", type=float, default=0.003, help="relative, DCO fast")
             s.add_argument("--perr0", type=float, default=100e-12, help="s")
@@ -224,7 +362,6 @@ def main(argv=None):
             s.add_argument("--cycles", type=int, default=45)
             s.add_argument("--kp", type=int, required=True, help="tracking KP register")
             s.add_argument("--ki", type=int, required=True, help="tracking KI register")
-            s.add_argument("--delay-frac", type=float, default=0.5)
             s.add_argument("--trace", action="store_true")
     a = p.parse_args(argv)
     try:

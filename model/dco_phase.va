@@ -7,8 +7,12 @@
 // volts. The output V(phi) is the phase in DCO cycles relative to a DCO running at fnom:
 //   d V(phi) / dt = f - fnom,
 // which stays a few cycles at most in a run, so the solver's tolerances hold it to far
-// better than a TDC step. At the operating point (time 0) the integrator is idle and the
-// small leak pins V(phi) to 0; the leak moves the phase by less than 1e-9 of the drive.
+// better than a TDC step. The integrator is idle until tstart and the small leak pins V(phi)
+// to 0 until then; the leak moves the phase by less than 1e-9 of the drive. The deck sets
+// tstart to the first compared reference edge, so that edge sees exactly the phase error the
+// deck asks for: before it the logic's outputs are still settling (they are 0 until the
+// co-simulated logic's first evaluation, then the presets through the DAC's settling), and a
+// DCO integrating them would move the first edge (by +57 ps with the defaults).
 `include "disciplines.vams"
 
 module jetrelock_dco_phase(code, band, phi);
@@ -24,12 +28,13 @@ module jetrelock_dco_phase(code, band, phi);
     parameter real band0 = 4.0;
     parameter real cint  = 1e-12 from (0:inf);     // integrator scale, F
     parameter real gleak = 1e-21 from [0:inf);     // S
+    parameter real tstart = 0.0 from [0:inf);      // s, the integrator runs from here
 
     real f, on;
 
     analog begin
         f  = f0 + kdco * (V(code) - code0) + kband * (V(band) - band0);
-        on = ($abstime > 0.0) ? 1.0 : 0.0;
+        on = ($abstime > tstart) ? 1.0 : 0.0;
         I(phi) <+ cint * ddt(V(phi)) - on * cint * (f - fnom) + gleak * V(phi);
     end
 endmodule

@@ -12,6 +12,9 @@ Vref ref 0 PULSE(0 {vdd} {tref0 - tedge/2} {tedge} {tedge} {tref/2 - tedge} {tre
 Vrst rstn 0 PWL(0 0 {trst} 0 {trst + tedge} {vdd})
 
 * ---- DCO: codes from the logic's outputs, DAC settling, phase integrator ----
+* The phase integrates from the first compared edge (tstart = tref0): that edge sees the phase
+* error dt0 - centre exactly, with the DCO at the preset codes (the logic is held in reset until
+* trst, 2 ns before it, as in the transistor loop).
 Bcode codei 0 V = (16*(v(t0)+v(t1)+v(t2)+v(t3)+v(t4)+v(t5)+v(t6)+v(t7)+v(t8)+v(t9)
 + +v(t10)+v(t11)+v(t12)+v(t13)+v(t14)) + v(l0) + 2*v(l1) + 4*v(l2) + 8*v(l3)) / {vdd}
 Rdac codei code 1k
@@ -19,7 +22,7 @@ Cdac code 0 {tdac / 1k}
 Bband band 0 V = (v(b0) + 2*v(b1) + 4*v(b2)) / {vdd}
 Ndco code band phi dco_mod
 .model dco_mod jetrelock_dco_phase f0={f0} fnom={ftarget} kdco={kdco} kband={kband}
-+ code0={code0} band0={band0} gleak=1e-15
++ code0={code0} band0={band0} gleak=1e-15 tstart={tref0}
 
 * ---- ideal divide by N: a comparator on the sine of the phase over N ----
 Bfb fb 0 V = {vdd/2} * (1 + tanh(20 * sin(2*pi*({ftarget}*(time - {tref0} - {dt0}) + v(phi)) / {ndiv})))

@@ -2,30 +2,39 @@
 //
 // Clocked by the reference, clk (100 MHz). The TDC code and the bang-bang detector's up/dn
 // are levels valid from about 1 ns after the later of the ref and fb edges until the next
-// ref rising edge (architecture and interface conventions, "Signal conventions"). Every flop of this logic is
-// clocked on the falling edge of clk, 5 ns after the compared edge: the decoder and the
-// loop filter are combinational from the detector pins to the code registers, so the
-// sample is taken and the codes are updated on that same falling edge (half a reference
-// cycle of loop delay, plus clock-to-output). fbclk is not used by this version (it is kept
-// for the band search's frequency count).
+// ref rising edge (architecture and interface conventions, "Signal conventions").
+// Pipeline (the logic design notes, "Pipeline"):
+//   - the detector (tdc_q, bb_up, bb_dn) is registered on the falling edge of clk, 5 ns
+//     after the compared edge; these nine flops and the second reset-synchroniser flop are
+//     the only falling-edge flops, clocked by one inversion of clk (clk_n);
+//   - everything else is registered on the rising edge: the decoder and an 8-way selection
+//     lie between the sampling flops and the code registers (half a cycle), the loop filter's
+//     eight possible next states are computed over the whole cycle before (jetrelock_lf);
+//   - the 19 DAC lines (band b, thermometer t, LSB cells l) are flop outputs.
+// The codes therefore change one reference cycle (plus clock-to-output) after the compared
+// edge whose sample they answer.
 //
-// Reset (rst_n low, asynchronous) loads every preset from the parameters below, and the
-// loop tracks from the first falling edge after reset release. en_dco and en_div are high
-// from reset. Parameters may be overridden per build (iverilog -P, verilator -G) to set
-// presets and gains without editing RTL. Gains: see jetrelock_lf and the logic design notes, "Loop gains".
+// Reset: rst_n low resets every flop at once (asynchronous assert). Its release is
+// synchronised: the first rising edge of clk after rst_n rises sets the first synchroniser
+// flop, the falling edge after it the second, which releases the rest of the logic; the next
+// rising edge is the first that updates the codes, from the sample taken on that falling edge.
+// With rst_n released 2 ns before a compared reference edge, the loop answers that edge's
+// sample. While held, the outputs sit at the presets and en_dco, en_div are high.
+// Parameters may be overridden per build (iverilog -P, verilator -G). Gains: jetrelock_lf and
+// the logic design notes, "Loop gains".
 module jetrelock_ctrl #(
-    parameter logic [2:0] BAND_PRESET = 3'd4,
-    parameter logic [7:0] FINE_PRESET = 8'd128,
-    parameter logic [7:0] KP_ACQ      = 8'd77,   // 0.60 LSB per TDC step
-    parameter logic [7:0] KI_ACQ      = 8'd123,  // 0.060 LSB per TDC step per cycle
-    parameter logic [7:0] KP_TRK      = 8'd41,   // 0.32 LSB per TDC step
-    parameter logic [7:0] KI_TRK      = 8'd16,   // 0.0078 LSB per TDC step per cycle
-    parameter logic [1:0] NSEL_PRESET = 2'b01,   // /5: N = 20
-    parameter bit         GEAR_EN     = 1'b1,
-    parameter int         SAT_STEPS   = 6,
-    parameter int         LOCK_N      = 16,
-    parameter int         TRK_N       = 8,
-    parameter int         LOL_N       = 2
+    parameter logic [2:0]  BAND_PRESET = 3'd4,
+    parameter logic [7:0]  FINE_PRESET = 8'd136,  // mid-segment: see the notes, "Presets"
+    parameter logic [11:0] KP_ACQ      = 12'd307, // 0.600 LSB per TDC step
+    parameter logic [11:0] KI_ACQ      = 12'd328, // 0.080 LSB per TDC step per cycle
+    parameter logic [11:0] KP_TRK      = 12'd246, // 0.240 LSB per TDC step
+    parameter logic [11:0] KI_TRK      = 12'd262, // 0.0040 LSB per TDC step per cycle
+    parameter logic [1:0]  NSEL_PRESET = 2'b01,   // /5: N = 20
+    parameter bit          GEAR_EN     = 1'b1,
+    parameter int          SAT_STEPS   = 8,
+    parameter int          LOCK_N      = 16,
+    parameter int          TRK_N       = 16,
+    parameter int          LOL_N       = 2
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -49,46 +58,78 @@ module jetrelock_ctrl #(
     output logic        cal_fail,
     output logic [7:0]  reg_rdata
 );
-    logic              loop_en, gear_en, load_req, lol_clr, run, load, trk;
-    logic [2:0]        band_pre;
-    logic [7:0]        fine_pre, kp_acq, ki_acq, kp_trk, ki_trk, kp, ki, code, int_code;
-    logic signed [5:0] perr2;
-    logic [19:0]       y;
+    logic               clk_n, rst_s1, rst_s2, rst_i;
+    logic               loop_en, gear_en, load_req, lol_clr, run, load, trk;
+    logic [2:0]         band_pre, idx;
+    logic [7:0]         fine_pre, code, int_code;
+    logic [11:0]        kp_acq, ki_acq, kp_trk, ki_trk;
+    logic signed [5:0]  perr2;
+    logic [6:0]         s_q;
+    logic               s_up, s_dn;
+
+    // the one clock inversion: the detector's sampling edge. The synthesis (defining
+    // SYNTHESIS) takes the kit's inverter as it is, so that no flop absorbs it as a
+    // falling-edge flop of its own (the kit has rising-edge flops only).
+`ifdef SYNTHESIS
+    sg13g2_inv_2 u_clk_inv (.A(clk), .Y(clk_n));
+`else
+    assign clk_n = ~clk;
+`endif
+
+    // reset: asynchronous assert, release synchronised (rising edge, then falling edge)
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) rst_s1 <= 1'b0;
+        else        rst_s1 <= 1'b1;
+    end
+    always_ff @(posedge clk_n or negedge rst_n) begin
+        if (!rst_n) rst_s2 <= 1'b0;
+        else        rst_s2 <= rst_s1;
+    end
+    // The released reset reaches about 150 flops within half a cycle: the synthesis takes a
+    // strong kit buffer for it (the place-and-route flow may rebuffer it).
+`ifdef SYNTHESIS
+    sg13g2_buf_8 u_rst_buf (.A(rst_s2), .X(rst_i));
+`else
+    assign rst_i = rst_s2;
+`endif
+
+    // gear: acquisition gains until the lock detector reports tracking; with the gear shift
+    // off (CTRL gear_en = 0) the tracking gains throughout
+    // the detector's sampling flops (no reset: they hold only the last sample)
+    always_ff @(posedge clk_n) begin
+        s_q  <= tdc_q;
+        s_up <= bb_up;
+        s_dn <= bb_dn;
+    end
 
     jetrelock_regs #(
         .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET),
         .KP_ACQ(KP_ACQ), .KI_ACQ(KI_ACQ), .KP_TRK(KP_TRK), .KI_TRK(KI_TRK),
         .NSEL_PRESET(NSEL_PRESET), .GEAR_EN(GEAR_EN)
     ) u_regs (
-        .clk, .rst_n, .reg_en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+        .clk, .rst_n(rst_i), .reg_en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
         .loop_en, .gear_en, .load(load_req), .lol_clr, .band_pre, .fine_pre,
         .kp_acq, .ki_acq, .kp_trk, .ki_trk, .nsel,
         .status({trk, standby, cal_fail, lol, lock}), .fine_code(code), .band, .int_code
     );
 
     jetrelock_seq #(.BAND_PRESET(BAND_PRESET)) u_seq (
-        .clk, .rst_n, .standby, .loop_en, .load_req, .band_pre,
+        .clk, .rst_n(rst_i), .standby, .loop_en, .load_req, .band_pre,
         .run, .load, .band, .en_dco, .en_div, .cal_fail
     );
 
     jetrelock_perr #(.SAT_STEPS(SAT_STEPS)) u_perr (
-        .tdc_q, .bb_up, .bb_dn, .perr2
+        .tdc_q(s_q), .bb_up(s_up), .bb_dn(s_dn), .idx, .perr2
     );
 
     jetrelock_lockdet #(.LOCK_N(LOCK_N), .TRK_N(TRK_N), .LOL_N(LOL_N)) u_lock (
-        .clk, .rst_n, .run, .lol_clr, .perr2, .lock, .trk, .lol
+        .clk, .rst_n(rst_i), .run, .clear(load), .lol_clr, .perr2, .lock, .trk, .lol
     );
 
-    // Gear shift: acquisition gains until the lock detector reports tracking.
-    assign kp = (gear_en && !trk) ? kp_acq : kp_trk;
-    assign ki = (gear_en && !trk) ? ki_acq : ki_trk;
-
-    jetrelock_lf #(.FINE_PRESET(FINE_PRESET)) u_lf (
-        .clk, .rst_n, .run, .load, .preset(fine_pre), .perr2, .kp, .ki, .y, .int_code
-    );
-
-    jetrelock_dsm #(.FINE_PRESET(FINE_PRESET)) u_dsm (
-        .clk, .rst_n, .run, .load, .preset(fine_pre), .y, .code, .fine_t, .fine_l
+    jetrelock_lf #(.FINE_PRESET(FINE_PRESET), .SAT_STEPS(SAT_STEPS)) u_lf (
+        .clk, .rst_n(rst_i), .run, .load, .preset(fine_pre), .idx,
+        .gear_trk(!gear_en || trk), .kp_acq, .ki_acq, .kp_trk, .ki_trk,
+        .code, .fine_t, .fine_l, .int_code
     );
 
     logic unused_fbclk;

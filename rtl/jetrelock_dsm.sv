@@ -1,43 +1,48 @@
-// jetrelock_dsm: first-order delta-sigma modulator on the fine code's LSB, and the split of
-// the fine code into the DAC's thermometer and LSB cells.
+// jetrelock_dsm: one outcome of the loop filter: the first-order delta-sigma modulator's
+// step on the fine code and the split of that code into the DAC's lines.
 //
-// The 12 fractional bits of the loop filter's output accumulate; the carry adds one LSB
-// to the integer code, so the mean code equals y. Fine code c (0..255) drives
-// t[i] = (i < c / 16) for i = 0..14 (the thermometer fills from t0) and l = c mod 16
-// (architecture and interface conventions, "Signal conventions"). Codes are registered on the falling edge of clk,
-// right after the detector is sampled. hold keeps code and accumulator (standby).
+// For one decoder outcome (one value of the phase error) it forms the sum
+//   s = I + acc + sign * tc          (units 2^-FI LSB; I the integrator, acc the modulator's
+//                                     fractional accumulator, tc the filter's table entry)
+// whose integer part is the next fine code and whose FI fractional bits are the next
+// accumulator: the carry of the fraction adds one LSB, so the mean code equals the filter's
+// output I + Kp e (first-order delta-sigma). The code is clamped to 0 .. 255. It also forms
+// the integrator's next value clamp(I + sign * ti), 0 .. 2^(8+FI) - 1 (no wind-up).
+// Fine code c drives t[i] = (i < c / 16) for i = 0 .. 14 (the thermometer fills from t0) and
+// l = c mod 16 (architecture and interface conventions, "Signal conventions").
+// Purely combinational: jetrelock_lf instantiates one for each of the decoder's eight
+// outcomes and registers the one that the sampled detector selects.
 module jetrelock_dsm #(
-    parameter logic [7:0] FINE_PRESET = 8'd128
+    parameter int FI = 17,                 // fractional bits of I and acc
+    parameter int WT = 25                  // width of the table entries
 ) (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        run,
-    input  logic        load,
-    input  logic [7:0]  preset,
-    input  logic [19:0] y,           // Q8.12
-    output logic [7:0]  code,
-    output logic [14:0] fine_t,
-    output logic [3:0]  fine_l
+    input  logic [8+FI-1:0] integ,
+    input  logic [8+FI:0]   base,          // I + acc, formed once for all outcomes
+    input  logic [WT-1:0]   tc,            // (Kp + Ki) * |perr2| in 2^-FI LSB
+    input  logic [WT-1:0]   ti,            // Ki * |perr2| in 2^-FI LSB
+    input  logic            neg,           // phase error negative (feedback early)
+    output logic [7:0]      code,
+    output logic [14:0]     fine_t,
+    output logic [3:0]      fine_l,
+    output logic [FI-1:0]   acc_next,
+    output logic [8+FI-1:0] integ_next
 );
-    logic [11:0] acc;
-    logic [12:0] sum;
-    logic [8:0]  c_next;
+    localparam int WS = 8 + FI + 2;        // signed sum width
 
-    assign sum    = {1'b0, acc} + {1'b0, y[11:0]};
-    assign c_next = {1'b0, y[19:12]} + {8'd0, sum[12]};
+    logic signed [WS-1:0] s, t, i_s;
+    logic                 t_neg, t_over, i_neg, i_over;
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            acc  <= '0;
-            code <= FINE_PRESET;
-        end else if (load) begin
-            acc  <= '0;
-            code <= preset;
-        end else if (run) begin
-            acc  <= sum[11:0];
-            code <= c_next[8] ? 8'hFF : c_next[7:0];
-        end
-    end
+    assign s      = $signed(WS'(base));
+    assign t      = neg ? s - $signed(WS'(tc)) : s + $signed(WS'(tc));
+    assign i_s    = neg ? $signed(WS'(integ)) - $signed(WS'(ti))
+                        : $signed(WS'(integ)) + $signed(WS'(ti));
+    assign t_neg  = t[WS-1];
+    assign t_over = t[WS-2];                       // t >= 256 (t < 2^(WS-2) by the widths)
+    assign i_neg  = i_s[WS-1];
+    assign i_over = i_s[WS-2];                     // i_s > IMAX
+    assign code       = t_neg ? 8'd0 : t_over ? 8'hFF : t[8+FI-1:FI];
+    assign integ_next = i_neg ? '0 : i_over ? {(8+FI){1'b1}} : i_s[8+FI-1:0];
+    assign acc_next   = t[FI-1:0];
 
     for (genvar i = 0; i < 15; i++) begin : g_therm
         assign fine_t[i] = (4'(i) < code[7:4]);

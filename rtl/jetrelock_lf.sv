@@ -1,57 +1,127 @@
-// jetrelock_lf: proportional-integral digital loop filter.
+// jetrelock_lf: proportional-integral loop filter with its delta-sigma modulator, computed
+// ahead of the sample, and the registered DAC lines.
 //
-// Units: perr2 is the phase error in half TDC steps. The filter output y is the fine code
-// in LSB with FRAC = 12 fractional bits (Q8.12), y = I + kp * perr2 / 256, where the
-// integrator I is updated in the same cycle, I += ki * perr2 / 4096. Thus
-//   proportional gain Kp [LSB per TDC step]          = kp / 128
-//   integral gain     Ki [LSB per TDC step per cycle] = ki / 2048.
-// Integrator and output are clamped to the fine range 0 .. 255 + 4095/4096 (no wind-up).
-// State changes on the falling edge of clk (the detector's sampling edge).
-// hold freezes the integrator (standby); load sets it to the preset code (reset, wake, and
-// later the band search and gain trim).
+// Units. perr2 is the phase error in half TDC steps. The filter is
+//   code = DSM(I + Kp e),   I += Ki e            (e in TDC steps, codes in fine LSB)
+// with the integrator I updated in the same cycle (the output uses the new I), so
+// code = DSM(I_old + (Kp + Ki) e). I and the modulator's accumulator carry FI = 17 fractional
+// bits. The gain registers are 12-bit integers, each with its own fixed scale:
+//   Kp = KP_ACQ / 2^9,  Ki = KI_ACQ / 2^12    (acquisition)
+//   Kp = KP_TRK / 2^10, Ki = KI_TRK / 2^16    (tracking)
+// in LSB per TDC step and LSB per TDC step per cycle (the logic design notes, "Loop gains").
+//
+// Timing (the logic design notes, "Pipeline"). The detector is sampled on the falling edge of
+// clk (5 ns after the compared edge); the codes and the DAC lines are registered on the next
+// rising edge. In between there is only the decoder and an 8-way selection: the filter's
+// eight possible next states (one for each decoder outcome, jetrelock_dsm) are computed from
+// the registered state over the whole cycle before. The table entries (Kp + Ki) * m and Ki * m
+// for m = 1, 3, 5, 2 SAT_STEPS half steps are registered from the gain registers of the gear
+// in use (gear_trk), one cycle after the gear changes.
+// run = 0 holds every state (standby); load sets the integrator and the code to the preset
+// and clears the accumulator (reset, register command, later the band search and trim).
 module jetrelock_lf #(
-    parameter logic [7:0] FINE_PRESET = 8'd128
+    parameter logic [7:0] FINE_PRESET = 8'd136,
+    parameter int         SAT_STEPS   = 8
 ) (
-    input  logic              clk,
-    input  logic              rst_n,
-    input  logic              run,        // 1: track; 0: hold the integrator
-    input  logic              load,       // load the integrator from preset
-    input  logic [7:0]        preset,
-    input  logic signed [5:0] perr2,
-    input  logic [7:0]        kp,
-    input  logic [7:0]        ki,
-    output logic [19:0]       y,          // Q8.12 code, combinational, for the modulator
-    output logic [7:0]        int_code    // integer part of the integrator, for readback
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        run,
+    input  logic        load,
+    input  logic [7:0]  preset,
+    input  logic [2:0]  idx,          // decoder outcome of the sampled detector (jetrelock_perr)
+    input  logic        gear_trk,     // 1: tracking gains
+    input  logic [11:0] kp_acq,
+    input  logic [11:0] ki_acq,
+    input  logic [11:0] kp_trk,
+    input  logic [11:0] ki_trk,
+    output logic [7:0]  code,
+    output logic [14:0] fine_t,
+    output logic [3:0]  fine_l,
+    output logic [7:0]  int_code      // integer part of the integrator, for readback
 );
-    localparam int W = 23;                                   // signed working width
-    localparam logic signed [W-1:0] YMAX = W'(20'hFFFFF);    // 255 + 4095/4096
+    localparam int FI = 17;
+    localparam int WI = 8 + FI;
+    localparam int WT = 25;
 
-    logic signed [W-1:0] integ, i_next, p_term;
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic signed [W-1:0] y_s;               // clamped to 0 .. YMAX: the top bits are 0
-    /* verilator lint_on UNUSEDSIGNAL */
-    logic signed [14:0]  kp_m, ki_m;
-
-    assign kp_m = $signed({7'b0, kp}) * 15'(perr2);
-    assign ki_m = $signed({7'b0, ki}) * 15'(perr2);
-
-    function automatic logic signed [W-1:0] clamp(input logic signed [W-1:0] v);
-        if (v < 0)         return '0;
-        else if (v > YMAX) return YMAX;
-        else               return v;
-    endfunction
-
+    // ---- table of the gear in use ----
+    logic [WT-1:0] kc, kin;
+    logic [WT-1:0] tc [4];
+    logic [WT-1:0] ti [4];
     always_comb begin
-        i_next = clamp(integ + W'(ki_m));
-        p_term = W'(kp_m) <<< 4;                           // kp/256 per half step in Q.12
-        y_s    = run ? clamp(i_next + p_term) : integ;
+        if (gear_trk) begin
+            kc  = (WT'(kp_trk) << 6) + WT'(ki_trk);
+            kin = WT'(ki_trk);
+        end else begin
+            kc  = (WT'(kp_acq) << 7) + (WT'(ki_acq) << 4);
+            kin = WT'(ki_acq) << 4;
+        end
     end
-    assign y        = y_s[19:0];
-    assign int_code = integ[19:12];
+    // No reset: the table follows the gain registers on every rising edge, including those
+    // while the logic is held in reset, and the reset synchroniser lets at least one rising
+    // edge pass before the first update (this keeps the reset net short).
+    always_ff @(posedge clk) begin
+        tc[0] <= kc;   tc[1] <= 3 * kc;   tc[2] <= 5 * kc;   tc[3] <= WT'(2 * SAT_STEPS) * kc;
+        ti[0] <= kin;  ti[1] <= 3 * kin;  ti[2] <= 5 * kin;  ti[3] <= WT'(2 * SAT_STEPS) * kin;
+    end
 
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n)    integ <= W'({FINE_PRESET, 12'h000});
-        else if (load) integ <= W'({preset, 12'h000});
-        else if (run)  integ <= i_next;
+    // ---- state ----
+    logic [WI-1:0] integ;
+    logic [FI-1:0] acc;
+    logic [WI:0]   base;
+    assign base     = {1'b0, integ} + (WI + 1)'(acc);
+    assign int_code = integ[WI-1:FI];
+
+    // ---- the eight outcomes: idx 0 .. 7 is perr2 -2S, -5, -3, -1, +1, +3, +5, +2S ----
+    logic [7:0][7:0]    c_code;
+    logic [7:0][14:0]   c_t;
+    logic [7:0][3:0]    c_l;
+    logic [7:0][FI-1:0] c_acc;
+    logic [7:0][WI-1:0] c_int;
+    for (genvar j = 0; j < 8; j++) begin : g_out
+        // table entry of outcome j: |perr2| = 1, 3, 5, 2S for m = 0 .. 3
+        localparam int M = (j < 4) ? 3 - j : j - 4;
+        logic [7:0]    o_code;
+        logic [14:0]   o_t;
+        logic [3:0]    o_l;
+        logic [FI-1:0] o_acc;
+        logic [WI-1:0] o_int;
+        jetrelock_dsm #(.FI(FI), .WT(WT)) u_dsm (
+            .integ, .base, .tc(tc[M]), .ti(ti[M]), .neg(1'(j < 4)),
+            .code(o_code), .fine_t(o_t), .fine_l(o_l), .acc_next(o_acc), .integ_next(o_int)
+        );
+        assign c_code[j] = o_code;
+        assign c_t[j]    = o_t;
+        assign c_l[j]    = o_l;
+        assign c_acc[j]  = o_acc;
+        assign c_int[j]  = o_int;
+    end
+
+    // the preset's DAC lines
+    logic [14:0] p_t;
+    for (genvar i = 0; i < 15; i++) begin : g_pre
+        assign p_t[i] = (4'(i) < preset[7:4]);
+    end
+    localparam logic [14:0] RST_T = 15'((32'd1 << FINE_PRESET[7:4]) - 1);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            integ  <= WI'({FINE_PRESET, FI'(0)});
+            acc    <= '0;
+            code   <= FINE_PRESET;
+            fine_t <= RST_T;
+            fine_l <= FINE_PRESET[3:0];
+        end else if (load) begin
+            integ  <= WI'({preset, FI'(0)});
+            acc    <= '0;
+            code   <= preset;
+            fine_t <= p_t;
+            fine_l <= preset[3:0];
+        end else if (run) begin
+            integ  <= c_int[idx];
+            acc    <= c_acc[idx];
+            code   <= c_code[idx];
+            fine_t <= c_t[idx];
+            fine_l <= c_l[idx];
+        end
     end
 endmodule

@@ -6,7 +6,8 @@
 // held codes. The start-up sequencer, the coarse band search, the DCO-gain trim (which scales
 // the loop gains) and the standby controller's wake presets and frequency check are to be
 // added here: they drive band, load and the gains, and report cal_fail. Until then
-// cal_fail stays 0 and the band is the preset.
+// cal_fail stays 0 and the band is the preset. Registered on the rising edge of clk, like the
+// loop filter; the band lines b0 .. b2 are flop outputs.
 module jetrelock_seq #(
     parameter logic [2:0] BAND_PRESET = 3'd4
 ) (
@@ -25,7 +26,7 @@ module jetrelock_seq #(
 );
     logic stby_q;
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             stby_q   <= 1'b0;
             band     <= BAND_PRESET;

@@ -11,20 +11,21 @@
 //
 // reg_rdata (8 bits) is not brought out: it would take the output vector past 31 bits, and
 // no analog block reads it. The parameters are the top's, as plain integers so that a
-// command-line override (-G for Verilator, -P for Icarus) needs no width, cast here.
+// command-line override (-G for Verilator, -P for Icarus) needs no width, cast here; a value
+// that the top's parameter can't hold stops elaboration (no silent truncation).
 module jetrelock_cosim #(
     parameter int BAND_PRESET = 4,
-    parameter int FINE_PRESET = 128,
-    parameter int KP_ACQ = 77,
-    parameter int KI_ACQ = 123,
-    parameter int KP_TRK = 41,
-    parameter int KI_TRK = 16,
+    parameter int FINE_PRESET = 136,
+    parameter int KP_ACQ      = 307,
+    parameter int KI_ACQ      = 328,
+    parameter int KP_TRK      = 246,
+    parameter int KI_TRK      = 262,
     parameter int NSEL_PRESET = 1,
-    parameter int GEAR_EN = 1,
-    parameter int         SAT_STEPS   = 6,
-    parameter int         LOCK_N      = 16,
-    parameter int         TRK_N       = 8,
-    parameter int         LOL_N       = 2
+    parameter int GEAR_EN     = 1,
+    parameter int SAT_STEPS   = 8,
+    parameter int LOCK_N      = 16,
+    parameter int TRK_N       = 16,
+    parameter int LOL_N       = 2
 ) (
     input  logic [26:0] din,
     output logic [28:0] dout
@@ -39,11 +40,20 @@ module jetrelock_cosim #(
     logic [7:0]  reg_rdata;
     /* verilator lint_on UNUSEDSIGNAL */
 
+    if (BAND_PRESET < 0 || BAND_PRESET > 7 || FINE_PRESET < 0 || FINE_PRESET > 255 ||
+        NSEL_PRESET < 0 || NSEL_PRESET > 2 || GEAR_EN < 0 || GEAR_EN > 1) begin : g_bad_preset
+        $error("jetrelock_cosim: a preset is outside its register");
+    end
+    if (KP_ACQ < 0 || KP_ACQ > 4095 || KI_ACQ < 0 || KI_ACQ > 4095 ||
+        KP_TRK < 0 || KP_TRK > 4095 || KI_TRK < 0 || KI_TRK > 4095) begin : g_bad_gain
+        $error("jetrelock_cosim: a gain is outside its 12-bit register (0 .. 4095)");
+    end
+
     always_comb for (int i = 0; i < 7; i++) tdc_q[i] = din[23 - i];
 
     jetrelock_ctrl #(
         .BAND_PRESET(3'(BAND_PRESET)), .FINE_PRESET(8'(FINE_PRESET)),
-        .KP_ACQ(8'(KP_ACQ)), .KI_ACQ(8'(KI_ACQ)), .KP_TRK(8'(KP_TRK)), .KI_TRK(8'(KI_TRK)),
+        .KP_ACQ(12'(KP_ACQ)), .KI_ACQ(12'(KI_ACQ)), .KP_TRK(12'(KP_TRK)), .KI_TRK(12'(KI_TRK)),
         .NSEL_PRESET(2'(NSEL_PRESET)), .GEAR_EN(1'(GEAR_EN)), .SAT_STEPS(SAT_STEPS),
         .LOCK_N(LOCK_N), .TRK_N(TRK_N), .LOL_N(LOL_N)
     ) u_ctrl (

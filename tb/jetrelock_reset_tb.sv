@@ -1,15 +1,22 @@
 // jetrelock_reset_tb: reset test of jetrelock_ctrl in Icarus (iverilog -g2012).
 //
-// Holds reset with every input driven, releases it, and checks after reset and after a few
-// reference cycles that no output bit is unknown and that the outputs hold the presets
-// (band, fine code 16 * t + l, nsel, en_dco, en_div high, lock, lol, cal_fail low).
-// Prints "outputs_checked = N" and "unknown_outputs = M", and "FAIL ..." lines; $fatal on
-// any failure so the simulator exits non-zero.
+// Every input is driven from time 0. Reset is asserted by a falling edge of rst_n at 1 ns
+// and released at 3 ns, before the first clock edge (5 ns). Checked, for every output bit
+// (63): no unknown bit in reset, after the release, and after some reference cycles; the
+// outputs hold the presets (band, fine code 16 * t + l, nsel, en_dco and en_div high, lock,
+// lol, cal_fail low) until the logic leaves reset. "After reset": the release is
+// synchronised; the first rising edge of clk after rst_n rises (5 ns) sets the first
+// synchroniser flop, the falling edge after it (10 ns) releases the logic, and the rising edge
+// after that (15 ns) is the first that may change a code. Then reset is asserted again with
+// the clock running and released between edges (47 ns), and the same checks repeat.
+// Prints "outputs_checked = N" and "unknown_outputs = M" (the largest count of unknown bits
+// seen at any check), and "FAIL ..." lines; $fatal on any failure so the simulator exits
+// non-zero.
 `timescale 1ns/1ps
 module jetrelock_reset_tb;
     localparam logic [2:0] BAND = 3'd5;
     localparam logic [7:0] FINE = 8'd137;
-    logic clk = 1'b0, rst_n = 1'b0, fbclk = 1'b0, bb_up = 1'b0, bb_dn = 1'b0, standby = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b1, fbclk = 1'b0, bb_up = 1'b1, bb_dn = 1'b0, standby = 1'b0;
     logic [6:0] tdc_q = 7'b0001111;          // count 4: +0.5 step
     logic reg_en = 1'b0, reg_we = 1'b0;
     logic [3:0] reg_addr = 4'd0;
@@ -24,16 +31,20 @@ module jetrelock_reset_tb;
 
     jetrelock_ctrl #(.BAND_PRESET(BAND), .FINE_PRESET(FINE), .NSEL_PRESET(2'b10)) dut (.*);
 
-    always #5 clk = ~clk;
+    initial begin
+        #5 clk = 1'b1;
+        forever #5 clk = ~clk;               // rising edges at 5, 15, 25 ... ns
+    end
 
     task automatic check_known(input string when);
         logic [62:0] all;
+        int n = 0;
         all = {band, fine_t, fine_l, en_dco, en_div, nsel, lock, lol, cal_fail, reg_rdata};
         checked = $bits(all);
-        unknown = 0;
-        for (int i = 0; i < $bits(all); i++) if (all[i] !== 1'b0 && all[i] !== 1'b1) unknown++;
-        if (unknown != 0) begin
-            $display("FAIL %s: %0d unknown output bits", when, unknown);
+        for (int i = 0; i < $bits(all); i++) if (all[i] !== 1'b0 && all[i] !== 1'b1) n++;
+        if (n > unknown) unknown = n;
+        if (n != 0) begin
+            $display("FAIL %s: %0d unknown output bits", when, n);
             fails++;
         end
     endtask
@@ -44,23 +55,34 @@ module jetrelock_reset_tb;
         return n;
     endfunction
 
+    task automatic check_presets(input string when, input bit fine_too);
+        if (band !== BAND || (fine_too && 16 * tcount(fine_t) + fine_l !== FINE) ||
+            nsel !== 2'b10 || en_dco !== 1'b1 || en_div !== 1'b1 || lock !== 1'b0 ||
+            lol !== 1'b0 || cal_fail !== 1'b0) begin
+            $display("FAIL presets %s: band %0d fine %0d nsel %b en %b%b lock %b lol %b", when,
+                     band, 16 * tcount(fine_t) + fine_l, nsel, en_dco, en_div, lock, lol);
+            fails++;
+        end
+    endtask
+
     initial begin
-        #23;
-        check_known("in reset");
-        if (band !== BAND || 16 * tcount(fine_t) + fine_l !== FINE || nsel !== 2'b10 ||
-            en_dco !== 1'b1 || en_div !== 1'b1 || lock !== 1'b0 || lol !== 1'b0 ||
-            cal_fail !== 1'b0) begin
-            $display("FAIL presets in reset: band %0d fine %0d nsel %b en %b%b", band,
-                     16 * tcount(fine_t) + fine_l, nsel, en_dco, en_div);
-            fails++;
-        end
-        rst_n = 1'b1;
-        #40;
-        check_known("after reset");
-        if (band !== BAND || en_dco !== 1'b1) begin
-            $display("FAIL after reset: band %0d en_dco %b", band, en_dco);
-            fails++;
-        end
+        #1 rst_n = 1'b0;                     // assert: a falling edge, no clock edge yet
+        #1 check_known("in reset, before any clock edge");
+        check_presets("in reset, before any clock edge", 1);
+        #1 rst_n = 1'b1;                     // release at 3 ns, before the first edge
+        #1 check_known("released, before any clock edge");
+        check_presets("released, before any clock edge", 1);
+        #10 check_known("released, after the synchroniser's first edge (14 ns)");
+        check_presets("until the first update (14 ns)", 1);
+        #30 check_known("30 ns after the first update");
+        check_presets("30 ns after the first update", 0);
+        // reset again with the clock running, released between edges
+        rst_n = 1'b0;
+        #3 check_known("in reset, clock running");
+        check_presets("in reset, clock running", 1);
+        #0.5 rst_n = 1'b1;
+        #40 check_known("40 ns after the second release");
+        check_presets("40 ns after the second release", 0);
         $display("outputs_checked = %0d", checked);
         $display("unknown_outputs = %0d", unknown);
         if (fails != 0) $fatal(1, "reset test: %0d failures", fails);

@@ -1,17 +1,25 @@
-// jetrelock_unit_tb: self-checking Icarus bench of the loop datapath of jetrelock_ctrl
-// with known answers (open loop: the detector inputs are driven, no DCO).
-//  1. decoder: perr2 = 2 * count - 7, extended to +-2 * SAT_STEPS when saturated with the
-//     bang-bang detector agreeing; bubbles count by ones.
-//  2. sign and size of the first update: count 7 with up from the preset 128 and the
-//     acquisition gains 77/123 gives y = 128 + 12 * 123 / 4096 + 12 * 77 / 256 = 131.97,
-//     fine code 131; count 0 with dn gives 124 (y = 124.03, no carry).
-//  3. modulator: kp 64, ki 0, error +0.5 step: y = preset + 0.25, the code is preset + 1
-//     on exactly 10 of 40 cycles.
-//  4. register write and readback; lock after 16 cycles within +-2 steps, lol on losing it.
+// jetrelock_unit_tb: self-checking Icarus bench of the loop path of jetrelock_ctrl with known
+// answers (open loop: the detector inputs are driven, no DCO). The clock's rising edges (the
+// compared edges) are at 5, 15, 25 ... ns; detector inputs change 1 ns after a rising edge,
+// register-port inputs on falling edges.
+//  1. decoder: perr2 = 2 * count - 7 for count 1 .. 6 (idx = count); at count 0 or 7 the
+//     bang-bang sign at +-2 * SAT_STEPS (16), also against the count (the fold: count 0
+//     with up is +16); with no bang-bang sign the count's side; a bubble counts by ones.
+//  2. timing and size of the first update: reset released at 3 ns; the codes hold the
+//     preset 136 through 14 ns and change on the rising edge at 15 ns (one cycle after the
+//     compared edge at 5 ns whose sample they answer): count 7 with up gives
+//     136 + 16 * (307 * 2^7 + 328 * 2^4) / 2^17 = 141.44, code 141; count 0 with dn 130.
+//  3. modulator: tracking gear only, KP_TRK 512, KI_TRK 0, error +0.5 step: the output is
+//     preset + 0.25 LSB, the code is preset + 1 on exactly 10 of 40 cycles.
+//  4. registers: 12-bit gain readback (low byte and high nibbles), NSEL; a CMD write leaves
+//     CTRL as it was.
+//  5. lock detector: lock after 16 cycles within +-2 steps; one sample outside keeps trk and
+//     lock; two drop both and set lol; CMD clear lol; a preset load while locked clears lock
+//     and trk without lol.
 // Prints "checks = N failures = M"; $fatal on any failure.
 `timescale 1ns/1ps
 module jetrelock_unit_tb;
-    logic clk = 1'b0, rst_n = 1'b0, fbclk = 1'b0, bb_up = 1'b0, bb_dn = 1'b0, standby = 1'b0;
+    logic clk = 1'b0, rst_n = 1'b1, fbclk = 1'b0, bb_up = 1'b0, bb_dn = 1'b1, standby = 1'b0;
     logic [6:0] tdc_q = 7'b0001111;
     logic reg_en = 1'b0, reg_we = 1'b0;
     logic [3:0] reg_addr = 4'd0;
@@ -26,13 +34,18 @@ module jetrelock_unit_tb;
 
     jetrelock_ctrl dut (.*);
 
-    // decoder alone, with a bubble case
+    // decoder alone
     logic [6:0] dq;
     logic dup, ddn;
+    logic [2:0] didx;
     logic signed [5:0] dperr;
-    jetrelock_perr #(.SAT_STEPS(6)) u_dec (.tdc_q(dq), .bb_up(dup), .bb_dn(ddn), .perr2(dperr));
+    jetrelock_perr #(.SAT_STEPS(8)) u_dec (.tdc_q(dq), .bb_up(dup), .bb_dn(ddn), .idx(didx),
+                                           .perr2(dperr));
 
-    always #5 clk = ~clk;
+    initial begin
+        #5 clk = 1'b1;
+        forever #5 clk = ~clk;
+    end
 
     task automatic expect_eq(input string what, input int got, input int want);
         checks++;
@@ -49,64 +62,98 @@ module jetrelock_unit_tb;
     endfunction
 
     task automatic wr(input logic [3:0] a, input logic [7:0] d);
-        @(posedge clk); reg_en = 1; reg_we = 1; reg_addr = a; reg_wdata = d;
-        @(posedge clk); reg_en = 0; reg_we = 0;
+        @(negedge clk); reg_en = 1; reg_we = 1; reg_addr = a; reg_wdata = d;
+        @(negedge clk); reg_en = 0; reg_we = 0;
     endtask
 
     task automatic rd(input logic [3:0] a, output logic [7:0] d);
-        @(posedge clk); reg_en = 1; reg_we = 0; reg_addr = a;
-        @(posedge clk); reg_en = 0; d = reg_rdata;
+        @(negedge clk); reg_en = 1; reg_we = 0; reg_addr = a;
+        @(negedge clk); reg_en = 0; d = reg_rdata;
+    endtask
+
+    // detector inputs, 1 ns after a rising edge
+    task automatic det(input logic [6:0] q, input logic up, input logic dn);
+        @(posedge clk); #1 tdc_q = q; bb_up = up; bb_dn = dn;
     endtask
 
     int ones;
     logic [7:0] r;
     initial begin
         // 1. decoder
-        dup = 0; ddn = 0;
-        for (int c = 0; c <= 7; c++) begin
-            dq = 7'((1 << c) - 1); #1;
+        dup = 0; ddn = 1;
+        for (int c = 1; c <= 6; c++) begin
+            dq = 7'((1 << c) - 1); #0.001;
             expect_eq($sformatf("perr2 count %0d", c), dperr, 2 * c - 7);
+            expect_eq($sformatf("idx count %0d", c), didx, c);
         end
-        dq = 7'h7F; dup = 1; #1 expect_eq("perr2 saturated late", dperr, 12);
-        dq = 7'h00; dup = 0; ddn = 1; #1 expect_eq("perr2 saturated early", dperr, -12);
-        dq = 7'h00; dup = 1; ddn = 0; #1 expect_eq("perr2 count 0 with up", dperr, -7);
-        dq = 7'b0010111; dup = 0; ddn = 0; #1 expect_eq("perr2 bubble", dperr, 1);
+        dq = 7'h7F; dup = 1; ddn = 0; #0.001 expect_eq("count 7, up", dperr, 16);
+        expect_eq("idx count 7, up", didx, 7);
+        dq = 7'h00; dup = 0; ddn = 1; #0.001 expect_eq("count 0, dn", dperr, -16);
+        expect_eq("idx count 0, dn", didx, 0);
+        dq = 7'h00; dup = 1; ddn = 0; #0.001 expect_eq("count 0 with up (fold)", dperr, 16);
+        dq = 7'h7F; dup = 0; ddn = 1; #0.001 expect_eq("count 7 with dn", dperr, -16);
+        dq = 7'h7F; dup = 0; ddn = 0; #0.001 expect_eq("count 7, no sign", dperr, 16);
+        dq = 7'h00; dup = 1; ddn = 1; #0.001 expect_eq("count 0, no sign", dperr, -16);
+        dq = 7'b0010111; dup = 0; ddn = 0; #0.001 expect_eq("bubble", dperr, 1);
 
-        // 2. first update from the preset
+        // 2. first update: timing and size (reset released at 3 ns, before any edge)
         tdc_q = 7'h7F; bb_up = 1; bb_dn = 0;
-        #12 rst_n = 1;                         // before the falling edge at 15 ns
-        @(negedge clk); #1 expect_eq("code after late sample", fine(), 131);
-        rst_n = 0; #1; tdc_q = 7'h00; bb_up = 0; bb_dn = 1;
-        @(posedge clk); rst_n = 1;
-        @(negedge clk); #1 expect_eq("code after early sample", fine(), 124);
+        #(2.0 - $realtime) rst_n = 1'b0;
+        #1 rst_n = 1'b1;                       // now 3 ns
+        #11 expect_eq("code held until the first update (14 ns)", fine(), 136);
+        #2  expect_eq("code after the late sample (16 ns)", fine(), 141);
+        rst_n = 0; #1; rst_n = 1;              // 17 ns; synchroniser: 25, 30; update at 35
+        #1 tdc_q = 7'h00; bb_up = 0; bb_dn = 1;
+        #16 expect_eq("code held through the synchroniser (34 ns)", fine(), 136);
+        #2  expect_eq("code after the early sample (36 ns)", fine(), 130);
 
         // 3. modulator mean
-        tdc_q = 7'b0001111; bb_up = 0; bb_dn = 0;
+        det(7'b0001111, 1, 0);
         wr(4'd0, 8'b0000_0001);                // loop on, gear off (tracking gains)
-        wr(4'd5, 8'd64);                       // KP_TRK
-        wr(4'd6, 8'd0);                        // KI_TRK
-        wr(4'd2, 8'd100);                      // FINE_PRE
-        wr(4'd0, 8'b0000_0101);                // load presets
+        wr(4'd7, 8'd0);                        // KP_TRK low byte
+        wr(4'd8, 8'd0);                        // KI_TRK low byte
+        wr(4'd10, 8'h02);                      // KP_TRK[11:8] = 2: KP_TRK = 512, KI_TRK = 0
+        wr(4'd3, 8'd100);                      // FINE_PRE
+        wr(4'd1, 8'b0000_0001);                // CMD: load presets
         @(negedge clk); @(negedge clk);
         ones = 0;
         for (int k = 0; k < 40; k++) begin
-            @(negedge clk); #1;
+            @(negedge clk);
             if (fine() == 101) ones++;
             else if (fine() != 100) expect_eq("modulator code range", fine(), 100);
         end
         expect_eq("modulator: cycles at preset + 1 of 40", ones, 10);
 
-        // 4. readback, lock, loss of lock
-        rd(4'd5, r); expect_eq("readback KP_TRK", r, 64);
-        rd(4'd7, r); expect_eq("readback NSEL", r, 1);
+        // 4. readback
+        rd(4'd7, r);  expect_eq("readback KP_TRK low", r, 0);
+        rd(4'd10, r); expect_eq("readback GAIN_HI_TRK", r, 8'h02);
+        rd(4'd9, r);  expect_eq("readback GAIN_HI_ACQ (reset value)", r, {4'(328 >> 8), 4'(307 >> 8)});
+        rd(4'd5, r);  expect_eq("readback KP_ACQ low (reset value)", r, 307 & 255);
+        rd(4'd4, r);  expect_eq("readback NSEL", r, 1);
         expect_eq("nsel output", nsel, 1);
+        rd(4'd0, r);  expect_eq("CTRL after a CMD load", r, 8'b01);
+
+        // 5. lock detector (40+ cycles in the window so far)
         expect_eq("lock set after 40 cycles in window", lock, 1);
-        tdc_q = 7'h7F; bb_up = 1;              // saturated: out of window
-        @(negedge clk); @(negedge clk); @(negedge clk); #1;
-        expect_eq("lock dropped", lock, 0);
+        rd(4'd11, r); expect_eq("STATUS: lock, trk", r & 8'h13, 8'h11);
+        det(7'h7F, 1, 0); det(7'b0001111, 1, 0);   // one sample outside
+        repeat (3) @(posedge clk); #1;
+        expect_eq("one sample outside keeps lock", lock, 1);
+        expect_eq("one sample outside sets no lol", lol, 0);
+        det(7'h7F, 1, 0); det(7'h7F, 1, 0); det(7'b0001111, 1, 0);   // two outside
+        repeat (2) @(posedge clk); #1;
+        expect_eq("two samples outside drop lock", lock, 0);
         expect_eq("lol set", lol, 1);
-        wr(4'd0, 8'b0000_1001);                // clear lol
-        @(negedge clk); #1 expect_eq("lol cleared", lol, 0);
+        wr(4'd1, 8'b0000_0010);                // CMD: clear lol
+        @(negedge clk) expect_eq("lol cleared", lol, 0);
+        rd(4'd0, r); expect_eq("CTRL after a CMD clear", r, 8'b01);
+        repeat (20) @(posedge clk); #1;
+        expect_eq("locked again", lock, 1);
+        wr(4'd1, 8'b0000_0001);                // CMD: load presets while locked
+        @(negedge clk); @(negedge clk);
+        expect_eq("a load clears lock", lock, 0);
+        expect_eq("a load sets no lol", lol, 0);
+        rd(4'd11, r); expect_eq("STATUS after the load: no trk", r & 8'h10, 0);
 
         $display("checks = %0d failures = %0d", checks, fails);
         if (fails != 0) $fatal(1, "unit bench: %0d failures", fails);

@@ -1,4 +1,5 @@
-"""Known answers for measure/loopsim: gain formula, discrete-time closed loop, lock figures."""
+"""Known answers for measure/loopsim: gain formula and registers, discrete-time closed loop,
+the model of the logic, the large-signal loop, lock figures."""
 import math
 
 import numpy as np
@@ -8,6 +9,7 @@ from measure import loopsim
 from measure.loopsim import LoopError
 
 CASES = "tests/cases"
+DEFAULT = {"KP_ACQ": 307, "KI_ACQ": 328, "KP_TRK": 246, "KI_TRK": 262}
 
 
 def test_lsb_gain_known():
@@ -16,41 +18,83 @@ def test_lsb_gain_known():
 
 
 def test_gains_known_and_scale():
-    g = loopsim.gains(1.5e6, 15e-12, 20, 100e6)
-    assert g == {"KP_ACQ": 77, "KI_ACQ": 123, "KP_TRK": 41, "KI_TRK": 16}
+    # alpha 0.30 / G 0.5 * 2^9 = 307.2, beta 0.040 / 0.5 * 2^12 = 327.7, 0.12 / 0.5 * 2^10 =
+    # 245.8, 0.0020 / 0.5 * 2^16 = 262.1
+    assert loopsim.gains(1.5e6, 15e-12, 20, 100e6) == DEFAULT
     # twice the DCO gain: half the register values; twice the step: twice the values
     g2 = loopsim.gains(3.0e6, 15e-12, 20, 100e6)
-    assert g2["KP_ACQ"] == 38 and g2["KI_ACQ"] == 61
+    assert g2["KP_ACQ"] == 154 and g2["KI_ACQ"] == 164
     g3 = loopsim.gains(1.5e6, 30e-12, 20, 100e6)
-    assert g3["KP_ACQ"] == 154 and g3["KP_TRK"] == 82
+    assert g3["KP_ACQ"] == 614 and g3["KP_TRK"] == 492
+
+
+@pytest.mark.parametrize("kdco", [0.3e6, 3e6])
+@pytest.mark.parametrize("step", [10e-12, 25e-12])
+@pytest.mark.parametrize("ndiv", [16, 20, 24])
+def test_gains_cover_the_design_range_without_clamping(kdco, step, ndiv):
+    regs = loopsim.gains(kdco, step, ndiv, 100e6, clamp_acq=True)
+    assert regs["clamped"] == []
+    assert all(1 <= regs[k] <= 4095 for k in loopsim.GAIN_NAMES)
+    # resolution: no register below 64 at the range's corners (1.6% steps at worst)
+    assert min(regs[k] for k in loopsim.GAIN_NAMES) >= 64
 
 
 def test_gains_out_of_range_fails():
     with pytest.raises(LoopError):
-        loopsim.gains(0.1e6, 15e-12, 20, 100e6)       # KI_ACQ would pass 255
+        loopsim.gains(0.1e6, 25e-12, 24, 100e6)        # KI_ACQ would pass 4095
     with pytest.raises(LoopError):
         loopsim.gains(-1.5e6, 15e-12, 20, 100e6)
 
 
+def test_gains_clamp_acquisition_only():
+    # 0.2 MHz/LSB, 25 ps, N = 24: G = 0.0333; KP_ACQ 4608 and KI_ACQ 4915 pass the top
+    g = loopsim.gains(0.2e6, 25e-12, 24, 100e6, clamp_acq=True)
+    assert g["KP_ACQ"] == 4095 and g["KI_ACQ"] == 4095
+    assert sorted(c.split()[0] for c in g["clamped"]) == ["KI_ACQ", "KP_ACQ"]
+    assert g["KP_TRK"] == round(1024 * 0.12 / (0.2e6 / (24 * 1e16 * 25e-12)))
+    with pytest.raises(LoopError):
+        loopsim.gains(0.2e6, 25e-12, 24, 100e6)                    # without the clamp: fails
+    with pytest.raises(LoopError):
+        loopsim.gains(0.1e6, 25e-12, 24, 100e6, clamp_acq=True)    # tracking: never clamped
+
+
+def test_loop_delay_known():
+    assert loopsim.loop_delay(1e8) == pytest.approx(1.029)
+    assert loopsim.loop_delay(1e8, tail=0.0) == 1.0
+    with pytest.raises(LoopError):
+        loopsim.loop_delay(1e8, tail=-1e-12)
+
+
 def test_closed_loop_first_order_known():
     # ki = 0 and no delay: H = a / (z - 1 + a); |H| = 1/sqrt(2) where
-    # cos(w) = (1 + (1 - a)^2 - 2 a^2) / (2 (1 - a))
-    kp = 64                                   # a = 64/128 * G = 0.25 with G = 0.5
-    a = kp / 128 * 0.5
+    # cos(w) = (1 + (1 - a)^2 - 2 a^2) / (2 (1 - a)); a = 512 / 2^10 * G = 0.25
+    a = 0.25
     w = math.acos((1 + (1 - a) ** 2 - 2 * a * a) / (2 * (1 - a)))
     f3_known = w / (2 * math.pi) * 100e6
-    f3, pk = loopsim.closed_loop(kp, 0, 1.5e6, 15e-12, 20, 100e6, delay_frac=0.0)
+    f3, pk = loopsim.closed_loop(512, 0, 1.5e6, 15e-12, 20, 100e6, delay=0.0)
     assert f3 == pytest.approx(f3_known, rel=0.005)
     assert pk == pytest.approx(0.0, abs=0.01)
 
 
 def test_closed_loop_chosen_gains_in_rows():
-    f3, pk = loopsim.closed_loop(41, 16, 1.5e6, 15e-12, 20, 100e6, delay_frac=0.525)
-    assert 3.3e6 < f3 < 3.9e6
-    assert 0.6 < pk < 1.2
+    f3, pk = loopsim.closed_loop(246, 262, 1.5e6, 15e-12, 20, 100e6)
+    assert 2.4e6 < f3 < 3.1e6
+    assert 0.6 < pk < 1.1
     # doubled gains widen the loop by well over 1.5x: a factor of 2 is caught
-    f3b, _ = loopsim.closed_loop(82, 32, 1.5e6, 15e-12, 20, 100e6, delay_frac=0.525)
+    f3b, _ = loopsim.closed_loop(492, 524, 1.5e6, 15e-12, 20, 100e6)
     assert f3b > 1.5 * f3
+    # more delay, more peaking
+    _, pk2 = loopsim.closed_loop(246, 262, 1.5e6, 15e-12, 20, 100e6, delay=2.0)
+    assert pk2 > pk + 0.05
+    # the acquisition scale differs from the tracking one by the registers' scales
+    f3a, _ = loopsim.closed_loop(123, 16, 1.5e6, 15e-12, 20, 100e6, gear="acq")
+    f3t, _ = loopsim.closed_loop(246, 262, 1.5e6, 15e-12, 20, 100e6, gear="trk")
+    assert f3a == pytest.approx(f3t, rel=0.05)
+
+
+def test_closed_loop_unstable_fails():
+    with pytest.raises(LoopError):
+        loopsim.closed_loop(4000, 4000, 3e6, 10e-12, 16, 100e6, gear="acq", delay=2.0)
 
 
 def test_lock_figures_known_both_orders():
@@ -92,17 +136,19 @@ def test_figures_case_known(capsys):
     rc = loopsim.main(["figures", "--table", f"{CASES}/model_loop_decay.wrdata",
                        "--t0", "1e-9", "--tref", "10e-9", "--cycles", "45",
                        "--kdco", "1.5e6", "--step", "15e-12", "--ndiv", "20",
-                       "--fref", "1e8", "--kp", "41", "--ki", "16"])
+                       "--fref", "1e8", "--kp", "246", "--ki", "262"])
     out = capsys.readouterr().out
     assert rc == 0
     assert "lock_cycles = 7\n" in out
+    assert "start_error_steps = 8.000\n" in out
     hold = float(out.split("hold_err_steps = ")[1].split()[0])
     assert hold == pytest.approx(8 * math.exp(-6), rel=0.01)
+    assert "bw_est_mhz = " in out and "bw_mhz" not in out
 
 
 def test_figures_missing_and_garbled_fail(tmp_path):
     args = ["--t0", "1e-9", "--tref", "10e-9", "--kdco", "1.5e6", "--step", "15e-12",
-            "--ndiv", "20", "--fref", "1e8", "--kp", "41", "--ki", "16"]
+            "--ndiv", "20", "--fref", "1e8", "--kp", "246", "--ki", "262"]
     assert loopsim.main(["figures", "--table", str(tmp_path / "none.wrdata")] + args) == 1
     bad = tmp_path / "bad.wrdata"
     bad.write_text(" time v(perr)\n 0 1\n 1e-9 x\n")
@@ -115,28 +161,101 @@ def test_figures_missing_and_garbled_fail(tmp_path):
     assert loopsim.main(["figures", "--table", str(novec)] + args) == 1
 
 
+def test_decode_known():
+    assert [loopsim.decode(c, 0, 1) for c in range(1, 7)] == [-5, -3, -1, 1, 3, 5]
+    assert loopsim.decode(7, 1, 0) == 16 and loopsim.decode(0, 0, 1) == -16
+    # the bang-bang sign decides at the TDC's ends, also against the count (the fold)
+    assert loopsim.decode(0, 1, 0) == 16 and loopsim.decode(7, 0, 1) == -16
+    # no bang-bang sign: the count's side
+    assert loopsim.decode(7, 0, 0) == 16 and loopsim.decode(0, 1, 1) == -16
+    assert loopsim.decode(7, 1, 0, sat=5) == 10
+    with pytest.raises(LoopError):
+        loopsim.decode(8, 1, 0)
+
+
+def test_tdc_known():
+    assert loopsim.tdc(0.5) == (4, True, False)
+    assert loopsim.tdc(-0.5) == (3, False, True)
+    assert loopsim.tdc(-3.5)[0] == 0 and loopsim.tdc(3.2)[0] == 7
+    assert loopsim.tdc(2.5)[0] == 6 and loopsim.tdc(-2.5)[0] == 1
+    # past the fold a late edge reads count 0, the bang-bang detector still says late
+    assert loopsim.tdc(400.0, fold=300.0) == (0, True, False)
+    assert loopsim.decode(*loopsim.tdc(400.0, fold=300.0)) == 16
+
+
+def test_logic_first_update_known():
+    # the same answers as the RTL's unit bench: 136 + 16 (307 * 2^7 + 328 * 2^4) / 2^17
+    lg = loopsim.Logic(DEFAULT)
+    assert lg.step(16) == 141
+    assert loopsim.Logic(DEFAULT).step(-16) == 130
+    # the integrator moves by Ki alone: 16 * 328 * 2^4 / 2^17 = 0.64 LSB
+    assert lg.integ == (136 << 17) + 16 * (328 << 4)
+
+
+def test_logic_modulator_known():
+    regs = {"KP_ACQ": 0, "KI_ACQ": 0, "KP_TRK": 512, "KI_TRK": 0}
+    lg = loopsim.Logic(regs, preset=100, gear_en=False)
+    codes = [lg.step(1) for _ in range(40)]
+    assert set(codes) == {100, 101} and codes.count(101) == 10
+
+
+def test_logic_lock_detector_known():
+    lg = loopsim.Logic(DEFAULT)
+    for _ in range(15):
+        lg.step(1)
+    assert not lg.lock and not lg.trk
+    lg.step(1)
+    assert lg.lock and lg.trk
+    lg.step(16)                                # one outside: kept
+    assert lg.lock and lg.trk and not lg.lol
+    lg.step(1)
+    lg.step(16)
+    lg.step(-16)                               # two outside: dropped, lol
+    assert not lg.lock and not lg.trk and lg.lol
+    # the gear reaches the table one edge later
+    lg2 = loopsim.Logic(DEFAULT)
+    for _ in range(16):
+        lg2.step(1)
+    assert lg2.trk and lg2.table_gear == "acq"
+    lg2.step(1)
+    assert lg2.table_gear == "trk"
+
+
+def test_logic_bad_registers_fail():
+    with pytest.raises(LoopError):
+        loopsim.Logic({**DEFAULT, "KP_ACQ": 4096})
+    with pytest.raises(LoopError):
+        loopsim.Logic({k: v for k, v in DEFAULT.items() if k != "KI_TRK"})
+
+
 def test_acquire_open_loop_drift_known():
     # no gains: the error drifts by -f_err each cycle (DCO fast: feedback ever earlier)
-    ek = loopsim.acquire(0, 0, 0, 0, 0.5, 0.5, f_err=2.0, e0=3.0, cycles=5)
+    zero = {k: 0 for k in loopsim.GAIN_NAMES}
+    ek = loopsim.acquire(zero, 0.5, f_err=2.0, e0=3.0, cycles=5)
     assert ek == pytest.approx([3.0, 1.0, -1.0, -3.0, -5.0])
 
 
+def test_acquire_delay_known():
+    # delay exactly 1 cycle: the first code (141 from +16) acts over cycle 1 -> 2 only
+    ek = loopsim.acquire(DEFAULT, 0.5, f_err=0.0, e0=7.0, cycles=3, delay=1.0)
+    assert ek[1] == pytest.approx(7.0)
+    assert ek[2] == pytest.approx(7.0 - 0.5 * (141 - 136))
+    # 1.5 cycles: half of it acts over cycle 1 -> 2
+    ek = loopsim.acquire(DEFAULT, 0.5, f_err=0.0, e0=7.0, cycles=3, delay=1.5)
+    assert ek[2] == pytest.approx(7.0 - 0.5 * 0.5 * (141 - 136))
+
+
 def test_acquire_chosen_gains_lock_and_sign():
-    args = (loopsim.ALPHA_ACQ, loopsim.BETA_ACQ, loopsim.ALPHA_TRK, loopsim.BETA_TRK, 0.5, 0.5)
-    lock, hold = loopsim.lock_figures(loopsim.acquire(*args, f_err=2.0, e0=100 / 15))
-    assert lock <= 30 and hold <= 2.0
+    g = 0.5
+    lock, hold = loopsim.lock_figures(loopsim.acquire(DEFAULT, g, 2.0, 100 / 15))
+    assert lock <= 20 and hold <= 2.0
     # the loop with its gain sign flipped runs away
-    flipped = loopsim.acquire(*args[:4], 0.5, -0.5, f_err=2.0, e0=100 / 15)
+    flipped = loopsim.acquire(DEFAULT, -g, 2.0, 100 / 15)
     assert loopsim.lock_figures(flipped)[0] == 45
 
 
-def test_gains_clamp_acquisition_only():
-    # 0.7 MHz/LSB at 15 ps: KI_ACQ would be 265; clamped to the register's top, tracking kept
-    g = loopsim.gains(0.7e6, 15e-12, 20, 100e6, clamp_acq=True)
-    assert g["KI_ACQ"] == 255
-    assert len(g["clamped"]) == 1 and g["clamped"][0].startswith("KI_ACQ ")
-    assert g["KP_TRK"] == round(128 * 0.16 / (0.7e6 / (20 * 1e16 * 15e-12)))
-    with pytest.raises(loopsim.LoopError):
-        loopsim.gains(0.7e6, 15e-12, 20, 100e6)             # without the clamp: fails
-    with pytest.raises(loopsim.LoopError):
-        loopsim.gains(0.05e6, 15e-12, 20, 100e6, clamp_acq=True)   # tracking too: never clamped
+def test_sweep_worst_at_the_design_point():
+    rows = loopsim.sweep(1.5e6, 15e-12, 20, 100e6)
+    assert len(rows) == 25
+    assert max(r[2] for r in rows) <= 20
+    assert max(r[3] for r in rows) <= 2.0

@@ -7,4 +7,4 @@ def test_rtl_unit_icarus(icarus):
     assert run.returncode == 0, run.stdout + run.stderr
     m = re.search(r"^checks = (\d+) failures = (\d+)$", run.stdout, re.M)
     assert m, run.stdout
-    assert int(m.group(1)) == 22 and int(m.group(2)) == 0, run.stdout
+    assert int(m.group(1)) == 45 and int(m.group(2)) == 0, run.stdout

@@ -9,39 +9,107 @@ sampling edge) are those of "jetrelock: architecture and interface conventions",
 
 | module | role |
 |---|---|
-| `jetrelock_ctrl` | top; ports of the block plan (see "jetrelock: blocks and ports") |
-| `jetrelock_perr` | phase-error decoder: count of ones of `tdc_q` minus 3.5, in half steps (`perr2 = 2 count - 7`); where the TDC saturates (count 0 or 7) and the bang-bang detector agrees, +-`SAT_STEPS` steps (default 6) |
-| `jetrelock_lf` | proportional-integral filter, Q8.12 fine code, integrator and output clamped to 0 .. 255 + 4095/4096 |
-| `jetrelock_dsm` | first-order delta-sigma on the 12 fractional bits (carry adds one LSB), code split into `fine_t` (thermometer from t0) and `fine_l` |
-| `jetrelock_lockdet` | window +-2 TDC steps; 8 consecutive samples in it shift acquisition to tracking gains, 16 set `lock`; once locked, 2 consecutive samples outside drop lock and set sticky `lol` |
+| `jetrelock_ctrl` | top; ports of the block plan (see "jetrelock: blocks and ports"); the detector's sampling flops, the one clock inversion, the reset synchroniser |
+| `jetrelock_perr` | phase-error decoder: count of ones of the sampled `tdc_q`; count 1 .. 6: `perr2 = 2 count - 7` half steps; count 0 or 7: the bang-bang sign at +-`SAT_STEPS` steps (default 8), whatever the count says (the fold rule below); eight outcomes numbered `idx` 0 .. 7 |
+| `jetrelock_lf` | proportional-integral filter with its modulator, computed ahead: a registered table of the gear in use, the eight possible next states, the 8-way selection by `idx`, the registered code, integrator, accumulator and DAC lines |
+| `jetrelock_dsm` | one outcome: `I + acc +- table entry`, the first-order delta-sigma step (the FI = 17 fractional bits carry into the code), clamps (code 0 .. 255, integrator 0 .. 256 - 2^-17), the split into `fine_t` (thermometer from t0) and `fine_l` |
+| `jetrelock_lockdet` | window +-2 TDC steps; `TRK_N` (16) consecutive samples in it shift acquisition to tracking gains, `LOCK_N` (16) set `lock`; `LOL_N` (2) consecutive samples outside drop both and set sticky `lol` if locked; a single sample outside only restarts the count; a preset load or standby clears trk and lock without `lol` |
 | `jetrelock_regs` | register block, 8-bit port (map below) |
 | `jetrelock_seq` | run / standby: `en_dco`, `en_div` high from reset, low in standby, where the integrator, modulator and band hold. The place of the start-up sequencer, band search, gain trim and standby controller (not written yet); `cal_fail` is 0 until then |
 
-Timing. Every flop is clocked on the falling edge of `clk` (the reference), 5 ns after the
-compared edge. The decoder, filter and modulator are combinational from the detector pins to the
-code registers, so the detector is sampled and the codes change on that same edge: half a
-reference cycle of loop delay, plus clock-to-output and DAC settling. The register port is
-synchronous to the same falling edge.
+Counter widths follow `LOCK_N`, `TRK_N`, `LOL_N`; values outside 1 .. 1023 (1 .. 255 for
+`LOL_N`), `SAT_STEPS` outside 4 .. 15, and, in the co-simulation wrapper, a gain outside 0 ..
+4095 or a preset outside its register stop elaboration (`$error`, Icarus and Verilator alike).
 
-Reset (`rst_n` low, asynchronous) loads every register from the top's parameters, and the loop
-tracks from the first falling edge after release. Parameters: `BAND_PRESET` (4), `FINE_PRESET`
-(128), `KP_ACQ` (77), `KI_ACQ` (123), `KP_TRK` (41), `KI_TRK` (16), `NSEL_PRESET` (01, /5),
-`GEAR_EN` (1), `SAT_STEPS` (6), `LOCK_N` (16), `TRK_N` (8), `LOL_N` (2). They are overridden
-per build: `iverilog -P jetrelock_ctrl.FINE_PRESET=140`, or through the co-simulation build
-below (`verilator -G`).
+### Phase-error decoder: the fold rule
 
-Register map (`reg_addr`, 8-bit data; `reg_rdata` registered, valid after the next falling edge):
+Beyond about half a reference period the TDC's code folds: a feedback edge late into ref-low
+reads count 0 while the bang-bang detector says up, and `2 count - 7` would give 3.5 steps of
+the wrong sign. At count 0 or 7 the decoder therefore takes the bang-bang detector's sign at
+full saturation, +-`SAT_STEPS` steps, whatever the count says; only where the bang-bang
+detector gives no sign (up = dn, not a state of a working detector) the count's side is taken.
+The outcomes are -2S, -5, -3, -1, +1, +3, +5, +2S half steps (S = `SAT_STEPS`).
+
+## Pipeline
+
+Compared edge: the rising edge of `ref` (`clk`) at t = 0.
+
+| edge | registers | what lies before them |
+|---|---|---|
+| falling, 5 ns | `tdc_q`, `bb_up`, `bb_dn` (9 flops, no reset) | the detector's pins only |
+| rising, 10 ns | code, integrator, accumulator, the 19 DAC lines (`b` in `jetrelock_seq`, `t`, `l`), lock detector, registers | from the sampling flops (half a cycle): popcount, decoder, 8-way selection; from the state registers (a whole cycle): the eight outcomes' sums, modulator, clamps and line decode |
+| rising, every cycle | the table of the gear in use, (Kp + Ki) m and Ki m for m = 1, 3, 5, 2S half steps (no reset) | the gain registers, the gear, constant multiples |
+
+The codes and DAC lines thus change one reference cycle after the compared edge whose sample
+they answer (plus clock-to-output); with the model's 150 ps logic delay, 100 ps DAC settling
+and 40 ps bridge edge the loop delay is 1.029 cycles. The filter's eight possible next states
+are computed from the registered state over the whole cycle before the sample; the half cycle
+after the sample holds only the decoder and the selection. A straightforward pipeline (sample
+on the falling edge, the whole filter to the code registers on the next falling edge) meets
+timing too but gives 1.5 cycles of delay, with which no gear-shift PI pair found locks from a
+0.5% start and the 0.3% worst case needs 23 cycles (the design-failure note "logic: loop
+delay and acquisition").
+
+The DAC lines are flops loaded with the decoded next code, so they change together at one
+clock edge and do not glitch between codes. The gear reaches the table one rising edge after
+`trk` changes: sample k uses the gear set by the samples up to k - 2 (modelled in loopsim).
+
+One clock inversion: the falling-edge flops (the nine sampling flops and the second reset
+synchroniser flop) are rising-edge flops clocked by `clk_n = ~clk`. In synthesis (with
+`SYNTHESIS` defined) that inversion is the kit's `sg13g2_inv_2` instantiated in the RTL, so
+that no flop absorbs it as a falling-edge flop of its own: the synthesis check counts one
+inverter on the clock pins (before: 111).
+
+## Reset
+
+`rst_n` low resets every flop at once (asynchronous assert: the synchroniser's flops are reset
+by `rst_n` itself, and the rest by their output). The release is synchronised: the first rising
+edge of `clk` after `rst_n` rises sets the first synchroniser flop, the falling edge after it
+the second, which releases the logic (through a kit `sg13g2_buf_8` in synthesis: the net
+reaches about 150 flops within half a cycle); the next rising edge is the first that updates
+the codes, from the sample taken on that falling edge. "After reset" is from that rising edge
+on. In the loop, `rstn` rising 2 ns before a compared edge: the codes change one cycle after
+that edge, answering its sample (the loop bench needs no earlier start). While held and until
+that edge the outputs sit at the presets, and `en_dco`, `en_div` are high. The table and the
+sampling flops have no reset: the table follows the gain registers on every rising edge (also
+in reset), and the synchroniser lets at least one rising edge pass before the first update.
+
+## Presets
+
+A fine preset on a thermometer boundary (a multiple of 16) makes the modulator dither between
+a code with all four LSB cells on and the next thermometer cell with none: every cycle flips
+one thermometer cell and all four LSB cells. Presets are therefore chosen mid-segment, at
+16 n + 8 (the default `FINE_PRESET` is 136 = 8 x 16 + 8, the model's too). In the loop the
+preset is the code that the tuning measurement gives for the target frequency; where two bands
+reach it, the band whose code lies nearer a segment's middle (code mod 16 near 8) is the
+better choice, and once locked the loop settles where the DCO needs it, which may still be a
+boundary.
+
+## Register map
+
+`reg_addr`, 8-bit data, synchronous to the rising edge of `clk`; `reg_rdata` registered, valid
+after the next rising edge. A write to CMD changes no other register (a preset load no longer
+clears `loop_en` and `gear_en`).
 
 | addr | name | bits |
 |---|---|---|
-| 0 | CTRL | [0] loop_en, [1] gear_en, [2] load presets (write 1), [3] clear lol (write 1) |
-| 1 | BAND_PRE | [2:0] |
-| 2 | FINE_PRE | [7:0], the integrator's preset |
-| 3, 4 | KP_ACQ, KI_ACQ | acquisition gains |
-| 5, 6 | KP_TRK, KI_TRK | tracking gains |
-| 7 | NSEL | [1:0]: 00 /4, 01 /5, 10 /6 (11 is written as 10) |
-| 8 | STATUS (ro) | [0] lock [1] lol [2] cal_fail [3] standby [4] trk |
-| 9, 10, 11 | FINE, BAND, INT (ro) | present fine code, band, integer part of the integrator |
+| 0 | CTRL | [0] loop_en, [1] gear_en (0: tracking gains throughout) |
+| 1 | CMD (w) | [0] load presets (also clears the lock detector, no `lol`), [1] clear lol; strobes, read 0 |
+| 2 | BAND_PRE | [2:0] |
+| 3 | FINE_PRE | [7:0], the integrator's and code's preset |
+| 4 | NSEL | [1:0]: 00 /4, 01 /5, 10 /6 (11 is written as 10) |
+| 5, 6 | KP_ACQ, KI_ACQ | low bytes of the 12-bit acquisition gains |
+| 7, 8 | KP_TRK, KI_TRK | low bytes of the 12-bit tracking gains |
+| 9 | GAIN_HI_ACQ | [3:0] KP_ACQ[11:8], [7:4] KI_ACQ[11:8] |
+| 10 | GAIN_HI_TRK | [3:0] KP_TRK[11:8], [7:4] KI_TRK[11:8] |
+| 11 | STATUS (ro) | [0] lock [1] lol [2] cal_fail [3] standby [4] trk |
+| 12, 13, 14 | FINE, BAND, INT (ro) | present fine code, band, integer part of the integrator |
+
+A gain byte takes effect when written (one cycle with a mixed value in a running loop: write
+gains with `loop_en` = 0, or accept it). Parameters and defaults: `BAND_PRESET` 4,
+`FINE_PRESET` 136, `KP_ACQ` 307, `KI_ACQ` 328, `KP_TRK` 246, `KI_TRK` 262, `NSEL_PRESET` 01
+(/5), `GEAR_EN` 1, `SAT_STEPS` 8, `LOCK_N` 16, `TRK_N` 16, `LOL_N` 2; overridden per build
+(`iverilog -P jetrelock_ctrl.FINE_PRESET=140`, or the co-simulation build's `NAME=VALUE`).
 
 ## Loop gains
 
@@ -49,37 +117,64 @@ One fine LSB held for one reference cycle moves the feedback edge by
 
     G = KDCO / (N fref^2 step)    TDC steps per LSB per cycle
 
-(1.5 MHz/LSB, N = 20, fref = 100 MHz, step 15 ps: G = 0.5). The filter is `c = Kp e + I`,
-`I += Ki e` (e in steps), with `Kp = KP/128` LSB per step and `Ki = KI/2048` LSB per step per
-cycle. The loop is fixed by normalised gains alpha = Kp G and beta = Ki G, so
+(1.5 MHz/LSB, N = 20, fref = 100 MHz, step 15 ps: G = 0.5). The filter is
+`code = DSM(I + Kp e)`, `I += Ki e` (e in steps, I updated in the same cycle). The loop is fixed
+by normalised gains alpha = Kp G and beta = Ki G; each 12-bit register has its own scale:
 
-    KP = round(128 alpha / G),   KI = round(2048 beta / G)
+    KP_ACQ = round(2^9 alpha_acq / G)     KI_ACQ = round(2^12 beta_acq / G)
+    KP_TRK = round(2^10 alpha_trk / G)    KI_TRK = round(2^16 beta_trk / G)
 
-which scale with the measured KDCO and TDC step (`python3 -m measure.loopsim gains --kdco ..
---step .. --ndiv .. --fref ..`; the later gain trim scales them the same way).
+(`python3 -m measure.loopsim gains --kdco .. --step .. --ndiv .. --fref ..`, which prints these
+four `NAME=VALUE` lines and a comment line with G and the gains in LSB; `--clamp-acq` is still
+accepted and clamps nothing over the range below). Internally I and the accumulator carry
+17 fractional bits; the table entries are `KP_ACQ << 7 + KI_ACQ << 4` and `KI_ACQ << 4`
+(acquisition), `KP_TRK << 6 + KI_TRK` and `KI_TRK` (tracking), times 1, 3, 5, 2S, in
+2^-17 LSB per half step.
 
-| gear | alpha | beta | registers at the placeholder figures |
+Range: every G from 0.05 to 1.875, that is KDCO 0.3 to 3 MHz/LSB with TDC steps of 10 to
+25 ps at N = 16, 20 and 24 (which also covers an extracted ring at 0.45 of the schematic's
+gain), gives registers from 66 to 3686 of 4095: no clamping, and at least 1.6% resolution at
+the range's corners (tests/test_model_loopsim.py checks the corners).
+
+| gear | alpha | beta | registers at G = 0.5 |
 |---|---|---|---|
-| acquisition | 0.30 | 0.030 | KP_ACQ 77 (0.60 LSB/step), KI_ACQ 123 (0.060) |
-| tracking | 0.16 | 0.004 | KP_TRK 41 (0.32 LSB/step), KI_TRK 16 (0.0078) |
+| acquisition | 0.30 | 0.040 | KP_ACQ 307 (0.600 LSB/step), KI_ACQ 328 (0.080) |
+| tracking | 0.12 | 0.0020 | KP_TRK 246 (0.240 LSB/step), KI_TRK 262 (0.0040) |
 
-Why two gears: no single linear gain pair met both the bandwidth rows and the lock row (see
-the design-failure note "logic: acquisition with one gain set"). The tracking pair sets the
-bandwidth and peaking rows; the acquisition pair pulls in the 0.3% offset (2 steps of drift per
-cycle at 15 ps) and the 100 ps initial error.
+At the transistor loop's tt figures (15 ps, 1.2 MHz/LSB, N = 20): KP_ACQ 384, KI_ACQ 410,
+KP_TRK 307, KI_TRK 328; slow (0.7 MHz/LSB): 658, 702, 527, 562; fast (2.1): 219, 234, 176, 187.
 
-Bandwidth and peaking are estimates from the linear discrete-time loop
-(`measure.loopsim.closed_loop`): `e[k+1] = e[k] - G ((1 - d) c[k] + d c[k-1])` with d = 0.5 +
-(logic delay + DAC settling + bridge edge) x fref (0.529 in the model run), closed-loop
-transfer from reference to DCO phase evaluated on the unit circle, -3 dB point and maximum.
-With the tracking gains: 3.57 MHz and 0.92 dB; with the DCO gain 0.8x and 1.25x of the trimmed
-value, 2.82 MHz / 1.09 dB and 4.62 MHz / 0.78 dB. They are not yet measured from a simulated
-phase-step or sweep of the model.
+Tracking, estimates from the linear discrete-time loop at the delay of 1.029 cycles
+(`measure.loopsim.closed_loop`; not a simulated response): 2.73 MHz and 0.86 dB at the gain
+the registers were set for; 1.85 MHz / 1.13 dB at 0.7x, 2.13 / 1.02 at 0.8x, 3.59 / 0.73 at
+1.25x, 4.17 / 0.67 at 1.4x: within the specification's 1.5 to 5 MHz and 1.5 dB over 0.7 to
+1.4. (The acquisition gear alone: 12.4 MHz, 3.6 dB; it acts only until the gear shift.)
 
-Large-signal check of the same difference equation with the decoder's quantisation,
-saturation and gear shift (`python3 -m measure.loopsim sweep ...`): over DCO gain 0.7x to 1.4x
-of the value the gains were set for, and initial errors of -100, -50, 0, +50, +100 ps, with the
-DCO 0.3% fast: worst lock 22 cycles, worst hold error 1.36 steps.
+Large-signal check (`python3 -m measure.loopsim sweep ...`, `measure.loopsim.acquire`): the
+loop through an integer model of the logic as written (decoder with the fold rule, the table's
+one-edge gear lag, the lock detector's counting with its single-outlier rule, modulator,
+clamps), at the model's delay, over DCO gain 0.7, 0.85, 1.0, 1.2, 1.4 of the value the gains
+were set for and initial errors of +-100, +-50, 0 ps:
+
+| TDC step | KDCO (MHz/LSB) | 0.3% fast: worst lock, hold error | 0.5% fast |
+|---|---|---|---|
+| 15 ps | 1.5 | 14 cycles, 0.77 steps | 32, 3.55 |
+| 15 ps | 0.7, 1.2, 2.1 | 14, 15, 20 | 32, 32, 32 |
+| 18 ps | 0.7 .. 2.1 | 14 .. 18 | 26 .. 27 |
+| 12 ps | 0.7 .. 2.1 | 23 .. 28 | 42 (not held) |
+| 10 ps | 0.7 .. 2.1 | 30 .. 35 | never |
+| 25 ps | 0.7 .. 2.1 | 13 .. 20 | 13 .. 14 |
+
+At 15 ps the specification's row (0.3%, lock by cycle 30, held to 45) holds with 10 cycles of
+margin at the worst DCO-gain error, and the aim of cycle 20 is met; the 0.5% start locks by
+cycle 32 (the aim of 20 is not met). With small TDC steps the 0.3% offset is a drift of 2.5
+(12 ps) to 3 (10 ps) steps a cycle, close to the TDC's own range, and the margin goes. The
+loopsim and the model agree cycle for cycle on the lock cycles of the seven cases run in both
+(table below), which checks loopsim's model of the logic against the compiled RTL.
+
+Why two gears: no single linear pair meets both the bandwidth rows and the lock row (see the
+design-failure note "logic: acquisition with one gain set"); the tracking pair sets the
+bandwidth and peaking rows.
 
 ## Co-simulation into ngspice
 
@@ -88,7 +183,7 @@ DCO 0.3% fast: worst lock 22 cycles, worst hold error 1.36 steps.
 bits; `reg_rdata` is therefore not brought out). Build and include:
 
     tclsh model/cosim.tcl -out build/logic [-vdd 1.2] [-edge 40e-12] [-tco 150e-12] \
-        [-tin 5e-12] [-standby NET] FINE_PRESET=124 BAND_PRESET=4 KP_TRK=41 ...
+        [-tin 5e-12] [-standby NET] FINE_PRESET=136 BAND_PRESET=4 KP_TRK=246 ...
 
 writes `build/logic/jetrelock_cosim.so` (Verilator, through ngspice's vlnggen script, at most
 two build jobs, no machine-specific flags) and `build/logic/jetrelock_logic.inc`, which
@@ -101,9 +196,10 @@ instantiates at top level:
 
 Both the model and the transistor loop use this Verilator build: one compiled logic, one port
 mapping, and the specification asks for Verilator in the model. The analog decks must bound
-the time step near the falling edge of `ref`, where the logic samples (adc_bridge adds up to one
-step of delay); the detector levels are stable then, so the step only moves the code update
-time. `rstn` may be low from time 0 (the build uses `--x-initial-edge`, see "model: Verilator
+the time step near both edges of `ref`: the logic samples the detector on the falling edge and
+updates its codes on the rising edge (adc_bridge adds up to one step of delay); the detector
+levels are stable at the falling edge, so the step only moves the code update time. Gains are
+12-bit (0 .. 4095); a value out of range stops the build. `rstn` may be low from time 0 (the build uses `--x-initial-edge`, see "model: Verilator
 reset at time zero").
 
 ## Behavioural loop model (model/)
@@ -124,41 +220,82 @@ and the bang-bang detector one at its offset, each sampled by an XSPICE flop on 
 edge and valid `tdet` later. The phase error scored is the continuous t(fb) - t(ref) less the
 centre, in steps, at each reference edge.
 
-Runs (ngspice-45, this build, about 15 s each including the Verilator build):
+The DCO's phase integrates from the first compared edge (`tstart`), so that edge sees exactly
+the phase error asked for (before, it integrated while the logic's outputs were still 0 and the
+first edge saw +157 ps for +100 ps asked: the design-failure note "model: DCO start"). The first
+compared edge is at 3 ns and `rstn` rises 2 ns before it, as in the transistor loop. Besides
+the lock figures from the run, run_model.tcl prints `bw_est_mhz` and `peaking_est_db`: formula
+estimates of the tracking gear (the linear discrete-time loop), printed whatever the deck does,
+not measured from the model's response; and `start_error_steps`, the error at the first edge.
 
-| run | lock_cycles | hold_err_steps | bw_mhz | peaking_db |
+Runs (ngspice-45, this build, about 10 s each including the Verilator build; gains from the
+formula unless given; preset 0.3% fast, +100 ps, 15 ps, N = 20, KDCO 1.5 MHz/LSB unless
+stated):
+
+| run | start error (steps) | lock_cycles | hold_err_steps | loopsim lock (same case) |
 |---|---|---|---|---|
-| default (KDCO 1.5 MHz, 15 ps, +100 ps) | 15 | 1.09 | 3.57 | 0.92 |
-| perr0 = -100 ps | 12 | 1.19 | 3.57 | 0.92 |
-| perr0 = 0 | 16 | 1.26 | 3.57 | 0.92 |
-| KDCO 1.2 MHz, gains from formula | 17 | 1.15 | 3.56 | 0.93 |
-| KDCO 1.8 MHz, gains from formula | 16 | 1.14 | 3.58 | 0.97 |
-| N = 24 (2.4 GHz), gains from formula | 15 | 1.22 | 3.58 | 0.96 |
-| N = 16 (1.6 GHz), gains from formula | 21 | 0.53 | 3.60 | 0.92 |
-| KDCO 1.0 MHz, gains left at the 1.5 MHz values | 27 | 1.50 | 2.35 | 1.25 |
-| KDCO 2.2 MHz, gains left at the 1.5 MHz values | 15 | 1.29 | 5.63 | 0.69 |
+| default | +6.666 | 11 | 0.389 | 11 |
+| perr0 = -100 ps | -6.667 | 6 | 0.277 | 6 |
+| perr0 = +50 ps | +3.333 | 8 | 0.277 | 8 |
+| perr0 = -50 ps | -3.334 | 4 | 0.389 | 4 |
+| perr0 = 0 | -0.001 | 12 | 0.444 | 12 |
+| foff 0.5% | +6.666 | 23 | 0.417 | 23 |
+| foff 0.5%, perr0 = -100 ps | -6.668 | 11 | 0.265 | 11 |
+| KDCO 1.2 MHz/LSB (tt) | +6.666 | 11 | 0.211 | |
+| KDCO 0.7 MHz/LSB (slow) | +6.666 | 11 | 0.174 | |
+| KDCO 2.1 MHz/LSB (fast) | +6.666 | 11 | 0.373 | |
+| N = 16 (1.6 GHz) | +6.666 | 11 | 0.261 | |
+| N = 24 (2.4 GHz) | +6.666 | 11 | 0.275 | |
+| KDCO 1.05 MHz/LSB, gains of 1.5 (0.7x) | +6.666 | 14 | 0.332 | |
+| KDCO 2.1 MHz/LSB, gains of 1.5 (1.4x) | +6.666 | 12 | 0.773 | |
+The residual error once locked is the quantised limit cycle with the modulator's dither
+(+-0.5 step and less).
 
-Untrimmed, a DCO gain 1.5x the assumed one puts the estimated bandwidth above the
-specification's 5 MHz: the gain trim (not written yet) must scale the gains from the measured
-KDCO, as the formula does here.
-The residual error once locked (about -0.6 to -1.1 steps) is the quantised limit cycle with the
-DSM dither; the slow tracking integrator removes the last static part over tens of cycles.
+## Synthesis and timing check
 
-## Synthesis check
+`tclsh model/synth_logic.tcl [-out DIR]` (Yosys with read_slang and `SYNTHESIS` defined, adders
+mapped to Sklansky prefix adders, every flop legalised to the kit's `sg13g2_dfrbpq`, ABC mapping
+for delay against the slow Liberty with buffering and sizing, no latch allowed; then OpenSTA
+on that netlist, `model/sta_logic.tcl`: ideal 10 ns clock on `clk`, 5% derate (late x1.05,
+early x0.95), slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, every register-to-register
+path, setup and hold, and the reset pins' recovery and removal from the synchroniser). It
+fails on a negative setup or hold slack. Result of this build:
 
-`tclsh model/synth_logic.tcl` (Yosys with read_slang, kit typical Liberty, falling-edge and set
-flops legalised to the kit's reset flop with inverters, no latches allowed): 1426 cells, of
-them 111 flops, 18 100 um2. The stock OpenROAD flow and its slack are not run yet.
+| figure | value |
+|---|---|
+| cells, of them flops | 4047, 256 (`sg13g2_dfrbpq_1`) |
+| area (typical Liberty's cell areas) | 49 076 um2 |
+| inverters on clock pins | 1 (`sg13g2_inv_2`, the RTL's one inversion) |
+| setup slack, slow, worst register-to-register | 0.813 ns (a half-cycle path) |
+| setup slack, slow, full-cycle paths alone | 1.175 ns |
+| hold slack, slow / fast | 0.352 / 0.149 ns |
+| setup slack, fast | 3.208 ns |
+| recovery slack (synchroniser to reset pins), slow | 3.699 ns |
+| removal slack, fast | 5.422 ns |
+
+The half-cycle paths are those from the falling-edge sampling flops (popcount, decoder, the
+8-way selection) to the code registers; the full-cycle ones the eight outcomes' sums. This is
+a check while designing: no placement, no wires, ideal clock; the OpenROAD flow is still to
+run. Before this pipeline the path from the detector pins to the code registers was about
+10.3 ns at the typical Liberty and 16 ns at the slow one, against 3.9 ns.
 
 ## Tests
 
-`tests/test_model_loopsim.py` (gain formula, closed loop against the first-order closed form,
-lock figures with unequal values in both orders, a committed decay case in tests/cases, missing
-and garbled tables), `tests/test_model_scripts.py` (scripts refuse bad input),
-`tests/test_rtl_reset.py` (Icarus: no unknown output of 63 after reset, presets loaded),
-`tests/test_rtl_unit.py` (Icarus, 22 known-answer checks: decoder, first update size and sign,
-modulator duty, registers, lock and lol). A flipped decoder sign and a doubled proportional
-gain were each applied to a copy of the RTL and failed the unit bench.
+`tests/test_model_loopsim.py` (gain formula and register range at the corners of the design
+range, clamp, closed loop against the first-order closed form and for delay and gain
+doubling, an unstable loop refused, the decoder with the fold rule, the TDC, the logic model's
+first update, modulator duty and lock detector with the same known answers as the RTL bench,
+the loop delay, open-loop drift, lock and a flipped sign, the sweep at the design point, lock
+figures with unequal values in both orders, a committed decay case in tests/cases, missing and
+garbled tables), `tests/test_model_scripts.py` (scripts refuse bad input),
+`tests/test_rtl_reset.py` (Icarus: reset asserted by an edge and released before the first
+clock edge, and again with the clock running; no unknown bit of the 63 outputs, presets held
+until the first update), `tests/test_rtl_unit.py` (Icarus, 45 known-answer checks: decoder
+with the fold rule, the first update's timing (one cycle after the compared edge) and size
+and sign, modulator duty, 12-bit registers, CMD leaving CTRL alone, lock, a single outlier,
+lol, a preset load while locked). A flipped decoder sign, a doubled acquisition proportional
+gain, the fold rule removed and a loss of lock on one outlier were each applied to a copy of
+the RTL and each failed the unit bench (7, 2, 2 and 2 failures).
 
 ## Not done
 
@@ -167,8 +304,11 @@ gain were each applied to a copy of the RTL and failed the unit bench.
 - The self-checking logic bench closed around the model (cold start at N = 16, 20, 24, standby
   and wake, loss of lock, a calibration that can't succeed, register cases), and benches that
   print the `logic` and `reset` figures for signoff.
-- Bandwidth and peaking measured from the model's response (they are discrete-time estimates).
+- Bandwidth and peaking measured from the model's response (run_model.tcl prints only formula
+  estimates).
+- Lock from a 0.5% start by cycle 20 (loopsim's worst is 32 at 15 ps), and margin at TDC steps
+  below 15 ps (worst 23 to 28 cycles at 12 ps, 30 to 35 at 10 ps, from 0.3%).
 - Relock, cold start, jitter and spur figures of the model; the model's parameters taken from
   the block benches at each corner; the comparison with the transistor loop.
-- Timing: the combinational path from the detector pins to the code registers has about 4 ns
-  (1 ns after the edge to the falling edge); not timed yet in the OpenROAD flow.
+- The OpenROAD flow (placement, clock tree, wires): the timing above is Yosys and OpenSTA
+  with an ideal clock.

@@ -17,3 +17,7 @@ Fix: gear shift. Acquisition gains (alpha 0.30, beta 0.030) until 8 consecutive 
 within +-2 steps, then tracking gains (alpha 0.16, beta 0.004: 3.57 MHz, 0.92 dB), which are
 what the bandwidth rows judge. Model run with the defaults: lock in 15 cycles, hold error 1.09
 steps; sweep over DCO gain 0.7x to 1.4x: worst 22 cycles, 1.36 steps.
+
+Since: with the pipelined logic (one cycle of loop delay) the gears are acquisition alpha 0.30,
+beta 0.040 and tracking alpha 0.12, beta 0.0020 (2.73 MHz, 0.86 dB estimated); see "logic: loop
+delay and acquisition".

@@ -12,3 +12,7 @@ Fix: `dfflegalize -cell $_DFF_PN0_ 01` before dfflibmap (inverted clocks, and in
 output for the set flops), and `read_liberty -lib` first. model/synth_logic.tcl then maps with
 no latch and no generic cell left: 1426 cells, 111 flops. The falling-edge clock is the
 design's choice (the detector is sampled there); the OpenROAD flow must time it as such.
+
+Since: the falling-edge flops are clocked by one inversion of clk, the kit's inverter
+instantiated in the RTL for synthesis, and the check asserts that no falling-edge flop is left
+for dfflegalize (see "logic: the filter's path from the detector pins to the code registers").
