@@ -8,8 +8,9 @@
 * (the start-up run is at 125 C for slow, -40 C for fast, 27 C for typical: set tstart_c).
 *
 * Loads: ib_div feeds three reference diodes equal to those of the two cml_div2 and the cml2cmos
-* (npn13G2 Nx=1 with its 5 kohm rppd emitter resistor); ib_dac is pulled from a node one hv-PMOS
-* Vgs below vcc (a diode-connected sg13_hv_pmos W=10u L=1u standing in for the DAC's reference).
+* (npn13G2 Nx=1 with its rppd w=1u l=7.4u emitter resistor, about 2 kohm, as in cml_div2); ib_dac is
+* pulled from a node one hv-PMOS Vgs below vcc (a diode-connected sg13_hv_pmos of 783 units
+* W=0.5u L=1u, the DAC's reference diode).
 * Both are metered by 0 V sources. The DC points use the supply's DC value; the start-up transient
 * ramps vcc from 0 in 1 us.
 * Operating point: found without hints (ngspice's gmin stepping) at tt, slow and fast, at each
@@ -27,15 +28,15 @@
 
 Vcc vcc 0 dc {vcc} pwl(0 0 1u {vcc})
 XBG vcc 0 ibdac ibd bgr
-XMD dref dref vcc vcc sg13_hv_pmos w=10u l=1u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XMD dref dref vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 m=783 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Vmdac dref ibdac 0
 Vmdiv ibd ibm 0
 XQa ibm ibm ea 0 npn13G2 Nx=1 selft=0
-XRa ea 0 0 rppd w=1u l=18.9u
+XRa ea 0 0 rppd w=1u l=7.4u
 XQb ibm ibm eb 0 npn13G2 Nx=1 selft=0
-XRb eb 0 0 rppd w=1u l=18.9u
+XRb eb 0 0 rppd w=1u l=7.4u
 XQc ibm ibm ec 0 npn13G2 Nx=1 selft=0
-XRc ec 0 0 rppd w=1u l=18.9u
+XRc ec 0 0 rppd w=1u l=7.4u
 * no .nodeset hints: the operating point converges unaided at every corner and temperature
 
 .control

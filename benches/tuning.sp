@@ -10,16 +10,24 @@ tuning: DCO band and fine-code frequencies through dco_dac (schematic)
 *   band that best centres 2.0 GHz).
 *
 * Set-up
-*   dco_dac's reference is the bandgap block's ib_dac (about 50 uA); ib_div feeds the divider's
+*   dco_dac's reference is the bandgap block's ib_dac (about 150 uA); ib_div feeds the divider's
 *   reference diode and two replicas of it that stand for the second divider and the level
 *   shifter on the same line.
 *   Every digital input of dco_dac and dco's en is driven by a kit sg13g2_buf_1 on vdd, from a
 *   bench source that follows the code parameters (band, code, en).
 *   dco load: each clkN 20 fF (estimate of the next stage); divp/divn drive the first cml_div2,
 *   whose outputs carry 20 fF each (estimate of the second divider's clock pair and wire).
-*   Start-up: a 40 mV imbalance on the first stage (.ic) around its balanced level (vcc - 0.21 V),
-*   which keeps the operating point easy (a larger one, off that level, made it fail at the slow
-*   and fast corners); the first 2 ns are skipped.
+*   Start-up: each point's operating point is the disabled state (en low: ring and divider
+*   tails off, every collector at vcc, the DAC and both mirror diodes biased as when running);
+*   en rises at 0.1 ns and the dco's own start-up imbalance (XMku) starts the ring. That
+*   operating point converges at every point and corner (dynamic gmin stepping at most), where a
+*   start from the balanced running ring with an .ic imbalance lost it at two fast-corner points
+*   (see the design-failure note on the tuning deck's operating point). Only 5 to 9 ns is
+*   written and measured (tran's start time): after en rises the frequency is within 0.2 % of
+*   its final value by 1.2 to 3.1 ns at every point but band 7 code 255, where the cross-coupled
+*   tails' turn-on pulls the weakly biased ineg mirror (14 uA) down by about 30 mV and it takes
+*   4.3 to 5.5 ns over the corners (runs of this deck at tt, slow and fast writing from 0 ns;
+*   see the design-failure note on the top codes after enable).
 *
 * Use by other decks (the closed-loop bench's band and code search)
 *   Copy this deck and edit the two lines `set bands = ...` and `set codes = ...` in its control
@@ -28,9 +36,9 @@ tuning: DCO band and fine-code frequencies through dco_dac (schematic)
 *   `band = B` and `code = C` (the band whose fine range best centres 2.0 GHz and the interpolated
 *   fine code, a real number) from the files in DIR; in Python, measure.tuning.pick_code(points,
 *   f_ghz) does the same from (band, code, f) triples. A reduced search measures codes 0, 128, 255
-*   of one or two bands in 2 to 3 minutes (about 25 s a point).
+*   of one or two bands in about a minute (7.5 to 11 s a point).
 *
-* Run cost (schematic, one thread): see the dco header (about 7 to 10 minutes a corner).
+* Run cost (schematic, one thread): see the dco header (about 2.5 to 3.5 minutes a corner).
 *
 .param band=0 code=0 en=1
 .param tb2 = {floor(band/4)}
@@ -42,18 +50,18 @@ tuning: DCO band and fine-code frequencies through dco_dac (schematic)
 Vvdd vdd 0 {vdd}
 Vvcc vcc 0 {vcc}
 * bias: the bandgap block, ib_dac into the DAC's reference, ib_div into the divider's reference
-* diode and two replicas of it (npn13G2 Nx=1 with its rppd w=1u l=18.9u, as in cml_div2) standing for the second
-* divider and the level shifter that share the line in the chain
+* diode and two replicas of it (npn13G2 Nx=1 with its rppd w=1u l=7.4u, as in cml_div2)
+* standing for the second divider and the level shifter that share the line in the chain
 XBG vcc 0 ib ibd bgr
 XQr2 ibd ibd er2 0 npn13G2 Nx=1 selft=0
-XRr2 er2 0 0 rppd w=1u l=18.9u
+XRr2 er2 0 0 rppd w=1u l=7.4u
 XQr3 ibd ibd er3 0 npn13G2 Nx=1 selft=0
-XRr3 er3 0 0 rppd w=1u l=18.9u
+XRr3 er3 0 0 rppd w=1u l=7.4u
 .nodeset v(xbg.x)=0.76 v(xbg.p)=0.75 v(xbg.z)=1.54 v(xbg.q)=1.6 v(xbg.y)=1.52
-.nodeset v(xbg.s1)=0.02 v(xbg.s2)=0.01 v(ibd)=1.02 v(ib)=1.72 v(itune)=1.0 v(ineg)=0.8
+.nodeset v(xbg.s1)=0.02 v(xbg.s2)=0.01 v(ibd)=0.87 v(ib)=1.75 v(itune)=1.1 v(ineg)=0.8
 
 * code sources (bench stimulus) into kit buffers
-Ven en_i 0 {en*vdd}
+Ven en_i 0 pwl(0 0 0.1n 0 0.15n {en*vdd})
 Vb0 b0_i 0 {tb0*vdd}
 Vb1 b1_i 0 {tb1*vdd}
 Vb2 b2_i 0 {tb2*vdd}
@@ -100,7 +108,7 @@ Xbuf_l1 l1 l1_i vdd 0 sg13g2_buf_1
 Xbuf_l2 l2 l2_i vdd 0 sg13g2_buf_1
 Xbuf_l3 l3 l3_i vdd 0 sg13g2_buf_1
 
-Xdac vcc vdd 0 ib en b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 l0 l1 l2 l3 itune ineg dco_dac
+Xdac vcc vdd 0 ib b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 l0 l1 l2 l3 itune ineg dco_dac
 Xdco vcc vdd 0 itune ineg en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
 * loads: next stages' inputs (estimates, see the header)
 Cl0 clk0 0 20f
@@ -116,7 +124,6 @@ Cl7 clk7 0 20f
 XD1 vcc 0 ibd en divp divn d1p d1n cml_div2
 Cld1p d1p 0 20f
 Cld1n d1n 0 20f
-.ic v(xdco.p1)={vcc-0.23} v(xdco.n1)={vcc-0.19}
 
 .options method=trap
 .control
@@ -128,8 +135,8 @@ set bands = ( 0 1 2 3 4 5 6 7 )
 set codes = ( 0 255 )
 * ---- then two more points 16 codes apart around ftarget in the band that centres it best ----
 set ftarget = 2.0e9
-set tstop = 6n
-set tskip = 2n
+set tstop = 9n
+set tskip = 5n
 set tmax = 10p
 set kband = -1
 set kscore = -1
@@ -139,7 +146,7 @@ foreach b $bands
     alterparam band = $b
     alterparam code = $c
     reset
-    tran $tmax $tstop 0 $tmax
+    tran $tmax $tstop $tskip $tmax
     let vd = v(divp) - v(divn)
     wrdata tune_b{$b}_c{$c}.dat vd
     meas tran ta when v(divp)=v(divn) rise=1 td=$tskip
@@ -189,7 +196,7 @@ else
     alterparam band = $kband
     alterparam code = $c
     reset
-    tran $tmax $tstop 0 $tmax
+    tran $tmax $tstop $tskip $tmax
     let vd = v(divp) - v(divn)
     wrdata tune_b{$kband}_c{$c}.dat vd
     echo point band $kband code $c written for kdco

@@ -1,14 +1,15 @@
 * bgr: bandgap-referenced bias currents (IHP SG13G2, vcc domain)
 *
 * Ports: vcc vss ib_dac ib_div (as planned)
-*   ib_dac  sinks about 50 uA (pulls it out of the DAC's reference node, one hv-PMOS Vgs below vcc)
+*   ib_dac  sinks about 150 uA (pulls it out of the DAC's reference node, one hv-PMOS Vgs below vcc)
 *   ib_div  sources about 150 uA into the dividers' shared reference diodes (a third each)
 *
 * Topology: a current-mode bandgap without an amplifier. Two self-biased loops on hv-PMOS
 * mirrors make a CTAT current Vbe/R1 and a PTAT current VT ln(8)/R2; the output mirrors add one
-* of each, three times for ib_div (PMOS sources) and once for ib_dac (into an hv-NMOS mirror that
-* sinks). The sum is flat over temperature when the two slopes cancel; R1 and R2 are both rppd, so
-* the current scales as 1/R and a swing I x R_load made with rppd loads stays put.
+* of each, three times for ib_div (PMOS sources) and once into an hv-NMOS mirror that sinks three
+* times that for ib_dac. The sum is flat over temperature when the two slopes cancel; R1 and R2
+* are both rppd, so the current scales as 1/R and a swing I x R_load made with rppd loads stays
+* put.
 *   CTAT loop: XQ3 has its Vbe across R1 (22 kohm); the follower XQ4 drives R1 from XQ3's
 *   collector node y; XMP1/XMP2 return XQ4's current to XQ3. XRY (7 kohm) in XQ3's collector keeps
 *   its Vce under 1.6 V at -40 C (y is two Vbe there, 1.67 V) without saturating it at 125 C.
@@ -21,7 +22,9 @@
 *   nodes, on y (compensation of the Vbe/R loop) and on ib_div (filter for the shared line).
 * Sizes: currents of the core about 38 uA (CTAT) and 17 uA (PTAT), chosen so the slopes cancel
 *   (Vbe falls about 1.2 mV/K; 22 kohm / 3.8 kohm); hv-PMOS W=20u L=1u (Vsg about 1 V at 20 to
-*   50 uA, long enough for the mirrors' Vds differences); hv-NMOS sink mirror W=4u L=2u.
+*   50 uA, long enough for the mirrors' Vds differences); hv-NMOS sink mirror W=4u L=2u, its
+*   output XMN2 three in parallel (m=3): 150 uA, three times the first cut's 50 uA, so that the
+*   DAC's reference diode drives its gate line three times faster (see the dco_dac header).
 * selft=0 on every npn13G2: the kit's maintainers advise it in large circuits (this block sits in
 *   the closed-loop deck); the core devices dissipate under 60 uW each.
 * Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um). Wire loads (estimates): Cw 2 fF on each
@@ -31,14 +34,18 @@
 *   .nodeset is needed (node names x, p, z, q, y, s1, s2 unchanged; decks that still give the
 *   first pass's hints get the same point).
 * Devices: 4 npn13G2, 8 sg13_hv_pmos, 6 sg13_hv_nmos, 4 rppd, 2 rhigh, 4 cap_cmim (28).
-* Figures (schematic, benches/bgr.sp, three reference-diode loads, DAC node emulated):
-*   ib_div (uA) at -40/27/125 C: tt 152.3/151.2/147.5 (spread -2.4 to +0.7 % of 27 C), slow
-*   138.8/138.0/134.8, fast 168.9/167.6/163.4 (res corners move it with 1/R: the CML swing, I x R,
-*   stays put). ib_dac (uA): tt 50.7/50.2/48.9, slow 46.0/45.6/44.5, fast 56.4/55.9/54.4.
+* Figures (schematic, benches/bgr.sp by hand at each corner, three reference-diode loads as in
+*   cml_div2, the DAC's 783-unit reference diode on ib_dac):
+*   ib_div (uA) at -40/27/125 C: tt 152.5/151.4/147.7 (spread -2.4 to +0.7 % of 27 C), slow
+*   139.0/138.1/134.9, fast 169.1/167.8/163.6 (res corners move it with 1/R: the CML swing, I x R,
+*   stays put). ib_dac (uA): tt 153.1/151.9/148.1, slow 139.0/138.1/134.8, fast
+*   170.5/169.0/164.5.
 *   Start-up from a 1 us vcc ramp: ib_div reaches half its final value at 0.48 us (tt, 27 C),
 *   0.53 us (slow, 125 C), 0.44 us (fast, -40 C), i.e. during the ramp; final currents as above.
 *   Largest Vce: 1.47 V (XQ6, fast, -40 C), 1.39 V (XQ3, fast); all others lower.
-*   Power at tt: 0.78 mW from vcc including the 150 uA it sources into ib_div (dividers bench).
+*   Power at tt: 0.78 mW from vcc including the 150 uA it sources into ib_div (dividers bench,
+*   before ib_dac was tripled; ib_dac's current is drawn from vcc through the DAC's reference
+*   diode and counted with dco_dac).
 .subckt bgr vcc vss ib_dac ib_div
 * --- CTAT loop: Vbe(XQ3)/R1 ---
 XR1   x vss vss rppd w=0.5u l=42u
@@ -69,7 +76,7 @@ XMP6  ib_div q vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=3 as=6.8p ad=6.8p ps=40.68
 XMP7  k z vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMP8  k q vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMN1  k k vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMN2  ib_dac k vss vss sg13_hv_nmos w=4u l=2u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMN2  ib_dac k vss vss sg13_hv_nmos w=4u l=2u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * loop compensation (dominant pole on the CTAT loop's high-impedance node) and bias-line filter
 XCY   y vss cap_cmim w=10u l=10u
 XCD   ib_div vss cap_cmim w=20u l=20u

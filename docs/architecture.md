@@ -35,13 +35,18 @@ and gives its reason.
 - `dco`: `vcc vdd vss itune ineg en clk0 .. clk7 divp divn`. `ineg` is added: the ring is tuned by
   steering a constant tail sum between a main pair (`itune`) and a cross-coupled pair (`ineg`)
   in every stage, so the DAC delivers both currents.
-- `dco_dac`: `vcc vdd vss ib en b0 b1 b2 t0 .. t14 l0 .. l3 itune ineg`. `ineg` as above, and
-  `vdd` for the per-cell inverters that give both steering switches a full 0-to-vdd swing.
+- `dco_dac`: `vcc vdd vss ib b0 b1 b2 t0 .. t14 l0 .. l3 itune ineg`. `ineg` as above, and
+  `vdd` for the per-cell inverters that give both steering switches a full 0-to-vdd swing. No
+  `en`: the dco stops its ring with switches in its own tail legs (its `en`), and the DAC runs in
+  every state, so that its current sources stay in saturation and the dco's mirror diodes stay
+  biased. The DAC's former enable shunted itune and ineg to vss; its sources then fell into
+  triode, and each enable kicked their shared gate line, which made the DCO's frequency creep by
+  about 1.5 % over tens of nanoseconds after every wake.
 - The counter's `rstb` is the logic's `en_div` (circuits/pll.spice).
 
 ## Bias
 - `bgr` ports `vcc vss ib_dac ib_div`. `ib_dac` is a current that the bandgap sinks (it pulls
-  current out of the DAC's reference node, nominal 50 uA). `ib_div` is a current that the bandgap
+  current out of the DAC's reference node, nominal 150 uA). `ib_div` is a current that the bandgap
   sources (into the dividers' npn reference diodes, nominal 150 uA, shared by the two `cml_div2`
   and the `cml2cmos`, each with the same reference diode, so each gets a third).
 

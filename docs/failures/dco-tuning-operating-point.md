@@ -14,9 +14,17 @@ them). The deck is back to its own options; the fast corner's two points stay un
 `reset`, with the ring balanced and the codes' buffers all switching at once; which stepping
 path ngspice finds differs with the corner and the options.
 
-**Open.** A start from the previous point's solution (a transient that steps the code instead of
-a new operating point per code) is the next thing to try. Until then the tuning rows and the
-closed loop at the fast corner fail and stand in signoff/pending.
+**Fix.** Each point now starts from the disabled state: en is low at the operating point and
+rises at 0.1 ns, and the dco's own start-up imbalance starts the ring (no .ic). With the ring's
+tails switched off every collector sits at vcc, and the divider's tails are off too, so the
+operating point holds no high-gain balanced state; it converges at every point of all three
+corners, where needed by ngspice's dynamic gmin stepping (8 of 18 points at tt, all at slow and
+fast), which never fails there. The same deck with the .ic start had lost band 2 code 255
+and band 6 code 255 at the fast corner once the dco's tails were switched (a corrected .nodeset
+recovered one of the two). The frequency is read from 5 to 9 ns (tran's start time), after the
+enable transient: within 0.2 % by 1.2 to 3.1 ns at every point but band 7 code 255, where the
+weakly biased ineg mirror takes 4.3 to 5.5 ns.
 
 **Run.** The loop bench's tuning step in two CI-script runs on a clean clone (tt and fast), and a
-hand run of the two fast points.
+hand run of the two fast points. Fix: `signoff sim signoff/jetrelock.toml tuning` at tt, slow
+and fast (one command each), and hand runs of the failing fast points with each start.
