@@ -3,22 +3,32 @@
 #
 # Run by signoff from the project's root, once for each corner, with SIGNOFF_HEADER (the corner's
 # model lines and parameters), SIGNOFF_NETLIST (the listed blocks' subcircuits) and SIGNOFF_DIR
-# (this run's folder). Everything below is simulated at that corner; nothing is read from an
-# earlier run or a cache:
-#   1. tdc      the TDC deck of the tdc bench (benches/tdc.sp): mean step and centre here.
-#   2. tuning   the DCO and DAC deck of the tuning bench (benches/tuning.sp): the band and
-#               fine code for 2.0 GHz, the code 0.3% above it, and the oscillator gain here.
+# (this run's folder). Everything below is simulated at that corner, one ngspice run after the
+# other on one thread; nothing is read from an earlier run or a cache:
+#   1. tdc      the TDC deck of the tdc bench (benches/tdc.sp) with a shorter sweep: mean step
+#               and centre here.
+#   2. tune     the tuning search: the DCO and DAC deck of the tuning bench (benches/tuning.sp)
+#               with its point list replaced: two codes of band 3, then two codes 24 apart around
+#               the preset frequency in the band that centres it (a secant step on the DAC's
+#               unit count, measure/loopbench.py), then, only where the preset lies more than 8
+#               codes outside them or off that band, up to two more such pairs. The preset is
+#               the fine code 0.3% above the target there, and the oscillator gain is that
+#               pair's slope.
 #   3. logic    the logic built for d_cosim (model/cosim.tcl) with those presets and with the
 #               loop gains that the gain formula (measure/loopsim.py) gives for that gain and step.
-#   4. pre      the whole transistor deck with the logic held in reset (codes at the presets):
-#               32 ns for the DCO's frequency at the preset in this deck (the preset is corrected
-#               by the oscillator gain where it misses the target offset by more than a quarter
-#               LSB), then 52 ns for the feedback edge to align to.
+#   4. pre      the whole transistor deck with the logic held in reset (codes at the presets),
+#               42 ns: the DCO's frequency at the preset after the start-up has settled (20 to
+#               42 ns, from the divider output pair), and the feedback edge after 30 ns that the
+#               reference is phased against. Where the frequency misses the preset frequency by
+#               more than half an LSB, the preset is moved by the oscillator gain and the edge by
+#               the frequency ratio; only a miss of more than 2 LSB runs the pre-run again.
 #   5. run      the same deck with the reference phased so that the first compared edge has a
 #               phase error of about +100 ps, the logic released just before it, and 45 reference
 #               cycles after it.
-# It prints lock_cycles, hold_err_steps, power_mw and start_error_ps (measure/loop.py,
-# measure/power.py) and the block figures it used, and exits non-zero when any step fails.
+# It prints lock_cycles, hold_err_steps, power_mw (only where the phase error stayed within +-2
+# TDC steps over the whole power window, the last 15 cycles), start_error_ps (measure/loop.py,
+# measure/power.py), the block figures it used and its own wall time, wall_s; it exits non-zero
+# when any step fails.
 #
 # Usage: tclsh benches/loop.tcl ?-cycles 45? ?-perr0 100e-12? ?-foff 0.003?
 
@@ -104,6 +114,11 @@ proc figures {text arrName} {
     }
 }
 
+proc python_try {args} {
+    global py
+    set rc [catch {exec $py {*}$args 2>@1} out]
+    return [list $rc $out]
+}
 proc python {args} {
     global py root
     if {[catch {exec $py {*}$args 2>@1} out]} { fail "$py $args: $out" }
@@ -125,13 +140,15 @@ proc bench_text {file subs} {
     return $text
 }
 
-# TDC step and centre: the tdc bench's deck with a coarser sweep (6 ps a cycle from -150 ps,
-# 52 cycles to +160 ps), which still crosses all seven transitions at every corner.
+# TDC step and centre: the tdc bench's deck with a shorter sweep (6 ps a cycle from -132 ps at
+# the sources, 45 cycles to +132 ps; cycles 0 and 1 are start-up), which crosses all seven
+# transitions at every corner (centre -11 to +7 ps, step 15 to 16 ps in the tdc bench's last
+# runs; at the slow corner the first transition lies below -84 ps at the detector inputs).
 proc tdc_figures {} {
     global py root
     set text [bench_text tdc.sp [list \
-        {^vfs fsrc .*$} {vfs fsrc 0 pulse(0 {vdd} 0.85n 60p 60p 4.94n 10.006n)} \
-        {^tran .*$} {tran 10p 0.54u 0 100p}]]
+        {^vfs fsrc .*$} {vfs fsrc 0 pulse(0 {vdd} 0.868n 60p 60p 4.94n 10.006n)} \
+        {^tran .*$} {tran 10p 0.45u 0 100p}]]
     set d [deck tdc $text]
     ngspice $d
     set out [python -m measure.tdc [file join $d tdc.txt]]
@@ -144,30 +161,100 @@ proc tdc_figures {} {
     return [list step_ps $A(step_ps) centre_ps $A(centre_ps)]
 }
 
-# Band, code and preset: the tuning bench's deck as it is (every band at its lowest and highest
-# fine code, then two codes 16 apart around the target in the band that centres it best).
-proc dco_figures {f_target foff} {
-    global py root
-    set d [deck tune [bench_text tuning.sp {}]]
-    ngspice $d
-    set out [python -m measure.loopbench presets $d --target-ghz [expr {$f_target / 1e9}] \
-                --foff $foff]
-    array set A {}
-    figures $out A
-    foreach k {band code preset kdco_mhz} {
-        if {![info exists A($k)]} { fail "measure.loopbench printed no $k: $out" }
+# ---- the tuning search ----
+# The DAC's itune share is a count of unit currents: band b adds b x 201 units and fine code c
+# adds c units (circuits/dco_dac.spice: bands of 201, 402 and 804 units, one unit a fine LSB).
+set band_units 201
+# One tuning deck for a list of (band, code) points: the tuning bench's deck with its control
+# block replaced by one transient a point (10 ns, the frequency read after 5 ns).
+proc tune_points {tag pts} {
+    global root py
+    set fh [open [file join $root benches tuning.sp]]
+    set text [read $fh]
+    close $fh
+    set text [join [lrange [split $text \n] 1 end] \n]
+    set c0 [string first "\n.control" $text]
+    set c1 [string first "\n.endc" $text]
+    if {$c0 < 0 || $c1 < $c0} { fail "benches/tuning.sp: no .control ... .endc block" }
+    set ctl ".save v(divp) v(divn)\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
+    foreach p $pts {
+        lassign $p b c
+        append ctl "alterparam band = $b\nalterparam code = $c\nreset\ntran 10p 10n 0 10p\n"
+        append ctl "let vd = v(divp) - v(divn)\nwrdata tune_b${b}_c${c}.dat vd\ndestroy all\n"
     }
-    return [array get A]
+    append ctl ".endc"
+    set d [deck tune_$tag "[string range $text 0 $c0]$ctl[string range $text [expr {$c1 + 6}] end]"]
+    ngspice $d
+    set out {}
+    foreach p $pts {
+        lassign $p b c
+        set r [python -m measure.loopbench freq [file join $d tune_b${b}_c${c}.dat] \
+                   --vector vd --after-ns 5]
+        array set F {}
+        figures $r F
+        if {![info exists F(f_hz)]} { fail "tuning point band $b code $c: no f_hz: $r" }
+        lappend out [list $b $c $F(f_hz)]
+        note "tuning point band $b code $c: [format %.6g [expr {$F(f_hz) / 1e9}]] GHz"
+    }
+    return $out
+}
+proc write_points {pts} {
+    global dir
+    set f [file join $dir tune_points.txt]
+    set fh [open $f w]
+    puts $fh "# band code f_hz (benches/loop.tcl tuning search)"
+    foreach p $pts { puts $fh [join $p " "] }
+    close $fh
+    return $f
+}
+proc search {f_preset} {
+    global band_units
+    set pts [tune_points 1 {{3 64} {3 192}}]
+    for {set round 2} {$round <= 4} {incr round} {
+        set out [python -m measure.loopbench next [write_points $pts] --target-hz $f_preset \
+                     --band-units $band_units]
+        array set N {}
+        figures $out N
+        foreach k {band code_lo code_hi} {
+            if {![info exists N($k)]} { fail "measure.loopbench next printed no $k: $out" }
+        }
+        # the pair's codes that are not measured yet
+        set known {}
+        foreach p $pts { lappend known [lrange $p 0 1] }
+        set todo {}
+        foreach c [list $N(code_lo) $N(code_hi)] {
+            if {[list $N(band) $c] ni $known} { lappend todo [list $N(band) $c] }
+        }
+        if {[llength $todo]} { lappend pts {*}[tune_points $round $todo] }
+        lassign [python_try -m measure.loopbench preset [write_points $pts] --band $N(band) \
+                     --target-hz $f_preset] rc out
+        if {$rc} {
+            # the pair's slope puts the preset off this band's fine range: the next round's
+            # secant starts from this pair
+            note "round $round: $out; once more"
+            continue
+        }
+        array set P {}
+        figures $out P
+        foreach k {preset kdco_mhz extrapolated_codes} {
+            if {![info exists P($k)]} { fail "measure.loopbench preset printed no $k: $out" }
+        }
+        if {$P(extrapolated_codes) <= 8} {
+            return [list band $N(band) preset $P(preset) kdco_mhz $P(kdco_mhz) points [llength $pts]]
+        }
+        note "preset $P(preset) lies $P(extrapolated_codes) codes outside the measured pair: once more"
+    }
+    fail "tuning search: no pair of codes brackets the preset after four rounds"
 }
 
 # ---- 1. TDC step and centre at this corner ----
 set tdc [tdc_figures]
-# ---- 2. band and codes for the target frequency at this corner ----
-set dco [dco_figures $opt(-ftarget) $opt(-foff)]
 array set T $tdc
-array set D $dco
-note "tdc step $T(step_ps) ps, centre $T(centre_ps) ps; band $D(band), code $D(code) for\
- [expr {$opt(-ftarget) / 1e9}] GHz, preset $D(preset), kdco $D(kdco_mhz) MHz/LSB"
+# ---- 2. band and preset code at this corner ----
+set ftgt [expr {$opt(-ftarget) * (1.0 + $opt(-foff))}]
+array set D [search $ftgt]
+note "tdc step $T(step_ps) ps, centre $T(centre_ps) ps; band $D(band), preset $D(preset) for\
+ [format %.6g [expr {$ftgt / 1e9}]] GHz, kdco $D(kdco_mhz) MHz/LSB ($D(points) tuning points)"
 
 # ---- 3. the logic with these presets and gains ----
 set fref [expr {1.0 / $opt(-tref)}]
@@ -175,10 +262,10 @@ set g [python -m measure.loopsim gains --kdco [expr {$D(kdco_mhz) * 1e6}] \
           --step [expr {$T(step_ps) * 1e-12}] --ndiv $opt(-ndiv) --fref $fref --clamp-acq]
 set gen {}
 foreach line [split $g \n] {
-    if {[regexp {^(K[PI]_(ACQ|TRK))=([0-9]+)$} $line -> k - v]} { lappend gen $k=$v }
+    if {[regexp {^([A-Z][A-Z0-9_]*)=(-?[0-9]+)$} $line -> k v]} { lappend gen $k=$v }
 }
-if {[llength $gen] != 4} { fail "gain formula gave '$g'" }
-foreach line [split $g \n] { if {[string match "# clamped*" $line]} { note "gain [string range $line 2 end]" } }
+if {[llength $gen] < 4} { fail "gain formula gave '$g'" }
+foreach line [split $g \n] { if {[string match "# *" $line]} { note "gain [string range $line 2 end]" } }
 set nsel [dict get {16 0 20 1 24 2} [expr {int($opt(-ndiv))}]]
 lappend gen BAND_PRESET=$D(band) NSEL_PRESET=$nsel
 proc build_logic {tag preset} {
@@ -195,7 +282,8 @@ proc build_logic {tag preset} {
 # ---- the transistor deck ----
 # ref: a 100 MHz pulse with 50 ps edges through 50 ohm into a kit buffer on a bench supply
 # (its power is the bench's, not the IP's); each phase output loaded by 20 fF (its next stage).
-proc loop_body {inc tdel trel tstop {vectors {v(ref) v(fb) i(vvdd) i(vvcc) fine}}} {
+# Only the vectors written are saved.
+proc loop_body {inc tdel trel tstop vectors} {
     global root vdd
     set clks {}
     set loads {}
@@ -207,8 +295,27 @@ proc loop_body {inc tdel trel tstop {vectors {v(ref) v(fb) i(vvdd) i(vvcc) fine}
     for {set i 0} {$i < 15} {incr i} { append codes " t$i" }
     append codes " l0 l1 l2 l3 en_dco en_div s0 s1"
     set fine "(v(l0)+2*v(l1)+4*v(l2)+8*v(l3)"
-    for {set i 0} {$i < 15} {incr i} { append fine "+16*v(t$i)" }
+    set saves {}
+    foreach n {l0 l1 l2 l3} { lappend saves v($n) }
+    for {set i 0} {$i < 15} {incr i} { append fine "+16*v(t$i)"; lappend saves v(t$i) }
     append fine ")/$vdd"
+    set wr {}
+    set sv {}
+    set lets {}
+    foreach v $vectors {
+        switch -- $v {
+            fine {
+                lappend sv {*}$saves
+                append lets "let fine = $fine\n"
+            }
+            vd {
+                lappend sv v(xpll.divp) v(xpll.divn)
+                append lets "let vd = v(xpll.divp) - v(xpll.divn)\n"
+            }
+            default { lappend sv $v }
+        }
+        lappend wr $v
+    }
     return "
 .include [file join $root circuits pll.spice]
 .include $inc
@@ -220,98 +327,117 @@ Rref refsrc refin 50
 Xrefdrv ref refin vddb 0 sg13g2_buf_4
 Vrst rstn 0 PWL(0 0 $trel 0 [expr {$trel + 50e-12}] \{vdd\})
 Xpll vdd vcc 0 ref [join $clks] $codes q0 q1 q2 q3 q4 q5 q6 up dn fb pll
-* operating point: the bandgap's hints (circuits/bgr.spice), raised gmin as in the block benches
-.nodeset v(xpll.xbgr.x)=0.76 v(xpll.xbgr.p)=0.75 v(xpll.xbgr.z)=1.54 v(xpll.xbgr.q)=1.6
-.nodeset v(xpll.xbgr.y)=1.52 v(xpll.xbgr.s1)=0.02 v(xpll.xbgr.s2)=0.01
-* and the bias lines' (ib_div into three npn diodes, ib_dac one hv-PMOS Vgs under vcc, the tails)
-.nodeset v(xpll.ib_div)=0.88 v(xpll.ib_dac)=1.72 v(xpll.itune)=1.0 v(xpll.ineg)=0.8
+* operating point: hints for the bias lines (ib_div into three npn diodes, ib_dac one hv-PMOS
+* Vgs under vcc, the tail mirrors)
+.nodeset v(xpll.ib_div)=0.88 v(xpll.ib_dac)=1.74 v(xpll.itune)=1.0 v(xpll.ineg)=0.8
 * start-up: the logic's outputs are 0 at the operating point (before its first evaluation), so
 * the ring is disabled there and starts, from its own start-up imbalance, when the logic's reset
 * drives en_dco high at its first evaluation
 $loads
-* The operating point of the whole loop (about 750 MOSFETs, 75 npn) needs more than the block
+* The operating point of the whole loop (about 600 MOSFETs, 70 npn) needs more than the block
 * benches: 1 GOhm from every node to ground (2.5 nA at vcc, against microamps of bias) keeps
 * the matrix regular while the flops' internal nodes are undecided, and more DC iterations and
 * source steps let the stepping finish (docs/failures/loop-operating-point.md).
 .options method=trap gmin=1e-10 rshunt=1e9 itl1=400 srcsteps=40
+.save [join $sv]
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 5p $tstop 0 10p
-let fine = $fine
-let vd = v(xpll.divp) - v(xpll.divn)
-wrdata loop.txt [join $vectors]
+${lets}wrdata loop.txt [join $wr]
 .endc
 "
 }
 
-# ---- 4. pre-runs: the DCO's frequency at the preset, and the feedback edge to align to ----
-# The logic is held in reset (codes at the presets) in both. First 32 ns: the DCO's frequency at
-# the tuning deck's preset, in this deck, from the divider output pair after 16 ns. This window
-# is too early: the frequency at a code still creeps up by about 1.5% over the next tens of ns
-# (docs/failures/loop-preset-settling.md), so the corrected preset overshoots. Where it
-# misses the target offset by more than a quarter LSB (the tuning deck's interpolation and the
-# loop's own loads move it a little), the preset is corrected by the oscillator gain. Then 52 ns
-# with the preset that the run uses: the first 30 ns let the level shifter's AC-coupled bias
-# and the counter settle, and the feedback edge after 30 ns is the one the reference is phased
-# against; the feedback period there gives the frequency at the preset once more.
-set ftgt [expr {$opt(-ftarget) * (1.0 + $opt(-foff))}]
+# ---- 4. the pre-run: the DCO's frequency at the preset, and the feedback edge to align to ----
+# The logic is held in reset (codes at the presets). The frequency is read from the divider
+# output pair from 20 ns (the start-up has settled: benches/dco_settle.sp), and the feedback
+# edge after 30 ns is the one the reference is phased against (the first 30 ns also let the
+# level shifter's AC-coupled bias and the counter settle).
+set tpre 42e-9
+set kdco [expr {$D(kdco_mhz) * 1e6}]
+proc prerun {tag preset} {
+    global tpre opt
+    set inc [build_logic $tag $preset]
+    set d [deck pre_$tag [loop_body $inc 0 1 $tpre {vd v(ref) v(fb)}]]
+    ngspice $d
+    set tab [file join $d loop.txt]
+    set out [python -m measure.loopbench freq $tab --vector vd --after-ns 20]
+    array set F {}
+    figures $out F
+    if {![info exists F(f_hz)]} { fail "pre-run: no f_hz: $out" }
+    set out [python -m measure.loopbench edge $tab --vector v(fb) --after-ns 30 --no-period]
+    array set E {}
+    figures $out E
+    if {![info exists E(edge_s)]} { fail "pre-run: no feedback edge: $out" }
+    # the reference's delay from its source to the detector input (source edges at 0, 10 ns ...)
+    set out [python -m measure.loopbench edge $tab --vector v(ref) --after-ns 30 --no-period]
+    array set R {}
+    figures $out R
+    if {![info exists R(edge_s)]} { fail "pre-run: no reference edge: $out" }
+    return [list inc $inc f $F(f_hz) fbe $E(edge_s) tref_delay [expr {fmod($R(edge_s), $opt(-tref))}]]
+}
 set preset $D(preset)
-set inc [build_logic 1 $preset]
-set d [deck freq [loop_body $inc 0 1 32e-9 {vd}]]
-ngspice $d
-set out [python -m measure.loopbench freq [file join $d loop.txt] --vector vd --after-ns 16]
-array set F {}
-figures $out F
-if {![info exists F(f_hz)]} { fail "frequency run: no f_hz: $out" }
-set dcode [expr {($ftgt - $F(f_hz)) / ($D(kdco_mhz) * 1e6)}]
-note "frequency run: preset $preset gives [format %.6g [expr {$F(f_hz) / 1e9}]] GHz,\
- [format %+.2f $dcode] LSB to the target"
-if {abs($dcode) > 0.25} {
-    set preset [expr {int(round($preset + $dcode))}]
+array set PR [prerun 1 $preset]
+set dcode [expr {($ftgt - $PR(f)) / $kdco}]
+note "pre-run: preset $preset gives [format %.7g [expr {$PR(f) / 1e9}]] GHz,\
+ [format %+.2f $dcode] LSB to the preset frequency; feedback edge [format %.5g $PR(fbe)] s"
+set step [expr {int(round($dcode))}]
+if {abs($step) > 2} {
+    # a large miss: the pre-run again at the moved preset
+    incr preset $step
     if {$preset < 0 || $preset > 255} { fail "corrected preset $preset is outside the fine range" }
-    set inc [build_logic 2 $preset]
+    array set PR [prerun 2 $preset]
+    set dcode [expr {($ftgt - $PR(f)) / $kdco}]
+    note "pre-run 2: preset $preset gives [format %.7g [expr {$PR(f) / 1e9}]] GHz,\
+ [format %+.2f $dcode] LSB to the preset frequency; feedback edge [format %.5g $PR(fbe)] s"
+    set step [expr {int(round($dcode))}]
+    if {abs($step) > 2} { fail "the preset still misses by $step LSB after its correction" }
 }
-set d [deck pre [loop_body $inc 0 1 52e-9 {v(ref) v(fb)}]]
-ngspice $d
-set out [python -m measure.loopbench edge [file join $d loop.txt] --vector v(fb) --after-ns 30]
-array set E {}
-figures $out E
-foreach k {edge_s period_s} {
-    if {![info exists E($k)]} { fail "pre-run: no $k: $out" }
+set inc $PR(inc)
+set fpre $PR(f)
+set fbe $PR(fbe)
+set tref_delay $PR(tref_delay)
+if {$step != 0} {
+    # A small miss: the preset moves by the oscillator gain and the feedback edge by the
+    # frequency ratio. The edge is a fixed count of DCO cycles after the ring starts (about 1 ns
+    # after time 0, when the logic's reset enables it), so at f' it comes at
+    # t_on + (t - t_on) f / f'; one LSB moves the edge by about 20 ps, so an error of a few ns
+    # in t_on costs well under a picosecond.
+    incr preset $step
+    if {$preset < 0 || $preset > 255} { fail "corrected preset $preset is outside the fine range" }
+    set fnew [expr {$fpre + $step * $kdco}]
+    set t_on 1e-9
+    set fbe [expr {$t_on + ($fbe - $t_on) * $fpre / $fnew}]
+    note "preset moved by $step to $preset: expected [format %.7g [expr {$fnew / 1e9}]] GHz,\
+ feedback edge moved to [format %.5g $fbe] s"
+    set fpre $fnew
+    set inc [build_logic 3 $preset]
 }
-set fbe $E(edge_s)
-# the reference's delay from its source to the detector input (source edges at 0, 10, 20 ns ...)
-set out [python -m measure.loopbench edge [file join $d loop.txt] --vector v(ref) --after-ns 30]
-array set R {}
-figures $out R
-if {![info exists R(edge_s)]} { fail "pre-run: no reference edge: $out" }
-set tref_delay [expr {fmod($R(edge_s), $opt(-tref))}]
-set fpre [expr {$opt(-ndiv) / $E(period_s)}]
-note "pre-run: preset $preset gives [format %.6g [expr {$fpre / 1e9}]] GHz"
 set foff_pct [expr {100.0 * ($fpre / $opt(-ftarget) - 1)}]
 # the compared reference edge: phase error t_fb - t_ref - centre = perr0
 set tcmp [expr {$fbe - $T(centre_ps) * 1e-12 - $opt(-perr0)}]
 set tdel [expr {fmod($tcmp - $tref_delay, $opt(-tref))}]
 set trel [expr {$tcmp - 2e-9}]
 set tstop [expr {$tcmp + ($opt(-cycles) + 0.6) * $opt(-tref)}]
-note "alignment: fb edge [format %.4g $fbe] s, compared ref edge [format %.4g $tcmp] s,\
+note "alignment: fb edge [format %.5g $fbe] s, compared ref edge [format %.5g $tcmp] s,\
  reference path delay [format %.3g [expr {$tref_delay * 1e12}]] ps"
 
 # ---- 5. the closed-loop run ----
-set d [deck run [loop_body $inc $tdel $trel $tstop]]
+set d [deck run [loop_body $inc $tdel $trel $tstop {v(ref) v(fb) i(vvdd) i(vvcc) fine}]]
 ngspice $d
 set tab [file join $d loop.txt]
 set out [python -m measure.loop $tab --centre-ps $T(centre_ps) --step-ps $T(step_ps) \
             --t-start-ns [expr {($tcmp - 1e-9) * 1e9}] --cycles [expr {int($opt(-cycles))}]]
 array set L {}
 figures $out L
-foreach k {lock_cycles locked hold_err_steps start_error_ps} {
+foreach k {lock_cycles hold_err_steps start_error_ps hold_start_ns t_last_ns} {
     if {![info exists L($k)]} { fail "measure.loop printed no $k: $out" }
 }
-# power from both supplies over the last 15 reference cycles of the record
-set pw [python -m measure.power $tab --supply $vdd=i(vvdd) --supply $vcc=i(vvcc) --last-cycles 15]
+# power from both supplies over the hold window: the last 15 judged reference cycles
+set pw [python -m measure.power $tab --supply $vdd=i(vvdd) --supply $vcc=i(vvcc) \
+            --t-start-ns $L(hold_start_ns) --t-stop-ns [expr {$L(t_last_ns) + $opt(-tref) * 1e9}]]
 array set P {}
 figures $pw P
 if {![info exists P(power_mw)]} { fail "measure.power printed no power_mw: $pw" }
@@ -324,11 +450,12 @@ if {[catch {exec $py -m measure.plot_lock $tab [file join $dir lock.png] --centr
 puts "lock_cycles = $L(lock_cycles)"
 puts "hold_err_steps = $L(hold_err_steps)"
 puts "start_error_ps = $L(start_error_ps)"
-# the power row is the power of the locked loop: printed only where the run locked
-if {[info exists L(locked)] && $L(locked) == 1} {
+# the power row is the power of the locked loop: printed only where the phase error stayed
+# within +-2 TDC steps over the whole power window (the hold window)
+if {$L(hold_err_steps) <= 2.0} {
     puts "power_mw = $P(power_mw)"
 } else {
-    note "not locked: power_mw is not printed (the last 15 cycles drew $P(power_mw) mW unlocked)"
+    note "not locked over the power window: power_mw is not printed (it drew $P(power_mw) mW)"
 }
 puts "preset_offset_pct = [format %.4f $foff_pct]"
 puts "fine_preset = $preset"
@@ -337,4 +464,4 @@ puts "tdc_centre_ps = $T(centre_ps)"
 puts "kdco_mhz = $D(kdco_mhz)"
 puts "band = $D(band)"
 puts "wall_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"
-note "wall time [expr {([clock milliseconds] - $t0) / 60000.0}] min on one ngspice thread"
+note "wall time [format %.1f [expr {([clock milliseconds] - $t0) / 60000.0}]] min, one ngspice run at a time on one thread"

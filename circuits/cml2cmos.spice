@@ -13,7 +13,7 @@
 * through a local RC-filtered base line, 2 kohm rppd and 10x10 um cap_cmim, as in cml_div2,
 * rppd loads of 3 kohm under a shared 2 kohm common-mode resistor), AC-coupled from the inn
 * side's collector (it rises with inp - inn) through cap_cmim (10x10 um, about 150 fF) into a kit
-* inverter sg13g2_inv_1 biased at its own threshold by a 200 kohm rhigh feedback resistor, then
+* inverter sg13g2_inv_1 biased at its own threshold by a 50 kohm rhigh feedback resistor, then
 * one kit inverter sg13g2_inv_2 on vdd that drives the counter's clock (about 10 um of gate).
 * The inp side's collector carries a 1.8x1.8 um cap_cmim (about 5 fF) that stands for the load
 * the coupled inverter puts on the inn side, so the pair is loaded about evenly.
@@ -27,9 +27,16 @@
 * edges; every thin-oxide device sees at most vdd.
 * Sizes: preamp swing 0.6 V per side (0.2 mA x 3 kohm), large enough to swing the biased
 * inverter hard; the common-mode resistor drops 0.4 V so the off transistor's Vce stays under
-* 1.6 V at the fast corner (vcc 2.625 V, emitters at about 0.73 V). The bias corner frequency
-* (200 kohm / (1 + inverter gain) with 150 fF) is about 30 MHz, far under 500 MHz, and it settles
-* in tens of ns after a wake.
+* 1.6 V at the fast corner (vcc 2.625 V, emitters at about 0.73 V). Feedback resistor: when the
+* dividers start (at power-up and on every wake), the coupled node must move from the level it
+* held against a static input to the switching waveform's mean, through the feedback resistor
+* and the coupling capacitor; while it moves, the inverter's crossing, and so the whole chain's
+* delay, drifts. With 200 kohm (a first cut) the chain delay drifted by 69 ps from 39 to 150 ns
+* after start-up, about 20 ns a time constant: a phase ramp that the loop took for a frequency
+* error (see the design-failure note on the level shifter's bias settling). 50 kohm
+* (rhigh 0.5 x 18 um) settles it within 1 ps by 30 ns (loop deck at tt, logic in reset), with
+* the input's high-pass corner (about 50 kohm / (1 + inverter gain) with 150 fF) near 150 MHz,
+* under the 400 to 600 MHz that it passes.
 * selft=0 on every npn13G2 (the kit's advice for large circuits; under 0.2 mW per device).
 * Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um); kit cells as in the kit's netlist.
 * Wire loads (estimates): Cw 2 to 3 fF on each internal node and on out.
@@ -37,10 +44,10 @@
 * MOSFETs (first pass: 9, in 4 kit cells and the tail switch).
 * Figures (schematic, signoff bench `dividers`, 400 MHz to 1 GHz inputs from the second
 * cml_div2, out driving the TSPC counter's clock; tt / slow / fast): every input edge gives one out
-* rising edge at every swept point (DCO side 1.6 to 4.0 GHz) at all three corners; out rises
-* (20 to 80 %) in 104 / 151 / 76 ps; power 0.494 / 0.374 / 0.612 mW (vcc and vdd; the first pass's
-* 0.49 / 0.37 / 0.61 drove a kit-cell counter's single buffer input: the saved dummy inverter's
-* current went into charging the larger clock load).
+* rising edge at every swept point (DCO side 1.6 to 4.0 GHz) at all three corners; power 0.497 /
+* 0.375 / 0.618 mW (vcc and vdd); chain delay, DCO-side edge to fb at 2.0 GHz, 529 / 756 / 386 ps
+* (with the 200 kohm feedback resistor: 602 / 842 / 438 ps, and out rose in 104 / 151 / 76 ps,
+* 20 to 80 %).
 * en low and wake-up settling are not simulated yet.
 .subckt cml2cmos vcc vdd vss ib en inp inn out
 * reference diode (identical to each cml_div2's)
@@ -62,7 +69,7 @@ XRLB  cm cb vss rppd w=1u l=11.3u
 * inverter on vdd, then one kit inverter (inv_2) that drives the counter; the inp side's collector
 * carries a small cap_cmim that stands for the coupled inverter's load, so the pair is loaded evenly
 XCB   cb g cap_cmim w=10u l=10u
-XRFB  g y vss rhigh w=0.5u l=73u
+XRFB  g y vss rhigh w=0.5u l=18u
 XIA   y g vdd vss sg13g2_inv_1
 XI2   out y vdd vss sg13g2_inv_2
 XCA   ca vss cap_cmim w=1.8u l=1.8u

@@ -114,10 +114,28 @@ def divides(out_edges, in_edges, ratio, t_from=-np.inf, t_to=np.inf, min_periods
     """True where every whole output period in the window holds exactly `ratio` input edges.
 
     Fewer than `min_periods` whole periods in the window is a failure (a stalled output).
+    The periods are counted between boundaries set midway between input edges: each output
+    edge moved back by the output's common delay after its input edge, plus half an input
+    period. An output edge that comes within a picosecond of an input edge (a chain delay near
+    a whole number of input periods) would otherwise make the count flip between ratio and
+    ratio +- 1 on simulator jitter alone; an output whose delay wanders by more than half an
+    input period, a skipped or an extra edge still gives a wrong count.
     """
     if ratio < 1:
         raise DividerError(f"ratio must be >= 1, got {ratio}")
-    c = counts_per_period(out_edges, in_edges, t_from, t_to)
+    out_edges = np.asarray(out_edges, dtype=float)
+    in_edges = np.asarray(in_edges, dtype=float)
+    e = out_edges[(out_edges >= t_from) & (out_edges <= t_to)]
+    if e.size < 2 or in_edges.size < 2:
+        return False
+    tin = float(np.median(np.diff(in_edges)))
+    k = np.searchsorted(in_edges, e, side="right") - 1
+    if np.any(k < 0):
+        return False                     # an output edge before the first input edge
+    ph = e - in_edges[k]                 # delay after the latest input edge, 0 .. about tin
+    dev = np.mod(ph - ph[0] + tin / 2, tin) - tin / 2
+    delay = ph[0] + float(np.median(dev))
+    c = counts_per_period(e - delay + tin / 2, in_edges)
     return bool(c.size >= min_periods and np.all(c == ratio))
 
 

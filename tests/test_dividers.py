@@ -60,6 +60,26 @@ def test_skipped_and_extra_edges_fail():
     assert not d.divides(e_out, np.sort(np.append(e_in, 40.6 * TIN)), 5)  # an extra input edge
 
 
+def test_output_edges_on_input_edges_pass():
+    # a chain delay of a whole number of input periods: every output edge lands within a
+    # picosecond of an input edge, on either side (simulator jitter), and still divides by 4
+    e_in = np.arange(200) * TIN
+    jitter = np.tile([-0.8e-12, 0.6e-12, 0.9e-12, -0.5e-12], 13)[:50]
+    e_out = e_in[::4] + 3 * TIN + jitter
+    assert d.divides(e_out, e_in, 4)
+    assert not d.divides(e_out, e_in, 5)
+    assert not d.divides(np.delete(e_out, 7), e_in, 4)            # a skipped output edge
+    assert not d.divides(e_out, np.delete(e_in, 90), 4)           # a skipped input edge
+
+
+def test_wandering_delay_fails():
+    # an output that slips by more than half an input period is not a clean divide
+    e_in, e_out = _train(200, 4)
+    e_out = e_out.copy()
+    e_out[20:] += 0.7 * TIN
+    assert not d.divides(e_out, e_in, 4)
+
+
 def test_too_few_periods_fail():
     e_in, e_out = _train(200, 6)
     assert not d.divides(e_out[:2], e_in, 6)          # one period is not enough

@@ -21,9 +21,13 @@ and gives its reason.
   reference rising edge.
 - BB-PFD `up`, `dn`: levels with the same validity. `up` = 1 when the reference edge came first
   (feedback late: speed the DCO up), `dn` = 1 when the feedback edge came first.
-- The logic samples `q` and `up`/`dn` on the falling edge of `ref` (5 ns after the compared edge)
-  and updates its codes right after that edge, so the loop delay is half a reference cycle plus
-  the DAC and DCO settling.
+- The logic registers `q` and `up`/`dn` on the falling edge of `ref` (5 ns after the compared
+  edge) and changes its codes, registered, on the next rising edge of `ref` (10 ns after the
+  compared edge): the loop delay is one reference cycle plus the code flops' clock-to-output,
+  the kit buffers and the DAC and DCO settling. The codes thus change at a compared edge, where
+  the locked loop's feedback edge also comes; a code step moves the DCO's frequency over about
+  3 ns (benches/dco_settle.sp), so the phase it adds before that feedback edge is a small
+  fraction of a TDC step.
 - DCO codes: band `b2 b1 b0` (binary, 8 bands), fine thermometer `t0 .. t14` (16 LSB units each),
   LSB cells `l3 .. l0` (8, 4, 2, 1 units). The fine code is the 8-bit number
   `16 * (number of t set) + l`, 0 to 255. Higher band and higher fine code mean higher frequency.
