@@ -21,7 +21,7 @@
 #               42 ns, from the divider output pair), and the feedback edge after 30 ns that the
 #               reference is phased against. Where the frequency misses the preset frequency by
 #               more than half an LSB, the preset is moved by the oscillator gain and the edge by
-#               the frequency ratio; only a miss of more than 2 LSB runs the pre-run again.
+#               the frequency ratio; only a miss of more than 6 LSB runs the pre-run again.
 #   5. run      the same deck with the reference phased so that the first compared edge has a
 #               phase error of about +100 ps, the logic released just before it, and 45 reference
 #               cycles after it.
@@ -142,8 +142,8 @@ proc bench_text {file subs} {
 
 # TDC step and centre: the tdc bench's deck with a shorter sweep (6 ps a cycle from -132 ps at
 # the sources, 45 cycles to +132 ps; cycles 0 and 1 are start-up), which crosses all seven
-# transitions at every corner (centre -11 to +7 ps, step 15 to 16 ps in the tdc bench's last
-# runs; at the slow corner the first transition lies below -84 ps at the detector inputs).
+# transitions at every corner (the tdc bench's own sweep gives the centre and step at each corner;
+# with a step near 20 ps the seven transitions span about 120 ps around a centre near zero).
 proc tdc_figures {} {
     global py root
     set text [bench_text tdc.sp [list \
@@ -384,7 +384,7 @@ set dcode [expr {($ftgt - $PR(f)) / $kdco}]
 note "pre-run: preset $preset gives [format %.7g [expr {$PR(f) / 1e9}]] GHz,\
  [format %+.2f $dcode] LSB to the preset frequency; feedback edge [format %.5g $PR(fbe)] s"
 set step [expr {int(round($dcode))}]
-if {abs($step) > 2} {
+if {abs($step) > 6} {
     # a large miss: the pre-run again at the moved preset
     incr preset $step
     if {$preset < 0 || $preset > 255} { fail "corrected preset $preset is outside the fine range" }
@@ -393,7 +393,7 @@ if {abs($step) > 2} {
     note "pre-run 2: preset $preset gives [format %.7g [expr {$PR(f) / 1e9}]] GHz,\
  [format %+.2f $dcode] LSB to the preset frequency; feedback edge [format %.5g $PR(fbe)] s"
     set step [expr {int(round($dcode))}]
-    if {abs($step) > 2} { fail "the preset still misses by $step LSB after its correction" }
+    if {abs($step) > 6} { fail "the preset still misses by $step LSB after its correction" }
 }
 set inc $PR(inc)
 set fpre $PR(f)
@@ -403,8 +403,9 @@ if {$step != 0} {
     # A small miss: the preset moves by the oscillator gain and the feedback edge by the
     # frequency ratio. The edge is a fixed count of DCO cycles after the ring starts (about 1 ns
     # after time 0, when the logic's reset enables it), so at f' it comes at
-    # t_on + (t - t_on) f / f'; one LSB moves the edge by about 20 ps, so an error of a few ns
-    # in t_on costs well under a picosecond.
+    # t_on + (t - t_on) f / f'. One LSB (0.05 to 0.1% of the frequency) moves the edge by
+    # 20 to 40 ps; an error of 2 ns in t_on costs about 1 to 2 ps per LSB, well under a TDC
+    # step for the misses of up to 6 LSB that are moved this way.
     incr preset $step
     if {$preset < 0 || $preset > 255} { fail "corrected preset $preset is outside the fine range" }
     set fnew [expr {$fpre + $step * $kdco}]

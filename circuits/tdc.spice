@@ -1,91 +1,150 @@
-* tdc: 7-cell Vernier delay-line TDC with matched sampling flops (IHP SG13G2, vdd 1.2 V)
+* tdc: 7-cell Vernier delay-line TDC with matched sense-amplifier flops (IHP SG13G2, vdd 1.2 V)
 *
 * Ports: vdd vss ref fb q0 q1 q2 q3 q4 q5 q6 (as planned in the block plan; unchanged)
 *
 * Topology
 *   ref -> 2 kit buffers (input stage) -> slow line of 7 cells (+1 dummy) -> taps r0 .. r6
-*   fb  -> 2 kit buffers (input stage) -> rppd entry delay (w 0.5 um, l 11 um)
+*   fb  -> 2 kit buffers (input stage) -> rppd entry delay (w 0.5 um, l 26 um)
 *          -> fast line of 7 cells (+1 dummy) -> taps f0 .. f6
 *   Cell i's flop samples the slow-line tap r_i (data) on the rising edge of the fast-line tap
 *   f_i (clock): q_i = 1 when the reference edge is ahead at tap i, i.e. when
 *   t(fb) - t(ref) > offset + i * step. The count of ones therefore rises with t(fb) - t(ref);
 *   q0 .. q6 is a thermometer filling from q0.
-*   Slow cell (tdc_slow): kit sg13g2_buf_1 followed by an rppd resistor (w 0.5 um, l 6 um,
-*   about 3.3 kOhm) into the tap. Fast cell: a bare kit sg13g2_buf_1.
-*   Each flop (tdc_ff) is a true-single-phase-clock flop of kit transistors (9 devices), a static
-*   output inverter and a weak keeper inverter (4 devices) that holds the output while the
-*   clock is low and regenerates an output left between the rails by a near-tie.
-*   Every flop re-samples on each fb edge, so no reset is needed: the code of one comparison is
-*   held until the next feedback edge, i.e. over the logic's sample on the ref falling edge.
+*   Slow cell (tdc_slow): kit sg13g2_buf_1 followed by an rppd resistor (w 0.5 um, l 6.5 um,
+*   about 3.6 kOhm) into the tap. Fast cell: a bare kit sg13g2_buf_1.
+*   Each flop (tdc_ff) is a sense-amplifier flip-flop:
+*     - a kit sg13g2_buf_1 from the slow tap to the latch's data input;
+*     - a StrongARM latch (11 kit transistors): clocked tail xn0, input pair xn1 (data) / xn2
+*       (reference vr), cross-coupled inverters xn3/xp3, xn4/xp4, and four precharge devices
+*       xp1, xp2, xp5, xp6 that pull both outputs oa, ob and both inner nodes da, db to vdd
+*       while the clock is low, so nothing of the previous decision survives into the next;
+*       it evaluates on the fast tap's rising edge: oa falls when the data is above vr, ob when
+*       it is below;
+*     - an SR latch of two kit sg13g2_nand2_1 (q = nand(qb, oa), qb = nand(q, ob)) that holds
+*       the decision while the StrongARM precharges (both inputs high), from the clock edge
+*       until the next fast-tap rising edge; the logic samples q on the ref falling edge.
+*       oa and ob go to the NAND's B pin (the lower device of its series pair, source on vss).
+*   Shared reference: vr = 2/3 vdd from an rppd divider (0.5 x 12 um over 0.5 x 24 um, about
+*   60 uA) held against the latches' kickback by a 10 x 10 um cap_cmim.
+*   Every flop re-evaluates on each fb edge from a precharged state, so no reset is needed and
+*   the code of one comparison depends on that comparison alone.
 *
 * Sizing reasons
-*   - Step: the step is the difference of the two cell delays. The rppd resistor adds an RC delay
-*     (R times the next cell's and the flop's data input) that moves only with the resistor
-*     corner (about 10% either way); the flop's clock input loads the fast taps more than its
-*     data input loads the slow taps (2.4 um against 1.5 um of gate), a term that moves with the
-*     transistor corner against the RC term. The resistor length (6 um) and the flop's clock
-*     devices (0.42/0.5 um) set the two terms so that the step is about flat over the corners:
-*     the tap-delay difference (taps 6 and 0, over six) measured 16.6 / 17.1 / 16.3 ps at
-*     tt / slow / fast (tap-delay bench, schematic, with the wire estimates); 7 um gave 20.5 ps
-*     at tt and 5.5 um 14.0 ps.
-*   - Centre: without an entry delay the 3 -> 4 transition would sit about 4 steps plus the flop's
-*     own data-to-clock offset (data may come about 15 ps after the clock) above zero. The
-*     rppd entry delay on fb (an RC delay into the first fast cell, moving little with the
-*     transistor corner) takes that back to near zero; the input stages are two equal kit
-*     buffers on each side. The tap-0 delay difference measured -29.9 / -35.7 / -24.5 ps at
-*     tt / slow / fast (a kit buffer as entry delay gave -54 / -79 / -36 ps and a centre of -23 ps
-*     at tt and about -49 ps at slow).
-*   - Matching: every slow tap carries one slow cell's input, one flop data input and the same
+*   - Memory: the earlier flop (true-single-phase clock with a weak keeper on its output) left
+*     its output stage near mid-rail on a near-tie and the keeper, holding the previous code,
+*     decided: the code depended on the previous cycle's code by up to two steps. The StrongARM
+*     starts every decision from the same precharged state and regenerates to the rails with the
+*     tail on; the SR latch only ever sees one of its inputs fall.
+*   - Reference at 2/3 vdd, not vdd/2: the input pair needs overdrive to decide within the
+*     step. With vr = vdd/2 the latch took about 200 ps to decide, the rising data overtook it
+*     and the centre sat near -200 ps at tt; at 2/3 vdd it decides within a few tens of ps.
+*   - Data buffer: the input device's gate capacitance depends on the latch's state (channel
+*     formed once the tail is on), so a latch on the tap itself slowed the slow line by about
+*     10 ps a cell wherever the clock had come first: steps fell from 20 to 8 ps along the line.
+*     A buffer gives the tap one fixed gate (1.39 um). A buffer, not an inverter: with an
+*     inverter the data device turns off as the data edge passes, cutting the regeneration path
+*     of its side, and a near-tie hung at mid-rail for over a nanosecond; with a buffer the data
+*     device only turns on during the evaluation.
+*   - Step: the step is the difference of the two cell delays: the rppd RC delay into the next
+*     cell's and the flop buffer's inputs against the fast tap's heavier load (next buffer plus
+*     the latch's clock pins: tail 1.0 um and four 0.3 um precharge gates). 3 um gave 7.4 / 8.0 /
+*     7.3 ps at tt / slow / fast, 5 um 14.7 ps, 5.5 um 16.7 ps and 6 um 18.7 ps at tt (hand
+*     sweeps and signoff runs, schematic), 6.25 / 6.5 / 6.75 um 19.0 / 20.0 / 21.1 ps (hand
+*     runs of the reduced sweep at tt, 6 ps grid). 6.5 um: the step is set near 20 ps, not at
+*     the 10 to 25 ps row's middle, because under mismatch each transition moves by about
+*     5 ps rms on its own, and a step that falls below the 4 ps grid (two transitions in one
+*     grid step) or below zero (a bubble) must stay rare; slow runs about 10 % above tt
+*     (22.0 ps), which keeps 3 ps below the row's top.
+*   - Centre: the rppd entry delay on fb takes the transitions down by about 3.3 ps per um
+*     (22 um: +14 ps, 28 um: -6 ps at tt with 6 um slow cells; 29 um: -9 ps with 6.5 um cells);
+*     26 um with 6.5 um cells puts the 3 -> 4 transition at +1.9 ps at tt, -2.0 ps at slow and
+*     +6.1 ps at fast.
+*   - NAND pins: on the A pin (the upper series device) the latch output's load depended on the
+*     held code (the upper device's source node floats or sits on vss as the other input is low
+*     or high), so the side that had lost last time was more heavily loaded and lost again:
+*     on the up and down sweep every transition sat 8 ps apart at tt and 8 to 12 ps at slow. On
+*     the B pin (source on vss, same gate charge whatever the held code) the two sweeps agree
+*     within the 4 ps grid.
+*   - Latch: input pair 2.0 um and cross-coupled pairs 1.0 um, against the offset: with 1.0 /
+*     0.5 um the per-cell sampling offset (Vt mismatch of the input pair over the data edge's
+*     slope, and of the cross-coupled pairs during regeneration) moved each transition by
+*     about 5 ps rms; twice the width narrows the Vt spread by about 1.4. These gates are not
+*     on the taps: the tail (1.0 um) and the four precharge devices (0.3 um) are the clock
+*     pins and keep their size, so the fast taps' load, and the step (20.04 against 20.06 ps
+*     at 6.5 um, reduced sweep at tt), did not move. Four times the width compressed the step
+*     to 11 to 12 ps (heavier kickback on the shared reference and slower data edges) and was
+*     not taken. Every output settles within 1.6 ns at the slow corner.
+*   - Matching: every slow tap carries one slow cell's input, one flop buffer input and the same
 *     wire estimate; every fast tap one fast cell's input, one flop clock input and the same
-*     wire; the dummy cells at the ends of both lines keep the last taps equally loaded.
-*   - Flop: kit flops (sg13g2_dfrbpq_1, 32 devices) would take 224 devices for seven; this flop
-*     takes 13 and keeps the detector within its budget. The keeper is 0.3/0.2 um so that the
-*     clocked stage overrides it.
+*     wire; the dummy cells at the ends of both lines keep the last taps equally loaded; all
+*     seven flops share one reference.
 *   - Junction areas: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um), as in the kit's cells.
 *
 * Estimated wire loads (estimates, not design elements): Cwr*/Cwf* 0.5 fF on each tap and each
 * resistor's driver node, 1 fF on the input-stage nets, 0.2 fF on each flop's inner nets.
 *
-* Device count: 80 transistors in 20 kit buffers, 91 in 7 flops (171 transistors), 9 rppd,
-* and 48 wire estimates.
+* Device count: 80 transistors in 20 kit buffers, 161 in 7 flops (23 each: a kit buffer, 11 in
+* the StrongARM latch, two kit NAND2), 241 transistors; 11 rppd, 1 cap_cmim, 62 wire estimates.
 *
-* Figures (schematic; tdc bench, 125 cycles, offset -124 to +124 ps in 2 ps steps):
-*   tt:   step 15.37 ps, monotonic 1, centre -0.97 ps, steps 13.8 to 17.9 ps,
-*         latest settling 1.06 ns after the later edge, held until the next ref edge
-*   slow: step 15.08 ps, monotonic 1, centre -11.0 ps, steps 12.4 to 18.1 ps,
-*         latest settling 4.18 ns (one near-tie cycle; others 0.8 to 1.9 ns), held
-*   fast: step 16.05 ps, monotonic 1, centre +7.0 ps, steps 14.0 to 19.9 ps,
-*         latest settling 1.14 ns, held
-*   mismatch (tt, 2 fixed-seed samples): step 14.75 and 16.74 ps, monotonic 1 in both,
-*         centre +10.7 and -1.3 ps, narrowest step 8.0 ps, widest 22.2 ps, settling 1.6 ns;
-*         the 10-sample run of the specification's rows and slow / fast mismatch not run yet
+* Figures (schematic; tdc bench, 125 cycles, offset swept up -120 to +124 ps and down to -120 ps
+* in 4 ps steps; step, centre and steps from the up sweep, monotonic from both):
+*   tt:   step 20.11 ps, monotonic 1, centre +1.94 ps, steps 20.0 to 20.3 ps, hyst_ps 0
+*         (midpoints 0.35 ps apart), valid_ns 1.09, held 1
+*   slow: step 22.05 ps, monotonic 1, centre -1.95 ps, steps 19.9 to 24.5 ps, hyst_ps 0
+*         (midpoints 4.2 ps: one transition on a grid point), valid_ns 1.56, held 1
+*   fast: step 18.05 ps, monotonic 1, centre +6.07 ps, steps 15.7 to 20.3 ps, hyst_ps 0
+*         (midpoints 0.10 ps), valid_ns 0.78, held 1
+*         (`signoff sim signoff/jetrelock.toml tdc --corner tt,slow,fast --samples 0`, run
+*         build/tdcmm/c1_corners; the nominal tt of the mismatch run below agrees to the digit)
+*   mismatch (tt, 10 fixed-seed samples, `signoff sim signoff/jetrelock.toml tdc --corner tt
+*         --samples 10`, run build/tdcmm/c1_mm): monotonic in all 10 (both sweeps); mean step
+*         20.03 / 20.02 / 18.74 / 19.41 / 20.75 / 19.38 / 18.05 / 22.11 / 20.09 / 22.09 ps in
+*         samples 1 .. 10 (18.05 to 22.11); narrowest single step 4.05 / 11.94 / 8.06 / 4.19 /
+*         15.74 / 7.86 / 7.93 / 8.33 / 4.13 / 11.97 ps, widest 24.2 to 44.2 ps; centre -10.6 to
+*         +24.3 ps; valid_ns 1.07 to 1.21; hyst_ps at most 0.08. The margin is thin: in samples
+*         1, 4 and 9 two transitions sit one 4 ps grid step apart (t5 / t6 in 1, t2 / t3 in 4,
+*         t4 / t5 in 9); each transition's position still spreads by 7 to 12 ps rms across the
+*         samples (t3: 12 ps) against the mean step's 1.3 ps.
+*   reduced sweep of the closed-loop bench (-132 ps at the sources, +6 ps a cycle, 45 cycles,
+*         hand decks in build/tdcmm, 6 ps grid): tt step 20.07 ps, centre +3.0 ps, t1 -57.2,
+*         t7 +63.2 ps; slow 22.03 ps, -3.0 ps, t1 -69.1, t7 +63.0 ps; fast 18.07 ps, +3.0 ps,
+*         t1 -51.2, t7 +57.2 ps: all seven transitions crossed, at least 63 ps inside the sweep's
+*         ends at every corner.
+*   Run time: one corner 4.0 to 5.2 min of ngspice wall time (one core, 241 transistors; the
+*         three corners 5.2 min at three runs at a time); the 10-sample run 17.8 min at 4 runs
+*         at a time (with other simulations on the machine; 12.7 min with the 1.0 / 0.5 um
+*         latch on a quieter machine);
+*         a reduced-sweep hand deck 1.5 to 2 min.
 
-.subckt tdc_ff vdd vss d clk q
-* stage 1: transparent while clk is low (x = not d); while clk is high x can only fall
-xp1 n1 d vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xp2 x clk n1 vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn1 x d vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* stage 2: precharged while clk is low, evaluates y = not x on the rising edge
-xp3 y clk vdd vdd sg13_lv_pmos w=0.42u l=0.13u as=0.143p ad=0.143p ps=1.52u pd=1.52u
-xn2 y x n2 vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xn3 n2 clk vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* stage 3: qb = not y while clk is high, off while clk is low
-xp4 qb y vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xn4 qb clk n3 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xn5 n3 y vss vss sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* output inverter and weak keeper
-xp6 q qb vdd vdd sg13_lv_pmos w=1.12u l=0.13u as=0.381p ad=0.381p ps=2.92u pd=2.92u
-xn6 q qb vss vss sg13_lv_nmos w=0.74u l=0.13u as=0.252p ad=0.252p ps=2.16u pd=2.16u
-xp7 qb q vdd vdd sg13_lv_pmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xn7 qb q vss vss sg13_lv_nmos w=0.3u l=0.2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-Cwx x vss 0.2f
-Cwy y vss 0.2f
+.subckt tdc_ff vdd vss d vr clk q
+* input buffer: the slow tap sees one fixed gate load whatever the latch's state
+xi dn d vdd vss sg13g2_buf_1
+Cwd dn vss 0.2f
+* StrongARM latch: precharged (oa, ob, da, db) while clk is low, evaluates on the rising edge
+xn0 tl clk vss vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn1 da dn tl vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn2 db vr tl vss sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xn3 oa ob da vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xn4 ob oa db vss sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp3 oa ob vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp4 ob oa vdd vdd sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xp1 oa clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp2 ob clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp5 da clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xp6 db clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* SR latch: oa low (data above vr: the slow tap has risen) sets q, ob low clears it; oa, ob on
+* the B pins (lower series device), so their load does not depend on the held code
+xsa q qb oa vdd vss sg13g2_nand2_1
+xsb qb q ob vdd vss sg13g2_nand2_1
+Cwa oa vss 0.2f
+Cwb ob vss 0.2f
+Cwt tl vss 0.2f
 Cwq qb vss 0.2f
 .ends tdc_ff
 
 .subckt tdc_slow x a vdd vss
 xb xi a vdd vss sg13g2_buf_1
-xr xi x vss rppd w=0.5u l=6u
+xr xi x vss rppd w=0.5u l=6.5u
 Cwi xi vss 0.5f
 .ends tdc_slow
 
@@ -95,7 +154,7 @@ xir rl ref vdd vss sg13g2_buf_1
 xlr rin rl vdd vss sg13g2_buf_1
 xif fl fb vdd vss sg13g2_buf_1
 xlf fl2 fl vdd vss sg13g2_buf_1
-xrf fl2 fin vss rppd w=0.5u l=11u
+xrf fl2 fin vss rppd w=0.5u l=26u
 Cwrl rl vss 1f
 Cwrin rin vss 1f
 Cwfl fl vss 1f
@@ -119,14 +178,18 @@ xf4 f4 f3 vdd vss sg13g2_buf_1
 xf5 f5 f4 vdd vss sg13g2_buf_1
 xf6 f6 f5 vdd vss sg13g2_buf_1
 xfd fd f6 vdd vss sg13g2_buf_1
+* shared reference of the samplers: rppd divider of vdd, held by a MIM capacitor
+xrv1 vdd vr vss rppd w=0.5u l=12u
+xrv2 vr vss vss rppd w=0.5u l=24u
+xcv vr vss cap_cmim w=10u l=10u
 * sampling flops: data from the slow tap, clock from the fast tap
-xq0 vdd vss r0 f0 q0 tdc_ff
-xq1 vdd vss r1 f1 q1 tdc_ff
-xq2 vdd vss r2 f2 q2 tdc_ff
-xq3 vdd vss r3 f3 q3 tdc_ff
-xq4 vdd vss r4 f4 q4 tdc_ff
-xq5 vdd vss r5 f5 q5 tdc_ff
-xq6 vdd vss r6 f6 q6 tdc_ff
+xq0 vdd vss r0 vr f0 q0 tdc_ff
+xq1 vdd vss r1 vr f1 q1 tdc_ff
+xq2 vdd vss r2 vr f2 q2 tdc_ff
+xq3 vdd vss r3 vr f3 q3 tdc_ff
+xq4 vdd vss r4 vr f4 q4 tdc_ff
+xq5 vdd vss r5 vr f5 q5 tdc_ff
+xq6 vdd vss r6 vr f6 q6 tdc_ff
 Cwr0 r0 vss 0.5f
 Cwr1 r1 vss 0.5f
 Cwr2 r2 vss 0.5f

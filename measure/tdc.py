@@ -13,12 +13,30 @@ Each cycle:
     and before the sample; `held` checks that no output crosses between the sample and the next
     reference rising edge.
 
+Sweep order: the offsets may rise from cycle to cycle (an up-only sweep) or rise and then fall
+over the same range (up, then down); the cycle of the largest offset closes the up sweep and opens
+the down sweep. Any other order (a repeated offset, a second turn, a sweep that starts downward)
+raises.
+
 TDC figures: the transition k (k = 1 .. 7) is the offset at which the count of ones reaches k,
 taken midway between the last sample below and the first sample at or above it. `step_ps` is
 (transition 7 - transition 1) / 6, `centre_ps` is transition 4 (the 3 -> 4 step), `monotonic` is 1
 only when every code is a clean thermometer (q0 .. q(n-1) set, the rest clear), the count never
 falls as the offset rises, and every count 0 .. 7 appears. A code that falls with the offset
 gives monotonic 0 and a negative step. A sweep that does not reach the counts 0 and 7 raises.
+step_ps, centre_ps, t1_ps .. t7_ps, min_step_ps and max_step_ps come from the up sweep alone (the
+same figures as an up-only sweep gives); monotonic is 1 only when the up sweep and, where there is
+one, the down sweep (taken in order of offset) each pass. `hyst_ps`, printed only after an up and
+down sweep, is the largest difference between transition k on the up sweep and on the down sweep
+over k = 1 .. 7, counted where the readings prove it: each transition lies between the last offset
+read below its count and the first read at or above it (its bracket, one grid step wide), and
+hyst_ps is the largest distance between a transition's up and down brackets (0 where they
+overlap). A sampler that remembers its previous decision moves the down sweep's transitions and
+its brackets apart; a memoryless TDC reads 0 even where a transition lies on a grid point, which
+noise of a fraction of a ps can read one grid step apart on the two sweeps. Shifts smaller than
+one grid step (4 ps on the tdc bench) can't be told from that. `hyst_mid_ps` is the largest
+difference of the brackets' midpoints (0 or one grid step for a memoryless TDC). valid_ns and
+held are taken over every cycle of both sweeps.
 
 BB-PFD figures: `bb_zero_ps` is the offset where the decision turns from dn to up (midway between
 the largest offset read as dn and the smallest read as up), and `bb_clean` is 1 when every cycle
@@ -158,12 +176,15 @@ def tdc_figures(offsets, codes):
     lo = so[sc < 4].mean()
     rising = hi > lo
     trans = []
+    brackets = []
     for k in range(1, NBITS + 1):
         below, above = so[sc < k], so[sc >= k]
         if rising:
-            trans.append(0.5 * (below.max() + above.min()))
+            lo, hi = below.max(), above.min()
         else:
-            trans.append(0.5 * (below.min() + above.max()))
+            lo, hi = above.max(), below.min()
+        trans.append(0.5 * (lo + hi))
+        brackets.append((float(min(lo, hi)), float(max(lo, hi))))
     step = (trans[-1] - trans[0]) / (NBITS - 1)
     mono = (clean and rising and bool(np.all(np.diff(sc) >= 0))
             and set(range(NBITS + 1)) <= set(sc.tolist()))
@@ -175,6 +196,7 @@ def tdc_figures(offsets, codes):
         "min_step": float(steps.min()),
         "max_step": float(steps.max()),
         "transitions": trans,
+        "brackets": brackets,
     }
 
 
@@ -243,6 +265,46 @@ def measure_bbpfd(path):
     }
 
 
+def split_sweep(offsets):
+    """(up, down) index lists of a sweep that rises, or rises and then falls; down is None for an
+    up-only sweep. The cycle of the largest offset ends the up sweep and starts the down sweep."""
+    off = np.asarray(offsets, dtype=float)
+    if off.ndim != 1 or len(off) < 2:
+        raise TdcError("a sweep needs two or more offsets")
+    d = np.diff(off)
+    if np.any(d == 0) or not np.all(np.isfinite(d)):
+        raise TdcError("the sweep repeats an offset")
+    if d[0] < 0:
+        raise TdcError("the sweep starts downward: it must rise first")
+    turns = np.nonzero(np.diff(np.sign(d)) != 0)[0]
+    if len(turns) == 0:
+        return list(range(len(off))), None
+    if len(turns) > 1:
+        raise TdcError(f"the sweep turns {len(turns)} times: only up, or up then down, is read")
+    peak = int(turns[0]) + 1
+    return list(range(peak + 1)), list(range(peak, len(off)))
+
+
+def hysteresis(up_brackets, down_brackets):
+    """(gap, mid) over the transitions, in the unit of the inputs.
+
+    Each bracket is (last offset read below the count, first offset read at or above it) of one
+    transition on one sweep; the transition lies inside it. gap is the largest distance between
+    the up and the down bracket of a transition (0 where they overlap): the smallest shift
+    between the two sweeps that the readings prove. mid is the largest |difference of the
+    brackets' midpoints|, which a transition lying on a grid point can move by one grid step.
+    """
+    if len(up_brackets) != NBITS or len(down_brackets) != NBITS:
+        raise TdcError(f"need {NBITS} transitions on each sweep")
+    gap = mid = 0.0
+    for (ul, uh), (dl, dh) in zip(up_brackets, down_brackets):
+        if not (ul <= uh and dl <= dh):
+            raise TdcError("a transition's bracket is reversed")
+        gap = max(gap, max(ul, dl) - min(uh, dh), 0.0)
+        mid = max(mid, abs(0.5 * (ul + uh) - 0.5 * (dl + dh)))
+    return float(gap), float(mid)
+
+
 def measure(path):
     table = read_wrdata(path)
     has_bb = "v(up)" in table or "v(dn)" in table
@@ -251,13 +313,18 @@ def measure(path):
     recs = read_cycles(table, outs)
     offs = [r["offset"] * 1e12 for r in recs]
     codes = [tuple(r["levels"][q] for q in qs) for r in recs]
-    fig = tdc_figures(offs, codes)
+    up, down = split_sweep(offs)
+    fig = tdc_figures([offs[i] for i in up], [codes[i] for i in up])
+    fig_dn = None
+    if down is not None:
+        fig_dn = tdc_figures([offs[i] for i in down], [codes[i] for i in down])
     settle = [r["settle"] for r in recs if r["settle"] is not None]
     if not settle:
         raise TdcError("no output moved in any cycle")
     res = {
         "step_ps": fig["step"],
-        "monotonic": fig["monotonic"],
+        "monotonic": fig["monotonic"] if fig_dn is None else min(fig["monotonic"],
+                                                                 fig_dn["monotonic"]),
         "centre_ps": fig["centre"],
         "min_step_ps": fig["min_step"],
         "max_step_ps": fig["max_step"],
@@ -267,6 +334,10 @@ def measure(path):
     }
     for k, tk in enumerate(fig["transitions"], start=1):
         res[f"t{k}_ps"] = tk
+    if fig_dn is not None:
+        res["hyst_ps"], res["hyst_mid_ps"] = hysteresis(fig["brackets"], fig_dn["brackets"])
+        res["cycles_up"] = len(up)
+        res["cycles_down"] = len(down)
     if has_bb:
         bb = bb_figures(offs, [r["levels"]["up"] for r in recs],
                         [r["levels"]["dn"] for r in recs])

@@ -235,3 +235,132 @@ def test_frequency_share():
     assert tdc.right_share(samples, "dn", "up") == pytest.approx(10.0)
     with pytest.raises(tdc.TdcError):
         tdc.right_share([], "up", "dn")
+
+
+# ---- up and down sweeps (hyst_ps) ----
+SWEEP_UD = list(range(-120, 121, 2)) + list(range(118, -121, -2))
+
+
+def with_memory(edges_up, edges_down):
+    """A TDC whose transitions lie at edges_up while the offset rises, edges_down while it falls."""
+    state = {"prev": None}
+
+    def code(o):
+        down = state["prev"] is not None and o < state["prev"]
+        state["prev"] = o
+        e = edges_down if down else edges_up
+        n = sum(1 for x in e if o > x)
+        return [1] * n + [0] * (7 - n)
+    return code
+
+
+EDGES = [-45.0, -30.0, -15.0, 0.0, 15.0, 30.0, 45.0]
+
+
+def test_up_down_without_memory_reads_zero_hysteresis(tmp_path):
+    r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP_UD, thermo(15.0, -10.0)))
+    assert r["hyst_ps"] == pytest.approx(0.0, abs=0.3)
+    assert r["hyst_mid_ps"] == pytest.approx(0.0, abs=0.3)
+    assert r["step_ps"] == pytest.approx(15.0, abs=0.4)
+    assert r["centre_ps"] == pytest.approx(-10.0, abs=1.01)
+    assert r["monotonic"] == 1
+    assert r["cycles_up"] == 121 and r["cycles_down"] == 121
+    assert r["cycles"] == len(SWEEP_UD)
+
+
+def test_hysteresis_worst_transition_either_order(tmp_path):
+    """The down sweep's transitions 2 and 6 lie lower by 8 and 4 ps (then by 4 and 8 ps)."""
+    for a, b in ((8.0, 4.0), (4.0, 8.0)):
+        down = list(EDGES)
+        down[1] -= a
+        down[5] -= b
+        r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP_UD, with_memory(EDGES, down)))
+        # brackets 2 ps wide: an 8 ps shift proves 6 ps, the midpoints differ by 8 ps
+        assert r["hyst_ps"] == pytest.approx(6.0, abs=0.3)
+        assert r["hyst_mid_ps"] == pytest.approx(8.0, abs=0.3)
+        assert r["monotonic"] == 1   # each sweep alone is a clean thermometer
+
+
+def test_hysteresis_is_positive_for_a_higher_down_sweep(tmp_path):
+    down = [x + 6.0 for x in EDGES]
+    r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP_UD, with_memory(EDGES, down)))
+    assert r["hyst_ps"] == pytest.approx(4.0, abs=0.3)
+    assert r["hyst_mid_ps"] == pytest.approx(6.0, abs=0.3)
+    # step and centre are the up sweep's
+    assert r["centre_ps"] == pytest.approx(0.0, abs=1.01)
+    assert r["step_ps"] == pytest.approx(15.0, abs=0.4)
+
+
+def test_step_and_centre_come_from_the_up_sweep(tmp_path):
+    up = [x * 2.0 + 20.0 for x in EDGES]   # 30 ps step, centre +20 ps on the way up
+    r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP_UD, with_memory(up, EDGES)))
+    assert r["step_ps"] == pytest.approx(30.0, abs=0.4)
+    assert r["centre_ps"] == pytest.approx(20.0, abs=1.01)
+    assert r["hyst_ps"] == pytest.approx(64.0, abs=1.01)   # transition 7: 110 against 45
+
+
+def test_up_only_sweep_prints_no_hysteresis(tmp_path):
+    r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP, thermo(15.0, 0.0)))
+    assert "hyst_ps" not in r
+    assert "cycles_down" not in r
+
+
+def test_bubble_on_the_down_sweep_gives_not_monotonic(tmp_path):
+    base = thermo(15.0, 0.0)
+    seen = {"n": 0}
+
+    def code(o):
+        if o == 10:
+            seen["n"] += 1
+            if seen["n"] == 2:       # the second visit of +10 ps is on the down sweep
+                return [1, 1, 0, 1, 0, 0, 0]
+        return base(o)
+    r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP_UD, code))
+    assert r["monotonic"] == 0
+
+
+def test_short_down_sweep_raises(tmp_path):
+    offs = list(range(-120, 121, 2)) + list(range(118, 59, -2))   # down to +60 ps only
+    with pytest.raises(tdc.TdcError):
+        tdc.measure(make_table(tmp_path / "t.txt", offs, thermo(15.0, 0.0)))
+
+
+def test_garbled_sweep_order_raises(tmp_path):
+    up_down_up = SWEEP_UD + list(range(-118, 121, 2))
+    with pytest.raises(tdc.TdcError):
+        tdc.measure(make_table(tmp_path / "t.txt", up_down_up, thermo(15.0, 0.0)))
+    with pytest.raises(tdc.TdcError):
+        tdc.split_sweep([0.0, 2.0, 2.0, 4.0])          # a repeated offset
+    with pytest.raises(tdc.TdcError):
+        tdc.split_sweep([4.0, 2.0, 0.0, 2.0])          # starts downward
+
+
+def test_split_sweep_known_answer():
+    up, down = tdc.split_sweep([0.0, 4.0, 8.0, 4.0, 0.0])
+    assert up == [0, 1, 2] and down == [2, 3, 4]
+    up, down = tdc.split_sweep([0.0, 4.0, 8.0])
+    assert up == [0, 1, 2] and down is None
+
+
+def test_transition_on_a_grid_point_is_no_hysteresis(tmp_path):
+    """A transition exactly on a grid point, read one step apart on the two sweeps."""
+    up = list(EDGES)
+    down = list(EDGES)
+    down[3] -= 1e-6        # 0 ps reads 1 on the way down, 0 on the way up
+    r = tdc.measure(make_table(tmp_path / "t.txt", SWEEP_UD, with_memory(up, down)))
+    assert r["hyst_ps"] == pytest.approx(0.0, abs=0.05)
+    assert r["hyst_mid_ps"] == pytest.approx(2.0, abs=0.3)
+
+
+def test_hysteresis_helper_known_answers_and_garbled_input():
+    ok = [(-2.0, 0.0)] * 7
+    far = [(-2.0, 0.0)] * 6 + [(-9.0, -7.0)]
+    nearer = [(-2.0, 0.0)] * 6 + [(-6.0, -4.0)]
+    assert tdc.hysteresis(ok, far) == pytest.approx((5.0, 7.0))
+    assert tdc.hysteresis(far, ok) == pytest.approx((5.0, 7.0))
+    assert tdc.hysteresis([(-2.0, 0.0)] * 5 + far[6:] + nearer[6:], ok)[0] == pytest.approx(5.0)
+    assert tdc.hysteresis(ok, [(-2.0, 0.0)] * 5 + nearer[6:] + far[6:])[0] == pytest.approx(5.0)
+    with pytest.raises(tdc.TdcError):
+        tdc.hysteresis(ok[:3], ok[:3])
+    with pytest.raises(tdc.TdcError):
+        tdc.hysteresis(ok, [(0.0, -2.0)] * 7)
