@@ -12,14 +12,15 @@ modulator on the fine LSBs.
  ref (100 MHz) ─┬───────────► tdc ── q0..q6 (7-bit thermometer) ──┐
                 └───────────► bbpfd ── up, dn ────────────────────┤
           fb ──┬─► tdc, bbpfd                                      ▼
-               │        logic (SystemVerilog, clocked by ref): phase-error decoder, PI loop
-               │        filter (two gears), 1st-order DSM on the fine LSBs, lock detector,
-               │        registers          │ b0..b2  t0..t14  l0..l3  en_dco en_div s0 s1
-   bgr ── ib_dac ──► dco_dac ◄─────────────┘      (each through a kit buffer cell)
+               │        logic (SystemVerilog, clocked by ref): detector registered on ref's
+               │        falling edge, phase-error decoder, PI loop filter (two gears), 1st-order
+               │        DSM on the fine LSBs, lock detector, registers; codes registered on
+               │        ref's rising edge        │ b0..b2 t0..t14 l0..l3   en_dco  en_div s0 s1
+   bgr ── ib_dac ──► dco_dac ◄─────────────────┘ (each through a kit buffer cell)
       └── ib_div ─┐     │ itune, ineg (main and cross-coupled tail currents)
                   │     ▼
-                  │    dco: 4-stage CML ring, npn13G2 pairs, rppd loads, 8 phases,
-                  │         8 AC-coupled resistive-feedback inverter buffers ──► clk0..clk7
+                  │    dco: 4-stage CML ring, npn13G2 pairs, rppd loads, 8 phases, tail
+                  │         switches (en_dco), 8 AC-coupled inverter buffers ──► clk0..clk7
                   │     │ divp, divn
                   └──► cml_div2 ──► cml_div2 ──► cml2cmos ──► div456 (/4 /5 /6) ──► fb
                        2.0 GHz      1.0 GHz      500 MHz      500 MHz CMOS          100 MHz
@@ -28,42 +29,52 @@ modulator on the fine LSBs.
 ## Results
 
 Figures from the CI script's run on a clean clone, 2026-12-19 (`bash .ci/run`, which runs
-`signoff run signoff/jetrelock.toml`); the source of each is tagged.
+`signoff run signoff/jetrelock.toml`), unless the source says otherwise; the source of each is
+tagged.
 
 | row (the specification's) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lock at 2.0 GHz from preset codes, reference cycles | <= 30 | not locked (46: never within +-2 steps) | not locked (46) | not run (tuning step lost its operating point) | transistors (closed loop) |
-| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 308.7 | 286.9 | not run | transistors (closed loop) |
-| power locked at 2.0 GHz, both supplies, mW | <= 30 | not locked (13.45 drawn unlocked) | | | transistors (closed loop) |
-| lowest DCO frequency, GHz | <= 1.6 | 1.205 | 0.991 | not measured (operating point) | schematic (not yet extracted) |
-| highest DCO frequency, GHz | >= 2.4 | 3.213 | 2.458 | not measured (operating point) | schematic (not yet extracted) |
-| least adjacent band overlap, % | >= 15 | 20.8 | 21.1 | not measured (operating point) | schematic (not yet extracted) |
-| mean TDC step, ps | 10 to 25 | 15.37 | 15.08 | 16.05 | schematic |
-| TDC code monotonic | 1 | 1 | 1 | 1 | schematic |
-| TDC step under mismatch (10 samples at tt), ps | 10 to 25 | 14.43 to 17.78, monotonic in every sample | | | schematic |
+| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 10 | 10 | transistors (closed loop) |
+| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.55 | 0.43 | 0.43 | transistors (closed loop) |
+| power locked at 2.0 GHz, both supplies, mW | <= 30 | 13.80 | | | transistors (closed loop) |
+| lowest DCO frequency, GHz | <= 1.6 | 1.223 | 1.002 | 1.395 | schematic (not yet extracted) |
+| highest DCO frequency, GHz | >= 2.4 | 3.216 | 2.464 | 4.074 | schematic (not yet extracted) |
+| least adjacent band overlap, % | >= 15 | 20.7 | 21.1 | 20.8 | schematic (not yet extracted) |
+| mean TDC step, ps | 10 to 25 | 20.11 | 22.04 | 18.05 | schematic |
+| TDC code monotonic (up and down sweeps) | 1 | 1 | 1 | 1 | schematic |
+| TDC step under mismatch (10 samples at tt), ps | 10 to 25 | 18.05 to 22.11, monotonic in every sample | | | schematic |
 | divider chain's highest input, GHz | >= 2.4 | >= 4.0 | >= 4.0 | >= 4.0 | schematic (sweep top 4.0) |
 | logic outputs unknown after reset | 0 | 0 of 63 | | | Icarus |
 
 Not yet built, and so not measured (each is in `signoff/pending`): the model bench (bandwidth,
 peaking, relock, cold start, random jitter, spur), the model's agreement with the transistors,
-the eight phases' spacing, the drawn DCO, the logic's self-checking bench and its OpenROAD flow.
-The loop bench takes 44 minutes of ngspice at tt on one thread (printed in its log as
-`wall_s`), more than the 20 minutes aimed for.
+the eight phases' spacing, the drawn DCO, the start-up sequencer with band search, gain trim and
+standby, the logic's self-checking bench and its OpenROAD flow, and the four faults. The tuning
+rows are met on the schematic at every corner; the specification holds them on the extracted
+DCO, which is not drawn yet (until it is, signoff judges the schematic: `dco_layout` in
+`signoff/pending`).
+
+The loop bench takes about 25 minutes of ngspice at tt on one thread alone (24.6 in a hand run;
+28.3 in the CI run, with eight simulations sharing the 8 cores; printed in its log as `wall_s`)
+and 54.5 at the fast corner in the CI run: over the 20 minutes first planned and the 15
+aimed for since. The 485 ns closed-loop run alone costs about 2.6 s of ngspice a simulated ns at
+tt, set by the device count (about 660 PSP MOSFETs, 71 HBTs) at the 10 ps time step that the
+circuit needs (docs/failures/loop-bench-runtime.md). The whole of `.ci/run` took 55 minutes on 8 cores.
 
 ![lock transient at tt](docs/lock_tt.png)
 
 The transient above is drawn by `measure/plot_lock.py` from the closed-loop run at tt of that CI
-run (transistors). The loop does not lock yet: its preset started 1.13% fast instead of 0.3%
-(the bench read the DCO's frequency at the preset too early, while it was still creeping up:
-docs/failures/loop-preset-settling.md), and from there the acquisition gear, designed for the
-0.3% start, pulls the code down too slowly while the TDC is saturated. The behavioural model
-with the same logic locks from a 0.3% start in 15 cycles (placeholder block figures). The row
-`lock_typical` stands in `signoff/pending` with this best figure.
+run (transistors): from preset codes 0.3% fast and +100 ps, the acquisition gear pulls the phase
+through zero to about -7 TDC steps (the frequency error the preset left, plus one cycle of loop
+delay), then settles within +-2 steps from cycle 10 on; the tracking gear holds it there. The
+slow and fast corners lock in 10 cycles too (same CI run). The behavioural model's comparison
+with this transient (the row model_agreement) is not built yet.
 
 Every figure names the run that made it and whether it comes from the transistors (the closed
 loop or a block bench on the kit's devices), the schematic (a block's netlist with junction areas
 and estimated wire loads), an extracted layout, or the model. Nothing is drawn yet, so no figure
-is extracted. Open items, each with its reason and best figure, are in `signoff/pending`.
+is extracted. Open items, each with its reason and best figure, are in `signoff/pending`; the
+datasheet (docs/datasheet.md) has the block figures behind these rows.
 
 ## Set-up and use
 

@@ -9,73 +9,83 @@ kit's devices), **schematic** (a block's netlist with junction areas and estimat
 **extracted** (the drawn layout; nothing is drawn yet, so no figure here is extracted) or
 **model** (the behavioural loop). Each names the run that made it. A figure with no run is not
 given. Jitter is not given yet: the noise budget is not built, and a noiseless transient is never
-random jitter.
+random jitter. "CI run" below is the CI script's run on a clean clone, 2026-12-19
+(`bash .ci/run`, which runs `signoff run signoff/jetrelock.toml`).
 
 ## Closed loop (transistors)
 
+At 2.0 GHz (N = 20) from preset codes 0.3% fast and a phase error of about +100 ps, 45 reference
+cycles (benches/loop.tcl; "locked" = within +-2 TDC steps from that cycle to the end).
+
 | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|
-| reference cycles to lock (limit 30; 46 = never within +-2 steps) | 46 | 46 | not run | transistors, CI run 2026-12-19 (bench loop) |
-| largest phase error over the last 15 of 45 cycles (TDC steps) | 308.7 | 286.9 | not run | transistors, same run |
-| phase error at the first compared edge (ps) | 101.3 | 100.0 | not run | transistors, same run |
-| preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +1.13 | +1.29 | not run | transistors, same run |
-| power from both supplies, last 15 cycles (mW) | 13.45 | 11.19 | not run | transistors, same run |
-| ngspice wall time of the loop bench, one thread (min) | 44 | | | same run |
+| reference cycles to lock (limit 30) | 10 | 10 | 10 | transistors, CI run (bench loop) |
+| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.554 | 0.431 | 0.43 | transistors, same run |
+| phase error at the first compared edge (ps) | 100.6 | 100.1 | 86.8 | transistors, same run |
+| preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +0.291 | +0.293 | +0.259 (a 4-LSB correction moved by prediction: docs/failures/loop-bench-runtime.md) | transistors, same run |
+| TDC step and centre the loop used (ps) | 20.07, +2.97 | 22.03, -3.03 | 18.07, +3.00 | schematic, the loop bench's own TDC sweep in the same run |
+| band, fine preset, oscillator gain (MHz/LSB) the loop used | 2, 139, 1.203 | 5, 161, 0.695 | 1, 73, 2.072 | schematic, the loop bench's tuning search in the same run |
+| power from both supplies over the last 15 cycles, locked (mW; limit 30) | 13.80 | 11.49 (not a row) | | transistors, same run |
+| ngspice wall time of the loop bench, one thread (min) | 28.3 | 25.7 | 54.5 | same run (eight simulations at once on 8 cores; alone at tt about 25) |
 
-The loop does not lock yet (docs/failures/loop-preset-settling.md); at the fast corner the
-bench's tuning step lost its operating point (docs/failures/dco-tuning-operating-point.md).
-The power is that of the unlocked run's last 15 cycles, not yet of a locked loop.
+The rows lock_typical, lock, lock_hold (every corner) and power (tt) are met in that run.
 
 ## Blocks
 
 | block | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| dco + dco_dac | lowest frequency, band 0 code 0 (GHz) | 1.205 | 0.991 | not measured | schematic, CI run 2026-12-19 (`signoff run`, bench tuning) |
-| dco + dco_dac | highest frequency, band 7 code 255 (GHz) | 3.213 | 2.458 | not measured | schematic, same run |
-| dco + dco_dac | least overlap of adjacent bands (%) | 20.75 | 21.12 | not measured | schematic, same run |
-| dco + dco_dac | oscillator gain at 2.0 GHz (MHz per LSB) | 1.19 | 0.70 | not measured | schematic, same run |
-| dco + dco_dac | frequency settling after a 64-code step (ns) | 0.75 to 1.64 over the corners | | | schematic, benches/dco_settle.sp by hand |
-| tdc | mean step (ps) | 15.37 | 15.08 | 16.05 | schematic, CI run 2026-12-19 (bench tdc) |
-| tdc | monotonic | 1 | 1 | 1 | schematic, same run |
-| tdc | mean step, 10 mismatch samples at tt (ps) | 14.43 to 17.78, all monotonic | | | schematic, same run |
-| tdc | centre, t(fb) - t(ref) at the 3 -> 4 code (ps) | -0.97 | -11.05 | +7.02 | schematic, same run |
-| tdc | outputs valid after the later edge (ns) | 1.06 | 4.18 (a near-tie) | 1.14 | schematic, `signoff sim signoff/jetrelock.toml tdc` by hand |
-| bbpfd | decision turns from dn to up at (ps) | +1.77 | +2.70 | +1.42 | schematic, benches/bbpfd.sp by hand |
-| bbpfd | outputs settled after the later edge (ns) | 0.49 | 0.70 | 0.35 | schematic, same runs |
-| dividers | highest input that all three ratios divide (GHz) | >= 4.0 | >= 4.0 | >= 4.0 | schematic, `signoff sim signoff/jetrelock.toml dividers` by hand (sweep top 4.0) |
-| dividers | chain delay, DCO-side edge to fb at 2.0 GHz (ps) | 602 | 842 | 438 | schematic, same runs |
-| bgr | ib_div at -40 / 27 / 125 C (uA) | 152.3 / 151.2 / 147.5 | 138.8 / 138.0 / 134.8 | 168.9 / 167.6 / 163.4 | schematic, benches/bgr.sp by hand |
+| dco + dco_dac | lowest frequency, band 0 code 0 (GHz) | 1.223 | 1.002 | 1.395 | schematic, `signoff sim signoff/jetrelock.toml tuning` at each corner by hand (2026-12-19) |
+| dco + dco_dac | highest frequency, band 7 code 255 (GHz) | 3.216 | 2.464 | 4.074 | schematic, same runs |
+| dco + dco_dac | least overlap of adjacent bands (%) | 20.7 | 21.1 | 20.8 | schematic, same runs |
+| dco + dco_dac | where 2.0 GHz falls (band, fine code) | 2, 134.5 | 5, 152.7 | 1, 65.5 | schematic, same runs |
+| dco + dco_dac | oscillator gain at 2.0 GHz (MHz per LSB) | 1.20 | 0.69 | 2.03 | schematic, same runs |
+| dco + dco_dac | frequency error 20 ns after enable (%) | 0.017 | 0.003 | 0.019 | schematic, benches/dco_settle.sp by hand, `python3 -m measure.settle` |
+| dco + dco_dac | frequency error 20 ns after a 64-code step, up / down (%) | 0.016 / 0.018 | 0.010 / 0.005 | 0.027 / 0.017 | schematic, same runs |
+| dco_dac | gate line's time constant over the codes (ns) | 4.7 to 5.7 | 6.1 to 7.1 | 3.9 to 4.8 | schematic, a small-signal run by hand (1 uA AC into ib, tau = 1 / (2 pi f-3dB)) |
+| tdc | mean step (ps) | 20.11 | 22.05 | 18.05 | schematic, `signoff sim signoff/jetrelock.toml tdc --corner tt,slow,fast` by hand |
+| tdc | centre, t(fb) - t(ref) at the 3 -> 4 code (ps) | +1.94 | -1.95 | +6.07 | schematic, same runs |
+| tdc | monotonic (up and down sweeps) | 1 | 1 | 1 | schematic, same runs |
+| tdc | largest difference of a transition between the up and down sweeps (ps, 4 ps grid) | 0 | 0 | 0 | schematic, same runs |
+| tdc | outputs valid after the later edge, near-ties included (ns) | 1.09 | 1.56 | 0.78 | schematic, same runs |
+| tdc | mean step, 10 mismatch samples at tt (ps) | 18.05 to 22.11, monotonic in every sample | | | schematic, `... tdc --corner tt --samples 10` by hand |
+| bbpfd | decision turns from dn to up at (ps) | +1.77 | +2.70 | +1.42 | schematic, benches/bbpfd.sp by hand (an earlier landing) |
+| dividers | highest input that all three ratios divide (GHz) | >= 4.0 | >= 4.0 | >= 4.0 | schematic, `signoff sim signoff/jetrelock.toml dividers` at each corner by hand (sweep top 4.0) |
+| dividers | chain delay, DCO-side edge to fb at 2.0 GHz (ps) | 529 | 756 | 386 | schematic, same runs |
+| bgr | ib_div at -40 / 27 / 125 C (uA) | 152.5 / 151.4 / 147.7 | 139.0 / 138.1 / 134.9 | 169.1 / 167.8 / 163.6 | schematic, benches/bgr.sp by hand at each corner |
+| bgr | ib_dac at -40 / 27 / 125 C (uA) | 153.1 / 151.9 / 148.1 | 139.0 / 138.1 / 134.8 | 170.5 / 169.0 / 164.5 | schematic, same runs |
 
-At the fast corner two points of the tuning deck lose their operating point
-(docs/failures/dco-tuning-operating-point.md), so the fast corner's tuning figures are not
-measured. The DCO's figures are those of the bare schematic. An extracted ring runs at 0.45 to 0.8 of its
-bare schematic, so the slow corner's top of 2.47 GHz leaves no room for it yet: the range rows of
-the specification are held on the extracted DCO, which is not drawn.
+The DCO's figures are those of the bare schematic. An extracted ring runs at 0.45 to 0.8 of its
+bare schematic, so the slow corner's top of 2.46 GHz leaves no room for it yet: the range rows of
+the specification are held on the extracted DCO, which is not drawn. The TDC's margin under
+mismatch is thin (three of the ten samples have a step of one 4 ps grid point:
+docs/failures/tdc-mismatch-monotonic.md).
 
 ## Power at 2.0 GHz, typical corner
 
 | part | mW | source, run |
 |---|---|---|
-| whole loop, both supplies (not yet locked) | 13.45 | transistors, closed-loop run above |
-| dco + dco_dac | about 8.1 | schematic, tuning deck by hand |
-| each cml_div2 | 1.98 | schematic, dividers bench |
-| cml2cmos | 0.49 | schematic, dividers bench |
-| div456 | 0.03 | schematic, dividers bench |
-| bgr (with the 150 uA it sources) | 0.78 | schematic, dividers bench |
+| whole loop, both supplies, locked (last 15 cycles) | 13.80 | transistors, CI run (bench loop, tt) |
+| dco + dco_dac | about 8.4 | schematic, benches/dco_alone.sp by hand (dco 7.99) plus the DAC's 150 uA reference |
+| each cml_div2 | 1.98 | schematic, dividers bench at tt by hand |
+| cml2cmos | 0.50 | schematic, same run |
+| div456 | 0.03 | schematic, same run |
+| bgr (with the 150 uA it sources into ib_div) | 0.78 | schematic, same run |
 
 ## Logic
 
 | figure | value | source, run |
 |---|---|---|
-| cells, flops, area after synthesis to the typical Liberty | 1426 cells, 111 flops, 18,100 um2 | `tclsh model/synth_logic.tcl` (Yosys; not the OpenROAD flow) |
-| outputs unknown after reset, of bits read | 0 of 63 | `signoff sim signoff/jetrelock.toml reset` (Icarus) |
+| cells, flops, area after synthesis to the typical Liberty | 4047 cells, 256 flops, about 49,100 um2 | `tclsh model/synth_logic.tcl` (Yosys; not the OpenROAD flow) |
+| worst setup slack, slow Liberty, 5% derate, ideal clock (ns) | 0.813 (a half-cycle path) | same, with OpenSTA (model/sta_logic.tcl) |
+| worst hold slack, slow / fast (ns) | 0.352 / 0.149 | same |
+| loop delay, compared edge to the DAC lines changing | 1 reference cycle plus clock-to-output | rtl/ (docs/logic.md, "Pipeline") |
+| outputs unknown after reset, of bits read | 0 of 63 | CI run (bench reset, Icarus) |
 
-## Model (behavioural loop, placeholder block figures)
+## Model (behavioural loop)
 
 | figure | value | source, run |
 |---|---|---|
-| lock from 0.3% and +100 ps (cycles) | 15 | model, `tclsh model/run_model.tcl` with the placeholder gains 1.5 MHz/LSB and 15 ps |
-| bandwidth, peaking of the tracking gear | 3.57 MHz, 0.92 dB | model, discrete-time estimate (measure/loopsim.py), not a simulated sweep |
+| lock from 0.3% and +100 ps (cycles) | 11 | model, `tclsh model/run_model.tcl` in `make build` with 1.5 MHz/LSB and 15 ps (placeholder block figures, not a corner's) |
+| bandwidth, peaking of the tracking gear | 2.73 MHz, 0.86 dB | formula estimate (measure/loopsim.py closed_loop), not a simulated response |
 
-These model figures use placeholder block figures, not the block benches at a corner; the
-specification's model rows wait for the model bench.
+The specification's model rows wait for the model bench.

@@ -20,5 +20,8 @@ of 37 cycles at 6 ps (about 50 s), one pre-run of 42 ns (about 90 s; a second on
 preset misses by more than 2 LSB), `.save` of the written vectors only, and `wall_s` printed.
 
 **Run.** The reworked bench on the previous circuits and logic (hand run with the corner's
-header, tt): 19.7 minutes, of which 16.3 in the 485 ns closed-loop run; the run alone is the
-floor at this device count. The target of 15 minutes is not met.
+header, tt): 19.7 minutes, of which 16.3 in the 485 ns closed-loop run. With the TDC's
+sense-amplifier flops (241 transistors against 171) the same bench took 24.6 minutes alone at tt
+(`signoff sim signoff/jetrelock.toml loop --corner tt`, of which 20.7 in the run) and 28.3 in the
+CI script's run with eight simulations at once. The run alone is the floor at this device count;
+neither the 20 minutes first planned nor the 15 aimed for since is met.
