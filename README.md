@@ -59,7 +59,7 @@ The loop bench takes about 25 minutes of ngspice at tt on one thread alone (24.6
 and 54.5 at the fast corner in the CI run: over the 20 minutes first planned and the 15
 aimed for since. The 485 ns closed-loop run alone costs about 2.6 s of ngspice a simulated ns at
 tt, set by the device count (about 660 PSP MOSFETs, 71 HBTs) at the 10 ps time step that the
-circuit needs (docs/failures/loop-bench-runtime.md). The whole of `.ci/run` took 55 minutes on 8 cores.
+circuit needs (docs/failures/loop-bench-runtime.md). The whole of `.ci/run` took 55 minutes on 8 cores (a second run of the final commit on a clean clone: 41 minutes, ending SIGNOFF OPEN with the same loop figures; the fast corner's loop bench, 54.5 and 40.9 minutes, is the critical path).
 
 ![lock transient at tt](docs/lock_tt.png)
 
