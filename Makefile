@@ -2,11 +2,13 @@
 #   make lock-tt   the main job: the closed loop on transistors at the typical corner
 #   make test      the whole test: build, pytest, then signoff run on each configuration
 #   make pytest    the measurement code's tests alone
+#   make model-tt  the model bench at the typical corner (block figures, cold start, relock,
+#                  bandwidth, jitter estimate); make logic-bench: the logic's self-checking bench
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: deps build pytest signoff test lock-tt pending
+.PHONY: deps build pytest signoff test lock-tt pending model-tt logic-bench
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -35,3 +37,9 @@ test: pytest signoff
 
 lock-tt: deps build
 	signoff sim signoff/jetrelock.toml loop --corner tt
+
+model-tt: deps build
+	signoff sim signoff/jetrelock.toml model --corner tt
+
+logic-bench: deps build
+	tclsh benches/logic.tcl

@@ -25,10 +25,13 @@
 #   5. run      the same deck with the reference phased so that the first compared edge has a
 #               phase error of about +100 ps, the logic released just before it, and 45 reference
 #               cycles after it.
+#   6. model    the behavioural model from the same start (model/run_model.tcl, scenario step: the
+#               same logic build, the preset's frequency and oscillator gain, the corner's TDC, the
+#               transistor run's start error), compared cycle by cycle (measure/agreement.py).
 # It prints lock_cycles, hold_err_steps, power_mw (only where the phase error stayed within +-2
 # TDC steps over the whole power window, the last 15 cycles), start_error_ps (measure/loop.py,
-# measure/power.py), the block figures it used and its own wall time, wall_s; it exits non-zero
-# when any step fails.
+# measure/power.py), model_error_pct, the block figures it used and its own wall time, wall_s;
+# it exits non-zero when any step fails.
 #
 # Usage: tclsh benches/loop.tcl ?-cycles 45? ?-perr0 100e-12? ?-foff 0.003?
 
@@ -282,6 +285,18 @@ proc build_logic {tag preset} {
 # ---- the transistor deck ----
 # ref: a 100 MHz pulse with 50 ps edges through 50 ohm into a kit buffer on a bench supply
 # (its power is the bench's, not the IP's); each phase output loaded by 20 fF (its next stage).
+# The detector outputs q0..q6, up and dn carry the logic's real input devices at transistor level
+# beside the co-simulation's bridges: the synthesised netlist (model/synth_logic.tcl) samples
+# each of them with one sg13g2_dfrbpq_1, whose D pin drives the gates of two devices only (XN0
+# and XP1 of the kit's cell, 0.42 um by 0.13 um each: the clocked input stage). Each net gets
+# those two devices, with the cell's inner node Db on a small capacitance and the NMOS's source
+# on vss (its clocked series device on); the rest of the flop is left out. The whole clocked cell
+# (290 MOSFETs for the nine) made each simulated ns about 1.35 times as long (20 ns probes of the
+# run deck at tt side by side: 140 s against 104 s, the same time points and Newton iterations)
+# and changed no figure of the loop at tt (lock 11 cycles, hold 0.402 steps, 13.83 mW, with the
+# clocked flops and the wire estimates; benches/loop.tcl run by hand, 2026-12-19); the D pin's
+# gate load is what the detector sees of it. The kit cell's D pin otherwise sees the same two
+# gates in both clock phases.
 # Only the vectors written are saved.
 proc loop_body {inc tdel trel tstop vectors} {
     global root vdd
@@ -290,6 +305,16 @@ proc loop_body {inc tdel trel tstop vectors} {
     for {set i 0} {$i < 8} {incr i} {
         lappend clks clk$i
         append loads "Cload$i clk$i 0 20f\n"
+    }
+    # the D-pin devices of the logic's sampling flops on the detector outputs (sg13g2_dfrbpq_1:
+    # XN0 Db D net10 VSS, XP1 Db D VDD VDD)
+    set flops ""
+    foreach n {q0 q1 q2 q3 q4 q5 q6 up dn} {
+        append flops "Xlg_n$n lg_db$n $n 0 0 sg13_lv_nmos w=420n l=130n ng=1 ad=1.428e-13\
+ as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1\n"
+        append flops "Xlg_p$n lg_db$n $n vdd vdd sg13_lv_pmos w=420n l=130n ng=1 ad=1.428e-13\
+ as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1\n"
+        append flops "Clg_db$n lg_db$n 0 1f\n"
     }
     set codes "b0 b1 b2"
     for {set i 0} {$i < 15} {incr i} { append codes " t$i" }
@@ -334,7 +359,10 @@ Xpll vdd vcc 0 ref [join $clks] $codes q0 q1 q2 q3 q4 q5 q6 up dn fb pll
 * the ring is disabled there and starts, from its own start-up imbalance, when the logic's reset
 * drives en_dco high at its first evaluation
 $loads
-* The operating point of the whole loop (about 600 MOSFETs, 70 npn) needs more than the block
+* the logic's input devices: the D-pin gates of the sampling flop on each detector output, as
+* the synthesised logic has them (benches/loop.tcl, loop_body)
+$flops
+* The operating point of the whole loop (about 680 MOSFETs, 70 npn) needs more than the block
 * benches: 1 GOhm from every node to ground (2.5 nA at vcc, against microamps of bias) keeps
 * the matrix regular while the flops' internal nodes are undecided, and more DC iterations and
 * source steps let the stepping finish (docs/failures/loop-operating-point.md).
@@ -429,8 +457,10 @@ note "alignment: fb edge [format %.5g $fbe] s, compared ref edge [format %.5g $t
 set d [deck run [loop_body $inc $tdel $trel $tstop {v(ref) v(fb) i(vvdd) i(vvcc) fine}]]
 ngspice $d
 set tab [file join $d loop.txt]
+set cyc_tr [file join $dir cycles_transistors.txt]
 set out [python -m measure.loop $tab --centre-ps $T(centre_ps) --step-ps $T(step_ps) \
-            --t-start-ns [expr {($tcmp - 1e-9) * 1e9}] --cycles [expr {int($opt(-cycles))}]]
+            --t-start-ns [expr {($tcmp - 1e-9) * 1e9}] --cycles [expr {int($opt(-cycles))}] \
+            --cycles-out $cyc_tr]
 array set L {}
 figures $out L
 foreach k {lock_cycles hold_err_steps start_error_ps hold_start_ns t_last_ns} {
@@ -446,6 +476,30 @@ if {![info exists P(power_mw)]} { fail "measure.power printed no power_mw: $pw" 
 if {[catch {exec $py -m measure.plot_lock $tab [file join $dir lock.png] --centre-ps $T(centre_ps) \
            --step-ps $T(step_ps) --t-start-ns [expr {($tcmp - 1e-9) * 1e9}] 2>@1} msg]} {
     note "lock plot not written: $msg"
+}
+
+# ---- 6. the model from the same start: its agreement with the transistors ----
+# The behavioural model (model/run_model.tcl, scenario step) with this run's logic (the same
+# presets and gain registers), its DCO at this run's preset frequency and oscillator gain, its
+# TDC at this corner's step and centre, and the same phase error at the first compared edge
+# (the transistor run's start_error_ps); both phase errors per cycle compared over the 45
+# cycles (measure/agreement.py).
+set mgen {}
+foreach g $gen { if {[regexp {^(K[PI]_(ACQ|TRK))=([0-9]+)$} $g -> k - v]} { lappend mgen $k=$v } }
+set mout [file join $dir model]
+if {[catch {exec tclsh [file join $root model run_model.tcl] -out $mout -scenario step {*}$mgen \
+        kdco=$kdco step=[expr {$T(step_ps) * 1e-12}] centre=[expr {$T(centre_ps) * 1e-12}] \
+        bboff=[expr {$T(centre_ps) * 1e-12}] foff=[expr {$fpre / $opt(-ftarget) - 1}] \
+        perr0=[expr {$L(start_error_ps) * 1e-12}] fine_preset=$preset band_preset=$D(band) \
+        cycles=[expr {int($opt(-cycles))}] 2>@1} mr]} {
+    fail "the model's step run: $mr"
+}
+note "model: [join [split $mr \n] {; }]"
+set ag [python -m measure.agreement $cyc_tr [file join $mout cycles.txt]]
+array set AG {}
+figures $ag AG
+foreach k {model_error_pct model_error_cycle transistor_peak_steps} {
+    if {![info exists AG($k)]} { fail "measure.agreement printed no $k: $ag" }
 }
 
 puts "lock_cycles = $L(lock_cycles)"
@@ -464,5 +518,7 @@ puts "tdc_step_ps = $T(step_ps)"
 puts "tdc_centre_ps = $T(centre_ps)"
 puts "kdco_mhz = $D(kdco_mhz)"
 puts "band = $D(band)"
+puts "model_error_pct = $AG(model_error_pct)"
+puts "model_error_cycle = $AG(model_error_cycle)"
 puts "wall_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"
 note "wall time [format %.1f [expr {([clock milliseconds] - $t0) / 60000.0}]] min, one ngspice run at a time on one thread"

@@ -42,12 +42,13 @@
 * Wire loads (estimates): Cw 2 to 3 fF on each internal node and on out.
 * Devices: 4 npn13G2, 6 rppd, 1 sg13_lv_nmos, 3 cap_cmim, 1 rhigh, 2 kit cells (4 MOSFETs): 5
 * MOSFETs (first pass: 9, in 4 kit cells and the tail switch).
-* Figures (schematic, signoff bench `dividers`, 400 MHz to 1 GHz inputs from the second
+* Figures (schematic, signoff bench `dividers`, 250 MHz to 1 GHz inputs from the second
 * cml_div2, out driving the TSPC counter's clock; tt / slow / fast): every input edge gives one out
-* rising edge at every swept point (DCO side 1.6 to 4.0 GHz) at all three corners; power 0.497 /
-* 0.375 / 0.618 mW (vcc and vdd); chain delay, DCO-side edge to fb at 2.0 GHz, 529 / 756 / 386 ps
-* (with the 200 kohm feedback resistor: 602 / 842 / 438 ps, and out rose in 104 / 151 / 76 ps,
-* 20 to 80 %).
+* rising edge at every swept point (DCO side 1.0 to 4.0 GHz) at all three corners; power 0.498 /
+* 0.375 / 0.618 mW (vcc and vdd); chain delay, DCO-side edge to fb at 2.0 GHz, 533.5 / 755.9 /
+* 384.3 ps with the source at the DCO's least swing; 529 / 756 / 386 ps from 0.30 V through
+* 100 ohm, and with the 200 kohm feedback resistor 602 / 842 / 438 ps (out rose in 104 / 151 /
+* 76 ps, 20 to 80 %).
 * en low and wake-up settling are not simulated yet.
 .subckt cml2cmos vcc vdd vss ib en inp inn out
 * reference diode (identical to each cml_div2's)

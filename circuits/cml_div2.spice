@@ -35,13 +35,14 @@
 * Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um).
 * Wire loads (estimates): Cw 2 fF on each collector, emitter and tail node, 3 fF on each output.
 * Devices: 17 npn13G2, 10 rppd, 2 sg13_lv_nmos, 1 cap_cmim (30).
-* Figures (schematic, signoff bench `dividers`: chain from a 100 ohm differential sine, 0.30 V
-* p-p per side, biased by bgr; tt / slow / fast):
-*   divides correctly at every swept input from 1.6 to 4.0 GHz (0.4 GHz steps) at all three
+* Figures (schematic, signoff bench `dividers`: chain from a differential sine at the DCO's
+* least swing at the corner, 305 / 300 / 310 mV p-p per side through 210 / 280 / 140 ohm,
+* biased by bgr; tt / slow / fast):
+*   divides correctly at every swept input (1.0, 1.6, 2.0, 2.4, 2.8, 3.4, 4.0 GHz) at all three
 *   corners. (The slow corner's stall at the last step of the 2.0 GHz run, which had voided that
 *   corner, was the bench's stop time; see the design-failure note "dividers bench: last step of
 *   a run shrinks to a rounding remainder".)
-*   Output swing per side 385-397 / 332-333 / 424-430 mV; high level vcc - 0.80 / 0.70 / 0.86 V.
+*   Output swing per side 386-397 / 331-333 / 423-432 mV; high level vcc - 0.80 / 0.70 / 0.86 V.
 *   Power from vcc 1.98 / 1.52 / 2.48 mW each (first and second instance alike).
 *   Alone, with an ideal 50 uA on ib (scratch, earlier sizing with 0.25 V emitter drops), it
 *   divided at 6 GHz at tt and slow.

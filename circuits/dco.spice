@@ -127,7 +127,12 @@
 *   range: the slow corner tops out at 2.46 GHz. kdco at the fast corner (2.03 MHz/LSB) is over
 *   the 1.5 MHz budget because 2.0 GHz falls in the second band there, where the ring is steepest.
 *   At the fast corner's band 7 code 255 (4.0 GHz, far above the use range) the divp swing was
-*   0.28 V before the tail switches, under the CML interface's 0.3 V (not measured again).
+*   0.28 V before the tail switches, under the CML interface's 0.3 V. With them (hand runs of the
+*   tuning bench's deck, 7 to 14 ns, cycle by cycle, divp and divn) the least single-ended swing
+*   is at band 7 code 255 at every corner: 308.4 / 300.3 / 313.5 mV at tt / slow / fast (band 0
+*   code 0: 431 / 407 / 453 mV); the 5.4 fF wire estimate of the top netlist moves it by under
+*   0.5 mV. Output impedance of divp at the disabled operating point, 1 to 4 GHz: 195 to 210 /
+*   263 to 282 / 132 to 142 ohm.
 *   Mismatch is not simulated.
 
 .subckt dco_stage vcc vss inp inn op on tm tc

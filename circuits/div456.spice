@@ -51,9 +51,9 @@
 * Figures (schematic, signoff bench `dividers`: clock from cml2cmos, fb loaded by 30 fF and four
 *   sg13g2_inv_1; tt / slow / fast):
 *   /4, /5 and /6 each correct over every judged fb period, fb high 2, 2 and 3 clocks, from a
-*   400 MHz to a 1.0 GHz clock (DCO side 1.6 to 4.0 GHz) at all three corners.
+*   250 MHz to a 1.0 GHz clock (DCO side 1.0 to 4.0 GHz) at all three corners.
 *   Recovery: 14 cases (every state off the /4, /5 and /6 cycles, two counters that are never
-*   reset, clocked at 0.4 to 1.0 GHz through a kit buffer) all settle into their cycle and
+*   reset, clocked at 0.25 to 1.0 GHz through a kit buffer) all settle into their cycle and
 *   divide by their ratio with the right high time after six clocks, at all three corners.
 *   Delay from the clock (c500, half vdd) to fb (half vdd): 245 / 345 / 177 ps at 2.0 GHz,
 *   the same within 4 ps for every fb rise of a run (the reset release included), except that a

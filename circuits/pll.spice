@@ -12,6 +12,44 @@
 *   ref, fb --> tdc (q0..q6) and bbpfd (up, dn) --> logic
 * The counter's asynchronous reset is the logic's en_div: the counter restarts when the dividers
 * are enabled.
+*
+* Wire loads between the blocks (estimates, not design elements; they go once the IP is drawn
+* and extracted): one Cw<net> to vss on each net that joins two blocks, from the floorplan
+* sketch below and 0.18 fF per um of routed Metal2 or Metal3. The kit's LibreLane platform
+* configuration (libs.tech/librelane/config.tcl, its per-layer RC table noted as the RC fit from
+* OpenROAD) gives 0.169 fF/um for Metal2 and 0.183 fF/um for Metal3 (1.69121e-4 and
+* 1.82832e-4 pF/um), a routed line with its neighbours and crossings; the Magic extraction
+* rules (libs.tech/magic/ihp-sg13g2-extract.tech, nominal section: Metal2 18.18 aF/um2 area and
+* 34.80 aF/um fringe to substrate) give about 0.073 fF/um for a lone 0.2 um Metal2 line, so
+* the routed figure, the larger, is the one taken. Sizes are guesses from the device counts
+* (x to the right, y down, um); the logic (about 49,000 um2 of cells) lies below the analog
+* row; the detector outputs run to the IP's inner edge above it, where the ref pin enters:
+*
+*      0         90        190      260   300   340   380
+*    0 +---------+---------+--------+-----+-----+-----+
+*      |  bgr    | dco_dac |  dco   |div1 |div2 | ls  |
+*      |         |  itune, |  divp, |d1p, |d2p, |     |
+*   40 |         |  ineg ->|  divn->|d1n->|d2n->+--+--+
+*      |         |         |        +-----+-----+  | c500
+*   60 +---------+---------+--+-----+--+------+ +--+---+
+*                |    tdc     |<-fb-+bb|<-fb--+-|div456|
+*                |            |     |  |        +------+
+*  100 ----------+--+--+--+---+--+--+--+----------------  the IP's inner edge
+*                  q0 .. q6     ref up dn                 (the logic below)
+*
+*   net (each)       length  Cw
+*   divp, divn       30 um   5.4 fF
+*   d1p, d1n         25 um   4.5 fF
+*   d2p, d2n         25 um   4.5 fF
+*   c500             35 um   6.3 fF
+*   fb               85 um   15.3 fF  (to the BB-PFD and the TDC; the counter's own 2 fF is
+*                                      its output's internal wire)
+*   ref              60 um   10.8 fF  (from the IP's pin to the TDC and the BB-PFD)
+*   itune, ineg      30 um   5.4 fF
+*   q0 .. q6         30 um   5.4 fF
+*   up, dn           25 um   4.5 fF
+* The dividers bench loads the chain's nets more (20 fF on each CML output, 10 fF on c500,
+* 30 fF and four inverter inputs on fb).
 .subckt pll vdd vcc vss ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7
 + b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 l0 l1 l2 l3 en_dco en_div s0 s1
 + q0 q1 q2 q3 q4 q5 q6 up dn fb
@@ -55,4 +93,25 @@ Xcnt vdd vss c500 en_div_a s0_a s1_a fb div456
 * phase detector: Vernier TDC beside the bang-bang PFD, on the same ref and fb
 Xtdc vdd vss ref fb q0 q1 q2 q3 q4 q5 q6 tdc
 Xbb vdd vss ref fb up dn bbpfd
+* wire load estimates between the blocks (see the header)
+Cwdivp divp vss 5.4f
+Cwdivn divn vss 5.4f
+Cwd1p d1p vss 4.5f
+Cwd1n d1n vss 4.5f
+Cwd2p d2p vss 4.5f
+Cwd2n d2n vss 4.5f
+Cwc500 c500 vss 6.3f
+Cwfb fb vss 15.3f
+Cwref ref vss 10.8f
+Cwitune itune vss 5.4f
+Cwineg ineg vss 5.4f
+Cwq0 q0 vss 5.4f
+Cwq1 q1 vss 5.4f
+Cwq2 q2 vss 5.4f
+Cwq3 q3 vss 5.4f
+Cwq4 q4 vss 5.4f
+Cwq5 q5 vss 5.4f
+Cwq6 q6 vss 5.4f
+Cwup up vss 4.5f
+Cwdn dn vss 4.5f
 .ends pll

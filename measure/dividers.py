@@ -19,9 +19,11 @@ pair) fails. The state read before the first clock edge must be the planned one.
 
 It prints fmax_ghz (the highest frequency of the unbroken run of passing points from the lowest),
 and from the 2.0 GHz point the delay from a DCO-side edge to the fb rising edge, the CML outputs'
-single-ended swing and high level, and each block's power. Any file that is missing, garbled, or that lacks a vector, or a run whose measured input
-frequency is not the planned one, raises: the script then exits non-zero. It also exits non-zero
-(after printing every figure) when any recovery case fails.
+single-ended swing and high level, and each block's power; over all runs, the least and the
+largest single-ended swing of the DCO-side input pair (the source must not swing more than the
+DCO does at its weakest). Any file that is missing, garbled, or that lacks a vector, or a run
+whose measured input frequency is not the planned one, raises: the script then exits non-zero.
+It also exits non-zero (after printing every figure) when any recovery case fails.
 
 Run as `python3 -m measure.dividers [DIR]` (DIR defaults to $SIGNOFF_DIR, else the current folder).
 """
@@ -32,9 +34,10 @@ import numpy as np
 
 from measure.wave import WaveError, column, read_wrdata
 
-# The plan: DCO-side input frequencies (GHz) swept upward in 0.4 GHz steps; benches/dividers.sp
-# runs the same list in the same order (div_0.txt is 1.6 GHz).
-FREQS_GHZ = (1.6, 2.0, 2.4, 2.8, 3.2, 3.6, 4.0)
+# The plan: DCO-side input frequencies (GHz) swept upward from at or below the DCO's lowest
+# frequency at every corner, through the three output frequencies, to the top of the sweep;
+# benches/dividers.sp runs the same list in the same order (div_0.txt is 1.0 GHz).
+FREQS_GHZ = (1.0, 1.6, 2.0, 2.4, 2.8, 3.4, 4.0)
 # Counter ratio for each select code (s1, s0) and fb's high time in counter clock periods.
 RATIOS = {(0, 0): 4, (0, 1): 5, (1, 0): 6}
 HIGH_CLOCKS = {4: 2, 5: 2, 6: 3}
@@ -343,6 +346,26 @@ def cml_levels(table, t_from):
     return min(swings), max(swings), max(below)
 
 
+def input_swing(table, t_from):
+    """Least and largest single-ended peak-to-peak swing (V) of inp and inn, each taken over
+    every whole input period (between rising crossings of inp - inn) after t_from."""
+    t = column(table, "time")
+    p = column(table, "v(inp)")
+    n = column(table, "v(inn)")
+    e = crossings(t, p - n, 0.0, +1)
+    e = e[e >= t_from]
+    if e.size < 3:
+        raise DividerError(f"only {e.size} input periods after {t_from:.3g} s: no input swing")
+    idx = np.searchsorted(t, e)
+    swings = []
+    for a, b in zip(idx[:-1], idx[1:]):
+        if b - a < 4:
+            raise DividerError("an input period holds fewer than 4 samples")
+        for v in (p, n):
+            swings.append(float(v[a:b].max() - v[a:b].min()))
+    return min(swings), max(swings)
+
+
 def next_state(state, s1, s0):
     """The counter's next state (A, B, C) as circuits/div456.spice's logic gives it.
 
@@ -431,6 +454,7 @@ def main(argv):
     rec = []
     delay = None
     powers = None
+    in_sw = []
     for k, f_plan in enumerate(FREQS_GHZ):
         path = os.path.join(folder, f"div_{k}.txt")
         table = read_wrdata(path)
@@ -444,6 +468,7 @@ def main(argv):
         for ln in lines:
             print("# " + ln)
         passes.append((f_plan, all(ok.values())))
+        in_sw.append(input_swing(table, RUN_START))
         rok, rlines = judge_recovery(table, vdd, RECOVERY[k])
         for ln in rlines:
             print(f"# fin {f_plan} GHz " + ln)
@@ -466,6 +491,8 @@ def main(argv):
     print(f"cml_high_below_vcc_mv = {levels[2] * 1e3:.1f}")
     for k, v in powers.items():
         print(f"power_{k}_mw = {v * 1e3:.3f}")
+    print(f"input_swing_min_mv = {min(s[0] for s in in_sw) * 1e3:.1f}")
+    print(f"input_swing_max_mv = {max(s[1] for s in in_sw) * 1e3:.1f}")
     nfail = len(rec) - sum(rec)
     print(f"recovery_cases = {len(rec)}")
     print(f"recovery_failures = {nfail}")

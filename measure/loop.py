@@ -27,7 +27,7 @@ Window times (so that the power can be taken over the cycles that are judged):
   t_last_ns plus one reference period.
 
 Command line: python3 -m measure.loop TABLE --centre-ps C --step-ps S [--t-start-ns T]
-[--cycles 45] prints lock_cycles, locked, hold_err_steps, start_error_ps, cycles, t_last_ns and
+[--cycles 45] [--cycles-out FILE] prints lock_cycles, locked, hold_err_steps, start_error_ps, cycles, t_last_ns and
 hold_start_ns as `name = number` lines; every failure exits 1 and prints no figure.
 """
 import argparse
@@ -271,6 +271,8 @@ def main(argv=None):
                     help="compared cycles judged, from cycle 1 (at least 1; 45 by default)")
     ap.add_argument("--ref", default="v(ref)")
     ap.add_argument("--fb", default="v(fb)")
+    ap.add_argument("--cycles-out", default=None,
+                    help="also write the phase error of each judged cycle (TDC steps) here")
     a = ap.parse_args(argv)
     try:
         if a.cycles < 1:
@@ -279,6 +281,14 @@ def main(argv=None):
         figs = figures(ref, fb, a.centre_ps * 1e-12, a.step_ps * 1e-12,
                        t_start=None if a.t_start_ns is None else a.t_start_ns * 1e-9,
                        t_end=t_end, cycles=a.cycles)
+        if a.cycles_out:
+            err = phase_errors(ref, fb, a.centre_ps * 1e-12, 10e-9,
+                               t_start=None if a.t_start_ns is None else a.t_start_ns * 1e-9,
+                               t_end=t_end)[:a.cycles] / (a.step_ps * 1e-12)
+            with open(a.cycles_out, "w", encoding="ascii") as fh:
+                fh.write("# cycle perr_steps (transistors, measure.loop)\n")
+                for k, e in enumerate(err, start=1):
+                    fh.write(f"{k} {e:.4f}\n")
     except (OSError, ValueError) as exc:  # WaveError, EdgeError, LoopError are ValueErrors
         print(f"measure.loop: {exc}", file=sys.stderr)
         return 1

@@ -42,7 +42,7 @@ foreach k {-vdd -edge -tco -tin} {
     }
 }
 set known {BAND_PRESET FINE_PRESET KP_ACQ KI_ACQ KP_TRK KI_TRK NSEL_PRESET GEAR_EN
-           SAT_STEPS LOCK_N TRK_N LOL_N}
+           SAT_STEPS SAT_I LOCK_N TRK_N LOL_N CAL_EN TRIM_EN D_NOM SEARCH_M TRIM_M}
 foreach {k v} $gen {
     if {$k ni $known} { puts stderr "cosim.tcl: no parameter $k (known: $known)"; exit 2 }
 }

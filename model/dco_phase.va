@@ -1,40 +1,64 @@
-// jetrelock_dco_phase: phase-domain DCO of the behavioural loop model.
+// jetrelock_dco_phase: the DCO and the feedback divider of the behavioural loop model, in the
+// phase domain.
 //
-// A continuous phase integrator and nothing else (no events: the edges are made outside
-// it, in the deck, by a comparator on the sine of the phase). The frequency is
-//   f = f0 + kdco * (V(code) - code0) + kband * (V(band) - band0)
-// with V(code) the fine code (0..255) and V(band) the band (0..7), both as plain numbers in
-// volts. The output V(phi) is the phase in DCO cycles relative to a DCO running at fnom:
-//   d V(phi) / dt = f - fnom,
-// which stays a few cycles at most in a run, so the solver's tolerances hold it to far
-// better than a TDC step. The integrator is idle until tstart and the small leak pins V(phi)
-// to 0 until then; the leak moves the phase by less than 1e-9 of the drive. The deck sets
-// tstart to the first compared reference edge, so that edge sees exactly the phase error the
-// deck asks for: before it the logic's outputs are still settling (they are 0 until the
-// co-simulated logic's first evaluation, then the presets through the DAC's settling), and a
-// DCO integrating them would move the first edge (by +57 ps with the defaults).
+// The DCO runs, in band b at fine code c (both plain numbers in volts, from the DAC's
+// settling filter in the deck) and a temperature change dT (a plain number, C), at
+//   f = (fb_b + kb_b (c - 128)) (1 + tc dT)
+// with fb_b and kb_b each band's frequency at code 128 and its gain per LSB, and tc the DCO's
+// relative drift per C, all measured by the model bench at its corner (benches/blocks.tcl).
+// The output x is the feedback edge's offset from the reference grid, in ns (as volts): the
+// feedback divided by N runs at f / N, so against a reference of fnom / N
+//   dx/dt = -(f - fnom) / fnom          (x in s; the model carries it in ns)
+// exactly (the fb edges come where (t - x) / Tref is an integer). While en_div (the logic's
+// divider enable, a voltage) is low the dividers are stopped and x is held where their restart
+// puts the first feedback edge: twake after en_div rises (measured at the corner: the chain's
+// start-up, the counter's first count, its delay), against the next reference edge, that is
+//   x = twake + rph Tref - Tref       (rph: the reference's phase, 0 .. 1 from its last edge)
+// which is, at the moment en_div rises, the offset of that first edge from the next reference
+// edge. With twake = 0, x is held at xw instead; tstart holds it until then as well (a run that
+// starts from a given phase error). The deck's divider makes no edge until the next reference
+// edge after en_div rose.
+// Nothing here makes edges: the deck's comparator and TDC read x.
 `include "disciplines.vams"
 
-module jetrelock_dco_phase(code, band, phi);
-    input code, band;
-    output phi;
-    electrical code, band, phi;
+module jetrelock_dco_phase(code, band, endiv, dtemp, rph, x);
+    input code, band, endiv, dtemp, rph;
+    output x;
+    electrical code, band, endiv, dtemp, rph, x;
 
-    parameter real f0    = 2.006e9 from (0:inf);   // Hz at code0, band0
-    parameter real fnom  = 2.0e9   from (0:inf);   // Hz, reference of the phase output
-    parameter real kdco  = 1.5e6   from (0:inf);   // Hz per fine LSB
-    parameter real kband = 100e6;                  // Hz per band step
-    parameter real code0 = 128.0;
-    parameter real band0 = 4.0;
-    parameter real cint  = 1e-12 from (0:inf);     // integrator scale, F
-    parameter real gleak = 1e-21 from [0:inf);     // S
-    parameter real tstart = 0.0 from [0:inf);      // s, the integrator runs from here
+    parameter real fb0 = 1.6e9;  parameter real kb0 = 1.2e6;
+    parameter real fb1 = 1.8e9;  parameter real kb1 = 1.2e6;
+    parameter real fb2 = 2.0e9;  parameter real kb2 = 1.2e6;
+    parameter real fb3 = 2.2e9;  parameter real kb3 = 1.2e6;
+    parameter real fb4 = 2.4e9;  parameter real kb4 = 1.2e6;
+    parameter real fb5 = 2.6e9;  parameter real kb5 = 1.2e6;
+    parameter real fb6 = 2.8e9;  parameter real kb6 = 1.2e6;
+    parameter real fb7 = 3.0e9;  parameter real kb7 = 1.2e6;
+    parameter real tc     = 0.0;                      // 1/C
+    parameter real fnom   = 2.0e9 from (0:inf);       // Hz: N fref
+    parameter real xw     = 0.0;                      // ns
+    parameter real twake  = 0.0 from [0:inf);         // s
+    parameter real tref   = 10e-9 from (0:inf);       // s
+    parameter real vth    = 0.6;                      // V: en_div's threshold
+    parameter real tstart = 0.0 from [0:inf);         // s
+    parameter real cint   = 1e-12 from (0:inf);       // F: integrator scale
+    parameter real gpin   = 1e-3 from (0:inf);        // S: holds x at xw
 
-    real f, on;
+    real f, fbb, kbb, on, b, xpin;
 
     analog begin
-        f  = f0 + kdco * (V(code) - code0) + kband * (V(band) - band0);
-        on = ($abstime > tstart) ? 1.0 : 0.0;
-        I(phi) <+ cint * ddt(V(phi)) - on * cint * (f - fnom) + gleak * V(phi);
+        b = V(band);
+        if (b < 0.5)      begin fbb = fb0; kbb = kb0; end
+        else if (b < 1.5) begin fbb = fb1; kbb = kb1; end
+        else if (b < 2.5) begin fbb = fb2; kbb = kb2; end
+        else if (b < 3.5) begin fbb = fb3; kbb = kb3; end
+        else if (b < 4.5) begin fbb = fb4; kbb = kb4; end
+        else if (b < 5.5) begin fbb = fb5; kbb = kb5; end
+        else if (b < 6.5) begin fbb = fb6; kbb = kb6; end
+        else              begin fbb = fb7; kbb = kb7; end
+        f  = (fbb + kbb * (V(code) - 128.0)) * (1.0 + tc * V(dtemp));
+        on = (V(endiv) > vth && $abstime > tstart) ? 1.0 : 0.0;
+        xpin = (twake > 0.0) ? 1e9 * (twake + V(rph) * tref - tref) : xw;
+        I(x) <+ on * cint * (ddt(V(x)) + 1e9 * (f - fnom) / fnom) + (1.0 - on) * gpin * (V(x) - xpin);
     end
 endmodule

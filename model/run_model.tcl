@@ -1,24 +1,36 @@
 #!/usr/bin/env tclsh
-# run_model.tcl: one run of the behavioural loop model (phase-domain DCO, ideal divider,
-# quantising TDC and bang-bang detector around the real logic through d_cosim/Verilator).
+# run_model.tcl: one run of the behavioural loop model (the phase-domain DCO and divider, a
+# quantising TDC and bang-bang detector, around the real logic through d_cosim/Verilator).
 #
-# Usage (from the project root, $ROOT):
-#   tclsh model/run_model.tcl ?-par FILE? ?-out DIR? ?-trace? ?name=value ...?
-# Parameters come from model/default.par, then -par FILE, then name=value on the command
-# line (same names; gains as KP_ACQ=.. KI_ACQ=.. KP_TRK=.. KI_TRK=.. override the formula).
-# Builds the logic with the presets and gains, compiles the DCO with OpenVAF, runs ngspice
-# (one thread) and prints, from the run:
-#   lock_cycles, hold_err_steps   (from the run: cycles to enter and stay within +-2 TDC
-#                                  steps; largest error over the last 15 of the cycles)
-#   bw_est_mhz, peaking_est_db    NOT measured by this run: formula estimates of the tracking
-#                                  gear from the linear discrete-time loop (measure/loopsim
-#                                  closed_loop), printed whatever the deck does; the bandwidth
-#                                  and peaking of the model's response are still to be measured
-#   start_error_steps             the phase error at the first compared edge, from the run
-# Exits non-zero on any failure. Built files go to -out (default build/model).
+# Usage (from the project root):
+#   tclsh model/run_model.tcl ?-par FILE ...? ?-out DIR? ?-scenario NAME? ?-trace? ?-table-only?
+#                             ?name=value ...?
+# (-table-only: run the scenario and write its table, DIR/loop.wrdata, without its figures:
+# the logic bench checks the table itself)
+# Parameters come from model/default.par, then each -par FILE in turn, then name=value (same
+# names; KP_ACQ=.. KI_ACQ=.. KP_TRK=.. KI_TRK=.. D_NOM=.. override the formula). Scenarios:
+#   step       the closed-loop bench's start: the logic without calibration (CAL_EN 0) from the
+#              presets, the DCO at the preset 'foff' fast, the first compared edge 'perr0' late,
+#              'cycles' reference cycles; gains from the formula at kdco and step (as the
+#              transistor loop builds them). Prints lock_cycles, hold_err_steps,
+#              start_error_steps and writes DIR/cycles.txt (the phase error each cycle).
+#   coldstart  reset released with the calibration on (CAL_EN 1, TRIM_EN 1): band search, gain
+#              trim, acquisition; gains designed at kdco_design, step_design, N = 20 and trimmed.
+#              Prints coldstart_us (reset release to lock: the phase error within +-2 TDC steps
+#              from then to the end of the run), band, the trim count, spur_dbc (the largest
+#              line of the locked output phase's spectrum, the last 256 cycles).
+#   relock     coldstart, then standby from sb_on to sb_off (11 to 12 us) with the temperature changed by
+#              dtemp while asleep; prints relock_us (standby released to lock) and the cold
+#              start's figures (coldstart_us, spur_dbc) from the run before the standby.
+#   bw         coldstart, then a sinusoidal phase modulation of the reference, one tone after
+#              the other (amplitude 1.25 TDC steps); prints bw_mhz (-3 dB of the response of the
+#              feedback phase to the reference phase) and peaking_db, measured from the run.
+# Extra knobs for other cases (the logic bench): cal_en, trim_en, sb_on, sb_off (s), pm_t (s)
+# and pm_ns (a reference phase step of pm_ns at pm_t), fscale (every band's frequency and gain
+# times fscale), tstop (s), ndiv. Builds the logic and the DCO in DIR (default build/model), runs
+# ngspice (one thread), exits non-zero on any failure.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-
 proc fail {msg} { puts stderr "run_model: $msg"; exit 1 }
 
 proc read_par {file arrName} {
@@ -42,42 +54,89 @@ array set P {}
 read_par [file join $root model default.par] P
 set out [file join $root build model]
 set trace 0
+set tableonly 0
+set scen step
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set a [lindex $argv $i]
     switch -glob -- $a {
-        -par   { incr i; read_par [lindex $argv $i] P }
-        -out   { incr i; set out [file normalize [lindex $argv $i]] }
-        -trace { set trace 1 }
-        *=*    {
-            regexp {^([^=]+)=(.*)$} $a -> k v
-            set P($k) $v
-        }
-        default { fail "unknown argument '$a'" }
+        -par      { incr i; read_par [lindex $argv $i] P }
+        -out      { incr i; set out [file normalize [lindex $argv $i]] }
+        -scenario { incr i; set scen [lindex $argv $i] }
+        -trace    { set trace 1 }
+        -table-only { set tableonly 1 }
+        *=*       { regexp {^([^=]+)=(.*)$} $a -> k v; set P($k) $v }
+        default   { fail "unknown argument '$a'" }
     }
 }
-set numeric {ftarget ndiv kdco kband step centre bboff tco tdac tdet foff perr0 cycles
-             fine_preset band_preset vdd tedge tmax}
+if {$scen ni {step coldstart relock bw}} { fail "unknown scenario '$scen'" }
+set numeric {ftarget ndiv tc dtemp step centre bboff twake tco tdac tdet vdd tedge tmax
+             kdco_design step_design kdco foff perr0 cycles fine_preset band_preset}
+for {set b 0} {$b < 8} {incr b} { lappend numeric fb$b kb$b }
+set extra {KP_ACQ KI_ACQ KP_TRK KI_TRK D_NOM SAT_I pm_amp cal_en trim_en sb_on sb_off pm_t pm_ns fscale tstop}
 foreach k [array names P] {
-    if {$k ni $numeric && $k ni {KP_ACQ KI_ACQ KP_TRK KI_TRK}} { fail "unknown parameter $k" }
+    if {$k ni $numeric && $k ni $extra} { fail "unknown parameter $k" }
     if {![string is double -strict $P($k)]} { fail "parameter $k = '$P($k)' is not a number" }
 }
 foreach k $numeric { if {![info exists P($k)]} { fail "parameter $k not set" } }
 
-set nsel [dict get {16 0 20 1 24 2} [expr {int($P(ndiv))}]]
+set nd [expr {int($P(ndiv))}]
+if {![dict exists {16 0 20 1 24 2} $nd]} { fail "ndiv must be 16, 20 or 24" }
+set nsel [dict get {16 0 20 1 24 2} $nd]
+# the reference is 100 MHz for every N: ftarget follows N unless it was given with it
 set fref [expr {$P(ftarget) / $P(ndiv)}]
 set tref [expr {1.0 / $fref}]
-
-# ---- gains from the measured KDCO and TDC step ----
 set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 cd $root
-if {[catch {exec $py -m measure.loopsim gains --kdco $P(kdco) --step $P(step) \
-        --ndiv $P(ndiv) --fref $fref} g]} { fail "gain formula: $g" }
+
+# ---- scenario settings ----
+set tref0 3e-9
+set trst [expr {$tref0 - 2e-9}]
+set TRIM_M 128
+if {$scen eq "step"} {
+    set cal 0
+    set gk $P(kdco); set gs $P(step); set gn $P(ndiv)
+    # the DCO at the preset codes runs foff fast with the preset's gain
+    set bp [expr {int($P(band_preset))}]
+    set P(fb$bp) [expr {$P(ftarget) * (1.0 + $P(foff)) - $P(kdco) * ($P(fine_preset) - 128)}]
+    set P(kb$bp) $P(kdco)
+    set xw [expr {$P(centre) + $P(perr0)}]
+    set twake 0
+    set tstart $tref0
+    set tstop [expr {$tref0 + $P(cycles) * $tref + 2e-9}]
+} else {
+    set cal 1
+    set gk $P(kdco_design); set gs $P(step_design); set gn 20
+    set xw 0
+    set twake $P(twake)
+    set tstart 0
+    set tstop [expr {$scen eq "bw" ? 40e-6 : ($scen eq "relock" ? 14e-6 : 12e-6)}]
+}
+foreach {k v} [list cal_en $cal trim_en 1 sb_on 0 sb_off 0 pm_t 0 pm_ns 0 fscale 1.0 pm_amp 1.25] {
+    if {![info exists P($k)]} { set P($k) $v }
+}
+if {$scen eq "relock" && $P(sb_on) == 0} { set P(sb_on) 11e-6; set P(sb_off) 12e-6 }
+if {[info exists P(tstop)]} { set tstop $P(tstop) }
+if {$P(sb_on) > 0 && !($P(sb_off) > $P(sb_on) && $P(sb_off) < $tstop)} {
+    fail "standby window $P(sb_on) .. $P(sb_off) s is not inside the run (0 .. $tstop s)"
+}
+for {set b 0} {$b < 8} {incr b} {
+    set P(fb$b) [expr {$P(fb$b) * $P(fscale)}]
+    set P(kb$b) [expr {$P(kb$b) * $P(fscale)}]
+}
+
+# ---- gains: the formula at the design point (or as given) ----
+if {[catch {exec $py -m measure.loopsim gains --kdco $gk --step $gs --ndiv $gn \
+        --fref $fref} g]} { fail "gain formula: $g" }
 foreach line [split $g \n] {
     if {[regexp {^(K[PI]_(ACQ|TRK))=([0-9]+)$} $line -> k - v]} {
         if {![info exists P($k)]} { set P($k) $v }
     }
 }
-foreach k {KP_ACQ KI_ACQ KP_TRK KI_TRK} {
+# the trim's count at the design gain: TRIM_M cycles, 192 codes, N = 20 (jetrelock_seq)
+if {![info exists P(D_NOM)]} {
+    set P(D_NOM) [expr {int(round($TRIM_M * 192 * $P(kdco_design) / (20 * $fref)))}]
+}
+foreach k {KP_ACQ KI_ACQ KP_TRK KI_TRK D_NOM cal_en trim_en} {
     if {![info exists P($k)]} { fail "no value for $k" }
     set P($k) [expr {int($P($k))}]
 }
@@ -85,49 +144,91 @@ foreach k {KP_ACQ KI_ACQ KP_TRK KI_TRK} {
 # ---- build the logic and the DCO ----
 file mkdir $out
 set gen [list FINE_PRESET=[expr {int($P(fine_preset))}] BAND_PRESET=[expr {int($P(band_preset))}] \
-             NSEL_PRESET=$nsel KP_ACQ=$P(KP_ACQ) KI_ACQ=$P(KI_ACQ) KP_TRK=$P(KP_TRK) KI_TRK=$P(KI_TRK)]
+             NSEL_PRESET=$nsel KP_ACQ=$P(KP_ACQ) KI_ACQ=$P(KI_ACQ) KP_TRK=$P(KP_TRK) \
+             KI_TRK=$P(KI_TRK) CAL_EN=$P(cal_en) TRIM_EN=$P(trim_en) D_NOM=$P(D_NOM) \
+             TRIM_M=$TRIM_M]
+if {[info exists P(SAT_I)]} { lappend gen SAT_I=[expr {int($P(SAT_I))}] }
 if {[catch {exec tclsh [file join $root model cosim.tcl] -out $out -vdd $P(vdd) \
-        -edge $P(tedge) -tco $P(tco) {*}$gen} msg]} { fail "logic build: $msg" }
+        -edge $P(tedge) -tco $P(tco) -standby stby {*}$gen} msg]} { fail "logic build: $msg" }
 set osdi [file join $out dco_phase.osdi]
 file delete -force $osdi
 if {[catch {exec openvaf [file join $root model dco_phase.va] -o $osdi} msg] \
         && ![file exists $osdi]} { fail "openvaf: $msg" }
 if {![file exists $osdi]} { fail "openvaf wrote no $osdi" }
 
+# ---- the scenario's sources: standby, temperature, reference phase (ns) ----
+set vdd $P(vdd)
+set te $P(tedge)
+set src {}
+if {$P(sb_on) > 0} {
+    set a $P(sb_on); set b $P(sb_off)
+    lappend src "Vstby stby 0 PWL(0 0 $a 0 [expr {$a + $te}] $vdd $b $vdd [expr {$b + $te}] 0)"
+    # the temperature moves while asleep: a ramp over the middle half of the window
+    set t1 [expr {$a + 0.25 * ($b - $a)}]; set t2 [expr {$a + 0.75 * ($b - $a)}]
+    lappend src "Vdtemp dtemp 0 PWL(0 0 $t1 0 $t2 $P(dtemp))"
+} else {
+    lappend src "Vstby stby 0 0"
+    lappend src "Vdtemp dtemp 0 0"
+}
+set tones {}
+if {$scen eq "bw"} {
+    # tones one after the other from 11 us, each from a zero crossing for a whole number of its
+    # periods: 0.5 us to settle, then at least 2.5 us measured. Amplitude pm_amp TDC steps
+    # (1.25): at one step the TDC's quantisation and the modulator's dither shape the response
+    # (1.42 / 1.98 / 2.86 MHz at slow / tt / fast, against 2.12 / 3.11 / 3.38 at 1.25 steps);
+    # at 1.5 steps the fast corner's phase error left the lock detector's +-2-step window (the
+    # gear shifts and the response is no longer the tracking loop's)
+    set amp [expr {$P(pm_amp) * $P(step) * 1e9}]
+    set t 11e-6
+    set expr "0"
+    foreach fm {0.5e6 1.0e6 1.5e6 2.0e6 2.5e6 3.0e6 3.5e6 4.0e6 5.0e6 6.5e6 8.0e6} {
+        set nset [expr {int(ceil(0.5e-6 * $fm))}]
+        set nmeas [expr {int(ceil(2.5e-6 * $fm))}]
+        set t1 [expr {$t + $nset / $fm}]
+        set t2 [expr {$t1 + $nmeas / $fm}]
+        lappend tones [list $fm $t1 $t2]
+        set expr "(time >= $t && time < $t2) ? $amp * sin(2*pi*$fm*(time - $t)) : ($expr)"
+        set t $t2
+    }
+    set tstop [expr {$t + 0.2e-6}]
+    lappend src "Bpm pm 0 V = $expr"
+} elseif {$P(pm_t) > 0} {
+    lappend src "Vpm pm 0 PWL(0 0 $P(pm_t) 0 [expr {$P(pm_t) + 1e-9}] $P(pm_ns))"
+} else {
+    lappend src "Vpm pm 0 0"
+}
+
 # ---- the deck ----
-# first compared reference edge; the logic is released 2 ns before it, as in the transistor loop
-set tref0 3e-9
-set trst [expr {$tref0 - 2e-9}]
-set tstop [expr {$tref0 + $P(cycles) * $tref + 2e-9}]
-set f0 [expr {$P(ftarget) * (1.0 + $P(foff))}]
 set table [file join $out loop.wrdata]
 file delete -force $table
 set deck [file join $out loop.cir]
 set fh [open $deck w]
-puts $fh "* jetrelock behavioural loop model run (generated by model/run_model.tcl)"
-foreach {k v} [list vdd $P(vdd) tedge $P(tedge) tref $tref tref0 $tref0 trst $trst \
-        tdac $P(tdac) f0 $f0 ftarget $P(ftarget) kdco $P(kdco) kband $P(kband) \
-        code0 $P(fine_preset) band0 $P(band_preset) ndiv $P(ndiv) \
-        dt0 [expr {$P(centre) + $P(perr0)}] centre_ps [expr {$P(centre) * 1e12}] \
-        step_ps [expr {$P(step) * 1e12}] bboff_ps [expr {$P(bboff) * 1e12}] tdet $P(tdet)] {
-    puts $fh ".param $k = $v"
-}
+puts $fh "* jetrelock behavioural loop model, scenario $scen (generated by model/run_model.tcl)"
+set pars [list vdd $vdd tedge $te tref $tref tref_ns [expr {$tref * 1e9}] tref0 $tref0 trst $trst tdac $P(tdac) \
+        ftarget $P(ftarget) tc $P(tc) xw_ns [expr {$xw * 1e9}] twake $twake tstart $tstart \
+        centre_ps [expr {$P(centre) * 1e12}] step_ps [expr {$P(step) * 1e12}] \
+        bboff_ps [expr {$P(bboff) * 1e12}] tdet $P(tdet)]
+for {set b 0} {$b < 8} {incr b} { lappend pars fb$b $P(fb$b) kb$b $P(kb$b) }
+foreach {k v} $pars { puts $fh ".param $k = $v" }
+puts $fh [join $src \n]
 puts $fh ".include \"[file join $root model loop_body.cir]\""
 puts $fh ".include \"[file join $out jetrelock_logic.inc]\""
 puts $fh ".options reltol=1e-4"
-puts $fh ".tran $P(tmax) $tstop 0 $P(tmax)"
+set tmax [expr {$scen eq "step" ? 10e-12 : $P(tmax)}]
+puts $fh ".tran $tmax $tstop 0 $tmax"
 puts $fh ".control"
 puts $fh "pre_osdi $osdi"
 puts $fh "set num_threads=1"
 puts $fh "set wr_vecnames"
 puts $fh "set wr_singlescale"
 puts $fh "run"
-puts $fh "wrdata $table v(perr) v(code) v(band) v(lock) v(en_dco)"
+puts $fh "wrdata $table v(perr) v(x) v(pm) v(code) v(band) v(lock) v(lol) v(cal_fail) v(en_dco) v(en_div) v(stby)"
 puts $fh "quit"
 puts $fh ".endc"
 puts $fh ".end"
 close $fh
 
+set t0 [clock milliseconds]
 set log [file join $out loop.log]
 if {[catch {exec ngspice -b -o $log $deck} msg]} { fail "ngspice: $msg (see $log)" }
 set logtext [read [set lf [open $log]]][close $lf]
@@ -135,15 +236,24 @@ foreach pat {{[Ee]rror} {[Tt]imestep too small} {doAnalyses}} {
     if {[regexp -line ".*$pat.*" $logtext m]} { fail "ngspice log: $m (see $log)" }
 }
 if {![file exists $table]} { fail "ngspice wrote no table (see $log)" }
+set wall [expr {([clock milliseconds] - $t0) / 1000.0}]
+
+if {$tableonly} {
+    puts "model_table = $table"
+    puts "model_wall_s = $wall"
+    exit 0
+}
 
 # ---- figures ----
-# loop delay: the pipeline's cycle (measure/loopsim PIPE_DELAY) plus logic delay, DAC settling
-# and the bridges' edge
-set delay [expr {1.0 + ($P(tco) + $P(tdac) + $P(tedge)) * $fref}]
-set args [list --table $table --t0 $tref0 --tref $tref --cycles [expr {int($P(cycles))}] \
-              --kdco $P(kdco) --step $P(step) --ndiv $P(ndiv) --fref $fref \
-              --kp $P(KP_TRK) --ki $P(KI_TRK) --delay $delay]
+set args [list $scen --table $table --t0 $tref0 --tref $tref --trst $trst --step $P(step)]
+switch -- $scen {
+    step   { lappend args --cycles [expr {int($P(cycles))}] --cycles-out [file join $out cycles.txt] }
+    relock { lappend args --sleep $P(sb_on) --wake $P(sb_off) }
+    bw     { foreach tn $tones { lappend args --tone [join $tn ,] } }
+}
 if {$trace} { lappend args --trace }
-if {[catch {exec $py -m measure.loopsim figures {*}$args} res]} { fail "figures: $res" }
-puts "model: KP_ACQ=$P(KP_ACQ) KI_ACQ=$P(KI_ACQ) KP_TRK=$P(KP_TRK) KI_TRK=$P(KI_TRK) N=$P(ndiv) kdco=$P(kdco) step=$P(step)"
+if {[catch {exec $py -m measure.model {*}$args} res]} { fail "figures: $res" }
+puts "model: scenario $scen N=$nd KP_ACQ=$P(KP_ACQ) KI_ACQ=$P(KI_ACQ) KP_TRK=$P(KP_TRK)\
+ KI_TRK=$P(KI_TRK) D_NOM=$P(D_NOM) cal_en=$P(cal_en) trim_en=$P(trim_en)"
 puts $res
+puts "model_wall_s = $wall"

@@ -1,6 +1,6 @@
 # sta_logic.tcl: OpenSTA script of the logic's timing check, sourced by model/synth_logic.tcl
 # after it sets liberty (the corner's Liberty) and netlist (Yosys's netlist of jetrelock_ctrl).
-# Ideal clock of 10 ns on clk; 5% derate (late x1.05, early x0.95). Prints `name value` lines:
+# Ideal clocks of 10 ns on clk and 3.9 ns on fbclk (asynchronous groups); 5% derate (late x1.05, early x0.95). Prints `name value` lines:
 # clock_inverters, r2r_max / r2r_min (worst register-to-register setup / hold slack), half_max /
 # half_min (the same for paths launched at the falling edge: half-cycle paths), full_max /
 # full_min (launched at the rising edge: full-cycle paths), then the path
@@ -9,8 +9,13 @@ read_liberty $liberty
 read_verilog $netlist
 link_design jetrelock_ctrl
 create_clock -name clk -period 10 [get_ports clk]
+# fb: the feedback counter's clock, at most the DCO's top frequency over 16 (4.07 GHz at the
+# fast corner's top band: 3.9 ns); asynchronous to clk (the Gray count and its synchroniser,
+# jetrelock_fcnt, carry the only crossing)
+create_clock -name fbclk -period 3.9 [get_ports fbclk]
+set_clock_groups -asynchronous -group clk -group fbclk
 set_input_delay 1.0 -clock clk [get_ports {tdc_q* bb_up bb_dn}]
-set_input_delay 0.0 -clock clk [get_ports {reg_* standby fbclk rst_n}]
+set_input_delay 0.0 -clock clk [get_ports {reg_* standby rst_n}]
 set_input_transition 0.1 [all_inputs]
 set_load 0.02 [all_outputs]
 set_timing_derate -late 1.05

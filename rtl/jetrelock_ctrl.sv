@@ -31,7 +31,13 @@ module jetrelock_ctrl #(
     parameter logic [11:0] KI_TRK      = 12'd262, // 0.0040 LSB per TDC step per cycle
     parameter logic [1:0]  NSEL_PRESET = 2'b01,   // /5: N = 20
     parameter bit          GEAR_EN     = 1'b1,
+    parameter bit          CAL_EN      = 1'b1,    // reset starts the calibration
+    parameter bit          TRIM_EN     = 1'b1,    // the trim scales the gains
+    parameter int          D_NOM       = 15,      // trim count of the design gain
+    parameter int          SEARCH_M    = 64,
+    parameter int          TRIM_M      = 128,
     parameter int          SAT_STEPS   = 8,
+    parameter int          SAT_I       = 16,      // integral path at saturation, half steps
     parameter int          LOCK_N      = 16,
     parameter int          TRK_N       = 16,
     parameter int          LOL_N       = 2
@@ -59,10 +65,15 @@ module jetrelock_ctrl #(
     output logic [7:0]  reg_rdata
 );
     logic               clk_n, rst_s1, rst_s2, rst_i;
-    logic               loop_en, gear_en, load_req, lol_clr, run, load, trk;
-    logic [2:0]         band_pre, idx;
-    logic [7:0]         fine_pre, code, int_code;
-    logic [11:0]        kp_acq, ki_acq, kp_trk, ki_trk;
+    logic               loop_en, gear_en, cal_en, trim_en, load_req, lol_clr, cal_req;
+    logic               run, load, trk, stby_s1, stby_s2;
+    logic [2:0]         band_pre, idx, st_code;
+    logic [7:0]         fine_pre, code, int_code, load_code, d_meas;
+    logic [9:0]         fcount;
+    logic [11:0]        kp_acq_r, ki_acq_r, kp_trk_r, ki_trk_r;
+    logic [11:0]        kp_acq, ki_acq, kp_trk, ki_trk, int_q4;
+    logic               off_en;
+    logic signed [8:0]  off;
     logic signed [5:0]  perr2;
     logic [6:0]         s_q;
     logic               s_up, s_dn;
@@ -102,20 +113,55 @@ module jetrelock_ctrl #(
         s_dn <= bb_dn;
     end
 
+    // standby is asynchronous to the reference: two synchroniser flops
+    always_ff @(posedge clk or negedge rst_i) begin
+        if (!rst_i) begin
+            stby_s1 <= 1'b0;
+            stby_s2 <= 1'b0;
+        end else begin
+            stby_s1 <= standby;
+            stby_s2 <= stby_s1;
+        end
+    end
+
     jetrelock_regs #(
         .BAND_PRESET(BAND_PRESET), .FINE_PRESET(FINE_PRESET),
         .KP_ACQ(KP_ACQ), .KI_ACQ(KI_ACQ), .KP_TRK(KP_TRK), .KI_TRK(KI_TRK),
-        .NSEL_PRESET(NSEL_PRESET), .GEAR_EN(GEAR_EN)
+        .NSEL_PRESET(NSEL_PRESET), .GEAR_EN(GEAR_EN), .CAL_EN(CAL_EN), .TRIM_EN(TRIM_EN)
     ) u_regs (
         .clk, .rst_n(rst_i), .reg_en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-        .loop_en, .gear_en, .load(load_req), .lol_clr, .band_pre, .fine_pre,
-        .kp_acq, .ki_acq, .kp_trk, .ki_trk, .nsel,
-        .status({trk, standby, cal_fail, lol, lock}), .fine_code(code), .band, .int_code
+        .loop_en, .gear_en, .cal_en, .trim_en, .load(load_req), .lol_clr, .cal_req,
+        .band_pre, .fine_pre,
+        .kp_acq(kp_acq_r), .ki_acq(ki_acq_r), .kp_trk(kp_trk_r), .ki_trk(ki_trk_r), .nsel,
+        .status({st_code, trk, stby_s2, cal_fail, lol, lock}), .d_meas,
+        .fine_code(code), .band, .int_code
     );
 
-    jetrelock_seq #(.BAND_PRESET(BAND_PRESET)) u_seq (
-        .clk, .rst_n(rst_i), .standby, .loop_en, .load_req, .band_pre,
-        .run, .load, .band, .en_dco, .en_div, .cal_fail
+    // fb edges counted in fbclk's domain, read in the reference domain
+    jetrelock_fcnt #(.W(10)) u_fcnt (
+        .fbclk, .fb_rst_n(rst_n), .clk, .rst_n(rst_i), .count(fcount)
+    );
+
+    // en_div leaves at the sequencer's rising edge or, retimed on the falling edge, half a
+    // cycle later (div_rise from jetrelock_seq, which picks the edge that puts the restart's
+    // first feedback edge within a quarter period of a reference edge); the choice changes
+    // only while the dividers run, when both flops hold 1
+    logic en_div_s, en_div_f, div_rise;
+    always_ff @(posedge clk_n or negedge rst_i) begin
+        if (!rst_i) en_div_f <= 1'b1;
+        else        en_div_f <= en_div_s;
+    end
+    assign en_div = div_rise ? en_div_s : en_div_f;
+
+    jetrelock_seq #(
+        .BAND_PRESET(BAND_PRESET), .CAL_EN(CAL_EN), .D_NOM(D_NOM), .SEARCH_M(SEARCH_M),
+        .TRIM_M(TRIM_M)
+    ) u_seq (
+        .clk, .rst_n(rst_i), .standby(stby_s2), .loop_en, .cal_en, .trim_en, .load_req,
+        .cal_req, .band_pre, .fine_pre, .fcount, .lock, .int_code,
+        .int_q4, .code, .kp_acq_r, .ki_acq_r, .kp_trk_r, .ki_trk_r,
+        .run, .load, .load_code, .band, .en_dco, .en_div(en_div_s), .cal_fail, .div_rise, .off_en, .off,
+        .kp_acq, .ki_acq, .kp_trk, .ki_trk, .d_meas, .st_code
     );
 
     jetrelock_perr #(.SAT_STEPS(SAT_STEPS)) u_perr (
@@ -126,12 +172,9 @@ module jetrelock_ctrl #(
         .clk, .rst_n(rst_i), .run, .clear(load), .lol_clr, .perr2, .lock, .trk, .lol
     );
 
-    jetrelock_lf #(.FINE_PRESET(FINE_PRESET), .SAT_STEPS(SAT_STEPS)) u_lf (
-        .clk, .rst_n(rst_i), .run, .load, .preset(fine_pre), .idx,
+    jetrelock_lf #(.FINE_PRESET(FINE_PRESET), .SAT_STEPS(SAT_STEPS), .SAT_I(SAT_I)) u_lf (
+        .clk, .rst_n(rst_i), .run, .load, .preset(load_code), .off_en, .off, .idx,
         .gear_trk(!gear_en || trk), .kp_acq, .ki_acq, .kp_trk, .ki_trk,
-        .code, .fine_t, .fine_l, .int_code
+        .code, .fine_t, .fine_l, .int_code, .int_q4
     );
-
-    logic unused_fbclk;
-    assign unused_fbclk = fbclk;
 endmodule

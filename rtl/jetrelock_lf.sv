@@ -18,16 +18,22 @@
 // for m = 1, 3, 5, 2 SAT_STEPS half steps are registered from the gain registers of the gear
 // in use (gear_trk), one cycle after the gear changes.
 // run = 0 holds every state (standby); load sets the integrator and the code to the preset
-// and clears the accumulator (reset, register command, later the band search and trim).
+// and clears the accumulator (reset, register command, the band search and trim). With run = 0
+// and off_en, the code and its DAC lines are set to the integrator's integer part plus off
+// (clamped to 0 .. 255) and the integrator and accumulator hold: the sequencer's restart
+// compensation (jetrelock_seq, COMP), which ends with off = 0.
 module jetrelock_lf #(
     parameter logic [7:0] FINE_PRESET = 8'd136,
-    parameter int         SAT_STEPS   = 8
+    parameter int         SAT_STEPS   = 8,
+    parameter int         SAT_I       = 16    // half steps
 ) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        run,
     input  logic        load,
     input  logic [7:0]  preset,
+    input  logic        off_en,
+    input  logic signed [8:0] off,
     input  logic [2:0]  idx,          // decoder outcome of the sampled detector (jetrelock_perr)
     input  logic        gear_trk,     // 1: tracking gains
     input  logic [11:0] kp_acq,
@@ -37,31 +43,37 @@ module jetrelock_lf #(
     output logic [7:0]  code,
     output logic [14:0] fine_t,
     output logic [3:0]  fine_l,
-    output logic [7:0]  int_code      // integer part of the integrator, for readback
+    output logic [7:0]  int_code,     // integer part of the integrator, for readback
+    output logic [11:0] int_q4        // the integrator with 4 fractional bits
 );
     localparam int FI = 17;
     localparam int WI = 8 + FI;
     localparam int WT = 25;
 
     // ---- table of the gear in use ----
-    logic [WT-1:0] kc, kin;
+    logic [WT-1:0] kc, kin, kpn;
     logic [WT-1:0] tc [4];
     logic [WT-1:0] ti [4];
     always_comb begin
         if (gear_trk) begin
             kc  = (WT'(kp_trk) << 6) + WT'(ki_trk);
             kin = WT'(ki_trk);
+            kpn = WT'(kp_trk) << 6;
         end else begin
             kc  = (WT'(kp_acq) << 7) + (WT'(ki_acq) << 4);
             kin = WT'(ki_acq) << 4;
+            kpn = WT'(kp_acq) << 7;
         end
     end
     // No reset: the table follows the gain registers on every rising edge, including those
     // while the logic is held in reset, and the reset synchroniser lets at least one rising
     // edge pass before the first update (this keeps the reset net short).
     always_ff @(posedge clk) begin
-        tc[0] <= kc;   tc[1] <= 3 * kc;   tc[2] <= 5 * kc;   tc[3] <= WT'(2 * SAT_STEPS) * kc;
-        ti[0] <= kin;  ti[1] <= 3 * kin;  ti[2] <= 5 * kin;  ti[3] <= WT'(2 * SAT_STEPS) * kin;
+        tc[0] <= kc;   tc[1] <= 3 * kc;   tc[2] <= 5 * kc;
+        ti[0] <= kin;  ti[1] <= 3 * kin;  ti[2] <= 5 * kin;
+        // saturated: the proportional path at SAT_STEPS, the integral path at SAT_I half steps
+        tc[3] <= WT'(2 * SAT_STEPS) * kpn + WT'(SAT_I) * kin;
+        ti[3] <= WT'(SAT_I) * kin;
     end
 
     // ---- state ----
@@ -70,6 +82,17 @@ module jetrelock_lf #(
     logic [WI:0]   base;
     assign base     = {1'b0, integ} + (WI + 1)'(acc);
     assign int_code = integ[WI-1:FI];
+    assign int_q4   = integ[WI-1:FI-4];
+
+    // the restart compensation's code: integer part plus off, clamped
+    logic signed [9:0] o_sum;
+    logic [7:0]        f_code;
+    logic [14:0]       f_t;
+    assign o_sum  = $signed({2'b00, int_code}) + 10'(off);
+    assign f_code = o_sum[9] ? 8'd0 : o_sum[8] ? 8'hFF : o_sum[7:0];
+    for (genvar i = 0; i < 15; i++) begin : g_off
+        assign f_t[i] = (4'(i) < f_code[7:4]);
+    end
 
     // ---- the eight outcomes: idx 0 .. 7 is perr2 -2S, -5, -3, -1, +1, +3, +5, +2S ----
     logic [7:0][7:0]    c_code;
@@ -122,6 +145,10 @@ module jetrelock_lf #(
             code   <= c_code[idx];
             fine_t <= c_t[idx];
             fine_l <= c_l[idx];
+        end else if (off_en) begin
+            code   <= f_code;
+            fine_t <= f_t;
+            fine_l <= f_code[3:0];
         end
     end
 endmodule

@@ -6,9 +6,9 @@
 // presets and gains are set per build without editing RTL.
 //
 //  addr  name         access  bits
-//   0    CTRL         rw      [0] loop_en  [1] gear_en
-//   1    CMD          w       [0] load presets  [1] clear lol   (strobes; reads 0; a write
-//                             here changes no other register)
+//   0    CTRL         rw      [0] loop_en  [1] gear_en  [2] cal_en  [3] trim_en
+//   1    CMD          w       [0] load presets  [1] clear lol  [2] calibrate  (strobes;
+//                             reads 0; a write here changes no other register)
 //   2    BAND_PRE     rw      [2:0] band preset
 //   3    FINE_PRE     rw      [7:0] fine-code (integrator) preset
 //   4    NSEL         rw      [1:0] feedback counter select: 00 /4, 01 /5, 10 /6 (11 -> 10)
@@ -19,10 +19,12 @@
 //   9    GAIN_HI_ACQ  rw      [3:0] KP_ACQ[11:8]  [7:4] KI_ACQ[11:8]
 //  10    GAIN_HI_TRK  rw      [3:0] KP_TRK[11:8]  [7:4] KI_TRK[11:8]
 //  11    STATUS       ro      [0] lock [1] lol [2] cal_fail [3] standby [4] trk
+//                             [7:5] sequencer state (jetrelock_seq: 0 run, 1 bias and ring
+//                             start, 2 band search, 3 trim, 4 standby, 5 wake, 6 cal_fail)
 //  12    FINE         ro      present fine code
 //  13    BAND         ro      present band
 //  14    INT          ro      integer part of the integrator
-//  15    -            ro      0
+//  15    DTRIM        ro      the gain trim's count D (jetrelock_seq)
 // Gain scales: jetrelock_lf. Each byte takes effect when written (one cycle of a mixed value
 // in a running loop: write gains with the loop held, CTRL loop_en = 0, or accept it).
 module jetrelock_regs #(
@@ -33,7 +35,9 @@ module jetrelock_regs #(
     parameter logic [11:0] KP_TRK      = 12'd0,
     parameter logic [11:0] KI_TRK      = 12'd0,
     parameter logic [1:0]  NSEL_PRESET = 2'b01,
-    parameter bit          GEAR_EN     = 1'b1
+    parameter bit          GEAR_EN     = 1'b1,
+    parameter bit          CAL_EN      = 1'b1,
+    parameter bit          TRIM_EN     = 1'b1
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -45,8 +49,11 @@ module jetrelock_regs #(
     // register values
     output logic        loop_en,
     output logic        gear_en,
+    output logic        cal_en,
+    output logic        trim_en,
     output logic        load,
     output logic        lol_clr,
+    output logic        cal_req,
     output logic [2:0]  band_pre,
     output logic [7:0]  fine_pre,
     output logic [11:0] kp_acq,
@@ -55,7 +62,8 @@ module jetrelock_regs #(
     output logic [11:0] ki_trk,
     output logic [1:0]  nsel,
     // status for readback
-    input  logic [4:0]  status,
+    input  logic [7:0]  status,
+    input  logic [7:0]  d_meas,
     input  logic [7:0]  fine_code,
     input  logic [2:0]  band,
     input  logic [7:0]  int_code
@@ -68,8 +76,11 @@ module jetrelock_regs #(
         if (!rst_n) begin
             loop_en  <= 1'b1;
             gear_en  <= GEAR_EN;
+            cal_en   <= CAL_EN;
+            trim_en  <= TRIM_EN;
             load     <= 1'b0;
             lol_clr  <= 1'b0;
+            cal_req  <= 1'b0;
             band_pre <= BAND_PRESET;
             fine_pre <= FINE_PRESET;
             kp_acq   <= KP_ACQ;
@@ -80,9 +91,13 @@ module jetrelock_regs #(
         end else begin
             load    <= wr && reg_addr == 4'd1 && reg_wdata[0];
             lol_clr <= wr && reg_addr == 4'd1 && reg_wdata[1];
+            cal_req <= wr && reg_addr == 4'd1 && reg_wdata[2];
             if (wr) begin
                 case (reg_addr)
-                    4'd0:  begin loop_en <= reg_wdata[0]; gear_en <= reg_wdata[1]; end
+                    4'd0:  begin
+                        loop_en <= reg_wdata[0]; gear_en <= reg_wdata[1];
+                        cal_en  <= reg_wdata[2]; trim_en <= reg_wdata[3];
+                    end
                     4'd2:  band_pre <= reg_wdata[2:0];
                     4'd3:  fine_pre <= reg_wdata;
                     4'd4:  nsel     <= (reg_wdata[1:0] == 2'b11) ? 2'b10 : reg_wdata[1:0];
@@ -102,7 +117,7 @@ module jetrelock_regs #(
         if (!rst_n) reg_rdata <= '0;
         else if (rd) begin
             case (reg_addr)
-                4'd0:    reg_rdata <= {6'd0, gear_en, loop_en};
+                4'd0:    reg_rdata <= {4'd0, trim_en, cal_en, gear_en, loop_en};
                 4'd2:    reg_rdata <= {5'd0, band_pre};
                 4'd3:    reg_rdata <= fine_pre;
                 4'd4:    reg_rdata <= {6'd0, nsel};
@@ -112,10 +127,11 @@ module jetrelock_regs #(
                 4'd8:    reg_rdata <= ki_trk[7:0];
                 4'd9:    reg_rdata <= {ki_acq[11:8], kp_acq[11:8]};
                 4'd10:   reg_rdata <= {ki_trk[11:8], kp_trk[11:8]};
-                4'd11:   reg_rdata <= {3'd0, status};
+                4'd11:   reg_rdata <= status;
                 4'd12:   reg_rdata <= fine_code;
                 4'd13:   reg_rdata <= {5'd0, band};
                 4'd14:   reg_rdata <= int_code;
+                4'd15:   reg_rdata <= d_meas;
                 default: reg_rdata <= 8'd0;
             endcase
         end

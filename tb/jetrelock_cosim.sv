@@ -23,9 +23,16 @@ module jetrelock_cosim #(
     parameter int NSEL_PRESET = 1,
     parameter int GEAR_EN     = 1,
     parameter int SAT_STEPS   = 8,
+    parameter int SAT_I       = 16,
     parameter int LOCK_N      = 16,
     parameter int TRK_N       = 16,
-    parameter int LOL_N       = 2
+    parameter int LOL_N       = 2,
+    parameter int CAL_EN      = 0,    // 0: reset starts the loop from the presets (the
+                                      // closed-loop bench); the product's default is 1
+    parameter int TRIM_EN     = 1,
+    parameter int D_NOM       = 15,
+    parameter int SEARCH_M    = 64,
+    parameter int TRIM_M      = 128
 ) (
     input  logic [26:0] din,
     output logic [28:0] dout
@@ -41,7 +48,8 @@ module jetrelock_cosim #(
     /* verilator lint_on UNUSEDSIGNAL */
 
     if (BAND_PRESET < 0 || BAND_PRESET > 7 || FINE_PRESET < 0 || FINE_PRESET > 255 ||
-        NSEL_PRESET < 0 || NSEL_PRESET > 2 || GEAR_EN < 0 || GEAR_EN > 1) begin : g_bad_preset
+        NSEL_PRESET < 0 || NSEL_PRESET > 2 || GEAR_EN < 0 || GEAR_EN > 1 || CAL_EN < 0 ||
+        CAL_EN > 1 || TRIM_EN < 0 || TRIM_EN > 1) begin : g_bad_preset
         $error("jetrelock_cosim: a preset is outside its register");
     end
     if (KP_ACQ < 0 || KP_ACQ > 4095 || KI_ACQ < 0 || KI_ACQ > 4095 ||
@@ -54,8 +62,9 @@ module jetrelock_cosim #(
     jetrelock_ctrl #(
         .BAND_PRESET(3'(BAND_PRESET)), .FINE_PRESET(8'(FINE_PRESET)),
         .KP_ACQ(12'(KP_ACQ)), .KI_ACQ(12'(KI_ACQ)), .KP_TRK(12'(KP_TRK)), .KI_TRK(12'(KI_TRK)),
-        .NSEL_PRESET(2'(NSEL_PRESET)), .GEAR_EN(1'(GEAR_EN)), .SAT_STEPS(SAT_STEPS),
-        .LOCK_N(LOCK_N), .TRK_N(TRK_N), .LOL_N(LOL_N)
+        .NSEL_PRESET(2'(NSEL_PRESET)), .GEAR_EN(1'(GEAR_EN)), .SAT_STEPS(SAT_STEPS), .SAT_I(SAT_I),
+        .LOCK_N(LOCK_N), .TRK_N(TRK_N), .LOL_N(LOL_N), .CAL_EN(1'(CAL_EN)),
+        .TRIM_EN(1'(TRIM_EN)), .D_NOM(D_NOM), .SEARCH_M(SEARCH_M), .TRIM_M(TRIM_M)
     ) u_ctrl (
         .clk(din[26]), .rst_n(din[25]), .fbclk(din[24]), .tdc_q,
         .bb_up(din[16]), .bb_dn(din[15]), .standby(din[14]),

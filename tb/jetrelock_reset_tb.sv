@@ -9,8 +9,13 @@
 // synchroniser flop, the falling edge after it (10 ns) releases the logic, and the rising edge
 // after that (15 ns) is the first that may change a code. Then reset is asserted again with
 // the clock running and released between edges (47 ns), and the same checks repeat.
-// Prints "outputs_checked = N" and "unknown_outputs = M" (the largest count of unknown bits
-// seen at any check), and "FAIL ..." lines; $fatal on any failure so the simulator exits
+// A second instance, built with the calibration at reset (CAL_EN 1, the product's default),
+// runs beside it with a feedback clock toggling from time 0, so that the sequencer, the band
+// search and trim, the feedback counter and its synchroniser leave reset too: every one of its
+// 63 output bits is checked for unknowns at the same times (its presets are not: it leaves them
+// for the band search at once), and once more 2 us later, in the middle of its calibration.
+// Prints "outputs_checked = N" (126) and "unknown_outputs = M" (the largest count of unknown
+// bits seen at any check), and "FAIL ..." lines; $fatal on any failure so the simulator exits
 // non-zero.
 `timescale 1ns/1ps
 module jetrelock_reset_tb;
@@ -29,7 +34,24 @@ module jetrelock_reset_tb;
     logic [7:0] reg_rdata;
     int unknown = 0, checked = 0, fails = 0;
 
-    jetrelock_ctrl #(.BAND_PRESET(BAND), .FINE_PRESET(FINE), .NSEL_PRESET(2'b10)) dut (.*);
+    jetrelock_ctrl #(.BAND_PRESET(BAND), .FINE_PRESET(FINE), .NSEL_PRESET(2'b10),
+                     .CAL_EN(1'b0)) dut (.*);
+
+    // the calibrating instance, its feedback clock at about 100 MHz from time 0
+    logic fb2 = 1'b0;
+    logic [2:0] band2;
+    logic [14:0] fine_t2;
+    logic [3:0] fine_l2;
+    logic en_dco2, en_div2, lock2, lol2, cal_fail2;
+    logic [1:0] nsel2;
+    logic [7:0] reg_rdata2;
+    initial forever #5.1 fb2 = ~fb2;
+    jetrelock_ctrl #(.CAL_EN(1'b1)) dut2 (
+        .clk, .rst_n, .fbclk(fb2), .tdc_q, .bb_up, .bb_dn, .standby, .reg_en, .reg_we, .reg_addr,
+        .reg_wdata, .band(band2), .fine_t(fine_t2), .fine_l(fine_l2), .en_dco(en_dco2),
+        .en_div(en_div2), .nsel(nsel2), .lock(lock2), .lol(lol2), .cal_fail(cal_fail2),
+        .reg_rdata(reg_rdata2)
+    );
 
     initial begin
         #5 clk = 1'b1;
@@ -37,9 +59,10 @@ module jetrelock_reset_tb;
     end
 
     task automatic check_known(input string when);
-        logic [62:0] all;
+        logic [125:0] all;
         int n = 0;
-        all = {band, fine_t, fine_l, en_dco, en_div, nsel, lock, lol, cal_fail, reg_rdata};
+        all = {band, fine_t, fine_l, en_dco, en_div, nsel, lock, lol, cal_fail, reg_rdata,
+               band2, fine_t2, fine_l2, en_dco2, en_div2, nsel2, lock2, lol2, cal_fail2, reg_rdata2};
         checked = $bits(all);
         for (int i = 0; i < $bits(all); i++) if (all[i] !== 1'b0 && all[i] !== 1'b1) n++;
         if (n > unknown) unknown = n;
@@ -83,6 +106,7 @@ module jetrelock_reset_tb;
         #0.5 rst_n = 1'b1;
         #40 check_known("40 ns after the second release");
         check_presets("40 ns after the second release", 0);
+        #2000 check_known("2 us after the second release (the calibrating instance mid-search)");
         $display("outputs_checked = %0d", checked);
         $display("unknown_outputs = %0d", unknown);
         if (fails != 0) $fatal(1, "reset test: %0d failures", fails);

@@ -32,7 +32,7 @@ module jetrelock_unit_tb;
     logic [7:0] reg_rdata;
     int checks = 0, fails = 0;
 
-    jetrelock_ctrl dut (.*);
+    jetrelock_ctrl #(.CAL_EN(1'b0)) dut (.*);
 
     // decoder alone
     logic [6:0] dq;

@@ -283,6 +283,32 @@ def test_cml_levels():
     assert lo == pytest.approx(0.15) and hi == pytest.approx(0.30)
 
 
+def test_input_swing():
+    # the synthetic source swings 0.30 V on each side; one side halved, then a side doubled
+    lo, hi = d.input_swing(_chain(), 2e-9)
+    assert lo == pytest.approx(0.30, abs=2e-3) and hi == pytest.approx(0.30, abs=2e-3)
+    tab = _chain()
+    tab["v(inn)"] = 1.5 + 0.5 * (tab["v(inn)"] - 1.5)
+    lo, hi = d.input_swing(tab, 2e-9)
+    assert lo == pytest.approx(0.15, abs=2e-3) and hi == pytest.approx(0.30, abs=2e-3)
+    tab = _chain()
+    tab["v(inp)"] = 1.5 + 2.0 * (tab["v(inp)"] - 1.5)
+    lo, hi = d.input_swing(tab, 2e-9)
+    assert lo == pytest.approx(0.30, abs=2e-3) and hi == pytest.approx(0.60, abs=4e-3)
+    # no stimulus, or nothing after the start: no figure
+    tab = _chain()
+    tab["v(inp)"] = np.full_like(tab["time"], 1.5)
+    tab["v(inn)"] = np.full_like(tab["time"], 1.5)
+    with pytest.raises(d.DividerError):
+        d.input_swing(tab, 2e-9)
+    with pytest.raises(d.DividerError):
+        d.input_swing(_chain(), 1.0)
+    tab = _chain()
+    del tab["v(inn)"]
+    with pytest.raises(WaveError):
+        d.input_swing(tab, 2e-9)
+
+
 def test_select_skew_glitch_is_not_a_window():
     t = np.linspace(0, 30e-9, 3001)
     s0 = np.where((t > 10e-9) & (t < 20.05e-9), VDD, 0.0)   # s0 falls 50 ps after s1 rises

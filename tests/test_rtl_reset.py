@@ -9,4 +9,4 @@ def test_rtl_reset_icarus(icarus):
     checked = re.search(r"^outputs_checked = (\d+)$", run.stdout, re.M)
     unknown = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.M)
     assert checked and unknown, run.stdout
-    assert int(checked.group(1)) == 63 and int(unknown.group(1)) == 0
+    assert int(checked.group(1)) == 126 and int(unknown.group(1)) == 0

@@ -1,0 +1,266 @@
+#!/usr/bin/env tclsh
+# noise.tcl: jetrelock's random-jitter budget at one corner (a model estimate).
+#
+# ngspice has no periodic noise analysis and its devices are silent in transient, so random
+# jitter is estimated from simulated sensitivities and device noise (measure/noise.py holds the
+# formulas; docs/noise.md the method, the assumptions and the results):
+#   isf    benches/dco_isf.sp after the tuning bench's set-up: one transient of the DCO through
+#          dco_dac with charge kicks into ring node p1 at the phases of a cycle (the ring's
+#          impulse sensitivity function, with a check that twice the charge gives twice the
+#          shift);
+#   noise  benches/dco_noise.sp after the same set-up (with ammeters on the two tuning lines):
+#          a short transient with small current steps on itune and ineg (the DCO's frequency
+#          sensitivities), then at K phases of the cycle the ring nodes held at the transient's
+#          voltages and .noise of the current into p1, device by device, and .noise of
+#          dco_dac's output currents.
+# The two decks run side by side (two ngspice processes, one thread each; -parallel 1 runs
+# them one after the other). measure/noise.py
+# then puts the ring's, the DAC's and the modulator's noise through 1 - H and the TDC's and the
+# reference's through H of the type-II digital loop and integrates 10 kHz to 50 MHz.
+#
+# Run by the model bench (a command bench run by signoff) from the project's root, with
+# SIGNOFF_HEADER (the corner's models and parameters), SIGNOFF_NETLIST (the blocks'
+# subcircuits), SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_VCC set. Nothing is read from an
+# earlier run.
+#
+# Usage: tclsh benches/noise.tcl -dir DIR -band B -code C -kdco HZ -step S -kp KP -ki KI
+#            -delay D ?-png FILE? ?-phases 16? ?-kicks 40? ?-charge 0.25e-15? ?-tstep 5e-12?
+#            ?-ref-dbc -150? ?-ftarget 2.0e9? ?-fref 1e8? ?-parallel 2?
+#   band, code   the DCO's coarse band and integer fine code near 2.0 GHz at this corner
+#   kdco         DCO gain, Hz per fine LSB; step: TDC step, s
+#   kp, ki       loop gains in fine LSB per TDC step (and per step per cycle)
+#   delay        loop delay in reference cycles
+#   parallel     2: the two decks side by side (two ngspice processes, one thread each);
+#                1: one after the other
+# It prints the figures of measure/noise.py (rj_ps, one rj_<source>_ps a source, and
+# noise_* figures) and noise_wall_s, and exits non-zero on any failed simulation or missing
+# number.
+
+proc fail {msg} { puts stderr "noise.tcl: $msg"; exit 1 }
+proc note {msg} { puts "# $msg" }
+
+set root [pwd]
+foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
+    if {![info exists ::env($v)] || $::env($v) eq ""} { fail "$v is not set (run through signoff)" }
+}
+if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
+set hdr $::env(SIGNOFF_HEADER)
+set net $::env(SIGNOFF_NETLIST)
+set corner $::env(SIGNOFF_CORNER)
+set vdd $::env(SIGNOFF_VDD)
+set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
+set stdcells [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+foreach f [list $hdr $net $stdcells] {
+    if {![file readable $f]} { fail "cannot read $f" }
+}
+if {![string is double -strict $vdd] || $vdd <= 0} { fail "SIGNOFF_VDD '$vdd' is not a voltage" }
+
+array set opt {-phases 16 -kicks 40 -charge 0.25e-15 -tstep 5e-12 -ref-dbc -150
+               -ftarget 2.0e9 -fref 1e8 -parallel 2 -png ""}
+set need {-dir -band -code -kdco -step -kp -ki -delay}
+if {[llength $argv] % 2} { fail "options come in pairs: $argv" }
+foreach {k v} $argv {
+    if {$k ni $need && ![info exists opt($k)]} { fail "unknown option $k" }
+    if {$k ni {-dir -png} && ![string is double -strict $v]} { fail "$k needs a number, got '$v'" }
+    set opt($k) $v
+}
+foreach k $need {
+    if {![info exists opt($k)]} { fail "missing $k (usage: -dir DIR -band B -code C -kdco HZ\
+ -step S -kp KP -ki KI -delay D ?-png FILE?)" }
+}
+foreach k {-band -code -phases -kicks} {
+    if {![string is integer -strict $opt($k)]} { fail "$k must be an integer, got $opt($k)" }
+}
+if {$opt(-band) < 0 || $opt(-band) > 7} { fail "band $opt(-band) outside 0 .. 7" }
+if {$opt(-parallel) ni {1 2}} { fail "-parallel must be 1 or 2 (ngspice processes at a time)" }
+if {$opt(-code) < 0 || $opt(-code) > 255} { fail "fine code $opt(-code) outside 0 .. 255" }
+if {$opt(-phases) < 4 || $opt(-phases) > 64} { fail "-phases outside 4 .. 64" }
+if {$opt(-kicks) < 20 || $opt(-kicks) > 40} {
+    fail "-kicks (main kicks, each with its own phase) must be 20 to 40"
+}
+foreach k {-kdco -step -kp -delay -charge -tstep -ftarget -fref} {
+    if {$opt($k) <= 0} { fail "$k must be positive" }
+}
+set dir [file normalize $opt(-dir)]
+file mkdir $dir
+set t0 [clock milliseconds]
+
+# ---- decks ----
+proc spiceinit {d} {
+    global kit
+    set f [open [file join $d .spiceinit] w]
+    foreach m {psp103 psp103_nqs r3_cmc mosvar} {
+        puts $f "osdi '[file join $kit libs.tech ngspice osdi $m.osdi]'"
+    }
+    close $f
+}
+# Replace lines of a text: each pattern must match exactly once, so that a changed bench file
+# fails here rather than running with a line not set.
+proc subst_once {text subs what} {
+    foreach {pat rep} $subs {
+        set n [regsub -all -line -- $pat $text $rep text]
+        if {$n != 1} { fail "$what: '$pat' matched $n times, not once" }
+    }
+    return $text
+}
+proc readfile {f} {
+    if {[catch {open $f} fh]} { fail "cannot read $f" }
+    set text [read $fh]
+    close $fh
+    return $text
+}
+# The tuning bench's set-up: benches/tuning.sp without its title line and its control block.
+proc tuning_setup {} {
+    global root
+    set text [readfile [file join $root benches tuning.sp]]
+    set text [join [lrange [split $text \n] 1 end] \n]
+    set c0 [string first "\n.control" $text]
+    set c1 [string first "\n.endc" $text]
+    if {$c0 < 0 || $c1 < $c0} { fail "benches/tuning.sp: no .control ... .endc block" }
+    set rest [string trim [string range $text [expr {$c1 + 6}] end]]
+    if {$rest ne ".end"} { fail "benches/tuning.sp: more than .end after its control block" }
+    return [string range $text 0 $c0]
+}
+proc deck {name body} {
+    global dir hdr net stdcells corner
+    set d [file join $dir $name]
+    file mkdir $d
+    foreach f [glob -nocomplain -directory $d *.raw *.dat *.txt run.log] { file delete $f }
+    spiceinit $d
+    set f [open [file join $d deck.sp] w]
+    puts $f "* jetrelock noise budget: $name at corner $corner (written by benches/noise.tcl)"
+    puts $f ".include $hdr"
+    puts $f ".include $stdcells"
+    puts $f ".include $net"
+    puts $f $body
+    puts $f ".end"
+    close $f
+    return $d
+}
+
+set setup [tuning_setup]
+set tnom [expr {1.0 / $opt(-ftarget)}]
+set ts $opt(-tstep)
+set band_lines [list {^alterparam band = .*$} "alterparam band = $opt(-band)" \
+                     {^alterparam code = .*$} "alterparam code = $opt(-code)"]
+
+# The kick schedule: n main kicks of charge q, (1.5 + 1/n) nominal periods apart (the phases
+# j/n), and after every fourth main kick a check kick of 2q two nominal periods later (the same
+# phase, to within twice the DCO's frequency error from the target). Each kick: a 1 ps rise,
+# flat to width, a 1 ps fall (charge = current x width).
+set nk $opt(-kicks)
+set kstart 6e-9
+set kspace [expr {(1.5 + 1.0 / $nk) * $tnom}]
+set kwidth 6e-12
+set q $opt(-charge)
+set sched {}
+set t $kstart
+for {set j 0} {$j < $nk} {incr j} {
+    lappend sched [list $t $q main]
+    if {$j % 4 == 0} {
+        lappend sched [list [expr {$t + 2 * $tnom}] [expr {2 * $q}] check]
+        set t [expr {$t + 2 * $tnom}]
+    }
+    set t [expr {$t + $kspace}]
+}
+set tstop_isf $t
+set pwl "Iisf 0 xdco.p1 pwl(0 0"
+set kf "# kick schedule of the ISF run (benches/noise.tcl): kick T_START CHARGE main|check\nwidth $kwidth\n"
+foreach kick $sched {
+    lassign $kick tk qk kind
+    set i [expr {$qk / $kwidth}]
+    append pwl "\n+ [format %.9e $tk] 0 [format %.9e [expr {$tk + 1e-12}]] [format %.6e $i]"
+    append pwl " [format %.9e [expr {$tk + $kwidth}]] [format %.6e $i]"
+    append pwl " [format %.9e [expr {$tk + $kwidth + 1e-12}]] 0"
+    append kf "kick [format %.9e $tk] [format %.6e $qk] $kind\n"
+}
+append pwl ")"
+set nchk [expr {[llength $sched] - $nk}]
+
+# the ISF deck
+set part [readfile [file join $root benches dco_isf.sp]]
+set part [subst_once $part [concat $band_lines [list \
+    {^Iisf 0 xdco.p1 pwl\(0 0 1n 0\)$} [string map {\\ \\\\ & \\&} $pwl] \
+    {^tran .*$} "tran $ts $tstop_isf 0 $ts"]] benches/dco_isf.sp]
+set d_isf [deck isf "$setup\n$part"]
+set f [open [file join $d_isf kicks.txt] w]
+puts -nonewline $f $kf
+close $f
+
+# the noise deck: the set-up with ammeters on the tuning lines
+set nsetup [subst_once $setup [list {^(Xdco vcc vdd 0) itune ineg (en .*)$} {\1 itune_c ineg_c \2}] \
+    "benches/tuning.sp (the dco's instance)"]
+set sens_t1 6e-9
+set sens_t2 11e-9
+set sens_end 15e-9
+set sens_di 4e-6
+set tclamp [expr {$kstart - 1e-9}]
+set k $opt(-phases)
+set phases {}
+for {set j 0} {$j < $k} {incr j} { lappend phases $j }
+set part [readfile [file join $root benches dco_noise.sp]]
+set part [subst_once $part [concat $band_lines [list \
+    {^\.param sens_t1=.*$} ".param sens_t1=$sens_t1 sens_t2=$sens_t2 sens_di=$sens_di" \
+    {^tran .*$} "tran $ts $sens_end 0 $ts" \
+    {^meas tran tz0 .*$} "meas tran tz0 when v(xdco.p1)=v(xdco.n1) rise=1 td=$tclamp" \
+    {^meas tran tz1 .*$} "meas tran tz1 when v(xdco.p1)=v(xdco.n1) rise=2 td=$tclamp" \
+    {^alter ven dc = .*$} "alter ven dc = $vdd" \
+    {^foreach ks .*$} "foreach ks [join $phases]" \
+    {^  let tk = .*$} "  let tk = tz0 + \$ks*(tz1 - tz0)/$k"]] benches/dco_noise.sp]
+set d_noise [deck noise "$nsetup\n$part"]
+
+# ---- run both decks side by side ----
+set pats {{(?i)^\s*error} {(?i)simulation\(s\) aborted} {(?i)timestep too small}
+          {(?i)^\s*meas.*failed} {(?i)no such (vector|file|variable)} {(?i)could not find}
+          {(?i)operating point could not} {(?i)too many iterations} {(?i)no ac value}
+          {(?i)singular matrix}}
+# each deck in its folder; side by side (-parallel 2) or one after the other (-parallel 1)
+set one {( cd "$d" && s=$(date +%s%N) && ngspice -b deck.sp > run.log 2>&1; echo $? > rc;
+          echo $(( ($(date +%s%N) - s) / 1000000 )) > ms )}
+if {$opt(-parallel) == 2} {
+    set script "for d in \"\$@\"; do $one & done; wait"
+    set how "side by side"
+} else {
+    set script "for d in \"\$@\"; do $one; done"
+    set how "one after the other"
+}
+note "ngspice: isf ([format %.1f [expr {$tstop_isf * 1e9}]] ns, $nk kicks and $nchk checks) and noise\
+ ($k phases) $how, band $opt(-band) code $opt(-code), corner $corner"
+if {[catch {exec sh -c $script sh $d_isf $d_noise} msg]} { fail "could not run ngspice: $msg" }
+foreach d [list $d_isf $d_noise] {
+    set rc [string trim [readfile [file join $d rc]]]
+    set log [readfile [file join $d run.log]]
+    foreach pat $pats {
+        if {[regexp -line -- "$pat.*" $log line]} { fail "ngspice in $d: [string trim $line]" }
+    }
+    if {$rc ne "0"} { fail "ngspice in $d exited with $rc" }
+    if {$d eq $d_noise && ![regexp {Using SPARSE} $log]} {
+        fail "ngspice in $d did not use the Sparse solver that .noise needs"
+    }
+    set ms [string trim [readfile [file join $d ms]]]
+    note "[file tail $d]: ngspice [format %.1f [expr {$ms / 1000.0}]] s"
+}
+
+# ---- the budget ----
+set cmd [list $py -m measure.noise budget --isf [file join $d_isf isf.dat] \
+    --kicks [file join $d_isf kicks.txt] --noise-dir $d_noise --phases $k --step-times $sens_t1 $sens_t2 \
+    --step-current $sens_di --kdco $opt(-kdco) --step $opt(-step) --kp $opt(-kp) \
+    --ki $opt(-ki) --delay $opt(-delay) --fref $opt(-fref) \
+    --ndiv [expr {$opt(-ftarget) / $opt(-fref)}] --ref-dbc $opt(-ref-dbc) \
+    --title "jetrelock phase noise, $corner, band $opt(-band) code $opt(-code) (model estimate)"]
+if {$opt(-png) ne ""} { lappend cmd --png $opt(-png) }
+if {[catch {exec {*}$cmd 2>@1} out]} { fail "measure.noise: $out" }
+set got {}
+foreach line [split $out \n] {
+    if {[regexp {^([a-z_0-9]+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)$} $line -> name val]} {
+        lappend got $name
+        puts "$name = $val"
+    }
+}
+foreach name {rj_ps rj_ring_ps rj_dac_ps rj_dsm_ps rj_tdc_ps rj_ref_ps} {
+    if {$name ni $got} { fail "measure.noise printed no $name: $out" }
+}
+puts "noise_wall_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"
+note "model estimate from the ISF and .noise at this corner (schematic blocks); reference\
+ phase noise assumed flat at $opt(-ref-dbc) dBc/Hz"

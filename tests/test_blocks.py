@@ -1,0 +1,227 @@
+"""Tests of measure.blocks on synthetic band tables and waveforms with known answers."""
+import os
+
+import numpy as np
+import pytest
+
+from measure import blocks
+from measure.blocks import BlockError
+
+
+# ---- bands ----
+
+def ladder(f128=(1.3e9, 1.55e9, 1.8e9, 2.1e9, 2.4e9, 2.7e9, 3.0e9, 3.3e9), k=None):
+    """{(band, code): f} for codes 32 and 224 of lines with the given code-128 frequencies and
+    slopes (default: 1 MHz/LSB times band + 1)."""
+    k = k or [1e6 * (b + 1) for b in range(8)]
+    return {(b, c): f128[b] + k[b] * (c - 128) for b in range(8) for c in (32, 224)}
+
+
+def test_band_line_midpoint_and_slope():
+    f, k = blocks.band_line(32, 1.9e9, 224, 2.092e9)
+    assert k == pytest.approx(1.0e6)
+    assert f == pytest.approx(1.996e9)
+
+
+def test_band_line_falling_or_swapped_codes_fail():
+    with pytest.raises(BlockError):
+        blocks.band_line(32, 2.1e9, 224, 2.0e9)
+    with pytest.raises(BlockError):
+        blocks.band_line(224, 2.0e9, 32, 2.1e9)
+    with pytest.raises(BlockError):
+        blocks.band_line(32, float("nan"), 224, 2.1e9)
+
+
+def test_band_figures_known_ladder():
+    r = blocks.band_figures(ladder(), 2.0e9)
+    assert r["fb"][3] == pytest.approx(2.1e9)
+    assert r["kb"][3] == pytest.approx(4e6)
+    assert r["frange"][3] == pytest.approx(4e6 * 255)
+    # 2.0 GHz lies between band 2 (1.8) and band 3 (2.1): step 0.3 GHz; nearest is band 3
+    assert r["pair"] == (2, 3)
+    assert r["kband"] == pytest.approx(0.3e9)
+    assert r["near"] == 3
+    assert r["code"] == pytest.approx(128 - 0.1e9 / 4e6)
+
+
+def test_band_figures_nearest_band_from_below():
+    f = (1.3e9, 1.55e9, 1.95e9, 2.3e9, 2.5e9, 2.7e9, 3.0e9, 3.3e9)
+    r = blocks.band_figures(ladder(f), 2.0e9)
+    assert r["near"] == 2 and r["pair"] == (2, 3)
+    assert r["code"] == pytest.approx(128 + 0.05e9 / 3e6)
+
+
+def test_band_figures_missing_point_fails():
+    pts = ladder()
+    del pts[(5, 224)]
+    with pytest.raises(BlockError, match="band 5 code 224"):
+        blocks.band_figures(pts, 2.0e9)
+
+
+def test_band_figures_bands_out_of_order_fail():
+    f = (1.3e9, 1.55e9, 2.1e9, 1.8e9, 2.4e9, 2.7e9, 3.0e9, 3.3e9)
+    with pytest.raises(BlockError, match="does not rise from band 2"):
+        blocks.band_figures(ladder(f), 2.0e9)
+
+
+def test_band_figures_target_outside_fails():
+    with pytest.raises(BlockError):
+        blocks.band_figures(ladder(), 3.5e9)
+
+
+def test_drift_sign():
+    assert blocks.drift(2.40375e9, 2.38331e9) == pytest.approx(-0.0085033, rel=1e-4)
+    assert blocks.drift(2.0e9, 2.01e9) == pytest.approx(0.005)
+    with pytest.raises(BlockError):
+        blocks.drift(0.0, 2e9)
+
+
+def write_table(path, cols):
+    names = list(cols)
+    with open(path, "w", encoding="ascii") as fh:
+        fh.write(" " + " ".join(names) + "\n")
+        for row in zip(*cols.values()):
+            fh.write(" " + " ".join(f"{x:.12e}" for x in row) + "\n")
+
+
+def test_bands_command_on_tables(tmp_path, capsys):
+    pts = ladder()
+    t = np.arange(0.0, 10e-9, 5e-12)
+    for (b, c), f in pts.items():
+        write_table(os.path.join(tmp_path, f"tune_b{b}_c{c}.dat"),
+                    {"time": t, "vd": 0.4 * np.sin(2 * np.pi * f * t)})
+    assert blocks.main(["bands", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    vals = dict(l.split(" = ") for l in out.splitlines() if " = " in l and not l.startswith("#"))
+    assert float(vals["fb3"]) == pytest.approx(2.1e9, rel=2e-4)
+    assert float(vals["kb3"]) == pytest.approx(4e6, rel=0.02)
+    assert int(vals["band"]) == 3
+    os.remove(os.path.join(tmp_path, "tune_b7_c32.dat"))
+    assert blocks.main(["bands", str(tmp_path)]) == 1
+    assert "fb0" not in capsys.readouterr().out
+
+
+# ---- the divider chain ----
+
+def square(t, edges, first_high, lo, hi, ramp=10e-12):
+    """A wave toggling at each edge time (linear ramps of `ramp` centred on it)."""
+    v = np.full(t.shape, hi if first_high else lo, dtype=float)
+    level = first_high
+    for e in edges:
+        level = not level
+        a, b = (hi, lo) if not level else (lo, hi)
+        x = np.clip((t - (e - ramp / 2)) / ramp, 0.0, 1.0)
+        v = np.where(t >= e - ramp / 2, a + (b - a) * x, v)
+    return v
+
+
+def chain_table(t_en=4e-9, tstop=50e-9, f=2.0e9, d1=60e-12, d2=70e-12, dls=150e-12,
+                dcnt=250e-12, wake_clocks=2, vdd=1.2):
+    """Synthetic chain: the DCO's pair falls at k / f + 0.1 ns; each divider toggles d after its
+    input's falling crossing (from en on); c500 rises dls after each rise of the second divider;
+    fb rises dcnt after every fifth c500 rise, the first after `wake_clocks` of them."""
+    t = np.arange(0.0, tstop, 2e-12)
+    T = 1.0 / f
+    dco_fall = 0.1e-9 + T * np.arange(int(tstop / T))
+    vdp = -0.4 * np.sin(2 * np.pi * f * (t - 0.1e-9))   # falls through zero at dco_fall
+    e1 = dco_fall[dco_fall > t_en] + d1                   # first divider toggles
+    vd1 = square(t, e1, True, -0.35, 0.35)                # first toggle falls
+    e1_fall = e1[0::2]
+    e2 = e1_fall + d2
+    vd2 = square(t, e2, True, -0.35, 0.35)                # falls first, then rises
+    e2_rise = e2[1::2]
+    c_rise = e2_rise + dls
+    c_edges = np.sort(np.concatenate((c_rise, c_rise + 0.5 * 2 * T * 2)))
+    c500 = square(t, c_edges[c_edges < tstop], False, 0.0, vdd)
+    fb_r = c_rise[wake_clocks - 1::5] + dcnt
+    fb_edges = np.sort(np.concatenate((fb_r, fb_r + 2 * 4 * T * 2)))
+    fb = square(t, fb_edges[fb_edges < tstop], False, 0.0, vdd)
+    en = square(t, [t_en], False, 0.0, vdd, ramp=50e-12)
+    tab = {"time": t, "vdp": vdp, "vd1": vd1, "vd2": vd2, "c500": c500, "fb": fb, "en": en}
+    return tab, fb_r[0] - t_en
+
+
+def test_chain_delay_and_wake():
+    tab, twake = chain_table()
+    r = blocks.chain_figures(tab, 1.2, 30e-9)
+    assert r["tdiv"] == pytest.approx(60e-12 + 70e-12 + 150e-12 + 250e-12, abs=2e-12)
+    assert r["twake"] == pytest.approx(twake, abs=2e-12)
+    assert r["fdco"] == pytest.approx(2.0e9, rel=1e-4)
+    assert r["twake_less"] == pytest.approx(twake - 10e-9, abs=2e-12)
+    stages = r["traces"][-1][1]
+    assert stages["counter"] == pytest.approx(250e-12, abs=2e-12)
+    assert stages["div2_1"] == pytest.approx(60e-12, abs=2e-12)
+
+
+def test_chain_too_short_for_the_bias_fails():
+    tab, _ = chain_table(tstop=30e-9)
+    with pytest.raises(BlockError, match="under the 30.0 ns"):
+        blocks.chain_figures(tab, 1.2, 30e-9)
+
+
+def test_chain_fb_before_enable_fails():
+    tab, _ = chain_table()
+    tab["fb"] = np.where((tab["time"] > 1e-9) & (tab["time"] < 2e-9), 1.2, tab["fb"])
+    with pytest.raises(BlockError, match="before en_div"):
+        blocks.chain_figures(tab, 1.2, 30e-9)
+
+
+def test_chain_dco_off_target_fails():
+    tab, _ = chain_table(f=2.1e9)
+    with pytest.raises(BlockError, match="off"):
+        blocks.chain_figures(tab, 1.2, 30e-9)
+
+
+def test_chain_no_enable_fails():
+    tab, _ = chain_table()
+    tab["en"] = np.zeros_like(tab["time"])
+    with pytest.raises(BlockError):
+        blocks.chain_figures(tab, 1.2, 30e-9)
+
+
+def test_chain_missing_vector_fails(tmp_path, capsys):
+    tab, _ = chain_table()
+    del tab["vd2"]
+    p = os.path.join(tmp_path, "chain.txt")
+    write_table(p, tab)
+    assert blocks.main(["chain", p, "--vdd", "1.2"]) == 1
+    assert "tdiv" not in capsys.readouterr().out
+
+
+# ---- settling after a code step ----
+
+def step_wave(f0=2.0e9, df=20e6, edge=6e-9, td=80e-12, tau=300e-12, tstop=14e-9, dt=5e-12):
+    t = np.arange(0.0, tstop, dt)
+    t1 = edge + td
+    x = np.maximum(t - t1, 0.0)
+    phase = f0 * t + df * (x - tau * (1 - np.exp(-x / tau)))
+    vd = 0.6 * np.sin(2 * np.pi * phase)
+    vstep = np.where(t < edge, 0.0, 1.2)
+    return t, vd, vstep
+
+
+@pytest.mark.parametrize("df", [20e6, -20e6])
+def test_step_fit_known_time_constant(df):
+    t, vd, vs = step_wave(df=df)
+    r = blocks.step_fit(t, vd, vs, 3e-9)
+    assert r["tau"] == pytest.approx(300e-12, rel=0.05)
+    assert r["td"] == pytest.approx(80e-12, abs=20e-12)
+    assert r["f1"] - r["f0"] == pytest.approx(df, rel=0.01)
+
+
+def test_step_fit_slower_step():
+    t, vd, vs = step_wave(tau=700e-12, td=0.0)
+    r = blocks.step_fit(t, vd, vs, 3e-9)
+    assert r["tau"] == pytest.approx(700e-12, rel=0.05)
+
+
+def test_step_fit_no_step_fails():
+    t, vd, vs = step_wave(df=0.0)
+    with pytest.raises(BlockError, match="lost"):
+        blocks.step_fit(t, vd, vs, 3e-9)
+
+
+def test_step_fit_no_edge_fails():
+    t, vd, _ = step_wave()
+    with pytest.raises(BlockError):
+        blocks.step_fit(t, vd, np.zeros_like(t), 3e-9)

@@ -76,6 +76,41 @@ and estimated wire loads), an extracted layout, or the model. Nothing is drawn y
 is extracted. Open items, each with its reason and best figure, are in `signoff/pending`; the
 datasheet (docs/datasheet.md) has the block figures behind these rows.
 
+## Integration
+
+Ports (circuits/pll.spice, the logic's top rtl/jetrelock_ctrl.sv; the block plan's list with
+the changes in docs/architecture.md):
+
+| port | what |
+|---|---|
+| `vdd`, `vcc`, `vss` | 1.2 V CMOS, 2.5 V HBT and sg13_hv blocks, ground; each 5% either way |
+| `ref` | 100 MHz 1.2 V CMOS reference; also the logic's clock `clk` |
+| `clk0` .. `clk7` | the eight phases, 1.2 V CMOS, 45 degrees apart |
+| `rst_n` | the logic's reset, asynchronous assert, synchronised release |
+| `standby` | asynchronous input: ring and dividers off, every code held |
+| `reg_en`, `reg_we`, `reg_addr[3:0]`, `reg_wdata[7:0]`, `reg_rdata[7:0]` | the register port, synchronous to `ref` |
+| `lock`, `lol`, `cal_fail` | status: locked (16 reference cycles within +-2 TDC steps), sticky loss of lock, calibration failed |
+
+Registers (docs/logic.md, "Register map"): CTRL (loop_en, gear_en, cal_en, trim_en), CMD (load
+presets, clear lol, calibrate), presets of band and fine code, N select (00 /4, 01 /5, 10 /6),
+four 12-bit loop gains, and read-only STATUS (lock, lol, cal_fail, standby, gear, sequencer
+state), FINE, BAND, INT (integrator), DTRIM (the trim's count).
+
+Start-up: release `rst_n` with `ref` running. With cal_en (the reset value), the sequencer
+holds the ring and dividers off for 8 cycles (bias), starts them, searches the band for the
+selected N (fb edges counted over 64 cycles a trial), trims the DCO gain (two 128-cycle counts
+at fine codes 32 and 224: the fine preset and the gains' scale), restarts the dividers, locks,
+then restarts them once more to learn the restart's phase offset, and locks again: `lock` rises
+about 7 to 9 us after the release (model, every corner). After a change of N, write CMD
+calibrate. Standby: raise `standby` (asynchronous; two synchroniser flops): the ring and
+dividers stop and every code holds; on release the ring restarts on the held codes, the
+dividers restart at the learned edge, the learned offset is taken out, and the loop relocks;
+a frequency error beyond the held codes' reach (the fb count over 32 cycles off by more than
+one, or the integrator at its end) starts a new band search. `cal_fail` means that the band
+search or the trim could not place the target in the DCO's range (or a new search after a
+frequency error failed as well): the ring and dividers are off and the logic waits for CMD
+calibrate or reset.
+
 ## Set-up and use
 
 On a fresh machine of this kind (Debian with the open-source EDA tools and the IHP SG13G2 kit

@@ -46,7 +46,11 @@ and gives its reason.
   biased. The DAC's former enable shunted itune and ineg to vss; its sources then fell into
   triode, and each enable kicked their shared gate line, which made the DCO's frequency creep by
   about 1.5 % over tens of nanoseconds after every wake.
-- The counter's `rstb` is the logic's `en_div` (circuits/pll.spice).
+- The counter's `rstb` is the logic's `en_div` (circuits/pll.spice). `en_div` leaves the logic
+  at a rising or, retimed, at a falling edge of `ref` (the logic learns which: the logic design
+  notes, "Start-up, calibration and standby"); the first fb edge after it comes 6.4 / 6.8 /
+  9.7 ns later at fast / tt / slow (benches/blocks.tcl: the level shifter drops the first one
+  or two edges after enable, and the counter's first rise is its second clock from reset).
 
 ## Bias
 - `bgr` ports `vcc vss ib_dac ib_div`. `ib_dac` is a current that the bandgap sinks (it pulls

@@ -15,7 +15,9 @@ sampling edge) are those of "jetrelock: architecture and interface conventions",
 | `jetrelock_dsm` | one outcome: `I + acc +- table entry`, the first-order delta-sigma step (the FI = 17 fractional bits carry into the code), clamps (code 0 .. 255, integrator 0 .. 256 - 2^-17), the split into `fine_t` (thermometer from t0) and `fine_l` |
 | `jetrelock_lockdet` | window +-2 TDC steps; `TRK_N` (16) consecutive samples in it shift acquisition to tracking gains, `LOCK_N` (16) set `lock`; `LOL_N` (2) consecutive samples outside drop both and set sticky `lol` if locked; a single sample outside only restarts the count; a preset load or standby clears trk and lock without `lol` |
 | `jetrelock_regs` | register block, 8-bit port (map below) |
-| `jetrelock_seq` | run / standby: `en_dco`, `en_div` high from reset, low in standby, where the integrator, modulator and band hold. The place of the start-up sequencer, band search, gain trim and standby controller (not written yet); `cal_fail` is 0 until then |
+| `jetrelock_seq` | the start-up sequencer, coarse band search, DCO-gain trim and the standby controller (section "Start-up, calibration and standby"); drives `band`, `en_dco`, `en_div`, `cal_fail`, the loop filter's load and run, and the gains in use |
+| `jetrelock_fcnt` | the feedback-edge counter: a 10-bit count and its Gray code in `fbclk`'s domain, two synchroniser flops and the Gray-to-binary conversion in the reference domain |
+| `jetrelock_udiv` | a sequential divider (restoring, one quotient bit a cycle) for the trim's preset and gain scale |
 
 Counter widths follow `LOCK_N`, `TRK_N`, `LOL_N`; values outside 1 .. 1023 (1 .. 255 for
 `LOL_N`), `SAT_STEPS` outside 4 .. 15, and, in the co-simulation wrapper, a gain outside 0 ..
@@ -93,8 +95,8 @@ clears `loop_en` and `gear_en`).
 
 | addr | name | bits |
 |---|---|---|
-| 0 | CTRL | [0] loop_en, [1] gear_en (0: tracking gains throughout) |
-| 1 | CMD (w) | [0] load presets (also clears the lock detector, no `lol`), [1] clear lol; strobes, read 0 |
+| 0 | CTRL | [0] loop_en, [1] gear_en (0: tracking gains throughout), [2] cal_en (reset and a frequency error start the calibration; reset value `CAL_EN`), [3] trim_en (the trim scales the gains; reset value `TRIM_EN`) |
+| 1 | CMD (w) | [0] load presets (in RUN; also clears the lock detector, no `lol`), [1] clear lol, [2] calibrate (from RUN, standby or cal_fail); strobes, read 0 |
 | 2 | BAND_PRE | [2:0] |
 | 3 | FINE_PRE | [7:0], the integrator's and code's preset |
 | 4 | NSEL | [1:0]: 00 /4, 01 /5, 10 /6 (11 is written as 10) |
@@ -102,13 +104,16 @@ clears `loop_en` and `gear_en`).
 | 7, 8 | KP_TRK, KI_TRK | low bytes of the 12-bit tracking gains |
 | 9 | GAIN_HI_ACQ | [3:0] KP_ACQ[11:8], [7:4] KI_ACQ[11:8] |
 | 10 | GAIN_HI_TRK | [3:0] KP_TRK[11:8], [7:4] KI_TRK[11:8] |
-| 11 | STATUS (ro) | [0] lock [1] lol [2] cal_fail [3] standby [4] trk |
+| 11 | STATUS (ro) | [0] lock [1] lol [2] cal_fail [3] standby (synchronised) [4] trk [7:5] sequencer state: 0 run, 1 bias and ring start, 2 band search, 3 trim, 4 standby, 5 wake, 6 cal_fail |
 | 12, 13, 14 | FINE, BAND, INT (ro) | present fine code, band, integer part of the integrator |
+| 15 | DTRIM (ro) | the gain trim's count D (0 before a trim) |
 
 A gain byte takes effect when written (one cycle with a mixed value in a running loop: write
 gains with `loop_en` = 0, or accept it). Parameters and defaults: `BAND_PRESET` 4,
 `FINE_PRESET` 136, `KP_ACQ` 307, `KI_ACQ` 328, `KP_TRK` 246, `KI_TRK` 262, `NSEL_PRESET` 01
-(/5), `GEAR_EN` 1, `SAT_STEPS` 8, `LOCK_N` 16, `TRK_N` 16, `LOL_N` 2; overridden per build
+(/5), `GEAR_EN` 1, `SAT_STEPS` 8, `LOCK_N` 16, `TRK_N` 16, `LOL_N` 2, `CAL_EN` 1, `TRIM_EN` 1,
+`D_NOM` 15, `SEARCH_M` 64, `TRIM_M` 128 (the co-simulation wrapper's `CAL_EN` default is 0: the
+closed-loop bench starts from the presets); overridden per build
 (`iverilog -P jetrelock_ctrl.FINE_PRESET=140`, or the co-simulation build's `NAME=VALUE`).
 
 ## Loop gains
@@ -176,6 +181,71 @@ Why two gears: no single linear pair meets both the bandwidth rows and the lock 
 design-failure note "logic: acquisition with one gain set"); the tracking pair sets the
 bandwidth and peaking rows.
 
+## Start-up, calibration and standby
+
+`jetrelock_seq` (states and checks in its header). From reset with `cal_en`:
+
+| step | cycles | what |
+|---|---|---|
+| BIAS | 8 | ring and dividers off: the bandgap and the DAC's bias settle |
+| RING | 4 | ring and dividers on: the ring starts, the level shifter's bias and the counter settle |
+| band search | 4 x (5 + 64) | successive approximation over the band bits at fine code 128: fb edges counted over 64 reference cycles after 5 cycles of settling (2 of DAC settling, 3 of the counter's crossing); a trial is kept when its count is at most 64 (at or below the target); the last trial not kept is always the kept band + 1, so the band whose count lies nearer 64 is taken; where no trial is kept, band 0 is counted too (one more window) |
+| trim | 2 x (5 + 128) | counts cl, ch at fine codes 32 and 224 over 128 cycles: D = ch - cl (counts per 192 LSB) is proportional to KDCO / (N fref), which sets the loop gain whatever N; the preset p = 32 + 192 (128 - cl) / D; outside 8 .. 247 the band moves once toward it and the trim runs again; a p outside 0 .. 255 after that, or D < 2, is `cal_fail` |
+| scale | about 40 | with `trim_en`, each gain in use is its register times D_NOM / D (R = 256 D_NOM / D by the divider, then one multiplier four times, saturated at 4095); D_NOM = 15 is the count at the design gain (1.2 MHz/LSB at 2.0 GHz, N = 20: 128 x 192 x 1.2 MHz / 2.0 GHz = 14.7) |
+| restart | 3 | the preset loaded, the dividers restarted (as after a wake) |
+| acquisition, tracking | | RUN: the loop from the preset; lock, gear shift and lock detector as before |
+| learning restart | tens | after the first lock, the dividers restarted once more with the ring at the locked frequency, and the fine code summed over the pull-in to the next lock: the restart's offset A in LSB-cycles (the sequencer's header, "The restart's phase offset"); where it exceeds a quarter period the release moves to the other clock edge and A is learned again |
+
+About 560 cycles from reset release to the loop's start, and the cold start's lock after the
+learning restart: 6.75 / 8.94 / 7.33 us at tt / slow / fast in the model (the model bench). One count of the trim is 1/128 of
+the frequency: D is 12 to 15 at the typical corner (about 7% a count), 8 at slow; the trim's
+error is within about two counts, which moves the bandwidth by the same share (the model's
+bandwidth rows judge the result).
+
+Standby: `standby` passes two synchroniser flops; in RUN it sends the sequencer to SLEEP: ring
+and dividers off, the loop held (integrator, modulator, band and codes keep their values). On
+release, WAKE turns the ring on with the held codes for 2 cycles, then the dividers restart at
+the learned clock edge (the counter leaves reset with `en_div`; its first edge comes a fixed
+delay later, 6.4 to 9.7 ns over the corners), COMP adds the learned offset A to the code over a
+few cycles (at most 96 LSB a cycle), and RUN's first sample is then within a few TDC steps
+plus the drift while asleep. After a wake
+(and a calibration) RUN checks: the fb edges over 32 cycles (from its third cycle) within 32 +-1
+(a frequency error over about 6%); the integrator at 0 or 255 for 4 cycles while unlocked; a
+lock within 255 cycles. A failed check starts a new band search (cal_en); a second failure
+before lock is reached is `cal_fail`. cal_fail is a safe state: ring and dividers off, the loop
+held, STATUS state 6, until CMD calibrate or reset.
+
+Frequency counting crosses from `fbclk` into the reference domain through a Gray count:
+`jetrelock_fcnt` keeps a binary count and its Gray code (one bit changes a fb edge) in fbclk's
+domain and synchronises the Gray word with two flops; a window's count is the difference of
+two readings, and the synchroniser's latency cancels.
+
+Checks in Icarus: `tb/jetrelock_cal_tb.sv` (an ideal DCO from the logic's own codes, no loop:
+the band search takes the nearer band, the preset within 14 codes of the known answer (one count of the trim), D and the
+scaled gains, a target above every band raises cal_fail and stops the ring; 12 checks) and
+`tb/jetrelock_regs_tb.sv` (the register port: 31 checks), both run by the logic bench.
+
+## The logic bench
+
+`tclsh benches/logic.tcl` (signoff bench `logic`, no corners): seven cases closed around the
+behavioural model at its typical parameters (model/default.par), each a run of
+`model/run_model.tcl -table-only` checked by `measure/logiccheck.py`, and two Icarus benches:
+
+| case | what | checks |
+|---|---|---|
+| cold16, cold20, cold24 | reset released with the calibration on at N = 16, 20, 24 | no cal_fail; lock high at the end; the phase locked within 10 us of the release; ring and dividers on |
+| standby | cold start, standby 11 to 12 us with a 10 C change asleep | ring and dividers off and lock low while asleep; band and code held; locked within 0.5 us of the wake, the band unchanged |
+| freqerr | as standby with a +6.8 % change asleep (the model's drift input moved by -80 C) | the band search runs again after the wake (the band leaves its value, the search's code 128 appears) and the loop locks again |
+| lol | cold start, then a 3 ns reference phase step | lol rises, lock falls, the phase locks again within 2 us, lock high at the end |
+| calfail | every band at 0.6 of its frequency (the top reaches 1.93 GHz) | cal_fail rises and stays, ring and dividers off, lock never high |
+| registers | tb/jetrelock_regs_tb.sv | 31 checks |
+| calibrate | tb/jetrelock_cal_tb.sv | 12 checks |
+
+It prints `cases = 9` and `failures` (failed checks over all cases); a model run or table that
+can't be made or read fails the bench. A run by hand (2026-12-19, this build): 9 cases,
+0 failures, 300 s on one thread. The fault in tests/faults/gray_decode_index.patch (the Gray
+conversion's index slip) fails 6 of the calibrate case's 12 checks in Icarus.
+
 ## Co-simulation into ngspice
 
 `tb/jetrelock_cosim.sv` packs the inputs into `din[26:0]` and the outputs into `dout[28:0]`
@@ -204,52 +274,47 @@ reset at time zero").
 
 ## Behavioural loop model (model/)
 
-`tclsh model/run_model.tcl [-par FILE] [-out DIR] [-trace] [name=value ...]` reads
-`model/default.par` (f_target 2.0 GHz, N 20, KDCO 1.5 MHz/LSB, band step 100 MHz, TDC step
-15 ps, centre 0, bang-bang offset 0, logic delay 150 ps, DAC settling 100 ps, detector valid
-1 ns after the edge, preset 0.3% fast, initial error +100 ps, 45 cycles, largest time step
-10 ps), computes the gains from the formula (or takes KP_ACQ=.. etc.), builds the logic with
-the presets, compiles `model/dco_phase.va` with OpenVAF, runs `model/loop_body.cir` in ngspice
-(one thread) and prints the figures.
+`tclsh model/run_model.tcl [-par FILE ...] [-out DIR] [-scenario step|coldstart|relock|bw]
+[-table-only] [-trace] [name=value ...]` reads `model/default.par` (the typical corner's
+schematic figures, rounded: the band table, a drift of -850 ppm/C, TDC step 20 ps, centre 2 ps,
+the divider's restart offset 0.7 ns, logic delay 150 ps, DAC settling 2 ns, largest time step
+50 ps), then each -par FILE (the model bench writes one from its block measurements), builds
+the logic for d_cosim, compiles `model/dco_phase.va` with OpenVAF, writes and runs the deck
+(`model/loop_body.cir` with the scenario's sources) in ngspice on one thread, and prints the
+scenario's figures (measure/model.py):
 
-Stand-ins: the DCO is a continuous phase integrator (`d phi/dt = f - f_target`, f = f0 +
-KDCO (code - code0) + band step (band - band0)); the fine code is summed from the logic's
-output nets and low-passed (DAC settling); the feedback is a comparator on sin(2 pi phase / N)
-(ideal divide by N); the TDC is seven comparators on t(fb) - t(ref) at centre + (i - 3) step,
-and the bang-bang detector one at its offset, each sampled by an XSPICE flop on the reference
-edge and valid `tdet` later. The phase error scored is the continuous t(fb) - t(ref) less the
-centre, in steps, at each reference edge.
+| scenario | what | figures |
+|---|---|---|
+| step | the closed-loop bench's start: no calibration, presets 0.3% fast, +100 ps, 45 cycles, gains from the formula at the given KDCO and step (10 ps time step) | lock_cycles, hold_err_steps, start_error_steps, the phase error each cycle |
+| coldstart | reset released with the calibration on, gains designed at 1.2 MHz/LSB and 20 ps and trimmed | coldstart_us, spur_dbc |
+| relock | coldstart, standby 9 to 10 us with the corner's 10 C change asleep, wake | coldstart_us, spur_dbc (before the standby), relock_us |
+| bw | coldstart, then the reference phase-modulated by one TDC step, eleven tones 0.5 to 8 MHz, 0.5 us of settling and at least 2.5 us measured each | bw_mhz, peaking_db (measured from the run) |
 
-The DCO's phase integrates from the first compared edge (`tstart`), so that edge sees exactly
-the phase error asked for (before, it integrated while the logic's outputs were still 0 and the
-first edge saw +157 ps for +100 ps asked: the design-failure note "model: DCO start"). The first
-compared edge is at 3 ns and `rstn` rises 2 ns before it, as in the transistor loop. Besides
-the lock figures from the run, run_model.tcl prints `bw_est_mhz` and `peaking_est_db`: formula
-estimates of the tracking gear (the linear discrete-time loop), printed whatever the deck does,
-not measured from the model's response; and `start_error_steps`, the error at the first edge.
+Stand-ins (by design of the model): the DCO and divider are one phase-domain state x, the
+feedback edges' offset from the reference grid: `dx/dt = -(f - f_target) / f_target` with
+`f = (fb_b + kb_b (c - 128)) (1 + tc dT)` (the band's frequency at code 128, its gain, the drift
+with a temperature change dT); while `en_div` is low x is held at the divider's restart offset
+(the first edge after a restart comes one reference period after it, plus the chain's delay),
+and the deck's divider output makes no edge until the next reference edge after `en_div` rose;
+the fine code and band are summed from the logic's output nets and low-passed (DAC settling);
+the TDC is seven comparators on t(fb) - t(ref), folded at half a reference period, at centre +
+(i - 3) step, and the bang-bang detector one at its offset, each sampled by an XSPICE flop on the
+reference edge and valid `tdet` later. The reference's phase modulation pm delays the compared
+reference edges. The phase error scored is the continuous t(fb) - t(ref) less the centre, in
+steps, at each reference edge.
 
-Runs (ngspice-45, this build, about 10 s each including the Verilator build; gains from the
-formula unless given; preset 0.3% fast, +100 ps, 15 ps, N = 20, KDCO 1.5 MHz/LSB unless
-stated):
+Runs at the defaults (ngspice-45, this build; cold start and relock 12 us of model in 23 s,
+bw 42 us in 103 s, one thread):
 
-| run | start error (steps) | lock_cycles | hold_err_steps | loopsim lock (same case) |
-|---|---|---|---|---|
-| default | +6.666 | 11 | 0.389 | 11 |
-| perr0 = -100 ps | -6.667 | 6 | 0.277 | 6 |
-| perr0 = +50 ps | +3.333 | 8 | 0.277 | 8 |
-| perr0 = -50 ps | -3.334 | 4 | 0.389 | 4 |
-| perr0 = 0 | -0.001 | 12 | 0.444 | 12 |
-| foff 0.5% | +6.666 | 23 | 0.417 | 23 |
-| foff 0.5%, perr0 = -100 ps | -6.668 | 11 | 0.265 | 11 |
-| KDCO 1.2 MHz/LSB (tt) | +6.666 | 11 | 0.211 | |
-| KDCO 0.7 MHz/LSB (slow) | +6.666 | 11 | 0.174 | |
-| KDCO 2.1 MHz/LSB (fast) | +6.666 | 11 | 0.373 | |
-| N = 16 (1.6 GHz) | +6.666 | 11 | 0.261 | |
-| N = 24 (2.4 GHz) | +6.666 | 11 | 0.275 | |
-| KDCO 1.05 MHz/LSB, gains of 1.5 (0.7x) | +6.666 | 14 | 0.332 | |
-| KDCO 2.1 MHz/LSB, gains of 1.5 (1.4x) | +6.666 | 12 | 0.773 | |
-The residual error once locked is the quantised limit cycle with the modulator's dither
-(+-0.5 step and less).
+| run | figure |
+|---|---|
+| step | lock_cycles 12, hold_err_steps 0.207, start error 5.01 steps |
+| coldstart | coldstart_us 6.312 (band 3, preset code 53) |
+| relock | relock_us 0.433 after +10 C (-0.85%) asleep; the first compared edge after the wake is 0.7 ns late (35 steps) |
+| bw | bw_mhz 3.032, peaking_db 0.526 (the tracking gear after trim) |
+
+The response of the quantised loop is not smooth (|H| -2.40, -2.56, -2.98 dB at 2.0, 2.5 and
+3.0 MHz): with a one-step tone the TDC's quantisation and the modulator's dither act on it.
 
 ## Synthesis and timing check
 
@@ -263,15 +328,20 @@ fails on a negative setup or hold slack. Result of this build:
 
 | figure | value |
 |---|---|
-| cells, of them flops | 4047, 256 (`sg13g2_dfrbpq_1`) |
-| area (typical Liberty's cell areas) | 49 076 um2 |
+| cells, of them flops | 9109, 661 (`sg13g2_dfrbpq_1`) |
+| area (typical Liberty's cell areas) | 115 016 um2 (the band search, trim and learned offset's arithmetic: two multipliers, a divider, the counters; the loop path of the last build was 49 076) |
 | inverters on clock pins | 1 (`sg13g2_inv_2`, the RTL's one inversion) |
-| setup slack, slow, worst register-to-register | 0.813 ns (a half-cycle path) |
-| setup slack, slow, full-cycle paths alone | 1.175 ns |
-| hold slack, slow / fast | 0.352 / 0.149 ns |
-| setup slack, fast | 3.208 ns |
-| recovery slack (synchroniser to reset pins), slow | 3.699 ns |
-| removal slack, fast | 5.422 ns |
+| setup slack, slow, worst register-to-register | 0.626 ns (a half-cycle path) |
+| setup slack, slow, full-cycle paths alone | 1.443 ns |
+| hold slack, slow / fast | 0.277 / 0.118 ns |
+| setup slack, fast | 3.135 ns |
+| recovery slack (synchroniser to reset pins), slow | 2.204 ns |
+| removal slack, fast | 0.902 ns |
+
+The feedback counter's domain is timed with a 3.9 ns clock on fbclk (the DCO's top frequency
+over 16 at the fast corner), asynchronous to clk. An earlier build computed the learned
+offset's quarter-period check in the same cycle as the offset (a 9 x 12 and a 16 x 10 bit
+product in series): -3.64 ns at slow; the check now comes a cycle later.
 
 The half-cycle paths are those from the falling-edge sampling flops (popcount, decoder, the
 8-way selection) to the code registers; the full-cycle ones the eight outcomes' sums. This is
@@ -299,16 +369,10 @@ the RTL and each failed the unit bench (7, 2, 2 and 2 failures).
 
 ## Not done
 
-- Start-up sequencer, coarse band search (fbclk counting), DCO-gain trim, the standby
-  controller's wake presets and frequency check, `cal_fail`.
-- The self-checking logic bench closed around the model (cold start at N = 16, 20, 24, standby
-  and wake, loss of lock, a calibration that can't succeed, register cases), and benches that
-  print the `logic` and `reset` figures for signoff.
-- Bandwidth and peaking measured from the model's response (run_model.tcl prints only formula
-  estimates).
-- Lock from a 0.5% start by cycle 20 (loopsim's worst is 32 at 15 ps), and margin at TDC steps
-  below 15 ps (worst 23 to 28 cycles at 12 ps, 30 to 35 at 10 ps, from 0.3%).
-- Relock, cold start, jitter and spur figures of the model; the model's parameters taken from
-  the block benches at each corner; the comparison with the transistor loop.
 - The OpenROAD flow (placement, clock tree, wires): the timing above is Yosys and OpenSTA
   with an ideal clock.
+- Relock within 0.5 us at the slow corner (0.543 us; docs/failures/model-relock-slow.md).
+- Lock from a 0.5% start by cycle 20 (loopsim's worst is 32 at 15 ps), and margin at TDC steps
+  below 15 ps (worst 23 to 28 cycles at 12 ps, 30 to 35 at 10 ps, from 0.3%).
+- The restart's offset on transistors: the model takes it as the same after a 20 ns stop of
+  the dividers and after a standby; no transistor run has checked that.
