@@ -8,8 +8,8 @@ Every figure is tagged with its source: **transistors** (the closed loop or a bl
 kit's devices), **schematic** (a block's netlist with junction areas and estimated wire loads),
 **extracted** (the drawn layout; nothing is drawn yet, so no figure here is extracted) or
 **model** (the behavioural loop). Each names the run that made it. A figure with no run is not
-given. Jitter is not given yet: the noise budget is not built, and a noiseless transient is never
-random jitter. "CI run" below is the CI script's run on a clean clone, 2026-12-19
+given. Random jitter is a model **estimate** from simulated sensitivities and device noise (the
+noise budget, docs/noise.md); a noiseless transient is never random jitter. "CI run" below is the CI script's run on a clean clone, 2026-12-19
 (`bash .ci/run`, which runs `signoff run signoff/jetrelock.toml`).
 
 ## Closed loop (transistors)
@@ -49,8 +49,8 @@ The rows lock_typical, lock, lock_hold (every corner) and power (tt) are met in 
 | tdc | outputs valid after the later edge, near-ties included (ns) | 1.09 | 1.56 | 0.78 | schematic, same runs |
 | tdc | mean step, 10 mismatch samples at tt (ps) | 18.05 to 22.11, monotonic in every sample | | | schematic, `... tdc --corner tt --samples 10` by hand |
 | bbpfd | decision turns from dn to up at (ps) | +1.77 | +2.70 | +1.42 | schematic, benches/bbpfd.sp by hand (an earlier landing) |
-| dividers | highest input that all three ratios divide (GHz) | >= 4.0 | >= 4.0 | >= 4.0 | schematic, `signoff sim signoff/jetrelock.toml dividers` at each corner by hand (sweep top 4.0) |
-| dividers | chain delay, DCO-side edge to fb at 2.0 GHz (ps) | 529 | 756 | 386 | schematic, same runs |
+| dividers | highest input that all three ratios divide (GHz) | >= 4.0 | >= 4.0 | >= 4.0 | schematic, `signoff sim signoff/jetrelock.toml dividers` at each corner by hand, 2026-12-19 (1.0 to 4.0 GHz, driven at the DCO's least swing: 305 / 300 / 310 mV through 210 / 280 / 140 ohm) |
+| dividers | chain delay, DCO-side edge to fb at 2.0 GHz (ps) | 533.5 | 755.9 | 384.3 | schematic, same runs |
 | bgr | ib_div at -40 / 27 / 125 C (uA) | 152.5 / 151.4 / 147.7 | 139.0 / 138.1 / 134.9 | 169.1 / 167.8 / 163.6 | schematic, benches/bgr.sp by hand at each corner |
 | bgr | ib_dac at -40 / 27 / 125 C (uA) | 153.1 / 151.9 / 148.1 | 139.0 / 138.1 / 134.8 | 170.5 / 169.0 / 164.5 | schematic, same runs |
 
@@ -75,17 +75,54 @@ docs/failures/tdc-mismatch-monotonic.md).
 
 | figure | value | source, run |
 |---|---|---|
-| cells, flops, area after synthesis to the typical Liberty | 4047 cells, 256 flops, about 49,100 um2 | `tclsh model/synth_logic.tcl` (Yosys; not the OpenROAD flow) |
-| worst setup slack, slow Liberty, 5% derate, ideal clock (ns) | 0.813 (a half-cycle path) | same, with OpenSTA (model/sta_logic.tcl) |
-| worst hold slack, slow / fast (ns) | 0.352 / 0.149 | same |
+| cells, flops, area after synthesis to the typical Liberty | 9109 cells, 661 flops, about 115,000 um2 | `tclsh model/synth_logic.tcl` by hand, 2026-12-19 (Yosys; not the OpenROAD flow) |
+| worst setup slack, slow Liberty, 5% derate, ideal clocks (ns) | 0.626 (a half-cycle path; full-cycle paths 1.443) | same, with OpenSTA (model/sta_logic.tcl) |
+| worst hold slack, slow / fast (ns) | 0.277 / 0.118 | same |
 | loop delay, compared edge to the DAC lines changing | 1 reference cycle plus clock-to-output | rtl/ (docs/logic.md, "Pipeline") |
-| outputs unknown after reset, of bits read | 0 of 63 | CI run (bench reset, Icarus) |
+| reset release to the loop's start (band search, trim, restart) | about 560 reference cycles | rtl/ (docs/logic.md, "Start-up, calibration and standby") |
+| outputs unknown after reset, of bits read (two builds: from presets, and calibrating) | 0 of 126 | `tclsh benches/reset.tcl` by hand (Icarus) |
+| logic bench: cases, failed checks | 9, 0 | `tclsh benches/logic.tcl` by hand, 2026-12-19 (model around the logic, and Icarus) |
 
 ## Model (behavioural loop)
 
-| figure | value | source, run |
-|---|---|---|
-| lock from 0.3% and +100 ps (cycles) | 11 | model, `tclsh model/run_model.tcl` in `make build` with 1.5 MHz/LSB and 15 ps (placeholder block figures, not a corner's) |
-| bandwidth, peaking of the tracking gear | 2.73 MHz, 0.86 dB | formula estimate (measure/loopsim.py closed_loop), not a simulated response |
+The model bench (benches/model.tcl) at each corner: the blocks measured through the corner's
+schematic (benches/blocks.tcl), then the model around the compiled logic with its calibration
+on and its gains designed at the typical corner and trimmed, then the noise budget with the
+gains untrimmed. Runs: `signoff sim signoff/jetrelock.toml model --corner C`, 2026-12-19, by
+hand (model; block figures schematic).
 
-The specification's model rows wait for the model bench.
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| cold start, reset release to lock (us) | 6.752 | 9.012 | 7.372 | <= 10 |
+| relock from standby after 10 C (us) | 0.383 | **0.603 (unmet)** | 0.153 | <= 0.5 (stretch 0.3) |
+| closed-loop bandwidth after trim (MHz) | 3.201 | 1.918 | 3.391 | 1.5 to 5 |
+| peaking after trim (dB) | 0.31 | 0.223 | 0.492 | <= 1.5 |
+| random jitter, 10 kHz to 50 MHz, no trim (ps rms; **estimate**) | 8.28 | 9.50 | 9.12 | <= 10 at slow |
+| largest spur of the locked output phase (dBc) | -40.5 | -42.4 | -41.9 | <= -35 (stretch) |
+| bench wall time, one thread (s) | 1365 | 1089 | 1411 | |
+
+Bandwidth and peaking come from the model's response to a sinusoidal phase modulation of the
+reference (eleven tones, 0.5 to 8 MHz, 1.25 TDC steps), not from a formula
+(docs/failures/model-bandwidth-amplitude.md for the amplitude). The jitter is an estimate from
+the ring's impulse sensitivity and `.noise` at its bias points through the cycle, the DAC's
+current noise, the TDC's quantisation, the modulator's dither and an assumed reference
+(docs/noise.md); at slow: ring 8.49, DAC 3.96, TDC 1.33, modulator 0.82, reference 0.11 ps.
+The relock at slow misses (docs/failures/model-relock-slow.md).
+
+![phase noise by source, slow corner](phase_noise_slow.png)
+
+The picture is drawn by measure/noise.py in the model bench's run at slow above (model
+estimate): the ring's and the DAC's noise free-running (dotted) and through the loop, the TDC,
+the modulator and the reference.
+
+Block figures the model bench measured (benches/blocks.tcl in those runs; schematic):
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| TDC step, centre (ps) | 20.07, +2.97 | 22.03, -3.03 | 18.07, +3.00 |
+| band nearest 2.0 GHz, its frequency at code 128 (GHz), gain (MHz/LSB) | 2, 1.988, 1.203 | 5, 1.983, 0.693 | 1, 2.119, 1.967 |
+| DCO drift for the row's 10 C change (%) | -0.867 (+10 C) | +1.203 (-10 C) | -0.458 (+10 C) |
+| divider chain delay at 2.0 GHz (ps) | 477.5 | 685.7 | 339.6 |
+| first fb edge after the dividers' restart (ns) | 6.849 | 9.718 | 6.439 |
+| DAC and ring settling after a 16-LSB step: time constant, delay (ps) | 386, 267 | 557, 310 | 283, 277 |
+
