@@ -6,16 +6,19 @@ reference. A 4-stage CML ring DCO of npn13G2 pairs, tuned by a segmented tail-cu
 eight phases through AC-coupled CMOS buffers; a bang-bang PFD beside a 7-cell Vernier TDC
 compares the reference with the feedback from CML dividers and a CMOS counter; SystemVerilog
 logic closes the loop with a proportional-integral filter and a first-order delta-sigma
-modulator on the fine LSBs.
+modulator on the fine LSBs, and calibrates itself: a start-up sequencer, a coarse band search
+and a DCO-gain trim by counting feedback edges, lock and loss-of-lock detection, registers, and
+a standby controller that holds every code and relocks on wake.
 
 ```
  ref (100 MHz) ─┬───────────► tdc ── q0..q6 (7-bit thermometer) ──┐
                 └───────────► bbpfd ── up, dn ────────────────────┤
-          fb ──┬─► tdc, bbpfd                                      ▼
+          fb ──┬─► tdc, bbpfd, logic's fbclk                       ▼
                │        logic (SystemVerilog, clocked by ref): detector registered on ref's
                │        falling edge, phase-error decoder, PI loop filter (two gears), 1st-order
-               │        DSM on the fine LSBs, lock detector, registers; codes registered on
-               │        ref's rising edge        │ b0..b2 t0..t14 l0..l3   en_dco  en_div s0 s1
+               │        DSM on the fine LSBs, lock detector, start-up sequencer, band search,
+               │        gain trim, standby, registers; codes registered on ref's rising edge
+               │                                 │ b0..b2 t0..t14 l0..l3   en_dco  en_div s0 s1
    bgr ── ib_dac ──► dco_dac ◄─────────────────┘ (each through a kit buffer cell)
       └── ib_div ─┐     │ itune, ineg (main and cross-coupled tail currents)
                   │     ▼
@@ -28,53 +31,58 @@ modulator on the fine LSBs.
 
 ## Results
 
-Figures from the CI script's run on a clean clone, 2026-12-19 (`bash .ci/run`, which runs
-`signoff run signoff/jetrelock.toml`), unless the source says otherwise; the source of each is
-tagged.
+Figures from the CI script's run on a clean clone of the landed commit, 2026-12-19
+(`bash .ci/run`, which runs `signoff run signoff/jetrelock.toml`), unless the source says
+otherwise; the source of each is tagged.
 
 | row (the specification's) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 10 | 10 | transistors (closed loop) |
-| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.55 | 0.43 | 0.43 | transistors (closed loop) |
+| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 11 | 18 | not finished | transistors (closed loop) |
+| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.81 | 0.94 | not finished | transistors (closed loop) |
 | power locked at 2.0 GHz, both supplies, mW | <= 30 | 13.80 | | | transistors (closed loop) |
+| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 15.66 | 20.07 (unmet) | not finished | model against transistors |
+| cold start with band search and gain trim, us | <= 10 | 6.75 | 9.01 | 7.37 | model |
+| relock from standby after 10 C, us | <= 0.5 | 0.383 | 0.603 (unmet) | 0.153 | model |
+| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 3.20 | 1.92 | 3.39 | model (reference phase modulation) |
+| peaking after trim, dB | <= 1.5 | 0.31 | 0.22 | 0.49 | model |
+| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 8.28 | 9.50 | 9.12 | model **estimate** (noise budget) |
+| reference spur (stretch), dBc | <= -35 | -40.5 | -42.4 | -41.9 | model |
 | lowest DCO frequency, GHz | <= 1.6 | 1.223 | 1.002 | 1.395 | schematic (not yet extracted) |
 | highest DCO frequency, GHz | >= 2.4 | 3.216 | 2.464 | 4.074 | schematic (not yet extracted) |
 | least adjacent band overlap, % | >= 15 | 20.7 | 21.1 | 20.8 | schematic (not yet extracted) |
 | mean TDC step, ps | 10 to 25 | 20.11 | 22.04 | 18.05 | schematic |
 | TDC code monotonic (up and down sweeps) | 1 | 1 | 1 | 1 | schematic |
 | TDC step under mismatch (10 samples at tt), ps | 10 to 25 | 18.05 to 22.11, monotonic in every sample | | | schematic |
-| divider chain's highest input, GHz | >= 2.4 | >= 4.0 | >= 4.0 | >= 4.0 | schematic (sweep top 4.0) |
-| logic outputs unknown after reset | 0 | 0 of 63 | | | Icarus |
+| divider chain's highest input, GHz (from 1.0 GHz, at the DCO's least swing) | >= 2.4 | >= 4.0 | >= 4.0 | >= 4.0 | schematic (sweep top 4.0) |
+| logic bench: failed checks, cases | 0, >= 8 | 0, 9 | | | model around the logic, and Icarus |
+| logic outputs unknown after reset | 0 | 0 of 126 | | | Icarus |
 
-Not yet built, and so not measured (each is in `signoff/pending`): the model bench (bandwidth,
-peaking, relock, cold start, random jitter, spur), the model's agreement with the transistors,
-the eight phases' spacing, the drawn DCO, the start-up sequencer with band search, gain trim and
-standby, the logic's self-checking bench and its OpenROAD flow, and the four faults. The tuning
-rows are met on the schematic at every corner; the specification holds them on the extracted
-DCO, which is not drawn yet (until it is, signoff judges the schematic: `dco_layout` in
-`signoff/pending`).
+Times: the loop bench took 47.9 minutes at tt and 46.8 at slow in that run (eight to fourteen
+simulations sharing the 8 cores; about 25 at tt alone), over the 15 asked; the model bench 20
+to 25 minutes a corner; the logic bench about 5. The fast corner's loop bench had not finished
+when this page was written, and so neither had the whole run: its verdict and time are in the
+notes of the next landing.
 
-The loop bench takes about 25 minutes of ngspice at tt on one thread alone (24.6 in a hand run;
-28.3 in the CI run, with eight simulations sharing the 8 cores; printed in its log as `wall_s`)
-and 54.5 at the fast corner in the CI run: over the 20 minutes first planned and the 15
-aimed for since. The 485 ns closed-loop run alone costs about 2.6 s of ngspice a simulated ns at
-tt, set by the device count (about 660 PSP MOSFETs, 71 HBTs) at the 10 ps time step that the
-circuit needs (docs/failures/loop-bench-runtime.md). The whole of `.ci/run` took 55 minutes on 8 cores (a second run of the final commit on a clean clone: 41 minutes, ending SIGNOFF OPEN with the same loop figures; the fast corner's loop bench, 54.5 and 40.9 minutes, is the critical path).
+Unmet or not built (each in `signoff/pending` with its reason): relock at the slow corner
+(the DCO's drift of 1.2 % for 10 C there, three recorded attempts:
+docs/failures/model-relock-slow.md), the model's agreement at the slow corner (20.07 % against
+20), the eight phases' spacing and the drawn DCO, the logic's OpenROAD flow (setup and hold
+slack, route DRC, antenna), and two of the four faults (one in a circuit that moves a model
+row, one in the layout). The tuning rows are met on the schematic at every corner; the
+specification holds them on the extracted DCO, which is not drawn yet. Faults in place and
+caught in the run: the logic's Gray-count index slip (logic bench) and the TDC latch's swapped
+set and clear (the TDC's monotonic row).
 
-![lock transient at tt](docs/lock_tt.png)
+![lock transient at tt and slow](docs/lock_corners.png)
 
-The transient above is drawn by `measure/plot_lock.py` from the closed-loop run at tt of that CI
-run (transistors): from preset codes 0.3% fast and +100 ps, the acquisition gear pulls the phase
-through zero to about -7 TDC steps (the frequency error the preset left, plus one cycle of loop
-delay), then settles within +-2 steps from cycle 10 on; the tracking gear holds it there. The
-slow and fast corners lock in 10 cycles too (same CI run). The behavioural model's comparison
-with this transient (the row model_agreement) is not built yet.
+The picture is drawn by `measure/plot_corners.py` from that run's per-cycle phase errors at tt
+and slow (transistors, solid) and the model's from the same start (dashed); the fast corner is
+not in it yet (above).
 
 Every figure names the run that made it and whether it comes from the transistors (the closed
 loop or a block bench on the kit's devices), the schematic (a block's netlist with junction areas
 and estimated wire loads), an extracted layout, or the model. Nothing is drawn yet, so no figure
-is extracted. Open items, each with its reason and best figure, are in `signoff/pending`; the
-datasheet (docs/datasheet.md) has the block figures behind these rows.
+is extracted. The datasheet (docs/datasheet.md) has the block figures behind these rows.
 
 ## Integration
 

@@ -15,20 +15,23 @@ noise budget, docs/noise.md); a noiseless transient is never random jitter. "CI 
 ## Closed loop (transistors)
 
 At 2.0 GHz (N = 20) from preset codes 0.3% fast and a phase error of about +100 ps, 45 reference
-cycles (benches/loop.tcl; "locked" = within +-2 TDC steps from that cycle to the end).
+cycles (benches/loop.tcl; "locked" = within +-2 TDC steps from that cycle to the end), with the
+wire estimates of pll.spice and the logic's D-pin devices on the detector outputs. Run: the CI
+script's run of commit e9b9932 on a clean clone, 2026-12-19 (bench loop); the fast corner had not
+finished when this page was written.
 
-| figure | tt | slow | fast | source, run |
-|---|---|---|---|---|
-| reference cycles to lock (limit 30) | 10 | 10 | 10 | transistors, CI run (bench loop) |
-| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.554 | 0.431 | 0.43 | transistors, same run |
-| phase error at the first compared edge (ps) | 100.6 | 100.1 | 86.8 | transistors, same run |
-| preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +0.291 | +0.293 | +0.259 (a 4-LSB correction moved by prediction: docs/failures/loop-bench-runtime.md) | transistors, same run |
-| TDC step and centre the loop used (ps) | 20.07, +2.97 | 22.03, -3.03 | 18.07, +3.00 | schematic, the loop bench's own TDC sweep in the same run |
-| band, fine preset, oscillator gain (MHz/LSB) the loop used | 2, 139, 1.203 | 5, 161, 0.695 | 1, 73, 2.072 | schematic, the loop bench's tuning search in the same run |
-| power from both supplies over the last 15 cycles, locked (mW; limit 30) | 13.80 | 11.49 (not a row) | | transistors, same run |
-| ngspice wall time of the loop bench, one thread (min) | 28.3 | 25.7 | 54.5 | same run (eight simulations at once on 8 cores; alone at tt about 25) |
+| figure | tt | slow | source, run |
+|---|---|---|---|
+| reference cycles to lock (limit 30) | 11 | 18 | transistors, that run |
+| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.81 | 0.94 | transistors, same run |
+| phase error at the first compared edge (ps) | 100.4 | 100.7 | transistors, same run |
+| preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +0.319 | +0.289 | transistors, same run |
+| power from both supplies over the last 15 cycles, locked (mW; limit 30) | 13.80 | 11.49 (not a row) | transistors, same run |
+| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 15.66 | 20.07 (unmet) | model against transistors, same run |
+| ngspice wall time of the loop bench, one thread (min) | 47.9 | 46.8 | same run (eight to fourteen simulations sharing 8 cores) |
 
-The rows lock_typical, lock, lock_hold (every corner) and power (tt) are met in that run.
+The transistor loop settles to about -0.8 TDC steps at slow (-0.4 at tt), the model to 0: the
+agreement row misses there by 0.07 of a percent (signoff/pending).
 
 ## Blocks
 
