@@ -3,7 +3,7 @@
 # A command bench runs from the project's root, once a corner, with SIGNOFF_HEADER (the corner's
 # model lines, .temp and the vdd and vcc parameters), SIGNOFF_NETLIST (the listed blocks'
 # subcircuits), SIGNOFF_DIR and SIGNOFF_CORNER set. These procs compose its ngspice decks, run
-# them one after another in folders of their own, and read the figures that the measurement
+# them in folders of their own (one thread each), and read the figures that the measurement
 # modules print. Nothing here reads an earlier run or writes a cache.
 #
 # Globals the procs use (lib_init sets all but dir; the bench sets dir, its run folder):
@@ -70,31 +70,41 @@ proc deck {name body {header ""}} {
     return $d
 }
 
-# Run one deck in its folder; any ngspice error, abort or failed measure fails the bench.
-# Returns ngspice's log.
-proc ngspice {d} {
-    global ngspice_s
-    set log [file join $d run.log]
+# Run one deck in its folder (one thread); any ngspice error, abort or failed measure fails the
+# bench. ngspice_start starts it and returns a job; ngspice_wait waits for that job, checks the
+# log and returns it; ngspice does both (a deck run on its own). Two jobs may run at once.
+proc ngspice_start {d} {
     set cwd [pwd]
     cd $d
-    set t [clock milliseconds]
-    set rc [catch {exec ngspice -b deck.sp >& $log} err]
+    # (a shell writes ngspice's output to run.log, so that the pipe itself carries nothing)
+    set fh [open "|sh -c {ngspice -b deck.sp > run.log 2>&1}" r]
     cd $cwd
-    set text [read [set fh [open $log]]][close $fh]
-    # (each pattern is matched without case, and the message quotes the rest of its line)
-    foreach pat {{^\s*error} {simulation\(s\) aborted} {timestep too small}
+    return [list $fh $d [clock milliseconds]]
+}
+proc ngspice_wait {job {extra {}}} {
+    global ngspice_s
+    lassign $job fh d t
+    set rc [catch {close $fh} err]
+    set text [read [set lh [open [file join $d run.log]]]][close $lh]
+    # (each pattern is matched without case, and the message quotes the rest of its line;
+    # extra: more patterns that fail this deck)
+    foreach pat [concat {{^\s*error} {simulation\(s\) aborted} {timestep too small}
                  {^\s*meas.*failed} {no such (vector|file)} {could not find}
-                 {operating point could not}} {
+                 {operating point could not}} $extra] {
         if {[regexp -line -nocase -- "$pat.*" $text line]} {
             fail "ngspice in $d: [string range $line 0 300]"
         }
     }
     if {$rc} { fail "ngspice in $d exited with an error: [string range $err 0 200]" }
-    set s [expr {([clock milliseconds] - $t) / 1000.0}]
+    # its wall time: to the log's last write (whole seconds) where the job was collected later
+    set now [clock milliseconds]
+    set end [expr {min($now, 1000 * [file mtime [file join $d run.log]] + 999)}]
+    set s [expr {max(0, $end - $t) / 1000.0}]
     set ngspice_s([file tail $d]) $s
     note "[file tail $d]: ngspice $s s"
     return $text
 }
+proc ngspice {d} { return [ngspice_wait [ngspice_start $d]] }
 
 # Read `name = number` lines printed by a command into an array.
 proc figures {text arrName} {
@@ -137,6 +147,20 @@ proc bench_text {file subs} {
         if {$n != 1} { fail "benches/$file: '$pat' matched $n times, not once" }
     }
     return $text
+}
+
+# A committed bench file's text with its title line, its .control ... .endc block and what
+# follows that block (only .end may) cut off: the set-up of a bench deck, for a deck that brings
+# its own analysis.
+proc bench_setup {file} {
+    set text [bench_text $file {}]
+    set c0 [string first "\n.control" $text]
+    set c1 [string first "\n.endc" $text]
+    if {$c0 < 0 || $c1 < $c0} { fail "benches/$file: no .control ... .endc block" }
+    if {[string trim [string range $text [expr {$c1 + 6}] end]] ne ".end"} {
+        fail "benches/$file: more than .end after its control block"
+    }
+    return [string range $text 0 $c0]
 }
 
 # A committed bench deck (as bench_text, after its substitutions) with its .control ... .endc

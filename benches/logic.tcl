@@ -15,7 +15,9 @@
 # and two Icarus benches of the same RTL, self-checking with known answers:
 #   registers tb/jetrelock_regs_tb.sv, the register port's writes and reads
 #   calibrate tb/jetrelock_cal_tb.sv, the band search, preset and trim against an ideal DCO
-# A case that fails is listed and counted; a run that can't be made or read fails the bench.
+# A case that fails is listed and counted, and so is a model run that ends in an error or a
+# table that the checks can't read (one failure each); an Icarus bench that can't be built or
+# prints no counts fails the bench.
 # Prints `cases = N` and `failures = M` (failed checks over all cases), and the failing cases.
 # Usage: tclsh benches/logic.tcl   (SIGNOFF_DIR, else build/logic_bench)
 
@@ -43,12 +45,19 @@ set failed {}
 foreach {name margs cargs} $cases {
     incr ncases
     set out [file join $dir $name]
+    # A model run that ends in an error (the simulator stopped, or no table) or a table that
+    # the checks can't read fails the case: it is counted as one failure and printed with the
+    # first line of its reason, and the bench goes on to the next case.
     if {[catch {exec tclsh [file join $root model run_model.tcl] -out $out -table-only {*}$margs 2>@1} r]} {
-        fail "case $name: the model run failed: $r"
+        puts "FAIL $name: the model run ended with an error: [lindex [split [string trim $r] \n] 0]"
+        incr nfail; lappend failed $name
+        continue
     }
     if {[catch {exec $py -m measure.logiccheck $name --table [file join $out loop.wrdata] \
             --t0 $tref0 --tref $tref --trst $trst {*}$cargs 2>@1} r]} {
-        fail "case $name: its checks could not run: $r"
+        puts "FAIL $name: its checks could not run: [lindex [split [string trim $r] \n] end]"
+        incr nfail; lappend failed $name
+        continue
     }
     puts $r
     if {![regexp -line {^failures = (\d+)$} $r -> nf]} { fail "case $name: no failure count" }
@@ -59,7 +68,7 @@ foreach {name tb} {registers jetrelock_regs_tb calibrate jetrelock_cal_tb} {
     incr ncases
     set vvp [file join $dir $name.vvp]
     set srcs [lsort [glob -directory [file join $root rtl] *.sv]]
-    if {[catch {exec iverilog -g2012 -o $vvp {*}$srcs [file join $root tb $tb.sv] 2>@1} r]} {
+    if {[catch {exec iverilog -g2012 -I [file join $root tb] -o $vvp {*}$srcs [file join $root tb $tb.sv] 2>@1} r]} {
         fail "case $name: iverilog: $r"
     }
     # a failing check ends the bench with $fatal, a non-zero exit: count its FAIL lines

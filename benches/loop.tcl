@@ -3,10 +3,11 @@
 #
 # Run by signoff from the project's root, once for each corner, with SIGNOFF_HEADER (the corner's
 # model lines and parameters), SIGNOFF_NETLIST (the listed blocks' subcircuits) and SIGNOFF_DIR
-# (this run's folder). Everything below is simulated at that corner, one ngspice run after the
-# other on one thread; nothing is read from an earlier run or a cache:
+# (this run's folder). Everything below is simulated at that corner, each ngspice run on one
+# thread: the TDC deck beside the tuning search (two at once), the rest one after the other;
+# nothing is read from an earlier run or a cache:
 #   1. tdc      the TDC deck of the tdc bench (benches/tdc.sp) with a shorter sweep: mean step
-#               and centre here.
+#               and centre here; it runs while the tuning search (2.) runs.
 #   2. tune     the tuning search: the DCO and DAC deck of the tuning bench (benches/tuning.sp)
 #               with its point list replaced: two codes of band 3, then two codes 24 apart around
 #               the preset frequency in the band that centres it (a secant step on the DAC's
@@ -35,23 +36,11 @@
 #
 # Usage: tclsh benches/loop.tcl ?-cycles 45? ?-perr0 100e-12? ?-foff 0.003?
 
-proc fail {msg} { puts stderr "loop.tcl: $msg"; exit 1 }
-proc note {msg} { puts "# $msg" }
-
-set root [pwd]
-foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD} {
-    if {![info exists ::env($v)] || $::env($v) eq ""} { fail "$v is not set (run through signoff)" }
-}
-if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
-set hdr $::env(SIGNOFF_HEADER)
-set net $::env(SIGNOFF_NETLIST)
+source [file join [file dirname [info script]] lib.tcl]
+lib_init {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_CORNER SIGNOFF_VDD}
 set dir $::env(SIGNOFF_DIR)
-set corner $::env(SIGNOFF_CORNER)
 set vdd $::env(SIGNOFF_VDD)
 set vcc [expr {[info exists ::env(SIGNOFF_VCC)] ? $::env(SIGNOFF_VCC) : 2.5}]
-set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
-set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-set stdcells [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 
 array set opt {-cycles 45 -perr0 100e-12 -foff 0.003 -ftarget 2.0e9 -ndiv 20 -tref 10e-9}
 foreach {k v} $argv {
@@ -61,99 +50,20 @@ foreach {k v} $argv {
 }
 set t0 [clock milliseconds]
 
-# ---- running ngspice ----
-# Each step has its own folder with a .spiceinit that loads the kit's compiled device models.
-proc spiceinit {d} {
-    global kit
-    set f [open [file join $d .spiceinit] w]
-    foreach m {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $f "osdi '[file join $kit libs.tech ngspice osdi $m.osdi]'"
-    }
-    close $f
-}
-
-# Compose a deck: title, the corner's header, the blocks, the kit's cells, then the body.
-proc deck {name body} {
-    global dir hdr net stdcells corner
-    set d [file join $dir $name]
-    file mkdir $d
-    spiceinit $d
-    set f [open [file join $d deck.sp] w]
-    puts $f "* jetrelock $name at corner $corner (written by benches/loop.tcl)"
-    puts $f ".include $hdr"
-    puts $f ".include $stdcells"
-    puts $f ".include $net"
-    puts $f $body
-    puts $f ".end"
-    close $f
-    return $d
-}
-
-# Run one deck in its folder; any ngspice error, abort or failed measure fails the bench.
-proc ngspice {d} {
-    set log [file join $d run.log]
-    set cwd [pwd]
-    cd $d
-    set t [clock milliseconds]
-    set rc [catch {exec ngspice -b deck.sp >& $log} err]
-    cd $cwd
-    set text [read [set fh [open $log]]][close $fh]
-    foreach pat {{(?i)^\s*error} {(?i)simulation\(s\) aborted} {(?i)timestep too small}
-                 {(?i)^\s*meas.*failed} {(?i)no such (vector|file)} {(?i)could not find}
-                 {(?i)operating point could not}} {
-        if {[regexp -line -- $pat $text line]} { fail "ngspice in $d: $line" }
-    }
-    if {$rc} { fail "ngspice in $d exited with an error: [string range $err 0 200]" }
-    note "[file tail $d]: ngspice [expr {([clock milliseconds] - $t) / 1000.0}] s"
-    return $text
-}
-
-# Read `name = number` lines printed by a command into an array.
-proc figures {text arrName} {
-    upvar $arrName A
-    foreach line [split $text \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$} \
-                $line -> k v]} { set A($k) $v }
-    }
-}
-
-proc python_try {args} {
-    global py
-    set rc [catch {exec $py {*}$args 2>@1} out]
-    return [list $rc $out]
-}
-proc python {args} {
-    global py root
-    if {[catch {exec $py {*}$args 2>@1} out]} { fail "$py $args: $out" }
-    return $out
-}
-
-# The text of a committed bench deck without its title line, with some lines replaced: each
-# pattern must match exactly once, so a changed deck fails here rather than running unreduced.
-proc bench_text {file subs} {
-    global root
-    set fh [open [file join $root benches $file]]
-    set text [read $fh]
-    close $fh
-    set text [join [lrange [split $text \n] 1 end] \n]
-    foreach {pat rep} $subs {
-        set n [regsub -all -line -- $pat $text $rep text]
-        if {$n != 1} { fail "benches/$file: '$pat' matched $n times, not once" }
-    }
-    return $text
-}
-
 # TDC step and centre: the tdc bench's deck with a shorter sweep (6 ps a cycle from -132 ps at
 # the sources, 45 cycles to +132 ps; cycles 0 and 1 are start-up), which crosses all seven
 # transitions at every corner (the tdc bench's own sweep gives the centre and step at each corner;
 # with a step near 20 ps the seven transitions span about 120 ps around a centre near zero).
-proc tdc_figures {} {
-    global py root
+proc tdc_start {} {
     set text [bench_text tdc.sp [list \
         {^vfs fsrc .*$} {vfs fsrc 0 pulse(0 {vdd} 0.868n 60p 60p 4.94n 10.006n)} \
         {^tran .*$} {tran 10p 0.45u 0 100p}]]
-    set d [deck tdc $text]
-    ngspice $d
+    return [ngspice_start [deck tdc $text]]
+}
+proc tdc_figures {job} {
+    global py root
+    ngspice_wait $job
+    set d [lindex $job 1]
     set out [python -m measure.tdc [file join $d tdc.txt]]
     array set A {}
     figures $out A
@@ -172,13 +82,6 @@ set band_units 201
 # block replaced by one transient a point (10 ns, the frequency read after 5 ns).
 proc tune_points {tag pts} {
     global root py
-    set fh [open [file join $root benches tuning.sp]]
-    set text [read $fh]
-    close $fh
-    set text [join [lrange [split $text \n] 1 end] \n]
-    set c0 [string first "\n.control" $text]
-    set c1 [string first "\n.endc" $text]
-    if {$c0 < 0 || $c1 < $c0} { fail "benches/tuning.sp: no .control ... .endc block" }
     set ctl ".save v(divp) v(divn)\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
     foreach p $pts {
         lassign $p b c
@@ -186,7 +89,7 @@ proc tune_points {tag pts} {
         append ctl "let vd = v(divp) - v(divn)\nwrdata tune_b${b}_c${c}.dat vd\ndestroy all\n"
     }
     append ctl ".endc"
-    set d [deck tune_$tag "[string range $text 0 $c0]$ctl[string range $text [expr {$c1 + 6}] end]"]
+    set d [deck tune_$tag [bench_control tuning.sp $ctl]]
     ngspice $d
     set out {}
     foreach p $pts {
@@ -250,12 +153,12 @@ proc search {f_preset} {
     fail "tuning search: no pair of codes brackets the preset after four rounds"
 }
 
-# ---- 1. TDC step and centre at this corner ----
-set tdc [tdc_figures]
-array set T $tdc
+# ---- 1. TDC step and centre at this corner (its deck runs beside the tuning search) ----
+set tdc_job [tdc_start]
 # ---- 2. band and preset code at this corner ----
 set ftgt [expr {$opt(-ftarget) * (1.0 + $opt(-foff))}]
 array set D [search $ftgt]
+array set T [tdc_figures $tdc_job]
 note "tdc step $T(step_ps) ps, centre $T(centre_ps) ps; band $D(band), preset $D(preset) for\
  [format %.6g [expr {$ftgt / 1e9}]] GHz, kdco $D(kdco_mhz) MHz/LSB ($D(points) tuning points)"
 
@@ -285,18 +188,21 @@ proc build_logic {tag preset} {
 # ---- the transistor deck ----
 # ref: a 100 MHz pulse with 50 ps edges through 50 ohm into a kit buffer on a bench supply
 # (its power is the bench's, not the IP's); each phase output loaded by 20 fF (its next stage).
-# The detector outputs q0..q6, up and dn carry the logic's real input devices at transistor level
-# beside the co-simulation's bridges: the synthesised netlist (model/synth_logic.tcl) samples
-# each of them with one sg13g2_dfrbpq_1, whose D pin drives the gates of two devices only (XN0
-# and XP1 of the kit's cell, 0.42 um by 0.13 um each: the clocked input stage). Each net gets
-# those two devices, with the cell's inner node Db on a small capacitance and the NMOS's source
-# on vss (its clocked series device on); the rest of the flop is left out. The whole clocked cell
-# (290 MOSFETs for the nine) made each simulated ns about 1.35 times as long (20 ns probes of the
-# run deck at tt side by side: 140 s against 104 s, the same time points and Newton iterations)
-# and changed no figure of the loop at tt (lock 11 cycles, hold 0.402 steps, 13.83 mW, with the
-# clocked flops and the wire estimates; benches/loop.tcl run by hand, 2026-12-19); the D pin's
-# gate load is what the detector sees of it. The kit cell's D pin otherwise sees the same two
-# gates in both clock phases.
+# The detector outputs q0..q6, up and dn carry the logic's input pins beside the co-simulation's
+# bridges: in the synthesised netlist (model/synth_logic.tcl) they drive the decoder's first
+# gates (jetrelock_perr, ahead of the sampling flops), one to four kit-cell input pins a net,
+# 2.6 to 16.2 fF a net in the typical Liberty (OpenSTA report_net, the larger of rise and fall,
+# 2026-12-19 synthesis). Each net gets a capacitance of 16 fF to ground, the largest of them:
+# one bound for all nine, as a placed netlist's buffering may move the pins between nets.
+# Time step: at most 7 ps. The DCO's frequency in this deck depends on the step (12 ns runs of
+# pre-run deck of the CI script's run of 2026-12-19, by hand): at tt 2.00309, 2.00113 and
+# 2.00027 GHz at 10, 7 and 5 ps (about +0.19, +0.09 and +0.05 % from the h-squared limit); at
+# fast 1.99713, 1.99411 and 1.98815 GHz. At 10 ps the fast corner's truncation-error control
+# also rejected 2,329 of its points in a 42 ns run (548 s), where 7 ps rejected none (470 s); at
+# tt 7 ps cost 31 % more (361 s against 276 s). reltol 2e-3 at 10 ps moved the fast corner's
+# frequency by another +0.5 %, so the default tolerances stay. The loop is closed in this same
+# deck (the pre-run reads the preset's frequency in it), so the residual error is a frequency
+# offset that the integrator takes up, not a change of the loop's dynamics.
 # Only the vectors written are saved.
 proc loop_body {inc tdel trel tstop vectors} {
     global root vdd
@@ -306,16 +212,9 @@ proc loop_body {inc tdel trel tstop vectors} {
         lappend clks clk$i
         append loads "Cload$i clk$i 0 20f\n"
     }
-    # the D-pin devices of the logic's sampling flops on the detector outputs (sg13g2_dfrbpq_1:
-    # XN0 Db D net10 VSS, XP1 Db D VDD VDD)
+    # the decoder's input pins on the detector outputs (see above)
     set flops ""
-    foreach n {q0 q1 q2 q3 q4 q5 q6 up dn} {
-        append flops "Xlg_n$n lg_db$n $n 0 0 sg13_lv_nmos w=420n l=130n ng=1 ad=1.428e-13\
- as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1\n"
-        append flops "Xlg_p$n lg_db$n $n vdd vdd sg13_lv_pmos w=420n l=130n ng=1 ad=1.428e-13\
- as=1.428e-13 pd=1.52e-06 ps=1.52e-06 m=1\n"
-        append flops "Clg_db$n lg_db$n 0 1f\n"
-    }
+    foreach n {q0 q1 q2 q3 q4 q5 q6 up dn} { append flops "Clg_$n $n 0 16f\n" }
     set codes "b0 b1 b2"
     for {set i 0} {$i < 15} {incr i} { append codes " t$i" }
     append codes " l0 l1 l2 l3 en_dco en_div s0 s1"
@@ -359,8 +258,8 @@ Xpll vdd vcc 0 ref [join $clks] $codes q0 q1 q2 q3 q4 q5 q6 up dn fb pll
 * the ring is disabled there and starts, from its own start-up imbalance, when the logic's reset
 * drives en_dco high at its first evaluation
 $loads
-* the logic's input devices: the D-pin gates of the sampling flop on each detector output, as
-* the synthesised logic has them (benches/loop.tcl, loop_body)
+* the logic's input pins on each detector output: the decoder's gates, as the synthesised logic
+* has them (benches/loop.tcl, loop_body)
 $flops
 * The operating point of the whole loop (about 680 MOSFETs, 70 npn) needs more than the block
 * benches: 1 GOhm from every node to ground (2.5 nA at vcc, against microamps of bias) keeps
@@ -372,7 +271,7 @@ $flops
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 5p $tstop 0 10p
+tran 5p $tstop 0 7p
 ${lets}wrdata loop.txt [join $wr]
 .endc
 "

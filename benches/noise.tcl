@@ -36,24 +36,9 @@
 # noise_* figures) and noise_wall_s, and exits non-zero on any failed simulation or missing
 # number.
 
-proc fail {msg} { puts stderr "noise.tcl: $msg"; exit 1 }
-proc note {msg} { puts "# $msg" }
-
-set root [pwd]
-foreach v {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
-    if {![info exists ::env($v)] || $::env($v) eq ""} { fail "$v is not set (run through signoff)" }
-}
-if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
-set hdr $::env(SIGNOFF_HEADER)
-set net $::env(SIGNOFF_NETLIST)
-set corner $::env(SIGNOFF_CORNER)
+source [file join [file dirname [info script]] lib.tcl]
+lib_init {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD}
 set vdd $::env(SIGNOFF_VDD)
-set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
-set kit [file join $::env(PDK_ROOT) ihp-sg13g2]
-set stdcells [file join $kit libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
-foreach f [list $hdr $net $stdcells] {
-    if {![file readable $f]} { fail "cannot read $f" }
-}
 if {![string is double -strict $vdd] || $vdd <= 0} { fail "SIGNOFF_VDD '$vdd' is not a voltage" }
 
 array set opt {-phases 16 -kicks 40 -charge 0.25e-15 -tstep 5e-12 -ref-dbc -150
@@ -87,59 +72,15 @@ file mkdir $dir
 set t0 [clock milliseconds]
 
 # ---- decks ----
-proc spiceinit {d} {
-    global kit
-    set f [open [file join $d .spiceinit] w]
-    foreach m {psp103 psp103_nqs r3_cmc mosvar} {
-        puts $f "osdi '[file join $kit libs.tech ngspice osdi $m.osdi]'"
-    }
-    close $f
-}
-# Replace lines of a text: each pattern must match exactly once, so that a changed bench file
-# fails here rather than running with a line not set.
-proc subst_once {text subs what} {
-    foreach {pat rep} $subs {
-        set n [regsub -all -line -- $pat $text $rep text]
-        if {$n != 1} { fail "$what: '$pat' matched $n times, not once" }
-    }
-    return $text
-}
-proc readfile {f} {
-    if {[catch {open $f} fh]} { fail "cannot read $f" }
-    set text [read $fh]
-    close $fh
-    return $text
-}
-# The tuning bench's set-up: benches/tuning.sp without its title line and its control block.
-proc tuning_setup {} {
-    global root
-    set text [readfile [file join $root benches tuning.sp]]
-    set text [join [lrange [split $text \n] 1 end] \n]
-    set c0 [string first "\n.control" $text]
-    set c1 [string first "\n.endc" $text]
-    if {$c0 < 0 || $c1 < $c0} { fail "benches/tuning.sp: no .control ... .endc block" }
-    set rest [string trim [string range $text [expr {$c1 + 6}] end]]
-    if {$rest ne ".end"} { fail "benches/tuning.sp: more than .end after its control block" }
-    return [string range $text 0 $c0]
-}
-proc deck {name body} {
-    global dir hdr net stdcells corner
+# Each deck in a folder of its own under dir (benches/lib.tcl, deck), emptied of earlier outputs.
+proc noise_deck {name body} {
+    global dir
     set d [file join $dir $name]
-    file mkdir $d
     foreach f [glob -nocomplain -directory $d *.raw *.dat *.txt run.log] { file delete $f }
-    spiceinit $d
-    set f [open [file join $d deck.sp] w]
-    puts $f "* jetrelock noise budget: $name at corner $corner (written by benches/noise.tcl)"
-    puts $f ".include $hdr"
-    puts $f ".include $stdcells"
-    puts $f ".include $net"
-    puts $f $body
-    puts $f ".end"
-    close $f
-    return $d
+    return [deck $name $body]
 }
 
-set setup [tuning_setup]
+set setup [bench_setup tuning.sp]
 set tnom [expr {1.0 / $opt(-ftarget)}]
 set ts $opt(-tstep)
 set band_lines [list {^alterparam band = .*$} "alterparam band = $opt(-band)" \
@@ -179,18 +120,17 @@ append pwl ")"
 set nchk [expr {[llength $sched] - $nk}]
 
 # the ISF deck
-set part [readfile [file join $root benches dco_isf.sp]]
-set part [subst_once $part [concat $band_lines [list \
+set part [bench_text dco_isf.sp [concat $band_lines [list \
     {^Iisf 0 xdco.p1 pwl\(0 0 1n 0\)$} [string map {\\ \\\\ & \\&} $pwl] \
-    {^tran .*$} "tran $ts $tstop_isf 0 $ts"]] benches/dco_isf.sp]
-set d_isf [deck isf "$setup\n$part"]
+    {^tran .*$} "tran $ts $tstop_isf 0 $ts"]]]
+set d_isf [noise_deck isf "$setup\n$part"]
 set f [open [file join $d_isf kicks.txt] w]
 puts -nonewline $f $kf
 close $f
 
 # the noise deck: the set-up with ammeters on the tuning lines
-set nsetup [subst_once $setup [list {^(Xdco vcc vdd 0) itune ineg (en .*)$} {\1 itune_c ineg_c \2}] \
-    "benches/tuning.sp (the dco's instance)"]
+set n [regsub -all -line -- {^(Xdco vcc vdd 0) itune ineg (en .*)$} $setup {\1 itune_c ineg_c \2} nsetup]
+if {$n != 1} { fail "benches/tuning.sp: the dco's instance matched $n times, not once" }
 set sens_t1 6e-9
 set sens_t2 11e-9
 set sens_end 15e-9
@@ -199,47 +139,31 @@ set tclamp [expr {$kstart - 1e-9}]
 set k $opt(-phases)
 set phases {}
 for {set j 0} {$j < $k} {incr j} { lappend phases $j }
-set part [readfile [file join $root benches dco_noise.sp]]
-set part [subst_once $part [concat $band_lines [list \
+set part [bench_text dco_noise.sp [concat $band_lines [list \
     {^\.param sens_t1=.*$} ".param sens_t1=$sens_t1 sens_t2=$sens_t2 sens_di=$sens_di" \
     {^tran .*$} "tran $ts $sens_end 0 $ts" \
     {^meas tran tz0 .*$} "meas tran tz0 when v(xdco.p1)=v(xdco.n1) rise=1 td=$tclamp" \
     {^meas tran tz1 .*$} "meas tran tz1 when v(xdco.p1)=v(xdco.n1) rise=2 td=$tclamp" \
     {^alter ven dc = .*$} "alter ven dc = $vdd" \
     {^foreach ks .*$} "foreach ks [join $phases]" \
-    {^  let tk = .*$} "  let tk = tz0 + \$ks*(tz1 - tz0)/$k"]] benches/dco_noise.sp]
-set d_noise [deck noise "$nsetup\n$part"]
+    {^  let tk = .*$} "  let tk = tz0 + \$ks*(tz1 - tz0)/$k"]]]
+set d_noise [noise_deck noise "$nsetup\n$part"]
 
-# ---- run both decks side by side ----
-set pats {{(?i)^\s*error} {(?i)simulation\(s\) aborted} {(?i)timestep too small}
-          {(?i)^\s*meas.*failed} {(?i)no such (vector|file|variable)} {(?i)could not find}
-          {(?i)operating point could not} {(?i)too many iterations} {(?i)no ac value}
-          {(?i)singular matrix}}
-# each deck in its folder; side by side (-parallel 2) or one after the other (-parallel 1)
-set one {( cd "$d" && s=$(date +%s%N) && ngspice -b deck.sp > run.log 2>&1; echo $? > rc;
-          echo $(( ($(date +%s%N) - s) / 1000000 )) > ms )}
-if {$opt(-parallel) == 2} {
-    set script "for d in \"\$@\"; do $one & done; wait"
-    set how "side by side"
-} else {
-    set script "for d in \"\$@\"; do $one; done"
-    set how "one after the other"
-}
+# ---- run both decks side by side (-parallel 2) or one after the other (-parallel 1) ----
+set extra {{no such variable} {too many iterations} {no ac value} {singular matrix}}
 note "ngspice: isf ([format %.1f [expr {$tstop_isf * 1e9}]] ns, $nk kicks and $nchk checks) and noise\
- ($k phases) $how, band $opt(-band) code $opt(-code), corner $corner"
-if {[catch {exec sh -c $script sh $d_isf $d_noise} msg]} { fail "could not run ngspice: $msg" }
-foreach d [list $d_isf $d_noise] {
-    set rc [string trim [readfile [file join $d rc]]]
-    set log [readfile [file join $d run.log]]
-    foreach pat $pats {
-        if {[regexp -line -- "$pat.*" $log line]} { fail "ngspice in $d: [string trim $line]" }
-    }
-    if {$rc ne "0"} { fail "ngspice in $d exited with $rc" }
-    if {$d eq $d_noise && ![regexp {Using SPARSE} $log]} {
-        fail "ngspice in $d did not use the Sparse solver that .noise needs"
-    }
-    set ms [string trim [readfile [file join $d ms]]]
-    note "[file tail $d]: ngspice [format %.1f [expr {$ms / 1000.0}]] s"
+ ($k phases) [expr {$opt(-parallel) == 2 ? "side by side" : "one after the other"}], band\
+ $opt(-band) code $opt(-code), corner $corner"
+if {$opt(-parallel) == 2} {
+    set jobs [list [ngspice_start $d_isf] [ngspice_start $d_noise]]
+    set logs {}
+    foreach j $jobs { lappend logs [ngspice_wait $j $extra] }
+} else {
+    set logs {}
+    foreach d [list $d_isf $d_noise] { lappend logs [ngspice_wait [ngspice_start $d] $extra] }
+}
+if {![regexp {Using SPARSE} [lindex $logs 1]]} {
+    fail "ngspice in $d_noise did not use the Sparse solver that .noise needs"
 }
 
 # ---- the budget ----

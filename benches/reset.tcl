@@ -10,7 +10,7 @@ file mkdir $dir
 set srcs [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
 if {![llength $srcs]} { fail "no RTL sources in rtl/" }
 set vvp [file join $dir reset.vvp]
-if {[catch {exec iverilog -g2012 -o $vvp {*}$srcs [file join $root tb jetrelock_reset_tb.sv] 2>@1} msg]} {
+if {[catch {exec iverilog -g2012 -I [file join $root tb] -o $vvp {*}$srcs [file join $root tb jetrelock_reset_tb.sv] 2>@1} msg]} {
     fail "iverilog: $msg"
 }
 if {[catch {exec vvp -n $vvp 2>@1} out]} { fail "vvp: $out" }

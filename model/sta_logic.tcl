@@ -3,7 +3,8 @@
 # Ideal clocks of 10 ns on clk and 3.9 ns on fbclk (asynchronous groups); 5% derate (late x1.05, early x0.95). Prints `name value` lines:
 # clock_inverters, r2r_max / r2r_min (worst register-to-register setup / hold slack), half_max /
 # half_min (the same for paths launched at the falling edge: half-cycle paths), full_max /
-# full_min (launched at the rising edge: full-cycle paths), then the path
+# full_min (launched at the rising edge: full-cycle paths), in_max / in_min (the detector's
+# inputs through the decoder to the sampling flops), then the path
 # reports, the last two of them to the flops' reset pins (recovery, removal).
 read_liberty $liberty
 read_verilog $netlist
@@ -38,7 +39,15 @@ foreach d {max min} {
     set p [find_timing_paths -rise_from [get_clocks clk] -to $r2r_to -path_delay $d -group_path_count 1]
     puts "full_$d [get_property [lindex $p 0] slack]"
 }
+# the detector's inputs through the decoder to the sampling flops (falling edge, 5 ns after
+# the compared edge, with the inputs valid 1 ns after it)
+set det_in [get_ports {tdc_q* bb_up bb_dn}]
+foreach d {max min} {
+    set p [find_timing_paths -from $det_in -to $r2r_to -path_delay $d -group_path_count 1]
+    puts "in_$d [get_property [lindex $p 0] slack]"
+}
 report_checks -from $r2r_from -to $r2r_to -path_delay max -digits 3 -format full -fields {fanout}
+report_checks -from $det_in -to $r2r_to -path_delay max -digits 3 -format full -fields {fanout}
 report_checks -fall_from [get_clocks clk] -to $r2r_to -path_delay max -digits 3 -format full -fields {fanout}
 report_checks -from $r2r_from -to $r2r_to -path_delay min -digits 3
 report_checks -from $r2r_from -to [get_pins -hierarchical */RESET_B] -path_delay max -digits 3

@@ -9,13 +9,16 @@
 # with an ideal clock of 10 ns on clk at the slow and the fast Liberty (1.32 V, -40 C), with a
 # 5% derate (late x1.05, early x0.95): every register-to-register path, full-cycle
 # (rising to rising edge, 10 ns) and half-cycle (falling to rising edge, 5 ns: the detector's
-# sampling flops to the code registers and the reset synchroniser), setup and hold, and the
-# reset's recovery and removal. Prints
+# sampling flops to the code registers and the reset synchroniser), the detector's inputs
+# (valid 1 ns after the compared edge) through the decoder to the sampling flops, setup and
+# hold, and the reset's recovery and removal. Prints
 #   cells = N   flops = M   area_um2 = A   clock_inverters = K
-#   setup_slack_ns = S (slow, worst register-to-register path)   hold_slack_ns = H (worst of
-#   slow and fast), and per corner setup_slack_slow_ns, setup_half_slack_slow_ns and
-#   setup_full_slack_slow_ns (the half-cycle and the full-cycle paths alone), hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns,
-#   recovery_slack_slow_ns, removal_slack_fast_ns
+#   setup_slack_ns = S (slow, worst of the register-to-register and the input paths)
+#   hold_slack_ns = H (worst of slow and fast, the same paths), and per corner
+#   setup_slack_slow_ns (register to register), setup_half_slack_slow_ns and
+#   setup_full_slack_slow_ns (the half-cycle and the full-cycle paths alone),
+#   setup_in_slack_slow_ns (the input paths), hold_slack_slow_ns, setup_slack_fast_ns,
+#   hold_slack_fast_ns, hold_in_slack_fast_ns, recovery_slack_slow_ns, removal_slack_fast_ns
 # Usage: tclsh model/synth_logic.tcl ?-out DIR?   (logs and reports in DIR, default build/synth)
 # Exits non-zero on any failure, or on a negative slack. This is a check while designing, not
 # the OpenROAD flow: no placement, no wires, no clock tree (ideal clock), and the reset net and
@@ -70,7 +73,7 @@ proc sta_run {corner} {
     if {[catch {exec sta -no_init -exit $tcl >& $rpt}]} { fail "sta failed at $corner (see $rpt)" }
     set fh [open $rpt]; set t [read $fh]; close $fh
     set R {}
-    foreach k {r2r_max r2r_min half_max half_min full_max full_min clock_inverters} {
+    foreach k {r2r_max r2r_min half_max half_min full_max full_min in_max in_min clock_inverters} {
         if {![regexp -line "^$k (-?\[0-9.eE+-\]+)\$" $t -> v]} { fail "no $k in $rpt" }
         dict set R $k $v
     }
@@ -90,12 +93,12 @@ set fl [last_slacks [dict get $F report]]
 if {[llength $sl] < 4 || [llength $fl] < 4} { fail "missing path reports" }
 set rec_slow [lindex $sl end-1]
 set rem_fast [lindex $fl end]
-foreach c {S F} { foreach k {r2r_max r2r_min half_max half_min} {
+foreach c {S F} { foreach k {r2r_max r2r_min half_max half_min in_max in_min} {
     set v [dict get [set $c] $k]
     if {![string is double -strict $v]} { fail "slack $k is not a number: $v" }
 } }
-set setup [dict get $S r2r_max]
-set hold [expr {min([dict get $S r2r_min], [dict get $F r2r_min])}]
+set setup [expr {min([dict get $S r2r_max], [dict get $S in_max])}]
+set hold [expr {min([dict get $S r2r_min], [dict get $F r2r_min], [dict get $S in_min], [dict get $F in_min])}]
 puts "cells = $cells"
 puts "flops = $flops"
 puts "area_um2 = [format %.0f $area]"
@@ -105,9 +108,11 @@ puts "hold_slack_ns = [format %.3f $hold]"
 puts "setup_slack_slow_ns = [format %.3f [dict get $S r2r_max]]"
 puts "setup_half_slack_slow_ns = [format %.3f [dict get $S half_max]]"
 puts "setup_full_slack_slow_ns = [format %.3f [dict get $S full_max]]"
+puts "setup_in_slack_slow_ns = [format %.3f [dict get $S in_max]]"
 puts "hold_slack_slow_ns = [format %.3f [dict get $S r2r_min]]"
 puts "setup_slack_fast_ns = [format %.3f [dict get $F r2r_max]]"
 puts "hold_slack_fast_ns = [format %.3f [dict get $F r2r_min]]"
+puts "hold_in_slack_fast_ns = [format %.3f [dict get $F in_min]]"
 puts "recovery_slack_slow_ns = [format %.3f $rec_slow]"
 puts "removal_slack_fast_ns = [format %.3f $rem_fast]"
 if {$setup < 0 || $hold < 0} { fail "negative slack: setup $setup ns, hold $hold ns" }

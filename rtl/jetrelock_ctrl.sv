@@ -4,11 +4,13 @@
 // are levels valid from about 1 ns after the later of the ref and fb edges until the next
 // ref rising edge (architecture and interface conventions, "Signal conventions").
 // Pipeline (the logic design notes, "Pipeline"):
-//   - the detector (tdc_q, bb_up, bb_dn) is registered on the falling edge of clk, 5 ns
-//     after the compared edge; these nine flops and the second reset-synchroniser flop are
-//     the only falling-edge flops, clocked by one inversion of clk (clk_n);
-//   - everything else is registered on the rising edge: the decoder and an 8-way selection
-//     lie between the sampling flops and the code registers (half a cycle), the loop filter's
+//   - the detector (tdc_q, bb_up, bb_dn) is decoded as it arrives (jetrelock_perr, on the
+//     levels) and the decoder's outcome is registered on the falling edge of clk, 5 ns after
+//     the compared edge, as perr2 and as idx one-hot (sel). These flops, en_div's retiming
+//     flop and the second reset-synchroniser flop
+//     are the only falling-edge flops, clocked by one inversion of clk (clk_n);
+//   - everything else is registered on the rising edge: only an 8-way AND-OR selection lies
+//     between the sampling flops and the code registers (half a cycle); the loop filter's
 //     eight possible next states are computed over the whole cycle before (jetrelock_lf);
 //   - the 19 DAC lines (band b, thermometer t, LSB cells l) are flop outputs.
 // The codes therefore change one reference cycle (plus clock-to-output) after the compared
@@ -67,7 +69,7 @@ module jetrelock_ctrl #(
     logic               clk_n, rst_s1, rst_s2, rst_i;
     logic               loop_en, gear_en, cal_en, trim_en, load_req, lol_clr, cal_req;
     logic               run, load, trk, stby_s1, stby_s2;
-    logic [2:0]         band_pre, idx, st_code;
+    logic [2:0]         band_pre, st_code;
     logic [7:0]         fine_pre, code, int_code, load_code, d_meas;
     logic [9:0]         fcount;
     logic [11:0]        kp_acq_r, ki_acq_r, kp_trk_r, ki_trk_r;
@@ -75,8 +77,8 @@ module jetrelock_ctrl #(
     logic               off_en;
     logic signed [8:0]  off;
     logic signed [5:0]  perr2;
-    logic [6:0]         s_q;
-    logic               s_up, s_dn;
+    logic [2:0]         idx_d;
+    logic signed [5:0]  perr2_d;
 
     // the one clock inversion: the detector's sampling edge. The synthesis (defining
     // SYNTHESIS) takes the kit's inverter as it is, so that no flop absorbs it as a
@@ -106,11 +108,17 @@ module jetrelock_ctrl #(
 
     // gear: acquisition gains until the lock detector reports tracking; with the gear shift
     // off (CTRL gear_en = 0) the tracking gains throughout
-    // the detector's sampling flops (no reset: they hold only the last sample)
+    // the decoder on the detector's levels: they are valid from about 1 ns after the later
+    // compared edge, and the decoder (a ones count and the saturation choice) settles well
+    // within the 5 ns to the sampling edge
+    jetrelock_perr #(.SAT_STEPS(SAT_STEPS)) u_perr (
+        .tdc_q, .bb_up, .bb_dn, .idx(idx_d), .perr2(perr2_d)
+    );
+    // the sampling flops (no reset: they hold only the last sample): 14 of them
+    logic [7:0] sel;
     always_ff @(posedge clk_n) begin
-        s_q  <= tdc_q;
-        s_up <= bb_up;
-        s_dn <= bb_dn;
+        perr2 <= perr2_d;
+        sel   <= 8'(1) << idx_d;
     end
 
     // standby is asynchronous to the reference: two synchroniser flops
@@ -164,16 +172,13 @@ module jetrelock_ctrl #(
         .kp_acq, .ki_acq, .kp_trk, .ki_trk, .d_meas, .st_code
     );
 
-    jetrelock_perr #(.SAT_STEPS(SAT_STEPS)) u_perr (
-        .tdc_q(s_q), .bb_up(s_up), .bb_dn(s_dn), .idx, .perr2
-    );
-
     jetrelock_lockdet #(.LOCK_N(LOCK_N), .TRK_N(TRK_N), .LOL_N(LOL_N)) u_lock (
         .clk, .rst_n(rst_i), .run, .clear(load), .lol_clr, .perr2, .lock, .trk, .lol
     );
 
     jetrelock_lf #(.FINE_PRESET(FINE_PRESET), .SAT_STEPS(SAT_STEPS), .SAT_I(SAT_I)) u_lf (
-        .clk, .rst_n(rst_i), .run, .load, .preset(load_code), .off_en, .off, .idx,
+        .clk, .rst_n(rst_i), .run, .load, .preset(load_code), .off_en, .off,
+        .sel,
         .gear_trk(!gear_en || trk), .kp_acq, .ki_acq, .kp_trk, .ki_trk,
         .code, .fine_t, .fine_l, .int_code, .int_q4
     );

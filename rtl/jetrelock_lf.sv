@@ -12,9 +12,10 @@
 //
 // Timing (the logic design notes, "Pipeline"). The detector is sampled on the falling edge of
 // clk (5 ns after the compared edge); the codes and the DAC lines are registered on the next
-// rising edge. In between there is only the decoder and an 8-way selection: the filter's
-// eight possible next states (one for each decoder outcome, jetrelock_dsm) are computed from
-// the registered state over the whole cycle before. The table entries (Kp + Ki) * m and Ki * m
+// rising edge. In between there is only an 8-way AND-OR selection by the sampled decoder
+// outcome, one-hot (sel, registered in jetrelock_ctrl): the filter's eight possible next
+// states (one for each decoder outcome, jetrelock_dsm) are computed from the registered state
+// over the whole cycle before. The table entries (Kp + Ki) * m and Ki * m
 // for m = 1, 3, 5, 2 SAT_STEPS half steps are registered from the gain registers of the gear
 // in use (gear_trk), one cycle after the gear changes.
 // run = 0 holds every state (standby); load sets the integrator and the code to the preset
@@ -34,7 +35,7 @@ module jetrelock_lf #(
     input  logic [7:0]  preset,
     input  logic        off_en,
     input  logic signed [8:0] off,
-    input  logic [2:0]  idx,          // decoder outcome of the sampled detector (jetrelock_perr)
+    input  logic [7:0]  sel,          // sampled decoder outcome (jetrelock_perr's idx), one-hot
     input  logic        gear_trk,     // 1: tracking gains
     input  logic [11:0] kp_acq,
     input  logic [11:0] ki_acq,
@@ -119,6 +120,23 @@ module jetrelock_lf #(
         assign c_int[j]  = o_int;
     end
 
+    // the selection of the sampled outcome: AND-OR over the eight (one-hot select)
+    logic [7:0]    n_code;
+    logic [14:0]   n_t;
+    logic [3:0]    n_l;
+    logic [FI-1:0] n_acc;
+    logic [WI-1:0] n_int;
+    always_comb begin
+        n_code = '0; n_t = '0; n_l = '0; n_acc = '0; n_int = '0;
+        for (int j = 0; j < 8; j++) begin
+            n_code |= c_code[j] & {8{sel[j]}};
+            n_t    |= c_t[j]    & {15{sel[j]}};
+            n_l    |= c_l[j]    & {4{sel[j]}};
+            n_acc  |= c_acc[j]  & {FI{sel[j]}};
+            n_int  |= c_int[j]  & {WI{sel[j]}};
+        end
+    end
+
     // the preset's DAC lines
     logic [14:0] p_t;
     for (genvar i = 0; i < 15; i++) begin : g_pre
@@ -140,11 +158,11 @@ module jetrelock_lf #(
             fine_t <= p_t;
             fine_l <= preset[3:0];
         end else if (run) begin
-            integ  <= c_int[idx];
-            acc    <= c_acc[idx];
-            code   <= c_code[idx];
-            fine_t <= c_t[idx];
-            fine_l <= c_l[idx];
+            integ  <= n_int;
+            acc    <= n_acc;
+            code   <= n_code;
+            fine_t <= n_t;
+            fine_l <= n_l;
         end else if (off_en) begin
             code   <= f_code;
             fine_t <= f_t;

@@ -15,7 +15,8 @@
 // the next code for each outcome ahead of the sample (jetrelock_lf):
 //   idx   0      1   2   3   4   5   6   7
 //   perr2 -2S    -5  -3  -1  +1  +3  +5  +2S
-// Purely combinational: the inputs are the detector's sampling flops.
+// Purely combinational, on the detector's levels as they arrive: jetrelock_ctrl registers its
+// outcome on the falling edge of clk (the sampling flops).
 module jetrelock_perr #(
     parameter int SAT_STEPS = 8            // saturated error, in TDC steps, 4 .. 15
 ) (
@@ -31,8 +32,8 @@ module jetrelock_perr #(
 
     logic [2:0] count;
     logic       late;
-    // count of ones as a balanced tree (two 3-bit sums, then one add): it starts the
-    // half-cycle path from the sampling flops to the code registers
+    // count of ones as a balanced tree (two 3-bit sums, then one add): it lies on the path
+    // from the detector's outputs to the sampling flops
     logic [1:0] c_lo, c_hi;
     assign c_lo  = 2'(tdc_q[0]) + 2'(tdc_q[1]) + 2'(tdc_q[2]);
     assign c_hi  = 2'(tdc_q[3]) + 2'(tdc_q[4]) + 2'(tdc_q[5]);

@@ -18,29 +18,13 @@
 // Prints "checks = N failures = M"; $fatal on any failure.
 `timescale 1ns/1ps
 module jetrelock_cal_tb;
-    logic clk = 1'b0, rst_n = 1'b0, fbclk = 1'b0, bb_up = 1'b0, bb_dn = 1'b1, standby = 1'b0;
-    logic [6:0] tdc_q = 7'b0001111;
-    logic reg_en = 1'b0, reg_we = 1'b0;
-    logic [3:0] reg_addr = 4'd0;
-    logic [7:0] reg_wdata = 8'd0;
-    logic [2:0] band;
-    logic [14:0] fine_t;
-    logic [3:0] fine_l;
-    logic en_dco, en_div, lock, lol, cal_fail;
-    logic [1:0] nsel;
-    logic [7:0] reg_rdata;
-    int checks = 0, fails = 0;
+    logic rst_n = 1'b0, bb_up = 1'b0, bb_dn = 1'b1;
+`include "jetrelock_tb_common.svh"
     real f0 = 1.55e9, fstep = 0.2e9, kdco = 1.2e6;
 
     jetrelock_ctrl #(.CAL_EN(1'b1), .D_NOM(20)) dut (.*);
 
     initial forever #5 clk = ~clk;
-
-    function automatic int fine();
-        int n = 0;
-        for (int i = 0; i < 15; i++) n += fine_t[i];
-        return 16 * n + fine_l;
-    endfunction
 
     // the ideal DCO and divide-by-20: fb toggles every 10 DCO periods while en_div is high
     real f;

@@ -21,18 +21,9 @@
 module jetrelock_reset_tb;
     localparam logic [2:0] BAND = 3'd5;
     localparam logic [7:0] FINE = 8'd137;
-    logic clk = 1'b0, rst_n = 1'b1, fbclk = 1'b0, bb_up = 1'b1, bb_dn = 1'b0, standby = 1'b0;
-    logic [6:0] tdc_q = 7'b0001111;          // count 4: +0.5 step
-    logic reg_en = 1'b0, reg_we = 1'b0;
-    logic [3:0] reg_addr = 4'd0;
-    logic [7:0] reg_wdata = 8'd0;
-    logic [2:0] band;
-    logic [14:0] fine_t;
-    logic [3:0] fine_l;
-    logic en_dco, en_div, lock, lol, cal_fail;
-    logic [1:0] nsel;
-    logic [7:0] reg_rdata;
-    int unknown = 0, checked = 0, fails = 0;
+    logic rst_n = 1'b1, bb_up = 1'b1, bb_dn = 1'b0;
+`include "jetrelock_tb_common.svh"
+    int unknown = 0, checked = 0;
 
     jetrelock_ctrl #(.BAND_PRESET(BAND), .FINE_PRESET(FINE), .NSEL_PRESET(2'b10),
                      .CAL_EN(1'b0)) dut (.*);

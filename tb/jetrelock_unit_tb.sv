@@ -19,18 +19,8 @@
 // Prints "checks = N failures = M"; $fatal on any failure.
 `timescale 1ns/1ps
 module jetrelock_unit_tb;
-    logic clk = 1'b0, rst_n = 1'b1, fbclk = 1'b0, bb_up = 1'b0, bb_dn = 1'b1, standby = 1'b0;
-    logic [6:0] tdc_q = 7'b0001111;
-    logic reg_en = 1'b0, reg_we = 1'b0;
-    logic [3:0] reg_addr = 4'd0;
-    logic [7:0] reg_wdata = 8'd0;
-    logic [2:0] band;
-    logic [14:0] fine_t;
-    logic [3:0] fine_l;
-    logic en_dco, en_div, lock, lol, cal_fail;
-    logic [1:0] nsel;
-    logic [7:0] reg_rdata;
-    int checks = 0, fails = 0;
+    logic rst_n = 1'b1, bb_up = 1'b0, bb_dn = 1'b1;
+`include "jetrelock_tb_common.svh"
 
     jetrelock_ctrl #(.CAL_EN(1'b0)) dut (.*);
 
@@ -46,30 +36,6 @@ module jetrelock_unit_tb;
         #5 clk = 1'b1;
         forever #5 clk = ~clk;
     end
-
-    task automatic expect_eq(input string what, input int got, input int want);
-        checks++;
-        if (got != want) begin
-            $display("FAIL %s: got %0d, want %0d", what, got, want);
-            fails++;
-        end
-    endtask
-
-    function automatic int fine();
-        int n = 0;
-        for (int i = 0; i < 15; i++) n += fine_t[i];
-        return 16 * n + fine_l;
-    endfunction
-
-    task automatic wr(input logic [3:0] a, input logic [7:0] d);
-        @(negedge clk); reg_en = 1; reg_we = 1; reg_addr = a; reg_wdata = d;
-        @(negedge clk); reg_en = 0; reg_we = 0;
-    endtask
-
-    task automatic rd(input logic [3:0] a, output logic [7:0] d);
-        @(negedge clk); reg_en = 1; reg_we = 0; reg_addr = a;
-        @(negedge clk); reg_en = 0; d = reg_rdata;
-    endtask
 
     // detector inputs, 1 ns after a rising edge
     task automatic det(input logic [6:0] q, input logic up, input logic dn);

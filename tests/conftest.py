@@ -14,7 +14,7 @@ def icarus(tmp_path):
         srcs = sorted(str(p) for p in (ROOT / "rtl").glob("*.sv"))
         assert srcs, "no RTL sources"
         vvp = tmp_path / f"{tb_name}.vvp"
-        subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *srcs,
+        subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "tb"), "-o", str(vvp), *srcs,
                         str(ROOT / "tb" / f"{tb_name}.sv")], check=True)
         return subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True,
                               timeout=60)

@@ -5,6 +5,8 @@ import pytest
 from measure.loop import (LoopError, figures, hold_error, lock_cycle, main, phase_errors,
                           start_error)
 
+import clocks  # tests/clocks.py
+
 P = 10e-9
 T0 = 3.2e-9
 CENTRE = 40e-12
@@ -206,13 +208,7 @@ TR = 80e-12
 
 
 def clock(t, rises, lo=0.0, hi=1.2):
-    bp_t, bp_v = [t[0]], [lo]
-    for r in rises:
-        bp_t += [r - TR / 2, r + TR / 2, r + P / 2 - TR / 2, r + P / 2 + TR / 2]
-        bp_v += [lo, hi, hi, lo]
-    bp_t.append(t[-1])
-    bp_v.append(lo)
-    return np.interp(t, bp_t, bp_v)
+    return clocks.clock(t, rises, P, TR, lo, hi)
 
 
 def write_table(path, names=("time", "v(ref)", "v(fb)"), n=45):

@@ -6,18 +6,14 @@ import pytest
 
 from measure.plot_lock import main
 
+import clocks  # tests/clocks.py
+
 P = 10e-9
 TR = 80e-12
 
 
 def clock(t, rises, lo=0.0, hi=1.2):
-    bp_t, bp_v = [t[0]], [lo]
-    for r in rises:
-        bp_t += [r - TR / 2, r + TR / 2, r + P / 2 - TR / 2, r + P / 2 + TR / 2]
-        bp_v += [lo, hi, hi, lo]
-    bp_t.append(t[-1])
-    bp_v.append(lo)
-    return np.interp(t, bp_t, bp_v)
+    return clocks.clock(t, rises, P, TR, lo, hi)
 
 
 def write_run(path, names=("time", "v(ref)", "v(fb)", "fine")):

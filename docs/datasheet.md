@@ -78,8 +78,8 @@ docs/failures/tdc-mismatch-monotonic.md).
 
 | figure | value | source, run |
 |---|---|---|
-| cells, flops, area after synthesis to the typical Liberty | 9109 cells, 661 flops, about 115,000 um2 | `tclsh model/synth_logic.tcl` by hand, 2026-12-19 (Yosys; not the OpenROAD flow) |
-| worst setup slack, slow Liberty, 5% derate, ideal clocks (ns) | 0.626 (a half-cycle path; full-cycle paths 1.443) | same, with OpenSTA (model/sta_logic.tcl) |
+| cells, flops, area after synthesis to the typical Liberty | 8963 cells, 666 flops, about 113,000 um2 | `tclsh model/synth_logic.tcl` by hand, 2026-12-19 (Yosys; not the OpenROAD flow) |
+| worst setup slack, slow Liberty, 5% derate, ideal clocks (ns) | 1.710 (a full-cycle path; half-cycle paths 2.616, the detector's inputs to the sampling flops 1.724) | same, with OpenSTA (model/sta_logic.tcl) |
 | worst hold slack, slow / fast (ns) | 0.277 / 0.118 | same |
 | loop delay, compared edge to the DAC lines changing | 1 reference cycle plus clock-to-output | rtl/ (docs/logic.md, "Pipeline") |
 | reset release to the loop's start (band search, trim, restart) | about 560 reference cycles | rtl/ (docs/logic.md, "Start-up, calibration and standby") |

@@ -9,9 +9,9 @@ sampling edge) are those of "jetrelock: architecture and interface conventions",
 
 | module | role |
 |---|---|
-| `jetrelock_ctrl` | top; ports of the block plan (see "jetrelock: blocks and ports"); the detector's sampling flops, the one clock inversion, the reset synchroniser |
-| `jetrelock_perr` | phase-error decoder: count of ones of the sampled `tdc_q`; count 1 .. 6: `perr2 = 2 count - 7` half steps; count 0 or 7: the bang-bang sign at +-`SAT_STEPS` steps (default 8), whatever the count says (the fold rule below); eight outcomes numbered `idx` 0 .. 7 |
-| `jetrelock_lf` | proportional-integral filter with its modulator, computed ahead: a registered table of the gear in use, the eight possible next states, the 8-way selection by `idx`, the registered code, integrator, accumulator and DAC lines |
+| `jetrelock_ctrl` | top; ports of the block plan (see "jetrelock: blocks and ports"); the decoder on the detector's pins and its sampling flops (falling edge), the one clock inversion, the reset synchroniser |
+| `jetrelock_perr` | phase-error decoder, combinational on the detector's pins ahead of the sampling flops: count of ones of `tdc_q`; count 1 .. 6: `perr2 = 2 count - 7` half steps; count 0 or 7: the bang-bang sign at +-`SAT_STEPS` steps (default 8), whatever the count says (the fold rule below); eight outcomes numbered `idx` 0 .. 7 |
+| `jetrelock_lf` | proportional-integral filter with its modulator, computed ahead: a registered table of the gear in use, the eight possible next states, the 8-way AND-OR selection by the sampled one-hot `sel`, the registered code, integrator, accumulator and DAC lines |
 | `jetrelock_dsm` | one outcome: `I + acc +- table entry`, the first-order delta-sigma step (the FI = 17 fractional bits carry into the code), clamps (code 0 .. 255, integrator 0 .. 256 - 2^-17), the split into `fine_t` (thermometer from t0) and `fine_l` |
 | `jetrelock_lockdet` | window +-2 TDC steps; `TRK_N` (16) consecutive samples in it shift acquisition to tracking gains, `LOCK_N` (16) set `lock`; `LOL_N` (2) consecutive samples outside drop both and set sticky `lol` if locked; a single sample outside only restarts the count; a preset load or standby clears trk and lock without `lol` |
 | `jetrelock_regs` | register block, 8-bit port (map below) |
@@ -38,15 +38,16 @@ Compared edge: the rising edge of `ref` (`clk`) at t = 0.
 
 | edge | registers | what lies before them |
 |---|---|---|
-| falling, 5 ns | `tdc_q`, `bb_up`, `bb_dn` (9 flops, no reset) | the detector's pins only |
-| rising, 10 ns | code, integrator, accumulator, the 19 DAC lines (`b` in `jetrelock_seq`, `t`, `l`), lock detector, registers | from the sampling flops (half a cycle): popcount, decoder, 8-way selection; from the state registers (a whole cycle): the eight outcomes' sums, modulator, clamps and line decode |
+| falling, 5 ns | the decoder's outcome: `sel` one-hot (8 flops) and `perr2` (6), no reset | the detector's pins through the decoder (popcount, saturation choice; `jetrelock_perr`), on levels valid about 1 ns after the later compared edge |
+| rising, 10 ns | code, integrator, accumulator, the 19 DAC lines (`b` in `jetrelock_seq`, `t`, `l`), lock detector, registers | from the sampling flops (half a cycle): the 8-way AND-OR selection; from the state registers (a whole cycle): the eight outcomes' sums, modulator, clamps and line decode |
 | rising, every cycle | the table of the gear in use, (Kp + Ki) m and Ki m for m = 1, 3, 5, 2S half steps (no reset) | the gain registers, the gear, constant multiples |
 
 The codes and DAC lines thus change one reference cycle after the compared edge whose sample
 they answer (plus clock-to-output); with the model's 150 ps logic delay, 100 ps DAC settling
 and 40 ps bridge edge the loop delay is 1.029 cycles. The filter's eight possible next states
 are computed from the registered state over the whole cycle before the sample; the half cycle
-after the sample holds only the decoder and the selection. A straightforward pipeline (sample
+after the sample holds only the selection, the decoder lying ahead of the sampling flops (the
+design-failure note "logic: the half-cycle path failed in a plain synthesis"). A straightforward pipeline (sample
 on the falling edge, the whole filter to the code registers on the next falling edge) meets
 timing too but gives 1.5 cycles of delay, with which no gear-shift PI pair found locks from a
 0.5% start and the 0.3% worst case needs 23 cycles (the design-failure note "logic: loop
@@ -56,8 +57,8 @@ The DAC lines are flops loaded with the decoded next code, so they change togeth
 clock edge and do not glitch between codes. The gear reaches the table one rising edge after
 `trk` changes: sample k uses the gear set by the samples up to k - 2 (modelled in loopsim).
 
-One clock inversion: the falling-edge flops (the nine sampling flops and the second reset
-synchroniser flop) are rising-edge flops clocked by `clk_n = ~clk`. In synthesis (with
+One clock inversion: the falling-edge flops (the 14 sampling flops, en_div's retiming flop and
+the second reset synchroniser flop) are rising-edge flops clocked by `clk_n = ~clk`. In synthesis (with
 `SYNTHESIS` defined) that inversion is the kit's `sg13g2_inv_2` instantiated in the RTL, so
 that no flop absorbs it as a falling-edge flop of its own: the synthesis check counts one
 inverter on the clock pins (before: 111).
@@ -323,18 +324,21 @@ mapped to Sklansky prefix adders, every flop legalised to the kit's `sg13g2_dfrb
 for delay against the slow Liberty with buffering and sizing, no latch allowed; then OpenSTA
 on that netlist, `model/sta_logic.tcl`: ideal 10 ns clock on `clk`, 5% derate (late x1.05,
 early x0.95), slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, every register-to-register
-path, setup and hold, and the reset pins' recovery and removal from the synchroniser). It
-fails on a negative setup or hold slack. Result of this build:
+path, the detector's inputs (valid 1 ns after the compared edge) through the decoder to the
+sampling flops, setup and hold, and the reset pins' recovery and removal from the
+synchroniser). It fails on a negative setup or hold slack. Result of this build
+(2026-12-19):
 
 | figure | value |
 |---|---|
-| cells, of them flops | 9109, 661 (`sg13g2_dfrbpq_1`) |
-| area (typical Liberty's cell areas) | 115 016 um2 (the band search, trim and learned offset's arithmetic: two multipliers, a divider, the counters; the loop path of the last build was 49 076) |
+| cells, of them flops | 8963, 666 (`sg13g2_dfrbpq_1`) |
+| area (typical Liberty's cell areas) | 112 780 um2 (the band search, trim and learned offset's arithmetic: two multipliers, a divider, the counters; the loop path of the last build was 49 076) |
 | inverters on clock pins | 1 (`sg13g2_inv_2`, the RTL's one inversion) |
-| setup slack, slow, worst register-to-register | 0.626 ns (a half-cycle path) |
-| setup slack, slow, full-cycle paths alone | 1.443 ns |
+| setup slack, slow, worst register-to-register | 1.710 ns (a full-cycle path) |
+| setup slack, slow, half-cycle paths alone | 2.616 ns |
+| setup slack, slow, the detector's inputs to the sampling flops | 1.724 ns |
 | hold slack, slow / fast | 0.277 / 0.118 ns |
-| setup slack, fast | 3.135 ns |
+| setup slack, fast | 3.996 ns |
 | recovery slack (synchroniser to reset pins), slow | 2.204 ns |
 | removal slack, fast | 0.902 ns |
 
@@ -343,8 +347,10 @@ over 16 at the fast corner), asynchronous to clk. An earlier build computed the 
 offset's quarter-period check in the same cycle as the offset (a 9 x 12 and a 16 x 10 bit
 product in series): -3.64 ns at slow; the check now comes a cycle later.
 
-The half-cycle paths are those from the falling-edge sampling flops (popcount, decoder, the
-8-way selection) to the code registers; the full-cycle ones the eight outcomes' sums. This is
+The half-cycle paths are those from the falling-edge sampling flops (the 8-way selection) to
+the code registers; the full-cycle ones the eight outcomes' sums. With the decoder still after
+the sampling flops the half-cycle path had 0.626 ns here and -3.088 ns in a plain synthesis
+(no delay target, no buffering), where one select line drove over 100 gate inputs. This is
 a check while designing: no placement, no wires, ideal clock; the OpenROAD flow is still to
 run. Before this pipeline the path from the detector pins to the code registers was about
 10.3 ns at the typical Liberty and 16 ns at the slow one, against 3.9 ns.
