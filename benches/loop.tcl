@@ -6,8 +6,9 @@
 # (this run's folder). Everything below is simulated at that corner, each ngspice run on one
 # thread: the TDC deck beside the tuning search (two at once), the rest one after the other;
 # nothing is read from an earlier run or a cache:
-#   1. tdc      the TDC deck of the tdc bench (benches/tdc.sp) with a shorter sweep: mean step
-#               and centre here; it runs while the tuning search (2.) runs.
+#   1. tdc      the TDC deck of the tdc bench (benches/tdc.sp) with a shorter sweep and the
+#               loop deck's surroundings of the TDC: mean step and centre here; it runs while
+#               the tuning search (2.) runs.
 #   2. tune     the tuning search: the DCO and DAC deck of the tuning bench (benches/tuning.sp)
 #               with its point list replaced: two codes of band 3, then two codes 24 apart around
 #               the preset frequency in the band that centres it (a secant step on the DAC's
@@ -53,12 +54,29 @@ set t0 [clock milliseconds]
 # TDC step and centre: the tdc bench's deck with a shorter sweep (6 ps a cycle from -132 ps at
 # the sources, 45 cycles to +132 ps; cycles 0 and 1 are start-up), which crosses all seven
 # transitions at every corner (the tdc bench's own sweep gives the centre and step at each corner;
-# with a step near 20 ps the seven transitions span about 120 ps around a centre near zero).
+# with a step near 20 ps the seven transitions span about 120 ps around a centre near zero), and
+# with the TDC's surroundings as the loop deck has them: ref from a kit sg13g2_buf_4 through
+# 50 ohm, the wire estimates of pll.spice on ref (10.8 fF) and fb (15.3 fF), the real BB-PFD on
+# both in place of the tdc bench's two inverters, and on q0..q6, up and dn the logic's input pins
+# (16 fF, loop_body) with their wire estimates (5.4 and 4.5 fF) in place of the bench's
+# inverters. The centre depends on them: at slow -3.03 ps with the tdc bench's surroundings and
+# -15.55 ps with these (the same deck by hand, 2026-12-19), which had set the transistor loop
+# 0.8 steps off the model's lock point there.
 proc tdc_start {} {
-    set text [bench_text tdc.sp [list \
+    set subs [list \
         {^vfs fsrc .*$} {vfs fsrc 0 pulse(0 {vdd} 0.868n 60p 60p 4.94n 10.006n)} \
-        {^tran .*$} {tran 10p 0.45u 0 100p}]]
-    return [ngspice_start [deck tdc $text]]
+        {^tran .*$} {tran 10p 0.45u 0 100p} \
+        {^rrs rsrc rdrv 100$} {rrs rsrc rdrv 50} \
+        {^xdr ref rdrv vdd 0 sg13g2_buf_2$} {xdr ref rdrv vdd 0 sg13g2_buf_4} \
+        {^Cwref ref 0 3f$} {Cwref ref 0 10.8f} \
+        {^Cwfb fb 0 3f$} {Cwfb fb 0 15.3f} \
+        {^xbbr bbr ref vdd 0 sg13g2_inv_1$} "xbb vdd 0 ref fb up dn bbpfd\nCup up 0 20.5f\nCdn dn 0 20.5f" \
+        {^xbbf bbf fb vdd 0 sg13g2_inv_1$} {* (the BB-PFD above loads fb)}]
+    for {set i 0} {$i < 7} {incr i} {
+        lappend subs "^xl$i l$i q$i vdd 0 sg13g2_inv_1\$" "* (q$i: the logic's pins, below)" \
+            "^Cwq$i q$i 0 2f\$" "Cwq$i q$i 0 21.4f"
+    }
+    return [ngspice_start [deck tdc [bench_text tdc.sp $subs]]]
 }
 proc tdc_figures {job} {
     global py root
@@ -186,26 +204,35 @@ proc build_logic {tag preset} {
 }
 
 # ---- the transistor deck ----
-# ref: a 100 MHz pulse with 50 ps edges through 50 ohm into a kit buffer on a bench supply
-# (its power is the bench's, not the IP's); each phase output loaded by 20 fF (its next stage).
+# ref: a 100 MHz square wave with 50 ps edges (below) through 50 ohm into a kit buffer on a
+# bench supply (its power is the bench's, not the IP's); each phase output loaded by 20 fF (its
+# next stage).
 # The detector outputs q0..q6, up and dn carry the logic's input pins beside the co-simulation's
 # bridges: in the synthesised netlist (model/synth_logic.tcl) they drive the decoder's first
 # gates (jetrelock_perr, ahead of the sampling flops), one to four kit-cell input pins a net,
 # 2.6 to 16.2 fF a net in the typical Liberty (OpenSTA report_net, the larger of rise and fall,
 # 2026-12-19 synthesis). Each net gets a capacitance of 16 fF to ground, the largest of them:
 # one bound for all nine, as a placed netlist's buffering may move the pins between nets.
-# Time step: at most 7 ps. The DCO's frequency in this deck depends on the step (12 ns runs of
-# pre-run deck of the CI script's run of 2026-12-19, by hand): at tt 2.00309, 2.00113 and
+# Time step: at most 8 ps. The DCO's frequency in this deck depends on the step (12 ns runs of
+# the pre-run deck of the CI script's run of 2026-12-19, by hand): at tt 2.00309, 2.00113 and
 # 2.00027 GHz at 10, 7 and 5 ps (about +0.19, +0.09 and +0.05 % from the h-squared limit); at
-# fast 1.99713, 1.99411 and 1.98815 GHz. At 10 ps the fast corner's truncation-error control
-# also rejected 2,329 of its points in a 42 ns run (548 s), where 7 ps rejected none (470 s); at
-# tt 7 ps cost 31 % more (361 s against 276 s). reltol 2e-3 at 10 ps moved the fast corner's
-# frequency by another +0.5 %, so the default tolerances stay. The loop is closed in this same
-# deck (the pre-run reads the preset's frequency in it), so the residual error is a frequency
-# offset that the integrator takes up, not a change of the loop's dynamics.
+# fast 1.99713, 1.99755, 1.99411 and 1.98815 GHz at 10, 8, 7 and 5 ps. At 10 ps the fast
+# corner's truncation-error control rejected 290 of 1,042 points in 12 ns (2,329 in a 42 ns run),
+# at 8 ps 6, at 7 ps none; Newton iterations in those 12 ns: 9,697, 7,697 and 8,521. reltol 2e-3
+# at 10 ps moved the fast corner's frequency by another +0.5 %, so the default tolerances stay.
+# The loop is closed in this same deck (the pre-run reads the preset's frequency in it), so the
+# error left is a frequency offset that the integrator takes up, not a change of the loop's
+# dynamics (docs/failures/loop-step-frequency-error.md).
+# The reference source is a smooth square wave (tanh of a sine: about 50 ps from 10 to 90 %,
+# its mid-level rising crossing 25 ps after tdel, as the 50 ps edges of a pulse from tdel), not
+# a PULSE: ngspice 45 ended this deck's transient without a message at one of the PULSE's
+# breakpoints (at 7 ps with 16 fF on the detector outputs, a ref falling edge at 71.6 ns at tt,
+# the same with the old logic; at 6.5, 8 and 10 ps, or with the edges 1 ps shorter, the same
+# 80 ns passed); the smooth source has no breakpoints and that deck ran through
+# (docs/failures/loop-pulse-breakpoint-abort.md).
 # Only the vectors written are saved.
 proc loop_body {inc tdel trel tstop vectors} {
-    global root vdd
+    global root vdd opt
     set clks {}
     set loads {}
     for {set i 0} {$i < 8} {incr i} {
@@ -246,7 +273,7 @@ proc loop_body {inc tdel trel tstop vectors} {
 Vvdd vdd 0 \{vdd\}
 Vvcc vcc 0 \{vcc\}
 Vbench vddb 0 \{vdd\}
-Vref refsrc 0 PULSE(0 \{vdd\} $tdel 50p 50p 4.95n 10n)
+Bref refsrc 0 V=\{vdd\}*(0.5+0.5*tanh(70*sin(2*pi*[expr {1.0 / $opt(-tref)}]*(time-[expr {$tdel + 25e-12}]))))
 Rref refsrc refin 50
 Xrefdrv ref refin vddb 0 sg13g2_buf_4
 Vrst rstn 0 PWL(0 0 $trel 0 [expr {$trel + 50e-12}] \{vdd\})
@@ -271,7 +298,7 @@ $flops
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 5p $tstop 0 7p
+tran 5p $tstop 0 8p
 ${lets}wrdata loop.txt [join $wr]
 .endc
 "
