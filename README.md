@@ -14,8 +14,8 @@ a standby controller that holds every code and relocks on wake.
  ref (100 MHz) ─┬───────────► tdc ── q0..q6 (7-bit thermometer) ──┐
                 └───────────► bbpfd ── up, dn ────────────────────┤
           fb ──┬─► tdc, bbpfd, logic's fbclk                       ▼
-               │        logic (SystemVerilog, clocked by ref): detector registered on ref's
-               │        falling edge, phase-error decoder, PI loop filter (two gears), 1st-order
+               │        logic (SystemVerilog, clocked by ref): phase-error decoder, its outcome
+               │        registered on ref's falling edge, PI loop filter (two gears), 1st-order
                │        DSM on the fine LSBs, lock detector, start-up sequencer, band search,
                │        gain trim, standby, registers; codes registered on ref's rising edge
                │                                 │ b0..b2 t0..t14 l0..l3   en_dco  en_div s0 s1
