@@ -17,7 +17,11 @@
 // which is, at the moment en_div rises, the offset of that first edge from the next reference
 // edge. With twake = 0, x is held at xw instead; tstart holds it until then as well (a run that
 // starts from a given phase error). The deck's divider makes no edge until the next reference
-// edge after en_div rose.
+// edge after en_div rose. The hold is gpin to xpin with cpin across it (1 ps): x follows the
+// reference's phase, which wraps by Tref each period, without a jump of its own (a jump with
+// the dividers held for a long time stopped one transient: timestep too small). x counts only
+// modulo Tref (the deck's divider and detector read it so), and 1 ps of lag is far below a TDC
+// step.
 // Nothing here makes edges: the deck's comparator and TDC read x.
 `include "disciplines.vams"
 
@@ -43,6 +47,7 @@ module jetrelock_dco_phase(code, band, endiv, dtemp, rph, x);
     parameter real tstart = 0.0 from [0:inf);         // s
     parameter real cint   = 1e-12 from (0:inf);       // F: integrator scale
     parameter real gpin   = 1e-3 from (0:inf);        // S: holds x at xw
+    parameter real cpin   = 1e-15 from [0:inf);       // F: with gpin, 1 ps for x to follow xpin
 
     real f, fbb, kbb, on, b, xpin;
 
@@ -59,6 +64,7 @@ module jetrelock_dco_phase(code, band, endiv, dtemp, rph, x);
         f  = (fbb + kbb * (V(code) - 128.0)) * (1.0 + tc * V(dtemp));
         on = (V(endiv) > vth && $abstime > tstart) ? 1.0 : 0.0;
         xpin = (twake > 0.0) ? 1e9 * (twake + V(rph) * tref - tref) : xw;
-        I(x) <+ on * cint * (ddt(V(x)) + 1e9 * (f - fnom) / fnom) + (1.0 - on) * gpin * (V(x) - xpin);
+        I(x) <+ on * cint * (ddt(V(x)) + 1e9 * (f - fnom) / fnom) + (1.0 - on) * gpin * (V(x) - xpin)
+                 + (1.0 - on) * cpin * ddt(V(x));
     end
 endmodule

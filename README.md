@@ -31,16 +31,18 @@ a standby controller that holds every code and relocks on wake.
 
 ## Results
 
-Figures from the CI script's run on a clean clone of the landed commit, 2026-12-19
-(`bash .ci/run`, which runs `signoff run signoff/jetrelock.toml`), unless the source says
-otherwise; the source of each is tagged.
+Figures from the CI script's run on a clean clone of commit b26e37d, 2026-12-19 (`bash
+.ci/run`, which runs `signoff run signoff/jetrelock.toml`), unless the source says otherwise;
+the source of each is tagged. The model and block rows came out the same as in the run of the
+commit before (e9b9932): the logic's change since is a retiming of the decoder, with the same
+function and latency, and the circuits are unchanged.
 
 | row (the specification's) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 11 | 18 | not finished | transistors (closed loop) |
-| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.81 | 0.94 | not finished | transistors (closed loop) |
-| power locked at 2.0 GHz, both supplies, mW | <= 30 | 13.80 | | | transistors (closed loop) |
-| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 15.66 | 20.07 (unmet) | not finished | model against transistors |
+| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 10 | 11 | transistors (closed loop) |
+| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.29 | 0.37 | 0.38 | transistors (closed loop) |
+| power locked at 2.0 GHz, both supplies, mW | <= 30 | 13.81 | | | transistors (closed loop) |
+| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 10.98 | 8.29 | 15.05 | model against transistors |
 | cold start with band search and gain trim, us | <= 10 | 6.75 | 9.01 | 7.37 | model |
 | relock from standby after 10 C, us | <= 0.5 | 0.383 | 0.603 (unmet) | 0.153 | model |
 | closed-loop bandwidth after trim, MHz | 1.5 to 5 | 3.20 | 1.92 | 3.39 | model (reference phase modulation) |
@@ -57,27 +59,39 @@ otherwise; the source of each is tagged.
 | logic bench: failed checks, cases | 0, >= 8 | 0, 9 | | | model around the logic, and Icarus |
 | logic outputs unknown after reset | 0 | 0 of 126 | | | Icarus |
 
-Times: the loop bench took 47.9 minutes at tt and 46.8 at slow in that run (eight to fourteen
-simulations sharing the 8 cores; about 25 at tt alone), over the 15 asked; the model bench 20
-to 25 minutes a corner; the logic bench about 5. The fast corner's loop bench had not finished
-when this page was written, and so neither had the whole run: its verdict and time are in the
-notes of the next landing.
+The model rows moved a little with the model's fix after that run (the held phase without a
+jump, docs/failures/model-pin-discontinuity.md; `signoff sim signoff/jetrelock.toml model` by
+hand at tt and slow, 2026-12-19): cold start 6.80 / 8.96 us, relock 0.383 / 0.543 us (slow
+still unmet), bandwidth 3.32 / 2.15 MHz, peaking 0.33 / 0.23 dB, rj 8.28 / 9.50 ps, spur
+-40.05 / -40.37 dBc (tt / slow); the fast corner was not run again.
+
+Times (that run, each ngspice run on one thread, the corners' benches sharing the 8 cores with
+hand runs of the model bench and of probe decks): the loop bench took 68.1 minutes at tt, 62.4 at slow and 91.3
+at fast, against the 15 asked at tt: it evaluates about 750 devices at about 16 us each every
+Newton iteration, 540 to 710 iterations a simulated ns, for 45 cycles and a 42 ns pre-run
+(docs/failures/loop-step-frequency-error.md); the model bench 16 to 28 minutes a corner; the
+logic bench about 7. The spec stage took 91 minutes (the fast corner's loop bench, slowed by
+the hand runs beside it: its 42 ns pre-run took 273 s, its 493 ns run 4894 s), the fault
+stage 19 (its faults run side by side), and the whole of `.ci/run` 112 minutes, against the 60
+asked; on its own the fast corner's run would take about 55 minutes at the pre-run's pace.
 
 Unmet or not built (each in `signoff/pending` with its reason): relock at the slow corner
 (the DCO's drift of 1.2 % for 10 C there, three recorded attempts:
-docs/failures/model-relock-slow.md), the model's agreement at the slow corner (20.07 % against
-20), the eight phases' spacing and the drawn DCO, the logic's OpenROAD flow (setup and hold
-slack, route DRC, antenna), and two of the four faults (one in a circuit that moves a model
-row, one in the layout). The tuning rows are met on the schematic at every corner; the
-specification holds them on the extracted DCO, which is not drawn yet. Faults in place and
-caught in the run: the logic's Gray-count index slip (logic bench) and the TDC latch's swapped
-set and clear (the TDC's monotonic row).
+docs/failures/model-relock-slow.md), the eight phases' spacing and the drawn DCO, the logic's
+OpenROAD flow (setup and hold slack, route DRC, antenna), and the layout's fault. The tuning
+rows are met on the schematic at every corner; the specification holds them on the extracted
+DCO, which is not drawn yet. Faults in place: the logic's Gray-count index slip (logic bench),
+the TDC latch's swapped set and clear (the TDC's monotonic row), and the ring's load resistors
+entered 8 um long instead of 9 (the jitter row at slow: 10.25 ps against 10, a hand run of the
+model bench in a patched copy). In that CI run the TDC fault was caught; the logic's was not,
+because the model's transient stopped in one of its cases (a crash is no catch): the model's
+held phase now has no jump (docs/failures/model-pin-discontinuity.md), and the faulty case runs
+to its end (hand runs); the ring-load fault came after that run.
 
-![lock transient at tt and slow](docs/lock_corners.png)
+![lock transient at tt, slow and fast](docs/lock_corners.png)
 
-The picture is drawn by `measure/plot_corners.py` from that run's per-cycle phase errors at tt
-and slow (transistors, solid) and the model's from the same start (dashed); the fast corner is
-not in it yet (above).
+The picture is drawn by `measure/plot_corners.py` from that run's per-cycle phase errors at tt,
+slow and fast (transistors, solid) and the model's from the same start (dashed).
 
 Every figure names the run that made it and whether it comes from the transistors (the closed
 loop or a block bench on the kit's devices), the schematic (a block's netlist with junction areas

@@ -16,22 +16,27 @@ noise budget, docs/noise.md); a noiseless transient is never random jitter. "CI 
 
 At 2.0 GHz (N = 20) from preset codes 0.3% fast and a phase error of about +100 ps, 45 reference
 cycles (benches/loop.tcl; "locked" = within +-2 TDC steps from that cycle to the end), with the
-wire estimates of pll.spice and the logic's D-pin devices on the detector outputs. Run: the CI
-script's run of commit e9b9932 on a clean clone, 2026-12-19 (bench loop); the fast corner had not
-finished when this page was written.
+wire estimates of pll.spice, the logic's input pins on the detector outputs (16 fF each), and
+the TDC's step and centre measured in the same surroundings. Run: the CI script's run of commit
+b26e37d on a clean clone, 2026-12-19 (bench loop, 8 ps step limit).
 
-| figure | tt | slow | source, run |
-|---|---|---|---|
-| reference cycles to lock (limit 30) | 11 | 18 | transistors, that run |
-| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.81 | 0.94 | transistors, same run |
-| phase error at the first compared edge (ps) | 100.4 | 100.7 | transistors, same run |
-| preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +0.319 | +0.289 | transistors, same run |
-| power from both supplies over the last 15 cycles, locked (mW; limit 30) | 13.80 | 11.49 (not a row) | transistors, same run |
-| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 15.66 | 20.07 (unmet) | model against transistors, same run |
-| ngspice wall time of the loop bench, one thread (min) | 47.9 | 46.8 | same run (eight to fourteen simulations sharing 8 cores) |
+| figure | tt | slow | fast | source, run |
+|---|---|---|---|---|
+| reference cycles to lock (limit 30) | 10 | 10 | 11 | transistors, that run |
+| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.29 | 0.37 | 0.38 | transistors, same run |
+| phase error at the first compared edge (ps) | 100.3 | 100.1 | 103.9 | transistors, same run |
+| preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +0.312 | +0.308 | +0.318 | transistors, same run |
+| TDC step, centre in the loop's surroundings (ps) | 20.10, -10.87 | 22.11, -15.55 | 18.04, -0.82 | schematic, the loop bench's TDC deck, same run |
+| power from both supplies over the last 15 cycles, locked (mW; limit 30 at tt) | 13.81 | 11.49 (not a row) | 17.00 (not a row) | transistors, same run |
+| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 10.98 | 8.29 | 15.05 | model against transistors, same run |
+| wall time of the loop bench (min) | 68.1 | 62.4 | 91.3 | same run (each ngspice run on one thread; the corners' benches and hand runs of the model bench and of probe decks sharing the 8 cores) |
 
-The transistor loop settles to about -0.8 TDC steps at slow (-0.4 at tt), the model to 0: the
-agreement row misses there by 0.07 of a percent (signoff/pending).
+The TDC's centre in the loop's surroundings (the reference's kit buffer, the wire estimates,
+the BB-PFD and the logic's pins on its inputs and outputs) lies below the one that the same
+sweep gives in the tdc bench's surroundings (+2.97, -3.03 and +3.00 ps at tt, slow and fast in
+the CI script's run of e9b9932): by 13.8, 12.5 and 3.8 ps. With the bench's centre the
+transistor loop had settled about 0.8 steps off the model's lock point at slow and the
+agreement row missed there (20.07 %, the CI script's run of e9b9932).
 
 ## Blocks
 
@@ -103,6 +108,12 @@ hand (model; block figures schematic).
 | random jitter, 10 kHz to 50 MHz, no trim (ps rms; **estimate**) | 8.28 | 9.50 | 9.12 | <= 10 at slow |
 | largest spur of the locked output phase (dBc) | -40.5 | -42.4 | -41.9 | <= -35 (stretch) |
 | bench wall time, one thread (s) | 1365 | 1089 | 1411 | |
+
+After the model's hold fix (the held phase without a jump, docs/failures/model-pin-discontinuity.md)
+the same bench by hand at tt and slow, 2026-12-19 (model): cold start 6.802 / 8.962 us, relock
+0.383 / **0.543 (unmet)** us, bandwidth 3.324 / 2.150 MHz, peaking 0.326 / 0.231 dB, jitter
+8.28 / 9.50 ps, spur -40.05 / -40.37 dBc; the fast corner was not run again. The table above is
+from before that fix.
 
 Bandwidth and peaking come from the model's response to a sinusoidal phase modulation of the
 reference (eleven tones, 0.5 to 8 MHz, 1.25 TDC steps), not from a formula

@@ -19,7 +19,8 @@ falling edge samples them 5 ns after it, so the decode has about 3 ns. The sampl
 the decoded outcome, one-hot (8 flops) and as perr2 for the lock detector (6), and the filter
 selects its next state by an AND-OR of the one-hot lines. Same sample instant, same outcome:
 the loop's function and latency are unchanged (the logic bench's nine cases, 0 failures; the
-model's step scenario, lock 10 cycles and hold 0.190 steps as before).
+model's step scenario, lock 10 cycles and hold 0.190 steps as before; the model bench's
+figures at tt, slow and fast the same as before in the CI script's run of b26e37d).
 
 **Run.** model/synth_logic.tcl: setup 1.710 ns at slow (half-cycle 2.616, the new input path
 1.724, full-cycle 1.710), hold 0.118 ns at fast, 8963 cells, 666 flops. The plain synthesis
