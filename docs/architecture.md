@@ -21,9 +21,11 @@ and gives its reason.
   reference rising edge.
 - BB-PFD `up`, `dn`: levels with the same validity. `up` = 1 when the reference edge came first
   (feedback late: speed the DCO up), `dn` = 1 when the feedback edge came first.
-- The logic registers `q` and `up`/`dn` on the falling edge of `ref` (5 ns after the compared
-  edge) and changes its codes, registered, on the next rising edge of `ref` (10 ns after the
-  compared edge): the loop delay is one reference cycle plus the code flops' clock-to-output,
+- The logic decodes `q` and `up`/`dn` as they arrive and registers the decoded outcome on the
+  falling edge of `ref` (5 ns after the compared edge; the levels must be valid by then less the
+  decoder's delay: the synthesis check leaves 1.72 ns of slack at the slow Liberty with the
+  levels valid 1 ns after the edge) and changes its codes, registered, on the next rising edge
+  of `ref` (10 ns after the compared edge): the loop delay is one reference cycle plus the code flops' clock-to-output,
   the kit buffers and the DAC and DCO settling. The codes thus change at a compared edge, where
   the locked loop's feedback edge also comes; a code step moves the DCO's frequency over about
   3 ns (benches/dco_settle.sp), so the phase it adds before that feedback edge is a small
