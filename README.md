@@ -73,7 +73,8 @@ Newton iteration, 540 to 710 iterations a simulated ns, for 45 cycles and a 42 n
 logic bench about 7. The spec stage took 91 minutes (the fast corner's loop bench, slowed by
 the hand runs beside it: its 42 ns pre-run took 273 s, its 493 ns run 4894 s), the fault
 stage 19 (its faults run side by side), and the whole of `.ci/run` 112 minutes, against the 60
-asked; on its own the fast corner's run would take about 55 minutes at the pre-run's pace.
+asked; at its pre-run's pace (4.6 to 6.5 s a simulated ns in two clean-clone runs) the fast
+corner's 493 ns run alone takes 38 to 53 minutes.
 
 Unmet or not built (each in `signoff/pending` with its reason): relock at the slow corner
 (the DCO's drift of 1.2 % for 10 C there, three recorded attempts:
