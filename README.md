@@ -63,7 +63,8 @@ The model rows moved a little with the model's fix after that run (the held phas
 jump, docs/failures/model-pin-discontinuity.md; `signoff sim signoff/jetrelock.toml model` by
 hand at tt and slow, 2026-12-19): cold start 6.80 / 8.96 us, relock 0.383 / 0.543 us (slow
 still unmet), bandwidth 3.32 / 2.15 MHz, peaking 0.33 / 0.23 dB, rj 8.28 / 9.50 ps, spur
--40.05 / -40.37 dBc (tt / slow); the fast corner was not run again.
+-40.05 / -40.37 dBc (tt / slow); at fast, in the spec stage of a clean-clone run of 884f12c
+(the same figures at tt and slow): 7.33 us, 0.143 us, 3.57 MHz, 0.44 dB, 9.12 ps, -41.94 dBc.
 
 Times (that run, each ngspice run on one thread, the corners' benches sharing the 8 cores with
 hand runs of the model bench and of probe decks): the loop bench took 68.1 minutes at tt, 62.4 at slow and 91.3

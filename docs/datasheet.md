@@ -112,8 +112,9 @@ hand (model; block figures schematic).
 After the model's hold fix (the held phase without a jump, docs/failures/model-pin-discontinuity.md)
 the same bench by hand at tt and slow, 2026-12-19 (model): cold start 6.802 / 8.962 us, relock
 0.383 / **0.543 (unmet)** us, bandwidth 3.324 / 2.150 MHz, peaking 0.326 / 0.231 dB, jitter
-8.28 / 9.50 ps, spur -40.05 / -40.37 dBc; the fast corner was not run again. The table above is
-from before that fix.
+8.28 / 9.50 ps, spur -40.05 / -40.37 dBc; at fast, in the spec stage of the CI script's
+clean-clone run of 884f12c (which gave the same figures at tt and slow): 7.332 us, 0.143 us,
+3.565 MHz, 0.436 dB, 9.12 ps, -41.94 dBc. The table above is from before that fix.
 
 Bandwidth and peaking come from the model's response to a sinusoidal phase modulation of the
 reference (eleven tones, 0.5 to 8 MHz, 1.25 TDC steps), not from a formula
