@@ -4,18 +4,23 @@
 #   make pytest    the measurement code's tests alone
 #   make model-tt  the model bench at the typical corner (block figures, cold start, relock,
 #                  bandwidth, jitter estimate); make logic-bench: the logic's self-checking bench
+#   make layout    the drawn DCO (layout/dco.tcl in Magic) into build/layout/dco.gds
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: deps build pytest signoff test lock-tt pending model-tt logic-bench
+.PHONY: deps build layout pytest signoff test lock-tt pending model-tt logic-bench
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
 
-# Everything that is built from source before sign-off: the logic for d_cosim (Verilator), the
-# behavioural DCO (OpenVAF), the logic's synthesis check (Yosys) and one run of the model.
-build:
+# Everything that is built from source before sign-off: the drawn DCO (Magic), the logic for
+# d_cosim (Verilator), the behavioural DCO (OpenVAF), the logic's synthesis check (Yosys) and one
+# run of the model.
+layout:
+	layout/build.sh
+
+build: layout
 	tclsh model/cosim.tcl -out build/logic
 	mkdir -p build/model && openvaf model/dco_phase.va -o build/model/dco_phase.osdi
 	tclsh model/synth_logic.tcl -out build/synth

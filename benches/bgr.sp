@@ -9,7 +9,7 @@
 *
 * Loads: ib_div feeds three reference diodes equal to those of the two cml_div2 and the cml2cmos
 * (npn13G2 Nx=1 with its rppd w=1u l=7.4u emitter resistor, about 2 kohm, as in cml_div2); ib_dac is
-* pulled from a node one hv-PMOS Vgs below vcc (a diode-connected sg13_hv_pmos of 783 units
+* pulled from a node one hv-PMOS Vgs below vcc (a diode-connected sg13_hv_pmos of 1016 units
 * W=0.5u L=1u, the DAC's reference diode).
 * Both are metered by 0 V sources. The DC points use the supply's DC value; the start-up transient
 * ramps vcc from 0 in 1 us.
@@ -28,7 +28,7 @@
 
 Vcc vcc 0 dc {vcc} pwl(0 0 1u {vcc})
 XBG vcc 0 ibdac ibd bgr
-XMD dref dref vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 m=783 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMD dref dref vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 m=1016 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 Vmdac dref ibdac 0
 Vmdiv ibd ibm 0
 XQa ibm ibm ea 0 npn13G2 Nx=1 selft=0

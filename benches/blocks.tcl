@@ -19,14 +19,20 @@
 #              band's frequency at fine code 128 and its gain are the line through the two
 #              (measure.blocks bands); the band nearest 2.0 GHz is the one whose code-128
 #              frequency lies nearest it.
-#   3. step    the same deck, one transient of 14 ns in that band: the fine code steps from 128
-#              to 144 (16 LSB: one thermometer cell, t8) at 6 ns, 50 ps edge at its buffer's
+#   3. step    the same deck, one transient of 18 ns in that band: the fine code steps from 128
+#              to 144 (16 LSB: one thermometer cell, t8) at 10 ns, 50 ps edge at its buffer's
 #              input; the DCO's frequency period by period is fitted with a delayed first-order
 #              step (measure.blocks step): its time constant is tdac, its delay (from the
 #              buffer's input) is printed beside it, tdac_delay. Precision (hand runs at tt,
 #              band 2): 362 ps with the final frequency from the last 2 ns, 386 ps from the last
 #              3 ns (this script), 330 ps with a 5 ps step cap (last 2 ns): about 15 %; single
-#              periods spread by about 3 % of the step at the 10 ps cap (5 % at fast).
+#              periods spread by about 3 % of the step at the 10 ps cap (5 % at fast). The
+#              step comes 10 ns after enable, the pre-step frequency read from 6 ns: the drawn
+#              block's extraction carries its HBTs without the schematic's selft=0, so they
+#              heat, and the frequency settles after enable with a time constant of about
+#              1.2 ns (slow corner: +6 % at 1.8 ns, +0.1 % at 5.6 ns); with the step at 6 ns
+#              the drift before it counted as period spread and failed the fit (design-failure
+#              note on the extracted ring's self-heating).
 #   4. drift   the tuning deck's codes 32 and 224 of that band again, through a copy of the
 #              header with its .temp line moved by dtemp (+10 C, or -10 C where +10 would leave
 #              -40 .. 125 C): the relative change of the code-128 frequency. The copy differs
@@ -170,12 +176,12 @@ note "band $band holds [format %.4g [expr {$ftarget / 1e9}]] GHz nearest its cod
 
 # 3. tdac: a 16-LSB step, 128 -> 144 (t8 switches; every other code source stays), in that band
 set ctl ".save v(divp) v(divn) v(t8_i)\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
-append ctl "alterparam band = $band\nalterparam code = 128\nreset\ntran 10p 14n 0 10p\n"
+append ctl "alterparam band = $band\nalterparam code = 128\nreset\ntran 10p 18n 0 10p\n"
 append ctl "let vd = v(divp) - v(divn)\nlet vstep = v(t8_i)\nwrdata step.dat vd vstep\n.endc"
 set d [deck step [bench_control tuning.sp $ctl \
-                      [list {^Vt8 t8_i 0 .*$} {Vt8 t8_i 0 pwl(0 0 6n 0 6.05n {vdd})}]]]
+                      [list {^Vt8 t8_i 0 .*$} {Vt8 t8_i 0 pwl(0 0 10n 0 10.05n {vdd})}]]]
 ngspice $d
-set out [python -m measure.blocks step [file join $d step.dat] --after-ns 3 --final-ns 3]
+set out [python -m measure.blocks step [file join $d step.dat] --after-ns 6 --final-ns 3]
 foreach line [split $out \n] { if {[string match "# *" $line]} { puts $line } }
 take F $out "measure.blocks step" {tdac tdac_delay fit_rms f0 f1}
 note "code step 128 -> 144 in band $band: [format %.6g [expr {$F(f0) / 1e9}]] ->\

@@ -1,8 +1,8 @@
 dco_alone: simulation cost of the dco on its own at 2.0 GHz (schematic)
 *
-* The dco with its 8 buffers, fed with the tuning currents of band 2, code 134 at tt, where the
-* tuning bench puts 2.0 GHz (itune 0.4674 mA, ineg 0.2347 mA: dco_dac's split of 0.702 mA at that
-* code, from a DC run of dco_dac with the bandgap and the dco) from bench current sources: this deck
+* The dco with its 8 buffers, fed with the tuning currents of band 1, code 146 at tt, where the
+* tuning bench puts 2.0 GHz (itune 0.3365 mA, ineg 0.3266 mA: dco_dac's split of its 0.663 mA
+* by unit counts, (1932 + 201 + 146) / 4492 to itune) from bench current sources: this deck
 * measures only how long ngspice takes per ns of the DCO alone (tran at most 10 ps a step, 50 a
 * cycle at 2 GHz); the tuning deck measures frequencies through the real DAC.
 * Loads as in the tuning deck: 20 fF on each clkN, 25 fF on divp and divn (divider estimate).
@@ -10,8 +10,8 @@ dco_alone: simulation cost of the dco on its own at 2.0 GHz (schematic)
 Vvdd vdd 0 {vdd}
 Vvcc vcc 0 {vcc}
 Ven en 0 {vdd}
-Iit vcc itune 0.4674m
-Iin vcc ineg 0.2347m
+Iit vcc itune 0.3365m
+Iin vcc ineg 0.3266m
 Xdco vcc vdd 0 itune ineg en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
 Cl0 clk0 0 20f
 Cl1 clk1 0 20f

@@ -12,9 +12,10 @@
 *   current source Iisf puts charge kicks into ring node p1 (xdco.p1). Each kick is a current
 *   pulse with 1 ps edges, flat for 5 ps (charge = current x 6 ps), short against the ring's
 *   transitions (about 60 ps). noise.tcl writes the schedule (kicks.txt and the PWL below):
-*   n main kicks of charge q, (1.5 + 1/n) periods of the target frequency apart, so they fall
-*   at the n phases j/n of the cycle; after every fourth main kick a check kick of 2q two
-*   periods later, at the same phase (the linearity check). The amplitude settles within one
+*   n main kicks of charge q, (1.5 + 1/n) of the ring's own periods apart (measured by
+*   noise.tcl in a run of this deck without kicks), so they fall at the n phases j/n of the
+*   cycle; after every second main kick a check kick of 2q two periods later, at the same phase
+*   (the linearity check). The amplitude settles within one
 *   cycle after a kick (hand run: the swing is back to 0.1 mV one period after a 0.14 fC
 *   kick), so 1.5 periods leave at least 0.7 period of settled crossings between kicks.
 *   The deck writes the ring pairs p1/n1 and p3/n3 (isf.dat); measure/noise.py fits all their

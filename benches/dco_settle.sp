@@ -21,8 +21,10 @@ dco_settle: DCO frequency settling after enable and after 64-code steps through 
 *   The divider is enabled for the whole run (its own en_div source), so that the only thing
 *   that wakes at ten is the dco. Each clkN carries 20 fF, the divider's outputs 20 fF each.
 *   No .ic: the dco's own start-up imbalance (XMku) starts the ring.
-*   Time step at most 5 ps (100 points a period at 2.0 GHz), so that single periods carry well
-*   under 0.05 % of time-step jitter.
+*   Time step at most 2 ps (250 points a period at 2.0 GHz), so that single periods carry well
+*   under 0.05 % of time-step jitter: at 5 ps the fast corner's band 0 (the ring near the low end
+*   of its share, 1.58 GHz) showed 0.02 to 0.04 % rms of single-period spread with a steady
+*   mean, and 0.002 % at 2 ps (see the design-failure note on the settle deck's time step).
 *
 * A hand deck, not a signoff bench: before it goes the corner's model header (as signoff writes
 * it: corner libraries, .temp, vdd and vcc), the kit's sg13g2_stdcell.spice and circuits bgr,
@@ -118,7 +120,7 @@ Cld1n d1n 0 20f
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 5p 181n 0 5p
+tran 2p 181n 0 2p
 rusage trantime
 let vd = v(divp) - v(divn)
 let ven = v(en)

@@ -13,8 +13,9 @@
 #          sensitivities), then at K phases of the cycle the ring nodes held at the transient's
 #          voltages and .noise of the current into p1, device by device, and .noise of
 #          dco_dac's output currents.
-# The two decks run side by side (two ngspice processes, one thread each; -parallel 1 runs
-# them one after the other). measure/noise.py
+# Before the ISF run, the same deck without kicks (8 ns) gives the ring's own period, in which
+# the kicks are spaced; the noise deck runs beside these two (two ngspice processes at most,
+# one thread each). measure/noise.py
 # then puts the ring's, the DAC's and the modulator's noise through 1 - H and the TDC's and the
 # reference's through H of the type-II digital loop and integrates 10 kHz to 50 MHz.
 #
@@ -25,13 +26,11 @@
 #
 # Usage: tclsh benches/noise.tcl -dir DIR -band B -code C -kdco HZ -step S -kp KP -ki KI
 #            -delay D ?-png FILE? ?-phases 16? ?-kicks 40? ?-charge 0.25e-15? ?-tstep 5e-12?
-#            ?-ref-dbc -150? ?-ftarget 2.0e9? ?-fref 1e8? ?-parallel 2?
+#            ?-ref-dbc -150? ?-ftarget 2.0e9? ?-fref 1e8?
 #   band, code   the DCO's coarse band and integer fine code near 2.0 GHz at this corner
 #   kdco         DCO gain, Hz per fine LSB; step: TDC step, s
 #   kp, ki       loop gains in fine LSB per TDC step (and per step per cycle)
 #   delay        loop delay in reference cycles
-#   parallel     2: the two decks side by side (two ngspice processes, one thread each);
-#                1: one after the other
 # It prints the figures of measure/noise.py (rj_ps, one rj_<source>_ps a source, and
 # noise_* figures) and noise_wall_s, and exits non-zero on any failed simulation or missing
 # number.
@@ -42,7 +41,7 @@ set vdd $::env(SIGNOFF_VDD)
 if {![string is double -strict $vdd] || $vdd <= 0} { fail "SIGNOFF_VDD '$vdd' is not a voltage" }
 
 array set opt {-phases 16 -kicks 40 -charge 0.25e-15 -tstep 5e-12 -ref-dbc -150
-               -ftarget 2.0e9 -fref 1e8 -parallel 2 -png ""}
+               -ftarget 2.0e9 -fref 1e8 -png ""}
 set need {-dir -band -code -kdco -step -kp -ki -delay}
 if {[llength $argv] % 2} { fail "options come in pairs: $argv" }
 foreach {k v} $argv {
@@ -58,7 +57,6 @@ foreach k {-band -code -phases -kicks} {
     if {![string is integer -strict $opt($k)]} { fail "$k must be an integer, got $opt($k)" }
 }
 if {$opt(-band) < 0 || $opt(-band) > 7} { fail "band $opt(-band) outside 0 .. 7" }
-if {$opt(-parallel) ni {1 2}} { fail "-parallel must be 1 or 2 (ngspice processes at a time)" }
 if {$opt(-code) < 0 || $opt(-code) > 255} { fail "fine code $opt(-code) outside 0 .. 255" }
 if {$opt(-phases) < 4 || $opt(-phases) > 64} { fail "-phases outside 4 .. 64" }
 if {$opt(-kicks) < 20 || $opt(-kicks) > 40} {
@@ -81,27 +79,73 @@ proc noise_deck {name body} {
 }
 
 set setup [bench_setup tuning.sp]
-set tnom [expr {1.0 / $opt(-ftarget)}]
 set ts $opt(-tstep)
 set band_lines [list {^alterparam band = .*$} "alterparam band = $opt(-band)" \
                      {^alterparam code = .*$} "alterparam code = $opt(-code)"]
 
-# The kick schedule: n main kicks of charge q, (1.5 + 1/n) nominal periods apart (the phases
-# j/n), and after every fourth main kick a check kick of 2q two nominal periods later (the same
-# phase, to within twice the DCO's frequency error from the target). Each kick: a 1 ps rise,
-# flat to width, a 1 ps fall (charge = current x width).
-set nk $opt(-kicks)
+# The DCO's own period in the ISF deck's set-up, before the kicks are placed: the same deck
+# without kicks, 8 ns, the frequency read from 4 ns on (the ring is within 0.2 % of its final
+# frequency 1.2 to 3.1 ns after enable: the tuning bench's record). The kicks must be spaced in
+# the ring's own periods: at a period 0.8 % off the target's, (1.5 + 1/n) target periods put
+# the n kicks' phases on half of the cycle only (the new ring runs 0.8 % under 2.0 GHz at the
+# code that the model bench picks at tt, against 0.01 % for the former one).
+set part [bench_text dco_isf.sp [concat $band_lines [list \
+    {^tran .*$} "tran $ts 8n 0 $ts" \
+    {^wrdata isf\.dat .*$} "let vd = v(xdco.p1) - v(xdco.n1)\nwrdata period.dat vd"]]]
+set d_per [noise_deck period "$setup\n$part"]
+
+# the noise deck: the set-up with ammeters on the tuning lines (it does not depend on the kicks,
+# so it starts beside the period's run)
+set n [regsub -all -line -- {^(Xdco vcc vdd 0) itune ineg (en .*)$} $setup {\1 itune_c ineg_c \2} nsetup]
+if {$n != 1} { fail "benches/tuning.sp: the dco's instance matched $n times, not once" }
+set sens_t1 6e-9
+set sens_t2 11e-9
+set sens_end 15e-9
+set sens_di 4e-6
 set kstart 6e-9
-set kspace [expr {(1.5 + 1.0 / $nk) * $tnom}]
+set tclamp [expr {$kstart - 1e-9}]
+set k $opt(-phases)
+set phases {}
+for {set j 0} {$j < $k} {incr j} { lappend phases $j }
+set part [bench_text dco_noise.sp [concat $band_lines [list \
+    {^\.param sens_t1=.*$} ".param sens_t1=$sens_t1 sens_t2=$sens_t2 sens_di=$sens_di" \
+    {^tran .*$} "tran $ts $sens_end 0 $ts" \
+    {^meas tran tz0 .*$} "meas tran tz0 when v(xdco.p1)=v(xdco.n1) rise=1 td=$tclamp" \
+    {^meas tran tz1 .*$} "meas tran tz1 when v(xdco.p1)=v(xdco.n1) rise=2 td=$tclamp" \
+    {^alter ven dc = .*$} "alter ven dc = $vdd" \
+    {^foreach ks .*$} "foreach ks [join $phases]" \
+    {^  let tk = .*$} "  let tk = tz0 + \$ks*(tz1 - tz0)/$k"]]]
+set d_noise [noise_deck noise "$nsetup\n$part"]
+
+set extra {{no such variable} {too many iterations} {no ac value} {singular matrix}}
+set j_noise [ngspice_start $d_noise]
+ngspice_wait [ngspice_start $d_per] $extra
+set r [python -m measure.loopbench freq [file join $d_per period.dat] --vector vd --after-ns 4]
+array set P {}
+figures $r P
+if {![info exists P(f_hz)]} { fail "the period run gave no frequency: $r" }
+if {abs($P(f_hz) / $opt(-ftarget) - 1.0) > 0.02} {
+    fail "the DCO runs at [format %.6g $P(f_hz)] Hz, more than 2 % from $opt(-ftarget) Hz"
+}
+set tper [expr {1.0 / $P(f_hz)}]
+note "period run: [format %.6g [expr {$P(f_hz) / 1e9}]] GHz before the kicks"
+
+# The kick schedule: n main kicks of charge q, (1.5 + 1/n) of the ring's periods apart (the
+# phases j/n), and after every second main kick a check kick of 2q two periods later (the same
+# phase). Each kick: a 1 ps rise, flat to width, a 1 ps fall (charge = current x width). Every
+# second, not every fourth: the ring's ISF is large over about a fifth of the cycle only, and
+# the linearity check needs check kicks there (see the design-failure note on the ISF check).
+set nk $opt(-kicks)
+set kspace [expr {(1.5 + 1.0 / $nk) * $tper}]
 set kwidth 6e-12
 set q $opt(-charge)
 set sched {}
 set t $kstart
 for {set j 0} {$j < $nk} {incr j} {
     lappend sched [list $t $q main]
-    if {$j % 4 == 0} {
-        lappend sched [list [expr {$t + 2 * $tnom}] [expr {2 * $q}] check]
-        set t [expr {$t + 2 * $tnom}]
+    if {$j % 2 == 0} {
+        lappend sched [list [expr {$t + 2 * $tper}] [expr {2 * $q}] check]
+        set t [expr {$t + 2 * $tper}]
     }
     set t [expr {$t + $kspace}]
 }
@@ -128,40 +172,10 @@ set f [open [file join $d_isf kicks.txt] w]
 puts -nonewline $f $kf
 close $f
 
-# the noise deck: the set-up with ammeters on the tuning lines
-set n [regsub -all -line -- {^(Xdco vcc vdd 0) itune ineg (en .*)$} $setup {\1 itune_c ineg_c \2} nsetup]
-if {$n != 1} { fail "benches/tuning.sp: the dco's instance matched $n times, not once" }
-set sens_t1 6e-9
-set sens_t2 11e-9
-set sens_end 15e-9
-set sens_di 4e-6
-set tclamp [expr {$kstart - 1e-9}]
-set k $opt(-phases)
-set phases {}
-for {set j 0} {$j < $k} {incr j} { lappend phases $j }
-set part [bench_text dco_noise.sp [concat $band_lines [list \
-    {^\.param sens_t1=.*$} ".param sens_t1=$sens_t1 sens_t2=$sens_t2 sens_di=$sens_di" \
-    {^tran .*$} "tran $ts $sens_end 0 $ts" \
-    {^meas tran tz0 .*$} "meas tran tz0 when v(xdco.p1)=v(xdco.n1) rise=1 td=$tclamp" \
-    {^meas tran tz1 .*$} "meas tran tz1 when v(xdco.p1)=v(xdco.n1) rise=2 td=$tclamp" \
-    {^alter ven dc = .*$} "alter ven dc = $vdd" \
-    {^foreach ks .*$} "foreach ks [join $phases]" \
-    {^  let tk = .*$} "  let tk = tz0 + \$ks*(tz1 - tz0)/$k"]]]
-set d_noise [noise_deck noise "$nsetup\n$part"]
-
-# ---- run both decks side by side (-parallel 2) or one after the other (-parallel 1) ----
-set extra {{no such variable} {too many iterations} {no ac value} {singular matrix}}
-note "ngspice: isf ([format %.1f [expr {$tstop_isf * 1e9}]] ns, $nk kicks and $nchk checks) and noise\
- ($k phases) [expr {$opt(-parallel) == 2 ? "side by side" : "one after the other"}], band\
- $opt(-band) code $opt(-code), corner $corner"
-if {$opt(-parallel) == 2} {
-    set jobs [list [ngspice_start $d_isf] [ngspice_start $d_noise]]
-    set logs {}
-    foreach j $jobs { lappend logs [ngspice_wait $j $extra] }
-} else {
-    set logs {}
-    foreach d [list $d_isf $d_noise] { lappend logs [ngspice_wait [ngspice_start $d] $extra] }
-}
+# ---- the ISF run beside the noise run (which started with the period's run) ----
+note "ngspice: isf ([format %.1f [expr {$tstop_isf * 1e9}]] ns, $nk kicks and $nchk checks) beside\
+ noise ($k phases), band $opt(-band) code $opt(-code), corner $corner"
+set logs [list [ngspice_wait [ngspice_start $d_isf] $extra] [ngspice_wait $j_noise $extra]]
 if {![regexp {Using SPARSE} [lindex $logs 1]]} {
     fail "ngspice in $d_noise did not use the Sparse solver that .noise needs"
 }

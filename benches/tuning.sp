@@ -7,7 +7,10 @@ tuning: DCO band and fine-code frequencies through dco_dac (schematic)
 *   step `python3 -m measure.tuning` reads them and prints fmin_ghz (band 0, code 0), fmax_ghz
 *   (band 7, code 255), band_overlap_pct (least overlap of adjacent bands as a share of the
 *   narrower band's fine range) and kdco_mhz (MHz per LSB at 2.0 GHz, from the local slope of the
-*   band that best centres 2.0 GHz).
+*   band that best centres 2.0 GHz) and push_mhz_per_v (supply pushing at 2.0 GHz: the fine
+*   code of that band nearest 2.0 GHz run at vcc - 50 mV and vcc + 50 mV, every vcc block with
+*   it: bandgap, dco_dac, dco and divider; tune_push_lo.dat and tune_push_hi.dat, holding vd and
+*   vs = v(vcc)).
 *
 * Set-up
 *   dco_dac's reference is the bandgap block's ib_dac (about 150 uA); ib_div feeds the divider's
@@ -200,6 +203,34 @@ else
     let vd = v(divp) - v(divn)
     wrdata tune_b{$kband}_c{$c}.dat vd
     echo point band $kband code $c written for kdco
+    destroy all
+  end
+  * ---- supply pushing: the ftarget point of that band at vcc - 50 mV and vcc + 50 mV ----
+  let cp = floor(ce + 0.5)
+  set kcp = "$&cp"
+  alterparam band = $kband
+  alterparam code = $kcp
+  reset
+  op
+  let vnom = v(vcc)
+  set vnoms = "$&vnom"
+  destroy all
+  foreach side lo hi
+    if $side eq lo
+      let vp = $vnoms - 0.05
+    else
+      let vp = $vnoms + 0.05
+    end
+    set vps = "$&vp"
+    alterparam band = $kband
+    alterparam code = $kcp
+    alterparam vcc = $vps
+    reset
+    tran $tmax $tstop $tskip $tmax
+    let vd = v(divp) - v(divn)
+    let vs = v(vcc)
+    wrdata tune_push_{$side}.dat vd vs
+    echo point band $kband code $kcp vcc $vps written for the supply pushing
     destroy all
   end
 end

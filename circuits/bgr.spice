@@ -39,7 +39,9 @@
 *   ib_div (uA) at -40/27/125 C: tt 152.5/151.4/147.7 (spread -2.4 to +0.7 % of 27 C), slow
 *   139.0/138.1/134.9, fast 169.1/167.8/163.6 (res corners move it with 1/R: the CML swing, I x R,
 *   stays put). ib_dac (uA): tt 153.1/151.9/148.1, slow 139.0/138.1/134.8, fast
-*   170.5/169.0/164.5.
+*   170.5/169.0/164.5. With the DAC's present 1016-unit reference diode (the same deck, hand runs
+*   of 2026-12-19): ib_dac tt 153.2/152.0/148.1, slow 139.1/138.1/134.9, fast 170.6/169.0/164.6,
+*   ib_div unchanged.
 *   Start-up from a 1 us vcc ramp: ib_div reaches half its final value at 0.48 us (tt, 27 C),
 *   0.53 us (slow, 125 C), 0.44 us (fast, -40 C), i.e. during the ramp; final currents as above.
 *   Largest Vce: 1.47 V (XQ6, fast, -40 C), 1.39 V (XQ3, fast); all others lower.

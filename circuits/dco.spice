@@ -7,137 +7,140 @@
 *   the cross-coupled pairs' tail mirror. Both are currents that dco_dac sources into this block.
 *   More current in itune (and less in ineg) means a higher frequency.
 *
-* Where the tuning comes from (measured before the DAC was sized, scratch decks, schematic, tt)
-*   A plain resistively loaded CML stage hardly tunes with its tail current: 0.32 to 0.48 mA per
-*   stage moved the bare ring by 3%. The cross-coupled pair's negative conductance cancels part of
-*   the load and stretches each transition; with the sum of the two tails constant, the share
-*   itune / (itune + ineg) sets the frequency: 0.98 gives 3.2 GHz, 0.52 gives 1.2 GHz at tt
-*   (below 0.5 the stage latches). The constant sum keeps the swing nearly constant over the codes.
+* Where the tuning comes from
+*   A plain resistively loaded CML stage hardly tunes with its tail current. The cross-coupled
+*   pair's negative conductance cancels part of the load and stretches each transition; with the
+*   sum of the two tails constant, the share s = itune / (itune + ineg) sets the frequency, and
+*   the constant sum keeps the swing nearly constant over the codes. The tuning is continuous
+*   through s = 0.5 (below it the stages switch as relaxation latches, each main pair overturning
+*   a latched cross-coupled pair only as its input's full swing arrives); with ideal tail currents
+*   a stage stops switching near s = 0.40 (fast corner). dco_dac spans s = 0.43 to 0.80.
 *
 * Topology
 *   Ring: four stages Xs1..Xs4, stage k drives stage k+1 directly (collector to base), stage 1
 *   takes stage 4's outputs crossed, so the 8 collectors p1..p4, n1..n4 are 45 degrees apart.
 *   Each stage: rppd loads to vcc, main npn13G2 pair (tail node tm), cross-coupled npn13G2 pair on
 *   the same loads (tail node tc).
-*   Tails: the main pairs' tails are npn13G2 with rppd emitter degeneration, mirrored from XQdm
-*   (Nx=4, quarter degeneration); the cross-coupled tails are wide sg13_hv_nmos devices mirrored
-*   from XMdc (m=4). Each stage draws a quarter of (itune + ineg). Both diodes stay low (0.58 to
-*   1.42 V over the codes and corners) so that the DAC's steering switches keep their compliance.
-*   Each tail leg ends in an sg13_lv_nmos switch (W=10u, gate en): under the main tail's emitter
-*   resistor (XSm) and under the cross-coupled tail's source (XSc). Each mirror diode has the
-*   same device in its leg, always on (gate vdd), four in parallel as the diodes are four tails
-*   wide (XSdm, XSdc), so the tail ratio is kept: the switches drop 0.2 to 13 mV, alike in both.
-*   The switches' drains stay below about 0.95 V in every state (the emitter or source floats up
-*   to a junction below the mirror line when off), so thin-oxide devices are safe there.
-*   The main tails are npn because a wide MOS tail's drain capacitance on the main pair's common
-*   emitter narrowed the tuning ratio from 2.6 to 2.0 (see the design-failure note on the tail
-*   capacitance); the degeneration (rppd w=1u l=12u, about 3.2 kOhm; 0.28 to 0.55 V) keeps the
-*   tail's Vce under 1.6 V at the fast corner, where half of it still left 1.66 V.
-*   Emitter followers: one npn13G2 on every ring node with an rhigh pull-down (about 0.15 mA).
-*   The pair on stage 4 is the divp/divn output (CML interface: high level vcc - 0.80 to 0.85 V);
-*   the other six outputs carry cap_cmim dummies (3 um x 3 um, about 14 fF) standing for the
-*   divider's input and wire, so every stage sees the same load. Each follower output also
-*   drives one output buffer.
-*   Output buffers: cap_cmim coupling (4 um x 4 um, about 25 fF), rhigh feedback (about 10 kOhm)
-*   self-biasing a first inverter (2/4 um), then two inverters (1.5/3 um) on vdd driving clkN
-*   (about 20 fF in the bench). Three inversions, so clkN is taken from the opposite follower:
-*   clk0 rises with p1, clk1 with p2, clk2 with p3, clk3 with p4, clk4..clk7 with n1..n4. The
-*   first inverter is 2/4 um because 1/2 um left clkN at 0.19 to 1.01 V at the slow corner and
-*   2.6 GHz (scratch buffer deck).
+*   Tails (matched): both tails of a stage are the same device, an npn13G2v (le = 1 um) with an
+*   rppd emitter degeneration and an lv nmos switch, mirrored from two diodes of the same kind
+*   (XQdm for itune, XQdc for ineg), each two tail units wide (Nx=2, the degeneration's width
+*   doubled, two switches' width, always on), so each tail carries half its diode's current and
+*   the four stages together twice the DAC's output. Both mirrors have one device type, one
+*   degeneration and one switch, so that the share that sets the frequency is the DAC's ratio of
+*   unit counts at every corner, supply and temperature: the former cross-coupled tails, short hv
+*   nmos against npn main tails, moved the share by about -0.045 per volt of vcc (about -200 MHz/V
+*   of pushing at 2.0 GHz) and gave the cross-coupled tails about 11 % more current than coded.
+*   npn13G2v, not npn13G2: a tail sits up to 1.76 V across its collector and emitter (the
+*   cross-coupled tail at the top codes at the fast corner, where its degeneration carries little
+*   current), over npn13G2's 1.6 V (the kit's BVCEO 1.4 to 1.6 V) but well under npn13G2v's 2.2 V
+*   (the model's vce_max); a series resistor can't bring it down at the low currents where it is
+*   highest. Its lower fT is of no use in a tail. le = 1 um, not its default 2.5 um: the longer
+*   device's collector capacitance on tm and tc narrowed the tuning (the fast corner's lowest
+*   frequency at s = 0.45 was 1.93 GHz with le = 2.5 um, 1.65 GHz with 1 um; ideal-current deck).
+*   Degeneration rppd w=1u l=4u (about 1.1 kOhm): 0.17 to 0.35 V on the main tail over the codes,
+*   which reduces the tails' Vbe mismatch about sevenfold, and keeps the diodes at 0.76 to 1.19 V
+*   so that the DAC keeps 1.3 V or more of compliance.
+*   Each tail leg ends in an sg13_lv_nmos switch (W=10u, gate en): under the degeneration. The
+*   diodes' copies are always on (gate vdd). The switches drop about 10 to 25 mV, alike in tails
+*   and diodes. Their drains stay below about 0.95 V in every state (the emitter floats up to a
+*   junction below the mirror line when off), so thin-oxide devices are safe there.
+*   Emitter followers (dco_fol): npn13G2 with an rppd pull-down (w=0.5u l=28u, about 14.5 kOhm,
+*   about 0.10 mA from about 1.5 V). Two on every ring node: one drives that phase's output
+*   buffer (e1..e8), the other the divider: stage 4's pair is divp/divn (CML interface: high
+*   level vcc - 0.80 to 0.85 V), the other six (g1..g3, g5..g7) are identical dummies. So every
+*   ring node carries the same two follower bases and every buffer the same follower, and the
+*   divider's switching input current reaches the ring only through its own followers. rppd,
+*   not rhigh, for the pull-downs: rhigh's sheet moves by 2300 ppm/K (the kit's tc1) against
+*   rppd's 170, so the followers' current, and with it their falling edges, which make every
+*   clk rising edge, hold over temperature.
+*   Output buffers (dco_buf): cap_cmim coupling (6 um x 6 um, about 55 fF), rhigh feedback
+*   (w=0.5u l=30u, about 82 kOhm) self-biasing a first inverter (2/4 um), then a second inverter
+*   (3/6 um) on vdd driving clkN (about 20 fF in the bench). Two inversions, so clkN follows its
+*   own phase: clk0 rises with p1, clk1 with p2, clk2 with p3, clk3 with p4, clk4..clk7 with
+*   n1..n4. The input's high-pass corner (1 + A) / (2 pi Rf (Cc + Cg)), A about 5 the first
+*   inverter's gain, is about 0.2 GHz, well under the 1.6 GHz of the lowest output: the former
+*   corner (18 kOhm, 25 fF, near 1 to 2 GHz) let the first inverter see a 0.15 to 0.2 V swing.
+*   Now its gate swings 0.30 to 0.34 V and its output 0.8 to 1.1 V, and clkN goes rail to rail
+*   at 2.0 GHz at every corner (ideal-current deck, s at 2.0 GHz, 20 fF on clkN).
 *   Enable: en (1.2 V logic, high = run) opens the eight tail switches when low: the ring stops
 *   with its collectors at vcc (the buffers stay self-biased), while dco_dac keeps sourcing
-*   itune and ineg into the two mirror diodes, which stay biased within 2.2 mV of their running
-*   level. So nothing in the DAC moves on enable; only the tails' own turn-on disturbs the mirror
-*   lines (about 3 mV on itune; on ineg 30 mV at band 7 code 255, where its diode carries only
-*   14 uA, recovering in about 1.2 ns). A first cut pulled both mirror lines to vss through
-*   thin-oxide devices instead, which put the DAC's sources into triode and kicked its shared
-*   gate line on every enable: a 1.5 % frequency creep over tens of nanoseconds (see the
-*   design-failure note on the closed loop's preset settling). While disabled, the main tails
-*   see at most 1.49 V Vce at zero current (fast corner, DC runs).
+*   itune and ineg into the two mirror diodes, which stay biased. So nothing in the DAC moves on
+*   enable. A first cut pulled both mirror lines to vss through thin-oxide devices instead, which
+*   put the DAC's sources into triode and kicked its shared gate line on every enable: a 1.5 %
+*   frequency creep over tens of nanoseconds (see the design-failure note on the closed loop's
+*   preset settling).
 *   Start-up: while disabled, a weak sg13_hv_nmos (0.3/2 um, gate enb from an lv inverter on en)
 *   pulls p1 about 8 mV below n1 through its load, so the ring leaves its balanced point as soon
 *   as it is enabled, with no help from the bench (in a simulator a symmetric ring enabled from
 *   rest can sit at its balanced point for ever). Seven dummies of the same device, gates at vss,
-*   load the other ring nodes equally. With the tail switches it starts by itself at every point
-*   of the tuning bench (8 bands x codes 0 and 255 and two more, each from the disabled state)
-*   and in the settle deck, at tt, slow and fast.
+*   load the other ring nodes equally.
 *
 * Sizes and reasons
-*   Loads rppd w=1u l=9u (about 2.4 kOhm) with 0.172 mA per stage: single-ended swing at divp
-*   0.40 to 0.45 V in band 0 and 0.31 to 0.33 V at band 7 code 0 over the corners (0.22 mA gave
-*   up to 0.57 V at the slow corner, over the CML interface's 0.45 V), and a bare range of about
-*   1.2 to 3.2 GHz at tt, enough to keep 1.6 to 2.4 GHz inside at the slow and fast corners.
-*   Ring, tail and follower HBTs npn13G2 Nx=1 at 0.06 to 0.17 mA, far below the high-injection
-*   knee. Largest Vce over the cycle, band 0 and band 7 (hand runs of the tuning deck with extra
-*   measures, before the tail switches, which raise each tail's emitter by at most 13 mV): main
-*   pairs 1.03 V, cross-coupled pairs 0.86 V, followers 1.26 V, main tails 1.53 V, all at the fast
-*   corner: every Vce stays under 1.6 V. The on device's base-collector junction
-*   is forward biased by the swing, up to 0.47 V at the slow corner (soft saturation), the price of
-*   direct coupling: a follower between stages would put two Vbe (1.7 to 1.9 V) across the off
-*   device.
-*   selft=0 on every npn13G2 (no self-heating): the kit's maintainers advise it in large circuits
-*   and switched HBTs can stall a transient; each device dissipates well under 0.5 mW.
-*   Junction areas: MOSFET as/ad = W x 0.34 um, ps/pd = 2 (W + 0.34 um); the two-finger hv tails
-*   share their middle diffusion: as/ad = W x 0.34 um / 2, ps/pd = 2 (W/2 + 0.34 um).
-*   Wire loads (estimates, not design elements): Cwp1..Cwp4, Cwn1..Cwn4, 4 fF on each ring node.
+*   Speed: the former ring (rppd l=9u, about 2.4 kOhm, 0.17 mA a stage) topped out at 2.46 GHz at
+*   the slow corner, and it was RC-limited (about 23 fF a node): too little room for a drawn
+*   ring's wiring. Loads now rppd w=1u l=4.5u (about 1.2 kOhm) with 0.33 mA a stage (twice the
+*   DAC's 0.663 mA over four stages): the same swing, half the RC, twice the ring's power. Swing
+*   at divp 0.34 to 0.41 V single-ended over the codes and corners (least at band 7 code 255:
+*   349 / 337 / 357 mV at tt / slow / fast; tuning bench records, peak to peak after 6 ns).
+*   Ring, follower HBTs npn13G2 Nx=1 at 0.10 to 0.33 mA, far below the high-injection knee.
+*   Vce over the cycle (ideal-current deck at s = 0.43 to 0.86): main pairs, cross-coupled pairs
+*   and followers under 1.3 V; main tails 1.20 to 1.63 V, cross-coupled tails 1.39 to 1.76 V
+*   (npn13G2v, see Tails). The on device's base-collector junction is forward biased by the swing
+*   (soft saturation), the price of direct coupling: a follower between stages would put two Vbe
+*   across the off device.
+*   selft=0 on every HBT (no self-heating): the kit's maintainers advise it in large circuits
+*   and switched HBTs can stall a transient; each device dissipates well under 0.6 mW.
+*   Junction areas: MOSFET as/ad = W x 0.34 um, ps/pd = 2 (W + 0.34 um).
+*   Wires: none in this netlist. The block is drawn (layout/dco.tcl) and the sign-off simulates
+*   its extraction (Magic, capacitance only) wherever it holds the dco; this schematic is what
+*   the layout is matched against (LVS). The floorplan: one slice cell (a stage with its two
+*   tails, its four followers, its start-up device or dummy and its two buffers) placed four
+*   times as mirror images, stages 1 and 3 above a central hub and 2 and 4 below it, every HBT
+*   with its emitter along y; each ring node one full-width track in the hub, entered by two
+*   straight stubs, so that every node has the same wiring; each buffer's gate node between vss
+*   walls (Metal3 to TopMetal1), so that no other phase couples into it. Extracted wiring
+*   capacitance (total to ground and neighbours, `signoff extract signoff/dco.toml dco`,
+*   2026-12-19): ring nodes 12.35 to 12.40 fF (0.4 % spread), buffer gate nodes 7.72 to 7.75 fF,
+*   buffer followers 6.24 to 6.25 fF, divider and dummy followers 1.35 fF, tail nodes tm 3.68
+*   and tc 3.66 fF; block 72.6 um x 213.7 um (15,510 um2). The schematic's design figures below
+*   were made with an estimate of 6 fF a ring node and 1 fF a buffer follower (a 2 x 2 floorplan
+*   sketch): the drawn hub costs about 6.4 fF more a node.
+* Device count: ring 16 npn + 8 rppd, tails 8 npn13G2v + 8 rppd + 8 lv nmos switches, mirror
+*   diodes 2 npn13G2v + 2 rppd + 2 lv nmos (always-on copies of the switches), followers 16 npn +
+*   16 rppd, buffers 8 x (1 cap_cmim + 1 rhigh + 4 MOS), enable inverter 2 MOS, start-up
+*   pull-down and its 7 dummies 8 hv nmos: 144 devices (limit 150).
 *
-* Device count: ring 16 npn + 8 rppd, tails 4 npn + 4 rppd + 4 hv nmos + 8 lv nmos switches,
-*   mirror diodes 1 npn + 1 rppd + 1 hv nmos + 2 lv nmos (always-on copies of the switches),
-*   followers 8 npn + 8 rhigh, 6 cap_cmim dummies, buffers 8 x (1 cap_cmim + 1 rhigh + 6 MOS),
-*   enable inverter 2 MOS, start-up pull-down and its 7 dummies 8 hv nmos: 145 devices (limit
-*   150), plus 8 Cw wire estimates.
-*
-* Measured (schematic; `signoff sim signoff/jetrelock.toml tuning --corner C`, one command for
-*   each of tt, slow and fast: dco_dac biased by the bandgap block, divp/divn loading the first
+* Measured, schematic with the 6 fF and 1 fF wire estimates (`signoff sim
+*   signoff/jetrelock.toml tuning --corner C` before the block was drawn, one command for each
+*   of tt, slow and fast: dco_dac biased by the bandgap block, divp/divn loading the first
 *   cml_div2, codes through kit buffers, each point started from the disabled state and read 5 to
 *   9 ns after):
 *              fmin (b0 c0)  fmax (b7 c255)  least overlap  2.0 GHz at      kdco at 2.0 GHz
-*   tt         1.223 GHz     3.216 GHz       20.7 %         band 2 c 134.5  1.20 MHz/LSB
-*   slow       1.002 GHz     2.464 GHz       21.1 %         band 5 c 152.7  0.69 MHz/LSB
-*   fast       1.395 GHz     4.074 GHz       20.8 %         band 1 c 65.5   2.03 MHz/LSB
-*   Frequency rises with band and code at every corner; adjacent bands overlap by 20.7 to 23.8 %.
-*   The top point (band 7 code 255) still settles while it is read (its ineg mirror recovers from
-*   the tails' turn-on, see Enable): the same circuits started with the ring running (an .ic
-*   imbalance, read 2 to 6 ns) gave 2.4605 GHz at slow and 3.2152 GHz at tt, 0.16 % and 0.04 %
-*   lower. Before the tail switches (DAC output shunts, 261-unit reference of W=1u L=2u units)
-*   the same bench gave fmax 2.474 GHz at slow: the range at slow is 0.4 to 0.55 % shorter now.
-*   The dco alone with ideal currents of the DAC's band 2 code 134 split at tt (itune 0.4674 mA,
-*   ineg 0.2347 mA, 25 fF in place of the divider) runs at 1.9965 GHz (benches/dco_alone.sp).
-*   Settling of the frequency (benches/dco_settle.sp by hand, `python3 -m measure.settle`): from
-*   the disabled DC state (operating point with en low) en rises; 60 ns later the fine code steps
-*   from 96 to 160 in the band that holds 2.0 GHz (tt band 2, slow band 5, fast band 1), 60 ns
-*   later back. Largest relative error of single periods from 20 ns after each event to the next
-*   event, against the mean frequency 50 to 60 ns after the event (in brackets: the time after
-*   the event until every later period stays within 0.05 %):
-*              after enable      step up            step down          step size up / down
-*   tt         0.017 % (1.9 ns)  0.016 % (2.8 ns)   0.018 % (3.6 ns)   +4.0 / -3.8 %
-*   slow       0.003 % (1.9 ns)  0.010 % (4.6 ns)   0.005 % (4.5 ns)   +2.3 / -2.2 %
-*   fast       0.019 % (1.8 ns)  0.027 % (3.6 ns)   0.017 % (2.7 ns)   +6.2 / -5.8 %
-*   Within 0.05 % 20 ns after every event at every corner. What is left after 20 ns is the single
-*   periods' time-step spread (about 0.01 % rms at 5 ps steps); means over 8 periods stay within
-*   0.005 % of the final value from 14 ns on (tt). The former enable (DAC output shunts, slow gate
-*   line) left 0.87 % 20 ns after enable in the same deck at tt, still creeping at 60 ns.
-*   Power at 2.0 GHz, tt: dco 7.99 mW with its tuning currents from vcc (benches/dco_alone.sp),
-*   plus the DAC's 150 uA reference (0.375 mW from vcc): about 8.4 mW for dco and dco_dac.
-*   Simulation cost (one thread): the dco alone, 0.21 s of ngspice per ns at 2.0 GHz (10 ps steps,
-*   benches/dco_alone.sp, tt); the tuning bench (18 points of 9 ns with dco_dac, the bandgap, a
-*   divider and 23 kit buffers) took 135 s at tt, 136 s slow, 200 s fast (three corners at once:
-*   7.5 to 11 s a point); the settle deck (181 ns, 5 ps steps) 248 s tt, 260 s slow, 347 s fast.
-*   Not covered: the extracted ring's slow-down (0.45 to 0.8 of this schematic) is outside this
-*   range: the slow corner tops out at 2.46 GHz. kdco at the fast corner (2.03 MHz/LSB) is over
-*   the 1.5 MHz budget because 2.0 GHz falls in the second band there, where the ring is steepest.
-*   At the fast corner's band 7 code 255 (4.0 GHz, far above the use range) the divp swing was
-*   0.28 V before the tail switches, under the CML interface's 0.3 V. With them (hand runs of the
-*   tuning bench's deck, 7 to 14 ns, cycle by cycle, divp and divn) the least single-ended swing
-*   is at band 7 code 255 at every corner: 308.4 / 300.3 / 313.5 mV at tt / slow / fast (band 0
-*   code 0: 431 / 407 / 453 mV); the 5.4 fF wire estimate of the top netlist moves it by under
-*   0.5 mV. Output impedance of divp at the disabled operating point, 1 to 4 GHz: 195 to 210 /
-*   263 to 282 / 132 to 142 ohm.
-*   Mismatch is not simulated.
+*   tt         1.252 GHz     4.255 GHz       21.4 %         band 1 c 146    2.01 MHz/LSB
+*   slow       1.154 GHz     3.269 GHz       21.4 %         band 2 c 200    1.31 MHz/LSB
+*   fast       1.271 GHz     5.371 GHz       21.2 %         band 0 c 224    2.94 MHz/LSB
+*   Frequency rises with band and code at every corner. The former ring: fmin 1.223 / 1.002 /
+*   1.395 GHz, fmax 3.216 / 2.464 / 4.074 GHz, kdco 1.20 / 0.69 / 2.03 MHz/LSB. kdco is over the
+*   first-cut budget of 1.5 MHz at tt and fast (see dco_dac's header: 8 bands and 8 fine bits
+*   can't hold both the range and the budget).
+*   The dco alone with ideal currents of the DAC's band 1 code 146 split at tt (itune 0.3365 mA,
+*   ineg 0.3266 mA, 25 fF in place of the divider) runs at 2.009 GHz (benches/dco_alone.sp).
+*   Power at 2.0 GHz, tt: dco 10.47 mW with its tuning currents from vcc (benches/dco_alone.sp;
+*   vcc 9.17 mW of which 1.66 mW the tuning currents, vdd 1.30 mW), against 7.99 mW for the former
+*   ring: the redesign costs 2.5 mW (the ring's doubled current 1.7 mW, the eight dummy and
+*   divider followers about 1.0 mW).
+* Measured, the block alone (benches/dco_range.sp, ideal tuning currents at the DAC's two ends,
+*   s = 0.430 and 0.800 of 0.663 mA), fmin / fmax / least divp swing: the schematic with the
+*   estimates by hand; the extraction of the drawn block in `signoff run signoff/dco.toml`
+*   (2026-12-19, the row alone_fmax):
+*              schematic with the estimates      extracted (drawn block)          extracted / schematic
+*   tt         1.250 / 4.232 GHz / 342 mV      1.017 / 3.372 GHz / 349 mV      0.814 / 0.797
+*   slow       1.106 / 3.299 GHz / 368 mV      0.916 / 2.679 GHz / 376 mV      0.828 / 0.812
+*   fast       1.367 / 5.286 GHz / 314 mV      1.095 / 4.139 GHz / 320 mV      0.801 / 0.783
 
 .subckt dco_stage vcc vss inp inn op on tm tc
-XRa vcc op vss rppd w=1u l=9u
-XRb vcc on vss rppd w=1u l=9u
+XRa vcc op vss rppd w=1u l=4.5u
+XRb vcc on vss rppd w=1u l=4.5u
 XQ1 on inp tm vss npn13G2 selft=0
 XQ2 op inn tm vss npn13G2 selft=0
 XQ3 on op tc vss npn13G2 selft=0
@@ -145,22 +148,26 @@ XQ4 op on tc vss npn13G2 selft=0
 .ends dco_stage
 
 .subckt dco_tail vss gm gc tm tc en
-XQm tm gm em vss npn13G2 selft=0
-XRm em sm vss rppd w=1u l=12u
+XQm tm gm em vss npn13G2v Nx=1 le=1u selft=0
+XRm em sm vss rppd w=1u l=4u
 XSm sm en vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMc tc gc sc vss sg13_hv_nmos w=20u l=0.5u ng=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XQc tc gc ec vss npn13G2v Nx=1 le=1u selft=0
+XRc ec sc vss rppd w=1u l=4u
 XSc sc en vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 .ends dco_tail
 
+.subckt dco_fol vcc vss b e
+XQ vcc b e vss npn13G2 selft=0
+XR e vss vss rppd w=0.5u l=28u
+.ends dco_fol
+
 .subckt dco_buf vdd vss in out
-XC in g cap_cmim w=4u l=4u
-XRf g x vss rhigh w=0.5u l=6u
+XC in g cap_cmim w=6u l=6u
+XRf g x vss rhigh w=0.5u l=30u
 XN1 x g vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP1 x g vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XN2 y x vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XP2 y x vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XN3 out y vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XP3 out y vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XN2 out x vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XP2 out x vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 .ends dco_buf
 
 .subckt dco vcc vdd vss itune ineg en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn
@@ -174,45 +181,41 @@ Xt1 vss itune ineg tm1 tc1 en dco_tail
 Xt2 vss itune ineg tm2 tc2 en dco_tail
 Xt3 vss itune ineg tm3 tc3 en dco_tail
 Xt4 vss itune ineg tm4 tc4 en dco_tail
-* mirror diodes, each with the tails' series switch as an always-on copy (gate on vdd)
-XQdm itune itune edm vss npn13G2 Nx=4 selft=0
-XRdm edm sdm vss rppd w=4u l=12u
-XSdm sdm vdd vss vss sg13_lv_nmos w=10u l=0.13u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XMdc ineg ineg sdc vss sg13_hv_nmos w=20u l=0.5u ng=2 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XSdc sdc vdd vss vss sg13_lv_nmos w=10u l=0.13u m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-* emitter followers (stage 4's pair is the divider output)
-XQe1 vcc p1 e1 vss npn13G2 selft=0
-XQe2 vcc p2 e2 vss npn13G2 selft=0
-XQe3 vcc p3 e3 vss npn13G2 selft=0
-XQe4 vcc p4 divp vss npn13G2 selft=0
-XQe5 vcc n1 e5 vss npn13G2 selft=0
-XQe6 vcc n2 e6 vss npn13G2 selft=0
-XQe7 vcc n3 e7 vss npn13G2 selft=0
-XQe8 vcc n4 divn vss npn13G2 selft=0
-XRe1 e1 vss vss rhigh w=0.5u l=3u
-XRe2 e2 vss vss rhigh w=0.5u l=3u
-XRe3 e3 vss vss rhigh w=0.5u l=3u
-XRe4 divp vss vss rhigh w=0.5u l=3u
-XRe5 e5 vss vss rhigh w=0.5u l=3u
-XRe6 e6 vss vss rhigh w=0.5u l=3u
-XRe7 e7 vss vss rhigh w=0.5u l=3u
-XRe8 divn vss vss rhigh w=0.5u l=3u
-* dummy loads for the divider input on the other followers
-XCd1 e1 vss cap_cmim w=3u l=3u
-XCd2 e2 vss cap_cmim w=3u l=3u
-XCd3 e3 vss cap_cmim w=3u l=3u
-XCd5 e5 vss cap_cmim w=3u l=3u
-XCd6 e6 vss cap_cmim w=3u l=3u
-XCd7 e7 vss cap_cmim w=3u l=3u
-* output buffers (inverting: each takes the opposite follower)
-Xb0 vdd vss e5 clk0 dco_buf
-Xb1 vdd vss e6 clk1 dco_buf
-Xb2 vdd vss e7 clk2 dco_buf
-Xb3 vdd vss divn clk3 dco_buf
-Xb4 vdd vss e1 clk4 dco_buf
-Xb5 vdd vss e2 clk5 dco_buf
-Xb6 vdd vss e3 clk6 dco_buf
-Xb7 vdd vss divp clk7 dco_buf
+* mirror diodes: two tail units each (Nx=2, half the degeneration, two switches' width, always
+* on), so that each tail carries half its diode's current
+XQdm itune itune edm vss npn13G2v Nx=2 le=1u selft=0
+XRdm edm sdm vss rppd w=2u l=4u
+XSdm sdm vdd vss vss sg13_lv_nmos w=10u l=0.13u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XQdc ineg ineg edc vss npn13G2v Nx=2 le=1u selft=0
+XRdc edc sdc vss rppd w=2u l=4u
+XSdc sdc vdd vss vss sg13_lv_nmos w=10u l=0.13u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* buffer followers, one on every ring node
+Xf1 vcc vss p1 e1 dco_fol
+Xf2 vcc vss p2 e2 dco_fol
+Xf3 vcc vss p3 e3 dco_fol
+Xf4 vcc vss p4 e4 dco_fol
+Xf5 vcc vss n1 e5 dco_fol
+Xf6 vcc vss n2 e6 dco_fol
+Xf7 vcc vss n3 e7 dco_fol
+Xf8 vcc vss n4 e8 dco_fol
+* divider followers: stage 4's pair drives divp/divn, identical dummies on the other six nodes
+Xg1 vcc vss p1 g1 dco_fol
+Xg2 vcc vss p2 g2 dco_fol
+Xg3 vcc vss p3 g3 dco_fol
+Xg4 vcc vss p4 divp dco_fol
+Xg5 vcc vss n1 g5 dco_fol
+Xg6 vcc vss n2 g6 dco_fol
+Xg7 vcc vss n3 g7 dco_fol
+Xg8 vcc vss n4 divn dco_fol
+* output buffers (two inversions: each takes the follower of its own phase)
+Xb0 vdd vss e1 clk0 dco_buf
+Xb1 vdd vss e2 clk1 dco_buf
+Xb2 vdd vss e3 clk2 dco_buf
+Xb3 vdd vss e4 clk3 dco_buf
+Xb4 vdd vss e5 clk4 dco_buf
+Xb5 vdd vss e6 clk5 dco_buf
+Xb6 vdd vss e7 clk6 dco_buf
+Xb7 vdd vss e8 clk7 dco_buf
 * enable
 XNi enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPi enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -227,13 +230,4 @@ XMd5 n1 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMd6 n2 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMd7 n3 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMd8 n4 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-* wire load estimates
-Cwp1 p1 vss 4f
-Cwp2 p2 vss 4f
-Cwp3 p3 vss 4f
-Cwp4 p4 vss 4f
-Cwn1 n1 vss 4f
-Cwn2 n2 vss 4f
-Cwn3 n3 vss 4f
-Cwn4 n4 vss 4f
 .ends dco

@@ -20,41 +20,49 @@
 *
 * Topology (every device sg13_hv)
 *   Reference: ib is a 150 uA current that the bandgap sinks out of this node; XMr, an hv PMOS
-*   diode to vcc made of 783 unit devices, holds it. Every current source is the unit device
-*   (W=0.5u L=1u, 150 uA / 783 = 0.1916 uA) repeated m times with its gate on ib, so all ratios
-*   are device counts: fixed main part 1850 units (always to itune), fixed cross-coupled part 72
-*   units (always to ineg, keeps the ineg mirror alive at the top codes), bands b0 b1 b2 = 201,
-*   402, 804 units, thermometer cells t0..t14 = 16 units each, LSB cells l0..l3 = 1, 2, 4, 8
-*   units. Total 3584 units = 0.687 mA (0.700 to 0.703 mA at tt over the codes: the sources sit
-*   at a larger Vsd than the reference diode), split between itune and ineg: itune share from
-*   1850/3584 = 0.516 (band 0, code 0) to 3512/3584 = 0.980 (band 7, code 255). Band step 201
-*   units against a fine range of 255 units: 21% overlap of adjacent bands where the tuning is
-*   linear.
+*   diode to vcc made of 1016 unit devices, holds it. Every current source is the unit device
+*   (W=0.5u L=1u, 150 uA / 1016 = 0.148 uA) repeated m times with its gate on ib, so all ratios
+*   are device counts: fixed main part 1932 units (always to itune), fixed cross-coupled part 898
+*   units (always to ineg), bands b0 b1 b2 = 201, 402, 804 units, thermometer cells t0..t14 = 16
+*   units each, LSB cells l0..l3 = 1, 2, 4, 8 units. Total 4492 units = 0.663 mA, split between
+*   itune and ineg: itune share from 1932/4492 = 0.430 (band 0, code 0) to 3594/4492 = 0.800
+*   (band 7, code 255). Band step 201 units against a fine range of 255 units: 21% overlap of
+*   adjacent bands where the tuning is linear.
+*   The share's ends follow the ring (see the dco header): at 0.43 the fast corner runs at about
+*   1.3 GHz, 0.03 above the share where its stages latch (about 0.40 with ideal tail currents);
+*   at 0.80 the slow corner runs at about 3.3 GHz. The fixed cross-coupled part (20 % of the
+*   total) keeps the ineg mirror at 0.13 mA or more at every code.
 *   Cell: source XMs, steering pair XMa (gate bit, drain ineg) and XMb (gate bitb, drain itune),
 *   inverter XNi/XPi on vdd making bitb. The conducting switch has its gate at 0 V and its source
 *   near the dco's mirror diode (about 1.0 V), the other one a gate at vdd and a negative Vsg: fully
 *   off at every corner, and the common node hardly moves when the cell switches.
 *   No enable: itune and ineg always flow into the dco's two mirror diodes, which stay biased
 *   while the ring is disabled, so every source stays in saturation in every state (enabled,
-*   disabled, any code): every source's Vsd is 1.04 V or more over the codes and corners, far
-*   above the saturation voltage of a unit near threshold; the diodes sit at 0.58 to 1.42 V and
+*   disabled, any code): every source's Vsd is 1.3 V or more over the codes and corners, far
+*   above the saturation voltage of a unit near threshold; the diodes sit at 0.76 to 1.19 V (DC
+*   runs with the bandgap and the dco, bands 0 and 7, schematic; before the ring's redesign for
+*   its extraction they sat at 0.58 to 1.42 V) and
 *   move by 2.2 mV at
 *   most between disabled and running (DC runs with the bandgap and the dco, schematic). The
-*   DAC's 0.69 mA flows into the diodes while disabled, to be revisited with the standby
+*   DAC's 0.66 mA flows into the diodes while disabled, to be revisited with the standby
 *   controller.
 *
 * Sizes and reasons
-*   Unit current: the LSB should move 2.0 GHz by about 1.5 MHz or less; the ring moves about
-*   5 GHz per unit of itune share near 2.0 GHz at tt, so the LSB is 1/3584 of the total. The
-*   total (0.687 mA, four times one ring stage's tail) is set by settling: the dco mirrors divide
-*   it by 4, and a larger cell current charges the switch nodes faster.
-*   Gate line: the line ib holds every unit's gate (4,367 units with the reference) and is driven
+*   Unit current: the LSB is 1/4492 of the total, the share span (0.37) over 8 bands with 21 %
+*   overlap and 255 fine codes. The ring moves 6 to 13 GHz per unit of itune share near 2.0 GHz
+*   (slow to fast), so the LSB moves 2.0 GHz by 1.3 MHz at slow, 2.0 at tt and about 2.9 at fast:
+*   over the first-cut budget of 1.5 MHz at tt and fast. The budget and the range can't both be
+*   met with 8 bands and 8 fine bits: a fixed share moves the ring's frequency by a factor of
+*   1.54 from slow to fast, so covering 1.5 GHz at fast and 3.0 GHz at slow spans 1.5 to 3.3 GHz
+*   at slow and 1.3 to 5.3 GHz at fast, over 1662 codes; a fourth band bit would halve it. The
+*   total (0.663 mA) is set by settling: the dco's mirrors double it into the four stages.
+*   Gate line: the line ib holds every unit's gate (5,508 units with the reference) and is driven
 *   by the reference diode alone, so its time constant is C/gm of that diode. With the first
 *   units (W=1u L=2u, 261 in the reference, 50 uA) it was 48 ns at tt (AC run below), too slow
 *   for the relock budget. The unit is now W=0.5u L=1u, the same W/L and so the same overdrive
 *   (Vsg about 0.76 V at tt, 1 V of headroom left), a quarter of the gate area; and the bandgap
 *   sinks 150 uA into a reference diode three times as large, three times the gm at the same
-*   current density. Time constant now 3.9 to 7.1 ns over the codes and corners (figures below).
+*   current density. Time constant now 4.3 to 7.0 ns over the codes and corners (figures below).
 *   What it costs:
 *     matching: sigma(dVt) scales with 1/sqrt(WL); a quarter of the area doubles it, from about
 *     3.2 mV to 6.4 mV a unit (the kit's hv PMOS mismatch coefficient, 4.5 mV um). At the unit's
@@ -80,9 +88,11 @@
 *   enabled at its DC point; tau = 1/(2 pi f3dB) of the ib node's impedance (scratch AC deck
 *   with the bandgap, dco_dac and dco):
 *              band 0 code 0   band 3 code 128   band 7 code 255
-*   tt         4.7 ns          5.0 ns            5.7 ns
-*   slow       6.1 ns          6.4 ns            7.1 ns
-*   fast       3.9 ns          4.2 ns            4.8 ns
+*   tt         5.2 ns          5.3 ns            5.5 ns
+*   slow       6.8 ns          6.9 ns            7.0 ns
+*   fast       4.3 ns          4.3 ns            4.6 ns
+*   (with the present 1016-unit reference and 4492 units; with the former 783-unit reference and
+*   3584 units: 4.7 / 5.0 / 5.7 ns at tt, 6.1 / 6.4 / 7.1 at slow, 3.9 / 4.2 / 4.8 at fast)
 *   (the same deck with the first units, W=1u L=2u and 50 uA: 48 ns at tt, band 2 code 128).
 *   Tuning, settling and power: see the dco header (figures of dco with dco_dac).
 
@@ -95,11 +105,11 @@ XPi bitb bit vdd vdd sg13_hv_pmos w={2*winv} l=0.45u as={winv*0.68u} ad={winv*0.
 .ends dco_dac_cell
 
 .subckt dco_dac vcc vdd vss ib b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 l0 l1 l2 l3 itune ineg
-* reference diode, 783 units
-XMr ib ib vcc vcc sg13_hv_pmos w=0.5u l=1u m=783 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* reference diode, 1016 units
+XMr ib ib vcc vcc sg13_hv_pmos w=0.5u l=1u m=1016 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * fixed parts
-XMfm itune ib vcc vcc sg13_hv_pmos w=0.5u l=1u m=1850 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMfc ineg ib vcc vcc sg13_hv_pmos w=0.5u l=1u m=72 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfm itune ib vcc vcc sg13_hv_pmos w=0.5u l=1u m=1932 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfc ineg ib vcc vcc sg13_hv_pmos w=0.5u l=1u m=898 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * bands
 Xb0 vcc vdd vss ib b0 itune ineg dco_dac_cell mu=201 wsw=10u msw=4 winv=2u
 Xb1 vcc vdd vss ib b1 itune ineg dco_dac_cell mu=402 wsw=10u msw=8 winv=4u

@@ -23,10 +23,12 @@ Formulas (every PSD is single-sided; phase in rad at the output f0 = N fref unle
    zero crossings (p1-n1 and p3-n3, rising and falling) to t = a_s + m T + c m^2 + sum of the
    shifts of the kicks before it (crossings within EXCLUDE_PERIODS after a kick or BEFORE_S
    before one left out).
-   Linearity: every fourth main kick (charge q, each at its own phase) is followed two periods
+   Linearity: every second main kick (charge q, each at its own phase) is followed two periods
    later by a check kick of 2q at about the same phase; Gamma' of the check kicks must match
-   the main kicks' Gamma' interpolated at their phases (weighted by |Gamma'|, where the ISF is
-   large and smooth) within LIN_TOL.
+   the main kicks' Gamma' interpolated linearly at their phases (weighted by |Gamma'|) within
+   LIN_TOL, where the ISF is large (a quarter of its peak) and the interpolation holds: the
+   linear value between the two main kicks around the check kick lies within INTERP_TOL of the
+   quadratic through the three main kicks nearest it.
 
 2. Ring device noise (Hajimiri-Lee with cyclostationary sources). Device d puts a noise current
    of PSD S_d(x, f) into p1 at phase x. Split S_d = S_d,w(x) + S_d,fl(x, f), the white part
@@ -104,15 +106,15 @@ PRE_S = 1.5e-9                 # crossings before the first kick that the ISF fi
 BEFORE_S = 20e-12              # ... and those less than this before a kick's centre
 EXCLUDE_PERIODS = 0.8          # crossings this close after a kick are left out of the ISF fit
 LIN_TOL = 0.10                 # check kicks (2q) must match the q kicks' ISF within 10%
-SMOOTH = 0.25                  # ... where the neighbouring q kicks differ by at most 25%
+INTERP_TOL = 0.05              # ... where linear and quadratic interpolation agree within 5%
 RESID_MAX = 0.1e-12            # largest rms residual of the ISF fit, s
 FREQ_TOL = 0.02                # the DCO must run within 2% of f0 = N fref
 GRID = 480                     # phase grid (a multiple of 8)
-DAC_UNITS = 3584               # dco_dac's unit currents in itune + ineg (circuits/dco_dac.spice)
+DAC_UNITS = 4492               # dco_dac's unit currents in itune + ineg (circuits/dco_dac.spice)
 
 # device groups by hierarchical instance (see the module text); the DCO's mirror diodes and
 # the always-on copies of the tail switches in their legs feed every stage
-SHARED = ("xqdm", "xrdm", "xsdm", "xmdc", "xsdc")
+SHARED = ("xqdm", "xrdm", "xsdm", "xqdc", "xrdc", "xsdc")
 BIAS_TOP = ("xdac", "xbg", "xqr2", "xqr3", "xrr2", "xrr3")
 GROUPS = {"local": (8, (0.0,)), "tail": (4, (0.0, 0.5)),
           "shared": (1, tuple(m / 8 for m in range(8)))}
@@ -229,7 +231,7 @@ def device_psd(path, f_expect=None):
 
 
 def group_of(device):
-    """'bias', 'shared', 'tail' or 'local' for a device path such as n.xdco.xt1.xmc.nsg13_hv_nmos."""
+    """'bias', 'shared', 'tail' or 'local' for a device path such as q.xdco.xt1.xqc.qnpn13g2v."""
     parts = device.split(".")
     if len(parts) > 1 and len(parts[0]) == 1:
         parts = parts[1:]
@@ -383,19 +385,19 @@ def isf(table, kicks, charges, check, exclude=EXCLUDE_PERIODS):
     lin, nlin = float("nan"), 0
     if check.any():
         # each check kick against the main kicks' ISF at its own phase (the check kick comes
-        # after its partner's shift, so the phases differ by that shift): only where the two
-        # main kicks around it differ by at most SMOOTH of the larger (the interpolation
-        # holds) and |Gamma'| is at least a quarter of its largest; weighted by |Gamma'|
+        # after its partner's shift, so the phases differ by that shift): only where the
+        # interpolation holds (the linear value between the two main kicks around it within
+        # INTERP_TOL of the quadratic through the three nearest) and |Gamma'| is at least a
+        # quarter of its largest; weighted by |Gamma'|
         xe, ye = _periodic(phase[main], gamma[main])
         ref = np.interp(phase[check], xe, ye)
-        hi = np.searchsorted(xe, phase[check])
-        g1, g2 = ye[hi - 1], ye[hi]
-        smooth = np.abs(g2 - g1) <= SMOOTH * np.maximum(np.abs(g1), np.abs(g2))
-        ok = smooth & (np.abs(ref) >= 0.25 * np.max(np.abs(gamma[main])))
+        quad = np.array([_quadratic_at(xe, ye, xc) for xc in phase[check]])
+        holds = np.abs(quad - ref) <= INTERP_TOL * np.abs(ref)
+        ok = holds & (np.abs(ref) >= 0.25 * np.max(np.abs(gamma[main])))
         nlin = int(ok.sum())
         if nlin < 2:
             raise NoiseError(f"linearity check: {nlin} check kicks where the ISF is large and "
-                             "smooth; at least 2 are needed")
+                             "its interpolation holds; at least 2 are needed")
         lin = float(np.sum((gamma[check][ok] - ref[ok]) * np.sign(ref[ok]))
                     / np.sum(np.abs(ref[ok])))
         if abs(lin) > LIN_TOL:
@@ -409,6 +411,12 @@ def isf(table, kicks, charges, check, exclude=EXCLUDE_PERIODS):
     return {"phase": phase[main], "gamma": gamma[main], "period": period, "resid": resid,
             "used": used, "lin": lin, "nlin": nlin, "shifts": shifts, "check_phase": phase[check],
             "check_gamma": gamma[check], "vpp": float(vp1.max() - vp1.min())}
+
+
+def _quadratic_at(xe, ye, x):
+    """The quadratic through the three samples of (xe, ye) nearest x, at x."""
+    near = np.argsort(np.abs(xe - x))[:3]
+    return float(np.polyval(np.polyfit(xe[near] - x, ye[near], 2), 0.0))
 
 
 def _periodic(x, y):

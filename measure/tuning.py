@@ -10,6 +10,8 @@ The figures (fmin_ghz, fmax_ghz, band_overlap_pct, kdco_mhz) need the whole tabl
 255 of each of the 8 bands; a table that lacks any of them fails, naming what is missing.
 
     python3 -m measure.tuning [DIR]            prints fmin_ghz, fmax_ghz, band_overlap_pct, kdco_mhz
+                                               and, where DIR holds tune_push_lo.dat and
+                                               tune_push_hi.dat, push_mhz_per_v
     python3 -m measure.tuning --pick 2.0 DIR   prints band and code for 2.0 GHz
 
 DIR defaults to $SIGNOFF_DIR. Every failure exits non-zero.
@@ -252,6 +254,23 @@ def figures(points, f_target=2.0):
     }
 
 
+def pushing(lo, hi, tskip=TSKIP_S):
+    """Supply pushing in Hz per volt from two records of the same point at two supplies: each a
+    wrdata table with `time`, `vd` and `vs` (the supply). The supply must hold one value in each
+    record and differ between them by at least 10 mV."""
+    fs, vs = [], []
+    for table in (lo, hi):
+        t, v, s = column(table, "time"), column(table, "vd"), column(table, "vs")
+        if np.ptp(s) > 1e-6:
+            raise TuningError("the supply moves within a pushing record")
+        fs.append(frequency(t, v, tskip=tskip))
+        vs.append(float(s[0]))
+    dv = vs[1] - vs[0]
+    if abs(dv) < 0.01:
+        raise TuningError(f"the two pushing records' supplies differ by {dv * 1e3:.2f} mV only")
+    return (fs[1] - fs[0]) / dv
+
+
 def settling(t, v, vstep, nwin=3, tol=0.1):
     """Frequency settling after each code step: [(edge_s, step_hz, settle_s)].
 
@@ -335,6 +354,13 @@ def main(argv=None):
         else:
             for name, value in figures(points, args.target).items():
                 print(f"{name} = {value:.6g}")
+            push = [os.path.join(args.folder, f"tune_push_{side}.dat") for side in ("lo", "hi")]
+            have = [os.path.exists(name) for name in push]
+            if any(have) and not all(have):
+                raise TuningError("one of tune_push_lo.dat and tune_push_hi.dat is missing")
+            if all(have):
+                k = pushing(*(read_wrdata(name) for name in push), tskip=args.tskip_ns * 1e-9)
+                print(f"push_mhz_per_v = {k / 1e6:.6g}")
     except (TuningError, WaveError, OSError) as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1

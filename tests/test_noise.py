@@ -162,9 +162,10 @@ def test_device_groups():
     assert nz.group_of("n.xdac.xt3.xmb.nsg13_hv_pmos") == "bias"
     assert nz.group_of("n.xbg.xr2.nr1") == "bias"
     assert nz.group_of("n.xbuf_t4.xm1.nsg13_lv_nmos") == "bias"
-    assert nz.group_of("n.xdco.xmdc.nsg13_hv_nmos") == "shared"
+    assert nz.group_of("q.xdco.xqdc.qnpn13g2v") == "shared"
+    assert nz.group_of("n.xdco.xsdc.nsg13_lv_nmos") == "shared"
     assert nz.group_of("q.xdco.xqdm.qnpn13g2") == "shared"
-    assert nz.group_of("n.xdco.xt1.xmc.nsg13_hv_nmos") == "tail"
+    assert nz.group_of("q.xdco.xt1.xqc.qnpn13g2v") == "tail"
     assert nz.group_of("q.xdco.xs1.xq4.qnpn13g2") == "local"
     assert nz.group_of("n.xdco.xs1.xra.nr1") == "local"
 
@@ -179,8 +180,16 @@ def gamma_true(x):
     return -1.2e14 * np.sin(2 * np.pi * (x - 0.2)) + 1e13
 
 
-def kicked_run(n=24, every=4, check_gain=1.0, dt=5e-12):
+def gamma_sharp(x):
+    """An ISF large over about a fifth of the cycle, as the redesigned ring's: two peaks."""
+    d1 = (x - 0.45 + 0.5) % 1.0 - 0.5
+    d2 = (x - 0.95 + 0.5) % 1.0 - 0.5
+    return -1.5e14 * np.exp(-(d1 / 0.055) ** 2) + 1.3e14 * np.exp(-(d2 / 0.055) ** 2)
+
+
+def kicked_run(n=24, every=4, check_gain=1.0, dt=5e-12, gamma=None):
     """Sinusoidal ring pairs whose crossings shift after each kick by -Gamma'(x) q T / 2 pi."""
+    gamma = gamma_true if gamma is None else gamma
     t0 = 4e-9
     space = (1.5 + 1.0 / n) * T
     kicks, qs, chk = [], [], []
@@ -199,7 +208,7 @@ def kicked_run(n=24, every=4, check_gain=1.0, dt=5e-12):
     shifts, tau, xs = [], 0.0, []
     for tk, q, c in zip(kicks, qs, chk):
         x = ((tk - tau) / T) % 1.0
-        d = -gamma_true(x) * q * T / (2 * np.pi) * (check_gain if c else 1.0)
+        d = -gamma(x) * q * T / (2 * np.pi) * (check_gain if c else 1.0)
         shifts.append(d)
         xs.append(x)
         tau += d
@@ -233,6 +242,26 @@ def test_isf_recovers_the_kicks_with_their_sign():
 def test_isf_fails_where_twice_the_charge_is_not_twice_the_shift():
     tab, kicks, qs, chk, _, _ = kicked_run(check_gain=1.3)
     with pytest.raises(nz.NoiseError, match="not linear"):
+        nz.isf(tab, kicks, qs, chk)
+
+
+def test_isf_linearity_check_on_a_sharp_isf():
+    # 40 kicks, a check after every second one: the peaks hold enough usable check kicks, and
+    # a check gain of 1.3 is still caught
+    tab, kicks, qs, chk, xs, _ = kicked_run(n=40, every=2, gamma=gamma_sharp, dt=2e-12)
+    r = nz.isf(tab, kicks, qs, chk)
+    assert r["nlin"] >= 2 and abs(r["lin"]) < 0.05
+    tab, kicks, qs, chk, _, _ = kicked_run(n=40, every=2, gamma=gamma_sharp, dt=2e-12,
+                                           check_gain=1.3)
+    with pytest.raises(nz.NoiseError, match="not linear"):
+        nz.isf(tab, kicks, qs, chk)
+
+
+def test_isf_with_too_few_usable_check_kicks_fails():
+    # 10 kicks, a check after every second one, on the sharp ISF: one check kick lies where the
+    # ISF is large and its interpolation holds, and one is not enough
+    tab, kicks, qs, chk, _, _ = kicked_run(n=10, every=2, gamma=gamma_sharp, dt=2e-12)
+    with pytest.raises(nz.NoiseError, match="at least 2 are needed"):
         nz.isf(tab, kicks, qs, chk)
 
 

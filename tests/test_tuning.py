@@ -381,3 +381,40 @@ def test_settling_up_and_down_steps_with_mid_samples():
     assert [s for _, s, _ in res] == pytest.approx([0.2e9, -0.2e9], rel=0.02)
     for _, _, settle in res:            # an ideal step: within 10 % after its first period
         assert 0 < settle < 0.6e-9
+
+
+# ---- supply pushing ----
+
+def write_push(folder, side, f_hz, vcc):
+    t, v = ring_wave(f_hz)
+    path = os.path.join(folder, f"tune_push_{side}.dat")
+    with open(path, "w", encoding="ascii") as fh:
+        fh.write(" time vd vs\n")
+        for a, b in zip(t, v):
+            fh.write(f" {a:.12e} {b:.12e} {vcc:.6f}\n")
+    return path
+
+
+def test_pushing_known_answer(tmp_path, capsys):
+    for band in range(8):
+        for code in (0, 255):
+            t, v = ring_wave((1.0 + 0.3 * band + 0.4 * code / 255) * 1e9)
+            write_point(str(tmp_path), band, code, t, v)
+    # 2.000 GHz at 2.45 V, 1.990 GHz at 2.55 V: -100 MHz/V
+    write_push(str(tmp_path), "lo", 2.000e9, 2.45)
+    write_push(str(tmp_path), "hi", 1.990e9, 2.55)
+    assert tuning.main([str(tmp_path)]) == 0
+    figs = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines()
+                if not ln.startswith("#"))
+    assert float(figs["push_mhz_per_v"]) == pytest.approx(-100.0, rel=1e-3)
+
+
+def test_pushing_needs_both_records_and_two_supplies(tmp_path):
+    for band in range(8):
+        for code in (0, 255):
+            t, v = ring_wave((1.0 + 0.3 * band + 0.4 * code / 255) * 1e9)
+            write_point(str(tmp_path), band, code, t, v)
+    write_push(str(tmp_path), "lo", 2.0e9, 2.45)
+    assert tuning.main([str(tmp_path)]) != 0                 # the hi record is missing
+    write_push(str(tmp_path), "hi", 2.0e9, 2.45)
+    assert tuning.main([str(tmp_path)]) != 0                 # the same supply twice

@@ -80,5 +80,18 @@ capacitors are the kit's (`rppd`, `rsil`, `rhigh`, `cap_cmim`). Estimated wire l
 elements named `Cw...`, one on each wired internal net, each value stated in the header as an
 estimate: they model wires, not design elements, and go once the block is drawn and extracted.
 
+## The drawn block
+The dco (ring, tails, mirror diodes, followers and the eight buffers) is drawn in Magic by
+`layout/dco.tcl` (`make layout`, into build/layout/; the kit's npn13G2 and npn13G2V cells come
+from the kit's GDS through `layout/kit_gds.py`, which also adds the resistor layers that Magic
+leaves out). Its schematic, circuits/dco.spice, has no wire estimates any more: signoff/dco.toml
+judges the drawing (the kit's DRC deck, LVS against the schematic, extraction, and the block
+alone at the DAC's two ends at three corners), and signoff/jetrelock.toml simulates the
+extraction (capacitance only) in every bench that holds the dco. Floorplan: one slice (a stage,
+its two tails, its four followers, its start-up device or dummy and its two buffers) placed four
+times as mirror images around a central hub of ring tracks, every HBT with its emitter along y;
+each ring node enters the hub by two straight stubs, so the eight nodes carry 11.52 to 11.58 fF
+of wiring each. 65.1 um x 213.7 um.
+
 Benches in `benches/`: plain ngspice decks that instantiate cells by name, feed them from `{vdd}`
 and `{vcc}`, and print `name = number`; signoff supplies models, corner, temperature and seed.

@@ -42,14 +42,15 @@ agreement row missed there (20.07 %, the CI script's run of e9b9932).
 
 | block | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| dco + dco_dac | lowest frequency, band 0 code 0 (GHz) | 1.223 | 1.002 | 1.395 | schematic, `signoff sim signoff/jetrelock.toml tuning` at each corner by hand (2026-12-19) |
-| dco + dco_dac | highest frequency, band 7 code 255 (GHz) | 3.216 | 2.464 | 4.074 | schematic, same runs |
-| dco + dco_dac | least overlap of adjacent bands (%) | 20.7 | 21.1 | 20.8 | schematic, same runs |
-| dco + dco_dac | where 2.0 GHz falls (band, fine code) | 2, 134.5 | 5, 152.7 | 1, 65.5 | schematic, same runs |
-| dco + dco_dac | oscillator gain at 2.0 GHz (MHz per LSB) | 1.20 | 0.69 | 2.03 | schematic, same runs |
-| dco + dco_dac | frequency error 20 ns after enable (%) | 0.017 | 0.003 | 0.019 | schematic, benches/dco_settle.sp by hand, `python3 -m measure.settle` |
-| dco + dco_dac | frequency error 20 ns after a 64-code step, up / down (%) | 0.016 / 0.018 | 0.010 / 0.005 | 0.027 / 0.017 | schematic, same runs |
-| dco_dac | gate line's time constant over the codes (ns) | 4.7 to 5.7 | 6.1 to 7.1 | 3.9 to 4.8 | schematic, a small-signal run by hand (1 uA AC into ib, tau = 1 / (2 pi f-3dB)) |
+| dco + dco_dac | lowest frequency, band 0 code 0 (GHz) | 1.252 | 1.154 | 1.271 | schematic (wire estimates in), `signoff sim signoff/jetrelock.toml tuning` at each corner by hand (2026-12-19, the ring redesigned for its extraction) |
+| dco + dco_dac | highest frequency, band 7 code 255 (GHz) | 4.255 | 3.269 | 5.371 | schematic, same runs |
+| dco + dco_dac | least overlap of adjacent bands (%) | 21.4 | 21.4 | 21.2 | schematic, same runs |
+| dco + dco_dac | where 2.0 GHz falls (band, fine code) | 1, 146 | 2, 200 | 0, 224 | schematic, same runs (the kdco points' centre) |
+| dco + dco_dac | oscillator gain at 2.0 GHz (MHz per LSB) | 2.01 | 1.31 | 2.94 | schematic, same runs |
+| dco + dco_dac | supply pushing at 2.0 GHz, vcc +-50 mV (MHz/V) | -4.9 | | | schematic, the tuning bench at tt by hand (2026-12-19) |
+| dco + dco_dac | frequency error 20 ns after enable (%) | 0.0028 | 0.0014 | 0.0022 | schematic, benches/dco_settle.sp by hand at 2 ps steps (tt band 1, slow band 3, fast band 0, codes 96 and 160), `python3 -m measure.settle` |
+| dco + dco_dac | frequency error 20 ns after a 64-code step, up / down (%) | 0.0018 / 0.0029 | 0.0007 / 0.0013 | 0.0095 / 0.0024 | schematic, same runs |
+| dco_dac | gate line's time constant over the codes (ns) | 5.2 to 5.5 | 6.8 to 7.0 | 4.3 to 4.6 | schematic, a small-signal run by hand (1 uA AC into ib, tau = 1 / (2 pi f-3dB); bands 0, 3, 7) |
 | tdc | mean step (ps) | 20.11 | 22.05 | 18.05 | schematic, `signoff sim signoff/jetrelock.toml tdc --corner tt,slow,fast` by hand |
 | tdc | centre, t(fb) - t(ref) at the 3 -> 4 code (ps) | +1.94 | -1.95 | +6.07 | schematic, same runs |
 | tdc | monotonic (up and down sweeps) | 1 | 1 | 1 | schematic, same runs |
@@ -62,9 +63,14 @@ agreement row missed there (20.07 %, the CI script's run of e9b9932).
 | bgr | ib_div at -40 / 27 / 125 C (uA) | 152.5 / 151.4 / 147.7 | 139.0 / 138.1 / 134.9 | 169.1 / 167.8 / 163.6 | schematic, benches/bgr.sp by hand at each corner |
 | bgr | ib_dac at -40 / 27 / 125 C (uA) | 153.1 / 151.9 / 148.1 | 139.0 / 138.1 / 134.8 | 170.5 / 169.0 / 164.5 | schematic, same runs |
 
-The DCO's figures are those of the bare schematic. An extracted ring runs at 0.45 to 0.8 of its
-bare schematic, so the slow corner's top of 2.46 GHz leaves no room for it yet: the range rows of
-the specification are held on the extracted DCO, which is not drawn. The TDC's margin under
+The DCO's figures are those of the schematic with wire estimates from a floorplan sketch (6 fF
+a ring node; circuits/dco.spice), not of a drawn ring: the range rows of the specification are
+held on the extracted DCO. The ring was redesigned for that extraction: twice the current at
+half the load (the slow corner's top was 2.46 GHz before), both tail mirrors of one kind
+(npn13G2v with the same degeneration), two identical followers on every ring node, and buffers
+whose input corner lies near 0.2 GHz (docs/failures/dco-extraction-margin.md). The oscillator
+gain is over the first-cut 1.5 MHz per LSB at tt and fast: 8 bands of 255 fine codes can't
+cover 1.5 GHz at fast and 3.0 GHz at slow with a finer LSB (circuits/dco_dac.spice). The TDC's margin under
 mismatch is thin (three of the ten samples have a step of one 4 ps grid point:
 docs/failures/tdc-mismatch-monotonic.md).
 
@@ -73,7 +79,7 @@ docs/failures/tdc-mismatch-monotonic.md).
 | part | mW | source, run |
 |---|---|---|
 | whole loop, both supplies, locked (last 15 cycles) | 13.80 | transistors, CI run (bench loop, tt) |
-| dco + dco_dac | about 8.4 | schematic, benches/dco_alone.sp by hand (dco 7.99) plus the DAC's 150 uA reference |
+| dco + dco_dac | about 10.9 | schematic, benches/dco_alone.sp by hand (dco 10.47 with its tuning currents from vcc) plus the DAC's 150 uA reference |
 | each cml_div2 | 1.98 | schematic, dividers bench at tt by hand |
 | cml2cmos | 0.50 | schematic, same run |
 | div456 | 0.03 | schematic, same run |

@@ -24,9 +24,10 @@ side (two ngspice processes; `-parallel 1` runs them one after the other).
 
 **1. The impulse sensitivity function (benches/dco_isf.sp).** From 6 ns on, a bench current
 source puts charge kicks into ring node p1: 40 main kicks of q = 0.25 fC (a 6 ps pulse,
-1 ps edges; about 3% of q_max), (1.5 + 1/40) periods of 2.0 GHz apart, so they fall at 40
-phases 1/40 of a cycle apart, and after every fourth one a check kick of 2q two periods later
-(10 check kicks, 50 kicks in all, one 46.5 ns transient). All zero crossings of p1 - n1 and
+1 ps edges; about 3% of q_max), (1.5 + 1/40) of the ring's own periods apart (from a run of the
+same deck without kicks, 8 ns, read from 4 ns on), so they fall at 40 phases 1/40 of a cycle
+apart, and after every second one a check kick of 2q two periods later (20 check kicks, 60
+kicks in all, one transient of about 56 ns). All zero crossings of p1 - n1 and
 p3 - n3, rising and falling, are fitted at once (least squares) to
 
     t = a_s + m T + c m^2 + sum of the shifts dt_k of the kicks before the crossing
@@ -43,9 +44,13 @@ an AC run at 2 GHz where p1 and n1 cross; V_pp: p1's peak-to-peak swing before t
 q_max only normalises the reported Gamma; the phase noise uses Gamma' and does not depend on it.
 
 Linearity ("twice the charge, twice the shift"): each check kick's Gamma' is compared with the
-main kicks' Gamma' interpolated at its phase, where the ISF is large (at least a quarter of its
-peak) and smooth (the two main kicks around it within 25% of each other), weighted by |Gamma'|.
-More than 10% fails the run.
+main kicks' Gamma' interpolated linearly at its phase, where the ISF is large (at least a quarter
+of its peak) and the interpolation holds (the linear value within 5% of the quadratic through
+the three main kicks nearest the check kick), weighted by |Gamma'|. More than 10% fails the
+run, and so do fewer than two usable check kicks. (The first form asked the two main kicks
+around a check kick to lie within 25% of each other: the redesigned ring's ISF, large over about
+a fifth of the cycle, left one usable check kick of ten; see the design-failure note on the ISF
+check.)
 
 **2. Device noise through the cycle (benches/dco_noise.sp).** A 15 ns transient of the same
 set-up with two 0 V ammeters between dco_dac's itune/ineg and the dco's ports. At 16 phases

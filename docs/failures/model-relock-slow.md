@@ -37,3 +37,12 @@ taken out by attempt 2; what is left is the frequency.
 870 to 1200 ppm/C, and the DAC's reference current is the bandgap's, with no temperature term
 of its own. A reference current with a positive coefficient, or loads whose coefficient cancels
 the ring's, would cut the drift; it belongs with the ring's redesign for its extraction.
+
+**Fixed with the ring's redesign.** With both tail mirrors of one kind (npn13G2v with the same
+degeneration; circuits/dco.spice) the share that sets the frequency no longer follows the
+temperature through two different mirrors, and the DCO's drift for the row's 10 C fell to
+-0.023 % at tt (+10 C) and +0.838 % at slow (-10 C), from -0.867 % and +1.203 %; with the larger
+gain of the new ring that is about 13 LSB at slow instead of 35. The model bench by hand
+(`signoff sim signoff/jetrelock.toml model --corner C`, 2026-12-19, the redesigned schematic
+before the block was drawn): relock 0.173 us at tt and 0.283 us at slow, the design of attempt 2
+unchanged. The rows on the drawn block's extraction are in the datasheet.
