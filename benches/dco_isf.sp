@@ -8,7 +8,8 @@
 *
 * What it does
 *   en rises at 0.1 ns (the tuning set-up's start from the disabled state); the ring's period is
-*   settled to 0.01 ps by about 5.5 ns (tt, hand run of this set-up). From 6 ns on, the bench
+*   settled to 0.01 ps by about 5.5 ns (tt, hand run of this set-up, schematic; the extracted
+*   block self-heats and settles later, so noise.tcl starts the kicks at 12 ns). From then on, the bench
 *   current source Iisf puts charge kicks into ring node p1 (xdco.p1). Each kick is a current
 *   pulse with 1 ps edges, flat for 5 ps (charge = current x 6 ps), short against the ring's
 *   transitions (about 60 ps). noise.tcl writes the schedule (kicks.txt and the PWL below):

@@ -67,6 +67,12 @@ Hds nds 0 poly(2) Vam_t Vam_n 0 1 1
 Vnin nin 0 dc 0 ac 1
 Rnin nin 0 1k noisy=0
 .options sparse
+* rshunt: 1 TOhm from every node to ground, so that the held operating points converge at every
+* phase: the drawn block's extraction carries floating resistor-body nets and self-heating HBTs,
+* and at the fast corner one of the sixteen held points failed every stepping method without it
+* (design-failure note on the noise deck's held points). Its own noise, 4kT / 1 TOhm = 1.7e-32
+* A2/Hz a node, is about nine decades under the devices' at p1.
+.options rshunt=1e12
 .control
 set num_threads=1
 set wr_vecnames

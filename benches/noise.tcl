@@ -84,13 +84,15 @@ set band_lines [list {^alterparam band = .*$} "alterparam band = $opt(-band)" \
                      {^alterparam code = .*$} "alterparam code = $opt(-code)"]
 
 # The DCO's own period in the ISF deck's set-up, before the kicks are placed: the same deck
-# without kicks, 8 ns, the frequency read from 4 ns on (the ring is within 0.2 % of its final
-# frequency 1.2 to 3.1 ns after enable: the tuning bench's record). The kicks must be spaced in
+# without kicks, 12 ns, the frequency read from 8 ns on. The kicks start at 12 ns: the drawn
+# block's extraction carries self-heating HBTs, whose frequency settles after enable with a
+# time constant of about 1.2 ns (docs/failures/dco-extracted-self-heating.md); from 6 ns, the
+# drift through the 57 ns run bunched the kicks' phases at the fast corner. The kicks must be spaced in
 # the ring's own periods: at a period 0.8 % off the target's, (1.5 + 1/n) target periods put
 # the n kicks' phases on half of the cycle only (the new ring runs 0.8 % under 2.0 GHz at the
 # code that the model bench picks at tt, against 0.01 % for the former one).
 set part [bench_text dco_isf.sp [concat $band_lines [list \
-    {^tran .*$} "tran $ts 8n 0 $ts" \
+    {^tran .*$} "tran $ts 12n 0 $ts" \
     {^wrdata isf\.dat .*$} "let vd = v(xdco.p1) - v(xdco.n1)\nwrdata period.dat vd"]]]
 set d_per [noise_deck period "$setup\n$part"]
 
@@ -102,8 +104,8 @@ set sens_t1 6e-9
 set sens_t2 11e-9
 set sens_end 15e-9
 set sens_di 4e-6
-set kstart 6e-9
-set tclamp [expr {$kstart - 1e-9}]
+set kstart 12e-9
+set tclamp 5e-9
 set k $opt(-phases)
 set phases {}
 for {set j 0} {$j < $k} {incr j} { lappend phases $j }
@@ -120,7 +122,7 @@ set d_noise [noise_deck noise "$nsetup\n$part"]
 set extra {{no such variable} {too many iterations} {no ac value} {singular matrix}}
 set j_noise [ngspice_start $d_noise]
 ngspice_wait [ngspice_start $d_per] $extra
-set r [python -m measure.loopbench freq [file join $d_per period.dat] --vector vd --after-ns 4]
+set r [python -m measure.loopbench freq [file join $d_per period.dat] --vector vd --after-ns 8]
 array set P {}
 figures $r P
 if {![info exists P(f_hz)]} { fail "the period run gave no frequency: $r" }
@@ -200,5 +202,5 @@ foreach name {rj_ps rj_ring_ps rj_dac_ps rj_dsm_ps rj_tdc_ps rj_ref_ps} {
     if {$name ni $got} { fail "measure.noise printed no $name: $out" }
 }
 puts "noise_wall_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"
-note "model estimate from the ISF and .noise at this corner (schematic blocks); reference\
+note "model estimate from the ISF and .noise at this corner (its netlists: the dco extracted where the configuration draws it); reference\
  phase noise assumed flat at $opt(-ref-dbc) dBc/Hz"

@@ -8,9 +8,10 @@ tuning: DCO band and fine-code frequencies through dco_dac (schematic)
 *   (band 7, code 255), band_overlap_pct (least overlap of adjacent bands as a share of the
 *   narrower band's fine range) and kdco_mhz (MHz per LSB at 2.0 GHz, from the local slope of the
 *   band that best centres 2.0 GHz) and push_mhz_per_v (supply pushing at 2.0 GHz: the fine
-*   code of that band nearest 2.0 GHz run at vcc - 50 mV and vcc + 50 mV, every vcc block with
-*   it: bandgap, dco_dac, dco and divider; tune_push_lo.dat and tune_push_hi.dat, holding vd and
-*   vs = v(vcc)).
+*   code of that band nearest 2.0 GHz run at vcc - 25 mV and vcc + 25 mV within the
+*   specification's 2.375 to 2.625 V, every vcc block with it: bandgap, dco_dac, dco and
+*   divider; tune_push_lo.dat and tune_push_hi.dat, holding vd and vs = v(vcc)). A first form
+*   at vcc - 50 mV put the slow corner at 2.325 V, where the bandgap's operating point failed.
 *
 * Set-up
 *   dco_dac's reference is the bandgap block's ib_dac (about 150 uA); ib_div feeds the divider's
@@ -205,7 +206,9 @@ else
     echo point band $kband code $c written for kdco
     destroy all
   end
-  * ---- supply pushing: the ftarget point of that band at vcc - 50 mV and vcc + 50 mV ----
+  * ---- supply pushing: the ftarget point of that band at vcc - 25 mV and vcc + 25 mV, each
+  * ---- kept within the specification's 2.375 to 2.625 V (so 2.375 and 2.400 V at the slow
+  * ---- corner, 2.600 and 2.625 V at the fast one) ----
   let cp = floor(ce + 0.5)
   set kcp = "$&cp"
   alterparam band = $kband
@@ -217,9 +220,15 @@ else
   destroy all
   foreach side lo hi
     if $side eq lo
-      let vp = $vnoms - 0.05
+      let vp = $vnoms - 0.025
+      if vp < 2.375
+        let vp = 2.375
+      end
     else
-      let vp = $vnoms + 0.05
+      let vp = $vnoms + 0.025
+      if vp > 2.625
+        let vp = 2.625
+      end
     end
     set vps = "$&vp"
     alterparam band = $kband

@@ -22,8 +22,8 @@ a standby controller that holds every code and relocks on wake.
    bgr ── ib_dac ──► dco_dac ◄─────────────────┘ (each through a kit buffer cell)
       └── ib_div ─┐     │ itune, ineg (main and cross-coupled tail currents)
                   │     ▼
-                  │    dco: 4-stage CML ring, npn13G2 pairs, rppd loads, 8 phases, tail
-                  │         switches (en_dco), 8 AC-coupled inverter buffers ──► clk0..clk7
+                  │    dco (drawn): 4-stage CML ring, npn13G2 pairs, rppd loads, 8 phases,
+                  │         tail switches (en_dco), 8 AC-coupled inverter buffers ──► clk0..clk7
                   │     │ divp, divn
                   └──► cml_div2 ──► cml_div2 ──► cml2cmos ──► div456 (/4 /5 /6) ──► fb
                        2.0 GHz      1.0 GHz      500 MHz      500 MHz CMOS          100 MHz
@@ -31,27 +31,27 @@ a standby controller that holds every code and relocks on wake.
 
 ## Results
 
-Figures from the CI script's run on a clean clone of commit b26e37d, 2026-12-19 (`bash
-.ci/run`, which runs `signoff run signoff/jetrelock.toml`), unless the source says otherwise;
-the source of each is tagged. The model and block rows came out the same as in the run of the
-commit before (e9b9932): the logic's change since is a retiming of the decoder, with the same
-function and latency, and the circuits are unchanged.
+Figures from the CI script's run on a clean clone of commit 37e3d50, 2026-12-19 (`bash .ci/run`,
+which runs `signoff run` on signoff/dco.toml and signoff/jetrelock.toml), unless the source says
+otherwise; the source of each is tagged. The DCO is drawn: every bench that holds it simulates
+its extraction.
 
 | row (the specification's) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 10 | 11 | transistors (closed loop) |
-| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.29 | 0.37 | 0.38 | transistors (closed loop) |
-| power locked at 2.0 GHz, both supplies, mW | <= 30 | 13.81 | | | transistors (closed loop) |
-| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 10.98 | 8.29 | 15.05 | model against transistors |
-| cold start with band search and gain trim, us | <= 10 | 6.75 | 9.01 | 7.37 | model |
-| relock from standby after 10 C, us | <= 0.5 | 0.383 | 0.603 (unmet) | 0.153 | model |
-| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 3.20 | 1.92 | 3.39 | model (reference phase modulation) |
-| peaking after trim, dB | <= 1.5 | 0.31 | 0.22 | 0.49 | model |
-| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 8.28 | 9.50 | 9.12 | model **estimate** (noise budget) |
-| reference spur (stretch), dBc | <= -35 | -40.5 | -42.4 | -41.9 | model |
-| lowest DCO frequency, GHz | <= 1.6 | 1.223 | 1.002 | 1.395 | schematic (not yet extracted) |
-| highest DCO frequency, GHz | >= 2.4 | 3.216 | 2.464 | 4.074 | schematic (not yet extracted) |
-| least adjacent band overlap, % | >= 15 | 20.7 | 21.1 | 20.8 | schematic (not yet extracted) |
+| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 10 | 10 | transistors (closed loop, DCO extracted) |
+| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.22 | 0.30 | 0.29 | transistors (closed loop, DCO extracted) |
+| power locked at 2.0 GHz, both supplies, mW | <= 30 | 16.46 | | | transistors (closed loop, DCO extracted) |
+| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 12.31 | 8.15 | 19.47 | model against transistors |
+| cold start with band search and gain trim, us | <= 10 | 8.19 | 8.46 | @M_cs@ | model |
+| relock from standby after 10 C, us | <= 0.5 | 0.143 | 0.333 | @M_rl@ | model |
+| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 3.15 | 2.74 | @M_bw@ | model (reference phase modulation) |
+| peaking after trim, dB | <= 1.5 | 0.40 | 0.22 | @M_pk@ | model |
+| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 8.52 | 8.82 | @M_rj@ | model **estimate** (noise budget) |
+| reference spur (stretch), dBc | <= -35 | -37.4 | -44.9 | @M_sp@ | model |
+| lowest DCO frequency, GHz | <= 1.6 | 1.017 | 0.954 | 1.014 | extracted (tuning bench) |
+| highest DCO frequency, GHz | >= 2.4 | 3.388 | 2.651 | 4.196 | extracted (tuning bench) |
+| least adjacent band overlap, % | >= 15 | 21.56 | 21.43 | 21.55 | extracted (tuning bench) |
+| adjacent phase spacing error at 2.0 GHz, no trim, every mismatch sample, ps | <= 5 | 3.39 to 10.59 over 10 samples (**unmet**); 0.39 without mismatch | | | extracted (phases bench) |
 | mean TDC step, ps | 10 to 25 | 20.11 | 22.04 | 18.05 | schematic |
 | TDC code monotonic (up and down sweeps) | 1 | 1 | 1 | 1 | schematic |
 | TDC step under mismatch (10 samples at tt), ps | 10 to 25 | 18.05 to 22.11, monotonic in every sample | | | schematic |
@@ -59,46 +59,38 @@ function and latency, and the circuits are unchanged.
 | logic bench: failed checks, cases | 0, >= 8 | 0, 9 | | | model around the logic, and Icarus |
 | logic outputs unknown after reset | 0 | 0 of 126 | | | Icarus |
 
-The model rows moved a little with the model's fix after that run (the held phase without a
-jump, docs/failures/model-pin-discontinuity.md; `signoff sim signoff/jetrelock.toml model` by
-hand at tt and slow, 2026-12-19): cold start 6.80 / 8.96 us, relock 0.383 / 0.543 us (slow
-still unmet), bandwidth 3.32 / 2.15 MHz, peaking 0.33 / 0.23 dB, rj 8.28 / 9.50 ps, spur
--40.05 / -40.37 dBc (tt / slow); at fast, in the spec stage of a clean-clone run of 884f12c
-(the same figures at tt and slow): 7.33 us, 0.143 us, 3.57 MHz, 0.44 dB, 9.12 ps, -41.94 dBc.
+The slow corner's tuning figures are from the same bench by hand after a fix to its supply-pushing
+points (the CI run's slow point went to 2.325 V, below the supply range, and failed:
+docs/failures/tuning-pushing-supply.md); the fast corner's model figures from the model bench by
+hand after a fix to the noise deck's held points (the CI run's noise stage stopped there:
+docs/failures/noise-held-point-fast.md), 2026-12-19. The drawn block on its own
+(signoff/dco.toml): zero DRC errors in the kit's deck, LVS match, the block alone at the DAC's
+top share 3.37 / 2.68 / 4.14 GHz (row alone_fmax, at least 2.4), 15,510 um2, SIGNOFF PASS in the
+CI run.
 
-Times (that run, each ngspice run on one thread, the corners' benches sharing the 8 cores with
-hand runs of the model bench and of probe decks): the loop bench took 68.1 minutes at tt, 62.4 at slow and 91.3
-at fast, against the 15 asked at tt: it evaluates about 750 devices at about 16 us each every
-Newton iteration, 540 to 710 iterations a simulated ns, for 45 cycles and a 42 ns pre-run
-(docs/failures/loop-step-frequency-error.md); the model bench 16 to 28 minutes a corner; the
-logic bench about 7. The spec stage took 91 minutes (the fast corner's loop bench, slowed by
-the hand runs beside it: its 42 ns pre-run took 273 s, its 493 ns run 4894 s), the fault
-stage 19 (its faults run side by side), and the whole of `.ci/run` 112 minutes, against the 60
-asked; at its pre-run's pace (4.6 to 6.5 s a simulated ns in two clean-clone runs) the fast
-corner's 493 ns run alone takes 38 to 53 minutes.
+Times (the CI run, each ngspice run on one thread, the CI's benches sharing the 8 cores): the
+loop bench took 63.2 minutes at tt, 59.1 at slow and 79.0 at fast, against the 15 asked at tt:
+it evaluates about 800 devices each Newton iteration, 540 to 710 iterations a simulated ns, for
+45 cycles and a 42 ns pre-run (docs/failures/loop-bench-runtime.md); the model bench 26 to 27
+minutes a corner; the whole of `.ci/run` @CI_min@ minutes, against the 60 asked.
 
-Unmet or not built (each in `signoff/pending` with its reason): relock at the slow corner
-(the DCO's drift of 1.2 % for 10 C there, three recorded attempts:
-docs/failures/model-relock-slow.md), the eight phases' spacing and the drawn DCO, the logic's
-OpenROAD flow (setup and hold slack, route DRC, antenna), and the layout's fault. The tuning
-rows are met on the schematic at every corner; the specification holds them on the extracted
-DCO, which is not drawn yet. Faults in place: the logic's Gray-count index slip (logic bench),
-the TDC latch's swapped set and clear (the TDC's monotonic row), and the ring's load resistors
-entered 8 um long instead of 9 (the jitter row at slow: 10.25 ps against 10, a hand run of the
-model bench in a patched copy). In that CI run the TDC fault was caught; the logic's was not,
-because the model's transient stopped in one of its cases (a crash is no catch): the model's
-held phase now has no jump (docs/failures/model-pin-discontinuity.md), and the faulty case runs
-to its end (hand runs); the ring-load fault came after that run.
+Unmet or not built (each in `signoff/pending` with its reason): the eight phases' spacing under
+mismatch (one attempt), the logic's OpenROAD flow (setup and hold slack, route DRC, antenna),
+and the circuit fault that moves a model row. Faults in place: the logic's Gray-count index slip
+(logic bench), the TDC latch's swapped set and clear (the TDC's monotonic row), and in the
+drawing the buffers' coupling capacitor drawn 5 um square instead of 6 (LVS of
+signoff/dco.toml, caught in the CI run).
 
 ![lock transient at tt, slow and fast](docs/lock_corners.png)
 
-The picture is drawn by `measure/plot_corners.py` from that run's per-cycle phase errors at tt,
-slow and fast (transistors, solid) and the model's from the same start (dashed).
+The picture is drawn by `measure/plot_corners.py` from the CI run's per-cycle phase errors at
+tt, slow and fast (transistors with the DCO extracted, solid) and the model's from the same
+start (dashed).
 
 Every figure names the run that made it and whether it comes from the transistors (the closed
 loop or a block bench on the kit's devices), the schematic (a block's netlist with junction areas
-and estimated wire loads), an extracted layout, or the model. Nothing is drawn yet, so no figure
-is extracted. The datasheet (docs/datasheet.md) has the block figures behind these rows.
+and estimated wire loads), the extracted layout (the DCO), or the model. The datasheet
+(docs/datasheet.md) has the block figures behind these rows and the layout's picture.
 
 ## Integration
 
@@ -143,7 +135,8 @@ under `$PDK_ROOT`), from the project's root:
     make lock-tt      # the main job: the closed loop on transistors at the typical corner
     make test         # the tests: pytest, then signoff run on each configuration
 
-Both install the Python packages they need (requirements.txt). `make pytest` runs the
+Both install the Python packages they need (requirements.txt) and draw the DCO first (`make
+layout`: Magic runs layout/dco.tcl into build/layout/). `make pytest` runs the
 measurement code's tests alone; `.ci/run` is what CI runs (it installs what is missing, then
 calls `make test`).
 
@@ -155,6 +148,9 @@ last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 everything that failed is on the pending list. The locked corners and rows are in
 `signoff/jetrelock.limits.toml`, an equal copy of the locked limits, which
 `signoff/jetrelock.toml` includes with the benches (`signoff/benches/*.toml`).
+`signoff/dco.toml` judges the drawn block on its own (the kit's DRC deck, LVS against
+circuits/dco.spice, extraction, and the block alone at the DAC's two ends at three corners);
+`signoff/jetrelock.toml` simulates that extraction in every bench that holds the dco.
 
 ## Layout of the project
 
@@ -164,11 +160,13 @@ everything that failed is on the pending list. The locked corners and rows are i
 | benches/ | ngspice decks of the block benches; `loop.tcl`, the closed-loop bench |
 | rtl/, tb/ | the logic (SystemVerilog) and its benches and co-simulation wrapper |
 | model/ | the behavioural loop: Verilog-A DCO, loop deck, co-simulation build |
+| layout/ | the drawn DCO: `dco.tcl` (Magic), `kit_gds.py` (the kit's HBT cells, resistor layers), `plot_layout.py` (the picture) |
 | measure/ | measurement code (Python), with tests/ (pytest) |
-| signoff/ | the sign-off configuration, the locked limits copy, `pending` |
+| signoff/ | the sign-off configurations (`jetrelock.toml`, the whole IP; `dco.toml`, the drawn block), the locked limits copy, `pending` |
 | docs/ | architecture, logic notes, design-failure notes (docs/failures/), datasheet |
 
 ## Tools
 
-ngspice 45 (with d_cosim), Verilator, Icarus Verilog, OpenVAF, Yosys, Tcl 8.6, Python 3 with
-numpy, matplotlib and pytest, the IHP SG13G2 kit, and `signoff`.
+ngspice 45 (with d_cosim), Verilator, Icarus Verilog, OpenVAF, Yosys, Magic 8.3 (the kit's
+sg13g2 tech), KLayout's Python module (`$PYTHON_EXE`, for the kit's HBT cells and the layout
+picture), Tcl 8.6, Python 3 with numpy, matplotlib and pytest, the IHP SG13G2 kit, and `signoff`.

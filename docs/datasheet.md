@@ -6,30 +6,33 @@ junction -40 to 125 C.
 
 Every figure is tagged with its source: **transistors** (the closed loop or a block bench on the
 kit's devices), **schematic** (a block's netlist with junction areas and estimated wire loads),
-**extracted** (the drawn layout; nothing is drawn yet, so no figure here is extracted) or
-**model** (the behavioural loop). Each names the run that made it. A figure with no run is not
-given. Random jitter is a model **estimate** from simulated sensitivities and device noise (the
-noise budget, docs/noise.md); a noiseless transient is never random jitter. "CI run" below is the CI script's run on a clean clone, 2026-12-19
-(`bash .ci/run`, which runs `signoff run signoff/jetrelock.toml`).
+**extracted** (the drawn DCO, signoff's extraction of its layout, capacitance only; in every
+bench that holds the dco since commit 37e3d50) or **model** (the behavioural loop). Each names
+the run that made it. A figure with no run is not given. Random jitter is a model **estimate**
+from simulated sensitivities and device noise (the noise budget, docs/noise.md); a noiseless
+transient is never random jitter. "CI run" below is the CI script's run on a clean clone of
+commit 37e3d50, 2026-12-19 (`bash .ci/run`, which runs `signoff run` on signoff/dco.toml and
+signoff/jetrelock.toml), where nothing else is named.
 
 ## Closed loop (transistors)
 
 At 2.0 GHz (N = 20) from preset codes 0.3% fast and a phase error of about +100 ps, 45 reference
 cycles (benches/loop.tcl; "locked" = within +-2 TDC steps from that cycle to the end), with the
-wire estimates of pll.spice, the logic's input pins on the detector outputs (16 fF each), and
-the TDC's step and centre measured in the same surroundings. Run: the CI script's run of commit
-b26e37d on a clean clone, 2026-12-19 (bench loop, 8 ps step limit).
+drawn DCO's extraction, the wire estimates of pll.spice, the logic's input pins on the detector
+outputs (16 fF each), and the TDC's step and centre measured in the same surroundings. Run: the
+CI run (bench loop, 8 ps step limit).
 
 | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|
-| reference cycles to lock (limit 30) | 10 | 10 | 11 | transistors, that run |
-| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.29 | 0.37 | 0.38 | transistors, same run |
-| phase error at the first compared edge (ps) | 100.3 | 100.1 | 103.9 | transistors, same run |
-| preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +0.312 | +0.308 | +0.318 | transistors, same run |
+| reference cycles to lock (limit 30) | 10 | 10 | 10 | transistors (DCO extracted), CI run |
+| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.22 | 0.30 | 0.29 | same |
+| phase error at the first compared edge (ps) | 100.4 | 101.2 | 103.5 | same |
+| preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +0.274 | +0.297 | +0.288 | same |
+| band, preset fine code; DCO gain there (MHz per LSB) | 2, 200; 1.49 | 4, 154; 1.00 | 1, 219; 2.09 | same (the bench's tuning search) |
 | TDC step, centre in the loop's surroundings (ps) | 20.10, -10.87 | 22.11, -15.55 | 18.04, -0.82 | schematic, the loop bench's TDC deck, same run |
-| power from both supplies over the last 15 cycles, locked (mW; limit 30 at tt) | 13.81 | 11.49 (not a row) | 17.00 (not a row) | transistors, same run |
-| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 10.98 | 8.29 | 15.05 | model against transistors, same run |
-| wall time of the loop bench (min) | 68.1 | 62.4 | 91.3 | same run (each ngspice run on one thread; the corners' benches and hand runs of the model bench and of probe decks sharing the 8 cores) |
+| power from both supplies over the last 15 cycles, locked (mW; limit 30 at tt) | 16.46 | 13.38 (not a row) | 20.14 (not a row) | transistors (DCO extracted), same run |
+| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 12.31 | 8.15 | 19.47 | model against transistors, same run |
+| wall time of the loop bench (min) | 63.2 | 59.1 | 79.0 | same run (each ngspice run on one thread, the CI's benches sharing the 8 cores) |
 
 The TDC's centre in the loop's surroundings (the reference's kit buffer, the wire estimates,
 the BB-PFD and the logic's pins on its inputs and outputs) lies below the one that the same
@@ -42,15 +45,18 @@ agreement row missed there (20.07 %, the CI script's run of e9b9932).
 
 | block | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| dco + dco_dac | lowest frequency, band 0 code 0 (GHz) | 1.252 | 1.154 | 1.271 | schematic (wire estimates in), `signoff sim signoff/jetrelock.toml tuning` at each corner by hand (2026-12-19, the ring redesigned for its extraction) |
-| dco + dco_dac | highest frequency, band 7 code 255 (GHz) | 4.255 | 3.269 | 5.371 | schematic, same runs |
-| dco + dco_dac | least overlap of adjacent bands (%) | 21.4 | 21.4 | 21.2 | schematic, same runs |
-| dco + dco_dac | where 2.0 GHz falls (band, fine code) | 1, 146 | 2, 200 | 0, 224 | schematic, same runs (the kdco points' centre) |
-| dco + dco_dac | oscillator gain at 2.0 GHz (MHz per LSB) | 2.01 | 1.31 | 2.94 | schematic, same runs |
-| dco + dco_dac | supply pushing at 2.0 GHz, vcc +-50 mV (MHz/V) | -4.9 | | | schematic, the tuning bench at tt by hand (2026-12-19) |
+| dco + dco_dac | lowest frequency, band 0 code 0 (GHz) | 1.017 | 0.954 | 1.014 | extracted, the tuning bench in the CI run (slow: the same bench by hand after the pushing points' fix, `signoff sim signoff/jetrelock.toml tuning --corner slow`, 2026-12-19; the CI run's slow point failed at 2.325 V: docs/failures/tuning-pushing-supply.md) |
+| dco + dco_dac | highest frequency, band 7 code 255 (GHz) | 3.388 | 2.651 | 4.196 | extracted, same runs |
+| dco + dco_dac | least overlap of adjacent bands (%) | 21.56 | 21.43 | 21.55 | extracted, same runs |
+| dco + dco_dac | oscillator gain at 2.0 GHz (MHz per LSB) | 1.47 | 1.00 | 2.05 | extracted, same runs |
+| dco + dco_dac | supply pushing at 2.0 GHz (MHz/V; tt, fast: vcc +-50 mV, slow: 2.375 to 2.400 V) | +13.9 | +31.3 | -6.0 | extracted, same runs |
+| dco + dco_dac | the same, schematic with the 6 fF estimates: fmin, fmax (GHz), overlap (%), kdco (MHz/LSB) | 1.252, 4.255, 21.4, 2.01 | 1.154, 3.269, 21.4, 1.31 | 1.271, 5.371, 21.2, 2.94 | schematic, the tuning bench by hand before the block was drawn; pushing at tt -4.9 MHz/V |
+| dco | the block alone at the DAC's two ends, ideal currents: fmin, fmax (GHz) | 1.017, 3.372 | 0.916, 2.679 | 1.095, 4.139 | extracted, benches/dco_range.sp in `signoff run signoff/dco.toml` (the CI run; row alone_fmax, at least 2.4) |
+| dco | extracted over schematic (with the 6 fF estimates), fmin / fmax | 0.814 / 0.797 | 0.828 / 0.812 | 0.801 / 0.783 | the two above |
 | dco + dco_dac | frequency error 20 ns after enable (%) | 0.0028 | 0.0014 | 0.0022 | schematic, benches/dco_settle.sp by hand at 2 ps steps (tt band 1, slow band 3, fast band 0, codes 96 and 160), `python3 -m measure.settle` |
 | dco + dco_dac | frequency error 20 ns after a 64-code step, up / down (%) | 0.0018 / 0.0029 | 0.0007 / 0.0013 | 0.0095 / 0.0024 | schematic, same runs |
 | dco_dac | gate line's time constant over the codes (ns) | 5.2 to 5.5 | 6.8 to 7.0 | 4.3 to 4.6 | schematic, a small-signal run by hand (1 uA AC into ib, tau = 1 / (2 pi f-3dB); bands 0, 3, 7) |
+| dco | largest error of adjacent phase spacing at 2.0 GHz, no trim (ps; limit 5) | 3.39 to 10.59 over 10 mismatch samples (unmet); 0.39 without mismatch | | | extracted, the phases bench in the CI run (samples); without mismatch a hand run of benches/phases.sp |
 | tdc | mean step (ps) | 20.11 | 22.05 | 18.05 | schematic, `signoff sim signoff/jetrelock.toml tdc --corner tt,slow,fast` by hand |
 | tdc | centre, t(fb) - t(ref) at the 3 -> 4 code (ps) | +1.94 | -1.95 | +6.07 | schematic, same runs |
 | tdc | monotonic (up and down sweeps) | 1 | 1 | 1 | schematic, same runs |
@@ -63,14 +69,28 @@ agreement row missed there (20.07 %, the CI script's run of e9b9932).
 | bgr | ib_div at -40 / 27 / 125 C (uA) | 152.5 / 151.4 / 147.7 | 139.0 / 138.1 / 134.9 | 169.1 / 167.8 / 163.6 | schematic, benches/bgr.sp by hand at each corner |
 | bgr | ib_dac at -40 / 27 / 125 C (uA) | 153.1 / 151.9 / 148.1 | 139.0 / 138.1 / 134.8 | 170.5 / 169.0 / 164.5 | schematic, same runs |
 
-The DCO's figures are those of the schematic with wire estimates from a floorplan sketch (6 fF
-a ring node; circuits/dco.spice), not of a drawn ring: the range rows of the specification are
-held on the extracted DCO. The ring was redesigned for that extraction: twice the current at
-half the load (the slow corner's top was 2.46 GHz before), both tail mirrors of one kind
-(npn13G2v with the same degeneration), two identical followers on every ring node, and buffers
-whose input corner lies near 0.2 GHz (docs/failures/dco-extraction-margin.md). The oscillator
-gain is over the first-cut 1.5 MHz per LSB at tt and fast: 8 bands of 255 fine codes can't
-cover 1.5 GHz at fast and 3.0 GHz at slow with a finer LSB (circuits/dco_dac.spice). The TDC's margin under
+The DCO is drawn (layout/dco.tcl; picture below) and judged on its own in signoff/dco.toml:
+zero errors in the kit's DRC deck, an LVS match against circuits/dco.spice, the extraction, and
+its row (the block alone reaches 2.68 GHz at slow against 2.4), SIGNOFF PASS in the CI run, where
+its layout fault (the buffers' coupling capacitor drawn 5 um square) was caught by LVS. 144
+devices; 72.6 um x 213.7 um, 15,510 um2 (reported only); extracted wiring: ring nodes 12.35 to
+12.40 fF each, buffer gate nodes 7.72 to 7.75 fF. The ring was redesigned for that extraction:
+twice the current at half the load (the slow corner's top was 2.46 GHz before), both tail
+mirrors of one kind (npn13G2v with the same degeneration), two identical followers on every ring
+node, and buffers whose input corner lies near 0.2 GHz (docs/failures/dco-extraction-margin.md);
+drawn, it runs at 0.78 to 0.83 of its schematic with the floorplan sketch's estimates. The
+oscillator gain at 2.0 GHz is over the first-cut 1.5 MHz per LSB at fast (2.05): 8 bands of 255
+fine codes can't cover the range at every corner with a finer LSB (circuits/dco_dac.spice). The
+phases' spacing misses under mismatch: the buffers' long first stage (about 147 ps from follower
+to clk) turns their devices' mismatch into up to 10.6 ps (one attempt so far, in the drawing:
+6.0 ps without mismatch became 0.39 ps once the buffers' gate nodes were walled and equalised).
+
+![the drawn DCO](dco_layout.png)
+
+The picture is drawn by layout/plot_layout.py (KLayout's view with the kit's layer colours) from
+build/layout/dco.gds as layout/dco.tcl builds it.
+
+The TDC's margin under
 mismatch is thin (three of the ten samples have a step of one 4 ps grid point:
 docs/failures/tdc-mismatch-monotonic.md).
 
@@ -78,8 +98,8 @@ docs/failures/tdc-mismatch-monotonic.md).
 
 | part | mW | source, run |
 |---|---|---|
-| whole loop, both supplies, locked (last 15 cycles) | 13.80 | transistors, CI run (bench loop, tt) |
-| dco + dco_dac | about 10.9 | schematic, benches/dco_alone.sp by hand (dco 10.47 with its tuning currents from vcc) plus the DAC's 150 uA reference |
+| whole loop, both supplies, locked (last 15 cycles) | 16.46 | transistors with the DCO extracted, CI run (bench loop, tt) |
+| dco + dco_dac | about 10.9 | schematic, benches/dco_alone.sp by hand (dco 10.47 with its tuning currents from vcc, 7.99 before the ring's redesign) plus the DAC's 150 uA reference |
 | each cml_div2 | 1.98 | schematic, dividers bench at tt by hand |
 | cml2cmos | 0.50 | schematic, same run |
 | div456 | 0.03 | schematic, same run |
@@ -100,50 +120,53 @@ docs/failures/tdc-mismatch-monotonic.md).
 ## Model (behavioural loop)
 
 The model bench (benches/model.tcl) at each corner: the blocks measured through the corner's
-schematic (benches/blocks.tcl), then the model around the compiled logic with its calibration
-on and its gains designed at the typical corner and trimmed, then the noise budget with the
-gains untrimmed. Runs: `signoff sim signoff/jetrelock.toml model --corner C`, 2026-12-19, by
-hand (model; block figures schematic).
+netlists (benches/blocks.tcl; the DCO extracted, the other blocks schematic), then the model
+around the compiled logic with its calibration on and its gains designed at the typical corner
+and trimmed, then the noise budget with the gains untrimmed. Run: the CI run at tt and slow; at
+fast the CI run's noise stage stopped (a held operating point, docs/failures/noise-held-point-fast.md)
+and the figures there come from the same bench by hand after that fix (`signoff sim
+signoff/jetrelock.toml model --corner fast`, 2026-12-19).
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| cold start, reset release to lock (us) | 6.752 | 9.012 | 7.372 | <= 10 |
-| relock from standby after 10 C (us) | 0.383 | **0.603 (unmet)** | 0.153 | <= 0.5 (stretch 0.3) |
-| closed-loop bandwidth after trim (MHz) | 3.201 | 1.918 | 3.391 | 1.5 to 5 |
-| peaking after trim (dB) | 0.31 | 0.223 | 0.492 | <= 1.5 |
-| random jitter, 10 kHz to 50 MHz, no trim (ps rms; **estimate**) | 8.28 | 9.50 | 9.12 | <= 10 at slow |
-| largest spur of the locked output phase (dBc) | -40.5 | -42.4 | -41.9 | <= -35 (stretch) |
-| bench wall time, one thread (s) | 1365 | 1089 | 1411 | |
+| cold start, reset release to lock (us) | 8.192 | 8.462 | @M_cs@ | <= 10 |
+| relock from standby after 10 C (us) | 0.143 | 0.333 | @M_rl@ | <= 0.5 (stretch 0.3) |
+| closed-loop bandwidth after trim (MHz) | 3.150 | 2.741 | @M_bw@ | 1.5 to 5 |
+| peaking after trim (dB) | 0.402 | 0.224 | @M_pk@ | <= 1.5 |
+| random jitter, 10 kHz to 50 MHz, no trim (ps rms; **estimate**) | 8.52 | 8.82 | @M_rj@ | <= 10 at slow |
+| largest spur of the locked output phase (dBc) | -37.40 | -44.89 | @M_sp@ | <= -35 (stretch) |
+| bench wall time, one thread (s) | 1622 | 1586 | @M_wall@ | |
 
-After the model's hold fix (the held phase without a jump, docs/failures/model-pin-discontinuity.md)
-the same bench by hand at tt and slow, 2026-12-19 (model): cold start 6.802 / 8.962 us, relock
-0.383 / **0.543 (unmet)** us, bandwidth 3.324 / 2.150 MHz, peaking 0.326 / 0.231 dB, jitter
-8.28 / 9.50 ps, spur -40.05 / -40.37 dBc; at fast, in the spec stage of the CI script's
-clean-clone run of 884f12c (which gave the same figures at tt and slow): 7.332 us, 0.143 us,
-3.565 MHz, 0.436 dB, 9.12 ps, -41.94 dBc. The table above is from before that fix.
+Before the ring's redesign (the CI script's run of b26e37d and hand runs after the model's hold
+fix, schematic DCO): cold start 6.80 / 8.96 / 7.33 us, relock 0.383 / 0.543 (unmet) / 0.143 us,
+bandwidth 3.32 / 2.15 / 3.57 MHz, jitter 8.28 / 9.50 / 9.12 ps at tt / slow / fast. The
+relock's miss at slow came from the DCO's drift through two tail mirrors of different kinds
+(docs/failures/model-relock-slow.md); with the matched mirrors and the drawn ring it relocks in
+0.333 us there.
 
 Bandwidth and peaking come from the model's response to a sinusoidal phase modulation of the
 reference (eleven tones, 0.5 to 8 MHz, 1.25 TDC steps), not from a formula
 (docs/failures/model-bandwidth-amplitude.md for the amplitude). The jitter is an estimate from
 the ring's impulse sensitivity and `.noise` at its bias points through the cycle, the DAC's
 current noise, the TDC's quantisation, the modulator's dither and an assumed reference
-(docs/noise.md); at slow: ring 8.49, DAC 3.96, TDC 1.33, modulator 0.82, reference 0.11 ps.
-The relock at slow misses (docs/failures/model-relock-slow.md).
+(docs/noise.md); at slow (the CI run): ring 7.90, DAC 3.37, TDC 1.59, modulator 1.21,
+reference 0.15 ps; at tt ring 7.00, DAC 4.06, TDC 1.89, modulator 1.88 ps.
 
 ![phase noise by source, slow corner](phase_noise_slow.png)
 
-The picture is drawn by measure/noise.py in the model bench's run at slow above (model
-estimate): the ring's and the DAC's noise free-running (dotted) and through the loop, the TDC,
+The picture is drawn by measure/noise.py in the model bench's run at slow in the CI run (model
+estimate, the DCO extracted): the ring's and the DAC's noise free-running (dotted) and through the loop, the TDC,
 the modulator and the reference.
 
-Block figures the model bench measured (benches/blocks.tcl in those runs; schematic):
+Block figures the model bench measured (benches/blocks.tcl in those runs; the DCO extracted,
+the other blocks schematic):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| TDC step, centre (ps) | 20.07, +2.97 | 22.03, -3.03 | 18.07, +3.00 |
-| band nearest 2.0 GHz, its frequency at code 128 (GHz), gain (MHz/LSB) | 2, 1.988, 1.203 | 5, 1.983, 0.693 | 1, 2.119, 1.967 |
-| DCO drift for the row's 10 C change (%) | -0.867 (+10 C) | +1.203 (-10 C) | -0.458 (+10 C) |
-| divider chain delay at 2.0 GHz (ps) | 477.5 | 685.7 | 339.6 |
-| first fb edge after the dividers' restart (ns) | 6.849 | 9.718 | 6.439 |
-| DAC and ring settling after a 16-LSB step: time constant, delay (ps) | 386, 267 | 557, 310 | 283, 277 |
-
+| TDC step, centre (ps) | 20.07, +2.97 | 22.03, -3.03 | @B_tdc@ |
+| each band's frequency at code 128, band 0 .. 7 (GHz) | 1.249, 1.588, 1.901, 2.199, 2.483, 2.755, 3.013, 3.249 | 1.109, 1.343, 1.564, 1.776, 1.981, 2.179, 2.368, 2.545 | @B_fb@ |
+| each band's gain, band 0 .. 7 (MHz/LSB) | 1.77, 1.60, 1.52, 1.44, 1.38, 1.32, 1.24, 1.11 | 1.20, 1.13, 1.07, 1.04, 1.00, 0.97, 0.91, 0.85 | @B_kb@ |
+| DCO drift for the row's 10 C change (%) | -0.276 (+10 C) | +0.993 (-10 C) | @B_drift@ |
+| divider chain delay at 2.0 GHz (ps) | 476.1 | 684.3 | @B_tdiv@ |
+| first fb edge after the dividers' restart (ns) | 8.095 | 9.657 | @B_twake@ |
+| DAC and ring settling after a 16-LSB step: time constant (ps) | 355 | 379 | @B_tdac@ |

@@ -22,12 +22,12 @@ cml_div2. Each deck starts from the disabled state with en rising at 0.1 ns, as 
 does. Time step 5 ps (100 a cycle), trap integration, one thread. The two decks run side by
 side (two ngspice processes; `-parallel 1` runs them one after the other).
 
-**1. The impulse sensitivity function (benches/dco_isf.sp).** From 6 ns on, a bench current
+**1. The impulse sensitivity function (benches/dco_isf.sp).** From 12 ns on, a bench current
 source puts charge kicks into ring node p1: 40 main kicks of q = 0.25 fC (a 6 ps pulse,
 1 ps edges; about 3% of q_max), (1.5 + 1/40) of the ring's own periods apart (from a run of the
-same deck without kicks, 8 ns, read from 4 ns on), so they fall at 40 phases 1/40 of a cycle
+same deck without kicks, 12 ns, read from 8 ns on), so they fall at 40 phases 1/40 of a cycle
 apart, and after every second one a check kick of 2q two periods later (20 check kicks, 60
-kicks in all, one transient of about 56 ns). All zero crossings of p1 - n1 and
+kicks in all, one transient of about 63 ns). All zero crossings of p1 - n1 and
 p3 - n3, rising and falling, are fitted at once (least squares) to
 
     t = a_s + m T + c m^2 + sum of the shifts dt_k of the kicks before the crossing
@@ -161,6 +161,27 @@ model's). kdco and step: the closed-loop bench's last CI figures (tt 20.11 ps, 1
 slow 22.04 ps, 0.694 MHz/LSB).
 
 ## Results
+
+With the ring redesigned and drawn (the model bench's noise stage on the corner's netlists, the
+DCO extracted; the CI script's run on a clean clone of 37e3d50, 2026-12-19, at tt and slow; at
+fast a hand run of benches/noise.tcl on that run's fast netlists after the fixes to the held
+points and the kicks' start, docs/failures/noise-held-point-fast.md,
+docs/failures/dco-extracted-self-heating.md), in ps rms (model estimate):
+
+| figure | slow (the row's corner) | tt | fast |
+|---|---|---|---|
+| **rj_ps** | **8.82** | 8.52 | 9.28 |
+| ring | 7.90 | 7.00 | 7.30 |
+| DAC (dco_dac, bandgap, code buffers) | 3.37 | 4.06 | 4.44 |
+| modulator dither | 1.21 | 1.88 | 2.82 |
+| TDC quantisation | 1.59 | 1.89 | 2.28 |
+| reference (assumed -150 dBc/Hz) | 0.15 | 0.16 | 0.22 |
+| ISF linearity check (twice the charge), usable check kicks | -3.9 %, 5 | +0.4 %, 3 | -3.9 %, 4 |
+
+The ring's twice the current at half the load lowers its own noise (8.58 ps at slow before),
+while the larger DCO gain carries more of the DAC's and the modulator's. The table and the
+figures below are of the former ring (schematic with estimated wires), kept for the method's
+checks.
 
 Runs (this machine, ngspice-45, one thread a process, the two decks side by side, with other
 simulations loading the machine: load average about 8 to 9 on 8 cores; an earlier run of the

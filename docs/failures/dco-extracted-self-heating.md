@@ -12,6 +12,10 @@ thermal time constant: in the step deck at slow, 2.180 GHz at 1.8 ns, 2.066 at 3
 6 ns, and the fit's noise estimate from 3 ns on held that drift.
 
 **Fix.** The step deck enables the ring, steps the code at 10 ns and reads the pre-step frequency
-from 6 ns (18 ns in all). Self-heating is real, so the extracted ring keeps it; the other decks
+from 6 ns (18 ns in all). The noise budget's ISF run met the same drift at the fast corner: the
+kicks, spaced in the period measured from 4 to 8 ns and started at 6 ns, bunched in phase as the
+ring slowed through the run, and the linearity check then read -13.4 % over three check kicks
+(a hand run of benches/noise.tcl on the CI run's fast netlists); benches/noise.tcl now measures
+the period from 8 to 12 ns and starts the kicks at 12 ns. Self-heating is real, so the extracted ring keeps it; the other decks
 read the frequency late enough (the tuning bench from 5 ns, within 0.2 % of its end there; the
 settle deck's 0.05 % from 20 ns after each event).
