@@ -42,12 +42,12 @@ its extraction.
 | largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.22 | 0.30 | 0.29 | transistors (closed loop, DCO extracted) |
 | power locked at 2.0 GHz, both supplies, mW | <= 30 | 16.46 | | | transistors (closed loop, DCO extracted) |
 | model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 12.31 | 8.15 | 19.47 | model against transistors |
-| cold start with band search and gain trim, us | <= 10 | 8.19 | 8.46 | @M_cs@ | model |
-| relock from standby after 10 C, us | <= 0.5 | 0.143 | 0.333 | @M_rl@ | model |
-| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 3.15 | 2.74 | @M_bw@ | model (reference phase modulation) |
-| peaking after trim, dB | <= 1.5 | 0.40 | 0.22 | @M_pk@ | model |
-| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 8.52 | 8.82 | @M_rj@ | model **estimate** (noise budget) |
-| reference spur (stretch), dBc | <= -35 | -37.4 | -44.9 | @M_sp@ | model |
+| cold start with band search and gain trim, us | <= 10 | 8.19 | 8.46 | 6.71 | model |
+| relock from standby after 10 C, us | <= 0.5 | 0.143 | 0.333 | 0.233 | model |
+| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 3.15 | 2.74 | 3.25 | model (reference phase modulation) |
+| peaking after trim, dB | <= 1.5 | 0.40 | 0.22 | 0.47 | model |
+| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 8.52 | 8.82 | 9.34 | model **estimate** (noise budget) |
+| reference spur (stretch), dBc | <= -35 | -37.4 | -44.9 | -41.0 | model |
 | lowest DCO frequency, GHz | <= 1.6 | 1.017 | 0.954 | 1.014 | extracted (tuning bench) |
 | highest DCO frequency, GHz | >= 2.4 | 3.388 | 2.651 | 4.196 | extracted (tuning bench) |
 | least adjacent band overlap, % | >= 15 | 21.56 | 21.43 | 21.55 | extracted (tuning bench) |
@@ -70,16 +70,22 @@ CI run.
 
 Times (the CI run, each ngspice run on one thread, the CI's benches sharing the 8 cores): the
 loop bench took 63.2 minutes at tt, 59.1 at slow and 79.0 at fast, against the 15 asked at tt:
-it evaluates about 800 devices each Newton iteration, 540 to 710 iterations a simulated ns, for
-45 cycles and a 42 ns pre-run (docs/failures/loop-bench-runtime.md); the model bench 26 to 27
-minutes a corner; the whole of `.ci/run` @CI_min@ minutes, against the 60 asked.
+it evaluates about 800 devices each Newton iteration (the extraction counts each finger of the
+DCO's multi-finger MOS as a device: 198 against the schematic's 144), at 540 to 710 iterations a
+simulated ns in the former ring's deck (not measured again), for 45 cycles and a 42 ns pre-run
+(docs/failures/loop-bench-runtime.md); the model bench 26 to 31
+minutes a corner; the whole of `.ci/run` 116 minutes (the spec stage of signoff/jetrelock.toml 79 minutes, its
+fault stage 35), against the 60 asked.
+
+The model's agreement with the transistors at fast, 19.47 %, lies within 3 % of its limit.
 
 Unmet or not built (each in `signoff/pending` with its reason): the eight phases' spacing under
 mismatch (one attempt), the logic's OpenROAD flow (setup and hold slack, route DRC, antenna),
 and the circuit fault that moves a model row. Faults in place: the logic's Gray-count index slip
 (logic bench), the TDC latch's swapped set and clear (the TDC's monotonic row), and in the
 drawing the buffers' coupling capacitor drawn 5 um square instead of 6 (LVS of
-signoff/dco.toml, caught in the CI run).
+signoff/dco.toml); all three caught in the CI run. A fourth, in the TDC (its slow-line resistor
+entered 1 um wide), stopped the model bench's relock (a crash is no catch) and was withdrawn.
 
 ![lock transient at tt, slow and fast](docs/lock_corners.png)
 

@@ -129,13 +129,13 @@ signoff/jetrelock.toml model --corner fast`, 2026-12-19).
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| cold start, reset release to lock (us) | 8.192 | 8.462 | @M_cs@ | <= 10 |
-| relock from standby after 10 C (us) | 0.143 | 0.333 | @M_rl@ | <= 0.5 (stretch 0.3) |
-| closed-loop bandwidth after trim (MHz) | 3.150 | 2.741 | @M_bw@ | 1.5 to 5 |
-| peaking after trim (dB) | 0.402 | 0.224 | @M_pk@ | <= 1.5 |
-| random jitter, 10 kHz to 50 MHz, no trim (ps rms; **estimate**) | 8.52 | 8.82 | @M_rj@ | <= 10 at slow |
-| largest spur of the locked output phase (dBc) | -37.40 | -44.89 | @M_sp@ | <= -35 (stretch) |
-| bench wall time, one thread (s) | 1622 | 1586 | @M_wall@ | |
+| cold start, reset release to lock (us) | 8.192 | 8.462 | 6.712 | <= 10 |
+| relock from standby after 10 C (us) | 0.143 | 0.333 | 0.233 | <= 0.5 (stretch 0.3) |
+| closed-loop bandwidth after trim (MHz) | 3.150 | 2.741 | 3.247 | 1.5 to 5 |
+| peaking after trim (dB) | 0.402 | 0.224 | 0.473 | <= 1.5 |
+| random jitter, 10 kHz to 50 MHz, no trim (ps rms; **estimate**) | 8.52 | 8.82 | 9.34 | <= 10 at slow |
+| largest spur of the locked output phase (dBc) | -37.40 | -44.89 | -41.01 | <= -35 (stretch) |
+| bench wall time, one thread (s) | 1622 | 1586 | 1828 (hand run) | |
 
 Before the ring's redesign (the CI script's run of b26e37d and hand runs after the model's hold
 fix, schematic DCO): cold start 6.80 / 8.96 / 7.33 us, relock 0.383 / 0.543 (unmet) / 0.143 us,
@@ -163,10 +163,10 @@ the other blocks schematic):
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| TDC step, centre (ps) | 20.07, +2.97 | 22.03, -3.03 | @B_tdc@ |
-| each band's frequency at code 128, band 0 .. 7 (GHz) | 1.249, 1.588, 1.901, 2.199, 2.483, 2.755, 3.013, 3.249 | 1.109, 1.343, 1.564, 1.776, 1.981, 2.179, 2.368, 2.545 | @B_fb@ |
-| each band's gain, band 0 .. 7 (MHz/LSB) | 1.77, 1.60, 1.52, 1.44, 1.38, 1.32, 1.24, 1.11 | 1.20, 1.13, 1.07, 1.04, 1.00, 0.97, 0.91, 0.85 | @B_kb@ |
-| DCO drift for the row's 10 C change (%) | -0.276 (+10 C) | +0.993 (-10 C) | @B_drift@ |
-| divider chain delay at 2.0 GHz (ps) | 476.1 | 684.3 | @B_tdiv@ |
-| first fb edge after the dividers' restart (ns) | 8.095 | 9.657 | @B_twake@ |
-| DAC and ring settling after a 16-LSB step: time constant (ps) | 355 | 379 | @B_tdac@ |
+| TDC step, centre (ps) | 20.07, +2.97 | 22.03, -3.03 | 18.07, +3.00 |
+| each band's frequency at code 128, band 0 .. 7 (GHz) | 1.249, 1.588, 1.901, 2.199, 2.483, 2.755, 3.013, 3.249 | 1.109, 1.343, 1.564, 1.776, 1.981, 2.179, 2.368, 2.545 | 1.352, 1.822, 2.240, 2.634, 3.011, 3.372, 3.712, 4.024 |
+| each band's gain, band 0 .. 7 (MHz/LSB) | 1.77, 1.60, 1.52, 1.44, 1.38, 1.32, 1.24, 1.11 | 1.20, 1.13, 1.07, 1.04, 1.00, 0.97, 0.91, 0.85 | 2.53, 2.16, 2.00, 1.92, 1.84, 1.75, 1.63, 1.48 |
+| DCO drift for the row's 10 C change (%) | -0.276 (+10 C) | +0.993 (-10 C) | +0.407 (+10 C) |
+| divider chain delay at 2.0 GHz (ps) | 476.1 | 684.3 | 338.6 |
+| first fb edge after the dividers' restart (ns) | 8.095 | 9.657 | 6.670 |
+| DAC and ring settling after a 16-LSB step: time constant (ps) | 355 | 379 | 205 |

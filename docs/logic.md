@@ -198,8 +198,10 @@ bandwidth and peaking rows.
 | learning restart | tens | after the first lock, the dividers restarted once more with the ring at the locked frequency, and the fine code summed over the pull-in to the next lock: the restart's offset A in LSB-cycles (the sequencer's header, "The restart's phase offset"); where it exceeds a quarter period the release moves to the other clock edge and A is learned again |
 
 About 560 cycles from reset release to the loop's start, and the cold start's lock after the
-learning restart: 6.75 / 8.94 / 7.33 us at tt / slow / fast in the model (the model bench). One count of the trim is 1/128 of
-the frequency: D is 12 to 15 at the typical corner (about 7% a count), 8 at slow; the trim's
+learning restart: 8.19 / 8.46 us at tt / slow in the model (the model bench on the drawn DCO's extraction, the CI script's
+clean-clone run of 37e3d50; 6.75 / 8.94 / 7.33 us at tt / slow / fast before the ring's redesign). One count of the trim is
+1/128 of the frequency: with the redesigned ring's gain (1.47 / 1.00 / 2.05 MHz per LSB at 2.0 GHz on the extraction) the formula 128 x 192 x kdco / 2.0 GHz gives D
+about 18 at tt, 12 at slow and 25 at fast (6 to 4% a count; 12 to 15 at tt and 8 at slow before); the trim's
 error is within about two counts, which moves the bandwidth by the same share (the model's
 bandwidth rows judge the result).
 

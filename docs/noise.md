@@ -178,6 +178,10 @@ docs/failures/dco-extracted-self-heating.md), in ps rms (model estimate):
 | reference (assumed -150 dBc/Hz) | 0.15 | 0.16 | 0.22 |
 | ISF linearity check (twice the charge), usable check kicks | -3.9 %, 5 | +0.4 %, 3 | -3.9 %, 4 |
 
+The tt and slow columns come from kicks started at 6 ns; after the kicks' start moved to 12 ns,
+hand runs of benches/noise.tcl on the same netlists, band and code (gains given by hand, Kp 0.40
+LSB a step and Ki 0.0067, not the model bench's) gave 8.53 ps at slow (linearity +0.03 % over 8
+check kicks) and 8.60 ps at tt (+1.7 % over 4).
 The ring's twice the current at half the load lowers its own noise (8.58 ps at slow before),
 while the larger DCO gain carries more of the DAC's and the modulator's. The table and the
 figures below are of the former ring (schematic with estimated wires), kept for the method's

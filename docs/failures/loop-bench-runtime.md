@@ -25,3 +25,8 @@ sense-amplifier flops (241 transistors against 171) the same bench took 24.6 min
 (`signoff sim signoff/jetrelock.toml loop --corner tt`, of which 20.7 in the run) and 28.3 in the
 CI script's run with eight simulations at once. The run alone is the floor at this device count;
 neither the 20 minutes first planned nor the 15 aimed for since is met.
+
+**Later runs.** The CI script's run on a clean clone of 37e3d50 (2026-12-19; the DCO drawn and
+simulated extracted, 198 devices in its extraction against 144 in its schematic, 8 ps step
+limit): 63.2 minutes at tt, 59.1 at slow and 79.0 at fast, with the CI's other benches sharing
+the 8 cores. Still over the 15 minutes asked at tt; not met.
