@@ -80,7 +80,7 @@ fault stage 35), against the 60 asked.
 The model's agreement with the transistors at fast, 19.47 %, lies within 3 % of its limit.
 
 Unmet or not built (each in `signoff/pending` with its reason): the eight phases' spacing under
-mismatch (one attempt), the logic's OpenROAD flow (setup and hold slack, route DRC, antenna),
+mismatch (two attempts), the logic's OpenROAD flow (setup and hold slack, route DRC, antenna),
 and the circuit fault that moves a model row. Faults in place: the logic's Gray-count index slip
 (logic bench), the TDC latch's swapped set and clear (the TDC's monotonic row), and in the
 drawing the buffers' coupling capacitor drawn 5 um square instead of 6 (LVS of

@@ -82,8 +82,10 @@ drawn, it runs at 0.78 to 0.83 of its schematic with the floorplan sketch's esti
 oscillator gain at 2.0 GHz is over the first-cut 1.5 MHz per LSB at fast (2.05): 8 bands of 255
 fine codes can't cover the range at every corner with a finer LSB (circuits/dco_dac.spice). The
 phases' spacing misses under mismatch: the buffers' long first stage (about 147 ps from follower
-to clk) turns their devices' mismatch into up to 10.6 ps (one attempt so far, in the drawing:
-6.0 ps without mismatch became 0.39 ps once the buffers' gate nodes were walled and equalised).
+to clk) turns their devices' mismatch into up to 10.6 ps (two attempts recorded in
+docs/failures/dco-phase-spacing-mismatch.md: in the drawing, 6.0 ps without mismatch became
+0.39 ps once the buffers' gate nodes were walled and equalised; on the schematic, a first
+inverter of four times the area cut the samples' sigma from 2.02 to 1.63 ps only).
 
 ![the drawn DCO](dco_layout.png)
 
