@@ -13,7 +13,7 @@
 #          sensitivities), then at K phases of the cycle the ring nodes held at the transient's
 #          voltages and .noise of the current into p1, device by device, and .noise of
 #          dco_dac's output currents.
-# Before the ISF run, the same deck without kicks (8 ns) gives the ring's own period, in which
+# Before the ISF run, the same deck without kicks (12 ns) gives the ring's own period, in which
 # the kicks are spaced; the noise deck runs beside these two (two ngspice processes at most,
 # one thread each). measure/noise.py
 # then puts the ring's, the DAC's and the modulator's noise through 1 - H and the TDC's and the

@@ -27,13 +27,18 @@ def ladder(*first):
     return pts
 
 
-def write_point(folder, band, code, t, v):
-    path = os.path.join(folder, f"tune_b{band}_c{code}.dat")
+def write_table(path, columns):
+    """A wrdata-like table: one header line of names, then one row a sample."""
+    names = list(columns)
     with open(path, "w", encoding="ascii") as fh:
-        fh.write(" time vd\n")
-        for a, b in zip(t, v):
-            fh.write(f" {a:.12e} {b:.12e}\n")
+        fh.write(" " + " ".join(names) + "\n")
+        for row in zip(*columns.values()):
+            fh.write(" " + " ".join(f"{x:.12e}" for x in row) + "\n")
     return path
+
+
+def write_point(folder, band, code, t, v):
+    return write_table(os.path.join(folder, f"tune_b{band}_c{code}.dat"), {"time": t, "vd": v})
 
 
 def ring_wave(f_hz, tstop=6e-9, step=5e-12, startup_f=None):
@@ -387,12 +392,8 @@ def test_settling_up_and_down_steps_with_mid_samples():
 
 def write_push(folder, side, f_hz, vcc):
     t, v = ring_wave(f_hz)
-    path = os.path.join(folder, f"tune_push_{side}.dat")
-    with open(path, "w", encoding="ascii") as fh:
-        fh.write(" time vd vs\n")
-        for a, b in zip(t, v):
-            fh.write(f" {a:.12e} {b:.12e} {vcc:.6f}\n")
-    return path
+    return write_table(os.path.join(folder, f"tune_push_{side}.dat"),
+                       {"time": t, "vd": v, "vs": np.full_like(t, vcc)})
 
 
 def test_pushing_known_answer(tmp_path, capsys):
