@@ -63,7 +63,11 @@ def search_next(points, f_target, band_units, nbands=8, span=24):
     if not (np.isfinite(band_units) and band_units > 0):
         raise BenchError(f"band_units {band_units!r} is not a positive count")
     us = sorted(((b * band_units + c, f) for b, c, f in pts), key=lambda p: abs(p[1] - f_target))
-    (u1, f1), (u2, f2) = us[0], next(p for p in us[1:] if p[0] != us[0][0])
+    other = next((p for p in us[1:] if p[0] != us[0][0]), None)
+    if other is None:
+        raise BenchError(f"every measured point has the same unit count {us[0][0]}: "
+                         "no slope to start the search from")
+    (u1, f1), (u2, f2) = us[0], other
     if (f2 - f1) * (u2 - u1) <= 0:
         raise BenchError(f"frequency does not rise with the code: u {u1} -> {f1:.6g}, "
                          f"u {u2} -> {f2:.6g}")

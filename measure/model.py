@@ -185,8 +185,12 @@ def main(argv=None):
                 raise ModelError("step: --cycles must be at least 15")
             _, ek = at_edges(column(tab, "time"), column(tab, "v(perr)"), a.t0, a.tref, 0, a.cycles)
             out = np.nonzero(np.abs(ek) > 2.0)[0]
+            # as measure.loop: the cycle number (from 1) from which the error stays in the
+            # band, and cycles + 1 with locked = 0 for a run whose last cycle is outside it
             lock = 0 if out.size == 0 else int(out[-1]) + 1
-            print(f"lock_cycles = {lock + 1 if lock < ek.size else ek.size}")
+            locked = lock < ek.size
+            print(f"lock_cycles = {lock + 1 if locked else ek.size + 1}")
+            print(f"locked = {int(locked)}")
             print(f"hold_err_steps = {np.max(np.abs(ek[-15:])):.3f}")
             print(f"start_error_steps = {ek[0]:.3f}")
             if a.cycles_out:

@@ -15,8 +15,12 @@ class WaveError(ValueError):
 
 def read_wrdata(path):
     """Return an ordered dict-like {name: numpy array} of the table at `path`."""
-    with open(path, "r", encoding="ascii", errors="strict") as fh:
-        lines = [ln for ln in fh.read().splitlines() if ln.strip()]
+    try:
+        with open(path, "r", encoding="ascii", errors="strict") as fh:
+            lines = [ln for ln in fh.read().splitlines() if ln.strip()]
+    except UnicodeDecodeError as exc:
+        raise WaveError(f"{path}: not an ASCII table (byte {exc.object[exc.start]:#04x} "
+                        f"at offset {exc.start})") from None
     if not lines:
         raise WaveError(f"{path}: empty table")
     names = lines[0].split()

@@ -37,6 +37,9 @@ def test_search_next_rejects():
         search_next([(0, 0, _f(0, 0)), (0, 255, _f(0, 255))], 9e9, 201)  # beyond every band
     with pytest.raises(BenchError):
         search_next([(0, 0, 1e9), (0, 300, 2e9)], 1.5e9, 201)           # code off the range
+    with pytest.raises(BenchError):
+        # band 0 code 201 and band 1 code 0 are the same unit count: no slope
+        search_next([(0, 201, 1.9e9), (1, 0, 1.9e9)], 2.0e9, 201)
 
 
 def test_search_preset_known():

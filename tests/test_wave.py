@@ -44,3 +44,10 @@ def test_missing_column_fails(tmp_path):
     p.write_text(GOOD)
     with pytest.raises(WaveError):
         column(read_wrdata(p), "v(b)")
+
+
+def test_non_ascii_byte_fails_plainly(tmp_path):
+    p = tmp_path / "t.txt"
+    p.write_bytes(b" time v(a)\n 0.0 1.0\n 1.0 2.0\xb5\n")
+    with pytest.raises(WaveError):
+        read_wrdata(p)
