@@ -31,7 +31,9 @@ pytest: deps
 
 signoff: build
 	@for c in $(filter-out %.limits.toml,$(CONFIGS)); do \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	  t0=$$(date +%s); echo "== signoff run $$c ($$(date -u +%H:%M:%S))"; \
+	  signoff run $$c || exit 1; \
+	  echo "== signoff run $$c took $$(( $$(date +%s) - t0 )) s"; done
 	@$(MAKE) --no-print-directory pending
 
 pending:
