@@ -17,7 +17,8 @@
 #               the fine code 0.3% above the target there, and the oscillator gain is that
 #               pair's slope.
 #   3. logic    the logic built for d_cosim (model/cosim.tcl) with those presets and with the
-#               loop gains that the gain formula (measure/loopsim.py) gives for that gain and step.
+#               loop gains that the logic's trim sets at that DCO gain from its reset gains
+#               (measure/loopsim.py gains --trimmed).
 #   4. pre      the whole transistor deck with the logic held in reset (codes at the presets),
 #               42 ns: the DCO's frequency at the preset after the start-up has settled (20 to
 #               42 ns, from the divider output pair), and the feedback edge after 30 ns that the
@@ -181,14 +182,20 @@ note "tdc step $T(step_ps) ps, centre $T(centre_ps) ps; band $D(band), preset $D
  [format %.6g [expr {$ftgt / 1e9}]] GHz, kdco $D(kdco_mhz) MHz/LSB ($D(points) tuning points)"
 
 # ---- 3. the logic with these presets and gains ----
+# The gains are those the logic's own trim sets at this corner's DCO gain: the RTL's reset gains
+# (the design point's, rtl/jetrelock_ctrl.sv) times D_NOM / D, with D the trim's count at the
+# measured kdco and the RTL's integer arithmetic (measure.loopsim gains --trimmed). The trim
+# measures the DCO's gain only: the TDC step at this corner is not trimmed out, as in the
+# product. The logic runs without calibration here (CAL_EN 0, the presets), so the trimmed
+# values are given as its gain registers.
 set fref [expr {1.0 / $opt(-tref)}]
-set g [python -m measure.loopsim gains --kdco [expr {$D(kdco_mhz) * 1e6}] \
-          --step [expr {$T(step_ps) * 1e-12}] --ndiv $opt(-ndiv) --fref $fref --clamp-acq]
+set g [python -m measure.loopsim gains --trimmed --kdco [expr {$D(kdco_mhz) * 1e6}] \
+          --step [expr {$T(step_ps) * 1e-12}] --ndiv $opt(-ndiv) --fref $fref]
 set gen {}
 foreach line [split $g \n] {
-    if {[regexp {^([A-Z][A-Z0-9_]*)=(-?[0-9]+)$} $line -> k v]} { lappend gen $k=$v }
+    if {[regexp {^(K[PI]_(?:ACQ|TRK))=([0-9]+)$} $line -> k v]} { lappend gen $k=$v }
 }
-if {[llength $gen] < 4} { fail "gain formula gave '$g'" }
+if {[llength $gen] != 4} { fail "trimmed gains gave '$g'" }
 foreach line [split $g \n] { if {[string match "# *" $line]} { note "gain [string range $line 2 end]" } }
 set nsel [dict get {16 0 20 1 24 2} [expr {int($opt(-ndiv))}]]
 lappend gen BAND_PRESET=$D(band) NSEL_PRESET=$nsel

@@ -32,6 +32,8 @@ detector's counting, the integer filter, the modulator and the clamps.
 """
 import argparse
 import math
+import pathlib
+import re
 import sys
 
 import numpy as np
@@ -60,6 +62,82 @@ MODEL_TAIL = 150e-12 + 100e-12 + 40e-12  # s: model's logic delay + DAC settling
 
 class LoopError(ValueError):
     """Parameters or a run that can't give a figure."""
+
+
+# ---- the logic's own reset gains and trim (rtl/jetrelock_ctrl.sv, rtl/jetrelock_seq.sv) ----
+RTL_DIR = pathlib.Path(__file__).resolve().parents[1] / "rtl"
+TRIM_LO, TRIM_HI = 32, 224                # the trim's two fine codes (jetrelock_seq)
+D_MIN = 2                                 # a smaller D is cal_fail (jetrelock_seq)
+
+
+def rtl_params(rtl_dir=RTL_DIR):
+    """The reset gains, D_NOM and TRIM_M as jetrelock_ctrl declares them, and the trim's span
+    as jetrelock_seq declares it: the one place these numbers are written. A parameter that
+    can't be found or read fails."""
+    rtl_dir = pathlib.Path(rtl_dir)
+    out = {}
+    try:
+        ctrl = (rtl_dir / "jetrelock_ctrl.sv").read_text()
+        seq = (rtl_dir / "jetrelock_seq.sv").read_text()
+    except OSError as exc:
+        raise LoopError(f"can't read the RTL: {exc}") from exc
+    for k in GAIN_NAMES:
+        m = re.search(rf"parameter\s+logic\s*\[11:0\]\s+{k}\s*=\s*12'd(\d+)\s*,", ctrl)
+        if not m:
+            raise LoopError(f"no 12-bit parameter {k} in jetrelock_ctrl.sv")
+        out[k] = int(m.group(1))
+    for k in ("D_NOM", "TRIM_M"):
+        m = re.search(rf"parameter\s+int\s+{k}\s*=\s*(\d+)\s*,", ctrl)
+        if not m:
+            raise LoopError(f"no parameter {k} in jetrelock_ctrl.sv")
+        out[k] = int(m.group(1))
+    m = re.search(r"localparam\s+int\s+SPAN\s*=\s*(\d+)\s*,", seq)
+    if not m or int(m.group(1)) != TRIM_HI - TRIM_LO:
+        raise LoopError("jetrelock_seq.sv's SPAN is not the trim codes' distance "
+                        f"{TRIM_HI - TRIM_LO}")
+    out["SPAN"] = int(m.group(1))
+    for k in GAIN_NAMES:
+        if not 1 <= out[k] <= 4095:
+            raise LoopError(f"{k} = {out[k]} in the RTL is outside the 12-bit register")
+    return out
+
+
+def trim_count(kdco, ndiv, fref, trim_m, span=TRIM_HI - TRIM_LO, f_lo=None):
+    """The trim's D = ch - cl, the counts of feedback edges over trim_m reference cycles at the
+    fine codes TRIM_LO and TRIM_HI, each the nearest whole count (a window's count is within
+    one edge of it, so a measured D lies within two of this). f_lo: the DCO's frequency at
+    TRIM_LO (default: the target ndiv fref, for which the two counts differ by the rounded
+    span kdco count)."""
+    _positive(kdco=kdco, ndiv=ndiv, fref=fref, trim_m=trim_m, span=span)
+    f_lo = ndiv * fref if f_lo is None else f_lo
+    cl = round(trim_m * f_lo / (ndiv * fref))
+    ch = round(trim_m * (f_lo + span * kdco) / (ndiv * fref))
+    return int(ch - cl)
+
+
+def trimmed_gains(d, regs=None, d_nom=None):
+    """The gains in use after the trim measured D, exactly as jetrelock_seq computes them:
+    R = floor(256 D_NOM / D) (the restoring divider's quotient, saturated to 16 bits), then
+    K = floor(K_reg R / 256) for each gain, 4095 where the product passes 20 bits. regs and
+    d_nom default to the RTL's. D below D_MIN is cal_fail (LoopError)."""
+    if regs is None or d_nom is None:
+        p = rtl_params()
+        regs = {k: p[k] for k in GAIN_NAMES} if regs is None else regs
+        d_nom = p["D_NOM"] if d_nom is None else d_nom
+    if not (isinstance(d, (int, np.integer)) and D_MIN <= d <= 1023):
+        raise LoopError(f"trim count D = {d!r}: below {D_MIN} is cal_fail, the count is 10 bits")
+    if not (isinstance(d_nom, (int, np.integer)) and 1 <= d_nom <= 255):
+        raise LoopError(f"D_NOM = {d_nom!r} outside 1 .. 255")
+    ratio = min((int(d_nom) << 8) // int(d), 0xFFFF)
+    out = {}
+    for k in GAIN_NAMES:
+        v = regs[k]
+        if not (isinstance(v, (int, np.integer)) and 0 <= v <= REG_MAX):
+            raise LoopError(f"{k} = {v!r} is not a {REG_BITS}-bit register value")
+        prod = int(v) * ratio
+        out[k] = REG_MAX if prod >> 20 else (prod >> 8) & REG_MAX
+    out["ratio"] = ratio
+    return out
 
 
 def _positive(**kw):
@@ -165,16 +243,18 @@ def sample_at_edges(time, perr, t0, tref, cycles):
 
 
 def lock_figures(ek, window=2.0, hold_cycles=15):
-    """(lock_cycles, hold_err_steps) of per-cycle phase errors ek (TDC steps).
+    """(lock_cycles, hold_err_steps) of per-cycle phase errors ek (TDC steps), ek[0] being
+    cycle 1 (the first compared edge), as measure.loop and measure.model number them.
 
-    lock_cycles: the first cycle from which |e| <= window to the end of the run; a run
-    whose last cycle is outside gives len(ek) (never locked within the run).
+    lock_cycles: the number of the first cycle from which |e| <= window to the end of the run
+    (1 for a run inside throughout); a run whose last cycle is outside gives len(ek) + 1
+    (never locked within the run, a number that fails any row).
     hold_err_steps: the largest |e| over the last hold_cycles cycles."""
     ek = np.asarray(ek, dtype=float)
     if ek.size < hold_cycles or not np.all(np.isfinite(ek)):
         raise LoopError(f"need {hold_cycles} finite cycles, got {ek.size}")
     outside = np.nonzero(np.abs(ek) > window)[0]
-    lock = 0 if outside.size == 0 else int(outside[-1]) + 1
+    lock = 1 if outside.size == 0 else int(outside[-1]) + 2
     return lock, float(np.max(np.abs(ek[-hold_cycles:])))
 
 
@@ -308,6 +388,22 @@ def _cmd_sweep(a):
 
 
 def _cmd_gains(a):
+    if a.trimmed:
+        p = rtl_params()
+        d = a.d if a.d is not None else trim_count(a.kdco, a.ndiv, a.fref, p["TRIM_M"], p["SPAN"])
+        regs = trimmed_gains(d, {k: p[k] for k in GAIN_NAMES}, p["D_NOM"])
+        for k in GAIN_NAMES:
+            print(f"{k}={regs[k]}")
+        print(f"# trimmed: D = {d} (TRIM_M {p['TRIM_M']}, span {p['SPAN']} codes), D_NOM ="
+              f" {p['D_NOM']}, R = {regs['ratio']} / 256; reset gains"
+              + "".join(f" {k} {p[k]}" for k in GAIN_NAMES) + " (rtl/jetrelock_ctrl.sv)")
+        if a.step is not None:
+            g = lsb_gain(a.kdco, a.step, a.ndiv, a.fref)
+            print(f"# G = {g:.4g} steps per LSB per cycle; alpha_trk {regs['KP_TRK'] / SCALE['KP_TRK'] * g:.4g},"
+                  f" beta_trk {regs['KI_TRK'] / SCALE['KI_TRK'] * g:.4g}")
+        return
+    if a.step is None:
+        raise LoopError("the gain formula needs --step")
     regs = gains(a.kdco, a.step, a.ndiv, a.fref, clamp_acq=a.clamp_acq)
     for k in GAIN_NAMES:
         print(f"{k}={regs[k]}")
@@ -319,6 +415,12 @@ def _cmd_gains(a):
         print(f"# clamped to {REG_MAX}: {c}")
 
 
+def _cmd_rtl(a):
+    p = rtl_params()
+    for k in GAIN_NAMES + ("D_NOM", "TRIM_M"):
+        print(f"{k}={p[k]}")
+
+
 def _cmd_figures(a):
     table = read_wrdata(a.table)
     ek = sample_at_edges(column(table, "time"), column(table, a.vector), a.t0, a.tref, a.cycles)
@@ -326,7 +428,7 @@ def _cmd_figures(a):
     bw, pk = closed_loop(a.kp, a.ki, a.kdco, a.step, a.ndiv, a.fref, a.delay)
     if a.trace:
         for k, e in enumerate(ek):
-            print(f"cycle {k:2d} perr_steps {e:+.3f}")
+            print(f"cycle {k + 1:2d} perr_steps {e:+.3f}")
     print(f"lock_cycles = {lock}")
     print(f"hold_err_steps = {hold:.3f}")
     print(f"start_error_steps = {ek[0]:.3f}")
@@ -338,13 +440,22 @@ def _cmd_figures(a):
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m measure.loopsim")
     sub = p.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("rtl", help="print the RTL's reset gains, D_NOM and TRIM_M")
     for name in ("gains", "figures", "sweep"):
         s = sub.add_parser(name)
         s.add_argument("--kdco", type=float, required=True, help="Hz per fine LSB")
-        s.add_argument("--step", type=float, required=True, help="TDC step, s")
+        s.add_argument("--step", type=float, required=(name != "gains"),
+                       help="TDC step, s (gains --trimmed: optional, for the comment)")
         s.add_argument("--ndiv", type=float, required=True)
         s.add_argument("--fref", type=float, required=True, help="Hz")
         if name == "gains":
+            s.add_argument("--trimmed", action="store_true",
+                           help="the gains that the logic's trim sets from the RTL's reset gains"
+                                " at this DCO gain (D from the counts, R = 256 D_NOM / D,"
+                                " K = K_reg R / 256)")
+            s.add_argument("--d", type=int, default=None,
+                           help="with --trimmed: the trim's measured count D instead of the"
+                                " nearest count at --kdco")
             s.add_argument("--clamp-acq", action="store_true",
                            help="set an acquisition gain past the register's top to its top"
                                 " (nothing clamps over the registers' design range)")
@@ -365,7 +476,8 @@ def main(argv=None):
             s.add_argument("--trace", action="store_true")
     a = p.parse_args(argv)
     try:
-        {"gains": _cmd_gains, "figures": _cmd_figures, "sweep": _cmd_sweep}[a.cmd](a)
+        {"gains": _cmd_gains, "figures": _cmd_figures, "sweep": _cmd_sweep,
+         "rtl": _cmd_rtl}[a.cmd](a)
     except (LoopError, WaveError, OSError) as exc:
         print(f"loopsim: {exc}", file=sys.stderr)
         return 1

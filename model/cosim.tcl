@@ -46,6 +46,20 @@ set known {BAND_PRESET FINE_PRESET KP_ACQ KI_ACQ KP_TRK KI_TRK NSEL_PRESET GEAR_
 foreach {k v} $gen {
     if {$k ni $known} { puts stderr "cosim.tcl: no parameter $k (known: $known)"; exit 2 }
 }
+# The gains, D_NOM and TRIM_M not given are the top's own defaults, read from
+# rtl/jetrelock_ctrl.sv (measure.loopsim rtl): the wrapper holds no copy of them.
+set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+set ::env(PYTHONPATH) [expr {[info exists ::env(PYTHONPATH)] ? "$root:$::env(PYTHONPATH)" : $root}]
+if {[catch {exec $py -m measure.loopsim rtl 2>@1} rtl]} {
+    puts stderr "cosim.tcl: the RTL's defaults: $rtl"; exit 1
+}
+set given [dict keys $gen]
+foreach k {KP_ACQ KI_ACQ KP_TRK KI_TRK D_NOM TRIM_M} {
+    if {![regexp -line [format {^%s=(\d+)$} $k] $rtl -> v]} {
+        puts stderr "cosim.tcl: no $k in the RTL's defaults: $rtl"; exit 1
+    }
+    if {$k ni $given} { lappend gen $k $v }
+}
 
 set out [file normalize $opt(-out)]
 set vl [file join $out vl]

@@ -27,15 +27,20 @@
 module jetrelock_ctrl #(
     parameter logic [2:0]  BAND_PRESET = 3'd4,
     parameter logic [7:0]  FINE_PRESET = 8'd136,  // mid-segment: see the notes, "Presets"
-    parameter logic [11:0] KP_ACQ      = 12'd307, // 0.600 LSB per TDC step
-    parameter logic [11:0] KI_ACQ      = 12'd328, // 0.080 LSB per TDC step per cycle
-    parameter logic [11:0] KP_TRK      = 12'd246, // 0.240 LSB per TDC step
-    parameter logic [11:0] KI_TRK      = 12'd262, // 0.0040 LSB per TDC step per cycle
+    // the reset gains: the loop's design point, the typical corner's DCO gain at 2.0 GHz and TDC
+    // step on the extracted ring (1.47 MHz/LSB, 20.11 ps; N = 20, G = 0.3655 steps per LSB per
+    // cycle), for alpha 0.30 / 0.12 and beta 0.040 / 0.0020 (the logic design notes, "Loop
+    // gains"); the trim scales them by D_NOM / D. measure/loopsim.py reads these lines.
+    parameter logic [11:0] KP_ACQ      = 12'd420, // 0.820 LSB per TDC step
+    parameter logic [11:0] KI_ACQ      = 12'd448, // 0.109 LSB per TDC step per cycle
+    parameter logic [11:0] KP_TRK      = 12'd336, // 0.328 LSB per TDC step
+    parameter logic [11:0] KI_TRK      = 12'd359, // 0.00548 LSB per TDC step per cycle
     parameter logic [1:0]  NSEL_PRESET = 2'b01,   // /5: N = 20
     parameter bit          GEAR_EN     = 1'b1,
     parameter bit          CAL_EN      = 1'b1,    // reset starts the calibration
     parameter bit          TRIM_EN     = 1'b1,    // the trim scales the gains
-    parameter int          D_NOM       = 15,      // trim count of the design gain
+    parameter int          D_NOM       = 18,      // trim count at the design point: 128 x 192
+                                                  // x 1.47 MHz / 2.0 GHz = 18.06
     parameter int          SEARCH_M    = 64,
     parameter int          TRIM_M      = 128,
     parameter int          SAT_STEPS   = 8,

@@ -9,7 +9,9 @@
 //      128 + 50 / 1.2 = 169.7, within 14 codes (one count of the trim's 128-cycle window is 1/128 of
 //      the frequency: 192 / D, about 13 codes here); D, the
 //      trim count, is 128 x 192 x 1.2 MHz / 2.0 GHz = 14.7 (14 or 15); each gain in use is its
-//      register times D_NOM / D, within 1%; the ring and dividers are on, cal_fail low.
+//      register times D_NOM / D, within 1% (the reset gains and D_NOM as designed; the exact
+//      values are printed on a "trim:" line for measure.loopsim's test); the ring and dividers
+//      are on, cal_fail low.
 //   2. bands at 1.2 + 0.115 b GHz: the target lies above every band's code-128 frequency but
 //      5 MHz below the top band's (band 7, 2.005 GHz), which the search takes; the preset is
 //      128 - 5 / 1.2 = 123.8 (within 14 codes).
@@ -22,7 +24,7 @@ module jetrelock_cal_tb;
 `include "jetrelock_tb_common.svh"
     real f0 = 1.55e9, fstep = 0.2e9, kdco = 1.2e6;
 
-    jetrelock_ctrl #(.CAL_EN(1'b1), .D_NOM(20)) dut (.*);
+    jetrelock_ctrl #(.CAL_EN(1'b1)) dut (.*);   // the reset gains and D_NOM as designed
 
     initial forever #5 clk = ~clk;
 
@@ -77,9 +79,15 @@ module jetrelock_cal_tb;
         expect_in("case 1 preset", fine(), 155.7, 183.7);
         expect_in("case 1 trim count D", dut.u_seq.d_meas, 14, 15);
         expect_in("case 1 KP_ACQ in use / (register * D_NOM / D)",
-                  real'(dut.kp_acq) / (real'(dut.kp_acq_r) * 20.0 / dut.u_seq.d_meas), 0.99, 1.01);
+                  real'(dut.kp_acq) / (real'(dut.kp_acq_r) * real'(dut.u_seq.D_NOM) / dut.u_seq.d_meas),
+                  0.99, 1.01);
         expect_in("case 1 KI_TRK in use / (register * D_NOM / D)",
-                  real'(dut.ki_trk) / (real'(dut.ki_trk_r) * 20.0 / dut.u_seq.d_meas), 0.99, 1.01);
+                  real'(dut.ki_trk) / (real'(dut.ki_trk_r) * real'(dut.u_seq.D_NOM) / dut.u_seq.d_meas),
+                  0.99, 1.01);
+        // the exact values, for measure.loopsim's copy of the trim's arithmetic (its test)
+        $display("trim: D %0d D_NOM %0d ratio %0d registers %0d %0d %0d %0d in use %0d %0d %0d %0d",
+                 dut.u_seq.d_meas, dut.u_seq.D_NOM, dut.u_seq.ratio, dut.kp_acq_r, dut.ki_acq_r,
+                 dut.kp_trk_r, dut.ki_trk_r, dut.kp_acq, dut.ki_acq, dut.kp_trk, dut.ki_trk);
         repeat (3) @(posedge clk);
         expect_in("case 1 en_dco, en_div, !cal_fail", int'(en_dco) + int'(en_div) + int'(!cal_fail), 3, 3);
         read_reg(4'd15, v);

@@ -16,10 +16,10 @@
 module jetrelock_cosim #(
     parameter int BAND_PRESET = 4,
     parameter int FINE_PRESET = 136,
-    parameter int KP_ACQ      = 307,
-    parameter int KI_ACQ      = 328,
-    parameter int KP_TRK      = 246,
-    parameter int KI_TRK      = 262,
+    parameter int KP_ACQ      = -1,   // -1: not given (model/cosim.tcl gives the top's)
+    parameter int KI_ACQ      = -1,   // -1: not given (model/cosim.tcl gives the top's)
+    parameter int KP_TRK      = -1,   // -1: not given (model/cosim.tcl gives the top's)
+    parameter int KI_TRK      = -1,   // -1: not given (model/cosim.tcl gives the top's)
     parameter int NSEL_PRESET = 1,
     parameter int GEAR_EN     = 1,
     parameter int SAT_STEPS   = 8,
@@ -30,9 +30,9 @@ module jetrelock_cosim #(
     parameter int CAL_EN      = 0,    // 0: reset starts the loop from the presets (the
                                       // closed-loop bench); the product's default is 1
     parameter int TRIM_EN     = 1,
-    parameter int D_NOM       = 15,
+    parameter int D_NOM       = -1,
     parameter int SEARCH_M    = 64,
-    parameter int TRIM_M      = 128
+    parameter int TRIM_M      = -1     // these with the gains: the top's, from cosim.tcl
 ) (
     input  logic [26:0] din,
     output logic [28:0] dout
@@ -54,7 +54,10 @@ module jetrelock_cosim #(
     end
     if (KP_ACQ < 0 || KP_ACQ > 4095 || KI_ACQ < 0 || KI_ACQ > 4095 ||
         KP_TRK < 0 || KP_TRK > 4095 || KI_TRK < 0 || KI_TRK > 4095) begin : g_bad_gain
-        $error("jetrelock_cosim: a gain is outside its 12-bit register (0 .. 4095)");
+        $error("jetrelock_cosim: a gain is outside its 12-bit register (0 .. 4095), or not given");
+    end
+    if (D_NOM < 1 || TRIM_M < 1) begin : g_no_trim_parameter
+        $error("jetrelock_cosim: D_NOM and TRIM_M must be given (model/cosim.tcl gives the top's)");
     end
 
     always_comb for (int i = 0; i < 7; i++) tdc_q[i] = din[23 - i];

@@ -7,7 +7,8 @@
 //     with up is +16); with no bang-bang sign the count's side; a bubble counts by ones.
 //  2. timing and size of the first update: reset released at 3 ns; the codes hold the
 //     preset 136 through 14 ns and change on the rising edge at 15 ns (one cycle after the
-//     compared edge at 5 ns whose sample they answer): count 7 with up gives
+//     compared edge at 5 ns whose sample they answer): with the bench's KP_ACQ 307 and
+//     KI_ACQ 328, count 7 with up gives
 //     136 + 16 * (307 * 2^7 + 328 * 2^4) / 2^17 = 141.44, code 141; count 0 with dn 130.
 //  3. modulator: tracking gear only, KP_TRK 512, KI_TRK 0, error +0.5 step: the output is
 //     preset + 0.25 LSB, the code is preset + 1 on exactly 10 of 40 cycles.
@@ -22,7 +23,8 @@ module jetrelock_unit_tb;
     logic rst_n = 1'b1, bb_up = 1'b0, bb_dn = 1'b1;
 `include "jetrelock_tb_common.svh"
 
-    jetrelock_ctrl #(.CAL_EN(1'b0)) dut (.*);
+    // the acquisition gains given here (the known answers below are worked with them)
+    jetrelock_ctrl #(.CAL_EN(1'b0), .KP_ACQ(12'd307), .KI_ACQ(12'd328)) dut (.*);
 
     // decoder alone
     logic [6:0] dq;

@@ -100,7 +100,7 @@ def test_closed_loop_unstable_fails():
 def test_lock_figures_known_both_orders():
     e = [8, 5, 3, 1.5, -1.0, 0.5, -2.5, 1.0] + [0.2] * 10 + [-1.9] + [0.1] * 6
     lock, hold = loopsim.lock_figures(e)
-    assert lock == 7                          # the -2.5 at cycle 6 is the last outside
+    assert lock == 8                          # the -2.5 at cycle 7 (ek[6]) is the last outside
     assert hold == pytest.approx(1.9)
     lock_r, hold_r = loopsim.lock_figures([-x for x in e])
     assert (lock_r, hold_r) == (lock, pytest.approx(1.9))
@@ -112,7 +112,17 @@ def test_lock_figures_known_both_orders():
 
 def test_lock_figures_never_locked():
     e = [0.0] * 44 + [2.01]
-    assert loopsim.lock_figures(e)[0] == 45
+    assert loopsim.lock_figures(e)[0] == 46   # cycles + 1, as measure.loop prints it
+
+
+def test_lock_figures_numbered_from_one_as_measure_loop():
+    from measure import loop
+    # inside throughout: cycle 1; one excursion at cycle 3: cycle 4; both modules agree
+    assert loopsim.lock_figures([0.0] * 20)[0] == 1 == loop.lock_cycle([0.0] * 20)
+    e = [0.5, 1.0, -3.0] + [0.1] * 17
+    assert loopsim.lock_figures(e)[0] == 4 == loop.lock_cycle(e)
+    e2 = [5.0] * 9 + [0.0] * 16                # the 9th cycle the last outside: cycle 10
+    assert loopsim.lock_figures(e2)[0] == 10 == loop.lock_cycle(e2)
 
 
 def test_lock_figures_short_fails():
@@ -131,7 +141,8 @@ def test_sample_at_edges_ramp_and_range():
 
 
 def test_figures_case_known(capsys):
-    # perr = 8 exp(-(t - 1 ns) / 50 ns): |e| <= 2 from k = 5 ln 4 = 6.93, i.e. cycle 7;
+    # perr = 8 exp(-(t - 1 ns) / 50 ns): |e| <= 2 from edge k = 5 ln 4 = 6.93, i.e. k = 7
+    # (8 e^-1.4 = 1.97; k = 6 gives 2.41), which is cycle 8 (edge k = 0 is cycle 1);
     # the last 15 of 45 cycles start at cycle 30: 8 exp(-6) = 0.0198 steps
     rc = loopsim.main(["figures", "--table", f"{CASES}/model_loop_decay.wrdata",
                        "--t0", "1e-9", "--tref", "10e-9", "--cycles", "45",
@@ -139,7 +150,7 @@ def test_figures_case_known(capsys):
                        "--fref", "1e8", "--kp", "246", "--ki", "262"])
     out = capsys.readouterr().out
     assert rc == 0
-    assert "lock_cycles = 7\n" in out
+    assert "lock_cycles = 8\n" in out
     assert "start_error_steps = 8.000\n" in out
     hold = float(out.split("hold_err_steps = ")[1].split()[0])
     assert hold == pytest.approx(8 * math.exp(-6), rel=0.01)
@@ -251,7 +262,7 @@ def test_acquire_chosen_gains_lock_and_sign():
     assert lock <= 20 and hold <= 2.0
     # the loop with its gain sign flipped runs away
     flipped = loopsim.acquire(DEFAULT, -g, 2.0, 100 / 15)
-    assert loopsim.lock_figures(flipped)[0] == 45
+    assert loopsim.lock_figures(flipped)[0] == 46
 
 
 def test_sweep_worst_at_the_design_point():
@@ -259,3 +270,83 @@ def test_sweep_worst_at_the_design_point():
     assert len(rows) == 25
     assert max(r[2] for r in rows) <= 20
     assert max(r[3] for r in rows) <= 2.0
+
+
+# ---- the RTL's reset gains and the trim's arithmetic ----
+
+def test_rtl_gains_are_the_formula_at_the_design_point():
+    # the design point: 1.47 MHz/LSB at 2.0 GHz, 20.11 ps, N = 20, 100 MHz; D_NOM its trim count
+    p = loopsim.rtl_params()
+    regs = loopsim.gains(1.47e6, 20.11e-12, 20, 100e6)
+    assert {k: p[k] for k in loopsim.GAIN_NAMES} == regs
+    assert p["D_NOM"] == loopsim.trim_count(1.47e6, 20, 100e6, p["TRIM_M"]) == 18
+    assert p["TRIM_M"] == 128 and p["SPAN"] == 192
+
+
+def test_rtl_params_garbled_fails(tmp_path):
+    for name in ("jetrelock_ctrl.sv", "jetrelock_seq.sv"):
+        (tmp_path / name).write_text((loopsim.RTL_DIR / name).read_text())
+    ctrl = tmp_path / "jetrelock_ctrl.sv"
+    ctrl.write_text(ctrl.read_text().replace("KI_TRK      = 12'd", "KI_TRK      = 12'h"))
+    with pytest.raises(LoopError):
+        loopsim.rtl_params(tmp_path)
+    with pytest.raises(LoopError):
+        loopsim.rtl_params(tmp_path / "missing")
+
+
+def test_trim_count_known():
+    # 128 cycles x 192 codes x 1.0 MHz / 2.0 GHz = 12.29: 12; at N = 16 (1.6 GHz) 15.36: 15
+    assert loopsim.trim_count(1.0e6, 20, 100e6, 128) == 12
+    assert loopsim.trim_count(1.0e6, 16, 100e6, 128) == 15
+    assert loopsim.trim_count(2.05e6, 20, 100e6, 128) == 25
+    # the counts are whole: from 1.0 GHz + 0.1 MHz (count 64.0064) the difference is the same
+    assert loopsim.trim_count(1.0e6, 20, 100e6, 128, f_lo=1.0e9 + 1e5) == 12
+
+
+def test_trimmed_gains_integer_arithmetic_known():
+    regs = {"KP_ACQ": 420, "KI_ACQ": 448, "KP_TRK": 336, "KI_TRK": 359}
+    # D = D_NOM: R = 256, the registers as they are
+    t = loopsim.trimmed_gains(18, regs, 18)
+    assert t["ratio"] == 256 and {k: t[k] for k in regs} == regs
+    # D = 12: R = floor(4608 / 12) = 384; 420 x 384 / 256 = 630, 359 x 384 = 137856 -> 538.5: 538
+    t = loopsim.trimmed_gains(12, regs, 18)
+    assert t["ratio"] == 384 and t["KP_ACQ"] == 630 and t["KI_TRK"] == 538
+    # D = 25: R = floor(4608 / 25) = 184 (184.32, truncated); 336 x 184 / 256 = 241.5: 241
+    t = loopsim.trimmed_gains(25, regs, 18)
+    assert t["ratio"] == 184 and t["KP_TRK"] == 241
+    # saturation: D = 2, R = 2304; 4000 x 2304 passes 20 bits: 4095
+    t = loopsim.trimmed_gains(2, {"KP_ACQ": 4000, "KI_ACQ": 1, "KP_TRK": 1, "KI_TRK": 1}, 18)
+    assert t["KP_ACQ"] == 4095 and t["KI_ACQ"] == 9
+    with pytest.raises(LoopError):
+        loopsim.trimmed_gains(1, regs, 18)          # below D_MIN: cal_fail
+    with pytest.raises(LoopError):
+        loopsim.trimmed_gains(12.0, regs, 18)       # not a count
+
+
+def test_trimmed_gains_match_the_rtl_in_icarus(icarus):
+    r = icarus("jetrelock_cal_tb")
+    assert r.returncode == 0, r.stdout[-2000:]
+    lines = [ln for ln in r.stdout.splitlines() if ln.startswith("trim: ")]
+    assert len(lines) == 1, r.stdout[-2000:]
+    f = lines[0].split()
+    d, d_nom, ratio = int(f[2]), int(f[4]), int(f[6])
+    regs = dict(zip(loopsim.GAIN_NAMES, (int(x) for x in f[8:12])))
+    used = dict(zip(loopsim.GAIN_NAMES, (int(x) for x in f[14:18])))
+    p = loopsim.rtl_params()
+    assert regs == {k: p[k] for k in loopsim.GAIN_NAMES} and d_nom == p["D_NOM"]
+    t = loopsim.trimmed_gains(d)
+    assert t["ratio"] == ratio
+    assert {k: t[k] for k in loopsim.GAIN_NAMES} == used
+    assert d != d_nom                               # a case that scales
+
+
+def test_gains_trimmed_cli(capsys):
+    assert loopsim.main(["gains", "--trimmed", "--kdco", "1.0e6", "--ndiv", "20",
+                         "--fref", "1e8"]) == 0
+    out = capsys.readouterr().out
+    t = loopsim.trimmed_gains(12)
+    for k in loopsim.GAIN_NAMES:
+        assert f"{k}={t[k]}\n" in out
+    assert loopsim.main(["gains", "--trimmed", "--kdco", "1.0e6", "--ndiv", "20",
+                         "--fref", "1e8", "--d", "1"]) == 1
+    assert loopsim.main(["gains", "--kdco", "1.0e6", "--ndiv", "20", "--fref", "1e8"]) == 1
