@@ -6,11 +6,12 @@
 // Pipeline (the logic design notes, "Pipeline"):
 //   - the detector (tdc_q, bb_up, bb_dn) is decoded as it arrives (jetrelock_perr, on the
 //     levels) and the decoder's outcome is registered on the falling edge of clk, 5 ns after
-//     the compared edge, as perr2 and as idx one-hot (sel). These flops, en_div's retiming
+//     the compared edge, as its 3-bit index (three flops). These flops, en_div's retiming
 //     flop and the second reset-synchroniser flop
 //     are the only falling-edge flops, clocked by one inversion of clk (clk_n);
-//   - everything else is registered on the rising edge: only an 8-way AND-OR selection lies
-//     between the sampling flops and the code registers (half a cycle); the loop filter's
+//   - everything else is registered on the rising edge: only the index's decode to one-hot
+//     (one gate) and an 8-way AND-OR selection lie between the sampling flops and the code
+//     registers (half a cycle); the loop filter's
 //     eight possible next states are computed over the whole cycle before (jetrelock_lf);
 //   - the 19 DAC lines (band b, thermometer t, LSB cells l) are flop outputs.
 // The codes therefore change one reference cycle (plus clock-to-output) after the compared
@@ -119,12 +120,27 @@ module jetrelock_ctrl #(
     jetrelock_perr #(.SAT_STEPS(SAT_STEPS)) u_perr (
         .tdc_q, .bb_up, .bb_dn, .idx(idx_d), .perr2(perr2_d)
     );
-    // the sampling flops (no reset: they hold only the last sample): 14 of them
+    // The sampling flops (no reset: they hold only the last sample): the decoder's outcome as
+    // its 3-bit index, decoded to the one-hot select and to perr2 after the flops. Whatever
+    // bits the flops take, the select has exactly one line high: a sample caught mid-change is
+    // one of the eight outcomes, never two ORed candidate states nor none (the restart puts
+    // every compared edge's levels in place before the sampling edge: jetrelock_seq, WDIV).
+    logic [2:0] idx_s;
+    always_ff @(posedge clk_n) idx_s <= idx_d;
     logic [7:0] sel;
-    always_ff @(posedge clk_n) begin
-        perr2 <= perr2_d;
-        sel   <= 8'(1) << idx_d;
+    for (genvar j = 0; j < 8; j++) begin : g_sel
+        assign sel[j] = (idx_s == 3'(j));
     end
+    // perr2 of the sampled outcome (idx 0 .. 7: -2S, -5, -3, -1, +1, +3, +5, +2S), for the
+    // lock detector
+    always_comb begin
+        perr2 = '0;
+        for (int j = 0; j < 8; j++)
+            if (sel[j]) perr2 = (j == 0) ? -6'(2 * SAT_STEPS) : (j == 7) ? 6'(2 * SAT_STEPS)
+                                                             : 6'(2 * j - 7);
+    end
+    logic unused_perr2_d;
+    assign unused_perr2_d = ^perr2_d;
 
     // standby is asynchronous to the reference: two synchroniser flops
     always_ff @(posedge clk or negedge rst_i) begin
