@@ -10,8 +10,9 @@
 # 5% derate (late x1.05, early x0.95): every register-to-register path, full-cycle
 # (rising to rising edge, 10 ns) and half-cycle (falling to rising edge, 5 ns: the detector's
 # sampling flops to the code registers and the reset synchroniser), the detector's inputs
-# (valid 1 ns after the compared edge) through the decoder to the sampling flops, setup and
-# hold, and the reset's recovery and removal. Prints
+# (valid 2 ns after the compared edge) through the decoder to the sampling flops, setup and
+# hold, the feedback counter at the fastest feedback (3.8 ns) and its Gray bus (model/sta_logic.tcl),
+# and the reset's recovery and removal. Prints
 #   cells = N   flops = M   area_um2 = A   clock_inverters = K
 #   setup_slack_ns = S (slow, worst of the register-to-register and the input paths)
 #   hold_slack_ns = H (worst of slow and fast, the same paths), and per corner
@@ -19,14 +20,26 @@
 #   setup_full_slack_slow_ns (the half-cycle and the full-cycle paths alone),
 #   setup_in_slack_slow_ns (the input paths), hold_slack_slow_ns, setup_slack_fast_ns,
 #   hold_slack_fast_ns, hold_in_slack_fast_ns, recovery_slack_slow_ns, removal_slack_fast_ns
-# Usage: tclsh model/synth_logic.tcl ?-out DIR?   (logs and reports in DIR, default build/synth)
+#   setup_fb_slack_slow_ns, hold_fb_slack_fast_ns (the feedback counter's domain, fbclk at
+#   3.8 ns: the fastest feedback), gray_bus_slack_slow_ns, gray_bus_slack_fast_ns (the Gray bus
+#   against one feedback period; it fails unless the 10 bits are its only crossing)
+# Usage: tclsh model/synth_logic.tcl ?-out DIR? ?-plain?   (logs and reports in DIR, default
+# build/synth; -plain: ABC maps with no delay target and no buffering, the harder check of the
+# half-cycle path's fan-out)
 # Exits non-zero on any failure, or on a negative slack. This is a check while designing, not
 # the OpenROAD flow: no placement, no wires, no clock tree (ideal clock), and the reset net and
 # the clock inversion are left unbuffered for the flow to buffer (the recovery and removal
 # figures here are those of an unbuffered reset net).
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build synth]
-if {[lindex $argv 0] eq "-out"} { set out [file normalize [lindex $argv 1]] }
+set plain 0
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    switch -- [lindex $argv $i] {
+        -out    { incr i; set out [file normalize [lindex $argv $i]] }
+        -plain  { set plain 1 }
+        default { puts stderr "synth_logic: unknown argument '[lindex $argv $i]'"; exit 1 }
+    }
+}
 proc fail {msg} { puts stderr "synth_logic: $msg"; exit 1 }
 if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 set libdir [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib]
@@ -49,7 +62,7 @@ set script "read_liberty -lib $lib(slow); read_slang -D SYNTHESIS [join $srcs] -
  select -assert-none t:\$dlatch t:\$adlatch t:\$_DLATCH_* t:\$_DLATCHSR_* t:\$sr t:\$_SR_*;\
  select -assert-none t:\$_DFF_N*;\
  dfflegalize -cell \$_DFF_PN0_ 01; dfflibmap -liberty $lib(slow);\
- abc -D 9000 -constr $constr -liberty $lib(slow); opt_clean;\
+ [expr {$plain ? "abc -liberty $lib(slow)" : "abc -D 9000 -constr $constr -liberty $lib(slow)"}]; opt_clean;\
  hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; check -assert;\
  select -assert-none t:\$_*; tee -o [file join $out stat.txt] stat -liberty $lib(typ);\
  write_verilog -noattr $net"
@@ -73,7 +86,8 @@ proc sta_run {corner} {
     if {[catch {exec sta -no_init -exit $tcl >& $rpt}]} { fail "sta failed at $corner (see $rpt)" }
     set fh [open $rpt]; set t [read $fh]; close $fh
     set R {}
-    foreach k {r2r_max r2r_min half_max half_min full_max full_min in_max in_min clock_inverters} {
+    foreach k {r2r_max r2r_min half_max half_min full_max full_min in_max in_min fb_max fb_min
+               gray_max gray_min gray_bits cross_other clock_inverters} {
         if {![regexp -line "^$k (-?\[0-9.eE+-\]+)\$" $t -> v]} { fail "no $k in $rpt" }
         dict set R $k $v
     }
@@ -93,12 +107,16 @@ set fl [last_slacks [dict get $F report]]
 if {[llength $sl] < 4 || [llength $fl] < 4} { fail "missing path reports" }
 set rec_slow [lindex $sl end-1]
 set rem_fast [lindex $fl end]
-foreach c {S F} { foreach k {r2r_max r2r_min half_max half_min in_max in_min} {
+foreach c {S F} { foreach k {r2r_max r2r_min half_max half_min in_max in_min fb_max fb_min gray_max gray_min} {
     set v [dict get [set $c] $k]
     if {![string is double -strict $v]} { fail "slack $k is not a number: $v" }
 } }
-set setup [expr {min([dict get $S r2r_max], [dict get $S in_max])}]
-set hold [expr {min([dict get $S r2r_min], [dict get $F r2r_min], [dict get $S in_min], [dict get $F in_min])}]
+if {[dict get $S gray_bits] != 10 || [dict get $S cross_other] != 0} {
+    fail "the Gray bus: [dict get $S gray_bits] constrained paths (10 wanted), [dict get $S cross_other] other crossings"
+}
+set setup [expr {min([dict get $S r2r_max], [dict get $S in_max], [dict get $S fb_max], [dict get $S gray_max])}]
+set hold [expr {min([dict get $S r2r_min], [dict get $F r2r_min], [dict get $S in_min], [dict get $F in_min],
+                    [dict get $S fb_min], [dict get $F fb_min])}]
 puts "cells = $cells"
 puts "flops = $flops"
 puts "area_um2 = [format %.0f $area]"
@@ -113,6 +131,10 @@ puts "hold_slack_slow_ns = [format %.3f [dict get $S r2r_min]]"
 puts "setup_slack_fast_ns = [format %.3f [dict get $F r2r_max]]"
 puts "hold_slack_fast_ns = [format %.3f [dict get $F r2r_min]]"
 puts "hold_in_slack_fast_ns = [format %.3f [dict get $F in_min]]"
+puts "setup_fb_slack_slow_ns = [format %.3f [dict get $S fb_max]]"
+puts "hold_fb_slack_fast_ns = [format %.3f [dict get $F fb_min]]"
+puts "gray_bus_slack_slow_ns = [format %.3f [dict get $S gray_max]]"
+puts "gray_bus_slack_fast_ns = [format %.3f [dict get $F gray_max]]"
 puts "recovery_slack_slow_ns = [format %.3f $rec_slow]"
 puts "removal_slack_fast_ns = [format %.3f $rem_fast]"
 if {$setup < 0 || $hold < 0} { fail "negative slack: setup $setup ns, hold $hold ns" }

@@ -8,11 +8,18 @@
 // the new count, never a mix), then the Gray-to-binary conversion, registered: `count` is the
 // number of fb edges, modulo 2^W, about 2.5 reference cycles old. A window's count is the
 // difference of two readings; the latency is the same at both ends and cancels.
-// fb runs at most at the DCO's highest frequency over 16: about 255 MHz at the fast corner's top
-// band (4.07 GHz), against a W-bit increment and one Gray register.
-// Reset: the fbclk-domain flops are reset by rst_n itself (asynchronous assert and release;
-// fb does not run while the logic is held, and the first count after release is never part of
-// a window); the reference-domain flops by the logic's synchronised reset.
+// fb runs at most at the DCO's highest frequency over 16: 262 MHz at the fast corner's top band
+// and code (4.196 GHz on the extracted ring), against a W-bit increment and one Gray register
+// (timed at 3.8 ns, and the Gray bus against one fb period: model/sta_logic.tcl).
+// Reset: the fbclk-domain flops are reset by rst_n itself (asynchronous assert and release).
+// en_dco and en_div reset high, so fb runs while the logic is held, and the release comes at
+// any time relative to an fb edge: at the first fb edge after it some flops may miss the
+// release (a recovery violation) and take an intermediate count. The binary count then counts
+// on from whatever it holds, and the Gray register, loaded from its increment at every edge,
+// agrees with it again from the next edge. No window depends on those first edges: the
+// sequencer stops fb (BIAS, en_div low) in the first cycles after the release, and the first
+// window opens after RING and SETTLE_N cycles of counting. The reference-domain flops are reset
+// by the logic's synchronised reset.
 module jetrelock_fcnt #(
     parameter int W = 10
 ) (
