@@ -35,9 +35,20 @@
 //   WDIV  [5] then the dividers on: en_div leaves the logic at this state's rising edge or
 //             half a cycle later (div_rise; jetrelock_ctrl retimes it on the falling edge), and
 //             the counter restarts from its reset, so the first fb edge comes a fixed time
-//             later (the chain's start-up, two counter clocks, its delay: 6.9 ns at the typical
-//             corner, 9.7 ns at the slow one), near the next reference edge; one cycle later
-//             RUN (or COMP), whose first sample is that first fb edge's.
+//             twake later (the chain's start-up, two counter clocks, its delay), near the next
+//             reference edge; one cycle later RUN (or COMP), whose first sample is that first
+//             fb edge's. The release starts at the rising edge (div_rise resets to 1), which
+//             puts the first fb edge twake - 10 ns from the compared edge: on the extracted
+//             ring's block figures (the model bench's blocks at each corner, the CI script's run
+//             of 37e3d50) twake is 6.67 / 8.10 / 9.66 ns at fast / tt / slow, so the fb edge
+//             comes 3.33 / 1.90 / 0.34 ns early, the reference edge is the later one, and the
+//             detector's levels are in place 1.56 ns (the TDC) after it at the slowest, well
+//             before the 5 ns sample. Where the early offset passes a quarter period (fast) the
+//             learning moves the release to the falling edge (see below): the fb edge then
+//             comes twake - 5 ns late, under 2.5 ns since that move is only made for twake
+//             under 7.5 ns, and the levels are in place under 2.5 + 1.56 ns after the compared
+//             edge. A first release at the falling edge would have put the slow corner's first
+//             edge 4.66 ns late, its levels 6.2 ns after the compared edge, after the sample.
 //   COMP  [5] after a wake, the restart's phase offset is taken out before the loop compares:
 //             the fine code is set to the integrator plus an offset for a few cycles (at most
 //             96 LSB a cycle) whose sum is the learned offset A, in LSB-cycles (jetrelock_lf's
@@ -346,7 +357,7 @@ module jetrelock_seq #(
             learn_pending <= 1'b0;
             switched  <= 1'b0;
             a_chk     <= 1'b0;
-            div_rise  <= 1'b0;
+            div_rise  <= 1'b1;   // the rising edge first (WDIV)
             learn     <= 1'b0;
             acc_on    <= 1'b0;
             a_valid   <= 1'b0;
