@@ -67,7 +67,8 @@ class LoopError(ValueError):
 # ---- the logic's own reset gains and trim (rtl/jetrelock_ctrl.sv, rtl/jetrelock_seq.sv) ----
 RTL_DIR = pathlib.Path(__file__).resolve().parents[1] / "rtl"
 TRIM_LO, TRIM_HI = 32, 224                # the trim's two fine codes (jetrelock_seq)
-D_MIN = 2                                 # a smaller D is cal_fail (jetrelock_seq)
+TRIM_EDGES = 2                            # the trim counts fb's rising and falling edges
+D_MIN = 4                                 # a smaller D is cal_fail (jetrelock_seq)
 
 
 def rtl_params(rtl_dir=RTL_DIR):
@@ -103,15 +104,15 @@ def rtl_params(rtl_dir=RTL_DIR):
 
 
 def trim_count(kdco, ndiv, fref, trim_m, span=TRIM_HI - TRIM_LO, f_lo=None):
-    """The trim's D = ch - cl, the counts of feedback edges over trim_m reference cycles at the
-    fine codes TRIM_LO and TRIM_HI, each the nearest whole count (a window's count is within
-    one edge of it, so a measured D lies within two of this). f_lo: the DCO's frequency at
-    TRIM_LO (default: the target ndiv fref, for which the two counts differ by the rounded
-    span kdco count)."""
+    """The trim's D = ch - cl, the counts of feedback edges (rising and falling: TRIM_EDGES a
+    period) over trim_m reference cycles at the fine codes TRIM_LO and TRIM_HI, each the
+    nearest whole count (a window's count of both edges is within 2 max(h, 1 - h) edges of
+    it, h being fb's high share: 1.2 at N = 20, so a measured D lies within 2.4 of this).
+    f_lo: the DCO's frequency at TRIM_LO (default: the target ndiv fref)."""
     _positive(kdco=kdco, ndiv=ndiv, fref=fref, trim_m=trim_m, span=span)
     f_lo = ndiv * fref if f_lo is None else f_lo
-    cl = round(trim_m * f_lo / (ndiv * fref))
-    ch = round(trim_m * (f_lo + span * kdco) / (ndiv * fref))
+    cl = round(TRIM_EDGES * trim_m * f_lo / (ndiv * fref))
+    ch = round(TRIM_EDGES * trim_m * (f_lo + span * kdco) / (ndiv * fref))
     return int(ch - cl)
 
 

@@ -6,15 +6,16 @@
 # falling edge: half-cycle paths), full_max / full_min (launched at the rising edge: full-cycle
 # paths), in_max / in_min (the detector's inputs through the decoder to the sampling flops),
 # fb_max / fb_min (the feedback counter's own domain at the fastest feedback), gray_max /
-# gray_min (the Gray bus into its first synchroniser flops, against one feedback period),
-# gray_bits (the number of such paths found: 10), cross_other (clock-crossing paths other than
-# the Gray bus: 0), then the path reports, the last two of them to the flops' reset pins
+# gray_min (the two counters' Gray buses into their first synchroniser flops, against one
+# feedback period), gray_bits (the number of such paths found: 20), cross_other (clock-crossing
+# paths other than the Gray buses: 0), then the path reports, the last two of them to the flops' reset pins
 # (recovery, removal).
 read_liberty $liberty
 read_verilog $netlist
 link_design jetrelock_ctrl
 create_clock -name clk -period 10 [get_ports clk]
-# fb: the feedback counter's clock, at most the DCO's top frequency over 16: band 7 code 255 at
+# fb: the feedback counters' clock (rising edges, and falling edges through the kit inverter in
+# jetrelock_ctrl), at most the DCO's top frequency over 16: band 7 code 255 at
 # the fast corner, 4.196 GHz on the extracted ring (the tuning bench in the CI script's run of
 # 37e3d50), 262 MHz at N = 16: 3.81 ns, timed at 3.8. Asynchronous to clk: the Gray count and
 # its synchroniser (jetrelock_fcnt) carry the only crossing, which is constrained as a bus: each
@@ -24,8 +25,8 @@ create_clock -name clk -period 10 [get_ports clk]
 # flops are reset by rst_n itself (asynchronous assert and release, jetrelock_fcnt): no path from
 # clk's domain or its inputs into fbclk's is timed.
 create_clock -name fbclk -period 3.8 [get_ports fbclk]
-set gray_q [get_pins -of_objects [get_nets {u_fcnt.gray[*]}] -filter "direction == output"]
-set gray_s1 [get_pins -of_objects [get_nets {u_fcnt.s1[*]}] -filter "direction == output"]
+set gray_q [get_pins -of_objects [get_nets {u_fcnt.gray[*] u_fcnt_f.gray[*]}] -filter "direction == output"]
+set gray_s1 [get_pins -of_objects [get_nets {u_fcnt.s1[*] u_fcnt_f.s1[*]}] -filter "direction == output"]
 set gray_from {}
 foreach p $gray_q { lappend gray_from [get_pins -of_objects [get_cells -of_objects $p] -filter "name == CLK"] }
 set gray_to {}

@@ -22,7 +22,7 @@
 #   hold_slack_fast_ns, hold_in_slack_fast_ns, recovery_slack_slow_ns, removal_slack_fast_ns
 #   setup_fb_slack_slow_ns, hold_fb_slack_fast_ns (the feedback counter's domain, fbclk at
 #   3.8 ns: the fastest feedback), gray_bus_slack_slow_ns, gray_bus_slack_fast_ns (the Gray bus
-#   against one feedback period; it fails unless the 10 bits are its only crossing)
+#   against one feedback period; it fails unless the two counters' 20 bits are the only crossing)
 # Usage: tclsh model/synth_logic.tcl ?-out DIR? ?-plain?   (logs and reports in DIR, default
 # build/synth; -plain: ABC maps with no delay target and no buffering, the harder check of the
 # half-cycle path's fan-out)
@@ -111,8 +111,8 @@ foreach c {S F} { foreach k {r2r_max r2r_min half_max half_min in_max in_min fb_
     set v [dict get [set $c] $k]
     if {![string is double -strict $v]} { fail "slack $k is not a number: $v" }
 } }
-if {[dict get $S gray_bits] != 10 || [dict get $S cross_other] != 0} {
-    fail "the Gray bus: [dict get $S gray_bits] constrained paths (10 wanted), [dict get $S cross_other] other crossings"
+if {[dict get $S gray_bits] != 20 || [dict get $S cross_other] != 0} {
+    fail "the Gray buses: [dict get $S gray_bits] constrained paths (20 wanted), [dict get $S cross_other] other crossings"
 }
 set setup [expr {min([dict get $S r2r_max], [dict get $S in_max], [dict get $S fb_max], [dict get $S gray_max])}]
 set hold [expr {min([dict get $S r2r_min], [dict get $F r2r_min], [dict get $S in_min], [dict get $F in_min],

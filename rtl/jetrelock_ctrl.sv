@@ -40,8 +40,9 @@ module jetrelock_ctrl #(
     parameter bit          GEAR_EN     = 1'b1,
     parameter bit          CAL_EN      = 1'b1,    // reset starts the calibration
     parameter bit          TRIM_EN     = 1'b1,    // the trim scales the gains
-    parameter int          D_NOM       = 18,      // trim count at the design point: 128 x 192
-                                                  // x 1.47 MHz / 2.0 GHz = 18.06
+    parameter int          D_NOM       = 36,      // trim count at the design point, both fb
+                                                  // edges: 2 x 128 x 192 x 1.47 MHz / 2.0 GHz
+                                                  // = 36.1
     parameter int          SEARCH_M    = 64,
     parameter int          TRIM_M      = 128,
     parameter int          SAT_STEPS   = 8,
@@ -77,7 +78,7 @@ module jetrelock_ctrl #(
     logic               run, load, trk, stby_s1, stby_s2;
     logic [2:0]         band_pre, st_code;
     logic [7:0]         fine_pre, code, int_code, load_code, d_meas;
-    logic [9:0]         fcount;
+    logic [9:0]         fcount, fcount_f;
     logic [11:0]        kp_acq_r, ki_acq_r, kp_trk_r, ki_trk_r;
     logic [11:0]        kp_acq, ki_acq, kp_trk, ki_trk, int_q4;
     logic               off_en;
@@ -166,9 +167,22 @@ module jetrelock_ctrl #(
         .fine_code(code), .band, .int_code
     );
 
-    // fb edges counted in fbclk's domain, read in the reference domain
+    // fb edges counted in fbclk's domain, read in the reference domain: the rising edges
+    // (fcount: the band search and the wake's frequency check) and, by a second counter on the
+    // inverted fbclk, the falling edges (fcount_f). The trim counts both: twice the edges in the
+    // same window, so its count D has about half the quantisation of the rising edges' alone
+    // (jetrelock_seq, TRIM). The inversion is the kit's inverter in synthesis, as clk's is.
+    logic fbclk_n;
+`ifdef SYNTHESIS
+    sg13g2_inv_2 u_fb_inv (.A(fbclk), .Y(fbclk_n));
+`else
+    assign fbclk_n = ~fbclk;
+`endif
     jetrelock_fcnt #(.W(10)) u_fcnt (
         .fbclk, .fb_rst_n(rst_n), .clk, .rst_n(rst_i), .count(fcount)
+    );
+    jetrelock_fcnt #(.W(10)) u_fcnt_f (
+        .fbclk(fbclk_n), .fb_rst_n(rst_n), .clk, .rst_n(rst_i), .count(fcount_f)
     );
 
     // en_div leaves at the sequencer's rising edge or, retimed on the falling edge, half a
@@ -187,7 +201,7 @@ module jetrelock_ctrl #(
         .TRIM_M(TRIM_M)
     ) u_seq (
         .clk, .rst_n(rst_i), .standby(stby_s2), .loop_en, .cal_en, .trim_en, .load_req,
-        .cal_req, .band_pre, .fine_pre, .fcount, .lock, .int_code,
+        .cal_req, .band_pre, .fine_pre, .fcount, .fcount_f, .lock, .int_code,
         .int_q4, .code, .kp_acq_r, .ki_acq_r, .kp_trk_r, .ki_trk_r,
         .run, .load, .load_code, .band, .en_dco, .en_div(en_div_s), .cal_fail, .div_rise, .off_en, .off,
         .kp_acq, .ki_acq, .kp_trk, .ki_trk, .d_meas, .st_code

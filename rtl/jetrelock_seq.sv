@@ -17,11 +17,16 @@
 //             counts are at hand.
 //   SEL   [2] takes b or b + 1, whichever count lies nearer the target; where no trial was
 //             kept (b = 0, which the search never tries), band 0 is counted first (B0).
-//   TRIM  [3] the DCO-gain trim: the fb edges counted over TRIM_M cycles at fine codes 32 and
-//             224 of the chosen band, cl and ch. D = ch - cl is the DCO gain in counts per 192
-//             LSB over TRIM_M cycles, which is proportional to KDCO / (N fref), the quantity
-//             that sets the loop gain (the logic design notes, "Loop gains"), whatever N is.
-//   PRE   [3] the fine preset p = 32 + 192 (TRIM_M - cl) / D, the code at which the DCO meets
+//   TRIM  [3] the DCO-gain trim: fb's rising and falling edges counted over TRIM_M cycles at
+//             fine codes 32 and 224 of the chosen band, cl and ch (TRIM_T = 2 TRIM_M at the
+//             target). D = ch - cl is the DCO gain in edges per 192 LSB over TRIM_M cycles,
+//             which is proportional to KDCO / (N fref), the quantity that sets the loop gain
+//             (the logic design notes, "Loop gains"), whatever N is. A window's count of both
+//             edges is within max(h, 1 - h) of a period of the true count (h: fb's high share,
+//             1/2 at /4 and /6, 2/5 at /5: div456), against a whole period for one edge: D,
+//             twice one edge's count, lies within 2.4 of its true value at N = 20 (2 at N = 16
+//             and 24) where one edge's lies within 2, 0.6 (0.5) of the relative error.
+//   PRE   [3] the fine preset p = 32 + 192 (TRIM_T - cl) / D, the code at which the DCO meets
 //             the target, by interpolation (jetrelock_udiv). If p lies outside 8 .. 247 the
 //             band moves by one toward it and TRIM runs again, once; after that a p within
 //             0 .. 255 is clamped to 8 .. 247, and a p outside it is a failure.
@@ -65,8 +70,8 @@
 // applies -A's equivalent (COMP) before the loop's first compare, so that the loop starts within
 // a few TDC steps and only the frequency drift while asleep is left to acquire. The restart's
 // delay moves by about 3 ns over the corners; where the learned offset exceeds a quarter of a
-// reference period (|A| D > 32 x 192 x TRIM_M / 128: |A| D / (192 TRIM_M) is the offset in
-// periods, since D / (192 TRIM_M) is KDCO / f), the release moves to the other edge (half a
+// reference period (|A| D > 192 TRIM_T / 4: |A| D / (192 TRIM_T) is the offset in
+// periods, since D / (192 TRIM_T) is KDCO / f), the release moves to the other edge (half a
 // period) once and the offset is learned again, so that COMP never shifts by more than a
 // quarter period.
 // Checks in RUN, which start a new band search (SRCH) where cal_en is set:
@@ -83,7 +88,7 @@
 module jetrelock_seq #(
     parameter logic [2:0] BAND_PRESET = 3'd4,
     parameter bit         CAL_EN      = 1'b1,
-    parameter int         D_NOM       = 18,    // trim count at the design point (jetrelock_ctrl)
+    parameter int         D_NOM       = 36,    // trim count at the design point (jetrelock_ctrl)
     parameter int         BIAS_N      = 8,
     parameter int         RING_N      = 4,
     parameter int         SETTLE_N    = 5,     // DAC settling (2) and the counter's crossing (3)
@@ -105,7 +110,8 @@ module jetrelock_seq #(
     input  logic        cal_req,      // CMD: calibrate
     input  logic [2:0]  band_pre,
     input  logic [7:0]  fine_pre,
-    input  logic [9:0]  fcount,       // fb edges, reference domain (jetrelock_fcnt)
+    input  logic [9:0]  fcount,       // fb rising edges, reference domain (jetrelock_fcnt)
+    input  logic [9:0]  fcount_f,     // fb falling edges, the same
     input  logic        lock,
     input  logic [7:0]  int_code,
     input  logic [11:0] int_q4,       // the integrator, 4 fractional bits
@@ -132,12 +138,14 @@ module jetrelock_seq #(
     output logic [2:0]  st_code
 );
     localparam logic [7:0] TRIM_LO = 8'd32, TRIM_HI = 8'd224, MID = 8'd128;
-    localparam int         SPAN = 192, D_MIN = 2;
+    // D_MIN: the smallest D (both edges) that is not cal_fail; TRIM_T: the trim's count at the
+    // target, both edges over TRIM_M cycles
+    localparam int         SPAN = 192, D_MIN = 4, TRIM_T = 2 * TRIM_M;
     localparam logic [7:0] P_LO = 8'd8, P_HI = 8'd247;   // the preset's window
 
     if (BIAS_N < 1 || BIAS_N > 255 || RING_N < 1 || RING_N > 255 || WAKE_N < 1 ||
         WAKE_N > 255 || SETTLE_N < 1 || SETTLE_N > 255 || SEARCH_M < 8 || SEARCH_M > 255 ||
-        TRIM_M < 8 || TRIM_M > 511 || FCHK_M < 8 || FCHK_M > 250 || FCHK_TOL < 0 ||
+        TRIM_M < 8 || TRIM_M > 384 || FCHK_M < 8 || FCHK_M > 250 || FCHK_TOL < 0 ||
         LOCK_MAX < 16 || LOCK_MAX > 511 || RAIL_N < 1 || RAIL_N > 255 || D_NOM < 1 ||
         D_NOM > 255) begin : g_bad_parameter
         $error("jetrelock_seq: a sequencer parameter is outside its counter");
@@ -150,11 +158,14 @@ module jetrelock_seq #(
     state_t st;
 
     // ---- the counting window: SETTLE_N cycles, then m_len cycles between two readings ----
+    // The band search counts fb's rising edges over SEARCH_M cycles; the trim counts both
+    // edges (the sum of the two counters) over TRIM_M cycles, target TRIM_T = 2 TRIM_M.
     logic       m_go, m_done, m_set, m_win;
     logic [8:0] m_tmr;
-    logic [9:0] m_c0, m_cnt;
+    logic [9:0] m_c0, m_cnt, m_src;
     logic [8:0] m_len;
     assign m_len = (st == S_SRCH || st == S_B0) ? 9'(SEARCH_M) : 9'(TRIM_M);
+    assign m_src = (st == S_SRCH || st == S_B0) ? fcount : fcount + fcount_f;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             m_set <= 1'b0; m_win <= 1'b0; m_done <= 1'b0;
@@ -165,11 +176,11 @@ module jetrelock_seq #(
                 m_set <= 1'b1; m_win <= 1'b0; m_tmr <= 9'(SETTLE_N - 1);
             end else if (m_set) begin
                 if (m_tmr == 0) begin
-                    m_set <= 1'b0; m_win <= 1'b1; m_tmr <= m_len - 1'b1; m_c0 <= fcount;
+                    m_set <= 1'b0; m_win <= 1'b1; m_tmr <= m_len - 1'b1; m_c0 <= m_src;
                 end else m_tmr <= m_tmr - 1'b1;
             end else if (m_win) begin
                 if (m_tmr == 0) begin
-                    m_win <= 1'b0; m_done <= 1'b1; m_cnt <= fcount - m_c0;
+                    m_win <= 1'b0; m_done <= 1'b1; m_cnt <= m_src - m_c0;
                 end else m_tmr <= m_tmr - 1'b1;
             end
         end
@@ -210,14 +221,14 @@ module jetrelock_seq #(
     logic signed [15:0] a_sat;
     assign a_sat = (a_new > 24'sd32767) ? 16'sd32767 : (a_new < -24'sd32767) ? -16'sd32767
                                                                               : a_new[15:0];
-    // the learned offset beyond a quarter period: |A| D > 48 TRIM_M (192 TRIM_M / 4), judged
+    // the learned offset beyond a quarter period: |A| D > 96 TRIM_M (192 TRIM_T / 4), judged
     // the cycle after A is registered (the product and the sum are two cycles' paths)
     logic [15:0] a_abs;
     logic [23:0] a_d;
     logic        a_big;
     assign a_abs = a_off[15] ? 16'(-a_off) : 16'(a_off);     // the registered A
     assign a_d   = 24'(a_abs) * 24'(dcnt[9:0]);
-    assign a_big = a_d > 24'(48 * TRIM_M);
+    assign a_big = a_d > 24'(48 * TRIM_T);
 
     // COMP's offset this cycle: the remainder, at most 96 LSB and within the code's range
     logic signed [9:0] lim_p, lim_n;
@@ -255,9 +266,9 @@ module jetrelock_seq #(
 
     // the preset from the divider's quotient, signed; its range checks
     logic signed [19:0] p_s;
-    logic [9:0]         trim_dev;      // |TRIM_M - cl|
+    logic [9:0]         trim_dev;      // |TRIM_T - cl|
     logic               p_below, p_above, p_out;
-    assign trim_dev = (cl > 10'(TRIM_M)) ? cl - 10'(TRIM_M) : 10'(TRIM_M) - cl;
+    assign trim_dev = (cl > 10'(TRIM_T)) ? cl - 10'(TRIM_T) : 10'(TRIM_T) - cl;
     assign p_s = pre_sign ? 20'sd32 - $signed({2'b00, dv_q}) : 20'sd32 + $signed({2'b00, dv_q});
     assign p_below = p_s < 20'sd8;                       // P_LO
     assign p_above = p_s > 20'sd247;                     // P_HI
@@ -422,7 +433,7 @@ module jetrelock_seq #(
                         if (dcnt[10] || dcnt < 11'(D_MIN)) begin
                             st <= S_FAIL; cal_fail <= 1'b1; en_dco <= 1'b0; en_div <= 1'b0;
                         end else begin
-                            pre_sign <= (cl > 10'(TRIM_M));
+                            pre_sign <= (cl > 10'(TRIM_T));
                             dv_n <= 18'(SPAN) * 18'(trim_dev);
                             dv_d <= dcnt[9:0];
                             dv_go <= 1'b1; dv_busy <= 1'b1;

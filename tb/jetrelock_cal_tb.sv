@@ -6,15 +6,15 @@
 // The detector inputs are held (no loop): the checks end where the loop would start.
 //   1. bands at 1.55 + 0.2 b GHz, 1.2 MHz/LSB, target 2.0 GHz (N = 20): the search takes band
 //      2 (1.95 GHz at code 128, nearer than band 3's 2.15); the preset is the code of 2.0 GHz,
-//      128 + 50 / 1.2 = 169.7, within 14 codes (one count of the trim's 128-cycle window is 1/128 of
-//      the frequency: 192 / D, about 13 codes here); D, the
-//      trim count, is 128 x 192 x 1.2 MHz / 2.0 GHz = 14.7 (14 or 15); each gain in use is its
+//      128 + 50 / 1.2 = 169.7, within 8 codes (one count of the trim's 128-cycle window of both
+//      fb edges is 1/256 of the frequency: 192 / D, about 6.5 codes here); D, the trim count
+//      of both edges, is 2 x 128 x 192 x 1.2 MHz / 2.0 GHz = 29.5 (28 to 31); each gain in use is its
 //      register times D_NOM / D, within 1% (the reset gains and D_NOM as designed; the exact
 //      values are printed on a "trim:" line for measure.loopsim's test); the ring and dividers
 //      are on, cal_fail low.
 //   2. bands at 1.2 + 0.115 b GHz: the target lies above every band's code-128 frequency but
 //      5 MHz below the top band's (band 7, 2.005 GHz), which the search takes; the preset is
-//      128 - 5 / 1.2 = 123.8 (within 14 codes).
+//      128 - 5 / 1.2 = 123.8 (within 8 codes).
 //   3. every band below the target (0.9 + 0.1 b GHz: the top band reaches 1.6 GHz at code
 //      255): cal_fail rises, the ring and dividers are off, STATUS reads state 6.
 // Prints "checks = N failures = M"; $fatal on any failure.
@@ -76,8 +76,8 @@ module jetrelock_cal_tb;
         calibrate(1.55e9, 0.2e9, cyc);
         $display("case 1: %0d cycles to the loop's start", cyc);
         expect_in("case 1 band", band, 2, 2);
-        expect_in("case 1 preset", fine(), 155.7, 183.7);
-        expect_in("case 1 trim count D", dut.u_seq.d_meas, 14, 15);
+        expect_in("case 1 preset", fine(), 161.7, 177.7);
+        expect_in("case 1 trim count D", dut.u_seq.d_meas, 28, 31);
         expect_in("case 1 KP_ACQ in use / (register * D_NOM / D)",
                   real'(dut.kp_acq) / (real'(dut.kp_acq_r) * real'(dut.u_seq.D_NOM) / dut.u_seq.d_meas),
                   0.99, 1.01);
@@ -96,7 +96,7 @@ module jetrelock_cal_tb;
         calibrate(1.2e9, 0.115e9, cyc);
         $display("case 2: %0d cycles to the loop's start", cyc);
         expect_in("case 2 band", band, 7, 7);
-        expect_in("case 2 preset", fine(), 109.8, 137.8);
+        expect_in("case 2 preset", fine(), 115.8, 131.8);
         // ---- 3: every band below the target ----
         calibrate(0.9e9, 0.1e9, cyc);
         $display("case 3: %0d cycles to the stop", cyc);

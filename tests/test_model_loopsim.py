@@ -279,7 +279,7 @@ def test_rtl_gains_are_the_formula_at_the_design_point():
     p = loopsim.rtl_params()
     regs = loopsim.gains(1.47e6, 20.11e-12, 20, 100e6)
     assert {k: p[k] for k in loopsim.GAIN_NAMES} == regs
-    assert p["D_NOM"] == loopsim.trim_count(1.47e6, 20, 100e6, p["TRIM_M"]) == 18
+    assert p["D_NOM"] == loopsim.trim_count(1.47e6, 20, 100e6, p["TRIM_M"]) == 36
     assert p["TRIM_M"] == 128 and p["SPAN"] == 192
 
 
@@ -295,32 +295,33 @@ def test_rtl_params_garbled_fails(tmp_path):
 
 
 def test_trim_count_known():
-    # 128 cycles x 192 codes x 1.0 MHz / 2.0 GHz = 12.29: 12; at N = 16 (1.6 GHz) 15.36: 15
-    assert loopsim.trim_count(1.0e6, 20, 100e6, 128) == 12
-    assert loopsim.trim_count(1.0e6, 16, 100e6, 128) == 15
-    assert loopsim.trim_count(2.05e6, 20, 100e6, 128) == 25
-    # the counts are whole: from 1.0 GHz + 0.1 MHz (count 64.0064) the difference is the same
-    assert loopsim.trim_count(1.0e6, 20, 100e6, 128, f_lo=1.0e9 + 1e5) == 12
+    # both edges: 2 x 128 cycles x 192 codes x 1.0 MHz / 2.0 GHz = 24.58: 25 (256 and 280.6);
+    # at N = 16 (1.6 GHz) 30.72: 31 (256, 286.7); 2.05 MHz at N = 20: 50.38: 50
+    assert loopsim.trim_count(1.0e6, 20, 100e6, 128) == 25
+    assert loopsim.trim_count(1.0e6, 16, 100e6, 128) == 31
+    assert loopsim.trim_count(2.05e6, 20, 100e6, 128) == 50
+    # the counts are whole: from 2.0 GHz + 3 MHz (count 256.38: 256; 280.96: 281) it is 25 still
+    assert loopsim.trim_count(1.0e6, 20, 100e6, 128, f_lo=2.003e9) == 25
 
 
 def test_trimmed_gains_integer_arithmetic_known():
     regs = {"KP_ACQ": 420, "KI_ACQ": 448, "KP_TRK": 336, "KI_TRK": 359}
     # D = D_NOM: R = 256, the registers as they are
-    t = loopsim.trimmed_gains(18, regs, 18)
+    t = loopsim.trimmed_gains(36, regs, 36)
     assert t["ratio"] == 256 and {k: t[k] for k in regs} == regs
-    # D = 12: R = floor(4608 / 12) = 384; 420 x 384 / 256 = 630, 359 x 384 = 137856 -> 538.5: 538
-    t = loopsim.trimmed_gains(12, regs, 18)
+    # D = 24: R = floor(9216 / 24) = 384; 420 x 384 / 256 = 630, 359 x 384 = 137856 -> 538.5: 538
+    t = loopsim.trimmed_gains(24, regs, 36)
     assert t["ratio"] == 384 and t["KP_ACQ"] == 630 and t["KI_TRK"] == 538
-    # D = 25: R = floor(4608 / 25) = 184 (184.32, truncated); 336 x 184 / 256 = 241.5: 241
-    t = loopsim.trimmed_gains(25, regs, 18)
+    # D = 50: R = floor(9216 / 50) = 184 (184.32, truncated); 336 x 184 / 256 = 241.5: 241
+    t = loopsim.trimmed_gains(50, regs, 36)
     assert t["ratio"] == 184 and t["KP_TRK"] == 241
-    # saturation: D = 2, R = 2304; 4000 x 2304 passes 20 bits: 4095
-    t = loopsim.trimmed_gains(2, {"KP_ACQ": 4000, "KI_ACQ": 1, "KP_TRK": 1, "KI_TRK": 1}, 18)
+    # saturation: D = 4, R = 2304; 4000 x 2304 passes 20 bits: 4095
+    t = loopsim.trimmed_gains(4, {"KP_ACQ": 4000, "KI_ACQ": 1, "KP_TRK": 1, "KI_TRK": 1}, 36)
     assert t["KP_ACQ"] == 4095 and t["KI_ACQ"] == 9
     with pytest.raises(LoopError):
-        loopsim.trimmed_gains(1, regs, 18)          # below D_MIN: cal_fail
+        loopsim.trimmed_gains(3, regs, 36)          # below D_MIN: cal_fail
     with pytest.raises(LoopError):
-        loopsim.trimmed_gains(12.0, regs, 18)       # not a count
+        loopsim.trimmed_gains(24.0, regs, 36)       # not a count
 
 
 def test_trimmed_gains_match_the_rtl_in_icarus(icarus):
@@ -344,9 +345,9 @@ def test_gains_trimmed_cli(capsys):
     assert loopsim.main(["gains", "--trimmed", "--kdco", "1.0e6", "--ndiv", "20",
                          "--fref", "1e8"]) == 0
     out = capsys.readouterr().out
-    t = loopsim.trimmed_gains(12)
+    t = loopsim.trimmed_gains(25)
     for k in loopsim.GAIN_NAMES:
         assert f"{k}={t[k]}\n" in out
     assert loopsim.main(["gains", "--trimmed", "--kdco", "1.0e6", "--ndiv", "20",
-                         "--fref", "1e8", "--d", "1"]) == 1
+                         "--fref", "1e8", "--d", "3"]) == 1
     assert loopsim.main(["gains", "--kdco", "1.0e6", "--ndiv", "20", "--fref", "1e8"]) == 1
