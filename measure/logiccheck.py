@@ -26,12 +26,123 @@ Cases:
       end, lock never high.
 """
 import argparse
+import re
 import sys
 
 import numpy as np
 
 from measure.wave import WaveError, column, read_wrdata
 from measure.model import ModelError, at_edges, first_locked
+from measure import loopsim
+
+SEARCH_M = 64          # the band search's window (jetrelock_ctrl's default)
+P_LO, P_HI = 8, 247    # the preset's window (jetrelock_seq)
+
+
+def read_par(paths):
+    """The model's parameters from its parameter files in order (`name = value ;# comment`,
+    later files overriding), as run_model.tcl reads them. A missing file or a line that can't
+    be read fails."""
+    par = {}
+    if not paths:
+        raise ModelError("no parameter file")
+    for path in paths:
+        try:
+            lines = open(path).read().splitlines()
+        except OSError as exc:
+            raise ModelError(f"can't read {path}: {exc}") from exc
+        for n, line in enumerate(lines, 1):
+            line = re.sub(r";?#.*$", "", line).strip()
+            if not line:
+                continue
+            m = re.fullmatch(r"([A-Za-z_]\w*)\s*=\s*(\S+)", line)
+            if not m:
+                raise ModelError(f"{path}:{n}: can't parse '{line}'")
+            try:
+                par[m.group(1)] = float(m.group(2))
+            except ValueError as exc:
+                raise ModelError(f"{path}:{n}: {m.group(2)!r} is not a number") from exc
+    for b in range(8):
+        for k in (f"fb{b}", f"kb{b}"):
+            if k not in par or not par[k] > 0:
+                raise ModelError(f"no positive {k} in {', '.join(map(str, paths))}")
+    return par
+
+
+def expected_bands(par, ftarget):
+    """The bands the calibration may take for the band table in par at ftarget, by the
+    sequencer's rules with ideal counts (jetrelock_seq: successive approximation for the highest
+    band whose code-128 count is at or below the target, the nearer of it and the next band,
+    then one band's move where the trim's preset lies outside 8 .. 247). Both of two bands are
+    returned where the counts lie within 1.5 of a tie (a count's quantisation)."""
+    fb = [par[f"fb{b}"] for b in range(8)]
+    kb = [par[f"kb{b}"] for b in range(8)]
+    cnt = [SEARCH_M * f / ftarget for f in fb]
+    below = [b for b in range(8) if cnt[b] <= SEARCH_M]
+    b = max(below) if below else 0
+    cands = {b}
+    if below and b < 7:
+        d_lo, d_hi = SEARCH_M - cnt[b], cnt[b + 1] - SEARCH_M
+        if abs(d_hi - d_lo) < 1.5:
+            cands = {b, b + 1}
+        elif d_hi < d_lo:
+            cands = {b + 1}
+    out = set()
+    for c in cands:
+        p = 128 + (ftarget - fb[c]) / kb[c]
+        if p < P_LO and c > 0:
+            c -= 1
+        elif p > P_HI and c < 7:
+            c += 1
+        out.add(c)
+    return sorted(out)
+
+
+def check_corner(log, par, ndiv, fref=1e8):
+    """Checks of tb/jetrelock_corner_tb.sv's line against the band table: the band, the trim
+    count D (both fb edges of an ideal square wave: within 2 of the count at the band's gain),
+    the preset near the target's code, and the gains in use exactly as measure.loopsim's copy
+    of the trim's arithmetic gives them from the RTL's reset gains and D_NOM."""
+    c = Check("corner")
+    lines = [ln for ln in log.splitlines() if ln.startswith("corner: ")]
+    if len(lines) != 1:
+        raise ModelError(f"the corner bench printed {len(lines)} result lines")
+    m = re.fullmatch(r"corner: band (\d+) preset (\d+) D (\d+) ratio (\d+) registers"
+                     r" (\d+) (\d+) (\d+) (\d+) in use (\d+) (\d+) (\d+) (\d+)"
+                     r" cal_fail (\d) cycles (\d+)", lines[0])
+    if not m:
+        raise ModelError(f"can't read the corner bench's line: {lines[0]}")
+    v = [int(x) for x in m.groups()]
+    band, preset, d, ratio = v[:4]
+    regs = dict(zip(loopsim.GAIN_NAMES, v[4:8]))
+    used = dict(zip(loopsim.GAIN_NAMES, v[8:12]))
+    cal_fail, cycles = v[12], v[13]
+    ftarget = ndiv * fref
+    bands = expected_bands(par, ftarget)
+    c(cal_fail == 0, "no cal_fail")
+    c(band in bands, f"band {'/'.join(map(str, bands))} (the sequencer's rule)", f"band {band}")
+    kb, fbb = par[f"kb{band}"], par[f"fb{band}"]
+    p_ideal = 128 + (ftarget - fbb) / kb
+    rtl = loopsim.rtl_params()
+    d_ideal = loopsim.trim_count(kb, ndiv, fref, rtl["TRIM_M"],
+                                 f_lo=fbb + kb * (loopsim.TRIM_LO - 128))
+    c(abs(d - d_ideal) <= 2, f"trim count D within 2 of {d_ideal} (both edges)", f"D {d}")
+    tol = (192 + 2 * abs(p_ideal - loopsim.TRIM_LO)) / max(d_ideal, 1)
+    c(abs(preset - p_ideal) <= tol, f"preset within {tol:.1f} codes of {p_ideal:.1f}",
+      f"preset {preset}")
+    c(regs == {k: rtl[k] for k in loopsim.GAIN_NAMES}, "gain registers at the RTL's reset values",
+      str(regs))
+    try:
+        t = loopsim.trimmed_gains(d, regs, rtl["D_NOM"])
+        want = {k: t[k] for k in loopsim.GAIN_NAMES}
+        c(ratio == t["ratio"] and used == want,
+          f"gains in use R {t['ratio']}: {' '.join(str(want[k]) for k in loopsim.GAIN_NAMES)}",
+          f"R {ratio}: {' '.join(str(used[k]) for k in loopsim.GAIN_NAMES)}")
+    except loopsim.LoopError as exc:
+        c(False, "gains in use", str(exc))
+    print(f"# corner: band {band}, preset {preset} (ideal {p_ideal:.1f}), D {d} (ideal {d_ideal}),"
+          f" gain error of the trim {100 * (d_ideal / d - 1):+.1f} %, {cycles} cycles")
+    return c
 
 
 class Check:
@@ -72,15 +183,24 @@ def _locked_after(tab, t0, tref, t_from, t_to=None):
     return tk[k] - t_from
 
 
-def run_case(case, tab, t0, tref, trst, sb_on=None, sb_off=None, pm_t=None):
+def run_case(case, tab, t0, tref, trst, sb_on=None, sb_off=None, pm_t=None, par=None,
+             ndiv=20):
+    """The checks of one model case (par: the run's parameters, for the band the calibration
+    must take; ndiv: its N)."""
     c = Check(case)
     hi = _level(tab)
     time = column(tab, "time")
     end = time[-1]
     cal_fail = column(tab, "v(cal_fail)")
     lock = column(tab, "v(lock)")
-    if case in ("cold16", "cold20", "cold24"):
+    if case.startswith("cold"):
         c(np.max(cal_fail) < hi, "cal_fail stays low")
+        if par is not None:
+            bands = expected_bands(par, ndiv * 1e8)
+            bend = _at(tab, "v(band)", end)
+            c(any(abs(bend - b) < 0.1 for b in bands),
+              f"band {'/'.join(map(str, bands))} at the end (the sequencer's rule)",
+              f"band {bend:.2f}")
         c(_at(tab, "v(lock)", end) > hi, "lock high at the end")
         tl = _locked_after(tab, t0, tref, trst)
         c(tl is not None and tl <= 10e-6, "phase locked within 10 us of the reset's release",
@@ -106,6 +226,10 @@ def run_case(case, tab, t0, tref, trst, sb_on=None, sb_off=None, pm_t=None):
         bmoved = np.max(np.abs(column(tab, "v(band)")[after] - band0)) > 0.5
         c(np.max(cal_fail) < hi, "cal_fail stays low")
         tl = _locked_after(tab, t0, tref, sb_off)
+        if par is not None:
+            bands = expected_bands(par, ndiv * 1e8)
+            c(any(abs(band0 - b) < 0.1 for b in bands),
+              f"band {'/'.join(map(str, bands))} before the standby", f"band {band0:.2f}")
         if case == "standby":
             c(not bmoved, "no new band search after the wake (the band stays)")
             c(tl is not None and tl <= 0.5e-6, "locked within 0.5 us of the wake",
@@ -146,16 +270,33 @@ def run_case(case, tab, t0, tref, trst, sb_on=None, sb_off=None, pm_t=None):
 def main(argv=None):
     p = argparse.ArgumentParser(prog="python3 -m measure.logiccheck")
     p.add_argument("case")
-    p.add_argument("--table", required=True)
-    p.add_argument("--t0", type=float, required=True)
-    p.add_argument("--tref", type=float, required=True)
-    p.add_argument("--trst", type=float, required=True)
+    p.add_argument("--table", help="the model run's table (model cases)")
+    p.add_argument("--log", help="the corner bench's output (case corner)")
+    p.add_argument("--par", nargs="+", help="the model's parameter files, in order")
+    p.add_argument("--ndiv", type=int, default=20)
+    p.add_argument("--t0", type=float)
+    p.add_argument("--tref", type=float)
+    p.add_argument("--trst", type=float)
     p.add_argument("--sb-on", type=float)
     p.add_argument("--sb-off", type=float)
     p.add_argument("--pm-t", type=float)
     a = p.parse_args(argv)
     try:
-        c = run_case(a.case, read_wrdata(a.table), a.t0, a.tref, a.trst, a.sb_on, a.sb_off, a.pm_t)
+        if a.case == "plusargs":
+            par = read_par(a.par)
+            print(" ".join([f"+fb{b}={par[f'fb{b}']:.9g} +kb{b}={par[f'kb{b}']:.9g}"
+                            for b in range(8)] + [f"+ndiv={a.ndiv}"]))
+            return 0
+        if a.case == "corner":
+            if not a.log:
+                raise ModelError("corner needs --log")
+            c = check_corner(open(a.log).read(), read_par(a.par), a.ndiv)
+        else:
+            if a.table is None or a.t0 is None or a.tref is None or a.trst is None:
+                raise ModelError(f"{a.case} needs --table, --t0, --tref and --trst")
+            par = read_par(a.par) if a.par else None
+            c = run_case(a.case, read_wrdata(a.table), a.t0, a.tref, a.trst, a.sb_on, a.sb_off,
+                         a.pm_t, par, a.ndiv)
     except (ModelError, WaveError, OSError) as exc:
         print(f"measure.logiccheck: {exc}", file=sys.stderr)
         return 1

@@ -20,7 +20,7 @@
 // Prints "checks = N failures = M"; $fatal on any failure.
 `timescale 1ns/1ps
 module jetrelock_cal_tb;
-    logic rst_n = 1'b0, bb_up = 1'b0, bb_dn = 1'b1;
+    logic rst_n = 1'b1, bb_up = 1'b0, bb_dn = 1'b1;
 `include "jetrelock_tb_common.svh"
     real f0 = 1.55e9, fstep = 0.2e9, kdco = 1.2e6;
 
@@ -58,7 +58,8 @@ module jetrelock_cal_tb;
     task automatic calibrate(input real f0_in, input real fstep_in, output int cycles);
         logic [7:0] s;
         f0 = f0_in; fstep = fstep_in;
-        rst_n = 1'b0; #20 rst_n = 1'b1;
+        #1 rst_n = 1'b0;                      // reset asserted by an edge
+        #20 rst_n = 1'b1;
         cycles = 0;
         // the preset is loaded as the dividers restart after the trim (WDIV), and held there
         // (the loop runs from RUN on): wait for WDIV or FAIL

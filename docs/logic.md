@@ -9,14 +9,14 @@ sampling edge) are those of "jetrelock: architecture and interface conventions",
 
 | module | role |
 |---|---|
-| `jetrelock_ctrl` | top; ports of the block plan (see "jetrelock: blocks and ports"); the decoder on the detector's pins and its sampling flops (falling edge), the one clock inversion, the reset synchroniser |
+| `jetrelock_ctrl` | top; ports of the block plan (see "jetrelock: blocks and ports"); the decoder on the detector's pins, its sampling flops (falling edge: the 3-bit index) and the index's decode to the one-hot select and perr2 after them, the clock inversions (clk, fbclk), the reset synchroniser, the two feedback counters |
 | `jetrelock_perr` | phase-error decoder, combinational on the detector's pins ahead of the sampling flops: count of ones of `tdc_q`; count 1 .. 6: `perr2 = 2 count - 7` half steps; count 0 or 7: the bang-bang sign at +-`SAT_STEPS` steps (default 8), whatever the count says (the fold rule below); eight outcomes numbered `idx` 0 .. 7 |
-| `jetrelock_lf` | proportional-integral filter with its modulator, computed ahead: a registered table of the gear in use, the eight possible next states, the 8-way AND-OR selection by the sampled one-hot `sel`, the registered code, integrator, accumulator and DAC lines |
+| `jetrelock_lf` | proportional-integral filter with its modulator, computed ahead: a registered table of the gear in use, the eight possible next states, the 8-way AND-OR selection by the one-hot `sel` (decoded from the sampled index: exactly one line high whatever the flops hold), the registered code, integrator, accumulator and DAC lines |
 | `jetrelock_dsm` | one outcome: `I + acc +- table entry`, the first-order delta-sigma step (the FI = 17 fractional bits carry into the code), clamps (code 0 .. 255, integrator 0 .. 256 - 2^-17), the split into `fine_t` (thermometer from t0) and `fine_l` |
 | `jetrelock_lockdet` | window +-2 TDC steps; `TRK_N` (16) consecutive samples in it shift acquisition to tracking gains, `LOCK_N` (16) set `lock`; `LOL_N` (2) consecutive samples outside drop both and set sticky `lol` if locked; a single sample outside only restarts the count; a preset load or standby clears trk and lock without `lol` |
 | `jetrelock_regs` | register block, 8-bit port (map below) |
 | `jetrelock_seq` | the start-up sequencer, coarse band search, DCO-gain trim and the standby controller (section "Start-up, calibration and standby"); drives `band`, `en_dco`, `en_div`, `cal_fail`, the loop filter's load and run, and the gains in use |
-| `jetrelock_fcnt` | the feedback-edge counter: a 10-bit count and its Gray code in `fbclk`'s domain, two synchroniser flops and the Gray-to-binary conversion in the reference domain |
+| `jetrelock_fcnt` | a feedback-edge counter: a 10-bit count and its Gray code in `fbclk`'s domain, two synchroniser flops and the Gray-to-binary conversion in the reference domain (two of them: fb's rising edges, and its falling edges on the inverted fbclk) |
 | `jetrelock_udiv` | a sequential divider (restoring, one quotient bit a cycle) for the trim's preset and gain scale |
 
 Counter widths follow `LOCK_N`, `TRK_N`, `LOL_N`; values outside 1 .. 1023 (1 .. 255 for
@@ -38,16 +38,20 @@ Compared edge: the rising edge of `ref` (`clk`) at t = 0.
 
 | edge | registers | what lies before them |
 |---|---|---|
-| falling, 5 ns | the decoder's outcome: `sel` one-hot (8 flops) and `perr2` (6), no reset | the detector's pins through the decoder (popcount, saturation choice; `jetrelock_perr`), on levels valid about 1 ns after the later compared edge |
-| rising, 10 ns | code, integrator, accumulator, the 19 DAC lines (`b` in `jetrelock_seq`, `t`, `l`), lock detector, registers | from the sampling flops (half a cycle): the 8-way AND-OR selection; from the state registers (a whole cycle): the eight outcomes' sums, modulator, clamps and line decode |
+| falling, 5 ns | the decoder's outcome as its 3-bit index (3 flops), no reset | the detector's pins through the decoder (popcount, saturation choice; `jetrelock_perr`), on levels valid within 2 ns of the compared edge (the TDC 1.56 ns and the BB-PFD 0.70 ns after the later edge at slow; after a restart too: section "The restart's first compared edge") |
+| rising, 10 ns | code, integrator, accumulator, the 19 DAC lines (`b` in `jetrelock_seq`, `t`, `l`), lock detector, registers | from the sampling flops (half a cycle): the index's decode to one-hot (one gate) and the 8-way AND-OR selection, and perr2 for the lock detector; from the state registers (a whole cycle): the eight outcomes' sums, modulator, clamps and line decode |
 | rising, every cycle | the table of the gear in use, (Kp + Ki) m and Ki m for m = 1, 3, 5, 2S half steps (no reset) | the gain registers, the gear, constant multiples |
 
 The codes and DAC lines thus change one reference cycle after the compared edge whose sample
 they answer (plus clock-to-output); with the model's 150 ps logic delay, 100 ps DAC settling
 and 40 ps bridge edge the loop delay is 1.029 cycles. The filter's eight possible next states
 are computed from the registered state over the whole cycle before the sample; the half cycle
-after the sample holds only the selection, the decoder lying ahead of the sampling flops (the
-design-failure note "logic: the half-cycle path failed in a plain synthesis"). A straightforward pipeline (sample
+after the sample holds only the index's decode and the selection, the decoder lying ahead of
+the sampling flops (the design-failure note "logic: the half-cycle path failed in a plain
+synthesis"). The flops hold the index, not eight one-hot lines each sampling its own decode:
+a sample caught while the decoder's outcome changes then selects one outcome, never two ORed
+candidate states or none (which would have written 0 to the integrator; the design-failure
+note "logic: a sampled one-hot select"). A straightforward pipeline (sample
 on the falling edge, the whole filter to the code registers on the next falling edge) meets
 timing too but gives 1.5 cycles of delay, with which no gear-shift PI pair found locks from a
 0.5% start and the 0.3% worst case needs 23 cycles (the design-failure note "logic: loop
@@ -57,11 +61,12 @@ The DAC lines are flops loaded with the decoded next code, so they change togeth
 clock edge and do not glitch between codes. The gear reaches the table one rising edge after
 `trk` changes: sample k uses the gear set by the samples up to k - 2 (modelled in loopsim).
 
-One clock inversion: the falling-edge flops (the 14 sampling flops, en_div's retiming flop and
-the second reset synchroniser flop) are rising-edge flops clocked by `clk_n = ~clk`. In synthesis (with
-`SYNTHESIS` defined) that inversion is the kit's `sg13g2_inv_2` instantiated in the RTL, so
-that no flop absorbs it as a falling-edge flop of its own: the synthesis check counts one
-inverter on the clock pins (before: 111).
+Two clock inversions: the falling-edge flops of the reference (the 3 sampling flops, en_div's
+retiming flop and the second reset synchroniser flop) are rising-edge flops clocked by
+`clk_n = ~clk`, and the falling-edge feedback counter's by `fbclk_n = ~fbclk`. In synthesis
+(with `SYNTHESIS` defined) each inversion is the kit's `sg13g2_inv_2` instantiated in the RTL,
+so that no flop absorbs it as a falling-edge flop of its own: the synthesis check counts two
+inverters on the clock pins (an earlier build without them: 111).
 
 ## Reset
 
@@ -107,14 +112,15 @@ clears `loop_en` and `gear_en`).
 | 10 | GAIN_HI_TRK | [3:0] KP_TRK[11:8], [7:4] KI_TRK[11:8] |
 | 11 | STATUS (ro) | [0] lock [1] lol [2] cal_fail [3] standby (synchronised) [4] trk [7:5] sequencer state: 0 run, 1 bias and ring start, 2 band search, 3 trim, 4 standby, 5 wake, 6 cal_fail |
 | 12, 13, 14 | FINE, BAND, INT (ro) | present fine code, band, integer part of the integrator |
-| 15 | DTRIM (ro) | the gain trim's count D (0 before a trim) |
+| 15 | DTRIM (ro) | the gain trim's count D of both fb edges (0 before a trim, 255 above it) |
 
 A gain byte takes effect when written (one cycle with a mixed value in a running loop: write
 gains with `loop_en` = 0, or accept it). Parameters and defaults: `BAND_PRESET` 4,
-`FINE_PRESET` 136, `KP_ACQ` 307, `KI_ACQ` 328, `KP_TRK` 246, `KI_TRK` 262, `NSEL_PRESET` 01
-(/5), `GEAR_EN` 1, `SAT_STEPS` 8, `LOCK_N` 16, `TRK_N` 16, `LOL_N` 2, `CAL_EN` 1, `TRIM_EN` 1,
-`D_NOM` 15, `SEARCH_M` 64, `TRIM_M` 128 (the co-simulation wrapper's `CAL_EN` default is 0: the
-closed-loop bench starts from the presets); overridden per build
+`FINE_PRESET` 136, `KP_ACQ` 420, `KI_ACQ` 448, `KP_TRK` 336, `KI_TRK` 359 (the design point's:
+section "Loop gains"), `NSEL_PRESET` 01 (/5), `GEAR_EN` 1, `SAT_STEPS` 8, `LOCK_N` 16, `TRK_N`
+16, `LOL_N` 2, `CAL_EN` 1, `TRIM_EN` 1, `D_NOM` 36, `SEARCH_M` 64, `TRIM_M` 128 (8 .. 384; the
+co-simulation wrapper's `CAL_EN` default is 0: the closed-loop bench starts from the presets;
+its gains, D_NOM and TRIM_M are the top's, given by model/cosim.tcl); overridden per build
 (`iverilog -P jetrelock_ctrl.FINE_PRESET=140`, or the co-simulation build's `NAME=VALUE`).
 
 ## Loop gains
@@ -123,60 +129,74 @@ One fine LSB held for one reference cycle moves the feedback edge by
 
     G = KDCO / (N fref^2 step)    TDC steps per LSB per cycle
 
-(1.5 MHz/LSB, N = 20, fref = 100 MHz, step 15 ps: G = 0.5). The filter is
-`code = DSM(I + Kp e)`, `I += Ki e` (e in steps, I updated in the same cycle). The loop is fixed
-by normalised gains alpha = Kp G and beta = Ki G; each 12-bit register has its own scale:
+The filter is `code = DSM(I + Kp e)`, `I += Ki e` (e in steps, I updated in the same cycle). The
+loop is fixed by normalised gains alpha = Kp G and beta = Ki G; each 12-bit register has its own
+scale:
 
     KP_ACQ = round(2^9 alpha_acq / G)     KI_ACQ = round(2^12 beta_acq / G)
     KP_TRK = round(2^10 alpha_trk / G)    KI_TRK = round(2^16 beta_trk / G)
 
-(`python3 -m measure.loopsim gains --kdco .. --step .. --ndiv .. --fref ..`, which prints these
-four `NAME=VALUE` lines and a comment line with G and the gains in LSB; `--clamp-acq` is still
-accepted and clamps nothing over the range below). Internally I and the accumulator carry
-17 fractional bits; the table entries are `KP_ACQ << 7 + KI_ACQ << 4` and `KI_ACQ << 4`
-(acquisition), `KP_TRK << 6 + KI_TRK` and `KI_TRK` (tracking), times 1, 3, 5, 2S, in
-2^-17 LSB per half step.
+(`python3 -m measure.loopsim gains --kdco .. --step .. --ndiv .. --fref ..` prints these four
+`NAME=VALUE` lines and a comment line with G and the gains in LSB). Internally I and the
+accumulator carry 17 fractional bits; the table entries are `KP_ACQ << 7 + KI_ACQ << 4` and
+`KI_ACQ << 4` (acquisition), `KP_TRK << 6 + KI_TRK` and `KI_TRK` (tracking), times 1, 3, 5, 2S,
+in 2^-17 LSB per half step.
 
-Range: every G from 0.05 to 1.875, that is KDCO 0.3 to 3 MHz/LSB with TDC steps of 10 to
-25 ps at N = 16, 20 and 24 (which also covers an extracted ring at 0.45 of the schematic's
-gain), gives registers from 66 to 3686 of 4095: no clamping, and at least 1.6% resolution at
-the range's corners (tests/test_model_loopsim.py checks the corners).
+| gear | alpha | beta |
+|---|---|---|
+| acquisition | 0.30 | 0.040 |
+| tracking | 0.12 | 0.0020 |
 
-| gear | alpha | beta | registers at G = 0.5 |
-|---|---|---|---|
-| acquisition | 0.30 | 0.040 | KP_ACQ 307 (0.600 LSB/step), KI_ACQ 328 (0.080) |
-| tracking | 0.12 | 0.0020 | KP_TRK 246 (0.240 LSB/step), KI_TRK 262 (0.0040) |
+### The design point and the reset gains
 
-At the transistor loop's tt figures (15 ps, 1.2 MHz/LSB, N = 20): KP_ACQ 384, KI_ACQ 410,
-KP_TRK 307, KI_TRK 328; slow (0.7 MHz/LSB): 658, 702, 527, 562; fast (2.1): 219, 234, 176, 187.
+The reset gains in `jetrelock_ctrl` are the gains at one design point: the typical corner's
+figures on the extracted ring, KDCO 1.47 MHz/LSB at 2.0 GHz and a TDC step of 20.11 ps (the
+CI script's clean-clone run of 37e3d50, 2026-12-19: the loop bench's tuning search and TDC deck
+at tt), N = 20, fref = 100 MHz, so G = 0.3655: KP_ACQ 420 (0.820 LSB/step), KI_ACQ 448 (0.109),
+KP_TRK 336 (0.328), KI_TRK 359 (0.00548), and D_NOM = 36, the trim's count there (2 x 128 x 192
+x 1.47 MHz / 2.0 GHz = 36.1). These RTL lines are the one place the numbers are written:
+`python3 -m measure.loopsim rtl` reads them (and TRIM_M), the co-simulation build takes them
+from there when none is given, and tests/test_model_loopsim.py checks that they are the
+formula's at the design point.
 
-Tracking, estimates from the linear discrete-time loop at the delay of 1.029 cycles
-(`measure.loopsim.closed_loop`; not a simulated response): 2.73 MHz and 0.86 dB at the gain
-the registers were set for; 1.85 MHz / 1.13 dB at 0.7x, 2.13 / 1.02 at 0.8x, 3.59 / 0.73 at
-1.25x, 4.17 / 0.67 at 1.4x: within the specification's 1.5 to 5 MHz and 1.5 dB over 0.7 to
-1.4. (The acquisition gear alone: 12.4 MHz, 3.6 dB; it acts only until the gear shift.)
+The trim (section "Start-up, calibration and standby") measures the DCO's gain, never the TDC's
+step, and scales the reset gains by D_NOM / D in integer arithmetic: R = floor(256 D_NOM / D),
+K = floor(K_reg R / 256), 4095 where the product passes 20 bits. `python3 -m measure.loopsim
+gains --trimmed --kdco HZ --ndiv 20 --fref 1e8 [--step S] [--d D]` prints the gains that the
+trim sets at a measured DCO gain (D the count nearest the trim's at that gain, or D as given),
+with the same arithmetic; its Icarus test compares it with the RTL's own result
+(tests/test_model_loopsim.py, the calibration bench's "trim:" line). The loop bench builds the
+transistor loop's logic with those trimmed gains at the corner's measured KDCO (its section 3):
+the loop runs as the product does after its trim, with the corner's TDC step untrimmed.
+
+After the trim the loop gain at a corner is the design point's times (step_design / step) x
+(D_true / D_measured). On the block figures of the model bench at each corner (the CI script's
+run of 37e3d50: KDCO 1.47 / 1.00 / 2.05 MHz/LSB, step 20.07 / 22.03 / 18.07 ps at tt / slow /
+fast), with D at its nearest count and two counts off it, the linear discrete-time loop
+(`measure.loopsim.closed_loop`, tracking gear; estimates, not simulated responses) gives:
+
+| corner | D (nearest, range) | gain after trim / design | bandwidth, peaking at 1.03 cycles | at 1.08 cycles |
+|---|---|---|---|---|
+| tt | 36 (34 .. 38) | 1.002 (0.949 .. 1.061) | 2.73 MHz, 0.87 dB (2.55 .. 2.91) | 2.75, 0.87 (2.57 .. 2.94) |
+| slow | 25 (23 .. 27) | 0.913 (0.845 .. 0.992) | 2.40, 0.94 (2.20 .. 2.63; 1.00 dB at most) | 2.41, 0.95 (2.21 .. 2.65) |
+| fast | 50 (48 .. 52) | 1.113 (1.070 .. 1.159) | 3.10, 0.80 (2.96 .. 3.27) | 3.12, 0.81 (2.98 .. 3.30) |
+
+Every corner lies within 2.20 to 3.30 MHz and 1.01 dB, more than 10% inside the specification's
+1.5 to 5 MHz and 1.5 dB (1.65 to 4.5 MHz): the gains needed no redesign for the loop delay
+(1.03 to 1.08 cycles: the model's 150 ps logic delay with 0.1 to 0.65 ns of DAC settling) or
+the bandwidth. Untrimmed (trim_en = 0, or the jitter row's "no trim"), the reset gains give
+1.65 MHz and 1.24 dB at slow (G 0.621 of the design's), 2.75 MHz at tt and 4.89 MHz at fast
+(1.552), at 1.08 cycles.
 
 Large-signal check (`python3 -m measure.loopsim sweep ...`, `measure.loopsim.acquire`): the
 loop through an integer model of the logic as written (decoder with the fold rule, the table's
 one-edge gear lag, the lock detector's counting with its single-outlier rule, modulator,
-clamps), at the model's delay, over DCO gain 0.7, 0.85, 1.0, 1.2, 1.4 of the value the gains
-were set for and initial errors of +-100, +-50, 0 ps:
-
-| TDC step | KDCO (MHz/LSB) | 0.3% fast: worst lock, hold error | 0.5% fast |
-|---|---|---|---|
-| 15 ps | 1.5 | 14 cycles, 0.77 steps | 32, 3.55 |
-| 15 ps | 0.7, 1.2, 2.1 | 14, 15, 20 | 32, 32, 32 |
-| 18 ps | 0.7 .. 2.1 | 14 .. 18 | 26 .. 27 |
-| 12 ps | 0.7 .. 2.1 | 23 .. 28 | 42 (not held) |
-| 10 ps | 0.7 .. 2.1 | 30 .. 35 | never |
-| 25 ps | 0.7 .. 2.1 | 13 .. 20 | 13 .. 14 |
-
-At 15 ps the specification's row (0.3%, lock by cycle 30, held to 45) holds with 10 cycles of
-margin at the worst DCO-gain error, and the aim of cycle 20 is met; the 0.5% start locks by
-cycle 32 (the aim of 20 is not met). With small TDC steps the 0.3% offset is a drift of 2.5
-(12 ps) to 3 (10 ps) steps a cycle, close to the TDC's own range, and the margin goes. The
-loopsim and the model agree cycle for cycle on the lock cycles of the seven cases run in both
-(table below), which checks loopsim's model of the logic against the compiled RTL.
+clamps) at 1.08 cycles of delay, with each corner's trimmed gains at its KDCO and step, initial
+errors of +-100, +-50, 0 ps: the worst lock cycle (numbered from 1, as measure.loop numbers
+them) from a 0.3% start is 10 / 14 / 10 at tt and 10 / 10 / 10 at slow and fast (D at its
+nearest, two below, two above), hold error at most 0.69 steps; from 0.5%, 13 to 17 cycles.
+(The figures of the earlier design, 12 to 35 cycles over TDC steps of 10 to 25 ps, came from
+a loopsim that numbered the lock cycle from 0: each was one cycle early.)
 
 Why two gears: no single linear pair meets both the bandwidth rows and the lock row (see the
 design-failure note "logic: acquisition with one gain set"); the tracking pair sets the
@@ -190,64 +210,129 @@ bandwidth and peaking rows.
 |---|---|---|
 | BIAS | 8 | ring and dividers off: the bandgap and the DAC's bias settle |
 | RING | 4 | ring and dividers on: the ring starts, the level shifter's bias and the counter settle |
-| band search | 4 x (5 + 64) | successive approximation over the band bits at fine code 128: fb edges counted over 64 reference cycles after 5 cycles of settling (2 of DAC settling, 3 of the counter's crossing); a trial is kept when its count is at most 64 (at or below the target); the last trial not kept is always the kept band + 1, so the band whose count lies nearer 64 is taken; where no trial is kept, band 0 is counted too (one more window) |
-| trim | 2 x (5 + 128) | counts cl, ch at fine codes 32 and 224 over 128 cycles: D = ch - cl (counts per 192 LSB) is proportional to KDCO / (N fref), which sets the loop gain whatever N; the preset p = 32 + 192 (128 - cl) / D; outside 8 .. 247 the band moves once toward it and the trim runs again; a p outside 0 .. 255 after that, or D < 2, is `cal_fail` |
-| scale | about 40 | with `trim_en`, each gain in use is its register times D_NOM / D (R = 256 D_NOM / D by the divider, then one multiplier four times, saturated at 4095); D_NOM = 15 is the count at the design gain (1.2 MHz/LSB at 2.0 GHz, N = 20: 128 x 192 x 1.2 MHz / 2.0 GHz = 14.7) |
-| restart | 3 | the preset loaded, the dividers restarted (as after a wake) |
+| band search | 4 x (5 + 64) | successive approximation over the band bits at fine code 128: fb's rising edges counted over 64 reference cycles after 5 cycles of settling (2 of DAC settling, 3 of the counter's crossing); a trial is kept when its count is at most 64 (at or below the target); the last trial not kept is always the kept band + 1, so the band whose count lies nearer 64 is taken; where no trial is kept, band 0 is counted too (one more window) |
+| trim | 2 x (5 + 128) | counts cl, ch of fb's rising and falling edges at fine codes 32 and 224 over 128 cycles (256 at the target): D = ch - cl (edges per 192 LSB) is proportional to KDCO / (N fref), which sets the loop gain whatever N; the preset p = 32 + 192 (256 - cl) / D; outside 8 .. 247 the band moves once toward it and the trim runs again; a p outside 0 .. 255 after that, or D < 4, is `cal_fail` |
+| scale | about 40 | with `trim_en`, each gain in use is its register times D_NOM / D (R = 256 D_NOM / D by the divider, then one multiplier four times, saturated at 4095); D_NOM = 36 is the count at the design point (section "Loop gains") |
+| restart | 3 | the preset loaded, the dividers restarted (as after a wake), released at the rising edge first |
 | acquisition, tracking | | RUN: the loop from the preset; lock, gear shift and lock detector as before |
 | learning restart | tens | after the first lock, the dividers restarted once more with the ring at the locked frequency, and the fine code summed over the pull-in to the next lock: the restart's offset A in LSB-cycles (the sequencer's header, "The restart's phase offset"); where it exceeds a quarter period the release moves to the other clock edge and A is learned again |
 
-About 560 cycles from reset release to the loop's start, and the cold start's lock after the
-learning restart: 8.19 / 8.46 us at tt / slow in the model (the model bench on the drawn DCO's extraction, the CI script's
-clean-clone run of 37e3d50; 6.75 / 8.94 / 7.33 us at tt / slow / fast before the ring's redesign). One count of the trim is
-1/128 of the frequency: with the redesigned ring's gain (1.47 / 1.00 / 2.05 MHz per LSB at 2.0 GHz on the extraction) the formula 128 x 192 x kdco / 2.0 GHz gives D
-about 18 at tt, 12 at slow and 25 at fast (6 to 4% a count; 12 to 15 at tt and 8 at slow before); the trim's
-error is within about two counts, which moves the bandwidth by the same share (the model's
-bandwidth rows judge the result).
+About 560 cycles from reset release to the loop's start. The cold start's lock after the
+learning restart in the model, on the block figures of model/design_tt.par, design_slow.par
+and design_fast.par (the model bench's blocks in the CI script's run of 37e3d50; the logic's
+own reset gains; run_model.tcl coldstart by hand, 2026-12-20, this build): 6.67 / 5.82 / 8.17
+us at tt / slow / fast. (The model bench's figures on the earlier logic: 8.19 / 8.46 / 6.71 us.)
+The slow and tt corners now need one pull-in after each restart, the fast corner two (its first
+edge 3.33 ns early from the rising edge, past a quarter period, so the release moves to the
+falling edge and the offset is learned again).
+
+### The trim's resolution
+
+A window's count of one edge a period is within one fb period of the true count; D, the
+difference of two windows, within two. With one edge the trim counted D about 18 at tt, 12 at
+slow and 25 at fast (1.47 / 1.00 / 2.05 MHz per LSB at 2.0 GHz on the extraction): up to 11, 17
+and 8% of gain error. The trim now counts both edges of fb (a second Gray counter on the
+inverted fbclk; no new port, the same window): a window's count of both edges is within
+max(h, 1 - h) of a period, h being fb's high share (div456: 2 of 4, 2 of 5 and 3 of 6 clocks),
+so D, about twice as large, lies within 2.4 counts of its true value at N = 20 and within 2 at
+N = 16 and 24. The trim's gain error (the bound; the counts' nearest value in brackets):
+
+| N = 20 | D, both edges | gain error, at most | one edge's, before |
+|---|---|---|---|
+| tt (1.47 MHz/LSB) | 36.1 | 6.6% | 11% (D 18.1) |
+| slow (1.00) | 24.6 | 9.8% | 17% (D 12.3) |
+| fast (2.05) | 50.4 | 4.8% | 8% (D 25.2) |
+
+At N = 16 and 24 the bound is 2 / D: at slow N = 24 (band 6, 0.91 MHz/LSB, D 18.6) 10.7%, the
+largest of the nine corner and N cases the logic bench checks. The model bench's bandwidth rows
+judge the result at tt, slow and fast. Where more is wanted: a longer window costs cold-start
+time (each doubling of TRIM_M adds 2.6 us to every trim pass, beyond the 10 us at fast), and a
+faster count needs a new port (the level shifter's 500 MHz output, DCO / 4: five times the
+edges of fb at N = 20: D 61 at slow, 3.3% with one edge counted, within the same window).
 
 Standby: `standby` passes two synchroniser flops; in RUN it sends the sequencer to SLEEP: ring
 and dividers off, the loop held (integrator, modulator, band and codes keep their values). On
 release, WAKE turns the ring on with the held codes for 2 cycles, then the dividers restart at
 the learned clock edge (the counter leaves reset with `en_div`; its first edge comes a fixed
-delay later, 6.4 to 9.7 ns over the corners), COMP adds the learned offset A to the code over a
-few cycles (at most 96 LSB a cycle), and RUN's first sample is then within a few TDC steps
-plus the drift while asleep. After a wake
-(and a calibration) RUN checks: the fb edges over 32 cycles (from its third cycle) within 32 +-1
-(a frequency error over about 6%); the integrator at 0 or 255 for 4 cycles while unlocked; a
-lock within 255 cycles. A failed check starts a new band search (cal_en); a second failure
-before lock is reached is `cal_fail`. cal_fail is a safe state: ring and dividers off, the loop
-held, STATUS state 6, until CMD calibrate or reset.
+delay twake later: 6.67 / 8.10 / 9.66 ns at fast / tt / slow on the extracted ring, the model
+bench's blocks in the CI script's run of 37e3d50), COMP adds the learned offset A to the code
+over a few cycles (at most 96 LSB a cycle), and RUN's first sample is then within a few TDC
+steps plus the drift while asleep. After a wake (and a calibration) RUN checks: the fb edges
+over 32 cycles (from its third cycle) within 32 +-1 (a frequency error over about 6%); the
+integrator at 0 or 255 for 4 cycles while unlocked; a lock within 255 cycles. A failed check
+starts a new band search (cal_en); a second failure before lock is reached is `cal_fail`.
+cal_fail is a safe state: ring and dividers off, the loop held, STATUS state 6, until CMD
+calibrate or reset.
 
-Frequency counting crosses from `fbclk` into the reference domain through a Gray count:
-`jetrelock_fcnt` keeps a binary count and its Gray code (one bit changes a fb edge) in fbclk's
+### The restart's first compared edge
+
+The logic samples the detector 5 ns after the compared edge; the TDC's levels are in place
+1.56 ns and the BB-PFD's 0.70 ns after the later of the two edges at slow (the block figures).
+A restart releases `en_div` at a rising edge of the reference (the first choice after reset) or
+half a cycle later, and the first fb edge comes twake after it: from the rising edge it comes
+10 ns - twake early against the compared edge, 3.33 / 1.90 / 0.34 ns at fast / tt / slow, so the
+reference edge is the later one and the levels are in place 1.56 ns after it at most; where the
+learned offset passes a quarter period (only for twake below 7.5 ns: fast) the release moves to
+the falling edge and the fb edge comes twake - 5 ns late, 1.67 ns at fast, under 2.5 ns by that
+rule, its levels in place under 4.1 ns after the compared edge. Every compared edge after a
+restart is thus valid before the sample at every corner. The earlier first choice, the falling
+edge, put the first fb edge 4.66 ns late at slow (levels at 6.2 ns, after the sample) and 3.1 ns
+late at tt (on the extracted ring's 8.10 ns) until the learning moved it (the design-failure note
+"logic: the restart's first edge after the sample").
+
+Frequency counting crosses from `fbclk` into the reference domain through Gray counts:
+`jetrelock_fcnt` keeps a binary count and its Gray code (one bit changes an fb edge) in fbclk's
 domain and synchronises the Gray word with two flops; a window's count is the difference of
-two readings, and the synchroniser's latency cancels.
+two readings, and the synchroniser's latency cancels. Two of them: fb's rising edges (the band
+search and the wake's check) and its falling edges (added to the rising edges' for the trim).
+en_dco and en_div reset high, so fb runs while the logic is held in reset; the fb domain's flops
+are reset by rst_n itself and released at any time against fb, so the first edges after the
+release may count wrongly; no window depends on them (BIAS stops fb first).
 
-Checks in Icarus: `tb/jetrelock_cal_tb.sv` (an ideal DCO from the logic's own codes, no loop:
-the band search takes the nearer band, the preset within 14 codes of the known answer (one count of the trim), D and the
-scaled gains, a target above every band raises cal_fail and stops the ring; 12 checks) and
-`tb/jetrelock_regs_tb.sv` (the register port: 31 checks), both run by the logic bench.
+Checks in Icarus, run by the logic bench: `tb/jetrelock_cal_tb.sv` (an ideal DCO from the
+logic's own codes, no loop: the band search takes the nearer band, the preset within 8 codes of
+the known answer, D (28 to 31) and the scaled gains, a target above every band raises cal_fail
+and stops the ring; 12 checks, and a "trim:" line for loopsim's test), `tb/jetrelock_regs_tb.sv`
+(the register port: 31 checks), `tb/jetrelock_branch_tb.sv` (the failure branches and standby's
+held state: 32 checks) and `tb/jetrelock_corner_tb.sv` (the calibration against a corner's band
+table, checked by measure.logiccheck corner).
 
 ## The logic bench
 
-`tclsh benches/logic.tcl` (signoff bench `logic`, no corners): seven cases closed around the
-behavioural model at its typical parameters (model/default.par), each a run of
-`model/run_model.tcl -table-only` checked by `measure/logiccheck.py`, and two Icarus benches:
+`tclsh benches/logic.tcl` (signoff bench `logic`, no corners). Nine model cases, each a run of
+`model/run_model.tcl -table-only` on the design's block figures (model/default.par, then
+model/design_tt.par; the cold start also on design_slow.par and design_fast.par) with the
+logic's own reset gains and D_NOM (read from the RTL by `measure.loopsim rtl`), checked by
+`measure/logiccheck.py`; and Icarus benches of the same RTL:
 
 | case | what | checks |
 |---|---|---|
-| cold16, cold20, cold24 | reset released with the calibration on at N = 16, 20, 24 | no cal_fail; lock high at the end; the phase locked within 10 us of the release; ring and dividers on |
-| standby | cold start, standby 11 to 12 us with a 10 C change asleep | ring and dividers off and lock low while asleep; band and code held; locked within 0.5 us of the wake, the band unchanged |
-| freqerr | as standby with a +6.8 % change asleep (the model's drift input moved by -80 C) | the band search runs again after the wake (the band leaves its value, the search's code 128 appears) and the loop locks again |
+| cold16, cold20, cold24 | reset released with the calibration on at N = 16, 20, 24 (tt) | no cal_fail; the band the sequencer's rule gives for the band table (logiccheck.expected_bands); lock high at the end; the phase locked within 10 us of the release; ring and dividers on |
+| cold20_slow, cold20_fast | the same at N = 20 on the slow and fast corners' figures | the same |
+| standby | cold start, standby 11 to 12 us with the corner's 10 C change asleep | ring and dividers off and lock low while asleep; the band before the standby the rule's; band and code held; locked within 0.5 us of the wake, the band unchanged |
+| freqerr | as standby with +8.0 % asleep (the model's drift input moved by -290 C at tt's -2.76e-4 /C; the wake's check catches over 6.25 %) | the band search runs again after the wake (the band leaves its value, the search's code 128 appears) and the loop locks again |
 | lol | cold start, then a 3 ns reference phase step | lol rises, lock falls, the phase locks again within 2 us, lock high at the end |
-| calfail | every band at 0.6 of its frequency (the top reaches 1.93 GHz) | cal_fail rises and stays, ring and dividers off, lock never high |
+| calfail | every band at 0.55 of its frequency and gain (the top reaches 1.86 GHz at code 255) | cal_fail rises and stays, ring and dividers off, lock never high |
 | registers | tb/jetrelock_regs_tb.sv | 31 checks |
 | calibrate | tb/jetrelock_cal_tb.sv | 12 checks |
+| branches | tb/jetrelock_branch_tb.sv: a trim count below D_MIN; KP_ACQ written 4095 and saturated after the scale; a code at its rail, twice; the lock timeout, twice (each second failure cal_fail, ring and dividers off); standby's held state | 32 checks |
+| corner_C_N | tb/jetrelock_corner_tb.sv on corner C's band table (tt, slow, fast) at N = 16, 20, 24: the calibration against an ideal DCO, checked by `measure.logiccheck corner` | no cal_fail; the rule's band; D within 2 of the nearest count of both edges; the preset near the target's code; the gain registers the RTL's; the gains in use exactly measure.loopsim's trimmed gains (6 checks each) |
 
-It prints `cases = 9` and `failures` (failed checks over all cases); a model run or table that
-can't be made or read fails the bench. A run by hand (2026-12-19, this build): 9 cases,
-0 failures, 300 s on one thread. The fault in tests/faults/gray_decode_index.patch (the Gray
-conversion's index slip) fails 6 of the calibrate case's 12 checks in Icarus.
+The checks of what the model's table cannot show (the trim count, the scaled gains, the
+integrator and the modulator's accumulator across standby) are Icarus's, on the same RTL. It
+prints `cases = 21` and `failures` (failed checks over all cases); a model run or table that
+can't be made or read fails its case, an Icarus bench that prints no counts fails the bench.
+
+Run: `signoff sim signoff/jetrelock.toml logic --out build/sim/logic1` (2026-12-20, this
+build, the design_*.par files from the datasheet's block figures): 21 cases, 0 failures, 430 s
+on one thread (300 s before for the 9 cases of the earlier bench). From its tables: cold start
+locked 6.672 us after the release at N = 16, 20 and 24 at tt (band 1, 2, 4), 5.822 us at slow
+(band 4), 8.172 us at fast (band 1); relock 0.203 us after the standby; the lol case locked
+again 0.873 us after the step; freqerr locked again 7.0 us after the wake, after a new search.
+The corner cases' trim counts: D 48 / 38 / 27 at tt, 33 / 24 / 19 at slow, 66 / 54 / 41 at fast
+(N = 16 / 20 / 24), each within 1 of its nearest count. The reset test (`signoff sim ... reset`,
+same day): 126 outputs checked, 0 unknown. The fault in tests/faults/gray_decode_index.patch
+(the Gray conversion's index slip) fails 6 of the calibrate case's 12 checks in Icarus.
 
 ## Co-simulation into ngspice
 
@@ -272,7 +357,9 @@ mapping, and the specification asks for Verilator in the model. The analog decks
 the time step near both edges of `ref`: the logic samples the detector on the falling edge and
 updates its codes on the rising edge (adc_bridge adds up to one step of delay); the detector
 levels are stable at the falling edge, so the step only moves the code update time. Gains are
-12-bit (0 .. 4095); a value out of range stops the build. `rstn` may be low from time 0 (the build uses `--x-initial-edge`, see "model: Verilator
+12-bit (0 .. 4095); a value out of range stops the build. The gains, D_NOM and TRIM_M not given
+are the top's own defaults, which cosim.tcl reads from rtl/jetrelock_ctrl.sv (`python3 -m
+measure.loopsim rtl`): the wrapper keeps no copy of them. `rstn` may be low from time 0 (the build uses `--x-initial-edge`, see "model: Verilator
 reset at time zero").
 
 ## Behavioural loop model (model/)
@@ -281,7 +368,10 @@ reset at time zero").
 [-table-only] [-trace] [name=value ...]` reads `model/default.par` (the typical corner's
 schematic figures, rounded: the band table, a drift of -850 ppm/C, TDC step 20 ps, centre 2 ps,
 the divider's restart offset 0.7 ns, logic delay 150 ps, DAC settling 2 ns, largest time step
-50 ps), then each -par FILE (the model bench writes one from its block measurements), builds
+50 ps), then each -par FILE (the model bench writes one from its block measurements;
+model/design_tt.par, design_slow.par and design_fast.par hold the block figures of each corner
+that the logic bench runs on, from the model bench's blocks in the CI script's run of 37e3d50,
+each file's header naming its source), builds
 the logic for d_cosim, compiles `model/dco_phase.va` with OpenVAF, writes and runs the deck
 (`model/loop_body.cir` with the scenario's sources) in ngspice on one thread, and prints the
 scenario's figures (measure/model.py):
@@ -289,7 +379,7 @@ scenario's figures (measure/model.py):
 | scenario | what | figures |
 |---|---|---|
 | step | the closed-loop bench's start: no calibration, presets 0.3% fast, +100 ps, 45 cycles, gains from the formula at the given KDCO and step (10 ps time step) | lock_cycles, hold_err_steps, start_error_steps, the phase error each cycle |
-| coldstart | reset released with the calibration on, gains designed at 1.2 MHz/LSB and 20 ps and trimmed | coldstart_us, spur_dbc |
+| coldstart | reset released with the calibration on, gains designed at 1.2 MHz/LSB and 20 ps and trimmed (the logic bench gives the RTL's own reset gains and D_NOM instead) | coldstart_us, spur_dbc |
 | relock | coldstart, standby 9 to 10 us with the corner's 10 C change asleep, wake | coldstart_us, spur_dbc (before the standby), relock_us |
 | bw | coldstart, then the reference phase-modulated by one TDC step, eleven tones 0.5 to 8 MHz, 0.5 us of settling and at least 2.5 us measured each | bw_mhz, peaking_db (measured from the run) |
 
@@ -321,41 +411,57 @@ The response of the quantised loop is not smooth (|H| -2.40, -2.56, -2.98 dB at 
 
 ## Synthesis and timing check
 
-`tclsh model/synth_logic.tcl [-out DIR]` (Yosys with read_slang and `SYNTHESIS` defined, adders
-mapped to Sklansky prefix adders, every flop legalised to the kit's `sg13g2_dfrbpq`, ABC mapping
-for delay against the slow Liberty with buffering and sizing, no latch allowed; then OpenSTA
-on that netlist, `model/sta_logic.tcl`: ideal 10 ns clock on `clk`, 5% derate (late x1.05,
-early x0.95), slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, every register-to-register
-path, the detector's inputs (valid 1 ns after the compared edge) through the decoder to the
-sampling flops, setup and hold, and the reset pins' recovery and removal from the
-synchroniser). It fails on a negative setup or hold slack. Result of this build
-(2026-12-19):
+`tclsh model/synth_logic.tcl [-out DIR] [-plain]` (Yosys with read_slang and `SYNTHESIS`
+defined, adders mapped to Sklansky prefix adders, every flop legalised to the kit's
+`sg13g2_dfrbpq`, ABC mapping for delay against the slow Liberty with buffering and sizing, or
+with `-plain` ABC with no delay target and no buffering, no latch allowed; then OpenSTA on that
+netlist, `model/sta_logic.tcl`: ideal 10 ns clock on `clk` and 3.8 ns on `fbclk`, 5% derate
+(late x1.05, early x0.95), slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, every
+register-to-register path, the detector's inputs (valid 2 ns after the compared edge) through
+the decoder to the sampling flops, setup and hold, the feedback counters' own domain, the Gray
+buses into the reference domain, and the reset pins' recovery and removal from the
+synchroniser). It fails on a negative setup or hold slack, and where the Gray buses' 20 bits are
+not the only paths from fbclk's domain into clk's. Results of this build (2026-12-20, by hand):
 
-| figure | value |
-|---|---|
-| cells, of them flops | 8963, 666 (`sg13g2_dfrbpq_1`) |
-| area (typical Liberty's cell areas) | 112 780 um2 (the band search, trim and learned offset's arithmetic: two multipliers, a divider, the counters; the loop path of the last build was 49 076) |
-| inverters on clock pins | 1 (`sg13g2_inv_2`, the RTL's one inversion) |
-| setup slack, slow, worst register-to-register | 1.710 ns (a full-cycle path) |
-| setup slack, slow, half-cycle paths alone | 2.616 ns |
-| setup slack, slow, the detector's inputs to the sampling flops | 1.724 ns |
-| hold slack, slow / fast | 0.277 / 0.118 ns |
-| setup slack, fast | 3.996 ns |
-| recovery slack (synchroniser to reset pins), slow | 2.204 ns |
-| removal slack, fast | 0.902 ns |
+| figure | ABC for delay | plain |
+|---|---|---|
+| cells, of them flops | 9018, 704 | 8655, 704 |
+| area (typical Liberty's cell areas) | 115 755 um2 | 113 121 um2 |
+| inverters on clock pins | 2 (`sg13g2_inv_2` on clk and on fbclk, the RTL's) | 2 |
+| setup slack, slow, worst (the detector's inputs to the sampling flops) | 0.951 ns | 0.951 ns |
+| setup slack, slow, worst register-to-register | 1.350 ns | 0.960 ns |
+| setup slack, slow, half-cycle paths alone | 2.291 ns | 1.620 ns |
+| hold slack, slow / fast | 0.277 / 0.118 ns | 0.277 / 0.118 ns |
+| setup slack, fast | 3.855 ns | 3.531 ns |
+| the feedback counters at 3.8 ns: setup at slow, hold at fast | 1.783 / 0.158 ns | 1.783 / 0.158 ns |
+| the Gray buses against one feedback period (3.8 ns), slow / fast | 3.264 / 3.581 ns | 3.264 / 3.581 ns |
+| recovery slack (synchroniser to reset pins), slow | 2.092 ns | 2.092 ns |
+| removal slack, fast | 0.937 ns | 0.937 ns |
 
-The feedback counter's domain is timed with a 3.9 ns clock on fbclk (the DCO's top frequency
-over 16 at the fast corner), asynchronous to clk. An earlier build computed the learned
-offset's quarter-period check in the same cycle as the offset (a 9 x 12 and a 16 x 10 bit
-product in series): -3.64 ns at slow; the check now comes a cycle later.
+Before the sampled index and the constrained Gray bus (the build of 2026-12-19, the detector's
+inputs at 1 ns): setup 1.710 ns (the input path 1.724, half-cycle 2.616), and with the inputs at
+2 ns in a plain synthesis +0.695 ns. The input path gained 0.26 ns where the one-hot select's
+eight flops became three (and lost 0.39 ns to an index in Gray code, which was therefore not
+taken: the design-failure note "logic: a sampled one-hot select").
 
-The half-cycle paths are those from the falling-edge sampling flops (the 8-way selection) to
-the code registers; the full-cycle ones the eight outcomes' sums. With the decoder still after
-the sampling flops the half-cycle path had 0.626 ns here and -3.088 ns in a plain synthesis
-(no delay target, no buffering), where one select line drove over 100 gate inputs. This is
-a check while designing: no placement, no wires, ideal clock; the OpenROAD flow is still to
-run. Before this pipeline the path from the detector pins to the code registers was about
-10.3 ns at the typical Liberty and 16 ns at the slow one, against 3.9 ns.
+The feedback counters run at most at the DCO's top frequency over 16: band 7 code 255 at fast,
+4.196 GHz on the extracted ring (the tuning bench in the CI script's run of 37e3d50), 262 MHz:
+their clock is timed at 3.8 ns. The clocks are no longer declared asynchronous groups (which had
+left the Gray bus untimed): paths from clk's domain and its inputs into fbclk's are false (the
+fb domain's flops take only rst_n, asynchronously), and each Gray bit is constrained to reach
+its first synchroniser flop within one feedback period of the edge that launched it
+(`set_max_delay 3.8`), so no two bits of a word are more than a period apart when a reference
+edge samples them. An earlier build computed the learned offset's quarter-period check in the
+same cycle as the offset (a 9 x 12 and a 16 x 10 bit product in series): -3.64 ns at slow; the
+check now comes a cycle later.
+
+The half-cycle paths are those from the falling-edge sampling flops (the index's decode and the
+8-way selection) to the code registers; the full-cycle ones the eight outcomes' sums. With the
+decoder still after the sampling flops the half-cycle path had 0.626 ns here and -3.088 ns in a
+plain synthesis (no delay target, no buffering), where one select line drove over 100 gate
+inputs. This is a check while designing: no placement, no wires, ideal clocks; the OpenROAD flow
+is still to run. Before this pipeline the path from the detector pins to the code registers was
+about 10.3 ns at the typical Liberty and 16 ns at the slow one, against 3.9 ns.
 
 ## Tests
 
@@ -364,8 +470,14 @@ range, clamp, closed loop against the first-order closed form and for delay and 
 doubling, an unstable loop refused, the decoder with the fold rule, the TDC, the logic model's
 first update, modulator duty and lock detector with the same known answers as the RTL bench,
 the loop delay, open-loop drift, lock and a flipped sign, the sweep at the design point, lock
-figures with unequal values in both orders, a committed decay case in tests/cases, missing and
-garbled tables), `tests/test_model_scripts.py` (scripts refuse bad input),
+figures with unequal values in both orders and numbered from 1 as measure.loop numbers them, a
+committed decay case in tests/cases, missing and garbled tables; the RTL's reset gains equal to
+the formula's at the design point, a garbled RTL refused, the trim count, the trim's integer
+arithmetic with known answers and saturation, and against the RTL in Icarus, the `gains
+--trimmed` command), `tests/test_logiccheck.py` (the logic bench's parameter files in order and
+garbled, the band the sequencer's rule takes with a tie and a preset's band move, the corner
+bench's line passed and failed by each wrong figure, the cold case's band),
+`tests/test_model_scripts.py` (scripts refuse bad input),
 `tests/test_rtl_reset.py` (Icarus: reset asserted by an edge and released before the first
 clock edge, and again with the clock running; no unknown bit of the 63 outputs, presets held
 until the first update), `tests/test_rtl_unit.py` (Icarus, 45 known-answer checks: decoder
@@ -380,7 +492,9 @@ the RTL and each failed the unit bench (7, 2, 2 and 2 failures).
 - The OpenROAD flow (placement, clock tree, wires): the timing above is Yosys and OpenSTA
   with an ideal clock.
 - Relock within 0.5 us at the slow corner (0.543 us; docs/failures/model-relock-slow.md).
-- Lock from a 0.5% start by cycle 20 (loopsim's worst is 32 at 15 ps), and margin at TDC steps
-  below 15 ps (worst 23 to 28 cycles at 12 ps, 30 to 35 at 10 ps, from 0.3%).
+- Lock from a 0.5% start by cycle 20 at TDC steps below the corners' 18 to 22 ps: not re-run at
+  the new design point (loopsim: 12 to 17 cycles at the three corners' figures).
+- The model's detector deciding after the later edge: the cold-start and relock figures above
+  come from the model before that change.
 - The restart's offset on transistors: the model takes it as the same after a 20 ns stop of
   the dividers and after a standby; no transistor run has checked that.
