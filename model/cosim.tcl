@@ -5,9 +5,10 @@
 #   tclsh model/cosim.tcl -out DIR ?-vdd 1.2? ?-edge 40e-12? ?-tco 150e-12? ?-tin 5e-12?
 #                         ?-standby NET? ?NAME=VALUE ...?
 # NAME=VALUE overrides a parameter of jetrelock_ctrl (through tb/jetrelock_cosim.sv), e.g.
-#   FINE_PRESET=136 BAND_PRESET=3 KP_TRK=307 KI_TRK=328 NSEL_PRESET=1
+#   FINE_PRESET=136 BAND_PRESET=3 KP_TRK=336 KI_TRK=359 NSEL_PRESET=1
 # (gains are 12-bit, 0 .. 4095, as `python3 -m measure.loopsim gains` prints them; a value
-# outside a parameter's register stops the build)
+# outside a parameter's register stops the build). The gains, D_NOM and TRIM_M not given are
+# jetrelock_ctrl's own defaults, read from the RTL (`python3 -m measure.loopsim rtl`).
 #
 # The logic is compiled by Verilator with ngspice's vlnggen script (the model must use
 # Verilator by the specification; the transistor loop uses the same build, so both loops run

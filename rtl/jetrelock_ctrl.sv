@@ -2,13 +2,16 @@
 //
 // Clocked by the reference, clk (100 MHz). The TDC code and the bang-bang detector's up/dn
 // are levels valid from about 1 ns after the later of the ref and fb edges until the next
-// ref rising edge (architecture and interface conventions, "Signal conventions").
+// ref rising edge (architecture and interface conventions, "Signal conventions"; at slow the
+// TDC's 1.56 ns and the BB-PFD's 0.70 ns: the timing check takes them 2 ns after the compared
+// edge, and the restart keeps the fb edge early or under 2.5 ns late: jetrelock_seq, WDIV).
 // Pipeline (the logic design notes, "Pipeline"):
 //   - the detector (tdc_q, bb_up, bb_dn) is decoded as it arrives (jetrelock_perr, on the
 //     levels) and the decoder's outcome is registered on the falling edge of clk, 5 ns after
 //     the compared edge, as its 3-bit index (three flops). These flops, en_div's retiming
 //     flop and the second reset-synchroniser flop
-//     are the only falling-edge flops, clocked by one inversion of clk (clk_n);
+//     are the only falling-edge flops of the reference, clocked by one inversion of clk (clk_n;
+//     the falling-edge feedback counter has the other clock inversion, of fbclk);
 //   - everything else is registered on the rising edge: only the index's decode to one-hot
 //     (one gate) and an 8-way AND-OR selection lie between the sampling flops and the code
 //     registers (half a cycle); the loop filter's
@@ -87,7 +90,7 @@ module jetrelock_ctrl #(
     logic [2:0]         idx_d;
     logic signed [5:0]  perr2_d;
 
-    // the one clock inversion: the detector's sampling edge. The synthesis (defining
+    // the reference's clock inversion: the detector's sampling edge. The synthesis (defining
     // SYNTHESIS) takes the kit's inverter as it is, so that no flop absorbs it as a
     // falling-edge flop of its own (the kit has rising-edge flops only).
 `ifdef SYNTHESIS
@@ -115,9 +118,10 @@ module jetrelock_ctrl #(
 
     // gear: acquisition gains until the lock detector reports tracking; with the gear shift
     // off (CTRL gear_en = 0) the tracking gains throughout
-    // the decoder on the detector's levels: they are valid from about 1 ns after the later
-    // compared edge, and the decoder (a ones count and the saturation choice) settles well
-    // within the 5 ns to the sampling edge
+    // the decoder on the detector's levels: they are valid within 2 ns of the compared edge,
+    // and the decoder (a ones count and the saturation choice) settles within the 3 ns to the
+    // sampling edge (0.95 ns to spare at slow: the logic design notes, "Synthesis and timing
+    // check")
     jetrelock_perr #(.SAT_STEPS(SAT_STEPS)) u_perr (
         .tdc_q, .bb_up, .bb_dn, .idx(idx_d), .perr2(perr2_d)
     );
