@@ -323,16 +323,22 @@ integrator and the modulator's accumulator across standby) are Icarus's, on the 
 prints `cases = 21` and `failures` (failed checks over all cases); a model run or table that
 can't be made or read fails its case, an Icarus bench that prints no counts fails the bench.
 
-Run: `signoff sim signoff/jetrelock.toml logic --out build/sim/logic1` (2026-12-20, this
-build, the design_*.par files from the datasheet's block figures): 21 cases, 0 failures, 430 s
-on one thread (300 s before for the 9 cases of the earlier bench). From its tables: cold start
-locked 6.672 us after the release at N = 16, 20 and 24 at tt (band 1, 2, 4), 5.822 us at slow
-(band 4), 8.172 us at fast (band 1); relock 0.203 us after the standby; the lol case locked
-again 0.873 us after the step; freqerr locked again 7.0 us after the wake, after a new search.
-The corner cases' trim counts: D 48 / 38 / 27 at tt, 33 / 24 / 19 at slow, 66 / 54 / 41 at fast
-(N = 16 / 20 / 24), each within 1 of its nearest count. The reset test (`signoff sim ... reset`,
-same day): 126 outputs checked, 0 unknown. The fault in tests/faults/gray_decode_index.patch
-(the Gray conversion's index slip) fails 6 of the calibrate case's 12 checks in Icarus.
+Run: `signoff sim signoff/jetrelock.toml logic --out build/sim/logic2` (2026-12-20, this
+build; design_tt.par the model bench's corner.par of its tt run at 286440a, design_slow.par and
+design_fast.par the datasheet's block figures of the CI script's run of 37e3d50): 21 cases,
+0 failures, 431 s on one thread (300 s before for the 9 cases of the earlier bench). From its
+tables: cold start locked 6.672 / 6.682 / 6.672 us after the release at N = 16 / 20 / 24 at tt
+(band 1, 2, 4), 5.822 us at slow (band 4), 8.172 us at fast (band 1); relock 0.143 us after the
+standby; the lol case locked again 0.893 us after the step; freqerr locked again 7.03 us after
+the wake, after a new search. The corner cases' trim counts: D 48 / 36 / 28 at tt, 33 / 24 / 19
+at slow, 66 / 54 / 41 at fast (N = 16 / 20 / 24), each within 2 of its nearest count (at most
+4.2% of gain). The same bench with design_tt.par from the datasheet's figures (build/sim/logic1,
+430 s): 21 cases, 0 failures. The reset test (`signoff sim ... reset`, same day): 126 outputs
+checked, 0 unknown. With the fault in tests/faults/gray_decode_index.patch (the Gray
+conversion's index slip) applied to a copy, the bench ran to its end (502 s) with 78 failed
+checks in 19 of its 21 cases (every model case but calfail, calibrate 6 of 12, branches 11 of 32, all
+nine corner cases); in Icarus alone it fails 6 of the calibrate case's 12 checks.
+
 
 ## Co-simulation into ngspice
 
