@@ -5,9 +5,10 @@
 #   tclsh model/cosim.tcl -out DIR ?-vdd 1.2? ?-edge 40e-12? ?-tco 150e-12? ?-tin 5e-12?
 #                         ?-standby NET? ?NAME=VALUE ...?
 # NAME=VALUE overrides a parameter of jetrelock_ctrl (through tb/jetrelock_cosim.sv), e.g.
-#   FINE_PRESET=136 BAND_PRESET=3 KP_TRK=307 KI_TRK=328 NSEL_PRESET=1
+#   FINE_PRESET=136 BAND_PRESET=3 KP_TRK=336 KI_TRK=359 NSEL_PRESET=1
 # (gains are 12-bit, 0 .. 4095, as `python3 -m measure.loopsim gains` prints them; a value
-# outside a parameter's register stops the build)
+# outside a parameter's register stops the build). The gains, D_NOM and TRIM_M not given are
+# jetrelock_ctrl's own defaults, read from the RTL (`python3 -m measure.loopsim rtl`).
 #
 # The logic is compiled by Verilator with ngspice's vlnggen script (the model must use
 # Verilator by the specification; the transistor loop uses the same build, so both loops run
@@ -45,6 +46,20 @@ set known {BAND_PRESET FINE_PRESET KP_ACQ KI_ACQ KP_TRK KI_TRK NSEL_PRESET GEAR_
            SAT_STEPS SAT_I LOCK_N TRK_N LOL_N CAL_EN TRIM_EN D_NOM SEARCH_M TRIM_M}
 foreach {k v} $gen {
     if {$k ni $known} { puts stderr "cosim.tcl: no parameter $k (known: $known)"; exit 2 }
+}
+# The gains, D_NOM and TRIM_M not given are the top's own defaults, read from
+# rtl/jetrelock_ctrl.sv (measure.loopsim rtl): the wrapper holds no copy of them.
+set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+set ::env(PYTHONPATH) [expr {[info exists ::env(PYTHONPATH)] ? "$root:$::env(PYTHONPATH)" : $root}]
+if {[catch {exec $py -m measure.loopsim rtl 2>@1} rtl]} {
+    puts stderr "cosim.tcl: the RTL's defaults: $rtl"; exit 1
+}
+set given [dict keys $gen]
+foreach k {KP_ACQ KI_ACQ KP_TRK KI_TRK D_NOM TRIM_M} {
+    if {![regexp -line [format {^%s=(\d+)$} $k] $rtl -> v]} {
+        puts stderr "cosim.tcl: no $k in the RTL's defaults: $rtl"; exit 1
+    }
+    if {$k ni $given} { lappend gen $k $v }
 }
 
 set out [file normalize $opt(-out)]

@@ -2,15 +2,19 @@
 //
 // Clocked by the reference, clk (100 MHz). The TDC code and the bang-bang detector's up/dn
 // are levels valid from about 1 ns after the later of the ref and fb edges until the next
-// ref rising edge (architecture and interface conventions, "Signal conventions").
+// ref rising edge (architecture and interface conventions, "Signal conventions"; at slow the
+// TDC's 1.56 ns and the BB-PFD's 0.70 ns: the timing check takes them 2 ns after the compared
+// edge, and the restart keeps the fb edge early or under 2.5 ns late: jetrelock_seq, WDIV).
 // Pipeline (the logic design notes, "Pipeline"):
 //   - the detector (tdc_q, bb_up, bb_dn) is decoded as it arrives (jetrelock_perr, on the
 //     levels) and the decoder's outcome is registered on the falling edge of clk, 5 ns after
-//     the compared edge, as perr2 and as idx one-hot (sel). These flops, en_div's retiming
+//     the compared edge, as its 3-bit index (three flops). These flops, en_div's retiming
 //     flop and the second reset-synchroniser flop
-//     are the only falling-edge flops, clocked by one inversion of clk (clk_n);
-//   - everything else is registered on the rising edge: only an 8-way AND-OR selection lies
-//     between the sampling flops and the code registers (half a cycle); the loop filter's
+//     are the only falling-edge flops of the reference, clocked by one inversion of clk (clk_n;
+//     the falling-edge feedback counter has the other clock inversion, of fbclk);
+//   - everything else is registered on the rising edge: only the index's decode to one-hot
+//     (one gate) and an 8-way AND-OR selection lie between the sampling flops and the code
+//     registers (half a cycle); the loop filter's
 //     eight possible next states are computed over the whole cycle before (jetrelock_lf);
 //   - the 19 DAC lines (band b, thermometer t, LSB cells l) are flop outputs.
 // The codes therefore change one reference cycle (plus clock-to-output) after the compared
@@ -27,15 +31,21 @@
 module jetrelock_ctrl #(
     parameter logic [2:0]  BAND_PRESET = 3'd4,
     parameter logic [7:0]  FINE_PRESET = 8'd136,  // mid-segment: see the notes, "Presets"
-    parameter logic [11:0] KP_ACQ      = 12'd307, // 0.600 LSB per TDC step
-    parameter logic [11:0] KI_ACQ      = 12'd328, // 0.080 LSB per TDC step per cycle
-    parameter logic [11:0] KP_TRK      = 12'd246, // 0.240 LSB per TDC step
-    parameter logic [11:0] KI_TRK      = 12'd262, // 0.0040 LSB per TDC step per cycle
+    // the reset gains: the loop's design point, the typical corner's DCO gain at 2.0 GHz and TDC
+    // step on the extracted ring (1.47 MHz/LSB, 20.11 ps; N = 20, G = 0.3655 steps per LSB per
+    // cycle), for alpha 0.30 / 0.12 and beta 0.040 / 0.0020 (the logic design notes, "Loop
+    // gains"); the trim scales them by D_NOM / D. measure/loopsim.py reads these lines.
+    parameter logic [11:0] KP_ACQ      = 12'd420, // 0.820 LSB per TDC step
+    parameter logic [11:0] KI_ACQ      = 12'd448, // 0.109 LSB per TDC step per cycle
+    parameter logic [11:0] KP_TRK      = 12'd336, // 0.328 LSB per TDC step
+    parameter logic [11:0] KI_TRK      = 12'd359, // 0.00548 LSB per TDC step per cycle
     parameter logic [1:0]  NSEL_PRESET = 2'b01,   // /5: N = 20
     parameter bit          GEAR_EN     = 1'b1,
     parameter bit          CAL_EN      = 1'b1,    // reset starts the calibration
     parameter bit          TRIM_EN     = 1'b1,    // the trim scales the gains
-    parameter int          D_NOM       = 15,      // trim count of the design gain
+    parameter int          D_NOM       = 36,      // trim count at the design point, both fb
+                                                  // edges: 2 x 128 x 192 x 1.47 MHz / 2.0 GHz
+                                                  // = 36.1
     parameter int          SEARCH_M    = 64,
     parameter int          TRIM_M      = 128,
     parameter int          SAT_STEPS   = 8,
@@ -71,7 +81,7 @@ module jetrelock_ctrl #(
     logic               run, load, trk, stby_s1, stby_s2;
     logic [2:0]         band_pre, st_code;
     logic [7:0]         fine_pre, code, int_code, load_code, d_meas;
-    logic [9:0]         fcount;
+    logic [9:0]         fcount, fcount_f;
     logic [11:0]        kp_acq_r, ki_acq_r, kp_trk_r, ki_trk_r;
     logic [11:0]        kp_acq, ki_acq, kp_trk, ki_trk, int_q4;
     logic               off_en;
@@ -80,7 +90,7 @@ module jetrelock_ctrl #(
     logic [2:0]         idx_d;
     logic signed [5:0]  perr2_d;
 
-    // the one clock inversion: the detector's sampling edge. The synthesis (defining
+    // the reference's clock inversion: the detector's sampling edge. The synthesis (defining
     // SYNTHESIS) takes the kit's inverter as it is, so that no flop absorbs it as a
     // falling-edge flop of its own (the kit has rising-edge flops only).
 `ifdef SYNTHESIS
@@ -108,18 +118,34 @@ module jetrelock_ctrl #(
 
     // gear: acquisition gains until the lock detector reports tracking; with the gear shift
     // off (CTRL gear_en = 0) the tracking gains throughout
-    // the decoder on the detector's levels: they are valid from about 1 ns after the later
-    // compared edge, and the decoder (a ones count and the saturation choice) settles well
-    // within the 5 ns to the sampling edge
+    // the decoder on the detector's levels: they are valid within 2 ns of the compared edge,
+    // and the decoder (a ones count and the saturation choice) settles within the 3 ns to the
+    // sampling edge (0.95 ns to spare at slow: the logic design notes, "Synthesis and timing
+    // check")
     jetrelock_perr #(.SAT_STEPS(SAT_STEPS)) u_perr (
         .tdc_q, .bb_up, .bb_dn, .idx(idx_d), .perr2(perr2_d)
     );
-    // the sampling flops (no reset: they hold only the last sample): 14 of them
+    // The sampling flops (no reset: they hold only the last sample): the decoder's outcome as
+    // its 3-bit index, decoded to the one-hot select and to perr2 after the flops. Whatever
+    // bits the flops take, the select has exactly one line high: a sample caught mid-change is
+    // one of the eight outcomes, never two ORed candidate states nor none (the restart puts
+    // every compared edge's levels in place before the sampling edge: jetrelock_seq, WDIV).
+    logic [2:0] idx_s;
+    always_ff @(posedge clk_n) idx_s <= idx_d;
     logic [7:0] sel;
-    always_ff @(posedge clk_n) begin
-        perr2 <= perr2_d;
-        sel   <= 8'(1) << idx_d;
+    for (genvar j = 0; j < 8; j++) begin : g_sel
+        assign sel[j] = (idx_s == 3'(j));
     end
+    // perr2 of the sampled outcome (idx 0 .. 7: -2S, -5, -3, -1, +1, +3, +5, +2S), for the
+    // lock detector
+    always_comb begin
+        perr2 = '0;
+        for (int j = 0; j < 8; j++)
+            if (sel[j]) perr2 = (j == 0) ? -6'(2 * SAT_STEPS) : (j == 7) ? 6'(2 * SAT_STEPS)
+                                                             : 6'(2 * j - 7);
+    end
+    logic unused_perr2_d;
+    assign unused_perr2_d = ^perr2_d;
 
     // standby is asynchronous to the reference: two synchroniser flops
     always_ff @(posedge clk or negedge rst_i) begin
@@ -145,9 +171,22 @@ module jetrelock_ctrl #(
         .fine_code(code), .band, .int_code
     );
 
-    // fb edges counted in fbclk's domain, read in the reference domain
+    // fb edges counted in fbclk's domain, read in the reference domain: the rising edges
+    // (fcount: the band search and the wake's frequency check) and, by a second counter on the
+    // inverted fbclk, the falling edges (fcount_f). The trim counts both: twice the edges in the
+    // same window, so its count D has about half the quantisation of the rising edges' alone
+    // (jetrelock_seq, TRIM). The inversion is the kit's inverter in synthesis, as clk's is.
+    logic fbclk_n;
+`ifdef SYNTHESIS
+    sg13g2_inv_2 u_fb_inv (.A(fbclk), .Y(fbclk_n));
+`else
+    assign fbclk_n = ~fbclk;
+`endif
     jetrelock_fcnt #(.W(10)) u_fcnt (
         .fbclk, .fb_rst_n(rst_n), .clk, .rst_n(rst_i), .count(fcount)
+    );
+    jetrelock_fcnt #(.W(10)) u_fcnt_f (
+        .fbclk(fbclk_n), .fb_rst_n(rst_n), .clk, .rst_n(rst_i), .count(fcount_f)
     );
 
     // en_div leaves at the sequencer's rising edge or, retimed on the falling edge, half a
@@ -166,7 +205,7 @@ module jetrelock_ctrl #(
         .TRIM_M(TRIM_M)
     ) u_seq (
         .clk, .rst_n(rst_i), .standby(stby_s2), .loop_en, .cal_en, .trim_en, .load_req,
-        .cal_req, .band_pre, .fine_pre, .fcount, .lock, .int_code,
+        .cal_req, .band_pre, .fine_pre, .fcount, .fcount_f, .lock, .int_code,
         .int_q4, .code, .kp_acq_r, .ki_acq_r, .kp_trk_r, .ki_trk_r,
         .run, .load, .load_code, .band, .en_dco, .en_div(en_div_s), .cal_fail, .div_rise, .off_en, .off,
         .kp_acq, .ki_acq, .kp_trk, .ki_trk, .d_meas, .st_code
