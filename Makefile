@@ -9,7 +9,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: deps build layout pytest signoff test lock-tt pending model-tt logic-bench
+.PHONY: deps build layout pytest signoff test lock-tt pending model-tt logic-bench flow
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -48,3 +48,8 @@ model-tt: deps build
 
 logic-bench: deps build
 	tclsh benches/logic.tcl
+
+# The logic through the kit's stock OpenROAD flow (flow/run.tcl, into build/flow) and its
+# figures (benches/flow.tcl: slacks at slow and fast, violations, area, cells, power)
+flow: deps
+	tclsh benches/flow.tcl

@@ -1,0 +1,49 @@
+# jetrelock: the logic (jetrelock_ctrl, rtl/) through the kit's stock OpenROAD flow, IHP SG13G2.
+# Read by the stock flow's Makefile as DESIGN_CONFIG (flow/run.tcl sets JETRELOCK_ROOT, the
+# project's root, and WORK_HOME = build/flow). The settings follow the flow's traps on this kit
+# (sign-off's "closing" notes): two corners repaired at once, the clock tree within Liberty's
+# fanout of 8, tracks on the cells' grid, fillers without decap cells.
+ifeq ($(JETRELOCK_ROOT),)
+  $(error JETRELOCK_ROOT is not set: run the flow through flow/run.tcl)
+endif
+export DESIGN_NAME     = jetrelock_ctrl
+export DESIGN_NICKNAME = jetrelock_ctrl
+export PLATFORM        = ihp-sg13g2
+
+# The same SystemVerilog that the benches simulate, read by Yosys's built-in slang frontend
+# (SYNTHESIS defined: the RTL's one clock inversion and the reset buffer are kit cells).
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES      = $(sort $(wildcard $(JETRELOCK_ROOT)/rtl/*.sv))
+export SDC_FILE           = $(JETRELOCK_ROOT)/flow/jetrelock_ctrl.sdc
+
+# Both Liberty sets: the flow repairs setup and hold at the slow (1.08 V, 125 C) and the fast
+# (1.32 V, -40 C) corner in one session; Yosys maps against the slow one.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+export LIB_FILES      = $(SLOW_LIB_FILES)
+# repair beyond zero: 50 ps of setup and 100 ps of hold margin over the SDC's derated checks
+export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.1
+
+# Floorplan: about 9,000 cells of some 110,000 um2 (the synthesis check's count); square core.
+export CORE_UTILIZATION  = 45
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY     = 0.60
+
+# The kit's tracks miss the cells' grid: Metal1 to Metal5 at 0.48 um in x and 0.42 um in y.
+export MAKE_TRACKS   = $(JETRELOCK_ROOT)/flow/make_tracks.tcl
+# Global routing: Metal2 to Metal5, each layer's capacity reduced by 0.3.
+export FASTROUTE_TCL = $(JETRELOCK_ROOT)/flow/fastroute.tcl
+
+# Clock tree: Liberty's fanout limit of 8 binds the tree too; leaves of 8 sinks at most, and
+# buffers along the root every 100 um.
+export CTS_CLUSTER_SIZE     = 8
+export CTS_CLUSTER_DIAMETER = 60
+export CTS_BUF_DISTANCE     = 100
+
+# Fillers only (no decap cells).
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# The stock flow's LVS (make lvs) fails as installed on this machine and is not run: the logic's
+# LVS is not part of its sign-off.
