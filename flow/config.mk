@@ -22,14 +22,23 @@ export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 export LIB_FILES      = $(SLOW_LIB_FILES)
-# repair beyond zero: 50 ps of setup and 100 ps of hold margin over the SDC's derated checks
-export SETUP_SLACK_MARGIN = 0.05
+# repair beyond zero: 200 ps of setup and 100 ps of hold margin over the SDC's derated checks
+# (routing and antenna repair after the last timing repair cost some of it)
+export SETUP_SLACK_MARGIN = 0.2
 export HOLD_SLACK_MARGIN  = 0.1
 
-# Floorplan: about 9,000 cells of some 110,000 um2 (the synthesis check's count); square core.
-export CORE_UTILIZATION  = 45
+# Synthesis for area (ABC's area script): the flow's timing repair then works on the few deep
+# paths (the start-up arithmetic) and the router has fewer cells to connect.
+export ABC_AREA = 1
+# Floorplan: some 10,000 cells (the synthesis check's count: 8,963); square core at 35%, each
+# cell padded by one site on either side in placement, so that the detailed router reaches
+# neighbouring pins on Metal2 without shorts (at 45% and no padding, 4,466 violations after
+# its first pass and 20 minutes a pass on one core).
+export CORE_UTILIZATION  = 35
 export CORE_ASPECT_RATIO = 1
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # The kit's tracks miss the cells' grid: Metal1 to Metal5 at 0.48 um in x and 0.42 um in y.
 export MAKE_TRACKS   = $(JETRELOCK_ROOT)/flow/make_tracks.tcl

@@ -15,6 +15,9 @@ reports|logs/ihp-sg13g2/jetrelock_ctrl/base/. Printed, one `name = value` a line
   drc_violations                  the detailed router's final report (5_route_drc.rpt) plus
                                   the platform's KLayout deck on the GDS (6_drc.lyrdb)
   route_drc_violations, klayout_drc_violations   the two parts
+  fill_rule_violations            KLayout's items under the kit's fill rules (AFil, GFil,
+                                  M1Fil ...: the chip's densities, met by the chip's fill),
+                                  reported apart and not in drc_violations
   antenna_violations              nets over the antenna rules after routing (the last
                                   ANT-0002 of 5_2_route.log; its report drt_antennas.log must
                                   exist), and antenna_pin_violations (ANT-0001)
@@ -117,8 +120,15 @@ def route_log_violations(text):
     return int(v[-1])
 
 
+# The kit's fill rules (AFil, GFil, M1Fil ...: the Activ, GatPoly and metal densities of the
+# whole chip and of its 800 um windows) are met by the chip's fill, not by a block's layout:
+# counted apart.
+FILL_RULE = re.compile(r"^[A-Za-z0-9]*Fil\.")
+
+
 def klayout_drc_count(text):
-    """A KLayout report database (.lyrdb): the number of <item> entries under <items>."""
+    """A KLayout report database (.lyrdb): (items, of which under the fill rules) among the
+    <item> entries under <items>, by each item's <category>."""
     try:
         root = ET.fromstring(text)
     except ET.ParseError as e:
@@ -128,7 +138,14 @@ def klayout_drc_count(text):
     items = root.find("items")
     if items is None:
         raise FlowError("KLayout DRC report has no <items>")
-    return len(items.findall("item"))
+    n = fill = 0
+    for it in items.findall("item"):
+        cat = it.findtext("category")
+        if cat is None:
+            raise FlowError("KLayout DRC item without a category")
+        n += 1
+        fill += bool(FILL_RULE.match(cat.strip().strip("'")))
+    return n, fill
 
 
 def antenna(text):
@@ -188,7 +205,8 @@ def figures(flow_dir, corners=("slow", "fast")):
     rdrc = route_drc_count(_read(rep / "5_route_drc.rpt"))
     if rdrc != route_log_violations(route_log):
         raise FlowError("the route DRC report and the router's log disagree")
-    kdrc = klayout_drc_count(_read(rep / "6_drc.lyrdb"))
+    kall, kfill = klayout_drc_count(_read(rep / "6_drc.lyrdb"))
+    kdrc = kall - kfill
     _read(rep / "drt_antennas.log")
     ant_nets, ant_pins = antenna(route_log)
     cells, _, afill = cell_usage(_read(log / "6_report.log"))
@@ -200,7 +218,8 @@ def figures(flow_dir, corners=("slow", "fast")):
                 (f"hold_slack_{c}_ns", f"{per[c]['hold']:.3f}"),
                 (f"dac_arrival_{c}_ns", f"{per[c]['dac_arrival']:.3f}")]
     out += [("drc_violations", str(rdrc + kdrc)), ("route_drc_violations", str(rdrc)),
-            ("klayout_drc_violations", str(kdrc)), ("antenna_violations", str(ant_nets)),
+            ("klayout_drc_violations", str(kdrc)), ("fill_rule_violations", str(kfill)),
+            ("antenna_violations", str(ant_nets)),
             ("antenna_pin_violations", str(ant_pins)), ("area_um2", f"{area:.0f}"),
             ("cells", str(cells))]
     out += [(f"power_{c}_mw", f"{pw[c]:.3f}") for c in corners]

@@ -74,9 +74,9 @@ def test_route_drc():
 
 def test_klayout_drc():
     text = case("flow_drc.lyrdb")
-    assert flow.klayout_drc_count(text) == 1
+    assert flow.klayout_drc_count(text) == (2, 1)
     i, j = text.index("<item>"), text.index("</items>")
-    assert flow.klayout_drc_count(text[:i] + text[j:]) == 0
+    assert flow.klayout_drc_count(text[:i] + text[j:]) == (0, 0)
     with pytest.raises(FlowError):
         flow.klayout_drc_count(text[:200])
     with pytest.raises(FlowError):
@@ -106,6 +106,7 @@ def test_figures_known_answer(tmp_path):
     assert out["hold_slack_ns"] == "0.109"
     assert out["setup_slack_fast_ns"] == "3.902"
     assert out["drc_violations"] == "3"          # 2 from the router, 1 from KLayout
+    assert out["fill_rule_violations"] == "1"    # the global Activ density, apart
     assert out["antenna_violations"] == "1"
     assert out["cells"] == "12120"
     assert out["area_um2"] == "151204"         # 163704.87 less the fillers' 12500.5
