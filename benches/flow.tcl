@@ -5,7 +5,8 @@
 # then reads the flow's reports with measure/flow.py, which prints
 #   setup_slack_ns, hold_slack_ns   worst over the slow and fast corners after routing (RCX
 #                                   parasitics, 5% derate), and each corner's
-#   drc_violations                  the detailed router's final count plus KLayout's
+#   drc_violations                  the detailed router's final count plus KLayout's, its
+#                                   density rules (the chip's fill) printed apart
 #   antenna_violations              nets and pins over the antenna rules after routing
 #   area_um2, cells, power_mw       the routed logic (reported only)
 # and this script adds wall_s (the whole run). A flow that fails, a report that is missing or

@@ -30,7 +30,7 @@ export HOLD_SLACK_MARGIN  = 0.1
 # Synthesis for area (ABC's area script): the flow's timing repair then works on the few deep
 # paths (the start-up arithmetic) and the router has fewer cells to connect.
 export ABC_AREA = 1
-# Floorplan: some 10,000 cells (the synthesis check's count: 8,963); square core at 35%, each
+# Floorplan: about 11,000 cells, 127,000 um2 after synthesis; square core at 35%, each
 # cell padded by one site on either side in placement, so that the detailed router reaches
 # neighbouring pins on Metal2 without shorts (at 45% and no padding, 4,466 violations after
 # its first pass and 20 minutes a pass on one core).

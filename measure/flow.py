@@ -15,16 +15,16 @@ reports|logs/ihp-sg13g2/jetrelock_ctrl/base/. Printed, one `name = value` a line
   drc_violations                  the detailed router's final report (5_route_drc.rpt) plus
                                   the platform's KLayout deck on the GDS (6_drc.lyrdb)
   route_drc_violations, klayout_drc_violations   the two parts
-  fill_rule_violations            KLayout's items under the kit's fill rules (AFil, GFil,
-                                  M1Fil ...: the chip's densities, met by the chip's fill),
-                                  reported apart and not in drc_violations
+  density_rule_violations         KLayout's items under the kit's density rules (global and
+                                  800 um window densities of Activ, GatPoly and the metals:
+                                  the chip's, met with the chip's fill), reported apart and
+                                  not in drc_violations
   antenna_violations              nets over the antenna rules after routing (the last
                                   ANT-0002 of 5_2_route.log; its report drt_antennas.log must
                                   exist), and antenna_pin_violations (ANT-0001)
-  area_um2                        cell area of the routed logic, fillers excluded
-                                  (finish__design__instance__area__stdcell less the fill
-                                  cells' area of report_cell_usage)
-  cells                           cell count, fillers excluded (report_cell_usage)
+  area_um2, cells                 cell area and count of the routed logic, fillers excluded
+                                  (report_cell_usage's Total less its Fill cell row; the
+                                  final metrics' stdcell figures must agree)
   power_CORNER_mw                 the final report's report_power total at each corner
                                   (the tool's default switching activity)
 
@@ -120,32 +120,34 @@ def route_log_violations(text):
     return int(v[-1])
 
 
-# The kit's fill rules (AFil, GFil, M1Fil ...: the Activ, GatPoly and metal densities of the
-# whole chip and of its 800 um windows) are met by the chip's fill, not by a block's layout:
-# counted apart.
-FILL_RULE = re.compile(r"^[A-Za-z0-9]*Fil\.")
+# The kit's density rules (each rule's description in the report: "Global Metal1 density",
+# "... coverage ratio for any 800 x 800 um2 chip area"; Activ, GatPoly, Metal1 to TopMetal2)
+# hold for the whole chip and its windows, with the chip's fill: counted apart.
+DENSITY_RULE = re.compile(r"density|coverage ratio", re.I)
 
 
 def klayout_drc_count(text):
-    """A KLayout report database (.lyrdb): (items, of which under the fill rules) among the
-    <item> entries under <items>, by each item's <category>."""
+    """A KLayout report database (.lyrdb): (items, of which under the density rules) among the
+    <item> entries under <items>; a rule is a density rule by its <category>'s description."""
     try:
         root = ET.fromstring(text)
     except ET.ParseError as e:
         raise FlowError(f"KLayout DRC report is not XML: {e}")
     if root.tag != "report-database":
         raise FlowError(f"KLayout DRC report's root is {root.tag}, not report-database")
-    items = root.find("items")
-    if items is None:
-        raise FlowError("KLayout DRC report has no <items>")
-    n = fill = 0
+    items, cats = root.find("items"), root.find("categories")
+    if items is None or cats is None:
+        raise FlowError("KLayout DRC report has no <items> or no <categories>")
+    desc = {(c.findtext("name") or "").strip(): c.findtext("description") or ""
+            for c in cats.findall("category")}
+    n = dens = 0
     for it in items.findall("item"):
-        cat = it.findtext("category")
-        if cat is None:
-            raise FlowError("KLayout DRC item without a category")
+        cat = (it.findtext("category") or "").strip().strip("'")
+        if cat not in desc:
+            raise FlowError(f"KLayout DRC item of an unlisted rule {cat!r}")
         n += 1
-        fill += bool(FILL_RULE.match(cat.strip().strip("'")))
-    return n, fill
+        dens += bool(DENSITY_RULE.search(desc[cat]))
+    return n, dens
 
 
 def antenna(text):
@@ -158,8 +160,8 @@ def antenna(text):
 
 
 def cell_usage(text):
-    """report_cell_usage of the final report: (cells, fill cells' count, fill cells' area).
-    Takes the last `Cell type report` table: `Total` and `Fill cell` rows (count, area)."""
+    """report_cell_usage of the final report: (cells, area) without the fill cells.
+    Takes the last `Cell type report` table: `Total` less the `Fill cell` row (count, area)."""
     i = text.rfind("Cell type report:")
     if i < 0:
         raise FlowError("no `Cell type report` in the final report log")
@@ -172,7 +174,7 @@ def cell_usage(text):
     n = int(total.group(1)) - nfill
     if n <= 0:
         raise FlowError("no logic cells in the cell type report")
-    return n, nfill, afill
+    return n, float(total.group(2)) - afill
 
 
 def power(text, corners):
@@ -205,12 +207,15 @@ def figures(flow_dir, corners=("slow", "fast")):
     rdrc = route_drc_count(_read(rep / "5_route_drc.rpt"))
     if rdrc != route_log_violations(route_log):
         raise FlowError("the route DRC report and the router's log disagree")
-    kall, kfill = klayout_drc_count(_read(rep / "6_drc.lyrdb"))
-    kdrc = kall - kfill
+    kall, kdens = klayout_drc_count(_read(rep / "6_drc.lyrdb"))
+    kdrc = kall - kdens
     _read(rep / "drt_antennas.log")
     ant_nets, ant_pins = antenna(route_log)
-    cells, _, afill = cell_usage(_read(log / "6_report.log"))
-    area = metric(m, "finish__design__instance__area__stdcell") - afill
+    cells, area = cell_usage(_read(log / "6_report.log"))
+    if int(metric(m, "finish__design__instance__count__stdcell")) != cells:
+        raise FlowError("the cell type report and the final metrics disagree on the cell count")
+    if abs(metric(m, "finish__design__instance__area__stdcell") - area) > 1.0:
+        raise FlowError("the cell type report and the final metrics disagree on the area")
     pw = power(_read(rep / "6_finish.rpt"), corners)
     out = [("setup_slack_ns", f"{setup:.3f}"), ("hold_slack_ns", f"{hold:.3f}")]
     for c in corners:
@@ -218,7 +223,7 @@ def figures(flow_dir, corners=("slow", "fast")):
                 (f"hold_slack_{c}_ns", f"{per[c]['hold']:.3f}"),
                 (f"dac_arrival_{c}_ns", f"{per[c]['dac_arrival']:.3f}")]
     out += [("drc_violations", str(rdrc + kdrc)), ("route_drc_violations", str(rdrc)),
-            ("klayout_drc_violations", str(kdrc)), ("fill_rule_violations", str(kfill)),
+            ("klayout_drc_violations", str(kdrc)), ("density_rule_violations", str(kdens)),
             ("antenna_violations", str(ant_nets)),
             ("antenna_pin_violations", str(ant_pins)), ("area_um2", f"{area:.0f}"),
             ("cells", str(cells))]

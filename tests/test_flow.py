@@ -81,6 +81,8 @@ def test_klayout_drc():
         flow.klayout_drc_count(text[:200])
     with pytest.raises(FlowError):
         flow.klayout_drc_count("<other/>")
+    with pytest.raises(FlowError):      # an item of a rule the report does not list
+        flow.klayout_drc_count(text.replace("'M1.b'", "'M9.z'"))
 
 
 def test_antenna_last_check():
@@ -90,7 +92,8 @@ def test_antenna_last_check():
 
 
 def test_cells_and_power():
-    assert flow.cell_usage(case("flow_report.log")) == (12120, 4100, 12500.5)
+    cells, area = flow.cell_usage(case("flow_report.log"))
+    assert cells == 12120 and area == pytest.approx(151204.37)
     with pytest.raises(FlowError):
         flow.cell_usage("Design area 1 um^2\n")
     pw = flow.power(case("flow_finish.rpt"), ("slow", "fast"))
@@ -106,10 +109,10 @@ def test_figures_known_answer(tmp_path):
     assert out["hold_slack_ns"] == "0.109"
     assert out["setup_slack_fast_ns"] == "3.902"
     assert out["drc_violations"] == "3"          # 2 from the router, 1 from KLayout
-    assert out["fill_rule_violations"] == "1"    # the global Activ density, apart
+    assert out["density_rule_violations"] == "1"  # the global Activ density, apart
     assert out["antenna_violations"] == "1"
     assert out["cells"] == "12120"
-    assert out["area_um2"] == "151204"         # 163704.87 less the fillers' 12500.5
+    assert out["area_um2"] == "151204"         # 163704.87 less the fillers' 12500.50
     assert out["power_fast_mw"] == "13.400"
 
 
@@ -128,6 +131,10 @@ def test_figures_disagreements_fail(tmp_path):
         flow.figures(flow_dir(tmp_path / "a", **{"6_report.json": json.dumps(m)}))
     with pytest.raises(FlowError):
         flow.figures(flow_dir(tmp_path / "b", **{"6_report.json": "{not json"}))
+    m = json.loads(case("flow_report.json"))
+    m["finish__design__instance__count__stdcell"] = 16220    # fillers counted
+    with pytest.raises(FlowError):
+        flow.figures(flow_dir(tmp_path / "d", **{"6_report.json": json.dumps(m)}))
     # the router's report lists one violation, its log says two
     one = case("flow_route_drc.rpt").split("violation type: Metal2")[0]
     with pytest.raises(FlowError):

@@ -59,9 +59,36 @@ in one run) empties build/flow, runs the flow, and prints from the flow's report
 (measure/flow.py): `setup_slack_ns` and `hold_slack_ns` (the worst over slow and fast after
 routing, with RCX parasitics and the derate; each corner's too, checked against the stock final
 metrics), `drc_violations` (the detailed router's final report plus the platform's KLayout deck
-on the GDS), `antenna_violations` (nets; pins too), `area_um2` and `cells` (fillers excluded),
+on the GDS, less its density rules: the chip's global and 800 um window densities, met with
+the chip's fill, printed apart as `density_rule_violations`), `antenna_violations` (nets; pins too), `area_um2` and `cells` (fillers excluded),
 `power_slow_mw` and `power_fast_mw` (report_power at the tool's default activity), the latest
 arrival at the DAC lines at each corner, and `wall_s`. A missing report or a line it can't read
 fails the bench. The rows setup_slack, hold_slack, route_drc and antenna judge the first four.
 
 ## Runs
+
+`tclsh flow/run.tcl` on one core (2026-12-20, rtl/ of this branch; routed layout, RCX
+parasitics, 5% derate; the other cores busy with ngspice runs), then `python3 -m measure.flow
+build/flow`:
+
+| figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| worst setup slack | 0.374 ns (en_div from its falling-edge retiming flop to the port) | 1.814 ns |
+| worst hold slack | 0.351 ns | 0.112 ns |
+| latest DAC line after the clk edge at the port | 2.180 ns | 0.941 ns |
+| power, the tool's default activity | 15.8 mW | 24.2 mW |
+
+| figure | value |
+|---|---|
+| detailed-route violations | 0 (4 passes: 2,501, 758, 747, 1, then 0) |
+| KLayout (sg13g2_minimal) | 0, beside 13 density-rule items (global Activ, Metal1 to Metal5, TopMetal1 and 2 densities; the Metal1 to Metal5 800 um windows) |
+| antenna violations | 0 nets, 0 pins (after the global router's 4 jumpers) |
+| cells, area | 11,236 cells, 133,273 um2 (666 flops; fillers excluded); core 362,054 um2 |
+| synthesis | 11,080 cells, 127,273 um2 (ABC's area script, slow Liberty) |
+| wall time | 2,902 s (48 min): detailed routing 36 min, global routing 2.4 min, KLayout DRC 3.4 min, the rest 6 min |
+
+The DAC lines leave the logic 0.94 to 2.18 ns after the reference edge at `clk` (the clock
+tree, clock-to-output and the 20 fF load), where the behavioural model takes 150 ps of logic
+delay. The first run (45% core, ABC's speed script, no padding) is the design-failure note
+"flow: the logic's detailed routing did not converge in time". Not run: the bench through
+signoff (`signoff sim ... flow`) after this run, and a simulation of the routed netlist.

@@ -13,4 +13,6 @@ thousands of local conflicts.
 
 Fix: synthesis with ABC's area script (11,080 cells, 127,000 um2), the core at 35%, and one
 site of padding on either side of every cell in global and detailed placement (flow/config.mk).
-Run: see "jetrelock: the logic's OpenROAD flow", section "Runs".
+Run: flow/run.tcl on one core, 2026-12-20: 11,236 cells after routing; pin access 37 s (385 s
+before); the detailed router's first pass 12 minutes with 2,501 violations, clean after its
+fifth; 48 minutes in all ("jetrelock: the logic's OpenROAD flow", section "Runs").
