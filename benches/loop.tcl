@@ -50,6 +50,14 @@ foreach {k v} $argv {
     set opt($k) $v
 }
 set t0 [clock milliseconds]
+# Each stage's wall time in the log: `stage NAME` notes the time since the previous stage ended.
+set t_stage $t0
+proc stage {name} {
+    global t_stage
+    set now [clock milliseconds]
+    note "stage $name: [format %.1f [expr {($now - $t_stage) / 1000.0}]] s wall"
+    set t_stage $now
+}
 
 # TDC step and centre: the tdc bench's deck with a shorter sweep (6 ps a cycle from -132 ps at
 # the sources, 45 cycles to +132 ps; cycles 0 and 1 are start-up), which crosses all seven
@@ -177,6 +185,7 @@ set tdc_job [tdc_start]
 set ftgt [expr {$opt(-ftarget) * (1.0 + $opt(-foff))}]
 array set D [search $ftgt]
 array set T [tdc_figures $tdc_job]
+stage "tdc and tuning search"
 note "tdc step $T(step_ps) ps, centre $T(centre_ps) ps; band $D(band), preset $D(preset) for\
  [format %.6g [expr {$ftgt / 1e9}]] GHz, kdco $D(kdco_mhz) MHz/LSB ($D(points) tuning points)"
 
@@ -293,6 +302,9 @@ $flops
 * the matrix regular while the flops' internal nodes are undecided, and more DC iterations and
 * source steps let the stepping finish (docs/failures/loop-operating-point.md).
 .options method=trap gmin=1e-10 rshunt=1e9 itl1=400 srcsteps=40
+* KLU in place of the default sparse solver (Sparse 1.3): the same matrix and Newton steps,
+* the LU factor and solve faster
+.options klu
 .save [join $sv]
 .control
 set num_threads=1
@@ -305,6 +317,7 @@ ${lets}wrdata loop.txt [join $wr]
 }
 
 # ---- 4. the pre-run: the DCO's frequency at the preset, and the feedback edge to align to ----
+stage "logic build"
 # The logic is held in reset (codes at the presets). The frequency is read from the divider
 # output pair from 20 ns (the start-up has settled: benches/dco_settle.sp), and the feedback
 # edge after 30 ns is the one the reference is phased against (the first 30 ns also let the
@@ -379,6 +392,8 @@ set tstop [expr {$tcmp + ($opt(-cycles) + 0.6) * $opt(-tref)}]
 note "alignment: fb edge [format %.5g $fbe] s, compared ref edge [format %.5g $tcmp] s,\
  reference path delay [format %.3g [expr {$tref_delay * 1e12}]] ps"
 
+stage "pre-run"
+
 # ---- 5. the closed-loop run ----
 set d [deck run [loop_body $inc $tdel $trel $tstop {v(ref) v(fb) i(vvdd) i(vvcc) fine}]]
 ngspice $d
@@ -403,6 +418,7 @@ if {[catch {exec $py -m measure.plot_lock $tab [file join $dir lock.png] --centr
            --step-ps $T(step_ps) --t-start-ns [expr {($tcmp - 1e-9) * 1e9}] 2>@1} msg]} {
     note "lock plot not written: $msg"
 }
+stage "closed-loop run"
 
 # ---- 6. the model from the same start: its agreement with the transistors ----
 # The behavioural model (model/run_model.tcl, scenario step) with this run's logic (the same
@@ -446,5 +462,6 @@ puts "kdco_mhz = $D(kdco_mhz)"
 puts "band = $D(band)"
 puts "model_error_pct = $AG(model_error_pct)"
 puts "model_error_cycle = $AG(model_error_cycle)"
+stage "model and agreement"
 puts "wall_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"
 note "wall time [format %.1f [expr {([clock milliseconds] - $t0) / 60000.0}]] min, one ngspice run at a time on one thread"
