@@ -4,11 +4,11 @@
 # Run by signoff from the project's root, once for each corner, with SIGNOFF_HEADER (the corner's
 # model lines and parameters), SIGNOFF_NETLIST (the listed blocks' subcircuits) and SIGNOFF_DIR
 # (this run's folder). Everything below is simulated at that corner, each ngspice run on one
-# thread: the TDC deck beside the tuning search (two at once), the rest one after the other;
-# nothing is read from an earlier run or a cache:
+# thread: the TDC deck beside the tuning search and then beside the pre-run (two at once), the
+# rest one after the other; nothing is read from an earlier run or a cache:
 #   1. tdc      the TDC deck of the tdc bench (benches/tdc.sp) with a shorter sweep and the
 #               loop deck's surroundings of the TDC: mean step and centre here; it runs while
-#               the tuning search (2.) runs.
+#               the tuning search (2.) and then the pre-run (4.) run.
 #   2. tune     the tuning search: the DCO and DAC deck of the tuning bench (benches/tuning.sp)
 #               with its point list replaced: two codes of band 3, then two codes 24 apart around
 #               the preset frequency in the band that centres it (a secant step on the DAC's
@@ -19,6 +19,8 @@
 #   3. logic    the logic built for d_cosim (model/cosim.tcl) with those presets and with the
 #               loop gains that the gain formula (measure/loopsim.py) gives for that gain and step.
 #   4. pre      the whole transistor deck with the logic held in reset (codes at the presets),
+#               started as soon as the tuning search has given the band and the preset, with
+#               the logic built from the presets alone (in reset its gains play no part),
 #               42 ns: the DCO's frequency at the preset after the start-up has settled (20 to
 #               42 ns, from the divider output pair), and the feedback edge after 30 ns that the
 #               reference is phased against. Where the frequency misses the preset frequency by
@@ -30,6 +32,9 @@
 #   6. model    the behavioural model from the same start (model/run_model.tcl, scenario step: the
 #               same logic build, the preset's frequency and oscillator gain, the corner's TDC, the
 #               transistor run's start error), compared cycle by cycle (measure/agreement.py).
+# The loop deck uses KLU (.options klu) and saves only the vectors it writes; the dco in it is
+# the extraction of the drawn block with its parallel fingers merged (the dco's `extracted`).
+# The log notes each stage's wall time (`stage`).
 # It prints lock_cycles, hold_err_steps, power_mw (only where the phase error stayed within +-2
 # TDC steps over the whole power window, the last 15 cycles), start_error_ps (measure/loop.py,
 # measure/power.py), model_error_pct, the block figures it used and its own wall time, wall_s;
@@ -179,39 +184,6 @@ proc search {f_preset} {
     fail "tuning search: no pair of codes brackets the preset after four rounds"
 }
 
-# ---- 1. TDC step and centre at this corner (its deck runs beside the tuning search) ----
-set tdc_job [tdc_start]
-# ---- 2. band and preset code at this corner ----
-set ftgt [expr {$opt(-ftarget) * (1.0 + $opt(-foff))}]
-array set D [search $ftgt]
-array set T [tdc_figures $tdc_job]
-stage "tdc and tuning search"
-note "tdc step $T(step_ps) ps, centre $T(centre_ps) ps; band $D(band), preset $D(preset) for\
- [format %.6g [expr {$ftgt / 1e9}]] GHz, kdco $D(kdco_mhz) MHz/LSB ($D(points) tuning points)"
-
-# ---- 3. the logic with these presets and gains ----
-set fref [expr {1.0 / $opt(-tref)}]
-set g [python -m measure.loopsim gains --kdco [expr {$D(kdco_mhz) * 1e6}] \
-          --step [expr {$T(step_ps) * 1e-12}] --ndiv $opt(-ndiv) --fref $fref --clamp-acq]
-set gen {}
-foreach line [split $g \n] {
-    if {[regexp {^([A-Z][A-Z0-9_]*)=(-?[0-9]+)$} $line -> k v]} { lappend gen $k=$v }
-}
-if {[llength $gen] < 4} { fail "gain formula gave '$g'" }
-foreach line [split $g \n] { if {[string match "# *" $line]} { note "gain [string range $line 2 end]" } }
-set nsel [dict get {16 0 20 1 24 2} [expr {int($opt(-ndiv))}]]
-lappend gen BAND_PRESET=$D(band) NSEL_PRESET=$nsel
-proc build_logic {tag preset} {
-    global root dir vdd gen
-    set ldir [file join $dir logic_$tag]
-    if {[catch {exec tclsh [file join $root model cosim.tcl] -out $ldir -vdd $vdd {*}$gen \
-            FINE_PRESET=$preset 2>@1} msg]} {
-        fail "logic build: $msg"
-    }
-    note "logic $tag: $gen FINE_PRESET=$preset"
-    return [file join $ldir jetrelock_logic.inc]
-}
-
 # ---- the transistor deck ----
 # ref: a 100 MHz square wave with 50 ps edges (below) through 50 ohm into a kit buffer on a
 # bench supply (its power is the bench's, not the IP's); each phase output loaded by 20 fF (its
@@ -316,19 +288,71 @@ ${lets}wrdata loop.txt [join $wr]
 "
 }
 
+# ---- 1. TDC step and centre at this corner (its deck runs beside the tuning search) ----
+set tdc_job [tdc_start]
+# ---- 2. band and preset code at this corner ----
+set ftgt [expr {$opt(-ftarget) * (1.0 + $opt(-foff))}]
+array set D [search $ftgt]
+# The pre-run (4.) starts here, beside the TDC deck, which runs longer than the tuning search
+# (277 s against 110 s at tt, the CI script's run of 2026-12-19 by hand; 370 s at fast): it
+# holds the logic in reset, where the logic's outputs are the presets and its gains play no
+# part, so its logic is built with the presets alone (the gains at the logic's defaults) and
+# the run's logic (3.) is built once the TDC's step has given the gains.
+set tpre 42e-9
+proc prerun_start {tag band preset} {
+    global root dir vdd opt tpre
+    set nsel [dict get {16 0 20 1 24 2} [expr {int($opt(-ndiv))}]]
+    set ldir [file join $dir logic_pre$tag]
+    if {[catch {exec tclsh [file join $root model cosim.tcl] -out $ldir -vdd $vdd \
+            BAND_PRESET=$band NSEL_PRESET=$nsel FINE_PRESET=$preset 2>@1} msg]} {
+        fail "the pre-run's logic build: $msg"
+    }
+    note "logic pre$tag (held in reset): BAND_PRESET=$band NSEL_PRESET=$nsel FINE_PRESET=$preset"
+    set inc [file join $ldir jetrelock_logic.inc]
+    return [ngspice_start [deck pre_$tag [loop_body $inc 0 1 $tpre {vd v(ref) v(fb)}]]]
+}
+set pre_job [prerun_start 1 $D(band) $D(preset)]
+stage "tuning search"
+array set T [tdc_figures $tdc_job]
+stage "tdc (after the tuning search)"
+note "tdc step $T(step_ps) ps, centre $T(centre_ps) ps; band $D(band), preset $D(preset) for\
+ [format %.6g [expr {$ftgt / 1e9}]] GHz, kdco $D(kdco_mhz) MHz/LSB ($D(points) tuning points)"
+
+# ---- 3. the logic with these presets and gains ----
+set fref [expr {1.0 / $opt(-tref)}]
+set g [python -m measure.loopsim gains --kdco [expr {$D(kdco_mhz) * 1e6}] \
+          --step [expr {$T(step_ps) * 1e-12}] --ndiv $opt(-ndiv) --fref $fref --clamp-acq]
+set gen {}
+foreach line [split $g \n] {
+    if {[regexp {^([A-Z][A-Z0-9_]*)=(-?[0-9]+)$} $line -> k v]} { lappend gen $k=$v }
+}
+if {[llength $gen] < 4} { fail "gain formula gave '$g'" }
+foreach line [split $g \n] { if {[string match "# *" $line]} { note "gain [string range $line 2 end]" } }
+set nsel [dict get {16 0 20 1 24 2} [expr {int($opt(-ndiv))}]]
+lappend gen BAND_PRESET=$D(band) NSEL_PRESET=$nsel
+proc build_logic {tag preset} {
+    global root dir vdd gen
+    set ldir [file join $dir logic_$tag]
+    if {[catch {exec tclsh [file join $root model cosim.tcl] -out $ldir -vdd $vdd {*}$gen \
+            FINE_PRESET=$preset 2>@1} msg]} {
+        fail "logic build: $msg"
+    }
+    note "logic $tag: $gen FINE_PRESET=$preset"
+    return [file join $ldir jetrelock_logic.inc]
+}
+
 # ---- 4. the pre-run: the DCO's frequency at the preset, and the feedback edge to align to ----
-stage "logic build"
+stage "gain formula"
 # The logic is held in reset (codes at the presets). The frequency is read from the divider
 # output pair from 20 ns (the start-up has settled: benches/dco_settle.sp), and the feedback
 # edge after 30 ns is the one the reference is phased against (the first 30 ns also let the
 # level shifter's AC-coupled bias and the counter settle).
-set tpre 42e-9
 set kdco [expr {$D(kdco_mhz) * 1e6}]
-proc prerun {tag preset} {
-    global tpre opt
-    set inc [build_logic $tag $preset]
-    set d [deck pre_$tag [loop_body $inc 0 1 $tpre {vd v(ref) v(fb)}]]
-    ngspice $d
+# the pre-run's figures from its deck (job: prerun_start's); inc: the run's logic at this preset
+proc prerun_figures {job inc} {
+    global opt
+    set d [lindex $job 1]
+    ngspice_wait $job
     set tab [file join $d loop.txt]
     set out [python -m measure.loopbench freq $tab --vector vd --after-ns 20]
     array set F {}
@@ -346,7 +370,9 @@ proc prerun {tag preset} {
     return [list inc $inc f $F(f_hz) fbe $E(edge_s) tref_delay [expr {fmod($R(edge_s), $opt(-tref))}]]
 }
 set preset $D(preset)
-array set PR [prerun 1 $preset]
+# the run's logic at this preset, built while the pre-run's deck runs
+set inc1 [build_logic 1 $preset]
+array set PR [prerun_figures $pre_job $inc1]
 set dcode [expr {($ftgt - $PR(f)) / $kdco}]
 note "pre-run: preset $preset gives [format %.7g [expr {$PR(f) / 1e9}]] GHz,\
  [format %+.2f $dcode] LSB to the preset frequency; feedback edge [format %.5g $PR(fbe)] s"
@@ -355,7 +381,7 @@ if {abs($step) > 6} {
     # a large miss: the pre-run again at the moved preset
     incr preset $step
     if {$preset < 0 || $preset > 255} { fail "corrected preset $preset is outside the fine range" }
-    array set PR [prerun 2 $preset]
+    array set PR [prerun_figures [prerun_start 2 $D(band) $preset] [build_logic 2 $preset]]
     set dcode [expr {($ftgt - $PR(f)) / $kdco}]
     note "pre-run 2: preset $preset gives [format %.7g [expr {$PR(f) / 1e9}]] GHz,\
  [format %+.2f $dcode] LSB to the preset frequency; feedback edge [format %.5g $PR(fbe)] s"
