@@ -3,9 +3,9 @@
 * Ports: vdd vss ref fb q0 q1 q2 q3 q4 q5 q6 (as planned in the block plan; unchanged)
 *
 * Topology
-*   ref -> 2 kit buffers (input stage) -> slow line of 7 cells (+1 dummy load) -> taps r0 .. r6
+*   ref -> 2 kit buffers (input stage) -> slow line of 7 cells (+1 dummy) -> taps r0 .. r6
 *   fb  -> 2 kit buffers (input stage) -> rppd entry delay (w 0.5 um, l 26 um)
-*          -> fast line of 7 cells (+1 dummy load) -> taps f0 .. f6
+*          -> fast line of 7 cells (+1 dummy) -> taps f0 .. f6
 *   Cell i's flop samples the slow-line tap r_i (data) on the rising edge of the fast-line tap
 *   f_i (clock): q_i = 1 when the reference edge is ahead at tap i, i.e. when
 *   t(fb) - t(ref) > offset + i * step. The count of ones therefore rises with t(fb) - t(ref);
@@ -76,30 +76,15 @@
 *     not taken. Every output settles within 1.6 ns at the slow corner.
 *   - Matching: every slow tap carries one slow cell's input, one flop buffer input and the same
 *     wire estimate; every fast tap one fast cell's input, one flop clock input and the same
-*     wire; the dummy loads on r6 and f6 keep the last taps equally loaded; all seven flops
-*     share one reference.
-*   - Dummy loads (tdc_dummy): a tap sees a cell only through the input stage of its kit
-*     buffer, so each dummy is that stage alone, a bare inverter of the buffer's own two
-*     devices (0.55 / 0.84 um, the same gate and overlap capacitance), its output on a wire
-*     estimate only. The earlier dummies were a whole slow cell (a buffer and its rppd, driving
-*     nothing) and a whole buffer: 4 transistors and a resistor more in every simulation of
-*     the block, of which only the input stage loads the tap. The bare inverter's output,
-*     with no second stage on it, turns faster than a buffer's inner node, which moves the
-*     Miller charge of its 1.39 um of overlap a little earlier in the tap's edge.
-*     With the bare-inverter dummies (tdc bench at tt, schematic, 2026-12-20, `signoff sim
-*     signoff/jetrelock.toml tdc --corner tt --samples 0`, run build/sim/tdc_dummy_tt): step
-*     20.07 ps, centre +1.94 ps, steps 19.88 to 20.21 ps (t1 -58.25, t7 +62.17 ps), monotonic
-*     1, valid_ns 1.07, held 1, hyst_ps 0, against the whole-cell dummies' 20.11 ps, +1.94 ps,
-*     20.0 to 20.3 ps and 1.09 ns below. Cost: none found in the figures; benefit: 4 of the
-*     loop deck's PSP103 instances and one of its resistors.
+*     wire; the dummy cells at the ends of both lines keep the last taps equally loaded; all
+*     seven flops share one reference.
 *   - Junction areas: as = ad = W x 0.34 um, ps = pd = 2 (W + 0.34 um), as in the kit's cells.
 *
 * Estimated wire loads (estimates, not design elements): Cwr*/Cwf* 0.5 fF on each tap and each
 * resistor's driver node, 1 fF on the input-stage nets, 0.2 fF on each flop's inner nets.
 *
-* Device count: 72 transistors in 18 kit buffers, 4 in the two dummy loads, 161 in 7 flops (23
-* each: a kit buffer, 11 in the StrongARM latch, two kit NAND2), 237 transistors; 10 rppd,
-* 1 cap_cmim, 63 wire estimates (with the whole-cell dummies: 241 transistors and 11 rppd).
+* Device count: 80 transistors in 20 kit buffers, 161 in 7 flops (23 each: a kit buffer, 11 in
+* the StrongARM latch, two kit NAND2), 241 transistors; 11 rppd, 1 cap_cmim, 62 wire estimates.
 *
 * Figures (schematic; tdc bench, 125 cycles, offset swept up -120 to +124 ps and down to -120 ps
 * in 4 ps steps; step, centre and steps from the up sweep, monotonic from both):
@@ -163,14 +148,6 @@ xr xi x vss rppd w=0.5u l=6.5u
 Cwi xi vss 0.5f
 .ends tdc_slow
 
-.subckt tdc_dummy a vdd vss
-* the input stage of a kit sg13g2_buf_1 (its devices, sizes and junctions) as a bare inverter
-* (see "Dummy loads")
-xn y a vss vss sg13_lv_nmos w=0.55u l=0.13u as=0.187p ad=0.187p ps=1.78u pd=1.78u
-xp y a vdd vdd sg13_lv_pmos w=0.84u l=0.13u as=0.2856p ad=0.2856p ps=2.36u pd=2.36u
-Cwy y vss 0.2f
-.ends tdc_dummy
-
 .subckt tdc vdd vss ref fb q0 q1 q2 q3 q4 q5 q6
 * input stages, equal on ref and fb; the rppd entry delay on fb sets the centre
 xir rl ref vdd vss sg13g2_buf_1
@@ -191,7 +168,7 @@ xs3 r3 r2 vdd vss tdc_slow
 xs4 r4 r3 vdd vss tdc_slow
 xs5 r5 r4 vdd vss tdc_slow
 xs6 r6 r5 vdd vss tdc_slow
-xsd r6 vdd vss tdc_dummy
+xsd rd r6 vdd vss tdc_slow
 * fast line (feedback)
 xf0 f0 fin vdd vss sg13g2_buf_1
 xf1 f1 f0 vdd vss sg13g2_buf_1
@@ -200,7 +177,7 @@ xf3 f3 f2 vdd vss sg13g2_buf_1
 xf4 f4 f3 vdd vss sg13g2_buf_1
 xf5 f5 f4 vdd vss sg13g2_buf_1
 xf6 f6 f5 vdd vss sg13g2_buf_1
-xfd f6 vdd vss tdc_dummy
+xfd fd f6 vdd vss sg13g2_buf_1
 * shared reference of the samplers: rppd divider of vdd, held by a MIM capacitor
 xrv1 vdd vr vss rppd w=0.5u l=12u
 xrv2 vr vss vss rppd w=0.5u l=24u
