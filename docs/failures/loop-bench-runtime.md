@@ -30,3 +30,64 @@ neither the 20 minutes first planned nor the 15 aimed for since is met.
 simulated extracted, 198 devices in its extraction against 144 in its schematic, 8 ps step
 limit): 63.2 minutes at tt, 59.1 at slow and 79.0 at fast, with the CI's other benches sharing
 the 8 cores. Still over the 15 minutes asked at tt; not met.
+
+## 2026-12-20: toward 30 minutes at tt
+
+**Seen.** The CI script's last run: 59.1 / 56.1 / 75.9 minutes at tt / slow / fast; at fast the
+TDC deck beside the tuning search 370 s, the pre-run 358 s, the 45-cycle run 3,773 s. The
+unchanged bench by hand on 2026-12-20 (`signoff sim signoff/jetrelock.toml loop --corner tt`,
+run build/sim/base_tt, with about nine simulations of other blocks on the 8 cores, load average
+9): 61.0 minutes (wall_s 3,657), of which tuning search 110 s (two decks of 55 s), TDC deck
+277 s (beside it), logic builds about 14 s each, pre-run 271 s, run 3,052 s.
+
+**Cause.** In a loop deck (tt, 20 ns, alone) every time point sits at the 8 ps step limit with
+3.83 Newton iterations a point, and 83 % of the time is device evaluation (PSP103 alone 63.5 %),
+9 % the LU factor; the deck used Sparse 1.3. The deck's 697 MOSFETs by block: TDC 241, DAC
+113, DCO (its extraction) 106, the logic's 26 output buffers in the top netlist 104, counter
+54, BB-PFD 52, bandgap 14, level shifter 5, CML dividers 4, the bench's reference buffer 4.
+Beside that, the TDC deck (277 s at tt) ran longer than the tuning search (110 s) that it ran
+beside, and the pre-run waited for both.
+
+**Fix.**
+- `.options klu` on the loop deck (the pre-run and the run).
+- The dco simulated from its extraction with the parallel MOSFET fingers merged (the dco's
+  `extracted` in the sign-off configuration, written by layout/build.sh with
+  layout/merge_fingers.tcl from Magic's extraction of the drawn block: 106 MOSFETs into 52,
+  the same nets and all 752 capacitors). The deck now holds 643 MOSFETs.
+- The pre-run starts as soon as the tuning search ends, beside the TDC deck, with a logic
+  build from the presets alone; the run's logic, with the gains from the TDC's step, is built
+  while the pre-run runs. In reset the logic's gains play no part: the pre-run deck of run
+  build/sim/base_tt with a logic built with the default gains wrote a waveform table
+  byte-identical to the one with the run's gains (build/scratch/pre_gains, 2026-12-20, tt).
+- Each stage's wall time is noted in the bench's log (`stage`).
+
+**Accuracy.** The merged extraction moved the tuning search's four frequencies at tt by +19,
+-52, +30 and +25 ppm (2.10714 / 2.29180 / 1.98587 / 2.02160 GHz before, 2.10718 / 2.29168 /
+1.98593 / 2.02165 GHz after; 1/25 of an LSB), which put the searched preset at 196 instead of
+197; the pre-run moved it to 200 as before. The phases bench at tt without mismatch gives the
+same 0.39 ps spacing error on it (run build/sim/phases_merged_tt).
+
+**Tried and withdrawn.** The TDC's two dummy loads as bare inverters (the kit buffer's input
+stage: 4 MOSFETs and a resistor fewer). The tdc bench at tt gave step 20.07 ps, centre +1.94 ps,
+steps 19.88 to 20.21 ps (run build/sim/tdc_dummy_tt), but the loop bench's own TDC sweep moved
+its last transition by one 6 ps grid step: step 21.09 against 20.10 ps at tt (run
+build/sim/after_tt_dummy), which changes the loop's gains. The whole-cell dummies stay.
+
+**Not built.**
+- One transient in place of the pre-run and the run: the preset is a parameter compiled into
+  the d_cosim logic (model/cosim.tcl), and the pre-run moved it in both runs at tt (by 3 LSB
+  in run build/sim/base_tt, by 4 in build/sim/after_tt), which needs another logic build and so
+  another deck. The reference (a B-source) and the reset release could be moved in a stopped
+  transient through a node voltage that `alter` sets, but the preset can't until the logic
+  takes it from an input.
+- The DAC's 22 hv inverters (44 MOSFETs): each bit reaches the DAC through a kit buffer and
+  then the cell's own hv inverter. Driving the line with a kit inverter and dropping the DAC's
+  inverter inverts every DAC port's sense (or, kept, the logic's codes), and every deck that
+  drives the DAC's ports through kit buffers (benches/tuning.sp, benches/dco_settle.sp, and
+  the loop's tuning search through the tuning deck) and the logic would need the inverted
+  sense at the same time.
+- The BB-PFD's arbiter (two NAND2 and two inverters of the 28 devices of arbiter and catch
+  latch): the decoder reads up and dn only at a saturated TDC code (more than 3.5 steps, about
+  70 ps), so a catch latch set at the first edge (s = NOR(bu, dnp), r = NOR(bd, upp)) would do
+  there, at the cost of a dead band of the latch's minimum set pulse around zero; 8 MOSFETs
+  (1.2 % of the deck's) for a new characterisation of the block at three corners.
