@@ -65,7 +65,21 @@ beside, and the pre-run waited for both.
 -52, +30 and +25 ppm (2.10714 / 2.29180 / 1.98587 / 2.02160 GHz before, 2.10718 / 2.29168 /
 1.98593 / 2.02165 GHz after; 1/25 of an LSB), which put the searched preset at 196 instead of
 197; the pre-run moved it to 200 as before. The phases bench at tt without mismatch gives the
-same 0.39 ps spacing error on it (run build/sim/phases_merged_tt).
+same 0.39 ps spacing error on it (run build/sim/phases_merged_tt). The pre-run decks of runs
+build/sim/base_tt and build/sim/base_fast by hand (build/scratch/ab_*, fab_*), each old and new
+deck side by side under the same load:
+  tt, KLU alone: 2.001006198 GHz and feedback edge 37.14807492 ns, equal to the last digit
+      printed (edge within 0.1 fs) to Sparse's;
+  tt, KLU and the merged dco: 2.001013590 GHz (+3.7 ppm, 0.005 LSB), 207 s of CPU against
+      246 s (wall 270 against 310 s);
+  fast, KLU and the merged dco: 1.993487994 GHz against 1.993240930 GHz (+124 ppm, 0.12 LSB
+      of the fast corner's 2.09 MHz), the feedback edge after 30 ns 0.48 ns later (about one
+      DCO cycle: the ring's start-up), 269 s of CPU against 323 s (wall 426 against 487 s).
+  fast, KLU alone: 1.993241547 GHz (+0.3 ppm) and the edge within 1 fs: the fast corner's
+      +124 ppm is the merged fingers' (258 s of CPU, on its own under a lighter load, not
+      comparable with the pairs above).
+The pre-run measures both in the deck that runs the loop, so the run is aligned to its own
+frequency and edge.
 
 **Tried and withdrawn.** The TDC's two dummy loads as bare inverters (the kit buffer's input
 stage: 4 MOSFETs and a resistor fewer). The tdc bench at tt gave step 20.07 ps, centre +1.94 ps,
