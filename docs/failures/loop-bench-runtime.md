@@ -105,3 +105,22 @@ build/sim/after_tt_dummy), which changes the loop's gains. The whole-cell dummie
   70 ps), so a catch latch set at the first edge (s = NOR(bu, dnp), r = NOR(bd, upp)) would do
   there, at the cost of a dead band of the latch's minimum set pulse around zero; 8 MOSFETs
   (1.2 % of the deck's) for a new characterisation of the block at three corners.
+
+**Run.** The bench with these changes at tt (`signoff sim signoff/jetrelock.toml loop --corner
+tt`, run build/sim/after_tt, 2026-12-20, transistors with the extracted dco, load average 8 to
+10 from other simulations): 54.3 minutes (wall_s 3,256) against 61.0 for the unchanged bench
+in the same conditions an hour earlier (build/sim/base_tt): tuning search 181 s, TDC wait after
+it 220 s (its deck 400 s), pre-run 63 s after that (its deck 268 s, beside the TDC deck), run
+2,756 s against 3,052 s, model and agreement 26 s. Figures: lock_cycles 10 (10 before),
+hold_err_steps 0.239 (0.219), power_mw 16.455 (16.461), start_error_ps 101.1 (100.4),
+model_error_pct 11.74 (12.31), tdc_step_ps 20.1003 and centre -10.8737 ps (the same), preset
+200 (the same). Not run after the changes: fast (its unchanged bench took 81.0 minutes in the
+same conditions, build/sim/base_fast: lock_cycles 10, hold_err_steps 0.285, power_mw 20.14,
+model_error_pct 19.47) and slow.
+
+**Not met.** 30 minutes at tt. Where the time goes (the after run): 85 % in the 45-cycle run
+deck, whose cost is set by its 643 MOSFETs and 84 HBTs evaluated at every Newton iteration of
+every 8 ps point; the rest is the tuning search and the pre-run in series (about 4 minutes)
+and the model. These wall times were taken on a machine with 8 to 10 simulations at once; the
+side-by-side pre-run decks give the change's share without that noise: -16 % of CPU at tt and
+-17 % at fast for the whole deck, the TDC wait gone from the path at both.
