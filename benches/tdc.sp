@@ -1,11 +1,11 @@
-* tdc bench: the Vernier TDC, offset swept up and then down over 125 cycles of 100 MHz
+* tdc bench: the Vernier TDC, offset swept up and then down over 113 cycles of 100 MHz
 *
 * What it does
 *   ref: a 100 MHz pulse (60 ps edges) through a 100 ohm source impedance into a kit
 *   sg13g2_buf_2, the real driver of the detector inputs. fb: the same pulse shape, each cycle's
 *   rising edge placed by a piecewise-linear source so that t(fb) - t(ref) at the detector moves
-*   by 4 ps a cycle: cycles 0 and 1 (start-up, not read) at -120 ps, then up from -120 ps to
-*   +124 ps (cycles 2 .. 63) and down from +120 ps to -120 ps (cycles 64 .. 124), the same 4 ps grid
+*   by 4 ps a cycle: cycles 0 and 1 (start-up, not read) at -104 ps, then up from -104 ps to
+*   +116 ps (cycles 2 .. 57) and down from +112 ps to -104 ps (cycles 58 .. 112), the same 4 ps grid
 *   both ways, so that a sampler that remembers its previous decision shows as transitions that
 *   differ between the two sweeps. In the design the bbpfd hangs on the same ref and fb; its
 *   input on each is a kit flop's clock pin, whose first stage is the same inverter as a kit
@@ -16,7 +16,8 @@
 *   (1n + k 10n + o_k, 0), (+60p, vdd), (+60p + 4.94n, vdd), (+120p + 4.94n, 0).
 *   The transient writes tdc.txt (wrdata: time, v(vdd), v(ref), v(fb), v(q0..q6));
 *   measure.tdc reads it: the offset of each cycle at the detector inputs (vdd/2 crossings), the
-*   outputs at the logic's sample point 5 ns after the ref rising edge, splits the sweep at its
+*   outputs at the logic's sample point on the ref falling edge (half the period, 5 ns, after the
+*   rising edge), splits the sweep at its
 *   largest offset, and prints
 *     step_ps     mean TDC step on the up sweep: (transition 7 - transition 1) / 6
 *     monotonic   1 when the up sweep and the down sweep each give clean thermometer codes whose
@@ -34,10 +35,19 @@
 *     held        1 when no output moves between the sample point and the next ref rising edge
 *     cycles, cycles_up, cycles_down   cycles read (the cycle of the turn counts in both sweeps)
 *
-* Accuracy and cost: trap with reltol 1e-4, trtol 3 and a 100 ps step limit gave transitions
-* within about 2 ps of a run with a 10 ps step limit (flop of the earlier design); the offsets read
-* from the waveforms carry about 0.5 ps of interpolation error. Run times are in the tdc circuit's
-* header; a mismatch run costs one such run for each sample.
+* Accuracy and cost: trap, reltol 1e-4, trtol 7, a 1 ns step limit, KLU as the linear solver, and
+* only the written vectors saved. Against the earlier settings (trtol 3, a 100 ps limit, the
+* default solver, everything saved, 125 cycles from -120 to +124 ps) every cycle that both read
+* gave the same code at tt (111 cycles); at slow 3 of 111 differ, each at a transition that lies
+* on a grid point (t1 at -68 ps, t3 at -24 ps, t5 at +20 ps: the two sweeps of one deck already
+* read them on different sides), which moves t1 and the step (22.88 against 22.04 ps) by one grid
+* step. The other corners and the mismatch samples, and what was tried and not kept (reltol 3e-4
+* changed the code and broke monotonic at tt; a 4 ns period moved four transitions at tt, so the
+* period stays 10 ns), are in the design-failure note "tdc: the tdc bench took 10 to 12 minutes a
+* run", with the runs. The offsets read from the waveforms carry up to about 1.4 ps of
+* interpolation error (the readings of one grid offset in the two decks), so a transition with
+* the same bracket reads a little apart. The log ends with the analysis time, the time points
+* and the Newton iterations (rusage).
 *
 * Reduced copy for the closed-loop bench (step and centre at a corner): copy this deck, keep the
 * tdc instance, its drivers and loads, replace the one line that starts with "vfs fsrc" by an
@@ -47,10 +57,10 @@
 * run `python3 -m measure.tdc tdc.txt` (from the project's root); for an up-only sweep it prints
 * step_ps, centre_ps and monotonic (no hyst_ps) and exits non-zero when the table can't be
 * measured.
-.options method=trap reltol=1e-4 trtol=3
+.options method=trap reltol=1e-4 trtol=7 klu
 vdd vdd 0 {vdd}
 vrs rsrc 0 pulse(0 {vdd} 1n 60p 60p 4.94n 10n)
-vfs fsrc 0 pwl(0 0 0.8800n 0 0.9400n {vdd} 5.8800n {vdd} 5.9400n 0 10.8800n 0 10.9400n {vdd} 15.8800n {vdd} 15.9400n 0 20.8800n 0 20.9400n {vdd} 25.8800n {vdd} 25.9400n 0 30.8840n 0 30.9440n {vdd} 35.8840n {vdd} 35.9440n 0 40.8880n 0 40.9480n {vdd} 45.8880n {vdd} 45.9480n 0 50.8920n 0 50.9520n {vdd} 55.8920n {vdd} 55.9520n 0 60.8960n 0 60.9560n {vdd} 65.8960n {vdd} 65.9560n 0 70.9000n 0 70.9600n {vdd} 75.9000n {vdd} 75.9600n 0 80.9040n 0 80.9640n {vdd} 85.9040n {vdd} 85.9640n 0 90.9080n 0 90.9680n {vdd} 95.9080n {vdd} 95.9680n 0 100.9120n 0 100.9720n {vdd} 105.9120n {vdd} 105.9720n 0 110.9160n 0 110.9760n {vdd} 115.9160n {vdd} 115.9760n 0 120.9200n 0 120.9800n {vdd} 125.9200n {vdd} 125.9800n 0 130.9240n 0 130.9840n {vdd} 135.9240n {vdd} 135.9840n 0 140.9280n 0 140.9880n {vdd} 145.9280n {vdd} 145.9880n 0 150.9320n 0 150.9920n {vdd} 155.9320n {vdd} 155.9920n 0 160.9360n 0 160.9960n {vdd} 165.9360n {vdd} 165.9960n 0 170.9400n 0 171.0000n {vdd} 175.9400n {vdd} 176.0000n 0 180.9440n 0 181.0040n {vdd} 185.9440n {vdd} 186.0040n 0 190.9480n 0 191.0080n {vdd} 195.9480n {vdd} 196.0080n 0 200.9520n 0 201.0120n {vdd} 205.9520n {vdd} 206.0120n 0 210.9560n 0 211.0160n {vdd} 215.9560n {vdd} 216.0160n 0 220.9600n 0 221.0200n {vdd} 225.9600n {vdd} 226.0200n 0 230.9640n 0 231.0240n {vdd} 235.9640n {vdd} 236.0240n 0 240.9680n 0 241.0280n {vdd} 245.9680n {vdd} 246.0280n 0 250.9720n 0 251.0320n {vdd} 255.9720n {vdd} 256.0320n 0 260.9760n 0 261.0360n {vdd} 265.9760n {vdd} 266.0360n 0 270.9800n 0 271.0400n {vdd} 275.9800n {vdd} 276.0400n 0 280.9840n 0 281.0440n {vdd} 285.9840n {vdd} 286.0440n 0 290.9880n 0 291.0480n {vdd} 295.9880n {vdd} 296.0480n 0 300.9920n 0 301.0520n {vdd} 305.9920n {vdd} 306.0520n 0 310.9960n 0 311.0560n {vdd} 315.9960n {vdd} 316.0560n 0 321.0000n 0 321.0600n {vdd} 326.0000n {vdd} 326.0600n 0 331.0040n 0 331.0640n {vdd} 336.0040n {vdd} 336.0640n 0 341.0080n 0 341.0680n {vdd} 346.0080n {vdd} 346.0680n 0 351.0120n 0 351.0720n {vdd} 356.0120n {vdd} 356.0720n 0 361.0160n 0 361.0760n {vdd} 366.0160n {vdd} 366.0760n 0 371.0200n 0 371.0800n {vdd} 376.0200n {vdd} 376.0800n 0 381.0240n 0 381.0840n {vdd} 386.0240n {vdd} 386.0840n 0 391.0280n 0 391.0880n {vdd} 396.0280n {vdd} 396.0880n 0 401.0320n 0 401.0920n {vdd} 406.0320n {vdd} 406.0920n 0 411.0360n 0 411.0960n {vdd} 416.0360n {vdd} 416.0960n 0 421.0400n 0 421.1000n {vdd} 426.0400n {vdd} 426.1000n 0 431.0440n 0 431.1040n {vdd} 436.0440n {vdd} 436.1040n 0 441.0480n 0 441.1080n {vdd} 446.0480n {vdd} 446.1080n 0 451.0520n 0 451.1120n {vdd} 456.0520n {vdd} 456.1120n 0 461.0560n 0 461.1160n {vdd} 466.0560n {vdd} 466.1160n 0 471.0600n 0 471.1200n {vdd} 476.0600n {vdd} 476.1200n 0 481.0640n 0 481.1240n {vdd} 486.0640n {vdd} 486.1240n 0 491.0680n 0 491.1280n {vdd} 496.0680n {vdd} 496.1280n 0 501.0720n 0 501.1320n {vdd} 506.0720n {vdd} 506.1320n 0 511.0760n 0 511.1360n {vdd} 516.0760n {vdd} 516.1360n 0 521.0800n 0 521.1400n {vdd} 526.0800n {vdd} 526.1400n 0 531.0840n 0 531.1440n {vdd} 536.0840n {vdd} 536.1440n 0 541.0880n 0 541.1480n {vdd} 546.0880n {vdd} 546.1480n 0 551.0920n 0 551.1520n {vdd} 556.0920n {vdd} 556.1520n 0 561.0960n 0 561.1560n {vdd} 566.0960n {vdd} 566.1560n 0 571.1000n 0 571.1600n {vdd} 576.1000n {vdd} 576.1600n 0 581.1040n 0 581.1640n {vdd} 586.1040n {vdd} 586.1640n 0 591.1080n 0 591.1680n {vdd} 596.1080n {vdd} 596.1680n 0 601.1120n 0 601.1720n {vdd} 606.1120n {vdd} 606.1720n 0 611.1160n 0 611.1760n {vdd} 616.1160n {vdd} 616.1760n 0 621.1200n 0 621.1800n {vdd} 626.1200n {vdd} 626.1800n 0 631.1240n 0 631.1840n {vdd} 636.1240n {vdd} 636.1840n 0 641.1200n 0 641.1800n {vdd} 646.1200n {vdd} 646.1800n 0 651.1160n 0 651.1760n {vdd} 656.1160n {vdd} 656.1760n 0 661.1120n 0 661.1720n {vdd} 666.1120n {vdd} 666.1720n 0 671.1080n 0 671.1680n {vdd} 676.1080n {vdd} 676.1680n 0 681.1040n 0 681.1640n {vdd} 686.1040n {vdd} 686.1640n 0 691.1000n 0 691.1600n {vdd} 696.1000n {vdd} 696.1600n 0 701.0960n 0 701.1560n {vdd} 706.0960n {vdd} 706.1560n 0 711.0920n 0 711.1520n {vdd} 716.0920n {vdd} 716.1520n 0 721.0880n 0 721.1480n {vdd} 726.0880n {vdd} 726.1480n 0 731.0840n 0 731.1440n {vdd} 736.0840n {vdd} 736.1440n 0 741.0800n 0 741.1400n {vdd} 746.0800n {vdd} 746.1400n 0 751.0760n 0 751.1360n {vdd} 756.0760n {vdd} 756.1360n 0 761.0720n 0 761.1320n {vdd} 766.0720n {vdd} 766.1320n 0 771.0680n 0 771.1280n {vdd} 776.0680n {vdd} 776.1280n 0 781.0640n 0 781.1240n {vdd} 786.0640n {vdd} 786.1240n 0 791.0600n 0 791.1200n {vdd} 796.0600n {vdd} 796.1200n 0 801.0560n 0 801.1160n {vdd} 806.0560n {vdd} 806.1160n 0 811.0520n 0 811.1120n {vdd} 816.0520n {vdd} 816.1120n 0 821.0480n 0 821.1080n {vdd} 826.0480n {vdd} 826.1080n 0 831.0440n 0 831.1040n {vdd} 836.0440n {vdd} 836.1040n 0 841.0400n 0 841.1000n {vdd} 846.0400n {vdd} 846.1000n 0 851.0360n 0 851.0960n {vdd} 856.0360n {vdd} 856.0960n 0 861.0320n 0 861.0920n {vdd} 866.0320n {vdd} 866.0920n 0 871.0280n 0 871.0880n {vdd} 876.0280n {vdd} 876.0880n 0 881.0240n 0 881.0840n {vdd} 886.0240n {vdd} 886.0840n 0 891.0200n 0 891.0800n {vdd} 896.0200n {vdd} 896.0800n 0 901.0160n 0 901.0760n {vdd} 906.0160n {vdd} 906.0760n 0 911.0120n 0 911.0720n {vdd} 916.0120n {vdd} 916.0720n 0 921.0080n 0 921.0680n {vdd} 926.0080n {vdd} 926.0680n 0 931.0040n 0 931.0640n {vdd} 936.0040n {vdd} 936.0640n 0 941.0000n 0 941.0600n {vdd} 946.0000n {vdd} 946.0600n 0 950.9960n 0 951.0560n {vdd} 955.9960n {vdd} 956.0560n 0 960.9920n 0 961.0520n {vdd} 965.9920n {vdd} 966.0520n 0 970.9880n 0 971.0480n {vdd} 975.9880n {vdd} 976.0480n 0 980.9840n 0 981.0440n {vdd} 985.9840n {vdd} 986.0440n 0 990.9800n 0 991.0400n {vdd} 995.9800n {vdd} 996.0400n 0 1000.9760n 0 1001.0360n {vdd} 1005.9760n {vdd} 1006.0360n 0 1010.9720n 0 1011.0320n {vdd} 1015.9720n {vdd} 1016.0320n 0 1020.9680n 0 1021.0280n {vdd} 1025.9680n {vdd} 1026.0280n 0 1030.9640n 0 1031.0240n {vdd} 1035.9640n {vdd} 1036.0240n 0 1040.9600n 0 1041.0200n {vdd} 1045.9600n {vdd} 1046.0200n 0 1050.9560n 0 1051.0160n {vdd} 1055.9560n {vdd} 1056.0160n 0 1060.9520n 0 1061.0120n {vdd} 1065.9520n {vdd} 1066.0120n 0 1070.9480n 0 1071.0080n {vdd} 1075.9480n {vdd} 1076.0080n 0 1080.9440n 0 1081.0040n {vdd} 1085.9440n {vdd} 1086.0040n 0 1090.9400n 0 1091.0000n {vdd} 1095.9400n {vdd} 1096.0000n 0 1100.9360n 0 1100.9960n {vdd} 1105.9360n {vdd} 1105.9960n 0 1110.9320n 0 1110.9920n {vdd} 1115.9320n {vdd} 1115.9920n 0 1120.9280n 0 1120.9880n {vdd} 1125.9280n {vdd} 1125.9880n 0 1130.9240n 0 1130.9840n {vdd} 1135.9240n {vdd} 1135.9840n 0 1140.9200n 0 1140.9800n {vdd} 1145.9200n {vdd} 1145.9800n 0 1150.9160n 0 1150.9760n {vdd} 1155.9160n {vdd} 1155.9760n 0 1160.9120n 0 1160.9720n {vdd} 1165.9120n {vdd} 1165.9720n 0 1170.9080n 0 1170.9680n {vdd} 1175.9080n {vdd} 1175.9680n 0 1180.9040n 0 1180.9640n {vdd} 1185.9040n {vdd} 1185.9640n 0 1190.9000n 0 1190.9600n {vdd} 1195.9000n {vdd} 1195.9600n 0 1200.8960n 0 1200.9560n {vdd} 1205.8960n {vdd} 1205.9560n 0 1210.8920n 0 1210.9520n {vdd} 1215.8920n {vdd} 1215.9520n 0 1220.8880n 0 1220.9480n {vdd} 1225.8880n {vdd} 1225.9480n 0 1230.8840n 0 1230.9440n {vdd} 1235.8840n {vdd} 1235.9440n 0 1240.8800n 0 1240.9400n {vdd} 1245.8800n {vdd} 1245.9400n 0)
+vfs fsrc 0 pwl(0 0 0.8960n 0 0.9560n {vdd} 5.8960n {vdd} 5.9560n 0 10.8960n 0 10.9560n {vdd} 15.8960n {vdd} 15.9560n 0 20.8960n 0 20.9560n {vdd} 25.8960n {vdd} 25.9560n 0 30.9000n 0 30.9600n {vdd} 35.9000n {vdd} 35.9600n 0 40.9040n 0 40.9640n {vdd} 45.9040n {vdd} 45.9640n 0 50.9080n 0 50.9680n {vdd} 55.9080n {vdd} 55.9680n 0 60.9120n 0 60.9720n {vdd} 65.9120n {vdd} 65.9720n 0 70.9160n 0 70.9760n {vdd} 75.9160n {vdd} 75.9760n 0 80.9200n 0 80.9800n {vdd} 85.9200n {vdd} 85.9800n 0 90.9240n 0 90.9840n {vdd} 95.9240n {vdd} 95.9840n 0 100.9280n 0 100.9880n {vdd} 105.9280n {vdd} 105.9880n 0 110.9320n 0 110.9920n {vdd} 115.9320n {vdd} 115.9920n 0 120.9360n 0 120.9960n {vdd} 125.9360n {vdd} 125.9960n 0 130.9400n 0 131.0000n {vdd} 135.9400n {vdd} 136.0000n 0 140.9440n 0 141.0040n {vdd} 145.9440n {vdd} 146.0040n 0 150.9480n 0 151.0080n {vdd} 155.9480n {vdd} 156.0080n 0 160.9520n 0 161.0120n {vdd} 165.9520n {vdd} 166.0120n 0 170.9560n 0 171.0160n {vdd} 175.9560n {vdd} 176.0160n 0 180.9600n 0 181.0200n {vdd} 185.9600n {vdd} 186.0200n 0 190.9640n 0 191.0240n {vdd} 195.9640n {vdd} 196.0240n 0 200.9680n 0 201.0280n {vdd} 205.9680n {vdd} 206.0280n 0 210.9720n 0 211.0320n {vdd} 215.9720n {vdd} 216.0320n 0 220.9760n 0 221.0360n {vdd} 225.9760n {vdd} 226.0360n 0 230.9800n 0 231.0400n {vdd} 235.9800n {vdd} 236.0400n 0 240.9840n 0 241.0440n {vdd} 245.9840n {vdd} 246.0440n 0 250.9880n 0 251.0480n {vdd} 255.9880n {vdd} 256.0480n 0 260.9920n 0 261.0520n {vdd} 265.9920n {vdd} 266.0520n 0 270.9960n 0 271.0560n {vdd} 275.9960n {vdd} 276.0560n 0 281.0000n 0 281.0600n {vdd} 286.0000n {vdd} 286.0600n 0 291.0040n 0 291.0640n {vdd} 296.0040n {vdd} 296.0640n 0 301.0080n 0 301.0680n {vdd} 306.0080n {vdd} 306.0680n 0 311.0120n 0 311.0720n {vdd} 316.0120n {vdd} 316.0720n 0 321.0160n 0 321.0760n {vdd} 326.0160n {vdd} 326.0760n 0 331.0200n 0 331.0800n {vdd} 336.0200n {vdd} 336.0800n 0 341.0240n 0 341.0840n {vdd} 346.0240n {vdd} 346.0840n 0 351.0280n 0 351.0880n {vdd} 356.0280n {vdd} 356.0880n 0 361.0320n 0 361.0920n {vdd} 366.0320n {vdd} 366.0920n 0 371.0360n 0 371.0960n {vdd} 376.0360n {vdd} 376.0960n 0 381.0400n 0 381.1000n {vdd} 386.0400n {vdd} 386.1000n 0 391.0440n 0 391.1040n {vdd} 396.0440n {vdd} 396.1040n 0 401.0480n 0 401.1080n {vdd} 406.0480n {vdd} 406.1080n 0 411.0520n 0 411.1120n {vdd} 416.0520n {vdd} 416.1120n 0 421.0560n 0 421.1160n {vdd} 426.0560n {vdd} 426.1160n 0 431.0600n 0 431.1200n {vdd} 436.0600n {vdd} 436.1200n 0 441.0640n 0 441.1240n {vdd} 446.0640n {vdd} 446.1240n 0 451.0680n 0 451.1280n {vdd} 456.0680n {vdd} 456.1280n 0 461.0720n 0 461.1320n {vdd} 466.0720n {vdd} 466.1320n 0 471.0760n 0 471.1360n {vdd} 476.0760n {vdd} 476.1360n 0 481.0800n 0 481.1400n {vdd} 486.0800n {vdd} 486.1400n 0 491.0840n 0 491.1440n {vdd} 496.0840n {vdd} 496.1440n 0 501.0880n 0 501.1480n {vdd} 506.0880n {vdd} 506.1480n 0 511.0920n 0 511.1520n {vdd} 516.0920n {vdd} 516.1520n 0 521.0960n 0 521.1560n {vdd} 526.0960n {vdd} 526.1560n 0 531.1000n 0 531.1600n {vdd} 536.1000n {vdd} 536.1600n 0 541.1040n 0 541.1640n {vdd} 546.1040n {vdd} 546.1640n 0 551.1080n 0 551.1680n {vdd} 556.1080n {vdd} 556.1680n 0 561.1120n 0 561.1720n {vdd} 566.1120n {vdd} 566.1720n 0 571.1160n 0 571.1760n {vdd} 576.1160n {vdd} 576.1760n 0 581.1120n 0 581.1720n {vdd} 586.1120n {vdd} 586.1720n 0 591.1080n 0 591.1680n {vdd} 596.1080n {vdd} 596.1680n 0 601.1040n 0 601.1640n {vdd} 606.1040n {vdd} 606.1640n 0 611.1000n 0 611.1600n {vdd} 616.1000n {vdd} 616.1600n 0 621.0960n 0 621.1560n {vdd} 626.0960n {vdd} 626.1560n 0 631.0920n 0 631.1520n {vdd} 636.0920n {vdd} 636.1520n 0 641.0880n 0 641.1480n {vdd} 646.0880n {vdd} 646.1480n 0 651.0840n 0 651.1440n {vdd} 656.0840n {vdd} 656.1440n 0 661.0800n 0 661.1400n {vdd} 666.0800n {vdd} 666.1400n 0 671.0760n 0 671.1360n {vdd} 676.0760n {vdd} 676.1360n 0 681.0720n 0 681.1320n {vdd} 686.0720n {vdd} 686.1320n 0 691.0680n 0 691.1280n {vdd} 696.0680n {vdd} 696.1280n 0 701.0640n 0 701.1240n {vdd} 706.0640n {vdd} 706.1240n 0 711.0600n 0 711.1200n {vdd} 716.0600n {vdd} 716.1200n 0 721.0560n 0 721.1160n {vdd} 726.0560n {vdd} 726.1160n 0 731.0520n 0 731.1120n {vdd} 736.0520n {vdd} 736.1120n 0 741.0480n 0 741.1080n {vdd} 746.0480n {vdd} 746.1080n 0 751.0440n 0 751.1040n {vdd} 756.0440n {vdd} 756.1040n 0 761.0400n 0 761.1000n {vdd} 766.0400n {vdd} 766.1000n 0 771.0360n 0 771.0960n {vdd} 776.0360n {vdd} 776.0960n 0 781.0320n 0 781.0920n {vdd} 786.0320n {vdd} 786.0920n 0 791.0280n 0 791.0880n {vdd} 796.0280n {vdd} 796.0880n 0 801.0240n 0 801.0840n {vdd} 806.0240n {vdd} 806.0840n 0 811.0200n 0 811.0800n {vdd} 816.0200n {vdd} 816.0800n 0 821.0160n 0 821.0760n {vdd} 826.0160n {vdd} 826.0760n 0 831.0120n 0 831.0720n {vdd} 836.0120n {vdd} 836.0720n 0 841.0080n 0 841.0680n {vdd} 846.0080n {vdd} 846.0680n 0 851.0040n 0 851.0640n {vdd} 856.0040n {vdd} 856.0640n 0 861.0000n 0 861.0600n {vdd} 866.0000n {vdd} 866.0600n 0 870.9960n 0 871.0560n {vdd} 875.9960n {vdd} 876.0560n 0 880.9920n 0 881.0520n {vdd} 885.9920n {vdd} 886.0520n 0 890.9880n 0 891.0480n {vdd} 895.9880n {vdd} 896.0480n 0 900.9840n 0 901.0440n {vdd} 905.9840n {vdd} 906.0440n 0 910.9800n 0 911.0400n {vdd} 915.9800n {vdd} 916.0400n 0 920.9760n 0 921.0360n {vdd} 925.9760n {vdd} 926.0360n 0 930.9720n 0 931.0320n {vdd} 935.9720n {vdd} 936.0320n 0 940.9680n 0 941.0280n {vdd} 945.9680n {vdd} 946.0280n 0 950.9640n 0 951.0240n {vdd} 955.9640n {vdd} 956.0240n 0 960.9600n 0 961.0200n {vdd} 965.9600n {vdd} 966.0200n 0 970.9560n 0 971.0160n {vdd} 975.9560n {vdd} 976.0160n 0 980.9520n 0 981.0120n {vdd} 985.9520n {vdd} 986.0120n 0 990.9480n 0 991.0080n {vdd} 995.9480n {vdd} 996.0080n 0 1000.9440n 0 1001.0040n {vdd} 1005.9440n {vdd} 1006.0040n 0 1010.9400n 0 1011.0000n {vdd} 1015.9400n {vdd} 1016.0000n 0 1020.9360n 0 1020.9960n {vdd} 1025.9360n {vdd} 1025.9960n 0 1030.9320n 0 1030.9920n {vdd} 1035.9320n {vdd} 1035.9920n 0 1040.9280n 0 1040.9880n {vdd} 1045.9280n {vdd} 1045.9880n 0 1050.9240n 0 1050.9840n {vdd} 1055.9240n {vdd} 1055.9840n 0 1060.9200n 0 1060.9800n {vdd} 1065.9200n {vdd} 1065.9800n 0 1070.9160n 0 1070.9760n {vdd} 1075.9160n {vdd} 1075.9760n 0 1080.9120n 0 1080.9720n {vdd} 1085.9120n {vdd} 1085.9720n 0 1090.9080n 0 1090.9680n {vdd} 1095.9080n {vdd} 1095.9680n 0 1100.9040n 0 1100.9640n {vdd} 1105.9040n {vdd} 1105.9640n 0 1110.9000n 0 1110.9600n {vdd} 1115.9000n {vdd} 1115.9600n 0 1120.8960n 0 1120.9560n {vdd} 1125.8960n {vdd} 1125.9560n 0)
 rrs rsrc rdrv 100
 rfs fsrc fdrv 100
 xdr ref rdrv vdd 0 sg13g2_buf_2
@@ -74,11 +84,15 @@ Cwq3 q3 0 2f
 Cwq4 q4 0 2f
 Cwq5 q5 0 2f
 Cwq6 q6 0 2f
+.save v(vdd) v(ref) v(fb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p 1.25u 0 100p
+tran 10p 1130n 0 1n
 wrdata tdc.txt v(vdd) v(ref) v(fb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
+rusage time
+rusage tranpoints
+rusage traniter
 .endc
 .end
