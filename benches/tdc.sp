@@ -16,8 +16,7 @@
 *   (1n + k 10n + o_k, 0), (+60p, vdd), (+60p + 4.94n, vdd), (+120p + 4.94n, 0).
 *   The transient writes tdc.txt (wrdata: time, v(vdd), v(ref), v(fb), v(q0..q6));
 *   measure.tdc reads it: the offset of each cycle at the detector inputs (vdd/2 crossings), the
-*   outputs at the logic's sample point on the ref falling edge (half the period, 5 ns, after the
-*   rising edge), splits the sweep at its
+*   outputs at the logic's sample point 5 ns after the ref rising edge, splits the sweep at its
 *   largest offset, and prints
 *     step_ps     mean TDC step on the up sweep: (transition 7 - transition 1) / 6
 *     monotonic   1 when the up sweep and the down sweep each give clean thermometer codes whose

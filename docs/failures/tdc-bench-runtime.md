@@ -1,0 +1,91 @@
+# tdc: the tdc bench took 10 to 12 minutes a run
+
+**Seen.** The tdc bench (125 cycles of 100 MHz, the offset swept up from -120 to +124 ps and
+down to -120 ps on a 4 ps grid; trap, reltol 1e-4, trtol 3, 100 ps step limit) took 11.0 min at
+tt, 10.4 at slow and 12.5 at fast (wall; 10.9 / 10.2 / 11.1 min of CPU), 12.3 and 12.4 min in
+mismatch samples 1 and 2, on one core of the 8-core host with 7 to 9 other simulations running
+(2026-12-20, schematic); sixteen such runs in the CI script. The host was never free, so no run
+here is alone; CPU minutes are given beside the wall time.
+
+**Cause.** Of the 42,106 accepted time points at tt, 77% lie in the 1.25 ns after each rising
+and each falling edge of the two inputs (about 8 ps a step while the edges cross the two lines
+and the flops decide or precharge: the falling edge costs as much as the rising one), 21% are
+the 100 ps step limit between edges. The cost is Newton iterations of 267 PSP103 MOSFETs, about
+3.5 ms each, some 5 an accepted point.
+
+**What was tried** (hand decks of the bench with the corner's and the samples' headers as the
+signoff run writes them, tt unless named; "codes" compares the count read at every cycle that
+both decks read, by sweep and grid offset):
+
+| variant | wall (CPU) | time points | codes against the old deck | result |
+|---|---|---|---|---|
+| old deck | 11.0 (10.9) min | 42,106 | - | reference |
+| KLU, `.save` of the written vectors, 1 ns step limit | 9.5 (8.7) min | 34,140 | all 123 equal | kept |
+| the same and trtol 7 | 8.2 (7.6) min | 25,056 | all 123 equal | kept |
+| the same and reltol 3e-4 | 4.9 (4.5) min | 16,133 | 12 of 119 differ, monotonic 0, step 19.09 ps | no |
+| the same and reltol 1e-3 | - | - | stopped at 362 ns: time step too small | no |
+| period 4 ns (KLU, `.save`, trtol 3, 100 ps limit; read by a hand copy of measure.tdc that samples at half the period, 2 ns) | 8.7 (8.6) min | 34,588 | 11 of 123 read one count lower: t1 .. t4 one grid step (4 ps) higher on the up sweep, step 19.40 against 20.11 ps, centre 5.97 against 1.94 ps | no |
+
+The period: the TDC resolves within 1.6 ns at slow, so a 4 ns period (the outputs read 2 ns
+after the edge) would still read settled codes, but it moved the transitions at tt: at this
+corner every transition lies within about 1 ps below a grid point (-56.4, -36.2, -16.2, +3.9,
++24.1, +44 and +64 ps read as the first offset of each count), so a shift of a fraction of a ps
+shows as a whole grid step; with the 10 ns period and the new solver settings the same cycles
+read the same codes, so the shift is the period's (the reference divider's 0.7 ns time constant
+against 2 ns between precharge and the next evaluation is one candidate, not shown). The period
+stays at 10 ns, as the design runs it; the reference source is unchanged.
+
+The sweep: every transition seen lies within -66.3 ps (t1 at slow) and +68.0 ps (t7 in sample
+1) at the corners and in the old deck's samples; the ten samples' transitions are in the table
+below. The sweep now runs from -104 to +116 ps and back to -104 ps (113 cycles against 125), the
+same 4 ps grid.
+
+**Fix.** benches/tdc.sp: `.options method=trap reltol=1e-4 trtol=7 klu`, `.save` of the ten
+written vectors, a 1 ns step limit, the sweep -104 .. +116 .. -104 ps (113 cycles), and `rusage`
+of the analysis time, the time points and the iterations at the end of the log. Every line that
+the closed-loop and block benches replace is kept as it was; those decks now also get KLU,
+the `.save` and the rusage lines.
+
+**Equivalence** (old deck against the new, each the same corner or sample header; transitions,
+step, centre in ps; "codes" as above; the offsets are read from the waveforms, so a transition
+reads up to about 1 ps apart when its bracket is the same):
+
+| run | deck | t1 | t2 | t3 | t4 | t5 | t6 | t7 | step | centre | hyst | hyst mid | monotonic | valid_ns | held | codes that differ | wall (CPU) min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | old | -58.36 | -38.17 | -18.17 | 1.94 | 22.19 | 42.23 | 62.31 | 20.11 | 1.94 | 0.00 | 0.35 | 1 | 1.09 | 1 | | 11.0 (10.9) |
+| tt | new | -58.54 | -38.25 | -17.97 | 1.98 | 22.20 | 42.13 | 62.38 | 20.15 | 1.98 | 0.00 | 0.00 | 1 | 1.09 | 1 | 0 of 111 | 7.2 (6.5) |
+| slow | old | -66.26 | -46.40 | -26.16 | -1.95 | 17.91 | 42.39 | 66.01 | 22.04 | -1.95 | 0.00 | 4.16 | 1 | 1.56 | 1 | | 10.5 (10.2) |
+| slow | new | -70.79 | -46.48 | -26.70 | -2.01 | 18.27 | 42.22 | 66.46 | 22.88 | -2.01 | 0.00 | 4.33 | 1 | 1.52 | 1 | 3 of 111 | 6.9 (6.0) |
+| fast | old | -50.26 | -30.01 | -14.01 | 6.07 | 22.08 | 42.32 | 58.06 | 18.05 | 6.07 | 0.00 | 0.10 | 1 | 0.78 | 1 | | 12.6 (11.1) |
+| fast | new | -50.74 | -29.88 | -14.30 | 6.01 | 22.14 | 42.35 | 58.33 | 18.18 | 6.01 | 0.00 | 3.86 | 1 | 0.79 | 1 | 1 of 111 | 7.7 (6.9) |
+| s1 | old | -52.19 | -28.33 | -8.31 | 11.88 | 36.02 | 40.07 | 68.00 | 20.03 | 11.88 | 0.00 | 3.83 | 1 | 1.19 | 1 | | 12.3 (11.6) |
+| s1 | new | -53.11 | -28.34 | -8.19 | 12.03 | 36.12 | 39.96 | 68.67 | 20.30 | 12.03 | 0.00 | 4.08 | 1 | 1.15 | 1 | 1 of 111 | 7.1 (6.5) |
+
+Over these runs the new deck reads t1 from -70.79 ps and t7 up to 68.67 ps: at least 33 ps inside the sweep's lower end (-104 ps) and 47 ps inside its upper end (+116 ps).
+
+Cycles that differ (sweep, offset: old deck up / down, new deck up / down, count of ones):
+- slow, down sweep at -24 ps: old 3 / 3, new 3 / 2
+- slow, down sweep at +20 ps: old 5 / 4, new 5 / 5
+- slow, up sweep at -68 ps: old 0 / 0, new 1 / 0
+- fast, down sweep at +24 ps: old 5 / 5, new 5 / 4
+- s1, down sweep at +40 ps: old 6 / 6, new 6 / 5
+
+**Fault.** The latch fault (the SR latch's set and clear on the wrong StrongARM outputs) applied
+to a copy of the project, the new deck at tt (`signoff sim signoff/jetrelock.toml tdc --corner
+tt --samples 0`, 7.1 min): monotonic 0, step -20.15 ps (the code falls with the offset; every
+transition the tt transition of the other sign), so tdc_monotonic and tdc_step_low miss; the
+unpatched new deck at tt reads monotonic 1 (the table's tt row).
+
+**Run.** 2026-12-20, schematic, one ngspice thread a run, two of these at a time beside the other
+simulations on the host (load 7 to 10 on 8 cores). Old deck: `signoff sim signoff/jetrelock.toml
+tdc --corner tt`, `--corner slow`, `--corner fast` (`--samples 0`, each alone of its kind);
+mismatch samples 1 to 3 by hand with the header signoff writes for a sample (the `_mismatch`
+model sections, `.option seed=N`; the figures of samples 1, 2 and 3 are those of the earlier
+10-sample signoff run to the digit: mean step 20.03, 20.02, 18.74 ps, narrowest step 4.05,
+11.94, 8.06 ps). New deck and the variants: hand runs of the deck with the same headers; the
+fault by `signoff sim` in the patched copy.
+
+**Not met.** The 4 minutes a run aimed for: the new deck takes TIME at tt on the loaded host
+(old 11.0 min). What is left: reltol cannot be eased (3e-4 changed the code), and the period
+moved the transitions; a 5 or 6 ns period, or a second look at what moved them at 4 ns, is the
+next step.
