@@ -37,10 +37,13 @@
 * Accuracy and cost: trap, reltol 1e-4, trtol 7, a 1 ns step limit, KLU as the linear solver, and
 * only the written vectors saved. Against the earlier settings (trtol 3, a 100 ps limit, the
 * default solver, everything saved, 125 cycles from -120 to +124 ps) every cycle that both read
-* gave the same code at tt (111 cycles); at slow 3 of 111 differ, each at a transition that lies
-* on a grid point (t1 at -68 ps, t3 at -24 ps, t5 at +20 ps: the two sweeps of one deck already
-* read them on different sides), which moves t1 and the step (22.88 against 22.04 ps) by one grid
-* step. The other corners and the mismatch samples, and what was tried and not kept (reltol 3e-4
+* gave the same code at tt (111 cycles); at slow, fast and in mismatch samples 1 to 3, 1 to 4 of
+* the 111 differ, nearly all at a transition that lies on a grid point to a fraction of a ps
+* (one deck's own two sweeps read it on different sides), which moves its reading by one grid
+* step (at slow t1, so the step reads 22.88 against 22.04 ps); t5 of sample 3 reads one grid
+* step lower on both sweeps (12.2 against 16.4 ps). Monotonic, hyst_ps (0 to 0.08 ps) and every
+* row's verdict are unchanged.
+* The comparison at each corner and sample, and what was tried and not kept (reltol 3e-4
 * changed the code and broke monotonic at tt; a 4 ns period moved four transitions at tt, so the
 * period stays 10 ns), are in the design-failure note "tdc: the tdc bench took 10 to 12 minutes a
 * run", with the runs. The offsets read from the waveforms carry up to about 1.4 ps of

@@ -10,8 +10,8 @@ here is alone; CPU minutes are given beside the wall time.
 **Cause.** Of the 42,106 accepted time points at tt, 77% lie in the 1.25 ns after each rising
 and each falling edge of the two inputs (about 8 ps a step while the edges cross the two lines
 and the flops decide or precharge: the falling edge costs as much as the rising one), 21% are
-the 100 ps step limit between edges. The cost is Newton iterations of 267 PSP103 MOSFETs, about
-3.5 ms each, some 5 an accepted point.
+the 100 ps step limit between edges. The cost is Newton iterations over some 270 PSP103 MOSFETs (241 in the TDC), 3.2 to
+3.7 ms each and about 5 an accepted point (rusage of the variants below).
 
 **What was tried** (hand decks of the bench with the corner's and the samples' headers as the
 signoff run writes them, tt unless named; "codes" compares the count read at every cycle that
@@ -60,6 +60,10 @@ reads up to about 1 ps apart when its bracket is the same):
 | fast | new | -50.74 | -29.88 | -14.30 | 6.01 | 22.14 | 42.35 | 58.33 | 18.18 | 6.01 | 0.00 | 3.86 | 1 | 0.79 | 1 | 1 of 111 | 7.7 (6.9) |
 | s1 | old | -52.19 | -28.33 | -8.31 | 11.88 | 36.02 | 40.07 | 68.00 | 20.03 | 11.88 | 0.00 | 3.83 | 1 | 1.19 | 1 | | 12.3 (11.6) |
 | s1 | new | -53.11 | -28.34 | -8.19 | 12.03 | 36.12 | 39.96 | 68.67 | 20.30 | 12.03 | 0.00 | 4.08 | 1 | 1.15 | 1 | 1 of 111 | 7.1 (6.5) |
+| s2 | old | -62.46 | -34.39 | -18.50 | -2.29 | 25.71 | 45.72 | 57.66 | 20.02 | -2.29 | 0.06 | 4.08 | 1 | 1.21 | 1 | | 12.4 (11.1) |
+| s2 | new | -62.80 | -34.56 | -18.34 | -2.36 | 25.73 | 45.74 | 58.13 | 20.15 | -2.36 | 0.00 | 3.91 | 1 | 1.10 | 1 | 3 of 111 | 7.5 (6.3) |
+| s3 | old | -51.95 | -35.97 | -11.82 | -3.76 | 16.40 | 40.45 | 60.48 | 18.74 | -3.76 | 0.08 | 4.06 | 1 | 1.07 | 1 | | 12.0 (10.9) |
+| s3 | new | -52.29 | -35.99 | -11.96 | -3.82 | 12.24 | 36.59 | 60.69 | 18.83 | -3.82 | 0.00 | 4.30 | 1 | 1.24 | 1 | 4 of 111 | 7.6 (6.3) |
 
 Over these runs the new deck reads t1 from -70.79 ps and t7 up to 68.67 ps: at least 33 ps inside the sweep's lower end (-104 ps) and 47 ps inside its upper end (+116 ps).
 
@@ -69,6 +73,24 @@ Cycles that differ (sweep, offset: old deck up / down, new deck up / down, count
 - slow, up sweep at -68 ps: old 0 / 0, new 1 / 0
 - fast, down sweep at +24 ps: old 5 / 5, new 5 / 4
 - s1, down sweep at +40 ps: old 6 / 6, new 6 / 5
+- s2, down sweep at -32 ps: old 2 / 1, new 2 / 2
+- s2, down sweep at +0 ps: old 4 / 3, new 4 / 4
+- s2, down sweep at +48 ps: old 6 / 5, new 6 / 6
+- s3, down sweep at +16 ps: old 4 / 4, new 5 / 5 (each deck reads both its sweeps alike here)
+- s3, down sweep at +64 ps: old 7 / 7, new 7 / 6
+- s3, up sweep at +16 ps: old 4 / 4, new 5 / 5 (each deck reads both its sweeps alike here)
+- s3, up sweep at +40 ps: old 5 / 5, new 6 / 5
+
+In the cycles that differ (the list above) one of the two decks mostly reads that grid
+offset differently on its own two sweeps: a transition lies on that grid point to a fraction of
+a ps, and a shift of that size moves its reading by one grid step. The exception is t5 of
+mismatch sample 3, which reads one grid step lower on both sweeps of the new deck (12.24
+against 16.40 ps: +16 ps reads 5 ones on both sweeps of the new deck, 4 on both of the old): the
+new settings moved it across the +16 ps grid point, by more than its distance to that point and
+less than 8 ps, which the 4 ps grid can't size (t6 at +40 ps and t7's down sweep at +64 ps in
+that sample are grid-point cases as above; t1 to t4 read the same brackets). The step changes by one grid step's share (4 / 6 ps) only where t1 or t7 is
+such a transition (slow: 22.88 against 22.04 ps); hyst_ps stays 0 to 0.08 ps and hyst_mid_ps
+0 or one grid step, as for a memoryless TDC; monotonic and every row's verdict are unchanged.
 
 **Fault.** The latch fault (the SR latch's set and clear on the wrong StrongARM outputs) applied
 to a copy of the project, the new deck at tt (`signoff sim signoff/jetrelock.toml tdc --corner
@@ -85,7 +107,11 @@ model sections, `.option seed=N`; the figures of samples 1, 2 and 3 are those of
 11.94, 8.06 ps). New deck and the variants: hand runs of the deck with the same headers; the
 fault by `signoff sim` in the patched copy.
 
-**Not met.** The 4 minutes a run aimed for: the new deck takes TIME at tt on the loaded host
-(old 11.0 min). What is left: reltol cannot be eased (3e-4 changed the code), and the period
-moved the transitions; a 5 or 6 ns period, or a second look at what moved them at 4 ns, is the
-next step.
+**Not met.** The 4 minutes a run aimed for. The new deck takes 6.9 to 7.7 min a run on this
+loaded host (tt 7.2 against 11.0 min; 22,602 time points against 42,106), about 35% less; the
+CI script's sixteen runs would go from about 173 to about 115 CPU-minutes (an estimate from
+that ratio; the CI script was not run). What is left: reltol can't
+be eased (3e-4 changed the code), and the 4 ns period moved the transitions at tt. A 5 or 6 ns
+period with a fine sweep (0.2 ps a cycle across t1, t4 and t7) against the 10 ns deck, to show
+the shift in fractions of a ps, is the next step; the 4 ps grid alone can't tell a 0.1 ps shift
+from a 1 ps one where the transitions sit next to grid points.
