@@ -64,8 +64,10 @@ reads up to about 1 ps apart when its bracket is the same):
 | s2 | new | -62.80 | -34.56 | -18.34 | -2.36 | 25.73 | 45.74 | 58.13 | 20.15 | -2.36 | 0.00 | 3.91 | 1 | 1.10 | 1 | 3 of 111 | 7.5 (6.3) |
 | s3 | old | -51.95 | -35.97 | -11.82 | -3.76 | 16.40 | 40.45 | 60.48 | 18.74 | -3.76 | 0.08 | 4.06 | 1 | 1.07 | 1 | | 12.0 (10.9) |
 | s3 | new | -52.29 | -35.99 | -11.96 | -3.82 | 12.24 | 36.59 | 60.69 | 18.83 | -3.82 | 0.00 | 4.30 | 1 | 1.24 | 1 | 4 of 111 | 7.6 (6.3) |
+| s4 | new | -62.92 | -42.54 | -30.49 | 9.77 | 21.66 | 45.55 | 53.92 | 19.47 | 9.77 | 0.00 | 4.34 | 1 | 1.12 | 1 | | 6.9 (5.9) |
+| s5 | new | -52.24 | -27.80 | 4.47 | 24.36 | 40.35 | 56.61 | 76.83 | 21.51 | 24.36 | 0.00 | 4.20 | 1 | 1.09 | 1 | | 6.6 (5.9) |
 
-Over these runs the new deck reads t1 from -70.79 ps and t7 up to 68.67 ps: at least 33 ps inside the sweep's lower end (-104 ps) and 47 ps inside its upper end (+116 ps).
+Over these runs the new deck reads t1 from -70.79 ps and t7 up to 76.83 ps: at least 33 ps inside the sweep's lower end (-104 ps) and 39 ps inside its upper end (+116 ps).
 
 Cycles that differ (sweep, offset: old deck up / down, new deck up / down, count of ones):
 - slow, down sweep at -24 ps: old 3 / 3, new 3 / 2
@@ -80,6 +82,16 @@ Cycles that differ (sweep, offset: old deck up / down, new deck up / down, count
 - s3, down sweep at +64 ps: old 7 / 7, new 7 / 6
 - s3, up sweep at +16 ps: old 4 / 4, new 5 / 5 (each deck reads both its sweeps alike here)
 - s3, up sweep at +40 ps: old 5 / 5, new 6 / 5
+
+All ten samples of the new deck against the figures of the earlier 10-sample signoff run
+(`signoff sim signoff/jetrelock.toml tdc --corner tt --samples 10`, recorded in the TDC
+circuit's header; it kept no transitions):
+
+| sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| mean step, earlier 10-sample run / new deck (ps) | 20.03 / 20.30 | 20.02 / 20.15 | 18.74 / 18.83 | 19.41 / 19.47 | 20.75 / 21.51 | not run | not run | not run | not run | not run |
+| narrowest step, earlier / new (ps) | 4.05 / 3.84 | 11.94 / 12.39 | 8.06 / 8.14 | 4.19 / 8.37 | 15.74 / 15.98 | not run | not run | not run | not run | not run |
+| monotonic, earlier / new | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | not run | not run | not run | not run | not run |
 
 In the cycles that differ (the list above) one of the two decks mostly reads that grid
 offset differently on its own two sweeps: a transition lies on that grid point to a fraction of
