@@ -93,7 +93,7 @@ circuit's header; it kept no transitions):
 | narrowest step, earlier / new (ps) | 4.05 / 3.84 | 11.94 / 12.39 | 8.06 / 8.14 | 4.19 / 8.37 | 15.74 / 15.98 | not run | not run | not run | not run | not run |
 | monotonic, earlier / new | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | not run | not run | not run | not run | not run |
 
-In the cycles that differ (the list above) one of the two decks mostly reads that grid
+In the cycles that differ (the list before the sample table) one of the two decks mostly reads that grid
 offset differently on its own two sweeps: a transition lies on that grid point to a fraction of
 a ps, and a shift of that size moves its reading by one grid step. The exception is t5 of
 mismatch sample 3, which reads one grid step lower on both sweeps of the new deck (12.24
