@@ -2,8 +2,8 @@
 
 **Seen.** The tdc bench (125 cycles of 100 MHz, the offset swept up from -120 to +124 ps and
 down to -120 ps on a 4 ps grid; trap, reltol 1e-4, trtol 3, 100 ps step limit) took 11.0 min at
-tt, 10.4 at slow and 12.5 at fast (wall; 10.9 / 10.2 / 11.1 min of CPU), 12.3 and 12.4 min in
-mismatch samples 1 and 2, on one core of the 8-core host with 7 to 9 other simulations running
+tt, 10.5 at slow and 12.6 at fast (wall; 10.9 / 10.2 / 11.1 min of CPU), 12.3, 12.4 and 12.0 min
+in mismatch samples 1 to 3, on one core of the 8-core host with 7 to 10 other simulations running
 (2026-12-20, schematic); sixteen such runs in the CI script. The host was never free, so no run
 here is alone; CPU minutes are given beside the wall time.
 
@@ -17,7 +17,7 @@ the 100 ps step limit between edges. The cost is Newton iterations over some 270
 signoff run writes them, tt unless named; "codes" compares the count read at every cycle that
 both decks read, by sweep and grid offset):
 
-| variant | wall (CPU) | time points | codes against the old deck | result |
+| variant | wall (CPU) | accepted time points | codes against the old deck | result |
 |---|---|---|---|---|
 | old deck | 11.0 (10.9) min | 42,106 | - | reference |
 | KLU, `.save` of the written vectors, 1 ns step limit | 9.5 (8.7) min | 34,140 | all 123 equal | kept |
@@ -27,18 +27,21 @@ both decks read, by sweep and grid offset):
 | period 4 ns (KLU, `.save`, trtol 3, 100 ps limit; read by a hand copy of measure.tdc that samples at half the period, 2 ns) | 8.7 (8.6) min | 34,588 | 11 of 123 read one count lower: t1 .. t4 one grid step (4 ps) higher on the up sweep, step 19.40 against 20.11 ps, centre 5.97 against 1.94 ps | no |
 
 The period: the TDC resolves within 1.6 ns at slow, so a 4 ns period (the outputs read 2 ns
-after the edge) would still read settled codes, but it moved the transitions at tt: at this
-corner every transition lies within about 1 ps below a grid point (-56.4, -36.2, -16.2, +3.9,
-+24.1, +44 and +64 ps read as the first offset of each count), so a shift of a fraction of a ps
-shows as a whole grid step; with the 10 ns period and the new solver settings the same cycles
-read the same codes, so the shift is the period's (the reference divider's 0.7 ns time constant
-against 2 ns between precharge and the next evaluation is one candidate, not shown). The period
-stays at 10 ns, as the design runs it; the reference source is unchanged.
+after the edge) would still read settled codes, but it moved the transitions at tt. The cycles
+that changed are the first offset of each count (-56.4, -36.2, -16.2 and +3.9 ps on the up
+sweep, the like on the down sweep), so at tt every transition lies just below a grid point and
+the 4 ps grid can't size the shift (it may be a fraction of a ps). With the 10 ns period and the
+new solver settings the same cycles read the same codes, so the shift is the period's; one
+candidate, not shown, is the reference divider's time constant (about 0.7 ns, estimated from its
+4.6 kOhm and the 10 x 10 um cap_cmim) against the 2 ns between the precharge and the next
+evaluation. Not shown equivalent, the period stays at 10 ns, as the design runs it; the
+reference source is unchanged.
 
-The sweep: every transition seen lies within -66.3 ps (t1 at slow) and +68.0 ps (t7 in sample
-1) at the corners and in the old deck's samples; the ten samples' transitions are in the table
-below. The sweep now runs from -104 to +116 ps and back to -104 ps (113 cycles against 125), the
-same 4 ps grid.
+The sweep: in the old deck every transition lay within -66.3 ps (t1 at slow) and +68.0 ps (t7
+in sample 1) at the corners and in samples 1 to 3, inside a sweep of -120 to +124 ps. The sweep
+now runs from -104 to +116 ps and back to -104 ps on the same 4 ps grid (113 cycles against
+125); the new deck's transitions at the corners and in all ten samples, and their distance to
+the sweep's ends, are under the table below.
 
 **Fix.** benches/tdc.sp: `.options method=trap reltol=1e-4 trtol=7 klu`, `.save` of the ten
 written vectors, a 1 ns step limit, the sweep -104 .. +116 .. -104 ps (113 cycles), and `rusage`
@@ -66,6 +69,8 @@ reads up to about 1 ps apart when its bracket is the same):
 | s3 | new | -52.29 | -35.99 | -11.96 | -3.82 | 12.24 | 36.59 | 60.69 | 18.83 | -3.82 | 0.00 | 4.30 | 1 | 1.24 | 1 | 4 of 111 | 7.6 (6.3) |
 | s4 | new | -62.92 | -42.54 | -30.49 | 9.77 | 21.66 | 45.55 | 53.92 | 19.47 | 9.77 | 0.00 | 4.34 | 1 | 1.12 | 1 | | 6.9 (5.9) |
 | s5 | new | -52.24 | -27.80 | 4.47 | 24.36 | 40.35 | 56.61 | 76.83 | 21.51 | 24.36 | 0.00 | 4.20 | 1 | 1.09 | 1 | | 6.6 (5.9) |
+| s6 | new | -59.90 | -47.81 | -23.50 | 0.61 | 8.67 | 36.73 | 56.82 | 19.45 | 0.61 | 0.00 | 0.10 | 1 | 1.11 | 1 | | 6.3 (5.9) |
+| s7 | new | -55.16 | -34.69 | -26.72 | -10.84 | 21.66 | 37.74 | 54.25 | 18.23 | -10.84 | 0.00 | 3.90 | 1 | 1.09 | 1 | | 6.0 (5.6) |
 
 Over these runs the new deck reads t1 from -70.79 ps and t7 up to 76.83 ps: at least 33 ps inside the sweep's lower end (-104 ps) and 39 ps inside its upper end (+116 ps).
 
@@ -89,9 +94,9 @@ circuit's header; it kept no transitions):
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mean step, earlier 10-sample run / new deck (ps) | 20.03 / 20.30 | 20.02 / 20.15 | 18.74 / 18.83 | 19.41 / 19.47 | 20.75 / 21.51 | not run | not run | not run | not run | not run |
-| narrowest step, earlier / new (ps) | 4.05 / 3.84 | 11.94 / 12.39 | 8.06 / 8.14 | 4.19 / 8.37 | 15.74 / 15.98 | not run | not run | not run | not run | not run |
-| monotonic, earlier / new | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | not run | not run | not run | not run | not run |
+| mean step, earlier 10-sample run / new deck (ps) | 20.03 / 20.30 | 20.02 / 20.15 | 18.74 / 18.83 | 19.41 / 19.47 | 20.75 / 21.51 | 19.38 / 19.45 | 18.05 / 18.23 | not run | not run | not run |
+| narrowest step, earlier / new (ps) | 4.05 / 3.84 | 11.94 / 12.39 | 8.06 / 8.14 | 4.19 / 8.37 | 15.74 / 15.98 | 7.86 / 8.06 | 7.93 / 7.97 | not run | not run | not run |
+| monotonic, earlier / new | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | not run | not run | not run |
 
 In the cycles that differ (the list before the sample table) one of the two decks mostly reads that grid
 offset differently on its own two sweeps: a transition lies on that grid point to a fraction of
@@ -106,24 +111,23 @@ such a transition (slow: 22.88 against 22.04 ps); hyst_ps stays 0 to 0.08 ps and
 
 **Fault.** The latch fault (the SR latch's set and clear on the wrong StrongARM outputs) applied
 to a copy of the project, the new deck at tt (`signoff sim signoff/jetrelock.toml tdc --corner
-tt --samples 0`, 7.1 min): monotonic 0, step -20.15 ps (the code falls with the offset; every
-transition the tt transition of the other sign), so tdc_monotonic and tdc_step_low miss; the
+tt --samples 0`, 7.1 min): monotonic 0, step -20.15 ps (the code falls with the offset: the
+unpatched deck's transitions in reverse order), so tdc_monotonic and tdc_step_low miss; the
 unpatched new deck at tt reads monotonic 1 (the table's tt row).
 
 **Run.** 2026-12-20, schematic, one ngspice thread a run, two of these at a time beside the other
 simulations on the host (load 7 to 10 on 8 cores). Old deck: `signoff sim signoff/jetrelock.toml
-tdc --corner tt`, `--corner slow`, `--corner fast` (`--samples 0`, each alone of its kind);
+tdc --corner tt`, `--corner slow`, `--corner fast` (`--samples 0`);
 mismatch samples 1 to 3 by hand with the header signoff writes for a sample (the `_mismatch`
 model sections, `.option seed=N`; the figures of samples 1, 2 and 3 are those of the earlier
 10-sample signoff run to the digit: mean step 20.03, 20.02, 18.74 ps, narrowest step 4.05,
 11.94, 8.06 ps). New deck and the variants: hand runs of the deck with the same headers; the
 fault by `signoff sim` in the patched copy.
 
-**Not met.** The 4 minutes a run aimed for. The new deck takes 6.9 to 7.7 min a run on this
-loaded host (tt 7.2 against 11.0 min; 22,602 time points against 42,106), about 35% less; the
+**Not met.** The 4 minutes a run aimed for. The new deck takes 6.3 to 7.7 min a run on this
+loaded host (tt 7.2 against 11.0 min; 22,602 accepted time points against 42,106), about 35% less; the
 CI script's sixteen runs would go from about 173 to about 115 CPU-minutes (an estimate from
-that ratio; the CI script was not run). What is left: reltol can't
-be eased (3e-4 changed the code), and the 4 ns period moved the transitions at tt. A 5 or 6 ns
+that ratio; the CI script was not run). What is left: reltol can't be eased (3e-4 changed the code), and the 4 ns period moved the transitions at tt. A 5 or 6 ns
 period with a fine sweep (0.2 ps a cycle across t1, t4 and t7) against the 10 ns deck, to show
 the shift in fractions of a ps, is the next step; the 4 ps grid alone can't tell a 0.1 ps shift
 from a 1 ps one where the transitions sit next to grid points.
