@@ -72,6 +72,8 @@ reads up to about 1 ps apart when its bracket is the same):
 | s6 | new | -59.90 | -47.81 | -23.50 | 0.61 | 8.67 | 36.73 | 56.82 | 19.45 | 0.61 | 0.00 | 0.10 | 1 | 1.11 | 1 | | 6.3 (5.9) |
 | s7 | new | -55.16 | -34.69 | -26.72 | -10.84 | 21.66 | 37.74 | 54.25 | 18.23 | -10.84 | 0.00 | 3.90 | 1 | 1.09 | 1 | | 6.0 (5.6) |
 | s8 | new | -60.73 | -52.71 | -32.01 | -7.66 | 16.35 | 36.66 | 68.99 | 21.62 | -7.66 | 0.00 | 4.11 | 1 | 1.13 | 1 | | 6.7 (6.2) |
+| s9 | new | -66.12 | -37.71 | -29.44 | 6.66 | 11.00 | 34.96 | 55.65 | 20.30 | 6.66 | 0.00 | 3.91 | 1 | 1.12 | 1 | | 7.2 (6.2) |
+| s10 | new | -69.56 | -28.81 | -16.78 | -0.64 | 23.52 | 47.51 | 63.84 | 22.23 | -0.64 | 0.00 | 4.32 | 1 | 1.18 | 1 | | 8.1 (6.3) |
 
 Over these runs the new deck reads t1 from -70.79 ps and t7 up to 76.83 ps: at least 33 ps inside the sweep's lower end (-104 ps) and 39 ps inside its upper end (+116 ps).
 
@@ -95,9 +97,9 @@ circuit's header; it kept no transitions):
 
 | sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| mean step, earlier 10-sample run / new deck (ps) | 20.03 / 20.30 | 20.02 / 20.15 | 18.74 / 18.83 | 19.41 / 19.47 | 20.75 / 21.51 | 19.38 / 19.45 | 18.05 / 18.23 | 22.11 / 21.62 | 20.09 / 20.30 | not run |
-| narrowest step, earlier / new (ps) | 4.05 / 3.84 | 11.94 / 12.39 | 8.06 / 8.14 | 4.19 / 8.37 | 15.74 / 15.98 | 7.86 / 8.06 | 7.93 / 7.97 | 8.33 / 8.01 | 4.13 / 4.33 | not run |
-| monotonic, earlier / new | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | not run |
+| mean step, earlier 10-sample run / new deck (ps) | 20.03 / 20.30 | 20.02 / 20.15 | 18.74 / 18.83 | 19.41 / 19.47 | 20.75 / 21.51 | 19.38 / 19.45 | 18.05 / 18.23 | 22.11 / 21.62 | 20.09 / 20.30 | 22.09 / 22.23 |
+| narrowest step, earlier / new (ps) | 4.05 / 3.84 | 11.94 / 12.39 | 8.06 / 8.14 | 4.19 / 8.37 | 15.74 / 15.98 | 7.86 / 8.06 | 7.93 / 7.97 | 8.33 / 8.01 | 4.13 / 4.33 | 11.97 / 12.04 |
+| monotonic, earlier / new | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
 
 In the cycles that differ (the list before the sample table) one of the two decks mostly reads that grid
 offset differently on its own two sweeps: a transition lies on that grid point to a fraction of
