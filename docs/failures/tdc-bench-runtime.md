@@ -127,7 +127,7 @@ model sections, `.option seed=N`; the figures of samples 1, 2 and 3 are those of
 11.94, 8.06 ps). New deck and the variants: hand runs of the deck with the same headers; the
 fault by `signoff sim` in the patched copy.
 
-**Not met.** The 4 minutes a run aimed for. The new deck takes 6.0 to 7.7 min a run on this
+**Not met.** The 4 minutes a run aimed for. The new deck takes 6.0 to 8.1 min a run on this
 loaded host (tt 7.2 against 11.0 min; 22,602 accepted time points against 42,106), about 35% less; the
 CI script's sixteen runs would go from about 173 to about 115 CPU-minutes (an estimate from
 that ratio; the CI script was not run). What is left: reltol can't be eased (3e-4 changed the code), and the 4 ns period moved the transitions at tt. A 5 or 6 ns
