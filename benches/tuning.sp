@@ -1,4 +1,4 @@
-tuning: DCO band and fine-code frequencies through dco_dac (schematic)
+tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *
 * What it measures
 *   The ring's frequency at chosen (band, fine code) points, from the differential zero crossings
@@ -26,12 +26,30 @@ tuning: DCO band and fine-code frequencies through dco_dac (schematic)
 *   en rises at 0.1 ns and the dco's own start-up imbalance (XMku) starts the ring. That
 *   operating point converges at every point and corner (dynamic gmin stepping at most), where a
 *   start from the balanced running ring with an .ic imbalance lost it at two fast-corner points
-*   (see the design-failure note on the tuning deck's operating point). Only 5 to 9 ns is
-*   written and measured (tran's start time): after en rises the frequency is within 0.2 % of
-*   its final value by 1.2 to 3.1 ns at every point but band 7 code 255, where the cross-coupled
+*   (see the design-failure note on the tuning deck's operating point). Each point is written and
+*   measured from 5 ns (tran's start time): after en rises the frequency is within 0.2 % of its
+*   final value by 1.2 to 3.1 ns at every point but band 7 code 255, where the cross-coupled
 *   tails' turn-on pulls the weakly biased ineg mirror (14 uA) down by about 30 mV and it takes
 *   4.3 to 5.5 ns over the corners (runs of this deck at tt, slow and fast writing from 0 ns;
-*   see the design-failure note on the top codes after enable).
+*   see the design-failure note on the top codes after enable), and the extracted ring's
+*   self-heating still moves it by 100 to 500 ppm between 4 and 5 ns (runs of 2026-12-20), so the
+*   start stays at 5 ns.
+*   Stop: the post step needs 4 rising crossings after 5 ns (3 whole periods). The first point
+*   of the run, and the kdco and pushing points, stop at 9 ns; every other point stops 4.5
+*   periods of a frequency that it can't be below after 5 ns (the first code of a band: the
+*   first code of the band before; a later code: the first code of its own band; the
+*   frequency rises with band and code), so the 4th crossing always falls inside. Against a
+*   stop at 9 ns this moved the end points by -202 to +371 ppm (tt, slow, fast), inside the
+*   spread of the frequency read over any 2 ns of the 5 to 9 ns record (up to 350 ppm: the ring's
+*   period moves from cycle to cycle on the 10 ps step grid), fmax by +149 / +69 / +371 ppm and
+*   band_overlap_pct by -0.05 / -0.03 / -0.08 (see the bench note on the tuning and dividers run
+*   time).
+*   Solver KLU (`option klu` after each reset, which returns ngspice to Sparse): every point's
+*   frequency within 3 ppm of Sparse's over the same record (tt, 2026-12-20; 1 ppm but one),
+*   and points of equal length ran in 16 to 18 s where Sparse took about 25 s. Only divp, divn
+*   and vcc are saved (`save` after each reset, which also drops the save list).
+*   The corner's vcc for the pushing points is read from the first point's record (it was an
+*   extra operating point).
 *
 * Use by other decks (the closed-loop bench's band and code search)
 *   Copy this deck and edit the two lines `set bands = ...` and `set codes = ...` in its control
@@ -42,7 +60,9 @@ tuning: DCO band and fine-code frequencies through dco_dac (schematic)
 *   f_ghz) does the same from (band, code, f) triples. A reduced search measures codes 0, 128, 255
 *   of one or two bands in about a minute (7.5 to 11 s a point).
 *
-* Run cost (schematic, one thread): see the dco header (about 2.5 to 3.5 minutes a corner).
+* Run cost (extracted dco, one thread, alone on the machine beside other projects' runs,
+* 2026-12-20): 5.98 min at tt (the deck before: 8.7 min at tt and slow, 15.2 min at fast);
+* see the bench note on the tuning and dividers run time for every corner.
 *
 .param band=0 code=0 en=1
 .param tb2 = {floor(band/4)}
@@ -139,9 +159,14 @@ set bands = ( 0 1 2 3 4 5 6 7 )
 set codes = ( 0 255 )
 * ---- then two more points 16 codes apart around ftarget in the band that centres it best ----
 set ftarget = 2.0e9
-set tstop = 9n
-set tskip = 5n
+set tstop = 9e-9
+set tskip = 5e-9
 set tmax = 10p
+* each point after the first of the run stops 4.5 periods of a frequency it can't be below
+* (see the header) after tskip, at most at tstop
+set nper = 4.5
+set fprev = 0
+set vnoms = 0
 set kband = -1
 set kscore = -1
 foreach b $bands
@@ -150,22 +175,42 @@ foreach b $bands
     alterparam band = $b
     alterparam code = $c
     reset
-    tran $tmax $tstop $tskip $tmax
+    option klu
+    save v(divp) v(divn) v(vcc)
+    if $ci = 0
+      let fbnd = $fprev
+    else
+      let fbnd = $fb0
+    end
+    let tend = $tstop
+    if fbnd > 0
+      let tw = $tskip + $nper/fbnd
+      if tw < tend
+        let tend = tw
+      end
+    end
+    tran $tmax $&tend $tskip $tmax
+    if $vnoms = 0
+      let vnom = v(vcc)[0]
+      set vnoms = "$&vnom"
+    end
     let vd = v(divp) - v(divn)
     wrdata tune_b{$b}_c{$c}.dat vd
     meas tran ta when v(divp)=v(divn) rise=1 td=$tskip
     meas tran tb when v(divp)=v(divn) rise=4 td=$tskip
     let fpt = 3/(tb - ta)
-    echo point band $b code $c f_hz $&fpt
+    echo point band $b code $c f_hz $&fpt stop_s $&tend
     if $ci = 0
       set flo = "$&fpt"
       set clo = $c
+      set fb0 = "$&fpt"
     end
     set fhi = "$&fpt"
     set chi = $c
     set ci = 1
     destroy all
   end
+  set fprev = "$fb0"
   let lo = $flo
   let hi = $fhi
   let ft = $ftarget
@@ -200,6 +245,8 @@ else
     alterparam band = $kband
     alterparam code = $c
     reset
+    option klu
+    save v(divp) v(divn)
     tran $tmax $tstop $tskip $tmax
     let vd = v(divp) - v(divn)
     wrdata tune_b{$kband}_c{$c}.dat vd
@@ -208,16 +255,10 @@ else
   end
   * ---- supply pushing: the ftarget point of that band at vcc - 25 mV and vcc + 25 mV, each
   * ---- kept within the specification's 2.375 to 2.625 V (so 2.375 and 2.400 V at the slow
-  * ---- corner, 2.600 and 2.625 V at the fast one) ----
+  * ---- corner, 2.600 and 2.625 V at the fast one); vnoms is the corner's vcc, read from the
+  * ---- first point's record ----
   let cp = floor(ce + 0.5)
   set kcp = "$&cp"
-  alterparam band = $kband
-  alterparam code = $kcp
-  reset
-  op
-  let vnom = v(vcc)
-  set vnoms = "$&vnom"
-  destroy all
   foreach side lo hi
     if $side eq lo
       let vp = $vnoms - 0.025
@@ -235,6 +276,8 @@ else
     alterparam code = $kcp
     alterparam vcc = $vps
     reset
+    option klu
+    save v(divp) v(divn) v(vcc)
     tran $tmax $tstop $tskip $tmax
     let vd = v(divp) - v(divn)
     let vs = v(vcc)
