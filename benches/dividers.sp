@@ -1,33 +1,43 @@
 * dividers: feedback divider chain cml_div2 -> cml_div2 -> cml2cmos -> div456, biased by bgr
 *
-* What it does: sweeps the DCO-side input frequency upward from 1.0 GHz to 4.0 GHz in 7 points
-* (1.0 1.6 2.0 2.4 2.8 3.4 4.0; the list must equal FREQS_GHZ in measure.dividers): 1.0 GHz is
-* at or below the DCO's lowest frequency at every corner (band 0 code 0: 1.223 / 1.002 / 1.395
-* GHz at tt / slow / fast), 1.6, 2.0 and 2.4 GHz are the three output frequencies, and 4.0 GHz
-* is the top of the sweep (the DCO's highest is 3.216 / 2.464 / 4.074 GHz). At each point one
-* transient runs the counter at s1 s0 = 00 (/4), then 01 (/5), then 10 (/6), after an
-* asynchronous reset: 44 input periods at /4 (the counter starts from reset, so its first fb
-* rise comes early), 70 at /5 and 84 at /6 (three and a half fb periods each), 198 in all.
-* Every node the check needs is written with wrdata to div_<k>.txt; measure.dividers counts the
-* edges of every stage against the input's over every whole fb period after each change and
-* prints fmax_ghz, the highest frequency of the unbroken run of passing points from 1.0 GHz,
-* plus, at 2.0 GHz, the chain delay, the CML swing and the block powers, and over all runs the
-* input's single-ended swing (input_swing_min_mv, _max_mv).
+* What it does: sweeps the DCO-side input frequency upward from 1.0 GHz in 4 points (1.0 2.0
+* 2.4 2.8; the list must equal FREQS_GHZ in measure.dividers). Each point has a reason: 1.0 GHz
+* is the sweep's start (the extracted DCO's band 0 code 0 runs at 1.017 / 0.954 / 1.014 GHz at
+* tt / slow / fast, tuning bench 2026-12-20); 2.0 GHz is Gear 3's DCO frequency and gives the
+* delay, the levels and the powers; 2.4 GHz is the highest output frequency and the bar of the
+* divider_fmax row; 2.8 GHz lies past it (and past the extracted DCO's highest at slow, 2.651
+* GHz), so fmax_ghz, the highest frequency of the unbroken run of passing points from 1.0 GHz,
+* is at least 2.8 where every point passes, a lower bound. 1.6 GHz, the lowest gear's DCO
+* frequency, lies between the passing 1.0 and 2.0 GHz points. At each point one transient runs
+* the counter at s1 s0 = 00 (/4), then 01 (/5), then 10 (/6), after an asynchronous reset: 44
+* input periods at /4 (the counter starts from reset, so its first fb rise comes early), 70 at
+* /5 and 84 at /6 (three and a half fb periods each: the first fb rise after a select change
+* may come up to one fb period late, and two whole periods are judged), 198 in all. Every node
+* the check needs is written with wrdata to div_<k>.txt; measure.dividers counts the edges of
+* every stage against the input's over every whole fb period after each change and prints
+* fmax_ghz, plus, at 2.0 GHz, the chain delay, the CML swing and the block powers, and over all
+* runs the input's single-ended swing (input_swing_min_mv, _max_mv).
 *
-* Recovery from a wrong state: two more div456 instances (XR1, XR2), never reset, start each run
-* from a state that the bench sets with .ic on their state nodes (a, nb, c: the counter's A, not B
-* and C) and run at a ratio of the run's own; together the 14 (ratio, state) cases cover every
-* state outside the /4, /5 and /6 cycles (/4: 000 010 101 111, /5: 010 101 111, /6: 010 101),
-* the /6 pair twice more. They are clocked at a quarter of the input frequency (the counter's
-* clock rate at that point) by a sine from 0 to vdd through 100 ohm into a kit buffer, whose
-* output has the real edges (the sine's first rising crossing is one input period after the
-* start). A pulse source put about 200 breakpoints into each run, and at the slow corner one of
-* them ended a run on a rounding remainder of a step (design-failure note "dividers bench:
-* timestep too small at 1.0 GHz"); a sine has none. The plan (RECOVERY in measure.dividers,
-* the same order) gives for run k and each instance s1, s0 and the state A B C;
-* measure.dividers reads the state before the first clock edge (it must be the planned one) and
-* requires every whole fb period after the first RECOVER_CLOCKS clocks to hold N clocks with fb
-* high for the cycle's count.
+* Recovery from a wrong state: nine more div456 instances (XR1 .. XR9), never reset, each start
+* from a state that the bench sets with .ic on their state nodes (a, nb, c: the counter's A, not
+* B and C) and run at a ratio of their own; together they hold every state outside the /4, /5
+* and /6 cycles once (/4: 000 010 101 111, /5: 010 101 111, /6: 010 101; RECOVERY in
+* measure.dividers, the same order). They run in recovery runs of their own, without the chain
+* (the parameter rec selects the circuit: 0 the chain alone, 1 the nine counters alone), one at a
+* quarter of the sweep's lowest and one at a quarter of its highest frequency (250 and 700 MHz,
+* the counter's lowest and highest clock in the sweep), each 145 input periods (36 clocks:
+* RECOVER_CLOCKS, then at least four whole periods of the longest cycle) written to
+* rec_<kr>.txt. The clock is a sine from 0 to vdd through 100 ohm into a kit buffer (x8 for
+* nine counters), whose output has the real edges (the sine's first rising crossing is one input
+* period after the start); a pulse source put about 200 breakpoints into each run, and at the
+* slow corner one of them ended a run on a rounding remainder of a step (design-failure note
+* "dividers bench: timestep too small at 1.0 GHz"); a sine has none. measure.dividers reads each
+* counter's state before the first clock edge (it must be the planned one) and requires every
+* whole fb period after the first RECOVER_CLOCKS clocks to hold N clocks with fb high for the
+* cycle's count. Each counter costs about as much a time step as the whole chain: the 2.8 GHz
+* run at slow took 34.5 s alone and 96 s with three counters (hand runs of this deck's run
+* deck, 2026-12-20), so in the chain's runs, where the steps are 14 to 20 ps, they cost two
+* thirds of the time; a recovery run steps at 1/25 of a clock period.
 *
 * Source: a differential sine at the DCO's lowest output swing at the corner, through the DCO's
 * output impedance, into 20 fF of wire. The DCO's divp/divn, measured cycle by cycle from 7 to
@@ -54,21 +64,25 @@
 * cell on vdd. Each block of the chain has its own supply meter (a 0 V source) so its power is
 * measured.
 *
-* Time step: at most 1/25 of an input period and at most 20 ps (tran step and maximum step
-* min(1/(25 fin), 20 ps)); the steps sit at that cap, so it sets the run time. A cap of 1/16 ran
-* 40% faster but stalled at the slow corner as the first divider switched (see the
-* design-failure note named below); so did 1/25 of the 1.0 GHz point, 40 ps (design-failure
+* Time step: in the chain's runs at most 1/25 of an input period and at most 20 ps (tran step and
+* maximum step min(1/(25 fin), 20 ps)); the steps sit at that cap, so it sets the run time. A
+* cap of 1/16 ran 40% faster but stalled at the slow corner as the first divider switched (see
+* the design-failure note named below); so did 1/25 of the 1.0 GHz point, 40 ps (design-failure
 * note "dividers bench: timestep too small at 1.0 GHz"): the 20 ps of the 2.0 GHz point, which
-* has run at every corner, is the longest step any point takes. Each run ends half a step after
-* its last whole input period: with every step at the cap the accumulated time fell 8e-21 s
-* short of a stop time on the step grid, and ngspice's last step, that remainder, could not
-* converge (design-failure note "dividers bench: last step of a run shrinks to a rounding
-* remainder"). For the same reason no source of the bench has a breakpoint (the reset and
-* select steps are smooth behavioural steps, the recovery clock a sine).
+* has run at every corner, is the longest step any point takes. A recovery run (CMOS only) steps
+* at most 1/25 of its clock period. Each run ends half a step after its last whole input period:
+* with every step at the cap the accumulated time fell 8e-21 s short of a stop time on the step
+* grid, and ngspice's last step, that remainder, could not converge (design-failure note
+* "dividers bench: last step of a run shrinks to a rounding remainder"). For the same reason no
+* source of the bench has a breakpoint (the reset and select steps are smooth behavioural steps,
+* the recovery clock a sine).
 * Solver: ngspice's default Sparse with gmin raised from 1e-12 to 1e-10 S (0.1 nA per volt across
 * each junction, under 1e-5 of any bias current here). With the defaults, or with KLU, some runs
 * stopped with "timestep too small" as the first divider switched; see the design-failure note
-* "dividers bench: timestep too small while the first divider switches".
+* "dividers bench: timestep too small while the first divider switches". KLU is no faster here:
+* the 2.8 GHz run at slow took 95 s with KLU and 96 s with Sparse (with three counters), 34.45 and
+* 34.52 s without them (hand runs, 2026-12-20).
+* Saved vectors: only those written (.save in each of the two circuits).
 * Operating point: no .nodeset hints (see the design-failure note on the bandgap's operating point).
 *
 * Figures (schematic, `signoff sim signoff/jetrelock.toml dividers --corner C`; tt / slow / fast):
@@ -90,13 +104,15 @@
 .param tseg4={44*tin} tseg5={70*tin} tseg6={84*tin}
 .param trst=2n
 .param t45={trst+tseg4} t56={trst+tseg4+tseg5} tend={trst+tseg4+tseg5+tseg6}
-* recovery instances: select code and starting state, set for each run by alterparam
-.param r1s1=1 r1s0=0 r1a=0 r1b=1 r1c=0
-.param r2s1=1 r2s0=0 r2a=1 r2b=0 r2c=1
+* rec = 0: the chain's run (the chain alone); rec = 1: a recovery run (the nine never-reset
+* counters alone, no chain)
+.param rec=0
 
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 
+.if (rec == 0)
+* ---- the chain's run ----
 * supply meters
 Vmbg vcc vcc_bg 0
 Vmd1 vcc vcc_d1 0
@@ -152,88 +168,140 @@ XL1 l1 fb vdd 0 sg13g2_inv_1
 XL2 l2 fb vdd 0 sg13g2_inv_1
 XL3 l3 fb vdd 0 sg13g2_inv_1
 XL4 l4 fb vdd 0 sg13g2_inv_1
-
-* recovery instances: clock at fin/4 (a sine from 0 V, first rising crossing at one input
-* period) through 100 ohm into a kit buffer
+* only the written vectors are kept
+.save v(vcc) v(vdd) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(c500) v(fb) v(s0) v(s1) v(rstb) i(vmbg) i(vmd1) i(vmd2) i(vmls) i(vmlv) i(vmdc)
+.else
+* ---- a recovery run ----
+* the counters' clock at fin/4 (a sine from 0 V, first rising crossing at one input period)
+* through 100 ohm into a kit buffer (x8: nine counters, where an x2 drove two)
 Vck ckp 0 sin({vdd/2} {vdd/2} {fin/4} 0 0 -90)
 Rck ckp ckr 100
-XBck ckx ckr vdd 0 sg13g2_buf_2
-Cwck ckx 0 10f
+XBck ckx ckr vdd 0 sg13g2_buf_8
+Cwck ckx 0 30f
 Vrh rhx 0 {vdd}
-Vr1s0 r1s0x 0 {r1s0*vdd}
-Vr1s1 r1s1x 0 {r1s1*vdd}
-Vr2s0 r2s0x 0 {r2s0*vdd}
-Vr2s1 r2s1x 0 {r2s1*vdd}
 XBrh rrstb rhx vdd 0 sg13g2_buf_1
+* XR1: /4 from A B C = 000
+Vr1s0 r1s0x 0 {0*vdd}
+Vr1s1 r1s1x 0 {0*vdd}
 XBr10 r1s0 r1s0x vdd 0 sg13g2_buf_1
 XBr11 r1s1 r1s1x vdd 0 sg13g2_buf_1
+XR1 vdd 0 ckx rrstb r1s0 r1s1 fbr1 div456
+Cwr1 fbr1 0 30f
+XL10 l10 fbr1 vdd 0 sg13g2_inv_1
+XL11 l11 fbr1 vdd 0 sg13g2_inv_1
+XL12 l12 fbr1 vdd 0 sg13g2_inv_1
+XL13 l13 fbr1 vdd 0 sg13g2_inv_1
+.ic v(xr1.a)={0*vdd} v(xr1.nb)={1*vdd} v(xr1.c)={0*vdd}
+* XR2: /4 from A B C = 010
+Vr2s0 r2s0x 0 {0*vdd}
+Vr2s1 r2s1x 0 {0*vdd}
 XBr20 r2s0 r2s0x vdd 0 sg13g2_buf_1
 XBr21 r2s1 r2s1x vdd 0 sg13g2_buf_1
-XR1 vdd 0 ckx rrstb r1s0 r1s1 fbr1 div456
 XR2 vdd 0 ckx rrstb r2s0 r2s1 fbr2 div456
-Cwr1 fbr1 0 30f
-XL5 l5 fbr1 vdd 0 sg13g2_inv_1
-XL6 l6 fbr1 vdd 0 sg13g2_inv_1
-XL7 l7 fbr1 vdd 0 sg13g2_inv_1
-XL8 l8 fbr1 vdd 0 sg13g2_inv_1
 Cwr2 fbr2 0 30f
-XL9 l9 fbr2 vdd 0 sg13g2_inv_1
-XL10 l10 fbr2 vdd 0 sg13g2_inv_1
-XL11 l11 fbr2 vdd 0 sg13g2_inv_1
-XL12 l12 fbr2 vdd 0 sg13g2_inv_1
-* starting states (A, not B, C on the counter's state nodes)
-.ic v(xr1.a)={r1a*vdd} v(xr1.nb)={(1-r1b)*vdd} v(xr1.c)={r1c*vdd}
-.ic v(xr2.a)={r2a*vdd} v(xr2.nb)={(1-r2b)*vdd} v(xr2.c)={r2c*vdd}
+XL20 l20 fbr2 vdd 0 sg13g2_inv_1
+XL21 l21 fbr2 vdd 0 sg13g2_inv_1
+XL22 l22 fbr2 vdd 0 sg13g2_inv_1
+XL23 l23 fbr2 vdd 0 sg13g2_inv_1
+.ic v(xr2.a)={0*vdd} v(xr2.nb)={0*vdd} v(xr2.c)={0*vdd}
+* XR3: /4 from A B C = 101
+Vr3s0 r3s0x 0 {0*vdd}
+Vr3s1 r3s1x 0 {0*vdd}
+XBr30 r3s0 r3s0x vdd 0 sg13g2_buf_1
+XBr31 r3s1 r3s1x vdd 0 sg13g2_buf_1
+XR3 vdd 0 ckx rrstb r3s0 r3s1 fbr3 div456
+Cwr3 fbr3 0 30f
+XL30 l30 fbr3 vdd 0 sg13g2_inv_1
+XL31 l31 fbr3 vdd 0 sg13g2_inv_1
+XL32 l32 fbr3 vdd 0 sg13g2_inv_1
+XL33 l33 fbr3 vdd 0 sg13g2_inv_1
+.ic v(xr3.a)={1*vdd} v(xr3.nb)={1*vdd} v(xr3.c)={1*vdd}
+* XR4: /4 from A B C = 111
+Vr4s0 r4s0x 0 {0*vdd}
+Vr4s1 r4s1x 0 {0*vdd}
+XBr40 r4s0 r4s0x vdd 0 sg13g2_buf_1
+XBr41 r4s1 r4s1x vdd 0 sg13g2_buf_1
+XR4 vdd 0 ckx rrstb r4s0 r4s1 fbr4 div456
+Cwr4 fbr4 0 30f
+XL40 l40 fbr4 vdd 0 sg13g2_inv_1
+XL41 l41 fbr4 vdd 0 sg13g2_inv_1
+XL42 l42 fbr4 vdd 0 sg13g2_inv_1
+XL43 l43 fbr4 vdd 0 sg13g2_inv_1
+.ic v(xr4.a)={1*vdd} v(xr4.nb)={0*vdd} v(xr4.c)={1*vdd}
+* XR5: /5 from A B C = 010
+Vr5s0 r5s0x 0 {1*vdd}
+Vr5s1 r5s1x 0 {0*vdd}
+XBr50 r5s0 r5s0x vdd 0 sg13g2_buf_1
+XBr51 r5s1 r5s1x vdd 0 sg13g2_buf_1
+XR5 vdd 0 ckx rrstb r5s0 r5s1 fbr5 div456
+Cwr5 fbr5 0 30f
+XL50 l50 fbr5 vdd 0 sg13g2_inv_1
+XL51 l51 fbr5 vdd 0 sg13g2_inv_1
+XL52 l52 fbr5 vdd 0 sg13g2_inv_1
+XL53 l53 fbr5 vdd 0 sg13g2_inv_1
+.ic v(xr5.a)={0*vdd} v(xr5.nb)={0*vdd} v(xr5.c)={0*vdd}
+* XR6: /5 from A B C = 101
+Vr6s0 r6s0x 0 {1*vdd}
+Vr6s1 r6s1x 0 {0*vdd}
+XBr60 r6s0 r6s0x vdd 0 sg13g2_buf_1
+XBr61 r6s1 r6s1x vdd 0 sg13g2_buf_1
+XR6 vdd 0 ckx rrstb r6s0 r6s1 fbr6 div456
+Cwr6 fbr6 0 30f
+XL60 l60 fbr6 vdd 0 sg13g2_inv_1
+XL61 l61 fbr6 vdd 0 sg13g2_inv_1
+XL62 l62 fbr6 vdd 0 sg13g2_inv_1
+XL63 l63 fbr6 vdd 0 sg13g2_inv_1
+.ic v(xr6.a)={1*vdd} v(xr6.nb)={1*vdd} v(xr6.c)={1*vdd}
+* XR7: /5 from A B C = 111
+Vr7s0 r7s0x 0 {1*vdd}
+Vr7s1 r7s1x 0 {0*vdd}
+XBr70 r7s0 r7s0x vdd 0 sg13g2_buf_1
+XBr71 r7s1 r7s1x vdd 0 sg13g2_buf_1
+XR7 vdd 0 ckx rrstb r7s0 r7s1 fbr7 div456
+Cwr7 fbr7 0 30f
+XL70 l70 fbr7 vdd 0 sg13g2_inv_1
+XL71 l71 fbr7 vdd 0 sg13g2_inv_1
+XL72 l72 fbr7 vdd 0 sg13g2_inv_1
+XL73 l73 fbr7 vdd 0 sg13g2_inv_1
+.ic v(xr7.a)={1*vdd} v(xr7.nb)={0*vdd} v(xr7.c)={1*vdd}
+* XR8: /6 from A B C = 010
+Vr8s0 r8s0x 0 {0*vdd}
+Vr8s1 r8s1x 0 {1*vdd}
+XBr80 r8s0 r8s0x vdd 0 sg13g2_buf_1
+XBr81 r8s1 r8s1x vdd 0 sg13g2_buf_1
+XR8 vdd 0 ckx rrstb r8s0 r8s1 fbr8 div456
+Cwr8 fbr8 0 30f
+XL80 l80 fbr8 vdd 0 sg13g2_inv_1
+XL81 l81 fbr8 vdd 0 sg13g2_inv_1
+XL82 l82 fbr8 vdd 0 sg13g2_inv_1
+XL83 l83 fbr8 vdd 0 sg13g2_inv_1
+.ic v(xr8.a)={0*vdd} v(xr8.nb)={0*vdd} v(xr8.c)={0*vdd}
+* XR9: /6 from A B C = 101
+Vr9s0 r9s0x 0 {0*vdd}
+Vr9s1 r9s1x 0 {1*vdd}
+XBr90 r9s0 r9s0x vdd 0 sg13g2_buf_1
+XBr91 r9s1 r9s1x vdd 0 sg13g2_buf_1
+XR9 vdd 0 ckx rrstb r9s0 r9s1 fbr9 div456
+Cwr9 fbr9 0 30f
+XL90 l90 fbr9 vdd 0 sg13g2_inv_1
+XL91 l91 fbr9 vdd 0 sg13g2_inv_1
+XL92 l92 fbr9 vdd 0 sg13g2_inv_1
+XL93 l93 fbr9 vdd 0 sg13g2_inv_1
+.ic v(xr9.a)={1*vdd} v(xr9.nb)={1*vdd} v(xr9.c)={1*vdd}
+* only the written vectors are kept
+.save v(vdd) v(ckx) v(fbr1) v(fbr2) v(fbr3) v(fbr4) v(fbr5) v(fbr6) v(fbr7) v(fbr8) v(fbr9) v(r1s0) v(r1s1) v(r2s0) v(r2s1) v(r3s0) v(r3s1) v(r4s0) v(r4s1) v(r5s0) v(r5s1) v(r6s0) v(r6s1) v(r7s0) v(r7s1) v(r8s0) v(r8s1) v(r9s0) v(r9s1) v(xr1.a) v(xr1.nb) v(xr1.c) v(xr2.a) v(xr2.nb) v(xr2.c) v(xr3.a) v(xr3.nb) v(xr3.c) v(xr4.a) v(xr4.nb) v(xr4.c) v(xr5.a) v(xr5.nb) v(xr5.c) v(xr6.a) v(xr6.nb) v(xr6.c) v(xr7.a) v(xr7.nb) v(xr7.c) v(xr8.a) v(xr8.nb) v(xr8.c) v(xr9.a) v(xr9.nb) v(xr9.c)
+.endif
 
 .options method=trap gmin=1e-10
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-* recovery plan, run k = 0..6 (RECOVERY in measure.dividers): s1 s0 and state A B C of XR1, XR2
-let p1s1 = vector(7)
-let p1s0 = vector(7)
-let p1a = vector(7)
-let p1b = vector(7)
-let p1c = vector(7)
-let p2s1 = vector(7)
-let p2s0 = vector(7)
-let p2a = vector(7)
-let p2b = vector(7)
-let p2c = vector(7)
-compose p1s1 values 1 0 0 0 0 1 1
-compose p1s0 values 0 1 1 0 0 0 0
-compose p1a values 0 0 1 0 1 1 0
-compose p1b values 1 1 1 1 1 0 1
-compose p1c values 0 0 1 0 1 1 0
-compose p2s1 values 1 0 0 0 1 0 1
-compose p2s0 values 0 1 0 0 0 1 0
-compose p2a values 1 1 0 1 0 1 1
-compose p2b values 0 0 0 0 1 1 0
-compose p2c values 1 1 0 1 0 1 1
+* the chain's runs: div_<k>.txt, k = 0..3 (FREQS_GHZ in measure.dividers)
 let k = 0
-foreach f 1.0e9 1.6e9 2.0e9 2.4e9 2.8e9 3.4e9 4.0e9
+foreach f 1.0e9 2.0e9 2.4e9 2.8e9
   alterparam fin=$f
-  let v = p1s1[k]
-  alterparam r1s1=$&v
-  let v = p1s0[k]
-  alterparam r1s0=$&v
-  let v = p1a[k]
-  alterparam r1a=$&v
-  let v = p1b[k]
-  alterparam r1b=$&v
-  let v = p1c[k]
-  alterparam r1c=$&v
-  let v = p2s1[k]
-  alterparam r2s1=$&v
-  let v = p2s0[k]
-  alterparam r2s0=$&v
-  let v = p2a[k]
-  alterparam r2a=$&v
-  let v = p2b[k]
-  alterparam r2b=$&v
-  let v = p2c[k]
-  alterparam r2c=$&v
+  alterparam rec=0
   reset
   let tstep = 1/(25*$f)
   if tstep > 20e-12
@@ -241,9 +309,23 @@ foreach f 1.0e9 1.6e9 2.0e9 2.4e9 2.8e9 3.4e9 4.0e9
   end
   let tstop = 2e-9 + 198/$f + 0.5*tstep
   tran $&tstep $&tstop 0 $&tstep
-  wrdata div_{$&k}.txt v(vcc) v(vdd) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(c500) v(fb) v(s0) v(s1) v(rstb) i(vmbg) i(vmd1) i(vmd2) i(vmls) i(vmlv) i(vmdc) v(ckx) v(fbr1) v(fbr2) v(r1s0) v(r1s1) v(r2s0) v(r2s1) v(xr1.a) v(xr1.nb) v(xr1.c) v(xr2.a) v(xr2.nb) v(xr2.c)
+  wrdata div_{$&k}.txt v(vcc) v(vdd) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(c500) v(fb) v(s0) v(s1) v(rstb) i(vmbg) i(vmd1) i(vmd2) i(vmls) i(vmlv) i(vmdc)
   echo "dividers run $&k fin $f done"
   let k = k + 1
+end
+* the recovery runs: rec_<kr>.txt, kr = 0..1 (RECOVERY_FREQS_GHZ in measure.dividers)
+set kr = 0
+foreach f 1.0e9 2.8e9
+  alterparam fin=$f
+  alterparam rec=1
+  reset
+  let tstep = 4/(25*$f)
+  let tstop = 145/$f + 0.5*tstep
+  tran $&tstep $&tstop 0 $&tstep
+  wrdata rec_{$kr}.txt v(vdd) v(ckx) v(fbr1) v(fbr2) v(fbr3) v(fbr4) v(fbr5) v(fbr6) v(fbr7) v(fbr8) v(fbr9) v(r1s0) v(r1s1) v(r2s0) v(r2s1) v(r3s0) v(r3s1) v(r4s0) v(r4s1) v(r5s0) v(r5s1) v(r6s0) v(r6s1) v(r7s0) v(r7s1) v(r8s0) v(r8s1) v(r9s0) v(r9s1) v(xr1.a) v(xr1.nb) v(xr1.c) v(xr2.a) v(xr2.nb) v(xr2.c) v(xr3.a) v(xr3.nb) v(xr3.c) v(xr4.a) v(xr4.nb) v(xr4.c) v(xr5.a) v(xr5.nb) v(xr5.c) v(xr6.a) v(xr6.nb) v(xr6.c) v(xr7.a) v(xr7.nb) v(xr7.c) v(xr8.a) v(xr8.nb) v(xr8.c) v(xr9.a) v(xr9.nb) v(xr9.c)
+  echo "dividers recovery run $kr fin $f done"
+  let krn = $kr + 1
+  set kr = "$&krn"
 end
 .endc
 .end

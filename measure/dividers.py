@@ -37,7 +37,7 @@ from measure.wave import WaveError, column, read_wrdata
 # The plan: DCO-side input frequencies (GHz) swept upward from at or below the DCO's lowest
 # frequency at every corner, through the three output frequencies, to the top of the sweep;
 # benches/dividers.sp runs the same list in the same order (div_0.txt is 1.0 GHz).
-FREQS_GHZ = (1.0, 1.6, 2.0, 2.4, 2.8, 3.4, 4.0)
+FREQS_GHZ = (1.0, 2.0, 2.4, 2.8)
 # Counter ratio for each select code (s1, s0) and fb's high time in counter clock periods.
 RATIOS = {(0, 0): 4, (0, 1): 5, (1, 0): 6}
 HIGH_CLOCKS = {4: 2, 5: 2, 6: 3}
@@ -51,19 +51,20 @@ RUN_START = 2e-9
 RUN_CYCLES = 198
 
 
-# Recovery plan, one row a run (div_<k>.txt), one entry for each of the bench's instances XR1, XR2:
-# (s1, s0, A, B, C), the select code and the state the run starts from. Together the rows cover
-# every state outside the /4, /5 and /6 cycles (see off_cycle_states); benches/dividers.sp holds
-# the same plan in the same order.
+# Recovery plan: the bench's nine never-reset counters XR1 .. XR9, one entry each, (s1, s0, A,
+# B, C): the select code and the state the counter starts from; together every state outside the
+# /4, /5 and /6 cycles (see off_cycle_states), each once. benches/dividers.sp holds the same plan
+# in the same order. The counters run on their own (no chain) in one recovery run for each
+# DCO-side frequency of RECOVERY_FREQS_GHZ, clocked at a quarter of it (the counter's clock rate
+# at that point of the sweep: its lowest and its highest), each run written to rec_<j>.txt and
+# RECOVERY_CYCLES input periods long.
 RECOVERY = (
-    ((1, 0, 0, 1, 0), (1, 0, 1, 0, 1)),
-    ((0, 1, 0, 1, 0), (0, 1, 1, 0, 1)),
-    ((0, 1, 1, 1, 1), (0, 0, 0, 0, 0)),
-    ((0, 0, 0, 1, 0), (0, 0, 1, 0, 1)),
-    ((0, 0, 1, 1, 1), (1, 0, 0, 1, 0)),
-    ((1, 0, 1, 0, 1), (0, 1, 1, 1, 1)),
-    ((1, 0, 0, 1, 0), (1, 0, 1, 0, 1)),
+    (0, 0, 0, 0, 0), (0, 0, 0, 1, 0), (0, 0, 1, 0, 1), (0, 0, 1, 1, 1),
+    (0, 1, 0, 1, 0), (0, 1, 1, 0, 1), (0, 1, 1, 1, 1),
+    (1, 0, 0, 1, 0), (1, 0, 1, 0, 1),
 )
+RECOVERY_FREQS_GHZ = (1.0, 2.8)
+RECOVERY_CYCLES = 145
 # Counter clocks allowed for reaching the cycle (the longest path from any state is 2 clocks),
 # and the least number of whole fb periods judged after them.
 RECOVER_CLOCKS = 6
@@ -321,10 +322,12 @@ def block_powers(table, t_from, t_to):
     return p
 
 
-def check_length(table, fin, path="table"):
-    """Raise where a run stopped before its planned end (a transient that aborted)."""
+def check_length(table, fin, path="table", start=RUN_START, cycles=RUN_CYCLES):
+    """Raise where a run stopped before its planned end, start + cycles input periods (a
+    transient that aborted); a chain run by default, a recovery run with start=0 and
+    cycles=RECOVERY_CYCLES."""
     t = column(table, "time")
-    want = RUN_START + RUN_CYCLES / fin
+    want = start + cycles / fin
     if t[-1] < want * (1 - 1e-3):
         raise DividerError(f"{path}: run ends at {t[-1]:.4g} s, planned {want:.4g} s: it stopped")
 
@@ -435,6 +438,15 @@ def judge_recovery(table, vdd, plan):
     return res, lines
 
 
+def recovery_clock(table, vdd):
+    """Frequency (Hz) of a recovery run's counter clock ckx, from its rising edges."""
+    t = column(table, "time")
+    ck = crossings(t, column(table, "v(ckx)"), LOGIC_THRESHOLD * vdd, +1)
+    if ck.size < 3:
+        raise DividerError(f"recovery clock has only {ck.size} rising edges")
+    return 1.0 / float(np.median(np.diff(ck)))
+
+
 def fmax_of(passes):
     """Highest frequency of the unbroken run of passes from the lowest planned point (0 if none)."""
     best = 0.0
@@ -448,8 +460,6 @@ def fmax_of(passes):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     vdd_env = os.environ.get("SIGNOFF_VDD")
-    if len(RECOVERY) != len(FREQS_GHZ):
-        raise DividerError("the recovery plan needs one row for each run")
     passes = []
     rec = []
     delay = None
@@ -469,10 +479,6 @@ def main(argv):
             print("# " + ln)
         passes.append((f_plan, all(ok.values())))
         in_sw.append(input_swing(table, RUN_START))
-        rok, rlines = judge_recovery(table, vdd, RECOVERY[k])
-        for ln in rlines:
-            print(f"# fin {f_plan} GHz " + ln)
-        rec += rok
         if abs(f_plan - 2.0) < 1e-9:
             delay = chain_delay(table, vdd, 4)
             t = column(table, "time")
@@ -480,6 +486,21 @@ def main(argv):
             levels = cml_levels(table, 5e-9)
     if delay is None or powers is None:
         raise DividerError("the plan has no 2.0 GHz point")
+    for j, f_plan in enumerate(RECOVERY_FREQS_GHZ):
+        path = os.path.join(folder, f"rec_{j}.txt")
+        table = read_wrdata(path)
+        vdd = float(np.mean(column(table, "v(vdd)")))
+        if vdd_env is not None and abs(vdd - float(vdd_env)) > 0.01:
+            raise DividerError(f"{path}: vdd {vdd} differs from the corner's {vdd_env}")
+        check_length(table, f_plan * 1e9, path, start=0.0, cycles=RECOVERY_CYCLES)
+        fck = recovery_clock(table, vdd)
+        if abs(4 * fck / 1e9 - f_plan) > 0.01 * f_plan:
+            raise DividerError(f"{path}: the counters' clock runs at {fck / 1e6:.1f} MHz, the plan "
+                               f"says a quarter of {f_plan} GHz")
+        rok, rlines = judge_recovery(table, vdd, RECOVERY)
+        for ln in rlines:
+            print(f"# clock {fck / 1e6:.0f} MHz " + ln)
+        rec += rok
     fmax = fmax_of(passes)
     print(f"# points {' '.join(f'{f}:{int(ok)}' for f, ok in passes)}")
     if fmax == FREQS_GHZ[-1]:

@@ -349,10 +349,11 @@ def test_plain_johnson_ring_would_lock_up():
 
 
 def test_recovery_plan_covers_every_off_cycle_state():
-    planned = {((s1, s0), (a, b, c)) for row in d.RECOVERY for (s1, s0, a, b, c) in row}
+    planned = [((s1, s0), (a, b, c)) for (s1, s0, a, b, c) in d.RECOVERY]
     need = {((s1, s0), x) for (s1, s0) in d.RATIOS for x in d.off_cycle_states(s1, s0)}
-    assert need <= planned
-    assert len(d.RECOVERY) == len(d.FREQS_GHZ)
+    assert set(planned) == need and len(planned) == len(need) == 9   # each state once
+    # the recovery runs clock the counters at the sweep's lowest and highest counter rates
+    assert d.RECOVERY_FREQS_GHZ == (min(d.FREQS_GHZ), max(d.FREQS_GHZ))
 
 
 TCK = 2e-9
@@ -384,9 +385,9 @@ def _recovery_table(row, states=None, dly=200e-12):
 
 
 def test_recovery_passes_from_planned_states():
-    for row in d.RECOVERY:
-        ok, lines = d.judge_recovery(_recovery_table(row), VDD, row)
-        assert ok == [True, True], lines
+    row = d.RECOVERY
+    ok, lines = d.judge_recovery(_recovery_table(row), VDD, row)
+    assert ok == [True] * 9, lines
 
 
 def test_recovery_catches_a_lock_up():
@@ -416,3 +417,27 @@ def test_recovery_garbled_raises():
     tab["v(ckx)"] = np.zeros_like(tab["time"])          # no clock
     with pytest.raises(d.DividerError):
         d.judge_recovery(tab, VDD, row)
+
+
+def test_recovery_judges_every_instance_of_the_plan():
+    # the nine counters of a recovery run: a lock-up in the eighth alone fails the eighth alone
+    row = d.RECOVERY
+    stuck = [(0, 1, 0), (1, 0, 1)] * 20
+    states = [None] * 9
+    states[7] = stuck
+    ok, lines = d.judge_recovery(_recovery_table(row, states=states), VDD, row)
+    assert ok == [True] * 7 + [False, True] and len(lines) == 9
+
+
+def test_recovery_clock_and_length():
+    tab = _recovery_table(d.RECOVERY)
+    assert d.recovery_clock(tab, VDD) == pytest.approx(1 / TCK, rel=1e-3)
+    # a recovery run is judged against its own length (no reset time at its start)
+    fin = 4 / TCK
+    cycles = 55e-9 * fin
+    d.check_length(tab, fin, start=0.0, cycles=cycles)
+    with pytest.raises(d.DividerError):
+        d.check_length(tab, fin, start=0.0, cycles=2 * cycles)
+    tab["v(ckx)"] = np.zeros_like(tab["time"])
+    with pytest.raises(d.DividerError):
+        d.recovery_clock(tab, VDD)
