@@ -12,17 +12,20 @@ decides, from the waveforms alone, whether the chain divides correctly at each r
   * fb is high for the number of counter clock edges its state sequence gives (2 of 4, 2 of 5,
     3 of 6): an inverted or wrongly sequenced output fails.
 
-Each run also holds two counters that are never reset and start from a state the bench sets
-(the plan RECOVERY): every whole fb period after their first RECOVER_CLOCKS clocks must hold N
-clocks with fb high for the cycle's count, so a counter that is stuck off its cycle (a lock-up
-pair) fails. The state read before the first clock edge must be the planned one.
+The bench also runs nine counters that are never reset, without the chain, in one recovery run
+for each frequency of RECOVERY_FREQS_GHZ (rec_<kr>.txt), clocked at a quarter of it; each starts
+from a state the bench sets (the plan RECOVERY: every state off the /4, /5 and /6 cycles once):
+every whole fb period after their first RECOVER_CLOCKS clocks must hold N clocks with fb high
+for the cycle's count, so a counter that is stuck off its cycle (a lock-up pair) fails. The
+state read before the first clock edge must be the planned one, and the run's clock the
+planned quarter of its frequency.
 
 It prints fmax_ghz (the highest frequency of the unbroken run of passing points from the lowest),
 and from the 2.0 GHz point the delay from a DCO-side edge to the fb rising edge, the CML outputs'
 single-ended swing and high level, and each block's power; over all runs, the least and the
 largest single-ended swing of the DCO-side input pair (the source must not swing more than the
 DCO does at its weakest). Any file that is missing, garbled, or that lacks a vector, or a run
-whose measured input frequency is not the planned one, raises: the script then exits non-zero.
+whose measured input (or recovery clock) frequency is not the planned one, raises: the script then exits non-zero.
 It also exits non-zero (after printing every figure) when any recovery case fails.
 
 Run as `python3 -m measure.dividers [DIR]` (DIR defaults to $SIGNOFF_DIR, else the current folder).
