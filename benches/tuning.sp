@@ -40,14 +40,18 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   first code of the band before; a later code: the first code of its own band; the
 *   frequency rises with band and code), so the 4th crossing always falls inside. Against a
 *   stop at 9 ns this moved the end points by -202 to +371 ppm (tt, slow, fast), inside the
-*   spread of the frequency read over any 2 ns of the 5 to 9 ns record (up to 350 ppm: the ring's
-*   period moves from cycle to cycle on the 10 ps step grid), fmax by +149 / +69 / +371 ppm and
-*   band_overlap_pct by -0.05 / -0.03 / -0.08 (see the bench note on the tuning and dividers run
-*   time).
-*   Solver KLU (`option klu` after each reset, which returns ngspice to Sparse): every point's
-*   frequency within 3 ppm of Sparse's over the same record (tt, 2026-12-20; 1 ppm but one),
-*   and points of equal length ran in 16 to 18 s where Sparse took about 25 s. Only divp, divn
-*   and vcc are saved (`save` after each reset, which also drops the save list).
+*   spread of the frequency read over 2 ns of the 5 to 9 ns record (up to 349 / 164 / 608 ppm at
+*   tt / slow / fast: the ring's period moves from cycle to cycle on the 10 ps step grid),
+*   fmax by +149 / +69 / +371 ppm and band_overlap_pct by -0.05 / -0.03 / -0.08 (records of the
+*   deck before written from 0 ns, cut; see the bench note on the tuning and dividers run time).
+*   Solver: KLU (`option klu` after each reset, which returns ngspice to Sparse) for every point
+*   after the first at tt and fast; Sparse for the first point and at the slow corner (vcc
+*   2.375 V, read from the first point's record), where KLU's operating point failed at every
+*   point (gmin and source stepping ended in NaN, "trouble with xbg.xq3"; Sparse converges; run
+*   and hand run of 2026-12-20). KLU moved the points by 3 ppm at most at tt and 103 ppm at most
+*   at fast (each against Sparse over the same record), inside the spread named above, and points
+*   of equal length ran in 16 to 18 s at tt where Sparse took about 25 s. Only divp, divn and vcc
+*   are saved (`save` after each reset, which also drops the save list).
 *   The corner's vcc for the pushing points is read from the first point's record (it was an
 *   extra operating point).
 *
@@ -60,9 +64,9 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   f_ghz) does the same from (band, code, f) triples. A reduced search measures codes 0, 128, 255
 *   of one or two bands in about a minute (7.5 to 11 s a point).
 *
-* Run cost (extracted dco, one thread, alone on the machine beside other projects' runs,
-* 2026-12-20): 5.98 min at tt (the deck before: 8.7 min at tt and slow, 15.2 min at fast);
-* see the bench note on the tuning and dividers run time for every corner.
+* Run cost (extracted dco, one thread, 2026-12-20, other projects' runs on the machine): 6.0 to
+* 7.8 min at tt (the second beside another run), 7.6 at slow (Sparse), 10.8 at fast; the deck
+* before: 8.7, 8.7 and 15.2 min. See the bench note on the tuning and dividers run time.
 *
 .param band=0 code=0 en=1
 .param tb2 = {floor(band/4)}
@@ -167,6 +171,7 @@ set tmax = 10p
 set nper = 4.5
 set fprev = 0
 set vnoms = 0
+set useklu = 0
 set kband = -1
 set kscore = -1
 foreach b $bands
@@ -175,7 +180,9 @@ foreach b $bands
     alterparam band = $b
     alterparam code = $c
     reset
-    option klu
+    if $useklu = 1
+      option klu
+    end
     save v(divp) v(divn) v(vcc)
     if $ci = 0
       let fbnd = $fprev
@@ -193,6 +200,11 @@ foreach b $bands
     if $vnoms = 0
       let vnom = v(vcc)[0]
       set vnoms = "$&vnom"
+      * KLU for the later points except at the slow corner (vcc 2.375 V), where its operating
+      * point fails at every point (see the header)
+      if vnom gt 2.45
+        set useklu = 1
+      end
     end
     let vd = v(divp) - v(divn)
     wrdata tune_b{$b}_c{$c}.dat vd
@@ -245,7 +257,9 @@ else
     alterparam band = $kband
     alterparam code = $c
     reset
-    option klu
+    if $useklu = 1
+      option klu
+    end
     save v(divp) v(divn)
     tran $tmax $tstop $tskip $tmax
     let vd = v(divp) - v(divn)
@@ -276,7 +290,9 @@ else
     alterparam code = $kcp
     alterparam vcc = $vps
     reset
-    option klu
+    if $useklu = 1
+      option klu
+    end
     save v(divp) v(divn) v(vcc)
     tran $tmax $tstop $tskip $tmax
     let vd = v(divp) - v(divn)
