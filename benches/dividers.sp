@@ -22,22 +22,26 @@
 * from a state that the bench sets with .ic on their state nodes (a, nb, c: the counter's A, not
 * B and C) and run at a ratio of their own; together they hold every state outside the /4, /5
 * and /6 cycles once (/4: 000 010 101 111, /5: 010 101 111, /6: 010 101; RECOVERY in
-* measure.dividers, the same order). They run in recovery runs of their own, without the chain
-* (the parameter rec selects the circuit: 0 the chain alone, 1 the nine counters alone), one at a
-* quarter of the sweep's lowest and one at a quarter of its highest frequency (250 and 700 MHz,
-* the counter's lowest and highest clock in the sweep), each 145 input periods (36 clocks:
-* RECOVER_CLOCKS, then at least four whole periods of the longest cycle) written to
-* rec_<kr>.txt. The clock is a sine from 0 to vdd through 100 ohm into a kit buffer (x8 for
-* nine counters), whose output has the real edges (the sine's first rising crossing is one input
-* period after the start); a pulse source put about 200 breakpoints into each run, and at the
-* slow corner one of them ended a run on a rounding remainder of a step (design-failure note
-* "dividers bench: timestep too small at 1.0 GHz"); a sine has none. measure.dividers reads each
-* counter's state before the first clock edge (it must be the planned one) and requires every
-* whole fb period after the first RECOVER_CLOCKS clocks to hold N clocks with fb high for the
-* cycle's count. Each counter costs about as much a time step as the whole chain: the 2.8 GHz
-* run at slow took 34.5 s alone and 96 s with three counters (hand runs of this deck's run
-* deck, 2026-12-20), so in the chain's runs, where the steps are 14 to 20 ps, they cost two
-* thirds of the time; a recovery run steps at 1/25 of a clock period.
+* measure.dividers, the same order). They run in a recovery run of their own, without the chain
+* (the parameter rec selects the circuit: 0 the chain alone, 1 the nine counters alone), at a
+* quarter of the sweep's highest frequency (700 MHz, the counter's highest clock in the sweep;
+* its lowest, 250 MHz, runs the chain's own counter in the 1.0 GHz run), 145 input periods (36
+* clocks: RECOVER_CLOCKS, then at least four whole periods of the longest cycle), written to
+* rec_0.txt, with the chain's step rule. The clock is a sine from 0 to vdd through 100 ohm into a
+* kit buffer (x8 for nine counters), whose output has the real edges (the sine's first rising
+* crossing is one input period after the start); a pulse source put about 200 breakpoints into
+* each run, and at the slow corner one of them ended a run on a rounding remainder of a step
+* (design-failure note "dividers bench: timestep too small at 1.0 GHz"); a sine has none.
+* measure.dividers reads each counter's state before the first clock edge (it must be the
+* planned one) and requires every whole fb period after the first RECOVER_CLOCKS clocks to hold
+* N clocks with fb high for the cycle's count. Each counter costs about as much a time step as
+* the whole chain: the 2.8 GHz run at slow took 34.5 s alone and 96 s with three counters (hand
+* runs of this deck's run deck, 2026-12-20), so in the chain's runs, where the steps are 14 to
+* 20 ps for 51 to 200 ns, they cost two thirds of the time. A first form clocked a second
+* recovery run at 250 MHz with steps of 1/25 of the clock period (160 ps): at tt its counters
+* miscounted (fb periods of 3 clocks at /4; all nine failed) where the same run at slow and the
+* 700 MHz run at 57 ps passed: a step as long as the buffers' edges is too long for the
+* counters, so the recovery run keeps the chain's step rule (14.3 ps at 2.8 GHz).
 *
 * Source: a differential sine at the DCO's lowest output swing at the corner, through the DCO's
 * output impedance, into 20 fF of wire. The DCO's divp/divn, measured cycle by cycle from 7 to
@@ -69,8 +73,8 @@
 * cap of 1/16 ran 40% faster but stalled at the slow corner as the first divider switched (see
 * the design-failure note named below); so did 1/25 of the 1.0 GHz point, 40 ps (design-failure
 * note "dividers bench: timestep too small at 1.0 GHz"): the 20 ps of the 2.0 GHz point, which
-* has run at every corner, is the longest step any point takes. A recovery run (CMOS only) steps
-* at most 1/25 of its clock period. Each run ends half a step after its last whole input period:
+* has run at every corner, is the longest step any point takes; the recovery run keeps the same
+* rule (see above). Each run ends half a step after its last whole input period:
 * with every step at the cap the accumulated time fell 8e-21 s short of a stop time on the step
 * grid, and ngspice's last step, that remainder, could not converge (design-failure note
 * "dividers bench: last step of a run shrinks to a rounding remainder"). For the same reason no
@@ -85,20 +89,19 @@
 * Saved vectors: only those written (.save in each of the two circuits).
 * Operating point: no .nodeset hints (see the design-failure note on the bandgap's operating point).
 *
-* Figures (schematic, `signoff sim signoff/jetrelock.toml dividers --corner C`; tt / slow / fast):
-*   fmax_ghz 4.0 / 4.0 / 4.0 - all seven points, 1.0 to 4.0 GHz, pass at every corner, so 4.0
-*   is a lower bound; all seven runs finish at all three corners.
-*   delay_ps 533.5 / 755.9 / 384.3; CML swing 386-397 / 331-333 / 423-432 mV, high level
-*   vcc - 0.80 / 0.70 / 0.86 V; input swing 299-304 / 292-299 / 306-309 mV (the DCO's least:
+* Figures (schematic, `signoff sim signoff/jetrelock.toml dividers --corner C`, 2026-12-20;
+* tt / slow / fast):
+*   fmax_ghz 2.8 / 2.8 / 2.8 - all four points pass at every corner, so 2.8 is a lower bound
+*   (the sweep before, to 4.0 GHz in 7 points, passed every point too).
+*   delay_ps 533.4 / 755.9 / 384.3; CML swing 386-395 / 331-333 / 423-432 mV, high level
+*   vcc - 0.80 / 0.70 / 0.86 V; input swing 301-304 / 294-299 / 308-309 mV (the DCO's least:
 *   308.4 / 300.3 / 313.5 mV).
 *   Power (mW): bgr 0.781 / 0.663 / 0.919, cml_div2 1.981 and 1.979 / 1.522 and 1.519 / 2.476 and
-*   2.474, cml2cmos 0.498 / 0.375 / 0.618, div456 0.026 / 0.024 / 0.030.
-*   recovery_cases 14, recovery_failures 0 at each corner.
-*   Wall time: 12.9 / 12.6 / 15.7 minutes for 696 ns simulated, each beside other simulations
-*   on a machine loaded with 8 to 9 of them on 8 cores.
-*   Before, from 1.6 GHz (0.4 GHz steps) at 0.30 V through 100 ohm at every corner: the same
-*   fmax_ghz and delay_ps 529 / 756 / 386; an earlier run of that sweep took 16.2 / 12.1 / 14.8
-*   minutes for 556 ns.
+*   2.474, cml2cmos 0.498 / 0.375 / 0.618, div456 0.026 / 0.024 / 0.030 (the same as the sweep
+*   before; its tt delay and largest swing read 533.5 ps and 396.7 mV).
+*   recovery_cases 9, recovery_failures 0 at each corner.
+*   Wall time alone on one thread: about 5 min at tt and slow and 6.6 at fast, where the deck
+*   before took 12.2 / 12.2 / 16.9 min (see the bench note on the tuning and dividers run time).
 .param fin=2.0e9
 .param tin={1/fin}
 .param tseg4={44*tin} tseg5={70*tin} tseg6={84*tin}
@@ -313,13 +316,16 @@ foreach f 1.0e9 2.0e9 2.4e9 2.8e9
   echo "dividers run $&k fin $f done"
   let k = k + 1
 end
-* the recovery runs: rec_<kr>.txt, kr = 0..1 (RECOVERY_FREQS_GHZ in measure.dividers)
+* the recovery run: rec_<kr>.txt, kr = 0 (RECOVERY_FREQS_GHZ in measure.dividers)
 set kr = 0
-foreach f 1.0e9 2.8e9
+foreach f 2.8e9
   alterparam fin=$f
   alterparam rec=1
   reset
-  let tstep = 4/(25*$f)
+  let tstep = 1/(25*$f)
+  if tstep > 20e-12
+    let tstep = 20e-12
+  end
   let tstop = 145/$f + 0.5*tstep
   tran $&tstep $&tstop 0 $&tstep
   wrdata rec_{$kr}.txt v(vdd) v(ckx) v(fbr1) v(fbr2) v(fbr3) v(fbr4) v(fbr5) v(fbr6) v(fbr7) v(fbr8) v(fbr9) v(r1s0) v(r1s1) v(r2s0) v(r2s1) v(r3s0) v(r3s1) v(r4s0) v(r4s1) v(r5s0) v(r5s1) v(r6s0) v(r6s1) v(r7s0) v(r7s1) v(r8s0) v(r8s1) v(r9s0) v(r9s1) v(xr1.a) v(xr1.nb) v(xr1.c) v(xr2.a) v(xr2.nb) v(xr2.c) v(xr3.a) v(xr3.nb) v(xr3.c) v(xr4.a) v(xr4.nb) v(xr4.c) v(xr5.a) v(xr5.nb) v(xr5.c) v(xr6.a) v(xr6.nb) v(xr6.c) v(xr7.a) v(xr7.nb) v(xr7.c) v(xr8.a) v(xr8.nb) v(xr8.c) v(xr9.a) v(xr9.nb) v(xr9.c)

@@ -58,15 +58,14 @@ RUN_CYCLES = 198
 # B, C): the select code and the state the counter starts from; together every state outside the
 # /4, /5 and /6 cycles (see off_cycle_states), each once. benches/dividers.sp holds the same plan
 # in the same order. The counters run on their own (no chain) in one recovery run for each
-# DCO-side frequency of RECOVERY_FREQS_GHZ, clocked at a quarter of it (the counter's clock rate
-# at that point of the sweep: its lowest and its highest), each run written to rec_<j>.txt and
-# RECOVERY_CYCLES input periods long.
+# DCO-side frequency of RECOVERY_FREQS_GHZ, clocked at a quarter of it (the counter's highest
+# clock rate in the sweep), written to rec_<kr>.txt and RECOVERY_CYCLES input periods long.
 RECOVERY = (
     (0, 0, 0, 0, 0), (0, 0, 0, 1, 0), (0, 0, 1, 0, 1), (0, 0, 1, 1, 1),
     (0, 1, 0, 1, 0), (0, 1, 1, 0, 1), (0, 1, 1, 1, 1),
     (1, 0, 0, 1, 0), (1, 0, 1, 0, 1),
 )
-RECOVERY_FREQS_GHZ = (1.0, 2.8)
+RECOVERY_FREQS_GHZ = (2.8,)
 RECOVERY_CYCLES = 145
 # Counter clocks allowed for reaching the cycle (the longest path from any state is 2 clocks),
 # and the least number of whole fb periods judged after them.

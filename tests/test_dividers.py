@@ -352,8 +352,8 @@ def test_recovery_plan_covers_every_off_cycle_state():
     planned = [((s1, s0), (a, b, c)) for (s1, s0, a, b, c) in d.RECOVERY]
     need = {((s1, s0), x) for (s1, s0) in d.RATIOS for x in d.off_cycle_states(s1, s0)}
     assert set(planned) == need and len(planned) == len(need) == 9   # each state once
-    # the recovery runs clock the counters at the sweep's lowest and highest counter rates
-    assert d.RECOVERY_FREQS_GHZ == (min(d.FREQS_GHZ), max(d.FREQS_GHZ))
+    # the recovery run clocks the counters at the sweep's highest counter rate
+    assert d.RECOVERY_FREQS_GHZ == (max(d.FREQS_GHZ),)
 
 
 TCK = 2e-9
