@@ -1,0 +1,91 @@
+# Tuning and dividers benches: run time a corner
+
+**Seen.** In the CI script's last run the tuning bench took 10.1 / 10.3 / 16.0 minutes at tt /
+slow / fast and the dividers bench 11.8 / 10.5 / 13.6, beside other simulations. Alone on one
+thread (this machine, 2026-12-20, other projects' runs beside it) the decks before took:
+tuning 8.7 / 8.7 / 15.2 min (the deck with tran's start at 0 ns, so that the same runs serve
+the window study below), dividers 12.2 / 12.2 / 16.9 min.
+
+**Cause.** Tuning: 20 transients of 9 ns (16 band end codes, 2 kdco codes, 2 pushing supplies),
+each from the disabled state; a point costs a netlist reload (1.4 to 1.7 s), an operating point
+with dynamic gmin stepping (1.6 to 2.7 s) and 3.8 (tt) to 4.9 (fast) Newton iterations on each
+10 ps step (rusage of single points). The start-up settling (5 ns, held by the extracted ring's
+self-heating) is more than half of every point, and every point is needed: the overlap takes
+both end codes of every band. Dividers: two never-reset counters rode in each of the seven
+chain runs; each counter costs about as much a step as the whole chain (the 2.8 GHz run at slow:
+34.5 s alone, 96 s with three counters), and the runs above 2.8 GHz served no row.
+
+**Fix.** Tuning (benches/tuning.sp, control block only): KLU after the first point at tt and fast
+(at slow KLU's operating point fails at every point, so that corner stays on Sparse), only divp,
+divn and vcc saved, each point after the first stopped 4.5 periods of a frequency it can't be
+below after 5 ns (kdco and pushing points kept at 9 ns: their figures are differences of
+frequencies 16 codes or 50 mV apart), and the extra operating point for vcc dropped. Dividers:
+the sweep at 1.0, 2.0, 2.4 and 2.8 GHz; the counters out of the chain's runs into one recovery
+run of their own (nine counters, every off-cycle state once, at 700 MHz, the chain's step rule);
+Sparse kept (KLU no faster: 95 against 96 s, 34.45 against 34.52 s); only written vectors saved.
+
+**Resolution of the tuning figures.** The frequency read over 2 ns anywhere inside the old 5 to
+9 ns record scatters by up to 349 / 164 / 608 ppm (tt / slow / fast) about the 4 ns figure: the
+ring's period moves from cycle to cycle on the 10 ps step grid. Between 4 and 5 ns the
+self-heating still moves it by 100 to 500 ppm, so the window's start stays at 5 ns. The pushing
+figure is a difference of about 380 ppm (tt) between two such records: it is resolved to about
++-40 % only, and moves by that much with any change of its records' windows (an earlier start or
+stop in the study below). The kdco figure moves by 1 to 3 %.
+
+**Old against new, tuning** (old: the deck before, records written from 0 ns and read from 5 to
+9 ns as that deck reads them; new: this deck):
+
+| figure | tt old | tt new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| fmin_ghz (<= 1.6) | 1.01694 | 1.01694 | 0.954048 | 0.954048 | 1.01400 | 1.01401 |
+| fmax_ghz (>= 2.4) | 3.38757 | 3.38808 | 2.65098 | 2.65116 | 4.19630 | 4.19770 |
+| band_overlap_pct (>= 15) | 21.5632 | 21.5172 | 21.4338 | 21.4084 | 21.5532 | 21.4809 |
+| kdco_mhz | 1.46652 | 1.46650 | 1.00228 | 1.00228 | 2.05288 | 2.05269 |
+| push_mhz_per_v | 15.2683 | 15.2599 | 31.3116 | 31.3116 | -5.67329 | -5.69835 |
+| kdco and pushing codes | b2 c186, 202; 194 | same | b4 c139, 155; 147 | same | b1 c204, 220; 212 | same |
+| each point against old | | -66 to +150 ppm | | 0 to +101 ppm | | -200 to +333 ppm |
+| wall time, min | 8.7 | 5.98 (7.8 the final deck, beside another run) | 8.7 | 7.6 (Sparse) | 15.2 | 10.8 |
+
+Every row passes with the same margin at every corner. The slow column comes from a run of this
+deck in which the solver switch was named klu, a name ngspice does not take for a variable: its
+log holds "klu: no such variable" (so signoff voided that run), and all its 20 analyses ran on
+Sparse, which is what the deck (switch renamed useklu) does at slow; the tt and fast columns come
+from runs with KLU at every point, which the deck keeps for every point but the first (the first
+point is then the old Sparse value, the same fmin as before; the final deck at tt gave every
+figure the same, 2026-12-20). The window cut alone, from the old
+records (cut at each new stop): end points -202 to +371 ppm, fmax +149 / +69 / +371 ppm,
+band_overlap_pct -0.046 / -0.025 / -0.080, fmin, kdco and pushing unchanged.
+Further cuts studied on the same records and not taken (none reaches 6 min at fast): window
+start 4 ns moves fmin by +110 / +849 / +353 ppm and band_overlap_pct by up to 0.09; 3 ns by up
+to +1184 ppm (and fails the drift check at slow); stopping the kdco and pushing points as the others (start
+at 5 ns) moves kdco by 0.09 to 1.9 % and pushing by 0.4 to 35 %; sim time falls only from 152 to 111 ns
+at fast with all of them. Setting the codes with `alter` instead of a reset a point gave the
+same frequencies to 0.2 ppm and ran no faster (its operating points took longer).
+
+**Old against new, dividers:**
+
+| figure | tt old | tt new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| fmax_ghz (>= 2.4) | 4.00 | TTFMAX | 4.00 | 2.80 | 4.00 | 2.80 |
+| delay_ps | 533.5 | TTDELAY | 755.9 | 755.9 | 384.3 | 384.3 |
+| cml_swing_min / max mv | 386.2 / 396.7 | TTSW | 331.4 / 333.3 | 331.4 / 333.3 | 422.9 / 432.0 | 422.9 / 432.0 |
+| cml_high_below_vcc_mv | 795.2 | TTHI | 703.0 | 703.0 | 856.5 | 856.5 |
+| power bgr / div2 / div2 / cml2cmos / div456 mw | 0.781 / 1.981 / 1.979 / 0.498 / 0.026 | TTPW | 0.663 / 1.522 / 1.519 / 0.375 / 0.024 | 0.663 / 1.522 / 1.519 / 0.375 / 0.024 | 0.919 / 2.476 / 2.474 / 0.618 / 0.030 | 0.919 / 2.476 / 2.474 / 0.618 / 0.030 |
+| input_swing_min / max mv | 299.3 / 304.1 | TTIN | 292.3 / 298.6 | 293.9 / 298.6 | 305.9 / 309.4 | 308.4 / 309.4 |
+| recovery cases / failures | 14 / 0 | TTREC | 14 / 0 | SLOWREC | 14 / 0 | 9 / 0 |
+| wall time, min | 12.2 | TTWALL | 12.2 | SLOWDWALL | 16.9 | 6.6 |
+
+fmax_ghz is the top of each sweep (every point passes), a lower bound either way. The 2.0 GHz
+run is the same transient as before, so the delay, levels and powers are unchanged;
+input_swing_min rises because the 3.4 and 4.0 GHz points, where the 20 fF of wire takes the most
+of the source's swing, are gone; input_swing_max, the figure held against the DCO's weakest
+swing, is unchanged. The recovery cases are every off-cycle state once at 700 MHz, where the
+cases before repeated some of them at each point's clock.
+
+**Run.** `signoff sim signoff/jetrelock.toml tuning|dividers --corner tt|slow|fast --out
+build/sim/NAME -j 1`, one or two at once, 2026-12-20: the decks before (tuning with tran's start
+at 0 ns), then these decks; a first form of the dividers deck with three counters in each of the
+four chain runs (7.7 min at slow), one with a second recovery run at 250 MHz and 160 ps steps
+(4.7 min at slow, failed at tt: see benches/dividers.sp); hand runs of single points of the
+tuning deck with `rusage`, at tt and fast, and of the operating point with KLU and more gmin and
+source steps at slow (failed as in the run).
