@@ -15,13 +15,15 @@ loop sat in the last transient's plot, and after the next `reset` and `tran` the
 current and the counter was not found. The chain's counter k works because it is made before any
 analysis, in the constant plot. Also seen: `reset` returns ngspice to the Sparse solver and drops
 a `save` list given in the control block (hand run of a two-resistor deck, "Using SPARSE 1.3"
-after the reset, every node saved again).
+after the reset, every node saved again). And a shell variable named klu (`set klu = 0`) is
+not a variable to ngspice but its option: `$klu` gave "klu: no such variable" at every point of
+a slow-corner run of the tuning deck (2026-12-20), so signoff voided it.
 
 **Fix.** Comparisons in control lines use the word operators (`gt`, `lt`, `eq`); that form of the
 tuning deck was not kept (it ran no faster than a reset a point). Counters kept across analyses
 are shell variables (`set kr = 0`, then `let krn = $kr + 1` and `set kr = "$&krn"`). The tuning
 deck gives `option klu` and `save ...` again after every `reset`, and its log shows "Using KLU"
-for every analysis.
+for every analysis; its solver switch is named useklu.
 
 **Run.** Hand runs of the tuning deck's run deck at tt with bands 2 and 3 (before and after the
 fix: every frequency then within 0.2 ppm of the bench run's), `signoff sim signoff/jetrelock.toml

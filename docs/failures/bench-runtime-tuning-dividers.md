@@ -66,17 +66,19 @@ same frequencies to 0.2 ppm and ran no faster (its operating points took longer)
 
 | figure | tt old | tt new | slow old | slow new | fast old | fast new |
 |---|---|---|---|---|---|---|
-| fmax_ghz (>= 2.4) | 4.00 | TTFMAX | 4.00 | 2.80 | 4.00 | 2.80 |
-| delay_ps | 533.5 | TTDELAY | 755.9 | 755.9 | 384.3 | 384.3 |
-| cml_swing_min / max mv | 386.2 / 396.7 | TTSW | 331.4 / 333.3 | 331.4 / 333.3 | 422.9 / 432.0 | 422.9 / 432.0 |
-| cml_high_below_vcc_mv | 795.2 | TTHI | 703.0 | 703.0 | 856.5 | 856.5 |
-| power bgr / div2 / div2 / cml2cmos / div456 mw | 0.781 / 1.981 / 1.979 / 0.498 / 0.026 | TTPW | 0.663 / 1.522 / 1.519 / 0.375 / 0.024 | 0.663 / 1.522 / 1.519 / 0.375 / 0.024 | 0.919 / 2.476 / 2.474 / 0.618 / 0.030 | 0.919 / 2.476 / 2.474 / 0.618 / 0.030 |
-| input_swing_min / max mv | 299.3 / 304.1 | TTIN | 292.3 / 298.6 | 293.9 / 298.6 | 305.9 / 309.4 | 308.4 / 309.4 |
+| fmax_ghz (>= 2.4) | 4.00 | 2.80 | 4.00 | 2.80 | 4.00 | 2.80 |
+| delay_ps | 533.5 | 533.4 | 755.9 | 755.9 | 384.3 | 384.3 |
+| cml_swing_min / max mv | 386.2 / 396.7 | 386.3 / 395.2 | 331.4 / 333.3 | 331.4 / 333.3 | 422.9 / 432.0 | 422.9 / 432.0 |
+| cml_high_below_vcc_mv | 795.2 | 795.1 | 703.0 | 703.0 | 856.5 | 856.5 |
+| power bgr / div2 / div2 / cml2cmos / div456 mw | 0.781 / 1.981 / 1.979 / 0.498 / 0.026 | 0.781 / 1.981 / 1.979 / 0.498 / 0.026 | 0.663 / 1.522 / 1.519 / 0.375 / 0.024 | 0.663 / 1.522 / 1.519 / 0.375 / 0.024 | 0.919 / 2.476 / 2.474 / 0.618 / 0.030 | 0.919 / 2.476 / 2.474 / 0.618 / 0.030 |
+| input_swing_min / max mv | 299.3 / 304.1 | 300.6 / 304.1 | 292.3 / 298.6 | 293.9 / 298.6 | 305.9 / 309.4 | 308.4 / 309.4 |
 | recovery cases / failures | 14 / 0 | TTREC | 14 / 0 | SLOWREC | 14 / 0 | 9 / 0 |
 | wall time, min | 12.2 | TTWALL | 12.2 | SLOWDWALL | 16.9 | 6.6 |
 
 fmax_ghz is the top of each sweep (every point passes), a lower bound either way. The 2.0 GHz
-run is the same transient as before, so the delay, levels and powers are unchanged;
+run is the same transient as before with the counters out of its circuit: the same delay, levels
+and powers at slow and fast, and at tt 533.4 against 533.5 ps and a largest CML swing of 395.2
+against 396.7 mV (sampled peaks of a solve with a smaller matrix);
 input_swing_min rises because the 3.4 and 4.0 GHz points, where the 20 fF of wire takes the most
 of the source's swing, are gone; input_swing_max, the figure held against the DCO's weakest
 swing, is unchanged. The recovery cases are every off-cycle state once at 700 MHz, where the
