@@ -100,7 +100,7 @@
 *   2.474, cml2cmos 0.498 / 0.375 / 0.618, div456 0.026 / 0.024 / 0.030 (the same as the sweep
 *   before; its tt delay and largest swing read 533.5 ps and 396.7 mV).
 *   recovery_cases 9, recovery_failures 0 at each corner.
-*   Wall time alone on one thread: about 5 min at tt and slow and 6.6 at fast, where the deck
+*   Wall time on one thread (beside one other run of these benches): 6.2 / 4.7 / 6.6 min, where the deck
 *   before took 12.2 / 12.2 / 16.9 min (see the bench note on the tuning and dividers run time).
 .param fin=2.0e9
 .param tin={1/fin}

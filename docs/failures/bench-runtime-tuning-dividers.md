@@ -72,8 +72,8 @@ same frequencies to 0.2 ppm and ran no faster (its operating points took longer)
 | cml_high_below_vcc_mv | 795.2 | 795.1 | 703.0 | 703.0 | 856.5 | 856.5 |
 | power bgr / div2 / div2 / cml2cmos / div456 mw | 0.781 / 1.981 / 1.979 / 0.498 / 0.026 | 0.781 / 1.981 / 1.979 / 0.498 / 0.026 | 0.663 / 1.522 / 1.519 / 0.375 / 0.024 | 0.663 / 1.522 / 1.519 / 0.375 / 0.024 | 0.919 / 2.476 / 2.474 / 0.618 / 0.030 | 0.919 / 2.476 / 2.474 / 0.618 / 0.030 |
 | input_swing_min / max mv | 299.3 / 304.1 | 300.6 / 304.1 | 292.3 / 298.6 | 293.9 / 298.6 | 305.9 / 309.4 | 308.4 / 309.4 |
-| recovery cases / failures | 14 / 0 | TTREC | 14 / 0 | SLOWREC | 14 / 0 | 9 / 0 |
-| wall time, min | 12.2 | TTWALL | 12.2 | SLOWDWALL | 16.9 | 6.6 |
+| recovery cases / failures | 14 / 0 | 9 / 0 | 14 / 0 | 9 / 0 | 14 / 0 | 9 / 0 |
+| wall time, min | 12.2 | 6.2 | 12.2 | 4.7 | 16.9 | 6.6 |
 
 fmax_ghz is the top of each sweep (every point passes), a lower bound either way. The 2.0 GHz
 run is the same transient as before with the counters out of its circuit: the same delay, levels
