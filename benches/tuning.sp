@@ -65,7 +65,7 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   of one or two bands in about a minute (7.5 to 11 s a point).
 *
 * Run cost (extracted dco, one thread, 2026-12-20, other projects' runs on the machine): 6.0 to
-* 7.8 min at tt (the second beside another run), 7.6 at slow (Sparse), 10.8 at fast; the deck
+* 7.8 min at tt (the second beside another run), 7.6 at slow (Sparse), 9.5 to 10.8 at fast; the deck
 * before: 8.7, 8.7 and 15.2 min. See the bench note on the tuning and dividers run time.
 *
 .param band=0 code=0 en=1

@@ -44,7 +44,7 @@ stop in the study below). The kdco figure moves by 1 to 3 %.
 | push_mhz_per_v | 15.2683 | 15.2599 | 31.3116 | 31.3116 | -5.67329 | -5.69835 |
 | kdco and pushing codes | b2 c186, 202; 194 | same | b4 c139, 155; 147 | same | b1 c204, 220; 212 | same |
 | each point against old | | -66 to +150 ppm | | 0 to +101 ppm | | -200 to +333 ppm |
-| wall time, min | 8.7 | 5.98 (7.8 the final deck, beside another run) | 8.7 | 7.6 (Sparse) | 15.2 | 10.8 |
+| wall time, min | 8.7 | 5.98 (7.8 the final deck, beside another run) | 8.7 | 7.6 (Sparse) | 15.2 | 10.8 (9.5 the final deck) |
 
 Every row passes with the same margin at every corner. The slow column comes from a run of this
 deck in which the solver switch was named klu, a name ngspice does not take for a variable: its
