@@ -5,15 +5,26 @@
 # Run from the project's root with SIGNOFF_HEADER (the corner's model lines, .temp, vdd, vcc),
 # SIGNOFF_NETLIST (the listed blocks' subcircuits), SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_VCC and
 # SIGNOFF_TEMP set:
-#     tclsh benches/blocks.tcl -dir DIR
-# Everything below is simulated at that corner through that header and netlist, one ngspice run
-# after the other on one thread, each in its own folder under DIR; nothing is read from an
-# earlier run or a cache:
+#     tclsh benches/blocks.tcl -dir DIR ?-jobs 1|2?
+# Everything below is simulated at that corner through that header and netlist, each ngspice
+# run on one thread in its own folder under DIR, at most -jobs of them at once (the model
+# bench runs two; each deck starts as soon as the decks it needs are through); nothing is read
+# from an earlier run or a cache:
 #   1. tdc     the TDC deck of the tdc bench (benches/tdc.sp) with the loop bench's shorter
 #              sweep (6 ps a cycle from -132 ps, 45 cycles): mean step and centre
-#              (measure.tdc), as the loop bench measures them.
+#              (measure.tdc), as the loop bench measures them, the seven transitions tq1 ..
+#              tq7 and the resolve time tres_tdc, the latest output crossing after the later
+#              input edge over the sweep (measure.blocks detector).
+#   bbpfd      the bbpfd bench's deck (benches/bbpfd.sp) with its fine-sweep detector alone
+#              (-4 to +8 ps, 0.4 ps a cycle): the decision offset bboff (dn to up) and the
+#              resolve time tres_bb (measure.blocks detector --bbpfd z).
+#   tco        one kit sg13g2_dfrbpq_1 (the synthesised logic's output flop) clocked with the
+#              model's 40 ps edges into the code buffer (sg13g2_buf_1, 20 fF of wire): the
+#              clock-to-Q delay, the mean of rising and falling Q (measure.blocks tco): the
+#              model's logic output delay, to the buffer's input.
 #   2. tune    the DCO and DAC deck of the tuning bench (benches/tuning.sp) with its control
-#              block replaced by one transient a point, as the loop bench's tuning search does
+#              block replaced by one transient a point (bands 0 to 3 in deck tune_lo, 4 to 7
+#              in tune_hi, side by side), as the loop bench's tuning search does
 #              (9 ns, the frequency read from 5 ns: the tuning bench's own window, where the loop
 #              bench runs to 10 ns): codes 32 and 224 of each of the 8 bands. Each
 #              band's frequency at fine code 128 and its gain are the line through the two
@@ -23,7 +34,10 @@
 #              to 144 (16 LSB: one thermometer cell, t8) at 10 ns, 50 ps edge at its buffer's
 #              input; the DCO's frequency period by period is fitted with a delayed first-order
 #              step (measure.blocks step): its time constant is tdac, its delay (from the
-#              buffer's input) is printed beside it, tdac_delay. Precision (hand runs at tt,
+#              buffer's input) tdac_delay; (f1 - f0) / 16 is the band's local gain kloc,
+#              which with f0 gives that band's line in blocks.par (the gain around the preset
+#              codes and the 2.0 GHz code, where the line through codes 32 and 224 averages
+#              the band's curvature). Precision (hand runs at tt,
 #              band 2): 362 ps with the final frequency from the last 2 ns, 386 ps from the last
 #              3 ns (this script), 330 ps with a 5 ps step cap (last 2 ns): about 15 %; single
 #              periods spread by about 3 % of the step at the 10 ps cap (5 % at fast). The
@@ -56,25 +70,30 @@
 #              settling of the first edge. A 20 ps step cap stalls this deck (design-failure note
 #              on the block figures' chain deck); it keeps 10 ps.
 #   Cost (ngspice wall time, one thread, hand runs on one development host): tt
-#   alone, load 2 to 3 on 8 cores: tdc 255 s, tune 294, step 31, drift 38, chain 165: 783 s;
-#   tt, slow and fast side by side among other simulations (load 8 to 12): 814, 795 and
-#   1047 s. That host ran the tuning deck at 18 to 19 s a point and the tdc deck at 0.53 to
-#   0.59 s a simulated ns, where the tuning and tdc benches' recorded runs took 7.5 to 11 s a
-#   point and 0.19 to 0.25 s a ns: on a host as fast as that, about 5 to 7 minutes at tt (an
-#   estimate, not run).
-# It writes DIR/blocks.par in the format of model/default.par (`name = value ;# comment`, SI
-# units) and prints the same figures as `name = number` lines, then the band step at 2.0 GHz
-# (kband), each band's fine range (frange0 .. frange7: 255 times its gain), the TDC's step and
-# centre in ps, twake less 20 DCO periods, tdac's delay, and each deck's ngspice time and the
-# whole wall time. Any failed simulation or missing figure exits non-zero before blocks.par is
+#   alone, load 2 to 3 on 8 cores, one deck at a time: tdc 255 s, tune 294, step 31, drift 38,
+#   chain 165: 783 s. Side by side (two at once) the tune decks take half the points each and
+#   the schedule ends with the longest chain: see the model bench's stage times.
+# It writes DIR/blocks.par, the model's parameters in the format of model/default.par
+# (`name = value ;# comment`, SI units, run_model.tcl's names) and prints the same figures as
+# `name = number` lines, then the band and code nearest 2.0 GHz, the drift, the chain delay
+# tdiv, the band step at 2.0 GHz (kband), each band's fine range (frange0 .. frange7: 255 times
+# its gain), the TDC's step and centre in ps, twake less 20 DCO periods, and each deck's
+# ngspice time and the whole wall time. Any failed simulation or missing figure exits non-zero before blocks.par is
 # written; no figure is ever a default.
 
 source [file join [file dirname [info script]] lib.tcl]
 
-set usage "usage: tclsh benches/blocks.tcl -dir DIR"
-if {[llength $argv] != 2 || [lindex $argv 0] ne "-dir"} { fail $usage }
+set usage "usage: tclsh benches/blocks.tcl -dir DIR ?-jobs 1|2?"
+array set opt {-jobs 1}
+if {[llength $argv] % 2} { fail $usage }
+foreach {k v} $argv {
+    if {$k ni {-dir -jobs}} { fail $usage }
+    set opt($k) $v
+}
+if {![info exists opt(-dir)] || $opt(-jobs) ni {1 2}} { fail $usage }
+set jobs $opt(-jobs)
 lib_init {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD SIGNOFF_VCC SIGNOFF_TEMP}
-set dir [file normalize [lindex $argv 1]]
+set dir [file normalize $opt(-dir)]
 file mkdir $dir
 # a blocks.par from an earlier run in this folder goes first: a failed run leaves none
 file delete -force [file join $dir blocks.par]
@@ -104,25 +123,140 @@ if {[regexp -line {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $header_text -> hvdd] && \
     fail "$hdr: vdd = $hvdd, SIGNOFF_VDD = $vdd"
 }
 
-# ---- 1. TDC step and centre (as benches/loop.tcl's tdc_figures) ----
-proc tdc_figures {} {
+# ---- the decks, run as jobs: at most `jobs` ngspice runs at once (-jobs, default 1) ----
+# A job: its name (its deck's folder), the jobs it needs first, the script that writes its
+# deck (returns the folder) and the script that reads its results once ngspice is through.
+# Jobs start in the order given as soon as what they need is done and a place is free.
+array set JOB {}
+set job_order {}
+proc job {name deps make post} {
+    global JOB job_order
+    set JOB($name) [list $deps $make $post]
+    lappend job_order $name
+}
+proc run_jobs {{extra {}}} {
+    global JOB job_order jobs job_ev
+    set pending $job_order
+    set done {}
+    array set run {}
+    while {[llength $pending] || [array size run]} {
+        foreach n $pending {
+            if {[array size run] >= $jobs} break
+            set ready 1
+            foreach d [lindex $JOB($n) 0] { if {$d ni $done} { set ready 0 } }
+            if {!$ready} continue
+            set d [uplevel #0 [lindex $JOB($n) 1]]
+            set run($n) [ngspice_start $d]
+            fileevent [lindex $run($n) 0] readable [list set ::job_ev $n]
+            set pending [lsearch -all -inline -not -exact $pending $n]
+        }
+        if {![array size run]} { fail "jobs [join $pending {, }] wait on jobs that never ran" }
+        vwait ::job_ev
+        set n $::job_ev
+        fileevent [lindex $run($n) 0] readable {}
+        ngspice_wait $run($n) $extra
+        unset run($n)
+        lappend done $n
+        uplevel #0 [lindex $JOB($n) 2]
+    }
+}
+
+# ---- the TDC: its transitions, step, centre and resolve time (as benches/loop.tcl's) ----
+proc tdc_make {} {
     set text [bench_text tdc.sp [list \
         {^vfs fsrc .*$} {vfs fsrc 0 pulse(0 {vdd} 0.868n 60p 60p 4.94n 10.006n)} \
         {^tran .*$} {tran 10p 0.45u 0 100p}]]
-    set d [deck tdc $text]
-    ngspice $d
-    set out [python -m measure.tdc [file join $d tdc.txt]]
+    return [deck tdc $text]
+}
+proc tdc_post {} {
+    global dir F T
+    set tab [file join $dir tdc tdc.txt]
+    set out [python -m measure.tdc $tab]
     array set A {}
     figures $out A
     need A {step_ps centre_ps monotonic} "measure.tdc"
     if {$A(monotonic) != 1} { fail "the TDC code is not monotonic at this corner: $out" }
-    return [list step_ps $A(step_ps) centre_ps $A(centre_ps)]
+    set T(step_ps) $A(step_ps)
+    set T(centre_ps) $A(centre_ps)
+    set F(step) [expr {$A(step_ps) * 1e-12}]
+    set F(centre) [expr {$A(centre_ps) * 1e-12}]
+    set names {tres_tdc}
+    for {set k 1} {$k <= 7} {incr k} { lappend names tq$k }
+    take F [python -m measure.blocks detector $tab] "measure.blocks detector (tdc)" $names
+}
+
+# ---- the BB-PFD: its decision offset and resolve time (the bbpfd bench's fine sweep) ----
+# benches/bbpfd.sp with its detector _z alone (fb 0.4 ps a cycle later, -4 to +8 ps): the lines
+# of the _s and _f detectors (their sources, drivers, loads and instances) are left out.
+proc bbpfd_make {} {
+    set text [bench_text bbpfd.sp [list \
+        {^wrdata bbpfd\.txt .*$} {wrdata bbpfd.txt v(vdd) v(ref_z) v(fb_z) v(up_z) v(dn_z)}]]
+    set keep {}
+    set cut 0
+    foreach line [split $text \n] {
+        if {[regexp {^[A-Za-z]\S*_[sf]\s} $line] || [regexp {^(xl[1-4]|xb[sf])\s} $line]} {
+            incr cut
+            continue
+        }
+        lappend keep $line
+    }
+    # two detectors of 11 lines each (2 sources, 2 resistors, 4 buffers, 2 wires, 1 instance)
+    # and their 4 output loads
+    if {$cut != 26} { fail "benches/bbpfd.sp: $cut lines of the _s and _f detectors, not 26" }
+    return [deck bbpfd [join $keep \n]]
+}
+proc bbpfd_post {} {
+    global dir F
+    take F [python -m measure.blocks detector [file join $dir bbpfd bbpfd.txt] --bbpfd z] \
+        "measure.blocks detector (bbpfd)" {bboff tres_bb}
+}
+
+# ---- the logic's output delay: one of its output flops into a code buffer ----
+# A kit sg13g2_dfrbpq_1 (the flop of the synthesised logic's outputs) clocked by a 100 MHz
+# reference with the model's 40 ps edges, its D toggled mid-cycle so that Q rises and falls,
+# Q into the kit sg13g2_buf_1 that takes each code line into the analog blocks, with 20 fF of
+# wire (the logic's output load in its timing constraints). tco: clock edge at half vdd to Q
+# at half vdd (the model's cosim output delay, to the buffer's input, where the DAC's step
+# delay tdac_delay starts).
+proc tco_make {} {
+    return [deck tco {
+Vclk clk 0 pulse(0 {vdd} 1n 40p 40p 4.96n 10n)
+Vd d 0 pulse(0 {vdd} 4n 40p 40p 9.96n 20n)
+Vrb rb 0 {vdd}
+Vdd vdd 0 {vdd}
+Xff q clk d rb vdd 0 sg13g2_dfrbpq_1
+Cw q 0 20f
+Xbuf qb q vdd 0 sg13g2_buf_1
+.options method=trap reltol=1e-4
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 1p 25n 0 5p
+wrdata tco.txt v(clk) v(q)
+.endc
+}]
+}
+proc tco_post {} {
+    global dir F vdd
+    set tab [file join $dir tco tco.txt]
+    # (the table's vectors under the names measure.blocks tco reads)
+    set fh [open $tab]; set text [read $fh]; close $fh
+    set lines [split $text \n]
+    set hdr [lindex $lines 0]
+    if {![regexp {^\s*time\s+v\(clk\)\s+v\(q\)\s*$} $hdr]} { fail "$tab: header '$hdr'" }
+    set fh [open [file join $dir tco tco_named.txt] w]
+    puts $fh "time clk q"
+    puts -nonewline $fh [join [lrange $lines 1 end] \n]
+    close $fh
+    take F [python -m measure.blocks tco [file join $dir tco tco_named.txt] --vdd $vdd] \
+        "measure.blocks tco" {tco tco_rise tco_fall}
 }
 
 # ---- the tuning deck: one transient a point ----
 # pts: {band code} pairs; each is written to tune_b<band>_c<code>.dat (time, vd). Returns the
 # deck's folder.
-proc tune_deck {name pts {header ""} {tstop 9n}} {
+proc tune_make {name pts {header ""} {tstop 9n}} {
     set ctl ".save v(divp) v(divn)\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
     foreach p $pts {
         lassign $p b c
@@ -130,9 +264,7 @@ proc tune_deck {name pts {header ""} {tstop 9n}} {
         append ctl "let vd = v(divp) - v(divn)\nwrdata tune_b${b}_c${c}.dat vd\ndestroy all\n"
     }
     append ctl ".endc"
-    set d [deck $name [bench_control tuning.sp $ctl] $header]
-    ngspice $d
-    return $d
+    return [deck $name [bench_control tuning.sp $ctl] $header]
 }
 
 # Fail unless ngspice's log in folder d shows its analysis at temperature t (C).
@@ -146,66 +278,90 @@ proc check_temp {d t} {
 
 array set F {}
 proc take {arrName out what names} {
-    upvar $arrName A
+    upvar #0 $arrName A
     array set R {}
     figures $out R
     need R $names $what
     foreach k $names { set A($k) $R($k) }
 }
 
-# 1. TDC
-array set T [tdc_figures]
-set F(step) [expr {$T(step_ps) * 1e-12}]
-set F(centre) [expr {$T(centre_ps) * 1e-12}]
-
-# 2. bands: codes 32 and 224 of every band
-set pts {}
-for {set b 0} {$b < 8} {incr b} { foreach c $fig_codes { lappend pts [list $b $c] } }
-set dtune [tune_deck tune $pts]
-check_temp $dtune $temp
-set out [python -m measure.blocks bands $dtune --codes {*}$fig_codes --after-ns 5 \
-             --target-hz $ftarget]
-foreach line [split $out \n] { if {[string match "# *" $line]} { puts $line } }
-set names {kband band code}
-for {set b 0} {$b < 8} {incr b} { lappend names fb$b kb$b frange$b }
-take F $out "measure.blocks bands" $names
-set band $F(band)
-set code2g [expr {int(round($F(code)))}]
-note "band $band holds [format %.4g [expr {$ftarget / 1e9}]] GHz nearest its code 128\
+# the bands: codes 32 and 224 of every band, bands 0 .. 3 in one deck and 4 .. 7 in another
+proc band_pts {lo hi} {
+    global fig_codes
+    set pts {}
+    for {set b $lo} {$b <= $hi} {incr b} { foreach c $fig_codes { lappend pts [list $b $c] } }
+    return $pts
+}
+proc bands_post {} {
+    global dir F fig_codes ftarget temp band code2g
+    if {[info exists band]} return
+    set dl [file join $dir tune_lo]
+    set dh [file join $dir tune_hi]
+    check_temp $dl $temp
+    check_temp $dh $temp
+    set out [python -m measure.blocks bands $dl $dh --codes {*}$fig_codes --after-ns 5 \
+                 --target-hz $ftarget]
+    foreach line [split $out \n] { if {[string match "# *" $line]} { puts $line } }
+    set names {kband band code}
+    for {set b 0} {$b < 8} {incr b} { lappend names fb$b kb$b frange$b }
+    take F $out "measure.blocks bands" $names
+    set band $F(band)
+    set code2g [expr {int(round($F(code)))}]
+    if {$code2g < 0 || $code2g > 255} { fail "fine code $code2g for 2.0 GHz is outside 0 .. 255" }
+    note "band $band holds [format %.4g [expr {$ftarget / 1e9}]] GHz nearest its code 128\
  (fine code $F(code) for it)"
+}
 
-# 3. tdac: a 16-LSB step, 128 -> 144 (t8 switches; every other code source stays), in that band
-set ctl ".save v(divp) v(divn) v(t8_i)\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
-append ctl "alterparam band = $band\nalterparam code = 128\nreset\ntran 10p 18n 0 10p\n"
-append ctl "let vd = v(divp) - v(divn)\nlet vstep = v(t8_i)\nwrdata step.dat vd vstep\n.endc"
-set d [deck step [bench_control tuning.sp $ctl \
-                      [list {^Vt8 t8_i 0 .*$} {Vt8 t8_i 0 pwl(0 0 10n 0 10.05n {vdd})}]]]
-ngspice $d
-set out [python -m measure.blocks step [file join $d step.dat] --after-ns 6 --final-ns 3]
-foreach line [split $out \n] { if {[string match "# *" $line]} { puts $line } }
-take F $out "measure.blocks step" {tdac tdac_delay fit_rms f0 f1}
-note "code step 128 -> 144 in band $band: [format %.6g [expr {$F(f0) / 1e9}]] ->\
- [format %.6g [expr {$F(f1) / 1e9}]] GHz, fit residual $F(fit_rms) of the step"
+# tdac: a 16-LSB step, 128 -> 144 (t8 switches; every other code source stays), in that band
+proc step_make {} {
+    global band
+    bands_post
+    set ctl ".save v(divp) v(divn) v(t8_i)\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
+    append ctl "alterparam band = $band\nalterparam code = 128\nreset\ntran 10p 18n 0 10p\n"
+    append ctl "let vd = v(divp) - v(divn)\nlet vstep = v(t8_i)\nwrdata step.dat vd vstep\n.endc"
+    return [deck step [bench_control tuning.sp $ctl \
+                          [list {^Vt8 t8_i 0 .*$} {Vt8 t8_i 0 pwl(0 0 10n 0 10.05n {vdd})}]]]
+}
+proc step_post {} {
+    global dir F band
+    set out [python -m measure.blocks step [file join $dir step step.dat] --after-ns 6 \
+                 --final-ns 3 --lsb 16]
+    foreach line [split $out \n] { if {[string match "# *" $line]} { puts $line } }
+    take F $out "measure.blocks step" {tdac tdac_delay fit_rms f0 f1 kloc}
+    note "code step 128 -> 144 in band $band: [format %.6g [expr {$F(f0) / 1e9}]] ->\
+ [format %.6g [expr {$F(f1) / 1e9}]] GHz, fit residual $F(fit_rms) of the step, local gain\
+ [format %.4g [expr {$F(kloc) / 1e6}]] MHz per LSB (line through codes 32 and 224:\
+ [format %.4g [expr {$F(kb$band) / 1e6}]])"
+}
 
-# 4. drift: the same band's codes 32 and 224 at temp + dtemp
+# drift: the same band's codes 32 and 224 at temp + dtemp
 set dtemp [expr {$temp + 10 <= 125 ? 10 : -10}]
 set tdt [expr {$temp + $dtemp}]
-set hdt [file join $dir header_dtemp.spice]
-set n [regsub -all -line {^\s*\.temp\s.*$} $header_text ".temp $tdt" hdt_text]
-if {$n != 1} { fail "$hdr: .temp matched $n times" }
-set fh [open $hdt w]
-puts -nonewline $fh $hdt_text
-close $fh
-set bpts {}
-foreach c $fig_codes { lappend bpts [list $band $c] }
-set ddt [tune_deck drift $bpts $hdt]
-check_temp $ddt $tdt
-set out [python -m measure.blocks drift $dtune $ddt --band $band --codes {*}$fig_codes \
-             --after-ns 5]
-take F $out "measure.blocks drift" {drift f_ref f_dt}
-set F(dtemp) $dtemp
-note "band $band code 128: [format %.6g [expr {$F(f_ref) / 1e9}]] GHz at $temp C,\
+proc drift_make {} {
+    global dir band fig_codes tdt header_text hdr
+    bands_post
+    set hdt [file join $dir header_dtemp.spice]
+    set n [regsub -all -line {^\s*\.temp\s.*$} $header_text ".temp $tdt" hdt_text]
+    if {$n != 1} { fail "$hdr: .temp matched $n times" }
+    set fh [open $hdt w]
+    puts -nonewline $fh $hdt_text
+    close $fh
+    set bpts {}
+    foreach c $fig_codes { lappend bpts [list $band $c] }
+    return [tune_make drift $bpts $hdt]
+}
+proc drift_post {} {
+    global dir F band fig_codes temp tdt dtemp
+    set ddt [file join $dir drift]
+    check_temp $ddt $tdt
+    set dref [file join $dir [expr {$band < 4 ? "tune_lo" : "tune_hi"}]]
+    set out [python -m measure.blocks drift $dref $ddt --band $band --codes {*}$fig_codes \
+                 --after-ns 5]
+    take F $out "measure.blocks drift" {drift f_ref f_dt}
+    set F(dtemp) $dtemp
+    note "band $band code 128: [format %.6g [expr {$F(f_ref) / 1e9}]] GHz at $temp C,\
  [format %.6g [expr {$F(f_dt) / 1e9}]] GHz at $tdt C"
+}
 
 # 5. the divider chain as the PLL wires it: wake time and delay at 2.0 GHz
 set ten 3e-9
@@ -267,53 +423,99 @@ wrdata chain.txt vdp vd1 vd2 c500 fb en
 .endc
 "
 }
-if {$code2g < 0 || $code2g > 255} { fail "fine code $code2g for 2.0 GHz is outside 0 .. 255" }
-set d [deck chain [chain_body $band $code2g]]
-ngspice $d
-set out [python -m measure.blocks chain [file join $d chain.txt] --vdd $vdd --settle-ns 25 \
-             --target-hz $ftarget]
-foreach line [split $out \n] {
-    if {[string match "# fb *" $line] || [string match "# fb periods*" $line]} { puts $line }
+proc chain_make {} {
+    global band code2g
+    bands_post
+    return [deck chain [chain_body $band $code2g]]
 }
-take F $out "measure.blocks chain" {twake tdiv fdco twake_less}
-note "chain deck: band $band code $code2g, DCO at [format %.6g [expr {$F(fdco) / 1e9}]] GHz"
+proc chain_post {} {
+    global dir F vdd ftarget band code2g
+    set out [python -m measure.blocks chain [file join $dir chain chain.txt] --vdd $vdd \
+                 --settle-ns 25 --target-hz $ftarget]
+    foreach line [split $out \n] {
+        if {[string match "# fb *" $line] || [string match "# fb periods*" $line]} { puts $line }
+    }
+    take F $out "measure.blocks chain" {twake tdiv fdco twake_less}
+    note "chain deck: band $band code $code2g, DCO at [format %.6g [expr {$F(fdco) / 1e9}]] GHz"
+}
 
-# ---- blocks.par ----
+# the order of start: the two short decks (a failure shows at once), the two band decks (three
+# decks wait on them), then the longest first
+job tco {} tco_make tco_post
+job bbpfd {} bbpfd_make bbpfd_post
+job tune_lo {} {tune_make tune_lo [band_pts 0 3]} {}
+job tune_hi {} {tune_make tune_hi [band_pts 4 7]} {}
+job chain {tune_lo tune_hi} chain_make chain_post
+job tdc {} tdc_make tdc_post
+job step {tune_lo tune_hi} step_make step_post
+job drift {tune_lo tune_hi} drift_make drift_post
+run_jobs
+bands_post
+
+# ---- blocks.par: the model's parameters at this corner ----
+# In the format of model/default.par and with run_model.tcl's names, so that it is the model's
+# parameter file (-par) as it stands. The band nearest 2.0 GHz is given by its local line (the
+# step deck's code 128 and 144: the gain around the preset codes and the 2.0 GHz code), the
+# others by the line through codes 32 and 224.
 set rows {}
 lappend rows [list step $F(step) "s, TDC mean step (tdc deck, 45-cycle sweep)"]
 lappend rows [list centre $F(centre) "s, TDC centre: offset of the 3 -> 4 transition"]
+for {set k 1} {$k <= 7} {incr k} {
+    lappend rows [list tq$k $F(tq$k) "s, TDC transition $k: t(fb) - t(ref) where the count reaches $k"]
+}
+lappend rows [list tres_tdc $F(tres_tdc) "s, TDC outputs settled after the later input edge (latest over the sweep)"]
+lappend rows [list bboff $F(bboff) "s, BB-PFD decision offset: dn -> up (bbpfd deck, fine sweep)"]
+lappend rows [list tres_bb $F(tres_bb) "s, BB-PFD outputs settled after the later input edge (fine sweep)"]
+set F(fbline) $F(fb$band)
+set F(kbline) $F(kb$band)
+set F(fb$band) $F(f0)
+set F(kb$band) $F(kloc)
 for {set b 0} {$b < 8} {incr b} {
-    lappend rows [list fb$b $F(fb$b) "Hz, band $b at fine code 128 (line through codes 32, 224)"]
+    if {$b == $band} {
+        lappend rows [list fb$b $F(fb$b) "Hz, band $b at fine code 128 (step deck; the line through codes 32, 224 gives [format %.7g $F(fbline)])"]
+    } else {
+        lappend rows [list fb$b $F(fb$b) "Hz, band $b at fine code 128 (line through codes 32, 224)"]
+    }
 }
 for {set b 0} {$b < 8} {incr b} {
-    lappend rows [list kb$b $F(kb$b) "Hz per fine LSB, band $b (codes 32 to 224)"]
+    if {$b == $band} {
+        lappend rows [list kb$b $F(kb$b) "Hz per fine LSB, band $b, codes 128 to 144 (step deck; codes 32 to 224 give [format %.7g $F(kbline)])"]
+    } else {
+        lappend rows [list kb$b $F(kb$b) "Hz per fine LSB, band $b (codes 32 to 224)"]
+    }
 }
-lappend rows [list drift $F(drift) "relative frequency change for dtemp, band $band code 128"]
-lappend rows [list dtemp $F(dtemp) "C, the temperature step of drift (from $temp C)"]
-lappend rows [list tdiv $F(tdiv) "s, DCO CML pair to fb at 2.0 GHz (pll wiring, /20)"]
+lappend rows [list tc [expr {$F(drift) / $F(dtemp)}] "1/C, relative frequency change per C (band $band code 128, [format %+.5g [expr {$F(drift) * 100}]] % for $F(dtemp) C)"]
+lappend rows [list dtemp $F(dtemp) "C, the temperature step of tc (from $temp C)"]
 lappend rows [list twake $F(twake) "s, en_div rising (buffer input) to the first fb rising edge"]
-lappend rows [list tdac $F(tdac) "s, DCO frequency time constant after a 16-LSB code step"]
+lappend rows [list tco $F(tco) "s, the logic's output flop, clock to Q at the code buffer's input (rise [format %.4g $F(tco_rise)], fall [format %.4g $F(tco_fall)])"]
+lappend rows [list tdac_delay $F(tdac_delay) "s, code buffer input to the DCO frequency's first move, 16-LSB step"]
+lappend rows [list tdac $F(tdac) "s, DCO frequency time constant after that delay"]
 
 set fh [open [file join $dir blocks.par] w]
 puts $fh "# Block figures measured by benches/blocks.tcl at corner $corner ($temp C, vdd $vdd V,\
- vcc $vcc V), schematic blocks through the corner's header and netlist."
+ vcc $vcc V) through the corner's header and netlist: the behavioural model's parameters."
 foreach r $rows {
     lassign $r k v c
-    puts $fh [format "%-7s = %-14s ;# %s" $k [format %.7g $v] $c]
+    puts $fh [format "%-10s = %-14s ;# %s" $k [format %.7g $v] $c]
 }
 close $fh
 foreach r $rows { puts "[lindex $r 0] = [format %.7g [lindex $r 1]]" }
+puts "band = $band"
+puts "code2g = $code2g"
+puts "drift = [format %.7g $F(drift)]"
+puts "tdiv = [format %.7g $F(tdiv)]"
+puts "fbline = [format %.7g $F(fbline)]"
+puts "kbline = [format %.7g $F(kbline)]"
 puts "kband = [format %.7g $F(kband)]"
 for {set b 0} {$b < 8} {incr b} { puts "frange$b = [format %.7g $F(frange$b)]" }
 puts "tdc_step_ps = $T(step_ps)"
 puts "tdc_centre_ps = $T(centre_ps)"
 puts "twake_less_20 = [format %.7g $F(twake_less)]"
-puts "tdac_delay = [format %.7g $F(tdac_delay)]"
 set sum 0.0
 set parts {}
-foreach k {tdc tune step drift chain} {
+foreach k $job_order {
     lappend parts "$k $ngspice_s($k)"
     set sum [expr {$sum + $ngspice_s($k)}]
 }
-note "ngspice wall time (s): [join $parts {, }]; [format %.1f $sum] in all"
+note "ngspice wall time (s), $jobs at once: [join $parts {, }]; [format %.1f $sum] in all"
 puts "wall_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"

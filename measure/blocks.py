@@ -17,13 +17,24 @@ chain: from one transient of the divider chain wired as in the PLL (the DCO runn
     crossing). The last fb edge must come at least --settle-ns after en_div.
 step: the DCO's frequency settling after one fine-code step: the period-by-period frequency
     (rising zero crossings of vd) fitted with a delayed first-order step, f0 before the code
-    edge, f1 at the end of the record; prints the time constant and the delay.
+    edge, f1 at the end of the record; prints the time constant and the delay, and the local
+    gain (f1 - f0) / LSB (the gain around the step's codes).
+tco: the logic's output delay from one kit flop's deck: each output crossing of half vdd after
+    the clock's last rising crossing before it; the mean of the rising and the falling outputs'
+    largest delays (tco), and each (tco_rise, tco_fall).
+detector: the TDC's seven transitions and its resolve time (the tdc deck's table, as
+    measure.tdc reads it: tq1 .. tq7, the offsets t(fb) - t(ref) at which the count reaches
+    1 .. 7, and tres_tdc, the latest output crossing after the later input edge over every
+    cycle), or with --bbpfd the BB-PFD's decision offset and resolve time from one detector's
+    fine sweep (bboff: the offset where the decision turns from dn to up; tres_bb).
 
 Command line (each prints `name = number` lines and `# ` notes, and exits 1 on any failure):
-    python3 -m measure.blocks bands DIR [--codes 32 224] [--after-ns 5] [--target-hz 2e9]
+    python3 -m measure.blocks bands DIR [DIR ...] [--codes 32 224] [--after-ns 5] [--target-hz 2e9]
     python3 -m measure.blocks drift DIR_REF DIR_DT --band B [--codes 32 224] [--after-ns 5]
     python3 -m measure.blocks chain TABLE --vdd 1.2 [--settle-ns 30]
-    python3 -m measure.blocks step TABLE --after-ns 3 [--vector vd] [--edge-vector vstep]
+    python3 -m measure.blocks step TABLE --after-ns 3 [--vector vd] [--edge-vector vstep] [--lsb 16]
+    python3 -m measure.blocks tco TABLE --vdd 1.2
+    python3 -m measure.blocks detector TABLE [--bbpfd SUFFIX]
 """
 import argparse
 import math
@@ -33,6 +44,7 @@ import sys
 import numpy as np
 
 from measure.edges import EdgeError, crossings
+from measure.tdc import TdcError
 from measure.tuning import FINE_MAX, NBANDS, TuningError, frequency, rising_crossings
 from measure.wave import WaveError, column, read_wrdata
 
@@ -113,8 +125,19 @@ def point_frequency(folder, band, code, tskip=TSKIP_S):
 
 
 def read_bands(folder, codes=CODES, tskip=TSKIP_S, bands=range(NBANDS)):
-    """{(band, code): f_hz} for the given bands and codes; any missing table fails."""
-    return {(b, c): point_frequency(folder, b, c, tskip) for b in bands for c in codes}
+    """{(band, code): f_hz} for the given bands and codes; any missing table fails. folder may
+    be a list of folders: each point is read from the one folder that holds its table (a point
+    in two folders, or in none, fails)."""
+    folders = [folder] if isinstance(folder, str) else list(folder)
+    out = {}
+    for b in bands:
+        for c in codes:
+            name = f"tune_b{b}_c{c}.dat"
+            have = [f for f in folders if os.path.isfile(os.path.join(f, name))]
+            if len(have) > 1:
+                raise BlockError(f"{name} is in more than one folder: {', '.join(have)}")
+            out[(b, c)] = point_frequency(have[0] if have else folders[0], b, c, tskip)
+    return out
 
 
 def drift(f_ref, f_dt):
@@ -280,13 +303,77 @@ def step_fit(t, v, vstep, t_from, final_s=2e-9, tau_range=(5e-12, 5e-9), td_max=
             "periods": list(zip(pb.tolist(), f[post].tolist()))}
 
 
+# ---- the logic's output delay ----
+
+def tco_figures(t, clk, q, vdd):
+    """{rise, fall, tco}: the largest delay from the clock's rising crossing of half vdd to the
+    output's next crossing, for rising and for falling outputs, and their mean. Each output
+    edge must follow a clock edge within half a clock period (else it is not the flop's)."""
+    th, h = 0.5 * vdd, LOGIC_HYST * vdd
+    ck = _edges(t, clk, th, True, h, "clk")
+    if ck.size < 2:
+        raise BlockError("fewer than two clock edges")
+    half = 0.5 * float(np.min(np.diff(ck)))
+    out = {}
+    for name, rising in (("rise", True), ("fall", False)):
+        qe = _edges(t, q, th, rising, h, "q")
+        qe = qe[qe > ck[0]]
+        if qe.size == 0:
+            raise BlockError(f"the output never {'rises' if rising else 'falls'} after a clock edge")
+        d = []
+        for x in qe:
+            prev = ck[ck < x]
+            if x - prev[-1] > half:
+                raise BlockError(f"an output edge at {x * 1e9:.3f} ns comes {(x - prev[-1]) * 1e9:.3f} "
+                                 "ns after the last clock edge: not the flop's output")
+            d.append(float(x - prev[-1]))
+        out[name] = max(d)
+    out["tco"] = 0.5 * (out["rise"] + out["fall"])
+    return out
+
+
+# ---- the detectors: TDC transitions, BB-PFD offset, resolve times ----
+
+def detector_figures(path, bbpfd=None):
+    """TDC (bbpfd None): {tq1 .. tq7, step, centre, tres_tdc, monotonic} in s from the tdc deck's
+    table; BB-PFD (bbpfd = the detector's name suffix, e.g. "z"): {bboff, tres_bb, clean}."""
+    from measure import tdc
+    table = read_wrdata(path)
+    if bbpfd is None:
+        qs = [f"q{i}" for i in range(tdc.NBITS)]
+        recs = tdc.read_cycles(table, qs)
+        offs = [r["offset"] for r in recs]
+        codes = [tuple(r["levels"][q] for q in qs) for r in recs]
+        up, _ = tdc.split_sweep(offs)
+        fig = tdc.tdc_figures([offs[i] for i in up], [codes[i] for i in up])
+        if fig["monotonic"] != 1:
+            raise BlockError("the TDC code is not monotonic on the up sweep")
+        settle = [r["settle"] for r in recs if r["settle"] is not None]
+        if not settle:
+            raise BlockError("no TDC output moved in any cycle")
+        out = {f"tq{k}": float(v) for k, v in enumerate(fig["transitions"], start=1)}
+        out.update(step=float(fig["step"]), centre=float(fig["centre"]),
+                   tres_tdc=float(max(settle)), monotonic=1)
+        return out
+    up, dn = f"up_{bbpfd}", f"dn_{bbpfd}"
+    recs = tdc.read_cycles(table, [up, dn], skip=1, ref=f"ref_{bbpfd}", fb=f"fb_{bbpfd}")
+    offs = [r["offset"] for r in recs]
+    bb = tdc.bb_figures(offs, [r["levels"][up] for r in recs], [r["levels"][dn] for r in recs])
+    if bb["clean"] != 1:
+        raise BlockError("the BB-PFD's fine sweep is not clean (an unclean level or a mixed turn)")
+    settle = [r["settle"] for r in recs if r["settle"] is not None]
+    if not settle:
+        raise BlockError("the BB-PFD outputs never moved in the fine sweep")
+    return {"bboff": float(bb["zero"]), "tres_bb": float(max(settle)), "clean": 1}
+
+
 # ---- command line ----
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m measure.blocks")
     sub = ap.add_subparsers(dest="cmd", required=True)
     b = sub.add_parser("bands")
-    b.add_argument("folder")
+    b.add_argument("folder", nargs="+")
     b.add_argument("--codes", type=int, nargs=2, default=list(CODES))
     b.add_argument("--after-ns", type=float, default=TSKIP_S * 1e9)
     b.add_argument("--target-hz", type=float, default=2.0e9)
@@ -307,6 +394,13 @@ def main(argv=None):
     s.add_argument("--vector", default="vd")
     s.add_argument("--edge-vector", default="vstep")
     s.add_argument("--final-ns", type=float, default=2.0)
+    s.add_argument("--lsb", type=int, default=16, help="the step's size in fine LSB")
+    q = sub.add_parser("tco")
+    q.add_argument("table")
+    q.add_argument("--vdd", type=float, required=True)
+    e = sub.add_parser("detector")
+    e.add_argument("table")
+    e.add_argument("--bbpfd", help="the BB-PFD detector's name suffix in the table (e.g. z)")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "bands":
@@ -347,7 +441,7 @@ def main(argv=None):
             print(f"tdiv = {r['tdiv']:.6e}")
             print(f"fdco = {r['fdco']:.7e}")
             print(f"twake_less = {r['twake_less']:.6e}")
-        else:
+        elif a.cmd == "step":
             tab = read_wrdata(a.table)
             r = step_fit(column(tab, "time"), column(tab, a.vector), column(tab, a.edge_vector),
                          a.after_ns * 1e-9, a.final_ns * 1e-9)
@@ -359,7 +453,24 @@ def main(argv=None):
             print(f"fit_rms = {r['rms']:.4f}")
             print(f"f0 = {r['f0']:.7e}")
             print(f"f1 = {r['f1']:.7e}")
-    except (BlockError, WaveError, OSError) as exc:
+            if a.lsb <= 0:
+                raise BlockError("--lsb must be positive")
+            kloc = (r["f1"] - r["f0"]) / a.lsb
+            if not kloc > 0:
+                raise BlockError(f"the frequency does not rise over the step: {r['f0']:.7e} -> "
+                                 f"{r['f1']:.7e} Hz")
+            print(f"kloc = {kloc:.6e}")
+        elif a.cmd == "tco":
+            tab = read_wrdata(a.table)
+            r = tco_figures(column(tab, "time"), column(tab, "clk"), column(tab, "q"), a.vdd)
+            print(f"tco_rise = {r['rise']:.4e}")
+            print(f"tco_fall = {r['fall']:.4e}")
+            print(f"tco = {r['tco']:.4e}")
+        elif a.cmd == "detector":
+            r = detector_figures(a.table, a.bbpfd)
+            for k, v in r.items():
+                print(f"{k} = {v:.6e}" if isinstance(v, float) else f"{k} = {v}")
+    except (BlockError, TdcError, WaveError, OSError) as exc:
         print(f"measure.blocks: {exc}", file=sys.stderr)
         return 1
     return 0

@@ -225,3 +225,123 @@ def test_step_fit_no_edge_fails():
     t, vd, _ = step_wave()
     with pytest.raises(BlockError):
         blocks.step_fit(t, vd, np.zeros_like(t), 3e-9)
+
+
+# ---- the logic's output delay ----
+
+def tco_wave(t_rise=210e-12, t_fall=195e-12, vdd=1.2, dt=1e-12):
+    """Clock edges at 1, 11, 21 ns; Q rises t_rise after the second and falls t_fall after the
+    third (40 ps ramps)."""
+    t = np.arange(0.0, 25e-9, dt)
+
+    def ramp(t0, up):
+        x = np.clip((t - t0) / 40e-12 + 0.5, 0.0, 1.0)
+        return x if up else 1.0 - x
+    clk = sum(ramp(e, True) - ramp(e + 5e-9, True) for e in (1e-9, 11e-9, 21e-9)) * vdd
+    q = (ramp(11e-9 + t_rise, True) - ramp(21e-9 + t_fall, True)) * vdd
+    return t, clk, q
+
+
+def test_tco_known_rise_and_fall_both_orders():
+    for tr, tf in ((210e-12, 195e-12), (150e-12, 300e-12)):
+        t, clk, q = tco_wave(tr, tf)
+        r = blocks.tco_figures(t, clk, q, 1.2)
+        assert r["rise"] == pytest.approx(tr, abs=2e-12)
+        assert r["fall"] == pytest.approx(tf, abs=2e-12)
+        assert r["tco"] == pytest.approx(0.5 * (tr + tf), abs=2e-12)
+
+
+def test_tco_no_output_edge_or_late_edge_fails():
+    t, clk, _ = tco_wave()
+    with pytest.raises(BlockError):
+        blocks.tco_figures(t, clk, np.zeros_like(t), 1.2)
+    # an output edge 6 ns after the clock is no clock-to-output delay
+    t, clk, q = tco_wave(6e-9, 195e-12)
+    with pytest.raises(BlockError, match="not the flop"):
+        blocks.tco_figures(t, clk, q, 1.2)
+
+
+# ---- the detectors ----
+
+def _tdc_tables():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "tdc_tables", os.path.join(os.path.dirname(__file__), "test_tdc.py"))
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_detector_tdc_transitions_and_resolve(tmp_path):
+    tt = _tdc_tables()
+    edges = [-50.0, -31.0, -10.0, 4.0, 25.0, 44.0, 70.0]     # unequal steps, in ps
+
+    def code(o):
+        n = sum(1 for e in edges if o > e)
+        return [1] * n + [0] * (7 - n)
+    n = len(tt.SWEEP) + 2
+    p = tt.make_table(tmp_path / "t.txt", tt.SWEEP, code,
+                      settle_of=lambda k: 1.3e-9 if k > n // 2 else 0.5e-9)
+    r = blocks.detector_figures(str(p))
+    for k, e in enumerate(edges, start=1):
+        assert r[f"tq{k}"] == pytest.approx(e * 1e-12, abs=1.01e-12)
+    assert r["centre"] == pytest.approx(r["tq4"])
+    assert r["step"] == pytest.approx((edges[-1] - edges[0]) / 6 * 1e-12, abs=0.4e-12)
+    assert r["tres_tdc"] == pytest.approx(1.31e-9, abs=0.02e-9)
+
+
+def test_detector_tdc_falling_code_fails(tmp_path):
+    tt = _tdc_tables()
+    p = tt.make_table(tmp_path / "t.txt", tt.SWEEP,
+                      lambda o: list(reversed(tt.thermo(15.0, 0.0)(o))))
+    with pytest.raises(Exception):
+        blocks.detector_figures(str(p))
+    assert blocks.main(["detector", str(p)]) == 1
+
+
+def test_detector_bbpfd_offset_and_resolve_both_signs(tmp_path, capsys):
+    tt = _tdc_tables()
+    sweep = [x * 0.5 for x in range(-8, 17)]                  # -4 .. +8 ps
+    for zero in (1.75, -2.25):
+        p = tt.make_table(tmp_path / "b.txt", sweep, tt.thermo(15.0, 0.0),
+                          bb_of=lambda o, z=zero: int(o > z), settle_of=lambda k: 0.7e-9, skip=1)
+        text = open(p).read()
+        for a, b in (("v(ref)", "v(ref_z)"), ("v(fb)", "v(fb_z)"), ("v(up)", "v(up_z)"),
+                     ("v(dn)", "v(dn_z)")):
+            text = text.replace(a, b, 1)
+        open(p, "w").write(text)
+        r = blocks.detector_figures(str(p), "z")
+        assert r["bboff"] == pytest.approx(zero * 1e-12, abs=0.26e-12)
+        assert r["tres_bb"] == pytest.approx(0.71e-9, abs=0.02e-9)
+    # up and dn swapped: not clean, refused
+    p = tt.make_table(tmp_path / "s.txt", sweep, tt.thermo(15.0, 0.0),
+                      bb_of=lambda o: int(o < 1.0), skip=1)
+    text = open(p).read()
+    for a, b in (("v(ref)", "v(ref_z)"), ("v(fb)", "v(fb_z)"), ("v(up)", "v(up_z)"),
+                 ("v(dn)", "v(dn_z)")):
+        text = text.replace(a, b, 1)
+    open(p, "w").write(text)
+    assert blocks.main(["detector", str(p), "--bbpfd", "z"]) == 1
+    assert "bboff" not in capsys.readouterr().out
+
+
+def test_bands_from_two_folders(tmp_path, capsys):
+    pts = ladder()
+    lo, hi = tmp_path / "lo", tmp_path / "hi"
+    lo.mkdir()
+    hi.mkdir()
+    t = np.arange(0.0, 9e-9, 2e-12)
+    for (b, c), f in pts.items():
+        d = lo if b < 4 else hi
+        write_table(os.path.join(d, f"tune_b{b}_c{c}.dat"), {"time": t, "vd": np.sin(2 * np.pi * f * t)})
+    got = blocks.read_bands([str(lo), str(hi)])
+    for k, f in pts.items():
+        assert got[k] == pytest.approx(f, rel=1e-4)
+    # one point missing from both: fails; one point in both: fails
+    os.remove(os.path.join(hi, "tune_b5_c224.dat"))
+    with pytest.raises(BlockError):
+        blocks.read_bands([str(lo), str(hi)])
+    write_table(os.path.join(hi, "tune_b5_c224.dat"), {"time": t, "vd": np.sin(2 * np.pi * 2e9 * t)})
+    write_table(os.path.join(lo, "tune_b5_c224.dat"), {"time": t, "vd": np.sin(2 * np.pi * 2e9 * t)})
+    with pytest.raises(BlockError, match="more than one"):
+        blocks.read_bands([str(lo), str(hi)])
