@@ -12,7 +12,9 @@ the run; a figure whose run ends less than `hold` cycles after that cycle is ref
 last lucky cycle is never taken for a lock.
 
   coldstart_us  = (t0 + k tref - trst) / 1 us, k the first locked cycle after reset release
-  relock_us     = (t0 + k tref - t_wake) / 1 us, k the first locked cycle after the wake
+  relock_us     = (t0 + k tref - t_wake) / 1 us, k the first locked cycle after the wake; a
+                  run that does not relock before its end gives the window from the wake to
+                  its end (relocked = 0), a lower bound that fails the row
   H(fm)         = sum x_k exp(-j 2 pi fm t_k) / sum pm_k exp(-j 2 pi fm t_k), over the whole
                   periods of each tone (the response of the feedback phase to the reference's)
   bw_mhz        : where |H| falls through -3 dB, interpolated on log f between tones
@@ -33,6 +35,10 @@ from measure.wave import WaveError, column, read_wrdata
 
 class ModelError(ValueError):
     """A model run that can't give the figure asked for."""
+
+
+class NotLocked(ModelError):
+    """A run whose phase error does not stay within the lock window to its end."""
 
 
 def at_edges(time, y, t0, tref, k0, k1):
@@ -61,7 +67,7 @@ def first_locked(ek, window=2.0, hold=45):
     outside = np.nonzero(np.abs(ek) > window)[0]
     k = 0 if outside.size == 0 else int(outside[-1]) + 1
     if ek.size - k < hold:
-        raise ModelError(f"not locked for {hold} cycles before the run ends "
+        raise NotLocked(f"not locked for {hold} cycles before the run ends "
                          f"(within +-{window} steps only over the last {ek.size - k})")
     return k
 
@@ -218,9 +224,18 @@ def main(argv=None):
             print(f"spur_dbc = {s:.2f}")
             print(f"spur_offset_mhz = {fo / 1e6:.4f}")
         if a.scenario == "relock":
-            r, kr = relock(tab, a.t0, a.tref, a.wake)
-            print(f"relock_us = {r:.4f}")
-            print(f"relock_lock_cycle = {kr}")
+            try:
+                r, kr = relock(tab, a.t0, a.tref, a.wake)
+                print(f"relock_us = {r:.4f}")
+                print(f"relock_lock_cycle = {kr}")
+                print("relocked = 1")
+            except NotLocked as exc:
+                # no relock before the run's end: the figure is the whole window from the wake
+                # to the end (a relock at least that long), and it says so
+                t_end = float(column(tab, "time")[-1])
+                print(f"# not relocked from the wake to the end of the run: {exc}")
+                print(f"relock_us = {(t_end - a.wake) * 1e6:.4f}")
+                print("relocked = 0")
         if a.scenario == "bw":
             tones = []
             for t in a.tone:

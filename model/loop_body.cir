@@ -2,7 +2,8 @@
 * which sets the .param values, the scenario's sources (standby, temperature change, reference
 * phase modulation), loads the phase-domain DCO and includes the logic).
 * Ideal stand-ins, by design of the model: the phase-domain DCO and divider (Verilog-A,
-* dco_phase.va), a quantising TDC and a bang-bang detector, the DAC's settling as one pole.
+* dco_phase.va), a quantising TDC and a bang-bang detector that decide after the later of the
+* two edges, the DAC's settling as a delay and one pole.
 *
 * Phase convention: dtps = t(fb) - t(ref) in ps at the detector, for the fb edge nearest the
 * present reference edge (folded at half a reference period, as the detector folds);
@@ -13,12 +14,25 @@
 Vref ref 0 PULSE(0 {vdd} {tref0 - tedge/2} {tedge} {tedge} {tref/2 - tedge} {tref})
 Vrst rstn 0 PWL(0 0 {trst} 0 {trst + tedge} {vdd})
 
-* ---- DCO: codes from the logic's outputs, DAC settling, phase-domain DCO and divider ----
-Bcode codei 0 V = (16*(v(t0)+v(t1)+v(t2)+v(t3)+v(t4)+v(t5)+v(t6)+v(t7)+v(t8)+v(t9)
-+ +v(t10)+v(t11)+v(t12)+v(t13)+v(t14)) + v(l0) + 2*v(l1) + 4*v(l2) + 8*v(l3)) / {vdd}
+* ---- DCO: codes from the logic's outputs, the DAC's delay and settling, phase-domain DCO ----
+* Each code line (at its kit buffer's input, where the logic's output delay tco ends) is
+* delayed by tdac_delay (measured from the buffer's input to the DCO's first move), then the
+* code goes through one pole of time constant tdac.
+a_cdly [t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 l0 l1 l2 l3 b0 b1 b2]
++ [dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dl0 dl1 dl2 dl3 db0 db1 db2]
++ m_cdly
+.model m_cdly adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay={tdac_delay}
++ fall_delay={tdac_delay})
+a_cana [dt0 dt1 dt2 dt3 dt4 dt5 dt6 dt7 dt8 dt9 dt10 dt11 dt12 dt13 dt14 dl0 dl1 dl2 dl3 db0 db1 db2]
++ [ct0 ct1 ct2 ct3 ct4 ct5 ct6 ct7 ct8 ct9 ct10 ct11 ct12 ct13 ct14 cl0 cl1 cl2 cl3 cb0 cb1 cb2]
++ m_cana
+.model m_cana dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15
++ t_rise={tedge} t_fall={tedge})
+Bcode codei 0 V = (16*(v(ct0)+v(ct1)+v(ct2)+v(ct3)+v(ct4)+v(ct5)+v(ct6)+v(ct7)+v(ct8)+v(ct9)
++ +v(ct10)+v(ct11)+v(ct12)+v(ct13)+v(ct14)) + v(cl0) + 2*v(cl1) + 4*v(cl2) + 8*v(cl3)) / {vdd}
 Rdac codei code 1k
 Cdac code 0 {tdac / 1k}
-Bband bandi 0 V = (v(b0) + 2*v(b1) + 4*v(b2)) / {vdd}
+Bband bandi 0 V = (v(cb0) + 2*v(cb1) + 4*v(cb2)) / {vdd}
 Rband bandi band 1k
 Cband band 0 {tdac / 1k}
 * the reference's phase, 0 .. 1 from its last edge (where the dividers' restart puts x)
@@ -44,28 +58,56 @@ a_gatea [dgate] [gate] m_gatea
 Bfb fb 0 V = {vdd/2} * (1 + tanh(20 * sin(2*pi*((time - {tref0})/{tref} - v(x)*1e-9/{tref}))))
 + * v(gate) * (v(en_div) > {vdd/2} ? 1 : 0)
 
-* ---- quantising TDC and bang-bang detector, sampled at the reference edge ----
+* ---- quantising TDC and bang-bang detector, deciding after the later edge ----
+* Both detectors decide once both edges are in: a flop on each edge (set by its edge, cleared
+* 10 ps after both are set) makes `later`, which rises with the later of the reference and the
+* feedback edge. At that edge each comparator's level is taken (dtps then: the edge offset
+* t(fb) - t(ref), folded at half a reference period, as the TDC's sampling flops and the
+* BB-PFD's arbiter fold it), and it reaches the detector's output tres_tdc (TDC) or tres_bb
+* (BB-PFD) later: each one's latest settling after the later input edge, measured at the
+* corner. Until then the outputs hold the previous decision (the TDC's SR latches, the BB-PFD's
+* catch latch). So a feedback edge that comes so late that its decision settles after the
+* logic samples (the reference's falling edge) leaves the logic the previous decision, as on
+* silicon; while the dividers are stopped no decision is made.
+* The TDC's thresholds are its seven measured transitions tq1 .. tq7 (ps), the BB-PFD's its
+* measured decision offset bboff.
 Bdt dtps 0 V = 1e3 * ((v(x) - v(pm)) - {tref_ns} * floor((v(x) - v(pm)) / {tref_ns} + 0.5))
 Bperr perr 0 V = (v(dtps) - {centre_ps}) / {step_ps}
-Bc0 cq0 0 V = v(dtps) - ({centre_ps} - 3*{step_ps})
-Bc1 cq1 0 V = v(dtps) - ({centre_ps} - 2*{step_ps})
-Bc2 cq2 0 V = v(dtps) - ({centre_ps} - 1*{step_ps})
-Bc3 cq3 0 V = v(dtps) - {centre_ps}
-Bc4 cq4 0 V = v(dtps) - ({centre_ps} + 1*{step_ps})
-Bc5 cq5 0 V = v(dtps) - ({centre_ps} + 2*{step_ps})
-Bc6 cq6 0 V = v(dtps) - ({centre_ps} + 3*{step_ps})
+Bc0 cq0 0 V = v(dtps) - {tq1_ps}
+Bc1 cq1 0 V = v(dtps) - {tq2_ps}
+Bc2 cq2 0 V = v(dtps) - {tq3_ps}
+Bc3 cq3 0 V = v(dtps) - {tq4_ps}
+Bc4 cq4 0 V = v(dtps) - {tq5_ps}
+Bc5 cq5 0 V = v(dtps) - {tq6_ps}
+Bc6 cq6 0 V = v(dtps) - {tq7_ps}
 Bcb cbb 0 V = v(dtps) - {bboff_ps}
 a_cmp [cq0 cq1 cq2 cq3 cq4 cq5 cq6 cbb] [dq0 dq1 dq2 dq3 dq4 dq5 dq6 dbb] m_cmp
 .model m_cmp adc_bridge (in_low=-1e-6 in_high=1e-6 rise_delay=1e-12 fall_delay=1e-12)
-a_f0 dq0 dref null null sq0 null m_ff
-a_f1 dq1 dref null null sq1 null m_ff
-a_f2 dq2 dref null null sq2 null m_ff
-a_f3 dq3 dref null null sq3 null m_ff
-a_f4 dq4 dref null null sq4 null m_ff
-a_f5 dq5 dref null null sq5 null m_ff
-a_f6 dq6 dref null null sq6 null m_ff
-a_fb dbb dref null null sup sdn m_ff
-.model m_ff d_dff (clk_delay={tdet} set_delay={tdet} reset_delay={tdet} ic=0
+* the later edge; the reference edge as the detectors see it, delayed by pm (the logic's own
+* clock, ref, is not)
+Brefp refp 0 V = {vdd/2} * (1 + tanh(20 * sin(2*pi*((time - {tref0})/{tref} - v(pm)*1e-9/{tref}))))
+Vone onea 0 {vdd}
+a_fbd [fb refp onea] [dfb drefp one] m_th
+a_eref one drefp null drst eref null m_edge
+a_efb one dfb null drst efb null m_edge
+.model m_edge d_dff (clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0
++ rise_delay=1e-12 fall_delay=1e-12)
+a_later [eref efb] later m_and
+.model m_and d_and (rise_delay=1e-12 fall_delay=1e-12)
+a_rst later drst m_rst
+.model m_rst d_buffer (rise_delay=10e-12 fall_delay=1e-12)
+* the decisions
+a_f0 dq0 later null null sq0 null m_ftdc
+a_f1 dq1 later null null sq1 null m_ftdc
+a_f2 dq2 later null null sq2 null m_ftdc
+a_f3 dq3 later null null sq3 null m_ftdc
+a_f4 dq4 later null null sq4 null m_ftdc
+a_f5 dq5 later null null sq5 null m_ftdc
+a_f6 dq6 later null null sq6 null m_ftdc
+.model m_ftdc d_dff (clk_delay={tres_tdc} set_delay={tres_tdc} reset_delay={tres_tdc} ic=0
++ rise_delay=1e-12 fall_delay=1e-12)
+a_fb dbb later null null sup sdn m_fbb
+.model m_fbb d_dff (clk_delay={tres_bb} set_delay={tres_bb} reset_delay={tres_bb} ic=0
 + rise_delay=1e-12 fall_delay=1e-12)
 a_det [sq0 sq1 sq2 sq3 sq4 sq5 sq6 sup sdn] [q0 q1 q2 q3 q4 q5 q6 up dn] m_det
 .model m_det dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15

@@ -3,19 +3,29 @@
 # quantising TDC and bang-bang detector, around the real logic through d_cosim/Verilator).
 #
 # Usage (from the project root):
-#   tclsh model/run_model.tcl ?-par FILE ...? ?-out DIR? ?-scenario NAME? ?-trace? ?-table-only?
-#                             ?name=value ...?
+#   tclsh model/run_model.tcl ?-par FILE ...? ?-out DIR? ?-logic DIR? ?-scenario NAME? ?-trace?
+#                             ?-table-only? ?name=value ...?
+# (-logic: build the logic there, or use the build there where it was made with the same
+# parameters, so that runs side by side share one build; default: the -out folder)
 # (-table-only: run the scenario and write its table, DIR/loop.wrdata, without its figures:
 # the logic bench checks the table itself)
 # Parameters come from model/default.par, then each -par FILE in turn, then name=value (same
-# names; KP_ACQ=.. KI_ACQ=.. KP_TRK=.. KI_TRK=.. D_NOM=.. override the formula). Scenarios:
+# names). The logic runs with its own parameters (rtl/jetrelock_ctrl.sv: the reset gains
+# KP_ACQ KI_ACQ KP_TRK KI_TRK, the trim's D_NOM and TRIM_M, read from that file) unless
+# KP_ACQ=.. KI_ACQ=.. KP_TRK=.. KI_TRK=.. D_NOM=.. TRIM_M=.. SAT_I=.. are given. The TDC's
+# thresholds are tq1 .. tq7 (its seven measured transitions) where a -par file or name=value
+# gives them all; where step= or centre= is given on the command line without them, or none
+# is given, they are the uniform ones, centre + (k - 4) step. The detectors decide tres_tdc
+# and tres_bb after the later of the two edges (model/loop_body.cir); the code reaches the
+# DCO through the logic's output delay tco, the DAC's delay tdac_delay and one pole tdac.
+# Scenarios:
 #   step       the closed-loop bench's start: the logic without calibration (CAL_EN 0) from the
 #              presets, the DCO at the preset 'foff' fast, the first compared edge 'perr0' late,
-#              'cycles' reference cycles; gains from the formula at kdco and step (as the
-#              transistor loop builds them). Prints lock_cycles, hold_err_steps,
-#              start_error_steps and writes DIR/cycles.txt (the phase error each cycle).
+#              'cycles' reference cycles (the transistor loop's gains given as name=value).
+#              Prints lock_cycles, hold_err_steps, start_error_steps and writes DIR/cycles.txt
+#              (the phase error each cycle).
 #   coldstart  reset released with the calibration on (CAL_EN 1, TRIM_EN 1): band search, gain
-#              trim, acquisition; gains designed at kdco_design, step_design, N = 20 and trimmed.
+#              trim, acquisition, with the logic's reset gains, trimmed.
 #              Prints coldstart_us (reset release to lock: the phase error within +-2 TDC steps
 #              from then to the end of the run), band, the trim count, spur_dbc (the largest
 #              line of the locked output phase's spectrum, the last 256 cycles).
@@ -53,6 +63,7 @@ proc read_par {file arrName} {
 array set P {}
 read_par [file join $root model default.par] P
 set out [file join $root build model]
+set cmdline {}
 set trace 0
 set tableonly 0
 set scen step
@@ -61,23 +72,45 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     switch -glob -- $a {
         -par      { incr i; read_par [lindex $argv $i] P }
         -out      { incr i; set out [file normalize [lindex $argv $i]] }
+        -logic    { incr i; set logicdir [file normalize [lindex $argv $i]] }
         -scenario { incr i; set scen [lindex $argv $i] }
         -trace    { set trace 1 }
         -table-only { set tableonly 1 }
-        *=*       { regexp {^([^=]+)=(.*)$} $a -> k v; set P($k) $v }
+        *=*       { regexp {^([^=]+)=(.*)$} $a -> k v; set P($k) $v; lappend cmdline $k }
         default   { fail "unknown argument '$a'" }
     }
 }
 if {$scen ni {step coldstart relock bw}} { fail "unknown scenario '$scen'" }
-set numeric {ftarget ndiv tc dtemp step centre bboff twake tco tdac tdet vdd tedge tmax
-             kdco_design step_design kdco foff perr0 cycles fine_preset band_preset}
+set numeric {ftarget ndiv tc dtemp step centre bboff twake tco tdac tdac_delay tres_tdc tres_bb
+             vdd tedge tmax kdco foff perr0 cycles fine_preset band_preset}
 for {set b 0} {$b < 8} {incr b} { lappend numeric fb$b kb$b }
-set extra {KP_ACQ KI_ACQ KP_TRK KI_TRK D_NOM SAT_I pm_amp cal_en trim_en sb_on sb_off pm_t pm_ns fscale tstop}
+set tqs {tq1 tq2 tq3 tq4 tq5 tq6 tq7}
+set extra [concat {KP_ACQ KI_ACQ KP_TRK KI_TRK D_NOM TRIM_M SAT_I pm_amp cal_en trim_en sb_on sb_off pm_t
+                   pm_ns fscale tstop} $tqs]
 foreach k [array names P] {
     if {$k ni $numeric && $k ni $extra} { fail "unknown parameter $k" }
     if {![string is double -strict $P($k)]} { fail "parameter $k = '$P($k)' is not a number" }
 }
 foreach k $numeric { if {![info exists P($k)]} { fail "parameter $k not set" } }
+# the TDC's thresholds: all seven given, or none (then uniform); step or centre given on the
+# command line without them drops those of the parameter files
+set tq_cmd 0
+foreach k $tqs { if {$k in $cmdline} { incr tq_cmd } }
+if {$tq_cmd == 0 && ("step" in $cmdline || "centre" in $cmdline)} {
+    foreach k $tqs { unset -nocomplain P($k) }
+}
+set tq_n 0
+foreach k $tqs { if {[info exists P($k)]} { incr tq_n } }
+if {$tq_n != 0 && $tq_n != 7} { fail "TDC transitions: $tq_n of tq1 .. tq7 given, not all seven" }
+if {$tq_n == 0} {
+    for {set k 1} {$k <= 7} {incr k} { set P(tq$k) [expr {$P(centre) + ($k - 4) * $P(step)}] }
+}
+for {set k 2} {$k <= 7} {incr k} {
+    if {!($P(tq$k) > $P(tq[expr {$k - 1}]))} { fail "TDC transitions tq1 .. tq7 do not rise" }
+}
+foreach k {tres_tdc tres_bb tdac_delay tdac tco} {
+    if {!($P($k) > 0)} { fail "parameter $k = $P($k) must be positive" }
+}
 
 set nd [expr {int($P(ndiv))}]
 if {![dict exists {16 0 20 1 24 2} $nd]} { fail "ndiv must be 16, 20 or 24" }
@@ -91,10 +124,8 @@ cd $root
 # ---- scenario settings ----
 set tref0 3e-9
 set trst [expr {$tref0 - 2e-9}]
-set TRIM_M 128
 if {$scen eq "step"} {
     set cal 0
-    set gk $P(kdco); set gs $P(step); set gn $P(ndiv)
     # the DCO at the preset codes runs foff fast with the preset's gain
     set bp [expr {int($P(band_preset))}]
     set P(fb$bp) [expr {$P(ftarget) * (1.0 + $P(foff)) - $P(kdco) * ($P(fine_preset) - 128)}]
@@ -105,7 +136,6 @@ if {$scen eq "step"} {
     set tstop [expr {$tref0 + $P(cycles) * $tref + 2e-9}]
 } else {
     set cal 1
-    set gk $P(kdco_design); set gs $P(step_design); set gn 20
     set xw 0
     set twake $P(twake)
     set tstart 0
@@ -124,32 +154,52 @@ for {set b 0} {$b < 8} {incr b} {
     set P(kb$b) [expr {$P(kb$b) * $P(fscale)}]
 }
 
-# ---- gains: the formula at the design point (or as given) ----
-if {[catch {exec $py -m measure.loopsim gains --kdco $gk --step $gs --ndiv $gn \
-        --fref $fref} g]} { fail "gain formula: $g" }
-foreach line [split $g \n] {
-    if {[regexp {^(K[PI]_(ACQ|TRK))=([0-9]+)$} $line -> k - v]} {
-        if {![info exists P($k)]} { set P($k) $v }
+# ---- the logic's parameters: its own (the RTL's), unless given ----
+# (read from rtl/jetrelock_ctrl.sv and passed to the build: the cosim wrapper in tb/ keeps
+# defaults of its own, which must not stand in for the RTL's)
+proc rtl_param {name} {
+    global root
+    set f [file join $root rtl jetrelock_ctrl.sv]
+    if {[catch {open $f} fh]} { fail "can't read $f" }
+    set text [read $fh]
+    close $fh
+    set re [string map [list NAME $name] {parameter\s+(?:logic\s*\[[^\]]*\]\s*|int\s+|bit\s+)?NAME\s*=\s*(?:[0-9]*'d)?([0-9]+)\s*[,)]}]
+    if {[regexp -all -- $re $text] != 1 || ![regexp -- $re $text -> v]} {
+        fail "$f: not one parameter $name with a decimal value"
+    }
+    return $v
+}
+set given {}
+foreach k {KP_ACQ KI_ACQ KP_TRK KI_TRK D_NOM TRIM_M} {
+    if {[info exists P($k)]} {
+        set P($k) [expr {int($P($k))}]
+        lappend given $k
+    } else {
+        set P($k) [rtl_param $k]
     }
 }
-# the trim's count at the design gain: TRIM_M cycles, 192 codes, N = 20 (jetrelock_seq)
-if {![info exists P(D_NOM)]} {
-    set P(D_NOM) [expr {int(round($TRIM_M * 192 * $P(kdco_design) / (20 * $fref)))}]
-}
-foreach k {KP_ACQ KI_ACQ KP_TRK KI_TRK D_NOM cal_en trim_en} {
-    if {![info exists P($k)]} { fail "no value for $k" }
-    set P($k) [expr {int($P($k))}]
-}
+foreach k {cal_en trim_en} { set P($k) [expr {int($P($k))}] }
 
 # ---- build the logic and the DCO ----
 file mkdir $out
 set gen [list FINE_PRESET=[expr {int($P(fine_preset))}] BAND_PRESET=[expr {int($P(band_preset))}] \
-             NSEL_PRESET=$nsel KP_ACQ=$P(KP_ACQ) KI_ACQ=$P(KI_ACQ) KP_TRK=$P(KP_TRK) \
-             KI_TRK=$P(KI_TRK) CAL_EN=$P(cal_en) TRIM_EN=$P(trim_en) D_NOM=$P(D_NOM) \
-             TRIM_M=$TRIM_M]
+             NSEL_PRESET=$nsel CAL_EN=$P(cal_en) TRIM_EN=$P(trim_en)]
+foreach k {KP_ACQ KI_ACQ KP_TRK KI_TRK D_NOM TRIM_M} { lappend gen $k=$P($k) }
 if {[info exists P(SAT_I)]} { lappend gen SAT_I=[expr {int($P(SAT_I))}] }
-if {[catch {exec tclsh [file join $root model cosim.tcl] -out $out -vdd $P(vdd) \
-        -edge $P(tedge) -tco $P(tco) -standby stby {*}$gen} msg]} { fail "logic build: $msg" }
+if {![info exists logicdir]} { set logicdir $out }
+file mkdir $logicdir
+set stamp [file join $logicdir build.stamp]
+set want "vdd $P(vdd) edge $P(tedge) tco $P(tco) $gen"
+set have ""
+if {[file exists $stamp] && [file exists [file join $logicdir jetrelock_logic.inc]]} {
+    set fh [open $stamp]; set have [string trim [read $fh]]; close $fh
+}
+if {$have ne $want} {
+    file delete -force $stamp
+    if {[catch {exec tclsh [file join $root model cosim.tcl] -out $logicdir -vdd $P(vdd) \
+            -edge $P(tedge) -tco $P(tco) -standby stby {*}$gen} msg]} { fail "logic build: $msg" }
+    set fh [open $stamp w]; puts $fh $want; close $fh
+}
 set osdi [file join $out dco_phase.osdi]
 file delete -force $osdi
 if {[catch {exec openvaf [file join $root model dco_phase.va] -o $osdi} msg] \
@@ -207,12 +257,14 @@ puts $fh "* jetrelock behavioural loop model, scenario $scen (generated by model
 set pars [list vdd $vdd tedge $te tref $tref tref_ns [expr {$tref * 1e9}] tref0 $tref0 trst $trst tdac $P(tdac) \
         ftarget $P(ftarget) tc $P(tc) xw_ns [expr {$xw * 1e9}] twake $twake tstart $tstart \
         centre_ps [expr {$P(centre) * 1e12}] step_ps [expr {$P(step) * 1e12}] \
-        bboff_ps [expr {$P(bboff) * 1e12}] tdet $P(tdet)]
+        bboff_ps [expr {$P(bboff) * 1e12}] tdac_delay $P(tdac_delay) tres_tdc $P(tres_tdc) \
+        tres_bb $P(tres_bb)]
+for {set k 1} {$k <= 7} {incr k} { lappend pars tq${k}_ps [expr {$P(tq$k) * 1e12}] }
 for {set b 0} {$b < 8} {incr b} { lappend pars fb$b $P(fb$b) kb$b $P(kb$b) }
 foreach {k v} $pars { puts $fh ".param $k = $v" }
 puts $fh [join $src \n]
 puts $fh ".include \"[file join $root model loop_body.cir]\""
-puts $fh ".include \"[file join $out jetrelock_logic.inc]\""
+puts $fh ".include \"[file join $logicdir jetrelock_logic.inc]\""
 puts $fh ".options reltol=1e-4"
 set tmax [expr {$scen eq "step" ? 10e-12 : $P(tmax)}]
 puts $fh ".tran $tmax $tstop 0 $tmax"
@@ -230,7 +282,14 @@ close $fh
 
 set t0 [clock milliseconds]
 set log [file join $out loop.log]
-if {[catch {exec ngspice -b -o $log $deck} msg]} { fail "ngspice: $msg (see $log)" }
+# Where JETRELOCK_SLOTS names a folder (the model bench sets it for the runs it starts side
+# by side), ngspice starts only once it holds one of the two lock files slot0, slot1 there:
+# at most two runs at once among all that share the folder.
+set cmd [list ngspice -b -o $log $deck]
+if {[info exists ::env(JETRELOCK_SLOTS)] && $::env(JETRELOCK_SLOTS) ne ""} {
+    set cmd [list sh -c {while :; do for s in 0 1; do flock -n -E 75 "$JETRELOCK_SLOTS/slot$s" "$@"; rc=$?; [ $rc -ne 75 ] && exit $rc; done; sleep 0.2; done} sh {*}$cmd]
+}
+if {[catch {exec {*}$cmd} msg]} { fail "ngspice: $msg (see $log)" }
 set logtext [read [set lf [open $log]]][close $lf]
 foreach pat {{[Ee]rror} {[Tt]imestep too small} {doAnalyses}} {
     if {[regexp -line ".*$pat.*" $logtext m]} { fail "ngspice log: $m (see $log)" }
@@ -254,6 +313,7 @@ switch -- $scen {
 if {$trace} { lappend args --trace }
 if {[catch {exec $py -m measure.model {*}$args} res]} { fail "figures: $res" }
 puts "model: scenario $scen N=$nd KP_ACQ=$P(KP_ACQ) KI_ACQ=$P(KI_ACQ) KP_TRK=$P(KP_TRK)\
- KI_TRK=$P(KI_TRK) D_NOM=$P(D_NOM) cal_en=$P(cal_en) trim_en=$P(trim_en)"
+ KI_TRK=$P(KI_TRK) D_NOM=$P(D_NOM) cal_en=$P(cal_en) trim_en=$P(trim_en)\
+ ([expr {[llength $given] ? "given: [join $given]; the rest" : "all"}] the logic's own)"
 puts $res
 puts "model_wall_s = $wall"

@@ -53,6 +53,34 @@ def test_relock_counts_from_the_wake(tmp_path):
     assert 0.19 < us < 0.21
 
 
+def _relock_table(path, relock_at):
+    """A relock run: locked from cycle 100, standby 4 .. 5 us, out of lock from 4.5 us to
+    relock_at (s), the run 3e-9 .. 7 us."""
+    t = np.linspace(0, 7e-6, 70001)
+    perr = np.where((t < T0 + 100 * TREF) | ((t > 4.5e-6) & (t < relock_at)), 30.0, 0.2)
+    cal = np.zeros_like(t)
+    return _table(path, t, perr=perr, cal_fail=cal)
+
+
+def test_relock_cli_never_relocked_is_a_figure(tmp_path, capsys):
+    args = ["relock", "--t0", str(T0), "--tref", str(TREF), "--trst", "1e-9", "--step",
+            "20e-12", "--sleep", "4e-6", "--wake", "5e-6"]
+    ok = _relock_table(tmp_path / "a.txt", 5.3e-6)
+    assert model.main(args + ["--table", str(ok)]) == 0
+    out = capsys.readouterr().out
+    assert "relocked = 1" in out
+    r = float(next(l for l in out.splitlines() if l.startswith("relock_us")).split("=")[1])
+    assert 0.29 < r < 0.31
+    # never back within +-2 steps: the window from the wake to the end, 2 us, and relocked 0
+    bad = _relock_table(tmp_path / "b.txt", 1.0)
+    assert model.main(args + ["--table", str(bad)]) == 0
+    out = capsys.readouterr().out
+    assert "relocked = 0" in out and "relock_us = 2.0000" in out
+    # a garbled table still fails
+    (tmp_path / "c.txt").write_text("time v(perr)\n0 1\n")
+    assert model.main(args + ["--table", str(tmp_path / "c.txt")]) == 1
+
+
 def test_response_gain_and_phase(tmp_path):
     t = np.linspace(0, 4e-6, 40001)
     fm, amp = 1e6, 0.02

@@ -30,3 +30,34 @@ def test_run_model_garbled_parameters_fail(tmp_path):
     assert r.returncode != 0 and "not a number" in r.stderr
     r = _tcl(ROOT / "model" / "run_model.tcl", "-out", tmp_path, "-par", tmp_path / "none.par")
     assert r.returncode != 0
+
+
+def test_run_model_tdc_transitions_all_or_none_and_rising(tmp_path):
+    rm = ROOT / "model" / "run_model.tcl"
+    r = _tcl(rm, "-out", tmp_path, "tq1=-60e-12", "tq2=-40e-12")
+    assert r.returncode != 0 and "2 of tq1 .. tq7" in r.stderr
+    tqs = [f"tq{k}={v}e-12" for k, v in enumerate((-60, -40, -20, 0, 20, 45, 40), start=1)]
+    r = _tcl(rm, "-out", tmp_path, *tqs)
+    assert r.returncode != 0 and "do not rise" in r.stderr
+    # the former detector delay is no parameter any more; a resolve time must be positive
+    r = _tcl(rm, "-out", tmp_path, "tdet=1e-9")
+    assert r.returncode != 0 and "unknown parameter tdet" in r.stderr
+    r = _tcl(rm, "-out", tmp_path, "tres_bb=0")
+    assert r.returncode != 0 and "tres_bb" in r.stderr
+
+
+def test_design_par_refuses_a_run_without_every_key(tmp_path):
+    dp = ROOT / "model" / "design_par.tcl"
+    blk = tmp_path / "run" / "spec" / "model" / "tt" / "blocks"
+    blk.mkdir(parents=True)
+    (blk / "blocks.par").write_text("step = 2e-11 ;# s\ncentre = 1e-12\n")
+    head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True,
+                          cwd=ROOT).stdout.strip()
+    r = _tcl(dp, "-run", tmp_path / "run", "-corner", "tt", "-commit", head, "-date", "2026-12-20")
+    assert r.returncode != 0 and "has no tq1" in r.stderr
+    r = _tcl(dp, "-run", tmp_path / "run", "-corner", "tt", "-commit", "nosuchcommit",
+             "-date", "2026-12-20")
+    assert r.returncode != 0 and "not a commit" in r.stderr
+    (blk / "blocks.par").write_text("step = fast\n")
+    r = _tcl(dp, "-run", tmp_path / "run", "-corner", "tt", "-commit", head, "-date", "2026-12-20")
+    assert r.returncode != 0 and "can't parse" in r.stderr
