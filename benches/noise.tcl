@@ -70,6 +70,22 @@ file mkdir $dir
 set t0 [clock milliseconds]
 
 # ---- decks ----
+# Where JETRELOCK_SLOTS names a folder (the model bench runs this budget beside its model runs),
+# each ngspice run starts only once it holds one of the two lock files slot0, slot1 there, so
+# that at most two runs go at once among all that share the folder; else as benches/lib.tcl
+# starts them. (A run's printed time then counts its wait for a place.)
+proc slot_start {d} {
+    if {![info exists ::env(JETRELOCK_SLOTS)] || $::env(JETRELOCK_SLOTS) eq ""} {
+        return [ngspice_start $d]
+    }
+    set cwd [pwd]
+    cd $d
+    set script {while :; do for s in 0 1; do flock -n -E 75 "$JETRELOCK_SLOTS/slot$s" sh -c 'ngspice -b deck.sp > run.log 2>&1'; rc=$?; [ $rc -ne 75 ] && exit $rc; done; sleep 0.2; done}
+    set fh [open "|[list sh -c $script]" r]
+    cd $cwd
+    return [list $fh $d [clock milliseconds]]
+}
+
 # Each deck in a folder of its own under dir (benches/lib.tcl, deck), emptied of earlier outputs.
 proc noise_deck {name body} {
     global dir
@@ -120,8 +136,8 @@ set part [bench_text dco_noise.sp [concat $band_lines [list \
 set d_noise [noise_deck noise "$nsetup\n$part"]
 
 set extra {{no such variable} {too many iterations} {no ac value} {singular matrix}}
-set j_noise [ngspice_start $d_noise]
-ngspice_wait [ngspice_start $d_per] $extra
+set j_noise [slot_start $d_noise]
+ngspice_wait [slot_start $d_per] $extra
 set r [python -m measure.loopbench freq [file join $d_per period.dat] --vector vd --after-ns 8]
 array set P {}
 figures $r P
@@ -177,7 +193,7 @@ close $f
 # ---- the ISF run beside the noise run (which started with the period's run) ----
 note "ngspice: isf ([format %.1f [expr {$tstop_isf * 1e9}]] ns, $nk kicks and $nchk checks) beside\
  noise ($k phases), band $opt(-band) code $opt(-code), corner $corner"
-set logs [list [ngspice_wait [ngspice_start $d_isf] $extra] [ngspice_wait $j_noise $extra]]
+set logs [list [ngspice_wait [slot_start $d_isf] $extra] [ngspice_wait $j_noise $extra]]
 if {![regexp {Using SPARSE} [lindex $logs 1]]} {
     fail "ngspice in $d_noise did not use the Sparse solver that .noise needs"
 }
