@@ -23,8 +23,8 @@
 #              clock-to-Q delay, the mean of rising and falling Q (measure.blocks tco): the
 #              model's logic output delay, to the buffer's input.
 #   2. tune    the DCO and DAC deck of the tuning bench (benches/tuning.sp) with its control
-#              block replaced by one transient a point (bands 0 to 3 in deck tune_lo, 4 to 7
-#              in tune_hi, side by side), as the loop bench's tuning search does
+#              block replaced by one transient a point (bands 0, 3, 4, 7 in deck tune_a and
+#              1, 2, 5, 6 in tune_b, side by side), as the loop bench's tuning search does
 #              (9 ns, the frequency read from 5 ns: the tuning bench's own window, where the loop
 #              bench runs to 10 ns): codes 32 and 224 of each of the 8 bands. Each
 #              band's frequency at fine code 128 and its gain are the line through the two
@@ -285,18 +285,22 @@ proc take {arrName out what names} {
     foreach k $names { set A($k) $R($k) }
 }
 
-# the bands: codes 32 and 224 of every band, bands 0 .. 3 in one deck and 4 .. 7 in another
-proc band_pts {lo hi} {
+# the bands: codes 32 and 224 of every band, bands 0, 3, 4, 7 in one deck and 1, 2, 5, 6 in
+# the other (a point's cost grows with its frequency: so the two decks take about as long; at
+# fast, bands 0 .. 3 took 324 s and 4 .. 7 437 s, the model bench's run of 2026-12-20)
+set tune_a {0 3 4 7}
+set tune_b {1 2 5 6}
+proc band_pts {bands} {
     global fig_codes
     set pts {}
-    for {set b $lo} {$b <= $hi} {incr b} { foreach c $fig_codes { lappend pts [list $b $c] } }
+    foreach b $bands { foreach c $fig_codes { lappend pts [list $b $c] } }
     return $pts
 }
 proc bands_post {} {
     global dir F fig_codes ftarget temp band code2g
     if {[info exists band]} return
-    set dl [file join $dir tune_lo]
-    set dh [file join $dir tune_hi]
+    set dl [file join $dir tune_a]
+    set dh [file join $dir tune_b]
     check_temp $dl $temp
     check_temp $dh $temp
     set out [python -m measure.blocks bands $dl $dh --codes {*}$fig_codes --after-ns 5 \
@@ -354,7 +358,8 @@ proc drift_post {} {
     global dir F band fig_codes temp tdt dtemp
     set ddt [file join $dir drift]
     check_temp $ddt $tdt
-    set dref [file join $dir [expr {$band < 4 ? "tune_lo" : "tune_hi"}]]
+    global tune_a
+    set dref [file join $dir [expr {$band in $tune_a ? "tune_a" : "tune_b"}]]
     set out [python -m measure.blocks drift $dref $ddt --band $band --codes {*}$fig_codes \
                  --after-ns 5]
     take F $out "measure.blocks drift" {drift f_ref f_dt}
@@ -443,12 +448,12 @@ proc chain_post {} {
 # decks wait on them), then the longest first
 job tco {} tco_make tco_post
 job bbpfd {} bbpfd_make bbpfd_post
-job tune_lo {} {tune_make tune_lo [band_pts 0 3]} {}
-job tune_hi {} {tune_make tune_hi [band_pts 4 7]} {}
-job chain {tune_lo tune_hi} chain_make chain_post
+job tune_a {} {tune_make tune_a [band_pts $tune_a]} {}
+job tune_b {} {tune_make tune_b [band_pts $tune_b]} {}
+job chain {tune_a tune_b} chain_make chain_post
 job tdc {} tdc_make tdc_post
-job step {tune_lo tune_hi} step_make step_post
-job drift {tune_lo tune_hi} drift_make drift_post
+job step {tune_a tune_b} step_make step_post
+job drift {tune_a tune_b} drift_make drift_post
 run_jobs
 bands_post
 

@@ -135,8 +135,11 @@ while {![file exists [file join $dir bw loop.cir]]} {
     if {[eof $fbw]} break
     after 500
 }
-set frl [start "model relock" [model_cmd relock]]
+# the noise budget next, so that its period run (the ISF run waits on it, and the ISF run is
+# the longest of all) takes the free place before the relock run
 set fno [start noise $ncmd]
+after 3000
+set frl [start "model relock" [model_cmd relock]]
 set rrl [finish "model relock" $frl]
 set rbw [finish "model bw" $fbw]
 set rno [finish noise $fno]

@@ -136,8 +136,11 @@ set part [bench_text dco_noise.sp [concat $band_lines [list \
 set d_noise [noise_deck noise "$nsetup\n$part"]
 
 set extra {{no such variable} {too many iterations} {no ac value} {singular matrix}}
+# (the period's run first: the ISF run waits on it, and it is the longest of the three)
+set j_per [slot_start $d_per]
+after 300
 set j_noise [slot_start $d_noise]
-ngspice_wait [slot_start $d_per] $extra
+ngspice_wait $j_per $extra
 set r [python -m measure.loopbench freq [file join $d_per period.dat] --vector vd --after-ns 8]
 array set P {}
 figures $r P
