@@ -135,13 +135,12 @@ while {![file exists [file join $dir bw loop.cir]]} {
     if {[eof $fbw]} break
     after 500
 }
-# the noise budget next, so that its period run (the ISF run waits on it, and the ISF run is
-# the longest of all) takes the free place before the relock run
+# the noise budget next: its period run takes the other place, and the ISF run (the longest
+# of all, which waits on it) takes the period's; the relock run starts when the bw run ends
 set fno [start noise $ncmd]
-after 3000
+set rbw [finish "model bw" $fbw]
 set frl [start "model relock" [model_cmd relock]]
 set rrl [finish "model relock" $frl]
-set rbw [finish "model bw" $fbw]
 set rno [finish noise $fno]
 unset ::env(JETRELOCK_SLOTS)
 

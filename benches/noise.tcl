@@ -136,10 +136,12 @@ set part [bench_text dco_noise.sp [concat $band_lines [list \
 set d_noise [noise_deck noise "$nsetup\n$part"]
 
 set extra {{no such variable} {too many iterations} {no ac value} {singular matrix}}
-# (the period's run first: the ISF run waits on it, and it is the longest of the three)
+# (the period's run first, alone where places are shared: the ISF run waits on it and is the
+# longest of the three, so it takes the period's place; the noise run starts after it)
 set j_per [slot_start $d_per]
-after 300
-set j_noise [slot_start $d_noise]
+if {![info exists ::env(JETRELOCK_SLOTS)] || $::env(JETRELOCK_SLOTS) eq ""} {
+    set j_noise [slot_start $d_noise]
+}
 ngspice_wait $j_per $extra
 set r [python -m measure.loopbench freq [file join $d_per period.dat] --vector vd --after-ns 8]
 array set P {}
@@ -196,7 +198,12 @@ close $f
 # ---- the ISF run beside the noise run (which started with the period's run) ----
 note "ngspice: isf ([format %.1f [expr {$tstop_isf * 1e9}]] ns, $nk kicks and $nchk checks) beside\
  noise ($k phases), band $opt(-band) code $opt(-code), corner $corner"
-set logs [list [ngspice_wait [slot_start $d_isf] $extra] [ngspice_wait $j_noise $extra]]
+set j_isf [slot_start $d_isf]
+if {![info exists j_noise]} {
+    after 300
+    set j_noise [slot_start $d_noise]
+}
+set logs [list [ngspice_wait $j_isf $extra] [ngspice_wait $j_noise $extra]]
 if {![regexp {Using SPARSE} [lindex $logs 1]]} {
     fail "ngspice in $d_noise did not use the Sparse solver that .noise needs"
 }
