@@ -178,6 +178,14 @@ docs/failures/dco-extracted-self-heating.md), in ps rms (model estimate):
 | reference (assumed -150 dBc/Hz) | 0.15 | 0.16 | 0.22 |
 | ISF linearity check (twice the charge), usable check kicks | -3.9 %, 5 | +0.4 %, 3 | -3.9 %, 4 |
 
+With the logic's own reset gains (rtl/jetrelock_ctrl.sv, KP_TRK 246 and KI_TRK 262: Kp 0.24 LSB a
+step, Ki 0.0040, where the table above had the gain formula's 0.40 and 0.0067), the model
+bench's runs of 2026-12-20 (model estimate, the DCO extracted; build/sim/new2_slow, new_tt,
+new_fast) gave, slow / tt / fast: **rj_ps 10.69** / 10.47 / 11.00; ring 9.65 / 8.86 / 9.08,
+DAC 4.28 / 5.06 / 5.41, modulator 1.18 / 1.82 / 2.58, TDC 1.25 / 1.44 / 1.62, reference 0.10 /
+0.13 / 0.16 ps: the narrower untrimmed loop leaves more of the ring's noise, and the jitter row
+fails at slow (docs/failures/model-rtl-reset-gains.md).
+
 The tt and slow columns come from kicks started at 6 ns; after the kicks' start moved to 12 ns,
 hand runs of benches/noise.tcl on the same netlists, band and code (gains given by hand, Kp 0.40
 LSB a step and Ki 0.0067, not the model bench's) gave 8.53 ps at slow (linearity +0.03 % over 8
