@@ -407,15 +407,28 @@ if {[catch {exec $py -m measure.plot_lock $tab [file join $dir lock.png] --centr
 # ---- 6. the model from the same start: its agreement with the transistors ----
 # The behavioural model (model/run_model.tcl, scenario step) with this run's logic (the same
 # presets and gain registers), its DCO at this run's preset frequency and oscillator gain, its
-# TDC at this corner's step and centre, and the same phase error at the first compared edge
-# (the transistor run's start_error_ps); both phase errors per cycle compared over the 45
-# cycles (measure/agreement.py).
+# TDC at this corner's seven transitions (this run's TDC deck), and the same phase error at the
+# first compared edge (the transistor run's start_error_ps); the figures this bench does not
+# measure (the BB-PFD's offset, the detectors' resolve times, the logic's output delay, the
+# DAC's delay and pole) from the model bench's parameters at this corner
+# (model/design_CORNER.par, a named run's blocks figures). Both phase errors per cycle are
+# compared over the 45 cycles (measure/agreement.py).
 set mgen {}
 foreach g $gen { if {[regexp {^(K[PI]_(ACQ|TRK))=([0-9]+)$} $g -> k - v]} { lappend mgen $k=$v } }
+set mpar [file join $root model design_$corner.par]
+if {![file readable $mpar]} { fail "no model parameters for corner $corner: $mpar" }
+array set TQ {}
+figures [python -m measure.tdc [file join [lindex $tdc_job 1] tdc.txt]] TQ
+set mtq {}
+for {set k 1} {$k <= 7} {incr k} {
+    if {![info exists TQ(t${k}_ps)]} { fail "measure.tdc printed no t${k}_ps" }
+    lappend mtq tq$k=[expr {$TQ(t${k}_ps) * 1e-12}]
+}
 set mout [file join $dir model]
-if {[catch {exec tclsh [file join $root model run_model.tcl] -out $mout -scenario step {*}$mgen \
+if {[catch {exec tclsh [file join $root model run_model.tcl] -par $mpar -out $mout -scenario step \
+        {*}$mgen {*}$mtq \
         kdco=$kdco step=[expr {$T(step_ps) * 1e-12}] centre=[expr {$T(centre_ps) * 1e-12}] \
-        bboff=[expr {$T(centre_ps) * 1e-12}] foff=[expr {$fpre / $opt(-ftarget) - 1}] \
+        foff=[expr {$fpre / $opt(-ftarget) - 1}] \
         perr0=[expr {$L(start_error_ps) * 1e-12}] fine_preset=$preset band_preset=$D(band) \
         cycles=[expr {int($opt(-cycles))}] 2>@1} mr]} {
     fail "the model's step run: $mr"
