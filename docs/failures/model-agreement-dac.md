@@ -27,6 +27,6 @@ moves the phase by 0.58 TDC steps, so one cycle's code of difference is 10 % of 
 a band of codes near the lock code, in the model bench's step deck, and a model that gives each
 code line its own delay.
 
-**Run.** build/exp/agree.sh (by hand: run_model.tcl scenario step with the loop bench's start,
-gains and TDC transitions, then measure.agreement), 2026-12-20, on /work/share's loop_base_tt
+**Run.** By hand: model/run_model.tcl -par model/design_CORNER.par -scenario step with the loop bench's start,
+gains and TDC transitions as section 6 passes them, then measure.agreement, 2026-12-20, on the loop bench runs loop_base_tt
 and loop_base_fast; each variant with name=value on top of model/design_fast.par.
