@@ -4,12 +4,13 @@
 #   make pytest    the measurement code's tests alone
 #   make model-tt  the model bench at the typical corner (block figures, cold start, relock,
 #                  bandwidth, jitter estimate); make logic-bench: the logic's self-checking bench
-#   make layout    the drawn DCO (layout/dco.tcl in Magic) into build/layout/dco.gds
+#   make layout    the drawn DCO (layout/dco.tcl in Magic) into build/layout/dco.gds; make extract:
+#                  its merged extraction for the benches (layout/extract.sh)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: deps build layout pytest signoff test lock-tt pending model-tt logic-bench flow
+.PHONY: deps build layout extract pytest signoff test lock-tt pending model-tt logic-bench flow
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -20,7 +21,10 @@ deps:
 layout:
 	layout/build.sh
 
-build: layout
+extract: layout
+	layout/extract.sh
+
+build: extract
 	tclsh model/cosim.tcl -out build/logic
 	mkdir -p build/model && openvaf model/dco_phase.va -o build/model/dco_phase.osdi
 	tclsh model/synth_logic.tcl -out build/synth
