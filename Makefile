@@ -5,7 +5,7 @@
 #   make model-tt  the model bench at the typical corner (block figures, cold start, relock,
 #                  bandwidth, jitter estimate); make logic-bench: the logic's self-checking bench
 #   make layout    the drawn DCO (layout/dco.tcl in Magic) into build/layout/dco.gds; make extract:
-#                  its merged extraction for the benches (layout/extract.sh)
+#                  its extraction with the MOSFET fingers merged (layout/extract.sh; not signed off)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
@@ -24,7 +24,7 @@ layout:
 extract: layout
 	layout/extract.sh
 
-build: extract
+build: layout
 	tclsh model/cosim.tcl -out build/logic
 	mkdir -p build/model && openvaf model/dco_phase.va -o build/model/dco_phase.osdi
 	tclsh model/synth_logic.tcl -out build/synth
