@@ -34,7 +34,8 @@
 #               same logic build, the preset's frequency and oscillator gain, the corner's TDC, the
 #               transistor run's start error), compared cycle by cycle (measure/agreement.py).
 # The loop deck uses KLU (.options klu) and saves only the vectors it writes; the dco in it is
-# the extraction of the drawn block with its parallel fingers merged (the dco's `extracted`).
+# the extraction of the drawn block (the merged-finger netlist of `make extract` is not signed
+# off: docs/failures/dco-merged-extraction-op.md).
 # The log notes each stage's wall time (`stage`).
 # It prints lock_cycles, hold_err_steps, power_mw (only where the phase error stayed within +-2
 # TDC steps over the whole power window, the last 15 cycles), start_error_ps (measure/loop.py,

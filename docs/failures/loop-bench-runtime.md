@@ -53,7 +53,10 @@ beside, and the pre-run waited for both.
 - The dco simulated from its extraction with the parallel MOSFET fingers merged (the dco's
   `extracted` in the sign-off configuration, written by layout/build.sh with
   layout/merge_fingers.tcl from Magic's extraction of the drawn block: 106 MOSFETs into 52,
-  the same nets and all 752 capacitors). The deck now holds 643 MOSFETs.
+  the same nets and all 752 capacitors). The deck then held 643 MOSFETs. Withdrawn after the
+  CI script's run of debd25f (2026-12-20): the noise budget's held-point decks lost their
+  operating point on the merged netlist at tt and slow (docs/failures/dco-merged-extraction-op.md),
+  so the sign-off simulates the unmerged extraction again (697 MOSFETs) and the 6 % goes.
 - The pre-run starts as soon as the tuning search ends, beside the TDC deck, with a logic
   build from the presets alone; the run's logic, with the gains from the TDC's step, is built
   while the pre-run runs. In reset the logic's gains play no part: the pre-run deck of run
