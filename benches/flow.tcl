@@ -17,7 +17,11 @@ set root [pwd]
 set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 set work [file join $root build flow]
 set t0 [clock milliseconds]
-if {[catch {exec tclsh [file join $root flow run.tcl] -work $work 2>@1} out]} {
+# Four threads: the sign-off schedules this bench last (after the analog benches, at about 40
+# minutes into the CI script's run of debd25f, 2026-12-20), where one thread took 48 minutes
+# (36 of them in the detailed router) and became the run's critical path; by then most of the
+# analog benches have ended.
+if {[catch {exec tclsh [file join $root flow run.tcl] -work $work -cores 4 2>@1} out]} {
     fail "the flow failed: $out"
 }
 if {![regexp -line {^flow_dir = (.+)$} $out -> dir]} { fail "no flow_dir from flow/run.tcl: $out" }

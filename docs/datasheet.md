@@ -14,6 +14,26 @@ transient is never random jitter. "CI run" below is the CI script's run on a cle
 commit 37e3d50, 2026-12-19 (`bash .ci/run`, which runs `signoff run` on signoff/dco.toml and
 signoff/jetrelock.toml), where nothing else is named.
 
+## The runs of 2026-12-20
+
+The README's table of results holds the figures of the runs of 2026-12-20 (the CI script's run
+on a clean clone of debd25f, and hand runs of 1f87ece), with the logic's redesigned reset gains,
+its trim counting both feedback edges, the model's detectors deciding after the later edge and
+its parameters measured at each corner, and the benches shortened. The tables below are of the
+runs they name (most of them the CI script's run of 37e3d50, 2026-12-19, with the logic and model
+before those changes); where a figure of 2026-12-20 replaces one, the README's is the newer. New
+since then:
+
+| block | figure | tt | slow | fast | source, run |
+|---|---|---|---|---|---|
+| logic (routed) | worst setup / hold slack, slow and fast Liberty, 5 % derate (ns) | +0.802 (slow) / +0.113 (fast) | | | the OpenROAD flow (flow/), the CI script's run of debd25f |
+| logic (routed) | cells; power at the tool's default activity, slow / fast (mW) | 11,677; 17.9 / 27.4 | | | same |
+| logic (routed) | detailed-route, DRC and antenna violations | 0, 0, 0 (13 density-rule items of the chip's fill, printed apart) | | | same |
+| tdc | step (ps), transitions' centre (ps); the bench's 113-cycle sweep | 20.15, +1.98 | 22.88, -2.01 | 18.18, +6.01 | schematic, same run |
+| tdc + bbpfd | resolve after the later edge: TDC, BB-PFD (ns) | 1.007, 0.491 | 1.470, 0.694 | 0.746, 0.350 | schematic, the model bench's blocks stage (hand runs of 2026-12-20) |
+| logic output to DCO | the logic's flop clock to Q (ps); the DAC's delay + pole after it (ps) | 203; 306 + 355 | 284; 414 + 379 | 148; 402 + 205 | schematic and extracted, same |
+| dividers | chain delay at 2.0 GHz (ps) | 533.4 | 755.9 | 384.3 | schematic, the CI script's run of debd25f |
+
 ## Closed loop (transistors)
 
 At 2.0 GHz (N = 20) from preset codes 0.3% fast and a phase error of about +100 ps, 45 reference

@@ -26,5 +26,12 @@ them from the RTL (run_model.tcl passes the RTL's values to the build; benches/m
 KP_TRK and KI_TRK there for the noise budget), so a change there shows in the next run.
 
 **Run.** `signoff sim signoff/jetrelock.toml model --corner CORNER --out build/sim/NAME`: tt
-new_tt, slow new2_slow, fast new_fast (2026-12-20, branch h-model at fc90a10 to 9b5031c; the
+new_tt, slow new2_slow, fast new_fast (2026-12-20, commits fc90a10 to 9b5031c; the
 tt run with the standby at 11 to 12 us, slow and fast at 13 to 14 us).
+
+**Later.** With the reset gains redesigned at the typical corner's measured DCO gain and TDC step
+(KP_ACQ 420, KI_ACQ 448, KP_TRK 336, KI_TRK 359, D_NOM 36, the trim counting both feedback
+edges) and the restart released at the rising edge first, the same bench on commit 1f87ece
+(hand runs, 2026-12-20, the DCO's unmerged extraction) gave at tt / slow: cold start 6.59 /
+5.67 us, relock 0.143 / 0.333 us, bandwidth 2.73 / 3.00 MHz, peaking 0.52 / 0.28 dB, jitter
+9.31 / 9.37 ps (estimate): every row met.
