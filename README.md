@@ -31,67 +31,79 @@ a standby controller that holds every code and relocks on wake.
 
 ## Results
 
-Figures from the CI script's run on a clean clone of commit 37e3d50, 2026-12-19 (`bash .ci/run`,
-which runs `signoff run` on signoff/dco.toml and signoff/jetrelock.toml), unless the source says
-otherwise; the source of each is tagged. The DCO is drawn: every bench that holds it simulates
-its extraction.
+Two runs of 2026-12-20 give these figures; each figure says which:
+- **CI** — the CI script's run on a clean clone of commit debd25f (`bash .ci/run`, which runs
+  `signoff run` on signoff/dco.toml and signoff/jetrelock.toml). Its benches simulated the drawn
+  DCO's extraction with the parallel MOSFET fingers merged, a netlist since withdrawn from the
+  sign-off because three of its decks lost their operating point on it (tuning at slow; the noise
+  budget at tt and slow; docs/failures/dco-merged-extraction-op.md). It ended SIGNOFF FAIL: for
+  those decks, and for model_agreement at fast (below).
+- **hand** — `signoff sim signoff/jetrelock.toml BENCH --corner C` on commit 1f87ece, which
+  simulates the unmerged extraction that the sign-off now uses: tuning at slow, the model bench
+  at tt, slow and fast, and the loop bench at fast.
 
 | row (the specification's) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 10 | 10 | transistors (closed loop, DCO extracted) |
-| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.22 | 0.30 | 0.29 | transistors (closed loop, DCO extracted) |
-| power locked at 2.0 GHz, both supplies, mW | <= 30 | 16.46 | | | transistors (closed loop, DCO extracted) |
-| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 12.31 | 8.15 | 19.47 | model against transistors |
-| cold start with band search and gain trim, us | <= 10 | 8.19 | 8.46 | 6.71 | model |
-| relock from standby after 10 C, us | <= 0.5 | 0.143 | 0.333 | 0.233 | model |
-| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 3.15 | 2.74 | 3.25 | model (reference phase modulation) |
-| peaking after trim, dB | <= 1.5 | 0.40 | 0.22 | 0.47 | model |
-| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 8.52 | 8.82 | 9.34 | model **estimate** (noise budget) |
-| reference spur (stretch), dBc | <= -35 | -37.4 | -44.9 | -41.0 | model |
-| lowest DCO frequency, GHz | <= 1.6 | 1.017 | 0.954 | 1.014 | extracted (tuning bench) |
-| highest DCO frequency, GHz | >= 2.4 | 3.388 | 2.651 | 4.196 | extracted (tuning bench) |
-| least adjacent band overlap, % | >= 15 | 21.56 | 21.43 | 21.55 | extracted (tuning bench) |
-| adjacent phase spacing error at 2.0 GHz, no trim, every mismatch sample, ps | <= 5 | 3.39 to 10.59 over 10 samples (**unmet**); 0.39 without mismatch | | | extracted (phases bench) |
-| mean TDC step, ps | 10 to 25 | 20.11 | 22.04 | 18.05 | schematic |
-| TDC code monotonic (up and down sweeps) | 1 | 1 | 1 | 1 | schematic |
-| TDC step under mismatch (10 samples at tt), ps | 10 to 25 | 18.05 to 22.11, monotonic in every sample | | | schematic |
-| divider chain's highest input, GHz (from 1.0 GHz, at the DCO's least swing) | >= 2.4 | >= 4.0 | >= 4.0 | >= 4.0 | schematic (sweep top 4.0) |
-| logic bench: failed checks, cases | 0, >= 8 | 0, 9 | | | model around the logic, and Icarus |
-| logic outputs unknown after reset | 0 | 0 of 126 | | | Icarus |
+| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 11 | 10 (hand: 9) | transistors (closed loop, DCO extracted), CI |
+| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.25 | 0.67 | 0.28 (hand: 0.28) | transistors, CI |
+| power locked at 2.0 GHz, both supplies, mW | <= 30 | 16.46 | 13.37 (not a row) | 20.14 (not a row; hand) | transistors, CI |
+| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 9.10 | 9.00 | **20.81** (hand: 17.41) | model against transistors, CI |
+| cold start with band search and gain trim, us | <= 10 | 6.59 | 5.67 | 8.48 (CI) | model; tt, slow hand, fast CI |
+| relock from standby after 10 C, us | <= 0.5 | 0.143 | 0.333 | 0.193 (CI) | model; same |
+| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.73 | 3.00 | 3.04 (CI) | model (reference phase modulation); same |
+| peaking after trim, dB | <= 1.5 | 0.52 | 0.28 | 0.38 (CI) | model; same |
+| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 9.31 | **9.37** | 10.09 (CI; not a row) | model **estimate** (noise budget); same |
+| reference spur (stretch), dBc | <= -35 | -36.6 | -39.9 | -41.7 (CI) | model; same |
+| lowest DCO frequency, GHz | <= 1.6 | 1.018 | 0.954 | 1.015 | extracted (tuning bench); tt, fast CI, slow hand |
+| highest DCO frequency, GHz | >= 2.4 | 3.387 | 2.651 | 4.196 | same |
+| least adjacent band overlap, % | >= 15 | 21.63 | 21.41 | 21.43 | same |
+| adjacent phase spacing error at 2.0 GHz, no trim, every mismatch sample, ps | <= 5 | 3.63 to 10.83 over 10 samples (**unmet**; the merged netlist, CI); 3.39 to 10.59 on the unmerged one (CI script's run of 37e3d50, 2026-12-19) | | | extracted (phases bench) |
+| mean TDC step, ps | 10 to 25 | 20.15 | 22.88 | 18.18 | schematic, CI |
+| TDC code monotonic (up and down sweeps) | 1 | 1 | 1 | 1 | schematic, CI |
+| TDC step under mismatch (10 samples at tt), ps | 10 to 25 | 18.24 to 22.23, monotonic in every sample | | | schematic, CI |
+| divider chain's highest input, GHz (from 1.0 GHz, at the DCO's least swing) | >= 2.4 | >= 2.8 | >= 2.8 | >= 2.8 | schematic (sweep top 2.8), CI |
+| logic bench: failed checks, cases | 0, >= 8 | 0, 21 | | | model around the logic, and Icarus, CI |
+| logic outputs unknown after reset | 0 | 0 of 126 | | | Icarus, CI |
+| routed logic's worst setup slack, slow and fast Liberty, 5% derate, ns | >= 0 | +0.802 (slow) | | | OpenROAD flow, CI |
+| routed logic's worst hold slack, ns | >= 0 | +0.113 (fast) | | | OpenROAD flow, CI |
+| detailed-route and DRC violations; antenna violations | 0; 0 | 0; 0 | | | OpenROAD flow and the kit's KLayout deck, CI (13 density-rule items of the chip's fill printed apart) |
 
-The slow corner's tuning figures are from the same bench by hand after a fix to its supply-pushing
-points (the CI run's slow point went to 2.325 V, below the supply range, and failed:
-docs/failures/tuning-pushing-supply.md); the fast corner's model figures from the model bench by
-hand after a fix to the noise deck's held points (the CI run's noise stage stopped there:
-docs/failures/noise-held-point-fast.md), 2026-12-19. The drawn block on its own
-(signoff/dco.toml): zero DRC errors in the kit's deck, LVS match, the block alone at the DAC's
-top share 3.37 / 2.68 / 4.14 GHz (row alone_fmax, at least 2.4), 15,510 um2, SIGNOFF PASS in the
-CI run.
+The loop gains signed off are the logic's own: its reset gains (rtl/jetrelock_ctrl.sv) are
+designed at the typical corner's measured DCO gain and TDC step (1.47 MHz/LSB, 20.11 ps), and
+the closed loop on transistors runs with the gains that the logic's trim sets at each corner from
+the DCO gain the bench measures (measure.loopsim gains --trimmed, the RTL's integer arithmetic);
+the jitter row's loop is untrimmed, as the specification asks. The trim counts both edges of the
+feedback: its gain error is at most 6.6 / 9.8 / 4.8 % at tt / slow / fast (docs/logic.md).
 
-Times (the CI run, each ngspice run on one thread, the CI's benches sharing the 8 cores): the
-loop bench took 63.2 minutes at tt, 59.1 at slow and 79.0 at fast, against the 15 asked at tt:
-it evaluates about 800 devices each Newton iteration (the extraction counts each finger of the
-DCO's multi-finger MOS as a device: 198 against the schematic's 144), at 540 to 710 iterations a
-simulated ns in the former ring's deck (not measured again), for 45 cycles and a 42 ns pre-run
-(docs/failures/loop-bench-runtime.md); the model bench 26 to 31
-minutes a corner; the whole of `.ci/run` 116 minutes (the spec stage of signoff/jetrelock.toml 79 minutes, its
-fault stage 35), against the 60 asked.
+The model's agreement with the transistors at fast is over its limit in the CI run (20.81 %,
+cycle 12: the model rings back 1.4 TDC steps higher than the transistors after the first
+undershoot) 17.41 % (cycle 8) in the hand run on the unmerged extraction that the sign-off now simulates. The figure moves by several percent for a few percent of
+DCO gain in the model (15.9 to 32.3 % for 0.9 to 1.05 times the measured gain, hand runs of the
+model's step scenario on the CI run's transistor cycles), and the DAC's delay-and-pole form
+gave 20.78 % against 21.9 and 22.3 % for single poles (docs/failures/model-agreement-dac.md).
 
-The model's agreement with the transistors at fast, 19.47 %, lies within 3 % of its limit.
+Times (the CI run, each ngspice run on one thread, up to 13 processes on the 8 cores while the
+loop and model benches ran their decks two at once): loop bench 54.4 / 52.8 / 72.0 minutes at
+tt / slow / fast (the 45-cycle run alone 56.7 minutes at fast; docs/failures/loop-bench-runtime.md);
+model bench 20.0 minutes at fast (hand runs: 14.0 at tt, 17.9 at slow); the loop bench at fast by hand on 1f87ece 66.6 minutes; tdc 6.1 to 8.8 minutes a
+run (16 runs); tuning 7.9 / 10.8 / 10.9; dividers 6.8 / 6.9 / 7.8; phases 2.0 to 2.8 a sample;
+logic 10.6; the OpenROAD flow 53.6 (one thread; it starts after the analog benches, about 42
+minutes into the stage, and now runs on four); signoff/dco.toml 1.6; the spec stage of
+signoff/jetrelock.toml 95.7 minutes (its fault stage and the whole run's end are not in this table: the run was read before it ended). Against the 60 minutes asked of the whole run,
+the 30 asked of the loop bench at tt, 4 of a tdc run, 15 of the model bench and 6 of tuning and
+dividers: all missed; each bench's note says where its time goes.
 
 Unmet or not built (each in `signoff/pending` with its reason): the eight phases' spacing under
-mismatch (two attempts), the logic's OpenROAD flow (setup and hold slack, route DRC, antenna),
-and the circuit fault that moves a model row. Faults in place: the logic's Gray-count index slip
-(logic bench), the TDC latch's swapped set and clear (the TDC's monotonic row), and in the
-drawing the buffers' coupling capacitor drawn 5 um square instead of 6 (LVS of
-signoff/dco.toml); all three caught in the CI run. A fourth, in the TDC (its slow-line resistor
-entered 1 um wide), stopped the model bench's relock (a crash is no catch) and was withdrawn.
+mismatch (two attempts) and the circuit fault that moves a model row. Faults in place: the
+logic's Gray-count index slip (logic bench), the TDC latch's swapped set and clear (the TDC's
+monotonic row), and in the drawing the buffers' coupling capacitor drawn 5 um square instead of
+6 (LVS of signoff/dco.toml), caught in the CI run; the two faults of signoff/jetrelock.toml were still running when this table was written.
 
 ![lock transient at tt, slow and fast](docs/lock_corners.png)
 
-The picture is drawn by `measure/plot_corners.py` from the CI run's per-cycle phase errors at
-tt, slow and fast (transistors with the DCO extracted, solid) and the model's from the same
-start (dashed).
+The picture is drawn by `measure/plot_corners.py` from the per-cycle phase errors of the CI run
+at tt and slow (the merged extraction) and of the hand run at fast (the unmerged one), 2026-12-20:
+transistors with the DCO extracted, solid, and the model's from the same start, dashed.
 
 Every figure names the run that made it and whether it comes from the transistors (the closed
 loop or a block bench on the kit's devices), the schematic (a block's netlist with junction areas
