@@ -89,7 +89,7 @@ model bench 20.0 minutes at fast (hand runs: 14.0 at tt, 17.9 at slow); the loop
 run (16 runs); tuning 7.9 / 10.8 / 10.9; dividers 6.8 / 6.9 / 7.8; phases 2.0 to 2.8 a sample;
 logic 10.6; the OpenROAD flow 53.6 (one thread; it starts after the analog benches, about 42
 minutes into the stage, and now runs on four); signoff/dco.toml 1.6; the spec stage of
-signoff/jetrelock.toml 95.7 minutes (its fault stage and the whole run's end are not in this table: the run was read before it ended). Against the 60 minutes asked of the whole run,
+signoff/jetrelock.toml 95.7 minutes, its fault stage 11.0 minutes, the whole of `.ci/run` 111 minutes (with hand runs on the same cores for its last hour). Against the 60 minutes asked of the whole run,
 the 30 asked of the loop bench at tt, 4 of a tdc run, 15 of the model bench and 6 of tuning and
 dividers: all missed; each bench's note says where its time goes.
 
@@ -97,7 +97,7 @@ Unmet or not built (each in `signoff/pending` with its reason): the eight phases
 mismatch (two attempts) and the circuit fault that moves a model row. Faults in place: the
 logic's Gray-count index slip (logic bench), the TDC latch's swapped set and clear (the TDC's
 monotonic row), and in the drawing the buffers' coupling capacitor drawn 5 um square instead of
-6 (LVS of signoff/dco.toml), caught in the CI run; the two faults of signoff/jetrelock.toml were still running when this table was written.
+6 (LVS of signoff/dco.toml); all three caught in the CI run.
 
 ![lock transient at tt, slow and fast](docs/lock_corners.png)
 
