@@ -48,12 +48,12 @@ Two runs of 2026-12-20 give these figures; each figure says which:
 | largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.25 | 0.67 | 0.28 (hand: 0.28) | transistors, CI |
 | power locked at 2.0 GHz, both supplies, mW | <= 30 | 16.46 | 13.37 (not a row) | 20.14 (not a row; hand) | transistors, CI |
 | model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 9.10 | 9.00 | **20.81** (hand: 17.41) | model against transistors, CI |
-| cold start with band search and gain trim, us | <= 10 | 6.59 | 5.67 | 8.48 (CI) | model; tt, slow hand, fast CI |
-| relock from standby after 10 C, us | <= 0.5 | 0.143 | 0.333 | 0.193 (CI) | model; same |
-| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.73 | 3.00 | 3.04 (CI) | model (reference phase modulation); same |
-| peaking after trim, dB | <= 1.5 | 0.52 | 0.28 | 0.38 (CI) | model; same |
-| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 9.31 | **9.37** | 10.09 (CI; not a row) | model **estimate** (noise budget); same |
-| reference spur (stretch), dBc | <= -35 | -36.6 | -39.9 | -41.7 (CI) | model; same |
+| cold start with band search and gain trim, us | <= 10 | 6.59 | 5.67 | 8.23 | model, hand |
+| relock from standby after 10 C, us | <= 0.5 | 0.143 | 0.333 | 0.263 | model, hand |
+| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.73 | 3.00 | 3.37 | model (reference phase modulation), hand |
+| peaking after trim, dB | <= 1.5 | 0.52 | 0.28 | 0.45 | model, hand |
+| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 9.31 | **9.37** | 9.98 (not a row) | model **estimate** (noise budget), hand |
+| reference spur (stretch), dBc | <= -35 | -36.6 | -39.9 | -39.5 | model, hand |
 | lowest DCO frequency, GHz | <= 1.6 | 1.018 | 0.954 | 1.015 | extracted (tuning bench); tt, fast CI, slow hand |
 | highest DCO frequency, GHz | >= 2.4 | 3.387 | 2.651 | 4.196 | same |
 | least adjacent band overlap, % | >= 15 | 21.63 | 21.41 | 21.43 | same |
@@ -85,7 +85,7 @@ gave 20.78 % against 21.9 and 22.3 % for single poles (docs/failures/model-agree
 Times (the CI run, each ngspice run on one thread, up to 13 processes on the 8 cores while the
 loop and model benches ran their decks two at once): loop bench 54.4 / 52.8 / 72.0 minutes at
 tt / slow / fast (the 45-cycle run alone 56.7 minutes at fast; docs/failures/loop-bench-runtime.md);
-model bench 20.0 minutes at fast (hand runs: 14.0 at tt, 17.9 at slow); the loop bench at fast by hand on 1f87ece 66.6 minutes; tdc 6.1 to 8.8 minutes a
+model bench 20.0 minutes at fast (hand runs: 14.0 at tt, 17.9 at slow, 19.7 at fast); the loop bench at fast by hand on 1f87ece 66.6 minutes; tdc 6.1 to 8.8 minutes a
 run (16 runs); tuning 7.9 / 10.8 / 10.9; dividers 6.8 / 6.9 / 7.8; phases 2.0 to 2.8 a sample;
 logic 10.6; the OpenROAD flow 53.6 (one thread; it starts after the analog benches, about 42
 minutes into the stage, and now runs on four); signoff/dco.toml 1.6; the spec stage of
