@@ -45,19 +45,7 @@ proc stage {name t} {
     puts "stage_${name}_s = $s"
     return $s
 }
-# A value of rtl/jetrelock_ctrl.sv's parameter `name` (a decimal, optionally sized 'd).
-proc rtl_param {name} {
-    global root
-    set f [file join $root rtl jetrelock_ctrl.sv]
-    if {[catch {open $f} fh]} { fail "can't read $f" }
-    set text [read $fh]
-    close $fh
-    set re [string map [list NAME $name] {parameter\s+(?:logic\s*\[[^\]]*\]\s*|int\s+|bit\s+)?NAME\s*=\s*(?:[0-9]*'d)?([0-9]+)\s*[,)]}]
-    if {[regexp -all -- $re $text] != 1 || ![regexp -- $re $text -> v]} {
-        fail "$f: not one parameter $name with a decimal value"
-    }
-    return $v
-}
+source [file join $root model rtl_param.tcl]
 
 # ---- 1. the blocks at this corner ----
 set ts [clock milliseconds]

@@ -86,6 +86,11 @@
 * Device count: 80 transistors in 20 kit buffers, 161 in 7 flops (23 each: a kit buffer, 11 in
 * the StrongARM latch, two kit NAND2), 241 transistors; 11 rppd, 1 cap_cmim, 62 wire estimates.
 *
+* Since 2026-12-20 the tdc bench sweeps 113 cycles (-104 to +116 ps and back, 4 ps grid, KLU,
+*   trtol 7) in 6 to 9 minutes a run: step 20.15 / 22.88 / 18.18 ps at tt / slow / fast, 18.24 to
+*   22.23 ps and monotonic in the ten samples (the CI script's run of debd25f; the study of the
+*   two decks: the design-failure note on the tdc bench's run time). The figures below are the
+*   former deck's.
 * Figures (schematic; tdc bench, 125 cycles, offset swept up -120 to +124 ps and down to -120 ps
 * in 4 ps steps; step, centre and steps from the up sweep, monotonic from both):
 *   tt:   step 20.11 ps, monotonic 1, centre +1.94 ps, steps 20.0 to 20.3 ps, hyst_ps 0

@@ -157,18 +157,7 @@ for {set b 0} {$b < 8} {incr b} {
 # ---- the logic's parameters: its own (the RTL's), unless given ----
 # (read from rtl/jetrelock_ctrl.sv and passed to the build: the cosim wrapper in tb/ keeps
 # defaults of its own, which must not stand in for the RTL's)
-proc rtl_param {name} {
-    global root
-    set f [file join $root rtl jetrelock_ctrl.sv]
-    if {[catch {open $f} fh]} { fail "can't read $f" }
-    set text [read $fh]
-    close $fh
-    set re [string map [list NAME $name] {parameter\s+(?:logic\s*\[[^\]]*\]\s*|int\s+|bit\s+)?NAME\s*=\s*(?:[0-9]*'d)?([0-9]+)\s*[,)]}]
-    if {[regexp -all -- $re $text] != 1 || ![regexp -- $re $text -> v]} {
-        fail "$f: not one parameter $name with a decimal value"
-    }
-    return $v
-}
+source [file join $root model rtl_param.tcl]
 set given {}
 foreach k {KP_ACQ KI_ACQ KP_TRK KI_TRK D_NOM TRIM_M} {
     if {[info exists P($k)]} {
