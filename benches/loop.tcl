@@ -33,7 +33,8 @@
 #   6. model    the behavioural model from the same start (model/run_model.tcl, scenario step: the
 #               same logic build, the preset's frequency and oscillator gain, the corner's TDC, the
 #               transistor run's start error), compared cycle by cycle (measure/agreement.py).
-# The loop deck uses KLU (.options klu) and saves only the vectors it writes; the dco in it is
+# The loop deck uses KLU (.options klu; Sparse at the slow corner, where KLU's operating point
+# fails) and saves only the vectors it writes; the dco in it is
 # the extraction of the drawn block (the merged-finger netlist of `make extract` is not signed
 # off: docs/failures/dco-merged-extraction-op.md).
 # The log notes each stage's wall time (`stage`).
@@ -57,6 +58,16 @@ foreach {k v} $argv {
     set opt($k) $v
 }
 set t0 [clock milliseconds]
+# The loop deck's solver: KLU in place of the default Sparse 1.3 (the same matrix and Newton
+# steps, the LU factor and solve faster) at tt and fast; Sparse at the slow corner, where KLU's
+# operating point of the whole loop fails (dynamic gmin and source stepping end in NaN, "trouble
+# with xpll.xbgr.xq3"; Sparse converges by dynamic gmin stepping), as in the tuning bench
+# (docs/failures/loop-klu-operating-point-slow.md).
+if {$::env(SIGNOFF_CORNER) eq "slow"} {
+    set solver "* Sparse 1.3 at the slow corner: KLU's operating point of this deck fails there\n.options sparse"
+} else {
+    set solver "* KLU in place of the default Sparse 1.3: the same matrix and Newton steps, the LU factor\n* and solve faster\n.options klu"
+}
 # Each stage's wall time in the log: `stage NAME` notes the time since the previous stage ended.
 set t_stage $t0
 proc stage {name} {
@@ -215,7 +226,7 @@ proc search {f_preset} {
 # (docs/failures/loop-pulse-breakpoint-abort.md).
 # Only the vectors written are saved.
 proc loop_body {inc tdel trel tstop vectors} {
-    global root vdd opt
+    global root vdd opt solver
     set clks {}
     set loads {}
     for {set i 0} {$i < 8} {incr i} {
@@ -276,9 +287,7 @@ $flops
 * the matrix regular while the flops' internal nodes are undecided, and more DC iterations and
 * source steps let the stepping finish (docs/failures/loop-operating-point.md).
 .options method=trap gmin=1e-10 rshunt=1e9 itl1=400 srcsteps=40
-* KLU in place of the default sparse solver (Sparse 1.3): the same matrix and Newton steps,
-* the LU factor and solve faster
-.options klu
+$solver
 .save [join $sv]
 .control
 set num_threads=1
