@@ -10,7 +10,7 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: deps build layout extract pytest signoff test lock-tt pending model-tt logic-bench flow
+.PHONY: deps build layout extract pytest signoff test lock-tt pending model-tt logic-bench flow logic-gates
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -59,3 +59,9 @@ logic-bench: deps build
 # figures (benches/flow.tcl: slacks at slow and fast, violations, area, cells, power)
 flow: deps
 	tclsh benches/flow.tcl
+
+# The logic bench's Icarus cases on the routed netlist of `make flow` (build/flow's 6_final.v,
+# or NETLIST=FILE), the kit's cell models, zero delay; each log compared with the RTL's
+# (benches/logic_gates.tcl, into build/logic_gates). Not a sign-off bench.
+logic-gates: deps
+	tclsh benches/logic_gates.tcl $(if $(NETLIST),-netlist $(NETLIST))

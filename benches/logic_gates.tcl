@@ -72,7 +72,8 @@ set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 foreach v {PDK_ROOT FLOW_HOME} { if {![info exists ::env($v)]} { fail "$v is not set" } }
 set cells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell verilog]
 set cellsrc [list [file join $cells sg13g2_stdcell.v] [file join $cells sg13g2_udp.v]]
-foreach f [concat $cellsrc [list $netlist]] { if {![file readable $f]} { fail "no $f" } }
+foreach f $cellsrc { if {![file readable $f]} { fail "no $f" } }
+if {![file readable $netlist]} { fail "no routed netlist $netlist (make flow writes it; or give -netlist)" }
 set t0 [clock milliseconds]
 file delete -force $dir
 file mkdir $dir
@@ -319,6 +320,7 @@ foreach corner {tt slow fast} {
 }
 puts "netlist = $netlist"
 puts "netlist_md5 = $md5"
+puts "netlist_mtime = [clock format [file mtime $netlist] -gmt 1 -format {%Y-%m-%d %H:%M:%S UTC}]"
 puts "cases = $ncases"
 puts "failures = $nfail"
 if {[llength $failed]} { puts "# failing cases: [join [lsort -unique $failed] {, }]" }
