@@ -152,6 +152,7 @@ under `$PDK_ROOT`), from the project's root:
 
     make lock-tt      # the main job: the closed loop on transistors at the typical corner
     make test         # the tests: pytest, then signoff run on each configuration
+    make logic-gates  # after make flow: the logic bench's Icarus cases on the routed netlist
 
 Both install the Python packages they need (requirements.txt) and draw the DCO first (`make
 layout`: Magic runs layout/dco.tcl into build/layout/). `make pytest` runs the
