@@ -469,6 +469,89 @@ inputs. This is a check while designing: no placement, no wires, ideal clocks; t
 is still to run. Before this pipeline the path from the detector pins to the code registers was
 about 10.3 ns at the typical Liberty and 16 ns at the slow one, against 3.9 ns.
 
+## The logic on gates: the routed netlist in the logic bench's Icarus cases
+
+`make logic-gates` (after `make flow`; `tclsh benches/logic_gates.tcl ?-netlist FILE? ?-out
+DIR?`, into build/logic_gates; not a sign-off bench) runs the logic bench's Icarus testbenches,
+unchanged, on the stock flow's routed netlist (results/.../6_final.v) with the kit's Verilog
+cell models (libs.ref/sg13g2_stdcell/verilog), zero delay, and runs each again on the RTL with
+the same stimulus: the two logs must be equal line for line (every printed value, every
+check's outcome, the time the bench ends), beside each bench's own checks.
+
+How the same testbench drives gates: the script writes a wrapper module named `jetrelock_ctrl`
+into the run folder (the RTL top's parameters and ports copied from rtl/jetrelock_ctrl.sv at
+each run) and compiles it, the netlists and the cell models in place of rtl/*.sv. The wrapper
+instantiates the netlist of the build its parameters name:
+
+| build | netlist | benches |
+|---|---|---|
+| the product's (every parameter at the RTL's value) | the routed netlist | calibrate, the nine corner cases, the reset test's calibrating instance |
+| CAL_EN 0 with BAND_PRESET 5 (the register bench); CAL_EN 0 with KP_ACQ 307, KI_ACQ 328 (the unit bench); CAL_EN 0, BAND_PRESET 5, FINE_PRESET 137, NSEL_PRESET 10 (the reset test's first instance) | the stock flow's synthesis (`make synth` with those parameters as VERILOG_TOP_PARAMS: the same Yosys script and cell mapping as the routed netlist's), not placed or routed: the flow routes the product's build alone | registers, unit, reset |
+| any other | none: the case fails at time 0 | |
+
+The calibration and corner benches read registers inside the logic by name (the sequencer's
+state, the trim count, the scale ratio, the gain registers and the gains in use). On gates the
+wrapper takes them from the routed netlist's own flip-flops, found by the instance names the
+synthesis gives them (`REG[i]$_TYPE_`; a register bit that resets to 1 is a kit reset flop
+between two inversions, read inverted). Two are the RTL's output functions of registers: the
+trim count's clamp (d_meas, from dcnt) and the gains in use (the trimmed gain or the written one,
+by `trimmed`); the wrapper applies the RTL's expression to the netlist's flops. The trimmed
+gains' array (kt, four words of 12 bits) is flattened by the synthesis with its element 0 at
+the top bits, which the first run (on the flow's synthesis) showed (element order reversed: every gain in use read as its
+mirror, the four corner values in reverse order in all nine cases; not a fault of the logic).
+A bit that the netlist does not hold fails the run.
+
+Not run on gates: the nine model cases (the logic co-simulated inside the ngspice loop model
+through d_cosim, built from the RTL by Verilator; a co-simulation of the netlist was not tried)
+and the branches bench
+(tb/jetrelock_branch_tb.sv): its checks read the sequencer's new-search decision (recal, a
+combinational term that the netlist keeps no net for) and the loop filter's table register
+ti[0], whose two low bits the synthesis merged with another table register's and whose high
+bits it removed as constants. The unit bench's first section tests the decoder module alone,
+an instance of the bench's own, compiled from rtl/jetrelock_perr.sv (RTL); the decoder inside
+the logic is the netlist's, and sections 2 to 5 run through it.
+
+Unknowns at reset: the no-reset flops (the detector's three sampling flops, on clk's falling
+edge, and the loop filter's gain tables, on every rising edge) start unknown in the cell models
+and are left so, neither forced nor initialised. The tables load from the reset gain registers
+on the first rising edge, also while reset is held, and the sampling flops on the first falling
+edge; the reset test checks all 126 output bits of its two instances for unknowns from 2 ns
+(before any clock edge) to 2 us, as on the RTL.
+
+Zero delay: the flow writes no SDF (6_final.spef and the timing reports only), so the
+netlist's timing is the flow's static timing (docs/flow.md) and this is a functional check of
+the netlist. The clock tree's buffers are zero-delay gates here: a flop whose clock passes more
+buffers than its driver's could take the new value in the same time step (a race of the
+simulation, not of the silicon), which the comparison with the RTL shows wherever it changes
+what a bench prints.
+
+Each log is read by `measure.gatelog` (`bench`: its `checks = N failures = M` line, with the
+count of FAIL lines equal to M; `reset`: the outputs checked, 126, and the unknowns;
+`compare`: the gates' log against the RTL's); a log that is missing, empty, cut short or
+garbled fails its case. The script prints an `ok` or `FAIL` line a check, the netlist's path,
+md5 and time, `cases = 13`, `failures` (failed checks over all cases, a case that could not run
+counting one) and `wall_s`.
+
+Runs (2026-12-20, this branch's RTL, one thread):
+
+| netlist | cases | failures | wall time |
+|---|---|---|---|
+| routed: 6_final.v of the stock flow's run of 2026-12-20 from commit 7384dba (its rtl/ and flow/ equal to this branch's; routed 13:37 UTC, netlist md5 a6a5c0f4), copied into build/ | 13 (calibrate, registers, unit, reset, nine corner cases) | 0; every gates' log equal to the RTL's | 144.5 s |
+| the flow's synthesis alone in place of the routed netlist (`make synth`, 1_2_yosys.v, md5 c3f3603d) | 13 | 0; every log equal to the RTL's | 156.0 s |
+| the routed netlist with the D inputs of the fine code's two LSB flops swapped (a hand-edited copy, to test the bench) | 13 | 4: corner_tt_16, corner_tt_20, corner_slow_16, corner_fast_24, each by the comparison with the RTL alone (preset one code off; the benches' own checks take a few codes) | 146.1 s |
+
+Of the wall time, the three syntheses take about 100 s (26 s of Yosys each, the rest the
+flow's make); the gate simulations 2.1 s (calibrate), 1.3 (registers), 1.2 (unit), 2.5 (reset)
+and 1.2 to 1.7 s a corner case (13.0 s for the nine), one Icarus process at a time. From the
+routed run: the corner cases' bands 1 / 2 / 4 at tt, 2 / 4 / 6 at slow, 1 / 1 / 2 at fast
+(N = 16 / 20 / 24) and trim counts D 49 / 38 / 27, 33 / 25 / 19, 63 / 51 / 41, as the RTL's;
+the reset test 126 outputs checked, 0 unknown at every check.
+
+The routed netlist's clock tree (counted from `clk` to each flop's clock pin): 655 of the
+rising-edge flops behind 7 buffers and 6 behind 6, the five falling-edge flops behind the RTL's
+inverter and 7 buffers; fbclk's flops behind 2 (rising) or 3 (the inverter and 2). With zero
+delay this is where a race would come from; the comparisons with the RTL showed none.
+
 ## Tests
 
 `tests/test_model_loopsim.py` (gain formula and register range at the corners of the design
@@ -495,6 +578,8 @@ the RTL and each failed the unit bench (7, 2, 2 and 2 failures).
 
 ## Not done
 
+- On gates (the routed netlist, `make logic-gates`): the branches bench and the model cases
+  (above, "The logic on gates"); a timing simulation (the flow writes no SDF).
 - The OpenROAD flow (placement, clock tree, wires): the timing above is Yosys and OpenSTA
   with an ideal clock.
 - Relock within 0.5 us at the slow corner (0.543 us; docs/failures/model-relock-slow.md).
