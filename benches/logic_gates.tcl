@@ -20,11 +20,12 @@
 # corner benches: the sequencer's state, the trim count, the scale ratio, the gains in use) get
 # them from the routed netlist's own flip-flops, found by the instance names that the flow's
 # synthesis gives them (REG[i]$_TYPE_); a flop that resets to 1 is a kit reset flop between two
-# inversions, so its register bit is its Q inverted. Three read values are output functions of
-# those registers in the RTL (the trim count's clamp, d_meas; the gains in use, a choice
-# between the trimmed and the written gain by `trimmed`); the wrapper applies the RTL's
+# inversions, so its register bit is its Q inverted. Two of the values read are output
+# functions of those registers in the RTL (the trim count's clamp, d_meas; the gains in use, a
+# choice between the trimmed and the written gain by `trimmed`); the wrapper applies the RTL's
 # expression to the netlist's flops (written out below). The enum constants are the RTL's
-# order (rtl/jetrelock_seq.sv, state_t).
+# order (rtl/jetrelock_seq.sv, state_t). A register bit the netlist has no flop for stops the
+# run.
 #
 # Cases (each an Icarus run, zero delay: the flow writes no SDF):
 #   calibrate   tb/jetrelock_cal_tb.sv, routed netlist
@@ -46,13 +47,16 @@
 # No-reset flops (the detector's three sampling flops and the loop filter's gain tables) start
 # unknown in the cell models and are left so: the tables load on every rising edge and the
 # sampling flops on every falling edge of clk, also while reset is held, and the reset test
-# checks every output for unknowns from the first nanosecond. Nothing is forced or
-# initialised.
+# checks every output for unknowns from 2 ns, before the first clock edge. Nothing is forced
+# or initialised.
 #
 # Each Icarus log is read by measure.gatelog (its counts, its FAIL lines; a log without them,
-# or garbled, fails the case). Prints one `ok` or `FAIL` line a case, `netlist = PATH`,
-# `netlist_md5 = H`, `cases = N`, `failures = M` (failed checks over all cases, a case that
-# could not run counting one), and `wall_s`.
+# or garbled, fails the case), and each case is run again on the RTL (rtl/*.sv, the same
+# bench and plusargs): the gates' log must equal the RTL's line for line (one more check a
+# case; a difference is a mismatch between the netlist and the RTL). Prints the `ok` and
+# `FAIL` lines, `netlist = PATH`, `netlist_md5 = H`, `netlist_mtime`, `cases = N`,
+# `failures = M` (failed checks over all cases, a case that could not run counting one), and
+# `wall_s`; exits 1 on any failure.
 # Usage: tclsh benches/logic_gates.tcl ?-netlist 6_final.v? ?-out DIR?
 #   (default netlist: build/flow/results/ihp-sg13g2/jetrelock_ctrl/base/6_final.v, from
 #   `make flow`; default DIR build/logic_gates)

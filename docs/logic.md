@@ -536,7 +536,7 @@ Runs (2026-12-20, this branch's RTL, one thread):
 
 | netlist | cases | failures | wall time |
 |---|---|---|---|
-| routed: 6_final.v of the stock flow's run of 2026-12-20 from commit 7384dba (its rtl/ and flow/ equal to this branch's; routed 13:37 UTC, netlist md5 a6a5c0f4), copied into build/ | 13 (calibrate, registers, unit, reset, nine corner cases) | 0; every gates' log equal to the RTL's | 144.5 s |
+| routed: 6_final.v of the stock flow's run of 2026-12-20 from commit 7384dba (its rtl/ and flow/ equal to this branch's; routed 13:37 UTC, netlist md5 a6a5c0f4), copied into build/ | 13 (calibrate, registers, unit, reset, nine corner cases) | 0; every gates' log equal to the RTL's | 144.5 s; 175.6 s in a second run through `make logic-gates` (the machine's other load varying) |
 | the flow's synthesis alone in place of the routed netlist (`make synth`, 1_2_yosys.v, md5 c3f3603d) | 13 | 0; every log equal to the RTL's | 156.0 s |
 | the routed netlist with the D inputs of the fine code's two LSB flops swapped (a hand-edited copy, to test the bench) | 13 | 4: corner_tt_16, corner_tt_20, corner_slow_16, corner_fast_24, each by the comparison with the RTL alone (preset one code off; the benches' own checks take a few codes) | 146.1 s |
 
@@ -574,7 +574,11 @@ with the fold rule, the first update's timing (one cycle after the compared edge
 and sign, modulator duty, 12-bit registers, CMD leaving CTRL alone, lock, a single outlier,
 lol, a preset load while locked). A flipped decoder sign, a doubled acquisition proportional
 gain, the fold rule removed and a loss of lock on one outlier were each applied to a copy of
-the RTL and each failed the unit bench (7, 2, 2 and 2 failures).
+the RTL and each failed the unit bench (7, 2, 2 and 2 failures). `tests/test_gatelog.py` (the
+reader of the logs on gates: a passing and a failing log of each kind, unknown outputs with no
+FAIL line, the comparison with the RTL's log with one value moved and with a log cut short in
+either order; missing, empty, cut-short and garbled logs, counts given twice or disagreeing
+with the FAIL lines, all of which must fail).
 
 ## Not done
 
