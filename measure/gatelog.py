@@ -1,6 +1,6 @@
 """Reads the Icarus logs of the logic's benches run on gates (benches/logic_gates.tcl).
 
-Two kinds of log:
+Three commands:
   bench  a self-checking bench (tb/jetrelock_regs_tb.sv, _unit_, _cal_): one line
          `checks = N failures = M`, and one `FAIL ...` line per failed check. The case passes
          with M = 0; M must equal the count of FAIL check lines (a log whose FAIL lines and
