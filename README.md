@@ -152,12 +152,19 @@ under `$PDK_ROOT`), from the project's root:
 
     make lock-tt      # the main job: the closed loop on transistors at the typical corner
     make test         # the tests: pytest, then signoff run on each configuration
-    make logic-gates  # after make flow: the logic bench's Icarus cases on the routed netlist
 
 Both install the Python packages they need (requirements.txt) and draw the DCO first (`make
 layout`: Magic runs layout/dco.tcl into build/layout/). `make pytest` runs the
 measurement code's tests alone; `.ci/run` is what CI runs (it installs what is missing, then
 calls `make test`).
+
+Longer runs, outside the sign-off, each recorded in docs/ where its results are given:
+
+    make model-tt     # the model bench at the typical corner
+    make logic-bench  # the logic's self-checking bench around the model
+    make flow         # the logic through the kit's stock OpenROAD flow (build/flow)
+    make logic-gates  # after make flow: the logic bench's Icarus cases on the routed netlist
+    make extract      # the drawn DCO's extraction with its MOSFET fingers merged (not signed off)
 
 ## Sign-off
 

@@ -584,12 +584,13 @@ with the FAIL lines, all of which must fail).
 
 - On gates (the routed netlist, `make logic-gates`): the branches bench and the model cases
   (above, "The logic on gates"); a timing simulation (the flow writes no SDF).
-- The OpenROAD flow (placement, clock tree, wires): the timing above is Yosys and OpenSTA
-  with an ideal clock.
-- Relock within 0.5 us at the slow corner (0.543 us; docs/failures/model-relock-slow.md).
+- The timing above is Yosys and OpenSTA with an ideal clock; the routed logic's timing, with
+  its clock tree and wires, is the OpenROAD flow's (docs/flow.md).
+- The cold-start and relock figures in the sections above come from the model before its
+  detector decided after the later edge (docs/failures/model-detector-foresight.md) and before
+  the reset gains were redesigned; the model bench's figures of 2026-12-20 (README) replace them
+  (relock 0.143 / 0.333 / 0.263 us at tt / slow / fast, hand runs of 1f87ece).
 - Lock from a 0.5% start by cycle 20 at TDC steps below the corners' 18 to 22 ps: not re-run at
   the new design point (loopsim: 12 to 17 cycles at the three corners' figures).
-- The model's detector deciding after the later edge: the cold-start and relock figures above
-  come from the model before that change.
 - The restart's offset on transistors: the model takes it as the same after a 20 ns stop of
   the dividers and after a standby; no transistor run has checked that.
