@@ -31,9 +31,8 @@
 #               phase error of about +100 ps, the logic released just before it, and 45 reference
 #               cycles after it.
 #   6. model    the behavioural model from the same start (model/run_model.tcl, scenario step: the
-#               same logic build, the transistor run's frequency at the preset (its feedback period
-#               that ends at the first compared edge) and the oscillator gain, the corner's TDC,
-#               the transistor run's start error), compared cycle by cycle (measure/agreement.py).
+#               same logic build, the preset's frequency and oscillator gain, the corner's TDC, the
+#               transistor run's start error), compared cycle by cycle (measure/agreement.py).
 # The loop deck uses KLU (.options klu; Sparse at the slow corner, where KLU's operating point
 # fails) and saves only the vectors it writes; the dco in it is
 # the extraction of the drawn block (the merged-finger netlist of `make extract` is not signed
@@ -484,28 +483,11 @@ for {set k 1} {$k <= 7} {incr k} {
     if {![info exists TQ(t${k}_ps)]} { fail "measure.tdc printed no t${k}_ps" }
     lappend mtq tq$k=[expr {$TQ(t${k}_ps) * 1e-12}]
 }
-# The model's DCO starts at the transistors' frequency in this run: N over the feedback period
-# that ends at the first compared edge, while the logic still holds the preset. The extracted
-# ring is still settling there (its devices' self-heating after enable: at fast in the run of
-# build/sim/loop_fast, 2026-12-20, the feedback periods from 6.8 ns gave 2.01989, 2.00744 and
-# 2.00558 GHz), and where the pre-run's miss moved the preset its frequency is the oscillator
-# gain's estimate: a start 0.18 MHz (0.09 LSB) off the run's own moved that run's agreement from
-# 12.3 to 17.4 % (docs/failures/model-agreement-dac.md).
-set out [python -m measure.loopbench last $tab --vector v(fb) --before-ns [expr {($fbe + 2e-9) * 1e9}]]
-array set LP {}
-figures $out LP
-need LP {period_s end_s} "measure.loopbench last"
-if {abs($LP(end_s) - $fbe) > 1e-9} {
-    fail "the run's feedback edge at [format %.5g $LP(end_s)] s is not the compared one near [format %.5g $fbe] s"
-}
-set frun [expr {$opt(-ndiv) / $LP(period_s)}]
-note "the run's frequency at the preset (its last feedback period before the compared edge):\
- [format %.7g [expr {$frun / 1e9}]] GHz, [format %+.3f [expr {($frun - $fpre) / $kdco}]] LSB from the pre-run's figure"
 set mout [file join $dir model]
 if {[catch {exec tclsh [file join $root model run_model.tcl] -par $mpar -out $mout -scenario step \
         {*}$mgen {*}$mtq \
         kdco=$kdco step=[expr {$T(step_ps) * 1e-12}] centre=[expr {$T(centre_ps) * 1e-12}] \
-        foff=[expr {$frun / $opt(-ftarget) - 1}] \
+        foff=[expr {$fpre / $opt(-ftarget) - 1}] \
         perr0=[expr {$L(start_error_ps) * 1e-12}] fine_preset=$preset band_preset=$D(band) \
         cycles=[expr {int($opt(-cycles))}] 2>@1} mr]} {
     fail "the model's step run: $mr"
@@ -529,7 +511,6 @@ if {$L(hold_err_steps) <= 2.0} {
     note "not locked over the power window: power_mw is not printed (it drew $P(power_mw) mW)"
 }
 puts "preset_offset_pct = [format %.4f $foff_pct]"
-puts "run_offset_pct = [format %.4f [expr {100.0 * ($frun / $opt(-ftarget) - 1)}]]"
 puts "fine_preset = $preset"
 puts "tdc_step_ps = $T(step_ps)"
 puts "tdc_centre_ps = $T(centre_ps)"

@@ -8,9 +8,6 @@ next, preset: the tuning search at the bench's corner. The tuning deck measures 
 edge: the first rising edge of a vector after a given time, at half its swing, with 10% of the
     swing as hysteresis (the feedback edge that the reference is phased against), and the mean
     period of the edges from that time on (the DCO's frequency at the preset is N over it).
-last: the period of the last two rising edges at or before a given time (the same edge
-    detection): in the closed-loop run, the feedback period that ends at the first compared
-    edge, while the logic still holds the preset; the DCO's frequency there is N over it.
 freq: the settled frequency of a differential vector after a given time, from its rising zero
     crossings (measure/tuning.py's frequency(): a steady oscillation with a real swing); the
     DCO's frequency at a tuning point or at the preset, read from its CML output pair.
@@ -19,7 +16,6 @@ Command line (each prints `name = number` lines and exits 1 on any failure):
     python3 -m measure.loopbench next POINTS --target-hz 2.006e9 --band-units 201
     python3 -m measure.loopbench preset POINTS --band 2 --target-hz 2.006e9
     python3 -m measure.loopbench edge TABLE --vector 'v(fb)' --after-ns 25
-    python3 -m measure.loopbench last TABLE --vector 'v(fb)' --before-ns 38.7
     python3 -m measure.loopbench freq TABLE --vector vd --after-ns 4
 POINTS is a file of `band code f_hz` lines.
 """
@@ -151,16 +147,6 @@ def mean_period(t, v, after):
     return float((e[-1] - e[0]) / (e.size - 1))
 
 
-def last_period(t, v, before):
-    """(period, end) of the last two rising edges of v at or before `before`."""
-    mid, swing = clock_level(v, "edge vector")
-    e = crossings(t, v, mid, hysteresis=0.1 * swing)
-    e = e[e <= before]
-    if e.size < 2:
-        raise BenchError(f"{e.size} rising edges before {before:.4g} s; a period needs two")
-    return float(e[-1] - e[-2]), float(e[-1])
-
-
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m measure.loopbench")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -179,10 +165,6 @@ def main(argv=None):
     e.add_argument("--after-ns", type=float, required=True)
     e.add_argument("--no-period", action="store_true",
                    help="print the edge alone (the record may hold one edge after the time)")
-    la = sub.add_parser("last")
-    la.add_argument("table")
-    la.add_argument("--vector", required=True)
-    la.add_argument("--before-ns", type=float, required=True)
     f = sub.add_parser("freq")
     f.add_argument("table")
     f.add_argument("--vector", required=True)
@@ -205,12 +187,6 @@ def main(argv=None):
             tab = read_wrdata(a.table)
             f_hz = frequency(column(tab, "time"), column(tab, a.vector), tskip=a.after_ns * 1e-9)
             print(f"f_hz = {f_hz:.9e}")
-        elif a.cmd == "last":
-            tab = read_wrdata(a.table)
-            period, end = last_period(column(tab, "time"), column(tab, a.vector),
-                                      a.before_ns * 1e-9)
-            print(f"period_s = {period:.12e}")
-            print(f"end_s = {end:.12e}")
         else:
             tab = read_wrdata(a.table)
             t, v = column(tab, "time"), column(tab, a.vector)

@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from measure.loopbench import (BenchError, first_edge, last_period, main, mean_period,
-                               read_point_lines, search_next, search_preset)
+from measure.loopbench import (BenchError, first_edge, main, mean_period, read_point_lines,
+                               search_next, search_preset)
 
 # a DCO whose frequency is linear in the DAC's unit count u = 201 * band + code:
 # 1.2 GHz at u = 0, 1.2 MHz per unit (Hz)
@@ -162,31 +162,3 @@ def test_cli_edge_alone(tmp_path, capsys):
     assert main(["edge", str(p), "--vector", "v(fb)", "--after-ns", "30", "--no-period"]) == 0
     out = capsys.readouterr().out
     assert "edge_s = 3.30" in out and "period_s" not in out
-
-
-def test_last_period_known_and_short():
-    # edges at 3.025 ns + k * 10.1 ns, then the clock slows to 10.4 ns after the edge at 33.325:
-    # the last two edges before 45 ns are 33.325 and 43.725 ns
-    t = np.linspace(0, 60e-9, 60001)
-    v = np.where(t < 33.3e-9, _clock(t, 3e-9, 10.1e-9), _clock(t, 3e-9 + 3 * 10.1e-9, 10.4e-9))
-    period, end = last_period(t, v, 45e-9)
-    assert period == pytest.approx(10.4e-9, abs=3e-12)
-    assert end == pytest.approx(43.7e-9 + 25e-12, abs=3e-12)
-    period, end = last_period(t, v, 33.5e-9)          # the faster part alone
-    assert period == pytest.approx(10.1e-9, abs=3e-12)
-    with pytest.raises(BenchError):
-        last_period(t, v, 5e-9)                       # one edge: no period
-
-
-def test_cli_last(tmp_path, capsys):
-    t = np.linspace(0, 40e-9, 4001)
-    v = _clock(t, 3e-9, 10e-9)
-    p = tmp_path / "t.txt"
-    p.write_text(" time v(fb)\n" + "\n".join(f" {a:.12e} {b:.6e}" for a, b in zip(t, v)) + "\n")
-    assert main(["last", str(p), "--vector", "v(fb)", "--before-ns", "34"]) == 0
-    out = capsys.readouterr().out
-    assert "period_s = 1.0000" in out and "end_s = 3.30" in out
-    assert main(["last", str(p), "--vector", "v(fb)", "--before-ns", "5"]) == 1
-    capsys.readouterr()
-    p.write_text(" time v(fb)\n 0.0 abc\n")
-    assert main(["last", str(p), "--vector", "v(fb)", "--before-ns", "5"]) == 1

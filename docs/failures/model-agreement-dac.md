@@ -30,38 +30,3 @@ code line its own delay.
 **Run.** By hand: model/run_model.tcl -par model/design_CORNER.par -scenario step with the loop bench's start,
 gains and TDC transitions as section 6 passes them, then measure.agreement, 2026-12-20, on the loop bench runs loop_base_tt
 and loop_base_fast; each variant with name=value on top of model/design_fast.par.
-
-## 2026-12-20: the model's start frequency, from the run itself
-
-**Seen.** The loop bench at fast on 1f87ece (by hand, run build/sim/loop_fast, the unmerged
-extraction): model_error_pct 17.41 % (cycle 8). The pre-run read 1.993242 GHz at preset 213,
-6.12 LSB from the preset frequency, so the preset was moved to 219 and its frequency taken as
-the oscillator gain's estimate, 2.005754 GHz; the model started there.
-
-**Cause.** The model's start frequency. The run's own feedback periods (its v(fb), the same run)
-from 6.8 ns on: 2.01989, 2.00744 and 2.00558 GHz, the last the period that ends at the first
-compared edge (36.68 ns) while the logic still holds the preset: the extracted ring is still
-settling from its devices' self-heating after enable (docs/failures/dco-extracted-self-heating.md),
-and the estimate at the moved preset was 0.18 MHz (0.09 LSB) high. Model runs of the step scenario
-on that run's transistor cycles, its start, gains and TDC (hand runs in build/ag, 2026-12-20):
-
-| the model's start frequency at fast | model_error_pct |
-|---|---|
-| the estimate at the moved preset, 2.005754 GHz (as the bench was) | 17.40 |
-| 0.25 MHz lower | 15.56 |
-| the run's last feedback period before the compared edge, 2.005576 GHz | 12.26 |
-| 0.53 MHz lower | 17.23 (cycle 40) |
-| the DCO gain 1.05 times the tuning search's | 16.71 |
-| the DCO gain 0.95 times | 28.47 |
-| the DAC's pole 300 ps / 100 ps for 205 ps | 17.79 / 17.01 |
-| the DAC's delay 500 ps / 300 ps for 402 ps | 17.82 / 17.01 |
-
-A tenth of an LSB in the start moves the figure by about 5 % in this run.
-
-**Fix.** benches/loop.tcl starts the model at the transistors' frequency in the run: N over the
-feedback period that ends at the first compared edge (measure.loopbench last), at every corner.
-It prints run_offset_pct beside preset_offset_pct. The ring's drift through the 45 cycles that
-follow is not in the model.
-
-**Run.** The figures of the three corners with this start are in the README (the CI run named
-there).
