@@ -68,4 +68,4 @@ is the frequency at the release, above the one the response sees at tt and neare
 **Withdrawn.** The bench keeps the pre-run's figure (or the estimate at a moved preset). What
 would settle it, not done: a model DCO with the ring's thermal settling after enable (its
 amplitude and time constant measured in the model bench's blocks stage), or the loop released
-later, once the ring has settled (about 9 % more of the run's simulated time for 40 ns).
+later, once the ring has settled (40 ns more, about 8 % of the run's simulated time).
