@@ -127,3 +127,19 @@ every 8 ps point; the rest is the tuning search and the pre-run in series (about
 and the model. These wall times were taken on a machine with 8 to 10 simulations at once; the
 side-by-side pre-run decks give the change's share without that noise: -16 % of CPU at tt and
 -17 % at fast for the whole deck, the TDC wait gone from the path at both.
+
+## 2026-12-20 (later): measured, not yet taken
+
+- **The logic's 26 output drivers as kit inverters.** pll.spice gives each logic output a kit
+  sg13g2_buf_1 (four MOSFETs). A probe of the pre-run deck at tt (run build/sim/land/loop_tt of
+  58c3dac, its first 20 ns, by hand in build/invx, one thread each, two at once on a machine with
+  four other simulations) with every sg13g2_buf_1 of pll.spice replaced by sg13g2_inv_1 and the
+  co-simulated logic's output bridge inverted (out_low 1.2 V, out_high 0 V), so that every analog
+  input sees the same level from a kit inverter's output stage: 74.9 s of analysis against 84.4 s
+  (-11.4 %), 52 MOSFETs fewer. The divider output's mean over the 20 ns moved from 1.5105 to
+  1.5113 V (the ring's enable one inverter delay earlier). Not taken in this commit: it changes
+  the deck that the loop rows are signed on, and the three corners' loop runs (about 55 minutes
+  each) and the model bench's logic output delay (blocks.tcl) have to be run again with it.
+- **The slow corner on Sparse** (docs/failures/loop-klu-operating-point-slow.md): the loop bench
+  at slow by hand, with four other simulations on the cores (run build/sim/land/loop_slow2):
+  57.5 minutes (wall_s 3,449).
