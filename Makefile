@@ -10,7 +10,8 @@ SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: deps build layout extract pytest signoff test lock-tt pending model-tt logic-bench flow
+.PHONY: deps build layout extract pytest signoff test lock-tt pending model-tt logic-bench flow \
+	bgr-startup supply-ramps bbpfd-wake standby
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -59,3 +60,36 @@ logic-bench: deps build
 # figures (benches/flow.tcl: slacks at slow and fast, violations, area, cells, power)
 flow: deps
 	tclsh benches/flow.tcl
+
+# The blocks in every state (benches/states.toml; not sign-off benches, so CI does not run them):
+# each target runs its bench with `signoff sim` at tt, slow and fast (the sign-off's corners,
+# models and supplies), at -40, 27 and 125 C where the target says so (else at each corner's own
+# temperature), into build/states/BENCH, on STATES_J cores (default one; each ngspice run is one
+# thread), then gathers every run's figures (measure.states gather: least and greatest, with the
+# runs that gave them) into build/states/BENCH/gather.txt, and prints its wall time.
+# Their results: docs/states.md.
+STATES_J ?= 1
+STATES_TEMPS := -40,27,125
+define states_run
+	@mkdir -p build/states; t0=$$(date +%s); set -o pipefail; \
+	signoff sim benches/states.toml $(1) --corner tt,slow,fast $(2) -j $(STATES_J) --out build/states/$(1) \
+	  || { echo "== $(1): signoff sim failed after $$(( $$(date +%s) - t0 )) s"; exit 1; }; \
+	$(PYTHON) -m measure.states gather $(1) build/states/$(1) $(3) | tee build/states/$(1)/gather.txt || exit 1; \
+	echo "== $(1) took $$(( $$(date +%s) - t0 )) s ($$(date -u +%F) on STATES_J=$(STATES_J))"
+endef
+
+# the bandgap from a 100 us and a 100 ns vcc ramp and after brown-outs, 3 corners x 3 temperatures
+bgr-startup: deps
+	$(call states_run,bgr_startup,--at temp=$(STATES_TEMPS),9)
+
+# the level shifter through vcc and vdd ramps (10 ns to 1 us, both orders and together), 3 corners
+supply-ramps: deps
+	$(call states_run,supply_ramps,,3)
+
+# the BB-PFD's first decisions after 2 us of stopped feedback, 3 corners
+bbpfd-wake: deps
+	$(call states_run,bbpfd_wake,,3)
+
+# every block's supply current in standby (en_dco, en_div low), 3 corners x 3 temperatures
+standby: deps
+	$(call states_run,standby,--at temp=$(STATES_TEMPS),9)
