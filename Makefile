@@ -6,6 +6,8 @@
 #                  bandwidth, jitter estimate); make logic-bench: the logic's self-checking bench
 #   make layout    the drawn DCO (layout/dco.tcl in Magic) into build/layout/dco.gds; make extract:
 #                  its extraction with the MOSFET fingers merged (layout/extract.sh; not signed off)
+#   make bgr-startup, supply-ramps, bbpfd-wake, standby: the blocks in every state (not sign-off
+#                  benches; docs/states.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)

@@ -23,7 +23,9 @@
 * Currents: where one block takes a current out of another's line, it is counted with the block
 * whose supply delivers it: the DAC's reference current (ib_dac) and its tuning currents into the
 * ring's mirror diodes with dco_dac, ib_div into the dividers' reference diodes with bgr.
-* Also saved: the level shifter's pair and tail nodes (its HBTs' Vce in standby).
+* Also saved: the level shifter's pair and tail nodes (its HBTs' Vce in standby), its
+* self-biased inverter's gate and output (g, y) and those of the ring's first output buffer
+* (xdco.xb0: g, x), where the inverters rest in standby.
 .options method=trap reltol=1e-4
 
 vvcc_bgr vcc_bgr 0 {vcc}
@@ -127,13 +129,21 @@ Cwpclk7 pclk7 0 20f
 
 .include $ROOT/circuits/pll.spice
 
-.save v(vcc_bgr) v(vdd_buf) i(vvcc_bgr) i(vvcc_dac) i(vvdd_dac) i(vvcc_dco) i(vvdd_dco) i(vvcc_div1) i(vvcc_div2) i(vvcc_ls) i(vvdd_ls) i(vvdd_cnt) i(vvdd_tdc) i(vvdd_bb) i(vvdd_buf) i(vvcc_pll) i(vvdd_pll) v(ref) v(fb) v(xls.ca) v(xls.cb) v(xls.t) v(xls.et)
+* operating-point hints for both copies (the tuning bench's): without them the operating point
+* stopped at tt, -40 C (timestep too small in the bandgap's XQ3; make standby, 2026-12-20)
+.nodeset v(xbgr.x)=0.76 v(xbgr.p)=0.75 v(xbgr.z)=1.54 v(xbgr.q)=1.6 v(xbgr.y)=1.52
+.nodeset v(xbgr.s1)=0.02 v(xbgr.s2)=0.01 v(ib_div)=0.87 v(ib_dac)=1.75 v(itune)=1.1 v(ineg)=0.8
+.nodeset v(xpll.xbgr.x)=0.76 v(xpll.xbgr.p)=0.75 v(xpll.xbgr.z)=1.54 v(xpll.xbgr.q)=1.6
+.nodeset v(xpll.xbgr.y)=1.52 v(xpll.xbgr.s1)=0.02 v(xpll.xbgr.s2)=0.01 v(xpll.ib_div)=0.87
+.nodeset v(xpll.ib_dac)=1.75 v(xpll.itune)=1.1 v(xpll.ineg)=0.8
+
+.save v(vcc_bgr) v(vdd_buf) i(vvcc_bgr) i(vvcc_dac) i(vvdd_dac) i(vvcc_dco) i(vvdd_dco) i(vvcc_div1) i(vvcc_div2) i(vvcc_ls) i(vvdd_ls) i(vvdd_cnt) i(vvdd_tdc) i(vvdd_bb) i(vvdd_buf) i(vvcc_pll) i(vvdd_pll) v(ref) v(fb) v(xls.ca) v(xls.cb) v(xls.t) v(xls.et) v(xls.g) v(xls.y) v(xdco.xb0.g) v(xdco.xb0.x)
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 10p 45n 0 50p
-wrdata standby.txt v(vcc_bgr) v(vdd_buf) i(vvcc_bgr) i(vvcc_dac) i(vvdd_dac) i(vvcc_dco) i(vvdd_dco) i(vvcc_div1) i(vvcc_div2) i(vvcc_ls) i(vvdd_ls) i(vvdd_cnt) i(vvdd_tdc) i(vvdd_bb) i(vvdd_buf) i(vvcc_pll) i(vvdd_pll) v(ref) v(fb) v(xls.ca) v(xls.cb) v(xls.t) v(xls.et)
+wrdata standby.txt v(vcc_bgr) v(vdd_buf) i(vvcc_bgr) i(vvcc_dac) i(vvdd_dac) i(vvcc_dco) i(vvdd_dco) i(vvcc_div1) i(vvcc_div2) i(vvcc_ls) i(vvdd_ls) i(vvdd_cnt) i(vvdd_tdc) i(vvdd_bb) i(vvdd_buf) i(vvcc_pll) i(vvdd_pll) v(ref) v(fb) v(xls.ca) v(xls.cb) v(xls.t) v(xls.et) v(xls.g) v(xls.y) v(xdco.xb0.g) v(xdco.xb0.x)
 .endc
 .end

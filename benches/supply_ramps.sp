@@ -28,7 +28,8 @@
 * worst of them, and the shortest of the four ramps at and above which every order keeps the
 * thin-oxide devices within 1.5 V (the kit's sg13_lv model card gives 1.5 V as the largest
 * drain-source voltage; it gives no other) and the HBTs within the npn13G2 model's vce_max of 1.6 V.
-* Time step: at most 2 ns; the supplies' corners are breakpoints.
+* Time step: at most 2 ns; the supplies' corners are breakpoints. The run starts with every
+* supply and node at 0 V (uic), the circuit's DC state there.
 .options method=trap reltol=1e-4
 
 .subckt ls_rig vcc vdd vss
@@ -100,7 +101,7 @@ xt1000 vcc_t1000 vdd_t1000 0 ls_rig
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 0.1n 9u 0 2n
+tran 0.1n 9u 0 2n uic
 wrdata supply_ramps.txt v(vcc_c10) v(vdd_c10) v(xc10.xls.g) v(xc10.xls.y) v(xc10.c500) v(xc10.en) v(xc10.xls.st) v(xc10.xls.ca) v(xc10.xls.cb) v(xc10.xls.t) v(xc10.xls.et) v(vcc_c30) v(vdd_c30) v(xc30.xls.g) v(xc30.xls.y) v(xc30.c500) v(xc30.en) v(xc30.xls.st) v(xc30.xls.ca) v(xc30.xls.cb) v(xc30.xls.t) v(xc30.xls.et) v(vcc_c100) v(vdd_c100) v(xc100.xls.g) v(xc100.xls.y) v(xc100.c500) v(xc100.en) v(xc100.xls.st) v(xc100.xls.ca) v(xc100.xls.cb) v(xc100.xls.t) v(xc100.xls.et) v(vcc_c1000) v(vdd_c1000) v(xc1000.xls.g) v(xc1000.xls.y) v(xc1000.c500) v(xc1000.en) v(xc1000.xls.st) v(xc1000.xls.ca) v(xc1000.xls.cb) v(xc1000.xls.t) v(xc1000.xls.et) v(vcc_d10) v(vdd_d10) v(xd10.xls.g) v(xd10.xls.y) v(xd10.c500) v(xd10.en) v(xd10.xls.st) v(xd10.xls.ca) v(xd10.xls.cb) v(xd10.xls.t) v(xd10.xls.et) v(vcc_d30) v(vdd_d30) v(xd30.xls.g) v(xd30.xls.y) v(xd30.c500) v(xd30.en) v(xd30.xls.st) v(xd30.xls.ca) v(xd30.xls.cb) v(xd30.xls.t) v(xd30.xls.et) v(vcc_d100) v(vdd_d100) v(xd100.xls.g) v(xd100.xls.y) v(xd100.c500) v(xd100.en) v(xd100.xls.st) v(xd100.xls.ca) v(xd100.xls.cb) v(xd100.xls.t) v(xd100.xls.et) v(vcc_d1000) v(vdd_d1000) v(xd1000.xls.g) v(xd1000.xls.y) v(xd1000.c500) v(xd1000.en) v(xd1000.xls.st) v(xd1000.xls.ca) v(xd1000.xls.cb) v(xd1000.xls.t) v(xd1000.xls.et) v(vcc_t10) v(vdd_t10) v(xt10.xls.g) v(xt10.xls.y) v(xt10.c500) v(xt10.en) v(xt10.xls.st) v(xt10.xls.ca) v(xt10.xls.cb) v(xt10.xls.t) v(xt10.xls.et) v(vcc_t1000) v(vdd_t1000) v(xt1000.xls.g) v(xt1000.xls.y) v(xt1000.c500) v(xt1000.en) v(xt1000.xls.st) v(xt1000.xls.ca) v(xt1000.xls.cb) v(xt1000.xls.t) v(xt1000.xls.et)
 .endc
 .end

@@ -16,8 +16,10 @@ bgr (benches/bgr_startup.sp): instances r (100 us ramp), f (100 ns ramp), b05 b1
     into the band interpolated between samples; negative where the currents were within 1 %
     before vcc had reached its final value);
   - started_K: 1 where both final currents lie within 1 % of the running state (the brown-out
-    instances' currents before their dip, 15 to 20 us, the same circuit at the same vcc) and
+    instances' currents before their dip, 15 to 20 us, after their own start from a 100 ns ramp:
+    the same circuit at the same vcc) and
     above 10 uA, else 0; settled_K: 1 where the band was entered before the last 5 us;
+  - vce_v_K: the largest Vce of XQ3, XQ4 and XQ6 over the run (vce3_v_K, vce4_v_K, vce6_v_K each);
   - overshoot_pct_K: the highest either current reached after the event, over the running
     state's (over its own final values where the DC point is not running; 0 where both are 0).
   Over all: worst_settle_us, started_all, dc_running (the running state is above 10 uA), the
@@ -45,15 +47,18 @@ wake (benches/bbpfd_wake.sp): detectors m33 m19 m034 p03 p17. A decision is read
   three cycles before standby all right), resets_K and flips_K (reset pulses and up/dn crossings
   during the standby), bd_min_v_K (the fb flop's armed edge node's lowest level during the
   standby), b_min_v_K (the lowest level of an armed edge node, bu or bd, as its clock starts to
-  rise: at the clock's rising crossing of 0.2 vdd, wherever the node is above vdd/2 there). Over
+  rise: at the clock's rising crossing of 0.2 vdd, wherever the node is above vdd/2 there; from
+  10 ns on, since the first edges find the nodes at the operating point's levels). Over
   all: first_ok_all, wrong8_max, resets_all, b_min_v, bd_min_v, vdd_v.
 
-standby (benches/standby.sp): each block's static supply current (uA) from the operating point
-  (the table's first row), their sums (ip_vcc_ua, ip_vdd_ua) and the power (ip_mw); the top
-  netlist's copy (pll_vcc_ua, pll_vdd_ua) must agree with those sums within 0.2 % or 1 uA, else
-  the measurement fails; the TDC's and the BB-PFD's mean vdd current with ref running (15 to
-  35 ns: tdc_vdd_run_ua, bb_vdd_run_ua) and the IP's power then (ip_run_mw); the level
-  shifter's largest HBT Vce in standby (ls_vce_v).
+standby (benches/standby.sp): each block's supply current (uA) as the mean over two reference
+  cycles with ref running (15 to 35 ns: the standby as it is, its dynamic nodes refreshed; at the
+  operating point, ref low for ever, some of the TDC's and the BB-PFD's float to other levels),
+  their sums (ip_vcc_ua, ip_vdd_ua) and the power (ip_mw); the operating point's power
+  (op_ip_mw); the top netlist's copy at the operating point (pll_vcc_ua, pll_vdd_ua) must agree
+  with the blocks' sums there within 0.2 % or 1 uA, else the measurement fails; the level
+  shifter's largest HBT Vce (ls_vce_v, operating point) and where its self-biased inverter
+  (ls_g_v, ls_y_v) and the ring's first output buffer (buf_g_v, buf_x_v) rest.
 
 Any missing file or vector, garbled table, too short a record or a figure that can't be formed
 raises StatesError (or WaveError), and the command exits non-zero.
@@ -229,6 +234,10 @@ def bgr_figures(table, temp_c):
         z, x = column(table, f"v(x{k}.z)"), column(table, f"v(x{k}.x)")
         q6, e6 = column(table, f"v(x{k}.q6)"), column(table, f"v(x{k}.e6)")
         vce = np.maximum(np.maximum(y3, z - x), q6 - e6)
+        figs[f"vce_v_{k}"] = float(vce.max())
+        figs[f"vce3_v_{k}"] = float(y3.max())
+        figs[f"vce4_v_{k}"] = float((z - x).max())
+        figs[f"vce6_v_{k}"] = float((q6 - e6).max())
         vce_max = max(vce_max, float(vce.max()))
         vce_static = max(vce_static, window_max(t, vce, f0, f1))
     figs["worst_settle_us"] = worst
@@ -318,6 +327,7 @@ WAKE_DETECTORS = {"m33": -3.3e-9, "m19": -1.9e-9, "m034": -0.34e-9, "p03": 0.3e-
 WAKE_AT = 2011e-9          # the reference edge that the first fb edge after the wake is near
 WAKE_SLEEP = (35e-9, 2000e-9)  # the standby window: fb stopped, every flop settled
 WAKE_DECISIONS = 8
+WAKE_B_FROM = 10e-9        # the first cycle's edge nodes start from the operating point's levels
 
 
 def decision(t, up, dn, vdd, t_sample):
@@ -399,8 +409,8 @@ def wake_figures(table):
         figs[f"flips_{k}"] = flips
         bd_sleep = float(bd[sel].min())
         figs[f"bd_min_v_{k}"] = bd_sleep
-        bk = min(_armed_min(t, ref, bu, vdd, 0.0, float(t[-1])),
-                 _armed_min(t, fb, bd, vdd, 0.0, float(t[-1])))
+        bk = min(_armed_min(t, ref, bu, vdd, WAKE_B_FROM, float(t[-1])),
+                 _armed_min(t, fb, bd, vdd, WAKE_B_FROM, float(t[-1])))
         if not math.isfinite(bk):
             raise StatesError(f"{k}: no armed edge node found before a clock edge")
         figs[f"b_min_v_{k}"] = bk
@@ -439,29 +449,30 @@ def standby_figures(table):
         raise StatesError(f"supplies {vcc:.3g} V, {vdd:.3g} V: not the IP's")
     figs = {}
     tot = {"vcc": 0.0, "vdd": 0.0}
+    op = {"vcc": 0.0, "vdd": 0.0}
     for name, vec, sup in STANDBY_SUPPLIES:
-        i = -float(column(table, vec)[0])   # a source that delivers current reads negative
-        figs[name] = i * 1e6
-        tot[sup] += i
+        i = column(table, vec)
+        # a source that delivers current reads negative
+        figs[name] = -window_mean(t, i, *STANDBY_RUN) * 1e6
+        tot[sup] += figs[name] * 1e-6
+        op[sup] += -float(i[0])
     figs["ip_vcc_ua"] = tot["vcc"] * 1e6
     figs["ip_vdd_ua"] = tot["vdd"] * 1e6
     figs["ip_mw"] = (tot["vcc"] * vcc + tot["vdd"] * vdd) * 1e3
+    figs["op_ip_mw"] = (op["vcc"] * vcc + op["vdd"] * vdd) * 1e3
     for sup in ("vcc", "vdd"):
         p = -float(column(table, f"i(v{sup}_pll)")[0])
         figs[f"pll_{sup}_ua"] = p * 1e6
-        if abs(p - tot[sup]) > max(AGREE_REL * abs(p), AGREE_ABS):
-            raise StatesError(f"{sup}: the blocks' currents add to {tot[sup] * 1e6:.2f} uA, the top "
-                              f"netlist's copy draws {p * 1e6:.2f} uA: the copy is not wired as "
-                              f"circuits/pll.spice")
-    run = {}
-    for name, vec in (("tdc_vdd_run_ua", "i(vvdd_tdc)"), ("bb_vdd_run_ua", "i(vvdd_bb)")):
-        run[name] = -window_mean(t, column(table, vec), *STANDBY_RUN)
-        figs[name] = run[name] * 1e6
-    extra = (run["tdc_vdd_run_ua"] - figs["tdc_vdd_ua"] * 1e-6) + (run["bb_vdd_run_ua"] - figs["bb_vdd_ua"] * 1e-6)
-    figs["ip_run_mw"] = figs["ip_mw"] + extra * vdd * 1e3
+        if abs(p - op[sup]) > max(AGREE_REL * abs(p), AGREE_ABS):
+            raise StatesError(f"{sup}: at the operating point the blocks' currents add to "
+                              f"{op[sup] * 1e6:.2f} uA, the top netlist's copy draws "
+                              f"{p * 1e6:.2f} uA: the copy is not wired as circuits/pll.spice")
     ca, cb = float(column(table, "v(xls.ca)")[0]), float(column(table, "v(xls.cb)")[0])
     tt, et = float(column(table, "v(xls.t)")[0]), float(column(table, "v(xls.et)")[0])
     figs["ls_vce_v"] = max(ca - tt, cb - tt, tt - et)
+    for name, vec in (("ls_g_v", "v(xls.g)"), ("ls_y_v", "v(xls.y)"), ("buf_g_v", "v(xdco.xb0.g)"),
+                      ("buf_x_v", "v(xdco.xb0.x)")):
+        figs[name] = window_mean(t, column(table, vec), *STANDBY_RUN)
     return _finite(figs)
 
 

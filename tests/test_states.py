@@ -263,8 +263,10 @@ def _standby_table(pll_extra=0.0):
     tab["i(vvdd_pll)"] = np.full(t.size, -vdd)
     # ref running: the TDC draws 30 uA more from 5 ns
     tab["i(vvdd_tdc)"] = np.where(t > 5e-9, tab["i(vvdd_tdc)"] - 30e-6, tab["i(vvdd_tdc)"])
-    for n, v in (("ca", 2.0), ("cb", 2.6), ("t", 1.1), ("et", 0.2)):
+    for n, v in (("ca", 2.0), ("cb", 2.6), ("t", 1.1), ("et", 0.2), ("g", 0.55), ("y", 0.56)):
         tab[f"v(xls.{n})"] = np.full(t.size, v)
+    tab["v(xdco.xb0.g)"] = np.full(t.size, 0.61)
+    tab["v(xdco.xb0.x)"] = np.full(t.size, 0.62)
     return tab, vcc, vdd, cur
 
 
@@ -273,12 +275,15 @@ def test_standby_sums_and_power():
     f = S.standby_figures(tab)
     assert f["bgr_vcc_ua"] == pytest.approx(10.0)
     assert f["dco_vdd_ua"] == pytest.approx(50.0)
+    # the TDC's 30 uA more with ref running are in its figure (mean over 15 to 35 ns)
+    assert f["tdc_vdd_ua"] == pytest.approx(cur["i(vvdd_tdc)"] * 1e6 + 30.0)
     assert f["ip_vcc_ua"] == pytest.approx(vcc * 1e6)
-    assert f["ip_vdd_ua"] == pytest.approx(vdd * 1e6)
-    assert f["ip_mw"] == pytest.approx((vcc * 2.5 + vdd * 1.2) * 1e3)
-    assert f["tdc_vdd_run_ua"] == pytest.approx(cur["i(vvdd_tdc)"] * 1e6 + 30.0)
-    assert f["ip_run_mw"] == pytest.approx(f["ip_mw"] + 30e-6 * 1.2 * 1e3)
+    assert f["ip_vdd_ua"] == pytest.approx(vdd * 1e6 + 30.0)
+    assert f["ip_mw"] == pytest.approx((vcc * 2.5 + (vdd + 30e-6) * 1.2) * 1e3)
+    assert f["op_ip_mw"] == pytest.approx((vcc * 2.5 + vdd * 1.2) * 1e3)
     assert f["ls_vce_v"] == pytest.approx(1.5)
+    assert (f["ls_g_v"], f["ls_y_v"]) == (pytest.approx(0.55), pytest.approx(0.56))
+    assert (f["buf_g_v"], f["buf_x_v"]) == (pytest.approx(0.61), pytest.approx(0.62))
 
 
 def test_standby_copy_disagrees_fails():

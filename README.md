@@ -152,6 +152,10 @@ under `$PDK_ROOT`), from the project's root:
 
     make lock-tt      # the main job: the closed loop on transistors at the typical corner
     make test         # the tests: pytest, then signoff run on each configuration
+    make bgr-startup  # the bandgap from slow and fast vcc ramps and brown-outs (docs/states.md)
+    make supply-ramps # the level shifter through vcc and vdd ramps in both orders (docs/states.md)
+    make bbpfd-wake   # the BB-PFD's first decisions after standby (docs/states.md)
+    make standby      # every block's supply current in standby (docs/states.md)
 
 Both install the Python packages they need (requirements.txt) and draw the DCO first (`make
 layout`: Magic runs layout/dco.tcl into build/layout/). `make pytest` runs the
