@@ -38,9 +38,12 @@
 *
 * Dynamic nodes: ar floats (high when armed, or low after a reset) while its clock is high, and
 * b floats while its clock is low (high when armed, low when set): at most one half period
-* (about 6 ns with fb's 40% duty). The fine-sweep detector alone (scratch deck with its internal
-* nodes written), slow corner (125 C): b at least 1.17 V before each edge, ar at most 24 mV
-* while floating low.
+* (about 6 ns with fb's 40% duty) while both clocks run. Measured on the wake bench
+* (benches/bbpfd_wake.sp, make bbpfd-wake, 2026-12-20): an armed b at least 1.141 V as its clock
+* starts to rise at slow (125 C, vdd 1.14 V), 1.198 V at tt, 1.093 V at fast (vdd 1.26 V, where a
+* reference edge fell inside the reset after the wake); while fb is stopped (standby) its flop's b
+* floats high for the whole standby and held within 9 mV of vdd over 2 us at slow. ar at most
+* 24 mV while floating low (the fine-sweep detector alone in a scratch deck, slow corner).
 *
 * Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um) (kit cells carry their own).
 * Estimated wire loads (estimates, not design elements): 1 fF on each internal net.

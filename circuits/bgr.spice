@@ -20,8 +20,11 @@
 *   starts the loop, whose running voltage (y or p) then turns on the sense device (XMK1, XMK2)
 *   and turns the start-up off (sense nodes at 10 to 50 mV when running). cap_cmim on the sense
 *   nodes, on y (compensation of the Vbe/R loop) and on ib_div (filter for the shared line).
-* Sizes: currents of the core about 38 uA (CTAT) and 17 uA (PTAT), chosen so the slopes cancel
-*   (Vbe falls about 1.2 mV/K; 22 kohm / 3.8 kohm); hv-PMOS W=20u L=1u (Vsg about 1 V at 20 to
+* Sizes: currents of the core about 35 uA (CTAT, Vbe / R1) and 15 uA (PTAT, VT ln 8 / R2 = 14.2 uA
+*   with R2's 3.80 kohm at 27 C), chosen so the slopes cancel (Vbe falls about 1.2 mV/K; 22 kohm /
+*   3.8 kohm); simulated at tt, 27 C 35.45 uA and 14.70 uA (v(x) / R1 and v(e6) / R2; PTAT 10.4
+*   to 21.6 uA over the corners and -40 to 125 C; benches/bgr_startup.sp, make bgr-startup,
+*   2026-12-20); hv-PMOS W=20u L=1u (Vsg about 1 V at 20 to
 *   50 uA, long enough for the mirrors' Vds differences); hv-NMOS sink mirror W=4u L=2u, its
 *   output XMN2 three in parallel (m=3): 150 uA, three times the first cut's 50 uA, so that the
 *   DAC's reference diode drives its gate line three times faster (see the dco_dac header).
