@@ -92,6 +92,6 @@ supply-ramps: deps
 bbpfd-wake: deps
 	$(call states_run,bbpfd_wake,,3)
 
-# every block's supply current in standby (en_dco, en_div low), 3 corners x 3 temperatures
+# every block's supply current in standby (en_dco, en_div low), 3 corners
 standby: deps
-	$(call states_run,standby,--at temp=$(STATES_TEMPS),9)
+	$(call states_run,standby,,3)

@@ -12,14 +12,21 @@
 * Two copies of the IP: the blocks wired as circuits/pll.spice wires them, with the top
 * netlist's wire estimates and 20 fF on each clk, but each block on supply sources of its own
 * (so that each block's current is read), and the top netlist itself (xpll) on one vcc and one
-* vdd, its ref held low. measure.states standby requires the two copies' static vcc and vdd
-* currents to agree (a check that the copy is wired as the top netlist is).
+* vdd, its ref held low. measure.states standby requires the two copies' vcc and vdd currents to
+* agree before ref starts (a check that the copy is wired as the top netlist is).
 * The ring is the schematic: the drawn block's extraction adds capacitance only, so the DC
 * currents are the same.
-* ref: 100 MHz from 5 ns, 60 ps edges, through 100 ohm into a kit sg13g2_buf_2 on a supply of
-* its own (not counted). One transient of 45 ns: its operating point (ref low) gives every
-* block's static current; the mean over the two whole reference cycles from 15 to 35 ns gives the
-* TDC's and the BB-PFD's with ref running.
+* Start: every supply, the logic's levels among them, ramps from 0 V in 20 ns from every node at
+* 0 V (uic, the circuit's DC state at 0 V): with ngspice's operating point in its place the
+* operating point stopped at -40 C (tt: timestep too small in the bandgap's XQ3, with and without
+* the tuning bench's node hints; make standby, 2026-12-20), and the fast corner is at -40 C.
+* ref: 100 MHz from 120 ns, 60 ps edges, through 100 ohm into a kit sg13g2_buf_2 on a supply of
+* its own (not counted). One transient of 160 ns: from 100 to 120 ns (ref still low) both copies
+* are compared; the means over the two whole reference cycles from 140 to 160 ns give every
+* block's current with ref running, the standby as it is. The start's slowest part is the DAC's
+* gate line, which the bandgap's 150 uA pulls down from vcc (a first form of this deck, with
+* 100 ns, had the DAC's current still 2 % under its final value at 90 to 100 ns at slow; from
+* 130 ns on it moves by less than 0.1 %).
 * Currents: where one block takes a current out of another's line, it is counted with the block
 * whose supply delivers it: the DAC's reference current (ib_dac) and its tuning currents into the
 * ring's mirror diodes with dco_dac, ib_div into the dividers' reference diodes with bgr.
@@ -28,24 +35,24 @@
 * (xdco.xb0: g, x), where the inverters rest in standby.
 .options method=trap reltol=1e-4
 
-vvcc_bgr vcc_bgr 0 {vcc}
-vvcc_dac vcc_dac 0 {vcc}
-vvdd_dac vdd_dac 0 {vdd}
-vvcc_dco vcc_dco 0 {vcc}
-vvdd_dco vdd_dco 0 {vdd}
-vvcc_div1 vcc_div1 0 {vcc}
-vvcc_div2 vcc_div2 0 {vcc}
-vvcc_ls vcc_ls 0 {vcc}
-vvdd_ls vdd_ls 0 {vdd}
-vvdd_cnt vdd_cnt 0 {vdd}
-vvdd_tdc vdd_tdc 0 {vdd}
-vvdd_bb vdd_bb 0 {vdd}
-vvdd_buf vdd_buf 0 {vdd}
-vvcc_pll vcc_pll 0 {vcc}
-vvdd_pll vdd_pll 0 {vdd}
-vhi hi 0 {vdd}
-vdrv vdd_drv 0 {vdd}
-vrs rsrc 0 pulse(0 {vdd} 5n 60p 60p 4.94n 10n)
+vvcc_bgr vcc_bgr 0 pwl(0 0 20n {vcc})
+vvcc_dac vcc_dac 0 pwl(0 0 20n {vcc})
+vvdd_dac vdd_dac 0 pwl(0 0 20n {vdd})
+vvcc_dco vcc_dco 0 pwl(0 0 20n {vcc})
+vvdd_dco vdd_dco 0 pwl(0 0 20n {vdd})
+vvcc_div1 vcc_div1 0 pwl(0 0 20n {vcc})
+vvcc_div2 vcc_div2 0 pwl(0 0 20n {vcc})
+vvcc_ls vcc_ls 0 pwl(0 0 20n {vcc})
+vvdd_ls vdd_ls 0 pwl(0 0 20n {vdd})
+vvdd_cnt vdd_cnt 0 pwl(0 0 20n {vdd})
+vvdd_tdc vdd_tdc 0 pwl(0 0 20n {vdd})
+vvdd_bb vdd_bb 0 pwl(0 0 20n {vdd})
+vvdd_buf vdd_buf 0 pwl(0 0 20n {vdd})
+vvcc_pll vcc_pll 0 pwl(0 0 20n {vcc})
+vvdd_pll vdd_pll 0 pwl(0 0 20n {vdd})
+vhi hi 0 pwl(0 0 20n {vdd})
+vdrv vdd_drv 0 pwl(0 0 20n {vdd})
+vrs rsrc 0 pulse(0 {vdd} 120n 60p 60p 4.94n 10n)
 rrs rsrc rdrv 100
 xdr ref rdrv vdd_drv 0 sg13g2_buf_2
 
@@ -129,21 +136,13 @@ Cwpclk7 pclk7 0 20f
 
 .include $ROOT/circuits/pll.spice
 
-* operating-point hints for both copies (the tuning bench's): without them the operating point
-* stopped at tt, -40 C (timestep too small in the bandgap's XQ3; make standby, 2026-12-20)
-.nodeset v(xbgr.x)=0.76 v(xbgr.p)=0.75 v(xbgr.z)=1.54 v(xbgr.q)=1.6 v(xbgr.y)=1.52
-.nodeset v(xbgr.s1)=0.02 v(xbgr.s2)=0.01 v(ib_div)=0.87 v(ib_dac)=1.75 v(itune)=1.1 v(ineg)=0.8
-.nodeset v(xpll.xbgr.x)=0.76 v(xpll.xbgr.p)=0.75 v(xpll.xbgr.z)=1.54 v(xpll.xbgr.q)=1.6
-.nodeset v(xpll.xbgr.y)=1.52 v(xpll.xbgr.s1)=0.02 v(xpll.xbgr.s2)=0.01 v(xpll.ib_div)=0.87
-.nodeset v(xpll.ib_dac)=1.75 v(xpll.itune)=1.1 v(xpll.ineg)=0.8
-
 .save v(vcc_bgr) v(vdd_buf) i(vvcc_bgr) i(vvcc_dac) i(vvdd_dac) i(vvcc_dco) i(vvdd_dco) i(vvcc_div1) i(vvcc_div2) i(vvcc_ls) i(vvdd_ls) i(vvdd_cnt) i(vvdd_tdc) i(vvdd_bb) i(vvdd_buf) i(vvcc_pll) i(vvdd_pll) v(ref) v(fb) v(xls.ca) v(xls.cb) v(xls.t) v(xls.et) v(xls.g) v(xls.y) v(xdco.xb0.g) v(xdco.xb0.x)
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p 45n 0 50p
+tran 10p 160n 0 50p uic
 wrdata standby.txt v(vcc_bgr) v(vdd_buf) i(vvcc_bgr) i(vvcc_dac) i(vvdd_dac) i(vvcc_dco) i(vvdd_dco) i(vvcc_div1) i(vvcc_div2) i(vvcc_ls) i(vvdd_ls) i(vvdd_cnt) i(vvdd_tdc) i(vvdd_bb) i(vvdd_buf) i(vvcc_pll) i(vvdd_pll) v(ref) v(fb) v(xls.ca) v(xls.cb) v(xls.t) v(xls.et) v(xls.g) v(xls.y) v(xdco.xb0.g) v(xdco.xb0.x)
 .endc
 .end

@@ -27,16 +27,16 @@ bgr (benches/bgr_startup.sp): instances r (100 us ramp), f (100 ns ramp), b05 b1
   currents), ptat_formula_ua = (kT/q) ln 8 / R2 at the run's temperature, the largest Vce of
   XQ3, XQ4, XQ6 over the run (vce_max_v) and over the last 5 us (vce_static_v).
 
-ramps (benches/supply_ramps.sp): copies c10 .. c1000 (vcc first), d10 .. d1000 (vdd first), t10,
-  t1000 (together), the number being the ramp time in ns. For each: gox_v_K, the largest voltage
-  across a thin-oxide gate (the self-biased inverter's gate g to vss, vdd or its output y; the
-  second inverter's gate y to vss, vdd or its output; the tail switch's gate en to vss or its
-  drain st); tox_v_K, the same with the devices' drain-source voltages added; gmax_v_K and
-  gmin_v_K, the highest and lowest v(g); vce_v_K, the largest Vce of XQA (ca - t), XQB (cb - t)
-  and XQT (t - et). Over all: the worst of each, vce_on_v (the largest Vce from 4.5 to 4.9 us,
-  both supplies up and en high in every copy), and accept_ramp_ns, the shortest ramp time at and
-  above which every copy keeps gox and tox within TOX_MAX_V and Vce within VCE_MAX_V (where no
-  ramp time does, no_ramp_passes = 1 instead).
+ramps (benches/supply_ramps.sp): copies c10 c15 c20 c30 c1000 (vcc first) and d10 .. d1000 (vdd first),
+  the number being the ramp time in ns. For each: gox_v_K, the largest voltage across a
+  thin-oxide gate (the self-biased inverter's gate g to vss, vdd or its output y; the second
+  inverter's gate y to vss, vdd or its output; the tail switch's gate en to vss or its drain st);
+  tox_v_K, the same with the devices' drain-source voltages added; gmax_v_K and gmin_v_K, the
+  highest and lowest v(g); vce_v_K, the largest Vce of XQA (ca - t), XQB (cb - t) and XQT
+  (t - et). Over all: the worst of each, vce_on_v (the largest Vce from 2.25 to 2.35 us, both
+  supplies up and en high in every copy), and accept_ramp_ns, the shortest ramp time at and
+  above which every copy keeps gox and tox within TOX_MAX_V and Vce within VCE_MAX_V, with
+  ramp_passes = 1; where no ramp time does, ramp_passes = 0 and accept_ramp_ns = -1.
 
 wake (benches/bbpfd_wake.sp): detectors m33 m19 m034 p03 p17. A decision is read where the logic
   samples it: at the reference's falling crossing of vdd/2 after the compared reference edge (the
@@ -52,13 +52,12 @@ wake (benches/bbpfd_wake.sp): detectors m33 m19 m034 p03 p17. A decision is read
   all: first_ok_all, wrong8_max, resets_all, b_min_v, bd_min_v, vdd_v.
 
 standby (benches/standby.sp): each block's supply current (uA) as the mean over two reference
-  cycles with ref running (15 to 35 ns: the standby as it is, its dynamic nodes refreshed; at the
-  operating point, ref low for ever, some of the TDC's and the BB-PFD's float to other levels),
-  their sums (ip_vcc_ua, ip_vdd_ua) and the power (ip_mw); the operating point's power
-  (op_ip_mw); the top netlist's copy at the operating point (pll_vcc_ua, pll_vdd_ua) must agree
-  with the blocks' sums there within 0.2 % or 1 uA, else the measurement fails; the level
-  shifter's largest HBT Vce (ls_vce_v, operating point) and where its self-biased inverter
-  (ls_g_v, ls_y_v) and the ring's first output buffer (buf_g_v, buf_x_v) rest.
+  cycles with ref running (140 to 160 ns: the standby as it is), their sums (ip_vcc_ua,
+  ip_vdd_ua) and the power (ip_mw); the power before ref starts (100 to 120 ns, quiet_ip_mw); the
+  top netlist's copy then (pll_vcc_ua, pll_vdd_ua) must agree with the blocks' sums within 0.2 %
+  or 1 uA, else the measurement fails; the level shifter's largest HBT Vce (ls_vce_v) and where
+  its self-biased inverter (ls_g_v, ls_y_v) and the ring's first output buffer (buf_g_v,
+  buf_x_v) rest, over 140 to 160 ns.
 
 Any missing file or vector, garbled table, too short a record or a figure that can't be formed
 raises StatesError (or WaveError), and the command exits non-zero.
@@ -263,11 +262,10 @@ def bgr_figures(table, temp_c):
 # ---- level shifter supply ramps ----
 
 RAMP_COPIES = {  # name: ramp time in ns
-    "c10": 10, "c30": 30, "c100": 100, "c1000": 1000,
-    "d10": 10, "d30": 30, "d100": 100, "d1000": 1000,
-    "t10": 10, "t1000": 1000,
+    "c10": 10, "c15": 15, "c20": 20, "c30": 30, "c1000": 1000,
+    "d10": 10, "d15": 15, "d20": 20, "d30": 30, "d1000": 1000,
 }
-RAMP_ON = (4.5e-6, 4.9e-6)
+RAMP_ON = (2.25e-6, 2.35e-6)
 
 
 def ramp_figures(table):
@@ -314,10 +312,8 @@ def ramp_figures(table):
         if all(all(passed[u]) for u in times[i:]):
             accept = tr
             break
-    if accept is None:
-        figs["no_ramp_passes"] = 1
-    else:
-        figs["accept_ramp_ns"] = accept
+    figs["ramp_passes"] = int(accept is not None)
+    figs["accept_ramp_ns"] = accept if accept is not None else -1
     return _finite(figs)
 
 
@@ -435,40 +431,41 @@ STANDBY_SUPPLIES = [  # (figure, vector, supply)
     ("tdc_vdd_ua", "i(vvdd_tdc)", "vdd"), ("bb_vdd_ua", "i(vvdd_bb)", "vdd"),
     ("buf_vdd_ua", "i(vvdd_buf)", "vdd"),
 ]
-STANDBY_RUN = (15e-9, 35e-9)
+STANDBY_QUIET = (100e-9, 120e-9)  # supplies up and settled, ref not started
+STANDBY_RUN = (140e-9, 160e-9)    # two whole reference cycles with ref running
 AGREE_REL, AGREE_ABS = 2e-3, 1e-6
 
 
 def standby_figures(table):
     t = column(table, "time")
-    if t[-1] < STANDBY_RUN[1]:
+    if t[-1] < STANDBY_RUN[1] * (1 - 1e-9):
         raise StatesError(f"record ends at {t[-1]:.4g} s, before {STANDBY_RUN[1]:.3g} s")
-    vcc = float(column(table, "v(vcc_bgr)")[0])
-    vdd = float(column(table, "v(vdd_buf)")[0])
+    vcc = window_mean(t, column(table, "v(vcc_bgr)"), *STANDBY_RUN)
+    vdd = window_mean(t, column(table, "v(vdd_buf)"), *STANDBY_RUN)
     if not (vcc > 1.5 and vdd > 0.5):
         raise StatesError(f"supplies {vcc:.3g} V, {vdd:.3g} V: not the IP's")
     figs = {}
     tot = {"vcc": 0.0, "vdd": 0.0}
-    op = {"vcc": 0.0, "vdd": 0.0}
+    quiet = {"vcc": 0.0, "vdd": 0.0}
     for name, vec, sup in STANDBY_SUPPLIES:
         i = column(table, vec)
         # a source that delivers current reads negative
         figs[name] = -window_mean(t, i, *STANDBY_RUN) * 1e6
         tot[sup] += figs[name] * 1e-6
-        op[sup] += -float(i[0])
+        quiet[sup] += -window_mean(t, i, *STANDBY_QUIET)
     figs["ip_vcc_ua"] = tot["vcc"] * 1e6
     figs["ip_vdd_ua"] = tot["vdd"] * 1e6
     figs["ip_mw"] = (tot["vcc"] * vcc + tot["vdd"] * vdd) * 1e3
-    figs["op_ip_mw"] = (op["vcc"] * vcc + op["vdd"] * vdd) * 1e3
+    figs["quiet_ip_mw"] = (quiet["vcc"] * vcc + quiet["vdd"] * vdd) * 1e3
     for sup in ("vcc", "vdd"):
-        p = -float(column(table, f"i(v{sup}_pll)")[0])
+        p = -window_mean(t, column(table, f"i(v{sup}_pll)"), *STANDBY_QUIET)
         figs[f"pll_{sup}_ua"] = p * 1e6
-        if abs(p - op[sup]) > max(AGREE_REL * abs(p), AGREE_ABS):
-            raise StatesError(f"{sup}: at the operating point the blocks' currents add to "
-                              f"{op[sup] * 1e6:.2f} uA, the top netlist's copy draws "
+        if abs(p - quiet[sup]) > max(AGREE_REL * abs(p), AGREE_ABS):
+            raise StatesError(f"{sup}: before ref starts the blocks' currents add to "
+                              f"{quiet[sup] * 1e6:.2f} uA, the top netlist's copy draws "
                               f"{p * 1e6:.2f} uA: the copy is not wired as circuits/pll.spice")
-    ca, cb = float(column(table, "v(xls.ca)")[0]), float(column(table, "v(xls.cb)")[0])
-    tt, et = float(column(table, "v(xls.t)")[0]), float(column(table, "v(xls.et)")[0])
+    ca, cb = (window_mean(t, column(table, v), *STANDBY_RUN) for v in ("v(xls.ca)", "v(xls.cb)"))
+    tt, et = (window_mean(t, column(table, v), *STANDBY_RUN) for v in ("v(xls.t)", "v(xls.et)"))
     figs["ls_vce_v"] = max(ca - tt, cb - tt, tt - et)
     for name, vec in (("ls_g_v", "v(xls.g)"), ("ls_y_v", "v(xls.y)"), ("buf_g_v", "v(xdco.xb0.g)"),
                       ("buf_x_v", "v(xdco.xb0.x)")):

@@ -123,7 +123,7 @@ def test_bgr_short_record_fails():
 
 def _ramp_table(gpeak):
     """Every copy quiet (g at 0.6 V, Vce 1.2 V) except a peak of g given per copy."""
-    t = np.linspace(0, 9e-6, 9001)
+    t = np.linspace(0, 4.6e-6, 4601)
     tab = {"time": t}
     for k in S.RAMP_COPIES:
         x = f"x{k}"
@@ -151,23 +151,23 @@ def test_ramps_gate_voltage_and_acceptance():
     assert f["gox_max_v"] == pytest.approx(1.9)
     assert f["gmax_v"] == pytest.approx(1.9)
     assert f["vce_max_v"] == pytest.approx(1.2)           # cb - t
-    assert f["accept_ramp_ns"] == 30
+    assert f["accept_ramp_ns"] == 15 and f["ramp_passes"] == 1
     # the other order: a slow ramp that fails moves the acceptance up
     g = S.ramp_figures(_ramp_table({"d30": 1.6, "c10": 1.2}))
-    assert g["accept_ramp_ns"] == 100
+    assert g["accept_ramp_ns"] == 1000
     assert g["gox_max_v"] == pytest.approx(1.6)
 
 
 def test_ramps_negative_gate_and_none_passes():
-    f = S.ramp_figures(_ramp_table({"t1000": -0.9, "c10": 2.0}))
+    f = S.ramp_figures(_ramp_table({"d1000": -0.9, "c10": 2.0}))
     assert f["gmin_v"] == pytest.approx(-0.9)
-    assert f["gox_v_t1000"] == pytest.approx(2.1)         # g - vdd = -2.1
-    assert "accept_ramp_ns" not in f and f["no_ramp_passes"] == 1
+    assert f["gox_v_d1000"] == pytest.approx(2.1)         # g - vdd = -2.1
+    assert f["accept_ramp_ns"] == -1 and f["ramp_passes"] == 0
 
 
 def test_ramps_missing_vector_fails():
     tab = _ramp_table({})
-    del tab["v(xd100.xls.g)"]
+    del tab["v(xd30.xls.g)"]
     with pytest.raises(WaveError):
         S.ramp_figures(tab)
 
@@ -251,7 +251,7 @@ def test_wake_unclean_level_is_wrong():
 # ---- standby ----
 
 def _standby_table(pll_extra=0.0):
-    t = np.linspace(0, 45e-9, 451)
+    t = np.linspace(0, 160e-9, 1601)
     tab = {"time": t, "v(vcc_bgr)": np.full(t.size, 2.5), "v(vdd_buf)": np.full(t.size, 1.2)}
     cur = {}
     for n, (name, vec, sup) in enumerate(S.STANDBY_SUPPLIES):
@@ -261,8 +261,8 @@ def _standby_table(pll_extra=0.0):
     vdd = sum(cur[v] for _, v, s in S.STANDBY_SUPPLIES if s == "vdd")
     tab["i(vvcc_pll)"] = np.full(t.size, -(vcc + pll_extra))
     tab["i(vvdd_pll)"] = np.full(t.size, -vdd)
-    # ref running: the TDC draws 30 uA more from 5 ns
-    tab["i(vvdd_tdc)"] = np.where(t > 5e-9, tab["i(vvdd_tdc)"] - 30e-6, tab["i(vvdd_tdc)"])
+    # ref running: the TDC draws 30 uA more from 125 ns
+    tab["i(vvdd_tdc)"] = np.where(t > 125e-9, tab["i(vvdd_tdc)"] - 30e-6, tab["i(vvdd_tdc)"])
     for n, v in (("ca", 2.0), ("cb", 2.6), ("t", 1.1), ("et", 0.2), ("g", 0.55), ("y", 0.56)):
         tab[f"v(xls.{n})"] = np.full(t.size, v)
     tab["v(xdco.xb0.g)"] = np.full(t.size, 0.61)
@@ -275,12 +275,12 @@ def test_standby_sums_and_power():
     f = S.standby_figures(tab)
     assert f["bgr_vcc_ua"] == pytest.approx(10.0)
     assert f["dco_vdd_ua"] == pytest.approx(50.0)
-    # the TDC's 30 uA more with ref running are in its figure (mean over 15 to 35 ns)
-    assert f["tdc_vdd_ua"] == pytest.approx(cur["i(vvdd_tdc)"] * 1e6 + 30.0)
+    # the TDC's 30 uA more with ref running are in its figure
+    assert f["tdc_vdd_ua"] == pytest.approx(cur["i(vvdd_tdc)"] * 1e6 + 30.0)   # mean, 140 to 160 ns
     assert f["ip_vcc_ua"] == pytest.approx(vcc * 1e6)
     assert f["ip_vdd_ua"] == pytest.approx(vdd * 1e6 + 30.0)
     assert f["ip_mw"] == pytest.approx((vcc * 2.5 + (vdd + 30e-6) * 1.2) * 1e3)
-    assert f["op_ip_mw"] == pytest.approx((vcc * 2.5 + vdd * 1.2) * 1e3)
+    assert f["quiet_ip_mw"] == pytest.approx((vcc * 2.5 + vdd * 1.2) * 1e3)
     assert f["ls_vce_v"] == pytest.approx(1.5)
     assert (f["ls_g_v"], f["ls_y_v"]) == (pytest.approx(0.55), pytest.approx(0.56))
     assert (f["buf_g_v"], f["buf_x_v"]) == (pytest.approx(0.61), pytest.approx(0.62))

@@ -1,0 +1,33 @@
+# bgr: XQ3 and XQ6 pass the HBT's 1.6 V while vcc ramps
+
+**Seen.** `make bgr-startup` (benches/bgr_startup.sp, schematic, tt / slow / fast at -40, 27 and
+125 C, 2026-12-20): the bandgap starts and settles at every point, but on the way two core HBTs
+pass the npn13G2 model's vce_max of 1.6 V (the kit's BVCEO is 1.4 to 1.6 V):
+- XQ3 (the CTAT loop's Vbe device) reaches 1.696 / 1.706 / 1.713 V at -40 C (fast / tt / slow)
+  on the 100 us ramp, with vcc at about 1.8 V (slow, -40 C: 1.713 V at 75.8 us, vcc 1.801 V,
+  ib_div 101 uA, 72 % of its final value), and the same after every brown-out at -40 C (1.697
+  to 1.715 V); 1.55 to 1.57 V at 27 C.
+- XQ6 (the PTAT loop's Nx=8 device) reaches 1.903 V at fast, 27 C, at the end of the 100 ns
+  ramp (vcc 2.625 V, ib_div 125 uA and rising), 1.57 V at tt, 27 C, 1.17 to 1.45 V elsewhere.
+Settled (the last 5 us), every Vce of the three is at most 1.432 V (fast, -40 C).
+
+**Cause.** Both collectors are held under 1.6 V only by a resistor's drop at the loop's full
+current: XRY (7 kohm) takes about 0.27 V off XQ3's collector, two Vbe above vss (y, 1.67 V at
+-40 C), and XRQ (30 kohm) takes about 0.42 V off XQ6's, which hangs one hv-PMOS Vsg below vcc.
+While vcc ramps, the loops run below their final currents: the drops shrink, y stays two Vbe
+up and XQ3's collector follows it (with MP2 in triode at vcc near 1.8 V); XQ6's collector follows
+vcc less MP3's Vsg at a small current. A resistor can't hold a Vce at every current.
+
+**Fix proposed (not made).** Hold each collector one junction below its node instead of one
+resistor drop: in circuits/bgr.spice replace `XRY y y3 vss rppd w=0.5u l=13.5u` by a
+diode-connected npn13G2 (`XDY y y y3 vss npn13G2 Nx=1 selft=0`, collector and base on y), so
+that XQ3's Vce is Vbe(XQ3) + Vbe(XQ4) - Vbe(XDY), about one Vbe (0.6 to 0.9 V over temperature)
+at any current, and `XRQ q q6 vss rppd w=0.5u l=57u` by `XDQ q q q6 vss npn13G2 Nx=1 selft=0`,
+so that XQ6's Vce is vcc less MP3's Vsg less a Vbe less v(e6), under 1.0 V settled. Both keep
+the collectors out of saturation (the base-collector junctions stay near 0 V). Each changes the
+mirrors' drain voltages, so the currents over temperature move: benches/bgr.sp at every corner
+and temperature and `make bgr-startup` again, then the dividers and model benches (the currents
+bias every CML block and the DAC).
+
+**Run.** `make bgr-startup` on 2026-12-20 (nine runs, one thread, 326 s; figures by
+measure.states bgr: vce3_v_K, vce6_v_K of each instance).
