@@ -116,6 +116,28 @@ The TDC's margin under
 mismatch is thin (three of the ten samples have a step of one 4 ps grid point:
 docs/failures/tdc-mismatch-monotonic.md).
 
+## States: start-up, supply ramps, wake and standby (schematic)
+
+Runs of the make targets of 2026-12-20 (docs/states.md has every figure and the benches;
+`signoff sim benches/states.toml BENCH --corner tt,slow,fast`, not sign-off benches), schematic.
+
+| block | figure | tt | slow | fast | source, run |
+|---|---|---|---|---|---|
+| bgr | starts from a 100 us and a 100 ns vcc ramp and after brown-outs to 0.5 .. 2.0 V, at -40, 27 and 125 C | every case | every case | every case | schematic, `make bgr-startup` |
+| bgr | worst time for ib_div and ib_dac to be within 1 % for good, after vcc reaches its final value (ns) | 25.8 | 20.5 | 32.2 | schematic, same run (the 100 ns ramp at 27 C) |
+| bgr | overshoot of the currents after a brown-out, worst over -40 .. 125 C (%) | 5.15 | 5.49 | 4.77 | schematic, same run |
+| bgr | PTAT and CTAT currents of the core at 27 C (uA) | 14.70, 35.45 | 13.36, 32.49 | 16.31, 39.18 | schematic, same run |
+| bgr | largest Vce of a core HBT while vcc ramps (V; model limit 1.6) | **1.709** (XQ3, -40 C) | **1.716** (XQ3, -40 C) | **1.903** (XQ6, 27 C) | schematic, same run (docs/failures/bgr-startup-vce.md) |
+| cml2cmos | supply ramps accepted, vcc and vdd in either order | 20 ns or slower | 20 ns or slower | 20 ns or slower | schematic, `make supply-ramps` (a 10 ns vcc ramp puts 1.63 / 1.61 / 1.51 V on a thin-oxide gate) |
+| cml2cmos | largest Vce of the pair while the supplies ramp (V; model limit 1.6) | 1.570 | 1.379 | **1.690** | schematic, same run (docs/failures/cml2cmos-ramp-vce.md) |
+| bbpfd | first decision after 2 us of standby right, fb back 3.3 / 1.9 / 0.34 ns early, 0.3 / 1.7 ns late | **no / no / no**, yes / yes | the same | the same | schematic, `make bbpfd-wake` (docs/failures/bbpfd-wake-stale-reference.md) |
+| bbpfd | wrong decisions of the first 8 after the wake, fb back 3.3 or 1.9 ns early | **8** | **8** | **8** | schematic, same run |
+| whole analog IP | standby power, en_dco and en_div low, ref running (mW) | **10.49** | **8.48** | **12.69** | schematic, `make standby` (locked at 2.0 GHz, tt: 16.46) |
+| whole analog IP | standby current, vcc / vdd (mA) | 3.650 / 1.134 | 3.210 / 0.754 | 3.917 / 1.914 | schematic, same run |
+| dco | standby current: followers (vcc), output buffers (vdd) (mA) | 1.901, 0.970 | 1.663, 0.626 | 2.212, 1.736 | schematic, same run (docs/failures/standby-current.md) |
+| dco_dac, bgr | standby current, vcc (mA) | 0.832, 0.312 | 0.738, 0.279 | 0.728, 0.274 | schematic, same run |
+| cml_div2 (each), cml2cmos, tdc | standby current (mA) | 0.303, 0.041, 0.089 | 0.265, 0.026, 0.078 | 0.352, 0.075, 0.103 | schematic, same run |
+
 ## Power at 2.0 GHz, typical corner
 
 | part | mW | source, run |

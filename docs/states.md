@@ -1,0 +1,183 @@
+# jetrelock: the blocks in every state
+
+Start-up, supply ramps, wake from standby and standby current: the states that the sign-off's
+block benches do not reach (they start every block from its running operating point). Four
+make targets run them: `make bgr-startup`, `make supply-ramps`, `make bbpfd-wake` and `make
+standby`. They are not sign-off benches and CI does not run them. Each runs its deck under
+benches/ with `signoff sim benches/states.toml BENCH --corner tt,slow,fast` (benches/states.toml
+includes the locked limits file, so every run's models, supplies and temperature are made as the
+sign-off makes them; `--at temp=-40,27,125` where a section says so, which moves each process
+corner's temperature and keeps its supplies), `measure.states` makes each run's figures, and
+`measure.states gather` prints every figure's least and greatest value with the runs that gave
+them (build/states/BENCH/gather.txt).
+
+Every figure here is **schematic** (the blocks' hand-written netlists with junction areas and
+estimated wire loads; where the ring appears, its schematic, whose extraction adds capacitance
+only) and comes from the make target's run named in its section, on 2026-12-20, of the commit
+that adds this file (the decks as committed), each ngspice run on one thread.
+
+## Bandgap start-up (make bgr-startup)
+
+benches/bgr_startup.sp: seven bandgaps, each on its own vcc with its loads as in the IP (three
+reference diodes on ib_div; on ib_dac the DAC's 1016-unit reference diode and its 4492 source
+units on the same gate line, steered as at band 4 code 128), in one transient of 130 us from
+0 V: a 100 us vcc ramp (r), a 100 ns ramp (f), and after a 100 ns start, brown-outs at 20 us to
+0.5, 1.0, 1.5 and 2.0 V for 10 us (b05 .. b20) and to 0.5 V for 0.3 us (s05), each back in
+100 ns. Settling: both currents within 1 % of their values over the last 5 us, for good,
+counted from the moment vcc is back at its final value (negative: inside 1 % before that).
+"Started": both final currents within 1 % of the running state (the brown-out instances' before
+their dip). Run: `make bgr-startup`, 3 corners x -40, 27, 125 C, 326 s on one thread (nine runs
+one after the other).
+
+| corner | C | ib_div / ib_dac settled (uA) | settle, 100 us ramp (ns) | settle, 100 ns ramp (ns) | settle after brown-outs, worst (ns) | overshoot after brown-outs, worst (%) | all started | PTAT v(e6)/R2 (VT ln 8 / R2) (uA) | CTAT v(x)/R1 (uA) | largest Vce XQ3 / XQ6 while ramping (V) | largest Vce settled (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 152.5 / 153.2 | -13016 | -0.8 | 7.7 | 4.82 | yes | 11.39 (11.10) | 39.15 | **1.709** / 1.307 | 1.395 |
+| tt | 27 | 151.4 / 152.0 | -13639 | 25.8 | 8.2 | 4.92 | yes | 14.70 (14.17) | 35.45 | 1.565 / 1.572 | 1.275 |
+| tt | 125 | 147.7 / 148.1 | -14225 | -0.7 | 9.4 | 5.15 | yes | 19.45 (18.46) | 29.41 | 1.327 / 1.188 | 1.078 |
+| slow | -40 | 139.0 / 139.1 | -12330 | 17.0 | 8.8 | 5.08 | yes | 10.37 (10.11) | 35.81 | **1.716** / 1.451 | 1.404 |
+| slow | 27 | 138.1 / 138.1 | -12823 | 20.5 | 9.4 | 5.21 | yes | 13.36 (12.90) | 32.49 | 1.572 / 1.394 | 1.285 |
+| slow | 125 | 134.9 / 134.9 | -13168 | 8.0 | 10.5 | 5.49 | yes | 17.67 (16.81) | 27.08 | 1.338 / 1.173 | 1.092 |
+| fast | -40 | 169.1 / 170.6 | -13440 | 3.5 | 6.8 | 4.49 | yes | 12.64 (12.31) | 43.32 | **1.697** / 1.432 | 1.432 |
+| fast | 27 | 167.8 / 169.0 | -14110 | 32.2 | 7.3 | 4.57 | yes | 16.31 (15.71) | 39.18 | 1.554 / **1.903** | 1.337 |
+| fast | 125 | 163.6 / 164.6 | -14692 | 0.2 | 8.2 | 4.77 | yes | 21.60 (20.47) | 32.42 | 1.312 / 1.412 | 1.206 |
+
+- The bandgap starts from both ramps and after every brown-out at every point: no state stays
+  dead or elsewhere. The worst settling is 32 ns after a 100 ns ramp reaches vcc (fast, 27 C);
+  from the 100 us ramp the currents are within 1 % some 12 to 15 us before vcc is (at about
+  2.2 V); after a brown-out within 11 ns, with an overshoot of both currents of up to 5.5 %
+  (slow, 125 C) on the way. The figures' time resolution is the run's step, at most 20 ns and
+  much finer on the supplies' edges.
+- The core's currents: PTAT 14.70 uA and CTAT 35.45 uA at tt, 27 C (the first cut's header had
+  17 and 38 uA); VT ln 8 / R2 with the simulated R2 (3.795 kohm there) is 14.17 uA, 3.7 % under
+  the simulated current at tt, 27 C and 2.5 to 5.5 % under it elsewhere.
+- XQ3 passes the HBT's 1.6 V at -40 C while vcc passes about 1.8 V (every corner), and XQ6 at
+  fast, 27 C at the end of the 100 ns ramp: docs/failures/bgr-startup-vce.md.
+- Integration: gear. With trap (the project's usual) one run stalled (fast, -40 C, 20.07 us,
+  timestep too small in b05's XQ4 as it collapsed), and an earlier form of the deck, with the
+  brown-out instances started by a 1 us ramp, stalled at tt, -40 C. Accuracy study: the same
+  deck with trap at the eight points where it ran against gear (`make bgr-startup` with trap,
+  then with gear, 2026-12-20): every started and settled flag equal; settling times within
+  0.98 ns (settle after the 100 ns ramp at slow, -40 C: 18.0 with trap, 17.0 with gear); overshoots within
+  0.18 points (the 100 ns ramp at tt, 125 C: 0.81 with trap, 0.99 % with gear); every Vce within 14 mV;
+  currents, PTAT and CTAT equal to the printed digits. So gear leaves each figure that this
+  section gives unchanged at its printed resolution but the few above.
+- Operating point: the deck starts every bandgap from 0 V with its supply at 0 V (uic), the
+  circuit's DC state there; with ngspice's operating point in its place the instances at 0 V
+  stopped it at -40 C at slow and fast (timestep too small at the initial point).
+
+## Level shifter through supply ramps (make supply-ramps)
+
+benches/supply_ramps.sp: ten copies of the level shifter with what surrounds it in the IP (the
+bandgap's ib_div with the three reference diodes' share, the second cml_div2 driving it, en
+through a kit buffer on vdd as the logic's en_div, which reset holds high; its output into about
+the counter's 10.5 um of clock gate), each on its own vcc and vdd, from 0 V: vcc first, vdd
+1.1 us later, then down in the other order (c), or vdd first (d), each supply ramping straight
+in 10, 15, 20, 30 or 1000 ns. "Gate" is the largest voltage across a thin-oxide gate (the
+self-biased inverter's gate g to vss, vdd or its output; the second inverter's and the tail
+switch's likewise); the limit taken is 1.5 V, the largest drain-source voltage that the kit's
+sg13_lv model card gives (it gives no gate figure). Vce is the largest of the pair and the tail
+(XQA, XQB, XQT), against the npn13G2 model's vce_max of 1.6 V. Run: `make supply-ramps`, tt,
+slow and fast at their own temperatures, 330 s on one thread (three runs one after the other).
+
+| copy: order, ramp | tt: gate (V), v(g) from .. to (V), Vce (V) | slow | fast |
+|---|---|---|---|
+| vcc first, 10 ns | 1.441, -1.359 .. 1.441, 1.570 | 1.417, -1.342 .. 1.417, 1.379 | 1.355, -1.289 .. 1.355, **1.680** |
+| vcc first, 15 ns | 1.200, -1.150 .. 1.195, 1.546 | 1.195, -1.151 .. 1.195, 1.356 | 1.260, -1.052 .. 1.083, **1.690** |
+| vcc first, 20 ns | 1.200, -0.986 .. 1.008, 1.545 | 1.140, -1.000 .. 1.022, 1.343 | 1.260, -0.878 .. 0.890, **1.668** |
+| vcc first, 30 ns | 1.200, -0.762 .. 0.790, 1.534 | 1.140, -0.787 .. 0.786, 1.331 | 1.260, -0.663 .. 0.664, **1.657** |
+| vcc first, 1 us | 1.200, -0.380 .. 0.606, 1.511 | 1.140, -0.366 .. 0.574, 1.308 | 1.260, -0.365 .. 0.639, **1.644** |
+| vdd first, 10 ns | **1.633**, -0.092 .. 1.633, 1.503 | **1.614**, -0.117 .. 1.614, 1.354 | **1.508**, 0 .. 1.508, **1.640** |
+| vdd first, 15 ns | 1.301, 0 .. 1.301, 1.502 | 1.310, -0.063 .. 1.310, 1.354 | 1.260, 0 .. 1.156, **1.644** |
+| vdd first, 20 ns | 1.200, 0 .. 1.065, 1.502 | 1.140, 0 .. 1.086, 1.352 | 1.260, 0 .. 0.924, **1.644** |
+| vdd first, 30 ns | 1.200, 0 .. 0.794, 1.502 | 1.140, 0 .. 0.803, 1.344 | 1.260, 0 .. 0.880, **1.641** |
+| vdd first, 1 us | 1.201, 0 .. 0.621, 1.463 | 1.140, 0 .. 0.601, 1.226 | 1.260, 0 .. 0.648, **1.628** |
+| both up, en high, static Vce (V) | 1.255 | 1.116 | 1.349 |
+
+- The thin-oxide gate: a 10 ns vcc ramp couples through the 150 fF coupling capacitor onto the
+  self-biased gate, which only the 50 kohm feedback resistor holds: up to 1.63 V with vdd
+  already up (the gate sits at mid-rail and rises from there), 1.36 to 1.44 V with vdd still at
+  0 V, and on a 10 ns fall of vcc after vdd it is pulled to -1.29 to -1.36 V. From 15 ns the gate
+  stays within 1.31 V, from 20 ns within the supply. **The IP accepts vcc and vdd ramps of 20 ns
+  or slower, in either order** (15 ns keeps 1.5 V at every corner, 10 ns does not).
+- The HBTs: at tt and slow within 1.6 V at every ramp (at most 1.570 V); at fast over it by up
+  to 0.09 V at every ramp, 1 us included: while vdd (and so en) is part way up with vcc up
+  (vcc first: 1.64 to 1.68 V with vdd at 0.5 to 0.7 V), or while vcc passes about 1.65 V with
+  vdd up (vdd first: 1.63 V), the pair's tail carries little current, so the common-mode
+  resistor drops nothing and the collectors sit near vcc, with the emitters a junction below
+  the inputs or near vss. Settled, the off device's Vce is 1.35 V at fast (static inputs).
+  docs/failures/cml2cmos-ramp-vce.md.
+
+## BB-PFD after standby (make bbpfd-wake)
+
+benches/bbpfd_wake.sp: five detectors driven as on the bbpfd bench (kit buffers, 100 ohm, 60 ps
+edges; the TDC's input buffer and a 3 fF wire on each input; the logic's inverter on each
+output): ref runs throughout; fb runs three cycles 20 ps after ref, stops low for 2 us (standby:
+the counter in reset), and restarts with its first edge e from a reference edge, e = -3.3, -1.9,
+-0.34 ns (before it: the restart's first edge at fast, tt and slow with the release at the
+rising edge) and +0.3, +1.7 ns (after it: a release moved to the falling edge). A decision is
+read where the logic samples it (the reference's falling edge after the compared edge, the
+reference edge nearest the fb edge). Run: `make bbpfd-wake`, tt, slow and fast at their own
+temperatures, 1287 s on one thread (three runs one after the other; the armed edge nodes'
+levels re-measured from the same runs' tables after the measurement left out the first
+cycle, whose nodes start at the operating point's levels).
+
+| first fb edge after the wake | tt: first decision, wrong of the first 8 | slow | fast |
+|---|---|---|---|
+| 3.3 ns early | up (wrong), 8 | up (wrong), 8 | up (wrong), 8 |
+| 1.9 ns early | up (wrong), 8 | up (wrong), 8 | up (wrong), 8 |
+| 0.34 ns early | up (wrong), 1 | up (wrong), 1 | up (wrong), 1 |
+| 0.3 ns late | up (right), 0 | up (right), 0 | up (right), 0 |
+| 1.7 ns late | up (right), 0 | up (right), 0 | up (right), 0 |
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| vdd (V) | 1.20 | 1.14 | 1.26 |
+| the three cycles before standby right (every detector) | yes | yes | yes |
+| resets or output changes during the 2 us standby | 0 | 0 | 0 |
+| the fb flop's floating edge node bd, lowest in standby (V) | 1.203 | 1.131 | 1.242 |
+| lowest armed edge node (bu or bd) as its clock starts to rise, from 10 ns (V) | 1.198 | 1.141 | 1.093 |
+
+The first decision after the wake is "up" whatever the phase, and where fb comes back more than
+about half a nanosecond early every later comparison is paired with the wrong reference edge:
+docs/failures/bbpfd-wake-stale-reference.md, with the change proposed for the detector. The
+floating edge node holds within 9 mV of vdd over the 2 us (slow, 125 C); the lowest armed level
+before an edge is 1.141 V at slow (vdd 1.14 V), and 1.093 V at fast (vdd 1.26 V) in the
+detector whose reference edge fell inside the reset after the wake.
+
+## Standby current (make standby)
+
+benches/standby.sp: the IP in standby as the logic makes it (en_dco and en_div low, codes held
+at band 4 code 128, N = 20, the bandgap and the DAC running, ref running), in two copies: the
+blocks wired as circuits/pll.spice wires them but each block on supply sources of its own, and
+the top netlist itself on one vcc and one vdd (the two must agree before ref starts: they do,
+within 0.2 %). Every supply ramps from 0 V in 20 ns (uic); ref starts at 120 ns; each block's
+current is the mean over the two reference cycles from 140 to 160 ns (the slowest part of the
+start, the DAC's gate line, moves by under 0.01 % from 130 ns on at slow). Run: `make standby`,
+tt, slow and fast at their own temperatures, 660 s on one thread (three runs one after the
+other).
+
+| block, supply (uA) | tt | slow | fast |
+|---|---|---|---|
+| bgr, vcc (with the 150 uA into ib_div) | 312 | 279 | 274 |
+| dco_dac, vcc (with the 150 uA reference) | 832 | 738 | 728 |
+| dco, vcc (the 16 followers) | 1901 | 1663 | 2212 |
+| dco, vdd (the 8 output buffers) | 970 | 626 | 1736 |
+| cml_div2, vcc, each | 303 | 265 | 352 |
+| cml2cmos, vdd (vcc: under 0.01) | 41 | 26 | 75 |
+| div456, vdd | 0.002 | 0.006 | 0.002 |
+| tdc, vdd | 89 | 78 | 103 |
+| bbpfd, vdd (the bench's start, see below) | 34 | 24 | 0.004 |
+| kit buffers of the logic's nets, vdd | 0.001 | 0.014 | 0.001 |
+| whole IP, vcc / vdd (uA) | 3650 / 1134 | 3210 / 754 | 3917 / 1914 |
+| **whole IP (mW)** | **10.49** | **8.48** | **12.69** |
+| the level shifter's HBTs, largest Vce (V) | 1.14 | 0.96 | 1.31 |
+
+The standby saves a third of the locked power (16.46 mW at tt): the ring's followers and output
+buffers, the dividers' followers, the level shifter's inverters and the TDC's reference divider
+draw about 8 mW at tt for nothing; the DAC draws 2.1 mW so that the relock finds it settled.
+Each, with the gating it needs: docs/failures/standby-current.md. The BB-PFD's figure is the
+bench's start's (its fb flop's floating edge node stays where the 0 V start left it, as fb never
+runs); an earlier form of this deck that started from the operating point gave it 1.9 uA at tt,
+27 C, and every other block within 0.1 % of the table (that form's operating point stopped at
+-40 C, tt: timestep too small in the bandgap's XQ3, with and without node hints, so it was
+withdrawn; the fast corner is at -40 C).
