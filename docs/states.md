@@ -13,8 +13,9 @@ them (build/states/BENCH/gather.txt).
 
 Every figure here is **schematic** (the blocks' hand-written netlists with junction areas and
 estimated wire loads; where the ring appears, its schematic, whose extraction adds capacitance
-only) and comes from the make target's run named in its section, on 2026-12-20, of the commit
-that adds this file (the decks as committed), each ngspice run on one thread.
+only) and comes from the make target's run named in its section, on 2026-12-20, of the decks
+and measurement as this file's commit holds them, each ngspice run on one thread, two at a time
+on a machine shared with other work (the wall times given are those runs').
 
 ## Bandgap start-up (make bgr-startup)
 
@@ -48,8 +49,8 @@ one after the other).
   (slow, 125 C) on the way. The figures' time resolution is the run's step, at most 20 ns and
   much finer on the supplies' edges.
 - The core's currents: PTAT 14.70 uA and CTAT 35.45 uA at tt, 27 C (the first cut's header had
-  17 and 38 uA); VT ln 8 / R2 with the simulated R2 (3.795 kohm there) is 14.17 uA, 3.7 % under
-  the simulated current at tt, 27 C and 2.5 to 5.5 % under it elsewhere.
+  17 and 38 uA); VT ln 8 / R2 with the simulated R2 (3.795 kohm there) is 14.17 uA, and the
+  simulated current lies 3.7 % above it at tt, 27 C and 2.6 to 5.5 % above it elsewhere.
 - XQ3 passes the HBT's 1.6 V at -40 C while vcc passes about 1.8 V (every corner), and XQ6 at
   fast, 27 C at the end of the 100 ns ramp: docs/failures/bgr-startup-vce.md.
 - Integration: gear. With trap (the project's usual) one run stalled (fast, -40 C, 20.07 us,
@@ -139,7 +140,9 @@ cycle, whose nodes start at the operating point's levels).
 
 The first decision after the wake is "up" whatever the phase, and where fb comes back more than
 about half a nanosecond early every later comparison is paired with the wrong reference edge:
-docs/failures/bbpfd-wake-stale-reference.md, with the change proposed for the detector. The
+docs/failures/bbpfd-wake-stale-reference.md, with the change proposed for the detector (an
+enable on its delayed reset; a scratch copy of this bench with it made every decision right at
+every corner). The
 floating edge node holds within 9 mV of vdd over the 2 us (slow, 125 C); the lowest armed level
 before an edge is 1.141 V at slow (vdd 1.14 V), and 1.093 V at fast (vdd 1.26 V) in the
 detector whose reference edge fell inside the reset after the wake.

@@ -60,8 +60,14 @@ flops clear while the dividers are stopped:
 With the release at a rising reference edge the reference flop arms when ref falls, 5 ns later,
 and the first fb edge (6.7 to 9.7 ns after the release) meets the next reference edge as it
 should; with the release at a falling edge the reference flop arms at once and the first fb edge
-(twake - 5 ns late) is compared with the reference edge before it. The scratch run of this change
-is below.
+(twake - 5 ns late) is compared with the reference edge before it.
 
 **Run.** `make bbpfd-wake` on 2026-12-20 (three runs, one thread, 1287 s in all). The proposed
-change: RESULT_FIX.
+change was simulated in a scratch copy only (not in the project): benches/bbpfd_wake.sp with
+the detector's subcircuit changed as above and en from a kit buffer on each detector, falling at
+30 ns and rising at 2001 ns (a release at the rising reference edge, for the early restarts) or
+2006 ns (at the falling edge, for the late ones), run by `signoff sim` at tt, slow and fast
+(about 7 minutes each, one thread): in every detector at every corner the first decision after
+the wake was right and none of the first 8 was wrong, the three cycles before standby were
+right, and the armed edge nodes stayed at or above 1.193 / 1.135 / 1.253 V (vdd 1.20 / 1.14 /
+1.26 V). The bbpfd bench's figures with the change were not run.
