@@ -30,4 +30,12 @@ and temperature and `make bgr-startup` again, then the dividers and model benche
 bias every CML block and the DAC).
 
 **Run.** `make bgr-startup` on 2026-12-20 (nine runs, one thread, 326 s; figures by
-measure.states bgr: vce3_v_K, vce6_v_K of each instance).
+measure.states bgr: vce3_v_K, vce6_v_K of each instance). The proposed change was simulated in
+a scratch copy only (circuits/bgr.spice with the two diodes, the same bench by `signoff sim` at
+the nine points, two at a time): at eight points the currents stayed within 0.03 % of the
+table's (ib_div 151.35 uA at tt, 27 C against 151.36), every instance started and settled
+(worst 12.7 ns after the 100 ns ramp, slow, -40 C), and the largest Vce while ramping fell to
+1.11 to 1.49 V (settled 0.77 to 1.16 V); at fast, -40 C that run stalled as b05 collapsed
+(20.07 us, timestep too small in its XQ4, as trap did on the present circuit), so that point is
+not known. The mirrors' figures over temperature (benches/bgr.sp) and the blocks' benches were
+not run with it.
