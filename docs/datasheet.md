@@ -128,7 +128,7 @@ Runs of the make targets of 2026-12-20 (docs/states.md has every figure and the 
 | bgr | overshoot of the currents after a brown-out, worst over -40 .. 125 C (%) | 5.15 | 5.49 | 4.77 | schematic, same run |
 | bgr | PTAT and CTAT currents of the core at 27 C (uA) | 14.70, 35.45 | 13.36, 32.49 | 16.31, 39.18 | schematic, same run |
 | bgr | largest Vce of a core HBT while vcc ramps (V; model limit 1.6) | **1.709** (XQ3, -40 C) | **1.716** (XQ3, -40 C) | **1.903** (XQ6, 27 C) | schematic, same run (docs/failures/bgr-startup-vce.md) |
-| cml2cmos | supply ramps accepted, vcc and vdd in either order | 20 ns or slower | 20 ns or slower | 20 ns or slower | schematic, `make supply-ramps` (a 10 ns vcc ramp puts 1.63 / 1.61 / 1.51 V on a thin-oxide gate) |
+| cml2cmos | supply ramps accepted by the thin-oxide gates, vcc and vdd in either order | 20 ns or slower | 20 ns or slower | 20 ns or slower | schematic, `make supply-ramps` (a 10 ns vcc ramp puts 1.63 / 1.61 / 1.51 V on a thin-oxide gate; 15 ns at most 1.31 V); at fast the pair's Vce passes 1.6 V at every ramp (next row) |
 | cml2cmos | largest Vce of the pair while the supplies ramp (V; model limit 1.6) | 1.570 | 1.379 | **1.690** | schematic, same run (docs/failures/cml2cmos-ramp-vce.md) |
 | bbpfd | first decision after 2 us of standby right, fb back 3.3 / 1.9 / 0.34 ns early, 0.3 / 1.7 ns late | **no / no / no**, yes / yes | the same | the same | schematic, `make bbpfd-wake` (docs/failures/bbpfd-wake-stale-reference.md) |
 | bbpfd | wrong decisions of the first 8 after the wake, fb back 3.3 or 1.9 ns early | **8** | **8** | **8** | schematic, same run |

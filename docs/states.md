@@ -98,8 +98,10 @@ slow and fast at their own temperatures, 330 s on one thread (three runs one aft
   self-biased gate, which only the 50 kohm feedback resistor holds: up to 1.63 V with vdd
   already up (the gate sits at mid-rail and rises from there), 1.36 to 1.44 V with vdd still at
   0 V, and on a 10 ns fall of vcc after vdd it is pulled to -1.29 to -1.36 V. From 15 ns the gate
-  stays within 1.31 V, from 20 ns within the supply. **The IP accepts vcc and vdd ramps of 20 ns
-  or slower, in either order** (15 ns keeps 1.5 V at every corner, 10 ns does not).
+  stays within 1.31 V, from 20 ns within the supply. **The thin-oxide gates accept vcc and vdd
+  ramps of 20 ns or slower, in either order** (15 ns keeps 1.5 V at every corner, 10 ns does
+  not); the pair's Vce at fast is over 1.6 V at every ramp (below), so the IP's ramp is stated
+  with that open.
 - The HBTs: at tt and slow within 1.6 V at every ramp (at most 1.570 V); at fast over it by up
   to 0.09 V at every ramp, 1 us included: while vdd (and so en) is part way up with vcc up
   (vcc first: 1.64 to 1.68 V with vdd at 0.5 to 0.7 V), or while vcc passes about 1.65 V with
