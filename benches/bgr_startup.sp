@@ -43,8 +43,9 @@
 * and CTAT currents and the largest Vce of XQ3, XQ4 and XQ6 over the whole run.
 * Time step: at most 20 ns (the settling times' resolution); the supplies' corners are
 * breakpoints. Integration by gear: with trap the transient stalled at the fast corner, -40 C,
-* 20.07 us, as b05 collapsed (timestep too small in its XQ4); gear's figures equal trap's at
-* the eight points where both ran (docs/states.md, "Bandgap start-up").
+* 20.07 us, as b05 collapsed (timestep too small in its XQ4); at the eight points where both ran
+* gear's figures agree with trap's (settling times within 1 ns, Vce within 14 mV, currents to
+* the printed digits: the states notes, "Bandgap start-up").
 .options method=gear reltol=1e-4
 
 .subckt bgr_load vcc vdd vss ibdac ibdiv
