@@ -6,11 +6,14 @@
 #                  bandwidth, jitter estimate); make logic-bench: the logic's self-checking bench
 #   make layout    the drawn DCO (layout/dco.tcl in Magic) into build/layout/dco.gds; make extract:
 #                  its extraction with the MOSFET fingers merged (layout/extract.sh; not signed off)
+#   make bgr-startup, supply-ramps, bbpfd-wake, standby: the blocks in every state (not sign-off
+#                  benches; docs/states.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: deps build layout extract pytest signoff test lock-tt pending model-tt logic-bench flow logic-gates
+.PHONY: deps build layout extract pytest signoff test lock-tt pending model-tt logic-bench flow \
+	logic-gates bgr-startup supply-ramps bbpfd-wake standby
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -65,3 +68,36 @@ flow: deps
 # (benches/logic_gates.tcl, into build/logic_gates). Not a sign-off bench.
 logic-gates: deps
 	tclsh benches/logic_gates.tcl $(if $(NETLIST),-netlist $(NETLIST))
+
+# The blocks in every state (benches/states.toml; not sign-off benches, so CI does not run them):
+# each target runs its bench with `signoff sim` at tt, slow and fast (the sign-off's corners,
+# models and supplies), at -40, 27 and 125 C where the target says so (else at each corner's own
+# temperature), into build/states/BENCH, on STATES_J cores (default one; each ngspice run is one
+# thread), then gathers every run's figures (measure.states gather: least and greatest, with the
+# runs that gave them) into build/states/BENCH/gather.txt, and prints its wall time.
+# Their results: docs/states.md.
+STATES_J ?= 1
+STATES_TEMPS := -40,27,125
+define states_run
+	@mkdir -p build/states; t0=$$(date +%s); set -o pipefail; \
+	signoff sim benches/states.toml $(1) --corner tt,slow,fast $(2) -j $(STATES_J) --out build/states/$(1) \
+	  || { echo "== $(1): signoff sim failed after $$(( $$(date +%s) - t0 )) s"; exit 1; }; \
+	$(PYTHON) -m measure.states gather $(1) build/states/$(1) $(3) | tee build/states/$(1)/gather.txt || exit 1; \
+	echo "== $(1) took $$(( $$(date +%s) - t0 )) s ($$(date -u +%F) on STATES_J=$(STATES_J))"
+endef
+
+# the bandgap from a 100 us and a 100 ns vcc ramp and after brown-outs, 3 corners x 3 temperatures
+bgr-startup: deps
+	$(call states_run,bgr_startup,--at temp=$(STATES_TEMPS),9)
+
+# the level shifter through vcc and vdd ramps (10 ns to 1 us, both orders and together), 3 corners
+supply-ramps: deps
+	$(call states_run,supply_ramps,,3)
+
+# the BB-PFD's first decisions after 2 us of stopped feedback, 3 corners
+bbpfd-wake: deps
+	$(call states_run,bbpfd_wake,,3)
+
+# every block's supply current in standby (en_dco, en_div low), 3 corners
+standby: deps
+	$(call states_run,standby,,3)

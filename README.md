@@ -165,6 +165,10 @@ Longer runs, outside the sign-off, each recorded in docs/ where its results are 
     make flow         # the logic through the kit's stock OpenROAD flow (build/flow)
     make logic-gates  # after make flow: the logic bench's Icarus cases on the routed netlist
     make extract      # the drawn DCO's extraction with its MOSFET fingers merged (not signed off)
+    make bgr-startup  # the bandgap from slow and fast vcc ramps and brown-outs (docs/states.md)
+    make supply-ramps # the level shifter through vcc and vdd ramps in both orders (docs/states.md)
+    make bbpfd-wake   # the BB-PFD's first decisions after standby (docs/states.md)
+    make standby      # every block's supply current in standby (docs/states.md)
 
 ## Sign-off
 
