@@ -51,8 +51,10 @@
 *   ring node carries the same two follower bases and every buffer the same follower, and the
 *   divider's switching input current reaches the ring only through its own followers. rppd,
 *   not rhigh, for the pull-downs: rhigh's sheet moves by 2300 ppm/K (the kit's tc1) against
-*   rppd's 170, so the followers' current, and with it their falling edges, which make every
-*   clk rising edge, hold over temperature.
+*   rppd's 170, so the followers' current, and with it their falling edges (slewed by that
+*   current; they make every clk falling edge), hold over temperature. A follower's rising
+*   edge, which makes its clk's rising edge, adds 0.1 ps of position sigma under mismatch (the
+*   phase-spacing split below).
 *   Output buffers (dco_buf): cap_cmim coupling (6 um x 6 um, about 55 fF), rhigh feedback
 *   (w=0.5u l=30u, about 82 kOhm) self-biasing a first inverter (2/4 um), then a second inverter
 *   (3/6 um) on vdd driving clkN (about 20 fF in the bench). Two inversions, so clkN follows its
@@ -62,6 +64,16 @@
 *   corner (18 kOhm, 25 fF, near 1 to 2 GHz) let the first inverter see a 0.15 to 0.2 V swing.
 *   Now its gate swings 0.30 to 0.34 V and its output 0.8 to 1.1 V, and clkN goes rail to rail
 *   at 2.0 GHz at every corner (ideal-current deck, s at 2.0 GHz, 20 fF on clkN).
+*   Phase spacing under mismatch (the specification's row: 5 ps in each of ten samples at tt;
+*   unmet, see the design-failure note on the phases' spacing under mismatch, third attempt):
+*   the phases bench with every node along each phase's path written, its ten samples at tt
+*   (2026-12-20), per-phase position sigma on this schematic / on the drawn block's extraction:
+*   ring pairs' differential crossings 3.30 / 1.70 ps, single-ended ring nodes 3.42 / 2.22,
+*   the buffer's first stage (follower to x) adds 1.64 / 1.16, the second inverter's threshold
+*   against x's self-bias point 2.20 / 2.33; clk 2.91 / 2.72 ps, the row 4.69 to 10.14 /
+*   3.39 to 10.59 ps. The row needs about 1.1 ps at clk: the ring alone is over it. The best
+*   buffer tried, both inverters wider at minimum length (commented out after dco_buf, not
+*   drawn), gives 2.62 to 7.23 ps on this schematic.
 *   Enable: en (1.2 V logic, high = run) opens the eight tail switches when low: the ring stops
 *   with its collectors at vcc (the buffers stay self-biased), while dco_dac keeps sourcing
 *   itune and ineg into the two mirror diodes, which stay biased. So nothing in the DAC moves on
@@ -169,6 +181,32 @@ XP1 x g vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XN2 out x vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XP2 out x vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 .ends dco_buf
+
+* An alternative buffer (not drawn, not in the LVS'd schematic): the phase-spacing study's best
+* candidate (the third attempt of the design-failure note on the phases' spacing under mismatch).
+* Both inverters wider at minimum length, in fingers of 2 um (nmos) and 2 um (pmos) for the
+* first, 3 um for the second, so that each finger is drawn, and extracted, as its own device:
+* four times the first inverter's area halves its threshold mismatch (the kit's sigma of Vt falls
+* with the root of the area; a longer channel, tried before, slows x and went the wrong way),
+* and its four times the drive steepens x, which, with twice the second inverter's area, cuts
+* the second inverter's part from 2.20 to 1.32 ps. The row's ten samples at tt on the schematic
+* (`signoff sim signoff/jetrelock.toml phases --corner tt --samples 10 --schematic` with this
+* buffer in place, 2026-12-20, 13 minutes): 2.62 to 7.23 ps, 7 over 5 ps (the drawn schematic
+* 4.69 to 10.14, 9 over); clk position sigma 2.60 ps against 2.91. On the extraction
+* with its buffer transistors widened in place (the drawn wiring kept, an estimate): 3.04 to
+* 7.94 ps against 3.39 to 10.59. Costs 1.5 mW of vdd (3.64 against 2.14 mW for the block's vdd
+* at 2.0 GHz, tt), loads the followers (the same share runs 0.7 % slower) and moves the tuning
+* at tt on the schematic from 1.7035 / 5.3743 GHz and 21.82 % least overlap to 1.7058 /
+* 5.1513 GHz and 21.07 %. Still over the row's 5 ps in 7 of 10 samples: the ring's own scatter
+* has to come down as well.
+*.subckt dco_buf vdd vss in out
+*XC in g cap_cmim w=6u l=6u
+*XRf g x vss rhigh w=0.5u l=30u
+*XN1 x g vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+*XP1 x g vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+*XN2 out x vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+*XP2 out x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u
+*.ends dco_buf
 
 .subckt dco vcc vdd vss itune ineg en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn
 * ring

@@ -10,6 +10,7 @@ adjacent spacing was 3.39 to 10.59 ps (sigma 2.4 ps), 7 samples over the specifi
 | 0 | first drawing | 6.03 ps | not run |
 | 1 | the drawing: each buffer's gate node between vss walls, all eight gate nodes alike (7.72 to 7.75 fF, from 6.7 to 9.2 fF with up to 3 fF between neighbouring buffers' plates) | 0.39 ps | 3.39 to 10.59 ps (sigma 2.4) |
 | 2 | study on the schematic (no wires): the buffers' first inverter four times the area (4/8 um at L = 0.26 um, from 2/4 um at 0.13 um) | | 2.06 to 7.45 ps (sigma 1.63), 7 over; the same schematic as drawn: 4.69 to 10.14 ps (sigma 2.02), 9 over |
+| 3 | the error split along each phase's path, then four kinds of change on the schematic (below, "Third attempt") | | best: 2.62 to 7.23 ps on the schematic, 7 over (sigma 1.41; first inverter 8/16 um and second 6/12 um at 0.13 um); no candidate within 5 ps in all ten samples |
 
 Runs: attempt 1, `signoff sim signoff/jetrelock.toml phases --corner tt` (extraction) and the CI
 run; attempt 2, `signoff sim signoff/jetrelock.toml phases --corner tt --schematic` in two copies
@@ -22,7 +23,107 @@ its threshold against its own bias point moves the edge by several ps. Four time
 inverter's area cut sigma by a fifth only: the second inverter, the followers and the ring's
 own pairs add the rest.
 
-**Fix (not made).** A buffer whose first stage sees a larger swing (or a differential first
+**Fix (not made after two attempts).** A buffer whose first stage sees a larger swing (or a differential first
 stage that takes both ring nodes of its phase, so that its threshold cancels), and larger
 devices throughout; the row stays pending with its best figure, 10.59 ps in the worst sample on
 the extraction.
+
+## Third attempt: the split, and four changes tried on the schematic (2026-12-20)
+
+**How the split is measured.** A copy of the phases bench (the row's own deck, whose last run
+also writes the ring nodes p1 .. n4, the buffers' followers e1 .. e8, each buffer's gate g and
+first-inverter output x, clk0 .. clk7, and both supplies' mean power) was run as a row of ten
+samples with the row's seeds (`signoff sim` of a configuration that includes
+signoff/jetrelock.toml and adds that bench and a row of samples = 10; `--corner tt --samples 10
+--seed 0`, seed 0 being the sign-off's own draw, samples 1 .. 10). `python3 -m measure.phases
+split` places every phase at each level (the circular mean of its edges less k T/8; x's falling
+edges, the others' rising) and prints, pooled over the ten samples, the per-phase position sigma
+(divisor 7 a sample) and the rms of the spacing errors, for each level and for what each part of
+the path adds. The deck's clk figures are the row's own: the extracted copy gave 3.39 to 10.59 ps
+and the schematic copy 4.69 to 10.14 ps, the figures of the CI run and of attempt 2.
+
+Per-phase position sigma / spacing-error rms / a sample's largest spacing error (least to
+largest over the ten), ps, tt:
+
+| level (and what the part adds) | schematic (circuits/dco.spice as drawn) | extracted (the drawn block) |
+|---|---|---|
+| ring node, single-ended mid-level crossing | 3.42 / 3.75 / 3.88 to 8.39 | 2.22 / 2.92 / 2.64 to 7.94 |
+| ring pair, differential crossing | 3.30 / 3.54 / 2.76 to 8.38 | 1.70 / 2.11 / 2.06 to 5.02 |
+| follower output (the follower adds 0.08 / 0.11 and 0.10 / 0.14) | 3.42 / 3.75 | 2.22 / 2.95 |
+| first-inverter output x (follower to x adds 1.64 / 1.60 and 1.16 / 1.22) | 2.61 / 3.21 / 2.14 to 7.34 | 1.70 / 2.48 / 2.22 to 6.54 |
+| clk (the second inverter adds 2.20 / 2.80 and 2.33 / 3.39) | 2.91 / 3.94 / 4.69 to 10.14 | 2.72 / 4.03 / 3.39 to 10.59 |
+
+Mean delay after the ring node: follower 2.6 / 4.6 ps, x 71.6 / 88.2 ps, clk 127.8 / 151.0 ps
+(schematic / extracted). The gate node's own crossing is not a clean marker (the first
+inverter's Miller charge from x bends it), so the coupling capacitor and the first inverter are
+given together, from the follower to x. Runs: build/sim/split_sch and build/sim/split_ext of this
+worktree, 1.0 to 1.5 minutes a sample on the schematic and 1.5 to 2 extracted, two runs at once
+on a loaded machine.
+
+On the schematic the ring's spacing errors are as large as clk's (3.75 against 3.94 ps rms):
+the ring hands the error to the buffers. On the extraction the ring hands over 2.92 ps (2.11 at
+its differential crossings) and the buffers bring it to 4.03, the second inverter most. Each
+part's errors are partly cancelled by the next (the sum of the parts' variances exceeds clk's).
+By device type (the schematic, the share s of each sample's own search held, mismatch left in
+one model family alone, so that family's draws differ from the split run's and the comparison
+is of the ten samples' statistics; build/cand/runs/base_hbt and base_res): the HBTs alone give 3.69 to 9.55 ps at clk (position sigma 2.46, ring 2.96), the
+resistors alone 0.81 to 2.61 ps (0.67, ring 1.40); the MOSFETs (the buffers) make up the rest
+(about 1.4 to 1.6 ps of position sigma, from the difference of variances). The extracted ring carries
+about 12 fF of wiring on every node, so its own devices' mismatch moves it less: its differential
+crossings scatter half as much as the schematic's (1.70 against 3.30 ps), and on the schematic
+the ring runs at 2.0 GHz at s = 0.447, near the foot of the DAC's range (0.43), the extracted
+ring at s = 0.56.
+
+A phase-position sigma of about 1.1 ps (spacing rms 1.56 ps) is what keeps 80 spacings within
+5 ps with about 90 % confidence (a two-sided tail of 0.1/80 each, 3.2 sigma). The extracted ring's
+differential crossings alone are at 1.70 ps, the schematic's at 3.30: even a buffer that added
+nothing and followed each pair's differential crossing would leave the extracted block at about
+2 to 5 ps (the ring pair's largest error over the ten samples, 2.06 to 5.02 ps), and the
+schematic at 2.8 to 8.4 ps.
+
+**Candidates** (the schematic unless marked; each sample's own share s from the split run held,
+so that the ring's draws are those of the split run and the comparison is sample by sample, except
+where a change moves the draws' order (marked); ten samples at tt unless marked; driver and
+decks in build/ of this worktree, runs in build/cand/runs/NAME; 20 to 40 s a sample; powers are
+the deck's mean over 8 to 18 ns, vdd / vcc, with the two ideal tuning currents' 1.66 mW in vcc):
+
+| change | devices | worst spacing error, ten samples | clk position sigma / spacing rms | power vdd / vcc, mW | notes |
+|---|---|---|---|---|---|
+| none (the split run) | 144 (146 with each m counted) | 4.69 to 10.14 | 2.91 / 3.94 | 2.14 / 9.10 to 9.21 | f 2.001 to 2.006 GHz |
+| (b) first inverter 8/16 um (4 and 8 fingers of 2 um), second 6/12 um (2 and 4 fingers of 3 um), all at 0.13 um (b4s2) | 144 | 2.64 to 7.30; the row's own bench with its search (`signoff sim signoff/jetrelock.toml phases --corner tt --samples 10 --seed 0 --schematic`, build/sim/phases_b4s2_sch, 13.3 minutes against 15 for the split run): 2.62 to 7.23, 7 over (sigma over the samples 1.41, against 2.02) | 2.60 / 3.45 | 3.64 to 3.66 / unchanged | f 1.985 to 1.992 GHz at the same s: the larger buffers load the followers; second inverter adds 1.32 / 1.53 |
+| (b) as above on the extraction, its buffer MOSFETs widened in place (xb4s2; an estimate of the drawing to come, the drawn wiring kept) | 144 | 3.04 to 7.94 | 2.11 / 3.14 | 3.95 to 4.02 / unchanged | extracted as drawn: 3.39 to 10.59, 2.17 to 2.19 mW of vdd |
+| (d) rppd 2.5 kOhm (w=0.5u l=4.8u) between neighbouring first-stage outputs x, ring of eight; the seven start-up dummies out (avx2k5) | 145 | 4.23 to 8.98 | 2.91 / 3.66 | 2.19 / unchanged | no gain: x's position sigma 3.01 ps (2.61 without), x swings less and the second inverter adds more (2.77) |
+| (b) and (d) together (b4s2avx) | 145 | 2.37 to 7.86 | 2.51 / 3.23 | 3.71 to 3.73 / unchanged | the wide first inverter drives x hard, so 2.5 kOhm hardly averages |
+| (a) cross-coupled inverters 1/2 um between clk k and clk k+4; the six dummy followers out (xcc1; four samples, stopped) | 148 | 4.87, 8.15, 9.61, 9.82 | | 2.80 / 7.57 to 7.64 | without the dummies the ring runs at 2.19 GHz at the same s and stage 4 carries the divider's followers alone |
+| (a) and (b): inverters 2/4 um between clk k and clk k+4 on xb4s2, dummies kept (xb4s2xcc2, extraction, estimate) | 160: over the limit | 3.80 to 6.94 (3 over) | 1.91 / 2.80 | 4.87 to 4.88 / unchanged | the coupling takes the odd part of the buffers' errors (k against k+4) |
+| (a) and (b) within the limit: the six dummy followers without their pull-downs (each dummy's emitter on its node's buffer follower), start-up dummies out, inverters 2/4 um at clk (b4s2xcck; the buffers' draws move) | 147 | 4.03 to 7.83 | 2.69 / 3.61 | 4.50 to 4.57 / 7.55 to 7.66 | without mismatch 0.88 ps (0.14 for the drawn schematic): each shared pair of followers splits its current by its own mismatch, which loads its ring node by as much |
+| (a) and (b): a cross-coupled pull-up pMOS pair (4 um) between clk k and clk k+4 on b4s2, start-up dummies out (b4s2pcc2) | 145 | 3.22 to 7.71 | 2.71 / 3.60 | 4.05 to 4.08 / unchanged | worse than b4s2 alone; without mismatch 0.28 ps (the start-up device alone on p1); on the extraction estimate (two samples, stopped) 6.76 and 5.36 against xb4s2's 6.29 and 5.28 |
+| (c) the tails' and mirror diodes' degeneration doubled and four times the area (rppd w=2u l=16u, diodes w=4u l=16u), with the deck's search (c2w; four samples, stopped) | 144 | 10.27, 7.54, 6.77, 7.40 (the drawn schematic: 10.14, 9.31, 6.63, 6.79) | | 2.15 / 9.14 to 9.18 | no gain: the tails' current mismatch is not what moves the ring; it would also raise the mirror diodes by about 0.2 V, into the DAC's steering headroom (the note on dco_dac's compliance) |
+
+Tuning at tt on the schematic (`signoff sim signoff/jetrelock.toml tuning --corner tt
+--schematic`; build/sim/tuning_before_sch and tuning_b4s2_sch, 4.0 and 3.5 minutes): the drawn
+schematic 1.7035 / 5.3743 GHz, least overlap 21.82 %, kdco 3.09 MHz/LSB, pushing -24.7 MHz/V;
+with b4s2 1.7058 / 5.1513 GHz, 21.07 %, 2.81 MHz/LSB, +19.1 MHz/V: the top falls by 4.1 % and
+the bottom does not move (on the schematic, with no wiring, range_low misses 1.6 GHz in both; the
+extraction is what that row judges). Without mismatch b4s2 gives 0.14 ps, as the drawn schematic
+(one run at sample 1's s).
+
+**Cause (third attempt).** The ring itself: its pairs' differential crossings already scatter by
+1.7 ps a phase on the drawn block (3.3 on the schematic), above the 1.1 ps that the row needs in
+all, and the HBTs carry most of it (the kit's HBT mismatch draws each device's area with 10 %
+sigma whatever its size, so neither Nx nor a longer emitter helps; only separate devices
+average, or more matched capacitance on each node). The buffers add about 1.2 to 1.6 ps a phase
+of their own (the first stage from the follower to x 1.16 to 1.64, the second inverter's
+threshold against x's self-bias point about 2 of the schematic's 2.2); wider inverters at minimum
+length take a third of the clk error away (b4s2), cross-coupling each complementary pair at clk a
+little more, on the extraction. Averaging neighbours at x does little: the ring's errors are
+mostly each stage's delay, which moves phases k and k+4 alike (an even pattern), and a symmetric
+ring of resistors between phases 45 degrees apart cannot take out the part of that pattern that
+turns against the phase sequence; the wide first inverter also drives x too hard for it.
+
+**Fix (not made).** No candidate meets 5 ps in all ten samples on the schematic, so none is in
+the live schematic: the best one, b4s2, stands in circuits/dco.spice as a commented-out
+alternative buffer. What would meet the row must lower the ring's own scatter as well: each ring
+HBT as two separate devices (16 more devices, over the 150 limit unless the dummy followers go)
+or more matched capacitance on every ring node with the current to keep the range, together with
+the wider buffers and the pair cross-coupling at clk (16 devices). The row stays pending.
