@@ -74,6 +74,20 @@ crossings scatter half as much as the schematic's (1.70 against 3.30 ps), and on
 the ring runs at 2.0 GHz at s = 0.447, near the foot of the DAC's range (0.43), the extracted
 ring at s = 0.56.
 
+With one group of devices made ideal (the kit's own switch, mm_ok=0 on those instances) and the
+deck's search (the schematic; build/cand/runs/pairnom_s, tailnom, folnom; the other devices'
+draws then differ from the split run's, so these compare statistics, each sigma within about
+9 %): the ring pairs' HBTs ideal, the ring's differential crossings fall from 3.30 to 2.05 ps
+and its single-ended ones from 3.42 to 1.93, but clk only from 2.91 to 2.76 (4.75 to 10.63 ps
+over the samples); the tail HBTs and their degeneration ideal, clk 3.25 (4.63 to 9.65); the
+followers' HBTs ideal, clk 2.61 (3.27 to 9.97). Each ring HBT as two separate devices (the
+deck's search; three samples, stopped): the pairs' differential crossings 1.73 ps against 2.60
+in the same three samples of the split run, clk 2.60 against 3.56 (4.67, 4.62 and 8.80 ps
+against 10.14, 9.31 and 6.63). So the ring's pairs set the ring's own scatter, but no one group
+of HBTs, made ideal, brings clk under 2.6 ps: clk's scatter comes from several parts of like
+size (the ring's pairs, the buffers' own MOSFETs, the followers), each near or over the 1.1 ps
+that the whole may have.
+
 A phase-position sigma of about 1.1 ps (spacing rms 1.56 ps) is what keeps 80 spacings within
 5 ps with about 90 % confidence (a two-sided tail of 0.1/80 each, 3.2 sigma). The extracted ring's
 differential crossings alone are at 1.70 ps, the schematic's at 3.30: even a buffer that added
@@ -108,22 +122,41 @@ the bottom does not move (on the schematic, with no wiring, range_low misses 1.6
 extraction is what that row judges). Without mismatch b4s2 gives 0.14 ps, as the drawn schematic
 (one run at sample 1's s).
 
-**Cause (third attempt).** The ring itself: its pairs' differential crossings already scatter by
-1.7 ps a phase on the drawn block (3.3 on the schematic), above the 1.1 ps that the row needs in
-all, and the HBTs carry most of it (the kit's HBT mismatch draws each device's area with 10 %
-sigma whatever its size, so neither Nx nor a longer emitter helps; only separate devices
-average, or more matched capacitance on each node). The buffers add about 1.2 to 1.6 ps a phase
-of their own (the first stage from the follower to x 1.16 to 1.64, the second inverter's
-threshold against x's self-bias point about 2 of the schematic's 2.2); wider inverters at minimum
-length take a third of the clk error away (b4s2), cross-coupling each complementary pair at clk a
-little more, on the extraction. Averaging neighbours at x does little: the ring's errors are
-mostly each stage's delay, which moves phases k and k+4 alike (an even pattern), and a symmetric
-ring of resistors between phases 45 degrees apart cannot take out the part of that pattern that
-turns against the phase sequence; the wide first inverter also drives x too hard for it.
+**Cause (third attempt).** Several parts, each of about the size the whole may have. The ring's
+pairs' differential crossings alone scatter by 1.7 ps a phase on the drawn block (3.3 on the
+schematic), over the 1.1 ps that the row needs in all (the kit's HBT mismatch draws each device's
+area with 10 % sigma whatever its size, so neither Nx nor a longer emitter helps; separate
+devices average, as the two-device ring shows, or more matched capacitance on each node). The
+buffers add about 1.2 to 1.6 ps a phase of their own (the first stage from the follower to x
+1.16 to 1.64; the second inverter 2.2 to 2.3, of which about 2 from its own MOSFETs, by the
+HBT-only run); the HBTs of the tails and followers each add a part that the runs above can't
+resolve from the ten samples' scatter. Wider inverters at minimum length take a third of the clk
+error away (b4s2), cross-coupling each complementary pair at clk a little more, on the
+extraction. Averaging neighbours at x does little: on the drawn block the ring pairs' errors are
+mostly each stage's delay, which moves phases k and k+4 alike (an even pattern over the eight
+phases: its modes 2 and 4 hold 3.3 of the 4.4 ps^2 of the differential crossings' spacing
+variance, by a discrete Fourier transform of each sample's positions), and a symmetric ring of
+resistors between phases 45 degrees apart cannot take out the half of mode 2 that turns against
+the phase sequence; the wide first inverter also drives x too hard for 2.5 kOhm.
 
 **Fix (not made).** No candidate meets 5 ps in all ten samples on the schematic, so none is in
 the live schematic: the best one, b4s2, stands in circuits/dco.spice as a commented-out
-alternative buffer. What would meet the row must lower the ring's own scatter as well: each ring
-HBT as two separate devices (16 more devices, over the 150 limit unless the dummy followers go)
-or more matched capacitance on every ring node with the current to keep the range, together with
-the wider buffers and the pair cross-coupling at clk (16 devices). The row stays pending.
+alternative buffer (the drawn buffer stays live; LVS of signoff/dco.toml passes with the file as
+committed, `signoff run signoff/dco.toml --only lvs`, 2026-12-20). What would meet the row must
+lower the ring's own scatter as well as the buffers': each ring HBT as two separate devices (16
+more) or more matched capacitance on every ring node with the current to keep the range,
+together with the wider buffers and the complementary pairs' cross-coupling at clk (16 more);
+the 150-device limit holds 4 more today, so the dummy followers (12) would have to give way
+without unbalancing the ring, which the shared-follower form above did not manage (0.88 ps
+without mismatch). The row stays pending.
+
+Runs of this attempt: `signoff sim` of the split configuration (build/split/split.toml and the
+deck build/split/phases_split.sp of this worktree) for the split; a Tcl driver
+(build/split/cand.tcl) that reruns each sample's deck, models and seed as the split run wrote
+them with the candidate's subcircuits in place (the share held, or the deck's own search), so
+that a candidate that adds no device before the ring keeps each sample's draws; `signoff sim
+signoff/jetrelock.toml phases` and `tuning` with the candidate in circuits/dco.spice for its
+row and tuning figures. All at tt, 2026-12-20, 14:05 to 15:27 UTC, at most two ngspice runs at
+once on one thread each. Not run: any candidate at slow or fast; (a) at the first stage's
+output x (the clk form was tried instead, where the complementary edges coincide), and (a) at
+both levels at once (32 devices, over the limit); the tuning bench for any candidate but b4s2.
