@@ -275,7 +275,13 @@ reference edge is the later one and the levels are in place 1.56 ns after it at 
 learned offset passes a quarter period (only for twake below 7.5 ns: fast) the release moves to
 the falling edge and the fb edge comes twake - 5 ns late, 1.67 ns at fast, under 2.5 ns by that
 rule, its levels in place under 4.1 ns after the compared edge. Every compared edge after a
-restart is thus valid before the sample at every corner. The earlier first choice, the falling
+restart thus has its levels in place before the sample at every corner, by these timing
+figures. The BB-PFD's own state is another matter: the wake bench (`make bbpfd-wake`,
+docs/states.md, schematic, 2026-12-20) found its first decisions after a 2 us standby wrong,
+"up" whatever the phase, where fb comes back 3.3 or 1.9 ns early (all 8 of the first eight at
+every corner; at 0.34 ns early the first alone), because its reference flop is left set through
+the standby (docs/failures/bbpfd-wake-stale-reference.md); the model's detector does not hold
+that state, so the model's relock figures leave it out. The earlier first choice, the falling
 edge, put the first fb edge 4.66 ns late at slow (levels at 6.2 ns, after the sample) and 3.1 ns
 late at tt (on the extracted ring's 8.10 ns) until the learning moved it (the design-failure note
 "logic: the restart's first edge after the sample").
