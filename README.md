@@ -31,79 +31,87 @@ a standby controller that holds every code and relocks on wake.
 
 ## Results
 
-Two runs of 2026-12-20 give these figures; each figure says which:
-- **CI** — the CI script's run on a clean clone of commit debd25f (`bash .ci/run`, which runs
-  `signoff run` on signoff/dco.toml and signoff/jetrelock.toml). Its benches simulated the drawn
-  DCO's extraction with the parallel MOSFET fingers merged, a netlist since withdrawn from the
-  sign-off because three of its decks lost their operating point on it (tuning at slow; the noise
-  budget at tt and slow; docs/failures/dco-merged-extraction-op.md). It ended SIGNOFF FAIL: for
-  those decks, and for model_agreement at fast (below).
-- **hand** — `signoff sim signoff/jetrelock.toml BENCH --corner C` on commit 1f87ece, which
-  simulates the unmerged extraction that the sign-off now uses: tuning at slow, the model bench
-  at tt, slow and fast, and the loop bench at fast.
+Every figure below comes from one run, where nothing else is named: **CI**, the CI script's run
+on a clean clone of commit e77a73c, 2026-12-20, 15:24 UTC, on 8 cores (`bash .ci/run`, which
+runs pytest, then `signoff run` on signoff/dco.toml and signoff/jetrelock.toml). It simulated the
+drawn DCO's extraction (Magic, capacitance only) in every bench that holds the dco, the other
+blocks from their schematics. Its verdict: signoff/dco.toml SIGNOFF PASS; signoff/jetrelock.toml
+spec stage OPEN, 28 of 29 binding rows met, phase_spacing the one open (pending).
 
 | row (the specification's) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 11 | 10 (hand: 9) | transistors (closed loop, DCO extracted), CI |
-| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.25 | 0.67 | 0.28 (hand: 0.28) | transistors, CI |
-| power locked at 2.0 GHz, both supplies, mW | <= 30 | 16.46 | 13.37 (not a row) | 20.14 (not a row; hand) | transistors, CI |
-| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 9.10 | 9.00 | **20.81** (hand: 17.41) | model against transistors, CI |
-| cold start with band search and gain trim, us | <= 10 | 6.59 | 5.67 | 8.23 | model, hand |
-| relock from standby after 10 C, us | <= 0.5 | 0.143 | 0.333 | 0.263 | model, hand |
-| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.73 | 3.00 | 3.37 | model (reference phase modulation), hand |
-| peaking after trim, dB | <= 1.5 | 0.52 | 0.28 | 0.45 | model, hand |
-| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 9.31 | **9.37** | 9.98 (not a row) | model **estimate** (noise budget), hand |
-| reference spur (stretch), dBc | <= -35 | -36.6 | -39.9 | -39.5 | model, hand |
-| lowest DCO frequency, GHz | <= 1.6 | 1.018 | 0.954 | 1.015 | extracted (tuning bench); tt, fast CI, slow hand |
-| highest DCO frequency, GHz | >= 2.4 | 3.387 | 2.651 | 4.196 | same |
-| least adjacent band overlap, % | >= 15 | 21.63 | 21.41 | 21.43 | same |
-| adjacent phase spacing error at 2.0 GHz, no trim, every mismatch sample, ps | <= 5 | 3.63 to 10.83 over 10 samples (**unmet**; the merged netlist, CI); 3.39 to 10.59 on the unmerged one (CI script's run of 37e3d50, 2026-12-19) | | | extracted (phases bench) |
-| mean TDC step, ps | 10 to 25 | 20.15 | 22.88 | 18.18 | schematic, CI |
-| TDC code monotonic (up and down sweeps) | 1 | 1 | 1 | 1 | schematic, CI |
-| TDC step under mismatch (10 samples at tt), ps | 10 to 25 | 18.24 to 22.23, monotonic in every sample | | | schematic, CI |
-| divider chain's highest input, GHz (from 1.0 GHz, at the DCO's least swing) | >= 2.4 | >= 2.8 | >= 2.8 | >= 2.8 | schematic (sweep top 2.8), CI |
-| logic bench: failed checks, cases | 0, >= 8 | 0, 21 | | | model around the logic, and Icarus, CI |
-| logic outputs unknown after reset | 0 | 0 of 126 | | | Icarus, CI |
-| routed logic's worst setup slack, slow and fast Liberty, 5% derate, ns | >= 0 | +0.802 (slow) | | | OpenROAD flow, CI |
-| routed logic's worst hold slack, ns | >= 0 | +0.113 (fast) | | | OpenROAD flow, CI |
-| detailed-route and DRC violations; antenna violations | 0; 0 | 0; 0 | | | OpenROAD flow and the kit's KLayout deck, CI (13 density-rule items of the chip's fill printed apart) |
+| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 10 | 9 | transistors (closed loop, DCO extracted) |
+| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.24 | 0.70 | 0.28 | transistors |
+| power locked at 2.0 GHz, both supplies, mW | <= 30 | 16.46 | 13.38 (not a row) | 20.14 (not a row) | transistors |
+| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 8.43 | 12.82 | 17.41 | model against transistors |
+| cold start with band search and gain trim, us | <= 10 | 6.59 | 5.67 | 8.23 | model |
+| relock from standby after 10 C, us | <= 0.5 | 0.143 | 0.333 | 0.263 | model |
+| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.73 | 3.00 | 3.37 | model (reference phase modulation) |
+| peaking after trim, dB | <= 1.5 | 0.52 | 0.28 | 0.45 | model |
+| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 9.31 | **9.37** | 9.98 (not a row) | model **estimate** (noise budget) |
+| reference spur (stretch), dBc | <= -35 | -36.6 | -39.9 | -39.5 | model |
+| lowest DCO frequency, GHz | <= 1.6 | 1.017 | 0.954 | 1.014 | extracted (tuning bench) |
+| highest DCO frequency, GHz | >= 2.4 | 3.388 | 2.651 | 4.198 | extracted |
+| least adjacent band overlap, % | >= 15 | 21.52 | 21.41 | 21.48 | extracted |
+| adjacent phase spacing error at 2.0 GHz, no trim, every mismatch sample, ps | <= 5 | 3.39 to 10.58 over 10 samples, 7 over (**unmet**, pending) | | | extracted (phases bench) |
+| mean TDC step, ps | 10 to 25 | 20.15 | 22.88 | 18.18 | schematic |
+| TDC code monotonic (up and down sweeps) | 1 | 1 | 1 | 1 | schematic |
+| TDC step under mismatch (10 samples at tt), ps | 10 to 25 | 18.24 to 22.23, monotonic in every sample | | | schematic |
+| divider chain's highest input, GHz (from 1.0 GHz, at the DCO's least swing) | >= 2.4 | >= 2.8 | >= 2.8 | >= 2.8 | schematic (the sweep's top, 2.8) |
+| logic bench: failed checks, cases | 0, >= 8 | 0, 21 | | | model around the logic, and Icarus |
+| logic outputs unknown after reset | 0 | 0 of 126 | | | Icarus |
+| routed logic's worst setup slack, slow and fast Liberty, 5% derate, ns | >= 0 | +0.802 (slow) | | | OpenROAD flow |
+| routed logic's worst hold slack, ns | >= 0 | +0.113 (fast) | | | OpenROAD flow |
+| detailed-route and DRC violations; antenna violations | 0; 0 | 0; 0 | | | OpenROAD flow and the kit's KLayout deck (13 density-rule items of the chip's fill printed apart) |
 
 The loop gains signed off are the logic's own: its reset gains (rtl/jetrelock_ctrl.sv) are
 designed at the typical corner's measured DCO gain and TDC step (1.47 MHz/LSB, 20.11 ps), and
 the closed loop on transistors runs with the gains that the logic's trim sets at each corner from
 the DCO gain the bench measures (measure.loopsim gains --trimmed, the RTL's integer arithmetic);
 the jitter row's loop is untrimmed, as the specification asks. The trim counts both edges of the
-feedback: its gain error is at most 6.6 / 9.8 / 4.8 % at tt / slow / fast (docs/logic.md).
+feedback: its gain error is at most 6.6 / 9.8 / 4.8 % at tt / slow / fast (docs/logic.md). The
+loop deck runs on KLU at tt and fast and on Sparse at slow, where KLU's operating point of the
+whole loop fails (docs/failures/loop-klu-operating-point-slow.md).
 
-The model's agreement with the transistors at fast is over its limit in the CI run (20.81 %,
-cycle 12: the model rings back 1.4 TDC steps higher than the transistors after the first
-undershoot) 17.41 % (cycle 8) in the hand run on the unmerged extraction that the sign-off now simulates. The figure moves by several percent for a few percent of
-DCO gain in the model (15.9 to 32.3 % for 0.9 to 1.05 times the measured gain, hand runs of the
-model's step scenario on the CI run's transistor cycles), and the DAC's delay-and-pole form
-gave 20.78 % against 21.9 and 22.3 % for single poles (docs/failures/model-agreement-dac.md).
+The model's agreement with the transistors is 17.41 % at fast, under the row's 20 % and over the
+15 % aimed at. The extracted ring is still settling from its devices' self-heating when the loop
+is released (its feedback periods fall by about 0.1 % from the second to the third after
+enable), and a tenth of an LSB in the model's start frequency moves the figure by about 5 %:
+starting the model at the run's own last period before the release gave 12.12 % at fast and
+23.06 % at tt, and was withdrawn (docs/failures/model-agreement-dac.md).
 
-Times (the CI run, each ngspice run on one thread, up to 13 processes on the 8 cores while the
-loop and model benches ran their decks two at once): loop bench 54.4 / 52.8 / 72.0 minutes at
-tt / slow / fast (the 45-cycle run alone 56.7 minutes at fast; docs/failures/loop-bench-runtime.md);
-model bench 20.0 minutes at fast (hand runs: 14.0 at tt, 17.9 at slow, 19.7 at fast); the loop bench at fast by hand on 1f87ece 66.6 minutes; tdc 6.1 to 8.8 minutes a
-run (16 runs); tuning 7.9 / 10.8 / 10.9; dividers 6.8 / 6.9 / 7.8; phases 2.0 to 2.8 a sample;
-logic 10.6; the OpenROAD flow 53.6 (one thread; it starts after the analog benches, about 42
-minutes into the stage, and now runs on four); signoff/dco.toml 1.6; the spec stage of
-signoff/jetrelock.toml 95.7 minutes, its fault stage 11.0 minutes, the whole of `.ci/run` 111 minutes (with hand runs on the same cores for its last hour). Against the 60 minutes asked of the whole run,
-the 30 asked of the loop bench at tt, 4 of a tdc run, 15 of the model bench and 6 of tuning and
-dividers: all missed; each bench's note says where its time goes.
+Times (the CI run, each ngspice run on one thread; the loop and model benches run two decks at
+once, so up to 13 processes shared the 8 cores while they ran): loop bench 56.2 / 60.0 / 70.9
+minutes at tt / slow / fast (docs/failures/loop-bench-runtime.md); model bench 19.1 / 19.5 /
+23.1 (docs/failures/model-bench-runtime.md); tdc 6.9 to 7.9 a run (13 runs; docs/failures/tdc-bench-runtime.md);
+tuning 9.0 / 12.1 / 12.8; dividers 5.4 / 5.0 / 5.6 (docs/failures/bench-runtime-tuning-dividers.md);
+phases 3.1 to 3.6 a sample; logic 5.0; the OpenROAD flow 23.8 (four threads, started about 52
+minutes into the stage); signoff/dco.toml 1.5; the spec stage of signoff/jetrelock.toml 70.9
+minutes, its fault stage 16.4 minutes (the model bench at slow for the jitter fault the longest); the
+whole of `.ci/run` 90.7 minutes (`make test`, from the build to the pending list). Against the 60 minutes
+asked of the whole run, the 30 asked of the loop bench at tt, 4 of a tdc run, 15 of the model
+bench and 6 of tuning and dividers: the dividers met, the rest missed; each bench's note says
+where its time goes. The loop at fast is the run's critical path.
 
-Unmet or not built (each in `signoff/pending` with its reason): the eight phases' spacing under
-mismatch (two attempts) and the circuit fault that moves a model row. Faults in place: the
-logic's Gray-count index slip (logic bench), the TDC latch's swapped set and clear (the TDC's
-monotonic row), and in the drawing the buffers' coupling capacitor drawn 5 um square instead of
-6 (LVS of signoff/dco.toml); all three caught in the CI run.
+Unmet (each in `signoff/pending` with its reason): the eight phases' spacing under mismatch,
+after three recorded attempts (docs/failures/dco-phase-spacing-mismatch.md: the best, both
+buffer inverters wider, 2.62 to 7.23 ps on the schematic, not drawn; the extracted ring's own
+scatter is above what the row allows), and four findings of the state benches (the BB-PFD's
+first decisions after standby, the bandgap's and the level shifter's Vce while the supplies
+ramp, standby current; docs/states.md). Faults in place, four: the logic's Gray-count index
+slip (logic bench), the TDC latch's swapped set and clear (the TDC's monotonic row), the TDC's
+slow-cell resistor 8.5 um for 6.5 um (the model bench's jitter row at slow: 10.95 ps), and in the
+drawing the buffers' coupling capacitor drawn 5 um square instead of 6 (LVS of
+signoff/dco.toml); all four caught in the CI run (the drawing's in signoff/dco.toml, the three
+others in the fault stage of signoff/jetrelock.toml).
 
 ![lock transient at tt, slow and fast](docs/lock_corners.png)
 
 The picture is drawn by `measure/plot_corners.py` from the per-cycle phase errors of the CI run
-at tt and slow (the merged extraction) and of the hand run at fast (the unmerged one), 2026-12-20:
-transistors with the DCO extracted, solid, and the model's from the same start, dashed.
+at tt, slow and fast (`python3 -m measure.plot_corners docs/lock_corners.png
+tt=build/signoff/jetrelock/spec/loop/tt/cycles_transistors.txt,build/signoff/jetrelock/spec/loop/tt/model/cycles.txt`
+and the same for slow and fast): transistors with the DCO extracted, solid, and the model's
+from the same start, dashed.
 
 Every figure names the run that made it and whether it comes from the transistors (the closed
 loop or a block bench on the kit's devices), the schematic (a block's netlist with junction areas
@@ -144,6 +152,14 @@ one, or the integrator at its end) starts a new band search. `cal_fail` means th
 search or the trim could not place the target in the DCO's range (or a new search after a
 frequency error failed as well): the ring and dividers are off and the logic waits for CMD
 calibrate or reset.
+
+Supplies: ramp vcc and vdd in 20 ns or slower, in either order (a 10 ns vcc ramp puts up to 1.63
+V on the level shifter's thin-oxide gate; `make supply-ramps`, schematic, 2026-12-20). Not yet
+right (signoff/pending, docs/states.md): while the supplies ramp, the bandgap's and the level
+shifter's HBTs pass the device model's 1.6 V Vce limit for a moment; in standby the IP draws
+10.5 mW at tt (8.5 / 12.7 mW at slow / fast) of which about 8 mW goes to blocks that are not
+gated yet; and the BB-PFD's first decisions after a standby read "up" where the feedback comes
+back early, which the model's relock figures leave out.
 
 ## Set-up and use
 

@@ -16,13 +16,13 @@ signoff/jetrelock.toml), where nothing else is named.
 
 ## The runs of 2026-12-20
 
-The README's table of results holds the figures of the runs of 2026-12-20 (the CI script's run
-on a clean clone of debd25f, and hand runs of 1f87ece), with the logic's redesigned reset gains,
-its trim counting both feedback edges, the model's detectors deciding after the later edge and
-its parameters measured at each corner, and the benches shortened. The tables below are of the
-runs they name (most of them the CI script's run of 37e3d50, 2026-12-19, with the logic and model
-before those changes); where a figure of 2026-12-20 replaces one, the README's is the newer. New
-since then:
+The README's table of results holds the figures of the CI script's run on a clean clone of
+e77a73c (2026-12-20, 15:24 UTC): the logic's redesigned reset gains, its trim counting both
+feedback edges, the model's detectors deciding after the later edge and its parameters measured
+at each corner, the benches shortened, and the loop deck on Sparse at the slow corner. The closed
+loop's table below is of that run too. The other tables are of the runs they name (most of them
+the CI script's run of 37e3d50, 2026-12-19, with the logic and model before those changes);
+where a figure of 2026-12-20 replaces one, the README's is the newer. New since then:
 
 | block | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
@@ -40,19 +40,20 @@ At 2.0 GHz (N = 20) from preset codes 0.3% fast and a phase error of about +100 
 cycles (benches/loop.tcl; "locked" = within +-2 TDC steps from that cycle to the end), with the
 drawn DCO's extraction, the wire estimates of pll.spice, the logic's input pins on the detector
 outputs (16 fF each), and the TDC's step and centre measured in the same surroundings. Run: the
-CI run (bench loop, 8 ps step limit).
+CI script's run of e77a73c, 2026-12-20 (bench loop, 8 ps step limit; KLU at tt and fast, Sparse
+at slow).
 
 | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|
-| reference cycles to lock (limit 30) | 10 | 10 | 10 | transistors (DCO extracted), CI run |
-| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.22 | 0.30 | 0.29 | same |
-| phase error at the first compared edge (ps) | 100.4 | 101.2 | 103.5 | same |
+| reference cycles to lock (limit 30) | 10 | 10 | 9 | transistors (DCO extracted), CI run of e77a73c |
+| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.236 | 0.696 | 0.284 | same |
+| phase error at the first compared edge (ps) | 100.3 | 101.2 | 103.5 | same |
 | preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +0.274 | +0.297 | +0.288 | same |
 | band, preset fine code; DCO gain there (MHz per LSB) | 2, 200; 1.49 | 4, 154; 1.00 | 1, 219; 2.09 | same (the bench's tuning search) |
-| TDC step, centre in the loop's surroundings (ps) | 20.10, -10.87 | 22.11, -15.55 | 18.04, -0.82 | schematic, the loop bench's TDC deck, same run |
+| TDC step, centre in the loop's surroundings (ps; the loop bench's 6 ps sweep) | 19.18, -10.92 | 22.19, -15.50 | 18.12, -0.88 | schematic, the loop bench's TDC deck, same run |
 | power from both supplies over the last 15 cycles, locked (mW; limit 30 at tt) | 16.46 | 13.38 (not a row) | 20.14 (not a row) | transistors (DCO extracted), same run |
-| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 12.31 | 8.15 | 19.47 | model against transistors, same run |
-| wall time of the loop bench (min) | 63.2 | 59.1 | 79.0 | same run (each ngspice run on one thread, the CI's benches sharing the 8 cores) |
+| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 8.43 | 12.82 | 17.41 | model against transistors, same run |
+| wall time of the loop bench (min) | 56.2 | 60.0 | 70.9 | same run (each ngspice run on one thread, the CI's benches sharing the 8 cores) |
 
 The TDC's centre in the loop's surroundings (the reference's kit buffer, the wire estimates,
 the BB-PFD and the logic's pins on its inputs and outputs) lies below the one that the same

@@ -24,4 +24,7 @@ there (benches/tuning.sp, its solver note).
 feedback edge within 0.1 fs on the pre-run deck at tt (docs/failures/loop-bench-runtime.md);
 the slow corner gives up KLU's 8 to 24 % there.
 
-**Run.** See the loop bench's figures at slow in the README (the run named there).
+**Run.** The loop bench at slow with Sparse: by hand on the working tree of 7384dba (run
+build/sim/land/loop_slow2, four other simulations on the cores) lock 10 cycles, hold 0.696
+steps, power 13.38 mW, agreement 12.82 %, 57.5 minutes; the CI script's run on a clean clone of
+e77a73c (2026-12-20) the same figures in 60.0 minutes (transistors, the dco extracted).
