@@ -52,12 +52,14 @@
 #              -40 .. 125 C): the relative change of the code-128 frequency. The copy differs
 #              from the header in that line alone; the deck's log must show the new temperature.
 #   5. chain   the PLL as circuits/pll.spice wires it (included), the logic's nets driven by
-#              bench sources into its kit buffers: the band and the code for 2.0 GHz, s1 s0 = 01
+#              bench sources (as complements) into its output inverters: the band and the code
+#              for 2.0 GHz, s1 s0 = 01
 #              (/5, N = 20), the reference held low through a kit buffer, each phase output
 #              loaded by 20 fF. The DCO is enabled at 0.1 ns, en_div rises at 3 ns (the DCO is
 #              within 0.2 % of its frequency 1.2 to 3.1 ns after enable: the tuning bench's
 #              record), and the run ends 31 ns after en_div. twake runs from en_div's rising
-#              edge at the buffer's input (half vdd) to fb's first rising edge; tdiv is the
+#              edge at its inverter's input (half vdd: its complement's falling edge) to fb's
+#              first rising edge; tdiv is the
 #              delay from the DCO's CML pair to fb, traced stage by stage from the last fb
 #              edge, which must come 25 ns or more after en_div (measure.blocks chain). The
 #              level shifter's AC-coupled bias settles after every enable. In 70 ns runs of this
@@ -211,13 +213,15 @@ proc bbpfd_post {} {
         "measure.blocks detector (bbpfd)" {bboff tres_bb}
 }
 
-# ---- the logic's output delay: one of its output flops into a code buffer ----
+# ---- the logic's output delay: one of its output flops into a code line's output inverter ----
 # A kit sg13g2_dfrbpq_1 (the flop of the synthesised logic's outputs) clocked by a 100 MHz
 # reference with the model's 40 ps edges, its D toggled mid-cycle so that Q rises and falls,
-# Q into the kit sg13g2_buf_1 that takes each code line into the analog blocks, with 20 fF of
-# wire (the logic's output load in its timing constraints). tco: clock edge at half vdd to Q
-# at half vdd (the model's cosim output delay, to the buffer's input, where the DAC's step
-# delay tdac_delay starts).
+# Q into the kit sg13g2_inv_1 that takes each code line into the analog blocks (circuits/pll.spice),
+# with 20 fF of wire (the logic's output load in its timing constraints). tco: clock edge at
+# half vdd to Q at half vdd (the model's cosim output delay, to the inverter's input). The
+# DAC's step delay tdac_delay starts at the input of a kit sg13g2_buf_1 (the tuning deck's code
+# drivers), so the model's path from the flop to the DAC counts the buffer's first stage, one
+# small inverter, more than the loop deck's.
 proc tco_make {} {
     return [deck tco {
 Vclk clk 0 pulse(0 {vdd} 1n 40p 40p 4.96n 10n)
@@ -226,7 +230,7 @@ Vrb rb 0 {vdd}
 Vdd vdd 0 {vdd}
 Xff q clk d rb vdd 0 sg13g2_dfrbpq_1
 Cw q 0 20f
-Xbuf qb q vdd 0 sg13g2_buf_1
+Xdrv qn q vdd 0 sg13g2_inv_1
 .options method=trap reltol=1e-4
 .control
 set num_threads=1
@@ -372,16 +376,17 @@ proc drift_post {} {
 set ten 3e-9
 set tstop [expr {$ten + 31e-9}]
 proc chain_body {band code} {
-    global root ten tstop
+    global root ten tstop vdd
+    # each code and enable as its complement, at the input of its output inverter in pll.spice
     set src ""
     for {set k 0} {$k < 3} {incr k} {
-        append src "Vb$k b$k 0 [expr {($band >> $k) & 1 ? "\{vdd\}" : 0}]\n"
+        append src "Vb$k b${k}_n 0 [expr {($band >> $k) & 1 ? 0 : "\{vdd\}"}]\n"
     }
     set nt [expr {$code / 16}]
     set lc [expr {$code % 16}]
-    for {set k 0} {$k < 15} {incr k} { append src "Vt$k t$k 0 [expr {$nt > $k ? "\{vdd\}" : 0}]\n" }
+    for {set k 0} {$k < 15} {incr k} { append src "Vt$k t${k}_n 0 [expr {$nt > $k ? 0 : "\{vdd\}"}]\n" }
     for {set k 0} {$k < 4} {incr k} {
-        append src "Vl$k l$k 0 [expr {($lc >> $k) & 1 ? "\{vdd\}" : 0}]\n"
+        append src "Vl$k l${k}_n 0 [expr {($lc >> $k) & 1 ? 0 : "\{vdd\}"}]\n"
     }
     set clks {}
     set loads {}
@@ -392,6 +397,7 @@ proc chain_body {band code} {
     set codes "b0 b1 b2"
     for {set k 0} {$k < 15} {incr k} { append codes " t$k" }
     append codes " l0 l1 l2 l3 en_dco en_div s0 s1"
+    set codes [join [lmap n $codes { set n ${n}_n }]]
     return "
 .include [file join $root circuits pll.spice]
 Vvdd vdd 0 \{vdd\}
@@ -401,18 +407,19 @@ Vbench vddb 0 \{vdd\}
 Vref refsrc 0 0
 Rref refsrc refin 50
 Xrefdrv ref refin vddb 0 sg13g2_buf_4
-* the logic's nets (inputs of the PLL's kit buffers): band $band, fine code $code, /5
-${src}Vendco en_dco 0 pwl(0 0 0.1n 0 0.15n \{vdd\})
-Vendiv en_div 0 pwl(0 0 $ten 0 [expr {$ten + 50e-12}] \{vdd\})
-Vs0 s0 0 \{vdd\}
-Vs1 s1 0 0
+* the logic's nets as complements (inputs of the PLL's output inverters): band $band, fine code
+* $code, /5 (s1 s0 = 01); en_dco and en_div rise where their complements fall
+${src}Vendco en_dco_n 0 pwl(0 \{vdd\} 0.1n \{vdd\} 0.15n 0)
+Vendiv en_div_n 0 pwl(0 \{vdd\} $ten \{vdd\} [expr {$ten + 50e-12}] 0)
+Vs0 s0_n 0 0
+Vs1 s1_n 0 \{vdd\}
 Xpll vdd vcc 0 ref [join $clks] $codes q0 q1 q2 q3 q4 q5 q6 up dn fb pll
 $loads
 * operating point: the loop deck's hints and options (see the design-failure note on the
 * closed loop's operating point); the DCO and the dividers are disabled there
 .nodeset v(xpll.ib_div)=0.88 v(xpll.ib_dac)=1.74 v(xpll.itune)=1.0 v(xpll.ineg)=0.8
 .options method=trap gmin=1e-10 rshunt=1e9 itl1=400 srcsteps=40
-.save v(xpll.divp) v(xpll.divn) v(xpll.d1p) v(xpll.d1n) v(xpll.d2p) v(xpll.d2n) v(xpll.c500) v(fb) v(en_div)
+.save v(xpll.divp) v(xpll.divn) v(xpll.d1p) v(xpll.d1n) v(xpll.d2p) v(xpll.d2n) v(xpll.c500) v(fb) v(en_div_n)
 .control
 set num_threads=1
 set wr_vecnames
@@ -423,7 +430,8 @@ let vd1 = v(xpll.d1p) - v(xpll.d1n)
 let vd2 = v(xpll.d2p) - v(xpll.d2n)
 let c500 = v(xpll.c500)
 let fb = v(fb)
-let en = v(en_div)
+* en_div at the logic's level: its complement mirrored about vdd
+let en = $vdd - v(en_div_n)
 wrdata chain.txt vdp vd1 vd2 c500 fb en
 .endc
 "

@@ -236,13 +236,15 @@ proc loop_body {inc tdel trel tstop vectors} {
     # the decoder's input pins on the detector outputs (see above)
     set flops ""
     foreach n {q0 q1 q2 q3 q4 q5 q6 up dn} { append flops "Clg_$n $n 0 16f\n" }
-    set codes "b0 b1 b2"
-    for {set i 0} {$i < 15} {incr i} { append codes " t$i" }
-    append codes " l0 l1 l2 l3 en_dco en_div s0 s1"
-    set fine "(v(l0)+2*v(l1)+4*v(l2)+8*v(l3)"
+    # the logic's codes and enables as their complements, the inputs of pll.spice's output
+    # inverters (model/cosim.tcl -drive inverter); the fine code read from them
+    set codes "b0_n b1_n b2_n"
+    for {set i 0} {$i < 15} {incr i} { append codes " t${i}_n" }
+    append codes " l0_n l1_n l2_n l3_n en_dco_n en_div_n s0_n s1_n"
+    set fine "(($vdd-v(l0_n))+2*($vdd-v(l1_n))+4*($vdd-v(l2_n))+8*($vdd-v(l3_n))"
     set saves {}
-    foreach n {l0 l1 l2 l3} { lappend saves v($n) }
-    for {set i 0} {$i < 15} {incr i} { append fine "+16*v(t$i)"; lappend saves v(t$i) }
+    foreach n {l0 l1 l2 l3} { lappend saves v(${n}_n) }
+    for {set i 0} {$i < 15} {incr i} { append fine "+16*($vdd-v(t${i}_n))"; lappend saves v(t${i}_n) }
     append fine ")/$vdd"
     set wr {}
     set sv {}
@@ -314,7 +316,7 @@ proc prerun_start {tag band preset} {
     global root dir vdd opt tpre
     set nsel [dict get {16 0 20 1 24 2} [expr {int($opt(-ndiv))}]]
     set ldir [file join $dir logic_pre$tag]
-    if {[catch {exec tclsh [file join $root model cosim.tcl] -out $ldir -vdd $vdd \
+    if {[catch {exec tclsh [file join $root model cosim.tcl] -out $ldir -vdd $vdd -drive inverter \
             BAND_PRESET=$band NSEL_PRESET=$nsel FINE_PRESET=$preset 2>@1} msg]} {
         fail "the pre-run's logic build: $msg"
     }
@@ -350,7 +352,7 @@ lappend gen BAND_PRESET=$D(band) NSEL_PRESET=$nsel
 proc build_logic {tag preset} {
     global root dir vdd gen
     set ldir [file join $dir logic_$tag]
-    if {[catch {exec tclsh [file join $root model cosim.tcl] -out $ldir -vdd $vdd {*}$gen \
+    if {[catch {exec tclsh [file join $root model cosim.tcl] -out $ldir -vdd $vdd -drive inverter {*}$gen \
             FINE_PRESET=$preset 2>@1} msg]} {
         fail "logic build: $msg"
     }

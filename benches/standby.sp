@@ -8,7 +8,7 @@
 * every code held, the bandgap and the DAC running; ref (the logic's clock) runs on. The codes
 * here: band 4 (b2), fine code 128 (t0 .. t7), l = 0, N = 20 (s0); the DAC's total varies by
 * 0.4 % over the codes (circuits/dco_dac.spice). Every logic net reaches its block through a
-* kit sg13g2_buf_1 on vdd, as in the top netlist.
+* kit sg13g2_inv_1 on vdd, as in the top netlist, driven with the complement of its level.
 * Two copies of the IP: the blocks wired as circuits/pll.spice wires them, with the top
 * netlist's wire estimates and 20 fF on each clk, but each block on supply sources of its own
 * (so that each block's current is read), and the top netlist itself (xpll) on one vcc and one
@@ -57,32 +57,32 @@ rrs rsrc rdrv 100
 xdr ref rdrv vdd_drv 0 sg13g2_buf_2
 
 * the IP's blocks wired as circuits/pll.spice wires them, each block on supply sources of its own
-Xbuf_b0 b0_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_b1 b1_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_b2 b2_a hi vdd_buf 0 sg13g2_buf_1
-Xbuf_t0 t0_a hi vdd_buf 0 sg13g2_buf_1
-Xbuf_t1 t1_a hi vdd_buf 0 sg13g2_buf_1
-Xbuf_t2 t2_a hi vdd_buf 0 sg13g2_buf_1
-Xbuf_t3 t3_a hi vdd_buf 0 sg13g2_buf_1
-Xbuf_t4 t4_a hi vdd_buf 0 sg13g2_buf_1
-Xbuf_t5 t5_a hi vdd_buf 0 sg13g2_buf_1
-Xbuf_t6 t6_a hi vdd_buf 0 sg13g2_buf_1
-Xbuf_t7 t7_a hi vdd_buf 0 sg13g2_buf_1
-Xbuf_t8 t8_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_t9 t9_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_t10 t10_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_t11 t11_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_t12 t12_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_t13 t13_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_t14 t14_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_l0 l0_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_l1 l1_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_l2 l2_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_l3 l3_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_en_dco en_dco_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_en_div en_div_a 0 vdd_buf 0 sg13g2_buf_1
-Xbuf_s0 s0_a hi vdd_buf 0 sg13g2_buf_1
-Xbuf_s1 s1_a 0 vdd_buf 0 sg13g2_buf_1
+Xdrv_b0 b0_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_b1 b1_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_b2 b2_a 0 vdd_buf 0 sg13g2_inv_1
+Xdrv_t0 t0_a 0 vdd_buf 0 sg13g2_inv_1
+Xdrv_t1 t1_a 0 vdd_buf 0 sg13g2_inv_1
+Xdrv_t2 t2_a 0 vdd_buf 0 sg13g2_inv_1
+Xdrv_t3 t3_a 0 vdd_buf 0 sg13g2_inv_1
+Xdrv_t4 t4_a 0 vdd_buf 0 sg13g2_inv_1
+Xdrv_t5 t5_a 0 vdd_buf 0 sg13g2_inv_1
+Xdrv_t6 t6_a 0 vdd_buf 0 sg13g2_inv_1
+Xdrv_t7 t7_a 0 vdd_buf 0 sg13g2_inv_1
+Xdrv_t8 t8_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_t9 t9_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_t10 t10_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_t11 t11_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_t12 t12_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_t13 t13_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_t14 t14_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_l0 l0_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_l1 l1_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_l2 l2_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_l3 l3_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_en_dco en_dco_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_en_div en_div_a hi vdd_buf 0 sg13g2_inv_1
+Xdrv_s0 s0_a 0 vdd_buf 0 sg13g2_inv_1
+Xdrv_s1 s1_a hi vdd_buf 0 sg13g2_inv_1
 Xbgr vcc_bgr 0 ib_dac ib_div bgr
 Xdac vcc_dac vdd_dac 0 ib_dac b0_a b1_a b2_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a t8_a t9_a t10_a t11_a t12_a t13_a t14_a l0_a l1_a l2_a l3_a itune ineg dco_dac
 Xdco vcc_dco vdd_dco 0 itune ineg en_dco_a clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
@@ -123,7 +123,7 @@ Cwclk7 clk7 0 20f
 
 * the same IP as the top netlist wires it, on one vcc and one vdd (its ref held low)
 Xpll vdd_pll vcc_pll 0 0 pclk0 pclk1 pclk2 pclk3 pclk4 pclk5 pclk6 pclk7
-+ 0 0 hi hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0 0 0 0 0 0 hi 0
++ hi hi 0 0 0 0 0 0 0 0 0 hi hi hi hi hi hi hi hi hi hi hi hi hi 0 hi
 + pq0 pq1 pq2 pq3 pq4 pq5 pq6 pup pdn pfb pll
 Cwpclk0 pclk0 0 20f
 Cwpclk1 pclk1 0 20f

@@ -2,9 +2,14 @@
 *
 * Never a signoff cell: the closed-loop deck .includes it after the cells. Its ports are the
 * supplies, the reference, the eight phases, and the logic's nets: the codes and enables that the
-* logic drives (each reaches its analog input through a kit buffer cell, sg13g2_buf_1 at
-* transistor level, so every analog input sees a real driver), and the detector and feedback
-* outputs that the logic reads.
+* logic drives, and the detector and feedback outputs that the logic reads. Each code and enable
+* reaches its analog input through the logic's output stage, a kit sg13g2_inv_1 at transistor
+* level, so every analog input sees a real driver; the port of each (b0_n .. s1_n) is that
+* inverter's input, the complement of the code: a bench or the co-simulated logic drives it
+* with the inverted level (model/cosim.tcl -drive inverter). One inverter in place of the
+* kit buffer sg13g2_buf_1 that stood here before: the same output stage (the buffer's second
+* stage is this inverter's size: NMOS 0.74/0.13 um, PMOS 1.12/0.13 um), two MOSFETs a line
+* fewer, 52 in all, for a deck whose time is device evaluation (docs/failures/loop-bench-runtime.md).
 *
 * Signal path (docs/architecture.md):
 *   bgr --ib_dac--> dco_dac --itune, ineg--> dco --divp/divn--> cml_div2 --> cml_div2 --> cml2cmos
@@ -51,35 +56,35 @@
 * The dividers bench loads the chain's nets more (20 fF on each CML output, 10 fF on c500,
 * 30 fF and four inverter inputs on fb).
 .subckt pll vdd vcc vss ref clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7
-+ b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 l0 l1 l2 l3 en_dco en_div s0 s1
++ b0_n b1_n b2_n t0_n t1_n t2_n t3_n t4_n t5_n t6_n t7_n t8_n t9_n t10_n t11_n t12_n t13_n t14_n l0_n l1_n l2_n l3_n en_dco_n en_div_n s0_n s1_n
 + q0 q1 q2 q3 q4 q5 q6 up dn fb
-* kit buffers between the logic and the analog inputs
-Xbuf_b0 b0_a b0 vdd vss sg13g2_buf_1
-Xbuf_b1 b1_a b1 vdd vss sg13g2_buf_1
-Xbuf_b2 b2_a b2 vdd vss sg13g2_buf_1
-Xbuf_t0 t0_a t0 vdd vss sg13g2_buf_1
-Xbuf_t1 t1_a t1 vdd vss sg13g2_buf_1
-Xbuf_t2 t2_a t2 vdd vss sg13g2_buf_1
-Xbuf_t3 t3_a t3 vdd vss sg13g2_buf_1
-Xbuf_t4 t4_a t4 vdd vss sg13g2_buf_1
-Xbuf_t5 t5_a t5 vdd vss sg13g2_buf_1
-Xbuf_t6 t6_a t6 vdd vss sg13g2_buf_1
-Xbuf_t7 t7_a t7 vdd vss sg13g2_buf_1
-Xbuf_t8 t8_a t8 vdd vss sg13g2_buf_1
-Xbuf_t9 t9_a t9 vdd vss sg13g2_buf_1
-Xbuf_t10 t10_a t10 vdd vss sg13g2_buf_1
-Xbuf_t11 t11_a t11 vdd vss sg13g2_buf_1
-Xbuf_t12 t12_a t12 vdd vss sg13g2_buf_1
-Xbuf_t13 t13_a t13 vdd vss sg13g2_buf_1
-Xbuf_t14 t14_a t14 vdd vss sg13g2_buf_1
-Xbuf_l0 l0_a l0 vdd vss sg13g2_buf_1
-Xbuf_l1 l1_a l1 vdd vss sg13g2_buf_1
-Xbuf_l2 l2_a l2 vdd vss sg13g2_buf_1
-Xbuf_l3 l3_a l3 vdd vss sg13g2_buf_1
-Xbuf_en_dco en_dco_a en_dco vdd vss sg13g2_buf_1
-Xbuf_en_div en_div_a en_div vdd vss sg13g2_buf_1
-Xbuf_s0 s0_a s0 vdd vss sg13g2_buf_1
-Xbuf_s1 s1_a s1 vdd vss sg13g2_buf_1
+* the logic's output inverters between the logic and the analog inputs
+Xdrv_b0 b0_a b0_n vdd vss sg13g2_inv_1
+Xdrv_b1 b1_a b1_n vdd vss sg13g2_inv_1
+Xdrv_b2 b2_a b2_n vdd vss sg13g2_inv_1
+Xdrv_t0 t0_a t0_n vdd vss sg13g2_inv_1
+Xdrv_t1 t1_a t1_n vdd vss sg13g2_inv_1
+Xdrv_t2 t2_a t2_n vdd vss sg13g2_inv_1
+Xdrv_t3 t3_a t3_n vdd vss sg13g2_inv_1
+Xdrv_t4 t4_a t4_n vdd vss sg13g2_inv_1
+Xdrv_t5 t5_a t5_n vdd vss sg13g2_inv_1
+Xdrv_t6 t6_a t6_n vdd vss sg13g2_inv_1
+Xdrv_t7 t7_a t7_n vdd vss sg13g2_inv_1
+Xdrv_t8 t8_a t8_n vdd vss sg13g2_inv_1
+Xdrv_t9 t9_a t9_n vdd vss sg13g2_inv_1
+Xdrv_t10 t10_a t10_n vdd vss sg13g2_inv_1
+Xdrv_t11 t11_a t11_n vdd vss sg13g2_inv_1
+Xdrv_t12 t12_a t12_n vdd vss sg13g2_inv_1
+Xdrv_t13 t13_a t13_n vdd vss sg13g2_inv_1
+Xdrv_t14 t14_a t14_n vdd vss sg13g2_inv_1
+Xdrv_l0 l0_a l0_n vdd vss sg13g2_inv_1
+Xdrv_l1 l1_a l1_n vdd vss sg13g2_inv_1
+Xdrv_l2 l2_a l2_n vdd vss sg13g2_inv_1
+Xdrv_l3 l3_a l3_n vdd vss sg13g2_inv_1
+Xdrv_en_dco en_dco_a en_dco_n vdd vss sg13g2_inv_1
+Xdrv_en_div en_div_a en_div_n vdd vss sg13g2_inv_1
+Xdrv_s0 s0_a s0_n vdd vss sg13g2_inv_1
+Xdrv_s1 s1_a s1_n vdd vss sg13g2_inv_1
 * bias
 Xbgr vcc vss ib_dac ib_div bgr
 * DCO and its tail-current DAC
