@@ -21,6 +21,11 @@ def test_cosim_needs_out_and_numbers(tmp_path):
     assert r.returncode != 0
 
 
+def test_cosim_drive_is_level_or_inverter(tmp_path):
+    r = _tcl(ROOT / "model" / "cosim.tcl", "-out", tmp_path, "-drive", "buffer")
+    assert r.returncode == 2 and "-drive must be level or inverter" in r.stderr
+
+
 def test_run_model_garbled_parameters_fail(tmp_path):
     par = tmp_path / "bad.par"
     par.write_text("kdco = 1.5e6\nthis line has no value\n")
