@@ -118,9 +118,10 @@
 *   were made with an estimate of 6 fF a ring node and 1 fF a buffer follower (a 2 x 2 floorplan
 *   sketch): the drawn hub costs about 6.4 fF more a node.
 * Device count: ring 16 npn + 8 rppd, tails 8 npn13G2v + 8 rppd + 8 lv nmos switches, mirror
-*   diodes 2 npn13G2v + 2 rppd + 2 lv nmos (always-on copies of the switches), followers 16 npn +
-*   16 rppd, buffers 8 x (1 cap_cmim + 1 rhigh + 4 MOS), enable inverter 2 MOS, start-up
-*   pull-down and its 7 dummies 8 hv nmos: 144 devices (limit 150).
+*   diodes 2 npn13G2v + 2 rppd + 2 lv nmos (always-on copies of the switches, each m=2: 4
+*   devices), followers 16 npn + 16 rppd, buffers 8 x (1 cap_cmim + 1 rhigh + 4 MOS), enable
+*   inverter 2 MOS, start-up pull-down and its 7 dummies 8 hv nmos: 144 instances, 146 devices
+*   with the two m=2 switches counted as two each (limit 150).
 *
 * Measured, schematic with the 6 fF and 1 fF wire estimates (`signoff sim
 *   signoff/jetrelock.toml tuning --corner C` before the block was drawn, one command for each
@@ -139,8 +140,10 @@
 *   ineg 0.3266 mA, 25 fF in place of the divider) runs at 2.009 GHz (benches/dco_alone.sp).
 *   Power at 2.0 GHz, tt: dco 10.47 mW with its tuning currents from vcc (benches/dco_alone.sp;
 *   vcc 9.17 mW of which 1.66 mW the tuning currents, vdd 1.30 mW), against 7.99 mW for the former
-*   ring: the redesign costs 2.5 mW (the ring's doubled current 1.7 mW, the eight dummy and
-*   divider followers about 1.0 mW).
+*   ring: the redesign costs 2.5 mW in all. By arithmetic, not measured block by block: the
+*   ring's doubled tail current about 1.7 mW and the eight dummy and divider followers 8 x 0.10 mA
+*   from vcc, about 2.0 mW; the remaining -1.2 mW is what the former ring drew elsewhere and
+*   this one does not (not split by device).
 * Measured, the block alone (benches/dco_range.sp, ideal tuning currents at the DAC's two ends,
 *   s = 0.430 and 0.800 of 0.663 mA), fmin / fmax / least divp swing: the schematic with the
 *   estimates by hand; the extraction of the drawn block in `signoff run signoff/dco.toml`

@@ -19,7 +19,7 @@ a standby controller that holds every code and relocks on wake.
                │        DSM on the fine LSBs, lock detector, start-up sequencer, band search,
                │        gain trim, standby, registers; codes registered on ref's rising edge
                │                                 │ b0..b2 t0..t14 l0..l3   en_dco  en_div s0 s1
-   bgr ── ib_dac ──► dco_dac ◄─────────────────┘ (each through a kit buffer cell)
+   bgr ── ib_dac ──► dco_dac ◄─────────────────┘ (each through a kit inverter cell)
       └── ib_div ─┐     │ itune, ineg (main and cross-coupled tail currents)
                   │     ▼
                   │    dco (drawn): 4-stage CML ring, npn13G2 pairs, rppd loads, 8 phases,

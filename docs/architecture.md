@@ -8,7 +8,9 @@ and gives its reason.
 - `vdd` 1.2 V CMOS (benches: `{vdd}`), `vcc` 2.5 V for the HBT and sg13_hv blocks (benches: `{vcc}`),
   `vss` 0 V. Corners move vdd and vcc by 5% and temperature from -40 to 125 C.
 - Every logic-level control input of an analog block (band, fine and LSB codes, `en`, `s0`, `s1`,
-  `rstb`) is a 1.2 V CMOS level driven by a kit cell (`sg13g2_buf_1` at transistor level) from vdd.
+  `rstb`) is a 1.2 V CMOS level driven by a kit cell from vdd: the logic's output stage, an
+  `sg13g2_inv_1` at transistor level in the top netlist (circuits/pll.spice), whose input the
+  co-simulated logic or a bench drives with the code's complement.
 
 ## Signal conventions
 - `ref`: 100 MHz, 1.2 V CMOS, from a real source impedance with real edges.
@@ -26,7 +28,7 @@ and gives its reason.
   decoder's delay: the synthesis check leaves 1.72 ns of slack at the slow Liberty with the
   levels valid 1 ns after the edge) and changes its codes, registered, on the next rising edge
   of `ref` (10 ns after the compared edge): the loop delay is one reference cycle plus the code flops' clock-to-output,
-  the kit buffers and the DAC and DCO settling. The codes thus change at a compared edge, where
+  the output inverters and the DAC and DCO settling. The codes thus change at a compared edge, where
   the locked loop's feedback edge also comes; a code step moves the DCO's frequency over about
   3 ns (benches/dco_settle.sp), so the phase it adds before that feedback edge is a small
   fraction of a TDC step.
@@ -90,8 +92,9 @@ alone at the DAC's two ends at three corners), and signoff/jetrelock.toml simula
 extraction (capacitance only) in every bench that holds the dco. Floorplan: one slice (a stage,
 its two tails, its four followers, its start-up device or dummy and its two buffers) placed four
 times as mirror images around a central hub of ring tracks, every HBT with its emitter along y;
-each ring node enters the hub by two straight stubs, so the eight nodes carry 11.52 to 11.58 fF
-of wiring each. 65.1 um x 213.7 um.
+each ring node enters the hub by two straight stubs, so the eight nodes carry 12.35 to 12.40 fF
+of wiring each (total to ground and neighbours, `signoff extract signoff/dco.toml dco`,
+2026-12-19). 72.6 um x 213.7 um (15,510 um2).
 
 Benches in `benches/`: plain ngspice decks that instantiate cells by name, feed them from `{vdd}`
 and `{vcc}`, and print `name = number`; signoff supplies models, corner, temperature and seed.

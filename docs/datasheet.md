@@ -93,8 +93,8 @@ agreement row missed there (20.07 %, the CI script's run of e9b9932).
 The DCO is drawn (layout/dco.tcl; picture below) and judged on its own in signoff/dco.toml:
 zero errors in the kit's DRC deck, an LVS match against circuits/dco.spice, the extraction, and
 its row (the block alone reaches 2.68 GHz at slow against 2.4), SIGNOFF PASS in the CI run, where
-its layout fault (the buffers' coupling capacitor drawn 5 um square) was caught by LVS. 144
-devices; 72.6 um x 213.7 um, 15,510 um2 (reported only); extracted wiring: ring nodes 12.35 to
+its layout fault (the buffers' coupling capacitor drawn 5 um square) was caught by LVS. 146
+devices (144 instances, two of them m=2); 72.6 um x 213.7 um, 15,510 um2 (reported only); extracted wiring: ring nodes 12.35 to
 12.40 fF each, buffer gate nodes 7.72 to 7.75 fF. The ring was redesigned for that extraction:
 twice the current at half the load (the slow corner's top was 2.46 GHz before), both tail
 mirrors of one kind (npn13G2v with the same degeneration), two identical followers on every ring
