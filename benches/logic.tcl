@@ -76,18 +76,33 @@ set cases {
 set ncases 0
 set nfail 0
 set failed {}
+# The logic's builds: one folder a corner and N (model/run_model.tcl -logic), which
+# run_model.tcl builds again only where its stamp of the build's parameters (vdd, edge, tco,
+# N as NSEL_PRESET, the presets, CAL_EN, TRIM_EN, the reset gains) differs: the N = 20 cases
+# at tt (cold20, standby, freqerr, lol, calfail) give the same ones and share one. The
+# library itself does not depend on the corner's vdd, edge and tco (only the include does):
+# model/cosim.tcl takes it from the cache folder logic_cache where one was built from the
+# same Verilator arguments and sources (cold20_slow and cold20_fast take cold20's). So the
+# Verilator builds are N = 16, 20 and 24. The folders are emptied at the start of every run.
+foreach f [glob -nocomplain -directory $dir logic_*] { file delete -force $f }
+set ::env(JETRELOCK_LOGIC_CACHE) [file join $dir logic_cache]
 foreach {name corner margs cargs} $cases {
     incr ncases
     set out [file join $dir $name]
+    set n 20
+    foreach a $margs { regexp {^ndiv=(\d+)$} $a -> n }
+    set ldir [file join $dir logic_${corner}_$n]
+    set tc [clock milliseconds]
     # A model run that ends in an error (the simulator stopped, or no table) or a table that
     # the checks can't read fails the case: it is counted as one failure and printed with the
     # first line of its reason, and the bench goes on to the next case.
     if {[catch {exec tclsh [file join $root model run_model.tcl] -par $par($corner) -out $out \
-            -table-only {*}$margs {*}$rgen 2>@1} r]} {
+            -logic $ldir -table-only {*}$margs {*}$rgen 2>@1} r]} {
         puts "FAIL $name: the model run ended with an error: [lindex [split [string trim $r] \n] 0]"
         incr nfail; lappend failed $name
         continue
     }
+    if {![regexp -line {^model_wall_s = (\S+)$} $r -> mw]} { set mw ? }
     # the band check reads the run's band table: the calfail case's is scaled (no band check)
     set pargs [expr {$name eq "calfail" ? {} : [list --par $def $par($corner)]}]
     if {[catch {exec $py -m measure.logiccheck [regsub {_(slow|fast)$} $name {}] \
@@ -100,7 +115,9 @@ foreach {name corner margs cargs} $cases {
     puts $r
     if {![regexp -line {^failures = (\d+)$} $r -> nf]} { fail "case $name: no failure count" }
     if {$nf > 0} { incr nfail $nf; lappend failed $name }
+    puts "# $name: [expr {([clock milliseconds] - $tc) / 1000.0}] s, of which ngspice $mw s"
 }
+puts "# model cases: [expr {([clock milliseconds] - $t0) / 1000.0}] s"
 # the Icarus cases
 set srcs [lsort [glob -directory [file join $root rtl] *.sv]]
 foreach {name tb} {registers jetrelock_regs_tb calibrate jetrelock_cal_tb branches jetrelock_branch_tb} {

@@ -28,6 +28,7 @@ Cases:
 import argparse
 import re
 import sys
+import warnings
 
 import numpy as np
 
@@ -36,7 +37,43 @@ from measure.model import ModelError, at_edges, first_locked
 from measure import loopsim
 
 SEARCH_M = 64          # the band search's window (jetrelock_ctrl's default)
+NUMBER_RE = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 P_LO, P_HI = 8, 247    # the preset's window (jetrelock_seq)
+
+
+def read_table(path):
+    """A model run's wrdata table as measure.wave.read_wrdata reads it (the same names and
+    values, and the same failures: a missing or non-ASCII file, no header of names or a
+    repeated one, a row of the wrong width, a token that is not a number, NaN or infinity, no
+    rows), parsed by numpy's reader: the logic bench's tables hold about 450,000 rows of 12
+    values, which the line-by-line reader takes several seconds over."""
+    try:
+        with open(path, "r", encoding="ascii", errors="strict") as fh:
+            head = fh.readline()
+            while head and not head.strip():
+                head = fh.readline()
+            names = head.split()
+            if not names:
+                raise WaveError(f"{path}: empty table")
+            if NUMBER_RE.fullmatch(names[0]) or names[0].lower() in ("nan", "inf", "-inf"):
+                raise WaveError(f"{path}: first line must hold vector names, got {head[:60]!r}")
+            if len(set(names)) != len(names):
+                raise WaveError(f"{path}: repeated vector name in {names}")
+            try:
+                with warnings.catch_warnings():
+                    warnings.simplefilter("ignore", UserWarning)    # "no data": failed below
+                    data = np.loadtxt(fh, dtype=float, comments=None, ndmin=2)
+            except ValueError as exc:
+                raise WaveError(f"{path}: {exc}") from None
+    except UnicodeDecodeError as exc:
+        raise WaveError(f"{path}: not an ASCII table (byte {exc.object[exc.start]:#04x})") from None
+    if data.size == 0:
+        raise WaveError(f"{path}: no data rows")
+    if data.shape[1] != len(names):
+        raise WaveError(f"{path}: {data.shape[1]} values a row for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: NaN or infinite value")
+    return {name: data[:, i].copy() for i, name in enumerate(names)}
 
 
 def read_par(paths):
@@ -295,7 +332,7 @@ def main(argv=None):
             if a.table is None or a.t0 is None or a.tref is None or a.trst is None:
                 raise ModelError(f"{a.case} needs --table, --t0, --tref and --trst")
             par = read_par(a.par) if a.par else None
-            c = run_case(a.case, read_wrdata(a.table), a.t0, a.tref, a.trst, a.sb_on, a.sb_off,
+            c = run_case(a.case, read_table(a.table), a.t0, a.tref, a.trst, a.sb_on, a.sb_off,
                          a.pm_t, par, a.ndiv)
     except (ModelError, WaveError, OSError) as exc:
         print(f"measure.logiccheck: {exc}", file=sys.stderr)

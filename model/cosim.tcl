@@ -18,7 +18,9 @@
 #   outputs: b0 b1 b2 t0 .. t14 l0 .. l3 en_dco en_div s0 s1 lock lol cal_fail
 # through adc_bridges (threshold vdd/2, delay -tin) and dac_bridges (0 .. vdd, edges -edge),
 # with the logic's output delay -tco. The register port is held inactive (no analog block
-# drives it). Exits non-zero on any failure.
+# drives it). Where the environment names a folder JETRELOCK_LOGIC_CACHE, a library built
+# there from the same inputs is taken instead of a new build (see below). Exits non-zero on
+# any failure.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 array set opt {-out "" -vdd 1.2 -edge 40e-12 -tco 150e-12 -tin 5e-12 -standby ""}
@@ -75,19 +77,48 @@ lappend srcs [file join $root tb jetrelock_cosim.sv]
 set vargs [list --top-module jetrelock_cosim -Wall --x-initial-edge -j 2]   ;# at most 2 jobs
 foreach {k v} $gen { lappend vargs -G$k=$v }
 set log [file join $out vlnggen.log]
-set cwd [pwd]
-cd $vl
-set rc [catch {exec ngspice -- vlnggen {*}$vargs {*}$srcs >& $log} err]
-cd $cwd
-set logtext [read [set fh [open $log]]][close $fh]
-# vlnggen names the library after the first argument ending in ".v"; with SystemVerilog
-# sources there is none and it writes a file named ".so".
-set so [file join $vl .so]
-if {$rc || [regexp -line {^%Error} $logtext] || ![file exists $so]} {
-    puts stderr "cosim.tcl: Verilator build failed (see $log)"
-    exit 1
+# Where JETRELOCK_LOGIC_CACHE names a folder (the logic bench sets it), a library built there
+# from the same inputs is taken in place of a new build: the key is a SHA-256 of the
+# Verilator and ngspice versions, the build's arguments (top, flags, parameters) and each
+# source's name and content. The library does not depend on -vdd, -edge, -tco or -tin (only
+# the include written below does). Without the variable every run builds.
+set cached ""
+if {[info exists ::env(JETRELOCK_LOGIC_CACHE)] && $::env(JETRELOCK_LOGIC_CACHE) ne ""} {
+    set cdir [file normalize $::env(JETRELOCK_LOGIC_CACHE)]
+    file mkdir $cdir
+    if {[catch {
+        set keytext "[exec verilator --version]\n[lindex [split [exec ngspice --version] \n] 1]\n$vargs\n"
+        foreach f $srcs { append keytext "[file tail $f] [lindex [exec sha256sum $f] 0]\n" }
+        set kf [file join $out vl_key.txt]
+        set fh [open $kf w]; puts -nonewline $fh $keytext; close $fh
+        set key [lindex [exec sha256sum $kf] 0]
+    } err]} {
+        puts stderr "cosim.tcl: the build's cache key: $err"; exit 1
+    }
+    set cached [file join $cdir $key.so]
 }
-file rename -force $so [file join $out jetrelock_cosim.so]
+if {$cached ne "" && [file exists $cached]} {
+    file copy -force $cached [file join $out jetrelock_cosim.so]
+    set fh [open $log w]; puts $fh "cosim.tcl: the library of an identical build ($cached)"; close $fh
+} else {
+    set cwd [pwd]
+    cd $vl
+    set rc [catch {exec ngspice -- vlnggen {*}$vargs {*}$srcs >& $log} err]
+    cd $cwd
+    set logtext [read [set fh [open $log]]][close $fh]
+    # vlnggen names the library after the first argument ending in ".v"; with SystemVerilog
+    # sources there is none and it writes a file named ".so".
+    set so [file join $vl .so]
+    if {$rc || [regexp -line {^%Error} $logtext] || ![file exists $so]} {
+        puts stderr "cosim.tcl: Verilator build failed (see $log)"
+        exit 1
+    }
+    file rename -force $so [file join $out jetrelock_cosim.so]
+    if {$cached ne ""} {
+        file copy -force [file join $out jetrelock_cosim.so] $cached.tmp
+        file rename -force $cached.tmp $cached
+    }
+}
 
 # ---- ngspice include ----
 set in_nets  [list ref rstn fb q0 q1 q2 q3 q4 q5 q6 up dn]

@@ -91,3 +91,33 @@ def test_cold_case_checks_the_band(tmp_path):
     wrong = model.read_wrdata(_table(tmp_path / "w.txt", t, perr=perr, band=3.0, lock=1.2,
                                      en_div=1.2))
     assert logiccheck.run_case("cold20", wrong, T0, TREF, 1e-9, par=par).fails == 1
+
+
+def test_read_table_as_read_wrdata_and_its_failures(tmp_path):
+    good = tmp_path / "t.txt"
+    good.write_text(" time v(perr) v(lock)\n 0.0e+00 1.5e-10 0\n\n 1.0e-08 -2.5e-11 1.2\n")
+    a, b = model.read_wrdata(str(good)), logiccheck.read_table(str(good))
+    assert list(a) == list(b) == ["time", "v(perr)", "v(lock)"]
+    for k in a:
+        assert np.array_equal(a[k], b[k])
+    assert b["v(perr)"][1] == -2.5e-11 and b["v(lock)"][1] == 1.2
+    bad = {
+        "width.txt": " time v(x)\n 0 1\n 1 2 3\n",
+        "word.txt": " time v(x)\n 0 1\n 1 high\n",
+        "nan.txt": " time v(x)\n 0 1\n 1 nan\n",
+        "inf.txt": " time v(x)\n 0 inf\n",
+        "nohead.txt": " 0 1\n 1 2\n",
+        "twice.txt": " time v(x) v(x)\n 0 1 2\n",
+        "norows.txt": " time v(x)\n",
+        "empty.txt": "",
+        "hash.txt": " time v(x)\n 0 1 # note\n",
+    }
+    for name, text in bad.items():
+        (tmp_path / name).write_text(text)
+        with pytest.raises(model.WaveError):
+            logiccheck.read_table(str(tmp_path / name))
+    (tmp_path / "bytes.txt").write_bytes(b" time v(x)\n 0 \xb51\n")
+    with pytest.raises(model.WaveError):
+        logiccheck.read_table(str(tmp_path / "bytes.txt"))
+    with pytest.raises(OSError):
+        logiccheck.read_table(str(tmp_path / "missing.txt"))
