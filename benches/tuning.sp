@@ -45,15 +45,14 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   fmax by +149 / +69 / +371 ppm and band_overlap_pct by -0.05 / -0.03 / -0.08 (records of the
 *   deck before written from 0 ns, cut; see the bench note on the tuning and dividers run time).
 *   Solver: KLU (`option klu` after each reset, which returns ngspice to Sparse) for every point
-*   after the first at tt and fast; Sparse for the first point and at the slow corner (vcc
-*   2.375 V, read from the first point's record), where KLU's operating point failed at every
-*   point (gmin and source stepping ended in NaN, "trouble with xbg.xq3"; Sparse converges; run
-*   and hand run of 2026-12-20). KLU moved the points by 3 ppm at most at tt and 103 ppm at most
-*   at fast (each against Sparse over the same record), inside the spread named above, and points
-*   of equal length ran in 16 to 18 s at tt where Sparse took about 25 s. Only divp, divn and vcc
-*   are saved (`save` after each reset, which also drops the save list).
-*   The corner's vcc for the pushing points is read from the first point's record (it was an
-*   extra operating point).
+*   at tt and fast; Sparse at the slow corner (vcc 2.375 V), where KLU's operating point failed
+*   at every point (gmin and source stepping ended in NaN, "trouble with xbg.xq3"; Sparse
+*   converges; run and hand run of 2026-12-20). KLU moved the points by 3 ppm at most at tt and
+*   103 ppm at most at fast (each against Sparse over the same record), inside the spread named
+*   above, and points of equal length ran in 16 to 18 s at tt where Sparse took about 25 s. The
+*   corner's vcc, which picks the solver and sets the pushing points' supplies, is the vcc
+*   source's value read before the first analysis (`@vvcc[dc]`). Only divp and divn are saved,
+*   and vcc at the pushing points (`save` after each reset, which also drops the save list).
 *
 * Use by other decks (the closed-loop bench's band and code search)
 *   Copy this deck and edit the two lines `set bands = ...` and `set codes = ...` in its control
@@ -66,7 +65,12 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *
 * Run cost (extracted dco, one thread, 2026-12-20, other projects' runs on the machine): 6.0 to
 * 7.8 min at tt (the second beside another run), 7.6 at slow (Sparse), 9.5 to 10.8 at fast; the deck
-* before: 8.7, 8.7 and 15.2 min. See the bench note on the tuning and dividers run time.
+* before: 8.7, 8.7 and 15.2 min. Later runs of the same day (load average 3 to 7): 6.1 / 7.9 /
+* 9.1 min, of which the extraction about 1 min at tt; a point costs a reload (1.9 s), an
+* operating point (1.5 s) and its transient at the 10 ps step, over half of it the 5 ns start.
+* Codes stepped inside one run read 0.05 to 0.2 % low 3 ns after their steps and the band carry
+* far longer, so each point keeps its own start. See the bench note on the tuning and dividers
+* run time.
 *
 .param band=0 code=0 en=1
 .param tb2 = {floor(band/4)}
@@ -170,8 +174,14 @@ set tmax = 10p
 * (see the header) after tskip, at most at tstop
 set nper = 4.5
 set fprev = 0
-set vnoms = 0
+* the corner's vcc, from its source before any analysis; KLU at every point except at the slow
+* corner (vcc 2.375 V), where its operating point fails at every point (see the header)
+let vnom = @vvcc[dc]
+set vnoms = "$&vnom"
 set useklu = 0
+if vnom gt 2.45
+  set useklu = 1
+end
 set kband = -1
 set kscore = -1
 foreach b $bands
@@ -183,7 +193,7 @@ foreach b $bands
     if $useklu = 1
       option klu
     end
-    save v(divp) v(divn) v(vcc)
+    save v(divp) v(divn)
     if $ci = 0
       let fbnd = $fprev
     else
@@ -197,15 +207,6 @@ foreach b $bands
       end
     end
     tran $tmax $&tend $tskip $tmax
-    if $vnoms = 0
-      let vnom = v(vcc)[0]
-      set vnoms = "$&vnom"
-      * KLU for the later points except at the slow corner (vcc 2.375 V), where its operating
-      * point fails at every point (see the header)
-      if vnom gt 2.45
-        set useklu = 1
-      end
-    end
     let vd = v(divp) - v(divn)
     wrdata tune_b{$b}_c{$c}.dat vd
     meas tran ta when v(divp)=v(divn) rise=1 td=$tskip
@@ -269,8 +270,8 @@ else
   end
   * ---- supply pushing: the ftarget point of that band at vcc - 25 mV and vcc + 25 mV, each
   * ---- kept within the specification's 2.375 to 2.625 V (so 2.375 and 2.400 V at the slow
-  * ---- corner, 2.600 and 2.625 V at the fast one); vnoms is the corner's vcc, read from the
-  * ---- first point's record ----
+  * ---- corner, 2.600 and 2.625 V at the fast one); vnoms is the corner's vcc, read from its
+  * ---- source before the first analysis ----
   let cp = floor(ce + 0.5)
   set kcp = "$&cp"
   foreach side lo hi

@@ -91,3 +91,85 @@ four chain runs (7.7 min at slow), one with a second recovery run at 250 MHz and
 (4.7 min at slow, failed at tt: see benches/dividers.sp); hand runs of single points of the
 tuning deck with `rusage`, at tt and fast, and of the operating point with KLU and more gmin and
 source steps at slow (failed as in the run).
+
+## 2026-12-20, second pass: the tuning bench against 6 minutes a corner
+
+**Seen.** In the CI script's run of e77a73c the tuning bench took 9.0 / 12.1 / 12.8 minutes at
+tt / slow / fast beside about eight other benches. Alone (`signoff sim signoff/jetrelock.toml
+tuning --corner C --out build/sim/base_C` on 22adbe7, 2026-12-20, one or two of these runs at
+once and other projects' simulations beside them, load average 3 to 7 on the 8 cores): 6.1 min at
+tt (5.2 min of it ngspice, the rest the DCO's extraction), 7.9 min at slow (7.1 ngspice), 9.1 min
+at fast (9.05 ngspice). The asked 6 minutes is missed at every corner but tt.
+
+**Where the time goes.** 20 transients, each from a netlist reload and an operating point: at
+tt 11 to 23 s a point (the first, on Sparse and 9 ns long, 23 s; the 4.5-period points 11 to
+15 s; the kdco and pushing points, 9 ns, 14 to 16 s), at fast 23 to 30 s. A hand run of one
+point (band 4 code 0, tt, KLU, 0 to 8 ns, `rusage all`): reload 1.9 s (subcircuit and parameter
+expansion 1.18 s, parsing 0.70 s), operating point 1.5 s (318 iterations of dynamic gmin
+stepping; plain Newton fails even with itl1 = 400, gmin stepping off ends in NaN), transient
+17.7 s for 814 time points (every step at the 10 ps limit, no rejected point, 3.9 iterations a
+step), of which 14.75 s is the devices' load (the DAC's 113 and the code buffers' 92 PSP
+MOSFETs, the ring's HBTs and the bandgap's), 1.4 s the factor and 0.4 s the solve. So the cost is
+the simulated time at the 10 ps step: 5 ns of start-up settling at each of 20 points (more than
+half of it), the reads, and about 3.4 s a point of reload and operating point.
+
+**Tried: the points stepped inside one transient.** The sixteen band end codes in one run (tt
+and fast): the first point from enable as now (its 5 to 9 ns read), then the code sources
+stepped (`alter @v..[pwl]` before the run: each point 5 ns long, 50 ps edges through the kit
+buffers), every point read over 3 periods from a delay after its step and set against the fresh
+start's figure of the deck (hand runs of the bench's run deck with its netlists, build/study,
+181 s at tt and 274 s at fast for the 84 ns). ngspice's `stop when time > T`, `alter` and `resume`
+(a deck that picks each step from the frequencies already read) also work in a control block
+(hand run of an RC deck). The steps settle neither quickly nor to the fresh start's value:
+
+| read from the step | fmax tt | band_overlap_pct tt | fmax fast | band_overlap_pct fast |
+|---|---|---|---|---|
+| fresh start (the deck) | 3.38808 | 21.5172 | 4.19770 | 21.4809 |
+| 2.0 ns | -1930 ppm | -46.6 | -4440 ppm | -8.2 |
+| 2.5 ns | -1580 ppm | -10.1 | -3430 ppm | -2.4 |
+| 3.0 ns | -888 ppm | -4.5 | -1230 ppm | -1.2 |
+
+Cause, as far as these runs show: at the band carry 3 -> 4 (band bits 011 -> 100: the 201- and
+402-unit cells off, the 804-unit cell on) band 4 code 0 still reads +55,000 ppm 2 ns after the
+step at tt (+14,000 at fast); every end point that follows a step sits 500 to 2000 ppm below its
+fresh-start figure 3 to 3.5 ns after it and still moves by about 100 ppm a nanosecond. A fresh start of band 3 code 255 run to
+25 ns (tt) reads -19 ppm at 5 ns, -112 at 10, -197 at 20 against its 5 to 7.6 ns figure: the
+self-heating's slow tail, which a ring that has run 40 ns at other codes has further along. A
+stepped run thus measures another state of the ring than the deck's fresh start, and no delay
+of 3 ns or less gives the figures unchanged. Not kept.
+
+**Fix (kept).** The control block reads the corner's vcc from the supply source before the
+first analysis (`@vvcc[dc]`) in place of the first point's record, so the first point, like the
+others, runs on KLU at tt and fast (Sparse at slow, as before); the deck is otherwise the same.
+Its gain is small: the first point took 23 s at tt and 40 s at fast against 23 and 41 s before,
+in runs where every other point ran 1.56 (tt) and 1.2 (fast) times slower than before under the
+machine's load (the slow run, the same analyses as before, 1.26 times): about 8 s a corner.
+The new runs' wall times below are the load's, not the deck's.
+
+**Old against new** (each point against the same point of the run before):
+
+| figure | tt old | tt new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| fmin_ghz (<= 1.6) | 1.01694 | 1.01694 | 0.954048 | 0.954048 | 1.01400 | 1.01401 |
+| fmax_ghz (>= 2.4) | 3.38808 | 3.38808 | 2.65116 | 2.65116 | 4.19770 | 4.19770 |
+| band_overlap_pct (>= 15) | 21.5172 | 21.5172 | 21.4084 | 21.4084 | 21.4809 | 21.4809 |
+| kdco_mhz | 1.4665 | 1.4665 | 1.00228 | 1.00228 | 2.05269 | 2.05269 |
+| push_mhz_per_v | 15.2599 | 15.2599 | 31.3116 | 31.3116 | -5.69835 | -5.69835 |
+| each point against old | | b0 c0 -0.016 ppm, the rest 0 | | all 0 (Sparse, as before) | | b0 c0 +9.5 ppm, the rest 0 |
+| wall time, min | 6.1 | 8.2 (load 8.5) | 7.9 | 9.3 (load 8.4) | 9.1 | 11.0 (load 8.4) |
+
+**Not met: 6 minutes a corner at slow and fast.** With the figures defined as a fresh start
+read from 5 ns after enable, each of the 20 points needs its own start, and the start-up
+settling is most of the run. What would meet it, each needing a study and a decision of its own:
+figures read from a ring that has run (a stepped deck, whose end points read 0.05 to 0.2 %
+below the present figures 3 to 3.5 ns after their steps and still move: a change of the figures'
+definition, not of the deck's speed alone); or a deck with fewer MOSFETs to load (the 92 of the static
+code buffers), which changes the decks derived from this one (the code step's edges in the
+model bench's blocks).
+
+**Run.** `signoff sim signoff/jetrelock.toml tuning --corner tt|slow|fast --out
+build/sim/base_C` (the deck of 22adbe7) and `... --out build/sim/new_C` (this deck),
+2026-12-20, 18:46 to 19:38 UTC; the stepped hand runs build/study/tt/s1.sp (tt, 181 s),
+build/study/fast/s1.sp (fast, 274 s), the 25 ns fresh start build/study/tt/s2.sp (61 s), the
+single point with `rusage all` and the three operating-point hand runs (itl1, gmin stepping off)
+in build/study/tt/p1.
