@@ -34,7 +34,9 @@
 # A case that fails is listed and counted, and so is a model run that ends in an error or a
 # table that the checks can't read (one failure each); an Icarus bench that can't be built or
 # prints no counts fails the bench.
-# Prints `cases = N` and `failures = M` (failed checks over all cases), and the failing cases.
+# Prints `cases = N` and `failures = M` (failed checks over all cases), and the failing cases;
+# `# CASE: T s, of which ngspice M s` for each model case. One case at a time (the bench is
+# one core to signoff; the Verilator builds run two compile jobs).
 # Usage: tclsh benches/logic.tcl   (SIGNOFF_DIR, else build/logic_bench)
 
 proc fail {msg} { puts stderr "logic.tcl: $msg"; exit 1 }
