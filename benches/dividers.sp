@@ -1,13 +1,17 @@
 * dividers: feedback divider chain cml_div2 -> cml_div2 -> cml2cmos -> div456, biased by bgr
 *
 * What it does: sweeps the DCO-side input frequency upward from 1.0 GHz in 4 points (1.0 2.0
-* 2.4 2.8; the list must equal FREQS_GHZ in measure.dividers). Each point has a reason: 1.0 GHz
-* is the sweep's start (the extracted DCO's band 0 code 0 runs at 1.017 / 0.954 / 1.014 GHz at
-* tt / slow / fast, tuning bench 2026-12-20); 2.0 GHz is Gear 3's DCO frequency and gives the
-* delay, the levels and the powers; 2.4 GHz is the highest output frequency and the bar of the
-* divider_fmax row; 2.8 GHz lies past it (and past the extracted DCO's highest at slow, 2.651
-* GHz), so fmax_ghz, the highest frequency of the unbroken run of passing points from 1.0 GHz,
-* is at least 2.8 where every point passes, a lower bound. 1.6 GHz, the lowest gear's DCO
+* 2.4 and the corner's top: 3.4 / 2.8 / 4.2 GHz at tt / slow / fast; the list must equal
+* plan_ghz in measure.dividers, and the deck tells the corner by its vcc as that does). Each
+* point has a reason: 1.0 GHz is the sweep's start (the extracted DCO's band 0 code 0 runs at
+* 1.017 / 0.954 / 1.014 GHz at tt / slow / fast, tuning bench 2026-12-20); 2.0 GHz is Gear 3's
+* DCO frequency and gives the delay, the levels and the powers; 2.4 GHz is the highest output
+* frequency and the bar of the divider_fmax row; the top lies at or above the extracted DCO's
+* highest frequency at the corner (band 7 code 255: 3.388 / 2.651 / 4.198 GHz, the tuning bench
+* in the CI script's run of e77a73c; at slow 2.8 GHz, past it), since the band search counts
+* feedback edges in any band it tries, so the chain must count at every frequency the DCO
+* reaches. fmax_ghz, the highest frequency of the unbroken run of passing points from 1.0 GHz,
+* is that top where every point passes, a lower bound. 1.6 GHz, the lowest gear's DCO
 * frequency, lies between the passing 1.0 and 2.0 GHz points. At each point one transient runs
 * the counter at s1 s0 = 00 (/4), then 01 (/5), then 10 (/6), after an asynchronous reset: 44
 * input periods at /4 (the counter starts from reset, so its first fb rise comes early), 70 at
@@ -24,8 +28,8 @@
 * and /6 cycles once (/4: 000 010 101 111, /5: 010 101 111, /6: 010 101; RECOVERY in
 * measure.dividers, the same order). They run in a recovery run of their own, without the chain
 * (the parameter rec selects the circuit: 0 the chain alone, 1 the nine counters alone), at a
-* quarter of the sweep's highest frequency (700 MHz, the counter's highest clock in the sweep;
-* its lowest, 250 MHz, runs the chain's own counter in the 1.0 GHz run), 145 input periods (36
+* quarter of the corner's top (850 / 700 / 1050 MHz at tt / slow / fast, the counter's highest
+* clock in the sweep; its lowest, 250 MHz, runs the chain's own counter in the 1.0 GHz run), 145 input periods (36
 * clocks: RECOVER_CLOCKS, then at least four whole periods of the longest cycle), written to
 * rec_0.txt, with the chain's step rule. The clock is a sine from 0 to vdd through 100 ohm into a
 * kit buffer (x8 for nine counters), whose output has the real edges (the sine's first rising
@@ -45,22 +49,23 @@
 *
 * Source: a differential sine at the DCO's lowest output swing at the corner, through the DCO's
 * output impedance, into 20 fF of wire. The DCO's divp/divn, measured cycle by cycle from 7 to
-* 14 ns in hand runs of the tuning bench's deck at each corner (schematic; its control block
-* replaced by band 0 code 0 and band 7 code 255, each with and without the 5.4 fF wire estimate
-* of the top netlist on divp and divn, which moved the swing by under 0.5 mV), swing least at
-* band 7 code 255 at every corner:
-*            band 0 code 0   band 7 code 255   its high / low level     output impedance
-*   tt       431 mV          308.4 mV          vcc - 0.840 / - 1.150    195 to 210 ohm
-*   slow     407 mV          300.3 mV          vcc - 0.757 / - 1.059    263 to 282 ohm
-*   fast     453 mV          313.5 mV          vcc - 0.898 / - 1.216    132 to 142 ohm
+* 14 ns in hand runs of the tuning bench's deck at each corner (the drawn dco's extraction with
+* the first cml_div2 on divp/divn, as the sign-off simulates it: the decks of the CI script's
+* run of e77a73c with their control block replaced by band 0 code 0 and band 7 code 255 and an
+* AC run, 2026-12-20), swing least at band 7 code 255 at every corner:
+*            band 0 code 0         band 7 code 255       its high / low level    output impedance
+*   tt       1.015 GHz, 407.7 mV   3.387 GHz, 355.3 mV   vcc - 0.808 / - 1.166   261 to 273 ohm
+*   slow     0.954 GHz, 389.5 mV   2.652 GHz, 342.9 mV   vcc - 0.717 / - 1.061   389 to 409 ohm
+*   fast     1.014 GHz, 420.0 mV   4.197 GHz, 361.0 mV   vcc - 0.870 / - 1.234   177 to 185 ohm
 * (the output impedance: |v(divp)| for a 1 A AC current into divp at the disabled operating
-* point, band 0 code 0, over 1 to 4 GHz: mostly the emitter follower's 1/gm at its 0.15 mA).
-* These are single-ended figures; the lowest swing is a little above the CML interface's least
-* 0.30 V at tt and fast and on it at slow.
-* The source's open-circuit swing is that least swing rounded down to 5 mV (305 / 300 / 310 mV
-* peak to peak single-ended), centred on that point's mid level (vcc - 0.995 / 0.908 / 1.057 V),
-* through the impedance at 4 GHz rounded (210 / 280 / 140 ohm), so the input never swings more
-* than the DCO at its weakest. The corner is told by its vcc (2.5, 2.375 and 2.625 V in the
+* point, band 0 code 0, at 1 to 4 GHz in 0.5 GHz steps: mostly the emitter follower's 1/gm at
+* its 0.10 mA). These are single-ended figures, above the CML interface's least 0.30 V at
+* every corner. The schematic ring before the extraction's redesign gave 308 / 300 / 314 mV
+* through 195 to 282 ohm.
+* The source's open-circuit swing is that least swing rounded down to 5 mV (355 / 340 / 360 mV
+* peak to peak single-ended), centred on that point's mid level (vcc - 0.987 / 0.889 / 1.052 V),
+* through the impedance at 4 GHz rounded to 5 ohm (275 / 410 / 185 ohm), so the input never
+* swings more than the DCO at its weakest. The corner is told by its vcc (2.5, 2.375 and 2.625 V in the
 * specification's corners).
 * Loads: each block drives its real next stage plus 20 fF of wire on every CML output; fb drives
 * 30 fF plus four kit inverter inputs (an estimate of the TDC and BB-PFD inputs), as does each
@@ -89,8 +94,19 @@
 * Saved vectors: only those written (.save in each of the two circuits).
 * Operating point: no .nodeset hints (see the design-failure note on the bandgap's operating point).
 *
-* Figures (schematic, `signoff sim signoff/jetrelock.toml dividers --corner C`, 2026-12-20;
-* tt / slow / fast):
+* Figures (schematic dividers, this deck, `signoff sim signoff/jetrelock.toml dividers --corner
+* C`, runs build/sim/div_tt, div_slow, div_fast, 2026-12-20; tt / slow / fast):
+*   fmax_ghz 3.4 / 2.8 / 4.2 - every point passes at every corner, the top included, so each is a
+*   lower bound at or above the extracted DCO's highest frequency there.
+*   delay_ps 532.1 / 756.0 / 388.1; CML swing 391-395 / 333-336 / 427-430 mV, high level
+*   vcc - 0.79 / 0.70 / 0.86 V; input swing 347-354 / 329-338 / 354-360 mV (the DCO's least:
+*   355.3 / 342.9 / 361.0 mV). Power (mW) as below to the third digit. recovery_cases 9,
+*   recovery_failures 0 at each corner (the counters clocked at 850 / 700 / 1050 MHz).
+*   Wall time on one thread, with six to eight other simulations on the 8 cores: 5.0 / 3.7 /
+*   6.2 min.
+* Figures before the source and the top point followed the extracted DCO (with the source of the
+* schematic ring and 2.8 GHz as the top at every corner; schematic dividers, `signoff sim
+* signoff/jetrelock.toml dividers --corner C`, 2026-12-20; tt / slow / fast):
 *   fmax_ghz 2.8 / 2.8 / 2.8 - all four points pass at every corner, so 2.8 is a lower bound
 *   (the sweep before, to 4.0 GHz in 7 points, passed every point too).
 *   delay_ps 533.4 / 755.9 / 384.3; CML swing 386-395 / 331-333 / 423-432 mV, high level
@@ -145,9 +161,9 @@ Vmdac dref ibdac 0
 
 * DCO-side input: differential sine at the DCO's lowest swing at this corner (swing, peak to
 * peak single-ended; vmid, its mid level) through the DCO's output impedance rsrc (see above)
-.param swing = {(vcc < 2.44) ? 0.300 : ((vcc > 2.56) ? 0.310 : 0.305)}
-.param vmid = {vcc - ((vcc < 2.44) ? 0.908 : ((vcc > 2.56) ? 1.057 : 0.995))}
-.param rsrc = {(vcc < 2.44) ? 280 : ((vcc > 2.56) ? 140 : 210)}
+.param swing = {(vcc < 2.44) ? 0.340 : ((vcc > 2.56) ? 0.360 : 0.355)}
+.param vmid = {vcc - ((vcc < 2.44) ? 0.889 : ((vcc > 2.56) ? 1.052 : 0.987))}
+.param rsrc = {(vcc < 2.44) ? 410 : ((vcc > 2.56) ? 185 : 275)}
 Vsp sp 0 sin({vmid} {swing/2} {fin})
 Vsn sn 0 sin({vmid} {-swing/2} {fin})
 Rsp sp inp {rsrc}
@@ -300,25 +316,48 @@ XL93 l93 fbr9 vdd 0 sg13g2_inv_1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-* the chain's runs: div_<k>.txt, k = 0..3 (FREQS_GHZ in measure.dividers)
+* the chain's runs: div_<k>.txt, k = 0..3 (plan_ghz in measure.dividers); the last point is the
+* corner's top (TOP_GHZ in measure.dividers), told by the corner's vcc read from the first run
 let k = 0
-foreach f 1.0e9 2.0e9 2.4e9 2.8e9
-  alterparam fin=$f
+set vcc0 = 0
+set ftop = 0
+* (0 in the list stands for the top: the control language compares numbers, not words)
+foreach f 1.0e9 2.0e9 2.4e9 0
+  * fc: this run's frequency (a foreach variable can't be set inside its loop)
+  set fc = $f
+  if $f = 0
+    let vcn = $vcc0
+    if vcn lt 2.44
+      set ftop = 2.8e9
+    else
+      if vcn gt 2.56
+        set ftop = 4.2e9
+      else
+        set ftop = 3.4e9
+      end
+    end
+    set fc = $ftop
+  end
+  alterparam fin=$fc
   alterparam rec=0
   reset
-  let tstep = 1/(25*$f)
+  let tstep = 1/(25*$fc)
   if tstep > 20e-12
     let tstep = 20e-12
   end
-  let tstop = 2e-9 + 198/$f + 0.5*tstep
+  let tstop = 2e-9 + 198/$fc + 0.5*tstep
   tran $&tstep $&tstop 0 $&tstep
+  if $vcc0 = 0
+    let vcv = v(vcc)[0]
+    set vcc0 = "$&vcv"
+  end
   wrdata div_{$&k}.txt v(vcc) v(vdd) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(c500) v(fb) v(s0) v(s1) v(rstb) i(vmbg) i(vmd1) i(vmd2) i(vmls) i(vmlv) i(vmdc)
-  echo "dividers run $&k fin $f done"
+  echo "dividers run $&k fin $fc done"
   let k = k + 1
 end
-* the recovery run: rec_<kr>.txt, kr = 0 (RECOVERY_FREQS_GHZ in measure.dividers)
+* the recovery run: rec_<kr>.txt, kr = 0, at the corner's top (measure.dividers)
 set kr = 0
-foreach f 2.8e9
+foreach f $ftop
   alterparam fin=$f
   alterparam rec=1
   reset

@@ -297,6 +297,10 @@ set wr_vecnames
 set wr_singlescale
 tran 5p $tstop 0 8p
 ${lets}wrdata loop.txt [join $wr]
+* the analysis time, the time points and the Newton iterations, for the bench's time record
+rusage time
+rusage tranpoints
+rusage traniter
 .endc
 "
 }

@@ -1,7 +1,8 @@
 """Edge counting for the feedback divider chain (the `dividers` bench).
 
 The bench (benches/dividers.sp) runs one transient for each DCO-side input frequency of the plan
-FREQS_GHZ and writes each to div_<k>.txt (ngspice wrdata with names and one time scale). In each
+(plan_ghz: FREQS_GHZ and the corner's top, TOP_GHZ) and writes each to div_<k>.txt (ngspice
+wrdata with names and one time scale). In each
 run the counter's select lines s1 s0 step 00 (/4), 01 (/5), 10 (/6) after a reset. This module
 decides, from the waveforms alone, whether the chain divides correctly at each ratio:
 
@@ -13,7 +14,7 @@ decides, from the waveforms alone, whether the chain divides correctly at each r
     3 of 6): an inverted or wrongly sequenced output fails.
 
 The bench also runs nine counters that are never reset, without the chain, in one recovery run
-for each frequency of RECOVERY_FREQS_GHZ (rec_<kr>.txt), clocked at a quarter of it; each starts
+at the plan's top frequency (rec_0.txt), clocked at a quarter of it; each starts
 from a state the bench sets (the plan RECOVERY: every state off the /4, /5 and /6 cycles once):
 every whole fb period after their first RECOVER_CLOCKS clocks must hold N clocks with fb high
 for the cycle's count, so a counter that is stuck off its cycle (a lock-up pair) fails. The
@@ -38,9 +39,32 @@ import numpy as np
 from measure.wave import WaveError, column, read_wrdata
 
 # The plan: DCO-side input frequencies (GHz) swept upward from at or below the DCO's lowest
-# frequency at every corner, through the three output frequencies, to the top of the sweep;
-# benches/dividers.sp runs the same list in the same order (div_0.txt is 1.0 GHz).
-FREQS_GHZ = (1.0, 2.0, 2.4, 2.8)
+# frequency at every corner, through the three output frequencies, to the corner's top: at or
+# above the extracted DCO's highest frequency there (band 7 code 255: 3.388 / 2.651 / 4.198 GHz
+# at tt / slow / fast, the tuning bench in the CI script's run of e77a73c, 2026-12-20; slow keeps
+# 2.8, past it), since the band search counts feedback edges in any band it tries.
+# benches/dividers.sp runs the same list in the same order (div_0.txt is 1.0 GHz) and tells the
+# corner by its vcc with the same bounds (VCC_SLOW_BELOW, VCC_FAST_ABOVE).
+FREQS_GHZ = (1.0, 2.0, 2.4)
+TOP_GHZ = {"slow": 2.8, "tt": 3.4, "fast": 4.2}
+VCC_SLOW_BELOW = 2.44
+VCC_FAST_ABOVE = 2.56
+
+
+def corner_of(vcc):
+    """The corner that the deck's vcc names (2.375, 2.5 and 2.625 V in the specification)."""
+    if not np.isfinite(vcc) or vcc <= 0:
+        raise DividerError(f"vcc {vcc} V names no corner")
+    if vcc < VCC_SLOW_BELOW:
+        return "slow"
+    return "fast" if vcc > VCC_FAST_ABOVE else "tt"
+
+
+def plan_ghz(vcc):
+    """The chain's planned input frequencies at the corner that vcc names."""
+    return FREQS_GHZ + (TOP_GHZ[corner_of(vcc)],)
+
+
 # Counter ratio for each select code (s1, s0) and fb's high time in counter clock periods.
 RATIOS = {(0, 0): 4, (0, 1): 5, (1, 0): 6}
 HIGH_CLOCKS = {4: 2, 5: 2, 6: 3}
@@ -58,14 +82,13 @@ RUN_CYCLES = 198
 # B, C): the select code and the state the counter starts from; together every state outside the
 # /4, /5 and /6 cycles (see off_cycle_states), each once. benches/dividers.sp holds the same plan
 # in the same order. The counters run on their own (no chain) in one recovery run for each
-# DCO-side frequency of RECOVERY_FREQS_GHZ, clocked at a quarter of it (the counter's highest
+# DCO-side frequency of the plan's top (plan_ghz), clocked at a quarter of it (the counter's highest
 # clock rate in the sweep), written to rec_<kr>.txt and RECOVERY_CYCLES input periods long.
 RECOVERY = (
     (0, 0, 0, 0, 0), (0, 0, 0, 1, 0), (0, 0, 1, 0, 1), (0, 0, 1, 1, 1),
     (0, 1, 0, 1, 0), (0, 1, 1, 0, 1), (0, 1, 1, 1, 1),
     (1, 0, 0, 1, 0), (1, 0, 1, 0, 1),
 )
-RECOVERY_FREQS_GHZ = (2.8,)
 RECOVERY_CYCLES = 145
 # Counter clocks allowed for reaching the cycle (the longest path from any state is 2 clocks),
 # and the least number of whole fb periods judged after them.
@@ -467,9 +490,14 @@ def main(argv):
     delay = None
     powers = None
     in_sw = []
-    for k, f_plan in enumerate(FREQS_GHZ):
+    # the corner (and so the plan's top) from the first run's vcc, as the deck tells it
+    first = read_wrdata(os.path.join(folder, "div_0.txt"))
+    vcc = float(np.mean(column(first, "v(vcc)")))
+    plan = plan_ghz(vcc)
+    print(f"# vcc {vcc:.3f} V: the {corner_of(vcc)} corner's plan {' '.join(map(str, plan))} GHz")
+    for k, f_plan in enumerate(plan):
         path = os.path.join(folder, f"div_{k}.txt")
-        table = read_wrdata(path)
+        table = first if k == 0 else read_wrdata(path)
         vdd = float(np.mean(column(table, "v(vdd)")))
         if vdd_env is not None and abs(vdd - float(vdd_env)) > 0.01:
             raise DividerError(f"{path}: vdd {vdd} differs from the corner's {vdd_env}")
@@ -488,7 +516,7 @@ def main(argv):
             levels = cml_levels(table, 5e-9)
     if delay is None or powers is None:
         raise DividerError("the plan has no 2.0 GHz point")
-    for j, f_plan in enumerate(RECOVERY_FREQS_GHZ):
+    for j, f_plan in enumerate(plan[-1:]):
         path = os.path.join(folder, f"rec_{j}.txt")
         table = read_wrdata(path)
         vdd = float(np.mean(column(table, "v(vdd)")))
@@ -505,7 +533,7 @@ def main(argv):
         rec += rok
     fmax = fmax_of(passes)
     print(f"# points {' '.join(f'{f}:{int(ok)}' for f, ok in passes)}")
-    if fmax == FREQS_GHZ[-1]:
+    if fmax == plan[-1]:
         print("# every planned point passed: fmax_ghz is the top of the sweep, a lower bound")
     print(f"fmax_ghz = {fmax:.2f}")
     print(f"delay_ps = {delay * 1e12:.1f}")

@@ -352,8 +352,19 @@ def test_recovery_plan_covers_every_off_cycle_state():
     planned = [((s1, s0), (a, b, c)) for (s1, s0, a, b, c) in d.RECOVERY]
     need = {((s1, s0), x) for (s1, s0) in d.RATIOS for x in d.off_cycle_states(s1, s0)}
     assert set(planned) == need and len(planned) == len(need) == 9   # each state once
-    # the recovery run clocks the counters at the sweep's highest counter rate
-    assert d.RECOVERY_FREQS_GHZ == (max(d.FREQS_GHZ),)
+
+
+def test_plan_by_corner_ends_at_the_dco_top():
+    assert d.corner_of(2.375) == "slow" and d.corner_of(2.5) == "tt" and d.corner_of(2.625) == "fast"
+    assert d.plan_ghz(2.5) == (1.0, 2.0, 2.4, 3.4)
+    assert d.plan_ghz(2.375) == (1.0, 2.0, 2.4, 2.8)
+    assert d.plan_ghz(2.625) == (1.0, 2.0, 2.4, 4.2)
+    # each top lies at or above the extracted DCO's highest frequency there (3.388, 2.651, 4.198)
+    for c, top in (("tt", 3.388), ("slow", 2.651), ("fast", 4.198)):
+        assert d.TOP_GHZ[c] >= top
+    for bad in (0.0, -2.5, float("nan")):
+        with pytest.raises(d.DividerError):
+            d.corner_of(bad)
 
 
 TCK = 2e-9

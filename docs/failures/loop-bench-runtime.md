@@ -143,3 +143,41 @@ side-by-side pre-run decks give the change's share without that noise: -16 % of 
 - **The slow corner on Sparse** (docs/failures/loop-klu-operating-point-slow.md): the loop bench
   at slow by hand, with four other simulations on the cores (run build/sim/land/loop_slow2):
   57.5 minutes (wall_s 3,449).
+
+## 2026-12-20 (evening): the logic's drivers as inverters, taken
+
+- **Change.** circuits/pll.spice takes each of the logic's 26 codes and enables into its block
+  through one kit sg13g2_inv_1 (the kit buffer's output stage) in place of an sg13g2_buf_1; its
+  ports b0_n .. s1_n are the inverters' inputs, which the co-simulated logic drives with the
+  complement (model/cosim.tcl -drive inverter: the 26 driven nets through a dac_bridge from vdd
+  for 0 to 0 V for 1). 52 MOSFETs fewer in the loop deck (645 against 697). The model bench's
+  divider-chain deck (benches/blocks.tcl, chain) drives the same ports with the complements,
+  and its tco deck loads the logic's output flop with the inverter's input. The tuning deck
+  keeps its kit buffers (its derived decks, the noise budget's among them, enable the ring
+  through them), so the model's DAC delay, measured from a buffer's input, counts the buffer's
+  first stage (one small inverter) more than the loop deck's path has.
+- **Runs** (`signoff sim signoff/jetrelock.toml loop --corner C`, runs build/sim/inv_tt and
+  build/sim/inv_fast, 2026-12-20, transistors with the extracted dco, load average 7 to 9 from
+  other simulations; against the CI script's run of e77a73c, 8 benches at once):
+
+  | | tt | fast |
+  |---|---|---|
+  | pre-run: frequency at the searched preset | 2.000983 GHz (2.001006) | 1.993221 GHz (1.993242) |
+  | pre-run: feedback edge after 30 ns | 37.090 ns (37.148) | 36.850 ns (36.900) |
+  | preset | 200 (200) | 219 (219) |
+  | lock_cycles | 10 (10) | 9 (9) |
+  | hold_err_steps | 0.253 (0.236) | 0.372 (0.284) |
+  | power_mw | 16.459 (16.460) | 20.143 (20.14) |
+  | model_error_pct | 9.80 (8.43) | 17.58 (17.41) |
+  | closed-loop run, wall | 2,696 s (2,790) | 3,449 s (3,504) |
+  | bench, wall | 50.7 min (56.2) | 66.6 min (70.9) |
+
+  The feedback edge comes about 55 ps earlier (the ring's enable one inverter stage earlier);
+  the pre-run aligns the reference to it, so the start error stays at 100.2 / 103.8 ps. The
+  wall times were taken under a different load from the CI run's and are not a measure of the
+  change alone; the 20 ns probe of the same decks side by side gave -11.4 % of analysis time.
+  The loop deck now prints its analysis time, time points and Newton iterations (rusage) for
+  later comparisons.
+- **Not met.** 30 minutes at tt alone: the run deck's 645 MOSFETs and 84 HBTs at every Newton
+  iteration of every 8 ps point remain the floor; the fast corner's bench (66.6 minutes here)
+  stays the sign-off's longest.
