@@ -274,17 +274,20 @@ else
   * ---- source before the first analysis ----
   let cp = floor(ce + 0.5)
   set kcp = "$&cp"
-  foreach side lo hi
-    if $side eq lo
-      let vp = $vnoms - 0.025
-      if vp < 2.375
-        let vp = 2.375
-      end
+  * (sgn -1 is the low point, +1 the high one: the control language's `if` compares numbers
+  * and vectors, not words, so the side is named from the sign)
+  foreach sgn -1 1
+    let vp = $vnoms + $sgn*0.025
+    if vp < 2.375
+      let vp = 2.375
+    end
+    if vp > 2.625
+      let vp = 2.625
+    end
+    if $sgn < 0
+      set side = lo
     else
-      let vp = $vnoms + 0.025
-      if vp > 2.625
-        let vp = 2.625
-      end
+      set side = hi
     end
     set vps = "$&vp"
     alterparam band = $kband
