@@ -159,7 +159,10 @@ within 0.2 %). Every supply ramps from 0 V in 20 ns (uic); ref starts at 120 ns;
 current is the mean over the two reference cycles from 140 to 160 ns (the slowest part of the
 start, the DAC's gate line, moves by under 0.01 % from 130 ns on at slow). Run: `make standby`,
 tt, slow and fast at their own temperatures, 660 s on one thread (three runs one after the
-other).
+other). Run again on 2026-12-20 (evening) with the logic's nets through kit inverters, as the
+top netlist now takes them (689 s): each block's least and greatest figure over the three
+corners (measure.states gather) equal to the table's at the digits shown; the drivers' own row
+is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before).
 
 | block, supply (uA) | tt | slow | fast |
 |---|---|---|---|
@@ -172,7 +175,7 @@ other).
 | div456, vdd | 0.002 | 0.006 | 0.002 |
 | tdc, vdd | 89 | 78 | 103 |
 | bbpfd, vdd (the bench's start, see below) | 34 | 24 | 0.004 |
-| kit buffers of the logic's nets, vdd | 0.001 | 0.014 | 0.001 |
+| kit inverters of the logic's nets, vdd | 0.0003 | 0.009 | 0.001 |
 | whole IP, vcc / vdd (uA) | 3650 / 1134 | 3210 / 754 | 3917 / 1914 |
 | **whole IP (mW)** | **10.49** | **8.48** | **12.69** |
 | the level shifter's HBTs, largest Vce (V) | 1.14 | 0.96 | 1.31 |
