@@ -38,6 +38,13 @@ one grid step (4 ps on the tdc bench) can't be told from that. `hyst_mid_ps` is 
 difference of the brackets' midpoints (0 or one grid step for a memoryless TDC). valid_ns and
 held are taken over every cycle of both sweeps.
 
+The grid need not be even: a sweep may read its middle on a fine grid and its ends (the plateaus
+of counts 0 and 7, the margin beyond the outermost transitions) on a coarser one. `bracket_ps` is
+the widest bracket of the transitions read (both sweeps): the fine grid's step while every
+transition lies in the fine part, more where one has moved into the coarse margin, whose reading
+is then that much coarser (the transitions, step, hyst_ps and hyst_mid_ps are read to that
+bracket).
+
 BB-PFD figures: `bb_zero_ps` is the offset where the decision turns from dn to up (midway between
 the largest offset read as dn and the smallest read as up), and `bb_clean` is 1 when every cycle
 has exactly one of up, dn set at a clean level and every dn lies below every up.
@@ -305,6 +312,16 @@ def hysteresis(up_brackets, down_brackets):
     return float(gap), float(mid)
 
 
+def widest_bracket(brackets):
+    """The widest (hi - lo) of the transitions' brackets: the grid where the transitions were read."""
+    if not brackets:
+        raise TdcError("no transition brackets")
+    widths = [hi - lo for lo, hi in brackets]
+    if min(widths) <= 0:
+        raise TdcError("a transition's bracket is empty or reversed")
+    return float(max(widths))
+
+
 def measure(path):
     table = read_wrdata(path)
     has_bb = "v(up)" in table or "v(dn)" in table
@@ -330,6 +347,7 @@ def measure(path):
         "max_step_ps": fig["max_step"],
         "valid_ns": max(settle) * 1e9,
         "held": 1 if all(r["held"] for r in recs) else 0,
+        "bracket_ps": widest_bracket(fig["brackets"] + (fig_dn["brackets"] if fig_dn else [])),
         "cycles": len(recs),
     }
     for k, tk in enumerate(fig["transitions"], start=1):
