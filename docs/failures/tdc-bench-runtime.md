@@ -227,7 +227,9 @@ transitions lie between -70.79 ps and +76.83 ps: 5.2 ps inside the fine grid's l
 to 6.7 min of wall time (263 to 401 s) at load averages 5.3 to 9.7, the old deck's 4.7 to 7.9
 min (282 to 471 s) at 3.8 to 9.7. Side by side at tt, both started together (load average 6.7
 to 8.4): old 379 s, new 300 s (-21%), the same iterations as the first runs of each (the runs
-are deterministic).
+are deterministic). The new deck at tt once more with no other run of this study beside it
+(3 to 4 other simulations, load average 3.7 to 5.4): 288 s, 95,740 iterations, the same 90
+codes.
 
 **Fault.** The latch fault applied to a copy of the project with the 91-cycle deck (`patch
 --dry-run -p1` first: it applies, hunk at line 139), `signoff sim signoff/jetrelock.toml tdc
@@ -245,16 +247,19 @@ table above to the digit). The new deck at fast also ran by `signoff sim` (the s
 as the hand run, 99,555). The fault by `signoff sim` in the patched copy. Folders, under the worktree's
 build/ (not kept in the repository): old deck build/sim/base_tt, build/sim/base_slow (signoff),
 build/var/old_fast, old_s1 .. old_s3, pair_old_tt; new deck build/var/C_tt (tt), new_slow,
-new_fast, new_s1 .. new_s10, pair_new_tt, build/sim/new_fast_signoff (signoff); variants
+new_fast, new_s1 .. new_s10, pair_new_tt, solo_new_tt, build/sim/new_fast_signoff (signoff); variants
 build/var/A_tt, B_tt; fault build/faultcopy/build/sim/fault_tt. Start and end times (UTC):
 old tt 18:47-18:53, A and B 18:56-19:02, C 19:03-19:08, old slow 19:03-19:09, new slow
 19:09-19:15, new fast 19:15-19:21 and (signoff) 19:12-19:19, samples 19:16-20:00, fault
-19:55-19:59, old fast 20:00-20:04, the tt pair 20:04-20:11.
+19:55-19:59, old fast 20:00-20:04, the tt pair 20:04-20:11, new tt alone of this study
+20:13-20:18.
 
-**Not met.** The 4 minutes a run alone is not shown: no run here was alone (load average 3.8 to
-9.7 on 8 cores through these runs), and one iteration took 2.3 to 4.1 ms with the load. At
-the quickest rate seen (2.26 ms, the old deck at fast, load 4.4 to 6.7) the new deck's largest
-run (fast, 99,555 iterations) would take 3.8 min; that is an estimate, not a run. The CI
+**Not met.** The 4 minutes a run alone is not shown: no run here was alone (load average 3.7 to
+9.7 on 8 cores through these runs), and one iteration took 2.3 to 4.1 ms with the load. At the
+quickest rate seen at each corner (tt 2.61 ms, the old deck's signoff run at load 3.8 to 7.2;
+fast 2.26 ms, the old deck at load 4.4 to 6.7) the new deck would take 4.2 min at tt and 3.8
+min at fast: estimates, not runs; the quickest run of the new deck took 4.4 min (sample 7,
+load 5.3 to 6.2), 4.8 min at tt. The CI
 script's sixteen runs of the bench go from about 1.91 to 1.53 million iterations (the runs
 here, the three fault runs counted as tt, the old deck's samples 4 to 10 as the mean of its
 samples 1 to 3); the CI script was not run. What is left without
