@@ -57,7 +57,7 @@
 * edges (94% of the time points in the 1.25 ns after the rising and the falling edges, where the
 * reference's slow line and the flops move at steps of about 12 ps), so it follows the number
 * of cycles; the rest of the cycle is 6% of the points. A run took 4.4 to 6.7 min of ngspice
-* wall time at a load average of 5.3 to 9.7 on the 8-core host (2026-12-20; none ran alone;
+* wall time at a load average of 3.7 to 9.7 on the 8-core host (2026-12-20; none ran alone;
 * side by side at tt 300 s against 379 s for the earlier sweep).
 * What was tried and not kept (reltol 3e-4 changed the code and broke monotonic at tt; a 4 ns
 * period moved four transitions at tt, so the period stays 10 ns; the fb pulse falling with the
