@@ -86,10 +86,12 @@
 * Device count: 80 transistors in 20 kit buffers, 161 in 7 flops (23 each: a kit buffer, 11 in
 * the StrongARM latch, two kit NAND2), 241 transistors; 11 rppd, 1 cap_cmim, 62 wire estimates.
 *
-* Since 2026-12-20 the tdc bench sweeps 113 cycles (-104 to +116 ps and back, 4 ps grid, KLU,
+* On 2026-12-20 the tdc bench swept 113 cycles (-104 to +116 ps and back, 4 ps grid, KLU,
 *   trtol 7) in 6 to 9 minutes a run: step 20.15 / 22.88 / 18.18 ps at tt / slow / fast, 18.24 to
-*   22.23 ps and monotonic in the ten samples (the CI script's run of debd25f; the study of the
-*   two decks: the design-failure note on the tdc bench's run time). The figures below are the
+*   22.23 ps and monotonic in the ten samples (the CI script's run of debd25f); since the evening
+*   of that day it sweeps 91 (a 4 ps grid from -76 to +84 ps, 12 ps steps beyond to -100 and
+*   +108 ps), with the same figures at every corner and sample compared (the studies of the
+*   decks: the design-failure note on the tdc bench's run time). The figures below are the
 *   former deck's.
 * Figures (schematic; tdc bench, 125 cycles, offset swept up -120 to +124 ps and down to -120 ps
 * in 4 ps steps; step, centre and steps from the up sweep, monotonic from both):

@@ -29,7 +29,7 @@ where a figure of 2026-12-20 replaces one, the README's is the newer. New since 
 | logic (routed) | worst setup / hold slack, slow and fast Liberty, 5 % derate (ns) | +0.802 (slow) / +0.113 (fast) | | | the OpenROAD flow (flow/), the CI script's run of debd25f |
 | logic (routed) | cells; power at the tool's default activity, slow / fast (mW) | 11,677; 17.9 / 27.4 | | | same |
 | logic (routed) | detailed-route, DRC and antenna violations | 0, 0, 0 (13 density-rule items of the chip's fill, printed apart) | | | same |
-| tdc | step (ps), transitions' centre (ps); the bench's 113-cycle sweep | 20.15, +1.98 | 22.88, -2.01 | 18.18, +6.01 | schematic, same run |
+| tdc | step (ps), transitions' centre (ps); the bench's sweep (113 cycles in that run; 91 since, with the same figures where compared) | 20.15, +1.98 | 22.88, -2.01 | 18.18, +6.01 | schematic, same run |
 | tdc + bbpfd | resolve after the later edge: TDC, BB-PFD (ns) | 1.007, 0.491 | 1.470, 0.694 | 0.746, 0.350 | schematic, the model bench's blocks stage (hand runs of 2026-12-20) |
 | logic output to DCO | the logic's flop clock to Q (ps); the DAC's delay + pole after it (ps) | 203; 306 + 355 | 284; 414 + 379 | 148; 402 + 205 | schematic and extracted, same |
 | dividers | chain delay at 2.0 GHz (ps) | 533.4 | 755.9 | 384.3 | schematic, the CI script's run of debd25f |
