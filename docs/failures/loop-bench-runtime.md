@@ -178,6 +178,13 @@ side-by-side pre-run decks give the change's share without that noise: -16 % of 
   change alone; the 20 ns probe of the same decks side by side gave -11.4 % of analysis time.
   The loop deck now prints its analysis time, time points and Newton iterations (rusage) for
   later comparisons.
+- **Why fast is the longest.** The first 20 ns of each run deck (build/probe_tt, build/probe_fast:
+  the decks of runs build/sim/inv_tt and inv_fast cut at 20 ns, `rusage all`, one thread each,
+  two at once with about three other simulations on the cores, 2026-12-20): tt 2,524 accepted
+  points and 9,619 Newton iterations (3.81 a point) in 95.4 s of analysis, of which 83.0 s
+  device evaluation (matrix load) and 6.0 s LU factor; fast 2,527 points and 12,750 iterations
+  (5.05 a point) in 117.3 s, 102.9 s of it device evaluation. Both sit at the 8 ps limit and cost
+  about 9.5 ms an iteration; the fast corner needs a third more Newton iterations a point.
 - **Not met.** 30 minutes at tt alone: the run deck's 645 MOSFETs and 84 HBTs at every Newton
   iteration of every 8 ps point remain the floor; the fast corner's bench (66.6 minutes here)
   stays the sign-off's longest.
