@@ -157,23 +157,24 @@ side-by-side pre-run decks give the change's share without that noise: -16 % of 
   through them), so the model's DAC delay, measured from a buffer's input, counts the buffer's
   first stage (one small inverter) more than the loop deck's path has.
 - **Runs** (`signoff sim signoff/jetrelock.toml loop --corner C`, runs build/sim/inv_tt and
-  build/sim/inv_fast, 2026-12-20, transistors with the extracted dco, load average 7 to 9 from
-  other simulations; against the CI script's run of e77a73c, 8 benches at once):
+  build/sim/inv_fast and build/sim/inv_slow, 2026-12-20, transistors with the extracted dco,
+  load average 3 to 9 from other simulations; in brackets the CI script's run of e77a73c, 8
+  benches at once):
 
-  | | tt | fast |
-  |---|---|---|
-  | pre-run: frequency at the searched preset | 2.000983 GHz (2.001006) | 1.993221 GHz (1.993242) |
-  | pre-run: feedback edge after 30 ns | 37.090 ns (37.148) | 36.850 ns (36.900) |
-  | preset | 200 (200) | 219 (219) |
-  | lock_cycles | 10 (10) | 9 (9) |
-  | hold_err_steps | 0.253 (0.236) | 0.372 (0.284) |
-  | power_mw | 16.459 (16.460) | 20.143 (20.14) |
-  | model_error_pct | 9.80 (8.43) | 17.58 (17.41) |
-  | closed-loop run, wall | 2,696 s (2,790) | 3,449 s (3,504) |
-  | bench, wall | 50.7 min (56.2) | 66.6 min (70.9) |
+  | | tt | slow | fast |
+  |---|---|---|---|
+  | pre-run: frequency at the searched preset | 2.000983 GHz (2.001006) | 2.003943 GHz (2.003942) | 1.993221 GHz (1.993242) |
+  | pre-run: feedback edge after 30 ns | 37.090 ns (37.148) | 38.645 ns (38.715) | 36.850 ns (36.900) |
+  | preset | 200 (200) | 154 (154) | 219 (219) |
+  | lock_cycles | 10 (10) | 10 (10) | 9 (9) |
+  | hold_err_steps | 0.253 (0.236) | 0.450 (0.696) | 0.372 (0.284) |
+  | power_mw | 16.459 (16.460) | 13.378 (13.38) | 20.143 (20.14) |
+  | model_error_pct | 9.80 (8.43) | 13.33 (12.82) | 17.58 (17.41) |
+  | closed-loop run, wall | 2,696 s (2,790) | 2,404 s (2,991) | 3,449 s (3,504) |
+  | bench, wall | 50.7 min (56.2) | 46.5 min (60.0) | 66.6 min (70.9) |
 
   The feedback edge comes about 55 ps earlier (the ring's enable one inverter stage earlier);
-  the pre-run aligns the reference to it, so the start error stays at 100.2 / 103.8 ps. The
+  the pre-run aligns the reference to it, so the start error stays near 100 ps (100.2 / 103.8 ps at tt / fast). The
   wall times were taken under a different load from the CI run's and are not a measure of the
   change alone; the 20 ns probe of the same decks side by side gave -11.4 % of analysis time.
   The loop deck now prints its analysis time, time points and Newton iterations (rusage) for
