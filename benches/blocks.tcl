@@ -23,13 +23,19 @@
 #              clock-to-Q delay, the mean of rising and falling Q (measure.blocks tco): the
 #              model's logic output delay, to the buffer's input.
 #   2. tune    the DCO and DAC deck of the tuning bench (benches/tuning.sp) with its control
-#              block replaced by one transient a point (bands 0, 3, 4, 7 in deck tune_a and
-#              1, 2, 5, 6 in tune_b, side by side), as the loop bench's tuning search does
-#              (9 ns, the frequency read from 5 ns: the tuning bench's own window, where the loop
-#              bench runs to 10 ns): codes 32 and 224 of each of the 8 bands. Each
-#              band's frequency at fine code 128 and its gain are the line through the two
-#              (measure.blocks bands); the band nearest 2.0 GHz is the one whose code-128
-#              frequency lies nearest it.
+#              block replaced by one transient (9 ns, the frequency read from 5 ns: the tuning
+#              bench's own window, where the loop bench runs to 10 ns), one deck a point:
+#              codes 32 and 224 of each band that the logic's calibration can reach at this
+#              corner (band 4, the search's first trial, and the preset band first; then each
+#              trial that the measured bands lead to, both ways where a band lies within 3 % of
+#              the target; b and b + 1; the trim's move; every band between: measure.blocks
+#              reach). Each band's frequency at fine code 128 and its gain are the line through
+#              the two (measure.blocks bands); the band nearest 2.0 GHz is the one whose
+#              code-128 frequency lies nearest it. The other bands are not simulated: their
+#              lines in blocks.par are 0 Hz, and the model bench fails a model run whose band
+#              leaves the measured run while its dividers run, from the calibration's first
+#              BIAS state on (before it, in reset, the model's band rises from 0 to the preset
+#              band, and BIAS then holds the model's phase where the dividers' restart puts it).
 #   3. step    the same deck, one transient of 18 ns in that band: the fine code steps from 128
 #              to 144 (16 LSB: one thermometer cell, t8) at 10 ns, 50 ps edge at its buffer's
 #              input; the DCO's frequency period by period is fitted with a delayed first-order
@@ -69,15 +75,16 @@
 #              about 3 ps (0.15 TDC step) of the settled delay, and twake holds the whole
 #              settling of the first edge. A 20 ps step cap stalls this deck (design-failure note
 #              on the block figures' chain deck); it keeps 10 ps.
-#   Cost (ngspice wall time, one thread, hand runs on one development host): tt
-#   alone, load 2 to 3 on 8 cores, one deck at a time: tdc 255 s, tune 294, step 31, drift 38,
-#   chain 165: 783 s. Side by side (two at once) the tune decks take half the points each and
-#   the schedule ends with the longest chain: see the model bench's stage times.
+#   Cost (ngspice wall time, one thread, two at once, the model bench by hand at tt on
+#   2026-12-20 with other benches on the 8 cores): with all 16 band points (two decks of 8)
+#   tco 5 s, bbpfd 25, tune 374, chain 141, tdc 155, step 45, drift 45: 789 s, 397 s of wall
+#   time; the bands that the calibration reaches (bands 2 .. 4 at tt, 6 points) cut the tune
+#   decks' share (the design-failure note on the model bench's run time).
 # It writes DIR/blocks.par, the model's parameters in the format of model/default.par
 # (`name = value ;# comment`, SI units, run_model.tcl's names) and prints the same figures as
 # `name = number` lines, then the band and code nearest 2.0 GHz, the drift, the chain delay
-# tdiv, the band step at 2.0 GHz (kband), each band's fine range (frange0 .. frange7: 255 times
-# its gain), the TDC's step and centre in ps, twake less 20 DCO periods, and each deck's
+# tdiv, the band step at 2.0 GHz (kband), the measured bands band_lo .. band_hi and each one's
+# fine range (frange<b>: 255 times its gain), the TDC's step and centre in ps, twake less 20 DCO periods, and each deck's
 # ngspice time and the whole wall time. Any failed simulation or missing figure exits non-zero before blocks.par is
 # written; no figure is ever a default.
 
@@ -126,37 +133,47 @@ if {[regexp -line {^\s*\.param\s+vdd\s*=\s*(\S+)\s*$} $header_text -> hvdd] && \
 # ---- the decks, run as jobs: at most `jobs` ngspice runs at once (-jobs, default 1) ----
 # A job: its name (its deck's folder), the jobs it needs first, the script that writes its
 # deck (returns the folder) and the script that reads its results once ngspice is through.
-# Jobs start in the order given as soon as what they need is done and a place is free.
+# Jobs start in the order of the queue as soon as what they need is done and a place is free;
+# a job's script may queue more jobs (job_front: at the head of the queue) and mark a name done
+# that is no deck (mark_done: the bands, once every band the calibration reaches is measured).
 array set JOB {}
 set job_order {}
+set job_pending {}
+set job_done {}
 proc job {name deps make post} {
-    global JOB job_order
+    global JOB job_order job_pending
     set JOB($name) [list $deps $make $post]
     lappend job_order $name
+    lappend job_pending $name
 }
+proc job_front {name deps make post} {
+    global JOB job_order job_pending
+    set JOB($name) [list $deps $make $post]
+    lappend job_order $name
+    set job_pending [linsert $job_pending 0 $name]
+}
+proc mark_done {name} { lappend ::job_done $name }
 proc run_jobs {{extra {}}} {
-    global JOB job_order jobs job_ev
-    set pending $job_order
-    set done {}
+    global JOB job_pending job_done jobs job_ev
     array set run {}
-    while {[llength $pending] || [array size run]} {
-        foreach n $pending {
+    while {[llength $job_pending] || [array size run]} {
+        foreach n $job_pending {
             if {[array size run] >= $jobs} break
             set ready 1
-            foreach d [lindex $JOB($n) 0] { if {$d ni $done} { set ready 0 } }
+            foreach d [lindex $JOB($n) 0] { if {$d ni $job_done} { set ready 0 } }
             if {!$ready} continue
             set d [uplevel #0 [lindex $JOB($n) 1]]
             set run($n) [ngspice_start $d]
             fileevent [lindex $run($n) 0] readable [list set ::job_ev $n]
-            set pending [lsearch -all -inline -not -exact $pending $n]
+            set job_pending [lsearch -all -inline -not -exact $job_pending $n]
         }
-        if {![array size run]} { fail "jobs [join $pending {, }] wait on jobs that never ran" }
+        if {![array size run]} { fail "jobs [join $job_pending {, }] wait on jobs that never ran" }
         vwait ::job_ev
         set n $::job_ev
         fileevent [lindex $run($n) 0] readable {}
         ngspice_wait $run($n) $extra
         unset run($n)
-        lappend done $n
+        lappend job_done $n
         uplevel #0 [lindex $JOB($n) 2]
     }
 }
@@ -285,29 +302,71 @@ proc take {arrName out what names} {
     foreach k $names { set A($k) $R($k) }
 }
 
-# the bands: codes 32 and 224 of every band, bands 0, 3, 4, 7 in one deck and 1, 2, 5, 6 in
-# the other (a point's cost grows with its frequency: so the two decks take about as long; at
-# fast, bands 0 .. 3 took 324 s and 4 .. 7 437 s, the model bench's run of 2026-12-20)
-set tune_a {0 3 4 7}
-set tune_b {1 2 5 6}
-proc band_pts {bands} {
-    global fig_codes
-    set pts {}
-    foreach b $bands { foreach c $fig_codes { lappend pts [list $b $c] } }
-    return $pts
+# the bands: codes 32 and 224 of each band that the logic's calibration can reach at this
+# corner, one deck a point (tune_b<band>_c<code>), queued as the search's path comes to light:
+# band 4 (the search's first trial) and the preset band first, then each trial that the
+# measured bands lead to, both ways where a band lies within 3 % of the target (the count's
+# quantisation, 1/64, and the relock's drift asleep), b and b + 1, the trim's move, and every
+# band between (measure.blocks reach). The bands outside that run are not simulated:
+# blocks.par gives them as 0 Hz, and the model bench fails a model run whose band leaves the
+# run while its dividers run after the first BIAS (measure.blocks bandcheck).
+set band_preset ""
+set fh [open [file join $root model default.par]]
+foreach line [split [read $fh] \n] {
+    regexp {^\s*band_preset\s*=\s*([0-9]+)\s*(;|$)} $line -> band_preset
+}
+close $fh
+if {$band_preset eq "" || $band_preset > 7} { fail "model/default.par gives no band_preset 0 .. 7" }
+set band_queued {}
+proc band_folders {} {
+    global dir band_queued job_done fig_codes
+    set fs {}
+    foreach b $band_queued {
+        foreach c $fig_codes {
+            if {"tune_b${b}_c$c" in $job_done} { lappend fs [file join $dir tune_b${b}_c$c] }
+        }
+    }
+    return $fs
+}
+proc band_next {} {
+    global band_queued band_preset fig_codes ftarget reach_lo reach_hi temp dir
+    if {[info exists reach_lo]} return
+    foreach f [band_folders] { check_temp $f $temp }
+    set out [python -m measure.blocks reach {*}[band_folders] --codes {*}$fig_codes --after-ns 5 \
+                 --target-hz $ftarget --always $band_preset 4 --margin 0.03]
+    array set R {}
+    figures $out R
+    need R {reach_lo reach_hi complete} "measure.blocks reach"
+    if {$R(complete) == 1} {
+        set reach_lo $R(reach_lo)
+        set reach_hi $R(reach_hi)
+        note "bands $reach_lo .. $reach_hi: the run that the calibration reaches at this corner"
+        mark_done bands
+        return
+    }
+    # (band 4 first: the search's next trial follows from it)
+    set new {}
+    for {set b 7} {$b >= 0} {incr b -1} {
+        if {[info exists R(need$b)] && $b ni $band_queued} { lappend new $b }
+    }
+    if {4 in $new} { set new [concat [lsearch -all -inline -not $new 4] 4] }
+    if {![llength $new]} return
+    foreach b $new {
+        lappend band_queued $b
+        foreach c [lreverse $fig_codes] {
+            job_front tune_b${b}_c$c {} [list tune_make tune_b${b}_c$c [list [list $b $c]]] band_next
+        }
+    }
 }
 proc bands_post {} {
-    global dir F fig_codes ftarget temp band code2g
+    global dir F fig_codes ftarget temp band code2g reach_lo reach_hi
     if {[info exists band]} return
-    set dl [file join $dir tune_a]
-    set dh [file join $dir tune_b]
-    check_temp $dl $temp
-    check_temp $dh $temp
-    set out [python -m measure.blocks bands $dl $dh --codes {*}$fig_codes --after-ns 5 \
-                 --target-hz $ftarget]
+    if {![info exists reach_lo]} { fail "the bands' figures asked for before the bands were measured" }
+    set out [python -m measure.blocks bands {*}[band_folders] --codes {*}$fig_codes --after-ns 5 \
+                 --target-hz $ftarget --bands $reach_lo $reach_hi]
     foreach line [split $out \n] { if {[string match "# *" $line]} { puts $line } }
     set names {kband band code}
-    for {set b 0} {$b < 8} {incr b} { lappend names fb$b kb$b frange$b }
+    for {set b $reach_lo} {$b <= $reach_hi} {incr b} { lappend names fb$b kb$b frange$b }
     take F $out "measure.blocks bands" $names
     set band $F(band)
     set code2g [expr {int(round($F(code)))}]
@@ -358,9 +417,7 @@ proc drift_post {} {
     global dir F band fig_codes temp tdt dtemp
     set ddt [file join $dir drift]
     check_temp $ddt $tdt
-    global tune_a
-    set dref [file join $dir [expr {$band in $tune_a ? "tune_a" : "tune_b"}]]
-    set out [python -m measure.blocks drift $dref $ddt --band $band --codes {*}$fig_codes \
+    set out [python -m measure.blocks drift [join [band_folders] ,] $ddt --band $band --codes {*}$fig_codes \
                  --after-ns 5]
     take F $out "measure.blocks drift" {drift f_ref f_dt}
     set F(dtemp) $dtemp
@@ -444,16 +501,16 @@ proc chain_post {} {
     note "chain deck: band $band code $code2g, DCO at [format %.6g [expr {$F(fdco) / 1e9}]] GHz"
 }
 
-# the order of start: the two short decks (a failure shows at once), the two band decks (three
-# decks wait on them), then the longest first
+# the order of start: the band points (queued by band_next, at the head: the chain deck, the
+# step deck and the drift deck wait on them), then the chain deck (the model runs wait on it),
+# the step, the TDC, the drift deck and the two short decks
+band_next
+job chain {bands} chain_make chain_post
+job step {bands} step_make step_post
+job tdc {} tdc_make tdc_post
+job drift {bands} drift_make drift_post
 job tco {} tco_make tco_post
 job bbpfd {} bbpfd_make bbpfd_post
-job tune_a {} {tune_make tune_a [band_pts $tune_a]} {}
-job tune_b {} {tune_make tune_b [band_pts $tune_b]} {}
-job chain {tune_a tune_b} chain_make chain_post
-job tdc {} tdc_make tdc_post
-job step {tune_a tune_b} step_make step_post
-job drift {tune_a tune_b} drift_make drift_post
 run_jobs
 bands_post
 
@@ -475,15 +532,22 @@ set F(fbline) $F(fb$band)
 set F(kbline) $F(kb$band)
 set F(fb$band) $F(f0)
 set F(kb$band) $F(kloc)
+# (bands outside reach_lo .. reach_hi are not measured: 0 Hz, never a figure; the model bench
+# fails a run whose band leaves the measured run while its dividers run)
+set unmeas "not measured: outside bands $reach_lo .. $reach_hi, which the calibration reaches at this corner"
 for {set b 0} {$b < 8} {incr b} {
-    if {$b == $band} {
+    if {$b < $reach_lo || $b > $reach_hi} {
+        lappend rows [list fb$b 0 "Hz, band $b $unmeas"]
+    } elseif {$b == $band} {
         lappend rows [list fb$b $F(fb$b) "Hz, band $b at fine code 128 (step deck; the line through codes 32, 224 gives [format %.7g $F(fbline)])"]
     } else {
         lappend rows [list fb$b $F(fb$b) "Hz, band $b at fine code 128 (line through codes 32, 224)"]
     }
 }
 for {set b 0} {$b < 8} {incr b} {
-    if {$b == $band} {
+    if {$b < $reach_lo || $b > $reach_hi} {
+        lappend rows [list kb$b 0 "Hz per fine LSB, band $b $unmeas"]
+    } elseif {$b == $band} {
         lappend rows [list kb$b $F(kb$b) "Hz per fine LSB, band $b, codes 128 to 144 (step deck; codes 32 to 224 give [format %.7g $F(kbline)])"]
     } else {
         lappend rows [list kb$b $F(kb$b) "Hz per fine LSB, band $b (codes 32 to 224)"]
@@ -512,7 +576,9 @@ puts "tdiv = [format %.7g $F(tdiv)]"
 puts "fbline = [format %.7g $F(fbline)]"
 puts "kbline = [format %.7g $F(kbline)]"
 puts "kband = [format %.7g $F(kband)]"
-for {set b 0} {$b < 8} {incr b} { puts "frange$b = [format %.7g $F(frange$b)]" }
+puts "band_lo = $reach_lo"
+puts "band_hi = $reach_hi"
+for {set b $reach_lo} {$b <= $reach_hi} {incr b} { puts "frange$b = [format %.7g $F(frange$b)]" }
 puts "tdc_step_ps = $T(step_ps)"
 puts "tdc_centre_ps = $T(centre_ps)"
 puts "twake_less_20 = [format %.7g $F(twake_less)]"

@@ -6,8 +6,9 @@
 # Nothing is read from an earlier run. At most two ngspice runs at once, each on one thread:
 #   1. blocks  benches/blocks.tcl (two decks at once) measures the blocks through the corner's
 #              header and netlist: the TDC's seven transitions, step, centre and resolve time,
-#              the BB-PFD's decision offset and resolve time, every band's frequency at code
-#              128 and its gain (the local gain around the preset codes in the band nearest
+#              the BB-PFD's decision offset and resolve time, the frequency at code 128 and
+#              the gain of every band that the logic's calibration can reach at the corner
+#              (band_lo .. band_hi; the local gain around the preset codes in the band nearest
 #              2.0 GHz), the DCO's drift for a 10 C change, the logic's output delay, the
 #              DAC's delay and time constant, the first feedback edge after the dividers'
 #              restart. It writes them as the model's parameters (DIR/blocks/blocks.par); a
@@ -22,6 +23,9 @@
 #                        bench);
 #                bw:     reset, calibration, lock, then a sinusoidal phase modulation of the
 #                        reference, eleven tones from 0.5 to 8 MHz (bw_mhz, peaking_db).
+#              Each run's table is checked to keep its band inside band_lo .. band_hi
+#              wherever its dividers run (measure.blocks bandcheck): the other bands' lines
+#              are not measured.
 #   3. noise   benches/noise.tcl: the random-jitter estimate at 2.0 GHz with the logic's
 #              tracking gains untrimmed (the specification's jitter row: no trim), rj_ps,
 #              marked as an estimate. Its three decks and the two model runs share two places
@@ -56,8 +60,19 @@ array set B {}
 figures $out B
 set bkeys {step centre tres_tdc bboff tres_bb tc dtemp twake tco tdac_delay tdac band code2g drift}
 for {set k 1} {$k <= 7} {incr k} { lappend bkeys tq$k }
-for {set b 0} {$b < 8} {incr b} { lappend bkeys fb$b kb$b }
+lappend bkeys band_lo band_hi
 need B $bkeys "benches/blocks.tcl"
+# the bands measured: the run band_lo .. band_hi that the calibration reaches at this corner;
+# blocks.par gives the others as 0 Hz, and each model run is checked below to stay inside it
+set blo [expr {int($B(band_lo))}]
+set bhi [expr {int($B(band_hi))}]
+if {!(0 <= $blo && $blo <= $bhi && $bhi <= 7)} { fail "measured bands $blo .. $bhi" }
+set bkeys {}
+for {set b $blo} {$b <= $bhi} {incr b} { lappend bkeys fb$b kb$b }
+need B $bkeys "benches/blocks.tcl"
+for {set b $blo} {$b <= $bhi} {incr b} {
+    if {!($B(fb$b) > 0 && $B(kb$b) > 0)} { fail "band $b: fb $B(fb$b) Hz, kb $B(kb$b) Hz per LSB" }
+}
 set par [file join $bdir blocks.par]
 if {![file readable $par]} { fail "benches/blocks.tcl wrote no $par" }
 if {!($B(twake) > 0 && $B(twake) < 3 * $tref)} { fail "twake $B(twake) s is not a restart delay" }
@@ -131,6 +146,25 @@ set frl [start "model relock" [model_cmd relock]]
 set rrl [finish "model relock" $frl]
 set rno [finish noise $fno]
 unset ::env(JETRELOCK_SLOTS)
+
+# each model run's band stayed inside the measured bands wherever its dividers ran (the
+# model's en_div above a tenth of its vdd: a stricter test than the DCO's own threshold, half),
+# from the calibration's first BIAS state on. Before it, while the logic is in reset, the
+# band output rises from 0 to the preset band through the model's band filter with the
+# dividers on; BIAS then stops them and the model's DCO holds its phase where their restart
+# puts it, whatever it was: the model's table from 50 ns on was the same row for row with
+# every band measured and with bands 2 .. 4 alone (tt, 2026-12-20; the design-failure note on
+# the model bench's run time).
+foreach scen {relock bw} {
+    set r [run "band check ($scen)" $py -m measure.blocks bandcheck [file join $dir $scen loop.wrdata] \
+               --bands $blo $bhi --vth 0.12]
+    array set K {}
+    figures $r K
+    need K {band_min band_max t_bias} "measure.blocks bandcheck ($scen)"
+    note "$scen run: band [format %.3f $K(band_min)] .. [format %.3f $K(band_max)] while the\
+ dividers ran from the first BIAS ([format %.2f [expr {$K(t_bias) * 1e9}]] ns) on, inside the\
+ measured bands $blo .. $bhi"
+}
 
 array set M {}
 note [join [lrange [split $rrl \n] 0 0] ""]

@@ -6,7 +6,14 @@ bands: every band's frequency at fine code 128 and its gain, from two measured c
     codes gives f at code 128 and the slope (Hz per fine LSB); the band step at the target is
     the difference of the code-128 frequencies of the two adjacent bands around it; the band
     nearest the target is the one whose code-128 frequency lies nearest it, and the fine code
-    for the target in that band is read off its line.
+    for the target in that band is read off its line. --bands LO HI: the bands LO .. HI alone
+    (the run that the calibration reaches, below).
+reach: the bands that the logic's calibration can reach at this corner (its band search from
+    band 4, the choice of b or b + 1 and the trim's one move), from the bands measured so far:
+    prints the run of bands reach_lo .. reach_hi, complete = 1 where every band of it and every
+    trial is measured, else complete = 0 and need<B> = 1 for each band still to measure.
+bandcheck: the model's run (its wrdata table, v(band) and v(en_div)) stayed within bands LO ..
+    HI wherever its dividers ran: a band outside the measured run fails.
 drift: the relative change of the code-128 frequency of one band between two temperatures,
     from codes measured at each (the same line through two codes).
 chain: from one transient of the divider chain wired as in the PLL (the DCO running, en_div
@@ -30,7 +37,11 @@ detector: the TDC's seven transitions and its resolve time (the tdc deck's table
 
 Command line (each prints `name = number` lines and `# ` notes, and exits 1 on any failure):
     python3 -m measure.blocks bands DIR [DIR ...] [--codes 32 224] [--after-ns 5] [--target-hz 2e9]
-    python3 -m measure.blocks drift DIR_REF DIR_DT --band B [--codes 32 224] [--after-ns 5]
+                                    [--bands LO HI]
+    python3 -m measure.blocks reach [DIR ...] [--codes 32 224] [--after-ns 5] [--target-hz 2e9]
+                                    [--always B ...] [--margin 0.03]
+    python3 -m measure.blocks bandcheck TABLE --bands LO HI --vth V
+    python3 -m measure.blocks drift DIR_REF[,DIR_REF ...] DIR_DT --band B [--codes 32 224] [--after-ns 5]
     python3 -m measure.blocks chain TABLE --vdd 1.2 [--settle-ns 30]
     python3 -m measure.blocks step TABLE --after-ns 3 [--vector vd] [--edge-vector vstep] [--lsb 16]
     python3 -m measure.blocks tco TABLE --vdd 1.2
@@ -79,37 +90,164 @@ def band_line(c_lo, f_lo, c_hi, f_hi, mid=MID_CODE):
     return f_lo + k * (mid - c_lo), k
 
 
-def band_figures(points, f_target, codes=CODES, mid=MID_CODE, nbands=NBANDS):
+def band_figures(points, f_target, codes=CODES, mid=MID_CODE, nbands=NBANDS, bands=None):
     """Figures of the bands from {(band, code): f_hz}.
 
-    Returns {fb: [..], kb: [..], frange: [..], near: band, code: fine code for f_target in
-    `near` (a float), kband: band step at f_target, pair: (b, b + 1) of that step}. Every band
-    0 .. nbands - 1 needs both codes; the code-128 frequency must rise with the band; f_target
-    must lie between the lowest and highest band's code-128 frequency."""
+    bands: the measured bands, a run of consecutive bands (default every band 0 .. nbands - 1).
+    Returns {fb: {band: ..}, kb: {band: ..}, frange: {band: ..}, near: band, code: fine code for
+    f_target in `near` (a float), kband: band step at f_target, pair: (b, b + 1) of that step}.
+    Every band given needs both codes; the code-128 frequency must rise with the band; f_target
+    must lie between the lowest and highest given band's code-128 frequency."""
     c_lo, c_hi = codes
-    missing = [f"band {b} code {c}" for b in range(nbands) for c in codes if (b, c) not in points]
+    bands = list(range(nbands)) if bands is None else sorted(set(int(b) for b in bands))
+    if not bands or bands[0] < 0 or bands[-1] >= nbands or \
+            bands != list(range(bands[0], bands[-1] + 1)):
+        raise BlockError(f"bands {bands}: not a run of consecutive bands in 0 .. {nbands - 1}")
+    missing = [f"band {b} code {c}" for b in bands for c in codes if (b, c) not in points]
     if missing:
         raise BlockError("no point for " + ", ".join(missing))
-    fb, kb = [], []
-    for b in range(nbands):
-        f, k = band_line(c_lo, float(points[(b, c_lo)]), c_hi, float(points[(b, c_hi)]), mid)
-        fb.append(f)
-        kb.append(k)
-    for b in range(nbands - 1):
+    fb, kb = {}, {}
+    for b in bands:
+        fb[b], kb[b] = band_line(c_lo, float(points[(b, c_lo)]), c_hi, float(points[(b, c_hi)]),
+                                 mid)
+    for b in bands[:-1]:
         if fb[b + 1] <= fb[b]:
             raise BlockError(f"code-{mid} frequency does not rise from band {b} "
                              f"({fb[b]:.6g} Hz) to band {b + 1} ({fb[b + 1]:.6g} Hz)")
-    pair = next(((b, b + 1) for b in range(nbands - 1) if fb[b] <= f_target <= fb[b + 1]), None)
+    pair = next(((b, b + 1) for b in bands[:-1] if fb[b] <= f_target <= fb[b + 1]), None)
     if pair is None:
         raise BlockError(f"{f_target:.6g} Hz lies outside the bands' code-{mid} frequencies "
-                         f"{fb[0]:.6g} .. {fb[-1]:.6g} Hz: no band step there")
-    near = int(np.argmin([abs(f - f_target) for f in fb]))
+                         f"{fb[bands[0]]:.6g} .. {fb[bands[-1]]:.6g} Hz (bands {bands[0]} .. "
+                         f"{bands[-1]}): no band step there")
+    near = min(bands, key=lambda b: abs(fb[b] - f_target))
     code = mid + (f_target - fb[near]) / kb[near]
     if not 0 <= code <= FINE_MAX:
         raise BlockError(f"band {near}: {f_target:.6g} Hz needs fine code {code:.1f}, "
                          f"outside 0 .. {FINE_MAX}")
-    return {"fb": fb, "kb": kb, "frange": [k * FINE_MAX for k in kb], "near": near,
-            "code": float(code), "kband": fb[pair[1]] - fb[pair[0]], "pair": pair}
+    return {"fb": fb, "kb": kb, "frange": {b: k * FINE_MAX for b, k in kb.items()},
+            "near": near, "code": float(code), "kband": fb[pair[1]] - fb[pair[0]], "pair": pair}
+
+
+# ---- the bands that the logic's calibration reaches ----
+# The logic's band search (rtl/jetrelock_seq.sv, SRCH and SEL): successive approximation over
+# the three band bits from band 4, each trial at fine code 128 kept where its count over
+# SEARCH_M cycles is at most SEARCH_M (the DCO at or below the target); with no trial kept,
+# band 0 is counted (B0); then b or b + 1; the trim (PRE) moves the band by one once where the
+# preset code falls outside 8 .. 247. The model's band voltage is filtered (one pole), so a move
+# from one band to another passes through those between.
+SEARCH_FIRST = 4        # the search's first trial band
+PRESET_LO, PRESET_HI = 8, 247   # the trim's preset range (PRE)
+
+
+def search_reach(fb, kb, f_target, always=(), margin=0.03, nbands=NBANDS):
+    """The bands the calibration can reach, from the code-128 frequencies and gains measured so
+    far ({band: Hz}, {band: Hz per LSB}).
+
+    A trial whose frequency lies within `margin` (relative) of the target may go either way (the
+    count's quantisation, 1/SEARCH_M, and the relock's drift asleep) and both ways are followed.
+    Returns (lo, hi, need): the run of bands lo .. hi that holds every band reached (and the
+    bands in `always`) and the bands of that run, or trials, not yet in fb: where `need` is
+    empty, lo .. hi is complete."""
+    if not 0 < margin < 0.5:
+        raise BlockError(f"margin {margin!r} must lie between 0 and 0.5")
+    reach = set(int(b) for b in always)
+    need = set()
+    for b in reach:
+        if not 0 <= b < nbands:
+            raise BlockError(f"band {b} outside 0 .. {nbands - 1}")
+
+    def kept(b):
+        if b not in fb:
+            need.add(b)
+            return []
+        r = fb[b] / f_target - 1.0
+        return [True] if r <= -margin else [False] if r > margin else [True, False]
+
+    def finals(b, have):
+        # SEL: b or b + 1; with no trial kept, band 0 is counted and taken or compared with 1
+        cand = {b, b + 1} if have else {0, 1}
+        cand = {c for c in cand if c < nbands}
+        out = set(cand)
+        for c in cand:
+            if c not in fb or c not in kb:
+                need.add(c)
+                continue
+            dev = margin * f_target / kb[c]
+            p = MID_CODE + (f_target - fb[c]) / kb[c]
+            if p < PRESET_LO + dev and c > 0:
+                out.add(c - 1)
+            if p > PRESET_HI - dev and c < nbands - 1:
+                out.add(c + 1)
+        return out
+
+    def walk(j, band, b_acc, have):
+        reach.add(band)
+        for k in kept(band):
+            nacc, nhave = (band, True) if k else (b_acc, have)
+            if j == 0:
+                reach.update(finals(nacc, nhave))
+            else:
+                walk(j - 1, (band if k else b_acc) | (1 << (j - 1)), nacc, nhave)
+
+    walk(2, SEARCH_FIRST, 0, False)
+    lo, hi = min(reach), max(reach)
+    need.update(b for b in range(lo, hi + 1) if b not in fb or b not in kb)
+    return lo, hi, sorted(need)
+
+
+def read_columns(path, names):
+    """The named columns of a large wrdata table (the model's, a million rows), read by numpy's
+    own parser: a missing file or name, a short or garbled row, fails."""
+    try:
+        with open(path, encoding="ascii") as fh:
+            head = fh.readline().split()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise BlockError(f"{path}: {exc}") from None
+    idx = []
+    for n in names:
+        if n not in head:
+            raise BlockError(f"{path}: no vector {n!r} in its header {head}")
+        idx.append(head.index(n))
+    try:
+        data = np.loadtxt(path, skiprows=1, usecols=idx, ndmin=2)
+    except ValueError as exc:
+        raise BlockError(f"{path}: {exc}") from None
+    if data.shape[0] < 2:
+        raise BlockError(f"{path}: fewer than two rows")
+    return [data[:, i] for i in range(len(names))]
+
+
+def band_check(time, band, endiv, lo, hi, vth):
+    """Fail unless the model's band voltage stays within bands lo .. hi (decoded at the half
+    points, as the model's DCO decodes it) wherever the dividers run (en_div above vth), from
+    en_div's first fall below vth on: the calibration's first state (BIAS) stops the dividers,
+    and the model's DCO then holds its phase where their restart puts it, whatever it was
+    (while the logic is in reset, before that, its band output rises from 0 to the preset band
+    through the model's band filter). Returns the band's least and largest value there and the
+    time of that first fall."""
+    time, band, endiv = (np.asarray(x, dtype=float) for x in (time, band, endiv))
+    if not (len(time) == len(band) == len(endiv)) or len(time) < 2:
+        raise BlockError("the band check needs time, band and en_div of one length, 2 or more")
+    if not np.all(np.isfinite(band)) or not np.all(np.isfinite(endiv)):
+        raise BlockError("the band or en_div column holds a value that is not finite")
+    up = endiv > vth
+    fall = np.nonzero(up[:-1] & ~up[1:])[0]
+    if not len(fall):
+        raise BlockError("en_div never falls below its threshold (no BIAS state: the calibration "
+                         "did not start)")
+    i0 = int(fall[0]) + 1
+    on = up.copy()
+    on[:i0] = False
+    if not np.any(on):
+        raise BlockError("the dividers never ran after the first BIAS (en_div never above its "
+                         "threshold again)")
+    bad = on & ((band < lo - 0.5) | (band >= hi + 0.5))
+    if np.any(bad):
+        i = int(np.argmax(bad))
+        raise BlockError(f"at {time[i] * 1e6:.4f} us the model ran in band {band[i]:.3f}, "
+                         f"outside the measured bands {lo} .. {hi}")
+    return {"band_min": float(band[on].min()), "band_max": float(band[on].max()),
+            "t_bias": float(time[i0])}
 
 
 def point_frequency(folder, band, code, tskip=TSKIP_S):
@@ -377,8 +515,21 @@ def main(argv=None):
     b.add_argument("--codes", type=int, nargs=2, default=list(CODES))
     b.add_argument("--after-ns", type=float, default=TSKIP_S * 1e9)
     b.add_argument("--target-hz", type=float, default=2.0e9)
+    b.add_argument("--bands", type=int, nargs=2, metavar=("LO", "HI"),
+                   help="the measured bands, LO .. HI (default every band)")
+    r = sub.add_parser("reach")
+    r.add_argument("folder", nargs="*")
+    r.add_argument("--codes", type=int, nargs=2, default=list(CODES))
+    r.add_argument("--after-ns", type=float, default=TSKIP_S * 1e9)
+    r.add_argument("--target-hz", type=float, default=2.0e9)
+    r.add_argument("--always", type=int, nargs="*", default=[])
+    r.add_argument("--margin", type=float, default=0.03)
+    k = sub.add_parser("bandcheck")
+    k.add_argument("table")
+    k.add_argument("--bands", type=int, nargs=2, metavar=("LO", "HI"), required=True)
+    k.add_argument("--vth", type=float, required=True)
     d = sub.add_parser("drift")
-    d.add_argument("ref")
+    d.add_argument("ref", help="the reference run's folder(s), comma-separated")
     d.add_argument("dt")
     d.add_argument("--band", type=int, required=True)
     d.add_argument("--codes", type=int, nargs=2, default=list(CODES))
@@ -404,23 +555,57 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         if a.cmd == "bands":
-            pts = read_bands(a.folder, tuple(a.codes), a.after_ns * 1e-9)
+            lo, hi = a.bands if a.bands else (0, NBANDS - 1)
+            if not 0 <= lo <= hi < NBANDS:
+                raise BlockError(f"--bands {lo} {hi}: not a run of bands in 0 .. {NBANDS - 1}")
+            bl = list(range(lo, hi + 1))
+            pts = read_bands(a.folder, tuple(a.codes), a.after_ns * 1e-9, bands=bl)
             for (band, code), f in sorted(pts.items()):
                 print(f"# point band {band} code {code} f_ghz {f / 1e9:.6f}")
-            r = band_figures(pts, a.target_hz, tuple(a.codes))
-            for k in range(NBANDS):
+            r = band_figures(pts, a.target_hz, tuple(a.codes), bands=bl)
+            for k in bl:
                 print(f"fb{k} = {r['fb'][k]:.7e}")
-            for k in range(NBANDS):
+            for k in bl:
                 print(f"kb{k} = {r['kb'][k]:.6e}")
-            for k in range(NBANDS):
+            for k in bl:
                 print(f"frange{k} = {r['frange'][k]:.6e}")
             print(f"kband = {r['kband']:.6e}")
             print(f"# band step between bands {r['pair'][0]} and {r['pair'][1]}")
             print(f"band = {r['near']}")
             print(f"code = {r['code']:.3f}")
+        elif a.cmd == "reach":
+            # the bands both of whose tables are in the folders given (each a finished run)
+            names = set()
+            for f in a.folder:
+                if not os.path.isdir(f):
+                    raise BlockError(f"{f}: no such folder")
+                names.update(os.listdir(f))
+            have = [b for b in range(NBANDS)
+                    if all(f"tune_b{b}_c{c}.dat" in names for c in a.codes)]
+            fb, kb = {}, {}
+            if have:
+                pts = read_bands(a.folder, tuple(a.codes), a.after_ns * 1e-9, bands=have)
+                for b in have:
+                    fb[b], kb[b] = band_line(a.codes[0], pts[(b, a.codes[0])], a.codes[1],
+                                             pts[(b, a.codes[1])])
+            lo, hi, need = search_reach(fb, kb, a.target_hz, a.always, a.margin)
+            print(f"# measured bands {' '.join(map(str, have)) or 'none'}")
+            print(f"# need {' '.join(map(str, need)) or 'none'}")
+            print(f"reach_lo = {lo}")
+            print(f"reach_hi = {hi}")
+            print(f"complete = {0 if need else 1}")
+            for b in need:
+                print(f"need{b} = 1")
+        elif a.cmd == "bandcheck":
+            t, bv, ev = read_columns(a.table, ("time", "v(band)", "v(en_div)"))
+            lo, hi = a.bands
+            r = band_check(t, bv, ev, lo, hi, a.vth)
+            print(f"band_min = {r['band_min']:.4f}")
+            print(f"band_max = {r['band_max']:.4f}")
+            print(f"t_bias = {r['t_bias']:.6e}")
         elif a.cmd == "drift":
             lo, hi = a.codes
-            fr = read_bands(a.ref, (lo, hi), a.after_ns * 1e-9, bands=[a.band])
+            fr = read_bands(a.ref.split(","), (lo, hi), a.after_ns * 1e-9, bands=[a.band])
             fd = read_bands(a.dt, (lo, hi), a.after_ns * 1e-9, bands=[a.band])
             f_ref, _ = band_line(lo, fr[(a.band, lo)], hi, fr[(a.band, hi)])
             f_dt, _ = band_line(lo, fd[(a.band, lo)], hi, fd[(a.band, hi)])

@@ -345,3 +345,115 @@ def test_bands_from_two_folders(tmp_path, capsys):
     write_table(os.path.join(lo, "tune_b5_c224.dat"), {"time": t, "vd": np.sin(2 * np.pi * 2e9 * t)})
     with pytest.raises(BlockError, match="more than one"):
         blocks.read_bands([str(lo), str(hi)])
+
+
+# ---- the bands the calibration reaches ----
+
+def lines(f128, k=1.2e6):
+    return {b: f for b, f in enumerate(f128)}, {b: k for b in range(len(f128))}
+
+
+TT = (1.38e9, 1.62e9, 1.86e9, 2.09e9, 2.32e9, 2.55e9, 2.78e9, 3.01e9)
+
+
+def test_reach_search_from_band_4_down():
+    fb, kb = lines(TT)
+    # 4 above, 2 below (kept), 3 above: b = 2, then 2 or 3; bands 2 .. 4
+    assert blocks.search_reach(fb, kb, 2.0e9) == (2, 4, [])
+    # with the preset band 3 and 4 always: the same run
+    assert blocks.search_reach(fb, kb, 2.0e9, always=(3, 4)) == (2, 4, [])
+
+
+def test_reach_search_up_and_unmeasured_trials():
+    slow = tuple(f * 0.85 for f in TT)          # band 4 1.97, band 5 2.17 GHz
+    fb, kb = lines(slow)
+    lo, hi, need = blocks.search_reach(fb, kb, 2.0e9)
+    # band 4 within 3 % of the target: kept or not, so 2 .. 3 and 5 .. 6 reached
+    assert (lo, hi, need) == (2, 6, [])
+    # nothing measured yet: band 4 first (and the always bands)
+    assert blocks.search_reach({}, {}, 2.0e9, always=(3, 4)) == (3, 4, [3, 4])
+    fb4 = {4: 2.32e9}
+    assert blocks.search_reach(fb4, {4: 1.2e6}, 2.0e9, always=(3, 4))[2] == [2, 3]
+
+
+def test_reach_no_trial_kept_counts_band_0():
+    fast = tuple(f * 1.15 for f in TT)          # band 1 1.86 (kept), band 2 2.14 GHz
+    fb, kb = lines(fast)
+    assert blocks.search_reach(fb, kb, 2.0e9) == (1, 4, [])
+    fb, kb = lines(tuple(f * 1.2 for f in TT))  # band 1 1.94 GHz: within 3 %, B0 may run
+    assert blocks.search_reach(fb, kb, 2.0e9) == (0, 4, [])
+    fb, kb = lines(tuple(f * 1.5 for f in TT))  # every band above: B0, band 0
+    assert blocks.search_reach(fb, kb, 2.0e9)[:2] == (0, 4)
+
+
+def test_reach_trim_moves_where_the_fine_range_misses():
+    # band 2 at 1.86 GHz with 0.5 MHz/LSB: 2.0 GHz needs code 408, past 247: the trim moves up
+    fb, kb = lines(TT, k=0.5e6)
+    lo, hi, need = blocks.search_reach(fb, kb, 2.0e9)
+    assert (lo, hi) == (2, 4)
+
+
+def test_reach_bad_margin_or_band_fails():
+    with pytest.raises(BlockError):
+        blocks.search_reach({}, {}, 2.0e9, margin=0.0)
+    with pytest.raises(BlockError):
+        blocks.search_reach({}, {}, 2.0e9, always=(9,))
+
+
+def test_band_figures_subset_and_gaps():
+    pts = {k: v for k, v in ladder().items() if 2 <= k[0] <= 4}
+    r = blocks.band_figures(pts, 2.0e9, bands=[2, 3, 4])
+    assert r["near"] == 3 and r["pair"] == (2, 3)
+    assert set(r["fb"]) == {2, 3, 4}
+    with pytest.raises(BlockError, match="consecutive"):
+        blocks.band_figures(ladder(), 2.0e9, bands=[2, 4])
+    # 2.0 GHz outside bands 4 .. 5
+    with pytest.raises(BlockError, match="outside"):
+        blocks.band_figures(ladder(), 2.0e9, bands=[4, 5])
+
+
+def test_band_check_inside_outside_and_held():
+    t = np.linspace(0, 1.1e-6, 12)
+    # reset: band 0 rising toward the preset with the dividers on, then BIAS (en_div low)
+    band = np.array([0, 3, 3, 4, 3.4, 2.6, 2, 2, 2, 3, 3, 3], dtype=float)
+    on = np.array([1.2, 1.2, 0] + [1.2] * 9)
+    r = blocks.band_check(t, band, on, 2, 4, 0.6)
+    assert r["band_min"] == 2 and r["band_max"] == 4
+    assert r["t_bias"] == pytest.approx(t[2])
+    with pytest.raises(BlockError, match="band 2.000"):
+        blocks.band_check(t, band, on, 3, 4, 0.6)
+    band2 = band.copy()
+    band2[5] = 4.6                                # band 5 while the dividers run
+    with pytest.raises(BlockError, match="outside"):
+        blocks.band_check(t, band2, on, 2, 4, 0.6)
+    off = on.copy()
+    off[5] = 0.0                                  # ... but not while they are held
+    assert blocks.band_check(t, band2, off, 2, 4, 0.6)["band_max"] == 4
+    band3 = band.copy()
+    band3[1] = 0.0                                # band 0 before the first BIAS: not checked
+    assert blocks.band_check(t, band3, on, 2, 4, 0.6)["band_min"] == 2
+    band3[8] = 0.0                                # ... but after it
+    with pytest.raises(BlockError, match="band 0.000"):
+        blocks.band_check(t, band3, on, 2, 4, 0.6)
+    with pytest.raises(BlockError, match="never falls"):
+        blocks.band_check(t, band, np.full(12, 1.2), 2, 4, 0.6)
+    with pytest.raises(BlockError):
+        blocks.band_check(t, band, np.zeros(12), 2, 4, 0.6)
+    with pytest.raises(BlockError):
+        blocks.band_check(t[:5], band, on, 2, 4, 0.6)
+
+
+def test_bandcheck_reads_table_and_fails_on_garble(tmp_path):
+    p = tmp_path / "loop.wrdata"
+    rows = ["time v(perr) v(band) v(en_div)"]
+    for k in range(6):
+        rows.append(f"{k * 1e-7:.3e} 0 {3 if k < 3 else 2.2} {0 if k == 1 else 1.2}")
+    p.write_text("\n".join(rows) + "\n")
+    assert blocks.main(["bandcheck", str(p), "--bands", "2", "3", "--vth", "0.12"]) == 0
+    assert blocks.main(["bandcheck", str(p), "--bands", "3", "4", "--vth", "0.12"]) == 1
+    p.write_text("\n".join(rows[:4] + ["1e-7 0 x 1.2"]) + "\n")
+    assert blocks.main(["bandcheck", str(p), "--bands", "2", "3", "--vth", "0.12"]) == 1
+    p.write_text("\n".join(rows[:4] + ["1e-7 0"]) + "\n")
+    assert blocks.main(["bandcheck", str(p), "--bands", "2", "3", "--vth", "0.12"]) == 1
+    assert blocks.main(["bandcheck", str(tmp_path / "none"), "--bands", "2", "3",
+                        "--vth", "0.12"]) == 1
