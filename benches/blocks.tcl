@@ -78,8 +78,9 @@
 #   Cost (ngspice wall time, one thread, two at once, the model bench by hand at tt on
 #   2026-12-20 with other benches on the 8 cores): with all 16 band points (two decks of 8)
 #   tco 5 s, bbpfd 25, tune 374, chain 141, tdc 155, step 45, drift 45: 789 s, 397 s of wall
-#   time; the bands that the calibration reaches (bands 2 .. 4 at tt, 6 points) cut the tune
-#   decks' share (the design-failure note on the model bench's run time).
+#   time; the bands that the calibration reaches, one deck a point, took 163 s at tt (bands
+#   2 .. 4), 369 at slow (2 .. 6) and 345 at fast (1 .. 4), against 374 / 455 / 569 s for all
+#   sixteen points (the design-failure note on the model bench's run time).
 # It writes DIR/blocks.par, the model's parameters in the format of model/default.par
 # (`name = value ;# comment`, SI units, run_model.tcl's names) and prints the same figures as
 # `name = number` lines, then the band and code nearest 2.0 GHz, the drift, the chain delay

@@ -30,3 +30,102 @@ ngspice time, and the two places are full from start to end.
 **Not met.** 15 minutes at slow and fast. Not tried: fewer held phases in the noise budget
 (12 of the cycle in place of 16) or shorter settling windows in the band decks; each would need
 an accuracy study of its own against the present figures at the three corners.
+
+## 2026-12-20: the bands that the calibration reaches, not all eight
+
+**Seen.** The model bench alone on 22adbe7 (`signoff sim signoff/jetrelock.toml model --corner
+C`, 2026-12-20, by hand, the dco extracted, the other blocks schematic; other benches shared the
+8 cores, load 2 to 9): wall_s 768 / 1,008 / 1,076 s at tt / slow / fast (12.9 / 16.9 / 18.0
+minutes by `time`), against 15 minutes a corner in CI, about 12 alone. Each deck's ngspice
+time (s) at tt / slow / fast: tco 5 / 5 / 6, bbpfd 25 / 26 / 20, the two band decks 190 + 183
+/ 231 + 224 / 285 + 283, chain 141 / 186 / 230, tdc 155 / 192 / 173, step 45 / 69 / 72, drift
+45 / 76 / 76; then the bw run 116 / 167 / 138 (and 24 / 29 / 22 s for its figures, read from a
+table of a million rows), the noise budget's period run 48 / 78 / 79, its ISF run 299 / 340 /
+360, its noise run 155 / 247 / 176 (the transient 80 / 79 / 86 s, the sixteen held phases 3.5 /
+10.5 / 5.6 s each), the relock run 45 / 53 / 42. Blocks stage 397 / 515 / 612 s, model and noise
+stage 371 / 493 / 464 s. The bench took 6 / 6 / 11 % more than half its ngspice time (1,452 /
+1,894 / 1,941 s): the rest is the figures' Python (24 s for the bw run's alone), the logic's
+build (12 to 18 s) and, at fast, the chain deck outlasting the TDC's by 57 s: the schedule keeps
+both places nearly full, and only less simulation shortens it much. The model and noise stage is bound by the longer of the
+noise budget's period and ISF runs (347 / 418 / 439 s in a row) on one place and the bw, noise
+and relock runs with their figures (about 350 / 506 / 380 s) on the other.
+
+**Cause.** Half the blocks stage's ngspice time was the sixteen band points (codes 32 and 224
+of all eight bands), though the model reads a band's line only while its band voltage decodes
+to that band: the logic's search (rtl/jetrelock_seq.sv, SRCH) tries band 4, then 2 or 6, then
+an odd band, counts band 0 only where no trial was kept, then takes b or b + 1, and the trim
+moves the band by one at most, toward the target. At tt the search never leaves bands 2 .. 4,
+at fast bands 1 .. 4: bands 5 .. 7, the dearest points (a point's cost rises with its
+frequency), were simulated for nothing.
+
+**Fix.** benches/blocks.tcl measures the bands one deck a point and queues them as the search's
+path comes to light (measure.blocks reach): band 4 and the preset band first, then each trial
+that the measured lines lead to, both ways where a band's code-128 frequency lies within 3 % of
+the target (the search's count over 64 cycles is quantised by 1.6 %, and the relock's 10 C
+asleep moves the ring by up to 1 % at slow, where a new search could run), b and b + 1, the
+trim's move where the preset falls within that margin of 8 .. 247, and every band between (the
+model's band voltage passes through the bands between two trials). The other bands' lines are
+0 Hz in blocks.par, named there as not measured, and benches/model.tcl fails a model run whose
+band leaves the measured run while its dividers run (measure.blocks bandcheck on each run's
+table), from the calibration's first BIAS state on. Before BIAS, while the logic is held in
+reset (the first 13 ns), the model's band voltage rises from 0 to the preset band 3 with the
+dividers on, so the model does integrate bands 0 .. 2 there; BIAS then stops the dividers and
+the model's DCO pulls its phase to where their restart puts it (1 ps time constant), whatever
+it was: with bands 0 and 1 at 0 Hz the relock and bw tables from 50 ns on were the same, row for
+row (353,085 and 1,088,244 rows), as the baseline's with every band measured (tt, the runs
+below; one row more before 50 ns). The bands measured: 2 .. 4 at tt (6 points), 2 .. 6 at slow
+(10: band 4 lies 0.9 % under the target there, so both ways are followed), 1 .. 4 at fast (8).
+Each measured point, in a deck of its own, gave the same frequency as in the eight-point decks,
+to the printed 1 kHz, and blocks.par's measured lines and every other block figure were the
+same to their seven digits at tt and slow.
+
+**Accuracy.** Nothing is shortened: the measured bands' points, the other decks and the model
+and noise runs are the same simulations. The rows and times, old (every band, 22adbe7) and new
+(the bands reached), each corner alone:
+
+| figure (s for the times) | tt old | tt new | slow old | slow new | fast old | fast new |
+|---|---|---|---|---|---|---|
+| coldstart_us | 6.5920 | 6.5920 | 5.6720 | 5.6720 | 8.2320 | 8.2320 |
+| relock_us | 0.1430 | 0.1430 | 0.3330 | 0.3330 | 0.2630 | 0.2630 |
+| bw_mhz | 2.728 | 2.728 | 3.002 | 3.002 | 3.365 | 3.365 |
+| peaking_db | 0.519 | 0.519 | 0.281 | 0.281 | 0.446 | 0.446 |
+| rj_ps | 9.30544 | 9.30544 | 9.37305 | 9.37305 | 9.97922 | 9.97922 |
+| spur_dbc | -36.60 | -36.60 | -39.93 | -39.93 | -39.45 | -39.45 |
+| tdc_step_ps | 20.172 | 20.172 | 22.189 | 22.189 | 18.217 | 18.217 |
+| stage_blocks_s | 397.305 | 335.852 | 514.895 | 448.459 | 611.727 | 490.949 |
+| stage_model_noise_s | 370.511 | 347.828 | 492.795 | 422.548 | 463.785 | 418.208 |
+| wall_s | 767.816 | 683.68 | 1007.691 | 871.007 | 1075.513 | 909.158 |
+| minutes by `time` | 12.9 | 11.4 | 16.9 | 14.6 | 18.0 | 15.2 |
+
+(wall times depend on the other benches' load on the shared cores: the same decks ran up to
+25 % apart between the two runs of a corner, e.g. the slow ISF run 340 s old, 300 s new.)
+
+**Not met.** At most 15 minutes a corner in CI (about 12 alone): alone, with other benches on the
+cores, the bench now takes 684 s at tt, 871 s at slow and 909 s at fast (against 768, 1,008
+and 1,076), 11 to 16 % less; tt meets about 12 minutes alone, slow and fast do not. What is left
+is simulation that every figure reads: at slow and fast the chain deck (173 to 240 s, not this
+bench's to shorten), the TDC sweep, and the noise budget's ISF run and held phases, each of
+which would need a study of its own.
+
+**Not kept.** Fewer held phases in the noise budget, tried on the runs' own sixteen held points
+(every second one, 8 phases, through measure.noise budget): rj_ps 9.305 -> 10.025 at tt,
+9.373 -> 9.853 at slow: the ring's noise into p1 changes too fast over the cycle for eight
+samples, and twelve (not a subset of sixteen) would need runs of their own. A schedule that
+starts the noise budget's decks inside the blocks stage (they need only the band and the step
+deck's code): with both places full from start to end in either form it would save about 20 s
+at tt, against a second slot protocol between two scripts; not done. Not tried: shorter band
+windows, fewer ISF kicks, fewer or shorter bandwidth tones (each changes a figure and needs its
+own study at the three corners); the KLU solver for the ring decks (the tuning bench's record:
+KLU moved its points by up to 103 ppm at fast, and its operating point failed at slow). A point
+in a deck of its own ran 3 to 7 s longer than in the eight-point decks (24 to 28 s at tt, 34 to
+41 s at slow, each deck reading the netlists and finding its operating point); the two codes
+of a band in one deck would save part of that.
+
+**Run.** By hand, 2026-12-20, `signoff sim signoff/jetrelock.toml model --corner C --out
+build/sim/NAME -j 1` in the worktree (new: 840b16c) and in an unchanged copy of 22adbe7 (old),
+one bench at a time, other benches on the 8 cores: old tt 18:46 to 18:59 UTC (load about 7),
+new tt 20:36 to 20:48 (load 3); old slow 19:13 to 19:30, new slow 19:30 to 19:45 (load 8); old fast 20:01 to
+20:19, new fast 20:19 to 20:35 (load 2 to 5). The planted fault (tests/faults/tdc_slow_resistor.patch
+on a copy of 840b16c) at slow, 19:47 to 20:00: step 31.27 ps, rj_ps 10.9495 ps against its
+limit of 10 (the jitter row missed, as the fault expects; relock 0.353 us, the stretch row
+relock_fast missed with it, the other rows met), bands 2 .. 6, wall_s 728 s (12.2 minutes).
