@@ -179,6 +179,16 @@ side-by-side pre-run decks give the change's share without that noise: -16 % of 
   change alone; the 20 ns probe of the same decks side by side gave -11.4 % of analysis time.
   The loop deck now prints its analysis time, time points and Newton iterations (rusage) for
   later comparisons.
+- **The model bench with the inverters** (its chain deck and tco deck as above, with the model
+  bench's band-reach change; `signoff sim signoff/jetrelock.toml model --corner C`, runs
+  build/sim/model_tt, model_slow, model_fast, 2026-12-20, three at once beside a logic run): at
+  tt tco 204.6 ps (202.8 through the buffer's input) and twake 8.0688 ns (8.0953); relock
+  0.193 / 0.343 / 0.263 us (0.143 / 0.333 / 0.263), cold start 6.642 / 5.812 / 8.152 us,
+  bandwidth 2.811 / 2.976 / 3.501 MHz, peaking 0.595 / 0.292 / 0.491 dB, rj 9.306 / 9.373 /
+  9.979 ps, spur -35.28 / -39.87 / -39.68 dBc (the stretch row, -36.60 at tt before): every row
+  met as before (relock_fast, a stretch row, missed at slow as before). The wake's first
+  compared edge moves with twake, so 26 ps of it moved the typical relock by five reference
+  cycles, inside the row.
 - **Why fast is the longest.** The first 20 ns of each run deck (build/probe_tt, build/probe_fast:
   the decks of runs build/sim/inv_tt and inv_fast cut at 20 ns, `rusage all`, one thread each,
   two at once with about three other simulations on the cores, 2026-12-20): tt 2,524 accepted
