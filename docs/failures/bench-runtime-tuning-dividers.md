@@ -99,7 +99,7 @@ tt / slow / fast beside about eight other benches. Alone (`signoff sim signoff/j
 tuning --corner C --out build/sim/base_C` on 22adbe7, 2026-12-20, one or two of these runs at
 once and other projects' simulations beside them, load average 3 to 7 on the 8 cores): 6.1 min at
 tt (5.2 min of it ngspice, the rest the DCO's extraction), 7.9 min at slow (7.1 ngspice), 9.1 min
-at fast (9.05 ngspice). The asked 6 minutes is missed at every corner but tt.
+at fast (9.05 ngspice). The 6-minute target is missed at every corner but tt.
 
 **Where the time goes.** 20 transients, each from a netlist reload and an operating point: at
 tt 11 to 23 s a point (the first, on Sparse and 9 ns long, 23 s; the 4.5-period points 11 to
