@@ -63,7 +63,7 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   f_ghz) does the same from (band, code, f) triples. A reduced search measures codes 0, 128, 255
 *   of one or two bands in about a minute (7.5 to 11 s a point).
 *
-* Run cost (extracted dco, one thread, 2026-12-20, other projects' runs on the machine): 6.0 to
+* Run cost (extracted dco, one thread, 2026-12-20, other simulations on the machine): 6.0 to
 * 7.8 min at tt (the second beside another run), 7.6 at slow (Sparse), 9.5 to 10.8 at fast; the deck
 * before: 8.7, 8.7 and 15.2 min. Later runs of the same day (load average 3 to 7): 6.1 / 7.9 /
 * 9.1 min, of which the extraction about 1 min at tt; a point costs a reload (1.9 s), an

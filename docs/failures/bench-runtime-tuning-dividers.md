@@ -2,7 +2,7 @@
 
 **Seen.** In the CI script's last run the tuning bench took 10.1 / 10.3 / 16.0 minutes at tt /
 slow / fast and the dividers bench 11.8 / 10.5 / 13.6, beside other simulations. Alone on one
-thread (this machine, 2026-12-20, other projects' runs beside it) the decks before took:
+thread (this machine, 2026-12-20, other simulations beside it) the decks before took:
 tuning 8.7 / 8.7 / 15.2 min (the deck with tran's start at 0 ns, so that the same runs serve
 the window study below), dividers 12.2 / 12.2 / 16.9 min.
 
@@ -97,9 +97,9 @@ source steps at slow (failed as in the run).
 **Seen.** In the CI script's run of e77a73c the tuning bench took 9.0 / 12.1 / 12.8 minutes at
 tt / slow / fast beside about eight other benches. Alone (`signoff sim signoff/jetrelock.toml
 tuning --corner C --out build/sim/base_C` on 22adbe7, 2026-12-20, one or two of these runs at
-once and other projects' simulations beside them, load average 3 to 7 on the 8 cores): 6.1 min at
+once and other simulations beside them, load average 3 to 7 on the 8 cores): 6.1 min at
 tt (5.2 min of it ngspice, the rest the DCO's extraction), 7.9 min at slow (7.1 ngspice), 9.1 min
-at fast (9.05 ngspice). The 6-minute target is missed at every corner but tt.
+at fast (9.05 ngspice). The 6-minute target is missed at every corner (at tt by 0.1 min).
 
 **Where the time goes.** 20 transients, each from a netlist reload and an operating point: at
 tt 11 to 23 s a point (the first, on Sparse and 9 ns long, 23 s; the 4.5-period points 11 to

@@ -5,7 +5,7 @@
 **Seen.** In the CI script's run of e77a73c the logic bench (benches/logic.tcl) took 490 s in
 the spec stage and 12.6 min in the fault stage, beside the other benches. Alone on this machine
 (`SIGNOFF_DIR=build/logic_base tclsh benches/logic.tcl` with the bench of 22adbe7, 2026-12-20,
-other projects' simulations beside it, load average 6 to 7 on the 8 cores): 563 s wall, 551 s of
+other simulations beside it, load average 6 to 7 on the 8 cores): 563 s wall, 551 s of
 user CPU; cases = 21, failures = 0.
 
 **Where the time goes** (the same run, from the case folders' file times): the nine model cases
@@ -48,7 +48,7 @@ files: in the run before, the seven N = 20 cases' separate builds (tt, slow and 
 byte-identical (SHA-256 4274dbaf...), and so are this bench's three builds to the run before's
 (N = 16 71304e96..., N = 24 84557d11...).
 
-**Run.** 2026-12-20, other projects' simulations on the machine (load average 6 to 8.5). The
+**Run.** 2026-12-20, other simulations on the machine (load average 6 to 8.5). The
 bench before: `SIGNOFF_DIR=build/logic_base tclsh build/logic_orig.tcl` (the bench of 22adbe7):
 563 s wall, 551 s user CPU. This bench: `signoff sim signoff/jetrelock.toml logic --out
 build/sim/logic_new` (beside one tuning run): wall_s 504 s, 403 s user CPU; the nine model
