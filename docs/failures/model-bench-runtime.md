@@ -33,7 +33,7 @@ an accuracy study of its own against the present figures at the three corners.
 
 ## 2026-12-20: the bands that the calibration reaches, not all eight
 
-**Seen.** The model bench alone on 22adbe7 (`signoff sim signoff/jetrelock.toml model --corner
+**Seen.** The model bench, one run at a time, on 22adbe7 (`signoff sim signoff/jetrelock.toml model --corner
 C`, 2026-12-20, by hand, the dco extracted, the other blocks schematic; other benches shared the
 8 cores, load 2 to 9): wall_s 768 / 1,008 / 1,076 s at tt / slow / fast (12.9 / 16.9 / 18.0
 minutes by `time`), against 15 minutes a corner in CI, about 12 alone. Each deck's ngspice
@@ -81,7 +81,7 @@ same to their seven digits at tt and slow.
 
 **Accuracy.** Nothing is shortened: the measured bands' points, the other decks and the model
 and noise runs are the same simulations. The rows and times, old (every band, 22adbe7) and new
-(the bands reached), each corner alone:
+(the bands reached), each corner one run at a time with other benches on the cores:
 
 | figure (s for the times) | tt old | tt new | slow old | slow new | fast old | fast new |
 |---|---|---|---|---|---|---|
