@@ -32,7 +32,7 @@ a standby controller that holds every code and relocks on wake.
 ## Results
 
 Every figure below comes from one run, where nothing else is named: **CI**, the CI script's run
-on a clean clone of commit e77a73c, 2026-12-20, 15:24 UTC, on 8 cores (`bash .ci/run`, which
+on a clean clone of commit 1b72716, 2026-12-20, 21:04 UTC, on 8 cores (`bash .ci/run`, which
 runs pytest, then `signoff run` on signoff/dco.toml and signoff/jetrelock.toml). It simulated the
 drawn DCO's extraction (Magic, capacitance only) in every bench that holds the dco, the other
 blocks from their schematics. Its verdict: signoff/dco.toml SIGNOFF PASS; signoff/jetrelock.toml
@@ -41,15 +41,15 @@ spec stage OPEN, 28 of 29 binding rows met, phase_spacing the one open (pending)
 | row (the specification's) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 10 | 9 | transistors (closed loop, DCO extracted) |
-| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.24 | 0.70 | 0.28 | transistors |
+| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.25 | 0.45 | 0.37 | transistors |
 | power locked at 2.0 GHz, both supplies, mW | <= 30 | 16.46 | 13.38 (not a row) | 20.14 (not a row) | transistors |
-| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 8.43 | 12.82 | 17.41 | model against transistors |
-| cold start with band search and gain trim, us | <= 10 | 6.59 | 5.67 | 8.23 | model |
-| relock from standby after 10 C, us | <= 0.5 | 0.143 | 0.333 | 0.263 | model |
-| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.73 | 3.00 | 3.37 | model (reference phase modulation) |
-| peaking after trim, dB | <= 1.5 | 0.52 | 0.28 | 0.45 | model |
+| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 9.80 | 13.33 | 17.58 | model against transistors |
+| cold start with band search and gain trim, us | <= 10 | 6.64 | 5.81 | 8.15 | model |
+| relock from standby after 10 C, us | <= 0.5 | 0.193 | 0.343 | 0.263 | model |
+| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.81 | 2.98 | 3.50 | model (reference phase modulation) |
+| peaking after trim, dB | <= 1.5 | 0.60 | 0.29 | 0.49 | model |
 | random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 9.31 | **9.37** | 9.98 (not a row) | model **estimate** (noise budget) |
-| reference spur (stretch), dBc | <= -35 | -36.6 | -39.9 | -39.5 | model |
+| reference spur (stretch), dBc | <= -35 | -35.3 | -39.9 | -39.7 | model |
 | lowest DCO frequency, GHz | <= 1.6 | 1.017 | 0.954 | 1.014 | extracted (tuning bench) |
 | highest DCO frequency, GHz | >= 2.4 | 3.388 | 2.651 | 4.198 | extracted |
 | least adjacent band overlap, % | >= 15 | 21.52 | 21.41 | 21.48 | extracted |
@@ -57,7 +57,7 @@ spec stage OPEN, 28 of 29 binding rows met, phase_spacing the one open (pending)
 | mean TDC step, ps | 10 to 25 | 20.15 | 22.88 | 18.18 | schematic |
 | TDC code monotonic (up and down sweeps) | 1 | 1 | 1 | 1 | schematic |
 | TDC step under mismatch (10 samples at tt), ps | 10 to 25 | 18.24 to 22.23, monotonic in every sample | | | schematic |
-| divider chain's highest input, GHz (from 1.0 GHz, at the DCO's least swing) | >= 2.4 | >= 2.8 | >= 2.8 | >= 2.8 | schematic (the sweep's top, 2.8) |
+| divider chain's highest input, GHz (from 1.0 GHz, at the DCO's least swing) | >= 2.4 | >= 3.4 | >= 2.8 | >= 4.2 | schematic (each the sweep's top, at or above the extracted DCO's highest frequency there) |
 | logic bench: failed checks, cases | 0, >= 8 | 0, 21 | | | model around the logic, and Icarus |
 | logic outputs unknown after reset | 0 | 0 of 126 | | | Icarus |
 | routed logic's worst setup slack, slow and fast Liberty, 5% derate, ns | >= 0 | +0.802 (slow) | | | OpenROAD flow |
@@ -73,7 +73,7 @@ feedback: its gain error is at most 6.6 / 9.8 / 4.8 % at tt / slow / fast (docs/
 loop deck runs on KLU at tt and fast and on Sparse at slow, where KLU's operating point of the
 whole loop fails (docs/failures/loop-klu-operating-point-slow.md).
 
-The model's agreement with the transistors is 17.41 % at fast, under the row's 20 % and over the
+The model's agreement with the transistors is 17.58 % at fast, under the row's 20 % and over the
 15 % aimed at. The extracted ring is still settling from its devices' self-heating when the loop
 is released (its feedback periods fall by about 0.1 % from the second to the third after
 enable), and a tenth of an LSB in the model's start frequency moves the figure by about 5 %:
@@ -81,17 +81,20 @@ starting the model at the run's own last period before the release gave 12.12 % 
 23.06 % at tt, and was withdrawn (docs/failures/model-agreement-dac.md).
 
 Times (the CI run, each ngspice run on one thread; the loop and model benches run two decks at
-once, so up to 13 processes shared the 8 cores while they ran): loop bench 56.2 / 60.0 / 70.9
-minutes at tt / slow / fast (docs/failures/loop-bench-runtime.md); model bench 19.1 / 19.5 /
-23.1 (docs/failures/model-bench-runtime.md); tdc 6.9 to 7.9 a run (13 runs; docs/failures/tdc-bench-runtime.md);
-tuning 9.0 / 12.1 / 12.8; dividers 5.4 / 5.0 / 5.6 (docs/failures/bench-runtime-tuning-dividers.md);
-phases 3.1 to 3.6 a sample; logic 5.0; the OpenROAD flow 23.8 (four threads, started about 52
-minutes into the stage); signoff/dco.toml 1.5; the spec stage of signoff/jetrelock.toml 70.9
-minutes, its fault stage 16.4 minutes (the model bench at slow for the jitter fault the longest); the
-whole of `.ci/run` 90.7 minutes (`make test`, from the build to the pending list). Against the 60 minutes
-asked of the whole run, the 30 asked of the loop bench at tt, 4 of a tdc run, 15 of the model
-bench and 6 of tuning and dividers: the dividers met, the rest missed; each bench's note says
-where its time goes. The loop at fast is the run's critical path.
+once, so up to 12 processes shared the 8 cores while they ran): loop bench 50.9 / 53.7 / 65.5
+minutes at tt / slow / fast (docs/failures/loop-bench-runtime.md); model bench 17.0 / 18.9 /
+19.0 (docs/failures/model-bench-runtime.md); tdc 4.6 to 5.7 a run (13 runs;
+docs/failures/tdc-bench-runtime.md); tuning 9.6 / 11.8 / 13.6; dividers 4.7 / 4.3 / 5.3
+(docs/failures/bench-runtime-tuning-dividers.md); phases 2.9 to 4.0 a sample; logic 5.9
+(docs/failures/logic-bench-runtime.md); the OpenROAD flow 22.8 (four threads, started 39
+minutes into the stage); signoff/dco.toml 1.6; the spec stage of signoff/jetrelock.toml 65.5
+minutes, its fault stage 12.4 minutes (the model bench at slow for the jitter fault the
+longest); the whole of `.ci/run` 81.6 minutes (`make test`, from the build to the pending list;
+90.7 in the run before this one). Against the run-time targets (60 minutes for the whole run,
+30 for the loop bench at tt alone, 4 for a tdc run, 15 for the model bench, 6 for tuning and
+dividers): the dividers met, the rest missed; each bench's note says where its time goes. The
+loop at fast is the run's critical path: its run deck needs a third more Newton iterations a
+point than at tt.
 
 Unmet (each in `signoff/pending` with its reason): the eight phases' spacing under mismatch,
 after three recorded attempts (docs/failures/dco-phase-spacing-mismatch.md: the best, both

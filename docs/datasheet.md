@@ -17,10 +17,11 @@ signoff/jetrelock.toml), where nothing else is named.
 ## The runs of 2026-12-20
 
 The README's table of results holds the figures of the CI script's run on a clean clone of
-e77a73c (2026-12-20, 15:24 UTC): the logic's redesigned reset gains, its trim counting both
+1b72716 (2026-12-20, 21:04 UTC): the logic's redesigned reset gains, its trim counting both
 feedback edges, the model's detectors deciding after the later edge and its parameters measured
-at each corner, the benches shortened, and the loop deck on Sparse at the slow corner. The closed
-loop's table below is of that run too. The other tables are of the runs they name (most of them
+at each corner, the benches shortened, the loop deck on Sparse at the slow corner, the logic's
+drivers as kit inverters, and the dividers driven as the extracted DCO drives them up to its
+highest frequency at each corner. The closed loop's table below is of that run too. The other tables are of the runs they name (most of them
 the CI script's run of 37e3d50, 2026-12-19, with the logic and model before those changes);
 where a figure of 2026-12-20 replaces one, the README's is the newer. New since then:
 
@@ -31,8 +32,9 @@ where a figure of 2026-12-20 replaces one, the README's is the newer. New since 
 | logic (routed) | detailed-route, DRC and antenna violations | 0, 0, 0 (13 density-rule items of the chip's fill, printed apart) | | | same |
 | tdc | step (ps), transitions' centre (ps); the bench's sweep (113 cycles in that run; 91 since, with the same figures where compared) | 20.15, +1.98 | 22.88, -2.01 | 18.18, +6.01 | schematic, same run |
 | tdc + bbpfd | resolve after the later edge: TDC, BB-PFD (ns) | 1.007, 0.491 | 1.470, 0.694 | 0.746, 0.350 | schematic, the model bench's blocks stage (hand runs of 2026-12-20) |
-| logic output to DCO | the logic's flop clock to Q (ps); the DAC's delay + pole after it (ps) | 203; 306 + 355 | 284; 414 + 379 | 148; 402 + 205 | schematic and extracted, same |
+| logic output to DCO | the logic's flop clock to Q (ps); the DAC's delay + pole after it (ps) | 203; 306 + 355 | 284; 414 + 379 | 148; 402 + 205 | schematic and extracted, same; with the flop into the output inverter (the CI script's run of 1b72716): 205, 286, 150 ps, the DAC's the same |
 | dividers | chain delay at 2.0 GHz (ps) | 533.4 | 755.9 | 384.3 | schematic, the CI script's run of debd25f |
+| dividers | highest input that all three ratios divide (GHz), at the extracted DCO's least swing and output impedance | >= 3.4 | >= 2.8 | >= 4.2 | schematic, the CI script's run of 1b72716 (every point to the corner's top passing; by hand the same day: delay 532.1 / 756.0 / 388.1 ps, docs/failures/dividers-source-and-top.md) |
 
 ## Closed loop (transistors)
 
@@ -40,20 +42,20 @@ At 2.0 GHz (N = 20) from preset codes 0.3% fast and a phase error of about +100 
 cycles (benches/loop.tcl; "locked" = within +-2 TDC steps from that cycle to the end), with the
 drawn DCO's extraction, the wire estimates of pll.spice, the logic's input pins on the detector
 outputs (16 fF each), and the TDC's step and centre measured in the same surroundings. Run: the
-CI script's run of e77a73c, 2026-12-20 (bench loop, 8 ps step limit; KLU at tt and fast, Sparse
-at slow).
+CI script's run of 1b72716, 2026-12-20 (bench loop, 8 ps step limit; KLU at tt and fast, Sparse
+at slow; the logic's codes through kit inverters).
 
 | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|
-| reference cycles to lock (limit 30) | 10 | 10 | 9 | transistors (DCO extracted), CI run of e77a73c |
-| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.236 | 0.696 | 0.284 | same |
-| phase error at the first compared edge (ps) | 100.3 | 101.2 | 103.5 | same |
-| preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +0.274 | +0.297 | +0.288 | same |
+| reference cycles to lock (limit 30) | 10 | 10 | 9 | transistors (DCO extracted), CI run of 1b72716 |
+| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.253 | 0.450 | 0.372 | same |
+| phase error at the first compared edge (ps) | 100.2 | 101.2 | 103.8 | same |
+| preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +0.272 | +0.297 | +0.287 | same |
 | band, preset fine code; DCO gain there (MHz per LSB) | 2, 200; 1.49 | 4, 154; 1.00 | 1, 219; 2.09 | same (the bench's tuning search) |
 | TDC step, centre in the loop's surroundings (ps; the loop bench's 6 ps sweep) | 19.18, -10.92 | 22.19, -15.50 | 18.12, -0.88 | schematic, the loop bench's TDC deck, same run |
 | power from both supplies over the last 15 cycles, locked (mW; limit 30 at tt) | 16.46 | 13.38 (not a row) | 20.14 (not a row) | transistors (DCO extracted), same run |
-| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 8.43 | 12.82 | 17.41 | model against transistors, same run |
-| wall time of the loop bench (min) | 56.2 | 60.0 | 70.9 | same run (each ngspice run on one thread, the CI's benches sharing the 8 cores) |
+| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 9.80 | 13.33 | 17.58 | model against transistors, same run |
+| wall time of the loop bench (min) | 50.9 | 53.7 | 65.5 | same run (each ngspice run on one thread, the CI's benches sharing the 8 cores) |
 
 The TDC's centre in the loop's surroundings (the reference's kit buffer, the wire estimates,
 the BB-PFD and the logic's pins on its inputs and outputs) lies below the one that the same
