@@ -52,10 +52,13 @@ proc spiceinit {d} {
 }
 
 # Compose a deck in DIR/NAME/deck.sp: title, the corner's header (or the header file given),
-# the kit's cells, the blocks, then the body. Returns the deck's folder.
-proc deck {name body {header ""}} {
+# the kit's cells, the blocks (or the netlist file given), then the body. Returns the deck's
+# folder.
+proc deck {name body {header ""} {netlist ""}} {
     global dir hdr net stdcells corner
     if {$header eq ""} { set header $hdr }
+    set nl $net
+    if {$netlist ne ""} { set nl $netlist }
     set d [file join $dir $name]
     file mkdir $d
     spiceinit $d
@@ -63,7 +66,7 @@ proc deck {name body {header ""}} {
     puts $f "* jetrelock $name at corner $corner (written by benches/[bench_name])"
     puts $f ".include $header"
     puts $f ".include $stdcells"
-    puts $f ".include $net"
+    puts $f ".include $nl"
     puts $f $body
     puts $f ".end"
     close $f

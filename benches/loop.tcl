@@ -15,21 +15,23 @@
 #               unit count, measure/loopbench.py), then, only where the preset lies more than 8
 #               codes outside them or off that band, up to two more such pairs. The preset is
 #               the fine code 0.3% above the target there, and the oscillator gain is that
-#               pair's slope.
+#               pair's slope. Its solver is the tuning bench's (KLU at tt and fast, Sparse
+#               at slow).
 #   3. logic    the logic built for d_cosim (model/cosim.tcl) with those presets and with the
 #               loop gains that the logic's trim sets at that DCO gain from its reset gains
 #               (measure/loopsim.py gains --trimmed).
-#   4. pre      the whole transistor deck with the logic held in reset (codes at the presets),
-#               started as soon as the tuning search has given the band and the preset, with
-#               the logic built from the presets alone (in reset its gains play no part),
-#               42 ns: the DCO's frequency at the preset after the start-up has settled (20 to
+#   4. pre      the transistor deck with the logic held in reset (codes at the presets) and the
+#               TDC reduced to its inputs' loads (prerun_netlist: in reset the logic ignores the
+#               detector), started as soon as the tuning search has given the band and the
+#               preset, with the logic built from the presets alone (in reset its gains play no
+#               part), 42 ns: the DCO's frequency at the preset after the start-up has settled (20 to
 #               42 ns, from the divider output pair), and the feedback edge after 30 ns that the
 #               reference is phased against. Where the frequency misses the preset frequency by
 #               more than half an LSB, the preset is moved by the oscillator gain and the edge by
 #               the frequency ratio; only a miss of more than 6 LSB runs the pre-run again.
-#   5. run      the same deck with the reference phased so that the first compared edge has a
-#               phase error of about +100 ps, the logic released just before it, and 45 reference
-#               cycles after it.
+#   5. run      the whole transistor deck (the whole TDC in it) with the reference phased so
+#               that the first compared edge has a phase error of about +100 ps, the logic
+#               released just before it, and 45 reference cycles after it.
 #   6. model    the behavioural model from the same start (model/run_model.tcl, scenario step: the
 #               same logic build, the preset's frequency and oscillator gain, the corner's TDC, the
 #               transistor run's start error), compared cycle by cycle (measure/agreement.py).
@@ -123,13 +125,17 @@ proc tdc_figures {job} {
 # adds c units (circuits/dco_dac.spice: bands of 201, 402 and 804 units, one unit a fine LSB).
 set band_units 201
 # One tuning deck for a list of (band, code) points: the tuning bench's deck with its control
-# block replaced by one transient a point (10 ns, the frequency read after 5 ns).
+# block replaced by one transient a point (10 ns, the frequency read after 5 ns). Its solver is
+# the tuning bench's: KLU at tt and fast (`option klu` after each reset, which returns ngspice to
+# Sparse), Sparse at the slow corner, where KLU's operating point of that deck fails
+# (benches/tuning.sp, its header's solver paragraph).
 proc tune_points {tag pts} {
     global root py
+    set klu [expr {$::env(SIGNOFF_CORNER) eq "slow" ? "" : "option klu\n"}]
     set ctl ".save v(divp) v(divn)\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
     foreach p $pts {
         lassign $p b c
-        append ctl "alterparam band = $b\nalterparam code = $c\nreset\ntran 10p 10n 0 10p\n"
+        append ctl "alterparam band = $b\nalterparam code = $c\nreset\n${klu}save v(divp) v(divn)\ntran 10p 10n 0 10p\n"
         append ctl "let vd = v(divp) - v(divn)\nwrdata tune_b${b}_c${c}.dat vd\ndestroy all\n"
     }
     append ctl ".endc"
@@ -316,8 +322,44 @@ array set D [search $ftgt]
 # part, so its logic is built with the presets alone (the gains at the logic's defaults) and
 # the run's logic (3.) is built once the TDC's step has given the gains.
 set tpre 42e-9
+# The pre-run's netlist: the blocks' netlist with the TDC reduced to what its inputs present to
+# ref and fb. In reset the logic ignores the detector's outputs, so the TDC's lines and flops act
+# on the pre-run's figures (the DCO's frequency, the feedback and reference edges) only through
+# the loads of its inputs: the pre-run keeps its two input stages on each side, the fb entry
+# resistor, the first cell of each line and those nets' wire estimates (the instances named
+# below, taken from the netlist as it is), and holds q0..q6 at vss through 1 kOhm. The other
+# 217 of its 241 MOSFETs (the lines' other cells, the dummies, the seven flops and the shared
+# reference) are left out of the pre-run only; the closed-loop run (5.) simulates the whole TDC.
+# The BB-PFD stays whole: its inputs' gate load depends on its own state.
+proc prerun_netlist {} {
+    global net dir
+    set keep {xir xlr xif xlf xrf Cwrl Cwrin Cwfl Cwfl2 Cwfin xs0 xf0 Cwr0 Cwf0}
+    set text [read [set fh [open $net]]][close $fh]
+    set head ".subckt tdc vdd vss ref fb q0 q1 q2 q3 q4 q5 q6"
+    set i0 [string first "\n$head\n" $text]
+    if {$i0 < 0 || [string first "\n$head\n" $text [expr {$i0 + 1}]] >= 0} {
+        fail "the blocks' netlist has not one '$head'"
+    }
+    set i1 [string first "\n.ends tdc" $text $i0]
+    if {$i1 < 0} { fail "the blocks' netlist: no '.ends tdc' after '$head'" }
+    set body [split [string range $text [expr {$i0 + [string length $head] + 2}] $i1] \n]
+    set out [list "* the pre-run's TDC: its inputs' loads only (benches/loop.tcl, prerun_netlist)"]
+    set found {}
+    foreach line $body {
+        set name [lindex [split [string trim $line]] 0]
+        if {$name in $keep} { lappend out $line; lappend found $name }
+    }
+    foreach k $keep { if {$k ni $found} { fail "the netlist's tdc has no instance $k" } }
+    for {set i 0} {$i < 7} {incr i} { lappend out "Rqhold$i q$i vss 1k" }
+    set f [file join $dir cells_prerun.spice]
+    set fh [open $f w]
+    puts -nonewline $fh "[string range $text 0 [expr {$i0 + [string length $head] + 1}]][join $out \n][string range $text $i1 end]"
+    close $fh
+    return $f
+}
+set net_pre [prerun_netlist]
 proc prerun_start {tag band preset} {
-    global root dir vdd opt tpre
+    global root dir vdd opt tpre net_pre
     set nsel [dict get {16 0 20 1 24 2} [expr {int($opt(-ndiv))}]]
     set ldir [file join $dir logic_pre$tag]
     if {[catch {exec tclsh [file join $root model cosim.tcl] -out $ldir -vdd $vdd -drive inverter \
@@ -326,7 +368,7 @@ proc prerun_start {tag band preset} {
     }
     note "logic pre$tag (held in reset): BAND_PRESET=$band NSEL_PRESET=$nsel FINE_PRESET=$preset"
     set inc [file join $ldir jetrelock_logic.inc]
-    return [ngspice_start [deck pre_$tag [loop_body $inc 0 1 $tpre {vd v(ref) v(fb)}]]]
+    return [ngspice_start [deck pre_$tag [loop_body $inc 0 1 $tpre {vd v(ref) v(fb)}] "" $net_pre]]
 }
 set pre_job [prerun_start 1 $D(band) $D(preset)]
 stage "tuning search"
