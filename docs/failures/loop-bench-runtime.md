@@ -199,3 +199,51 @@ side-by-side pre-run decks give the change's share without that noise: -16 % of 
 - **Not met.** 30 minutes at tt alone: the run deck's 645 MOSFETs and 84 HBTs at every Newton
   iteration of every 8 ps point remain the floor; the fast corner's bench (66.6 minutes here)
   stays the sign-off's longest.
+
+## 2026-12-21: the tuning search on KLU, the pre-run with the TDC reduced to its inputs
+
+- **Seen.** In the CI script's run of 1b72716 the loop bench at fast spent 338 s in the tuning
+  search and 410 s in the pre-run before its 45-cycle run (3,135 s), with about 13 processes on
+  the 8 cores during the first stages; at tt 198 s and 166 s (the pre-run beside the TDC deck).
+- **Cause.** (1) The search's decks replace the tuning deck's control block, and with it the
+  tuning bench's `option klu` after each reset: they ran on Sparse at every corner. (2) The
+  pre-run simulated the whole TDC (241 of the deck's 645 MOSFETs) for figures that the TDC does
+  not act on: with the logic in reset, the detector's outputs go nowhere, and the TDC touches ref
+  and fb only through its input stages.
+- **Fix.** (1) The search's decks take the tuning bench's solver: `option klu` after each reset
+  at tt and fast, Sparse at slow (and the save list set again after each reset). (2) The
+  pre-run's netlist (prerun_netlist) keeps of the TDC its two input stages on each side, the fb
+  entry resistor, the first cell of each line and those nets' wire estimates, and holds q0..q6 at
+  vss through 1 kOhm; the BB-PFD stays whole (its inputs' load depends on its state). The
+  closed-loop run simulates the whole TDC as before.
+- **Accuracy.** The pre-run decks of the CI script's run of 1b72716 (the same presets and logic),
+  run again by hand with only the netlist reduced (build/probe: /work/probe/pre/CORNER, one
+  thread each, 2026-12-21, other simulations on the machine), against that run's own pre-run
+  figures (measure.loopbench on both tables):
+
+  | | tt | slow | fast |
+  |---|---|---|---|
+  | frequency, whole TDC | 2.000982722 GHz | 2.003943254 GHz | 1.993221447 GHz |
+  | frequency, reduced | 2.000982524 GHz (-0.1 ppm) | 2.003943074 GHz (-0.09 ppm) | 1.993228652 GHz (+3.6 ppm, 0.003 LSB) |
+  | feedback edge after 30 ns, whole | 37.0904218 ns | 38.6448394 ns | 36.8498846 ns |
+  | the same, reduced | +0.05 ps | +0.004 ps | -0.43 ps |
+  | reference edge after 30 ns | equal | equal | -0.05 ps |
+  | analysis time, reduced | 144.7 s | 169.6 s | 184.7 s |
+
+  The fast corner's 0.43 ps is 2 % of its 18 ps TDC step, in the start's phase error, which the
+  run measures on its own deck (start_error_ps) and the model starts from. The search on KLU
+  gave the CI run's four frequencies at fast to the six digits printed, the same band, preset
+  and oscillator gain (2.08544 against 2.08545 MHz/LSB) and the same trimmed gains.
+- **Run.** The bench with both changes at fast (`signoff sim signoff/jetrelock.toml loop --corner
+  fast --out build/sim/v2_fast`, 2026-12-21 00:16 to 01:09 UTC, transistors with the extracted
+  dco, load average 6 to 9 from other simulations), against the CI script's run of 1b72716 in
+  brackets: tuning search 163.6 s (338), TDC wait after it 59 s (14), pre-run 152.7 s after that
+  (410; its deck 197 s beside the TDC deck), closed-loop run 2,777 s (3,135), wall_s 3,171
+  (3,930). Figures: lock_cycles 9 (9), hold_err_steps 0.450 (0.372), power_mw 20.144 (20.143),
+  start_error_ps 104.07 (103.77), model_error_pct 18.19 (17.58), preset 219 (219), the same
+  TDC step and centre and the same trimmed gains. The start's 0.3 ps moved the bang-bang
+  loop's later decisions: the hold figure and the agreement moved within their rows (2 steps,
+  20 %), as the same bench's repeated runs under other changes of a fraction of a picosecond
+  have moved them before (0.28 to 0.37 steps, 17.4 to 19.5 %). The wall times were taken
+  under a different load from the CI run's; the stages' shares say where the time went. tt and
+  slow were not run by hand with these changes.
