@@ -35,8 +35,11 @@
 # table that the checks can't read (one failure each); an Icarus bench that can't be built or
 # prints no counts fails the bench.
 # Prints `cases = N` and `failures = M` (failed checks over all cases), and the failing cases;
-# `# CASE: T s, of which ngspice M s` for each model case. One case at a time (the bench is
-# one core to signoff; the Verilator builds run two compile jobs).
+# `# CASE: T s, of which ngspice M s` for each model case, in the order above whatever the
+# order the runs ended in.
+# Two processes at once, never more: the Verilator builds first, one after another (each is
+# two compile jobs), then the cases two at a time (each one ngspice run, or one Icarus bench,
+# then its checks), the longest first.
 # Usage: tclsh benches/logic.tcl   (SIGNOFF_DIR, else build/logic_bench)
 
 proc fail {msg} { puts stderr "logic.tcl: $msg"; exit 1 }
@@ -75,41 +78,165 @@ set cases {
     lol         tt   {-scenario coldstart pm_t=11e-6 pm_ns=3 tstop=14e-6}     {--pm-t 11e-6}
     calfail     tt   {-scenario coldstart fscale=0.55 tstop=10e-6}             {}
 }
+# the order the cases start in, the longest run first (ngspice time by the simulated span,
+# about 2.6 s a microsecond), so that the last to end is a short one
+set order {freqerr standby lol cold16 cold20 cold24 cold20_slow cold20_fast calfail
+           corner calibrate branches registers}
+foreach {name corner margs cargs} $cases {
+    set C($name) [list $corner $margs $cargs]
+    if {$name ni $order} { fail "case $name has no place in the order" }
+}
+
+# ---- two processes at once: each job is a coroutine, and pexec runs one command of it,
+# yielding until the command ends; it returns the exit's failure (0 or 1) and the output
+# (stdout and stderr) as exec would give it, with "child process exited abnormally" after
+# the output of a command that exits non-zero
+set slots 2
+set queue {}
+set running 0
+set ::done 0
+proc pexec {args} {
+    set fh [open |[concat $args [list 2>@1]] r]
+    fconfigure $fh -blocking 0
+    fileevent $fh readable [info coroutine]
+    set out ""
+    while {1} {
+        yield
+        append out [read $fh]
+        if {[eof $fh]} break
+    }
+    fileevent $fh readable {}
+    fconfigure $fh -blocking 1
+    set rc [catch {close $fh} msg]
+    if {[string index $out end] eq "\n"} { set out [string range $out 0 end-1] }
+    if {$rc} { set out [expr {$out eq "" ? $msg : "$out\n$msg"}] }
+    return [list $rc $out]
+}
+proc runjob {job} {
+    if {[catch {{*}$job} err]} { set ::joberr([lindex $job 1]) $err }
+    incr ::running -1
+    after 0 pump
+}
+proc pump {} {
+    while {$::running < $::slots && [llength $::queue]} {
+        set ::queue [lassign $::queue job]
+        incr ::running
+        coroutine co[incr ::jobn] runjob $job
+    }
+    if {$::running == 0 && ![llength $::queue]} { set ::done 1 }
+}
+
+# ---- the logic's builds ----
+# A case's run (model/run_model.tcl -out CASE) builds the logic in its own folder, emptied
+# first, through model/cosim.tcl, which takes the library from the cache folder logic_cache
+# (JETRELOCK_LOGIC_CACHE) where one was built from the same inputs: a SHA-256 of the
+# Verilator and ngspice versions, the build's arguments (N as NSEL_PRESET, the presets,
+# CAL_EN, TRIM_EN, the reset gains) and every source's name and content. The library does not
+# depend on the corner's vdd, edge and tco (only the include does). So the nine cases ask for
+# three libraries (N = 16, 20, 24). They are built here first, one at a time (two compile jobs
+# each), by a 20 ns run of the first case of each corner and N (a corner and N already built
+# takes the cache's library): no case then builds beside another's run. The cache and the
+# folders are emptied at the start of every run.
+foreach f [glob -nocomplain -directory $dir logic_* build_*] { file delete -force $f }
+set ::env(JETRELOCK_LOGIC_CACHE) [file join $dir logic_cache]
+set tb0 [clock milliseconds]
+set built {}
+foreach {name corner margs cargs} $cases {
+    set n 20
+    foreach a $margs { regexp {^ndiv=(\d+)$} $a -> n }
+    if {"$corner $n" in $built} continue
+    lappend built "$corner $n"
+    set bdir [file join $dir build_${corner}_$n]
+    if {[catch {exec tclsh [file join $root model run_model.tcl] -par $par($corner) -out $bdir \
+            -table-only {*}$margs tstop=2e-8 {*}$rgen 2>@1} r]} {
+        fail "the logic's build for $corner, N = $n: [lindex [split [string trim $r] \n] 0]"
+    }
+}
+puts "# the logic's builds: [expr {([clock milliseconds] - $tb0) / 1000.0}] s"
+
+# ---- the model cases ----
+proc model_case {name} {
+    global root dir par py rgen def tref0 tref trst C T
+    lassign $C($name) corner margs cargs
+    set out [file join $dir $name]
+    file delete -force $out
+    set tc [clock milliseconds]
+    set T($name,run) [pexec tclsh [file join $root model run_model.tcl] -par $par($corner) -out $out \
+            -table-only {*}$margs {*}$rgen]
+    if {[lindex $T($name,run) 0]} return
+    # the band check reads the run's band table: the calfail case's is scaled (no band check)
+    set pargs [expr {$name eq "calfail" ? {} : [list --par $def $par($corner)]}]
+    set T($name,check) [pexec $py -m measure.logiccheck [regsub {_(slow|fast)$} $name {}] \
+            --table [file join $out loop.wrdata] --t0 $tref0 --tref $tref --trst $trst \
+            {*}$pargs {*}$cargs]
+    set T($name,s) [expr {([clock milliseconds] - $tc) / 1000.0}]
+}
+# ---- the Icarus cases ----
+set srcs [lsort [glob -directory [file join $root rtl] *.sv]]
+set icarus {registers jetrelock_regs_tb calibrate jetrelock_cal_tb branches jetrelock_branch_tb}
+proc icarus_case {name tb} {
+    global root dir srcs T
+    set vvp [file join $dir $name.vvp]
+    set T($name,build) [pexec iverilog -g2012 -I [file join $root tb] -o $vvp {*}$srcs [file join $root tb $tb.sv]]
+    if {[lindex $T($name,build) 0]} return
+    set T($name,run) [pexec vvp -n $vvp]
+}
+# the calibration against each corner's band table at N = 16, 20, 24
+proc corner_cases {name} {
+    global root dir srcs py def par T
+    set vvp [file join $dir corner.vvp]
+    set T(corner,build) [pexec iverilog -g2012 -I [file join $root tb] -o $vvp {*}$srcs [file join $root tb jetrelock_corner_tb.sv]]
+    if {[lindex $T(corner,build) 0]} return
+    foreach corner {tt slow fast} {
+        foreach n {16 20 24} {
+            set name corner_${corner}_$n
+            set pl [pexec $py -m measure.logiccheck plusargs --par $def $par($corner) --ndiv $n]
+            if {[lindex $pl 0]} { set T($name) $pl; continue }
+            set log [file join $dir $name.log]
+            lassign [pexec vvp -n $vvp {*}[lindex $pl 1]] rc r
+            set fh [open $log w]; puts -nonewline $fh $r; close $fh
+            if {$rc} { set T($name) [list 1 $r]; continue }
+            set T($name) [pexec $py -m measure.logiccheck corner --log $log --par $def $par($corner) --ndiv $n]
+        }
+    }
+}
+foreach name $order {
+    if {[info exists C($name)]} {
+        lappend queue [list model_case $name]
+    } elseif {$name eq "corner"} {
+        lappend queue [list corner_cases corner]
+    } else {
+        lappend queue [list icarus_case $name [dict get $icarus $name]]
+    }
+}
+set tp0 [clock milliseconds]
+pump
+if {!$::done} { vwait ::done }
+foreach {j e} [array get ::joberr] { fail "case $j: $e" }
+puts "# the cases, two at once: [expr {([clock milliseconds] - $tp0) / 1000.0}] s"
+
+# ---- the answers, in the cases' order ----
 set ncases 0
 set nfail 0
 set failed {}
-# The logic's builds: one folder a corner and N (model/run_model.tcl -logic), which
-# run_model.tcl builds again only where its stamp of the build's parameters (vdd, edge, tco,
-# N as NSEL_PRESET, the presets, CAL_EN, TRIM_EN, the reset gains) differs: the N = 20 cases
-# at tt (cold20, standby, freqerr, lol, calfail) give the same ones and share one. The
-# library itself does not depend on the corner's vdd, edge and tco (only the include does):
-# model/cosim.tcl takes it from the cache folder logic_cache where one was built from the
-# same Verilator arguments and sources (cold20_slow and cold20_fast take cold20's). So the
-# Verilator builds are N = 16, 20 and 24. The folders are emptied at the start of every run.
-foreach f [glob -nocomplain -directory $dir logic_*] { file delete -force $f }
-set ::env(JETRELOCK_LOGIC_CACHE) [file join $dir logic_cache]
 foreach {name corner margs cargs} $cases {
     incr ncases
-    set out [file join $dir $name]
-    set n 20
-    foreach a $margs { regexp {^ndiv=(\d+)$} $a -> n }
-    set ldir [file join $dir logic_${corner}_$n]
-    set tc [clock milliseconds]
     # A model run that ends in an error (the simulator stopped, or no table) or a table that
     # the checks can't read fails the case: it is counted as one failure and printed with the
-    # first line of its reason, and the bench goes on to the next case.
-    if {[catch {exec tclsh [file join $root model run_model.tcl] -par $par($corner) -out $out \
-            -logic $ldir -table-only {*}$margs {*}$rgen 2>@1} r]} {
+    # first line of its reason.
+    lassign $T($name,run) rc r
+    if {$rc} {
         puts "FAIL $name: the model run ended with an error: [lindex [split [string trim $r] \n] 0]"
         incr nfail; lappend failed $name
         continue
     }
     if {![regexp -line {^model_wall_s = (\S+)$} $r -> mw]} { set mw ? }
-    # the band check reads the run's band table: the calfail case's is scaled (no band check)
-    set pargs [expr {$name eq "calfail" ? {} : [list --par $def $par($corner)]}]
-    if {[catch {exec $py -m measure.logiccheck [regsub {_(slow|fast)$} $name {}] \
-            --table [file join $out loop.wrdata] --t0 $tref0 --tref $tref --trst $trst \
-            {*}$pargs {*}$cargs 2>@1} r]} {
+    # each case takes the library of the builds above: one that built its own is shown
+    set vlog [file join $dir $name vlnggen.log]
+    set own [expr {[file exists $vlog] && ![string match "cosim.tcl: the library of an identical build*" \
+            [string trim [read [set fh [open $vlog]]][close $fh]]]}]
+    lassign $T($name,check) rc r
+    if {$rc} {
         puts "FAIL $name: its checks could not run: [lindex [split [string trim $r] \n] end]"
         incr nfail; lappend failed $name
         continue
@@ -117,19 +244,14 @@ foreach {name corner margs cargs} $cases {
     puts $r
     if {![regexp -line {^failures = (\d+)$} $r -> nf]} { fail "case $name: no failure count" }
     if {$nf > 0} { incr nfail $nf; lappend failed $name }
-    puts "# $name: [expr {([clock milliseconds] - $tc) / 1000.0}] s, of which ngspice $mw s"
+    puts "# $name: $T($name,s) s, of which ngspice $mw s[expr {$own ? " (with a Verilator build of its own)" : ""}]"
 }
-puts "# model cases: [expr {([clock milliseconds] - $t0) / 1000.0}] s"
-# the Icarus cases
-set srcs [lsort [glob -directory [file join $root rtl] *.sv]]
-foreach {name tb} {registers jetrelock_regs_tb calibrate jetrelock_cal_tb branches jetrelock_branch_tb} {
+foreach {name tb} $icarus {
     incr ncases
-    set vvp [file join $dir $name.vvp]
-    if {[catch {exec iverilog -g2012 -I [file join $root tb] -o $vvp {*}$srcs [file join $root tb $tb.sv] 2>@1} r]} {
-        fail "case $name: iverilog: $r"
-    }
+    lassign $T($name,build) rc r
+    if {$rc} { fail "case $name: iverilog: $r" }
     # a failing check ends the bench with $fatal, a non-zero exit: count its FAIL lines
-    set rc [catch {exec vvp -n $vvp 2>@1} r]
+    lassign $T($name,run) rc r
     foreach line [split $r \n] { if {[string match "FAIL*" $line]} { puts "FAIL $name: [string range $line 5 end]" } }
     if {![regexp -line {^checks = (\d+) failures = (\d+)$} $r -> nc nf]} {
         fail "case $name: the bench printed no counts: $r"
@@ -138,20 +260,14 @@ foreach {name tb} {registers jetrelock_regs_tb calibrate jetrelock_cal_tb branch
     puts "ok $name: $nc checks, $nf failures"
     if {$nf > 0} { incr nfail $nf; lappend failed $name }
 }
-# the calibration against each corner's band table at N = 16, 20, 24
-set vvp [file join $dir corner.vvp]
-if {[catch {exec iverilog -g2012 -I [file join $root tb] -o $vvp {*}$srcs [file join $root tb jetrelock_corner_tb.sv] 2>@1} r]} {
-    fail "corner bench: iverilog: $r"
-}
+lassign $T(corner,build) rc r
+if {$rc} { fail "corner bench: iverilog: $r" }
 foreach corner {tt slow fast} {
     foreach n {16 20 24} {
         incr ncases
         set name corner_${corner}_$n
-        set pl [exec $py -m measure.logiccheck plusargs --par $def $par($corner) --ndiv $n]
-        set log [file join $dir $name.log]
-        set rc [catch {exec vvp -n $vvp {*}$pl > $log 2>@1} r]
-        if {$rc || [catch {exec $py -m measure.logiccheck corner --log $log --par $def $par($corner) \
-                --ndiv $n 2>@1} r]} {
+        lassign $T($name) rc r
+        if {$rc} {
             puts "FAIL $name: the bench or its checks could not run: [lindex [split [string trim $r] \n] end]"
             incr nfail; lappend failed $name
             continue
