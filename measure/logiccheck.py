@@ -206,6 +206,16 @@ def _at(tab, name, t):
     return float(np.interp(t, column(tab, "time"), column(tab, name)))
 
 
+def _us(t):
+    return "never" if t is None else f"{t * 1e6:.3f} us"
+
+
+def _first(time, cond):
+    """The first time at which cond holds, or None."""
+    i = np.nonzero(cond)[0]
+    return float(time[i[0]]) if i.size else None
+
+
 def _locked_after(tab, t0, tref, t_from, t_to=None):
     """(lock time after t_from in s, or None)."""
     time = column(tab, "time")
@@ -244,6 +254,9 @@ def run_case(case, tab, t0, tref, trst, sb_on=None, sb_off=None, pm_t=None, par=
           "never" if tl is None else f"{tl * 1e6:.3f} us")
         c(_at(tab, "v(en_dco)", end) > hi and _at(tab, "v(en_div)", end) > hi,
           "ring and dividers on at the end")
+        print(f"# {case}: phase locked {_us(tl)} after the reset's release, lock high from"
+              f" {_us(_first(time, lock > hi))}, band {_at(tab, 'v(band)', end):.2f} at the end,"
+              f" run to {_us(end)}")
         return c
     if case in ("standby", "freqerr"):
         if sb_on is None or sb_off is None:
@@ -278,6 +291,10 @@ def run_case(case, tab, t0, tref, trst, sb_on=None, sb_off=None, pm_t=None, par=
             c(tl is not None, "locked again after the new search",
               "never" if tl is None else "")
         c(_at(tab, "v(lock)", end) > hi, "lock high at the end")
+        print(f"# {case}: band {band0:.2f} and code {code0:.2f} held from the standby, phase"
+              f" locked {_us(tl)} after the wake, lock high again from"
+              f" {_us(_first(time, after & (lock > hi)))}, band {_at(tab, 'v(band)', end):.2f} at"
+              f" the end, run to {_us(end)}")
         return c
     if case == "lol":
         if pm_t is None:
@@ -291,6 +308,9 @@ def run_case(case, tab, t0, tref, trst, sb_on=None, sb_off=None, pm_t=None, par=
           "never" if tl is None else f"{tl * 1e6:.3f} us")
         c(_at(tab, "v(lock)", end) > hi, "lock high at the end")
         c(np.max(cal_fail) < hi, "cal_fail stays low")
+        print(f"# {case}: lol high from {_us(_first(time, after & (column(tab, 'v(lol)') > hi)))},"
+              f" lock low from {_us(_first(time, after & (lock < hi)))}, phase locked {_us(tl)}"
+              f" after the step, run to {_us(end)}")
         return c
     if case == "calfail":
         rise = np.nonzero(cal_fail > hi)[0]
@@ -300,6 +320,9 @@ def run_case(case, tab, t0, tref, trst, sb_on=None, sb_off=None, pm_t=None, par=
         c(_at(tab, "v(en_dco)", end) < hi and _at(tab, "v(en_div)", end) < hi,
           "ring and dividers off at the end (the safe state)")
         c(np.max(lock) < hi, "lock never high")
+        en_dco = column(tab, "v(en_dco)")
+        print(f"# {case}: cal_fail high from {_us(_first(time, cal_fail > hi))}, the ring off"
+              f" from {_us(_first(time, (time > 0.1e-6) & (en_dco < hi)))}, run to {_us(end)}")
         return c
     raise ModelError(f"unknown case {case!r}")
 

@@ -121,3 +121,24 @@ def test_read_table_as_read_wrdata_and_its_failures(tmp_path):
         logiccheck.read_table(str(tmp_path / "bytes.txt"))
     with pytest.raises(OSError):
         logiccheck.read_table(str(tmp_path / "missing.txt"))
+
+
+def test_figure_lines_known_times(tmp_path, capsys):
+    # locked from the edge at 1.003 us (1.002 us after a release at 1 ns), lock flag from 0.8 us
+    t = np.linspace(0, 3e-6, 3001)
+    tab = model.read_wrdata(_table(tmp_path / "c.txt", t, perr=np.where(t < 1e-6, 10.0, 0.2),
+                                   band=2.0, lock=np.where(t >= 0.8e-6, 1.2, 0.0), en_div=1.2))
+    capsys.readouterr()
+    assert logiccheck.run_case("cold20", tab, T0, TREF, 1e-9).fails == 0
+    out = capsys.readouterr().out
+    assert ("# cold20: phase locked 1.002 us after the reset's release, lock high from 0.800 us,"
+            " band 2.00 at the end, run to 3.000 us") in out
+    # cal_fail from 1.5 us with the ring off from then; one that falls again fails its check
+    on = np.where(t >= 1.5e-6, 1.2, 0.0)
+    tab = model.read_wrdata(_table(tmp_path / "f.txt", t, cal_fail=on, en_dco=1.2 - on))
+    assert logiccheck.run_case("calfail", tab, T0, TREF, 1e-9).fails == 0
+    assert ("# calfail: cal_fail high from 1.500 us, the ring off from 1.500 us, run to 3.000 us"
+            in capsys.readouterr().out)
+    blip = np.where((t >= 1.5e-6) & (t < 2e-6), 1.2, 0.0)
+    tab = model.read_wrdata(_table(tmp_path / "g.txt", t, cal_fail=blip, en_dco=1.2 - on))
+    assert logiccheck.run_case("calfail", tab, T0, TREF, 1e-9).fails == 1
