@@ -27,6 +27,55 @@
 # same inputs is taken instead of a new build (see below). Exits non-zero on any failure.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+
+# tclsh model/cosim.tcl -objcache DIR CXX ARG ...: one compile of a build (see the build
+# below), run by make in place of CXX ARG ... (Verilator's OBJCACHE): the object is taken from
+# DIR where one was compiled from the same input, else compiled and kept there. The input is
+# the compiler's version line, the command line and the source as the compiler's preprocessor
+# gives it (every header and macro in it). A command that is no compile to an object (no -c or
+# no -o) is run as it is.
+if {[lindex $argv 0] eq "-objcache"} {
+    set cmd [lrange $argv 2 end]
+    set oi [lsearch -exact $cmd -o]
+    if {"-c" ni $cmd || $oi < 0 || $oi + 1 >= [llength $cmd]} {
+        exit [catch {exec {*}$cmd >@stdout 2>@stderr}]
+    }
+    set obj [lindex $cmd $oi+1]
+    # the preprocessor's command: without -c, -o OBJ and the dependency file's -MMD
+    set pp {}
+    for {set i 0} {$i < [llength $cmd]} {incr i} {
+        set a [lindex $cmd $i]
+        if {$a eq "-o"} { incr i; continue }
+        if {$a in {-c -MMD -MD -MP}} continue
+        lappend pp $a
+    }
+    set ppf $obj.objcache.i
+    if {[catch {
+        exec {*}$pp -E -o $ppf 2>@stderr
+        set kf $obj.objcache.key
+        set fh [open $kf w]
+        puts $fh [lindex [split [exec [lindex $cmd 0] --version] \n] 0]
+        puts $fh $cmd
+        puts $fh [lindex [exec sha256sum $ppf] 0]
+        close $fh
+        set key [lindex [exec sha256sum $kf] 0]
+        file delete $ppf $kf
+    } err]} {
+        puts stderr "cosim.tcl: the object cache's key for $obj: $err"; exit 1
+    }
+    set cdir [lindex $argv 1]
+    set cobj [file join $cdir $key.o]
+    if {[file exists $cobj]} {
+        file copy -force $cobj $obj
+        exit 0
+    }
+    if {[catch {exec {*}$cmd >@stdout 2>@stderr}]} { exit 1 }
+    set tmp $cobj.[pid].tmp
+    file copy -force $obj $tmp
+    file rename -force $tmp $cobj
+    exit 0
+}
+
 array set opt {-out "" -vdd 1.2 -edge 40e-12 -tco 150e-12 -tin 5e-12 -standby "" -drive level}
 set gen {}
 for {set i 0} {$i < [llength $argv]} {incr i} {
@@ -104,10 +153,24 @@ if {[info exists ::env(JETRELOCK_LOGIC_CACHE)] && $::env(JETRELOCK_LOGIC_CACHE) 
     }
     set cached [file join $cdir $key.so]
 }
+# With the cache, each compile of a build goes through the object cache in its folder obj
+# (Verilator's OBJCACHE, the -objcache mode above): the Verilator runtime's objects
+# (verilated.o, verilated_threads.o, about 14 s of the 17 s of compiling), the same for every
+# parameter set, are compiled once, and only the design's own are compiled for each set.
 if {$cached ne "" && [file exists $cached]} {
     file copy -force $cached [file join $out jetrelock_cosim.so]
     set fh [open $log w]; puts $fh "cosim.tcl: the library of an identical build ($cached)"; close $fh
 } else {
+    if {$cached ne ""} {
+        set odir [file join $cdir obj]
+        file mkdir $odir
+        # make splits OBJCACHE at spaces: none of its words may hold one
+        set ocmd [list [info nameofexecutable] [file normalize [info script]] -objcache $odir]
+        foreach w $ocmd {
+            if {[regexp {\s} $w]} { puts stderr "cosim.tcl: the object cache's path holds a space: $w"; exit 1 }
+        }
+        set ::env(OBJCACHE) [join $ocmd " "]
+    }
     set cwd [pwd]
     cd $vl
     set rc [catch {exec ngspice -- vlnggen {*}$vargs {*}$srcs >& $log} err]
@@ -122,8 +185,8 @@ if {$cached ne "" && [file exists $cached]} {
     }
     file rename -force $so [file join $out jetrelock_cosim.so]
     if {$cached ne ""} {
-        file copy -force [file join $out jetrelock_cosim.so] $cached.tmp
-        file rename -force $cached.tmp $cached
+        file copy -force [file join $out jetrelock_cosim.so] $cached.[pid].tmp
+        file rename -force $cached.[pid].tmp $cached
     }
 }
 
