@@ -67,20 +67,30 @@ set def [file join $root model default.par]
 
 # name  corner  run_model arguments  logiccheck arguments
 set tref0 3e-9; set tref 1e-8; set trst 1e-9
+# The runs' lengths (tstop) are those the checks need, a window of 45 locked edges (0.45 us)
+# beyond each check's bound: the cold starts 10.5 us (the specification's lock within 10 us of
+# the reset's release at 1 ns, its 45 edges to 10.45 us); standby 13 us (locked within 0.5 us
+# of the wake at 12 us: 12.95); lol 13.5 us (within 2 us of the step at 11 us: 13.45); freqerr
+# 21 us, 9 us after the wake, as before (its check has no bound; the new search and lock took
+# 6.93 us, so the run ends 2.07 us beyond); calfail 7 us, 1.83 us after cal_fail rose
+# (5.17 us), in the sequencer's fail state, which only a register command or a reset leaves.
+# Shortened from 12, 14, 14 and 10 us with every verdict and figure the same and each table
+# the same rows but its last (the model at tt, slow and fast block figures, 2026-12-21: the
+# design-failure note on the logic bench's run time).
 set cases {
-    cold16      tt   {-scenario coldstart ndiv=16 ftarget=1.6e9 tstop=12e-6}  {--ndiv 16}
-    cold20      tt   {-scenario coldstart tstop=12e-6}                         {}
-    cold24      tt   {-scenario coldstart ndiv=24 ftarget=2.4e9 tstop=12e-6}  {--ndiv 24}
-    cold20_slow slow {-scenario coldstart tstop=12e-6}                         {}
-    cold20_fast fast {-scenario coldstart tstop=12e-6}                         {}
-    standby     tt   {-scenario relock}                                        {--sb-on 11e-6 --sb-off 12e-6}
-    freqerr     tt   {-scenario relock dtemp=-290 tstop=21e-6}                 {--sb-on 11e-6 --sb-off 12e-6}
-    lol         tt   {-scenario coldstart pm_t=11e-6 pm_ns=3 tstop=14e-6}     {--pm-t 11e-6}
-    calfail     tt   {-scenario coldstart fscale=0.55 tstop=10e-6}             {}
+    cold16      tt   {-scenario coldstart ndiv=16 ftarget=1.6e9 tstop=10.5e-6} {--ndiv 16}
+    cold20      tt   {-scenario coldstart tstop=10.5e-6}                        {}
+    cold24      tt   {-scenario coldstart ndiv=24 ftarget=2.4e9 tstop=10.5e-6} {--ndiv 24}
+    cold20_slow slow {-scenario coldstart tstop=10.5e-6}                        {}
+    cold20_fast fast {-scenario coldstart tstop=10.5e-6}                        {}
+    standby     tt   {-scenario relock tstop=13e-6}                             {--sb-on 11e-6 --sb-off 12e-6}
+    freqerr     tt   {-scenario relock dtemp=-290 tstop=21e-6}                  {--sb-on 11e-6 --sb-off 12e-6}
+    lol         tt   {-scenario coldstart pm_t=11e-6 pm_ns=3 tstop=13.5e-6}    {--pm-t 11e-6}
+    calfail     tt   {-scenario coldstart fscale=0.55 tstop=7e-6}               {}
 }
 # the order the cases start in, the longest run first (ngspice time by the simulated span,
 # about 2.6 s a microsecond), so that the last to end is a short one
-set order {freqerr standby lol cold16 cold20 cold24 cold20_slow cold20_fast calfail
+set order {freqerr lol standby cold16 cold20 cold24 cold20_slow cold20_fast calfail
            corner calibrate branches registers}
 foreach {name corner margs cargs} $cases {
     set C($name) [list $corner $margs $cargs]
