@@ -37,9 +37,10 @@
 # Prints `cases = N` and `failures = M` (failed checks over all cases), and the failing cases;
 # `# CASE: T s, of which ngspice M s` for each model case, in the order above whatever the
 # order the runs ended in.
-# Two processes at once, never more: the Verilator builds first, one after another (each is
-# two compile jobs), then the cases two at a time (each one ngspice run, or one Icarus bench,
-# then its checks), the longest first.
+# At most two CPU-heavy processes at once: every ngspice run, every compile of a Verilator
+# build, every Icarus compile and run and every check holds one of two lock files while it
+# runs (see "two at once" below); three cases are under way at once, so that one's light steps
+# (the scripts around the runs, the build cache's look-ups) go on beside two heavy ones.
 # Usage: tclsh benches/logic.tcl   (SIGNOFF_DIR, else build/logic_bench)
 
 proc fail {msg} { puts stderr "logic.tcl: $msg"; exit 1 }
@@ -88,20 +89,31 @@ set cases {
     lol         tt   {-scenario coldstart pm_t=11e-6 pm_ns=3 tstop=13.5e-6}    {--pm-t 11e-6}
     calfail     tt   {-scenario coldstart fscale=0.55 tstop=7e-6}               {}
 }
-# the order the cases start in, the longest run first (ngspice time by the simulated span,
-# about 2.6 s a microsecond), so that the last to end is a short one
-set order {freqerr lol standby cold16 cold20 cold24 cold20_slow cold20_fast calfail
-           corner calibrate branches registers}
+# the order the cases start in: the Icarus cases beside the logic's builds (below), then the
+# model cases, the longest run first (ngspice time goes by the simulated span, about 2.6 s a
+# microsecond), so that the last to end is a short one
+set order {corner calibrate branches registers
+           freqerr lol standby cold16 cold20 cold24 cold20_slow cold20_fast calfail}
 foreach {name corner margs cargs} $cases {
     set C($name) [list $corner $margs $cargs]
     if {$name ni $order} { fail "case $name has no place in the order" }
 }
 
-# ---- two processes at once: each job is a coroutine, and pexec runs one command of it,
-# yielding until the command ends; it returns the exit's failure (0 or 1) and the output
-# (stdout and stderr) as exec would give it, with "child process exited abnormally" after
-# the output of a command that exits non-zero
-set slots 2
+# ---- two at once ----
+# Every CPU-heavy step holds one of the lock files slot0, slot1 in the folder slots while it
+# runs: model/run_model.tcl's ngspice and model/cosim.tcl's compiles through JETRELOCK_SLOTS,
+# the bench's own Icarus steps and checks through `slot` (the same wait: try each file, else
+# 0.2 s and again). Verilator's translation and the links (under a second a build) hold none.
+set ::env(JETRELOCK_SLOTS) [file join $dir slots]
+file mkdir $::env(JETRELOCK_SLOTS)
+proc slot {args} {
+    return [list sh -c {while :; do for s in 0 1; do flock -n -E 75 "$JETRELOCK_SLOTS/slot$s" "$@"; rc=$?; [ $rc -ne 75 ] && exit $rc; done; sleep 0.2; done} sh {*}$args]
+}
+# Each job is a coroutine, and pexec runs one command of it, yielding until the command ends;
+# it returns the exit's failure (0 or 1) and the output (stdout and stderr) as exec would give
+# it, with "child process exited abnormally" after the output of a command that exits
+# non-zero. Three jobs at once.
+set jobs 3
 set queue {}
 set running 0
 set ::done 0
@@ -128,7 +140,7 @@ proc runjob {job} {
     after 0 pump
 }
 proc pump {} {
-    while {$::running < $::slots && [llength $::queue]} {
+    while {$::running < $::jobs && [llength $::queue]} {
         set ::queue [lassign $::queue job]
         incr ::running
         coroutine co[incr ::jobn] runjob $job
@@ -143,30 +155,39 @@ proc pump {} {
 # Verilator and ngspice versions, the build's arguments (N as NSEL_PRESET, the presets,
 # CAL_EN, TRIM_EN, the reset gains) and every source's name and content. The library does not
 # depend on the corner's vdd, edge and tco (only the include does). So the nine cases ask for
-# three libraries (N = 16, 20, 24). They are built here first, one at a time (two compile jobs
-# each), by a 20 ns run of the first case of each corner and N (a corner and N already built
-# takes the cache's library): no case then builds beside another's run. The cache and the
-# folders are emptied at the start of every run.
+# three libraries (N = 16, 20, 24). They are built first, one after another, by a 20 ns run of
+# the first case of each corner and N (a corner and N already built takes the cache's
+# library), beside the Icarus cases; the model cases start once they are done, so that no
+# two build the same library. The cache and the folders are emptied at the start of every run.
 foreach f [glob -nocomplain -directory $dir logic_* build_*] { file delete -force $f }
 set ::env(JETRELOCK_LOGIC_CACHE) [file join $dir logic_cache]
-set tb0 [clock milliseconds]
-set built {}
-foreach {name corner margs cargs} $cases {
-    set n 20
-    foreach a $margs { regexp {^ndiv=(\d+)$} $a -> n }
-    if {"$corner $n" in $built} continue
-    lappend built "$corner $n"
-    set bdir [file join $dir build_${corner}_$n]
-    if {[catch {exec tclsh [file join $root model run_model.tcl] -par $par($corner) -out $bdir \
-            -table-only {*}$margs tstop=2e-8 {*}$rgen 2>@1} r]} {
-        fail "the logic's build for $corner, N = $n: [lindex [split [string trim $r] \n] 0]"
+set ::built 0
+proc builds {name} {
+    global cases dir root par rgen T
+    set tb0 [clock milliseconds]
+    set done {}
+    foreach {name corner margs cargs} $cases {
+        set n 20
+        foreach a $margs { regexp {^ndiv=(\d+)$} $a -> n }
+        if {"$corner $n" in $done} continue
+        lappend done "$corner $n"
+        set bdir [file join $dir build_${corner}_$n]
+        lassign [pexec tclsh [file join $root model run_model.tcl] -par $par($corner) -out $bdir \
+                -table-only {*}$margs tstop=2e-8 {*}$rgen] rc r
+        if {$rc} {
+            set T(builds) "the logic's build for $corner, N = $n: [lindex [split [string trim $r] \n] 0]"
+            break
+        }
     }
+    set T(builds,s) [expr {([clock milliseconds] - $tb0) / 1000.0}]
+    set ::built 1
 }
-puts "# the logic's builds: [expr {([clock milliseconds] - $tb0) / 1000.0}] s"
 
 # ---- the model cases ----
 proc model_case {name} {
     global root dir par py rgen def tref0 tref trst C T
+    while {!$::built} { after 100 [info coroutine]; yield }
+    if {[info exists T(builds)]} return
     lassign $C($name) corner margs cargs
     set out [file join $dir $name]
     file delete -force $out
@@ -176,9 +197,9 @@ proc model_case {name} {
     if {[lindex $T($name,run) 0]} return
     # the band check reads the run's band table: the calfail case's is scaled (no band check)
     set pargs [expr {$name eq "calfail" ? {} : [list --par $def $par($corner)]}]
-    set T($name,check) [pexec $py -m measure.logiccheck [regsub {_(slow|fast)$} $name {}] \
+    set T($name,check) [pexec {*}[slot $py -m measure.logiccheck [regsub {_(slow|fast)$} $name {}] \
             --table [file join $out loop.wrdata] --t0 $tref0 --tref $tref --trst $trst \
-            {*}$pargs {*}$cargs]
+            {*}$pargs {*}$cargs]]
     set T($name,s) [expr {([clock milliseconds] - $tc) / 1000.0}]
 }
 # ---- the Icarus cases ----
@@ -187,29 +208,30 @@ set icarus {registers jetrelock_regs_tb calibrate jetrelock_cal_tb branches jetr
 proc icarus_case {name tb} {
     global root dir srcs T
     set vvp [file join $dir $name.vvp]
-    set T($name,build) [pexec iverilog -g2012 -I [file join $root tb] -o $vvp {*}$srcs [file join $root tb $tb.sv]]
+    set T($name,build) [pexec {*}[slot iverilog -g2012 -I [file join $root tb] -o $vvp {*}$srcs [file join $root tb $tb.sv]]]
     if {[lindex $T($name,build) 0]} return
-    set T($name,run) [pexec vvp -n $vvp]
+    set T($name,run) [pexec {*}[slot vvp -n $vvp]]
 }
 # the calibration against each corner's band table at N = 16, 20, 24
 proc corner_cases {name} {
     global root dir srcs py def par T
     set vvp [file join $dir corner.vvp]
-    set T(corner,build) [pexec iverilog -g2012 -I [file join $root tb] -o $vvp {*}$srcs [file join $root tb jetrelock_corner_tb.sv]]
+    set T(corner,build) [pexec {*}[slot iverilog -g2012 -I [file join $root tb] -o $vvp {*}$srcs [file join $root tb jetrelock_corner_tb.sv]]]
     if {[lindex $T(corner,build) 0]} return
     foreach corner {tt slow fast} {
         foreach n {16 20 24} {
             set name corner_${corner}_$n
-            set pl [pexec $py -m measure.logiccheck plusargs --par $def $par($corner) --ndiv $n]
+            set pl [pexec {*}[slot $py -m measure.logiccheck plusargs --par $def $par($corner) --ndiv $n]]
             if {[lindex $pl 0]} { set T($name) $pl; continue }
             set log [file join $dir $name.log]
-            lassign [pexec vvp -n $vvp {*}[lindex $pl 1]] rc r
+            lassign [pexec {*}[slot vvp -n $vvp {*}[lindex $pl 1]]] rc r
             set fh [open $log w]; puts -nonewline $fh $r; close $fh
             if {$rc} { set T($name) [list 1 $r]; continue }
-            set T($name) [pexec $py -m measure.logiccheck corner --log $log --par $def $par($corner) --ndiv $n]
+            set T($name) [pexec {*}[slot $py -m measure.logiccheck corner --log $log --par $def $par($corner) --ndiv $n]]
         }
     }
 }
+set queue [list [list builds builds]]
 foreach name $order {
     if {[info exists C($name)]} {
         lappend queue [list model_case $name]
@@ -223,7 +245,9 @@ set tp0 [clock milliseconds]
 pump
 if {!$::done} { vwait ::done }
 foreach {j e} [array get ::joberr] { fail "case $j: $e" }
-puts "# the cases, two at once: [expr {([clock milliseconds] - $tp0) / 1000.0}] s"
+if {[info exists T(builds)]} { fail $T(builds) }
+puts "# the logic's builds: $T(builds,s) s"
+puts "# the builds and cases, two heavy steps at once: [expr {([clock milliseconds] - $tp0) / 1000.0}] s"
 
 # ---- the answers, in the cases' order ----
 set ncases 0

@@ -33,12 +33,18 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 # DIR where one was compiled from the same input, else compiled and kept there. The input is
 # the compiler's version line, the command line and the source as the compiler's preprocessor
 # gives it (every header and macro in it). A command that is no compile to an object (no -c or
-# no -o) is run as it is.
+# no -o) is run as it is. Where JETRELOCK_SLOTS names a folder (the logic bench sets it), the
+# preprocessing and the compile each wait for one of the two lock files slot0, slot1 there, as
+# model/run_model.tcl's ngspice does: at most two heavy steps at once among all that share it.
 if {[lindex $argv 0] eq "-objcache"} {
     set cmd [lrange $argv 2 end]
+    set gate {}
+    if {[info exists ::env(JETRELOCK_SLOTS)] && $::env(JETRELOCK_SLOTS) ne ""} {
+        set gate [list sh -c {while :; do for s in 0 1; do flock -n -E 75 "$JETRELOCK_SLOTS/slot$s" "$@"; rc=$?; [ $rc -ne 75 ] && exit $rc; done; sleep 0.2; done} sh]
+    }
     set oi [lsearch -exact $cmd -o]
     if {"-c" ni $cmd || $oi < 0 || $oi + 1 >= [llength $cmd]} {
-        exit [catch {exec {*}$cmd >@stdout 2>@stderr}]
+        exit [catch {exec {*}$gate {*}$cmd >@stdout 2>@stderr}]
     }
     set obj [lindex $cmd $oi+1]
     # the preprocessor's command: without -c, -o OBJ and the dependency file's -MMD
@@ -51,7 +57,7 @@ if {[lindex $argv 0] eq "-objcache"} {
     }
     set ppf $obj.objcache.i
     if {[catch {
-        exec {*}$pp -E -o $ppf 2>@stderr
+        exec {*}$gate {*}$pp -E -o $ppf 2>@stderr
         set kf $obj.objcache.key
         set fh [open $kf w]
         puts $fh [lindex [split [exec [lindex $cmd 0] --version] \n] 0]
@@ -69,7 +75,7 @@ if {[lindex $argv 0] eq "-objcache"} {
         file copy -force $cobj $obj
         exit 0
     }
-    if {[catch {exec {*}$cmd >@stdout 2>@stderr}]} { exit 1 }
+    if {[catch {exec {*}$gate {*}$cmd >@stdout 2>@stderr}]} { exit 1 }
     set tmp $cobj.[pid].tmp
     file copy -force $obj $tmp
     file rename -force $tmp $cobj
