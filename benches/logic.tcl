@@ -35,8 +35,8 @@
 # table that the checks can't read (one failure each); an Icarus bench that can't be built or
 # prints no counts fails the bench.
 # Prints `cases = N` and `failures = M` (failed checks over all cases), and the failing cases;
-# `# CASE: T s, of which ngspice M s` for each model case, in the order above whatever the
-# order the runs ended in.
+# `# CASE: T s, of which ngspice M s` for each model case (M with ngspice's wait for a lock
+# file, below), in the order above whatever the order the runs ended in.
 # At most two CPU-heavy processes at once: every ngspice run, every compile of a Verilator
 # build, every Icarus compile and run and every check holds one of two lock files while it
 # runs (see "two at once" below); three cases are under way at once, so that one's light steps
@@ -45,7 +45,7 @@
 
 proc fail {msg} { puts stderr "logic.tcl: $msg"; exit 1 }
 set root [pwd]
-set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build logic_bench]}]
+set dir [file normalize [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build logic_bench]}]]
 file mkdir $dir
 set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 set t0 [clock milliseconds]

@@ -176,6 +176,10 @@ if {$cached ne "" && [file exists $cached]} {
             if {[regexp {\s} $w]} { puts stderr "cosim.tcl: the object cache's path holds a space: $w"; exit 1 }
         }
         set ::env(OBJCACHE) [join $ocmd " "]
+        # the compiles run in the build's own folder: the lock files' folder by its full name
+        if {[info exists ::env(JETRELOCK_SLOTS)] && $::env(JETRELOCK_SLOTS) ne ""} {
+            set ::env(JETRELOCK_SLOTS) [file normalize $::env(JETRELOCK_SLOTS)]
+        }
     }
     set cwd [pwd]
     cd $vl
