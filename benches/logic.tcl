@@ -37,10 +37,11 @@
 # Prints `cases = N` and `failures = M` (failed checks over all cases), and the failing cases;
 # `# CASE: T s, of which ngspice M s` for each model case (M with ngspice's wait for a lock
 # file, below), in the order above whatever the order the runs ended in.
-# At most two CPU-heavy processes at once: every ngspice run, every compile of a Verilator
-# build, every Icarus compile and run and every check holds one of two lock files while it
-# runs (see "two at once" below); three cases are under way at once, so that one's light steps
-# (the scripts around the runs, the build cache's look-ups) go on beside two heavy ones.
+# At most two CPU-heavy processes at once: two jobs run at once (the logic's builds, a case:
+# its run, or an Icarus bench, then its checks), and every ngspice run, every compile of a
+# Verilator build, every Icarus compile and run and every check holds one of two lock files
+# while it runs (see "two at once" below), so that the builds' two compile jobs and a case
+# never run beside each other.
 # Usage: tclsh benches/logic.tcl   (SIGNOFF_DIR, else build/logic_bench)
 
 proc fail {msg} { puts stderr "logic.tcl: $msg"; exit 1 }
@@ -103,7 +104,8 @@ foreach {name corner margs cargs} $cases {
 # Every CPU-heavy step holds one of the lock files slot0, slot1 in the folder slots while it
 # runs: model/run_model.tcl's ngspice and model/cosim.tcl's compiles through JETRELOCK_SLOTS,
 # the bench's own Icarus steps and checks through `slot` (the same wait: try each file, else
-# 0.2 s and again). Verilator's translation and the links (under a second a build) hold none.
+# 0.2 s and again). Verilator's translation, its includer script and the links (under a
+# second a build) hold none.
 set ::env(JETRELOCK_SLOTS) [file join $dir slots]
 file mkdir $::env(JETRELOCK_SLOTS)
 proc slot {args} {
@@ -112,8 +114,8 @@ proc slot {args} {
 # Each job is a coroutine, and pexec runs one command of it, yielding until the command ends;
 # it returns the exit's failure (0 or 1) and the output (stdout and stderr) as exec would give
 # it, with "child process exited abnormally" after the output of a command that exits
-# non-zero. Three jobs at once.
-set jobs 3
+# non-zero. Two jobs at once.
+set jobs 2
 set queue {}
 set running 0
 set ::done 0
