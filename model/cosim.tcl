@@ -161,8 +161,10 @@ if {[info exists ::env(JETRELOCK_LOGIC_CACHE)] && $::env(JETRELOCK_LOGIC_CACHE) 
 }
 # With the cache, each compile of a build goes through the object cache in its folder obj
 # (Verilator's OBJCACHE, the -objcache mode above): the Verilator runtime's objects
-# (verilated.o, verilated_threads.o, about 14 s of the 17 s of compiling), the same for every
-# parameter set, are compiled once, and only the design's own are compiled for each set.
+# (verilated.o, verilated_threads.o), the shim's and main's, the same for every parameter set,
+# are compiled once, and only the design's own (Vlng__ALL.o) for each set. By hand, 2026-12-21,
+# the machine loaded: the first build 13.4 s wall and 21.2 s of CPU, the next two (N = 16, 24)
+# 7.2 and 8.1 s wall, 7.0 and 7.6 s of CPU; each library the same file as without the cache.
 if {$cached ne "" && [file exists $cached]} {
     file copy -force $cached [file join $out jetrelock_cosim.so]
     set fh [open $log w]; puts $fh "cosim.tcl: the library of an identical build ($cached)"; close $fh
