@@ -67,7 +67,6 @@ foreach c {tt slow fast} {
 }
 set def [file join $root model default.par]
 
-# name  corner  run_model arguments  logiccheck arguments
 set tref0 3e-9; set tref 1e-8; set trst 1e-9
 # The runs' lengths (tstop) are those the checks need, a window of 45 locked edges (0.45 us)
 # beyond each check's bound: the cold starts 10.5 us (the specification's lock within 10 us of
@@ -79,6 +78,7 @@ set tref0 3e-9; set tref 1e-8; set trst 1e-9
 # Shortened from 12, 14, 14 and 10 us with every verdict and figure the same and each table
 # the same rows but its last (the model at tt, slow and fast block figures, 2026-12-21: the
 # design-failure note on the logic bench's run time).
+# name  corner  run_model arguments  logiccheck arguments
 set cases {
     cold16      tt   {-scenario coldstart ndiv=16 ftarget=1.6e9 tstop=10.5e-6} {--ndiv 16}
     cold20      tt   {-scenario coldstart tstop=10.5e-6}                        {}
