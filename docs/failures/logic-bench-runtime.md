@@ -147,9 +147,10 @@ rises at 11.38 us (cold24) and 13.57 us (standby, lol), after the shorter runs e
 "cal_fail stays low" and "ring and dividers on at the end" and standby's and lol's "cal_fail
 stays low" pass, and cold20's band, back at 2 by 12 us, is wrong (1) at 10.5 us, a failure
 the longer run did not see. Each of those cases fails other checks (cold24 3, standby 3, lol
-4). Times: 218.0 s wall_s (3 min 38 s), 358 s user and 26 s system, against 471.7 s (7 min
-52 s), 472 s and 28 s for the bench before on the same copy (the bench of 43bb32a, three jobs
-at once; the two-job bench of 069c76d was not run on the fault).
+4). Times, the bench of 069c76d on the copy: 216.8 s wall_s (3 min 37 s), 377 s user and 25 s
+system, at most 2 busy processes (313 of 422 samples with 2), load 6.4 to 7.8; against 471.7 s
+(7 min 52 s), 472 s and 28 s for the bench before on the same copy. (The bench of 43bb32a,
+three jobs at once, gave the same lines in 218.0 s.)
 
 **A bench failure on the way.** Seen: the first run on the fault copy, with SIGNOFF_DIR given
 as a relative path, stopped at its first build ("flock: cannot open lock file
