@@ -165,7 +165,10 @@ build/sim/logic_before2`, load 5.6 to 8.2): wall_s 334.2 s (5 min 35 s), 334 s u
 system, 1 busy process in 577 of 652 samples. After, the bench of 069c76d: `signoff sim
 signoff/jetrelock.toml logic --out build/sim/logic_j2` (2026-12-21, other simulations beside
 it, load average 8.4 to 10.1): wall_s 179.7 s (3 min 01 s by `time`), 260 s user and 20 s
-system CPU; the builds 34.5 s; the busy processes sampled as above. The same bench with three jobs at once (6e0a73b, a third case's start-up beside two
+system CPU; the builds 34.5 s; the busy processes sampled as above. Once more with the bench
+as committed (d93818c, `--out build/sim/logic_final`, load 6.9 to 7.9): wall_s 179.3 s (3 min
+01 s), 304 s user and 23 s system, 2 busy in 242 of 346 samples and never more; the same
+answers and figures. The same bench with three jobs at once (6e0a73b, a third case's start-up beside two
 locked steps; busy 3 in 2 of 358 samples) took 155.5 s at load 6 to 7.5 and 192.8 s at load
 8.4 to 9.2: on this shared machine the wall time moves by a quarter with the load beside it.
 No run here was alone.
