@@ -119,9 +119,9 @@ before (the outputs equal but for the timing and figure lines). With the cases t
 and the old lengths (run logic_par, cda7462), each case's table was byte for byte the one
 before. The shortened runs' tables hold the same rows as the long ones up to their end but
 the last (the step that lands on the new tstop, where the long run's step went 18 ps beyond;
-cold16: the first 229,959 of its 229,960 rows equal). measure.logiccheck now prints one figure line a model case;
-on the bench before's tables and on this bench's, every figure is the same (the model on the
-tt, slow and fast block figures, 2026-12-21):
+cold16: the first 229,959 of its 229,960 rows equal). measure.logiccheck now prints one
+figure line a model case; on the bench before's tables and on this bench's, every figure is
+the same (the model on the tt, slow and fast block figures, 2026-12-21):
 
 | case | figures (both runs) | run |
 |---|---|---|
