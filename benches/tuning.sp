@@ -17,8 +17,15 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   dco_dac's reference is the bandgap block's ib_dac (about 150 uA); ib_div feeds the divider's
 *   reference diode and two replicas of it that stand for the second divider and the level
 *   shifter on the same line.
-*   Every digital input of dco_dac and dco's en is driven by a kit sg13g2_buf_1 on vdd, from a
-*   bench source that follows the code parameters (band, code, en).
+*   Drivers: the loop's. Every digital input of dco_dac and dco's en is driven by one kit
+*   sg13g2_inv_1 on vdd, the logic's output stage as the PLL's top netlist wires it (the kit
+*   buffer's output stage), fed with the complement of the code. Each line's bench source
+*   (V<line>, net <line>_i) follows the code parameters (band, code, en) at the code's own
+*   level, and an ideal inversion (E<line>: v(<line>_n) = v(vdd) - v(<line>_i)) gives that
+*   inverter's input, so the path from a source's edge to the DAC is the loop's path from the
+*   logic's output: one inverter (the model bench's DAC delay, read from a code source's edge
+*   in a deck derived from this one, counts the loop's driver). The drivers keep the instance
+*   names Xbuf_<line> (the noise budget's device grouping counts xbuf_* with the bias).
 *   dco load: each clkN 20 fF (estimate of the next stage); divp/divn drive the first cml_div2,
 *   whose outputs carry 20 fF each (estimate of the second divider's clock pair and wire).
 *   Start-up: each point's operating point is the disabled state (en low: ring and divider
@@ -92,7 +99,8 @@ XRr3 er3 0 0 rppd w=1u l=7.4u
 .nodeset v(xbg.x)=0.76 v(xbg.p)=0.75 v(xbg.z)=1.54 v(xbg.q)=1.6 v(xbg.y)=1.52
 .nodeset v(xbg.s1)=0.02 v(xbg.s2)=0.01 v(ibd)=0.87 v(ib)=1.75 v(itune)=1.1 v(ineg)=0.8
 
-* code sources (bench stimulus) into kit buffers
+* code sources (bench stimulus, each at the code's own level), their complements (ideal
+* inversions, E<line>: v = v(vdd) - v(<line>_i)) into the kit inverters that drive the DAC and en
 Ven en_i 0 pwl(0 0 0.1n 0 0.15n {en*vdd})
 Vb0 b0_i 0 {tb0*vdd}
 Vb1 b1_i 0 {tb1*vdd}
@@ -116,29 +124,52 @@ Vl0 l0_i 0 {(floor(lc/1) - 2*floor(lc/2))*vdd}
 Vl1 l1_i 0 {(floor(lc/2) - 2*floor(lc/4))*vdd}
 Vl2 l2_i 0 {(floor(lc/4) - 2*floor(lc/8))*vdd}
 Vl3 l3_i 0 {(floor(lc/8) - 2*floor(lc/16))*vdd}
-Xbuf_en en en_i vdd 0 sg13g2_buf_1
-Xbuf_b0 b0 b0_i vdd 0 sg13g2_buf_1
-Xbuf_b1 b1 b1_i vdd 0 sg13g2_buf_1
-Xbuf_b2 b2 b2_i vdd 0 sg13g2_buf_1
-Xbuf_t0 t0 t0_i vdd 0 sg13g2_buf_1
-Xbuf_t1 t1 t1_i vdd 0 sg13g2_buf_1
-Xbuf_t2 t2 t2_i vdd 0 sg13g2_buf_1
-Xbuf_t3 t3 t3_i vdd 0 sg13g2_buf_1
-Xbuf_t4 t4 t4_i vdd 0 sg13g2_buf_1
-Xbuf_t5 t5 t5_i vdd 0 sg13g2_buf_1
-Xbuf_t6 t6 t6_i vdd 0 sg13g2_buf_1
-Xbuf_t7 t7 t7_i vdd 0 sg13g2_buf_1
-Xbuf_t8 t8 t8_i vdd 0 sg13g2_buf_1
-Xbuf_t9 t9 t9_i vdd 0 sg13g2_buf_1
-Xbuf_t10 t10 t10_i vdd 0 sg13g2_buf_1
-Xbuf_t11 t11 t11_i vdd 0 sg13g2_buf_1
-Xbuf_t12 t12 t12_i vdd 0 sg13g2_buf_1
-Xbuf_t13 t13 t13_i vdd 0 sg13g2_buf_1
-Xbuf_t14 t14 t14_i vdd 0 sg13g2_buf_1
-Xbuf_l0 l0 l0_i vdd 0 sg13g2_buf_1
-Xbuf_l1 l1 l1_i vdd 0 sg13g2_buf_1
-Xbuf_l2 l2 l2_i vdd 0 sg13g2_buf_1
-Xbuf_l3 l3 l3_i vdd 0 sg13g2_buf_1
+Een en_n 0 vdd en_i 1
+Eb0 b0_n 0 vdd b0_i 1
+Eb1 b1_n 0 vdd b1_i 1
+Eb2 b2_n 0 vdd b2_i 1
+Et0 t0_n 0 vdd t0_i 1
+Et1 t1_n 0 vdd t1_i 1
+Et2 t2_n 0 vdd t2_i 1
+Et3 t3_n 0 vdd t3_i 1
+Et4 t4_n 0 vdd t4_i 1
+Et5 t5_n 0 vdd t5_i 1
+Et6 t6_n 0 vdd t6_i 1
+Et7 t7_n 0 vdd t7_i 1
+Et8 t8_n 0 vdd t8_i 1
+Et9 t9_n 0 vdd t9_i 1
+Et10 t10_n 0 vdd t10_i 1
+Et11 t11_n 0 vdd t11_i 1
+Et12 t12_n 0 vdd t12_i 1
+Et13 t13_n 0 vdd t13_i 1
+Et14 t14_n 0 vdd t14_i 1
+El0 l0_n 0 vdd l0_i 1
+El1 l1_n 0 vdd l1_i 1
+El2 l2_n 0 vdd l2_i 1
+El3 l3_n 0 vdd l3_i 1
+Xbuf_en en en_n vdd 0 sg13g2_inv_1
+Xbuf_b0 b0 b0_n vdd 0 sg13g2_inv_1
+Xbuf_b1 b1 b1_n vdd 0 sg13g2_inv_1
+Xbuf_b2 b2 b2_n vdd 0 sg13g2_inv_1
+Xbuf_t0 t0 t0_n vdd 0 sg13g2_inv_1
+Xbuf_t1 t1 t1_n vdd 0 sg13g2_inv_1
+Xbuf_t2 t2 t2_n vdd 0 sg13g2_inv_1
+Xbuf_t3 t3 t3_n vdd 0 sg13g2_inv_1
+Xbuf_t4 t4 t4_n vdd 0 sg13g2_inv_1
+Xbuf_t5 t5 t5_n vdd 0 sg13g2_inv_1
+Xbuf_t6 t6 t6_n vdd 0 sg13g2_inv_1
+Xbuf_t7 t7 t7_n vdd 0 sg13g2_inv_1
+Xbuf_t8 t8 t8_n vdd 0 sg13g2_inv_1
+Xbuf_t9 t9 t9_n vdd 0 sg13g2_inv_1
+Xbuf_t10 t10 t10_n vdd 0 sg13g2_inv_1
+Xbuf_t11 t11 t11_n vdd 0 sg13g2_inv_1
+Xbuf_t12 t12 t12_n vdd 0 sg13g2_inv_1
+Xbuf_t13 t13 t13_n vdd 0 sg13g2_inv_1
+Xbuf_t14 t14 t14_n vdd 0 sg13g2_inv_1
+Xbuf_l0 l0 l0_n vdd 0 sg13g2_inv_1
+Xbuf_l1 l1 l1_n vdd 0 sg13g2_inv_1
+Xbuf_l2 l2 l2_n vdd 0 sg13g2_inv_1
+Xbuf_l3 l3 l3_n vdd 0 sg13g2_inv_1
 
 Xdac vcc vdd 0 ib b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 l0 l1 l2 l3 itune ineg dco_dac
 Xdco vcc vdd 0 itune ineg en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
