@@ -173,3 +173,134 @@ build/sim/base_C` (the deck of 22adbe7) and `... --out build/sim/new_C` (this de
 build/study/fast/s1.sp (fast, 274 s), the 25 ns fresh start build/study/tt/s2.sp (61 s), the
 single point with `rusage all` and the three operating-point hand runs (itl1, gmin stepping off)
 in build/study/tt/p1.
+
+## 2026-12-21, third pass: the loop's code drivers, and one netlist a run
+
+**Seen.** The tuning deck drove dco_dac's codes and dco's en through kit sg13g2_buf_1 (92
+MOSFETs of static code buffers), where the PLL's top netlist takes each of the logic's lines
+into its block through one kit sg13g2_inv_1 fed with the complement: the DAC delay that the
+model bench reads in a deck derived from this one counted one small inverter more than the
+loop's path. And the bench still took more than 6 minutes at every corner
+(`signoff sim signoff/jetrelock.toml tuning --corner C --out build/sim/base_C`, deck of
+f867fe0, 2026-12-21 00:09 to 00:25 UTC, two of these runs at once and other simulations on the
+machine, load average 4 to 9 on the 8 cores): 6.14 / 7.88 / 8.15 min at tt / slow / fast.
+
+**Where a point's time goes** (hand runs of the bench's run deck, extracted dco, one thread,
+tt, KLU, 2026-12-21, `rusage all`; build/study). One point of 8 ns (5 ns start, 3 ns read), band
+7 code 255: 19.3 s of analysis, of which the transient 18.4 s for 814 time points (every step
+at the 10 ps limit) and 3,497 Newton iterations: the devices' load 15.3 s, the factor 1.6 s,
+the solve 0.46 s, the truncation error 0.51 s. The operating point (the disabled state) is 0.8
+to 1.2 s of it (206 to 316 iterations: plain Newton fails, then dynamic gmin stepping); a reset
+(the netlist re-read, its subcircuits and parameters expanded, the circuit set up) 1.2 to 1.5 s
+more (a load and three resets: 4.7 s of a 92 s run outside its analyses). The load is the
+HBTs': the same point with the buffer drivers and with the inverter drivers, run at the same
+moment, took 20.46 and 20.01 s (band 4 code 0) and 19.27 and 19.27 s (band 7 code 255), so the
+46 MOSFETs of the buffers' first stages cost nothing measurable, while the point without the first divider (17 npn13G2; a diagnostic deck only, not a
+bench) took 14.3 against 16.0 s. The simulated time is the rest: 20 starts of 5 ns (held by the
+self-heating tail and the top codes' ineg mirror, see the header of the deck) against about 52
+ns of reads; the records already hold 3 to 5 whole periods (7 at the kdco and pushing points),
+so a stop at the 4th crossing would save about one period a point (about 4 % of the simulated
+time, not run).
+
+**Fix.** (1) Drivers (benches/tuning.sp, f4d6c16): one kit sg13g2_inv_1 a line, fed with the
+complement from an ideal inversion of each bench source (E<line>: v(<line>_n) = v(vdd) -
+v(<line>_i)); the sources keep their names and levels (V<line>, <line>_i), the drivers their
+instance names Xbuf_<line>, and the DAC's inputs and en their nets, so the decks derived from
+this one (the loop bench's tuning search, the model bench's band, step and drift decks, the
+noise budget's set-up) run unchanged. (2) One netlist a run (the control block): no reset a
+point; each point's codes and the pushing points' vcc by `alter` of the bench sources to the
+levels that the band, code and vcc parameters give them; each transient still starts from its
+own operating point, the disabled state solved for the codes set, now by `option noopiter`
+straight from dynamic gmin stepping (the same operating point to 10 digits in 105 to 215
+iterations against 206 to 316; hand run at tt); KLU and the save list set once.
+
+**Old against new** (base: the deck of f867fe0; drivers: f4d6c16, a reset a point; final: this
+deck; each point against the column before):
+
+| figure | tt base | tt drivers | tt final | slow base | slow drivers | slow final | fast base | fast drivers | fast final |
+|---|---|---|---|---|---|---|---|---|---|
+| fmin_ghz (<= 1.6) | 1.01694 | 1.01692 | 1.01692 | 0.954048 | 0.954068 | 0.954068 | 1.01401 | 1.014 | 1.014 |
+| fmax_ghz (>= 2.4) | 3.38808 | 3.3875 | 3.3875 | 2.65116 | 2.65122 | 2.65122 | 4.1977 | 4.19845 | 4.19845 |
+| band_overlap_pct (>= 15) | 21.5172 | 21.4722 | 21.4721 | 21.4084 | 21.412 | 21.4113 | 21.4809 | 21.5132 | 21.5132 |
+| kdco_mhz | 1.4665 | 1.47764 | 1.47762 | 1.00228 | 1.00181 | 1.0018 | 2.05269 | 2.07387 | 2.07387 |
+| push_mhz_per_v | 15.2599 | 12.5849 | 12.5778 | 31.3116 | 31.3896 | 31.3933 | -5.69835 | -5.50275 | -5.50275 |
+| kdco and pushing codes | b2 c186, 202; 194 | same | same | b4 c139, 155; 147 | same | same | b1 c204, 220; 212 | same | same |
+| each point against the column before | | -131 to +158 ppm | -0.5 to +1.4 ppm | | -44 to +22 ppm | -1.0 to +2.8 ppm | | -188 to +178 ppm | 0.0 ppm |
+| wall time, min (first runs, two at once) | 6.14 | 5.89 | 4.13 | 7.88 | 7.82 | 6.16 | 8.15 | 8.60 | 6.60 |
+| CPU (user) of those runs, min | | | 4.00 | | 7.20 | 6.05 | | 8.07 | 6.49 |
+
+The drivers moved every point inside the read's own spread (349 / 164 / 608 ppm at tt / slow /
+fast, above): the en edge reaches the ring one stage earlier, and the ring's period on the 10
+ps grid then lands elsewhere; fmin by -20 / +21 / -17 ppm, fmax by -171 / +23 / +178 ppm and
+band_overlap_pct by -0.045 / +0.004 / +0.032, against margins of 0.58 GHz, 0.25 GHz and 6.4
+points at the worst corner: harmless to the rows. kdco_mhz moved by +0.76 / -0.05 / +1.03 % and
+push_mhz_per_v by -17.5 / +0.25 / +3.4 %, inside their resolution (1 to 3 % and about +-40 %,
+above). One netlist a run moved no point by more than 2.8 ppm (fast: none at all) and no figure
+but in its fifth or sixth digit: band_overlap_pct by -0.0001 (tt) and -0.0007 (slow), kdco_mhz
+by -0.00002 and -0.00001, push_mhz_per_v by -0.06 and +0.01 %.
+
+**Run time, each deck beside the one before at the same moment** (the wall times above move by
+a quarter with the machine's load: the final deck at tt took 4.13, 4.71 and 4.23
+min at three moments, so each change is timed against its predecessor run beside it;
+`signoff sim ... --out build/sim/pbase_C` on a copy of f867fe0 beside `... --out
+build/sim/pfin_C` (pfin2_tt at tt), 2026-12-21, load average 6 to 9; minutes wall / CPU user):
+
+| corner | deck before (buffers, a reset a point) | this deck | change |
+|---|---|---|---|
+| tt | 4.94 / 4.88 | 4.23 / 4.19 | -14 % |
+| slow (Sparse) | 6.57 / 6.55 | 5.33 / 5.30 | -19 % |
+| fast | 7.24 / 6.85 | 6.30 / 5.88 | -13 % wall, -14 % CPU |
+
+and at tt the drivers' deck with a reset a point (f4d6c16) beside this deck: 4.85 / 4.52
+against 4.71 / 4.35 min (-3 %). A pair still shares the machine with six or seven other
+processes, so the two tt pairs (-14 % and -3 %) differ by more than the drivers can explain
+(the paired single points above found no change from them): at tt the gain is 3 to 14 %, at
+slow, on Sparse, the reset a point cost most (3.7 s a point). Every figure of these runs equals
+the final column above (the same deck: every point to 0.0 ppm).
+
+**Not met: 6 minutes at fast.** This deck took 5.33 min at slow and 6.30 at fast beside another
+run (6.16 and 6.60 in the first runs of the night), 4.13 to 4.71 at tt; the deck before, 6.57
+and 7.24 beside it. What remains is the simulated time at the 10 ps step, with the HBTs' load
+on each step: 20 starts of 5 ns and about 52 ns of reads. Each of what would cut more changes what a figure
+is and needs a decision of its own: a window from 4 ns (about 20 ns less, 13 %; it moved fmin by
++110 / +849 / +353 ppm and band_overlap_pct by up to 0.09 in the study of 2026-12-20 above,
+harmless to the rows, and it reads the ring 1 ns less settled); the kdco and pushing points
+stopped as the others (about 5 ns less; kdco moved by up to 1.9 % and pushing by up to 35 %);
+or figures read from a ring that has run (the stepped deck above).
+
+**Tried, not kept: KLU at the slow corner** (hand runs of the operating point with this deck's
+drivers, band 0 code 0 and band 7 code 255, 2026-12-21, build/study/klu): dynamic gmin stepping
+fails ("The temperature limiting function received NaN"), true gmin stepping then converges,
+in 6.8 to 7.0 s an operating point (against about 1 s on Sparse), with singular-matrix warnings
+at xdco.g2; with `option noopiter` the same; with gminsteps = 40 gmin and source stepping fail;
+with gmin = 1e-10, rshunt = 1e9 it converges in 2.75 s, but to another circuit (v(ib) 1.70113
+against 1.70123 V). The slow corner stays on Sparse.
+
+**The decks derived from this one** (written by the construction of each bench, copied into a
+hand script, from the corner's header and blocks of the runs above, run once; build/study):
+- the loop bench's tuning search (benches/loop.tcl tune_points, its first round, band 3 codes 64
+  and 192, tt): ran, 2.10733 and 2.29165 GHz (`measure.loopbench freq`), 48 s;
+- the model bench's band deck (benches/blocks.tcl tune_make, band 2 code 32, tt): ran, 1.75612
+  GHz, 24 s; its drift deck is the same deck with another header;
+- the model bench's step deck (benches/blocks.tcl step_make, its Vt8 line replaced by the
+  50 ps step; `measure.blocks step`), in the band the model bench picks (tt 2, slow 4, fast 1),
+  this deck's drivers against the buffers: tdac 303 / 381 / 251 ps against 355 / 379 / 205 ps,
+  tdac_delay 308 / 375 / 330 ps against 306 / 415 / 402 ps, their sum 611 / 756 / 581 ps
+  against 661 / 793 / 606 ps (25 to 50 ps less: the buffer's first stage out of the path, inside
+  the fit's 15 % precision for each part), fit residual 0.061 / 0.007 / 0.036 against 0.015 /
+  0.014 / 0.045 of the step (the fit fails above 0.10), kloc 1.487 / 0.999 / 2.100 against
+  1.515 / 0.999 / 2.091 MHz per LSB;
+- the noise budget (benches/noise.tcl, whole, at tt, band 2 code 194, with -kicks 20 -phases 4
+  in place of its defaults 40 and 16 to save time; its substitutions of the dco's instance, the
+  tuning lines' ammeters and `alter ven dc` held en high as before): ran, period run 1.99121
+  GHz, rj_ps 7.456, noise_vpp_v 0.400, 185 s.
+None of their files needed a change. One comment in benches/blocks.tcl (before tco_make) still
+says that the DAC's step delay starts at the input of a kit sg13g2_buf_1, the tuning deck's code
+driver; it now starts at the input of the line's sg13g2_inv_1, as in the loop.
+
+**Run.** `signoff sim signoff/jetrelock.toml tuning --corner tt|slow|fast --out build/sim/NAME
+-j 1`, 2026-12-21 00:09 to 01:25 UTC, two at once: base_C (f867fe0), inv_C (f4d6c16), alt_C
+(this deck), then the pairs pbase_C / pfin_C (and pinv_tt / pfin_tt); hand runs in build/study:
+the paired single points with `rusage all` (ab), the point without the divider (diag), the
+operating point with and without noopiter (opt), a reset a point against `alter` (alt: 3 points,
+0.6 ppm at most), KLU at slow (klu), the derived decks (derived*, noise_tt).
