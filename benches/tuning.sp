@@ -69,7 +69,7 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   disabled state (en low at 0 ns) solved for the codes set; `option noopiter` starts it at
 *   dynamic gmin stepping, since plain Newton fails at every point (the same operating point to
 *   10 digits, 105 to 215 iterations against 206 to 316, tt, hand run of 2026-12-21). Against
-*   a reset a point the points moved by 1.4 ppm at most (runs of 2026-12-21; see the bench
+*   a reset a point the points moved by 2.8 ppm at most (runs of 2026-12-21; see the bench
 *   note on the tuning and dividers run time). divp, divn and vcc are saved (one save list).
 *
 * Use by other decks (the closed-loop bench's band and code search)

@@ -304,3 +304,5 @@ driver; it now starts at the input of the line's sg13g2_inv_1, as in the loop.
 the paired single points with `rusage all` (ab), the point without the divider (diag), the
 operating point with and without noopiter (opt), a reset a point against `alter` (alt: 3 points,
 0.6 ppm at most), KLU at slow (klu), the derived decks (derived*, noise_tt).
+The committed deck, run once more at tt and fast (final_C, 01:23 UTC, two at once): every
+point to 0.0 ppm against pfin_C, 5.02 and 6.71 min (load average 6 to 7).
