@@ -343,6 +343,40 @@ highest, one grid point to spare at each end; the coarse points reach more than 
 beyond (-110.5 ps at slow against -81.75 - 22.28 = -104.0 ps; +96.2 ps at tt against 66.15 +
 20.91 = 87.06 ps).
 
+**The loop's and the model's TDC decks** (benches/loop.tcl, tdc_start; benches/blocks.tcl,
+tdc_make: this deck with the fb source replaced by an up-only pulse, 6 ps a cycle from -132 ps,
+45 cycles, and the tran line). With the surroundings in this deck both replace only those two
+lines, with fb high 3.94 ns between its edges (4 ns mid-level to mid-level, the counter's
+duty); so the two decks are now the same deck (the loop's and the model's headers and netlists
+of a corner are the same), and the model's block figures take the TDC in the loop's
+surroundings. Figures that the loop reads (measure.tdc: step_ps, centre_ps, monotonic, t1 ..
+t7) and that the model reads (the same, and measure.blocks detector: tq1 .. tq7, which equal
+t1 .. t7, and tres_tdc, the latest settling), before ("old": the CI script's run of 1b72716 of
+each deck; the tt decks rerun by hand gave the same figures to the digit) and after ("new",
+hand runs of the decks that the two procs now write, with the CI run's headers), ps and ns:
+
+| corner | deck | t1 | t2 | t3 | t4 (centre) | t5 | t6 | t7 | step | monotonic | tres_tdc | iterations | wall s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | loop old (fb high 4.94 ns) | -65.33 | -47.25 | -28.99 | -10.92 | 13.29 | 31.41 | 49.78 | 19.18 | 1 | 1.097 | 56,406 | 157 |
+| tt | model old (the bench's surroundings before) | -57.48 | -39.10 | -21.27 | 3.00 | 21.31 | 45.04 | 63.55 | 20.17 | 1 | 0.985 | 54,542 | 159 |
+| tt | loop and model new | -65.19 | -47.26 | -28.88 | -10.92 | 13.29 | 31.41 | 49.87 | 19.18 | 1 | 1.087 | 70,064 | 225, 211 |
+| slow | loop old | -82.30 | -64.59 | -39.73 | -15.50 | 2.64 | 26.70 | 50.86 | 22.19 | 1 | 1.515 | 53,126 | (CI) |
+| slow | model old | -69.67 | -45.28 | -21.28 | -2.92 | 21.28 | 45.36 | 63.46 | 22.19 | 1 | 1.470 | 50,758 | (CI) |
+| slow | loop and model new | -82.41 | -64.03 | -39.73 | -15.54 | 2.64 | 26.70 | 50.87 | 22.21 | 1 | 1.499 | 60,887 | 171 |
+| fast | loop old | -55.04 | -37.05 | -18.88 | -0.88 | 17.25 | 35.34 | 53.68 | 18.12 | 1 | 0.762 | 58,446 | (CI) |
+| fast | model old | -51.57 | -33.16 | -15.29 | 3.01 | 21.14 | 39.35 | 57.73 | 18.22 | 1 | 0.759 | 57,266 | (CI) |
+| fast | loop and model new | -55.34 | -37.05 | -18.88 | -0.85 | 17.25 | 35.34 | 53.66 | 18.17 | 1 | 0.763 | 71,737 | 217 |
+
+The loop's deck: the counter's duty moves no transition out of its 6 ps bracket at any corner
+(the largest difference, 0.56 ps in t2 at slow, is the interpolation of the offsets read);
+step within 0.05 ps, centre within 0.04 ps, tres_tdc within 0.016 ns; it costs 15 to 24 % more
+iterations (the fb falling window). The model's deck: its TDC now is the loop's: centre -10.92
+/ -15.54 / -0.85 ps in place of +3.00 / -2.92 / +3.01 ps (-13.9, -12.6 and -3.9 ps: 0.7, 0.6
+and 0.2 of a step), every transition likewise, step -0.99 / +0.03 / -0.05 ps, tres_tdc +0.10 /
++0.03 / +0.004 ns; 28 / 20 / 25 % more iterations. The model bench's own figures with these
+block figures were not run here. No shorter deck was found for the tdc bench (below), so these
+decks keep the sweep they had.
+
 **What was tried** (tt, hand decks of the bench with the header that the signoff run writes;
 "codes" compares the count read at every cycle, by sweep and grid offset, with the 10 ns deck;
 the first two on the grid before the 16 ps shift, against its run of the 10 ns deck, 129,772
