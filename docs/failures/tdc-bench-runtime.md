@@ -295,9 +295,9 @@ ns, wall and analysis in s; `signoff sim signoff/jetrelock.toml tdc --corner COR
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | before | -58.54 | -38.25 | -17.97 | 1.98 | 22.20 | 42.13 | 62.38 | 20.15 | 1.98 | 0.00 | 0.00 | 1 | 1.09 | 1 | 19.93 | 20.29 | 4.38 | 303 (299.7) | 95,740 |
 | tt | after | -66.50 | -46.45 | -29.85 | -9.82 | 10.22 | 30.42 | 50.79 | 19.55 | -9.82 | 0.00 | 4.07 | 1 | 1.21 | 1 | 16.60 | 20.37 | 4.37 | 407 (403.0) | 130,228 |
-| slow | before | -70.79 | -46.48 | -26.70 | -2.01 | 18.27 | 42.22 | 66.46 | 22.88 | -2.01 | 0.00 | 4.33 | 1 | 1.52 | 1 | 19.78 | 24.69 | 4.73 | BEFORE_SLOW | 89,824 |
+| slow | before | -70.79 | -46.48 | -26.70 | -2.01 | 18.27 | 42.22 | 66.46 | 22.88 | -2.01 | 0.00 | 4.33 | 1 | 1.52 | 1 | 19.78 | 24.69 | 4.73 | 229 (225.4) | 89,824 |
 | slow | after | -81.75 | -61.64 | -40.64 | -16.46 | 3.61 | 27.62 | 51.91 | 22.28 | -16.46 | 0.00 | 0.00 | 1 | 1.65 | 1 | 20.07 | 24.29 | 4.31 | 392 (389.0) | 112,979 |
-| fast | before | -50.74 | -29.88 | -14.30 | 6.01 | 22.14 | 42.35 | 58.33 | 18.18 | 6.01 | 0.00 | 3.86 | 1 | 0.79 | 1 | 15.58 | 20.87 | 4.23 | BEFORE_FAST | 99,555 |
+| fast | before | -50.74 | -29.88 | -14.30 | 6.01 | 22.14 | 42.35 | 58.33 | 18.18 | 6.01 | 0.00 | 3.86 | 1 | 0.79 | 1 | 15.58 | 20.87 | 4.23 | 265 (262.3) | 99,555 |
 | fast | after | -56.24 | -36.01 | -19.85 | -3.85 | 16.13 | 32.37 | 52.92 | 18.19 | -3.85 | 0.00 | 4.03 | 1 | 0.85 | 1 | 16.00 | 20.55 | 4.26 | 442 (438.4) | 132,861 |
 | s1 | before | -53.11 | -28.34 | -8.19 | 12.03 | 36.12 | 39.96 | 68.67 | 20.30 | 12.03 | 0.00 | 4.08 | 1 | 1.15 | 1 | 3.84 | 28.71 | 4.36 | CI (318.3) | 96,658 |
 | s1 | after | -65.15 | -36.21 | -16.03 | 3.93 | 24.08 | 32.20 | 60.93 | 21.01 | 3.93 | 0.00 | 4.13 | 1 | 1.17 | 1 | 8.13 | 28.94 | 4.46 | 385 (383.2) | 129,412 |
@@ -403,10 +403,11 @@ the input edges themselves by up to 1 ps), as reltol 3e-4 did in the first secti
 variant that keeps every figure was found; the 3 minutes a run are not met.
 
 **Run.** 2026-12-21, schematic, one ngspice thread a run, two of these at a time beside the
-other simulations on the host (load average 4 to 9). The deck before at tt: `signoff sim
-signoff/jetrelock.toml tdc --corner tt --samples 0` (00:08-00:13, 303 s, 299.7 s of analysis,
-95,740 iterations, the figures of the CI script's run of 1b72716 to the digit); at slow and fast
-the CI script's run of 1b72716 (same deck and circuits; its runs there took 309.1 and 340.0 s
-of analysis with 89,824 and 99,555 iterations). The deck after: `signoff sim` at tt, slow and
+other simulations on the host (load average 4 to 9). The deck before: `signoff sim
+signoff/jetrelock.toml tdc --corner CORNER --samples 0` at tt in the worktree (00:08-00:13,
+303 s, 299.7 s of analysis, 95,740 iterations), at slow and fast in a copy of the tree at the
+commit before the change (01:34-01:41, 229 and 265 s, load average 6 to 7), each with the
+figures and iterations of the CI script's run of 1b72716 to the digit; its samples are that
+CI run's. The deck after: `signoff sim` at tt, slow and
 fast, and the ten samples as hand runs with the sample headers that signoff writes (the
 `_mismatch` sections and `.option seed=N`). The variants: hand runs with the tt header.
