@@ -11,9 +11,9 @@
 *   so that fast taps fall and the flops precharge 1 ns before the reference falls, as in the
 *   loop. Each cycle's fb rising edge is placed by a piecewise-linear source so that
 *   t(fb) - t(ref) at the source moves from cycle to cycle: cycles 0 and 1 (start-up, not
-*   read) at -112 ps, then up (cycles 2 .. 46) through -112, -100, -88 to +72 ps on a 4 ps grid,
-*   +84 and +96 ps, and down (cycles 47 .. 90) through the same offsets, +84, +72 to -88 ps,
-*   -100, -112 ps: the same grid both ways, so that a sampler that remembers its previous
+*   read) at -116 ps, then up (cycles 2 .. 46) through -116, -104, -92 to +68 ps on a 4 ps grid,
+*   +80 and +92 ps, and down (cycles 47 .. 90) through the same offsets, +80, +68 to -92 ps,
+*   -104, -116 ps: the same grid both ways, so that a sampler that remembers its previous
 *   decision shows as transitions that differ between the two sweeps. On ref and fb: the wire
 *   estimates of pll.spice (ref 60 um, 10.8 fF; fb 85 um, 15.3 fF) and the real BB-PFD (bbpfd,
 *   1.16 um of gate on each), its up and dn loaded as in the loop deck (16 fF of the logic's
