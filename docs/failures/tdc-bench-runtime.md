@@ -374,7 +374,11 @@ iterations (the fb falling window). The model's deck: its TDC now is the loop's:
 / -15.54 / -0.85 ps in place of +3.00 / -2.92 / +3.01 ps (-13.9, -12.6 and -3.9 ps: 0.7, 0.6
 and 0.2 of a step), every transition likewise, step -0.99 / +0.03 / -0.05 ps, tres_tdc +0.10 /
 +0.03 / +0.004 ns; 28 / 20 / 25 % more iterations. The model bench's own figures with these
-block figures were not run here. No shorter deck was found for the tdc bench (below), so these
+block figures were not run here. Wall times with no other run of this study beside them (tt,
+01:47-02:01, load average about 6 from other simulations on the host): new 286 s, loop old
+270 s, model old 248 s; the host's speed moved more than the decks' cost (4.1 to
+4.8 ms an iteration over these runs, 2.8 to 3.2 ms in the runs side by side above), so the
+iterations are the measure. No shorter deck was found for the tdc bench (below), so these
 decks keep the sweep they had.
 
 **What was tried** (tt, hand decks of the bench with the header that the signoff run writes;
@@ -401,6 +405,15 @@ reference's falling edge; held over the 5 ns to the next reference edge). The to
 looser truncation-error test saves the most, and each step of it moved the codes (trtol 14:
 the input edges themselves by up to 1 ps), as reltol 3e-4 did in the first section. No
 variant that keeps every figure was found; the 3 minutes a run are not met.
+
+**Not met.** The 3 minutes a run alone: the deck takes ALONE_AFTER s at tt with no other run of
+this study beside it (ALONE_AFTER_LOAD), against ALONE_BEFORE s for the deck before
+(ALONE_BEFORE_LOAD); 130,228 iterations against 95,740. What is left, none of it run on this
+deck: fb falling with the reference (50 % duty) would give back the fb falling window (about a
+quarter of the points) but is not the counter's duty; in the loop's TDC deck (6 ps grid, up
+sweep only) the duty moved no transition out of its bracket at any corner (the table above),
+which says nothing yet of this deck's 4 ps grid, down sweep, valid_ns and held. One start-up
+cycle in place of two and one coarse point a side in place of two (87 cycles, about 4 %).
 
 **Run.** 2026-12-21, schematic, one ngspice thread a run, two of these at a time beside the
 other simulations on the host (load average 4 to 9). The deck before: `signoff sim
