@@ -55,8 +55,9 @@
 * the plateaus of counts 0 and 7 are read and a transition that moves out of the fine grid is
 * still read, on a 12 ps bracket (bracket_ps shows it). The fb falling edge, 1 ns before the
 * reference's, costs a third window of small steps each cycle: 130,228 Newton iterations at tt
-* against 95,740 with the surroundings before (fb falling with ref); 6.8 against 5.1 min of
-* wall time (the signoff runs at tt, beside other simulations on the 8-core host). A shorter period and looser truncation-error tolerances each moved codes and
+* against 95,740 with the surroundings before (fb falling with ref); 6.4 min of wall time at tt
+* with no other run of the study beside it (384 s; the deck before took 401 s an hour later,
+* when the host, shared with other simulations, ran 4.1 ms an iteration against 2.9). A shorter period and looser truncation-error tolerances each moved codes and
 * figures and were not taken (the design-failure note "tdc: the tdc bench took 10 to 12 minutes
 * a run", section of 2026-12-21, with the runs); earlier, reltol 3e-4 broke monotonic at tt
 * (same note). The offsets read from the waveforms carry up to about 1.7 ps of interpolation

@@ -375,7 +375,7 @@ iterations (the fb falling window). The model's deck: its TDC now is the loop's:
 and 0.2 of a step), every transition likewise, step -0.99 / +0.03 / -0.05 ps, tres_tdc +0.10 /
 +0.03 / +0.004 ns; 28 / 20 / 25 % more iterations. The model bench's own figures with these
 block figures were not run here. Wall times with no other run of this study beside them (tt,
-01:47-02:01, load average about 6 from other simulations on the host): new 286 s, loop old
+01:47-02:01, load average about 6 from other simulations on the host): loop and model new 286 s, loop old
 270 s, model old 248 s; the host's speed moved more than the decks' cost (4.1 to
 4.8 ms an iteration over these runs, 2.8 to 3.2 ms in the runs side by side above), so the
 iterations are the measure. No shorter deck was found for the tdc bench (below), so these
@@ -406,9 +406,12 @@ looser truncation-error test saves the most, and each step of it moved the codes
 the input edges themselves by up to 1 ps), as reltol 3e-4 did in the first section. No
 variant that keeps every figure was found; the 3 minutes a run are not met.
 
-**Not met.** The 3 minutes a run alone: the deck takes ALONE_AFTER s at tt with no other run of
-this study beside it (ALONE_AFTER_LOAD), against ALONE_BEFORE s for the deck before
-(ALONE_BEFORE_LOAD); 130,228 iterations against 95,740. What is left, none of it run on this
+**Not met.** The 3 minutes a run alone: with no other run of this study beside it the deck took
+384 s at tt (`signoff sim`, 01:41-01:47, load average 6.0 to 6.6 from other simulations on the
+host) and the deck before 401 s (02:01-02:07, load 5.5 to 6.2): the host ran 2.9 ms an
+iteration in the first and 4.1 ms in the second, so these two wall times say more of the host
+than of the decks; the iterations, 130,228 against 95,740 (+36 %), are the measure, and at the
+host's quickest rate seen here (2.9 ms) the deck takes about 6.3 min at tt. What is left, none of it run on this
 deck: fb falling with the reference (50 % duty) would give back the fb falling window (about a
 quarter of the points) but is not the counter's duty; in the loop's TDC deck (6 ps grid, up
 sweep only) the duty moved no transition out of its bracket at any corner (the table above),
