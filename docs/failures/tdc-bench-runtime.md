@@ -410,8 +410,9 @@ variant that keeps every figure was found; the 3 minutes a run are not met.
 384 s at tt (`signoff sim`, 01:41-01:47, load average 6.0 to 6.6 from other simulations on the
 host) and the deck before 401 s (02:01-02:07, load 5.5 to 6.2): the host ran 2.9 ms an
 iteration in the first and 4.1 ms in the second, so these two wall times say more of the host
-than of the decks; the iterations, 130,228 against 95,740 (+36 %), are the measure, and at the
-host's quickest rate seen here (2.9 ms) the deck takes about 6.3 min at tt. What is left, none of it run on this
+than of the decks; the iterations, 130,228 against 95,740 (+36 %), are the measure; at the quickest
+rate seen in these runs (2.55 ms, the deck before at slow) the deck would take about 5.5 min
+at tt (an estimate, not a run). What is left, none of it run on this
 deck: fb falling with the reference (50 % duty) would give back the fb falling window (about a
 quarter of the points) but is not the counter's duty; in the loop's TDC deck (6 ps grid, up
 sweep only) the duty moved no transition out of its bracket at any corner (the table above),
