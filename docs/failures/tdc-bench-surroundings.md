@@ -32,7 +32,10 @@ on a 4.31 ps bracket. The detector sees the offset later than the source sets it
 100 ohm into 15.3 fF and the bbpfd, against buf_4 through 50 ohm into 10.8 fF), so at slow the
 fine grid reads from about -86.5 to +73.5 ps at the detector, 4.8 ps below t1.
 
-**Run.** See the table of the first section of the design-failure note "tdc: the tdc bench took
-10 to 12 minutes a run", 2026-12-21 section: the bench before and after at tt, slow and fast
-(`signoff sim signoff/jetrelock.toml tdc --corner CORNER --samples 0`) and the ten mismatch
-samples, and the loop's and the model's TDC decks before and after.
+**Run.** 2026-12-21, schematic: the bench before and after at tt, slow and fast (`signoff sim
+signoff/jetrelock.toml tdc --corner CORNER --samples 0`), the ten mismatch samples after (hand
+runs with signoff's sample headers) against the CI script's run of 1b72716, and the loop's and
+the model's TDC decks before and after (hand runs with that CI run's corner headers); the
+figures and the runs are in the design-failure note "tdc: the tdc bench took 10 to 12 minutes a
+run", section "2026-12-21: the loop's surroundings, and a shorter period or looser tolerances
+(not taken)".
