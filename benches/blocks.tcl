@@ -24,7 +24,8 @@
 #              model's logic output delay, to the buffer's input.
 #   2. tune    the DCO and DAC deck of the tuning bench (benches/tuning.sp) with its control
 #              block replaced by one transient (9 ns, the frequency read from 5 ns: the tuning
-#              bench's own window, where the loop bench runs to 10 ns), one deck a point:
+#              bench's own window, where the loop bench runs to 10 ns), one deck a band
+#              (tune_b<band>, its two points one after the other, `reset` between):
 #              codes 32 and 224 of each band that the logic's calibration can reach at this
 #              corner (band 4, the search's first trial, and the preset band first; then each
 #              trial that the measured bands lead to, both ways where a band lies within 3 % of
@@ -82,7 +83,9 @@
 #   tco 5 s, bbpfd 25, tune 374, chain 141, tdc 155, step 45, drift 45: 789 s, 397 s of wall
 #   time; the bands that the calibration reaches, one deck a point, took 163 s at tt (bands
 #   2 .. 4), 369 at slow (2 .. 6) and 345 at fast (1 .. 4), against 374 / 455 / 569 s for all
-#   sixteen points (the design-failure note on the model bench's run time).
+#   sixteen points (the design-failure note on the model bench's run time); both points of a
+#   band in one deck gave the same tables byte for byte as a deck a point, in 42 s against
+#   26 + 24 s (slow, band 4, 2026-12-21: the deck's netlists and operating point read once).
 # It writes DIR/blocks.par, the model's parameters in the format of model/default.par
 # (`name = value ;# comment`, SI units, run_model.tcl's names) and prints the same figures as
 # `name = number` lines, then the band and code nearest 2.0 GHz, the drift, the chain delay
@@ -308,7 +311,7 @@ proc take {arrName out what names} {
 }
 
 # the bands: codes 32 and 224 of each band that the logic's calibration can reach at this
-# corner, one deck a point (tune_b<band>_c<code>), queued as the search's path comes to light:
+# corner, one deck a band (tune_b<band>, writing tune_b<band>_c<code>.dat), queued as the search's path comes to light:
 # band 4 (the search's first trial) and the preset band first, then each trial that the
 # measured bands lead to, both ways where a band lies within 3 % of the target (the count's
 # quantisation, 1/64, and the relock's drift asleep), b and b + 1, the trim's move, and every
@@ -324,12 +327,10 @@ close $fh
 if {$band_preset eq "" || $band_preset > 7} { fail "model/default.par gives no band_preset 0 .. 7" }
 set band_queued {}
 proc band_folders {} {
-    global dir band_queued job_done fig_codes
+    global dir band_queued job_done
     set fs {}
     foreach b $band_queued {
-        foreach c $fig_codes {
-            if {"tune_b${b}_c$c" in $job_done} { lappend fs [file join $dir tune_b${b}_c$c] }
-        }
+        if {"tune_b$b" in $job_done} { lappend fs [file join $dir tune_b$b] }
     }
     return $fs
 }
@@ -358,9 +359,9 @@ proc band_next {} {
     if {![llength $new]} return
     foreach b $new {
         lappend band_queued $b
-        foreach c [lreverse $fig_codes] {
-            job_front tune_b${b}_c$c {} [list tune_make tune_b${b}_c$c [list [list $b $c]]] band_next
-        }
+        set pts {}
+        foreach c $fig_codes { lappend pts [list $b $c] }
+        job_front tune_b$b {} [list tune_make tune_b$b $pts] band_next
     }
 }
 proc bands_post {} {

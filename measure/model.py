@@ -185,7 +185,11 @@ def main(argv=None):
     try:
         if not (a.tref > 0 and a.step > 0):
             raise ModelError("tref and step must be positive")
-        tab = read_wrdata(a.table)
+        # (numpy's reader, as measure.logiccheck reads the logic bench's tables: the same names,
+        # values and failures as measure.wave's line-by-line reader, which took 18 s over the
+        # bw run's table of a million rows, against 5 s)
+        from measure.logiccheck import read_table
+        tab = read_table(a.table)
         if a.scenario == "step":
             if a.cycles < 15:
                 raise ModelError("step: --cycles must be at least 15")

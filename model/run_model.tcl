@@ -256,6 +256,11 @@ puts $fh ".include \"[file join $root model loop_body.cir]\""
 puts $fh ".include \"[file join $logicdir jetrelock_logic.inc]\""
 puts $fh ".options reltol=1e-4"
 set tmax [expr {$scen eq "step" ? 10e-12 : $P(tmax)}]
+# only the table's vectors are kept: with every node saved, the bw run's million steps held
+# 1.6 GB and took 9 % longer, for the same table byte for byte (slow, 2026-12-21; the
+# design-failure note on the model bench's run time)
+set vecs {v(perr) v(x) v(pm) v(code) v(band) v(lock) v(lol) v(cal_fail) v(en_dco) v(en_div) v(stby)}
+puts $fh ".save [join $vecs]"
 puts $fh ".tran $tmax $tstop 0 $tmax"
 puts $fh ".control"
 puts $fh "pre_osdi $osdi"
@@ -263,7 +268,7 @@ puts $fh "set num_threads=1"
 puts $fh "set wr_vecnames"
 puts $fh "set wr_singlescale"
 puts $fh "run"
-puts $fh "wrdata $table v(perr) v(x) v(pm) v(code) v(band) v(lock) v(lol) v(cal_fail) v(en_dco) v(en_div) v(stby)"
+puts $fh "wrdata $table [join $vecs]"
 puts $fh "quit"
 puts $fh ".endc"
 puts $fh ".end"

@@ -119,6 +119,11 @@ def test_model_cli_refuses_garbled_and_missing(tmp_path):
     args = ["--t0", "3e-9", "--tref", "1e-8", "--trst", "1e-9", "--step", "2e-11"]
     assert model.main(["coldstart", "--table", str(bad), *args]) == 1
     assert model.main(["coldstart", "--table", str(tmp_path / "none"), *args]) == 1
+    for name, text in (("short.txt", "time v(perr)\n0 1\n1e-9\n"),
+                       ("nan.txt", "time v(perr)\n0 1\n1e-9 nan\n"),
+                       ("head.txt", "0 1\n1e-9 2\n")):
+        (tmp_path / name).write_text(text)
+        assert model.main(["coldstart", "--table", str(tmp_path / name), *args]) == 1
 
 
 def _cycles(path, vals):
