@@ -64,11 +64,16 @@
 #              (/5, N = 20), the reference held low through a kit buffer, each phase output
 #              loaded by 20 fF. The DCO is enabled at 0.1 ns, en_div rises at 3 ns (the DCO is
 #              within 0.2 % of its frequency 1.2 to 3.1 ns after enable: the tuning bench's
-#              record), and the run ends 31 ns after en_div. twake runs from en_div's rising
+#              record), and the run ends 13 ns after en_div, past the first fb edge (6.7 to
+#              9.7 ns after en_div at fast to slow). twake runs from en_div's rising
 #              edge at its inverter's input (half vdd: its complement's falling edge) to fb's
-#              first rising edge; tdiv is the
-#              delay from the DCO's CML pair to fb, traced stage by stage from the last fb
-#              edge, which must come 25 ns or more after en_div (measure.blocks chain). The
+#              first rising edge; tdiv_first is that edge's delay from the DCO's CML pair to
+#              fb, traced stage by stage (measure.blocks chain), a note: the model takes
+#              twake alone. The run ended 31 ns after en_div until 2026-12-20, to trace the
+#              settled delay at the third fb edge as well (684.3 ps at slow, the tdiv of those
+#              runs), which no model parameter reads; the table up to the first edge is the same
+#              row for row in the shorter run, and so is twake (slow, 2026-12-21; the
+#              design-failure note on the model bench's run time). The
 #              level shifter's AC-coupled bias settles after every enable. In 70 ns runs of this
 #              deck (pll.spice with its wire load estimates) the chain delay at the fb edges
 #              after en_div was, tt: 643.4 ps at 6.8 ns, 491.3 at 16.7, 477.5 at 26.6, 474.8 at
@@ -89,7 +94,7 @@
 # It writes DIR/blocks.par, the model's parameters in the format of model/default.par
 # (`name = value ;# comment`, SI units, run_model.tcl's names) and prints the same figures as
 # `name = number` lines, then the band and code nearest 2.0 GHz, the drift, the chain delay
-# tdiv, the band step at 2.0 GHz (kband), the measured bands band_lo .. band_hi and each one's
+# tdiv_first, the band step at 2.0 GHz (kband), the measured bands band_lo .. band_hi and each one's
 # fine range (frange<b>: 255 times its gain), the TDC's step and centre in ps, twake less 20 DCO periods, and each deck's
 # ngspice time and the whole wall time. Any failed simulation or missing figure exits non-zero before blocks.par is
 # written; no figure is ever a default.
@@ -433,7 +438,7 @@ proc drift_post {} {
 
 # 5. the divider chain as the PLL wires it: wake time and delay at 2.0 GHz
 set ten 3e-9
-set tstop [expr {$ten + 31e-9}]
+set tstop [expr {$ten + 13e-9}]
 proc chain_body {band code} {
     global root ten tstop vdd
     # each code and enable as its complement, at the input of its output inverter in pll.spice
@@ -503,9 +508,10 @@ proc chain_make {} {
 proc chain_post {} {
     global dir F vdd ftarget band code2g
     set out [python -m measure.blocks chain [file join $dir chain chain.txt] --vdd $vdd \
-                 --settle-ns 25 --target-hz $ftarget]
+                 --settle-ns 0 --target-hz $ftarget]
     foreach line [split $out \n] {
-        if {[string match "# fb *" $line] || [string match "# fb periods*" $line]} { puts $line }
+        # (the first edge's trace; the run holds one fb edge, so no fb periods)
+        if {[string match "# fb edge *" $line]} { puts $line }
     }
     take F $out "measure.blocks chain" {twake tdiv fdco twake_less}
     note "chain deck: band $band code $code2g, DCO at [format %.6g [expr {$F(fdco) / 1e9}]] GHz"
@@ -582,7 +588,7 @@ foreach r $rows { puts "[lindex $r 0] = [format %.7g [lindex $r 1]]" }
 puts "band = $band"
 puts "code2g = $code2g"
 puts "drift = [format %.7g $F(drift)]"
-puts "tdiv = [format %.7g $F(tdiv)]"
+puts "tdiv_first = [format %.7g $F(tdiv)]"
 puts "fbline = [format %.7g $F(fbline)]"
 puts "kbline = [format %.7g $F(kbline)]"
 puts "kband = [format %.7g $F(kband)]"
