@@ -91,6 +91,9 @@
 #   sixteen points (the design-failure note on the model bench's run time); both points of a
 #   band in one deck gave the same tables byte for byte as a deck a point, in 42 s against
 #   26 + 24 s (slow, band 4, 2026-12-21: the deck's netlists and operating point read once).
+#   With a deck a band and the chain deck to 13 ns after en_div (the bench by hand at slow,
+#   2026-12-21, other simulations on the 8 cores): tco 6 s, bbpfd 26, the five band decks 49
+#   to 56 each, chain 76, tdc 162, step 51, drift 58: 649 s, 334 s of wall time.
 # It writes DIR/blocks.par, the model's parameters in the format of model/default.par
 # (`name = value ;# comment`, SI units, run_model.tcl's names) and prints the same figures as
 # `name = number` lines, then the band and code nearest 2.0 GHz, the drift, the chain delay
