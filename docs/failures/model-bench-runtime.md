@@ -234,8 +234,9 @@ the other rows met: cold start 5.862 us, bandwidth 1.908 MHz, peaking 0.27 dB, s
 dBc), bands 2 .. 6, wall_s 594.5 s (9.9 minutes; 728 s on 840b16c): blocks stage 290 s, model
 and noise stage 304 s.
 
-**Not met.** At most 12 minutes alone at fast: 766 s (12.8 minutes; tt 548 s and slow 678 s
-meet it). What binds there is the ISF run after the period run (390 s of the model and noise
+**Not met.** At most 12 minutes alone at fast: 766 s (12.8 minutes; tt 548 s and slow 617 to 678
+s meet it), and the bench alone at slow did not get measurably shorter than the old one under
+the load of these runs (678 s both, an hour apart). What binds there is the ISF run after the period run (390 s of the model and noise
 stage's 416), which starts only once the blocks stage is through.
 
 **Not kept.** 30 ISF kicks in place of 40 (the same schedule, 50.4 ns in place of 62.5; slow,
