@@ -181,8 +181,9 @@ ISF run (387 s) on the other.
 
 **Accuracy.** Every printed figure the same to its printed digits at the three corners, and
 blocks.par the same file, comments and all; the relock and bw tables the same byte for byte as
-the CI run's at tt and slow. Old: the CI script's run of 1b72716 (its figures; HEAD differs from it in
-benches/tuning.sp's pushing points only, which these decks replace). New: this branch, each
+the CI run's at tt, slow and fast. Old: the CI script's run of 1b72716 (its figures; f867fe0,
+the commit before these changes, differs from it in benches/tuning.sp's pushing points only,
+which these decks replace). New: this branch, each
 corner one run at a time by hand, other simulations on the 8 cores.
 
 | figure (s for the times) | tt old | tt new | slow old | slow new | fast old | fast new |
@@ -236,14 +237,15 @@ and noise stage 304 s.
 
 **Not met.** At most 12 minutes alone at fast: 766 s (12.8 minutes; tt 548 s and slow 617 to 678
 s meet it), and the bench alone at slow did not get measurably shorter than the old one under
-the load of these runs (678 s both, an hour apart). What binds there is the ISF run after the period run (390 s of the model and noise
-stage's 416), which starts only once the blocks stage is through.
+the load of these runs (678 s both, an hour apart). What binds at fast is the ISF run after the
+period run (390 s of the model and noise stage's 416), which starts only once the blocks stage
+is through.
 
 **Not kept.** 30 ISF kicks in place of 40 (the same schedule, 50.4 ns in place of 62.5; slow,
 the CI run's period, deck and noise folder): rj_ps 9.37315 -> 9.01204, the ISF's linearity
 check -0.04 % -> 2.85 % on 5 check kicks in place of 8: the ISF is sampled too coarsely where it
-is large, and the figure moves by 0.36 ps. The ISF run took 253 s (slow) against 262 s for 40
-kicks in the bench's run beside the other decks.
+is large, and the figure moves by 0.36 ps. (The 30-kick run took 253 s at slow beside one
+other deck, against 222 to 262 s for 40 kicks in the bench's runs.)
 
 **Not done.** `option noopiter` for the decks whose ring starts from their operating point
 (band points, step, drift, chain, period, ISF): a plain attempt costs about 1.2 s an operating
