@@ -209,13 +209,15 @@ with two unchanged decks as a measure of the load (the TDC sweep and the ISF run
 | new, 00:32 | 678.1 | 334.0 | 344.2 | 648.7 | 75.7 | 270.2 (5 decks) | 162.1 | 261.7 |
 | old, 01:23 | 678.0 | 356.8 | 321.2 | 688.5 | 148.9 | 267.3 (10 decks) | 154.9 | 221.7 |
 | new, 01:37 | 616.8 | 277.7 | 339.1 | 536.2 | 66.9 | 225.2 (5 decks) | 134.9 | 234.6 |
-| old at fast, 01:49 | OLD_FAST_WS | OLD_FAST_SB | OLD_FAST_SM | OLD_FAST_NG | OLD_FAST_CH | OLD_FAST_BP | OLD_FAST_TDC | OLD_FAST_ISF |
+| old at fast, 01:49 | 1,184.8 | 575.5 | 609.3 | 1,126.7 | 283.8 | 373.8 (8 decks) | 224.9 | 469.5 |
 | new at fast, 00:57 | 766.5 | 350.6 | 415.9 | 684.7 | 100.7 | 280.7 (4 decks) | 161.5 | 334.1 |
 
 The load moved the same decks by up to 18 % between these runs (the ISF run 222 to 262 s), as
 much as the changes save: the chain deck halves (149 -> 67 to 76 s at slow), the band points
 and the model and noise stage change by less than the load does. The blocks stage's share of
-the bench fell from 53 % to 45 to 49 %; in the model and noise stage the bw, noise and relock
+the bench fell from 53 % to 45 to 49 %. The old run at fast had the heaviest load of all (its TDC
+sweep and ISF run 1.4 times the new run's): scaled by them, about 850 s against the new 766 s,
+its chain deck about 200 s against 101; in the model and noise stage the bw, noise and relock
 runs (about 320 s at slow) on one place now bind against the period and ISF runs (281 to 312 s)
 on the other.
 
@@ -263,6 +265,6 @@ changes a figure and needs its own study at the three corners).
 **Run.** By hand, 2026-12-21, `signoff sim signoff/jetrelock.toml model --corner C --out
 build/sim/new_C -j 1` in the worktree on bb1e9b6, one bench at a time, other simulations on the
 8 cores (load 6 to 8): new slow 00:32:45 to 00:44:06, new tt 00:45:27 to 00:54:38, new fast
-00:57:12 to 01:10:30; the fault 01:10:38 to 01:20:35; old slow 01:22:57 to 01:34:19, new slow again 01:37:30 to 01:47:50, old fast OLD_FAST_RUN. Deck-level checks in build/exp
+00:57:12 to 01:10:30; the fault 01:10:38 to 01:20:35; old slow 01:22:57 to 01:34:19, new slow again 01:37:30 to 01:47:50, old fast 01:48:46 to 02:08:35 (every figure the same as the new run's). Deck-level checks in build/exp
 (the CI run's decks at slow and fast, two at once): the two-point band deck, the bw deck with
 `.save`, the noise deck with `option noopiter`, the 16 ns chain deck, the 30-kick ISF deck.
