@@ -24,7 +24,8 @@
 #              model's logic output delay, to the buffer's input.
 #   2. tune    the DCO and DAC deck of the tuning bench (benches/tuning.sp) with its control
 #              block replaced by one transient (9 ns, the frequency read from 5 ns: the tuning
-#              bench's own window, where the loop bench runs to 10 ns), one deck a point:
+#              bench's own window, where the loop bench runs to 10 ns), one deck a band
+#              (tune_b<band>, its two points one after the other, `reset` between):
 #              codes 32 and 224 of each band that the logic's calibration can reach at this
 #              corner (band 4, the search's first trial, and the preset band first; then each
 #              trial that the measured bands lead to, both ways where a band lies within 3 % of
@@ -63,11 +64,16 @@
 #              (/5, N = 20), the reference held low through a kit buffer, each phase output
 #              loaded by 20 fF. The DCO is enabled at 0.1 ns, en_div rises at 3 ns (the DCO is
 #              within 0.2 % of its frequency 1.2 to 3.1 ns after enable: the tuning bench's
-#              record), and the run ends 31 ns after en_div. twake runs from en_div's rising
+#              record), and the run ends 13 ns after en_div, past the first fb edge (6.7 to
+#              9.7 ns after en_div at fast to slow). twake runs from en_div's rising
 #              edge at its inverter's input (half vdd: its complement's falling edge) to fb's
-#              first rising edge; tdiv is the
-#              delay from the DCO's CML pair to fb, traced stage by stage from the last fb
-#              edge, which must come 25 ns or more after en_div (measure.blocks chain). The
+#              first rising edge; tdiv_first is that edge's delay from the DCO's CML pair to
+#              fb, traced stage by stage (measure.blocks chain), a note: the model takes
+#              twake alone. The run ended 31 ns after en_div until 2026-12-20, to trace the
+#              settled delay at the third fb edge as well (684.3 ps at slow, the tdiv of those
+#              runs), which no model parameter reads; the table up to the first edge is the same
+#              row for row in the shorter run, and so is twake (slow, 2026-12-21; the
+#              design-failure note on the model bench's run time). The
 #              level shifter's AC-coupled bias settles after every enable. In 70 ns runs of this
 #              deck (pll.spice with its wire load estimates) the chain delay at the fb edges
 #              after en_div was, tt: 643.4 ps at 6.8 ns, 491.3 at 16.7, 477.5 at 26.6, 474.8 at
@@ -82,11 +88,16 @@
 #   tco 5 s, bbpfd 25, tune 374, chain 141, tdc 155, step 45, drift 45: 789 s, 397 s of wall
 #   time; the bands that the calibration reaches, one deck a point, took 163 s at tt (bands
 #   2 .. 4), 369 at slow (2 .. 6) and 345 at fast (1 .. 4), against 374 / 455 / 569 s for all
-#   sixteen points (the design-failure note on the model bench's run time).
+#   sixteen points (the design-failure note on the model bench's run time); both points of a
+#   band in one deck gave the same tables byte for byte as a deck a point, in 42 s against
+#   26 + 24 s (slow, band 4, 2026-12-21: the deck's netlists and operating point read once).
+#   With a deck a band and the chain deck to 13 ns after en_div (the bench by hand at slow,
+#   2026-12-21, other simulations on the 8 cores): tco 6 s, bbpfd 26, the five band decks 49
+#   to 56 each, chain 76, tdc 162, step 51, drift 58: 649 s, 334 s of wall time.
 # It writes DIR/blocks.par, the model's parameters in the format of model/default.par
 # (`name = value ;# comment`, SI units, run_model.tcl's names) and prints the same figures as
 # `name = number` lines, then the band and code nearest 2.0 GHz, the drift, the chain delay
-# tdiv, the band step at 2.0 GHz (kband), the measured bands band_lo .. band_hi and each one's
+# tdiv_first, the band step at 2.0 GHz (kband), the measured bands band_lo .. band_hi and each one's
 # fine range (frange<b>: 255 times its gain), the TDC's step and centre in ps, twake less 20 DCO periods, and each deck's
 # ngspice time and the whole wall time. Any failed simulation or missing figure exits non-zero before blocks.par is
 # written; no figure is ever a default.
@@ -308,7 +319,7 @@ proc take {arrName out what names} {
 }
 
 # the bands: codes 32 and 224 of each band that the logic's calibration can reach at this
-# corner, one deck a point (tune_b<band>_c<code>), queued as the search's path comes to light:
+# corner, one deck a band (tune_b<band>, writing tune_b<band>_c<code>.dat), queued as the search's path comes to light:
 # band 4 (the search's first trial) and the preset band first, then each trial that the
 # measured bands lead to, both ways where a band lies within 3 % of the target (the count's
 # quantisation, 1/64, and the relock's drift asleep), b and b + 1, the trim's move, and every
@@ -324,12 +335,10 @@ close $fh
 if {$band_preset eq "" || $band_preset > 7} { fail "model/default.par gives no band_preset 0 .. 7" }
 set band_queued {}
 proc band_folders {} {
-    global dir band_queued job_done fig_codes
+    global dir band_queued job_done
     set fs {}
     foreach b $band_queued {
-        foreach c $fig_codes {
-            if {"tune_b${b}_c$c" in $job_done} { lappend fs [file join $dir tune_b${b}_c$c] }
-        }
+        if {"tune_b$b" in $job_done} { lappend fs [file join $dir tune_b$b] }
     }
     return $fs
 }
@@ -358,9 +367,9 @@ proc band_next {} {
     if {![llength $new]} return
     foreach b $new {
         lappend band_queued $b
-        foreach c [lreverse $fig_codes] {
-            job_front tune_b${b}_c$c {} [list tune_make tune_b${b}_c$c [list [list $b $c]]] band_next
-        }
+        set pts {}
+        foreach c $fig_codes { lappend pts [list $b $c] }
+        job_front tune_b$b {} [list tune_make tune_b$b $pts] band_next
     }
 }
 proc bands_post {} {
@@ -432,7 +441,7 @@ proc drift_post {} {
 
 # 5. the divider chain as the PLL wires it: wake time and delay at 2.0 GHz
 set ten 3e-9
-set tstop [expr {$ten + 31e-9}]
+set tstop [expr {$ten + 13e-9}]
 proc chain_body {band code} {
     global root ten tstop vdd
     # each code and enable as its complement, at the input of its output inverter in pll.spice
@@ -502,9 +511,10 @@ proc chain_make {} {
 proc chain_post {} {
     global dir F vdd ftarget band code2g
     set out [python -m measure.blocks chain [file join $dir chain chain.txt] --vdd $vdd \
-                 --settle-ns 25 --target-hz $ftarget]
+                 --settle-ns 0 --target-hz $ftarget]
     foreach line [split $out \n] {
-        if {[string match "# fb *" $line] || [string match "# fb periods*" $line]} { puts $line }
+        # (the first edge's trace; the run holds one fb edge, so no fb periods)
+        if {[string match "# fb edge *" $line]} { puts $line }
     }
     take F $out "measure.blocks chain" {twake tdiv fdco twake_less}
     note "chain deck: band $band code $code2g, DCO at [format %.6g [expr {$F(fdco) / 1e9}]] GHz"
@@ -581,7 +591,7 @@ foreach r $rows { puts "[lindex $r 0] = [format %.7g [lindex $r 1]]" }
 puts "band = $band"
 puts "code2g = $code2g"
 puts "drift = [format %.7g $F(drift)]"
-puts "tdiv = [format %.7g $F(tdiv)]"
+puts "tdiv_first = [format %.7g $F(tdiv)]"
 puts "fbline = [format %.7g $F(fbline)]"
 puts "kbline = [format %.7g $F(kbline)]"
 puts "kband = [format %.7g $F(kband)]"
