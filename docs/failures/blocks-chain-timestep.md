@@ -18,3 +18,9 @@ enable, enough for the level shifter's bias to settle to within about 3 ps of th
 
 **Run.** Hand copies of the deck at tt, 34 ns, caps of 10 and 20 ps side by side (schematic, the
 PLL's top netlist with its wire load estimates).
+
+**Later (2026-12-21).** The deck now ends 13 ns after the dividers' enable, just past the first
+fb edge that gives twake (the model's restart delay): its table up to that edge is the same row
+for row as the 31 ns deck's at slow and fast, and twake the same. It no longer traces the settled
+chain delay at the third fb edge, which no model parameter reads; it prints the first edge's
+delay (tdiv_first) instead (docs/failures/model-bench-runtime.md).
