@@ -196,7 +196,7 @@ proc run_jobs {{extra {}}} {
 # ---- the TDC: its transitions, step, centre and resolve time (as benches/loop.tcl's) ----
 proc tdc_make {} {
     set text [bench_text tdc.sp [list \
-        {^vfs fsrc .*$} {vfs fsrc 0 pulse(0 {vdd} 0.868n 60p 60p 3.94n 10.006n)} \
+        {^vfs fsrc .*$} {vfs fsrc 0 pulse(0 {vdd} 0.868n 60p 60p 4.94n 10.006n)} \
         {^tran .*$} {tran 10p 0.45u 0 100p}]]
     return [deck tdc $text]
 }

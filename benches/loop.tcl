@@ -79,22 +79,31 @@ proc stage {name} {
     set t_stage $now
 }
 
-# TDC step and centre: the tdc bench's deck, whose surroundings of the TDC are the loop deck's
-# (ref from a kit sg13g2_buf_4 through 50 ohm, the wire estimates of pll.spice on ref (10.8 fF)
-# and fb (15.3 fF), the real BB-PFD on both, and on q0..q6, up and dn the logic's input pins
-# (16 fF, loop_body) with their wire estimates (5.4 and 4.5 fF); fb high 4 ns of the 10, the /5
-# counter's duty), with a shorter sweep (6 ps a cycle from -132 ps at the sources, 45 cycles to
-# +132 ps; cycles 0 and 1 are start-up), which crosses all seven transitions at every corner (the
-# tdc bench's own sweep gives the centre and step at each corner; with a step near 20 ps the
-# seven transitions span about 120 ps around a centre near -10 ps). The centre depends on the
-# surroundings: at slow -3.03 ps with the tdc bench's earlier ones (a kit buffer through 100 ohm,
-# an inverter for the BB-PFD and for each logic input, 3 and 2 fF of wire) and -15.55 ps with
-# these (the same deck by hand, 2026-12-19), which had set the transistor loop 0.8 steps off the
-# model's lock point there.
+# TDC step and centre: the tdc bench's deck with a shorter sweep (6 ps a cycle from -132 ps at
+# the sources, 45 cycles to +132 ps; cycles 0 and 1 are start-up), which crosses all seven
+# transitions at every corner (the tdc bench's own sweep gives the centre and step at each corner;
+# with a step near 20 ps the seven transitions span about 120 ps around a centre near zero), and
+# with the TDC's surroundings as the loop deck has them: ref from a kit sg13g2_buf_4 through
+# 50 ohm, the wire estimates of pll.spice on ref (10.8 fF) and fb (15.3 fF), the real BB-PFD on
+# both in place of the tdc bench's two inverters, and on q0..q6, up and dn the logic's input pins
+# (16 fF, loop_body) with their wire estimates (5.4 and 4.5 fF) in place of the bench's
+# inverters. The centre depends on them: at slow -3.03 ps with the tdc bench's surroundings and
+# -15.55 ps with these (the same deck by hand, 2026-12-19), which had set the transistor loop
+# 0.8 steps off the model's lock point there.
 proc tdc_start {} {
     set subs [list \
-        {^vfs fsrc .*$} {vfs fsrc 0 pulse(0 {vdd} 0.868n 60p 60p 3.94n 10.006n)} \
-        {^tran .*$} {tran 10p 0.45u 0 100p}]
+        {^vfs fsrc .*$} {vfs fsrc 0 pulse(0 {vdd} 0.868n 60p 60p 4.94n 10.006n)} \
+        {^tran .*$} {tran 10p 0.45u 0 100p} \
+        {^rrs rsrc rdrv 100$} {rrs rsrc rdrv 50} \
+        {^xdr ref rdrv vdd 0 sg13g2_buf_2$} {xdr ref rdrv vdd 0 sg13g2_buf_4} \
+        {^Cwref ref 0 3f$} {Cwref ref 0 10.8f} \
+        {^Cwfb fb 0 3f$} {Cwfb fb 0 15.3f} \
+        {^xbbr bbr ref vdd 0 sg13g2_inv_1$} "xbb vdd 0 ref fb up dn bbpfd\nCup up 0 20.5f\nCdn dn 0 20.5f" \
+        {^xbbf bbf fb vdd 0 sg13g2_inv_1$} {* (the BB-PFD above loads fb)}]
+    for {set i 0} {$i < 7} {incr i} {
+        lappend subs "^xl$i l$i q$i vdd 0 sg13g2_inv_1\$" "* (q$i: the logic's pins, below)" \
+            "^Cwq$i q$i 0 2f\$" "Cwq$i q$i 0 21.4f"
+    }
     return [ngspice_start [deck tdc [bench_text tdc.sp $subs]]]
 }
 proc tdc_figures {job} {

@@ -1,27 +1,20 @@
-* tdc bench: the Vernier TDC in the loop's surroundings, offset swept up and then down over 91
-* cycles of 100 MHz
+* tdc bench: the Vernier TDC, offset swept up and then down over 91 cycles of 100 MHz
 *
 * What it does
-*   The TDC in the surroundings that the closed loop gives it (circuits/pll.spice and the loop
-*   bench's transistor deck, benches/loop.tcl): ref: a 100 MHz pulse (60 ps edges, 50 % duty)
-*   through 50 ohm into a kit sg13g2_buf_4, the loop deck's reference driver; fb: a pulse of the
-*   same edges through 100 ohm into a kit sg13g2_buf_2 (output stage 2.24 / 1.48 um, about the
-*   counter's output inverter, 2.5 / 1.5 um), high 4.0 ns of the 10 ns (mid-level to mid-level):
-*   the 40 % duty of the /5 counter (fb high 2 of 5 clocks of 500 MHz, circuits/div456.spice),
-*   so that fast taps fall and the flops precharge 1 ns before the reference falls, as in the
-*   loop. Each cycle's fb rising edge is placed by a piecewise-linear source so that
-*   t(fb) - t(ref) at the source moves from cycle to cycle: cycles 0 and 1 (start-up, not
-*   read) at -116 ps, then up (cycles 2 .. 46) through -116, -104, -92 to +68 ps on a 4 ps grid,
-*   +80 and +92 ps, and down (cycles 47 .. 90) through the same offsets, +80, +68 to -92 ps,
-*   -104, -116 ps: the same grid both ways, so that a sampler that remembers its previous
-*   decision shows as transitions that differ between the two sweeps. On ref and fb: the wire
-*   estimates of pll.spice (ref 60 um, 10.8 fF; fb 85 um, 15.3 fF) and the real BB-PFD (bbpfd,
-*   1.16 um of gate on each), its up and dn loaded as in the loop deck (16 fF of the logic's
-*   input pins, the largest of the decoder's nets, and 4.5 fF of wire each). On q0 .. q6: the
-*   logic's input pins (16 fF each, loop_body in benches/loop.tcl) and the wire estimate of
-*   pll.spice (5.4 fF each).
+*   ref: a 100 MHz pulse (60 ps edges) through a 100 ohm source impedance into a kit
+*   sg13g2_buf_2, the real driver of the detector inputs. fb: the same pulse shape, each cycle's
+*   rising edge placed by a piecewise-linear source so that t(fb) - t(ref) at the detector moves
+*   from cycle to cycle: cycles 0 and 1 (start-up, not read) at -100 ps, then up (cycles 2 .. 46)
+*   through -100, -88, -76 to +84 ps on a 4 ps grid, +96 and +108 ps, and down (cycles 47 .. 90)
+*   through the same offsets, +96, +84 to -76 ps, -88, -100 ps: the same grid both ways, so that
+*   a sampler that remembers its previous decision shows as transitions that
+*   differ between the two sweeps. In the design the bbpfd hangs on the same ref and fb; its
+*   input on each is a kit flop's clock pin, whose first stage is the same inverter as a kit
+*   sg13g2_inv_1, so an inv_1 on each stands for it (the bbpfd bench measures the BB-PFD
+*   itself). Each input also carries an estimated wire load (Cw, 3 fF, an estimate). Each output
+*   drives a kit sg13g2_inv_1 input, the logic's input, through an estimated wire (Cw, 2 fF).
 *   The fb source is one line: for cycle k with offset o_k its points are
-*   (1n + k 10n + o_k, 0), (+60p, vdd), (+60p + 3.94n, vdd), (+120p + 3.94n, 0).
+*   (1n + k 10n + o_k, 0), (+60p, vdd), (+60p + 4.94n, vdd), (+120p + 4.94n, 0).
 *   The transient writes tdc.txt (wrdata: time, v(vdd), v(ref), v(fb), v(q0..q6));
 *   measure.tdc reads it: the offset of each cycle at the detector inputs (vdd/2 crossings), the
 *   outputs at the logic's sample point 5 ns after the ref rising edge, splits the sweep at its
@@ -47,63 +40,67 @@
 *     cycles, cycles_up, cycles_down   cycles read (the cycle of the turn counts in both sweeps)
 *
 * Accuracy and cost: trap, reltol 1e-4, trtol 7, a 1 ns step limit, KLU as the linear solver, and
-* only the written vectors saved. The 4 ps grid from -92 to +68 ps at the source (about -88 to
-* +72 ps at the detector, which sees each offset 2.2 to 5.5 ps later: fast to slow) holds every
-* transition of the runs at tt, slow and fast (from -81.75 ps, t1 at slow, to +52.92 ps, t7 at
-* fast; 2026-12-21, schematic, `signoff sim signoff/jetrelock.toml tdc --corner CORNER`); the
-* 12 ps points beyond it reach more than one TDC step past the outermost transitions, so that
-* the plateaus of counts 0 and 7 are read and a transition that moves out of the fine grid is
-* still read, on a 12 ps bracket (bracket_ps shows it). The fb falling edge, 1 ns before the
-* reference's, costs a third window of small steps each cycle: 130,228 Newton iterations at tt
-* against 95,740 with the surroundings before (fb falling with ref); 6.4 min of wall time at tt
-* with no other run of the study beside it (384 s; the deck before took 401 s an hour later,
-* when the host, shared with other simulations, ran 4.1 ms an iteration against 2.9). A shorter period and looser truncation-error tolerances each moved codes and
-* figures and were not taken (the design-failure note "tdc: the tdc bench took 10 to 12 minutes
-* a run", section of 2026-12-21, with the runs); earlier, reltol 3e-4 broke monotonic at tt
-* (same note). The offsets read from the waveforms carry up to about 1.7 ps of interpolation
-* error, so a transition with the same bracket reads a little apart in two decks, and
-* bracket_ps reads 4.2 to 4.4 ps. The log ends with the analysis time, the time points and the
-* Newton iterations (rusage).
+* only the written vectors saved. The 4 ps grid from -76 to +84 ps holds every transition of
+* every run at tt, slow, fast and in mismatch samples 1 to 10 (from -70.79 ps, t1 at slow, to
+* +76.83 ps, t7 in sample 5) with one grid point to spare at each end; the 12 ps points beyond
+* it reach more than one TDC step past the outermost transitions (-70.79 - 22.88 = -93.67 ps at
+* slow, 76.83 + 21.51 = 98.34 ps in sample 5), so that the plateaus of counts 0 and 7 are read
+* and a transition that moves out of the fine grid is still read, on a 12 ps bracket. Against
+* the earlier sweep (113 cycles: -104 to +116 ps and back, the 4 ps grid throughout) every
+* cycle that both decks read (90) gave the same code at tt, slow, fast and in samples 1 to 3, and
+* every figure there agrees to 1e-3 but valid_ns in sample 3 (1.247 against 1.241 ns: the down
+* sweep's different history, amplified by a near-metastable resolve a few ps above t7); in
+* samples 4 to 10 every figure equals, to two decimals, that of the earlier sweep's runs
+* (2026-12-20, schematic; the design-failure note "tdc: the tdc bench took 10 to 12 minutes a
+* run", second section). The cost is 20% less: 95,740 Newton iterations
+* at tt against 119,548 (89,824 .. 99,555 over the thirteen runs). Nearly all of it lies at the
+* edges (94% of the time points in the 1.25 ns after the rising and the falling edges, where the
+* reference's slow line and the flops move at steps of about 12 ps), so it follows the number
+* of cycles; the rest of the cycle is 6% of the points. A run took 4.4 to 6.7 min of ngspice
+* wall time at a load average of 3.7 to 9.7 on the 8-core host (2026-12-20; none ran alone;
+* side by side at tt 300 s against 379 s for the earlier sweep).
+* What was tried and not kept (reltol 3e-4 changed the code and broke monotonic at tt; a 4 ns
+* period moved four transitions at tt, so the period stays 10 ns; the fb pulse falling with the
+* ref pulse saved 2% of the iterations) is in the same note, with the runs. The offsets read
+* from the waveforms carry up to about 1.7 ps of interpolation error, so a transition with the
+* same bracket reads a little apart in two decks, and bracket_ps reads 4.1 to 4.8 ps. The log
+* ends with the analysis time, the time points and the Newton iterations (rusage).
 *
-* Reduced copy for the closed-loop bench and the model's block figures (step and centre at a
-* corner; benches/loop.tcl, tdc_start, and benches/blocks.tcl, tdc_make): copy this deck, keep
-* the tdc instance, its drivers and loads, replace the one line that starts with "vfs fsrc" by
-* an up-only pulse source (period 10n + STEP, first edge 1n + START, high 3.94n between its
-* 60 ps edges) and the one tran line by a shorter stop time, so that the sweep still crosses
-* all seven transitions (START = -132p, STEP = 6p, 45 cycles reach +132 ps), write the same
-* vectors to tdc.txt in the run folder and run `python3 -m measure.tdc tdc.txt` (from the
-* project's root); for an up-only sweep it prints step_ps, centre_ps and monotonic (no
-* hyst_ps) and exits non-zero when the table can't be measured.
+* Reduced copy for the closed-loop bench (step and centre at a corner): copy this deck, keep the
+* tdc instance, its drivers and loads, replace the one line that starts with "vfs fsrc" by an
+* up-only pulse source (period 10n + STEP, first edge 1n + START) and the one tran line by a
+* shorter stop time, so that the sweep still crosses all seven transitions (START = -132p,
+* STEP = 6p, 45 cycles reach +132 ps), write the same vectors to tdc.txt in the run folder and
+* run `python3 -m measure.tdc tdc.txt` (from the project's root); for an up-only sweep it prints
+* step_ps, centre_ps and monotonic (no hyst_ps) and exits non-zero when the table can't be
+* measured.
 .options method=trap reltol=1e-4 trtol=7 klu
 vdd vdd 0 {vdd}
 vrs rsrc 0 pulse(0 {vdd} 1n 60p 60p 4.94n 10n)
-vfs fsrc 0 pwl(0 0 0.8840n 0 0.9440n {vdd} 4.8840n {vdd} 4.9440n 0 10.8840n 0 10.9440n {vdd} 14.8840n {vdd} 14.9440n 0 20.8840n 0 20.9440n {vdd} 24.8840n {vdd} 24.9440n 0 30.8960n 0 30.9560n {vdd} 34.8960n {vdd} 34.9560n 0 40.9080n 0 40.9680n {vdd} 44.9080n {vdd} 44.9680n 0 50.9120n 0 50.9720n {vdd} 54.9120n {vdd} 54.9720n 0 60.9160n 0 60.9760n {vdd} 64.9160n {vdd} 64.9760n 0 70.9200n 0 70.9800n {vdd} 74.9200n {vdd} 74.9800n 0 80.9240n 0 80.9840n {vdd} 84.9240n {vdd} 84.9840n 0 90.9280n 0 90.9880n {vdd} 94.9280n {vdd} 94.9880n 0 100.9320n 0 100.9920n {vdd} 104.9320n {vdd} 104.9920n 0 110.9360n 0 110.9960n {vdd} 114.9360n {vdd} 114.9960n 0 120.9400n 0 121.0000n {vdd} 124.9400n {vdd} 125.0000n 0 130.9440n 0 131.0040n {vdd} 134.9440n {vdd} 135.0040n 0 140.9480n 0 141.0080n {vdd} 144.9480n {vdd} 145.0080n 0 150.9520n 0 151.0120n {vdd} 154.9520n {vdd} 155.0120n 0 160.9560n 0 161.0160n {vdd} 164.9560n {vdd} 165.0160n 0 170.9600n 0 171.0200n {vdd} 174.9600n {vdd} 175.0200n 0 180.9640n 0 181.0240n {vdd} 184.9640n {vdd} 185.0240n 0 190.9680n 0 191.0280n {vdd} 194.9680n {vdd} 195.0280n 0 200.9720n 0 201.0320n {vdd} 204.9720n {vdd} 205.0320n 0 210.9760n 0 211.0360n {vdd} 214.9760n {vdd} 215.0360n 0 220.9800n 0 221.0400n {vdd} 224.9800n {vdd} 225.0400n 0 230.9840n 0 231.0440n {vdd} 234.9840n {vdd} 235.0440n 0 240.9880n 0 241.0480n {vdd} 244.9880n {vdd} 245.0480n 0 250.9920n 0 251.0520n {vdd} 254.9920n {vdd} 255.0520n 0 260.9960n 0 261.0560n {vdd} 264.9960n {vdd} 265.0560n 0 271.0000n 0 271.0600n {vdd} 275.0000n {vdd} 275.0600n 0 281.0040n 0 281.0640n {vdd} 285.0040n {vdd} 285.0640n 0 291.0080n 0 291.0680n {vdd} 295.0080n {vdd} 295.0680n 0 301.0120n 0 301.0720n {vdd} 305.0120n {vdd} 305.0720n 0 311.0160n 0 311.0760n {vdd} 315.0160n {vdd} 315.0760n 0 321.0200n 0 321.0800n {vdd} 325.0200n {vdd} 325.0800n 0 331.0240n 0 331.0840n {vdd} 335.0240n {vdd} 335.0840n 0 341.0280n 0 341.0880n {vdd} 345.0280n {vdd} 345.0880n 0 351.0320n 0 351.0920n {vdd} 355.0320n {vdd} 355.0920n 0 361.0360n 0 361.0960n {vdd} 365.0360n {vdd} 365.0960n 0 371.0400n 0 371.1000n {vdd} 375.0400n {vdd} 375.1000n 0 381.0440n 0 381.1040n {vdd} 385.0440n {vdd} 385.1040n 0 391.0480n 0 391.1080n {vdd} 395.0480n {vdd} 395.1080n 0 401.0520n 0 401.1120n {vdd} 405.0520n {vdd} 405.1120n 0 411.0560n 0 411.1160n {vdd} 415.0560n {vdd} 415.1160n 0 421.0600n 0 421.1200n {vdd} 425.0600n {vdd} 425.1200n 0 431.0640n 0 431.1240n {vdd} 435.0640n {vdd} 435.1240n 0 441.0680n 0 441.1280n {vdd} 445.0680n {vdd} 445.1280n 0 451.0800n 0 451.1400n {vdd} 455.0800n {vdd} 455.1400n 0 461.0920n 0 461.1520n {vdd} 465.0920n {vdd} 465.1520n 0 471.0800n 0 471.1400n {vdd} 475.0800n {vdd} 475.1400n 0 481.0680n 0 481.1280n {vdd} 485.0680n {vdd} 485.1280n 0 491.0640n 0 491.1240n {vdd} 495.0640n {vdd} 495.1240n 0 501.0600n 0 501.1200n {vdd} 505.0600n {vdd} 505.1200n 0 511.0560n 0 511.1160n {vdd} 515.0560n {vdd} 515.1160n 0 521.0520n 0 521.1120n {vdd} 525.0520n {vdd} 525.1120n 0 531.0480n 0 531.1080n {vdd} 535.0480n {vdd} 535.1080n 0 541.0440n 0 541.1040n {vdd} 545.0440n {vdd} 545.1040n 0 551.0400n 0 551.1000n {vdd} 555.0400n {vdd} 555.1000n 0 561.0360n 0 561.0960n {vdd} 565.0360n {vdd} 565.0960n 0 571.0320n 0 571.0920n {vdd} 575.0320n {vdd} 575.0920n 0 581.0280n 0 581.0880n {vdd} 585.0280n {vdd} 585.0880n 0 591.0240n 0 591.0840n {vdd} 595.0240n {vdd} 595.0840n 0 601.0200n 0 601.0800n {vdd} 605.0200n {vdd} 605.0800n 0 611.0160n 0 611.0760n {vdd} 615.0160n {vdd} 615.0760n 0 621.0120n 0 621.0720n {vdd} 625.0120n {vdd} 625.0720n 0 631.0080n 0 631.0680n {vdd} 635.0080n {vdd} 635.0680n 0 641.0040n 0 641.0640n {vdd} 645.0040n {vdd} 645.0640n 0 651.0000n 0 651.0600n {vdd} 655.0000n {vdd} 655.0600n 0 660.9960n 0 661.0560n {vdd} 664.9960n {vdd} 665.0560n 0 670.9920n 0 671.0520n {vdd} 674.9920n {vdd} 675.0520n 0 680.9880n 0 681.0480n {vdd} 684.9880n {vdd} 685.0480n 0 690.9840n 0 691.0440n {vdd} 694.9840n {vdd} 695.0440n 0 700.9800n 0 701.0400n {vdd} 704.9800n {vdd} 705.0400n 0 710.9760n 0 711.0360n {vdd} 714.9760n {vdd} 715.0360n 0 720.9720n 0 721.0320n {vdd} 724.9720n {vdd} 725.0320n 0 730.9680n 0 731.0280n {vdd} 734.9680n {vdd} 735.0280n 0 740.9640n 0 741.0240n {vdd} 744.9640n {vdd} 745.0240n 0 750.9600n 0 751.0200n {vdd} 754.9600n {vdd} 755.0200n 0 760.9560n 0 761.0160n {vdd} 764.9560n {vdd} 765.0160n 0 770.9520n 0 771.0120n {vdd} 774.9520n {vdd} 775.0120n 0 780.9480n 0 781.0080n {vdd} 784.9480n {vdd} 785.0080n 0 790.9440n 0 791.0040n {vdd} 794.9440n {vdd} 795.0040n 0 800.9400n 0 801.0000n {vdd} 804.9400n {vdd} 805.0000n 0 810.9360n 0 810.9960n {vdd} 814.9360n {vdd} 814.9960n 0 820.9320n 0 820.9920n {vdd} 824.9320n {vdd} 824.9920n 0 830.9280n 0 830.9880n {vdd} 834.9280n {vdd} 834.9880n 0 840.9240n 0 840.9840n {vdd} 844.9240n {vdd} 844.9840n 0 850.9200n 0 850.9800n {vdd} 854.9200n {vdd} 854.9800n 0 860.9160n 0 860.9760n {vdd} 864.9160n {vdd} 864.9760n 0 870.9120n 0 870.9720n {vdd} 874.9120n {vdd} 874.9720n 0 880.9080n 0 880.9680n {vdd} 884.9080n {vdd} 884.9680n 0 890.8960n 0 890.9560n {vdd} 894.8960n {vdd} 894.9560n 0 900.8840n 0 900.9440n {vdd} 904.8840n {vdd} 904.9440n 0)
-rrs rsrc rdrv 50
+vfs fsrc 0 pwl(0 0 0.9000n 0 0.9600n {vdd} 5.9000n {vdd} 5.9600n 0 10.9000n 0 10.9600n {vdd} 15.9000n {vdd} 15.9600n 0 20.9000n 0 20.9600n {vdd} 25.9000n {vdd} 25.9600n 0 30.9120n 0 30.9720n {vdd} 35.9120n {vdd} 35.9720n 0 40.9240n 0 40.9840n {vdd} 45.9240n {vdd} 45.9840n 0 50.9280n 0 50.9880n {vdd} 55.9280n {vdd} 55.9880n 0 60.9320n 0 60.9920n {vdd} 65.9320n {vdd} 65.9920n 0 70.9360n 0 70.9960n {vdd} 75.9360n {vdd} 75.9960n 0 80.9400n 0 81.0000n {vdd} 85.9400n {vdd} 86.0000n 0 90.9440n 0 91.0040n {vdd} 95.9440n {vdd} 96.0040n 0 100.9480n 0 101.0080n {vdd} 105.9480n {vdd} 106.0080n 0 110.9520n 0 111.0120n {vdd} 115.9520n {vdd} 116.0120n 0 120.9560n 0 121.0160n {vdd} 125.9560n {vdd} 126.0160n 0 130.9600n 0 131.0200n {vdd} 135.9600n {vdd} 136.0200n 0 140.9640n 0 141.0240n {vdd} 145.9640n {vdd} 146.0240n 0 150.9680n 0 151.0280n {vdd} 155.9680n {vdd} 156.0280n 0 160.9720n 0 161.0320n {vdd} 165.9720n {vdd} 166.0320n 0 170.9760n 0 171.0360n {vdd} 175.9760n {vdd} 176.0360n 0 180.9800n 0 181.0400n {vdd} 185.9800n {vdd} 186.0400n 0 190.9840n 0 191.0440n {vdd} 195.9840n {vdd} 196.0440n 0 200.9880n 0 201.0480n {vdd} 205.9880n {vdd} 206.0480n 0 210.9920n 0 211.0520n {vdd} 215.9920n {vdd} 216.0520n 0 220.9960n 0 221.0560n {vdd} 225.9960n {vdd} 226.0560n 0 231.0000n 0 231.0600n {vdd} 236.0000n {vdd} 236.0600n 0 241.0040n 0 241.0640n {vdd} 246.0040n {vdd} 246.0640n 0 251.0080n 0 251.0680n {vdd} 256.0080n {vdd} 256.0680n 0 261.0120n 0 261.0720n {vdd} 266.0120n {vdd} 266.0720n 0 271.0160n 0 271.0760n {vdd} 276.0160n {vdd} 276.0760n 0 281.0200n 0 281.0800n {vdd} 286.0200n {vdd} 286.0800n 0 291.0240n 0 291.0840n {vdd} 296.0240n {vdd} 296.0840n 0 301.0280n 0 301.0880n {vdd} 306.0280n {vdd} 306.0880n 0 311.0320n 0 311.0920n {vdd} 316.0320n {vdd} 316.0920n 0 321.0360n 0 321.0960n {vdd} 326.0360n {vdd} 326.0960n 0 331.0400n 0 331.1000n {vdd} 336.0400n {vdd} 336.1000n 0 341.0440n 0 341.1040n {vdd} 346.0440n {vdd} 346.1040n 0 351.0480n 0 351.1080n {vdd} 356.0480n {vdd} 356.1080n 0 361.0520n 0 361.1120n {vdd} 366.0520n {vdd} 366.1120n 0 371.0560n 0 371.1160n {vdd} 376.0560n {vdd} 376.1160n 0 381.0600n 0 381.1200n {vdd} 386.0600n {vdd} 386.1200n 0 391.0640n 0 391.1240n {vdd} 396.0640n {vdd} 396.1240n 0 401.0680n 0 401.1280n {vdd} 406.0680n {vdd} 406.1280n 0 411.0720n 0 411.1320n {vdd} 416.0720n {vdd} 416.1320n 0 421.0760n 0 421.1360n {vdd} 426.0760n {vdd} 426.1360n 0 431.0800n 0 431.1400n {vdd} 436.0800n {vdd} 436.1400n 0 441.0840n 0 441.1440n {vdd} 446.0840n {vdd} 446.1440n 0 451.0960n 0 451.1560n {vdd} 456.0960n {vdd} 456.1560n 0 461.1080n 0 461.1680n {vdd} 466.1080n {vdd} 466.1680n 0 471.0960n 0 471.1560n {vdd} 476.0960n {vdd} 476.1560n 0 481.0840n 0 481.1440n {vdd} 486.0840n {vdd} 486.1440n 0 491.0800n 0 491.1400n {vdd} 496.0800n {vdd} 496.1400n 0 501.0760n 0 501.1360n {vdd} 506.0760n {vdd} 506.1360n 0 511.0720n 0 511.1320n {vdd} 516.0720n {vdd} 516.1320n 0 521.0680n 0 521.1280n {vdd} 526.0680n {vdd} 526.1280n 0 531.0640n 0 531.1240n {vdd} 536.0640n {vdd} 536.1240n 0 541.0600n 0 541.1200n {vdd} 546.0600n {vdd} 546.1200n 0 551.0560n 0 551.1160n {vdd} 556.0560n {vdd} 556.1160n 0 561.0520n 0 561.1120n {vdd} 566.0520n {vdd} 566.1120n 0 571.0480n 0 571.1080n {vdd} 576.0480n {vdd} 576.1080n 0 581.0440n 0 581.1040n {vdd} 586.0440n {vdd} 586.1040n 0 591.0400n 0 591.1000n {vdd} 596.0400n {vdd} 596.1000n 0 601.0360n 0 601.0960n {vdd} 606.0360n {vdd} 606.0960n 0 611.0320n 0 611.0920n {vdd} 616.0320n {vdd} 616.0920n 0 621.0280n 0 621.0880n {vdd} 626.0280n {vdd} 626.0880n 0 631.0240n 0 631.0840n {vdd} 636.0240n {vdd} 636.0840n 0 641.0200n 0 641.0800n {vdd} 646.0200n {vdd} 646.0800n 0 651.0160n 0 651.0760n {vdd} 656.0160n {vdd} 656.0760n 0 661.0120n 0 661.0720n {vdd} 666.0120n {vdd} 666.0720n 0 671.0080n 0 671.0680n {vdd} 676.0080n {vdd} 676.0680n 0 681.0040n 0 681.0640n {vdd} 686.0040n {vdd} 686.0640n 0 691.0000n 0 691.0600n {vdd} 696.0000n {vdd} 696.0600n 0 700.9960n 0 701.0560n {vdd} 705.9960n {vdd} 706.0560n 0 710.9920n 0 711.0520n {vdd} 715.9920n {vdd} 716.0520n 0 720.9880n 0 721.0480n {vdd} 725.9880n {vdd} 726.0480n 0 730.9840n 0 731.0440n {vdd} 735.9840n {vdd} 736.0440n 0 740.9800n 0 741.0400n {vdd} 745.9800n {vdd} 746.0400n 0 750.9760n 0 751.0360n {vdd} 755.9760n {vdd} 756.0360n 0 760.9720n 0 761.0320n {vdd} 765.9720n {vdd} 766.0320n 0 770.9680n 0 771.0280n {vdd} 775.9680n {vdd} 776.0280n 0 780.9640n 0 781.0240n {vdd} 785.9640n {vdd} 786.0240n 0 790.9600n 0 791.0200n {vdd} 795.9600n {vdd} 796.0200n 0 800.9560n 0 801.0160n {vdd} 805.9560n {vdd} 806.0160n 0 810.9520n 0 811.0120n {vdd} 815.9520n {vdd} 816.0120n 0 820.9480n 0 821.0080n {vdd} 825.9480n {vdd} 826.0080n 0 830.9440n 0 831.0040n {vdd} 835.9440n {vdd} 836.0040n 0 840.9400n 0 841.0000n {vdd} 845.9400n {vdd} 846.0000n 0 850.9360n 0 850.9960n {vdd} 855.9360n {vdd} 855.9960n 0 860.9320n 0 860.9920n {vdd} 865.9320n {vdd} 865.9920n 0 870.9280n 0 870.9880n {vdd} 875.9280n {vdd} 875.9880n 0 880.9240n 0 880.9840n {vdd} 885.9240n {vdd} 885.9840n 0 890.9120n 0 890.9720n {vdd} 895.9120n {vdd} 895.9720n 0 900.9000n 0 900.9600n {vdd} 905.9000n {vdd} 905.9600n 0)
+rrs rsrc rdrv 100
 rfs fsrc fdrv 100
-xdr ref rdrv vdd 0 sg13g2_buf_4
+xdr ref rdrv vdd 0 sg13g2_buf_2
 xdf fb fdrv vdd 0 sg13g2_buf_2
-Cwref ref 0 10.8f
-Cwfb fb 0 15.3f
+Cwref ref 0 3f
+Cwfb fb 0 3f
 xtdc vdd 0 ref fb q0 q1 q2 q3 q4 q5 q6 tdc
-xbb vdd 0 ref fb up dn bbpfd
-Clgup up 0 16f
-Clgdn dn 0 16f
-Cwup up 0 4.5f
-Cwdn dn 0 4.5f
-Clgq0 q0 0 16f
-Clgq1 q1 0 16f
-Clgq2 q2 0 16f
-Clgq3 q3 0 16f
-Clgq4 q4 0 16f
-Clgq5 q5 0 16f
-Clgq6 q6 0 16f
-Cwq0 q0 0 5.4f
-Cwq1 q1 0 5.4f
-Cwq2 q2 0 5.4f
-Cwq3 q3 0 5.4f
-Cwq4 q4 0 5.4f
-Cwq5 q5 0 5.4f
-Cwq6 q6 0 5.4f
+xbbr bbr ref vdd 0 sg13g2_inv_1
+xbbf bbf fb vdd 0 sg13g2_inv_1
+xl0 l0 q0 vdd 0 sg13g2_inv_1
+xl1 l1 q1 vdd 0 sg13g2_inv_1
+xl2 l2 q2 vdd 0 sg13g2_inv_1
+xl3 l3 q3 vdd 0 sg13g2_inv_1
+xl4 l4 q4 vdd 0 sg13g2_inv_1
+xl5 l5 q5 vdd 0 sg13g2_inv_1
+xl6 l6 q6 vdd 0 sg13g2_inv_1
+Cwq0 q0 0 2f
+Cwq1 q1 0 2f
+Cwq2 q2 0 2f
+Cwq3 q3 0 2f
+Cwq4 q4 0 2f
+Cwq5 q5 0 2f
+Cwq6 q6 0 2f
 .save v(vdd) v(ref) v(fb) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6)
 .control
 set num_threads=1

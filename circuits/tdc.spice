@@ -73,9 +73,7 @@
 *     pins and keep their size, so the fast taps' load, and the step (20.04 against 20.06 ps
 *     at 6.5 um, reduced sweep at tt), did not move. Four times the width compressed the step
 *     to 11 to 12 ps (heavier kickback on the shared reference and slower data edges) and was
-*     not taken. Every output settles within 1.7 ns at the slow corner (1.52 ns with an inverter
-*     input and 2 fF on each output; 1.65 ns with the loop's 16 fF of logic pins and 5.4 fF of
-*     wire, the tdc bench since 2026-12-21).
+*     not taken. Every output settles within 1.6 ns at the slow corner.
 *   - Matching: every slow tap carries one slow cell's input, one flop buffer input and the same
 *     wire estimate; every fast tap one fast cell's input, one flop clock input and the same
 *     wire; the dummy cells at the ends of both lines keep the last taps equally loaded; all
@@ -95,26 +93,6 @@
 *   +108 ps), with the same figures at every corner and sample compared (the studies of the
 *   decks: the design-failure note on the tdc bench's run time). The figures below are the
 *   former deck's.
-* Since 2026-12-21 the tdc bench drives and loads the TDC as the loop does (ref from a kit
-*   sg13g2_buf_4 through 50 ohm, pll.spice's wire estimates, the bbpfd on ref and fb, 16 fF of
-*   logic pins on each output, fb high 4 of 10 ns; the design-failure note on the tdc bench's
-*   surroundings), on a 4 ps grid 16 ps lower (schematic; `signoff sim signoff/jetrelock.toml
-*   tdc --corner tt,slow,fast`, and the ten samples by hand with signoff's sample headers):
-*   tt:   step 19.55 ps, monotonic 1, centre -9.82 ps, t1 .. t7 -66.50 .. +50.79 ps, steps
-*         16.6 to 20.4 ps, hyst_ps 0, valid_ns 1.21, held 1
-*   slow: step 22.28 ps, monotonic 1, centre -16.46 ps, t1 .. t7 -81.75 .. +51.91 ps, steps
-*         20.1 to 24.3 ps, hyst_ps 0, valid_ns 1.65, held 1
-*   fast: step 18.19 ps, monotonic 1, centre -3.85 ps, t1 .. t7 -56.24 .. +52.92 ps, steps
-*         16.0 to 20.5 ps, hyst_ps 0, valid_ns 0.85, held 1
-*   mismatch (tt, samples 1 .. 10, seeds 1 .. 10): monotonic in all 10 (both sweeps); mean
-*         step 21.01 / 19.52 / 19.58 / 19.48 / 20.91 / 18.83 / 18.17 / 22.37 / 19.56 / 22.25 ps
-*         (18.17 to 22.37); narrowest single step 8.13 / 8.25 / 4.02 / 8.06 / 16.08 / 3.94 /
-*         8.33 / 8.11 / 7.93 / 12.06 ps; centre -22.31 to +13.36 ps; valid_ns 1.16 to 1.30;
-*         hyst_ps 0.
-*   The centre moved by -11.8 / -14.5 / -9.9 ps (tt / slow / fast) against the bench's figures
-*   before; the loop bench's TDC deck (6 ps grid, 45 cycles, fb high 4 of 10 ns; hand runs
-*   with the corner headers of the CI script's run of 1b72716) reads step 19.18 / 22.21 /
-*   18.17 ps and centre -10.92 / -15.54 / -0.85 ps.
 * Figures (schematic; tdc bench, 125 cycles, offset swept up -120 to +124 ps and down to -120 ps
 * in 4 ps steps; step, centre and steps from the up sweep, monotonic from both):
 *   tt:   step 20.11 ps, monotonic 1, centre +1.94 ps, steps 20.0 to 20.3 ps, hyst_ps 0

@@ -367,8 +367,8 @@ def test_hysteresis_helper_known_answers_and_garbled_input():
 
 
 # ---- an uneven grid: fine in the middle, coarse margins (bracket_ps) ----
-# The tdc bench's sweep: 4 ps from -92 to +68 ps, 12 ps beyond it out to -116 and +92 ps.
-BENCH_UP = [-116, -104] + list(range(-92, 69, 4)) + [80, 92]
+# The tdc bench's sweep: 4 ps from -76 to +84 ps, 12 ps beyond it out to -100 and +108 ps.
+BENCH_UP = [-100, -88] + list(range(-76, 85, 4)) + [96, 108]
 BENCH_UD = BENCH_UP + BENCH_UP[-2::-1]
 
 
@@ -378,36 +378,36 @@ def test_bracket_is_the_grid_step(tmp_path):
 
 
 def test_bench_sweep_reads_fine_where_the_transitions_lie(tmp_path):
-    r = tdc.measure(make_table(tmp_path / "t.txt", BENCH_UD, thermo(21.0, -12.0)))
+    r = tdc.measure(make_table(tmp_path / "t.txt", BENCH_UD, thermo(21.0, -3.0)))
     assert r["bracket_ps"] == pytest.approx(4.0, abs=0.05)
     assert r["step_ps"] == pytest.approx(21.0, abs=0.7)
-    assert r["centre_ps"] == pytest.approx(-12.0, abs=2.01)
+    assert r["centre_ps"] == pytest.approx(-3.0, abs=2.01)
     assert r["hyst_ps"] == pytest.approx(0.0, abs=0.05)
     assert r["monotonic"] == 1
     assert r["cycles_up"] == 45 and r["cycles_down"] == 45
 
 
 def test_transition_in_the_coarse_margin_shows_in_the_bracket(tmp_path):
-    """t7 at +86 ps lies between the coarse points +80 and +92: a 12 ps bracket, read at +86."""
-    edges = [-50.0, -30.0, -10.0, 10.0, 30.0, 50.0, 86.0]
+    """t7 at +90 ps lies between the coarse points +84 and +96: a 12 ps bracket, read at +90."""
+    edges = [-50.0, -30.0, -10.0, 10.0, 30.0, 50.0, 90.0]
     r = tdc.measure(make_table(tmp_path / "t.txt", BENCH_UD, with_memory(edges, edges)))
     assert r["bracket_ps"] == pytest.approx(12.0, abs=0.05)
-    assert r["t7_ps"] == pytest.approx(86.0, abs=0.05)
+    assert r["t7_ps"] == pytest.approx(90.0, abs=0.05)
     assert r["monotonic"] == 1
-    low = [-111.0] + edges[1:6] + [50.0 + 10.0]    # now t1 in the lower margin (-116 .. -104)
+    low = [-95.0] + edges[1:6] + [50.0 + 20.0]     # now t1 in the lower margin (-100 .. -88)
     r = tdc.measure(make_table(tmp_path / "t.txt", BENCH_UD, with_memory(low, low)))
     assert r["bracket_ps"] == pytest.approx(12.0, abs=0.05)
-    assert r["t1_ps"] == pytest.approx(-110.0, abs=0.05)
+    assert r["t1_ps"] == pytest.approx(-94.0, abs=0.05)
 
 
 def test_transition_beyond_the_bench_sweep_raises(tmp_path):
-    for centre in (-56.0, 33.0):      # t1 below -116 ps, then t7 above +92 ps
+    for centre in (-40.0, 45.0):      # t1 below -100 ps, then t7 above +108 ps
         with pytest.raises(tdc.TdcError, match="widen it"):
             tdc.measure(make_table(tmp_path / "t.txt", BENCH_UD, thermo(21.0, centre)))
 
 
 def test_widest_bracket_either_order_and_garbled():
-    fine, coarse = (-4.0, 0.0), (80.0, 92.0)
+    fine, coarse = (-4.0, 0.0), (84.0, 96.0)
     assert tdc.widest_bracket([fine] * 6 + [coarse]) == pytest.approx(12.0)
     assert tdc.widest_bracket([coarse] + [fine] * 6) == pytest.approx(12.0)
     with pytest.raises(tdc.TdcError):
