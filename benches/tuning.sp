@@ -17,15 +17,8 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   dco_dac's reference is the bandgap block's ib_dac (about 150 uA); ib_div feeds the divider's
 *   reference diode and two replicas of it that stand for the second divider and the level
 *   shifter on the same line.
-*   Drivers: the loop's. Every digital input of dco_dac and dco's en is driven by one kit
-*   sg13g2_inv_1 on vdd, the logic's output stage as the PLL's top netlist wires it (the kit
-*   buffer's output stage), fed with the complement of the code. Each line's bench source
-*   (V<line>, net <line>_i) follows the code parameters (band, code, en) at the code's own
-*   level, and an ideal inversion (E<line>: v(<line>_n) = v(vdd) - v(<line>_i)) gives that
-*   inverter's input, so the path from a source's edge to the DAC is the loop's path from the
-*   logic's output: one inverter (the model bench's DAC delay, read from a code source's edge
-*   in a deck derived from this one, counts the loop's driver). The drivers keep the instance
-*   names Xbuf_<line> (the noise budget's device grouping counts xbuf_* with the bias).
+*   Every digital input of dco_dac and dco's en is driven by a kit sg13g2_buf_1 on vdd, from a
+*   bench source that follows the code parameters (band, code, en).
 *   dco load: each clkN 20 fF (estimate of the next stage); divp/divn drive the first cml_div2,
 *   whose outputs carry 20 fF each (estimate of the second divider's clock pair and wire).
 *   Start-up: each point's operating point is the disabled state (en low: ring and divider
@@ -51,26 +44,15 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   tt / slow / fast: the ring's period moves from cycle to cycle on the 10 ps step grid),
 *   fmax by +149 / +69 / +371 ppm and band_overlap_pct by -0.05 / -0.03 / -0.08 (records of the
 *   deck before written from 0 ns, cut; see the bench note on the tuning and dividers run time).
-*   Solver: KLU (`option klu`, set once before the first analysis) for every point at tt and
-*   fast; Sparse at the slow corner (vcc 2.375 V), where KLU's operating point fails or crawls
-*   (2026-12-20: gmin and source stepping ended in NaN, "trouble with xbg.xq3"; 2026-12-21, this
-*   deck's drivers: dynamic gmin stepping fails, true gmin stepping converges in about 7 s an
-*   operating point, with singular-matrix warnings at xdco.g2; Sparse converges by dynamic gmin
-*   stepping; hand runs). KLU moved the points by 3 ppm at most at tt and 103 ppm at most at
-*   fast (each against Sparse over the same record), inside the spread named above, and points
-*   of equal length ran in 16 to 18 s at tt where Sparse took about 25 s. The corner's vcc,
-*   which picks the solver and sets the pushing points' supplies, and vdd, the code sources'
-*   high level, are read from their sources before the first analysis (`@vvcc[dc]`,
-*   `@vvdd[dc]`).
-*   One netlist for the whole run: no reset. Each point's codes, and the pushing points' vcc,
-*   are set by `alter` of the bench sources (V<line>, Vvcc) to the levels that the parameters
-*   band, code and vcc give them; a reset a point re-read and re-expanded the netlist and set
-*   the circuit up again. Each point's transient still starts from its own operating point, the
-*   disabled state (en low at 0 ns) solved for the codes set; `option noopiter` starts it at
-*   dynamic gmin stepping, since plain Newton fails at every point (the same operating point to
-*   10 digits, 105 to 215 iterations against 206 to 316, tt, hand run of 2026-12-21). Against
-*   a reset a point the points moved by 2.8 ppm at most (runs of 2026-12-21; see the bench
-*   note on the tuning and dividers run time). divp, divn and vcc are saved (one save list).
+*   Solver: KLU (`option klu` after each reset, which returns ngspice to Sparse) for every point
+*   at tt and fast; Sparse at the slow corner (vcc 2.375 V), where KLU's operating point failed
+*   at every point (gmin and source stepping ended in NaN, "trouble with xbg.xq3"; Sparse
+*   converges; run and hand run of 2026-12-20). KLU moved the points by 3 ppm at most at tt and
+*   103 ppm at most at fast (each against Sparse over the same record), inside the spread named
+*   above, and points of equal length ran in 16 to 18 s at tt where Sparse took about 25 s. The
+*   corner's vcc, which picks the solver and sets the pushing points' supplies, is the vcc
+*   source's value read before the first analysis (`@vvcc[dc]`). Only divp and divn are saved,
+*   and vcc at the pushing points (`save` after each reset, which also drops the save list).
 *
 * Use by other decks (the closed-loop bench's band and code search)
 *   Copy this deck and edit the two lines `set bands = ...` and `set codes = ...` in its control
@@ -81,13 +63,11 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   f_ghz) does the same from (band, code, f) triples. A reduced search measures codes 0, 128, 255
 *   of one or two bands in about a minute (7.5 to 11 s a point).
 *
-* Run cost (extracted dco, one thread, 2026-12-21, other simulations on the machine, load
-* average 6 to 9): 4.2 to 4.7 min at tt, 5.3 at slow (Sparse), 6.3 at fast, each beside the
-* deck before (kit buffers, a reset a point: 4.9, 6.6 and 7.2 min); wall times move by about a
-* quarter with the load. A point costs an operating point (0.5 to 0.8 s at tt) and its
-* transient at the 10 ps step, over half of it the 5 ns start, whose time is the devices' load,
-* mostly the HBTs' (the drivers' MOSFETs cost nothing measurable). The reset a point that the
-* deck before made cost 1.2 to 1.5 s at tt and about 3.7 s at slow.
+* Run cost (extracted dco, one thread, 2026-12-20, other simulations on the machine): 6.0 to
+* 7.8 min at tt (the second beside another run), 7.6 at slow (Sparse), 9.5 to 10.8 at fast; the deck
+* before: 8.7, 8.7 and 15.2 min. Later runs of the same day (load average 3 to 7): 6.1 / 7.9 /
+* 9.1 min, of which the extraction about 1 min at tt; a point costs a reload (1.9 s), an
+* operating point (1.5 s) and its transient at the 10 ps step, over half of it the 5 ns start.
 * Codes stepped inside one run read 0.05 to 0.2 % low 3 ns after their steps and the band carry
 * far longer, so each point keeps its own start. See the bench note on the tuning and dividers
 * run time.
@@ -112,8 +92,7 @@ XRr3 er3 0 0 rppd w=1u l=7.4u
 .nodeset v(xbg.x)=0.76 v(xbg.p)=0.75 v(xbg.z)=1.54 v(xbg.q)=1.6 v(xbg.y)=1.52
 .nodeset v(xbg.s1)=0.02 v(xbg.s2)=0.01 v(ibd)=0.87 v(ib)=1.75 v(itune)=1.1 v(ineg)=0.8
 
-* code sources (bench stimulus, each at the code's own level), their complements (ideal
-* inversions, E<line>: v = v(vdd) - v(<line>_i)) into the kit inverters that drive the DAC and en
+* code sources (bench stimulus) into kit buffers
 Ven en_i 0 pwl(0 0 0.1n 0 0.15n {en*vdd})
 Vb0 b0_i 0 {tb0*vdd}
 Vb1 b1_i 0 {tb1*vdd}
@@ -137,52 +116,29 @@ Vl0 l0_i 0 {(floor(lc/1) - 2*floor(lc/2))*vdd}
 Vl1 l1_i 0 {(floor(lc/2) - 2*floor(lc/4))*vdd}
 Vl2 l2_i 0 {(floor(lc/4) - 2*floor(lc/8))*vdd}
 Vl3 l3_i 0 {(floor(lc/8) - 2*floor(lc/16))*vdd}
-Een en_n 0 vdd en_i 1
-Eb0 b0_n 0 vdd b0_i 1
-Eb1 b1_n 0 vdd b1_i 1
-Eb2 b2_n 0 vdd b2_i 1
-Et0 t0_n 0 vdd t0_i 1
-Et1 t1_n 0 vdd t1_i 1
-Et2 t2_n 0 vdd t2_i 1
-Et3 t3_n 0 vdd t3_i 1
-Et4 t4_n 0 vdd t4_i 1
-Et5 t5_n 0 vdd t5_i 1
-Et6 t6_n 0 vdd t6_i 1
-Et7 t7_n 0 vdd t7_i 1
-Et8 t8_n 0 vdd t8_i 1
-Et9 t9_n 0 vdd t9_i 1
-Et10 t10_n 0 vdd t10_i 1
-Et11 t11_n 0 vdd t11_i 1
-Et12 t12_n 0 vdd t12_i 1
-Et13 t13_n 0 vdd t13_i 1
-Et14 t14_n 0 vdd t14_i 1
-El0 l0_n 0 vdd l0_i 1
-El1 l1_n 0 vdd l1_i 1
-El2 l2_n 0 vdd l2_i 1
-El3 l3_n 0 vdd l3_i 1
-Xbuf_en en en_n vdd 0 sg13g2_inv_1
-Xbuf_b0 b0 b0_n vdd 0 sg13g2_inv_1
-Xbuf_b1 b1 b1_n vdd 0 sg13g2_inv_1
-Xbuf_b2 b2 b2_n vdd 0 sg13g2_inv_1
-Xbuf_t0 t0 t0_n vdd 0 sg13g2_inv_1
-Xbuf_t1 t1 t1_n vdd 0 sg13g2_inv_1
-Xbuf_t2 t2 t2_n vdd 0 sg13g2_inv_1
-Xbuf_t3 t3 t3_n vdd 0 sg13g2_inv_1
-Xbuf_t4 t4 t4_n vdd 0 sg13g2_inv_1
-Xbuf_t5 t5 t5_n vdd 0 sg13g2_inv_1
-Xbuf_t6 t6 t6_n vdd 0 sg13g2_inv_1
-Xbuf_t7 t7 t7_n vdd 0 sg13g2_inv_1
-Xbuf_t8 t8 t8_n vdd 0 sg13g2_inv_1
-Xbuf_t9 t9 t9_n vdd 0 sg13g2_inv_1
-Xbuf_t10 t10 t10_n vdd 0 sg13g2_inv_1
-Xbuf_t11 t11 t11_n vdd 0 sg13g2_inv_1
-Xbuf_t12 t12 t12_n vdd 0 sg13g2_inv_1
-Xbuf_t13 t13 t13_n vdd 0 sg13g2_inv_1
-Xbuf_t14 t14 t14_n vdd 0 sg13g2_inv_1
-Xbuf_l0 l0 l0_n vdd 0 sg13g2_inv_1
-Xbuf_l1 l1 l1_n vdd 0 sg13g2_inv_1
-Xbuf_l2 l2 l2_n vdd 0 sg13g2_inv_1
-Xbuf_l3 l3 l3_n vdd 0 sg13g2_inv_1
+Xbuf_en en en_i vdd 0 sg13g2_buf_1
+Xbuf_b0 b0 b0_i vdd 0 sg13g2_buf_1
+Xbuf_b1 b1 b1_i vdd 0 sg13g2_buf_1
+Xbuf_b2 b2 b2_i vdd 0 sg13g2_buf_1
+Xbuf_t0 t0 t0_i vdd 0 sg13g2_buf_1
+Xbuf_t1 t1 t1_i vdd 0 sg13g2_buf_1
+Xbuf_t2 t2 t2_i vdd 0 sg13g2_buf_1
+Xbuf_t3 t3 t3_i vdd 0 sg13g2_buf_1
+Xbuf_t4 t4 t4_i vdd 0 sg13g2_buf_1
+Xbuf_t5 t5 t5_i vdd 0 sg13g2_buf_1
+Xbuf_t6 t6 t6_i vdd 0 sg13g2_buf_1
+Xbuf_t7 t7 t7_i vdd 0 sg13g2_buf_1
+Xbuf_t8 t8 t8_i vdd 0 sg13g2_buf_1
+Xbuf_t9 t9 t9_i vdd 0 sg13g2_buf_1
+Xbuf_t10 t10 t10_i vdd 0 sg13g2_buf_1
+Xbuf_t11 t11 t11_i vdd 0 sg13g2_buf_1
+Xbuf_t12 t12 t12_i vdd 0 sg13g2_buf_1
+Xbuf_t13 t13 t13_i vdd 0 sg13g2_buf_1
+Xbuf_t14 t14 t14_i vdd 0 sg13g2_buf_1
+Xbuf_l0 l0 l0_i vdd 0 sg13g2_buf_1
+Xbuf_l1 l1 l1_i vdd 0 sg13g2_buf_1
+Xbuf_l2 l2 l2_i vdd 0 sg13g2_buf_1
+Xbuf_l3 l3 l3_i vdd 0 sg13g2_buf_1
 
 Xdac vcc vdd 0 ib b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 l0 l1 l2 l3 itune ineg dco_dac
 Xdco vcc vdd 0 itune ineg en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
@@ -218,51 +174,26 @@ set tmax = 10p
 * (see the header) after tskip, at most at tstop
 set nper = 4.5
 set fprev = 0
-* the corner's vcc and vdd, from their sources before any analysis; KLU at every point except
-* at the slow corner (vcc 2.375 V), where its operating point fails (see the header)
+* the corner's vcc, from its source before any analysis; KLU at every point except at the slow
+* corner (vcc 2.375 V), where its operating point fails at every point (see the header)
 let vnom = @vvcc[dc]
 set vnoms = "$&vnom"
-let vddv = @vvdd[dc]
 set useklu = 0
 if vnom gt 2.45
   set useklu = 1
 end
-* one netlist for the whole run (no reset: see the header): the solver and the operating
-* point's start set once, each point's codes and the pushing points' vcc by `alter` of the
-* bench sources, at the levels that the band and code parameters give them
-option noopiter
-if $useklu = 1
-  option klu
-end
-save v(divp) v(divn) v(vcc)
 set kband = -1
 set kscore = -1
 foreach b $bands
   set ci = 0
   foreach c $codes
-    let pb = $b
-    let pc = $c
-    let nt = floor(pc/16)
-    let lc = pc - 16*nt
-    let x = vddv*(pb - 2*floor(pb/2))
-    alter vb0 = $&x
-    let x = vddv*(floor(pb/2) - 2*floor(pb/4))
-    alter vb1 = $&x
-    let x = vddv*(floor(pb/4) - 2*floor(pb/8))
-    alter vb2 = $&x
-    * (thermometer cell k is on for nt > k; `gt`, since in `let` a `>` reads as a redirection)
-    foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-      let x = vddv*(nt gt $k + 0.5)
-      alter vt$k = $&x
+    alterparam band = $b
+    alterparam code = $c
+    reset
+    if $useklu = 1
+      option klu
     end
-    let x = vddv*(lc - 2*floor(lc/2))
-    alter vl0 = $&x
-    let x = vddv*(floor(lc/2) - 2*floor(lc/4))
-    alter vl1 = $&x
-    let x = vddv*(floor(lc/4) - 2*floor(lc/8))
-    alter vl2 = $&x
-    let x = vddv*(floor(lc/8) - 2*floor(lc/16))
-    alter vl3 = $&x
+    save v(divp) v(divn)
     if $ci = 0
       let fbnd = $fprev
     else
@@ -323,73 +254,55 @@ end
 if $kband < 0
   echo error: no band holds ftarget, no kdco points
 else
-  * ---- four more points of that band, each run to tstop: q = 1, 2 the kdco codes; q = 3, 4 the
-  * ---- supply pushing, the ftarget code at vcc - 25 mV and vcc + 25 mV, each kept within the
-  * ---- specification's 2.375 to 2.625 V (so 2.375 and 2.400 V at the slow corner, 2.600 and
-  * ---- 2.625 V at the fast one); vnoms is the corner's vcc, read from its source before the
-  * ---- first analysis ----
-  let cp = floor(ce + 0.5)
-  set kcp = "$&cp"
-  * (the control language's `if` compares numbers and vectors, not words, so the points are
-  * numbered and the pushing side is named from the number)
-  foreach q 1 2 3 4
-    set vps = "$vnoms"
-    if $q = 1
-      set c = $kc1
+  foreach c $kc1 $kc2
+    alterparam band = $kband
+    alterparam code = $c
+    reset
+    if $useklu = 1
+      option klu
     end
-    if $q = 2
-      set c = $kc2
-    end
-    if $q > 2
-      set c = $kcp
-      if $q = 3
-        let vp = $vnoms - 0.025
-        set side = lo
-      else
-        let vp = $vnoms + 0.025
-        set side = hi
-      end
-      if vp < 2.375
-        let vp = 2.375
-      end
-      if vp > 2.625
-        let vp = 2.625
-      end
-      set vps = "$&vp"
-    end
-    let pb = $kband
-    let pc = $c
-    let nt = floor(pc/16)
-    let lc = pc - 16*nt
-    let x = vddv*(pb - 2*floor(pb/2))
-    alter vb0 = $&x
-    let x = vddv*(floor(pb/2) - 2*floor(pb/4))
-    alter vb1 = $&x
-    let x = vddv*(floor(pb/4) - 2*floor(pb/8))
-    alter vb2 = $&x
-    foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14
-      let x = vddv*(nt gt $k + 0.5)
-      alter vt$k = $&x
-    end
-    let x = vddv*(lc - 2*floor(lc/2))
-    alter vl0 = $&x
-    let x = vddv*(floor(lc/2) - 2*floor(lc/4))
-    alter vl1 = $&x
-    let x = vddv*(floor(lc/4) - 2*floor(lc/8))
-    alter vl2 = $&x
-    let x = vddv*(floor(lc/8) - 2*floor(lc/16))
-    alter vl3 = $&x
-    alter vvcc = $vps
+    save v(divp) v(divn)
     tran $tmax $tstop $tskip $tmax
     let vd = v(divp) - v(divn)
-    if $q < 3
-      wrdata tune_b{$kband}_c{$c}.dat vd
-      echo point band $kband code $c written for kdco
-    else
-      let vs = v(vcc)
-      wrdata tune_push_{$side}.dat vd vs
-      echo point band $kband code $c vcc $vps written for the supply pushing
+    wrdata tune_b{$kband}_c{$c}.dat vd
+    echo point band $kband code $c written for kdco
+    destroy all
+  end
+  * ---- supply pushing: the ftarget point of that band at vcc - 25 mV and vcc + 25 mV, each
+  * ---- kept within the specification's 2.375 to 2.625 V (so 2.375 and 2.400 V at the slow
+  * ---- corner, 2.600 and 2.625 V at the fast one); vnoms is the corner's vcc, read from its
+  * ---- source before the first analysis ----
+  let cp = floor(ce + 0.5)
+  set kcp = "$&cp"
+  * (sgn -1 is the low point, +1 the high one: the control language's `if` compares numbers
+  * and vectors, not words, so the side is named from the sign)
+  foreach sgn -1 1
+    let vp = $vnoms + $sgn*0.025
+    if vp < 2.375
+      let vp = 2.375
     end
+    if vp > 2.625
+      let vp = 2.625
+    end
+    if $sgn < 0
+      set side = lo
+    else
+      set side = hi
+    end
+    set vps = "$&vp"
+    alterparam band = $kband
+    alterparam code = $kcp
+    alterparam vcc = $vps
+    reset
+    if $useklu = 1
+      option klu
+    end
+    save v(divp) v(divn) v(vcc)
+    tran $tmax $tstop $tskip $tmax
+    let vd = v(divp) - v(divn)
+    let vs = v(vcc)
+    wrdata tune_push_{$side}.dat vd vs
+    echo point band $kband code $kcp vcc $vps written for the supply pushing
     destroy all
   end
 end
