@@ -19,9 +19,9 @@
 #              (-4 to +8 ps, 0.4 ps a cycle): the decision offset bboff (dn to up) and the
 #              resolve time tres_bb (measure.blocks detector --bbpfd z).
 #   tco        one kit sg13g2_dfrbpq_1 (the synthesised logic's output flop) clocked with the
-#              model's 40 ps edges into a code line's kit inverter (sg13g2_inv_1, 20 fF of
-#              wire): the clock-to-Q delay, the mean of rising and falling Q (measure.blocks
-#              tco): the model's logic output delay, to the inverter's input.
+#              model's 40 ps edges into the code buffer (sg13g2_buf_1, 20 fF of wire): the
+#              clock-to-Q delay, the mean of rising and falling Q (measure.blocks tco): the
+#              model's logic output delay, to the buffer's input.
 #   2. tune    the DCO and DAC deck of the tuning bench (benches/tuning.sp) with its control
 #              block replaced by one transient (9 ns, the frequency read from 5 ns: the tuning
 #              bench's own window, where the loop bench runs to 10 ns), one deck a band
@@ -38,11 +38,10 @@
 #              BIAS state on (before it, in reset, the model's band rises from 0 to the preset
 #              band, and BIAS then holds the model's phase where the dividers' restart puts it).
 #   3. step    the same deck, one transient of 18 ns in that band: the fine code steps from 128
-#              to 144 (16 LSB: one thermometer cell, t8) at 10 ns, 50 ps edge at its kit
-#              inverter's input (the tuning deck drives each code line as pll.spice does);
-#              the DCO's frequency period by period is fitted with a delayed first-order
+#              to 144 (16 LSB: one thermometer cell, t8) at 10 ns, 50 ps edge at its buffer's
+#              input; the DCO's frequency period by period is fitted with a delayed first-order
 #              step (measure.blocks step): its time constant is tdac, its delay (from the
-#              inverter's input) tdac_delay; (f1 - f0) / 16 is the band's local gain kloc,
+#              buffer's input) tdac_delay; (f1 - f0) / 16 is the band's local gain kloc,
 #              which with f0 gives that band's line in blocks.par (the gain around the preset
 #              codes and the 2.0 GHz code, where the line through codes 32 and 224 averages
 #              the band's curvature). Precision (hand runs at tt,
@@ -249,8 +248,9 @@ proc bbpfd_post {} {
 # Q into the kit sg13g2_inv_1 that takes each code line into the analog blocks (circuits/pll.spice),
 # with 20 fF of wire (the logic's output load in its timing constraints). tco: clock edge at
 # half vdd to Q at half vdd (the model's cosim output delay, to the inverter's input). The
-# DAC's step delay tdac_delay starts at the same inverter's input (the tuning deck's code
-# drivers are pll.spice's), so the model's path from the flop to the DAC is the loop deck's.
+# DAC's step delay tdac_delay starts at the input of a kit sg13g2_buf_1 (the tuning deck's code
+# drivers), so the model's path from the flop to the DAC counts the buffer's first stage, one
+# small inverter, more than the loop deck's.
 proc tco_make {} {
     return [deck tco {
 Vclk clk 0 pulse(0 {vdd} 1n 40p 40p 4.96n 10n)
@@ -574,9 +574,9 @@ for {set b 0} {$b < 8} {incr b} {
 }
 lappend rows [list tc [expr {$F(drift) / $F(dtemp)}] "1/C, relative frequency change per C (band $band code 128, [format %+.5g [expr {$F(drift) * 100}]] % for $F(dtemp) C)"]
 lappend rows [list dtemp $F(dtemp) "C, the temperature step of tc (from $temp C)"]
-lappend rows [list twake $F(twake) "s, en_div rising (its inverter's input en_div_n falling) to the first fb rising edge"]
-lappend rows [list tco $F(tco) "s, the logic's output flop, clock to Q at the code line's inverter input (rise [format %.4g $F(tco_rise)], fall [format %.4g $F(tco_fall)])"]
-lappend rows [list tdac_delay $F(tdac_delay) "s, code line's inverter input to the DCO frequency's first move, 16-LSB step"]
+lappend rows [list twake $F(twake) "s, en_div rising (buffer input) to the first fb rising edge"]
+lappend rows [list tco $F(tco) "s, the logic's output flop, clock to Q at the code buffer's input (rise [format %.4g $F(tco_rise)], fall [format %.4g $F(tco_fall)])"]
+lappend rows [list tdac_delay $F(tdac_delay) "s, code buffer input to the DCO frequency's first move, 16-LSB step"]
 lappend rows [list tdac $F(tdac) "s, DCO frequency time constant after that delay"]
 
 set fh [open [file join $dir blocks.par] w]

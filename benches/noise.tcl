@@ -122,12 +122,13 @@ set sens_end 15e-9
 set sens_di 4e-6
 set kstart 12e-9
 set tclamp 5e-9
-# The held points' operating points keep their plain Newton attempt before gmin stepping:
-# `option noopiter` after the transient (straight to gmin stepping, about 1 s a point at slow)
-# gave the same figures with the tuning deck's former code buffers, but with its inverter
-# drivers the slow corner's held point 7 passed through a singular matrix on the way (a
-# warning that this bench fails on), so it was withdrawn (the design-failure note on the model
-# bench's run time).
+# The held points' operating points (and phase 0's op, ac and DAC noise) go straight to
+# gmin stepping, after the transient: each one's first plain Newton attempt, from the
+# junction defaults, failed at every held point at tt, slow and fast, and gmin stepping (as
+# source stepping after it) starts again from zero, so that attempt changed nothing but its
+# own time, about 1 s a point at slow (the design-failure note on the model bench's run time).
+# The transient's own operating point keeps its plain attempt: the ring starts from it.
+set held_op "* (set by noise.tcl) the held points' operating points: straight to gmin stepping\noption noopiter"
 set k $opt(-phases)
 set phases {}
 for {set j 0} {$j < $k} {incr j} { lappend phases $j }
@@ -135,7 +136,7 @@ set part [bench_text dco_noise.sp [concat $band_lines [list \
     {^\.param sens_t1=.*$} ".param sens_t1=$sens_t1 sens_t2=$sens_t2 sens_di=$sens_di" \
     {^tran .*$} "tran $ts $sens_end 0 $ts" \
     {^meas tran tz0 .*$} "meas tran tz0 when v(xdco.p1)=v(xdco.n1) rise=1 td=$tclamp" \
-    {^meas tran tz1 .*$} "meas tran tz1 when v(xdco.p1)=v(xdco.n1) rise=2 td=$tclamp" \
+    {^meas tran tz1 .*$} "meas tran tz1 when v(xdco.p1)=v(xdco.n1) rise=2 td=$tclamp\n$held_op" \
     {^alter ven dc = .*$} "alter ven dc = $vdd" \
     {^foreach ks .*$} "foreach ks [join $phases]" \
     {^  let tk = .*$} "  let tk = tz0 + \$ks*(tz1 - tz0)/$k"]]]

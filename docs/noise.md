@@ -103,10 +103,7 @@ the white term). The bench also prints the textbook form for the whole ring node
 modulating function and its largest value as i_n^2/df): it agrees with the grouped form within
 0.4 dB.
 
-**DAC (dco_dac, the bandgap block and the bench's code drivers).** (The runs tabled below drove
-each code line through a kit sg13g2_buf_1; since 2026-12-21 the tuning deck that the noise decks
-derive from drives it through one kit sg13g2_inv_1, as circuits/pll.spice does, so the group
-holds one small inverter fewer a line; those runs were not repeated here.) Their devices are taken out
+**DAC (dco_dac, the bandgap block and the bench's code buffers).** Their devices are taken out
 of the ring's sum and counted once, through the ammeters: S_t, S_n, S_s the PSDs of itune, ineg
 and their sum from these devices,
 

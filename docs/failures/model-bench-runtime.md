@@ -175,13 +175,8 @@ ISF run (387 s) on the other.
   factorisation), rj_ps and every rj_<source>_ps were the same, and every other noise_ figure
   but noise_gamma_eff_dc, the effective ISF's mean (4.7032e-05 -> 4.70313e-05 of a gamma_eff_rms
   of 0.29959) (slow, the CI run's deck and ISF table: rj_ps 9.37315 both ways), the deck 207 s
-  against 222 s run side by side. **Withdrawn (2026-12-21):** with the tuning deck's code
-  drivers as kit inverters (the loop's path), the model bench at slow
-  (`signoff sim signoff/jetrelock.toml model --corner slow`, build/sim/m_slow of the merged
-  tree) stopped in the noise deck: held point 7's direct gmin stepping printed "singular
-  matrix: check node q.xbg.xq5.qnpn13g2#baseBI" on the way and then completed, and the bench
-  fails on that warning. The held points keep their plain attempt before gmin stepping, as
-  before (about 15 s a run more).
+  against 222 s run side by side. (A later try of the tuning deck's code drivers as kit inverters, not taken, stopped this
+  noise deck at slow with and without noopiter: see the tuning bench's run-time note.)
 - measure/model.py: the table read by numpy's reader (measure.logiccheck read_table: the same
   values and the same failures as the line-by-line reader), 5 s against 18 s for the bw table.
 
