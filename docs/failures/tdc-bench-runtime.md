@@ -265,3 +265,171 @@ here, the three fault runs counted as tt, the old deck's samples 4 to 10 as the 
 samples 1 to 3); the CI script was not run. What is left without
 touching the lines that the closed-loop and block decks inherit: one start-up cycle instead of
 two, one coarse point a side instead of two (87 cycles, 4% more), none of it run.
+
+## 2026-12-21: the loop's surroundings, and a shorter period or looser tolerances (not taken)
+
+**Status.** Neither the surroundings nor any of the variants below is in the signed-off benches:
+benches/tdc.sp, the loop's TDC deck and the model's block deck keep the surroundings and sweep of
+the section before (the design-failure note "tdc: the tdc bench measured the TDC in other
+surroundings than the loop's", its status paragraph, says why). The study stays as the record.
+
+**Seen.** With the loop's surroundings of the TDC (the design-failure note "tdc: the tdc bench
+measured the TDC in other surroundings than the loop's") the bench took 6.5 to 7.4 min a run
+(392 to 442 s of wall time, `signoff sim`, tt, slow, fast, load average 6 to 9 on the 8-core
+host) against 5.1 min at tt before (303 s, load 4 to 8), against an aim of 3 min a run alone:
+130,228 Newton iterations at tt against 95,740.
+
+**Cause.** fb now falls 4 ns after its rising edge, 1 ns before the reference falls (the /5
+counter's duty), where it fell with the reference before. Each falling edge runs down its line
+of eight cells and the flops precharge, about 1 ns at 9 to 16 ps a step (the tran step follows
+the edge from cell to cell: the nodes with the largest third differences in a 30 ns run that
+saved every node are the lines' taps and the flops' data and inner nodes, one cell after the
+other), so the two falling windows, which overlapped, are now two. The accepted time points
+of the tt run (23,481; 32,500 with the rejected), by window after the reference rising edge:
+-0.25 to 1.25 ns 38.6 %, 3.75 to 5.0 ns (fb falling) 25.5 %, 5.0 to 6.25 ns (ref falling)
+31.5 %, the rest of the cycle 4.4 %. Before, the same windows held 48.6 %, 2.2 % and 43.7 %
+(18,156 points), the rest 5.6 %. About 28 % of the time points are rejected, by the truncation
+error (itl4 40 in place of 10 gave the same points and iterations to the digit).
+
+**Figures before and after** (the bench's deck with the surroundings before, "before", and
+with the loop's, "after"; transitions, steps, centre, hysteresis and bracket in ps, valid in
+ns, wall and analysis in s; `signoff sim signoff/jetrelock.toml tdc --corner CORNER --samples
+0` but where named):
+
+| run | deck | t1 | t2 | t3 | t4 | t5 | t6 | t7 | step | centre | hyst | hyst_mid | monotonic | valid | held | min_step | max_step | bracket | wall (analysis) | iterations |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before | -58.54 | -38.25 | -17.97 | 1.98 | 22.20 | 42.13 | 62.38 | 20.15 | 1.98 | 0.00 | 0.00 | 1 | 1.09 | 1 | 19.93 | 20.29 | 4.38 | 303 (299.7) | 95,740 |
+| tt | after | -66.50 | -46.45 | -29.85 | -9.82 | 10.22 | 30.42 | 50.79 | 19.55 | -9.82 | 0.00 | 4.07 | 1 | 1.21 | 1 | 16.60 | 20.37 | 4.37 | 407 (403.0) | 130,228 |
+| slow | before | -70.79 | -46.48 | -26.70 | -2.01 | 18.27 | 42.22 | 66.46 | 22.88 | -2.01 | 0.00 | 4.33 | 1 | 1.52 | 1 | 19.78 | 24.69 | 4.73 | 229 (225.4) | 89,824 |
+| slow | after | -81.75 | -61.64 | -40.64 | -16.46 | 3.61 | 27.62 | 51.91 | 22.28 | -16.46 | 0.00 | 0.00 | 1 | 1.65 | 1 | 20.07 | 24.29 | 4.31 | 392 (389.0) | 112,979 |
+| fast | before | -50.74 | -29.88 | -14.30 | 6.01 | 22.14 | 42.35 | 58.33 | 18.18 | 6.01 | 0.00 | 3.86 | 1 | 0.79 | 1 | 15.58 | 20.87 | 4.23 | 265 (262.3) | 99,555 |
+| fast | after | -56.24 | -36.01 | -19.85 | -3.85 | 16.13 | 32.37 | 52.92 | 18.19 | -3.85 | 0.00 | 4.03 | 1 | 0.85 | 1 | 16.00 | 20.55 | 4.26 | 442 (438.4) | 132,861 |
+| s1 | before | -53.11 | -28.34 | -8.19 | 12.03 | 36.12 | 39.96 | 68.67 | 20.30 | 12.03 | 0.00 | 4.08 | 1 | 1.15 | 1 | 3.84 | 28.71 | 4.36 | CI (318.3) | 96,658 |
+| s1 | after | -65.15 | -36.21 | -16.03 | 3.93 | 24.08 | 32.20 | 60.93 | 21.01 | 3.93 | 0.00 | 4.13 | 1 | 1.17 | 1 | 8.13 | 28.94 | 4.46 | 385 (383.2) | 129,412 |
+| s2 | before | -62.80 | -34.56 | -18.34 | -2.36 | 25.73 | 45.74 | 58.13 | 20.15 | -2.36 | 0.00 | 3.91 | 1 | 1.10 | 1 | 12.39 | 28.24 | 4.14 | CI (302.9) | 96,385 |
+| s2 | after | -70.76 | -42.46 | -26.15 | -9.99 | 14.01 | 38.12 | 46.37 | 19.52 | -9.99 | 0.00 | 4.12 | 1 | 1.30 | 1 | 8.25 | 28.29 | 4.16 | 375 (373.2) | 130,162 |
+| s3 | before | -52.29 | -35.99 | -11.96 | -3.82 | 12.24 | 36.59 | 60.69 | 18.83 | -3.82 | 0.00 | 4.30 | 1 | 1.25 | 1 | 8.14 | 24.34 | 4.60 | CI (294.8) | 95,291 |
+| s3 | after | -64.41 | -44.13 | -19.68 | -15.66 | 4.32 | 28.50 | 53.08 | 19.58 | -15.66 | 0.00 | 4.08 | 1 | 1.20 | 1 | 4.02 | 24.58 | 4.20 | 395 (393.8) | 129,315 |
+| s4 | before | -62.92 | -42.54 | -30.49 | 9.77 | 21.66 | 45.55 | 53.92 | 19.47 | 9.77 | 0.00 | 4.34 | 1 | 1.12 | 1 | 8.37 | 40.26 | 4.60 | CI (297.8) | 95,732 |
+| s4 | after | -74.60 | -50.97 | -42.42 | -5.90 | 5.99 | 34.22 | 42.29 | 19.48 | -5.90 | 0.00 | 4.03 | 1 | 1.16 | 1 | 8.06 | 36.51 | 4.22 | 377 (375.2) | 128,170 |
+| s5 | before | -52.24 | -27.80 | 4.47 | 24.36 | 40.35 | 56.61 | 76.83 | 21.51 | 24.36 | 0.00 | 4.20 | 1 | 1.09 | 1 | 15.98 | 32.27 | 4.44 | CI (292.5) | 95,383 |
+| s5 | after | -59.31 | -35.03 | -6.64 | 13.36 | 29.44 | 45.70 | 66.15 | 20.91 | 13.36 | 0.00 | 4.11 | 1 | 1.16 | 1 | 16.08 | 28.39 | 4.12 | 365 (363.5) | 129,863 |
+| s6 | before | -59.90 | -47.81 | -23.50 | 0.61 | 8.67 | 36.73 | 56.82 | 19.45 | 0.61 | 0.00 | 0.10 | 1 | 1.11 | 1 | 8.06 | 28.06 | 4.80 | CI (297.1) | 96,017 |
+| s6 | after | -68.02 | -56.24 | -31.53 | -7.47 | -3.53 | 28.68 | 44.98 | 18.83 | -7.47 | 0.00 | 4.00 | 1 | 1.16 | 1 | 3.94 | 32.20 | 4.09 | 363 (362.5) | 131,100 |
+| s7 | before | -55.16 | -34.69 | -26.72 | -10.84 | 21.66 | 37.74 | 54.25 | 18.23 | -10.84 | 0.00 | 3.90 | 1 | 1.09 | 1 | 7.97 | 32.50 | 4.19 | CI (277.8) | 95,187 |
+| s7 | after | -67.02 | -46.89 | -38.56 | -22.31 | 9.73 | 29.95 | 42.00 | 18.17 | -22.31 | 0.00 | 4.24 | 1 | 1.16 | 1 | 8.33 | 32.04 | 4.39 | 402 (400.3) | 126,634 |
+| s8 | before | -60.73 | -52.71 | -32.01 | -7.66 | 16.35 | 36.66 | 68.99 | 21.62 | -7.66 | 0.00 | 4.11 | 1 | 1.13 | 1 | 8.01 | 32.33 | 4.44 | CI (273.2) | 95,851 |
+| s8 | after | -72.79 | -64.68 | -39.86 | -19.60 | 4.39 | 24.57 | 61.41 | 22.37 | -19.60 | 0.00 | 4.09 | 1 | 1.18 | 1 | 8.11 | 36.84 | 4.44 | 404 (402.3) | 129,274 |
+| s9 | before | -66.12 | -37.71 | -29.44 | 6.66 | 11.00 | 34.96 | 55.65 | 20.30 | 6.66 | 0.00 | 3.91 | 1 | 1.12 | 1 | 4.33 | 36.10 | 4.49 | CI (296.5) | 95,883 |
+| s9 | after | -74.06 | -49.87 | -37.16 | -4.98 | 2.95 | 23.08 | 43.31 | 19.56 | -4.98 | 0.00 | 4.15 | 1 | 1.18 | 1 | 7.93 | 32.19 | 4.43 | 411 (409.8) | 128,139 |
+| s10 | before | -69.56 | -28.81 | -16.78 | -0.64 | 23.52 | 47.51 | 63.84 | 22.23 | -0.64 | 0.00 | 4.32 | 1 | 1.18 | 1 | 12.04 | 40.75 | 4.67 | CI (308.8) | 96,033 |
+| s10 | after | -76.94 | -36.43 | -24.28 | -12.22 | 11.87 | 39.96 | 56.58 | 22.25 | -12.22 | 0.00 | 0.01 | 1 | 1.21 | 1 | 12.06 | 40.50 | 4.11 | 420 (418.6) | 132,275 |
+
+How each figure moved: every transition moved down, by 5.4 to 15.2 ps (tt 8.0 to 12.0, slow
+11.0 to 15.2, fast 5.4 to 10.0 ps); the centre by -11.80 ps at tt, -14.45 at slow and -9.86 at
+fast, to -9.82 / -16.46 / -3.85 ps, the loop deck's own TDC deck's -10.92 / -15.50 / -0.88 ps
+on its 6 ps grid within a grid step at tt and slow and within 3 ps at fast; the mean step by
+-0.60 ps at tt, -0.60 at slow and +0.01 at fast (19.55 / 22.28 / 18.19 ps: the step_low and
+step_high rows met at every corner, 10 to 25 ps); the narrowest step to 16.0 to 20.1 ps; valid_ns
+by +0.13 / +0.13 / +0.06 ns (with 21.4 fF on each output in place of an inverter input and
+2 fF); hyst_ps stays 0 and
+hyst_mid_ps 0 or one grid step; monotonic and held stay 1. The cost: 36 % more iterations at
+tt (the fb falling window), 26 % at slow, 33 % at fast. In the ten mismatch samples (before:
+the CI script's run of 1b72716, whose wall times were not recorded, "CI"; after: hand runs
+with the sample headers) the mean step reads 18.17 to 22.37 ps (before 18.23 to 22.23), every
+sample monotonic on both sweeps, so the step_mismatch and monotonic_mismatch rows stay met;
+the centre -22.31 to +13.36 ps (before -10.84 to +24.36); valid_ns 1.16 to 1.30; hyst_ps 0;
+the narrowest single step 3.94 ps in sample 6 and 4.02 in sample 3, where two transitions sit
+one grid step apart (before: 3.84 ps in sample 1, 4.33 in sample 9), 7.93 to 16.08 ps in the
+others. Over the thirteen runs the transitions lie from -81.75 ps (t1 at slow) to +66.15 ps
+(t7 in sample 5), at the detector; the fine grid there reaches from about -86.5 ps at slow
+(-87.8 at tt) to +72.2 ps at tt: 4.8 ps below the lowest transition and 6.0 ps above the
+highest, one grid point to spare at each end; the coarse points reach more than one step
+beyond (-110.5 ps at slow against -81.75 - 22.28 = -104.0 ps; +96.2 ps at tt against 66.15 +
+20.91 = 87.06 ps).
+
+**The loop's and the model's TDC decks** (benches/loop.tcl, tdc_start; benches/blocks.tcl,
+tdc_make: this deck with the fb source replaced by an up-only pulse, 6 ps a cycle from -132 ps,
+45 cycles, and the tran line). With the surroundings in this deck both replace only those two
+lines, with fb high 3.94 ns between its edges (4 ns mid-level to mid-level, the counter's
+duty); so the two decks are now the same deck (the loop's and the model's headers and netlists
+of a corner are the same), and the model's block figures take the TDC in the loop's
+surroundings. Figures that the loop reads (measure.tdc: step_ps, centre_ps, monotonic, t1 ..
+t7) and that the model reads (the same, and measure.blocks detector: tq1 .. tq7, which equal
+t1 .. t7, and tres_tdc, the latest settling), before ("old": the CI script's run of 1b72716 of
+each deck; the tt decks rerun by hand gave the same figures to the digit) and after ("new",
+hand runs of the decks that the two procs now write, with the CI run's headers), ps and ns:
+
+| corner | deck | t1 | t2 | t3 | t4 (centre) | t5 | t6 | t7 | step | monotonic | tres_tdc | iterations | wall s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | loop old (fb high 4.94 ns) | -65.33 | -47.25 | -28.99 | -10.92 | 13.29 | 31.41 | 49.78 | 19.18 | 1 | 1.097 | 56,406 | 157 |
+| tt | model old (the bench's surroundings before) | -57.48 | -39.10 | -21.27 | 3.00 | 21.31 | 45.04 | 63.55 | 20.17 | 1 | 0.985 | 54,542 | 159 |
+| tt | loop and model new | -65.19 | -47.26 | -28.88 | -10.92 | 13.29 | 31.41 | 49.87 | 19.18 | 1 | 1.087 | 70,064 | 225, 211 |
+| slow | loop old | -82.30 | -64.59 | -39.73 | -15.50 | 2.64 | 26.70 | 50.86 | 22.19 | 1 | 1.515 | 53,126 | (CI) |
+| slow | model old | -69.67 | -45.28 | -21.28 | -2.92 | 21.28 | 45.36 | 63.46 | 22.19 | 1 | 1.470 | 50,758 | (CI) |
+| slow | loop and model new | -82.41 | -64.03 | -39.73 | -15.54 | 2.64 | 26.70 | 50.87 | 22.21 | 1 | 1.499 | 60,887 | 171 |
+| fast | loop old | -55.04 | -37.05 | -18.88 | -0.88 | 17.25 | 35.34 | 53.68 | 18.12 | 1 | 0.762 | 58,446 | (CI) |
+| fast | model old | -51.57 | -33.16 | -15.29 | 3.01 | 21.14 | 39.35 | 57.73 | 18.22 | 1 | 0.759 | 57,266 | (CI) |
+| fast | loop and model new | -55.34 | -37.05 | -18.88 | -0.85 | 17.25 | 35.34 | 53.66 | 18.17 | 1 | 0.763 | 71,737 | 217 |
+
+The loop's deck: the counter's duty moves no transition out of its 6 ps bracket at any corner
+(the largest difference, 0.56 ps in t2 at slow, is the interpolation of the offsets read);
+step within 0.05 ps, centre within 0.04 ps, tres_tdc within 0.016 ns; it costs 15 to 24 % more
+iterations (the fb falling window). The model's deck: its TDC now is the loop's: centre -10.92
+/ -15.54 / -0.85 ps in place of +3.00 / -2.92 / +3.01 ps (-13.9, -12.6 and -3.9 ps: 0.7, 0.6
+and 0.2 of a step), every transition likewise, step -0.99 / +0.03 / -0.05 ps, tres_tdc +0.10 /
++0.03 / +0.004 ns; 28 / 20 / 25 % more iterations. The model bench's own figures with these
+block figures were not run here. Wall times with no other run of this study beside them (tt,
+01:47-02:01, load average about 6 from other simulations on the host): loop and model new 286 s, loop old
+270 s, model old 248 s; the host's speed moved more than the decks' cost (4.1 to
+4.8 ms an iteration over these runs, 2.8 to 3.2 ms in the runs side by side above), so the
+iterations are the measure. No shorter deck was found for the tdc bench (below), so these
+decks keep the sweep they had.
+
+**What was tried** (tt, hand decks of the bench with the header that the signoff run writes;
+"codes" compares the count read at every cycle, by sweep and grid offset, with the 10 ns deck;
+the first two on the grid before the 16 ps shift, against its run of the 10 ns deck, 129,772
+iterations; wall times beside other simulations, load average 7 to 9):
+
+| variant | iterations | time points | wall s | codes that differ | figures that moved | result |
+|---|---|---|---|---|---|---|
+| 10 ns, trtol 7 (the deck) | 129,772 | 32,391 | 463 | - | - | reference |
+| P5: period 5 ns (ref high 2.5 ns, fb 2.0 ns, the outputs read 2.5 ns after the ref edge) | 112,247 (-13.5 %) | 27,900 | 444 | 5 of 89, all one count lower (up sweep +8 ps, down sweep +48, +28, -12, -32 ps at the source) | t5 +4.07 ps (one grid step), max_step 24.10 against 20.37 ps, min_step 16.13 against 16.60, valid_ns 1.253 against 1.213 | not taken |
+| R14: trtol 14 | 94,928 (-26.9 %) | 22,299 | 356 | 5 of 89, both ways | step 18.93 against 19.55 ps, t3 +4.03, t7 -4.19 ps, valid_ns 1.269; the offsets at the detector up to 0.97 ps apart | not taken |
+| C13: chgtol 1e-13 (10 times the charge floor of the truncation-error test; on the 16 ps lower grid, against 130,228) | 60,406 (-53.6 %) | 9,877 | 181 | 46 of 89 | monotonic 0, step 12.85 ps, bracket 33.2 ps | not taken |
+
+Short decks (the first six cycles, 60 ns, tt; iterations and time points): the deck 8,728 and
+2,201 (1,592 accepted, 609 rejected); trtol 14 6,436 / 1,523; trtol 25 5,140 / 1,118; chgtol
+1e-13 4,055 / 679; gear (maxord 2) 12,259 / 3,207; itl4 40 8,728 / 2,201.
+
+The period: P5 saves 13.5 % (the rest of the cycle is 4.4 % of the points; the two falling
+windows, 0.5 ns apart, overlap more) and moves the transitions up by up to about a grid step,
+as the 4 ns period did in the first section; so the period stays 10 ns, and valid_ns and held
+keep their meaning (the outputs read 5 ns after the reference edge, as the logic does on the
+reference's falling edge; held over the 5 ns to the next reference edge). The tolerances: a
+looser truncation-error test saves the most, and each step of it moved the codes (trtol 14:
+the input edges themselves by up to 1 ps), as reltol 3e-4 did in the first section. No
+variant that keeps every figure was found; the 3 minutes a run are not met.
+
+**Not met.** The 3 minutes a run alone: with no other run of this study beside it the deck took
+384 s at tt (`signoff sim`, 01:41-01:47, load average 6.0 to 6.6 from other simulations on the
+host) and the deck before 401 s (02:01-02:07, load 5.5 to 6.2): the host ran 2.9 ms an
+iteration in the first and 4.1 ms in the second, so these two wall times say more of the host
+than of the decks; the iterations, 130,228 against 95,740 (+36 %), are the measure; at the quickest
+rate seen in these runs (2.55 ms, the deck before at slow) the deck would take about 5.5 min
+at tt (an estimate, not a run). What is left, none of it run on this
+deck: fb falling with the reference (50 % duty) would give back the fb falling window (about a
+quarter of the points) but is not the counter's duty; in the loop's TDC deck (6 ps grid, up
+sweep only) the duty moved no transition out of its bracket at any corner (the table above),
+which says nothing yet of this deck's 4 ps grid, down sweep, valid_ns and held. One start-up
+cycle in place of two and one coarse point a side in place of two (87 cycles, about 4 %).
+
+**Run.** 2026-12-21, schematic, one ngspice thread a run, two of these at a time beside the
+other simulations on the host (load average 4 to 9). The deck before: `signoff sim
+signoff/jetrelock.toml tdc --corner CORNER --samples 0` at tt in the worktree (00:08-00:13,
+303 s, 299.7 s of analysis, 95,740 iterations), at slow and fast in a copy of the tree at the
+commit before the change (01:34-01:41, 229 and 265 s, load average 6 to 7), each with the
+figures and iterations of the CI script's run of 1b72716 to the digit; its samples are that
+CI run's. The deck after: `signoff sim` at tt, slow and
+fast, and the ten samples as hand runs with the sample headers that signoff writes (the
+`_mismatch` sections and `.option seed=N`). The variants: hand runs with the tt header.
