@@ -12,8 +12,8 @@ through at tt and fast with it. At slow the model bench stopped in the noise bud
 take the tuning deck's netlist (benches/noise.tcl, bench_setup): a held point's operating point
 printed "Warning: singular matrix: check node q.xbg.xq5.qnpn13g2#baseBI" (the bandgap's PTAT
 diode, Nx=1) on its way to convergence, at held point 7 with the held points straight to gmin
-stepping (`option noopiter`) and at held point 4 with their plain Newton attempt first, and the
-noise script fails on that warning.
+stepping (`option noopiter`) and at held point 12 with their plain Newton attempt first, and the
+noise script fails on that warning (held points numbered from 0).
 
 **Cause.** Not found. The bandgap and its `.nodeset` lines are the same in both decks; the
 difference is the drivers' netlist (23 voltage-controlled sources and 23 inverters for 23
