@@ -32,7 +32,7 @@ a standby controller that holds every code and relocks on wake.
 ## Results
 
 Every figure below comes from one run, where nothing else is named: **CI**, the CI script's run
-on a clean clone of commit 1b72716, 2026-12-20, 21:04 UTC, on 8 cores (`bash .ci/run`, which
+on a clean clone of commit e980194, 2026-12-21, 02:46 UTC, on 8 cores (`bash .ci/run`, which
 runs pytest, then `signoff run` on signoff/dco.toml and signoff/jetrelock.toml). It simulated the
 drawn DCO's extraction (Magic, capacitance only) in every bench that holds the dco, the other
 blocks from their schematics. Its verdict: signoff/dco.toml SIGNOFF PASS; signoff/jetrelock.toml
@@ -41,9 +41,9 @@ spec stage OPEN, 28 of 29 binding rows met, phase_spacing the one open (pending)
 | row (the specification's) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 10 | 9 | transistors (closed loop, DCO extracted) |
-| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.25 | 0.45 | 0.37 | transistors |
+| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.25 | 0.45 | 0.45 | transistors |
 | power locked at 2.0 GHz, both supplies, mW | <= 30 | 16.46 | 13.38 (not a row) | 20.14 (not a row) | transistors |
-| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 9.80 | 13.33 | 17.58 | model against transistors |
+| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 9.82 | 13.35 | 18.19 | model against transistors |
 | cold start with band search and gain trim, us | <= 10 | 6.64 | 5.81 | 8.15 | model |
 | relock from standby after 10 C, us | <= 0.5 | 0.193 | 0.343 | 0.263 | model |
 | closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.81 | 2.98 | 3.50 | model (reference phase modulation) |
@@ -73,28 +73,36 @@ feedback: its gain error is at most 6.6 / 9.8 / 4.8 % at tt / slow / fast (docs/
 loop deck runs on KLU at tt and fast and on Sparse at slow, where KLU's operating point of the
 whole loop fails (docs/failures/loop-klu-operating-point-slow.md).
 
-The model's agreement with the transistors is 17.58 % at fast, under the row's 20 % and over the
-15 % aimed at. The extracted ring is still settling from its devices' self-heating when the loop
+The model's agreement with the transistors is 18.19 % at fast, under the row's 20 % and over the
+15 % aimed at (17.58 % in the CI script's run of 1b72716: the pre-run's lighter netlist below
+moved the start by 0.3 ps, and the bang-bang loop's later decisions with it). The extracted ring is still settling from its devices' self-heating when the loop
 is released (its feedback periods fall by about 0.1 % from the second to the third after
 enable), and a tenth of an LSB in the model's start frequency moves the figure by about 5 %:
 starting the model at the run's own last period before the release gave 12.12 % at fast and
 23.06 % at tt, and was withdrawn (docs/failures/model-agreement-dac.md).
 
 Times (the CI run, each ngspice run on one thread; the loop and model benches run two decks at
-once, so up to 12 processes shared the 8 cores while they ran): loop bench 50.9 / 53.7 / 65.5
-minutes at tt / slow / fast (docs/failures/loop-bench-runtime.md); model bench 17.0 / 18.9 /
-19.0 (docs/failures/model-bench-runtime.md); tdc 4.6 to 5.7 a run (13 runs;
-docs/failures/tdc-bench-runtime.md); tuning 9.6 / 11.8 / 13.6; dividers 4.7 / 4.3 / 5.3
-(docs/failures/bench-runtime-tuning-dividers.md); phases 2.9 to 4.0 a sample; logic 5.9
-(docs/failures/logic-bench-runtime.md); the OpenROAD flow 22.8 (four threads, started 39
-minutes into the stage); signoff/dco.toml 1.6; the spec stage of signoff/jetrelock.toml 65.5
-minutes, its fault stage 12.4 minutes (the model bench at slow for the jitter fault the
-longest); the whole of `.ci/run` 81.6 minutes (`make test`, from the build to the pending list;
-90.7 in the run before this one). Against the run-time targets (60 minutes for the whole run,
-30 for the loop bench at tt alone, 4 for a tdc run, 15 for the model bench, 6 for tuning and
-dividers): the dividers met, the rest missed; each bench's note says where its time goes. The
-loop at fast is the run's critical path: its run deck needs a third more Newton iterations a
-point than at tt.
+once, and so does the logic bench, so up to 13 processes shared the 8 cores while they ran): loop
+bench 59.1 / 62.1 / 72.7 minutes at tt / slow / fast (docs/failures/loop-bench-runtime.md); model
+bench 17.2 / 18.4 / 20.8 (docs/failures/model-bench-runtime.md); tdc 5.2 to 7.2 a run (13 runs;
+docs/failures/tdc-bench-runtime.md); tuning 10.0 / 12.4 / 13.9; dividers 6.0 / 6.0 / 7.0
+(docs/failures/bench-runtime-tuning-dividers.md); phases 3.6 to 4.1 a sample; logic 4.1
+(docs/failures/logic-bench-runtime.md); the OpenROAD flow 26.9 (four threads); signoff/dco.toml
+1.6 (96 s); the spec stage of signoff/jetrelock.toml 72.7 minutes, its fault stage 13.0 minutes
+(the model bench at slow for the jitter fault the longest, 12.9); the whole of `.ci/run` 89.4
+minutes (`make test`, from the build to the pending list). The host ran the same decks about a
+fifth slower than in the CI script's run of 1b72716 (81.6 minutes whole, loop 50.9 / 53.7 /
+65.5): the loop's closed-loop run deck at tt, the same deck with the same 240,190 Newton
+iterations, took 3,044 s of analysis against 2,500 s. What this commit changed shows in the
+work, not in those wall times: the loop bench's stages before its closed-loop run took 473 /
+540 / 586 s against 526 / 563 / 763 s (its tuning search on KLU, the pre-run with the TDC
+reduced to its inputs' loads), the model bench does less simulation for the same figures
+(by hand 548 / 678 / 766 s against about 1,020 / 1,140 / 1,140 s in the CI of 1b72716), and the
+logic bench runs two cases at once (by hand 179 s against 335 to 383 s). Against the run-time
+targets (60 minutes for the whole run, 30 for the loop bench at tt alone, 4 for a tdc run, 15
+for the model bench, 6 for tuning and dividers): all missed in this run; each bench's note says
+where its time goes. The loop at fast is the run's critical path: its run deck needs a third
+more Newton iterations a point than at tt.
 
 Unmet (each in `signoff/pending` with its reason): the eight phases' spacing under mismatch,
 after three recorded attempts (docs/failures/dco-phase-spacing-mismatch.md: the best, both

@@ -42,20 +42,21 @@ At 2.0 GHz (N = 20) from preset codes 0.3% fast and a phase error of about +100 
 cycles (benches/loop.tcl; "locked" = within +-2 TDC steps from that cycle to the end), with the
 drawn DCO's extraction, the wire estimates of pll.spice, the logic's input pins on the detector
 outputs (16 fF each), and the TDC's step and centre measured in the same surroundings. Run: the
-CI script's run of 1b72716, 2026-12-20 (bench loop, 8 ps step limit; KLU at tt and fast, Sparse
-at slow; the logic's codes through kit inverters).
+CI script's run of e980194, 2026-12-21 (bench loop, 8 ps step limit; KLU at tt and fast, Sparse
+at slow; the logic's codes through kit inverters; the tuning search on the tuning bench's solver
+and the pre-run with the TDC reduced to its inputs' loads).
 
 | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|
-| reference cycles to lock (limit 30) | 10 | 10 | 9 | transistors (DCO extracted), CI run of 1b72716 |
-| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.253 | 0.450 | 0.372 | same |
-| phase error at the first compared edge (ps) | 100.2 | 101.2 | 103.8 | same |
+| reference cycles to lock (limit 30) | 10 | 10 | 9 | transistors (DCO extracted), CI run of e980194 |
+| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.253 | 0.450 | 0.450 | same |
+| phase error at the first compared edge (ps) | 100.2 | 101.2 | 104.1 | same |
 | preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +0.272 | +0.297 | +0.287 | same |
 | band, preset fine code; DCO gain there (MHz per LSB) | 2, 200; 1.49 | 4, 154; 1.00 | 1, 219; 2.09 | same (the bench's tuning search) |
 | TDC step, centre in the loop's surroundings (ps; the loop bench's 6 ps sweep) | 19.18, -10.92 | 22.19, -15.50 | 18.12, -0.88 | schematic, the loop bench's TDC deck, same run |
 | power from both supplies over the last 15 cycles, locked (mW; limit 30 at tt) | 16.46 | 13.38 (not a row) | 20.14 (not a row) | transistors (DCO extracted), same run |
-| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 9.80 | 13.33 | 17.58 | model against transistors, same run |
-| wall time of the loop bench (min) | 50.9 | 53.7 | 65.5 | same run (each ngspice run on one thread, the CI's benches sharing the 8 cores) |
+| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 9.82 | 13.35 | 18.19 | model against transistors, same run |
+| wall time of the loop bench (min) | 59.1 | 62.1 | 72.7 | same run (each ngspice run on one thread, the CI's benches sharing the 8 cores; the host about a fifth slower than in the CI run of 1b72716, where they took 50.9 / 53.7 / 65.5) |
 
 The TDC's centre in the loop's surroundings (the reference's kit buffer, the wire estimates,
 the BB-PFD and the logic's pins on its inputs and outputs) lies below the one that the same
@@ -214,6 +215,6 @@ the other blocks schematic):
 | each band's frequency at code 128, band 0 .. 7 (GHz) | 1.249, 1.588, 1.901, 2.199, 2.483, 2.755, 3.013, 3.249 | 1.109, 1.343, 1.564, 1.776, 1.981, 2.179, 2.368, 2.545 | 1.352, 1.822, 2.240, 2.634, 3.011, 3.372, 3.712, 4.024 |
 | each band's gain, band 0 .. 7 (MHz/LSB) | 1.77, 1.60, 1.52, 1.44, 1.38, 1.32, 1.24, 1.11 | 1.20, 1.13, 1.07, 1.04, 1.00, 0.97, 0.91, 0.85 | 2.53, 2.16, 2.00, 1.92, 1.84, 1.75, 1.63, 1.48 |
 | DCO drift for the row's 10 C change (%) | -0.276 (+10 C) | +0.993 (-10 C) | +0.407 (+10 C) |
-| divider chain delay at 2.0 GHz (ps) | 476.1 | 684.3 | 338.6 |
+| divider chain delay at 2.0 GHz (ps; settled, at the third fb edge; since 2026-12-21 the bench reads the first edge's: 576.1 / 812.8 / 400.2 ps in the CI script's run of e980194) | 476.1 | 684.3 | 338.6 |
 | first fb edge after the dividers' restart (ns) | 8.095 | 9.657 | 6.670 |
 | DAC and ring settling after a 16-LSB step: time constant (ps) | 355 | 379 | 205 |
