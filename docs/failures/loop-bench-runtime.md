@@ -247,3 +247,10 @@ side-by-side pre-run decks give the change's share without that noise: -16 % of 
   have moved them before (0.28 to 0.37 steps, 17.4 to 19.5 %). The wall times were taken
   under a different load from the CI run's; the stages' shares say where the time went. tt and
   slow were not run by hand with these changes.
+- **In the CI script's run of e980194** (clean clone, 2026-12-21 02:46 UTC): the stages before
+  the closed-loop run took 473 / 540 / 586 s at tt / slow / fast against 526 / 563 / 763 s in the
+  run of 1b72716; the figures at tt and slow came out as there (hold 0.253 / 0.450, agreement
+  9.82 / 13.35 %) and at fast as in the hand run above (0.450, 18.19 %). The whole bench took
+  59.1 / 62.1 / 72.7 minutes: the host ran about a fifth slower than in the run of 1b72716 (the
+  closed-loop run deck at tt, with the same 240,190 Newton iterations, 3,044 s of analysis
+  against 2,500 s). **Not met:** 30 minutes at tt alone, 40 inside the CI run.
