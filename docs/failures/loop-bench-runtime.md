@@ -217,7 +217,7 @@ side-by-side pre-run decks give the change's share without that noise: -16 % of 
   vss through 1 kOhm; the BB-PFD stays whole (its inputs' load depends on its state). The
   closed-loop run simulates the whole TDC as before.
 - **Accuracy.** The pre-run decks of the CI script's run of 1b72716 (the same presets and logic),
-  run again by hand with only the netlist reduced (build/probe: /work/probe/pre/CORNER, one
+  run again by hand with only the netlist reduced (hand decks outside the tree, one
   thread each, 2026-12-21, other simulations on the machine), against that run's own pre-run
   figures (measure.loopbench on both tables):
 
