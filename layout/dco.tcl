@@ -4,14 +4,19 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/dco.tcl
 # or layout/build.sh. The top cell is dco; dco.gds holds it with all its subcells.
 #
+# What this script is: the placement of the kit's devices and the explicit wires of this one
+# block. It draws no device of its own and routes nothing: every wire is written out below with
+# its layer, its width and its corners, and its reason is given beside it.
+#
 # Devices (each a cell of its own, placed by its origin):
 #   npn13G2, npn13G2V   the kit's cells (npn13G2V Nx=2 from the kit's KLayout PCell), written by
 #                       layout/kit_gds.py and read after `gds readonly true`, so that Magic writes
 #                       them back unchanged (Magic's own npn generators give GDS that the kit's deck
 #                       refuses). Their substrate rings have no contacts: the parent adds a row.
-#   MOS                 Magic's generator inside a wrapper cell: gates joined on Metal1 over the
-#                       top, sources on a Metal1 bar below, drains on a Metal2 bar (one finger: a
-#                       Metal1 pad), a body tap below the sources, tied to them.
+#   MOS                 the kit's device from Magic's generator, placed in a small cell of its own
+#                       with its terminals brought out: gates joined on Metal1 over the top, sources
+#                       on a Metal1 bar below, drains on a Metal2 bar (one finger: a Metal1 pad),
+#                       a body tap below the sources, tied to them.
 #   rppd, rhigh         Magic's generator (bar 0, no guard ring); layout/kit_gds.py adds the
 #                       EXTBlock, nSD and pSD that Magic leaves out of the written GDS.
 #   cap_cmim            Magic's generator: bottom plate Metal5, top plate TopMetal1.
@@ -21,6 +26,17 @@
 # over stage 4's divider followers' pull-downs.
 # The checks are the sign-off tool's: drc and lvs against the schematic less its wire estimates
 # (Cw*), and `signoff extract` for the ring's capacitance.
+#
+# The plan, from the top down (each part is drawn by one procedure below):
+#   dco        four slices around a hub of ring tracks; the rails of the top and bottom slices
+#              joined beside the hub; the bias cell above the top row, on the rails' far ends.
+#   dco_slice  one stage with everything on its two outputs, drawn as a half (op, x > 0) and
+#              its mirror image (on, x < 0) by one loop over the side s = +1, -1.
+#   dco_buf    the output buffer of one half (the on half places it flipped).
+#   dco_bias   the two mirror diodes with their degeneration and switches, the enable inverter.
+# The ring's connections are one net-to-pins table (NODES, at the block): which slice port
+# carries which ring node; each entry is one straight stub into the hub. The rails are one list
+# (RAILS), each rail at its own x in every slice and at its own height wherever it crosses.
 
 # ---------------------------------------------------------------- sizes (circuits/dco.spice)
 set P(load_l)  4.5    ;# stage loads rppd w=1u
@@ -43,212 +59,149 @@ gds readonly true
 set PY [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 exec $PY $ROOT/layout/kit_gds.py cells $OUT/kit_cells.gds
 gds read $OUT/kit_cells.gds
-# ---------------------------------------------------------------- painting and pins
-proc f {v} { return [format %.3f $v] }
-proc R {layer x1 y1 x2 y2} {
-    box [f $x1]um [f $y1]um [f $x2]um [f $y2]um
-    paint $layer
-}
-# A port: a labelled rectangle on metal, in the cell being edited.
-proc PIN {name layer x1 y1 x2 y2} {
-    R $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-}
+
+# ---------------------------------------------------------------- painting, placing, pins
+proc f {v} { format %.3f $v }
+proc R {layer x1 y1 x2 y2} { box [f $x1]um [f $y1]um [f $x2]um [f $y2]um; paint $layer }
+# a square of half side h centred at (x, y)
+proc sq {layer x y h} { R $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+# a port: a labelled rectangle on metal, in the cell being edited
+proc PIN {name layer args} { R $layer {*}$args; label $name c $layer; port make }
 # Pin rectangles of each cell, in its own coordinates: PINS(cell,name) = {layer x1 y1 x2 y2}.
 # Instances: INST(name) = {cell x y orient}; orient 0, h (x -> -x), v (y -> -y), 180, or
-# 90 (turned clockwise: (x, y) -> (y, -x)) and 270 (anticlockwise).
-proc place {cell inst x y {orient 0}} {
-    global INST
+# 90 (turned clockwise: (x, y) -> (y, -x)) and 270 (anticlockwise); M holds each as a matrix.
+array set M {0 {1 0 0 1} h {-1 0 0 1} v {1 0 0 -1} 180 {-1 0 0 -1} 90 {0 1 -1 0} 270 {0 -1 1 0}}
+proc place {cell inst x y {o 0}} {
     box 0 0 0 0
-    getcell $cell $orient child 0 0 parent [f $x]um [f $y]um
+    getcell $cell $o child 0 0 parent [f $x]um [f $y]um
     identify $inst
-    set INST($inst) [list $cell $x $y $orient]
+    set ::INST($inst) [list $cell $x $y $o]
 }
-proc xf {orient x y} {
-    switch -- $orient {
-        0 {return [list $x $y]} h {return [list [expr {-$x}] $y]}
-        v {return [list $x [expr {-$y}]]} 180 {return [list [expr {-$x}] [expr {-$y}]]}
-        90 {return [list $y [expr {-$x}]]} 270 {return [list [expr {-$y}] $x]}
-    }
-}
-# The pin's rectangle {layer x1 y1 x2 y2} in the parent's coordinates.
+# the pin's rectangle {layer x1 y1 x2 y2} in the parent's coordinates
 proc pin {inst name} {
-    global INST PINS
-    lassign $INST($inst) cell x0 y0 o
-    lassign $PINS($cell,$name) layer x1 y1 x2 y2
-    lassign [xf $o $x1 $y1] ax ay
-    lassign [xf $o $x2 $y2] bx by
-    return [list $layer [expr {$x0 + min($ax,$bx)}] [expr {$y0 + min($ay,$by)}] \
-                        [expr {$x0 + max($ax,$bx)}] [expr {$y0 + max($ay,$by)}]]
+    lassign $::INST($inst) cell x0 y0 o
+    lassign $::PINS($cell,$name) layer x1 y1 x2 y2
+    lassign $::M($o) a b c d
+    set xs [list [expr {$x0 + $a * $x1 + $b * $y1}] [expr {$x0 + $a * $x2 + $b * $y2}]]
+    set ys [list [expr {$y0 + $c * $x1 + $d * $y1}] [expr {$y0 + $c * $x2 + $d * $y2}]]
+    list $layer [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
 }
-proc cx {r} { return [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}] }
-proc cy {r} { return [expr {([lindex $r 2] + [lindex $r 4]) / 2.0}] }
-# A via stack from metal a up to metal b at (x, y): each via 0.2 um square, each metal a
-# 0.4 um square pad (over the minimum areas).
-proc stack {a b x y} {
-    for {set m $a} {$m <= $b} {incr m} {
-        R metal$m [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        if {$m < $b} { R via$m [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+proc cx {r} { expr {([lindex $r 1] + [lindex $r 3]) / 2.0} }
+proc cy {r} { expr {([lindex $r 2] + [lindex $r 4]) / 2.0} }
+# A wire 0.3 um wide (or w) through the corners x1 y1 x2 y2 ...: each leg along x or along y,
+# its ends extended by w/2.
+proc W {layer w args} {
+    set h [expr {$w / 2.0}]
+    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
+        R $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] [expr {max($x1,$x2) + $h}] \
+            [expr {max($y1,$y2) + $h}]
     }
 }
-# The same with a Metal1 pad only 0.26 um high (for a bar between close neighbours).
-proc stackt {a b x y} {
-    stack [expr {max($a, 2)}] $b $x $y
-    if {$a == 1} { via1t $x $y }
-}
-# Wires 0.3 um wide (or w): H along x at height y, V along y at x; ends extended by w/2.
-proc H {layer y x1 x2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    R $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
-}
-proc V {layer x y1 y2 {w 0.3}} {
-    set h [expr {$w / 2.0}]
-    R $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
-}
-# Label positions of a generated device: {name {x y}}.
-proc labels_of {cell} {
-    set here [cellname list self]
-    load $cell
-    set out {}
-    set i [port first]
-    while {$i >= 0} {
-        set n [port $i name]
-        findlabel $n
-        lassign [box values] x1 y1
-        lappend out $n [list $x1 $y1]
-        set i [port $i next]
+# A via stack from metal a up to metal b at each point (x, y): each via 0.2 um square, each
+# metal a 0.4 um square pad (over the minimum areas).
+proc stack {a b args} {
+    foreach {x y} $args {
+        for {set m $a} {$m <= $b} {incr m} { sq metal$m $x $y 0.2; if {$m < $b} { sq via$m $x $y 0.1 } }
     }
-    load $here
-    return $out
 }
-# Bounding box of one layer of a cell, {x1 y1 x2 y2}.
-proc bbox_of {cell type} {
-    set here [cellname list self]
-    load $cell
-    box -500um -500um 500um 500um
-    select clear
-    select area $type
-    set b [select bbox]
-    select clear
-    load $here
-    return $b
+# A via1 on a Metal1 tab only 0.26 um high (Metal1 endcaps left and right), for a pad between
+# close neighbours; stackt is a stack that starts with one.
+proc via1t {x y} {
+    R metal1 [expr {$x - 0.2}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
+    sq via1 $x $y 0.1; sq metal2 $x $y 0.2
 }
-
-
-# Mirrored drawing: side s = +1 draws the op half (x > 0 in a slice), s = -1 the on half, with x
-# mirrored; an instance on the on half is the op half's cell flipped (orient h).
-proc Rs {s layer x1 y1 x2 y2} { R $layer [expr {min($s*$x1, $s*$x2)}] $y1 [expr {max($s*$x1, $s*$x2)}] $y2 }
-proc Hs {s layer y x1 x2 {w 0.3}} { H $layer $y [expr {$s*$x1}] [expr {$s*$x2}] $w }
-proc Vs {s layer x y1 y2 {w 0.3}} { V $layer [expr {$s*$x}] $y1 $y2 $w }
-proc stacks {s a b x y} { stack $a $b [expr {$s*$x}] $y }
-proc places {cell inst s x y} { place $cell $inst [expr {$s*$x}] $y [expr {$s > 0 ? "0" : "h"}] }
+proc stackt {a b x y} { stack [expr {max($a, 2)}] $b $x $y; if {$a == 1} { via1t $x $y } }
+# From Metal5 up to TopMetal1 at (x, y): one TopVia1 with the kit's enclosures.
+proc topvia {x y} { sq metal5 $x $y 0.45; sq via5 $x $y 0.35; sq metal6 $x $y 0.85 }
 # Metal1 from rectangle r to x, over r's height (a tab to a via).
 proc tab {r x} {
     lassign $r l x1 y1 x2 y2
     R metal1 [expr {min($x1, $x - 0.2)}] $y1 [expr {max($x2, $x + 0.2)}] $y2
 }
-# A via1 on a Metal1 tab only 0.26 um high (Metal1 endcaps left and right).
-proc via1t {x y} {
-    R metal1 [expr {$x - 0.2}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
-    R via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    R metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-# From Metal5 up to TopMetal1 at (x, y): one TopVia1 with the kit's enclosures.
-proc topvia {x y} {
-    R metal5 [expr {$x - 0.45}] [expr {$y - 0.45}] [expr {$x + 0.45}] [expr {$y + 0.45}]
-    R via5 [expr {$x - 0.35}] [expr {$y - 0.35}] [expr {$x + 0.35}] [expr {$y + 0.35}]
-    R metal6 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
+# Metal on rectangle a's layer and height from a's left end to b's right end (a bar joining two
+# pins side by side).
+proc bar {a b} { R [lindex $a 0] [lindex $a 1] [lindex $a 2] [lindex $b 3] [lindex $a 4] }
+# Mirrored drawing: side s = +1 draws the op half (x > 0 in a slice), s = -1 the on half, with x
+# mirrored; an instance on the on half is the op half's cell flipped (orient h).
+proc mirror {s pts} { foreach {x y} $pts { lappend out [expr {$s * $x}] $y }; return $out }
+proc Rs {s layer x1 y1 x2 y2} { R $layer [expr {min($s*$x1, $s*$x2)}] $y1 [expr {max($s*$x1, $s*$x2)}] $y2 }
+proc Ws {s layer w args} { W $layer $w {*}[mirror $s $args] }
+proc stacks {s a b args} { stack $a $b {*}[mirror $s $args] }
+proc places {cell inst s x y} { place $cell $inst [expr {$s*$x}] $y [expr {$s > 0 ? "0" : "h"}] }
+# Bounding box {x1 y1 x2 y2} of one layer of a generated device (to find its terminals).
+proc bbox_of {cell type} {
+    set here [cellname list self]
+    load $cell
+    box -500um -500um 500um 500um
+    select clear; select area $type
+    set b [select bbox]
+    select clear; load $here
+    return $b
 }
 
-# ---------------------------------------------------------------- kit bipolar cells
+# ---------------------------------------------------------------- the kit's devices
 # npn13G2 (origin at the emitter): C bar above, B bar below (Metal1), E on Metal2; S, the lower
-# side of its substrate ring, gets a contact row from npn_tie. npn13G2V (origin at the lower
-# left corner; Nx=2 is 2.34 um wider): the same pins, ring contacts from npnv_tie.
+# side of its substrate ring, gets a contact row from tie. npn13G2V (origin at the lower left
+# corner; Nx=2 is 2.34 um wider): the same pins. tie: the contact row's and its Metal1's insets.
 set PINS(npn13G2,C) {metal1 -0.925 1.01 0.925 1.25}
 set PINS(npn13G2,B) {metal1 -0.975 -1.26 0.975 -1.02}
 set PINS(npn13G2,E) {metal2 -0.925 -0.785 0.925 0.77}
 set PINS(npn13G2,S) {metal1 -2.6 -3.13 2.6 -2.63}
+set PINS(npn13G2,tie) {0.17 0.12}
 foreach {c dx} {npn13G2V 0 npn13G2V_nx2 2.34} {
     set PINS($c,C) [list metal1 2.7 5.1 [expr {5.04 + $dx}] 5.75]
     set PINS($c,B) [list metal1 3.345 1.45 [expr {4.395 + $dx}] 2.1]
     set PINS($c,E) [list metal2 2.7 2.82 [expr {5.04 + $dx}] 4.38]
     set PINS($c,S) [list metal1 0.85 0.25 [expr {6.89 + $dx}] 0.65]
+    set PINS($c,tie) {0.09 0}
 }
-proc npn_tie {inst} {
+proc tie {inst} {
     lassign [pin $inst S] l x1 y1 x2 y2
-    R psubdiffcont [expr {$x1 + 0.05}] [expr {$y1 + 0.17}] [expr {$x2 - 0.05}] [expr {$y2 - 0.17}]
-    R metal1 $x1 [expr {$y1 + 0.12}] $x2 [expr {$y2 - 0.12}]
+    lassign $::PINS([lindex $::INST($inst) 0],tie) c m
+    R psubdiffcont [expr {$x1 + 0.05}] [expr {$y1 + $c}] [expr {$x2 - 0.05}] [expr {$y2 - $c}]
+    R metal1 $x1 [expr {$y1 + $m}] $x2 [expr {$y2 - $m}]
 }
-proc npnv_tie {inst} {
-    lassign [pin $inst S] l x1 y1 x2 y2
-    R psubdiffcont [expr {$x1 + 0.05}] [expr {$y1 + 0.09}] [expr {$x2 - 0.05}] [expr {$y2 - 0.09}]
-    R metal1 {*}[lrange [pin $inst S] 1 end]
-}
-# ---------------------------------------------------------------- MOS
-# mos TYPE W L NF ?TIE?: a wrapper cell named from its sizes, with pins G (Metal1 over the top),
-# S (Metal1 below), D (Metal1 strip for nf 1, else a Metal2 bar) and B (a body tap below S; with
-# TIE the tap is joined to S). W is the total width.
-proc mos {type w l nf {tie 1}} {
+# mos TYPE W L NF: the device (W the total width) in a cell named from its sizes, with pins
+# G (Metal1 over the top), S (Metal1 below), D (Metal1 strip for nf 1, else a Metal2 bar) and
+# B (a body tap below S, joined to S). Its contact columns, 0 to nf, are found from the
+# generated device's diffusion contacts: even ones drains, odd ones sources.
+proc mos {type w l nf} {
     global PINS
-    set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}_t${tie}"]
+    set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}_t1"]
     if {[info exists PINS($name,G)]} { return $name }
-    set wf [expr {$w / double($nf)}]
-    set dev [magic::gencell_makecell sg13g2::$type w $wf l $l nf $nf guard 0 topc 1 botc 0 \
-                 conn_gates 1 viagate 0 viasrc 0 viadrn 0 doports 1]
-    set chan [string map {sg13_lv_nmos nmos sg13_lv_pmos pmos sg13_hv_nmos hvnmos sg13_hv_pmos hvpmos} $type]
-    set diffc [string map {nmos ndiffc pmos pdiffc} $chan]
+    set dev [magic::gencell_makecell sg13g2::$type w [expr {$w / double($nf)}] l $l nf $nf guard 0 \
+                 topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 doports 1]
+    set chan [string map {sg13_lv_ "" sg13_hv_ hv} $type]
     set pch [string match *pmos $type]
-    set hv [string match *hv* $type]
-    lassign [bbox_of $dev $chan] cx1 cy1 cx2 cy2
-    lassign [bbox_of $dev $diffc] kx1 ky1 kx2 ky2
+    lassign [bbox_of $dev [string map {mos diffc} $chan]] kx1 ky1 kx2 ky2
     lassign [bbox_of $dev polycont] gx1 gy1 gx2 gy2
-    # contact columns: k = 0..nf, even ones drains, odd ones sources
-    set cols {}
-    foreach {n xy} [labels_of $dev] { if {[regexp {^[DS]} $n]} { lappend cols [lindex $xy 0] } }
-    set cols [lsort -real -unique $cols]
-    if {[llength $cols] < $nf + 1} {
-        set pitch [expr {([lindex $cols end] - [lindex $cols 0]) / ([llength $cols] - 1)}]
-        while {[llength $cols] < $nf + 1} { lappend cols [expr {[lindex $cols end] + $pitch}] }
-    }
-    set xa [expr {[lindex $cols 0] - 0.13}]
-    set xb [expr {[lindex $cols end] + 0.13}]
+    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$kx1 + 0.08 + $k * ($kx2 - $kx1 - 0.16) / $nf}] }
+    set xa [expr {[lindex $cols 0] - 0.13}]; set xb [expr {[lindex $cols end] + 0.13}]
     load $name -silent
     place $dev dev 0 0
     # gate: one Metal1 bar over all the top contacts
     set PINS($name,G) [list metal1 [expr {min($xa, $gx1)}] $gy1 [expr {max($xb, $gx2)}] $gy2]
     R {*}$PINS($name,G)
-    # sources (odd columns; for nf 1 the second column) down to a Metal1 bar
-    set sy2 [expr {$ky1 - 0.21}]
-    set sy1 [expr {$sy2 - 0.26}]
+    # source strips (odd columns; for nf 1 both strips) down to the source bar's height
+    set sy2 [expr {$ky1 - 0.21}]; set sy1 [expr {$sy2 - 0.26}]
+    for {set k [expr {$nf > 1}]} {$k <= $nf} {incr k [expr {$nf > 1 ? 2 : 1}]} {
+        R metal1 [expr {[lindex $cols $k] - 0.13}] $sy1 [expr {[lindex $cols $k] + 0.13}] [expr {$ky1 + 0.1}]
+    }
     if {$nf == 1} {
-        set xs [lindex $cols 1]; set xd [lindex $cols 0]
-        R metal1 [expr {$xs - 0.13}] $sy1 [expr {$xs + 0.13}] [expr {$ky1 + 0.1}]
-        set PINS($name,S) [list metal1 [expr {$xs - 0.13}] $sy1 [expr {$xs + 0.13}] $sy2]
-        # the drain: its contact strip, with a Metal1 pad below for a via
-        R metal1 [expr {$xd - 0.13}] $sy1 [expr {$xd + 0.13}] [expr {$ky1 + 0.1}]
-        set PINS($name,D) [list metal1 [expr {$xd - 0.13}] $sy1 [expr {$xd + 0.13}] $sy2]
+        set PINS($name,S) [list metal1 [expr {$xb - 0.26}] $sy1 $xb $sy2]
+        set PINS($name,D) [list metal1 $xa $sy1 [expr {$xa + 0.26}] $sy2]
     } else {
-        for {set k 1} {$k <= $nf} {incr k 2} {
-            set x [lindex $cols $k]
-            R metal1 [expr {$x - 0.13}] $sy1 [expr {$x + 0.13}] [expr {$ky1 + 0.1}]
-        }
-        set PINS($name,S) [list metal1 $xa $sy1 $xb $sy2]
-        R {*}$PINS($name,S)
         # drains (even columns): via1 at the middle of each strip, joined on Metal2
         set ym [expr {($ky1 + $ky2) / 2.0}]
-        for {set k 0} {$k <= $nf} {incr k 2} {
-            set x [lindex $cols $k]
-            R via1 [expr {$x - 0.1}] [expr {$ym - 0.1}] [expr {$x + 0.1}] [expr {$ym + 0.1}]
-        }
+        for {set k 0} {$k <= $nf} {incr k 2} { sq via1 [lindex $cols $k] $ym 0.1 }
+        set PINS($name,S) [list metal1 $xa $sy1 $xb $sy2]
         set PINS($name,D) [list metal2 $xa [expr {$ym - 0.15}] $xb [expr {$ym + 0.15}]]
-        R {*}$PINS($name,D)
+        R {*}$PINS($name,S); R {*}$PINS($name,D)
     }
-    # body tap, 0.18 below the source bar
-    set ty2 [expr {$sy1 - 0.18}]
-    set ty1 [expr {$ty2 - 0.26}]
-    set tap [expr {$pch ? "nsubdiff" : "psubdiff"}]
-    if {$hv} { set tap hv$tap }
+    # body tap, 0.18 below the source bar, tied to it at both ends (nf 1: at the source)
+    set ty2 [expr {$sy1 - 0.18}]; set ty1 [expr {$ty2 - 0.26}]
+    set tap [expr {[string match hv* $chan] ? "hv" : ""}][expr {$pch ? "nsubdiff" : "psubdiff"}]
     R $tap [expr {$xa - 0.02}] [expr {$ty1 - 0.02}] [expr {$xb + 0.02}] [expr {$ty2 + 0.02}]
     R ${tap}cont [expr {$xa + 0.05}] [expr {$ty1 + 0.05}] [expr {$xb - 0.05}] [expr {$ty2 - 0.05}]
     set PINS($name,B) [list metal1 $xa $ty1 $xb $ty2]
@@ -257,41 +210,32 @@ proc mos {type w l nf {tie 1}} {
         lassign [bbox_of $dev nwell] wx1 wy1 wx2 wy2
         R nwell [expr {min($wx1, $xa - 0.35)}] [expr {$ty1 - 0.35}] [expr {max($wx2, $xb + 0.35)}] $wy2
     }
-    if {$tie} {
-        set ties [list [expr {$xa + 0.13}] [expr {$xb - 0.13}]]
-        if {$nf == 1} { set ties [list [lindex $cols 1]] }
-        foreach x $ties {
-            R metal1 [expr {$x - 0.13}] $ty1 [expr {$x + 0.13}] $sy2
-        }
+    foreach x [expr {$nf == 1 ? [lindex $cols 1] : [list [expr {$xa + 0.13}] [expr {$xb - 0.13}]]}] {
+        R metal1 [expr {$x - 0.13}] $ty1 [expr {$x + 0.13}] $sy2
     }
     save $name
     return $name
 }
-
-# ---------------------------------------------------------------- resistors and MIM
 # res TYPE W L: Magic's generator (bar 0, no guard ring, no vias); pins A (top head) and
 # B (bottom head), the Metal1 over each contact row.
 proc res {type w l} {
-    global PINS
     set dev [magic::gencell_makecell sg13g2::$type w $w l $l guard 0 bar 0 vias 0 doports 1]
-    if {![info exists PINS($dev,A)]} {
-        lassign [bbox_of $dev polycont] x1 y1 x2 y2
-        set PINS($dev,A) [list metal1 [expr {$x1 - 0.05}] [expr {$y2 - 0.16}] [expr {$x2 + 0.05}] [expr {$y2 + 0.1}]]
-        set PINS($dev,B) [list metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.1}] [expr {$x2 + 0.05}] [expr {$y1 + 0.16}]]
-    }
+    lassign [bbox_of $dev polycont] x1 y1 x2 y2
+    set ::PINS($dev,A) [list metal1 [expr {$x1 - 0.05}] [expr {$y2 - 0.16}] [expr {$x2 + 0.05}] [expr {$y2 + 0.1}]]
+    set ::PINS($dev,B) [list metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.1}] [expr {$x2 + 0.05}] [expr {$y1 + 0.16}]]
     return $dev
 }
-# mim W L: pins T (top plate, TopMetal1 over the via field) and Bt (bottom plate, Metal5).
-proc mim {w l} {
-    global PINS
-    set dev [magic::gencell_makecell sg13g2::cap_cmim w $w l $l doports 1]
-    if {![info exists PINS($dev,T)]} {
-        set PINS($dev,T) [concat metal6 [bbox_of $dev mimcc]]
-        set PINS($dev,Bt) [concat metal5 [bbox_of $dev metal5]]
-    }
-    return $dev
+# An inverter: nmos n at (x, y0), pmos p above it turned over at y1, gates joined at the left
+# (x - 0.15 to x + 0.6), drains joined on Metal2 (0.4 wide) from a stack on the nmos's drain
+# to dy below the pmos's drain.
+proc inv {n p i x y0 y1 dy} {
+    place $n N$i $x $y0
+    place $p P$i $x $y1 v
+    R metal1 [expr {$x - 0.15}] [lindex [pin N$i G] 4] [expr {$x + 0.6}] [lindex [pin P$i G] 2]
+    set dn [pin N$i D]
+    stack 1 2 [cx $dn] [expr {[cy $dn] + 0.07}]
+    W metal2 0.4 [cx $dn] [expr {[cy $dn] + 0.07}] [cx $dn] [expr {[cy [pin P$i D]] - $dy}]
 }
-
 
 # ================================================================ floorplan
 # A slice is one stage with everything that hangs on its two outputs: the stage, its two tails,
@@ -351,95 +295,76 @@ set YD  29.51  ;# dummy / divider followers
 set Y1  5.6    ;# crossings of op and on
 set Y2  6.5
 set XO  -15.44 ;# tails: npn13G2V cells at x = XO (left edge), rows of the two pairs
-# rails of a slice (Metal4, vertical), left of the tails, from the inside out
+# rails of a slice (Metal4, vertical, 0.6 wide at a 1.3 pitch), left of the tails, from the
+# inside out; each crosses the core as straps (Metal1 to the core's edge, Metal3 out to it)
 set RAILS {ineg itune en vdd vcc vss}
-proc railx {name} { global XO RAILS; return [expr {$XO - 0.9 - 1.3 * [lsearch $RAILS $name]}] }
+proc railx {name} { expr {$::XO - 0.9 - 1.3 * [lsearch $::RAILS $name]} }
 set XEDGE [expr {[railx vss] - 0.6}]
-# a strap from the core to rail NAME: Metal1 to the core's edge, up to Metal3 there, Metal3 out
 proc strap {name y {x1 7.0} {xs -7.0} {w 0.26}} {
-    H metal1 $y $xs $x1 $w
-    stack 1 3 $xs $y
-    H metal3 $y $xs [railx $name] 0.3
-    stack 3 4 [railx $name] $y
+    W metal1 $w $xs $y $x1 $y; stack 1 3 $xs $y
+    W metal3 0.3 $xs $y [railx $name] $y; stack 3 4 [railx $name] $y
 }
 
 # ---------------------------------------------------------------- output buffer
 # dco_buf (drawn for the op half, x 0 to 11.7 with its outer walls; the on half flips it): from
-# the bottom, the stacks
-# of the input (TopMetal1, from Metal3 at XE) and of g (the cap's Metal5 plate, down to Metal3
-# in its outer margin, which also takes the feedback rhigh's near end at XB), the cap, then inverter 2
-# (x -> out) and inverter 1 (g -> x), nmos below with the pmos above turned over, gates joined.
-# Supplies on Metal1 rails below (vss) and above (vdd), across the whole slice.
+# the bottom, the stacks of the input (TopMetal1, from Metal3 at XE) and of g (the cap's Metal5
+# plate, down to Metal3 in its outer margin, which also takes the feedback rhigh's near end at
+# XB), the cap, then inverter 2 (x -> out) and inverter 1 (g -> x), nmos below with the pmos
+# above turned over, gates joined. Supplies on Metal1 rails below (vss) and above (vdd).
 proc draw_buf {} {
     global P PINS XE XB
-    set c [mim $P(buf_c) $P(buf_c)]
+    set c [magic::gencell_makecell sg13g2::cap_cmim w $P(buf_c) l $P(buf_c) doports 1]
     set n1 [mos sg13_lv_nmos 2 0.13 1]; set p1 [mos sg13_lv_pmos 4 0.13 2]
     set n2 [mos sg13_lv_nmos 3 0.13 1]; set p2 [mos sg13_lv_pmos 6 0.13 2]
     load dco_buf -silent
-    set yc 6.4
     # g's Metal5 plate (7.2 um wide) between two vss walls: one on the slice's axis (Metal5,
     # x -WC to WC, shared with the mirror half) and one outside (Metal3 to TopMetal1), so that
     # every g sees the same walls whatever lies beyond them. The plate stands GC clear of the
     # axis wall: the extraction's fringe from the mirror half's input (its TopMetal1 top plate)
     # to this plate falls with that distance only, walls or not (28 aF at GC 0.4, 10 aF at 1.4,
     # 7 aF at 1.8).
+    set yc 6.4
     set xcap [expr {$P(buf_wc) + $P(buf_gc) + 3.6}]
     place $c C $xcap $yc
     # input: Metal3 at XE, up to TopMetal1 below the plate, TopMetal1 up into the top plate
     stack 3 5 $XE 0.6
     R metal5 [expr {$XE - 0.2}] 0.4 [expr {$XE + 0.65}] 2.05
     topvia [expr {$XE + 0.2}] 1.6
-    R metal6 [expr {$XE - 0.65}] 0.75 [expr {$XE + 1.05}] [expr {$yc}]
+    R metal6 [expr {$XE - 0.65}] 0.75 [expr {$XE + 1.05}] $yc
     set PINS(dco_buf,in) [list metal3 [expr {$XE - 0.15}] 0.0 [expr {$XE + 0.15}] 0.6]
     # g: a Via4 in the plate's outer margin, down to Metal3 at xg, to the rhigh's end at XB
     set xg [expr {$xcap + 3.28}]
-    for {set m 3} {$m <= 4} {incr m} {
-        R metal$m [expr {$xg - 0.2}] 0.0 [expr {$xg + 0.2}] [expr {$yc - 2.4}]
-    }
-    R via4 [expr {$xg - 0.1}] [expr {$yc - 2.9}] [expr {$xg + 0.1}] [expr {$yc - 2.7}]
-    R via3 [expr {$xg - 0.1}] [expr {$yc - 3.4}] [expr {$xg + 0.1}] [expr {$yc - 3.2}]
-    H metal3 0.3 $XB $xg 0.4
+    foreach m {3 4} { R metal$m [expr {$xg - 0.2}] 0.0 [expr {$xg + 0.2}] [expr {$yc - 2.4}] }
+    sq via4 $xg [expr {$yc - 2.8}] 0.1
+    sq via3 $xg [expr {$yc - 3.3}] 0.1
+    W metal3 0.4 $XB 0.3 $xg 0.3
     set PINS(dco_buf,gb) [list metal3 [expr {$XB - 0.2}] 0.1 [expr {$XB + 0.2}] 0.5]
-    # inverters above the cap: inverter 2 at x 2.0, inverter 1 at x 5.0
+    # the inverters above the cap: inverter 2 at x 2.0, inverter 1 at x 5.0; the pmos row
+    # 1.6 over the nmos gates, g (y_g) and x (y_x) cross between the two gate rows
     set y0 [expr {$yc + 3.6 + 2.4}]
-    set yg 0; set yp 0
-    foreach {n p} [list $n1 $p1 $n2 $p2] {
-        set yg [expr {max($yg, [lindex $PINS($n,G) 4])}]
-        set yp [expr {max($yp, [lindex $PINS($p,G) 4])}]
-    }
-    set ypl [expr {$y0 + $yg + 1.6 + $yp}]
+    set yg [expr {max([lindex $PINS($n1,G) 4], [lindex $PINS($n2,G) 4])}]
+    set yp [expr {max([lindex $PINS($p1,G) 4], [lindex $PINS($p2,G) 4])}]
     set y_g [expr {$y0 + $yg + 0.35}]; set y_x [expr {$y0 + $yg + 0.95}]
-    foreach {n p} [list $n1 $p1 $n2 $p2] i {1 2} xi {5.0 2.0} {
-        place $n N$i $xi $y0
-        place $p P$i $xi $ypl v
-        set gn [pin N$i G]; set gp [pin P$i G]
-        R metal1 [expr {$xi - 0.15}] [lindex $gn 4] [expr {$xi + 0.6}] [lindex $gp 2]
-        set dn [pin N$i D]; set dp [pin P$i D]
-        set ydn($i) [expr {[cy $dn] + 0.07}]; set ydp($i) [cy $dp]
-        stack 1 2 [cx $dn] $ydn($i)
-        set xd($i) [cx $dn]
-        V metal2 $xd($i) $ydn($i) $ydp($i) 0.4
-        set vss_y [lindex [pin N$i B] 2]; set vdd_y [lindex [pin P$i B] 4]
+    inv $n1 $p1 1 5.0 $y0 [expr {$y0 + $yg + 1.6 + $yp}] 0
+    inv $n2 $p2 2 2.0 $y0 [expr {$y0 + $yg + 1.6 + $yp}] 0
+    foreach i {1 2} { set xd($i) [cx [pin N$i D]] }
+    # supplies: each device's tap widened 0.4 out and on to a 0.4 um Metal1 rail
+    set vss_y [expr {min([lindex [pin N1 B] 2], [lindex [pin N2 B] 2])}]
+    set vdd_y [expr {max([lindex [pin P1 B] 4], [lindex [pin P2 B] 4])}]
+    foreach i {1 2} {
         set bn [pin N$i B]; set bp [pin P$i B]
         R metal1 [lindex $bn 1] [expr {$vss_y - 0.4}] [lindex $bn 3] [lindex $bn 4]
         R metal1 [lindex $bp 1] [lindex $bp 2] [lindex $bp 3] [expr {$vdd_y + 0.4}]
-        lappend vss_ys $vss_y; lappend vdd_ys $vdd_y
-    }
-    set vss_y [tcl::mathfunc::min {*}$vss_ys]; set vdd_y [tcl::mathfunc::max {*}$vdd_ys]
-    foreach {n p} [list $n1 $p1 $n2 $p2] i {1 2} {
-        set bn [pin N$i B]; set bp [pin P$i B]
-        R metal1 [lindex $bn 1] [expr {$vss_y - 0.4}] [lindex $bn 3] [lindex $bn 2]
-        R metal1 [lindex $bp 1] [lindex $bp 4] [lindex $bp 3] [expr {$vdd_y + 0.4}]
     }
     set PINS(dco_buf,vss_y) [expr {$vss_y - 0.2}]
     set PINS(dco_buf,vdd_y) [expr {$vdd_y + 0.2}]
-    H metal1 [expr {$vss_y - 0.2}] 0.2 7.0 0.4
+    W metal1 0.4 0.2 [expr {$vdd_y + 0.2}] 7.0 [expr {$vdd_y + 0.2}]
     # the walls: from below the plate to above it on Metal5, on Metal3 and Metal4 outside to
     # above g's crossing to inverter 1, each down to the vss rail (extended under them); outside
     # the Metal5 wall widens under a TopMetal1 wall, which keeps the same distance from every
     # input's top plate (the extraction's TopMetal1 sidewall reaches 8 um)
     set XW [expr {$xcap + 3.6 + 0.6}]
-    H metal1 [expr {$vss_y - 0.2}] 0.0 $XW 0.4
+    W metal1 0.4 0.0 [expr {$vss_y - 0.2}] $XW [expr {$vss_y - 0.2}]
     R metal5 [expr {-$P(buf_wc)}] -0.8 $P(buf_wc) [expr {$yc + 4.4}]
     stack 1 5 0.0 [expr {$vss_y - 0.2}]
     foreach m {3 4} { R metal$m [expr {$XW - 0.2}] -0.8 [expr {$XW + 0.2}] [expr {$y_g + 0.95}] }
@@ -448,30 +373,18 @@ proc draw_buf {} {
     R metal6 [expr {$xcap + 4.44}] -0.8 [expr {$xcap + 6.08}] [expr {$yc + 4.4}]
     # TopVia1 cuts in the wall (its TopMetal1 is the pad), left of its middle so that the top
     # row's two inner buffers' cuts, back to back on the block's axis, keep their space
-    set xv [expr {$xcap + 5.18}]
-    foreach y {0.5 6.4 9.5} {
-        R metal5 [expr {$xv - 0.45}] [expr {$y - 0.45}] [expr {$xv + 0.45}] [expr {$y + 0.45}]
-        R via5 [expr {$xv - 0.35}] [expr {$y - 0.35}] [expr {$xv + 0.35}] [expr {$y + 0.35}]
-    }
-    H metal1 [expr {$vdd_y + 0.2}] 0.2 7.0 0.4
+    foreach y {0.5 6.4 9.5} { sq metal5 [expr {$xcap + 5.18}] $y 0.45; sq via5 [expr {$xcap + 5.18}] $y 0.35 }
     # g on to inverter 1's gate: Metal3 up at xg, across to a stack right of the gate line
-    V metal3 $xg 0.0 $y_g 0.4
-    H metal3 $y_g 5.4 $xg 0.4
-    stack 1 3 5.4 $y_g
+    W metal3 0.4 $xg 0.0 $xg $y_g 5.4 $y_g; stack 1 3 5.4 $y_g
     # x: inverter 1's drains, inverter 2's gate, and the rhigh's far end (Metal3 at XB, from below)
-    stack 2 3 $xd(1) $y_x
-    H metal3 $y_x 2.4 $xd(1) 0.3
-    stack 1 3 2.4 $y_x
+    stack 2 3 $xd(1) $y_x; stack 1 3 2.4 $y_x; W metal3 0.3 $xd(1) $y_x 2.4 $y_x
     set ylo [expr {$y_g - 0.7}]
-    V metal2 6.3 0.0 $ylo 0.3
-    stack 2 3 6.3 $ylo
-    H metal3 $ylo $xd(1) 6.3 0.3
-    V metal3 $xd(1) $ylo $y_x 0.3
+    W metal2 0.3 6.3 0.0 6.3 $ylo; stack 2 3 6.3 $ylo; W metal3 0.3 6.3 $ylo $xd(1) $ylo $xd(1) $y_x
     set PINS(dco_buf,xb) [list metal2 6.15 0.0 6.45 0.3]
     # out: inverter 2's drains, up on Metal4 to the top
     set ytop [expr {$vdd_y + 1.0}]
-    stack 2 4 $xd(2) $ydp(2)
-    V metal4 $xd(2) $ydp(2) $ytop 0.3
+    set ydp [cy [pin P2 D]]
+    stack 2 4 $xd(2) $ydp; W metal4 0.3 $xd(2) $ydp $xd(2) $ytop
     set PINS(dco_buf,out) [list metal4 [expr {$xd(2) - 0.15}] [expr {$ytop - 0.4}] [expr {$xd(2) + 0.15}] $ytop]
     set PINS(dco_buf,top) $ytop
     foreach p {in gb xb out} { PIN $p {*}$PINS(dco_buf,$p) }
@@ -483,177 +396,117 @@ proc draw_buf {} {
 # ---------------------------------------------------------------- slice
 proc draw_slice {} {
     global P PINS Q XC XE XG XB YA YB YL YM YC YD Y1 Y2 XO RAILS XEDGE
-    set load [res rppd 1 $P(load_l)]
-    set rf [res rppd 0.5 $P(fol_l)]
-    set rg $rf
-    set rb [res rhigh 0.5 $P(buf_rl)]
-    set deg [res rppd 1 $P(deg_l)]
-    set ku [mos sg13_hv_nmos 0.3 2 1]
-    set sw [mos sg13_lv_nmos 10 0.13 4]
+    set load [res rppd 1 $P(load_l)]; set rf [res rppd 0.5 $P(fol_l)]; set rb [res rhigh 0.5 $P(buf_rl)]
+    set deg [res rppd 1 $P(deg_l)]; set ku [mos sg13_hv_nmos 0.3 2 1]; set sw [mos sg13_lv_nmos 10 0.13 4]
     load dco_slice -silent
-    # the field: pull-downs and rhigh, bottom ends level, 0.49 um over the row D cells (EXTB.c)
+    # the field: pull-downs and rhigh, bottom ends level, 0.49 um over the row D cells (EXTB.c);
+    # the buffer 0.5 over the rhigh
     set yf [expr {$YD + 3.78 + 0.49}]
-    set yrf [expr {$yf - [lindex $PINS($rf,B) 2]}]
-    set yrb [expr {$yf - [lindex $PINS($rb,B) 2]}]
+    set yrf [expr {$yf - [lindex $PINS($rf,B) 2]}]; set yrb [expr {$yf - [lindex $PINS($rb,B) 2]}]
     set ybuf [expr {$yrb + [lindex $PINS($rb,A) 4] + 0.5}]
+    set xk [expr {-$XC}]
     foreach s {1 -1} h {R L} {
-        # ---- devices
-        places npn13G2 Qa$h $s $XC $YA
-        places npn13G2 Qb$h $s $XC $YB
-        places npn13G2 F$h $s $XC $YC
-        places npn13G2 G$h $s $XC $YD
-        foreach q {Qa Qb F G} { npn_tie $q$h }
+        # ---- devices of the half
+        foreach q {Qa Qb F G} y [list $YA $YB $YC $YD] { places npn13G2 $q$h $s $XC $y; tie $q$h }
         place $load Rl$h [expr {$s * 4.35}] $YL [expr {$s > 0 ? 90 : 270}]
         places $ku K$h $s 3.2 $YM
-        place $rg Rg$h [expr {$s * $XG}] $yrf
-        place $rf Rf$h [expr {$s * $XE}] $yrf
-        place $rb Rb$h [expr {$s * $XB}] $yrb
+        foreach r {Rg Rf Rb} c [list $rf $rf $rb] x [list $XG $XE $XB] y [list $yrf $yrf $yrb] {
+            place $c $r$h [expr {$s * $x}] $y
+        }
         places dco_buf B$h $s 0 $ybuf
-        # ---- the node: riser at s Q from the hub edge to the dummy follower's base
-        set ytop [expr {$YD - 1.14}]
-        Vs $s metal2 $Q 0 $ytop
-        foreach q {Qa Qb} {
-            tab [pin $q$h C] [expr {$s * $Q}]
-            stacks $s 1 2 $Q [cy [pin $q$h C]]
+        # ---- the node: riser at s Q from the hub edge to the dummy follower's base, with a
+        # Metal1 tab from each collector, each follower base, the load and the start-up drain
+        Ws $s metal2 0.3 $Q 0 $Q [expr {$YD - 1.14}]
+        foreach {q p} {Qa C Qb C F B G B Rl B K D} {
+            set r [pin $q$h $p]; tab $r [expr {$s * $Q}]
+            if {$q eq "K"} { via1t [expr {$s * $Q}] [cy $r] } else { stacks $s 1 2 $Q [cy $r] }
         }
-        foreach q {F G} {
-            tab [pin $q$h B] [expr {$s * $Q}]
-            stacks $s 1 2 $Q [cy [pin $q$h B]]
+        # the bases: a Metal1 pad down to a via, Metal2 down (main pair, at 3Q: to the hub
+        # edge; cross-coupled pair, at -XC: to the crossing)
+        foreach {x y} [list [expr {3 * $Q}] $YA $xk $YB] {
+            Rs $s metal1 [expr {$x - 0.2}] [expr {$y - 1.9}] [expr {$x + 0.2}] [expr {$y - 1.02}]
+            stacks $s 1 2 $x [expr {$y - 1.7}]
         }
-        tab [pin Rl$h B] [expr {$s * $Q}]
-        stacks $s 1 2 $Q $YL
-        set d [pin K$h D]
-        tab $d [expr {$s * $Q}]
-        via1t [expr {$s * $Q}] [cy $d]
-        # the main pair's base: a tab down to a via, Metal2 down to the hub edge
-        set yi [expr {$YA - 1.7}]
-        Rs $s metal1 [expr {3 * $Q - 0.2}] [expr {$YA - 1.9}] [expr {3 * $Q + 0.2}] [expr {$YA - 1.02}]
-        stacks $s 1 2 [expr {3 * $Q}] $yi
-        Vs $s metal2 [expr {3 * $Q}] 0 $yi
+        Ws $s metal2 0.3 [expr {3 * $Q}] 0 [expr {3 * $Q}] [expr {$YA - 1.7}]
         # the crossing: this node on Metal3 at its height over the axis to the other half's
         # cross-coupled base; both base stubs span Y1 to the base's via
         set yx [expr {$s > 0 ? $Y1 : $Y2}]
-        set yv [expr {$YB - 1.7}]
-        stacks $s 2 3 $Q $yx
-        Hs $s metal3 $yx $Q [expr {-$XC}]
-        stacks $s 2 3 [expr {-$XC}] $yx
-        Vs $s metal2 [expr {-$XC}] $Y1 $yv
-        Rs $s metal1 [expr {-$XC - 0.2}] [expr {$YB - 1.9}] [expr {-$XC + 0.2}] [expr {$YB - 1.02}]
-        stacks $s 1 2 [expr {-$XC}] $yv
+        stacks $s 2 3 $Q $yx $xk $yx; Ws $s metal3 0.3 $Q $yx $xk $yx
+        Ws $s metal2 0.3 $xk $Y1 $xk [expr {$YB - 1.7}]
         # ---- emitters: tm, tc on Metal3 from the pair's emitters out to the tails
-        stacks $s 2 3 $XC $YA
-        stacks $s 2 3 $XC $YB
+        stacks $s 2 3 $XC $YA $XC $YB
         # ---- followers: buffer follower F to Rf and the buffer on Metal3 at XE, dummy /
         # divider follower G to Rg on Metal4 at XG
-        stacks $s 2 3 $XE $YC
-        set ra [pin Rf$h B]
-        Vs $s metal3 $XE $YC [expr {$ybuf + 0.3}]
-        stacks $s 1 3 $XE [cy $ra]
-        stacks $s 2 4 $XG $YD
-        set rga [pin Rg$h B]
-        Vs $s metal4 $XG $YD [cy $rga]
-        stacks $s 1 4 $XG [cy $rga]
-        set PINS(dco_slice,g$h) [list metal4 [expr {$s * $XG - 0.15}] [expr {[cy $rga] - 0.6}] [expr {$s * $XG + 0.15}] [cy $rga]]
-        # rhigh: near end (top) to the buffer's g, far end to x on Metal3 at XB
-        set rbb [pin Rb$h B]; set rbt [pin Rb$h A]
-        stacks $s 1 2 $XB [cy $rbb]
-        Hs $s metal2 [cy $rbb] $XB 6.3
-        Vs $s metal2 6.3 [cy $rbb] [expr {$ybuf + 0.3}]
-        stacks $s 1 3 $XB [cy $rbt]
-        Vs $s metal3 $XB [cy $rbt] [expr {$ybuf + 0.3}]
-        # ---- supplies of the half
-        # load's far end to the vcc strap over it; start-up source and tap on the vss strap
+        set yra [cy [pin Rf$h B]]; set yga [cy [pin Rg$h B]]
+        stacks $s 2 3 $XE $YC; Ws $s metal3 0.3 $XE $YC $XE [expr {$ybuf + 0.3}]; stacks $s 1 3 $XE $yra
+        stacks $s 2 4 $XG $YD; Ws $s metal4 0.3 $XG $YD $XG $yga; stacks $s 1 4 $XG $yga
+        set PINS(dco_slice,g$h) [list metal4 [expr {$s * $XG - 0.15}] [expr {$yga - 0.6}] [expr {$s * $XG + 0.15}] $yga]
+        # rhigh: near end (top) to the buffer's g on Metal3 at XB, far end (bottom) to x on
+        # Metal2 at 6.3
+        set y1 [cy [pin Rb$h B]]; set y2 [cy [pin Rb$h A]]
+        stacks $s 1 2 $XB $y1; Ws $s metal2 0.3 $XB $y1 6.3 $y1 6.3 [expr {$ybuf + 0.3}]
+        stacks $s 1 3 $XB $y2; Ws $s metal3 0.3 $XB $y2 $XB [expr {$ybuf + 0.3}]
+        # ---- the load's far end up to the vcc strap over it
         set la [pin Rl$h A]
         R metal1 [lindex $la 1] [cy $la] [lindex $la 3] [expr {$YL + 1.0}]
-        set yfv [cy [pin Rf$h A]]
     }
-    # ---- straps across the core, each to its rail
+    # ---- straps across the core, each to its rail: the pairs' substrate ties (to the tails'
+    # ring contacts, below), the followers' ties and collectors, the loads, the start-up tap,
+    # the pull-downs' far ends, the buffers' supplies
     foreach q {Qa Qb F G} { set yt($q) [cy [pin ${q}R S]] }
-    H metal1 $yt(Qa) -7.0 7.0 0.26
-    H metal1 $yt(Qb) -7.0 7.0 0.26
-    strap vss $yt(F)
-    strap vss $yt(G)
-    strap vcc [expr {$YL + 0.88}]
-    strap vss [cy [pin KR B]]
-    strap vcc [cy [pin FR C]]
-    strap vcc [cy [pin GR C]]
-    strap vss $yfv
-    strap vss [expr {$ybuf + $PINS(dco_buf,vss_y)}] 7.0 -10.6 0.4
-    strap vdd [expr {$ybuf + $PINS(dco_buf,vdd_y)}] 7.0 -10.6 0.4
-    # start-up gates: on half to the left on Metal1, op half on Metal3 over both risers
-    set gl [pin KL G]; set gr [pin KR G]
+    W metal1 0.26 -7.0 $yt(Qa) 7.0 $yt(Qa); W metal1 0.26 -7.0 $yt(Qb) 7.0 $yt(Qb)
+    foreach {r y} [list vss $yt(F) vss $yt(G) vcc [expr {$YL + 0.88}] vss [cy [pin KR B]] \
+                       vcc [cy [pin FR C]] vcc [cy [pin GR C]] vss [cy [pin RfR A]]] { strap $r $y }
+    foreach r {vss vdd} { strap $r [expr {$ybuf + $PINS(dco_buf,${r}_y)}] 7.0 -10.6 0.4 }
+    # start-up gates: on half to the left on Metal1, op half on Metal3 over both risers; each
+    # ends at the slice's left edge, where the block joins it to vss or to enb
+    set gl [pin KL G]; set yl [cy $gl]; set xr [cx [pin KR G]]; set yr [cy [pin KR G]]
     R metal1 -7.0 [lindex $gl 2] [lindex $gl 3] [lindex $gl 4]
-    stack 1 3 -7.0 [cy $gl]
-    H metal3 [cy $gl] -7.0 $XEDGE 0.3
-    stack 1 3 [cx $gr] [cy $gr]
-    H metal3 [expr {[cy $gr] + 0.6}] [cx $gr] $XEDGE 0.3
-    V metal3 [cx $gr] [cy $gr] [expr {[cy $gr] + 0.6}] 0.4
-    set PINS(dco_slice,kgL) [list metal3 $XEDGE [expr {[cy $gl] - 0.15}] [expr {$XEDGE + 0.4}] [expr {[cy $gl] + 0.15}]]
-    set PINS(dco_slice,kgR) [list metal3 $XEDGE [expr {[cy $gr] + 0.45}] [expr {$XEDGE + 0.4}] [expr {[cy $gr] + 0.75}]]
+    stack 1 3 -7.0 $yl $xr $yr; W metal3 0.3 -7.0 $yl $XEDGE $yl
+    W metal3 0.4 $xr $yr $xr [expr {$yr + 0.6}]; W metal3 0.3 $xr [expr {$yr + 0.6}] $XEDGE [expr {$yr + 0.6}]
+    set PINS(dco_slice,kgL) [list metal3 $XEDGE [expr {$yl - 0.15}] [expr {$XEDGE + 0.4}] [expr {$yl + 0.15}]]
+    set PINS(dco_slice,kgR) [list metal3 $XEDGE [expr {$yr + 0.45}] [expr {$XEDGE + 0.4}] [expr {$yr + 0.75}]]
     # ---- tails, outside the core: Qm in the main pair's row, Qc in the cross-coupled one's
-    place npn13G2V Qm $XO 0
-    place npn13G2V Qc $XO 7.2
-    npnv_tie Qm; npnv_tie Qc
-    # the core's tie straps join the tails' ring contacts, which run on to the vss rail
-    foreach q {Qm Qc} qa {Qa Qb} {
+    foreach q {Qm Qc} qa {Qa Qb} y {0 7.2} yp [list $YA $YB] r {itune ineg} {
+        place npn13G2V $q $XO $y; tie $q
+        # the core's tie strap joins the tail's ring contacts, which run on to the vss rail
         lassign [pin $q S] l x1 y1 x2 y2
         R metal1 [expr {$x2 - 0.1}] [expr {$yt($qa) - 0.13}] -7.0 [expr {$yt($qa) + 0.13}]
-        R metal1 [railx vss] $y1 $x1 $y2
-        stack 1 4 [railx vss] [expr {($y1 + $y2) / 2.0}]
-    }
-    # tm, tc: Metal3 from the op half's emitter (x XC + 0.2) to the tail's collector
-    foreach q {Qm Qc} y [list $YA $YB] {
-        set c [pin $q C]
-        set xt [expr {[lindex $c 3] - 0.45}]
-        H metal3 $y [expr {$XC + 0.2}] $xt 0.3
-        V metal3 $xt $y [cy $c] 0.3
-        stack 1 3 $xt [cy $c]
-    }
-    # bases to the bias rails (Metal1 out to the rail, up to Metal4)
-    foreach q {Qm Qc} r {itune ineg} {
+        R metal1 [railx vss] $y1 $x1 $y2; stack 1 4 [railx vss] [expr {($y1 + $y2) / 2.0}]
+        # tm, tc: Metal3 from the op half's emitter (x XC + 0.2) to the tail's collector
+        set c [pin $q C]; set xt [expr {[lindex $c 3] - 0.45}]
+        W metal3 0.3 [expr {$XC + 0.2}] $yp $xt $yp $xt [cy $c]; stack 1 3 $xt [cy $c]
+        # the base to its bias rail: Metal1 out to the rail, up to Metal4
         set b [pin $q B]
-        R metal1 [railx $r] [lindex $b 2] [lindex $b 3] [lindex $b 4]
-        stack 1 4 [railx $r] [cy $b]
+        R metal1 [railx $r] [lindex $b 2] [lindex $b 3] [lindex $b 4]; stack 1 4 [railx $r] [cy $b]
     }
-    # emitters up to the degeneration (Rm, Rc over the tails), then the switches over those
-    set yr [expr {14.4 + 0.49 - [lindex $PINS($deg,B) 2]}]
-    set xr(Qm) [expr {$XO + 2.0}]; set xr(Qc) [expr {$XO + 4.6}]
-    set layer(Qm) metal4; set layer(Qc) metal3
-    foreach q {Qm Qc} r {Rm Rc} sw_ {Sm Sc} {
-        place $deg $r $xr($q) $yr
-        set e [pin $q E]
-        set xe [expr {[lindex $e 1] + 0.4}]
-        set m [string index $layer($q) end]
-        stack 2 $m $xe [cy $e]
-        set rb_ [pin $r B]
-        set yj [expr {[cy $rb_] - 0.6 - ($q eq "Qc" ? 0.7 : 0)}]
-        V $layer($q) $xe [cy $e] $yj
-        H $layer($q) $yj $xe $xr($q)
-        V $layer($q) $xr($q) $yj [cy $rb_]
-        stack 1 $m $xr($q) [cy $rb_]
-        # switch over the resistor: drain bar down to the resistor's top end
-        set ra_ [pin $r A]
-        set ysw [expr {[lindex $ra_ 4] + 1.4 - [lindex $PINS($sw,B) 2]}]
-        place $sw $sw_ $xr($q) $ysw
-        set d [pin $sw_ D]
-        stack 1 2 $xr($q) [cy $ra_]
-        V metal2 $xr($q) [cy $ra_] [cy $d] 0.3
+    # emitters up to the degeneration (Rm, Rc over the tails; Metal4 and Metal3, the second's
+    # jog 0.7 lower so that they cross apart), then the switches over those
+    set yd [expr {14.4 + 0.49 - [lindex $PINS($deg,B) 2]}]
+    foreach q {Qm Qc} r {Rm Rc} t {Sm Sc} xr [list [expr {$XO + 2.0}] [expr {$XO + 4.6}]] m {4 3} dj {0.6 1.3} {
+        place $deg $r $xr $yd
+        set e [pin $q E]; set xe [expr {[lindex $e 1] + 0.4}]; set yb [cy [pin $r B]]; set yj [expr {$yb - $dj}]
+        stack 2 $m $xe [cy $e]; W metal$m 0.3 $xe [cy $e] $xe $yj $xr $yj $xr $yb; stack 1 $m $xr $yb
+        # the switch over the resistor: its drain bar down to the resistor's top end
+        set ra [pin $r A]
+        place $sw $t $xr [expr {[lindex $ra 4] + 1.4 - [lindex $PINS($sw,B) 2]}]
+        stack 1 2 $xr [cy $ra]; W metal2 0.3 $xr [cy $ra] $xr [cy [pin $t D]]
     }
     # switches: sources and taps to vss, gates to en (Metal1 out to the rails)
     foreach p {B G} r {vss en} {
-        set a [pin Sm $p]; set b [pin Sc $p]
-        R metal1 [railx $r] [lindex $a 2] [lindex $b 3] [lindex $a 4]
-        stack 1 4 [railx $r] [cy $a]
+        set a [pin Sm $p]
+        R metal1 [railx $r] [lindex $a 2] [lindex [pin Sc $p] 3] [lindex $a 4]; stack 1 4 [railx $r] [cy $a]
     }
-    # ---- rails
+    # ---- rails, the slice's full height
     set ytop [expr {$ybuf + $PINS(dco_buf,top)}]
+    set PINS(dco_slice,top) $ytop
     foreach r $RAILS {
-        V metal4 [railx $r] 0 $ytop 0.6
-        set PINS(dco_slice,$r) [list metal4 [expr {[railx $r] - 0.3}] 0 [expr {[railx $r] + 0.3}] $ytop]
+        set x [railx $r]; W metal4 0.6 $x 0 $x $ytop
+        set PINS(dco_slice,$r) [list metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $ytop]
         PIN $r {*}$PINS(dco_slice,$r)
     }
-    set PINS(dco_slice,top) $ytop
-    # ---- ports of the slice
+    # ---- ports of the slice: the stubs' ends at the hub edge, the buffers' outputs, the
+    # dummy / divider followers' outputs, the buffer followers' outputs, the start-up gates
     foreach h {R L} s {1 -1} n {op on} i {inn inp} {
         set PINS(dco_slice,$n) [list metal2 [expr {$s * $Q - 0.15}] 0 [expr {$s * $Q + 0.15}] 0.3]
         set PINS(dco_slice,$i) [list metal2 [expr {$s * 3 * $Q - 0.15}] 0 [expr {$s * 3 * $Q + 0.15}] 0.3]
@@ -673,65 +526,37 @@ proc draw_slice {} {
 # itune / (itune + ineg) that sets the frequency stays the DAC's ratio.
 proc draw_bias {} {
     global P PINS
-    set deg [res rppd 2 $P(deg_l)]
-    set sw [mos sg13_lv_nmos 10 0.13 4]
+    set deg [res rppd 2 $P(deg_l)]; set sw [mos sg13_lv_nmos 10 0.13 4]
     set ni [mos sg13_lv_nmos 0.5 0.13 1]; set pi [mos sg13_lv_pmos 1 0.13 1]
     load dco_bias -silent
     foreach q {Qdm Qdc} x {0 11.0} {
-        place npn13G2V_nx2 $q $x 0
-        npnv_tie $q
-        # diode: collector to base on Metal1 at the cell's left
-        set c [pin $q C]; set b [pin $q B]
-        R metal1 [expr {$x + 1.2}] [lindex $b 2] [lindex $b 1] [lindex $b 4]
-        R metal1 [expr {$x + 1.2}] [lindex $b 2] [expr {$x + 1.7}] [lindex $c 4]
-        R metal1 [expr {$x + 1.2}] [lindex $c 2] [lindex $c 1] [lindex $c 4]
+        place npn13G2V_nx2 $q $x 0; tie $q
+        # diode: collector to base on Metal1 at the cell's left (the port's rectangle)
+        set c [pin $q C]; set b [pin $q B]; set xl [expr {$x + 1.2}]
+        R metal1 $xl [lindex $b 2] [lindex $b 1] [lindex $b 4]; R metal1 $xl [lindex $c 2] [lindex $c 1] [lindex $c 4]
+        set PINS(dco_bias,$q) [list metal1 $xl [lindex $b 2] [expr {$x + 1.7}] [lindex $c 4]]
         # emitter up to the degeneration over the cell, then the two switches over it
         set xr [expr {$x + 5.04}]
-        set yr [expr {7.2 + 0.49 - [lindex $PINS($deg,B) 2]}]
-        place $deg R$q $xr $yr
-        set e [pin $q E]
-        stack 2 3 $xr [cy $e]
-        V metal3 $xr [cy $e] [cy [pin R$q B]] 0.3
-        stack 1 3 $xr [cy [pin R$q B]]
-        set ra [pin R$q A]
+        place $deg R$q $xr [expr {7.2 + 0.49 - [lindex $PINS($deg,B) 2]}]
+        set ye [cy [pin $q E]]; set yb [cy [pin R$q B]]; set ra [pin R$q A]
+        stack 2 3 $xr $ye; W metal3 0.3 $xr $ye $xr $yb; stack 1 3 $xr $yb
         set ysw [expr {[lindex $ra 4] + 0.6 - [lindex $PINS($sw,B) 2]}]
-        foreach k {1 2} dx {-1.3 1.3} {
-            place $sw S$q$k [expr {$xr + $dx}] $ysw
-        }
-        stack 1 2 $xr [cy $ra]
-        set d1 [pin S${q}1 D]; set d2 [pin S${q}2 D]
-        V metal2 $xr [cy $ra] [cy $d1] 0.3
-        R metal2 [lindex $d1 1] [lindex $d1 2] [lindex $d2 3] [lindex $d1 4]
-        foreach p {B G} { R metal1 [lindex [pin S${q}1 $p] 1] [lindex [pin S${q}1 $p] 2] [lindex [pin S${q}2 $p] 3] [lindex [pin S${q}1 $p] 4] }
-        set PINS(dco_bias,$q) [list metal1 [expr {$x + 1.2}] [lindex $b 2] [expr {$x + 1.7}] [lindex $c 4]]
-        set ysg($q) [cy [pin S${q}1 G]]; set ysb($q) [cy [pin S${q}1 B]]
+        place $sw S${q}1 [expr {$xr - 1.3}] $ysw; place $sw S${q}2 [expr {$xr + 1.3}] $ysw
+        stack 1 2 $xr [cy $ra]; W metal2 0.3 $xr [cy $ra] $xr [cy [pin S${q}1 D]]
+        foreach p {D B G} { bar [pin S${q}1 $p] [pin S${q}2 $p] }
     }
     # switches' gates (vdd) and taps (vss) of both mirrors joined across
-    foreach p {G B} {
-        set a [pin SQdm2 $p]; set b [pin SQdc1 $p]
-        R metal1 [lindex $a 3] [lindex $a 2] [lindex $b 1] [lindex $a 4]
-    }
+    foreach p {G B} { bar [pin SQdm2 $p] [pin SQdc1 $p] }
     # enable inverter, right of the mirrors
-    set xi 24.0
-    place $ni Ni $xi 2.0
-    place $pi Pi $xi 5.6 v
-    set gn [pin Ni G]; set gp [pin Pi G]
-    R metal1 [expr {$xi - 0.15}] [lindex $gn 4] [expr {$xi + 0.6}] [lindex $gp 2]
+    inv $ni $pi i 24.0 2.0 5.6 0.07
     set dn [pin Ni D]; set dp [pin Pi D]
-    stack 1 2 [cx $dn] [expr {[cy $dn] + 0.07}]
     stack 1 2 [cx $dp] [expr {[cy $dp] - 0.07}]
-    V metal2 [cx $dn] [expr {[cy $dn] + 0.07}] [expr {[cy $dp] - 0.07}] 0.4
     set PINS(dco_bias,enb) [list metal2 [expr {[cx $dn] - 0.2}] [expr {[cy $dn] + 0.07}] [expr {[cx $dn] + 0.2}] [expr {[cy $dp] - 0.07}]]
-    set PINS(dco_bias,en) [list metal1 [expr {$xi + 0.2}] [lindex $gn 4] [expr {$xi + 0.6}] [lindex $gp 2]]
+    set PINS(dco_bias,en) [list metal1 24.2 [lindex [pin Ni G] 4] 24.6 [lindex [pin Pi G] 2]]
     # the mirrors' ring contacts and the inverter's tap on one Metal1 line (vss)
     set t [pin Qdm S]; set nb [pin Ni B]
-    R metal1 [lindex $t 1] [lindex $t 2] [lindex $nb 3] [lindex $t 4]
-    R metal1 [lindex $nb 1] [lindex $t 2] [lindex $nb 3] [lindex $nb 4]
-    set PINS(dco_bias,ivss) [pin Ni B]
-    set PINS(dco_bias,ivdd) [pin Pi B]
-    set PINS(dco_bias,vdd) [pin SQdm1 G]
-    set PINS(dco_bias,vss) [pin SQdm1 B]
-    set PINS(dco_bias,tvss) [pin Qdm S]
+    bar $t $nb; R metal1 [lindex $nb 1] [lindex $t 2] [lindex $nb 3] [lindex $nb 4]
+    foreach {p i q} {ivss Ni B ivdd Pi B vdd SQdm1 G vss SQdm1 B tvss Qdm S} { set PINS(dco_bias,$p) [pin $i $q] }
     foreach p {Qdm Qdc enb en ivss ivdd vdd vss tvss} { PIN $p {*}$PINS(dco_bias,$p) }
     save dco_bias
 }
@@ -750,98 +575,71 @@ set TP 1.3     ;# track pitch (0.3 um wide, 1.0 apart)
 # half's (4.8 um, for under 10 aF of extracted coupling).
 set A  11.2
 set Y0 8.3     ;# the slices' hub edges at y = +-Y0
-# each slice's stub ports and the ring node on each
+# The net-to-pins table of the ring: each slice's stub ports and the ring node on each (op, on:
+# the stage's outputs; inp, inn: its main pair's bases). Each entry is one straight Metal2 stub
+# from the slice's hub edge to the node's track.
 set NODES {s1 {op p1 on n1 inp n4 inn p4} s2 {op p2 on n2 inp p1 inn n1}
            s3 {op p3 on n3 inp p2 inn n2} s4 {op p4 on n4 inp p3 inn n3}}
 proc draw_dco {} {
     global TRACKS TP A Y0 Q NODES PINS RAILS
     load dco -silent
-    place dco_slice s1 [expr {-$A}] $Y0 0
-    place dco_slice s3 $A $Y0 h
-    place dco_slice s2 [expr {-$A - $Q}] [expr {-$Y0}] v
-    place dco_slice s4 [expr {$A + $Q}] [expr {-$Y0}] 180
-    # ---- hub: tracks the full width, each node's two stubs ending on its track
-    set n [llength $TRACKS]
-    set xl [expr {-$A - 4 * $Q - 0.6}]; set xr [expr {$A + 4 * $Q + 0.6}]
+    foreach {i x y o} [list s1 [expr {-$A}] $Y0 0 s3 $A $Y0 h s2 [expr {-$A - $Q}] [expr {-$Y0}] v \
+                           s4 [expr {$A + $Q}] [expr {-$Y0}] 180] { place dco_slice $i $x $y $o }
+    # ---- hub: tracks the full width (Metal4), each node's two stubs ending on its track
+    set n [llength $TRACKS]; set xl [expr {-$A - 4 * $Q - 0.6}]; set xr [expr {$A + 4 * $Q + 0.6}]
     for {set i 0} {$i < $n} {incr i} {
-        set y [expr {($n - 1) / 2.0 * $TP - $i * $TP}]
-        H metal4 $y $xl $xr 0.3
+        set y [expr {($n - 1) / 2.0 * $TP - $i * $TP}]; W metal4 0.3 $xl $y $xr $y
         set YT([lindex $TRACKS $i]) $y
         if {[lindex $TRACKS $i] eq "vss"} { lappend shields $y }
     }
     foreach {inst ports} $NODES {
-        set ye [expr {[lindex $::INST($inst) 2]}]
         foreach {port node} $ports {
             set x [cx [pin $inst $port]]
-            V metal2 $x $ye $YT($node) 0.3
-            stack 2 4 $x $YT($node)
+            W metal2 0.3 $x [lindex $::INST($inst) 2] $x $YT($node); stack 2 4 $x $YT($node)
         }
     }
     # ---- rails: top and bottom slices' rails joined beside the hub (the bottom row is Q further
-    # out): each rail steps out at its own height, the outer ones higher
-    foreach {t b sgn} {s1 s2 1 s3 s4 -1} {
-        set k 0
+    # out): each rail steps out at its own height a, the outer ones higher
+    foreach {t b} {s1 s2 s3 s4} {
         foreach r $RAILS {
-            set xt [cx [pin $t $r]]; set xb [cx [pin $b $r]]
-            set a [expr {-2.5 + 0.9 * $k}]
-            R metal4 [expr {$xt - 0.3}] [expr {$a - 0.3}] [expr {$xt + 0.3}] $Y0
-            R metal4 [expr {min($xt, $xb) - 0.3}] [expr {$a - 0.3}] [expr {max($xt, $xb) + 0.3}] [expr {$a + 0.3}]
-            R metal4 [expr {$xb - 0.3}] [expr {-$Y0}] [expr {$xb + 0.3}] [expr {$a + 0.3}]
+            set xt [cx [pin $t $r]]; set xb [cx [pin $b $r]]; set a [expr {-2.5 + 0.9 * [lsearch $RAILS $r]}]
+            W metal4 0.6 $xt [expr {$Y0 - 0.3}] $xt $a $xb $a $xb [expr {0.3 - $Y0}]
             set RX($t,$r) $xt; set RX($b,$r) $xb; set RA($r) $a
-            incr k
         }
     }
     # shields to vss: Metal5 from the hub's left end to the vss rail beside it
     foreach y $shields {
         set xv [expr {$y > $RA(vss) ? $RX(s1,vss) : $RX(s2,vss)}]
-        stack 4 5 [expr {$xl + 0.2}] $y
-        H metal5 $y $xv [expr {$xl + 0.2}] 0.3
-        stack 4 5 $xv $y
+        stack 4 5 [expr {$xl + 0.2}] $y $xv $y; W metal5 0.3 $xv $y [expr {$xl + 0.2}] $y
     }
-    # start-up gates: every dummy's to vss, stage 1's op-side device's (kgR) to enb
-    foreach inst {s1 s2 s3 s4} {
-        foreach g {kgL kgR} {
-            if {$inst eq "s1" && $g eq "kgR"} continue
-            set y [cy [pin $inst $g]]
-            R via3 [expr {$RX($inst,vss) - 0.1}] [expr {$y - 0.1}] [expr {$RX($inst,vss) + 0.1}] [expr {$y + 0.1}]
-        }
-    }
+    # start-up gates: every dummy's to vss (a Via3 on the rail), stage 1's op-side device's to enb
+    foreach {i g} {s1 kgL s2 kgL s2 kgR s3 kgL s3 kgR s4 kgL s4 kgR} { sq via3 $RX($i,vss) [cy [pin $i $g]] 0.1 }
     # ---- the top row's rails over the slices' far ends: up to Metal5, across, each rail at its
     # own height; the left ones on to the mirror diodes and the enable inverter above
     set ytop [expr {$Y0 + $PINS(dco_slice,top)}]
-    set k 0
     foreach r $RAILS {
-        set yb [expr {$ytop + 1.0 + 0.9 * $k}]
-        V metal4 $RX(s3,$r) $ytop $yb 0.6
-        stack 4 5 $RX(s1,$r) $yb
-        stack 4 5 $RX(s3,$r) $yb
-        H metal5 $yb $RX(s1,$r) $RX(s3,$r) 0.3
-        incr k
+        set yb [expr {$ytop + 1.0 + 0.9 * [lsearch $RAILS $r]}]
+        W metal4 0.6 $RX(s3,$r) $ytop $RX(s3,$r) $yb; stack 4 5 $RX(s1,$r) $yb $RX(s3,$r) $yb
+        W metal5 0.3 $RX(s1,$r) $yb $RX(s3,$r) $yb
     }
     set ybias [expr {$ytop + 1.0 + 0.9 * [llength $RAILS] + 0.5}]
     place dco_bias bias -21.0 $ybias
-    foreach r $RAILS { V metal4 $RX(s1,$r) $ytop [expr {$ybias + 17.5}] 0.6 }
-    # bias pins to their rails on Metal5, each at its own height
-    foreach {p r y dx} {tvss vss 0.45 0.2 Qdm itune 2.5 0.25 en en 3.1 0.2 Qdc ineg 4.0 0.25 ivdd vdd 6.9 1.45 vss vss 13.35 -0.6 vdd vdd 16.78 -0.6} {
-        set b [pin bias $p]
-        set m [string index [lindex $b 0] end]
+    foreach r $RAILS { W metal4 0.6 $RX(s1,$r) $ytop $RX(s1,$r) [expr {$ybias + 17.5}] }
+    # bias pins to their rails on Metal5, each at its own height y; the stack dx into the pin
+    # (dx < 0: a Metal1 tab out to the left; dx > 1: dx - 1 out to the right)
+    foreach {p r y dx} {tvss vss 0.45 0.2 Qdm itune 2.5 0.25 en en 3.1 0.2 Qdc ineg 4.0 0.25
+                        ivdd vdd 6.9 1.45 vss vss 13.35 -0.6 vdd vdd 16.78 -0.6} {
+        set b [pin bias $p]; set yy [expr {$ybias + $y}]
         set x [expr {$dx > 1 ? [lindex $b 3] + $dx - 1 : [lindex $b 1] + $dx}]
         if {$dx < 0} { R metal1 $x [lindex $b 2] [lindex $b 1] [lindex $b 4] }
         if {$dx > 1} { R metal1 [lindex $b 3] [lindex $b 2] [expr {$x + 0.2}] [lindex $b 4] }
-        stackt $m 5 $x [expr {$ybias + $y}]
-        H metal5 [expr {$ybias + $y}] $RX(s1,$r) $x 0.3
-        stack 4 5 $RX(s1,$r) [expr {$ybias + $y}]
+        stackt [string index [lindex $b 0] end] 5 $x $yy
+        W metal5 0.3 $RX(s1,$r) $yy $x $yy; stack 4 5 $RX(s1,$r) $yy
     }
     # enb: from the inverter out past the rails on Metal5, down to stage 1's start-up gate
-    set b [pin bias enb]
-    set xe [expr {$RX(s1,vss) - 1.0}]
-    set ye [expr {$ybias + 5.2}]
-    stack 2 5 [cx $b] $ye
-    H metal5 $ye $xe [cx $b] 0.3
-    set kg [pin s1 kgR]
-    V metal5 $xe [cy $kg] $ye 0.3
-    stack 3 5 $xe [cy $kg]
-    H metal3 [cy $kg] $xe [lindex $kg 1] 0.3
+    set b [pin bias enb]; set kg [pin s1 kgR]; set xe [expr {$RX(s1,vss) - 1.0}]; set ye [expr {$ybias + 5.2}]
+    stack 2 5 [cx $b] $ye; W metal5 0.3 [cx $b] $ye $xe $ye $xe [cy $kg]
+    stack 3 5 $xe [cy $kg]; W metal3 0.3 $xe [cy $kg] [lindex $kg 1] [cy $kg]
     # ---- ports, in the schematic's order, on the rails and the slices' outputs
     set yp [expr {$ybias + 17.0}]
     foreach r {vcc vdd vss itune ineg en} {
@@ -850,26 +648,15 @@ proc draw_dco {} {
     foreach c {clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7} {inst h} {s1 clkR s2 clkR s3 clkR s4 clkR s1 clkL s2 clkL s3 clkL s4 clkL} {
         PIN $c {*}[pin $inst $h]
     }
-    PIN divp {*}[pin s4 gR]
-    PIN divn {*}[pin s4 gL]
+    PIN divp {*}[pin s4 gR]; PIN divn {*}[pin s4 gL]
     save dco
 }
 
 draw_buf
 draw_slice
 draw_bias
-if {![info exists ::dco_cells_only]} { draw_dco }
+draw_dco
 writeall force
-if {[info exists ::dco_cells_only]} {
-    foreach c {dco_buf dco_slice dco_bias} {
-        load $c
-        gds write $OUT/$c.gds
-        exec $PY $ROOT/layout/kit_gds.py fix $OUT/$c.gds
-    }
-    puts "DCO LAYOUT DONE"
-    quit -noprompt
-}
-load dco
 gds write $OUT/dco.gds
 exec $PY $ROOT/layout/kit_gds.py fix $OUT/dco.gds
 puts "DCO LAYOUT DONE"
