@@ -39,23 +39,19 @@
 # (RAILS), each rail at its own x in every slice and at its own height wherever it crosses.
 
 # ---------------------------------------------------------------- sizes (circuits/dco.spice)
-set P(load_l)  4.5    ;# stage loads rppd w=1u
-set P(deg_l)   4.0    ;# tail degeneration rppd w=1u (mirror diodes: w=2u)
-set P(fol_l)   28.0   ;# follower pull-down rppd w=0.5u
-set P(buf_rl)  30.0   ;# buffer feedback rhigh w=0.5u
-set P(buf_c)   6.0    ;# buffer coupling cap_cmim, square
-set P(buf_wc)  0.2    ;# buffer: half width of the vss wall on the slice's axis (Metal5)
-set P(buf_gc)  1.8    ;# buffer: g's plate clear of that wall
+# load_l: the stage loads, rppd w=1u; deg_l: the tail degeneration, rppd w=1u (the mirror
+# diodes': w=2u); fol_l: the follower pull-downs, rppd w=0.5u; buf_rl: the buffer feedback,
+# rhigh w=0.5u; buf_c: the buffer coupling cap_cmim, square; buf_wc: the half width of the
+# buffer's vss wall on the slice's axis (Metal5); buf_gc: g's plate clear of that wall.
+array set P {load_l 4.5  deg_l 4.0  fol_l 28.0  buf_rl 30.0}
+array set P {buf_c 6.0  buf_wc 0.2  buf_gc 1.8}
 
 # ---------------------------------------------------------------- setup
 set ROOT [pwd]
 if {![info exists OUT]} { set OUT $ROOT/build/layout }
-file mkdir $OUT
+file mkdir $OUT; cd $OUT
 foreach f [glob -nocomplain $OUT/*.mag $OUT/*.ext] { file delete $f }
-cd $OUT
-drc off
-snap internal
-gds readonly true
+drc off; snap internal; gds readonly true
 set PY [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 exec $PY $ROOT/layout/kit_gds.py cells $OUT/kit_cells.gds
 gds read $OUT/kit_cells.gds
@@ -63,8 +59,9 @@ gds read $OUT/kit_cells.gds
 # ---------------------------------------------------------------- painting, placing, pins
 proc f {v} { format %.3f $v }
 proc R {layer x1 y1 x2 y2} { box [f $x1]um [f $y1]um [f $x2]um [f $y2]um; paint $layer }
-# a square of half side h centred at (x, y)
-proc sq {layer x y h} { R $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}] }
+# a rectangle centred at (x, y), half width h and half height v (a square if v is not given)
+proc rc {layer x y h v} { R $layer [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}] }
+proc sq {layer x y h} { rc $layer $x $y $h $h }
 # a port: a labelled rectangle on metal, in the cell being edited
 proc PIN {name layer args} { R $layer {*}$args; label $name c $layer; port make }
 # Pin rectangles of each cell, in its own coordinates: PINS(cell,name) = {layer x1 y1 x2 y2}.
@@ -72,9 +69,7 @@ proc PIN {name layer args} { R $layer {*}$args; label $name c $layer; port make 
 # 90 (turned clockwise: (x, y) -> (y, -x)) and 270 (anticlockwise); M holds each as a matrix.
 array set M {0 {1 0 0 1} h {-1 0 0 1} v {1 0 0 -1} 180 {-1 0 0 -1} 90 {0 1 -1 0} 270 {0 -1 1 0}}
 proc place {cell inst x y {o 0}} {
-    box 0 0 0 0
-    getcell $cell $o child 0 0 parent [f $x]um [f $y]um
-    identify $inst
+    box 0 0 0 0; getcell $cell $o child 0 0 parent [f $x]um [f $y]um; identify $inst
     set ::INST($inst) [list $cell $x $y $o]
 }
 # the pin's rectangle {layer x1 y1 x2 y2} in the parent's coordinates
@@ -82,20 +77,17 @@ proc pin {inst name} {
     lassign $::INST($inst) cell x0 y0 o
     lassign $::PINS($cell,$name) layer x1 y1 x2 y2
     lassign $::M($o) a b c d
-    set xs [list [expr {$x0 + $a * $x1 + $b * $y1}] [expr {$x0 + $a * $x2 + $b * $y2}]]
-    set ys [list [expr {$y0 + $c * $x1 + $d * $y1}] [expr {$y0 + $c * $x2 + $d * $y2}]]
-    list $layer [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
-        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+    lassign [list [expr {$a * $x1 + $b * $y1}] [expr {$c * $x1 + $d * $y1}]] p q
+    lassign [list [expr {$a * $x2 + $b * $y2}] [expr {$c * $x2 + $d * $y2}]] r s
+    list $layer [expr {$x0 + min($p, $r)}] [expr {$y0 + min($q, $s)}] [expr {$x0 + max($p, $r)}] [expr {$y0 + max($q, $s)}]
 }
 proc cx {r} { expr {([lindex $r 1] + [lindex $r 3]) / 2.0} }
 proc cy {r} { expr {([lindex $r 2] + [lindex $r 4]) / 2.0} }
 # A wire 0.3 um wide (or w) through the corners x1 y1 x2 y2 ...: each leg along x or along y,
 # its ends extended by w/2.
 proc W {layer w args} {
-    set h [expr {$w / 2.0}]
     foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        R $layer [expr {min($x1,$x2) - $h}] [expr {min($y1,$y2) - $h}] [expr {max($x1,$x2) + $h}] \
-            [expr {max($y1,$y2) + $h}]
+        rc $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {(abs($x2 - $x1) + $w) / 2.0}] [expr {(abs($y2 - $y1) + $w) / 2.0}]
     }
 }
 # A via stack from metal a up to metal b at each point (x, y): each via 0.2 um square, each
@@ -107,18 +99,12 @@ proc stack {a b args} {
 }
 # A via1 on a Metal1 tab only 0.26 um high (Metal1 endcaps left and right), for a pad between
 # close neighbours; stackt is a stack that starts with one.
-proc via1t {x y} {
-    R metal1 [expr {$x - 0.2}] [expr {$y - 0.13}] [expr {$x + 0.2}] [expr {$y + 0.13}]
-    sq via1 $x $y 0.1; sq metal2 $x $y 0.2
-}
+proc via1t {x y} { rc metal1 $x $y 0.2 0.13; sq via1 $x $y 0.1; sq metal2 $x $y 0.2 }
 proc stackt {a b x y} { stack [expr {max($a, 2)}] $b $x $y; if {$a == 1} { via1t $x $y } }
 # From Metal5 up to TopMetal1 at (x, y): one TopVia1 with the kit's enclosures.
 proc topvia {x y} { sq metal5 $x $y 0.45; sq via5 $x $y 0.35; sq metal6 $x $y 0.85 }
 # Metal1 from rectangle r to x, over r's height (a tab to a via).
-proc tab {r x} {
-    lassign $r l x1 y1 x2 y2
-    R metal1 [expr {min($x1, $x - 0.2)}] $y1 [expr {max($x2, $x + 0.2)}] $y2
-}
+proc tab {r x} { R metal1 [expr {min([lindex $r 1], $x - 0.2)}] [lindex $r 2] [expr {max([lindex $r 3], $x + 0.2)}] [lindex $r 4] }
 # Metal on rectangle a's layer and height from a's left end to b's right end (a bar joining two
 # pins side by side).
 proc bar {a b} { R [lindex $a 0] [lindex $a 1] [lindex $a 2] [lindex $b 3] [lindex $a 4] }
@@ -132,11 +118,8 @@ proc places {cell inst s x y} { place $cell $inst [expr {$s*$x}] $y [expr {$s > 
 # Bounding box {x1 y1 x2 y2} of one layer of a generated device (to find its terminals).
 proc bbox_of {cell type} {
     set here [cellname list self]
-    load $cell
-    box -500um -500um 500um 500um
-    select clear; select area $type
-    set b [select bbox]
-    select clear; load $here
+    load $cell; box -500um -500um 500um 500um; select clear; select area $type
+    set b [select bbox]; select clear; load $here
     return $b
 }
 
@@ -144,17 +127,14 @@ proc bbox_of {cell type} {
 # npn13G2 (origin at the emitter): C bar above, B bar below (Metal1), E on Metal2; S, the lower
 # side of its substrate ring, gets a contact row from tie. npn13G2V (origin at the lower left
 # corner; Nx=2 is 2.34 um wider): the same pins. tie: the contact row's and its Metal1's insets.
-set PINS(npn13G2,C) {metal1 -0.925 1.01 0.925 1.25}
-set PINS(npn13G2,B) {metal1 -0.975 -1.26 0.975 -1.02}
-set PINS(npn13G2,E) {metal2 -0.925 -0.785 0.925 0.77}
-set PINS(npn13G2,S) {metal1 -2.6 -3.13 2.6 -2.63}
-set PINS(npn13G2,tie) {0.17 0.12}
+array set PINS {npn13G2,C {metal1 -0.925 1.01 0.925 1.25} npn13G2,B {metal1 -0.975 -1.26 0.975 -1.02}}
+array set PINS {npn13G2,E {metal2 -0.925 -0.785 0.925 0.77} npn13G2,S {metal1 -2.6 -3.13 2.6 -2.63}}
+array set PINS {npn13G2,tie {0.17 0.12} npn13G2V,tie {0.09 0} npn13G2V_nx2,tie {0.09 0}}
 foreach {c dx} {npn13G2V 0 npn13G2V_nx2 2.34} {
-    set PINS($c,C) [list metal1 2.7 5.1 [expr {5.04 + $dx}] 5.75]
-    set PINS($c,B) [list metal1 3.345 1.45 [expr {4.395 + $dx}] 2.1]
-    set PINS($c,E) [list metal2 2.7 2.82 [expr {5.04 + $dx}] 4.38]
-    set PINS($c,S) [list metal1 0.85 0.25 [expr {6.89 + $dx}] 0.65]
-    set PINS($c,tie) {0.09 0}
+    foreach {p l x1 y1 x2 y2} {C metal1 2.7 5.1 5.04 5.75 B metal1 3.345 1.45 4.395 2.1
+                               E metal2 2.7 2.82 5.04 4.38 S metal1 0.85 0.25 6.89 0.65} {
+        set PINS($c,$p) [list $l $x1 $y1 [expr {$x2 + $dx}] $y2]
+    }
 }
 proc tie {inst} {
     lassign [pin $inst S] l x1 y1 x2 y2
@@ -164,54 +144,41 @@ proc tie {inst} {
 }
 # mos TYPE W L NF: the device (W the total width) in a cell named from its sizes, with pins
 # G (Metal1 over the top), S (Metal1 below), D (Metal1 strip for nf 1, else a Metal2 bar) and
-# B (a body tap below S, joined to S). Its contact columns, 0 to nf, are found from the
-# generated device's diffusion contacts: even ones drains, odd ones sources.
+# B (a body tap below S, joined to S at its ends). Its contact columns, 0 to nf, are found from
+# the generated device's diffusion contacts: even ones drains (joined by via1 at the middle of
+# each strip), odd ones sources (strips down to the source bar's height; nf 1: both strips).
 proc mos {type w l nf} {
     global PINS
     set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}_t1"]
     if {[info exists PINS($name,G)]} { return $name }
     set dev [magic::gencell_makecell sg13g2::$type w [expr {$w / double($nf)}] l $l nf $nf guard 0 \
                  topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 doports 1]
-    set chan [string map {sg13_lv_ "" sg13_hv_ hv} $type]
-    set pch [string match *pmos $type]
+    set chan [string map {sg13_lv_ "" sg13_hv_ hv} $type]; set pch [string match *pmos $type]
     lassign [bbox_of $dev [string map {mos diffc} $chan]] kx1 ky1 kx2 ky2
     lassign [bbox_of $dev polycont] gx1 gy1 gx2 gy2
-    for {set k 0} {$k <= $nf} {incr k} { lappend cols [expr {$kx1 + 0.08 + $k * ($kx2 - $kx1 - 0.16) / $nf}] }
-    set xa [expr {[lindex $cols 0] - 0.13}]; set xb [expr {[lindex $cols end] + 0.13}]
+    set xa [expr {$kx1 - 0.05}]; set xb [expr {$kx2 + 0.05}]; set ym [expr {($ky1 + $ky2) / 2.0}]
+    set sy2 [expr {$ky1 - 0.21}]; set sy1 [expr {$sy2 - 0.26}]; set ty2 [expr {$sy1 - 0.18}]; set ty1 [expr {$ty2 - 0.26}]
+    set PINS($name,G) [list metal1 [expr {min($xa, $gx1)}] $gy1 [expr {max($xb, $gx2)}] $gy2]
+    set PINS($name,B) [list metal1 $xa $ty1 $xb $ty2]
+    set PINS($name,S) [list metal1 [expr {$nf == 1 ? $xb - 0.26 : $xa}] $sy1 $xb $sy2]
+    set PINS($name,D) [expr {$nf == 1 ? [list metal1 $xa $sy1 [expr {$xa + 0.26}] $sy2] :
+                             [list metal2 $xa [expr {$ym - 0.15}] $xb [expr {$ym + 0.15}]]}]
     load $name -silent
     place $dev dev 0 0
-    # gate: one Metal1 bar over all the top contacts
-    set PINS($name,G) [list metal1 [expr {min($xa, $gx1)}] $gy1 [expr {max($xb, $gx2)}] $gy2]
-    R {*}$PINS($name,G)
-    # source strips (odd columns; for nf 1 both strips) down to the source bar's height
-    set sy2 [expr {$ky1 - 0.21}]; set sy1 [expr {$sy2 - 0.26}]
-    for {set k [expr {$nf > 1}]} {$k <= $nf} {incr k [expr {$nf > 1 ? 2 : 1}]} {
-        R metal1 [expr {[lindex $cols $k] - 0.13}] $sy1 [expr {[lindex $cols $k] + 0.13}] [expr {$ky1 + 0.1}]
+    foreach p {G S D B} { R {*}$PINS($name,$p) }
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [expr {$kx1 + 0.08 + $k * ($kx2 - $kx1 - 0.16) / $nf}]
+        if {$k % 2 || $nf == 1} { rc metal1 $x [expr {($sy1 + $ky1 + 0.1) / 2.0}] 0.13 [expr {($ky1 + 0.1 - $sy1) / 2.0}] }
+        if {$k % 2 == 0 && $nf > 1} { sq via1 $x $ym 0.1 }
     }
-    if {$nf == 1} {
-        set PINS($name,S) [list metal1 [expr {$xb - 0.26}] $sy1 $xb $sy2]
-        set PINS($name,D) [list metal1 $xa $sy1 [expr {$xa + 0.26}] $sy2]
-    } else {
-        # drains (even columns): via1 at the middle of each strip, joined on Metal2
-        set ym [expr {($ky1 + $ky2) / 2.0}]
-        for {set k 0} {$k <= $nf} {incr k 2} { sq via1 [lindex $cols $k] $ym 0.1 }
-        set PINS($name,S) [list metal1 $xa $sy1 $xb $sy2]
-        set PINS($name,D) [list metal2 $xa [expr {$ym - 0.15}] $xb [expr {$ym + 0.15}]]
-        R {*}$PINS($name,S); R {*}$PINS($name,D)
-    }
-    # body tap, 0.18 below the source bar, tied to it at both ends (nf 1: at the source)
-    set ty2 [expr {$sy1 - 0.18}]; set ty1 [expr {$ty2 - 0.26}]
     set tap [expr {[string match hv* $chan] ? "hv" : ""}][expr {$pch ? "nsubdiff" : "psubdiff"}]
     R $tap [expr {$xa - 0.02}] [expr {$ty1 - 0.02}] [expr {$xb + 0.02}] [expr {$ty2 + 0.02}]
     R ${tap}cont [expr {$xa + 0.05}] [expr {$ty1 + 0.05}] [expr {$xb - 0.05}] [expr {$ty2 - 0.05}]
-    set PINS($name,B) [list metal1 $xa $ty1 $xb $ty2]
-    R {*}$PINS($name,B)
+    R metal1 [expr {$xb - 0.26}] $ty1 $xb $sy2
+    if {$nf > 1} { R metal1 $xa $ty1 [expr {$xa + 0.26}] $sy2 }
     if {$pch} {
         lassign [bbox_of $dev nwell] wx1 wy1 wx2 wy2
         R nwell [expr {min($wx1, $xa - 0.35)}] [expr {$ty1 - 0.35}] [expr {max($wx2, $xb + 0.35)}] $wy2
-    }
-    foreach x [expr {$nf == 1 ? [lindex $cols 1] : [list [expr {$xa + 0.13}] [expr {$xb - 0.13}]]}] {
-        R metal1 [expr {$x - 0.13}] $ty1 [expr {$x + 0.13}] $sy2
     }
     save $name
     return $name
@@ -229,12 +196,10 @@ proc res {type w l} {
 # (x - 0.15 to x + 0.6), drains joined on Metal2 (0.4 wide) from a stack on the nmos's drain
 # to dy below the pmos's drain.
 proc inv {n p i x y0 y1 dy} {
-    place $n N$i $x $y0
-    place $p P$i $x $y1 v
+    place $n N$i $x $y0; place $p P$i $x $y1 v
     R metal1 [expr {$x - 0.15}] [lindex [pin N$i G] 4] [expr {$x + 0.6}] [lindex [pin P$i G] 2]
-    set dn [pin N$i D]
-    stack 1 2 [cx $dn] [expr {[cy $dn] + 0.07}]
-    W metal2 0.4 [cx $dn] [expr {[cy $dn] + 0.07}] [cx $dn] [expr {[cy [pin P$i D]] - $dy}]
+    set dn [pin N$i D]; set yn [expr {[cy $dn] + 0.07}]
+    stack 1 2 [cx $dn] $yn; W metal2 0.4 [cx $dn] $yn [cx $dn] [expr {[cy [pin P$i D]] - $dy}]
 }
 
 # ================================================================ floorplan
@@ -281,20 +246,19 @@ proc inv {n p i x y0 y1 dy} {
 # the two crossings one over the other (0.9 um apart), each over the other node's riser, and both
 # base stubs span the same heights, so op and on differ only by that 0.9 um. Every other wire
 # that crosses the core (tm, tc, supplies, the start-up gates) spans both risers.
-set Q   1.5    ;# risers at x = +-Q; main-pair base stubs at +-3Q
-set XC  3.6    ;# HBT columns (cells 6.7 um wide, 0.5 apart)
-set XE  4.2    ;# follower output to the buffer (Metal3) and its pull-down Rf
-set XG  2.9    ;# dummy / divider follower output (Metal4) and its pull-down Rg
-set XB  5.6    ;# buffer feedback rhigh Rb and its far end x (Metal3)
-set YA  3.45   ;# main pair
-set YB  10.56  ;# cross-coupled pair (cells abut: pSD.b)
-set YL  15.47  ;# loads
-set YM  18.0   ;# start-up device and dummy
-set YC  22.4   ;# buffer followers
-set YD  29.51  ;# dummy / divider followers
-set Y1  5.6    ;# crossings of op and on
-set Y2  6.5
-set XO  -15.44 ;# tails: npn13G2V cells at x = XO (left edge), rows of the two pairs
+# The slice's columns (x) and rows (y), in the slice's frame:
+#   Q   1.5    the risers at x = +-Q; the main pair's base stubs at +-3Q
+#   XC  3.6    the HBT columns (cells 6.7 um wide, 0.5 apart)
+#   XE  4.2    the buffer follower's output to the buffer (Metal3) and its pull-down Rf
+#   XG  2.9    the dummy / divider follower's output (Metal4) and its pull-down Rg
+#   XB  5.6    the buffer feedback rhigh Rb and its far end's x (Metal3)
+#   XO  -15.44 the tails: npn13G2V cells at x = XO (their left edge), in the rows of the two pairs
+#   YA  3.45   the main pair;        YB 10.56  the cross-coupled pair (cells abut: pSD.b)
+#   YL  15.47  the loads;            YM 18.0   the start-up device and dummy
+#   YC  22.4   the buffer followers; YD 29.51  the dummy / divider followers
+#   Y1, Y2     5.6, 6.5: the crossings of op and on
+foreach {v x} {Q 1.5 XC 3.6 XE 4.2 XG 2.9 XB 5.6 XO -15.44} { set $v $x }
+foreach {v y} {YA 3.45 YB 10.56 YL 15.47 YM 18.0 YC 22.4 YD 29.51 Y1 5.6 Y2 6.5} { set $v $y }
 # rails of a slice (Metal4, vertical, 0.6 wide at a 1.3 pitch), left of the tails, from the
 # inside out; each crosses the core as straps (Metal1 to the core's edge, Metal3 out to it)
 set RAILS {ineg itune en vdd vcc vss}
@@ -323,21 +287,15 @@ proc draw_buf {} {
     # axis wall: the extraction's fringe from the mirror half's input (its TopMetal1 top plate)
     # to this plate falls with that distance only, walls or not (28 aF at GC 0.4, 10 aF at 1.4,
     # 7 aF at 1.8).
-    set yc 6.4
-    set xcap [expr {$P(buf_wc) + $P(buf_gc) + 3.6}]
-    place $c C $xcap $yc
+    set yc 6.4; set xcap [expr {$P(buf_wc) + $P(buf_gc) + 3.6}]; place $c C $xcap $yc
     # input: Metal3 at XE, up to TopMetal1 below the plate, TopMetal1 up into the top plate
-    stack 3 5 $XE 0.6
-    R metal5 [expr {$XE - 0.2}] 0.4 [expr {$XE + 0.65}] 2.05
-    topvia [expr {$XE + 0.2}] 1.6
+    stack 3 5 $XE 0.6; R metal5 [expr {$XE - 0.2}] 0.4 [expr {$XE + 0.65}] 2.05; topvia [expr {$XE + 0.2}] 1.6
     R metal6 [expr {$XE - 0.65}] 0.75 [expr {$XE + 1.05}] $yc
     set PINS(dco_buf,in) [list metal3 [expr {$XE - 0.15}] 0.0 [expr {$XE + 0.15}] 0.6]
     # g: a Via4 in the plate's outer margin, down to Metal3 at xg, to the rhigh's end at XB
     set xg [expr {$xcap + 3.28}]
     foreach m {3 4} { R metal$m [expr {$xg - 0.2}] 0.0 [expr {$xg + 0.2}] [expr {$yc - 2.4}] }
-    sq via4 $xg [expr {$yc - 2.8}] 0.1
-    sq via3 $xg [expr {$yc - 3.3}] 0.1
-    W metal3 0.4 $XB 0.3 $xg 0.3
+    sq via4 $xg [expr {$yc - 2.8}] 0.1; sq via3 $xg [expr {$yc - 3.3}] 0.1; W metal3 0.4 $XB 0.3 $xg 0.3
     set PINS(dco_buf,gb) [list metal3 [expr {$XB - 0.2}] 0.1 [expr {$XB + 0.2}] 0.5]
     # the inverters above the cap: inverter 2 at x 2.0, inverter 1 at x 5.0; the pmos row
     # 1.6 over the nmos gates, g (y_g) and x (y_x) cross between the two gate rows
@@ -345,9 +303,9 @@ proc draw_buf {} {
     set yg [expr {max([lindex $PINS($n1,G) 4], [lindex $PINS($n2,G) 4])}]
     set yp [expr {max([lindex $PINS($p1,G) 4], [lindex $PINS($p2,G) 4])}]
     set y_g [expr {$y0 + $yg + 0.35}]; set y_x [expr {$y0 + $yg + 0.95}]
-    inv $n1 $p1 1 5.0 $y0 [expr {$y0 + $yg + 1.6 + $yp}] 0
-    inv $n2 $p2 2 2.0 $y0 [expr {$y0 + $yg + 1.6 + $yp}] 0
-    foreach i {1 2} { set xd($i) [cx [pin N$i D]] }
+    foreach n [list $n1 $n2] p [list $p1 $p2] i {1 2} x {5.0 2.0} {
+        inv $n $p $i $x $y0 [expr {$y0 + $yg + 1.6 + $yp}] 0; set xd($i) [cx [pin N$i D]]
+    }
     # supplies: each device's tap widened 0.4 out and on to a 0.4 um Metal1 rail
     set vss_y [expr {min([lindex [pin N1 B] 2], [lindex [pin N2 B] 2])}]
     set vdd_y [expr {max([lindex [pin P1 B] 4], [lindex [pin P2 B] 4])}]
@@ -356,8 +314,7 @@ proc draw_buf {} {
         R metal1 [lindex $bn 1] [expr {$vss_y - 0.4}] [lindex $bn 3] [lindex $bn 4]
         R metal1 [lindex $bp 1] [lindex $bp 2] [lindex $bp 3] [expr {$vdd_y + 0.4}]
     }
-    set PINS(dco_buf,vss_y) [expr {$vss_y - 0.2}]
-    set PINS(dco_buf,vdd_y) [expr {$vdd_y + 0.2}]
+    set PINS(dco_buf,vss_y) [expr {$vss_y - 0.2}]; set PINS(dco_buf,vdd_y) [expr {$vdd_y + 0.2}]
     W metal1 0.4 0.2 [expr {$vdd_y + 0.2}] 7.0 [expr {$vdd_y + 0.2}]
     # the walls: from below the plate to above it on Metal5, on Metal3 and Metal4 outside to
     # above g's crossing to inverter 1, each down to the vss rail (extended under them); outside
@@ -382,14 +339,12 @@ proc draw_buf {} {
     W metal2 0.3 6.3 0.0 6.3 $ylo; stack 2 3 6.3 $ylo; W metal3 0.3 6.3 $ylo $xd(1) $ylo $xd(1) $y_x
     set PINS(dco_buf,xb) [list metal2 6.15 0.0 6.45 0.3]
     # out: inverter 2's drains, up on Metal4 to the top
-    set ytop [expr {$vdd_y + 1.0}]
-    set ydp [cy [pin P2 D]]
+    set ytop [expr {$vdd_y + 1.0}]; set ydp [cy [pin P2 D]]
     stack 2 4 $xd(2) $ydp; W metal4 0.3 $xd(2) $ydp $xd(2) $ytop
     set PINS(dco_buf,out) [list metal4 [expr {$xd(2) - 0.15}] [expr {$ytop - 0.4}] [expr {$xd(2) + 0.15}] $ytop]
     set PINS(dco_buf,top) $ytop
     foreach p {in gb xb out} { PIN $p {*}$PINS(dco_buf,$p) }
-    PIN vss metal1 0.0 [expr {$vss_y - 0.4}] 0.4 $vss_y
-    PIN vdd metal1 0.0 $vdd_y 0.4 [expr {$vdd_y + 0.4}]
+    PIN vss metal1 0.0 [expr {$vss_y - 0.4}] 0.4 $vss_y; PIN vdd metal1 0.0 $vdd_y 0.4 [expr {$vdd_y + 0.4}]
     save dco_buf
 }
 
@@ -410,9 +365,7 @@ proc draw_slice {} {
         foreach q {Qa Qb F G} y [list $YA $YB $YC $YD] { places npn13G2 $q$h $s $XC $y; tie $q$h }
         place $load Rl$h [expr {$s * 4.35}] $YL [expr {$s > 0 ? 90 : 270}]
         places $ku K$h $s 3.2 $YM
-        foreach r {Rg Rf Rb} c [list $rf $rf $rb] x [list $XG $XE $XB] y [list $yrf $yrf $yrb] {
-            place $c $r$h [expr {$s * $x}] $y
-        }
+        foreach r {Rg Rf Rb} c [list $rf $rf $rb] x [list $XG $XE $XB] y [list $yrf $yrf $yrb] { place $c $r$h [expr {$s * $x}] $y }
         places dco_buf B$h $s 0 $ybuf
         # ---- the node: riser at s Q from the hub edge to the dummy follower's base, with a
         # Metal1 tab from each collector, each follower base, the load and the start-up drain
@@ -447,8 +400,7 @@ proc draw_slice {} {
         stacks $s 1 2 $XB $y1; Ws $s metal2 0.3 $XB $y1 6.3 $y1 6.3 [expr {$ybuf + 0.3}]
         stacks $s 1 3 $XB $y2; Ws $s metal3 0.3 $XB $y2 $XB [expr {$ybuf + 0.3}]
         # ---- the load's far end up to the vcc strap over it
-        set la [pin Rl$h A]
-        R metal1 [lindex $la 1] [cy $la] [lindex $la 3] [expr {$YL + 1.0}]
+        set la [pin Rl$h A]; R metal1 [lindex $la 1] [cy $la] [lindex $la 3] [expr {$YL + 1.0}]
     }
     # ---- straps across the core, each to its rail: the pairs' substrate ties (to the tails'
     # ring contacts, below), the followers' ties and collectors, the loads, the start-up tap,
@@ -498,12 +450,10 @@ proc draw_slice {} {
         R metal1 [railx $r] [lindex $a 2] [lindex [pin Sc $p] 3] [lindex $a 4]; stack 1 4 [railx $r] [cy $a]
     }
     # ---- rails, the slice's full height
-    set ytop [expr {$ybuf + $PINS(dco_buf,top)}]
-    set PINS(dco_slice,top) $ytop
+    set PINS(dco_slice,top) [set ytop [expr {$ybuf + $PINS(dco_buf,top)}]]
     foreach r $RAILS {
         set x [railx $r]; W metal4 0.6 $x 0 $x $ytop
-        set PINS(dco_slice,$r) [list metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $ytop]
-        PIN $r {*}$PINS(dco_slice,$r)
+        PIN $r {*}[set PINS(dco_slice,$r) [list metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $ytop]]
     }
     # ---- ports of the slice: the stubs' ends at the hub edge, the buffers' outputs, the
     # dummy / divider followers' outputs, the buffer followers' outputs, the start-up gates
@@ -568,13 +518,13 @@ proc draw_bias {} {
 # neighbour): the ring nodes' extracted capacitance spreads 2.3 % with p1 n1 | p2 n2 | p3 n3 |
 # p4 n4 and 0.5 % with this order, the most even of the 24 pair orders and their 16 flips.
 if {![info exists TRACKS]} { set TRACKS {vss n1 p1 vss n3 p3 vss p4 n4 vss p2 n2 vss} }
-set TP 1.3     ;# track pitch (0.3 um wide, 1.0 apart)
+# TP: the track pitch (0.3 um wide, 1.0 apart).
 # slice axes of the top row at x = -+A, the bottom row's at -+(A + Q). A is set by the buffers:
 # the top row's two inner ones stand back to back on the block's axis (their outer vss walls
 # merge there), each input's top plate as far from the other's g plate as from its mirror
 # half's (4.8 um, for under 10 aF of extracted coupling).
-set A  11.2
-set Y0 8.3     ;# the slices' hub edges at y = +-Y0
+# Y0: the slices' hub edges at y = +-Y0.
+set TP 1.3; set A 11.2; set Y0 8.3
 # The net-to-pins table of the ring: each slice's stub ports and the ring node on each (op, on:
 # the stage's outputs; inp, inn: its main pair's bases). Each entry is one straight Metal2 stub
 # from the slice's hub edge to the node's track.
@@ -589,8 +539,7 @@ proc draw_dco {} {
     set n [llength $TRACKS]; set xl [expr {-$A - 4 * $Q - 0.6}]; set xr [expr {$A + 4 * $Q + 0.6}]
     for {set i 0} {$i < $n} {incr i} {
         set y [expr {($n - 1) / 2.0 * $TP - $i * $TP}]; W metal4 0.3 $xl $y $xr $y
-        set YT([lindex $TRACKS $i]) $y
-        if {[lindex $TRACKS $i] eq "vss"} { lappend shields $y }
+        set YT([lindex $TRACKS $i]) $y; if {[lindex $TRACKS $i] eq "vss"} { lappend shields $y }
     }
     foreach {inst ports} $NODES {
         foreach {port node} $ports {
@@ -642,22 +591,15 @@ proc draw_dco {} {
     stack 3 5 $xe [cy $kg]; W metal3 0.3 $xe [cy $kg] [lindex $kg 1] [cy $kg]
     # ---- ports, in the schematic's order, on the rails and the slices' outputs
     set yp [expr {$ybias + 17.0}]
-    foreach r {vcc vdd vss itune ineg en} {
-        PIN $r metal4 [expr {$RX(s1,$r) - 0.3}] [expr {$yp - 0.5}] [expr {$RX(s1,$r) + 0.3}] $yp
-    }
-    foreach c {clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7} {inst h} {s1 clkR s2 clkR s3 clkR s4 clkR s1 clkL s2 clkL s3 clkL s4 clkL} {
-        PIN $c {*}[pin $inst $h]
-    }
+    foreach r {vcc vdd vss itune ineg en} { PIN $r metal4 [expr {$RX(s1,$r) - 0.3}] [expr {$yp - 0.5}] [expr {$RX(s1,$r) + 0.3}] $yp }
+    foreach {c inst h} {clk0 s1 clkR clk1 s2 clkR clk2 s3 clkR clk3 s4 clkR
+                        clk4 s1 clkL clk5 s2 clkL clk6 s3 clkL clk7 s4 clkL} { PIN $c {*}[pin $inst $h] }
     PIN divp {*}[pin s4 gR]; PIN divn {*}[pin s4 gL]
     save dco
 }
 
-draw_buf
-draw_slice
-draw_bias
-draw_dco
+draw_buf; draw_slice; draw_bias; draw_dco
 writeall force
 gds write $OUT/dco.gds
 exec $PY $ROOT/layout/kit_gds.py fix $OUT/dco.gds
-puts "DCO LAYOUT DONE"
-quit -noprompt
+puts "DCO LAYOUT DONE"; quit -noprompt
