@@ -58,12 +58,17 @@ gds read $OUT/kit_cells.gds
 
 # ---------------------------------------------------------------- painting, placing, pins
 proc f {v} { format %.3f $v }
-proc R {layer x1 y1 x2 y2} { box [f $x1]um [f $y1]um [f $x2]um [f $y2]um; paint $layer }
-# a rectangle centred at (x, y), half width h and half height v (a square if v is not given)
-proc rc {layer x y h v} { R $layer [expr {$x - $h}] [expr {$y - $v}] [expr {$x + $h}] [expr {$y + $v}] }
-proc sq {layer x y h} { rc $layer $x $y $h $h }
+# Every number that the drawing procedures below take may be an expression, evaluated in their
+# caller: `R metal1 {$x - 0.2} $y1 {$x + 0.2} $y2` reads as R metal1 [expr {$x - 0.2}] ...
+proc E {args} { lmap v $args { uplevel 2 [list expr $v] } }
+proc R {layer args} { lassign [E {*}$args] x1 y1 x2 y2; box [f $x1]um [f $y1]um [f $x2]um [f $y2]um; paint $layer }
+# a rectangle {layer x1 y1 x2 y2} as a list (a pin's)
+proc L {layer args} { list $layer {*}[E {*}$args] }
+# a rectangle centred at (x, y), half width h and half height v; a square of half side h
+proc rc {layer args} { lassign [E {*}$args] x y h v; R $layer {$x - $h} {$y - $v} {$x + $h} {$y + $v} }
+proc sq {layer args} { lassign [E {*}$args] x y h; rc $layer $x $y $h $h }
 # a port: a labelled rectangle on metal, in the cell being edited
-proc PIN {name layer args} { R $layer {*}$args; label $name c $layer; port make }
+proc PIN {name layer args} { R $layer {*}[E {*}$args]; label $name c $layer; port make }
 # Pin rectangles of each cell, in its own coordinates: PINS(cell,name) = {layer x1 y1 x2 y2}.
 # Instances: INST(name) = {cell x y orient}; orient 0, h (x -> -x), v (y -> -y), 180, or
 # 90 (turned clockwise: (x, y) -> (y, -x)) and 270 (anticlockwise); M holds each as a matrix.
@@ -79,21 +84,22 @@ proc pin {inst name} {
     lassign $::M($o) a b c d
     lassign [list [expr {$a * $x1 + $b * $y1}] [expr {$c * $x1 + $d * $y1}]] p q
     lassign [list [expr {$a * $x2 + $b * $y2}] [expr {$c * $x2 + $d * $y2}]] r s
-    list $layer [expr {$x0 + min($p, $r)}] [expr {$y0 + min($q, $s)}] [expr {$x0 + max($p, $r)}] [expr {$y0 + max($q, $s)}]
+    L $layer {$x0 + min($p, $r)} {$y0 + min($q, $s)} {$x0 + max($p, $r)} {$y0 + max($q, $s)}
 }
 proc cx {r} { expr {([lindex $r 1] + [lindex $r 3]) / 2.0} }
 proc cy {r} { expr {([lindex $r 2] + [lindex $r 4]) / 2.0} }
 # A wire 0.3 um wide (or w) through the corners x1 y1 x2 y2 ...: each leg along x or along y,
 # its ends extended by w/2.
-proc W {layer w args} {
-    foreach {x1 y1} [lrange $args 0 end-2] {x2 y2} [lrange $args 2 end] {
-        rc $layer [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}] [expr {(abs($x2 - $x1) + $w) / 2.0}] [expr {(abs($y2 - $y1) + $w) / 2.0}]
+proc W {layer args} {
+    set p [lassign [E {*}$args] w]
+    foreach {x1 y1} [lrange $p 0 end-2] {x2 y2} [lrange $p 2 end] {
+        rc $layer {($x1 + $x2) / 2.0} {($y1 + $y2) / 2.0} {(abs($x2 - $x1) + $w) / 2.0} {(abs($y2 - $y1) + $w) / 2.0}
     }
 }
 # A via stack from metal a up to metal b at each point (x, y): each via 0.2 um square, each
 # metal a 0.4 um square pad (over the minimum areas).
 proc stack {a b args} {
-    foreach {x y} $args {
+    foreach {x y} [E {*}$args] {
         for {set m $a} {$m <= $b} {incr m} { sq metal$m $x $y 0.2; if {$m < $b} { sq via$m $x $y 0.1 } }
     }
 }
@@ -104,16 +110,16 @@ proc stackt {a b x y} { stack [expr {max($a, 2)}] $b $x $y; if {$a == 1} { via1t
 # From Metal5 up to TopMetal1 at (x, y): one TopVia1 with the kit's enclosures.
 proc topvia {x y} { sq metal5 $x $y 0.45; sq via5 $x $y 0.35; sq metal6 $x $y 0.85 }
 # Metal1 from rectangle r to x, over r's height (a tab to a via).
-proc tab {r x} { R metal1 [expr {min([lindex $r 1], $x - 0.2)}] [lindex $r 2] [expr {max([lindex $r 3], $x + 0.2)}] [lindex $r 4] }
+proc tab {r x} { R metal1 {min([lindex $r 1], $x - 0.2)} [lindex $r 2] {max([lindex $r 3], $x + 0.2)} [lindex $r 4] }
 # Metal on rectangle a's layer and height from a's left end to b's right end (a bar joining two
 # pins side by side).
 proc bar {a b} { R [lindex $a 0] [lindex $a 1] [lindex $a 2] [lindex $b 3] [lindex $a 4] }
 # Mirrored drawing: side s = +1 draws the op half (x > 0 in a slice), s = -1 the on half, with x
 # mirrored; an instance on the on half is the op half's cell flipped (orient h).
 proc mirror {s pts} { foreach {x y} $pts { lappend out [expr {$s * $x}] $y }; return $out }
-proc Rs {s layer x1 y1 x2 y2} { R $layer [expr {min($s*$x1, $s*$x2)}] $y1 [expr {max($s*$x1, $s*$x2)}] $y2 }
-proc Ws {s layer w args} { W $layer $w {*}[mirror $s $args] }
-proc stacks {s a b args} { stack $a $b {*}[mirror $s $args] }
+proc Rs {s layer args} { lassign [E {*}$args] x1 y1 x2 y2; R $layer {min($s*$x1, $s*$x2)} $y1 {max($s*$x1, $s*$x2)} $y2 }
+proc Ws {s layer w args} { W $layer [E $w] {*}[mirror $s [E {*}$args]] }
+proc stacks {s a b args} { stack $a $b {*}[mirror $s [E {*}$args]] }
 proc places {cell inst s x y} { place $cell $inst [expr {$s*$x}] $y [expr {$s > 0 ? "0" : "h"}] }
 # Bounding box {x1 y1 x2 y2} of one layer of a generated device (to find its terminals).
 proc bbox_of {cell type} {
@@ -139,8 +145,8 @@ foreach {c dx} {npn13G2V 0 npn13G2V_nx2 2.34} {
 proc tie {inst} {
     lassign [pin $inst S] l x1 y1 x2 y2
     lassign $::PINS([lindex $::INST($inst) 0],tie) c m
-    R psubdiffcont [expr {$x1 + 0.05}] [expr {$y1 + $c}] [expr {$x2 - 0.05}] [expr {$y2 - $c}]
-    R metal1 $x1 [expr {$y1 + $m}] $x2 [expr {$y2 - $m}]
+    R psubdiffcont {$x1 + 0.05} {$y1 + $c} {$x2 - 0.05} {$y2 - $c}
+    R metal1 $x1 {$y1 + $m} $x2 {$y2 - $m}
 }
 # mos TYPE W L NF: the device (W the total width) in a cell named from its sizes, with pins
 # G (Metal1 over the top), S (Metal1 below), D (Metal1 strip for nf 1, else a Metal2 bar) and
@@ -158,27 +164,27 @@ proc mos {type w l nf} {
     lassign [bbox_of $dev polycont] gx1 gy1 gx2 gy2
     set xa [expr {$kx1 - 0.05}]; set xb [expr {$kx2 + 0.05}]; set ym [expr {($ky1 + $ky2) / 2.0}]
     set sy2 [expr {$ky1 - 0.21}]; set sy1 [expr {$sy2 - 0.26}]; set ty2 [expr {$sy1 - 0.18}]; set ty1 [expr {$ty2 - 0.26}]
-    set PINS($name,G) [list metal1 [expr {min($xa, $gx1)}] $gy1 [expr {max($xb, $gx2)}] $gy2]
-    set PINS($name,B) [list metal1 $xa $ty1 $xb $ty2]
-    set PINS($name,S) [list metal1 [expr {$nf == 1 ? $xb - 0.26 : $xa}] $sy1 $xb $sy2]
-    set PINS($name,D) [expr {$nf == 1 ? [list metal1 $xa $sy1 [expr {$xa + 0.26}] $sy2] :
-                             [list metal2 $xa [expr {$ym - 0.15}] $xb [expr {$ym + 0.15}]]}]
+    set PINS($name,G) [L metal1 {min($xa, $gx1)} $gy1 {max($xb, $gx2)} $gy2]
+    set PINS($name,B) [L metal1 $xa $ty1 $xb $ty2]
+    set PINS($name,S) [L metal1 {$nf == 1 ? $xb - 0.26 : $xa} $sy1 $xb $sy2]
+    set PINS($name,D) [expr {$nf == 1 ? [L metal1 $xa $sy1 {$xa + 0.26} $sy2] :
+                             [L metal2 $xa {$ym - 0.15} $xb {$ym + 0.15}]}]
     load $name -silent
     place $dev dev 0 0
     foreach p {G S D B} { R {*}$PINS($name,$p) }
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$kx1 + 0.08 + $k * ($kx2 - $kx1 - 0.16) / $nf}]
-        if {$k % 2 || $nf == 1} { rc metal1 $x [expr {($sy1 + $ky1 + 0.1) / 2.0}] 0.13 [expr {($ky1 + 0.1 - $sy1) / 2.0}] }
+        if {$k % 2 || $nf == 1} { rc metal1 $x {($sy1 + $ky1 + 0.1) / 2.0} 0.13 {($ky1 + 0.1 - $sy1) / 2.0} }
         if {$k % 2 == 0 && $nf > 1} { sq via1 $x $ym 0.1 }
     }
     set tap [expr {[string match hv* $chan] ? "hv" : ""}][expr {$pch ? "nsubdiff" : "psubdiff"}]
-    R $tap [expr {$xa - 0.02}] [expr {$ty1 - 0.02}] [expr {$xb + 0.02}] [expr {$ty2 + 0.02}]
-    R ${tap}cont [expr {$xa + 0.05}] [expr {$ty1 + 0.05}] [expr {$xb - 0.05}] [expr {$ty2 - 0.05}]
-    R metal1 [expr {$xb - 0.26}] $ty1 $xb $sy2
-    if {$nf > 1} { R metal1 $xa $ty1 [expr {$xa + 0.26}] $sy2 }
+    R $tap {$xa - 0.02} {$ty1 - 0.02} {$xb + 0.02} {$ty2 + 0.02}
+    R ${tap}cont {$xa + 0.05} {$ty1 + 0.05} {$xb - 0.05} {$ty2 - 0.05}
+    R metal1 {$xb - 0.26} $ty1 $xb $sy2
+    if {$nf > 1} { R metal1 $xa $ty1 {$xa + 0.26} $sy2 }
     if {$pch} {
         lassign [bbox_of $dev nwell] wx1 wy1 wx2 wy2
-        R nwell [expr {min($wx1, $xa - 0.35)}] [expr {$ty1 - 0.35}] [expr {max($wx2, $xb + 0.35)}] $wy2
+        R nwell {min($wx1, $xa - 0.35)} {$ty1 - 0.35} {max($wx2, $xb + 0.35)} $wy2
     }
     save $name
     return $name
@@ -188,8 +194,8 @@ proc mos {type w l nf} {
 proc res {type w l} {
     set dev [magic::gencell_makecell sg13g2::$type w $w l $l guard 0 bar 0 vias 0 doports 1]
     lassign [bbox_of $dev polycont] x1 y1 x2 y2
-    set ::PINS($dev,A) [list metal1 [expr {$x1 - 0.05}] [expr {$y2 - 0.16}] [expr {$x2 + 0.05}] [expr {$y2 + 0.1}]]
-    set ::PINS($dev,B) [list metal1 [expr {$x1 - 0.05}] [expr {$y1 - 0.1}] [expr {$x2 + 0.05}] [expr {$y1 + 0.16}]]
+    set ::PINS($dev,A) [L metal1 {$x1 - 0.05} {$y2 - 0.16} {$x2 + 0.05} {$y2 + 0.1}]
+    set ::PINS($dev,B) [L metal1 {$x1 - 0.05} {$y1 - 0.1} {$x2 + 0.05} {$y1 + 0.16}]
     return $dev
 }
 # An inverter: nmos n at (x, y0), pmos p above it turned over at y1, gates joined at the left
@@ -197,9 +203,9 @@ proc res {type w l} {
 # to dy below the pmos's drain.
 proc inv {n p i x y0 y1 dy} {
     place $n N$i $x $y0; place $p P$i $x $y1 v
-    R metal1 [expr {$x - 0.15}] [lindex [pin N$i G] 4] [expr {$x + 0.6}] [lindex [pin P$i G] 2]
+    R metal1 {$x - 0.15} [lindex [pin N$i G] 4] {$x + 0.6} [lindex [pin P$i G] 2]
     set dn [pin N$i D]; set yn [expr {[cy $dn] + 0.07}]
-    stack 1 2 [cx $dn] $yn; W metal2 0.4 [cx $dn] $yn [cx $dn] [expr {[cy [pin P$i D]] - $dy}]
+    stack 1 2 [cx $dn] $yn; W metal2 0.4 [cx $dn] $yn [cx $dn] {[cy [pin P$i D]] - $dy}
 }
 
 # ================================================================ floorplan
@@ -289,14 +295,14 @@ proc draw_buf {} {
     # 7 aF at 1.8).
     set yc 6.4; set xcap [expr {$P(buf_wc) + $P(buf_gc) + 3.6}]; place $c C $xcap $yc
     # input: Metal3 at XE, up to TopMetal1 below the plate, TopMetal1 up into the top plate
-    stack 3 5 $XE 0.6; R metal5 [expr {$XE - 0.2}] 0.4 [expr {$XE + 0.65}] 2.05; topvia [expr {$XE + 0.2}] 1.6
-    R metal6 [expr {$XE - 0.65}] 0.75 [expr {$XE + 1.05}] $yc
-    set PINS(dco_buf,in) [list metal3 [expr {$XE - 0.15}] 0.0 [expr {$XE + 0.15}] 0.6]
+    stack 3 5 $XE 0.6; R metal5 {$XE - 0.2} 0.4 {$XE + 0.65} 2.05; topvia [expr {$XE + 0.2}] 1.6
+    R metal6 {$XE - 0.65} 0.75 {$XE + 1.05} $yc
+    set PINS(dco_buf,in) [L metal3 {$XE - 0.15} 0.0 {$XE + 0.15} 0.6]
     # g: a Via4 in the plate's outer margin, down to Metal3 at xg, to the rhigh's end at XB
     set xg [expr {$xcap + 3.28}]
-    foreach m {3 4} { R metal$m [expr {$xg - 0.2}] 0.0 [expr {$xg + 0.2}] [expr {$yc - 2.4}] }
-    sq via4 $xg [expr {$yc - 2.8}] 0.1; sq via3 $xg [expr {$yc - 3.3}] 0.1; W metal3 0.4 $XB 0.3 $xg 0.3
-    set PINS(dco_buf,gb) [list metal3 [expr {$XB - 0.2}] 0.1 [expr {$XB + 0.2}] 0.5]
+    foreach m {3 4} { R metal$m {$xg - 0.2} 0.0 {$xg + 0.2} {$yc - 2.4} }
+    sq via4 $xg {$yc - 2.8} 0.1; sq via3 $xg {$yc - 3.3} 0.1; W metal3 0.4 $XB 0.3 $xg 0.3
+    set PINS(dco_buf,gb) [L metal3 {$XB - 0.2} 0.1 {$XB + 0.2} 0.5]
     # the inverters above the cap: inverter 2 at x 2.0, inverter 1 at x 5.0; the pmos row
     # 1.6 over the nmos gates, g (y_g) and x (y_x) cross between the two gate rows
     set y0 [expr {$yc + 3.6 + 2.4}]
@@ -311,40 +317,40 @@ proc draw_buf {} {
     set vdd_y [expr {max([lindex [pin P1 B] 4], [lindex [pin P2 B] 4])}]
     foreach i {1 2} {
         set bn [pin N$i B]; set bp [pin P$i B]
-        R metal1 [lindex $bn 1] [expr {$vss_y - 0.4}] [lindex $bn 3] [lindex $bn 4]
-        R metal1 [lindex $bp 1] [lindex $bp 2] [lindex $bp 3] [expr {$vdd_y + 0.4}]
+        R metal1 [lindex $bn 1] {$vss_y - 0.4} [lindex $bn 3] [lindex $bn 4]
+        R metal1 [lindex $bp 1] [lindex $bp 2] [lindex $bp 3] {$vdd_y + 0.4}
     }
     set PINS(dco_buf,vss_y) [expr {$vss_y - 0.2}]; set PINS(dco_buf,vdd_y) [expr {$vdd_y + 0.2}]
-    W metal1 0.4 0.2 [expr {$vdd_y + 0.2}] 7.0 [expr {$vdd_y + 0.2}]
+    W metal1 0.4 0.2 {$vdd_y + 0.2} 7.0 {$vdd_y + 0.2}
     # the walls: from below the plate to above it on Metal5, on Metal3 and Metal4 outside to
     # above g's crossing to inverter 1, each down to the vss rail (extended under them); outside
     # the Metal5 wall widens under a TopMetal1 wall, which keeps the same distance from every
     # input's top plate (the extraction's TopMetal1 sidewall reaches 8 um)
     set XW [expr {$xcap + 3.6 + 0.6}]
-    W metal1 0.4 0.0 [expr {$vss_y - 0.2}] $XW [expr {$vss_y - 0.2}]
-    R metal5 [expr {-$P(buf_wc)}] -0.8 $P(buf_wc) [expr {$yc + 4.4}]
-    stack 1 5 0.0 [expr {$vss_y - 0.2}]
-    foreach m {3 4} { R metal$m [expr {$XW - 0.2}] -0.8 [expr {$XW + 0.2}] [expr {$y_g + 0.95}] }
-    R metal5 [expr {$XW - 0.2}] -0.8 [expr {$xcap + 5.71}] [expr {$yc + 4.4}]
-    stack 1 5 $XW [expr {$vss_y - 0.2}]
-    R metal6 [expr {$xcap + 4.44}] -0.8 [expr {$xcap + 6.08}] [expr {$yc + 4.4}]
+    W metal1 0.4 0.0 {$vss_y - 0.2} $XW {$vss_y - 0.2}
+    R metal5 {-$P(buf_wc)} -0.8 $P(buf_wc) {$yc + 4.4}
+    stack 1 5 0.0 {$vss_y - 0.2}
+    foreach m {3 4} { R metal$m {$XW - 0.2} -0.8 {$XW + 0.2} {$y_g + 0.95} }
+    R metal5 {$XW - 0.2} -0.8 {$xcap + 5.71} {$yc + 4.4}
+    stack 1 5 $XW {$vss_y - 0.2}
+    R metal6 {$xcap + 4.44} -0.8 {$xcap + 6.08} {$yc + 4.4}
     # TopVia1 cuts in the wall (its TopMetal1 is the pad), left of its middle so that the top
     # row's two inner buffers' cuts, back to back on the block's axis, keep their space
-    foreach y {0.5 6.4 9.5} { sq metal5 [expr {$xcap + 5.18}] $y 0.45; sq via5 [expr {$xcap + 5.18}] $y 0.35 }
+    foreach y {0.5 6.4 9.5} { sq metal5 {$xcap + 5.18} $y 0.45; sq via5 {$xcap + 5.18} $y 0.35 }
     # g on to inverter 1's gate: Metal3 up at xg, across to a stack right of the gate line
     W metal3 0.4 $xg 0.0 $xg $y_g 5.4 $y_g; stack 1 3 5.4 $y_g
     # x: inverter 1's drains, inverter 2's gate, and the rhigh's far end (Metal3 at XB, from below)
     stack 2 3 $xd(1) $y_x; stack 1 3 2.4 $y_x; W metal3 0.3 $xd(1) $y_x 2.4 $y_x
     set ylo [expr {$y_g - 0.7}]
     W metal2 0.3 6.3 0.0 6.3 $ylo; stack 2 3 6.3 $ylo; W metal3 0.3 6.3 $ylo $xd(1) $ylo $xd(1) $y_x
-    set PINS(dco_buf,xb) [list metal2 6.15 0.0 6.45 0.3]
+    set PINS(dco_buf,xb) [L metal2 6.15 0.0 6.45 0.3]
     # out: inverter 2's drains, up on Metal4 to the top
     set ytop [expr {$vdd_y + 1.0}]; set ydp [cy [pin P2 D]]
     stack 2 4 $xd(2) $ydp; W metal4 0.3 $xd(2) $ydp $xd(2) $ytop
-    set PINS(dco_buf,out) [list metal4 [expr {$xd(2) - 0.15}] [expr {$ytop - 0.4}] [expr {$xd(2) + 0.15}] $ytop]
+    set PINS(dco_buf,out) [L metal4 {$xd(2) - 0.15} {$ytop - 0.4} {$xd(2) + 0.15} $ytop]
     set PINS(dco_buf,top) $ytop
     foreach p {in gb xb out} { PIN $p {*}$PINS(dco_buf,$p) }
-    PIN vss metal1 0.0 [expr {$vss_y - 0.4}] 0.4 $vss_y; PIN vdd metal1 0.0 $vdd_y 0.4 [expr {$vdd_y + 0.4}]
+    PIN vss metal1 0.0 {$vss_y - 0.4} 0.4 $vss_y; PIN vdd metal1 0.0 $vdd_y 0.4 {$vdd_y + 0.4}
     save dco_buf
 }
 
@@ -369,7 +375,7 @@ proc draw_slice {} {
         places dco_buf B$h $s 0 $ybuf
         # ---- the node: riser at s Q from the hub edge to the dummy follower's base, with a
         # Metal1 tab from each collector, each follower base, the load and the start-up drain
-        Ws $s metal2 0.3 $Q 0 $Q [expr {$YD - 1.14}]
+        Ws $s metal2 0.3 $Q 0 $Q {$YD - 1.14}
         foreach {q p} {Qa C Qb C F B G B Rl B K D} {
             set r [pin $q$h $p]; tab $r [expr {$s * $Q}]
             if {$q eq "K"} { via1t [expr {$s * $Q}] [cy $r] } else { stacks $s 1 2 $Q [cy $r] }
@@ -377,30 +383,30 @@ proc draw_slice {} {
         # the bases: a Metal1 pad down to a via, Metal2 down (main pair, at 3Q: to the hub
         # edge; cross-coupled pair, at -XC: to the crossing)
         foreach {x y} [list [expr {3 * $Q}] $YA $xk $YB] {
-            Rs $s metal1 [expr {$x - 0.2}] [expr {$y - 1.9}] [expr {$x + 0.2}] [expr {$y - 1.02}]
-            stacks $s 1 2 $x [expr {$y - 1.7}]
+            Rs $s metal1 {$x - 0.2} {$y - 1.9} {$x + 0.2} {$y - 1.02}
+            stacks $s 1 2 $x {$y - 1.7}
         }
-        Ws $s metal2 0.3 [expr {3 * $Q}] 0 [expr {3 * $Q}] [expr {$YA - 1.7}]
+        Ws $s metal2 0.3 {3 * $Q} 0 {3 * $Q} {$YA - 1.7}
         # the crossing: this node on Metal3 at its height over the axis to the other half's
         # cross-coupled base; both base stubs span Y1 to the base's via
         set yx [expr {$s > 0 ? $Y1 : $Y2}]
         stacks $s 2 3 $Q $yx $xk $yx; Ws $s metal3 0.3 $Q $yx $xk $yx
-        Ws $s metal2 0.3 $xk $Y1 $xk [expr {$YB - 1.7}]
+        Ws $s metal2 0.3 $xk $Y1 $xk {$YB - 1.7}
         # ---- emitters: tm, tc on Metal3 from the pair's emitters out to the tails
         stacks $s 2 3 $XC $YA $XC $YB
         # ---- followers: buffer follower F to Rf and the buffer on Metal3 at XE, dummy /
         # divider follower G to Rg on Metal4 at XG
         set yra [cy [pin Rf$h B]]; set yga [cy [pin Rg$h B]]
-        stacks $s 2 3 $XE $YC; Ws $s metal3 0.3 $XE $YC $XE [expr {$ybuf + 0.3}]; stacks $s 1 3 $XE $yra
+        stacks $s 2 3 $XE $YC; Ws $s metal3 0.3 $XE $YC $XE {$ybuf + 0.3}; stacks $s 1 3 $XE $yra
         stacks $s 2 4 $XG $YD; Ws $s metal4 0.3 $XG $YD $XG $yga; stacks $s 1 4 $XG $yga
-        set PINS(dco_slice,g$h) [list metal4 [expr {$s * $XG - 0.15}] [expr {$yga - 0.6}] [expr {$s * $XG + 0.15}] $yga]
+        set PINS(dco_slice,g$h) [L metal4 {$s * $XG - 0.15} {$yga - 0.6} {$s * $XG + 0.15} $yga]
         # rhigh: near end (top) to the buffer's g on Metal3 at XB, far end (bottom) to x on
         # Metal2 at 6.3
         set y1 [cy [pin Rb$h B]]; set y2 [cy [pin Rb$h A]]
-        stacks $s 1 2 $XB $y1; Ws $s metal2 0.3 $XB $y1 6.3 $y1 6.3 [expr {$ybuf + 0.3}]
-        stacks $s 1 3 $XB $y2; Ws $s metal3 0.3 $XB $y2 $XB [expr {$ybuf + 0.3}]
+        stacks $s 1 2 $XB $y1; Ws $s metal2 0.3 $XB $y1 6.3 $y1 6.3 {$ybuf + 0.3}
+        stacks $s 1 3 $XB $y2; Ws $s metal3 0.3 $XB $y2 $XB {$ybuf + 0.3}
         # ---- the load's far end up to the vcc strap over it
-        set la [pin Rl$h A]; R metal1 [lindex $la 1] [cy $la] [lindex $la 3] [expr {$YL + 1.0}]
+        set la [pin Rl$h A]; R metal1 [lindex $la 1] [cy $la] [lindex $la 3] {$YL + 1.0}
     }
     # ---- straps across the core, each to its rail: the pairs' substrate ties (to the tails'
     # ring contacts, below), the followers' ties and collectors, the loads, the start-up tap,
@@ -415,19 +421,19 @@ proc draw_slice {} {
     set gl [pin KL G]; set yl [cy $gl]; set xr [cx [pin KR G]]; set yr [cy [pin KR G]]
     R metal1 -7.0 [lindex $gl 2] [lindex $gl 3] [lindex $gl 4]
     stack 1 3 -7.0 $yl $xr $yr; W metal3 0.3 -7.0 $yl $XEDGE $yl
-    W metal3 0.4 $xr $yr $xr [expr {$yr + 0.6}]; W metal3 0.3 $xr [expr {$yr + 0.6}] $XEDGE [expr {$yr + 0.6}]
-    set PINS(dco_slice,kgL) [list metal3 $XEDGE [expr {$yl - 0.15}] [expr {$XEDGE + 0.4}] [expr {$yl + 0.15}]]
-    set PINS(dco_slice,kgR) [list metal3 $XEDGE [expr {$yr + 0.45}] [expr {$XEDGE + 0.4}] [expr {$yr + 0.75}]]
+    W metal3 0.4 $xr $yr $xr {$yr + 0.6}; W metal3 0.3 $xr {$yr + 0.6} $XEDGE {$yr + 0.6}
+    set PINS(dco_slice,kgL) [L metal3 $XEDGE {$yl - 0.15} {$XEDGE + 0.4} {$yl + 0.15}]
+    set PINS(dco_slice,kgR) [L metal3 $XEDGE {$yr + 0.45} {$XEDGE + 0.4} {$yr + 0.75}]
     # ---- tails, outside the core: Qm in the main pair's row, Qc in the cross-coupled one's
     foreach q {Qm Qc} qa {Qa Qb} y {0 7.2} yp [list $YA $YB] r {itune ineg} {
         place npn13G2V $q $XO $y; tie $q
         # the core's tie strap joins the tail's ring contacts, which run on to the vss rail
         lassign [pin $q S] l x1 y1 x2 y2
-        R metal1 [expr {$x2 - 0.1}] [expr {$yt($qa) - 0.13}] -7.0 [expr {$yt($qa) + 0.13}]
-        R metal1 [railx vss] $y1 $x1 $y2; stack 1 4 [railx vss] [expr {($y1 + $y2) / 2.0}]
+        R metal1 {$x2 - 0.1} {$yt($qa) - 0.13} -7.0 {$yt($qa) + 0.13}
+        R metal1 [railx vss] $y1 $x1 $y2; stack 1 4 [railx vss] {($y1 + $y2) / 2.0}
         # tm, tc: Metal3 from the op half's emitter (x XC + 0.2) to the tail's collector
         set c [pin $q C]; set xt [expr {[lindex $c 3] - 0.45}]
-        W metal3 0.3 [expr {$XC + 0.2}] $yp $xt $yp $xt [cy $c]; stack 1 3 $xt [cy $c]
+        W metal3 0.3 {$XC + 0.2} $yp $xt $yp $xt [cy $c]; stack 1 3 $xt [cy $c]
         # the base to its bias rail: Metal1 out to the rail, up to Metal4
         set b [pin $q B]
         R metal1 [railx $r] [lindex $b 2] [lindex $b 3] [lindex $b 4]; stack 1 4 [railx $r] [cy $b]
@@ -453,16 +459,16 @@ proc draw_slice {} {
     set PINS(dco_slice,top) [set ytop [expr {$ybuf + $PINS(dco_buf,top)}]]
     foreach r $RAILS {
         set x [railx $r]; W metal4 0.6 $x 0 $x $ytop
-        PIN $r {*}[set PINS(dco_slice,$r) [list metal4 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] $ytop]]
+        PIN $r {*}[set PINS(dco_slice,$r) [L metal4 {$x - 0.3} 0 {$x + 0.3} $ytop]]
     }
     # ---- ports of the slice: the stubs' ends at the hub edge, the buffers' outputs, the
     # dummy / divider followers' outputs, the buffer followers' outputs, the start-up gates
     foreach h {R L} s {1 -1} n {op on} i {inn inp} {
-        set PINS(dco_slice,$n) [list metal2 [expr {$s * $Q - 0.15}] 0 [expr {$s * $Q + 0.15}] 0.3]
-        set PINS(dco_slice,$i) [list metal2 [expr {$s * 3 * $Q - 0.15}] 0 [expr {$s * 3 * $Q + 0.15}] 0.3]
+        set PINS(dco_slice,$n) [L metal2 {$s * $Q - 0.15} 0 {$s * $Q + 0.15} 0.3]
+        set PINS(dco_slice,$i) [L metal2 {$s * 3 * $Q - 0.15} 0 {$s * 3 * $Q + 0.15} 0.3]
         set PINS(dco_slice,clk$h) [pin B$h out]
         foreach p [list $n $i clk$h g$h] { PIN $p {*}$PINS(dco_slice,$p) }
-        PIN e$h metal3 [expr {$s * $XE - 0.15}] $YC [expr {$s * $XE + 0.15}] [expr {$YC + 0.3}]
+        PIN e$h metal3 {$s * $XE - 0.15} $YC {$s * $XE + 0.15} {$YC + 0.3}
     }
     foreach p {kgL kgR} { PIN $p {*}$PINS(dco_slice,$p) }
     save dco_slice
@@ -484,7 +490,7 @@ proc draw_bias {} {
         # diode: collector to base on Metal1 at the cell's left (the port's rectangle)
         set c [pin $q C]; set b [pin $q B]; set xl [expr {$x + 1.2}]
         R metal1 $xl [lindex $b 2] [lindex $b 1] [lindex $b 4]; R metal1 $xl [lindex $c 2] [lindex $c 1] [lindex $c 4]
-        set PINS(dco_bias,$q) [list metal1 $xl [lindex $b 2] [expr {$x + 1.7}] [lindex $c 4]]
+        set PINS(dco_bias,$q) [L metal1 $xl [lindex $b 2] {$x + 1.7} [lindex $c 4]]
         # emitter up to the degeneration over the cell, then the two switches over it
         set xr [expr {$x + 5.04}]
         place $deg R$q $xr [expr {7.2 + 0.49 - [lindex $PINS($deg,B) 2]}]
@@ -500,9 +506,9 @@ proc draw_bias {} {
     # enable inverter, right of the mirrors
     inv $ni $pi i 24.0 2.0 5.6 0.07
     set dn [pin Ni D]; set dp [pin Pi D]
-    stack 1 2 [cx $dp] [expr {[cy $dp] - 0.07}]
-    set PINS(dco_bias,enb) [list metal2 [expr {[cx $dn] - 0.2}] [expr {[cy $dn] + 0.07}] [expr {[cx $dn] + 0.2}] [expr {[cy $dp] - 0.07}]]
-    set PINS(dco_bias,en) [list metal1 24.2 [lindex [pin Ni G] 4] 24.6 [lindex [pin Pi G] 2]]
+    stack 1 2 [cx $dp] {[cy $dp] - 0.07}
+    set PINS(dco_bias,enb) [L metal2 {[cx $dn] - 0.2} {[cy $dn] + 0.07} {[cx $dn] + 0.2} {[cy $dp] - 0.07}]
+    set PINS(dco_bias,en) [L metal1 24.2 [lindex [pin Ni G] 4] 24.6 [lindex [pin Pi G] 2]]
     # the mirrors' ring contacts and the inverter's tap on one Metal1 line (vss)
     set t [pin Qdm S]; set nb [pin Ni B]
     bar $t $nb; R metal1 [lindex $nb 1] [lindex $t 2] [lindex $nb 3] [lindex $nb 4]
@@ -552,14 +558,14 @@ proc draw_dco {} {
     foreach {t b} {s1 s2 s3 s4} {
         foreach r $RAILS {
             set xt [cx [pin $t $r]]; set xb [cx [pin $b $r]]; set a [expr {-2.5 + 0.9 * [lsearch $RAILS $r]}]
-            W metal4 0.6 $xt [expr {$Y0 - 0.3}] $xt $a $xb $a $xb [expr {0.3 - $Y0}]
+            W metal4 0.6 $xt {$Y0 - 0.3} $xt $a $xb $a $xb {0.3 - $Y0}
             set RX($t,$r) $xt; set RX($b,$r) $xb; set RA($r) $a
         }
     }
     # shields to vss: Metal5 from the hub's left end to the vss rail beside it
     foreach y $shields {
         set xv [expr {$y > $RA(vss) ? $RX(s1,vss) : $RX(s2,vss)}]
-        stack 4 5 [expr {$xl + 0.2}] $y $xv $y; W metal5 0.3 $xv $y [expr {$xl + 0.2}] $y
+        stack 4 5 {$xl + 0.2} $y $xv $y; W metal5 0.3 $xv $y {$xl + 0.2} $y
     }
     # start-up gates: every dummy's to vss (a Via3 on the rail), stage 1's op-side device's to enb
     foreach {i g} {s1 kgL s2 kgL s2 kgR s3 kgL s3 kgR s4 kgL s4 kgR} { sq via3 $RX($i,vss) [cy [pin $i $g]] 0.1 }
@@ -573,7 +579,7 @@ proc draw_dco {} {
     }
     set ybias [expr {$ytop + 1.0 + 0.9 * [llength $RAILS] + 0.5}]
     place dco_bias bias -21.0 $ybias
-    foreach r $RAILS { W metal4 0.6 $RX(s1,$r) $ytop $RX(s1,$r) [expr {$ybias + 17.5}] }
+    foreach r $RAILS { W metal4 0.6 $RX(s1,$r) $ytop $RX(s1,$r) {$ybias + 17.5} }
     # bias pins to their rails on Metal5, each at its own height y; the stack dx into the pin
     # (dx < 0: a Metal1 tab out to the left; dx > 1: dx - 1 out to the right)
     foreach {p r y dx} {tvss vss 0.45 0.2 Qdm itune 2.5 0.25 en en 3.1 0.2 Qdc ineg 4.0 0.25
@@ -581,7 +587,7 @@ proc draw_dco {} {
         set b [pin bias $p]; set yy [expr {$ybias + $y}]
         set x [expr {$dx > 1 ? [lindex $b 3] + $dx - 1 : [lindex $b 1] + $dx}]
         if {$dx < 0} { R metal1 $x [lindex $b 2] [lindex $b 1] [lindex $b 4] }
-        if {$dx > 1} { R metal1 [lindex $b 3] [lindex $b 2] [expr {$x + 0.2}] [lindex $b 4] }
+        if {$dx > 1} { R metal1 [lindex $b 3] [lindex $b 2] {$x + 0.2} [lindex $b 4] }
         stackt [string index [lindex $b 0] end] 5 $x $yy
         W metal5 0.3 $RX(s1,$r) $yy $x $yy; stack 4 5 $RX(s1,$r) $yy
     }
@@ -591,7 +597,7 @@ proc draw_dco {} {
     stack 3 5 $xe [cy $kg]; W metal3 0.3 $xe [cy $kg] [lindex $kg 1] [cy $kg]
     # ---- ports, in the schematic's order, on the rails and the slices' outputs
     set yp [expr {$ybias + 17.0}]
-    foreach r {vcc vdd vss itune ineg en} { PIN $r metal4 [expr {$RX(s1,$r) - 0.3}] [expr {$yp - 0.5}] [expr {$RX(s1,$r) + 0.3}] $yp }
+    foreach r {vcc vdd vss itune ineg en} { PIN $r metal4 {$RX(s1,$r) - 0.3} {$yp - 0.5} {$RX(s1,$r) + 0.3} $yp }
     foreach {c inst h} {clk0 s1 clkR clk1 s2 clkR clk2 s3 clkR clk3 s4 clkR
                         clk4 s1 clkL clk5 s2 clkL clk6 s3 clkL clk7 s4 clkL} { PIN $c {*}[pin $inst $h] }
     PIN divp {*}[pin s4 gR]; PIN divn {*}[pin s4 gL]
