@@ -79,8 +79,7 @@ proc place {cell inst x y {o 0}} {
 }
 # the pin's rectangle {layer x1 y1 x2 y2} in the parent's coordinates
 proc pin {inst name} {
-    lassign $::INST($inst) cell x0 y0 o
-    lassign $::PINS($cell,$name) layer x1 y1 x2 y2
+    lassign $::INST($inst) cell x0 y0 o; lassign $::PINS($cell,$name) layer x1 y1 x2 y2
     lassign $::M($o) a b c d
     lassign [list [expr {$a * $x1 + $b * $y1}] [expr {$c * $x1 + $d * $y1}]] p q
     lassign [list [expr {$a * $x2 + $b * $y2}] [expr {$c * $x2 + $d * $y2}]] r s
@@ -123,10 +122,8 @@ proc stacks {s a b args} { stack $a $b {*}[mirror $s [E {*}$args]] }
 proc places {cell inst s x y} { place $cell $inst [expr {$s*$x}] $y [expr {$s > 0 ? "0" : "h"}] }
 # Bounding box {x1 y1 x2 y2} of one layer of a generated device (to find its terminals).
 proc bbox_of {cell type} {
-    set here [cellname list self]
-    load $cell; box -500um -500um 500um 500um; select clear; select area $type
-    set b [select bbox]; select clear; load $here
-    return $b
+    set here [cellname list self]; load $cell; box -500um -500um 500um 500um; select clear; select area $type
+    set b [select bbox]; select clear; load $here; return $b
 }
 
 # ---------------------------------------------------------------- the kit's devices
@@ -135,16 +132,12 @@ proc bbox_of {cell type} {
 # corner; Nx=2 is 2.34 um wider): the same pins. tie: the contact row's and its Metal1's insets.
 array set PINS {npn13G2,C {metal1 -0.925 1.01 0.925 1.25} npn13G2,B {metal1 -0.975 -1.26 0.975 -1.02}}
 array set PINS {npn13G2,E {metal2 -0.925 -0.785 0.925 0.77} npn13G2,S {metal1 -2.6 -3.13 2.6 -2.63}}
+array set PINS {npn13G2V,C {metal1 2.7 5.1 5.04 5.75} npn13G2V,B {metal1 3.345 1.45 4.395 2.1}}
+array set PINS {npn13G2V,E {metal2 2.7 2.82 5.04 4.38} npn13G2V,S {metal1 0.85 0.25 6.89 0.65}}
 array set PINS {npn13G2,tie {0.17 0.12} npn13G2V,tie {0.09 0} npn13G2V_nx2,tie {0.09 0}}
-foreach {c dx} {npn13G2V 0 npn13G2V_nx2 2.34} {
-    foreach {p l x1 y1 x2 y2} {C metal1 2.7 5.1 5.04 5.75 B metal1 3.345 1.45 4.395 2.1
-                               E metal2 2.7 2.82 5.04 4.38 S metal1 0.85 0.25 6.89 0.65} {
-        set PINS($c,$p) [list $l $x1 $y1 [expr {$x2 + $dx}] $y2]
-    }
-}
+foreach p {C B E S} { lassign $PINS(npn13G2V,$p) l a b c d; set PINS(npn13G2V_nx2,$p) [L $l $a $b {$c + 2.34} $d] }
 proc tie {inst} {
-    lassign [pin $inst S] l x1 y1 x2 y2
-    lassign $::PINS([lindex $::INST($inst) 0],tie) c m
+    lassign [pin $inst S] l x1 y1 x2 y2; lassign $::PINS([lindex $::INST($inst) 0],tie) c m
     R psubdiffcont {$x1 + 0.05} {$y1 + $c} {$x2 - 0.05} {$y2 - $c}
     R metal1 $x1 {$y1 + $m} $x2 {$y2 - $m}
 }
@@ -169,8 +162,7 @@ proc mos {type w l nf} {
     set PINS($name,S) [L metal1 {$nf == 1 ? $xb - 0.26 : $xa} $sy1 $xb $sy2]
     set PINS($name,D) [expr {$nf == 1 ? [L metal1 $xa $sy1 {$xa + 0.26} $sy2] :
                              [L metal2 $xa {$ym - 0.15} $xb {$ym + 0.15}]}]
-    load $name -silent
-    place $dev dev 0 0
+    load $name -silent; place $dev dev 0 0
     foreach p {G S D B} { R {*}$PINS($name,$p) }
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$kx1 + 0.08 + $k * ($kx2 - $kx1 - 0.16) / $nf}]
@@ -186,8 +178,7 @@ proc mos {type w l nf} {
         lassign [bbox_of $dev nwell] wx1 wy1 wx2 wy2
         R nwell {min($wx1, $xa - 0.35)} {$ty1 - 0.35} {max($wx2, $xb + 0.35)} $wy2
     }
-    save $name
-    return $name
+    save $name; return $name
 }
 # res TYPE W L: Magic's generator (bar 0, no guard ring, no vias); pins A (top head) and
 # B (bottom head), the Metal1 over each contact row.
@@ -316,9 +307,8 @@ proc draw_buf {} {
     set vss_y [expr {min([lindex [pin N1 B] 2], [lindex [pin N2 B] 2])}]
     set vdd_y [expr {max([lindex [pin P1 B] 4], [lindex [pin P2 B] 4])}]
     foreach i {1 2} {
-        set bn [pin N$i B]; set bp [pin P$i B]
-        R metal1 [lindex $bn 1] {$vss_y - 0.4} [lindex $bn 3] [lindex $bn 4]
-        R metal1 [lindex $bp 1] [lindex $bp 2] [lindex $bp 3] {$vdd_y + 0.4}
+        set bn [pin N$i B]; R metal1 [lindex $bn 1] {$vss_y - 0.4} [lindex $bn 3] [lindex $bn 4]
+        set bp [pin P$i B]; R metal1 [lindex $bp 1] [lindex $bp 2] [lindex $bp 3] {$vdd_y + 0.4}
     }
     set PINS(dco_buf,vss_y) [expr {$vss_y - 0.2}]; set PINS(dco_buf,vdd_y) [expr {$vdd_y + 0.2}]
     W metal1 0.4 0.2 {$vdd_y + 0.2} 7.0 {$vdd_y + 0.2}
@@ -326,13 +316,11 @@ proc draw_buf {} {
     # above g's crossing to inverter 1, each down to the vss rail (extended under them); outside
     # the Metal5 wall widens under a TopMetal1 wall, which keeps the same distance from every
     # input's top plate (the extraction's TopMetal1 sidewall reaches 8 um)
-    set XW [expr {$xcap + 3.6 + 0.6}]
-    W metal1 0.4 0.0 {$vss_y - 0.2} $XW {$vss_y - 0.2}
+    set XW [expr {$xcap + 3.6 + 0.6}]; W metal1 0.4 0.0 {$vss_y - 0.2} $XW {$vss_y - 0.2}
     R metal5 {-$P(buf_wc)} -0.8 $P(buf_wc) {$yc + 4.4}
-    stack 1 5 0.0 {$vss_y - 0.2}
+    stack 1 5 0.0 {$vss_y - 0.2} $XW {$vss_y - 0.2}
     foreach m {3 4} { R metal$m {$XW - 0.2} -0.8 {$XW + 0.2} {$y_g + 0.95} }
     R metal5 {$XW - 0.2} -0.8 {$xcap + 5.71} {$yc + 4.4}
-    stack 1 5 $XW {$vss_y - 0.2}
     R metal6 {$xcap + 4.44} -0.8 {$xcap + 6.08} {$yc + 4.4}
     # TopVia1 cuts in the wall (its TopMetal1 is the pad), left of its middle so that the top
     # row's two inner buffers' cuts, back to back on the block's axis, keep their space
@@ -345,10 +333,9 @@ proc draw_buf {} {
     W metal2 0.3 6.3 0.0 6.3 $ylo; stack 2 3 6.3 $ylo; W metal3 0.3 6.3 $ylo $xd(1) $ylo $xd(1) $y_x
     set PINS(dco_buf,xb) [L metal2 6.15 0.0 6.45 0.3]
     # out: inverter 2's drains, up on Metal4 to the top
-    set ytop [expr {$vdd_y + 1.0}]; set ydp [cy [pin P2 D]]
+    set PINS(dco_buf,top) [set ytop [expr {$vdd_y + 1.0}]]; set ydp [cy [pin P2 D]]
     stack 2 4 $xd(2) $ydp; W metal4 0.3 $xd(2) $ydp $xd(2) $ytop
     set PINS(dco_buf,out) [L metal4 {$xd(2) - 0.15} {$ytop - 0.4} {$xd(2) + 0.15} $ytop]
-    set PINS(dco_buf,top) $ytop
     foreach p {in gb xb out} { PIN $p {*}$PINS(dco_buf,$p) }
     PIN vss metal1 0.0 {$vss_y - 0.4} 0.4 $vss_y; PIN vdd metal1 0.0 $vdd_y 0.4 {$vdd_y + 0.4}
     save dco_buf
@@ -365,7 +352,6 @@ proc draw_slice {} {
     set yf [expr {$YD + 3.78 + 0.49}]
     set yrf [expr {$yf - [lindex $PINS($rf,B) 2]}]; set yrb [expr {$yf - [lindex $PINS($rb,B) 2]}]
     set ybuf [expr {$yrb + [lindex $PINS($rb,A) 4] + 0.5}]
-    set xk [expr {-$XC}]
     foreach s {1 -1} h {R L} {
         # ---- devices of the half
         foreach q {Qa Qb F G} y [list $YA $YB $YC $YD] { places npn13G2 $q$h $s $XC $y; tie $q$h }
@@ -382,16 +368,15 @@ proc draw_slice {} {
         }
         # the bases: a Metal1 pad down to a via, Metal2 down (main pair, at 3Q: to the hub
         # edge; cross-coupled pair, at -XC: to the crossing)
-        foreach {x y} [list [expr {3 * $Q}] $YA $xk $YB] {
-            Rs $s metal1 {$x - 0.2} {$y - 1.9} {$x + 0.2} {$y - 1.02}
-            stacks $s 1 2 $x {$y - 1.7}
+        foreach {x y} [list [expr {3 * $Q}] $YA [expr {-$XC}] $YB] {
+            Rs $s metal1 {$x - 0.2} {$y - 1.9} {$x + 0.2} {$y - 1.02}; stacks $s 1 2 $x {$y - 1.7}
         }
         Ws $s metal2 0.3 {3 * $Q} 0 {3 * $Q} {$YA - 1.7}
         # the crossing: this node on Metal3 at its height over the axis to the other half's
         # cross-coupled base; both base stubs span Y1 to the base's via
         set yx [expr {$s > 0 ? $Y1 : $Y2}]
-        stacks $s 2 3 $Q $yx $xk $yx; Ws $s metal3 0.3 $Q $yx $xk $yx
-        Ws $s metal2 0.3 $xk $Y1 $xk {$YB - 1.7}
+        stacks $s 2 3 $Q $yx {-$XC} $yx; Ws $s metal3 0.3 $Q $yx {-$XC} $yx
+        Ws $s metal2 0.3 {-$XC} $Y1 {-$XC} {$YB - 1.7}
         # ---- emitters: tm, tc on Metal3 from the pair's emitters out to the tails
         stacks $s 2 3 $XC $YA $XC $YB
         # ---- followers: buffer follower F to Rf and the buffer on Metal3 at XE, dummy /
@@ -492,8 +477,7 @@ proc draw_bias {} {
         R metal1 $xl [lindex $b 2] [lindex $b 1] [lindex $b 4]; R metal1 $xl [lindex $c 2] [lindex $c 1] [lindex $c 4]
         set PINS(dco_bias,$q) [L metal1 $xl [lindex $b 2] {$x + 1.7} [lindex $c 4]]
         # emitter up to the degeneration over the cell, then the two switches over it
-        set xr [expr {$x + 5.04}]
-        place $deg R$q $xr [expr {7.2 + 0.49 - [lindex $PINS($deg,B) 2]}]
+        set xr [expr {$x + 5.04}]; place $deg R$q $xr [expr {7.2 + 0.49 - [lindex $PINS($deg,B) 2]}]
         set ye [cy [pin $q E]]; set yb [cy [pin R$q B]]; set ra [pin R$q A]
         stack 2 3 $xr $ye; W metal3 0.3 $xr $ye $xr $yb; stack 1 3 $xr $yb
         set ysw [expr {[lindex $ra 4] + 0.6 - [lindex $PINS($sw,B) 2]}]
@@ -505,8 +489,7 @@ proc draw_bias {} {
     foreach p {G B} { bar [pin SQdm2 $p] [pin SQdc1 $p] }
     # enable inverter, right of the mirrors
     inv $ni $pi i 24.0 2.0 5.6 0.07
-    set dn [pin Ni D]; set dp [pin Pi D]
-    stack 1 2 [cx $dp] {[cy $dp] - 0.07}
+    set dn [pin Ni D]; set dp [pin Pi D]; stack 1 2 [cx $dp] {[cy $dp] - 0.07}
     set PINS(dco_bias,enb) [L metal2 {[cx $dn] - 0.2} {[cy $dn] + 0.07} {[cx $dn] + 0.2} {[cy $dp] - 0.07}]
     set PINS(dco_bias,en) [L metal1 24.2 [lindex [pin Ni G] 4] 24.6 [lindex [pin Pi G] 2]]
     # the mirrors' ring contacts and the inverter's tap on one Metal1 line (vss)
@@ -531,11 +514,12 @@ if {![info exists TRACKS]} { set TRACKS {vss n1 p1 vss n3 p3 vss p4 n4 vss p2 n2
 # half's (4.8 um, for under 10 aF of extracted coupling).
 # Y0: the slices' hub edges at y = +-Y0.
 set TP 1.3; set A 11.2; set Y0 8.3
-# The net-to-pins table of the ring: each slice's stub ports and the ring node on each (op, on:
-# the stage's outputs; inp, inn: its main pair's bases). Each entry is one straight Metal2 stub
-# from the slice's hub edge to the node's track.
-set NODES {s1 {op p1 on n1 inp n4 inn p4} s2 {op p2 on n2 inp p1 inn n1}
-           s3 {op p3 on n3 inp p2 inn n2} s4 {op p4 on n4 inp p3 inn n3}}
+# The net-to-pins table of the ring: each node with its two slice ports, the stage's output (op,
+# on) and the next stage's main-pair base (inp, inn); stage 4's outputs cross over to stage 1's
+# bases (the ring's inversion). Each pin is one straight Metal2 stub from the slice's hub edge to
+# the node's track.
+set NODES {p1 {s1 op s2 inp} n1 {s1 on s2 inn} p2 {s2 op s3 inp} n2 {s2 on s3 inn}
+           p3 {s3 op s4 inp} n3 {s3 on s4 inn} p4 {s4 op s1 inn} n4 {s4 on s1 inp}}
 proc draw_dco {} {
     global TRACKS TP A Y0 Q NODES PINS RAILS
     load dco -silent
@@ -547,8 +531,8 @@ proc draw_dco {} {
         set y [expr {($n - 1) / 2.0 * $TP - $i * $TP}]; W metal4 0.3 $xl $y $xr $y
         set YT([lindex $TRACKS $i]) $y; if {[lindex $TRACKS $i] eq "vss"} { lappend shields $y }
     }
-    foreach {inst ports} $NODES {
-        foreach {port node} $ports {
+    foreach {node pins} $NODES {
+        foreach {inst port} $pins {
             set x [cx [pin $inst $port]]
             W metal2 0.3 $x [lindex $::INST($inst) 2] $x $YT($node); stack 2 4 $x $YT($node)
         }
@@ -605,7 +589,6 @@ proc draw_dco {} {
 }
 
 draw_buf; draw_slice; draw_bias; draw_dco
-writeall force
-gds write $OUT/dco.gds
+writeall force; gds write $OUT/dco.gds
 exec $PY $ROOT/layout/kit_gds.py fix $OUT/dco.gds
 puts "DCO LAYOUT DONE"; quit -noprompt
