@@ -5,8 +5,10 @@
 # or layout/build.sh. The top cell is dco; dco.gds holds it with all its subcells.
 #
 # What this script is: the placement of the kit's devices and the explicit wires of this one
-# block. It draws no device of its own and routes nothing: every wire is written out below with
-# its layer, its width and its corners, and its reason is given beside it.
+# block. The devices come from the kit (its HBT cells) and from Magic's generator for the kit
+# (MOSFETs, resistors, the MIM capacitor); this script only brings their terminals out (the MOS
+# cells below). Nothing is routed: every wire is written out with its layer, width and corners
+# (W: a wire through its corners; stack: the vias at a point), and its reason is given beside it.
 #
 # Devices (each a cell of its own, placed by its origin):
 #   npn13G2, npn13G2V   the kit's cells (npn13G2V Nx=2 from the kit's KLayout PCell), written by
@@ -27,16 +29,26 @@
 # The checks are the sign-off tool's: drc and lvs against the schematic less its wire estimates
 # (Cw*), and `signoff extract` for the ring's capacitance.
 #
-# The plan, from the top down (each part is drawn by one procedure below):
-#   dco        four slices around a hub of ring tracks; the rails of the top and bottom slices
-#              joined beside the hub; the bias cell above the top row, on the rails' far ends.
-#   dco_slice  one stage with everything on its two outputs, drawn as a half (op, x > 0) and
-#              its mirror image (on, x < 0) by one loop over the side s = +1, -1.
-#   dco_buf    the output buffer of one half (the on half places it flipped).
+# The plan (each cell is drawn by one procedure below, in the order dco_buf, dco_slice, dco_bias,
+# dco; the floorplan and the slice's frame are drawn out in comments at the floorplan):
+#   dco        the block: four slices, mirror images of one another, around a hub of ring tracks;
+#              the top and bottom slices' rails joined beside the hub, the top row's rails joined
+#              across over its far ends, the bias cell above the top row's left end.
+#   dco_slice  one stage with all that hangs on its two outputs, drawn as a half (op, x > 0) and
+#              its mirror image (on, x < 0) by one loop over the side s = +1, -1: each device and
+#              wire of the on half is the op half's with x negated, so a stage's two outputs are
+#              alike by construction. Drawn once: the two crossings between the halves (to the
+#              cross-coupled bases), the straps that span both halves, and the tails, which stand
+#              beside the core with the rails.
+#   dco_buf    the output buffer of one half (the on half's is the same cell flipped).
 #   dco_bias   the two mirror diodes with their degeneration and switches, the enable inverter.
-# The ring's connections are one net-to-pins table (NODES, at the block): which slice port
-# carries which ring node; each entry is one straight stub into the hub. The rails are one list
-# (RAILS), each rail at its own x in every slice and at its own height wherever it crosses.
+# The ring's connections are one net-to-pins table (NODES, at the block): each ring node with its
+# two slice ports, each drawn as one straight Metal2 stub from its slice's hub edge to the node's
+# track, so every node has the same wiring. The supplies and biases are one list of rails (RAILS):
+# each a 0.6 um Metal4 line at its own x in every slice (railx), reached across the core by straps
+# (Metal1 over the core, Metal3 out to the rail), joined between the rows by a step at its own
+# height beside the hub and across the top row on Metal5 at its own height, so that the rails
+# cross one another only on different metals.
 
 # ---------------------------------------------------------------- sizes (circuits/dco.spice)
 # load_l: the stage loads, rppd w=1u; deg_l: the tail degeneration, rppd w=1u (the mirror
@@ -53,8 +65,7 @@ file mkdir $OUT; cd $OUT
 foreach f [glob -nocomplain $OUT/*.mag $OUT/*.ext] { file delete $f }
 drc off; snap internal; gds readonly true
 set PY [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-exec $PY $ROOT/layout/kit_gds.py cells $OUT/kit_cells.gds
-gds read $OUT/kit_cells.gds
+exec $PY $ROOT/layout/kit_gds.py cells $OUT/kit_cells.gds; gds read $OUT/kit_cells.gds
 
 # ---------------------------------------------------------------- painting, placing, pins
 proc f {v} { format %.3f $v }
@@ -152,11 +163,14 @@ proc mos {type w l nf} {
     if {[info exists PINS($name,G)]} { return $name }
     set dev [magic::gencell_makecell sg13g2::$type w [expr {$w / double($nf)}] l $l nf $nf guard 0 \
                  topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 doports 1]
-    set chan [string map {sg13_lv_ "" sg13_hv_ hv} $type]; set pch [string match *pmos $type]
+    set chan [string map {sg13_lv_ "" sg13_hv_ hv} $type]
+    set tap [string map {nmos psubdiff pmos nsubdiff} $chan]
     lassign [bbox_of $dev [string map {mos diffc} $chan]] kx1 ky1 kx2 ky2
     lassign [bbox_of $dev polycont] gx1 gy1 gx2 gy2
     set xa [expr {$kx1 - 0.05}]; set xb [expr {$kx2 + 0.05}]; set ym [expr {($ky1 + $ky2) / 2.0}]
-    set sy2 [expr {$ky1 - 0.21}]; set sy1 [expr {$sy2 - 0.26}]; set ty2 [expr {$sy1 - 0.18}]; set ty1 [expr {$ty2 - 0.26}]
+    # the source bar 0.21 under the contacts, the tap 0.18 under it, each 0.26 high
+    set sy2 [expr {$ky1 - 0.21}]; set sy1 [expr {$sy2 - 0.26}]
+    set ty2 [expr {$sy1 - 0.18}]; set ty1 [expr {$ty2 - 0.26}]
     set PINS($name,G) [L metal1 {min($xa, $gx1)} $gy1 {max($xb, $gx2)} $gy2]
     set PINS($name,B) [L metal1 $xa $ty1 $xb $ty2]
     set PINS($name,S) [L metal1 {$nf == 1 ? $xb - 0.26 : $xa} $sy1 $xb $sy2]
@@ -169,12 +183,11 @@ proc mos {type w l nf} {
         if {$k % 2 || $nf == 1} { rc metal1 $x {($sy1 + $ky1 + 0.1) / 2.0} 0.13 {($ky1 + 0.1 - $sy1) / 2.0} }
         if {$k % 2 == 0 && $nf > 1} { sq via1 $x $ym 0.1 }
     }
-    set tap [expr {[string match hv* $chan] ? "hv" : ""}][expr {$pch ? "nsubdiff" : "psubdiff"}]
     R $tap {$xa - 0.02} {$ty1 - 0.02} {$xb + 0.02} {$ty2 + 0.02}
     R ${tap}cont {$xa + 0.05} {$ty1 + 0.05} {$xb - 0.05} {$ty2 - 0.05}
     R metal1 {$xb - 0.26} $ty1 $xb $sy2
     if {$nf > 1} { R metal1 $xa $ty1 {$xa + 0.26} $sy2 }
-    if {$pch} {
+    if {[string match *pmos $type]} {
         lassign [bbox_of $dev nwell] wx1 wy1 wx2 wy2
         R nwell {min($wx1, $xa - 0.35)} {$ty1 - 0.35} {max($wx2, $xb + 0.35)} $wy2
     }
@@ -290,6 +303,8 @@ proc draw_buf {} {
     R metal6 {$XE - 0.65} 0.75 {$XE + 1.05} $yc
     set PINS(dco_buf,in) [L metal3 {$XE - 0.15} 0.0 {$XE + 0.15} 0.6]
     # g: a Via4 in the plate's outer margin, down to Metal3 at xg, to the rhigh's end at XB
+    # (xg is 3.28 from the plate's centre: inside the 7.2 um bottom plate of the 6 um capacitor
+    # only; a smaller capacitor leaves the via beside its plate)
     set xg [expr {$xcap + 3.28}]
     foreach m {3 4} { R metal$m {$xg - 0.2} 0.0 {$xg + 0.2} {$yc - 2.4} }
     sq via4 $xg {$yc - 2.8} 0.1; sq via3 $xg {$yc - 3.3} 0.1; W metal3 0.4 $XB 0.3 $xg 0.3
@@ -357,7 +372,7 @@ proc draw_slice {} {
         foreach q {Qa Qb F G} y [list $YA $YB $YC $YD] { places npn13G2 $q$h $s $XC $y; tie $q$h }
         place $load Rl$h [expr {$s * 4.35}] $YL [expr {$s > 0 ? 90 : 270}]
         places $ku K$h $s 3.2 $YM
-        foreach r {Rg Rf Rb} c [list $rf $rf $rb] x [list $XG $XE $XB] y [list $yrf $yrf $yrb] { place $c $r$h [expr {$s * $x}] $y }
+        foreach {r c x y} [list Rg $rf $XG $yrf Rf $rf $XE $yrf Rb $rb $XB $yrb] { place $c $r$h [expr {$s * $x}] $y }
         places dco_buf B$h $s 0 $ybuf
         # ---- the node: riser at s Q from the hub edge to the dummy follower's base, with a
         # Metal1 tab from each collector, each follower base, the load and the start-up drain
