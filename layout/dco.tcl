@@ -45,7 +45,7 @@
 # The ring's connections are one net-to-pins table (NODES, at the block): each ring node with its
 # two slice ports, each drawn as one straight Metal2 stub from its slice's hub edge to the node's
 # track, so every node has the same wiring. The supplies and biases are one list of rails (RAILS):
-# each a 0.6 um Metal4 line at its own x in every slice (railx), reached across the core by straps
+# each a Metal4 line (RW, 0.6 um) at its own x in every slice (railx), reached across the core by straps
 # (Metal1 over the core, Metal3 out to the rail), joined between the rows by a step at its own
 # height beside the hub and across the top row on Metal5 at its own height, so that the rails
 # cross one another only on different metals.
@@ -269,11 +269,15 @@ proc inv {n p i x y0 y1 dy} {
 #   Y1, Y2     5.6, 6.5: the crossings of op and on
 foreach {v x} {Q 1.5 XC 3.6 XE 4.2 XG 2.9 XB 5.6 XO -15.44} { set $v $x }
 foreach {v y} {YA 3.45 YB 10.56 YL 15.47 YM 18.0 YC 22.4 YD 29.51 Y1 5.6 Y2 6.5} { set $v $y }
-# rails of a slice (Metal4, vertical, 0.6 wide at a 1.3 pitch), left of the tails, from the
-# inside out; each crosses the core as straps (Metal1 to the core's edge, Metal3 out to it)
-set RAILS {ineg itune en vdd vcc vss}
+# Rails of a slice (Metal4, vertical, RW wide at a 1.3 pitch), left of the tails, from the inside
+# out: the two bias rails nearest the tails, whose bases they feed, then en (the tail switches'
+# gates), vdd, vcc, and vss outermost, at the slice's left edge XEDGE, where the start-up gates'
+# lines end over it. Each rail is reached across the core by straps (strap: Metal1 to the core's
+# edge, up to Metal3 there, Metal3 out to the rail). Wider rails need a wider pitch here and wider
+# steps where the block joins them (0.9 apart: the rail width and 0.3).
+set RAILS {ineg itune en vdd vcc vss}; set RW 0.6
 proc railx {name} { expr {$::XO - 0.9 - 1.3 * [lsearch $::RAILS $name]} }
-set XEDGE [expr {[railx vss] - 0.6}]
+set XEDGE [expr {[railx vss] - $RW / 2.0 - 0.3}]
 proc strap {name y {x1 7.0} {xs -7.0} {w 0.26}} {
     W metal1 $w $xs $y $x1 $y; stack 1 3 $xs $y
     W metal3 0.3 $xs $y [railx $name] $y; stack 3 4 [railx $name] $y
@@ -358,7 +362,7 @@ proc draw_buf {} {
 
 # ---------------------------------------------------------------- slice
 proc draw_slice {} {
-    global P PINS Q XC XE XG XB YA YB YL YM YC YD Y1 Y2 XO RAILS XEDGE
+    global P PINS Q XC XE XG XB YA YB YL YM YC YD Y1 Y2 XO RAILS RW XEDGE
     set load [res rppd 1 $P(load_l)]; set rf [res rppd 0.5 $P(fol_l)]; set rb [res rhigh 0.5 $P(buf_rl)]
     set deg [res rppd 1 $P(deg_l)]; set ku [mos sg13_hv_nmos 0.3 2 1]; set sw [mos sg13_lv_nmos 10 0.13 4]
     load dco_slice -silent
@@ -458,8 +462,8 @@ proc draw_slice {} {
     # ---- rails, the slice's full height
     set PINS(dco_slice,top) [set ytop [expr {$ybuf + $PINS(dco_buf,top)}]]
     foreach r $RAILS {
-        set x [railx $r]; W metal4 0.6 $x 0 $x $ytop
-        PIN $r {*}[set PINS(dco_slice,$r) [L metal4 {$x - 0.3} 0 {$x + 0.3} $ytop]]
+        set x [railx $r]; W metal4 $RW $x 0 $x $ytop
+        PIN $r {*}[set PINS(dco_slice,$r) [L metal4 {$x - $RW / 2.0} 0 {$x + $RW / 2.0} $ytop]]
     }
     # ---- ports of the slice: the stubs' ends at the hub edge, the buffers' outputs, the
     # dummy / divider followers' outputs, the buffer followers' outputs, the start-up gates
@@ -536,7 +540,7 @@ set TP 1.3; set A 11.2; set Y0 8.3
 set NODES {p1 {s1 op s2 inp} n1 {s1 on s2 inn} p2 {s2 op s3 inp} n2 {s2 on s3 inn}
            p3 {s3 op s4 inp} n3 {s3 on s4 inn} p4 {s4 op s1 inn} n4 {s4 on s1 inp}}
 proc draw_dco {} {
-    global TRACKS TP A Y0 Q NODES PINS RAILS
+    global TRACKS TP A Y0 Q NODES PINS RAILS RW
     load dco -silent
     foreach {i x y o} [list s1 [expr {-$A}] $Y0 0 s3 $A $Y0 h s2 [expr {-$A - $Q}] [expr {-$Y0}] v \
                            s4 [expr {$A + $Q}] [expr {-$Y0}] 180] { place dco_slice $i $x $y $o }
@@ -557,7 +561,7 @@ proc draw_dco {} {
     foreach {t b} {s1 s2 s3 s4} {
         foreach r $RAILS {
             set xt [cx [pin $t $r]]; set xb [cx [pin $b $r]]; set a [expr {-2.5 + 0.9 * [lsearch $RAILS $r]}]
-            W metal4 0.6 $xt {$Y0 - 0.3} $xt $a $xb $a $xb {0.3 - $Y0}
+            W metal4 $RW $xt {$Y0 - $RW / 2.0} $xt $a $xb $a $xb {$RW / 2.0 - $Y0}
             set RX($t,$r) $xt; set RX($b,$r) $xb; set RA($r) $a
         }
     }
@@ -573,12 +577,12 @@ proc draw_dco {} {
     set ytop [expr {$Y0 + $PINS(dco_slice,top)}]
     foreach r $RAILS {
         set yb [expr {$ytop + 1.0 + 0.9 * [lsearch $RAILS $r]}]
-        W metal4 0.6 $RX(s3,$r) $ytop $RX(s3,$r) $yb; stack 4 5 $RX(s1,$r) $yb $RX(s3,$r) $yb
+        W metal4 $RW $RX(s3,$r) $ytop $RX(s3,$r) $yb; stack 4 5 $RX(s1,$r) $yb $RX(s3,$r) $yb
         W metal5 0.3 $RX(s1,$r) $yb $RX(s3,$r) $yb
     }
     set ybias [expr {$ytop + 1.0 + 0.9 * [llength $RAILS] + 0.5}]
     place dco_bias bias -21.0 $ybias
-    foreach r $RAILS { W metal4 0.6 $RX(s1,$r) $ytop $RX(s1,$r) {$ybias + 17.5} }
+    foreach r $RAILS { W metal4 $RW $RX(s1,$r) $ytop $RX(s1,$r) {$ybias + 17.5} }
     # bias pins to their rails on Metal5, each at its own height y; the stack dx into the pin
     # (dx < 0: a Metal1 tab out to the left; dx > 1: dx - 1 out to the right)
     foreach {p r y dx} {tvss vss 0.45 0.2 Qdm itune 2.5 0.25 en en 3.1 0.2 Qdc ineg 4.0 0.25
@@ -596,7 +600,7 @@ proc draw_dco {} {
     stack 3 5 $xe [cy $kg]; W metal3 0.3 $xe [cy $kg] [lindex $kg 1] [cy $kg]
     # ---- ports, in the schematic's order, on the rails and the slices' outputs
     set yp [expr {$ybias + 17.0}]
-    foreach r {vcc vdd vss itune ineg en} { PIN $r metal4 {$RX(s1,$r) - 0.3} {$yp - 0.5} {$RX(s1,$r) + 0.3} $yp }
+    foreach r {vcc vdd vss itune ineg en} { PIN $r metal4 {$RX(s1,$r) - $RW / 2.0} {$yp - 0.5} {$RX(s1,$r) + $RW / 2.0} $yp }
     foreach {c inst h} {clk0 s1 clkR clk1 s2 clkR clk2 s3 clkR clk3 s4 clkR
                         clk4 s1 clkL clk5 s2 clkL clk6 s3 clkL clk7 s4 clkL} { PIN $c {*}[pin $inst $h] }
     PIN divp {*}[pin s4 gR]; PIN divn {*}[pin s4 gL]
