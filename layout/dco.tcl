@@ -442,8 +442,9 @@ proc draw_slice {} {
         set b [pin $q B]
         R metal1 [railx $r] [lindex $b 2] [lindex $b 3] [lindex $b 4]; stack 1 4 [railx $r] [cy $b]
     }
-    # emitters up to the degeneration (Rm, Rc over the tails; Metal4 and Metal3, the second's
-    # jog 0.7 lower so that they cross apart), then the switches over those
+    # emitters up to the degeneration (Rm, Rc over the tails), then the switches over those: both
+    # emitters' wires rise in one column (x XO + 3.1), Qm's on Metal4 over Qc's stack, Qc's on
+    # Metal3; each jogs to its resistor, Qc's 0.7 lower
     set yd [expr {14.4 + 0.49 - [lindex $PINS($deg,B) 2]}]
     foreach q {Qm Qc} r {Rm Rc} t {Sm Sc} xr [list [expr {$XO + 2.0}] [expr {$XO + 4.6}]] m {4 3} dj {0.6 1.3} {
         place $deg $r $xr $yd
