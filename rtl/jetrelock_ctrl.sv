@@ -191,8 +191,10 @@ module jetrelock_ctrl #(
 
     // en_div leaves at the sequencer's rising edge or, retimed on the falling edge, half a
     // cycle later (div_rise from jetrelock_seq, which picks the edge that puts the restart's
-    // first feedback edge within a quarter period of a reference edge); the choice changes
-    // only while the dividers run, when both flops hold 1
+    // first feedback edge within a quarter period of a reference edge). The choice changes
+    // only in a WAKE cycle in which both flops hold 0 and keep it (jetrelock_seq, S_WAKE), so
+    // the select (a mux of two flops: nand2b and o21ai in the routed netlist) never moves while
+    // its output is 1: no static hazard on the dividers' analog reset
     logic en_div_s, en_div_f, div_rise;
     always_ff @(posedge clk_n or negedge rst_i) begin
         if (!rst_i) en_div_f <= 1'b1;

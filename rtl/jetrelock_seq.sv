@@ -38,7 +38,9 @@
 //             band keep their state).
 //   WAKE  [5] standby released: the ring on for WAKE_N cycles with the held codes;
 //   WDIV  [5] then the dividers on: en_div leaves the logic at this state's rising edge or
-//             half a cycle later (div_rise; jetrelock_ctrl retimes it on the falling edge), and
+//             half a cycle later (div_rise; jetrelock_ctrl retimes it on the falling edge and
+//             selects one of the two flops; div_rise changes only in WAKE's first cycle, while
+//             both flops hold 0, so that the select never moves under a 1), and
 //             the counter restarts from its reset, so the first fb edge comes a fixed time
 //             twake later (the chain's start-up, two counter clocks, its delay), near the next
 //             reference edge; one cycle later RUN (or COMP), whose first sample is that first
@@ -143,7 +145,7 @@ module jetrelock_seq #(
     localparam int         SPAN = 192, D_MIN = 4, TRIM_T = 2 * TRIM_M;
     localparam logic [7:0] P_LO = 8'd8, P_HI = 8'd247;   // the preset's window
 
-    if (BIAS_N < 1 || BIAS_N > 255 || RING_N < 1 || RING_N > 255 || WAKE_N < 1 ||
+    if (BIAS_N < 1 || BIAS_N > 255 || RING_N < 1 || RING_N > 255 || WAKE_N < 2 ||
         WAKE_N > 255 || SETTLE_N < 1 || SETTLE_N > 255 || SEARCH_M < 8 || SEARCH_M > 255 ||
         TRIM_M < 8 || TRIM_M > 384 || FCHK_M < 8 || FCHK_M > 250 || FCHK_TOL < 0 ||
         LOCK_MAX < 16 || LOCK_MAX > 511 || RAIL_N < 1 || RAIL_N > 255 || D_NOM < 1 ||
@@ -208,7 +210,7 @@ module jetrelock_seq #(
     logic [8:0]  lk_tmr;
     logic [7:0]  fc_tmr, rail_cnt;
     logic [9:0]  fc_c0;
-    logic        learn_pending, learn, acc_on, a_valid, switched, a_chk;
+    logic        learn_pending, learn, acc_on, a_valid, switched, a_chk, div_flip;
     logic [17:0] s_acc;
     logic [8:0]  n_acc;
     logic signed [15:0] a_off, r_rem;
@@ -369,6 +371,7 @@ module jetrelock_seq #(
             switched  <= 1'b0;
             a_chk     <= 1'b0;
             div_rise  <= 1'b1;   // the rising edge first (WDIV)
+            div_flip  <= 1'b0;
             learn     <= 1'b0;
             acc_on    <= 1'b0;
             a_valid   <= 1'b0;
@@ -488,8 +491,9 @@ module jetrelock_seq #(
                     if (a_chk) begin
                         a_chk <= 1'b0;
                         if (a_big && !switched) begin
-                            // over a quarter period: the other release edge, learn again
-                            div_rise <= !div_rise; switched <= 1'b1; learn_pending <= 1'b1;
+                            // over a quarter period: the other release edge (taken in the
+                            // next WAKE, while both of en_div's flops hold 0), learn again
+                            div_flip <= 1'b1; switched <= 1'b1; learn_pending <= 1'b1;
                         end else a_valid <= 1'b1;
                     end
                     if (lk_arm && lk_tmr != 0) lk_tmr <= lk_tmr - 1'b1;
@@ -531,7 +535,15 @@ module jetrelock_seq #(
                 end
                 S_WAKE: begin
                     if (tmr == 0) begin st <= S_WDIV; en_div <= 1'b1; end
-                    else tmr <= tmr - 1'b1;
+                    else begin
+                        tmr <= tmr - 1'b1;
+                        // the release edge changes here only: en_div's rising-edge flop has
+                        // held 0 since WAKE began and keeps it at this edge, and its
+                        // falling-edge copy took that 0 half a cycle ago (WAKE_N >= 2), so
+                        // the select of jetrelock_ctrl's en_div changes while both its
+                        // inputs are 0 (no hazard on the dividers' reset)
+                        if (div_flip) begin div_rise <= !div_rise; div_flip <= 1'b0; end
+                    end
                 end
                 S_WDIV: begin
                     rail_cnt <= '0;

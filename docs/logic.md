@@ -281,7 +281,13 @@ docs/states.md, schematic, 2026-12-20) found its first decisions after a 2 us st
 "up" whatever the phase, where fb comes back 3.3 or 1.9 ns early (all 8 of the first eight at
 every corner; at 0.34 ns early the first alone), because its reference flop is left set through
 the standby (docs/failures/bbpfd-wake-stale-reference.md); the model's detector does not hold
-that state, so the model's relock figures leave it out. The earlier first choice, the falling
+that state, so the model's relock figures leave it out. en_div leaves the logic through
+a select of two flops (the sequencer's rising-edge flop and its copy on the falling edge:
+nand2b and o21ai in the routed netlist); the select (div_rise) changes only at a WAKE edge
+before the last, where both flops hold 0 and keep it (the rising-edge flop has held 0 since
+WAKE began, its falling-edge copy took that 0 half a cycle later; WAKE_N is therefore at least
+2), so the dividers' analog reset never sees the select move under a 1 (before, the select
+changed in RUN, while both flops held 1: a static hazard). The earlier first choice, the falling
 edge, put the first fb edge 4.66 ns late at slow (levels at 6.2 ns, after the sample) and 3.1 ns
 late at tt (on the extracted ring's 8.10 ns) until the learning moved it (the design-failure note
 "logic: the restart's first edge after the sample").
