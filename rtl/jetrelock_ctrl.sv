@@ -25,7 +25,9 @@
 // flop, the falling edge after it the second, which releases the rest of the logic; the next
 // rising edge is the first that updates the codes, from the sample taken on that falling edge.
 // With rst_n released 2 ns before a compared reference edge, the loop answers that edge's
-// sample. While held, the outputs sit at the presets and en_dco, en_div are high.
+// sample. While held, the outputs sit at the presets; en_dco and en_div are low in the
+// product's build (CAL_EN 1: the calibration turns them on in its RING state) and high in a
+// build without the calibration at reset (CAL_EN 0, the closed-loop benches').
 // Parameters may be overridden per build (iverilog -P, verilator -G). Gains: jetrelock_lf and
 // the logic design notes, "Loop gains".
 module jetrelock_ctrl #(
@@ -197,7 +199,7 @@ module jetrelock_ctrl #(
     // its output is 1: no static hazard on the dividers' analog reset
     logic en_div_s, en_div_f, div_rise;
     always_ff @(posedge clk_n or negedge rst_i) begin
-        if (!rst_i) en_div_f <= 1'b1;
+        if (!rst_i) en_div_f <= !CAL_EN;   // en_div_s's reset value (jetrelock_seq)
         else        en_div_f <= en_div_s;
     end
     assign en_div = div_rise ? en_div_s : en_div_f;

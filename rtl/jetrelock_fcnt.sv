@@ -12,9 +12,12 @@
 // and code (4.196 GHz on the extracted ring), against a W-bit increment and one Gray register
 // (timed at 3.8 ns, and the Gray bus against one fb period: model/sta_logic.tcl).
 // Reset: the fbclk-domain flops are reset by rst_n itself (asynchronous assert and release).
-// en_dco and en_div reset high, so fb runs while the logic is held, and the release comes at
-// any time relative to an fb edge: at the first fb edge after it some flops may miss the
-// release (a recovery violation) and take an intermediate count. The binary count then counts
+// In the product's build (CAL_EN 1) en_dco and en_div reset low: the dividers are held in
+// their reset and fb makes no edge while rst_n is low, nor in BIAS after it, so the release
+// meets a still fbclk (and a still fbclk_n). In a build without the calibration (CAL_EN 0)
+// they reset high, fb runs while the logic is held, and the release comes at any time
+// relative to an fb edge: at the first fb edge after it some flops may miss the release (a
+// recovery violation) and take an intermediate count. The binary count then counts
 // on from whatever it holds, and the Gray register, loaded from its increment at every edge,
 // agrees with it again from the next edge. No window depends on those first edges: the
 // sequencer stops fb (BIAS, en_div low) in the first cycles after the release, and the first

@@ -85,7 +85,9 @@
 //   - no lock within LOCK_MAX cycles of the loop's start after a calibration or a wake.
 //   One such new search is allowed before lock is reached again; a second is a failure.
 // Without cal_en: reset goes straight to RUN from the presets (the closed-loop bench's start),
-// and the checks are off. CMD calibrate (cal_req) starts at BIAS from RUN, SLEEP or FAIL.
+// and the checks are off. en_dco and en_div reset to 0 with CAL_EN (the product's build: BIAS
+// keeps them off, RING turns them on) and to 1 without it (the ring runs at the presets in
+// reset, so that the loop answers the first compared edge after the release). CMD calibrate (cal_req) starts at BIAS from RUN, SLEEP or FAIL.
 // Every output is a flop; run is decoded from the state register and loop_en.
 module jetrelock_seq #(
     parameter logic [2:0] BAND_PRESET = 3'd4,
@@ -333,8 +335,12 @@ module jetrelock_seq #(
             st        <= CAL_EN ? S_BIAS : S_RUN;
             tmr       <= 8'(BIAS_N - 1);
             band      <= BAND_PRESET;
-            en_dco    <= 1'b1;
-            en_div    <= 1'b1;
+            // the ring and dividers off in reset where the calibration follows (its BIAS
+            // holds them off and RING turns them on), so that nothing is enabled while the
+            // supplies ramp; a build without it (CAL_EN 0: the loop runs from the presets at
+            // the release) keeps them on in reset, its ring running at the presets
+            en_dco    <= !CAL_EN;
+            en_div    <= !CAL_EN;
             cal_fail  <= 1'b0;
             load      <= 1'b0;
             load_code <= MID;

@@ -14,6 +14,9 @@
 // search and trim, the feedback counter and its synchroniser leave reset too: every one of its
 // 63 output bits is checked for unknowns at the same times (its presets are not: it leaves them
 // for the band search at once), and once more 2 us later, in the middle of its calibration.
+// Its en_dco and en_div are checked low in reset and through the first 40 ns after each
+// release (the product's build resets them to 0 and its BIAS state keeps them there for 8
+// cycles), where the first instance (CAL_EN 0) holds them high.
 // Prints "outputs_checked = N" (126) and "unknown_outputs = M" (the largest count of unknown
 // bits seen at any check), and "FAIL ..." lines; $fatal on any failure so the simulator exits
 // non-zero.
@@ -63,6 +66,15 @@ module jetrelock_reset_tb;
         end
     endtask
 
+    // the calibrating instance: ring and dividers off in reset and in BIAS after it
+    task automatic check_cal_off(input string when);
+        if (en_dco2 !== 1'b0 || en_div2 !== 1'b0) begin
+            $display("FAIL calibrating instance %s: en_dco %b en_div %b, want 0 0", when,
+                     en_dco2, en_div2);
+            fails++;
+        end
+    endtask
+
     function automatic int tcount(input logic [14:0] t);
         int n = 0;
         for (int i = 0; i < 15; i++) n += t[i];
@@ -83,20 +95,26 @@ module jetrelock_reset_tb;
         #1 rst_n = 1'b0;                     // assert: a falling edge, no clock edge yet
         #1 check_known("in reset, before any clock edge");
         check_presets("in reset, before any clock edge", 1);
+        check_cal_off("in reset, before any clock edge");
         #1 rst_n = 1'b1;                     // release at 3 ns, before the first edge
         #1 check_known("released, before any clock edge");
         check_presets("released, before any clock edge", 1);
+        check_cal_off("released, before any clock edge");
         #10 check_known("released, after the synchroniser's first edge (14 ns)");
         check_presets("until the first update (14 ns)", 1);
+        check_cal_off("until the first update (14 ns)");
         #30 check_known("30 ns after the first update");
         check_presets("30 ns after the first update", 0);
+        check_cal_off("30 ns after the first update (BIAS)");
         // reset again with the clock running, released between edges
         rst_n = 1'b0;
         #3 check_known("in reset, clock running");
         check_presets("in reset, clock running", 1);
+        check_cal_off("in reset, clock running");
         #0.5 rst_n = 1'b1;
         #40 check_known("40 ns after the second release");
         check_presets("40 ns after the second release", 0);
+        check_cal_off("40 ns after the second release (BIAS)");
         #2000 check_known("2 us after the second release (the calibrating instance mid-search)");
         $display("outputs_checked = %0d", checked);
         $display("unknown_outputs = %0d", unknown);

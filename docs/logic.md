@@ -78,7 +78,12 @@ reaches about 150 flops within half a cycle); the next rising edge is the first 
 the codes, from the sample taken on that falling edge. "After reset" is from that rising edge
 on. In the loop, `rstn` rising 2 ns before a compared edge: the codes change one cycle after
 that edge, answering its sample (the loop bench needs no earlier start). While held and until
-that edge the outputs sit at the presets, and `en_dco`, `en_div` are high. The table and the
+that edge the outputs sit at the presets. `en_dco` and `en_div` are low in reset in the
+product's build (`CAL_EN` 1: nothing is enabled while the supplies ramp; the calibration's BIAS
+keeps them low for its 8 cycles and RING turns them on) and high in a build without the
+calibration at reset (`CAL_EN` 0, the closed-loop benches' co-simulation builds: their loop
+runs from the presets at the release, its ring running in reset). The reset test checks both
+(`signoff sim ... reset`). The table and the
 sampling flops have no reset: the table follows the gain registers on every rising edge (also
 in reset), and the synchroniser lets at least one rising edge pass before the first update.
 
@@ -297,9 +302,11 @@ Frequency counting crosses from `fbclk` into the reference domain through Gray c
 domain and synchronises the Gray word with two flops; a window's count is the difference of
 two readings, and the synchroniser's latency cancels. Two of them: fb's rising edges (the band
 search and the wake's check) and its falling edges (added to the rising edges' for the trim).
-en_dco and en_div reset high, so fb runs while the logic is held in reset; the fb domain's flops
-are reset by rst_n itself and released at any time against fb, so the first edges after the
-release may count wrongly; no window depends on them (BIAS stops fb first).
+In the product's build en_dco and en_div reset low: the dividers are held in their reset, fb
+makes no edge while rst_n is low nor in BIAS after it, and the fb domain's flops (reset by rst_n
+itself) leave reset with fbclk still, so their release meets no edge. In a build without the
+calibration at reset (CAL_EN 0) fb runs while the logic is held and the release comes at any
+time against fb, so the first edges after it may count wrongly; no window depends on them.
 
 Checks in Icarus, run by the logic bench: `tb/jetrelock_cal_tb.sv` (an ideal DCO from the
 logic's own codes, no loop: the band search takes the nearer band, the preset within 8 codes of
