@@ -8,7 +8,9 @@
 //  addr  name         access  bits
 //   0    CTRL         rw      [0] loop_en  [1] gear_en  [2] cal_en  [3] trim_en
 //   1    CMD          w       [0] load presets  [1] clear lol  [2] calibrate  (strobes;
-//                             reads 0; a write here changes no other register)
+//                             reads 0; a write here changes no other register; a calibrate
+//                             outside RUN, standby and cal_fail is held by jetrelock_seq
+//                             until the sequencer reaches one of them)
 //   2    BAND_PRE     rw      [2:0] band preset
 //   3    FINE_PRE     rw      [7:0] fine-code (integrator) preset
 //   4    NSEL         rw      [1:0] feedback counter select: 00 /4, 01 /5, 10 /6 (11 -> 10)

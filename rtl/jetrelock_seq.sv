@@ -87,7 +87,15 @@
 // Without cal_en: reset goes straight to RUN from the presets (the closed-loop bench's start),
 // and the checks are off. en_dco and en_div reset to 0 with CAL_EN (the product's build: BIAS
 // keeps them off, RING turns them on) and to 1 without it (the ring runs at the presets in
-// reset, so that the loop answers the first compared edge after the release). CMD calibrate (cal_req) starts at BIAS from RUN, SLEEP or FAIL.
+// reset, so that the loop answers the first compared edge after the release).
+// CMD calibrate (cal_req) starts at BIAS from RUN, SLEEP or FAIL. Written in BIAS or RING it is
+// served by the calibration that is starting (nothing has been counted yet); written in any
+// other state (the band search, the trim, the scale, a wake or the learning restart, COMP) it
+// is held (cal_pend) and taken when the sequencer next reaches RUN, SLEEP or FAIL: never
+// dropped.
+// Standby during the learning restart's pull-in (acc_on, before its lock) stops the sum: the
+// learning is re-armed (learn_pending), so that the offset is learned at the next lock after
+// the wake, not lost until the next calibration.
 // Every output is a flop; run is decoded from the state register and loop_en.
 module jetrelock_seq #(
     parameter logic [2:0] BAND_PRESET = 3'd4,
@@ -213,6 +221,7 @@ module jetrelock_seq #(
     logic [7:0]  fc_tmr, rail_cnt;
     logic [9:0]  fc_c0;
     logic        learn_pending, learn, acc_on, a_valid, switched, a_chk, div_flip;
+    logic        cal_pend, cal_go;     // a calibrate held until a state that takes it
     logic [17:0] s_acc;
     logic [8:0]  n_acc;
     logic signed [15:0] a_off, r_rem;
@@ -282,6 +291,9 @@ module jetrelock_seq #(
     logic [10:0] d_hi, d_lo;
     assign d_hi = 11'(c_fail) - 11'(SEARCH_M);
     assign d_lo = 11'(SEARCH_M) - 11'(c_ok);
+
+    // CMD calibrate now or held from a state that does not take it (RUN, SLEEP, FAIL take it)
+    assign cal_go = cal_req || cal_pend;
 
     // the new-search decision in RUN
     logic recal;
@@ -378,6 +390,7 @@ module jetrelock_seq #(
             a_chk     <= 1'b0;
             div_rise  <= 1'b1;   // the rising edge first (WDIV)
             div_flip  <= 1'b0;
+            cal_pend  <= 1'b0;
             learn     <= 1'b0;
             acc_on    <= 1'b0;
             a_valid   <= 1'b0;
@@ -390,6 +403,10 @@ module jetrelock_seq #(
             load  <= 1'b0;
             m_go  <= 1'b0;
             dv_go <= 1'b0;
+            // a calibrate outside RUN, SLEEP and FAIL is held for them; BIAS and RING serve it
+            // (the states that take it clear it as they go to BIAS)
+            if (st == S_BIAS || st == S_RING) cal_pend <= 1'b0;
+            else if (cal_req && st != S_RUN && st != S_SLEEP && st != S_FAIL) cal_pend <= 1'b1;
             case (st)
                 S_BIAS: begin
                     en_dco <= 1'b0;
@@ -512,8 +529,8 @@ module jetrelock_seq #(
                     if (!lock && (int_code == 8'd0 || int_code == 8'hFF)) begin
                         if (rail_cnt != 8'(RAIL_N - 1)) rail_cnt <= rail_cnt + 1'b1;
                     end else rail_cnt <= '0;
-                    if (cal_req) begin
-                        st <= S_BIAS; tmr <= 8'(BIAS_N - 1); tries <= 1'b0;
+                    if (cal_go) begin
+                        st <= S_BIAS; tmr <= 8'(BIAS_N - 1); tries <= 1'b0; cal_pend <= 1'b0;
                     end else if (recal) begin
                         if (tries) begin
                             st <= S_FAIL; cal_fail <= 1'b1; en_dco <= 1'b0; en_div <= 1'b0;
@@ -524,6 +541,8 @@ module jetrelock_seq #(
                     end else if (standby) begin
                         st <= S_SLEEP; en_dco <= 1'b0; en_div <= 1'b0;
                         lk_arm <= 1'b0; fc_arm <= 1'b0; acc_on <= 1'b0;
+                        // the learning restart's pull-in cut short: learn at the next lock
+                        if (acc_on && !lock) learn_pending <= 1'b1;
                     end else if (learn_pending && lock && !acc_on) begin
                         // the learning restart: the dividers off and on again, ring running
                         st <= S_WAKE; tmr <= 8'(WAKE_N - 1); en_div <= 1'b0;
@@ -533,8 +552,8 @@ module jetrelock_seq #(
                     end
                 end
                 S_SLEEP: begin
-                    if (cal_req) begin
-                        st <= S_BIAS; tmr <= 8'(BIAS_N - 1); tries <= 1'b0;
+                    if (cal_go) begin
+                        st <= S_BIAS; tmr <= 8'(BIAS_N - 1); tries <= 1'b0; cal_pend <= 1'b0;
                     end else if (!standby) begin
                         st <= S_WAKE; tmr <= 8'(WAKE_N - 1); en_dco <= 1'b1;
                     end
@@ -569,8 +588,8 @@ module jetrelock_seq #(
                 end
                 default: begin  // S_FAIL
                     en_dco <= 1'b0; en_div <= 1'b0; cal_fail <= 1'b1;
-                    if (cal_req) begin
-                        st <= S_BIAS; tmr <= 8'(BIAS_N - 1); tries <= 1'b0;
+                    if (cal_go) begin
+                        st <= S_BIAS; tmr <= 8'(BIAS_N - 1); tries <= 1'b0; cal_pend <= 1'b0;
                     end
                 end
             endcase

@@ -27,6 +27,11 @@
 //      when the loop stopped, the code its value through SLEEP; the loop then runs on from
 //      them (the first update in RUN moves the integrator by the one table step of the +0.5
 //      step sample, Ki x 1 half step).
+//   6. standby during the learning restart's pull-in: standby raised as the pull-in's sum starts
+//      (before its lock): asleep, the learning is still pending and no offset is valid; after
+//      the wake the learning restart runs again at the next lock and the offset becomes valid.
+//   7. CMD calibrate written during the band search (a state that does not take it): held,
+//      and taken when the sequencer reaches RUN (BIAS within a few cycles of RUN), once.
 // Prints "checks = N failures = M"; $fatal on any failure.
 `timescale 1ns/1ps
 module jetrelock_branch_tb;
@@ -190,6 +195,46 @@ module jetrelock_branch_tb;
         expect_in("case 5 the first update moves the integrator by Ki x 1 half step",
                   int'(dut.u_lf.integ) - i_sleep, int'(dut.u_lf.ti[0]), int'(dut.u_lf.ti[0]));
         expect_in("case 5 no cal_fail", cal_fail, 0, 0);
+
+        // ---- 6: standby during the learning restart's pull-in ----
+        det_mode = 0;
+        rst_n = 1'b0; #20 rst_n = 1'b1;
+        c1 = 0;
+        while (!dut.u_seq.acc_on && c1 < 3000) begin @(posedge clk); c1++; end
+        $display("case 6: the learning restart's sum started %0d cycles after reset", c1);
+        @(negedge clk); standby = 1'b1;
+        wait_state(dut.u_seq.S_SLEEP, 10, c2);
+        expect_in("case 6 asleep before the pull-in's lock", int'(dut.u_seq.st),
+                  int'(dut.u_seq.S_SLEEP), int'(dut.u_seq.S_SLEEP));
+        expect_in("case 6 asleep: the learning pending again, no offset valid",
+                  int'(dut.u_seq.learn_pending) + 2 * int'(dut.u_seq.a_valid), 1, 1);
+        repeat (10) @(posedge clk);
+        @(negedge clk); standby = 1'b0;
+        c2 = 0;
+        while (!dut.u_seq.a_valid && c2 < 1000) begin @(posedge clk); c2++; end
+        $display("case 6: the offset learned %0d cycles after the wake", c2);
+        expect_in("case 6 the offset learned after the wake", dut.u_seq.a_valid, 1, 1);
+
+        // ---- 7: CMD calibrate written during the band search ----
+        rst_n = 1'b0; #20 rst_n = 1'b1;
+        wait_state(dut.u_seq.S_SRCH, 100, c0);
+        repeat (10) @(posedge clk);
+        wr(4'd1, 8'h04);
+        wait_state(dut.u_seq.S_RUN, 3000, c1);
+        c2 = 0;
+        while (int'(dut.u_seq.st) != int'(dut.u_seq.S_BIAS) && c2 < 20) begin
+            @(posedge clk); #0.1; c2++;
+        end
+        $display("case 7: calibrate written in the search: RUN after %0d cycles, BIAS %0d later", c1, c2);
+        expect_in("case 7 the held calibrate taken on reaching RUN", int'(dut.u_seq.st),
+                  int'(dut.u_seq.S_BIAS), int'(dut.u_seq.S_BIAS));
+        wait_state(dut.u_seq.S_RUN, 3000, c1);
+        held = 1;
+        repeat (50) begin
+            @(posedge clk); #0.1;
+            if (int'(dut.u_seq.st) == int'(dut.u_seq.S_BIAS)) held = 0;
+        end
+        expect_in("case 7 taken once: the second calibration's RUN stays", held, 1, 1);
         $display("checks = %0d failures = %0d", checks, fails);
         if (fails != 0) $fatal(1, "branch bench: %0d failures", fails);
         $finish;

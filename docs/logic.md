@@ -107,7 +107,7 @@ clears `loop_en` and `gear_en`).
 | addr | name | bits |
 |---|---|---|
 | 0 | CTRL | [0] loop_en, [1] gear_en (0: tracking gains throughout), [2] cal_en (reset and a frequency error start the calibration; reset value `CAL_EN`), [3] trim_en (the trim scales the gains; reset value `TRIM_EN`) |
-| 1 | CMD (w) | [0] load presets (in RUN; also clears the lock detector, no `lol`), [1] clear lol, [2] calibrate (from RUN, standby or cal_fail); strobes, read 0 |
+| 1 | CMD (w) | [0] load presets (in RUN; also clears the lock detector, no `lol`), [1] clear lol, [2] calibrate: taken at once in RUN, standby or cal_fail; written during BIAS or RING, served by the calibration that is starting; written in any other state (band search, trim, scale, wake, the learning restart, COMP), held and taken when the sequencer next reaches RUN, standby or cal_fail (never dropped; STATUS's state field shows it start: 1); strobes, read 0 |
 | 2 | BAND_PRE | [2:0] |
 | 3 | FINE_PRE | [7:0], the integrator's and code's preset |
 | 4 | NSEL | [1:0]: 00 /4, 01 /5, 10 /6 (11 is written as 10) |
@@ -267,7 +267,10 @@ over 32 cycles (from its third cycle) within 32 +-1 (a frequency error over abou
 integrator at 0 or 255 for 4 cycles while unlocked; a lock within 255 cycles. A failed check
 starts a new band search (cal_en); a second failure before lock is reached is `cal_fail`.
 cal_fail is a safe state: ring and dividers off, the loop held, STATUS state 6, until CMD
-calibrate or reset.
+calibrate or reset. A standby that comes during the learning restart's pull-in (its sum
+started, its lock not yet reached) stops the sum and re-arms the learning: the offset is learned
+at the first lock after the wake (that wake itself runs without COMP), not lost until the next
+calibration (the branches bench, case 6). A CMD calibrate is never dropped (register map).
 
 ### The restart's first compared edge
 
