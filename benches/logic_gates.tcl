@@ -22,7 +22,7 @@
 # synthesis gives them (REG[i]$_TYPE_); a flop that resets to 1 is a kit reset flop between two
 # inversions, so its register bit is its Q inverted. Two of the values read are output
 # functions of those registers in the RTL (the trim count's clamp, d_meas; the gains in use, a
-# choice between the trimmed and the written gain by `trimmed`); the wrapper applies the RTL's
+# choice between the trimmed and the written gain by `trimmed` and trim_en); the wrapper applies the RTL's
 # expression to the netlist's flops (written out below). The enum constants are the RTL's
 # order (rtl/jetrelock_seq.sv, state_t). A register bit the netlist has no flop for stops the
 # run.
@@ -200,11 +200,12 @@ set n 0
 foreach s $states { append w "        localparam logic \[3:0\] $s = 4'd$n;\n"; incr n }
 append w "        localparam int D_NOM = D_NOM_W;\n"
 append w "        logic \[3:0\] st;\n        logic \[10:0\] dcnt;\n        logic \[15:0\] ratio;\n"
-append w "        logic trimmed;\n        logic \[47:0\] kt_flat;\n        logic \[7:0\] d_meas;\n"
+append w "        logic trimmed, trim_en;\n        logic \[47:0\] kt_flat;\n        logic \[7:0\] d_meas;\n"
 append w "        assign st = [probe u_seq.st 4];\n"
 append w "        assign dcnt = [probe u_seq.dcnt 11];\n"
 append w "        assign ratio = [probe u_seq.ratio 16];\n"
 append w "        assign trimmed = [probe u_seq.trimmed 1];\n"
+append w "        assign trim_en = [probe u_regs.trim_en 1];\n"
 append w "        assign kt_flat = [probe u_seq.kt 48];\n"
 append w "        // the RTL's output functions of those registers (jetrelock_seq: d_meas, the gains in use)\n"
 append w "        assign d_meas = dcnt\[10\] ? 8'd0 : (dcnt\[9:8\] != 0) ? 8'hFF : dcnt\[7:0\];\n"
@@ -217,7 +218,7 @@ foreach {g r} {kp_acq u_regs.kp_acq ki_acq u_regs.ki_acq kp_trk u_regs.kp_trk ki
 # [12 (3 - k) +: 12] of kt[0..47]
 set k 0
 foreach g {kp_acq ki_acq kp_trk ki_trk} {
-    append w "        assign $g = u_seq.trimmed ? u_seq.kt_flat\[[expr {12 * (3 - $k)}] +: 12\] : ${g}_r;\n"
+    append w "        assign $g = (u_seq.trimmed && u_seq.trim_en) ? u_seq.kt_flat\[[expr {12 * (3 - $k)}] +: 12\] : ${g}_r;\n"
     incr k
 }
 append w "    end\nendmodule\n"

@@ -79,7 +79,7 @@ module jetrelock_ctrl #(
     output logic [7:0]  reg_rdata
 );
     logic               clk_n, rst_s1, rst_s2, rst_i;
-    logic               loop_en, gear_en, cal_en, trim_en, load_req, lol_clr, cal_req;
+    logic               loop_en, gear_en, cal_en, trim_en, load_req, lol_clr, cal_req, gain_wr;
     logic               run, load, trk, stby_s1, stby_s2;
     logic [2:0]         band_pre, st_code;
     logic [7:0]         fine_pre, code, int_code, load_code, d_meas;
@@ -166,7 +166,7 @@ module jetrelock_ctrl #(
         .NSEL_PRESET(NSEL_PRESET), .GEAR_EN(GEAR_EN), .CAL_EN(CAL_EN), .TRIM_EN(TRIM_EN)
     ) u_regs (
         .clk, .rst_n(rst_i), .reg_en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-        .loop_en, .gear_en, .cal_en, .trim_en, .load(load_req), .lol_clr, .cal_req,
+        .loop_en, .gear_en, .cal_en, .trim_en, .load(load_req), .lol_clr, .cal_req, .gain_wr,
         .band_pre, .fine_pre,
         .kp_acq(kp_acq_r), .ki_acq(ki_acq_r), .kp_trk(kp_trk_r), .ki_trk(ki_trk_r), .nsel,
         .status({st_code, trk, stby_s2, cal_fail, lol, lock}), .d_meas,
@@ -209,7 +209,7 @@ module jetrelock_ctrl #(
         .TRIM_M(TRIM_M)
     ) u_seq (
         .clk, .rst_n(rst_i), .standby(stby_s2), .loop_en, .cal_en, .trim_en, .load_req,
-        .cal_req, .band_pre, .fine_pre, .fcount, .fcount_f, .lock, .int_code,
+        .cal_req, .gain_wr, .band_pre, .fine_pre, .fcount, .fcount_f, .lock, .int_code,
         .int_q4, .code, .kp_acq_r, .ki_acq_r, .kp_trk_r, .ki_trk_r,
         .run, .load, .load_code, .band, .en_dco, .en_div(en_div_s), .cal_fail, .div_rise, .off_en, .off,
         .kp_acq, .ki_acq, .kp_trk, .ki_trk, .d_meas, .st_code

@@ -27,8 +27,12 @@
 //  13    BAND         ro      present band
 //  14    INT          ro      integer part of the integrator
 //  15    DTRIM        ro      the gain trim's count D (jetrelock_seq)
-// Gain scales: jetrelock_lf. Each byte takes effect when written (one cycle of a mixed value
-// in a running loop: write gains with the loop held, CTRL loop_en = 0, or accept it).
+// Gain scales: jetrelock_lf. Each byte takes effect when written: as it is where no trim has
+// scaled the gains (or with trim_en = 0), else times the last trim's ratio R / 256
+// (jetrelock_seq recomputes the four gains in use from the registers within 5 cycles of a
+// gain write, gain_wr). A running loop may see a few cycles of a mixed value: write gains with
+// the loop held, CTRL loop_en = 0, or accept it. trim_en = 0 takes the registers as they are
+// at once, trim_en = 1 the trimmed values again.
 module jetrelock_regs #(
     parameter logic [2:0]  BAND_PRESET = 3'd4,
     parameter logic [7:0]  FINE_PRESET = 8'd136,
@@ -56,6 +60,7 @@ module jetrelock_regs #(
     output logic        load,
     output logic        lol_clr,
     output logic        cal_req,
+    output logic        gain_wr,      // a gain byte was written (the cycle after the write)
     output logic [2:0]  band_pre,
     output logic [7:0]  fine_pre,
     output logic [11:0] kp_acq,
@@ -83,6 +88,7 @@ module jetrelock_regs #(
             load     <= 1'b0;
             lol_clr  <= 1'b0;
             cal_req  <= 1'b0;
+            gain_wr  <= 1'b0;
             band_pre <= BAND_PRESET;
             fine_pre <= FINE_PRESET;
             kp_acq   <= KP_ACQ;
@@ -94,6 +100,7 @@ module jetrelock_regs #(
             load    <= wr && reg_addr == 4'd1 && reg_wdata[0];
             lol_clr <= wr && reg_addr == 4'd1 && reg_wdata[1];
             cal_req <= wr && reg_addr == 4'd1 && reg_wdata[2];
+            gain_wr <= wr && reg_addr >= 4'd5 && reg_addr <= 4'd10;
             if (wr) begin
                 case (reg_addr)
                     4'd0:  begin

@@ -30,10 +30,15 @@
 //             the target, by interpolation (jetrelock_udiv). If p lies outside 8 .. 247 the
 //             band moves by one toward it and TRIM runs again, once; after that a p within
 //             0 .. 255 is clamped to 8 .. 247, and a p outside it is a failure.
-//   SCALE [3] with trim_en, the gains in use are the gain registers times D_NOM / D (the
-//             registers hold the gains designed for D = D_NOM): R = 256 D_NOM / D, then
-//             K = K_reg R / 256 for each of the four gains, saturated at 4095. Without trim_en
-//             the registers are used as they are. Then the preset p is loaded and RUN starts.
+//   SCALE [3] R = 256 D_NOM / D, then the trimmed gains K = K_reg R / 256 for each of the
+//             four, saturated at 4095 (the registers hold the gains designed for D = D_NOM).
+//             With trim_en they are the gains in use; without it the registers are, as they
+//             are (trim_en is read every cycle: R and the trimmed gains are kept, so setting
+//             or clearing it after a calibration takes effect at once). A gain register
+//             written after the trim (gain_wr) starts the four products again from the
+//             registers with the same R: a written gain takes effect, scaled, within 5
+//             cycles (until then the gains in use may be a mix of old and new). Then the
+//             preset p is loaded and RUN starts.
 //   SLEEP [4] standby: ring and dividers off, the loop held (the loop filter, modulator and
 //             band keep their state).
 //   WAKE  [5] standby released: the ring on for WAKE_N cycles with the held codes;
@@ -120,6 +125,7 @@ module jetrelock_seq #(
     input  logic        trim_en,
     input  logic        load_req,     // CMD: load the presets (in RUN)
     input  logic        cal_req,      // CMD: calibrate
+    input  logic        gain_wr,      // a gain register was written (the cycle after)
     input  logic [2:0]  band_pre,
     input  logic [7:0]  fine_pre,
     input  logic [9:0]  fcount,       // fb rising edges, reference domain (jetrelock_fcnt)
@@ -210,7 +216,7 @@ module jetrelock_seq #(
     logic [7:0]  tmr;
     logic [1:0]  j;                   // band-search bit
     logic [2:0]  b_acc;
-    logic        have_ok, tph, stepped, pre_sign, dv_busy, trimmed, tries;
+    logic        have_ok, tph, stepped, pre_sign, dv_busy, trimmed, tries, resc;
     logic [9:0]  c_ok, c_fail, cl;
     logic [10:0] dcnt;                // D = ch - cl, signed
     logic [15:0] ratio;
@@ -272,10 +278,13 @@ module jetrelock_seq #(
     logic unused_kprod;
     assign unused_kprod = ^k_prod[7:0];
 
-    assign kp_acq = trimmed ? kt[0] : kp_acq_r;
-    assign ki_acq = trimmed ? kt[1] : ki_acq_r;
-    assign kp_trk = trimmed ? kt[2] : kp_trk_r;
-    assign ki_trk = trimmed ? kt[3] : ki_trk_r;
+    // the gains in use: the trimmed ones where a trim has computed them and trim_en is set
+    logic use_kt;
+    assign use_kt = trimmed && trim_en;
+    assign kp_acq = use_kt ? kt[0] : kp_acq_r;
+    assign ki_acq = use_kt ? kt[1] : ki_acq_r;
+    assign kp_trk = use_kt ? kt[2] : kp_trk_r;
+    assign ki_trk = use_kt ? kt[3] : ki_trk_r;
 
     // the preset from the divider's quotient, signed; its range checks
     logic signed [19:0] p_s;
@@ -335,6 +344,7 @@ module jetrelock_seq #(
         load_code <= MID;
         m_go      <= 1'b1;
         trimmed   <= 1'b0;
+        resc      <= 1'b0;
         lk_arm    <= 1'b0;
         fc_arm    <= 1'b0;
         a_valid   <= 1'b0;
@@ -368,6 +378,7 @@ module jetrelock_seq #(
             stepped   <= 1'b0;
             pre_sign  <= 1'b0;
             trimmed   <= 1'b0;
+            resc      <= 1'b0;
             tries     <= 1'b0;
             c_ok      <= '0;
             c_fail    <= '0;
@@ -405,6 +416,14 @@ module jetrelock_seq #(
             dv_go <= 1'b0;
             // a calibrate outside RUN, SLEEP and FAIL is held for them; BIAS and RING serve it
             // (the states that take it clear it as they go to BIAS)
+            // the four trimmed gains, one a cycle (after SCALE's ratio, and again after a
+            // gain write once they exist); a write during a pass starts it again
+            if (resc) begin
+                kt[sidx] <= k_sat;
+                sidx <= sidx + 1'b1;
+                if (sidx == 2'd3) begin resc <= 1'b0; trimmed <= 1'b1; end
+            end
+            if (gain_wr && (trimmed || resc)) begin resc <= 1'b1; sidx <= 2'd0; end
             if (st == S_BIAS || st == S_RING) cal_pend <= 1'b0;
             else if (cal_req && st != S_RUN && st != S_SLEEP && st != S_FAIL) cal_pend <= 1'b1;
             case (st)
@@ -476,11 +495,9 @@ module jetrelock_seq #(
                             st <= S_FAIL; cal_fail <= 1'b1; en_dco <= 1'b0; en_div <= 1'b0;
                         end else begin
                             load_code <= p_below ? P_LO : p_above ? P_HI : p_s[7:0];
-                            st <= S_SCALE; sidx <= 2'd0;
-                            if (trim_en) begin
-                                dv_n <= 18'(D_NOM) << 8; dv_d <= dcnt[9:0];
-                                dv_go <= 1'b1; dv_busy <= 1'b1;
-                            end
+                            st <= S_SCALE;
+                            dv_n <= 18'(D_NOM) << 8; dv_d <= dcnt[9:0];
+                            dv_go <= 1'b1; dv_busy <= 1'b1;
                         end
                     end
                 end
@@ -489,11 +506,10 @@ module jetrelock_seq #(
                         if (dv_done) begin
                             dv_busy <= 1'b0;
                             ratio <= (dv_q[17:16] != 0) ? 16'hFFFF : dv_q[15:0];
+                            resc <= 1'b1; sidx <= 2'd0;     // the four products, above
                         end
-                    end else if (trim_en && !trimmed) begin
-                        kt[sidx] <= k_sat;
-                        sidx <= sidx + 1'b1;
-                        if (sidx == 2'd3) trimmed <= 1'b1;
+                    end else if (!trimmed || resc) begin
+                        // the products' pass
                     end else begin
                         // the preset loaded (load_code holds it), then the dividers restart
                         // at a reference edge as after a wake; the offset is learned after

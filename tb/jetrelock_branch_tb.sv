@@ -32,6 +32,9 @@
 //      the wake the learning restart runs again at the next lock and the offset becomes valid.
 //   7. CMD calibrate written during the band search (a state that does not take it): held,
 //      and taken when the sequencer reaches RUN (BIAS within a few cycles of RUN), once.
+//   8. a gain written after the calibration: KI_TRK's low byte written in RUN (the register
+//      384): within 6 cycles the gain in use is 384 R / 256 (the trim's R); CTRL trim_en
+//      cleared: the four gains in use are the registers; set again: the trimmed values.
 // Prints "checks = N failures = M"; $fatal on any failure.
 `timescale 1ns/1ps
 module jetrelock_branch_tb;
@@ -235,6 +238,32 @@ module jetrelock_branch_tb;
             if (int'(dut.u_seq.st) == int'(dut.u_seq.S_BIAS)) held = 0;
         end
         expect_in("case 7 taken once: the second calibration's RUN stays", held, 1, 1);
+
+        // ---- 8: a gain written after the calibration ----
+        kdco = 1.0e6; det_mode = 0;
+        rst_n = 1'b0; #20 rst_n = 1'b1;
+        wait_state(dut.u_seq.S_RUN, 3000, c0);
+        repeat (20) @(posedge clk);
+        wr(4'd8, 8'h80);                       // KI_TRK = 0x100 | 0x80 = 384
+        repeat (6) @(posedge clk); #0.1;
+        $display("case 8: R %0d, KI_TRK register %0d, in use %0d", dut.u_seq.ratio,
+                 dut.ki_trk_r, dut.ki_trk);
+        expect_in("case 8 KI_TRK register written", dut.ki_trk_r, 384, 384);
+        expect_in("case 8 KI_TRK in use = 384 R / 256", dut.ki_trk,
+                  (384 * int'(dut.u_seq.ratio)) >> 8, (384 * int'(dut.u_seq.ratio)) >> 8);
+        expect_in("case 8 KP_ACQ in use still K_reg R / 256", dut.kp_acq,
+                  (int'(dut.kp_acq_r) * int'(dut.u_seq.ratio)) >> 8,
+                  (int'(dut.kp_acq_r) * int'(dut.u_seq.ratio)) >> 8);
+        wr(4'd0, 8'h07);                       // trim_en = 0 (loop_en, gear_en, cal_en kept)
+        @(posedge clk); #0.1;
+        expect_in("case 8 trim_en 0: the gains in use are the registers",
+                  int'(dut.kp_acq == dut.kp_acq_r && dut.ki_acq == dut.ki_acq_r &&
+                       dut.kp_trk == dut.kp_trk_r && dut.ki_trk == dut.ki_trk_r), 1, 1);
+        wr(4'd0, 8'h0F);                       // trim_en = 1 again
+        @(posedge clk); #0.1;
+        expect_in("case 8 trim_en 1 again: KI_TRK in use 384 R / 256", dut.ki_trk,
+                  (384 * int'(dut.u_seq.ratio)) >> 8, (384 * int'(dut.u_seq.ratio)) >> 8);
+        expect_in("case 8 no cal_fail", cal_fail, 0, 0);
         $display("checks = %0d failures = %0d", checks, fails);
         if (fails != 0) $fatal(1, "branch bench: %0d failures", fails);
         $finish;

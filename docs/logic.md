@@ -119,8 +119,15 @@ clears `loop_en` and `gear_en`).
 | 12, 13, 14 | FINE, BAND, INT (ro) | present fine code, band, integer part of the integrator |
 | 15 | DTRIM (ro) | the gain trim's count D of both fb edges (0 before a trim, 255 above it) |
 
-A gain byte takes effect when written (one cycle with a mixed value in a running loop: write
-gains with `loop_en` = 0, or accept it). Parameters and defaults: `BAND_PRESET` 4,
+A gain byte takes effect when written. Before any trim, or with `trim_en` = 0, the loop uses
+the registers as they are; after a trim, with `trim_en` = 1, it uses each register times the
+last trim's ratio R / 256 (R = floor(256 D_NOM / D), kept until the next trim): a gain write
+starts the sequencer's four products again from the registers with the same R, so the written
+gain is in use, scaled, within 5 cycles, and `trim_en` cleared or set after a calibration takes
+effect at the next cycle (the branches bench, case 8). A running loop may see a few cycles of a
+mixed value while a 12-bit gain is written byte by byte or rescaled: write gains with
+`loop_en` = 0, or accept it. The calibration computes R and the trimmed gains whatever
+`trim_en` (about 20 cycles more in a calibration with `trim_en` = 0 than before). Parameters and defaults: `BAND_PRESET` 4,
 `FINE_PRESET` 136, `KP_ACQ` 420, `KI_ACQ` 448, `KP_TRK` 336, `KI_TRK` 359 (the design point's:
 section "Loop gains"), `NSEL_PRESET` 01 (/5), `GEAR_EN` 1, `SAT_STEPS` 8, `LOCK_N` 16, `TRK_N`
 16, `LOL_N` 2, `CAL_EN` 1, `TRIM_EN` 1, `D_NOM` 36, `SEARCH_M` 64, `TRIM_M` 128 (8 .. 384; the
@@ -217,7 +224,7 @@ bandwidth and peaking rows.
 | RING | 4 | ring and dividers on: the ring starts, the level shifter's bias and the counter settle |
 | band search | 4 x (5 + 64) | successive approximation over the band bits at fine code 128: fb's rising edges counted over 64 reference cycles after 5 cycles of settling (2 of DAC settling, 3 of the counter's crossing); a trial is kept when its count is at most 64 (at or below the target); the last trial not kept is always the kept band + 1, so the band whose count lies nearer 64 is taken; where no trial is kept, band 0 is counted too (one more window) |
 | trim | 2 x (5 + 128) | counts cl, ch of fb's rising and falling edges at fine codes 32 and 224 over 128 cycles (256 at the target): D = ch - cl (edges per 192 LSB) is proportional to KDCO / (N fref), which sets the loop gain whatever N; the preset p = 32 + 192 (256 - cl) / D; outside 8 .. 247 the band moves once toward it and the trim runs again; a p outside 0 .. 255 after that, or D < 4, is `cal_fail` |
-| scale | about 40 | with `trim_en`, each gain in use is its register times D_NOM / D (R = 256 D_NOM / D by the divider, then one multiplier four times, saturated at 4095); D_NOM = 36 is the count at the design point (section "Loop gains") |
+| scale | about 40 | R = 256 D_NOM / D by the divider, then one multiplier four times: each trimmed gain is its register times R / 256, saturated at 4095; with `trim_en` these are the gains in use (and follow a gain write: register map); D_NOM is the count at the design point (section "Loop gains") |
 | restart | 3 | the preset loaded, the dividers restarted (as after a wake), released at the rising edge first |
 | acquisition, tracking | | RUN: the loop from the preset; lock, gear shift and lock detector as before |
 | learning restart | tens | after the first lock, the dividers restarted once more with the ring at the locked frequency, and the fine code summed over the pull-in to the next lock: the restart's offset A in LSB-cycles (the sequencer's header, "The restart's phase offset"); where it exceeds a quarter period the release moves to the other clock edge and A is learned again |
@@ -517,7 +524,7 @@ wrapper takes them from the routed netlist's own flip-flops, found by the instan
 synthesis gives them (`REG[i]$_TYPE_`; a register bit that resets to 1 is a kit reset flop
 between two inversions, read inverted). Two are the RTL's output functions of registers: the
 trim count's clamp (d_meas, from dcnt) and the gains in use (the trimmed gain or the written one,
-by `trimmed`); the wrapper applies the RTL's expression to the netlist's flops. The trimmed
+by `trimmed` and `trim_en`); the wrapper applies the RTL's expression to the netlist's flops. The trimmed
 gains' array (kt, four words of 12 bits) is flattened by the synthesis with its element 0 at
 the top bits, which the first run (on the flow's synthesis) showed (element order reversed: every gain in use read as its
 mirror, the four corner values in reverse order in all nine cases; not a fault of the logic).
