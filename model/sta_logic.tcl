@@ -8,8 +8,10 @@
 # fb_max / fb_min (the feedback counter's own domain at the fastest feedback), gray_max /
 # gray_min (the two counters' Gray buses into their first synchroniser flops, against one
 # feedback period), gray_bits (the number of such paths found: 20), cross_other (clock-crossing
-# paths other than the Gray buses: 0), then the path reports, the last two of them to the flops' reset pins
-# (recovery, removal).
+# paths other than the Gray buses: 0), cg_max / cg_min (the clock gate's enable at the kit
+# clock-gate cell u_cg, its setup and hold checks against clk's rising edge), gated_sinks (the
+# clock pins that the gate's output drives), then the path reports, the last two of them to the
+# flops' reset pins (recovery, removal).
 read_liberty $liberty
 read_verilog $netlist
 link_design jetrelock_ctrl
@@ -78,6 +80,20 @@ foreach d {max min} {
     set p [find_timing_paths -from $det_in -to $r2r_to -path_delay $d -group_path_count 1]
     puts "in_$d [get_property [lindex $p 0] slack]"
 }
+# the clock gate (jetrelock_ctrl, u_cg: the loop filter's and the counters' reference-side
+# clock, stopped in standby): its enable against the cell's latch, and the clock pins it drives
+set cg_gate [get_pins u_cg/GATE]
+foreach d {max min} {
+    set p [find_timing_paths -to $cg_gate -path_delay $d -group_path_count 1]
+    puts "cg_$d [get_property [lindex $p 0] slack]"
+}
+set n 0
+foreach p [get_pins -of_objects [get_nets -of_objects [get_pins u_cg/GCLK]] -filter "direction == input"] {
+    if {[get_property $p lib_pin_name] eq "CLK"} { incr n }
+}
+puts "gated_sinks $n"
+report_checks -to $cg_gate -path_delay max -digits 3
+report_checks -to $cg_gate -path_delay min -digits 3
 report_checks -from $r2r_from -to $r2r_to -path_delay max -digits 3 -format full -fields {fanout}
 report_checks -from $det_in -to $r2r_to -path_delay max -digits 3 -format full -fields {fanout}
 report_checks -fall_from [get_clocks clk] -to $r2r_to -path_delay max -digits 3 -format full -fields {fanout}

@@ -12,8 +12,10 @@
 # sampling flops to the code registers and the reset synchroniser), the detector's inputs
 # (valid 2 ns after the compared edge) through the decoder to the sampling flops, setup and
 # hold, the feedback counter at the fastest feedback (3.8 ns) and its Gray bus (model/sta_logic.tcl),
-# and the reset's recovery and removal. Prints
-#   cells = N   flops = M   area_um2 = A   clock_inverters = K
+# the standby clock gate's enable (the kit's sg13g2_lgcp_1, instantiated in the RTL), and the
+# reset's recovery and removal. Prints
+#   cells = N   flops = M   area_um2 = A   clock_inverters = K   gated_flops = G (behind the
+#   clock gate)
 #   setup_slack_ns = S (slow, worst of the register-to-register and the input paths)
 #   hold_slack_ns = H (worst of slow and fast, the same paths), and per corner
 #   setup_slack_slow_ns (register to register), setup_half_slack_slow_ns and
@@ -23,6 +25,8 @@
 #   setup_fb_slack_slow_ns, hold_fb_slack_fast_ns (the feedback counter's domain, fbclk at
 #   3.8 ns: the fastest feedback), gray_bus_slack_slow_ns, gray_bus_slack_fast_ns (the Gray bus
 #   against one feedback period; it fails unless the two counters' 20 bits are the only crossing)
+#   clock_gate_setup_slack_slow_ns, clock_gate_hold_slack_fast_ns (the gate's enable; both in
+#   setup_slack_ns and hold_slack_ns, with the gate's hold at slow)
 # Usage: tclsh model/synth_logic.tcl ?-out DIR? ?-plain?   (logs and reports in DIR, default
 # build/synth; -plain: ABC maps with no delay target and no buffering, the harder check of the
 # half-cycle path's fan-out)
@@ -87,7 +91,7 @@ proc sta_run {corner} {
     set fh [open $rpt]; set t [read $fh]; close $fh
     set R {}
     foreach k {r2r_max r2r_min half_max half_min full_max full_min in_max in_min fb_max fb_min
-               gray_max gray_min gray_bits cross_other clock_inverters} {
+               gray_max gray_min gray_bits cross_other clock_inverters cg_max cg_min gated_sinks} {
         if {![regexp -line "^$k (-?\[0-9.eE+-\]+)\$" $t -> v]} { fail "no $k in $rpt" }
         dict set R $k $v
     }
@@ -107,20 +111,23 @@ set fl [last_slacks [dict get $F report]]
 if {[llength $sl] < 4 || [llength $fl] < 4} { fail "missing path reports" }
 set rec_slow [lindex $sl end-1]
 set rem_fast [lindex $fl end]
-foreach c {S F} { foreach k {r2r_max r2r_min half_max half_min in_max in_min fb_max fb_min gray_max gray_min} {
+foreach c {S F} { foreach k {r2r_max r2r_min half_max half_min in_max in_min fb_max fb_min gray_max gray_min cg_max cg_min} {
     set v [dict get [set $c] $k]
     if {![string is double -strict $v]} { fail "slack $k is not a number: $v" }
 } }
 if {[dict get $S gray_bits] != 20 || [dict get $S cross_other] != 0} {
     fail "the Gray buses: [dict get $S gray_bits] constrained paths (20 wanted), [dict get $S cross_other] other crossings"
 }
-set setup [expr {min([dict get $S r2r_max], [dict get $S in_max], [dict get $S fb_max], [dict get $S gray_max])}]
+if {[dict get $S gated_sinks] < 1} { fail "the clock gate u_cg drives no flop" }
+set setup [expr {min([dict get $S r2r_max], [dict get $S in_max], [dict get $S fb_max], [dict get $S gray_max],
+                     [dict get $S cg_max])}]
 set hold [expr {min([dict get $S r2r_min], [dict get $F r2r_min], [dict get $S in_min], [dict get $F in_min],
-                    [dict get $S fb_min], [dict get $F fb_min])}]
+                    [dict get $S fb_min], [dict get $F fb_min], [dict get $S cg_min], [dict get $F cg_min])}]
 puts "cells = $cells"
 puts "flops = $flops"
 puts "area_um2 = [format %.0f $area]"
 puts "clock_inverters = [dict get $S clock_inverters]"
+puts "gated_flops = [dict get $S gated_sinks]"
 puts "setup_slack_ns = [format %.3f $setup]"
 puts "hold_slack_ns = [format %.3f $hold]"
 puts "setup_slack_slow_ns = [format %.3f [dict get $S r2r_max]]"
@@ -135,6 +142,8 @@ puts "setup_fb_slack_slow_ns = [format %.3f [dict get $S fb_max]]"
 puts "hold_fb_slack_fast_ns = [format %.3f [dict get $F fb_min]]"
 puts "gray_bus_slack_slow_ns = [format %.3f [dict get $S gray_max]]"
 puts "gray_bus_slack_fast_ns = [format %.3f [dict get $F gray_max]]"
+puts "clock_gate_setup_slack_slow_ns = [format %.3f [dict get $S cg_max]]"
+puts "clock_gate_hold_slack_fast_ns = [format %.3f [dict get $F cg_min]]"
 puts "recovery_slack_slow_ns = [format %.3f $rec_slow]"
 puts "removal_slack_fast_ns = [format %.3f $rem_fast]"
 if {$setup < 0 || $hold < 0} { fail "negative slack: setup $setup ns, hold $hold ns" }

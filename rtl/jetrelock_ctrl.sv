@@ -173,6 +173,25 @@ module jetrelock_ctrl #(
         .fine_code(code), .band, .int_code
     );
 
+    // The reference clock of the loop filter and of the feedback counters' reference-domain
+    // flops, gated in standby by the kit's clock-gate cell (a latch open while clk is low, its
+    // output ANDed with clk): clk_en, a sequencer flop, is low from SLEEP's second cycle to
+    // WAKE's first (jetrelock_seq), so those flops take one edge with the loop held as standby
+    // begins and restart two edges before the dividers do. What runs on in standby on the
+    // ungated clk: the register port, the standby synchroniser and the sequencer (the wake
+    // request's path and CMD calibrate), the lock detector (CMD clear lol), the reset
+    // synchroniser, the detector's three sampling flops and en_div's falling-edge flop.
+    logic clk_en, clk_g;
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 u_cg (.CLK(clk), .GATE(clk_en), .GCLK(clk_g));
+`else
+    logic cg_q;
+    always_latch begin
+        if (!clk) cg_q = clk_en;
+    end
+    assign clk_g = clk & cg_q;
+`endif
+
     // fb edges counted in fbclk's domain, read in the reference domain: the rising edges
     // (fcount: the band search and the wake's frequency check) and, by a second counter on the
     // inverted fbclk, the falling edges (fcount_f). The trim counts both: twice the edges in the
@@ -185,10 +204,10 @@ module jetrelock_ctrl #(
     assign fbclk_n = ~fbclk;
 `endif
     jetrelock_fcnt #(.W(10)) u_fcnt (
-        .fbclk, .fb_rst_n(rst_n), .clk, .rst_n(rst_i), .count(fcount)
+        .fbclk, .fb_rst_n(rst_n), .clk(clk_g), .rst_n(rst_i), .count(fcount)
     );
     jetrelock_fcnt #(.W(10)) u_fcnt_f (
-        .fbclk(fbclk_n), .fb_rst_n(rst_n), .clk, .rst_n(rst_i), .count(fcount_f)
+        .fbclk(fbclk_n), .fb_rst_n(rst_n), .clk(clk_g), .rst_n(rst_i), .count(fcount_f)
     );
 
     // en_div leaves at the sequencer's rising edge or, retimed on the falling edge, half a
@@ -212,7 +231,7 @@ module jetrelock_ctrl #(
         .cal_req, .gain_wr, .band_pre, .fine_pre, .fcount, .fcount_f, .lock, .int_code,
         .int_q4, .code, .kp_acq_r, .ki_acq_r, .kp_trk_r, .ki_trk_r,
         .run, .load, .load_code, .band, .en_dco, .en_div(en_div_s), .cal_fail, .div_rise, .off_en, .off,
-        .kp_acq, .ki_acq, .kp_trk, .ki_trk, .d_meas, .st_code
+        .kp_acq, .ki_acq, .kp_trk, .ki_trk, .d_meas, .st_code, .clk_en
     );
 
     jetrelock_lockdet #(.LOCK_N(LOCK_N), .TRK_N(TRK_N), .LOL_N(LOL_N)) u_lock (
@@ -220,7 +239,7 @@ module jetrelock_ctrl #(
     );
 
     jetrelock_lf #(.FINE_PRESET(FINE_PRESET), .SAT_STEPS(SAT_STEPS), .SAT_I(SAT_I)) u_lf (
-        .clk, .rst_n(rst_i), .run, .load, .preset(load_code), .off_en, .off,
+        .clk(clk_g), .rst_n(rst_i), .run, .load, .preset(load_code), .off_en, .off,
         .sel,
         .gear_trk(!gear_en || trk), .kp_acq, .ki_acq, .kp_trk, .ki_trk,
         .code, .fine_t, .fine_l, .int_code, .int_q4

@@ -153,7 +153,8 @@ module jetrelock_seq #(
     output logic        off_en,       // COMP: the code is the integrator plus off
     output logic signed [8:0] off,
     output logic [7:0]  d_meas,       // the trim's D, for readback
-    output logic [2:0]  st_code
+    output logic [2:0]  st_code,
+    output logic        clk_en        // the loop filter's clock gate: low in standby
 );
     localparam logic [7:0] TRIM_LO = 8'd32, TRIM_HI = 8'd224, MID = 8'd128;
     // D_MIN: the smallest D (both edges) that is not cal_fail; TRIM_T: the trim's count at the
@@ -402,6 +403,7 @@ module jetrelock_seq #(
             div_rise  <= 1'b1;   // the rising edge first (WDIV)
             div_flip  <= 1'b0;
             cal_pend  <= 1'b0;
+            clk_en    <= 1'b1;
             learn     <= 1'b0;
             acc_on    <= 1'b0;
             a_valid   <= 1'b0;
@@ -416,6 +418,11 @@ module jetrelock_seq #(
             dv_go <= 1'b0;
             // a calibrate outside RUN, SLEEP and FAIL is held for them; BIAS and RING serve it
             // (the states that take it clear it as they go to BIAS)
+            // the clock gate of the loop filter and the counters' reference side
+            // (jetrelock_ctrl): low from SLEEP's second cycle (the first gives them an edge
+            // with the loop held) to WAKE's first (they restart at WAKE's second edge, two
+            // cycles before the dividers)
+            clk_en <= (st != S_SLEEP);
             // the four trimmed gains, one a cycle (after SCALE's ratio, and again after a
             // gain write once they exist); a write during a pass starts it again
             if (resc) begin

@@ -26,7 +26,8 @@
 //      COMP the integrator, the modulator's accumulator and the band keep the values they had
 //      when the loop stopped, the code its value through SLEEP; the loop then runs on from
 //      them (the first update in RUN moves the integrator by the one table step of the +0.5
-//      step sample, Ki x 1 half step).
+//      step sample, Ki x 1 half step). Asleep, the loop filter's gated clock (clk_g) makes no
+//      edge while the register port still reads the held code (FINE).
 //   6. standby during the learning restart's pull-in: standby raised as the pull-in's sum starts
 //      (before its lock): asleep, the learning is still pending and no offset is valid; after
 //      the wake the learning restart runs again at the next lock and the offset becomes valid.
@@ -78,6 +79,10 @@ module jetrelock_branch_tb;
             fails++;
         end else $display("ok   %s: %0.3f", what, got);
     endtask
+
+    // the gated clock's rising edges (the loop filter's and the counters' reference side)
+    int gclk_n = 0;
+    always @(posedge dut.clk_g) gclk_n++;
 
     // wait (at most n rising edges) until the sequencer decides on a new band search (recal, in
     // RUN, the cycle before it leaves); returns the edges waited
@@ -177,6 +182,8 @@ module jetrelock_branch_tb;
         wait_state(dut.u_seq.S_SLEEP, 10, c2);
         i_sleep = dut.u_lf.integ; a_sleep = dut.u_lf.acc; b_sleep = band; code_sleep = fine();
         held = 1;
+        @(posedge clk); #0.1;
+        c1 = gclk_n;
         repeat (40) begin
             @(posedge clk); #0.1;
             if (dut.u_lf.integ != i_sleep || dut.u_lf.acc != a_sleep || band != b_sleep ||
@@ -184,6 +191,8 @@ module jetrelock_branch_tb;
         end
         expect_in("case 5 integrator, accumulator, band and code held asleep", held, 1, 1);
         expect_in("case 5 ring and dividers off asleep", int'(en_dco) + int'(en_div), 0, 0);
+        expect_in("case 5 the gated clock stopped asleep (edges in 40 cycles)", gclk_n - c1, 0, 0);
+        rd(4'd12, v); expect_in("case 5 FINE read asleep: the held code", v, code_sleep, code_sleep);
         @(negedge clk); standby = 1'b0;
         held = 1;
         c2 = 0;

@@ -279,6 +279,36 @@ started, its lock not yet reached) stops the sum and re-arms the learning: the o
 at the first lock after the wake (that wake itself runs without COMP), not lost until the next
 calibration (the branches bench, case 6). A CMD calibrate is never dropped (register map).
 
+### Standby: the gated clock
+
+In standby the loop filter (`jetrelock_lf`: the code, integrator, accumulator, the 19 DAC line
+flops and the gain tables) and the reference-domain side of both feedback counters
+(`jetrelock_fcnt`: the Gray synchronisers and the converted counts) stop: their clock is `clk`
+through the kit's clock-gate cell `sg13g2_lgcp_1` (a latch open while `clk` is low, ANDed with
+`clk`; instantiated in `jetrelock_ctrl` under `SYNTHESIS`, and written as that latch and AND in
+the RTL that Icarus and Verilator simulate). Its enable `clk_en` is a sequencer flop, low from
+SLEEP's second cycle to WAKE's first: the stopped flops take one edge with the loop held as
+standby begins and start again at WAKE's second edge, two cycles before the dividers restart,
+so the tables and the counters' synchronisers are current before RUN. The synthesis check counts
+219 of the 709 flops behind the gate (the build of 2026-12-21 below). What keeps running on the
+ungated `clk` in standby: the register port (reads and writes; FINE, BAND and INT read the held
+values), the standby synchroniser and the sequencer (the wake request's path, CMD calibrate,
+the gain rescale), the lock detector (CMD clear lol), the reset synchroniser, the detector's
+three sampling flops and en_div's falling-edge flop. Nothing counts sleep time. The fb domain's
+flops stop by themselves (the dividers are off). The branches bench checks that the gated clock
+makes no edge over 40 cycles asleep while FINE reads the held code, and the held state through
+the wake (case 5). The saving was not measured (no power simulation of the logic was run).
+
+The platform of the stock flow lists `sg13g2_lgcp_1` among its don't-use cells (for its own
+mapping); an instantiated one is kept: the flow's synthesis (`make synth`, 2026-12-21) kept the
+one instance, and `tclsh benches/logic_gates.tcl -netlist` on that synthesis (in place of the
+routed netlist; the kit's cell model of the gate, zero delay) ran its 13 cases with 0 failures,
+every log equal to the RTL's (2026-12-21, 97 s). In Icarus the RTL with `SYNTHESIS` defined and
+the kit's cell models (the gate, the inverters, the reset buffer) passed the branches bench
+(45 checks) and the reset test (0 unknown). Verilator builds the latch-and-AND form (the
+co-simulation; it was not given the kit's cell model). The place-and-route flow was not run
+with the gate (its clock tree through the gate is not checked).
+
 ### The restart's first compared edge
 
 The logic samples the detector 5 ns after the compared edge; the TDC's levels are in place
