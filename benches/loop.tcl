@@ -17,9 +17,12 @@
 #               the fine code 0.3% above the target there, and the oscillator gain is that
 #               pair's slope. Its solver is the tuning bench's (KLU at tt and fast, Sparse
 #               at slow).
+#   2b. trim    the same tuning deck at fine codes 32 and 224 of the chosen band, the two codes
+#               the logic's trim counts at (jetrelock_seq, TRIM), run once the TDC deck has
+#               ended, beside the pre-run: the trim's count D from those two frequencies.
 #   3. logic    the logic built for d_cosim (model/cosim.tcl) with those presets and with the
-#               loop gains that the logic's trim sets at that DCO gain from its reset gains
-#               (measure/loopsim.py gains --trimmed).
+#               loop gains that the logic's trim sets from its reset gains at that count D
+#               (measure/loopsim.py gains --trimmed --f-lo --f-hi: the trim's arithmetic).
 #   4. pre      the transistor deck with the logic held in reset (codes at the presets) and the
 #               TDC reduced to its inputs' loads (prerun_netlist: in reset the logic ignores the
 #               detector), started as soon as the tuning search has given the band and the
@@ -377,15 +380,26 @@ stage "tdc (after the tuning search)"
 note "tdc step $T(step_ps) ps, centre $T(centre_ps) ps; band $D(band), preset $D(preset) for\
  [format %.6g [expr {$ftgt / 1e9}]] GHz, kdco $D(kdco_mhz) MHz/LSB ($D(points) tuning points)"
 
+# ---- 2b. the DCO at the trim's two codes (the slot the TDC deck leaves, beside the pre-run) ----
+# The trim counts fb's edges at fine codes 32 and 224 of the chosen band: its D is the secant
+# across those codes (about 3 % above the local gain at the preset at tt, 5 % at fast: the
+# logic design notes, "The trim's design point"), so the bench measures the same two codes.
+set trim_pts [tune_points trim [list [list $D(band) 32] [list $D(band) 224]]]
+lassign [lindex $trim_pts 0] - - f_lo
+lassign [lindex $trim_pts 1] - - f_hi
+stage "trim codes 32, 224"
+
 # ---- 3. the logic with these presets and gains ----
-# The gains are those the logic's own trim sets at this corner's DCO gain: the RTL's reset gains
-# (the design point's, rtl/jetrelock_ctrl.sv) times D_NOM / D, with D the trim's count at the
-# measured kdco and the RTL's integer arithmetic (measure.loopsim gains --trimmed). The trim
-# measures the DCO's gain only: the TDC step at this corner is not trimmed out, as in the
-# product. The logic runs without calibration here (CAL_EN 0, the presets), so the trimmed
-# values are given as its gain registers.
+# The gains are those the logic's own trim sets at this corner: the RTL's reset gains (the
+# design point's, rtl/jetrelock_ctrl.sv) times D_NOM / D, with D the trim's count from the
+# DCO's frequencies at fine codes 32 and 224 of the band (2b.) and the RTL's integer arithmetic
+# (measure.loopsim gains --trimmed --f-lo --f-hi; the local kdco only for the printed gain
+# ratio). The trim measures the DCO's gain only: the TDC step at this corner is not trimmed
+# out, as in the product. The logic runs without calibration here (CAL_EN 0, the presets), so
+# the trimmed values are given as its gain registers.
 set fref [expr {1.0 / $opt(-tref)}]
 set g [python -m measure.loopsim gains --trimmed --kdco [expr {$D(kdco_mhz) * 1e6}] \
+          --f-lo $f_lo --f-hi $f_hi \
           --step [expr {$T(step_ps) * 1e-12}] --ndiv $opt(-ndiv) --fref $fref]
 set gen {}
 foreach line [split $g \n] {

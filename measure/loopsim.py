@@ -69,6 +69,13 @@ RTL_DIR = pathlib.Path(__file__).resolve().parents[1] / "rtl"
 TRIM_LO, TRIM_HI = 32, 224                # the trim's two fine codes (jetrelock_seq)
 TRIM_EDGES = 2                            # the trim counts fb's rising and falling edges
 D_MIN = 4                                 # a smaller D is cal_fail (jetrelock_seq)
+# The design point (rtl/jetrelock_ctrl.sv's reset gains): the typical corner's local DCO gain
+# at the lock point, 1.47 MHz/LSB at 2.0 GHz (the loop bench's tuning search, two codes 24
+# apart around the preset); and the secant from fine code 32 to 224 that the trim counts there,
+# 1.515344 MHz/LSB (band 2 at tt, the model bench's blocks of 2026-12-20, model/design_tt.par):
+# D_NOM is the trim's count at that secant, 37 (36.1 at the local gain).
+DESIGN_KDCO = 1.47e6
+DESIGN_SECANT = 1.515344e6
 
 
 def rtl_params(rtl_dir=RTL_DIR):
@@ -114,6 +121,27 @@ def trim_count(kdco, ndiv, fref, trim_m, span=TRIM_HI - TRIM_LO, f_lo=None):
     cl = round(TRIM_EDGES * trim_m * f_lo / (ndiv * fref))
     ch = round(TRIM_EDGES * trim_m * (f_lo + span * kdco) / (ndiv * fref))
     return int(ch - cl)
+
+
+def trim_count_from(f_lo, f_hi, ndiv, fref, trim_m, span=TRIM_HI - TRIM_LO):
+    """The trim's D from the DCO's frequencies at the trim's two fine codes (TRIM_LO, TRIM_HI)
+    of the chosen band, as the trim counts them: the nearest whole counts of both fb edges over
+    trim_m cycles at each (trim_count at the secant (f_hi - f_lo) / span from f_lo)."""
+    _positive(f_lo=f_lo, f_hi=f_hi)
+    if not f_hi > f_lo:
+        raise LoopError(f"the frequency at code {TRIM_HI} ({f_hi!r} Hz) must be above that at"
+                        f" code {TRIM_LO} ({f_lo!r} Hz)")
+    return trim_count((f_hi - f_lo) / span, ndiv, fref, trim_m, span, f_lo=f_lo)
+
+
+def trim_gain_ratio(d, kdco, d_nom, design_kdco=DESIGN_KDCO):
+    """The loop gain after the trim over the design point's (the DCO's part; the TDC step is
+    not trimmed): the trim scales the gains by D_NOM / D and the loop gain goes with the local
+    gain kdco, so the ratio is D_true / D with D_true = D_NOM kdco / design_kdco, the count at
+    which the trim would set the design point's gain exactly. The trim's gain error is this
+    ratio less 1."""
+    _positive(d=d, kdco=kdco, d_nom=d_nom, design_kdco=design_kdco)
+    return d_nom * kdco / design_kdco / d
 
 
 def trimmed_gains(d, regs=None, d_nom=None):
@@ -391,13 +419,31 @@ def _cmd_sweep(a):
 def _cmd_gains(a):
     if a.trimmed:
         p = rtl_params()
-        d = a.d if a.d is not None else trim_count(a.kdco, a.ndiv, a.fref, p["TRIM_M"], p["SPAN"])
+        if (a.f_lo is None) != (a.f_hi is None):
+            raise LoopError("--f-lo and --f-hi go together")
+        if a.f_lo is not None and a.d is not None:
+            raise LoopError("give --d or --f-lo and --f-hi, not both")
+        if a.f_lo is not None:
+            d = trim_count_from(a.f_lo, a.f_hi, a.ndiv, a.fref, p["TRIM_M"], p["SPAN"])
+        elif a.d is not None:
+            d = a.d
+        else:
+            d = trim_count(a.kdco, a.ndiv, a.fref, p["TRIM_M"], p["SPAN"])
         regs = trimmed_gains(d, {k: p[k] for k in GAIN_NAMES}, p["D_NOM"])
         for k in GAIN_NAMES:
             print(f"{k}={regs[k]}")
         print(f"# trimmed: D = {d} (TRIM_M {p['TRIM_M']}, span {p['SPAN']} codes), D_NOM ="
               f" {p['D_NOM']}, R = {regs['ratio']} / 256; reset gains"
               + "".join(f" {k} {p[k]}" for k in GAIN_NAMES) + " (rtl/jetrelock_ctrl.sv)")
+        if a.f_lo is not None:
+            sec = (a.f_hi - a.f_lo) / p["SPAN"]
+            d_ex = TRIM_EDGES * p["TRIM_M"] * p["SPAN"] * sec / (a.ndiv * a.fref)
+            print(f"# trim codes {TRIM_LO}, {TRIM_HI}: {a.f_lo / 1e9:.6g}, {a.f_hi / 1e9:.6g} GHz,"
+                  f" secant {sec / 1e6:.5g} MHz/LSB (D {d_ex:.2f} before the counts' rounding)")
+        r = trim_gain_ratio(d, a.kdco, p["D_NOM"])
+        print(f"# gain after the trim / design = D_true / D = {r:.4f} (D_true = D_NOM x kdco /"
+              f" {DESIGN_KDCO / 1e6:g} MHz = {p['D_NOM'] * a.kdco / DESIGN_KDCO:.2f}; the TDC step"
+              " aside)")
         if a.step is not None:
             g = lsb_gain(a.kdco, a.step, a.ndiv, a.fref)
             print(f"# G = {g:.4g} steps per LSB per cycle; alpha_trk {regs['KP_TRK'] / SCALE['KP_TRK'] * g:.4g},"
@@ -457,6 +503,11 @@ def main(argv=None):
             s.add_argument("--d", type=int, default=None,
                            help="with --trimmed: the trim's measured count D instead of the"
                                 " nearest count at --kdco")
+            s.add_argument("--f-lo", type=float, default=None,
+                           help=f"with --trimmed: the DCO's frequency at fine code {TRIM_LO} of"
+                                " the band (Hz); with --f-hi, D is the trim's count from the two")
+            s.add_argument("--f-hi", type=float, default=None,
+                           help=f"with --trimmed: the DCO's frequency at fine code {TRIM_HI} (Hz)")
             s.add_argument("--clamp-acq", action="store_true",
                            help="set an acquisition gain past the register's top to its top"
                                 " (nothing clamps over the registers' design range)")

@@ -105,7 +105,7 @@
 module jetrelock_seq #(
     parameter logic [2:0] BAND_PRESET = 3'd4,
     parameter bit         CAL_EN      = 1'b1,
-    parameter int         D_NOM       = 36,    // trim count at the design point (jetrelock_ctrl)
+    parameter int         D_NOM       = 37,    // trim count at the design point (jetrelock_ctrl)
     parameter int         BIAS_N      = 8,
     parameter int         RING_N      = 4,
     parameter int         SETTLE_N    = 5,     // DAC settling (2) and the counter's crossing (3)

@@ -10,7 +10,7 @@
 //      2 x 128 x 192 x 0.05 MHz / 2.0 GHz = 1.2, below D_MIN (4): cal_fail, ring and dividers
 //      off, STATUS state 6, DTRIM reads the count (0 .. 3).
 //   2. a scaled gain saturated: KP_ACQ written 4095 before the trim, kdco 1.0 MHz/LSB (D about
-//      25, R = 256 x 36 / D about 368): KP_ACQ in use 4095 (4095 R / 256 passes 12 bits), the
+//      25, R = 256 x 37 / D about 379): KP_ACQ in use 4095 (4095 R / 256 passes 12 bits), the
 //      other three K_reg R / 256 (truncated), the loop starts (no cal_fail).
 //   3. a code at its rail, twice: the detector held at count 0 with dn (feedback early, -8
 //      steps) from the loop's start: the integrator falls to code 0; 4 cycles there while

@@ -275,11 +275,15 @@ def test_sweep_worst_at_the_design_point():
 # ---- the RTL's reset gains and the trim's arithmetic ----
 
 def test_rtl_gains_are_the_formula_at_the_design_point():
-    # the design point: 1.47 MHz/LSB at 2.0 GHz, 20.11 ps, N = 20, 100 MHz; D_NOM its trim count
+    # the design point: 1.47 MHz/LSB at 2.0 GHz (the local gain), 20.11 ps, N = 20, 100 MHz;
+    # D_NOM the trim's count of the secant from code 32 to 224 there (1.515344 MHz/LSB: 37.24,
+    # where the local gain would give 36.1)
     p = loopsim.rtl_params()
-    regs = loopsim.gains(1.47e6, 20.11e-12, 20, 100e6)
+    regs = loopsim.gains(loopsim.DESIGN_KDCO, 20.11e-12, 20, 100e6)
     assert {k: p[k] for k in loopsim.GAIN_NAMES} == regs
-    assert p["D_NOM"] == loopsim.trim_count(1.47e6, 20, 100e6, p["TRIM_M"]) == 36
+    assert loopsim.DESIGN_KDCO == 1.47e6 and loopsim.DESIGN_SECANT == 1.515344e6
+    assert p["D_NOM"] == loopsim.trim_count(loopsim.DESIGN_SECANT, 20, 100e6, p["TRIM_M"]) == 37
+    assert loopsim.trim_count(loopsim.DESIGN_KDCO, 20, 100e6, p["TRIM_M"]) == 36
     assert p["TRIM_M"] == 128 and p["SPAN"] == 192
 
 
@@ -302,6 +306,30 @@ def test_trim_count_known():
     assert loopsim.trim_count(2.05e6, 20, 100e6, 128) == 50
     # the counts are whole: from 2.0 GHz + 3 MHz (count 256.38: 256; 280.96: 281) it is 25 still
     assert loopsim.trim_count(1.0e6, 20, 100e6, 128, f_lo=2.003e9) == 25
+
+
+def test_trim_count_from_the_two_codes_known():
+    # tt's band 2 (model/design_tt.par): 1.901406 GHz at code 128, 1.515344 MHz/LSB from 32 to
+    # 224: 1.755933 and 2.046876 GHz; counts 224.76 -> 225 and 262.00 -> 262: D 37
+    f_lo, f_hi = 1.901406e9 - 96 * 1.515344e6, 1.901406e9 + 96 * 1.515344e6
+    assert loopsim.trim_count_from(f_lo, f_hi, 20, 100e6, 128) == 37
+    # fast's band 1: 1.821941 GHz, 2.15845 MHz/LSB: counts 206.7 -> 207 and 259.8 -> 260: 53
+    f_lo, f_hi = 1.821941e9 - 96 * 2.15845e6, 1.821941e9 + 96 * 2.15845e6
+    assert loopsim.trim_count_from(f_lo, f_hi, 20, 100e6, 128) == 53
+    with pytest.raises(LoopError):
+        loopsim.trim_count_from(f_hi, f_lo, 20, 100e6, 128)      # swapped
+    with pytest.raises(LoopError):
+        loopsim.trim_count_from(0.0, f_hi, 20, 100e6, 128)
+
+
+def test_trim_gain_ratio_known():
+    # D_true = D_NOM kdco / 1.47 MHz: 37 x 1.47 / 1.47 = 37 over D 37 is 1; at fast's local
+    # 2.0529 MHz/LSB with D 53: 37 x 2.0529 / 1.47 / 53 = 0.9749; a doubled D halves it
+    assert loopsim.trim_gain_ratio(37, 1.47e6, 37) == pytest.approx(1.0)
+    assert loopsim.trim_gain_ratio(53, 2.0529e6, 37) == pytest.approx(0.97494, abs=1e-4)
+    assert loopsim.trim_gain_ratio(74, 1.47e6, 37) == pytest.approx(0.5)
+    with pytest.raises(LoopError):
+        loopsim.trim_gain_ratio(0, 1.47e6, 37)
 
 
 def test_trimmed_gains_integer_arithmetic_known():
@@ -351,3 +379,20 @@ def test_gains_trimmed_cli(capsys):
     assert loopsim.main(["gains", "--trimmed", "--kdco", "1.0e6", "--ndiv", "20",
                          "--fref", "1e8", "--d", "3"]) == 1
     assert loopsim.main(["gains", "--kdco", "1.0e6", "--ndiv", "20", "--fref", "1e8"]) == 1
+    # D from the frequencies at the trim's two codes: fast's band 1 gives D 53 whatever --kdco
+    f_lo, f_hi = 1.821941e9 - 96 * 2.15845e6, 1.821941e9 + 96 * 2.15845e6
+    assert loopsim.main(["gains", "--trimmed", "--kdco", "2.0529e6", "--ndiv", "20",
+                         "--fref", "1e8", "--f-lo", str(f_lo), "--f-hi", str(f_hi)]) == 0
+    out = capsys.readouterr().out
+    t = loopsim.trimmed_gains(53)
+    for k in loopsim.GAIN_NAMES:
+        assert f"{k}={t[k]}\n" in out
+    assert "# trimmed: D = 53 " in out and "D_true / D = 0.9749" in out
+    # one of the pair alone, both ways at once, or swapped: refused
+    assert loopsim.main(["gains", "--trimmed", "--kdco", "2.0529e6", "--ndiv", "20",
+                         "--fref", "1e8", "--f-lo", str(f_lo)]) == 1
+    assert loopsim.main(["gains", "--trimmed", "--kdco", "2.0529e6", "--ndiv", "20",
+                         "--fref", "1e8", "--f-lo", str(f_lo), "--f-hi", str(f_hi),
+                         "--d", "53"]) == 1
+    assert loopsim.main(["gains", "--trimmed", "--kdco", "2.0529e6", "--ndiv", "20",
+                         "--fref", "1e8", "--f-lo", str(f_hi), "--f-hi", str(f_lo)]) == 1

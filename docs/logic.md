@@ -130,7 +130,7 @@ mixed value while a 12-bit gain is written byte by byte or rescaled: write gains
 `trim_en` (about 20 cycles more in a calibration with `trim_en` = 0 than before). Parameters and defaults: `BAND_PRESET` 4,
 `FINE_PRESET` 136, `KP_ACQ` 420, `KI_ACQ` 448, `KP_TRK` 336, `KI_TRK` 359 (the design point's:
 section "Loop gains"), `NSEL_PRESET` 01 (/5), `GEAR_EN` 1, `SAT_STEPS` 8, `LOCK_N` 16, `TRK_N`
-16, `LOL_N` 2, `CAL_EN` 1, `TRIM_EN` 1, `D_NOM` 36, `SEARCH_M` 64, `TRIM_M` 128 (8 .. 384; the
+16, `LOL_N` 2, `CAL_EN` 1, `TRIM_EN` 1, `D_NOM` 37, `SEARCH_M` 64, `TRIM_M` 128 (8 .. 384; the
 co-simulation wrapper's `CAL_EN` default is 0: the closed-loop bench starts from the presets;
 its gains, D_NOM and TRIM_M are the top's, given by model/cosim.tcl); overridden per build
 (`iverilog -P jetrelock_ctrl.FINE_PRESET=140`, or the co-simulation build's `NAME=VALUE`).
@@ -162,43 +162,78 @@ in 2^-17 LSB per half step.
 ### The design point and the reset gains
 
 The reset gains in `jetrelock_ctrl` are the gains at one design point: the typical corner's
-figures on the extracted ring, KDCO 1.47 MHz/LSB at 2.0 GHz and a TDC step of 20.11 ps (the
-CI script's clean-clone run of 37e3d50, 2026-12-19: the loop bench's tuning search and TDC deck
-at tt), N = 20, fref = 100 MHz, so G = 0.3655: KP_ACQ 420 (0.820 LSB/step), KI_ACQ 448 (0.109),
-KP_TRK 336 (0.328), KI_TRK 359 (0.00548), and D_NOM = 36, the trim's count there (2 x 128 x 192
-x 1.47 MHz / 2.0 GHz = 36.1). These RTL lines are the one place the numbers are written:
-`python3 -m measure.loopsim rtl` reads them (and TRIM_M), the co-simulation build takes them
-from there when none is given, and tests/test_model_loopsim.py checks that they are the
-formula's at the design point.
+figures on the extracted ring, KDCO 1.47 MHz/LSB at 2.0 GHz (the local gain at the lock point)
+and a TDC step of 20.11 ps (the CI script's clean-clone run of 37e3d50, 2026-12-19: the loop
+bench's tuning search and TDC deck at tt), N = 20, fref = 100 MHz, so G = 0.3655: KP_ACQ 420
+(0.820 LSB/step), KI_ACQ 448 (0.109), KP_TRK 336 (0.328), KI_TRK 359 (0.00548), and D_NOM = 37,
+the trim's count there (next section). These RTL lines are the one place the numbers are
+written: `python3 -m measure.loopsim rtl` reads them (and TRIM_M), the co-simulation build takes
+them from there when none is given, and tests/test_model_loopsim.py checks that they are the
+formula's at the design point and that D_NOM is the trim's count of the design point's secant.
+
+### The trim's design point
+
+The trim does not measure the local gain: it counts fb's edges at fine codes 32 and 224 of the
+chosen band, so its D is the secant across the fine range, D = 2 TRIM_M (f(224) - f(32)) /
+(N fref) in whole counts. The DAC's fine range is not linear: at tt the secant of band 2 is
+1.515 MHz/LSB where the local gain near the preset (code 186 to 202) is 1.47, at fast (band 1)
+2.157 against 2.053. D_NOM was set at first from the local gain (36, 2 x 128 x 192 x 1.47 MHz /
+2.0 GHz = 36.1), which put the trimmed loop 2.9 % below the design point at tt, 1.8 % at slow
+and 5.1 % at fast (the counts below)
+while the loop bench's gains assumed the trim counted the local gain. D_NOM is now the count of
+the secant at the design point: 2 x 128 x 192 x 1.515344 MHz / 2.0 GHz = 37.24, 37 (the secant
+of band 2 at tt from the model bench's blocks of 2026-12-20, model/design_tt.par).
+
+After the trim, the loop gain over the design point's (its DCO part) is D_true / D, where
+D_true = D_NOM x KDCO / 1.47 MHz is the count at which the trim would set the design point's
+gain exactly (KDCO the corner's local gain) and D the trim's count; the trim's gain error is
+D_true / D - 1. At each corner's band for N = 20, on the extracted ring (the loop bench's tuning
+deck at fine codes 32 and 224, run through `signoff sim` at each corner by a scratch runner of
+that bench's own procedure, 2026-12-21; the local gains the tuning bench's, 1.4665 / 1.0023 /
+2.0527 MHz/LSB, the datasheet's block table):
+
+| corner, band | f(32), f(224) | secant | D (exact) | D_true | gain error D_true / D - 1 | with D_NOM 36 before |
+|---|---|---|---|---|---|---|
+| tt, 2 | 1.75589, 2.04671 GHz | 1.5147 MHz/LSB | 37 (37.23) | 36.91 | -0.2 % | -2.9 % |
+| slow, 4 | 1.88472, 2.07748 GHz | 1.0040 | 25 (24.67) | 25.23 | +0.9 % | -1.8 % |
+| fast, 1 | 1.61493, 2.02911 GHz | 2.1572 | 53 (53.01) | 51.67 | -2.5 % | -5.1 % |
+
+The counts' own quantisation adds up to 2.4 counts either way (section "The trim's
+resolution"): 6.5 / 9.7 / 4.5 % at tt / slow / fast. The loop bench measures the same two codes
+(its stage 2b, beside the pre-run) and builds the transistor loop's logic with the gains that the
+trim sets from that D (`python3 -m measure.loopsim gains --trimmed --kdco HZ --f-lo HZ --f-hi HZ
+--ndiv 20 --fref 1e8`, which prints the gains, D and the ratio D_true / D). The closed loop of
+that bench was not run with this change (an hour a corner): the figures above are its stage 2b
+alone.
 
 The trim (section "Start-up, calibration and standby") measures the DCO's gain, never the TDC's
 step, and scales the reset gains by D_NOM / D in integer arithmetic: R = floor(256 D_NOM / D),
 K = floor(K_reg R / 256), 4095 where the product passes 20 bits. `python3 -m measure.loopsim
-gains --trimmed --kdco HZ --ndiv 20 --fref 1e8 [--step S] [--d D]` prints the gains that the
-trim sets at a measured DCO gain (D the count nearest the trim's at that gain, or D as given),
-with the same arithmetic; its Icarus test compares it with the RTL's own result
-(tests/test_model_loopsim.py, the calibration bench's "trim:" line). The loop bench builds the
-transistor loop's logic with those trimmed gains at the corner's measured KDCO (its section 3):
-the loop runs as the product does after its trim, with the corner's TDC step untrimmed.
+gains --trimmed --kdco HZ --ndiv 20 --fref 1e8 [--step S] [--d D | --f-lo HZ --f-hi HZ]` prints
+the gains that the trim sets (D from the frequencies at codes 32 and 224 as the trim counts
+them, or D as given, or, with neither, the count of --kdco taken as the secant), with the same
+arithmetic; its Icarus test compares it with the RTL's own result (tests/test_model_loopsim.py,
+the calibration bench's "trim:" line). The transistor loop thus runs as the product does after
+its trim, with the corner's TDC step untrimmed.
 
 After the trim the loop gain at a corner is the design point's times (step_design / step) x
-(D_true / D_measured). On the block figures of the model bench at each corner (the CI script's
-run of 37e3d50: KDCO 1.47 / 1.00 / 2.05 MHz/LSB, step 20.07 / 22.03 / 18.07 ps at tt / slow /
-fast), with D at its nearest count and two counts off it, the linear discrete-time loop
-(`measure.loopsim.closed_loop`, tracking gear; estimates, not simulated responses) gives:
+(D_true / D). On the block figures above and the model bench's TDC steps (20.07 / 22.03 /
+18.07 ps at tt / slow / fast, model/design_CORNER.par), with D at its nearest count and two
+counts off it, the linear discrete-time loop (`measure.loopsim.closed_loop`, tracking gear;
+estimates, not simulated responses, 2026-12-21) gives:
 
 | corner | D (nearest, range) | gain after trim / design | bandwidth, peaking at 1.03 cycles | at 1.08 cycles |
 |---|---|---|---|---|
-| tt | 36 (34 .. 38) | 1.002 (0.949 .. 1.061) | 2.73 MHz, 0.87 dB (2.55 .. 2.91) | 2.75, 0.87 (2.57 .. 2.94) |
-| slow | 25 (23 .. 27) | 0.913 (0.845 .. 0.992) | 2.40, 0.94 (2.20 .. 2.63; 1.00 dB at most) | 2.41, 0.95 (2.21 .. 2.65) |
-| fast | 50 (48 .. 52) | 1.113 (1.070 .. 1.159) | 3.10, 0.80 (2.96 .. 3.27) | 3.12, 0.81 (2.98 .. 3.30) |
+| tt | 37 (35 .. 39) | 1.000 (0.948 .. 1.057) | 2.72 MHz, 0.87 dB (2.55 .. 2.90) | 2.75, 0.87 (2.57 .. 2.92) |
+| slow | 25 (23 .. 27) | 0.921 (0.853 .. 1.001) | 2.47, 0.92 (2.27 .. 2.72; 0.98 dB at most) | 2.49, 0.93 (2.28 .. 2.74) |
+| fast | 53 (51 .. 55) | 1.085 (1.046 .. 1.128) | 2.98, 0.82 (2.86 .. 3.12) | 3.00, 0.82 (2.88 .. 3.15) |
 
-Every corner lies within 2.20 to 3.30 MHz and 1.01 dB, more than 10% inside the specification's
-1.5 to 5 MHz and 1.5 dB (1.65 to 4.5 MHz): the gains needed no redesign for the loop delay
-(1.03 to 1.08 cycles: the model's 150 ps logic delay with 0.1 to 0.65 ns of DAC settling) or
-the bandwidth. Untrimmed (trim_en = 0, or the jitter row's "no trim"), the reset gains give
-1.65 MHz and 1.24 dB at slow (G 0.621 of the design's), 2.75 MHz at tt and 4.89 MHz at fast
-(1.552), at 1.08 cycles.
+Every corner lies within 2.27 to 3.15 MHz and 0.98 dB, more than 10% inside the specification's
+1.5 to 5 MHz and 1.5 dB (1.65 to 4.5 MHz). (The table before, with D_NOM 36 and D taken from the
+local gain, gave 1.002 / 0.913 / 1.113 and 2.20 to 3.30 MHz: it overstated the trimmed gain by
+the secant's 3 % at tt and 5 % at fast.) Untrimmed (trim_en = 0, or the jitter row's "no trim"),
+the reset gains give 1.65 MHz and 1.24 dB at slow, 2.75 MHz at tt and 4.90 MHz at fast, at 1.08
+cycles (the trim plays no part there).
 
 Large-signal check (`python3 -m measure.loopsim sweep ...`, `measure.loopsim.acquire`): the
 loop through an integer model of the logic as written (decoder with the fold rule, the table's
@@ -247,13 +282,15 @@ and 8% of gain error. The trim now counts both edges of fb (a second Gray counte
 inverted fbclk; no new port, the same window): a window's count of both edges is within
 max(h, 1 - h) of a period, h being fb's high share (div456: 2 of 4, 2 of 5 and 3 of 6 clocks),
 so D, about twice as large, lies within 2.4 counts of its true value at N = 20 and within 2 at
-N = 16 and 24. The trim's gain error (the bound; the counts' nearest value in brackets):
+N = 16 and 24. The counts' part of the trim's gain error (the bound, at the secants that the
+trim counts, section "The trim's design point"; the table before this one took the local gains,
+1.47 / 1.00 / 2.05 MHz/LSB, for them):
 
 | N = 20 | D, both edges | gain error, at most | one edge's, before |
 |---|---|---|---|
-| tt (1.47 MHz/LSB) | 36.1 | 6.6% | 11% (D 18.1) |
-| slow (1.00) | 24.6 | 9.8% | 17% (D 12.3) |
-| fast (2.05) | 50.4 | 4.8% | 8% (D 25.2) |
+| tt (secant 1.515 MHz/LSB) | 37.2 | 6.4% | 11% (D 18.6) |
+| slow (1.004) | 24.7 | 9.7% | 16% (D 12.3) |
+| fast (2.157) | 53.0 | 4.5% | 8% (D 26.5) |
 
 At N = 16 and 24 the bound is 2 / D: at slow N = 24 (band 6, 0.91 MHz/LSB, D 18.6) 10.7%, the
 largest of the nine corner and N cases the logic bench checks. The model bench's bandwidth rows
