@@ -268,7 +268,9 @@ About 560 cycles from reset release to the loop's start. The cold start's lock a
 learning restart in the model, on the block figures of model/design_tt.par, design_slow.par
 and design_fast.par (the model bench's blocks in the CI script's run of 37e3d50; the logic's
 own reset gains; run_model.tcl coldstart by hand, 2026-12-20, this build): 6.67 / 5.82 / 8.17
-us at tt / slow / fast. (The model bench's figures on the earlier logic: 8.19 / 8.46 / 6.71 us.)
+us at tt / slow / fast. (The model bench's figures on the earlier logic: 8.19 / 8.46 / 6.71 us.) With
+D_NOM 37 and the other repairs of 2026-12-21 the logic bench's cold starts (N = 20) locked 6.592 /
+5.722 / 8.162 us (section "The logic bench").
 The slow and tt corners now need one pull-in after each restart, the fast corner two (its first
 edge 3.33 ns early from the rising edge, past a quarter period, so the release moves to the
 falling edge and the offset is learned again).
@@ -389,8 +391,9 @@ Checks in Icarus, run by the logic bench: `tb/jetrelock_cal_tb.sv` (an ideal DCO
 logic's own codes, no loop: the band search takes the nearer band, the preset within 8 codes of
 the known answer, D (28 to 31) and the scaled gains, a target above every band raises cal_fail
 and stops the ring; 12 checks, and a "trim:" line for loopsim's test), `tb/jetrelock_regs_tb.sv`
-(the register port: 31 checks), `tb/jetrelock_branch_tb.sv` (the failure branches and standby's
-held state: 32 checks) and `tb/jetrelock_corner_tb.sv` (the calibration against a corner's band
+(the register port: 31 checks), `tb/jetrelock_branch_tb.sv` (the failure branches, standby's
+held state and stopped clock, the learning re-armed after a standby, a held calibrate, a gain
+written after the trim: 45 checks) and `tb/jetrelock_corner_tb.sv` (the calibration against a corner's band
 table, checked by measure.logiccheck corner).
 
 ## The logic bench
@@ -411,7 +414,7 @@ logic's own reset gains and D_NOM (read from the RTL by `measure.loopsim rtl`), 
 | calfail | every band at 0.55 of its frequency and gain (the top reaches 1.86 GHz at code 255) | cal_fail rises and stays, ring and dividers off, lock never high |
 | registers | tb/jetrelock_regs_tb.sv | 31 checks |
 | calibrate | tb/jetrelock_cal_tb.sv | 12 checks |
-| branches | tb/jetrelock_branch_tb.sv: a trim count below D_MIN; KP_ACQ written 4095 and saturated after the scale; a code at its rail, twice; the lock timeout, twice (each second failure cal_fail, ring and dividers off); standby's held state | 32 checks |
+| branches | tb/jetrelock_branch_tb.sv: a trim count below D_MIN; KP_ACQ written 4095 and saturated after the scale; a code at its rail, twice; the lock timeout, twice (each second failure cal_fail, ring and dividers off); standby's held state and the gated clock stopped; standby during the learning pull-in (learned after the wake); CMD calibrate written in the band search (taken at RUN, once); a gain written after the trim (scaled by R), trim_en cleared and set | 45 checks |
 | corner_C_N | tb/jetrelock_corner_tb.sv on corner C's band table (tt, slow, fast) at N = 16, 20, 24: the calibration against an ideal DCO, checked by `measure.logiccheck corner` | no cal_fail; the rule's band; D within 2 of the nearest count of both edges; the preset near the target's code; the gain registers the RTL's; the gains in use exactly measure.loopsim's trimmed gains (6 checks each) |
 
 The checks of what the model's table cannot show (the trim count, the scaled gains, the
@@ -419,21 +422,23 @@ integrator and the modulator's accumulator across standby) are Icarus's, on the 
 prints `cases = 21` and `failures` (failed checks over all cases); a model run or table that
 can't be made or read fails its case, an Icarus bench that prints no counts fails the bench.
 
-Run: `signoff sim signoff/jetrelock.toml logic --out build/sim/logic2` (2026-12-20, this
-build; design_tt.par the model bench's corner.par of its tt run at 286440a, design_slow.par and
-design_fast.par the datasheet's block figures of the CI script's run of 37e3d50): 21 cases,
-0 failures, 431 s on one thread (300 s before for the 9 cases of the earlier bench). From its
-tables: cold start locked 6.672 / 6.682 / 6.672 us after the release at N = 16 / 20 / 24 at tt
-(band 1, 2, 4), 5.822 us at slow (band 4), 8.172 us at fast (band 1); relock 0.143 us after the
-standby; the lol case locked again 0.893 us after the step; freqerr locked again 7.03 us after
-the wake, after a new search. The corner cases' trim counts: D 48 / 36 / 28 at tt, 33 / 24 / 19
-at slow, 66 / 54 / 41 at fast (N = 16 / 20 / 24), each within 2 of its nearest count (at most
-4.2% of gain). The same bench with design_tt.par from the datasheet's figures (build/sim/logic1,
-430 s): 21 cases, 0 failures. The reset test (`signoff sim ... reset`, same day): 126 outputs
-checked, 0 unknown. With the fault in tests/faults/gray_decode_index.patch (the Gray
-conversion's index slip) applied to a copy, the bench ran to its end (502 s) with 78 failed
-checks in 19 of its 21 cases (every model case but calfail, calibrate 6 of 12, branches 11 of 32, all
-nine corner cases); in Icarus alone it fails 6 of the calibrate case's 12 checks.
+Run: `signoff sim signoff/jetrelock.toml logic --out build/sim/logic_s6` (2026-12-21, this
+build: the en_div select, the reset values, the learning and calibrate repairs, the gain
+rescale, the standby clock gate and D_NOM 37; design_tt.par, design_slow.par and
+design_fast.par the model bench's blocks of 2026-12-20, bce2624): 21 cases, 0 failures, 110 s
+wall (two jobs at once). From its tables: cold start locked 6.622 / 6.592 / 6.592 us after the
+release at N = 16 / 20 / 24 at tt (band 1, 2, 4), 5.722 us at slow (band 4), 8.162 us at fast
+(band 1); relock 0.183 us after the standby; the lol case locked again 0.743 us after the step;
+freqerr locked again 6.943 us after the wake, after a new search. Registers 31 checks,
+calibrate 12, branches 45, each 0 failures. The corner cases' trim counts: D 49 / 38 / 27 at
+tt, 33 / 25 / 19 at slow, 63 / 51 / 41 at fast (N = 16 / 20 / 24), each within 2 of its nearest
+count. The same bench after each of the day's changes before the last gave 21 cases and 0
+failures each time, the model's figures unchanged by all but D_NOM (before it: 6.652 us at tt
+N = 24, 8.232 us at fast, relock 0.183 us, lol 0.783 us). The reset test (`signoff sim ...
+reset`, after each change): 126 outputs checked, 0 unknown. With the fault in
+tests/faults/gray_decode_index.patch (the Gray conversion's index slip) applied to a copy of
+this build, the bench ran to its end (110 s) with 76 failed checks in 19 of its 21 cases (every
+model case but calfail, calibrate 6 of 12, branches 12 of 45, all nine corner cases).
 
 
 ## Co-simulation into ngspice
@@ -523,22 +528,31 @@ register-to-register path, the detector's inputs (valid 2 ns after the compared 
 the decoder to the sampling flops, setup and hold, the feedback counters' own domain, the Gray
 buses into the reference domain, and the reset pins' recovery and removal from the
 synchroniser). It fails on a negative setup or hold slack, and where the Gray buses' 20 bits are
-not the only paths from fbclk's domain into clk's. Results of this build (2026-12-20, by hand):
+not the only paths from fbclk's domain into clk's. Results of this build (2026-12-21, by hand, the RTL with the
+standby clock gate and D_NOM 37; the build of 2026-12-20 before them in brackets where it
+differs):
 
 | figure | ABC for delay | plain |
 |---|---|---|
-| cells, of them flops | 9018, 704 | 8655, 704 |
-| area (typical Liberty's cell areas) | 115 755 um2 | 113 121 um2 |
+| cells, of them flops | 9204, 709 (9018, 704) | 8835, 709 (8655, 704) |
+| area (typical Liberty's cell areas) | 117 363 um2 (115 755) | 114 685 um2 (113 121) |
 | inverters on clock pins | 2 (`sg13g2_inv_2` on clk and on fbclk, the RTL's) | 2 |
+| clock gates, flops behind them | 1 `sg13g2_lgcp_1` (the RTL's), 219 | 1, 219 |
 | setup slack, slow, worst (the detector's inputs to the sampling flops) | 0.951 ns | 0.951 ns |
-| setup slack, slow, worst register-to-register | 1.350 ns | 0.960 ns |
-| setup slack, slow, half-cycle paths alone | 2.291 ns | 1.620 ns |
+| setup slack, slow, worst register-to-register | 1.397 ns (1.350) | 1.190 ns (0.960) |
+| setup slack, slow, half-cycle paths alone | 2.293 ns (2.291) | 1.435 ns (1.620) |
 | hold slack, slow / fast | 0.277 / 0.118 ns | 0.277 / 0.118 ns |
-| setup slack, fast | 3.855 ns | 3.531 ns |
-| the feedback counters at 3.8 ns: setup at slow, hold at fast | 1.783 / 0.158 ns | 1.783 / 0.158 ns |
+| setup slack, fast | 3.860 ns (3.855) | 3.457 ns (3.531) |
+| the feedback counters at 3.8 ns: setup at slow, hold at fast | 1.788 / 0.158 ns (1.783) | 1.788 / 0.158 ns (1.783) |
 | the Gray buses against one feedback period (3.8 ns), slow / fast | 3.264 / 3.581 ns | 3.264 / 3.581 ns |
-| recovery slack (synchroniser to reset pins), slow | 2.092 ns | 2.092 ns |
-| removal slack, fast | 0.937 ns | 0.937 ns |
+| the clock gate's enable: setup at slow, hold at fast (hold at slow 0.298) | 9.582 / 0.124 ns | 9.582 / 0.124 ns |
+| recovery slack (synchroniser to reset pins), slow | 2.073 ns (2.092) | 2.073 ns (2.092) |
+| removal slack, fast | 0.943 ns (0.937) | 0.943 ns (0.937) |
+
+The same check between the changes of that day (the en_div select, the reset values, the
+learning and calibrate repairs, the gain rescale, ABC for delay) gave a worst setup slack at
+slow of 0.951 to 1.013 ns and a hold slack of 0.118 ns each time: ABC's mapping moves the
+figures by a few tens of picoseconds from one build to the next.
 
 Before the sampled index and the constrained Gray bus (the build of 2026-12-19, the detector's
 inputs at 1 ns): setup 1.710 ns (the input path 1.724, half-cycle 2.616), and with the inputs at
@@ -677,6 +691,14 @@ either order; missing, empty, cut-short and garbled logs, counts given twice or 
 with the FAIL lines, all of which must fail).
 
 ## Not done
+
+- With the changes of 2026-12-21 (the en_div select, the reset values, the learning and
+  calibrate repairs, the gain rescale, the standby clock gate, D_NOM 37): the stock flow's place
+  and route (the clock tree through the gate is not checked), `make logic-gates` on a routed
+  netlist (run on the flow's synthesis alone), the loop bench's closed loop at any corner (only
+  its tuning deck at codes 32 and 224 was run, by a scratch runner), the model bench (its cold
+  start, relock and bandwidth rows move with D_NOM), the large-signal sweep with the new
+  trimmed gains, and any power figure of the gated clock.
 
 - On gates (the routed netlist, `make logic-gates`): the branches bench and the model cases
   (above, "The logic on gates"); a timing simulation (the flow writes no SDF).
