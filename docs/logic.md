@@ -9,13 +9,13 @@ sampling edge) are those of "jetrelock: architecture and interface conventions",
 
 | module | role |
 |---|---|
-| `jetrelock_ctrl` | top; ports of the block plan (see "jetrelock: blocks and ports"); the decoder on the detector's pins, its sampling flops (falling edge: the 3-bit index) and the index's decode to the one-hot select and perr2 after them, the clock inversions (clk, fbclk), the reset synchroniser, the two feedback counters |
+| `jetrelock_ctrl` | top; ports of the block plan (see "jetrelock: blocks and ports"); the decoder on the detector's pins, its sampling flops (falling edge: the 3-bit index) and the index's decode to the one-hot select and perr2 after them, the clock inversions (clk, fbclk), the standby clock gate (`sg13g2_lgcp_1`: section "Standby: the gated clock"), the reset synchroniser, the two feedback counters |
 | `jetrelock_perr` | phase-error decoder, combinational on the detector's pins ahead of the sampling flops: count of ones of `tdc_q`; count 1 .. 6: `perr2 = 2 count - 7` half steps; count 0 or 7: the bang-bang sign at +-`SAT_STEPS` steps (default 8), whatever the count says (the fold rule below); eight outcomes numbered `idx` 0 .. 7 |
 | `jetrelock_lf` | proportional-integral filter with its modulator, computed ahead: a registered table of the gear in use, the eight possible next states, the 8-way AND-OR selection by the one-hot `sel` (decoded from the sampled index: exactly one line high whatever the flops hold), the registered code, integrator, accumulator and DAC lines |
 | `jetrelock_dsm` | one outcome: `I + acc +- table entry`, the first-order delta-sigma step (the FI = 17 fractional bits carry into the code), clamps (code 0 .. 255, integrator 0 .. 256 - 2^-17), the split into `fine_t` (thermometer from t0) and `fine_l` |
 | `jetrelock_lockdet` | window +-2 TDC steps; `TRK_N` (16) consecutive samples in it shift acquisition to tracking gains, `LOCK_N` (16) set `lock`; `LOL_N` (2) consecutive samples outside drop both and set sticky `lol` if locked; a single sample outside only restarts the count; a preset load or standby clears trk and lock without `lol` |
 | `jetrelock_regs` | register block, 8-bit port (map below) |
-| `jetrelock_seq` | the start-up sequencer, coarse band search, DCO-gain trim and the standby controller (section "Start-up, calibration and standby"); drives `band`, `en_dco`, `en_div`, `cal_fail`, the loop filter's load and run, and the gains in use |
+| `jetrelock_seq` | the start-up sequencer, coarse band search, DCO-gain trim and the standby controller (section "Start-up, calibration and standby"); drives `band`, `en_dco`, `en_div`, `cal_fail`, the loop filter's load and run, the gains in use (rescaled after a gain write) and the clock gate's enable |
 | `jetrelock_fcnt` | a feedback-edge counter: a 10-bit count and its Gray code in `fbclk`'s domain, two synchroniser flops and the Gray-to-binary conversion in the reference domain (two of them: fb's rising edges, and its falling edges on the inverted fbclk) |
 | `jetrelock_udiv` | a sequential divider (restoring, one quotient bit a cycle) for the trim's preset and gain scale |
 
