@@ -25,7 +25,9 @@
 // flop, the falling edge after it the second, which releases the rest of the logic; the next
 // rising edge is the first that updates the codes, from the sample taken on that falling edge.
 // With rst_n released 2 ns before a compared reference edge, the loop answers that edge's
-// sample. While held, the outputs sit at the presets and en_dco, en_div are high.
+// sample. While held, the outputs sit at the presets; en_dco and en_div are low in the
+// product's build (CAL_EN 1: the calibration turns them on in its RING state) and high in a
+// build without the calibration at reset (CAL_EN 0, the closed-loop benches').
 // Parameters may be overridden per build (iverilog -P, verilator -G). Gains: jetrelock_lf and
 // the logic design notes, "Loop gains".
 module jetrelock_ctrl #(
@@ -43,9 +45,11 @@ module jetrelock_ctrl #(
     parameter bit          GEAR_EN     = 1'b1,
     parameter bit          CAL_EN      = 1'b1,    // reset starts the calibration
     parameter bit          TRIM_EN     = 1'b1,    // the trim scales the gains
-    parameter int          D_NOM       = 36,      // trim count at the design point, both fb
-                                                  // edges: 2 x 128 x 192 x 1.47 MHz / 2.0 GHz
-                                                  // = 36.1
+    parameter int          D_NOM       = 37,      // trim count at the design point, both fb
+                                                  // edges, of the secant that the trim counts
+                                                  // (codes 32 to 224, tt band 2: 1.515 MHz/LSB
+                                                  // where the local gain is 1.47):
+                                                  // 2 x 128 x 192 x 1.515 MHz / 2.0 GHz = 37.2
     parameter int          SEARCH_M    = 64,
     parameter int          TRIM_M      = 128,
     parameter int          SAT_STEPS   = 8,
@@ -77,7 +81,7 @@ module jetrelock_ctrl #(
     output logic [7:0]  reg_rdata
 );
     logic               clk_n, rst_s1, rst_s2, rst_i;
-    logic               loop_en, gear_en, cal_en, trim_en, load_req, lol_clr, cal_req;
+    logic               loop_en, gear_en, cal_en, trim_en, load_req, lol_clr, cal_req, gain_wr;
     logic               run, load, trk, stby_s1, stby_s2;
     logic [2:0]         band_pre, st_code;
     logic [7:0]         fine_pre, code, int_code, load_code, d_meas;
@@ -164,12 +168,31 @@ module jetrelock_ctrl #(
         .NSEL_PRESET(NSEL_PRESET), .GEAR_EN(GEAR_EN), .CAL_EN(CAL_EN), .TRIM_EN(TRIM_EN)
     ) u_regs (
         .clk, .rst_n(rst_i), .reg_en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
-        .loop_en, .gear_en, .cal_en, .trim_en, .load(load_req), .lol_clr, .cal_req,
+        .loop_en, .gear_en, .cal_en, .trim_en, .load(load_req), .lol_clr, .cal_req, .gain_wr,
         .band_pre, .fine_pre,
         .kp_acq(kp_acq_r), .ki_acq(ki_acq_r), .kp_trk(kp_trk_r), .ki_trk(ki_trk_r), .nsel,
         .status({st_code, trk, stby_s2, cal_fail, lol, lock}), .d_meas,
         .fine_code(code), .band, .int_code
     );
+
+    // The reference clock of the loop filter and of the feedback counters' reference-domain
+    // flops, gated in standby by the kit's clock-gate cell (a latch open while clk is low, its
+    // output ANDed with clk): clk_en, a sequencer flop, is low from SLEEP's second cycle to
+    // WAKE's first (jetrelock_seq), so those flops take one edge with the loop held as standby
+    // begins and restart two edges before the dividers do. What runs on in standby on the
+    // ungated clk: the register port, the standby synchroniser and the sequencer (the wake
+    // request's path and CMD calibrate), the lock detector (CMD clear lol), the reset
+    // synchroniser, the detector's three sampling flops and en_div's falling-edge flop.
+    logic clk_en, clk_g;
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 u_cg (.CLK(clk), .GATE(clk_en), .GCLK(clk_g));
+`else
+    logic cg_q;
+    always_latch begin
+        if (!clk) cg_q = clk_en;
+    end
+    assign clk_g = clk & cg_q;
+`endif
 
     // fb edges counted in fbclk's domain, read in the reference domain: the rising edges
     // (fcount: the band search and the wake's frequency check) and, by a second counter on the
@@ -183,19 +206,21 @@ module jetrelock_ctrl #(
     assign fbclk_n = ~fbclk;
 `endif
     jetrelock_fcnt #(.W(10)) u_fcnt (
-        .fbclk, .fb_rst_n(rst_n), .clk, .rst_n(rst_i), .count(fcount)
+        .fbclk, .fb_rst_n(rst_n), .clk(clk_g), .rst_n(rst_i), .count(fcount)
     );
     jetrelock_fcnt #(.W(10)) u_fcnt_f (
-        .fbclk(fbclk_n), .fb_rst_n(rst_n), .clk, .rst_n(rst_i), .count(fcount_f)
+        .fbclk(fbclk_n), .fb_rst_n(rst_n), .clk(clk_g), .rst_n(rst_i), .count(fcount_f)
     );
 
     // en_div leaves at the sequencer's rising edge or, retimed on the falling edge, half a
     // cycle later (div_rise from jetrelock_seq, which picks the edge that puts the restart's
-    // first feedback edge within a quarter period of a reference edge); the choice changes
-    // only while the dividers run, when both flops hold 1
+    // first feedback edge within a quarter period of a reference edge). The choice changes
+    // only in a WAKE cycle in which both flops hold 0 and keep it (jetrelock_seq, S_WAKE), so
+    // the select (a mux of two flops: nand2b and o21ai in the routed netlist) never moves while
+    // its output is 1: no static hazard on the dividers' analog reset
     logic en_div_s, en_div_f, div_rise;
     always_ff @(posedge clk_n or negedge rst_i) begin
-        if (!rst_i) en_div_f <= 1'b1;
+        if (!rst_i) en_div_f <= !CAL_EN;   // en_div_s's reset value (jetrelock_seq)
         else        en_div_f <= en_div_s;
     end
     assign en_div = div_rise ? en_div_s : en_div_f;
@@ -205,10 +230,10 @@ module jetrelock_ctrl #(
         .TRIM_M(TRIM_M)
     ) u_seq (
         .clk, .rst_n(rst_i), .standby(stby_s2), .loop_en, .cal_en, .trim_en, .load_req,
-        .cal_req, .band_pre, .fine_pre, .fcount, .fcount_f, .lock, .int_code,
+        .cal_req, .gain_wr, .band_pre, .fine_pre, .fcount, .fcount_f, .lock, .int_code,
         .int_q4, .code, .kp_acq_r, .ki_acq_r, .kp_trk_r, .ki_trk_r,
         .run, .load, .load_code, .band, .en_dco, .en_div(en_div_s), .cal_fail, .div_rise, .off_en, .off,
-        .kp_acq, .ki_acq, .kp_trk, .ki_trk, .d_meas, .st_code
+        .kp_acq, .ki_acq, .kp_trk, .ki_trk, .d_meas, .st_code, .clk_en
     );
 
     jetrelock_lockdet #(.LOCK_N(LOCK_N), .TRK_N(TRK_N), .LOL_N(LOL_N)) u_lock (
@@ -216,7 +241,7 @@ module jetrelock_ctrl #(
     );
 
     jetrelock_lf #(.FINE_PRESET(FINE_PRESET), .SAT_STEPS(SAT_STEPS), .SAT_I(SAT_I)) u_lf (
-        .clk, .rst_n(rst_i), .run, .load, .preset(load_code), .off_en, .off,
+        .clk(clk_g), .rst_n(rst_i), .run, .load, .preset(load_code), .off_en, .off,
         .sel,
         .gear_trk(!gear_en || trk), .kp_acq, .ki_acq, .kp_trk, .ki_trk,
         .code, .fine_t, .fine_l, .int_code, .int_q4

@@ -8,7 +8,9 @@
 //  addr  name         access  bits
 //   0    CTRL         rw      [0] loop_en  [1] gear_en  [2] cal_en  [3] trim_en
 //   1    CMD          w       [0] load presets  [1] clear lol  [2] calibrate  (strobes;
-//                             reads 0; a write here changes no other register)
+//                             reads 0; a write here changes no other register; a calibrate
+//                             outside RUN, standby and cal_fail is held by jetrelock_seq
+//                             until the sequencer reaches one of them)
 //   2    BAND_PRE     rw      [2:0] band preset
 //   3    FINE_PRE     rw      [7:0] fine-code (integrator) preset
 //   4    NSEL         rw      [1:0] feedback counter select: 00 /4, 01 /5, 10 /6 (11 -> 10)
@@ -25,8 +27,12 @@
 //  13    BAND         ro      present band
 //  14    INT          ro      integer part of the integrator
 //  15    DTRIM        ro      the gain trim's count D (jetrelock_seq)
-// Gain scales: jetrelock_lf. Each byte takes effect when written (one cycle of a mixed value
-// in a running loop: write gains with the loop held, CTRL loop_en = 0, or accept it).
+// Gain scales: jetrelock_lf. Each byte takes effect when written: as it is where no trim has
+// scaled the gains (or with trim_en = 0), else times the last trim's ratio R / 256
+// (jetrelock_seq recomputes the four gains in use from the registers within 5 cycles of a
+// gain write, gain_wr). A running loop may see a few cycles of a mixed value: write gains with
+// the loop held, CTRL loop_en = 0, or accept it. trim_en = 0 takes the registers as they are
+// at once, trim_en = 1 the trimmed values again.
 module jetrelock_regs #(
     parameter logic [2:0]  BAND_PRESET = 3'd4,
     parameter logic [7:0]  FINE_PRESET = 8'd136,
@@ -54,6 +60,7 @@ module jetrelock_regs #(
     output logic        load,
     output logic        lol_clr,
     output logic        cal_req,
+    output logic        gain_wr,      // a gain byte was written (the cycle after the write)
     output logic [2:0]  band_pre,
     output logic [7:0]  fine_pre,
     output logic [11:0] kp_acq,
@@ -81,6 +88,7 @@ module jetrelock_regs #(
             load     <= 1'b0;
             lol_clr  <= 1'b0;
             cal_req  <= 1'b0;
+            gain_wr  <= 1'b0;
             band_pre <= BAND_PRESET;
             fine_pre <= FINE_PRESET;
             kp_acq   <= KP_ACQ;
@@ -92,6 +100,7 @@ module jetrelock_regs #(
             load    <= wr && reg_addr == 4'd1 && reg_wdata[0];
             lol_clr <= wr && reg_addr == 4'd1 && reg_wdata[1];
             cal_req <= wr && reg_addr == 4'd1 && reg_wdata[2];
+            gain_wr <= wr && reg_addr >= 4'd5 && reg_addr <= 4'd10;
             if (wr) begin
                 case (reg_addr)
                     4'd0:  begin

@@ -30,15 +30,22 @@
 //             the target, by interpolation (jetrelock_udiv). If p lies outside 8 .. 247 the
 //             band moves by one toward it and TRIM runs again, once; after that a p within
 //             0 .. 255 is clamped to 8 .. 247, and a p outside it is a failure.
-//   SCALE [3] with trim_en, the gains in use are the gain registers times D_NOM / D (the
-//             registers hold the gains designed for D = D_NOM): R = 256 D_NOM / D, then
-//             K = K_reg R / 256 for each of the four gains, saturated at 4095. Without trim_en
-//             the registers are used as they are. Then the preset p is loaded and RUN starts.
+//   SCALE [3] R = 256 D_NOM / D, then the trimmed gains K = K_reg R / 256 for each of the
+//             four, saturated at 4095 (the registers hold the gains designed for D = D_NOM).
+//             With trim_en they are the gains in use; without it the registers are, as they
+//             are (trim_en is read every cycle: R and the trimmed gains are kept, so setting
+//             or clearing it after a calibration takes effect at once). A gain register
+//             written after the trim (gain_wr) starts the four products again from the
+//             registers with the same R: a written gain takes effect, scaled, within 5
+//             cycles (until then the gains in use may be a mix of old and new). Then the
+//             preset p is loaded and RUN starts.
 //   SLEEP [4] standby: ring and dividers off, the loop held (the loop filter, modulator and
 //             band keep their state).
 //   WAKE  [5] standby released: the ring on for WAKE_N cycles with the held codes;
 //   WDIV  [5] then the dividers on: en_div leaves the logic at this state's rising edge or
-//             half a cycle later (div_rise; jetrelock_ctrl retimes it on the falling edge), and
+//             half a cycle later (div_rise; jetrelock_ctrl retimes it on the falling edge and
+//             selects one of the two flops; div_rise changes only in WAKE's first cycle, while
+//             both flops hold 0, so that the select never moves under a 1), and
 //             the counter restarts from its reset, so the first fb edge comes a fixed time
 //             twake later (the chain's start-up, two counter clocks, its delay), near the next
 //             reference edge; one cycle later RUN (or COMP), whose first sample is that first
@@ -83,12 +90,22 @@
 //   - no lock within LOCK_MAX cycles of the loop's start after a calibration or a wake.
 //   One such new search is allowed before lock is reached again; a second is a failure.
 // Without cal_en: reset goes straight to RUN from the presets (the closed-loop bench's start),
-// and the checks are off. CMD calibrate (cal_req) starts at BIAS from RUN, SLEEP or FAIL.
+// and the checks are off. en_dco and en_div reset to 0 with CAL_EN (the product's build: BIAS
+// keeps them off, RING turns them on) and to 1 without it (the ring runs at the presets in
+// reset, so that the loop answers the first compared edge after the release).
+// CMD calibrate (cal_req) starts at BIAS from RUN, SLEEP or FAIL. Written in BIAS or RING it is
+// served by the calibration that is starting (nothing has been counted yet); written in any
+// other state (the band search, the trim, the scale, a wake or the learning restart, COMP) it
+// is held (cal_pend) and taken when the sequencer next reaches RUN, SLEEP or FAIL: never
+// dropped.
+// Standby during the learning restart's pull-in (acc_on, before its lock) stops the sum: the
+// learning is re-armed (learn_pending), so that the offset is learned at the next lock after
+// the wake, not lost until the next calibration.
 // Every output is a flop; run is decoded from the state register and loop_en.
 module jetrelock_seq #(
     parameter logic [2:0] BAND_PRESET = 3'd4,
     parameter bit         CAL_EN      = 1'b1,
-    parameter int         D_NOM       = 36,    // trim count at the design point (jetrelock_ctrl)
+    parameter int         D_NOM       = 37,    // trim count at the design point (jetrelock_ctrl)
     parameter int         BIAS_N      = 8,
     parameter int         RING_N      = 4,
     parameter int         SETTLE_N    = 5,     // DAC settling (2) and the counter's crossing (3)
@@ -108,6 +125,7 @@ module jetrelock_seq #(
     input  logic        trim_en,
     input  logic        load_req,     // CMD: load the presets (in RUN)
     input  logic        cal_req,      // CMD: calibrate
+    input  logic        gain_wr,      // a gain register was written (the cycle after)
     input  logic [2:0]  band_pre,
     input  logic [7:0]  fine_pre,
     input  logic [9:0]  fcount,       // fb rising edges, reference domain (jetrelock_fcnt)
@@ -135,7 +153,8 @@ module jetrelock_seq #(
     output logic        off_en,       // COMP: the code is the integrator plus off
     output logic signed [8:0] off,
     output logic [7:0]  d_meas,       // the trim's D, for readback
-    output logic [2:0]  st_code
+    output logic [2:0]  st_code,
+    output logic        clk_en        // the loop filter's clock gate: low in standby
 );
     localparam logic [7:0] TRIM_LO = 8'd32, TRIM_HI = 8'd224, MID = 8'd128;
     // D_MIN: the smallest D (both edges) that is not cal_fail; TRIM_T: the trim's count at the
@@ -143,7 +162,7 @@ module jetrelock_seq #(
     localparam int         SPAN = 192, D_MIN = 4, TRIM_T = 2 * TRIM_M;
     localparam logic [7:0] P_LO = 8'd8, P_HI = 8'd247;   // the preset's window
 
-    if (BIAS_N < 1 || BIAS_N > 255 || RING_N < 1 || RING_N > 255 || WAKE_N < 1 ||
+    if (BIAS_N < 1 || BIAS_N > 255 || RING_N < 1 || RING_N > 255 || WAKE_N < 2 ||
         WAKE_N > 255 || SETTLE_N < 1 || SETTLE_N > 255 || SEARCH_M < 8 || SEARCH_M > 255 ||
         TRIM_M < 8 || TRIM_M > 384 || FCHK_M < 8 || FCHK_M > 250 || FCHK_TOL < 0 ||
         LOCK_MAX < 16 || LOCK_MAX > 511 || RAIL_N < 1 || RAIL_N > 255 || D_NOM < 1 ||
@@ -198,7 +217,7 @@ module jetrelock_seq #(
     logic [7:0]  tmr;
     logic [1:0]  j;                   // band-search bit
     logic [2:0]  b_acc;
-    logic        have_ok, tph, stepped, pre_sign, dv_busy, trimmed, tries;
+    logic        have_ok, tph, stepped, pre_sign, dv_busy, trimmed, tries, resc;
     logic [9:0]  c_ok, c_fail, cl;
     logic [10:0] dcnt;                // D = ch - cl, signed
     logic [15:0] ratio;
@@ -208,7 +227,8 @@ module jetrelock_seq #(
     logic [8:0]  lk_tmr;
     logic [7:0]  fc_tmr, rail_cnt;
     logic [9:0]  fc_c0;
-    logic        learn_pending, learn, acc_on, a_valid, switched, a_chk;
+    logic        learn_pending, learn, acc_on, a_valid, switched, a_chk, div_flip;
+    logic        cal_pend, cal_go;     // a calibrate held until a state that takes it
     logic [17:0] s_acc;
     logic [8:0]  n_acc;
     logic signed [15:0] a_off, r_rem;
@@ -259,10 +279,13 @@ module jetrelock_seq #(
     logic unused_kprod;
     assign unused_kprod = ^k_prod[7:0];
 
-    assign kp_acq = trimmed ? kt[0] : kp_acq_r;
-    assign ki_acq = trimmed ? kt[1] : ki_acq_r;
-    assign kp_trk = trimmed ? kt[2] : kp_trk_r;
-    assign ki_trk = trimmed ? kt[3] : ki_trk_r;
+    // the gains in use: the trimmed ones where a trim has computed them and trim_en is set
+    logic use_kt;
+    assign use_kt = trimmed && trim_en;
+    assign kp_acq = use_kt ? kt[0] : kp_acq_r;
+    assign ki_acq = use_kt ? kt[1] : ki_acq_r;
+    assign kp_trk = use_kt ? kt[2] : kp_trk_r;
+    assign ki_trk = use_kt ? kt[3] : ki_trk_r;
 
     // the preset from the divider's quotient, signed; its range checks
     logic signed [19:0] p_s;
@@ -278,6 +301,9 @@ module jetrelock_seq #(
     logic [10:0] d_hi, d_lo;
     assign d_hi = 11'(c_fail) - 11'(SEARCH_M);
     assign d_lo = 11'(SEARCH_M) - 11'(c_ok);
+
+    // CMD calibrate now or held from a state that does not take it (RUN, SLEEP, FAIL take it)
+    assign cal_go = cal_req || cal_pend;
 
     // the new-search decision in RUN
     logic recal;
@@ -319,6 +345,7 @@ module jetrelock_seq #(
         load_code <= MID;
         m_go      <= 1'b1;
         trimmed   <= 1'b0;
+        resc      <= 1'b0;
         lk_arm    <= 1'b0;
         fc_arm    <= 1'b0;
         a_valid   <= 1'b0;
@@ -331,8 +358,12 @@ module jetrelock_seq #(
             st        <= CAL_EN ? S_BIAS : S_RUN;
             tmr       <= 8'(BIAS_N - 1);
             band      <= BAND_PRESET;
-            en_dco    <= 1'b1;
-            en_div    <= 1'b1;
+            // the ring and dividers off in reset where the calibration follows (its BIAS
+            // holds them off and RING turns them on), so that nothing is enabled while the
+            // supplies ramp; a build without it (CAL_EN 0: the loop runs from the presets at
+            // the release) keeps them on in reset, its ring running at the presets
+            en_dco    <= !CAL_EN;
+            en_div    <= !CAL_EN;
             cal_fail  <= 1'b0;
             load      <= 1'b0;
             load_code <= MID;
@@ -348,6 +379,7 @@ module jetrelock_seq #(
             stepped   <= 1'b0;
             pre_sign  <= 1'b0;
             trimmed   <= 1'b0;
+            resc      <= 1'b0;
             tries     <= 1'b0;
             c_ok      <= '0;
             c_fail    <= '0;
@@ -369,6 +401,9 @@ module jetrelock_seq #(
             switched  <= 1'b0;
             a_chk     <= 1'b0;
             div_rise  <= 1'b1;   // the rising edge first (WDIV)
+            div_flip  <= 1'b0;
+            cal_pend  <= 1'b0;
+            clk_en    <= 1'b1;
             learn     <= 1'b0;
             acc_on    <= 1'b0;
             a_valid   <= 1'b0;
@@ -381,6 +416,23 @@ module jetrelock_seq #(
             load  <= 1'b0;
             m_go  <= 1'b0;
             dv_go <= 1'b0;
+            // a calibrate outside RUN, SLEEP and FAIL is held for them; BIAS and RING serve it
+            // (the states that take it clear it as they go to BIAS)
+            // the clock gate of the loop filter and the counters' reference side
+            // (jetrelock_ctrl): low from SLEEP's second cycle (the first gives them an edge
+            // with the loop held) to WAKE's first (they restart at WAKE's second edge, two
+            // cycles before the dividers)
+            clk_en <= (st != S_SLEEP);
+            // the four trimmed gains, one a cycle (after SCALE's ratio, and again after a
+            // gain write once they exist); a write during a pass starts it again
+            if (resc) begin
+                kt[sidx] <= k_sat;
+                sidx <= sidx + 1'b1;
+                if (sidx == 2'd3) begin resc <= 1'b0; trimmed <= 1'b1; end
+            end
+            if (gain_wr && (trimmed || resc)) begin resc <= 1'b1; sidx <= 2'd0; end
+            if (st == S_BIAS || st == S_RING) cal_pend <= 1'b0;
+            else if (cal_req && st != S_RUN && st != S_SLEEP && st != S_FAIL) cal_pend <= 1'b1;
             case (st)
                 S_BIAS: begin
                     en_dco <= 1'b0;
@@ -450,11 +502,9 @@ module jetrelock_seq #(
                             st <= S_FAIL; cal_fail <= 1'b1; en_dco <= 1'b0; en_div <= 1'b0;
                         end else begin
                             load_code <= p_below ? P_LO : p_above ? P_HI : p_s[7:0];
-                            st <= S_SCALE; sidx <= 2'd0;
-                            if (trim_en) begin
-                                dv_n <= 18'(D_NOM) << 8; dv_d <= dcnt[9:0];
-                                dv_go <= 1'b1; dv_busy <= 1'b1;
-                            end
+                            st <= S_SCALE;
+                            dv_n <= 18'(D_NOM) << 8; dv_d <= dcnt[9:0];
+                            dv_go <= 1'b1; dv_busy <= 1'b1;
                         end
                     end
                 end
@@ -463,11 +513,10 @@ module jetrelock_seq #(
                         if (dv_done) begin
                             dv_busy <= 1'b0;
                             ratio <= (dv_q[17:16] != 0) ? 16'hFFFF : dv_q[15:0];
+                            resc <= 1'b1; sidx <= 2'd0;     // the four products, above
                         end
-                    end else if (trim_en && !trimmed) begin
-                        kt[sidx] <= k_sat;
-                        sidx <= sidx + 1'b1;
-                        if (sidx == 2'd3) trimmed <= 1'b1;
+                    end else if (!trimmed || resc) begin
+                        // the products' pass
                     end else begin
                         // the preset loaded (load_code holds it), then the dividers restart
                         // at a reference edge as after a wake; the offset is learned after
@@ -488,8 +537,9 @@ module jetrelock_seq #(
                     if (a_chk) begin
                         a_chk <= 1'b0;
                         if (a_big && !switched) begin
-                            // over a quarter period: the other release edge, learn again
-                            div_rise <= !div_rise; switched <= 1'b1; learn_pending <= 1'b1;
+                            // over a quarter period: the other release edge (taken in the
+                            // next WAKE, while both of en_div's flops hold 0), learn again
+                            div_flip <= 1'b1; switched <= 1'b1; learn_pending <= 1'b1;
                         end else a_valid <= 1'b1;
                     end
                     if (lk_arm && lk_tmr != 0) lk_tmr <= lk_tmr - 1'b1;
@@ -502,8 +552,8 @@ module jetrelock_seq #(
                     if (!lock && (int_code == 8'd0 || int_code == 8'hFF)) begin
                         if (rail_cnt != 8'(RAIL_N - 1)) rail_cnt <= rail_cnt + 1'b1;
                     end else rail_cnt <= '0;
-                    if (cal_req) begin
-                        st <= S_BIAS; tmr <= 8'(BIAS_N - 1); tries <= 1'b0;
+                    if (cal_go) begin
+                        st <= S_BIAS; tmr <= 8'(BIAS_N - 1); tries <= 1'b0; cal_pend <= 1'b0;
                     end else if (recal) begin
                         if (tries) begin
                             st <= S_FAIL; cal_fail <= 1'b1; en_dco <= 1'b0; en_div <= 1'b0;
@@ -514,6 +564,8 @@ module jetrelock_seq #(
                     end else if (standby) begin
                         st <= S_SLEEP; en_dco <= 1'b0; en_div <= 1'b0;
                         lk_arm <= 1'b0; fc_arm <= 1'b0; acc_on <= 1'b0;
+                        // the learning restart's pull-in cut short: learn at the next lock
+                        if (acc_on && !lock) learn_pending <= 1'b1;
                     end else if (learn_pending && lock && !acc_on) begin
                         // the learning restart: the dividers off and on again, ring running
                         st <= S_WAKE; tmr <= 8'(WAKE_N - 1); en_div <= 1'b0;
@@ -523,15 +575,23 @@ module jetrelock_seq #(
                     end
                 end
                 S_SLEEP: begin
-                    if (cal_req) begin
-                        st <= S_BIAS; tmr <= 8'(BIAS_N - 1); tries <= 1'b0;
+                    if (cal_go) begin
+                        st <= S_BIAS; tmr <= 8'(BIAS_N - 1); tries <= 1'b0; cal_pend <= 1'b0;
                     end else if (!standby) begin
                         st <= S_WAKE; tmr <= 8'(WAKE_N - 1); en_dco <= 1'b1;
                     end
                 end
                 S_WAKE: begin
                     if (tmr == 0) begin st <= S_WDIV; en_div <= 1'b1; end
-                    else tmr <= tmr - 1'b1;
+                    else begin
+                        tmr <= tmr - 1'b1;
+                        // the release edge changes here only: en_div's rising-edge flop has
+                        // held 0 since WAKE began and keeps it at this edge, and its
+                        // falling-edge copy took that 0 half a cycle ago (WAKE_N >= 2), so
+                        // the select of jetrelock_ctrl's en_div changes while both its
+                        // inputs are 0 (no hazard on the dividers' reset)
+                        if (div_flip) begin div_rise <= !div_rise; div_flip <= 1'b0; end
+                    end
                 end
                 S_WDIV: begin
                     rail_cnt <= '0;
@@ -551,8 +611,8 @@ module jetrelock_seq #(
                 end
                 default: begin  // S_FAIL
                     en_dco <= 1'b0; en_div <= 1'b0; cal_fail <= 1'b1;
-                    if (cal_req) begin
-                        st <= S_BIAS; tmr <= 8'(BIAS_N - 1); tries <= 1'b0;
+                    if (cal_go) begin
+                        st <= S_BIAS; tmr <= 8'(BIAS_N - 1); tries <= 1'b0; cal_pend <= 1'b0;
                     end
                 end
             endcase

@@ -10,7 +10,7 @@
 //      2 x 128 x 192 x 0.05 MHz / 2.0 GHz = 1.2, below D_MIN (4): cal_fail, ring and dividers
 //      off, STATUS state 6, DTRIM reads the count (0 .. 3).
 //   2. a scaled gain saturated: KP_ACQ written 4095 before the trim, kdco 1.0 MHz/LSB (D about
-//      25, R = 256 x 36 / D about 368): KP_ACQ in use 4095 (4095 R / 256 passes 12 bits), the
+//      25, R = 256 x 37 / D about 379): KP_ACQ in use 4095 (4095 R / 256 passes 12 bits), the
 //      other three K_reg R / 256 (truncated), the loop starts (no cal_fail).
 //   3. a code at its rail, twice: the detector held at count 0 with dn (feedback early, -8
 //      steps) from the loop's start: the integrator falls to code 0; 4 cycles there while
@@ -26,7 +26,16 @@
 //      COMP the integrator, the modulator's accumulator and the band keep the values they had
 //      when the loop stopped, the code its value through SLEEP; the loop then runs on from
 //      them (the first update in RUN moves the integrator by the one table step of the +0.5
-//      step sample, Ki x 1 half step).
+//      step sample, Ki x 1 half step). Asleep, the loop filter's gated clock (clk_g) makes no
+//      edge while the register port still reads the held code (FINE).
+//   6. standby during the learning restart's pull-in: standby raised as the pull-in's sum starts
+//      (before its lock): asleep, the learning is still pending and no offset is valid; after
+//      the wake the learning restart runs again at the next lock and the offset becomes valid.
+//   7. CMD calibrate written during the band search (a state that does not take it): held,
+//      and taken when the sequencer reaches RUN (BIAS within a few cycles of RUN), once.
+//   8. a gain written after the calibration: KI_TRK's low byte written in RUN (the register
+//      384): within 6 cycles the gain in use is 384 R / 256 (the trim's R); CTRL trim_en
+//      cleared: the four gains in use are the registers; set again: the trimmed values.
 // Prints "checks = N failures = M"; $fatal on any failure.
 `timescale 1ns/1ps
 module jetrelock_branch_tb;
@@ -70,6 +79,10 @@ module jetrelock_branch_tb;
             fails++;
         end else $display("ok   %s: %0.3f", what, got);
     endtask
+
+    // the gated clock's rising edges (the loop filter's and the counters' reference side)
+    int gclk_n = 0;
+    always @(posedge dut.clk_g) gclk_n++;
 
     // wait (at most n rising edges) until the sequencer decides on a new band search (recal, in
     // RUN, the cycle before it leaves); returns the edges waited
@@ -169,6 +182,8 @@ module jetrelock_branch_tb;
         wait_state(dut.u_seq.S_SLEEP, 10, c2);
         i_sleep = dut.u_lf.integ; a_sleep = dut.u_lf.acc; b_sleep = band; code_sleep = fine();
         held = 1;
+        @(posedge clk); #0.1;
+        c1 = gclk_n;
         repeat (40) begin
             @(posedge clk); #0.1;
             if (dut.u_lf.integ != i_sleep || dut.u_lf.acc != a_sleep || band != b_sleep ||
@@ -176,6 +191,8 @@ module jetrelock_branch_tb;
         end
         expect_in("case 5 integrator, accumulator, band and code held asleep", held, 1, 1);
         expect_in("case 5 ring and dividers off asleep", int'(en_dco) + int'(en_div), 0, 0);
+        expect_in("case 5 the gated clock stopped asleep (edges in 40 cycles)", gclk_n - c1, 0, 0);
+        rd(4'd12, v); expect_in("case 5 FINE read asleep: the held code", v, code_sleep, code_sleep);
         @(negedge clk); standby = 1'b0;
         held = 1;
         c2 = 0;
@@ -190,6 +207,72 @@ module jetrelock_branch_tb;
         expect_in("case 5 the first update moves the integrator by Ki x 1 half step",
                   int'(dut.u_lf.integ) - i_sleep, int'(dut.u_lf.ti[0]), int'(dut.u_lf.ti[0]));
         expect_in("case 5 no cal_fail", cal_fail, 0, 0);
+
+        // ---- 6: standby during the learning restart's pull-in ----
+        det_mode = 0;
+        rst_n = 1'b0; #20 rst_n = 1'b1;
+        c1 = 0;
+        while (!dut.u_seq.acc_on && c1 < 3000) begin @(posedge clk); c1++; end
+        $display("case 6: the learning restart's sum started %0d cycles after reset", c1);
+        @(negedge clk); standby = 1'b1;
+        wait_state(dut.u_seq.S_SLEEP, 10, c2);
+        expect_in("case 6 asleep before the pull-in's lock", int'(dut.u_seq.st),
+                  int'(dut.u_seq.S_SLEEP), int'(dut.u_seq.S_SLEEP));
+        expect_in("case 6 asleep: the learning pending again, no offset valid",
+                  int'(dut.u_seq.learn_pending) + 2 * int'(dut.u_seq.a_valid), 1, 1);
+        repeat (10) @(posedge clk);
+        @(negedge clk); standby = 1'b0;
+        c2 = 0;
+        while (!dut.u_seq.a_valid && c2 < 1000) begin @(posedge clk); c2++; end
+        $display("case 6: the offset learned %0d cycles after the wake", c2);
+        expect_in("case 6 the offset learned after the wake", dut.u_seq.a_valid, 1, 1);
+
+        // ---- 7: CMD calibrate written during the band search ----
+        rst_n = 1'b0; #20 rst_n = 1'b1;
+        wait_state(dut.u_seq.S_SRCH, 100, c0);
+        repeat (10) @(posedge clk);
+        wr(4'd1, 8'h04);
+        wait_state(dut.u_seq.S_RUN, 3000, c1);
+        c2 = 0;
+        while (int'(dut.u_seq.st) != int'(dut.u_seq.S_BIAS) && c2 < 20) begin
+            @(posedge clk); #0.1; c2++;
+        end
+        $display("case 7: calibrate written in the search: RUN after %0d cycles, BIAS %0d later", c1, c2);
+        expect_in("case 7 the held calibrate taken on reaching RUN", int'(dut.u_seq.st),
+                  int'(dut.u_seq.S_BIAS), int'(dut.u_seq.S_BIAS));
+        wait_state(dut.u_seq.S_RUN, 3000, c1);
+        held = 1;
+        repeat (50) begin
+            @(posedge clk); #0.1;
+            if (int'(dut.u_seq.st) == int'(dut.u_seq.S_BIAS)) held = 0;
+        end
+        expect_in("case 7 taken once: the second calibration's RUN stays", held, 1, 1);
+
+        // ---- 8: a gain written after the calibration ----
+        kdco = 1.0e6; det_mode = 0;
+        rst_n = 1'b0; #20 rst_n = 1'b1;
+        wait_state(dut.u_seq.S_RUN, 3000, c0);
+        repeat (20) @(posedge clk);
+        wr(4'd8, 8'h80);                       // KI_TRK = 0x100 | 0x80 = 384
+        repeat (6) @(posedge clk); #0.1;
+        $display("case 8: R %0d, KI_TRK register %0d, in use %0d", dut.u_seq.ratio,
+                 dut.ki_trk_r, dut.ki_trk);
+        expect_in("case 8 KI_TRK register written", dut.ki_trk_r, 384, 384);
+        expect_in("case 8 KI_TRK in use = 384 R / 256", dut.ki_trk,
+                  (384 * int'(dut.u_seq.ratio)) >> 8, (384 * int'(dut.u_seq.ratio)) >> 8);
+        expect_in("case 8 KP_ACQ in use still K_reg R / 256", dut.kp_acq,
+                  (int'(dut.kp_acq_r) * int'(dut.u_seq.ratio)) >> 8,
+                  (int'(dut.kp_acq_r) * int'(dut.u_seq.ratio)) >> 8);
+        wr(4'd0, 8'h07);                       // trim_en = 0 (loop_en, gear_en, cal_en kept)
+        @(posedge clk); #0.1;
+        expect_in("case 8 trim_en 0: the gains in use are the registers",
+                  int'(dut.kp_acq == dut.kp_acq_r && dut.ki_acq == dut.ki_acq_r &&
+                       dut.kp_trk == dut.kp_trk_r && dut.ki_trk == dut.ki_trk_r), 1, 1);
+        wr(4'd0, 8'h0F);                       // trim_en = 1 again
+        @(posedge clk); #0.1;
+        expect_in("case 8 trim_en 1 again: KI_TRK in use 384 R / 256", dut.ki_trk,
+                  (384 * int'(dut.u_seq.ratio)) >> 8, (384 * int'(dut.u_seq.ratio)) >> 8);
+        expect_in("case 8 no cal_fail", cal_fail, 0, 0);
         $display("checks = %0d failures = %0d", checks, fails);
         if (fails != 0) $fatal(1, "branch bench: %0d failures", fails);
         $finish;

@@ -9,13 +9,13 @@ sampling edge) are those of "jetrelock: architecture and interface conventions",
 
 | module | role |
 |---|---|
-| `jetrelock_ctrl` | top; ports of the block plan (see "jetrelock: blocks and ports"); the decoder on the detector's pins, its sampling flops (falling edge: the 3-bit index) and the index's decode to the one-hot select and perr2 after them, the clock inversions (clk, fbclk), the reset synchroniser, the two feedback counters |
+| `jetrelock_ctrl` | top; ports of the block plan (see "jetrelock: blocks and ports"); the decoder on the detector's pins, its sampling flops (falling edge: the 3-bit index) and the index's decode to the one-hot select and perr2 after them, the clock inversions (clk, fbclk), the standby clock gate (`sg13g2_lgcp_1`: section "Standby: the gated clock"), the reset synchroniser, the two feedback counters |
 | `jetrelock_perr` | phase-error decoder, combinational on the detector's pins ahead of the sampling flops: count of ones of `tdc_q`; count 1 .. 6: `perr2 = 2 count - 7` half steps; count 0 or 7: the bang-bang sign at +-`SAT_STEPS` steps (default 8), whatever the count says (the fold rule below); eight outcomes numbered `idx` 0 .. 7 |
 | `jetrelock_lf` | proportional-integral filter with its modulator, computed ahead: a registered table of the gear in use, the eight possible next states, the 8-way AND-OR selection by the one-hot `sel` (decoded from the sampled index: exactly one line high whatever the flops hold), the registered code, integrator, accumulator and DAC lines |
 | `jetrelock_dsm` | one outcome: `I + acc +- table entry`, the first-order delta-sigma step (the FI = 17 fractional bits carry into the code), clamps (code 0 .. 255, integrator 0 .. 256 - 2^-17), the split into `fine_t` (thermometer from t0) and `fine_l` |
 | `jetrelock_lockdet` | window +-2 TDC steps; `TRK_N` (16) consecutive samples in it shift acquisition to tracking gains, `LOCK_N` (16) set `lock`; `LOL_N` (2) consecutive samples outside drop both and set sticky `lol` if locked; a single sample outside only restarts the count; a preset load or standby clears trk and lock without `lol` |
 | `jetrelock_regs` | register block, 8-bit port (map below) |
-| `jetrelock_seq` | the start-up sequencer, coarse band search, DCO-gain trim and the standby controller (section "Start-up, calibration and standby"); drives `band`, `en_dco`, `en_div`, `cal_fail`, the loop filter's load and run, and the gains in use |
+| `jetrelock_seq` | the start-up sequencer, coarse band search, DCO-gain trim and the standby controller (section "Start-up, calibration and standby"); drives `band`, `en_dco`, `en_div`, `cal_fail`, the loop filter's load and run, the gains in use (rescaled after a gain write) and the clock gate's enable |
 | `jetrelock_fcnt` | a feedback-edge counter: a 10-bit count and its Gray code in `fbclk`'s domain, two synchroniser flops and the Gray-to-binary conversion in the reference domain (two of them: fb's rising edges, and its falling edges on the inverted fbclk) |
 | `jetrelock_udiv` | a sequential divider (restoring, one quotient bit a cycle) for the trim's preset and gain scale |
 
@@ -78,7 +78,12 @@ reaches about 150 flops within half a cycle); the next rising edge is the first 
 the codes, from the sample taken on that falling edge. "After reset" is from that rising edge
 on. In the loop, `rstn` rising 2 ns before a compared edge: the codes change one cycle after
 that edge, answering its sample (the loop bench needs no earlier start). While held and until
-that edge the outputs sit at the presets, and `en_dco`, `en_div` are high. The table and the
+that edge the outputs sit at the presets. `en_dco` and `en_div` are low in reset in the
+product's build (`CAL_EN` 1: nothing is enabled while the supplies ramp; the calibration's BIAS
+keeps them low for its 8 cycles and RING turns them on) and high in a build without the
+calibration at reset (`CAL_EN` 0, the closed-loop benches' co-simulation builds: their loop
+runs from the presets at the release, its ring running in reset). The reset test checks both
+(`signoff sim ... reset`). The table and the
 sampling flops have no reset: the table follows the gain registers on every rising edge (also
 in reset), and the synchroniser lets at least one rising edge pass before the first update.
 
@@ -102,7 +107,7 @@ clears `loop_en` and `gear_en`).
 | addr | name | bits |
 |---|---|---|
 | 0 | CTRL | [0] loop_en, [1] gear_en (0: tracking gains throughout), [2] cal_en (reset and a frequency error start the calibration; reset value `CAL_EN`), [3] trim_en (the trim scales the gains; reset value `TRIM_EN`) |
-| 1 | CMD (w) | [0] load presets (in RUN; also clears the lock detector, no `lol`), [1] clear lol, [2] calibrate (from RUN, standby or cal_fail); strobes, read 0 |
+| 1 | CMD (w) | [0] load presets (in RUN; also clears the lock detector, no `lol`), [1] clear lol, [2] calibrate: taken at once in RUN, standby or cal_fail; written during BIAS or RING, served by the calibration that is starting; written in any other state (band search, trim, scale, wake, the learning restart, COMP), held and taken when the sequencer next reaches RUN, standby or cal_fail (never dropped; STATUS's state field shows it start: 1); strobes, read 0 |
 | 2 | BAND_PRE | [2:0] |
 | 3 | FINE_PRE | [7:0], the integrator's and code's preset |
 | 4 | NSEL | [1:0]: 00 /4, 01 /5, 10 /6 (11 is written as 10) |
@@ -114,11 +119,18 @@ clears `loop_en` and `gear_en`).
 | 12, 13, 14 | FINE, BAND, INT (ro) | present fine code, band, integer part of the integrator |
 | 15 | DTRIM (ro) | the gain trim's count D of both fb edges (0 before a trim, 255 above it) |
 
-A gain byte takes effect when written (one cycle with a mixed value in a running loop: write
-gains with `loop_en` = 0, or accept it). Parameters and defaults: `BAND_PRESET` 4,
+A gain byte takes effect when written. Before any trim, or with `trim_en` = 0, the loop uses
+the registers as they are; after a trim, with `trim_en` = 1, it uses each register times the
+last trim's ratio R / 256 (R = floor(256 D_NOM / D), kept until the next trim): a gain write
+starts the sequencer's four products again from the registers with the same R, so the written
+gain is in use, scaled, within 5 cycles, and `trim_en` cleared or set after a calibration takes
+effect at the next cycle (the branches bench, case 8). A running loop may see a few cycles of a
+mixed value while a 12-bit gain is written byte by byte or rescaled: write gains with
+`loop_en` = 0, or accept it. The calibration computes R and the trimmed gains whatever
+`trim_en` (about 20 cycles more in a calibration with `trim_en` = 0 than before). Parameters and defaults: `BAND_PRESET` 4,
 `FINE_PRESET` 136, `KP_ACQ` 420, `KI_ACQ` 448, `KP_TRK` 336, `KI_TRK` 359 (the design point's:
 section "Loop gains"), `NSEL_PRESET` 01 (/5), `GEAR_EN` 1, `SAT_STEPS` 8, `LOCK_N` 16, `TRK_N`
-16, `LOL_N` 2, `CAL_EN` 1, `TRIM_EN` 1, `D_NOM` 36, `SEARCH_M` 64, `TRIM_M` 128 (8 .. 384; the
+16, `LOL_N` 2, `CAL_EN` 1, `TRIM_EN` 1, `D_NOM` 37, `SEARCH_M` 64, `TRIM_M` 128 (8 .. 384; the
 co-simulation wrapper's `CAL_EN` default is 0: the closed-loop bench starts from the presets;
 its gains, D_NOM and TRIM_M are the top's, given by model/cosim.tcl); overridden per build
 (`iverilog -P jetrelock_ctrl.FINE_PRESET=140`, or the co-simulation build's `NAME=VALUE`).
@@ -150,43 +162,78 @@ in 2^-17 LSB per half step.
 ### The design point and the reset gains
 
 The reset gains in `jetrelock_ctrl` are the gains at one design point: the typical corner's
-figures on the extracted ring, KDCO 1.47 MHz/LSB at 2.0 GHz and a TDC step of 20.11 ps (the
-CI script's clean-clone run of 37e3d50, 2026-12-19: the loop bench's tuning search and TDC deck
-at tt), N = 20, fref = 100 MHz, so G = 0.3655: KP_ACQ 420 (0.820 LSB/step), KI_ACQ 448 (0.109),
-KP_TRK 336 (0.328), KI_TRK 359 (0.00548), and D_NOM = 36, the trim's count there (2 x 128 x 192
-x 1.47 MHz / 2.0 GHz = 36.1). These RTL lines are the one place the numbers are written:
-`python3 -m measure.loopsim rtl` reads them (and TRIM_M), the co-simulation build takes them
-from there when none is given, and tests/test_model_loopsim.py checks that they are the
-formula's at the design point.
+figures on the extracted ring, KDCO 1.47 MHz/LSB at 2.0 GHz (the local gain at the lock point)
+and a TDC step of 20.11 ps (the CI script's clean-clone run of 37e3d50, 2026-12-19: the loop
+bench's tuning search and TDC deck at tt), N = 20, fref = 100 MHz, so G = 0.3655: KP_ACQ 420
+(0.820 LSB/step), KI_ACQ 448 (0.109), KP_TRK 336 (0.328), KI_TRK 359 (0.00548), and D_NOM = 37,
+the trim's count there (next section). These RTL lines are the one place the numbers are
+written: `python3 -m measure.loopsim rtl` reads them (and TRIM_M), the co-simulation build takes
+them from there when none is given, and tests/test_model_loopsim.py checks that they are the
+formula's at the design point and that D_NOM is the trim's count of the design point's secant.
+
+### The trim's design point
+
+The trim does not measure the local gain: it counts fb's edges at fine codes 32 and 224 of the
+chosen band, so its D is the secant across the fine range, D = 2 TRIM_M (f(224) - f(32)) /
+(N fref) in whole counts. The DAC's fine range is not linear: at tt the secant of band 2 is
+1.515 MHz/LSB where the local gain near the preset (code 186 to 202) is 1.47, at fast (band 1)
+2.157 against 2.053. D_NOM was set at first from the local gain (36, 2 x 128 x 192 x 1.47 MHz /
+2.0 GHz = 36.1), which put the trimmed loop 2.9 % below the design point at tt, 1.8 % at slow
+and 5.1 % at fast (the counts below)
+while the loop bench's gains assumed the trim counted the local gain. D_NOM is now the count of
+the secant at the design point: 2 x 128 x 192 x 1.515344 MHz / 2.0 GHz = 37.24, 37 (the secant
+of band 2 at tt from the model bench's blocks of 2026-12-20, model/design_tt.par).
+
+After the trim, the loop gain over the design point's (its DCO part) is D_true / D, where
+D_true = D_NOM x KDCO / 1.47 MHz is the count at which the trim would set the design point's
+gain exactly (KDCO the corner's local gain) and D the trim's count; the trim's gain error is
+D_true / D - 1. At each corner's band for N = 20, on the extracted ring (the loop bench's tuning
+deck at fine codes 32 and 224, run through `signoff sim` at each corner by a scratch runner of
+that bench's own procedure, 2026-12-21; the local gains the tuning bench's, 1.4665 / 1.0023 /
+2.0527 MHz/LSB, the datasheet's block table):
+
+| corner, band | f(32), f(224) | secant | D (exact) | D_true | gain error D_true / D - 1 | with D_NOM 36 before |
+|---|---|---|---|---|---|---|
+| tt, 2 | 1.75589, 2.04671 GHz | 1.5147 MHz/LSB | 37 (37.23) | 36.91 | -0.2 % | -2.9 % |
+| slow, 4 | 1.88472, 2.07748 GHz | 1.0040 | 25 (24.67) | 25.23 | +0.9 % | -1.8 % |
+| fast, 1 | 1.61493, 2.02911 GHz | 2.1572 | 53 (53.01) | 51.67 | -2.5 % | -5.1 % |
+
+The counts' own quantisation adds up to 2.4 counts either way (section "The trim's
+resolution"): 6.5 / 9.7 / 4.5 % at tt / slow / fast. The loop bench measures the same two codes
+(its stage 2b, beside the pre-run) and builds the transistor loop's logic with the gains that the
+trim sets from that D (`python3 -m measure.loopsim gains --trimmed --kdco HZ --f-lo HZ --f-hi HZ
+--ndiv 20 --fref 1e8`, which prints the gains, D and the ratio D_true / D). The closed loop of
+that bench was not run with this change (an hour a corner): the figures above are its stage 2b
+alone.
 
 The trim (section "Start-up, calibration and standby") measures the DCO's gain, never the TDC's
 step, and scales the reset gains by D_NOM / D in integer arithmetic: R = floor(256 D_NOM / D),
 K = floor(K_reg R / 256), 4095 where the product passes 20 bits. `python3 -m measure.loopsim
-gains --trimmed --kdco HZ --ndiv 20 --fref 1e8 [--step S] [--d D]` prints the gains that the
-trim sets at a measured DCO gain (D the count nearest the trim's at that gain, or D as given),
-with the same arithmetic; its Icarus test compares it with the RTL's own result
-(tests/test_model_loopsim.py, the calibration bench's "trim:" line). The loop bench builds the
-transistor loop's logic with those trimmed gains at the corner's measured KDCO (its section 3):
-the loop runs as the product does after its trim, with the corner's TDC step untrimmed.
+gains --trimmed --kdco HZ --ndiv 20 --fref 1e8 [--step S] [--d D | --f-lo HZ --f-hi HZ]` prints
+the gains that the trim sets (D from the frequencies at codes 32 and 224 as the trim counts
+them, or D as given, or, with neither, the count of --kdco taken as the secant), with the same
+arithmetic; its Icarus test compares it with the RTL's own result (tests/test_model_loopsim.py,
+the calibration bench's "trim:" line). The transistor loop thus runs as the product does after
+its trim, with the corner's TDC step untrimmed.
 
 After the trim the loop gain at a corner is the design point's times (step_design / step) x
-(D_true / D_measured). On the block figures of the model bench at each corner (the CI script's
-run of 37e3d50: KDCO 1.47 / 1.00 / 2.05 MHz/LSB, step 20.07 / 22.03 / 18.07 ps at tt / slow /
-fast), with D at its nearest count and two counts off it, the linear discrete-time loop
-(`measure.loopsim.closed_loop`, tracking gear; estimates, not simulated responses) gives:
+(D_true / D). On the block figures above and the model bench's TDC steps (20.07 / 22.03 /
+18.07 ps at tt / slow / fast, model/design_CORNER.par), with D at its nearest count and two
+counts off it, the linear discrete-time loop (`measure.loopsim.closed_loop`, tracking gear;
+estimates, not simulated responses, 2026-12-21) gives:
 
 | corner | D (nearest, range) | gain after trim / design | bandwidth, peaking at 1.03 cycles | at 1.08 cycles |
 |---|---|---|---|---|
-| tt | 36 (34 .. 38) | 1.002 (0.949 .. 1.061) | 2.73 MHz, 0.87 dB (2.55 .. 2.91) | 2.75, 0.87 (2.57 .. 2.94) |
-| slow | 25 (23 .. 27) | 0.913 (0.845 .. 0.992) | 2.40, 0.94 (2.20 .. 2.63; 1.00 dB at most) | 2.41, 0.95 (2.21 .. 2.65) |
-| fast | 50 (48 .. 52) | 1.113 (1.070 .. 1.159) | 3.10, 0.80 (2.96 .. 3.27) | 3.12, 0.81 (2.98 .. 3.30) |
+| tt | 37 (35 .. 39) | 1.000 (0.948 .. 1.057) | 2.72 MHz, 0.87 dB (2.55 .. 2.90) | 2.75, 0.87 (2.57 .. 2.92) |
+| slow | 25 (23 .. 27) | 0.921 (0.853 .. 1.001) | 2.47, 0.92 (2.27 .. 2.72; 0.98 dB at most) | 2.49, 0.93 (2.28 .. 2.74) |
+| fast | 53 (51 .. 55) | 1.085 (1.046 .. 1.128) | 2.98, 0.82 (2.86 .. 3.12) | 3.00, 0.82 (2.88 .. 3.15) |
 
-Every corner lies within 2.20 to 3.30 MHz and 1.01 dB, more than 10% inside the specification's
-1.5 to 5 MHz and 1.5 dB (1.65 to 4.5 MHz): the gains needed no redesign for the loop delay
-(1.03 to 1.08 cycles: the model's 150 ps logic delay with 0.1 to 0.65 ns of DAC settling) or
-the bandwidth. Untrimmed (trim_en = 0, or the jitter row's "no trim"), the reset gains give
-1.65 MHz and 1.24 dB at slow (G 0.621 of the design's), 2.75 MHz at tt and 4.89 MHz at fast
-(1.552), at 1.08 cycles.
+Every corner lies within 2.27 to 3.15 MHz and 0.98 dB, more than 10% inside the specification's
+1.5 to 5 MHz and 1.5 dB (1.65 to 4.5 MHz). (The table before, with D_NOM 36 and D taken from the
+local gain, gave 1.002 / 0.913 / 1.113 and 2.20 to 3.30 MHz: it overstated the trimmed gain by
+the secant's 3 % at tt and 5 % at fast.) Untrimmed (trim_en = 0, or the jitter row's "no trim"),
+the reset gains give 1.65 MHz and 1.24 dB at slow, 2.75 MHz at tt and 4.90 MHz at fast, at 1.08
+cycles (the trim plays no part there).
 
 Large-signal check (`python3 -m measure.loopsim sweep ...`, `measure.loopsim.acquire`): the
 loop through an integer model of the logic as written (decoder with the fold rule, the table's
@@ -212,7 +259,7 @@ bandwidth and peaking rows.
 | RING | 4 | ring and dividers on: the ring starts, the level shifter's bias and the counter settle |
 | band search | 4 x (5 + 64) | successive approximation over the band bits at fine code 128: fb's rising edges counted over 64 reference cycles after 5 cycles of settling (2 of DAC settling, 3 of the counter's crossing); a trial is kept when its count is at most 64 (at or below the target); the last trial not kept is always the kept band + 1, so the band whose count lies nearer 64 is taken; where no trial is kept, band 0 is counted too (one more window) |
 | trim | 2 x (5 + 128) | counts cl, ch of fb's rising and falling edges at fine codes 32 and 224 over 128 cycles (256 at the target): D = ch - cl (edges per 192 LSB) is proportional to KDCO / (N fref), which sets the loop gain whatever N; the preset p = 32 + 192 (256 - cl) / D; outside 8 .. 247 the band moves once toward it and the trim runs again; a p outside 0 .. 255 after that, or D < 4, is `cal_fail` |
-| scale | about 40 | with `trim_en`, each gain in use is its register times D_NOM / D (R = 256 D_NOM / D by the divider, then one multiplier four times, saturated at 4095); D_NOM = 36 is the count at the design point (section "Loop gains") |
+| scale | about 40 | R = 256 D_NOM / D by the divider, then one multiplier four times: each trimmed gain is its register times R / 256, saturated at 4095; with `trim_en` these are the gains in use (and follow a gain write: register map); D_NOM is the count at the design point (section "Loop gains") |
 | restart | 3 | the preset loaded, the dividers restarted (as after a wake), released at the rising edge first |
 | acquisition, tracking | | RUN: the loop from the preset; lock, gear shift and lock detector as before |
 | learning restart | tens | after the first lock, the dividers restarted once more with the ring at the locked frequency, and the fine code summed over the pull-in to the next lock: the restart's offset A in LSB-cycles (the sequencer's header, "The restart's phase offset"); where it exceeds a quarter period the release moves to the other clock edge and A is learned again |
@@ -221,7 +268,9 @@ About 560 cycles from reset release to the loop's start. The cold start's lock a
 learning restart in the model, on the block figures of model/design_tt.par, design_slow.par
 and design_fast.par (the model bench's blocks in the CI script's run of 37e3d50; the logic's
 own reset gains; run_model.tcl coldstart by hand, 2026-12-20, this build): 6.67 / 5.82 / 8.17
-us at tt / slow / fast. (The model bench's figures on the earlier logic: 8.19 / 8.46 / 6.71 us.)
+us at tt / slow / fast. (The model bench's figures on the earlier logic: 8.19 / 8.46 / 6.71 us.) With
+D_NOM 37 and the other repairs of 2026-12-21 the logic bench's cold starts (N = 20) locked 6.592 /
+5.722 / 8.162 us (section "The logic bench").
 The slow and tt corners now need one pull-in after each restart, the fast corner two (its first
 edge 3.33 ns early from the rising edge, past a quarter period, so the release moves to the
 falling edge and the offset is learned again).
@@ -235,13 +284,15 @@ and 8% of gain error. The trim now counts both edges of fb (a second Gray counte
 inverted fbclk; no new port, the same window): a window's count of both edges is within
 max(h, 1 - h) of a period, h being fb's high share (div456: 2 of 4, 2 of 5 and 3 of 6 clocks),
 so D, about twice as large, lies within 2.4 counts of its true value at N = 20 and within 2 at
-N = 16 and 24. The trim's gain error (the bound; the counts' nearest value in brackets):
+N = 16 and 24. The counts' part of the trim's gain error (the bound, at the secants that the
+trim counts, section "The trim's design point"; the table before this one took the local gains,
+1.47 / 1.00 / 2.05 MHz/LSB, for them):
 
 | N = 20 | D, both edges | gain error, at most | one edge's, before |
 |---|---|---|---|
-| tt (1.47 MHz/LSB) | 36.1 | 6.6% | 11% (D 18.1) |
-| slow (1.00) | 24.6 | 9.8% | 17% (D 12.3) |
-| fast (2.05) | 50.4 | 4.8% | 8% (D 25.2) |
+| tt (secant 1.515 MHz/LSB) | 37.2 | 6.4% | 11% (D 18.6) |
+| slow (1.004) | 24.7 | 9.7% | 16% (D 12.3) |
+| fast (2.157) | 53.0 | 4.5% | 8% (D 26.5) |
 
 At N = 16 and 24 the bound is 2 / D: at slow N = 24 (band 6, 0.91 MHz/LSB, D 18.6) 10.7%, the
 largest of the nine corner and N cases the logic bench checks. The model bench's bandwidth rows
@@ -262,7 +313,40 @@ over 32 cycles (from its third cycle) within 32 +-1 (a frequency error over abou
 integrator at 0 or 255 for 4 cycles while unlocked; a lock within 255 cycles. A failed check
 starts a new band search (cal_en); a second failure before lock is reached is `cal_fail`.
 cal_fail is a safe state: ring and dividers off, the loop held, STATUS state 6, until CMD
-calibrate or reset.
+calibrate or reset. A standby that comes during the learning restart's pull-in (its sum
+started, its lock not yet reached) stops the sum and re-arms the learning: the offset is learned
+at the first lock after the wake (that wake itself runs without COMP), not lost until the next
+calibration (the branches bench, case 6). A CMD calibrate is never dropped (register map).
+
+### Standby: the gated clock
+
+In standby the loop filter (`jetrelock_lf`: the code, integrator, accumulator, the 19 DAC line
+flops and the gain tables) and the reference-domain side of both feedback counters
+(`jetrelock_fcnt`: the Gray synchronisers and the converted counts) stop: their clock is `clk`
+through the kit's clock-gate cell `sg13g2_lgcp_1` (a latch open while `clk` is low, ANDed with
+`clk`; instantiated in `jetrelock_ctrl` under `SYNTHESIS`, and written as that latch and AND in
+the RTL that Icarus and Verilator simulate). Its enable `clk_en` is a sequencer flop, low from
+SLEEP's second cycle to WAKE's first: the stopped flops take one edge with the loop held as
+standby begins and start again at WAKE's second edge, two cycles before the dividers restart,
+so the tables and the counters' synchronisers are current before RUN. The synthesis check counts
+219 of the 709 flops behind the gate (the build of 2026-12-21 below). What keeps running on the
+ungated `clk` in standby: the register port (reads and writes; FINE, BAND and INT read the held
+values), the standby synchroniser and the sequencer (the wake request's path, CMD calibrate,
+the gain rescale), the lock detector (CMD clear lol), the reset synchroniser, the detector's
+three sampling flops and en_div's falling-edge flop. Nothing counts sleep time. The fb domain's
+flops stop by themselves (the dividers are off). The branches bench checks that the gated clock
+makes no edge over 40 cycles asleep while FINE reads the held code, and the held state through
+the wake (case 5). The saving was not measured (no power simulation of the logic was run).
+
+The platform of the stock flow lists `sg13g2_lgcp_1` among its don't-use cells (for its own
+mapping); an instantiated one is kept: the flow's synthesis (`make synth`, 2026-12-21) kept the
+one instance, and `tclsh benches/logic_gates.tcl -netlist` on that synthesis (in place of the
+routed netlist; the kit's cell model of the gate, zero delay) ran its 13 cases with 0 failures,
+every log equal to the RTL's (2026-12-21, 97 s). In Icarus the RTL with `SYNTHESIS` defined and
+the kit's cell models (the gate, the inverters, the reset buffer) passed the branches bench
+(45 checks) and the reset test (0 unknown). Verilator builds the latch-and-AND form (the
+co-simulation; it was not given the kit's cell model). The place-and-route flow was not run
+with the gate (its clock tree through the gate is not checked).
 
 ### The restart's first compared edge
 
@@ -281,7 +365,13 @@ docs/states.md, schematic, 2026-12-20) found its first decisions after a 2 us st
 "up" whatever the phase, where fb comes back 3.3 or 1.9 ns early (all 8 of the first eight at
 every corner; at 0.34 ns early the first alone), because its reference flop is left set through
 the standby (docs/failures/bbpfd-wake-stale-reference.md); the model's detector does not hold
-that state, so the model's relock figures leave it out. The earlier first choice, the falling
+that state, so the model's relock figures leave it out. en_div leaves the logic through
+a select of two flops (the sequencer's rising-edge flop and its copy on the falling edge:
+nand2b and o21ai in the routed netlist); the select (div_rise) changes only at a WAKE edge
+before the last, where both flops hold 0 and keep it (the rising-edge flop has held 0 since
+WAKE began, its falling-edge copy took that 0 half a cycle later; WAKE_N is therefore at least
+2), so the dividers' analog reset never sees the select move under a 1 (before, the select
+changed in RUN, while both flops held 1: a static hazard). The earlier first choice, the falling
 edge, put the first fb edge 4.66 ns late at slow (levels at 6.2 ns, after the sample) and 3.1 ns
 late at tt (on the extracted ring's 8.10 ns) until the learning moved it (the design-failure note
 "logic: the restart's first edge after the sample").
@@ -291,16 +381,19 @@ Frequency counting crosses from `fbclk` into the reference domain through Gray c
 domain and synchronises the Gray word with two flops; a window's count is the difference of
 two readings, and the synchroniser's latency cancels. Two of them: fb's rising edges (the band
 search and the wake's check) and its falling edges (added to the rising edges' for the trim).
-en_dco and en_div reset high, so fb runs while the logic is held in reset; the fb domain's flops
-are reset by rst_n itself and released at any time against fb, so the first edges after the
-release may count wrongly; no window depends on them (BIAS stops fb first).
+In the product's build en_dco and en_div reset low: the dividers are held in their reset, fb
+makes no edge while rst_n is low nor in BIAS after it, and the fb domain's flops (reset by rst_n
+itself) leave reset with fbclk still, so their release meets no edge. In a build without the
+calibration at reset (CAL_EN 0) fb runs while the logic is held and the release comes at any
+time against fb, so the first edges after it may count wrongly; no window depends on them.
 
 Checks in Icarus, run by the logic bench: `tb/jetrelock_cal_tb.sv` (an ideal DCO from the
 logic's own codes, no loop: the band search takes the nearer band, the preset within 8 codes of
 the known answer, D (28 to 31) and the scaled gains, a target above every band raises cal_fail
 and stops the ring; 12 checks, and a "trim:" line for loopsim's test), `tb/jetrelock_regs_tb.sv`
-(the register port: 31 checks), `tb/jetrelock_branch_tb.sv` (the failure branches and standby's
-held state: 32 checks) and `tb/jetrelock_corner_tb.sv` (the calibration against a corner's band
+(the register port: 31 checks), `tb/jetrelock_branch_tb.sv` (the failure branches, standby's
+held state and stopped clock, the learning re-armed after a standby, a held calibrate, a gain
+written after the trim: 45 checks) and `tb/jetrelock_corner_tb.sv` (the calibration against a corner's band
 table, checked by measure.logiccheck corner).
 
 ## The logic bench
@@ -321,7 +414,7 @@ logic's own reset gains and D_NOM (read from the RTL by `measure.loopsim rtl`), 
 | calfail | every band at 0.55 of its frequency and gain (the top reaches 1.86 GHz at code 255) | cal_fail rises and stays, ring and dividers off, lock never high |
 | registers | tb/jetrelock_regs_tb.sv | 31 checks |
 | calibrate | tb/jetrelock_cal_tb.sv | 12 checks |
-| branches | tb/jetrelock_branch_tb.sv: a trim count below D_MIN; KP_ACQ written 4095 and saturated after the scale; a code at its rail, twice; the lock timeout, twice (each second failure cal_fail, ring and dividers off); standby's held state | 32 checks |
+| branches | tb/jetrelock_branch_tb.sv: a trim count below D_MIN; KP_ACQ written 4095 and saturated after the scale; a code at its rail, twice; the lock timeout, twice (each second failure cal_fail, ring and dividers off); standby's held state and the gated clock stopped; standby during the learning pull-in (learned after the wake); CMD calibrate written in the band search (taken at RUN, once); a gain written after the trim (scaled by R), trim_en cleared and set | 45 checks |
 | corner_C_N | tb/jetrelock_corner_tb.sv on corner C's band table (tt, slow, fast) at N = 16, 20, 24: the calibration against an ideal DCO, checked by `measure.logiccheck corner` | no cal_fail; the rule's band; D within 2 of the nearest count of both edges; the preset near the target's code; the gain registers the RTL's; the gains in use exactly measure.loopsim's trimmed gains (6 checks each) |
 
 The checks of what the model's table cannot show (the trim count, the scaled gains, the
@@ -329,21 +422,23 @@ integrator and the modulator's accumulator across standby) are Icarus's, on the 
 prints `cases = 21` and `failures` (failed checks over all cases); a model run or table that
 can't be made or read fails its case, an Icarus bench that prints no counts fails the bench.
 
-Run: `signoff sim signoff/jetrelock.toml logic --out build/sim/logic2` (2026-12-20, this
-build; design_tt.par the model bench's corner.par of its tt run at 286440a, design_slow.par and
-design_fast.par the datasheet's block figures of the CI script's run of 37e3d50): 21 cases,
-0 failures, 431 s on one thread (300 s before for the 9 cases of the earlier bench). From its
-tables: cold start locked 6.672 / 6.682 / 6.672 us after the release at N = 16 / 20 / 24 at tt
-(band 1, 2, 4), 5.822 us at slow (band 4), 8.172 us at fast (band 1); relock 0.143 us after the
-standby; the lol case locked again 0.893 us after the step; freqerr locked again 7.03 us after
-the wake, after a new search. The corner cases' trim counts: D 48 / 36 / 28 at tt, 33 / 24 / 19
-at slow, 66 / 54 / 41 at fast (N = 16 / 20 / 24), each within 2 of its nearest count (at most
-4.2% of gain). The same bench with design_tt.par from the datasheet's figures (build/sim/logic1,
-430 s): 21 cases, 0 failures. The reset test (`signoff sim ... reset`, same day): 126 outputs
-checked, 0 unknown. With the fault in tests/faults/gray_decode_index.patch (the Gray
-conversion's index slip) applied to a copy, the bench ran to its end (502 s) with 78 failed
-checks in 19 of its 21 cases (every model case but calfail, calibrate 6 of 12, branches 11 of 32, all
-nine corner cases); in Icarus alone it fails 6 of the calibrate case's 12 checks.
+Run: `signoff sim signoff/jetrelock.toml logic --out build/sim/logic_s6` (2026-12-21, this
+build: the en_div select, the reset values, the learning and calibrate repairs, the gain
+rescale, the standby clock gate and D_NOM 37; design_tt.par, design_slow.par and
+design_fast.par the model bench's blocks of 2026-12-20, bce2624): 21 cases, 0 failures, 110 s
+wall (two jobs at once). From its tables: cold start locked 6.622 / 6.592 / 6.592 us after the
+release at N = 16 / 20 / 24 at tt (band 1, 2, 4), 5.722 us at slow (band 4), 8.162 us at fast
+(band 1); relock 0.183 us after the standby; the lol case locked again 0.743 us after the step;
+freqerr locked again 6.943 us after the wake, after a new search. Registers 31 checks,
+calibrate 12, branches 45, each 0 failures. The corner cases' trim counts: D 49 / 38 / 27 at
+tt, 33 / 25 / 19 at slow, 63 / 51 / 41 at fast (N = 16 / 20 / 24), each within 2 of its nearest
+count. The same bench after each of the day's changes before the last gave 21 cases and 0
+failures each time, the model's figures unchanged by all but D_NOM (before it: 6.652 us at tt
+N = 24, 8.232 us at fast, relock 0.183 us, lol 0.783 us). The reset test (`signoff sim ...
+reset`, after each change): 126 outputs checked, 0 unknown. With the fault in
+tests/faults/gray_decode_index.patch (the Gray conversion's index slip) applied to a copy of
+this build, the bench ran to its end (110 s) with 76 failed checks in 19 of its 21 cases (every
+model case but calfail, calibrate 6 of 12, branches 12 of 45, all nine corner cases).
 
 
 ## Co-simulation into ngspice
@@ -433,22 +528,31 @@ register-to-register path, the detector's inputs (valid 2 ns after the compared 
 the decoder to the sampling flops, setup and hold, the feedback counters' own domain, the Gray
 buses into the reference domain, and the reset pins' recovery and removal from the
 synchroniser). It fails on a negative setup or hold slack, and where the Gray buses' 20 bits are
-not the only paths from fbclk's domain into clk's. Results of this build (2026-12-20, by hand):
+not the only paths from fbclk's domain into clk's. Results of this build (2026-12-21, by hand, the RTL with the
+standby clock gate and D_NOM 37; the build of 2026-12-20 before them in brackets where it
+differs):
 
 | figure | ABC for delay | plain |
 |---|---|---|
-| cells, of them flops | 9018, 704 | 8655, 704 |
-| area (typical Liberty's cell areas) | 115 755 um2 | 113 121 um2 |
+| cells, of them flops | 9204, 709 (9018, 704) | 8835, 709 (8655, 704) |
+| area (typical Liberty's cell areas) | 117 363 um2 (115 755) | 114 685 um2 (113 121) |
 | inverters on clock pins | 2 (`sg13g2_inv_2` on clk and on fbclk, the RTL's) | 2 |
+| clock gates, flops behind them | 1 `sg13g2_lgcp_1` (the RTL's), 219 | 1, 219 |
 | setup slack, slow, worst (the detector's inputs to the sampling flops) | 0.951 ns | 0.951 ns |
-| setup slack, slow, worst register-to-register | 1.350 ns | 0.960 ns |
-| setup slack, slow, half-cycle paths alone | 2.291 ns | 1.620 ns |
+| setup slack, slow, worst register-to-register | 1.397 ns (1.350) | 1.190 ns (0.960) |
+| setup slack, slow, half-cycle paths alone | 2.293 ns (2.291) | 1.435 ns (1.620) |
 | hold slack, slow / fast | 0.277 / 0.118 ns | 0.277 / 0.118 ns |
-| setup slack, fast | 3.855 ns | 3.531 ns |
-| the feedback counters at 3.8 ns: setup at slow, hold at fast | 1.783 / 0.158 ns | 1.783 / 0.158 ns |
+| setup slack, fast | 3.860 ns (3.855) | 3.457 ns (3.531) |
+| the feedback counters at 3.8 ns: setup at slow, hold at fast | 1.788 / 0.158 ns (1.783) | 1.788 / 0.158 ns (1.783) |
 | the Gray buses against one feedback period (3.8 ns), slow / fast | 3.264 / 3.581 ns | 3.264 / 3.581 ns |
-| recovery slack (synchroniser to reset pins), slow | 2.092 ns | 2.092 ns |
-| removal slack, fast | 0.937 ns | 0.937 ns |
+| the clock gate's enable: setup at slow, hold at fast (hold at slow 0.298) | 9.582 / 0.124 ns | 9.582 / 0.124 ns |
+| recovery slack (synchroniser to reset pins), slow | 2.073 ns (2.092) | 2.073 ns (2.092) |
+| removal slack, fast | 0.943 ns (0.937) | 0.943 ns (0.937) |
+
+The same check between the changes of that day (the en_div select, the reset values, the
+learning and calibrate repairs, the gain rescale, ABC for delay) gave a worst setup slack at
+slow of 0.951 to 1.013 ns and a hold slack of 0.118 ns each time: ABC's mapping moves the
+figures by a few tens of picoseconds from one build to the next.
 
 Before the sampled index and the constrained Gray bus (the build of 2026-12-19, the detector's
 inputs at 1 ns): setup 1.710 ns (the input path 1.724, half-cycle 2.616), and with the inputs at
@@ -501,7 +605,7 @@ wrapper takes them from the routed netlist's own flip-flops, found by the instan
 synthesis gives them (`REG[i]$_TYPE_`; a register bit that resets to 1 is a kit reset flop
 between two inversions, read inverted). Two are the RTL's output functions of registers: the
 trim count's clamp (d_meas, from dcnt) and the gains in use (the trimmed gain or the written one,
-by `trimmed`); the wrapper applies the RTL's expression to the netlist's flops. The trimmed
+by `trimmed` and `trim_en`); the wrapper applies the RTL's expression to the netlist's flops. The trimmed
 gains' array (kt, four words of 12 bits) is flattened by the synthesis with its element 0 at
 the top bits, which the first run (on the flow's synthesis) showed (element order reversed: every gain in use read as its
 mirror, the four corner values in reverse order in all nine cases; not a fault of the logic).
@@ -587,6 +691,14 @@ either order; missing, empty, cut-short and garbled logs, counts given twice or 
 with the FAIL lines, all of which must fail).
 
 ## Not done
+
+- With the changes of 2026-12-21 (the en_div select, the reset values, the learning and
+  calibrate repairs, the gain rescale, the standby clock gate, D_NOM 37): the stock flow's place
+  and route (the clock tree through the gate is not checked), `make logic-gates` on a routed
+  netlist (run on the flow's synthesis alone), the loop bench's closed loop at any corner (only
+  its tuning deck at codes 32 and 224 was run, by a scratch runner), the model bench (its cold
+  start, relock and bandwidth rows move with D_NOM), the large-signal sweep with the new
+  trimmed gains, and any power figure of the gated clock.
 
 - On gates (the routed netlist, `make logic-gates`): the branches bench and the model cases
   (above, "The logic on gates"); a timing simulation (the flow writes no SDF).
