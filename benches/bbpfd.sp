@@ -47,9 +47,9 @@ Cwr_z ref_z 0 3f
 Cwf_s fb_s 0 3f
 Cwf_f fb_f 0 3f
 Cwf_z fb_z 0 3f
-xbs vdd 0 ref_s fb_s up_s dn_s bbpfd
-xbf vdd 0 ref_f fb_f up_f dn_f bbpfd
-xbz vdd 0 ref_z fb_z up_z dn_z bbpfd
+xbs vdd 0 ref_s fb_s vdd up_s dn_s bbpfd
+xbf vdd 0 ref_f fb_f vdd up_f dn_f bbpfd
+xbz vdd 0 ref_z fb_z vdd up_z dn_z bbpfd
 xl1 l1 up_s vdd 0 sg13g2_inv_1
 xl2 l2 dn_s vdd 0 sg13g2_inv_1
 xl3 l3 up_f vdd 0 sg13g2_inv_1
@@ -61,6 +61,6 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 10p 320n 0 100p
-wrdata bbpfd.txt v(vdd) v(ref_s) v(ref_f) v(ref_z) v(fb_s) v(fb_f) v(fb_z) v(up_s) v(dn_s) v(up_f) v(dn_f) v(up_z) v(dn_z)
+wrdata bbpfd.txt v(vdd) v(ref_s) v(ref_f) v(ref_z) v(fb_s) v(fb_f) v(fb_z) v(up_s) v(dn_s) v(up_f) v(dn_f) v(up_z) v(dn_z) v(xbz.rst)
 .endc
 .end

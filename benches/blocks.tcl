@@ -16,8 +16,9 @@
 #              tq7 and the resolve time tres_tdc, the latest output crossing after the later
 #              input edge over the sweep (measure.blocks detector).
 #   bbpfd      the bbpfd bench's deck (benches/bbpfd.sp) with its fine-sweep detector alone
-#              (-4 to +8 ps, 0.4 ps a cycle): the decision offset bboff (dn to up) and the
-#              resolve time tres_bb (measure.blocks detector --bbpfd z).
+#              (-4 to +8 ps, 0.4 ps a cycle): the decision offset bboff (dn to up), the
+#              resolve time tres_bb, and its delayed reset's delay from the later edge trst_bb
+#              and width twrst_bb (measure.blocks detector --bbpfd z).
 #   tco        one kit sg13g2_dfrbpq_1 (the synthesised logic's output flop) clocked with the
 #              model's 40 ps edges into the code buffer (sg13g2_buf_1, 20 fF of wire): the
 #              clock-to-Q delay, the mean of rising and falling Q (measure.blocks tco): the
@@ -221,7 +222,7 @@ proc tdc_post {} {
 # of the _s and _f detectors (their sources, drivers, loads and instances) are left out.
 proc bbpfd_make {} {
     set text [bench_text bbpfd.sp [list \
-        {^wrdata bbpfd\.txt .*$} {wrdata bbpfd.txt v(vdd) v(ref_z) v(fb_z) v(up_z) v(dn_z)}]]
+        {^wrdata bbpfd\.txt .*$} {wrdata bbpfd.txt v(vdd) v(ref_z) v(fb_z) v(up_z) v(dn_z) v(xbz.rst)}]]
     set keep {}
     set cut 0
     foreach line [split $text \n] {
@@ -239,7 +240,7 @@ proc bbpfd_make {} {
 proc bbpfd_post {} {
     global dir F
     take F [python -m measure.blocks detector [file join $dir bbpfd bbpfd.txt] --bbpfd z] \
-        "measure.blocks detector (bbpfd)" {bboff tres_bb}
+        "measure.blocks detector (bbpfd)" {bboff tres_bb trst_bb twrst_bb}
 }
 
 # ---- the logic's output delay: one of its output flops into a code line's output inverter ----
@@ -547,6 +548,8 @@ for {set k 1} {$k <= 7} {incr k} {
 lappend rows [list tres_tdc $F(tres_tdc) "s, TDC outputs settled after the later input edge (latest over the sweep)"]
 lappend rows [list bboff $F(bboff) "s, BB-PFD decision offset: dn -> up (bbpfd deck, fine sweep)"]
 lappend rows [list tres_bb $F(tres_bb) "s, BB-PFD outputs settled after the later input edge (fine sweep)"]
+lappend rows [list trst_bb $F(trst_bb) "s, BB-PFD later input edge to its reset (fine sweep, mean)"]
+lappend rows [list twrst_bb $F(twrst_bb) "s, BB-PFD reset width (fine sweep, mean)"]
 set F(fbline) $F(fb$band)
 set F(kbline) $F(kb$band)
 set F(fb$band) $F(f0)

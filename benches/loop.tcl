@@ -98,7 +98,7 @@ proc tdc_start {} {
         {^xdr ref rdrv vdd 0 sg13g2_buf_2$} {xdr ref rdrv vdd 0 sg13g2_buf_4} \
         {^Cwref ref 0 3f$} {Cwref ref 0 10.8f} \
         {^Cwfb fb 0 3f$} {Cwfb fb 0 15.3f} \
-        {^xbbr bbr ref vdd 0 sg13g2_inv_1$} "xbb vdd 0 ref fb up dn bbpfd\nCup up 0 20.5f\nCdn dn 0 20.5f" \
+        {^xbbr bbr ref vdd 0 sg13g2_inv_1$} "xbb vdd 0 ref fb vdd up dn bbpfd\nCup up 0 20.5f\nCdn dn 0 20.5f" \
         {^xbbf bbf fb vdd 0 sg13g2_inv_1$} {* (the BB-PFD above loads fb)}]
     for {set i 0} {$i < 7} {incr i} {
         lappend subs "^xl$i l$i q$i vdd 0 sg13g2_inv_1\$" "* (q$i: the logic's pins, below)" \

@@ -91,7 +91,7 @@ Xdiv2 vcc_div2 0 ib_div en_div_a d1p d1n d2p d2n cml_div2
 Xls vcc_ls vdd_ls 0 ib_div en_div_a d2p d2n c500 cml2cmos
 Xcnt vdd_cnt 0 c500 en_div_a s0_a s1_a fb div456
 Xtdc vdd_tdc 0 ref fb q0 q1 q2 q3 q4 q5 q6 tdc
-Xbb vdd_bb 0 ref fb up dn bbpfd
+Xbb vdd_bb 0 ref fb en_div_a up dn bbpfd
 Cwdivp divp 0 5.4f
 Cwdivn divn 0 5.4f
 Cwd1p d1p 0 4.5f

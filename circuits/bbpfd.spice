@@ -1,6 +1,12 @@
 * bbpfd: bang-bang phase-frequency detector beside the TDC (IHP SG13G2, vdd 1.2 V)
 *
-* Ports: vdd vss ref fb up dn (as planned in the block plan; unchanged)
+* Ports: vdd vss ref fb en up dn. The block plan's ports with en added: the logic's en_div
+* (through its output inverter, as the dividers and the counter take it), high = run. While
+* the dividers are stopped en holds both flops clear, so the first comparison after every
+* restart of the dividers (calibration, the learning restart, each wake) pairs the first fb
+* edge with the reference edge next to it; without it the reference flop stayed set through
+* the stop and every decision after an early restart read up (design-failure note "bbpfd: after
+* standby, a stale reference edge pairs every later comparison one period off").
 *
 * Topology
 *   PFD: two true-single-phase-clock flops with D tied high, one on ref (node names ending in u) and
@@ -13,10 +19,14 @@
 *   fall), so a clock still high can't set the flop again: each flop changes only on a rising
 *   edge, and its state is clean after every reset. While ref (fb) is slow to come, the flop's
 *   b node simply stays low over the cycles, so a frequency error gives the right sign.
-*   Delayed reset: a kit NOR2 of bu and bd (both edges in) through a kit delay cell
-*   (sg13g2_dlygate4sd2_1) drives rst. The delay gives the arbiter time to resolve and the catch
-*   latch time to take its decision before the reset clears the flops, and makes the reset long
-*   enough to discharge both arm nodes fully, as a PFD of flops needs.
+*   Delayed reset: a kit o21ai_1, both = not((bu or bd) and en), through a kit delay cell
+*   (sg13g2_dlygate4sd2_1) drives rst. With en high it is the NOR of bu and bd (both edges in),
+*   through the same two series PMOS as a NOR2; with en low both is high and rst stays high, so
+*   ar is held low and b high in both flops (driven, not floating) and the outputs keep the
+*   last decision; when en rises, rst falls one delay later and each flop arms once its clock
+*   is low. The delay gives the arbiter time to resolve and the catch latch time to take its
+*   decision before the reset clears the flops, and makes the reset long enough to discharge
+*   both arm nodes fully, as a PFD of flops needs.
 *   Arbiter: two cross-coupled kit NAND2 on upp = not bu and dnp = not bd (kit inverters): a
 *   mutual-exclusion latch; xa low = the ref edge came first, ya low = the fb edge came first;
 *   a tie resolves by regeneration, so there is no dead zone.
@@ -32,8 +42,8 @@
 * devices. The b pull-downs (0.74 um in series) set how fast the decision starts; the b pull-up
 * (0.84 um) ends the reset. The NMOS on the clock sits at b, so ar never shares charge with b
 * when the clock is low. Both halves, the arbiter NANDs and the catch NORs are the same devices
-* wired symmetrically, so the decision's offset is that of the reset NOR's A and B pins and of
-* mismatch. The delay cell sd2 (longer than sd1) was chosen on the bbpfd bench (see the
+* wired symmetrically, so the decision's offset is that of the reset gate's A1 and A2 pins and
+* of mismatch. The delay cell sd2 (longer than sd1) was chosen on the bbpfd bench (see the
 * design-failure note "bbpfd: decisions lost near zero offset").
 *
 * Dynamic nodes: ar floats (high when armed, or low after a reset) while its clock is high, and
@@ -48,25 +58,37 @@
 * Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um) (kit cells carry their own).
 * Estimated wire loads (estimates, not design elements): 1 fF on each internal net.
 *
-* Device count: 2 x 6 (flops) + 2 x 2 (inverters) + 4 (reset NOR2) + 8 (delay cell)
-* + 2 x 4 (arbiter NAND2) + 4 x 4 (catch NOR2) = 52 transistors (the kit-flop version of this
-* block had 124).
+* Device count: 2 x 6 (flops) + 2 x 2 (inverters) + 6 (reset o21ai) + 8 (delay cell)
+* + 2 x 4 (arbiter NAND2) + 4 x 4 (catch NOR2) = 54 transistors (52 with the NOR2 reset before
+* the clear; the kit-flop version of this block had 124).
 *
-* Figures (schematic; bbpfd bench; tt / slow / fast):
+* Figures (schematic; the bbpfd bench benches/bbpfd.sp, run by `signoff sim` at tt / slow /
+* fast, 2026-12-21, with the clear; en tied to vdd):
 *   fb 2% slow: up in 100 / 100 / 100 % of the sampled cycles; fb 2% fast: dn in 100 / 100 / 100 %.
-*   Fine sweep (0.4 ps a cycle, dn to up): turns at +1.77 / +2.70 / +1.42 ps, every cycle clean
-*   (exactly one of up, dn), outputs settled 0.49 / 0.70 / 0.35 ns after the later edge and held
-*   to the next ref rising edge. The same sweep run the other way (scratch copy, up to dn)
-*   turns at +0.6 / +0.2 / +0.6 ps: cycles within about 1.2 / 2.5 / 0.8 ps of the balance point
-*   keep the previous decision (the arbiter has not resolved before the reset clears it); near
-*   the balance point an output can make a short runt before it settles, all before the sample.
-*   Later edge to reset 320 / 452 / 234 ps, reset width 325 / 456 / 233 ps.
+*   Fine sweep (0.4 ps a cycle, dn to up): turns at +2.22 / +3.05 / +1.80 ps, every cycle clean
+*   (exactly one of up, dn), outputs settled 0.533 / 0.744 / 0.366 ns after the later edge and
+*   held to the next ref rising edge. Later edge to reset 361 / 506 / 264 ps, reset width
+*   350 / 494 / 252 ps (means over the sweep's cycles, at vdd/2). The same sweep run the other
+*   way (a scratch copy, up to dn) turns at +1.42 / +1.80 / +0.99 ps: cycles within about
+*   0.8 / 1.25 / 0.8 ps of the balance point keep the previous decision (the arbiter has not
+*   resolved before the reset clears it); near the balance point an output can make a short
+*   runt before it settles, all before the sample.
+*   The NOR2 reset before the clear, the same decks and measurement at tt (2026-12-21): turn at
+*   +1.77 ps (+0.20 ps the other way), settled 0.493 ns, reset 320 ps after the later edge for
+*   325 ps; at slow and fast (2026-12-20) +2.70 / +1.42 ps, 0.70 / 0.35 ns, reset 452 / 234 ps
+*   after the later edge for 456 / 233 ps. The third series device in the reset gate's
+*   pull-down and its 0.15 um channels lengthen the reset by 25 to 40 ps and move the turn by
+*   +0.35 to +0.45 ps.
 *   Alternating-offset scratch deck (each cycle +X then -X, X = 10, 50, 150 ps): the right sign
-*   in every cycle at all three corners.
+*   in every cycle at all three corners (the NOR2 reset, 2026-12-20; not run with the clear).
+*   After a restart of the dividers (the sign-off bench bbpfd_wake, benches/bbpfd_restart.sp,
+*   2026-12-21): the first 8 decisions right at tt, slow and fast for first fb edges 3.3, 1.9,
+*   0.34 and 0.04 ns early (released at the rising reference edge) and 0.3, 1.7 and 2.5 ns late
+*   (released at the falling edge); the NOR2 reset read all 8 wrong at 3.3 and 1.9 ns early.
 *   Bench cost: about 2 min of ngspice on one core (three detectors, 320 ns).
 *   The kit-flop version on the same bench at tt: turn at +3.02 ps, settled 0.72 ns, 5.5 min.
 
-.subckt bbpfd vdd vss ref fb up dn
+.subckt bbpfd vdd vss ref fb en up dn
 * ref flop: arm node aru, edge node bu
 XMU1 spu ref vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
 XMU2 aru rst spu vdd sg13_lv_pmos w=0.42u l=0.13u ng=1 m=1 as=0.1428p ad=0.1428p ps=1.52u pd=1.52u
@@ -84,7 +106,7 @@ XMD6 snd ard vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1 as=0.2516p ad=0.2516p
 * flop outputs, delayed reset
 xiu upp bu vdd vss sg13g2_inv_1
 xid dnp bd vdd vss sg13g2_inv_1
-xrn both bu bd vdd vss sg13g2_nor2_1
+xrn both bu bd en vdd vss sg13g2_o21ai_1
 xdl rst both vdd vss sg13g2_dlygate4sd2_1
 * arbiter
 xa1 xa upp ya vdd vss sg13g2_nand2_1

@@ -97,7 +97,7 @@ Xls vcc vdd vss ib_div en_div_a d2p d2n c500 cml2cmos
 Xcnt vdd vss c500 en_div_a s0_a s1_a fb div456
 * phase detector: Vernier TDC beside the bang-bang PFD, on the same ref and fb
 Xtdc vdd vss ref fb q0 q1 q2 q3 q4 q5 q6 tdc
-Xbb vdd vss ref fb up dn bbpfd
+Xbb vdd vss ref fb en_div_a up dn bbpfd
 * wire load estimates between the blocks (see the header)
 Cwdivp divp vss 5.4f
 Cwdivn divn vss 5.4f

@@ -33,7 +33,9 @@ detector: the TDC's seven transitions and its resolve time (the tdc deck's table
     measure.tdc reads it: tq1 .. tq7, the offsets t(fb) - t(ref) at which the count reaches
     1 .. 7, and tres_tdc, the latest output crossing after the later input edge over every
     cycle), or with --bbpfd the BB-PFD's decision offset and resolve time from one detector's
-    fine sweep (bboff: the offset where the decision turns from dn to up; tres_bb).
+    fine sweep (bboff: the offset where the decision turns from dn to up; tres_bb; trst_bb and
+    twrst_bb, its delayed reset's delay from the later edge and width, from the detector's
+    inner net xb<SUFFIX>.rst, which the table must hold).
 
 Command line (each prints `name = number` lines and `# ` notes, and exits 1 on any failure):
     python3 -m measure.blocks bands DIR [DIR ...] [--codes 32 224] [--after-ns 5] [--target-hz 2e9]
@@ -474,7 +476,9 @@ def tco_figures(t, clk, q, vdd):
 
 def detector_figures(path, bbpfd=None):
     """TDC (bbpfd None): {tq1 .. tq7, step, centre, tres_tdc, monotonic} in s from the tdc deck's
-    table; BB-PFD (bbpfd = the detector's name suffix, e.g. "z"): {bboff, tres_bb, clean}."""
+    table; BB-PFD (bbpfd = the detector's name suffix, e.g. "z"): {bboff, tres_bb, trst_bb,
+    twrst_bb, clean}: trst_bb the mean delay from the later edge to the reset (the detector's
+    inner net xb<suffix>.rst), twrst_bb the reset's mean width, both at vdd/2."""
     from measure import tdc
     table = read_wrdata(path)
     if bbpfd is None:
@@ -502,7 +506,10 @@ def detector_figures(path, bbpfd=None):
     settle = [r["settle"] for r in recs if r["settle"] is not None]
     if not settle:
         raise BlockError("the BB-PFD outputs never moved in the fine sweep")
-    return {"bboff": float(bb["zero"]), "tres_bb": float(max(settle)), "clean": 1}
+    rst = tdc.reset_times(table, f"xb{bbpfd}.rst", ref=f"ref_{bbpfd}", fb=f"fb_{bbpfd}")
+    return {"bboff": float(bb["zero"]), "tres_bb": float(max(settle)),
+            "trst_bb": float(np.mean([d for d, _ in rst])),
+            "twrst_bb": float(np.mean([w for _, w in rst])), "clean": 1}
 
 
 # ---- command line ----

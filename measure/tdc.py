@@ -52,7 +52,9 @@ has exactly one of up, dn set at a clean level and every dn lies below every up.
 `--bbpfd` reads the bbpfd bench's table instead (bbpfd.txt): `slow_right_pct` and
 `fast_right_pct` are the shares of reference cycles whose decision points the right way when fb
 runs slow (up expected) or fast (dn expected), and `fine_zero_ps`, `fine_clean` come from its
-fine sweep near zero offset.
+fine sweep near zero offset; `fine_rst_ps` and `fine_rst_width_ps` are the mean delay from the
+later edge to the detector's reset (its inner net xbz.rst rising through vdd/2) and the reset's
+width at vdd/2 over the fine sweep's cycles.
 
 Run as `python3 -m measure.tdc [--bbpfd] [TABLE]`; TABLE defaults to $SIGNOFF_DIR/tdc.txt
 (or bbpfd.txt). Any unreadable,
@@ -250,6 +252,41 @@ def right_share(samples, right, wrong):
     return 100.0 * good / len(samples)
 
 
+def reset_times(table, rst, ref="ref", fb="fb", skip=1):
+    """[(delay, width)] in s, one a compared pair of edges: the BB-PFD's reset after the later
+    of a reference edge and its paired feedback edge (rst's rising crossing of vdd/2 less that
+    later edge) and how long rst stays above vdd/2. The first `skip` reference edges are
+    start-up. A pair without a reset pulse within PAIR_NS of its later edge raises."""
+    t, vdd = _time_and_vdd(table)
+    half = vdd / 2
+    ref_r = crossings(t, column(table, f"v({ref})"), half)
+    fb_r = crossings(t, column(table, f"v({fb})"), half)
+    w = column(table, f"v({rst})")
+    r_up = crossings(t, w, half, True)
+    r_dn = crossings(t, w, half, False)
+    if len(fb_r) == 0:
+        raise TdcError("no feedback edge in the table")
+    out = []
+    for tr in ref_r[skip:]:
+        j = int(np.argmin(np.abs(fb_r - tr)))
+        if abs(fb_r[j] - tr) > PAIR_NS * 1e-9:
+            continue
+        later = max(tr, fb_r[j])
+        up = r_up[(r_up > later) & (r_up < later + PAIR_NS * 1e-9)]
+        if len(up) == 0:
+            if later + PAIR_NS * 1e-9 >= t[-1]:
+                break
+            raise TdcError(f"no reset within {PAIR_NS} ns of the later edge at "
+                           f"{later * 1e9:.3f} ns")
+        dn = r_dn[r_dn > up[0]]
+        if len(dn) == 0:
+            break
+        out.append((float(up[0] - later), float(dn[0] - up[0])))
+    if len(out) < 10:
+        raise TdcError(f"only {len(out)} resets read in the table")
+    return out
+
+
 def measure_bbpfd(path):
     """Figures of the bbpfd design bench: frequency error both ways and a fine sweep near zero."""
     table = read_wrdata(path)
@@ -262,6 +299,7 @@ def measure_bbpfd(path):
     settle = [r["settle"] for r in recs if r["settle"] is not None]
     if not settle:
         raise TdcError("the BB-PFD outputs never moved in the fine sweep")
+    rst = reset_times(table, "xbz.rst", ref="ref_z", fb="fb_z")
     return {
         "slow_right_pct": right_share(slow, "up_s", "dn_s"),
         "fast_right_pct": right_share(fast, "dn_f", "up_f"),
@@ -269,6 +307,8 @@ def measure_bbpfd(path):
         "fine_clean": bb["clean"],
         "fine_valid_ns": max(settle) * 1e9,
         "fine_held": 1 if all(r["held"] for r in recs) else 0,
+        "fine_rst_ps": float(np.mean([d for d, _ in rst])) * 1e12,
+        "fine_rst_width_ps": float(np.mean([w for _, w in rst])) * 1e12,
     }
 
 

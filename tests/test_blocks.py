@@ -304,15 +304,18 @@ def test_detector_bbpfd_offset_and_resolve_both_signs(tmp_path, capsys):
     sweep = [x * 0.5 for x in range(-8, 17)]                  # -4 .. +8 ps
     for zero in (1.75, -2.25):
         p = tt.make_table(tmp_path / "b.txt", sweep, tt.thermo(15.0, 0.0),
-                          bb_of=lambda o, z=zero: int(o > z), settle_of=lambda k: 0.7e-9, skip=1)
+                          bb_of=lambda o, z=zero: int(o > z), settle_of=lambda k: 0.7e-9, skip=1,
+                          rst_of=(0.36e-9, 0.35e-9))
         text = open(p).read()
         for a, b in (("v(ref)", "v(ref_z)"), ("v(fb)", "v(fb_z)"), ("v(up)", "v(up_z)"),
-                     ("v(dn)", "v(dn_z)")):
+                     ("v(dn)", "v(dn_z)"), ("v(rst)", "v(xbz.rst)")):
             text = text.replace(a, b, 1)
         open(p, "w").write(text)
         r = blocks.detector_figures(str(p), "z")
         assert r["bboff"] == pytest.approx(zero * 1e-12, abs=0.26e-12)
         assert r["tres_bb"] == pytest.approx(0.71e-9, abs=0.02e-9)
+        assert r["trst_bb"] == pytest.approx(0.36e-9, abs=0.005e-9)
+        assert r["twrst_bb"] == pytest.approx(0.35e-9, abs=0.005e-9)
     # up and dn swapped: not clean, refused
     p = tt.make_table(tmp_path / "s.txt", sweep, tt.thermo(15.0, 0.0),
                       bb_of=lambda o: int(o < 1.0), skip=1)

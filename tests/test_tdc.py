@@ -29,12 +29,14 @@ def _pwl(transitions, times, start=0.0):
     return v
 
 
-def make_table(path, offsets_ps, code_of, bb_of=None, settle_of=None, skip=2, late_move=None):
-    """Write a wrdata table: code_of(offset_ps) -> 7 levels (1, 0 or 0.5 for mid-rail)."""
+def make_table(path, offsets_ps, code_of, bb_of=None, settle_of=None, skip=2, late_move=None,
+               rst_of=None):
+    """Write a wrdata table: code_of(offset_ps) -> 7 levels (1, 0 or 0.5 for mid-rail).
+    rst_of = (delay, width) in s adds v(rst), a reset pulse that long after each later edge."""
     offs = [offsets_ps[0]] * skip + list(offsets_ps)
     names = [f"q{i}" for i in range(7)] + (["up", "dn"] if bb_of else [])
     trans = {n: [] for n in names}
-    ref, fb, key = [], [], []
+    ref, fb, key, rst = [], [], [], []
     for k, o in enumerate(offs):
         tr = T0 + k * PERIOD
         tf = tr + o * 1e-12
@@ -49,6 +51,9 @@ def make_table(path, offsets_ps, code_of, bb_of=None, settle_of=None, skip=2, la
         for n, lv in zip(names, code):
             trans[n].append((later + settle, lv * VDD))
         key += [tr, tr + 4.5e-9, tf, tf + 4.5e-9, later + settle]
+        if rst_of:
+            rst += [(later + rst_of[0], VDD), (later + sum(rst_of), 0.0)]
+            key += [later + rst_of[0], later + sum(rst_of)]
     if late_move is not None:
         k, name = late_move
         tr = T0 + (k + skip) * PERIOD
@@ -63,6 +68,8 @@ def make_table(path, offsets_ps, code_of, bb_of=None, settle_of=None, skip=2, la
             "v(ref)": _pwl(ref, times), "v(fb)": _pwl(fb, times)}
     for n in names:
         cols[f"v({n})"] = _pwl(trans[n], times)
+    if rst_of:
+        cols["v(rst)"] = _pwl(rst, times)
     with open(path, "w", encoding="ascii") as fh:
         fh.write(" ".join(cols) + "\n")
         for row in zip(*cols.values()):
@@ -414,3 +421,22 @@ def test_widest_bracket_either_order_and_garbled():
         tdc.widest_bracket([])
     with pytest.raises(tdc.TdcError):
         tdc.widest_bracket([fine, (0.0, 0.0)])
+
+
+def test_reset_times_known_delay_and_width(tmp_path):
+    sweep = [x * 0.5 for x in range(-8, 17)]
+    p = make_table(tmp_path / "r.txt", sweep, thermo(15.0, 0.0), rst_of=(0.36e-9, 0.35e-9), skip=1)
+    r = tdc.reset_times(tdc.read_wrdata(str(p)), "rst")
+    assert len(r) >= 20
+    assert all(d == pytest.approx(0.36e-9, abs=2e-12) for d, _ in r)
+    assert all(w == pytest.approx(0.35e-9, abs=2e-12) for _, w in r)
+
+
+def test_reset_times_missing_reset_raises(tmp_path):
+    sweep = [x * 0.5 for x in range(-8, 17)]
+    p = make_table(tmp_path / "r.txt", sweep, thermo(15.0, 0.0), rst_of=(3e-9, 0.35e-9), skip=1)
+    with pytest.raises(tdc.TdcError, match="no reset"):
+        tdc.reset_times(tdc.read_wrdata(str(p)), "rst")
+    p = make_table(tmp_path / "n.txt", sweep, thermo(15.0, 0.0), skip=1)
+    with pytest.raises(WaveError):
+        tdc.reset_times(tdc.read_wrdata(str(p)), "rst")
