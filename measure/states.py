@@ -2,7 +2,7 @@
 shifter, the BB-PFD's wake from standby, and the IP's standby currents.
 
 Each bench writes one wrdata table into its run folder ($SIGNOFF_DIR); `python3 -m measure.states
-KIND [TABLE]` (KIND: bgr, ramps, wake, standby) reads it, prints `name = number` lines and writes
+KIND [TABLE]` (KIND: bgr, ramps, wake, restart, standby) reads it, prints `name = number` lines and writes
 the same figures, with the run's corner and temperature, to figures.json beside the table.
 `python3 -m measure.states gather BENCH FOLDER POINTS` reads every figures.json that `signoff
 sim --out FOLDER` left for BENCH, fails unless there are exactly POINTS of them, and prints each
@@ -50,6 +50,15 @@ wake (benches/bbpfd_wake.sp): detectors m33 m19 m034 p03 p17. A decision is read
   rise: at the clock's rising crossing of 0.2 vdd, wherever the node is above vdd/2 there; from
   10 ns on, since the first edges find the nodes at the operating point's levels). Over
   all: first_ok_all, wrong8_max, resets_all, b_min_v, bd_min_v, vdd_v.
+
+restart (benches/bbpfd_restart.sp, the sign-off bench bbpfd_wake): detectors m33 m19 m034 m004
+  p03 p17 p25, fb stopped and en low from 25 to 51 ns, then en released and the first fb edge
+  RESTART_DETECTORS[K] from the reference edge at 61 ns. Decisions read as for wake. For each
+  detector: offset_ps_K, first_ok_K, wrong8_K, pre_ok_K. Over all: first_ok_all and wrong_first,
+  the most wrong decisions among the first 8 after the restart in any detector (the row's
+  figure). It fails where en is not low through the stop or not high from a nanosecond before
+  the first fb edge, where the first fb edge lies more than 0.1 ns from its detector's offset
+  (the deck changed without this table), or where a decision before the stop is wrong.
 
 standby (benches/standby.sp): each block's supply current (uA) as the mean over two reference
   cycles with ref running (140 to 160 ns: the standby as it is), their sums (ip_vcc_ua,
@@ -420,6 +429,65 @@ def wake_figures(table):
     return _finite(figs)
 
 
+# ---- BB-PFD restart (the sign-off bench bbpfd_wake) ----
+
+RESTART_DETECTORS = {"m33": -3.3e-9, "m19": -1.9e-9, "m034": -0.34e-9, "m004": -0.04e-9,
+                     "p03": 0.3e-9, "p17": 1.7e-9, "p25": 2.5e-9}
+RESTART_AT = 61e-9           # the reference edge that the first fb edge after the restart is near
+RESTART_STOP = (25e-9, 51e-9)  # fb stopped and en low: from fb's last falling edge to the release
+RESTART_OFFSET_TOL = 0.1e-9  # the first fb edge's offset as the deck sets it, within the drivers'
+                             # delays
+
+
+def restart_figures(table, detectors=None, at=RESTART_AT, stop=RESTART_STOP):
+    """Figures of benches/bbpfd_restart.sp: for each detector K, offset_ps_K, first_ok_K,
+    wrong8_K, pre_ok_K; over all first_ok_all and wrong_first (the worst wrong8_K)."""
+    detectors = RESTART_DETECTORS if detectors is None else detectors
+    t = column(table, "time")
+    vdd = window_mean(t, column(table, "v(vdd)"), float(t[0]), float(t[-1]))
+    if vdd < 0.5:
+        raise StatesError(f"vdd {vdd:.3g} V: not a supply")
+    figs = {"vdd_v": vdd}
+    first_all, wrong_max = 1, 0
+    for k, e in detectors.items():
+        n = _need(table, [f"v(ref_{k})", f"v(fb_{k})", f"v(en_{k})", f"v(up_{k})", f"v(dn_{k})"])
+        ref, fb, en = n[f"v(ref_{k})"], n[f"v(fb_{k})"], n[f"v(en_{k})"]
+        up, dn = n[f"v(up_{k})"], n[f"v(dn_{k})"]
+        # en low through the stop, high from before the first fb edge to the end
+        s0, s1 = stop
+        sel = (t >= s0 + 1e-9) & (t <= s1)
+        if not sel.any() or float(en[sel].max()) > 0.2 * vdd:
+            raise StatesError(f"{k}: en is not low while fb is stopped")
+        pre = _decisions(t, ref, fb, up, dn, vdd, 0.0, s0 + 1e-9)
+        post = _decisions(t, ref, fb, up, dn, vdd, s1, float(t[-1]))
+        if len(pre) != 3:
+            raise StatesError(f"{k}: {len(pre)} fb edges before the stop, not 3")
+        if len(post) < WAKE_DECISIONS:
+            raise StatesError(f"{k}: {len(post)} fb edges after the restart, fewer than "
+                              f"{WAKE_DECISIONS}")
+        post = post[:WAKE_DECISIONS]
+        f0 = crossings(t, fb, vdd / 2, rising=True, hysteresis=0.1 * vdd)
+        f0 = f0[f0 >= s1]
+        on = (t >= float(f0[0]) - 1e-9) & (t <= float(t[-1]))
+        if float(en[on].min()) < 0.8 * vdd:
+            raise StatesError(f"{k}: en is not high from 1 ns before the first fb edge on")
+        if abs(post[0][0] - e) > RESTART_OFFSET_TOL:
+            raise StatesError(f"{k}: first fb edge {post[0][0] * 1e9:+.3f} ns from its reference "
+                              f"edge, not {e * 1e9:+.3f} ns: the deck is not the one measured")
+        wrong = sum(1 for _, ok in post if not ok)
+        figs[f"offset_ps_{k}"] = post[0][0] * 1e12
+        figs[f"first_ok_{k}"] = int(post[0][1])
+        figs[f"wrong8_{k}"] = wrong
+        figs[f"pre_ok_{k}"] = int(all(ok for _, ok in pre))
+        if not all(ok for _, ok in pre):
+            raise StatesError(f"{k}: a decision before the stop is wrong: the detector does not "
+                              "work at all, so its restart can't be judged")
+        first_all = min(first_all, int(post[0][1]))
+        wrong_max = max(wrong_max, wrong)
+    figs.update({"first_ok_all": first_all, "wrong_first": wrong_max})
+    return _finite(figs)
+
+
 # ---- standby currents ----
 
 STANDBY_SUPPLIES = [  # (figure, vector, supply)
@@ -504,7 +572,7 @@ def gather(bench, folder, points):
 # ---- command line ----
 
 KINDS = {"bgr": "bgr_startup.txt", "ramps": "supply_ramps.txt", "wake": "bbpfd_wake.txt",
-         "standby": "standby.txt"}
+         "restart": "bbpfd_restart.txt", "standby": "standby.txt"}
 
 
 def _fmt(v):
@@ -522,7 +590,7 @@ def main(argv):
             print(ln)
         return 0
     if not args or args[0] not in KINDS or len(args) > 2:
-        raise StatesError("usage: python3 -m measure.states {bgr|ramps|wake|standby} [TABLE]")
+        raise StatesError("usage: python3 -m measure.states {bgr|ramps|wake|restart|standby} [TABLE]")
     kind = args[0]
     if len(args) == 2:
         path = args[1]
@@ -541,6 +609,8 @@ def main(argv):
         figs = ramp_figures(table)
     elif kind == "wake":
         figs = wake_figures(table)
+    elif kind == "restart":
+        figs = restart_figures(table)
     else:
         figs = standby_figures(table)
     for name, val in figs.items():

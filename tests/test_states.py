@@ -248,6 +248,83 @@ def test_wake_unclean_level_is_wrong():
     assert f["first_ok_m19"] == 0 and f["wrong8_m19"] == 8
 
 
+# ---- BB-PFD restart (the sign-off bench bbpfd_wake) ----
+
+def _restart_table(stale=(), flip_first=(), vdd=1.2, en_late=()):
+    """Ideal waveforms of benches/bbpfd_restart.sp: a right detector, a stale one (always up
+    after the restart) or one whose first decision alone is flipped."""
+    t = np.arange(0, 140e-9, 10e-12)
+    tab = {"time": t, "v(vdd)": np.full(t.size, vdd)}
+    refs = 1e-9 + 10e-9 * np.arange(14)
+    ref = _pulse(t, refs, 5e-9, vdd)
+    for k, e in S.RESTART_DETECTORS.items():
+        pre = [1.02e-9 + 10e-9 * j for j in range(3)]
+        post = [S.RESTART_AT + e + 10e-9 * j for j in range(8)]
+        fb = _pulse(t, pre + post, 4e-9, vdd)
+        rel = (51.2e-9 if e < 0 else 56.2e-9) + (20e-9 if k in en_late else 0.0)
+        en = vdd * (1 - (np.clip((t - 25.1e-9) / 60e-12, 0, 1) - np.clip((t - rel) / 60e-12, 0, 1)))
+        up = np.zeros(t.size)
+        for j, f in enumerate(pre + post):
+            r = refs[np.argmin(np.abs(refs - f))]
+            late = f > r
+            if k in stale and f > 50e-9:
+                late = True
+            if k in flip_first and j == 3:
+                late = not late
+            up = np.where(t >= max(f, r) + 0.5e-9, 1.0 if late else 0.0, up)
+        tab[f"v(ref_{k})"] = ref
+        tab[f"v(fb_{k})"] = fb
+        tab[f"v(en_{k})"] = en
+        tab[f"v(up_{k})"] = vdd * up
+        tab[f"v(dn_{k})"] = vdd * (1 - up)
+    return tab
+
+
+def test_restart_right_detectors():
+    f = S.restart_figures(_restart_table())
+    for k, e in S.RESTART_DETECTORS.items():
+        assert f[f"first_ok_{k}"] == 1 and f[f"wrong8_{k}"] == 0 and f[f"pre_ok_{k}"] == 1
+        assert f[f"offset_ps_{k}"] == pytest.approx(e * 1e12, abs=1.0)
+    assert f["wrong_first"] == 0 and f["first_ok_all"] == 1
+
+
+def test_restart_stale_early_detectors_count_eight():
+    f = S.restart_figures(_restart_table(stale=("m19", "p17")))
+    assert f["wrong8_m19"] == 8 and f["first_ok_m19"] == 0     # early fb read as late
+    assert f["wrong8_p17"] == 0                                # late fb: up is right anyway
+    assert f["wrong_first"] == 8 and f["first_ok_all"] == 0
+
+
+def test_restart_one_wrong_first_decision_counts_one():
+    f = S.restart_figures(_restart_table(flip_first=("m004",)))
+    assert f["wrong8_m004"] == 1 and f["first_ok_m004"] == 0
+    assert f["wrong_first"] == 1
+
+
+def test_restart_en_not_released_before_fb_fails():
+    with pytest.raises(S.StatesError, match="en is not high"):
+        S.restart_figures(_restart_table(en_late=("p25",)))
+
+
+def test_restart_missing_vector_and_short_record_fail():
+    tab = _restart_table()
+    del tab["v(en_m33)"]
+    with pytest.raises(WaveError):
+        S.restart_figures(tab)
+    tab = _restart_table()
+    sel = tab["time"] < 120e-9
+    with pytest.raises(S.StatesError):
+        S.restart_figures({k: v[sel] for k, v in tab.items()})
+
+
+def test_restart_moved_offset_fails():
+    tab = _restart_table()
+    t = tab["time"]
+    tab["v(fb_p03)"] = np.interp(t - 0.5e-9, t, tab["v(fb_p03)"])   # every fb edge 0.5 ns later
+    with pytest.raises(S.StatesError, match="not the one measured"):
+        S.restart_figures(tab)
+
+
 # ---- standby ----
 
 def _standby_table(pll_extra=0.0):
