@@ -6,7 +6,8 @@
 # Nothing is read from an earlier run. At most two ngspice runs at once, each on one thread:
 #   1. blocks  benches/blocks.tcl (two decks at once) measures the blocks through the corner's
 #              header and netlist: the TDC's seven transitions, step, centre and resolve time,
-#              the BB-PFD's decision offset and resolve time, the frequency at code 128 and
+#              the BB-PFD's decision offset, resolve time and reset (its delay after the
+#              later edge and its width), the frequency at code 128 and
 #              the gain of every band that the logic's calibration can reach at the corner
 #              (band_lo .. band_hi; the local gain around the preset codes in the band nearest
 #              2.0 GHz), the DCO's drift for a 10 C change, the logic's output delay, the
@@ -58,7 +59,7 @@ set out [run blocks tclsh [file join $root benches blocks.tcl] -dir $bdir -jobs 
 foreach line [split $out \n] { if {[string match "# *" $line]} { puts $line } }
 array set B {}
 figures $out B
-set bkeys {step centre tres_tdc bboff tres_bb tc dtemp twake tco tdac_delay tdac band code2g drift}
+set bkeys {step centre tres_tdc bboff tres_bb trst_bb twrst_bb tc dtemp twake tco tdac_delay tdac band code2g drift}
 for {set k 1} {$k <= 7} {incr k} { lappend bkeys tq$k }
 lappend bkeys band_lo band_hi
 need B $bkeys "benches/blocks.tcl"
@@ -78,7 +79,8 @@ if {![file readable $par]} { fail "benches/blocks.tcl wrote no $par" }
 if {!($B(twake) > 0 && $B(twake) < 3 * $tref)} { fail "twake $B(twake) s is not a restart delay" }
 note "blocks: step [format %.2f [expr {$B(step) * 1e12}]] ps, centre\
  [format %+.2f [expr {$B(centre) * 1e12}]] ps, BB-PFD offset [format %+.2f [expr {$B(bboff) * 1e12}]] ps;\
- resolve TDC [format %.3f [expr {$B(tres_tdc) * 1e9}]] ns, BB-PFD [format %.3f [expr {$B(tres_bb) * 1e9}]] ns;\
+ resolve TDC [format %.3f [expr {$B(tres_tdc) * 1e9}]] ns, BB-PFD [format %.3f [expr {$B(tres_bb) * 1e9}]] ns,\
+ its reset [format %.0f [expr {$B(trst_bb) * 1e12}]] ps after the later edge for [format %.0f [expr {$B(twrst_bb) * 1e12}]] ps;\
  drift [format %+.3f [expr {$B(drift) * 100}]] % for $B(dtemp) C; first fb edge\
  [format %.2f [expr {$B(twake) * 1e9}]] ns after en_div; tco [format %.0f [expr {$B(tco) * 1e12}]] ps,\
  DAC [format %.0f [expr {$B(tdac_delay) * 1e12}]] ps + [format %.0f [expr {$B(tdac) * 1e12}]] ps pole"

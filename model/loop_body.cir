@@ -43,32 +43,40 @@ Ndco code band en_div dtemp rph x dco_mod
 + kb6={kb6} kb7={kb7} tc={tc} fnom={ftarget} xw={xw_ns} twake={twake} tref={tref}
 + vth={vdd/2} tstart={tstart}
 
-* ---- the divider's output: rising edges where (t - x) / tref is an integer, from the first
-* reference edge after en_div rose (the counter restarts with en_div: its first edge comes a
-* reference period after it) ----
+* ---- the divider's output: rising edges where (t - x) / tref is an integer (fbr, the
+* divider's waveform as x places it), passed from the first moment after en_div rose at which
+* fbr is low (the counter restarts with en_div: its first edge is the next rising edge of
+* fbr, twake after en_div, x being held there while en_div is low, so that the first fb edge
+* comes where the dividers' restart puts it; a gate opened at the next reference edge instead
+* put an early first edge on that reference edge) ----
 a_endiv [en_div] [den] m_th
-a_refd [ref] [dref] m_th
+a_refd [ref fbr] [dref dfbr] m_th
 .model m_th adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-a_gate den dref null null dgate null m_gate
+a_fbrn dfbr dfbrn m_inv
+a_endn den dnen m_inv
+.model m_inv d_inverter (rise_delay=1e-12 fall_delay=1e-12)
+a_gset [den dfbrn] dgset m_and
+a_gate one dgset null dnen dgate null m_gate
 .model m_gate d_dff (clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0
 + rise_delay=1e-12 fall_delay=1e-12)
 a_gatea [dgate] [gate] m_gatea
 .model m_gatea dac_bridge (out_low=0 out_high=1 out_undef=0.5 input_load=1e-15
 + t_rise={tedge} t_fall={tedge})
-Bfb fb 0 V = {vdd/2} * (1 + tanh(20 * sin(2*pi*((time - {tref0})/{tref} - v(x)*1e-9/{tref}))))
-+ * v(gate) * (v(en_div) > {vdd/2} ? 1 : 0)
+Bfbr fbr 0 V = {vdd/2} * (1 + tanh(20 * sin(2*pi*((time - {tref0})/{tref} - v(x)*1e-9/{tref}))))
+Bfb fb 0 V = v(fbr) * v(gate) * (v(en_div) > {vdd/2} ? 1 : 0)
 
 * ---- quantising TDC and bang-bang detector, deciding after the later edge ----
-* Both detectors decide once both edges are in: a flop on each edge (set by its edge, cleared
-* 10 ps after both are set) makes `later`, which rises with the later of the reference and the
+* The TDC decides once both edges are in: a flop on each edge (set by its edge, cleared 10 ps
+* after both are set) makes `later`, which rises with the later of the reference and the
 * feedback edge. At that edge each comparator's level is taken (dtps then: the edge offset
-* t(fb) - t(ref), folded at half a reference period, as the TDC's sampling flops and the
-* BB-PFD's arbiter fold it), and it reaches the detector's output tres_tdc (TDC) or tres_bb
-* (BB-PFD) later: each one's latest settling after the later input edge, measured at the
-* corner. Until then the outputs hold the previous decision (the TDC's SR latches, the BB-PFD's
-* catch latch). So a feedback edge that comes so late that its decision settles after the
-* logic samples (the reference's falling edge) leaves the logic the previous decision, as on
+* t(fb) - t(ref), folded at half a reference period, as the TDC's sampling flops fold it), and
+* it reaches the TDC's outputs tres_tdc later: its latest settling after the later input edge,
+* measured at the corner. Until then the outputs hold the previous decision (the TDC's SR
+* latches). So a feedback edge that comes so late that its decision settles after the logic
+* samples (the reference's falling edge) leaves the logic the previous decision, as on
 * silicon; while the dividers are stopped no decision is made.
+* The BB-PFD is modelled as the circuit is (circuits/bbpfd.spice), below: two flops and their
+* delayed reset, cleared while en_div is low, so that its pairing of edges is the circuit's.
 * The TDC's thresholds are its seven measured transitions tq1 .. tq7 (ps), the BB-PFD's its
 * measured decision offset bboff.
 Bdt dtps 0 V = 1e3 * ((v(x) - v(pm)) - {tref_ns} * floor((v(x) - v(pm)) / {tref_ns} + 0.5))
@@ -94,6 +102,7 @@ a_efb one dfb null drst efb null m_edge
 + rise_delay=1e-12 fall_delay=1e-12)
 a_later [eref efb] later m_and
 .model m_and d_and (rise_delay=1e-12 fall_delay=1e-12)
+.model m_or d_or (rise_delay=1e-12 fall_delay=1e-12)
 a_rst later drst m_rst
 .model m_rst d_buffer (rise_delay=10e-12 fall_delay=1e-12)
 * the decisions
@@ -106,8 +115,42 @@ a_f5 dq5 later null null sq5 null m_ftdc
 a_f6 dq6 later null null sq6 null m_ftdc
 .model m_ftdc d_dff (clk_delay={tres_tdc} set_delay={tres_tdc} reset_delay={tres_tdc} ic=0
 + rise_delay=1e-12 fall_delay=1e-12)
-a_fb dbb later null null sup sdn m_fbb
-.model m_fbb d_dff (clk_delay={tres_bb} set_delay={tres_bb} reset_delay={tres_bb} ic=0
+* The BB-PFD: a flop on the reference edge (bbr) and one on the feedback edge (bbf), each set
+* by its rising edge and ignoring edges while its reset is on (as the circuit's flops, which
+* arm again only once their clock is low after a reset); both set (bbl) starts the reset
+* trst_bb later, which lasts twrst_bb (the circuit's delayed reset, both measured at the
+* corner); en_div low holds the reset on (the circuit's clear: its reset gate takes en_div as
+* a third input), and its rise ends it twrst_bb later. bb_clear = 0 leaves the clear out (the
+* detector as it was drawn before it had one: its stale reference edge then shows).
+* The decision is the order in which the two flops were set: ref first, up; fb first, dn.
+* Where the two came more than bbwin apart the model takes that order from the flops
+* (rf: bbr was already set bbwin before bbf; ff: the other way); within bbwin, where the two
+* edges are a pair whose offset is dtps, the sign of dtps - bboff (the circuit's arbiter with
+* its measured offset; bbwin, 200 ps, lies well above the edges' timing error in the model,
+* the largest time step, and far below the nanoseconds of a wrong pairing). The decision
+* reaches up and dn tres_bb after the later edge; the outputs hold it until the next (the
+* circuit's catch latch).
+Bbben bben 0 V = ({bb_clear} > 0.5) ? v(en_div) : {vdd}
+a_bben [bben] [dbben] m_th
+a_bbr one drefp null dbrst bbr null m_edge
+a_bbf one dfb null dbrst bbf null m_edge
+a_bbl [bbr bbf] bbl m_and
+a_bbn dbben dbbdis m_inv
+a_bbq [bbl dbbdis] bbq m_or
+a_bbrst bbq dbrst m_bbrst
+.model m_bbrst d_buffer (rise_delay={trst_bb} fall_delay={twrst_bb})
+a_bbrw bbr bbrw m_bbwin
+a_bbfw bbf bbfw m_bbwin
+.model m_bbwin d_buffer (rise_delay={bbwin} fall_delay=1e-12)
+a_rf bbrw bbf null null rf null m_edge
+a_ff bbfw bbr null null ff null m_edge
+a_ffn ff ffn m_inv
+a_bbfine [ffn dbb] bbfine m_and
+a_bbup [rf bbfine] bbup m_or
+a_bbld bbl bbld m_bbld
+.model m_bbld d_buffer (rise_delay=3e-12 fall_delay=1e-12)
+a_fb bbup bbld null null sup sdn m_fbb
+.model m_fbb d_dff (clk_delay={tres_bb - 3e-12} set_delay={tres_bb} reset_delay={tres_bb} ic=0
 + rise_delay=1e-12 fall_delay=1e-12)
 a_det [sq0 sq1 sq2 sq3 sq4 sq5 sq6 sup sdn] [q0 q1 q2 q3 q4 q5 q6 up dn] m_det
 .model m_det dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15

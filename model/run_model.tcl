@@ -16,7 +16,9 @@
 # thresholds are tq1 .. tq7 (its seven measured transitions) where a -par file or name=value
 # gives them all; where step= or centre= is given on the command line without them, or none
 # is given, they are the uniform ones, centre + (k - 4) step. The detectors decide tres_tdc
-# and tres_bb after the later of the two edges (model/loop_body.cir); the code reaches the
+# and tres_bb after the later of the two edges (model/loop_body.cir); the BB-PFD's flops are
+# reset trst_bb after their later edge for twrst_bb and held reset while en_div is low
+# (bb_clear=0 leaves that clear out: the detector without it); the code reaches the
 # DCO through the logic's output delay tco, the DAC's delay tdac_delay and one pole tdac.
 # Scenarios:
 #   step       the closed-loop bench's start: the logic without calibration (CAL_EN 0) from the
@@ -82,11 +84,11 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
 }
 if {$scen ni {step coldstart relock bw}} { fail "unknown scenario '$scen'" }
 set numeric {ftarget ndiv tc dtemp step centre bboff twake tco tdac tdac_delay tres_tdc tres_bb
-             vdd tedge tmax kdco foff perr0 cycles fine_preset band_preset}
+             trst_bb twrst_bb vdd tedge tmax kdco foff perr0 cycles fine_preset band_preset}
 for {set b 0} {$b < 8} {incr b} { lappend numeric fb$b kb$b }
 set tqs {tq1 tq2 tq3 tq4 tq5 tq6 tq7}
 set extra [concat {KP_ACQ KI_ACQ KP_TRK KI_TRK D_NOM TRIM_M SAT_I pm_amp cal_en trim_en sb_on sb_off pm_t
-                   pm_ns fscale tstop} $tqs]
+                   pm_ns fscale tstop bb_clear} $tqs]
 foreach k [array names P] {
     if {$k ni $numeric && $k ni $extra} { fail "unknown parameter $k" }
     if {![string is double -strict $P($k)]} { fail "parameter $k = '$P($k)' is not a number" }
@@ -108,9 +110,12 @@ if {$tq_n == 0} {
 for {set k 2} {$k <= 7} {incr k} {
     if {!($P(tq$k) > $P(tq[expr {$k - 1}]))} { fail "TDC transitions tq1 .. tq7 do not rise" }
 }
-foreach k {tres_tdc tres_bb tdac_delay tdac tco} {
+foreach k {tres_tdc tres_bb tdac_delay tdac tco trst_bb twrst_bb} {
     if {!($P($k) > 0)} { fail "parameter $k = $P($k) must be positive" }
 }
+# the BB-PFD's decision reaches its outputs tres_bb after its flops' later edge, 3 ps of it in
+# the model's own ordering of that edge and the flops' order (model/loop_body.cir)
+if {!($P(tres_bb) > 10e-12)} { fail "parameter tres_bb = $P(tres_bb) must exceed 10 ps" }
 
 set nd [expr {int($P(ndiv))}]
 if {![dict exists {16 0 20 1 24 2} $nd]} { fail "ndiv must be 16, 20 or 24" }
@@ -141,7 +146,7 @@ if {$scen eq "step"} {
     set tstart 0
     set tstop [expr {$scen eq "bw" ? 40e-6 : ($scen eq "relock" ? 14e-6 : 12e-6)}]
 }
-foreach {k v} [list cal_en $cal trim_en 1 sb_on 0 sb_off 0 pm_t 0 pm_ns 0 fscale 1.0 pm_amp 1.25] {
+foreach {k v} [list cal_en $cal trim_en 1 sb_on 0 sb_off 0 pm_t 0 pm_ns 0 fscale 1.0 pm_amp 1.25 bb_clear 1] {
     if {![info exists P($k)]} { set P($k) $v }
 }
 if {$scen eq "relock" && $P(sb_on) == 0} { set P(sb_on) 11e-6; set P(sb_off) 12e-6 }
@@ -247,7 +252,8 @@ set pars [list vdd $vdd tedge $te tref $tref tref_ns [expr {$tref * 1e9}] tref0 
         ftarget $P(ftarget) tc $P(tc) xw_ns [expr {$xw * 1e9}] twake $twake tstart $tstart \
         centre_ps [expr {$P(centre) * 1e12}] step_ps [expr {$P(step) * 1e12}] \
         bboff_ps [expr {$P(bboff) * 1e12}] tdac_delay $P(tdac_delay) tres_tdc $P(tres_tdc) \
-        tres_bb $P(tres_bb)]
+        tres_bb $P(tres_bb) trst_bb $P(trst_bb) twrst_bb $P(twrst_bb) bbwin 2e-10 \
+        bb_clear [expr {$P(bb_clear) > 0.5 ? 1 : 0}]]
 for {set k 1} {$k <= 7} {incr k} { lappend pars tq${k}_ps [expr {$P(tq$k) * 1e12}] }
 for {set b 0} {$b < 8} {incr b} { lappend pars fb$b $P(fb$b) kb$b $P(kb$b) }
 foreach {k v} $pars { puts $fh ".param $k = $v" }

@@ -49,6 +49,14 @@ def test_run_model_tdc_transitions_all_or_none_and_rising(tmp_path):
     assert r.returncode != 0 and "unknown parameter tdet" in r.stderr
     r = _tcl(rm, "-out", tmp_path, "tres_bb=0")
     assert r.returncode != 0 and "tres_bb" in r.stderr
+    # the BB-PFD's reset: its delay and width must be positive, and a resolve time must leave
+    # room for the model's ordering of its flops
+    r = _tcl(rm, "-out", tmp_path, "trst_bb=0")
+    assert r.returncode != 0 and "trst_bb" in r.stderr
+    r = _tcl(rm, "-out", tmp_path, "twrst_bb=-1e-10")
+    assert r.returncode != 0 and "twrst_bb" in r.stderr
+    r = _tcl(rm, "-out", tmp_path, "tres_bb=5e-12")
+    assert r.returncode != 0 and "must exceed 10 ps" in r.stderr
 
 
 def test_design_par_refuses_a_run_without_every_key(tmp_path):
