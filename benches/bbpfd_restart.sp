@@ -9,7 +9,7 @@
 * design-failure note "bbpfd: after standby, a stale reference edge pairs every later comparison
 * one period off"), so the stopped time here is 26 ns, not a standby's microseconds (the long
 * standby is the states bench benches/bbpfd_wake.sp).
-* Seven detectors, each with its own drivers, all driven alike:
+* Eight detectors, each with its own drivers, all driven alike:
 *   ref   100 MHz from 1 ns, 60 ps edges, through 100 ohm into a kit sg13g2_buf_2
 *   fb    three cycles 20 ps after ref (the loop locked), the last falling at 25 ns, then low;
 *         then 100 MHz again with 40 % duty (the counter's /5), its first edge e after the
@@ -20,10 +20,12 @@
 *         logic's clock to Q) after the reference edge at 51 ns (release at the rising edge:
 *         the restarts whose first fb edge comes early) or at 56 ns (the falling edge: the late
 *         ones)
-*   e = -3.3, -1.9, -0.34, -0.04 ns (m33, m19, m034, m004: the fast, tt and slow corners'
-*       restarts at the rising edge, twake - 10 ns with and without the clock to Q at slow),
-*       +0.3, +1.7, +2.5 ns (p03, p17, p25: released at the falling edge, twake - 5 ns, which the
-*       sequencer takes only where it stays under 2.5 ns)
+*   e = -4.2, -3.3, -1.9, -0.34, -0.04 ns (m42, m33, m19, m034, m004: released at the rising
+*       edge; the first fb edge comes twake + tco - 10 ns from the compared edge, -1.73 /
+*       -0.10 / -4.18 ns at tt / slow / fast on the model bench's block figures of 2026-12-21,
+*       -1.9 / -0.34 / -3.3 ns on those before the detector's clear, without tco),
+*       +0.3, +1.7, +2.5 ns (p03, p17, p25: released at the falling edge, twake + tco - 5 ns,
+*       which the sequencer takes only where it stays under 2.5 ns: +0.82 ns at fast)
 * Each detector input also carries a kit sg13g2_buf_1 (the TDC's input stage on the same nets)
 * and a 3 fF wire estimate; each output drives a kit sg13g2_inv_1 (the logic's input), as on the
 * bbpfd bench.
@@ -37,6 +39,24 @@
 .options method=trap reltol=1e-4 trtol=3
 vdd vdd 0 {vdd}
 vrs rsrc 0 pulse(0 {vdd} 1n 60p 60p 4.94n 10n)
+
+* detector m42: the first feedback edge after the restart 4.2 ns before a reference edge, released at the rising edge
+rrs_m42 rsrc rdrv_m42 100
+xdr_m42 ref_m42 rdrv_m42 vdd 0 sg13g2_buf_2
+vfw_m42 fsrc_m42 fmid_m42 pulse(0 {vdd} 56.8n 60p 60p 3.94n 10n)
+vfp_m42 fmid_m42 0 pwl(0 0 1.02n 0 1.08n {vdd} 5.02n {vdd} 5.08n 0 11.02n 0 11.08n {vdd} 15.02n {vdd} 15.08n 0 21.02n 0 21.08n {vdd} 25.02n {vdd} 25.08n 0)
+rfs_m42 fsrc_m42 fdrv_m42 100
+xdf_m42 fb_m42 fdrv_m42 vdd 0 sg13g2_buf_2
+ven_m42 esrc_m42 0 pwl(0 0 25.02n 0 25.08n {vdd} 51.2n {vdd} 51.26n 0)
+res_m42 esrc_m42 edrv_m42 100
+xen_m42 en_m42 edrv_m42 vdd 0 sg13g2_inv_1
+xtr_m42 tr_m42 ref_m42 vdd 0 sg13g2_buf_1
+xtf_m42 tf_m42 fb_m42 vdd 0 sg13g2_buf_1
+Cwr_m42 ref_m42 0 3f
+Cwf_m42 fb_m42 0 3f
+xb_m42 vdd 0 ref_m42 fb_m42 en_m42 up_m42 dn_m42 bbpfd
+xlu_m42 lu_m42 up_m42 vdd 0 sg13g2_inv_1
+xld_m42 ld_m42 dn_m42 vdd 0 sg13g2_inv_1
 
 * detector m33: the first feedback edge after the restart 3.3 ns before a reference edge, released at the rising edge
 rrs_m33 rsrc rdrv_m33 100
@@ -164,13 +184,13 @@ xb_p25 vdd 0 ref_p25 fb_p25 en_p25 up_p25 dn_p25 bbpfd
 xlu_p25 lu_p25 up_p25 vdd 0 sg13g2_inv_1
 xld_p25 ld_p25 dn_p25 vdd 0 sg13g2_inv_1
 
-.save v(vdd) v(ref_m33) v(fb_m33) v(en_m33) v(up_m33) v(dn_m33) v(ref_m19) v(fb_m19) v(en_m19) v(up_m19) v(dn_m19) v(ref_m034) v(fb_m034) v(en_m034) v(up_m034) v(dn_m034) v(ref_m004) v(fb_m004) v(en_m004) v(up_m004) v(dn_m004) v(ref_p03) v(fb_p03) v(en_p03) v(up_p03) v(dn_p03) v(ref_p17) v(fb_p17) v(en_p17) v(up_p17) v(dn_p17) v(ref_p25) v(fb_p25) v(en_p25) v(up_p25) v(dn_p25)
+.save v(vdd) v(ref_m42) v(fb_m42) v(en_m42) v(up_m42) v(dn_m42) v(ref_m33) v(fb_m33) v(en_m33) v(up_m33) v(dn_m33) v(ref_m19) v(fb_m19) v(en_m19) v(up_m19) v(dn_m19) v(ref_m034) v(fb_m034) v(en_m034) v(up_m034) v(dn_m034) v(ref_m004) v(fb_m004) v(en_m004) v(up_m004) v(dn_m004) v(ref_p03) v(fb_p03) v(en_p03) v(up_p03) v(dn_p03) v(ref_p17) v(fb_p17) v(en_p17) v(up_p17) v(dn_p17) v(ref_p25) v(fb_p25) v(en_p25) v(up_p25) v(dn_p25)
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 10p 140n 0 100p
-wrdata bbpfd_restart.txt v(vdd) v(ref_m33) v(fb_m33) v(en_m33) v(up_m33) v(dn_m33) v(ref_m19) v(fb_m19) v(en_m19) v(up_m19) v(dn_m19) v(ref_m034) v(fb_m034) v(en_m034) v(up_m034) v(dn_m034) v(ref_m004) v(fb_m004) v(en_m004) v(up_m004) v(dn_m004) v(ref_p03) v(fb_p03) v(en_p03) v(up_p03) v(dn_p03) v(ref_p17) v(fb_p17) v(en_p17) v(up_p17) v(dn_p17) v(ref_p25) v(fb_p25) v(en_p25) v(up_p25) v(dn_p25)
+wrdata bbpfd_restart.txt v(vdd) v(ref_m42) v(fb_m42) v(en_m42) v(up_m42) v(dn_m42) v(ref_m33) v(fb_m33) v(en_m33) v(up_m33) v(dn_m33) v(ref_m19) v(fb_m19) v(en_m19) v(up_m19) v(dn_m19) v(ref_m034) v(fb_m034) v(en_m034) v(up_m034) v(dn_m034) v(ref_m004) v(fb_m004) v(en_m004) v(up_m004) v(dn_m004) v(ref_p03) v(fb_p03) v(en_p03) v(up_p03) v(dn_p03) v(ref_p17) v(fb_p17) v(en_p17) v(up_p17) v(dn_p17) v(ref_p25) v(fb_p25) v(en_p25) v(up_p25) v(dn_p25)
 .endc
 .end

@@ -51,8 +51,8 @@ wake (benches/bbpfd_wake.sp): detectors m33 m19 m034 p03 p17. A decision is read
   10 ns on, since the first edges find the nodes at the operating point's levels). Over
   all: first_ok_all, wrong8_max, resets_all, b_min_v, bd_min_v, vdd_v.
 
-restart (benches/bbpfd_restart.sp, the sign-off bench bbpfd_wake): detectors m33 m19 m034 m004
-  p03 p17 p25, fb stopped and en low from 25 to 51 ns, then en released and the first fb edge
+restart (benches/bbpfd_restart.sp, the sign-off bench bbpfd_wake): detectors m42 m33 m19 m034
+  m004 p03 p17 p25, fb stopped and en low from 25 to 51 ns, then en released and the first fb edge
   RESTART_DETECTORS[K] from the reference edge at 61 ns. Decisions read as for wake. For each
   detector: offset_ps_K, first_ok_K, wrong8_K, pre_ok_K. Over all: first_ok_all and wrong_first,
   the most wrong decisions among the first 8 after the restart in any detector (the row's
@@ -431,7 +431,7 @@ def wake_figures(table):
 
 # ---- BB-PFD restart (the sign-off bench bbpfd_wake) ----
 
-RESTART_DETECTORS = {"m33": -3.3e-9, "m19": -1.9e-9, "m034": -0.34e-9, "m004": -0.04e-9,
+RESTART_DETECTORS = {"m42": -4.2e-9, "m33": -3.3e-9, "m19": -1.9e-9, "m034": -0.34e-9, "m004": -0.04e-9,
                      "p03": 0.3e-9, "p17": 1.7e-9, "p25": 2.5e-9}
 RESTART_AT = 61e-9           # the reference edge that the first fb edge after the restart is near
 RESTART_STOP = (25e-9, 51e-9)  # fb stopped and en low: from fb's last falling edge to the release
