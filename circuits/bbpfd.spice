@@ -48,12 +48,13 @@
 *
 * Dynamic nodes: ar floats (high when armed, or low after a reset) while its clock is high, and
 * b floats while its clock is low (high when armed, low when set): at most one half period
-* (about 6 ns with fb's 40% duty) while both clocks run. Measured on the wake bench
-* (benches/bbpfd_wake.sp, make bbpfd-wake, 2026-12-20): an armed b at least 1.141 V as its clock
-* starts to rise at slow (125 C, vdd 1.14 V), 1.198 V at tt, 1.093 V at fast (vdd 1.26 V, where a
-* reference edge fell inside the reset after the wake); while fb is stopped (standby) its flop's b
-* floats high for the whole standby and held within 9 mV of vdd over 2 us at slow. ar at most
-* 24 mV while floating low (the fine-sweep detector alone in a scratch deck, slow corner).
+* (about 6 ns with fb's 40% duty) while both clocks run. While the dividers are stopped en holds
+* rst high, so ar is driven low and b high in both flops: nothing floats in standby (before the
+* clear, the stopped fb flop's b floated high for the whole standby). Measured on the wake
+* bench with the clear (benches/bbpfd_wake.sp, make bbpfd-wake, 2026-12-21): an armed b at least
+* 1.193 / 1.135 / 1.253 V as its clock starts to rise at tt / slow / fast (vdd 1.20 / 1.14 /
+* 1.26 V), the fb flop's b in standby within 0.3 mV of vdd. ar at most 24 mV while floating low
+* (the fine-sweep detector alone in a scratch deck, slow corner, before the clear).
 *
 * Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um) (kit cells carry their own).
 * Estimated wire loads (estimates, not design elements): 1 fF on each internal net.
@@ -75,16 +76,17 @@
 *   runt before it settles, all before the sample.
 *   The NOR2 reset before the clear, the same decks and measurement at tt (2026-12-21): turn at
 *   +1.77 ps (+0.20 ps the other way), settled 0.493 ns, reset 320 ps after the later edge for
-*   325 ps; at slow and fast (2026-12-20) +2.70 / +1.42 ps, 0.70 / 0.35 ns, reset 452 / 234 ps
-*   after the later edge for 456 / 233 ps. The third series device in the reset gate's
-*   pull-down and its 0.15 um channels lengthen the reset by 25 to 40 ps and move the turn by
-*   +0.35 to +0.45 ps.
+*   325 ps, the figures this header gave before the clear (which also gave +2.70 / +1.42 ps,
+*   0.70 / 0.35 ns, reset 452 / 234 ps after the later edge for 456 / 233 ps at slow / fast).
+*   The reset gate's third series device and its 0.15 um channels delay the reset by 30 to
+*   54 ps more, widen it by 19 to 38 ps and move the turn by +0.35 to +0.45 ps.
 *   Alternating-offset scratch deck (each cycle +X then -X, X = 10, 50, 150 ps): the right sign
 *   in every cycle at all three corners (the NOR2 reset, 2026-12-20; not run with the clear).
 *   After a restart of the dividers (the sign-off bench bbpfd_wake, benches/bbpfd_restart.sp,
-*   2026-12-21): the first 8 decisions right at tt, slow and fast for first fb edges 3.3, 1.9,
-*   0.34 and 0.04 ns early (released at the rising reference edge) and 0.3, 1.7 and 2.5 ns late
-*   (released at the falling edge); the NOR2 reset read all 8 wrong at 3.3 and 1.9 ns early.
+*   2026-12-21): the first 8 decisions right at tt, slow and fast for first fb edges 4.2, 3.3,
+*   1.9, 0.34 and 0.04 ns early (released at the rising reference edge) and 0.3, 1.7 and 2.5 ns late
+*   (released at the falling edge); before the clear, all 8 wrong at 3.3 and 1.9 ns early
+*   after 2 us of standby at every corner (make bbpfd-wake, 2026-12-20).
 *   Bench cost: about 2 min of ngspice on one core (three detectors, 320 ns).
 *   The kit-flop version on the same bench at tt: turn at +3.02 ps, settled 0.72 ns, 5.5 min.
 

@@ -2,11 +2,13 @@
 * which sets the .param values, the scenario's sources (standby, temperature change, reference
 * phase modulation), loads the phase-domain DCO and includes the logic).
 * Ideal stand-ins, by design of the model: the phase-domain DCO and divider (Verilog-A,
-* dco_phase.va), a quantising TDC and a bang-bang detector that decide after the later of the
-* two edges, the DAC's settling as a delay and one pole.
+* dco_phase.va), a quantising TDC that decides after the later of the two edges, the
+* bang-bang detector as its circuit's two flops, delayed reset and clear (the order of its
+* edges from the flops, its sign near balance from dtps and its measured offset), the DAC's
+* settling as a delay and one pole.
 *
 * Phase convention: dtps = t(fb) - t(ref) in ps at the detector, for the fb edge nearest the
-* present reference edge (folded at half a reference period, as the detector folds);
+* present reference edge (folded at half a reference period, as the TDC folds);
 * perr = (dtps - centre) / step in TDC steps. x (ns, from the DCO model) is the feedback edges'
 * offset from the reference grid; pm (ns, the scenario's source) delays the reference edges.
 
