@@ -13,7 +13,8 @@ them (build/states/BENCH/gather.txt).
 
 Every figure here is **schematic** (the blocks' hand-written netlists with junction areas and
 estimated wire loads; where the ring appears, its schematic, whose extraction adds capacitance
-only) and comes from the make target's run named in its section, on 2026-12-20, of the decks
+only) and comes from the make target's run named in its section, on 2026-12-20 (the BB-PFD's
+wake: 2026-12-21), of the decks
 and measurement as this file's commit holds them, each ngspice run on one thread, two at a time
 on a machine shared with other work (the wall times given are those runs').
 
@@ -117,18 +118,20 @@ edges; the TDC's input buffer and a 3 fF wire on each input; the logic's inverte
 output): ref runs throughout; fb runs three cycles 20 ps after ref, stops low for 2 us (standby:
 the counter in reset), and restarts with its first edge e from a reference edge, e = -3.3, -1.9,
 -0.34 ns (before it: the restart's first edge at fast, tt and slow with the release at the
-rising edge) and +0.3, +1.7 ns (after it: a release moved to the falling edge). A decision is
-read where the logic samples it (the reference's falling edge after the compared edge, the
-reference edge nearest the fb edge). Run: `make bbpfd-wake`, tt, slow and fast at their own
-temperatures, 1287 s on one thread (three runs one after the other; the armed edge nodes'
-levels re-measured from the same runs' tables after the measurement left out the first
-cycle, whose nodes start at the operating point's levels).
+rising edge) and +0.3, +1.7 ns (after it: a release moved to the falling edge). en, the
+detector's clear (the logic's en_div through its output inverter, a kit sg13g2_inv_1), falls
+with fb's last falling edge and rises at the dividers' release, 0.2 ns after the reference edge
+at 2001 ns (rising: the early restarts) or 2006 ns (falling: the late ones). A decision is read
+where the logic samples it (the reference's falling edge after the compared edge, the
+reference edge nearest the fb edge). Run: `make bbpfd-wake STATES_J=2`, tt, slow and fast at
+their own temperatures, 2026-12-21, 391 s of wall time (two runs at once, then the third),
+schematic, the detector with its clear (circuits/bbpfd.spice, 54 transistors).
 
 | first fb edge after the wake | tt: first decision, wrong of the first 8 | slow | fast |
 |---|---|---|---|
-| 3.3 ns early | up (wrong), 8 | up (wrong), 8 | up (wrong), 8 |
-| 1.9 ns early | up (wrong), 8 | up (wrong), 8 | up (wrong), 8 |
-| 0.34 ns early | up (wrong), 1 | up (wrong), 1 | up (wrong), 1 |
+| 3.3 ns early | dn (right), 0 | dn (right), 0 | dn (right), 0 |
+| 1.9 ns early | dn (right), 0 | dn (right), 0 | dn (right), 0 |
+| 0.34 ns early | dn (right), 0 | dn (right), 0 | dn (right), 0 |
 | 0.3 ns late | up (right), 0 | up (right), 0 | up (right), 0 |
 | 1.7 ns late | up (right), 0 | up (right), 0 | up (right), 0 |
 
@@ -136,18 +139,24 @@ cycle, whose nodes start at the operating point's levels).
 |---|---|---|---|
 | vdd (V) | 1.20 | 1.14 | 1.26 |
 | the three cycles before standby right (every detector) | yes | yes | yes |
-| resets or output changes during the 2 us standby | 0 | 0 | 0 |
-| the fb flop's floating edge node bd, lowest in standby (V) | 1.203 | 1.131 | 1.242 |
-| lowest armed edge node (bu or bd) as its clock starts to rise, from 10 ns (V) | 1.198 | 1.141 | 1.093 |
+| reset pulses or output changes during the 2 us standby (rst held high by en) | 0 | 0 | 0 |
+| the fb flop's edge node bd, lowest in standby (V; driven high by the clear) | 1.1998 | 1.1398 | 1.2598 |
+| lowest armed edge node (bu or bd) as its clock starts to rise, from 10 ns (V) | 1.193 | 1.135 | 1.253 |
 
-The first decision after the wake is "up" whatever the phase, and where fb comes back more than
-about half a nanosecond early every later comparison is paired with the wrong reference edge:
-docs/failures/bbpfd-wake-stale-reference.md, with the change proposed for the detector (an
-enable on its delayed reset; a scratch copy of this bench with it made every decision right at
-every corner). The
-floating edge node holds within 9 mV of vdd over the 2 us (slow, 125 C); the lowest armed level
-before an edge is 1.141 V at slow (vdd 1.14 V), and 1.093 V at fast (vdd 1.26 V) in the
-detector whose reference edge fell inside the reset after the wake.
+The detector without the clear (the NOR2 reset; the same bench without en, `make bbpfd-wake`,
+2026-12-20, 1287 s on one thread) read the first decision "up" whatever the phase, all 8 of
+the first 8 wrong at 3.3 and 1.9 ns early and 1 at 0.34 ns early, at every corner: its
+reference flop stayed set through the standby and paired every later comparison with the
+wrong reference edge (docs/failures/bbpfd-wake-stale-reference.md). With the clear en holds
+rst high while the dividers are stopped, so both flops sit cleared and driven (the fb flop's
+edge node within 0.3 mV of vdd, against a floating node before), and the first comparison after
+the wake pairs the first fb edge with the reference edge next to it.
+
+The same check at every restart, short, is the sign-off row bbpfd_wake (benches/
+bbpfd_restart.sp, signoff/benches/bbpfd_wake.toml: fb stopped 26 ns, eight first edges, 4.2,
+3.3, 1.9, 0.34 and 0.04 ns early and 0.3, 1.7 and 2.5 ns late): 0 wrong among the first 8 at tt, slow
+and fast (`signoff sim signoff/jetrelock.toml bbpfd_wake`, 2026-12-21, schematic, about 2
+minutes a corner on one thread).
 
 ## Standby current (make standby)
 
