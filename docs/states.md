@@ -14,7 +14,7 @@ them (build/states/BENCH/gather.txt).
 Every figure here is **schematic** (the blocks' hand-written netlists with junction areas and
 estimated wire loads; where the ring appears, its schematic, whose extraction adds capacitance
 only) and comes from the make target's run named in its section, on 2026-12-20 (the BB-PFD's
-wake: 2026-12-21), of the decks
+wake and the standby's last run: 2026-12-21), of the decks
 and measurement as this file's commit holds them, each ngspice run on one thread, two at a time
 on a machine shared with other work (the wall times given are those runs').
 
@@ -171,7 +171,10 @@ tt, slow and fast at their own temperatures, 660 s on one thread (three runs one
 other). Run again on 2026-12-20 (evening) with the logic's nets through kit inverters, as the
 top netlist now takes them (689 s): each block's least and greatest figure over the three
 corners (measure.states gather) equal to the table's at the digits shown; the drivers' own row
-is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before).
+is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before). Run again on
+2026-12-21 with the BB-PFD's clear on en_div (`make standby STATES_J=2`, 263 s of wall time, two
+runs at once): the bbpfd row and the totals are that run's, every other block's figure the
+same at the digits shown.
 
 | block, supply (uA) | tt | slow | fast |
 |---|---|---|---|
@@ -183,18 +186,19 @@ is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before).
 | cml2cmos, vdd (vcc: under 0.01) | 41 | 26 | 75 |
 | div456, vdd | 0.002 | 0.006 | 0.002 |
 | tdc, vdd | 89 | 78 | 103 |
-| bbpfd, vdd (the bench's start, see below) | 34 | 24 | 0.004 |
+| bbpfd, vdd (with its clear: see below) | 0.005 | 0.009 | 0.006 |
 | kit inverters of the logic's nets, vdd | 0.0003 | 0.009 | 0.001 |
-| whole IP, vcc / vdd (uA) | 3650 / 1134 | 3210 / 754 | 3917 / 1914 |
-| **whole IP (mW)** | **10.49** | **8.48** | **12.69** |
+| whole IP, vcc / vdd (uA) | 3650 / 1101 | 3210 / 730 | 3917 / 1914 |
+| **whole IP (mW)** | **10.45** | **8.46** | **12.69** |
 | the level shifter's HBTs, largest Vce (V) | 1.14 | 0.96 | 1.31 |
 
 The standby saves a third of the locked power (16.46 mW at tt): the ring's followers and output
 buffers, the dividers' followers, the level shifter's inverters and the TDC's reference divider
 draw about 8 mW at tt for nothing; the DAC draws 2.1 mW so that the relock finds it settled.
-Each, with the gating it needs: docs/failures/standby-current.md. The BB-PFD's figure is the
-bench's start's (its fb flop's floating edge node stays where the 0 V start left it, as fb never
-runs); an earlier form of this deck that started from the operating point gave it 1.9 uA at tt,
-27 C, and every other block within 0.1 % of the table (that form's operating point stopped at
--40 C, tt: timestep too small in the bandgap's XQ3, with and without node hints, so it was
-withdrawn; the fast corner is at -40 C).
+Each, with the gating it needs: docs/failures/standby-current.md. The BB-PFD draws leakage
+alone: its clear holds both flops' nodes driven while en_div is low. Before the clear it drew
+34 / 24 / 0.004 uA (whole IP 10.49 / 8.48 / 12.69 mW): its fb flop's floating edge node stayed
+where the bench's 0 V start left it, as fb never runs; an earlier form of this deck that started
+from the operating point gave it 1.9 uA at tt, 27 C, and every other block within 0.1 % of the
+table (that form's operating point stopped at -40 C, tt: timestep too small in the bandgap's
+XQ3, with and without node hints, so it was withdrawn; the fast corner is at -40 C).

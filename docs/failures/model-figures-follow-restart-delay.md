@@ -36,8 +36,11 @@ change at a time:
 So the stateful detector moved nothing, and the relock, the cold start and the spur follow the
 restart's delay: at tt a fraction of a picosecond of it changes the locked pattern of the
 bang-bang detector and the modulator (the spur's line moved from 16.8 to 15.2 MHz: another
-pattern, not a larger one of the same). The bandwidth and peaking were not separated by runs of
-their own.
+pattern, not a larger one of the same). The bw scenario at tt, the same way: the old figures
+with the new twake alone gave 2.748 MHz and 0.586 dB (the new figures: 2.748 MHz, 0.600 dB, the
+last 0.014 dB of peaking from the detector's offset and resolve time), the stateful detector on
+the old figures 2.811 MHz and 0.595 dB, the old exactly. The bandwidth and peaking at fast were
+not separated.
 
 **Fix.** None made here: the binding rows hold (relock 0.153 / 0.343 / 0.173 us against 0.5,
 cold start at most 8.38 us against 10), and the spur row is a stretch row. The restart's
@@ -46,6 +49,6 @@ it) is a separate item; until it is made, any change of the load on en_div or fb
 figures.
 
 **Run.** The model bench at tt, slow and fast on this branch and at tt and fast on the commit
-before it, 2026-12-21, then the relock scenario by hand on each run's blocks.par with one
-figure changed at a time; model, on block figures measured on the schematic blocks and the
+before it, 2026-12-21, then the relock scenario (and the bw scenario at tt) by hand on each
+run's blocks.par with one figure changed at a time; model, on block figures measured on the schematic blocks and the
 extracted DCO.
