@@ -46,21 +46,31 @@ Ndco code band en_div dtemp rph x dco_mod
 + vth={vdd/2} tstart={tstart}
 
 * ---- the divider's output: rising edges where (t - x) / tref is an integer (fbr, the
-* divider's waveform as x places it), passed from the first moment after en_div rose at which
-* fbr is low (the counter restarts with en_div: its first edge is the next rising edge of
-* fbr, twake after en_div, x being held there while en_div is low, so that the first fb edge
-* comes where the dividers' restart puts it; a gate opened at the next reference edge instead
-* put an early first edge on that reference edge) ----
+* divider's waveform as x places it). After a restart (twake > 0: every scenario but step) fb
+* passes from the first moment after en_div rose at which fbr is low: the counter restarts
+* with en_div, its first edge is the next rising edge of fbr, twake after en_div (x is held
+* there while en_div is low), so the first fb edge comes where the dividers' restart puts it (a
+* gate opened at the next reference edge instead put an early first edge on that reference
+* edge). The step scenario (twake = 0: the dividers run from the start, x held at xw until
+* tstart) keeps the gate of the first reference edge after en_div rose, as before the restart
+* gate was made; its first edge is the same either way (xw is a few TDC steps), and with the
+* restart gate its run moved by a cycle from an unrelated change in the deck (the saved
+* vectors), so the step run is kept as it was ----
 a_endiv [en_div] [den] m_th
-a_refd [ref fbr] [dref dfbr] m_th
 .model m_th adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
-a_fbrn dfbr dfbrn m_inv
-a_endn den dnen m_inv
-.model m_inv d_inverter (rise_delay=1e-12 fall_delay=1e-12)
-a_gset [den dfbrn] dgset m_and
-a_gate one dgset null dnen dgate null m_gate
 .model m_gate d_dff (clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12 ic=0
 + rise_delay=1e-12 fall_delay=1e-12)
+.model m_inv d_inverter (rise_delay=1e-12 fall_delay=1e-12)
+.if (twake > 0)
+a_refd [ref fbr] [dref dfbr] m_th
+a_fbrn dfbr dfbrn m_inv
+a_endn den dnen m_inv
+a_gset [den dfbrn] dgset m_and
+a_gate one dgset null dnen dgate null m_gate
+.else
+a_refd [ref] [dref] m_th
+a_gate den dref null null dgate null m_gate
+.endif
 a_gatea [dgate] [gate] m_gatea
 .model m_gatea dac_bridge (out_low=0 out_high=1 out_undef=0.5 input_load=1e-15
 + t_rise={tedge} t_fall={tedge})

@@ -27,7 +27,18 @@ the learning restart every decision read up for a first fb edge 1.7 ns early (-8
 as the circuit's states bench showed (the design-failure note "bbpfd: after standby, a stale
 reference edge pairs every later comparison one period off").
 
+The same gate in the step scenario (the loop bench's comparison: no restart, twake = 0, the
+dividers running from the start and x held at the preset offset until the first reference edge)
+gave the same first fb edge (3.092 ns) and the same decisions and codes over the first cycles,
+but its run at the defaults came out at 12 cycles to lock and 0.235 steps held, against 11 and
+0.535 before; the same deck with other vectors saved came out as before, so that run turns on
+the deck's make-up, not on the gate. The step scenario keeps the gate of the first reference
+edge (an `.if` on twake in model/loop_body.cir), and its run is as before (11 cycles, 0.535
+steps); the restart gate serves every scenario that restarts the dividers. On the model bench's
+block figures of this change the cold start, relock, spur and bandwidth runs came out the same
+with the `.if` as without it (tt and fast, by hand).
+
 **Run.** `tclsh model/run_model.tcl -par model/design_tt.par -scenario coldstart` (and
 `-scenario relock`), with `bb_clear=0` and `bb_clear=1`, on this change and on the commit
 before it, 2026-12-21, model (the decks run again by hand with the detector's nets written
-for the trace).
+for the trace); the step scenario at the defaults, with each gate, by hand the same day.
