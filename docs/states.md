@@ -13,7 +13,8 @@ them (build/states/BENCH/gather.txt).
 
 Every figure here is **schematic** (the blocks' hand-written netlists with junction areas and
 estimated wire loads; where the ring appears, its schematic, whose extraction adds capacitance
-only) and comes from the make target's run named in its section, on 2026-12-20, of the decks
+only) and comes from the make target's run named in its section, on 2026-12-20 (the BB-PFD's
+wake and the standby's last run: 2026-12-21), of the decks
 and measurement as this file's commit holds them, each ngspice run on one thread, two at a time
 on a machine shared with other work (the wall times given are those runs').
 
@@ -117,18 +118,20 @@ edges; the TDC's input buffer and a 3 fF wire on each input; the logic's inverte
 output): ref runs throughout; fb runs three cycles 20 ps after ref, stops low for 2 us (standby:
 the counter in reset), and restarts with its first edge e from a reference edge, e = -3.3, -1.9,
 -0.34 ns (before it: the restart's first edge at fast, tt and slow with the release at the
-rising edge) and +0.3, +1.7 ns (after it: a release moved to the falling edge). A decision is
-read where the logic samples it (the reference's falling edge after the compared edge, the
-reference edge nearest the fb edge). Run: `make bbpfd-wake`, tt, slow and fast at their own
-temperatures, 1287 s on one thread (three runs one after the other; the armed edge nodes'
-levels re-measured from the same runs' tables after the measurement left out the first
-cycle, whose nodes start at the operating point's levels).
+rising edge) and +0.3, +1.7 ns (after it: a release moved to the falling edge). en, the
+detector's clear (the logic's en_div through its output inverter, a kit sg13g2_inv_1), falls
+with fb's last falling edge and rises at the dividers' release, 0.2 ns after the reference edge
+at 2001 ns (rising: the early restarts) or 2006 ns (falling: the late ones). A decision is read
+where the logic samples it (the reference's falling edge after the compared edge, the
+reference edge nearest the fb edge). Run: `make bbpfd-wake STATES_J=2`, tt, slow and fast at
+their own temperatures, 2026-12-21, 391 s of wall time (two runs at once, then the third),
+schematic, the detector with its clear (circuits/bbpfd.spice, 54 transistors).
 
 | first fb edge after the wake | tt: first decision, wrong of the first 8 | slow | fast |
 |---|---|---|---|
-| 3.3 ns early | up (wrong), 8 | up (wrong), 8 | up (wrong), 8 |
-| 1.9 ns early | up (wrong), 8 | up (wrong), 8 | up (wrong), 8 |
-| 0.34 ns early | up (wrong), 1 | up (wrong), 1 | up (wrong), 1 |
+| 3.3 ns early | dn (right), 0 | dn (right), 0 | dn (right), 0 |
+| 1.9 ns early | dn (right), 0 | dn (right), 0 | dn (right), 0 |
+| 0.34 ns early | dn (right), 0 | dn (right), 0 | dn (right), 0 |
 | 0.3 ns late | up (right), 0 | up (right), 0 | up (right), 0 |
 | 1.7 ns late | up (right), 0 | up (right), 0 | up (right), 0 |
 
@@ -136,18 +139,24 @@ cycle, whose nodes start at the operating point's levels).
 |---|---|---|---|
 | vdd (V) | 1.20 | 1.14 | 1.26 |
 | the three cycles before standby right (every detector) | yes | yes | yes |
-| resets or output changes during the 2 us standby | 0 | 0 | 0 |
-| the fb flop's floating edge node bd, lowest in standby (V) | 1.203 | 1.131 | 1.242 |
-| lowest armed edge node (bu or bd) as its clock starts to rise, from 10 ns (V) | 1.198 | 1.141 | 1.093 |
+| reset pulses or output changes during the 2 us standby (rst held high by en) | 0 | 0 | 0 |
+| the fb flop's edge node bd, lowest in standby (V; driven high by the clear) | 1.1998 | 1.1398 | 1.2598 |
+| lowest armed edge node (bu or bd) as its clock starts to rise, from 10 ns (V) | 1.193 | 1.135 | 1.253 |
 
-The first decision after the wake is "up" whatever the phase, and where fb comes back more than
-about half a nanosecond early every later comparison is paired with the wrong reference edge:
-docs/failures/bbpfd-wake-stale-reference.md, with the change proposed for the detector (an
-enable on its delayed reset; a scratch copy of this bench with it made every decision right at
-every corner). The
-floating edge node holds within 9 mV of vdd over the 2 us (slow, 125 C); the lowest armed level
-before an edge is 1.141 V at slow (vdd 1.14 V), and 1.093 V at fast (vdd 1.26 V) in the
-detector whose reference edge fell inside the reset after the wake.
+The detector without the clear (the NOR2 reset; the same bench without en, `make bbpfd-wake`,
+2026-12-20, 1287 s on one thread) read the first decision "up" whatever the phase, all 8 of
+the first 8 wrong at 3.3 and 1.9 ns early and 1 at 0.34 ns early, at every corner: its
+reference flop stayed set through the standby and paired every later comparison with the
+wrong reference edge (docs/failures/bbpfd-wake-stale-reference.md). With the clear en holds
+rst high while the dividers are stopped, so both flops sit cleared and driven (the fb flop's
+edge node within 0.3 mV of vdd, against a floating node before), and the first comparison after
+the wake pairs the first fb edge with the reference edge next to it.
+
+The same check at every restart, short, is the sign-off row bbpfd_wake (benches/
+bbpfd_restart.sp, signoff/benches/bbpfd_wake.toml: fb stopped 26 ns, eight first edges, 4.2,
+3.3, 1.9, 0.34 and 0.04 ns early and 0.3, 1.7 and 2.5 ns late): 0 wrong among the first 8 at tt, slow
+and fast (`signoff sim signoff/jetrelock.toml bbpfd_wake`, 2026-12-21, schematic, about 2
+minutes a corner on one thread).
 
 ## Standby current (make standby)
 
@@ -162,7 +171,10 @@ tt, slow and fast at their own temperatures, 660 s on one thread (three runs one
 other). Run again on 2026-12-20 (evening) with the logic's nets through kit inverters, as the
 top netlist now takes them (689 s): each block's least and greatest figure over the three
 corners (measure.states gather) equal to the table's at the digits shown; the drivers' own row
-is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before).
+is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before). Run again on
+2026-12-21 with the BB-PFD's clear on en_div (`make standby STATES_J=2`, 263 s of wall time, two
+runs at once): the bbpfd row and the totals are that run's, every other block's figure the
+same at the digits shown.
 
 | block, supply (uA) | tt | slow | fast |
 |---|---|---|---|
@@ -174,18 +186,19 @@ is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before).
 | cml2cmos, vdd (vcc: under 0.01) | 41 | 26 | 75 |
 | div456, vdd | 0.002 | 0.006 | 0.002 |
 | tdc, vdd | 89 | 78 | 103 |
-| bbpfd, vdd (the bench's start, see below) | 34 | 24 | 0.004 |
+| bbpfd, vdd (with its clear: see below) | 0.005 | 0.009 | 0.006 |
 | kit inverters of the logic's nets, vdd | 0.0003 | 0.009 | 0.001 |
-| whole IP, vcc / vdd (uA) | 3650 / 1134 | 3210 / 754 | 3917 / 1914 |
-| **whole IP (mW)** | **10.49** | **8.48** | **12.69** |
+| whole IP, vcc / vdd (uA) | 3650 / 1101 | 3210 / 730 | 3917 / 1914 |
+| **whole IP (mW)** | **10.45** | **8.46** | **12.69** |
 | the level shifter's HBTs, largest Vce (V) | 1.14 | 0.96 | 1.31 |
 
 The standby saves a third of the locked power (16.46 mW at tt): the ring's followers and output
 buffers, the dividers' followers, the level shifter's inverters and the TDC's reference divider
 draw about 8 mW at tt for nothing; the DAC draws 2.1 mW so that the relock finds it settled.
-Each, with the gating it needs: docs/failures/standby-current.md. The BB-PFD's figure is the
-bench's start's (its fb flop's floating edge node stays where the 0 V start left it, as fb never
-runs); an earlier form of this deck that started from the operating point gave it 1.9 uA at tt,
-27 C, and every other block within 0.1 % of the table (that form's operating point stopped at
--40 C, tt: timestep too small in the bandgap's XQ3, with and without node hints, so it was
-withdrawn; the fast corner is at -40 C).
+Each, with the gating it needs: docs/failures/standby-current.md. The BB-PFD draws leakage
+alone: its clear holds both flops' nodes driven while en_div is low. Before the clear it drew
+34 / 24 / 0.004 uA (whole IP 10.49 / 8.48 / 12.69 mW): its fb flop's floating edge node stayed
+where the bench's 0 V start left it, as fb never runs; an earlier form of this deck that started
+from the operating point gave it 1.9 uA at tt, 27 C, and every other block within 0.1 % of the
+table (that form's operating point stopped at -40 C, tt: timestep too small in the bandgap's
+XQ3, with and without node hints, so it was withdrawn; the fast corner is at -40 C).
