@@ -54,11 +54,30 @@ has exactly one of up, dn set at a clean level and every dn lies below every up.
 runs slow (up expected) or fast (dn expected), and `fine_zero_ps`, `fine_clean` come from its
 fine sweep near zero offset.
 
+Spread over mismatch samples: `python3 -m measure.tdc --spread N RUNDIR` reads the tables of a
+mismatch run of the tdc bench (`signoff sim ... tdc --samples N --out RUNDIR`: one folder a sample,
+named `..._sample_K` for K = 1 .. N, each holding its tdc.txt), measures each as above and prints,
+over the N samples (sample standard deviation, N - 1 in the denominator):
+  samples         N
+  step_ps         mean over the samples of each sample's mean step
+  tK_mean_ps, tK_sigma_ps         mean and sigma of transition K's offset (K = 1 .. 7)
+  tK_rel_sigma_ps sigma of transition K less the mean of the seven transitions of its own sample:
+                  the transition's own spread once the shift common to the whole line (which
+                  moves the centre, and no step) is taken out
+  sK_sigma_ps     sigma of step K, transition K + 1 less transition K (K = 1 .. 6)
+  sigma_max_ps, rel_sigma_max_ps  the largest tK_sigma_ps and tK_rel_sigma_ps
+  rel_sigma_per_step              rel_sigma_max_ps / step_ps (1/6 = 0.167 puts a transition's three
+                                  sigma at half a step)
+  min_step_ps     the narrowest single step of any sample; monotonic 1 when every sample is
+A sample folder missing, a table missing or unreadable, or another count of folders than N raises.
+
 Run as `python3 -m measure.tdc [--bbpfd] [TABLE]`; TABLE defaults to $SIGNOFF_DIR/tdc.txt
 (or bbpfd.txt). Any unreadable,
 short or garbled input raises and the command exits non-zero.
 """
+import glob
 import os
+import re
 import sys
 
 import numpy as np
@@ -364,8 +383,83 @@ def measure(path):
     return res
 
 
+def spread(figures):
+    """Figures over mismatch samples from each sample's figures (dicts as measure() returns).
+
+    Needs two or more samples, each with step_ps, monotonic, min_step_ps and t1_ps .. t7_ps.
+    """
+    if len(figures) < 2:
+        raise TdcError(f"{len(figures)} sample(s): a spread needs two or more")
+    names = [f"t{k}_ps" for k in range(1, NBITS + 1)]
+    for n, f in enumerate(figures, start=1):
+        missing = [k for k in names + ["step_ps", "monotonic", "min_step_ps"] if k not in f]
+        if missing:
+            raise TdcError(f"sample {n} lacks {', '.join(missing)}")
+    t = np.array([[float(f[k]) for k in names] for f in figures])
+    if not np.all(np.isfinite(t)):
+        raise TdcError("a transition is not a finite number")
+    rel = t - t.mean(axis=1, keepdims=True)
+    steps = np.diff(t, axis=1)
+    step = float(np.mean([float(f["step_ps"]) for f in figures]))
+    res = {"samples": len(figures), "step_ps": step}
+    sig = t.std(axis=0, ddof=1)
+    rsig = rel.std(axis=0, ddof=1)
+    for k in range(NBITS):
+        res[f"t{k + 1}_mean_ps"] = float(t[:, k].mean())
+        res[f"t{k + 1}_sigma_ps"] = float(sig[k])
+        res[f"t{k + 1}_rel_sigma_ps"] = float(rsig[k])
+    for k, s in enumerate(steps.std(axis=0, ddof=1), start=1):
+        res[f"s{k}_sigma_ps"] = float(s)
+    res["sigma_max_ps"] = float(sig.max())
+    res["rel_sigma_max_ps"] = float(rsig.max())
+    res["rel_sigma_per_step"] = float(rsig.max()) / step if step > 0 else float("inf")
+    res["min_step_ps"] = float(min(float(f["min_step_ps"]) for f in figures))
+    res["monotonic"] = min(int(f["monotonic"]) for f in figures)
+    return res
+
+
+def sample_tables(rundir, count):
+    """The tdc.txt of samples 1 .. count under rundir (one folder ..._sample_K each), in order."""
+    if count < 2:
+        raise TdcError(f"--spread {count}: a spread needs two or more samples")
+    if not os.path.isdir(rundir):
+        raise TdcError(f"{rundir}: no such folder")
+    found = {}
+    for d in glob.glob(os.path.join(rundir, "**", "*_sample_*"), recursive=True):
+        m = re.search(r"_sample_(\d+)$", d)
+        if m and os.path.isdir(d):
+            k = int(m.group(1))
+            if k in found:
+                raise TdcError(f"sample {k} twice under {rundir}")
+            found[k] = d
+    want = set(range(1, count + 1))
+    if set(found) != want:
+        lack = sorted(want - set(found))
+        extra = sorted(set(found) - want)
+        raise TdcError(f"{rundir}: samples {sorted(found)} found, want 1 .. {count}"
+                       + (f" (missing {lack})" if lack else "")
+                       + (f" (unexpected {extra})" if extra else ""))
+    return [os.path.join(found[k], "tdc.txt") for k in range(1, count + 1)]
+
+
 def main(argv):
     args = list(argv[1:])
+    if args and args[0] == "--spread":
+        if len(args) != 3:
+            raise TdcError("usage: python3 -m measure.tdc --spread N RUNDIR")
+        try:
+            count = int(args[1])
+        except ValueError:
+            raise TdcError(f"--spread {args[1]!r}: not a count") from None
+        figs = [measure(p) for p in sample_tables(args[2], count)]
+        for k, f in enumerate(figs, start=1):
+            line = " ".join(f"{x:.2f}" for x in (f[f"t{j}_ps"] for j in range(1, NBITS + 1)))
+            print(f"* sample {k}: step {f['step_ps']:.2f} ps, min step {f['min_step_ps']:.2f} ps, "
+                  f"monotonic {f['monotonic']}, t1 .. t7 {line} ps")
+        res = spread(figs)
+        for name, val in res.items():
+            print(f"{name} = {val:.6g}" if isinstance(val, float) else f"{name} = {val}")
+        return 0
     bbpfd = "--bbpfd" in args
     args = [a for a in args if a != "--bbpfd"]
     if len(args) > 1:

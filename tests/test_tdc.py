@@ -414,3 +414,86 @@ def test_widest_bracket_either_order_and_garbled():
         tdc.widest_bracket([])
     with pytest.raises(tdc.TdcError):
         tdc.widest_bracket([fine, (0.0, 0.0)])
+
+
+# ---- spread over mismatch samples ----
+
+SPREAD_EDGES = [-61 + 20 * k for k in range(7)]   # odd offsets on the even grid: read exactly
+
+
+def edge_code(edges):
+    """Code of a TDC whose count reaches k + 1 above edges[k]."""
+    def code(o):
+        n = sum(1 for e in edges if o > e)
+        return [1] * n + [0] * (7 - n)
+    return code
+
+
+def spread_run(root, shifts, moves, skip_table=None):
+    """A mismatch run's folders: sample k's edges shifted by shifts[k], its 3 -> 4 edge moved
+    further by moves[k]."""
+    for k, (c, m) in enumerate(zip(shifts, moves), start=1):
+        d = root / "spec" / "tdc" / f"tt_sample_{k}"
+        d.mkdir(parents=True)
+        if k == skip_table:
+            continue
+        edges = [e + c + (m if i == 3 else 0) for i, e in enumerate(SPREAD_EDGES)]
+        make_table(d / "tdc.txt", SWEEP_UD, edge_code(edges))
+    return root
+
+
+def test_spread_known_answer():
+    base = {f"t{k}_ps": -60.0 + 20 * (k - 1) for k in range(1, 8)}
+    figs = []
+    for c, m in zip([0, 10, -10], [0, 8, -8]):
+        f = {n: v + c for n, v in base.items()}
+        f["t4_ps"] += m
+        f.update(step_ps=20.0, monotonic=1, min_step_ps=20.0 - abs(m))
+        figs.append(f)
+    r = tdc.spread(figs)
+    assert r["samples"] == 3
+    assert r["t4_sigma_ps"] == pytest.approx(18.0, abs=1e-9)     # 0, +18, -18: n - 1 in the sum
+    assert r["t1_sigma_ps"] == pytest.approx(10.0, abs=1e-9)     # the common shift alone
+    assert r["t4_rel_sigma_ps"] == pytest.approx(8.0 * 6 / 7, abs=1e-9)   # shift taken out
+    assert r["t1_rel_sigma_ps"] == pytest.approx(8.0 / 7, abs=1e-9)
+    assert r["s3_sigma_ps"] == pytest.approx(8.0, abs=1e-9)
+    assert r["s1_sigma_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert r["rel_sigma_per_step"] == pytest.approx(8.0 * 6 / 7 / 20.0, abs=1e-9)
+    assert r["min_step_ps"] == 12.0
+    figs[1]["monotonic"] = 0
+    assert tdc.spread(figs)["monotonic"] == 0
+
+
+def test_spread_from_sample_tables(tmp_path, capsys):
+    root = spread_run(tmp_path / "mm", [0, 10, -10], [0, 8, -8])
+    assert tdc.main(["tdc", "--spread", "3", str(root)]) == 0
+    out = dict(ln.split(" = ") for ln in capsys.readouterr().out.splitlines()
+               if " = " in ln and not ln.startswith("*"))
+    assert float(out["t4_sigma_ps"]) == pytest.approx(18.0, abs=0.01)
+    assert float(out["t4_rel_sigma_ps"]) == pytest.approx(8.0 * 6 / 7, abs=0.01)
+    assert float(out["t7_sigma_ps"]) == pytest.approx(10.0, abs=0.01)
+    assert float(out["s4_sigma_ps"]) == pytest.approx(8.0, abs=0.01)
+    assert float(out["step_ps"]) == pytest.approx(20.0, abs=0.01)
+    assert float(out["min_step_ps"]) == pytest.approx(12.0, abs=0.01)
+    assert out["monotonic"] == "1"
+
+
+def test_spread_missing_table_fails(tmp_path):
+    root = spread_run(tmp_path / "mm", [0, 10, -10], [0, 8, -8], skip_table=2)
+    with pytest.raises(OSError):
+        tdc.main(["tdc", "--spread", "3", str(root)])
+
+
+def test_spread_missing_sample_folder_fails(tmp_path):
+    root = spread_run(tmp_path / "mm", [0, 10, -10], [0, 8, -8])
+    with pytest.raises(tdc.TdcError, match="missing"):
+        tdc.main(["tdc", "--spread", "4", str(root)])
+    with pytest.raises(tdc.TdcError, match="unexpected"):
+        tdc.main(["tdc", "--spread", "2", str(root)])
+    with pytest.raises(tdc.TdcError):
+        tdc.main(["tdc", "--spread", "3", str(tmp_path / "none")])
+
+
+def test_spread_of_one_sample_fails():
+    with pytest.raises(tdc.TdcError):
+        tdc.spread([{f"t{k}_ps": 0.0 for k in range(1, 8)}])
