@@ -52,8 +52,9 @@
 *     sweeps and signoff runs, schematic), 6.25 / 6.5 / 6.75 um 19.0 / 20.0 / 21.1 ps (hand
 *     runs of the reduced sweep at tt, 6 ps grid). 6.5 um: the step is set near 20 ps, not at
 *     the 10 to 25 ps row's middle, because under mismatch each transition moves by about
-*     5 ps rms on its own, and a step that falls below the 4 ps grid (two transitions in one
-*     grid step) or below zero (a bubble) must stay rare; slow runs about 10 % above tt
+*     5 ps rms on its own (4.6 to 6.8 ps measured: Matching, below), and a step that falls
+*     below the 4 ps grid (two transitions in one grid step) or below zero (a bubble) must stay
+*     rare; slow runs about 10 % above tt
 *     (22.0 ps), which keeps 3 ps below the row's top.
 *   - Centre: the rppd entry delay on fb takes the transitions down by about 3.3 ps per um
 *     (22 um: +14 ps, 28 um: -6 ps at tt with 6 um slow cells; 29 um: -9 ps with 6.5 um cells);
@@ -122,6 +123,51 @@
 *         at a time (with other simulations on the machine; 12.7 min with the 1.0 / 0.5 um
 *         latch on a quieter machine);
 *         a reduced-sweep hand deck 1.5 to 2 min.
+*
+* Matching: each transition's spread over the ten mismatch samples (schematic, tt, 2026-12-21,
+*   `signoff sim signoff/jetrelock.toml tdc --corner tt --samples 10 -j 1`, run
+*   build/sim/before_mm, read by `python3 -m measure.tdc --spread 10 build/sim/before_mm`; the
+*   nominal tt run and samples 1 .. 10 repeat the figures above: monotonic in all ten, mean step
+*   18.23 to 22.23 ps, narrowest single step 3.84 ps in sample 1, 4.33 in sample 9, 7.97 to
+*   15.98 in the others; 1.9 to 2.9 min of ngspice analysis time a run, one run at a time, at a
+*   load average of 4 to 8 on the 8-core host):
+*     transition          t1    t2    t3    t4    t5    t6    t7
+*     sigma (ps)        6.09  8.39 11.60 10.52 10.42  6.89  7.64
+*     own sigma (ps)    6.62  5.66  5.83  6.80  5.19  4.65  5.16
+*   (own: less the mean of the seven transitions of the same sample, which moves the centre and
+*   no step; the step's own sigma 6.8 to 9.7 ps). The largest own sigma, 6.80 ps, is 0.34 of the
+*   20.21 ps mean step: the design target of a sixth (three sigma within half a step) is not met.
+*   A reading on the 4 ps grid carries about 1.2 ps rms of its own; ten samples give a sigma to
+*   about 24 % (one sigma).
+*   Sources, from the same ten draws: a hand deck of each sample's bench deck (the same netlist
+*   and seed, so the same draws; one ref and fb edge pair at zero offset at the sources) writes
+*   every tap's and every data buffer's crossing (build/cells/before_s1 .. s10). Delays at tt
+*   (mean, sigma over the samples): slow cell 96 to 97 ps, sigma 2.3 to 2.8 ps (the first, from
+*   the sharp input-stage edge, 76 ps, 1.2 ps); fast cell 74 to 75 ps, 1.2 to 2.8 ps (the
+*   first, behind the entry rppd, 108 ps, 2.2 ps); data buffer (slow tap at vdd/2 to its output
+*   at vr) 80 to 85 ps, 1.5 to 3.9 ps; input stages 121 ps (ref) and 168 ps (fb, with the entry
+*   rppd), 1.5 and 2.4 ps, common to all transitions. The lines and data buffers predict each
+*   transition as (data buffer output at vr) - (fast tap at vdd/2): that prediction follows the
+*   bench (correlation 0.59 to 0.87 over the samples) and carries an own sigma of 2.4 to 5.4 ps,
+*   largest at the line ends where the cells' errors add up; the rest (bench less prediction:
+*   the StrongARM latch) 3.2 to 4.7 ps. Both shares are of the same size, so a change to
+*   either alone can't reach the target. The cells are slow (the kit buf_1's 0.55 / 0.84 um
+*   first stage into the taps' loads) and every kit device draws its own length (2 nm) and
+*   width (4 nm) whatever its size, which area does not average: in the attempt's cells below
+*   (with the 2.0 um latch), setting those two draws to zero took a line cell's sigma from about 1.7 to about 1.1 ps
+*   (hand tap decks, ten samples at tt).
+*   Attempt, built, measured and withdrawn (the design-failure note "tdc: each transition moves
+*   by 4.7 to 6.8 ps rms under mismatch"): hand-drawn two-inverter cells in both lines (1.0 / 1.5 then 2.0 / 3.0 um) and data
+*   buffers (1.0 / 1.5 then 1.5 / 2.25 um), slow rppd 3.15 um, entry rppd 18 um, latch input
+*   pair 4.0 um and cross-coupled pairs 1.5 um (241 transistors as now): own sigma 3.53 to
+*   4.88 ps against a 20.4 ps step (0.24 of it), narrowest step 7.83 ps (hand decks of the
+*   bench's up sweep, samples 1 .. 10 at tt; nominal step 20.25 / 22.94 / 17.56 ps at tt / slow /
+*   fast, monotonic); with the StrongARM's own draws turned off
+*   (mm_ok = 0 on its eleven devices) 2.13 to 5.50 ps, the rest falling from 2.3 to 3.9 ps to
+*   1.1 to 2.3 ps, so the StrongARM still gives about 3 ps a transition after the input pair's
+*   doubling. The circuit keeps its sizes; the next step is the StrongARM's clock-side devices
+*   (tail, precharge) and cross-coupled pairs, and line cells whose length draw averages (two
+*   instances in parallel), with the step retuned at each corner.
 
 .subckt tdc_ff vdd vss d vr clk q
 * input buffer: the slow tap sees one fixed gate load whatever the latch's state
