@@ -157,17 +157,18 @@
 *   (with the 2.0 um latch), setting those two draws to zero took a line cell's sigma from about 1.7 to about 1.1 ps
 *   (hand tap decks, ten samples at tt).
 *   Attempt, built, measured and withdrawn (the design-failure note "tdc: each transition moves
-*   by 4.7 to 6.8 ps rms under mismatch"): hand-drawn two-inverter cells in both lines (1.0 / 1.5 then 2.0 / 3.0 um) and data
-*   buffers (1.0 / 1.5 then 1.5 / 2.25 um), slow rppd 3.15 um, entry rppd 18 um, latch input
-*   pair 4.0 um and cross-coupled pairs 1.5 um (241 transistors as now): own sigma 3.53 to
-*   4.88 ps against a 20.4 ps step (0.24 of it), narrowest step 7.83 ps (hand decks of the
-*   bench's up sweep, samples 1 .. 10 at tt; nominal step 20.25 / 22.94 / 17.56 ps at tt / slow /
-*   fast, monotonic); with the StrongARM's own draws turned off
-*   (mm_ok = 0 on its eleven devices) 2.13 to 5.50 ps, the rest falling from 2.3 to 3.9 ps to
-*   1.1 to 2.3 ps, so the StrongARM still gives about 3 ps a transition after the input pair's
-*   doubling. The circuit keeps its sizes; the next step is the StrongARM's clock-side devices
-*   (tail, precharge) and cross-coupled pairs, and line cells whose length draw averages (two
-*   instances in parallel), with the step retuned at each corner.
+*   by 4.7 to 6.8 ps rms under mismatch"): hand-drawn two-inverter cells in both lines (1.0 /
+*   1.5 then 2.0 / 3.0 um) and data buffers (1.0 / 1.5 then 1.5 / 2.25 um), slow rppd 3.15 um,
+*   entry rppd 18 um, latch input pair 4.0 um and cross-coupled pairs 1.5 um (241 transistors as
+*   now): own sigma 3.53 to 4.88 ps against a 20.4 ps step (0.24 of it), narrowest step 7.83 ps
+*   (hand decks of the bench's up sweep, samples 1 .. 10 at tt; nominal step 20.25 / 22.94 /
+*   17.56 ps at tt / slow / fast, monotonic); with the StrongARM's own draws turned off (mm_ok =
+*   0 on its eleven devices) 2.13 to 5.50 ps, the rest falling from 2.3 to 3.9 ps to 1.1 to 2.3
+*   ps, so the StrongARM still gives about 3 ps a transition after the input pair's doubling;
+*   with only its tail and precharge devices' draws off, 2.41 to 5.22 ps (rest 1.8 to 2.9 ps):
+*   the clock side gives about half the StrongARM's share. The circuit keeps its sizes; the next
+*   step is the StrongARM's clock-side devices and pairs, and line cells whose length draw
+*   averages (two instances in parallel), with the step retuned at each corner.
 
 .subckt tdc_ff vdd vss d vr clk q
 * input buffer: the slow tap sees one fixed gate load whatever the latch's state

@@ -27,7 +27,7 @@ buffer's crossing.
 
 **Tried and withdrawn** (hand decks: the bench deck with the fb source swept up only, -100, -88,
 then -76 to +84 ps on the 4 ps grid, then +96 and +108 ps, 47 cycles, read by measure.tdc; the
-signoff run's headers for samples 1 .. 10 and the corners; build/cells/vA .. vE, vEnl):
+signoff run's headers for samples 1 .. 10 and the corners; build/cells/vA .. vE, vEnl, vEck):
 - both lines' cells and the data buffers as hand-drawn two-inverter cells (lines: 1.0 / 1.5 um
   then 2.0 / 3.0 um, nmos / pmos; data buffers 1.0 / 1.5 then 1.5 / 2.25 um; four transistors
   each, as the kit buf_1), latch input pair 2.0 -> 4.0 um, cross-coupled pairs 1.0 -> 1.5 um,
@@ -40,14 +40,19 @@ signoff run's headers for samples 1 .. 10 and the corners; build/cells/vA .. vE,
 - the same with the StrongARM's eleven devices drawn without mismatch (mm_ok = 0, a diagnosis
   only): own sigma 2.13 to 5.50 ps, the latch's share 1.1 to 2.3 ps (about the grid's reading
   error), so the StrongARM still gives about 3 ps a transition at 4.0 / 1.5 um.
+- the same with only its clock-side devices (the tail and the four precharge devices) drawn
+  without mismatch: own sigma 2.41 to 5.22 ps, the latch's share 1.8 to 2.9 ps. Taking the
+  shares' mean squares, the clock-side devices give about 4 ps^2 of the StrongARM's 7 ps^2
+  and the input and cross-coupled pairs the rest: about half each, to the resolution of ten
+  samples (each run is its own draw: a sigma from ten samples is good to about 24 %).
 - the same cells with the 2.0 um latch and a 2.85 um slow rppd, the MOSFETs' width and length
   draws set to zero (a diagnosis only, tap decks): a line cell's sigma fell from about 1.7 to
   about 1.1 ps.
 Neither reached a sixth of the step, so the circuit keeps its sizes (as in its header).
 
-**Fix.** Not made. Both shares must come down together, by about two: the StrongARM's other
-devices (the tail and the four precharge devices are the clock pins and load the fast taps, so
-the step moves with them; the cross-coupled pairs), and line cells whose length draw averages
+**Fix.** Not made. Both shares must come down together, by about two: the StrongARM's clock-side
+devices (the tail and the four precharge devices, about half its share; they are the clock pins
+and load the fast taps, so the step moves with them) and its pairs, and line cells whose length draw averages
 (two instances in parallel, more devices and more bench time), each retuned for the step at
 three corners. The tdc bench's rows (step 10 to 25 ps, monotonic, in every sample) still pass;
 the weak margin is in the single steps.
