@@ -136,7 +136,8 @@ LEVELS = [
     ("first", lambda k: f"v(xdco.xb{k}.x)", False),
     ("clk", lambda k: f"v(clk{k})", True),
 ]
-PARTS = {"follower": "follower", "gate": "coupling", "first": "first inverter",
+# each part's name differs from every level's, so that a part never takes a level's place
+PARTS = {"follower": "follower stage", "gate": "coupling", "first": "first inverter",
          "clk": "second inverter"}
 
 

@@ -177,10 +177,27 @@ def test_pooled_sigmas_and_parts():
     assert fi["sigma_phase_ps"] == pytest.approx(np.sqrt(3.5 / 14), abs=0.01)
     assert fi["sigma_spacing_ps"] == pytest.approx(np.sqrt(8 / 16), abs=0.01)
     assert fi["worst_max_ps"] == pytest.approx(2.0, abs=0.02)
-    assert out["follower"]["sigma_phase_ps"] < 0.02
+    assert out["follower stage"]["sigma_phase_ps"] < 0.02
+    assert out["follower"]["sigma_phase_ps"] == pytest.approx(np.sqrt(8 / 14), abs=0.01)
     assert out["second inverter"]["worst_max_ps"] < 0.02
     back = phases.pooled(recs[::-1])["ring"]
     assert (back["worst_min_ps"], back["worst_max_ps"]) == pytest.approx((0.0, 2.0), abs=0.02)
+
+
+def test_pooled_keeps_the_follower_level_beside_its_part():
+    # the ring even, the follower of phase 2 alone 4 ps late: the follower level and the part
+    # the follower adds both hold it (3.5^2 + 7 x 0.5^2 = 14 ps^2 over 7, and the ring nothing)
+    one, _ = phases.split(nodes([0.0] * 8, fol_ps=[0, 0, 4.0, 0, 0, 0, 0, 0]))
+    out = phases.pooled([{lv: pos for lv, (pos, _) in one.items()}])
+    assert out["ring"]["sigma_phase_ps"] < 0.02
+    for name in ("follower", "follower stage"):
+        assert out[name]["sigma_phase_ps"] == pytest.approx(np.sqrt(2.0), abs=0.02)
+        assert out[name]["worst_max_ps"] == pytest.approx(4.0, abs=0.02)
+    # a ring offset shows in the level and not in the part
+    two, _ = phases.split(nodes([0, 0, 3.0, 0, 0, 0, 0, 0]))
+    out = phases.pooled([{lv: pos for lv, (pos, _) in two.items()}])
+    assert out["follower"]["worst_max_ps"] == pytest.approx(3.0, abs=0.02)
+    assert out["follower stage"]["worst_max_ps"] < 0.02
 
 
 def test_split_fails_on_a_missing_or_dead_node():
