@@ -185,19 +185,19 @@ both supplies over 8 to 18 ns (the deck's supplies: the dco, its two ideal tunin
 over, the CI run's figures; the driver's rerun of its ten final runs at the same shares gave
 the same ten figures, spacing rms 4.03 ps, 2.18 / 9.17 mW of vdd / vcc.
 
-| candidate | change (each on the one before unless said) | devices (schematic: instances, each m counted) | worst spacing error over the ten samples, ps | within 5 ps | clk position sigma / spacing rms, ps | ring differential crossings, position sigma, ps | vdd / vcc power, mW | s at 2.0 GHz |
+| candidate | change (each on the one before unless said) | schematic instances (devices, each m counted) | worst spacing error over the ten samples, ps | within 5 ps | clk position sigma / spacing rms, ps | ring differential crossings, position sigma, ps | vdd / vcc power, mW | s at 2.0 GHz |
 |---|---|---|---|---|---|---|---|---|
-| drawn | none | 144 (146); the extraction 198 (each finger a device) | 3.39 to 10.58 | 3 | 2.72 / 4.03 | 1.70 | 2.18 / 9.17 | 0.558 to 0.583 |
-| c2 | on the drawn block: buffers' first inverter nmos 6 um and pmos 2 x 6 um, both at L = 0.26 um; second inverter pmos 2 x 6 um; coupling capacitor 20 x 20 um; feedback rhigh l = 4 um (about 11 kOhm); buffer followers' pull-downs w = 1.45 um (about 0.30 mA); and the ring at twice its current: tail HBTs Nx 2, their degeneration and switches twice as wide, loads twice as wide (w = 2 um), 24 fF to vss on every ring node | 146 (the 24 fF as wiring; as eight MIM capacitors 154, over the limit) | 2.96 to 5.54 (5.54, 5.49, 5.02 over) | 7 | 1.59 / 2.33 | 1.70 | 3.17 / 16.21 | 0.528 to 0.550 |
-| c3 | first inverter twice as large again: nmos 12 um, pmos 2 x 12 um, at 0.26 um | 146 | 2.40 to 5.38 (5.38, 5.18) | 8 | 1.39 / 2.03 | 1.67 | 4.31 / 16.24 | 0.530 to 0.552 |
-| **c4** | the second inverter's pmos as four devices of 3 um (two of 6 um before, the same width): four fingers, each extracted as its own device | 146 (the extraction 214) | **2.09 to 4.77** | **10** | 1.33 / 1.92 | 1.67 | 4.31 / 16.24 | 0.530 to 0.552 |
-| c5 | each ring pair HBT and each tail HBT as two separate devices on the same nets (each tail 2 x Nx 1 in place of Nx 2) | 170: over the limit | 2.02 to 5.97 (5.97) | 9 | 1.32 / 1.98 | 0.94 | 4.36 / 16.23 | 0.608 to 0.625 |
-| c6 | the six dummy followers and the seven start-up dummies out, a matched load in their place on every node that lost one (2.0 fF for a follower, 0.2 fF for a start-up dummy: wiring) | 149 with the diode copies' two m = 2 switches drawn as one device each (151 as they are) | 2.01 to 5.99 (5.99) | 9 | 1.29 / 1.95 | 0.92 | 4.36 / 14.66 | 0.608 to 0.626 |
+| drawn | none | 144 (146); the extraction 198 devices (each finger a device) | 3.39 to 10.58 | 3 | 2.72 / 4.03 | 1.70 | 2.18 / 9.17 | 0.558 to 0.583 |
+| c2 | on the drawn block: buffers' first inverter nmos 6 um and pmos 2 x 6 um, both at L = 0.26 um; second inverter pmos 2 x 6 um; coupling capacitor 20 x 20 um; feedback rhigh l = 4 um (about 11 kOhm); buffer followers' pull-downs w = 1.45 um (about 0.30 mA); and the ring at twice its current: tail HBTs Nx 2, their degeneration and switches twice as wide, loads twice as wide (w = 2 um), 24 fF to vss on every ring node | 144 (146), the 24 fF as wiring; as eight MIM capacitors 152 (154), over the limit | 2.96 to 5.54 (5.54, 5.49, 5.02 over) | 7 | 1.59 / 2.33 | 1.70 | 3.17 / 16.21 | 0.528 to 0.550 |
+| c3 | first inverter twice as large again: nmos 12 um, pmos 2 x 12 um, at 0.26 um | 144 (146) | 2.40 to 5.38 (5.38, 5.18) | 8 | 1.39 / 2.03 | 1.67 | 4.31 / 16.24 | 0.530 to 0.552 |
+| **c4** | the second inverter's pmos as four devices of 3 um (two of 6 um before, the same width): four fingers, each extracted as its own device | 144 (146); the extraction 214 devices | **2.09 to 4.77** | **10** | 1.33 / 1.92 | 1.67 | 4.31 / 16.24 | 0.530 to 0.552 |
+| c5 | each ring pair HBT and each tail HBT as two separate devices on the same nets (each tail 2 x Nx 1 in place of Nx 2) | 168 (170): over the limit | 2.02 to 5.97 (5.97) | 9 | 1.32 / 1.98 | 0.94 | 4.36 / 16.23 | 0.608 to 0.625 |
+| c6 | the six dummy followers and the seven start-up dummies out, a matched load in their place on every node that lost one (2.0 fF for a follower, 0.2 fF for a start-up dummy: wiring) | 149 (151); 149 (149) with the diode copies' two m = 2 switches drawn as one device each | 2.01 to 5.99 (5.99) | 9 | 1.29 / 1.95 | 0.92 | 4.36 / 14.66 | 0.608 to 0.626 |
 
-The reproduction of the second candidate of the design review that led to this attempt (its
-figures: 3.00 to 5.58 ps, 8 of 10, 2.34 ps rms, 3.18 / 16.01 mW) came within 0.05 ps and 0.2 mW
-of it; its followers' pull-down and feedback resistor are sized here from its description, and
-sample 3 lands at 5.02 ps, just over.
+c2 is the second candidate of an earlier estimate of the same kind (3.00 to 5.58 ps, 8 of 10,
+2.34 ps rms, 3.18 / 16.01 mW), reproduced within 0.05 ps and 0.2 mW; its followers' pull-down
+and feedback resistor are sized here from that estimate's description (its exact values were not
+kept), and sample 3 lands at 5.02 ps, just over.
 
 The split along each phase's path (`python3 -m measure.phases split`, pooled over the ten
 samples; position sigma, ps; a part is what that stage adds to the level before it):
@@ -235,13 +235,14 @@ moved by 0.01 ps at most, and the table holds the rerun.
 
 **Best figure: c4, 2.09 to 4.77 ps, all ten samples within 5 ps, on the extraction changed in
 place.** Its spacing rms is 1.92 ps, which passes ten samples at about even odds: these ten
-pass, with 0.23 ps to spare in the worst (sample 4). Against the drawn block it costs 9.20 mW at
+pass, with 0.23 ps to spare in the worst (sample 4); without mismatch (nominal models, sample
+1's share s = 0.537) it gives 0.25 ps (the drawn block: 0.39 ps). Against the drawn block it costs 9.20 mW at
 2.0 GHz and tt (the deck's vdd + vcc, 20.55 against 11.35 mW), so the IP at tt would draw about
-16.46 + 9.20 = 25.7 mW (by arithmetic: the README's locked-loop figure plus the block's change;
-the loop bench was not run), under the specification's 30 mW.
+16.46 + 9.20 = 25.7 mW (by arithmetic: the locked loop's power at tt in the last CI run, 16.46
+mW, plus the block's change; the loop bench was not run), under the specification's 30 mW.
 
 **What drawing c4 needs** (not drawn): the same 144 instances (146 devices), so the device count
-holds; eight MIM coupling capacitors of 20 x 20 um (400 um2 each, against 36 um2 now; 3,200 um2
+holds (the second-inverter pmos one instance of four fingers, as its two fingers are now); eight MIM coupling capacitors of 20 x 20 um (400 um2 each, against 36 um2 now; 3,200 um2
 in all, the block today 15,510 um2); first inverters nmos 12 um and pmos 24 um at L = 0.26 um;
 second-inverter pmos in four fingers of 3 um; rhigh feedback l = 4 um; buffer followers'
 pull-downs w = 1.45 um; ring loads w = 2 um; tail HBTs Nx 2 with their degeneration w = 2 um and
@@ -261,11 +262,21 @@ least adjacent overlap / kdco at 2.0 GHz / pushing:
 |---|---|---|---|---|---|---|
 | tt | 1.184 | 3.799 | 21.27 | 1.61 (2.0 GHz in band 2) | +8.8 | 1.017 / 3.388 / 21.52 |
 | slow | 1.140 | 3.105 | 21.32 | 1.19 (band 3) | +12.8 | 0.954 / 2.651 / 21.41 |
-| fast | FAST_FMIN | FAST_FMAX | FAST_OVL | FAST_KDCO | FAST_PUSH | 1.014 / 4.198 / 21.48 |
+| fast (see below) | 1.173 | 4.520 | 20.97 | 2.15 (band 1) | -0.9 | 1.014 / 4.198 / 21.48 |
 
-Every range row holds with c4 at the three corners, and the slow corner's top, 3.105 GHz, is
-over 3.0 GHz (the room the specification's later Gear 4 asks for): twice the ring's current at
-twice its charge runs faster than the drawn ring at the same share. The DCO gain and the band
+At fast the bench's own deck did not run through on c4: with KLU (the deck's solver at tt and
+fast) the operating point from the disabled state failed at band 6 (both codes) and band 7 code
+255 ("trouble with xbg.xq3", the bandgap's HBT); with Sparse (the deck's solver at slow) every
+point ran but band 7 code 255, which failed at the cross-coupled tail xt1_xqc; that point alone,
+Sparse with `.options rshunt=1e12` added (1 TOhm from every node to ground), ran at 4.521 GHz.
+The fast figures above are the Sparse run's with that point (measure.tuning on the two runs'
+records together). So as it stands c4 would fail the range_high row at fast on the bench as
+written (a point that can't run fails): its drawing needs that operating point found, or the
+deck a start that holds it, before the row can pass; the circuit itself oscillates there.
+
+Every range row holds with c4 at the three corners on these figures, and the slow corner's top, 3.105 GHz, is
+over 3.0 GHz (room for the later Gear 4 setting above 2.4 GHz that the specification names): twice the ring's current with
+24 fF more a node runs faster than the drawn ring at the same share. The DCO gain and the band
 that holds 2.0 GHz move (tt 1.61 against 1.47 MHz/LSB), so the loop's design point would have to
 be measured again with it; not done here.
 c6 at slow on the same bench (its HBTs split, the share at 2.0 GHz 0.61 at tt): fmax 2.442 GHz,
@@ -291,7 +302,7 @@ each): `signoff sim signoff/jetrelock.toml phases --corner tt --out build/sim/ph
 block; its ten samples' decks, netlist and seeds are what the driver reuses); a Python driver
 (build/cand/cand.py of this worktree, not committed) that writes the changed extraction and reruns
 each sample's deck with its own seed and the bench's search, in build/cand/NAME/sN; the tuning
-bench's decks written by `signoff sim signoff/jetrelock.toml tuning --corner C` (build/sim/tun_C)
-and rerun by the same driver with the change in place. measure.phases' split printed the
+bench's decks written by `signoff sim signoff/jetrelock.toml tuning --corner C` (build/sim/tun_C;
+its own ngspice run stopped once the deck and netlist were written) and rerun by the same driver with the change in place. measure.phases' split printed the
 follower's part under the follower level's own name until this attempt (the level was lost);
 the split figures here are from the corrected split.
