@@ -193,6 +193,7 @@ the same ten figures, spacing rms 4.03 ps, 2.18 / 9.17 mW of vdd / vcc.
 | **c4** | the second inverter's pmos as four devices of 3 um (two of 6 um before, the same width): four fingers, each extracted as its own device | 144 (146); the extraction 214 devices | **2.09 to 4.77** | **10** | 1.33 / 1.92 | 1.67 | 4.31 / 16.24 | 0.530 to 0.552 |
 | c5 | each ring pair HBT and each tail HBT as two separate devices on the same nets (each tail 2 x Nx 1 in place of Nx 2) | 168 (170): over the limit | 2.02 to 5.97 (5.97) | 9 | 1.32 / 1.98 | 0.94 | 4.36 / 16.23 | 0.608 to 0.625 |
 | c6 | the six dummy followers and the seven start-up dummies out, a matched load in their place on every node that lost one (2.0 fF for a follower, 0.2 fF for a start-up dummy: wiring) | 149 (151); 149 (149) with the diode copies' two m = 2 switches drawn as one device each | 2.01 to 5.99 (5.99) | 9 | 1.29 / 1.95 | 0.92 | 4.36 / 14.66 | 0.608 to 0.626 |
+| **c4m** | c4 with c6's matched loads in place of the 19 dummies (no split HBTs) | 125 (127) | **2.19 to 4.60** | **10** | 1.29 / 1.88 | 1.65 | 4.31 / 14.67 | 0.531 to 0.553 |
 
 c2 is the second candidate of an earlier estimate of the same kind (3.00 to 5.58 ps, 8 of 10,
 2.34 ps rms, 3.18 / 16.01 mW), reproduced within 0.05 ps and 0.2 mW; its followers' pull-down
@@ -210,6 +211,7 @@ samples; position sigma, ps; a part is what that stage adds to the level before 
 | c4 | 1.88 | 1.67 | 0.46 | 0.35 | 0.95 | 0.41 | 1.33 |
 | c5 | 1.44 | 0.94 | 0.44 | 0.26 | 0.68 | 0.38 | 1.32 |
 | c6 | 1.43 | 0.92 | 0.43 | 0.26 | 0.69 | 0.38 | 1.29 |
+| c4m | 1.85 | 1.65 | 0.46 | 0.35 | 0.96 | 0.41 | 1.29 |
 
 **What each step did.** The larger first stage (c3) took the first inverter's part from 1.17 to
 0.96 ps and the second inverter's from 0.66 to 0.54 (x swings harder), for 1.14 mW more of vdd
@@ -231,38 +233,50 @@ block back under 150 devices and saved 1.5 mW of vcc (six followers of 0.1 mA); 
 for c4 and 1.89 ps with no load in the dummies' place (1.5 fF: 0.50 ps, 3.0 fF: 0.92 ps). Its
 first run left the removed followers' emitter nets floating: samples 3 and 6 lost their
 operating point there (a singular matrix at g6); tied to vss by 1 MOhm, the other eight samples
-moved by 0.01 ps at most, and the table holds the rerun.
+moved by 0.01 ps at most, and the table holds the rerun. The same matched loads on c4 alone
+(c4m, run last) kept all ten samples within 5 ps (2.19 to 4.60 ps, 1.88 ps rms: c4's within the
+statistics) for 1.57 mW less and 19 devices fewer.
 
-**Best figure: c4, 2.09 to 4.77 ps, all ten samples within 5 ps, on the extraction changed in
-place.** Its spacing rms is 1.92 ps, which passes ten samples at about even odds: these ten
-pass, with 0.23 ps to spare in the worst (sample 4); without mismatch (nominal models, sample
-1's share s = 0.537) it gives 0.25 ps (the drawn block: 0.39 ps). Against the drawn block it costs 9.20 mW at
-2.0 GHz and tt (the deck's vdd + vcc, 20.55 against 11.35 mW), so the IP at tt would draw about
-16.46 + 9.20 = 25.7 mW (by arithmetic: the locked loop's power at tt in the last CI run, 16.46
-mW, plus the block's change; the loop bench was not run), under the specification's 30 mW.
+**Best figures: c4m, 2.19 to 4.60 ps, and c4, 2.09 to 4.77 ps, all ten samples within 5 ps in
+each, on the extraction changed in place.** Their spacing rms, 1.88 and 1.92 ps, passes ten
+samples at about even odds: these ten pass, with 0.40 and 0.23 ps to spare in the worst sample
+(sample 4 in both). Without mismatch (nominal models, sample 1's share s = 0.537) c4 gives 0.25
+ps and c4m 0.13 ps (the drawn block: 0.39 ps; c4m's run with the removed followers' emitter nets
+still floating). Against the drawn block c4 costs 9.20 mW at 2.0 GHz and tt (the deck's vdd +
+vcc, 20.55 against 11.35 mW) and c4m 7.63 mW (18.98 mW), so the IP at tt would draw about 16.46
++ 9.20 = 25.7 mW with c4 and 16.46 + 7.63 = 24.1 mW with c4m (by arithmetic: the locked loop's
+power at tt in the last CI run, 16.46 mW, plus the block's change; the loop bench was not run),
+under the specification's 30 mW. c4m is the one to draw: the same spacing within the statistics,
+less power, and 23 devices of room under the limit.
 
-**What drawing c4 needs** (not drawn): the same 144 instances (146 devices), so the device count
-holds (the second-inverter pmos one instance of four fingers, as its two fingers are now); eight MIM coupling capacitors of 20 x 20 um (400 um2 each, against 36 um2 now; 3,200 um2
+**What drawing c4 needs** (not drawn; c4m the same less the 19 dummies, 125 instances and 127
+devices, with 2.0 fF of wiring to vss on each of the six ring nodes that lose a dummy follower
+and 0.2 fF on each of the seven that lose a start-up dummy, so every node keeps its load): the
+same 144 instances (146 devices), so the device count holds (the second-inverter pmos one
+instance of four fingers, as its two fingers are now); eight MIM coupling capacitors of 20 x 20 um (400 um2 each, against 36 um2 now; 3,200 um2
 in all, the block today 15,510 um2); first inverters nmos 12 um and pmos 24 um at L = 0.26 um;
 second-inverter pmos in four fingers of 3 um; rhigh feedback l = 4 um; buffer followers'
 pull-downs w = 1.45 um; ring loads w = 2 um; tail HBTs Nx 2 with their degeneration w = 2 um and
 their switches 20 um (four fingers of 5 um); the mirror diodes unchanged, so each tail now
 carries its diode's full current; 24 fF more on every ring node as wiring (stacked metal to vss
-alike on all eight nodes: eight MIM capacitors would take the block to 154 devices). The drawn
+alike on all eight nodes: eight MIM capacitors would take c4 to 154 devices, c4m to 135). The drawn
 result will differ from this estimate: the larger devices and capacitors bring their own wiring,
 which the in-place change does not have.
 
-**c4's tuning range** (the tuning bench's own deck and netlist as `signoff sim
+**The tuning range of c4 and c4m** (the tuning bench's own deck and netlist as `signoff sim
 signoff/jetrelock.toml tuning --corner C` writes them, nominal models through dco_dac and the
-bandgap, with c4's change made in place on its dco extraction, then `python3 -m measure.tuning`;
+bandgap, with the candidate's change made in place on its dco extraction, then `python3 -m measure.tuning`;
 2026-12-21, one thread each, two at once): fmin (band 0 code 0) / fmax (band 7 code 255) /
 least adjacent overlap / kdco at 2.0 GHz / pushing:
 
-| corner | fmin, GHz (row: at most 1.6) | fmax, GHz (row: at least 2.4) | least overlap, % (row: at least 15) | kdco, MHz/LSB | pushing, MHz/V | drawn block (the CI run): fmin / fmax / overlap |
+| candidate, corner | fmin, GHz (row: at most 1.6) | fmax, GHz (row: at least 2.4) | least overlap, % (row: at least 15) | kdco, MHz/LSB | pushing, MHz/V | drawn block (the CI run): fmin / fmax / overlap |
 |---|---|---|---|---|---|---|
-| tt | 1.184 | 3.799 | 21.27 | 1.61 (2.0 GHz in band 2) | +8.8 | 1.017 / 3.388 / 21.52 |
-| slow | 1.140 | 3.105 | 21.32 | 1.19 (band 3) | +12.8 | 0.954 / 2.651 / 21.41 |
-| fast (see below) | 1.173 | 4.520 | 20.97 | 2.15 (band 1) | -0.9 | 1.014 / 4.198 / 21.48 |
+| c4, tt | 1.184 | 3.799 | 21.27 | 1.61 (2.0 GHz in band 2) | +8.8 | 1.017 / 3.388 / 21.52 |
+| c4, slow | 1.140 | 3.105 | 21.32 | 1.19 (band 3) | +12.8 | 0.954 / 2.651 / 21.41 |
+| c4, fast (see below) | 1.173 | 4.520 | 20.97 | 2.15 (band 1) | -0.9 | 1.014 / 4.198 / 21.48 |
+| c4m, tt | 1.179 | 3.785 | 21.18 | 1.60 | +8.3 | |
+| c4m, slow | 1.139 | 3.105 | 21.30 | 1.20 | +13.3 | |
+C4M_FAST
 
 At fast the bench's own deck did not run through on c4: with KLU (the deck's solver at tt and
 fast) the operating point from the disabled state failed at band 6 (both codes) and band 7 code
@@ -284,11 +298,12 @@ barely over the row, and band 0 code 0 does not settle (its period still drifts 
 to 9 ns, so measure.tuning gives no fmin; band 1 code 0 runs at 1.067 GHz): the split HBTs'
 charge costs the range that c4 keeps, so c6 is not the candidate to draw.
 
-**What is left.** c4 meets the row on the ten samples with 0.23 ps to spare, on an estimate: it
-has to be drawn (the sizes above, the 24 fF a node as wiring), extracted, LVS'd and run again
-on the row's own bench, where its own wiring will move it. Its spacing rms (1.92 ps) gives about
-even odds for another set of ten; about 1.55 ps would give nine in ten. The largest part left is
-the ring's own single-ended crossings (1.88 ps position sigma in c4); splitting each ring HBT in
+**What is left.** c4m and c4 meet the row on the ten samples with 0.40 and 0.23 ps to spare, on
+an estimate: the one chosen has to be drawn (the sizes above, the 24 fF a node as wiring), extracted, LVS'd and run again
+on the row's own bench, where its own wiring will move it; and its disabled-state operating
+point at band 7 code 255 at fast has to run on the tuning bench as written (c4's failed there).
+Their spacing rms (1.88 and 1.92 ps) gives about even odds for another set of ten; about 1.55 ps would give nine in ten. The largest part left is
+the ring's own single-ended crossings (1.85 and 1.88 ps position sigma in c4m and c4); splitting each ring HBT in
 two halves the differential crossings but, on these ten samples, did not carry through to clk
 (c5, c6), and it costs range (s 0.61 at 2.0 GHz). The followers now add 0.46 ps (their load
 grew with the first stage): a follower of more current or of two HBTs is untried. Not run: the
