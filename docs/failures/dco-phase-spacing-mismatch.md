@@ -163,27 +163,27 @@ both levels at once (32 devices, over the limit); the tuning bench for any candi
 
 ## Fourth attempt: the ring at twice its charge, larger buffers, split devices; a study on the extraction (2026-12-21)
 
-**What this is.** A study on the drawn block's extraction, not a drawn design: circuits/dco.spice
-and the layout are unchanged, and no candidate below is drawn, extracted from a drawing, DRC'd or
-LVS'd. Each candidate is a change made in place on a copy of the extraction that `signoff sim
-signoff/jetrelock.toml phases --corner tt` writes for the dco (Magic, capacitance only, the drawn
-wiring kept): a device resized on its own line, every extracted line kept, so that each device
-keeps its mismatch draw; a device added (a second HBT, more second-inverter fingers) appended
-after the extraction's lines (its draw is new, and the draws of the bench's load buffers, which
-come after, move); a device taken out kept on its line with every terminal on vss (its emitter
-net tied to vss by 1 MOhm); added capacitance an ideal capacitor (no draw), standing for drawn
-wiring. Each ran the phases bench's own deck (benches/phases.sp: its search for 2.0 GHz from s =
-0.55 and 0.70, then the 18 ns run) on the row's ten samples: tt, seed 0, samples 1 to 10
-(`.option seed` 1 to 10, as the sign-off writes them), two runs at once on one thread each,
-1.2 to 2.5 minutes a sample, 2026-12-21 07:44 to 08:39 UTC, driver and runs in build/ of this
-worktree (not committed). Each final run also wrote the split's nodes and the mean current of
-both supplies over 8 to 18 ns (the deck's supplies: the dco, its two ideal tuning currents'
-1.66 mW in vcc, and the eight kit load buffers on vdd).
+**What this is.** A study on the drawn block's extraction, not a drawn design:
+circuits/dco.spice and the layout are unchanged, and no candidate below is drawn, extracted from
+a drawing, DRC'd or LVS'd. Each candidate is a change made in place on a copy of the extraction
+that `signoff sim signoff/jetrelock.toml phases --corner tt` writes for the dco (Magic,
+capacitance only, the drawn wiring kept): a device resized on its own line, every extracted line
+kept, so that each device keeps its mismatch draw; a device added (a second HBT, more
+second-inverter fingers) appended after the extraction's lines (its draw is new, and the draws
+of the bench's load buffers, which come after, move); a device taken out kept on its line with
+every terminal on vss (its emitter net tied to vss by 1 MOhm); added capacitance an ideal
+capacitor (no draw), standing for drawn wiring. Each ran the phases bench's own deck
+(benches/phases.sp: its search for 2.0 GHz from s = 0.55 and 0.70, then the 18 ns run) on the
+row's ten samples: tt, seed 0, samples 1 to 10 (`.option seed` 1 to 10, as the sign-off writes
+them), two runs at once on one thread each, 1.2 to 2.5 minutes a sample, 2026-12-21 07:44 to
+08:39 UTC, driver and runs in build/ of this worktree (not committed). Each final run also wrote
+the split's nodes and the mean current of both supplies over 8 to 18 ns (the deck's supplies:
+the dco, its two ideal tuning currents' 1.66 mW in vcc, and the eight kit load buffers on vdd).
 
 **The drawn block reproduced.** The row's own run (`signoff sim signoff/jetrelock.toml phases
---corner tt`, 2026-12-21, 6.6 minutes with two samples at once): 3.39 to 10.58 ps, 7 of 10
-over, the CI run's figures; the driver's rerun of its ten final runs at the same shares gave
-the same ten figures, spacing rms 4.03 ps, 2.18 / 9.17 mW of vdd / vcc.
+--corner tt`, 2026-12-21, 6.6 minutes with two samples at once): 3.39 to 10.58 ps, 7 of 10 over,
+the CI run's figures; the driver's rerun of its ten final runs at the same shares gave the same
+ten figures, spacing rms 4.03 ps, 2.18 / 9.17 mW of vdd / vcc.
 
 | candidate | change (each on the one before unless said) | schematic instances (devices, each m counted) | worst spacing error over the ten samples, ps | within 5 ps | clk position sigma / spacing rms, ps | ring differential crossings, position sigma, ps | vdd / vcc power, mW | s at 2.0 GHz |
 |---|---|---|---|---|---|---|---|---|
@@ -225,17 +225,17 @@ the second inverter's part fell from 0.54 to 0.41 ps at no cost, and all ten sam
 the ring's own differential crossings (1.33 against 1.67 ps), so in these draws the buffers'
 errors partly cancelled the ring's, and after the split of the HBTs they no longer did (1.32
 against 0.94); a sigma pooled over ten samples (70 degrees of freedom) is itself uncertain by
-about 9 %, so c4 and c5 do not differ at clk. The pairs' doubled
-junction charge moved the share at 2.0 GHz from about 0.54 to 0.61, which narrows the tuning
-range's top. Matched loads in place of the 19 dummies (c6) cost nothing in spacing, brought the
-block back under 150 devices and saved 1.5 mW of vcc (six followers of 0.1 mA); without mismatch
-(sample 1's share, nominal models) they gave 0.13 ps with 2.0 fF a follower, against 0.25 ps
-for c4 and 1.89 ps with no load in the dummies' place (1.5 fF: 0.50 ps, 3.0 fF: 0.92 ps). Its
-first run left the removed followers' emitter nets floating: samples 3 and 6 lost their
-operating point there (a singular matrix at g6); tied to vss by 1 MOhm, the other eight samples
-moved by 0.01 ps at most, and the table holds the rerun. The same matched loads on c4 alone
-(c4m, run last) kept all ten samples within 5 ps (2.19 to 4.60 ps, 1.88 ps rms: c4's within the
-statistics) for 1.57 mW less and 19 devices fewer.
+about 9 %, so c4 and c5 do not differ at clk. The pairs' doubled junction charge moved the share
+at 2.0 GHz from about 0.54 to 0.61, which narrows the tuning range's top. Matched loads in place
+of the 19 dummies (c6) cost nothing in spacing, brought the block back under 150 devices and
+saved 1.5 mW of vcc (six followers of 0.1 mA); without mismatch (sample 1's share, nominal
+models) they gave 0.13 ps with 2.0 fF a follower, against 0.25 ps for c4 and 1.89 ps with no
+load in the dummies' place (1.5 fF: 0.50 ps, 3.0 fF: 0.92 ps). Its first run left the removed
+followers' emitter nets floating: samples 3 and 6 lost their operating point there (a singular
+matrix at g6); tied to vss by 1 MOhm, the other eight samples moved by 0.01 ps at most, and the
+table holds the rerun. The same matched loads on c4 alone (c4m, run last) kept all ten samples
+within 5 ps (2.19 to 4.60 ps, 1.88 ps rms: c4's within the statistics) for 1.57 mW less and 19
+devices fewer.
 
 **Best figures: c4m, 2.19 to 4.60 ps, and c4, 2.09 to 4.77 ps, all ten samples within 5 ps in
 each, on the extraction changed in place.** Their spacing rms, 1.88 and 1.92 ps, passes ten
@@ -253,21 +253,21 @@ less power, and 23 devices of room under the limit.
 devices, with 2.0 fF of wiring to vss on each of the six ring nodes that lose a dummy follower
 and 0.2 fF on each of the seven that lose a start-up dummy, so every node keeps its load): the
 same 144 instances (146 devices), so the device count holds (the second-inverter pmos one
-instance of four fingers, as its two fingers are now); eight MIM coupling capacitors of 20 x 20 um (400 um2 each, against 36 um2 now; 3,200 um2
-in all, the block today 15,510 um2); first inverters nmos 12 um and pmos 24 um at L = 0.26 um;
-second-inverter pmos in four fingers of 3 um; rhigh feedback l = 4 um; buffer followers'
-pull-downs w = 1.45 um; ring loads w = 2 um; tail HBTs Nx 2 with their degeneration w = 2 um and
-their switches 20 um (four fingers of 5 um); the mirror diodes unchanged, so each tail now
-carries its diode's full current; 24 fF more on every ring node as wiring (stacked metal to vss
-alike on all eight nodes: eight MIM capacitors would take c4 to 154 devices, c4m to 135). The drawn
-result will differ from this estimate: the larger devices and capacitors bring their own wiring,
-which the in-place change does not have.
+instance of four fingers, as its two fingers are now); eight MIM coupling capacitors of 20 x 20
+um (400 um2 each, against 36 um2 now; 3,200 um2 in all, the block today 15,510 um2); first
+inverters nmos 12 um and pmos 24 um at L = 0.26 um; second-inverter pmos in four fingers of 3
+um; rhigh feedback l = 4 um; buffer followers' pull-downs w = 1.45 um; ring loads w = 2 um; tail
+HBTs Nx 2 with their degeneration w = 2 um and their switches 20 um (four fingers of 5 um); the
+mirror diodes unchanged, so each tail now carries its diode's full current; 24 fF more on every
+ring node as wiring (stacked metal to vss alike on all eight nodes: eight MIM capacitors would
+take c4 to 154 devices, c4m to 135). The drawn result will differ from this estimate: the larger
+devices and capacitors bring their own wiring, which the in-place change does not have.
 
 **The tuning range of c4 and c4m** (the tuning bench's own deck and netlist as `signoff sim
 signoff/jetrelock.toml tuning --corner C` writes them, nominal models through dco_dac and the
-bandgap, with the candidate's change made in place on its dco extraction, then `python3 -m measure.tuning`;
-2026-12-21, one thread each, two at once): fmin (band 0 code 0) / fmax (band 7 code 255) /
-least adjacent overlap / kdco at 2.0 GHz / pushing:
+bandgap, with the candidate's change made in place on its dco extraction, then `python3 -m
+measure.tuning`; 2026-12-21, one thread each, two at once): fmin (band 0 code 0) / fmax (band 7
+code 255) / least adjacent overlap / kdco at 2.0 GHz / pushing:
 
 | candidate, corner | fmin, GHz (row: at most 1.6) | fmax, GHz (row: at least 2.4) | least overlap, % (row: at least 15) | kdco, MHz/LSB | pushing, MHz/V | drawn block (the CI run): fmin / fmax / overlap |
 |---|---|---|---|---|---|---|
@@ -276,7 +276,7 @@ least adjacent overlap / kdco at 2.0 GHz / pushing:
 | c4, fast (see below) | 1.173 | 4.520 | 20.97 | 2.15 (band 1) | -0.9 | 1.014 / 4.198 / 21.48 |
 | c4m, tt | 1.179 | 3.785 | 21.18 | 1.60 | +8.3 | |
 | c4m, slow | 1.139 | 3.105 | 21.30 | 1.20 | +13.3 | |
-C4M_FAST
+| c4m, fast (see below) | 1.164 | 4.490 | 21.12 | 2.16 | -1.8 | |
 
 At fast the bench's own deck did not run through on c4: with KLU (the deck's solver at tt and
 fast) the operating point from the disabled state failed at band 6 (both codes) and band 7 code
@@ -288,36 +288,45 @@ records together). So as it stands c4 would fail the range_high row at fast on t
 written (a point that can't run fails): its drawing needs that operating point found, or the
 deck a start that holds it, before the row can pass; the circuit itself oscillates there.
 
-Every range row holds with c4 at the three corners on these figures, and the slow corner's top, 3.105 GHz, is
-over 3.0 GHz (room for the later Gear 4 setting above 2.4 GHz that the specification names): twice the ring's current with
-24 fF more a node runs faster than the drawn ring at the same share. The DCO gain and the band
-that holds 2.0 GHz move (tt 1.61 against 1.47 MHz/LSB), so the loop's design point would have to
-be measured again with it; not done here.
-c6 at slow on the same bench (its HBTs split, the share at 2.0 GHz 0.61 at tt): fmax 2.442 GHz,
-barely over the row, and band 0 code 0 does not settle (its period still drifts by 0.5 % over 5
-to 9 ns, so measure.tuning gives no fmin; band 1 code 0 runs at 1.067 GHz): the split HBTs'
-charge costs the range that c4 keeps, so c6 is not the candidate to draw.
+With c4m the bench as written failed at fast too, at other points: with KLU band 2 (both codes),
+the kdco points and the upper pushing point ("trouble with xbg.xq3"); with Sparse and the same
+rshunt (one run of the whole deck) band 4 code 0 alone (the same device, 1 ns into its
+transient). The c4m fast figures are measure.tuning on the two runs' records together (the
+Sparse run's, and band 4 code 0 from the KLU run); where both ran, they agree within 190 ppm.
+The drawn block runs this deck at fast through (the CI run), so the failures come with the
+change: its larger start-up step from the disabled state (twice the ring's current) is the
+first suspect, not examined.
+
+On these figures every range row holds with c4 and c4m at the three corners (fmin 1.14 to 1.18
+GHz, fmax 3.105 to 4.52 GHz, overlap 20.97 % or more), and the slow corner's top, 3.105 GHz, is
+over 3.0 GHz (room for the later Gear 4 setting above 2.4 GHz that the specification names):
+twice the ring's current with 24 fF more a node runs faster than the drawn ring at the same
+share. The DCO gain and the band that holds 2.0 GHz move (tt 1.60 to 1.61 against 1.47 MHz/LSB,
+fast 2.15 to 2.16 against 2.05), so the loop's design point would have to be measured again with
+it; not done here.
 
 **What is left.** c4m and c4 meet the row on the ten samples with 0.40 and 0.23 ps to spare, on
-an estimate: the one chosen has to be drawn (the sizes above, the 24 fF a node as wiring), extracted, LVS'd and run again
-on the row's own bench, where its own wiring will move it; and its disabled-state operating
-point at band 7 code 255 at fast has to run on the tuning bench as written (c4's failed there).
-Their spacing rms (1.88 and 1.92 ps) gives about even odds for another set of ten; about 1.55 ps would give nine in ten. The largest part left is
-the ring's own single-ended crossings (1.85 and 1.88 ps position sigma in c4m and c4); splitting each ring HBT in
-two halves the differential crossings but, on these ten samples, did not carry through to clk
-(c5, c6), and it costs range (s 0.61 at 2.0 GHz). The followers now add 0.46 ps (their load
+an estimate: the one chosen has to be drawn (the sizes above, the 24 fF a node as wiring),
+extracted, LVS'd and run again on the row's own bench, where its own wiring will move it; and
+its disabled-state operating point at band 7 code 255 at fast has to run on the tuning bench as
+written (c4's failed there). Their spacing rms (1.88 and 1.92 ps) gives about even odds for
+another set of ten; about 1.55 ps would give nine in ten. The largest part left is the ring's
+own single-ended crossings (1.85 and 1.88 ps position sigma in c4m and c4); splitting each ring
+HBT in two halves the differential crossings but, on these ten samples, did not carry through to
+clk (c5, c6), and it costs range (s 0.61 at 2.0 GHz). The followers now add 0.46 ps (their load
 grew with the first stage): a follower of more current or of two HBTs is untried. Not run: the
 split HBTs for the tails alone or the pairs alone; the coupling capacitor's and feedback
 resistor's own draws as a separate step; the jitter budget on the new ring (twice its charge);
-the DAC's fine-step DNL under mismatch; the standby gating and hv tail switches; any candidate at
-slow or fast on the phases bench (the row is judged at tt); the loop at the new design point.
+the DAC's fine-step DNL under mismatch; the standby gating and hv tail switches; any candidate
+at slow or fast on the phases bench (the row is judged at tt); the loop at the new design point.
 
-Runs of this attempt (2026-12-21, tt for the phases bench, two ngspice runs at once on one thread
-each): `signoff sim signoff/jetrelock.toml phases --corner tt --out build/sim/ph_tt` (the drawn
-block; its ten samples' decks, netlist and seeds are what the driver reuses); a Python driver
-(build/cand/cand.py of this worktree, not committed) that writes the changed extraction and reruns
-each sample's deck with its own seed and the bench's search, in build/cand/NAME/sN; the tuning
-bench's decks written by `signoff sim signoff/jetrelock.toml tuning --corner C` (build/sim/tun_C;
-its own ngspice run stopped once the deck and netlist were written) and rerun by the same driver with the change in place. measure.phases' split printed the
-follower's part under the follower level's own name until this attempt (the level was lost);
-the split figures here are from the corrected split.
+Runs of this attempt (2026-12-21, tt for the phases bench, two ngspice runs at once on one
+thread each): `signoff sim signoff/jetrelock.toml phases --corner tt --out build/sim/ph_tt` (the
+drawn block; its ten samples' decks, netlist and seeds are what the driver reuses); a Python
+driver (build/cand/cand.py of this worktree, not committed) that writes the changed extraction
+and reruns each sample's deck with its own seed and the bench's search, in build/cand/NAME/sN;
+the tuning bench's decks written by `signoff sim signoff/jetrelock.toml tuning --corner C`
+(build/sim/tun_C; its own ngspice run stopped once the deck and netlist were written) and rerun
+by the same driver with the change in place. measure.phases' split printed the follower's part
+under the follower level's own name until this attempt (the level was lost); the split figures
+here are from the corrected split.
