@@ -305,6 +305,11 @@ share. The DCO gain and the band that holds 2.0 GHz move (tt 1.60 to 1.61 agains
 fast 2.15 to 2.16 against 2.05), so the loop's design point would have to be measured again with
 it; not done here.
 
+c6 at slow on the same bench (its HBTs split, the share at 2.0 GHz 0.61 at tt): fmax 2.442 GHz,
+barely over the row, and band 0 code 0 does not settle (its period still drifts by 0.5 % over 5
+to 9 ns, so measure.tuning gives no fmin; band 1 code 0 runs at 1.067 GHz): the split HBTs'
+charge costs the range that c4 keeps, so c6 is not a candidate to draw.
+
 **What is left.** c4m and c4 meet the row on the ten samples with 0.40 and 0.23 ps to spare, on
 an estimate: the one chosen has to be drawn (the sizes above, the 24 fF a node as wiring),
 extracted, LVS'd and run again on the row's own bench, where its own wiring will move it; and
