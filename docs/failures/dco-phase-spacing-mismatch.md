@@ -176,7 +176,7 @@ capacitor (no draw), standing for drawn wiring. Each ran the phases bench's own 
 (benches/phases.sp: its search for 2.0 GHz from s = 0.55 and 0.70, then the 18 ns run) on the
 row's ten samples: tt, seed 0, samples 1 to 10 (`.option seed` 1 to 10, as the sign-off writes
 them), two runs at once on one thread each, 1.2 to 2.5 minutes a sample, 2026-12-21 07:44 to
-08:39 UTC, driver and runs in build/ of this worktree (not committed). Each final run also wrote
+09:05 UTC (the tuning runs 08:39 to 09:18), driver and runs in build/ of this worktree (not committed). Each final run also wrote
 the split's nodes and the mean current of both supplies over 8 to 18 ns (the deck's supplies:
 the dco, its two ideal tuning currents' 1.66 mW in vcc, and the eight kit load buffers on vdd).
 
@@ -313,8 +313,9 @@ charge costs the range that c4 keeps, so c6 is not a candidate to draw.
 **What is left.** c4m and c4 meet the row on the ten samples with 0.40 and 0.23 ps to spare, on
 an estimate: the one chosen has to be drawn (the sizes above, the 24 fF a node as wiring),
 extracted, LVS'd and run again on the row's own bench, where its own wiring will move it; and
-its disabled-state operating point at band 7 code 255 at fast has to run on the tuning bench as
-written (c4's failed there). Their spacing rms (1.88 and 1.92 ps) gives about even odds for
+the tuning bench has to run through at fast as written (there c4 failed its operating point
+from the disabled state at band 7 code 255, c4m at band 2, band 4 code 0 and others, with one
+solver or the other). Their spacing rms (1.88 and 1.92 ps) gives about even odds for
 another set of ten; about 1.55 ps would give nine in ten. The largest part left is the ring's
 own single-ended crossings (1.85 and 1.88 ps position sigma in c4m and c4); splitting each ring
 HBT in two halves the differential crossings but, on these ten samples, did not carry through to
