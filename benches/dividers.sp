@@ -172,10 +172,10 @@ Cwip inp 0 20f
 Cwin inn 0 20f
 
 * the chain
-XD1 vcc_d1 0 ib en inp inn o1p o1n cml_div2
+XD1 vcc_d1 0 ib en en inp inn o1p o1n cml_div2
 Cw1p o1p 0 20f
 Cw1n o1n 0 20f
-XD2 vcc_d2 0 ib en o1p o1n o2p o2n cml_div2
+XD2 vcc_d2 0 ib en en o1p o1n o2p o2n cml_div2
 Cw2p o2p 0 20f
 Cw2n o2n 0 20f
 XLS vcc_ls vdd_ls 0 ib en o2p o2n c500 cml2cmos

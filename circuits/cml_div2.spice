@@ -1,8 +1,11 @@
 * cml_div2: CML master-slave divide-by-2 (IHP SG13G2, vcc domain)
 *
-* Ports: vcc vss ib en inp inn outp outn (as planned)
+* Ports: vcc vss ib en enf inp inn outp outn (the plan's, with enf added for standby)
 *   ib   shared bias line from bgr ib_div; this block's reference diode XQR takes a third of it
 *   en   1.2 V CMOS, high = run; low opens the tail switches and stops both latch tails
+*   enf  1.2 V CMOS, high = the output followers on; low opens their return switch (standby).
+*        The IP drives it from en_dco (circuits/pll.spice), so the followers come on with the
+*        ring, 20 ns before en rises on a wake, and stay on through the learning restart
 *   inp/inn  CML clock pair (emitter-follower levels, high about vcc - 0.85 V)
 *   outp/outn  CML output pair, emitter followers inside the block (CML interface)
 *
@@ -25,8 +28,15 @@
 * divider switches"). The price is a looser mirror: swing 0.33 to 0.43 V over the corners. The
 * followers pull down through 11.5 kohm rppd (from about 1.5 V, 115 to 150 uA, nearly constant
 * over the swing), not mirrored sinks: a sink emitter at 0.1 V would put its Vce at 1.7 V at the
-* fast corner. Nothing is switched in the followers: with the tails off the collectors rise to
-* vcc, every Vce stays below 1.6 V, and the followers draw their current in standby too.
+* fast corner. Both pull-downs return to vss through one sg13_hv_nmos switch XMF (gate enf,
+* 80 um in 8 fingers at L = 0.45 um): the two currents are complementary, so their shared node
+* fr carries a nearly constant 0.26 mA and moves little with the signal; the switch drops 15.5 /
+* 24.6 / 10.8 mV at tt / slow / fast (operating point with en and enf high, the outputs at 1.49
+* to 1.59 V, 2026-12-21, a scratch deck of this block alone), about 1 to 2 % of the pull-downs'
+* 1.5 V. Thick oxide: with the switch open fr floats up toward the emitters, within a junction
+* of vcc, over a thin-oxide device's 1.5 V. With en and enf low (standby) the tails and the
+* followers are off, the collectors rest at vcc and the block draws nothing from vcc but
+* leakage; the next stage's inputs then rest near vcc with their own tails off.
 * Sizes: tail about 280 uA and load 1.4 kohm (5.2 squares) give a 0.39 V swing at tt; the
 * collector node's RC (about 1.4 kohm x 15 fF) is far below a half period at 3 GHz. The follower
 * current slews 20 fF + the next clock pair at about 5 V/ns.
@@ -34,20 +44,22 @@
 * can stall a transient; the self-heating it drops is about 3 K (0.3 mW, Rth about 11 K/mW).
 * Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um).
 * Wire loads (estimates): Cw 2 fF on each collector, emitter and tail node, 3 fF on each output.
-* Devices: 17 npn13G2, 10 rppd, 2 sg13_lv_nmos, 1 cap_cmim (30).
-* Figures (schematic, signoff bench `dividers`: chain from a differential sine at the DCO's
-* least swing at the corner, 305 / 300 / 310 mV p-p per side through 210 / 280 / 140 ohm,
+* Devices: 17 npn13G2, 10 rppd, 2 sg13_lv_nmos, 1 sg13_hv_nmos, 1 cap_cmim (31).
+* Figures (schematic, signoff bench `dividers`, `signoff sim signoff/jetrelock.toml dividers
+* --corner C`, 2026-12-21, with the followers' switch: chain from a differential sine at the
+* DCO's least swing at the corner, 355 / 340 / 360 mV p-p per side through 275 / 410 / 185 ohm,
 * biased by bgr; tt / slow / fast):
-*   divides correctly at every swept input (1.0, 1.6, 2.0, 2.4, 2.8, 3.4, 4.0 GHz) at all three
-*   corners. (The slow corner's stall at the last step of the 2.0 GHz run, which had voided that
-*   corner, was the bench's stop time; see the design-failure note "dividers bench: last step of
-*   a run shrinks to a rounding remainder".)
-*   Output swing per side 386-397 / 331-333 / 423-432 mV; high level vcc - 0.80 / 0.70 / 0.86 V.
-*   Power from vcc 1.98 / 1.52 / 2.48 mW each (first and second instance alike).
+*   divides correctly at every swept input (1.0, 2.0, 2.4 GHz and the corner's top, 3.4 / 2.8 /
+*   4.2 GHz) at all three corners: fmax_ghz 3.4 / 2.8 / 4.2, each a lower bound; the counters'
+*   recovery 9 cases, 0 failures at each corner.
+*   Output swing per side 391-395 / 333-336 / 427-429 mV; high level vcc - 0.79 / 0.70 / 0.86 V.
+*   Power from vcc 1.975 / 1.513 / 2.471 mW (first instance; the second 1.973 / 1.510 / 2.469),
+*   against 1.98 / 1.52 / 2.48 without the switch (its drop takes about 1 % of the followers'
+*   current). Chain delay at 2.0 GHz 532.5 / 756.6 / 388.3 ps (532.1 / 756.0 / 388.1 without).
 *   Alone, with an ideal 50 uA on ib (scratch, earlier sizing with 0.25 V emitter drops), it
 *   divided at 6 GHz at tt and slow.
 *
-.subckt cml_div2 vcc vss ib en inp inn outp outn
+.subckt cml_div2 vcc vss ib en enf inp inn outp outn
 * reference diode
 XQR   ib ib er vss npn13G2 Nx=1 selft=0
 XRR   er vss vss rppd w=1u l=7.4u
@@ -81,8 +93,10 @@ XRLS2 vcc sn vss rppd w=1u l=5.2u
 * emitter-follower outputs, rppd pull-downs (11.5 kohm from about 1.5 V: 115 to 150 uA)
 XQFP  vcc sp outp vss npn13G2 Nx=1 selft=0
 XQFN  vcc sn outn vss npn13G2 Nx=1 selft=0
-XRSP  outp vss vss rppd w=0.5u l=21.8u
-XRSN  outn vss vss rppd w=0.5u l=21.8u
+XRSP  outp fr vss rppd w=0.5u l=21.8u
+XRSN  outn fr vss rppd w=0.5u l=21.8u
+* the followers' shared return switch (gate enf: off in standby)
+XMF   fr enf vss vss sg13_hv_nmos w=80u l=0.45u ng=8 m=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
 * estimated wire loads
 Cw1 mp vss 2f
 Cw2 mn vss 2f
