@@ -4,7 +4,8 @@
 * temperature), not a sign-off bench.
 *
 * Standby as the logic makes it (rtl/jetrelock_seq.sv, SLEEP): en_dco and en_div low (the ring's
-* tails, both cml_div2 and the level shifter off, the counter held in reset, so fb stays low),
+* tails, both cml_div2 (their tails on en_div, their output followers on en_dco) and the level
+* shifter off, the counter held in reset, so fb stays low),
 * every code held, the bandgap and the DAC running; ref (the logic's clock) runs on. The codes
 * here: band 4 (b2), fine code 128 (t0 .. t7), l = 0, N = 20 (s0); the DAC's total varies by
 * 0.4 % over the codes (circuits/dco_dac.spice). Every logic net reaches its block through a

@@ -1,9 +1,9 @@
 # jetrelock: the blocks in every state
 
-Start-up, supply ramps, wake from standby and standby current: the states that the sign-off's
-block benches do not reach (they start every block from its running operating point). Four
-make targets run them: `make bgr-startup`, `make supply-ramps`, `make bbpfd-wake` and `make
-standby`. They are not sign-off benches and CI does not run them. Each runs its deck under
+Start-up, supply ramps, wake from standby, standby current and the divider chain's restart: the
+states that the sign-off's block benches do not reach (they start every block from its running
+operating point). Five make targets run them: `make bgr-startup`, `make supply-ramps`, `make
+bbpfd-wake`, `make standby` and `make restart`. They are not sign-off benches and CI does not run them. Each runs its deck under
 benches/ with `signoff sim benches/states.toml BENCH --corner tt,slow,fast` (benches/states.toml
 includes the locked limits file, so every run's models, supplies and temperature are made as the
 sign-off makes them; `--at temp=-40,27,125` where a section says so, which moves each process
@@ -13,8 +13,9 @@ them (build/states/BENCH/gather.txt).
 
 Every figure here is **schematic** (the blocks' hand-written netlists with junction areas and
 estimated wire loads; where the ring appears, its schematic, whose extraction adds capacitance
-only) and comes from the make target's run named in its section, on 2026-12-20, of the decks
-and measurement as this file's commit holds them, each ngspice run on one thread, two at a time
+only) and comes from the make target's run named in its section, on 2026-12-20 (2026-12-21
+for the restart and standby sections), of the decks and measurement as this file's commit holds
+them, each ngspice run on one thread, two at a time
 on a machine shared with other work (the wall times given are those runs').
 
 ## Bandgap start-up (make bgr-startup)
