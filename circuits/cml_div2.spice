@@ -51,8 +51,10 @@
 * whichever latch holds when the tails come on keeps its preset and the tracking one follows it;
 * the first toggle then comes at a fixed input edge after the release. x rises over about
 * 10 ns (250 kohm and the switches' gates) after en falls: the preset is within 10 % of its
-* final 80 mV 13 ns after en falls (tt, the restart bench's record); x falls within a few tens
-* of ps when en rises. With
+* final 80 mV 13 ns after en falls or enf rises (tt, the restart bench's record; nothing yet 3 ns
+* after), so a release needs enf high and en low for about 15 ns before it: WAKE_N = 2 reference
+* cycles and the learning restart's two cycles give 20 ns. x falls within a few tens of ps when
+* en rises. With
 * enf low (standby) x rests at 0 V and the preset draws nothing (the tails' 2 uA below remain); with en high x rests at 6 to
 * 8 mV (operating point) and the switches are off, their rhigh leaving the latch nodes with a
 * femtofarad or two. Thick oxide for the two switches: their drains reach vcc.
@@ -73,16 +75,23 @@
 * output.
 * Devices: 17 npn13G2, 10 rppd, 5 rhigh, 3 sg13_lv_nmos, 3 sg13_hv_nmos, 1 cap_cmim (39).
 * Figures (schematic, signoff bench `dividers`, `signoff sim signoff/jetrelock.toml dividers
-* --corner C`, 2026-12-21, with the followers' switch: chain from a differential sine at the
+* --corner C`, 2026-12-21, with the followers' switch, the latch preset and the tails' resistors;
+* tt and slow before the bench's v(ib) hint, fast with it: chain from a differential sine at the
 * DCO's least swing at the corner, 355 / 340 / 360 mV p-p per side through 275 / 410 / 185 ohm,
 * biased by bgr; tt / slow / fast):
 *   divides correctly at every swept input (1.0, 2.0, 2.4 GHz and the corner's top, 3.4 / 2.8 /
 *   4.2 GHz) at all three corners: fmax_ghz 3.4 / 2.8 / 4.2, each a lower bound; the counters'
 *   recovery 9 cases, 0 failures at each corner.
-*   Output swing per side 391-395 / 333-336 / 427-429 mV; high level vcc - 0.79 / 0.70 / 0.86 V.
-*   Power from vcc 1.975 / 1.513 / 2.471 mW (first instance; the second 1.973 / 1.510 / 2.469),
-*   against 1.98 / 1.52 / 2.48 without the switch (its drop takes about 1 % of the followers'
-*   current). Chain delay at 2.0 GHz 532.5 / 756.6 / 388.3 ps (532.1 / 756.0 / 388.1 without).
+*   Output swing per side 386.6-393.0 / 329.0-334.3 / 418.2-428.2 mV (391-395 / 333-336 /
+*   427-429 with the switch alone: the preset's rhigh and switch load mp and sn a few fF more
+*   than mn and sp); high level vcc - 0.80 / 0.70 / 0.86 V.
+*   Power from vcc 1.972 / 1.510 / 2.468 mW (first instance; the second 1.969 / 1.506 / 2.466),
+*   against 1.98 / 1.52 / 2.48 before the followers' switch (its drop takes about 1 % of the
+*   followers' current), plus 4.8 uA from enf. Chain delay at 2.0 GHz 532.7 / 760.9 / 388.5 ps
+*   (532.1 / 756.0 / 388.1 before the switch).
+*   Restart (the restart bench, make restart, 2026-12-21): the first fb edge after en_div within
+*   4.7 / 7.5 / 3.3 ps over the DC standby state, 20 ns and 100 ns off at each release phase,
+*   where it moved by up to 0.97 / 0.97 / 1.47 ns before the preset (docs/states.md).
 *   Alone, with an ideal 50 uA on ib (scratch, earlier sizing with 0.25 V emitter drops), it
 *   divided at 6 GHz at tt and slow.
 *

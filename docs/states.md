@@ -190,3 +190,74 @@ runs); an earlier form of this deck that started from the operating point gave i
 27 C, and every other block within 0.1 % of the table (that form's operating point stopped at
 -40 C, tt: timestep too small in the bandgap's XQ3, with and without node hints, so it was
 withdrawn; the fast corner is at -40 C).
+
+## Restart of the divider chain (make restart)
+
+benches/restart.sp: the divider chain on transistors as the dividers bench builds it (the real
+bandgap on ib; both cml_div2, the level shifter and the counter at /5, N = 20; a 2.0 GHz
+differential sine at the DCO's least swing at the corner through its output impedance, 355 /
+340 / 360 mV p-p per side through 275 / 410 / 185 ohm; 20 fF on every CML output, 10 fF on
+c500, fb into 30 fF and four kit inverters; en_div on the dividers' en, the level shifter's en
+and the counter's rstb, en_dco on the dividers' enf, each through a kit buffer). One transient
+from the DC standby state (en_dco and en_div low), 13 releases of en_div, each followed by 35 ns
+of running: from the DC state (dc: en_dco at 2 ns, en_div at 22 ns, the wake after a long
+standby), eight learning restarts (l20: en_div off 20 ns, en_dco high) at release phases 0 to
+7/8 of a DCO period, four standbys of 100 ns (s100: en_dco off 80 ns, back 20 ns before en_div,
+as WAKE_N = 2 gives it) at phases 0 to 3/4. twake: en_div's rise at its buffer's input (vdd/2)
+to the first fb rise; the phase: the release less the source pair's last rising zero crossing
+(the crossing lags the nominal grid by about 8 ps: the source's RC, so the nominal phase 0 reads
+487 to 494 ps); grid: twake + phase, the first fb edge counted from that source edge. Every
+release's fb stayed low while en_div was low and its later fb periods held 20 source periods
+(count_ok_all 1 at every corner, both runs). Run: `make restart`, tt, slow and fast at their own
+temperatures (27, 125, -40 C), 473 s on one thread (three runs one after the other); the
+figures before the change: the same deck on the dividers with the follower switch alone (tt by
+`signoff sim benches/states.toml restart --corner tt`, slow and fast likewise, the fast run on a
+scratch copy of that commit's cells, 2026-12-21).
+
+| figure | before: tt | slow | fast | now: tt | slow | fast |
+|---|---|---|---|---|---|---|
+| twake, least .. greatest over all 13 releases (ns) | 7.199 .. 8.696 | 8.298 .. 10.140 | 5.435 .. 7.320 | 7.726 .. 8.150 | 8.176 .. 8.587 | 5.488 .. 5.910 |
+| twake's spread over all releases (ps) | 1497 | 1842 | 1885 | 424 | 411 | 422 |
+| **spread over off-times at one phase** (dc, 20 ns, 100 ns; ps) | **967** | **965** | **1472** | **4.7** | **7.5** | **3.3** |
+| source edges that the first fb edges fall on (grid levels) | 4 | 5 | 4 | 2 | 2 | 2 |
+| widest spread of grid within one level (ps) | 29 | 20 | 17 | 9.6 | 30.0 | 9.4 |
+
+Now, by release phase (the learning restarts; phase measured in ps, twake and grid in ns):
+
+| nominal phase | tt: phase, twake, grid | slow | fast |
+|---|---|---|---|
+| 0/8 | 492, 7.905, 8.397 | 487, 8.232, 8.719 | 494, 5.729, 6.224 |
+| 1/8 | 54, 7.847, 7.901 | 50, 8.176, 8.226 | 57, 5.668, 5.725 |
+| 2/8 | 118, 7.786, 7.903 | 113, 8.584, 8.697 | 120, 5.608, 5.728 |
+| 3/8 | 180, 7.726, 7.906 | 176, 8.524, 8.700 | 183, 5.548, 5.731 |
+| 4/8 | 243, 8.149, 8.392 | 239, 8.464, 8.703 | 246, 5.488, 5.734 |
+| 5/8 | 305, 8.089, 8.393 | 301, 8.405, 8.706 | 308, 5.910, 6.218 |
+| 6/8 | 367, 8.028, 8.395 | 363, 8.346, 8.709 | 370, 5.850, 6.220 |
+| 7/8 | 429, 7.967, 8.396 | 425, 8.288, 8.713 | 432, 5.790, 6.222 |
+
+The DC start, the 20 ns and the 100 ns releases at the same phase now agree within 7.5 ps at
+every corner (tt 7.910 / 7.905 / 7.907 ns at phase 0; slow 8.239 / 8.232 / 8.235; fast 5.733 /
+5.729 / 5.730), where before they lay up to 1.47 ns apart: the dividers started in any of
+their phases (docs/failures/cml-div2-restart-history.md; the fix: each cml_div2's latches
+preset while en is low and enf high, and its tails held at about 2 uA while off). The learning
+restart therefore learns the offset a wake repeats.
+
+Over the release phase the first fb edge stays on the source's grid: it falls on one source
+edge (within 9.6 / 30.0 / 9.4 ps over the phases) until the release passes the input edge at
+which the first divider starts, and on the next one after (at nominal phase 0 the reference
+crossing is the one before, so its grid reads one period more): the step lies between 3/8 and
+4/8 at tt, 1/8 and 2/8 at slow, 4/8 and 5/8 at fast. twake, counted from en_div, is that edge
+less the phase: a sawtooth over one DCO period, 7.73 to 8.15 / 8.18 to 8.59 / 5.49 to 5.91 ns
+at tt / slow / fast. No synchronous restart can make it one figure: the fb edge comes from a DCO
+edge. In lock the release phase is fixed (the DCO's phase against ref is set by the loop, the
+release by the logic's clock to output), the same for the learning restart and a wake at that
+temperature, so the sawtooth does not move the learned offset; where the locked phase lies
+within a few ps of the step, the two edges are the same race (not seen at the 1/8 steps run).
+
+The model's twake (one figure a corner, from en_div's rise to the first fb edge): from this
+bench 7.73 to 8.15 / 8.18 to 8.59 / 5.49 to 5.91 ns at tt / slow / fast, by release phase as the
+table gives it, with the dividers bench's loads, which are heavier than the top netlist's wire
+estimates (the settled chain delay is about 532 ps here at tt against 474 ps on the top netlist).
+The model bench's chain deck releases en_div 2.9 ns after the DCO's enable, which is shorter than
+the preset's settling (about 13 ns at tt, after en_dco or en_div falls): its twake is not the
+repeatable one until that deck releases en_div 20 ns after en_dco, as WAKE does.
