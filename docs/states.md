@@ -156,40 +156,47 @@ benches/standby.sp: the IP in standby as the logic makes it (en_dco and en_div l
 at band 4 code 128, N = 20, the bandgap and the DAC running, ref running), in two copies: the
 blocks wired as circuits/pll.spice wires them but each block on supply sources of its own, and
 the top netlist itself on one vcc and one vdd (the two must agree before ref starts: they do,
-within 0.2 %). Every supply ramps from 0 V in 20 ns (uic); ref starts at 120 ns; each block's
-current is the mean over the two reference cycles from 140 to 160 ns (the slowest part of the
-start, the DAC's gate line, moves by under 0.01 % from 130 ns on at slow). Run: `make standby`,
-tt, slow and fast at their own temperatures, 660 s on one thread (three runs one after the
-other). Run again on 2026-12-20 (evening) with the logic's nets through kit inverters, as the
-top netlist now takes them (689 s): each block's least and greatest figure over the three
-corners (measure.states gather) equal to the table's at the digits shown; the drivers' own row
-is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before).
+within 0.2 %, at every point). Every supply ramps from 0 V in 20 ns (uic); ref starts at 120 ns;
+each block's current is the mean over the two reference cycles from 140 to 160 ns. The dividers'
+output followers are gated (cml_div2's enf, from en_dco); the DCO's 16 followers and 8 output
+buffers are not (the DCO's redesign gates them), nor the logic's clock (the logic runs on ref in
+standby; its power is not in this bench). Run: `make standby`, 2026-12-21, tt, slow and fast
+each at -40, 27 and 125 C (`--at temp=-40,27,125`: nine runs, fast at 125 C among them), 1091 s
+on one thread (the nine one after the other), the deck and measurement as this commit holds
+them. Supplies: vcc / vdd 2.5 / 1.2, 2.375 / 1.14, 2.625 / 1.26 V at tt / slow / fast; the
+DCO's part and the rest in mW are those currents times these supplies.
 
-| block, supply (uA) | tt | slow | fast |
-|---|---|---|---|
-| bgr, vcc (with the 150 uA into ib_div) | 312 | 279 | 274 |
-| dco_dac, vcc (with the 150 uA reference) | 832 | 738 | 728 |
-| dco, vcc (the 16 followers) | 1901 | 1663 | 2212 |
-| dco, vdd (the 8 output buffers) | 970 | 626 | 1736 |
-| cml_div2, vcc, each | 303 | 265 | 352 |
-| cml2cmos, vdd (vcc: under 0.01) | 41 | 26 | 75 |
-| div456, vdd | 0.002 | 0.006 | 0.002 |
-| tdc, vdd | 89 | 78 | 103 |
-| bbpfd, vdd (the bench's start, see below) | 34 | 24 | 0.004 |
-| kit inverters of the logic's nets, vdd | 0.0003 | 0.009 | 0.001 |
-| whole IP, vcc / vdd (uA) | 3650 / 1134 | 3210 / 754 | 3917 / 1914 |
-| **whole IP (mW)** | **10.49** | **8.48** | **12.69** |
-| the level shifter's HBTs, largest Vce (V) | 1.14 | 0.96 | 1.31 |
+| block, supply (uA; mW and V where the row says) | tt -40 C | tt 27 C | tt 125 C | slow -40 C | slow 27 C | slow 125 C | fast -40 C | fast 27 C | fast 125 C |
+|---|---|---|---|---|---|---|---|---|---|
+| bgr, vcc (with the 150 uA into ib_div) | 244 | 312 | 308 | 279 | 284 | 279 | 274 | 349 | 345 |
+| dco_dac, vcc (with the 150 uA reference) | 653 | 832 | 812 | 726 | 755 | 738 | 728 | 928 | 905 |
+| dco, vcc (its 16 followers: not gated yet) | 1850 | 1901 | 1971 | 1551 | 1599 | 1663 | 2212 | 2268 | 2343 |
+| dco, vdd (its 8 output buffers: not gated yet) | 698 | 970 | 1460 | 176 | 317 | 626 | 1736 | 2133 | 2760 |
+| cml_div2 (first), vcc | 2.41 | 3.57 | 5.01 | 2.23 | 2.90 | 4.06 | 3.14 | 4.65 | 6.56 |
+| cml_div2 (second), vcc | 2.41 | 3.56 | 5.01 | 2.22 | 2.89 | 4.05 | 3.14 | 4.65 | 6.58 |
+| cml2cmos, vdd | 29 | 41 | 64 | 6 | 12 | 26 | 75 | 94 | 125 |
+| div456, vdd | 0.001 | 0.002 | 0.023 | 0.001 | 0.001 | 0.006 | 0.002 | 0.006 | 0.113 |
+| tdc, vdd | 90 | 89 | 89 | 79 | 79 | 78 | 103 | 102 | 102 |
+| bbpfd, vdd (the bench's start) | 26.4 | 33.7 | 53.4 | 5.9 | 11.3 | 23.8 | 0.0 | 73.8 | 100.2 |
+| whole IP, vcc | 2751 | 3052 | 3101 | 2561 | 2642 | 2688 | 3220 | 3554 | 3606 |
+| whole IP, vdd | 843 | 1134 | 1666 | 268 | 419 | 754 | 1914 | 2403 | 3087 |
+| **whole IP (mW)** | **7.89** | **8.99** | **9.75** | **6.39** | **6.75** | **7.24** | **10.86** | **12.36** | **13.36** |
+| the DCO's part (mW: dco vcc and vdd) | 5.46 | 5.92 | 6.68 | 3.88 | 4.16 | 4.66 | 7.99 | 8.64 | 9.63 |
+| the rest of the IP (mW) | 2.43 | 3.08 | 3.07 | 2.50 | 2.60 | 2.58 | 2.87 | 3.72 | 3.73 |
+| the level shifter's HBTs, largest Vce (V) | 1.13 | 1.13 | 1.37 | 1.11 | 0.98 | 1.24 | 1.14 | 1.27 | 1.51 |
 
-The standby saves a third of the locked power (16.46 mW at tt): the ring's followers and output
-buffers, the dividers' followers, the level shifter's inverters and the TDC's reference divider
-draw about 8 mW at tt for nothing; the DAC draws 2.1 mW so that the relock finds it settled.
-Each, with the gating it needs: docs/failures/standby-current.md. The BB-PFD's figure is the
-bench's start's (its fb flop's floating edge node stays where the 0 V start left it, as fb never
-runs); an earlier form of this deck that started from the operating point gave it 1.9 uA at tt,
-27 C, and every other block within 0.1 % of the table (that form's operating point stopped at
--40 C, tt: timestep too small in the bandgap's XQ3, with and without node hints, so it was
-withdrawn; the fast corner is at -40 C).
+At each corner's own temperature (tt 27, slow 125, fast -40 C) the IP draws 8.99 / 7.24 /
+10.86 mW, where it drew 10.49 / 8.48 / 12.69 mW with the dividers' followers running (the same
+bench, 2026-12-20): each cml_div2 now draws 2.2 to 6.6 uA from vcc (the 2 uA that each of its
+two latch tails carries while off, circuits/cml_div2.spice), where it drew 265 to 352 uA. Of what
+is left the DCO's followers and buffers are 5.46 to 6.68 / 3.88 to 4.66 / 7.99 to 9.63 mW over
+the temperatures; the rest of the IP, 2.4 to 3.7 mW, is the DAC (its reference and the ring's
+mirror diodes, kept biased for the relock: 1.6 to 2.4 mW), the bandgap, the TDC's reference
+divider, the level shifter's inverters at mid-rail (6 to 125 uA of vdd: not gated, see the
+design-failure note on standby current) and the BB-PFD's figure, which is the bench's start's
+(its fb flop's floating edge node stays where the 0 V start left it, as fb never runs; up to
+100 uA at fast, 125 C). The level shifter's HBTs stay within 1.51 V of Vce (fast, 125 C).
+docs/failures/standby-current.md keeps the first run's table and the gating each block needs.
 
 ## Restart of the divider chain (make restart)
 
