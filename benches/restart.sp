@@ -20,19 +20,22 @@
 * reference cycles give it, the ring runs at its frequency).
 *
 * One transient from the DC standby state (en_dco, en_div low: the state a long standby reaches),
-* 13 restarts, each followed by 35 ns of running (the first fb edge and two more):
+* 14 restarts, each followed by 35 ns of running (the first fb edge and two more):
 *   dc      en_dco rises at 2 ns, en_div at 22 ns (the wake after a long standby);
 *   l20_j   the learning restart: en_div off 20 ns, en_dco high, released at phase j/8 of a DCO
 *           period after a source rising crossing (j = 0 .. 7);
 *   s100_j  a standby of 100 ns: en_dco and en_div low, en_dco back 80 ns later, en_div 20 ns
-*           after it, at phase j/4 of a DCO period (j = 0 .. 3).
+*           after it, at phase j/4 of a DCO period (j = 0 .. 3);
+*   s1000_0 a standby of 1 us at phase 0 (the longest off-time run; the DC start stands for
+*           any longer one).
 * The source's pair rises through zero at every multiple of 0.5 ns; each release is at such a
 * time plus its phase (22, 77, 132.0625, ... ns: the sources below). measure.states restart finds
 * every en_div edge and source crossing from the table itself.
 *
 * Time step: 20 ps (tran step and maximum step), the dividers bench's rule at 2.0 GHz (1/25 of
 * the input period), which has run at every corner there; gmin 1e-10 S as there; the run ends
-* 35 ns after the last release plus half a step (1037.385 ns: on no step boundary), as there.
+* 35 ns after the last release plus half a step (2072.01 ns: on no step boundary), as there.
+* Cost: about 100,000 steps, 5 to 7 minutes a corner on one thread (the 1 us standby half of it).
 *
 .param fin=2.0e9
 .param te=18p
@@ -55,14 +58,16 @@ Bendiv endx 0 V = {vdd}*(
 + + 0.5*(tanh((time-597n)/{te})-tanh((time-632n)/{te}))
 + + 0.5*(tanh((time-732.125n)/{te})-tanh((time-767n)/{te}))
 + + 0.5*(tanh((time-867.25n)/{te})-tanh((time-902n)/{te}))
-+ + 0.5*(1+tanh((time-1002.375n)/{te}))
++ + 0.5*(tanh((time-1002.375n)/{te})-tanh((time-1037n)/{te}))
++ + 0.5*(1+tanh((time-2037n)/{te}))
 + )
 Bendco edx 0 V = {vdd}*(
 + 0.5*(tanh((time-2n)/{te})-tanh((time-497n)/{te}))
 + + 0.5*(tanh((time-577n)/{te})-tanh((time-632n)/{te}))
 + + 0.5*(tanh((time-712n)/{te})-tanh((time-767n)/{te}))
 + + 0.5*(tanh((time-847n)/{te})-tanh((time-902n)/{te}))
-+ + 0.5*(1+tanh((time-982n)/{te}))
++ + 0.5*(tanh((time-982n)/{te})-tanh((time-1037n)/{te}))
++ + 0.5*(1+tanh((time-2017n)/{te}))
 + )
 XBen  en  endx vdd 0 sg13g2_buf_1
 XBef  enf edx  vdd 0 sg13g2_buf_1
@@ -109,7 +114,7 @@ XL4 l4 fb vdd 0 sg13g2_inv_1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 20p 1037.385n 0 20p
+tran 20p 2072.01n 0 20p
 wrdata restart.txt v(vdd) v(endx) v(edx) v(inp) v(inn) v(o1p) v(o1n) v(o2p) v(o2n) v(c500) v(fb) v(xls.g) v(xd1.mp) v(xd1.mn) v(xd1.sp) v(xd1.sn) v(xd2.mp) v(xd2.mn) v(xd2.sp) v(xd2.sn)
 .endc
 .end

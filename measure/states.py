@@ -63,7 +63,8 @@ restart (benches/restart.sp): the divider chain restarted 13 times from the DC s
   release is a rising crossing of en_div at its buffer's input (endx, vdd/2); its off-time is the
   time from the fall before it (none for the first, the DC start: "dc"), and it is a standby
   where en_dco (edx) was low during that time, else a learning restart. For each release k (in
-  order, named dc, l20_J, s100_J by kind and order): twake_ns_K, the first fb rising crossing
+  order, named dc, l20_J, sT_J by kind and order, T the standby's off-time to 10 ns: s100_J,
+  s1000_J): twake_ns_K, the first fb rising crossing
   (vdd/2) after it less the release; phase_ps_K, the release less the source pair's last rising
   zero crossing before it (the release phase on the DCO's grid); grid_ns_K = twake + phase, the
   first fb edge from that source edge; d1_ns_K, d2_ns_K, c500_ns_K, the first output crossing of
@@ -532,13 +533,13 @@ def restart_figures(table):
                                            0.0, r, 0.05) for r in (True, False)]))
     c5 = crossings(t, column(table, "v(c500)"), th, True, 0.1 * vdd)
     if rel.size < 2:
-        raise StatesError(f"{rel.size} releases of en_div: the bench makes 13")
+        raise StatesError(f"{rel.size} releases of en_div: the bench makes 14")
     if src.size < 3:
         raise StatesError("the source pair has no rising crossings")
     tsrc = float(np.median(np.diff(src)))
     figs = {}
     names, tw, ph, gr, ok_all = [], [], [], [], 1
-    seen = {"dc": 0, "l20": 0, "s100": 0}
+    seen = {}
     for k, r in enumerate(rel):
         before = fall[fall < r]
         nxt = fall[fall > r]
@@ -554,7 +555,7 @@ def restart_figures(table):
             m = (t > f0 + 1e-9) & (t < r - 25e-9)
             standby = bool(np.any(m)) and float(np.max(edco[m])) < th
             if standby:
-                kind = "s100" if off > RESTART_LEARN_MAX else "short"
+                kind = f"s{int(round(off / 10e-9)) * 10}" if off > RESTART_LEARN_MAX else "short"
             else:
                 if off > RESTART_LEARN_MAX:
                     raise StatesError(f"release {k}: {off * 1e9:.1f} ns off with en_dco high")
@@ -562,8 +563,8 @@ def restart_figures(table):
             fb_low = not np.any((fb_up > f0) & (fb_up < r))
         if kind == "short":
             raise StatesError(f"release {k}: a standby under {RESTART_LEARN_MAX * 1e9:.0f} ns")
-        name = kind if kind == "dc" else f"{kind}_{seen[kind]}"
-        seen[kind] += 1
+        name = kind if kind == "dc" else f"{kind}_{seen.get(kind, 0)}"
+        seen[kind] = seen.get(kind, 0) + 1
         after = fb_up[(fb_up > r) & (fb_up < end)]
         if after.size == 0:
             raise StatesError(f"{name}: no fb edge after the release at {r * 1e9:.4f} ns")

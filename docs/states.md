@@ -206,26 +206,27 @@ differential sine at the DCO's least swing at the corner through its output impe
 340 / 360 mV p-p per side through 275 / 410 / 185 ohm; 20 fF on every CML output, 10 fF on
 c500, fb into 30 fF and four kit inverters; en_div on the dividers' en, the level shifter's en
 and the counter's rstb, en_dco on the dividers' enf, each through a kit buffer). One transient
-from the DC standby state (en_dco and en_div low), 13 releases of en_div, each followed by 35 ns
+from the DC standby state (en_dco and en_div low), 14 releases of en_div, each followed by 35 ns
 of running: from the DC state (dc: en_dco at 2 ns, en_div at 22 ns, the wake after a long
 standby), eight learning restarts (l20: en_div off 20 ns, en_dco high) at release phases 0 to
 7/8 of a DCO period, four standbys of 100 ns (s100: en_dco off 80 ns, back 20 ns before en_div,
-as WAKE_N = 2 gives it) at phases 0 to 3/4. twake: en_div's rise at its buffer's input (vdd/2)
+as WAKE_N = 2 gives it) at phases 0 to 3/4, and one standby of 1 us (s1000) at phase 0. twake: en_div's rise at its buffer's input (vdd/2)
 to the first fb rise; the phase: the release less the source pair's last rising zero crossing
 (the crossing lags the nominal grid by about 8 ps: the source's RC, so the nominal phase 0 reads
 487 to 494 ps); grid: twake + phase, the first fb edge counted from that source edge. Every
 release's fb stayed low while en_div was low and its later fb periods held 20 source periods
 (count_ok_all 1 at every corner, both runs). Run: `make restart`, tt, slow and fast at their own
-temperatures (27, 125, -40 C), 473 s on one thread (three runs one after the other); the
-figures before the change: the same deck on the dividers with the follower switch alone (tt by
-`signoff sim benches/states.toml restart --corner tt`, slow and fast likewise, the fast run on a
-scratch copy of that commit's cells, 2026-12-21).
+temperatures (27, 125, -40 C), 865 s on one thread (three runs one after the other);
+the figures before the change: the same deck without its 1 us standby (13 releases) on the
+dividers with the follower switch alone (tt by `signoff sim benches/states.toml restart
+--corner tt`, slow and fast likewise, the fast run on a scratch copy of that commit's cells,
+2026-12-21).
 
 | figure | before: tt | slow | fast | now: tt | slow | fast |
 |---|---|---|---|---|---|---|
-| twake, least .. greatest over all 13 releases (ns) | 7.199 .. 8.696 | 8.298 .. 10.140 | 5.435 .. 7.320 | 7.726 .. 8.150 | 8.176 .. 8.587 | 5.488 .. 5.910 |
+| twake, least .. greatest over all releases (ns) | 7.199 .. 8.696 | 8.298 .. 10.140 | 5.435 .. 7.320 | 7.726 .. 8.150 | 8.176 .. 8.587 | 5.488 .. 5.910 |
 | twake's spread over all releases (ps) | 1497 | 1842 | 1885 | 424 | 411 | 422 |
-| **spread over off-times at one phase** (dc, 20 ns, 100 ns; ps) | **967** | **965** | **1472** | **4.7** | **7.5** | **3.3** |
+| **spread over off-times at one phase** (dc, 20 ns, 100 ns, and now 1 us; ps) | **967** | **965** | **1472** | **4.7** | **7.5** | **3.3** |
 | source edges that the first fb edges fall on (grid levels) | 4 | 5 | 4 | 2 | 2 | 2 |
 | widest spread of grid within one level (ps) | 29 | 20 | 17 | 9.6 | 30.0 | 9.4 |
 
@@ -242,9 +243,9 @@ Now, by release phase (the learning restarts; phase measured in ps, twake and gr
 | 6/8 | 367, 8.028, 8.395 | 363, 8.346, 8.709 | 370, 5.850, 6.220 |
 | 7/8 | 429, 7.967, 8.396 | 425, 8.288, 8.713 | 432, 5.790, 6.222 |
 
-The DC start, the 20 ns and the 100 ns releases at the same phase now agree within 7.5 ps at
-every corner (tt 7.910 / 7.905 / 7.907 ns at phase 0; slow 8.239 / 8.232 / 8.235; fast 5.733 /
-5.729 / 5.730), where before they lay up to 1.47 ns apart: the dividers started in any of
+The DC start, the 20 ns, the 100 ns and the 1 us releases at the same phase now agree within
+7.5 ps at every corner (at phase 0: tt 7.910 / 7.905 / 7.907 / 7.908 ns; slow 8.239 / 8.232 /
+8.235 / 8.238; fast 5.733 / 5.729 / 5.730 / 5.731), where before they lay up to 1.47 ns apart: the dividers started in any of
 their phases (docs/failures/cml-div2-restart-history.md; the fix: each cml_div2's latches
 preset while en is low and enf high, and its tails held at about 2 uA while off). The learning
 restart therefore learns the offset a wake repeats.
