@@ -35,7 +35,8 @@
 * Time step: 20 ps (tran step and maximum step), the dividers bench's rule at 2.0 GHz (1/25 of
 * the input period), which has run at every corner there; gmin 1e-10 S as there; the run ends
 * 35 ns after the last release plus half a step (2072.01 ns: on no step boundary), as there.
-* Cost: about 100,000 steps, 5 to 7 minutes a corner on one thread (the 1 us standby half of it).
+* Cost: about 100,000 steps, about 5 minutes a corner on one thread (make restart, 2026-12-21:
+* 865 s for the three corners one after the other), half of it the 1 us standby.
 *
 .param fin=2.0e9
 .param te=18p

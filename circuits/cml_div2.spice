@@ -90,7 +90,7 @@
 *   followers' current), plus 4.8 uA from enf. Chain delay at 2.0 GHz 532.7 / 760.9 / 388.5 ps
 *   (532.1 / 756.0 / 388.1 before the switch).
 *   Restart (the restart bench, make restart, 2026-12-21): the first fb edge after en_div within
-*   4.7 / 7.5 / 3.3 ps over the DC standby state, 20 ns and 100 ns off at each release phase,
+*   4.7 / 7.5 / 3.3 ps over the DC standby state, 20 ns, 100 ns and 1 us off at each phase,
 *   where it moved by up to 0.97 / 0.97 / 1.47 ns before the preset (docs/states.md).
 *   Alone, with an ideal 50 uA on ib (scratch, earlier sizing with 0.25 V emitter drops), it
 *   divided at 6 GHz at tt and slow.

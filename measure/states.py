@@ -59,7 +59,7 @@ standby (benches/standby.sp): each block's supply current (uA) as the mean over 
   its self-biased inverter (ls_g_v, ls_y_v) and the ring's first output buffer (buf_g_v,
   buf_x_v) rest, over 140 to 160 ns.
 
-restart (benches/restart.sp): the divider chain restarted 13 times from the DC standby state. Every
+restart (benches/restart.sp): the divider chain restarted 14 times from the DC standby state. Every
   release is a rising crossing of en_div at its buffer's input (endx, vdd/2); its off-time is the
   time from the fall before it (none for the first, the DC start: "dc"), and it is a standby
   where en_dco (edx) was low during that time, else a learning restart. For each release k (in
