@@ -75,8 +75,10 @@
 * output.
 * Devices: 17 npn13G2, 10 rppd, 5 rhigh, 3 sg13_lv_nmos, 3 sg13_hv_nmos, 1 cap_cmim (39).
 * Figures (schematic, signoff bench `dividers`, `signoff sim signoff/jetrelock.toml dividers
-* --corner C`, 2026-12-21, with the followers' switch, the latch preset and the tails' resistors;
-* tt and slow before the bench's v(ib) hint, fast with it: chain from a differential sine at the
+* --corner C`, 2026-12-21, with the followers' switch, the latch preset and the tails' resistors,
+* and the bench's v(ib) hint (tt and slow run without it too: the same figures; fast stops
+* without it, see the design-failure note on the bench's operating point at fast): chain from a
+* differential sine at the
 * DCO's least swing at the corner, 355 / 340 / 360 mV p-p per side through 275 / 410 / 185 ohm,
 * biased by bgr; tt / slow / fast):
 *   divides correctly at every swept input (1.0, 2.0, 2.4 GHz and the corner's top, 3.4 / 2.8 /
