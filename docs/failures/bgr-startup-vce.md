@@ -18,16 +18,13 @@ While vcc ramps, the loops run below their final currents: the drops shrink, y s
 up and XQ3's collector follows it (with MP2 in triode at vcc near 1.8 V); XQ6's collector follows
 vcc less MP3's Vsg at a small current. A resistor can't hold a Vce at every current.
 
-**Fix proposed (not made).** Hold each collector one junction below its node instead of one
-resistor drop: in circuits/bgr.spice replace `XRY y y3 vss rppd w=0.5u l=13.5u` by a
+**Fix (made 2026-12-21).** Hold each collector one junction below its node instead of one
+resistor drop: in circuits/bgr.spice `XRY y y3 vss rppd w=0.5u l=13.5u` became a
 diode-connected npn13G2 (`XDY y y y3 vss npn13G2 Nx=1 selft=0`, collector and base on y), so
-that XQ3's Vce is Vbe(XQ3) + Vbe(XQ4) - Vbe(XDY), about one Vbe (0.6 to 0.9 V over temperature)
-at any current, and `XRQ q q6 vss rppd w=0.5u l=57u` by `XDQ q q q6 vss npn13G2 Nx=1 selft=0`,
-so that XQ6's Vce is vcc less MP3's Vsg less a Vbe less v(e6), under 1.0 V settled. Both keep
-the collectors out of saturation (the base-collector junctions stay near 0 V). Each changes the
-mirrors' drain voltages, so the currents over temperature move: benches/bgr.sp at every corner
-and temperature and `make bgr-startup` again, then the dividers and model benches (the currents
-bias every CML block and the DAC).
+that XQ3's Vce is Vbe(XQ3) + Vbe(XQ4) - Vbe(XDY), about one Vbe at any current, and
+`XRQ q q6 vss rppd w=0.5u l=57u` became `XDQ q q q6 vss npn13G2 Nx=1 selft=0`, so that XQ6's
+Vce is vcc less XMP3's Vsg less a Vbe less v(e6). Both keep the collectors out of saturation
+(the base-collector junctions stay near 0 V); the device count stays 28.
 
 **Run.** `make bgr-startup` on 2026-12-20 (nine runs, one thread, 326 s; figures by
 measure.states bgr: vce3_v_K, vce6_v_K of each instance). The proposed change was simulated in
@@ -39,3 +36,15 @@ table's (ib_div 151.35 uA at tt, 27 C against 151.36), every instance started an
 (20.07 us, timestep too small in its XQ4, as trap did on the present circuit), so that point is
 not known. The mirrors' figures over temperature (benches/bgr.sp) and the blocks' benches were
 not run with it.
+
+**Result (2026-12-21).** `make bgr-startup` (STATES_J=1, nine runs, 174 s, schematic): every
+instance started and settled at every point (worst 13.5 ns after the 100 ns ramp, slow,
+-40 C); the largest Vce over every ramp and brown-out is 1.013 V on XQ3, 1.159 V on XQ6 and
+1.484 V on XQ4 (slow, -40 C, 100 ns ramp), settled at most 1.159 V. A DC sweep of vcc from
+2.625 V to 0 V at the nine points (scratch deck, benches/bgr.sp's loads) keeps XQ3 at or under
+0.951 V and XQ6 under 1.16 V. benches/bgr.sp at the nine points: ib_div and ib_dac within
+-0.024 % to +0.004 % of the resistors' figures. The stall at fast, -40 C: with the diodes the
+deck stalled there by gear (20.07 us, b05's XQ4, as the first cut did by trap) and runs by
+trap, which is now the bench's integration (docs/states.md, "Bandgap start-up"). The dividers
+and model benches, whose blocks these currents bias, were not rerun for this change alone
+(the currents moved by under 0.03 %).
