@@ -20,12 +20,25 @@ rise with vcc onto a node that only the 50 kohm feedback resistor holds (a time 
 about 8 ns with the gate's own capacitance), so a ramp of that order couples most of its swing;
 with vdd up the gate starts from mid-rail.
 
-**Fix proposed (not made).** For the Vce: make the pair XQA, XQB npn13G2v (the kit's
-high-voltage HBT, BVCEO 2.2 to 2.5 V, model vce_max 2.2 V; its lower fT is ample at 500 MHz),
-as the dco's tails are, then the dividers bench again (chain delay, every divided input) and
-`make supply-ramps`. For the gate: the datasheet states vcc and vdd ramps of 20 ns or slower;
-a faster supply needs a clamp on the gate node, not proposed here.
+**Fix (made 2026-12-21).** For the Vce: the pair XQA, XQB is npn13G2v (le = 1 um; the kit's
+high-voltage HBT, BVCEO 2.2 to 2.5 V, model vce_max 2.2 V), as the dco's tails are, and the
+common-mode resistor, whose only reason was the off device's 1.6 V, is gone: with it the on
+device sat at 0.60 to 0.77 V of Vce, under npn13G2v's fitted range of 0.8 to 2.3 V; without it
+0.94 to 1.17 V (scratch deck of the dividers bench's chain at 2.0 GHz, three corners,
+2026-12-21). The logic's en_div resets to 0, so the tail stays off while the supplies come up;
+the ramps bench holds en_div at 0 until both are up. For the gate: the datasheet states vcc and
+vdd ramps of 20 ns or slower; a faster supply needs a clamp on the gate node, not proposed here.
 
 **Run.** `make supply-ramps` on 2026-12-20 (three runs, one thread, 330 s); figures by
 measure.states ramps (gox_v_K, vce_v_K of each copy; the Vce's times read from the same run's
 tables).
+
+**Result (2026-12-21).** `make supply-ramps` (STATES_J=1, three runs, 134 s, schematic): the
+pair's Vce at most 1.781 V (fast, vcc first, 1 us ramp; npn13G2v's 2.2 V), the tail's at most
+1.247 V (npn13G2's 1.6 V), at every ramp and order; every thin-oxide device within 1.5 V from
+15 ns ramps on. The dividers bench at three corners (`signoff sim signoff/jetrelock.toml
+dividers --corner C`, 2026-12-21): every point passes (fmax_ghz 3.4 / 2.8 / 4.2 at tt / slow /
+fast, at or above the extracted DCO's top), the chain delay at 2.0 GHz 538.0 / 764.3 /
+390.4 ps (532.1 / 756.0 / 388.1 with the npn13G2 pair), the level shifter's power 0.497 /
+0.375 / 0.617 mW. The loop and model benches, which take the chain's delay, were not rerun for
+this change alone.
