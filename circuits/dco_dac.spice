@@ -131,6 +131,21 @@
 *   (with the present 1016-unit reference and 4492 units; with the former 783-unit reference and
 *   3584 units: 4.7 / 5.0 / 5.7 ns at tt, 6.1 / 6.4 / 7.1 at slow, 3.9 / 4.2 / 4.8 at fast)
 *   (the same deck with the first units, W=1u L=2u and 50 uA: 48 ns at tt, band 2 code 128).
+*   (these AC figures are of the line before the gate-line filter, ib and the units' gates one
+*   node: the bypassed line of today.)
+*   Gate-line filter (schematic, lean transient decks by hand, 2026-12-21: the bandgap block with
+*   its three ib_div diodes, this DAC at band 4 code 128 into fixed 1.0 V / 0.9 V, vcc and vdd
+*   ramped from 0 V in 100 ns, en low until 400 ns; tt / slow / fast at 27 / 125 / -40 C):
+*     the DAC's total current within 0.05 % of its value before en rises 83 / 124 / 70 ns after
+*     vcc is final (47 / 121 / 28 ns without the filter; within 0.1 %: 75 / 110 / 62 ns against
+*     41 / 48 / 13 ns);
+*     en rising (the switching): the total current 20 ns later +0.059 / -0.047 / -0.055 % off
+*     its value before, 1 us later +0.013 / -0.038 / -0.035 % (pg - ib -0.012 / +0.049 /
+*     +0.027 mV, relaxing through XRf over about 10 us); 190 ns after en rises itune and ineg
+*     lie within +0.027 / -0.046 / -0.044 % of the unfiltered DAC's in the same deck;
+*     a 64-code step (four thermometer cells) moves pg by 3 uV or less (0.003 % of the currents);
+*     DC: itune and ineg within 0.01 % of the unfiltered DAC's (slow, 125 C: pg 9 uV above ib
+*     with a 0.5 Mohm filter resistor, from leakage into pg).
 *   Tuning, settling and power: see the dco header (figures of dco with dco_dac).
 
 .subckt dco_dac_cell vcc vdd vss pg bit itune ineg mu=1 wsw=1u msw=1 winv=0.5u

@@ -125,6 +125,44 @@ fast at their own temperatures, 134 s on one thread (three runs one after the ot
   15 at every corner: every device within its limit at 15 ns and slower); 10 ns does not (the
   datasheet's 20 ns stands, with room).
 
+## Supply order and power-on (what the IP needs)
+
+**Order: vdd first, then vcc; at power-down vcc first, then vdd.** "Either order" is not
+claimed: it stands only for the blocks where both orders were run.
+
+What was simulated (schematic, the runs of this file's sections):
+- the level shifter with its bandgap, its driving cml_div2 and its load, in both orders, each
+  supply ramping in 10 ns to 1 us (make supply-ramps, 2026-12-21): every HBT within its rating
+  at every ramp and both orders, every thin-oxide device within 1.5 V from 15 ns ramps on;
+- the bandgap with the DAC's reference diode and units on its line, vcc ramping in 100 ns and
+  100 us and through brown-outs, vdd up throughout (make bgr-startup, 2026-12-21): every HBT
+  within 1.6 V; the bandgap has no vdd connection;
+- the DAC's gate line and its filter's bypass, vcc and vdd ramping together in 100 ns (lean
+  decks, 2026-12-21, the DAC's header); the standby bench ramps every supply together in 20 ns.
+
+What was not simulated, and stays at risk with vcc up and vdd absent: the DCO's thin-oxide
+(sg13_lv_nmos) switches, the eight in its tail legs (gate en) and the two always-on ones under
+its mirror diodes (gate vdd). With vdd at 0 V their gates and sources sit at 0 V while their
+drains sit at about 2.0 V from vcc: at the lv nmos's BVDSS of 2.0 V minimum (the kit's process specification) and over the
+1.5 V that its model card gives as the largest drain-source voltage. That is a reading of the
+DC state, not a simulation; those switches belong to the DCO's block and its redesign (hv
+devices in their place). Until the whole IP has been run in both orders, vcc must not be up
+while vdd is absent: vdd first at power-up, vcc first at power-down.
+
+**Power-on requirement: vcc final before rst_n is released.** The sequencer's bias wait (BIAS,
+8 reference cycles after the reset's release, rtl/jetrelock_seq.sv) covers the bandgap's start
+and the DAC's gate line only if vcc is already final: with vdd first and rst_n released before
+vcc is up, the ring does not run when the trim counts, the trim counts D = 0 and the
+calibration ends in cal_fail (by the sequencer's design; not simulated here). With the gate
+line's filter bypassed while en_dco is low (reset and BIAS: en_dco is 0 from reset), the DAC's
+total current is within 0.05 % of its final value 83 / 124 / 70 ns after vcc reaches its
+final value (tt / slow / fast at 27 / 125 / -40 C, a 100 ns vcc ramp; lean deck, the DAC's
+header; 47 / 121 / 28 ns without the filter), so at slow the 80 ns of the wait alone fall short
+by about 45 ns: **vcc final at least 0.1 us before rst_n is released.** (The bandgap settles
+within 14 ns of vcc at every corner and temperature, "Bandgap start-up" above; the DAC line at
+slow, -40 C was not run.) A bias-good flag from the bandgap is the alternative that needs no
+such requirement; it is not built.
+
 ## BB-PFD after standby (make bbpfd-wake)
 
 benches/bbpfd_wake.sp: five detectors driven as on the bbpfd bench (kit buffers, 100 ohm, 60 ps

@@ -42,3 +42,9 @@ fast, at or above the extracted DCO's top), the chain delay at 2.0 GHz 538.0 / 7
 390.4 ps (532.1 / 756.0 / 388.1 with the npn13G2 pair), the level shifter's power 0.497 /
 0.375 / 0.617 mW. The loop and model benches, which take the chain's delay, were not rerun for
 this change alone.
+
+**A bench form withdrawn (2026-12-21).** The first form of the ramps bench with en_div held at 0
+until 2.21 us stepped en's level in 0.1 ns: at slow the transient stopped at 2.21057 us
+(timestep too small in the second cml_div2 of copy c20, xqds2, as its tails turned on at once;
+`make supply-ramps`, tt and fast ran). The step now takes 1 ns (the kit buffer shapes the edge
+that en gets), and all three corners run.
