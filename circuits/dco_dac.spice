@@ -146,6 +146,10 @@
 *     a 64-code step (four thermometer cells) moves pg by 3 uV or less (0.003 % of the currents);
 *     DC: itune and ineg within 0.01 % of the unfiltered DAC's (slow, 125 C: pg 9 uV above ib
 *     with a 0.5 Mohm filter resistor, from leakage into pg).
+*   Tuning bench at tt with the filter (`signoff sim signoff/jetrelock.toml tuning --corner tt`,
+*   the dco extracted, 2026-12-21): fmin 1.0168 GHz, fmax 3.3832 GHz, least band overlap
+*   21.41 %, kdco 1.512 MHz/LSB (the CI script's run of e980194, before the filter: 1.017,
+*   3.388 GHz, 21.52 %). The model bench at slow: the noise notes.
 *   Tuning, settling and power: see the dco header (figures of dco with dco_dac).
 
 .subckt dco_dac_cell vcc vdd vss pg bit itune ineg mu=1 wsw=1u msw=1 winv=0.5u
@@ -160,7 +164,10 @@ XPi bitb bit vdd vdd sg13_hv_pmos w={2*winv} l=0.45u as={winv*0.68u} ad={winv*0.
 * reference diode, 1016 units
 XMr ib ib vcc vcc sg13_hv_pmos w=0.5u l=1u m=1016 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * gate-line filter: ib to the units' gate line pg, held to vcc; bypassed while en is low
-XRf ib pg vss rppd w=0.5u l=2000u
+* (XRf's terminals are written pg, ib: with ib, pg the tuning deck's KLU operating point at tt,
+* band 2 code 0 failed; the same resistor the other way round converges, see the design-failure
+* note on the tuning deck's operating point with the filter)
+XRf pg ib vss rppd w=0.5u l=2000u
 XCf pg vcc cap_cmim w=50u l=50u
 XMn x en vss vss sg13_hv_nmos w=0.5u l=0.45u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XRx vcc x vss rhigh w=0.5u l=147u

@@ -143,8 +143,8 @@ What was simulated (schematic, the runs of this file's sections):
 What was not simulated, and stays at risk with vcc up and vdd absent: the DCO's thin-oxide
 (sg13_lv_nmos) switches, the eight in its tail legs (gate en) and the two always-on ones under
 its mirror diodes (gate vdd). With vdd at 0 V their gates and sources sit at 0 V while their
-drains sit at about 2.0 V from vcc: at the lv nmos's BVDSS of 2.0 V minimum (the kit's process specification) and over the
-1.5 V that its model card gives as the largest drain-source voltage. That is a reading of the
+drains sit at about 2.0 V from vcc: at the lv nmos's BVDSS of 2.0 V minimum (the kit's process
+specification) and over the 1.5 V that its model card gives as the largest drain-source voltage. That is a reading of the
 DC state, not a simulation; those switches belong to the DCO's block and its redesign (hv
 devices in their place). Until the whole IP has been run in both orders, vcc must not be up
 while vdd is absent: vdd first at power-up, vcc first at power-down.
@@ -158,7 +158,9 @@ line's filter bypassed while en_dco is low (reset and BIAS: en_dco is 0 from res
 total current is within 0.05 % of its final value 83 / 124 / 70 ns after vcc reaches its
 final value (tt / slow / fast at 27 / 125 / -40 C, a 100 ns vcc ramp; lean deck, the DAC's
 header; 47 / 121 / 28 ns without the filter), so at slow the 80 ns of the wait alone fall short
-by about 45 ns: **vcc final at least 0.1 us before rst_n is released.** (The bandgap settles
+by about 45 ns (and fell short without the filter too): **vcc final at least 0.1 us before
+rst_n is released.** (en_dco 0 from reset is the logic's reset value as its next change makes
+it; with today's reset value of 1 the filter is not bypassed during reset.) (The bandgap settles
 within 14 ns of vcc at every corner and temperature, "Bandgap start-up" above; the DAC line at
 slow, -40 C was not run.) A bias-good flag from the bandgap is the alternative that needs no
 such requirement; it is not built.
@@ -203,6 +205,10 @@ before an edge is 1.141 V at slow (vdd 1.14 V), and 1.093 V at fast (vdd 1.26 V)
 detector whose reference edge fell inside the reset after the wake.
 
 ## Standby current (make standby)
+
+(Run before the bandgap's diodes, the level shifter's npn13G2v pair and the DAC's gate-line
+filter of 2026-12-21, and not rerun since: the filter's bypass is on in standby and draws no
+current there.)
 
 benches/standby.sp: the IP in standby as the logic makes it (en_dco and en_div low, codes held
 at band 4 code 128, N = 20, the bandgap and the DAC running, ref running), in two copies: the
