@@ -99,7 +99,7 @@ Xbuf_l1 l1 l1_i vdd 0 sg13g2_buf_1
 Xbuf_l2 l2 l2_i vdd 0 sg13g2_buf_1
 Xbuf_l3 l3 l3_i vdd 0 sg13g2_buf_1
 
-Xdac vcc vdd 0 ib b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 l0 l1 l2 l3 itune ineg en dco_dac
+Xdac vcc vdd 0 ib b0 b1 b2 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 l0 l1 l2 l3 itune ineg dco_dac
 Xdco vcc vdd 0 itune ineg en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
 Cl0 clk0 0 20f
 Cl1 clk1 0 20f

@@ -84,7 +84,7 @@ Xdrv_en_div en_div_a hi vdd_buf 0 sg13g2_inv_1
 Xdrv_s0 s0_a 0 vdd_buf 0 sg13g2_inv_1
 Xdrv_s1 s1_a hi vdd_buf 0 sg13g2_inv_1
 Xbgr vcc_bgr 0 ib_dac ib_div bgr
-Xdac vcc_dac vdd_dac 0 ib_dac b0_a b1_a b2_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a t8_a t9_a t10_a t11_a t12_a t13_a t14_a l0_a l1_a l2_a l3_a itune ineg en_dco_a dco_dac
+Xdac vcc_dac vdd_dac 0 ib_dac b0_a b1_a b2_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a t8_a t9_a t10_a t11_a t12_a t13_a t14_a l0_a l1_a l2_a l3_a itune ineg dco_dac
 Xdco vcc_dco vdd_dco 0 itune ineg en_dco_a clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
 Xdiv1 vcc_div1 0 ib_div en_div_a divp divn d1p d1n cml_div2
 Xdiv2 vcc_div2 0 ib_div en_div_a d1p d1n d2p d2n cml_div2

@@ -60,7 +60,14 @@
 * 2026-12-21; tt / slow / fast): every point of the sweep passes at every corner (fmax_ghz 3.4 /
 * 2.8 / 4.2, at or above the extracted DCO's highest frequency, 3.388 / 2.651 / 4.198 GHz);
 * power 0.497 / 0.375 / 0.617 mW; chain delay at 2.0 GHz 538.0 / 764.3 / 390.4 ps (532.1 /
-* 756.0 / 388.1 ps with the npn13G2 pair, 2026-12-20). The figures below are of the npn13G2 pair.
+* 756.0 / 388.1 ps with the npn13G2 pair, 2026-12-20). The wake is two 500 MHz edges sooner:
+* with the common-mode resistor the collectors' common mode stepped down by 0.4 V when the tail
+* turned on, the coupled node followed it and the first two input edges were lost; without it
+* the counter's first clock edge comes 3.42 ns after en_div where it came 7.41 ns after, and the
+* first fb edge (twake) 5.62 ns after en_div where it came 9.61 ns after (the model bench's chain
+* deck at slow, with this level shifter and with the one before, 2026-12-21). The sequencer's
+* release timing and the model take twake as measured (the model bench measures it).
+* The figures below are of the npn13G2 pair.
 * Figures (schematic, signoff bench `dividers`, 250 MHz to 1 GHz inputs from the second
 * cml_div2, out driving the TSPC counter's clock; tt / slow / fast): every input edge gives one out
 * rising edge at every swept point (DCO side 1.0 to 4.0 GHz) at all three corners; power 0.498 /

@@ -88,7 +88,7 @@ Xdrv_s1 s1_a s1_n vdd vss sg13g2_inv_1
 * bias
 Xbgr vcc vss ib_dac ib_div bgr
 * DCO and its tail-current DAC
-Xdac vcc vdd vss ib_dac b0_a b1_a b2_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a t8_a t9_a t10_a t11_a t12_a t13_a t14_a l0_a l1_a l2_a l3_a itune ineg en_dco_a dco_dac
+Xdac vcc vdd vss ib_dac b0_a b1_a b2_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a t8_a t9_a t10_a t11_a t12_a t13_a t14_a l0_a l1_a l2_a l3_a itune ineg dco_dac
 Xdco vcc vdd vss itune ineg en_dco_a clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
 * feedback divider: CML /2, /2, level shift, /4 /5 /6 counter
 Xdiv1 vcc vss ib_div en_div_a divp divn d1p d1n cml_div2

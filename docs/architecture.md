@@ -43,15 +43,13 @@ and gives its reason.
 - `dco`: `vcc vdd vss itune ineg en clk0 .. clk7 divp divn`. `ineg` is added: the ring is tuned by
   steering a constant tail sum between a main pair (`itune`) and a cross-coupled pair (`ineg`)
   in every stage, so the DAC delivers both currents.
-- `dco_dac`: `vcc vdd vss ib b0 b1 b2 t0 .. t14 l0 .. l3 itune ineg en`. `ineg` as above, and
-  `vdd` for the per-cell inverters that give both steering switches a full 0-to-vdd swing.
-  `en` (the logic's en_dco, high = ring on) only bypasses the low-pass filter on the units' gate
-  line while the ring is off, so that the line settles in the bias wait; the dco stops its ring
-  with switches in its own tail legs (its `en`), and the DAC's currents flow in every state, so
-  that its current sources stay in saturation and the dco's mirror diodes stay biased. The DAC's
-  first enable shunted itune and ineg to vss; its sources then fell into triode, and each enable
-  kicked their shared gate line, which made the DCO's frequency creep by about 1.5 % over tens
-  of nanoseconds after every wake.
+- `dco_dac`: `vcc vdd vss ib b0 b1 b2 t0 .. t14 l0 .. l3 itune ineg`. `ineg` as above, and
+  `vdd` for the per-cell inverters that give both steering switches a full 0-to-vdd swing. No
+  `en`: the dco stops its ring with switches in its own tail legs (its `en`), and the DAC runs in
+  every state, so that its current sources stay in saturation and the dco's mirror diodes stay
+  biased. The DAC's former enable shunted itune and ineg to vss; its sources then fell into
+  triode, and each enable kicked their shared gate line, which made the DCO's frequency creep by
+  about 1.5 % over tens of nanoseconds after every wake.
 - The counter's `rstb` is the logic's `en_div` (circuits/pll.spice). `en_div` leaves the logic
   at a rising or, retimed, at a falling edge of `ref` (the logic learns which: the logic design
   notes, "Start-up, calibration and standby"); the first fb edge after it comes 6.4 / 6.8 /

@@ -111,10 +111,10 @@ and their sum from these devices,
 
 (the two currents move the frequency in opposite directions with unequal weights, so the DCO
 gain per LSB alone does not give the Hz per ampere of each; its check is
-kdco = (K_t - K_n) I_u, I_u = (itune + ineg) / 3584 units). A second check puts the same devices
+kdco = (K_t - K_n) I_u, I_u = (itune + ineg) / 4492 units). A second check puts the same devices
 through the ISF path (their contributions into p1, coherent over all eight nodes):
-noise_dac_isf_check_db, the ratio of the two at 1 MHz, is -1.3 dB at slow and +0.8 dB at tt,
-so the ISF's low-frequency (Gamma_dc) path and the measured sensitivities agree.
+noise_dac_isf_check_db, the ratio of the two at 1 MHz: +1.98 dB at slow in today's run (below),
+so the ISF's low-frequency (Gamma_dc) path and the measured sensitivities agree within 2 dB.
 
 **Delta-sigma dither.** First-order, one fine LSB at fref, error uniform (1/12 LSB^2), shaped by
 (1 - z^-1), the code held for each reference cycle:
@@ -153,107 +153,51 @@ tests). Stability is checked from the roots of (z-1)^2 z^(n+1) + G (Kp (z-1) + K
 integrated on 200 points a decade (trapezoid); each source's rj alone is printed too (they are
 independent: rj^2 is their sum of squares).
 
-Gains ("no trim"): the tracking gear's design values at tt, alpha = 0.12 and beta = 0.0020 over
-G_tt = 1.196 MHz x 10 ns / (2.0 GHz x 20.11 ps) = 0.29736: Kp = 0.40355 LSB/step,
-Ki = 0.0067257 LSB/step/cycle, used unchanged at slow, where G = 0.694 MHz x 10 ns /
-(2.0 GHz x 22.04 ps) = 0.15744 (alpha 0.064, beta 0.0011). Loop delay D = 1.029 cycles (the
-model's). kdco and step: the closed-loop bench's last CI figures (tt 20.11 ps, 1.196 MHz/LSB;
-slow 22.04 ps, 0.694 MHz/LSB).
+Gains ("no trim", the specification's jitter row): the logic's tracking gains as its reset
+leaves them (rtl/jetrelock_ctrl.sv, KP_TRK 336 and KI_TRK 359): Kp = 336 / 1024 = 0.3281 LSB a
+step, Ki = 359 / 65536 = 0.005478 LSB a step a cycle, untrimmed at every corner. G, the band and
+code, and the loop delay come from the blocks that the model bench measures in the same run at
+the same corner (benches/model.tcl): at slow today G = kdco Tref / (f0 step) = 0.9987 MHz x 10 ns
+/ (2.0 GHz x 22.19 ps) = 0.2251 (kdco: band 4's local gain, codes 128 to 144), band 4 code 146,
+delay D = 1 + (tco + the DAC's delay + its pole + 40 ps) / Tref = 1.112 cycles; the linear
+loop's -3 dB bandwidth 1.64 MHz, peaking 1.25 dB.
 
 ## Results
 
-With the ring redesigned and drawn (the model bench's noise stage on the corner's netlists, the
-DCO extracted; the CI script's run on a clean clone of 37e3d50, 2026-12-19, at tt and slow; at
-fast a hand run of benches/noise.tcl on that run's fast netlists after the fixes to the held
-points and the kicks' start, docs/failures/noise-held-point-fast.md,
-docs/failures/dco-extracted-self-heating.md), in ps rms (model estimate):
+The model bench at slow, the row's corner (`signoff sim signoff/jetrelock.toml model --corner
+slow`, the DCO extracted, the other blocks schematic; model **estimate**), ps rms from 10 kHz to
+50 MHz at 2.0 GHz:
 
-| figure | slow (the row's corner) | tt | fast |
-|---|---|---|---|
-| **rj_ps** | **8.82** | 8.52 | 9.28 |
-| ring | 7.90 | 7.00 | 7.30 |
-| DAC (dco_dac, bandgap, code buffers) | 3.37 | 4.06 | 4.44 |
-| modulator dither | 1.21 | 1.88 | 2.82 |
-| TDC quantisation | 1.59 | 1.89 | 2.28 |
-| reference (assumed -150 dBc/Hz) | 0.15 | 0.16 | 0.22 |
-| ISF linearity check (twice the charge), usable check kicks | -3.9 %, 5 | +0.4 %, 3 | -3.9 %, 4 |
-
-With the logic's own reset gains (rtl/jetrelock_ctrl.sv, KP_TRK 246 and KI_TRK 262: Kp 0.24 LSB a
-step, Ki 0.0040, where the table above had the gain formula's 0.40 and 0.0067), the model
-bench's runs of 2026-12-20 (model estimate, the DCO extracted; build/sim/new2_slow, new_tt,
-new_fast) gave, slow / tt / fast: **rj_ps 10.69** / 10.47 / 11.00; ring 9.65 / 8.86 / 9.08,
-DAC 4.28 / 5.06 / 5.41, modulator 1.18 / 1.82 / 2.58, TDC 1.25 / 1.44 / 1.62, reference 0.10 /
-0.13 / 0.16 ps: the narrower untrimmed loop leaves more of the ring's noise, and the jitter row
-fails at slow (docs/failures/model-rtl-reset-gains.md).
-
-The tt and slow columns come from kicks started at 6 ns; after the kicks' start moved to 12 ns,
-hand runs of benches/noise.tcl on the same netlists, band and code (gains given by hand, Kp 0.40
-LSB a step and Ki 0.0067, not the model bench's) gave 8.53 ps at slow (linearity +0.03 % over 8
-check kicks) and 8.60 ps at tt (+1.7 % over 4).
-The ring's twice the current at half the load lowers its own noise (8.58 ps at slow before),
-while the larger DCO gain carries more of the DAC's and the modulator's. The table and the
-figures below are of the former ring (schematic with estimated wires), kept for the method's
-checks.
-
-Runs (this machine, ngspice-45, one thread a process, the two decks side by side, with other
-simulations loading the machine: load average about 8 to 9 on 8 cores; an earlier run of the
-same slow decks gave the same figures in 144 s and 163 s of ngspice):
-
-    SIGNOFF_HEADER=build/scratch/slow/header.spice SIGNOFF_NETLIST=build/scratch/slow/netlist.spice \
-    SIGNOFF_CORNER=slow SIGNOFF_VDD=1.14 SIGNOFF_VCC=2.375 \
-    tclsh benches/noise.tcl -dir build/noise/final_slow -band 5 -code 153 -kdco 0.694e6 \
-        -step 22.04e-12 -kp 0.40355 -ki 0.0067257 -delay 1.029 -png build/noise/final_slow/pn_slow.png
-    (tt: the tt header and netlist, SIGNOFF_VDD=1.2, SIGNOFF_VCC=2.5, -band 2 -code 137
-     -kdco 1.196e6 -step 20.11e-12, the same gains and delay)
-
-| figure | slow (the row's corner) | tt |
+| source | the CI script's run of e980194, 2026-12-21 | this tree, 2026-12-21 |
 |---|---|---|
-| band, fine code; DCO frequency in the ISF run | 5, 153; 2.0023 GHz | 2, 137; 2.0002 GHz |
-| **rj_ps** (10 kHz to 50 MHz, model estimate) | **9.59** | 8.42 |
-| rj_ring_ps (ring devices) | 8.58 | 7.42 |
-| rj_dac_ps (dco_dac, bandgap, code buffers) | 3.97 | 3.32 |
-| rj_dsm_ps (modulator dither) | 0.83 | 1.46 |
-| rj_tdc_ps (TDC quantisation) | 1.34 | 1.67 |
-| rj_ref_ps (reference, assumed -150 dBc/Hz) | 0.11 | 0.14 |
-| loop -3 dB bandwidth, peaking (linear loop, untrimmed) | 1.41 MHz, 1.39 dB | 2.73 MHz, 0.87 dB |
-| free-running DCO L(1 MHz): ring + DAC + dither | -83.9 dBc/Hz | -82.6 dBc/Hz |
-| ring alone; its white part; the textbook form | -84.8; -85.2; -85.0 dBc/Hz | -83.4; -84.2; -83.8 dBc/Hz |
-| ring groups at 1 MHz: local, tail, shared | -86.5, -91.3, -94.8 dBc/Hz | -85.9, -88.7, -91.8 dBc/Hz |
-| ring 1/f^3 corner | 105 kHz | 204 kHz |
-| DAC alone at 1 MHz | -91.3 dBc/Hz | -90.4 dBc/Hz |
-| Gamma_rms, Gamma_dc (normalised to q_max) | 0.368, +0.001 | 0.445, -0.009 |
-| Gamma_eff,rms (ring node's white noise as modulation) | 0.279 | 0.327 |
-| q_max = C_node V_pp | 9.0 fC = 23.7 fF x 0.380 V | 9.5 fC = 22.1 fF x 0.428 V |
-| ISF fit residual; linearity (check kicks used) | 0.004 ps; +2.9% (6) | 0.001 ps; +0.5% (2) |
-| K_t, K_n (MHz per uA) | +1.071, -2.775 | +2.420, -3.671 |
-| kdco from K_t, K_n and I_u (bench figure) | 0.667 (0.694) MHz/LSB | 1.193 (1.196) MHz/LSB |
-| ngspice: isf, noise (side by side); wall | 158 s, 174 s; 183 s | 147 s, 104 s; 156 s |
+| **rj_ps** | 9.37 | **9.37** (9.373) |
+| ring (dco devices) | 8.40 | 8.40 (8.399) |
+| DAC (dco_dac, bandgap, code buffers) | 3.71 | 3.71 (3.713) |
+| TDC quantisation | 1.45 | 1.45 (1.445) |
+| modulator dither | 1.19 | 1.19 (1.193) |
+| reference (assumed -150 dBc/Hz) | 0.11 | 0.11 (0.114) |
 
-At the slow corner the estimate, 9.59 ps, is under the specification's 10 ps by 4%. That margin
-is smaller than the estimate's own uncertainty (the assumptions below, about 1 to 2 dB of phase
-noise, 12 to 25% of rj): the row is met by this estimate, not with room. The ring's own noise is
-most of it; the untrimmed loop at slow has 1.41 MHz of bandwidth (half of tt's), so more of the
-ring's noise stays. At 1 MHz the ring's noise is 42% p1's rppd load, 20% the stage's pair
-transistors, 12% the hv cross-coupled tail and 9% the shared hv mirror diode (flicker: these two
-are 57% at 100 kHz), 8% the main tail's rppd. The DAC path's noise at 1 MHz is 75% the bandgap
-block's devices (its output mirrors and resistors, passed to dco_dac's gate line unfiltered) and
-25% dco_dac's own (reference diode, fixed and band sources).
+This tree's run (the bandgap with its collector diodes and the level shifter with its npn13G2v
+pair, neither in the noise path; 713 s, the bench's two ngspice runs held to one core)
+reproduces the CI run's budget to the digit. Its other figures: the linear loop 1.64 MHz and
+1.25 dB; the free-running DCO at 1 MHz -83.56 dBc/Hz (ring -84.34, its white part -84.37; DAC
+-91.43); K_t +2.327 and K_n -4.532 MHz per uA, kdco from them 0.921 MHz/LSB (the step deck's
+0.999); the ISF's linearity check -0.06 % over 8 check kicks. The row is met by this estimate at
+slow, 9.37 ps against 10, a margin of 6 % that lies inside the estimate's own uncertainty (about
+1 to 2 dB of phase noise, 12 to 25 % of rj). The ring's own noise is four fifths of its power
+(8.40 ps). tt and fast were not run today
+(the CI run: 9.31 and 9.98 ps).
 
-The ISF (slow, normalised, every second main kick; x from the rising p1 - n1 crossing):
+An RC filter on the DAC's gate line was built and withdrawn (docs/failures/dac-gate-line-filter.md):
+at the same loop gain it took 0.02 ps off the DAC's 3.71 (rj 9.31 ps, the filter run's noise
+files through this run's gain and delay), since the line's noise is common to itune and ineg
+and their frequency sensitivities have opposite signs; its own run printed 8.94 ps only
+because its step deck measured a 11 % higher local gain, a memory of the filtered line, not a
+property of the loop.
 
-    x     0.007 0.062 0.120 0.174 0.230 0.283 0.337 0.368 0.405 0.441
-    Gamma +0.47 +0.15 +0.03 -0.05 -0.17 -0.23 -0.43 -0.52 -0.59 -0.71
-    x     0.495 0.544 0.598 0.654 0.708 0.765 0.819 0.862 0.892 0.945
-    Gamma -0.60 -0.10 +0.03 +0.14 +0.14 +0.22 +0.27 +0.36 +0.48 +0.65
-
-It is largest just before p1's own transitions (p1 falls through its mid-level near x = 0.5 and
-rises near x = 0) and drops to almost nothing within 0.05 of a cycle after them, when the
-cross-coupled pair has latched the new state.
-
-Numerical checks (slow, hand runs of the same decks, build/noise/check_slow): the ISF at
-2.5 ps steps (200 a cycle) gives rj 9.593 ps, 16 against 32 noise phases 9.634 ps, both 9.646 ps:
-within 0.6% of 9.59. Device noise into p1 is white within 9% from 100 MHz to 1 GHz at every
-phase (the white part taken at 100 MHz).
+The method's numerical checks (the former ring's schematic, hand runs of 2026-12-19: the ISF at
+2.5 ps steps, and 16 against 32 noise phases, within 0.6 % of rj; device noise into p1 white
+within 9 % from 100 MHz to 1 GHz at every phase) were not repeated on the drawn ring.
 
 ## Assumptions and what is not included
 
@@ -276,14 +220,11 @@ phase (the white part taken at 100 MHz).
   free-running phase noise above 50 MHz is about 1e-4 rad^2, against 1.5e-2 rad^2 in the band
   at slow.
 - The reference's phase noise is an assumption (above), not a simulated figure.
-- Schematic blocks only: the drawn, extracted DCO (the specification says it runs at 0.45 to
-  0.8 of the schematic's speed) is not in this estimate.
+- The DCO is the drawn block's extraction (capacitance only) wherever the configuration draws
+  it; the other blocks are schematics.
 
 ## Not done
 
-- The fast corner was not run (the row is at slow; tt was run as a second point).
-- The model bench that runs benches/noise.tcl for signoff is not built yet, so the jitter row
-  is not judged by signoff yet; the figures above are from the driver run by hand with the
-  scratch corner headers.
-- The kdco and TDC step are typed in from the closed-loop bench's last CI run, not measured in
-  the same run as the noise.
+- Today's budget was run at slow only (the row's corner); tt and fast not since the CI run.
+- The model bench runs benches/noise.tcl in sign-off (the jitter row); the figures here are of
+  runs of that bench by `signoff sim`, not of a sign-off run.

@@ -137,8 +137,9 @@ What was simulated (schematic, the runs of this file's sections):
 - the bandgap with the DAC's reference diode and units on its line, vcc ramping in 100 ns and
   100 us and through brown-outs, vdd up throughout (make bgr-startup, 2026-12-21): every HBT
   within 1.6 V; the bandgap has no vdd connection;
-- the DAC's gate line and its filter's bypass, vcc and vdd ramping together in 100 ns (lean
-  decks, 2026-12-21, the DAC's header); the standby bench ramps every supply together in 20 ns.
+- the DAC's gate line with the bandgap, vcc and vdd ramping together in 100 ns (lean decks by
+  hand, 2026-12-21: the bandgap block with its three ib_div diodes and dco_dac at band 4 code 128
+  into fixed 1.0 / 0.9 V); the standby bench ramps every supply together in 20 ns.
 
 What was not simulated, and stays at risk with vcc up and vdd absent: the DCO's thin-oxide
 (sg13_lv_nmos) switches, the eight in its tail legs (gate en) and the two always-on ones under
@@ -153,16 +154,13 @@ while vdd is absent: vdd first at power-up, vcc first at power-down.
 8 reference cycles after the reset's release, rtl/jetrelock_seq.sv) covers the bandgap's start
 and the DAC's gate line only if vcc is already final: with vdd first and rst_n released before
 vcc is up, the ring does not run when the trim counts, the trim counts D = 0 and the
-calibration ends in cal_fail (by the sequencer's design; not simulated here). With the gate
-line's filter bypassed while en_dco is low (reset and BIAS: en_dco is 0 from reset), the DAC's
-total current is within 0.05 % of its final value 83 / 124 / 70 ns after vcc reaches its
-final value (tt / slow / fast at 27 / 125 / -40 C, a 100 ns vcc ramp; lean deck, the DAC's
-header; 47 / 121 / 28 ns without the filter), so at slow the 80 ns of the wait alone fall short
-by about 45 ns (and fell short without the filter too): **vcc final at least 0.1 us before
-rst_n is released.** (en_dco 0 from reset is the logic's reset value as its next change makes
-it; with today's reset value of 1 the filter is not bypassed during reset.) (The bandgap settles
-within 14 ns of vcc at every corner and temperature, "Bandgap start-up" above; the DAC line at
-slow, -40 C was not run.) A bias-good flag from the bandgap is the alternative that needs no
+calibration ends in cal_fail (by the sequencer's design; not simulated here). The DAC's total
+current is within 0.05 % of its final value 47 / 121 / 28 ns after vcc reaches its final value
+(within 1 %: 31 / 30 / 9 ns; tt / slow / fast at 27 / 125 / -40 C, a 100 ns vcc ramp; the lean
+deck above), so at slow the 80 ns of the wait alone fall short by about 40 ns: **vcc final at
+least 0.1 us before rst_n is released.** (The bandgap settles within 14 ns of vcc at every
+corner and temperature, "Bandgap start-up" above; the DAC line at slow, -40 C was not run.)
+A bias-good flag from the bandgap is the alternative that needs no
 such requirement; it is not built.
 
 ## BB-PFD after standby (make bbpfd-wake)
@@ -206,9 +204,8 @@ detector whose reference edge fell inside the reset after the wake.
 
 ## Standby current (make standby)
 
-(Run before the bandgap's diodes, the level shifter's npn13G2v pair and the DAC's gate-line
-filter of 2026-12-21, and not rerun since: the filter's bypass is on in standby and draws no
-current there.)
+(Run before the bandgap's diodes and the level shifter's npn13G2v pair of 2026-12-21, and not
+rerun since.)
 
 benches/standby.sp: the IP in standby as the logic makes it (en_dco and en_div low, codes held
 at band 4 code 128, N = 20, the bandgap and the DAC running, ref running), in two copies: the

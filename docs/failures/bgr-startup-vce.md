@@ -46,5 +46,6 @@ instance started and settled at every point (worst 13.5 ns after the 100 ns ramp
 -0.024 % to +0.004 % of the resistors' figures. The stall at fast, -40 C: with the diodes the
 deck stalled there by gear (20.07 us, b05's XQ4, as the first cut did by trap) and runs by
 trap, which is now the bench's integration (docs/states.md, "Bandgap start-up"). The dividers
-and model benches, whose blocks these currents bias, were not rerun for this change alone
-(the currents moved by under 0.03 %).
+bench at three corners and the model bench at slow ran on the tree with this change and the
+level shifter's (2026-12-21; their figures are in the level shifter's note and the noise
+notes); neither was run for this change alone (the currents moved by under 0.03 %).

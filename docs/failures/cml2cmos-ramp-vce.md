@@ -48,3 +48,14 @@ until 2.21 us stepped en's level in 0.1 ns: at slow the transient stopped at 2.2
 (timestep too small in the second cml_div2 of copy c20, xqds2, as its tails turned on at once;
 `make supply-ramps`, tt and fast ran). The step now takes 1 ns (the kit buffer shapes the edge
 that en gets), and all three corners run.
+
+**What else it moved (2026-12-21).** The wake is 4 ns quicker: without the common-mode resistor
+the first two 500 MHz edges after en_div are no longer lost on the coupled node, so the first fb
+edge comes 5.62 ns after en_div at slow where it came 9.61 ns after (the model bench's chain
+deck at slow, run with each level shifter; tt and fast not run). With the sequencer's release
+at the reference's rising edge the first fb edge then comes about 4.4 ns early at slow (0.34 ns
+before), where the BB-PFD's stale reference flop decides wrong (docs/states.md, "BB-PFD after
+standby"). The model bench at slow with this level shifter (and the bandgap's diodes): cold
+start 8.45 us (5.81 in the CI script's run of e980194), relock 0.393 us (0.343), both within
+their rows (10 and 0.5 us); the model decides the BB-PFD's sign from the folded offset, so it
+does not show the stale reference flop's wrong decisions.
