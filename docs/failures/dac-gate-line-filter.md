@@ -47,8 +47,9 @@ bandwidth; a jitter margin at slow.
   failed (gmin and source stepping, then the transient operating point, "trouble with
   xbg.xq3"); written `pg ib`, the same resistor, every point ran: fmin 1.0168 GHz, fmax 3.3832
   GHz, overlap 21.41 %, kdco 1.512 MHz/LSB (a numerical edge of that point, not the circuit).
-  Without the filter (this tree, the same bench): 1.0170 GHz, 3.3880 GHz, 21.52 %, as in the CI
-  script's run of e980194: fmax and the overlap had moved with the filter's memory too.
+  Without the filter (this tree, the same bench): 1.0170 GHz, 3.3880 GHz, 21.52 % as in the CI
+  script's run of e980194, kdco 1.467 MHz/LSB and supply pushing 15.3 MHz/V (1.512 and 4.07
+  with the filter): fmax, the overlap, the local gain and the pushing had moved with it.
 - The jitter fault (tests/faults/tdc_slow_resistor.patch in a copy, the model bench at slow)
   with the filter: rj 10.42 ps, still over the row's 10 ps.
 
