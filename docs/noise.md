@@ -188,6 +188,10 @@ slow, 9.37 ps against 10, a margin of 6 % that lies inside the estimate's own un
 (8.40 ps). tt and fast were not run today
 (the CI run: 9.31 and 9.98 ps).
 
+The jitter fault (tests/faults/tdc_slow_resistor.patch applied to a copy of this tree, the same
+bench at slow, 2026-12-21, 712 s): TDC step 31.27 ps, rj 10.95 ps (ring 9.82, DAC 4.36, TDC
+1.75, modulator 1.18, reference 0.10), over the row's 10 ps, as in the CI run.
+
 An RC filter on the DAC's gate line was built and withdrawn (docs/failures/dac-gate-line-filter.md):
 at the same loop gain it took 0.02 ps off the DAC's 3.71 (rj 9.31 ps, the filter run's noise
 files through this run's gain and delay), since the line's noise is common to itune and ineg
