@@ -13,9 +13,8 @@ them (build/states/BENCH/gather.txt).
 
 Every figure here is **schematic** (the blocks' hand-written netlists with junction areas and
 estimated wire loads; where the ring appears, its schematic, whose extraction adds capacitance
-only) and comes from the make target's run named in its section, on 2026-12-20 (2026-12-21
-for the BB-PFD's wake, the restart and the standby sections), of the decks and measurement as
-this file's commit holds them, each ngspice run on one thread, two at a time
+only) and comes from the make target's run named in its section, on the date it names, of the decks
+and measurement as this file's commit holds them, each ngspice run on one thread, two at a time
 on a machine shared with other work (the wall times given are those runs').
 
 ## Bandgap start-up (make bgr-startup)
@@ -28,41 +27,52 @@ units on the same gate line, steered as at band 4 code 128), in one transient of
 100 ns. Settling: both currents within 1 % of their values over the last 5 us, for good,
 counted from the moment vcc is back at its final value (negative: inside 1 % before that).
 "Started": both final currents within 1 % of the running state (the brown-out instances' before
-their dip). Run: `make bgr-startup`, 3 corners x -40, 27, 125 C, 326 s on one thread (nine runs
-one after the other).
+their dip). Run: `make bgr-startup` (STATES_J=1) on 2026-12-21, the bandgap with its two
+diode-connected collector devices (circuits/bgr.spice), integration by trap, 3 corners x -40,
+27, 125 C, 174 s on one thread (nine runs one after the other). The largest Vce is over the
+whole run and every instance (ramps and brown-outs); "settled" is the static state.
 
-| corner | C | ib_div / ib_dac settled (uA) | settle, 100 us ramp (ns) | settle, 100 ns ramp (ns) | settle after brown-outs, worst (ns) | overshoot after brown-outs, worst (%) | all started | PTAT v(e6)/R2 (VT ln 8 / R2) (uA) | CTAT v(x)/R1 (uA) | largest Vce XQ3 / XQ6 while ramping (V) | largest Vce settled (V) |
+| corner | C | ib_div / ib_dac settled (uA) | settle, 100 us ramp (ns) | settle, 100 ns ramp (ns) | settle after brown-outs, worst (ns) | overshoot after brown-outs, worst (%) | all started | PTAT v(e6)/R2 (VT ln 8 / R2) (uA) | CTAT v(x)/R1 (uA) | largest Vce XQ3 / XQ4 / XQ6 (V) | largest Vce settled (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 152.5 / 153.2 | -13016 | -0.8 | 7.7 | 4.82 | yes | 11.39 (11.10) | 39.15 | **1.709** / 1.307 | 1.395 |
-| tt | 27 | 151.4 / 152.0 | -13639 | 25.8 | 8.2 | 4.92 | yes | 14.70 (14.17) | 35.45 | 1.565 / 1.572 | 1.275 |
-| tt | 125 | 147.7 / 148.1 | -14225 | -0.7 | 9.4 | 5.15 | yes | 19.45 (18.46) | 29.41 | 1.327 / 1.188 | 1.078 |
-| slow | -40 | 139.0 / 139.1 | -12330 | 17.0 | 8.8 | 5.08 | yes | 10.37 (10.11) | 35.81 | **1.716** / 1.451 | 1.404 |
-| slow | 27 | 138.1 / 138.1 | -12823 | 20.5 | 9.4 | 5.21 | yes | 13.36 (12.90) | 32.49 | 1.572 / 1.394 | 1.285 |
-| slow | 125 | 134.9 / 134.9 | -13168 | 8.0 | 10.5 | 5.49 | yes | 17.67 (16.81) | 27.08 | 1.338 / 1.173 | 1.092 |
-| fast | -40 | 169.1 / 170.6 | -13440 | 3.5 | 6.8 | 4.49 | yes | 12.64 (12.31) | 43.32 | **1.697** / 1.432 | 1.432 |
-| fast | 27 | 167.8 / 169.0 | -14110 | 32.2 | 7.3 | 4.57 | yes | 16.31 (15.71) | 39.18 | 1.554 / **1.903** | 1.337 |
-| fast | 125 | 163.6 / 164.6 | -14692 | 0.2 | 8.2 | 4.77 | yes | 21.60 (20.47) | 32.42 | 1.312 / 1.412 | 1.206 |
+| tt | -40 | 152.4 / 153.2 | -13045 | 4.8 | 6.7 | 4.48 | yes | 11.38 (11.10) | 39.16 | 1.005 / 1.328 / 0.803 | 0.833 |
+| tt | 27 | 151.3 / 151.9 | -13675 | 4.7 | 7.1 | 4.71 | yes | 14.69 (14.17) | 35.45 | 0.897 / 1.276 / 0.858 | 0.858 |
+| tt | 125 | 147.7 / 148.1 | -14247 | 6.2 | 8.2 | 4.90 | yes | 19.44 (18.46) | 29.42 | 0.793 / 1.210 / 0.991 | 0.991 |
+| slow | -40 | 139.0 / 139.1 | -12322 | 13.5 | 6.9 | 4.49 | yes | 10.35 (10.11) | 35.81 | 1.013 / **1.484** / 0.924 | 0.838 |
+| slow | 27 | 138.1 / 138.1 | -12812 | 12.4 | 8.1 | 4.98 | yes | 13.35 (12.90) | 32.49 | 0.903 / 1.424 / 0.888 | 0.767 |
+| slow | 125 | 134.9 / 134.9 | -13162 | 6.1 | 9.2 | 5.24 | yes | 17.67 (16.81) | 27.08 | 0.820 / 1.330 / 0.819 | 0.818 |
+| fast | -40 | 169.0 / 170.5 | -13589 | 6.6 | 6.0 | 4.28 | yes | 12.62 (12.31) | 43.33 | 0.976 / 1.150 / 0.956 | 0.956 |
+| fast | 27 | 167.7 / 169.0 | -14316 | 6.6 | 6.4 | 4.38 | yes | 16.30 (15.71) | 39.18 | 0.885 / 1.120 / 1.030 | 1.030 |
+| fast | 125 | 163.6 / 164.6 | -14813 | 5.8 | 7.3 | 4.53 | yes | 21.60 (20.47) | 32.42 | 0.776 / 1.143 / 1.159 | 1.159 |
 
+- Every HBT of the bandgap stays within the npn13G2 model's vce_max of 1.6 V at every point,
+  through both ramps and every brown-out: at most 1.484 V (XQ4, the CTAT loop's follower, slow,
+  -40 C, the 100 ns ramp); XQ3 at most 1.013 V and XQ6 1.159 V; the diode-connected XDY, XDQ and
+  XQ5 sit at one Vbe. With the first cut's collector resistors (this section's run of
+  2026-12-20) XQ3 reached 1.716 V at -40 C and XQ6 1.903 V at fast, 27 C:
+  docs/failures/bgr-startup-vce.md.
+- DC: a sweep of vcc from 2.625 V down to 0 V (scratch deck with benches/bgr.sp's loads,
+  ngspice DC sweep, tt / slow / fast at -40, 27 and 125 C, 2026-12-21) gives at most 0.951 V on
+  XQ3, 1.143 V on XQ4 and 1.159 V on XQ6 at any vcc (with the resistors: XQ3 1.713 V, slow,
+  -40 C).
 - The bandgap starts from both ramps and after every brown-out at every point: no state stays
-  dead or elsewhere. The worst settling is 32 ns after a 100 ns ramp reaches vcc (fast, 27 C);
-  from the 100 us ramp the currents are within 1 % some 12 to 15 us before vcc is (at about
-  2.2 V); after a brown-out within 11 ns, with an overshoot of both currents of up to 5.5 %
-  (slow, 125 C) on the way. The figures' time resolution is the run's step, at most 20 ns and
-  much finer on the supplies' edges.
-- The core's currents: PTAT 14.70 uA and CTAT 35.45 uA at tt, 27 C (the first cut's header had
-  17 and 38 uA); VT ln 8 / R2 with the simulated R2 (3.795 kohm there) is 14.17 uA, and the
-  simulated current lies 3.7 % above it at tt, 27 C and 2.6 to 5.5 % above it elsewhere.
-- XQ3 passes the HBT's 1.6 V at -40 C while vcc passes about 1.8 V (every corner), and XQ6 at
-  fast, 27 C at the end of the 100 ns ramp: docs/failures/bgr-startup-vce.md.
-- Integration: gear. With trap (the project's usual) one run stalled (fast, -40 C, 20.07 us,
-  timestep too small in b05's XQ4 as it collapsed), and an earlier form of the deck, with the
-  brown-out instances started by a 1 us ramp, stalled at tt, -40 C. Accuracy study: the same
-  deck with trap at the eight points where it ran against gear (`make bgr-startup` with trap,
-  then with gear, 2026-12-20): every started and settled flag equal; settling times within
-  0.98 ns (settle after the 100 ns ramp at slow, -40 C: 18.0 with trap, 17.0 with gear); overshoots within
-  0.18 points (the 100 ns ramp at tt, 125 C: 0.81 with trap, 0.99 % with gear); every Vce within 14 mV;
-  currents, PTAT and CTAT equal to the printed digits. So gear leaves each figure that this
-  section gives unchanged at its printed resolution but the few above.
+  dead or elsewhere. The worst settling is 13.5 ns after a 100 ns ramp reaches vcc (slow,
+  -40 C); from the 100 us ramp the currents are within 1 % some 12 to 15 us before vcc is (at
+  about 2.2 V); after a brown-out within 9.2 ns, with an overshoot of both currents of up to
+  5.2 % (slow, 125 C) on the way. The figures' time resolution is the run's step, at most 20 ns
+  and much finer on the supplies' edges.
+- The currents: the diodes moved ib_div and ib_dac by -0.024 % to +0.004 % against the
+  resistors at the nine points (benches/bgr.sp by hand, both forms, 2026-12-21; ib_div 151.361
+  to 151.345 uA at tt, 27 C), and this table's settled currents equal the former run's within
+  0.1 uA. PTAT 14.69 uA and CTAT 35.45 uA at tt, 27 C; VT ln 8 / R2 with the simulated R2
+  (3.795 kohm there) is 14.17 uA, and the simulated current lies 2.5 to 5.5 % above it.
+- Integration: trap. With the first cut trap stalled at fast, -40 C (20.07 us, timestep too
+  small in b05's XQ4 as it collapsed) and the bench ran by gear; with the diodes gear stalls
+  there at the same time and device (signoff sim of the bench at that point, 2026-12-21) and
+  trap runs at every point. An earlier form of the deck, with the brown-out instances started
+  by a 1 us ramp, stalled at tt, -40 C. Accuracy study (first cut, `make bgr-startup` with trap,
+  then with gear, 2026-12-20, at the eight points where both ran): every started and settled
+  flag equal; settling times within 0.98 ns; overshoots within 0.18 points; every Vce within
+  14 mV; currents, PTAT and CTAT equal to the printed digits.
 - Operating point: the deck starts every bandgap from 0 V with its supply at 0 V (uic), the
   circuit's DC state there; with ngspice's operating point in its place the instances at 0 V
   stopped it at -40 C at slow and fast (timestep too small at the initial point).
@@ -71,45 +81,87 @@ one after the other).
 
 benches/supply_ramps.sp: ten copies of the level shifter with what surrounds it in the IP (the
 bandgap's ib_div with the three reference diodes' share, the second cml_div2 driving it, en
-through a kit buffer on vdd as the logic's en_div, which reset holds high; its output into about
-the counter's 10.5 um of clock gate), each on its own vcc and vdd, from 0 V: vcc first, vdd
-1.1 us later, then down in the other order (c), or vdd first (d), each supply ramping straight
-in 10, 15, 20, 30 or 1000 ns. "Gate" is the largest voltage across a thin-oxide gate (the
-self-biased inverter's gate g to vss, vdd or its output; the second inverter's and the tail
-switch's likewise); the limit taken is 1.5 V, the largest drain-source voltage that the kit's
-sg13_lv model card gives (it gives no gate figure). Vce is the largest of the pair and the tail
-(XQA, XQB, XQT), against the npn13G2 model's vce_max of 1.6 V. Run: `make supply-ramps`, tt,
-slow and fast at their own temperatures, 330 s on one thread (three runs one after the other).
+through a kit buffer on vdd as the logic's en_div; its output into about the counter's 10.5 um
+of clock gate), each on its own vcc and vdd, from 0 V: vcc first, vdd 1.1 us later, then down in
+the other order (c), or vdd first (d), each supply ramping straight in 10, 15, 20, 30 or
+1000 ns. en_div is 0 while the supplies come up (the logic in reset: its reset value is 0) and
+1 from 2.21 us (the logic released), so both supplies go down with the tail on, as a running
+IP's would. "Gate" is the largest voltage across a thin-oxide gate (the self-biased inverter's
+gate g to vss, vdd or its output; the second inverter's and the tail switch's likewise); the
+limit taken is 1.5 V, the largest drain-source voltage that the kit's sg13_lv model card gives
+(it gives no gate figure). Vce: the pair (XQA, XQB, npn13G2v) against its model's vce_max of
+2.2 V, the tail (XQT, npn13G2) against 1.6 V. Run: `make supply-ramps` (STATES_J=1) on
+2026-12-21, the level shifter with its npn13G2v pair (circuits/cml2cmos.spice), tt, slow and
+fast at their own temperatures, 134 s on one thread (three runs one after the other).
 
-| copy: order, ramp | tt: gate (V), v(g) from .. to (V), Vce (V) | slow | fast |
+| copy: order, ramp | tt: gate (V), v(g) from .. to (V), Vce pair / tail (V) | slow | fast |
 |---|---|---|---|
-| vcc first, 10 ns | 1.441, -1.359 .. 1.441, 1.570 | 1.417, -1.342 .. 1.417, 1.379 | 1.355, -1.289 .. 1.355, **1.680** |
-| vcc first, 15 ns | 1.200, -1.150 .. 1.195, 1.546 | 1.195, -1.151 .. 1.195, 1.356 | 1.260, -1.052 .. 1.083, **1.690** |
-| vcc first, 20 ns | 1.200, -0.986 .. 1.008, 1.545 | 1.140, -1.000 .. 1.022, 1.343 | 1.260, -0.878 .. 0.890, **1.668** |
-| vcc first, 30 ns | 1.200, -0.762 .. 0.790, 1.534 | 1.140, -0.787 .. 0.786, 1.331 | 1.260, -0.663 .. 0.664, **1.657** |
-| vcc first, 1 us | 1.200, -0.380 .. 0.606, 1.511 | 1.140, -0.366 .. 0.574, 1.308 | 1.260, -0.365 .. 0.639, **1.644** |
-| vdd first, 10 ns | **1.633**, -0.092 .. 1.633, 1.503 | **1.614**, -0.117 .. 1.614, 1.354 | **1.508**, 0 .. 1.508, **1.640** |
-| vdd first, 15 ns | 1.301, 0 .. 1.301, 1.502 | 1.310, -0.063 .. 1.310, 1.354 | 1.260, 0 .. 1.156, **1.644** |
-| vdd first, 20 ns | 1.200, 0 .. 1.065, 1.502 | 1.140, 0 .. 1.086, 1.352 | 1.260, 0 .. 0.924, **1.644** |
-| vdd first, 30 ns | 1.200, 0 .. 0.794, 1.502 | 1.140, 0 .. 0.803, 1.344 | 1.260, 0 .. 0.880, **1.641** |
-| vdd first, 1 us | 1.201, 0 .. 0.621, 1.463 | 1.140, 0 .. 0.601, 1.226 | 1.260, 0 .. 0.648, **1.628** |
-| both up, en high, static Vce (V) | 1.255 | 1.116 | 1.349 |
+| vcc first, 10 ns | 1.471, -1.388 .. 1.471, 1.643 / 1.106 | 1.451, -1.374 .. 1.451, 1.448 / 1.243 | 1.379, -1.313 .. 1.379, 1.752 / 1.163 |
+| vcc first, 15 ns | 1.212, -1.167 .. 1.212, 1.643 / 1.106 | 1.215, -1.173 .. 1.215, 1.448 / 1.243 | 1.260, -1.065 .. 1.094, 1.752 / 1.159 |
+| vcc first, 20 ns | 1.200, -0.997 .. 1.017, 1.643 / 1.105 | 1.140, -1.013 .. 1.033, 1.448 / 1.242 | 1.260, -0.885 .. 0.895, 1.752 / 1.154 |
+| vcc first, 30 ns | 1.200, -0.765 .. 0.763, 1.643 / 1.105 | 1.140, -0.792 .. 0.789, 1.448 / 1.242 | 1.260, -0.664 .. 0.664, 1.751 / 1.141 |
+| vcc first, 1 us | 1.200, -0.380 .. 0.615, 1.639 / 1.094 | 1.140, -0.366 .. 0.574, 1.446 / 1.235 | 1.260, -0.365 .. 0.649, 1.781 / 1.054 |
+| vdd first, 10 ns | **1.667**, -0.467 .. 1.661, 1.656 / 1.185 | **1.648**, -0.288 .. 1.648, 1.449 / 1.247 | **1.532**, -0.272 .. 1.529, 1.748 / 1.192 |
+| vdd first, 15 ns | 1.324, -0.124 .. 1.315, 1.657 / 1.183 | 1.327, -0.036 .. 1.327, 1.449 / 1.246 | 1.260, 0.000 .. 1.164, 1.745 / 1.188 |
+| vdd first, 20 ns | 1.200, 0.000 .. 1.071, 1.657 / 1.179 | 1.140, 0.000 .. 1.095, 1.448 / 1.246 | 1.260, 0.000 .. 0.927, 1.743 / 1.184 |
+| vdd first, 30 ns | 1.200, 0.000 .. 0.779, 1.657 / 1.172 | 1.140, 0.000 .. 0.805, 1.448 / 1.245 | 1.260, 0.000 .. 0.722, 1.743 / 1.169 |
+| vdd first, 1 us | 1.200, 0.000 .. 0.618, 1.648 / 1.023 | 1.140, 0.000 .. 0.596, 1.444 / 1.156 | 1.260, 0.000 .. 0.644, 1.774 / 0.987 |
+| both up, en high, Vce pair / tail (2.30 to 2.39 us) | 1.609 / 0.811 | 1.429 / 0.869 | 1.722 / 0.847 |
 
-- The thin-oxide gate: a 10 ns vcc ramp couples through the 150 fF coupling capacitor onto the
-  self-biased gate, which only the 50 kohm feedback resistor holds: up to 1.63 V with vdd
-  already up (the gate sits at mid-rail and rises from there), 1.36 to 1.44 V with vdd still at
-  0 V, and on a 10 ns fall of vcc after vdd it is pulled to -1.29 to -1.36 V. From 15 ns the gate
-  stays within 1.31 V, from 20 ns within the supply. **The thin-oxide gates accept vcc and vdd
-  ramps of 20 ns or slower, in either order** (15 ns keeps 1.5 V at every corner, 10 ns does
-  not); the pair's Vce at fast is over 1.6 V at every ramp (below), so the IP's ramp is stated
-  with that open.
-- The HBTs: at tt and slow within 1.6 V at every ramp (at most 1.570 V); at fast over it by up
-  to 0.09 V at every ramp, 1 us included: while vdd (and so en) is part way up with vcc up
-  (vcc first: 1.64 to 1.68 V with vdd at 0.5 to 0.7 V), or while vcc passes about 1.65 V with
-  vdd up (vdd first: 1.63 V), the pair's tail carries little current, so the common-mode
-  resistor drops nothing and the collectors sit near vcc, with the emitters a junction below
-  the inputs or near vss. Settled, the off device's Vce is 1.35 V at fast (static inputs).
-  docs/failures/cml2cmos-ramp-vce.md.
+- The HBTs: within their ratings at every ramp, both orders and every corner: the pair at most
+  1.781 V (fast, vcc first, 1 us) against npn13G2v's 2.2 V, the tail at most 1.247 V (slow)
+  against npn13G2's 1.6 V. With the npn13G2 pair (this section's run of 2026-12-20, en_div at 1
+  from reset) the pair passed 1.6 V at fast at every ramp, up to 1.69 V:
+  docs/failures/cml2cmos-ramp-vce.md. Running (both supplies up, en high) the off device sits
+  at 1.43 / 1.61 / 1.72 V (slow / tt / fast; the common-mode resistor under the loads is gone
+  with npn13G2v, so that the on device's Vce, 0.94 V or more, lies inside npn13G2v's fitted
+  range of 0.8 to 2.3 V).
+- The thin-oxide gate: a 10 ns ramp couples through the 150 fF coupling capacitor onto the
+  self-biased gate, which only the 50 kohm feedback resistor holds: up to 1.67 V with vdd
+  already up (vdd first: the gate sits at mid-rail and rises from there), 1.38 to 1.47 V with
+  vdd still at 0 V (vcc first), and on a 10 ns fall of vcc after vdd it is pulled to -1.31 to
+  -1.39 V. From 15 ns the gate stays within 1.33 V, from 20 ns within the supply. **The
+  thin-oxide gates accept vcc and vdd ramps of 15 ns or slower, in either order** (accept_ramp_ns
+  15 at every corner: every device within its limit at 15 ns and slower); 10 ns does not (the
+  datasheet's 20 ns stands, with room).
+
+## Supply order and power-on (what the IP needs)
+
+**Order: vdd first, then vcc; at power-down vcc first, then vdd.** "Either order" is not
+claimed: it stands only for the blocks where both orders were run.
+
+What was simulated (schematic, the runs of this file's sections):
+- the level shifter with its bandgap, its driving cml_div2 and its load, in both orders, each
+  supply ramping in 10 ns to 1 us (make supply-ramps, 2026-12-21): every HBT within its rating
+  at every ramp and both orders, every thin-oxide device within 1.5 V from 15 ns ramps on;
+- the bandgap with the DAC's reference diode and units on its line, vcc ramping in 100 ns and
+  100 us and through brown-outs, vdd up throughout (make bgr-startup, 2026-12-21): every HBT
+  within 1.6 V; the bandgap has no vdd connection;
+- the DAC's gate line with the bandgap, vcc and vdd ramping together in 100 ns (lean decks by
+  hand, 2026-12-21: the bandgap block with its three ib_div diodes and dco_dac at band 4 code 128
+  into fixed 1.0 / 0.9 V); the standby bench ramps every supply together in 20 ns.
+
+What was not simulated, and stays at risk with vcc up and vdd absent: the DCO's thin-oxide
+(sg13_lv_nmos) switches, the eight in its tail legs (gate en) and the two always-on ones under
+its mirror diodes (gate vdd). With vdd at 0 V their gates and sources sit at 0 V while their
+drains sit at about 2.0 V from vcc: at the lv nmos's BVDSS of 2.0 V minimum (the kit's process
+specification) and over the 1.5 V that its model card gives as the largest drain-source voltage. That is a reading of the
+DC state, not a simulation; those switches belong to the DCO's block and its redesign (hv
+devices in their place). Until the whole IP has been run in both orders, vcc must not be up
+while vdd is absent: vdd first at power-up, vcc first at power-down.
+
+**Power-on requirement: vcc final before rst_n is released.** The sequencer's bias wait (BIAS,
+8 reference cycles after the reset's release, rtl/jetrelock_seq.sv) covers the bandgap's start
+and the DAC's gate line only if vcc is already final: with vdd first and rst_n released before
+vcc is up, the ring does not run when the trim counts, the trim counts D = 0 and the
+calibration ends in cal_fail (by the sequencer's design; not simulated here). The DAC's total
+current is within 0.05 % of its final value 47 / 121 / 28 ns after vcc reaches its final value
+(within 1 %: 31 / 30 / 9 ns; tt / slow / fast at 27 / 125 / -40 C, a 100 ns vcc ramp; the lean
+deck above), so at slow the 80 ns of the wait alone fall short by about 40 ns: **vcc final at
+least 0.1 us before rst_n is released.** (The bandgap settles within 14 ns of vcc at every
+corner and temperature, "Bandgap start-up" above; the DAC line at slow, -40 C was not run.)
+A bias-good flag from the bandgap is the alternative that needs no
+such requirement; it is not built.
 
 ## BB-PFD after standby (make bbpfd-wake)
 
@@ -159,6 +211,9 @@ and fast (`signoff sim signoff/jetrelock.toml bbpfd_wake`, 2026-12-21, schematic
 minutes a corner on one thread).
 
 ## Standby current (make standby)
+
+(Run before the bandgap's diodes and the level shifter's npn13G2v pair of 2026-12-21, and not
+rerun since.)
 
 benches/standby.sp: the IP in standby as the logic makes it (en_dco and en_div low, codes held
 at band 4 code 128, N = 20, the bandgap and the DAC running, ref running), in two copies: the
