@@ -362,10 +362,13 @@ rule, its levels in place under 4.1 ns after the compared edge. Every compared e
 restart thus has its levels in place before the sample at every corner, by these timing
 figures. The BB-PFD's own state is another matter: the wake bench (`make bbpfd-wake`,
 docs/states.md, schematic, 2026-12-20) found its first decisions after a 2 us standby wrong,
-"up" whatever the phase, where fb comes back 3.3 or 1.9 ns early (all 8 of the first eight at
-every corner; at 0.34 ns early the first alone), because its reference flop is left set through
-the standby (docs/failures/bbpfd-wake-stale-reference.md); the model's detector does not hold
-that state, so the model's relock figures leave it out. en_div leaves the logic through
+"up" whatever the phase, where fb came back 3.3 or 1.9 ns early (all 8 of the first eight at
+every corner; at 0.34 ns early the first alone), because its reference flop was left set through
+the standby (docs/failures/bbpfd-wake-stale-reference.md). The detector is now cleared while
+en_div is low (circuits/bbpfd.spice: its reset gate takes en_div), every first decision after a
+restart is right at the three corners (the sign-off row bbpfd_wake, first edges 4.2 ns early to
+2.5 ns late), and the model's detector is two flops with their delayed reset and the same clear
+(model/loop_body.cir), so a stale state would show in the model's cold start and relock. en_div leaves the logic through
 a select of two flops (the sequencer's rising-edge flop and its copy on the falling edge:
 nand2b and o21ai in the routed netlist); the select (div_rise) changes only at a WAKE edge
 before the last, where both flops hold 0 and keep it (the rising-edge flop has held 0 since
@@ -498,8 +501,11 @@ with a temperature change dT); while `en_div` is low x is held at the divider's 
 and the deck's divider output makes no edge until the next reference edge after `en_div` rose;
 the fine code and band are summed from the logic's output nets and low-passed (DAC settling);
 the TDC is seven comparators on t(fb) - t(ref), folded at half a reference period, at centre +
-(i - 3) step, and the bang-bang detector one at its offset, each sampled by an XSPICE flop on the
-reference edge and valid `tdet` later. The reference's phase modulation pm delays the compared
+(i - 3) step, and the bang-bang detector two flops (one on each edge) with a delayed reset
+(trst_bb, twrst_bb: the bbpfd bench's later-edge-to-reset and reset width) and the circuit's
+clear on en_div, its sign from the flops' order where the edges lie more than 200 ps apart and
+from the measured offset within that, each output sampled by an XSPICE flop on the reference
+edge and valid `tdet` later. The reference's phase modulation pm delays the compared
 reference edges. The phase error scored is the continuous t(fb) - t(ref) less the centre, in
 steps, at each reference edge.
 
