@@ -11,7 +11,9 @@ Three commands:
   compare  the same bench's log from the RTL and from gates (same stimulus, same plusargs):
          the two must be equal line for line (every printed value, each check's outcome, the
          time the bench ends); the first line that differs is printed, a mismatch between the
-         RTL and the netlist.
+         RTL and the netlist. Each log must end its run with its count lines (a bench's
+         `checks = N failures = M`, the reset test's two counts, the corner bench's
+         `corner: band ...` line), once: two logs cut alike before them fail.
 Any: a missing or empty log, a count line missing, given twice or not a number, a log that
 stops before its counts (the simulator ended without them) fails: the command exits 1, since a
 check that can't run is never a pass. Prints `ok NAME: ...` or `FAIL NAME: ...` lines, then
@@ -73,10 +75,44 @@ def read_reset(path):
     return n, unk, _FAIL.findall(text)
 
 
+# the count lines that end a finished log, by the kind of bench that printed it: the
+# self-checking benches' `checks = N failures = M`, the reset test's two counts, the corner
+# bench's one result line (tb/jetrelock_corner_tb.sv, read by measure.logiccheck)
+_COUNTS = {
+    "bench": [r"^checks = \d+ failures = \d+\s*$"],
+    "reset": [r"^outputs_checked = \d+\s*$", r"^unknown_outputs = \d+\s*$"],
+    "corner": [r"^corner: band \d+ .* cycles \d+\s*$"],
+}
+
+
+def log_counts(path, text=None):
+    """The kind of a finished log (bench, reset or corner) by its count lines: each of that
+    kind's lines exactly once and no other kind's. A log without them (cut before its counts),
+    with a count line twice or with two kinds' counts raises LogError."""
+    text = _read(path) if text is None else text
+    kinds = []
+    for kind, pats in _COUNTS.items():
+        found = [len(re.findall(p, text, re.M)) for p in pats]
+        if any(found):
+            if found != [1] * len(pats):
+                raise LogError(f"{path}: {kind} count lines found {found} times (once each wanted)")
+            kinds.append(kind)
+    if not kinds:
+        raise LogError(f"{path} stops before its counts (no count line)")
+    if len(kinds) > 1:
+        raise LogError(f"{path} has the count lines of {' and '.join(kinds)}")
+    return kinds[0]
+
+
 def compare(rtl_path, gates_path):
-    """None if the two logs are equal line for line, else (line number, RTL's line, gates')."""
-    a = _read(rtl_path).splitlines()
-    b = _read(gates_path).splitlines()
+    """None if the two logs are equal line for line, else (line number, RTL's line, gates').
+    Each log must have its count lines (log_counts): a log cut before them raises LogError,
+    even where both are cut alike."""
+    ta, tb = _read(rtl_path), _read(gates_path)
+    log_counts(rtl_path, ta)
+    log_counts(gates_path, tb)
+    a = ta.splitlines()
+    b = tb.splitlines()
     for i in range(max(len(a), len(b))):
         x = a[i] if i < len(a) else "(end of log)"
         y = b[i] if i < len(b) else "(end of log)"

@@ -86,10 +86,35 @@ def test_compare_equal_differing_and_missing(tmp_path, capsys):
                          "--name", "calibrate"]) == 0
     out = capsys.readouterr().out
     assert "FAIL calibrate: gates against RTL, line 2" in out and "failures = 1" in out
-    # the gates' log cut short, or longer: a difference, in both orders
-    short = "".join(PASS.splitlines(True)[:2])
-    assert gatelog.compare(rtl, _log(tmp_path, short, "s.log")) == (3, PASS.splitlines()[2], "(end of log)")
-    assert gatelog.compare(_log(tmp_path, short, "s.log"), rtl)[2] == PASS.splitlines()[2]
+    # the gates' log ends after its counts, without the simulator's last line, or is longer:
+    # a difference, in both orders
+    short = "".join(PASS.splitlines(True)[:3])
+    assert gatelog.compare(rtl, _log(tmp_path, short, "s.log")) == (4, PASS.splitlines()[3], "(end of log)")
+    assert gatelog.compare(_log(tmp_path, short, "s.log"), rtl)[2] == PASS.splitlines()[3]
     # a missing log, or no --rtl: fails
     assert gatelog.main(["compare", "--rtl", str(tmp_path / "none.log"), "--log", rtl, "--name", "c"]) == 1
     assert gatelog.main(["compare", "--log", rtl, "--name", "c"]) == 1
+
+
+def test_compare_logs_cut_before_their_counts_fail(tmp_path, capsys):
+    cut = "".join(PASS.splitlines(True)[:2])            # no `checks = ... failures = ...` line
+    a, b = _log(tmp_path, cut, "a.log"), _log(tmp_path, cut, "b.log")
+    with pytest.raises(gatelog.LogError):
+        gatelog.compare(a, b)                           # equal, but neither finished
+    assert gatelog.main(["compare", "--rtl", a, "--log", b, "--name", "calibrate"]) == 1
+    assert capsys.readouterr().out == ""
+    # one log cut, the other whole: fails in both orders
+    whole = _log(tmp_path, PASS, "w.log")
+    for x, y in ((whole, a), (a, whole)):
+        with pytest.raises(gatelog.LogError):
+            gatelog.compare(x, y)
+    # the reset test's and the corner bench's counts end their logs; one of the pair missing fails
+    assert gatelog.log_counts(_log(tmp_path, RESET_PASS, "r.log")) == "reset"
+    with pytest.raises(gatelog.LogError):
+        gatelog.log_counts(_log(tmp_path, "outputs_checked = 126\n", "r1.log"))
+    corner = "corner: band 3 preset 140 D 40 ratio 256 registers 1 2 3 4 in use 1 2 3 4 cal_fail 0 cycles 812\n"
+    assert gatelog.log_counts(_log(tmp_path, corner, "c.log")) == "corner"
+    # counts twice, or two kinds' counts: garbled
+    for bad in (PASS + "checks = 13 failures = 0\n", PASS + RESET_PASS):
+        with pytest.raises(gatelog.LogError):
+            gatelog.log_counts(_log(tmp_path, bad, "g.log"))

@@ -50,6 +50,12 @@ and gives its reason.
   biased. The DAC's former enable shunted itune and ineg to vss; its sources then fell into
   triode, and each enable kicked their shared gate line, which made the DCO's frequency creep by
   about 1.5 % over tens of nanoseconds after every wake.
+- `bbpfd`: `vdd vss ref fb en up dn`. `en` (the logic's `en_div`) holds both flops clear while the
+  dividers are stopped, so that no reference edge is left standing through a restart
+  (docs/failures/bbpfd-wake-stale-reference.md).
+- `cml_div2`: `vcc vss ib en enf inp inn outp outn`. `enf` (the logic's `en_dco`) switches the output
+  followers off in standby and, with `en` low, presets the latches, so that every restart starts
+  the dividers in the same phase (docs/states.md, "Restart of the divider chain").
 - The counter's `rstb` is the logic's `en_div` (circuits/pll.spice). `en_div` leaves the logic
   at a rising or, retimed, at a falling edge of `ref` (the logic learns which: the logic design
   notes, "Start-up, calibration and standby"); the first fb edge after it comes 6.4 / 6.8 /
