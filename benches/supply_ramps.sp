@@ -17,11 +17,8 @@
 * 10.5 um of clock gate (div456: its flops' clocked devices), in place of the counter: the
 * chain does not toggle, and the first form of this deck, with the counter itself and ten
 * copies over 9 us, ran past the bench's 30 minutes at tt (make supply-ramps, 2026-12-20).
-* en (the logic's en_div) comes through a kit buffer on vdd from a level that is 0 V until 2.21 us
-* (the logic in reset, whose en_div is 0) and that copy's vdd after it (the logic released and
-* running, en_div 1): both supplies come up with the level shifter's tail off, and go down with
-* it on, as a running IP's would (in the vcc-first copies en falls with vdd). The form before had
-* en_div at 1 from reset, so en rose with vdd and held the tail partly on while vdd rose. The second divider's inputs stand for the first divider's outputs while the ring is
+* en (the logic's en_div, which reset holds high) comes through a kit buffer on vdd, so en rises
+* with vdd. The second divider's inputs stand for the first divider's outputs while the ring is
 * stopped: static CML levels that follow vcc (vcc - 0.80 V and vcc - 1.19 V, its high and low
 * level at tt, 0 V below), through 150 ohm, about a follower's output impedance. A supply ramps
 * while the ring is stopped.
@@ -33,13 +30,12 @@
 * highest and lowest v(g) and the largest Vce of the pair and the tail (XQA, XQB, XQT); then the
 * worst of them, and the shortest of the five ramps at and above which both orders keep the
 * thin-oxide devices within 1.5 V (the kit's sg13_lv model card gives 1.5 V as the largest
-* drain-source voltage; it gives no other) and the HBTs within their models' vce_max: the pair
-* (npn13G2v) 2.2 V, the tail (npn13G2) 1.6 V.
+* drain-source voltage; it gives no other) and the HBTs within the npn13G2 model's vce_max of 1.6 V.
 * Time step: at most 2 ns; the supplies' corners are breakpoints. The run starts with every
 * supply and node at 0 V (uic), the circuit's DC state there.
 .options method=trap reltol=1e-4
 
-.subckt ls_rig vcc vdd vss enstep
+.subckt ls_rig vcc vdd vss
 xbg vcc vss ibdac ib bgr
 XMD ibdac ibdac vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 m=1016 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XQa ib ib ea vss npn13G2 Nx=1 selft=0
@@ -50,8 +46,7 @@ Rsp sp d1p 150
 Rsn sn d1n 150
 Cwd1p d1p vss 4.5f
 Cwd1n d1n vss 4.5f
-Benr enr vss V = v(vdd, vss) * v(enstep, vss)
-xben en enr vdd vss sg13g2_buf_1
+xben en vdd vdd vss sg13g2_buf_1
 xdiv vcc vss ib en en d1p d1n d2p d2n cml_div2
 Cwd2p d2p vss 4.5f
 Cwd2n d2n vss 4.5f
@@ -62,38 +57,36 @@ xl2 l2 c500 vdd vss sg13g2_inv_2
 xl3 l3 c500 vdd vss sg13g2_inv_2
 .ends ls_rig
 
-* the logic's release: en_div's level steps from 0 to 1 at 2.21 us in 1 ns (after every supply is up)
-Venstep enstep 0 pwl(0 0 2210n 0 2211n 1)
 Vc_c10 vcc_c10 0 pwl(0 0 100n 0 110n {vcc} 3500n {vcc} 3510n 0)
 Vd_c10 vdd_c10 0 pwl(0 0 1200n 0 1210n {vdd} 2400n {vdd} 2410n 0)
-xc10 vcc_c10 vdd_c10 0 enstep ls_rig
+xc10 vcc_c10 vdd_c10 0 ls_rig
 Vc_c15 vcc_c15 0 pwl(0 0 100n 0 115n {vcc} 3500n {vcc} 3515n 0)
 Vd_c15 vdd_c15 0 pwl(0 0 1200n 0 1215n {vdd} 2400n {vdd} 2415n 0)
-xc15 vcc_c15 vdd_c15 0 enstep ls_rig
+xc15 vcc_c15 vdd_c15 0 ls_rig
 Vc_c20 vcc_c20 0 pwl(0 0 100n 0 120n {vcc} 3500n {vcc} 3520n 0)
 Vd_c20 vdd_c20 0 pwl(0 0 1200n 0 1220n {vdd} 2400n {vdd} 2420n 0)
-xc20 vcc_c20 vdd_c20 0 enstep ls_rig
+xc20 vcc_c20 vdd_c20 0 ls_rig
 Vc_c30 vcc_c30 0 pwl(0 0 100n 0 130n {vcc} 3500n {vcc} 3530n 0)
 Vd_c30 vdd_c30 0 pwl(0 0 1200n 0 1230n {vdd} 2400n {vdd} 2430n 0)
-xc30 vcc_c30 vdd_c30 0 enstep ls_rig
+xc30 vcc_c30 vdd_c30 0 ls_rig
 Vc_c1000 vcc_c1000 0 pwl(0 0 100n 0 1100n {vcc} 3500n {vcc} 4500n 0)
 Vd_c1000 vdd_c1000 0 pwl(0 0 1200n 0 2200n {vdd} 2400n {vdd} 3400n 0)
-xc1000 vcc_c1000 vdd_c1000 0 enstep ls_rig
+xc1000 vcc_c1000 vdd_c1000 0 ls_rig
 Vc_d10 vcc_d10 0 pwl(0 0 1200n 0 1210n {vcc} 2400n {vcc} 2410n 0)
 Vd_d10 vdd_d10 0 pwl(0 0 100n 0 110n {vdd} 3500n {vdd} 3510n 0)
-xd10 vcc_d10 vdd_d10 0 enstep ls_rig
+xd10 vcc_d10 vdd_d10 0 ls_rig
 Vc_d15 vcc_d15 0 pwl(0 0 1200n 0 1215n {vcc} 2400n {vcc} 2415n 0)
 Vd_d15 vdd_d15 0 pwl(0 0 100n 0 115n {vdd} 3500n {vdd} 3515n 0)
-xd15 vcc_d15 vdd_d15 0 enstep ls_rig
+xd15 vcc_d15 vdd_d15 0 ls_rig
 Vc_d20 vcc_d20 0 pwl(0 0 1200n 0 1220n {vcc} 2400n {vcc} 2420n 0)
 Vd_d20 vdd_d20 0 pwl(0 0 100n 0 120n {vdd} 3500n {vdd} 3520n 0)
-xd20 vcc_d20 vdd_d20 0 enstep ls_rig
+xd20 vcc_d20 vdd_d20 0 ls_rig
 Vc_d30 vcc_d30 0 pwl(0 0 1200n 0 1230n {vcc} 2400n {vcc} 2430n 0)
 Vd_d30 vdd_d30 0 pwl(0 0 100n 0 130n {vdd} 3500n {vdd} 3530n 0)
-xd30 vcc_d30 vdd_d30 0 enstep ls_rig
+xd30 vcc_d30 vdd_d30 0 ls_rig
 Vc_d1000 vcc_d1000 0 pwl(0 0 1200n 0 2200n {vcc} 2400n {vcc} 3400n 0)
 Vd_d1000 vdd_d1000 0 pwl(0 0 100n 0 1100n {vdd} 3500n {vdd} 4500n 0)
-xd1000 vcc_d1000 vdd_d1000 0 enstep ls_rig
+xd1000 vcc_d1000 vdd_d1000 0 ls_rig
 
 .save v(vcc_c10) v(vdd_c10) v(xc10.xls.g) v(xc10.xls.y) v(xc10.c500) v(xc10.en) v(xc10.xls.st) v(xc10.xls.ca) v(xc10.xls.cb) v(xc10.xls.t) v(xc10.xls.et)
 .save v(vcc_c15) v(vdd_c15) v(xc15.xls.g) v(xc15.xls.y) v(xc15.c500) v(xc15.en) v(xc15.xls.st) v(xc15.xls.ca) v(xc15.xls.cb) v(xc15.xls.t) v(xc15.xls.et)

@@ -8,10 +8,10 @@
 *   inp/inn  500 MHz CML pair from the second cml_div2 (emitter-follower levels)
 *   out  1.2 V rail-to-rail clock on vdd for the counter (rises with inp - inn)
 *
-* Topology: a differential preamp on vcc, an npn13G2v pair (le = 1 um) on an npn13G2 tail
-* (switched tail of about 210 uA mirrored from ib, with 0.1 V emitter drops as in cml_div2, to
-* keep the tail out of saturation at the crossing, through a local RC-filtered base line, 2 kohm
-* rppd and 10x10 um cap_cmim, as in cml_div2, rppd loads of 3 kohm to vcc), AC-coupled from the inn
+* Topology: an npn13G2 differential preamp on vcc (switched tail of about 210 uA mirrored from ib,
+* with 0.1 V emitter drops as in cml_div2, to keep the tail out of saturation at the crossing,
+* through a local RC-filtered base line, 2 kohm rppd and 10x10 um cap_cmim, as in cml_div2,
+* rppd loads of 3 kohm under a shared 2 kohm common-mode resistor), AC-coupled from the inn
 * side's collector (it rises with inp - inn) through cap_cmim (10x10 um, about 150 fF) into a kit
 * inverter sg13g2_inv_1 biased at its own threshold by a 50 kohm rhigh feedback resistor, then
 * one kit inverter sg13g2_inv_2 on vdd that drives the counter's clock (about 10 um of gate).
@@ -26,20 +26,8 @@
 * and a thin-oxide device can't take the vcc-referred levels. The capacitor carries only the
 * edges; every thin-oxide device sees at most vdd.
 * Sizes: preamp swing 0.6 V per side (0.2 mA x 3 kohm), large enough to swing the biased
-* inverter hard.
-* The pair is npn13G2v (the kit's high-voltage HBT, BVCEO 2.2 V minimum, model vce_max 2.2 V),
-* not npn13G2 (BVCEO 1.4 V minimum, model vce_max 1.6 V): with npn13G2 and a 2 kohm common-mode
-* resistor (0.4 V) under the loads, the off device's Vce passed 1.6 V at the fast corner while a
-* supply ramped, up to 1.69 V, since the resistor drops nothing while the tail carries little
-* current (see the design-failure note on the level shifter's ramps). With npn13G2v the
-* common-mode resistor has no reason left and is gone: with it the on device sat at 0.60 to
-* 0.77 V of Vce, under npn13G2v's fitted range (0.8 to 2.3 V, the kit's model card); without it
-* the on device's Vce is 0.94 / 1.05 / 1.13 V at least and the off device's 1.48 / 1.69 / 1.81 V
-* at most (slow / tt / fast; a scratch deck of the dividers bench's chain at 2.0 GHz, 10 ns of
-* the running chain, 2026-12-21), inside that range and under 2.2 V; its collector current,
-* 0.21 mA, is under the range's 0.5 mA for le = 1 um. le = 1 um (not the default 2.5 um), as the
-* dco's tails, for the smaller junctions on the second divider's outputs; its lower fT is ample
-* at 500 MHz. The tail XQT stays npn13G2 (its Vce is about 0.8 V running). Feedback resistor: when the
+* inverter hard; the common-mode resistor drops 0.4 V so the off transistor's Vce stays under
+* 1.6 V at the fast corner (vcc 2.625 V, emitters at about 0.73 V). Feedback resistor: when the
 * dividers start (at power-up and on every wake), the coupled node must move from the level it
 * held against a static input to the switching waveform's mean, through the feedback resistor
 * and the coupling capacitor; while it moves, the inverter's crossing, and so the whole chain's
@@ -52,22 +40,8 @@
 * selft=0 on every npn13G2 (the kit's advice for large circuits; under 0.2 mW per device).
 * Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um); kit cells as in the kit's netlist.
 * Wire loads (estimates): Cw 2 to 3 fF on each internal node and on out.
-* Devices: 2 npn13G2, 2 npn13G2v, 5 rppd, 1 sg13_lv_nmos, 3 cap_cmim, 1 rhigh, 2 kit cells (4
-* MOSFETs): 5 MOSFETs (first pass: 9, in 4 kit cells and the tail switch). The form before this
-* one had 4 npn13G2 and 6 rppd (the common-mode resistor).
-* Figures with the npn13G2v pair (schematic, signoff bench `dividers`, `signoff sim
-* signoff/jetrelock.toml dividers --corner C`, runs build/sim/div_tt, div_slow, div_fast,
-* 2026-12-21; tt / slow / fast): every point of the sweep passes at every corner (fmax_ghz 3.4 /
-* 2.8 / 4.2, at or above the extracted DCO's highest frequency, 3.388 / 2.651 / 4.198 GHz);
-* power 0.497 / 0.375 / 0.617 mW; chain delay at 2.0 GHz 538.0 / 764.3 / 390.4 ps (532.1 /
-* 756.0 / 388.1 ps with the npn13G2 pair, 2026-12-20). The wake is two 500 MHz edges sooner:
-* with the common-mode resistor the collectors' common mode stepped down by 0.4 V when the tail
-* turned on, the coupled node followed it and the first two input edges were lost; without it
-* the counter's first clock edge comes 3.42 ns after en_div where it came 7.41 ns after, and the
-* first fb edge (twake) 5.62 ns after en_div where it came 9.61 ns after (the model bench's chain
-* deck at slow, with this level shifter and with the one before, 2026-12-21). The sequencer's
-* release timing and the model take twake as measured (the model bench measures it).
-* The figures below are of the npn13G2 pair.
+* Devices: 4 npn13G2, 6 rppd, 1 sg13_lv_nmos, 3 cap_cmim, 1 rhigh, 2 kit cells (4 MOSFETs): 5
+* MOSFETs (first pass: 9, in 4 kit cells and the tail switch).
 * Figures (schematic, signoff bench `dividers`, 250 MHz to 1 GHz inputs from the second
 * cml_div2, out driving the TSPC counter's clock; tt / slow / fast): every input edge gives one out
 * rising edge at every swept point (DCO side 1.0 to 4.0 GHz) at all three corners; power 0.498 /
@@ -83,14 +57,15 @@ XRR   er vss vss rppd w=1u l=7.4u
 * local bias line: RC filter keeps the tails' switching kicks off the shared ib line
 XRF   ib nb vss rppd w=1u l=7.5u
 XCF   nb vss cap_cmim w=10u l=10u
-* preamp: npn13G2v pair, switched tail (about 200 uA), rppd loads to vcc
+* preamp: npn pair, switched tail (about 200 uA), shared common-mode resistor
 XQT   t nb et vss npn13G2 Nx=2 selft=0
 XRT   et st vss rppd w=2u l=1.9u
 XMS   st en vss vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XQA   ca inp t vss npn13G2v Nx=1 le=1u selft=0
-XQB   cb inn t vss npn13G2v Nx=1 le=1u selft=0
-XRLA  vcc ca vss rppd w=1u l=11.3u
-XRLB  vcc cb vss rppd w=1u l=11.3u
+XQA   ca inp t vss npn13G2 Nx=1 selft=0
+XQB   cb inn t vss npn13G2 Nx=1 selft=0
+XRCM  vcc cm vss rppd w=1u l=7.4u
+XRLA  cm ca vss rppd w=1u l=11.3u
+XRLB  cm cb vss rppd w=1u l=11.3u
 * AC coupling from the inn side's collector (it rises with inp - inn) into one self-biased kit
 * inverter on vdd, then one kit inverter (inv_2) that drives the counter; the inp side's collector
 * carries a small cap_cmim that stands for the coupled inverter's load, so the pair is loaded evenly

@@ -32,12 +32,10 @@ ramps (benches/supply_ramps.sp): copies c10 c15 c20 c30 c1000 (vcc first) and d1
   thin-oxide gate (the self-biased inverter's gate g to vss, vdd or its output y; the second
   inverter's gate y to vss, vdd or its output; the tail switch's gate en to vss or its drain st);
   tox_v_K, the same with the devices' drain-source voltages added; gmax_v_K and gmin_v_K, the
-  highest and lowest v(g); vce_pair_v_K, the largest Vce of the pair XQA (ca - t) and XQB
-  (cb - t), npn13G2v devices, and vce_tail_v_K, the tail XQT's (t - et), an npn13G2. Over all:
-  the worst of each (vce_pair_max_v, vce_tail_max_v), vce_on_pair_v and vce_on_tail_v (the
-  largest from 2.30 to 2.39 us: both supplies up and en high in every copy, en having risen at
-  2.21 us), and accept_ramp_ns, the shortest ramp time at and above which every copy keeps gox
-  and tox within TOX_MAX_V, the pair within VCE_V_MAX_V and the tail within VCE_MAX_V, with
+  highest and lowest v(g); vce_v_K, the largest Vce of XQA (ca - t), XQB (cb - t) and XQT
+  (t - et). Over all: the worst of each, vce_on_v (the largest Vce from 2.25 to 2.35 us, both
+  supplies up and en high in every copy), and accept_ramp_ns, the shortest ramp time at and
+  above which every copy keeps gox and tox within TOX_MAX_V and Vce within VCE_MAX_V, with
   ramp_passes = 1; where no ramp time does, ramp_passes = 0 and accept_ramp_ns = -1.
 
 wake (benches/bbpfd_wake.sp): detectors m33 m19 m034 p03 p17. A decision is read where the logic
@@ -106,7 +104,6 @@ from measure.wave import WaveError, column, read_wrdata
 K_OVER_Q = 8.617333262e-5  # V/K
 TOX_MAX_V = 1.5   # the kit's sg13_lv model card: largest drain-source voltage
 VCE_MAX_V = 1.6   # the kit's npn13G2 model: vce_max
-VCE_V_MAX_V = 2.2  # the kit's npn13G2v model: vce_max (the level shifter's pair)
 SETTLE_TOL = 0.01
 RUNNING_MIN_A = 10e-6
 
@@ -296,7 +293,7 @@ RAMP_COPIES = {  # name: ramp time in ns
     "c10": 10, "c15": 15, "c20": 20, "c30": 30, "c1000": 1000,
     "d10": 10, "d15": 15, "d20": 20, "d30": 30, "d1000": 1000,
 }
-RAMP_ON = (2.30e-6, 2.39e-6)  # both supplies up, en high (from 2.21 us) in every copy
+RAMP_ON = (2.25e-6, 2.35e-6)
 
 
 def ramp_figures(table):
@@ -304,9 +301,8 @@ def ramp_figures(table):
     if t[-1] < RAMP_ON[1]:
         raise StatesError(f"record ends at {t[-1]:.4g} s, before {RAMP_ON[1]:.3g} s")
     figs = {}
-    worst = {"gox_max_v": -math.inf, "tox_max_v": -math.inf, "vce_pair_max_v": -math.inf,
-             "vce_tail_max_v": -math.inf, "gmax_v": -math.inf, "gmin_v": math.inf,
-             "vce_on_pair_v": -math.inf, "vce_on_tail_v": -math.inf}
+    worst = {"gox_max_v": -math.inf, "tox_max_v": -math.inf, "vce_max_v": -math.inf,
+             "gmax_v": -math.inf, "gmin_v": math.inf, "vce_on_v": -math.inf}
     passed = {}
     for k, tr in RAMP_COPIES.items():
         x = f"x{k}"
@@ -323,24 +319,19 @@ def ramp_figures(table):
         gox = float(max(a.max() for a in gates))
         tox = float(max(gox, np.abs(vdd - y).max(), np.abs(vdd - out).max(), np.abs(out).max(),
                         np.abs(st).max()))
-        pair = np.maximum(ca - tt, cb - tt)
-        tail = tt - et
+        vce = np.maximum(np.maximum(ca - tt, cb - tt), tt - et)
         figs[f"gox_v_{k}"] = gox
         figs[f"tox_v_{k}"] = tox
         figs[f"gmax_v_{k}"] = float(g.max())
         figs[f"gmin_v_{k}"] = float(g.min())
-        figs[f"vce_pair_v_{k}"] = float(pair.max())
-        figs[f"vce_tail_v_{k}"] = float(tail.max())
+        figs[f"vce_v_{k}"] = float(vce.max())
         worst["gox_max_v"] = max(worst["gox_max_v"], gox)
         worst["tox_max_v"] = max(worst["tox_max_v"], tox)
-        worst["vce_pair_max_v"] = max(worst["vce_pair_max_v"], float(pair.max()))
-        worst["vce_tail_max_v"] = max(worst["vce_tail_max_v"], float(tail.max()))
+        worst["vce_max_v"] = max(worst["vce_max_v"], float(vce.max()))
         worst["gmax_v"] = max(worst["gmax_v"], float(g.max()))
         worst["gmin_v"] = min(worst["gmin_v"], float(g.min()))
-        worst["vce_on_pair_v"] = max(worst["vce_on_pair_v"], window_max(t, pair, *RAMP_ON))
-        worst["vce_on_tail_v"] = max(worst["vce_on_tail_v"], window_max(t, tail, *RAMP_ON))
-        ok = (gox <= TOX_MAX_V and tox <= TOX_MAX_V and float(pair.max()) <= VCE_V_MAX_V
-              and float(tail.max()) <= VCE_MAX_V)
+        worst["vce_on_v"] = max(worst["vce_on_v"], window_max(t, vce, *RAMP_ON))
+        ok = gox <= TOX_MAX_V and tox <= TOX_MAX_V and float(vce.max()) <= VCE_MAX_V
         passed.setdefault(tr, []).append(ok)
     figs.update(worst)
     times = sorted(passed)

@@ -150,9 +150,7 @@ def test_ramps_gate_voltage_and_acceptance():
     assert f["gox_v_d30"] == pytest.approx(1.2)          # g to vss
     assert f["gox_max_v"] == pytest.approx(1.9)
     assert f["gmax_v"] == pytest.approx(1.9)
-    assert f["vce_pair_max_v"] == pytest.approx(1.2)      # cb - t
-    assert f["vce_tail_max_v"] == pytest.approx(0.8)      # t - et
-    assert f["vce_on_pair_v"] == pytest.approx(1.2)
+    assert f["vce_max_v"] == pytest.approx(1.2)           # cb - t
     assert f["accept_ramp_ns"] == 15 and f["ramp_passes"] == 1
     # the other order: a slow ramp that fails moves the acceptance up
     g = S.ramp_figures(_ramp_table({"d30": 1.6, "c10": 1.2}))
@@ -165,22 +163,6 @@ def test_ramps_negative_gate_and_none_passes():
     assert f["gmin_v"] == pytest.approx(-0.9)
     assert f["gox_v_d1000"] == pytest.approx(2.1)         # g - vdd = -2.1
     assert f["accept_ramp_ns"] == -1 and f["ramp_passes"] == 0
-
-
-def test_ramps_pair_and_tail_ratings():
-    # the pair (npn13G2v) may take 2.1 V, the tail (npn13G2) may not take 1.7 V
-    tab = _ramp_table({})
-    tab["v(xc10.xls.cb)"][1000] = 0.9 + 2.1
-    f = S.ramp_figures(tab)
-    assert f["vce_pair_v_c10"] == pytest.approx(2.1)
-    assert f["accept_ramp_ns"] == 10 and f["ramp_passes"] == 1
-    tab["v(xd20.xls.t)"][1000] = 0.1 + 1.7
-    g = S.ramp_figures(tab)
-    assert g["vce_tail_v_d20"] == pytest.approx(1.7)
-    assert g["accept_ramp_ns"] == 30
-    tab["v(xc10.xls.cb)"][1000] = 0.9 + 2.3              # over npn13G2v's 2.2 V
-    h = S.ramp_figures(tab)
-    assert h["vce_pair_max_v"] == pytest.approx(2.3) and h["accept_ramp_ns"] == 30
 
 
 def test_ramps_missing_vector_fails():

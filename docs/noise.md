@@ -177,8 +177,8 @@ slow`, the DCO extracted, the other blocks schematic; model **estimate**), ps rm
 | modulator dither | 1.19 | 1.19 (1.193) |
 | reference (assumed -150 dBc/Hz) | 0.11 | 0.11 (0.114) |
 
-This tree's run (the bandgap with its collector diodes and the level shifter with its npn13G2v
-pair, neither in the noise path; 713 s, the bench's two ngspice runs held to one core)
+This tree's run (the bandgap with its collector diodes and a level shifter on npn13G2v, since
+withdrawn, neither in the noise path; 713 s, the bench's two ngspice runs held to one core)
 reproduces the CI run's budget to the digit. Its other figures: the linear loop 1.64 MHz and
 1.25 dB; the free-running DCO at 1 MHz -83.56 dBc/Hz (ring -84.34, its white part -84.37; DAC
 -91.43); K_t +2.327 and K_n -4.532 MHz per uA, kdco from them 0.921 MHz/LSB (the step deck's

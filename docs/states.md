@@ -81,49 +81,45 @@ whole run and every instance (ramps and brown-outs); "settled" is the static sta
 
 benches/supply_ramps.sp: ten copies of the level shifter with what surrounds it in the IP (the
 bandgap's ib_div with the three reference diodes' share, the second cml_div2 driving it, en
-through a kit buffer on vdd as the logic's en_div; its output into about the counter's 10.5 um
-of clock gate), each on its own vcc and vdd, from 0 V: vcc first, vdd 1.1 us later, then down in
-the other order (c), or vdd first (d), each supply ramping straight in 10, 15, 20, 30 or
-1000 ns. en_div is 0 while the supplies come up (the logic in reset: its reset value is 0) and
-1 from 2.21 us (the logic released), so both supplies go down with the tail on, as a running
-IP's would. "Gate" is the largest voltage across a thin-oxide gate (the self-biased inverter's
-gate g to vss, vdd or its output; the second inverter's and the tail switch's likewise); the
-limit taken is 1.5 V, the largest drain-source voltage that the kit's sg13_lv model card gives
-(it gives no gate figure). Vce: the pair (XQA, XQB, npn13G2v) against its model's vce_max of
-2.2 V, the tail (XQT, npn13G2) against 1.6 V. Run: `make supply-ramps` (STATES_J=1) on
-2026-12-21, the level shifter with its npn13G2v pair (circuits/cml2cmos.spice), tt, slow and
-fast at their own temperatures, 134 s on one thread (three runs one after the other).
+through a kit buffer on vdd as the logic's en_div, which reset holds high; its output into about
+the counter's 10.5 um of clock gate), each on its own vcc and vdd, from 0 V: vcc first, vdd
+1.1 us later, then down in the other order (c), or vdd first (d), each supply ramping straight
+in 10, 15, 20, 30 or 1000 ns. "Gate" is the largest voltage across a thin-oxide gate (the
+self-biased inverter's gate g to vss, vdd or its output; the second inverter's and the tail
+switch's likewise); the limit taken is 1.5 V, the largest drain-source voltage that the kit's
+sg13_lv model card gives (it gives no gate figure). Vce is the largest of the pair and the tail
+(XQA, XQB, XQT), against the npn13G2 model's vce_max of 1.6 V. Run: `make supply-ramps`, tt,
+slow and fast at their own temperatures, 330 s on one thread (three runs one after the other).
 
-| copy: order, ramp | tt: gate (V), v(g) from .. to (V), Vce pair / tail (V) | slow | fast |
+| copy: order, ramp | tt: gate (V), v(g) from .. to (V), Vce (V) | slow | fast |
 |---|---|---|---|
-| vcc first, 10 ns | 1.471, -1.388 .. 1.471, 1.643 / 1.106 | 1.451, -1.374 .. 1.451, 1.448 / 1.243 | 1.379, -1.313 .. 1.379, 1.752 / 1.163 |
-| vcc first, 15 ns | 1.212, -1.167 .. 1.212, 1.643 / 1.106 | 1.215, -1.173 .. 1.215, 1.448 / 1.243 | 1.260, -1.065 .. 1.094, 1.752 / 1.159 |
-| vcc first, 20 ns | 1.200, -0.997 .. 1.017, 1.643 / 1.105 | 1.140, -1.013 .. 1.033, 1.448 / 1.242 | 1.260, -0.885 .. 0.895, 1.752 / 1.154 |
-| vcc first, 30 ns | 1.200, -0.765 .. 0.763, 1.643 / 1.105 | 1.140, -0.792 .. 0.789, 1.448 / 1.242 | 1.260, -0.664 .. 0.664, 1.751 / 1.141 |
-| vcc first, 1 us | 1.200, -0.380 .. 0.615, 1.639 / 1.094 | 1.140, -0.366 .. 0.574, 1.446 / 1.235 | 1.260, -0.365 .. 0.649, 1.781 / 1.054 |
-| vdd first, 10 ns | **1.667**, -0.467 .. 1.661, 1.656 / 1.185 | **1.648**, -0.288 .. 1.648, 1.449 / 1.247 | **1.532**, -0.272 .. 1.529, 1.748 / 1.192 |
-| vdd first, 15 ns | 1.324, -0.124 .. 1.315, 1.657 / 1.183 | 1.327, -0.036 .. 1.327, 1.449 / 1.246 | 1.260, 0.000 .. 1.164, 1.745 / 1.188 |
-| vdd first, 20 ns | 1.200, 0.000 .. 1.071, 1.657 / 1.179 | 1.140, 0.000 .. 1.095, 1.448 / 1.246 | 1.260, 0.000 .. 0.927, 1.743 / 1.184 |
-| vdd first, 30 ns | 1.200, 0.000 .. 0.779, 1.657 / 1.172 | 1.140, 0.000 .. 0.805, 1.448 / 1.245 | 1.260, 0.000 .. 0.722, 1.743 / 1.169 |
-| vdd first, 1 us | 1.200, 0.000 .. 0.618, 1.648 / 1.023 | 1.140, 0.000 .. 0.596, 1.444 / 1.156 | 1.260, 0.000 .. 0.644, 1.774 / 0.987 |
-| both up, en high, Vce pair / tail (2.30 to 2.39 us) | 1.609 / 0.811 | 1.429 / 0.869 | 1.722 / 0.847 |
+| vcc first, 10 ns | 1.441, -1.359 .. 1.441, 1.570 | 1.417, -1.342 .. 1.417, 1.379 | 1.355, -1.289 .. 1.355, **1.680** |
+| vcc first, 15 ns | 1.200, -1.150 .. 1.195, 1.546 | 1.195, -1.151 .. 1.195, 1.356 | 1.260, -1.052 .. 1.083, **1.690** |
+| vcc first, 20 ns | 1.200, -0.986 .. 1.008, 1.545 | 1.140, -1.000 .. 1.022, 1.343 | 1.260, -0.878 .. 0.890, **1.668** |
+| vcc first, 30 ns | 1.200, -0.762 .. 0.790, 1.534 | 1.140, -0.787 .. 0.786, 1.331 | 1.260, -0.663 .. 0.664, **1.657** |
+| vcc first, 1 us | 1.200, -0.380 .. 0.606, 1.511 | 1.140, -0.366 .. 0.574, 1.308 | 1.260, -0.365 .. 0.639, **1.644** |
+| vdd first, 10 ns | **1.633**, -0.092 .. 1.633, 1.503 | **1.614**, -0.117 .. 1.614, 1.354 | **1.508**, 0 .. 1.508, **1.640** |
+| vdd first, 15 ns | 1.301, 0 .. 1.301, 1.502 | 1.310, -0.063 .. 1.310, 1.354 | 1.260, 0 .. 1.156, **1.644** |
+| vdd first, 20 ns | 1.200, 0 .. 1.065, 1.502 | 1.140, 0 .. 1.086, 1.352 | 1.260, 0 .. 0.924, **1.644** |
+| vdd first, 30 ns | 1.200, 0 .. 0.794, 1.502 | 1.140, 0 .. 0.803, 1.344 | 1.260, 0 .. 0.880, **1.641** |
+| vdd first, 1 us | 1.201, 0 .. 0.621, 1.463 | 1.140, 0 .. 0.601, 1.226 | 1.260, 0 .. 0.648, **1.628** |
+| both up, en high, static Vce (V) | 1.255 | 1.116 | 1.349 |
 
-- The HBTs: within their ratings at every ramp, both orders and every corner: the pair at most
-  1.781 V (fast, vcc first, 1 us) against npn13G2v's 2.2 V, the tail at most 1.247 V (slow)
-  against npn13G2's 1.6 V. With the npn13G2 pair (this section's run of 2026-12-20, en_div at 1
-  from reset) the pair passed 1.6 V at fast at every ramp, up to 1.69 V:
-  docs/failures/cml2cmos-ramp-vce.md. Running (both supplies up, en high) the off device sits
-  at 1.43 / 1.61 / 1.72 V (slow / tt / fast; the common-mode resistor under the loads is gone
-  with npn13G2v, so that the on device's Vce, 0.94 V or more, lies inside npn13G2v's fitted
-  range of 0.8 to 2.3 V).
-- The thin-oxide gate: a 10 ns ramp couples through the 150 fF coupling capacitor onto the
-  self-biased gate, which only the 50 kohm feedback resistor holds: up to 1.67 V with vdd
-  already up (vdd first: the gate sits at mid-rail and rises from there), 1.38 to 1.47 V with
-  vdd still at 0 V (vcc first), and on a 10 ns fall of vcc after vdd it is pulled to -1.31 to
-  -1.39 V. From 15 ns the gate stays within 1.33 V, from 20 ns within the supply. **The
-  thin-oxide gates accept vcc and vdd ramps of 15 ns or slower, in either order** (accept_ramp_ns
-  15 at every corner: every device within its limit at 15 ns and slower); 10 ns does not (the
-  datasheet's 20 ns stands, with room).
+- The thin-oxide gate: a 10 ns vcc ramp couples through the 150 fF coupling capacitor onto the
+  self-biased gate, which only the 50 kohm feedback resistor holds: up to 1.63 V with vdd
+  already up (the gate sits at mid-rail and rises from there), 1.36 to 1.44 V with vdd still at
+  0 V, and on a 10 ns fall of vcc after vdd it is pulled to -1.29 to -1.36 V. From 15 ns the gate
+  stays within 1.31 V, from 20 ns within the supply. **The thin-oxide gates accept vcc and vdd
+  ramps of 20 ns or slower, in either order** (15 ns keeps 1.5 V at every corner, 10 ns does
+  not); the pair's Vce at fast is over 1.6 V at every ramp (below), so the IP's ramp is stated
+  with that open.
+- The HBTs: at tt and slow within 1.6 V at every ramp (at most 1.570 V); at fast over it by up
+  to 0.09 V at every ramp, 1 us included: while vdd (and so en) is part way up with vcc up
+  (vcc first: 1.64 to 1.68 V with vdd at 0.5 to 0.7 V), or while vcc passes about 1.65 V with
+  vdd up (vdd first: 1.63 V), the pair's tail carries little current, so the common-mode
+  resistor drops nothing and the collectors sit near vcc, with the emitters a junction below
+  the inputs or near vss. Settled, the off device's Vce is 1.35 V at fast (static inputs).
+  docs/failures/cml2cmos-ramp-vce.md.
 
 ## Supply order and power-on (what the IP needs)
 
@@ -212,8 +208,8 @@ minutes a corner on one thread).
 
 ## Standby current (make standby)
 
-(Run before the bandgap's diodes and the level shifter's npn13G2v pair of 2026-12-21, and not
-rerun since.)
+(Run before the bandgap's diodes of 2026-12-21, and not rerun since; the bandgap's currents moved
+by under 0.03 % with them.)
 
 benches/standby.sp: the IP in standby as the logic makes it (en_dco and en_div low, codes held
 at band 4 code 128, N = 20, the bandgap and the DAC running, ref running), in two copies: the
