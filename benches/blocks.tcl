@@ -487,10 +487,9 @@ Vs0 s0_n 0 0
 Vs1 s1_n 0 \{vdd\}
 Xpll vdd vcc 0 ref [join $clks] $codes q0 q1 q2 q3 q4 q5 q6 up dn fb pll
 $loads
-* operating point: the loop deck's options and its hints but the one on ib_div (see the
-* design-failure notes on the closed loop's operating point and on this deck's); the DCO and
-* the dividers are disabled there
-.nodeset v(xpll.ib_dac)=1.74 v(xpll.itune)=1.0 v(xpll.ineg)=0.8
+* operating point: the loop deck's hints and options (see the design-failure notes on the
+* closed loop's operating point and on this deck's); the DCO and the dividers are disabled there
+.nodeset v(xpll.ib_div)=0.88 v(xpll.ib_dac)=1.74 v(xpll.itune)=1.0 v(xpll.ineg)=0.8
 .options method=trap gmin=1e-10 rshunt=1e9 itl1=400 srcsteps=40
 .save v(xpll.divp) v(xpll.divn) v(xpll.d1p) v(xpll.d1n) v(xpll.d2p) v(xpll.d2n) v(xpll.c500) v(fb) v(en_div_n)
 .control
