@@ -149,8 +149,8 @@ presets, clear lol, calibrate), presets of band and fine code, N select (00 /4, 
 four 12-bit loop gains, and read-only STATUS (lock, lol, cal_fail, standby, gear, sequencer
 state), FINE, BAND, INT (integrator), DTRIM (the trim's count).
 
-Start-up: release `rst_n` with `ref` running. With cal_en (the reset value), the sequencer
-holds the ring and dividers off for 8 cycles (bias), starts them, searches the band for the
+Start-up: release `rst_n` with `ref` running. en_dco and en_div are low from reset. With cal_en
+(the reset value), the sequencer holds the ring and dividers off for 8 cycles (bias), starts them, searches the band for the
 selected N (fb edges counted over 64 cycles a trial), trims the DCO gain (two 128-cycle counts
 at fine codes 32 and 224: the fine preset and the gains' scale), restarts the dividers, locks,
 then restarts them once more to learn the restart's phase offset, and locks again: `lock` rises
@@ -162,15 +162,26 @@ a frequency error beyond the held codes' reach (the fb count over 32 cycles off 
 one, or the integrator at its end) starts a new band search. `cal_fail` means that the band
 search or the trim could not place the target in the DCO's range (or a new search after a
 frequency error failed as well): the ring and dividers are off and the logic waits for CMD
-calibrate or reset.
+calibrate or reset. A CMD calibrate written while the sequencer is busy is held and taken when
+it next reaches RUN, standby or cal_fail; a gain byte written after a calibration takes effect
+within 5 cycles, scaled by the trim's ratio while trim_en is set (docs/logic.md, "Register
+map").
 
-Supplies: ramp vcc and vdd in 20 ns or slower, in either order (a 10 ns vcc ramp puts up to 1.63
-V on the level shifter's thin-oxide gate; `make supply-ramps`, schematic, 2026-12-20). Not yet
-right (signoff/pending, docs/states.md): while the supplies ramp, the bandgap's and the level
-shifter's HBTs pass the device model's 1.6 V Vce limit for a moment; in standby the IP draws
-10.5 mW at tt (8.5 / 12.7 mW at slow / fast) of which about 8 mW goes to blocks that are not
-gated yet; and the BB-PFD's first decisions after a standby read "up" where the feedback comes
-back early, which the model's relock figures leave out.
+Supplies (docs/states.md, "Supply order and power-on"): **vdd first, then vcc** at power-up,
+and vcc first at power-down: with vcc up and vdd absent the DCO's thin-oxide tail switches would
+sit at 2.0 V of drain with gate and source at 0 V (read from the netlist, not simulated; the
+DCO's redesign makes them hv devices). Ramp each supply in 20 ns or slower (a 10 ns vcc ramp
+puts up to 1.63 V on the level shifter's thin-oxide gate; `make supply-ramps`, schematic,
+2026-12-20). **vcc final at least 0.1 us before `rst_n` is released**: the DAC's currents settle
+within 121 ns of vcc at slow, and the sequencer's bias wait is 80 ns; with vdd first and rst_n
+released before vcc is up, the trim would count nothing and end in cal_fail. Not yet right
+(signoff/pending, docs/states.md): while the supplies ramp, the level shifter's pair passes
+npn13G2's 1.6 V Vce limit for a moment at fast (1.69 V; its higher-voltage pair was built and
+withdrawn, docs/failures/cml2cmos-npn13g2v-wake.md); in standby the IP draws 8.99 mW at tt
+(7.24 / 10.86 mW at slow / fast at their own temperatures, 6.39 to 13.36 mW over -40 to 125 C;
+`make standby`, schematic, 2026-12-21), of which the DCO's followers and output buffers, not
+gated yet, draw 5.92 mW at tt. The dividers' followers are switched off in standby (cml_div2's
+`enf`, from en_dco) and the logic's loop filter and counters stop on a kit clock gate.
 
 ## Set-up and use
 
@@ -195,7 +206,8 @@ Longer runs, outside the sign-off, each recorded in docs/ where its results are 
     make bgr-startup  # the bandgap from slow and fast vcc ramps and brown-outs (docs/states.md)
     make supply-ramps # the level shifter through vcc and vdd ramps in both orders (docs/states.md)
     make bbpfd-wake   # the BB-PFD's first decisions after standby (docs/states.md)
-    make standby      # every block's supply current in standby (docs/states.md)
+    make standby      # every block's supply current in standby, 3 corners x 3 temperatures (docs/states.md)
+    make restart      # the divider chain's first fb edge over off-times and release phases (docs/states.md)
 
 ## Sign-off
 
@@ -217,7 +229,7 @@ circuits/dco.spice, extraction, and the block alone at the DAC's two ends at thr
 | benches/ | ngspice decks of the block benches; `loop.tcl`, the closed-loop bench |
 | rtl/, tb/ | the logic (SystemVerilog) and its benches and co-simulation wrapper |
 | model/ | the behavioural loop: Verilog-A DCO, loop deck, co-simulation build |
-| layout/ | the drawn DCO: `dco.tcl` (Magic), `kit_gds.py` (the kit's HBT cells, resistor layers), `plot_layout.py` (the picture) |
+| layout/ | the drawn DCO: `dco.tcl` (Magic, 349 lines of code), `build.sh` and `extract.sh` (its build and extraction), `kit_gds.py` (the kit's HBT cells, resistor layers), `xor_check.py` (a GDS against another, layer by layer), `merge_fingers.tcl`, `plot_layout.py` (the picture) |
 | measure/ | measurement code (Python), with tests/ (pytest) |
 | signoff/ | the sign-off configurations (`jetrelock.toml`, the whole IP; `dco.toml`, the drawn block), the locked limits copy, `pending` |
 | docs/ | architecture, logic notes, design-failure notes (docs/failures/), datasheet |
@@ -226,4 +238,4 @@ circuits/dco.spice, extraction, and the block alone at the DAC's two ends at thr
 
 ngspice 45 (with d_cosim), Verilator, Icarus Verilog, OpenVAF, Yosys, Magic 8.3 (the kit's
 sg13g2 tech), KLayout's Python module (`$PYTHON_EXE`, for the kit's HBT cells and the layout
-picture), Tcl 8.6, Python 3 with numpy, matplotlib and pytest, the IHP SG13G2 kit, and `signoff`.
+picture), Tcl 8.6, Python 3 with numpy, matplotlib, pytest and klayout (requirements.txt), the IHP SG13G2 kit, and `signoff`.
