@@ -42,15 +42,11 @@
 * before the brown-outs), its final currents and its overshoot; and the worst of them, the PTAT
 * and CTAT currents and the largest Vce of XQ3, XQ4 and XQ6 over the whole run.
 * Time step: at most 20 ns (the settling times' resolution); the supplies' corners are
-* breakpoints. Integration by trap (the project's usual). With the bandgap's first cut (resistors
-* in XQ3's and XQ6's collectors) trap stalled at the fast corner, -40 C, 20.07 us, as b05
-* collapsed (timestep too small in its XQ4), and the deck ran by gear; with the diodes in their
-* place gear stalled there at the same time and device (signoff sim of this bench at that point,
-* 2026-12-21)
-* and trap runs at all nine points. On the first cut, at the eight points where both ran, gear's
-* figures agreed with trap's (settling times within 1 ns, Vce within 14 mV, currents to the
-* printed digits: the states notes, "Bandgap start-up").
-.options method=trap reltol=1e-4
+* breakpoints. Integration by gear: with trap the transient stalled at the fast corner, -40 C,
+* 20.07 us, as b05 collapsed (timestep too small in its XQ4); at the eight points where both ran
+* gear's figures agree with trap's (settling times within 1 ns, Vce within 14 mV, currents to
+* the printed digits: the states notes, "Bandgap start-up").
+.options method=gear reltol=1e-4
 
 .subckt bgr_load vcc vdd vss ibdac ibdiv
 XMD ibdac ibdac vcc vcc sg13_hv_pmos w=0.5u l=1u ng=1 m=1016 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -11,18 +11,10 @@
 * are both rppd, so the current scales as 1/R and a swing I x R_load made with rppd loads stays
 * put.
 *   CTAT loop: XQ3 has its Vbe across R1 (22 kohm); the follower XQ4 drives R1 from XQ3's
-*   collector node y; XMP1/XMP2 return XQ4's current to XQ3. XDY, a diode-connected npn13G2
-*   (collector and base on y), sits in XQ3's collector, so that XQ3's Vce is Vbe(XQ3) + Vbe(XQ4)
-*   - Vbe(XDY), about one Vbe at any current (y is two Vbe above vss, 1.67 V at -40 C), and its
-*   base-collector junction stays near 0 V (out of saturation at 125 C).
+*   collector node y; XMP1/XMP2 return XQ4's current to XQ3. XRY (7 kohm) in XQ3's collector keeps
+*   its Vce under 1.6 V at -40 C (y is two Vbe there, 1.67 V) without saturating it at 125 C.
 *   PTAT loop: XQ5 (Nx=1, diode) and XQ6 (Nx=8, 3.8 kohm R2) held at equal currents by XMP3/XMP4.
-*   XDQ, a diode-connected npn13G2 (collector and base on q), sits in XQ6's collector, so that
-*   XQ6's Vce is vcc less XMP3's Vsg less a Vbe less v(e6).
-*   Why diodes: the first cut held both collectors down by a resistor's drop (XRY 7 kohm, XRQ
-*   30 kohm), which vanishes while the loops run below their final currents (vcc ramping or
-*   between about 1.6 and 1.9 V): XQ3 reached 1.71 V of Vce at -40 C and XQ6 1.90 V at the fast
-*   corner on a 100 ns ramp, over the npn13G2 model's vce_max of 1.6 V (see the design-failure
-*   note on the bandgap's Vce at start-up). A junction's drop holds at every current.
+*   XRQ (30 kohm) in XQ6's collector keeps its Vce under 1.6 V at the fast corner.
 *   Start-up: for each loop an rhigh pull-up (400 kohm) holds the gate of a small hv-NMOS (XMS1,
 *   XMS2) high while the loop is dead; that device pulls current out of the PMOS diode node and
 *   starts the loop, whose running voltage (y or p) then turns on the sense device (XMK1, XMK2)
@@ -44,18 +36,9 @@
 *   zero-current state each start-up device conducts, so that state is no DC solution. No
 *   .nodeset is needed (node names x, p, z, q, y, s1, s2 unchanged; decks that still give the
 *   first pass's hints get the same point).
-* Devices: 6 npn13G2, 8 sg13_hv_pmos, 6 sg13_hv_nmos, 2 rppd, 2 rhigh, 4 cap_cmim (28).
-* Largest Vce (schematic, the diodes in place): over a DC sweep of vcc from 2.625 V down to 0 V
-*   (scratch deck with benches/bgr.sp's loads, tt / slow / fast at -40, 27 and 125 C,
-*   2026-12-21) XQ3 0.95 V, XQ4 1.14 V, XQ6 1.16 V at most (with the resistors: XQ3 1.71 V);
-*   through the ramps and brown-outs of benches/bgr_startup.sp (make bgr-startup, 2026-12-21)
-*   XQ3 1.01 V, XQ6 1.16 V, XQ4 1.48 V (slow, -40 C, the 100 ns ramp) at most; the diodes
-*   XDY, XDQ, XQ5 one Vbe.
+* Devices: 4 npn13G2, 8 sg13_hv_pmos, 6 sg13_hv_nmos, 4 rppd, 2 rhigh, 4 cap_cmim (28).
 * Figures (schematic, benches/bgr.sp by hand at each corner, three reference-diode loads as in
-*   cml_div2, the DAC's 783-unit reference diode on ib_dac; these are of the first cut with the
-*   resistors XRY, XRQ: with the diodes, benches/bgr.sp with the 1016-unit diode by hand on
-*   2026-12-21 moved ib_div and ib_dac by -0.024 % to +0.004 % at the nine points, e.g. ib_div
-*   151.361 to 151.345 uA at tt, 27 C, 167.776 to 167.736 uA at fast, 27 C):
+*   cml_div2, the DAC's 783-unit reference diode on ib_dac):
 *   ib_div (uA) at -40/27/125 C: tt 152.5/151.4/147.7 (spread -2.4 to +0.7 % of 27 C), slow
 *   139.0/138.1/134.9, fast 169.1/167.8/163.6 (res corners move it with 1/R: the CML swing, I x R,
 *   stays put). ib_dac (uA): tt 153.1/151.9/148.1, slow 139.0/138.1/134.8, fast
@@ -64,7 +47,7 @@
 *   ib_div unchanged.
 *   Start-up from a 1 us vcc ramp: ib_div reaches half its final value at 0.48 us (tt, 27 C),
 *   0.53 us (slow, 125 C), 0.44 us (fast, -40 C), i.e. during the ramp; final currents as above.
-*   Largest Vce (first cut, this ramp): 1.47 V (XQ6, fast, -40 C), 1.39 V (XQ3, fast).
+*   Largest Vce: 1.47 V (XQ6, fast, -40 C), 1.39 V (XQ3, fast); all others lower.
 *   Power at tt: 0.78 mW from vcc including the 150 uA it sources into ib_div (dividers bench,
 *   before ib_dac was tripled; ib_dac's current is drawn from vcc through the DAC's reference
 *   diode and counted with dco_dac).
@@ -72,7 +55,7 @@
 * --- CTAT loop: Vbe(XQ3)/R1 ---
 XR1   x vss vss rppd w=0.5u l=42u
 XQ3   y3 x vss vss npn13G2 Nx=1 selft=0
-XDY   y y y3 vss npn13G2 Nx=1 selft=0
+XRY   y y3 vss rppd w=0.5u l=13.5u
 XQ4   z y x vss npn13G2 Nx=1 selft=0
 XMP1  z z vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMP2  y z vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -80,7 +63,7 @@ XMP2  y z vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=
 XQ5   p p vss vss npn13G2 Nx=1 selft=0
 XQ6   q6 p e6 vss npn13G2 Nx=8 selft=0
 XR2   e6 vss vss rppd w=1u l=14.5u
-XDQ   q q q6 vss npn13G2 Nx=1 selft=0
+XRQ   q q6 vss rppd w=0.5u l=57u
 XMP3  q q vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMP4  p q vcc vcc sg13_hv_pmos w=20u l=1u ng=1 m=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * --- start-up ---

@@ -27,52 +27,41 @@ units on the same gate line, steered as at band 4 code 128), in one transient of
 100 ns. Settling: both currents within 1 % of their values over the last 5 us, for good,
 counted from the moment vcc is back at its final value (negative: inside 1 % before that).
 "Started": both final currents within 1 % of the running state (the brown-out instances' before
-their dip). Run: `make bgr-startup` (STATES_J=1) on 2026-12-21, the bandgap with its two
-diode-connected collector devices (circuits/bgr.spice), integration by trap, 3 corners x -40,
-27, 125 C, 174 s on one thread (nine runs one after the other). The largest Vce is over the
-whole run and every instance (ramps and brown-outs); "settled" is the static state.
+their dip). Run: `make bgr-startup`, 3 corners x -40, 27, 125 C, 326 s on one thread (nine runs
+one after the other).
 
-| corner | C | ib_div / ib_dac settled (uA) | settle, 100 us ramp (ns) | settle, 100 ns ramp (ns) | settle after brown-outs, worst (ns) | overshoot after brown-outs, worst (%) | all started | PTAT v(e6)/R2 (VT ln 8 / R2) (uA) | CTAT v(x)/R1 (uA) | largest Vce XQ3 / XQ4 / XQ6 (V) | largest Vce settled (V) |
+| corner | C | ib_div / ib_dac settled (uA) | settle, 100 us ramp (ns) | settle, 100 ns ramp (ns) | settle after brown-outs, worst (ns) | overshoot after brown-outs, worst (%) | all started | PTAT v(e6)/R2 (VT ln 8 / R2) (uA) | CTAT v(x)/R1 (uA) | largest Vce XQ3 / XQ6 while ramping (V) | largest Vce settled (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 152.4 / 153.2 | -13045 | 4.8 | 6.7 | 4.48 | yes | 11.38 (11.10) | 39.16 | 1.005 / 1.328 / 0.803 | 0.833 |
-| tt | 27 | 151.3 / 151.9 | -13675 | 4.7 | 7.1 | 4.71 | yes | 14.69 (14.17) | 35.45 | 0.897 / 1.276 / 0.858 | 0.858 |
-| tt | 125 | 147.7 / 148.1 | -14247 | 6.2 | 8.2 | 4.90 | yes | 19.44 (18.46) | 29.42 | 0.793 / 1.210 / 0.991 | 0.991 |
-| slow | -40 | 139.0 / 139.1 | -12322 | 13.5 | 6.9 | 4.49 | yes | 10.35 (10.11) | 35.81 | 1.013 / **1.484** / 0.924 | 0.838 |
-| slow | 27 | 138.1 / 138.1 | -12812 | 12.4 | 8.1 | 4.98 | yes | 13.35 (12.90) | 32.49 | 0.903 / 1.424 / 0.888 | 0.767 |
-| slow | 125 | 134.9 / 134.9 | -13162 | 6.1 | 9.2 | 5.24 | yes | 17.67 (16.81) | 27.08 | 0.820 / 1.330 / 0.819 | 0.818 |
-| fast | -40 | 169.0 / 170.5 | -13589 | 6.6 | 6.0 | 4.28 | yes | 12.62 (12.31) | 43.33 | 0.976 / 1.150 / 0.956 | 0.956 |
-| fast | 27 | 167.7 / 169.0 | -14316 | 6.6 | 6.4 | 4.38 | yes | 16.30 (15.71) | 39.18 | 0.885 / 1.120 / 1.030 | 1.030 |
-| fast | 125 | 163.6 / 164.6 | -14813 | 5.8 | 7.3 | 4.53 | yes | 21.60 (20.47) | 32.42 | 0.776 / 1.143 / 1.159 | 1.159 |
+| tt | -40 | 152.5 / 153.2 | -13016 | -0.8 | 7.7 | 4.82 | yes | 11.39 (11.10) | 39.15 | **1.709** / 1.307 | 1.395 |
+| tt | 27 | 151.4 / 152.0 | -13639 | 25.8 | 8.2 | 4.92 | yes | 14.70 (14.17) | 35.45 | 1.565 / 1.572 | 1.275 |
+| tt | 125 | 147.7 / 148.1 | -14225 | -0.7 | 9.4 | 5.15 | yes | 19.45 (18.46) | 29.41 | 1.327 / 1.188 | 1.078 |
+| slow | -40 | 139.0 / 139.1 | -12330 | 17.0 | 8.8 | 5.08 | yes | 10.37 (10.11) | 35.81 | **1.716** / 1.451 | 1.404 |
+| slow | 27 | 138.1 / 138.1 | -12823 | 20.5 | 9.4 | 5.21 | yes | 13.36 (12.90) | 32.49 | 1.572 / 1.394 | 1.285 |
+| slow | 125 | 134.9 / 134.9 | -13168 | 8.0 | 10.5 | 5.49 | yes | 17.67 (16.81) | 27.08 | 1.338 / 1.173 | 1.092 |
+| fast | -40 | 169.1 / 170.6 | -13440 | 3.5 | 6.8 | 4.49 | yes | 12.64 (12.31) | 43.32 | **1.697** / 1.432 | 1.432 |
+| fast | 27 | 167.8 / 169.0 | -14110 | 32.2 | 7.3 | 4.57 | yes | 16.31 (15.71) | 39.18 | 1.554 / **1.903** | 1.337 |
+| fast | 125 | 163.6 / 164.6 | -14692 | 0.2 | 8.2 | 4.77 | yes | 21.60 (20.47) | 32.42 | 1.312 / 1.412 | 1.206 |
 
-- Every HBT of the bandgap stays within the npn13G2 model's vce_max of 1.6 V at every point,
-  through both ramps and every brown-out: at most 1.484 V (XQ4, the CTAT loop's follower, slow,
-  -40 C, the 100 ns ramp); XQ3 at most 1.013 V and XQ6 1.159 V; the diode-connected XDY, XDQ and
-  XQ5 sit at one Vbe. With the first cut's collector resistors (this section's run of
-  2026-12-20) XQ3 reached 1.716 V at -40 C and XQ6 1.903 V at fast, 27 C:
-  docs/failures/bgr-startup-vce.md.
-- DC: a sweep of vcc from 2.625 V down to 0 V (scratch deck with benches/bgr.sp's loads,
-  ngspice DC sweep, tt / slow / fast at -40, 27 and 125 C, 2026-12-21) gives at most 0.951 V on
-  XQ3, 1.143 V on XQ4 and 1.159 V on XQ6 at any vcc (with the resistors: XQ3 1.713 V, slow,
-  -40 C).
 - The bandgap starts from both ramps and after every brown-out at every point: no state stays
-  dead or elsewhere. The worst settling is 13.5 ns after a 100 ns ramp reaches vcc (slow,
-  -40 C); from the 100 us ramp the currents are within 1 % some 12 to 15 us before vcc is (at
-  about 2.2 V); after a brown-out within 9.2 ns, with an overshoot of both currents of up to
-  5.2 % (slow, 125 C) on the way. The figures' time resolution is the run's step, at most 20 ns
-  and much finer on the supplies' edges.
-- The currents: the diodes moved ib_div and ib_dac by -0.024 % to +0.004 % against the
-  resistors at the nine points (benches/bgr.sp by hand, both forms, 2026-12-21; ib_div 151.361
-  to 151.345 uA at tt, 27 C), and this table's settled currents equal the former run's within
-  0.1 uA. PTAT 14.69 uA and CTAT 35.45 uA at tt, 27 C; VT ln 8 / R2 with the simulated R2
-  (3.795 kohm there) is 14.17 uA, and the simulated current lies 2.5 to 5.5 % above it.
-- Integration: trap. With the first cut trap stalled at fast, -40 C (20.07 us, timestep too
-  small in b05's XQ4 as it collapsed) and the bench ran by gear; with the diodes gear stalls
-  there at the same time and device (signoff sim of the bench at that point, 2026-12-21) and
-  trap runs at every point. An earlier form of the deck, with the brown-out instances started
-  by a 1 us ramp, stalled at tt, -40 C. Accuracy study (first cut, `make bgr-startup` with trap,
-  then with gear, 2026-12-20, at the eight points where both ran): every started and settled
-  flag equal; settling times within 0.98 ns; overshoots within 0.18 points; every Vce within
-  14 mV; currents, PTAT and CTAT equal to the printed digits.
+  dead or elsewhere. The worst settling is 32 ns after a 100 ns ramp reaches vcc (fast, 27 C);
+  from the 100 us ramp the currents are within 1 % some 12 to 15 us before vcc is (at about
+  2.2 V); after a brown-out within 11 ns, with an overshoot of both currents of up to 5.5 %
+  (slow, 125 C) on the way. The figures' time resolution is the run's step, at most 20 ns and
+  much finer on the supplies' edges.
+- The core's currents: PTAT 14.70 uA and CTAT 35.45 uA at tt, 27 C (the first cut's header had
+  17 and 38 uA); VT ln 8 / R2 with the simulated R2 (3.795 kohm there) is 14.17 uA, and the
+  simulated current lies 3.7 % above it at tt, 27 C and 2.6 to 5.5 % above it elsewhere.
+- XQ3 passes the HBT's 1.6 V at -40 C while vcc passes about 1.8 V (every corner), and XQ6 at
+  fast, 27 C at the end of the 100 ns ramp: docs/failures/bgr-startup-vce.md.
+- Integration: gear. With trap (the project's usual) one run stalled (fast, -40 C, 20.07 us,
+  timestep too small in b05's XQ4 as it collapsed), and an earlier form of the deck, with the
+  brown-out instances started by a 1 us ramp, stalled at tt, -40 C. Accuracy study: the same
+  deck with trap at the eight points where it ran against gear (`make bgr-startup` with trap,
+  then with gear, 2026-12-20): every started and settled flag equal; settling times within
+  0.98 ns (settle after the 100 ns ramp at slow, -40 C: 18.0 with trap, 17.0 with gear); overshoots within
+  0.18 points (the 100 ns ramp at tt, 125 C: 0.81 with trap, 0.99 % with gear); every Vce within 14 mV;
+  currents, PTAT and CTAT equal to the printed digits. So gear leaves each figure that this
+  section gives unchanged at its printed resolution but the few above.
 - Operating point: the deck starts every bandgap from 0 V with its supply at 0 V (uic), the
   circuit's DC state there; with ngspice's operating point in its place the instances at 0 V
   stopped it at -40 C at slow and fast (timestep too small at the initial point).

@@ -18,13 +18,16 @@ While vcc ramps, the loops run below their final currents: the drops shrink, y s
 up and XQ3's collector follows it (with MP2 in triode at vcc near 1.8 V); XQ6's collector follows
 vcc less MP3's Vsg at a small current. A resistor can't hold a Vce at every current.
 
-**Fix (made 2026-12-21).** Hold each collector one junction below its node instead of one
-resistor drop: in circuits/bgr.spice `XRY y y3 vss rppd w=0.5u l=13.5u` became a
+**Fix proposed (not made).** Hold each collector one junction below its node instead of one
+resistor drop: in circuits/bgr.spice replace `XRY y y3 vss rppd w=0.5u l=13.5u` by a
 diode-connected npn13G2 (`XDY y y y3 vss npn13G2 Nx=1 selft=0`, collector and base on y), so
-that XQ3's Vce is Vbe(XQ3) + Vbe(XQ4) - Vbe(XDY), about one Vbe at any current, and
-`XRQ q q6 vss rppd w=0.5u l=57u` became `XDQ q q q6 vss npn13G2 Nx=1 selft=0`, so that XQ6's
-Vce is vcc less XMP3's Vsg less a Vbe less v(e6). Both keep the collectors out of saturation
-(the base-collector junctions stay near 0 V); the device count stays 28.
+that XQ3's Vce is Vbe(XQ3) + Vbe(XQ4) - Vbe(XDY), about one Vbe (0.6 to 0.9 V over temperature)
+at any current, and `XRQ q q6 vss rppd w=0.5u l=57u` by `XDQ q q q6 vss npn13G2 Nx=1 selft=0`,
+so that XQ6's Vce is vcc less MP3's Vsg less a Vbe less v(e6), under 1.0 V settled. Both keep
+the collectors out of saturation (the base-collector junctions stay near 0 V). Each changes the
+mirrors' drain voltages, so the currents over temperature move: benches/bgr.sp at every corner
+and temperature and `make bgr-startup` again, then the dividers and model benches (the currents
+bias every CML block and the DAC).
 
 **Run.** `make bgr-startup` on 2026-12-20 (nine runs, one thread, 326 s; figures by
 measure.states bgr: vce3_v_K, vce6_v_K of each instance). The proposed change was simulated in
@@ -37,7 +40,8 @@ table's (ib_div 151.35 uA at tt, 27 C against 151.36), every instance started an
 not known. The mirrors' figures over temperature (benches/bgr.sp) and the blocks' benches were
 not run with it.
 
-**Result (2026-12-21).** `make bgr-startup` (STATES_J=1, nine runs, 174 s, schematic): every
+**Built, measured and withdrawn (2026-12-21).** The diode-connected devices were made in
+circuits/bgr.spice and run: `make bgr-startup` (STATES_J=1, nine runs, 174 s, schematic): every
 instance started and settled at every point (worst 13.5 ns after the 100 ns ramp, slow,
 -40 C); the largest Vce over every ramp and brown-out is 1.013 V on XQ3, 1.159 V on XQ6 and
 1.484 V on XQ4 (slow, -40 C, 100 ns ramp), settled at most 1.159 V. A DC sweep of vcc from
@@ -49,3 +53,16 @@ trap, which is now the bench's integration (docs/states.md, "Bandgap start-up").
 bench at three corners and the model bench at slow ran on the tree with this change and the
 level shifter's (2026-12-21; their figures are in the level shifter's note and the noise
 notes); neither was run for this change alone (the currents moved by under 0.03 %).
+
+Withdrawn the same day: with the dividers' latch preset (circuits/cml_div2.spice) also in, one
+of the noise deck's sixteen held operating points at slow (benches/noise.tcl, phase 13 of 16,
+band 4 code 147) found no operating point (true gmin and source stepping failed, singular
+matrix at XQ3's internal collector node), with and without noopiter and at gmin 1e-12; the same
+held point converged with the bandgap as it was and the preset, and with the diodes and the
+dividers without their preset (0.2 to 15 ns runs of that bench run's deck, one thread each,
+2026-12-21). The model bench's chain deck at slow and fast was equally fragile with the
+diodes (docs/failures/blocks-chain-op-ib-div-hint.md). The dividers' preset (a restart that
+repeats, which the model's relock rests on) was kept and the bandgap went back to its
+resistors; the diodes need the noise deck's held points made robust first (for example the
+dividers' latch nodes held at their transient values as the ring's are), then the model bench
+at three corners on the result.
