@@ -175,9 +175,10 @@ puts up to 1.63 V on the level shifter's thin-oxide gate; `make supply-ramps`, s
 2026-12-20). **vcc final at least 0.1 us before `rst_n` is released**: the DAC's currents settle
 within 121 ns of vcc at slow, and the sequencer's bias wait is 80 ns; with vdd first and rst_n
 released before vcc is up, the trim would count nothing and end in cal_fail. Not yet right
-(signoff/pending, docs/states.md): while the supplies ramp, the level shifter's pair passes
-npn13G2's 1.6 V Vce limit for a moment at fast (1.69 V; its higher-voltage pair was built and
-withdrawn, docs/failures/cml2cmos-npn13g2v-wake.md); in standby the IP draws 8.99 mW at tt
+(signoff/pending, docs/states.md): while vcc ramps, the bandgap's core HBTs pass npn13G2's
+1.6 V Vce limit (up to 1.90 V; XQ3 also for vcc held between 1.61 and 1.89 V) and the level
+shifter's pair does for a moment at fast (1.69 V); a fix for each was built, met its rating and
+was withdrawn (docs/failures/bgr-startup-vce.md, docs/failures/cml2cmos-npn13g2v-wake.md); in standby the IP draws 8.99 mW at tt
 (7.24 / 10.86 mW at slow / fast at their own temperatures, 6.39 to 13.36 mW over -40 to 125 C;
 `make standby`, schematic, 2026-12-21), of which the DCO's followers and output buffers, not
 gated yet, draw 5.92 mW at tt. The dividers' followers are switched off in standby (cml_div2's
