@@ -6,14 +6,14 @@
 #                  bandwidth, jitter estimate); make logic-bench: the logic's self-checking bench
 #   make layout    the drawn DCO (layout/dco.tcl in Magic) into build/layout/dco.gds; make extract:
 #                  its extraction with the MOSFET fingers merged (layout/extract.sh; not signed off)
-#   make bgr-startup, supply-ramps, bbpfd-wake, standby, restart: the blocks in every state (not
-#                  sign-off benches; docs/states.md)
+#   make bgr-startup, supply-ramps, bbpfd-wake, standby: the blocks in every state (not sign-off
+#                  benches; docs/states.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: deps build layout extract pytest signoff test lock-tt pending model-tt logic-bench flow \
-	logic-gates bgr-startup supply-ramps bbpfd-wake standby restart
+	logic-gates bgr-startup supply-ramps bbpfd-wake standby
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -98,10 +98,6 @@ supply-ramps: deps
 bbpfd-wake: deps
 	$(call states_run,bbpfd_wake,,3)
 
-# every block's supply current in standby (en_dco, en_div low), 3 corners x 3 temperatures
+# every block's supply current in standby (en_dco, en_div low), 3 corners
 standby: deps
-	$(call states_run,standby,--at temp=$(STATES_TEMPS),9)
-
-# the divider chain's first fb edge after en_div over off-times and release phases, 3 corners
-restart: deps
-	$(call states_run,restart,,3)
+	$(call states_run,standby,,3)

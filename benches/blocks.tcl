@@ -64,13 +64,13 @@
 #              for 2.0 GHz, s1 s0 = 01
 #              (/5, N = 20), the reference held low through a kit buffer, each phase output
 #              loaded by 20 fF. The DCO is enabled at 0.1 ns and en_div rises 20 ns later, at
-#              20.1 ns, as a wake releases it (WAKE_N = 2 reference cycles after en_dco: the
-#              dividers' latches are preset while en_div is low and en_dco high, which takes
-#              about 13 ns to settle, docs/states.md "Restart of the divider chain"; the DCO is
-#              within 0.2 % of its frequency 1.2 to 3.1 ns after enable: the tuning bench's
-#              record). Until 2026-12-21 en_div rose at 3 ns, before the preset had settled, so
-#              that twake was not the one a wake repeats. The run ends 13 ns after en_div, past
-#              the first fb edge (5.5 to 8.6 ns after en_div at fast to slow, make restart). twake runs from en_div's rising
+#              20.1 ns, as a wake releases it (WAKE_N = 2 reference cycles after en_dco; the DCO
+#              is within 0.2 % of its frequency 1.2 to 3.1 ns after enable: the tuning bench's
+#              record). Until 2026-12-21 en_div rose at 3 ns. Which 500 MHz edge the counter
+#              counts first depends on the dividers' history (docs/failures/
+#              cml-div2-preset-model-bench.md), so twake is this release's, not every wake's.
+#              The run ends 13 ns after en_div, past the first fb edge (6.7 to 9.7 ns after
+#              en_div at fast to slow). twake runs from en_div's rising
 #              edge at its inverter's input (half vdd: its complement's falling edge) to fb's
 #              first rising edge; tdiv_first is that edge's delay from the DCO's CML pair to
 #              fb, traced stage by stage (measure.blocks chain), a note: the model takes

@@ -92,14 +92,7 @@
 * the 2.8 GHz run at slow took 95 s with KLU and 96 s with Sparse (with three counters), 34.45 and
 * 34.52 s without them (hand runs, 2026-12-20).
 * Saved vectors: only those written (.save in each of the two circuits).
-* Operating point: one .nodeset hint, v(ib) = 0.88 V on the dividers' bias line (the loop and
-* model decks' hint on ib_div). Without it, once cml_div2 had its latch preset and its tails'
-* resistors, the fast corner's transient operating point failed (dynamic gmin, true gmin and
-* source stepping: the bandgap's XQ3 at -40 C), where before it had converged by dynamic gmin
-* stepping alone: an ideal 100 kohm across the tail switches (shorted by 40 ohm while running)
-* was enough to stop it, so the convergence was at its edge (design-failure note "dividers
-* bench: the operating point at fast hung on the divider's netlist"; see also the one on the
-* bandgap's operating point). With the hint it converges at every corner.
+* Operating point: no .nodeset hints (see the design-failure note on the bandgap's operating point).
 *
 * Figures (schematic dividers, this deck, `signoff sim signoff/jetrelock.toml dividers --corner
 * C`, runs build/sim/div_tt, div_slow, div_fast, 2026-12-20; tt / slow / fast):
@@ -163,8 +156,6 @@ XB1  s1 s1x vdd 0 sg13g2_buf_1
 
 * bias: the real bandgap; ib_dac returns through a 0 V meter to a node one hv-PMOS Vgs below vcc
 XBG  vcc_bg 0 ibdac ib bgr
-* a hint on the dividers' bias line, as the loop and model decks give it (operating point, below)
-.nodeset v(ib)=0.88
 XMD  dref dref vcc vcc sg13_hv_pmos w=10u l=1u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 Vmdac dref ibdac 0
 
@@ -181,10 +172,10 @@ Cwip inp 0 20f
 Cwin inn 0 20f
 
 * the chain
-XD1 vcc_d1 0 ib en en inp inn o1p o1n cml_div2
+XD1 vcc_d1 0 ib en inp inn o1p o1n cml_div2
 Cw1p o1p 0 20f
 Cw1n o1n 0 20f
-XD2 vcc_d2 0 ib en en o1p o1n o2p o2n cml_div2
+XD2 vcc_d2 0 ib en o1p o1n o2p o2n cml_div2
 Cw2p o2p 0 20f
 Cw2n o2n 0 20f
 XLS vcc_ls vdd_ls 0 ib en o2p o2n c500 cml2cmos

@@ -47,7 +47,7 @@ Rsn sn d1n 150
 Cwd1p d1p vss 4.5f
 Cwd1n d1n vss 4.5f
 xben en vdd vdd vss sg13g2_buf_1
-xdiv vcc vss ib en en d1p d1n d2p d2n cml_div2
+xdiv vcc vss ib en d1p d1n d2p d2n cml_div2
 Cwd2p d2p vss 4.5f
 Cwd2n d2n vss 4.5f
 xls vcc vdd vss ib en d2p d2n c500 cml2cmos

@@ -153,7 +153,7 @@ Cl6 clk6 0 20f
 Cl7 clk7 0 20f
 * the DCO's next stage: the first divide-by-2, its outputs loaded by an estimate of the second
 * divider's clock pair and wire (20 fF each)
-XD1 vcc 0 ibd en en divp divn d1p d1n cml_div2
+XD1 vcc 0 ibd en divp divn d1p d1n cml_div2
 Cld1p d1p 0 20f
 Cld1n d1n 0 20f
 

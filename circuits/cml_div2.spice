@@ -1,13 +1,8 @@
 * cml_div2: CML master-slave divide-by-2 (IHP SG13G2, vcc domain)
 *
-* Ports: vcc vss ib en enf inp inn outp outn (the plan's, with enf added for standby)
+* Ports: vcc vss ib en inp inn outp outn (as planned)
 *   ib   shared bias line from bgr ib_div; this block's reference diode XQR takes a third of it
 *   en   1.2 V CMOS, high = run; low opens the tail switches and stops both latch tails
-*   enf  1.2 V CMOS, high = the output followers on; low opens their return switch (standby).
-*        The IP drives it from en_dco (circuits/pll.spice), so the followers come on with the
-*        ring, 20 ns before en rises on a wake, and stay on through the learning restart. With
-*        enf high and en low it also presets both latches (below); it carries 4.8 uA into the
-*        preset's pull-up while en is high, none while en or enf is low
 *   inp/inn  CML clock pair (emitter-follower levels, high about vcc - 0.85 V)
 *   outp/outn  CML output pair, emitter followers inside the block (CML interface)
 *
@@ -30,74 +25,29 @@
 * divider switches"). The price is a looser mirror: swing 0.33 to 0.43 V over the corners. The
 * followers pull down through 11.5 kohm rppd (from about 1.5 V, 115 to 150 uA, nearly constant
 * over the swing), not mirrored sinks: a sink emitter at 0.1 V would put its Vce at 1.7 V at the
-* fast corner. Both pull-downs return to vss through one sg13_hv_nmos switch XMF (gate enf,
-* 80 um in 8 fingers at L = 0.45 um): the two currents are complementary, so their shared node
-* fr carries a nearly constant 0.26 mA and moves little with the signal; the switch drops 15.5 /
-* 24.6 / 10.8 mV at tt / slow / fast (operating point with en and enf high, the outputs at 1.49
-* to 1.59 V, 2026-12-21, a scratch deck of this block alone), about 1 to 2 % of the pull-downs'
-* 1.5 V. Thick oxide: with the switch open fr floats up toward the emitters, within a junction
-* of vcc, over a thin-oxide device's 1.5 V. With en and enf low (standby) the tails and the
-* followers are off, the collectors rest at vcc and the block draws nothing from vcc but
-* leakage; the next stage's inputs then rest near vcc with their own tails off.
-* Preset (a restart that repeats): with the tails off both collectors of each latch rest at vcc,
-* so when en rises each latch resolves from whatever was left on its nodes, and the first output
-* edges came one, two or three input periods apart from one restart to the next (the restart
-* bench, docs/states.md; the design-failure note "cml_div2: the restart's first edge moved with
-* the dividers' history"). While en is low and enf high (the 20 ns before each release: WAKE, the
-* learning restart's off-time) x = enf and not en (XRX, 250 kohm rhigh from enf; XMX, an lv
-* nmos on en, pulls it to vss while en is high), and two hv nmos switches on x pull about 60 uA
-* each from mp and from sn through 33 kohm rhigh (XRPM, XRPS): mp and sn rest 80 mV under mn
-* and sp (tt), the state that the master tracks from the slave (mp low with sp high), so
-* whichever latch holds when the tails come on keeps its preset and the tracking one follows it;
-* the first toggle then comes at a fixed input edge after the release. x rises over about
-* 10 ns (250 kohm and the switches' gates) after en falls: the preset is within 10 % of its
-* final 80 mV 13 ns after en falls or enf rises (tt, the restart bench's record; nothing yet 3 ns
-* after), so a release needs enf high and en low for about 15 ns before it: WAKE_N = 2 reference
-* cycles and the learning restart's two cycles give 20 ns. x falls within a few tens of ps when
-* en rises. With
-* enf low (standby) x rests at 0 V and the preset draws nothing (the tails' 2 uA below remain); with en high x rests at 6 to
-* 8 mV (operating point) and the switches are off, their rhigh leaving the latch nodes with a
-* femtofarad or two. Thick oxide for the two switches: their drains reach vcc.
-* Each tail switch's drain also returns to vss through 100 kohm of rhigh (XRTOM, XRTOS), so that
-* with en low the tail carries about 2 uA (its emitter at 0.24 V, slow corner) instead of
-* floating: a floating tail's emitter and collector nodes drifted on leakage for far longer than
-* 100 ns (0.44 V 100 ns after en fell, 0.48 V in the DC state, slow corner), and the tail's
-* turn-on, and so the first toggle, moved with them (the design-failure note above). With the
-* 2 uA the nodes settle within 3 ns of en falling; the 2 uA are about 3 mV on the collectors,
-* far under the preset's 80 mV, and the tail switch (40 ohm) shorts the resistor while running.
+* fast corner. Nothing is switched in the followers: with the tails off the collectors rise to
+* vcc, every Vce stays below 1.6 V, and the followers draw their current in standby too.
 * Sizes: tail about 280 uA and load 1.4 kohm (5.2 squares) give a 0.39 V swing at tt; the
 * collector node's RC (about 1.4 kohm x 15 fF) is far below a half period at 3 GHz. The follower
 * current slews 20 fF + the next clock pair at about 5 V/ns.
 * selft=0 on every npn13G2: the kit's maintainers advise it in large circuits and switched HBTs
 * can stall a transient; the self-heating it drops is about 3 K (0.3 mW, Rth about 11 K/mW).
 * Junction areas: as=ad=W x 0.34 um, ps=pd=2(W+0.34 um).
-* Wire loads (estimates): Cw 2 fF on each collector, emitter and tail node and on x, 3 fF on each
-* output.
-* Devices: 17 npn13G2, 10 rppd, 5 rhigh, 3 sg13_lv_nmos, 3 sg13_hv_nmos, 1 cap_cmim (39).
-* Figures (schematic, signoff bench `dividers`, `signoff sim signoff/jetrelock.toml dividers
-* --corner C`, 2026-12-21, with the followers' switch, the latch preset and the tails' resistors,
-* and the bench's v(ib) hint (tt and slow run without it too: the same figures; fast stops
-* without it, see the design-failure note on the bench's operating point at fast): chain from a
-* differential sine at the
-* DCO's least swing at the corner, 355 / 340 / 360 mV p-p per side through 275 / 410 / 185 ohm,
+* Wire loads (estimates): Cw 2 fF on each collector, emitter and tail node, 3 fF on each output.
+* Devices: 17 npn13G2, 10 rppd, 2 sg13_lv_nmos, 1 cap_cmim (30).
+* Figures (schematic, signoff bench `dividers`: chain from a differential sine at the DCO's
+* least swing at the corner, 305 / 300 / 310 mV p-p per side through 210 / 280 / 140 ohm,
 * biased by bgr; tt / slow / fast):
-*   divides correctly at every swept input (1.0, 2.0, 2.4 GHz and the corner's top, 3.4 / 2.8 /
-*   4.2 GHz) at all three corners: fmax_ghz 3.4 / 2.8 / 4.2, each a lower bound; the counters'
-*   recovery 9 cases, 0 failures at each corner.
-*   Output swing per side 386.6-393.0 / 329.0-334.3 / 418.2-428.2 mV (391-395 / 333-336 /
-*   427-429 with the switch alone: the preset's rhigh and switch load mp and sn a few fF more
-*   than mn and sp); high level vcc - 0.80 / 0.70 / 0.86 V.
-*   Power from vcc 1.972 / 1.510 / 2.468 mW (first instance; the second 1.969 / 1.506 / 2.466),
-*   against 1.98 / 1.52 / 2.48 before the followers' switch (its drop takes about 1 % of the
-*   followers' current), plus 4.8 uA from enf. Chain delay at 2.0 GHz 532.7 / 760.9 / 388.5 ps
-*   (532.1 / 756.0 / 388.1 before the switch).
-*   Restart (the restart bench, make restart, 2026-12-21): the first fb edge after en_div within
-*   4.7 / 7.5 / 3.3 ps over the DC standby state, 20 ns, 100 ns and 1 us off at each phase,
-*   where it moved by up to 0.97 / 0.97 / 1.47 ns before the preset (docs/states.md).
+*   divides correctly at every swept input (1.0, 1.6, 2.0, 2.4, 2.8, 3.4, 4.0 GHz) at all three
+*   corners. (The slow corner's stall at the last step of the 2.0 GHz run, which had voided that
+*   corner, was the bench's stop time; see the design-failure note "dividers bench: last step of
+*   a run shrinks to a rounding remainder".)
+*   Output swing per side 386-397 / 331-333 / 423-432 mV; high level vcc - 0.80 / 0.70 / 0.86 V.
+*   Power from vcc 1.98 / 1.52 / 2.48 mW each (first and second instance alike).
 *   Alone, with an ideal 50 uA on ib (scratch, earlier sizing with 0.25 V emitter drops), it
 *   divided at 6 GHz at tt and slow.
 *
-.subckt cml_div2 vcc vss ib en enf inp inn outp outn
+.subckt cml_div2 vcc vss ib en inp inn outp outn
 * reference diode
 XQR   ib ib er vss npn13G2 Nx=1 selft=0
 XRR   er vss vss rppd w=1u l=7.4u
@@ -108,7 +58,6 @@ XCF   nb vss cap_cmim w=10u l=10u
 XQTM  tm nb etm vss npn13G2 Nx=2 selft=0
 XRTM  etm stm vss rppd w=2u l=1.3u
 XMSM  stm en vss vss sg13_lv_nmos w=10u l=0.13u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRTOM stm vss vss rhigh w=0.5u l=36u
 XQCM1 dm inp tm vss npn13G2 Nx=1 selft=0
 XQCM2 hm inn tm vss npn13G2 Nx=1 selft=0
 XQDM1 mp sp dm vss npn13G2 Nx=1 selft=0
@@ -121,7 +70,6 @@ XRLM2 vcc mn vss rppd w=1u l=5.2u
 XQTS  ts nb ets vss npn13G2 Nx=2 selft=0
 XRTS  ets sts vss rppd w=2u l=1.3u
 XMSS  sts en vss vss sg13_lv_nmos w=10u l=0.13u ng=1 m=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XRTOS sts vss vss rhigh w=0.5u l=36u
 XQCS1 ds inn ts vss npn13G2 Nx=1 selft=0
 XQCS2 hs inp ts vss npn13G2 Nx=1 selft=0
 XQDS1 sp mn ds vss npn13G2 Nx=1 selft=0
@@ -133,20 +81,9 @@ XRLS2 vcc sn vss rppd w=1u l=5.2u
 * emitter-follower outputs, rppd pull-downs (11.5 kohm from about 1.5 V: 115 to 150 uA)
 XQFP  vcc sp outp vss npn13G2 Nx=1 selft=0
 XQFN  vcc sn outn vss npn13G2 Nx=1 selft=0
-XRSP  outp fr vss rppd w=0.5u l=21.8u
-XRSN  outn fr vss rppd w=0.5u l=21.8u
-* the followers' shared return switch (gate enf: off in standby)
-XMF   fr enf vss vss sg13_hv_nmos w=80u l=0.45u ng=8 m=1 as=27.2p ad=27.2p ps=160.68u pd=160.68u
-* latch preset while en is low and enf high: x = enf and not en, and two hv nmos switches that
-* pull about 60 uA each from mp and sn through rhigh (mp, sn 80 mV under mn, sp)
-XRX   enf x vss rhigh w=0.5u l=90u
-XMX   x en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XRPM  mp pm vss rhigh w=0.5u l=12u
-XMPM  pm x vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRPS  sn ps vss rhigh w=0.5u l=12u
-XMPS  ps x vss vss sg13_hv_nmos w=2u l=0.45u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XRSP  outp vss vss rppd w=0.5u l=21.8u
+XRSN  outn vss vss rppd w=0.5u l=21.8u
 * estimated wire loads
-Cw13 x vss 2f
 Cw1 mp vss 2f
 Cw2 mn vss 2f
 Cw3 sp vss 2f

@@ -16,8 +16,7 @@
 *       --ib_div--> (both cml_div2, cml2cmos)                          --> div456 --> fb
 *   ref, fb --> tdc (q0..q6) and bbpfd (up, dn) --> logic
 * The counter's asynchronous reset is the logic's en_div: the counter restarts when the dividers
-* are enabled. The dividers' output followers are switched by en_dco (cml_div2's enf): off in
-* standby, on with the ring before en_div rises.
+* are enabled.
 *
 * Wire loads between the blocks (estimates, not design elements; they go once the IP is drawn
 * and extracted): one Cw<net> to vss on each net that joins two blocks, from the floorplan
@@ -92,8 +91,8 @@ Xbgr vcc vss ib_dac ib_div bgr
 Xdac vcc vdd vss ib_dac b0_a b1_a b2_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a t8_a t9_a t10_a t11_a t12_a t13_a t14_a l0_a l1_a l2_a l3_a itune ineg dco_dac
 Xdco vcc vdd vss itune ineg en_dco_a clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
 * feedback divider: CML /2, /2, level shift, /4 /5 /6 counter
-Xdiv1 vcc vss ib_div en_div_a en_dco_a divp divn d1p d1n cml_div2
-Xdiv2 vcc vss ib_div en_div_a en_dco_a d1p d1n d2p d2n cml_div2
+Xdiv1 vcc vss ib_div en_div_a divp divn d1p d1n cml_div2
+Xdiv2 vcc vss ib_div en_div_a d1p d1n d2p d2n cml_div2
 Xls vcc vdd vss ib_div en_div_a d2p d2n c500 cml2cmos
 Xcnt vdd vss c500 en_div_a s0_a s1_a fb div456
 * phase detector: Vernier TDC beside the bang-bang PFD, on the same ref and fb

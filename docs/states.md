@@ -1,9 +1,9 @@
 # jetrelock: the blocks in every state
 
-Start-up, supply ramps, wake from standby, standby current and the divider chain's restart: the
-states that the sign-off's block benches do not reach (they start every block from its running
-operating point). Five make targets run them: `make bgr-startup`, `make supply-ramps`, `make
-bbpfd-wake`, `make standby` and `make restart`. They are not sign-off benches and CI does not run them. Each runs its deck under
+Start-up, supply ramps, wake from standby and standby current: the states that the sign-off's
+block benches do not reach (they start every block from its running operating point). Four
+make targets run them: `make bgr-startup`, `make supply-ramps`, `make bbpfd-wake` and `make
+standby`. They are not sign-off benches and CI does not run them. Each runs its deck under
 benches/ with `signoff sim benches/states.toml BENCH --corner tt,slow,fast` (benches/states.toml
 includes the locked limits file, so every run's models, supplies and temperature are made as the
 sign-off makes them; `--at temp=-40,27,125` where a section says so, which moves each process
@@ -197,127 +197,45 @@ minutes a corner on one thread).
 
 ## Standby current (make standby)
 
-(Run before the bandgap's diodes of 2026-12-21, and not rerun since; the bandgap's currents moved
-by under 0.03 % with them.)
-
 benches/standby.sp: the IP in standby as the logic makes it (en_dco and en_div low, codes held
 at band 4 code 128, N = 20, the bandgap and the DAC running, ref running), in two copies: the
 blocks wired as circuits/pll.spice wires them but each block on supply sources of its own, and
 the top netlist itself on one vcc and one vdd (the two must agree before ref starts: they do,
-within 0.2 %, at every point). Every supply ramps from 0 V in 20 ns (uic); ref starts at 120 ns;
-each block's current is the mean over the two reference cycles from 140 to 160 ns. The dividers'
-output followers are gated (cml_div2's enf, from en_dco); the DCO's 16 followers and 8 output
-buffers are not (the DCO's redesign gates them), nor the logic's clock (the logic runs on ref in
-standby; its power is not in this bench). Run: `make standby`, 2026-12-21, tt, slow and fast
-each at -40, 27 and 125 C (`--at temp=-40,27,125`: nine runs, fast at 125 C among them), 1091 s
-on one thread (the nine one after the other), the deck and measurement as this commit holds
-them. Supplies: vcc / vdd 2.5 / 1.2, 2.375 / 1.14, 2.625 / 1.26 V at tt / slow / fast; the
-DCO's part and the rest in mW are those currents times these supplies.
+within 0.2 %). Every supply ramps from 0 V in 20 ns (uic); ref starts at 120 ns; each block's
+current is the mean over the two reference cycles from 140 to 160 ns (the slowest part of the
+start, the DAC's gate line, moves by under 0.01 % from 130 ns on at slow). Run: `make standby`,
+tt, slow and fast at their own temperatures, 660 s on one thread (three runs one after the
+other). Run again on 2026-12-20 (evening) with the logic's nets through kit inverters, as the
+top netlist now takes them (689 s): each block's least and greatest figure over the three
+corners (measure.states gather) equal to the table's at the digits shown; the drivers' own row
+is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before). Run again on
+2026-12-21 with the BB-PFD's clear on en_div (`make standby STATES_J=2`, 263 s of wall time, two
+runs at once): the bbpfd row and the totals are that run's, every other block's figure the
+same at the digits shown.
 
-| block, supply (uA; mW and V where the row says) | tt -40 C | tt 27 C | tt 125 C | slow -40 C | slow 27 C | slow 125 C | fast -40 C | fast 27 C | fast 125 C |
-|---|---|---|---|---|---|---|---|---|---|
-| bgr, vcc (with the 150 uA into ib_div) | 244 | 312 | 308 | 279 | 284 | 279 | 274 | 349 | 345 |
-| dco_dac, vcc (with the 150 uA reference) | 653 | 832 | 812 | 726 | 755 | 738 | 728 | 928 | 905 |
-| dco, vcc (its 16 followers: not gated yet) | 1850 | 1901 | 1971 | 1551 | 1599 | 1663 | 2212 | 2268 | 2343 |
-| dco, vdd (its 8 output buffers: not gated yet) | 698 | 970 | 1460 | 176 | 317 | 626 | 1736 | 2133 | 2760 |
-| cml_div2 (first), vcc | 2.41 | 3.57 | 5.01 | 2.23 | 2.90 | 4.06 | 3.14 | 4.65 | 6.56 |
-| cml_div2 (second), vcc | 2.41 | 3.56 | 5.01 | 2.22 | 2.89 | 4.05 | 3.14 | 4.65 | 6.58 |
-| cml2cmos, vdd | 29 | 41 | 64 | 6 | 12 | 26 | 75 | 94 | 125 |
-| div456, vdd | 0.001 | 0.002 | 0.023 | 0.001 | 0.001 | 0.006 | 0.002 | 0.006 | 0.113 |
-| tdc, vdd | 90 | 89 | 89 | 79 | 79 | 78 | 103 | 102 | 102 |
-| bbpfd, vdd (the bench's start) | 26.4 | 33.7 | 53.4 | 5.9 | 11.3 | 23.8 | 0.0 | 73.8 | 100.2 |
-| whole IP, vcc | 2751 | 3052 | 3101 | 2561 | 2642 | 2688 | 3220 | 3554 | 3606 |
-| whole IP, vdd | 843 | 1134 | 1666 | 268 | 419 | 754 | 1914 | 2403 | 3087 |
-| **whole IP (mW)** | **7.89** | **8.99** | **9.75** | **6.39** | **6.75** | **7.24** | **10.86** | **12.36** | **13.36** |
-| the DCO's part (mW: dco vcc and vdd) | 5.46 | 5.92 | 6.68 | 3.88 | 4.16 | 4.66 | 7.99 | 8.64 | 9.63 |
-| the rest of the IP (mW) | 2.43 | 3.08 | 3.07 | 2.50 | 2.60 | 2.58 | 2.87 | 3.72 | 3.73 |
-| the level shifter's HBTs, largest Vce (V) | 1.13 | 1.13 | 1.37 | 1.11 | 0.98 | 1.24 | 1.14 | 1.27 | 1.51 |
-
-At each corner's own temperature (tt 27, slow 125, fast -40 C) the IP draws 8.99 / 7.24 /
-10.86 mW, where it drew 10.49 / 8.48 / 12.69 mW with the dividers' followers running (the same
-bench, 2026-12-20): each cml_div2 now draws 2.2 to 6.6 uA from vcc (the 2 uA that each of its
-two latch tails carries while off, circuits/cml_div2.spice), where it drew 265 to 352 uA. Of what
-is left the DCO's followers and buffers are 5.46 to 6.68 / 3.88 to 4.66 / 7.99 to 9.63 mW over
-the temperatures; the rest of the IP, 2.4 to 3.7 mW, is the DAC (its reference and the ring's
-mirror diodes, kept biased for the relock: 1.6 to 2.4 mW), the bandgap, the TDC's reference
-divider, the level shifter's inverters at mid-rail (6 to 125 uA of vdd: not gated, see the
-design-failure note on standby current) and the BB-PFD's figure, which is the bench's start's
-in this run, made before the BB-PFD's clear on en_div (its fb flop's floating edge node stays
-where the 0 V start left it, as fb never runs; up to 100 uA at fast, 125 C). With the clear
-(circuits/bbpfd.spice, 54 transistors) the same bench at the three corners' own temperatures
-gave the BB-PFD 0.005 / 0.009 / 0.006 uA (`make standby STATES_J=2`, 2026-12-21, before the
-dividers' gating: whole IP then 10.45 / 8.46 / 12.69 mW); the nine points were not run again
-with both changes in. The level shifter's HBTs stay within 1.51 V of Vce (fast, 125 C).
-docs/failures/standby-current.md keeps the first run's table and the gating each block needs.
-
-## Restart of the divider chain (make restart)
-
-benches/restart.sp: the divider chain on transistors as the dividers bench builds it (the real
-bandgap on ib; both cml_div2, the level shifter and the counter at /5, N = 20; a 2.0 GHz
-differential sine at the DCO's least swing at the corner through its output impedance, 355 /
-340 / 360 mV p-p per side through 275 / 410 / 185 ohm; 20 fF on every CML output, 10 fF on
-c500, fb into 30 fF and four kit inverters; en_div on the dividers' en, the level shifter's en
-and the counter's rstb, en_dco on the dividers' enf, each through a kit buffer). One transient
-from the DC standby state (en_dco and en_div low), 14 releases of en_div, each followed by 35 ns
-of running: from the DC state (dc: en_dco at 2 ns, en_div at 22 ns, the wake after a long
-standby), eight learning restarts (l20: en_div off 20 ns, en_dco high) at release phases 0 to
-7/8 of a DCO period, four standbys of 100 ns (s100: en_dco off 80 ns, back 20 ns before en_div,
-as WAKE_N = 2 gives it) at phases 0 to 3/4, and one standby of 1 us (s1000) at phase 0. twake: en_div's rise at its buffer's input (vdd/2)
-to the first fb rise; the phase: the release less the source pair's last rising zero crossing
-(the crossing lags the nominal grid by about 8 ps: the source's RC, so the nominal phase 0 reads
-487 to 494 ps); grid: twake + phase, the first fb edge counted from that source edge. Every
-release's fb stayed low while en_div was low and its later fb periods held 20 source periods
-(count_ok_all 1 at every corner, both runs). Run: `make restart`, tt, slow and fast at their own
-temperatures (27, 125, -40 C), 865 s on one thread (three runs one after the other);
-the figures before the change: the same deck without its 1 us standby (13 releases) on the
-dividers with the follower switch alone (tt by `signoff sim benches/states.toml restart
---corner tt`, slow and fast likewise, the fast run on a scratch copy of that commit's cells,
-2026-12-21).
-
-| figure | before: tt | slow | fast | now: tt | slow | fast |
-|---|---|---|---|---|---|---|
-| twake, least .. greatest over all releases (ns) | 7.199 .. 8.696 | 8.298 .. 10.140 | 5.435 .. 7.320 | 7.726 .. 8.150 | 8.176 .. 8.587 | 5.488 .. 5.910 |
-| twake's spread over all releases (ps) | 1497 | 1842 | 1885 | 424 | 411 | 422 |
-| **spread over off-times at one phase** (dc, 20 ns, 100 ns, and now 1 us; ps) | **967** | **965** | **1472** | **4.7** | **7.5** | **3.3** |
-| source edges that the first fb edges fall on (grid levels) | 4 | 5 | 4 | 2 | 2 | 2 |
-| widest spread of grid within one level (ps) | 29 | 20 | 17 | 9.6 | 30.0 | 9.4 |
-
-Now, by release phase (the learning restarts; phase measured in ps, twake and grid in ns):
-
-| nominal phase | tt: phase, twake, grid | slow | fast |
+| block, supply (uA) | tt | slow | fast |
 |---|---|---|---|
-| 0/8 | 492, 7.905, 8.397 | 487, 8.232, 8.719 | 494, 5.729, 6.224 |
-| 1/8 | 54, 7.847, 7.901 | 50, 8.176, 8.226 | 57, 5.668, 5.725 |
-| 2/8 | 118, 7.786, 7.903 | 113, 8.584, 8.697 | 120, 5.608, 5.728 |
-| 3/8 | 180, 7.726, 7.906 | 176, 8.524, 8.700 | 183, 5.548, 5.731 |
-| 4/8 | 243, 8.149, 8.392 | 239, 8.464, 8.703 | 246, 5.488, 5.734 |
-| 5/8 | 305, 8.089, 8.393 | 301, 8.405, 8.706 | 308, 5.910, 6.218 |
-| 6/8 | 367, 8.028, 8.395 | 363, 8.346, 8.709 | 370, 5.850, 6.220 |
-| 7/8 | 429, 7.967, 8.396 | 425, 8.288, 8.713 | 432, 5.790, 6.222 |
+| bgr, vcc (with the 150 uA into ib_div) | 312 | 279 | 274 |
+| dco_dac, vcc (with the 150 uA reference) | 832 | 738 | 728 |
+| dco, vcc (the 16 followers) | 1901 | 1663 | 2212 |
+| dco, vdd (the 8 output buffers) | 970 | 626 | 1736 |
+| cml_div2, vcc, each | 303 | 265 | 352 |
+| cml2cmos, vdd (vcc: under 0.01) | 41 | 26 | 75 |
+| div456, vdd | 0.002 | 0.006 | 0.002 |
+| tdc, vdd | 89 | 78 | 103 |
+| bbpfd, vdd (with its clear: see below) | 0.005 | 0.009 | 0.006 |
+| kit inverters of the logic's nets, vdd | 0.0003 | 0.009 | 0.001 |
+| whole IP, vcc / vdd (uA) | 3650 / 1101 | 3210 / 730 | 3917 / 1914 |
+| **whole IP (mW)** | **10.45** | **8.46** | **12.69** |
+| the level shifter's HBTs, largest Vce (V) | 1.14 | 0.96 | 1.31 |
 
-The DC start, the 20 ns, the 100 ns and the 1 us releases at the same phase now agree within
-7.5 ps at every corner (at phase 0: tt 7.910 / 7.905 / 7.907 / 7.908 ns; slow 8.239 / 8.232 /
-8.235 / 8.238; fast 5.733 / 5.729 / 5.730 / 5.731), where before they lay up to 1.47 ns apart: the dividers started in any of
-their phases (docs/failures/cml-div2-restart-history.md; the fix: each cml_div2's latches
-preset while en is low and enf high, and its tails held at about 2 uA while off). The learning
-restart therefore learns the offset a wake repeats.
-
-Over the release phase the first fb edge stays on the source's grid: it falls on one source
-edge (within 9.6 / 30.0 / 9.4 ps over the phases) until the release passes the input edge at
-which the first divider starts, and on the next one after (at nominal phase 0 the reference
-crossing is the one before, so its grid reads one period more): the step lies between 3/8 and
-4/8 at tt, 1/8 and 2/8 at slow, 4/8 and 5/8 at fast. twake, counted from en_div, is that edge
-less the phase: a sawtooth over one DCO period, 7.73 to 8.15 / 8.18 to 8.59 / 5.49 to 5.91 ns
-at tt / slow / fast. No synchronous restart can make it one figure: the fb edge comes from a DCO
-edge. In lock the release phase is fixed (the DCO's phase against ref is set by the loop, the
-release by the logic's clock to output), the same for the learning restart and a wake at that
-temperature, so the sawtooth does not move the learned offset; where the locked phase lies
-within a few ps of the step, the two edges are the same race (not seen at the 1/8 steps run).
-
-The model's twake (one figure a corner, from en_div's rise to the first fb edge): from this
-bench 7.73 to 8.15 / 8.18 to 8.59 / 5.49 to 5.91 ns at tt / slow / fast, by release phase as the
-table gives it, with the dividers bench's loads, which are heavier than the top netlist's wire
-estimates (the settled chain delay is about 532 ps here at tt against 474 ps on the top netlist).
-The model bench's chain deck releases en_div 2.9 ns after the DCO's enable, which is shorter than
-the preset's settling (about 13 ns at tt, after en_dco or en_div falls): its twake is not the
-repeatable one until that deck releases en_div 20 ns after en_dco, as WAKE does.
+The standby saves a third of the locked power (16.46 mW at tt): the ring's followers and output
+buffers, the dividers' followers, the level shifter's inverters and the TDC's reference divider
+draw about 8 mW at tt for nothing; the DAC draws 2.1 mW so that the relock finds it settled.
+Each, with the gating it needs: docs/failures/standby-current.md. The BB-PFD draws leakage
+alone: its clear holds both flops' nodes driven while en_div is low. Before the clear it drew
+34 / 24 / 0.004 uA (whole IP 10.49 / 8.48 / 12.69 mW): its fb flop's floating edge node stayed
+where the bench's 0 V start left it, as fb never runs; an earlier form of this deck that started
+from the operating point gave it 1.9 uA at tt, 27 C, and every other block within 0.1 % of the
+table (that form's operating point stopped at -40 C, tt: timestep too small in the bandgap's
+XQ3, with and without node hints, so it was withdrawn; the fast corner is at -40 C).

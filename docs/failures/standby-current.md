@@ -46,14 +46,9 @@ self-biased or resistively loaded keeps its current.
   carries the first inverters' current while running, so its drop is shared by the eight
   phases: the phases bench decides its width. (An NMOS pull-down on each gate node would leave
   vdd / 82 kohm, 15 uA, in each feedback resistor and take the block to 152 devices.)
-- cml_div2 followers: **made** (2026-12-21), as one sg13_hv_nmos shared by both followers'
-  pull-downs (80 um at L = 0.45 um, their currents being complementary), gate enf, a new port
-  that the IP drives from en_dco, not en_div, so that the followers are on through the learning
-  restart and 20 ns before each wake's release and the restart's first edges keep their time.
-  Each cml_div2 now draws 3.6 uA from vcc in standby at tt (the 2 uA of each latch tail held
-  while off, circuits/cml_div2.spice), where it drew 303 uA; the next stage's inputs rest near
-  vcc with their tails off. The dividers bench at three corners kept its figures (cml_div2's
-  header), and `make standby` ran at three corners and three temperatures (docs/states.md).
+- cml_div2 followers: the same hv-NMOS switch under each follower's pull-down (gate en), two per
+  divider; saves about 0.6 mA of vcc. The next stage's input pair then sits with its bases near
+  vcc and its tails off: its Vce stays low.
 - cml2cmos: make the self-biased stage a kit sg13g2_nor2_1 (`XIA y g enb vdd vss
   sg13g2_nor2_1`) with enb from a kit sg13g2_inv_1 on en: with en low y is 0, the feedback
   pulls g to 0 and both inverters are static, 0 uA; the NOR's threshold and gain differ from
