@@ -178,11 +178,13 @@ released before vcc is up, the trim would count nothing and end in cal_fail. Not
 (signoff/pending, docs/states.md): while vcc ramps, the bandgap's core HBTs pass npn13G2's
 1.6 V Vce limit (up to 1.90 V; XQ3 also for vcc held between 1.61 and 1.89 V) and the level
 shifter's pair does for a moment at fast (1.69 V); a fix for each was built, met its rating and
-was withdrawn (docs/failures/bgr-startup-vce.md, docs/failures/cml2cmos-npn13g2v-wake.md); in standby the IP draws 8.99 mW at tt
-(7.24 / 10.86 mW at slow / fast at their own temperatures, 6.39 to 13.36 mW over -40 to 125 C;
-`make standby`, schematic, 2026-12-21), of which the DCO's followers and output buffers, not
-gated yet, draw 5.92 mW at tt. The dividers' followers are switched off in standby (cml_div2's
-`enf`, from en_dco) and the logic's loop filter and counters stop on a kit clock gate.
+was withdrawn (docs/failures/bgr-startup-vce.md, docs/failures/cml2cmos-npn13g2v-wake.md); in standby the IP draws 10.45 mW at tt (8.46 / 12.69 mW at slow / fast;
+`make standby`, schematic, 2026-12-21), about 8 mW of it at tt in the DCO's followers and output
+buffers and the dividers' followers, not gated yet (the dividers' gating was built and withdrawn,
+docs/failures/cml-div2-preset-model-bench.md); the logic's loop filter and counters stop on a kit
+clock gate in standby. The first fb edge after a restart still depends on the dividers' history
+(up to 1.5 ns over off-times), so a wake may start further from lock than the learned offset
+says (the relock row is the model's).
 
 ## Set-up and use
 
@@ -207,8 +209,7 @@ Longer runs, outside the sign-off, each recorded in docs/ where its results are 
     make bgr-startup  # the bandgap from slow and fast vcc ramps and brown-outs (docs/states.md)
     make supply-ramps # the level shifter through vcc and vdd ramps in both orders (docs/states.md)
     make bbpfd-wake   # the BB-PFD's first decisions after standby (docs/states.md)
-    make standby      # every block's supply current in standby, 3 corners x 3 temperatures (docs/states.md)
-    make restart      # the divider chain's first fb edge over off-times and release phases (docs/states.md)
+    make standby      # every block's supply current in standby (docs/states.md)
 
 ## Sign-off
 
