@@ -32,24 +32,27 @@ a standby controller that holds every code and relocks on wake.
 ## Results
 
 Every figure below comes from one run, where nothing else is named: **CI**, the CI script's run
-on a clean clone of commit e980194, 2026-12-21, 02:46 UTC, on 8 cores (`bash .ci/run`, which
+on a clean clone of commit 3b6cc12, 2026-12-21, 10:37 UTC, on 8 cores (`bash .ci/run`, which
 runs pytest, then `signoff run` on signoff/dco.toml and signoff/jetrelock.toml). It simulated the
 drawn DCO's extraction (Magic, capacitance only) in every bench that holds the dco, the other
 blocks from their schematics. Its verdict: signoff/dco.toml SIGNOFF PASS; signoff/jetrelock.toml
-spec stage OPEN, 28 of 29 binding rows met, phase_spacing the one open (pending).
+spec stage OPEN, 29 of 30 rows met (the 29 binding rows of the limits file and the project's own
+bbpfd_wake), phase_spacing the one open (pending); fault stage 4 of 4 caught; `make test` 44.0 minutes.
 
-| row (the specification's) | limit | tt | slow | fast | source |
+| row (the specification's, or the project's own where it says so) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 10 | 9 | transistors (closed loop, DCO extracted) |
-| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.25 | 0.45 | 0.45 | transistors |
+| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 9 | 10 | 9 | transistors (closed loop, DCO extracted) |
+| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.25 | 0.29 | 0.35 | transistors |
 | power locked at 2.0 GHz, both supplies, mW | <= 30 | 16.46 | 13.38 (not a row) | 20.14 (not a row) | transistors |
-| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 9.82 | 13.35 | 18.19 | model against transistors |
-| cold start with band search and gain trim, us | <= 10 | 6.64 | 5.81 | 8.15 | model |
-| relock from standby after 10 C, us | <= 0.5 | 0.193 | 0.343 | 0.263 | model |
-| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.81 | 2.98 | 3.50 | model (reference phase modulation) |
-| peaking after trim, dB | <= 1.5 | 0.60 | 0.29 | 0.49 | model |
+| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 11.71 | 10.26 | 17.06 | model against transistors |
+| cold start with band search and gain trim, us | <= 10 | 6.69 | 6.03 | 8.34 | model (its BB-PFD as two flops with the circuit's clear) |
+| relock from standby after 10 C, us | <= 0.5 | 0.193 | 0.363 | 0.153 | model |
+| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.94 | 3.00 | 3.38 | model (reference phase modulation) |
+| peaking after trim, dB | <= 1.5 | 0.21 | 0.26 | 0.42 | model |
 | random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 9.31 | **9.37** | 9.98 (not a row) | model **estimate** (noise budget) |
-| reference spur (stretch), dBc | <= -35 | -35.3 | -39.9 | -39.7 | model |
+| reference spur (stretch), dBc | <= -35 | -36.3 | -39.8 | -40.2 | model |
+| relock from standby (stretch), us | <= 0.3 | 0.193 | 0.363 (missed; gates nothing) | 0.153 | model |
+| BB-PFD's wrong decisions among the first 8 after a restart (the project's own), worst of 8 restarts 4.2 ns early to 2.5 ns late | 0 | 0 | 0 | 0 | schematic (bbpfd_wake bench) |
 | lowest DCO frequency, GHz | <= 1.6 | 1.017 | 0.954 | 1.014 | extracted (tuning bench) |
 | highest DCO frequency, GHz | >= 2.4 | 3.388 | 2.651 | 4.198 | extracted |
 | least adjacent band overlap, % | >= 15 | 21.52 | 21.41 | 21.48 | extracted |
@@ -60,61 +63,54 @@ spec stage OPEN, 28 of 29 binding rows met, phase_spacing the one open (pending)
 | divider chain's highest input, GHz (from 1.0 GHz, at the DCO's least swing) | >= 2.4 | >= 3.4 | >= 2.8 | >= 4.2 | schematic (each the sweep's top, at or above the extracted DCO's highest frequency there) |
 | logic bench: failed checks, cases | 0, >= 8 | 0, 21 | | | model around the logic, and Icarus |
 | logic outputs unknown after reset | 0 | 0 of 126 | | | Icarus |
-| routed logic's worst setup slack, slow and fast Liberty, 5% derate, ns | >= 0 | +0.802 (slow) | | | OpenROAD flow |
-| routed logic's worst hold slack, ns | >= 0 | +0.113 (fast) | | | OpenROAD flow |
-| detailed-route and DRC violations; antenna violations | 0; 0 | 0; 0 | | | OpenROAD flow and the kit's KLayout deck (13 density-rule items of the chip's fill printed apart) |
+| routed logic's worst setup slack, slow and fast Liberty, 5% derate, ns | >= 0 | +0.615 (slow) | | | OpenROAD flow |
+| routed logic's worst hold slack, ns | >= 0 | +0.097 (fast) | | | OpenROAD flow |
+| detailed-route and DRC violations; antenna violations | 0; 0 | 0; 0 | | | OpenROAD flow and the platform's minimal KLayout deck (13 density-rule items of the chip's fill printed apart) |
 
 The loop gains signed off are the logic's own: its reset gains (rtl/jetrelock_ctrl.sv) are
 designed at the typical corner's measured DCO gain and TDC step (1.47 MHz/LSB, 20.11 ps), and
-the closed loop on transistors runs with the gains that the logic's trim sets at each corner from
-the DCO gain the bench measures (measure.loopsim gains --trimmed, the RTL's integer arithmetic);
-the jitter row's loop is untrimmed, as the specification asks. The trim counts both edges of the
-feedback: its gain error is at most 6.6 / 9.8 / 4.8 % at tt / slow / fast (docs/logic.md). The
-loop deck runs on KLU at tt and fast and on Sparse at slow, where KLU's operating point of the
-whole loop fails (docs/failures/loop-klu-operating-point-slow.md).
+the closed loop on transistors runs with the gains that the logic's trim sets at each corner:
+the bench measures the DCO at fine codes 32 and 224 of its band, where the trim counts, and
+applies the RTL's integer arithmetic (measure.loopsim gains --trimmed --f-lo --f-hi) with the
+design count D_NOM = 37, the secant's count at tt; the jitter row's loop is untrimmed, as the
+specification asks. The trim's gain error, D_true / D - 1, is -0.2 / +0.9 / -2.5 % at tt / slow /
+fast (docs/logic.md, "The trim's design point"). The loop deck runs on KLU at tt and fast and on
+Sparse at slow, where KLU's operating point of the whole loop fails
+(docs/failures/loop-klu-operating-point-slow.md).
 
-The model's agreement with the transistors is 18.19 % at fast, under the row's 20 % and over the
-15 % aimed at (17.58 % in the CI script's run of 1b72716: the pre-run's lighter netlist below
-moved the start by 0.3 ps, and the bang-bang loop's later decisions with it). The extracted ring is still settling from its devices' self-heating when the loop
+The model's agreement with the transistors is 17.06 % at fast, under the row's 20 % and over the
+15 % aimed at. The extracted ring is still settling from its devices' self-heating when the loop
 is released (its feedback periods fall by about 0.1 % from the second to the third after
-enable), and a tenth of an LSB in the model's start frequency moves the figure by about 5 %:
-starting the model at the run's own last period before the release gave 12.12 % at fast and
-23.06 % at tt, and was withdrawn (docs/failures/model-agreement-dac.md).
+enable), and a tenth of an LSB in the model's start frequency moves the figure by about 5 %
+(docs/failures/model-agreement-dac.md). The model's BB-PFD is now two flops with the circuit's
+delayed reset and its clear on en_div (model/loop_body.cir), so its cold start and relock rest on
+the detector as built; with the clear left out of the model the cold start at tt takes 11.15 us
+(docs/failures/bbpfd-wake-stale-reference.md).
 
-Times (the CI run, each ngspice run on one thread; the loop and model benches run two decks at
-once, and so does the logic bench, so up to 13 processes shared the 8 cores while they ran): loop
-bench 59.1 / 62.1 / 72.7 minutes at tt / slow / fast (docs/failures/loop-bench-runtime.md); model
-bench 17.2 / 18.4 / 20.8 (docs/failures/model-bench-runtime.md); tdc 5.2 to 7.2 a run (13 runs;
-docs/failures/tdc-bench-runtime.md); tuning 10.0 / 12.4 / 13.9; dividers 6.0 / 6.0 / 7.0
-(docs/failures/bench-runtime-tuning-dividers.md); phases 3.6 to 4.1 a sample; logic 4.1
-(docs/failures/logic-bench-runtime.md); the OpenROAD flow 26.9 (four threads); signoff/dco.toml
-1.6 (96 s); the spec stage of signoff/jetrelock.toml 72.7 minutes, its fault stage 13.0 minutes
-(the model bench at slow for the jitter fault the longest, 12.9); the whole of `.ci/run` 89.4
-minutes (`make test`, from the build to the pending list). The host ran the same decks about a
-fifth slower than in the CI script's run of 1b72716 (81.6 minutes whole, loop 50.9 / 53.7 /
-65.5): the loop's closed-loop run deck at tt, the same deck with the same 240,190 Newton
-iterations, took 3,044 s of analysis against 2,500 s. What this commit changed shows in the
-work, not in those wall times: the loop bench's stages before its closed-loop run took 473 /
-540 / 586 s against 526 / 563 / 763 s (its tuning search on KLU, the pre-run with the TDC
-reduced to its inputs' loads), the model bench does less simulation for the same figures
-(by hand 548 / 678 / 766 s against about 1,020 / 1,140 / 1,140 s in the CI of 1b72716), and the
-logic bench runs two cases at once (by hand 179 s against 335 to 383 s). Against the run-time
-targets (60 minutes for the whole run, 30 for the loop bench at tt alone, 4 for a tdc run, 15
-for the model bench, 6 for tuning and dividers): all missed in this run; each bench's note says
-where its time goes. The loop at fast is the run's critical path: its run deck needs a third
-more Newton iterations a point than at tt.
+Times (the CI run, each ngspice run on one thread, up to 8 at once; wall minutes from the run's
+own files, so about): loop bench 25.9 / 27.1 / 34.3 at tt / slow / fast; model bench 8.4 / 8.7 /
+9.2; tdc 2.2 to 2.9 a run (13 runs); tuning 5.0 / 6.0 / 6.7; dividers 2.1 / 2.8 / 3.5; phases
+1.2 to 1.7 a sample; bbpfd_wake 2.1 to 2.9; logic 2.2; the OpenROAD flow 11.2 (four threads);
+signoff/dco.toml 45 s; the spec stage of signoff/jetrelock.toml 34.3 minutes, its fault stage
+7.7; the whole of `make test` 44.0 minutes. This host ran the same decks about twice as fast as
+the host of the CI script's run of e980194 (89.4 minutes whole, the loop at tt 59.1): compare
+CPU-minutes on one host only. The loop at fast is the run's critical path.
 
 Unmet (each in `signoff/pending` with its reason): the eight phases' spacing under mismatch,
-after three recorded attempts (docs/failures/dco-phase-spacing-mismatch.md: the best, both
-buffer inverters wider, 2.62 to 7.23 ps on the schematic, not drawn; the extracted ring's own
-scatter is above what the row allows), and four findings of the state benches (the BB-PFD's
-first decisions after standby, the bandgap's and the level shifter's Vce while the supplies
-ramp, standby current; docs/states.md). Faults in place, four: the logic's Gray-count index
-slip (logic bench), the TDC latch's swapped set and clear (the TDC's monotonic row), the TDC's
-slow-cell resistor 8.5 um for 6.5 um (the model bench's jitter row at slow: 10.95 ps), and in the
-drawing the buffers' coupling capacitor drawn 5 um square instead of 6 (LVS of
-signoff/dco.toml); all four caught in the CI run (the drawing's in signoff/dco.toml, the three
-others in the fault stage of signoff/jetrelock.toml).
+after four recorded attempts (docs/failures/dco-phase-spacing-mismatch.md: the fourth, a study
+on the extraction changed in place, reached 2.19 to 4.60 ps in all ten samples with larger
+buffers, the ring at twice its charge and matched loads, 127 devices, about 24.1 mW for the IP;
+not drawn yet); the bandgap's and the level shifter's Vce while the supplies ramp, the standby
+current and the restart's repeatability (a fix for each was built, measured and withdrawn, with
+its note); the DCO's supply order; the TDC transitions' spread under mismatch; the loop bench's
+model parameters from the same run; the transistor wake-and-relock run. Faults in place, five:
+the logic's Gray-count index slip (logic bench), the TDC latch's swapped set and clear (the
+TDC's monotonic row: 0 at every corner), the TDC's slow-cell resistor 8.5 um for 6.5 um (the
+model bench's jitter row at slow: 10.95 ps), the BB-PFD's clear left out (its reset gate's third
+input on vdd: the bbpfd_wake row, 8 wrong at every corner), and in the drawing the buffers' coupling capacitor drawn 5 um square instead of 6 (LVS of
+signoff/dco.toml: its via misses the smaller plate, so the buffer's gate net splits); all caught
+in the CI run (the logic's with 76 failed checks) (the drawing's in signoff/dco.toml, the four others in the fault stage of
+signoff/jetrelock.toml).
 
 ![lock transient at tt, slow and fast](docs/lock_corners.png)
 

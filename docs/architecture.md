@@ -53,14 +53,14 @@ and gives its reason.
 - `bbpfd`: `vdd vss ref fb en up dn`. `en` (the logic's `en_div`) holds both flops clear while the
   dividers are stopped, so that no reference edge is left standing through a restart
   (docs/failures/bbpfd-wake-stale-reference.md).
-- `cml_div2`: `vcc vss ib en enf inp inn outp outn`. `enf` (the logic's `en_dco`) switches the output
-  followers off in standby and, with `en` low, presets the latches, so that every restart starts
-  the dividers in the same phase (docs/states.md, "Restart of the divider chain").
 - The counter's `rstb` is the logic's `en_div` (circuits/pll.spice). `en_div` leaves the logic
   at a rising or, retimed, at a falling edge of `ref` (the logic learns which: the logic design
-  notes, "Start-up, calibration and standby"); the first fb edge after it comes 6.4 / 6.8 /
-  9.7 ns later at fast / tt / slow (benches/blocks.tcl: the level shifter drops the first one
-  or two edges after enable, and the counter's first rise is its second clock from reset).
+  notes, "Start-up, calibration and standby"); the first fb edge after it comes 5.56 / 7.96 /
+  9.04 ns later at fast / tt / slow where en_div follows en_dco by 20 ns, as in a wake (the model
+  bench's chain deck in the CI script's run of 3b6cc12, 2026-12-21; 6.67 / 8.10 / 9.66 ns with
+  en_div 3 ns after en_dco in earlier runs): the level shifter drops the first one or two edges
+  after enable, the counter's first rise is its second clock from reset, and which 500 MHz edge
+  comes first depends on the dividers' history (docs/failures/cml-div2-preset-model-bench.md).
 
 ## Bias
 - `bgr` ports `vcc vss ib_dac ib_div`. `ib_dac` is a current that the bandgap sinks (it pulls

@@ -14,6 +14,39 @@ transient is never random jitter. "CI run" below is the CI script's run on a cle
 commit 37e3d50, 2026-12-19 (`bash .ci/run`, which runs `signoff run` on signoff/dco.toml and
 signoff/jetrelock.toml), where nothing else is named.
 
+## The runs of 2026-12-21
+
+The README's table of results holds the figures of the CI script's run on a clean clone of
+3b6cc12 (2026-12-21, 10:37 UTC, `make test` 44.0 minutes on 8 cores): the BB-PFD cleared on
+en_div, the model's BB-PFD as two flops with that clear, the logic's repairs (en_div from one
+flop at a time, en_dco and en_div low from reset, the learning re-armed after a standby, gain
+writes that take effect, the logic's clock gated in standby) and the trim's design point at the
+secant (D_NOM 37), the model bench's chain deck releasing en_div 20 ns after the DCO's enable.
+The closed loop's table below is of that run too. New or changed since the runs of 2026-12-20:
+
+| block | figure | tt | slow | fast | source, run |
+|---|---|---|---|---|---|
+| bbpfd | decision's turn (ps), settled after the later edge (ns), later edge to reset (ps), reset width (ps) | +2.22, 0.533, 361, 350 | +3.05, 0.744, 506, 494 | +1.80, 0.366, 264, 252 | schematic, the bbpfd bench by hand, 2026-12-21 (before the clear: +1.77 / +2.70 / +1.42 ps, 320 / 452 / 234 ps to reset) |
+| bbpfd | wrong decisions among the first 8 after a restart, worst of 8 restarts (first fb edge 4.2, 3.3, 1.9, 0.34, 0.04 ns early; 0.3, 1.7, 2.5 ns late) | 0 | 0 | 0 | schematic, the bbpfd_wake bench, the CI run (with the clear left out, the planted fault: 8 at every corner) |
+| bbpfd | standby current, vdd (uA) | 0.005 | 0.009 | 0.006 | schematic, `make standby` by hand, 2026-12-21 (34 / 24 / 0.004 uA before the clear: its fb flop's floating edge node) |
+| whole analog IP | standby power (mW) | 10.45 | 8.46 | 12.69 | schematic, same run |
+| dividers, model | first fb edge after en_div, en_div 20 ns after en_dco (ns) | 7.96 | 9.04 | 5.56 | schematic and extracted, the model bench's chain deck, the CI run |
+| model | cold start (us), relock after 10 C (us) | 6.692, 0.193 | 6.032, 0.363 | 8.342, 0.153 | model, the CI run |
+| model | bandwidth (MHz), peaking (dB) after trim | 2.938, 0.207 | 3.004, 0.264 | 3.378, 0.421 | model, the CI run |
+| model | random jitter, no trim (ps rms, **estimate**): ring, DAC, TDC, modulator, reference; total | 7.79, 4.43, 1.70, 1.85, 0.15; 9.31 | 8.40, 3.71, 1.45, 1.19, 0.11; **9.37** | 8.10, 4.81, 1.95, 2.65, 0.19; 9.98 | model estimate, the CI run (the row is at slow) |
+| model | reference spur (dBc; stretch -35) | -36.29 | -39.82 | -40.18 | model, the CI run |
+| logic | the trim's count D at 2.0 GHz, and its gain error D_true / D - 1 | 37, -0.2 % | 25, +0.9 % | 53, -2.5 % | the loop bench's tuning decks at codes 32 and 224, by hand, 2026-12-21 (docs/logic.md) |
+| logic (routed) | worst setup / hold slack, slow and fast Liberty, 5 % derate (ns) | +0.615 (slow) / +0.097 (fast) | | | the OpenROAD flow, the CI run |
+| logic (routed) | cells; power at the tool's default activity, slow / fast (mW) | 11,405; 18.0 / 27.5 | | | same |
+| logic (routed) | detailed-route, DRC (the platform's minimal KLayout deck) and antenna violations | 0, 0, 0 (13 density-rule items of the chip's fill, printed apart) | | | same |
+| tdc | the transitions' own spread over the ten mismatch samples: largest sigma (ps), as a share of the step | 6.80, 0.34 | | | schematic, `signoff sim signoff/jetrelock.toml tdc --corner tt --samples 10`, 2026-12-21, `python3 -m measure.tdc --spread` (the target, a sixth, not met: signoff/pending) |
+| dco | phase spacing under mismatch, fourth attempt's best candidate (a study on the extraction changed in place; not drawn): worst over the ten samples (ps), spacing rms (ps), the IP's power (mW) | 2.19 to 4.60, all ten within 5 ps; 1.88; about 24.1 | top 3.105 GHz | range held | docs/failures/dco-phase-spacing-mismatch.md, 2026-12-21 |
+
+Power-on and supply order (docs/states.md, "Supply order and power-on"): vdd first, then vcc, at
+power-up, and vcc first at power-down; each supply ramping in 20 ns or slower; vcc final at least
+0.1 us before rst_n is released (the DAC's currents settle within 121 ns of vcc at slow; the
+sequencer's bias wait is 80 ns).
+
 ## The runs of 2026-12-20
 
 The README's table of results holds the figures of the CI script's run on a clean clone of
@@ -42,21 +75,21 @@ At 2.0 GHz (N = 20) from preset codes 0.3% fast and a phase error of about +100 
 cycles (benches/loop.tcl; "locked" = within +-2 TDC steps from that cycle to the end), with the
 drawn DCO's extraction, the wire estimates of pll.spice, the logic's input pins on the detector
 outputs (16 fF each), and the TDC's step and centre measured in the same surroundings. Run: the
-CI script's run of e980194, 2026-12-21 (bench loop, 8 ps step limit; KLU at tt and fast, Sparse
-at slow; the logic's codes through kit inverters; the tuning search on the tuning bench's solver
-and the pre-run with the TDC reduced to its inputs' loads).
+CI script's run of 3b6cc12, 2026-12-21 (bench loop, 8 ps step limit; KLU at tt and fast, Sparse
+at slow; the logic's codes through kit inverters; the gains from the trim's count at codes 32
+and 224 of the band).
 
 | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|
-| reference cycles to lock (limit 30) | 10 | 10 | 9 | transistors (DCO extracted), CI run of e980194 |
-| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.253 | 0.450 | 0.450 | same |
-| phase error at the first compared edge (ps) | 100.2 | 101.2 | 104.1 | same |
+| reference cycles to lock (limit 30) | 9 | 10 | 9 | transistors (DCO extracted), CI run of 3b6cc12 |
+| largest phase error over the last 15 of 45 cycles (TDC steps; limit 2) | 0.254 | 0.293 | 0.345 | same |
+| phase error at the first compared edge (ps) | 100.3 | 101.1 | 103.8 | same |
 | preset's frequency offset from 2.0 GHz (%; the row asks 0.3) | +0.272 | +0.297 | +0.287 | same |
 | band, preset fine code; DCO gain there (MHz per LSB) | 2, 200; 1.49 | 4, 154; 1.00 | 1, 219; 2.09 | same (the bench's tuning search) |
-| TDC step, centre in the loop's surroundings (ps; the loop bench's 6 ps sweep) | 19.18, -10.92 | 22.19, -15.50 | 18.12, -0.88 | schematic, the loop bench's TDC deck, same run |
+| TDC step, centre in the loop's surroundings (ps; the loop bench's 6 ps sweep) | 20.20, -10.92 | 22.19, -15.50 | 18.12, -0.88 | schematic, the loop bench's TDC deck, same run |
 | power from both supplies over the last 15 cycles, locked (mW; limit 30 at tt) | 16.46 | 13.38 (not a row) | 20.14 (not a row) | transistors (DCO extracted), same run |
-| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 9.82 | 13.35 | 18.19 | model against transistors, same run |
-| wall time of the loop bench (min) | 59.1 | 62.1 | 72.7 | same run (each ngspice run on one thread, the CI's benches sharing the 8 cores; the host about a fifth slower than in the CI run of 1b72716, where they took 50.9 / 53.7 / 65.5) |
+| the model from the same start: largest difference, % of the transistors' peak (limit 20) | 11.71 | 10.26 | 17.06 | model against transistors, same run |
+| wall time of the loop bench (min, about) | 25.9 | 27.1 | 34.3 | same run (each ngspice run on one thread, the CI's benches sharing the 8 cores; a host about twice as fast as that of the CI script's run of e980194, where they took 59.1 / 62.1 / 72.7) |
 
 The TDC's centre in the loop's surroundings (the reference's kit buffer, the wire estimates,
 the BB-PFD and the logic's pins on its inputs and outputs) lies below the one that the same
@@ -80,7 +113,7 @@ agreement row missed there (20.07 %, the CI script's run of e9b9932).
 | dco + dco_dac | frequency error 20 ns after enable (%) | 0.0028 | 0.0014 | 0.0022 | schematic, benches/dco_settle.sp by hand at 2 ps steps (tt band 1, slow band 3, fast band 0, codes 96 and 160), `python3 -m measure.settle` |
 | dco + dco_dac | frequency error 20 ns after a 64-code step, up / down (%) | 0.0018 / 0.0029 | 0.0007 / 0.0013 | 0.0095 / 0.0024 | schematic, same runs |
 | dco_dac | gate line's time constant over the codes (ns) | 5.2 to 5.5 | 6.8 to 7.0 | 4.3 to 4.6 | schematic, a small-signal run by hand (1 uA AC into ib, tau = 1 / (2 pi f-3dB); bands 0, 3, 7) |
-| dco | largest error of adjacent phase spacing at 2.0 GHz, no trim (ps; limit 5) | 3.39 to 10.59 over 10 mismatch samples (unmet); 0.39 without mismatch | | | extracted, the phases bench in the CI run (samples); without mismatch a hand run of benches/phases.sp |
+| dco | largest error of adjacent phase spacing at 2.0 GHz, no trim (ps; limit 5) | 3.39 to 10.58 over 10 mismatch samples (unmet); 0.39 without mismatch | | | extracted, the phases bench in the CI run (samples); without mismatch a hand run of benches/phases.sp |
 | tdc | mean step (ps) | 20.11 | 22.05 | 18.05 | schematic, `signoff sim signoff/jetrelock.toml tdc --corner tt,slow,fast` by hand |
 | tdc | centre, t(fb) - t(ref) at the 3 -> 4 code (ps) | +1.94 | -1.95 | +6.07 | schematic, same runs |
 | tdc | monotonic (up and down sweeps) | 1 | 1 | 1 | schematic, same runs |
@@ -134,8 +167,8 @@ Runs of the make targets of 2026-12-20 (docs/states.md has every figure and the 
 | bgr | largest Vce of a core HBT while vcc ramps (V; model limit 1.6) | **1.709** (XQ3, -40 C) | **1.716** (XQ3, -40 C) | **1.903** (XQ6, 27 C) | schematic, same run (docs/failures/bgr-startup-vce.md) |
 | cml2cmos | supply ramps accepted by the thin-oxide gates, vcc and vdd in either order | 20 ns or slower | 20 ns or slower | 20 ns or slower | schematic, `make supply-ramps` (a 10 ns vcc ramp puts 1.63 / 1.61 / 1.51 V on a thin-oxide gate; 15 ns at most 1.31 V); at fast the pair's Vce passes 1.6 V at every ramp (next row) |
 | cml2cmos | largest Vce of the pair while the supplies ramp (V; model limit 1.6) | 1.570 | 1.379 | **1.690** | schematic, same run (docs/failures/cml2cmos-ramp-vce.md) |
-| bbpfd | first decision after 2 us of standby right, fb back 3.3 / 1.9 / 0.34 ns early, 0.3 / 1.7 ns late | **no / no / no**, yes / yes | the same | the same | schematic, `make bbpfd-wake` (docs/failures/bbpfd-wake-stale-reference.md) |
-| bbpfd | wrong decisions of the first 8 after the wake, fb back 3.3 or 1.9 ns early | **8** | **8** | **8** | schematic, same run |
+| bbpfd | first decision after 2 us of standby right, fb back 3.3 / 1.9 / 0.34 ns early, 0.3 / 1.7 ns late | yes at every offset | the same | the same | schematic, `make bbpfd-wake`, 2026-12-21, with the clear on en_div (before it, 2026-12-20: no / no / no, yes / yes; docs/failures/bbpfd-wake-stale-reference.md) |
+| bbpfd | wrong decisions of the first 8 after the wake, fb back 3.3 or 1.9 ns early | 0 | 0 | 0 | schematic, same run (8 / 8 / 8 before the clear) |
 | whole analog IP | standby power, en_dco and en_div low, ref running (mW) | **10.49** | **8.48** | **12.69** | schematic, `make standby` (locked at 2.0 GHz, tt: 16.46) |
 | whole analog IP | standby current, vcc / vdd (mA) | 3.650 / 1.134 | 3.210 / 0.754 | 3.917 / 1.914 | schematic, same run |
 | dco | standby current: followers (vcc), output buffers (vdd) (mA) | 1.901, 0.970 | 1.663, 0.626 | 2.212, 1.736 | schematic, same run (docs/failures/standby-current.md) |
