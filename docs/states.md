@@ -117,11 +117,15 @@ claimed: it stands only for the blocks where both orders were run.
 
 What was simulated (schematic, the runs of this file's sections):
 - the level shifter with its bandgap, its driving cml_div2 and its load, in both orders, each
-  supply ramping in 10 ns to 1 us (make supply-ramps, 2026-12-21): every HBT within its rating
-  at every ramp and both orders, every thin-oxide device within 1.5 V from 15 ns ramps on;
+  supply ramping in 10 ns to 1 us (make supply-ramps, 2026-12-20, "Level shifter through supply
+  ramps" above): every thin-oxide gate within 1.5 V from 15 ns ramps on, and the pair's Vce over
+  npn13G2's 1.6 V at fast at every ramp (open: signoff/pending; the npn13G2v pair that kept it
+  within its rating was withdrawn, docs/failures/cml2cmos-npn13g2v-wake.md);
 - the bandgap with the DAC's reference diode and units on its line, vcc ramping in 100 ns and
-  100 us and through brown-outs, vdd up throughout (make bgr-startup, 2026-12-21): every HBT
-  within 1.6 V; the bandgap has no vdd connection;
+  100 us and through brown-outs, vdd up throughout (make bgr-startup, "Bandgap start-up" above):
+  its core HBTs pass 1.6 V while vcc ramps (open: signoff/pending; the diode-connected devices
+  that kept every HBT within 1.484 V were withdrawn, docs/failures/bgr-startup-vce.md); the
+  bandgap has no vdd connection;
 - the DAC's gate line with the bandgap, vcc and vdd ramping together in 100 ns (lean decks by
   hand, 2026-12-21: the bandgap block with its three ib_div diodes and dco_dac at band 4 code 128
   into fixed 1.0 / 0.9 V); the standby bench ramps every supply together in 20 ns.
