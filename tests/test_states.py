@@ -181,6 +181,22 @@ def _pulse(t, starts, width, vdd, edge=60e-12):
     return vdd * v
 
 
+def _decisions(t, refs, edges, stale_after=None, flip=None):
+    """An ideal detector's up level (0 or 1): after the later of each fb edge and its nearest
+    reference edge, up = fb late, held to the next decision; a stale detector reads late for
+    every edge after stale_after; flip inverts the decision of edge number flip."""
+    up = np.zeros(t.size)
+    for j, f in enumerate(edges):
+        r = refs[np.argmin(np.abs(refs - f))]
+        late = f > r
+        if stale_after is not None and f > stale_after:
+            late = True
+        if flip is not None and j == flip:
+            late = not late
+        up = np.where(t >= max(f, r) + 0.5e-9, 1.0 if late else 0.0, up)
+    return up
+
+
 def _wake_table(stale=(), vdd=1.2):
     """Ideal waveforms: a right detector (a level after the later edge, held) or a stale one
     (always up after the wake)."""
@@ -192,15 +208,7 @@ def _wake_table(stale=(), vdd=1.2):
         pre = [1.02e-9 + 10e-9 * j for j in range(3)]
         post = [S.WAKE_AT + e + 10e-9 * j for j in range(9)]
         fb = _pulse(t, pre + post, 4e-9, vdd)
-        up = np.zeros(t.size)
-        # decisions: after the later of the two edges, up = fb late, held to the next
-        for f in pre + post:
-            r = refs[np.argmin(np.abs(refs - f))]
-            late = f > r
-            if k in stale and f > 1e-6:
-                late = True
-            tl = max(f, r) + 0.5e-9
-            up = np.where(t >= tl, 1.0 if late else 0.0, up)
+        up = _decisions(t, refs, pre + post, stale_after=1e-6 if k in stale else None)
         up = np.where(t < 1.5e-9, 0.0, up)
         tab[f"v(ref_{k})"] = ref
         tab[f"v(fb_{k})"] = fb
@@ -263,15 +271,8 @@ def _restart_table(stale=(), flip_first=(), vdd=1.2, en_late=()):
         fb = _pulse(t, pre + post, 4e-9, vdd)
         rel = (51.2e-9 if e < 0 else 56.2e-9) + (20e-9 if k in en_late else 0.0)
         en = vdd * (1 - (np.clip((t - 25.1e-9) / 60e-12, 0, 1) - np.clip((t - rel) / 60e-12, 0, 1)))
-        up = np.zeros(t.size)
-        for j, f in enumerate(pre + post):
-            r = refs[np.argmin(np.abs(refs - f))]
-            late = f > r
-            if k in stale and f > 50e-9:
-                late = True
-            if k in flip_first and j == 3:
-                late = not late
-            up = np.where(t >= max(f, r) + 0.5e-9, 1.0 if late else 0.0, up)
+        up = _decisions(t, refs, pre + post, stale_after=50e-9 if k in stale else None,
+                        flip=3 if k in flip_first else None)
         tab[f"v(ref_{k})"] = ref
         tab[f"v(fb_{k})"] = fb
         tab[f"v(en_{k})"] = en
