@@ -30,6 +30,10 @@ export HOLD_SLACK_MARGIN  = 0.1
 # Synthesis for area (ABC's area script): the flow's timing repair then works on the few deep
 # paths (the start-up arithmetic) and the router has fewer cells to connect.
 export ABC_AREA = 1
+# After the floorplan's own timing repair: timing-driven resynthesis of the cones that miss
+# setup at slow (flow/resynth.tcl: the detector's decoder).
+export POST_FLOORPLAN_TCL = $(JETRELOCK_ROOT)/flow/resynth.tcl
+
 # Floorplan: about 11,000 cells, 127,000 um2 after synthesis; square core at 35%, each
 # cell padded by one site on either side in placement, so that the detailed router reaches
 # neighbouring pins on Metal2 without shorts (at 45% and no padding, 4,466 violations after

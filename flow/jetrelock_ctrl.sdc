@@ -30,11 +30,16 @@ set_timing_derate -early 0.95
 
 # Inputs: edges of 0.1 ns
 set_input_transition 0.1 [all_inputs]
-# The detector's levels (TDC code, bang-bang up and dn) are valid from about 1 ns after the
-# later of the compared edges; with the feedback edge up to 1 ns after the reference edge, at
-# most 2 ns after it. They pass the decoder to the sampling flops on the falling edge (5 ns).
+# The detector's levels (TDC code, bang-bang up and dn) change from about 1 ns after the
+# compared reference edge (-min, the synthesis check's) and are in place at most 4.1 ns after
+# it (-max): after a wake whose release has moved to the falling edge, the restart's first
+# feedback edge comes up to 2.5 ns after the reference edge, and the TDC resolves 1.56 ns after
+# the later edge at the slow corner (the start-up sequencer's header, states WDIV and the
+# restart's phase offset): 2.5 + 1.56 = 4.06 ns. In lock the feedback edge is within a few TDC
+# steps of the reference edge, well inside that bound. They pass the decoder to the sampling
+# flops on the falling edge (5 ns).
 set det_in [jr_ports {tdc_q* bb_up bb_dn}]
-set_input_delay -max 2.0 -clock clk $det_in
+set_input_delay -max 4.1 -clock clk $det_in
 set_input_delay -min 1.0 -clock clk $det_in
 # The register port, synchronous to the rising edge of clk
 set reg_in [get_ports -filter "direction == input" [jr_ports {reg_*}]]
@@ -49,10 +54,35 @@ set_input_delay 0.0 -clock clk $async_in
 set_max_delay $clk_period -from $async_in
 set_false_path -hold -from $async_in
 
-# The crossing from fbclk's domain: the Gray count into the first synchroniser flops
-# (jetrelock_fcnt). One bit changes at each feedback edge, so each bit must land within one
-# feedback period (the bus's skew below that period); no hold check across the crossing.
-set_max_delay $fb_period -from [get_clocks fbclk] -to [get_clocks clk] -ignore_clock_latency
+# The crossing from fbclk's domain: the Gray count of each feedback counter (jetrelock_fcnt,
+# instances u_fcnt and u_fcnt_f) into its first synchroniser flops s1. One bit changes at each
+# feedback edge, so each bit must land within one feedback period (the bus's skew below that
+# period): a max delay of one feedback period from the Gray flops' clock pins to the s1 flops'
+# D pins, clock latency ignored, and no hold check across the crossing. Synthesis merges the
+# top Gray bit with the top binary bit (both are the increment's top bit), so the drivers are
+# found from the D pins: 10 bits a counter, 20 paths (the corner report asserts them, and that
+# no other path crosses between the two clocks).
+proc jr_gray_pins {} {
+    set d {}
+    set ck {}
+    foreach c [get_cells -quiet *] {
+        if {![regexp {^u_fcnt(_f)?\.s1\[[0-9]+\]} [get_full_name $c]]} { continue }
+        set dp [get_pins -of_objects $c -filter "name == D"]
+        if {[llength $dp] != 1} { error "jetrelock_ctrl.sdc: synchroniser flop [get_full_name $c] has no D pin" }
+        set drv [get_pins -quiet -of_objects [get_nets -of_objects $dp] -filter "direction == output"]
+        if {[llength $drv] != 1} { error "jetrelock_ctrl.sdc: [get_full_name $dp] has no single driver" }
+        set cp [get_pins -quiet -of_objects [get_cells -of_objects $drv] -filter "name == CLK"]
+        if {[llength $cp] != 1} {
+            error "jetrelock_ctrl.sdc: [get_full_name $dp] is not driven by a flop ([get_full_name $drv])"
+        }
+        lappend d $dp
+        lappend ck $cp
+    }
+    if {[llength $d] != 20} { error "jetrelock_ctrl.sdc: [llength $d] Gray synchroniser flops, 20 wanted" }
+    return [list $ck $d]
+}
+lassign [jr_gray_pins] gray_from gray_to
+set_max_delay $fb_period -from $gray_from -to $gray_to -ignore_clock_latency
 set_false_path -hold -from [get_clocks fbclk] -to [get_clocks clk]
 
 # Outputs: 20 fF each (a kit buffer's input and its wire at the analog block). Status and the

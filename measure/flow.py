@@ -1,27 +1,46 @@
-"""Figures of the logic's stock OpenROAD flow (flow/run.tcl), read from the flow's own reports.
+"""Figures of the logic's stock OpenROAD flow and its sign-off checks (flow/run.tcl), read from
+the reports of one run.
 
-    python3 -m measure.flow FLOW_DIR [--corners slow,fast]
+    python3 -m measure.flow FLOW_DIR [--corners slow,fast] [--no-lvs]
 
-FLOW_DIR is the flow's WORK_HOME (build/flow); reports and logs lie under
-reports|logs/ihp-sg13g2/jetrelock_ctrl/base/. Printed, one `name = value` a line:
+FLOW_DIR is the flow's WORK_HOME (build/flow); the stock flow's reports and logs lie under
+reports|logs/ihp-sg13g2/jetrelock_ctrl/base/, the checks' folders (equiv/, drc/, lvs/) and the
+gate-level cases' log (gates.log) beside them. Printed, one `name = value` a line:
 
-  setup_slack_ns, hold_slack_ns   the worst over the corners (6_corners.rpt, written in the
-                                  final report's session after routing: RCX parasitics, the
-                                  SDC's 5% derate, propagated clocks), and each corner's
-                                  setup_slack_CORNER_ns, hold_slack_CORNER_ns; the worst must
-                                  agree with the stock final metrics (6_report.json) within
-                                  1 ps
+  setup_slack_ns, hold_slack_ns   the worst over the sign-off corners, the slow Liberty corner
+                                  with the kit's maximal interconnect and the fast one with its
+                                  minimal (6_corners_rc.rpt), and over the nominal extraction
+                                  at both (6_corners_nom.rpt, whose worst must agree with the
+                                  stock final metrics, 6_report.json, within 1 ps); each
+                                  corner's setup_slack_CORNER_RC_ns, hold_slack_CORNER_RC_ns
   dac_arrival_CORNER_ns           latest arrival at the DAC lines after the clock edge at clk
-  drc_violations                  the detailed router's final report (5_route_drc.rpt) plus
-                                  the platform's KLayout deck on the GDS (6_drc.lyrdb)
+                                  (the sign-off corners)
+  gray_slack_ns, gray_paths       the Gray crossing's worst slack against its max delay of one
+                                  feedback period, and its paths (20 wanted), with cross_other
+                                  (other paths from fbclk's domain into clk's)
+  max_slew_violations, max_capacitance_violations, max_fanout_violations,
+  min_pulse_width_violations, unconstrained_endpoints   the sign-off session's checks (the
+                                  rc report); each one's section must be in the report
+  drc_violations                  the detailed router's final report (5_route_drc.rpt) plus the
+                                  kit's KLayout deck on the GDS (drc/: its merged report), less
+                                  its antenna rules
   route_drc_violations, klayout_drc_violations   the two parts
-  density_rule_violations         KLayout's items under the kit's density rules (global and
-                                  800 um window densities of Activ, GatPoly and the metals:
-                                  the chip's, met with the chip's fill), reported apart and
-                                  not in drc_violations
-  antenna_violations              nets over the antenna rules after routing (the last
-                                  ANT-0002 of 5_2_route.log; its report drt_antennas.log must
-                                  exist), and antenna_pin_violations (ANT-0001)
+  density_items_dropped           items of the kit's minimum-density rules (by rule name) whose
+                                  measured density (the item's own figures) is below the
+                                  rule's minimum: the chip's fill covers them. Any other
+                                  density item (a maximum passed, a measure that can't be read)
+                                  is counted in klayout_drc_violations
+  antenna_violations              nets over the antenna rules after routing (the last ANT-0002
+                                  of 5_2_route.log; its report drt_antennas.log must exist)
+                                  plus the kit's antenna deck's items (route_ and
+                                  klayout_antenna_violations); antenna_pin_violations (ANT-0001)
+  equiv_fail                      pairs (RTL-synthesis, synthesis-routed) not proved equal
+                                  (equiv/equiv.rpt); 0: both proved
+  gate_cases, gate_failures       benches/logic_gates.tcl on this run's routed netlist
+                                  (gates.log)
+  lvs_mismatch                    the kit's LVS deck on the GDS against the routed netlist's
+                                  CDL (lvs/run.log): 0 where the netlists match; not read or
+                                  printed with --no-lvs
   area_um2, cells                 cell area and count of the routed logic, fillers excluded
                                   (report_cell_usage's Total less its Fill cell row; the
                                   final metrics' stdcell figures must agree)
@@ -56,28 +75,65 @@ def _read(path):
         raise FlowError(f"{p}: not text ({e})")
 
 
-def corner_slacks(text, corners):
-    """6_corners.rpt: lines `corner NAME setup|hold|dac_arrival VALUE` (ns).
-    Returns {corner: {kind: value}}; each corner must have one setup, hold and dac_arrival."""
-    out = {}
+KINDS = ("setup", "hold", "dac_arrival", "gray_setup")
+COUNTS = ("gray_paths", "cross_other", "max_slew_violations", "max_capacitance_violations",
+          "max_fanout_violations", "min_pulse_width_violations", "unconstrained_endpoints",
+          "unannotated_drivers")
+SECTIONS = ("max_slew", "max_capacitance", "max_fanout", "min_pulse_width", "unconstrained",
+            "parasitic_annotation")
+
+
+def corner_report(text, corners, rc):
+    """flow/corner_report.tcl's report: lines `corner NAME RC KIND VALUE` (ns), one of each of
+    KINDS a corner, RC the label asked for; each of COUNTS once (`NAME N`); each of SECTIONS
+    between its `section NAME` and `end NAME` lines (other sections are allowed).
+    Returns ({corner: {kind: value}}, {count: n})."""
+    out, counts, open_sec, seen = {}, {}, None, set()
     for line in text.splitlines():
-        if not line.startswith("corner "):
+        if open_sec is not None:
+            if line == f"end {open_sec}":
+                seen.add(open_sec)
+                open_sec = None
             continue
-        m = re.fullmatch(rf"corner (\S+) (setup|hold|dac_arrival) ({NUM})\s*", line)
-        if not m:
-            raise FlowError(f"unreadable corner line: {line!r}")
-        c, kind, v = m.group(1), m.group(2), float(m.group(3))
-        if kind in out.setdefault(c, {}):
-            raise FlowError(f"two {kind} lines for corner {c}")
-        out[c][kind] = v
+        if line.startswith("section "):
+            open_sec = line[len("section "):].strip()
+            if open_sec in seen:
+                raise FlowError(f"section {open_sec} twice")
+            continue
+        if line.startswith("corner "):
+            m = re.fullmatch(rf"corner (\S+) (\S+) ({'|'.join(KINDS)}) ({NUM})\s*", line)
+            if not m:
+                raise FlowError(f"unreadable corner line: {line!r}")
+            c, lab, kind, v = m.group(1), m.group(2), m.group(3), float(m.group(4))
+            if lab != rc:
+                raise FlowError(f"corner line of {lab}, {rc} wanted: {line!r}")
+            if kind in out.setdefault(c, {}):
+                raise FlowError(f"two {kind} lines for corner {c}")
+            out[c][kind] = v
+            continue
+        m = re.fullmatch(r"(\w+) (\d+)\s*", line)
+        if m and m.group(1) in COUNTS:
+            if m.group(1) in counts:
+                raise FlowError(f"two {m.group(1)} lines")
+            counts[m.group(1)] = int(m.group(2))
+        elif line.strip():
+            raise FlowError(f"unreadable line in the corner report: {line!r}")
+    if open_sec is not None:
+        raise FlowError(f"section {open_sec} has no end")
     for c in corners:
-        for kind in ("setup", "hold", "dac_arrival"):
+        for kind in KINDS:
             if kind not in out.get(c, {}):
-                raise FlowError(f"no {kind} slack for corner {c}")
+                raise FlowError(f"no {kind} figure for corner {c} ({rc})")
     extra = set(out) - set(corners)
     if extra:
         raise FlowError(f"corners not asked for: {sorted(extra)}")
-    return out
+    for k in COUNTS:
+        if k not in counts:
+            raise FlowError(f"no {k} line in the corner report ({rc})")
+    for sec in SECTIONS:
+        if sec not in seen:
+            raise FlowError(f"no {sec} section in the corner report ({rc})")
+    return out, counts
 
 
 def worst(per_corner, kind):
@@ -120,15 +176,32 @@ def route_log_violations(text):
     return int(v[-1])
 
 
-# The kit's density rules (each rule's description in the report: "Global Metal1 density",
-# "... coverage ratio for any 800 x 800 um2 chip area"; Activ, GatPoly, Metal1 to TopMetal2)
-# hold for the whole chip and its windows, with the chip's fill: counted apart.
-DENSITY_RULE = re.compile(r"density|coverage ratio", re.I)
+# The kit's minimum-density rules (its density deck, by name): the global densities of Activ,
+# GatPoly, Metal1 to Metal5 and the top metals, Activ's local one and the metals' 800 um window
+# coverage. They hold for the whole chip with its fill; an item of one of them is dropped only
+# where its measured density is below the rule's minimum (the item's `ratio_percent` and
+# `limit_percent ... (min)` values).
+MIN_DENSITY_RULES = frozenset(
+    ["AFil.g", "AFil.g2", "GFil.g", "TM1.c", "TM2.c"]
+    + [f"M{i}.j" for i in range(1, 6)] + [f"M{i}Fil.h" for i in range(1, 6)])
+_RATIO = re.compile(rf"ratio_percent\s*:\s*({NUM})")
+_LIMIT = re.compile(rf"limit_percent\s*:\s*({NUM})\s*\((min|max)\)")
+
+
+def density_below_min(values):
+    """True where an item's values give one measured density below one minimum limit."""
+    text = "\n".join(values)
+    r, lim = _RATIO.findall(text), _LIMIT.findall(text)
+    if len(r) != 1 or len(lim) != 1:
+        return False
+    return lim[0][1] == "min" and float(r[0]) < float(lim[0][0])
 
 
 def klayout_drc_count(text):
-    """A KLayout report database (.lyrdb): (items, of which under the density rules) among the
-    <item> entries under <items>; a rule is a density rule by its <category>'s description."""
+    """A KLayout report database (.lyrdb) of the kit's deck: {"drc": items counted, "antenna":
+    items of the antenna rules (Ant.*), "density_dropped": minimum-density items below their
+    minimum, "rules": {rule: items counted}} over the <item> entries under <items>; every
+    item's rule must be listed under <categories>."""
     try:
         root = ET.fromstring(text)
     except ET.ParseError as e:
@@ -138,16 +211,19 @@ def klayout_drc_count(text):
     items, cats = root.find("items"), root.find("categories")
     if items is None or cats is None:
         raise FlowError("KLayout DRC report has no <items> or no <categories>")
-    desc = {(c.findtext("name") or "").strip(): c.findtext("description") or ""
-            for c in cats.findall("category")}
-    n = dens = 0
+    names = {(c.findtext("name") or "").strip() for c in cats.iter("category")}
+    out = {"drc": 0, "antenna": 0, "density_dropped": 0, "rules": {}}
     for it in items.findall("item"):
         cat = (it.findtext("category") or "").strip().strip("'")
-        if cat not in desc:
+        if cat not in names:
             raise FlowError(f"KLayout DRC item of an unlisted rule {cat!r}")
-        n += 1
-        dens += bool(DENSITY_RULE.search(desc[cat]))
-    return n, dens
+        vals = [v.text or "" for v in it.iter("value")]
+        if cat in MIN_DENSITY_RULES and density_below_min(vals):
+            out["density_dropped"] += 1
+            continue
+        out["antenna" if cat.startswith("Ant.") else "drc"] += 1
+        out["rules"][cat] = out["rules"].get(cat, 0) + 1
+    return out
 
 
 def antenna(text):
@@ -157,6 +233,50 @@ def antenna(text):
     if not nets or not pins:
         raise FlowError("no antenna check (ANT-0001/ANT-0002) in the detailed-route log")
     return int(nets[-1]), int(pins[-1])
+
+
+def equiv_report(text):
+    """flow/equiv.tcl's equiv.rpt: `pair A B proved|failed ...` for rtl-synth and
+    synth-routed, and one `equiv_fail N`, N the pairs not proved. Returns N."""
+    pairs = {}
+    for a, b, v in re.findall(r"^pair (\S+) (\S+) (proved|failed)\b", text, re.M):
+        if (a, b) in pairs:
+            raise FlowError(f"equivalence pair {a}-{b} twice")
+        pairs[(a, b)] = v
+    want = {("rtl", "synth"), ("synth", "routed")}
+    if set(pairs) != want:
+        raise FlowError(f"equivalence pairs {sorted(pairs)}, {sorted(want)} wanted")
+    n = re.findall(r"^equiv_fail (\d+)\s*$", text, re.M)
+    if len(n) != 1:
+        raise FlowError("no single equiv_fail line in the equivalence report")
+    failed = sum(v == "failed" for v in pairs.values())
+    if int(n[0]) != failed:
+        raise FlowError(f"equiv_fail {n[0]} against {failed} pairs not proved")
+    return failed
+
+
+def gates_log(text, netlist):
+    """benches/logic_gates.tcl's output: (cases, failures); its netlist must be this run's."""
+    nl = re.findall(r"^netlist = (.+)$", text, re.M)
+    if len(nl) != 1 or Path(nl[0].strip()).resolve() != Path(netlist).resolve():
+        raise FlowError(f"the gate-level cases did not run on {netlist}")
+    c = re.findall(r"^cases = (\d+)\s*$", text, re.M)
+    f = re.findall(r"^failures = (\d+)\s*$", text, re.M)
+    if len(c) != 1 or len(f) != 1:
+        raise FlowError("the gate-level log has no single `cases` and `failures` count")
+    if int(c[0]) == 0:
+        raise FlowError("the gate-level log ran no case")
+    return int(c[0]), int(f[0])
+
+
+def lvs_verdict(text):
+    """The kit's run_lvs.py log: 0 where the netlists match, 1 where they don't; neither (or
+    both) raises FlowError."""
+    match = "Congratulations! Netlists match." in text or "PASS (netlists match)" in text
+    mis = "Netlists don't match" in text or "FAIL (netlists do not match)" in text
+    if match == mis:
+        raise FlowError("the LVS log gives no verdict")
+    return 0 if match else 1
 
 
 def cell_usage(text):
@@ -192,25 +312,48 @@ def power(text, corners):
     return {c: out[c] for c in corners}
 
 
-def figures(flow_dir, corners=("slow", "fast")):
-    rep = Path(flow_dir) / "reports" / SUB
-    log = Path(flow_dir) / "logs" / SUB
-    per = corner_slacks(_read(rep / "6_corners.rpt"), corners)
-    setup, _ = worst(per, "setup")
-    hold, _ = worst(per, "hold")
+# the interconnect corner that sign-off pairs with each Liberty corner
+RC = {"slow": "maxrc", "fast": "minrc"}
+
+
+def one_lyrdb(folder):
+    """The kit's DRC run folder holds one merged report (*_full.lyrdb), or one report only."""
+    d = Path(folder)
+    full = sorted(d.glob("*_full.lyrdb"))
+    if len(full) == 1:
+        return full[0]
+    alls = sorted(d.glob("*.lyrdb"))
+    if not full and len(alls) == 1:
+        return alls[0]
+    raise FlowError(f"{d}: {len(full)} merged and {len(alls)} KLayout reports (one wanted)")
+
+
+def figures(flow_dir, corners=("slow", "fast"), lvs=True):
+    top = Path(flow_dir)
+    rep = top / "reports" / SUB
+    log = top / "logs" / SUB
+    nom, _ = corner_report(_read(rep / "6_corners_nom.rpt"), corners, "nom")
+    per, cnt = corner_report(_read(rep / "6_corners_rc.rpt"), corners, "rc")
     m = metrics(_read(log / "6_report.json"))
-    for kind, v in (("setup", setup), ("hold", hold)):
+    for kind in ("setup", "hold"):
+        v, _ = worst(nom, kind)
         ref = metric(m, f"finish__timing__{kind}__ws")
         if abs(ref - v) > 1e-3:
-            raise FlowError(f"worst {kind} slack {v} ns against the final metrics' {ref} ns")
+            raise FlowError(f"worst {kind} slack {v} ns (nominal extraction) against the final "
+                            f"metrics' {ref} ns")
+    setup = min(worst(per, "setup")[0], worst(nom, "setup")[0])
+    hold = min(worst(per, "hold")[0], worst(nom, "hold")[0])
+    if cnt["gray_paths"] != 20:
+        raise FlowError(f"{cnt['gray_paths']} Gray crossing paths, 20 wanted")
     route_log = _read(log / "5_2_route.log")
     rdrc = route_drc_count(_read(rep / "5_route_drc.rpt"))
     if rdrc != route_log_violations(route_log):
         raise FlowError("the route DRC report and the router's log disagree")
-    kall, kdens = klayout_drc_count(_read(rep / "6_drc.lyrdb"))
-    kdrc = kall - kdens
+    k = klayout_drc_count(_read(one_lyrdb(top / "drc")))
     _read(rep / "drt_antennas.log")
     ant_nets, ant_pins = antenna(route_log)
+    eq = equiv_report(_read(top / "equiv" / "equiv.rpt"))
+    gcases, gfail = gates_log(_read(top / "gates.log"), top / "results" / SUB / "6_final.v")
     cells, area = cell_usage(_read(log / "6_report.log"))
     if int(metric(m, "finish__design__instance__count__stdcell")) != cells:
         raise FlowError("the cell type report and the final metrics disagree on the cell count")
@@ -219,14 +362,30 @@ def figures(flow_dir, corners=("slow", "fast")):
     pw = power(_read(rep / "6_finish.rpt"), corners)
     out = [("setup_slack_ns", f"{setup:.3f}"), ("hold_slack_ns", f"{hold:.3f}")]
     for c in corners:
-        out += [(f"setup_slack_{c}_ns", f"{per[c]['setup']:.3f}"),
-                (f"hold_slack_{c}_ns", f"{per[c]['hold']:.3f}"),
+        rc = RC.get(c, "rc")
+        out += [(f"setup_slack_{c}_{rc}_ns", f"{per[c]['setup']:.3f}"),
+                (f"hold_slack_{c}_{rc}_ns", f"{per[c]['hold']:.3f}"),
+                (f"setup_slack_{c}_nomrc_ns", f"{nom[c]['setup']:.3f}"),
+                (f"hold_slack_{c}_nomrc_ns", f"{nom[c]['hold']:.3f}"),
                 (f"dac_arrival_{c}_ns", f"{per[c]['dac_arrival']:.3f}")]
-    out += [("drc_violations", str(rdrc + kdrc)), ("route_drc_violations", str(rdrc)),
-            ("klayout_drc_violations", str(kdrc)), ("density_rule_violations", str(kdens)),
-            ("antenna_violations", str(ant_nets)),
-            ("antenna_pin_violations", str(ant_pins)), ("area_um2", f"{area:.0f}"),
-            ("cells", str(cells))]
+    gray = min(min(d[c]["gray_setup"] for c in corners) for d in (per, nom))
+    out += [("gray_slack_ns", f"{gray:.3f}"), ("gray_paths", str(cnt["gray_paths"])),
+            ("cross_other", str(cnt["cross_other"]))]
+    out += [(n, str(cnt[n])) for n in ("max_slew_violations", "max_capacitance_violations",
+                                        "max_fanout_violations", "min_pulse_width_violations",
+                                        "unconstrained_endpoints")]
+    out += [("drc_violations", str(rdrc + k["drc"])), ("route_drc_violations", str(rdrc)),
+            ("klayout_drc_violations", str(k["drc"])),
+            ("density_items_dropped", str(k["density_dropped"])),
+            ("antenna_violations", str(ant_nets + k["antenna"])),
+            ("route_antenna_violations", str(ant_nets)),
+            ("klayout_antenna_violations", str(k["antenna"])),
+            ("antenna_pin_violations", str(ant_pins)),
+            ("equiv_fail", str(eq)), ("gate_cases", str(gcases)),
+            ("gate_failures", str(gfail))]
+    if lvs:
+        out += [("lvs_mismatch", str(lvs_verdict(_read(top / "lvs" / "run.log"))))]
+    out += [("area_um2", f"{area:.0f}"), ("cells", str(cells))]
     out += [(f"power_{c}_mw", f"{pw[c]:.3f}") for c in corners]
     return out
 
@@ -235,9 +394,10 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("flow_dir")
     ap.add_argument("--corners", default="slow,fast")
+    ap.add_argument("--no-lvs", action="store_true")
     a = ap.parse_args(argv)
     try:
-        out = figures(a.flow_dir, tuple(a.corners.split(",")))
+        out = figures(a.flow_dir, tuple(a.corners.split(",")), lvs=not a.no_lvs)
     except FlowError as e:
         print(f"measure.flow: {e}", file=sys.stderr)
         return 1
