@@ -58,20 +58,26 @@ proc section {name text} {
 # electrical checks, pulse width, unconstrained endpoints, parasitics: over both corners
 # (sta::max_fanout_violation_count crashes, signal 11, unless report_check_types -max_fanout
 # has run first)
-section max_slew [capture {report_check_types -max_slew -violators -digits 3}]
-section max_capacitance [capture {report_check_types -max_capacitance -violators -digits 3}]
-section max_fanout [capture {report_check_types -max_fanout -violators -digits 3}]
-puts $fh "max_slew_violations [sta::max_slew_violation_count]"
-puts $fh "max_capacitance_violations [sta::max_capacitance_violation_count]"
-puts $fh "max_fanout_violations [sta::max_fanout_violation_count]"
+# (each count must agree with its report: violators listed where it is above 0, none where 0)
+foreach {kind opt} {slew -max_slew capacitance -max_capacitance fanout -max_fanout} {
+    set t [capture "report_check_types $opt -violators -digits 3"]
+    set n [sta::max_${kind}_violation_count]
+    set listed [regexp -all {\(VIOLATED\)} $t]
+    if {($n == 0) != ($listed == 0)} { jr_fail "max $kind: count $n, $listed violators listed" }
+    section max_$kind $t
+    puts $fh "max_${kind}_violations $n"
+}
 set t [capture {report_check_types -min_pulse_width -violators -digits 3}]
 puts $fh "min_pulse_width_violations [regexp -all {\(VIOLATED\)} $t]"
 section min_pulse_width $t
 set t [capture {check_setup -verbose -unconstrained_endpoints}]
+# (its one warning, `There are N unconstrained endpoints.`, then the endpoints; nothing at 0)
 if {[regexp {There (?:is|are) (\d+) unconstrained endpoints?} $t -> n]} {
     puts $fh "unconstrained_endpoints $n"
-} else {
+} elseif {[string trim $t] eq ""} {
     puts $fh "unconstrained_endpoints 0"
+} else {
+    jr_fail "check_setup printed no count of unconstrained endpoints: [string range $t 0 200]"
 }
 section unconstrained $t
 set t [capture {report_parasitic_annotation -report_unannotated}]

@@ -1,12 +1,5 @@
 # flow: the detector's decoder too deep for its window after area mapping
 
-**Not in the tree.** This was met while the flow's sign-off was widened (the kit's RC corners, its full
-DRC, antenna and LVS decks, formal equivalence, the SDC's detector bound and narrowed Gray
-constraint) in a copy of flow/ on 2026-12-21, on the RTL before that day's logic changes; that flow
-was not taken (its bench took 57 minutes on two threads, and the RTL's equivalence with the
-synthesised netlist stayed undecided), so the files named below (flow/rc_extract.tcl,
-flow/resynth.tcl, flow/run.tcl's extra steps) are not in this tree. The finding stands for it.
-
 Seen: with the detector inputs' bound at 4.1 ns after the reference edge (the restart's late
 first edge plus the TDC's resolve at slow; flow/jetrelock_ctrl.sdc), the routed logic missed
 setup by 0.492 ns at the slow corner (flow/run.tcl on two threads, 2026-12-21, nominal

@@ -1,12 +1,5 @@
 # flow: the kit's magic RC rules as they stand
 
-**Not in the tree.** This was met while the flow's sign-off was widened (the kit's RC corners, its full
-DRC, antenna and LVS decks, formal equivalence, the SDC's detector bound and narrowed Gray
-constraint) in a copy of flow/ on 2026-12-21, on the RTL before that day's logic changes; that flow
-was not taken (its bench took 57 minutes on two threads, and the RTL's equivalence with the
-synthesised netlist stayed undecided), so the files named below (flow/rc_extract.tcl,
-flow/resynth.tcl, flow/run.tcl's extra steps) are not in this tree. The finding stands for it.
-
 Seen: timing the routed logic at the slow corner with the kit's maximal OpenRCX rules
 (libs.tech/librelane/openrcx/ihp-sg13g2.max.magic.rules) and the fast corner with its minimal
 ones, as they stand, gave a worst setup slack of -4.911 ns at slow (from the loop filter's
