@@ -156,8 +156,17 @@ wait"
     foreach {what d} [list DRC $drcdir LVS $lvsdir] {
         if {![file exists [file join $d rc]]} { fail "$what did not finish (see $d/run.log)" }
     }
+    # run_drc.py exits 1 where it finds violations (its log then names the rules): that is a
+    # verdict, read by measure/flow.py from the merged report; any other end is a failure
     set fh [open [file join $drcdir rc]]; set rc [string trim [read $fh]]; close $fh
-    if {$rc ne "0"} { fail "the kit's DRC deck failed (exit $rc, see $drcdir/run.log)" }
+    set fh [open [file join $drcdir run.log]]; set dlog [read $fh]; close $fh
+    set done [regexp {Total DRC Run time} $dlog]
+    if {!($rc eq "0" || ($rc eq "1" && [regexp {Violated rules are} $dlog])) || !$done} {
+        fail "the kit's DRC deck failed (exit $rc, see $drcdir/run.log)"
+    }
+    if {[llength [glob -nocomplain -directory $drcdir *_full.lyrdb *.lyrdb]] == 0} {
+        fail "the kit's DRC deck wrote no report (see $drcdir/run.log)"
+    }
 }
 puts "flow_dir = $work"
 puts "flow_wall_s = [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]]"

@@ -157,17 +157,21 @@ The rows' figures: setup_slack_ns +0.258 (slow, maximal interconnect), hold_slac
 |---|---|
 | detailed-route violations | 0 (passes: 2,486, 702, 638, 12, then 0) |
 | max slew, max capacitance, max fanout, min pulse width violations; unconstrained endpoints | 0, 0, 0, 0; 0 (both corners, sign-off interconnect); 81 drivers without parasitics (report_parasitic_annotation) |
-| the kit's KLayout deck | main rules (590 categories): 0; antenna deck: 0; density: 8 minimum-density items below their minimum, dropped (see above); extra rules (sg13g2_maximal): «MAXIMAL» |
+| the kit's KLayout deck | main rules (590 categories): 0; antenna deck: 0; density: 8 minimum-density items below their minimum, dropped (see above); extra rules (sg13g2_maximal, 272 outputs): 0; 908 rules in the merged report, and no item but the 8 density items |
 | antenna violations | 0 nets, 0 pins after routing; 0 items of the kit's antenna deck |
 | LVS (the kit's deck, deep mode) | the netlists match, 524 s |
 | equivalence | synthesis against routed netlist: proved (dsec, 0.5 s); RTL against synthesis: undecided (dsec, 502 s; its reduced miter, 1,291 latches, not proved by pdr either in the time this run gave it), so equiv_fail = 1 |
 | gate-level cases on the routed netlist | 13 cases, 0 failures, 91 s |
 | cells, area | 11,734 cells, 138,361 um2 (704 flops; fillers excluded), 37 % of the core |
 | synthesis | 131,076 um2 (ABC's area script, slow Liberty) |
-| wall time on two threads | flow 764 s (detailed routing 499 s, global routing 74 s, the floorplan with its resynthesis 38 s), interconnect corners 5 s, timing reports 14 s, equivalence 533 s, gate-level cases 91 s, DRC «DRCS» beside LVS 524 s |
+| wall time on two threads | flow 764 s (detailed routing 499 s, global routing 74 s, the floorplan with its resynthesis 38 s), interconnect corners 5 s, timing reports 14 s, equivalence 533 s, gate-level cases 91 s, the kit's DRC decks one after another on one thread 2,025 s (main 423 s, antenna 185 s, density 52 s, extra rules 1,364 s) beside LVS 524 s; 57 minutes in all |
 
 Before the resynthesis, the same flow missed setup by 0.492 ns at slow (the design-failure
 note "flow: the detector's decoder too deep for its window after area mapping"). The first run
 (45% core, ABC's speed script, no padding) is the design-failure note "flow: the logic's
 detailed routing did not converge in time". Not run: the bench through signoff (`signoff sim
-... flow`), and the bench on four threads in one go.
+... flow`), and the bench on four threads in one go. On four threads the DRC's parts run side by
+side (`--mp=3`), but its extra rules alone take 23 minutes on one thread: with the equivalence
+check (9 minutes, most of it the undecided RTL pair) before it, the bench is estimated at about
+45 minutes on four threads, over the half hour it was meant to keep (running the equivalence
+and the gate-level cases beside the DRC would bring it to about 35).
