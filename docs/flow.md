@@ -134,11 +134,13 @@ The rows setup_slack, hold_slack, route_drc and antenna judge the first four.
 
 ## Runs
 
-`tclsh flow/run.tcl -cores 2` (2026-12-21, rtl/ of this branch at 36b645f, flow/ of this
-note; routed layout, RCX parasitics, 5% derate; the stock flow and the first checks in one run,
-the later steps after it on the same database by `-from rc` and `-from gates`, with the
-equivalence check run by hand in between on the same netlists), then `python3 -m measure.flow
-build/flow`:
+One run on two threads, 2026-12-21, rtl/ of this branch at 36b645f, flow/ as in this note
+(routed layout, RCX parasitics, 5% derate), in pieces on one database: `tclsh flow/run.tcl
+-cores 2` for the stock flow (its next step stopped on an earlier rc_extract.tcl), then `-from
+rc` (interconnect corners and timing reports), flow/equiv.tcl by hand, `-from gates`
+(gate-level cases, then DRC beside LVS; run.tcl then took the DRC's exit on its density items
+for a failure, which it now reads as a verdict), and the two timing reports once more by hand after
+their last change (the same figures); then `python3 -m measure.flow build/flow`:
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
