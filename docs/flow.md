@@ -162,7 +162,7 @@ The rows' figures: setup_slack_ns +0.258 (slow, maximal interconnect), hold_slac
 | the kit's KLayout deck | main rules (590 categories): 0; antenna deck: 0; density: 8 minimum-density items below their minimum, dropped (see above); extra rules (sg13g2_maximal, 272 outputs): 0; 908 rules in the merged report, and no item but the 8 density items |
 | antenna violations | 0 nets, 0 pins after routing; 0 items of the kit's antenna deck |
 | LVS (the kit's deck, deep mode) | the netlists match, 524 s |
-| equivalence | synthesis against routed netlist: proved (dsec, 0.5 s); RTL against synthesis: undecided (dsec, 502 s; its reduced miter, 1,291 latches, not proved by pdr either in the time this run gave it), so equiv_fail = 1 |
+| equivalence | synthesis against routed netlist: proved (dsec, 0.5 s); RTL against synthesis: undecided (dsec, 502 s; its reduced miter, 1,291 latches, not proved by pdr either in the time this run gave it; dsec with induction depth 8, by hand: undecided, 725 s), so equiv_fail = 1 |
 | gate-level cases on the routed netlist | 13 cases, 0 failures, 91 s |
 | cells, area | 11,734 cells, 138,361 um2 (704 flops; fillers excluded), 37 % of the core |
 | synthesis | 131,076 um2 (ABC's area script, slow Liberty) |
