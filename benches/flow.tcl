@@ -3,22 +3,26 @@
 # bench `flow`).
 # Usage: tclsh benches/flow.tcl ?-cores N? ?-from STEP?
 # Runs flow/run.tcl (rtl/ to a routed, filled layout of jetrelock_ctrl with flow/config.mk and
-# flow/jetrelock_ctrl.sdc; extraction at the kit's maximal and minimal interconnect; the
-# sign-off timing at slow with the maximal and fast with the minimal; the formal equivalence of
-# RTL, synthesis and routed netlist; the logic's gate-level cases on the routed netlist; the
-# kit's KLayout DRC deck with its antenna and density decks, and its LVS deck, on the GDS; into
-# build/flow, emptied first unless -from), then reads the reports with measure/flow.py, which
-# prints (one `name = value` a line; its header gives each)
+# flow/jetrelock_ctrl.sdc; then, side by side: extraction at the maximal and minimal
+# interconnect and the sign-off timing at slow with the maximal and fast with the minimal; the
+# formal equivalence of RTL, synthesis and routed netlist; the logic's gate-level cases on the
+# routed netlist; the kit's KLayout DRC deck, its main rules with its antenna and density decks
+# in one run and its extra rules in another; its LVS deck on the GDS; into build/flow, emptied
+# first unless -from), then reads the reports with measure/flow.py, which prints (one
+# `name = value` a line; its header gives each)
 #   setup_slack_ns, hold_slack_ns   worst over slow at maximal and fast at minimal interconnect
 #                                   (and the nominal extraction), RCX parasitics, 5% derate
 #   drc_violations                  the detailed router's final count plus the kit's deck's
-#                                   items, the minimum-density items below their minimum
-#                                   (the chip's fill) dropped by rule and printed apart
+#                                   items (both its runs, rule by rule), the minimum-density
+#                                   items below their minimum (the chip's fill) dropped by rule
+#                                   and printed apart with their measured densities
 #   antenna_violations              the router's antenna check plus the kit's antenna deck
-#   equiv_fail, gate_failures, lvs_mismatch, the electrical, pulse-width and unconstrained
-#   counts, the Gray crossing's paths and slack, area_um2, cells, power_CORNER_mw
-# and this script adds wall_s (the whole run) and each step's STEP_wall_s. A flow that fails,
-# a report that is missing or a line that can't be read exits non-zero.
+#   equiv_fail and each pair's matched and unproven signals, gate_failures, lvs_mismatch, the
+#   electrical, pulse-width and unconstrained counts, the Gray crossing's paths and slack,
+#   area_um2, cells, power_CORNER_mw
+# and this script adds each step's STEP_wall_s, checks_wall_s (the checks side by side),
+# threads and wall_s (the whole run). A flow that fails, a report that is missing or a line
+# that can't be read exits non-zero.
 # -cores N: threads (default 4); -from STEP: flow/run.tcl's, for the later steps on an earlier
 # run's database (by hand; the sign-off runs it whole).
 proc fail {msg} { puts stderr "flow.tcl: $msg"; exit 1 }
@@ -45,6 +49,8 @@ if {[catch {exec tclsh [file join $root flow run.tcl] -work $work -cores $cores 
 if {![regexp -line {^flow_dir = (.+)$} $out -> dir]} { fail "no flow_dir from flow/run.tcl: $out" }
 if {[catch {exec $py -m measure.flow $dir 2>@1} figs]} { fail "measure.flow: $figs" }
 puts $figs
-foreach line [split $out \n] { if {[regexp {^\w+_wall_s = } $line]} { puts $line } }
+foreach line [split $out \n] {
+    if {[regexp {^\w+_wall_s = } $line] && ![regexp {^run_wall_s} $line]} { puts $line }
+}
 puts "threads = $cores"
 puts "wall_s = [format %.0f [expr {([clock milliseconds] - $t0) / 1000.0}]]"

@@ -22,20 +22,31 @@ gate-level cases' log (gates.log) beside them. Printed, one `name = value` a lin
   min_pulse_width_violations, unconstrained_endpoints   the sign-off session's checks (the
                                   rc report); each one's section must be in the report
   drc_violations                  the detailed router's final report (5_route_drc.rpt) plus the
-                                  kit's KLayout deck on the GDS (drc/: its merged report), less
-                                  its antenna rules
+                                  kit's KLayout deck on the GDS, less its antenna rules: the
+                                  merged reports of its two runs, drc/ (main rules, density,
+                                  antenna) and drc_max/ (the extra rules, sg13g2_maximal; its
+                                  run repeats the forbidden-layer and pin tables of drc/: a rule
+                                  in both reports must have the same items there and counts
+                                  once); each deck's own report must be in its folder
   route_drc_violations, klayout_drc_violations   the two parts
+  klayout_rules                   rules (categories) of the kit's deck over both reports
+  klayout_drc_rule_RULE           the counted items of each rule that has any (RULE with every
+                                  character but letters and digits as `_`: M1.j is M1_j)
   density_items_dropped           items of the kit's minimum-density rules (by rule name) whose
                                   measured density (the item's own figures) is below the
                                   rule's minimum: the chip's fill covers them. Any other
                                   density item (a maximum passed, a measure that can't be read)
-                                  is counted in klayout_drc_violations
+                                  is counted in klayout_drc_violations; for each rule dropped,
+                                  density_RULE_percent and density_RULE_min_percent, the
+                                  measured density and the rule's minimum (the item's figures)
   antenna_violations              nets over the antenna rules after routing (the last ANT-0002
                                   of 5_2_route.log; its report drt_antennas.log must exist)
                                   plus the kit's antenna deck's items (route_ and
                                   klayout_antenna_violations); antenna_pin_violations (ANT-0001)
   equiv_fail                      pairs (RTL-synthesis, synthesis-routed) not proved equal
                                   (equiv/equiv.rpt); 0: both proved
+  equiv_PAIR_matched, equiv_PAIR_unproven   each pair's signals paired by name and those left
+                                  unproven by the induction (PAIR rtl_synth, synth_routed)
   gate_cases, gate_failures       benches/logic_gates.tcl on this run's routed netlist
                                   (gates.log)
   lvs_mismatch                    the kit's LVS deck on the GDS against the routed netlist's
@@ -188,20 +199,26 @@ _RATIO = re.compile(rf"ratio_percent\s*:\s*({NUM})")
 _LIMIT = re.compile(rf"limit_percent\s*:\s*({NUM})\s*\((min|max)\)")
 
 
-def density_below_min(values):
-    """True where an item's values give one measured density below one minimum limit."""
+def density_measure(values):
+    """(measured density, minimum) in percent where an item's values give one measured density
+    below one minimum limit; None otherwise."""
     text = "\n".join(values)
     r, lim = _RATIO.findall(text), _LIMIT.findall(text)
     if len(r) != 1 or len(lim) != 1:
-        return False
-    return lim[0][1] == "min" and float(r[0]) < float(lim[0][0])
+        return None
+    if lim[0][1] == "min" and float(r[0]) < float(lim[0][0]):
+        return float(r[0]), float(lim[0][0])
+    return None
 
 
-def klayout_drc_count(text):
-    """A KLayout report database (.lyrdb) of the kit's deck: {"drc": items counted, "antenna":
-    items of the antenna rules (Ant.*), "density_dropped": minimum-density items below their
-    minimum, "rules": {rule: items counted}} over the <item> entries under <items>; every
-    item's rule must be listed under <categories>."""
+def density_below_min(values):
+    """True where an item's values give one measured density below one minimum limit."""
+    return density_measure(values) is not None
+
+
+def _lyrdb(text):
+    """A KLayout report database (.lyrdb): (rule names under <categories>, [(rule, [values])]
+    for each <item> under <items>); every item's rule must be listed."""
     try:
         root = ET.fromstring(text)
     except ET.ParseError as e:
@@ -212,17 +229,46 @@ def klayout_drc_count(text):
     if items is None or cats is None:
         raise FlowError("KLayout DRC report has no <items> or no <categories>")
     names = {(c.findtext("name") or "").strip() for c in cats.iter("category")}
-    out = {"drc": 0, "antenna": 0, "density_dropped": 0, "rules": {}}
+    out = []
     for it in items.findall("item"):
         cat = (it.findtext("category") or "").strip().strip("'")
         if cat not in names:
             raise FlowError(f"KLayout DRC item of an unlisted rule {cat!r}")
-        vals = [v.text or "" for v in it.iter("value")]
-        if cat in MIN_DENSITY_RULES and density_below_min(vals):
-            out["density_dropped"] += 1
-            continue
-        out["antenna" if cat.startswith("Ant.") else "drc"] += 1
-        out["rules"][cat] = out["rules"].get(cat, 0) + 1
+        out.append((cat, [v.text or "" for v in it.iter("value")]))
+    return names, out
+
+
+def klayout_drc_count(*texts):
+    """The kit's deck over one or more of its reports (.lyrdb): {"drc": items counted,
+    "antenna": items of the antenna rules (Ant.*), "density_dropped": minimum-density items
+    below their minimum, "rules": {rule: items counted}, "categories": rules listed, "dropped":
+    {rule: [(measured density, minimum) of each item dropped]}}. A rule
+    listed in more than one report (a table that two runs both ran) must have the same items
+    in each, and counts once."""
+    seen = {}
+    names = set()
+    for text in texts:
+        cats, items = _lyrdb(text)
+        mine = {}
+        for cat, vals in items:
+            mine.setdefault(cat, []).append(vals)
+        for cat in cats:
+            got = sorted(map(tuple, mine.get(cat, [])))
+            if cat in seen and seen[cat] != got:
+                raise FlowError(f"KLayout rule {cat} has other items in another report")
+            seen[cat] = got
+        names |= cats
+    out = {"drc": 0, "antenna": 0, "density_dropped": 0, "rules": {}, "categories": len(names),
+           "dropped": {}}
+    for cat in sorted(seen):
+        for vals in seen[cat]:
+            dm = density_measure(list(vals)) if cat in MIN_DENSITY_RULES else None
+            if dm is not None:
+                out["density_dropped"] += 1
+                out["dropped"].setdefault(cat, []).append(dm)
+                continue
+            out["antenna" if cat.startswith("Ant.") else "drc"] += 1
+            out["rules"][cat] = out["rules"].get(cat, 0) + 1
     return out
 
 
@@ -236,23 +282,33 @@ def antenna(text):
 
 
 def equiv_report(text):
-    """flow/equiv.tcl's equiv.rpt: `pair A B proved|failed ...` for rtl-synth and
-    synth-routed, and one `equiv_fail N`, N the pairs not proved. Returns N."""
+    """flow/equiv.tcl's equiv.rpt: `pair A B proved|failed matched N proven P unproven U seq K`
+    for rtl-synth and synth-routed, and one `equiv_fail F`, F the pairs not proved. A pair is
+    proved only with N > 0 signals paired, all of them proven (U = 0, P = N). Returns
+    (F, {"A_B": (N, U)})."""
     pairs = {}
-    for a, b, v in re.findall(r"^pair (\S+) (\S+) (proved|failed)\b", text, re.M):
+    for a, b, v, n, p, u in re.findall(r"^pair (\S+) (\S+) (proved|failed) matched (\d+) "
+                                       r"proven (\d+) unproven (\d+) seq \d+\s*$", text, re.M):
         if (a, b) in pairs:
             raise FlowError(f"equivalence pair {a}-{b} twice")
-        pairs[(a, b)] = v
+        n, p, u = int(n), int(p), int(u)
+        if p + u != n:
+            raise FlowError(f"equivalence pair {a}-{b}: {p} proven and {u} unproven of {n}")
+        if (v == "proved") != (n > 0 and u == 0):
+            raise FlowError(f"equivalence pair {a}-{b} {v} with {u} of {n} unproven")
+        pairs[(a, b)] = (v, n, u)
+    if len(re.findall(r"^pair ", text, re.M)) != len(pairs):
+        raise FlowError("an unreadable `pair` line in the equivalence report")
     want = {("rtl", "synth"), ("synth", "routed")}
     if set(pairs) != want:
         raise FlowError(f"equivalence pairs {sorted(pairs)}, {sorted(want)} wanted")
-    n = re.findall(r"^equiv_fail (\d+)\s*$", text, re.M)
-    if len(n) != 1:
+    f = re.findall(r"^equiv_fail (\d+)\s*$", text, re.M)
+    if len(f) != 1:
         raise FlowError("no single equiv_fail line in the equivalence report")
-    failed = sum(v == "failed" for v in pairs.values())
-    if int(n[0]) != failed:
-        raise FlowError(f"equiv_fail {n[0]} against {failed} pairs not proved")
-    return failed
+    failed = sum(v == "failed" for v, _, _ in pairs.values())
+    if int(f[0]) != failed:
+        raise FlowError(f"equiv_fail {f[0]} against {failed} pairs not proved")
+    return failed, {f"{a}_{b}": (n, u) for (a, b), (_, n, u) in sorted(pairs.items())}
 
 
 def gates_log(text, netlist):
@@ -316,14 +372,24 @@ def power(text, corners):
 RC = {"slow": "maxrc", "fast": "minrc"}
 
 
-def one_lyrdb(folder):
-    """The kit's DRC run folder holds one merged report (*_full.lyrdb), or one report only."""
+def rule_name(rule):
+    """A rule's name as part of a figure's: every character but letters and digits as `_`."""
+    return re.sub(r"[^A-Za-z0-9]", "_", rule)
+
+
+def one_lyrdb(folder, decks=()):
+    """The kit's DRC run folder holds one merged report (*_full.lyrdb), or one report only;
+    where decks are named, each must have left its own report (*_DECK.lyrdb) there, and the
+    merged report must be there too."""
     d = Path(folder)
+    for deck in decks:
+        if not sorted(d.glob(f"*_{deck}.lyrdb")):
+            raise FlowError(f"{d}: no report of the kit's {deck} deck")
     full = sorted(d.glob("*_full.lyrdb"))
     if len(full) == 1:
         return full[0]
     alls = sorted(d.glob("*.lyrdb"))
-    if not full and len(alls) == 1:
+    if not full and len(alls) == 1 and not decks:
         return alls[0]
     raise FlowError(f"{d}: {len(full)} merged and {len(alls)} KLayout reports (one wanted)")
 
@@ -349,10 +415,11 @@ def figures(flow_dir, corners=("slow", "fast"), lvs=True):
     rdrc = route_drc_count(_read(rep / "5_route_drc.rpt"))
     if rdrc != route_log_violations(route_log):
         raise FlowError("the route DRC report and the router's log disagree")
-    k = klayout_drc_count(_read(one_lyrdb(top / "drc")))
+    k = klayout_drc_count(_read(one_lyrdb(top / "drc", ("antenna", "density"))),
+                          _read(one_lyrdb(top / "drc_max", ("sg13g2_maximal",))))
     _read(rep / "drt_antennas.log")
     ant_nets, ant_pins = antenna(route_log)
-    eq = equiv_report(_read(top / "equiv" / "equiv.rpt"))
+    eq, eq_pairs = equiv_report(_read(top / "equiv" / "equiv.rpt"))
     gcases, gfail = gates_log(_read(top / "gates.log"), top / "results" / SUB / "6_final.v")
     cells, area = cell_usage(_read(log / "6_report.log"))
     if int(metric(m, "finish__design__instance__count__stdcell")) != cells:
@@ -376,12 +443,23 @@ def figures(flow_dir, corners=("slow", "fast"), lvs=True):
                                         "unconstrained_endpoints")]
     out += [("drc_violations", str(rdrc + k["drc"])), ("route_drc_violations", str(rdrc)),
             ("klayout_drc_violations", str(k["drc"])),
-            ("density_items_dropped", str(k["density_dropped"])),
-            ("antenna_violations", str(ant_nets + k["antenna"])),
+            ("klayout_rules", str(k["categories"]))]
+    out += [(f"klayout_drc_rule_{rule_name(r)}", str(n)) for r, n in sorted(k["rules"].items())
+            if not r.startswith("Ant.")]
+    out += [("density_items_dropped", str(k["density_dropped"]))]
+    for r, dms in sorted(k["dropped"].items()):
+        # one item a rule (a global density); several: the lowest measure
+        d, lim = min(dms)
+        out += [(f"density_{rule_name(r)}_percent", f"{d:.2f}"),
+                (f"density_{rule_name(r)}_min_percent", f"{lim:.2f}")]
+    out += [("antenna_violations", str(ant_nets + k["antenna"])),
             ("route_antenna_violations", str(ant_nets)),
             ("klayout_antenna_violations", str(k["antenna"])),
             ("antenna_pin_violations", str(ant_pins)),
-            ("equiv_fail", str(eq)), ("gate_cases", str(gcases)),
+            ("equiv_fail", str(eq))]
+    for pair, (n, u) in eq_pairs.items():
+        out += [(f"equiv_{pair}_matched", str(n)), (f"equiv_{pair}_unproven", str(u))]
+    out += [("gate_cases", str(gcases)),
             ("gate_failures", str(gfail))]
     if lvs:
         out += [("lvs_mismatch", str(lvs_verdict(_read(top / "lvs" / "run.log"))))]

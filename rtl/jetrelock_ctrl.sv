@@ -205,6 +205,17 @@ module jetrelock_ctrl #(
 `else
     assign fbclk_n = ~fbclk;
 `endif
+    // The counters' fbclk-domain flops take raw rst_n, with no release synchroniser on fbclk:
+    // in the product's build (CAL_EN 1) its release meets a still fbclk. rst_n low clears
+    // rst_s2 at once, so rst_i clears en_div's two flops (the sequencer's, reset to !CAL_EN,
+    // and en_div_f) and en_div falls; en_div enables the CML dividers and the level shift and
+    // is the /4, /5, /6 counter's asynchronous reset, which holds fb low (circuits/pll.spice,
+    // circuits/div456.spice), so fb stops a few gate delays after rst_n falls, stays low
+    // while rst_n is low, and for BIAS's BIAS_N cycles after the release (jetrelock_seq,
+    // S_BIAS: en_div low until RING). That holds for a reset held low longer than that path
+    // (rst_n to fb held); a shorter pulse is outside this reason. Without the
+    // calibration at reset (CAL_EN 0) fb runs through the release: jetrelock_fcnt's header
+    // gives why no window reads the first edges' count then.
     jetrelock_fcnt #(.W(10)) u_fcnt (
         .fbclk, .fb_rst_n(rst_n), .clk(clk_g), .rst_n(rst_i), .count(fcount)
     );

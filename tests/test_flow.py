@@ -21,13 +21,17 @@ def flow_dir(tmp, **override):
     rep = tmp / "reports" / flow.SUB
     log = tmp / "logs" / flow.SUB
     res = tmp / "results" / flow.SUB
-    for d in (rep, log, res, tmp / "drc", tmp / "equiv", tmp / "lvs"):
+    for d in (rep, log, res, tmp / "drc", tmp / "drc_max", tmp / "equiv", tmp / "lvs"):
         d.mkdir(parents=True)
     files = {
         rep / "6_corners_nom.rpt": "flow_corners_nom.rpt",
         rep / "6_corners_rc.rpt": "flow_corners_rc.rpt",
         rep / "5_route_drc.rpt": "flow_route_drc.rpt",
         tmp / "drc" / "6_final_jetrelock_ctrl_full.lyrdb": "flow_kit_drc.lyrdb",
+        tmp / "drc" / "6_final_jetrelock_ctrl_antenna.lyrdb": "flow_kit_drc.lyrdb",
+        tmp / "drc" / "6_final_jetrelock_ctrl_density.lyrdb": "flow_kit_drc.lyrdb",
+        tmp / "drc_max" / "max_full.lyrdb": "flow_kit_drc_max.lyrdb",
+        tmp / "drc_max" / "6_final_jetrelock_ctrl_sg13g2_maximal.lyrdb": "flow_kit_drc_max.lyrdb",
         rep / "drt_antennas.log": "flow_route.log",
         rep / "6_finish.rpt": "flow_finish.rpt", log / "5_2_route.log": "flow_route.log",
         log / "6_report.log": "flow_report.log", log / "6_report.json": "flow_report.json",
@@ -115,6 +119,21 @@ def test_kit_drc_density_by_rule_and_measure():
         flow.klayout_drc_count(text.replace("'M1.b'", "'M9.z'"))
 
 
+def test_kit_drc_two_runs_count_a_shared_rule_once():
+    main, extra = case("flow_kit_drc.lyrdb"), case("flow_kit_drc_max.lyrdb")
+    k = flow.klayout_drc_count(main, extra)
+    # M1.b in both runs (the same item) counts once; Cnt.h from the extra rules' run
+    assert k["rules"] == {"M1.b": 1, "M2.k": 1, "Cnt.h": 1, "Ant.b_Metal2": 1}
+    assert k["drc"] == 3 and k["density_dropped"] == 3 and k["categories"] == 8
+    assert k["dropped"]["AFil.g"] == [(26.1, 35.0)]
+    # a shared rule with other items in the other run fails
+    with pytest.raises(FlowError):
+        flow.klayout_drc_count(main, extra.replace("(1,2;3,4)/(5,6;7,8)", "(1,2;3,4)/(5,6;7,9)"))
+    with pytest.raises(FlowError):
+        flow.klayout_drc_count(main, extra.replace("</item>\n  <item>", "</item>\n  <item>", 1)
+                               .replace("'Cnt.h'", "'M1.b'"))
+
+
 def test_density_below_min():
     assert flow.density_below_min(["ratio_percent : 26.1", "limit_percent : 35.0 (min)"])
     assert not flow.density_below_min(["ratio_percent : 36.1", "limit_percent : 35.0 (min)"])
@@ -129,13 +148,21 @@ def test_antenna_last_check():
 
 
 def test_equiv_report():
-    assert flow.equiv_report(case("flow_equiv.rpt")) == 0
-    failed = case("flow_equiv.rpt").replace("synth routed proved", "synth routed failed").replace(
-        "equiv_fail 0", "equiv_fail 1")
-    assert flow.equiv_report(failed) == 1
+    assert flow.equiv_report(case("flow_equiv.rpt")) == (
+        0, {"rtl_synth": (764, 0), "synth_routed": (1290, 0)})
+    failed = case("flow_equiv.rpt").replace(
+        "synth proved matched 764 proven 764 unproven 0",
+        "synth failed matched 764 proven 345 unproven 419").replace("equiv_fail 0", "equiv_fail 1")
+    assert flow.equiv_report(failed) == (1, {"rtl_synth": (764, 419), "synth_routed": (1290, 0)})
     for bad in [case("flow_equiv.rpt").replace("equiv_fail 0", "equiv_fail 1"),   # disagrees
                 case("flow_equiv.rpt").replace("equiv_fail 0\n", ""),             # no count
                 case("flow_equiv.rpt").replace("pair rtl synth", "pair rtl routed"),
+                # proved with a signal unproven, or with nothing paired
+                case("flow_equiv.rpt").replace("proven 764 unproven 0", "proven 763 unproven 1"),
+                case("flow_equiv.rpt").replace("matched 764 proven 764", "matched 0 proven 0"),
+                # counts that do not add up; a garbled pair line
+                case("flow_equiv.rpt").replace("matched 764", "matched 765"),
+                case("flow_equiv.rpt").replace("seq 4\npair", "seq\npair"),
                 ""]:
         with pytest.raises(FlowError):
             flow.equiv_report(bad)
@@ -179,10 +206,16 @@ def test_figures_known_answer(tmp_path):
     assert out["setup_slack_fast_minrc_ns"] == "3.902"
     assert out["gray_paths"] == "20" and out["gray_slack_ns"] == "2.900"
     assert out["max_slew_violations"] == "2" and out["unconstrained_endpoints"] == "1"
-    assert out["drc_violations"] == "4"           # 2 from the router, 2 from the kit's deck
+    # 2 from the router, 3 from the kit's deck's two runs (M1.b once, M2.k, Cnt.h)
+    assert out["drc_violations"] == "5" and out["klayout_drc_violations"] == "3"
+    assert out["klayout_drc_rule_M1_b"] == "1" and out["klayout_drc_rule_Cnt_h"] == "1"
+    assert out["klayout_rules"] == "8"
     assert out["density_items_dropped"] == "3"
+    assert out["density_AFil_g_percent"] == "26.10" and out["density_AFil_g_min_percent"] == "35.00"
+    assert out["density_M4_j_percent"] == "0.87"
     assert out["antenna_violations"] == "2"       # 1 net after routing, 1 item of the deck
     assert out["equiv_fail"] == "0" and out["gate_cases"] == "13" and out["lvs_mismatch"] == "0"
+    assert out["equiv_rtl_synth_matched"] == "764" and out["equiv_rtl_synth_unproven"] == "0"
     assert out["cells"] == "12120"
     assert out["area_um2"] == "151204"         # 163704.87 less the fillers' 12500.50
     assert out["power_fast_mw"] == "13.400"
@@ -199,7 +232,10 @@ def test_worst_over_nominal_too(tmp_path):
 
 
 @pytest.mark.parametrize("name", ["6_corners_nom.rpt", "6_corners_rc.rpt", "5_route_drc.rpt",
-                                  "6_final_jetrelock_ctrl_full.lyrdb", "drt_antennas.log",
+                                  "6_final_jetrelock_ctrl_full.lyrdb", "max_full.lyrdb",
+                                  "6_final_jetrelock_ctrl_sg13g2_maximal.lyrdb",
+                                  "6_final_jetrelock_ctrl_antenna.lyrdb",
+                                  "6_final_jetrelock_ctrl_density.lyrdb", "drt_antennas.log",
                                   "6_finish.rpt", "5_2_route.log", "6_report.log",
                                   "6_report.json", "equiv.rpt", "gates.log", "run.log"])
 def test_figures_missing_report_fails(tmp_path, name):
