@@ -53,7 +53,13 @@
 # Each Icarus log is read by measure.gatelog (its counts, its FAIL lines; a log without them,
 # or garbled, fails the case), and each case is run again on the RTL (rtl/*.sv, the same
 # bench and plusargs): the gates' log must equal the RTL's line for line (one more check a
-# case; a difference is a mismatch between the netlist and the RTL). Prints the `ok` and
+# case; a difference is a mismatch between the netlist and the RTL). Both runs of a case
+# compile one more top module beside the bench (written here, jr_trace): at every rising and
+# every falling edge of the logic's clk, 3.217 ns after it (off the benches' own event times),
+# it prints one `trace` line of every output of each logic instance of the bench (band,
+# fine_t, fine_l, en_dco, en_div, nsel, lock, lol, cal_fail, reg_rdata, in binary: an unknown
+# bit shows as x), so that the comparison is of the outputs' per-cycle trace, not only of the
+# bench's summary lines. Prints the `ok` and
 # `FAIL` lines, `netlist = PATH`, `netlist_md5 = H`, `netlist_mtime`, `cases = N`,
 # `failures = M` (failed checks over all cases, a case that could not run counting one), and
 # `wall_s`; exits 1 on any failure.
@@ -235,12 +241,31 @@ proc case_fail {name why} {
     puts "FAIL $name: $why"
     incr nfail; lappend failed $name
 }
+# the trace module of bench TB (see the header): its logic instances by name
+proc trace_module {tb} {
+    global dir
+    set insts [expr {$tb eq "jetrelock_reset_tb" ? {dut dut2} : {dut}}]
+    set outs {band fine_t fine_l en_dco en_div nsel lock lol cal_fail reg_rdata}
+    set f [file join $dir trace_$tb.sv]
+    set w "`timescale 1ns/1ps\n// written by benches/logic_gates.tcl: the outputs' trace of $tb\nmodule jr_trace;\n"
+    foreach i $insts {
+        set p $tb.$i
+        set fmt "trace %0t $i[string repeat { %b} [llength $outs]]"
+        set args [join [lmap o $outs {string cat $p.$o}] {, }]
+        append w "    always @(posedge $p.clk) begin #3.217; \$display(\"$fmt\", \$realtime, $args); end\n"
+        append w "    always @(negedge $p.clk) begin #3.217; \$display(\"$fmt\", \$realtime, $args); end\n"
+    }
+    append w "endmodule\n"
+    set fh [open $f w]; puts -nonewline $fh $w; close $fh
+    return $f
+}
 # compile tb (tb/TB.sv) on gates (the cell models, the netlists, the wrapper, EXTRA) or on
-# the RTL; returns {vvp ""} or {"" reason}
+# the RTL, each with its trace module; returns {vvp ""} or {"" reason}
 proc compile {name tb extra mode} {
     global dir root cellsrc netfiles wrap rtlsrc
     set vvp [file join $dir $name.$mode.vvp]
     set srcs [expr {$mode eq "gates" ? [concat $cellsrc $netfiles [list $wrap] $extra] : $rtlsrc}]
+    lappend srcs [trace_module $tb]
     # the kit's models print one `sorry: ifnone ...` line per edge-sensitive path they
     # declare (their specify blocks, ignored: zero delay); anything else is shown
     set rc [catch {exec iverilog -g2012 -I [file join $root tb] -o $vvp {*}$srcs \

@@ -19,7 +19,7 @@
 # edge, so two designs that clock a flop from different nets or edges differ.
 # Method: Yosys's equiv_make pairs the two designs' signals by name (ports, the flops' outputs,
 # the nets that keep a name), then equiv_induct proves the pairs by temporal induction over
-# -seq K steps (default 4): if every pair agrees for K steps, each agrees at the next. The
+# -seq K steps (default 2): if every pair agrees for K steps, each agrees at the next. The
 # induction's base is the reset: with rst_n low both designs hold every flop that has a reset
 # at its reset value, and the three sampling flops without one take the same sample at their
 # first edge. A pair of designs is proved only where every one of its pairs of signals is
@@ -30,7 +30,7 @@
 # the proof gives no count (equiv.rpt then has no equiv_fail line).
 proc fail {msg} { puts stderr "equiv.tcl: $msg"; exit 1 }
 set root [file normalize [file join [file dirname [info script]] ..]]
-array set opt {-seq 4}
+array set opt {-seq 2}
 for {set i 0} {$i < [llength $argv]} {incr i} {
     set k [lindex $argv $i]
     if {$k ni {-synth -routed -lib -out -seq}} {
@@ -80,10 +80,47 @@ memory_map
 opt_clean
 splitnets
 }
+# The netlists name a flop's output by its register (NAME[i]) only where synthesis kept the
+# name on that net, and never for a register that resets to 1, which the synthesis stores
+# inverted in a reset-to-0 kit flop (its instance NAME[i]$_DFF_PN1_ and the like, between two
+# inversions: its register bit is the flop's Q inverted). So that every register is paired, each
+# netlist is read with one more wire for each flop whose register has no wire of its name: the
+# register's name, its flop's Q, inverted for a reset-to-1 type. A wrong name can only leave a
+# pair unproven, never prove one.
+proc named_netlist {src dst} {
+    set text [slurp $src]
+    set declared {}
+    foreach {- n} [regexp -all -inline -line {^\s*(?:wire|input|output)\s+(?:\[\d+:\d+\]\s*)?(\\\S+|\w+)\s*;} $text] {
+        dict set declared [string trimleft $n \\] 1
+    }
+    set add ""
+    set k 0
+    foreach {- inst body} [regexp -all -inline {sg13g2_\w+\s+\\(\S+\$_\w+_)\s*\(([^;]*)\);} $text] {
+        if {![regexp {^(.*)\$_(\w+)_$} $inst -> reg type]} { continue }
+        if {![regexp {\.Q\(\s*([^()]*?)\s*\)} $body -> q] || $q eq ""} { continue }
+        if {[dict exists $declared $reg]} { continue }
+        set inv [regexp {^DFFE?_[PN][PN]1[PN]?$} $type]
+        # an escaped identifier ends at white space
+        if {[string index $q 0] eq "\\"} { set q "$q " }
+        append add "  wire \\$reg ;\n  assign \\$reg  = [expr {$inv ? "~" : ""}]$q;\n"
+        dict set declared $reg 1
+        incr k
+    }
+    set i [string last "endmodule" $text]
+    if {$i < 0} { fail "no endmodule in $src" }
+    spit $dst "[string range $text 0 [expr {$i - 1}]]$add[string range $text $i end]"
+    return $k
+}
+set named {}
+foreach {d v} [list synth $opt(-synth) routed $opt(-routed)] {
+    set f [file join $opt(-out) $d.named.v]
+    dict set named $d [named_netlist $v $f]
+    dict set nl $d $f
+}
 set readers [dict create \
     rtl "read_slang -D SYNTHESIS --keep-hierarchy --compat=vcs --ignore-assertions --top jetrelock_ctrl [join $rtlsrc { }]" \
-    synth "read_verilog $opt(-synth)" \
-    routed "read_verilog $opt(-routed)"]
+    synth "read_verilog [dict get $nl synth]" \
+    routed "read_verilog [dict get $nl routed]"]
 set nfail 0
 set out ""
 foreach {a b} {rtl synth synth routed} {

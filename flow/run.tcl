@@ -19,20 +19,21 @@
 #   equiv   flow/equiv.tcl: RTL, synthesised and routed netlists proved equal (equiv/equiv.rpt)
 #   gates   benches/logic_gates.tcl on the routed netlist (gates/, its log gates.log)
 #   drc     the kit's KLayout DRC deck (run_drc.py, deep mode) on 6_final.gds without its extra
-#           rules: its main rule tables, density and antenna decks (drc/), in parts side by side
-#   drcmax  the kit's extra rules (run_drc.py's sg13g2_maximal deck, deep mode, on threads of
-#           its own; run_drc.py runs its forbidden-layer and pin tables with it, which drc/ runs
-#           too: measure/flow.py counts a rule found in both once) on 6_final.gds (drc_max/)
+#           rules: its main rule tables, then its antenna and density decks (drc/)
+#   drcmax  the kit's extra rules (run_drc.py's sg13g2_maximal deck, deep mode; run_drc.py runs
+#           its forbidden-layer and pin tables with it, which drc/ runs too: measure/flow.py
+#           counts a rule found in both once) on 6_final.gds (drc_max/)
 #   lvs     the kit's KLayout LVS deck (run_lvs.py, deep mode) on 6_final.gds against the CDL
 #           (lvs/)
 # `-from STEP` starts at STEP (flow, or one of the checks: then all the checks) on the database
 # of an earlier run in DIR, and implies -keep; `-only STEPS` runs those steps alone, one after
 # another, in this process (the checks' own processes are these), and implies -keep.
 # The build goes to DIR (default build/flow), emptied first unless -keep, -from or -only.
-# Threads: -cores N (default 1) for the flow's tools; for the checks, N shared out: the extra
-# rules' deck takes N - 2 threads (at least 1), the rest of the DRC deck N - 2 parts (at least
-# 1), and LVS, equivalence, the gate-level cases and the timing one each; the checks that end
-# first leave their threads to the two DRC runs. Prints `flow_dir = DIR`, each step's
+# Threads: -cores N (default 1) for the flow's tools. The checks are six processes of one
+# thread each, whatever N: the kit's extra rules take about 23 minutes on one thread and do
+# not run faster on more (deep mode, 2026-12-21: two threads gave one core's worth), so they
+# set the checks' wall time, and the other five (the rest of the DRC deck in one run, LVS,
+# equivalence, the gate-level cases, the timing) end before them on the other threads. Prints `flow_dir = DIR`, each step's
 # `STEP_wall_s`, `checks_wall_s` (the checks side by side, first start to last end) and
 # `run_wall_s` (all);
 # exits non-zero when a step fails (its log is named). A step's verdict (an LVS mismatch, an
@@ -183,15 +184,14 @@ proc kit_drc {what dir args} {
         fail "$what wrote no merged report (see $log)"
     }
 }
-# threads for the checks (see the header)
-set heavy [expr {$cores > 2 ? $cores - 2 : 1}]
+# one thread each (see the header)
 step drc {
     kit_drc "the kit's DRC deck (main rules, density, antenna)" [file join $work drc] \
-        --disable_extra_rules --antenna --mp=$heavy --density_thr=1
+        --disable_extra_rules --antenna --mp=1 --density_thr=1
 }
 step drcmax {
     kit_drc "the kit's extra DRC rules" [file join $work drc_max] --no_feol --no_beol \
-        --no_density --no_offgrid --no_angle --mp=1 --density_thr=$heavy
+        --no_density --no_offgrid --no_angle --mp=1 --density_thr=1
     if {[llength [glob -nocomplain -directory [file join $work drc_max] *_sg13g2_maximal.lyrdb]] != 1} {
         fail "the kit's extra DRC rules wrote no report of their own"
     }

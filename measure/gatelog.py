@@ -10,8 +10,9 @@ Three commands:
          bit; N must be the 126 output bits of its two instances.
   compare  the same bench's log from the RTL and from gates (same stimulus, same plusargs):
          the two must be equal line for line (every printed value, each check's outcome, the
-         time the bench ends); the first line that differs is printed, a mismatch between the
-         RTL and the netlist. Each log must end its run with its count lines (a bench's
+         time the bench ends, and the outputs' trace that benches/logic_gates.tcl adds, a
+         `trace` line at each edge of clk); the first line that differs is printed, a mismatch
+         between the RTL and the netlist. Each log must end its run with its count lines (a bench's
          `checks = N failures = M`, the reset test's two counts, the corner bench's
          `corner: band ...` line), once: two logs cut alike before them fail.
 Any: a missing or empty log, a count line missing, given twice or not a number, a log that

@@ -118,3 +118,16 @@ def test_compare_logs_cut_before_their_counts_fail(tmp_path, capsys):
     for bad in (PASS + "checks = 13 failures = 0\n", PASS + RESET_PASS):
         with pytest.raises(gatelog.LogError):
             gatelog.log_counts(_log(tmp_path, bad, "g.log"))
+
+
+def test_compare_catches_an_output_trace_that_differs(tmp_path):
+    # benches/logic_gates.tcl's trace lines (one a clock edge) come before the counts: one
+    # output bit that differs in one cycle fails the comparison, with the summary lines equal
+    trace = ("trace 13217 dut 100 000000000000001 0001 1 0 01 0 0 0 00000000\n"
+             "trace 18217 dut 100 000000000000011 0001 1 0 01 0 0 0 00000000\n")
+    rtl = _log(tmp_path, trace + PASS, "rtl.log")
+    assert gatelog.compare(rtl, _log(tmp_path, trace + PASS, "g.log")) is None
+    other = trace.replace("000000000000011 0001 1", "000000000000111 0001 1")
+    assert gatelog.compare(rtl, _log(tmp_path, other + PASS, "o.log"))[0] == 2
+    unknown = trace.replace("0001 1 0 01", "0001 1 x 01", 1)
+    assert gatelog.compare(rtl, _log(tmp_path, unknown + PASS, "u.log"))[0] == 1
