@@ -192,8 +192,13 @@ step drc {
 step drcmax {
     kit_drc "the kit's extra DRC rules" [file join $work drc_max] --no_feol --no_beol \
         --no_density --no_offgrid --no_angle --mp=1 --density_thr=1
-    if {[llength [glob -nocomplain -directory [file join $work drc_max] *_sg13g2_maximal.lyrdb]] != 1} {
-        fail "the kit's extra DRC rules wrote no report of their own"
+    # run_drc.py keeps the merged report and each deck's log (its own report is merged and
+    # removed): the extra rules' log must say the deck ended
+    set l [glob -nocomplain -directory [file join $work drc_max] *_sg13g2_maximal.log]
+    if {[llength $l] != 1} { fail "the kit's extra DRC rules left no log of their own" }
+    set fh [open [lindex $l 0]]; set t [read $fh]; close $fh
+    if {![regexp {KLayout DRC run for maximum ruleSet completed} $t]} {
+        fail "the kit's extra DRC rules did not end (see [lindex $l 0])"
     }
 }
 step lvs {

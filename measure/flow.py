@@ -27,7 +27,7 @@ gate-level cases' log (gates.log) beside them. Printed, one `name = value` a lin
                                   antenna) and drc_max/ (the extra rules, sg13g2_maximal; its
                                   run repeats the forbidden-layer and pin tables of drc/: a rule
                                   in both reports must have the same items there and counts
-                                  once); each deck's own report must be in its folder
+                                  once); each deck's own log must be in its folder
   route_drc_violations, klayout_drc_violations   the two parts
   klayout_rules                   rules (categories) of the kit's deck over both reports
   klayout_drc_rule_RULE           the counted items of each rule that has any (RULE with every
@@ -379,12 +379,13 @@ def rule_name(rule):
 
 def one_lyrdb(folder, decks=()):
     """The kit's DRC run folder holds one merged report (*_full.lyrdb), or one report only;
-    where decks are named, each must have left its own report (*_DECK.lyrdb) there, and the
-    merged report must be there too."""
+    where decks are named, each must have left its own log (*_DECK.log: run_drc.py merges each
+    deck's report into the merged one and removes it) there, and the merged report must be
+    there too."""
     d = Path(folder)
     for deck in decks:
-        if not sorted(d.glob(f"*_{deck}.lyrdb")):
-            raise FlowError(f"{d}: no report of the kit's {deck} deck")
+        if not sorted(d.glob(f"*_{deck}.log")):
+            raise FlowError(f"{d}: no log of the kit's {deck} deck")
     full = sorted(d.glob("*_full.lyrdb"))
     if len(full) == 1:
         return full[0]

@@ -28,10 +28,10 @@ def flow_dir(tmp, **override):
         rep / "6_corners_rc.rpt": "flow_corners_rc.rpt",
         rep / "5_route_drc.rpt": "flow_route_drc.rpt",
         tmp / "drc" / "6_final_jetrelock_ctrl_full.lyrdb": "flow_kit_drc.lyrdb",
-        tmp / "drc" / "6_final_jetrelock_ctrl_antenna.lyrdb": "flow_kit_drc.lyrdb",
-        tmp / "drc" / "6_final_jetrelock_ctrl_density.lyrdb": "flow_kit_drc.lyrdb",
+        tmp / "drc" / "6_final_jetrelock_ctrl_antenna.log": "flow_lvs.log",
+        tmp / "drc" / "6_final_jetrelock_ctrl_density.log": "flow_lvs.log",
         tmp / "drc_max" / "max_full.lyrdb": "flow_kit_drc_max.lyrdb",
-        tmp / "drc_max" / "6_final_jetrelock_ctrl_sg13g2_maximal.lyrdb": "flow_kit_drc_max.lyrdb",
+        tmp / "drc_max" / "6_final_jetrelock_ctrl_sg13g2_maximal.log": "flow_lvs.log",
         rep / "drt_antennas.log": "flow_route.log",
         rep / "6_finish.rpt": "flow_finish.rpt", log / "5_2_route.log": "flow_route.log",
         log / "6_report.log": "flow_report.log", log / "6_report.json": "flow_report.json",
@@ -233,9 +233,9 @@ def test_worst_over_nominal_too(tmp_path):
 
 @pytest.mark.parametrize("name", ["6_corners_nom.rpt", "6_corners_rc.rpt", "5_route_drc.rpt",
                                   "6_final_jetrelock_ctrl_full.lyrdb", "max_full.lyrdb",
-                                  "6_final_jetrelock_ctrl_sg13g2_maximal.lyrdb",
-                                  "6_final_jetrelock_ctrl_antenna.lyrdb",
-                                  "6_final_jetrelock_ctrl_density.lyrdb", "drt_antennas.log",
+                                  "6_final_jetrelock_ctrl_sg13g2_maximal.log",
+                                  "6_final_jetrelock_ctrl_antenna.log",
+                                  "6_final_jetrelock_ctrl_density.log", "drt_antennas.log",
                                   "6_finish.rpt", "5_2_route.log", "6_report.log",
                                   "6_report.json", "equiv.rpt", "gates.log", "run.log"])
 def test_figures_missing_report_fails(tmp_path, name):

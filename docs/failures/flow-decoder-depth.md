@@ -16,6 +16,11 @@ Fix: after the floorplan's own repair, OpenROAD's timing-driven resynthesis of t
 miss setup at slow (flow/resynth.tcl: resynth_annealing, seed 1, 50 iterations; 31 s). At the
 floorplan (no wires) it took the worst slack from -1.170 to -0.192 ns; OpenROAD's plain
 `resynth -corner slow` was tried first and made it worse (-1.431 ns), and was withdrawn.
-Run: flow/run.tcl on two threads, 2026-12-21 ("jetrelock: the logic's OpenROAD flow", section "Runs"): +0.267 ns at slow on the flow's extraction, +0.258 ns at the maximal interconnect, the decoder's path still the worst. The equivalence of the synthesised and routed netlists (flow/equiv.tcl) covers
+Runs: flow/run.tcl on two threads, 2026-12-21, on the RTL before that day's logic changes:
++0.267 ns at slow on the flow's extraction, +0.258 ns at the maximal interconnect; the bench's
+run on the day's RTL ("jetrelock: the logic's OpenROAD flow", section "Runs"): at the floorplan
+the step took the worst slack from -1.235 to -0.371 ns, and the routed logic times at +0.457 ns
+at slow on the flow's extraction and +0.452 ns at the maximal interconnect, the decoder's path
+(tdc_q[6] to idx_s[1]) still the worst. The equivalence of the synthesised and routed netlists (flow/equiv.tcl) covers
 the resynthesised logic. Registering the raw levels on the falling edge and decoding in the
 following half period, in the RTL, would give the decoder 5 ns instead of under one.

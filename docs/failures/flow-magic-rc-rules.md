@@ -16,5 +16,10 @@ the corner's spread.
 
 Fix: the corner rules are the flow's own rules with each column (coupling, fringe, resistance)
 scaled by the median ratio of the kit's corner to its nominal over its tables
-(flow/rc_extract.tcl). Run: flow/run.tcl on two threads, 2026-12-21 ("jetrelock: the logic's OpenROAD flow", section "Runs"): 61.00 and 46.65 pF against 53.65 pF nominal (+13.7 %, -13.0 %); worst setup +0.258 ns at slow, worst hold +0.100 ns at fast. Which of the kit's two nominal calibrations is right is
+(flow/rc_extract.tcl). Runs: flow/run.tcl on two threads, 2026-12-21, on the RTL before that
+day's logic changes: 61.00 and 46.65 pF against 53.65 pF nominal (+13.7 %, -13.0 %); worst setup
++0.258 ns at slow, worst hold +0.100 ns at fast. The bench's run on the day's RTL ("jetrelock:
+the logic's OpenROAD flow", section "Runs"): 61.31 and 46.86 pF against 53.92 pF nominal
+(+13.7 %, -13.1 %; 11,406 nets); worst setup +0.452 ns at slow with the maximal, worst hold
++0.104 ns at fast with the minimal interconnect. Which of the kit's two nominal calibrations is right is
 not settled here: a field solver or a silicon-correlated reference would settle it.
