@@ -16,8 +16,8 @@ architecture and interface conventions", section "Signal conventions".
 | flow/resynth.tcl | after the floorplan's timing repair: timing-driven resynthesis of the cones that miss setup at slow |
 | flow/rc_extract.tcl | OpenRCX extraction at the maximal or minimal interconnect corner |
 | flow/corner_report.tcl | the sign-off timing session: worst setup and hold slack at each corner, the DAC lines' arrival, the Gray crossing's paths, the electrical, pulse-width and unconstrained checks (6_corners_nom.rpt, 6_corners_rc.rpt) |
-| flow/equiv.tcl | formal equivalence of RTL, synthesised and routed netlists (Yosys, yosys-abc dsec) |
-| flow/run.tcl | `tclsh flow/run.tcl ?-work DIR? ?-keep? ?-cores N? ?-from STEP?`: the flow and every check, into build/flow |
+| flow/equiv.tcl | formal equivalence of RTL, synthesised and routed netlists (Yosys: signals paired by name, equiv_make, proved by induction, equiv_induct) |
+| flow/run.tcl | `tclsh flow/run.tcl ?-work DIR? ?-keep? ?-cores N? ?-from STEP? ?-only STEP[,STEP]?`: the flow, then every check side by side, into build/flow |
 | benches/flow.tcl, measure/flow.py | the bench: runs flow/run.tcl and prints the figures; `make flow` runs it by hand |
 
 ## Settings
@@ -30,8 +30,9 @@ architecture and interface conventions", section "Signal conventions".
   setup. Area mapping leaves one path too deep for its window, the detector's decoder from the
   TDC and BB-PFD inputs (in place up to 4.1 ns after the reference edge) to the sampling flops
   on the falling edge: about 2.2 ns of logic at slow. Without this step the routed layout missed
-  setup by 0.492 ns at slow (flow/run.tcl on two threads, 2026-12-21); at the floorplan the step
-  takes the worst slack from -1.170 to -0.192 ns. OpenROAD's plain `resynth` made it worse
+  setup by 0.492 ns at slow (flow/run.tcl on two threads, 2026-12-21, the RTL before that day's
+  logic changes); at the floorplan the step took the worst slack from -1.170 to -0.192 ns then,
+  and from -1.235 to -0.371 ns in the run below. OpenROAD's plain `resynth` made it worse
   (-1.431 ns).
 - Corners: CORNERS = slow fast (1.08 V 125 C and 1.32 V -40 C Liberty); every repair step of
   the flow sees both. Setup margin 0.2 ns, hold margin 0.1 ns (SETUP_SLACK_MARGIN,
@@ -56,11 +57,10 @@ architecture and interface conventions", section "Signal conventions".
   metrics within 1 ps. The rows take the worst of all four. The corner rules are the flow's
   own, each column scaled by the median spread of the kit's other rule set
   (libs.tech/librelane/openrcx, ihp-sg13g2.{nom,max,min}.magic.rules): coupling x1.104, fringe
-  x1.155, resistance x1.170 at the maximal corner, x0.901, x0.852, x0.830 at the minimal. On the
-  run below the total extracted capacitance is 61.00 pF at the maximal and 46.65 pF at the
-  minimal corner against 53.65 pF nominal (+13.7 %, -13.0 %; 11,676 nets). That set is
-  not used as it stands: its nominal gives 2.6 times the flow's capacitance on this layout
-  (139.8 against 54.5 pF over 11,637 nets, the first run below), its corners +11 % and -12 %
+  x1.155, resistance x1.170 at the maximal corner, x0.901, x0.852, x0.830 at the minimal (the
+  totals of the run below in "Runs"). That set is not used as it stands: its nominal gives 2.6
+  times the flow's capacitance on the layout of the RTL before 2026-12-21's logic changes
+  (139.8 against 54.5 pF over 11,637 nets), its corners +11 % and -12 %
   from it (155.7 and 122.6 pF), and with its maximal rules the slow corner missed setup by
   4.911 ns on a layout that the flow's own rules time at -0.492 ns (the design-failure note
   "flow: the kit's magic RC rules as they stand").
@@ -69,36 +69,55 @@ architecture and interface conventions", section "Signal conventions".
   unconstrained endpoints, report_parasitic_annotation; each in its own section of the report,
   and a missing section fails the bench. The Gray crossing's paths are counted (20) and no other
   path may cross from fbclk's domain into clk's.
-- DRC: the kit's KLayout deck (run_drc.py, deep mode, its main and extra rules, the density deck
-  and the antenna deck: `--antenna`), in place of the platform's minimal deck (`make drc`,
-  sg13g2_minimal.lydrc, 77 rules). The GDS's pins are on the kit's pin datatype (2) with their
-  labels (25): nothing is copied. Its items count as the router's do (drc_violations; the
-  antenna rules' items into antenna_violations), except the items of the kit's minimum-density
-  rules (AFil.g, AFil.g2, GFil.g, M1.j to M5.j, M1Fil.h to M5Fil.h, TM1.c, TM2.c) whose own
-  measured density is below the rule's minimum, which are dropped and counted apart
-  (density_items_dropped). A density item of any other rule (a maximum passed) is counted.
+- DRC: the kit's KLayout deck (run_drc.py, deep mode) in two runs side by side, in place of the
+  platform's minimal deck (`make drc`, sg13g2_minimal.lydrc, 77 rules): drc/ its main rules
+  (`--disable_extra_rules`), then its antenna (`--antenna`) and density decks; drc_max/ its
+  extra rules (the sg13g2_maximal deck; run_drc.py runs the forbidden-layer and pin tables with
+  it, which drc/ runs too: a rule in both reports must have the same items in each and counts
+  once). Each run's merged report and each deck's own log must be there (the kit's runner
+  merges each deck's report into its folder's merged report and removes it; the extra rules'
+  log must say the deck ended). The GDS's pins are
+  on the kit's pin datatype (2) with their labels (25): nothing is copied. Its items count as
+  the router's do (drc_violations; the antenna rules' items into antenna_violations), rule by
+  rule (klayout_drc_rule_RULE), except the items of the kit's minimum-density rules (AFil.g,
+  AFil.g2, GFil.g, M1.j to M5.j, M1Fil.h to M5Fil.h, TM1.c, TM2.c) whose own measured density is
+  below the rule's minimum, which are dropped and counted apart (density_items_dropped; each
+  such rule's measured density and minimum printed, density_RULE_percent and
+  density_RULE_min_percent). A density item of any other rule (a maximum passed), or one whose
+  measure can't be read, is counted.
 - Fill: the block is not filled (no Activ, GatPoly or metal fill). The chip's fill must cover
   the macro: Activ, GatPoly and Metal1 to TopMetal2 to the kit's minimum densities, globally and
   in every 800 um window that holds the macro. On the run below the kit's density deck finds
-  the block's own densities below the minimum in 8 rules (dropped, density_items_dropped = 8):
-  Activ 26.07 % (AFil.g, 35 % min), Metal1 20.35 %, Metal2 8.93 %, Metal3 8.52 %, Metal4
-  0.92 %, Metal5 0.84 % (M1.j to M5.j, 35 % min), TopMetal1 8.43 % and TopMetal2 8.47 % (TM1.c,
-  TM2.c, 25 % min); no layer over a maximum, GatPoly not flagged; the die (647 um) is smaller
-  than one 800 um window.
-- Equivalence (flow/equiv.tcl): the RTL (slang, SYNTHESIS defined), the flow's synthesis
-  (1_2_yosys.v) and the routed netlist (6_final.v), each flattened on the kit's cells' Liberty
-  functions, every flop brought to one kind (rising edge, reset to 0; a reset-to-1 register
-  stored inverted) and started at 0, so that each design starts in its reset state, the clocks
-  kept as signals (clk2fflogic), written as AIGER; yosys-abc's `dsec` proves RTL against
-  synthesis and synthesis against routed. A pair is proved only where dsec says so; not
-  equivalent, undecided or no verdict count in `equiv_fail`.
+  the block's own densities below the minimum in 8 rules (dropped, density_items_dropped = 8;
+  the figures in "Runs"); no layer over a maximum, GatPoly not flagged; the die (645 um) is
+  smaller than one 800 um window.
+- Equivalence (flow/equiv.tcl): the RTL (slang, SYNTHESIS defined, the hierarchy kept until
+  the flattening, as the flow's synthesis reads it), the flow's synthesis (1_2_yosys.v) and the
+  routed netlist (6_final.v), each flattened on the kit's cells' Liberty functions (the clock
+  gate, which has none, by a model: a latch open while CLK is low, ANDed with CLK), multi-bit
+  wires split into bits, the clocks kept as signals (clk2fflogic). Each netlist gets a wire of
+  each flop's register name where it has none (a register that resets to 1 is stored inverted
+  in a reset-to-0 kit flop: its Q inverted). Yosys's equiv_make pairs the two designs' signals
+  by name, and equiv_induct proves the pairs by induction over 2 steps (a count, `-seq 2`);
+  the induction's base is the reset, which holds every flop with a reset at its reset value in
+  both designs. A pair of designs is proved only where every paired signal is proven; the
+  report gives each pair's paired and unproven signals (equiv_PAIR_matched,
+  equiv_PAIR_unproven), and a pair not proved counts in `equiv_fail`. The RTL against the
+  synthesis is not proved (the design-failure note "flow: the RTL's equivalence with the
+  synthesis, not proved"): it stays a failing item, pending.
 - Gate-level cases: benches/logic_gates.tcl on this run's routed netlist (the logic bench's
-  Icarus cases, zero delay, each log compared with the RTL's line for line).
+  Icarus cases, zero delay; the cases built without the calibration at reset on the flow's
+  synthesis at their parameters), each log compared with the RTL's line for line, the outputs'
+  trace at every edge of clk among its lines.
 - LVS: the kit's KLayout deck (run_lvs.py, deep mode) on 6_final.gds against the CDL of
   6_final.v (the stock flow's write_cdl, the kit's cells' CDL appended). The stock flow's
   `make lvs` fails as installed (its platform names no LVS deck, KLAYOUT_LVS_FILE); the kit's
-  own deck serves: on the run below the netlists match (strict port mode, 0 warnings, 0
-  errors, 524 s on one thread).
+  own deck serves (lvs_mismatch; its figure in "Runs").
+- The fb domain's release: its flops (the feedback counters' binary and Gray registers) take
+  raw rst_n with no release synchroniser on fbclk; the reason it is safe, in the product's
+  build, is written where the counters are instantiated (rtl/jetrelock_ctrl.sv): rst_n low
+  clears en_div at once, and en_div low holds the dividers' counter, and so fb, low until the
+  calibration's RING state, so the release meets a still fbclk.
 
 ## Constraints (flow/jetrelock_ctrl.sdc)
 
@@ -120,60 +139,84 @@ the flow.
 ## The bench
 
 `tclsh benches/flow.tcl ?-cores N?` (signoff bench `flow`, no corners: the flow times its own
-corners in one run; four threads) empties build/flow, runs flow/run.tcl, and prints from the
-reports (measure/flow.py, whose header lists every figure): `setup_slack_ns` and
+corners in one run; four threads) empties build/flow and runs flow/run.tcl: the stock flow on
+the four threads, then its checks side by side, six processes of one thread each: the timing
+(extraction at the two interconnect corners, then the two timing sessions), the equivalence,
+the gate-level cases, the kit's DRC main rules with its antenna and density decks, its extra
+rules, and LVS. The kit's extra rules take about 23 minutes on one thread and no less on two
+(deep mode; the design-failure note "flow: the kit's extra DRC rules no faster on more
+threads"), so they set the checks' wall time; the others end before them. A check that fails to
+run fails the bench (its log named); a check's verdict is read from its report. Then it prints
+from the reports (measure/flow.py, whose header lists every figure): `setup_slack_ns` and
 `hold_slack_ns` (the worst over slow at maximal and fast at minimal interconnect, and the stock
 extraction at both, with the derate), `drc_violations` (the detailed router's final report
-plus the kit's deck, density items as above), `antenna_violations` (the router's check plus the
-kit's antenna deck), `equiv_fail`, `gate_cases` and `gate_failures`, `lvs_mismatch`, the
-electrical, pulse-width and unconstrained counts, the Gray crossing's `gray_paths` and
-`gray_slack_ns`, `area_um2` and `cells` (fillers excluded), `power_slow_mw` and
-`power_fast_mw` (report_power at the tool's default activity), the latest arrival at the DAC
-lines, each step's time and `wall_s`. A missing report or a line it can't read fails the bench.
-The rows setup_slack, hold_slack, route_drc and antenna judge the first four.
+plus the kit's deck's two runs, rule by rule, density items as above), `antenna_violations`
+(the router's check plus the kit's antenna deck), `equiv_fail` with each pair's paired and
+unproven signals, `gate_cases` and `gate_failures`, `lvs_mismatch`, the electrical,
+pulse-width and unconstrained counts, the Gray crossing's `gray_paths` and `gray_slack_ns`,
+`area_um2` and `cells` (fillers excluded), `power_slow_mw` and `power_fast_mw` (report_power
+at the tool's default activity), the latest arrival at the DAC lines, each step's time
+(`STEP_wall_s`, `checks_wall_s` for the checks side by side), `threads` and `wall_s`. A missing
+report or a line it can't read fails the bench. The rows setup_slack, hold_slack, route_drc and
+antenna judge the first four; equiv_fail, gate_failures and lvs_mismatch are printed, with no
+row of their own.
 
 ## Runs
 
-One run on two threads, 2026-12-21, rtl/ of this branch at 36b645f, flow/ as in this note
-(routed layout, RCX parasitics, 5% derate), in pieces on one database: `tclsh flow/run.tcl
--cores 2` for the stock flow (its next step stopped on an earlier rc_extract.tcl), then `-from
-rc` (interconnect corners and timing reports), flow/equiv.tcl by hand, `-from gates`
-(gate-level cases, then DRC beside LVS; run.tcl then took the DRC's exit on its density items
-for a failure, which it now reads as a verdict), and the two timing reports once more by hand after
-their last change (the same figures); then `python3 -m measure.flow build/flow`:
+The bench's run of 2026-12-21 (started 12:54 UTC) at 0d51fef: `signoff sim
+signoff/jetrelock.toml flow`, four threads (benches/flow.tcl's default), routed layout, RCX
+parasitics, 5% derate, on a machine shared with other work (load average about 8 to 9 on 8
+cores). Every step and every check ran to its end; the command then exited 1 on a check of
+flow/run.tcl's own (it looked for the extra rules' own report, which the kit's runner merges
+into its folder's merged report and removes; it now reads that deck's log, at 06f2b81), so
+signoff printed no figure, and the figures below are `python3 -m measure.flow build/flow` on
+that run's reports (the bench's reading of them, unchanged since):
 
 | figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| worst setup slack, sign-off interconnect (slow at maximal, fast at minimal) | +0.258 ns (tdc_q[4] through the decoder to its falling-edge sampling flop) | +0.627 ns |
-| worst setup slack, the flow's nominal extraction | +0.267 ns | +0.640 ns |
-| worst hold slack, sign-off interconnect | +0.309 ns | +0.100 ns |
-| worst hold slack, nominal extraction | +0.307 ns | +0.099 ns (u_fcnt.s2[0] to u_fcnt.count[0]) |
-| latest DAC line after the clk edge at the port, sign-off interconnect | 2.011 ns | 0.835 ns |
-| Gray crossing, worst slack against 3.8 ns (20 paths, no other crossing) | +3.242 ns | +3.575 ns |
-| power, the tool's default activity | 17.5 mW | 26.8 mW |
+| worst setup slack, sign-off interconnect (slow at maximal, fast at minimal) | +0.452 ns (tdc_q[6] through the decoder to its falling-edge sampling flop idx_s[1]) | +0.709 ns |
+| worst setup slack, the flow's nominal extraction | +0.457 ns | +0.718 ns |
+| worst hold slack, sign-off interconnect | +0.329 ns | +0.104 ns |
+| worst hold slack, nominal extraction | +0.326 ns | +0.104 ns (u_fcnt_f.bin[1] to u_fcnt_f.gray[0]) |
+| latest DAC line after the clk edge at the port, sign-off interconnect | 2.403 ns | 0.978 ns |
+| Gray crossing, worst slack against 3.8 ns (20 paths, no other crossing) | +3.232 ns | +3.573 ns |
+| power, the tool's default activity | 17.8 mW | 27.3 mW |
 
-The rows' figures: setup_slack_ns +0.258 (slow, maximal interconnect), hold_slack_ns +0.099
-(fast, nominal extraction; the stock final metrics agree: +0.267 and +0.099 ns).
+The rows' figures: setup_slack_ns +0.452 (slow, maximal interconnect), hold_slack_ns +0.104
+(fast; the stock final metrics agree with the nominal extraction within 1 ps, as the bench
+checks).
 
 | figure | value |
 |---|---|
-| detailed-route violations | 0 (passes: 2,486, 702, 638, 12, then 0) |
-| max slew, max capacitance, max fanout, min pulse width violations; unconstrained endpoints | 0, 0, 0, 0; 0 (both corners, sign-off interconnect); 81 drivers without parasitics (report_parasitic_annotation) |
-| the kit's KLayout deck | main rules (590 categories): 0; antenna deck: 0; density: 8 minimum-density items below their minimum, dropped (see above); extra rules (sg13g2_maximal, 272 outputs): 0; 908 rules in the merged report, and no item but the 8 density items |
+| detailed-route violations | 0 (passes: 2,918, 932, 739, 7, then 0) |
+| max slew, max capacitance, max fanout, min pulse width violations; unconstrained endpoints | 0, 0, 0, 0; 0 (both corners, sign-off interconnect); 87 drivers without parasitics (report_parasitic_annotation: the clock tree's dummy loads, clkload*) |
+| interconnect | 53.92 pF nominal, 61.31 pF at the maximal and 46.86 pF at the minimal corner (+13.7 %, -13.1 %; 11,406 nets) |
+| the kit's KLayout deck | 908 rules over its two runs' merged reports; 0 items counted (drc_violations = 0); main rules, antenna deck, extra rules (sg13g2_maximal): no item; density deck: 8 minimum-density items below their minimum, dropped (density_items_dropped = 8): Activ 26.08 % (AFil.g, 35 % min), Metal1 20.34 %, Metal2 9.28 %, Metal3 8.36 %, Metal4 1.04 %, Metal5 0.77 % (M1.j to M5.j, 35 % min), TopMetal1 8.47 % and TopMetal2 8.49 % (TM1.c, TM2.c, 25 % min); no layer over a maximum |
 | antenna violations | 0 nets, 0 pins after routing; 0 items of the kit's antenna deck |
-| LVS (the kit's deck, deep mode) | the netlists match, 524 s |
-| equivalence | synthesis against routed netlist: proved (dsec, 0.5 s); RTL against synthesis: undecided (dsec, 502 s; its reduced miter, 1,291 latches, not proved by pdr either in the time this run gave it; dsec with induction depth 8, by hand: undecided, 725 s), so equiv_fail = 1 |
-| gate-level cases on the routed netlist | 13 cases, 0 failures, 91 s |
-| cells, area | 11,734 cells, 138,361 um2 (704 flops; fillers excluded), 37 % of the core |
-| synthesis | 131,076 um2 (ABC's area script, slow Liberty) |
-| wall time on two threads | flow 764 s (detailed routing 499 s, global routing 74 s, the floorplan with its resynthesis 38 s), interconnect corners 5 s, timing reports 14 s, equivalence 533 s, gate-level cases 91 s, the kit's DRC decks one after another on one thread 2,025 s (main 423 s, antenna 185 s, density 52 s, extra rules 1,364 s) beside LVS 524 s; 57 minutes in all |
+| LVS (the kit's deck, deep mode) | the netlists match (lvs_mismatch = 0), 577 s |
+| equivalence (flow/equiv.tcl, induction over 2 steps) | synthesis against routed netlist: proved, 34,848 signals paired, all proven; RTL against synthesis: not proved, 925 paired, 440 proven, 485 unproven (equiv_fail = 1; the design-failure note "flow: the RTL's equivalence with the synthesis, not proved") |
+| gate-level cases on the routed netlist (traces compared) | 13 cases, 1 failure: the register bench's trace differs from the RTL's (the design-failure note "flow: the register bench's output trace, the RTL against gates": its stimulus changes standby on the clock's edge); its 31 checks and the other 12 cases' logs and traces equal the RTL's |
+| routed netlist | the same file, bit for bit, as the flow's run on two threads of the same day (md5 7d986ab5b4efa470abe1b78542bbb57d) |
+| cells, area | 11,466 cells, 136,971 um2 (709 flops; fillers excluded) |
+| synthesis | 130,315 um2 (ABC's area script, slow Liberty); the floorplan's resynthesis took the worst slack there from -1.235 to -0.371 ns |
 
-Before the resynthesis, the same flow missed setup by 0.492 ns at slow (the design-failure
-note "flow: the detector's decoder too deep for its window after area mapping"). The first run
-(45% core, ABC's speed script, no padding) is the design-failure note "flow: the logic's
-detailed routing did not converge in time". Not run: the bench through signoff (`signoff sim
-... flow`), and the bench on four threads in one go. On four threads the DRC's parts run side by
-side (`--mp=3`), but its extra rules alone take 23 minutes on one thread: with the equivalence
-check (9 minutes, most of it the undecided RTL pair) before it, the bench is estimated at about
-45 minutes on four threads, over the half hour it was meant to keep (running the equivalence
-and the gate-level cases beside the DRC would bring it to about 35).
+Wall times (four threads): the flow 573 s (detailed routing 354 s, global routing 33 s, global
+placement 31 s, the floorplan with its resynthesis 24 s, the final report 30 s), then the checks
+side by side, 1,763 s from the first start to the last end: the kit's extra rules 1,763 s (its
+runner's forbidden-layer and pin tables 73 s, then the sg13g2_maximal deck 1,679 s, one thread),
+equivalence 900 s, the kit's main rules with the antenna and density decks 812 s (main 597 s,
+density 53 s), LVS 578 s, the gate-level cases 155 s, the timing 36 s (extraction 8 s, the two
+timing sessions 28 s). The whole bench: 39.0 minutes (signoff's wall time). The checks ran as
+six one-thread processes: for the gate-level cases' first 155 s six at once on the four
+threads, then four. The half hour that the bench is meant to keep is not met: the extra rules'
+deck alone takes 28 minutes here (23 minutes on one thread in the flow's run before, on a less
+loaded machine) and does not run faster on more threads (the design-failure note "flow: the
+kit's extra DRC rules no faster on more threads"), so the bench is the flow's 9.5 minutes plus
+those 29, about 9 minutes over.
+
+Earlier runs: before the resynthesis, the same flow missed setup by 0.492 ns at slow (the
+design-failure note "flow: the detector's decoder too deep for its window after area mapping").
+The first run (45% core, ABC's speed script, no padding) is the design-failure note "flow: the
+logic's detailed routing did not converge in time". The run on two threads of the RTL before
+2026-12-21's logic changes (57 minutes, its checks one after another) is in those notes and
+"flow: the kit's magic RC rules as they stand".
