@@ -8,10 +8,11 @@ changes); the same script then could not read the day's RTL at all, since the cl
 (sg13g2_lgcp_1) has no function in the kit's Liberty. Then with Yosys's structural method on the
 day's RTL (flow/equiv.tcl: equiv_make pairs the signals by name, equiv_induct proves the pairs by
 induction over 2 steps; the clock gate by a model): 925 signals paired, 440 proven, 485 unproven,
-and after Yosys's generic clean-up of both sides (opt, opt_dff -sat) the same counts; the
+and after Yosys's generic clean-up of both sides (`opt` before the proof) the same counts; the
 synthesised against the routed netlist, by the same method, is proved (34,848 pairs, all proven).
-Runs: flow/equiv.tcl by hand on two threads, 2026-12-21, on the database of
-`tclsh flow/run.tcl -cores 2` of that day.
+Runs: flow/equiv.tcl by hand, 2026-12-21, on the database of `tclsh flow/run.tcl -cores 2` of
+that day; the same counts in the bench's run ("jetrelock: the logic's OpenROAD flow", section
+"Runs").
 
 Cause, as far as found: the induction proves a register only where every register it depends on
 is paired. Two gaps were found and closed: the clock gate's missing function (modelled in
