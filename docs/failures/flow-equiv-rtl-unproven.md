@@ -8,7 +8,9 @@ changes); the same script then could not read the day's RTL at all, since the cl
 (sg13g2_lgcp_1) has no function in the kit's Liberty. Then with Yosys's structural method on the
 day's RTL (flow/equiv.tcl: equiv_make pairs the signals by name, equiv_induct proves the pairs by
 induction over 2 steps; the clock gate by a model): 925 signals paired, 440 proven, 485 unproven,
-and after Yosys's generic clean-up of both sides (`opt` before the proof) the same counts; the
+after Yosys's generic clean-up of both sides (`opt` before the proof) the same counts, and with
+the coarse passes of Yosys's synthesis script added (wreduce, peepopt, `opt -full`) 452 proven
+and 473 unproven (by hand, not taken: it closes nothing); the
 synthesised against the routed netlist, by the same method, is proved (34,848 pairs, all proven).
 Runs: flow/equiv.tcl by hand, 2026-12-21, on the database of `tclsh flow/run.tcl -cores 2` of
 that day; the same counts in the bench's run ("jetrelock: the logic's OpenROAD flow", section
@@ -21,7 +23,7 @@ flow/equiv.tcl as a latch open while CLK is low, ANDed with CLK), and the regist
 register's name (44 flops: flow/equiv.tcl now names each flop's register, its Q inverted for
 those types; 764 pairs became 925, 345 proven became 440). What stays unpaired are the RTL's
 registers that the synthesis removed or merged: the divider's dividend's six low bits (always 0:
-the sequencer loads it with multiples of 64), duplicate bits of the loop filter's gain tables,
+the sequencer loads it with multiples of 64, 192 times the trim's deviation or D_NOM shifted by 8), duplicate bits of the loop filter's gain tables,
 the Gray count's top bit (merged with the binary count's), the lock detector's `trk` and its
 output counter. In the induction their RTL copies hold any value, and the sequencer's counters,
 the divider, the trim's gains and the loop filter's integrators that depend on them stay
