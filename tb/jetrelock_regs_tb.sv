@@ -3,16 +3,20 @@
 // values, CMD's strobes (a write to CMD leaves CTRL and the presets alone and reads 0), NSEL's
 // 11 written as 10, and STATUS's sequencer state. Built without the calibration at reset
 // (CAL_EN 0), so that the reads are not raced by a band search. The register port is driven on
-// falling edges; reg_rdata is valid after the next rising edge.
+// falling edges, and so is standby; reg_rdata is valid after the next rising edge. rst_n is
+// asserted 1 ns after time 0 (from unknown), so that its falling edge resets every flop, the
+// reset synchroniser's included, in the RTL as in the cell models.
 // Prints "checks = N failures = M"; $fatal on any failure.
 `timescale 1ns/1ps
 module jetrelock_regs_tb;
-    logic rst_n = 1'b0, bb_up = 1'b0, bb_dn = 1'b1;
+    logic rst_n, bb_up = 1'b0, bb_dn = 1'b1;
 `include "jetrelock_tb_common.svh"
 
     jetrelock_ctrl #(.CAL_EN(1'b0), .BAND_PRESET(3'd5), .FINE_PRESET(8'd136)) dut (.*);
     initial forever #5 clk = ~clk;
 
+
+    initial #1 rst_n = 1'b0;
 
     initial begin
         logic [7:0] v;
@@ -46,10 +50,10 @@ module jetrelock_regs_tb;
         wr(4'd2, 8'h02); wr(4'd1, 8'h01); repeat (2) @(posedge clk);
         expect_eq("CMD load: band from BAND_PRE", band, 3'd2);
         // standby: STATUS reads the standby state, the ring and dividers go off
-        standby = 1'b1; repeat (5) @(posedge clk);
+        @(negedge clk) standby = 1'b1; repeat (5) @(posedge clk);
         rd(4'd11, v); expect_eq("STATUS in standby: state 4, standby bit", {v[7:5], v[3]}, {3'd4, 1'b1});
         expect_eq("en_dco, en_div off in standby", {en_dco, en_div}, 2'b00);
-        standby = 1'b0; repeat (6) @(posedge clk);
+        @(negedge clk) standby = 1'b0; repeat (6) @(posedge clk);
         expect_eq("en_dco, en_div on after the wake", {en_dco, en_div}, 2'b11);
         $display("checks = %0d failures = %0d", checks, fails);
         if (fails != 0) $fatal(1, "register bench: %0d failures", fails);
