@@ -18,7 +18,10 @@ the RTL's took it one edge sooner. Its checks wait five cycles and pass either w
 reset synchroniser's second flop has taken its first falling edge, the RTL's flops are unknown
 while the kit's models have settled.
 
-Fix: not made here (the bench is the logic bench's): the bench's inputs moved off the clock's
-edge (set after a falling edge, or with a delay) would give one order on both. The comparison is
-kept strict (an unknown on either side is a difference), so the register bench counts one
-failure in gate_failures until then.
+Fix: the bench sets standby after a falling edge of clk, as it drives its register port, and
+asserts rst_n by an edge 1 ns after time 0 (from unknown), so that every flop's asynchronous
+reset, the reset synchroniser's second flop included, acts before the first traced edge in the
+RTL as in the cell models. The comparison stays strict (an unknown on either side is a
+difference). Run: `tclsh benches/logic_gates.tcl -netlist` on the routed netlist of the flow
+bench's run of 0d51fef (2026-12-21): 13 cases, 0 failures; the logic bench on the RTL (`signoff
+sim signoff/jetrelock.toml logic`, tt): 21 cases, 0 failures.
