@@ -66,3 +66,52 @@ repeats, which the model's relock rests on) was kept and the bandgap went back t
 resistors; the diodes need the noise deck's held points made robust first (for example the
 dividers' latch nodes held at their transient values as the ring's are), then the model bench
 at three corners on the result.
+
+**Built again, alone (2026-12-21, afternoon).** The diode-connected devices again in
+circuits/bgr.spice, the dividers as on the tree (no latch preset, no follower gating), and the
+start-up bench by trap as above. Runs (schematic, each ngspice run on one thread):
+- benches/bgr.sp by hand at the nine points, both forms: ib_div and ib_dac -0.024 % to
+  +0.004 % from the resistors' (ib_div 151.361 to 151.345 uA at tt, 27 C; 169.079 to 169.045 uA
+  at fast, -40 C); its DC sweeps of vcc (2.625 V to 0.2 V and back): XQ3 at most 0.951 V, XQ4
+  1.143 V, XQ6 1.159 V, against XQ3 1.713 V with the resistors.
+- `make bgr-startup` (165 s): the figures of the morning's run to every printed digit (every
+  HBT within 1.484 V, every instance started and settled, worst 13.5 ns after the 100 ns ramp).
+- The model bench at slow (`signoff sim signoff/jetrelock.toml model --corner slow`, 13.3
+  minutes with its two ngspice runs on one core): the noise deck's sixteen held points all
+  converged (each by dynamic gmin stepping, phase 13 of 16 included, band 4 code 147), and
+  every row met: cold start 6.032 us, relock 0.373 us, bandwidth 3.073 MHz, peaking 0.205 dB,
+  jitter 9.373 ps (ring 8.399, DAC 3.713, TDC 1.445, modulator 1.193, reference 0.114 ps, as
+  in the CI run of 3b6cc12), spur -37.47 dBc; TDC step 22.19 ps. So the held point that failed
+  in the morning needed both changes; the noise deck's operating-point search was not changed.
+- The model bench at tt (10.9 minutes): every row met: cold start 6.692 us, relock 0.133 us,
+  bandwidth 3.018 MHz, peaking 0.407 dB, jitter 9.307 ps (ring 7.789, DAC 4.429, TDC 1.696,
+  modulator 1.852, reference 0.147 ps: the CI run's to the printed digit), spur -36.06 dBc.
+- The model bench at fast (14.9 minutes): every row met: cold start 8.352 us, relock 0.143 us,
+  bandwidth 3.666 MHz, peaking 0.447 dB, jitter 9.977 ps (ring 8.089, DAC 4.826, TDC 1.953,
+  modulator 2.643, reference 0.187 ps), spur -41.43 dBc; the chain deck's operating point and
+  every held point found.
+- Beside them, the model bench at tt on the same tree with the resistors XRY and XRQ (11.4
+  minutes, the same day) gave the CI run of 3b6cc12's figures (cold start 6.692 us, relock
+  0.193 us, bandwidth 2.938 MHz, peaking 0.207 dB, jitter 9.306 ps, spur -36.29 dBc). Its block
+  parameters and the diodes' differ by 0.04 % at most (band 2's gain 1.5146 against 1.5140
+  MHz/LSB, twake 24 fs), the noise budget by 0.001 ps, yet the model's runs after the trim moved
+  by more: relock 0.193 to 0.133 us, bandwidth 2.938 to 3.018 MHz, peaking 0.207 to 0.407 dB,
+  spur -36.29 to -36.06 dBc. Those figures hang on details far below their blocks' accuracy (the
+  diodes' change is not what moved the loop); every row kept a margin.
+- The dividers bench at tt (2.1 minutes): fmax 3.4 GHz, chain delay 533.9 ps, the bandgap
+  0.781 mW, recovery 9 of 9.
+- `make supply-ramps`: tt and fast ran; slow stopped by trap at 2.408 us (timestep too small
+  in copy d10's bandgap XQ4 as vcc fell in 10 ns with vdd up: the same kind of stall as the
+  start-up bench's at fast, -40 C). The slow deck runs by trap with xmu = 0.45 and by gear
+  (copies of the run's deck, 2026-12-21); the bench's integration is shared with the level
+  shifter and was not changed. At fast the level shifter's figures moved: its pair's largest
+  Vce 1.787 V against 1.690 V with the resistors, in the two 1 us rigs, whose driving divider
+  came to rest balanced (both outputs equal; with the resistors it fell to one side), and in
+  the eight others the bandgap's PTAT loop had not started 1.1 to 2.2 us after vcc was up:
+  docs/failures/bgr-ptat-start-fast-ramp.md. The diodes are not ready to land until that
+  start is fixed and the supply-ramps bench runs at three corners.
+
+**Not kept (2026-12-21).** circuits/bgr.spice holds the collector resistors XRY and XRQ again:
+with the diodes the supply-ramps bench stops at slow and the PTAT loop starts up to 12.3 us
+late after a fast vcc ramp at fast, -40 C (docs/failures/bgr-ptat-start-fast-ramp.md). The
+pending row bgr_vce_ramp stays open.
