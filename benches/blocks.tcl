@@ -38,23 +38,36 @@
 #              leaves the measured run while its dividers run, from the calibration's first
 #              BIAS state on (before it, in reset, the model's band rises from 0 to the preset
 #              band, and BIAS then holds the model's phase where the dividers' restart puts it).
-#   3. step    the same deck, one transient of 18 ns in that band: the fine code steps from 128
-#              to 144 (16 LSB: one thermometer cell, t8) at 10 ns, 50 ps edge at its buffer's
+#   3. step    the same deck, one transient of 24 ns in that band: the fine code steps from 128
+#              to 144 (16 LSB: one thermometer cell, t8) at 16 ns, 50 ps edge at its buffer's
 #              input; the DCO's frequency period by period is fitted with a delayed first-order
 #              step (measure.blocks step): its time constant is tdac, its delay (from the
 #              buffer's input) tdac_delay; (f1 - f0) / 16 is the band's local gain kloc,
 #              which with f0 gives that band's line in blocks.par (the gain around the preset
 #              codes and the 2.0 GHz code, where the line through codes 32 and 224 averages
-#              the band's curvature). Precision (hand runs at tt,
+#              the band's curvature). f0 is the mean frequency of the periods from 10 ns to the
+#              step (about 12), f1 that of the last 3 ns. The window is the loop's operating
+#              state: in the loop the ring has run for microseconds, its enable, the first
+#              divider's followers and latches and the extracted HBTs' self-heating all
+#              settled, so the frequency before the step is read where the deck's own start
+#              has settled. At slow (the slowest to settle; this deck's set-up with the step at
+#              30 ns, 2026-12-21) the frequency after enable lay 0.2 to 0.3 MHz (1 to 2 % of the
+#              step's 16 MHz) above its settled value in the periods from 6 to 7 ns and within
+#              0.01 MHz of it from 8 ns on; with the first divider's enf on the ring's enable
+#              buffer (a form of cml_div2 built and withdrawn, its 80 um gate slowing the ring's
+#              enable) it fell by 2.6 MHz from 6 to 9 ns, which read the gain 5 % low with f0
+#              from 6 ns, and lay within 0.02 MHz of its settled value from 10 ns on. Until
+#              2026-12-21 the step came at 10 ns with f0 read from 6 ns (design-failure note
+#              on cml_div2's preset and the model bench). Precision (hand runs at tt,
 #              band 2): 362 ps with the final frequency from the last 2 ns, 386 ps from the last
 #              3 ns (this script), 330 ps with a 5 ps step cap (last 2 ns): about 15 %; single
-#              periods spread by about 3 % of the step at the 10 ps cap (5 % at fast). The
-#              step comes 10 ns after enable, the pre-step frequency read from 6 ns: the drawn
-#              block's extraction carries its HBTs without the schematic's selft=0, so they
-#              heat, and the frequency settles after enable with a time constant of about
-#              1.2 ns (slow corner: +6 % at 1.8 ns, +0.1 % at 5.6 ns); with the step at 6 ns
-#              the drift before it counted as period spread and failed the fit (design-failure
-#              note on the extracted ring's self-heating).
+#              periods spread by about 3 % of the step at the 10 ps cap (5 % at fast), and
+#              kloc moved by up to 0.6 % between a step at 10 ns and one at 30 ns (slow, the
+#              same circuit). The extracted block's HBTs carry no selft=0, so they heat, and
+#              the frequency settles after enable with a time constant of about 1.2 ns (slow
+#              corner: +6 % at 1.8 ns, +0.1 % at 5.6 ns); with the step at 6 ns the drift
+#              before it counted as period spread and failed the fit (design-failure note on
+#              the extracted ring's self-heating).
 #   4. drift   the tuning deck's codes 32 and 224 of that band again, through a copy of the
 #              header with its .temp line moved by dtemp (+10 C, or -10 C where +10 would leave
 #              -40 .. 125 C): the relative change of the code-128 frequency. The copy differs
@@ -399,14 +412,14 @@ proc step_make {} {
     global band
     bands_post
     set ctl ".save v(divp) v(divn) v(t8_i)\n.control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\n"
-    append ctl "alterparam band = $band\nalterparam code = 128\nreset\ntran 10p 18n 0 10p\n"
+    append ctl "alterparam band = $band\nalterparam code = 128\nreset\ntran 10p 24n 0 10p\n"
     append ctl "let vd = v(divp) - v(divn)\nlet vstep = v(t8_i)\nwrdata step.dat vd vstep\n.endc"
     return [deck step [bench_control tuning.sp $ctl \
-                          [list {^Vt8 t8_i 0 .*$} {Vt8 t8_i 0 pwl(0 0 10n 0 10.05n {vdd})}]]]
+                          [list {^Vt8 t8_i 0 .*$} {Vt8 t8_i 0 pwl(0 0 16n 0 16.05n {vdd})}]]]
 }
 proc step_post {} {
     global dir F band
-    set out [python -m measure.blocks step [file join $dir step step.dat] --after-ns 6 \
+    set out [python -m measure.blocks step [file join $dir step step.dat] --after-ns 10 \
                  --final-ns 3 --lsb 16]
     foreach line [split $out \n] { if {[string match "# *" $line]} { puts $line } }
     take F $out "measure.blocks step" {tdac tdac_delay fit_rms f0 f1 kloc}
