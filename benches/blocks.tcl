@@ -82,8 +82,10 @@
 #              record). Until 2026-12-21 en_div rose at 3 ns. Which 500 MHz edge the counter
 #              counts first depends on the dividers' history (docs/failures/
 #              cml-div2-preset-model-bench.md), so twake is this release's, not every wake's.
-#              The run ends 13 ns after en_div, past the first fb edge (6.7 to 9.7 ns after
-#              en_div at fast to slow). twake runs from en_div's rising
+#              The run ends 13 ns after en_div, past the first fb edge (5.56 / 7.96 /
+#              9.04 ns after en_div at fast / tt / slow: the model bench, 2026-12-21; the
+#              restart bench gives today's dividers' spread over off-times and release phases,
+#              docs/states.md). twake runs from en_div's rising
 #              edge at its inverter's input (half vdd: its complement's falling edge) to fb's
 #              first rising edge; tdiv_first is that edge's delay from the DCO's CML pair to
 #              fb, traced stage by stage (measure.blocks chain), a note: the model takes

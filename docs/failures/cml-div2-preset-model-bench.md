@@ -1,40 +1,98 @@
-# Dividers: followers gated on en_dco and latches preset while off, built and withdrawn for the model bench's slow corner
+# Dividers: followers gated on en_dco and latches preset while off, built twice and withdrawn (the model bench)
 
-**Built (2026-12-21).** circuits/cml_div2.spice with a new port `enf` (en_dco in the IP): one
-sg13_hv_nmos, 80 um in 8 fingers at L = 0.45 um, under both output followers' pull-downs (a drop
-of 15.5 / 24.6 / 10.8 mV at tt / slow / fast), which switches the followers off in standby; and,
-while en is low and enf high, each latch pulled about 80 mV into a known state (a 250 kOhm
-resistor from enf and a small device on en make the preset's enable; two hv switches pull about
+**First form (2026-12-21).** circuits/cml_div2.spice with a new port `enf` (en_dco in the IP):
+one sg13_hv_nmos, 80 um in 8 fingers at L = 0.45 um, under both output followers' pull-downs (a
+drop of 15.5 / 24.6 / 10.8 mV at tt / slow / fast), which switches the followers off in standby;
+and, while en is low and enf high, each latch pulled about 80 mV into a known state (x = enf and
+not en from a 250 kOhm resistor from enf and a small device on en; two hv switches pull about
 60 uA through 33 kOhm), with 100 kOhm on each tail switch so that a tail carries about 2 uA
 instead of floating when off. 39 devices a divider, from 30.
 
-**Measured (schematic, 2026-12-21, each ngspice run on one thread).**
-- The dividers bench at tt, slow and fast: fmax 3.4 / 2.8 / 4.2 GHz, every figure within its
-  limit (its operating point at fast needed a hint on the reference line).
-- The chain on transistors restarted 14 times (the real bandgap, both dividers, the level
-  shifter and the counter at /5 from a 2.0 GHz source; a bench of its own): the first fb edge
-  after en_div over off-times of 0 (from DC), 20 ns, 100 ns and 1 us at one release phase within
-  4.7 / 7.5 / 3.3 ps at tt / slow / fast, where without the preset it spread over 967 / 965 /
-  1472 ps (the dividers start in either phase when every collector rests at vcc). Over the
-  release phase the first edge stays on the source's grid: a sawtooth over one DCO period.
-- `make standby` at tt, slow and fast, each at -40, 27 and 125 C: 8.99 / 7.24 / 10.86 mW at the
-  corners' own temperatures (10.49 / 8.48 / 12.69 mW before), each divider 2.2 to 6.6 uA from vcc
-  in place of 265 to 352 uA.
-
-**Why withdrawn.** The model bench at slow on the tree with this change (`signoff sim
-signoff/jetrelock.toml model --corner slow`, 2026-12-21) gave a random-jitter estimate of
-10.82 ps against the row's 10 ps (9.37 ps without it): its DAC term rose from 3.71 to 6.35 ps and
-its ring term from 8.40 to 8.58 ps. Its blocks stage measured the DCO's local gain in band 4 at
+Measured (schematic, 2026-12-21, each ngspice run on one thread): the dividers bench at tt, slow
+and fast, fmax 3.4 / 2.8 / 4.2 GHz, every figure within its limit (a hint on the reference line
+at fast); the chain on transistors restarted 14 times (make restart): the first fb edge after
+en_div over off-times of 0 (from DC), 20 ns, 100 ns and 1 us at one release phase within 4.7 /
+7.5 / 3.3 ps at tt / slow / fast, where without the preset it spread over 967 / 965 / 1472 ps;
+`make standby` at the corners' own temperatures 8.99 / 7.24 / 10.86 mW (10.49 / 8.48 / 12.69
+before). The model bench at slow on that tree gave a random-jitter estimate of 10.82 ps against
+the row's 10 ps (9.37 ps without it): its blocks stage measured the DCO's local gain in band 4 at
 0.952 MHz/LSB with a fit residual of 0.033 of the step (0.999 and 0.014 without it), and the
-DAC's delay and pole at 534 + 279 ps (414 + 379 ps): the step deck, whose DCO drives the first
-divider, reads the DCO's frequency from 5 ns after enable, while the changed divider starts from
-its new off state. The DAC noise spectra of the noise deck's held point were the same, to the
-digit, with the preset and with the gating alone (a rerun of that bench run's noise deck with
-the gating-only divider), so the noise sources did not move; what moved was the measured gain
-and delay that the budget's loop is built from. The cause was not pinned down further. With the
-bandgap's diode-connected devices as well, one of the noise deck's held points at slow found no
-operating point (docs/failures/bgr-startup-vce.md).
+DAC's delay and pole at 534 + 279 ps (414 + 379 ps). It was withdrawn.
 
-**What it needs.** The model bench's step and DAC-delay decks made insensitive to the divider's
-start (a later window, or the divider's own start settled before the code step), then the
-change again, with the model bench at three corners and the closed loop on the result.
+**Cause of the low gain (found 2026-12-21).** The model bench's step deck is the tuning deck
+(benches/tuning.sp), whose DCO drives the first divider; in the first form the divider's enf
+hung on the kit buffer that drives the ring's en. The step deck with the step at 10 ns, run
+alone at slow through a scratch configuration (the sign-off's corner, the extracted DCO, the
+same deck text), reproduced both sets of figures to the digit, and its saved nodes show why:
+- The ring's enable rose slowly. The buffer's output, loaded by the switch's 80 um gate as well
+  as the ring's tail switches, was at 1.063 / 1.105 / 1.121 / 1.130 V at 4 / 5 / 6 / 8 ns and
+  settled at 1.131 V, 9 mV under vdd (1.14 V), the 4.8 uA that the preset's resistor drew from
+  enf while the divider ran; without the change it was at 1.136 V at 4 ns and 1.140 V from 8 ns.
+- The ring's frequency follows its enable (its tail switches' on-resistance is part of each
+  tail's degeneration): in the first form 1.98401 / 1.98258 / 1.98191 / 1.98165 GHz over the
+  periods from 6, 7, 8 and 9 ns, settled at 1.98148 GHz, so it fell by 2.5 MHz, 16 % of the
+  16-LSB step, inside the window from 6 ns to the step from which the deck read f0; without the
+  change 1.98187 / 1.98167 / 1.98164 / 1.98169, settled at 1.98170 GHz. f0 read high and the
+  step small (0.952), and the drift that went on after the step bent the fitted delay and pole.
+- With the same first form but enf on a kit buffer of its own, the ring's enable and frequency
+  were those without the change within 0.01 MHz. With the preset's x made by an inverter (below)
+  and enf still on the ring's buffer the enable settled at 1.140 V but no sooner (1.075 V at 4 ns,
+  1.131 V at 6 ns): the gate is the slow part, the resistor's current the offset.
+The noise sources had not moved (the noise deck's DAC spectra were the same to the digit with
+and without the change); the measured gain and delay that the budget's loop is built from had.
+
+**The deck made insensitive (kept).** The step deck (benches/blocks.tcl) now steps the code at
+16 ns and reads f0 from 10 ns (24 ns run), where the ring in every wiring run above has settled
+within 0.02 MHz of its final frequency: the window of the loop's operating state, where the ring
+has run for microseconds. From 6 ns even today's ring read f0 0.2 to 0.3 MHz (1 to 2 % of the
+step) high in its first periods. The model bench on today's dividers with this window
+(`signoff sim signoff/jetrelock.toml model --corner C`, 2026-12-21, schematic blocks and the
+extracted DCO), tt / slow / fast: local gain 1.491 / 1.006 / 2.099 MHz/LSB in bands 2 / 4 / 1
+(the line through codes 32 and 224: 1.515 / 1.004 / 2.158), fit residual 0.024 / 0.039 / 0.040,
+DAC 416 + 270 / 372 + 404 / 456 + 158 ps; cold start 6.682 / 6.032 / 8.362 us, relock 0.153 /
+0.373 / 0.153 us, bandwidth 2.834 / 3.047 / 3.454 MHz, peaking 0.309 / 0.306 / 0.375 dB, jitter
+9.34 / 9.35 / 9.97 ps, spur -39.04 / -43.25 / -42.72 dBc: every model row met. (At slow the
+window from 6 ns had given 0.999 MHz/LSB, residual 0.014, 414 + 379 ps on the same circuit: the
+residual moves between about 0.015 and 0.045 with the ring's phase at the step, on the 10 ps
+step grid.)
+
+**Second form (2026-12-21).** The first form with (a) x = enf and not en made by an inverter on en
+supplied from enf (an lv pmos with source and well on enf, the lv nmos below it, the 250 kOhm
+from x to vss holding x low in standby): it draws nothing from enf while the divider runs and x
+follows enf within a nanosecond; (b) dummies of the preset's 33 kOhm and hv switch drain on mn
+and sp (switch held off), so that the four latch nodes carry equal loads: with the preset's
+parts on mp and sn alone the ring's alternate periods ran about 0.2 MHz apart after the step
+(the divider's clock pair loading the ring differently in its two half cycles), with the dummies
+within 0.02 MHz as before the preset; (c) in the tuning deck, enf on a kit buffer of its own from
+en's source. 44 devices a divider. Measured:
+- The step deck's set-up with the step at 30 ns (scratch, band 4 at slow and tt, band 2 at fast;
+  against today's divider in the same deck): local gain 0.9997 / 1.3573 / 1.9402 MHz/LSB against
+  1.0054 / 1.3580 / 1.9390, within the deck's precision (0.6 % between a step at 10 and at 30 ns).
+- The model bench at slow: local gain 1.003 MHz/LSB (the line through codes
+  32 and 224: 1.004), residual 0.027, DAC 395 + 400 ps, first fb edge 8.18 ns after en_div;
+  cold start 6.512 us, relock 0.453 us, bandwidth 2.971 MHz, peaking 0.228 dB, jitter 9.32 ps
+  (ring 8.35, DAC 3.71), spur -40.51 dBc: every row met. The relock rose from 0.373 us (today's
+  dividers, the same bench) with the first fb edge moved from 9.04 to 8.18 ns after en_div: the
+  preset picks the edge that the counter counts first, and the sequencer's release was made for
+  today's.
+- The model bench at fast: the blocks stage ran (local gain 2.118 MHz/LSB,
+  residual 0.029, DAC 464 + 141 ps, first fb edge 5.77 ns after en_div), then two of the noise
+  deck's sixteen held points (5 and 10) found no operating point ("Transient op failed, timestep
+  too small", trouble with the bandgap's XQ3), and the bench stopped with no row measured.
+
+**Why withdrawn again.** The held points' operating points hang on the divider's netlist, not on
+anything the change does to the ring. The noise deck of that run, rerun alone (fast, band 1
+code 210; enf on the ring's en buffer in each, as the first form had it): today's divider
+converged at all sixteen points in 54 s; the follower switch alone failed one point, the
+preset's inverter alone two, the second form two (and two with enf on its own buffer, six with
+.nodeset hints on the latch nodes added), the first form's x with the dummies four; the first
+form as it was built converged (71 s), but with its enf on a buffer of its own the model bench's
+band-3 tuning deck at fast found no operating point. Held points 5 and 10
+alone, without the points before them, converged with the second form: each held point's gmin
+stepping starts from the point before. The dividers are as they were.
+
+**What it needs.** The noise deck's held points made to converge whatever the divider's netlist
+(each point's operating point from the same start, or a second strategy where gmin stepping
+fails), then the second form again with the model bench at three corners, and the sequencer's
+release checked against the first fb edge the preset picks (8.18 ns after en_div at slow and
+5.77 ns at fast in the runs above, against 9.04 ns at slow today).
