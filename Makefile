@@ -6,14 +6,14 @@
 #                  bandwidth, jitter estimate); make logic-bench: the logic's self-checking bench
 #   make layout    the drawn DCO (layout/dco.tcl in Magic) into build/layout/dco.gds; make extract:
 #                  its extraction with the MOSFET fingers merged (layout/extract.sh; not signed off)
-#   make bgr-startup, supply-ramps, bbpfd-wake, standby: the blocks in every state (not sign-off
-#                  benches; docs/states.md)
+#   make bgr-startup, supply-ramps, bbpfd-wake, standby, restart: the blocks in every state (not
+#                  sign-off benches; docs/states.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: deps build layout extract pytest signoff test lock-tt pending model-tt logic-bench flow \
-	logic-gates bgr-startup supply-ramps bbpfd-wake standby
+	logic-gates bgr-startup supply-ramps bbpfd-wake standby restart
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -101,3 +101,7 @@ bbpfd-wake: deps
 # every block's supply current in standby (en_dco, en_div low), 3 corners
 standby: deps
 	$(call states_run,standby,,3)
+
+# the divider chain's first fb edge after en_div over off-times and release phases, 3 corners
+restart: deps
+	$(call states_run,restart,,3)

@@ -1,8 +1,9 @@
 """Figures of the states benches (benches/states.toml): bandgap start-up, supply ramps of the level
-shifter, the BB-PFD's wake from standby, and the IP's standby currents.
+shifter, the BB-PFD's wake from standby, the IP's standby currents and the divider chain's
+restart.
 
 Each bench writes one wrdata table into its run folder ($SIGNOFF_DIR); `python3 -m measure.states
-KIND [TABLE]` (KIND: bgr, ramps, wake, restart, standby) reads it, prints `name = number` lines and writes
+KIND [TABLE]` (KIND: bgr, ramps, wake, restart, standby, divrestart) reads it, prints `name = number` lines and writes
 the same figures, with the run's corner and temperature, to figures.json beside the table.
 `python3 -m measure.states gather BENCH FOLDER POINTS` reads every figures.json that `signoff
 sim --out FOLDER` left for BENCH, fails unless there are exactly POINTS of them, and prints each
@@ -70,6 +71,24 @@ standby (benches/standby.sp): each block's supply current (uA) as the mean over 
 
 Any missing file or vector, garbled table, too short a record or a figure that can't be formed
 raises StatesError (or WaveError), and the command exits non-zero.
+divrestart (benches/restart.sp): the divider chain restarted 14 times from the DC standby state. Every
+  release is a rising crossing of en_div at its buffer's input (endx, vdd/2); its off-time is the
+  time from the fall before it (none for the first, the DC start: "dc"), and it is a standby
+  where en_dco (edx) was low during that time, else a learning restart. For each release k (in
+  order, named dc, l20_J, sT_J by kind and order, T the standby's off-time to 10 ns: s100_J,
+  s1000_J): twake_ns_K, the first fb rising crossing
+  (vdd/2) after it less the release; phase_ps_K, the release less the source pair's last rising
+  zero crossing before it (the release phase on the DCO's grid); grid_ns_K = twake + phase, the
+  first fb edge from that source edge; d1_ns_K, d2_ns_K, c500_ns_K, the first output crossing of
+  each divider pair (either way) and the first c500 rise after the release (the chain's start,
+  stage by stage); count_ok_K, 1 where fb stayed low while en_div was low and every later fb
+  period before the next fall holds NDIV source periods (within RESTART_PERIOD_TOL of a period;
+  the chain's delay still settles by tens of ps after a restart), at least two of them. Over all: twake_min_ns, twake_max_ns, twake_spread_ps, offtime_spread_ps (the
+  widest spread of twake among releases at the same phase, within 5 ps: over off-times alone),
+  grid_min_ns, grid_max_ns, grid_levels (the distinct values of grid_ns, to a quarter source
+  period: 1 where every first fb edge comes from the same source edge, 2 where the phase moves
+  it to the next), grid_level_spread_ps (the widest spread of grid_ns within one level),
+  count_ok_all, releases.
 """
 import glob
 import json
@@ -541,6 +560,119 @@ def standby_figures(table):
     return _finite(figs)
 
 
+# ---- the divider chain's restart ----
+
+RESTART_NDIV = 20              # /5 after the two dividers
+RESTART_PERIOD_TOL = 0.45     # a running fb period within this many source periods of NDIV
+RESTART_PHASE_RES = 5e-12      # releases at the same phase: within this of each other
+RESTART_LEARN_MAX = 30e-9      # a learning restart's off-time is under this
+
+
+def _group_spread(keys, vals, res):
+    """Widest max - min of vals within groups of two or more entries whose keys, in order, lie
+    within res of the next (a group: a run of keys with no gap over res)."""
+    order = np.argsort(np.asarray(keys, dtype=float))
+    groups, last = [], None
+    for i in order:
+        if last is None or keys[i] - last > res:
+            groups.append([])
+        groups[-1].append(vals[i])
+        last = keys[i]
+    spreads = [max(g) - min(g) for g in groups if len(g) > 1]
+    return max(spreads) if spreads else 0.0
+
+
+def chain_restart_figures(table):
+    t = column(table, "time")
+    vdd = float(np.median(column(table, "v(vdd)")))
+    if not vdd > 0.5:
+        raise StatesError(f"vdd {vdd:.3g} V: not the IP's")
+    th = 0.5 * vdd
+    en = column(table, "v(endx)")
+    edco = column(table, "v(edx)")
+    rel = crossings(t, en, th, True)
+    fall = crossings(t, en, th, False)
+    fb = column(table, "v(fb)")
+    fb_up = crossings(t, fb, th, True, 0.1 * vdd)
+    src = crossings(t, column(table, "v(inp)") - column(table, "v(inn)"), 0.0, True, 0.02)
+    d1 = np.sort(np.concatenate([crossings(t, column(table, "v(o1p)") - column(table, "v(o1n)"),
+                                           0.0, r, 0.05) for r in (True, False)]))
+    d2 = np.sort(np.concatenate([crossings(t, column(table, "v(o2p)") - column(table, "v(o2n)"),
+                                           0.0, r, 0.05) for r in (True, False)]))
+    c5 = crossings(t, column(table, "v(c500)"), th, True, 0.1 * vdd)
+    if rel.size < 2:
+        raise StatesError(f"{rel.size} releases of en_div: the bench makes 14")
+    if src.size < 3:
+        raise StatesError("the source pair has no rising crossings")
+    tsrc = float(np.median(np.diff(src)))
+    figs = {}
+    names, tw, ph, gr, ok_all = [], [], [], [], 1
+    seen = {}
+    for k, r in enumerate(rel):
+        before = fall[fall < r]
+        nxt = fall[fall > r]
+        end = float(nxt[0]) if nxt.size else float(t[-1])
+        if k == 0:
+            if before.size:
+                raise StatesError("en_div fell before its first release: the record starts wrong")
+            kind = "dc"
+            fb_low = not np.any(fb_up < r)
+        else:
+            f0 = float(before[-1])
+            off = r - f0
+            m = (t > f0 + 1e-9) & (t < r - 25e-9)
+            standby = bool(np.any(m)) and float(np.max(edco[m])) < th
+            if standby:
+                kind = f"s{int(round(off / 10e-9)) * 10}" if off > RESTART_LEARN_MAX else "short"
+            else:
+                if off > RESTART_LEARN_MAX:
+                    raise StatesError(f"release {k}: {off * 1e9:.1f} ns off with en_dco high")
+                kind = "l20"
+            fb_low = not np.any((fb_up > f0) & (fb_up < r))
+        if kind == "short":
+            raise StatesError(f"release {k}: a standby under {RESTART_LEARN_MAX * 1e9:.0f} ns")
+        name = kind if kind == "dc" else f"{kind}_{seen.get(kind, 0)}"
+        seen[kind] = seen.get(kind, 0) + 1
+        after = fb_up[(fb_up > r) & (fb_up < end)]
+        if after.size == 0:
+            raise StatesError(f"{name}: no fb edge after the release at {r * 1e9:.4f} ns")
+        s_prev = src[src <= r]
+        if s_prev.size == 0:
+            raise StatesError(f"{name}: no source crossing before the release")
+        per = np.diff(after)
+        cnt_ok = int(fb_low and per.size >= 2
+                     and bool(np.all(np.abs(per / tsrc - RESTART_NDIV) < RESTART_PERIOD_TOL)))
+        ok_all &= cnt_ok
+        twake = float(after[0] - r)
+        phase = float(r - s_prev[-1])
+        figs[f"twake_ns_{name}"] = twake * 1e9
+        figs[f"phase_ps_{name}"] = phase * 1e12
+        figs[f"grid_ns_{name}"] = (twake + phase) * 1e9
+        for lab, e in (("d1", d1), ("d2", d2), ("c500", c5)):
+            x = e[(e > r) & (e < end)]
+            if x.size == 0:
+                raise StatesError(f"{name}: no {lab} edge after the release")
+            figs[f"{lab}_ns_{name}"] = float(x[0] - r) * 1e9
+        figs[f"count_ok_{name}"] = cnt_ok
+        names.append(name)
+        tw.append(twake)
+        ph.append(phase)
+        gr.append(twake + phase)
+    tw, gr = np.array(tw), np.array(gr)
+    figs["twake_min_ns"] = float(tw.min()) * 1e9
+    figs["twake_max_ns"] = float(tw.max()) * 1e9
+    figs["twake_spread_ps"] = float(tw.max() - tw.min()) * 1e12
+    figs["offtime_spread_ps"] = _group_spread(ph, list(tw), RESTART_PHASE_RES) * 1e12
+    figs["grid_min_ns"] = float(gr.min()) * 1e9
+    figs["grid_max_ns"] = float(gr.max()) * 1e9
+    lv = np.round((gr - gr.min()) / tsrc).astype(int)
+    figs["grid_levels"] = int(np.unique(lv).size)
+    figs["grid_level_spread_ps"] = _group_spread(list(lv * 1.0), list(gr), 0.5) * 1e12
+    figs["count_ok_all"] = int(ok_all)
+    figs["releases"] = int(rel.size)
+    return _finite(figs)
+
+
 # ---- gathering the runs of one bench ----
 
 def gather(bench, folder, points):
@@ -572,7 +704,8 @@ def gather(bench, folder, points):
 # ---- command line ----
 
 KINDS = {"bgr": "bgr_startup.txt", "ramps": "supply_ramps.txt", "wake": "bbpfd_wake.txt",
-         "restart": "bbpfd_restart.txt", "standby": "standby.txt"}
+         "restart": "bbpfd_restart.txt", "standby": "standby.txt",
+         "divrestart": "restart.txt"}
 
 
 def _fmt(v):
@@ -590,7 +723,7 @@ def main(argv):
             print(ln)
         return 0
     if not args or args[0] not in KINDS or len(args) > 2:
-        raise StatesError("usage: python3 -m measure.states {bgr|ramps|wake|restart|standby} [TABLE]")
+        raise StatesError("usage: python3 -m measure.states {bgr|ramps|wake|restart|standby|divrestart} [TABLE]")
     kind = args[0]
     if len(args) == 2:
         path = args[1]
@@ -611,6 +744,8 @@ def main(argv):
         figs = wake_figures(table)
     elif kind == "restart":
         figs = restart_figures(table)
+    elif kind == "divrestart":
+        figs = chain_restart_figures(table)
     else:
         figs = standby_figures(table)
     for name, val in figs.items():

@@ -429,3 +429,82 @@ def test_gather_mismatched_figures_fail(tmp_path):
     (tmp_path / "spec" / "wake" / "slow_125" / "figures.json").write_text("{not json")
     with pytest.raises(S.StatesError):
         S.gather("wake", str(tmp_path), 2)
+
+
+# ---- the divider chain's restart ----
+
+def _chain_restart_table(twakes=(7.0e-9, 7.5e-9, 7.0e-9), phases=(0.0, 0.0, 0.0), skip_fb=False,
+                   stop_early=False):
+    """Three releases of en_div at 22, 77 + phase and 212 + phase ns: from DC, after a 20 ns
+    learning restart (en_dco high) and after a 100 ns standby (en_dco low 112 .. 192 ns); fb
+    rises twake after each release and every 10 ns (N = 20 at 2 GHz) while en_div is high."""
+    t = np.arange(0, 250e-9, 5e-12)
+    vdd = 1.2
+    src = 0.18 * np.sin(2 * np.pi * 2e9 * (t + 10e-12))   # rising crossings 10 ps before k 0.5 ns
+    rel = [22e-9 + phases[0], 77e-9 + phases[1], 212e-9 + phases[2]]
+    fall = [57e-9, 112e-9, 1.0]
+    en = np.zeros(t.size)
+    for r, f in zip(rel, fall):
+        en[(t >= r) & (t < f)] = vdd
+    edx = np.where((t > 2e-9) & ~((t > 112e-9) & (t < 192e-9)), vdd, 0.0)
+    fb = np.zeros(t.size)
+    o1 = np.zeros(t.size)
+    o2 = np.zeros(t.size)
+    c5 = np.zeros(t.size)
+    for r, f, w in zip(rel, fall, twakes):
+        for k in range(10):
+            a = r + w + k * 10e-9
+            if a + 4e-9 < f and not (skip_fb and k == 1):
+                fb[(t >= a) & (t < a + 4e-9)] = vdd
+        run = (t > r + 0.4e-9) & (t < f)
+        o1[run] = 0.2 * np.sign(np.sin(2 * np.pi * 1e9 * (t[run] - r)) + 1e-9)
+        o2[run] = 0.2 * np.sign(np.sin(2 * np.pi * 0.5e9 * (t[run] - r)) + 1e-9)
+        c5[run & (t > r + 5e-9)] = vdd * (np.sin(2 * np.pi * 0.5e9 * t[run & (t > r + 5e-9)]) > 0)
+    if stop_early:
+        keep = t < 215e-9
+        t, src, en, edx, fb, o1, o2, c5 = (x[keep] for x in (t, src, en, edx, fb, o1, o2, c5))
+    tab = {"time": t, "v(vdd)": np.full(t.size, vdd), "v(endx)": en, "v(edx)": edx,
+           "v(inp)": 1.5 + src / 2, "v(inn)": 1.5 - src / 2, "v(o1p)": 1.5 + o1 / 2,
+           "v(o1n)": 1.5 - o1 / 2, "v(o2p)": 1.5 + o2 / 2, "v(o2n)": 1.5 - o2 / 2,
+           "v(c500)": c5, "v(fb)": fb}
+    return tab
+
+
+def test_chain_restart_twake_kinds_and_spread():
+    f = S.chain_restart_figures(_chain_restart_table())
+    assert f["releases"] == 3
+    assert f["twake_ns_dc"] == pytest.approx(7.0, abs=0.01)
+    assert f["twake_ns_l20_0"] == pytest.approx(7.5, abs=0.01)
+    assert f["twake_ns_s100_0"] == pytest.approx(7.0, abs=0.01)
+    # all three at the same phase: the spread over off-times is the 0.5 ns between them
+    assert f["offtime_spread_ps"] == pytest.approx(500, abs=10)
+    assert f["twake_spread_ps"] == pytest.approx(500, abs=10)
+    assert f["count_ok_all"] == 1
+    assert f["grid_levels"] == 2          # 7.0 and 7.5 ns from the source edge: two edges
+    assert f["d1_ns_dc"] == pytest.approx(0.5, abs=0.02)   # the first change from rest: no edge
+
+
+def test_chain_restart_phase_moves_twake_not_the_edge():
+    # released a quarter period later, the first fb edge at the same source edge: twake shorter by
+    # the phase, the edge on the source's grid the same
+    f = S.chain_restart_figures(_chain_restart_table(twakes=(7.0e-9, 7.0e-9, 6.875e-9),
+                                         phases=(0.0, 0.0, 0.125e-9)))
+    # (edges on a 5 ps sample grid: a few ps of rounding)
+    assert f["phase_ps_s100_0"] - f["phase_ps_l20_0"] == pytest.approx(125, abs=6)
+    assert f["grid_ns_s100_0"] == pytest.approx(f["grid_ns_l20_0"], abs=0.006)
+    assert f["grid_levels"] == 1 and f["grid_level_spread_ps"] < 6
+    assert f["offtime_spread_ps"] == pytest.approx(0, abs=6)   # dc and l20 at phase 0 agree
+
+
+def test_chain_restart_lost_fb_edge_is_not_ok():
+    f = S.chain_restart_figures(_chain_restart_table(skip_fb=True))
+    assert f["count_ok_all"] == 0 and f["count_ok_dc"] == 0
+
+
+def test_chain_restart_missing_fb_after_release_fails():
+    with pytest.raises(S.StatesError):
+        S.chain_restart_figures(_chain_restart_table(stop_early=True))
+    tab = _chain_restart_table()
+    del tab["v(c500)"]
+    with pytest.raises((S.StatesError, WaveError, KeyError)):
+        S.chain_restart_figures(tab)

@@ -1,9 +1,9 @@
 # jetrelock: the blocks in every state
 
-Start-up, supply ramps, wake from standby and standby current: the states that the sign-off's
-block benches do not reach (they start every block from its running operating point). Four
-make targets run them: `make bgr-startup`, `make supply-ramps`, `make bbpfd-wake` and `make
-standby`. They are not sign-off benches and CI does not run them. Each runs its deck under
+Start-up, supply ramps, wake from standby, standby current and the divider chain's restart: the
+states that the sign-off's block benches do not reach (they start every block from its running
+operating point). Five make targets run them: `make bgr-startup`, `make supply-ramps`, `make
+bbpfd-wake`, `make standby` and `make restart`. They are not sign-off benches and CI does not run them. Each runs its deck under
 benches/ with `signoff sim benches/states.toml BENCH --corner tt,slow,fast` (benches/states.toml
 includes the locked limits file, so every run's models, supplies and temperature are made as the
 sign-off makes them; `--at temp=-40,27,125` where a section says so, which moves each process
@@ -243,3 +243,53 @@ where the bench's 0 V start left it, as fb never runs; an earlier form of this d
 from the operating point gave it 1.9 uA at tt, 27 C, and every other block within 0.1 % of the
 table (that form's operating point stopped at -40 C, tt: timestep too small in the bandgap's
 XQ3, with and without node hints, so it was withdrawn; the fast corner is at -40 C).
+
+## Restart of the divider chain (make restart)
+
+benches/restart.sp: the divider chain on transistors as the dividers bench builds it (the real
+bandgap on ib; both cml_div2, the level shifter and the counter at /5, N = 20; a 2.0 GHz
+differential sine at the DCO's least swing at the corner, 355 / 340 / 360 mV p-p per side
+through 275 / 410 / 185 ohm; 20 fF on every CML output, 10 fF on c500, fb into 30 fF and four kit
+inverters; en_div on the dividers' en, the level shifter's en and the counter's rstb through a
+kit buffer; en_dco's schedule written beside it, which tells a standby from a learning
+restart). One transient from the DC standby state (en_dco and en_div low), 14 releases of
+en_div, each followed by 35 ns of running: from the DC state (dc: en_dco at 2 ns, en_div at
+22 ns, the wake after a long standby), eight learning restarts (l20: en_div off 20 ns, en_dco
+high) at release phases 0 to 7/8 of a DCO period, four standbys of 100 ns (s100: en_dco off
+80 ns, back 20 ns before en_div, as WAKE_N = 2 gives it) at phases 0 to 3/4, and one standby of
+1 us (s1000) at phase 0. twake: en_div's rise at its buffer's input (vdd/2) to the first fb rise;
+the phase: the release less the source pair's last rising zero crossing (the crossing lags the
+nominal grid by about 8 ps, the source's RC, so the nominal phase 0 reads 487 to 495 ps); grid:
+twake + phase, the first fb edge counted from that source edge. Every release's fb stayed low
+while en_div was low and its later fb periods held 20 source periods (count_ok_all 1 at every
+corner). Run: `make restart`, 2026-12-21, today's cml_div2 (no latch preset), tt, slow and fast
+at their own temperatures (27, 125, -40 C), 739 s on one thread (three runs one after the
+other).
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| twake, least .. greatest over all releases (ns) | 6.965 .. 8.454 | 8.297 .. 9.955 | 5.436 .. 7.322 |
+| twake's spread over all releases (ps) | 1489 | 1658 | 1886 |
+| **spread over off-times at one phase** (dc, 20 ns, 100 ns, 1 us; ps) | **950** | **1427** | **983** |
+| source edges that the first fb edges fall on (grid levels) | 4 | 4 | 5 |
+| widest spread of grid within one level (ps) | 31.8 | 16.7 | 10.0 |
+
+At phase 0 the first fb edge came, at tt, 6.972 ns after en_div from the DC state, 7.907 ns
+after a 20 ns learning restart, 6.965 ns after a 100 ns standby and 7.909 ns after a 1 us one
+(slow: 9.179 / 9.175 / 9.177 / 9.179 ns; fast: 7.200 / 6.709 / 6.217 / 7.198 ns); at slow the
+same phase agrees within 5 ps but other phases do not (9.115 to 9.955 ns over the learning
+restarts' phases against 9.538 and 9.779 ns after the standbys at 1/4 and 3/4). With en low the
+latches' tails are off and both collectors of every latch rest at vcc, so each divide-by-2
+starts in either of its phases and the chain's 500 MHz output in any of four: which input edge
+the counter counts first depends on the dividers' history, and the offset that the learning
+restart learns is not the one every wake repeats. The dividers' latch preset (with their
+followers gated on en_dco) brought this within 4.7 / 7.5 / 3.3 ps in its first form (the same
+bench, 2026-12-21) and was built and withdrawn twice (docs/failures/cml-div2-preset-model-bench.md).
+
+The model's twake is one figure a corner, from the model bench's chain deck (benches/blocks.tcl:
+circuits/pll.spice with its wire-load estimates, the extracted DCO at the 2.0 GHz code, en_div
+20 ns after the DCO's enable, as a wake releases it): 7.96 / 9.04 / 5.56 ns at tt / slow / fast
+(`signoff sim signoff/jetrelock.toml model --corner C`, 2026-12-21). It lies inside this bench's
+spread at each corner (this bench's loads are heavier than the top netlist's wire estimates), and
+it is that release's, not every wake's: a real wake's first edge may come as far from it as
+the spread above (0.95 / 1.43 / 0.98 ns at one phase, two to three DCO periods).
