@@ -89,7 +89,8 @@ preset's inverter alone two, the second form two (and two with enf on its own bu
 form as it was built converged (71 s), but with its enf on a buffer of its own the model bench's
 band-3 tuning deck at fast found no operating point. Held points 5 and 10
 alone, without the points before them, converged with the second form: each held point's gmin
-stepping starts from the point before. The dividers are as they were.
+stepping starts from the point before. With the held points' plain Newton attempt restored (the
+deck's `option noopiter` dropped) the second form failed four points, in 250 s. The dividers are as they were.
 
 **What it needs.** The noise deck's held points made to converge whatever the divider's netlist
 (each point's operating point from the same start, or a second strategy where gmin stepping
