@@ -48,15 +48,64 @@ signoff run's headers for samples 1 .. 10 and the corners; build/cells/vA .. vE,
 - the same cells with the 2.0 um latch and a 2.85 um slow rppd, the MOSFETs' width and length
   draws set to zero (a diagnosis only, tap decks): a line cell's sigma fell from about 1.7 to
   about 1.1 ps.
-Neither reached a sixth of the step, so the circuit keeps its sizes (as in its header).
+Neither reached a sixth of the step, and that attempt was withdrawn.
 
-**Fix.** Not made. Both shares must come down together, by about two: the StrongARM's clock-side
-devices (the tail and the four precharge devices, about half its share; they are the clock pins
-and load the fast taps, so the step moves with them) and its pairs, and line cells whose length draw averages
-(two instances in parallel, more devices and more bench time), each retuned for the step at
-three corners. The tdc bench's rows (step 10 to 25 ps, monotonic, in every sample) still pass;
-the weak margin is in the single steps.
+**Second attempt: built, measured and kept; the target still missed by 4 %.** Chosen from
+hand decks (2026-12-21, schematic, tt; build/mm): tap decks (one edge pair, ten seeds) for the
+cells' and data buffers' delays, and a flop deck of 30 separate flops, each clocked and fed by
+mismatch-free copies of the line cells, the data edge swept against the clock edge on a 2 ps grid,
+for the latch's own sampling offset. The latch's own offset was 2.10 ps rms with the former
+sizes, 1.17 ps with tail 2.0 um, pair 4.0 um, cross-coupled pairs 1.5 um and precharge devices
+0.3 / 0.26 um, and 0.98 ps with the tail at 4.0 um. Line cells of 4.0 / 6.0 into 8.0 / 12.0 um
+gave 1.18 / 0.81 ps a cell (slow / fast); the same width as two separate devices 0.96 / 0.64 ps,
+but it took the bench's up sweep from 57 s to 125 s (the former sizes and that variant, one
+after the other on the host), so the cells keep one device each (95 s). A skewed data buffer (4.0 / 3.0 um
+first stage, 3.0 / 4.5 um second) gave 0.8 ps where a symmetric 1.5 / 2.25 um one gave 1.45 ps.
+Built (241 transistors as before): those cells and buffers, the latch with tail 4.0 um, pair
+4.0 um, cross-coupled pairs 1.5 um and precharge 0.3 / 0.26 um, slow rppd w 1.0 um l 1.95 um,
+entry rppd 9.2 um.
+- `signoff sim signoff/jetrelock.toml tdc --corner tt --samples 10 -j 1` (build/sim/a1_mm):
+  nominal step 20.79 ps, centre +1.98 ps, valid_ns 0.97; all ten samples monotonic on both
+  sweeps, mean step 19.53 to 22.31 ps (21.43 ps over the samples), narrowest step 11.99 ps
+  (16.04 to 19.90 ps in the other nine). `python3 -m measure.tdc --spread 10 build/sim/a1_mm`:
 
-**Run.** The signoff run above (eleven runs, 1.9 to 2.9 min of ngspice analysis time each, one at
+  | transition      | t1   | t2   | t3   | t4   | t5   | t6   | t7   |
+  |-----------------|------|------|------|------|------|------|------|
+  | sigma, before   | 6.09 | 8.39 | 11.60| 10.52| 10.42| 6.89 | 7.64 |
+  | own, before     | 6.62 | 5.66 | 5.83 | 6.80 | 5.19 | 4.65 | 5.16 |
+  | sigma, now      | 4.76 | 5.79 | 7.55 | 7.11 | 6.99 | 6.86 | 7.92 |
+  | own, now        | 3.00 | 2.92 | 2.76 | 1.71 | 2.02 | 3.12 | 3.71 |
+
+  (ps). The largest own sigma is 3.71 ps, 0.173 of the step, against a sixth (3.57 ps).
+- `... tdc --corner slow,fast --samples 0 -j 1` (build/sim/a1_corners): step 22.23 / 19.44 ps,
+  monotonic, centre +2.01 / -1.96 ps, valid_ns 1.35 / 0.75 (1.56 / 0.78 with the former sizes).
+- Sources from the same ten draws (each sample's bench deck with one edge pair at zero offset;
+  build/mm/cells_a1): slow cells sigma 0.80 to 1.26 ps, fast cells 0.50 to 1.05 ps (the first
+  behind the entry rppd 1.70 ps), data buffers 0.65 to 1.15 ps; the lines' and buffers'
+  prediction carries 0.87 to 2.23 ps own sigma (the lines alone 0.84 to 1.91 ps, largest at the
+  ends), the rest (latch and the bench's reading of about 1.2 ps on its 4 ps grid) 1.28 to
+  2.56 ps. The latch in the TDC gives more than the flop deck's 1 ps: the flop deck had a
+  divider of its own for each flop (the TDC's seven share one, each kicking it before the next
+  decides) and cells without mismatch around it; that difference was not studied further.
+- Cost: the bench's Newton iterations rose from 95,740 to 147,000 at tt; the eleven tt runs took
+  178.8 to 271.4 s of analysis time at a load average of 9 to 10 (two above 4 minutes, with the
+  same iteration count as the rest).
+- Power: the TDC draws 342 uA from vdd at tt where it drew 126 uA (313 against 112 uA at slow;
+  a hand deck with the TDC on a supply of its own, one edge pair a 100 MHz cycle, nominal models).
+- The loop: `signoff sim signoff/jetrelock.toml model --corner slow` (its blocks and noise stages
+  run one deck at a time in a copy of the tree, two at once as committed): TDC step 22.19 ps,
+  resolve time 1.254 ns (was 1.470), the TDC's jitter term 1.445 ps (was 1.45), jitter 9.37 ps
+  (limit 10), cold start 6.03 us, relock 0.373 us.
+
+**Fix.** Not complete, and not kept in the tree (circuits/tdc.spice holds the sizes of the
+first attempt's table "before"): it misses a sixth by 4 %, its bench runs took up to 4.5
+minutes (the row's bench must keep to 4), the TDC's current rose 2.7 times, and with it the
+planted slow-resistor fault no longer moves the jitter row at slow (its larger step takes the
+seventh transition outside the model bench's sweep, so the blocks stage stops instead; a
+smaller slip was not run). The rest of the way to a sixth is the latch's share in the TDC (its
+shared reference, and its clock-side devices once more) and line cells whose length draw
+averages (two devices in parallel) within the bench's 4 minutes.
+
+**Run.** For the first attempt: the signoff run above (eleven runs, 1.9 to 2.9 min of ngspice analysis time each, one at
 a time); the tap decks (8 s each) and the up-sweep decks (75 s each) in build/cells, tt unless
-named, 2026-12-21, schematic.
+named, 2026-12-21, schematic. For the second: the runs named in its section.
