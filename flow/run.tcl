@@ -18,9 +18,9 @@
 #           minimal interconnect (6_corners_rc.rpt, the sign-off figures)
 #   equiv   flow/equiv.tcl: RTL, synthesised and routed netlists proved equal (equiv/equiv.rpt)
 #   gates   benches/logic_gates.tcl on the routed netlist (gates/, its log gates.log)
-#   drc     the kit's KLayout DRC deck (run_drc.py, deep mode) on 6_final.gds without its extra
+#   drc     the kit's KLayout DRC deck (run_drc.py, flat mode) on 6_final.gds without its extra
 #           rules: its main rule tables, then its antenna and density decks (drc/)
-#   drcmax  the kit's extra rules (run_drc.py's sg13g2_maximal deck, deep mode; run_drc.py runs
+#   drcmax  the kit's extra rules (run_drc.py's sg13g2_maximal deck, flat mode; run_drc.py runs
 #           its forbidden-layer and pin tables with it, which drc/ runs too: measure/flow.py
 #           counts a rule found in both once) on 6_final.gds (drc_max/)
 #   lvs     the kit's KLayout LVS deck (run_lvs.py, deep mode) on 6_final.gds against the CDL
@@ -30,10 +30,14 @@
 # another, in this process (the checks' own processes are these), and implies -keep.
 # The build goes to DIR (default build/flow), emptied first unless -keep, -from or -only.
 # Threads: -cores N (default 1) for the flow's tools. The checks are six processes of one
-# thread each, whatever N: the kit's extra rules take about 23 minutes on one thread and do
-# not run faster on more (deep mode, 2026-12-21: two threads gave one core's worth), so they
-# set the checks' wall time, and the other five (the rest of the DRC deck in one run, LVS,
-# equivalence, the gate-level cases, the timing) end before them on the other threads. Prints `flow_dir = DIR`, each step's
+# thread each, whatever N. The kit's DRC runner offers deep and flat modes (the same rules);
+# on this flat routed block flat mode is the faster: on the routed layout of the flow bench's
+# run of 0d51fef (2026-12-21, one thread each, a machine loaded to about 7 on 8 cores) the extra
+# rules took 894 s flat against 1,679 s deep, the main rules 390 s against 597 s, both modes
+# finding the same items (none but the 8 minimum-density ones). The deck's threads do not
+# speed either mode (deep mode, two threads gave one core's worth). So the extra rules and the
+# equivalence (about 15 minutes each) set the checks' wall time, and the other four (the rest
+# of the DRC deck in one run, LVS, the gate-level cases, the timing) end before them. Prints `flow_dir = DIR`, each step's
 # `STEP_wall_s`, `checks_wall_s` (the checks side by side, first start to last end) and
 # `run_wall_s` (all);
 # exits non-zero when a step fails (its log is named). A step's verdict (an LVS mismatch, an
@@ -168,7 +172,7 @@ proc kit_drc {what dir args} {
     file mkdir $dir
     set log [file join $dir run.log]
     set rc [catch {exec $py [file join $kit klayout tech drc run_drc.py] --path=$gds \
-        --topcell=jetrelock_ctrl --run_dir=$dir --run_mode=deep {*}$args >& $log} msg opts]
+        --topcell=jetrelock_ctrl --run_dir=$dir --run_mode=flat {*}$args >& $log} msg opts]
     set code 0
     if {$rc} {
         set ec [dict get $opts -errorcode]

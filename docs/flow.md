@@ -69,7 +69,8 @@ architecture and interface conventions", section "Signal conventions".
   unconstrained endpoints, report_parasitic_annotation; each in its own section of the report,
   and a missing section fails the bench. The Gray crossing's paths are counted (20) and no other
   path may cross from fbclk's domain into clk's.
-- DRC: the kit's KLayout deck (run_drc.py, deep mode) in two runs side by side, in place of the
+- DRC: the kit's KLayout deck (run_drc.py, flat mode: the runner's other mode, deep, runs the same
+  rules slower on this flat routed block) in two runs side by side, in place of the
   platform's minimal deck (`make drc`, sg13g2_minimal.lydrc, 77 rules): drc/ its main rules
   (`--disable_extra_rules`), then its antenna (`--antenna`) and density decks; drc_max/ its
   extra rules (the sg13g2_maximal deck; run_drc.py runs the forbidden-layer and pin tables with
@@ -143,9 +144,10 @@ corners in one run; four threads) empties build/flow and runs flow/run.tcl: the 
 the four threads, then its checks side by side, six processes of one thread each: the timing
 (extraction at the two interconnect corners, then the two timing sessions), the equivalence,
 the gate-level cases, the kit's DRC main rules with its antenna and density decks, its extra
-rules, and LVS. The kit's extra rules take about 23 minutes on one thread and no less on two
-(deep mode; the design-failure note "flow: the kit's extra DRC rules no faster on more
-threads"), so they set the checks' wall time; the others end before them. A check that fails to
+rules, and LVS. The kit's extra rules take about 15 minutes on one thread in flat mode (28 in
+deep mode, and no less on two threads: the design-failure note "flow: the kit's extra DRC rules
+no faster on more threads"), as long as the equivalence; these two set the checks' wall time,
+and the others end before them. A check that fails to
 run fails the bench (its log named); a check's verdict is read from its report. Then it prints
 from the reports (measure/flow.py, whose header lists every figure): `setup_slack_ns` and
 `hold_slack_ns` (the worst over slow at maximal and fast at minimal interconnect, and the stock

@@ -22,3 +22,10 @@ the antenna and density decks, LVS, equivalence, the gate-level cases, the timin
 the other threads; the extra rules then set the checks' wall time, and the bench's time is the
 flow's plus theirs ("jetrelock: the logic's OpenROAD flow", section "Runs", for the figures of
 the final run).
+
+Later the same day: the kit's runner's flat mode (its `--run_mode=flat`, the same rules) on the
+routed layout of the flow bench's run of 0d51fef, one thread each, on a machine loaded to about
+7 on 8 cores: the extra rules in 894 s (1,679 s deep in that run), the main rules in 390 s
+(597 s), the antenna and density decks after them; both modes gave the same items (none but the
+8 minimum-density ones). The bench runs both DRC parts in flat mode since; run by hand
+(run_drc.py in a scratch folder), not yet in the bench.
