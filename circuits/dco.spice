@@ -154,8 +154,8 @@
 *   fast       1.367 / 5.286 GHz / 314 mV      1.095 / 4.139 GHz / 320 mV      0.801 / 0.783
 
 .subckt dco_stage vcc vss inp inn op on tm tc
-XRa vcc op vss rppd w=1u l=4.5u
-XRb vcc on vss rppd w=1u l=4.5u
+XRa vcc op vss rppd w=2u l=4.5u
+XRb vcc on vss rppd w=2u l=4.5u
 XQ1 on inp tm vss npn13G2 selft=0
 XQ2 op inn tm vss npn13G2 selft=0
 XQ3 on op tc vss npn13G2 selft=0
@@ -163,53 +163,32 @@ XQ4 op on tc vss npn13G2 selft=0
 .ends dco_stage
 
 .subckt dco_tail vss gm gc tm tc en
-XQm tm gm em vss npn13G2v Nx=1 le=1u selft=0
-XRm em sm vss rppd w=1u l=4u
-XSm sm en vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
-XQc tc gc ec vss npn13G2v Nx=1 le=1u selft=0
-XRc ec sc vss rppd w=1u l=4u
-XSc sc en vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
+XQm tm gm em vss npn13G2v Nx=2 le=1u selft=0
+XRm em sm vss rppd w=2u l=4u
+XSm sm en vss vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
+XQc tc gc ec vss npn13G2v Nx=2 le=1u selft=0
+XRc ec sc vss rppd w=2u l=4u
+XSc sc en vss vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u
 .ends dco_tail
 
 .subckt dco_fol vcc vss b e
 XQ vcc b e vss npn13G2 selft=0
-XR e vss vss rppd w=0.5u l=28u
+XR e vss vss rppd w=1.45u l=28u
 .ends dco_fol
 
-.subckt dco_buf vdd vss in out
-XC in g cap_cmim w=6u l=6u
-XRf g x vss rhigh w=0.5u l=30u
-XN1 x g vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XP1 x g vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XN2 out x vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XP2 out x vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-.ends dco_buf
+.subckt dco_div vcc vss b e
+XQ vcc b e vss npn13G2 selft=0
+XR e vss vss rppd w=0.5u l=28u
+.ends dco_div
 
-* An alternative buffer (not drawn, not in the LVS'd schematic): the phase-spacing study's best
-* candidate (the third attempt of the design-failure note on the phases' spacing under mismatch).
-* Both inverters wider at minimum length, in fingers of 2 um (nmos) and 2 um (pmos) for the
-* first, 3 um for the second, so that each finger is drawn, and extracted, as its own device:
-* four times the first inverter's area halves its threshold mismatch (the kit's sigma of Vt falls
-* with the root of the area; a longer channel, tried before, slows x and went the wrong way),
-* and its four times the drive steepens x, which, with twice the second inverter's area, cuts
-* the second inverter's part from 2.20 to 1.32 ps. The row's ten samples at tt on the schematic
-* (`signoff sim signoff/jetrelock.toml phases --corner tt --samples 10 --schematic` with this
-* buffer in place, 2026-12-20, 13 minutes): 2.62 to 7.23 ps, 7 over 5 ps (the drawn schematic
-* 4.69 to 10.14, 9 over); clk position sigma 2.60 ps against 2.91. On the extraction
-* with its buffer transistors widened in place (the drawn wiring kept, an estimate): 3.04 to
-* 7.94 ps against 3.39 to 10.59. Costs 1.5 mW of vdd (3.64 against 2.14 mW for the block's vdd
-* at 2.0 GHz, tt), loads the followers (the same share runs 0.7 % slower) and moves the tuning
-* at tt on the schematic from 1.7035 / 5.3743 GHz and 21.82 % least overlap to 1.7058 /
-* 5.1513 GHz and 21.07 %. Still over the row's 5 ps in 7 of 10 samples: the ring's own scatter
-* has to come down as well.
-*.subckt dco_buf vdd vss in out
-*XC in g cap_cmim w=6u l=6u
-*XRf g x vss rhigh w=0.5u l=30u
-*XN1 x g vss vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-*XP1 x g vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-*XN2 out x vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-*XP2 out x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=4.08p ad=4.08p ps=24.68u pd=24.68u
-*.ends dco_buf
+.subckt dco_buf vdd vss in out
+XC in g cap_cmim w=20u l=20u
+XRf g x vss rhigh w=0.5u l=4u
+XN1 x g vss vss sg13_lv_nmos w=12u l=0.26u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+XP1 x g vdd vdd sg13_lv_pmos w=24u l=0.26u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XN2 out x vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XP2 out x vdd vdd sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+.ends dco_buf
 
 .subckt dco vcc vdd vss itune ineg en clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn
 * ring
@@ -222,8 +201,8 @@ Xt1 vss itune ineg tm1 tc1 en dco_tail
 Xt2 vss itune ineg tm2 tc2 en dco_tail
 Xt3 vss itune ineg tm3 tc3 en dco_tail
 Xt4 vss itune ineg tm4 tc4 en dco_tail
-* mirror diodes: two tail units each (Nx=2, half the degeneration, two switches' width, always
-* on), so that each tail carries half its diode's current
+* mirror diodes: the tails' own device (Nx=2, the same degeneration, two switches' width, always
+* on), so that each tail carries its diode's current
 XQdm itune itune edm vss npn13G2v Nx=2 le=1u selft=0
 XRdm edm sdm vss rppd w=2u l=4u
 XSdm sdm vdd vss vss sg13_lv_nmos w=10u l=0.13u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
@@ -239,15 +218,9 @@ Xf5 vcc vss n1 e5 dco_fol
 Xf6 vcc vss n2 e6 dco_fol
 Xf7 vcc vss n3 e7 dco_fol
 Xf8 vcc vss n4 e8 dco_fol
-* divider followers: stage 4's pair drives divp/divn, identical dummies on the other six nodes
-Xg1 vcc vss p1 g1 dco_fol
-Xg2 vcc vss p2 g2 dco_fol
-Xg3 vcc vss p3 g3 dco_fol
-Xg4 vcc vss p4 divp dco_fol
-Xg5 vcc vss n1 g5 dco_fol
-Xg6 vcc vss n2 g6 dco_fol
-Xg7 vcc vss n3 g7 dco_fol
-Xg8 vcc vss n4 divn dco_fol
+* divider followers on stage 4's pair (the other six nodes carry a matched wiring load instead)
+Xg4 vcc vss p4 divp dco_div
+Xg8 vcc vss n4 divn dco_div
 * output buffers (two inversions: each takes the follower of its own phase)
 Xb0 vdd vss e1 clk0 dco_buf
 Xb1 vdd vss e2 clk1 dco_buf
@@ -261,14 +234,6 @@ Xb7 vdd vss e8 clk7 dco_buf
 XNi enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPi enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * start-up: while disabled, a weak hv pull-down holds p1 below n1, so the ring leaves its
-* balanced point the moment it is enabled; dummies of the same device on the other seven ring
-* nodes, gates at vss, keep every node equally loaded
+* balanced point the moment it is enabled (the other seven nodes carry a matched wiring load)
 XMku p1 enb vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMd2 p2 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMd3 p3 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMd4 p4 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMd5 n1 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMd6 n2 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMd7 n3 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
-XMd8 n4 vss vss vss sg13_hv_nmos w=0.3u l=2u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 .ends dco
