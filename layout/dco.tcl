@@ -57,7 +57,7 @@
 # buffer's vss wall on the slice's axis (Metal5); buf_gc: g's plate clear of that wall.
 array set P {load_w 2.0  load_l 4.5  deg_w 2.0  deg_l 4.0  fol_w 1.45  fol_l 28.0  buf_rl 4.0}
 array set P {buf_c 20.0  buf_wc 0.2  buf_gc 1.8}
-array set P {cw_w 12.0  cw_h 13.0  cw_g 1.24  cw_k 0.12  cw_y 2.0}
+array set P {cw_w 12.0  cw_h 9.7  cw_g 1.41  cw_k 0.36  cw_y 2.0}
 
 # ---------------------------------------------------------------- setup
 set ROOT [pwd]
