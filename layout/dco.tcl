@@ -51,10 +51,14 @@
 # cross one another only on different metals.
 
 # ---------------------------------------------------------------- sizes (circuits/dco.spice)
-# load_l: the stage loads, rppd w=1u; deg_l: the tail degeneration, rppd w=1u (the mirror
-# diodes': w=2u); fol_l: the follower pull-downs, rppd w=0.5u; buf_rl: the buffer feedback,
-# rhigh w=0.5u; buf_c: the buffer coupling cap_cmim, square; buf_wc: the half width of the
-# buffer's vss wall on the slice's axis (Metal5); buf_gc: g's plate clear of that wall.
+# load_w, load_l: the stage loads (rppd); deg_w, deg_l: the tail and mirror-diode degeneration
+# (rppd); fol_w, fol_l: the buffer followers' pull-downs (rppd; the divider followers' are 0.5
+# wide); buf_rl: the buffer feedback, rhigh w=0.5u; buf_c: the buffer coupling cap_cmim, square;
+# buf_wc: the half width of the buffer's vss wall on the slice's axis (Metal5); buf_gc: g's plate
+# clear of that wall. cw_*: each ring node's wiring load, a Metal3 plate cw_w wide and cw_h high
+# between vss plates, cw_y over the field's bottom; cw_g higher where the node has no divider
+# follower and cw_k where it has no start-up device (sized from the extraction: with the two
+# devices' own 2.0 and 0.2 fF, every node carries 37.88 to 37.99 fF).
 array set P {load_w 2.0  load_l 4.5  deg_w 2.0  deg_l 4.0  fol_w 1.45  fol_l 28.0  buf_rl 4.0}
 array set P {buf_c 20.0  buf_wc 0.2  buf_gc 1.8}
 array set P {cw_w 12.0  cw_h 9.7  cw_g 1.41  cw_k 0.36  cw_y 2.0}
