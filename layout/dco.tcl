@@ -64,8 +64,7 @@ array set P {buf_c 20.0  buf_wc 0.2  buf_gc 1.8}
 array set P {cw_w 12.0  cw_h 9.7  cw_g 1.41  cw_k 0.36  cw_y 2.0}
 
 # ---------------------------------------------------------------- setup
-set ROOT [pwd]
-if {![info exists OUT]} { set OUT $ROOT/build/layout }
+set ROOT [pwd]; if {![info exists OUT]} { set OUT $ROOT/build/layout }
 file mkdir $OUT; cd $OUT
 foreach f [glob -nocomplain $OUT/*.mag $OUT/*.ext] { file delete $f }
 drc off; snap internal; gds readonly true
@@ -90,13 +89,11 @@ proc PIN {name layer args} { R $layer {*}[E {*}$args]; label $name c $layer; por
 # 90 (turned clockwise: (x, y) -> (y, -x)) and 270 (anticlockwise); M holds each as a matrix.
 array set M {0 {1 0 0 1} h {-1 0 0 1} v {1 0 0 -1} 180 {-1 0 0 -1} 90 {0 1 -1 0} 270 {0 -1 1 0}}
 proc place {cell inst x y {o 0}} {
-    box 0 0 0 0; getcell $cell $o child 0 0 parent [f $x]um [f $y]um; identify $inst
-    set ::INST($inst) [list $cell $x $y $o]
+    box 0 0 0 0; getcell $cell $o child 0 0 parent [f $x]um [f $y]um; identify $inst; set ::INST($inst) [list $cell $x $y $o]
 }
 # the pin's rectangle {layer x1 y1 x2 y2} in the parent's coordinates
 proc pin {inst name} {
-    lassign $::INST($inst) cell x0 y0 o; lassign $::PINS($cell,$name) layer x1 y1 x2 y2
-    lassign $::M($o) a b c d
+    lassign $::INST($inst) cell x0 y0 o; lassign $::PINS($cell,$name) layer x1 y1 x2 y2; lassign $::M($o) a b c d
     lassign [list [expr {$a * $x1 + $b * $y1}] [expr {$c * $x1 + $d * $y1}]] p q
     lassign [list [expr {$a * $x2 + $b * $y2}] [expr {$c * $x2 + $d * $y2}]] r s
     L $layer {$x0 + min($p, $r)} {$y0 + min($q, $s)} {$x0 + max($p, $r)} {$y0 + max($q, $s)}
@@ -107,16 +104,13 @@ proc cy {r} { expr {([lindex $r 2] + [lindex $r 4]) / 2.0} }
 # its ends extended by w/2.
 proc W {layer args} {
     set p [lassign [E {*}$args] w]
-    foreach {x1 y1} [lrange $p 0 end-2] {x2 y2} [lrange $p 2 end] {
-        rc $layer {($x1 + $x2) / 2.0} {($y1 + $y2) / 2.0} {(abs($x2 - $x1) + $w) / 2.0} {(abs($y2 - $y1) + $w) / 2.0}
-    }
+    foreach {x1 y1} [lrange $p 0 end-2] {x2 y2} [lrange $p 2 end] { rc $layer {($x1 + $x2) / 2.0} {($y1 + $y2) / 2.0} \
+                                                                      {(abs($x2 - $x1) + $w) / 2.0} {(abs($y2 - $y1) + $w) / 2.0} }
 }
 # A via stack from metal a up to metal b at each point (x, y): each via 0.2 um square, each
 # metal a 0.4 um square pad (over the minimum areas).
 proc stack {a b args} {
-    foreach {x y} [E {*}$args] {
-        for {set m $a} {$m <= $b} {incr m} { sq metal$m $x $y 0.2; if {$m < $b} { sq via$m $x $y 0.1 } }
-    }
+    foreach {x y} [E {*}$args] { for {set m $a} {$m <= $b} {incr m} { sq metal$m $x $y 0.2; if {$m < $b} { sq via$m $x $y 0.1 } } }
 }
 # A via1 on a Metal1 tab only 0.26 um high (Metal1 endcaps left and right), for a pad between
 # close neighbours; stackt is a stack that starts with one.
@@ -154,8 +148,7 @@ array set PINS {npn13G2,tie {0.17 0.12} npn13G2V,tie {0.09 0} npn13G2V_nx2,tie {
 foreach p {C B E S} { lassign $PINS(npn13G2V,$p) l a b c d; set PINS(npn13G2V_nx2,$p) [L $l $a $b {$c + 2.34} $d] }
 proc tie {inst} {
     lassign [pin $inst S] l x1 y1 x2 y2; lassign $::PINS([lindex $::INST($inst) 0],tie) c m
-    R psubdiffcont {$x1 + 0.05} {$y1 + $c} {$x2 - 0.05} {$y2 - $c}
-    R metal1 $x1 {$y1 + $m} $x2 {$y2 - $m}
+    R psubdiffcont {$x1 + 0.05} {$y1 + $c} {$x2 - 0.05} {$y2 - $c}; R metal1 $x1 {$y1 + $m} $x2 {$y2 - $m}
 }
 # mos TYPE W L NF: the device (W the total width) in a cell named from its sizes, with pins
 # G (Metal1 over the top), S (Metal1 below), D (Metal1 strip for nf 1, else a Metal2 bar) and
@@ -192,10 +185,8 @@ proc mos {type w l nf} {
     R ${tap}cont {$xa + 0.05} {$ty1 + 0.05} {$xb - 0.05} {$ty2 - 0.05}
     R metal1 {$xb - 0.26} $ty1 $xb $sy2
     if {$nf > 1} { R metal1 $xa $ty1 {$xa + 0.26} $sy2 }
-    if {[string match *pmos $type]} {
-        lassign [bbox_of $dev nwell] wx1 wy1 wx2 wy2
-        R {*}[set PINS($name,W) [L nwell {min($wx1, $xa - 0.35)} {$ty1 - 0.35} {max($wx2, $xb + 0.35)} $wy2]]
-    }
+    if {[string match *pmos $type]} { lassign [bbox_of $dev nwell] wx1 wy1 wx2 wy2
+        R {*}[set PINS($name,W) [L nwell {min($wx1, $xa - 0.35)} {$ty1 - 0.35} {max($wx2, $xb + 0.35)} $wy2]] }
     save $name; return $name
 }
 # res TYPE W L: Magic's generator (bar 0, no guard ring, no vias); pins A (top head) and
@@ -385,14 +376,10 @@ proc draw_slice {cell G K} {
     foreach s {1 -1} h {R L} {
         # ---- devices of the half: the divider follower G only where G is 1, the start-up
         # device only on the op half where K is 1
-        foreach q {Qa Qb F G} y [list $YA $YB $YC $YD] {
-            if {$q ne "G" || $G} { places npn13G2 $q$h $s $XC $y; tie $q$h }
-        }
+        foreach q {Qa Qb F G} y [list $YA $YB $YC $YD] { if {$q ne "G" || $G} { places npn13G2 $q$h $s $XC $y; tie $q$h } }
         place $load Rl$h [expr {$s * 4.35}] $YL [expr {$s > 0 ? 90 : 270}]
         set k [expr {$K && $s > 0}]; if {$k} { places $ku K$h $s 3.2 $YM }
-        foreach {r c x y} [list Rg $rg $XG $yrf Rf $rf $XE $yrf Rb $rb $XB $yrb] {
-            if {$r ne "Rg" || $G} { place $c $r$h [expr {$s * $x}] $y }
-        }
+        foreach {r c x y} [list Rg $rg $XG $yrf Rf $rf $XE $yrf Rb $rb $XB $yrb] { if {$r ne "Rg" || $G} { place $c $r$h [expr {$s * $x}] $y } }
         places dco_buf B$h $s 0 $ybuf
         # ---- the node: riser at s Q from the hub edge up to its wiring load, with a Metal1 tab
         # from each collector, each follower base, the load and the start-up drain
@@ -430,12 +417,9 @@ proc draw_slice {cell G K} {
         # follower G to Rg on Metal4 at XG
         set yra [cy [pin Rf$h B]]
         stacks $s 2 3 $XE $YC; Ws $s metal3 0.3 $XE $YC $XE {$ybuf + 0.3}; stacks $s 1 3 $XE $yra
-        if {$G} {
-            set yga [cy [pin Rg$h B]]
+        if {$G} { set yga [cy [pin Rg$h B]]
             stacks $s 2 4 2.9 $YD; Ws $s metal4 0.3 2.9 $YD 2.9 {$YD + 1.5} $XG {$YD + 1.5} $XG $yga; stacks $s 1 4 $XG $yga
-            set PINS($cell,g$h) [L metal4 {$s * $XG - 0.15} {$yga - 0.6} {$s * $XG + 0.15} $yga]
-            PIN g$h {*}$PINS($cell,g$h)
-        }
+            PIN g$h {*}[set PINS($cell,g$h) [L metal4 {$s * $XG - 0.15} {$yga - 0.6} {$s * $XG + 0.15} $yga]] }
         # rhigh: near end (top) to the buffer's g on Metal3 at XB, far end (bottom) to x on
         # Metal2 at XX
         set y1 [cy [pin Rb$h B]]; set y2 [cy [pin Rb$h A]]
@@ -458,11 +442,9 @@ proc draw_slice {cell G K} {
     foreach r {vss vdd} { strap $r [expr {$ybuf + $PINS(dco_buf,${r}_y)}] $xw [expr {-$xw - 0.7}] 0.4 }
     # start-up gate (stage 1's op half): on Metal3 over both risers to the slice's left edge,
     # where the block joins it to enb
-    if {$K} {
-        set xr [cx [pin KR G]]; set yr [cy [pin KR G]]; stack 1 3 $xr $yr
+    if {$K} { set xr [cx [pin KR G]]; set yr [cy [pin KR G]]; stack 1 3 $xr $yr
         W metal3 0.4 $xr $yr $xr {$yr + 0.6}; W metal3 0.3 $xr {$yr + 0.6} $XEDGE {$yr + 0.6}
-        PIN kgR {*}[set PINS($cell,kgR) [L metal3 $XEDGE {$yr + 0.45} {$XEDGE + 0.4} {$yr + 0.75}]]
-    }
+        PIN kgR {*}[set PINS($cell,kgR) [L metal3 $XEDGE {$yr + 0.45} {$XEDGE + 0.4} {$yr + 0.75}]] }
     # ---- tails, outside the core: Qm in the main pair's row, Qc in the cross-coupled one's
     foreach q {Qm Qc} qa {Qa Qb} y {0 7.2} yp [list $YA $YB] r {itune ineg} {
         place npn13G2V_nx2 $q $XO $y; tie $q
@@ -578,9 +560,7 @@ proc draw_dco {} {
     global TRACKS TP A Y0 Q NODES PINS RAILS RW
     load dco -silent
     foreach {i c x y o} [list s1 dco_slice_k [expr {-$A}] $Y0 0 s3 dco_slice $A $Y0 h \
-                             s2 dco_slice [expr {-$A - $Q}] [expr {-$Y0}] v s4 dco_slice_g [expr {$A + $Q}] [expr {-$Y0}] 180] {
-        place $c $i $x $y $o
-    }
+                             s2 dco_slice [expr {-$A - $Q}] [expr {-$Y0}] v s4 dco_slice_g [expr {$A + $Q}] [expr {-$Y0}] 180] { place $c $i $x $y $o }
     # ---- hub: tracks the full width (Metal4), each node's two stubs ending on its track
     set n [llength $TRACKS]; set xl [expr {-$A - 4 * $Q - 0.6}]; set xr [expr {$A + 4 * $Q + 0.6}]
     for {set i 0} {$i < $n} {incr i} {
@@ -588,10 +568,7 @@ proc draw_dco {} {
         set YT([lindex $TRACKS $i]) $y; if {[lindex $TRACKS $i] eq "vss"} { lappend shields $y }
     }
     foreach {node pins} $NODES {
-        foreach {inst port} $pins {
-            set x [cx [pin $inst $port]]
-            W metal2 0.3 $x [lindex $::INST($inst) 2] $x $YT($node); stack 2 4 $x $YT($node)
-        }
+        foreach {inst port} $pins { set x [cx [pin $inst $port]]; W metal2 0.3 $x [lindex $::INST($inst) 2] $x $YT($node); stack 2 4 $x $YT($node) }
     }
     # ---- rails: top and bottom slices' rails joined beside the hub (the bottom row is Q further
     # out): each rail steps out at its own height a, the outer ones higher
@@ -612,11 +589,9 @@ proc draw_dco {} {
     set ytop [expr {$Y0 + $PINS(dco_slice,top)}]
     foreach r $RAILS {
         set yb [expr {$ytop + 1.0 + 0.9 * [lsearch $RAILS $r]}]
-        W metal4 $RW $RX(s3,$r) $ytop $RX(s3,$r) $yb; stack 4 5 $RX(s1,$r) $yb $RX(s3,$r) $yb
-        W metal5 0.3 $RX(s1,$r) $yb $RX(s3,$r) $yb
+        W metal4 $RW $RX(s3,$r) $ytop $RX(s3,$r) $yb; stack 4 5 $RX(s1,$r) $yb $RX(s3,$r) $yb; W metal5 0.3 $RX(s1,$r) $yb $RX(s3,$r) $yb
     }
-    set ybias [expr {$ytop + 1.0 + 0.9 * [llength $RAILS] + 0.5}]
-    place dco_bias bias [expr {$RX(s1,ineg) + 6.54}] $ybias
+    set ybias [expr {$ytop + 1.0 + 0.9 * [llength $RAILS] + 0.5}]; place dco_bias bias [expr {$RX(s1,ineg) + 6.54}] $ybias
     foreach r $RAILS { W metal4 $RW $RX(s1,$r) $ytop $RX(s1,$r) {$ybias + 17.5} }
     # bias pins to their rails on Metal5, each at its own height y; the stack dx into the pin
     # (dx < 0: a Metal1 tab out to the left; dx > 1: dx - 1 out to the right)
@@ -626,8 +601,7 @@ proc draw_dco {} {
         set x [expr {$dx > 1 ? [lindex $b 3] + $dx - 1 : [lindex $b 1] + $dx}]
         if {$dx < 0} { R metal1 $x [lindex $b 2] [lindex $b 1] [lindex $b 4] }
         if {$dx > 1} { R metal1 [lindex $b 3] [lindex $b 2] {$x + 0.2} [lindex $b 4] }
-        stackt [string index [lindex $b 0] end] 5 $x $yy
-        W metal5 0.3 $RX(s1,$r) $yy $x $yy; stack 4 5 $RX(s1,$r) $yy
+        stackt [string index [lindex $b 0] end] 5 $x $yy; W metal5 0.3 $RX(s1,$r) $yy $x $yy; stack 4 5 $RX(s1,$r) $yy
     }
     # enb: from the inverter out past the rails on Metal5, down to stage 1's start-up gate
     set b [pin bias enb]; set kg [pin s1 kgR]; set xe [expr {$RX(s1,vss) - 1.0}]; set ye [expr {$ybias + 5.2}]
@@ -642,8 +616,6 @@ proc draw_dco {} {
     save dco
 }
 
-draw_buf; draw_slice dco_slice 0 0; draw_slice dco_slice_k 0 1; draw_slice dco_slice_g 1 0
-draw_bias; draw_dco
-writeall force; gds write $OUT/dco.gds
-exec $PY $ROOT/layout/kit_gds.py fix $OUT/dco.gds
+draw_buf; draw_slice dco_slice 0 0; draw_slice dco_slice_k 0 1; draw_slice dco_slice_g 1 0; draw_bias; draw_dco
+writeall force; gds write $OUT/dco.gds; exec $PY $ROOT/layout/kit_gds.py fix $OUT/dco.gds
 puts "DCO LAYOUT DONE"; quit -noprompt
