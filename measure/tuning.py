@@ -348,7 +348,7 @@ def plot(out, runs, f_target=2.0, limits=(1.6, 2.4)):
         ax.set_xlim(0, FINE_MAX)
         ax.grid(True, alpha=0.3)
     axes[0][0].set_ylabel("frequency (GHz)")
-    axes[0][-1].legend(fontsize=6, loc="upper left")
+    axes[0][-1].legend(fontsize=6, loc="lower right")
     fig.tight_layout()
     fig.savefig(out)
     plt.close(fig)

@@ -336,3 +336,33 @@ the tuning bench's decks written by `signoff sim signoff/jetrelock.toml tuning -
 by the same driver with the change in place. measure.phases' split printed the follower's part
 under the follower level's own name until this attempt (the level was lost); the split figures
 here are from the corrected split.
+
+## Fourth attempt drawn: c4m on its own extraction (2026-12-21)
+
+**What was built.** c4m as the study above sized it, in circuits/dco.spice and drawn by
+layout/dco.tcl: the ring's loads rppd w=2u, its tails npn13G2v Nx=2 with w=2u degeneration and
+20 um switches (each tail its diode's current), the buffer followers' pull-downs w=1.45u, the
+buffers' cap_cmim 20 x 20 um, rhigh l=4u, first inverters nmos 12 um and pmos 24 um at 0.26 um,
+second inverters' pmos 12 um; every drawn MOSFET in fingers of 3 um (the first inverters' too:
+in the study they were single devices), each extracted as a device of its own. The six dummy
+followers and the seven start-up dummies are gone; the divider followers stay on stage 4 and the
+start-up device on p1. Each ring node carries a wiring load, a Metal3 plate between vss plates
+on Metal2 and Metal4, taller where the node has no divider follower (its base's 2.0 fF) or no
+start-up device (its drain's 0.2 fF). 125 instances, 127 devices; the block 117.6 um x 239.4 um
+(28,150 um2, against 15,510). `signoff run signoff/dco.toml`: SIGNOFF PASS (DRC, LVS, alone_fmax
+3.124 GHz at slow, the capacitor fault caught by LVS), 2026-12-21.
+
+**The wiring load as drawn.** Extracted ring-node wiring (`signoff extract signoff/dco.toml
+dco`): with plates of 12 x 13 um, 41.39 to 43.34 fF, about 5.3 fF a node more than the study's
+36.4 (12.35 drawn + 24 added) and 0.4 fF of spread with the two devices counted; the plates were
+cut to 9.7 um and the two matching steps set from the extraction's slope (1.7 fF a um of plate):
+35.88 to 37.99 fF as extracted, 37.88 to 37.99 fF with the devices' 2.0 and 0.2 fF (0.3 %).
+
+**The row on the drawn block.** `signoff sim signoff/jetrelock.toml phases --corner tt --out
+build/sim/ph_tt` (-j 2, 2026-12-21, about 7 minutes): **met, 1.78 to 4.21 ps, all ten samples
+within 5 ps** (samples 1 to 10: 4.21, 3.50, 3.40, 2.34, 3.18, 1.78, 3.07, 3.33, 2.35, 3.92 ps;
+per-sample spacing rms 0.99 to 2.64 ps; s at 2.0 GHz 0.526 to 0.550). Against the study's in-place
+estimate (2.19 to 4.60 ps) the drawn block has new draws throughout (every device's mismatch draw
+follows the extraction's order, and the finger-drawn first inverters add separate draws), so the
+per-sample figures do not compare one to one.
+SPLIT_NOTE
