@@ -77,7 +77,14 @@
 *   met on the drawn block's extraction: 1.78 to 4.21 ps, all ten samples within 5 ps (samples 1
 *   to 10: 4.21, 3.50, 3.40, 2.34, 3.18, 1.78, 3.07, 3.33, 2.35, 3.92 ps; s at 2.0 GHz 0.526 to
 *   0.550; `signoff sim signoff/jetrelock.toml phases --corner tt`, 2026-12-21). The third
-*   design's drawn block gave 3.39 to 10.58 ps, 7 over. SPLIT_FIGURES
+*   design's drawn block gave 3.39 to 10.58 ps, 7 over. The split along each phase's path (the
+*   same ten samples rerun at their shares with the inner nodes written, `python3 -m
+*   measure.phases split`; position sigma pooled, ps): ring nodes 1.82, ring differential
+*   crossings 1.59, follower stage 0.47, coupling 0.33, first inverter 1.09, second inverter
+*   0.45; clk 1.44 (spacing rms 1.87; the third design: clk 2.72, spacing rms 4.03). The
+*   largest part left is the ring's own crossings. The same runs' mean supply power over 8 to
+*   18 ns at 2.0 GHz: vdd 4.21 mW (with the bench's eight kit load buffers), vcc 14.70 mW (with
+*   the ideal tuning currents' 1.66 mW), against 2.18 / 9.17 mW for the third design.
 *   Enable: en (1.2 V logic, high = run) opens the eight tail switches when low: the ring stops
 *   with its collectors at vcc (the buffers stay self-biased), while dco_dac keeps sourcing
 *   itune and ineg into the two mirror diodes, which stay biased. So nothing in the DAC moves on
@@ -139,7 +146,7 @@
 *   slow       1.137 GHz     3.090 GHz       21.17 %        1.187 MHz/LSB, band 3  +12.2 MHz/V
 *   fast       1.158 GHz     4.491 GHz       21.05 %        2.087 MHz/LSB, band 1  +5.4 MHz/V
 *   (the third design: fmin 1.017 / 0.954 / 1.014 GHz, fmax 3.388 / 2.651 / 4.198 GHz, kdco
-*   1.47 / - / 2.05 MHz/LSB). The slow corner's top is over 3.0 GHz. The trim's secant at tt
+*   1.47 MHz/LSB at tt and 2.05 at fast). The slow corner's top is over 3.0 GHz. The trim's secant at tt
 *   (band 2, codes 32 and 224: 1.94061 and 2.24473 GHz, the same deck at those two codes):
 *   1.584 MHz/LSB.
 * Measured, the block alone (benches/dco_range.sp, ideal tuning currents at the DAC's two ends,

@@ -365,4 +365,20 @@ per-sample spacing rms 0.99 to 2.64 ps; s at 2.0 GHz 0.526 to 0.550). Against th
 estimate (2.19 to 4.60 ps) the drawn block has new draws throughout (every device's mismatch draw
 follows the extraction's order, and the finger-drawn first inverters add separate draws), so the
 per-sample figures do not compare one to one.
-SPLIT_NOTE
+
+The split (the same ten samples' decks rerun at the share each one found, with the split's
+nodes and both supplies' mean current over 8 to 18 ns written; `python3 -m measure.phases split`
+over the ten records; position sigma pooled, ps; 2026-12-21, one thread, about 30 s a sample):
+
+| candidate | ring node | ring differential | follower stage | coupling | first inverter | second inverter | clk | spacing rms |
+|---|---|---|---|---|---|---|---|---|
+| drawn (third design) | 2.22 | 1.70 | 0.10 | 0.91 | 1.54 | 2.33 | 2.72 | 4.03 |
+| c4m in place (the study) | 1.85 | 1.65 | 0.46 | 0.35 | 0.96 | 0.41 | 1.29 | 1.88 |
+| **c4m drawn** | 1.82 | 1.59 | 0.47 | 0.33 | 1.09 | 0.45 | 1.44 | 1.87 |
+
+The drawn block's spacing rms is the study's (1.87 against 1.88 ps); its ten samples pass with
+0.79 ps to spare in the worst (sample 1), at the odds the study gave (about even for ten samples
+at 1.9 ps rms): a new set of ten draws could miss. The ring's own crossings are the largest part
+left (1.59 ps differential, 1.82 single-ended). Supplies in the same runs at 2.0 GHz, tt: vdd 4.21
+mW (the bench's eight kit load buffers included), vcc 14.70 mW (the ideal tuning currents' 1.66
+mW included): 18.91 mW against 11.35 mW for the third design, as the study estimated (18.98).
