@@ -31,10 +31,12 @@
 #
 # The plan (each cell is drawn by one procedure below, in the order dco_buf, dco_slice, dco_bias,
 # dco; the floorplan and the slice's frame are drawn out in comments at the floorplan):
-#   dco        the block: four slices, mirror images of one another, around a hub of ring tracks;
+#   dco        the block: four slices (three cells), mirror images of one another, around a hub of
+#              ring tracks;
 #              the top and bottom slices' rails joined beside the hub, the top row's rails joined
 #              across over its far ends, the bias cell above the top row's left end.
-#   dco_slice  one stage with all that hangs on its two outputs, drawn as a half (op, x > 0) and
+#   dco_slice  one stage with all that hangs on its two outputs (and its variants dco_slice_k,
+#              dco_slice_g, by the same procedure), drawn as a half (op, x > 0) and
 #              its mirror image (on, x < 0) by one loop over the side s = +1, -1: each device and
 #              wire of the on half is the op half's with x negated, so a stage's two outputs are
 #              alike by construction. Drawn once: the two crossings between the halves (to the
@@ -211,8 +213,11 @@ proc inv {n p i x y0 y1 dy} {
 
 # ================================================================ floorplan
 # A slice is one stage with everything that hangs on its two outputs: the stage, its two tails,
-# the four followers with their pull-downs, the start-up device and dummy, the two output
-# buffers. It is one cell, dco_slice, placed four times, so the four stages are drawn alike:
+# the two buffer followers with their pull-downs, the two output buffers, and each node's wiring
+# load. One procedure draws it as three cells that differ only where the schematic does:
+# dco_slice (stages 2 and 3), dco_slice_k (stage 1, with the start-up device on p1) and
+# dco_slice_g (stage 4, with the divider followers); where a device is left out its node's
+# wiring load grows by the device's charge, so the four stages are drawn alike:
 #
 #      S1 (orient 0)   |   S3 (h)          top row:    stages 1 and 3
 #   ======= hub: 8 ring tracks =======     every ring link joins a top and a bottom stage
@@ -238,17 +243,19 @@ proc inv {n p i x y0 y1 dy} {
 #   y
 #   ^  clk (on)          | clk (op)          buffer: inverters, then the coupling cap
 #   |  cap_cmim          | cap_cmim
-#   |  Rb  Rf  Rg        | Rg  Rf  Rb        pull-downs (rppd), buffer feedback (rhigh)
-#   |  G  (dummy/div)    | G                 followers: npn13G2, bases on the node's riser
+#   |  load  Rb Rf Rg    | Rg Rf Rb  load    pull-downs (rppd), buffer feedback (rhigh), the
+#   |                    |                   node's wiring load (Metal3 between vss plates)
+#   |  G  (stage 4)      | G                 followers: npn13G2, bases on the node's riser
 #   |  F  (buffer)       | F
-#   |  start-up, load    | load, start-up    rppd load (across), hv nmos
+#   |  load              | load, start-up    rppd load (across), hv nmos (stage 1, op half)
 #   |  Q3 (base op)      | Q4 (base on)      cross-coupled pair, bases by a balanced crossing
 #   |  Q1 (inp)          | Q2 (inn)          main pair, bases at the hub edge
 #   +--- riser(on) -Q- 0 -Q- riser(op) --> x     Qc, Qm (npn13G2V) beside the rows, rails left
 #
 # Each node's own wiring is one vertical riser on Metal2 at x = +-Q, reached by short Metal1 tabs
-# from both collectors, both follower bases, the load and the start-up drain; it continues
-# straight down into the hub as the node's output stub. The cross-coupled bases take the other
+# from both collectors, the follower bases, the load and the start-up drain, and up over the
+# field on Metal4 to its wiring load; it continues straight down into the hub as the node's
+# output stub. The cross-coupled bases take the other
 # half's node through the gap between the pair rows: each node crosses the axis once on Metal3,
 # the two crossings one over the other (0.9 um apart), each over the other node's riser, and both
 # base stubs span the same heights, so op and on differ only by that 0.9 um. Every other wire
@@ -257,12 +264,15 @@ proc inv {n p i x y0 y1 dy} {
 #   Q   1.5    the risers at x = +-Q; the main pair's base stubs at +-3Q
 #   XC  3.6    the HBT columns (cells 6.7 um wide, 0.5 apart)
 #   XE  4.2    the buffer follower's output to the buffer (Metal3) and its pull-down Rf
-#   XG  2.9    the dummy / divider follower's output (Metal4) and its pull-down Rg
-#   XB  5.6    the buffer feedback rhigh Rb and its far end's x (Metal3)
-#   XO  -15.44 the tails: npn13G2V cells at x = XO (their left edge), in the rows of the two pairs
+#   XG  2.4    the divider follower's output (Metal4, from its emitter at 2.9) and its pull-down Rg
+#   XB  6.0    the buffer feedback rhigh Rb (its near end to g on Metal3); XX 6.7 its far end's
+#              wire to x (Metal2)
+#   XO  -17.8  the tails: npn13G2V Nx=2 cells at x = XO (their left edge), in the pairs' rows
+#   XR  -25.3  the innermost rail, clear of the on half's buffer (its walls reach 25.7)
 #   YA  3.45   the main pair;        YB 10.56  the cross-coupled pair (cells abut: pSD.b)
-#   YL  15.47  the loads;            YM 18.0   the start-up device and dummy
-#   YC  22.4   the buffer followers; YD 29.51  the dummy / divider followers
+#   YL  15.97  the loads;            YM 18.7   the start-up device (0.2 clear of the loads'
+#              salicide block and of the followers' rings)
+#   YC  23.2   the buffer followers; YD 30.31  the divider followers
 #   Y1, Y2     5.6, 6.5: the crossings of op and on
 foreach {v x} {Q 1.5 XC 3.6 XE 4.2 XG 2.4 XB 6.0 XX 6.7 XO -17.8 XR -25.3} { set $v $x }
 foreach {v y} {YA 3.45 YB 10.56 YL 15.97 YM 18.7 YC 23.2 YD 30.31 Y1 5.6 Y2 6.5} { set $v $y }
@@ -281,7 +291,7 @@ proc strap {name y {x1 7.0} {xs -7.6} {w 0.26}} {
 }
 
 # ---------------------------------------------------------------- output buffer
-# dco_buf (drawn for the op half, x 0 to 11.7 with its outer walls; the on half flips it): from
+# dco_buf (drawn for the op half, x 0 to 25.7 with its outer walls; the on half flips it): from
 # the bottom, the stacks of the input (TopMetal1, from Metal3 at XE) and of g (the cap's Metal5
 # plate, down to Metal3 in its outer margin, which also takes the feedback rhigh's near end at
 # XB), the cap, then inverter 2 (x -> out) and inverter 1 (g -> x), nmos below with the pmos
@@ -547,7 +557,7 @@ if {![info exists TRACKS]} { set TRACKS {vss n1 p1 vss n3 p3 vss p4 n4 vss p2 n2
 # slice axes of the top row at x = -+A, the bottom row's at -+(A + Q). A is set by the buffers:
 # the top row's two inner ones stand back to back on the block's axis (their outer vss walls
 # merge there), each input's top plate as far from the other's g plate as from its mirror
-# half's (4.8 um, for under 10 aF of extracted coupling).
+# half's (4.6 um with the 20 um capacitors).
 # Y0: the slices' hub edges at y = +-Y0.
 set TP 1.3; set A 25.2; set Y0 8.3
 # The net-to-pins table of the ring: each node with its two slice ports, the stage's output (op,
