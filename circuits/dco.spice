@@ -139,10 +139,10 @@
 * Measured, the drawn block's extraction (`signoff sim signoff/jetrelock.toml tuning --corner C`,
 *   one command for each of tt, slow and fast, 2026-12-21: dco_dac biased by the bandgap block,
 *   divp/divn loading the first cml_div2, codes through kit buffers, each point started from the
-*   disabled state and read 5 to 9 ns after; tt before the deck's rshunt option, slow and fast
-*   with it; the tuning curves in docs/dco_tuning.png, `python3 -m measure.tuning --plot`):
+*   disabled state and read 5 to 9 ns after, the deck with its rshunt option; the tuning curves
+*   in docs/dco_tuning.png, `python3 -m measure.tuning --plot` on these three runs):
 *              fmin (b0 c0)  fmax (b7 c255)  least overlap  kdco at 2.0 GHz        pushing
-*   tt         1.175 GHz     3.775 GHz       21.22 %        1.586 MHz/LSB, band 2  +12.8 MHz/V
+*   tt         1.175 GHz     3.775 GHz       21.23 %        1.587 MHz/LSB, band 2  +12.7 MHz/V
 *   slow       1.137 GHz     3.090 GHz       21.17 %        1.187 MHz/LSB, band 3  +12.2 MHz/V
 *   fast       1.158 GHz     4.491 GHz       21.05 %        2.087 MHz/LSB, band 1  +5.4 MHz/V
 *   (the third design: fmin 1.017 / 0.954 / 1.014 GHz, fmax 3.388 / 2.651 / 4.198 GHz, kdco
