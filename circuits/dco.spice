@@ -40,10 +40,10 @@
 *   device's collector capacitance on tm and tc narrowed the tuning (the fast corner's lowest
 *   frequency at s = 0.45 was 1.93 GHz with le = 2.5 um, 1.65 GHz with 1 um; ideal-current deck,
 *   the former ring).
-*   Degeneration rppd w=2u l=4u (about 0.55 kOhm) at twice the former current: the same 0.17 to
-*   0.35 V on the main tail over the codes, which reduces the tails' Vbe mismatch about
-*   sevenfold, and keeps the diodes at 0.76 to 1.19 V so that the DAC keeps 1.3 V or more of
-*   compliance. Each tail leg ends in an sg13_lv_nmos switch (W=20u, four fingers of 5 um, gate
+*   Degeneration rppd w=2u l=4u (about 0.55 kOhm) at twice the former current, so the same drop
+*   as the former ring's 1 um wide one (0.17 to 0.35 V on the main tail over the codes, the
+*   diodes at 0.76 to 1.19 V, so the DAC keeps 1.3 V or more of compliance: the former ring's
+*   figures, not measured again on this one); it reduces the tails' Vbe mismatch about sevenfold. Each tail leg ends in an sg13_lv_nmos switch (W=20u, four fingers of 5 um, gate
 *   en) under the degeneration, twice the former width for twice the current; the diodes' copies
 *   (two of W=10u each, gate vdd) are always on. The switches drop about 10 to 25 mV, alike in
 *   tails and diodes. Their drains stay below about 0.95 V in every state (the emitter floats up
@@ -58,7 +58,7 @@
 *   only through them. The other six ring nodes carry a matched wiring load in place of a
 *   divider follower's base, and the seven nodes without the start-up device one in place of its
 *   drain (drawn as wiring to vss: every node carries the same charge; the former six dummy
-*   followers and seven start-up dummies cost 1.5 mW of vcc and 13 of the 150 devices). rppd,
+*   followers and seven start-up dummies cost 1.5 mW of vcc and 19 of the 150 devices). rppd,
 *   not rhigh, for the pull-downs: rhigh's sheet moves by 2300 ppm/K (the kit's tc1) against
 *   rppd's 170, so the followers' current, and with it their falling edges (slewed by that
 *   current; they make every clk falling edge), hold over temperature.
