@@ -71,8 +71,9 @@
 *   well under the 1.6 GHz of the lowest output. The first inverter's area (its nmos threshold
 *   was the largest term of the spacing's scatter) and the second inverter's pmos in four
 *   separately drawn fingers of 3 um (the kit's fixed per-device dW and dL average over separate
-*   devices, not within one) are the buffer's part of the phase-spacing design; the drawn
-*   MOSFETs are all in fingers of 3 um, each extracted as a device of its own (LVS adds them).
+*   devices, not within one) are the buffer's part of the phase-spacing design; the buffers'
+*   MOSFETs are all drawn in fingers of 3 um, each extracted as a device of its own (LVS adds
+*   them).
 *   Phase spacing under mismatch (the specification's row: 5 ps in each of ten samples at tt):
 *   met on the drawn block's extraction: 1.78 to 4.21 ps, all ten samples within 5 ps (samples 1
 *   to 10: 4.21, 3.50, 3.40, 2.34, 3.18, 1.78, 3.07, 3.33, 2.35, 3.92 ps; s at 2.0 GHz 0.526 to
