@@ -382,3 +382,14 @@ at 1.9 ps rms): a new set of ten draws could miss. The ring's own crossings are 
 left (1.59 ps differential, 1.82 single-ended). Supplies in the same runs at 2.0 GHz, tt: vdd 4.21
 mW (the bench's eight kit load buffers included), vcc 14.70 mW (the ideal tuning currents' 1.66
 mW included): 18.91 mW against 11.35 mW for the third design, as the study estimated (18.98).
+
+**Range, loop and power with the drawn block** (2026-12-21, one command a corner each):
+`signoff sim signoff/jetrelock.toml tuning --corner C`: fmin 1.175 / 1.137 / 1.158 GHz, fmax
+3.775 / 3.090 / 4.491 GHz, least overlap 21.23 / 21.17 / 21.05 %, kdco 1.587 / 1.187 / 2.087
+MHz/LSB at tt / slow / fast (the deck with its rshunt option: see the design-failure note on the
+tuning deck's operating point). The trim's secant at tt, band 2: 1.584 MHz/LSB, so D_NOM 39.
+`signoff sim signoff/jetrelock.toml loop --corner C`: tt locks in 10 cycles, holds within 0.164
+TDC steps, 24.10 mW, model error 7.72 %; slow 10 cycles, 0.207 steps, model error 10.82 %
+(19.61 mW); fast: not finished when this was written. The model bench at slow: its noise budget's held
+operating points failed (design-failure note on the fourth DCO's noise held points), so none of
+its rows at slow has a value; tt and fast: not finished when this was written.
