@@ -13,7 +13,8 @@ The third design's DCO ran this bench at slow through (jitter 9.37 ps, the CI ru
 **Tried.** On a copy of that noise deck, by hand: nodesets for the bandgap's four nets that had
 none (k, q6, e6, y3, at their slow operating point): worse, the first held point failed too;
 KLU in place of Sparse: every operating point converged, but ngspice does not run a noise
-analysis with KLU ("Noise simulation is not (yet) supported with 'option KLU'"). The noise deck
+analysis with KLU ("Noise simulation is not (yet) supported with 'option KLU'"); without the
+deck's `option noopiter`: the same points failed (the first four of them checked). The noise deck
 is written by benches/noise.tcl; its options were not changed.
 
 **Cause.** Not found. The failing node is the bandgap's, but the change is the DCO's: with the
@@ -26,4 +27,4 @@ tt and fast: see the fourth attempt in the design-failure note on the phases' sp
 
 **Run.** `signoff sim signoff/jetrelock.toml model --corner slow --out build/sim/model_slow`
 (2026-12-21, 12.6 minutes); the copies of its noise deck in build/xpn (nodesets) and build/xpk
-(KLU), one thread each.
+(KLU) and build/xpo (no noopiter), one thread each.
