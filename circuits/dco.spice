@@ -149,7 +149,8 @@
 *   (the third design: fmin 1.017 / 0.954 / 1.014 GHz, fmax 3.388 / 2.651 / 4.198 GHz, kdco
 *   1.47 MHz/LSB at tt and 2.05 at fast). The slow corner's top is over 3.0 GHz. The trim's secant at tt
 *   (band 2, codes 32 and 224: 1.94061 and 2.24473 GHz, the same deck at those two codes):
-*   1.584 MHz/LSB.
+*   1.584 MHz/LSB. The IP at tt with this block: 24.10 mW, locked in 10 reference cycles (`signoff
+*   sim signoff/jetrelock.toml loop --corner tt`, 2026-12-21; the third design's 16.46 mW).
 * Measured, the block alone (benches/dco_range.sp, ideal tuning currents at the DAC's two ends,
 *   s = 0.430 and 0.800 of 0.663 mA), fmin / fmax / least divp swing, the extraction of the drawn
 *   block in `signoff run signoff/dco.toml` (2026-12-21, the row alone_fmax):
