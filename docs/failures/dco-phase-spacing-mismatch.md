@@ -394,7 +394,9 @@ TDC steps, 24.10 mW, model error 7.72 %; slow 10 cycles, 0.207 steps, model erro
 operating points failed (design-failure note on the fourth DCO's noise held points), so none of
 its rows at slow has a value. At tt (`signoff sim signoff/jetrelock.toml model --corner tt`, 6
 minutes): relock 0.123 us, cold start 6.332 us, bandwidth 2.741 MHz, peaking 0.448 dB, jitter
-8.80 ps (the ring's part 6.52 ps, the DAC's 5.29), spur -35.85 dBc, every row met; fast: not
-finished when this was written. The trimmed loop's gain is 1.093 of the reset gains' design
+8.80 ps (the ring's part 6.52 ps, the DAC's 5.29), spur -35.85 dBc, every row met. At fast (9
+minutes): relock 0.183 us, cold start 8.182 us, bandwidth 3.894 MHz, peaking 0.614 dB, jitter
+8.54 ps, and the spur row (a stretch row) missed: -34.79 dBc against -35 (the third design's
+CI run: -40.2 dBc at fast, -36.3 at tt); not examined. The trimmed loop's gain is 1.093 of the reset gains' design
 (the loop bench's figure at tt: D_NOM 39 from the new secant, the reset gains kept, designed
 for 1.47 MHz/LSB).
