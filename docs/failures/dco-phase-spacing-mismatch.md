@@ -390,7 +390,8 @@ MHz/LSB at tt / slow / fast (the deck with its rshunt option: see the design-fai
 tuning deck's operating point). The trim's secant at tt, band 2: 1.584 MHz/LSB, so D_NOM 39.
 `signoff sim signoff/jetrelock.toml loop --corner C`: tt locks in 10 cycles, holds within 0.164
 TDC steps, 24.10 mW, model error 7.72 %; slow 10 cycles, 0.207 steps, model error 10.82 %
-(19.61 mW); fast: not finished when this was written. The model bench at slow: its noise budget's held
+(19.61 mW); fast 9 cycles, 0.329 steps, model error 9.16 % (29.91 mW at fast: the power row is
+judged at tt only). Every loop row is met at the three corners. The model bench at slow: its noise budget's held
 operating points failed (design-failure note on the fourth DCO's noise held points), so none of
 its rows at slow has a value. At tt (`signoff sim signoff/jetrelock.toml model --corner tt`, 6
 minutes): relock 0.123 us, cold start 6.332 us, bandwidth 2.741 MHz, peaking 0.448 dB, jitter
