@@ -4,8 +4,9 @@
 # Run by signoff from the project's root, once for each corner, with SIGNOFF_HEADER (the corner's
 # model lines and parameters), SIGNOFF_NETLIST (the listed blocks' subcircuits) and SIGNOFF_DIR
 # (this run's folder). Everything below is simulated at that corner, each ngspice run on one
-# thread: the TDC deck beside the tuning search and then beside the pre-run (two at once), the
-# rest one after the other; nothing is read from an earlier run or a cache:
+# thread: the TDC deck beside the tuning search and then beside the pre-run, the model's block
+# decks beside the closed-loop run (two at once), the rest one after the other; nothing is read
+# from an earlier run or a cache:
 #   1. tdc      the TDC deck of the tdc bench (benches/tdc.sp) with a shorter sweep and the
 #               loop deck's surroundings of the TDC: mean step and centre here; it runs while
 #               the tuning search (2.) and then the pre-run (4.) run.
@@ -35,9 +36,15 @@
 #   5. run      the whole transistor deck (the whole TDC in it) with the reference phased so
 #               that the first compared edge has a phase error of about +100 ps, the logic
 #               released just before it, and 45 reference cycles after it.
+#   5b. blocks  beside the run, the model bench's decks (benches/blocks.tcl's procs) for the
+#               figures of the model that the stages above do not give: the BB-PFD's offset,
+#               resolve time, reset delay and width (bbpfd), the logic's output delay (tco),
+#               the DAC's delay and pole (step, in this run's band); the TDC's resolve time
+#               from the TDC deck (1.).
 #   6. model    the behavioural model from the same start (model/run_model.tcl, scenario step: the
 #               same logic build, the preset's frequency and oscillator gain, the corner's TDC, the
-#               transistor run's start error), compared cycle by cycle (measure/agreement.py).
+#               block figures of 5b., the transistor run's start error), compared cycle by cycle
+#               (measure/agreement.py).
 # The loop deck uses KLU (.options klu; Sparse at the slow corner, where KLU's operating point
 # fails) and saves only the vectors it writes; the dco in it is
 # the extraction of the drawn block (the merged-finger netlist of `make extract` is not signed
@@ -45,7 +52,9 @@
 # The log notes each stage's wall time (`stage`).
 # It prints lock_cycles, hold_err_steps, power_mw (only where the phase error stayed within +-2
 # TDC steps over the whole power window, the last 15 cycles), start_error_ps (measure/loop.py,
-# measure/power.py), model_error_pct, the block figures it used and its own wall time, wall_s;
+# measure/power.py), model_error_pct, the block figures it used (the model's of 5b. in ps:
+# bboff_ps, tres_bb_ps, trst_bb_ps, twrst_bb_ps, tco_ps, tdac_delay_ps, tdac_ps, tres_tdc_ps)
+# and its own wall time, wall_s;
 # it exits non-zero when any step fails.
 #
 # Usage: tclsh benches/loop.tcl ?-cycles 45? ?-perr0 100e-12? ?-foff 0.003?
@@ -234,7 +243,7 @@ proc search {f_preset} {
 # 80 ns passed); the smooth source has no breakpoints and that deck ran through
 # (docs/failures/loop-pulse-breakpoint-abort.md).
 # Only the vectors written are saved.
-proc loop_body {inc tdel trel tstop vectors} {
+proc loop_body {inc tdel trel tstop vectors {extra ""}} {
     global root vdd opt solver
     set clks {}
     set loads {}
@@ -283,6 +292,7 @@ Rref refsrc refin 50
 Xrefdrv ref refin vddb 0 sg13g2_buf_4
 Vrst rstn 0 PWL(0 0 $trel 0 [expr {$trel + 50e-12}] \{vdd\})
 Xpll vdd vcc 0 ref [join $clks] $codes q0 q1 q2 q3 q4 q5 q6 up dn fb pll
+$extra
 * operating point: hints for the bias lines (ib_div into three npn diodes, ib_dac one hv-PMOS
 * Vgs under vcc, the tail mirrors)
 .nodeset v(xpll.ib_div)=0.88 v(xpll.ib_dac)=1.74 v(xpll.itune)=1.0 v(xpll.ineg)=0.8
@@ -312,6 +322,63 @@ rusage tranpoints
 rusage traniter
 .endc
 "
+}
+
+# ---- 5b. the model's block figures, measured beside the closed-loop run ----
+# The model bench's decks (benches/blocks.tcl), their procs read from that file (every `proc`
+# command of it, defined in the namespace blocks so that none meets a proc of this bench; the
+# rest of that script is not run) and run here one after the other, in this run's folder at
+# this corner, while the closed-loop run's deck runs (two ngspice runs at once):
+#   bbpfd  its BB-PFD deck (the bbpfd bench's fine sweep, the detector alone): the decision
+#          offset bboff, the resolve time tres_bb, the delayed reset's delay trst_bb and
+#          width twrst_bb;
+#   tco    its output flop deck: the logic's clock-to-Q delay tco into the code line's inverter;
+#   step   its 16-LSB code step (fine code 128 to 144 at 10 ns) in this run's band: the DAC's
+#          delay tdac_delay and pole tdac.
+# The TDC's resolve time tres_tdc is read from this bench's own TDC deck (1.) as the model
+# bench reads it from its own (measure.blocks detector). The procs take the band from the
+# global `band` (set here, so that blocks.tcl's bands_post has nothing to do) and the line
+# through the band's codes 32 and 224 for a note (F(kb<band>), from the trim's two codes, 2b.).
+# Sets the global array F; every figure missing fails the bench.
+proc model_blocks_load {} {
+    global root
+    set f [file join $root benches blocks.tcl]
+    if {[catch {open $f} fh]} { fail "can't read $f" }
+    set text [read $fh]
+    close $fh
+    set cmd ""
+    set n 0
+    foreach line [split $text \n] {
+        append cmd $line \n
+        if {![info complete $cmd]} continue
+        if {[regexp {^\s*proc\s} $cmd]} {
+            namespace eval ::blocks $cmd
+            incr n
+        }
+        set cmd ""
+    }
+    foreach p {bbpfd_make bbpfd_post tco_make tco_post step_make step_post take} {
+        if {[info procs ::blocks::$p] eq ""} { fail "benches/blocks.tcl has no proc $p" }
+    }
+    return $n
+}
+proc model_blocks {b f_lo f_hi} {
+    global F band tdc_job
+    array set F {}
+    set band $b
+    set F(kb$b) [expr {($f_hi - $f_lo) / 192.0}]
+    note "model's block decks: [model_blocks_load] procs of benches/blocks.tcl"
+    foreach k {bbpfd tco step} {
+        ngspice [blocks::${k}_make]
+        blocks::${k}_post
+    }
+    blocks::take F [python -m measure.blocks detector [file join [lindex $tdc_job 1] tdc.txt]] \
+        "measure.blocks detector (this bench's tdc deck)" {tres_tdc}
+    foreach k {bboff tres_bb trst_bb twrst_bb tco tdac_delay tdac tres_tdc} {
+        if {![info exists F($k)] || ![string is double -strict $F($k)] || !($F($k) == $F($k))} {
+            fail "the model's block figure $k was not measured"
+        }
+    }
 }
 
 # ---- 1. TDC step and centre at this corner (its deck runs beside the tuning search) ----
@@ -409,11 +476,13 @@ if {[llength $gen] != 4} { fail "trimmed gains gave '$g'" }
 foreach line [split $g \n] { if {[string match "# *" $line]} { note "gain [string range $line 2 end]" } }
 set nsel [dict get {16 0 20 1 24 2} [expr {int($opt(-ndiv))}]]
 lappend gen BAND_PRESET=$D(band) NSEL_PRESET=$nsel
+# (the wake run, benches/loop_wake.tcl, builds it with its standby input on the net stby)
+set cosim_extra [expr {[info exists loop_wake] ? {-standby stby} : {}}]
 proc build_logic {tag preset} {
-    global root dir vdd gen
+    global root dir vdd gen cosim_extra
     set ldir [file join $dir logic_$tag]
-    if {[catch {exec tclsh [file join $root model cosim.tcl] -out $ldir -vdd $vdd -drive inverter {*}$gen \
-            FINE_PRESET=$preset 2>@1} msg]} {
+    if {[catch {exec tclsh [file join $root model cosim.tcl] -out $ldir -vdd $vdd -drive inverter \
+            {*}$cosim_extra {*}$gen FINE_PRESET=$preset 2>@1} msg]} {
         fail "logic build: $msg"
     }
     note "logic $tag: $gen FINE_PRESET=$preset"
@@ -499,9 +568,18 @@ note "alignment: fb edge [format %.5g $fbe] s, compared ref edge [format %.5g $t
 
 stage "pre-run"
 
-# ---- 5. the closed-loop run ----
+# (the wake run, benches/loop_wake.tcl, which sourced this bench: its own run from here on)
+if {[info exists loop_wake]} {
+    wake_run $inc $tdel $trel $tcmp
+    exit 0
+}
+
+# ---- 5. the closed-loop run, and beside it the model's block figures (5b.) ----
 set d [deck run [loop_body $inc $tdel $trel $tstop {v(ref) v(fb) i(vvdd) i(vvcc) fine}]]
-ngspice $d
+set run_job [ngspice_start $d]
+model_blocks $D(band) $f_lo $f_hi
+stage "model's block decks (beside the closed-loop run)"
+ngspice_wait $run_job
 set tab [file join $d loop.txt]
 set cyc_tr [file join $dir cycles_transistors.txt]
 set out [python -m measure.loop $tab --centre-ps $T(centre_ps) --step-ps $T(step_ps) \
@@ -528,16 +606,17 @@ stage "closed-loop run"
 # ---- 6. the model from the same start: its agreement with the transistors ----
 # The behavioural model (model/run_model.tcl, scenario step) with this run's logic (the same
 # presets and gain registers), its DCO at this run's preset frequency and oscillator gain, its
-# TDC at this corner's seven transitions (this run's TDC deck), and the same phase error at the
-# first compared edge (the transistor run's start_error_ps); the figures this bench does not
-# measure (the BB-PFD's offset, the detectors' resolve times, the logic's output delay, the
-# DAC's delay and pole) from the model bench's parameters at this corner
-# (model/design_CORNER.par, a named run's blocks figures). Both phase errors per cycle are
-# compared over the 45 cycles (measure/agreement.py).
+# TDC at this corner's seven transitions and resolve time (this run's TDC deck), the same phase
+# error at the first compared edge (the transistor run's start_error_ps), and the BB-PFD's
+# offset, resolve time, reset delay and width, the logic's output delay and the DAC's delay and
+# pole from this run's block decks (5b.), all given on the command line. The model's other
+# parameters are model/default.par's: its own settings (target, N, vdd, edges, time step) and
+# block figures that the step scenario does not use (every band's line but the preset band's,
+# which kdco, foff and fine_preset replace; the drift tc and dtemp, with no temperature change
+# in this scenario; twake, which the step scenario sets to 0: its dividers run from the start).
+# Both phase errors per cycle are compared over the 45 cycles (measure/agreement.py).
 set mgen {}
 foreach g $gen { if {[regexp {^(K[PI]_(ACQ|TRK))=([0-9]+)$} $g -> k - v]} { lappend mgen $k=$v } }
-set mpar [file join $root model design_$corner.par]
-if {![file readable $mpar]} { fail "no model parameters for corner $corner: $mpar" }
 array set TQ {}
 figures [python -m measure.tdc [file join [lindex $tdc_job 1] tdc.txt]] TQ
 set mtq {}
@@ -545,9 +624,12 @@ for {set k 1} {$k <= 7} {incr k} {
     if {![info exists TQ(t${k}_ps)]} { fail "measure.tdc printed no t${k}_ps" }
     lappend mtq tq$k=[expr {$TQ(t${k}_ps) * 1e-12}]
 }
+set mblk {}
+foreach k {bboff tres_bb trst_bb twrst_bb tco tdac_delay tdac tres_tdc} { lappend mblk $k=$F($k) }
+note "model's block figures (this run): [join $mblk]"
 set mout [file join $dir model]
-if {[catch {exec tclsh [file join $root model run_model.tcl] -par $mpar -out $mout -scenario step \
-        {*}$mgen {*}$mtq \
+if {[catch {exec tclsh [file join $root model run_model.tcl] -out $mout -scenario step \
+        {*}$mgen {*}$mtq {*}$mblk \
         kdco=$kdco step=[expr {$T(step_ps) * 1e-12}] centre=[expr {$T(centre_ps) * 1e-12}] \
         foff=[expr {$fpre / $opt(-ftarget) - 1}] \
         perr0=[expr {$L(start_error_ps) * 1e-12}] fine_preset=$preset band_preset=$D(band) \
@@ -580,6 +662,10 @@ puts "kdco_mhz = $D(kdco_mhz)"
 puts "band = $D(band)"
 puts "model_error_pct = $AG(model_error_pct)"
 puts "model_error_cycle = $AG(model_error_cycle)"
+# the model's block figures of this run (5b.), in ps
+foreach k {bboff tres_bb trst_bb twrst_bb tco tdac_delay tdac tres_tdc} {
+    puts "${k}_ps = [format %.4f [expr {$F($k) * 1e12}]]"
+}
 stage "model and agreement"
 puts "wall_s = [expr {([clock milliseconds] - $t0) / 1000.0}]"
 note "wall time [format %.1f [expr {([clock milliseconds] - $t0) / 60000.0}]] min, one ngspice run at a time on one thread"
