@@ -8,12 +8,14 @@
 #                  its extraction with the MOSFET fingers merged (layout/extract.sh; not signed off)
 #   make bgr-startup, supply-ramps, bbpfd-wake, standby: the blocks in every state (not sign-off
 #                  benches; docs/states.md)
+#   make loop-wake the closed loop on transistors through a standby and a wake at tt, with the
+#                  model from the same state (not a sign-off bench; docs/states.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 
 .PHONY: deps build layout extract pytest signoff test lock-tt pending model-tt logic-bench flow \
-	logic-gates bgr-startup supply-ramps bbpfd-wake standby
+	logic-gates bgr-startup supply-ramps bbpfd-wake standby loop-wake
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -101,3 +103,15 @@ bbpfd-wake: deps
 # every block's supply current in standby (en_dco, en_div low), 3 corners
 standby: deps
 	$(call states_run,standby,,3)
+
+# The closed loop on transistors through a standby and a wake at tt (locked, the standby input
+# high 120 ns, woken, relocked), with the behavioural model from the same state beside it
+# (benches/loop_wake.tcl through benches/wake.toml: the loop bench's stages, then 157 reference
+# cycles of the whole deck; not a sign-off bench, CI does not run it), into build/states/
+# loop_wake, on one core but for the loop bench's two decks at once. Its result: docs/states.md,
+# "Wake and relock on transistors".
+loop-wake: deps build
+	@mkdir -p build/states; t0=$$(date +%s); \
+	signoff sim benches/wake.toml loop_wake --corner tt -j 1 --out build/states/loop_wake \
+	  || { echo "== loop-wake: signoff sim failed after $$(( $$(date +%s) - t0 )) s"; exit 1; }; \
+	echo "== loop-wake took $$(( $$(date +%s) - t0 )) s ($$(date -u +%F))"

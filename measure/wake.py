@@ -10,9 +10,10 @@ Conventions (as measure.loop and measure.model have them):
   before the standby and after the wake, split at the one gap longer than two reference periods
   (none, or more than one, fails).
 * "Locked" is the specification's: within +-2 TDC steps from that cycle to the end of the run,
-  with at least `hold` cycles from there (the cycle included) before the run ends; a run that
-  does not hold that long after the wake fails (measure.model.first_locked, the model bench's own
-  test, with its hold given here).
+  with at least `hold` cycles from there (the cycle included) before the run ends
+  (measure.model.first_locked, the model bench's own test, with its hold given here). A run that
+  does not hold that long after the wake prints relocked = 0 and, as relock_us, the window from
+  the wake to the run's end: a lower bound (as measure.model prints an unrelocked run).
 * relock_us = (t_k - t_wake) / 1 us: t_wake the standby input's release, t_k the reference edge
   of the first locked cycle after it (the model bench's relock_us, measure.model.relock).
 * twake_ns: en_div's rising edge (its complement's falling crossing of vdd / 2 at the input of
@@ -26,15 +27,17 @@ Command lines (every failure exits 1 and prints no figure):
     standby, cycle 1 the first compared edge after T), before_err_steps (largest |error| over
     the last `before` cycles before the standby), start_error_ps (cycle 1's error, ps), off_ns,
     twake_ns, first_error_steps (the first
-    compared cycle after the wake), relock_us, relock_cycles (the first locked cycle, counted
-    from the first compared edge after the wake, which is 1).
+    compared cycle after the wake), relocked, relock_us, relock_cycles (the first locked cycle,
+    counted from the first compared edge after the wake, which is 1). --cycles-out FILE: the
+    errors after the wake, a `cycle value` line each (measure.agreement's format).
   python3 -m measure.wake model TABLE --t0-ns T0 --tref-ns P --sleep-ns S --wake-ns W
       --twake-ns TW --vdd V [--hold 15] [--before 10]
     TABLE: the model's loop.wrdata (time, v(perr) in steps, v(en_div)); reference edges at
     T0 + k P. Prints model_before_err_steps (the last `before` reference edges before en_div
     falls after S),
     model_first_error_steps (the reference edge nearest en_div's rise plus TW), model_relock_us,
-    model_relock_cycles, model_off_ns (en_div's fall to its rise).
+    model_relocked, model_relock_cycles, model_off_ns (en_div's fall to its rise);
+    --cycles-out as above, cycle 1 that first compared edge.
 """
 import argparse
 import sys
@@ -79,6 +82,18 @@ def _last_crossing(t, v, level, rising, t_lo, t_hi, name):
     return float(e[-1])
 
 
+def _relock_index(e, hold):
+    """(k, 1): the first locked cycle's index; (len(e), 0) where the run does not hold the
+    window for `hold` cycles before its end (not relocked: the figures then give the run's end,
+    a lower bound)."""
+    try:
+        return first_locked(e, window=2.0, hold=hold), 1
+    except ModelError:
+        if not np.all(np.isfinite(e)) or len(e) == 0:
+            raise WakeError("no finite phase errors after the wake") from None
+        return len(e), 0
+
+
 def _first_crossing(t, v, level, rising, t_lo, t_hi, name):
     t = np.asarray(t, float)
     v = np.asarray(v, float)
@@ -114,10 +129,8 @@ def transistor_figures(ref, fb, t_end, centre_s, step_s, t_start, t_wake, endiv_
     lock = lock_cycle(e_pre)
     if lock is None:
         raise WakeError("the loop is outside +-2 TDC steps at the last cycle before the standby")
-    try:
-        k = first_locked(e_post, window=2.0, hold=hold)
-    except ModelError as exc:
-        raise WakeError(f"after the wake: {exc}") from None
+    k, relocked = _relock_index(e_post, hold)
+    t_k = ref_post[k] if relocked else t_end
     return {
         "start_error_ps": float(e_pre[0] * step_s * 1e12),
         "lock_cycles": lock,
@@ -125,8 +138,10 @@ def transistor_figures(ref, fb, t_end, centre_s, step_s, t_start, t_wake, endiv_
         "off_ns": (endiv_rise - endiv_fall) * 1e9,
         "twake_ns": (post[0] - endiv_rise) * 1e9,
         "first_error_steps": float(e_post[0]),
-        "relock_us": (ref_post[k] - t_wake) * 1e6,
+        "relocked": relocked,
+        "relock_us": (t_k - t_wake) * 1e6,
         "relock_cycles": k + 1,
+        "errors": e_post,
     }
 
 
@@ -143,22 +158,33 @@ def model_figures(time, perr, endiv, t0, tref, t_sleep, t_wake, twake, vdd, hold
     k_first = int(np.round((rise + twake - t0) / tref))
     k1 = int(np.floor((time[-1] - t0) / tref + 1e-9)) + 1
     tk, ek = at_edges(time, perr, t0, tref, k_first, k1)
-    try:
-        k = first_locked(ek, window=2.0, hold=hold)
-    except ModelError as exc:
-        raise WakeError(f"model after the wake: {exc}") from None
+    k, relocked = _relock_index(ek, hold)
+    t_k = tk[k] if relocked else time[-1]
     return {
         "model_before_err_steps": float(np.max(np.abs(e_before))),
         "model_first_error_steps": float(ek[0]),
-        "model_relock_us": (tk[k] - t_wake) * 1e6,
+        "model_relocked": relocked,
+        "model_relock_us": (t_k - t_wake) * 1e6,
         "model_relock_cycles": k + 1,
+        "errors": ek,
         "model_off_ns": (rise - fall) * 1e9,
     }
+
+
+def write_cycles(path, errors, what):
+    """The errors after the wake, one `cycle value` line a cycle (measure.agreement's format),
+    cycle 1 the first compared edge after the wake."""
+    with open(path, "w", encoding="ascii") as fh:
+        fh.write(f"# cycle perr_steps after the wake ({what}, measure.wake)\n")
+        for k, e in enumerate(errors, start=1):
+            fh.write(f"{k} {e:.4f}\n")
 
 
 def _fmt(figs):
     out = []
     for k, v in figs.items():
+        if k == "errors":
+            continue
         out.append(f"{k} = {v}" if isinstance(v, (int, np.integer)) else f"{k} = {v:.6g}")
     return "\n".join(out)
 
@@ -177,6 +203,7 @@ def main(argv=None):
     t.add_argument("--period-ns", type=float, default=10.0)
     t.add_argument("--hold", type=int, default=15)
     t.add_argument("--before", type=int, default=10)
+    t.add_argument("--cycles-out", default=None)
     m = sub.add_parser("model")
     m.add_argument("table")
     m.add_argument("--t0-ns", type=float, required=True)
@@ -187,6 +214,7 @@ def main(argv=None):
     m.add_argument("--vdd", type=float, required=True)
     m.add_argument("--hold", type=int, default=15)
     m.add_argument("--before", type=int, default=10)
+    m.add_argument("--cycles-out", default=None)
     a = ap.parse_args(argv)
     try:
         if a.hold < 1 or a.before < 1:
@@ -212,6 +240,8 @@ def main(argv=None):
                                  column(tab, "v(en_div)"), a.t0_ns * 1e-9, a.tref_ns * 1e-9,
                                  a.sleep_ns * 1e-9, a.wake_ns * 1e-9, a.twake_ns * 1e-9, a.vdd,
                                  hold=a.hold, before=a.before)
+        if a.cycles_out:
+            write_cycles(a.cycles_out, figs["errors"], a.cmd)
     except (OSError, ValueError) as exc:  # WaveError, EdgeError, LoopError, ModelError
         print(f"measure.wake: {exc}", file=sys.stderr)
         return 1

@@ -16,7 +16,9 @@
 //   x = twake + rph Tref - Tref       (rph: the reference's phase, 0 .. 1 from its last edge)
 // which is, at the moment en_div rises, the offset of that first edge from the next reference
 // edge. With twake = 0, x is held at xw instead; tstart holds it until then as well (a run that
-// starts from a given phase error). The deck's divider makes no edge until the next reference
+// starts from a given phase error). With twake > 0 and tstart > 0 (a step run with a standby
+// in it: the loop bench's wake run) x is held at xw until tstart and where the restart puts it
+// after that; with tstart = 0 (every other scenario) the first form holds from the start. The deck's divider makes no edge until the next reference
 // edge after en_div rose. The hold is gpin to xpin with cpin across it (1 ps): x follows the
 // reference's phase, which wraps by Tref each period, without a jump of its own (a jump with
 // the dividers held for a long time stopped one transient: timestep too small). x counts only
@@ -63,7 +65,7 @@ module jetrelock_dco_phase(code, band, endiv, dtemp, rph, x);
         else              begin fbb = fb7; kbb = kb7; end
         f  = (fbb + kbb * (V(code) - 128.0)) * (1.0 + tc * V(dtemp));
         on = (V(endiv) > vth && $abstime > tstart) ? 1.0 : 0.0;
-        xpin = (twake > 0.0) ? 1e9 * (twake + V(rph) * tref - tref) : xw;
+        xpin = (twake > 0.0 && $abstime >= tstart) ? 1e9 * (twake + V(rph) * tref - tref) : xw;
         I(x) <+ on * cint * (ddt(V(x)) + 1e9 * (f - fnom) / fnom) + (1.0 - on) * gpin * (V(x) - xpin)
                  + (1.0 - on) * cpin * ddt(V(x));
     end

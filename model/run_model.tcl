@@ -24,6 +24,8 @@
 #   step       the closed-loop bench's start: the logic without calibration (CAL_EN 0) from the
 #              presets, the DCO at the preset 'foff' fast, the first compared edge 'perr0' late,
 #              'cycles' reference cycles (the transistor loop's gains given as name=value).
+#              With sb_on and sb_off (and tstop) given, a standby in that run, from which the
+#              dividers restart twake after en_div (the loop bench's wake run, -table-only).
 #              Prints lock_cycles, hold_err_steps, start_error_steps and writes DIR/cycles.txt
 #              (the phase error each cycle).
 #   coldstart  reset released with the calibration on (CAL_EN 1, TRIM_EN 1): band search, gain
@@ -136,7 +138,9 @@ if {$scen eq "step"} {
     set P(fb$bp) [expr {$P(ftarget) * (1.0 + $P(foff)) - $P(kdco) * ($P(fine_preset) - 128)}]
     set P(kb$bp) $P(kdco)
     set xw [expr {$P(centre) + $P(perr0)}]
-    set twake 0
+    # the dividers run from the start (twake 0); with a standby in the run (sb_on given: the
+    # loop bench's wake run) they restart at the wake twake after en_div, as in the relock
+    set twake [expr {[info exists P(sb_on)] && $P(sb_on) > 0 ? $P(twake) : 0}]
     set tstart $tref0
     set tstop [expr {$tref0 + $P(cycles) * $tref + 2e-9}]
 } else {

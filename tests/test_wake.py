@@ -53,10 +53,16 @@ def test_slower_relock_is_longer_and_late_start_has_its_sign():
     assert b["first_error_steps"] == pytest.approx(+95.0)
 
 
-def test_no_relock_within_hold_fails():
+def test_no_relock_within_hold_gives_a_lower_bound():
     ref, fb, *_, t_wake, fall, rise = run(ratio=0.95, n_post=40)
-    with pytest.raises(WakeError):
-        transistor_figures(ref, fb, ref[-1] + 1e-9, CENTRE, STEP, T0 - 1e-9, t_wake, fall, rise)
+    t_end = ref[-1] + 1e-9
+    f = transistor_figures(ref, fb, t_end, CENTRE, STEP, T0 - 1e-9, t_wake, fall, rise)
+    assert f["relocked"] == 0
+    assert f["relock_us"] == pytest.approx((t_end - t_wake) * 1e6)
+    assert f["relock_cycles"] == 41
+    a = transistor_figures(*run()[:2], run()[0][-1] + 1e-9, CENTRE, STEP, T0 - 1e-9,
+                           *run()[4:])
+    assert a["relocked"] == 1 and a["relock_us"] < f["relock_us"]
 
 
 def test_no_gap_or_two_gaps_fail():
@@ -100,6 +106,13 @@ def test_model_figures_known():
     assert f["model_off_ns"] == pytest.approx(13.9 * P * 1e9, abs=0.1)
 
 
+def test_model_not_relocked_gives_the_run_end():
+    t, perr, en = model_trace(ratio=0.97)
+    f = model_figures(t, perr, en, T0, P, T0 + 30.3 * P, T0 + 44.3 * P, 8.1e-9, 1.2)
+    assert f["model_relocked"] == 0
+    assert f["model_relock_us"] == pytest.approx((t[-1] - (T0 + 44.3 * P)) * 1e6)
+
+
 def test_main_rejects_missing_file(tmp_path, capsys):
     rc = main(["transistors", str(tmp_path / "none.txt"), "--centre-ps", "5", "--step-ps", "20",
                "--t-start-ns", "2", "--wake-ns", "400", "--vdd", "1.2"])
@@ -133,15 +146,20 @@ def test_main_on_a_table(tmp_path, capsys):
         fh.write("time v(ref) v(fb) v(en_div_n)\n")
         for row in zip(t, vref, vfb, endn):
             fh.write(" ".join(f"{x:.9e}" for x in row) + "\n")
+    cyc = tmp_path / "cycles.txt"
     rc = main(["transistors", str(p), "--centre-ps", str(CENTRE * 1e12), "--step-ps",
                str(STEP * 1e12), "--t-start-ns", str((T0 - 1e-9) * 1e9), "--wake-ns",
-               str(t_wake * 1e9), "--vdd", "1.2"])
+               str(t_wake * 1e9), "--vdd", "1.2", "--cycles-out", str(cyc)])
     out = capsys.readouterr().out
     assert rc == 0, out
     figs = dict(line.split(" = ") for line in out.splitlines())
     k = first_in(e_post)
     assert int(figs["relock_cycles"]) == k + 1
     assert float(figs["twake_ns"]) == pytest.approx((fb[30] - rise) * 1e9, abs=0.002)
+    assert int(figs["relocked"]) == 1
+    lines = [ln.split() for ln in cyc.read_text().splitlines() if not ln.startswith("#")]
+    assert len(lines) == 40 and lines[0][0] == "1"
+    assert float(lines[0][1]) == pytest.approx(-1.9e-9 / STEP, abs=0.01)
 
 
 def test_model_unlocked_before_standby_shows():

@@ -9,9 +9,10 @@ includes the locked limits file, so every run's models, supplies and temperature
 sign-off makes them; `--at temp=-40,27,125` where a section says so, which moves each process
 corner's temperature and keeps its supplies), `measure.states` makes each run's figures, and
 `measure.states gather` prints every figure's least and greatest value with the runs that gave
-them (build/states/BENCH/gather.txt).
+them (build/states/BENCH/gather.txt). A fifth, `make loop-wake`, runs the closed loop on
+transistors through a standby and a wake at tt (its own section, the last).
 
-Every figure here is **schematic** (the blocks' hand-written netlists with junction areas and
+Every figure here but the last section's is **schematic** (the blocks' hand-written netlists with junction areas and
 estimated wire loads; where the ring appears, its schematic, whose extraction adds capacitance
 only) and comes from the make target's run named in its section, on the date it names, of the decks
 and measurement as this file's commit holds them, each ngspice run on one thread, two at a time
@@ -243,3 +244,59 @@ where the bench's 0 V start left it, as fb never runs; an earlier form of this d
 from the operating point gave it 1.9 uA at tt, 27 C, and every other block within 0.1 % of the
 table (that form's operating point stopped at -40 C, tt: timestep too small in the bandgap's
 XQ3, with and without node hints, so it was withdrawn; the fast corner is at -40 C).
+
+## Wake and relock on transistors (make loop-wake)
+
+benches/loop_wake.tcl (through benches/wake.toml): the closed loop as the loop bench runs it
+(benches/loop.tcl's stages: the TDC deck, the tuning search, the trim's two codes, the logic with
+the trimmed gains, the pre-run, then the whole transistor deck from preset codes 0.3 % fast and
++100 ps), with the logic's standby input on a bench source: raised 20 cycles after the first
+compared edge, released 12 cycles later, the run ended some cycles after that. The logic is the
+loop bench's build (CAL_EN 0: no calibration, so no learned restart offset and no COMP): at the
+release it runs WAKE (the ring on, 2 cycles) and WDIV (the dividers on), and the loop then
+pulls in the whole restart offset. Beside the run, the loop bench's block decks for the model
+(the model bench's BB-PFD, output-flop and DAC-step decks); then the behavioural model from the
+same state: the same start, logic, gains and block figures, the same standby window, and as its
+twake the transistor run's own (en_div's rise at its inverter's input to the first fb edge).
+"Locked" after the wake: within +-2 TDC steps to the end of the run, held at least 15 cycles;
+relock_us from the standby input's release (as the model bench's relock row counts it, whose
+hold is 45 cycles). This section is **transistors**: the loop deck, the dco its drawn block's
+extraction (capacitance only), every other block its schematic.
+
+Run: `signoff sim benches/wake.toml loop_wake --corner tt -j 1` (the make target's command, with
+the bench's -after at 80 cycles, as it then was), 2026-12-21, tt (27 C), 112 reference cycles
+(1.13 us), ngspice 2,487 s for the wake deck (one thread; other simulations on the machine's
+cores). The bench stopped at its figures: the transistors had not relocked for 15 cycles by the
+run's end (it printed no figure); the figures below are its table's, by measure.wake as the
+bench now runs it, and the model's, run by hand from the bench's inputs (model/run_model.tcl,
+scenario step with the standby window, twake 7.006 ns, to 2.5 us so that it could relock).
+
+| figure | transistors | model, same state |
+|---|---|---|
+| lock from the start (cycles; the loop bench's 9) | 9 | (locked from cycle 9, as in the loop bench) |
+| largest error over the last 10 cycles before the standby (TDC steps) | 1.12 | 1.00 |
+| en_div low (ns) | 140.0 | 140.0 |
+| twake: en_div to the first fb edge (ns) | 7.006 | 7.006 (taken from the transistors) |
+| first compared error after the wake (TDC steps) | -139.9 (2.83 ns early) | -136.3 |
+| first overshoot (TDC steps, cycle after the wake) | +63.8 (44) | +57.5 (42) |
+| zero crossings (cycle after the wake) | 25, 64 | 24, 60 |
+| relock from the standby's release (us) | **not relocked by 0.806** (the run's end; -13.7 steps and returning) | 0.858 (cycle 81 after the wake) |
+| largest difference over the 75 cycles after the wake, % of the transistors' peak (146.7 steps) | | 13.31 (cycle 62) |
+
+- The model follows the transistors through the wake: the restart's offset, the saturated
+  pull-in and the overshoot, within 13.3 % of the peak over the 75 cycles (the loop bench's
+  step-response row allows 20 %), the transistors swinging about 10 % wider and about 4 cycles
+  behind by the second crossing. Their relock comes after the model's 0.858 us, by that lag
+  (an estimate, not a figure); the run was too short to show it. The bench's -after is now 125
+  cycles (157 in all, about 70 minutes at tt), not run.
+- This is not the product's wake: the product's logic learns the restart's offset once after a
+  calibration and takes it out at each wake (COMP), where the model bench's relock row (0.193 us
+  at tt) starts the loop within a few TDC steps. With CAL_EN 0 the loop pulls in the whole
+  offset, so the relock here (over 0.8 us) is no relock figure of the product; it is the model
+  shown right on the transistors through standby, restart and pull-in.
+- twake: 7.006 ns here after 140 ns with the dividers off, against the model bench's 8.095 ns
+  (its chain deck, released 20 ns after the ring's enable from the operating point): the first
+  fb edge's history dependence that signoff/pending's restart row records. With the model
+  bench's 8.095 ns the model from the same state starts 82.3 steps early, relocks at 0.538 us
+  and differs from the transistors by 48.3 % of the peak (cycle 44): the model's wake is right
+  only with the restart's twake as the transistors make it.
