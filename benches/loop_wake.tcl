@@ -76,7 +76,14 @@ Vstby stby 0 PWL(0 0 $t_on 0 [expr {$t_on + 50e-12}] \{vdd\} $t_off \{vdd\} [exp
     stage "model's block decks (beside the wake run)"
     ngspice_wait $job
     stage "wake run"
-    set tab [file join $d loop.txt]
+    wake_figures [file join $d loop.txt] $tcmp $t_on $t_off $tstop
+}
+
+# the wake run's figures from its table tab, then the model from the same state and its figures
+# (the first compared edge tcmp, the standby window t_on .. t_off and the run's end tstop, s)
+proc wake_figures {tab tcmp t_on t_off tstop} {
+    global opt wopt T D dir vdd root gen fpre kdco preset F t0
+    set tref $opt(-tref)
     set cyc_tr [file join $dir wake_cycles_transistors.txt]
     set out [python -m measure.wake transistors $tab --centre-ps $T(centre_ps) \
                  --step-ps $T(step_ps) --t-start-ns [expr {($tcmp - 1e-9) * 1e9}] \

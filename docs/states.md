@@ -267,9 +267,12 @@ Run: `signoff sim benches/wake.toml loop_wake --corner tt -j 1` (the make target
 the bench's -after at 80 cycles, as it then was), 2026-12-21, tt (27 C), 112 reference cycles
 (1.13 us), ngspice 2,487 s for the wake deck (one thread; other simulations on the machine's
 cores). The bench stopped at its figures: the transistors had not relocked for 15 cycles by the
-run's end (it printed no figure); the figures below are its table's, by measure.wake as the
-bench now runs it, and the model's, run by hand from the bench's inputs (model/run_model.tcl,
-scenario step with the standby window, twake 7.006 ns, to 2.5 us so that it could relock).
+run's end, and measure.wake then failed such a run (it printed no figure). The figures below
+are that table's through the bench's figure stage as it now stands (wake_figures, by hand on the
+run's table and inputs, 2026-12-21: not relocked, relock_us the window to the end; the model in
+the same 112 cycles not relocked either, 0.804 us to the end; 13.31 % over the 75 cycles after
+the wake), and the model's relock from the same inputs run on to 2.5 us (model/run_model.tcl,
+scenario step with the standby window, twake 7.006 ns, by hand).
 
 | figure | transistors | model, same state |
 |---|---|---|
