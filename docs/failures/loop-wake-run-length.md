@@ -16,7 +16,7 @@ learned offset, no COMP) the loop pulls the whole of it in. The model from that 
 7.006 ns) relocks after 81 cycles, and the transistors swing about 10 % wider and slower.
 
 **Fix.** The bench's -after is 125 cycles (157 in all, about 70 minutes at tt), sized from the
-model with the transistors' twake; not run (the deadline of the work did not leave the time). A
+model with the transistors' twake; not run yet. A
 run that does not relock now prints relocked = 0 with the window to its end as relock_us (a lower
 bound, as measure.model gives it) and still runs the model and the comparison, so that a long run
 is never lost for want of its last cycles.
