@@ -18,8 +18,8 @@
 // edge. With twake = 0, x is held at xw instead; tstart holds it until then as well (a run that
 // starts from a given phase error). With twake > 0 and tstart > 0 (a step run with a standby
 // in it: the loop bench's wake run) x is held at xw until tstart and where the restart puts it
-// after that; with tstart = 0 (every other scenario) the first form holds from the start. The deck's divider makes no edge until the next reference
-// edge after en_div rose. The hold is gpin to xpin with cpin across it (1 ps): x follows the
+// after that; with tstart = 0 (every other scenario) the first form holds from the start. The
+// deck's divider makes no edge until the next reference edge after en_div rose. The hold is gpin to xpin with cpin across it (1 ps): x follows the
 // reference's phase, which wraps by Tref each period, without a jump of its own (a jump with
 // the dividers held for a long time stopped one transient: timestep too small). x counts only
 // modulo Tref (the deck's divider and detector read it so), and 1 ps of lag is far below a TDC

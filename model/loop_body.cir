@@ -46,7 +46,8 @@ Ndco code band en_div dtemp rph x dco_mod
 + vth={vdd/2} tstart={tstart}
 
 * ---- the divider's output: rising edges where (t - x) / tref is an integer (fbr, the
-* divider's waveform as x places it). After a restart (twake > 0: every scenario but step) fb
+* divider's waveform as x places it). After a restart (twake > 0: every scenario but step, and
+* step with a standby in it, the loop bench's wake run) fb
 * passes from the first moment after en_div rose at which fbr is low: the counter restarts
 * with en_div, its first edge is the next rising edge of fbr, twake after en_div (x is held
 * there while en_div is low), so the first fb edge comes where the dividers' restart puts it (a
