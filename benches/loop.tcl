@@ -333,8 +333,9 @@ rusage traniter
 #          offset bboff, the resolve time tres_bb, the delayed reset's delay trst_bb and
 #          width twrst_bb;
 #   tco    its output flop deck: the logic's clock-to-Q delay tco into the code line's inverter;
-#   step   its 16-LSB code step (fine code 128 to 144 at 10 ns) in this run's band: the DAC's
-#          delay tdac_delay and pole tdac.
+#   step   its code-step deck in this run's band, as blocks.tcl makes it (at this commit a
+#          16-LSB step, fine code 128 to 144 at 10 ns): the DAC's delay tdac_delay and pole tdac.
+# (A deck that fails here ends the bench; the closed-loop run's ngspice is then left to end.)
 # The TDC's resolve time tres_tdc is read from this bench's own TDC deck (1.) as the model
 # bench reads it from its own (measure.blocks detector). The procs take the band from the
 # global `band` (set here, so that blocks.tcl's bands_post has nothing to do) and the line
