@@ -34,22 +34,22 @@ reset delay and width, which those files lack, were default.par's tt figures at 
 
 ## Figures (transistors, DCO extracted, the other blocks schematic)
 
-`signoff sim signoff/jetrelock.toml loop --corner tt` and `--corner slow` by hand, 2026-12-21
-(runs build/sim/loopp_tt and loopp_slow, one after the other, other simulations on the machine's
+`signoff sim signoff/jetrelock.toml loop --corner tt`, `slow` and `fast` by hand, 2026-12-21
+(runs build/sim/loopp_tt, loopp_slow and loopp_fast, one after the other, other simulations on the machine's
 cores); the figures before the change from the CI script's run of 3b6cc12 (2026-12-21), with
 model/design_CORNER.par's figures:
 
-| figure | tt | slow |
-|---|---|---|
-| model_error_pct (model against transistors; before the change) | 11.71 % at cycle 16 (11.71 %) | 10.25 % at cycle 10 (10.26 %) |
-| lock_cycles, hold_err_steps, power_mw | 9, 0.254, 16.461 | 10, 0.293, 13.379 |
-| bboff, tres_bb (ps; model/design_CORNER.par) | 2.23, 525.8 (1.77, 491.4) | 3.05, 741.1 (2.70, 694.3) |
-| trst_bb, twrst_bb (ps; default.par's tt 361, 350 at every corner before) | 361.2, 350.4 | 506.9, 493.9 |
-| tco (ps; design_CORNER.par) | 204.6 (202.8) | 286.1 (283.6) |
-| tdac_delay, tdac (ps; design_CORNER.par the same) | 305.75, 355.39 | 414.5, 378.84 |
-| tres_tdc (ps; design_CORNER.par, the model bench's TDC deck) | 1098.8 (1006.9) | 1516.7 (1447.8) |
-| the three block decks beside the run (wall) | 38.4 s, inside the run's 1,187 s | 47.4 s, inside the run's 1,262 s |
-| the bench's wall time | 22.1 minutes (wall_s 1,327.9) | 24.4 minutes (wall_s 1,462.4) |
+| figure | tt | slow | fast |
+|---|---|---|---|
+| model_error_pct (model against transistors; before the change) | 11.71 % at cycle 16 (11.71 %) | 10.25 % at cycle 10 (10.26 %) |17.07 % at cycle 8 (17.06 %) |
+| lock_cycles, hold_err_steps, power_mw | 9, 0.254, 16.461 | 10, 0.293, 13.379 |9, 0.345, 20.144 |
+| bboff, tres_bb (ps; model/design_CORNER.par) | 2.23, 525.8 (1.77, 491.4) | 3.05, 741.1 (2.70, 694.3) |1.80, 366.0 (1.42, 350.4) |
+| trst_bb, twrst_bb (ps; default.par's tt 361, 350 at every corner before) | 361.2, 350.4 | 506.9, 493.9 |264.5, 252.0 |
+| tco (ps; design_CORNER.par) | 204.6 (202.8) | 286.1 (283.6) |149.7 (148.4) |
+| tdac_delay, tdac (ps; design_CORNER.par the same) | 305.75, 355.39 | 414.5, 378.84 |401.75, 204.66 |
+| tres_tdc (ps; design_CORNER.par, the model bench's TDC deck) | 1098.8 (1006.9) | 1516.7 (1447.8) |762.9 (745.7) |
+| the three block decks beside the run (wall) | 38.4 s, inside the run's 1,187 s | 47.4 s, inside the run's 1,262 s |43.1 s, inside the run's 1,570 s |
+| the bench's wall time | 22.1 minutes (wall_s 1,327.9) | 24.4 minutes (wall_s 1,462.4) |29.7 minutes (wall_s 1,779.1) |
 
 The BB-PFD's figures are the model bench's deck's on the circuit as this commit holds it (the
 design_CORNER.par files come from a model bench run of 2026-12-20, commit bce2624, before the
@@ -57,7 +57,7 @@ detector's clear on en_div added its series device); the TDC's resolve time is l
 model bench's because the loop bench's TDC deck has the loop's surroundings (the real BB-PFD on
 ref and fb, the logic's pins on the outputs).
 
-The agreement does not move (0.01 point at slow): the model's step response is insensitive to
+The agreement does not move (0.01 point at slow and fast): the model's step response is insensitive to
 these figures, the slow corner's reset delay and width 40 % longer than the tt figures it had
 before included. At tt the same model inputs by hand (model/run_model.tcl, the run's start with its offset rounded to
 0.2724 %), once with this run's block figures and once with model/design_tt.par's, gave
