@@ -387,8 +387,7 @@ mW included): 18.91 mW against 11.35 mW for the third design, as the study estim
 `signoff sim signoff/jetrelock.toml tuning --corner C`: fmin 1.175 / 1.137 / 1.158 GHz, fmax
 3.775 / 3.090 / 4.491 GHz, least overlap 21.23 / 21.17 / 21.05 %, kdco 1.587 / 1.187 / 2.087
 MHz/LSB at tt / slow / fast (the deck with its rshunt option: see the design-failure note on the
-tuning deck's operating point). The trim's secant at tt, band 2: 1.584 MHz/LSB (the trim counts 39 there). These loop and
-model runs had D_NOM 39 (the new secant's count, the reset gains kept).
+tuning deck's operating point). The trim's secant at tt, band 2: 1.584 MHz/LSB, so D_NOM 39.
 `signoff sim signoff/jetrelock.toml loop --corner C`: tt locks in 10 cycles, holds within 0.164
 TDC steps, 24.10 mW, model error 7.72 %; slow 10 cycles, 0.207 steps, model error 10.82 %
 (19.61 mW); fast 9 cycles, 0.329 steps, model error 9.16 % (29.91 mW at fast: the power row is
@@ -401,7 +400,4 @@ minutes): relock 0.183 us, cold start 8.182 us, bandwidth 3.894 MHz, peaking 0.6
 8.54 ps, and the spur row (a stretch row) missed: -34.79 dBc against -35 (the third design's
 CI run: -40.2 dBc at fast, -36.3 at tt); not examined. The trimmed loop's gain is 1.093 of the reset gains' design
 (the loop bench's figure at tt: D_NOM 39 from the new secant, the reset gains kept, designed
-for 1.47 MHz/LSB). So D_NOM went back to 37, the reset gains' own design point (secant 1.515
-MHz/LSB), to which the trim then maps the new ring (about 1.037 of the design gain at tt by
-the same arithmetic, 1.093 x 37 / 39); the reset gains were not redesigned for the new ring.
-The figures with D_NOM 37 are the CI script's run that the README names.
+for 1.47 MHz/LSB).
