@@ -14,16 +14,27 @@
 *    (Hand runs: itune settles within 3 ns at the slow corner, ineg within 1 ns; 4 uA is 0.8%
 *    of itune, small enough to be linear and 1 to 3 ps of period change, measured to 0.02 ps.)
 * 2. Phases: from the first rising zero crossing of p1 - n1 after the time set on the meas
-*    lines (before sens_t1), K phases j/K of the next period. At each: the eight ring nodes are
-*    held at the transient's voltages by the sources Vcl_* through 1 Ohm (Rcl_*: 1e12 Ohm, open,
-*    during the transient; noisy=0, so the holding adds no noise), en is held high (ven's dc
-*    value, else the operating point would take the PWL's value at time 0: en low), and
+*    lines (before sens_t1), K phases j/K of the next period. This deck's control block only
+*    writes each phase's time and the ring's eight voltages there (phase_J.txt) and the whole
+*    transient, every node (state.raw, ngspice binary raw, about 60 MB with the extracted DCO).
+*    Each phase is then a held point of its own: benches/noise.tcl writes deck held_J, this
+*    circuit with another control block, in which the eight ring nodes are held at the
+*    transient's voltages by the sources Vcl_* through 1 Ohm (Rcl_*: 1e12 Ohm, open, during the
+*    transient; noisy=0, so the holding adds no noise), en is held high (ven's dc value, else
+*    the operating point would take the PWL's value at time 0: en low), and
 *      noise  v(np1) = 1 Ohm x the current in p1's holding source: the noise current that the
 *             devices put into p1, device by device (pts_per_summary 1), 1 kHz to 1 GHz, four
 *             points a decade (its own operating point is the frozen bias point).
 *    Files: phase_J.txt (the clamp voltages), phase_J.raw (ASCII raw, the noise spectral
 *    densities of every device).
-* 3. At phase 0 also:
+*    A held point's operating point starts from every node's transient voltage at its instant
+*    (.nodeset lines written by measure.noise nodesets from state.raw; the holding sources'
+*    nodes at the ring's voltages); ngspice's plain Newton attempt, then gmin and source
+*    stepping. Each point is a fresh circuit, so none depends on another's solution: in one
+*    run, each point after the last, four of nineteen noise analyses failed at slow with the
+*    fourth DCO, and the same points converged in fresh circuits (the design-failure note on
+*    the fourth DCO's held points).
+* 3. At phase 0 also (in held_0):
 *      op     itune and ineg (the ammeters' currents: the DAC's unit current for a check);
 *      ac     1 V at 2 GHz on p1's holding source: p1's capacitance to ground with the other
 *             ring nodes held, for q_max = C V_pp (only the normalised ISF figures use it);
@@ -34,9 +45,11 @@
 * The holding sources, ammeters and current steps are bench fixtures of this measurement, not
 * part of the IP.
 *
-* Run cost (schematic, one thread): alone at slow (a hand run with 3 phases), the transient
-*   53 s, each phase 3 s, phase 0's extra analyses 18 s; with 16 phases beside the ISF deck on a
-*   loaded machine 104 s at tt and 163 s at slow. 32 phases gave the same jitter within 0.5%.
+* Run cost (the extracted DCO, one thread, the model bench's runs of 2026-12-21): this deck 55 to
+*   57 s at slow and fast; each held point 6 to 8.5 s at slow, 1.1 to 5 s at fast (a reload and
+*   the noise analysis), held_0 with its op, ac and DAC noise 55 s at slow and 17 s at fast;
+*   the whole budget beside the ISF deck 255 s at slow, 192 s at tt, 179 s at fast. (The
+*   former ring's schematic: 32 phases gave the same jitter as 16 within 0.5%.)
 *
 Vam_t itune itune_c 0
 Vam_n ineg ineg_c 0
@@ -87,17 +100,7 @@ wrdata tran.dat v(xdco.p1) v(xdco.n1)
 * (set by noise.tcl) the phase reference: the first rising crossing after this time
 meas tran tz0 when v(xdco.p1)=v(xdco.n1) rise=1 td=5n
 meas tran tz1 when v(xdco.p1)=v(xdco.n1) rise=2 td=5n
-alter rcl_p1 = 1
-alter rcl_n1 = 1
-alter rcl_p2 = 1
-alter rcl_n2 = 1
-alter rcl_p3 = 1
-alter rcl_n3 = 1
-alter rcl_p4 = 1
-alter rcl_n4 = 1
-* (set by noise.tcl) en held at vdd
-alter ven dc = 1.2
-* (set by noise.tcl) the phases 0 .. K-1 and K
+* (set by noise.tcl) the phases 0 .. K-1: the clamp voltages of each held point
 foreach ks 0 1 2 3
   let tk = tz0 + $ks*(tz1 - tz0)/4
   meas tran vp1 find v(xdco.p1) at=$&tk
@@ -117,38 +120,8 @@ foreach ks 0 1 2 3
   echo "vn3 $&vn3" >> phase_{$ks}.txt
   echo "vp4 $&vp4" >> phase_{$ks}.txt
   echo "vn4 $&vn4" >> phase_{$ks}.txt
-  alter vcl_p1 dc = $&vp1
-  alter vcl_n1 dc = $&vn1
-  alter vcl_p2 dc = $&vp2
-  alter vcl_n2 dc = $&vn2
-  alter vcl_p3 dc = $&vp3
-  alter vcl_n3 dc = $&vn3
-  alter vcl_p4 dc = $&vp4
-  alter vcl_n4 dc = $&vn4
-  noise v(np1) vnin dec 4 1k 1g 1
-  setplot previous
-  write phase_{$ks}.raw all
-  if $ks = 0
-    op
-    let it_dc = i(vam_t)
-    let in_dc = i(vam_n)
-    let ip1_dc = i(vcl_p1)
-    echo "itune $&it_dc" >> phase_{$ks}.txt
-    echo "ineg $&in_dc" >> phase_{$ks}.txt
-    echo "iclamp_p1 $&ip1_dc" >> phase_{$ks}.txt
-    ac lin 1 2e9 2e9
-    let cn = abs(imag(i(vcl_p1)))/(2*pi*2e9)
-    echo "cnode $&cn" >> phase_{$ks}.txt
-    noise v(ndt) vnin dec 4 1k 1g 1
-    setplot previous
-    write dac_t.raw all
-    noise v(ndn) vnin dec 4 1k 1g 1
-    setplot previous
-    write dac_n.raw all
-    noise v(nds) vnin dec 4 1k 1g 1
-    setplot previous
-    write dac_s.raw all
-  end
-  setplot tran1
 end
+* the whole transient (every node), from which each held point's start is taken
+set filetype=binary
+write state.raw
 .endc

@@ -10,12 +10,15 @@
 #          shift);
 #   noise  benches/dco_noise.sp after the same set-up (with ammeters on the two tuning lines):
 #          a short transient with small current steps on itune and ineg (the DCO's frequency
-#          sensitivities), then at K phases of the cycle the ring nodes held at the transient's
-#          voltages and .noise of the current into p1, device by device, and .noise of
-#          dco_dac's output currents.
+#          sensitivities), writing the ring's voltages at K phases of the cycle and the whole
+#          transient;
+#   held_J one deck a phase J (the same circuit): the ring nodes held at the transient's
+#          voltages there, the operating point started from every node's transient voltage,
+#          .noise of the current into p1, device by device, and (held_0) .noise of dco_dac's
+#          output currents.
 # Before the ISF run, the same deck without kicks (12 ns) gives the ring's own period, in which
-# the kicks are spaced; the noise deck runs beside these two (two ngspice processes at most,
-# one thread each). measure/noise.py
+# the kicks are spaced; the noise deck, then the held decks one after another, run beside these
+# two (two ngspice processes at most, one thread each). measure/noise.py
 # then puts the ring's, the DAC's and the modulator's noise through 1 - H and the TDC's and the
 # reference's through H of the type-II digital loop and integrates 10 kHz to 50 MHz.
 #
@@ -122,13 +125,15 @@ set sens_end 15e-9
 set sens_di 4e-6
 set kstart 12e-9
 set tclamp 5e-9
-# The held points' operating points (and phase 0's op, ac and DAC noise) go straight to
-# gmin stepping, after the transient: each one's first plain Newton attempt, from the
-# junction defaults, failed at every held point at tt, slow and fast, and gmin stepping (as
-# source stepping after it) starts again from zero, so that attempt changed nothing but its
-# own time, about 1 s a point at slow (the design-failure note on the model bench's run time).
-# The transient's own operating point keeps its plain attempt: the ring starts from it.
-set held_op "* (set by noise.tcl) the held points' operating points: straight to gmin stepping\noption noopiter"
+# The held points (see benches/dco_noise.sp): the noise deck runs the transient and writes each
+# phase's clamp voltages and the whole transient (state.raw); then each held point is a deck of
+# its own (held_J: the same circuit, the ring held through 1 Ohm at the transient's voltages at
+# that phase, en at vdd), whose operating point starts from the whole circuit's node voltages at
+# that instant (.nodeset lines from measure.noise nodesets; ngspice's plain Newton attempt from
+# them first, then its gmin and source stepping). So no held point starts from another's
+# solution or matrix: in one run, where each point's operating point followed the previous
+# point's, four of nineteen failed every method at slow with the fourth DCO (the design-failure
+# note on the fourth DCO's held points), and the same points converged run alone.
 set k $opt(-phases)
 set phases {}
 for {set j 0} {$j < $k} {incr j} { lappend phases $j }
@@ -136,11 +141,68 @@ set part [bench_text dco_noise.sp [concat $band_lines [list \
     {^\.param sens_t1=.*$} ".param sens_t1=$sens_t1 sens_t2=$sens_t2 sens_di=$sens_di" \
     {^tran .*$} "tran $ts $sens_end 0 $ts" \
     {^meas tran tz0 .*$} "meas tran tz0 when v(xdco.p1)=v(xdco.n1) rise=1 td=$tclamp" \
-    {^meas tran tz1 .*$} "meas tran tz1 when v(xdco.p1)=v(xdco.n1) rise=2 td=$tclamp\n$held_op" \
-    {^alter ven dc = .*$} "alter ven dc = $vdd" \
+    {^meas tran tz1 .*$} "meas tran tz1 when v(xdco.p1)=v(xdco.n1) rise=2 td=$tclamp" \
     {^foreach ks .*$} "foreach ks [join $phases]" \
     {^  let tk = .*$} "  let tk = tz0 + \$ks*(tz1 - tz0)/$k"]]]
 set d_noise [noise_deck noise "$nsetup\n$part"]
+
+# The held decks' set-up: band and code as parameters (no reset in their control), and without
+# the tuning set-up's bandgap nodesets (each held point brings its own for every node).
+set hsetup $nsetup
+if {[regsub -all -line -- {^\.param band=0 code=0 en=1$} $hsetup \
+        ".param band=$opt(-band) code=$opt(-code) en=1" hsetup] != 1} {
+    fail "benches/tuning.sp: no single '.param band=0 code=0 en=1' line"
+}
+if {[regsub -all -line -- {^\.nodeset .*$} $hsetup {} hsetup] < 1} {
+    fail "benches/tuning.sp: no .nodeset line where the held decks drop them"
+}
+set ring {p1 n1 p2 n2 p3 n3 p4 n4}
+# One held point's deck: held_J, its outputs written into the noise run's folder. start:
+# "transient" (the operating point started from the transient's node voltages, .nodeset) or
+# "zero" (the second strategy, deck held_J_zero: no nodesets and straight to gmin stepping, as
+# every held point ran when they shared one run, but in a fresh circuit).
+proc held_deck {j {start transient}} {
+    global dir d_noise hsetup ring vdd py
+    set name [expr {$start eq "transient" ? "held_$j" : "held_${j}_zero"}]
+    set hd [file join $dir $name]
+    file mkdir $hd
+    foreach f [glob -nocomplain -directory $hd *.inc run.log] { file delete $f }
+    set pf [file join $d_noise phase_$j.txt]
+    set cl {}
+    foreach r $ring { lappend cl cl_$r=xdco.$r }
+    set r [python -m measure.noise nodesets --state [file join $d_noise state.raw] --phase $pf \
+        --out [file join $hd nodeset.inc] --clamp {*}$cl --skip np1 ndt ndn nds nin]
+    array set N {}
+    figures $r N
+    if {![info exists N(nodesets)] || $N(nodesets) < 100} { fail "held point $j: nodesets gave '$r'" }
+    set fh [open $pf]
+    set ptxt [read $fh]
+    close $fh
+    set c ".control\nset num_threads=1\nset wr_vecnames\nset wr_singlescale\nset filetype=ascii\n"
+    if {$start ne "transient"} { append c "option noopiter\n" }
+    foreach r $ring {
+        if {![regexp -line "^v$r (\\S+)\$" $ptxt -> v] || ![string is double -strict $v]} {
+            fail "$pf: no clamp voltage v$r"
+        }
+        append c "alter rcl_$r = 1\nalter vcl_$r dc = $v\n"
+    }
+    # en held high (ven's dc value, else the operating point takes the PWL's value at time 0)
+    append c "alter ven dc = $vdd\n"
+    append c "noise v(np1) vnin dec 4 1k 1g 1\nsetplot previous\nwrite [file join $d_noise phase_$j.raw] all\n"
+    if {$j == 0} {
+        set o [file join $d_noise phase_0.txt]
+        append c "op\nlet it_dc = i(vam_t)\nlet in_dc = i(vam_n)\nlet ip1_dc = i(vcl_p1)\n"
+        append c "echo \"itune \$&it_dc\" >> $o\necho \"ineg \$&in_dc\" >> $o\n"
+        append c "echo \"iclamp_p1 \$&ip1_dc\" >> $o\n"
+        append c "ac lin 1 2e9 2e9\nlet cn = abs(imag(i(vcl_p1)))/(2*pi*2e9)\necho \"cnode \$&cn\" >> $o\n"
+        foreach {out raw} {ndt dac_t ndn dac_n nds dac_s} {
+            append c "noise v($out) vnin dec 4 1k 1g 1\nsetplot previous\nwrite [file join $d_noise $raw.raw] all\n"
+        }
+    }
+    append c ".endc"
+    set inc [expr {$start eq "transient" ? ".include [file join $hd nodeset.inc]" : "* (no nodesets)"}]
+    return [deck $name "$hsetup\n$inc\n[bench_control dco_noise.sp $c]"]
+}
 
 set extra {{no such variable} {too many iterations} {no ac value} {singular matrix}}
 # (the period's run first, alone where places are shared: the ISF run waits on it and is the
@@ -210,10 +272,47 @@ if {![info exists j_noise]} {
     after 300
     set j_noise [slot_start $d_noise]
 }
-set logs [list [ngspice_wait $j_isf $extra] [ngspice_wait $j_noise $extra]]
-if {![regexp {Using SPARSE} [lindex $logs 1]]} {
-    fail "ngspice in $d_noise did not use the Sparse solver that .noise needs"
+ngspice_wait $j_noise $extra
+foreach f [glob -nocomplain -directory $d_noise *.raw] {
+    if {[file tail $f] ne "state.raw"} { file delete $f }
 }
+# the held points one after the other, beside the ISF run
+# (a held point whose operating point fails from the transient's state runs again with the
+# second strategy; its failure then fails the bench)
+# (held_failed waits for the run; ngspice_wait then checks its log as for every run, the job's
+# finished pipe replaced by an empty one)
+proc held_failed {jobName} {
+    upvar $jobName job
+    lassign $job fh d t
+    set rc [catch {close $fh}]
+    lset job 0 [open /dev/null r]
+    set text [read [set lh [open [file join $d run.log]]]][close $lh]
+    return [expr {$rc || [regexp -line -nocase -- {operating point (could not|failed)|timestep too small|singular matrix|simulation\(s\) aborted|^\s*error} $text]}]
+}
+set stepped {}
+set second {}
+set p0 [file join $d_noise phase_0.txt]
+file copy -force $p0 $p0.transient
+for {set j 0} {$j < $k} {incr j} {
+    set job [slot_start [held_deck $j]]
+    if {[held_failed job]} {
+        lappend second $j
+        # (what the failed attempt wrote goes: its raw files, phase 0's appended lines)
+        foreach f [concat phase_$j.raw [expr {$j == 0 ? {dac_t.raw dac_n.raw dac_s.raw} : {}}]] {
+            file delete [file join $d_noise $f]
+        }
+        if {$j == 0} { file copy -force $p0.transient $p0 }
+        set job [slot_start [held_deck $j zero]]
+    }
+    set hlog [ngspice_wait $job $extra]
+    if {![regexp {Using SPARSE} $hlog]} {
+        fail "ngspice in [file tail [lindex $job 1]] did not use the Sparse solver that .noise needs"
+    }
+    if {[regexp {gmin stepping|source stepping} $hlog]} { lappend stepped $j }
+}
+note "held points whose operating point needed gmin or source stepping: [expr {$stepped eq {} ? {none} : $stepped}];\
+ run again from zero (the second strategy): [expr {$second eq {} ? {none} : $second}]"
+ngspice_wait $j_isf $extra
 
 # ---- the budget ----
 set cmd [list $py -m measure.noise budget --isf [file join $d_isf isf.dat] \

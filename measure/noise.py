@@ -88,6 +88,17 @@ Command line (prints `name = number` lines; exits 1, printing no figure, on any 
   DIR: the noise run's folder (tran.dat, phase_J.raw and phase_J.txt for J < K, dac_t.raw,
   dac_n.raw, dac_s.raw). Printed: rj_ps and rj_ring_ps, rj_dac_ps, rj_dsm_ps, rj_tdc_ps,
   rj_ref_ps (ps rms, 10 kHz to 50 MHz), and noise_* figures of the parts (see budget()).
+
+    python3 -m measure.noise nodesets --state STATE.raw --phase PHASE.txt --out FILE
+        [--clamp NODE=RING ...] [--skip NODE ...]
+  The start of one held point's operating point: `.nodeset v(node)=value` lines for every
+  circuit node of the noise run's transient (STATE.raw, an ngspice binary raw file), its value
+  interpolated linearly at the phase's time (`tk` in PHASE.txt, the noise deck's echo file);
+  a --clamp node (a holding source's node, 0 V in the transient) takes the value of its ring
+  node; --skip nodes (linear noise outputs) and device-internal nodes (a '#' in the name) get
+  none. Each clamped ring node's value must match PHASE.txt's clamp voltage (v<name>, six digits)
+  within 1e-5 relative.
+  Prints nodesets = COUNT.
 """
 import argparse
 import math
@@ -170,6 +181,89 @@ def read_raw(path):
     if not np.array_equal(arr[:, 0], np.arange(npt)):
         raise NoiseError(f"{path}: point indices out of order")
     return names, arr[:, 1:]
+
+
+def read_raw_binary(path):
+    """(names, types, values[point, vector]) of the first plot of an ngspice binary raw file
+    (real, float64, little-endian, as ngspice writes it on this machine)."""
+    try:
+        data = pathlib.Path(path).read_bytes()
+    except OSError as exc:
+        raise NoiseError(f"{path}: {exc}") from None
+    i = data.find(b"Binary:\n")
+    if i < 0:
+        raise NoiseError(f"{path}: not an ngspice binary raw file (no Binary: line)")
+    try:
+        lines = data[:i].decode("ascii").splitlines()
+    except UnicodeDecodeError:
+        raise NoiseError(f"{path}: garbled header") from None
+    hdr, j = {}, 0
+    while j < len(lines) and not lines[j].startswith("Variables:"):
+        k, sep, v = lines[j].partition(":")
+        if sep:
+            hdr[k.strip()] = v.strip()
+        j += 1
+    try:
+        nv, npt = int(hdr["No. Variables"]), int(hdr["No. Points"])
+    except (KeyError, ValueError):
+        raise NoiseError(f"{path}: no variable and point counts") from None
+    if hdr.get("Flags", "").split()[:1] != ["real"]:
+        raise NoiseError(f"{path}: not a real-valued raw file")
+    names, types = [], []
+    for m in range(nv):
+        try:
+            parts = lines[j + 1 + m].split("\t")
+            names.append(parts[2])
+            types.append(parts[3])
+        except IndexError:
+            raise NoiseError(f"{path}: variable list cut short at {m}") from None
+    body = data[i + len(b"Binary:\n"):]
+    if len(body) != 8 * nv * npt:
+        raise NoiseError(f"{path}: {len(body)} bytes of values for {npt} points of {nv} vectors")
+    arr = np.frombuffer(body, dtype="<f8").reshape(npt, nv)
+    if not np.all(np.isfinite(arr)):
+        raise NoiseError(f"{path}: a value is not finite")
+    return names, types, arr
+
+
+def nodesets(state, phase, clamps=(), skip=()):
+    """{node: voltage}: the whole circuit's node voltages of the transient (read_raw_binary's
+    triple) at the phase's time (PHASE.txt's tk), for a held point's .nodeset start.
+
+    clamps: (node, ring node) pairs, the node taking the ring node's value; skip: nodes left
+    out. Device-internal nodes (a '#' in the name) are left out: .nodeset can't name them."""
+    names, types, arr = state
+    p = read_pairs(phase) if not isinstance(phase, dict) else phase
+    if "tk" not in p:
+        raise NoiseError(f"{phase}: no tk line")
+    tk = p["tk"]
+    if names[:1] != ["time"]:
+        raise NoiseError("the state file's first vector is not time")
+    t = arr[:, 0]
+    if np.any(np.diff(t) <= 0):
+        raise NoiseError("the state file's time is not increasing")
+    if not t[0] <= tk <= t[-1]:
+        raise NoiseError(f"tk = {tk:g} s outside the transient's {t[0]:g} .. {t[-1]:g} s")
+    out = {}
+    for m, (name, typ) in enumerate(zip(names, types)):
+        if typ != "voltage" or not (name.startswith("v(") and name.endswith(")")):
+            continue
+        node = name[2:-1]
+        if "#" in node or node in skip:
+            continue
+        out[node] = float(np.interp(tk, t, arr[:, m]))
+    for node, ring in clamps:
+        if ring not in out:
+            raise NoiseError(f"ring node {ring} is not in the state file")
+        key = "v" + ring.rpartition(".")[2]
+        if key not in p:
+            raise NoiseError(f"{phase}: no {key} line")
+        if abs(p[key] - out[ring]) > 1e-5 * max(1.0, abs(p[key])):
+            raise NoiseError(f"{ring}: {out[ring]:.7g} V at tk, the phase file holds {p[key]:.7g} V")
+        out[node] = out[ring]
+    if not out:
+        raise NoiseError("the state file holds no node voltage")
+    return out
 
 
 def read_pairs(path):
@@ -749,11 +843,38 @@ def _parser():
     b.add_argument("--ref-dbc", type=float, default=-150.0)
     b.add_argument("--png")
     b.add_argument("--title", default="jetrelock phase noise (model estimate)")
+    n = sub.add_parser("nodesets")
+    n.add_argument("--state", required=True, help="the transient, an ngspice binary raw file")
+    n.add_argument("--phase", required=True, help="the phase's echo file (tk, v<ring node>)")
+    n.add_argument("--out", required=True)
+    n.add_argument("--clamp", nargs="*", default=[], help="NODE=RING_NODE")
+    n.add_argument("--skip", nargs="*", default=[])
     return ap
+
+
+def main_nodesets(a):
+    try:
+        clamps = []
+        for c in a.clamp:
+            node, sep, ring = c.partition("=")
+            if not (sep and node and ring):
+                raise NoiseError(f"--clamp {c}: not NODE=RING_NODE")
+            clamps.append((node, ring))
+        ns = nodesets(read_raw_binary(a.state), a.phase, clamps, set(a.skip))
+        text = "".join(f".nodeset v({k})={v:.9g}\n" for k, v in ns.items())
+        pathlib.Path(a.out).write_text(
+            f"* the held point's start: the transient's node voltages at tk (measure.noise)\n{text}")
+    except (NoiseError, OSError) as exc:
+        print(f"measure.noise: {exc}", file=sys.stderr)
+        return 1
+    print(f"nodesets = {len(ns)}")
+    return 0
 
 
 def main(argv=None):
     a = _parser().parse_args(argv)
+    if a.cmd == "nodesets":
+        return main_nodesets(a)
     try:
         for k in ("step_current", "kdco", "step", "fref", "ndiv"):
             v = getattr(a, k)

@@ -13,6 +13,10 @@ The figures (fmin_ghz, fmax_ghz, band_overlap_pct, kdco_mhz) need the whole tabl
                                                and, where DIR holds tune_push_lo.dat and
                                                tune_push_hi.dat, push_mhz_per_v
     python3 -m measure.tuning --pick 2.0 DIR   prints band and code for 2.0 GHz
+    python3 -m measure.tuning --plot OUT.png LABEL=DIR ...
+                                               draws each band's measured points (frequency
+                                               against fine code, straight lines between them)
+                                               of each run folder, one panel a folder
 
 DIR defaults to $SIGNOFF_DIR. Every failure exits non-zero.
 """
@@ -320,12 +324,44 @@ def settling(t, v, vstep, nwin=3, tol=0.1):
     return out
 
 
+def plot(out, runs, f_target=2.0, limits=(1.6, 2.4)):
+    """runs: [(label, points)], points as read_points gives them, each a whole table
+    (full_table); one panel a run, one line a band through its measured codes, the target and
+    the range's limits as horizontal lines. Writes the PNG out."""
+    if not runs:
+        raise TuningError("no run to draw")
+    tables = [(label, full_table(points)) for label, points in runs]
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, len(tables), figsize=(3.0 * len(tables), 3.4), dpi=100,
+                             sharey=True, squeeze=False)
+    for ax, (label, bands) in zip(axes[0], tables):
+        for band in sorted(bands):
+            rows = bands[band]
+            ax.plot([c for c, _ in rows], [f for _, f in rows], "o-", ms=2.5, lw=1,
+                    label=f"band {band}")
+        for f, style in [(f_target, "-"), (limits[0], ":"), (limits[1], ":")]:
+            ax.axhline(f, color="k", lw=0.6, ls=style)
+        ax.set_title(label, fontsize=9)
+        ax.set_xlabel("fine code")
+        ax.set_xlim(0, FINE_MAX)
+        ax.grid(True, alpha=0.3)
+    axes[0][0].set_ylabel("frequency (GHz)")
+    axes[0][-1].legend(fontsize=6, loc="lower right")
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m measure.tuning", description=__doc__.split("\n")[0])
     ap.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     ap.add_argument("--pick", type=float, metavar="F_GHZ", help="print band and code for F_GHZ")
     ap.add_argument("--target", type=float, default=2.0, help="frequency of kdco_mhz, GHz")
     ap.add_argument("--tskip-ns", type=float, default=TSKIP_S * 1e9)
+    ap.add_argument("--plot", metavar="PNG", help="draw the folders given as LABEL=DIR into PNG")
+    ap.add_argument("runs", nargs="*", metavar="LABEL=DIR", help="with --plot: the run folders")
     ap.add_argument("--settle", metavar="TABLE", help="settling after the code steps in TABLE "
                     "(wrdata: time, vd, vstep)")
     args = ap.parse_args(argv)
@@ -339,6 +375,20 @@ def main(argv=None):
         for k, (edge, step, settle) in enumerate(res):
             print(f"# step {k}: edge {edge * 1e9:.3f} ns, {step / 1e6:+.1f} MHz")
             print(f"settle{k}_ns = {settle * 1e9:.4g}")
+        return 0
+    if args.plot:
+        try:
+            runs = []
+            for item in ([args.folder] if args.folder else []) + args.runs:
+                label, sep, folder = item.partition("=")
+                if not sep or not label or not folder:
+                    raise TuningError(f"{item!r} is not LABEL=DIR")
+                runs.append((label, read_points(folder, tskip=args.tskip_ns * 1e-9)))
+            plot(args.plot, runs, args.target)
+        except (TuningError, WaveError, OSError) as exc:
+            print(f"error: {exc}", file=sys.stderr)
+            return 1
+        print(f"wrote {args.plot}: {len(runs)} runs")
         return 0
     if not args.folder:
         print("error: no folder given and SIGNOFF_DIR not set", file=sys.stderr)

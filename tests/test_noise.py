@@ -388,3 +388,75 @@ def test_command_line_prints_no_figure_when_inputs_are_missing(tmp_path, capsys)
     assert rc == 1
     assert "rj_ps" not in out.out
     assert "measure.noise:" in out.err
+
+
+# ---- the held points' start ------------------------------------------------------------------
+
+def write_binary_raw(path, names, types, table):
+    head = ["Title: test", "Date: today", "Plotname: Transient Analysis", "Flags: real",
+            f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    head += [f"\t{j}\t{n}\t{t}" for j, (n, t) in enumerate(zip(names, types))]
+    path.write_bytes(("\n".join(head) + "\nBinary:\n").encode()
+                     + np.ascontiguousarray(table, dtype="<f8").tobytes())
+
+
+def state_file(path):
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    names = ["time", "v(xdco.p1)", "v(cl_p1)", "v(np1)", "v(q.xbg.xq5.qnpn13g2#collci)",
+             "i(vcl_p1)", "v(xbg.x)"]
+    types = ["time", "voltage", "voltage", "voltage", "voltage", "current", "voltage"]
+    table = np.column_stack([t, 2.0 + 0.1 * t / 1e-9, np.zeros(4), np.ones(4), np.full(4, 0.5),
+                             np.full(4, 1e-4), np.array([0.7, 0.8, 0.9, 1.0])])
+    write_binary_raw(path, names, types, table)
+
+
+def test_nodesets_interpolate_the_transient_and_hold_the_clamps(tmp_path):
+    p = tmp_path / "state.raw"
+    state_file(p)
+    ns = nz.nodesets(nz.read_raw_binary(p), {"tk": 1.5e-9, "vp1": 2.15},
+                     clamps=[("cl_p1", "xdco.p1")], skip={"np1"})
+    assert set(ns) == {"xdco.p1", "cl_p1", "xbg.x"}       # no internal, current or skipped node
+    assert ns["xdco.p1"] == close(2.15, rel=1e-12)
+    assert ns["cl_p1"] == ns["xdco.p1"]                     # 0 V in the transient, its ring's here
+    assert ns["xbg.x"] == close(0.85, rel=1e-12)
+
+
+def test_nodesets_fail_on_a_wrong_clamp_or_a_time_outside_the_run(tmp_path):
+    p = tmp_path / "state.raw"
+    state_file(p)
+    st = nz.read_raw_binary(p)
+    with pytest.raises(nz.NoiseError, match="phase file holds"):
+        nz.nodesets(st, {"tk": 1.5e-9, "vp1": 2.0}, clamps=[("cl_p1", "xdco.p1")])
+    with pytest.raises(nz.NoiseError, match="outside"):
+        nz.nodesets(st, {"tk": 4e-9, "vp1": 2.4}, clamps=[("cl_p1", "xdco.p1")])
+    with pytest.raises(nz.NoiseError, match="no tk"):
+        nz.nodesets(st, {"vp1": 2.4})
+
+
+def test_binary_raw_reader_fails_on_a_cut_file(tmp_path):
+    p = tmp_path / "state.raw"
+    state_file(p)
+    data = p.read_bytes()
+    p.write_bytes(data[:-8])
+    with pytest.raises(nz.NoiseError, match="bytes"):
+        nz.read_raw_binary(p)
+    p.write_bytes(data.replace(b"Binary:", b"Values:"))
+    with pytest.raises(nz.NoiseError):
+        nz.read_raw_binary(p)
+    with pytest.raises(nz.NoiseError):
+        nz.read_raw_binary(tmp_path / "missing.raw")
+
+
+def test_nodesets_command_writes_the_lines(tmp_path, capsys):
+    p = tmp_path / "state.raw"
+    state_file(p)
+    (tmp_path / "phase_0.txt").write_text("tk 1.5E-09\nvp1 2.15\n")
+    out = tmp_path / "ns.inc"
+    rc = nz.main(["nodesets", "--state", str(p), "--phase", str(tmp_path / "phase_0.txt"),
+                  "--out", str(out), "--clamp", "cl_p1=xdco.p1", "--skip", "np1"])
+    assert rc == 0
+    assert "nodesets = 3" in capsys.readouterr().out
+    assert ".nodeset v(cl_p1)=2.15\n" in out.read_text()
+    rc = nz.main(["nodesets", "--state", str(tmp_path / "none.raw"), "--phase",
+                  str(tmp_path / "phase_0.txt"), "--out", str(out)])
+    assert rc == 1

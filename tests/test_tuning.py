@@ -419,3 +419,29 @@ def test_pushing_needs_both_records_and_two_supplies(tmp_path):
     assert tuning.main([str(tmp_path)]) != 0                 # the hi record is missing
     write_push(str(tmp_path), "hi", 2.0e9, 2.45)
     assert tuning.main([str(tmp_path)]) != 0                 # the same supply twice
+
+
+def test_plot_writes_a_png_of_each_run(tmp_path, capsys):
+    for band in range(8):
+        for code in (0, 255):
+            t, v = ring_wave((1.0 + 0.3 * band + 0.4 * code / 255) * 1e9)
+            write_point(str(tmp_path), band, code, t, v)
+    out = tmp_path / "tune.png"
+    assert tuning.main(["--plot", str(out), f"tt={tmp_path}", f"slow={tmp_path}"]) == 0
+    data = out.read_bytes()
+    assert data[:8] == b"\x89PNG\r\n\x1a\n"
+    width, height = int.from_bytes(data[16:20], "big"), int.from_bytes(data[20:24], "big")
+    assert (width, height) == (600, 340)         # two panels of 3.0 x 3.4 in at 100 dpi
+
+
+def test_plot_fails_on_a_missing_point_or_a_bad_argument(tmp_path, capsys):
+    for band in range(8):
+        for code in (0, 128) if band == 3 else (0, 255):     # band 3 lacks code 255
+            t, v = ring_wave((1.0 + 0.3 * band + 0.4 * code / 255) * 1e9)
+            write_point(str(tmp_path), band, code, t, v)
+    out = tmp_path / "tune.png"
+    assert tuning.main(["--plot", str(out), f"tt={tmp_path}"]) == 1
+    assert "band 3 code 255" in capsys.readouterr().err
+    assert tuning.main(["--plot", str(out), str(tmp_path)]) == 1
+    assert "LABEL=DIR" in capsys.readouterr().err
+    assert not out.exists()

@@ -5,9 +5,10 @@ The specification's jitter row: integrated random jitter of at most 10 ps rms fr
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the figure
 here is an **estimate** from simulated sensitivities and device noise; the jitter of a noiseless
-transient is never used as random jitter. Every simulation behind it is of the schematic blocks
-(dco, dco_dac, bgr as hand-written SPICE with junction areas and estimated wire loads); the loop
-around them is the linear model of the logic. The figure is tagged "model estimate".
+transient is never used as random jitter. The simulations behind it are of the DCO extracted
+from its drawn layout (capacitance only) wherever the configuration draws it, and of the
+schematic blocks around it (dco_dac, bgr and the divider as hand-written SPICE with junction
+areas and estimated wire loads); the loop around them is the linear model of the logic. The figure is tagged "model estimate".
 
 Files: `benches/noise.tcl` (the driver), `benches/dco_isf.sp` and `benches/dco_noise.sp` (bench
 parts appended to the tuning bench's set-up), `measure/noise.py` (the budget, with every formula
@@ -60,7 +61,14 @@ transient's voltages at that phase, and en is held high; `.noise` of the current
 holding source (through a 1 Ohm transresistance) gives the noise current that each device puts
 into p1 at that bias point, 1 kHz to 1 GHz, four points a decade. At phase 0 also: the DC
 currents of the ammeters, p1's capacitance (AC), and `.noise` of the itune, ineg and itune + ineg
-currents. `.noise` runs with the Sparse solver (`.options sparse`: this ngspice refuses `.noise`
+currents. Each phase is a deck of its own (held_J, the same circuit read fresh), whose
+operating point starts from the whole circuit's node voltages at that instant of the transient
+(a `.nodeset` for each of its 452 nodes, written from the transient's record by `measure.noise
+nodesets`; ngspice's plain Newton attempt from them, then its gmin and source stepping); a point
+that fails so runs once more from zero, straight to gmin stepping, in a fresh circuit. When all
+phases shared one run, each point's stepping depended on the points before it, and four of the
+nineteen analyses failed at slow with the fourth DCO (the design-failure note on the fourth
+DCO's held points). `.noise` runs with the Sparse solver (`.options sparse`: this ngspice refuses `.noise`
 with its default KLU solver); the driver checks the log for it. Every device's contribution is
 read and must be finite and not negative (a fully-on switch's thermal noise can come out
 negative in .noise), and the devices must add up to the total: none was negative or undefined
@@ -164,6 +172,60 @@ loop's -3 dB bandwidth 1.64 MHz, peaking 1.25 dB.
 
 ## Results
 
+### The fourth DCO (the ring at twice its current and charge), drawn and not kept, 2026-12-21
+
+The circuits/dco.spice and layout of this tree are the third DCO's (below); the fourth was drawn
+and run on its own branch, and not kept for the figure below (the design-failure notes on the
+phases' spacing, fourth attempt drawn, and on the fourth DCO's jitter at slow). The model bench
+at slow (`signoff sim signoff/jetrelock.toml model --corner slow`, that tree with the held
+points as decks of their own; the DCO extracted from its drawn layout, every
+other block schematic; model **estimate**; 2026-12-21, 419 s), band 3 code 82, the DCO at
+1.9889 GHz there, ps rms from 10 kHz to 50 MHz at 2.0 GHz:
+
+| source | rj, ps |
+|---|---|
+| **all (rj_ps)** | **13.25** (13.2493) |
+| DAC path (dco_dac, bandgap, code buffers) | 10.77 (10.7707) |
+| ring (dco devices) | 7.47 (7.46753) |
+| TDC quantisation | 1.48 (1.47828) |
+| modulator dither | 1.25 (1.25423) |
+| reference (assumed -150 dBc/Hz) | 0.12 (0.116153) |
+
+**The jitter row is missed at slow with this DCO: 13.25 ps against the specification's 10.**
+The DAC path is now the largest part (10.77 ps, against 3.71 with the third DCO), and of its
+frequency noise at 1 MHz 79.5 % comes from the bandgap block's devices (dco_dac's reference
+mirror 8.4 %, its cascode and buffer devices most of the rest). From the same run's files
+(measure.noise budget again with the bench's inputs rounded: rj 13.251): the free-running DCO at
+1 MHz -80.18 dBc/Hz, of it the ring -85.17 (white -85.25) and the DAC -81.84; K_t +1.369 and
+K_n -5.308 MHz per uA (the third DCO: +2.327 and -4.532), kdco from them 0.896 MHz/LSB (the
+blocks stage's 1.048); the ISF's linearity check -7.3 % over 6 check kicks (the limit 10 %);
+Gamma_rms 0.401, q_max 22.9 fC (p1's 59.7 fF at 0.384 V peak-to-peak); the linear loop 1.72 MHz
+and 1.21 dB with the untrimmed gains. The bench's other rows at slow: see the design-failure
+note on the fourth DCO's jitter.
+
+Against the run that stopped on the held points (the same tree's DCO, one run for all points):
+every one of the twelve held points and three DAC analyses that had converged there gives the
+same spectra, each device above a thousandth of the total within 1e-5 dB and the totals within
+1e-6 dB; the four points that had failed (phases 1, 4, 11, 12) converged.
+
+The same bench at tt (2026-12-21, 377 s; band and code as the blocks stage picks them there):
+rj 8.80 ps (8.7983): ring 6.52 (6.5231), DAC path 5.29 (5.2862), modulator 1.96 (1.9603), TDC
+1.75 (1.7462), reference 0.15 (0.15092). The run of the same DCO and circuits at tt with all
+held points in one run (which converged there, 2026-12-21) gave every one of these figures to
+the digits printed, and its spectra agree with this run's within 1e-4 dB for each device above
+a thousandth of the total (1e-6 dB for the totals). At tt the plain Newton attempt from the
+transient's node voltages converged at fifteen of the sixteen held points (phase 6 went on to
+gmin stepping); at slow at none (all sixteen converged in the gmin stepping after it).
+
+At fast (2026-12-21, 423 s, band 1 code 146): rj 8.54 ps (8.54426): ring 6.05 (6.0463), DAC
+path 5.06 (5.0601), modulator 2.64 (2.6443), TDC 1.95 (1.9532), reference 0.19 (0.18693); the
+plain attempt converged at fourteen of the sixteen held points (phases 6 and 14 went on to gmin
+stepping). No held point at any of the three corners needed the second strategy (from zero);
+that strategy's deck, run by hand for phases 1 and 4 at slow (held_J's deck without its
+nodesets, straight to gmin stepping), converged too and gave the same spectra within 1.3e-6 dB.
+
+### The third DCO (the one in this tree)
+
 The model bench at slow, the row's corner (`signoff sim signoff/jetrelock.toml model --corner
 slow`, the DCO extracted, the other blocks schematic; model **estimate**), ps rms from 10 kHz to
 50 MHz at 2.0 GHz:
@@ -186,7 +248,10 @@ reproduces the CI run's budget to the digit. Its other figures: the linear loop 
 slow, 9.37 ps against 10, a margin of 6 % that lies inside the estimate's own uncertainty (about
 1 to 2 dB of phase noise, 12 to 25 % of rj). The ring's own noise is four fifths of its power
 (8.40 ps). tt and fast were not run today
-(the CI run: 9.31 and 9.98 ps).
+(the CI run: 9.31 and 9.98 ps). The model bench at fast on 15de71e (this DCO) with the held
+points as decks of their own (2026-12-21, 391 s): rj 9.98 ps (9.9793; ring 8.10, DAC 4.81,
+modulator 2.65, TDC 1.95, reference 0.19), as in the CI run; phases 6 and 14 needed gmin
+stepping, none the second strategy.
 
 The jitter fault (tests/faults/tdc_slow_resistor.patch applied to a copy of this tree, the same
 bench at slow, 2026-12-21, 712 s): TDC step 31.27 ps, rj 10.95 ps (ring 9.82, DAC 4.36, TDC
@@ -229,6 +294,9 @@ within 9 % from 100 MHz to 1 GHz at every phase) were not repeated on the drawn 
 
 ## Not done
 
-- Today's budget was run at slow only (the row's corner); tt and fast not since the CI run.
+- With the fourth DCO (not kept) the jitter row is missed at slow (13.25 ps); nothing in this
+  budget was changed to move it (the design-failure note on the fourth DCO's jitter at slow).
+- The third DCO's budget (below) was run at slow only that day; the fourth DCO's at slow, tt and
+  fast (above).
 - The model bench runs benches/noise.tcl in sign-off (the jitter row); the figures here are of
   runs of that bench by `signoff sim`, not of a sign-off run.

@@ -336,3 +336,75 @@ the tuning bench's decks written by `signoff sim signoff/jetrelock.toml tuning -
 by the same driver with the change in place. measure.phases' split printed the follower's part
 under the follower level's own name until this attempt (the level was lost); the split figures
 here are from the corrected split.
+
+## Fourth attempt drawn: c4m on its own extraction (2026-12-21)
+
+**What was built.** c4m as the study above sized it, in circuits/dco.spice and drawn by
+layout/dco.tcl: the ring's loads rppd w=2u, its tails npn13G2v Nx=2 with w=2u degeneration and
+20 um switches (each tail its diode's current), the buffer followers' pull-downs w=1.45u, the
+buffers' cap_cmim 20 x 20 um, rhigh l=4u, first inverters nmos 12 um and pmos 24 um at 0.26 um,
+second inverters' pmos 12 um; every drawn MOSFET in fingers of 3 um (the first inverters' too:
+in the study they were single devices), each extracted as a device of its own. The six dummy
+followers and the seven start-up dummies are gone; the divider followers stay on stage 4 and the
+start-up device on p1. Each ring node carries a wiring load, a Metal3 plate between vss plates
+on Metal2 and Metal4, taller where the node has no divider follower (its base's 2.0 fF) or no
+start-up device (its drain's 0.2 fF). 125 instances, 127 devices; the block 117.6 um x 239.4 um
+(28,150 um2, against 15,510). `signoff run signoff/dco.toml`: SIGNOFF PASS (DRC, LVS, alone_fmax
+3.124 GHz at slow, the capacitor fault caught by LVS), 2026-12-21.
+
+**The wiring load as drawn.** Extracted ring-node wiring (`signoff extract signoff/dco.toml
+dco`): with plates of 12 x 13 um, 41.39 to 43.34 fF, about 5.3 fF a node more than the study's
+36.4 (12.35 drawn + 24 added) and 0.4 fF of spread with the two devices counted; the plates were
+cut to 9.7 um and the two matching steps set from the extraction's slope (1.7 fF a um of plate):
+35.88 to 37.99 fF as extracted, 37.88 to 37.99 fF with the devices' 2.0 and 0.2 fF (0.3 %).
+
+**The row on the drawn block.** `signoff sim signoff/jetrelock.toml phases --corner tt --out
+build/sim/ph_tt` (-j 2, 2026-12-21, about 7 minutes): **met, 1.78 to 4.21 ps, all ten samples
+within 5 ps** (samples 1 to 10: 4.21, 3.50, 3.40, 2.34, 3.18, 1.78, 3.07, 3.33, 2.35, 3.92 ps;
+per-sample spacing rms 0.99 to 2.64 ps; s at 2.0 GHz 0.526 to 0.550). Against the study's in-place
+estimate (2.19 to 4.60 ps) the drawn block has new draws throughout (every device's mismatch draw
+follows the extraction's order, and the finger-drawn first inverters add separate draws), so the
+per-sample figures do not compare one to one.
+
+The split (the same ten samples' decks rerun at the share each one found, with the split's
+nodes and both supplies' mean current over 8 to 18 ns written; `python3 -m measure.phases split`
+over the ten records; position sigma pooled, ps; 2026-12-21, one thread, about 30 s a sample):
+
+| candidate | ring node | ring differential | follower stage | coupling | first inverter | second inverter | clk | spacing rms |
+|---|---|---|---|---|---|---|---|---|
+| drawn (third design) | 2.22 | 1.70 | 0.10 | 0.91 | 1.54 | 2.33 | 2.72 | 4.03 |
+| c4m in place (the study) | 1.85 | 1.65 | 0.46 | 0.35 | 0.96 | 0.41 | 1.29 | 1.88 |
+| **c4m drawn** | 1.82 | 1.59 | 0.47 | 0.33 | 1.09 | 0.45 | 1.44 | 1.87 |
+
+The drawn block's spacing rms is the study's (1.87 against 1.88 ps); its ten samples pass with
+0.79 ps to spare in the worst (sample 1), at the odds the study gave (about even for ten samples
+at 1.9 ps rms): a new set of ten draws could miss. The ring's own crossings are the largest part
+left (1.59 ps differential, 1.82 single-ended). Supplies in the same runs at 2.0 GHz, tt: vdd 4.21
+mW (the bench's eight kit load buffers included), vcc 14.70 mW (the ideal tuning currents' 1.66
+mW included): 18.91 mW against 11.35 mW for the third design, as the study estimated (18.98).
+
+**Range, loop and power with the drawn block** (2026-12-21, one command a corner each):
+`signoff sim signoff/jetrelock.toml tuning --corner C`: fmin 1.175 / 1.137 / 1.158 GHz, fmax
+3.775 / 3.090 / 4.491 GHz, least overlap 21.23 / 21.17 / 21.05 %, kdco 1.587 / 1.187 / 2.087
+MHz/LSB at tt / slow / fast (the deck with its rshunt option: see the design-failure note on the
+tuning deck's operating point). The trim's secant at tt, band 2: 1.584 MHz/LSB, so D_NOM 39.
+`signoff sim signoff/jetrelock.toml loop --corner C`: tt locks in 10 cycles, holds within 0.164
+TDC steps, 24.10 mW, model error 7.72 %; slow 10 cycles, 0.207 steps, model error 10.82 %
+(19.61 mW); fast: not finished when this was written. The model bench at slow: its noise budget's held
+operating points failed (design-failure note on the fourth DCO's noise held points), so none of
+its rows at slow has a value; tt and fast: not finished when this was written.
+
+**Outcome of the fourth attempt drawn (2026-12-21).** Not kept. The drawn block met the
+phase-spacing row (1.78 to 4.21 ps, all ten samples), SIGNOFF PASS in signoff/dco.toml, every
+range, lock, hold, power and agreement row at three corners; but with the noise budget's held
+points run as decks of their own, the model bench at slow gave a jitter estimate of 13.25 ps
+against the specification's 10 (the DAC path 10.77 ps, most of it the bandgap's noise through
+itune and ineg, whose sensitivities no longer cancel: the design-failure note on the fourth DCO's
+jitter at slow), and the spur stretch row was missed at fast (-34.79 dBc). One binding row
+traded for another, the tree keeps the third design, whose jitter row has held in every run;
+the phase-spacing row stays pending with the third design's figures. Not in the tree: the
+fourth design's circuits/dco.spice and layout/dco.tcl (347 lines of code), its fault patch on
+that script, the tuning deck's rshunt option (which its fast corner needed) and D_NOM for it.
+Kept: measure.tuning's `--plot` (the tuning curves' PNG), the noise deck's held points as decks
+of their own, and these notes. Five attempts are now recorded; the next needs the jitter of the
+larger ring's bias path first (above).

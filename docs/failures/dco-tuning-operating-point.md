@@ -28,3 +28,32 @@ weakly biased ineg mirror takes 4.3 to 5.5 ns.
 **Run.** The loop bench's tuning step in two CI-script runs on a clean clone (tt and fast), and a
 hand run of the two fast points. Fix: `signoff sim signoff/jetrelock.toml tuning` at tt, slow
 and fast (one command each), and hand runs of the failing fast points with each start.
+
+## Again with the fourth DCO (2026-12-21)
+
+**Seen.** With the DCO's fourth design drawn (the ring at twice its current: tails Nx=2 with 20
+um switches), `signoff sim signoff/jetrelock.toml tuning --corner fast` lost the operating point
+from the disabled state at band 2 code 255, the kdco point band 1 code 142 and the upper pushing
+point (KLU; dynamic gmin, true gmin and source stepping failed, "trouble with xbg.xq3", the
+bandgap's HBT), so the fast corner's range rows could not be judged. tt and slow ran through.
+The study on the in-place extraction had met the same at other points (KLU: band 2, the kdco and
+pushing points; Sparse: band 4 code 0).
+
+**Cause.** Not proven. The disabled ring's tail emitters and switch drains float behind off
+switches (a leakage path only), and the new tails' larger switches and devices make that part of
+the matrix nearly singular when ngspice steps gmin away; which points fail moves with the solver
+and the corner.
+
+**Fix.** `.options rshunt=1e12` in benches/tuning.sp at every corner: 1 TOhm from every node to
+ground, at most 2.6 pA a node. The point band 2 code 255 alone then converged by source stepping
+(hand run); the whole bench at fast ran through (fmin 1.1579, fmax 4.4912 GHz, overlap 21.05 %,
+kdco 2.087 MHz/LSB); at the 16 points that ran both with and without the option the frequencies
+differ by -117 to +45 ppm, inside the spread of the 5 to 9 ns read (up to 608 ppm at fast). The
+loop bench's tuning search uses this deck, so it takes the option too.
+
+**Run.** `signoff sim signoff/jetrelock.toml tuning --corner fast`, without the option
+(build/sim/tun_fast) and with it (build/sim/tun_fast2); the slow corner with it; the failing
+point alone by hand (KLU with and without the option); 2026-12-21.
+
+(The fourth design was not kept, and with it the tuning deck's rshunt option: the third design
+runs the deck at fast through without it.)

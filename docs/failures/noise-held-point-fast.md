@@ -14,3 +14,6 @@ stepping and source stepping all failed (a hand run of that phase alone repeated
 **Fix.** `.options rshunt=1e12` in the noise deck: 1 TOhm from every node to ground. The held
 phase then converged by dynamic gmin stepping (hand run of the same phase). Its noise is about
 nine decades under the devices' at p1, and the devices still add up to the total within 1 %.
+
+**Later.** The held points now run as fresh circuits, one deck each, started from the
+transient's node voltages (design-failure note on the fourth DCO's held points); rshunt stays.
