@@ -168,8 +168,10 @@ and vcc first at power-down: with vcc up and vdd absent the DCO's thin-oxide tai
 sit at 2.0 V of drain with gate and source at 0 V (read from the netlist, not simulated; the
 DCO's redesign makes them hv devices). Ramp each supply in 20 ns or slower (a 10 ns vcc ramp
 puts up to 1.63 V on the level shifter's thin-oxide gate; `make supply-ramps`, schematic,
-2026-12-20). **vcc final at least 0.1 us before `rst_n` is released**: the DAC's currents settle
-within 121 ns of vcc at slow, and the sequencer's bias wait is 80 ns; with vdd first and rst_n
+2026-12-20). **vcc final at least 0.1 us before `rst_n` is released, 1.5 us after a vcc ramp faster
+than 100 ns**: the DAC's currents settle within 121 ns of vcc at slow, and the sequencer's bias
+wait is 80 ns; after a 10 or 30 ns ramp the bandgap's PTAT loop starts late (its current
+settles 1.28 us after the ramp at tt, -40 C; docs/failures/bgr-ptat-start-fast-ramp.md); with vdd first and rst_n
 released before vcc is up, the trim would count nothing and end in cal_fail. Not yet right
 (signoff/pending, docs/states.md): while vcc ramps, the bandgap's core HBTs pass npn13G2's
 1.6 V Vce limit (up to 1.90 V; XQ3 also for vcc held between 1.61 and 1.89 V) and the level

@@ -45,7 +45,9 @@ The closed loop's table below is of that run too. New or changed since the runs 
 Power-on and supply order (docs/states.md, "Supply order and power-on"): vdd first, then vcc, at
 power-up, and vcc first at power-down; each supply ramping in 20 ns or slower; vcc final at least
 0.1 us before rst_n is released (the DAC's currents settle within 121 ns of vcc at slow; the
-sequencer's bias wait is 80 ns).
+sequencer's bias wait is 80 ns), and at least 1.5 us after a vcc ramp faster than 100 ns (the
+bandgap's PTAT loop then starts late: 1.28 us after the ramp at tt, -40 C, schematic,
+2026-12-21).
 
 ## The runs of 2026-12-20
 

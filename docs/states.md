@@ -149,7 +149,9 @@ current is within 0.05 % of its final value 47 / 121 / 28 ns after vcc reaches i
 (within 1 %: 31 / 30 / 9 ns; tt / slow / fast at 27 / 125 / -40 C, a 100 ns vcc ramp; the lean
 deck above), so at slow the 80 ns of the wait alone fall short by about 40 ns: **vcc final at
 least 0.1 us before rst_n is released.** (The bandgap settles within 14 ns of vcc at every
-corner and temperature, "Bandgap start-up" above; the DAC line at slow, -40 C was not run.)
+corner and temperature after the 100 ns and 100 us ramps, "Bandgap start-up" above; the DAC
+line at slow, -40 C was not run.)
+**For a vcc ramp faster than 100 ns, at least 1.5 us**: after a 10 or 30 ns ramp the bandgap's PTAT loop starts late, and at tt, -40 C its current settles 1.28 us after the ramp's end (bare block, schematic, 2026-12-21; docs/failures/bgr-ptat-start-fast-ramp.md).
 A bias-good flag from the bandgap is the alternative that needs no
 such requirement; it is not built.
 
