@@ -51,16 +51,18 @@
 //             reference edge; one cycle later RUN (or COMP), whose first sample is that first
 //             fb edge's. The release starts at the rising edge (div_rise resets to 1), which
 //             puts the first fb edge twake - 10 ns from the compared edge: on the extracted
-//             ring's block figures (the model bench's blocks at each corner, the CI script's run
-//             of 37e3d50) twake is 6.67 / 8.10 / 9.66 ns at fast / tt / slow, so the fb edge
-//             comes 3.33 / 1.90 / 0.34 ns early, the reference edge is the later one, and the
+//             ring's block figures (the model bench's blocks at each corner, its chain deck
+//             releasing en_div 20 ns after en_dco, 2026-12-21) twake is 5.56 / 7.96 / 9.04 ns
+//             at fast / tt / slow (one release's figure: the dividers' history moves it by up
+//             to about 1.4 ns, signoff/pending restart_repeat), so the fb edge comes 4.44 /
+//             2.04 / 0.96 ns early, the reference edge is the later one, and the
 //             detector's levels are in place 1.56 ns (the TDC) after it at the slowest, well
 //             before the 5 ns sample. Where the early offset passes a quarter period (fast) the
 //             learning moves the release to the falling edge (see below): the fb edge then
 //             comes twake - 5 ns late, under 2.5 ns since that move is only made for twake
 //             under 7.5 ns, and the levels are in place under 2.5 + 1.56 ns after the compared
 //             edge. A first release at the falling edge would have put the slow corner's first
-//             edge 4.66 ns late, its levels 6.2 ns after the compared edge, after the sample.
+//             edge 4.04 ns late, its levels 5.6 ns after the compared edge, after the sample.
 //   COMP  [5] after a wake, the restart's phase offset is taken out before the loop compares:
 //             the fine code is set to the integrator plus an offset for a few cycles (at most
 //             96 LSB a cycle) whose sum is the learned offset A, in LSB-cycles (jetrelock_lf's
