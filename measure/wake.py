@@ -67,7 +67,8 @@ def split_trains(fb, period):
     return fb[:g + 1], fb[g + 1:]
 
 
-def _last_crossing(t, v, level, rising, t_lo, t_hi, name):
+def _crossing(t, v, level, rising, t_lo, t_hi, name, last):
+    """The first (last=False) or last (last=True) crossing of level between t_lo and t_hi."""
     t = np.asarray(t, float)
     v = np.asarray(v, float)
     if t.size < 2 or t.size != v.size or np.any(np.diff(t) < 0):
@@ -79,7 +80,15 @@ def _last_crossing(t, v, level, rising, t_lo, t_hi, name):
     if e.size == 0:
         raise WakeError(f"{name}: no {'rising' if rising else 'falling'} crossing between "
                         f"{t_lo:.6g} and {t_hi:.6g} s")
-    return float(e[-1])
+    return float(e[-1] if last else e[0])
+
+
+def _last_crossing(t, v, level, rising, t_lo, t_hi, name):
+    return _crossing(t, v, level, rising, t_lo, t_hi, name, last=True)
+
+
+def _first_crossing(t, v, level, rising, t_lo, t_hi, name):
+    return _crossing(t, v, level, rising, t_lo, t_hi, name, last=False)
 
 
 def _relock_index(e, hold):
@@ -92,20 +101,6 @@ def _relock_index(e, hold):
         if not np.all(np.isfinite(e)) or len(e) == 0:
             raise WakeError("no finite phase errors after the wake") from None
         return len(e), 0
-
-
-def _first_crossing(t, v, level, rising, t_lo, t_hi, name):
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    if t.size < 2 or t.size != v.size or np.any(np.diff(t) < 0):
-        raise WakeError(f"{name}: time too short, ragged or decreasing")
-    keep = np.concatenate([np.diff(t) > 0, [True]])
-    e = crossings(t[keep], v[keep], level, rising=rising, hysteresis=0.05 * abs(level))
-    e = e[(e > t_lo) & (e < t_hi)]
-    if e.size == 0:
-        raise WakeError(f"{name}: no {'rising' if rising else 'falling'} crossing between "
-                        f"{t_lo:.6g} and {t_hi:.6g} s")
-    return float(e[0])
 
 
 def transistor_figures(ref, fb, t_end, centre_s, step_s, t_start, t_wake, endiv_fall, endiv_rise,
