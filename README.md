@@ -32,26 +32,27 @@ a standby controller that holds every code and relocks on wake.
 ## Results
 
 Every figure below comes from one run, where nothing else is named: **CI**, the CI script's run
-on a clean clone of commit 3b6cc12, 2026-12-21, 10:37 UTC, on 8 cores (`bash .ci/run`, which
+on a clean clone of commit 7295e3d, 2026-12-21, 15:16 UTC, on 8 cores (`bash .ci/run`, which
 runs pytest, then `signoff run` on signoff/dco.toml and signoff/jetrelock.toml). It simulated the
 drawn DCO's extraction (Magic, capacitance only) in every bench that holds the dco, the other
 blocks from their schematics. Its verdict: signoff/dco.toml SIGNOFF PASS; signoff/jetrelock.toml
 spec stage OPEN, 29 of 30 rows met (the 29 binding rows of the limits file and the project's own
-bbpfd_wake), phase_spacing the one open (pending); fault stage 4 of 4 caught; `make test` 44.0 minutes.
+bbpfd_wake), phase_spacing the one open (pending); fault stage 4 of 4 caught; pytest 527 passed;
+`make test` 51.1 minutes.
 
 | row (the specification's, or the project's own where it says so) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
 | lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 9 | 10 | 9 | transistors (closed loop, DCO extracted) |
 | largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.25 | 0.29 | 0.35 | transistors |
 | power locked at 2.0 GHz, both supplies, mW | <= 30 | 16.46 | 13.38 (not a row) | 20.14 (not a row) | transistors |
-| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 11.71 | 10.26 | 17.06 | model against transistors |
-| cold start with band search and gain trim, us | <= 10 | 6.69 | 6.03 | 8.34 | model (its BB-PFD as two flops with the circuit's clear) |
-| relock from standby after 10 C, us | <= 0.5 | 0.193 | 0.363 | 0.153 | model |
-| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.94 | 3.00 | 3.38 | model (reference phase modulation) |
-| peaking after trim, dB | <= 1.5 | 0.21 | 0.26 | 0.42 | model |
-| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 9.31 | **9.37** | 9.98 (not a row) | model **estimate** (noise budget) |
-| reference spur (stretch), dBc | <= -35 | -36.3 | -39.8 | -40.2 | model |
-| relock from standby (stretch), us | <= 0.3 | 0.193 | 0.363 (missed; gates nothing) | 0.153 | model |
+| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 11.79 | 10.35 | 17.10 | model against transistors (the model's block figures measured in the same run) |
+| cold start with band search and gain trim, us | <= 10 | 6.68 | 6.03 | 8.36 | model (its BB-PFD as two flops with the circuit's clear) |
+| relock from standby after 10 C, us | <= 0.5 | 0.153 | 0.373 | 0.153 | model |
+| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.83 | 3.05 | 3.45 | model (reference phase modulation) |
+| peaking after trim, dB | <= 1.5 | 0.31 | 0.31 | 0.38 | model |
+| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 9.34 | **9.35** | 9.97 (not a row) | model **estimate** (noise budget) |
+| reference spur (stretch), dBc | <= -35 | -39.0 | -43.3 | -42.7 | model |
+| relock from standby (stretch), us | <= 0.3 | 0.153 | 0.373 (missed; gates nothing) | 0.153 | model |
 | BB-PFD's wrong decisions among the first 8 after a restart (the project's own), worst of 8 restarts 4.2 ns early to 2.5 ns late | 0 | 0 | 0 | 0 | schematic (bbpfd_wake bench) |
 | lowest DCO frequency, GHz | <= 1.6 | 1.017 | 0.954 | 1.014 | extracted (tuning bench) |
 | highest DCO frequency, GHz | >= 2.4 | 3.388 | 2.651 | 4.198 | extracted |
@@ -63,9 +64,9 @@ bbpfd_wake), phase_spacing the one open (pending); fault stage 4 of 4 caught; `m
 | divider chain's highest input, GHz (from 1.0 GHz, at the DCO's least swing) | >= 2.4 | >= 3.4 | >= 2.8 | >= 4.2 | schematic (each the sweep's top, at or above the extracted DCO's highest frequency there) |
 | logic bench: failed checks, cases | 0, >= 8 | 0, 21 | | | model around the logic, and Icarus |
 | logic outputs unknown after reset | 0 | 0 of 126 | | | Icarus |
-| routed logic's worst setup slack, slow and fast Liberty, 5% derate, ns | >= 0 | +0.615 (slow) | | | OpenROAD flow |
-| routed logic's worst hold slack, ns | >= 0 | +0.097 (fast) | | | OpenROAD flow |
-| detailed-route and DRC violations; antenna violations | 0; 0 | 0; 0 | | | OpenROAD flow and the platform's minimal KLayout deck (13 density-rule items of the chip's fill printed apart) |
+| routed logic's worst setup slack, slow at maximal and fast at minimal interconnect, 5% derate, ns | >= 0 | +0.452 (slow) | | | OpenROAD flow, OpenRCX at the kit's interconnect corners |
+| routed logic's worst hold slack, ns | >= 0 | +0.104 (fast) | | | OpenROAD flow, the same |
+| detailed-route and DRC violations; antenna violations | 0; 0 | 0; 0 | | | OpenROAD flow and the kit's KLayout DRC deck in full (its main and extra rules, 908 rules; 8 minimum-density items of the chip's fill printed apart) and its antenna deck |
 
 The loop gains signed off are the logic's own: its reset gains (rtl/jetrelock_ctrl.sv) are
 designed at the typical corner's measured DCO gain and TDC step (1.47 MHz/LSB, 20.11 ps), and
@@ -78,39 +79,64 @@ fast (docs/logic.md, "The trim's design point"). The loop deck runs on KLU at tt
 Sparse at slow, where KLU's operating point of the whole loop fails
 (docs/failures/loop-klu-operating-point-slow.md).
 
-The model's agreement with the transistors is 17.06 % at fast, under the row's 20 % and over the
+The model's agreement with the transistors is 17.10 % at fast, under the row's 20 % and over the
 15 % aimed at. The extracted ring is still settling from its devices' self-heating when the loop
 is released (its feedback periods fall by about 0.1 % from the second to the third after
 enable), and a tenth of an LSB in the model's start frequency moves the figure by about 5 %
-(docs/failures/model-agreement-dac.md). The model's BB-PFD is now two flops with the circuit's
+(docs/failures/model-agreement-dac.md). The loop bench measures the comparison model's block
+figures (the BB-PFD's offset, resolve time, reset delay and width, tco, the DAC's delay and
+pole, the TDC's resolve) in the same run beside its closed-loop deck (docs/loop.md). The model's BB-PFD is now two flops with the circuit's
 delayed reset and its clear on en_div (model/loop_body.cir), so its cold start and relock rest on
 the detector as built; with the clear left out of the model the cold start at tt takes 11.15 us
 (docs/failures/bbpfd-wake-stale-reference.md).
 
 Times (the CI run, each ngspice run on one thread, up to 8 at once; wall minutes from the run's
-own files, so about): loop bench 25.9 / 27.1 / 34.3 at tt / slow / fast; model bench 8.4 / 8.7 /
-9.2; tdc 2.2 to 2.9 a run (13 runs); tuning 5.0 / 6.0 / 6.7; dividers 2.1 / 2.8 / 3.5; phases
-1.2 to 1.7 a sample; bbpfd_wake 2.1 to 2.9; logic 2.2; the OpenROAD flow 11.2 (four threads);
-signoff/dco.toml 45 s; the spec stage of signoff/jetrelock.toml 34.3 minutes, its fault stage
-7.7; the whole of `make test` 44.0 minutes. This host ran the same decks about twice as fast as
-the host of the CI script's run of e980194 (89.4 minutes whole, the loop at tt 59.1): compare
-CPU-minutes on one host only. The loop at fast is the run's critical path.
+own files, so about): loop bench 24.6 / 27.3 / 32.3 at tt / slow / fast; model bench 8.3 / 10.1 /
+7.6; tdc 2.1 to 2.5 a run (13 runs); tuning 4.6 / 5.7 / 6.2; dividers 2.3 / 2.7 / 3.3; phases
+1.0 to 1.6 a sample; bbpfd_wake 2.2 to 2.8; logic 1.7; the OpenROAD flow bench 24.4 (four
+threads for the flow, 10.3, then six one-thread checks side by side, 14.1: the kit's extra DRC
+rules the longest), started 18.4 minutes into the spec stage, when the benches of the rows
+before its own had taken their places; signoff/dco.toml 45 s; the spec stage of
+signoff/jetrelock.toml 42.3 minutes, its fault stage 7.2; the whole of `make test` 51.1 minutes.
+The flow bench is the run's critical path. Compare CPU-minutes on one host only: hosts differ
+(this host ran the loop at tt in 24.6 minutes where the host of the CI script's run of e980194
+took 59.1).
 
 Unmet (each in `signoff/pending` with its reason): the eight phases' spacing under mismatch,
-after four recorded attempts (docs/failures/dco-phase-spacing-mismatch.md: the fourth, a study
-on the extraction changed in place, reached 2.19 to 4.60 ps in all ten samples with larger
-buffers, the ring at twice its charge and matched loads, 127 devices, about 24.1 mW for the IP;
-not drawn yet); the bandgap's and the level shifter's Vce while the supplies ramp, the standby
-current and the restart's repeatability (a fix for each was built, measured and withdrawn, with
-its note); the DCO's supply order; the TDC transitions' spread under mismatch; the loop bench's
-model parameters from the same run; the transistor wake-and-relock run. Faults in place, five:
+after five recorded attempts (docs/failures/dco-phase-spacing-mismatch.md): the fifth, the
+ring at twice its charge with larger buffers and matched loads, was drawn and met the row on its
+own extraction (1.78 to 4.21 ps in all ten samples, SIGNOFF PASS in its block configuration,
+every loop row met at three corners, about 24.1 mW for the IP), but its noise budget at slow gave
+13.25 ps against the jitter row's 10 (the bandgap's noise through the DAC's two currents, whose
+effects no longer cancel: docs/failures/noise-fourth-dco-jitter-slow.md), so the tree keeps the
+third design; the bandgap's and the level shifter's Vce while the supplies ramp, the standby
+current and the restart's repeatability (a fix for each was built, measured and not kept, with
+its note); the DCO's supply order; the TDC transitions' spread under mismatch (two resizings
+measured, the better at 0.173 of the step against a sixth); the transistor wake-and-relock run
+(built as `make loop-wake`; its first run ended before the transistors relocked); the RTL's
+formal equivalence with the flow's synthesis (485 of 925 paired signals unproven; the synthesis
+against the routed netlist is proved). Faults in place, five:
 the logic's Gray-count index slip (logic bench), the TDC latch's swapped set and clear (the
 TDC's monotonic row: 0 at every corner), the TDC's slow-cell resistor 8.5 um for 6.5 um (the
-model bench's jitter row at slow: 10.95 ps), the BB-PFD's clear left out (its reset gate's third
+model bench's jitter row at slow: 10.92 ps), the BB-PFD's clear left out (its reset gate's third
 input on vdd: the bbpfd_wake row, 8 wrong at every corner), and in the drawing the buffers' coupling capacitor drawn 5 um square instead of 6 (LVS of
 signoff/dco.toml: its via misses the smaller plate, so the buffer's gate net splits); all caught
-in the CI run (the logic's with 76 failed checks) (the drawing's in signoff/dco.toml, the four others in the fault stage of
+in the CI run (the drawing's in signoff/dco.toml, the four others in the fault stage of
 signoff/jetrelock.toml).
+
+The logic's flow (benches/flow.tcl, docs/flow.md): the kit's stock OpenROAD flow from the RTL
+that the benches simulate to a routed layout at 100 MHz, then side by side on it: timing at slow
+with the maximal and fast with the minimal interconnect (OpenRCX at the kit's corners, 5 %
+derate); the kit's KLayout DRC deck in full (its main and extra rules, in its flat mode) and its
+antenna deck; the kit's KLayout LVS deck against the routed netlist's CDL (the stock flow's
+`make lvs` fails as installed: its platform names no LVS deck); Yosys's formal equivalence of
+RTL, synthesis and routed netlist; and the logic bench's gate-level cases on the routed netlist,
+their outputs' traces compared edge by edge with the RTL's. In the CI run: setup +0.452 ns,
+hold +0.104 ns, 0 DRC items over 908 rules but the 8 minimum-density items that the chip's fill
+must cover (the block is not filled), 0 antenna items, LVS matching, 13 gate-level cases with 0
+failures, synthesis against routed netlist proved, RTL against synthesis not proved (pending).
+Only the four flow rows above are the specification's; LVS, equivalence and the gate-level
+cases are the project's own checks, printed by the bench.
 
 ![lock transient at tt, slow and fast](docs/lock_corners.png)
 
@@ -208,6 +234,8 @@ Longer runs, outside the sign-off, each recorded in docs/ where its results are 
     make supply-ramps # the level shifter through vcc and vdd ramps in both orders (docs/states.md)
     make bbpfd-wake   # the BB-PFD's first decisions after standby (docs/states.md)
     make standby      # every block's supply current in standby (docs/states.md)
+    make restart      # the divider chain's first fb edge after en_div over off-times (docs/states.md)
+    make loop-wake    # the closed loop on transistors through a standby and a wake at tt (docs/states.md)
 
 ## Sign-off
 
@@ -229,6 +257,7 @@ circuits/dco.spice, extraction, and the block alone at the DAC's two ends at thr
 | benches/ | ngspice decks of the block benches; `loop.tcl`, the closed-loop bench |
 | rtl/, tb/ | the logic (SystemVerilog) and its benches and co-simulation wrapper |
 | model/ | the behavioural loop: Verilog-A DCO, loop deck, co-simulation build |
+| flow/ | the logic through the kit's stock OpenROAD flow (config.mk, SDC, `run.tcl`) and its checks (interconnect corners, timing reports, equivalence) |
 | layout/ | the drawn DCO: `dco.tcl` (Magic, 349 lines of code), `build.sh` and `extract.sh` (its build and extraction), `kit_gds.py` (the kit's HBT cells, resistor layers), `xor_check.py` (a GDS against another, layer by layer), `merge_fingers.tcl`, `plot_layout.py` (the picture) |
 | measure/ | measurement code (Python), with tests/ (pytest) |
 | signoff/ | the sign-off configurations (`jetrelock.toml`, the whole IP; `dco.toml`, the drawn block), the locked limits copy, `pending` |
@@ -236,6 +265,7 @@ circuits/dco.spice, extraction, and the block alone at the DAC's two ends at thr
 
 ## Tools
 
-ngspice 45 (with d_cosim), Verilator, Icarus Verilog, OpenVAF, Yosys, Magic 8.3 (the kit's
+ngspice 45 (with d_cosim), Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD with
+OpenROAD-flow-scripts ($FLOW_HOME), the kit's KLayout DRC and LVS decks, Magic 8.3 (the kit's
 sg13g2 tech), KLayout's Python module (`$PYTHON_EXE`, for the kit's HBT cells and the layout
 picture), Tcl 8.6, Python 3 with numpy, matplotlib, pytest and klayout (requirements.txt), the IHP SG13G2 kit, and `signoff`.

@@ -14,9 +14,42 @@ transient is never random jitter. "CI run" below is the CI script's run on a cle
 commit 37e3d50, 2026-12-19 (`bash .ci/run`, which runs `signoff run` on signoff/dco.toml and
 signoff/jetrelock.toml), where nothing else is named.
 
-## The runs of 2026-12-21
+## The runs of 2026-12-21, afternoon
 
 The README's table of results holds the figures of the CI script's run on a clean clone of
+7295e3d (2026-12-21, 15:16 UTC, `make test` 51.1 minutes on 8 cores): the logic's flow
+with its checks made whole (the kit's full DRC and antenna decks, its LVS deck, the interconnect
+corners, formal equivalence, the gate-level cases on the routed netlist), the loop bench's model
+figures measured in its own run, the model bench's code-step deck reading the DCO after its own
+start has settled, and the noise budget's held points each a deck of its own. The circuits are
+the morning's. New or changed since the morning's run:
+
+| block | figure | tt | slow | fast | source, run |
+|---|---|---|---|---|---|
+| model | cold start (us), relock after 10 C (us) | 6.682, 0.153 | 6.032, 0.373 | 8.362, 0.153 | model, the CI run |
+| model | bandwidth (MHz), peaking (dB) after trim | 2.834, 0.309 | 3.047, 0.306 | 3.454, 0.375 | model, the CI run |
+| model | random jitter, no trim (ps rms, **estimate**): ring, DAC, TDC, modulator, reference; total | 7.82, 4.45, 1.68, 1.82, 0.15; 9.34 | 8.37, 3.70, 1.45, 1.20, 0.11; **9.35** | 8.09, 4.80, 1.96, 2.66, 0.19; 9.97 | model estimate, the CI run (the row is at slow) |
+| model | reference spur (dBc; stretch -35) | -39.04 | -43.25 | -42.72 | model, the CI run |
+| model | the DCO's local gain in its band at 2.0 GHz (MHz/LSB); the DAC's delay + pole (ps) | 1.491; 416 + 270 | 1.006; 372 + 404 | 2.099; 456 + 158 | extracted DCO, the model bench's code-step deck (the step at 16 ns, the DCO read from 10 ns), the CI run |
+| loop | model against transistors (%), with the model's block figures from the same run | 11.79 | 10.35 | 17.10 | model against transistors, the CI run |
+| loop | the same run's BB-PFD offset (ps), resolve (ps), reset delay and width (ps); tco (ps); the DAC's delay + pole (ps); the TDC's resolve (ps) | +2.23, 526, 361 and 350; 205; 417 + 270; 1099 | +3.05, 741, 507 and 494; 286; 373 + 404; 1517 | +1.80, 366, 265 and 252; 150; 456 + 158; 763 | schematic and extracted, the loop bench's block decks, the CI run |
+| logic (routed) | worst setup / hold slack (ns): slow at maximal, fast at minimal interconnect, 5 % derate | +0.452 (slow) / +0.104 (fast) | | | the OpenROAD flow and OpenRCX, the CI run |
+| logic (routed) | cells; area (um2); power at the tool's default activity, slow / fast (mW) | 11,466 (fillers excluded); 136,971; 17.8 / 27.3 | | | same |
+| logic (routed) | detailed-route, the kit's KLayout DRC deck (908 rules) and antenna violations; LVS | 0, 0, 0 (8 minimum-density items of the chip's fill, printed apart); the netlists match | | | same |
+| logic (routed) | equivalence: synthesis against routed netlist; RTL against synthesis (signals proved of paired) | proved (34,848 of 34,848); not proved (440 of 925) | | | same (pending) |
+| logic (routed) | the logic bench's gate-level cases on the routed netlist, outputs' traces compared with the RTL's | 13 cases, 0 failures | | | same |
+| dco, fourth design (drawn, not kept) | phase spacing under mismatch, worst over the ten samples (ps); jitter at slow (ps, **estimate**); the IP's power at tt (mW) | 1.78 to 4.21, all ten within 5 ps; 24.10 | 13.25 (the row missed) | spur -34.79 dBc (stretch, missed) | extracted, its own branch's runs of 2026-12-21 (docs/failures/dco-phase-spacing-mismatch.md, "Fourth attempt drawn") |
+
+![the DCO's tuning curves at tt, slow and fast](dco_tuning.png)
+
+The tuning curves (each band's frequency at fine codes 0 and 255, joined by a line, with the
+DCO-gain points near 2.0 GHz; extracted DCO, the tuning bench of the CI run at tt, slow and
+fast; the dotted lines the range rows' 1.6 and 2.4 GHz) are drawn by `python3 -m measure.tuning --plot
+docs/dco_tuning.png tt=DIR slow=DIR fast=DIR` from that run's folders.
+
+## The runs of 2026-12-21, morning
+
+The README's table of results held the figures of the CI script's run on a clean clone of
 3b6cc12 (2026-12-21, 10:37 UTC, `make test` 44.0 minutes on 8 cores): the BB-PFD cleared on
 en_div, the model's BB-PFD as two flops with that clear, the logic's repairs (en_div from one
 flop at a time, en_dco and en_div low from reset, the learning re-armed after a standby, gain

@@ -165,6 +165,23 @@ row of their own.
 
 ## Runs
 
+**The CI script's run of 7295e3d** (a clean clone, 2026-12-21, the bench started 15:35 UTC in
+`signoff run signoff/jetrelock.toml` beside the other benches, four threads; routed layout,
+OpenRCX parasitics, 5% derate; the kit's DRC decks in flat mode): setup +0.452 ns (slow,
+maximal interconnect; +0.457 nominal), hold +0.104 ns (fast, minimal and nominal alike); slow
+hold +0.329, fast setup +0.709 ns; the DAC lines' latest arrival 2.403 / 0.978 ns; the Gray
+crossing's 20 paths, slack +3.232 ns, no other crossing; 0 max slew, capacitance, fanout and
+pulse-width violations, 0 unconstrained endpoints; 0 detailed-route violations; the kit's DRC
+deck 0 items over 908 rules but the 8 minimum-density items, dropped by rule and measured
+density; 0 antenna items (router and kit deck); LVS matching; equivalence: synthesis against
+routed 34,848 of 34,848 signals proved, RTL against synthesis 440 of 925 (equiv_fail 1,
+pending); 13 gate-level cases, 0 failures; 11,466 cells, 136,971 um2; 17.8 / 27.3 mW at the
+tool's default activity. Wall times: the flow 616 s, then side by side the extra DRC rules
+847 s, equivalence 603 s, the main DRC rules with antenna and density 585 s, LVS 344 s, the
+gate-level cases 92 s, timing 20 s; the bench 1,463 s (24.4 minutes). The figures are those of
+the run of 0d51fef below (the same routed netlist); the gate-level failure of that run is gone
+with the register bench's stimulus fixed.
+
 The bench's run of 2026-12-21 (started 12:54 UTC) at 0d51fef: `signoff sim
 signoff/jetrelock.toml flow`, four threads (benches/flow.tcl's default), routed layout, RCX
 parasitics, 5% derate, on a machine shared with other work (load average about 8 to 9 on 8
