@@ -265,13 +265,15 @@ reference (eleven tones, 0.5 to 8 MHz, 1.25 TDC steps), not from a formula
 (docs/failures/model-bandwidth-amplitude.md for the amplitude). The jitter is an estimate from
 the ring's impulse sensitivity and `.noise` at its bias points through the cycle, the DAC's
 current noise, the TDC's quantisation, the modulator's dither and an assumed reference
-(docs/noise.md); at slow (the CI run): ring 7.90, DAC 3.37, TDC 1.59, modulator 1.21,
-reference 0.15 ps; at tt ring 7.00, DAC 4.06, TDC 1.89, modulator 1.88 ps.
+(docs/noise.md); at slow (the CI script's run of 7295e3d, 2026-12-21): ring 8.37, DAC 3.70,
+TDC 1.45, modulator 1.20, reference 0.11 ps, 9.35 in all; at tt ring 7.82, DAC 4.45, TDC 1.68,
+modulator 1.82 ps (in the CI run of 37e3d50: ring 7.90, DAC 3.37, TDC 1.59, modulator 1.21,
+reference 0.15 ps at slow).
 
 ![phase noise by source, slow corner](phase_noise_slow.png)
 
-The picture is drawn by measure/noise.py in the model bench's run at slow in the CI run (model
-estimate, the DCO extracted): the ring's and the DAC's noise free-running (dotted) and through the loop, the TDC,
+The picture is drawn by measure/noise.py in the model bench's run at slow in the CI script's
+run of 7295e3d (model estimate, the DCO extracted): the ring's and the DAC's noise free-running (dotted) and through the loop, the TDC,
 the modulator and the reference.
 
 Block figures the model bench measured (benches/blocks.tcl in those runs; the DCO extracted,
