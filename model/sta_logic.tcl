@@ -35,8 +35,15 @@ set gray_to {}
 foreach p $gray_s1 { lappend gray_to [get_pins -of_objects [get_cells -of_objects $p] -filter "name == D"] }
 set_false_path -from [get_clocks clk] -to [get_clocks fbclk]
 set_max_delay 3.8 -from $gray_from -to $gray_to
-# the detector's levels: valid 2 ns after the compared reference edge at the latest (the TDC
-# settles 1.56 ns and the BB-PFD 0.70 ns after the later edge at slow, the block figures)
+# the detector's levels: 2 ns after the compared reference edge, the bound in lock (the TDC
+# settles 1.56 ns and the BB-PFD 0.70 ns after the later edge at slow, the block figures, and in
+# lock the feedback edge is within a few TDC steps of the reference edge). After a wake whose
+# release has moved to the falling edge the first feedback edge can come 2.5 ns late, so the
+# levels' true bound is 4.1 ns: the signed-off flow times that bound (flow/jetrelock_ctrl.sdc)
+# and meets it after its timing-driven resynthesis; this design-time netlist, mapped by ABC
+# without it, misses it (-1.149 ns at slow with 4.1 here, by hand, 2026-12-21; the design-failure
+# note "flow: the detector's decoder too deep for its window after area mapping"), so this check
+# keeps the lock-state bound and is not the restart's timing.
 set_input_delay 2.0 -clock clk [get_ports {tdc_q* bb_up bb_dn}]
 set_input_delay 0.0 -clock clk [get_ports {reg_* standby rst_n}]
 set_input_transition 0.1 [all_inputs]

@@ -10,7 +10,8 @@
 # 5% derate (late x1.05, early x0.95): every register-to-register path, full-cycle
 # (rising to rising edge, 10 ns) and half-cycle (falling to rising edge, 5 ns: the detector's
 # sampling flops to the code registers and the reset synchroniser), the detector's inputs
-# (valid 2 ns after the compared edge) through the decoder to the sampling flops, setup and
+# (2 ns after the compared edge, the bound in lock; the restart's 4.1 ns is the flow's, see
+# model/sta_logic.tcl) through the decoder to the sampling flops, setup and
 # hold, the feedback counter at the fastest feedback (3.8 ns) and its Gray bus (model/sta_logic.tcl),
 # the standby clock gate's enable (the kit's sg13g2_lgcp_1, instantiated in the RTL), and the
 # reset's recovery and removal. Prints

@@ -25,3 +25,9 @@ to idx_s[1]) still the worst. The equivalence of the synthesised and routed netl
 (flow/equiv.tcl) covers the resynthesised logic. Registering the raw levels on the falling edge
 and decoding in the following half period, in the RTL, would give the decoder 5 ns instead of
 under one.
+
+The synthesis check while designing (model/synth_logic.tcl, in `make build`) still times the
+detector's inputs at 2 ns, their bound in lock: with 4.1 ns there, its ABC-mapped netlist misses
+setup at slow by 1.149 ns (by hand, 2026-12-21), so that check does not cover the restart's late
+edge; only the flow's netlist, the one signed off, is timed at 4.1 ns. Moving the decoder after a
+falling-edge register of the raw levels (above) would let both meet the same bound.
