@@ -66,3 +66,26 @@ decks' s2 hint moved to vcc.
 10, 30 or 100 ns vcc ramp, 54 runs a form); the supply-ramps decks of the make target's run at
 tt and fast with the bandgap's nodes saved; `make bgr-startup` with the proposed start-up
 (2026-12-21, 181 s, STATES_J=1).
+
+**Third attempt (2026-12-21, evening): current sense, start-up into p.** As the fix proposed
+above, but the start-up device XMS2 (hv-PMOS W=0.5u L=1u, source vcc, gate s2) sources its
+current into p, XQ5's diode, instead of pulling it out of q: XMK2 (the copy of XMP3) then sees
+only the current that XQ6 draws, not the start-up's own, and s2 can rise only once the loop's
+second half conducts. The bare block's ramps (the decks above, 20 us by trap, the nine points,
+2026-12-21), time from the ramp's end until ib_div is within 1 % for good:
+
+| ramp | resistors, Vbe sense (today's tree) | diodes, current sense into p |
+|---|---|---|
+| 10 ns, -40 C (tt / slow / fast) | 1276 / 137 / 674 ns | 36 / 48 / 28 ns |
+| 30 ns, -40 C (tt / slow / fast) | 1270 / 128 / 669 ns | 29 / 40 / 19 ns |
+| 10 / 30 ns, 27 and 125 C, worst | 100 ns (tt, 27 C) | 44 ns (slow, 27 C) |
+| 100 ns, every point, worst | 28 ns (fast, 27 C) | 9.3 ns (slow, -40 C) |
+
+`make bgr-startup` by trap: worst settling 11.1 ns after the 100 ns ramp (slow, -40 C), against
+the second attempt's 62 ns with the current sense pulling q (there the start-up's own current,
+drawn through XMP3, was part of what XMK2 saw; that 62 ns was not analysed further). The
+tuning and DCO-settling decks' hint for s2 was moved to 2.45 V (its running value is within
+55 mV of vcc). Not kept: the model bench's drift deck at slow found no operating point with it
+(docs/failures/bgr-startup-vce.md, third attempt), so the tree keeps the Vbe sense and its late start after fast ramps (the power-on
+requirement's 1.5 us after a vcc ramp faster than 100 ns stays).
+

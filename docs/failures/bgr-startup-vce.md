@@ -115,3 +115,66 @@ start-up bench by trap as above. Runs (schematic, each ngspice run on one thread
 with the diodes the supply-ramps bench stops at slow and the PTAT loop starts up to 12.3 us
 late after a fast vcc ramp at fast, -40 C (docs/failures/bgr-ptat-start-fast-ramp.md). The
 pending row bgr_vce_ramp stays open.
+
+**Third attempt (2026-12-21, evening).** The diode-connected devices XDY and XDQ again, with
+the PTAT loop's start-up made to sense the loop's current instead of XQ5's Vbe: XMK2 is a copy
+of XMP3 (hv-PMOS W=20u L=1u, gate q) into the 400 kohm rhigh XRS2 to vss, and the start-up
+device XMS2 is an hv-PMOS (W=0.5u L=1u, source vcc, gate s2) that sources current into p, XQ5's
+diode, while s2 is low. s2 rises only as XQ6 draws current through XMP3; XMS2's own current
+goes into p and not through XMP3, so the start-up can't release itself (the second attempt's
+current-sensing form pulled its current out of q, through XMP3, which its own sense saw). The
+CTAT loop's start-up is unchanged (its sense, y at two Vbe, can't be up while XQ4 is off).
+Device count 28 (6 npn13G2, 10 hv-PMOS, 4 hv-NMOS, 2 rppd, 2 rhigh, 4 cap_cmim). Runs
+(schematic, one ngspice run at a time):
+- `make bgr-startup` with its deck by trap (344 s; by gear it stopped at tt, 125 C:
+  docs/failures/bgr-collapse-timestep.md):
+  every instance started and settled at the nine points (worst 11.1 ns after the 100 ns ramp,
+  slow, -40 C); every HBT within 1.498 V (XQ4, slow, -40 C, 100 ns ramp), XQ3 within 1.013 V,
+  XQ6 1.159 V; settled at most 1.159 V.
+- A DC sweep of vcc from 0.1 to 2.625 V and back at the nine points (scratch deck, benches/bgr.sp's
+  loads, 5 mV steps): XQ3 at most 0.951 V, XQ4 1.143 V, XQ6 1.159 V (the resistors on the same
+  deck: XQ3 1.713 V at vcc 1.80 V, slow, -40 C).
+- benches/bgr.sp by hand at the nine points: ib_div and ib_dac within -0.03 % of the resistors'
+  (ib_div 151.345 uA at tt, 27 C against 151.361).
+- The bare block's 10, 30 and 100 ns ramps (docs/failures/bgr-ptat-start-fast-ramp.md): ib_div
+  within 1 % at most 48 ns after a 10 or 30 ns ramp and 9.3 ns after a 100 ns ramp.
+- `make supply-ramps` at three corners: with at most 2 ns a step the slow run stopped (d10's
+  bandgap XQ4, as in the second attempt); with at most 1 ns it ran through (306 s). At fast the
+  vdd-first 1 us copy's driving divider rested balanced (the level shifter's Vce 1.787 V against
+  1.628 V one-sided): docs/failures/bgr-collapse-timestep.md.
+- The dividers bench at three corners (`signoff sim signoff/jetrelock.toml dividers --corner
+  tt,slow,fast`, 9.4 minutes): divider_fmax met (3.4 / 2.8 / 4.2 GHz), chain delay 533.9 /
+  756.0 / 388.1 ps, the bandgap 0.781 / 0.663 / 0.918 mW, recovery 9 of 9 at each corner.
+- The model bench at slow (`signoff sim signoff/jetrelock.toml model --corner slow`, stopped
+  after 4.2 minutes): no row measured. Its blocks stage's drift deck (benches/tuning.sp's
+  set-up at 115 C, band 4) found no operating point at code 32: dynamic and true gmin stepping,
+  source stepping and the transient operating point all failed, "trouble with xbg.xq3" (code
+  224 after it converged). Copies of that deck's operating point alone (one thread each,
+  2026-12-21): the same failure with the s2 hint at 2.45, 2.3 or 0.01 V or left out, with
+  hints for every bandgap node at their values there (from the bare block at slow, 115 C), and
+  with the bandgap's hints all dropped; it converged in 4 s with every .nodeset of the deck
+  dropped, and, with the deck's hints as they are, on the tree's bandgap and on the second
+  attempt's (the diodes with the Vbe-sensing start-up). So the new start-up makes that deck's
+  operating-point search fail where the older forms pass, and which hints let it through is
+  not predictable; the tuning set-up's hints also feed the noise deck (benches/noise.tcl
+  requires them) and the loop bench's searches.
+One finding the benches above don't show: on a vcc ramp of 30 ns or faster XQ4 passes 1.6 V
+(2.0 to 2.4 V for some 20 ns, 10 and 30 ns ramps, bare block) while the loop is still dead, its
+base under 0.15 V and about 20 nA in its collector at tt, 27 C, with the resistors as with the
+diodes (not in any bench: make bgr-startup ramps in 100 ns and 100 us).
+
+**Not kept (2026-12-21, evening).** circuits/bgr.spice holds the collector resistors and the
+Vbe-sensing start-up again, and the two benches keep their integration (benches/bgr_startup.sp
+by gear, benches/supply_ramps.sp by trap at 2 ns), which run that form. What the third form
+needs before it lands: an operating point that the sign-off's decks find without depending on
+their hints (the blocks stage's drift and tuning decks, the noise deck's held points, the loop
+bench's chain deck at three corners), then the model bench at three corners and the tuning
+bench; and the benches' stop at XQ4's saturation as vcc collapses settled
+(docs/failures/bgr-collapse-timestep.md). Its netlist, in place of the tree's XRY, XRQ, XRS2,
+XMK2 and XMS2:
+`XDY y y y3 vss npn13G2 Nx=1 selft=0`, `XDQ q q q6 vss npn13G2 Nx=1 selft=0`,
+`XMK2 s2 q vcc vcc sg13_hv_pmos w=20u l=1u` (junction areas as XMP3's),
+`XRS2 s2 vss vss rhigh w=0.5u l=147u`,
+`XMS2 p s2 vcc vcc sg13_hv_pmos w=0.5u l=1u` (as=ad=0.17p ps=pd=1.68u); XCS2 stays on s2; the
+decks' s2 hint moves to near vcc (2.45 V).
+
