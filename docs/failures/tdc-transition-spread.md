@@ -106,6 +106,67 @@ smaller slip was not run). The rest of the way to a sixth is the latch's share i
 shared reference, and its clock-side devices once more) and line cells whose length draw
 averages (two devices in parallel) within the bench's 4 minutes.
 
+**Third attempt: the shared reference, measured on hand decks and not built.** The second
+attempt's section leaves the latch's share in the TDC (its own offset 0.98 ps in the flop deck,
+where each flop had a divider of its own) to the seven latches' one reference divider, each
+kicking it before the next decides. Hand decks (2026-12-21, schematic, tt; build/hand): each
+sample's bench header (the `_mismatch` sections and `.option seed=N`, N = 1 .. 10, as the signoff
+run writes them) and netlist, the bench's drivers and loads, one ref and fb edge pair (fb at
+-60, 0 and +60 ps from ref at the sources), read in the second cycle: vr at each fast tap's
+rising vdd/2 crossing (the moment each latch starts to decide), every tap's and data buffer's
+crossing, the data buffer's and the fast tap's 20 to 80 % times, and the mean supply current.
+Two netlists: the one in the tree ("now") and the second attempt's sizes written from its
+section above (its cells, data buffers, latch and resistors; "second"), which give back its
+figures: 344 to 350 uA (342 uA there) and the lines' and buffers' prediction 0.87 to 2.20 ps own
+sigma (0.87 to 2.23 there).
+
+| figure (ten samples, tt, zero offset unless named) | now | second |
+|---|---|---|
+| vr at latch 0 .. 6 as it starts to decide, mean (mV) | 801, 794, 782, 770, 758, 748, 742 | 804, 780, 756, 737, 719, 700, 687 |
+| vr sigma over the samples, each latch (mV) | 1.38 to 1.67 | 1.26 to 1.77 (1.39 to 1.97 at -60 ps, 1.45 to 1.85 at +60 ps) |
+| of which common to the seven (vr at rest) (mV) | 1.44 | 1.44 |
+| vr own sigma, less the sample's mean of the seven (mV) | 0.31 to 0.90 | 0.27 to 1.10 (0.33 to 1.11 at -60 ps, 0.35 to 0.68 at +60 ps) |
+| data buffer output, 20 to 80 % (ps) | 27.7 to 32.7 | 14.7 to 19.5 |
+| fast tap, 20 to 80 % (ps) | 31.7 to 36.5, sigma 0.40 to 1.35 | 19.1 to 32.6, sigma 0.32 to 0.48 |
+| lines' and buffers' prediction, own sigma, t1 .. t7 (ps) | 5.30, 4.20, 4.40, 3.75, 2.38, 2.55, 3.16 | 2.20, 1.62, 1.17, 0.87, 1.40, 1.62, 2.06 |
+| the same with the fast tap read at 0.35 V in place of vdd/2 (ps) | 5.68, 4.26, 4.34, 3.66, 2.43, 2.50, 3.03 | 2.22, 1.57, 1.17, 0.85, 1.41, 1.63, 2.06 |
+| TDC supply current, mean over two cycles (uA) | 133 to 135 | 344 to 350 |
+
+- The kicks are large but the same in every sample: each evaluation takes vr down by 6 to
+  12 mV (now) and 13 to 24 mV (second), 59 and 117 mV from the first latch to the last, and
+  alike within 6 mV whether the earlier latches decided one way or the other (-60, 0, +60 ps).
+  What the samples move is 1.44 mV common to all seven (the divider's own resistor draw: it
+  moves the centre, no step) and up to 0.90 / 1.10 mV latch by latch; over the data edge's
+  slope at vr (about 24 mV/ps now, 38 mV/ps second) that is at most 0.04 / 0.03 ps a
+  transition. The shared reference is not the latch's extra share: separate dividers (seven
+  times the divider's current, about 60 uA by the circuit's header, 45 % of the 134 uA measured now) or a stiffer reference would
+  take out a systematic droop and leave the spread where it is. Not built, and no signoff run
+  of it: the hand decks put its gain below 0.1 ps against the second attempt's 3.71 ps.
+- The fast tap's slope: reading it at 0.35 V (about the tail's threshold) in place of vdd/2
+  moves the prediction's own sigma by at most 0.38 ps now and 0.05 ps second, so the clock
+  edge's shape is not the extra share either.
+- What is left of the second attempt's latch share. There the bench less the prediction was
+  1.28 to 2.56 ps own sigma, which holds the bench's reading on its 4 ps grid (about 1.2 ps)
+  and the latch's own offset (0.98 ps in the flop deck): together about 1.55 ps, and the
+  largest of seven sigmas from ten samples (each good to about 24 %) reads about a third
+  above its true value. So the second attempt's residual is, to the resolution of ten
+  samples, the latch's own offset and the reading, not a shared-reference term; what the
+  flop deck gave for the latch (tail 4.0 um: 0.98 ps) is what the TDC gets.
+- What that leaves for a sixth. With the cells in the tree the lines and data buffers alone
+  carry up to 5.30 ps own sigma (t1), above the 3.57 ps target before the latch and the reading
+  are added, so no change to the latch or its reference alone can reach a sixth; the cells are
+  what must change, and the cells that reach it (the second attempt's 4.0 / 6.0 into 8.0 /
+  12.0 um) are what raised the current 2.6 times (the hand decks: 133 to 135 against 344 to
+  350 uA) and the bench's iterations. The way left runs through the cells' cost: cells of that
+  accuracy at lower current and fewer time points (for example a lower-swing or current-starved
+  line; neither tried), not the reference.
+
+**Run** (third attempt). Hand decks in build/hand, 2026-12-21, schematic, tt, one ngspice run at
+a time (load average 5 to 6 on the host): 11 decks of each netlist at zero offset (the nominal
+models and samples 1 .. 10), the second netlist's samples 1 .. 10 once more at -60 and +60 ps,
+4.3 to 5.7 s (now) and 6.5 to 9.4 s (second) of ngspice analysis time each, about 5 CPU-minutes
+in all. No signoff run: circuits/tdc.spice is unchanged.
+
 **Run.** For the first attempt: the signoff run above (eleven runs, 1.9 to 2.9 min of ngspice analysis time each, one at
 a time); the tap decks (8 s each) and the up-sweep decks (75 s each) in build/cells, tt unless
 named, 2026-12-21, schematic. For the second: the runs named in its section.
