@@ -159,13 +159,28 @@ sigma (0.87 to 2.23 there).
   12.0 um) are what raised the current 2.6 times (the hand decks: 133 to 135 against 344 to
   350 uA) and the bench's iterations. The way left runs through the cells' cost: cells of that
   accuracy at lower current and fewer time points (for example a lower-swing or current-starved
-  line; neither tried), not the reference.
+  line; neither tried), not the reference. The same hand decks with the second attempt's
+  latch, data buffers and resistors and smaller line cells (first / second inverter, nmos /
+  pmos; the step and centre not retuned, so these are the lines' share and the current only):
+
+  | line cells | TDC current (uA) | lines' and buffers' prediction, own sigma t1 .. t7 (ps) |
+  |---|---|---|
+  | kit buf_1, with the tree's latch and data buffers (now) | 133 to 135 | 5.30, 4.20, 4.40, 3.75, 2.38, 2.55, 3.16 |
+  | 2.0 / 3.0 into 4.0 / 6.0 um | 254 to 258 | 2.68, 2.21, 1.23, 1.23, 1.50, 1.90, 2.39 |
+  | 3.0 / 4.5 into 6.0 / 9.0 um | 301 to 304 | 2.31, 1.88, 1.05, 1.11, 1.38, 1.76, 2.17 |
+  | 4.0 / 6.0 into 8.0 / 12.0 um (second) | 344 to 350 | 2.20, 1.62, 1.17, 0.87, 1.40, 1.62, 2.06 |
+
+  The lines' share falls slowly with the cells' width, largest at the lines' ends in every
+  row; at half the second attempt's widths the current is still 1.9 times the tree's, and
+  the bench read the second attempt's largest own sigma (3.71 ps, t7) 1.4 times what its
+  prediction, the latch's 0.98 ps and the reading's 1.2 ps add up to (2.58 ps), so a
+  narrower line is not expected to reach a sixth on the bench either (not run).
 
 **Run** (third attempt). Hand decks in build/hand, 2026-12-21, schematic, tt, one ngspice run at
 a time (load average 5 to 6 on the host): 11 decks of each netlist at zero offset (the nominal
 models and samples 1 .. 10), the second netlist's samples 1 .. 10 once more at -60 and +60 ps,
-4.3 to 5.7 s (now) and 6.5 to 9.4 s (second) of ngspice analysis time each, about 5 CPU-minutes
-in all. No signoff run: circuits/tdc.spice is unchanged.
+4.3 to 5.7 s (now) and 6.5 to 9.4 s (second) of ngspice analysis time each; the two narrower
+lines' 11 decks each (nominal and samples 1 .. 10, zero offset); about 7 CPU-minutes in all. No signoff run: circuits/tdc.spice is unchanged.
 
 **Run.** For the first attempt: the signoff run above (eleven runs, 1.9 to 2.9 min of ngspice analysis time each, one at
 a time); the tap decks (8 s each) and the up-sweep decks (75 s each) in build/cells, tt unless
