@@ -116,7 +116,9 @@ run writes them) and netlist, the bench's drivers and loads, one ref and fb edge
 rising vdd/2 crossing (the moment each latch starts to decide), every tap's and data buffer's
 crossing, the data buffer's and the fast tap's 20 to 80 % times, and the mean supply current.
 Two netlists: the one in the tree ("now") and the second attempt's sizes written from its
-section above (its cells, data buffers, latch and resistors; "second"), which give back its
+section above (its cells, data buffers, latch and resistors, the precharge devices read as
+0.3 um on the outputs and 0.26 um on the inner nodes, the input stages the kit buffers as in
+the tree; "second"), which give back its
 figures: 344 to 350 uA (342 uA there) and the lines' and buffers' prediction 0.87 to 2.20 ps own
 sigma (0.87 to 2.23 there).
 
