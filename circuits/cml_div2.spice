@@ -85,27 +85,27 @@
 * Devices: 17 npn13G2, 10 rppd, 8 rhigh, 3 sg13_lv_nmos, 1 sg13_lv_pmos, 5 sg13_hv_nmos,
 * 1 cap_cmim (45).
 * Figures (schematic, signoff bench `dividers`, `signoff sim signoff/jetrelock.toml dividers
-* --corner C`, 2026-12-21, this netlist (the followers' switch, the preset by its inverter, the
-* dummies and the tails' resistors), no node hints: chain from a differential sine at the DCO's
+* --corner C`, 2026-12-21, this netlist (the followers' switch and XRFO, the preset by its
+* inverter, the dummies and the tails' resistors), no node hints: chain from a differential sine at the DCO's
 * least swing at the corner, 355 / 340 / 360 mV p-p per side through 275 / 410 / 185 ohm, biased
 * by bgr; tt / slow / fast):
 *   divides correctly at every swept input (1.0, 2.0, 2.4 GHz and the corner's top, 3.4 / 2.8 /
 *   4.2 GHz) at all three corners: fmax_ghz 3.4 / 2.8 / 4.2, each a lower bound; the counters'
 *   recovery 9 cases, 0 failures at each corner.
-*   Output swing per side 387.0-391.2 / 328.7-331.7 / 417.8-425.3 mV (391-395 / 333-336 /
+*   Output swing per side 387.0-393.3 / 328.7-331.7 / 417.8-425.3 mV (391-395 / 333-336 /
 *   427-430 without the followers' switch and the preset); high level vcc - 0.80 / 0.70 /
 *   0.86 V.
 *   Power from vcc 1.975 / 1.513 / 2.471 mW (first instance; the second 1.972 / 1.510 / 2.469),
 *   against 1.981 / 1.522 / 2.476 without the switch (its drop takes about 1 % of the
 *   followers' current); nothing from enf but the switch gates' charge. Chain delay at 2.0 GHz
-*   535.2 / 753.4 / 388.0 ps (532.1 / 756.0 / 388.1 without).
+*   535.3 / 753.4 / 388.0 ps (532.1 / 756.0 / 388.1 without).
 *   Restart (the restart bench, `make restart STATES_J=1`, 2026-12-21, schematic): the first fb
 *   edge after en_div within 3.4 / 7.8 / 3.2 ps over the DC standby state, 20 ns, 100 ns and
 *   1 us off at each release phase, where it moved by up to 0.95 / 1.43 / 0.98 ns before the
 *   preset; over the release phase it falls on one of two DCO edges (twake 7.73 .. 8.15 /
 *   8.18 .. 8.59 / 5.49 .. 5.91 ns), within 10 / 31 / 10 ps of each (docs/states.md).
-*   Standby (`make standby STATES_J=1`, 2026-12-21): 3.6 / 4.1 / 3.1 uA from vcc each (the
-*   tails' 100 kohm), from 303 / 265 / 352 uA with the followers on.
+*   Standby (`make standby STATES_J=1`, 2026-12-21): 5.1 / 5.6 / 5.0 uA from vcc each (the
+*   tails' 100 kohm and XRFO), from 303 / 265 / 352 uA with the followers on.
 *   Alone, with an ideal 50 uA on ib (scratch, earlier sizing with 0.25 V emitter drops), it
 *   divided at 6 GHz at tt and slow.
 *

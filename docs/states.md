@@ -219,7 +219,7 @@ is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before). Run 
 2026-12-21 with the BB-PFD's clear on en_div (`make standby STATES_J=2`, 263 s of wall time, two
 runs at once): the bbpfd row was that run's. Run again on 2026-12-21 with the dividers'
 followers on en_dco (cml_div2's enf, off in standby) and their latch preset (`make standby
-STATES_J=1`, 555 s of wall time, three runs one after the other): the cml_div2 row, the
+STATES_J=1`, 429 s of wall time, three runs one after the other): the cml_div2 row, the
 level shifter's Vce and the totals are that run's, every other block's figure the same as the
 run before at the digits shown.
 
@@ -229,15 +229,15 @@ run before at the digits shown.
 | dco_dac, vcc (with the 150 uA reference) | 832 | 738 | 728 |
 | dco, vcc (the 16 followers) | 1901 | 1663 | 2212 |
 | dco, vdd (the 8 output buffers) | 970 | 626 | 1736 |
-| cml_div2, vcc, each (tails' 100 kohm; 303 / 265 / 352 with the followers on) | 3.6 | 4.1 | 3.1 |
+| cml_div2, vcc, each (tails' 100 kohm, followers' 1 Mohm; 303 / 265 / 352 with the followers on) | 5.1 | 5.6 | 5.0 |
 | cml2cmos, vdd (vcc: under 0.01) | 41 | 26 | 75 |
 | div456, vdd | 0.002 | 0.006 | 0.002 |
 | tdc, vdd | 89 | 78 | 103 |
 | bbpfd, vdd (with its clear: see below) | 0.005 | 0.009 | 0.006 |
 | kit inverters of the logic's nets, vdd | 0.0003 | 0.009 | 0.001 |
-| whole IP, vcc / vdd (uA) | 3052 / 1101 | 2688 / 730 | 3220 / 1914 |
-| **whole IP (mW)** | **8.95** | **7.22** | **10.86** |
-| the level shifter's HBTs, largest Vce (V) | 1.13 | 1.24 | 1.14 |
+| whole IP, vcc / vdd (uA) | 3055 / 1101 | 2692 / 730 | 3224 / 1914 |
+| **whole IP (mW)** | **8.96** | **7.22** | **10.87** |
+| the level shifter's HBTs, largest Vce (V) | 1.05 | 1.13 | 1.20 |
 
 Before the dividers' followers were switched the IP drew 10.45 / 8.46 / 12.69 mW (vcc 3650 /
 3210 / 3917 uA), the level shifter's largest Vce 1.14 / 0.96 / 1.31 V (its inputs now rest near
@@ -275,7 +275,7 @@ while en_div was low and its later fb periods held 20 source periods (count_ok_a
 corner).
 
 Run: `make restart STATES_J=1`, 2026-12-21, cml_div2 with its followers on enf and its latch
-preset (44 devices; circuits/cml_div2.spice), schematic, tt, slow and fast at their own
+preset (the 44-device form, before XRFO across the followers' switch), schematic, tt, slow and fast at their own
 temperatures (27, 125, -40 C), 1502 s of wall time on one thread (three runs one after the
 other, on a machine loaded by other work).
 

@@ -1,4 +1,4 @@
-# Dividers: followers gated on en_dco and latches preset while off, built twice and withdrawn (the model bench)
+# Dividers: followers gated on en_dco and latches preset while off, built three times and withdrawn (the model bench)
 
 **First form (2026-12-21).** circuits/cml_div2.spice with a new port `enf` (en_dco in the IP):
 one sg13_hv_nmos, 80 um in 8 fingers at L = 0.45 um, under both output followers' pull-downs (a
@@ -97,3 +97,88 @@ deck's `option noopiter` dropped) the second form failed four points, in 250 s. 
 fails), then the second form again with the model bench at three corners, and the sequencer's
 release checked against the first fb edge the preset picks (8.18 ns after en_div at slow and
 5.77 ns at fast in the runs above, against 9.04 ns at slow today).
+
+**Third try (2026-12-21, after the noise deck's held points were made robust).** The second form
+rebuilt from the text above (circuits/cml_div2.spice: port enf; XMF, sg13_hv_nmos 80 um in
+8 fingers at L = 0.45 um, under both followers' pull-downs; x = enf and not en from an inverter
+on en supplied from enf, lv pmos 1/0.13 um with source and well on enf over the lv nmos
+0.5/0.13 um, 250 kohm rhigh from x to vss; two hv switches 2/0.45 um on x pulling about 60 uA
+through 33 kohm into mp and sn; dummies of that resistor and switch, gates on vss, on mn and
+sp; 100 kohm rhigh on each tail switch; 44 devices) and enf on an output driver of its own in
+the top netlist (a second sg13g2_inv_1 on en_dco_n) and on a kit buffer of its own in every
+deck (tuning, dco_settle, dividers, standby, supply_ramps, restart). Measured (schematic
+dividers; each `signoff sim` run as noted, 2026-12-21):
+- Dividers bench (`signoff sim signoff/jetrelock.toml dividers --corner C`, no node hints),
+  tt / slow / fast: fmax 3.4 / 2.8 / 4.2 GHz, every point passing, recovery 9 cases and 0
+  failures, output swing 387.0-391.2 / 328.7-331.7 / 417.8-425.3 mV, chain delay 535.2 / 753.4 /
+  388.0 ps, power 1.975 / 1.513 / 2.471 mW a divider; the row met at each corner (about 4 to
+  5 minutes a corner on one thread).
+- Restart (`make restart STATES_J=1`, 1502 s on one thread): the first fb edge after en_div
+  over the DC state, 20 ns, 100 ns and 1 us off at one phase within 3.4 / 7.8 / 3.2 ps (950 /
+  1427 / 983 ps without the preset); over the release phase it falls on one of two DCO edges a
+  period apart (twake 7.727 .. 8.150 / 8.178 .. 8.588 / 5.489 .. 5.911 ns), within 10.2 / 30.9 /
+  9.6 ps of each: the release's phase on the DCO's grid, which no preset removes.
+- Standby (`make standby STATES_J=1`, 555 s): 8.95 / 7.22 / 10.86 mW (10.45 / 8.46 / 12.69
+  today), each divider 3.6 / 4.1 / 3.1 uA, the level shifter's largest Vce 1.13 / 1.24 / 1.14 V.
+- Model bench at tt (`signoff sim signoff/jetrelock.toml model --corner tt -j 1`, 573 s; its
+  blocks stage ran two ngspice runs at once even so): local gain 1.498 MHz/LSB in band 2,
+  residual 0.019, DAC 472 + 233 ps, first fb edge 7.961 ns after en_div; cold start 6.662 us,
+  relock 0.153 us, bandwidth 2.525 MHz, peaking 0.356 dB, jitter 9.28 ps, spur -37.74 dBc: every
+  row met; no held point needed gmin stepping.
+- Model bench at slow, first run: the blocks stage's step deck (the tuning deck, band 4) found
+  no operating point (dynamic gmin, true gmin and source stepping failed; NaN in the bandgap's
+  XQ3). In the disabled state that the tuning decks start from (en and enf low) the followers'
+  return switch is open, so fr and both outputs rest on leakage alone (2.149 V at slow, 2.593 V
+  at fast, against vcc 2.375 and 2.625 V). Scratch runs of the saved decks, one at a time: a
+  .nodeset of 2.2 V on fr, d1p and d1n let the step deck converge at slow and fast, but the
+  drift deck's code 224 at 115 C (slow) still failed, alone too. A 1 Mohm rhigh from fr to vss
+  (XRFO, w 0.5 um, l 360 um: about 1.8 uA through the followers while off, fr at 1.83 V at
+  slow; shorted by XMF while running) made both converge with no hint, and it was added (45
+  devices); the dividers bench at tt, slow and fast again: the same figures but the tt swing's
+  top (393.3 mV) and the tt delay (535.3 ps); `make standby STATES_J=1` again (429 s): 8.96 /
+  7.22 / 10.87 mW, each divider 5.1 / 5.6 / 5.0 uA, the level shifter's largest Vce 1.05 /
+  1.13 / 1.20 V; `make restart STATES_J=1` again (903 s): slow and fast ran (off-time spread
+  4.7 / 2.4 ps, within one DCO edge 27.8 / 9.4 ps, twake 8.178 .. 8.587 / 5.489 .. 5.911 ns), but
+  tt stopped at 132.8 ns, 0.7 ns after the third release (a learning restart): "Timestep too
+  small", timestep 2.5e-23 s, trouble with the bandgap's XQ3, so `make restart` failed.
+- Model bench at slow with XRFO (`-j 2`, 716 s): local gain 1.002 MHz/LSB (line 1.004),
+  residual 0.027, DAC 396 + 399 ps, first fb edge 8.097 ns after en_div; cold start 6.532 us,
+  relock 0.423 us, bandwidth 3.010 MHz, peaking 0.237 dB, jitter 9.33 ps (ring 8.35, DAC 3.71),
+  spur -38.44 dBc: every row met (relock_fast's stretch 0.3 us missed, as today's 0.373 us);
+  all sixteen held points needed gmin or source stepping, none the second strategy.
+- Model bench at fast with XRFO (`-j 2`, 659 s): local gain 2.118 MHz/LSB in band 1 (line
+  2.157; today 2.099), residual 0.030, DAC 464 + 142 ps, first fb edge 5.561 ns after en_div
+  (today 5.56); held points 6 and 14 needed gmin stepping, none the second strategy; cold start
+  8.282 us, relock 0.123 us, bandwidth 3.379 MHz, peaking 0.561 dB, jitter 9.99 ps, and spur
+  **-33.45 dBc, the row (-35 dBc) missed** (today -42.72 dBc).
+
+**Cause of the spur.** The spur figure is the largest line of the locked output phase over the
+256 cycles before the relock run's standby; at fast it lay at 7.81 MHz, the loop's own idle
+tone, not the reference's line. The relock run again by hand (`tclsh model/run_model.tcl` with
+the run's blocks.par and logic, scenario relock as the bench runs it, one parameter changed):
+with band 1's local gain at today's 2.099 MHz/LSB in place of 2.118 the spur was -39.11 dBc at
+14.84 MHz (cold start 8.312 us, relock 0.173 us); with today's DAC delay (456 ps) or a pole of
+150 ps in place of 142, -33.45 dBc unchanged. So a 0.9 % change of the measured gain, about the
+step deck's own precision (0.6 % between a step at 10 and at 30 ns), moves the fast corner's
+spur by 5.7 dB and across its row; the divider's change moves that measured gain by 0.9 %
+(2.118 in the second form's run too). The noise deck's held points converged at every corner
+this time, so the failure of the second try is gone.
+
+**Outcome.** Withdrawn a third time: the rule is that every row the benches judge stays met,
+and the spur row at fast does not; and the netlist that the model bench ran to its end (with
+XRFO) stalls the restart bench at tt, where the one without XRFO ran. Each failure to converge
+in the three tries (the noise deck's held points, the tuning decks' operating points, the
+restart's transient) was in the bandgap's XQ3, with a divider netlist that moves nothing in the
+bandgap: the decks' convergence there is at its edge, and which divider netlist trips it is
+chance. The design and its deck changes stay in this branch's
+history (the commit "cml_div2: followers gated on a new port enf ..." and the one after it,
+with its figures), reverted in the commit after them. Not run on it: the sequencer's release
+(no change was needed: at slow the first fb edge 8.10 ns after en_div comes 1.90 ns early at
+the rising-edge release, under a quarter period, and at fast 5.56 ns gives the falling-edge
+move as today), the loop bench, and the model bench at tt with XRFO.
+
+**What it needs.** The bandgap's XQ3 made to converge in these decks whatever the rest of the
+netlist (its operating point and its transient; see the design-failure note on the bandgap's
+operating point), and a spur figure that does not swing by more than its margin with the block
+figures' precision (a decision on the row's bench, not the divider); then this netlist (with
+XRFO) through the restart bench at tt and the model bench at fast again, and the loop bench.
