@@ -55,7 +55,7 @@
 #              step's 16 MHz) above its settled value in the periods from 6 to 7 ns and within
 #              0.01 MHz of it from 8 ns on; with the first divider's enf on the ring's enable
 #              buffer (a form of cml_div2 built and withdrawn, its 80 um gate slowing the ring's
-#              enable; the tuning deck now gives enf a buffer of its own) it fell by 2.4 MHz from 6 to 9 ns, which read the gain 5 % low with f0
+#              enable) it fell by 2.4 MHz from 6 to 9 ns, which read the gain 5 % low with f0
 #              from 6 ns, and lay within 0.02 MHz of its settled value from 10 ns on. Until
 #              2026-12-21 the step came at 10 ns with f0 read from 6 ns (design-failure note
 #              on cml_div2's preset and the model bench). Precision (hand runs at tt,

@@ -19,8 +19,7 @@ dco_settle: DCO frequency settling after enable and after 64-code steps through 
 *   cml_div2) standing for the second divider and the level shifter on the same line. Every
 *   digital input is driven by a kit sg13g2_buf_1 on vdd, code edges 50 ps at the buffer inputs.
 *   The divider is enabled for the whole run (its own en_div source), so that the only thing
-*   that wakes at ten is the dco; its enf (en_dco in the IP) follows the dco's en through a
-*   buffer of its own, as the top netlist gives it a driver of its own. Each clkN carries 20 fF, the divider's outputs 20 fF each.
+*   that wakes at ten is the dco. Each clkN carries 20 fF, the divider's outputs 20 fF each.
 *   No .ic: the dco's own start-up imbalance (XMku) starts the ring.
 *   Time step at most 2 ps (250 points a period at 2.0 GHz), so that single periods carry well
 *   under 0.05 % of time-step jitter: at 5 ps the fast corner's band 0 (the ring near the low end
@@ -76,7 +75,6 @@ Vl1 l1_i 0 pwl(0 {((floor(lca/2) - 2*floor(lca/4))*vdd)} {tup} {((floor(lca/2) -
 Vl2 l2_i 0 pwl(0 {((floor(lca/4) - 2*floor(lca/8))*vdd)} {tup} {((floor(lca/4) - 2*floor(lca/8))*vdd)} {tup+tr} {((floor(lcb/4) - 2*floor(lcb/8))*vdd)} {tdown} {((floor(lcb/4) - 2*floor(lcb/8))*vdd)} {tdown+tr} {((floor(lca/4) - 2*floor(lca/8))*vdd)})
 Vl3 l3_i 0 pwl(0 {((floor(lca/8) - 2*floor(lca/16))*vdd)} {tup} {((floor(lca/8) - 2*floor(lca/16))*vdd)} {tup+tr} {((floor(lcb/8) - 2*floor(lcb/16))*vdd)} {tdown} {((floor(lcb/8) - 2*floor(lcb/16))*vdd)} {tdown+tr} {((floor(lca/8) - 2*floor(lca/16))*vdd)})
 Xbuf_en en en_i vdd 0 sg13g2_buf_1
-Xbuf_enf enf en_i vdd 0 sg13g2_buf_1
 Xbuf_endiv endiv endiv_i vdd 0 sg13g2_buf_1
 Xbuf_b0 b0 b0_i vdd 0 sg13g2_buf_1
 Xbuf_b1 b1 b1_i vdd 0 sg13g2_buf_1
@@ -113,7 +111,7 @@ Cl6 clk6 0 20f
 Cl7 clk7 0 20f
 * the DCO's next stage: the first divide-by-2, its outputs loaded by an estimate of the second
 * divider's clock pair and wire (20 fF each)
-XD1 vcc 0 ibd endiv enf divp divn d1p d1n cml_div2
+XD1 vcc 0 ibd endiv divp divn d1p d1n cml_div2
 Cld1p d1p 0 20f
 Cld1n d1n 0 20f
 

@@ -69,8 +69,8 @@
 * specification's corners).
 * Loads: each block drives its real next stage plus 20 fF of wire on every CML output; fb drives
 * 30 fF plus four kit inverter inputs (an estimate of the TDC and BB-PFD inputs), as does each
-* recovery instance's output. Every control input (en, the dividers' enf, rstb, s0, s1) comes
-* from a kit buffer cell on vdd, enf from one of its own on en's source. Each block of the chain has its own supply meter (a 0 V source) so its power is
+* recovery instance's output. Every control input (en, rstb, s0, s1) comes from a kit buffer
+* cell on vdd. Each block of the chain has its own supply meter (a 0 V source) so its power is
 * measured.
 *
 * Time step: in the chain's runs at most 1/25 of an input period and at most 20 ps (tran step and
@@ -150,7 +150,6 @@ Brst rstx 0 V = {vdd}*0.5*(1+tanh((time-{trc})/{tedg}))
 Bs0  s0x 0 V = {vdd}*0.5*(tanh((time-{tsc1})/{tedg})-tanh((time-{tsc2})/{tedg}))
 Bs1  s1x 0 V = {vdd}*0.5*(1+tanh((time-{tsc2})/{tedg}))
 XBen en enx vdd 0 sg13g2_buf_1
-XBef enf enx vdd 0 sg13g2_buf_1
 XBr  rstb rstx vdd 0 sg13g2_buf_1
 XB0  s0 s0x vdd 0 sg13g2_buf_1
 XB1  s1 s1x vdd 0 sg13g2_buf_1
@@ -173,10 +172,10 @@ Cwip inp 0 20f
 Cwin inn 0 20f
 
 * the chain
-XD1 vcc_d1 0 ib en enf inp inn o1p o1n cml_div2
+XD1 vcc_d1 0 ib en inp inn o1p o1n cml_div2
 Cw1p o1p 0 20f
 Cw1n o1n 0 20f
-XD2 vcc_d2 0 ib en enf o1p o1n o2p o2n cml_div2
+XD2 vcc_d2 0 ib en o1p o1n o2p o2n cml_div2
 Cw2p o2p 0 20f
 Cw2n o2n 0 20f
 XLS vcc_ls vdd_ls 0 ib en o2p o2n c500 cml2cmos

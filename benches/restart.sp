@@ -15,10 +15,10 @@
 * inputs. s1 s0 = 01 (/5, N = 20, the IP's ratio). en_div drives both dividers' en, the level
 * shifter's en and the counter's rstb, as in circuits/pll.spice, through a kit sg13g2_buf_1 on
 * vdd from a smooth 0-to-vdd step (tanh, 40 ps from 10 to 90 %; a behavioural source puts no
-* breakpoints into the run). en_dco's schedule drives both dividers' enf (their output
-* followers, and with en_div low their latch preset) through a kit buffer of its own, as the top
-* netlist gives enf a driver of its own; measure.states tells a standby from a learning restart
-* by it. The source runs
+* breakpoints into the run). en_dco's schedule is written too, through a buffer of its own that
+* drives nothing in this chain (cml_div2 has no port on it today; a form with its followers and
+* latch preset on en_dco was built and withdrawn, docs/failures/cml-div2-preset-model-bench.md):
+* measure.states tells a standby from a learning restart by it. The source runs
 * throughout (the ring's own start after en_dco is the DCO's; 20 ns before en_div, as WAKE_N = 2
 * reference cycles give it, the ring runs at its frequency).
 *
@@ -98,10 +98,10 @@ Cwip inp 0 20f
 Cwin inn 0 20f
 
 * the chain
-XD1 vcc 0 ib en enf inp inn o1p o1n cml_div2
+XD1 vcc 0 ib en inp inn o1p o1n cml_div2
 Cw1p o1p 0 20f
 Cw1n o1n 0 20f
-XD2 vcc 0 ib en enf o1p o1n o2p o2n cml_div2
+XD2 vcc 0 ib en o1p o1n o2p o2n cml_div2
 Cw2p o2p 0 20f
 Cw2n o2n 0 20f
 XLS vcc vdd 0 ib en o2p o2n c500 cml2cmos

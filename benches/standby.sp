@@ -4,9 +4,7 @@
 * temperature), not a sign-off bench.
 *
 * Standby as the logic makes it (rtl/jetrelock_seq.sv, SLEEP): en_dco and en_div low (the ring's
-* tails, both cml_div2 (their tails on en_div, their output followers and latch preset on
-* en_dco, through an output inverter of its own as in the top netlist) and the level shifter
-* off, the counter held in reset, so fb stays low),
+* tails, both cml_div2 and the level shifter off, the counter held in reset, so fb stays low),
 * every code held, the bandgap and the DAC running; ref (the logic's clock) runs on. The codes
 * here: band 4 (b2), fine code 128 (t0 .. t7), l = 0, N = 20 (s0); the DAC's total varies by
 * 0.4 % over the codes (circuits/dco_dac.spice). Every logic net reaches its block through a
@@ -82,15 +80,14 @@ Xdrv_l1 l1_a hi vdd_buf 0 sg13g2_inv_1
 Xdrv_l2 l2_a hi vdd_buf 0 sg13g2_inv_1
 Xdrv_l3 l3_a hi vdd_buf 0 sg13g2_inv_1
 Xdrv_en_dco en_dco_a hi vdd_buf 0 sg13g2_inv_1
-Xdrv_enf enf_a hi vdd_buf 0 sg13g2_inv_1
 Xdrv_en_div en_div_a hi vdd_buf 0 sg13g2_inv_1
 Xdrv_s0 s0_a 0 vdd_buf 0 sg13g2_inv_1
 Xdrv_s1 s1_a hi vdd_buf 0 sg13g2_inv_1
 Xbgr vcc_bgr 0 ib_dac ib_div bgr
 Xdac vcc_dac vdd_dac 0 ib_dac b0_a b1_a b2_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a t8_a t9_a t10_a t11_a t12_a t13_a t14_a l0_a l1_a l2_a l3_a itune ineg dco_dac
 Xdco vcc_dco vdd_dco 0 itune ineg en_dco_a clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
-Xdiv1 vcc_div1 0 ib_div en_div_a enf_a divp divn d1p d1n cml_div2
-Xdiv2 vcc_div2 0 ib_div en_div_a enf_a d1p d1n d2p d2n cml_div2
+Xdiv1 vcc_div1 0 ib_div en_div_a divp divn d1p d1n cml_div2
+Xdiv2 vcc_div2 0 ib_div en_div_a d1p d1n d2p d2n cml_div2
 Xls vcc_ls vdd_ls 0 ib_div en_div_a d2p d2n c500 cml2cmos
 Xcnt vdd_cnt 0 c500 en_div_a s0_a s1_a fb div456
 Xtdc vdd_tdc 0 ref fb q0 q1 q2 q3 q4 q5 q6 tdc

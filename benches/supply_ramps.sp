@@ -18,8 +18,7 @@
 * chain does not toggle, and the first form of this deck, with the counter itself and ten
 * copies over 9 us, ran past the bench's 30 minutes at tt (make supply-ramps, 2026-12-20).
 * en (the logic's en_div, which reset holds high) comes through a kit buffer on vdd, so en rises
-* with vdd; the divider's enf (en_dco) through a buffer of its own on vdd as well. The second
-* divider's inputs stand for the first divider's outputs while the ring is
+* with vdd. The second divider's inputs stand for the first divider's outputs while the ring is
 * stopped: static CML levels that follow vcc (vcc - 0.80 V and vcc - 1.19 V, its high and low
 * level at tt, 0 V below), through 150 ohm, about a follower's output impedance. A supply ramps
 * while the ring is stopped.
@@ -48,8 +47,7 @@ Rsn sn d1n 150
 Cwd1p d1p vss 4.5f
 Cwd1n d1n vss 4.5f
 xben en vdd vdd vss sg13g2_buf_1
-xbef enf vdd vdd vss sg13g2_buf_1
-xdiv vcc vss ib en enf d1p d1n d2p d2n cml_div2
+xdiv vcc vss ib en d1p d1n d2p d2n cml_div2
 Cwd2p d2p vss 4.5f
 Cwd2n d2n vss 4.5f
 xls vcc vdd vss ib en d2p d2n c500 cml2cmos

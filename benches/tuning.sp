@@ -18,10 +18,7 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   reference diode and two replicas of it that stand for the second divider and the level
 *   shifter on the same line.
 *   Every digital input of dco_dac and dco's en is driven by a kit sg13g2_buf_1 on vdd, from a
-*   bench source that follows the code parameters (band, code, en). The divider's en and enf
-*   (en_dco in the IP) follow the dco's en, enf through a buffer of its own (Xbuf_enf): on the
-*   ring's buffer, the followers' switch gate slowed the ring's enable (design-failure note
-*   "Dividers: followers gated on en_dco and latches preset while off").
+*   bench source that follows the code parameters (band, code, en).
 *   dco load: each clkN 20 fF (estimate of the next stage); divp/divn drive the first cml_div2,
 *   whose outputs carry 20 fF each (estimate of the second divider's clock pair and wire).
 *   Start-up: each point's operating point is the disabled state (en low: ring and divider
@@ -120,7 +117,6 @@ Vl1 l1_i 0 {(floor(lc/2) - 2*floor(lc/4))*vdd}
 Vl2 l2_i 0 {(floor(lc/4) - 2*floor(lc/8))*vdd}
 Vl3 l3_i 0 {(floor(lc/8) - 2*floor(lc/16))*vdd}
 Xbuf_en en en_i vdd 0 sg13g2_buf_1
-Xbuf_enf enf en_i vdd 0 sg13g2_buf_1
 Xbuf_b0 b0 b0_i vdd 0 sg13g2_buf_1
 Xbuf_b1 b1 b1_i vdd 0 sg13g2_buf_1
 Xbuf_b2 b2 b2_i vdd 0 sg13g2_buf_1
@@ -157,7 +153,7 @@ Cl6 clk6 0 20f
 Cl7 clk7 0 20f
 * the DCO's next stage: the first divide-by-2, its outputs loaded by an estimate of the second
 * divider's clock pair and wire (20 fF each)
-XD1 vcc 0 ibd en enf divp divn d1p d1n cml_div2
+XD1 vcc 0 ibd en divp divn d1p d1n cml_div2
 Cld1p d1p 0 20f
 Cld1n d1n 0 20f
 

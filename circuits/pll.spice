@@ -9,20 +9,14 @@
 * with the inverted level (model/cosim.tcl -drive inverter). One inverter in place of the
 * kit buffer sg13g2_buf_1 that stood here before: the same output stage (the buffer's second
 * stage is this inverter's size: NMOS 0.74/0.13 um, PMOS 1.12/0.13 um), two MOSFETs a line
-* fewer, for a deck whose time is device evaluation (docs/failures/loop-bench-runtime.md). en_dco
-* has two of them, one for the ring's en and one for the dividers' enf (below): 27 inverters,
-* 54 MOSFETs in all.
+* fewer, 52 in all, for a deck whose time is device evaluation (docs/failures/loop-bench-runtime.md).
 *
 * Signal path (docs/architecture.md):
 *   bgr --ib_dac--> dco_dac --itune, ineg--> dco --divp/divn--> cml_div2 --> cml_div2 --> cml2cmos
 *       --ib_div--> (both cml_div2, cml2cmos)                          --> div456 --> fb
 *   ref, fb --> tdc (q0..q6) and bbpfd (up, dn) --> logic
 * The counter's asynchronous reset is the logic's en_div: the counter restarts when the dividers
-* are enabled. The dividers' output followers are switched by en_dco (cml_div2's enf, through
-* an output inverter of its own, Xdrv_enf: the followers' 80 um switch gate on the ring's en
-* driver slowed the ring's enable; design-failure note "Dividers: followers gated on en_dco and
-* latches preset while off"): off in standby, on with the ring before en_div rises, and with
-* en_div low they preset the dividers' latches.
+* are enabled.
 *
 * Wire loads between the blocks (estimates, not design elements; they go once the IP is drawn
 * and extracted): one Cw<net> to vss on each net that joins two blocks, from the floorplan
@@ -88,7 +82,6 @@ Xdrv_l1 l1_a l1_n vdd vss sg13g2_inv_1
 Xdrv_l2 l2_a l2_n vdd vss sg13g2_inv_1
 Xdrv_l3 l3_a l3_n vdd vss sg13g2_inv_1
 Xdrv_en_dco en_dco_a en_dco_n vdd vss sg13g2_inv_1
-Xdrv_enf enf_a en_dco_n vdd vss sg13g2_inv_1
 Xdrv_en_div en_div_a en_div_n vdd vss sg13g2_inv_1
 Xdrv_s0 s0_a s0_n vdd vss sg13g2_inv_1
 Xdrv_s1 s1_a s1_n vdd vss sg13g2_inv_1
@@ -98,8 +91,8 @@ Xbgr vcc vss ib_dac ib_div bgr
 Xdac vcc vdd vss ib_dac b0_a b1_a b2_a t0_a t1_a t2_a t3_a t4_a t5_a t6_a t7_a t8_a t9_a t10_a t11_a t12_a t13_a t14_a l0_a l1_a l2_a l3_a itune ineg dco_dac
 Xdco vcc vdd vss itune ineg en_dco_a clk0 clk1 clk2 clk3 clk4 clk5 clk6 clk7 divp divn dco
 * feedback divider: CML /2, /2, level shift, /4 /5 /6 counter
-Xdiv1 vcc vss ib_div en_div_a enf_a divp divn d1p d1n cml_div2
-Xdiv2 vcc vss ib_div en_div_a enf_a d1p d1n d2p d2n cml_div2
+Xdiv1 vcc vss ib_div en_div_a divp divn d1p d1n cml_div2
+Xdiv2 vcc vss ib_div en_div_a d1p d1n d2p d2n cml_div2
 Xls vcc vdd vss ib_div en_div_a d2p d2n c500 cml2cmos
 Xcnt vdd vss c500 en_div_a s0_a s1_a fb div456
 * phase detector: Vernier TDC beside the bang-bang PFD, on the same ref and fb

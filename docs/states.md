@@ -217,11 +217,8 @@ top netlist now takes them (689 s): each block's least and greatest figure over 
 corners (measure.states gather) equal to the table's at the digits shown; the drivers' own row
 is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before). Run again on
 2026-12-21 with the BB-PFD's clear on en_div (`make standby STATES_J=2`, 263 s of wall time, two
-runs at once): the bbpfd row was that run's. Run again on 2026-12-21 with the dividers'
-followers on en_dco (cml_div2's enf, off in standby) and their latch preset (`make standby
-STATES_J=1`, 429 s of wall time, three runs one after the other): the cml_div2 row, the
-level shifter's Vce and the totals are that run's, every other block's figure the same as the
-run before at the digits shown.
+runs at once): the bbpfd row and the totals are that run's, every other block's figure the
+same at the digits shown.
 
 | block, supply (uA) | tt | slow | fast |
 |---|---|---|---|
@@ -229,21 +226,19 @@ run before at the digits shown.
 | dco_dac, vcc (with the 150 uA reference) | 832 | 738 | 728 |
 | dco, vcc (the 16 followers) | 1901 | 1663 | 2212 |
 | dco, vdd (the 8 output buffers) | 970 | 626 | 1736 |
-| cml_div2, vcc, each (tails' 100 kohm, followers' 1 Mohm; 303 / 265 / 352 with the followers on) | 5.1 | 5.6 | 5.0 |
+| cml_div2, vcc, each | 303 | 265 | 352 |
 | cml2cmos, vdd (vcc: under 0.01) | 41 | 26 | 75 |
 | div456, vdd | 0.002 | 0.006 | 0.002 |
 | tdc, vdd | 89 | 78 | 103 |
 | bbpfd, vdd (with its clear: see below) | 0.005 | 0.009 | 0.006 |
 | kit inverters of the logic's nets, vdd | 0.0003 | 0.009 | 0.001 |
-| whole IP, vcc / vdd (uA) | 3055 / 1101 | 2692 / 730 | 3224 / 1914 |
-| **whole IP (mW)** | **8.96** | **7.22** | **10.87** |
-| the level shifter's HBTs, largest Vce (V) | 1.05 | 1.13 | 1.20 |
+| whole IP, vcc / vdd (uA) | 3650 / 1101 | 3210 / 730 | 3917 / 1914 |
+| **whole IP (mW)** | **10.45** | **8.46** | **12.69** |
+| the level shifter's HBTs, largest Vce (V) | 1.14 | 0.96 | 1.31 |
 
-Before the dividers' followers were switched the IP drew 10.45 / 8.46 / 12.69 mW (vcc 3650 /
-3210 / 3917 uA), the level shifter's largest Vce 1.14 / 0.96 / 1.31 V (its inputs now rest near
-vcc with the second divider's followers off). The standby saves 46 % of the locked power
-(16.46 mW at tt): the ring's followers and output buffers, the level shifter's inverters and
-the TDC's reference divider draw about 6.5 mW at tt for nothing; the DAC draws 2.1 mW so that the relock finds it settled.
+The standby saves a third of the locked power (16.46 mW at tt): the ring's followers and output
+buffers, the dividers' followers, the level shifter's inverters and the TDC's reference divider
+draw about 8 mW at tt for nothing; the DAC draws 2.1 mW so that the relock finds it settled.
 Each, with the gating it needs: docs/failures/standby-current.md. The BB-PFD draws leakage
 alone: its clear holds both flops' nodes driven while en_div is low. Before the clear it drew
 34 / 24 / 0.004 uA (whole IP 10.49 / 8.48 / 12.69 mW): its fb flop's floating edge node stayed
@@ -259,10 +254,8 @@ bandgap on ib; both cml_div2, the level shifter and the counter at /5, N = 20; a
 differential sine at the DCO's least swing at the corner, 355 / 340 / 360 mV p-p per side
 through 275 / 410 / 185 ohm; 20 fF on every CML output, 10 fF on c500, fb into 30 fF and four kit
 inverters; en_div on the dividers' en, the level shifter's en and the counter's rstb through a
-kit buffer; en_dco on both dividers' enf through a kit buffer of its own, as the top netlist
-gives it a driver of its own: their followers, and with en_div low their latch preset; en_dco's
-level also tells a standby from a learning restart). One transient from the DC standby state
-(en_dco and en_div low), 14 releases of
+kit buffer; en_dco's schedule written beside it, which tells a standby from a learning
+restart). One transient from the DC standby state (en_dco and en_div low), 14 releases of
 en_div, each followed by 35 ns of running: from the DC state (dc: en_dco at 2 ns, en_div at
 22 ns, the wake after a long standby), eight learning restarts (l20: en_div off 20 ns, en_dco
 high) at release phases 0 to 7/8 of a DCO period, four standbys of 100 ns (s100: en_dco off
@@ -272,42 +265,39 @@ the phase: the release less the source pair's last rising zero crossing (the cro
 nominal grid by about 8 ps, the source's RC, so the nominal phase 0 reads 487 to 495 ps); grid:
 twake + phase, the first fb edge counted from that source edge. Every release's fb stayed low
 while en_div was low and its later fb periods held 20 source periods (count_ok_all 1 at every
-corner).
-
-Run: `make restart STATES_J=1`, 2026-12-21, cml_div2 with its followers on enf and its latch
-preset (the 44-device form, before XRFO across the followers' switch), schematic, tt, slow and fast at their own
-temperatures (27, 125, -40 C), 1502 s of wall time on one thread (three runs one after the
-other, on a machine loaded by other work).
+corner). Run: `make restart`, 2026-12-21, today's cml_div2 (no latch preset), tt, slow and fast
+at their own temperatures (27, 125, -40 C), 739 s on one thread (three runs one after the
+other).
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| twake, least .. greatest over all releases (ns) | 7.727 .. 8.150 | 8.178 .. 8.588 | 5.489 .. 5.911 |
-| twake's spread over all releases (ps) | 424 | 410 | 422 |
-| **spread over off-times at one phase** (dc, 20 ns, 100 ns, 1 us; ps) | **3.4** | **7.8** | **3.2** |
-| source edges that the first fb edges fall on (grid levels) | 2 | 2 | 2 |
-| widest spread of grid within one level (ps) | 10.2 | 30.9 | 9.6 |
+| twake, least .. greatest over all releases (ns) | 6.965 .. 8.454 | 8.297 .. 9.955 | 5.436 .. 7.322 |
+| twake's spread over all releases (ps) | 1489 | 1658 | 1886 |
+| **spread over off-times at one phase** (dc, 20 ns, 100 ns, 1 us; ps) | **950** | **1427** | **983** |
+| source edges that the first fb edges fall on (grid levels) | 4 | 4 | 5 |
+| widest spread of grid within one level (ps) | 31.8 | 16.7 | 10.0 |
 
-At phase 0 the first fb edge came, at tt, 7.910 ns after en_div from the DC state, 7.907 ns
-after a 20 ns learning restart, 7.908 ns after a 100 ns standby and 7.909 ns after a 1 us one
-(slow: 8.241 / 8.234 / 8.237 / 8.240 ns; fast: 5.733 / 5.730 / 5.731 / 5.731 ns), and at the
-other phases the learning restart and the 100 ns standby agree within 3 ps at every corner.
-The off-time, the dividers' history, no longer moves the first edge: the preset puts every latch
-in the same state before each release. What is left is the release phase on the DCO's grid:
-over the phases the first fb edge falls on one of two source edges one DCO period apart (the
-release before or after the edge that the first latch resolves on: at tt phases 54 to 180 ps
-give grid 7.90 ns, 243 to 492 ps 8.39 ns), so twake spans 0.41 to 0.42 ns over the phases, under
-one DCO period (0.5 ns), and within one source edge the first edge moves by 10 / 31 / 10 ps (the
-first latch's resolution as the release nears its clock edge; slow the widest). No divider
-preset removes that part: the release is timed by the reference, and a wake's ring starts at
-no fixed phase to it. In the learning restart the loop is locked, so the release has the lock's
-phase each time; a wake's first edge can come up to one DCO period (25 TDC steps) from the
-learned one, which the loop pulls in. Before the preset (today's dividers until this change,
-the same bench, 2026-12-21, 739 s): twake 6.965 .. 8.454 / 8.297 .. 9.955 / 5.436 .. 7.322 ns,
-spread over off-times at one phase 950 / 1427 / 983 ps, 4 / 4 / 5 grid levels: the latches
-rested with both collectors at vcc, so each divide-by-2 started in either of its phases and the
-chain's 500 MHz output in any of four.
+At phase 0 the first fb edge came, at tt, 6.972 ns after en_div from the DC state, 7.907 ns
+after a 20 ns learning restart, 6.965 ns after a 100 ns standby and 7.909 ns after a 1 us one
+(slow: 9.179 / 9.175 / 9.177 / 9.179 ns; fast: 7.200 / 6.709 / 6.217 / 7.198 ns); at slow the
+same phase agrees within 5 ps but other phases do not (9.115 to 9.955 ns over the learning
+restarts' phases against 9.538 and 9.779 ns after the standbys at 1/4 and 3/4). With en low the
+latches' tails are off and both collectors of every latch rest at vcc, so each divide-by-2
+starts in either of its phases and the chain's 500 MHz output in any of four: which input edge
+the counter counts first depends on the dividers' history, and the offset that the learning
+restart learns is not the one every wake repeats. The dividers' latch preset (with their
+followers gated on en_dco) brought this within 4.7 / 7.5 / 3.3 ps in its first form and 3.4 /
+7.8 / 3.2 ps in its second (the same bench, 2026-12-21; over the release phase the first edge
+then fell on one of two DCO edges, twake over 0.41 to 0.42 ns, within 10 / 31 / 10 ps of each)
+and was built and withdrawn three times (docs/failures/cml-div2-preset-model-bench.md).
 
-MODEL_TWAKE_PLACEHOLDER
+The model's twake is one figure a corner, from the model bench's chain deck (benches/blocks.tcl:
+circuits/pll.spice with its wire-load estimates, the extracted DCO at the 2.0 GHz code, en_div
+20 ns after the DCO's enable, as a wake releases it): 7.96 / 9.04 / 5.56 ns at tt / slow / fast
+(`signoff sim signoff/jetrelock.toml model --corner C`, 2026-12-21). It lies inside this bench's
+spread at each corner (this bench's loads are heavier than the top netlist's wire estimates), and
+it is that release's, not every wake's: a real wake's first edge may come as far from it as
+the spread above (0.95 / 1.43 / 0.98 ns at one phase, two to three DCO periods).
 
 ## Wake and relock on transistors (make loop-wake)
 

@@ -170,9 +170,9 @@ XRFO) stalls the restart bench at tt, where the one without XRFO ran. Each failu
 in the three tries (the noise deck's held points, the tuning decks' operating points, the
 restart's transient) was in the bandgap's XQ3, with a divider netlist that moves nothing in the
 bandgap: the decks' convergence there is at its edge, and which divider netlist trips it is
-chance. The design and its deck changes stay in this branch's
-history (the commit "cml_div2: followers gated on a new port enf ..." and the one after it,
-with its figures), reverted in the commit after them. Not run on it: the sequencer's release
+chance. The design and its deck changes stay in the history (commits
+56c54f6, the netlist and every deck, and 17eeab0, XRFO and the figures), reverted in the commit
+after them: the dividers are as they were. Not run on it: the sequencer's release
 (no change was needed: at slow the first fb edge 8.10 ns after en_div comes 1.90 ns early at
 the rising-edge release, under a quarter period, and at fast 5.56 ns gives the falling-edge
 move as today), the loop bench, and the model bench at tt with XRFO.

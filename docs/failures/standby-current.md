@@ -48,10 +48,7 @@ self-biased or resistively loaded keeps its current.
   vdd / 82 kohm, 15 uA, in each feedback resistor and take the block to 152 devices.)
 - cml_div2 followers: the same hv-NMOS switch under each follower's pull-down (gate en), two per
   divider; saves about 0.6 mA of vcc. The next stage's input pair then sits with its bases near
-  vcc and its tails off: its Vce stays low. (Made, 2026-12-21: one shared hv switch under both
-  pull-downs on a new port enf from en_dco, with the latch preset; `make standby STATES_J=1`:
-  each divider 5.1 / 5.6 / 5.0 uA, the IP 8.96 / 7.22 / 10.87 mW, the level shifter's largest
-  Vce 1.05 / 1.13 / 1.20 V; docs/states.md, "Standby current".)
+  vcc and its tails off: its Vce stays low.
 - cml2cmos: make the self-biased stage a kit sg13g2_nor2_1 (`XIA y g enb vdd vss
   sg13g2_nor2_1`) with enb from a kit sg13g2_inv_1 on en: with en low y is 0, the feedback
   pulls g to 0 and both inverters are static, 0 uA; the NOR's threshold and gain differ from
