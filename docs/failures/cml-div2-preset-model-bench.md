@@ -105,8 +105,9 @@ on en supplied from enf, lv pmos 1/0.13 um with source and well on enf over the 
 0.5/0.13 um, 250 kohm rhigh from x to vss; two hv switches 2/0.45 um on x pulling about 60 uA
 through 33 kohm into mp and sn; dummies of that resistor and switch, gates on vss, on mn and
 sp; 100 kohm rhigh on each tail switch; 44 devices) and enf on an output driver of its own in
-the top netlist (a second sg13g2_inv_1 on en_dco_n) and on a kit buffer of its own in every
-deck (tuning, dco_settle, dividers, standby, supply_ramps, restart). Measured (schematic
+the top netlist (a second sg13g2_inv_1 on en_dco_n) and on a kit cell of its own in every
+deck (a buffer in tuning, dco_settle, dividers, supply_ramps and restart, an inverter in
+standby, as the top netlist). Measured (schematic
 dividers; each `signoff sim` run as noted, 2026-12-21):
 - Dividers bench (`signoff sim signoff/jetrelock.toml dividers --corner C`, no node hints),
   tt / slow / fast: fmax 3.4 / 2.8 / 4.2 GHz, every point passing, recovery 9 cases and 0
@@ -168,14 +169,17 @@ this time, so the failure of the second try is gone.
 and the spur row at fast does not; and the netlist that the model bench ran to its end (with
 XRFO) stalls the restart bench at tt, where the one without XRFO ran. Each failure to converge
 in the three tries (the noise deck's held points, the tuning decks' operating points, the
-restart's transient) was in the bandgap's XQ3, with a divider netlist that moves nothing in the
-bandgap: the decks' convergence there is at its edge, and which divider netlist trips it is
-chance. The design and its deck changes stay in the history (commits
+restart's transient) was in the bandgap's XQ3, whose netlist none of the changes touched: the
+decks' convergence there is at its edge, and no single part of the change was found to be what
+trips it (the second try above). The design and its deck changes stay in the history (commits
 56c54f6, the netlist and every deck, and 17eeab0, XRFO and the figures), reverted in the commit
-after them: the dividers are as they were. Not run on it: the sequencer's release
-(no change was needed: at slow the first fb edge 8.10 ns after en_div comes 1.90 ns early at
-the rising-edge release, under a quarter period, and at fast 5.56 ns gives the falling-edge
-move as today), the loop bench, and the model bench at tt with XRFO.
+after them: the dividers are as they were. The sequencer's release was read against the
+chain deck's figures, not run (the logic bench was not needed: no change to the logic): at tt
+and fast the first fb edge came where it comes today (7.96 and 5.56 ns after en_div), and at
+slow 8.10 ns after it, 1.90 ns before the compared reference edge at the rising-edge release,
+under the quarter period that would move the release, so the release and the learning restart
+fit as they are; relock at slow rose from 0.373 to 0.423 us, within its row. Not run: the loop
+bench, and the model bench at tt with XRFO.
 
 **What it needs.** The bandgap's XQ3 made to converge in these decks whatever the rest of the
 netlist (its operating point and its transient; see the design-failure note on the bandgap's
