@@ -286,8 +286,10 @@ latches' tails are off and both collectors of every latch rest at vcc, so each d
 starts in either of its phases and the chain's 500 MHz output in any of four: which input edge
 the counter counts first depends on the dividers' history, and the offset that the learning
 restart learns is not the one every wake repeats. The dividers' latch preset (with their
-followers gated on en_dco) brought this within 4.7 / 7.5 / 3.3 ps in its first form (the same
-bench, 2026-12-21) and was built and withdrawn twice (docs/failures/cml-div2-preset-model-bench.md).
+followers gated on en_dco) brought this within 4.7 / 7.5 / 3.3 ps in its first form and 3.4 /
+7.8 / 3.2 ps in its second (the same bench, 2026-12-21; over the release phase the first edge
+then fell on one of two DCO edges, twake over 0.41 to 0.42 ns, within 10 / 31 / 10 ps of each)
+and was built and withdrawn three times (docs/failures/cml-div2-preset-model-bench.md).
 
 The model's twake is one figure a corner, from the model bench's chain deck (benches/blocks.tcl:
 circuits/pll.spice with its wire-load estimates, the extracted DCO at the 2.0 GHz code, en_div
