@@ -17,6 +17,7 @@ architecture and interface conventions", section "Signal conventions".
 | flow/rc_extract.tcl | OpenRCX extraction at the maximal or minimal interconnect corner |
 | flow/corner_report.tcl | the sign-off timing session: worst setup and hold slack at each corner, the DAC lines' arrival, the Gray crossing's paths, the electrical, pulse-width and unconstrained checks (6_corners_nom.rpt, 6_corners_rc.rpt) |
 | flow/equiv.tcl | formal equivalence of RTL, synthesised and routed netlists (Yosys: signals paired by name, equiv_make, proved by induction, equiv_induct) |
+| flow/equiv_step.tcl | by hand, not run by the flow: the RTL against the synthesis with every register paired (claims for the removed and merged ones), the base from reset proved by SAT, the step as one miter for yosys-abc; no verdict on the step yet |
 | flow/run.tcl | `tclsh flow/run.tcl ?-work DIR? ?-keep? ?-cores N? ?-from STEP? ?-only STEP[,STEP]?`: the flow, then every check side by side, into build/flow |
 | benches/flow.tcl, measure/flow.py | the bench: runs flow/run.tcl and prints the figures; `make flow` runs it by hand |
 
@@ -105,7 +106,16 @@ architecture and interface conventions", section "Signal conventions".
   report gives each pair's paired and unproven signals (equiv_PAIR_matched,
   equiv_PAIR_unproven), and a pair not proved counts in `equiv_fail`. The RTL against the
   synthesis is not proved (the design-failure note "flow: the RTL's equivalence with the
-  synthesis, not proved"): it stays a failing item, pending.
+  synthesis, not proved"): it stays a failing item, pending. Two gaps of this check are known
+  there: a register that resets to 1 gets its wire, but the clean-up drops it (an inversion
+  that drives nothing), so those 44 registers are not paired; and the induction's base (the
+  reset) is argued, not proved. flow/equiv_step.tcl (by hand) closes both for the RTL pair:
+  all 830 of the RTL's flops and latches paired (55 shown constant and the rest named or
+  equal to a named register, by claims that are proved like any pair), 1,187 pairs, and the
+  base proved by Yosys's sat from any state of both designs with rst_n low and clk toggled
+  over 8 steps (25 to 37 s). Its step, through the sequencer's three multipliers, gave no
+  verdict in any form tried (Yosys's induction, yosys-abc's iprove on the one-step miter,
+  dprove on the output miter; runs of 2026-12-21 on one core, in the note).
 - Gate-level cases: benches/logic_gates.tcl on this run's routed netlist (the logic bench's
   Icarus cases, zero delay; the cases built without the calibration at reset on the flow's
   synthesis at their parameters), each log compared with the RTL's line for line, the outputs'
