@@ -62,7 +62,7 @@ The closed loop's table below is of that run too. New or changed since the runs 
 | bbpfd | decision's turn (ps), settled after the later edge (ns), later edge to reset (ps), reset width (ps) | +2.22, 0.533, 361, 350 | +3.05, 0.744, 506, 494 | +1.80, 0.366, 264, 252 | schematic, the bbpfd bench by hand, 2026-12-21 (before the clear: +1.77 / +2.70 / +1.42 ps, 320 / 452 / 234 ps to reset) |
 | bbpfd | wrong decisions among the first 8 after a restart, worst of 8 restarts (first fb edge 4.2, 3.3, 1.9, 0.34, 0.04 ns early; 0.3, 1.7, 2.5 ns late) | 0 | 0 | 0 | schematic, the bbpfd_wake bench, the CI run (with the clear left out, the planted fault: 8 at every corner) |
 | bbpfd | standby current, vdd (uA) | 0.005 | 0.009 | 0.006 | schematic, `make standby` by hand, 2026-12-21 (34 / 24 / 0.004 uA before the clear: its fb flop's floating edge node) |
-| whole analog IP | standby power (mW) | 10.45 | 8.46 | 12.69 | schematic, same run |
+| whole analog IP | standby power (mW) | 4.54 | 3.80 | 4.72 | schematic, `make standby`, 2026-12-21, with the DCO's standby switches (10.45 / 8.46 / 12.69 before them) |
 | dividers, model | first fb edge after en_div, en_div 20 ns after en_dco (ns) | 7.96 | 9.04 | 5.56 | schematic and extracted, the model bench's chain deck, the CI run |
 | model | cold start (us), relock after 10 C (us) | 6.692, 0.193 | 6.032, 0.363 | 8.342, 0.153 | model, the CI run |
 | model | bandwidth (MHz), peaking (dB) after trim | 2.938, 0.207 | 3.004, 0.264 | 3.378, 0.421 | model, the CI run |
@@ -204,9 +204,9 @@ Runs of the make targets of 2026-12-20 (docs/states.md has every figure and the 
 | cml2cmos | largest Vce of the pair while the supplies ramp (V; model limit 1.6) | 1.570 | 1.379 | **1.690** | schematic, same run (docs/failures/cml2cmos-ramp-vce.md) |
 | bbpfd | first decision after 2 us of standby right, fb back 3.3 / 1.9 / 0.34 ns early, 0.3 / 1.7 ns late | yes at every offset | the same | the same | schematic, `make bbpfd-wake`, 2026-12-21, with the clear on en_div (before it, 2026-12-20: no / no / no, yes / yes; docs/failures/bbpfd-wake-stale-reference.md) |
 | bbpfd | wrong decisions of the first 8 after the wake, fb back 3.3 or 1.9 ns early | 0 | 0 | 0 | schematic, same run (8 / 8 / 8 before the clear) |
-| whole analog IP | standby power, en_dco and en_div low, ref running (mW) | **10.49** | **8.48** | **12.69** | schematic, `make standby` (locked at 2.0 GHz, tt: 16.46) |
-| whole analog IP | standby current, vcc / vdd (mA) | 3.650 / 1.134 | 3.210 / 0.754 | 3.917 / 1.914 | schematic, same run |
-| dco | standby current: followers (vcc), output buffers (vdd) (mA) | 1.901, 0.970 | 1.663, 0.626 | 2.212, 1.736 | schematic, same run (docs/failures/standby-current.md) |
+| whole analog IP | standby power, en_dco and en_div low, ref running (mW) | **4.54** | **3.80** | **4.72** | schematic, `make standby`, 2026-12-21, with the DCO's standby switches (before them 10.49 / 8.48 / 12.69; locked at 2.0 GHz, tt: 16.46) |
+| whole analog IP | standby current, vcc / vdd (mA) | 1.753 / 0.130 | 1.549 / 0.104 | 1.712 / 0.178 | schematic, same run |
+| dco | standby current, vcc / vdd (uA; the followers' and buffers' 1.901 / 0.970, 1.663 / 0.626, 2.212 / 1.736 mA before the switches) | 3.7 / -0.01 | 2.3 / -0.10 | 6.5 / -0.005 | schematic, same run (docs/states.md, "Standby current") |
 | dco_dac, bgr | standby current, vcc (mA) | 0.832, 0.312 | 0.738, 0.279 | 0.728, 0.274 | schematic, same run |
 | cml_div2 (each), cml2cmos, tdc | standby current (mA) | 0.303, 0.041, 0.089 | 0.265, 0.026, 0.078 | 0.352, 0.075, 0.103 | schematic, same run |
 
