@@ -95,7 +95,10 @@
 *   ring pairs' differential crossings 3.30 / 1.70 ps, single-ended ring nodes 3.42 / 2.22,
 *   the buffer's first stage (follower to x) adds 1.64 / 1.16, the second inverter's threshold
 *   against x's self-bias point 2.20 / 2.33; clk 2.91 / 2.72 ps, the row 4.69 to 10.14 /
-*   3.39 to 10.59 ps. The row needs about 1.1 ps at clk: the ring alone is over it. The best
+*   3.39 to 10.59 ps. With the standby switches (the eight first inverters on one footer), the
+*   same ten samples on the drawn block's extraction (`signoff sim signoff/jetrelock.toml phases
+*   --corner tt -j 2`, 2026-12-21, 553 s on two threads): 2.69 to 10.04 ps, 6 over 5 ps (7
+*   before). The row needs about 1.1 ps at clk: the ring alone is over it. The best
 *   buffer tried, both inverters wider at minimum length (commented out after dco_buf, not
 *   drawn), gives 2.62 to 7.23 ps on this schematic.
 *   Enable: en (1.2 V logic, high = run) opens the eight tail switches, the followers' two

@@ -148,7 +148,7 @@ agreement row missed there (20.07 %, the CI script's run of e9b9932).
 | dco + dco_dac | frequency error 20 ns after enable (%) | 0.0028 | 0.0014 | 0.0022 | schematic, benches/dco_settle.sp by hand at 2 ps steps (tt band 1, slow band 3, fast band 0, codes 96 and 160), `python3 -m measure.settle` |
 | dco + dco_dac | frequency error 20 ns after a 64-code step, up / down (%) | 0.0018 / 0.0029 | 0.0007 / 0.0013 | 0.0095 / 0.0024 | schematic, same runs |
 | dco_dac | gate line's time constant over the codes (ns) | 5.2 to 5.5 | 6.8 to 7.0 | 4.3 to 4.6 | schematic, a small-signal run by hand (1 uA AC into ib, tau = 1 / (2 pi f-3dB); bands 0, 3, 7) |
-| dco | largest error of adjacent phase spacing at 2.0 GHz, no trim (ps; limit 5) | 3.39 to 10.58 over 10 mismatch samples (unmet); 0.39 without mismatch | | | extracted, the phases bench in the CI run (samples); without mismatch a hand run of benches/phases.sp |
+| dco | largest error of adjacent phase spacing at 2.0 GHz, no trim (ps; limit 5) | 3.39 to 10.58 over 10 mismatch samples (unmet); 0.39 without mismatch; with the DCO's standby switches 2.69 to 10.04 (6 over; the phases bench by hand, 2026-12-21) | | | extracted, the phases bench in the CI run (samples); without mismatch a hand run of benches/phases.sp |
 | tdc | mean step (ps) | 20.11 | 22.05 | 18.05 | schematic, `signoff sim signoff/jetrelock.toml tdc --corner tt,slow,fast` by hand |
 | tdc | centre, t(fb) - t(ref) at the 3 -> 4 code (ps) | +1.94 | -1.95 | +6.07 | schematic, same runs |
 | tdc | monotonic (up and down sweeps) | 1 | 1 | 1 | schematic, same runs |
@@ -164,9 +164,11 @@ agreement row missed there (20.07 %, the CI script's run of e9b9932).
 The DCO is drawn (layout/dco.tcl; picture below) and judged on its own in signoff/dco.toml:
 zero errors in the kit's DRC deck, an LVS match against circuits/dco.spice, the extraction, and
 its row (the block alone reaches 2.68 GHz at slow against 2.4), SIGNOFF PASS in the CI run, where
-its layout fault (the buffers' coupling capacitor drawn 5 um square) was caught by LVS. 146
-devices (144 instances, two of them m=2); 72.6 um x 213.7 um, 15,510 um2 (reported only); extracted wiring: ring nodes 12.35 to
-12.40 fF each, buffer gate nodes 7.72 to 7.75 fF. The ring was redesigned for that extraction:
+its layout fault (the buffers' coupling capacitor drawn 5 um square) was caught by LVS. 149
+devices (147 instances, two of them m=2) with the standby switches and the hv tail switches
+(`signoff run signoff/dco.toml` by hand, 2026-12-21: PASS, the fault caught); 80.4 um x
+239.9 um, 19,286 um2 (reported only); extracted wiring: ring nodes 12.35 to 12.40 fF each,
+buffer gate nodes 7.97 to 7.99 fF (7.72 to 7.75 before the switches). The ring was redesigned for that extraction:
 twice the current at half the load (the slow corner's top was 2.46 GHz before), both tail
 mirrors of one kind (npn13G2v with the same degeneration), two identical followers on every ring
 node, and buffers whose input corner lies near 0.2 GHz (docs/failures/dco-extraction-margin.md);

@@ -129,7 +129,9 @@ What was simulated (schematic, the runs of this file's sections):
   bandgap has no vdd connection;
 - the DAC's gate line with the bandgap, vcc and vdd ramping together in 100 ns (lean decks by
   hand, 2026-12-21: the bandgap block with its three ib_div diodes and dco_dac at band 4 code 128
-  into fixed 1.0 / 0.9 V); the standby bench ramps every supply together in 20 ns.
+  into fixed 1.0 / 0.9 V); the standby bench ramps every supply together in 20 ns;
+- the DCO with the bandgap and the DAC, vcc ramping in 100 ns and 10 ns with vdd absent (the
+  subsection below): every thin-oxide terminal within 1.24 V and every hv switch within 2.09 V.
 
 ### The DCO with vcc up and vdd absent (lean deck by hand)
 
