@@ -48,26 +48,28 @@
 *   100/0.45 for the former 10/0.13's drop: 88 against 83 Ohm at slow, 49 against 61 at tt, 29
 *   against 51 at fast (25 mV of Vds, gate at vdd; DC by hand, 2026-12-21), so the switches
 *   still drop about 10 to 25 mV, alike in tails and diodes (the share that sets the frequency
-*   depends on tails and diodes matching). Their gates load en with about 2.7 pF in all (with the
-*   standby switches): en is driven by a kit sg13g2_inv_16 in the top netlist.
+*   depends on tails and diodes matching). Their gates and the standby switches' load en with
+*   about 2.7 pF (by their gate areas, not measured): en is driven by a kit sg13g2_inv_16 in
+*   the top netlist.
 *   Emitter followers (dco_fol): npn13G2 with an rppd pull-down (w=0.5u l=28u, about 14.5 kOhm,
-*   about 0.10 mA from about 1.5 V) to a standby switch's drain (fs). Two on every ring node: one drives that phase's output
-*   buffer (e1..e8), the other the divider: stage 4's pair is divp/divn (CML interface: high
-*   level vcc - 0.80 to 0.85 V), the other six (g1..g3, g5..g7) are identical dummies. So every
-*   ring node carries the same two follower bases and every buffer the same follower, and the
-*   divider's switching input current reaches the ring only through its own followers. rppd,
-*   not rhigh, for the pull-downs: rhigh's sheet moves by 2300 ppm/K (the kit's tc1) against
-*   rppd's 170, so the followers' current, and with it their falling edges (slewed by that
-*   current; they make every clk falling edge), hold over temperature. A follower's rising
+*   about 0.10 mA from about 1.5 V) to a standby switch's drain (fs). Two on every ring node: one
+*   drives that phase's output buffer (e1..e8), the other the divider: stage 4's pair is divp/divn
+*   (CML interface: high level vcc - 0.80 to 0.85 V), the other six (g1..g3, g5..g7) are identical
+*   dummies. So every ring node carries the same two follower bases and every buffer the same
+*   follower, and the divider's switching input current reaches the ring only through its own
+*   followers. rppd, not rhigh, for the pull-downs: rhigh's sheet moves by 2300 ppm/K (the kit's
+*   tc1) against rppd's 170, so the followers' current, and with it their falling edges (slewed by
+*   that current; they make every clk falling edge), hold over temperature. A follower's rising
 *   edge, which makes its clk's rising edge, adds 0.1 ps of position sigma under mismatch (the
 *   phase-spacing split below).
 *   Standby switches of the followers: XSfa under the eight buffer followers' pull-downs (net fa)
 *   and XSfb under the eight divider and dummy followers' (fb), each an sg13_hv_nmos W=200u
 *   L=0.45u, gate en. Two groups, not one, so that the divider's switching input current reaches
 *   the buffer followers through no shared node. Each carries about 0.8 to 1.1 mA and drops
-*   20 / 32 / 14 mV at tt / slow / fast (the lean deck of the enable below), which moves the
+*   20 / 32 / 14 mV at tt / slow / fast (the wake's lean deck below), which moves the
 *   followers' current by about 2 % and their levels by well under 1 mV. In standby the
-*   followers' emitters float to about 2.24 V (tt), so the switches are hv devices.
+*   followers' emitters float to 2.18 / 2.24 / 2.61 V (slow / tt / fast, the same deck's
+*   operating point), so the switches are hv devices.
 *   Output buffers (dco_buf): cap_cmim coupling (6 um x 6 um, about 55 fF), rhigh feedback
 *   (w=0.5u l=30u, about 82 kOhm) self-biasing a first inverter (2/4 um, its nmos source on bs,
 *   the footer's drain, its body at vss), then a second inverter
@@ -80,14 +82,15 @@
 *   at 2.0 GHz at every corner (ideal-current deck, s at 2.0 GHz, 20 fF on clkN).
 *   Buffers' footer: XSb, one sg13_lv_nmos W=36u (gate en) under the eight first inverters'
 *   sources (net bs); they draw about 0.4 to 0.7 mA together through it, 7 / 7 / 10 mV of drop
-*   at tt / slow / fast (the lean deck of the enable below). In standby clkN rests low; g, x and
+*   at tt / slow / fast (the wake's lean deck below). In standby clkN rests low; g, x and
 *   bs are left on leakage: at its DC balance bs sits at about 0.89 V and g and x (joined by the
 *   feedback resistor) at 1.05 / 1.11 / 1.16 V (slow / tt / fast), but the followers' emitters,
 *   rising as their switches open, charge that island through the capacitors until P1's drain
 *   junction holds x about a junction over vdd: 1.48 to 1.51 V in the standby bench (make
-*   standby, 2026-12-21), under the kit's thin-oxide |VGS| of 1.65 V at 125 C. A footer, not a header in vdd's line: with a header the step of en's wake, coupled
-*   through the capacitor, would drive g below vss (a stand-in slice's estimate, -0.3 to -0.46 V;
-*   not built on this block).
+*   standby, 2026-12-21), under the kit's thin-oxide |VGS| of 1.65 V at 125 C. A footer, not a
+*   header in vdd's line: with a header the step of en's wake, coupled through the capacitor,
+*   would drive g below vss (a stand-in slice's estimate, -0.3 to -0.46 V; not built on this
+*   block).
 *   Phase spacing under mismatch (the specification's row: 5 ps in each of ten samples at tt;
 *   unmet, see the design-failure note on the phases' spacing under mismatch, third attempt):
 *   the phases bench with every node along each phase's path written, its ten samples at tt
@@ -101,24 +104,24 @@
 *   before). The row needs about 1.1 ps at clk: the ring alone is over it. The best
 *   buffer tried, both inverters wider at minimum length (commented out after dco_buf, not
 *   drawn), gives 2.62 to 7.23 ps on this schematic.
-*   Enable: en (1.2 V logic, high = run) opens the eight tail switches, the followers' two
-*   switches and the buffers' footer when low: the ring stops with its collectors at vcc, the
-*   followers and the buffers' first inverters draw no current (DCO in standby, lean deck below:
-*   under 4 uA from vcc besides the tuning currents, under 0.1 uA from vdd), while dco_dac keeps sourcing
-*   itune and ineg into the two mirror diodes, which stay biased. So nothing in the DAC moves on
-*   enable. A first cut pulled both mirror lines to vss through thin-oxide devices instead, which
-*   put the DAC's sources into triode and kicked its shared gate line on every enable: a 1.5 %
-*   frequency creep over tens of nanoseconds (see the design-failure note on the closed loop's
-*   preset settling).
-*   Wake (lean deck by hand, 2026-12-21: the drawn block's extraction, ideal tuning currents at
-*   s = 0.60, en through a kit sg13g2_inv_16 from the DC standby state, 20 fF on each clkN): en
-*   rises 10 to 90 % in 0.6 to 1.0 ns; every clk first goes high once for 0.47 to 0.80 ns, 0.09 to
-*   0.19 ns after en's midpoint (the footer turns the first inverter on while g still rests at
-*   1.1 V; g's Miller kick then ends the pulse), then swings in one or two partial cycles while g
-*   returns to its self-bias point, and goes rail to rail from 3.7 to 3.9 / 4.6 to 4.9 / 3.9 to
-*   4.1 ns after en's midpoint at tt / slow / fast (clk0 and clk4). From g and x at 1.5 V (the
-*   standby bench's state) the first pulse lasts 2.3 to 3.5 ns at tt and slow (0.55 to 0.67 at
-*   fast) and the clks go rail to rail from 2.8 to 3.0 / 3.8 to 4.1 / 2.1 to 2.3 ns.
+*   Enable: en (1.2 V logic, high = run) opens the eight tail switches, the followers' two switches
+*   and the buffers' footer when low: the ring stops with its collectors at vcc, the followers and
+*   the buffers' first inverters draw no current (the DCO in the standby bench, make standby,
+*   2026-12-21: 2.3 to 6.5 uA from vcc besides the tuning currents, under 0.11 uA from vdd, over the
+*   three corners), while dco_dac keeps sourcing itune and ineg into the two mirror diodes, which
+*   stay biased. So nothing in the DAC moves on enable. A first cut pulled both mirror lines to vss
+*   through thin-oxide devices instead, which put the DAC's sources into triode and kicked its
+*   shared gate line on every enable: a 1.5 % frequency creep over tens of nanoseconds (see the
+*   design-failure note on the closed loop's preset settling).
+*   Wake (lean deck by hand, 2026-12-21: the drawn block's extraction, ideal tuning currents at s =
+*   0.60, en through a kit sg13g2_inv_16 from the DC standby state, 20 fF on each clkN): en reaches
+*   90 % of vdd 0.6 to 1.0 ns after its midpoint; every clk first goes high once for 0.47 to 0.80
+*   ns, 0.09 to 0.19 ns after en's midpoint (the footer turns the first inverter on while g still
+*   rests at 1.1 V; g's Miller kick then ends the pulse), then swings in one or two partial cycles
+*   while g returns to its self-bias point, and goes rail to rail from 3.7 to 3.9 / 4.6 to 4.9 / 3.9
+*   to 4.1 ns after en's midpoint at tt / slow / fast (clk0 and clk4). From g and x at 1.5 V (the
+*   standby bench's state) the first pulse lasts 2.3 to 3.5 ns at tt and slow (0.55 to 0.67 at fast)
+*   and the clks go rail to rail from 2.8 to 3.0 / 3.8 to 4.1 / 2.1 to 2.3 ns.
 *   Start-up: while disabled, a weak sg13_hv_nmos (0.3/2 um, gate enb from an lv inverter on en)
 *   pulls p1 about 8 mV below n1 through its load, so the ring leaves its balanced point as soon
 *   as it is enabled, with no help from the bench (in a simulator a symmetric ring enabled from
