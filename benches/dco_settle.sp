@@ -17,8 +17,7 @@ dco_settle: DCO frequency settling after enable and after 64-code steps through 
 *   dco_dac's reference is the bandgap block's ib_dac; ib_div feeds the first cml_div2 (the DCO's
 *   load) and two replicas of its reference diode (npn13G2 Nx=1 with its rppd w=1u l=7.4u, as in
 *   cml_div2) standing for the second divider and the level shifter on the same line. Every
-*   digital input is driven by a kit sg13g2_buf_1 on vdd (the dco's en by a kit sg13g2_buf_16:
-*   the DCO's switches load it with about 2.7 pF), code edges 50 ps at the buffer inputs.
+*   digital input is driven by a kit sg13g2_buf_1 on vdd, code edges 50 ps at the buffer inputs.
 *   The divider is enabled for the whole run (its own en_div source), so that the only thing
 *   that wakes at ten is the dco. Each clkN carries 20 fF, the divider's outputs 20 fF each.
 *   No .ic: the dco's own start-up imbalance (XMku) starts the ring.
@@ -75,7 +74,7 @@ Vl0 l0_i 0 pwl(0 {((floor(lca/1) - 2*floor(lca/2))*vdd)} {tup} {((floor(lca/1) -
 Vl1 l1_i 0 pwl(0 {((floor(lca/2) - 2*floor(lca/4))*vdd)} {tup} {((floor(lca/2) - 2*floor(lca/4))*vdd)} {tup+tr} {((floor(lcb/2) - 2*floor(lcb/4))*vdd)} {tdown} {((floor(lcb/2) - 2*floor(lcb/4))*vdd)} {tdown+tr} {((floor(lca/2) - 2*floor(lca/4))*vdd)})
 Vl2 l2_i 0 pwl(0 {((floor(lca/4) - 2*floor(lca/8))*vdd)} {tup} {((floor(lca/4) - 2*floor(lca/8))*vdd)} {tup+tr} {((floor(lcb/4) - 2*floor(lcb/8))*vdd)} {tdown} {((floor(lcb/4) - 2*floor(lcb/8))*vdd)} {tdown+tr} {((floor(lca/4) - 2*floor(lca/8))*vdd)})
 Vl3 l3_i 0 pwl(0 {((floor(lca/8) - 2*floor(lca/16))*vdd)} {tup} {((floor(lca/8) - 2*floor(lca/16))*vdd)} {tup+tr} {((floor(lcb/8) - 2*floor(lcb/16))*vdd)} {tdown} {((floor(lcb/8) - 2*floor(lcb/16))*vdd)} {tdown+tr} {((floor(lca/8) - 2*floor(lca/16))*vdd)})
-Xbuf_en en en_i vdd 0 sg13g2_buf_16
+Xbuf_en en en_i vdd 0 sg13g2_buf_1
 Xbuf_endiv endiv endiv_i vdd 0 sg13g2_buf_1
 Xbuf_b0 b0 b0_i vdd 0 sg13g2_buf_1
 Xbuf_b1 b1 b1_i vdd 0 sg13g2_buf_1

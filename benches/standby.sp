@@ -8,8 +8,7 @@
 * every code held, the bandgap and the DAC running; ref (the logic's clock) runs on. The codes
 * here: band 4 (b2), fine code 128 (t0 .. t7), l = 0, N = 20 (s0); the DAC's total varies by
 * 0.4 % over the codes (circuits/dco_dac.spice). Every logic net reaches its block through a
-* kit sg13g2_inv_1 on vdd (en_dco through a kit sg13g2_inv_16), as in the top netlist, driven
-* with the complement of its level.
+* kit sg13g2_inv_1 on vdd, as in the top netlist, driven with the complement of its level.
 * Two copies of the IP: the blocks wired as circuits/pll.spice wires them, with the top
 * netlist's wire estimates and 20 fF on each clk, but each block on supply sources of its own
 * (so that each block's current is read), and the top netlist itself (xpll) on one vcc and one
@@ -80,7 +79,7 @@ Xdrv_l0 l0_a hi vdd_buf 0 sg13g2_inv_1
 Xdrv_l1 l1_a hi vdd_buf 0 sg13g2_inv_1
 Xdrv_l2 l2_a hi vdd_buf 0 sg13g2_inv_1
 Xdrv_l3 l3_a hi vdd_buf 0 sg13g2_inv_1
-Xdrv_en_dco en_dco_a hi vdd_buf 0 sg13g2_inv_16
+Xdrv_en_dco en_dco_a hi vdd_buf 0 sg13g2_inv_1
 Xdrv_en_div en_div_a hi vdd_buf 0 sg13g2_inv_1
 Xdrv_s0 s0_a 0 vdd_buf 0 sg13g2_inv_1
 Xdrv_s1 s1_a hi vdd_buf 0 sg13g2_inv_1

@@ -17,8 +17,7 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   dco_dac's reference is the bandgap block's ib_dac (about 150 uA); ib_div feeds the divider's
 *   reference diode and two replicas of it that stand for the second divider and the level
 *   shifter on the same line.
-*   Every digital input of dco_dac is driven by a kit sg13g2_buf_1 on vdd, dco's en (and the
-*   divider's) by a kit sg13g2_buf_16 (the DCO's switches load en with about 2.7 pF), from a
+*   Every digital input of dco_dac and dco's en is driven by a kit sg13g2_buf_1 on vdd, from a
 *   bench source that follows the code parameters (band, code, en).
 *   dco load: each clkN 20 fF (estimate of the next stage); divp/divn drive the first cml_div2,
 *   whose outputs carry 20 fF each (estimate of the second divider's clock pair and wire).
@@ -46,11 +45,9 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   fmax by +149 / +69 / +371 ppm and band_overlap_pct by -0.05 / -0.03 / -0.08 (records of the
 *   deck before written from 0 ns, cut; see the bench note on the tuning and dividers run time).
 *   Solver: KLU (`option klu` after each reset, which returns ngspice to Sparse) for every point
-*   at tt; Sparse at the slow corner (vcc 2.375 V), where KLU's operating point failed
+*   at tt and fast; Sparse at the slow corner (vcc 2.375 V), where KLU's operating point failed
 *   at every point (gmin and source stepping ended in NaN, "trouble with xbg.xq3"; Sparse
-*   converges; run and hand run of 2026-12-20), and at the fast corner (vcc 2.625 V), where
-*   KLU's operating point failed at band 7 (both codes) once the dco had its standby switches
-*   (docs/failures/tuning-klu-operating-point-fast.md). KLU moved the points by 3 ppm at most at tt and
+*   converges; run and hand run of 2026-12-20). KLU moved the points by 3 ppm at most at tt and
 *   103 ppm at most at fast (each against Sparse over the same record), inside the spread named
 *   above, and points of equal length ran in 16 to 18 s at tt where Sparse took about 25 s. The
 *   corner's vcc, which picks the solver and sets the pushing points' supplies, is the vcc
@@ -119,7 +116,7 @@ Vl0 l0_i 0 {(floor(lc/1) - 2*floor(lc/2))*vdd}
 Vl1 l1_i 0 {(floor(lc/2) - 2*floor(lc/4))*vdd}
 Vl2 l2_i 0 {(floor(lc/4) - 2*floor(lc/8))*vdd}
 Vl3 l3_i 0 {(floor(lc/8) - 2*floor(lc/16))*vdd}
-Xbuf_en en en_i vdd 0 sg13g2_buf_16
+Xbuf_en en en_i vdd 0 sg13g2_buf_1
 Xbuf_b0 b0 b0_i vdd 0 sg13g2_buf_1
 Xbuf_b1 b1 b1_i vdd 0 sg13g2_buf_1
 Xbuf_b2 b2 b2_i vdd 0 sg13g2_buf_1
@@ -177,16 +174,13 @@ set tmax = 10p
 * (see the header) after tskip, at most at tstop
 set nper = 4.5
 set fprev = 0
-* the corner's vcc, from its source before any analysis; KLU at every point of the tt corner
-* (vcc 2.5 V) only: its operating point fails at every point at slow (vcc 2.375 V) and at band
-* 7 at fast (vcc 2.625 V; see the header)
+* the corner's vcc, from its source before any analysis; KLU at every point except at the slow
+* corner (vcc 2.375 V), where its operating point fails at every point (see the header)
 let vnom = @vvcc[dc]
 set vnoms = "$&vnom"
 set useklu = 0
 if vnom gt 2.45
-  if vnom lt 2.55
-    set useklu = 1
-  end
+  set useklu = 1
 end
 set kband = -1
 set kscore = -1

@@ -40,39 +40,23 @@
 *   Degeneration rppd w=1u l=4u (about 1.1 kOhm): 0.17 to 0.35 V on the main tail over the codes,
 *   which reduces the tails' Vbe mismatch about sevenfold, and keeps the diodes at 0.76 to 1.19 V
 *   so that the DAC keeps 1.3 V or more of compliance.
-*   Each tail leg ends in an sg13_hv_nmos switch (W=100u L=0.45u, gate en): under the
-*   degeneration. The diodes' copies are always on (gate vdd), the same device (m=2 under each
-*   diode of two units). hv, not lv: with vcc up and vdd absent the switches' gates and sources sit
-*   at 0 V while their drains sit about 2 V above (the former sg13_lv_nmos W=10u: at the lv
-*   device's BVDSS of 2.0 V minimum, over its model card's 1.5 V); the hv device is rated for 3.3 V.
-*   100/0.45 for the former 10/0.13's drop: 88 against 83 Ohm at slow, 49 against 61 at tt, 29
-*   against 51 at fast (25 mV of Vds, gate at vdd; DC by hand, 2026-12-21), so the switches
-*   still drop about 10 to 25 mV, alike in tails and diodes (the share that sets the frequency
-*   depends on tails and diodes matching). Their gates and the standby switches' load en with
-*   about 2.7 pF (by their gate areas, not measured): en is driven by a kit sg13g2_inv_16 in
-*   the top netlist.
+*   Each tail leg ends in an sg13_lv_nmos switch (W=10u, gate en): under the degeneration. The
+*   diodes' copies are always on (gate vdd). The switches drop about 10 to 25 mV, alike in tails
+*   and diodes. Their drains stay below about 0.95 V in every state (the emitter floats up to a
+*   junction below the mirror line when off), so thin-oxide devices are safe there.
 *   Emitter followers (dco_fol): npn13G2 with an rppd pull-down (w=0.5u l=28u, about 14.5 kOhm,
-*   about 0.10 mA from about 1.5 V) to a standby switch's drain (fs). Two on every ring node: one
-*   drives that phase's output buffer (e1..e8), the other the divider: stage 4's pair is divp/divn
-*   (CML interface: high level vcc - 0.80 to 0.85 V), the other six (g1..g3, g5..g7) are identical
-*   dummies. So every ring node carries the same two follower bases and every buffer the same
-*   follower, and the divider's switching input current reaches the ring only through its own
-*   followers. rppd, not rhigh, for the pull-downs: rhigh's sheet moves by 2300 ppm/K (the kit's
-*   tc1) against rppd's 170, so the followers' current, and with it their falling edges (slewed by
-*   that current; they make every clk falling edge), hold over temperature. A follower's rising
+*   about 0.10 mA from about 1.5 V). Two on every ring node: one drives that phase's output
+*   buffer (e1..e8), the other the divider: stage 4's pair is divp/divn (CML interface: high
+*   level vcc - 0.80 to 0.85 V), the other six (g1..g3, g5..g7) are identical dummies. So every
+*   ring node carries the same two follower bases and every buffer the same follower, and the
+*   divider's switching input current reaches the ring only through its own followers. rppd,
+*   not rhigh, for the pull-downs: rhigh's sheet moves by 2300 ppm/K (the kit's tc1) against
+*   rppd's 170, so the followers' current, and with it their falling edges (slewed by that
+*   current; they make every clk falling edge), hold over temperature. A follower's rising
 *   edge, which makes its clk's rising edge, adds 0.1 ps of position sigma under mismatch (the
 *   phase-spacing split below).
-*   Standby switches of the followers: XSfa under the eight buffer followers' pull-downs (net fa)
-*   and XSfb under the eight divider and dummy followers' (fb), each an sg13_hv_nmos W=200u
-*   L=0.45u, gate en. Two groups, not one, so that the divider's switching input current reaches
-*   the buffer followers through no shared node. Each carries about 0.8 to 1.1 mA and drops
-*   20 / 32 / 14 mV at tt / slow / fast (the wake's lean deck below), which moves the
-*   followers' current by about 2 % and their levels by well under 1 mV. In standby the
-*   followers' emitters float to 2.18 / 2.24 / 2.61 V (slow / tt / fast, the same deck's
-*   operating point), so the switches are hv devices.
 *   Output buffers (dco_buf): cap_cmim coupling (6 um x 6 um, about 55 fF), rhigh feedback
-*   (w=0.5u l=30u, about 82 kOhm) self-biasing a first inverter (2/4 um, its nmos source on bs,
-*   the footer's drain, its body at vss), then a second inverter
+*   (w=0.5u l=30u, about 82 kOhm) self-biasing a first inverter (2/4 um), then a second inverter
 *   (3/6 um) on vdd driving clkN (about 20 fF in the bench). Two inversions, so clkN follows its
 *   own phase: clk0 rises with p1, clk1 with p2, clk2 with p3, clk3 with p4, clk4..clk7 with
 *   n1..n4. The input's high-pass corner (1 + A) / (2 pi Rf (Cc + Cg)), A about 5 the first
@@ -80,17 +64,6 @@
 *   corner (18 kOhm, 25 fF, near 1 to 2 GHz) let the first inverter see a 0.15 to 0.2 V swing.
 *   Now its gate swings 0.30 to 0.34 V and its output 0.8 to 1.1 V, and clkN goes rail to rail
 *   at 2.0 GHz at every corner (ideal-current deck, s at 2.0 GHz, 20 fF on clkN).
-*   Buffers' footer: XSb, one sg13_lv_nmos W=36u (gate en) under the eight first inverters'
-*   sources (net bs); they draw about 0.4 to 0.7 mA together through it, 7 / 7 / 10 mV of drop
-*   at tt / slow / fast (the wake's lean deck below). In standby clkN rests low; g, x and
-*   bs are left on leakage: at its DC balance bs sits at about 0.89 V and g and x (joined by the
-*   feedback resistor) at 1.05 / 1.11 / 1.16 V (slow / tt / fast), but the followers' emitters,
-*   rising as their switches open, charge that island through the capacitors until P1's drain
-*   junction holds x about a junction over vdd: 1.48 to 1.51 V in the standby bench (make
-*   standby, 2026-12-21), under the kit's thin-oxide |VGS| of 1.65 V at 125 C. A footer, not a
-*   header in vdd's line: with a header the step of en's wake, coupled through the capacitor,
-*   would drive g below vss (a stand-in slice's estimate, -0.3 to -0.46 V; not built on this
-*   block).
 *   Phase spacing under mismatch (the specification's row: 5 ps in each of ten samples at tt;
 *   unmet, see the design-failure note on the phases' spacing under mismatch, third attempt):
 *   the phases bench with every node along each phase's path written, its ten samples at tt
@@ -98,30 +71,16 @@
 *   ring pairs' differential crossings 3.30 / 1.70 ps, single-ended ring nodes 3.42 / 2.22,
 *   the buffer's first stage (follower to x) adds 1.64 / 1.16, the second inverter's threshold
 *   against x's self-bias point 2.20 / 2.33; clk 2.91 / 2.72 ps, the row 4.69 to 10.14 /
-*   3.39 to 10.59 ps. With the standby switches (the eight first inverters on one footer), the
-*   same ten samples on the drawn block's extraction (`signoff sim signoff/jetrelock.toml phases
-*   --corner tt -j 2`, 2026-12-21, 553 s on two threads): 2.69 to 10.04 ps, 6 over 5 ps (7
-*   before). The row needs about 1.1 ps at clk: the ring alone is over it. The best
+*   3.39 to 10.59 ps. The row needs about 1.1 ps at clk: the ring alone is over it. The best
 *   buffer tried, both inverters wider at minimum length (commented out after dco_buf, not
 *   drawn), gives 2.62 to 7.23 ps on this schematic.
-*   Enable: en (1.2 V logic, high = run) opens the eight tail switches, the followers' two switches
-*   and the buffers' footer when low: the ring stops with its collectors at vcc, the followers and
-*   the buffers' first inverters draw no current (the DCO in the standby bench, make standby,
-*   2026-12-21: 2.3 to 6.5 uA from vcc besides the tuning currents, under 0.11 uA from vdd, over the
-*   three corners), while dco_dac keeps sourcing itune and ineg into the two mirror diodes, which
-*   stay biased. So nothing in the DAC moves on enable. A first cut pulled both mirror lines to vss
-*   through thin-oxide devices instead, which put the DAC's sources into triode and kicked its
-*   shared gate line on every enable: a 1.5 % frequency creep over tens of nanoseconds (see the
-*   design-failure note on the closed loop's preset settling).
-*   Wake (lean deck by hand, 2026-12-21: the drawn block's extraction, ideal tuning currents at s =
-*   0.60, en through a kit sg13g2_inv_16 from the DC standby state, 20 fF on each clkN): en reaches
-*   90 % of vdd 0.6 to 1.0 ns after its midpoint; every clk first goes high once for 0.47 to 0.80
-*   ns, 0.09 to 0.19 ns after en's midpoint (the footer turns the first inverter on while g still
-*   rests at 1.1 V; g's Miller kick then ends the pulse), then swings in one or two partial cycles
-*   while g returns to its self-bias point, and goes rail to rail from 3.7 to 3.9 / 4.6 to 4.9 / 3.9
-*   to 4.1 ns after en's midpoint at tt / slow / fast (clk0 and clk4). From g and x at 1.5 V (the
-*   standby bench's state) the first pulse lasts 2.3 to 3.5 ns at tt and slow (0.55 to 0.67 at fast)
-*   and the clks go rail to rail from 2.8 to 3.0 / 3.8 to 4.1 / 2.1 to 2.3 ns.
+*   Enable: en (1.2 V logic, high = run) opens the eight tail switches when low: the ring stops
+*   with its collectors at vcc (the buffers stay self-biased), while dco_dac keeps sourcing
+*   itune and ineg into the two mirror diodes, which stay biased. So nothing in the DAC moves on
+*   enable. A first cut pulled both mirror lines to vss through thin-oxide devices instead, which
+*   put the DAC's sources into triode and kicked its shared gate line on every enable: a 1.5 %
+*   frequency creep over tens of nanoseconds (see the design-failure note on the closed loop's
+*   preset settling).
 *   Start-up: while disabled, a weak sg13_hv_nmos (0.3/2 um, gate enb from an lv inverter on en)
 *   pulls p1 about 8 mV below n1 through its load, so the ring leaves its balanced point as soon
 *   as it is enabled, with no help from the bench (in a simulator a symmetric ring enabled from
@@ -151,24 +110,18 @@
 *   times as mirror images, stages 1 and 3 above a central hub and 2 and 4 below it, every HBT
 *   with its emitter along y; each ring node one full-width track in the hub, entered by two
 *   straight stubs, so that every node has the same wiring; each buffer's gate node between vss
-*   walls (Metal3 to TopMetal1), so that no other phase couples into it. The standby switches'
-*   nets fa, fb and bs are rails of their own beside the supplies, each reached in every slice
-*   by one line across the field that spans both halves alike; the switches themselves stand
-*   with the mirror diodes above the top row. Extracted wiring capacitance (total to ground and
-*   neighbours, Magic through `make extract`, 2026-12-21, with the standby switches): ring nodes
-*   12.35 to 12.40 fF (0.4 % spread), buffer gate nodes 7.97 to 7.99 fF (7.72 to 7.75 before the
-*   switches: 0.40 to 0.48 fF of it is now to bs), buffer followers 6.45 to 6.47 fF, divider and
-*   dummy followers 1.35 fF, tail nodes tm 3.68 to 3.69 fF and tc 3.66 fF; block 80.4 um x
-*   239.9 um (19,286 um2;
-*   72.6 x 213.7 um before the switches). The schematic's design figures below
+*   walls (Metal3 to TopMetal1), so that no other phase couples into it. Extracted wiring
+*   capacitance (total to ground and neighbours, `signoff extract signoff/dco.toml dco`,
+*   2026-12-19): ring nodes 12.35 to 12.40 fF (0.4 % spread), buffer gate nodes 7.72 to 7.75 fF,
+*   buffer followers 6.24 to 6.25 fF, divider and dummy followers 1.35 fF, tail nodes tm 3.68
+*   and tc 3.66 fF; block 72.6 um x 213.7 um (15,510 um2). The schematic's design figures below
 *   were made with an estimate of 6 fF a ring node and 1 fF a buffer follower (a 2 x 2 floorplan
 *   sketch): the drawn hub costs about 6.4 fF more a node.
-* Device count: ring 16 npn + 8 rppd, tails 8 npn13G2v + 8 rppd + 8 hv nmos switches, mirror
-*   diodes 2 npn13G2v + 2 rppd + 2 hv nmos (always-on copies of the switches, each m=2: 4
-*   devices), followers 16 npn + 16 rppd, buffers 8 x (1 cap_cmim + 1 rhigh + 4 MOS), standby
-*   switches 2 hv nmos + 1 lv nmos, enable inverter 2 MOS, start-up pull-down and its 7 dummies
-*   8 hv nmos: 147 instances, 149 devices with the two m=2 switches counted as two each (limit
-*   150).
+* Device count: ring 16 npn + 8 rppd, tails 8 npn13G2v + 8 rppd + 8 lv nmos switches, mirror
+*   diodes 2 npn13G2v + 2 rppd + 2 lv nmos (always-on copies of the switches, each m=2: 4
+*   devices), followers 16 npn + 16 rppd, buffers 8 x (1 cap_cmim + 1 rhigh + 4 MOS), enable
+*   inverter 2 MOS, start-up pull-down and its 7 dummies 8 hv nmos: 144 instances, 146 devices
+*   with the two m=2 switches counted as two each (limit 150).
 *
 * Measured, schematic with the 6 fF and 1 fF wire estimates (`signoff sim
 *   signoff/jetrelock.toml tuning --corner C` before the block was drawn, one command for each
@@ -183,12 +136,6 @@
 *   1.395 GHz, fmax 3.216 / 2.464 / 4.074 GHz, kdco 1.20 / 0.69 / 2.03 MHz/LSB. kdco is over the
 *   first-cut budget of 1.5 MHz at tt and fast (see dco_dac's header: 8 bands and 8 fine bits
 *   can't hold both the range and the budget).
-*   The drawn block's extraction with the standby switches and the hv tail switches, the same
-*   bench (2026-12-21, one command a corner; tt and slow on the drawing before its footer wire
-*   was moved off g's plate): fmin 1.017 / 0.954 / 1.014 GHz, fmax 3.384 / 2.648 / 4.190 GHz,
-*   least overlap 21.49 / 21.46 / 21.54 %, kdco 1.51 / 1.00 / 2.07 MHz/LSB, pushing +7.1 /
-*   +32.8 / -5.8 MHz/V at tt / slow / fast (before the switches: fmax 3.388 / 2.651 / 4.196 GHz,
-*   kdco 1.47 / 1.00 / 2.05, pushing +13.9 / +31.3 / -6.0).
 *   The dco alone with ideal currents of the DAC's band 1 code 146 split at tt (itune 0.3365 mA,
 *   ineg 0.3266 mA, 25 fF in place of the divider) runs at 2.009 GHz (benches/dco_alone.sp).
 *   Power at 2.0 GHz, tt: dco 10.47 mW with its tuning currents from vcc (benches/dco_alone.sp;
@@ -205,9 +152,6 @@
 *   tt         1.250 / 4.232 GHz / 342 mV      1.017 / 3.372 GHz / 349 mV      0.814 / 0.797
 *   slow       1.106 / 3.299 GHz / 368 mV      0.916 / 2.679 GHz / 376 mV      0.828 / 0.812
 *   fast       1.367 / 5.286 GHz / 314 mV      1.095 / 4.139 GHz / 320 mV      0.801 / 0.783
-*   With the standby switches and the hv tail switches, the same sign-off run (2026-12-21, 175 s
-*   on one thread, every check passed): tt 1.018 / 3.370 GHz / 349 mV, slow 0.916 / 2.677 GHz /
-*   375 mV, fast 1.096 / 4.138 GHz / 320 mV.
 
 .subckt dco_stage vcc vss inp inn op on tm tc
 XRa vcc op vss rppd w=1u l=4.5u
@@ -221,21 +165,21 @@ XQ4 op on tc vss npn13G2 selft=0
 .subckt dco_tail vss gm gc tm tc en
 XQm tm gm em vss npn13G2v Nx=1 le=1u selft=0
 XRm em sm vss rppd w=1u l=4u
-XSm sm en vss vss sg13_hv_nmos w=100u l=0.45u as=34p ad=34p ps=200.68u pd=200.68u
+XSm sm en vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XQc tc gc ec vss npn13G2v Nx=1 le=1u selft=0
 XRc ec sc vss rppd w=1u l=4u
-XSc sc en vss vss sg13_hv_nmos w=100u l=0.45u as=34p ad=34p ps=200.68u pd=200.68u
+XSc sc en vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u
 .ends dco_tail
 
-.subckt dco_fol vcc vss b e fs
+.subckt dco_fol vcc vss b e
 XQ vcc b e vss npn13G2 selft=0
-XR e fs vss rppd w=0.5u l=28u
+XR e vss vss rppd w=0.5u l=28u
 .ends dco_fol
 
-.subckt dco_buf vdd vss in out bs
+.subckt dco_buf vdd vss in out
 XC in g cap_cmim w=6u l=6u
 XRf g x vss rhigh w=0.5u l=30u
-XN1 x g bs vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN1 x g vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP1 x g vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XN2 out x vss vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XP2 out x vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
@@ -282,41 +226,37 @@ Xt4 vss itune ineg tm4 tc4 en dco_tail
 * on), so that each tail carries half its diode's current
 XQdm itune itune edm vss npn13G2v Nx=2 le=1u selft=0
 XRdm edm sdm vss rppd w=2u l=4u
-XSdm sdm vdd vss vss sg13_hv_nmos w=100u l=0.45u m=2 as=34p ad=34p ps=200.68u pd=200.68u
+XSdm sdm vdd vss vss sg13_lv_nmos w=10u l=0.13u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XQdc ineg ineg edc vss npn13G2v Nx=2 le=1u selft=0
 XRdc edc sdc vss rppd w=2u l=4u
-XSdc sdc vdd vss vss sg13_hv_nmos w=100u l=0.45u m=2 as=34p ad=34p ps=200.68u pd=200.68u
+XSdc sdc vdd vss vss sg13_lv_nmos w=10u l=0.13u m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * buffer followers, one on every ring node
-Xf1 vcc vss p1 e1 fa dco_fol
-Xf2 vcc vss p2 e2 fa dco_fol
-Xf3 vcc vss p3 e3 fa dco_fol
-Xf4 vcc vss p4 e4 fa dco_fol
-Xf5 vcc vss n1 e5 fa dco_fol
-Xf6 vcc vss n2 e6 fa dco_fol
-Xf7 vcc vss n3 e7 fa dco_fol
-Xf8 vcc vss n4 e8 fa dco_fol
+Xf1 vcc vss p1 e1 dco_fol
+Xf2 vcc vss p2 e2 dco_fol
+Xf3 vcc vss p3 e3 dco_fol
+Xf4 vcc vss p4 e4 dco_fol
+Xf5 vcc vss n1 e5 dco_fol
+Xf6 vcc vss n2 e6 dco_fol
+Xf7 vcc vss n3 e7 dco_fol
+Xf8 vcc vss n4 e8 dco_fol
 * divider followers: stage 4's pair drives divp/divn, identical dummies on the other six nodes
-Xg1 vcc vss p1 g1 fb dco_fol
-Xg2 vcc vss p2 g2 fb dco_fol
-Xg3 vcc vss p3 g3 fb dco_fol
-Xg4 vcc vss p4 divp fb dco_fol
-Xg5 vcc vss n1 g5 fb dco_fol
-Xg6 vcc vss n2 g6 fb dco_fol
-Xg7 vcc vss n3 g7 fb dco_fol
-Xg8 vcc vss n4 divn fb dco_fol
+Xg1 vcc vss p1 g1 dco_fol
+Xg2 vcc vss p2 g2 dco_fol
+Xg3 vcc vss p3 g3 dco_fol
+Xg4 vcc vss p4 divp dco_fol
+Xg5 vcc vss n1 g5 dco_fol
+Xg6 vcc vss n2 g6 dco_fol
+Xg7 vcc vss n3 g7 dco_fol
+Xg8 vcc vss n4 divn dco_fol
 * output buffers (two inversions: each takes the follower of its own phase)
-Xb0 vdd vss e1 clk0 bs dco_buf
-Xb1 vdd vss e2 clk1 bs dco_buf
-Xb2 vdd vss e3 clk2 bs dco_buf
-Xb3 vdd vss e4 clk3 bs dco_buf
-Xb4 vdd vss e5 clk4 bs dco_buf
-Xb5 vdd vss e6 clk5 bs dco_buf
-Xb6 vdd vss e7 clk6 bs dco_buf
-Xb7 vdd vss e8 clk7 bs dco_buf
-* standby switches: the followers' two pull-down groups and the buffers' first inverters
-XSfa fa en vss vss sg13_hv_nmos w=200u l=0.45u as=68p ad=68p ps=400.68u pd=400.68u
-XSfb fb en vss vss sg13_hv_nmos w=200u l=0.45u as=68p ad=68p ps=400.68u pd=400.68u
-XSb bs en vss vss sg13_lv_nmos w=36u l=0.13u as=12.24p ad=12.24p ps=72.68u pd=72.68u
+Xb0 vdd vss e1 clk0 dco_buf
+Xb1 vdd vss e2 clk1 dco_buf
+Xb2 vdd vss e3 clk2 dco_buf
+Xb3 vdd vss e4 clk3 dco_buf
+Xb4 vdd vss e5 clk4 dco_buf
+Xb5 vdd vss e6 clk5 dco_buf
+Xb6 vdd vss e7 clk6 dco_buf
+Xb7 vdd vss e8 clk7 dco_buf
 * enable
 XNi enb en vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XPi enb en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -6,9 +6,7 @@
 * reaches its analog input through the logic's output stage, a kit sg13g2_inv_1 at transistor
 * level, so every analog input sees a real driver; the port of each (b0_n .. s1_n) is that
 * inverter's input, the complement of the code: a bench or the co-simulated logic drives it
-* with the inverted level (model/cosim.tcl -drive inverter). en_dco's is a kit sg13g2_inv_16
-* (two MOSFETs too): it drives the DCO's tail and standby switches, about 2.7 pF of hv gates,
-* which an inv_1 would take several nanoseconds to turn (circuits/dco.spice). One inverter in place of the
+* with the inverted level (model/cosim.tcl -drive inverter). One inverter in place of the
 * kit buffer sg13g2_buf_1 that stood here before: the same output stage (the buffer's second
 * stage is this inverter's size: NMOS 0.74/0.13 um, PMOS 1.12/0.13 um), two MOSFETs a line
 * fewer, 52 in all, for a deck whose time is device evaluation (docs/failures/loop-bench-runtime.md).
@@ -83,7 +81,7 @@ Xdrv_l0 l0_a l0_n vdd vss sg13g2_inv_1
 Xdrv_l1 l1_a l1_n vdd vss sg13g2_inv_1
 Xdrv_l2 l2_a l2_n vdd vss sg13g2_inv_1
 Xdrv_l3 l3_a l3_n vdd vss sg13g2_inv_1
-Xdrv_en_dco en_dco_a en_dco_n vdd vss sg13g2_inv_16
+Xdrv_en_dco en_dco_a en_dco_n vdd vss sg13g2_inv_1
 Xdrv_en_div en_div_a en_div_n vdd vss sg13g2_inv_1
 Xdrv_s0 s0_a s0_n vdd vss sg13g2_inv_1
 Xdrv_s1 s1_a s1_n vdd vss sg13g2_inv_1

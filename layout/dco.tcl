@@ -18,8 +18,7 @@
 #   MOS                 the kit's device from Magic's generator, placed in a small cell of its own
 #                       with its terminals brought out: gates joined on Metal1 over the top, sources
 #                       on a Metal1 bar below, drains on a Metal2 bar (one finger: a Metal1 pad),
-#                       a body tap below the sources, tied to them (untied for the buffers'
-#                       first nmos, whose source is the footer's net bs).
+#                       a body tap below the sources, tied to them.
 #   rppd, rhigh         Magic's generator (bar 0, no guard ring); layout/kit_gds.py adds the
 #                       EXTBlock, nSD and pSD that Magic leaves out of the written GDS.
 #   cap_cmim            Magic's generator: bottom plate Metal5, top plate TopMetal1.
@@ -42,8 +41,7 @@
 #              cross-coupled bases), the straps that span both halves, and the tails, which stand
 #              beside the core with the rails.
 #   dco_buf    the output buffer of one half (the on half's is the same cell flipped).
-#   dco_bias   the two mirror diodes with their degeneration and switches, the enable inverter,
-#              the three standby switches (the followers' two, the buffers' footer).
+#   dco_bias   the two mirror diodes with their degeneration and switches, the enable inverter.
 # The ring's connections are one net-to-pins table (NODES, at the block): each ring node with its
 # two slice ports, each drawn as one straight Metal2 stub from its slice's hub edge to the node's
 # track, so every node has the same wiring. The supplies and biases are one list of rails (RAILS):
@@ -159,9 +157,9 @@ proc tie {inst} {
 # B (a body tap below S, joined to S at its ends). Its contact columns, 0 to nf, are found from
 # the generated device's diffusion contacts: even ones drains (joined by via1 at the middle of
 # each strip), odd ones sources (strips down to the source bar's height; nf 1: both strips).
-proc mos {type w l nf {tied 1}} {
+proc mos {type w l nf} {
     global PINS
-    set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}_t${tied}"]
+    set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}_t1"]
     if {[info exists PINS($name,G)]} { return $name }
     set dev [magic::gencell_makecell sg13g2::$type w [expr {$w / double($nf)}] l $l nf $nf guard 0 \
                  topc 1 botc 0 conn_gates 1 viagate 0 viasrc 0 viadrn 0 doports 1]
@@ -187,10 +185,8 @@ proc mos {type w l nf {tied 1}} {
     }
     R $tap {$xa - 0.02} {$ty1 - 0.02} {$xb + 0.02} {$ty2 + 0.02}
     R ${tap}cont {$xa + 0.05} {$ty1 + 0.05} {$xb - 0.05} {$ty2 - 0.05}
-    if {$tied} {
-        R metal1 {$xb - 0.26} $ty1 $xb $sy2
-        if {$nf > 1} { R metal1 $xa $ty1 {$xa + 0.26} $sy2 }
-    }
+    R metal1 {$xb - 0.26} $ty1 $xb $sy2
+    if {$nf > 1} { R metal1 $xa $ty1 {$xa + 0.26} $sy2 }
     if {[string match *pmos $type]} {
         lassign [bbox_of $dev nwell] wx1 wy1 wx2 wy2
         R nwell {min($wx1, $xa - 0.35)} {$ty1 - 0.35} {max($wx2, $xb + 0.35)} $wy2
@@ -275,12 +271,11 @@ foreach {v x} {Q 1.5 XC 3.6 XE 4.2 XG 2.9 XB 5.6 XO -15.44} { set $v $x }
 foreach {v y} {YA 3.45 YB 10.56 YL 15.47 YM 18.0 YC 22.4 YD 29.51 Y1 5.6 Y2 6.5} { set $v $y }
 # Rails of a slice (Metal4, vertical, RW wide at a 1.3 pitch), left of the tails, from the inside
 # out: the two bias rails nearest the tails, whose bases they feed, then en (the tail switches'
-# gates), vdd, vcc, the standby switches' three nets (fa, fb: the followers' pull-down groups;
-# bs: the buffers' first-inverter sources), and vss outermost, at the slice's left edge XEDGE, where the start-up gates'
+# gates), vdd, vcc, and vss outermost, at the slice's left edge XEDGE, where the start-up gates'
 # lines end over it. Each rail is reached across the core by straps (strap: Metal1 to the core's
 # edge, up to Metal3 there, Metal3 out to the rail). Wider rails need a wider pitch here and wider
 # steps where the block joins them (0.9 apart: the rail width and 0.3).
-set RAILS {ineg itune en vdd vcc fa fb bs vss}; set RW 0.6
+set RAILS {ineg itune en vdd vcc vss}; set RW 0.6
 proc railx {name} { expr {$::XO - 0.9 - 1.3 * [lsearch $::RAILS $name]} }
 set XEDGE [expr {[railx vss] - $RW / 2.0 - 0.3}]
 proc strap {name y {x1 7.0} {xs -7.0} {w 0.26}} {
@@ -297,7 +292,7 @@ proc strap {name y {x1 7.0} {xs -7.0} {w 0.26}} {
 proc draw_buf {} {
     global P PINS XE XB
     set c [magic::gencell_makecell sg13g2::cap_cmim w $P(buf_c) l $P(buf_c) doports 1]
-    set n1 [mos sg13_lv_nmos 2 0.13 1 0]; set p1 [mos sg13_lv_pmos 4 0.13 2]
+    set n1 [mos sg13_lv_nmos 2 0.13 1]; set p1 [mos sg13_lv_pmos 4 0.13 2]
     set n2 [mos sg13_lv_nmos 3 0.13 1]; set p2 [mos sg13_lv_pmos 6 0.13 2]
     load dco_buf -silent
     # g's Metal5 plate (7.2 um wide) between two vss walls: one on the slice's axis (Metal5,
@@ -360,14 +355,7 @@ proc draw_buf {} {
     set PINS(dco_buf,top) [set ytop [expr {$vdd_y + 1.0}]]; set ydp [cy [pin P2 D]]
     stack 2 4 $xd(2) $ydp; W metal4 0.3 $xd(2) $ydp $xd(2) $ytop
     set PINS(dco_buf,out) [L metal4 {$xd(2) - 0.15} {$ytop - 0.4} {$xd(2) + 0.15} $ytop]
-    # bs: inverter 1's source (its body is the vss tap below) up to Metal4 right of its drain
-    # column, across above g's plate to x 1.0 and down beside the plate (under it, 7 um of
-    # Metal4 gave each g about 1 fF to bs) to the cell's lower edge, where the slice joins every
-    # buffer's bs to the footer
-    set sb [pin N1 S]; set xs 5.56; set ys [cy $sb]; R metal1 [lindex $sb 1] [lindex $sb 2] $xs [lindex $sb 4]
-    stackt 1 4 $xs $ys; W metal4 0.3 $xs $ys 1.0 $ys 1.0 -0.8
-    set PINS(dco_buf,bs) [L metal4 0.85 -0.8 1.15 -0.5]
-    foreach p {in gb xb out bs} { PIN $p {*}$PINS(dco_buf,$p) }
+    foreach p {in gb xb out} { PIN $p {*}$PINS(dco_buf,$p) }
     PIN vss metal1 0.0 {$vss_y - 0.4} 0.4 $vss_y; PIN vdd metal1 0.0 $vdd_y 0.4 {$vdd_y + 0.4}
     save dco_buf
 }
@@ -376,7 +364,7 @@ proc draw_buf {} {
 proc draw_slice {} {
     global P PINS Q XC XE XG XB YA YB YL YM YC YD Y1 Y2 XO RAILS RW XEDGE
     set load [res rppd 1 $P(load_l)]; set rf [res rppd 0.5 $P(fol_l)]; set rb [res rhigh 0.5 $P(buf_rl)]
-    set deg [res rppd 1 $P(deg_l)]; set ku [mos sg13_hv_nmos 0.3 2 1]; set sw [mos sg13_hv_nmos 100 0.45 4]
+    set deg [res rppd 1 $P(deg_l)]; set ku [mos sg13_hv_nmos 0.3 2 1]; set sw [mos sg13_lv_nmos 10 0.13 4]
     load dco_slice -silent
     # the field: pull-downs and rhigh, bottom ends level, 0.49 um over the row D cells (EXTB.c);
     # the buffer 0.5 over the rhigh
@@ -430,26 +418,8 @@ proc draw_slice {} {
     foreach q {Qa Qb F G} { set yt($q) [cy [pin ${q}R S]] }
     W metal1 0.26 -7.0 $yt(Qa) 7.0 $yt(Qa); W metal1 0.26 -7.0 $yt(Qb) 7.0 $yt(Qb)
     foreach {r y} [list vss $yt(F) vss $yt(G) vcc [expr {$YL + 0.88}] vss [cy [pin KR B]] \
-                       vcc [cy [pin FR C]] vcc [cy [pin GR C]]] { strap $r $y }
+                       vcc [cy [pin FR C]] vcc [cy [pin GR C]] vss [cy [pin RfR A]]] { strap $r $y }
     foreach r {vss vdd} { strap $r [expr {$ybuf + $PINS(dco_buf,${r}_y)}] 7.0 -10.6 0.4 }
-    # ---- the standby switches' nets over the field, each spanning both halves alike, each to
-    # its rail at the core's left edge: fa, the buffer followers' pull-downs (Rf, Metal1 tab out
-    # to a stack at 4.9, clear of e's and g's Metal3), on Metal5 at the pull-downs' far ends'
-    # height ya; fb, the divider and dummy followers' (Rg), from a stack on each far end up to
-    # Metal4 at ya + 0.7; bs, the buffers' first-inverter sources, on Metal4 at ya + 1.4 (clear
-    # of the buffers' Metal3 and Metal4 walls, which start 0.8 under them), from each buffer's
-    # lower edge at 1.0
-    set ya [cy [pin RfR A]]
-    foreach s {1 -1} h {R L} {
-        set a [pin Rf$h A]; Rs $s metal1 4.2 [lindex $a 2] 5.1 [lindex $a 4]
-        via1t [expr {$s * 4.9}] $ya; stacks $s 2 5 4.9 $ya
-        via1t [expr {$s * 2.9}] $ya; stacks $s 2 4 2.9 $ya; Ws $s metal4 0.3 2.9 $ya 2.9 {$ya + 0.7}
-        Ws $s metal4 0.3 1.0 {$ybuf - 0.8} 1.0 {$ya + 1.4}
-    }
-    W metal5 0.3 -7.0 $ya 7.0 $ya; W metal4 0.3 -7.0 {$ya + 0.7} 7.0 {$ya + 0.7}; W metal4 0.3 -7.0 {$ya + 1.4} 7.0 {$ya + 1.4}
-    foreach {r y m} [list fa $ya 5 fb [expr {$ya + 0.7}] 4 bs [expr {$ya + 1.4}] 4] {
-        stack 3 $m -7.0 $y; W metal3 0.3 -7.0 $y [railx $r] $y; stack 3 4 [railx $r] $y
-    }
     # start-up gates: on half to the left on Metal1, op half on Metal3 over both risers; each
     # ends at the slice's left edge, where the block joins it to vss or to enb
     set gl [pin KL G]; set yl [cy $gl]; set xr [cx [pin KR G]]; set yr [cy [pin KR G]]
@@ -476,14 +446,13 @@ proc draw_slice {} {
     # emitters' wires rise in one column (x XO + 3.1), Qm's on Metal4 over Qc's stack, Qc's on
     # Metal3; each jogs to its resistor, Qc's 0.7 lower
     set yd [expr {14.4 + 0.49 - [lindex $PINS($deg,B) 2]}]
-    foreach q {Qm Qc} r {Rm Rc} t {Sm Sc} xr [list [expr {$XO + 2.0}] [expr {$XO + 4.6}]] m {4 3} dj {0.6 1.3} dx {-0.4 1.0} {
+    foreach q {Qm Qc} r {Rm Rc} t {Sm Sc} xr [list [expr {$XO + 2.0}] [expr {$XO + 4.6}]] m {4 3} dj {0.6 1.3} {
         place $deg $r $xr $yd
         set e [pin $q E]; set xe [expr {[lindex $e 1] + 0.4}]; set yb [cy [pin $r B]]; set yj [expr {$yb - $dj}]
         stack 2 $m $xe [cy $e]; W metal$m 0.3 $xe [cy $e] $xe $yj $xr $yj $xr $yb; stack 1 $m $xr $yb
-        # the switch over the resistor (Sm 0.4 left of it, Sc 1.0 right: the two 3.6 um wide
-        # hv devices side by side): its drain bar down to the resistor's top end
+        # the switch over the resistor: its drain bar down to the resistor's top end
         set ra [pin $r A]
-        place $sw $t [expr {$xr + $dx}] [expr {[lindex $ra 4] + 1.4 - [lindex $PINS($sw,B) 2]}]
+        place $sw $t $xr [expr {[lindex $ra 4] + 1.4 - [lindex $PINS($sw,B) 2]}]
         stack 1 2 $xr [cy $ra]; W metal2 0.3 $xr [cy $ra] $xr [cy [pin $t D]]
     }
     # switches: sources and taps to vss, gates to en (Metal1 out to the rails)
@@ -512,16 +481,14 @@ proc draw_slice {} {
 
 # ---------------------------------------------------------------- mirror diodes, enable
 # dco_bias: the two mirror diodes (npn13G2V Nx=2, emitters along y like the tails), each with
-# its rppd 2/4 and two always-on switches (the tails' hv cell), and the enable inverter (en ->
-# enb); right of those the standby switches, each on its own net's rail (fa, fb, bs). Drawn above
+# its rppd 2/4 and two always-on switches, and the enable inverter (en -> enb). Drawn above
 # the top row's ends, where the block's supply and bias rails cross over: the two diodes side by
 # side, so that a gradient between them and the tails moves both mirrors alike and the share
 # itune / (itune + ineg) that sets the frequency stays the DAC's ratio.
 proc draw_bias {} {
     global P PINS
-    set deg [res rppd 2 $P(deg_l)]; set sw [mos sg13_hv_nmos 100 0.45 4]
+    set deg [res rppd 2 $P(deg_l)]; set sw [mos sg13_lv_nmos 10 0.13 4]
     set ni [mos sg13_lv_nmos 0.5 0.13 1]; set pi [mos sg13_lv_pmos 1 0.13 1]
-    set fsw [mos sg13_hv_nmos 200 0.45 8]; set ft [mos sg13_lv_nmos 36 0.13 4]
     load dco_bias -silent
     foreach q {Qdm Qdc} x {0 11.0} {
         place npn13G2V_nx2 $q $x 0; tie $q
@@ -534,7 +501,7 @@ proc draw_bias {} {
         set ye [cy [pin $q E]]; set yb [cy [pin R$q B]]; set ra [pin R$q A]
         stack 2 3 $xr $ye; W metal3 0.3 $xr $ye $xr $yb; stack 1 3 $xr $yb
         set ysw [expr {[lindex $ra 4] + 0.6 - [lindex $PINS($sw,B) 2]}]
-        place $sw S${q}1 [expr {$xr - 2.0}] $ysw; place $sw S${q}2 [expr {$xr + 2.0}] $ysw
+        place $sw S${q}1 [expr {$xr - 1.3}] $ysw; place $sw S${q}2 [expr {$xr + 1.3}] $ysw
         stack 1 2 $xr [cy $ra]; W metal2 0.3 $xr [cy $ra] $xr [cy [pin S${q}1 D]]
         foreach p {D B G} { bar [pin S${q}1 $p] [pin S${q}2 $p] }
     }
@@ -545,27 +512,11 @@ proc draw_bias {} {
     set dn [pin Ni D]; set dp [pin Pi D]; stack 1 2 [cx $dp] {[cy $dp] - 0.07}
     set PINS(dco_bias,enb) [L metal2 {[cx $dn] - 0.2} {[cy $dn] + 0.07} {[cx $dn] + 0.2} {[cy $dp] - 0.07}]
     set PINS(dco_bias,en) [L metal1 24.2 [lindex [pin Ni G] 4] 24.6 [lindex [pin Pi G] 2]]
-    # the standby switches right of the mirrors, on the switches' tap line (vss): the buffers'
-    # footer F (lv nmos 36/0.13, 4 fingers) over the inverter, then the followers' switches SFa
-    # (buffer followers, fa) and SFb (divider and dummy followers, fb), hv nmos 200/0.45 in 8
-    # fingers of the tail switches' 25 um; gates en (F's and SFa's, each on to the en rail),
-    # drains to their rails, each net at its own height: the stack points AT
-    set yb0 [expr {$ysw + [lindex $PINS($sw,B) 2]}]
-    foreach {i c x} [list F $ft 23.2 SFa $fsw 29.0 SFb $fsw 37.5] { place $c $i $x [expr {$yb0 - [lindex $PINS($c,B) 2]}] }
-    bar [pin SQdc2 B] [pin SFb B]; bar [pin SFa G] [pin SFb G]
-    set d [pin SFb D]; R metal2 [lindex $d 1] [lindex $d 2] {[lindex $d 1] + 0.4} {[lindex $d 4] + 1.05}
-    foreach i {F SFa} { set g [pin $i G]; R metal1 [lindex $g 1] [lindex $g 2] {[lindex $g 1] + 0.4} {[lindex $g 4] + 1.2} }
-    foreach {p i q dy} {bs F D 0 gf F G 1.0 fa SFa D 0 fb SFb D 0.9 gs SFa G 1.0} {
-        set r [pin $i $q]; set AT($p) [list [expr {[lindex $r 1] + 0.2}] [expr {[cy $r] + $dy}]]
-        set PINS(dco_bias,$p) [L [lindex $r 0] [lindex $r 1] {[cy $r] + $dy - 0.15} {[lindex $r 1] + 0.4} {[cy $r] + $dy + 0.15}]
-    }
-    set PINS(dco_bias,AT) [array get AT]
-    set PINS(dco_bias,top) [expr {[lindex [pin SFa G] 4] + 1.2}]
     # the mirrors' ring contacts and the inverter's tap on one Metal1 line (vss)
     set t [pin Qdm S]; set nb [pin Ni B]
     bar $t $nb; R metal1 [lindex $nb 1] [lindex $t 2] [lindex $nb 3] [lindex $nb 4]
     foreach {p i q} {ivss Ni B ivdd Pi B vdd SQdm1 G vss SQdm1 B tvss Qdm S} { set PINS(dco_bias,$p) [pin $i $q] }
-    foreach p {Qdm Qdc enb en ivss ivdd vdd vss tvss bs gf fa fb gs} { PIN $p {*}$PINS(dco_bias,$p) }
+    foreach p {Qdm Qdc enb en ivss ivdd vdd vss tvss} { PIN $p {*}$PINS(dco_bias,$p) }
     save dco_bias
 }
 
@@ -632,13 +583,11 @@ proc draw_dco {} {
     }
     set ybias [expr {$ytop + 1.0 + 0.9 * [llength $RAILS] + 0.5}]
     place dco_bias bias -21.0 $ybias
-    set htop $PINS(dco_bias,top)
-    foreach r $RAILS { W metal4 $RW $RX(s1,$r) $ytop $RX(s1,$r) {$ybias + $htop + 0.5} }
+    foreach r $RAILS { W metal4 $RW $RX(s1,$r) $ytop $RX(s1,$r) {$ybias + 17.5} }
     # bias pins to their rails on Metal5, each at its own height y; the stack dx into the pin
     # (dx < 0: a Metal1 tab out to the left; dx > 1: dx - 1 out to the right)
-    foreach {p r y dx} [list tvss vss 0.45 0.2 Qdm itune 2.5 0.25 en en 3.1 0.2 Qdc ineg 4.0 0.25 \
-                        ivdd vdd 6.9 1.45 vss vss [expr {[cy [pin bias vss]] - $ybias}] -0.6 \
-                        vdd vdd [expr {[cy [pin bias vdd]] - $ybias}] -0.6] {
+    foreach {p r y dx} {tvss vss 0.45 0.2 Qdm itune 2.5 0.25 en en 3.1 0.2 Qdc ineg 4.0 0.25
+                        ivdd vdd 6.9 1.45 vss vss 13.35 -0.6 vdd vdd 16.78 -0.6} {
         set b [pin bias $p]; set yy [expr {$ybias + $y}]
         set x [expr {$dx > 1 ? [lindex $b 3] + $dx - 1 : [lindex $b 1] + $dx}]
         if {$dx < 0} { R metal1 $x [lindex $b 2] [lindex $b 1] [lindex $b 4] }
@@ -646,20 +595,12 @@ proc draw_dco {} {
         stackt [string index [lindex $b 0] end] 5 $x $yy
         W metal5 0.3 $RX(s1,$r) $yy $x $yy; stack 4 5 $RX(s1,$r) $yy
     }
-    # the standby switches' nets and gates: a stack at each one's point up to Metal5, Metal5 out
-    # to its rail
-    array set AT $PINS(dco_bias,AT)
-    foreach {p r} {bs bs gf en fa fa fb fb gs en} {
-        lassign $AT($p) x y; set x [expr {$x - 21.0}]; set y [expr {$y + $ybias}]
-        stackt [string index [lindex [pin bias $p] 0] end] 5 $x $y
-        W metal5 0.3 $RX(s1,$r) $y $x $y; stack 4 5 $RX(s1,$r) $y
-    }
     # enb: from the inverter out past the rails on Metal5, down to stage 1's start-up gate
     set b [pin bias enb]; set kg [pin s1 kgR]; set xe [expr {$RX(s1,vss) - 1.0}]; set ye [expr {$ybias + 5.2}]
     stack 2 5 [cx $b] $ye; W metal5 0.3 [cx $b] $ye $xe $ye $xe [cy $kg]
     stack 3 5 $xe [cy $kg]; W metal3 0.3 $xe [cy $kg] [lindex $kg 1] [cy $kg]
     # ---- ports, in the schematic's order, on the rails and the slices' outputs
-    set yp [expr {$ybias + $htop}]
+    set yp [expr {$ybias + 17.0}]
     foreach r {vcc vdd vss itune ineg en} { PIN $r metal4 {$RX(s1,$r) - $RW / 2.0} {$yp - 0.5} {$RX(s1,$r) + $RW / 2.0} $yp }
     foreach {c inst h} {clk0 s1 clkR clk1 s2 clkR clk2 s3 clkR clk3 s4 clkR
                         clk4 s1 clkL clk5 s2 clkL clk6 s3 clkL clk7 s4 clkL} { PIN $c {*}[pin $inst $h] }

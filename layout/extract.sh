@@ -2,8 +2,8 @@
 # The netlist that the whole IP's benches simulate for the drawn dco, build/layout/dco_merged.spice
 # (`make extract`, after `make layout`): Magic's extraction of build/layout/dco.gds (capacitance
 # only, with the schematic's net names, through the sign-off tool's extract command on
-# signoff/dco.toml) with its parallel MOSFET fingers merged (layout/merge_fingers.tcl: 126
-# MOSFETs into 55). The merged netlist is checked against the schematic and against Magic's
+# signoff/dco.toml) with its parallel MOSFET fingers merged (layout/merge_fingers.tcl: 106
+# MOSFETs into 52). The merged netlist is checked against the schematic and against Magic's
 # capacitance by the sign-off where signoff/jetrelock.toml names it (`extracted`).
 set -euo pipefail
 cd "$(dirname "$0")/.."

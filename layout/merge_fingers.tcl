@@ -12,10 +12,10 @@
 #        Magic's `ext2spice merge` does. Every capacitor, resistor and npn is kept as it is.
 #
 # Why: the drawn layout splits the wide devices into fingers (the tail switches, the buffers'
-# inverters, the start-up devices, the standby switches), 126 MOSFETs in all; each is a PSP103
-# instance, and the device evaluation is most of a transistor transient's time. Merged there are
-# 55, with the same nets, the same total width and diffusion, and all of the extraction's
-# capacitance. A finger's width here is 2 to 25 um, far above the PSP103 narrow-width range, so one device of the summed
+# inverters, the start-up devices), 106 MOSFETs in all; each is a PSP103 instance, and the
+# device evaluation is most of a transistor transient's time. Merged there are 52, with the same
+# nets, the same total width and diffusion, and all of the extraction's capacitance. A finger's
+# width here is 2 to 10 um, far above the PSP103 narrow-width range, so one device of the summed
 # width carries the same current as its fingers together (the checks of this netlist against the
 # schematic merge parallel devices the same way).
 if {[llength $argv] != 2} { puts stderr "usage: tclsh layout/merge_fingers.tcl IN.spice OUT.spice"; exit 2 }

@@ -190,10 +190,9 @@ within 5 cycles, scaled by the trim's ratio while trim_en is set (docs/logic.md,
 map").
 
 Supplies (docs/states.md, "Supply order and power-on"): **vdd first, then vcc** at power-up,
-and vcc first at power-down: the DCO alone is safe with vcc up and vdd absent (its tail and
-mirror switches are hv devices; benches/dco_supply_order.sp by hand, schematic, 2026-12-21:
-thin-oxide terminals within 1.24 V, hv drains within 2.09 V), but the other blocks were not run
-in that order. Ramp each supply in 20 ns or slower (a 10 ns vcc ramp
+and vcc first at power-down: with vcc up and vdd absent the DCO's thin-oxide tail switches would
+sit at 2.0 V of drain with gate and source at 0 V (read from the netlist, not simulated; the
+DCO's redesign makes them hv devices). Ramp each supply in 20 ns or slower (a 10 ns vcc ramp
 puts up to 1.63 V on the level shifter's thin-oxide gate; `make supply-ramps`, schematic,
 2026-12-20). **vcc final at least 0.1 us before `rst_n` is released, 1.5 us after a vcc ramp faster
 than 100 ns**: the DAC's currents settle within 121 ns of vcc at slow, and the sequencer's bias

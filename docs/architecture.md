@@ -100,9 +100,7 @@ its two tails, its four followers, its start-up device or dummy and its two buff
 times as mirror images around a central hub of ring tracks, every HBT with its emitter along y;
 each ring node enters the hub by two straight stubs, so the eight nodes carry 12.35 to 12.40 fF
 of wiring each (total to ground and neighbours, `signoff extract signoff/dco.toml dco`,
-2026-12-19; the same with the standby switches, 2026-12-21). 80.4 um x 239.9 um (19,286 um2;
-72.6 um x 213.7 um before the standby switches, their three nets' rails and the hv tail
-switches).
+2026-12-19). 72.6 um x 213.7 um (15,510 um2).
 
 Benches in `benches/`: plain ngspice decks that instantiate cells by name, feed them from `{vdd}`
 and `{vcc}`, and print `name = number`; signoff supplies models, corner, temperature and seed.

@@ -62,7 +62,7 @@ The closed loop's table below is of that run too. New or changed since the runs 
 | bbpfd | decision's turn (ps), settled after the later edge (ns), later edge to reset (ps), reset width (ps) | +2.22, 0.533, 361, 350 | +3.05, 0.744, 506, 494 | +1.80, 0.366, 264, 252 | schematic, the bbpfd bench by hand, 2026-12-21 (before the clear: +1.77 / +2.70 / +1.42 ps, 320 / 452 / 234 ps to reset) |
 | bbpfd | wrong decisions among the first 8 after a restart, worst of 8 restarts (first fb edge 4.2, 3.3, 1.9, 0.34, 0.04 ns early; 0.3, 1.7, 2.5 ns late) | 0 | 0 | 0 | schematic, the bbpfd_wake bench, the CI run (with the clear left out, the planted fault: 8 at every corner) |
 | bbpfd | standby current, vdd (uA) | 0.005 | 0.009 | 0.006 | schematic, `make standby` by hand, 2026-12-21 (34 / 24 / 0.004 uA before the clear: its fb flop's floating edge node) |
-| whole analog IP | standby power (mW) | 4.54 | 3.80 | 4.72 | schematic, `make standby`, 2026-12-21, with the DCO's standby switches (10.45 / 8.46 / 12.69 before them) |
+| whole analog IP | standby power (mW) | 10.45 | 8.46 | 12.69 | schematic, same run |
 | dividers, model | first fb edge after en_div, en_div 20 ns after en_dco (ns) | 7.96 | 9.04 | 5.56 | schematic and extracted, the model bench's chain deck, the CI run |
 | model | cold start (us), relock after 10 C (us) | 6.692, 0.193 | 6.032, 0.363 | 8.342, 0.153 | model, the CI run |
 | model | bandwidth (MHz), peaking (dB) after trim | 2.938, 0.207 | 3.004, 0.264 | 3.378, 0.421 | model, the CI run |
@@ -148,7 +148,7 @@ agreement row missed there (20.07 %, the CI script's run of e9b9932).
 | dco + dco_dac | frequency error 20 ns after enable (%) | 0.0028 | 0.0014 | 0.0022 | schematic, benches/dco_settle.sp by hand at 2 ps steps (tt band 1, slow band 3, fast band 0, codes 96 and 160), `python3 -m measure.settle` |
 | dco + dco_dac | frequency error 20 ns after a 64-code step, up / down (%) | 0.0018 / 0.0029 | 0.0007 / 0.0013 | 0.0095 / 0.0024 | schematic, same runs |
 | dco_dac | gate line's time constant over the codes (ns) | 5.2 to 5.5 | 6.8 to 7.0 | 4.3 to 4.6 | schematic, a small-signal run by hand (1 uA AC into ib, tau = 1 / (2 pi f-3dB); bands 0, 3, 7) |
-| dco | largest error of adjacent phase spacing at 2.0 GHz, no trim (ps; limit 5) | 3.39 to 10.58 over 10 mismatch samples (unmet); 0.39 without mismatch; with the DCO's standby switches 2.69 to 10.04 (6 over; the phases bench by hand, 2026-12-21) | | | extracted, the phases bench in the CI run (samples); without mismatch a hand run of benches/phases.sp |
+| dco | largest error of adjacent phase spacing at 2.0 GHz, no trim (ps; limit 5) | 3.39 to 10.58 over 10 mismatch samples (unmet); 0.39 without mismatch | | | extracted, the phases bench in the CI run (samples); without mismatch a hand run of benches/phases.sp |
 | tdc | mean step (ps) | 20.11 | 22.05 | 18.05 | schematic, `signoff sim signoff/jetrelock.toml tdc --corner tt,slow,fast` by hand |
 | tdc | centre, t(fb) - t(ref) at the 3 -> 4 code (ps) | +1.94 | -1.95 | +6.07 | schematic, same runs |
 | tdc | monotonic (up and down sweeps) | 1 | 1 | 1 | schematic, same runs |
@@ -164,11 +164,9 @@ agreement row missed there (20.07 %, the CI script's run of e9b9932).
 The DCO is drawn (layout/dco.tcl; picture below) and judged on its own in signoff/dco.toml:
 zero errors in the kit's DRC deck, an LVS match against circuits/dco.spice, the extraction, and
 its row (the block alone reaches 2.68 GHz at slow against 2.4), SIGNOFF PASS in the CI run, where
-its layout fault (the buffers' coupling capacitor drawn 5 um square) was caught by LVS. 149
-devices (147 instances, two of them m=2) with the standby switches and the hv tail switches
-(`signoff run signoff/dco.toml` by hand, 2026-12-21: PASS, the fault caught); 80.4 um x
-239.9 um, 19,286 um2 (reported only); extracted wiring: ring nodes 12.35 to 12.40 fF each,
-buffer gate nodes 7.97 to 7.99 fF (7.72 to 7.75 before the switches). The ring was redesigned for that extraction:
+its layout fault (the buffers' coupling capacitor drawn 5 um square) was caught by LVS. 146
+devices (144 instances, two of them m=2); 72.6 um x 213.7 um, 15,510 um2 (reported only); extracted wiring: ring nodes 12.35 to
+12.40 fF each, buffer gate nodes 7.72 to 7.75 fF. The ring was redesigned for that extraction:
 twice the current at half the load (the slow corner's top was 2.46 GHz before), both tail
 mirrors of one kind (npn13G2v with the same degeneration), two identical followers on every ring
 node, and buffers whose input corner lies near 0.2 GHz (docs/failures/dco-extraction-margin.md);
@@ -206,9 +204,9 @@ Runs of the make targets of 2026-12-20 (docs/states.md has every figure and the 
 | cml2cmos | largest Vce of the pair while the supplies ramp (V; model limit 1.6) | 1.570 | 1.379 | **1.690** | schematic, same run (docs/failures/cml2cmos-ramp-vce.md) |
 | bbpfd | first decision after 2 us of standby right, fb back 3.3 / 1.9 / 0.34 ns early, 0.3 / 1.7 ns late | yes at every offset | the same | the same | schematic, `make bbpfd-wake`, 2026-12-21, with the clear on en_div (before it, 2026-12-20: no / no / no, yes / yes; docs/failures/bbpfd-wake-stale-reference.md) |
 | bbpfd | wrong decisions of the first 8 after the wake, fb back 3.3 or 1.9 ns early | 0 | 0 | 0 | schematic, same run (8 / 8 / 8 before the clear) |
-| whole analog IP | standby power, en_dco and en_div low, ref running (mW) | **4.54** | **3.80** | **4.72** | schematic, `make standby`, 2026-12-21, with the DCO's standby switches (before them 10.49 / 8.48 / 12.69; locked at 2.0 GHz, tt: 16.46) |
-| whole analog IP | standby current, vcc / vdd (mA) | 1.753 / 0.130 | 1.549 / 0.104 | 1.712 / 0.178 | schematic, same run |
-| dco | standby current, vcc / vdd (uA; the followers' and buffers' 1.901 / 0.970, 1.663 / 0.626, 2.212 / 1.736 mA before the switches) | 3.7 / -0.01 | 2.3 / -0.10 | 6.5 / -0.005 | schematic, same run (docs/states.md, "Standby current") |
+| whole analog IP | standby power, en_dco and en_div low, ref running (mW) | **10.49** | **8.48** | **12.69** | schematic, `make standby` (locked at 2.0 GHz, tt: 16.46) |
+| whole analog IP | standby current, vcc / vdd (mA) | 3.650 / 1.134 | 3.210 / 0.754 | 3.917 / 1.914 | schematic, same run |
+| dco | standby current: followers (vcc), output buffers (vdd) (mA) | 1.901, 0.970 | 1.663, 0.626 | 2.212, 1.736 | schematic, same run (docs/failures/standby-current.md) |
 | dco_dac, bgr | standby current, vcc (mA) | 0.832, 0.312 | 0.738, 0.279 | 0.728, 0.274 | schematic, same run |
 | cml_div2 (each), cml2cmos, tdc | standby current (mA) | 0.303, 0.041, 0.089 | 0.265, 0.026, 0.078 | 0.352, 0.075, 0.103 | schematic, same run |
 

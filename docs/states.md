@@ -129,46 +129,16 @@ What was simulated (schematic, the runs of this file's sections):
   bandgap has no vdd connection;
 - the DAC's gate line with the bandgap, vcc and vdd ramping together in 100 ns (lean decks by
   hand, 2026-12-21: the bandgap block with its three ib_div diodes and dco_dac at band 4 code 128
-  into fixed 1.0 / 0.9 V); the standby bench ramps every supply together in 20 ns;
-- the DCO with the bandgap and the DAC, vcc ramping in 100 ns and 10 ns with vdd absent (the
-  subsection below): every thin-oxide terminal within 1.24 V and every hv switch within 2.09 V.
+  into fixed 1.0 / 0.9 V); the standby bench ramps every supply together in 20 ns.
 
-### The DCO with vcc up and vdd absent (lean deck by hand)
-
-The DCO's ten tail and mirror-copy switches were thin-oxide (sg13_lv_nmos W=10u): with vdd at
-0 V their gates and sources sit at 0 V while their drains sit at about 2.0 V from vcc, at the lv
-nmos's BVDSS of 2.0 V minimum (the kit's process specification) and over the 1.5 V that its
-model card gives as the largest drain-source voltage. They are now sg13_hv_nmos (W=100u
-L=0.45u, the same on-resistance at slow; circuits/dco.spice), and the DCO's standby switches
-(two hv nmos under the followers, one lv nmos footer under the buffers) were added with them.
-
-benches/dco_supply_order.sp (run by hand, not a states or sign-off bench; 2026-12-21, the
-DCO's schematic, whose extraction adds capacitance only): the bandgap and dco_dac on vcc as the
-top netlist wires them, the DAC's codes and the DCO's en through kit inverters on vdd with their
-inputs at 0 V (the unpowered logic), vdd at 0 V throughout, vcc from 0 V in 100 ns and in
-10 ns, then held to 2 us; the largest voltage over the whole transient on any terminal of the
-DCO's thin-oxide devices (with vdd and vss at 0 V it bounds every Vds, Vgs and Vgd of theirs)
-and on the hv switches' drains. Each corner at its own temperature and vcc; ngspice on one thread,
-under a minute a corner (both ramps).
-
-| vcc ramp | figure (V) | tt | slow | fast |
-|---|---|---|---|---|
-| 100 ns | thin-oxide devices, largest terminal voltage (the buffers' gate nodes g) | 0.84 | 0.69 | 0.87 |
-| 10 ns | the same | 1.24 | 1.22 | 1.21 |
-| 100 ns | hv switches, largest drain voltage (the divider followers' switch, fb) | 2.03 | 2.09 | 2.03 |
-| 10 ns | the same | 2.03 | 2.09 | 2.03 |
-| both | the ring nodes (the hv start-up device's drains) | 2.50 | 2.375 | 2.625 |
-
-Every thin-oxide terminal stays within 1.24 V (the lv model card's 1.5 V; its other nodes:
-the footer's drain bs at most 0.60 V, en at most 0.39 V, floating on the unpowered inverter):
-the buffers' gate nodes take it from the followers' emitters rising with vcc through the
-coupling capacitors, and it decays through the feedback resistors. Every hv device stays within
-2.09 V of its 3.3 V rating, the tail emitters at 2.00 / 2.03 / 2.01 V. With the mirror copies
-off (gate vdd) the DAC's lines itune and ineg rise to vcc. The DCO is not at risk in this order;
-the other blocks with vdd absent were not run (the level shifter's both orders are the section
-above), so the order stated at the top of this section stands for the IP: until the whole IP
-has been run in both orders, vcc must not be up while vdd is absent: vdd first at power-up, vcc
-first at power-down.
+What was not simulated, and stays at risk with vcc up and vdd absent: the DCO's thin-oxide
+(sg13_lv_nmos) switches, the eight in its tail legs (gate en) and the two always-on ones under
+its mirror diodes (gate vdd). With vdd at 0 V their gates and sources sit at 0 V while their
+drains sit at about 2.0 V from vcc: at the lv nmos's BVDSS of 2.0 V minimum (the kit's process
+specification) and over the 1.5 V that its model card gives as the largest drain-source voltage. That is a reading of the
+DC state, not a simulation; those switches belong to the DCO's block and its redesign (hv
+devices in their place). Until the whole IP has been run in both orders, vcc must not be up
+while vdd is absent: vdd first at power-up, vcc first at power-down.
 
 **Power-on requirement: vcc final before rst_n is released.** The sequencer's bias wait (BIAS,
 8 reference cycles after the reset's release, rtl/jetrelock_seq.sv) covers the bandgap's start
@@ -250,47 +220,6 @@ is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before). Run 
 runs at once): the bbpfd row and the totals are that run's, every other block's figure the
 same at the digits shown.
 
-**With the DCO's standby switches (2026-12-21).** The DCO's followers and output buffers are
-now gated by en (circuits/dco.spice: two sg13_hv_nmos under the followers' two pull-down
-groups, one sg13_lv_nmos footer under the buffers' first inverters; the tail and mirror-copy
-switches hv as well, see "Supply order and power-on"), and the top netlist drives en through a
-kit sg13g2_inv_16 (the bench's copy likewise). `make standby STATES_J=1`, 2026-12-21, 443 s of
-wall time on one thread (three runs one after the other), schematic:
-
-| block, supply (uA) | tt | slow | fast |
-|---|---|---|---|
-| dco, vcc | 3.7 | 2.3 | 6.5 |
-| dco, vdd | -0.010 | -0.104 | -0.005 |
-| whole IP, vcc / vdd (uA) | 1753 / 130 | 1549 / 104 | 1712 / 178 |
-| **whole IP (mW)** | **4.54** | **3.80** | **4.72** |
-| the DCO buffers' g and x (V) | 1.500 / 1.499 | 1.512 / 1.510 | 1.482 / 1.481 |
-
-Every other block's figure is the table's below at the digits shown (bgr 312 / 279 / 274, the
-DAC 832 / 738 / 728, each cml_div2 303 / 265 / 352, cml2cmos 41 / 26 / 75, the TDC 89 / 78 /
-103 uA). The gating saves 5.91 / 4.66 / 7.97 mW (the followers' 4.75 / 3.95 / 5.81 mW from
-vcc and the buffers' 1.16 / 0.71 / 2.19 mW from vdd). The standby now draws 28 % of the locked
-power at tt (4.54 against 16.46 mW): the DAC (2.1 mW, kept by design), the bandgap with ib_div,
-the dividers' followers (1.5 mW) and the TDC's divider remain.
-The buffers' gate and first output rest at 1.48 to 1.51 V in this bench, above vdd: with the
-footer and P1 off, g, x and bs form an island that only leakage discharges, and the followers'
-emitters, rising to about 2.2 to 2.6 V as their switches open (here as vcc ramps), charge it
-through the coupling capacitors until P1's drain junction to its n-well holds x at about a
-junction over vdd. The lean deck's DC operating point (the leakage's own balance) puts them at
-1.05 / 1.11 / 1.16 V (slow / tt / fast). Either way the second inverter's nmos gate sees at
-most 1.51 V: within the kit's thin-oxide |VGS| of 1.65 V at 125 C, 0.01 V over the 1.5 V that
-the level shifter's section takes from the lv model card (slow, 125 C).
-Wake from either state (lean deck by hand, 2026-12-21: the drawn block's extraction alone,
-ideal tuning currents at s = 0.60, en through a kit sg13g2_inv_16, 20 fF on each clk; from the
-DC standby, and from g and x held at 1.5 V for its operating point): every clk goes high once,
-0.09 to 0.20 ns after en's midpoint, for 0.47 to 0.80 ns from the DC standby and 0.55 to
-3.5 ns from the 1.5 V state, then rests low or swings partly for one or two cycles, and goes
-rail to rail (every half cycle past 10 / 90 % of vdd) from 3.7 to 3.9 / 4.6 to 4.9 / 3.9 to
-4.1 ns after en's midpoint at tt / slow / fast from the DC standby, 2.8 to 3.0 / 3.8 to 4.1 /
-2.1 to 2.3 ns from the 1.5 V state (clk0 and clk4). The clks feed no block of the IP (the
-dividers take divp and divn from their own followers).
-
-Before the switches (the runs named above):
-
 | block, supply (uA) | tt | slow | fast |
 |---|---|---|---|
 | bgr, vcc (with the 150 uA into ib_div) | 312 | 279 | 274 |
@@ -307,7 +236,7 @@ Before the switches (the runs named above):
 | **whole IP (mW)** | **10.45** | **8.46** | **12.69** |
 | the level shifter's HBTs, largest Vce (V) | 1.14 | 0.96 | 1.31 |
 
-Before the DCO's switches the standby saved a third of the locked power (16.46 mW at tt): the ring's followers and output
+The standby saves a third of the locked power (16.46 mW at tt): the ring's followers and output
 buffers, the dividers' followers, the level shifter's inverters and the TDC's reference divider
 draw about 8 mW at tt for nothing; the DAC draws 2.1 mW so that the relock finds it settled.
 Each, with the gating it needs: docs/failures/standby-current.md. The BB-PFD draws leakage

@@ -33,11 +33,6 @@ BB-PFD 1.9 uA at tt with every other block within 0.1 % of the figures above.
 self-biased or resistively loaded keeps its current.
 
 **Fix proposed (not made; each needs its bench again).**
-- (Made 2026-12-21, both DCO items below, with a footer in place of the header: circuits/dco.spice,
-  "Standby switches of the followers" and "Buffers' footer"; the figures: docs/states.md,
-  "Standby current". The header was not built: with it the wake step of en, coupled through
-  the coupling capacitor, drives the gate node below vss, -0.3 to -0.46 V by a stand-in slice's
-  estimate.)
 - dco followers: return the 8 buffer followers' and the 8 divider and dummy followers' rppd
   pull-downs to vss through two sg13_hv_nmos switches (gate en; one per group of eight, wide
   enough that the group's shared drop stays small: sized on the phases bench), thick oxide because with the
