@@ -10,7 +10,9 @@
 * 1. Transient (5 ps steps), the tuning set-up's start: en rises at 0.1 ns.
 *    Sensitivity: bench current sources add sens_di into the dco's itune port at sens_t1 and
 *    into its ineg port at sens_t2. measure/noise.py reads the ring's frequency over the 2 ns
-*    before sens_t1, before sens_t2 and before the end: K_t = df/dI(itune), K_n = df/dI(ineg).
+*    before sens_t1, before sens_t2 and before the end, each as the difference from the same
+*    windows of this deck run with sens_di = 0 (noise_ref, benches/noise.tcl: whatever the ring
+*    still drifts after its enable drops out): K_t = df/dI(itune), K_n = df/dI(ineg).
 *    (Hand runs: itune settles within 3 ns at the slow corner, ineg within 1 ns; 4 uA is 0.8%
 *    of itune, small enough to be linear and 1 to 3 ps of period change, measured to 0.02 ps.)
 * 2. Phases: from the first rising zero crossing of p1 - n1 after the time set on the meas

@@ -145,6 +145,19 @@ set part [bench_text dco_noise.sp [concat $band_lines [list \
     {^foreach ks .*$} "foreach ks [join $phases]" \
     {^  let tk = .*$} "  let tk = tz0 + \$ks*(tz1 - tz0)/$k"]]]
 set d_noise [noise_deck noise "$nsetup\n$part"]
+# The same deck without the current steps (sens_di 0; the same circuit, start and time step),
+# writing only its transient: measure.noise takes each window's frequency as the difference from
+# this run's, so that the ring's own settling after its enable drops out of K_t and K_n. Read
+# from the stepped run alone, a drift of the base window 4 to 6 ns after the enable read as
+# sensitivity: on the fourth DCO's extraction at slow the ring fell by 9.4 MHz from that window
+# to the itune window without any step, and K_t came out +1.35 MHz/uA where the difference gives
+# +3.69 (the design-failure note on the fourth DCO's jitter at slow). One more transient (30 to
+# 80 s: 31 to 35 s at slow, 79 s at fast with the fourth DCO), run after the held points.
+set part [bench_text dco_noise.sp [concat $band_lines [list \
+    {^\.param sens_t1=.*$} ".param sens_t1=$sens_t1 sens_t2=$sens_t2 sens_di=0" \
+    {^tran .*$} "tran $ts $sens_end 0 $ts" \
+    {^write state\.raw$} "* (the reference run: no state written)"]]]
+set d_ref [noise_deck noise_ref "$nsetup\n$part"]
 
 # The held decks' set-up: band and code as parameters (no reset in their control), and without
 # the tuning set-up's bandgap nodesets (each held point brings its own for every node).
@@ -310,6 +323,8 @@ for {set j 0} {$j < $k} {incr j} {
     }
     if {[regexp {gmin stepping|source stepping} $hlog]} { lappend stepped $j }
 }
+# the reference transient (no steps), in the place the last held point left
+ngspice_wait [slot_start $d_ref] $extra
 note "held points whose operating point needed gmin or source stepping: [expr {$stepped eq {} ? {none} : $stepped}];\
  run again from zero (the second strategy): [expr {$second eq {} ? {none} : $second}]"
 ngspice_wait $j_isf $extra
@@ -317,7 +332,7 @@ ngspice_wait $j_isf $extra
 # ---- the budget ----
 set cmd [list $py -m measure.noise budget --isf [file join $d_isf isf.dat] \
     --kicks [file join $d_isf kicks.txt] --noise-dir $d_noise --phases $k --step-times $sens_t1 $sens_t2 \
-    --step-current $sens_di --kdco $opt(-kdco) --step $opt(-step) --kp $opt(-kp) \
+    --step-current $sens_di --ref-tran [file join $d_ref tran.dat] --kdco $opt(-kdco) --step $opt(-step) --kp $opt(-kp) \
     --ki $opt(-ki) --delay $opt(-delay) --fref $opt(-fref) \
     --ndiv [expr {$opt(-ftarget) / $opt(-fref)}] --ref-dbc $opt(-ref-dbc) \
     --title "jetrelock phase noise, $corner, band $opt(-band) code $opt(-code) (model estimate)"]

@@ -655,28 +655,45 @@ def offsets(lo=F_LO, hi=F_HI, per_decade=200):
 # ---------------------------------------------------------------------------------------------
 # the budget from a run folder
 
-def sensitivity(table, t_steps, di, window=2e-9):
-    """K_t, K_n [Hz/A] and the base frequency from the noise deck's transient: +di into itune at
-    t_steps[0], +di into ineg at t_steps[1]; each frequency is read over `window` before the
-    next event (and before the end of the run)."""
+def window_freqs(table, ends, window=2e-9):
+    """The ring's frequency over `window` before each time of `ends` (rising p1 - n1 crossings)."""
     t = column(table, "time")
     try:
         rise = diff_crossings(t, column(table, "v(xdco.p1)"), column(table, "v(xdco.n1)"),
                               rising=True, hysteresis=0.02)
     except EdgeError as exc:
         raise NoiseError(str(exc)) from None
-    if not (t_steps[0] + 2e-9 < t_steps[1] - window and t_steps[1] + 1.5e-9 < t[-1] - window):
-        raise NoiseError("the sensitivity windows do not leave time for the steps to settle")
-    ends = (t_steps[0], t_steps[1], float(t[-1]))
     freqs = []
     for te in ends:
         r = rise[(rise > te - window) & (rise <= te)]
         if r.size < 3:
             raise NoiseError(f"too few crossings in the window before {te:.4g} s")
         freqs.append((r.size - 1) / (r[-1] - r[0]))
+    return np.array(freqs)
+
+
+def sensitivity(table, t_steps, di, window=2e-9, ref=None):
+    """K_t, K_n [Hz/A] and the base frequency from the noise deck's transient: +di into itune at
+    t_steps[0], +di into ineg at t_steps[1]; each frequency is read over `window` before the
+    next event (and before the end of the run). ref: the same deck's transient without the
+    steps (the same circuit, start and time step): each window's frequency is then taken as the
+    difference from the reference's in the same window, so that whatever the ring still drifts
+    after its enable (the same in both runs) drops out; without it, a drift between the windows
+    reads as sensitivity."""
+    t = column(table, "time")
+    if not (t_steps[0] + 2e-9 < t_steps[1] - window and t_steps[1] + 1.5e-9 < t[-1] - window):
+        raise NoiseError("the sensitivity windows do not leave time for the steps to settle")
+    ends = (t_steps[0], t_steps[1], float(t[-1]))
+    freqs = window_freqs(table, ends, window)
+    base = freqs[0]
+    if ref is not None:
+        tr = column(ref, "time")
+        if abs(float(tr[-1]) - ends[2]) > 1e-12:
+            raise NoiseError("the reference transient does not end with the stepped one")
+        freqs = freqs - window_freqs(ref, ends, window)
     kt = (freqs[1] - freqs[0]) / di
     kn = (freqs[2] - freqs[1]) / di
-    return kt, kn, freqs[0]
+    return kt, kn, base
 
 
 def load_phases(folder, k):
@@ -729,7 +746,12 @@ def budget(a):
     geff_rms, geff_dc = float(np.sqrt(np.mean(geff ** 2))), float(np.mean(geff))
     # DAC path
     trn = read_wrdata(pathlib.Path(a.noise_dir) / "tran.dat")
-    kt, kn, _ = sensitivity(trn, a.step_times, a.step_current)
+    ref = read_wrdata(a.ref_tran) if getattr(a, "ref_tran", None) else None
+    kt, kn, _ = sensitivity(trn, a.step_times, a.step_current, ref=ref)
+    drift = np.nan
+    if ref is not None:
+        fr = window_freqs(ref, (a.step_times[0], a.step_times[1]))
+        drift = fr[1] - fr[0]
     if not (kt > 0 and kn < 0):
         raise NoiseError(f"sensitivities K_t {kt:.3g}, K_n {kn:.3g} Hz/A: expected itune to "
                          "raise and ineg to lower the frequency")
@@ -794,6 +816,9 @@ def budget(a):
         "noise_kn_mhz_per_ua": kn / 1e12,
         "noise_kdco_check_mhz": (kt - kn) * i_unit / 1e6,
     })
+    if ref is not None:
+        # the reference run's own frequency change from the base window to the itune window
+        figs["noise_sens_drift_mhz"] = drift / 1e6
     for gname in GROUPS:
         figs[f"noise_ring_{gname}_l1m_dbc"] = 10 * math.log10(
             max((w_grp[gname] + float(loglog(np.array([1e6]), fn, fl_grp[gname])[0]))
@@ -833,6 +858,9 @@ def _parser():
     b.add_argument("--phases", type=int, required=True)
     b.add_argument("--step-times", type=float, nargs=2, required=True)
     b.add_argument("--step-current", type=float, required=True)
+    b.add_argument("--ref-tran", help="the noise deck's transient without the current steps "
+                   "(wrdata of time, v(xdco.p1), v(xdco.n1)): the sensitivities from the "
+                   "difference")
     b.add_argument("--kdco", type=float, required=True)
     b.add_argument("--step", type=float, required=True)
     b.add_argument("--kp", type=float, required=True)

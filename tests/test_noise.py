@@ -311,6 +311,28 @@ def test_sensitivity_reads_both_steps_with_their_signs():
     assert base == close(f0, rel=1e-4)
 
 
+def test_sensitivity_takes_the_start_up_drift_out_with_the_reference_run():
+    # the ring still settles after its enable (an exponential of 2 ns): without the reference
+    # the drift between the windows reads as sensitivity; with it, the steps alone remain
+    f0, kt, kn, di = 2.0e9, 3.3e12, -5.3e12, 4e-6
+    t = np.arange(0, 15e-9, 2e-12)
+    drift = 20e6 * np.exp(-t / 2e-9)
+    step = np.where(t < 6e-9, 0, np.where(t < 11e-9, kt * di, kt * di + kn * di))
+
+    def table(fr):
+        ph = 2 * np.pi * np.cumsum(fr) * 2e-12
+        return {"time": t, "v(xdco.p1)": 2.3 + 0.2 * np.sin(ph),
+                "v(xdco.n1)": 2.3 - 0.2 * np.sin(ph)}
+    tab, ref = table(f0 + drift + step), table(f0 + drift)
+    a, _, _ = nz.sensitivity(tab, (6e-9, 11e-9), di)
+    assert abs(a / kt - 1) > 0.1
+    a, b, _ = nz.sensitivity(tab, (6e-9, 11e-9), di, ref=ref)
+    assert a == close(kt, rel=0.01)
+    assert b == close(kn, rel=0.01)
+    with pytest.raises(nz.NoiseError, match="does not end"):
+        nz.sensitivity(tab, (6e-9, 11e-9), di, ref={k: v[:-10] for k, v in ref.items()})
+
+
 # ---- raw files ---------------------------------------------------------------------------------
 
 def write_raw(path, f, vectors, plotname="Noise Spectral Density Curves"):

@@ -78,7 +78,13 @@ switches are fully-on hv devices.
 The same transient measures the DCO's frequency sensitivity to its two tuning currents: +4 uA
 into the dco's itune port at 6 ns, +4 uA into its ineg port at 11 ns, the frequency read over
 the 2 ns before each step and before the end (itune settles within 3 ns at the slow corner,
-ineg within 1 ns): K_t = df/dI(itune), K_n = df/dI(ineg).
+ineg within 1 ns): K_t = df/dI(itune), K_n = df/dI(ineg). Each window's frequency is taken as
+the difference from the same window of a reference run (noise_ref: the same deck with no
+steps, the same start and time step), so that the ring's own settling after its enable drops
+out: read from the stepped run alone, the drawn fourth DCO at slow still fell by 9.4 MHz from
+the base window (4 to 6 ns) to the itune window (9 to 11 ns), which read as K_t = +1.35 in
+place of +3.69 MHz/uA (the design-failure note on the fourth DCO's jitter at slow). The bench
+prints that drift (noise_sens_drift_mhz).
 
 ## From device noise to phase noise
 
@@ -171,6 +177,39 @@ delay D = 1 + (tco + the DAC's delay + its pole + 40 ps) / Tref = 1.112 cycles; 
 loop's -3 dB bandwidth 1.64 MHz, peaking 1.25 dB.
 
 ## Results
+
+### The sensitivities read against a run without steps, 2026-12-21
+
+From this day the bench reads K_t and K_n against the reference run (above). Before, the drift
+of the ring's frequency after its enable (the extraction's self-heating HBTs: the design-failure
+note on the extracted ring's self-heating) fell between the base window and the itune window
+and read as a lower K_t; the DCO gain check (K_t - K_n) I_u came out 8 % (third DCO) and 24 %
+(fourth DCO) under the blocks stage's local gain, and the common part of the bandgap's noise,
+which moves itune and ineg together, was weighted wrongly. The model bench at slow (`signoff sim
+signoff/jetrelock.toml model --corner slow`, the DCO extracted, the other blocks schematic; model
+**estimate**), ps rms from 10 kHz to 50 MHz at 2.0 GHz:
+
+| source | third DCO (this tree's), with the reference run | the same before (below) | fourth DCO drawn, with the reference run (by hand) | the same as the bench read it before |
+|---|---|---|---|---|
+| **all (rj_ps)** | **9.59** (9.5868) | 9.37 | 8.77 (8.7723) | 12.63 (12.6349) |
+| ring | 8.37 | 8.40 | 7.27 | 7.27 |
+| DAC path | 4.27 | 3.71 | 4.44 | 10.12 |
+| modulator | 1.20 | 1.19 | 1.40 | 1.40 |
+| TDC | 1.45 | 1.45 | 1.55 | 1.55 |
+| reference | 0.11 | 0.11 | 0.12 | 0.12 |
+| K_t / K_n, MHz per uA | +2.922 / -4.534 | +2.327 / -4.532 | +3.694 / -5.161 | +1.355 / -5.271 |
+| kdco check / blocks' local gain, MHz/LSB | 1.001 / 1.006 | 0.921 / 0.999 | 1.189 / 1.163 | 0.889 / 1.163 |
+| reference run's drift, base to itune window | -2.38 MHz | | -9.36 MHz | |
+
+The third DCO: band 4 code 146, 12.4 minutes (the reference run 35 s of it); the row is met,
+9.59 ps against 10, a margin of 4 %. Its DAC path rose (3.71 to 4.27 ps): its common term,
+K_t I_t + K_n I_n = +0.150 GHz per unit of a common relative change (itune 386.8 uA, ineg
+216.2 uA), now carries the bandgap's noise at 16 % of the DAC path's frequency noise at 1 MHz.
+The fourth DCO (drawn, rebuilt from its layout script; band 3 code 88): the bench's own run
+without the reference gave 12.63 ps; the reference deck (that run's noise deck with sens_di 0)
+by hand and measure.noise on both gave 8.77 ps (the design-failure note on the fourth DCO's
+jitter at slow, section "The common-mode term measured directly").
+
 
 ### The fourth DCO (the ring at twice its current and charge), drawn and not kept, 2026-12-21
 
