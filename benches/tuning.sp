@@ -51,7 +51,16 @@ tuning: DCO band and fine-code frequencies through dco_dac (the dco extracted)
 *   103 ppm at most at fast (each against Sparse over the same record), inside the spread named
 *   above, and points of equal length ran in 16 to 18 s at tt where Sparse took about 25 s. The
 *   corner's vcc, which picks the solver and sets the pushing points' supplies, is the vcc
-*   source's value read before the first analysis (`@vvcc[dc]`). Only divp and divn are saved,
+*   source's value read before the first analysis (`@vvcc[dc]`).
+*   With the fourth DCO (the ring at twice its current) the operating point from the disabled
+*   state failed at fast, KLU, at band 2 code 255, the kdco point band 1 code 142 and the upper
+*   pushing point (gmin and source stepping failed, "trouble with xbg.xq3", the bandgap's HBT;
+*   the bench's run of 2026-12-21): its floating nodes (the disabled tails' emitters, each
+*   behind an off switch) leave the matrix nearly singular. `.options rshunt=1e12` (1 TOhm from
+*   every node to ground, at most 2.6 pA a node against the microamperes of every branch) holds
+*   it: band 2 code 255 then converges by source stepping (hand run of that point, 2026-12-21).
+*   It is set at every corner, so the deck is one deck; see the DCO's header for the figures
+*   with it. Only divp and divn are saved,
 *   and vcc at the pushing points (`save` after each reset, which also drops the save list).
 *
 * Use by other decks (the closed-loop bench's band and code search)
@@ -157,7 +166,8 @@ XD1 vcc 0 ibd en divp divn d1p d1n cml_div2
 Cld1p d1p 0 20f
 Cld1n d1n 0 20f
 
-.options method=trap
+* rshunt: 1 TOhm from every node to ground (see the header, Solver)
+.options method=trap rshunt=1e12
 .control
 set num_threads=1
 set wr_vecnames

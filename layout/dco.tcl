@@ -31,10 +31,12 @@
 #
 # The plan (each cell is drawn by one procedure below, in the order dco_buf, dco_slice, dco_bias,
 # dco; the floorplan and the slice's frame are drawn out in comments at the floorplan):
-#   dco        the block: four slices, mirror images of one another, around a hub of ring tracks;
+#   dco        the block: four slices (three cells), mirror images of one another, around a hub of
+#              ring tracks;
 #              the top and bottom slices' rails joined beside the hub, the top row's rails joined
 #              across over its far ends, the bias cell above the top row's left end.
-#   dco_slice  one stage with all that hangs on its two outputs, drawn as a half (op, x > 0) and
+#   dco_slice  one stage with all that hangs on its two outputs (and its variants dco_slice_k,
+#              dco_slice_g, by the same procedure), drawn as a half (op, x > 0) and
 #              its mirror image (on, x < 0) by one loop over the side s = +1, -1: each device and
 #              wire of the on half is the op half's with x negated, so a stage's two outputs are
 #              alike by construction. Drawn once: the two crossings between the halves (to the
@@ -51,16 +53,20 @@
 # cross one another only on different metals.
 
 # ---------------------------------------------------------------- sizes (circuits/dco.spice)
-# load_l: the stage loads, rppd w=1u; deg_l: the tail degeneration, rppd w=1u (the mirror
-# diodes': w=2u); fol_l: the follower pull-downs, rppd w=0.5u; buf_rl: the buffer feedback,
-# rhigh w=0.5u; buf_c: the buffer coupling cap_cmim, square; buf_wc: the half width of the
-# buffer's vss wall on the slice's axis (Metal5); buf_gc: g's plate clear of that wall.
-array set P {load_l 4.5  deg_l 4.0  fol_l 28.0  buf_rl 30.0}
-array set P {buf_c 6.0  buf_wc 0.2  buf_gc 1.8}
+# load_w, load_l: the stage loads (rppd); deg_w, deg_l: the tail and mirror-diode degeneration
+# (rppd); fol_w, fol_l: the buffer followers' pull-downs (rppd; the divider followers' are 0.5
+# wide); buf_rl: the buffer feedback, rhigh w=0.5u; buf_c: the buffer coupling cap_cmim, square;
+# buf_wc: the half width of the buffer's vss wall on the slice's axis (Metal5); buf_gc: g's plate
+# clear of that wall. cw_*: each ring node's wiring load, a Metal3 plate cw_w wide and cw_h high
+# between vss plates, cw_y over the field's bottom; cw_g higher where the node has no divider
+# follower and cw_k where it has no start-up device (sized from the extraction: with the two
+# devices' own 2.0 and 0.2 fF, every node carries 37.88 to 37.99 fF).
+array set P {load_w 2.0  load_l 4.5  deg_w 2.0  deg_l 4.0  fol_w 1.45  fol_l 28.0  buf_rl 4.0}
+array set P {buf_c 20.0  buf_wc 0.2  buf_gc 1.8}
+array set P {cw_w 12.0  cw_h 9.7  cw_g 1.41  cw_k 0.36  cw_y 2.0}
 
 # ---------------------------------------------------------------- setup
-set ROOT [pwd]
-if {![info exists OUT]} { set OUT $ROOT/build/layout }
+set ROOT [pwd]; if {![info exists OUT]} { set OUT $ROOT/build/layout }
 file mkdir $OUT; cd $OUT
 foreach f [glob -nocomplain $OUT/*.mag $OUT/*.ext] { file delete $f }
 drc off; snap internal; gds readonly true
@@ -85,13 +91,11 @@ proc PIN {name layer args} { R $layer {*}[E {*}$args]; label $name c $layer; por
 # 90 (turned clockwise: (x, y) -> (y, -x)) and 270 (anticlockwise); M holds each as a matrix.
 array set M {0 {1 0 0 1} h {-1 0 0 1} v {1 0 0 -1} 180 {-1 0 0 -1} 90 {0 1 -1 0} 270 {0 -1 1 0}}
 proc place {cell inst x y {o 0}} {
-    box 0 0 0 0; getcell $cell $o child 0 0 parent [f $x]um [f $y]um; identify $inst
-    set ::INST($inst) [list $cell $x $y $o]
+    box 0 0 0 0; getcell $cell $o child 0 0 parent [f $x]um [f $y]um; identify $inst; set ::INST($inst) [list $cell $x $y $o]
 }
 # the pin's rectangle {layer x1 y1 x2 y2} in the parent's coordinates
 proc pin {inst name} {
-    lassign $::INST($inst) cell x0 y0 o; lassign $::PINS($cell,$name) layer x1 y1 x2 y2
-    lassign $::M($o) a b c d
+    lassign $::INST($inst) cell x0 y0 o; lassign $::PINS($cell,$name) layer x1 y1 x2 y2; lassign $::M($o) a b c d
     lassign [list [expr {$a * $x1 + $b * $y1}] [expr {$c * $x1 + $d * $y1}]] p q
     lassign [list [expr {$a * $x2 + $b * $y2}] [expr {$c * $x2 + $d * $y2}]] r s
     L $layer {$x0 + min($p, $r)} {$y0 + min($q, $s)} {$x0 + max($p, $r)} {$y0 + max($q, $s)}
@@ -102,16 +106,13 @@ proc cy {r} { expr {([lindex $r 2] + [lindex $r 4]) / 2.0} }
 # its ends extended by w/2.
 proc W {layer args} {
     set p [lassign [E {*}$args] w]
-    foreach {x1 y1} [lrange $p 0 end-2] {x2 y2} [lrange $p 2 end] {
-        rc $layer {($x1 + $x2) / 2.0} {($y1 + $y2) / 2.0} {(abs($x2 - $x1) + $w) / 2.0} {(abs($y2 - $y1) + $w) / 2.0}
-    }
+    foreach {x1 y1} [lrange $p 0 end-2] {x2 y2} [lrange $p 2 end] { rc $layer {($x1 + $x2) / 2.0} {($y1 + $y2) / 2.0} \
+                                                                      {(abs($x2 - $x1) + $w) / 2.0} {(abs($y2 - $y1) + $w) / 2.0} }
 }
 # A via stack from metal a up to metal b at each point (x, y): each via 0.2 um square, each
 # metal a 0.4 um square pad (over the minimum areas).
 proc stack {a b args} {
-    foreach {x y} [E {*}$args] {
-        for {set m $a} {$m <= $b} {incr m} { sq metal$m $x $y 0.2; if {$m < $b} { sq via$m $x $y 0.1 } }
-    }
+    foreach {x y} [E {*}$args] { for {set m $a} {$m <= $b} {incr m} { sq metal$m $x $y 0.2; if {$m < $b} { sq via$m $x $y 0.1 } } }
 }
 # A via1 on a Metal1 tab only 0.26 um high (Metal1 endcaps left and right), for a pad between
 # close neighbours; stackt is a stack that starts with one.
@@ -149,8 +150,7 @@ array set PINS {npn13G2,tie {0.17 0.12} npn13G2V,tie {0.09 0} npn13G2V_nx2,tie {
 foreach p {C B E S} { lassign $PINS(npn13G2V,$p) l a b c d; set PINS(npn13G2V_nx2,$p) [L $l $a $b {$c + 2.34} $d] }
 proc tie {inst} {
     lassign [pin $inst S] l x1 y1 x2 y2; lassign $::PINS([lindex $::INST($inst) 0],tie) c m
-    R psubdiffcont {$x1 + 0.05} {$y1 + $c} {$x2 - 0.05} {$y2 - $c}
-    R metal1 $x1 {$y1 + $m} $x2 {$y2 - $m}
+    R psubdiffcont {$x1 + 0.05} {$y1 + $c} {$x2 - 0.05} {$y2 - $c}; R metal1 $x1 {$y1 + $m} $x2 {$y2 - $m}
 }
 # mos TYPE W L NF: the device (W the total width) in a cell named from its sizes, with pins
 # G (Metal1 over the top), S (Metal1 below), D (Metal1 strip for nf 1, else a Metal2 bar) and
@@ -168,9 +168,9 @@ proc mos {type w l nf} {
     lassign [bbox_of $dev [string map {mos diffc} $chan]] kx1 ky1 kx2 ky2
     lassign [bbox_of $dev polycont] gx1 gy1 gx2 gy2
     set xa [expr {$kx1 - 0.05}]; set xb [expr {$kx2 + 0.05}]; set ym [expr {($ky1 + $ky2) / 2.0}]
-    # the source bar 0.21 under the contacts, the tap 0.18 under it, each 0.26 high
+    # the source bar 0.21 under the contacts, the tap 0.22 under it, each 0.26 high
     set sy2 [expr {$ky1 - 0.21}]; set sy1 [expr {$sy2 - 0.26}]
-    set ty2 [expr {$sy1 - 0.18}]; set ty1 [expr {$ty2 - 0.26}]
+    set ty2 [expr {$sy1 - 0.22}]; set ty1 [expr {$ty2 - 0.26}]
     set PINS($name,G) [L metal1 {min($xa, $gx1)} $gy1 {max($xb, $gx2)} $gy2]
     set PINS($name,B) [L metal1 $xa $ty1 $xb $ty2]
     set PINS($name,S) [L metal1 {$nf == 1 ? $xb - 0.26 : $xa} $sy1 $xb $sy2]
@@ -187,10 +187,8 @@ proc mos {type w l nf} {
     R ${tap}cont {$xa + 0.05} {$ty1 + 0.05} {$xb - 0.05} {$ty2 - 0.05}
     R metal1 {$xb - 0.26} $ty1 $xb $sy2
     if {$nf > 1} { R metal1 $xa $ty1 {$xa + 0.26} $sy2 }
-    if {[string match *pmos $type]} {
-        lassign [bbox_of $dev nwell] wx1 wy1 wx2 wy2
-        R nwell {min($wx1, $xa - 0.35)} {$ty1 - 0.35} {max($wx2, $xb + 0.35)} $wy2
-    }
+    if {[string match *pmos $type]} { lassign [bbox_of $dev nwell] wx1 wy1 wx2 wy2
+        R {*}[set PINS($name,W) [L nwell {min($wx1, $xa - 0.35)} {$ty1 - 0.35} {max($wx2, $xb + 0.35)} $wy2]] }
     save $name; return $name
 }
 # res TYPE W L: Magic's generator (bar 0, no guard ring, no vias); pins A (top head) and
@@ -204,18 +202,22 @@ proc res {type w l} {
 }
 # An inverter: nmos n at (x, y0), pmos p above it turned over at y1, gates joined at the left
 # (x - 0.15 to x + 0.6), drains joined on Metal2 (0.4 wide) from a stack on the nmos's drain
-# to dy below the pmos's drain.
+# to dy below the pmos's drain (a Metal2 drain bar: from its left end, clear of the gates' join).
 proc inv {n p i x y0 y1 dy} {
     place $n N$i $x $y0; place $p P$i $x $y1 v
     R metal1 {$x - 0.15} [lindex [pin N$i G] 4] {$x + 0.6} [lindex [pin P$i G] 2]
-    set dn [pin N$i D]; set yn [expr {[cy $dn] + 0.07}]
-    stack 1 2 [cx $dn] $yn; W metal2 0.4 [cx $dn] $yn [cx $dn] {[cy [pin P$i D]] - $dy}
+    set dn [pin N$i D]; set yn [expr {[cy $dn] + 0.07}]; set x [set ::XD($i) [cx $dn]]
+    if {[lindex $dn 0] eq "metal1"} { stack 1 2 $x $yn } else { set x [set ::XD($i) [expr {[lindex $dn 1] + 0.25}]] }
+    W metal2 0.4 $x $yn $x {[cy [pin P$i D]] - $dy}
 }
 
 # ================================================================ floorplan
 # A slice is one stage with everything that hangs on its two outputs: the stage, its two tails,
-# the four followers with their pull-downs, the start-up device and dummy, the two output
-# buffers. It is one cell, dco_slice, placed four times, so the four stages are drawn alike:
+# the two buffer followers with their pull-downs, the two output buffers, and each node's wiring
+# load. One procedure draws it as three cells that differ only where the schematic does:
+# dco_slice (stages 2 and 3), dco_slice_k (stage 1, with the start-up device on p1) and
+# dco_slice_g (stage 4, with the divider followers); where a device is left out its node's
+# wiring load grows by the device's charge, so the four stages are drawn alike:
 #
 #      S1 (orient 0)   |   S3 (h)          top row:    stages 1 and 3
 #   ======= hub: 8 ring tracks =======     every ring link joins a top and a bottom stage
@@ -241,17 +243,19 @@ proc inv {n p i x y0 y1 dy} {
 #   y
 #   ^  clk (on)          | clk (op)          buffer: inverters, then the coupling cap
 #   |  cap_cmim          | cap_cmim
-#   |  Rb  Rf  Rg        | Rg  Rf  Rb        pull-downs (rppd), buffer feedback (rhigh)
-#   |  G  (dummy/div)    | G                 followers: npn13G2, bases on the node's riser
+#   |  load  Rb Rf Rg    | Rg Rf Rb  load    pull-downs (rppd), buffer feedback (rhigh), the
+#   |                    |                   node's wiring load (Metal3 between vss plates)
+#   |  G  (stage 4)      | G                 followers: npn13G2, bases on the node's riser
 #   |  F  (buffer)       | F
-#   |  start-up, load    | load, start-up    rppd load (across), hv nmos
+#   |  load              | load, start-up    rppd load (across), hv nmos (stage 1, op half)
 #   |  Q3 (base op)      | Q4 (base on)      cross-coupled pair, bases by a balanced crossing
 #   |  Q1 (inp)          | Q2 (inn)          main pair, bases at the hub edge
 #   +--- riser(on) -Q- 0 -Q- riser(op) --> x     Qc, Qm (npn13G2V) beside the rows, rails left
 #
 # Each node's own wiring is one vertical riser on Metal2 at x = +-Q, reached by short Metal1 tabs
-# from both collectors, both follower bases, the load and the start-up drain; it continues
-# straight down into the hub as the node's output stub. The cross-coupled bases take the other
+# from both collectors, the follower bases, the load and the start-up drain, and up over the
+# field on Metal4 to its wiring load; it continues straight down into the hub as the node's
+# output stub. The cross-coupled bases take the other
 # half's node through the gap between the pair rows: each node crosses the axis once on Metal3,
 # the two crossings one over the other (0.9 um apart), each over the other node's riser, and both
 # base stubs span the same heights, so op and on differ only by that 0.9 um. Every other wire
@@ -260,15 +264,18 @@ proc inv {n p i x y0 y1 dy} {
 #   Q   1.5    the risers at x = +-Q; the main pair's base stubs at +-3Q
 #   XC  3.6    the HBT columns (cells 6.7 um wide, 0.5 apart)
 #   XE  4.2    the buffer follower's output to the buffer (Metal3) and its pull-down Rf
-#   XG  2.9    the dummy / divider follower's output (Metal4) and its pull-down Rg
-#   XB  5.6    the buffer feedback rhigh Rb and its far end's x (Metal3)
-#   XO  -15.44 the tails: npn13G2V cells at x = XO (their left edge), in the rows of the two pairs
+#   XG  2.4    the divider follower's output (Metal4, from its emitter at 2.9) and its pull-down Rg
+#   XB  6.0    the buffer feedback rhigh Rb (its near end to g on Metal3); XX 6.7 its far end's
+#              wire to x (Metal2)
+#   XO  -17.8  the tails: npn13G2V Nx=2 cells at x = XO (their left edge), in the pairs' rows
+#   XR  -25.3  the innermost rail, clear of the on half's buffer (its walls reach 25.7)
 #   YA  3.45   the main pair;        YB 10.56  the cross-coupled pair (cells abut: pSD.b)
-#   YL  15.47  the loads;            YM 18.0   the start-up device and dummy
-#   YC  22.4   the buffer followers; YD 29.51  the dummy / divider followers
+#   YL  15.97  the loads;            YM 18.7   the start-up device (0.2 clear of the loads'
+#              salicide block and of the followers' rings)
+#   YC  23.2   the buffer followers; YD 30.31  the divider followers
 #   Y1, Y2     5.6, 6.5: the crossings of op and on
-foreach {v x} {Q 1.5 XC 3.6 XE 4.2 XG 2.9 XB 5.6 XO -15.44} { set $v $x }
-foreach {v y} {YA 3.45 YB 10.56 YL 15.47 YM 18.0 YC 22.4 YD 29.51 Y1 5.6 Y2 6.5} { set $v $y }
+foreach {v x} {Q 1.5 XC 3.6 XE 4.2 XG 2.4 XB 6.0 XX 6.7 XO -17.8 XR -25.3} { set $v $x }
+foreach {v y} {YA 3.45 YB 10.56 YL 15.97 YM 18.7 YC 23.2 YD 30.31 Y1 5.6 Y2 6.5} { set $v $y }
 # Rails of a slice (Metal4, vertical, RW wide at a 1.3 pitch), left of the tails, from the inside
 # out: the two bias rails nearest the tails, whose bases they feed, then en (the tail switches'
 # gates), vdd, vcc, and vss outermost, at the slice's left edge XEDGE, where the start-up gates'
@@ -276,52 +283,55 @@ foreach {v y} {YA 3.45 YB 10.56 YL 15.47 YM 18.0 YC 22.4 YD 29.51 Y1 5.6 Y2 6.5}
 # edge, up to Metal3 there, Metal3 out to the rail). Wider rails need a wider pitch here and wider
 # steps where the block joins them (0.9 apart: the rail width and 0.3).
 set RAILS {ineg itune en vdd vcc vss}; set RW 0.6
-proc railx {name} { expr {$::XO - 0.9 - 1.3 * [lsearch $::RAILS $name]} }
+proc railx {name} { expr {$::XR - 1.3 * [lsearch $::RAILS $name]} }
 set XEDGE [expr {[railx vss] - $RW / 2.0 - 0.3}]
-proc strap {name y {x1 7.0} {xs -7.0} {w 0.26}} {
+proc strap {name y {x1 7.0} {xs -7.6} {w 0.26}} {
     W metal1 $w $xs $y $x1 $y; stack 1 3 $xs $y
     W metal3 0.3 $xs $y [railx $name] $y; stack 3 4 [railx $name] $y
 }
 
 # ---------------------------------------------------------------- output buffer
-# dco_buf (drawn for the op half, x 0 to 11.7 with its outer walls; the on half flips it): from
+# dco_buf (drawn for the op half, x 0 to 25.7 with its outer walls; the on half flips it): from
 # the bottom, the stacks of the input (TopMetal1, from Metal3 at XE) and of g (the cap's Metal5
 # plate, down to Metal3 in its outer margin, which also takes the feedback rhigh's near end at
 # XB), the cap, then inverter 2 (x -> out) and inverter 1 (g -> x), nmos below with the pmos
 # above turned over, gates joined. Supplies on Metal1 rails below (vss) and above (vdd).
 proc draw_buf {} {
-    global P PINS XE XB
+    global P PINS XE XB XX
     set c [magic::gencell_makecell sg13g2::cap_cmim w $P(buf_c) l $P(buf_c) doports 1]
-    set n1 [mos sg13_lv_nmos 2 0.13 1]; set p1 [mos sg13_lv_pmos 4 0.13 2]
-    set n2 [mos sg13_lv_nmos 3 0.13 1]; set p2 [mos sg13_lv_pmos 6 0.13 2]
+    set n1 [mos sg13_lv_nmos 12 0.26 4]; set p1 [mos sg13_lv_pmos 24 0.26 8]
+    set n2 [mos sg13_lv_nmos 3 0.13 1]; set p2 [mos sg13_lv_pmos 12 0.13 4]
     load dco_buf -silent
-    # g's Metal5 plate (7.2 um wide) between two vss walls: one on the slice's axis (Metal5,
-    # x -WC to WC, shared with the mirror half) and one outside (Metal3 to TopMetal1), so that
-    # every g sees the same walls whatever lies beyond them. The plate stands GC clear of the
-    # axis wall: the extraction's fringe from the mirror half's input (its TopMetal1 top plate)
-    # to this plate falls with that distance only, walls or not (28 aF at GC 0.4, 10 aF at 1.4,
-    # 7 aF at 1.8).
-    set yc 6.4; set xcap [expr {$P(buf_wc) + $P(buf_gc) + 3.6}]; place $c C $xcap $yc
+    # g's Metal5 plate (the capacitor's side and 1.2 um) between two vss walls: one on the
+    # slice's axis (Metal5, x -WC to WC, shared with the mirror half) and one outside (Metal3 to
+    # TopMetal1), so that every g sees the same walls whatever lies beyond them. The plate stands
+    # GC clear of the axis wall: the extraction's fringe from the mirror half's input (its
+    # TopMetal1 top plate) to this plate falls with that distance only, walls or not (28 aF at
+    # GC 0.4, 10 aF at 1.4, 7 aF at 1.8; 6 um capacitor). hb, ht: half the bottom and top plates.
+    set hb [expr {($P(buf_c) + 1.2) / 2.0}]; set ht [expr {$P(buf_c) / 2.0}]
+    set yc [expr {2.8 + $hb}]; set xcap [expr {$P(buf_wc) + $P(buf_gc) + $hb}]; place $c C $xcap $yc
     # input: Metal3 at XE, up to TopMetal1 below the plate, TopMetal1 up into the top plate
     stack 3 5 $XE 0.6; R metal5 {$XE - 0.2} 0.4 {$XE + 0.65} 2.05; topvia [expr {$XE + 0.2}] 1.6
     R metal6 {$XE - 0.65} 0.75 {$XE + 1.05} $yc
     set PINS(dco_buf,in) [L metal3 {$XE - 0.15} 0.0 {$XE + 0.15} 0.6]
-    # g: a Via4 in the plate's outer margin, down to Metal3 at xg, to the rhigh's end at XB
-    # (xg is 3.28 from the plate's centre: inside the 7.2 um bottom plate of the 6 um capacitor
-    # only; a smaller capacitor leaves the via beside its plate)
-    set xg [expr {$xcap + 3.28}]
-    foreach m {3 4} { R metal$m {$xg - 0.2} 0.0 {$xg + 0.2} {$yc - 2.4} }
-    sq via4 $xg {$yc - 2.8} 0.1; sq via3 $xg {$yc - 3.3} 0.1; W metal3 0.4 $XB 0.3 $xg 0.3
+    # g: a Via4 in the plate's outer margin (0.28 outside the top plate, inside the bottom
+    # plate), down to Metal3 at xg, to the rhigh's end at XB
+    set xg [expr {$xcap + $ht + 0.28}]
+    foreach m {3 4} { R metal$m {$xg - 0.2} 0.0 {$xg + 0.2} 4.0 }
+    sq via4 $xg 3.6 0.1; sq via3 $xg 3.1 0.1; W metal3 0.4 $XB 0.3 $xg 0.3
     set PINS(dco_buf,gb) [L metal3 {$XB - 0.2} 0.1 {$XB + 0.2} 0.5]
-    # the inverters above the cap: inverter 2 at x 2.0, inverter 1 at x 5.0; the pmos row
-    # 1.6 over the nmos gates, g (y_g) and x (y_x) cross between the two gate rows
-    set y0 [expr {$yc + 3.6 + 2.4}]
+    # the inverters above the cap: inverter 2 at x 2.0, inverter 1 beside it; the pmos row 1.6
+    # over the nmos gates, g (y_g) and x (y_x) cross between the two gate rows
+    set y0 [expr {$yc + $hb + 2.4}]
     set yg [expr {max([lindex $PINS($n1,G) 4], [lindex $PINS($n2,G) 4])}]
     set yp [expr {max([lindex $PINS($p1,G) 4], [lindex $PINS($p2,G) 4])}]
     set y_g [expr {$y0 + $yg + 0.35}]; set y_x [expr {$y0 + $yg + 0.95}]
-    foreach n [list $n1 $n2] p [list $p1 $p2] i {1 2} x {5.0 2.0} {
-        inv $n $p $i $x $y0 [expr {$y0 + $yg + 1.6 + $yp}] 0; set xd($i) [cx [pin N$i D]]
+    set x1 [expr {2.0 + max([lindex $PINS($p2,G) 3], [lindex $PINS($n2,G) 3]) - min([lindex $PINS($p1,G) 1], [lindex $PINS($n1,G) 1]) + 0.8}]
+    foreach n [list $n1 $n2] p [list $p1 $p2] i {1 2} x [list $x1 2.0] {
+        inv $n $p $i $x $y0 [expr {$y0 + $yg + 1.6 + $yp}] 0; set xd($i) $::XD($i)
     }
+    # one n-well over both pmos
+    set w1 [pin P1 W]; set w2 [pin P2 W]; R nwell [lindex $w2 1] [lindex $w1 2] [lindex $w1 3] [lindex $w1 4]
     # supplies: each device's tap widened 0.4 out and on to a 0.4 um Metal1 rail
     set vss_y [expr {min([lindex [pin N1 B] 2], [lindex [pin N2 B] 2])}]
     set vdd_y [expr {max([lindex [pin P1 B] 4], [lindex [pin P2 B] 4])}]
@@ -330,27 +340,27 @@ proc draw_buf {} {
         set bp [pin P$i B]; R metal1 [lindex $bp 1] [lindex $bp 2] [lindex $bp 3] {$vdd_y + 0.4}
     }
     set PINS(dco_buf,vss_y) [expr {$vss_y - 0.2}]; set PINS(dco_buf,vdd_y) [expr {$vdd_y + 0.2}]
-    W metal1 0.4 0.2 {$vdd_y + 0.2} 7.0 {$vdd_y + 0.2}
     # the walls: from below the plate to above it on Metal5, on Metal3 and Metal4 outside to
     # above g's crossing to inverter 1, each down to the vss rail (extended under them); outside
     # the Metal5 wall widens under a TopMetal1 wall, which keeps the same distance from every
     # input's top plate (the extraction's TopMetal1 sidewall reaches 8 um)
-    set XW [expr {$xcap + 3.6 + 0.6}]; W metal1 0.4 0.0 {$vss_y - 0.2} $XW {$vss_y - 0.2}
-    R metal5 {-$P(buf_wc)} -0.8 $P(buf_wc) {$yc + 4.4}
+    set XW [set PINS(dco_buf,xw) [expr {$xcap + $hb + 0.8}]]
+    W metal1 0.4 0.0 {$vss_y - 0.2} $XW {$vss_y - 0.2}; W metal1 0.4 0.2 {$vdd_y + 0.2} $XW {$vdd_y + 0.2}
+    R metal5 {-$P(buf_wc)} -0.8 $P(buf_wc) {$yc + $hb + 0.8}
     stack 1 5 0.0 {$vss_y - 0.2} $XW {$vss_y - 0.2}
     foreach m {3 4} { R metal$m {$XW - 0.2} -0.8 {$XW + 0.2} {$y_g + 0.95} }
-    R metal5 {$XW - 0.2} -0.8 {$xcap + 5.71} {$yc + 4.4}
-    R metal6 {$xcap + 4.44} -0.8 {$xcap + 6.08} {$yc + 4.4}
+    R metal5 {$XW - 0.2} -0.8 {$xcap + $hb + 2.11} {$yc + $hb + 0.8}
+    R metal6 {$xcap + $ht + 1.44} -0.8 {$xcap + $ht + 3.08} {$yc + $hb + 0.8}
     # TopVia1 cuts in the wall (its TopMetal1 is the pad), left of its middle so that the top
     # row's two inner buffers' cuts, back to back on the block's axis, keep their space
-    foreach y {0.5 6.4 9.5} { sq metal5 {$xcap + 5.18} $y 0.45; sq via5 {$xcap + 5.18} $y 0.35 }
+    foreach y [list 0.5 $yc [expr {$yc + $hb - 0.1}]] { sq metal5 {$xcap + $ht + 2.18} $y 0.45; sq via5 {$xcap + $ht + 2.18} $y 0.35 }
     # g on to inverter 1's gate: Metal3 up at xg, across to a stack right of the gate line
-    W metal3 0.4 $xg 0.0 $xg $y_g 5.4 $y_g; stack 1 3 5.4 $y_g
-    # x: inverter 1's drains, inverter 2's gate, and the rhigh's far end (Metal3 at XB, from below)
+    W metal3 0.4 $xg 0.0 $xg $y_g {$x1 + 0.4} $y_g; stack 1 3 {$x1 + 0.4} $y_g
+    # x: inverter 1's drains, inverter 2's gate, and the rhigh's far end (Metal2 at XX, from below)
     stack 2 3 $xd(1) $y_x; stack 1 3 2.4 $y_x; W metal3 0.3 $xd(1) $y_x 2.4 $y_x
     set ylo [expr {$y_g - 0.7}]
-    W metal2 0.3 6.3 0.0 6.3 $ylo; stack 2 3 6.3 $ylo; W metal3 0.3 6.3 $ylo $xd(1) $ylo $xd(1) $y_x
-    set PINS(dco_buf,xb) [L metal2 6.15 0.0 6.45 0.3]
+    W metal2 0.3 $XX 0.0 $XX $ylo; stack 2 3 $XX $ylo; W metal3 0.3 $XX $ylo $xd(1) $ylo $xd(1) $y_x
+    set PINS(dco_buf,xb) [L metal2 {$XX - 0.15} 0.0 {$XX + 0.15} 0.3]
     # out: inverter 2's drains, up on Metal4 to the top
     set PINS(dco_buf,top) [set ytop [expr {$vdd_y + 1.0}]]; set ydp [cy [pin P2 D]]
     stack 2 4 $xd(2) $ydp; W metal4 0.3 $xd(2) $ydp $xd(2) $ytop
@@ -361,30 +371,45 @@ proc draw_buf {} {
 }
 
 # ---------------------------------------------------------------- slice
-proc draw_slice {} {
-    global P PINS Q XC XE XG XB YA YB YL YM YC YD Y1 Y2 XO RAILS RW XEDGE
-    set load [res rppd 1 $P(load_l)]; set rf [res rppd 0.5 $P(fol_l)]; set rb [res rhigh 0.5 $P(buf_rl)]
-    set deg [res rppd 1 $P(deg_l)]; set ku [mos sg13_hv_nmos 0.3 2 1]; set sw [mos sg13_lv_nmos 10 0.13 4]
-    load dco_slice -silent
+proc draw_slice {cell G K} {
+    global P PINS Q XC XE XG XB XX YA YB YL YM YC YD Y1 Y2 XO RAILS RW XEDGE
+    set load [res rppd $P(load_w) $P(load_l)]; set rf [res rppd $P(fol_w) $P(fol_l)]
+    set rg [res rppd 0.5 $P(fol_l)]; set rb [res rhigh 0.5 $P(buf_rl)]
+    set deg [res rppd $P(deg_w) $P(deg_l)]; set ku [mos sg13_hv_nmos 0.3 2 1]; set sw [mos sg13_lv_nmos 20 0.13 4]
+    load $cell -silent
     # the field: pull-downs and rhigh, bottom ends level, 0.49 um over the row D cells (EXTB.c);
-    # the buffer 0.5 over the rhigh
+    # the buffer 0.5 over the longest
     set yf [expr {$YD + 3.78 + 0.49}]
     set yrf [expr {$yf - [lindex $PINS($rf,B) 2]}]; set yrb [expr {$yf - [lindex $PINS($rb,B) 2]}]
-    set ybuf [expr {$yrb + [lindex $PINS($rb,A) 4] + 0.5}]
+    set ybuf [expr {$yrf + [lindex $PINS($rf,A) 4] + 0.5}]
+    set xw [lindex $PINS(dco_buf,xw)]; set yp [expr {$yf + $P(cw_y)}]
     foreach s {1 -1} h {R L} {
-        # ---- devices of the half
-        foreach q {Qa Qb F G} y [list $YA $YB $YC $YD] { places npn13G2 $q$h $s $XC $y; tie $q$h }
+        # ---- devices of the half: the divider follower G only where G is 1, the start-up
+        # device only on the op half where K is 1
+        foreach q {Qa Qb F G} y [list $YA $YB $YC $YD] { if {$q ne "G" || $G} { places npn13G2 $q$h $s $XC $y; tie $q$h } }
         place $load Rl$h [expr {$s * 4.35}] $YL [expr {$s > 0 ? 90 : 270}]
-        places $ku K$h $s 3.2 $YM
-        foreach {r c x y} [list Rg $rf $XG $yrf Rf $rf $XE $yrf Rb $rb $XB $yrb] { place $c $r$h [expr {$s * $x}] $y }
+        set k [expr {$K && $s > 0}]; if {$k} { places $ku K$h $s 3.2 $YM }
+        foreach {r c x y} [list Rg $rg $XG $yrf Rf $rf $XE $yrf Rb $rb $XB $yrb] { if {$r ne "Rg" || $G} { place $c $r$h [expr {$s * $x}] $y } }
         places dco_buf B$h $s 0 $ybuf
-        # ---- the node: riser at s Q from the hub edge to the dummy follower's base, with a
-        # Metal1 tab from each collector, each follower base, the load and the start-up drain
-        Ws $s metal2 0.3 $Q 0 $Q {$YD - 1.14}
+        # ---- the node: riser at s Q from the hub edge up to its wiring load, with a Metal1 tab
+        # from each collector, each follower base, the load and the start-up drain
+        Ws $s metal2 0.3 $Q 0 $Q {$yp + 0.5}
         foreach {q p} {Qa C Qb C F B G B Rl B K D} {
+            if {($q eq "G" && !$G) || ($q eq "K" && !$k)} { continue }
             set r [pin $q$h $p]; tab $r [expr {$s * $Q}]
             if {$q eq "K"} { via1t [expr {$s * $Q}] [cy $r] } else { stacks $s 1 2 $Q [cy $r] }
         }
+        # the node's wiring load (the ring's added charge): a Metal3 plate between vss plates on
+        # Metal2 and Metal4, reached on Metal4 over the field; taller by cw_g where the half has
+        # no divider follower and by cw_k where it has no start-up device, so that every node
+        # carries the same load; the vss plates join the buffer's outer wall
+        set ph [expr {$P(cw_h) + ($G ? 0 : $P(cw_g)) + ($k ? 0 : $P(cw_k))}]; set x2 [expr {8.0 + $P(cw_w)}]
+        stacks $s 2 4 $Q {$yp + 0.5}; Ws $s metal4 0.3 $Q {$yp + 0.5} 7.6 {$yp + 0.5}
+        stacks $s 3 4 7.6 {$yp + 0.5}; Rs $s metal3 7.4 $yp $x2 {$yp + $ph}
+        Rs $s metal2 7.9 {$yp - 0.4} {$x2 + 1.0} {$yp + $ph + 0.4}
+        Rs $s metal4 8.1 {$yp - 0.4} {$xw + 0.2} {$yp + $ph + 0.4}
+        stacks $s 2 4 {$x2 + 0.6} {$yp + 0.2} {$x2 + 0.6} {$yp + $ph - 0.2}
+        Ws $s metal4 0.4 $xw $yp $xw {$ybuf + 0.2}
         # the bases: a Metal1 pad down to a via, Metal2 down (main pair, at 3Q: to the hub
         # edge; cross-coupled pair, at -XC: to the crossing)
         foreach {x y} [list [expr {3 * $Q}] $YA [expr {-$XC}] $YB] {
@@ -398,39 +423,41 @@ proc draw_slice {} {
         Ws $s metal2 0.3 {-$XC} $Y1 {-$XC} {$YB - 1.7}
         # ---- emitters: tm, tc on Metal3 from the pair's emitters out to the tails
         stacks $s 2 3 $XC $YA $XC $YB
-        # ---- followers: buffer follower F to Rf and the buffer on Metal3 at XE, dummy /
-        # divider follower G to Rg on Metal4 at XG
-        set yra [cy [pin Rf$h B]]; set yga [cy [pin Rg$h B]]
+        # ---- followers: buffer follower F to Rf and the buffer on Metal3 at XE, divider
+        # follower G to Rg on Metal4 at XG
+        set yra [cy [pin Rf$h B]]
         stacks $s 2 3 $XE $YC; Ws $s metal3 0.3 $XE $YC $XE {$ybuf + 0.3}; stacks $s 1 3 $XE $yra
-        stacks $s 2 4 $XG $YD; Ws $s metal4 0.3 $XG $YD $XG $yga; stacks $s 1 4 $XG $yga
-        set PINS(dco_slice,g$h) [L metal4 {$s * $XG - 0.15} {$yga - 0.6} {$s * $XG + 0.15} $yga]
+        if {$G} { set yga [cy [pin Rg$h B]]
+            stacks $s 2 4 2.9 $YD; Ws $s metal4 0.3 2.9 $YD 2.9 {$YD + 1.5} $XG {$YD + 1.5} $XG $yga; stacks $s 1 4 $XG $yga
+            PIN g$h {*}[set PINS($cell,g$h) [L metal4 {$s * $XG - 0.15} {$yga - 0.6} {$s * $XG + 0.15} $yga]] }
         # rhigh: near end (top) to the buffer's g on Metal3 at XB, far end (bottom) to x on
-        # Metal2 at 6.3
+        # Metal2 at XX
         set y1 [cy [pin Rb$h B]]; set y2 [cy [pin Rb$h A]]
-        stacks $s 1 2 $XB $y1; Ws $s metal2 0.3 $XB $y1 6.3 $y1 6.3 {$ybuf + 0.3}
+        stacks $s 1 2 $XB $y1; Ws $s metal2 0.3 $XB $y1 $XX $y1 $XX {$ybuf + 0.3}
         stacks $s 1 3 $XB $y2; Ws $s metal3 0.3 $XB $y2 $XB {$ybuf + 0.3}
-        # ---- the load's far end up to the vcc strap over it
-        set la [pin Rl$h A]; R metal1 [lindex $la 1] [cy $la] [lindex $la 3] {$YL + 1.0}
+        # ---- the load's far end on Metal2 up to the buffer follower's collector strap (vcc)
+        set la [pin Rl$h A]; set yv [cy [pin F$h C]]
+        stacks $s 1 2 {$s * [cx $la]} $YL; Ws $s metal2 0.3 {$s * [cx $la]} $YL {$s * [cx $la]} $yv; stacks $s 1 2 {$s * [cx $la]} $yv
     }
     # ---- straps across the core, each to its rail: the pairs' substrate ties (to the tails'
     # ring contacts, below), the followers' ties and collectors, the loads, the start-up tap,
-    # the pull-downs' far ends, the buffers' supplies
-    foreach q {Qa Qb F G} { set yt($q) [cy [pin ${q}R S]] }
+    # the pull-downs' far ends, the buffers' supplies (the divider follower's and start-up
+    # device's rows strapped alike in every slice, whether the devices are there or not)
+    foreach q {Qa Qb F} { set yt($q) [cy [pin ${q}R S]] }
+    set yt(G) [expr {$yt(F) + $YD - $YC}]; set yk [expr {$YM + [cy $PINS($ku,B)]}]
     W metal1 0.26 -7.0 $yt(Qa) 7.0 $yt(Qa); W metal1 0.26 -7.0 $yt(Qb) 7.0 $yt(Qb)
-    foreach {r y} [list vss $yt(F) vss $yt(G) vcc [expr {$YL + 0.88}] vss [cy [pin KR B]] \
-                       vcc [cy [pin FR C]] vcc [cy [pin GR C]] vss [cy [pin RfR A]]] { strap $r $y }
-    foreach r {vss vdd} { strap $r [expr {$ybuf + $PINS(dco_buf,${r}_y)}] 7.0 -10.6 0.4 }
-    # start-up gates: on half to the left on Metal1, op half on Metal3 over both risers; each
-    # ends at the slice's left edge, where the block joins it to vss or to enb
-    set gl [pin KL G]; set yl [cy $gl]; set xr [cx [pin KR G]]; set yr [cy [pin KR G]]
-    R metal1 -7.0 [lindex $gl 2] [lindex $gl 3] [lindex $gl 4]
-    stack 1 3 -7.0 $yl $xr $yr; W metal3 0.3 -7.0 $yl $XEDGE $yl
-    W metal3 0.4 $xr $yr $xr {$yr + 0.6}; W metal3 0.3 $xr {$yr + 0.6} $XEDGE {$yr + 0.6}
-    set PINS(dco_slice,kgL) [L metal3 $XEDGE {$yl - 0.15} {$XEDGE + 0.4} {$yl + 0.15}]
-    set PINS(dco_slice,kgR) [L metal3 $XEDGE {$yr + 0.45} {$XEDGE + 0.4} {$yr + 0.75}]
+    set yc [cy [pin FR C]]
+    foreach {r y} [list vss $yt(F) vss $yt(G) vss $yk \
+                       vcc $yc vcc [expr {$yc + $YD - $YC}] vss [cy [pin RfR A]]] { strap $r $y }
+    foreach r {vss vdd} { strap $r [expr {$ybuf + $PINS(dco_buf,${r}_y)}] $xw [expr {-$xw - 0.7}] 0.4 }
+    # start-up gate (stage 1's op half): on Metal3 over both risers to the slice's left edge,
+    # where the block joins it to enb
+    if {$K} { set xr [cx [pin KR G]]; set yr [cy [pin KR G]]; stack 1 3 $xr $yr
+        W metal3 0.4 $xr $yr $xr {$yr + 0.6}; W metal3 0.3 $xr {$yr + 0.6} $XEDGE {$yr + 0.6}
+        PIN kgR {*}[set PINS($cell,kgR) [L metal3 $XEDGE {$yr + 0.45} {$XEDGE + 0.4} {$yr + 0.75}]] }
     # ---- tails, outside the core: Qm in the main pair's row, Qc in the cross-coupled one's
     foreach q {Qm Qc} qa {Qa Qb} y {0 7.2} yp [list $YA $YB] r {itune ineg} {
-        place npn13G2V $q $XO $y; tie $q
+        place npn13G2V_nx2 $q $XO $y; tie $q
         # the core's tie strap joins the tail's ring contacts, which run on to the vss rail
         lassign [pin $q S] l x1 y1 x2 y2
         R metal1 {$x2 - 0.1} {$yt($qa) - 0.13} -7.0 {$yt($qa) + 0.13}
@@ -446,13 +473,13 @@ proc draw_slice {} {
     # emitters' wires rise in one column (x XO + 3.1), Qm's on Metal4 over Qc's stack, Qc's on
     # Metal3; each jogs to its resistor, Qc's 0.7 lower
     set yd [expr {14.4 + 0.49 - [lindex $PINS($deg,B) 2]}]
-    foreach q {Qm Qc} r {Rm Rc} t {Sm Sc} xr [list [expr {$XO + 2.0}] [expr {$XO + 4.6}]] m {4 3} dj {0.6 1.3} {
+    foreach q {Qm Qc} r {Rm Rc} t {Sm Sc} xr [list [expr {$XO + 2.0}] [expr {$XO + 5.0}]] m {4 3} dj {0.6 1.3} {
         place $deg $r $xr $yd
         set e [pin $q E]; set xe [expr {[lindex $e 1] + 0.4}]; set yb [cy [pin $r B]]; set yj [expr {$yb - $dj}]
         stack 2 $m $xe [cy $e]; W metal$m 0.3 $xe [cy $e] $xe $yj $xr $yj $xr $yb; stack 1 $m $xr $yb
         # the switch over the resistor: its drain bar down to the resistor's top end
         set ra [pin $r A]
-        place $sw $t $xr [expr {[lindex $ra 4] + 1.4 - [lindex $PINS($sw,B) 2]}]
+        place $sw $t $xr [expr {[lindex $ra 4] + 2.2 - [lindex $PINS($sw,B) 2]}]
         stack 1 2 $xr [cy $ra]; W metal2 0.3 $xr [cy $ra] $xr [cy [pin $t D]]
     }
     # switches: sources and taps to vss, gates to en (Metal1 out to the rails)
@@ -461,22 +488,21 @@ proc draw_slice {} {
         R metal1 [railx $r] [lindex $a 2] [lindex [pin Sc $p] 3] [lindex $a 4]; stack 1 4 [railx $r] [cy $a]
     }
     # ---- rails, the slice's full height
-    set PINS(dco_slice,top) [set ytop [expr {$ybuf + $PINS(dco_buf,top)}]]
+    set PINS($cell,top) [set ytop [expr {$ybuf + $PINS(dco_buf,top)}]]
     foreach r $RAILS {
         set x [railx $r]; W metal4 $RW $x 0 $x $ytop
-        PIN $r {*}[set PINS(dco_slice,$r) [L metal4 {$x - $RW / 2.0} 0 {$x + $RW / 2.0} $ytop]]
+        PIN $r {*}[set PINS($cell,$r) [L metal4 {$x - $RW / 2.0} 0 {$x + $RW / 2.0} $ytop]]
     }
     # ---- ports of the slice: the stubs' ends at the hub edge, the buffers' outputs, the
-    # dummy / divider followers' outputs, the buffer followers' outputs, the start-up gates
+    # buffer followers' outputs
     foreach h {R L} s {1 -1} n {op on} i {inn inp} {
-        set PINS(dco_slice,$n) [L metal2 {$s * $Q - 0.15} 0 {$s * $Q + 0.15} 0.3]
-        set PINS(dco_slice,$i) [L metal2 {$s * 3 * $Q - 0.15} 0 {$s * 3 * $Q + 0.15} 0.3]
-        set PINS(dco_slice,clk$h) [pin B$h out]
-        foreach p [list $n $i clk$h g$h] { PIN $p {*}$PINS(dco_slice,$p) }
+        set PINS($cell,$n) [L metal2 {$s * $Q - 0.15} 0 {$s * $Q + 0.15} 0.3]
+        set PINS($cell,$i) [L metal2 {$s * 3 * $Q - 0.15} 0 {$s * 3 * $Q + 0.15} 0.3]
+        set PINS($cell,clk$h) [pin B$h out]
+        foreach p [list $n $i clk$h] { PIN $p {*}$PINS($cell,$p) }
         PIN e$h metal3 {$s * $XE - 0.15} $YC {$s * $XE + 0.15} {$YC + 0.3}
     }
-    foreach p {kgL kgR} { PIN $p {*}$PINS(dco_slice,$p) }
-    save dco_slice
+    save $cell
 }
 
 # ---------------------------------------------------------------- mirror diodes, enable
@@ -531,9 +557,9 @@ if {![info exists TRACKS]} { set TRACKS {vss n1 p1 vss n3 p3 vss p4 n4 vss p2 n2
 # slice axes of the top row at x = -+A, the bottom row's at -+(A + Q). A is set by the buffers:
 # the top row's two inner ones stand back to back on the block's axis (their outer vss walls
 # merge there), each input's top plate as far from the other's g plate as from its mirror
-# half's (4.8 um, for under 10 aF of extracted coupling).
+# half's (4.6 um with the 20 um capacitors).
 # Y0: the slices' hub edges at y = +-Y0.
-set TP 1.3; set A 11.2; set Y0 8.3
+set TP 1.3; set A 25.2; set Y0 8.3
 # The net-to-pins table of the ring: each node with its two slice ports, the stage's output (op,
 # on) and the next stage's main-pair base (inp, inn); stage 4's outputs cross over to stage 1's
 # bases (the ring's inversion). Each pin is one straight Metal2 stub from the slice's hub edge to
@@ -543,8 +569,8 @@ set NODES {p1 {s1 op s2 inp} n1 {s1 on s2 inn} p2 {s2 op s3 inp} n2 {s2 on s3 in
 proc draw_dco {} {
     global TRACKS TP A Y0 Q NODES PINS RAILS RW
     load dco -silent
-    foreach {i x y o} [list s1 [expr {-$A}] $Y0 0 s3 $A $Y0 h s2 [expr {-$A - $Q}] [expr {-$Y0}] v \
-                           s4 [expr {$A + $Q}] [expr {-$Y0}] 180] { place dco_slice $i $x $y $o }
+    foreach {i c x y o} [list s1 dco_slice_k [expr {-$A}] $Y0 0 s3 dco_slice $A $Y0 h \
+                             s2 dco_slice [expr {-$A - $Q}] [expr {-$Y0}] v s4 dco_slice_g [expr {$A + $Q}] [expr {-$Y0}] 180] { place $c $i $x $y $o }
     # ---- hub: tracks the full width (Metal4), each node's two stubs ending on its track
     set n [llength $TRACKS]; set xl [expr {-$A - 4 * $Q - 0.6}]; set xr [expr {$A + 4 * $Q + 0.6}]
     for {set i 0} {$i < $n} {incr i} {
@@ -552,10 +578,7 @@ proc draw_dco {} {
         set YT([lindex $TRACKS $i]) $y; if {[lindex $TRACKS $i] eq "vss"} { lappend shields $y }
     }
     foreach {node pins} $NODES {
-        foreach {inst port} $pins {
-            set x [cx [pin $inst $port]]
-            W metal2 0.3 $x [lindex $::INST($inst) 2] $x $YT($node); stack 2 4 $x $YT($node)
-        }
+        foreach {inst port} $pins { set x [cx [pin $inst $port]]; W metal2 0.3 $x [lindex $::INST($inst) 2] $x $YT($node); stack 2 4 $x $YT($node) }
     }
     # ---- rails: top and bottom slices' rails joined beside the hub (the bottom row is Q further
     # out): each rail steps out at its own height a, the outer ones higher
@@ -571,18 +594,14 @@ proc draw_dco {} {
         set xv [expr {$y > $RA(vss) ? $RX(s1,vss) : $RX(s2,vss)}]
         stack 4 5 {$xl + 0.2} $y $xv $y; W metal5 0.3 $xv $y {$xl + 0.2} $y
     }
-    # start-up gates: every dummy's to vss (a Via3 on the rail), stage 1's op-side device's to enb
-    foreach {i g} {s1 kgL s2 kgL s2 kgR s3 kgL s3 kgR s4 kgL s4 kgR} { sq via3 $RX($i,vss) [cy [pin $i $g]] 0.1 }
     # ---- the top row's rails over the slices' far ends: up to Metal5, across, each rail at its
     # own height; the left ones on to the mirror diodes and the enable inverter above
     set ytop [expr {$Y0 + $PINS(dco_slice,top)}]
     foreach r $RAILS {
         set yb [expr {$ytop + 1.0 + 0.9 * [lsearch $RAILS $r]}]
-        W metal4 $RW $RX(s3,$r) $ytop $RX(s3,$r) $yb; stack 4 5 $RX(s1,$r) $yb $RX(s3,$r) $yb
-        W metal5 0.3 $RX(s1,$r) $yb $RX(s3,$r) $yb
+        W metal4 $RW $RX(s3,$r) $ytop $RX(s3,$r) $yb; stack 4 5 $RX(s1,$r) $yb $RX(s3,$r) $yb; W metal5 0.3 $RX(s1,$r) $yb $RX(s3,$r) $yb
     }
-    set ybias [expr {$ytop + 1.0 + 0.9 * [llength $RAILS] + 0.5}]
-    place dco_bias bias -21.0 $ybias
+    set ybias [expr {$ytop + 1.0 + 0.9 * [llength $RAILS] + 0.5}]; place dco_bias bias [expr {$RX(s1,ineg) + 6.54}] $ybias
     foreach r $RAILS { W metal4 $RW $RX(s1,$r) $ytop $RX(s1,$r) {$ybias + 17.5} }
     # bias pins to their rails on Metal5, each at its own height y; the stack dx into the pin
     # (dx < 0: a Metal1 tab out to the left; dx > 1: dx - 1 out to the right)
@@ -592,8 +611,7 @@ proc draw_dco {} {
         set x [expr {$dx > 1 ? [lindex $b 3] + $dx - 1 : [lindex $b 1] + $dx}]
         if {$dx < 0} { R metal1 $x [lindex $b 2] [lindex $b 1] [lindex $b 4] }
         if {$dx > 1} { R metal1 [lindex $b 3] [lindex $b 2] {$x + 0.2} [lindex $b 4] }
-        stackt [string index [lindex $b 0] end] 5 $x $yy
-        W metal5 0.3 $RX(s1,$r) $yy $x $yy; stack 4 5 $RX(s1,$r) $yy
+        stackt [string index [lindex $b 0] end] 5 $x $yy; W metal5 0.3 $RX(s1,$r) $yy $x $yy; stack 4 5 $RX(s1,$r) $yy
     }
     # enb: from the inverter out past the rails on Metal5, down to stage 1's start-up gate
     set b [pin bias enb]; set kg [pin s1 kgR]; set xe [expr {$RX(s1,vss) - 1.0}]; set ye [expr {$ybias + 5.2}]
@@ -608,7 +626,6 @@ proc draw_dco {} {
     save dco
 }
 
-draw_buf; draw_slice; draw_bias; draw_dco
-writeall force; gds write $OUT/dco.gds
-exec $PY $ROOT/layout/kit_gds.py fix $OUT/dco.gds
+draw_buf; draw_slice dco_slice 0 0; draw_slice dco_slice_k 0 1; draw_slice dco_slice_g 1 0; draw_bias; draw_dco
+writeall force; gds write $OUT/dco.gds; exec $PY $ROOT/layout/kit_gds.py fix $OUT/dco.gds
 puts "DCO LAYOUT DONE"; quit -noprompt

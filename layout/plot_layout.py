@@ -23,5 +23,6 @@ top = view.cellview(idx).layout().top_cell()
 if top is None or top.name != "dco":
     sys.exit(f"{gds}: the top cell is {top.name if top else 'missing'}, not dco")
 view.zoom_fit()
-view.save_image(png, 520, 1600)
+box = top.dbbox()
+view.save_image(png, 480, int(round(480 * box.height() / box.width())))
 print(f"wrote {png}: cell {top.name}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")

@@ -95,12 +95,16 @@ from the kit's GDS through `layout/kit_gds.py`, which also adds the resistor lay
 leaves out). Its schematic, circuits/dco.spice, has no wire estimates any more: signoff/dco.toml
 judges the drawing (the kit's DRC deck, LVS against the schematic, extraction, and the block
 alone at the DAC's two ends at three corners), and signoff/jetrelock.toml simulates the
-extraction (capacitance only) in every bench that holds the dco. Floorplan: one slice (a stage,
-its two tails, its four followers, its start-up device or dummy and its two buffers) placed four
-times as mirror images around a central hub of ring tracks, every HBT with its emitter along y;
-each ring node enters the hub by two straight stubs, so the eight nodes carry 12.35 to 12.40 fF
-of wiring each (total to ground and neighbours, `signoff extract signoff/dco.toml dco`,
-2026-12-19). 72.6 um x 213.7 um (15,510 um2).
+extraction (capacitance only) in every bench that holds the dco. Floorplan (the fourth design:
+the ring at twice its current and charge, larger buffers): three slice cells, each a stage with
+its two tails, its two buffer followers and its two buffers (stage 1's with the start-up device,
+stage 4's with the divider followers), placed as mirror images around a central hub of ring
+tracks, every HBT with its emitter along y; each ring node enters the hub by two straight stubs
+and carries a wiring load (a Metal3 plate between vss plates, sized so that the nodes without a
+divider follower or the start-up device carry as much as those with one), so the eight nodes
+carry 37.88 to 37.99 fF each, the two devices' own 2.0 and 0.2 fF counted (wiring alone 35.88 to
+37.99 fF, total to ground and neighbours, `signoff extract signoff/dco.toml dco`, 2026-12-21).
+117.6 um x 239.4 um (28,150 um2); the script is 347 lines of code.
 
 Benches in `benches/`: plain ngspice decks that instantiate cells by name, feed them from `{vdd}`
 and `{vcc}`, and print `name = number`; signoff supplies models, corner, temperature and seed.
