@@ -45,11 +45,11 @@ module jetrelock_ctrl #(
     parameter bit          GEAR_EN     = 1'b1,
     parameter bit          CAL_EN      = 1'b1,    // reset starts the calibration
     parameter bit          TRIM_EN     = 1'b1,    // the trim scales the gains
-    parameter int          D_NOM       = 39,      // trim count at the design point, both fb
+    parameter int          D_NOM       = 37,      // trim count at the design point, both fb
                                                   // edges, of the secant that the trim counts
-                                                  // (codes 32 to 224, tt band 2: 1.584 MHz/LSB
-                                                  // where the local gain is 1.586):
-                                                  // 2 x 128 x 192 x 1.584 MHz / 2.0 GHz = 38.9
+                                                  // (codes 32 to 224, tt band 2: 1.515 MHz/LSB
+                                                  // where the local gain is 1.47):
+                                                  // 2 x 128 x 192 x 1.515 MHz / 2.0 GHz = 37.2
     parameter int          SEARCH_M    = 64,
     parameter int          TRIM_M      = 128,
     parameter int          SAT_STEPS   = 8,
