@@ -32,36 +32,38 @@ a standby controller that holds every code and relocks on wake.
 ## Results
 
 Every figure below comes from one run, where nothing else is named: **CI**, the CI script's run
-on a clean clone of commit 7295e3d, 2026-12-21, 15:16 UTC, on 8 cores (`bash .ci/run`, which
+on a clean clone of commit 2b8ca5f, 2026-12-21, 22:39 UTC, on 8 cores (`bash .ci/run`, which
 runs pytest, then `signoff run` on signoff/dco.toml and signoff/jetrelock.toml). It simulated the
-drawn DCO's extraction (Magic, capacitance only) in every bench that holds the dco, the other
-blocks from their schematics. Its verdict: signoff/dco.toml SIGNOFF PASS; signoff/jetrelock.toml
-spec stage OPEN, 29 of 30 rows met (the 29 binding rows of the limits file and the project's own
-bbpfd_wake), phase_spacing the one open (pending); fault stage 4 of 4 caught; pytest 527 passed;
-`make test` 51.1 minutes.
+drawn DCO's extraction (Magic, capacitance only; the fourth design, the ring at twice its charge)
+in every bench that holds the dco, the other blocks from their schematics. Its verdict:
+signoff/dco.toml **SIGNOFF PASS**; signoff/jetrelock.toml **SIGNOFF PASS**, spec stage 30 of 30
+rows met (the 29 binding rows of the limits file and the project's own bbpfd_wake), fault stage
+4 of 4 caught; pytest 528 passed; `make test` 78.9 minutes (over the 60 aimed at: see Times).
+Only SIGNOFF PASS is signed off; the project's own open items (signoff/pending, none of them a
+row of the specification) are listed under the table.
 
 | row (the specification's, or the project's own where it says so) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 9 | 10 | 9 | transistors (closed loop, DCO extracted) |
-| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.25 | 0.29 | 0.35 | transistors |
-| power locked at 2.0 GHz, both supplies, mW | <= 30 | 16.46 | 13.38 (not a row) | 20.14 (not a row) | transistors |
-| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 11.79 | 10.35 | 17.10 | model against transistors (the model's block figures measured in the same run) |
-| cold start with band search and gain trim, us | <= 10 | 6.68 | 6.03 | 8.36 | model (its BB-PFD as two flops with the circuit's clear) |
-| relock from standby after 10 C, us | <= 0.5 | 0.153 | 0.373 | 0.153 | model |
-| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.83 | 3.05 | 3.45 | model (reference phase modulation) |
-| peaking after trim, dB | <= 1.5 | 0.31 | 0.31 | 0.38 | model |
-| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 9.34 | **9.35** | 9.97 (not a row) | model **estimate** (noise budget) |
-| reference spur (stretch), dBc | <= -35 | -39.0 | -43.3 | -42.7 | model |
-| relock from standby (stretch), us | <= 0.3 | 0.153 | 0.373 (missed; gates nothing) | 0.153 | model |
+| lock at 2.0 GHz from preset codes 0.3% fast and +100 ps, reference cycles | <= 30 | 10 | 10 | 10 | transistors (closed loop, DCO extracted) |
+| largest phase error over the last 15 of 45 cycles, TDC steps | <= 2 | 0.19 | 0.23 | 0.51 | transistors |
+| power locked at 2.0 GHz, both supplies, mW | <= 30 | 24.10 | 19.61 (not a row) | 29.91 (not a row) | transistors |
+| model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 10.99 | 6.90 | 11.33 | model against transistors (the model's block figures measured in the same run) |
+| cold start with band search and gain trim, us | <= 10 | 6.33 | 5.86 | 8.38 | model (its BB-PFD as two flops with the circuit's clear) |
+| relock from standby after 10 C, us | <= 0.5 | 0.133 | 0.233 | 0.143 | model |
+| closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.67 | 2.73 | 3.38 | model (reference phase modulation) |
+| peaking after trim, dB | <= 1.5 | 0.40 | 0.28 | 0.42 | model |
+| random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 8.60 | **8.77** | 8.40 (not a row) | model **estimate** (noise budget) |
+| reference spur (stretch), dBc | <= -35 | -37.0 | -41.0 | -39.8 | model |
+| relock from standby (stretch), us | <= 0.3 | 0.133 | 0.233 | 0.143 | model |
 | BB-PFD's wrong decisions among the first 8 after a restart (the project's own), worst of 8 restarts 4.2 ns early to 2.5 ns late | 0 | 0 | 0 | 0 | schematic (bbpfd_wake bench) |
-| lowest DCO frequency, GHz | <= 1.6 | 1.017 | 0.954 | 1.014 | extracted (tuning bench) |
-| highest DCO frequency, GHz | >= 2.4 | 3.388 | 2.651 | 4.198 | extracted |
-| least adjacent band overlap, % | >= 15 | 21.52 | 21.41 | 21.48 | extracted |
-| adjacent phase spacing error at 2.0 GHz, no trim, every mismatch sample, ps | <= 5 | 3.39 to 10.58 over 10 samples, 7 over (**unmet**, pending) | | | extracted (phases bench) |
+| lowest DCO frequency, GHz | <= 1.6 | 1.175 | 1.137 | 1.158 | extracted (tuning bench) |
+| highest DCO frequency, GHz | >= 2.4 | 3.775 | 3.090 | 4.491 | extracted |
+| least adjacent band overlap, % | >= 15 | 21.23 | 21.17 | 21.05 | extracted |
+| adjacent phase spacing error at 2.0 GHz, no trim, every mismatch sample, ps | <= 5 | 1.78 to 4.21 over 10 samples, all within | | | extracted (phases bench) |
 | mean TDC step, ps | 10 to 25 | 20.15 | 22.88 | 18.18 | schematic |
 | TDC code monotonic (up and down sweeps) | 1 | 1 | 1 | 1 | schematic |
 | TDC step under mismatch (10 samples at tt), ps | 10 to 25 | 18.24 to 22.23, monotonic in every sample | | | schematic |
-| divider chain's highest input, GHz (from 1.0 GHz, at the DCO's least swing) | >= 2.4 | >= 3.4 | >= 2.8 | >= 4.2 | schematic (each the sweep's top, at or above the extracted DCO's highest frequency there) |
+| divider chain's highest input, GHz (from 1.0 GHz, at the DCO's least swing) | >= 2.4 | >= 3.4 | >= 2.8 | >= 4.2 | schematic (each the sweep's top) |
 | logic bench: failed checks, cases | 0, >= 8 | 0, 21 | | | model around the logic, and Icarus |
 | logic outputs unknown after reset | 0 | 0 of 126 | | | Icarus |
 | routed logic's worst setup slack, slow at maximal and fast at minimal interconnect, 5% derate, ns | >= 0 | +0.452 (slow) | | | OpenROAD flow, OpenRCX at the kit's interconnect corners |
@@ -69,60 +71,60 @@ bbpfd_wake), phase_spacing the one open (pending); fault stage 4 of 4 caught; py
 | detailed-route and DRC violations; antenna violations | 0; 0 | 0; 0 | | | OpenROAD flow and the kit's KLayout DRC deck in full (its main and extra rules, 908 rules; 8 minimum-density items of the chip's fill printed apart) and its antenna deck |
 
 The loop gains signed off are the logic's own: its reset gains (rtl/jetrelock_ctrl.sv) are
-designed at the typical corner's measured DCO gain and TDC step (1.47 MHz/LSB, 20.11 ps), and
-the closed loop on transistors runs with the gains that the logic's trim sets at each corner:
-the bench measures the DCO at fine codes 32 and 224 of its band, where the trim counts, and
-applies the RTL's integer arithmetic (measure.loopsim gains --trimmed --f-lo --f-hi) with the
-design count D_NOM = 37, the secant's count at tt; the jitter row's loop is untrimmed, as the
-specification asks. The trim's gain error, D_true / D - 1, is -0.2 / +0.9 / -2.5 % at tt / slow /
-fast (docs/logic.md, "The trim's design point"). The loop deck runs on KLU at tt and fast and on
-Sparse at slow, where KLU's operating point of the whole loop fails
-(docs/failures/loop-klu-operating-point-slow.md).
+designed at the typical corner's measured DCO gain and TDC step of the third DCO design (1.47
+MHz/LSB, 20.11 ps), and the closed loop on transistors runs with the gains that the logic's trim
+sets at each corner: the bench measures the DCO at fine codes 32 and 224 of its band, where the
+trim counts, and applies the RTL's integer arithmetic (measure.loopsim gains --trimmed --f-lo
+--f-hi) with the design count D_NOM = 37, the secant's count at that design point; the fourth
+DCO's secant at tt counts 39 (1.584 MHz/LSB), and the trim scales the gains by 37 / D to bring
+it to the design point. The jitter row's loop is untrimmed, as the specification asks. The
+trim's gain error, D_true / D - 1, in docs/logic.md ("The trim's design point") is the third
+design's (-0.2 / +0.9 / -2.5 % at tt / slow / fast); it was not measured again for the fourth.
+The loop deck runs on KLU at tt and fast and on Sparse at slow, where KLU's operating point of
+the whole loop fails (docs/failures/loop-klu-operating-point-slow.md).
 
-The model's agreement with the transistors is 17.10 % at fast, under the row's 20 % and over the
-15 % aimed at. The extracted ring is still settling from its devices' self-heating when the loop
-is released (its feedback periods fall by about 0.1 % from the second to the third after
-enable), and a tenth of an LSB in the model's start frequency moves the figure by about 5 %
-(docs/failures/model-agreement-dac.md). The loop bench measures the comparison model's block
-figures (the BB-PFD's offset, resolve time, reset delay and width, tco, the DAC's delay and
-pole, the TDC's resolve) in the same run beside its closed-loop deck (docs/loop.md). The model's BB-PFD is now two flops with the circuit's
-delayed reset and its clear on en_div (model/loop_body.cir), so its cold start and relock rest on
-the detector as built; with the clear left out of the model the cold start at tt takes 11.15 us
-(docs/failures/bbpfd-wake-stale-reference.md).
+The model's agreement with the transistors is 11.33 % at fast, under the row's 20 % and the 15 %
+aimed at. The loop bench measures the comparison model's block figures (the BB-PFD's offset,
+resolve time, reset delay and width, tco, the DAC's delay and pole, the TDC's resolve) in the
+same run beside its closed-loop deck (docs/loop.md). The model's BB-PFD is two flops with the
+circuit's delayed reset and its clear on en_div (model/loop_body.cir), so its cold start and
+relock rest on the detector as built; with the clear left out of the model the cold start at tt
+took 11.15 us (docs/failures/bbpfd-wake-stale-reference.md).
+
+The jitter estimate reads the DCO's sensitivities to itune and ineg against a run of the same
+noise deck without steps (docs/noise.md): read as before, the extracted ring's drift after its
+enable (its HBTs' self-heating) counted as sensitivity, and the fourth design's first run gave
+13.25 ps at slow (docs/failures/noise-fourth-dco-jitter-slow.md). By source at slow in the CI
+run: ring 7.27, DAC path 4.44, TDC 1.55, modulator 1.40, reference 0.12 ps.
 
 Times (the CI run, each ngspice run on one thread, up to 8 at once; wall minutes from the run's
-own files, so about): loop bench 24.6 / 27.3 / 32.3 at tt / slow / fast; model bench 8.3 / 10.1 /
-7.6; tdc 2.1 to 2.5 a run (13 runs); tuning 4.6 / 5.7 / 6.2; dividers 2.3 / 2.7 / 3.3; phases
-1.0 to 1.6 a sample; bbpfd_wake 2.2 to 2.8; logic 1.7; the OpenROAD flow bench 24.4 (four
-threads for the flow, 10.3, then six one-thread checks side by side, 14.1: the kit's extra DRC
-rules the longest), started 18.4 minutes into the spec stage, when the benches of the rows
-before its own had taken their places; signoff/dco.toml 45 s; the spec stage of
-signoff/jetrelock.toml 42.3 minutes, its fault stage 7.2; the whole of `make test` 51.1 minutes.
-The flow bench is the run's critical path. Compare CPU-minutes on one host only: hosts differ
-(this host ran the loop at tt in 24.6 minutes where the host of the CI script's run of e980194
-took 59.1).
+own files, so about): loop bench 40.4 / 42.6 / 53.3 at tt / slow / fast (the third DCO design:
+24.6 / 27.3 / 32.3 on the same host in the CI script's run of 7295e3d); model bench 13.6 / 18.2 /
+14.8; the spec stage of signoff/jetrelock.toml 64.2 minutes, its fault stage 12.4;
+signoff/dco.toml 70 s; the whole of `make test` 78.9 minutes, **over the 60 minutes aimed at**:
+the loop bench at fast on the fourth design is the run's critical path (its extraction carries
+every MOSFET finger of the larger buffers as a device of its own, and the ring runs at twice the
+current). Compare CPU-minutes on one host only: hosts differ.
 
-Unmet (each in `signoff/pending` with its reason): the eight phases' spacing under mismatch,
-after five recorded attempts (docs/failures/dco-phase-spacing-mismatch.md): the fifth, the
-ring at twice its charge with larger buffers and matched loads, was drawn and met the row on its
-own extraction (1.78 to 4.21 ps in all ten samples, SIGNOFF PASS in its block configuration,
-every loop row met at three corners, about 24.1 mW for the IP), but its noise budget at slow gave
-13.25 ps against the jitter row's 10 (the bandgap's noise through the DAC's two currents, whose
-effects no longer cancel: docs/failures/noise-fourth-dco-jitter-slow.md), so the tree keeps the
-third design; the bandgap's and the level shifter's Vce while the supplies ramp, the standby
-current and the restart's repeatability (a fix for each was built, measured and not kept, with
-its note); the DCO's supply order; the TDC transitions' spread under mismatch (two resizings
-measured, the better at 0.173 of the step against a sixth); the transistor wake-and-relock run
-(built as `make loop-wake`; its first run ended before the transistors relocked); the RTL's
-formal equivalence with the flow's synthesis (485 of 925 paired signals unproven; the synthesis
-against the routed netlist is proved). Faults in place, five:
-the logic's Gray-count index slip (logic bench), the TDC latch's swapped set and clear (the
-TDC's monotonic row: 0 at every corner), the TDC's slow-cell resistor 8.5 um for 6.5 um (the
-model bench's jitter row at slow: 10.92 ps), the BB-PFD's clear left out (its reset gate's third
-input on vdd: the bbpfd_wake row, 8 wrong at every corner), and in the drawing the buffers' coupling capacitor drawn 5 um square instead of 6 (LVS of
-signoff/dco.toml: its via misses the smaller plate, so the buffer's gate net splits); all caught
-in the CI run (the drawing's in signoff/dco.toml, the four others in the fault stage of
-signoff/jetrelock.toml).
+Open items (each in `signoff/pending` with its reason; none is a row of the specification): the
+bandgap's and the level shifter's Vce while the supplies ramp (three recorded attempts at the
+bandgap, one at the level shifter); the standby current with the fourth DCO (not measured in
+the CI run; the DCO's standby switches were built and drawn on the third design, 4.54 mW in
+standby with them, docs/failures/dco-standby-switches-third-design.md, and are to be drawn again
+in the fourth; the dividers' gating built three times and withdrawn) and the restart's
+repeatability; the DCO's supply order (its thin-oxide tail switches; hv switches simulated safe
+on the third design); the TDC transitions' spread under mismatch (three attempts); the
+transistor wake-and-relock run (built as `make loop-wake`; its first run, on the third design,
+ended before the transistors relocked); the RTL's formal equivalence with the flow's synthesis
+(every register paired and the base proved by hand; the induction step undecided). The phase
+spacing row, unmet through five attempts, is met by the fourth DCO design
+(docs/failures/dco-phase-spacing-mismatch.md). Faults in place, five: the logic's Gray-count
+index slip (logic bench: 76 failures), the TDC latch's swapped set and clear (the TDC's
+monotonic row: 0 at every corner), the TDC's slow-cell resistor 8.5 um for 6.5 um (the model
+bench's jitter row at slow: 10.21 ps), the BB-PFD's clear left out (its reset gate's third input
+on vdd: the bbpfd_wake row, 8 wrong at every corner), and in the drawing the buffers' coupling
+capacitor drawn 19 um for 20 (LVS of signoff/dco.toml); all caught in the CI run (the drawing's
+in signoff/dco.toml, the four others in the fault stage of signoff/jetrelock.toml).
 
 The logic's flow (benches/flow.tcl, docs/flow.md): the kit's stock OpenROAD flow from the RTL
 that the benches simulate to a routed layout at 100 MHz, then side by side on it: timing at slow
@@ -191,8 +193,9 @@ map").
 
 Supplies (docs/states.md, "Supply order and power-on"): **vdd first, then vcc** at power-up,
 and vcc first at power-down: with vcc up and vdd absent the DCO's thin-oxide tail switches would
-sit at 2.0 V of drain with gate and source at 0 V (read from the netlist, not simulated; the
-DCO's redesign makes them hv devices). Ramp each supply in 20 ns or slower (a 10 ns vcc ramp
+sit at 2.0 V of drain with gate and source at 0 V (read from the netlist; hv switches in their
+place were simulated safe in that order on the third DCO design and are to be drawn in the
+fourth: docs/failures/dco-standby-switches-third-design.md). Ramp each supply in 20 ns or slower (a 10 ns vcc ramp
 puts up to 1.63 V on the level shifter's thin-oxide gate; `make supply-ramps`, schematic,
 2026-12-20). **vcc final at least 0.1 us before `rst_n` is released, 1.5 us after a vcc ramp faster
 than 100 ns**: the DAC's currents settle within 121 ns of vcc at slow, and the sequencer's bias
@@ -258,7 +261,7 @@ circuits/dco.spice, extraction, and the block alone at the DAC's two ends at thr
 | rtl/, tb/ | the logic (SystemVerilog) and its benches and co-simulation wrapper |
 | model/ | the behavioural loop: Verilog-A DCO, loop deck, co-simulation build |
 | flow/ | the logic through the kit's stock OpenROAD flow (config.mk, SDC, `run.tcl`) and its checks (interconnect corners, timing reports, equivalence) |
-| layout/ | the drawn DCO: `dco.tcl` (Magic, 349 lines of code), `build.sh` and `extract.sh` (its build and extraction), `kit_gds.py` (the kit's HBT cells, resistor layers), `xor_check.py` (a GDS against another, layer by layer), `merge_fingers.tcl`, `plot_layout.py` (the picture) |
+| layout/ | the drawn DCO: `dco.tcl` (Magic, 347 lines of code), `build.sh` and `extract.sh` (its build and extraction), `kit_gds.py` (the kit's HBT cells, resistor layers), `xor_check.py` (a GDS against another, layer by layer), `merge_fingers.tcl`, `plot_layout.py` (the picture) |
 | measure/ | measurement code (Python), with tests/ (pytest) |
 | signoff/ | the sign-off configurations (`jetrelock.toml`, the whole IP; `dco.toml`, the drawn block), the locked limits copy, `pending` |
 | docs/ | architecture, logic notes, design-failure notes (docs/failures/), datasheet |

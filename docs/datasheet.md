@@ -14,6 +14,41 @@ transient is never random jitter. "CI run" below is the CI script's run on a cle
 commit 37e3d50, 2026-12-19 (`bash .ci/run`, which runs `signoff run` on signoff/dco.toml and
 signoff/jetrelock.toml), where nothing else is named.
 
+## The runs of 2026-12-21, evening: the fourth DCO design
+
+The README's table of results holds the figures of the CI script's run on a clean clone of
+2b8ca5f (2026-12-21, 22:39 UTC, `make test` 78.9 minutes on 8 cores): signoff/dco.toml SIGNOFF
+PASS, signoff/jetrelock.toml **SIGNOFF PASS**, 30 of 30 rows met, 4 of 4 faults caught. The DCO
+in it is the fourth design (the ring at twice its current with a wiring load on every node,
+larger buffers, matched loads in place of the dummies: circuits/dco.spice, layout/dco.tcl), and
+the noise budget reads the DCO's sensitivities against a run of its deck without steps
+(docs/noise.md). The other circuits are the afternoon's. New or changed since the afternoon's run
+(each figure from that CI run unless it names another):
+
+| block | figure | tt | slow | fast | source, run |
+|---|---|---|---|---|---|
+| dco | largest error of adjacent phase spacing at 2.0 GHz over the ten mismatch samples (ps; limit 5) | 1.78 to 4.21, all ten within | | | extracted, the phases bench |
+| dco | fmin (band 0 code 0) / fmax (band 7 code 255) (GHz); least overlap (%) | 1.175 / 3.775; 21.23 | 1.137 / 3.090; 21.17 | 1.158 / 4.491; 21.05 | extracted, the tuning bench |
+| dco | gain at 2.0 GHz (MHz/LSB); supply pushing (MHz/V) | 1.587; +12.7 | 1.187; +12.2 | 2.087; +5.4 | extracted, the tuning bench |
+| dco | devices; area (reported only) | 127 (125 instances, two of them m=2); 117.6 um x 239.4 um, 28,150 um2 | | | the drawing, signoff/dco.toml |
+| loop | lock (cycles); hold (TDC steps); power (mW) | 10; 0.191; 24.10 | 10; 0.228; 19.61 | 10; 0.510; 29.91 | transistors, DCO extracted (power a row at tt only) |
+| loop | model against transistors (%) | 10.99 | 6.90 | 11.33 | model against transistors |
+| model | cold start (us), relock after 10 C (us) | 6.332, 0.133 | 5.862, 0.233 | 8.382, 0.143 | model |
+| model | bandwidth (MHz), peaking (dB) after trim | 2.666, 0.396 | 2.725, 0.275 | 3.384, 0.421 | model |
+| model | random jitter, no trim (ps rms, **estimate**): ring, DAC, TDC, modulator, reference; total | 6.64, 4.82, 1.72, 1.90, 0.15; 8.60 | 7.27, 4.44, 1.55, 1.40, 0.12; **8.77** | 5.99, 4.82, 1.99, 2.72, 0.19; 8.40 | model estimate (the row is at slow) |
+| model | reference spur (dBc; stretch -35) | -36.99 | -41.03 | -39.75 | model |
+| faults | the TDC's slow-cell resistor 8.5 um for 6.5 um: jitter at slow (ps; row 10) | | 10.21 (caught) | | model estimate, the fault stage |
+| dco, third design with standby switches (built, not in the tree) | standby power of the IP (mW) | 4.54 | 3.80 | 4.72 | schematic, `make standby` by hand, 2026-12-21 (docs/failures/dco-standby-switches-third-design.md) |
+
+![the DCO's tuning curves at tt, slow and fast](dco_tuning.png)
+
+The tuning curves (each band's frequency at fine codes 0 and 255, joined by a line, with the
+DCO-gain points near 2.0 GHz; extracted fourth DCO, the tuning bench of this CI run at tt, slow
+and fast; the dotted lines the range rows' 1.6 and 2.4 GHz) are drawn by `python3 -m
+measure.tuning --plot docs/dco_tuning.png tt=DIR slow=DIR fast=DIR` from that run's folders.
+The lock transient (README) and the phase noise by source (below) are drawn from the same run.
+The sections after this one are of the third DCO design where they name its runs.
+
 ## The runs of 2026-12-21, afternoon
 
 The README's table of results holds the figures of the CI script's run on a clean clone of
@@ -38,14 +73,8 @@ the morning's. New or changed since the morning's run:
 | logic (routed) | detailed-route, the kit's KLayout DRC deck (908 rules) and antenna violations; LVS | 0, 0, 0 (8 minimum-density items of the chip's fill, printed apart); the netlists match | | | same |
 | logic (routed) | equivalence: synthesis against routed netlist; RTL against synthesis (signals proved of paired) | proved (34,848 of 34,848); not proved (440 of 925) | | | same (pending) |
 | logic (routed) | the logic bench's gate-level cases on the routed netlist, outputs' traces compared with the RTL's | 13 cases, 0 failures | | | same |
-| dco, fourth design (drawn, not kept) | phase spacing under mismatch, worst over the ten samples (ps); jitter at slow (ps, **estimate**); the IP's power at tt (mW) | 1.78 to 4.21, all ten within 5 ps; 24.10 | 13.25 (the row missed) | spur -34.79 dBc (stretch, missed) | extracted, its own branch's runs of 2026-12-21 (docs/failures/dco-phase-spacing-mismatch.md, "Fourth attempt drawn") |
+| dco, fourth design (drawn, then not kept; in the tree since the evening's run) | phase spacing under mismatch, worst over the ten samples (ps); jitter at slow (ps, **estimate**); the IP's power at tt (mW) | 1.78 to 4.21, all ten within 5 ps; 24.10 | 13.25 (the row missed; the bench's reading of the ring's drift, since measured against a run without steps: 8.77) | spur -34.79 dBc (stretch, missed) | extracted, its own branch's runs of 2026-12-21 (docs/failures/dco-phase-spacing-mismatch.md, "Fourth attempt drawn") |
 
-![the DCO's tuning curves at tt, slow and fast](dco_tuning.png)
-
-The tuning curves (each band's frequency at fine codes 0 and 255, joined by a line, with the
-DCO-gain points near 2.0 GHz; extracted DCO, the tuning bench of the CI run at tt, slow and
-fast; the dotted lines the range rows' 1.6 and 2.4 GHz) are drawn by `python3 -m measure.tuning --plot
-docs/dco_tuning.png tt=DIR slow=DIR fast=DIR` from that run's folders.
 
 ## The runs of 2026-12-21, morning
 
@@ -161,7 +190,8 @@ agreement row missed there (20.07 %, the CI script's run of e9b9932).
 | bgr | ib_div at -40 / 27 / 125 C (uA) | 152.5 / 151.4 / 147.7 | 139.0 / 138.1 / 134.9 | 169.1 / 167.8 / 163.6 | schematic, benches/bgr.sp by hand at each corner |
 | bgr | ib_dac at -40 / 27 / 125 C (uA) | 153.1 / 151.9 / 148.1 | 139.0 / 138.1 / 134.8 | 170.5 / 169.0 / 164.5 | schematic, same runs |
 
-The DCO is drawn (layout/dco.tcl; picture below) and judged on its own in signoff/dco.toml:
+This paragraph is of the third DCO design (the fourth's figures: the evening section above).
+The DCO is drawn (layout/dco.tcl; picture below, the fourth design) and judged on its own in signoff/dco.toml:
 zero errors in the kit's DRC deck, an LVS match against circuits/dco.spice, the extraction, and
 its row (the block alone reaches 2.68 GHz at slow against 2.4), SIGNOFF PASS in the CI run, where
 its layout fault (the buffers' coupling capacitor drawn 5 um square) was caught by LVS. 146
@@ -273,7 +303,7 @@ reference 0.15 ps at slow).
 ![phase noise by source, slow corner](phase_noise_slow.png)
 
 The picture is drawn by measure/noise.py in the model bench's run at slow in the CI script's
-run of 7295e3d (model estimate, the DCO extracted): the ring's and the DAC's noise free-running (dotted) and through the loop, the TDC,
+run of 2b8ca5f (model estimate, the fourth DCO extracted; by source: ring 7.27, DAC 4.44, TDC 1.55, modulator 1.40, reference 0.12 ps, 8.77 in all): the ring's and the DAC's noise free-running (dotted) and through the loop, the TDC,
 the modulator and the reference.
 
 Block figures the model bench measured (benches/blocks.tcl in those runs; the DCO extracted,

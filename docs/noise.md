@@ -171,12 +171,32 @@ Gains ("no trim", the specification's jitter row): the logic's tracking gains as
 leaves them (rtl/jetrelock_ctrl.sv, KP_TRK 336 and KI_TRK 359): Kp = 336 / 1024 = 0.3281 LSB a
 step, Ki = 359 / 65536 = 0.005478 LSB a step a cycle, untrimmed at every corner. G, the band and
 code, and the loop delay come from the blocks that the model bench measures in the same run at
-the same corner (benches/model.tcl): at slow today G = kdco Tref / (f0 step) = 0.9987 MHz x 10 ns
+the same corner (benches/model.tcl): at slow with the third DCO design G = kdco Tref / (f0 step) = 0.9987 MHz x 10 ns
 / (2.0 GHz x 22.19 ps) = 0.2251 (kdco: band 4's local gain, codes 128 to 144), band 4 code 146,
 delay D = 1 + (tco + the DAC's delay + its pole + 40 ps) / Tref = 1.112 cycles; the linear
 loop's -3 dB bandwidth 1.64 MHz, peaking 1.25 dB.
 
 ## Results
+
+### The fourth DCO in the CI script's run of 2b8ca5f, 2026-12-21
+
+The tree's DCO is the fourth design (drawn; its extraction in every bench). The model bench in
+the CI script's run on a clean clone of 2b8ca5f (the DCO extracted, the other blocks schematic,
+the sensitivities read against the reference run; model **estimate**), ps rms from 10 kHz to
+50 MHz at 2.0 GHz, untrimmed gains:
+
+| source | tt | slow (the row) | fast |
+|---|---|---|---|
+| **all (rj_ps)** | 8.60 (8.5964) | **8.77** (8.7721) | 8.40 (8.3960) |
+| ring | 6.64 | 7.27 | 5.99 |
+| DAC path | 4.82 | 4.44 | 4.82 |
+| modulator | 1.90 | 1.40 | 2.72 |
+| TDC | 1.72 | 1.55 | 1.99 |
+| reference | 0.15 | 0.12 | 0.19 |
+
+The row is met at slow with 12 % to spare (8.77 against 10 ps); the ring's own noise is 69 % of
+its power there (the third design's 76 %). The jitter fault in the same run's fault stage (the
+TDC's slow-cell resistor 8.5 um for 6.5 um, at slow): 10.21 ps, caught.
 
 ### The sensitivities read against a run without steps, 2026-12-21
 
@@ -189,7 +209,7 @@ which moves itune and ineg together, was weighted wrongly. The model bench at sl
 signoff/jetrelock.toml model --corner slow`, the DCO extracted, the other blocks schematic; model
 **estimate**), ps rms from 10 kHz to 50 MHz at 2.0 GHz:
 
-| source | third DCO (this tree's), with the reference run | the same before (below) | fourth DCO drawn, with the reference run (by hand) | the same as the bench read it before |
+| source | third DCO, with the reference run | the same before (below) | fourth DCO drawn, with the reference run (by hand) | the same as the bench read it before |
 |---|---|---|---|---|
 | **all (rj_ps)** | **9.59** (9.5868) | 9.37 | 8.77 (8.7723) | 12.63 (12.6349) |
 | ring | 8.37 | 8.40 | 7.27 | 7.27 |
@@ -211,10 +231,11 @@ by hand and measure.noise on both gave 8.77 ps (the design-failure note on the f
 jitter at slow, section "The common-mode term measured directly").
 
 
-### The fourth DCO (the ring at twice its current and charge), drawn and not kept, 2026-12-21
+### The fourth DCO (the ring at twice its current and charge) before the reference run, 2026-12-21
 
-The circuits/dco.spice and layout of this tree are the third DCO's (below); the fourth was drawn
-and run on its own branch, and not kept for the figure below (the design-failure notes on the
+The fourth DCO, now the tree's, was first drawn and run on a branch of its own and not kept for
+the figure below, which the reference run has since shown to be the bench's reading of the ring's
+drift (above) (the design-failure notes on the
 phases' spacing, fourth attempt drawn, and on the fourth DCO's jitter at slow). The model bench
 at slow (`signoff sim signoff/jetrelock.toml model --corner slow`, that tree with the held
 points as decks of their own; the DCO extracted from its drawn layout, every
@@ -263,7 +284,7 @@ stepping). No held point at any of the three corners needed the second strategy 
 that strategy's deck, run by hand for phases 1 and 4 at slow (held_J's deck without its
 nodesets, straight to gmin stepping), converged too and gave the same spectra within 1.3e-6 dB.
 
-### The third DCO (the one in this tree)
+### The third DCO (the tree's until 2026-12-21)
 
 The model bench at slow, the row's corner (`signoff sim signoff/jetrelock.toml model --corner
 slow`, the DCO extracted, the other blocks schematic; model **estimate**), ps rms from 10 kHz to
