@@ -205,10 +205,11 @@ released before vcc is up, the trim would count nothing and end in cal_fail. Not
 (signoff/pending, docs/states.md): while vcc ramps, the bandgap's core HBTs pass npn13G2's
 1.6 V Vce limit (up to 1.90 V; XQ3 also for vcc held between 1.61 and 1.89 V) and the level
 shifter's pair does for a moment at fast (1.69 V); a fix for each was built, met its rating and
-was withdrawn (docs/failures/bgr-startup-vce.md, docs/failures/cml2cmos-npn13g2v-wake.md); in standby the IP draws 10.45 mW at tt (8.46 / 12.69 mW at slow / fast;
-`make standby`, schematic, 2026-12-21), about 8 mW of it at tt in the DCO's followers and output
-buffers and the dividers' followers, not gated yet (the dividers' gating was built and withdrawn,
-docs/failures/cml-div2-preset-model-bench.md); the logic's loop filter and counters stop on a kit
+was withdrawn (docs/failures/bgr-startup-vce.md, docs/failures/cml2cmos-npn13g2v-wake.md); in standby the IP draws 13.95 mW at tt (11.19 / 17.56 mW at slow / fast;
+`make standby`, schematic, the fourth DCO, 2026-12-22), most of it in the DCO's followers and
+output buffers (2.89 mA of vcc and 1.82 mA of vdd at tt) and the dividers' followers, not gated
+yet (the DCO's switches were built on the third design, docs/failures/dco-standby-switches-third-design.md;
+the dividers' gating was built three times and withdrawn, docs/failures/cml-div2-preset-model-bench.md); the logic's loop filter and counters stop on a kit
 clock gate in standby. The first fb edge after a restart still depends on the dividers' history
 (up to 1.5 ns over off-times), so a wake may start further from lock than the learned offset
 says (the relock row is the model's).

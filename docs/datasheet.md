@@ -38,6 +38,7 @@ the noise budget reads the DCO's sensitivities against a run of its deck without
 | model | random jitter, no trim (ps rms, **estimate**): ring, DAC, TDC, modulator, reference; total | 6.64, 4.82, 1.72, 1.90, 0.15; 8.60 | 7.27, 4.44, 1.55, 1.40, 0.12; **8.77** | 5.99, 4.82, 1.99, 2.72, 0.19; 8.40 | model estimate (the row is at slow) |
 | model | reference spur (dBc; stretch -35) | -36.99 | -41.03 | -39.75 | model |
 | faults | the TDC's slow-cell resistor 8.5 um for 6.5 um: jitter at slow (ps; row 10) | | 10.21 (caught) | | model estimate, the fault stage |
+| whole analog IP, fourth DCO | standby power (mW); the DCO's standby current, vcc / vdd (mA) | 13.95; 2.89 / 1.82 | 11.19; 2.52 / 1.25 | 17.56; 3.38 / 3.16 | schematic, `make standby STATES_J=3` by hand after the CI run, 2026-12-22 (the corners' own temperatures) |
 | dco, third design with standby switches (built, not in the tree) | standby power of the IP (mW) | 4.54 | 3.80 | 4.72 | schematic, `make standby` by hand, 2026-12-21 (docs/failures/dco-standby-switches-third-design.md) |
 
 ![the DCO's tuning curves at tt, slow and fast](dco_tuning.png)

@@ -220,6 +220,17 @@ is the new run's (0.001 / 0.014 / 0.001 uA through the kit buffers before). Run 
 runs at once): the bbpfd row and the totals are that run's, every other block's figure the
 same at the digits shown.
 
+**With the fourth DCO design (2026-12-22).** `make standby STATES_J=3` on 2b8ca5f (the DCO's
+schematic, the fourth design; 145 s of wall time, three runs at once): the IP draws **13.95 /
+11.19 / 17.56 mW** at tt / slow / fast (vcc 4.644 / 4.065 / 5.087 mA, vdd 1.953 / 1.349 / 3.338
+mA). The DCO alone draws 2.895 / 2.519 / 3.381 mA of vcc (its eight buffer followers at three
+times the third design's current, and the divider followers) and 1.823 / 1.245 / 3.160 mA of
+vdd (its larger self-biased buffers); every other block's figure is the table's below at the
+digits shown (bgr 312 / 279 / 274, the DAC 832 / 738 / 728, each cml_div2 303 / 265 / 352 uA).
+None of the DCO's standby switches are in this design: they were built and drawn on the third
+(docs/failures/dco-standby-switches-third-design.md: 4.54 / 3.80 / 4.72 mW with them). The table
+below is of the third DCO design.
+
 | block, supply (uA) | tt | slow | fast |
 |---|---|---|---|
 | bgr, vcc (with the 150 uA into ib_div) | 312 | 279 | 274 |
