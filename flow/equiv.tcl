@@ -49,37 +49,7 @@ file mkdir $opt(-out)
 set rpt [file join $opt(-out) equiv.rpt]
 file delete -force $rpt
 set lib $opt(-lib)
-set rtlsrc [lsort [glob -directory [file join $root rtl] *.sv]]
-
-proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
-proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
-
-# the clock gate's function (the kit's Verilog model: a latch transparent while CLK is low,
-# GCLK = CLK and the latch)
-set lgcp [file join $opt(-out) lgcp.v]
-spit $lgcp "module sg13g2_lgcp_1 (input CLK, input GATE, output GCLK);
-  reg q;
-  always @* if (!CLK) q = GATE;
-  assign GCLK = CLK & q;
-endmodule
-"
-set cells "read_liberty -overwrite -setattr liberty_cell -lib $lib
-read_liberty -overwrite -setattr liberty_cell -wb -ignore_miss_func $lib
-read_verilog -overwrite $lgcp
-"
-set prep {
-hierarchy -check -top jetrelock_ctrl
-setattr -unset init
-delete t:sg13g2_antennanp
-proc
-flatten -wb
-proc
-opt_clean
-memory -nomap
-memory_map
-opt_clean
-splitnets
-}
+source [file join $root flow equiv_designs.tcl]
 # The netlists name a flop's output by its register (NAME[i]) only where synthesis kept the
 # name on that net, and never for a register that resets to 1, which the synthesis stores
 # inverted in a reset-to-0 kit flop (its instance NAME[i]$_DFF_PN1_ and the like, between two
@@ -118,7 +88,7 @@ foreach {d v} [list synth $opt(-synth) routed $opt(-routed)] {
     dict set nl $d $f
 }
 set readers [dict create \
-    rtl "read_slang -D SYNTHESIS --keep-hierarchy --compat=vcs --ignore-assertions --top jetrelock_ctrl [join $rtlsrc { }]" \
+    rtl $rtl_reader \
     synth "read_verilog [dict get $nl synth]" \
     routed "read_verilog [dict get $nl routed]"]
 set nfail 0

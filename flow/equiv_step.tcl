@@ -83,43 +83,12 @@ file mkdir $opt(-out)
 set rpt [file join $opt(-out) equiv_step.rpt]
 file delete -force $rpt
 set lib $opt(-lib)
-set rtlsrc [lsort [glob -directory [file join $root rtl] *.sv]]
-
-proc spit {f t} { set fh [open $f w]; puts -nonewline $fh $t; close $fh }
-proc slurp {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+source [file join $root flow equiv_designs.tcl]
 proc yosys_run {ys log what} {
     if {[catch {exec yosys -q -l $log -s $ys >& /dev/null} msg]} {
         fail "yosys could not run $what (see $log)"
     }
 }
-
-# the clock gate's function (the kit's Verilog model: a latch transparent while CLK is low,
-# GCLK = CLK and the latch)
-set lgcp [file join $opt(-out) lgcp.v]
-spit $lgcp "module sg13g2_lgcp_1 (input CLK, input GATE, output GCLK);
-  reg q;
-  always @* if (!CLK) q = GATE;
-  assign GCLK = CLK & q;
-endmodule
-"
-set cells "read_liberty -overwrite -setattr liberty_cell -lib $lib
-read_liberty -overwrite -setattr liberty_cell -wb -ignore_miss_func $lib
-read_verilog -overwrite $lgcp
-"
-set prep {
-hierarchy -check -top jetrelock_ctrl
-setattr -unset init
-delete t:sg13g2_antennanp
-proc
-flatten -wb
-proc
-opt_clean
-memory -nomap
-memory_map
-opt_clean
-splitnets
-}
-set rtl_reader "read_slang -D SYNTHESIS --keep-hierarchy --compat=vcs --ignore-assertions --top jetrelock_ctrl [join $rtlsrc { }]"
 
 # A netlist's declared names: the wires and ports, a bus by its name and each of its bits
 proc declared_names {text} {

@@ -178,7 +178,7 @@ Start-up: release `rst_n` with `ref` running. en_dco and en_div are low from res
 selected N (fb edges counted over 64 cycles a trial), trims the DCO gain (two 128-cycle counts
 at fine codes 32 and 224: the fine preset and the gains' scale), restarts the dividers, locks,
 then restarts them once more to learn the restart's phase offset, and locks again: `lock` rises
-about 6.0 to 8.4 us after the release (model: 6.69 / 6.03 / 8.34 us at tt / slow / fast in the CI run). After a change of N, write CMD
+about 5.9 to 8.4 us after the release (model: 6.33 / 5.86 / 8.38 us at tt / slow / fast in the CI run). After a change of N, write CMD
 calibrate. Standby: raise `standby` (asynchronous; two synchroniser flops): the ring and
 dividers stop and every code holds; on release the ring restarts on the held codes, the
 dividers restart at the learned edge, the learned offset is taken out, and the loop relocks;

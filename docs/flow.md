@@ -17,6 +17,7 @@ architecture and interface conventions", section "Signal conventions".
 | flow/rc_extract.tcl | OpenRCX extraction at the maximal or minimal interconnect corner |
 | flow/corner_report.tcl | the sign-off timing session: worst setup and hold slack at each corner, the DAC lines' arrival, the Gray crossing's paths, the electrical, pulse-width and unconstrained checks (6_corners_nom.rpt, 6_corners_rc.rpt) |
 | flow/equiv.tcl | formal equivalence of RTL, synthesised and routed netlists (Yosys: signals paired by name, equiv_make, proved by induction, equiv_induct) |
+| flow/equiv_designs.tcl | sourced by both equivalence scripts: the kit's cells by their Liberty functions, the clock gate's model, each design's flattening and clean-up, the RTL as the synthesis reads it |
 | flow/equiv_step.tcl | by hand, not run by the flow: the RTL against the synthesis with every register paired (claims for the removed and merged ones), the base from reset proved by SAT, the step as one miter for yosys-abc; no verdict on the step yet |
 | flow/run.tcl | `tclsh flow/run.tcl ?-work DIR? ?-keep? ?-cores N? ?-from STEP? ?-only STEP[,STEP]?`: the flow, then every check side by side, into build/flow |
 | benches/flow.tcl, measure/flow.py | the bench: runs flow/run.tcl and prints the figures; `make flow` runs it by hand |
