@@ -108,8 +108,8 @@ current). Compare CPU-minutes on one host only: hosts differ.
 
 Open items (each in `signoff/pending` with its reason; none is a row of the specification): the
 bandgap's and the level shifter's Vce while the supplies ramp (three recorded attempts at the
-bandgap, one at the level shifter); the standby current with the fourth DCO (not measured in
-the CI run; the DCO's standby switches were built and drawn on the third design, 4.54 mW in
+bandgap, one at the level shifter); the standby current with the fourth DCO (13.95 mW at tt,
+`make standby` by hand after the CI run, schematic; the DCO's standby switches were built and drawn on the third design, 4.54 mW in
 standby with them, docs/failures/dco-standby-switches-third-design.md, and are to be drawn again
 in the fourth; the dividers' gating built three times and withdrawn) and the restart's
 repeatability; the DCO's supply order (its thin-oxide tail switches; hv switches simulated safe

@@ -10,7 +10,8 @@ kit's devices), **schematic** (a block's netlist with junction areas and estimat
 bench that holds the dco since commit 37e3d50) or **model** (the behavioural loop). Each names
 the run that made it. A figure with no run is not given. Random jitter is a model **estimate**
 from simulated sensitivities and device noise (the noise budget, docs/noise.md); a noiseless
-transient is never random jitter. "CI run" below is the CI script's run on a clean clone of
+transient is never random jitter. Each section names its runs; the newest is first. "CI run"
+in the sections from "Closed loop" on is the CI script's run on a clean clone of
 commit 37e3d50, 2026-12-19 (`bash .ci/run`, which runs `signoff run` on signoff/dco.toml and
 signoff/jetrelock.toml), where nothing else is named.
 
