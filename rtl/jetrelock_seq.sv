@@ -77,7 +77,10 @@
 // lock: A = sum(code_k) - n I (I the integrator at lock, 4 fractional bits, n the cycles) is the
 // phase pulled in, in LSB-cycles, exactly as the DCO saw it, whatever its gain. Each wake then
 // applies -A's equivalent (COMP) before the loop's first compare, so that the loop starts within
-// a few TDC steps and only the frequency drift while asleep is left to acquire. The restart's
+// a few TDC steps and only the frequency drift while asleep is left to acquire, where the wake's
+// first fb edge repeats the learning restart's (the dividers' history moves it by up to about
+// 1.9 ns, and a wake about 1.5 ns off misses the relock row at every corner: signoff/pending
+// relock_wake_spread). The restart's
 // delay moves by about 3 ns over the corners; where the learned offset exceeds a quarter of a
 // reference period (|A| D > 192 TRIM_T / 4: |A| D / (192 TRIM_T) is the offset in
 // periods, since D / (192 TRIM_T) is KDCO / f), the release moves to the other edge (half a

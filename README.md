@@ -37,10 +37,14 @@ runs pytest, then `signoff run` on signoff/dco.toml and signoff/jetrelock.toml).
 drawn DCO's extraction (Magic, capacitance only; the fourth design, the ring at twice its charge)
 in every bench that holds the dco, the other blocks from their schematics. Its verdict:
 signoff/dco.toml **SIGNOFF PASS**; signoff/jetrelock.toml **SIGNOFF PASS**, spec stage 30 of 30
-rows met (the 29 binding rows of the limits file and the project's own bbpfd_wake), fault stage
-4 of 4 caught; pytest 528 passed; `make test` 78.9 minutes (over the 60 aimed at: see Times).
-Only SIGNOFF PASS is signed off; the project's own open items (signoff/pending, none of them a
-row of the specification) are listed under the table.
+rows judged met (the 29 binding rows of the limits file and the project's own bbpfd_wake), fault
+stage 4 of 4 caught; pytest 528 passed; `make test` 78.9 minutes (over the 60 aimed at: see
+Times). Only SIGNOFF PASS is signed off. **The relock row is pending** (signoff/pending,
+relock_wake_spread): the model bench that signoff judges takes one first-fb-edge time for the
+learning restart and every wake alike, and the row holds only where the wake repeats the learned
+first fb edge; a wake across the restart spread that the project has measured fails it
+(docs/failures/relock-wake-restart-spread.md). The project's other open items are listed under
+the table.
 
 | row (the specification's, or the project's own where it says so) | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -49,12 +53,12 @@ row of the specification) are listed under the table.
 | power locked at 2.0 GHz, both supplies, mW | <= 30 | 24.10 | 19.61 (not a row) | 29.91 (not a row) | transistors |
 | model against transistors, largest difference over the 45-cycle step response, % of peak | <= 20 | 10.99 | 6.90 | 11.33 | model against transistors (the model's block figures measured in the same run) |
 | cold start with band search and gain trim, us | <= 10 | 6.33 | 5.86 | 8.38 | model (its BB-PFD as two flops with the circuit's clear) |
-| relock from standby after 10 C, us | <= 0.5 | 0.133 | 0.233 | 0.143 | model |
+| relock from standby after 10 C, us (**pending**: met only where the wake repeats the learned first fb edge; fails at every corner for a wake across the restart spread) | <= 0.5 | 0.133 | 0.233 | 0.143 | model (one first-edge time for every restart) |
 | closed-loop bandwidth after trim, MHz | 1.5 to 5 | 2.67 | 2.73 | 3.38 | model (reference phase modulation) |
 | peaking after trim, dB | <= 1.5 | 0.40 | 0.28 | 0.42 | model |
 | random jitter 10 kHz to 50 MHz at 2.0 GHz, no trim, ps rms | <= 10 at slow | 8.60 | **8.77** | 8.40 (not a row) | model **estimate** (noise budget) |
 | reference spur (stretch), dBc | <= -35 | -37.0 | -41.0 | -39.8 | model |
-| relock from standby (stretch), us | <= 0.3 | 0.133 | 0.233 | 0.143 | model |
+| relock from standby (stretch), us (met only where the wake repeats the learned first fb edge, as above) | <= 0.3 | 0.133 | 0.233 | 0.143 | model |
 | BB-PFD's wrong decisions among the first 8 after a restart (the project's own), worst of 8 restarts 4.2 ns early to 2.5 ns late | 0 | 0 | 0 | 0 | schematic (bbpfd_wake bench) |
 | lowest DCO frequency, GHz | <= 1.6 | 1.175 | 1.137 | 1.158 | extracted (tuning bench) |
 | highest DCO frequency, GHz | >= 2.4 | 3.775 | 3.090 | 4.491 | extracted |
@@ -106,8 +110,10 @@ the loop bench at fast on the fourth design is the run's critical path (its extr
 every MOSFET finger of the larger buffers as a device of its own, and the ring runs at twice the
 current). Compare CPU-minutes on one host only: hosts differ.
 
-Open items (each in `signoff/pending` with its reason; none is a row of the specification): the
-bandgap's and the level shifter's Vce while the supplies ramp (three recorded attempts at the
+Open items (each in `signoff/pending` with its reason; of the specification's rows, relock): the
+relock row, met by the model bench only for a wake that repeats the learned first fb edge (the
+model with a wake's own first edge, by hand, 2026-12-22: a wake across the restart bench's spread
+relocks in 0.533 / 0.663 us at tt / slow, and at fast not within 2 us); the bandgap's and the level shifter's Vce while the supplies ramp (three recorded attempts at the
 bandgap, one at the level shifter); the standby current with the fourth DCO (13.95 mW at tt,
 `make standby` by hand after the CI run, schematic; the DCO's standby switches were built and drawn on the third design, 4.54 mW in
 standby with them, docs/failures/dco-standby-switches-third-design.md, and are to be drawn again
@@ -181,7 +187,8 @@ then restarts them once more to learn the restart's phase offset, and locks agai
 about 5.9 to 8.4 us after the release (model: 6.33 / 5.86 / 8.38 us at tt / slow / fast in the CI run). After a change of N, write CMD
 calibrate. Standby: raise `standby` (asynchronous; two synchroniser flops): the ring and
 dividers stop and every code holds; on release the ring restarts on the held codes, the
-dividers restart at the learned edge, the learned offset is taken out, and the loop relocks;
+dividers restart, the learned offset is taken out, and the loop relocks (within the relock
+row only where the dividers' first edge repeats the learned one: see the open items);
 a frequency error beyond the held codes' reach (the fb count over 32 cycles off by more than
 one, or the integrator at its end) starts a new band search. `cal_fail` means that the band
 search or the trim could not place the target in the DCO's range (or a new search after a
@@ -212,7 +219,8 @@ yet (the DCO's switches were built on the third design, docs/failures/dco-standb
 the dividers' gating was built three times and withdrawn, docs/failures/cml-div2-preset-model-bench.md); the logic's loop filter and counters stop on a kit
 clock gate in standby. The first fb edge after a restart still depends on the dividers' history
 (up to 1.5 ns over off-times), so a wake may start further from lock than the learned offset
-says (the relock row is the model's).
+says, and such a wake fails the relock row (at every corner across the restart bench's spread;
+signoff/pending relock_wake_spread).
 
 ## Set-up and use
 

@@ -19,7 +19,9 @@ signoff/jetrelock.toml), where nothing else is named.
 
 The README's table of results holds the figures of the CI script's run on a clean clone of
 2b8ca5f (2026-12-21, 22:39 UTC, `make test` 78.9 minutes on 8 cores): signoff/dco.toml SIGNOFF
-PASS, signoff/jetrelock.toml **SIGNOFF PASS**, 30 of 30 rows met, 4 of 4 faults caught. The DCO
+PASS, signoff/jetrelock.toml **SIGNOFF PASS**, 30 of 30 rows judged met (the relock row among
+them, met only where the wake repeats the learned first fb edge: pending, below), 4 of 4 faults
+caught. The DCO
 in it is the fourth design (the ring at twice its current with a wiring load on every node,
 larger buffers, matched loads in place of the dummies: circuits/dco.spice, layout/dco.tcl), and
 the noise budget reads the DCO's sensitivities against a run of its deck without steps
@@ -34,7 +36,8 @@ the noise budget reads the DCO's sensitivities against a run of its deck without
 | dco | devices; area (reported only) | 127 (125 instances, two of them m=2); 117.6 um x 239.4 um, 28,150 um2 | | | the drawing, signoff/dco.toml |
 | loop | lock (cycles); hold (TDC steps); power (mW) | 10; 0.191; 24.10 | 10; 0.228; 19.61 | 10; 0.510; 29.91 | transistors, DCO extracted (power a row at tt only) |
 | loop | model against transistors (%) | 10.99 | 6.90 | 11.33 | model against transistors |
-| model | cold start (us), relock after 10 C (us) | 6.332, 0.133 | 5.862, 0.233 | 8.382, 0.143 | model |
+| model | cold start (us), relock after 10 C (us; met only where the wake repeats the learned first fb edge: pending) | 6.332, 0.133 | 5.862, 0.233 | 8.382, 0.143 | model |
+| model | relock after 10 C (us) with the wake's first fb edge minus / plus the restart bench's spread over releases (1.489 / 1.658 / 1.886 ns, the third DCO's swing) from the learned one; with the chain deck's learning-restart and wake forms | 0.503 / 0.533; 0.123 | 0.663 / 0.603; 0.183 | not relocked within 2 us / 0.613; 0.183 | model, the model bench's blocks by hand and a copy of the model with the wake's own twake, 2026-12-22 (docs/failures/relock-wake-restart-spread.md; the row unmet: signoff/pending relock_wake_spread) |
 | model | bandwidth (MHz), peaking (dB) after trim | 2.666, 0.396 | 2.725, 0.275 | 3.384, 0.421 | model |
 | model | random jitter, no trim (ps rms, **estimate**): ring, DAC, TDC, modulator, reference; total | 6.64, 4.82, 1.72, 1.90, 0.15; 8.60 | 7.27, 4.44, 1.55, 1.40, 0.12; **8.77** | 5.99, 4.82, 1.99, 2.72, 0.19; 8.40 | model estimate (the row is at slow) |
 | model | reference spur (dBc; stretch -35) | -36.99 | -41.03 | -39.75 | model |
@@ -63,7 +66,7 @@ the morning's. New or changed since the morning's run:
 
 | block | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| model | cold start (us), relock after 10 C (us) | 6.682, 0.153 | 6.032, 0.373 | 8.362, 0.153 | model, the CI run |
+| model | cold start (us), relock after 10 C (us; for a wake that repeats the learned first fb edge) | 6.682, 0.153 | 6.032, 0.373 | 8.362, 0.153 | model, the CI run |
 | model | bandwidth (MHz), peaking (dB) after trim | 2.834, 0.309 | 3.047, 0.306 | 3.454, 0.375 | model, the CI run |
 | model | random jitter, no trim (ps rms, **estimate**): ring, DAC, TDC, modulator, reference; total | 7.82, 4.45, 1.68, 1.82, 0.15; 9.34 | 8.37, 3.70, 1.45, 1.20, 0.11; **9.35** | 8.09, 4.80, 1.96, 2.66, 0.19; 9.97 | model estimate, the CI run (the row is at slow) |
 | model | reference spur (dBc; stretch -35) | -39.04 | -43.25 | -42.72 | model, the CI run |
@@ -95,7 +98,7 @@ The closed loop's table below is of that run too. New or changed since the runs 
 | bbpfd | standby current, vdd (uA) | 0.005 | 0.009 | 0.006 | schematic, `make standby` by hand, 2026-12-21 (34 / 24 / 0.004 uA before the clear: its fb flop's floating edge node) |
 | whole analog IP | standby power (mW) | 10.45 | 8.46 | 12.69 | schematic, same run |
 | dividers, model | first fb edge after en_div, en_div 20 ns after en_dco (ns) | 7.96 | 9.04 | 5.56 | schematic and extracted, the model bench's chain deck, the CI run |
-| model | cold start (us), relock after 10 C (us) | 6.692, 0.193 | 6.032, 0.363 | 8.342, 0.153 | model, the CI run |
+| model | cold start (us), relock after 10 C (us; for a wake that repeats the learned first fb edge) | 6.692, 0.193 | 6.032, 0.363 | 8.342, 0.153 | model, the CI run |
 | model | bandwidth (MHz), peaking (dB) after trim | 2.938, 0.207 | 3.004, 0.264 | 3.378, 0.421 | model, the CI run |
 | model | random jitter, no trim (ps rms, **estimate**): ring, DAC, TDC, modulator, reference; total | 7.79, 4.43, 1.70, 1.85, 0.15; 9.31 | 8.40, 3.71, 1.45, 1.19, 0.11; **9.37** | 8.10, 4.81, 1.95, 2.65, 0.19; 9.98 | model estimate, the CI run (the row is at slow) |
 | model | reference spur (dBc; stretch -35) | -36.29 | -39.82 | -40.18 | model, the CI run |
@@ -278,7 +281,7 @@ signoff/jetrelock.toml model --corner fast`, 2026-12-19).
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
 | cold start, reset release to lock (us) | 8.192 | 8.462 | 6.712 | <= 10 |
-| relock from standby after 10 C (us) | 0.143 | 0.333 | 0.233 | <= 0.5 (stretch 0.3) |
+| relock from standby after 10 C (us; for a wake that repeats the learned first fb edge) | 0.143 | 0.333 | 0.233 | <= 0.5 (stretch 0.3) |
 | closed-loop bandwidth after trim (MHz) | 3.150 | 2.741 | 3.247 | 1.5 to 5 |
 | peaking after trim (dB) | 0.402 | 0.224 | 0.473 | <= 1.5 |
 | random jitter, 10 kHz to 50 MHz, no trim (ps rms; **estimate**) | 8.52 | 8.82 | 9.34 | <= 10 at slow |
@@ -290,7 +293,8 @@ fix, schematic DCO): cold start 6.80 / 8.96 / 7.33 us, relock 0.383 / 0.543 (unm
 bandwidth 3.32 / 2.15 / 3.57 MHz, jitter 8.28 / 9.50 / 9.12 ps at tt / slow / fast. The
 relock's miss at slow came from the DCO's drift through two tail mirrors of different kinds
 (docs/failures/model-relock-slow.md); with the matched mirrors and the drawn ring it relocks in
-0.333 us there.
+0.333 us there. Every relock figure in this section is the model bench's, one first fb edge for
+every restart: a wake that repeats the learned edge.
 
 Bandwidth and peaking come from the model's response to a sinusoidal phase modulation of the
 reference (eleven tones, 0.5 to 8 MHz, 1.25 TDC steps), not from a formula

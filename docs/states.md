@@ -308,7 +308,10 @@ circuits/pll.spice with its wire-load estimates, the extracted DCO at the 2.0 GH
 (`signoff sim signoff/jetrelock.toml model --corner C`, 2026-12-21). It lies inside this bench's
 spread at each corner (this bench's loads are heavier than the top netlist's wire estimates), and
 it is that release's, not every wake's: a real wake's first edge may come as far from it as
-the spread above (0.95 / 1.43 / 0.98 ns at one phase, two to three DCO periods).
+the spread above (0.95 / 1.43 / 0.98 ns at one phase, two to three DCO periods). A wake that far
+from the learned edge fails the relock row: across the spread over all releases at every corner,
+across the spread over off-times at slow (the model with a wake's own first edge, by hand,
+2026-12-22: docs/failures/relock-wake-restart-spread.md; signoff/pending relock_wake_spread).
 
 ## Wake and relock on transistors (make loop-wake)
 
@@ -359,7 +362,8 @@ scenario step with the standby window, twake 7.006 ns, by hand).
   cycles (157 in all, about 70 minutes at tt), not run.
 - This is not the product's wake: the product's logic learns the restart's offset once after a
   calibration and takes it out at each wake (COMP), where the model bench's relock row (0.193 us
-  at tt) starts the loop within a few TDC steps. With CAL_EN 0 the loop pulls in the whole
+  at tt) starts the loop within a few TDC steps (for a wake whose first fb edge repeats the
+  learned one: signoff/pending relock_wake_spread). With CAL_EN 0 the loop pulls in the whole
   offset, so the relock here (over 0.8 us) is no relock figure of the product; it is the model
   shown right on the transistors through standby, restart and pull-in.
 - twake: 7.006 ns here after 140 ns with the dividers off, against the model bench's 8.095 ns
