@@ -108,7 +108,11 @@ own files, so about): loop bench 40.4 / 42.6 / 53.3 at tt / slow / fast (the thi
 signoff/dco.toml 70 s; the whole of `make test` 78.9 minutes, **over the 60 minutes aimed at**:
 the loop bench at fast on the fourth design is the run's critical path (its extraction carries
 every MOSFET finger of the larger buffers as a device of its own, and the ring runs at twice the
-current). Compare CPU-minutes on one host only: hosts differ.
+current). Compare CPU-minutes on one host only: hosts differ. The CI script's run of 57daf15 on
+a clean clone (2026-12-22, 8 cores; the same circuits, benches and figures, the relock row's
+documents and pending row aside) took 49.4 minutes for `make test`: loop bench 24.0 / 26.4 /
+33.3, model bench 8.6 / 11.3 / 9.3, spec stage 38.6, fault stage 9.1. Which host each run had is
+not recorded, so the 78.9 minutes is not shown to be the design's.
 
 Open items (each in `signoff/pending` with its reason; of the specification's rows, relock): the
 relock row, met by the model bench only for a wake that repeats the learned first fb edge (the

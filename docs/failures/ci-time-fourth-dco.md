@@ -19,3 +19,11 @@ minutes: the extraction with its parallel fingers merged (layout/merge_fingers.t
 design it held the loop but lost the noise deck's held points, which are now decks of their
 own: docs/failures/dco-merged-extraction-op.md), and the loop deck's time step and solver at
 fast. No row's run length or cycle count is to be cut for it.
+
+**Again (2026-12-22).** The CI script's run on a clean clone of 57daf15 (8 cores; the same
+circuits and benches, every figure the same as 2b8ca5f's): `make test` 49.4 minutes, the loop
+bench 24.0 / 26.4 / 33.3 minutes at tt / slow / fast, the model bench 8.6 / 11.3 / 9.3, the spec
+stage 38.6, the fault stage 9.1. The same design ran within the 60 minutes there, about as fast as
+the third design's run of 7295e3d. Which host each of these runs had is not recorded, so the
+cause above is not shown: the host may account for it. A comparison of the two designs' loop
+decks on one host, in CPU-minutes, is not made.
